@@ -1,0 +1,64 @@
+"""make gds: every cell, its frame and the abutment array, into out/.
+
+    python3 -m shapt.build [--out out] [CELL ...]
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+import gdstk
+
+from . import cells, tile
+from .pdk import PdkError
+
+
+def write_gds(path: Path, top: gdstk.Cell):
+    """Write top and everything under it; via a temporary name so no half file is left."""
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(top, *top.dependencies(True))
+    tmp = path.with_suffix(".tmp")
+    lib.write_gds(tmp)
+    tmp.replace(path)
+
+
+def write_text(path: Path, text: str):
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--out", default="out")
+    ap.add_argument("cells", nargs="*")
+    a = ap.parse_args(argv)
+    out = Path(a.out)
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    (out / "cdl").mkdir(parents=True, exist_ok=True)
+    names = a.cells or list(cells.CELLS)
+    try:
+        builts = {n: cells.get(n) for n in set(names) | {"TAP"}}
+        for n in names:
+            b = builts[n]
+            write_gds(out / "gds" / f"{n}.gds", b.cell)
+            write_text(out / "cdl" / f"{n}.cdl", tile.cdl_text(n))
+            if n == "TAP":
+                continue
+            top, cdl = tile.frame(b, builts["TAP"])
+            write_gds(out / "gds" / f"{n}_frame.gds", top)
+            write_text(out / "cdl" / f"{n}_frame.cdl", cdl)
+        if not a.cells:
+            top, cdl = tile.array(builts, [n for n in names if n != "TAP"])
+            write_gds(out / "gds" / "array.gds", top)
+            write_text(out / "cdl" / "array.cdl", cdl)
+    except PdkError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    print(f"wrote {len(names)} cells to {out}/gds")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,35 @@
+"""Cell generators.  Each module beside its hand-written CDL (NAME.cdl).
+
+``CELLS`` maps a cell name to a function returning a stack.Built.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from ..pdk import PdkError
+from . import tap, inv, clkbuf, dom_or2, dom_and2
+
+HERE = Path(__file__).parent
+
+CELLS = {
+    "TAP": tap.build,
+    "INV_X1": lambda: inv.build(1),
+    "INV_X2": lambda: inv.build(2),
+    "INV_X4": lambda: inv.build(4),
+    "CLKBUF": clkbuf.build,
+    "DOM_OR2": dom_or2.build,
+    "DOM_AND2": dom_and2.build,
+}
+
+
+def get(name: str):
+    if name not in CELLS:
+        raise PdkError(f"no cell named '{name}' (known: {', '.join(CELLS)})")
+    return CELLS[name]()
+
+
+def cdl_path(name: str) -> Path:
+    p = HERE / f"{name}.cdl"
+    if not p.is_file():
+        raise PdkError(f"hand netlist missing: {p}")
+    return p

@@ -1,0 +1,65 @@
+"""Where the kit lives, and the two kit files every number comes from.
+
+- rule values: the JSON that the kit's run_drc.py itself loads
+  (sg13g2_tech_mod.json, else sg13g2_tech_default.json), key ``drc_rules``;
+- layer numbers: the kit's KLayout layer properties file sg13g2.lyp.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+from functools import lru_cache
+from pathlib import Path
+
+
+class PdkError(RuntimeError):
+    """A missing kit, file, rule or layer: always a one-line message naming it."""
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    kit = Path(root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise PdkError(f"PDK not found: {kit} (set PDK_ROOT to the folder holding ihp-sg13g2)")
+    return kit
+
+
+def rule_json_path() -> Path:
+    """The rule file run_drc.py loads: tech_mod first, then the deck default."""
+    kit = pdk_root()
+    cands = [kit / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json",
+             kit / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"]
+    for p in cands:
+        if p.is_file():
+            return p
+    raise PdkError(f"rule JSON not found: {cands[0]} nor {cands[1]}")
+
+
+@lru_cache(maxsize=None)
+def drc_rules() -> dict[str, float]:
+    p = rule_json_path()
+    data = json.loads(p.read_text())
+    if "drc_rules" not in data:
+        raise PdkError(f"no key 'drc_rules' in {p}")
+    return dict(data["drc_rules"])
+
+
+@lru_cache(maxsize=None)
+def layers() -> dict[str, tuple[int, int]]:
+    """'Activ.drawing' -> (1, 0), read from the kit's sg13g2.lyp."""
+    p = pdk_root() / "libs.tech/klayout/tech/sg13g2.lyp"
+    if not p.is_file():
+        raise PdkError(f"layer file not found: {p}")
+    out = {}
+    for name, src in re.findall(r"<name>([^<]+)</name>\s*<source>(\d+/\d+)", p.read_text()):
+        l, d = src.split("/")
+        out[name] = (int(l), int(d))
+    return out
+
+
+def layer(name: str) -> tuple[int, int]:
+    try:
+        return layers()[name]
+    except KeyError:
+        raise PdkError(f"layer '{name}' not in the kit's sg13g2.lyp") from None

@@ -1,0 +1,122 @@
+"""Tiling: a cell in its tap frame, and the abutment array.
+
+Frame: TAP | CELL | TAP, top cell CELL_frame.  Array: rows of every cell side by
+side with taps by the template's policy (a TAP at each row end and before a
+cell that would leave more than T.tap_every um of row since the last TAP);
+row 1 is mirrored about y=H so rows 0/1 share VDD, rows 1/2 share VSS.
+Each layout comes with its schematic netlist (from the hand CDLs, never from
+the layout).
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import gdstk
+
+from . import cells
+from .rules import L
+from .template import T
+
+
+def subckt_pins(cdl_text: str, name: str) -> list[str]:
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(name)}\s+(.*)$", cdl_text, re.M | re.I)
+    if not m:
+        raise ValueError(f".SUBCKT {name} not found in its CDL")
+    return m.group(1).split()
+
+
+def cdl_text(name: str) -> str:
+    return cells.cdl_path(name).read_text()
+
+
+def frame(built, tap):
+    top = gdstk.Cell(f"{built.name}_frame")
+    top.add(gdstk.Reference(tap.cell, (0, 0)))
+    top.add(gdstk.Reference(built.cell, (T.tap_w, 0)))
+    top.add(gdstk.Reference(tap.cell, (T.tap_w + built.width, 0)))
+    # the frame's own ports: the cell's pin labels, repeated at the top level
+    lay, dt = L.Metal1_text
+    for net, rects in built.pins.items():
+        x0, y0, x1, y1 = rects[0]
+        top.add(gdstk.Label(net, (T.tap_w + (x0 + x1) / 2, (y0 + y1) / 2), layer=lay, texttype=dt))
+    for net, y in (("VSS", 0.0), ("VDD", T.H)):
+        top.add(gdstk.Label(net, (T.tap_w / 2, y), layer=lay, texttype=dt))
+    return top, frame_cdl(built.name)
+
+
+def subckt_body(cdl: str, name: str) -> list[str]:
+    """The device lines of .SUBCKT name (comments dropped)."""
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(name)}\b.*?$(.*?)^\.ENDS", cdl, re.M | re.I | re.S)
+    if not m:
+        raise ValueError(f".SUBCKT {name} not found in its CDL")
+    return [l for l in m.group(1).splitlines() if l.strip() and not l.startswith("*")]
+
+
+def frame_cdl(name: str) -> str:
+    """The hand netlist flattened into CELL_frame.  The taps add no devices; they give
+    the tapless cell's bulks (NMOS -> VSS, PMOS -> VDD), as its hand netlist already says."""
+    text = cdl_text(name)
+    pins = subckt_pins(text, name)
+    return (f"* {name} in its tap frame: TAP | {name} | TAP\n"
+            f".SUBCKT {name}_frame {' '.join(pins)}\n" +
+            "\n".join(subckt_body(text, name)) + "\n.ENDS\n")
+
+
+def _row_with_taps(names: list[str], builts: dict) -> list[str]:
+    row, since = ["TAP"], 0.0
+    for n in names:
+        w = builts[n].width
+        if since + w > T.tap_every:
+            row.append("TAP")
+            since = 0.0
+        row.append(n)
+        since += w
+    row.append("TAP")
+    return row
+
+
+def array(builts: dict, names: list[str], nrows: int = 3):
+    """Every cell side by side in each row (rotated order per row), rows mirrored in turn."""
+    top = gdstk.Cell("array")
+    insts, clock_runs = [], []
+    for r in range(nrows):
+        order = names[r % len(names):] + names[:r % len(names)]
+        if r % 2:
+            order = order[::-1]
+        x = 0.0
+        prev_clocked = None
+        for i, n in enumerate(_row_with_taps(order, builts)):
+            b = builts[n]
+            mirrored = r % 2 == 1
+            origin = (x, (r + 1) * T.H if mirrored else r * T.H)
+            top.add(gdstk.Reference(b.cell, origin, x_reflection=mirrored))
+            inst = f"r{r}_{i}"
+            insts.append((inst, n))
+            if b.clock:     # the Metal2 spine joins the clock of abutting clocked cells
+                if prev_clocked is not None:
+                    clock_runs[-1].append(inst)
+                else:
+                    clock_runs.append([inst])
+                prev_clocked = inst
+            else:
+                prev_clocked = None
+            x += b.width
+    clock_net = {}
+    for k, run in enumerate(clock_runs):
+        for inst in run:
+            clock_net[inst] = f"clk_{k}"
+    used = sorted({n for _, n in insts})
+    lines = [cdl_text(n) for n in used] + [".SUBCKT array VDD VSS"]
+    for inst, n in insts:
+        nodes = []
+        for p in subckt_pins(cdl_text(n), n):
+            if p in ("VDD", "VSS"):
+                nodes.append(p)
+            elif inst in clock_net and p == builts[n].clock:
+                nodes.append(clock_net[inst])
+            else:
+                nodes.append(f"{p}_{inst}")
+        lines.append(f"X{inst} {' '.join(nodes)} {n}")
+    lines.append(".ENDS")
+    return top, "\n".join(lines) + "\n"

@@ -1,0 +1,112 @@
+"""Kit KLayout DRC (run_drc.py, all rules except density)."""
+from __future__ import annotations
+
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ET
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import VerifyError, kit_dir, kit_python, tool_env
+
+
+@dataclass
+class DrcResult:
+    errors: int
+    by_rule: dict[str, int]
+    log: Path
+    ok: bool
+    lyrdb: Path | None = None
+    seconds: float = 0.0
+    returncode: int = 0
+
+    def summary(self, top: str = "") -> str:
+        if self.ok:
+            return f"DRC {top}: clean ({self.seconds:.1f} s)"
+        rules = ", ".join(f"{k}:{v}" for k, v in sorted(self.by_rule.items()))
+        return f"DRC {top}: {self.errors} violations [{rules}] ({self.seconds:.1f} s)"
+
+
+def _category(text: str) -> str:
+    # lyrdb categories are quoted ('NW.c'); sub-categories are dotted paths
+    # of quoted names ('a'.'b').
+    text = (text or "").strip()
+    if text.startswith("'") and text.endswith("'"):
+        text = text[1:-1].replace("'.'", ".")
+    return text
+
+
+def parse_lyrdb(path: Path) -> tuple[str, Counter]:
+    """Return (top-cell, Counter of rule -> number of items)."""
+    root = ET.parse(path).getroot()
+    top = (root.findtext("top-cell") or "").strip()
+    counts: Counter = Counter()
+    items = root.find("items")
+    if items is not None:
+        for item in items.findall("item"):
+            counts[_category(item.findtext("category"))] += 1
+    return top, counts
+
+
+def run(gds: Path, top: str, run_dir: Path, timeout: float = 3600) -> DrcResult:
+    gds = Path(gds).resolve()
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    if not gds.is_file():
+        raise VerifyError(f"DRC {top}: GDS not found: {gds}")
+    # Stale reports would be mistaken for this run's result.
+    for old in run_dir.glob("*.lyrdb"):
+        old.unlink()
+    script = kit_dir() / "libs.tech/klayout/tech/drc/run_drc.py"
+    cmd = [kit_python(), str(script), f"--path={gds}", f"--topcell={top}",
+           "--no_density", f"--run_dir={run_dir}"]
+    log = run_dir / "drc_stdout.log"
+    t0 = time.monotonic()
+    with open(log, "w") as fh:
+        fh.write("# " + " ".join(cmd) + "\n")
+        fh.flush()
+        try:
+            proc = subprocess.run(cmd, cwd=run_dir, env=tool_env(), stdout=fh,
+                                  stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise VerifyError(f"DRC {top}: timed out after {timeout:.0f} s (log {log})")
+    dt = time.monotonic() - t0
+    text = log.read_text(errors="replace")
+    reports = sorted(run_dir.glob("*_full.lyrdb"))
+    if not reports:
+        raise VerifyError(f"DRC {top}: no *_full.lyrdb written (tool crashed, rc={proc.returncode}; log {log})")
+    if "Traceback (most recent call last)" in text or proc.returncode not in (0, 1):
+        raise VerifyError(f"DRC {top}: tool crashed (rc={proc.returncode}; log {log})")
+    try:
+        rdb_top, counts = parse_lyrdb(reports[-1])
+    except ET.ParseError as exc:
+        raise VerifyError(f"DRC {top}: unreadable lyrdb {reports[-1]}: {exc}")
+    if rdb_top and rdb_top != top:
+        raise VerifyError(f"DRC {top}: lyrdb is for top cell {rdb_top!r}")
+    errors = sum(counts.values())
+    if proc.returncode == 1 and errors == 0:
+        raise VerifyError(f"DRC {top}: rc=1 but lyrdb has no items (tool failure?; log {log})")
+    return DrcResult(errors=errors, by_rule=dict(sorted(counts.items())), log=log,
+                     ok=(errors == 0), lyrdb=reports[-1], seconds=dt,
+                     returncode=proc.returncode)
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 3:
+        print("usage: python3 -m shapt.verify.drc GDS TOP RUN_DIR", file=sys.stderr)
+        return 2
+    gds, top, run_dir = argv
+    try:
+        res = run(Path(gds), top, Path(run_dir))
+    except VerifyError as exc:
+        print(f"ERROR {exc}")
+        return 2
+    print(res.summary(top))
+    return 0 if res.ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
