@@ -53,6 +53,17 @@ def subckt_body(cdl: str, name: str) -> list[str]:
     return [l for l in m.group(1).splitlines() if l.strip() and not l.startswith("*")]
 
 
+def flat_devices(name: str, inst: str, ports: dict[str, str]) -> list[str]:
+    """Device lines of cell `name` as instance `inst`: ports mapped, inner nets and
+    device names suffixed with the instance name."""
+    out = []
+    for line in subckt_body(cdl_text(name), name):
+        dev, d, g, s_, b, *rest = line.split()
+        nodes = [ports.get(x, f"{x}_{inst}") for x in (d, g, s_, b)]
+        out.append(" ".join([f"{dev}_{inst}", *nodes, *rest]))
+    return out
+
+
 def frame_cdl(name: str) -> str:
     """The hand netlist flattened into CELL_frame.  The taps add no devices; they give
     the tapless cell's bulks (NMOS -> VSS, PMOS -> VDD), as its hand netlist already says."""
@@ -80,6 +91,15 @@ def array(builts: dict, names: list[str], nrows: int = 3):
     """Every cell side by side in each row (rotated order per row), rows mirrored in turn."""
     top = gdstk.Cell("array")
     insts, clock_runs = [], []
+    # VDD rails: one per pair of rows sharing it (separate NWells); VSS: one net
+    # (all p-taps sit in the one substrate).  Each rail gets a label at the top.
+    lay, dt = L.Metal1_text
+    vdd_of_row = {r: f"VDD{r // 2}" if r >= 2 else "VDD" for r in range(nrows)}
+    for r in range(nrows):
+        y_vdd = T.H * (r + 1) if r % 2 == 0 else T.H * r
+        top.add(gdstk.Label(vdd_of_row[r], (T.tap_w / 2, y_vdd), layer=lay, texttype=dt))
+    for k in range(0, nrows + 1, 2):
+        top.add(gdstk.Label("VSS", (T.tap_w / 2, T.H * k), layer=lay, texttype=dt))
     for r in range(nrows):
         order = names[r % len(names):] + names[:r % len(names)]
         if r % 2:
@@ -106,17 +126,18 @@ def array(builts: dict, names: list[str], nrows: int = 3):
     for k, run in enumerate(clock_runs):
         for inst in run:
             clock_net[inst] = f"clk_{k}"
-    used = sorted({n for _, n in insts})
-    lines = [cdl_text(n) for n in used] + [".SUBCKT array VDD VSS"]
+    lines = [f".SUBCKT array {' '.join(sorted(set(vdd_of_row.values())))} VSS"]
     for inst, n in insts:
-        nodes = []
+        ports = {}
         for p in subckt_pins(cdl_text(n), n):
-            if p in ("VDD", "VSS"):
-                nodes.append(p)
+            if p == "VDD":
+                ports[p] = vdd_of_row[int(inst[1:].split("_")[0])]
+            elif p == "VSS":
+                ports[p] = p
             elif inst in clock_net and p == builts[n].clock:
-                nodes.append(clock_net[inst])
+                ports[p] = clock_net[inst]
             else:
-                nodes.append(f"{p}_{inst}")
-        lines.append(f"X{inst} {' '.join(nodes)} {n}")
+                ports[p] = f"{p}_{inst}"
+        lines += flat_devices(n, inst, ports)
     lines.append(".ENDS")
     return top, "\n".join(lines) + "\n"

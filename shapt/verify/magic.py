@@ -22,7 +22,7 @@ def _tcl_word(s: str) -> str:
     return "{" + s + "}"
 
 
-def _script(gds: Path, top: str, flatten: bool) -> str:
+def _script(gds: Path, top: str, flatten: bool, ports_from_labels: bool) -> str:
     t = _tcl_word(top)
     lines = [
         f"gds read {_tcl_word(str(gds))}",
@@ -32,6 +32,13 @@ def _script(gds: Path, top: str, flatten: bool) -> str:
         "}",
         f"load {t}",
     ]
+    if ports_from_labels:
+        # Magic makes a port only from a label on a pin shape (8/2) of the
+        # same cell; a text label (8/25) alone is a plain net name and the
+        # .subckt gets no pins.  The kit KLayout LVS takes the top cell's
+        # text labels as pins, so do the same: every label of the top cell
+        # itself (not of its sub-cells) becomes a port.
+        lines += ["select top cell", "port makeall"]
     if flatten:
         # Flatten so that device bulks, wells and the substrate resolve to the
         # tap nets in one cell (no sub / w_... ports on sub-cells) and the R+C
@@ -74,7 +81,7 @@ def _has_subckt(path: Path, top: str) -> bool:
 
 
 def extract(gds: Path, top: str, run_dir: Path, flatten: bool = True,
-            timeout: float = 3600) -> dict:
+            ports_from_labels: bool = True, timeout: float = 3600) -> dict:
     """Return {'lvs': Path, 'pex': Path, 'rc': Path, 'log': Path, 'seconds': float}."""
     gds = Path(gds).resolve()
     run_dir = Path(run_dir).resolve()
@@ -86,7 +93,7 @@ def extract(gds: Path, top: str, run_dir: Path, flatten: bool = True,
                 *run_dir.glob("*.nodes")]:
         old.unlink(missing_ok=True)
     tcl = run_dir / "extract.tcl"
-    tcl.write_text(_script(gds, top, flatten))
+    tcl.write_text(_script(gds, top, flatten, ports_from_labels))
     rc = kit_dir() / "libs.tech/magic/ihp-sg13g2.magicrc"
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)]
     log = run_dir / "magic.log"

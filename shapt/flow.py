@@ -1,0 +1,73 @@
+"""Run the checks over the built cells and keep one JSON result per check.
+
+    python3 -m shapt.flow drc|lvs [TOP ...]     (default: every frame and the array)
+
+Results: out/results/<check>/<TOP>.json.  Kit DRC (run_drc.py --no_density, all
+other rules on), kit KLayout LVS (deep), Magic extraction + netgen.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import cells
+
+OUT = Path("out")
+
+
+def tops() -> list[str]:
+    return [f"{n}_frame" for n in cells.CELLS if n != "TAP"] + ["array"]
+
+
+def _gds(top):
+    p = OUT / "gds" / f"{top}.gds"
+    if not p.is_file():
+        raise SystemExit(f"error: {p} missing: run `make gds` first")
+    return p
+
+
+def do_drc(top: str) -> dict:
+    from .verify import drc
+    r = drc.run(_gds(top), top, OUT / "drc" / top)
+    return {"top": top, "errors": r.errors, "by_rule": dict(r.by_rule)}
+
+
+def do_lvs(top: str) -> dict:
+    from .verify import lvs, magic, netgen
+    gds, cdl = _gds(top), OUT / "cdl" / f"{top}.cdl"
+    k = lvs.run(gds, cdl, top, OUT / "lvs" / top)
+    res = {"top": top, "klayout": bool(k.match), "klayout_summary": k.summary if not k.match else ""}
+    ext = magic.extract(gds, top, OUT / "magic" / top)
+    n = netgen.run(Path(ext["lvs"]), cdl, top, OUT / "netgen" / top)
+    res["netgen"] = bool(n.match)
+    return res
+
+
+CHECKS = {"drc": do_drc, "lvs": do_lvs}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser()
+    ap.add_argument("check", choices=CHECKS)
+    ap.add_argument("tops", nargs="*")
+    ap.add_argument("-j", type=int, default=2)
+    a = ap.parse_args(argv)
+    names = a.tops or tops()
+    outdir = OUT / "results" / a.check
+    outdir.mkdir(parents=True, exist_ok=True)
+    bad = 0
+    with ProcessPoolExecutor(a.j) as ex:
+        for top, res in zip(names, ex.map(CHECKS[a.check], names)):
+            (outdir / f"{top}.json").write_text(json.dumps(res, indent=1))
+            ok = res.get("errors", 0) == 0 and res.get("klayout", True) and res.get("netgen", True)
+            bad += not ok
+            print(f"{a.check} {top}: {'ok' if ok else 'FAIL'} {json.dumps({k: v for k, v in res.items() if k != 'top'})}")
+    print(f"{a.check}: {len(names) - bad} clean, {bad} failing")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
