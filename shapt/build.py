@@ -10,7 +10,6 @@ from pathlib import Path
 
 import gdstk
 
-from . import cells, tile
 from .pdk import PdkError
 
 
@@ -37,8 +36,9 @@ def main(argv=None) -> int:
     out = Path(a.out)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "cdl").mkdir(parents=True, exist_ok=True)
-    names = a.cells or list(cells.CELLS)
     try:
+        from . import cells, tile      # the template reads the kit on import
+        names = a.cells or list(cells.CELLS)
         builts = {n: cells.get(n) for n in set(names) | {"TAP"}}
         for n in names:
             b = builts[n]

@@ -58,6 +58,8 @@ def main(argv=None) -> int:
     names = a.tops or tops()
     outdir = OUT / "results" / a.check
     outdir.mkdir(parents=True, exist_ok=True)
+    for top in names:       # no stale verdicts
+        (outdir / f"{top}.json").unlink(missing_ok=True)
     bad = 0
     with ProcessPoolExecutor(a.j) as ex:
         for top, res in zip(names, ex.map(CHECKS[a.check], names)):

@@ -1,0 +1,44 @@
+# SHAPT: every product of the library, from source.
+#   make setup   install what the project needs (pip, Debian packages)
+#   make         gds + drc + lvs + report + docs
+#   make test    everything above, then the tests (pytest)
+PYTHON ?= python3
+KLAYOUT ?= klayout
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+J ?= 2
+
+.PHONY: all setup gds drc lvs report docs test clean
+all: gds drc lvs report docs
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@command -v pdftotext >/dev/null || (apt-get install -y -q poppler-utils >/dev/null || echo "note: poppler-utils not installed (only needed to read the rule manual)")
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || (echo "error: PDK not found: $(PDK_ROOT)/ihp-sg13g2" && false)
+	@for t in klayout magic netgen ngspice /opt/eda/bin/python; do command -v $$t >/dev/null || { echo "error: $$t not found"; exit 1; }; done
+
+# every cell (out/gds/CELL.gds, out/cdl/CELL.cdl), its tap frame (CELL_frame) and the abutment array
+gds:
+	$(PYTHON) -m shapt.build
+
+drc: gds
+	$(PYTHON) -m shapt.flow drc -j $(J)
+
+lvs: gds
+	$(PYTHON) -m shapt.flow lvs -j $(J)
+
+report: drc lvs
+	$(PYTHON) -m shapt.report reports/cells.md
+
+# docs/template.md with its picture rendered from a generated cell
+docs: gds
+	$(PYTHON) -m shapt.docs docs/template.md
+	$(KLAYOUT) -zz -rd gds=out/gds/DOM_OR2_frame.gds -rd cell=DOM_OR2_frame -rd png=docs/template.png \
+	    -rd lyp=$(LYP) -rd w=1100 -rd h=760 -r scripts/render_png.py
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf out

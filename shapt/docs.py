@@ -1,0 +1,97 @@
+"""docs/template.md: the slice template in numbers, from shapt.template.
+
+    python3 -m shapt.docs docs/template.md
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+from .rules import R
+from .template import T, WN_MAX, WP_MAX
+
+MEANING = {
+    "H": "slice (row) height = kit CoreSite height",
+    "site": "placement site width = kit CoreSite; cell widths are multiples",
+    "rail_w": "Metal1 VSS rail on y=0, VDD rail on y=H, centred on the cell edge",
+    "bit_pitch": "bit slice pitch (4 sites); a radix-4 group is 4 slices",
+    "m1_lo": "lowest signal Metal1 (rail half + M1_e to a wide line)",
+    "m1_hi": "highest signal Metal1",
+    "yn_bot": "N row Activ bottom (N fingers grow up from here)",
+    "yn_top": f"N row top for the widest N finger ({WN_MAX} um)",
+    "yp_bot": f"P row bottom for the widest P finger ({WP_MAX} um)",
+    "yp_top": "P row Activ top (P fingers grow down from here): pSD_i below pSD top",
+    "y_pad_n": "gate contact of an N-only gate in a split column (Cnt_e above the N row)",
+    "y_pad_p": "gate contact of a P-only gate in a split column",
+    "y_pad": "gate contact of a column with one gate net",
+    "nw_bot": "NWell bottom edge (NW_d from N Activ, NW_c below P Activ)",
+    "nw_top": "NWell top edge (encloses the n-tap under VDD by NW_e)",
+    "psd_bot": "pSD bottom edge (pSD_i below the PFET gates, pSD_j above the NFET gates)",
+    "psd_top": "pSD top edge (pSD_d1 below the n-tap)",
+    "ptap_psd": "p-tap pSD band is [-ptap_psd, +ptap_psd] (tap cells only)",
+    "tap_h": "half height of a tap's Activ, centred on its rail",
+    "col": "column half pitch: D column to G column (via pad + M1_b + stub)",
+    "x0": "first column from the cell's left edge (Act_b/2, M1_b/2, Mn_b/2 to the neighbour)",
+    "trk_step": "Metal2 track positions step",
+    "trk_pitch": "Metal2 tracks overlapping in x keep this distance (Mn_a + Mn_b)",
+    "trk_lo": "lowest Metal2 track",
+    "trk_hi": "highest Metal2 track",
+    "y_clk": "clock spine: Metal2 track at this y, full width of every clocked cell (abuts like a rail); the macro's vertical clock trunk is Metal4",
+    "tap_every": "tap policy: a TAP cell at least every this many um of row (LU_a, LU_b = 20 um)",
+    "tap_w": "TAP cell width (n-tap under VDD, p-tap under VSS)",
+}
+
+
+def main(argv=None) -> int:
+    dest = Path((argv or sys.argv[1:] or ["docs/template.md"])[0])
+    from dataclasses import fields
+    rows = [f"| `{f.name}` | {getattr(T, f.name):.3f} | {MEANING.get(f.name, '')} |" for f in fields(T)]
+    text = f"""# SHAPT slice template
+
+Written by `make docs` from `shapt/template.py`; every number below is computed
+from the kit's rule JSON (`shapt/rules.py` reads it by rule name) and the
+kit's standard-cell frame, so the cells abut sg13g2_stdcell and OpenROAD places them.
+
+![DOM_OR2 in its tap frame](template.png)
+
+*DOM_OR2 between two TAP cells, rendered by `klayout -zz` from `out/gds/DOM_OR2_frame.gds`.*
+
+## Numbers (um)
+
+| name | value | meaning |
+|---|---|---|
+{chr(10).join(rows)}
+
+## Cross-section, bottom to top
+
+VSS rail (Metal1) | N row | gate-contact channel | P row | VDD rail (Metal1).
+NWell covers y >= `nw_bot` (and past the top edge, so mirrored rows share it);
+pSD covers `psd_bot`..`psd_top`; the n-tap (N+ Activ, no pSD) sits under the VDD
+rail and the p-tap (P+ Activ in its own pSD band) under the VSS rail, in TAP cells only.
+Leaf cells are tapless.
+
+## Columns and wiring
+
+A cell is a row of columns at half pitch `col`: D (source/drain contacts), G
+(gate), D, G, ..., D. Each contacted column carries a vertical Metal1 stub; a
+net that touches more than one column gets one horizontal Metal2 track, chosen
+so the two stubs sharing a column keep M1_b and tracks keep Mn_b. Pins are the
+Metal1 stubs (8/2 pin + 8/25 text), stretched over the free length of their
+column for router access. Clocked cells carry their clock on the Metal2 spine
+track at `y_clk` across the whole cell: a clock buffer (CLKBUF) abutting a row of
+domino cells clocks them by abutment.
+
+## Tap policy
+
+A TAP at each end of a row and before any cell that would leave more than
+`tap_every` um of row since the last TAP. LU.a/LU.b ask for every P+/N+ Activ
+within 20 um of a tie; taps at most 20 um apart keep every device within 10 um.
+"""
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    dest.write_text(text)
+    print(f"wrote {dest}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

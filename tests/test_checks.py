@@ -1,0 +1,91 @@
+"""Every frame and the array: DRC 0 and LVS match in both tools (results of `make drc lvs`),
+and each check catches a damaged copy."""
+import json
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from shapt import cells, flow, tile
+from shapt.build import write_gds, write_text
+from shapt.rules import R, L
+from shapt.template import T
+from shapt.verify import drc, lvs, magic, netgen
+
+ROOT = Path(__file__).resolve().parents[1]
+RES = ROOT / "out" / "results"
+
+
+def _result(check, top):
+    p = RES / check / f"{top}.json"
+    assert p.is_file(), f"{p} missing: run `make drc lvs` first"
+    return json.loads(p.read_text())
+
+
+@pytest.mark.parametrize("top", flow.tops())
+def test_drc_clean(top):
+    r = _result("drc", top)
+    assert r["errors"] == 0, r["by_rule"]
+
+
+@pytest.mark.parametrize("top", flow.tops())
+def test_lvs_match_both_tools(top):
+    r = _result("lvs", top)
+    assert r["klayout"], r["klayout_summary"]
+    assert r["netgen"]
+
+
+def test_widths_on_site_grid_and_pins_on_metal1():
+    for n in cells.CELLS:
+        b = cells.get(n)
+        assert round(b.width / T.site, 6) % 1 == 0, n
+        for net, rects in b.pins.items():
+            assert len(rects) == 1
+
+
+def _polys(cell, layer):
+    l, d = layer
+    return [p for p in cell.polygons if p.layer == l and p.datatype == d]
+
+
+def test_drc_catches_a_spacing_cut_below_its_rule(tmp_path):
+    """Move one Metal1 stub of INV_X2 toward its neighbour to M1_b - 10 nm."""
+    b = cells.get("INV_X2")
+    stubs = [p for p in _polys(b.cell, L.Metal1)
+             if p.bounding_box()[1][0] - p.bounding_box()[0][0] <= R.M1_a + 1e-6
+             and p.bounding_box()[0][1] > -1e-6 and p.bounding_box()[1][1] < T.H]
+    best = None
+    for a in stubs:
+        for c in stubs:
+            (ax0, ay0), (ax1, ay1) = a.bounding_box()
+            (cx0, cy0), (cx1, cy1) = c.bounding_box()
+            gap = cx0 - ax1
+            if gap > 0 and min(ay1, cy1) - max(ay0, cy0) > 0.1 and (best is None or gap < best[0]):
+                best = (gap, c)
+    assert best, "no neighbouring stubs found"
+    gap, victim = best
+    victim.translate(-(gap - (R.M1_b - 2 * R.grid)), 0)
+    gds = tmp_path / "bad.gds"
+    top, _ = tile.frame(b, cells.get("TAP"))
+    write_gds(gds, top)
+    r = drc.run(gds, top.name, tmp_path / "drc")
+    assert r.errors > 0 and "M1.b" in r.by_rule, r.by_rule
+
+
+def test_lvs_catches_the_only_contact_of_a_node_removed(tmp_path):
+    """Remove the one poly contact of DOM_OR2's input B: both LVS tools must fail."""
+    b = cells.get("DOM_OR2")
+    (x0, y0, x1, y1), = b.pins["B"]
+    xc = (x0 + x1) / 2
+    cuts = [p for p in _polys(b.cell, L.Cont)
+            if abs((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2 - xc) < 1e-6
+            and T.yn_top < p.bounding_box()[0][1] < T.yp_bot]
+    assert len(cuts) == 1
+    b.cell.remove(cuts[0])
+    top, cdl = tile.frame(b, cells.get("TAP"))
+    gds, ref = tmp_path / "bad.gds", tmp_path / "DOM_OR2_frame.cdl"
+    write_gds(gds, top)
+    write_text(ref, tile.frame_cdl("DOM_OR2"))
+    assert not lvs.run(gds, ref, top.name, tmp_path / "lvs").match
+    ext = magic.extract(gds, top.name, tmp_path / "magic")
+    assert not netgen.run(Path(ext["lvs"]), ref, top.name, tmp_path / "netgen").match

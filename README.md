@@ -1,0 +1,63 @@
+# SHAPT
+
+A full-custom cell library and a 32-bit radix-4 Brent-Kung carry tree in domino
+and domino-compound logic for the open IHP SG13G2 130 nm kit, after Perri,
+Lanuzza and Corsonello, *Design of high-speed low-power parallel-prefix adder
+trees in nanometer technologies* (`../shared/refs/000_*.txt`).
+
+Layout is generated in Python (gdstk polygons) from one table of the kit's own
+rule values, read by rule name from the JSON that the kit's `run_drc.py` loads.
+Every cell has a CDL netlist written by hand. Devices: `sg13_lv_nmos`,
+`sg13_lv_pmos`, 1.2 V.
+
+## Two commands (fresh `chip` machine)
+
+    make setup && make      # install what is needed, build every cell, DRC, LVS, reports, docs
+    make test               # the same from scratch, then the tests (pytest)
+
+`.ci/run` runs `make test`. Needs on the machine (all present on `chip`): the kit
+at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), KLayout with `/opt/eda/bin/python`
+(the kit's run_drc.py / run_lvs.py), Magic, netgen, ngspice. `make setup` pip-installs
+`gdstk` and `pytest` (requirements.txt).
+
+## Flow (one folder per step)
+
+| step | where |
+|---|---|
+| kit files: rule JSON, layer table | `shapt/pdk.py`, `shapt/rules.py` (`R.Cnt_a`, `L.Metal1`) |
+| slice template (numbers in `docs/template.md`) | `shapt/template.py` (`T.col`, `T.y_clk` ...) |
+| drawing primitives | `shapt/prims.py` (contact rows, via, poly contact, rails, pins) |
+| columns-of-transistors generator + track router | `shapt/stack.py` |
+| cells, one module each beside its hand CDL | `shapt/cells/` |
+| tap frame and abutment array (with their netlists) | `shapt/tile.py` |
+| verification wrappers | `shapt/verify/` (kit DRC, kit LVS, Magic, netgen) |
+| reports | `shapt/report.py` -> `reports/cells.md` |
+
+## Make targets
+
+| target | product |
+|---|---|
+| `make gds` | `out/gds/CELL.gds`, `out/cdl/CELL.cdl`, `out/gds/CELL_frame.gds` + `.cdl` (cell between two TAPs), `out/gds/array.gds` + `.cdl` |
+| `make drc` | kit `run_drc.py --no_density` on every frame and the array (`out/results/drc/*.json`) |
+| `make lvs` | kit KLayout LVS (deep) and netgen on the Magic extraction, every frame and the array |
+| `make report` | `reports/cells.md` |
+| `make docs` | `docs/template.md`, `docs/template.png` |
+
+Build products stay in `out/` (git-ignored).
+
+## Cells
+
+| cell | what |
+|---|---|
+| TAP | n-tap under VDD, p-tap under VSS; all other cells are tapless |
+| INV_X1, INV_X2, INV_X4 | static inverters |
+| CLKBUF | 1x -> 4x inverter pair, FO4 per stage; output on the clock spine |
+| DOM_OR2, DOM_AND2 | footed domino gates with keeper (paper Fig. 2a-b) |
+
+## Rules kept
+
+No rule waived, no looser rule JSON (`--drc_json` is never passed), no DRC
+category filtered, no `--disable_extra_rules`. LVS pass/fail is read from the
+log, not the exit code. Each check also runs on a damaged copy in the tests
+(a Metal1 space cut below M1.b must fail DRC; the only contact of a gate
+removed must fail both LVS tools).

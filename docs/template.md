@@ -1,0 +1,67 @@
+# SHAPT slice template
+
+Written by `make docs` from `shapt/template.py`; every number below is computed
+from the kit's rule JSON (`shapt/rules.py` reads it by rule name) and the
+kit's standard-cell frame, so the cells abut sg13g2_stdcell and OpenROAD places them.
+
+![DOM_OR2 in its tap frame](template.png)
+
+*DOM_OR2 between two TAP cells, rendered by `klayout -zz` from `out/gds/DOM_OR2_frame.gds`.*
+
+## Numbers (um)
+
+| name | value | meaning |
+|---|---|---|
+| `H` | 3.780 | slice (row) height = kit CoreSite height |
+| `site` | 0.480 | placement site width = kit CoreSite; cell widths are multiples |
+| `rail_w` | 0.440 | Metal1 VSS rail on y=0, VDD rail on y=H, centred on the cell edge |
+| `bit_pitch` | 1.920 | bit slice pitch (4 sites); a radix-4 group is 4 slices |
+| `m1_lo` | 0.440 | lowest signal Metal1 (rail half + M1_e to a wide line) |
+| `m1_hi` | 3.340 | highest signal Metal1 |
+| `yn_bot` | 0.420 | N row Activ bottom (N fingers grow up from here) |
+| `yn_top` | 1.220 | N row top for the widest N finger (0.8 um) |
+| `yp_bot` | 2.140 | P row bottom for the widest P finger (1.16 um) |
+| `yp_top` | 3.300 | P row Activ top (P fingers grow down from here): pSD_i below pSD top |
+| `y_pad_n` | 1.440 | gate contact of an N-only gate in a split column (Cnt_e above the N row) |
+| `y_pad_p` | 1.920 | gate contact of a P-only gate in a split column |
+| `y_pad` | 1.680 | gate contact of a column with one gate net |
+| `nw_bot` | 1.680 | NWell bottom edge (NW_d from N Activ, NW_c below P Activ) |
+| `nw_top` | 4.170 | NWell top edge (encloses the n-tap under VDD by NW_e) |
+| `psd_bot` | 1.840 | pSD bottom edge (pSD_i below the PFET gates, pSD_j above the NFET gates) |
+| `psd_top` | 3.600 | pSD top edge (pSD_d1 below the n-tap) |
+| `ptap_psd` | 0.180 | p-tap pSD band is [-ptap_psd, +ptap_psd] (tap cells only) |
+| `tap_h` | 0.150 | half height of a tap's Activ, centred on its rail |
+| `col` | 0.365 | column half pitch: D column to G column (via pad + M1_b + stub) |
+| `x0` | 0.255 | first column from the cell's left edge (Act_b/2, M1_b/2, Mn_b/2 to the neighbour) |
+| `trk_step` | 0.205 | Metal2 track positions step |
+| `trk_pitch` | 0.410 | Metal2 tracks overlapping in x keep this distance (Mn_a + Mn_b) |
+| `trk_lo` | 0.585 | lowest Metal2 track |
+| `trk_hi` | 3.195 | highest Metal2 track |
+| `y_clk` | 3.195 | clock spine: Metal2 track at this y, full width of every clocked cell (abuts like a rail); the macro's vertical clock trunk is Metal4 |
+| `tap_every` | 20.000 | tap policy: a TAP cell at least every this many um of row (LU_a, LU_b = 20 um) |
+| `tap_w` | 0.960 | TAP cell width (n-tap under VDD, p-tap under VSS) |
+
+## Cross-section, bottom to top
+
+VSS rail (Metal1) | N row | gate-contact channel | P row | VDD rail (Metal1).
+NWell covers y >= `nw_bot` (and past the top edge, so mirrored rows share it);
+pSD covers `psd_bot`..`psd_top`; the n-tap (N+ Activ, no pSD) sits under the VDD
+rail and the p-tap (P+ Activ in its own pSD band) under the VSS rail, in TAP cells only.
+Leaf cells are tapless.
+
+## Columns and wiring
+
+A cell is a row of columns at half pitch `col`: D (source/drain contacts), G
+(gate), D, G, ..., D. Each contacted column carries a vertical Metal1 stub; a
+net that touches more than one column gets one horizontal Metal2 track, chosen
+so the two stubs sharing a column keep M1_b and tracks keep Mn_b. Pins are the
+Metal1 stubs (8/2 pin + 8/25 text), stretched over the free length of their
+column for router access. Clocked cells carry their clock on the Metal2 spine
+track at `y_clk` across the whole cell: a clock buffer (CLKBUF) abutting a row of
+domino cells clocks them by abutment.
+
+## Tap policy
+
+A TAP at each end of a row and before any cell that would leave more than
+`tap_every` um of row since the last TAP. LU.a/LU.b ask for every P+/N+ Activ
+within 20 um of a tie; taps at most 20 um apart keep every device within 10 um.
