@@ -36,6 +36,7 @@ MEANING = {
     "trk_pitch": "Metal2 tracks overlapping in x keep this distance (Mn_a + Mn_b)",
     "trk_lo": "lowest Metal2 track",
     "trk_hi": "highest Metal2 track",
+    "pin_m2": "every signal pin has a Metal2 piece this long (a vertical Metal2 pitch + Mn_a): it crosses a routing track wherever the cell sits",
     "y_clk": "clock spine: Metal2 track at this y, full width of every clocked cell (abuts like a rail); the macro's vertical clock trunk is Metal4",
     "tap_every": "tap policy: a TAP cell at least every this many um of row (LU_a, LU_b = 20 um)",
     "tap_w": "TAP cell width (n-tap under VDD, p-tap under VSS)",

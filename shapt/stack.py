@@ -78,6 +78,7 @@ class Built:
     pins: dict[str, list[tuple[float, float, float, float]]] = field(default_factory=dict)
     tracks: dict[str, float] = field(default_factory=dict)
     clock: str | None = None     # net on the Metal2 clock spine (abuts)
+    m2_pins: dict[str, tuple] = field(default_factory=dict)   # pin net -> its Metal2 piece
 
 
 _G = re.compile(r"^\[([A-Za-z_][\w]*)(?::(.*))?\]$")
@@ -124,7 +125,7 @@ def parse_row(row: str, s: str, wdef: float, cell: str):
 class Router:
     """Assign one Metal2 track to each multi-column net (depth-first search)."""
 
-    def __init__(self, name, width, terms, clock):
+    def __init__(self, name, width, terms, clock, pins=()):
         self.name, self.width, self.clock = name, width, clock
         self.vx, self.vy = prims.via_pad_half()
         self.terms = terms
@@ -135,19 +136,27 @@ class Router:
         for t in terms:
             if t.net not in RAILS:
                 nets.setdefault(t.net, []).append(t)
-        self.routed = {n: ts for n, ts in nets.items() if len({t.slot for t in ts}) > 1 or n == clock}
+        # a net gets a Metal2 track when it spans columns, is the clock, or is a pin
+        # (the pin's Metal2 piece crosses a vertical routing track wherever the cell sits)
+        self.routed = {n: ts for n, ts in nets.items()
+                       if len({t.slot for t in ts}) > 1 or n == clock or n in pins}
         self.span = {}
         m2_end = R.V1_a / 2 + R.Vn_c1
-        min_len = R.Mn_d / R.Mn_a
+        edge = R.Mn_b / 2
         for n, ts in self.routed.items():
             if n == clock:
                 self.span[n] = (0.0, width)
                 continue
+            min_len = max(R.Mn_d / R.Mn_a, T.pin_m2 if n in pins else 0)
             x0 = _x(min(t.slot for t in ts)) - m2_end
             x1 = _x(max(t.slot for t in ts)) + m2_end
             if x1 - x0 < min_len:
                 grow = snap_up((min_len - (x1 - x0)) / 2)
                 x0, x1 = x0 - grow, x1 + grow
+                shift = max(0.0, edge - x0) - max(0.0, x1 - (width - edge))
+                x0, x1 = x0 + shift, x1 + shift
+            if x0 < edge - 1e-9 or x1 > width - edge + 1e-9:
+                raise PdkError(f"{name}: rule Mn_b cannot be met: Metal2 of {n} reaches the cell edge")
             self.span[n] = (snap(x0), snap(x1))
         k = int(round((T.trk_hi - T.trk_lo) / T.trk_step))
         self.ys = [snap(T.trk_lo + i * T.trk_step) for i in range(k + 1)]
@@ -296,7 +305,8 @@ def build(spec: Spec) -> Built:
             raise PdkError(f"{name}: gate tied to {t.net} at slot {t.slot} is not supported")
 
     # ---- wiring ----------------------------------------------------------
-    router = Router(name, width, terms, spec.clock)
+    router = Router(name, width, terms, spec.clock,
+                    [p for p in spec.pins if p not in RAILS])
     asg = router.solve()
     vx, vy = router.vx, router.vy
     built = Built(name, cell, width, devs, tracks=asg, clock=spec.clock)
@@ -365,6 +375,10 @@ def build(spec: Spec) -> Built:
                 prims.rect(cell, L.Metal1, _x(a), y - vy, _x(b), y + vy)
         x0, x1 = router.span[net]
         prims.m2_track(cell, x0, x1, y)
+        if net in spec.pins:
+            m2 = (x0, snap(y - R.Mn_a / 2), x1, snap(y + R.Mn_a / 2))
+            prims.pin(cell, net, *m2, layer="Metal2")
+            built.m2_pins[net] = m2
     # pins: the longest stub of each pin net; the clock also on its Metal2 spine
     for net, kind in spec.pins.items():
         if net in RAILS:

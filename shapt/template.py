@@ -22,6 +22,7 @@ from .rules import R, need, snap, snap_up
 SITE_W = 0.48          # CoreSite width
 CELL_H = 3.78          # CoreSite height = slice height
 RAIL_W = 0.44          # Metal1 VSS/VDD rail width, centred on the cell edges
+M2_PITCHES = (0.48, 0.42)   # vertical Metal2 pitch: kit tech LEF / ORFS make_tracks
 # --- design choices of this template ---
 WN_MAX = 0.80          # widest N finger (N row height)
 WP_MAX = 1.16          # widest P finger (P row height)
@@ -62,6 +63,7 @@ class Template:
     trk_pitch: float    # min centre distance of two tracks that overlap in x
     trk_lo: float
     trk_hi: float
+    pin_m2: float       # length of a pin's Metal2 piece: crosses a vertical track anywhere
     y_clk: float        # clock spine: Metal2 track, full cell width, in every clocked cell
     tap_every: float    # a tap cell at least every this many um along a row
     tap_w: float        # tap cell width
@@ -119,7 +121,7 @@ def _build() -> Template:
         y_pad_n=y_pad_n, y_pad_p=y_pad_p, y_pad=y_pad, nw_bot=nw_bot, nw_top=nw_top,
         psd_bot=psd_bot, psd_top=psd_top, ptap_psd=ptap_psd, tap_h=tap_h, col=col, x0=x0,
         trk_step=snap(trk_pitch / 2), trk_pitch=trk_pitch, trk_lo=trk_lo, trk_hi=trk_hi,
-        y_clk=trk_hi, tap_every=R.LU_a, tap_w=tap_w)
+        pin_m2=snap_up(max(M2_PITCHES) + R.Mn_a), y_clk=trk_hi, tap_every=R.LU_a, tap_w=tap_w)
 
 
 T = _build()

@@ -9,7 +9,7 @@ import pytest
 from shapt import cells, flow, tile
 from shapt.build import write_gds, write_text
 from shapt.rules import R, L
-from shapt.template import T
+from shapt.template import T, M2_PITCHES
 from shapt.verify import drc, lvs, magic, netgen
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -41,6 +41,10 @@ def test_widths_on_site_grid_and_pins_on_metal1():
         assert round(b.width / T.site, 6) % 1 == 0, n
         for net, rects in b.pins.items():
             assert len(rects) == 1
+            # every signal pin also has a Metal2 piece that crosses a vertical
+            # Metal2 routing track wherever the cell is placed
+            x0, _, x1, _ = b.m2_pins[net]
+            assert x1 - x0 >= max(M2_PITCHES) + R.Mn_a - 1e-9, (n, net)
 
 
 def _polys(cell, layer):
