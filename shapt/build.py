@@ -39,6 +39,11 @@ def main(argv=None) -> int:
     try:
         from . import cells, tile      # the template reads the kit on import
         names = a.cells or list(cells.CELLS)
+        # no stale product may stand in for one that fails to build now
+        stale = [f"{n}{sfx}" for n in names for sfx in ("", "_frame")] + ([] if a.cells else ["array"])
+        for stem in stale:
+            for d, ext in (("gds", "gds"), ("cdl", "cdl")):
+                (out / d / f"{stem}.{ext}").unlink(missing_ok=True)
         builts = {n: cells.get(n) for n in set(names) | {"TAP"}}
         for n in names:
             b = builts[n]

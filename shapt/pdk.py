@@ -63,3 +63,28 @@ def layer(name: str) -> tuple[int, int]:
         return layers()[name]
     except KeyError:
         raise PdkError(f"layer '{name}' not in the kit's sg13g2.lyp") from None
+
+
+@lru_cache(maxsize=None)
+def kit_row_bands(cell: str = "sg13g2_inv_1") -> dict[str, float]:
+    """Where the kit's standard-cell rows put their well and implant edges, read
+    from a kit cell's GDS, so our cells abut kit cells without a notch:
+    NWell bottom and its overhang past the cell sides, PMOS pSD band bottom and
+    the pSD overhang past the cell sides."""
+    import gdstk
+    p = pdk_root() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+    if not p.is_file():
+        raise PdkError(f"kit standard cells not found: {p}")
+    lib = gdstk.read_gds(str(p), filter={layer("NWell.drawing"), layer("pSD.drawing")})
+    cells = {c.name: c for c in lib.cells}
+    if cell not in cells:
+        raise PdkError(f"kit cell '{cell}' not in {p}")
+    c = cells[cell]
+    box = lambda lay: [p.bounding_box() for p in c.polygons if (p.layer, p.datatype) == layer(lay)]
+    nw = box("NWell.drawing")
+    psd = [b for b in box("pSD.drawing") if b[0][1] > 0]
+    if len(nw) != 1 or len(psd) != 1:
+        raise PdkError(f"kit cell '{cell}': expected one NWell and one upper pSD shape")
+    r = lambda v: round(float(v), 3)
+    return {"nw_bot": r(nw[0][0][1]), "nw_ext": r(-nw[0][0][0]),
+            "psd_bot": r(psd[0][0][1]), "psd_ext": r(-psd[0][0][0])}

@@ -39,7 +39,15 @@ def via1(cell, x, y):
     v = R.V1_a / 2
     rect(cell, L.Via1, x - v, y - v, x + v, y + v)
     rect(cell, L.Metal1, x - v - R.V1_c, y - v - R.V1_c1, x + v + R.V1_c, y + v + R.V1_c1)
+    rect(cell, L.Metal2, x - v - R.Mn_c1, y - v - R.Mn_c, x + v + R.Mn_c1, y + v + R.Mn_c)
+
+
+def via2(cell, x, y):
+    """Via2 cut on a horizontal Metal2 landing (Vn_c, Vn_c1) under a Metal3 pad (Mn_c, Mn_c1)."""
+    v = R.Vn_a / 2
+    rect(cell, L.Via2, x - v, y - v, x + v, y + v)
     rect(cell, L.Metal2, x - v - R.Vn_c1, y - v - R.Vn_c, x + v + R.Vn_c1, y + v + R.Vn_c)
+    rect(cell, L.Metal3, x - v - R.Mn_c1, y - v - R.Mn_c, x + v + R.Mn_c1, y + v + R.Mn_c)
 
 
 def via_pad_half() -> tuple[float, float]:
@@ -61,6 +69,11 @@ def m2_track(cell, x0, x1, y):
     rect(cell, L.Metal2, x0, y - w, x1, y + w)
 
 
+def m3_track(cell, x0, x1, y):
+    w = R.Mn_a / 2
+    rect(cell, L.Metal3, x0, y - w, x1, y + w)
+
+
 def pin(cell, net, x0, y0, x1, y1, layer="Metal1"):
     """Pin shape (layer.pin) and its text (layer.text) at the shape's centre."""
     rect(cell, getattr(L, f"{layer}_pin"), x0, y0, x1, y1)
@@ -77,9 +90,10 @@ def rails(cell, w):
 
 
 def wells(cell, w):
-    """NWell and pSD bands of the template across the whole cell width."""
-    rect(cell, L.NWell, 0, T.nw_bot, w, T.nw_top)
-    rect(cell, L.pSD, 0, T.psd_bot, w, T.psd_top)
+    """NWell and pSD bands of the template across the cell and past its sides
+    (as the kit's rows do: neighbours' bands merge)."""
+    rect(cell, L.NWell, -T.nw_ext, T.nw_bot, w + T.nw_ext, T.nw_top)
+    rect(cell, L.pSD, -T.psd_ext, T.psd_bot, w + T.psd_ext, T.psd_top)
 
 
 def boundary(cell, w):
@@ -94,3 +108,19 @@ def contact_row(cell, y, lo, hi):
     x = round(round(x / R.grid) * R.grid, 6)
     for i in range(n):
         rect(cell, L.Cont, x + i * p, y - a / 2, x + i * p + a, y + a / 2)
+
+
+def tap_pair(cell, x0, x1):
+    """A p-tap under the VSS rail and an n-tap under the VDD rail over the sites
+    from x0 to x1 (site multiples).  One Cont centred in each site, so taps of
+    two rows that meet on a shared rail line up whatever their offset."""
+    site = T.site
+    k0, k1 = round(x0 / site), round(x1 / site)
+    if abs(k0 * site - x0) > 1e-6 or abs(k1 * site - x1) > 1e-6 or k1 <= k0:
+        raise ValueError(f"tap from {x0} to {x1} is not on whole sites")
+    for y in (0.0, T.H):
+        rect(cell, L.Activ, x0, y - T.tap_h, x1, y + T.tap_h)
+        for k in range(k0, k1):
+            xc = k * site + site / 2
+            rect(cell, L.Cont, xc - R.Cnt_a / 2, y - R.Cnt_a / 2, xc + R.Cnt_a / 2, y + R.Cnt_a / 2)
+    rect(cell, L.pSD, x0 - T.psd_ext, -T.ptap_psd, x1 + T.psd_ext, T.ptap_psd)

@@ -16,6 +16,13 @@ from . import pdk
 from .pdk import PdkError
 
 
+# Rules of the manual that the kit JSON does not carry, read under the JSON name
+# that states the same geometry.  Mn.c1 (Metal(n) endcap enclosure of Via(n-1),
+# 0.05 in the manual) is missing from the JSON; Vn.c1 (endcap enclosure of Via(n)
+# by Metal(n)) is the same end cap seen from the via below, 0.05.
+ALIASES = {"Mn_c1": "Vn_c1"}
+
+
 class _Rules:
     def __init__(self):
         self.used: set[str] = set()
@@ -24,6 +31,7 @@ class _Rules:
         if name.startswith("_"):
             raise AttributeError(name)
         rules = pdk.drc_rules()
+        name = ALIASES.get(name, name)
         if name not in rules:
             raise PdkError(f"rule '{name}' not in {pdk.rule_json_path()}")
         self.used.add(name)

@@ -79,13 +79,36 @@ class Built:
     tracks: dict[str, float] = field(default_factory=dict)
     clock: str | None = None     # net on the Metal2 clock spine (abuts)
     m2_pins: dict[str, tuple] = field(default_factory=dict)   # pin net -> its Metal2 piece
+    taps: int = 0                # tap pairs inside the cell (cells wider than T.tap_every)
 
 
 _G = re.compile(r"^\[([A-Za-z_][\w]*)(?::(.*))?\]$")
 
 
-def _x(slot: int) -> float:
-    return snap(T.x0 + slot * T.col)
+def column_xs(rows: dict) -> list[float]:
+    """x of every slot.  Columns sit `col` apart, closer where nothing needs it:
+    across a diffusion break with no gate in either row (Act_b between the two
+    contact columns) and around a shared uncontacted diffusion (Gat_b between
+    the two gate contact pads)."""
+    ntok, ptok = rows["n"][0], rows["p"][0]
+    nslots = max(len(ntok), len(ptok))
+    tok = lambda toks, i: toks[i] if i < len(toks) else "."
+    brk = snap_up(R.Act_b / 2 + R.Cnt_a / 2 + R.Cnt_c)
+    shared = snap_up(max(R.Gat_b + R.Cnt_a + 2 * R.Cnt_d, R.V1_a + 2 * R.V1_c + R.M1_b) / 2)
+    empty_gate = lambda j: tok(ntok, j) == "." and tok(ptok, j) == "."
+    shared_d = lambda j: (tok(ntok, j) in ("~", ".") and tok(ptok, j) in ("~", ".")
+                          and "~" in (tok(ntok, j), tok(ptok, j)))
+    xs = [T.x0]
+    for i in range(1, nslots):
+        g_slot, d_slot = (i, i - 1) if i % 2 else (i - 1, i)
+        if empty_gate(g_slot):
+            d = brk          # D | no gate in either row | D
+        elif shared_d(d_slot):
+            d = shared       # gate | shared diffusion, no contact | gate
+        else:
+            d = T.col
+        xs.append(snap(xs[-1] + d))
+    return xs
 
 
 def parse_row(row: str, s: str, wdef: float, cell: str):
@@ -123,10 +146,15 @@ def parse_row(row: str, s: str, wdef: float, cell: str):
 
 
 class Router:
-    """Assign one Metal2 track to each multi-column net (depth-first search)."""
+    """Give each multi-column net one horizontal track: (layer, y), layer 2 = Metal2,
+    3 = Metal3 (reached through a Via1 + Via2 stack in each of its columns).
+    Depth-first search; long nets try Metal3 first."""
 
-    def __init__(self, name, width, terms, clock, pins=()):
-        self.name, self.width, self.clock = name, width, clock
+    LONG = 8          # nets spanning more columns than this try Metal3 first
+    BUDGET = 20000    # search nodes before giving up
+
+    def __init__(self, name, width, terms, clock, pins=(), xs=()):
+        self.name, self.width, self.clock, self.xs = name, width, clock, xs
         self.vx, self.vy = prims.via_pad_half()
         self.terms = terms
         self.by_slot: dict[int, list[Term]] = {}
@@ -136,35 +164,57 @@ class Router:
         for t in terms:
             if t.net not in RAILS:
                 nets.setdefault(t.net, []).append(t)
-        # a net gets a Metal2 track when it spans columns, is the clock, or is a pin
+        # a net gets a track when it spans columns, is the clock, or is a pin
         # (the pin's Metal2 piece crosses a vertical routing track wherever the cell sits)
         self.routed = {n: ts for n, ts in nets.items()
                        if len({t.slot for t in ts}) > 1 or n == clock or n in pins}
-        self.span = {}
-        m2_end = R.V1_a / 2 + R.Vn_c1
-        edge = R.Mn_b / 2
-        for n, ts in self.routed.items():
-            if n == clock:
-                self.span[n] = (0.0, width)
-                continue
-            min_len = max(R.Mn_d / R.Mn_a, T.pin_m2 if n in pins else 0)
-            x0 = _x(min(t.slot for t in ts)) - m2_end
-            x1 = _x(max(t.slot for t in ts)) + m2_end
-            if x1 - x0 < min_len:
-                grow = snap_up((min_len - (x1 - x0)) / 2)
-                x0, x1 = x0 - grow, x1 + grow
-                shift = max(0.0, edge - x0) - max(0.0, x1 - (width - edge))
-                x0, x1 = x0 + shift, x1 + shift
-            if x0 < edge - 1e-9 or x1 > width - edge + 1e-9:
-                raise PdkError(f"{name}: rule Mn_b cannot be met: Metal2 of {n} reaches the cell edge")
-            self.span[n] = (snap(x0), snap(x1))
+        self.pins = set(pins)
+        self.foot: dict[tuple[str, int], list[tuple[float, float]]] = {}
+        for n in self.routed:
+            for layer in (2, 3):
+                if n == clock and layer == 3:
+                    continue
+                self.foot[(n, layer)] = self._footprint(n, layer)
         k = int(round((T.trk_hi - T.trk_lo) / T.trk_step))
         self.ys = [snap(T.trk_lo + i * T.trk_step) for i in range(k + 1)]
 
-    def stub(self, t: Term, y):
+    def _piece(self, x0, x1, min_len):
+        """An interval grown to min_len, kept Mn_b/2 inside the cell edges."""
+        edge = R.Mn_b / 2
+        if x1 - x0 < min_len:
+            grow = snap_up((min_len - (x1 - x0)) / 2)
+            x0, x1 = x0 - grow, x1 + grow
+            shift = max(0.0, edge - x0) - max(0.0, x1 - (self.width - edge))
+            x0, x1 = x0 + shift, x1 + shift
+        if x0 < edge - 1e-9 or x1 > self.width - edge + 1e-9:
+            raise PdkError(f"{self.name}: rule Mn_b cannot be met: a track reaches the cell edge")
+        return snap(x0), snap(x1)
+
+    def _footprint(self, n, layer):
+        """{2: [...], 3: [...]} x-intervals the net occupies on Metal2 / Metal3 at its y."""
+        if n == self.clock:
+            return {2: [(0.0, self.width)], 3: []}
+        xs = sorted({self.xs[t.slot] for t in self.routed[n]})
+        end = R.V1_a / 2 + R.Mn_c1
+        area = R.Mn_d / R.Mn_a
+        pin = T.pin_m2 if n in self.pins else 0.0
+        if layer == 2:
+            return {2: [self._piece(xs[0] - end, xs[-1] + end, max(area, pin))], 3: []}
+        m3 = self._piece(xs[0] - end, xs[-1] + end, area)
+        m2 = []
+        for x in xs:           # a Metal2 landing (min area, pin length) under each Via2
+            lo, hi = self._piece(x - end, x + end, max(area, pin))
+            if m2 and lo - m2[-1][1] < R.Mn_b - 1e-9:
+                m2[-1] = (m2[-1][0], max(hi, m2[-1][1]))
+            else:
+                m2.append((lo, hi))
+        return {2: m2, 3: [m3]}
+
+    def stub(self, t: Term, track):
         lo, hi = t.lo, t.hi
-        if y is None:
+        if track is None:
             return lo, hi
+        y = track[1]
         return min(lo, y - self.vy), max(hi, y + self.vy)
 
     def column_ok(self, slot, asg) -> bool:
@@ -180,44 +230,77 @@ class Router:
         tlo, _ = self.stub(tt[0], asg.get(tn))
         return tlo - bhi >= R.M1_b - 1e-9
 
-    def m2_ok(self, net, y, asg) -> bool:
-        a0, a1 = self.span[net]
-        for o, yo in asg.items():
-            b0, b1 = self.span[o]
-            if a0 - b1 < R.Mn_b - 1e-9 and b0 - a1 < R.Mn_b - 1e-9 and abs(y - yo) < T.trk_pitch - 1e-9:
-                return False
+    def tracks_ok(self, net, track, asg) -> bool:
+        layer, y = track
+        mine = self.foot[(net, layer)]
+        for o, (lo_, yo) in asg.items():
+            if abs(y - yo) >= T.trk_pitch - 1e-9:
+                continue
+            theirs = self.foot[(o, lo_)]
+            for lay in (2, 3):
+                for a0, a1 in mine[lay]:
+                    for b0, b1 in theirs[lay]:
+                        if a0 - b1 < R.Mn_b - 1e-9 and b0 - a1 < R.Mn_b - 1e-9:
+                            return False
         return True
 
-    def solve(self) -> dict[str, float]:
-        asg: dict[str, float] = {}
+    def solve(self) -> dict[str, tuple[int, float]]:
+        asg: dict[str, tuple[int, float]] = {}
         if self.clock:
             if self.clock not in self.routed:
                 raise PdkError(f"{self.name}: clock net {self.clock} has no terminal")
-            asg[self.clock] = T.y_clk
-        order = sorted((n for n in self.routed if n not in asg),
-                       key=lambda n: -(self.span[n][1] - self.span[n][0]))
+            asg[self.clock] = (2, T.y_clk)
+        span = {n: max(t.slot for t in ts) - min(t.slot for t in ts) for n, ts in self.routed.items()}
+        left = {n: min(t.slot for t in ts) for n, ts in self.routed.items()}
+        # left-edge order; each net tries the coarse track grid (pitch apart, so
+        # tracks pack without gaps) nearest its terminals first, then the fine grid
+        order = sorted((n for n in self.routed if n not in asg), key=lambda n: (left[n], -span[n]))
+        coarse = set(self.ys[::2])
 
-        def pref(n, y):
+        def cands(n):
             ts = self.routed[n]
             mid = sum((t.lo + t.hi) / 2 for t in ts) / len(ts)
-            return abs(y - mid)
+            first = 3 if span[n] > self.LONG else 2
+            return sorted(((lay, y) for lay in (2, 3) for y in self.ys),
+                          key=lambda c: (c[1] not in coarse, c[0] != first, abs(c[1] - mid)))
+
+        budget = [self.BUDGET]
+
+        def ok(n, c):
+            if not self.tracks_ok(n, c, asg):
+                return False
+            asg[n] = c
+            good = all(self.column_ok(t.slot, asg) for t in self.routed[n])
+            del asg[n]
+            return good
 
         def dfs(i):
-            if i == len(order):
+            # the net with the fewest tracks left goes next (ties: leftmost);
+            # a net with none left sends the search back at once
+            free = [n for n in order if n not in asg]
+            if not free:
                 return True
-            n = order[i]
-            for y in sorted(self.ys, key=lambda y: pref(n, y)):
-                if not self.m2_ok(n, y, asg):
-                    continue
-                asg[n] = y
-                if all(self.column_ok(t.slot, asg) for t in self.routed[n]) and dfs(i + 1):
+            best = None
+            for n in free:
+                f = [c for c in cands(n) if ok(n, c)]
+                if not f:
+                    return False
+                if best is None or len(f) < len(best[1]):
+                    best = (n, f)
+            n, f = best
+            for c in f:
+                budget[0] -= 1
+                if budget[0] < 0:
+                    return False
+                asg[n] = c
+                if dfs(i + 1):
                     return True
                 del asg[n]
             return False
 
         if not dfs(0):
-            raise PdkError(f"{self.name}: no Metal2 track assignment meets M1_b/Mn_b "
-                           f"(nets {', '.join(order)})")
+            raise PdkError(f"{self.name}: no track assignment meets M1_b/Mn_b "
+                           f"({len(order)} nets{', search budget spent' if budget[0] < 0 else ''})")
         return asg
 
 
@@ -230,6 +313,11 @@ def build(spec: Spec) -> Built:
         rows[row] = (toks, diff)
         devs += d
     nslots = max(len(rows["n"][0]), len(rows["p"][0]))
+    xs = column_xs(rows)
+
+    def _x(slot):
+        return xs[slot]
+
     width = snap_up(_x(nslots - 1) + T.x0)
     width = max(spec.min_sites, -(-round(width / T.site, 6) // 1)) * T.site
     width = snap(width)
@@ -242,11 +330,13 @@ def build(spec: Spec) -> Built:
 
     cact = R.Cnt_a / 2 + R.Cnt_c          # half width of a contact column's Activ
     terms: list[Term] = []
+    reach = {"n": {}, "p": {}}            # slot -> Activ edge facing the channel
     for row in ("n", "p"):
         toks, diff = rows[row]
         for d in (d for d in devs if d.row == row):
             y0, y1 = yspan(row, d.w)
-            prims.rect(cell, L.Activ, _x(d.slot) - T.col, y0, _x(d.slot) + T.col, y1)
+            prims.rect(cell, L.Activ, _x(d.slot - 1), y0, _x(d.slot + 1), y1)
+            reach[row][d.slot] = y1 if row == "n" else y0
         for i, net in diff.items():
             ws = [dev_at[(row, j)].w for j in (i - 1, i + 1) if (row, j) in dev_at]
             if not ws:
@@ -254,6 +344,7 @@ def build(spec: Spec) -> Built:
             if net != "~":      # a contact column is at least one contact wide
                 ws.append(R.Cnt_a + 2 * R.Cnt_c)
             y0, y1 = yspan(row, max(ws))
+            reach[row][i] = y1 if row == "n" else y0
             x = _x(i)
             if net == "~":
                 continue
@@ -289,10 +380,15 @@ def build(spec: Spec) -> Built:
                               T.y_pad - pad_m1, T.y_pad + pad_m1))
             continue
         single = not (dn and dp)
+        # split column: each gate contact as close to its own row as the Activ of
+        # the column and its neighbours allows (Cnt_e from the contact, Gat_d from the pad)
+        clear = max(R.Cnt_e + R.Cnt_a / 2, R.Gat_d + R.Cnt_a / 2 + R.Cnt_d)
+        y_n = snap_up(max(reach["n"].get(j, T.yn_bot) for j in (i - 1, i, i + 1)) + clear)
+        y_p = snap(min(reach["p"].get(j, T.yp_top) for j in (i - 1, i, i + 1)) - clear)
         for d in (dn, dp):
             if d is None:
                 continue
-            yc = T.y_pad if single else (T.y_pad_n if d.row == "n" else T.y_pad_p)
+            yc = T.y_pad if single else (y_n if d.row == "n" else y_p)
             if d.row == "n":
                 prims.rect(cell, L.GatPoly, x - d.l / 2, T.yn_bot - R.Gat_c, x + d.l / 2, yc)
             else:
@@ -306,7 +402,7 @@ def build(spec: Spec) -> Built:
 
     # ---- wiring ----------------------------------------------------------
     router = Router(name, width, terms, spec.clock,
-                    [p for p in spec.pins if p not in RAILS])
+                    [p for p in spec.pins if p not in RAILS], xs)
     asg = router.solve()
     vx, vy = router.vx, router.vy
     built = Built(name, cell, width, devs, tracks=asg, clock=spec.clock)
@@ -365,17 +461,29 @@ def build(spec: Spec) -> Built:
         if net in spec.pins:
             built.pins.setdefault(net, []).append((x - hw, snap(lo), x + hw, snap(hi)))
     # vias and tracks
-    m2_end = R.V1_a / 2 + R.Vn_c1
-    for net, y in asg.items():
+    for net, (layer, y) in asg.items():
         slots = sorted({t.slot for t in router.routed[net]})
-        for s in slots:
-            prims.via1(cell, _x(s), y)
+        last = None
+        for s_ in slots:
+            # a neighbour column of the same net closer than V1_b (Vn_b) shares
+            # the previous via through a Metal1 bridge at the track
+            if last is not None and _x(s_) - _x(last) < R.V1_a + max(R.V1_b, R.Vn_b) - 1e-9:
+                prims.rect(cell, L.Metal1, _x(last), y - vy, _x(s_), y + vy)
+                continue
+            prims.via1(cell, _x(s_), y)
+            if layer == 3:
+                prims.via2(cell, _x(s_), y)
+            last = s_
         for a, b in zip(slots, slots[1:]):      # bridge same-net pads closer than M1_b
             if _x(b) - _x(a) - 2 * vx < R.M1_b - 1e-9:
                 prims.rect(cell, L.Metal1, _x(a), y - vy, _x(b), y + vy)
-        x0, x1 = router.span[net]
-        prims.m2_track(cell, x0, x1, y)
+        foot = router.foot[(net, layer)]
+        for x0, x1 in foot[2]:
+            prims.m2_track(cell, x0, x1, y)
+        for x0, x1 in foot[3]:
+            prims.m3_track(cell, x0, x1, y)
         if net in spec.pins:
+            x0, x1 = max(foot[2], key=lambda r: r[1] - r[0])
             m2 = (x0, snap(y - R.Mn_a / 2), x1, snap(y + R.Mn_a / 2))
             prims.pin(cell, net, *m2, layer="Metal2")
             built.m2_pins[net] = m2
@@ -389,7 +497,55 @@ def build(spec: Spec) -> Built:
         r = max(rs, key=lambda r: r[3] - r[1])
         prims.pin(cell, net, *r)
         built.pins[net] = [r]
+    # a cell wider than the tap policy carries its own taps under the rails
+    # (they take no row area), at the policy's pitch
+    n_taps = int(width // T.tap_every)
+    for k in range(n_taps):
+        x0 = round(width * (k + 1) / (n_taps + 1) / T.site) * T.site
+        prims.tap_pair(cell, snap(x0 - T.tap_w / 2), snap(x0 + T.tap_w / 2))
+    built.taps = n_taps
     prims.rails(cell, width)
     prims.wells(cell, width)
     prims.boundary(cell, width)
     return built
+
+
+# ---- composing rows from gate fragments ------------------------------------
+
+def join(*frags: tuple[str, str]) -> tuple[str, str]:
+    """Concatenate (n, p) row fragments left to right.
+
+    Each fragment is two slot strings (D G D ... D).  The shorter row of a
+    fragment is padded with empty slots.  A fragment is mirrored when that lets
+    it share its first column with the row so far.  Where the touching
+    diffusions carry the same net in both rows (or a row is empty there) the
+    fragments share that column; otherwise an empty gate slot breaks the
+    diffusion (Act_b).
+    """
+    n_out: list[str] = []
+    p_out: list[str] = []
+
+    def fits(n, p):
+        ln, lp = n_out[-1], p_out[-1]
+        return all(a == "." or b == "." or a == b for a, b in ((ln, n[0]), (lp, p[0])))
+
+    for fn, fp in frags:
+        n, p = fn.split() or ["."], fp.split() or ["."]
+        while len(n) < len(p):
+            n += [".", "."]
+        while len(p) < len(n):
+            p += [".", "."]
+        if n_out and not fits(n, p) and fits(n[::-1], p[::-1]):
+            n, p = n[::-1], p[::-1]
+        if n_out:
+            if fits(n, p):
+                ln, lp = n_out[-1], p_out[-1]
+                n_out[-1] = n[0] if ln == "." else ln
+                p_out[-1] = p[0] if lp == "." else lp
+                n, p = n[1:], p[1:]
+            else:
+                n_out.append(".")
+                p_out.append(".")
+        n_out += n
+        p_out += p
+    return " ".join(n_out), " ".join(p_out)

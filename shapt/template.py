@@ -16,6 +16,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, fields
 
+from . import pdk
 from .rules import R, need, snap, snap_up
 
 # --- numbers fixed by the kit's standard-cell frame (sg13g2_stdcell, CoreSite) ---
@@ -24,7 +25,7 @@ CELL_H = 3.78          # CoreSite height = slice height
 RAIL_W = 0.44          # Metal1 VSS/VDD rail width, centred on the cell edges
 M2_PITCHES = (0.48, 0.42)   # vertical Metal2 pitch: kit tech LEF / ORFS make_tracks
 # --- design choices of this template ---
-WN_MAX = 0.80          # widest N finger (N row height)
+WN_MAX = 0.74          # widest N finger (N row height)
 WP_MAX = 1.16          # widest P finger (P row height)
 BIT_PITCH = 4 * SITE_W  # one bit slice = 4 sites (1.92 um); a radix-4 group is 4 slices
 TAP_EVERY = None       # filled from LU_a below
@@ -51,8 +52,10 @@ class Template:
     # wells and implants (y of the edges)
     nw_bot: float
     nw_top: float
+    nw_ext: float       # NWell overhang past the cell's left and right edges
     psd_bot: float
     psd_top: float
+    psd_ext: float      # pSD overhang past the cell's left and right edges
     ptap_psd: float     # p-tap pSD band is [-ptap_psd, +ptap_psd]
     tap_h: float        # half height of tap Activ (centred on the rail)
     # columns
@@ -74,11 +77,14 @@ def _build() -> Template:
     need(RAIL_W > R.M1_e_w, "M1_e_w", "rails are meant to be wide Metal1")
     m1_lo = snap_up(RAIL_W / 2 + R.M1_e)
     m1_hi = snap(CELL_H - m1_lo)
-    # N row: lowest contact keeps its Metal1 end cap inside m1_lo
-    yn_bot = snap_up(m1_lo + R.M1_c1 - R.Cnt_c)
+    # N row: lowest contact keeps its Metal1 end cap inside m1_lo, and the NFET
+    # gates keep pSD_j from a p-tap's pSD under the VSS rail (this row's or the
+    # mirrored row's below)
+    tap_h = snap_up(R.Cnt_a / 2 + R.Cnt_c)
+    ptap_psd = snap_up(tap_h + R.pSD_c1)
+    yn_bot = snap_up(max(m1_lo + R.M1_c1 - R.Cnt_c, ptap_psd + R.pSD_j))
     # P row top: n-tap under the VDD rail, pSD stops pSD_d1 short of it, and
     # encloses the PFET gate by pSD_i.
-    tap_h = snap_up(R.Cnt_a / 2 + R.Cnt_c)
     psd_top = snap(CELL_H - tap_h - R.pSD_d1)
     yp_top = snap(psd_top - R.pSD_i)
     need(yp_top - R.Cnt_c + R.M1_c1 <= m1_hi, "M1_e", "P contacts reach the VDD rail spacing")
@@ -94,11 +100,18 @@ def _build() -> Template:
     y_pad_n = snap(yn_top + R.Cnt_e + R.Cnt_a / 2)
     y_pad_p = snap(yp_bot - R.Cnt_e - R.Cnt_a / 2)
     y_pad = snap((yn_top + yp_bot) / 2)
-    nw_bot = snap((yn_top + R.NW_d + yp_bot - R.NW_c) / 2)
+    # well and implant edges: the kit rows' own (so we abut kit cells without a
+    # notch), checked against our rows
+    kit = pdk.kit_row_bands()
+    nw_bot, psd_bot = kit["nw_bot"], kit["psd_bot"]
+    nw_ext, psd_ext = kit["nw_ext"], kit["psd_ext"]
+    need(nw_bot - yn_top >= R.NW_d, "NW_d", f"kit NWell edge {nw_bot} too close to the N row")
+    need(yp_bot - nw_bot >= R.NW_c, "NW_c", f"kit NWell edge {nw_bot} too close to the P row")
+    need(nw_ext >= R.NW_e, "NW_e", "kit NWell overhang cannot enclose a tap at the cell edge")
     nw_top = snap_up(CELL_H + tap_h + R.NW_e)
-    psd_bot = snap(yp_bot - R.pSD_i)
-    need(psd_bot - yn_top >= R.pSD_j, "pSD_j", "pSD too close to the NFET gates")
-    ptap_psd = snap_up(tap_h + R.pSD_c1)
+    need(psd_bot - yn_top >= R.pSD_j, "pSD_j", f"kit pSD edge {psd_bot} too close to the NFET gates")
+    need(yp_bot - psd_bot >= R.pSD_i, "pSD_i", f"kit pSD edge {psd_bot} too close to the PFET gates")
+    need(psd_ext >= R.pSD_c1, "pSD_c1", "kit pSD overhang cannot enclose a tap at the cell edge")
     need(yn_bot - ptap_psd >= R.pSD_d, "pSD_d", "p-tap pSD too close to the N row")
     need(2 * ptap_psd >= R.pSD_a, "pSD_a", "p-tap pSD band too narrow")
     # columns: Metal1 stub (M1_a) beside a via pad (V1_a + 2 V1_c) at M1_b,
@@ -107,6 +120,7 @@ def _build() -> Template:
     col = snap_up(max(R.Gat_a / 2 + R.Cnt_f + R.Cnt_a / 2,
                       via_pad_w / 2 + R.M1_b + R.M1_a / 2))
     x0 = snap_up(max(R.Act_b / 2 + R.Cnt_c + R.Cnt_a / 2,
+                     R.pSD_c - psd_ext + R.Cnt_c + R.Cnt_a / 2,
                      R.M1_b / 2 + via_pad_w / 2,
                      R.Mn_b / 2 + R.V1_a / 2 + R.Vn_c1))
     via_pad_h = R.V1_a + 2 * R.V1_c1
@@ -118,8 +132,8 @@ def _build() -> Template:
     return Template(
         H=CELL_H, site=SITE_W, rail_w=RAIL_W, bit_pitch=BIT_PITCH,
         m1_lo=m1_lo, m1_hi=m1_hi, yn_bot=yn_bot, yn_top=yn_top, yp_bot=yp_bot, yp_top=yp_top,
-        y_pad_n=y_pad_n, y_pad_p=y_pad_p, y_pad=y_pad, nw_bot=nw_bot, nw_top=nw_top,
-        psd_bot=psd_bot, psd_top=psd_top, ptap_psd=ptap_psd, tap_h=tap_h, col=col, x0=x0,
+        y_pad_n=y_pad_n, y_pad_p=y_pad_p, y_pad=y_pad, nw_bot=nw_bot, nw_top=nw_top, nw_ext=nw_ext,
+        psd_bot=psd_bot, psd_top=psd_top, psd_ext=psd_ext, ptap_psd=ptap_psd, tap_h=tap_h, col=col, x0=x0,
         trk_step=snap(trk_pitch / 2), trk_pitch=trk_pitch, trk_lo=trk_lo, trk_hi=trk_hi,
         pin_m2=snap_up(max(M2_PITCHES) + R.Mn_a), y_clk=trk_hi, tap_every=R.LU_a, tap_w=tap_w)
 

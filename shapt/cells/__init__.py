@@ -7,7 +7,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from ..pdk import PdkError
-from . import tap, inv, clkbuf, dom_or2, dom_and2
+from . import tap, inv, clkbuf, dom_or2, dom_and2, lev1_dom
 
 HERE = Path(__file__).parent
 
@@ -19,6 +19,7 @@ CELLS = {
     "CLKBUF": clkbuf.build,
     "DOM_OR2": dom_or2.build,
     "DOM_AND2": dom_and2.build,
+    "LEV1_DOM": lev1_dom.build,
 }
 
 

@@ -1,0 +1,254 @@
+"""ngspice test-bench pieces shared by the simulation checks.
+
+- ``load_cdl(path)``: a hand CDL -> ngspice text.  The kit's MOS models are
+  subcircuits (PSP through OSDI), so every ``M`` device line becomes an ``X``
+  instance with the same nodes, model name and parameters, exactly as the
+  kit's sg13g2_stdcell.spice writes them
+  (``XN0 net1 A1 net2 VSS sg13_lv_nmos w=640.00n l=130.00n ng=1 ...``):
+  ``MN0 Y A VSS VSS sg13_lv_nmos w=0.74u ...`` -> ``XMN0 Y A VSS VSS sg13_lv_nmos w=0.74u ...``.
+  CDL ``/`` separators in X lines are dropped; sub-cells a netlist calls but
+  does not define are read from ``<same folder>/<NAME>.cdl``.
+- ``Corner``/``CORNERS``: model section, supply and temperature.
+- ``run_ngspice(deck, workdir)``: writes the deck beside a copy of the kit's
+  .spiceinit, runs ``ngspice -b`` with PDK=ihp-sg13g2, returns the log.
+- ``read_wrdata(path)``: columns written by ``wrdata`` with wr_singlescale/wr_vecnames.
+- ``pwl(points)``, ``sample(t, v, at)``: waveform helpers.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from bisect import bisect_left
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CELLS_DIR = ROOT / "shapt" / "cells"
+OUT_DIR = ROOT / "out" / "sim"
+
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+
+
+class SimError(RuntimeError):
+    """Missing netlist/kit/tool or a failed simulation: one-line message naming it."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    lib: str          # section of cornerMOSlv.lib
+    vdd: float        # V
+    temp: float       # C
+
+
+CORNERS = {
+    "tt": Corner("tt", "mos_tt", 1.20, 27.0),
+    "ss": Corner("ss", "mos_ss", 1.08, 125.0),
+    "ff": Corner("ff", "mos_ff", 1.32, -40.0),
+    "sf": Corner("sf", "mos_sf", 1.20, 27.0),
+    "fs": Corner("fs", "mos_fs", 1.20, 27.0),
+}
+
+
+def corner(name: str) -> Corner:
+    key = name.lower().removeprefix("mos_")
+    if key not in CORNERS:
+        raise SimError(f"unknown corner: {name} (known: {', '.join(CORNERS)})")
+    return CORNERS[key]
+
+
+def kit_dir() -> Path:
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise SimError(f"PDK not found: {kit} (set PDK_ROOT)")
+    return kit
+
+
+# ------------------------------------------------------------------ netlists
+@dataclass
+class Subckt:
+    name: str
+    pins: list[str]
+    lines: list[str]          # body, already converted for ngspice
+    calls: set[str]           # sub-cells called by X lines
+
+
+def _logical_lines(text: str) -> list[str]:
+    """Join '+' continuations, drop comments and blank lines."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        # CDL/HSPICE inline comments: ' $ ...' and ' ; ...'
+        line = re.split(r"\s[$;]", " " + line, maxsplit=1)[0].strip()
+        if not line:
+            continue
+        if line.startswith("+"):
+            if not out:
+                raise SimError("continuation line before any statement")
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def parse_cdl(path: Path) -> dict[str, Subckt]:
+    """Every .SUBCKT of ``path``, device lines converted for ngspice."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimError(f"netlist not found: {path}")
+    subs: dict[str, Subckt] = {}
+    cur: Subckt | None = None
+    for line in _logical_lines(path.read_text()):
+        tok = line.split()
+        head = tok[0].upper()
+        if head == ".SUBCKT":
+            if cur is not None:
+                raise SimError(f"{path}: nested .SUBCKT {tok[1]}")
+            pins = [t for t in tok[2:] if "=" not in t]
+            cur = Subckt(tok[1], pins, [], set())
+        elif head == ".ENDS":
+            if cur is None:
+                raise SimError(f"{path}: .ENDS without .SUBCKT")
+            subs[cur.name.upper()] = cur
+            cur = None
+        elif head.startswith("."):
+            if head in (".GLOBAL", ".PARAM", ".OPTION", ".OPTIONS", ".END"):
+                continue
+            raise SimError(f"{path}: unsupported statement {tok[0]}")
+        else:
+            if cur is None:
+                raise SimError(f"{path}: element outside .SUBCKT: {tok[0]}")
+            kind = head[0]
+            if kind == "M":
+                if len(tok) < 6:
+                    raise SimError(f"{path}: short device line {tok[0]}")
+                if tok[5] not in KIT_DEVICES:
+                    raise SimError(f"{path}: {tok[0]}: unknown device model {tok[5]}")
+                cur.lines.append("X" + line)
+            elif kind == "X":
+                tok = [t for t in tok if t != "/"]
+                nodes = [t for t in tok[1:] if "=" not in t]
+                cur.calls.add(nodes[-1].upper())
+                cur.lines.append(" ".join(tok))
+            elif kind in "RC":
+                cur.lines.append(line)
+            else:
+                raise SimError(f"{path}: unsupported element {tok[0]}")
+    if cur is not None:
+        raise SimError(f"{path}: .SUBCKT {cur.name} has no .ENDS")
+    return subs
+
+
+def load_cdl(path: Path, top: str) -> tuple[str, list[str]]:
+    """ngspice text for ``top`` and every sub-cell it calls; top's pin order."""
+    path = Path(path)
+    subs = parse_cdl(path)
+    if top.upper() not in subs:
+        raise SimError(f"{path}: no .SUBCKT {top}")
+    todo = [top.upper()]
+    order: list[str] = []
+    while todo:
+        name = todo.pop()
+        if name in order:
+            continue
+        if name not in subs:
+            if name.lower() in KIT_DEVICES:
+                continue
+            other = path.parent / f"{name}.cdl"
+            if not other.is_file():
+                raise SimError(f"{path}: sub-cell {name} not defined and {other} not found")
+            subs.update({k: v for k, v in parse_cdl(other).items() if k not in subs})
+            if name not in subs:
+                raise SimError(f"{other}: no .SUBCKT {name}")
+        order.append(name)
+        todo.extend(sorted(subs[name].calls))
+    text = []
+    for name in reversed(order):
+        s = subs[name]
+        text.append(f".subckt {s.name} {' '.join(s.pins)}")
+        text.extend(s.lines)
+        text.append(".ends")
+    return "\n".join(text) + "\n", list(subs[top.upper()].pins)
+
+
+# ------------------------------------------------------------------ waveforms
+def pwl(points: list[tuple[float, float]], per_line: int = 6) -> str:
+    """PWL(...) with continuation lines; points sorted by time, duplicates dropped."""
+    pts: list[tuple[float, float]] = []
+    for t, v in points:
+        if pts and t <= pts[-1][0]:
+            if abs(t - pts[-1][0]) < 1e-18 and v == pts[-1][1]:
+                continue
+            raise SimError(f"PWL times not increasing at {t:g}")
+        pts.append((t, v))
+    items = [f"{t:.6g} {v:.6g}" for t, v in pts]
+    rows = [" ".join(items[i:i + per_line]) for i in range(0, len(items), per_line)]
+    return "PWL(" + "\n+ ".join(rows) + ")"
+
+
+def read_wrdata(path: Path) -> tuple[list[str], list[list[float]]]:
+    """(names, columns) of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimError(f"ngspice wrote no data: {path}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise SimError(f"empty data file: {path}")
+    names = lines[0].split()
+    cols: list[list[float]] = [[] for _ in names]
+    for ln in lines[1:]:
+        f = ln.split()
+        if len(f) != len(names):
+            continue
+        for c, x in zip(cols, f):
+            c.append(float(x))
+    if not cols or len(cols[0]) < 2:
+        raise SimError(f"no samples in {path}")
+    return names, cols
+
+
+def sample(t: list[float], v: list[float], at: float) -> float:
+    """Linear interpolation of v(t) at time ``at``."""
+    i = bisect_left(t, at)
+    if i <= 0:
+        return v[0]
+    if i >= len(t):
+        return v[-1]
+    t0, t1 = t[i - 1], t[i]
+    if t1 == t0:
+        return v[i]
+    return v[i - 1] + (v[i] - v[i - 1]) * (at - t0) / (t1 - t0)
+
+
+# ------------------------------------------------------------------ running
+def run_ngspice(deck: str, workdir: Path, name: str = "deck.sp", timeout: float = 300) -> str:
+    """Write ``deck`` to workdir/name beside the kit's .spiceinit; run ngspice -b."""
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise SimError("ngspice not found on PATH")
+    kit = kit_dir()
+    init = kit / "libs.tech/ngspice/.spiceinit"
+    if not init.is_file():
+        raise SimError(f"kit .spiceinit not found: {init}")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(init, workdir / ".spiceinit")
+    (workdir / name).write_text(deck)
+    env = dict(os.environ, PDK_ROOT=str(kit.parent), PDK="ihp-sg13g2")
+    log = workdir / (Path(name).stem + ".log")
+    try:
+        p = subprocess.run([exe, "-b", name], cwd=workdir, env=env, capture_output=True,
+                           text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimError(f"ngspice timed out after {timeout:g} s: {workdir / name}") from None
+    log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    bad = [ln for ln in (p.stdout + p.stderr).splitlines()
+           if re.search(r"\b(error|fatal)\b", ln, re.I) and "no error" not in ln.lower()]
+    if p.returncode != 0 or bad:
+        first = bad[0].strip() if bad else f"exit code {p.returncode}"
+        raise SimError(f"ngspice failed on {workdir / name}: {first} (log {log})")
+    return p.stdout

@@ -1,0 +1,230 @@
+"""Pre-layout function check of a hand CDL against shapt.model, with ngspice.
+
+    python3 -m shapt.sim.func CELL [--corner tt] [--cdl PATH] [--period 2n]
+
+Every input combination in one transient (binary count, input pin i = bit i of
+the vector index, pins in CELL_MODEL order).
+
+Clocked cells, one cycle of ``period`` per vector:
+  precharge: clk low, ALL inputs low (first half);
+  evaluate:  clk rises at period/2, the inputs rise to the vector value
+             ``t_in`` after clk starts rising (monotonic rising inputs), then
+             clk and the inputs fall together at the end of the cycle.
+  Samples: every output at 90 % of evaluate (must equal the model) and at
+  90 % of precharge (must be low).
+Static cells: each vector applied for one period, sampled at 90 % of it.
+Outputs are thresholded at VDD/2; each output carries ``c_load`` (0.8 fF).
+Deck, data and log: out/sim/func/CELL/<corner>[-<tag>]/.
+
+Exit code 0 when every sample agrees, 1 on a mismatch (one-line summary naming
+the first mismatching vector), 2 on a missing cell/netlist or a failed run.
+"""
+from __future__ import annotations
+
+import argparse
+import hashlib
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from shapt import model
+from shapt.sim import bench
+from shapt.sim.bench import SimError
+
+
+@dataclass
+class Mismatch:
+    vector: dict            # input pin -> 0/1 (data inputs)
+    phase: str              # "evaluate", "precharge" or "static"
+    output: str
+    expected: int
+    got: int
+    volts: float
+    time: float
+
+    def __str__(self) -> str:
+        vec = " ".join(f"{k}={v}" for k, v in self.vector.items())
+        return (f"[{vec}] {self.phase}: {self.output}={self.got} expected {self.expected}"
+                f" ({self.volts:.3f} V at {self.time * 1e9:.3f} ns)")
+
+
+@dataclass
+class Result:
+    ok: bool
+    n_vectors: int
+    mismatches: list = field(default_factory=list)
+    seconds: float = 0.0
+    cell: str = ""
+    corner: str = ""
+    min_margin: float = 0.0     # smallest |V - VDD/2| over all samples, V
+    workdir: Path | None = None
+
+    def summary(self) -> str:
+        head = f"{self.cell} {self.corner}:"
+        if self.ok:
+            return (f"{head} PASS {self.n_vectors} vectors, min margin {self.min_margin:.3f} V,"
+                    f" {self.seconds:.1f} s")
+        return (f"{head} FAIL {len(self.mismatches)} mismatching samples over {self.n_vectors}"
+                f" vectors; first {self.mismatches[0]}")
+
+
+def default_cdl(cell: str) -> Path:
+    return bench.CELLS_DIR / f"{cell}.cdl"
+
+
+def _node(pin: str) -> str:
+    return "n_" + pin.lower()
+
+
+def build_deck(cell: str, cdl: Path, corner: bench.Corner, period: float, t_edge: float,
+               t_in: float, c_load: float) -> tuple[str, list[dict], list[tuple]]:
+    """(deck text, vectors, samples) where samples = (vector index, phase, time)."""
+    if cell not in model.CELL_MODEL:
+        raise SimError(f"unknown cell: {cell} (not in shapt.model.CELL_MODEL)")
+    _fn, ins, outs = model.CELL_MODEL[cell]
+    sub, pins = bench.load_cdl(cdl, cell)
+    want = set(ins) | set(outs) | set(model.SUPPLIES)
+    if {p.upper() for p in pins} != {p.upper() for p in want} or len(pins) != len(want):
+        raise SimError(f"{cdl}: .SUBCKT {cell} pins {' '.join(pins)} differ from the model's"
+                       f" {' '.join(ins + outs + model.SUPPLIES)}")
+    clocked = model.is_clocked(cell)
+    data = model.data_inputs(cell)
+    n = 1 << len(data)
+    vectors = [{p: (k >> i) & 1 for i, p in enumerate(data)} for k in range(n)]
+    vdd = corner.vdd
+    tstop = n * period
+    if clocked and t_in + t_edge >= period / 2 * 0.5:
+        raise SimError(f"input delay {t_in:g} s too long for period {period:g} s")
+
+    src: dict[str, list[tuple[float, float]]] = {p: [(0.0, 0.0)] for p in ins}
+    samples: list[tuple] = []
+    for k, vec in enumerate(vectors):
+        t0 = k * period
+        if clocked:
+            te = t0 + period / 2                      # clk starts rising
+            src[model.CLOCK] += [(te, 0.0), (te + t_edge, vdd),
+                                 (t0 + period, vdd), (t0 + period + t_edge, 0.0)]
+            for p in data:
+                if vec[p]:
+                    src[p] += [(te + t_in, 0.0), (te + t_in + t_edge, vdd),
+                               (t0 + period, vdd), (t0 + period + t_edge, 0.0)]
+            samples.append((k, "precharge", t0 + 0.9 * period / 2))
+            samples.append((k, "evaluate", te + 0.9 * period / 2))
+        else:
+            for p in data:
+                prev = vectors[k - 1][p] if k else 0
+                if vec[p] != prev:
+                    src[p] += [(t0, prev * vdd), (t0 + t_edge, vec[p] * vdd)]
+            samples.append((k, "static", t0 + 0.9 * period))
+
+    L = [f"* SHAPT pre-layout function check: {cell}, corner {corner.name}, from {cdl}",
+         f".lib cornerMOSlv.lib {corner.lib}",
+         f".temp {corner.temp:g}",
+         ".option reltol=1e-3",
+         sub.rstrip(),
+         f"Vdd vdd_node 0 DC {vdd:g}",
+         "Vss vss_node 0 DC 0"]
+    for p in ins:
+        L.append(f"V_{p.lower()} {_node(p)} 0 {bench.pwl(src[p] + [(tstop + period, src[p][-1][1])])}")
+    nodes = []
+    for p in pins:
+        if p.upper() == "VDD":
+            nodes.append("vdd_node")
+        elif p.upper() == "VSS":
+            nodes.append("vss_node")
+        else:
+            nodes.append(_node(next(q for q in ins + outs if q.upper() == p.upper())))
+    L.append(f"Xdut {' '.join(nodes)} {cell}")
+    for o in outs:
+        L.append(f"Cl_{o.lower()} {_node(o)} 0 {c_load:g}")
+    vecs = " ".join(f"v({_node(o)})" for o in outs)
+    L += [".control",
+          "set wr_singlescale",
+          "set wr_vecnames",
+          "option numdgt=7",
+          f"tran {t_edge / 5:g} {tstop:g} 0 {period / 10:g}",
+          f"wrdata func.dat {vecs}",
+          "quit",
+          ".endc",
+          ".end", ""]
+    return "\n".join(L), vectors, samples
+
+
+def check(cell: str, corner: str = "tt", cdl: str | Path | None = None, *,
+          period: float = 2e-9, t_edge: float = 50e-12, t_in: float = 100e-12,
+          c_load: float = 0.8e-15, workdir: str | Path | None = None) -> Result:
+    """Simulate ``cell`` on every input combination; compare with shapt.model."""
+    start = time.monotonic()
+    cor = bench.corner(corner)
+    if cell not in model.CELL_MODEL:
+        raise SimError(f"unknown cell: {cell} (not in shapt.model.CELL_MODEL)")
+    cdl = Path(cdl) if cdl is not None else default_cdl(cell)
+    if not cdl.is_file():
+        raise SimError(f"netlist not found for {cell}: {cdl}")
+    if workdir is None:
+        sub = cor.name
+        if cdl.resolve() != default_cdl(cell).resolve():
+            sub += "-" + hashlib.sha1(str(cdl.resolve()).encode()).hexdigest()[:8]
+        workdir = bench.OUT_DIR / "func" / cell / sub
+    workdir = Path(workdir)
+    deck, vectors, samples = build_deck(cell, cdl, cor, period, t_edge, t_in, c_load)
+    dat = workdir / "func.dat"
+    if dat.exists():
+        dat.unlink()
+    bench.run_ngspice(deck, workdir, "func.sp")
+    names, cols = bench.read_wrdata(dat)
+    t = cols[0]
+    if t[-1] < samples[-1][2]:
+        raise SimError(f"transient stopped early at {t[-1]:g} s: {workdir}")
+    _fn, _ins, outs = model.CELL_MODEL[cell]
+    # column order = vectors in the wrdata call
+    col = {o: cols[1 + i] for i, o in enumerate(outs)}
+    if len(names) != 1 + len(outs):
+        raise SimError(f"{dat}: expected {1 + len(outs)} columns, got {len(names)}")
+    half = cor.vdd / 2
+    mism: list[Mismatch] = []
+    margin = cor.vdd
+    for k, phase, ts in samples:
+        exp = model.evaluate(cell, vectors[k]) if phase != "precharge" else {o: 0 for o in outs}
+        for o in outs:
+            v = bench.sample(t, col[o], ts)
+            got = int(v > half)
+            margin = min(margin, abs(v - half))
+            if got != exp[o]:
+                mism.append(Mismatch(dict(vectors[k]), phase, o, exp[o], got, v, ts))
+    return Result(ok=not mism, n_vectors=len(vectors), mismatches=mism,
+                  seconds=time.monotonic() - start, cell=cell, corner=cor.name,
+                  min_margin=margin, workdir=workdir)
+
+
+def _time(s: str) -> float:
+    units = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    s = s.strip().lower().removesuffix("s")
+    if s and s[-1] in units:
+        return float(s[:-1]) * units[s[-1]]
+    return float(s)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m shapt.sim.func", description=__doc__.splitlines()[0])
+    ap.add_argument("cell")
+    ap.add_argument("--corner", default="tt", help="tt (1.2 V, 27 C), ss (1.08 V, 125 C), ff, sf, fs")
+    ap.add_argument("--cdl", default=None, help="netlist (default shapt/cells/CELL.cdl)")
+    ap.add_argument("--period", default="2n", help="cycle per vector (default 2n)")
+    ap.add_argument("-v", "--verbose", action="store_true", help="list every mismatch")
+    a = ap.parse_args(argv)
+    try:
+        r = check(a.cell, a.corner, a.cdl, period=_time(a.period))
+    except (SimError, ValueError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    print(r.summary())
+    if a.verbose:
+        for m in r.mismatches:
+            print(f"  {m}")
+    return 0 if r.ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,186 @@
+"""Pre-layout function check (ngspice, kit PSP models) of every hand CDL,
+and damaged copies that the check must reject.
+
+Every cell of shapt.model.CELL_MODEL is a test case: it runs when
+shapt/cells/CELL.cdl exists, otherwise it is skipped with a reason naming the
+missing file (pytest -rs lists them; SHAPT_REQUIRE_ALL_CELLS=1 turns a missing
+CDL into a failure).  A CDL in shapt/cells/ that is neither in CELL_MODEL nor a
+device-free cell (TAP) fails test_every_cdl_is_checked.
+"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from shapt.model import CELL_MODEL
+from shapt.sim import bench, func
+from shapt.sim.bench import SimError
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "shapt" / "cells"
+DAMAGED = ROOT / "out" / "sim" / "func_damaged"
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+
+
+def _has_devices(cdl: Path) -> bool:
+    return any(re.match(r"\s*[MmXx]\S*\s", ln) for ln in cdl.read_text().splitlines())
+
+
+def test_every_cdl_is_checked():
+    present = sorted(p.stem for p in CELLS.glob("*.cdl"))
+    unknown = [c for c in present if c not in CELL_MODEL and _has_devices(CELLS / f"{c}.cdl")]
+    assert not unknown, f"CDL with devices but no model in CELL_MODEL: {unknown}"
+
+
+@pytest.mark.parametrize("cell", sorted(CELL_MODEL))
+def test_prelayout_function(cell):
+    cdl = CELLS / f"{cell}.cdl"
+    if not cdl.is_file():
+        if os.environ.get("SHAPT_REQUIRE_ALL_CELLS"):
+            pytest.fail(f"{cell}: hand CDL missing: {cdl}")
+        pytest.skip(f"{cell}: hand CDL not written yet: {cdl}")
+    r = func.check(cell, "tt")
+    assert r.n_vectors == 1 << (len(CELL_MODEL[cell][1]) - (1 if "clk" in CELL_MODEL[cell][1] else 0))
+    assert r.ok, r.summary()
+
+
+# ------------------------------------------------------------------ damaged copies
+def _damage(cell: str, tag: str, edit) -> Path:
+    src = (CELLS / f"{cell}.cdl").read_text()
+    out = edit(src)
+    assert out != src, f"damage {tag} did not change {cell}.cdl"
+    d = DAMAGED / tag
+    d.mkdir(parents=True, exist_ok=True)
+    p = d / f"{cell}.cdl"
+    p.write_text(out)
+    return p
+
+
+def _need(cell):
+    if not (CELLS / f"{cell}.cdl").is_file():
+        pytest.skip(f"{cell}: hand CDL not written yet")
+
+
+def _swap_nets(src: str, x: str, y: str) -> str:
+    """Swap nets x and y on every device/instance line (the .SUBCKT header is kept,
+    so the pins still connect by name and the cell's wiring is what changed)."""
+    out = []
+    for ln in src.splitlines(keepends=True):
+        if re.match(r"\s*[MmXx]", ln):
+            toks = ln.split()
+            toks = [y if t == x else x if t == y else t for t in toks]
+            ln = " ".join(toks) + "\n"
+        out.append(ln)
+    return "".join(out)
+
+
+def test_damaged_or2_gate_tied_to_a():
+    _need("DOM_OR2")
+    p = _damage("DOM_OR2", "or2_mnb_gate_a",
+                lambda s: re.sub(r"^(MNB\s+\S+\s+)B(\s)", r"\1A\2", s, count=1, flags=re.M))
+    r = func.check("DOM_OR2", "tt", p)
+    assert not r.ok
+    assert any(m.vector == {"A": 0, "B": 1} and m.output == "Z" for m in r.mismatches), r.summary()
+
+
+def test_damaged_inverter_output_renamed():
+    _need("INV_X1")
+    p = _damage("INV_X1", "inv_output_renamed",
+                lambda s: re.sub(r"^(M\w+\s+)Y(\s)", r"\1Yint\2", s, flags=re.M))
+    r = func.check("INV_X1", "tt", p)
+    assert not r.ok, r.summary()
+
+
+def test_damaged_and2_becomes_buffer():
+    """DOM_AND2 with input B's transistor gate tied to clk: Z = A, wrong for A=1 B=0."""
+    _need("DOM_AND2")
+    p = _damage("DOM_AND2", "and2_b_gate_clk",
+                lambda s: re.sub(r"^(MNB\s+\S+\s+)B(\s)", r"\1clk\2", s, count=1, flags=re.M))
+    r = func.check("DOM_AND2", "tt", p)
+    assert not r.ok
+    assert r.mismatches[0].vector == {"A": 1, "B": 0}, r.summary()
+
+
+def test_damaged_precharge_stuck():
+    """DOM_OR2 whose precharge device never turns on: Z sticks high after the
+    first discharge; the precharge sample must catch it."""
+    _need("DOM_OR2")
+    p = _damage("DOM_OR2", "or2_no_precharge",
+                lambda s: re.sub(r"^(MP0\s+\S+\s+)clk(\s)", r"\1VDD\2", s, count=1, flags=re.M))
+    r = func.check("DOM_OR2", "tt", p)
+    assert not r.ok
+    assert any(m.phase == "precharge" for m in r.mismatches), r.summary()
+
+
+# asymmetric input pairs: swapping their wiring changes the function
+LEV_SWAPS = {"LEV1_DOM": ("a0", "a3"), "LEV1_CD": ("a0", "a3"), "LEV2_DOM": ("G0", "G3"),
+             "LEV3_DOM": ("G0", "G3"), "LEV3_CD": ("G0", "G3")}
+
+
+@pytest.mark.parametrize("cell", sorted(LEV_SWAPS))
+def test_damaged_lev_inputs_swapped(cell):
+    _need(cell)
+    x, y = LEV_SWAPS[cell]
+    p = _damage(cell, f"{cell.lower()}_swap_{x}_{y}", lambda s: _swap_nets(s, x, y))
+    r = func.check(cell, "tt", p)
+    assert not r.ok, f"{cell} with {x}/{y} swapped passed the function check"
+
+
+# ------------------------------------------------------------------ errors and CLI
+def test_missing_netlist_and_cell():
+    with pytest.raises(SimError, match="LEV1_DOM.*nowhere.cdl|nowhere.cdl"):
+        func.check("LEV1_DOM", "tt", DAMAGED / "nowhere.cdl")
+    with pytest.raises(SimError, match="NOT_A_CELL"):
+        func.check("NOT_A_CELL")
+
+
+def test_pin_list_mismatch(tmp_path):
+    _need("INV_X1")
+    p = tmp_path / "INV_X1.cdl"
+    p.write_text((CELLS / "INV_X1.cdl").read_text().replace(" A Y ", " A Q ", 1))
+    with pytest.raises(SimError, match="pins"):
+        func.check("INV_X1", "tt", p)
+
+
+def _cli(*args):
+    return subprocess.run([sys.executable, "-m", "shapt.sim.func", *args], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)
+
+
+def test_cli_exit_codes():
+    _need("DOM_OR2")
+    ok = _cli("DOM_OR2")
+    assert ok.returncode == 0 and "PASS" in ok.stdout, ok.stdout + ok.stderr
+    bad = _damage("DOM_OR2", "or2_mnb_gate_a_cli",
+                  lambda s: re.sub(r"^(MNB\s+\S+\s+)B(\s)", r"\1A\2", s, count=1, flags=re.M))
+    r = _cli("DOM_OR2", "--cdl", str(bad))
+    assert r.returncode == 1
+    assert len(r.stdout.strip().splitlines()) == 1 and "A=0 B=1" in r.stdout, r.stdout
+    r = _cli("NOT_A_CELL")
+    assert r.returncode == 2 and "NOT_A_CELL" in r.stderr and len(r.stderr.strip().splitlines()) == 1
+    r = _cli("DOM_OR2", "--cdl", "out/none/DOM_OR2.cdl")
+    assert r.returncode == 2 and "out/none/DOM_OR2.cdl" in r.stderr
+
+
+def test_ss_corner_dom_or2():
+    _need("DOM_OR2")
+    r = func.check("DOM_OR2", "ss")
+    assert r.ok, r.summary()
+    assert r.corner == "ss"
+
+
+def test_subcell_calls_resolved(tmp_path):
+    """A netlist calling another cell by X (CDL '/' form) is simulated with it."""
+    _need("INV_X1")
+    shutil.copy(CELLS / "INV_X1.cdl", tmp_path / "INV_X1.cdl")
+    (tmp_path / "CLKBUF.cdl").write_text(
+        ".SUBCKT CLKBUF A CK VDD VSS\nX1 A n1 VDD VSS / INV_X1\nX2 n1 CK VDD VSS / INV_X1\n.ENDS\n")
+    assert func.check("CLKBUF", "tt", tmp_path / "CLKBUF.cdl").ok
+    (tmp_path / "CLKBUF.cdl").write_text(
+        ".SUBCKT CLKBUF A CK VDD VSS\nX1 A CK VDD VSS / INV_X1\n.ENDS\n")
+    assert not func.check("CLKBUF", "tt", tmp_path / "CLKBUF.cdl").ok
