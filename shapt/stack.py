@@ -85,7 +85,7 @@ class Built:
 _G = re.compile(r"^\[([A-Za-z_][\w]*)(?::(.*))?\]$")
 
 
-def column_xs(rows: dict) -> list[float]:
+def column_xs(rows: dict, dev_at: dict) -> list[float]:
     """x of every slot.  Columns sit `col` apart, closer where nothing needs it:
     across a diffusion break with no gate in either row (Act_b between the two
     contact columns) and around a shared uncontacted diffusion (Gat_b between
@@ -95,6 +95,18 @@ def column_xs(rows: dict) -> list[float]:
     tok = lambda toks, i: toks[i] if i < len(toks) else "."
     brk = snap_up(R.Act_b / 2 + R.Cnt_a / 2 + R.Cnt_c)
     shared = snap_up(max(R.Gat_b + R.Cnt_a + 2 * R.Cnt_d, R.V1_a + 2 * R.V1_c + R.M1_b) / 2)
+
+    def shared_half(j):
+        """Half pitch around shared diffusion slot j: a width step sits at the
+        slot, so the wider gate needs Act_c of Activ past its edge."""
+        half = shared
+        for row in ("n", "p"):
+            a, b = dev_at.get((row, j - 1)), dev_at.get((row, j + 1))
+            if a and b and abs(a.w - b.w) > 1e-9:
+                wide = a if a.w > b.w else b
+                half = max(half, snap_up(wide.l / 2 + R.Act_c))
+        return half
+
     empty_gate = lambda j: tok(ntok, j) == "." and tok(ptok, j) == "."
     shared_d = lambda j: (tok(ntok, j) in ("~", ".") and tok(ptok, j) in ("~", ".")
                           and "~" in (tok(ntok, j), tok(ptok, j)))
@@ -104,7 +116,7 @@ def column_xs(rows: dict) -> list[float]:
         if empty_gate(g_slot):
             d = brk          # D | no gate in either row | D
         elif shared_d(d_slot):
-            d = shared       # gate | shared diffusion, no contact | gate
+            d = shared_half(d_slot)   # gate | shared diffusion, no contact | gate
         else:
             d = T.col
         xs.append(snap(xs[-1] + d))
@@ -313,7 +325,8 @@ def build(spec: Spec) -> Built:
         rows[row] = (toks, diff)
         devs += d
     nslots = max(len(rows["n"][0]), len(rows["p"][0]))
-    xs = column_xs(rows)
+    dev_at = {(d.row, d.slot): d for d in devs}
+    xs = column_xs(rows, dev_at)
 
     def _x(slot):
         return xs[slot]
@@ -322,7 +335,6 @@ def build(spec: Spec) -> Built:
     width = max(spec.min_sites, -(-round(width / T.site, 6) // 1)) * T.site
     width = snap(width)
     cell = gdstk.Cell(name)
-    dev_at = {(d.row, d.slot): d for d in devs}
 
     # ---- diffusion -------------------------------------------------------
     def yspan(row, w):

@@ -77,10 +77,10 @@ MPGP xGP clk VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1
 MKGP xGP GP VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 MIPGP GP xGP VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1
 MINGP GP xGP VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-MGP3 xGP p3 m1 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-MGP2 m1 p2 m2 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1
-MGP1 m2 p1 m3 VSS sg13_lv_nmos w=0.68u l=0.13u ng=1 m=1
-MGP0 m3 p0 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MGP3 xGP p3 xGP_1 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+MGP2 xGP_1 p2 xGP_2 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1
+MGP1 xGP_2 p1 xGP_3 VSS sg13_lv_nmos w=0.68u l=0.13u ng=1 m=1
+MGP0 xGP_3 p0 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 * ---- GG = g3 + p3 (g2 + p2 (g1 + p1 g0)) (footless Manchester chain)
 MPGG xGG clk VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1
 MKGG xGG GG VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1

@@ -7,7 +7,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from ..pdk import PdkError
-from . import tap, inv, clkbuf, dom_or2, dom_and2, lev1_dom
+from . import tap, inv, clkbuf, dom_or2, dom_and2, lev1_dom, lev1_cd, lev2_dom, lev3_dom, lev3_cd
 
 HERE = Path(__file__).parent
 
@@ -20,6 +20,10 @@ CELLS = {
     "DOM_OR2": dom_or2.build,
     "DOM_AND2": dom_and2.build,
     "LEV1_DOM": lev1_dom.build,
+    "LEV1_CD": lev1_cd.build,
+    "LEV2_DOM": lev2_dom.build,
+    "LEV3_DOM": lev3_dom.build,
+    "LEV3_CD": lev3_cd.build,
 }
 
 

@@ -34,9 +34,9 @@ def domino(x: str, z: str, pdn: str, clk: str = "clk", foot: float | None = None
         # the top gate of another split column, e.g. a keeper gate)
         f = f"F_{x}"
         toks = [f if t == "F" else t for t in toks]
-        if toks[0] != f:
-            raise ValueError(f"footed pull-down of {x} must start at its foot node")
-        n = f"{z} {g(x, wn_inv)} VSS {g(clk, foot)} " + " ".join(toks)
+        n = f"{z} {g(x, wn_inv)} VSS {g(clk, foot)} {f} "
+        # a pull-down that cannot start at the foot node continues after a break
+        n += " ".join(toks[1:]) if toks[0] == f else ". " + " ".join(toks)
         p = f"{z} {g(x, wp_inv)} VDD {g(clk, W_PRE)} {x} {g(kg, W_KEEP)} VDD"
         return n, p
     # footless: precharge and keeper over empty N slots, so the pull-down inputs
@@ -69,3 +69,36 @@ def aoi21(a: str, b: str, c: str, y: str, wn: float = W_SN, wp: float = W_SP):
     """y = not(a | b & c)."""
     return (f"{y} {g(a, wn)} VSS {g(b, wn)} ~ {g(c, wn)} {y}",
             f"VDD {g(a, wp)} m_{y} {g(b, wp)} {y} {g(c, wp)} m_{y}")
+
+
+def pg_group(P: list[str], G: list[str], stack: str, chain: dict[int, str]):
+    """Bit-sliced pull-downs of a radix-4 group, footless (inputs are domino outputs).
+
+    stack: dynamic node of P3 P2 P1 P0 (series, P3 at the node);
+    chain: chain node names {0: below P1 (G0's node), 1, 2, 3: top node}: the
+    Manchester chain  chain[3] = G3 + P3 (G2 + P2 (G1 + P1 G0)).
+    Returns one list of row fragments per bit 0..2; bit 3's devices go into the
+    heads (see heads_with_bit3).  Widths taper 1.5 per level down the stack/chain.
+    """
+    snode = {0: "VSS", 1: f"{stack}_3", 2: f"{stack}_2", 3: f"{stack}_1", 4: stack}
+    out = []
+    for i in range(3):
+        t = TAPER[3 - i]
+        if i == 0:      # stack device P0 and chain device G0 share VSS
+            out.append([(f"{snode[1]} {g(P[0], t)} VSS {g(G[0], t)} {chain[0]}", "")])
+        else:
+            out.append([(f"{snode[i + 1]} {g(P[i], t)} {snode[i]}", ""),
+                        (f"{chain[i - 1]} {g(P[i], t)} {chain[i]} {g(G[i], t)} VSS", "")])
+    return out
+
+
+def heads_with_bit3(P3: str, G3: str, stack: str, stack_out: str, chain: dict[int, str],
+                    chain_out: str):
+    """Heads (precharge, keeper, inverter) of the stack node and the chain's top
+    node, with the bit-3 devices in the N slots under the precharge."""
+    t = TAPER[0]
+    s_p = domino(stack, stack_out, "")[1]     # VDD [clk] x [z] VDD [x] z
+    c_p = domino(chain[3], chain_out, "")[1]
+    s_n = f"{stack}_1 {g(P3, t)} {stack} . VSS {g(stack, W_INV_N)} {stack_out}"
+    c_n = f"{chain[2]} {g(P3, t)} {chain[3]} {g(G3, t)} VSS {g(chain[3], W_INV_N)} {chain_out}"
+    return [(s_n, s_p), (c_n, c_p)]
