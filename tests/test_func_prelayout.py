@@ -16,6 +16,7 @@ from pathlib import Path
 
 import pytest
 
+from shapt import model
 from shapt.model import CELL_MODEL
 from shapt.sim import bench, func
 from shapt.sim.bench import SimError
@@ -127,8 +128,21 @@ def test_damaged_lev_inputs_swapped(cell):
     _need(cell)
     x, y = LEV_SWAPS[cell]
     p = _damage(cell, f"{cell.lower()}_swap_{x}_{y}", lambda s: _swap_nets(s, x, y))
-    r = func.check(cell, "tt", p)
+    # the vectors on which the swap changes the model's answer (first 8, to keep
+    # the run short); the check must reject the damaged netlist on them
+    data = model.data_inputs(cell)
+    diff = []
+    for k in range(1 << len(data)):
+        v = {q: (k >> i) & 1 for i, q in enumerate(data)}
+        w = dict(v, **{x: v[y], y: v[x]})
+        if model.evaluate(cell, v) != model.evaluate(cell, w):
+            diff.append(k)
+    assert diff, f"{x}/{y} swap does not change {cell}'s function"
+    r = func.check(cell, "tt", p, vectors=diff[:8])
+    assert r.n_vectors == len(diff[:8])
     assert not r.ok, f"{cell} with {x}/{y} swapped passed the function check"
+    # and the undamaged netlist passes the same vectors
+    assert func.check(cell, "tt", vectors=diff[:8]).ok
 
 
 # ------------------------------------------------------------------ errors and CLI

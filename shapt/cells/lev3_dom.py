@@ -1,27 +1,28 @@
 """LEV3_DOM: domino LEV3 (eqs. 3-4) for the all-domino tree.
 
-PP = P3 P2 P1 P0 in a footless stack; the carries in a footless domino
-Manchester carry chain whose chain nodes are all precharged dynamic nodes:
-
-    X1 = not c8  : G1 + P1 G0
-    X2 = not c12 : G2 + P2 X1-path
-    X3 = not c16 : G3 + P3 X2-path
-
-each with keeper and output inverter, so c8, c12, c16 come out in that order
-(the chain ripples up).  For eq. 4 the same cell takes G0 = c16, P0 = PP15.
-4 dynamic nodes.
+PP = P3 P2 P1 P0 in a footless stack; c16 = G3 + P3 (G2 + P2 (G1 + P1 G0)) in a
+footless Manchester chain (node X3); c12 and c8 each in a pull-down of their own
+(X2, X1).  A shared chain cannot give c8 and c12 from its inner nodes: the group
+propagate is inclusive (P_i = 1 whenever G_i = 1), so an inner node would also
+discharge backwards through P_i and G_i of the bit above.  The stacks are 2, 3
+and 4 deep, so c8, c12, c16 arrive in that order.  For eq. 4 the same cell
+takes G0 = c16, P0 = PP15.  4 dynamic nodes.
 """
 from ..stack import Spec, build as stack_build, join
 from .gates import domino, g, TAPER, W_INV_P, pg_group, heads_with_bit3
 
-CHAIN = {0: "n0", 1: "X1", 2: "X2", 3: "X3"}
+CHAIN = {0: "n3", 1: "n2", 2: "n1", 3: "X3"}
+T0, T1, T2 = TAPER[0], TAPER[1], TAPER[2]
 
 
 def spec() -> Spec:
     P = [f"P{i}" for i in range(4)]
     G = [f"G{i}" for i in range(4)]
     bits = pg_group(P, G, "xPP", CHAIN)
-    frags = bits[0] + bits[1] + [domino("X1", "c8", "")] + bits[2] + [domino("X2", "c12", "")]
+    x1 = domino("X1", "c8", f"VSS {g('G0', T1)} ~ {g('P1', T0)} X1 {g('G1', T0)} VSS")
+    x2 = domino("X2", "c12", f"VSS {g('G2', T0)} X2 {g('P2', T0)} k1 {g('G1', T1)} VSS "
+                             f"{g('G0', T2)} ~ {g('P1', T1)} k1")
+    frags = bits[0] + bits[1] + [x1] + bits[2] + [x2]
     frags += heads_with_bit3("P3", "G3", "xPP", "PP", CHAIN, "c16")
     n, p = join(*frags)
     pins = {x: "input" for x in P + G}

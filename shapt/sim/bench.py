@@ -35,6 +35,10 @@ class SimError(RuntimeError):
     """Missing netlist/kit/tool or a failed simulation: one-line message naming it."""
 
 
+class ConvergenceError(SimError):
+    """ngspice gave up (timestep too small, no convergence): worth a retry."""
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
@@ -225,6 +229,10 @@ def sample(t: list[float], v: list[float], at: float) -> float:
 
 
 # ------------------------------------------------------------------ running
+FAIL_PATTERN = (r"\b(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix"
+                r"|no convergence|gmin stepping failed|source stepping failed")
+
+
 def run_ngspice(deck: str, workdir: Path, name: str = "deck.sp", timeout: float = 300) -> str:
     """Write ``deck`` to workdir/name beside the kit's .spiceinit; run ngspice -b."""
     exe = shutil.which("ngspice")
@@ -247,8 +255,9 @@ def run_ngspice(deck: str, workdir: Path, name: str = "deck.sp", timeout: float 
         raise SimError(f"ngspice timed out after {timeout:g} s: {workdir / name}") from None
     log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
     bad = [ln for ln in (p.stdout + p.stderr).splitlines()
-           if re.search(r"\b(error|fatal)\b", ln, re.I) and "no error" not in ln.lower()]
+           if re.search(FAIL_PATTERN, ln, re.I) and "no error" not in ln.lower()]
     if p.returncode != 0 or bad:
         first = bad[0].strip() if bad else f"exit code {p.returncode}"
-        raise SimError(f"ngspice failed on {workdir / name}: {first} (log {log})")
+        conv = any(re.search(r"too small|aborted|convergence|stepping failed", b, re.I) for b in bad)
+        raise (ConvergenceError if conv else SimError)(f"ngspice failed on {workdir / name}: {first} (log {log})")
     return p.stdout

@@ -77,9 +77,23 @@ def _node(pin: str) -> str:
     return "n_" + pin.lower()
 
 
+# Solver settings, tried in order when ngspice gives up.  Gear integration: the
+# trapezoidal rule stopped with "timestep too small" on LEV1_DOM's floating
+# domino nodes (tt and ss), Gear did not.
+SOLVER_LADDER = [
+    dict(options="method=gear", tmax_per_period=10),
+    dict(options="method=gear reltol=1e-4 rshunt=1e10", tmax_per_period=40),
+]
+
+
 def build_deck(cell: str, cdl: Path, corner: bench.Corner, period: float, t_edge: float,
-               t_in: float, c_load: float) -> tuple[str, list[dict], list[tuple]]:
-    """(deck text, vectors, samples) where samples = (vector index, phase, time)."""
+               t_in: float, c_load: float, vectors_sel: list[int] | None = None,
+               options: str = "method=gear", tmax_per_period: float = 10
+               ) -> tuple[str, list[dict], list[tuple]]:
+    """(deck text, vectors, samples) where samples = (vector index, phase, time).
+
+    ``vectors_sel``: indices (binary count of the data inputs) to simulate, in
+    that order; default every combination."""
     if cell not in model.CELL_MODEL:
         raise SimError(f"unknown cell: {cell} (not in shapt.model.CELL_MODEL)")
     _fn, ins, outs = model.CELL_MODEL[cell]
@@ -90,8 +104,11 @@ def build_deck(cell: str, cdl: Path, corner: bench.Corner, period: float, t_edge
                        f" {' '.join(ins + outs + model.SUPPLIES)}")
     clocked = model.is_clocked(cell)
     data = model.data_inputs(cell)
-    n = 1 << len(data)
-    vectors = [{p: (k >> i) & 1 for i, p in enumerate(data)} for k in range(n)]
+    sel = list(range(1 << len(data))) if vectors_sel is None else list(vectors_sel)
+    if not sel or any(not 0 <= k < (1 << len(data)) for k in sel):
+        raise SimError(f"{cell}: vector indices out of range 0..{(1 << len(data)) - 1}")
+    vectors = [{p: (k >> i) & 1 for i, p in enumerate(data)} for k in sel]
+    n = len(vectors)
     vdd = corner.vdd
     tstop = n * period
     if clocked and t_in + t_edge >= period / 2 * 0.5:
@@ -121,7 +138,7 @@ def build_deck(cell: str, cdl: Path, corner: bench.Corner, period: float, t_edge
     L = [f"* SHAPT pre-layout function check: {cell}, corner {corner.name}, from {cdl}",
          f".lib cornerMOSlv.lib {corner.lib}",
          f".temp {corner.temp:g}",
-         ".option reltol=1e-3",
+         f".option {options}",
          sub.rstrip(),
          f"Vdd vdd_node 0 DC {vdd:g}",
          "Vss vss_node 0 DC 0"]
@@ -143,7 +160,7 @@ def build_deck(cell: str, cdl: Path, corner: bench.Corner, period: float, t_edge
           "set wr_singlescale",
           "set wr_vecnames",
           "option numdgt=7",
-          f"tran {t_edge / 5:g} {tstop:g} 0 {period / 10:g}",
+          f"tran {t_edge / 5:g} {tstop:g} 0 {period / tmax_per_period:g}",
           f"wrdata func.dat {vecs}",
           "quit",
           ".endc",
@@ -153,8 +170,10 @@ def build_deck(cell: str, cdl: Path, corner: bench.Corner, period: float, t_edge
 
 def check(cell: str, corner: str = "tt", cdl: str | Path | None = None, *,
           period: float = 2e-9, t_edge: float = 50e-12, t_in: float = 100e-12,
-          c_load: float = 0.8e-15, workdir: str | Path | None = None) -> Result:
-    """Simulate ``cell`` on every input combination; compare with shapt.model."""
+          c_load: float = 0.8e-15, workdir: str | Path | None = None,
+          vectors: list[int] | None = None) -> Result:
+    """Simulate ``cell`` on every input combination (or on the ``vectors``
+    indices, binary count of the data inputs); compare with shapt.model."""
     start = time.monotonic()
     cor = bench.corner(corner)
     if cell not in model.CELL_MODEL:
@@ -168,11 +187,19 @@ def check(cell: str, corner: str = "tt", cdl: str | Path | None = None, *,
             sub += "-" + hashlib.sha1(str(cdl.resolve()).encode()).hexdigest()[:8]
         workdir = bench.OUT_DIR / "func" / cell / sub
     workdir = Path(workdir)
-    deck, vectors, samples = build_deck(cell, cdl, cor, period, t_edge, t_in, c_load)
     dat = workdir / "func.dat"
-    if dat.exists():
-        dat.unlink()
-    bench.run_ngspice(deck, workdir, "func.sp")
+    for i, solver in enumerate(SOLVER_LADDER):
+        deck, vecs, samples = build_deck(cell, cdl, cor, period, t_edge, t_in, c_load,
+                                         vectors, **solver)
+        if dat.exists():
+            dat.unlink()
+        try:
+            bench.run_ngspice(deck, workdir, "func.sp")
+            break
+        except bench.ConvergenceError:
+            if i == len(SOLVER_LADDER) - 1:
+                raise
+    vectors = vecs
     names, cols = bench.read_wrdata(dat)
     t = cols[0]
     if t[-1] < samples[-1][2]:
