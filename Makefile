@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 J ?= 2
 
-.PHONY: all setup gds drc lvs report docs test clean
+.PHONY: all setup gds drc lvs func report docs test clean
 all: gds drc lvs report docs
 
 setup:
@@ -28,7 +28,11 @@ drc: gds
 lvs: gds
 	$(PYTHON) -m shapt.flow lvs -j $(J)
 
-report: drc lvs
+# pre-layout function check of every hand CDL at tt and ss against shapt/model.py
+func:
+	$(PYTHON) -m shapt.flow func -j $(J)
+
+report: drc lvs func
 	$(PYTHON) -m shapt.report reports/cells.md
 
 # docs/template.md with its picture rendered from a generated cell

@@ -18,8 +18,9 @@ from . import cells
 OUT = Path("out")
 
 
-def tops() -> list[str]:
-    return [f"{n}_frame" for n in cells.CELLS if n != "TAP"] + ["array"]
+def tops(check: str = "drc") -> list[str]:
+    frames = [f"{n}_frame" for n in cells.CELLS if n != "TAP"]
+    return frames if check == "func" else frames + ["array"]
 
 
 def _gds(top):
@@ -46,7 +47,22 @@ def do_lvs(top: str) -> dict:
     return res
 
 
-CHECKS = {"drc": do_drc, "lvs": do_lvs}
+def do_func(top: str) -> dict:
+    """Pre-layout function check of the hand CDL at tt and ss (shapt.sim.func)."""
+    from .sim import func
+    cell = top.removesuffix("_frame")
+    res = {"top": top}
+    for corner in ("tt", "ss"):
+        r = func.check(cell, corner)
+        res[corner] = bool(r.ok)
+        res[f"{corner}_vectors"] = r.n_vectors
+        if not r.ok:
+            res[f"{corner}_summary"] = r.summary()
+    res["ok"] = res["tt"] and res["ss"]
+    return res
+
+
+CHECKS = {"drc": do_drc, "lvs": do_lvs, "func": do_func}
 
 
 def main(argv=None) -> int:
@@ -55,7 +71,7 @@ def main(argv=None) -> int:
     ap.add_argument("tops", nargs="*")
     ap.add_argument("-j", type=int, default=2)
     a = ap.parse_args(argv)
-    names = a.tops or tops()
+    names = a.tops or tops(a.check)
     outdir = OUT / "results" / a.check
     outdir.mkdir(parents=True, exist_ok=True)
     for top in names:       # no stale verdicts
@@ -64,7 +80,8 @@ def main(argv=None) -> int:
     with ProcessPoolExecutor(a.j) as ex:
         for top, res in zip(names, ex.map(CHECKS[a.check], names)):
             (outdir / f"{top}.json").write_text(json.dumps(res, indent=1))
-            ok = res.get("errors", 0) == 0 and res.get("klayout", True) and res.get("netgen", True)
+            ok = (res.get("errors", 0) == 0 and res.get("klayout", True) and res.get("netgen", True)
+                  and res.get("ok", True))
             bad += not ok
             print(f"{a.check} {top}: {'ok' if ok else 'FAIL'} {json.dumps({k: v for k, v in res.items() if k != 'top'})}")
     print(f"{a.check}: {len(names) - bad} clean, {bad} failing")

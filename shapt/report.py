@@ -29,6 +29,22 @@ def transistors(name: str) -> int:
     return len(tile.subckt_body(tile.cdl_text(name), name))
 
 
+def dynamic_nodes(name: str) -> int:
+    """Nets precharged by a clk-gated PMOS in the hand netlist."""
+    nodes = set()
+    for line in tile.subckt_body(tile.cdl_text(name), name):
+        dev, d, gate, src, b, model, *_ = line.split()
+        if model == "sg13_lv_pmos" and gate == "clk":
+            nodes.add(d if src == "VDD" else src)
+    return len(nodes)
+
+
+# the paper's Table II (post-layout, ST 45 nm): area um2 per module
+PAPER_AREA = {"LEV1_DOM": ("LEV1 CONV_DOM", 28.6), "LEV1_CD": ("LEV1 NEW_CD", 14.6),
+              "LEV2_DOM": ("LEV2 CONV_DOM", 6.6), "LEV3_DOM": ("LEV3 CONV_DOM", 12.2),
+              "LEV3_CD": ("LEV3 CONV_CD", 13.3)}
+
+
 def _res(check, top):
     p = OUT / "results" / check / f"{top}.json"
     return json.loads(p.read_text()) if p.is_file() else None
@@ -69,6 +85,28 @@ def main(argv=None) -> int:
         lv = (_lvs(top, "klayout"), _lvs(top, "netgen")) if n != "TAP" else ("in every frame",) * 2
         lines.append(f"| {n} | {b.width:.2f} x {T.H:.2f} | {b.width * T.H:.2f} | {transistors(n)} | "
                      f"{drc} | {lv[0]} | {lv[1]} | {peer} | {pa} |")
+    lines += ["", "## Tree leaves", "",
+              "Pre-layout function check: the hand CDL in ngspice over all 256 input vectors "
+              "(precharge, then evaluate), every output compared with `shapt/model.py`; "
+              "tt = mos_tt 1.2 V 27 C, ss = mos_ss 1.08 V 125 C.", "",
+              "| cell | area (um2) | transistors | dynamic nodes | in-cell taps | pre-layout tt | pre-layout ss | paper module | paper area (um2) |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    areas, counts = {}, {}
+    for n, (label, parea) in PAPER_AREA.items():
+        b = cells.get(n)
+        areas[n], counts[n] = b.width * T.H, transistors(n)
+        f = _res("func", f"{n}_frame")
+        ft = ("pass" if f["tt"] else "**FAIL**") if f else "not run"
+        fs = ("pass" if f["ss"] else "**FAIL**") if f else "not run"
+        lines.append(f"| {n} | {areas[n]:.1f} | {counts[n]} | {dynamic_nodes(n)} | {b.taps} | {ft} | {fs} | {label} | {parea} |")
+    r_area = areas["LEV1_CD"] / areas["LEV1_DOM"]
+    r_tr = counts["LEV1_CD"] / counts["LEV1_DOM"]
+    lines += ["", f"LEV1 New_CD / Conv_Dom: area {r_area:.2f}, transistors {r_tr:.2f} "
+              f"(paper Table II area ratio {14.6 / 28.6:.2f}; the paper counts up to 43 % fewer transistors). "
+              "Our New_CD carries a feedback inverter per dynamic node for its keeper (16 transistors "
+              "the paper's count leaves out); without them the transistor ratio would be "
+              f"{(counts['LEV1_CD'] - 16) / counts['LEV1_DOM']:.2f}.",
+              "Cells wider than the tap pitch carry taps under their rails (no row area).", ""]
     lines += ["", "## Abutment array", "",
               "Every cell side by side in three rows (row 1 mirrored: rows share rails), "
               f"a TAP at each row end and at least every {T.tap_every:g} um.", "",

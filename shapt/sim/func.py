@@ -59,12 +59,14 @@ class Result:
     corner: str = ""
     min_margin: float = 0.0     # smallest |V - VDD/2| over all samples, V
     workdir: Path | None = None
+    solver: str = ""            # ngspice .option line that converged (SOLVER_LADDER)
 
     def summary(self) -> str:
         head = f"{self.cell} {self.corner}:"
         if self.ok:
             return (f"{head} PASS {self.n_vectors} vectors, min margin {self.min_margin:.3f} V,"
-                    f" {self.seconds:.1f} s")
+                    f" {self.seconds:.1f} s" + (f" (retried: {self.solver})"
+                                                if self.solver != SOLVER_LADDER[0]["options"] else ""))
         return (f"{head} FAIL {len(self.mismatches)} mismatching samples over {self.n_vectors}"
                 f" vectors; first {self.mismatches[0]}")
 
@@ -195,6 +197,7 @@ def check(cell: str, corner: str = "tt", cdl: str | Path | None = None, *,
             dat.unlink()
         try:
             bench.run_ngspice(deck, workdir, "func.sp")
+            used = solver["options"]
             break
         except bench.ConvergenceError:
             if i == len(SOLVER_LADDER) - 1:
@@ -222,7 +225,7 @@ def check(cell: str, corner: str = "tt", cdl: str | Path | None = None, *,
                 mism.append(Mismatch(dict(vectors[k]), phase, o, exp[o], got, v, ts))
     return Result(ok=not mism, n_vectors=len(vectors), mismatches=mism,
                   seconds=time.monotonic() - start, cell=cell, corner=cor.name,
-                  min_margin=margin, workdir=workdir)
+                  min_margin=margin, workdir=workdir, solver=used)
 
 
 def _time(s: str) -> float:

@@ -31,6 +31,7 @@ at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), KLayout with `/opt/eda/bin/pytho
 | cells, one module each beside its hand CDL | `shapt/cells/` |
 | tap frame and abutment array (with their netlists) | `shapt/tile.py` |
 | verification wrappers | `shapt/verify/` (kit DRC, kit LVS, Magic, netgen) |
+| logic model, ngspice benches | `shapt/model.py`, `shapt/sim/` |
 | reports | `shapt/report.py` -> `reports/cells.md` |
 
 ## Make targets
@@ -40,6 +41,7 @@ at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), KLayout with `/opt/eda/bin/pytho
 | `make gds` | `out/gds/CELL.gds`, `out/cdl/CELL.cdl`, `out/gds/CELL_frame.gds` + `.cdl` (cell between two TAPs), `out/gds/array.gds` + `.cdl` |
 | `make drc` | kit `run_drc.py --no_density` on every frame and the array (`out/results/drc/*.json`) |
 | `make lvs` | kit KLayout LVS (deep) and netgen on the Magic extraction, every frame and the array |
+| `make func` | pre-layout function check of every hand CDL in ngspice at tt and ss against `shapt/model.py` |
 | `make report` | `reports/cells.md` |
 | `make docs` | `docs/template.md`, `docs/template.png` |
 
@@ -53,6 +55,13 @@ Build products stay in `out/` (git-ignored).
 | INV_X1, INV_X2, INV_X4 | static inverters |
 | CLKBUF | 1x -> 4x inverter pair, FO4 per stage; output on the clock spine |
 | DOM_OR2, DOM_AND2 | footed domino gates with keeper (paper Fig. 2a-b) |
+| LEV1_DOM | conventional domino LEV1 (eq. 1): footed OR2/AND2 per bit, footless AND4 (GP) and Manchester OR-AND (GG), 10 dynamic nodes |
+| LEV1_CD | the paper's New_CD LEV1 (eq. 5): 4 footed dynamic nodes, static NOR2 (GP) and OAI21 (GG) |
+| LEV2_DOM | domino LEV2 (eq. 2), footless |
+| LEV3_DOM | domino LEV3 (eqs. 3-4), footless, for the all-domino tree |
+| LEV3_CD | domino-compound LEV3 with the c8/c12 branch (Fig. 4), footless |
+
+Sizing rationale: `docs/sizing.md`. Logic model shared by every check: `shapt/model.py`.
 
 ## Rules kept
 

@@ -14,6 +14,27 @@ Slice height 3.78 um, site 0.48 um.
 | CLKBUF | 4.32 x 3.78 | 16.33 | 10 | 0 | match | match | sg13g2_buf_4 | 14.52 |
 | DOM_OR2 | 3.84 x 3.78 | 14.52 | 7 | 0 | match | match |  |  |
 | DOM_AND2 | 3.84 x 3.78 | 14.52 | 7 | 0 | match | match |  |  |
+| LEV1_DOM | 41.28 x 3.78 | 156.04 | 75 | 0 | match | match |  |  |
+| LEV1_CD | 28.32 x 3.78 | 107.05 | 50 | 0 | match | match |  |  |
+| LEV2_DOM | 13.92 x 3.78 | 52.62 | 19 | 0 | match | match |  |  |
+| LEV3_DOM | 24.00 x 3.78 | 90.72 | 35 | 0 | match | match |  |  |
+| LEV3_CD | 24.96 x 3.78 | 94.35 | 44 | 0 | match | match |  |  |
+
+## Tree leaves
+
+Pre-layout function check: the hand CDL in ngspice over all 256 input vectors (precharge, then evaluate), every output compared with `shapt/model.py`; tt = mos_tt 1.2 V 27 C, ss = mos_ss 1.08 V 125 C.
+
+| cell | area (um2) | transistors | dynamic nodes | in-cell taps | pre-layout tt | pre-layout ss | paper module | paper area (um2) |
+|---|---|---|---|---|---|---|---|---|
+| LEV1_DOM | 156.0 | 75 | 10 | 2 | pass | pass | LEV1 CONV_DOM | 28.6 |
+| LEV1_CD | 107.0 | 50 | 4 | 1 | pass | pass | LEV1 NEW_CD | 14.6 |
+| LEV2_DOM | 52.6 | 19 | 2 | 0 | pass | pass | LEV2 CONV_DOM | 6.6 |
+| LEV3_DOM | 90.7 | 35 | 4 | 1 | pass | pass | LEV3 CONV_DOM | 12.2 |
+| LEV3_CD | 94.3 | 44 | 4 | 1 | pass | pass | LEV3 CONV_CD | 13.3 |
+
+LEV1 New_CD / Conv_Dom: area 0.69, transistors 0.67 (paper Table II area ratio 0.51; the paper counts up to 43 % fewer transistors). Our New_CD carries a feedback inverter per dynamic node for its keeper (16 transistors the paper's count leaves out); without them the transistor ratio would be 0.45.
+Cells wider than the tap pitch carry taps under their rails (no row area).
+
 
 ## Abutment array
 
