@@ -40,7 +40,7 @@ def main(argv=None) -> int:
         from . import cells, tile      # the template reads the kit on import
         names = a.cells or list(cells.CELLS)
         # no stale product may stand in for one that fails to build now
-        stale = [f"{n}{sfx}" for n in names for sfx in ("", "_frame")] + ([] if a.cells else ["array"])
+        stale = [f"{n}{sfx}" for n in names for sfx in ("", "_frame")] + ([] if a.cells else ["array", "kit_abutment"])
         for stem in stale:
             for d, ext in (("gds", "gds"), ("cdl", "cdl")):
                 (out / d / f"{stem}.{ext}").unlink(missing_ok=True)
@@ -58,6 +58,8 @@ def main(argv=None) -> int:
             top, cdl = tile.array(builts, [n for n in names if n != "TAP"])
             write_gds(out / "gds" / "array.gds", top)
             write_text(out / "cdl" / "array.cdl", cdl)
+            write_gds(out / "gds" / "kit_abutment.gds",
+                      tile.kit_abutment(builts, [n for n in names if n != "TAP"]))
     except PdkError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

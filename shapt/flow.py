@@ -20,7 +20,8 @@ OUT = Path("out")
 
 def tops(check: str = "drc") -> list[str]:
     frames = [f"{n}_frame" for n in cells.CELLS if n != "TAP"]
-    return frames if check == "func" else frames + ["array"]
+    extra = {"drc": ["array", "kit_abutment"], "lvs": ["array"]}.get(check, [])
+    return frames + extra
 
 
 def _gds(top):

@@ -141,3 +141,33 @@ def array(builts: dict, names: list[str], nrows: int = 3):
         lines += flat_devices(n, inst, ports)
     lines.append(".ENDS")
     return top, "\n".join(lines) + "\n"
+
+
+KIT_NEIGHBOURS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_dfrbp_1", "sg13g2_fill_2")
+
+
+def kit_abutment(builts: dict, names: list[str]):
+    """One row alternating our cells with kit sg13g2_stdcell cells (used as they
+    are, by reference, for a DRC of the abutment only), and the row mirrored
+    above it.  Proves the template abuts the kit's rows."""
+    from . import pdk
+    kit = gdstk.read_gds(str(pdk.pdk_root() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
+    kc = {c.name: c for c in kit.cells}
+    kw = {}
+    for n in KIT_NEIGHBOURS:
+        (x0, _), (x1, _) = [b for b in [p.bounding_box() for p in kc[n].polygons
+                                        if (p.layer, p.datatype) == L.prBoundary_boundary]][0]
+        kw[n] = round(x1 - x0, 3)
+    top = gdstk.Cell("kit_abutment")
+    for r in range(2):
+        x = 0.0
+        seq = []
+        for i, n in enumerate(names):
+            seq += [KIT_NEIGHBOURS[i % len(KIT_NEIGHBOURS)], n]
+        seq.append(KIT_NEIGHBOURS[0])
+        for n in seq:
+            cell, w = (kc[n], kw[n]) if n in kc else (builts[n].cell, builts[n].width)
+            mirrored = r == 1
+            top.add(gdstk.Reference(cell, (x, 2 * T.H if mirrored else 0), x_reflection=mirrored))
+            x += w
+    return top

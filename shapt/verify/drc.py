@@ -51,6 +51,19 @@ def parse_lyrdb(path: Path) -> tuple[str, Counter]:
 
 
 def run(gds: Path, top: str, run_dir: Path, timeout: float = 3600) -> DrcResult:
+    """Kit DRC of one top cell.  KLayout 0.30.8 sometimes segfaults while
+    tearing down after a finished deck (signal 11 in free); such a crash is
+    retried once from scratch, and a second crash is an error."""
+    try:
+        return _run_once(gds, top, run_dir, timeout)
+    except VerifyError as exc:
+        if "Signal number: 11" not in (Path(run_dir) / "drc_stdout.log").read_text(errors="replace"):
+            raise
+        print(f"DRC {top}: KLayout crashed on exit ({exc}); running again", file=sys.stderr)
+        return _run_once(gds, top, run_dir, timeout)
+
+
+def _run_once(gds: Path, top: str, run_dir: Path, timeout: float) -> DrcResult:
     gds = Path(gds).resolve()
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)

@@ -18,21 +18,23 @@ kit's standard-cell frame, so the cells abut sg13g2_stdcell and OpenROAD places 
 | `bit_pitch` | 1.920 | bit slice pitch (4 sites); a radix-4 group is 4 slices |
 | `m1_lo` | 0.440 | lowest signal Metal1 (rail half + M1_e to a wide line) |
 | `m1_hi` | 3.340 | highest signal Metal1 |
-| `yn_bot` | 0.420 | N row Activ bottom (N fingers grow up from here) |
-| `yn_top` | 1.220 | N row top for the widest N finger (0.8 um) |
+| `yn_bot` | 0.480 | N row Activ bottom (N fingers grow up from here) |
+| `yn_top` | 1.220 | N row top for the widest N finger (0.74 um) |
 | `yp_bot` | 2.140 | P row bottom for the widest P finger (1.16 um) |
 | `yp_top` | 3.300 | P row Activ top (P fingers grow down from here): pSD_i below pSD top |
 | `y_pad_n` | 1.440 | gate contact of an N-only gate in a split column (Cnt_e above the N row) |
 | `y_pad_p` | 1.920 | gate contact of a P-only gate in a split column |
 | `y_pad` | 1.680 | gate contact of a column with one gate net |
-| `nw_bot` | 1.680 | NWell bottom edge (NW_d from N Activ, NW_c below P Activ) |
+| `nw_bot` | 1.750 | NWell bottom edge (NW_d from N Activ, NW_c below P Activ) |
 | `nw_top` | 4.170 | NWell top edge (encloses the n-tap under VDD by NW_e) |
-| `psd_bot` | 1.840 | pSD bottom edge (pSD_i below the PFET gates, pSD_j above the NFET gates) |
+| `nw_ext` | 0.240 |  |
+| `psd_bot` | 1.760 | pSD bottom edge (pSD_i below the PFET gates, pSD_j above the NFET gates) |
 | `psd_top` | 3.600 | pSD top edge (pSD_d1 below the n-tap) |
+| `psd_ext` | 0.070 |  |
 | `ptap_psd` | 0.180 | p-tap pSD band is [-ptap_psd, +ptap_psd] (tap cells only) |
 | `tap_h` | 0.150 | half height of a tap's Activ, centred on its rail |
 | `col` | 0.365 | column half pitch: D column to G column (via pad + M1_b + stub) |
-| `x0` | 0.255 | first column from the cell's left edge (Act_b/2, M1_b/2, Mn_b/2 to the neighbour) |
+| `x0` | 0.260 | first column from the cell's left edge (Act_b/2, M1_b/2, Mn_b/2 to the neighbour) |
 | `trk_step` | 0.205 | Metal2 track positions step |
 | `trk_pitch` | 0.410 | Metal2 tracks overlapping in x keep this distance (Mn_a + Mn_b) |
 | `trk_lo` | 0.585 | lowest Metal2 track |
