@@ -111,7 +111,11 @@ def main(argv=None) -> int:
               "Every cell side by side in three rows (row 1 mirrored: rows share rails), "
               f"a TAP at each row end and at least every {T.tap_every:g} um.", "",
               f"| top | DRC errors | LVS KLayout | LVS netgen |", "|---|---|---|---|",
-              f"| array | {_drc('array')} | {_lvs('array', 'klayout')} | {_lvs('array', 'netgen')} |", ""]
+              f"| array | {_drc('array')} | {_lvs('array', 'klayout')} | {_lvs('array', 'netgen')} |",
+              f"| kit_abutment | {_drc('kit_abutment')} | - | - |", "",
+              "`kit_abutment`: one row alternating our cells with kit cells (sg13g2_inv_1, nand2_1, "
+              "dfrbp_1, fill_2, referenced as they are) and the row mirrored above it: our template "
+              "abuts the kit's rows.", ""]
     dest.parent.mkdir(parents=True, exist_ok=True)
     dest.write_text("\n".join(lines))
     print(f"wrote {dest}")
