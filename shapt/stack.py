@@ -79,6 +79,7 @@ class Built:
     tracks: dict[str, float] = field(default_factory=dict)
     clock: str | None = None     # net on the Metal2 clock spine (abuts)
     m2_pins: dict[str, tuple] = field(default_factory=dict)   # pin net -> its Metal2 piece
+    m3_pins: dict[str, tuple] = field(default_factory=dict)   # pin net -> its Metal3 track
     taps: int = 0                # tap pairs inside the cell (cells wider than T.tap_every)
 
 
@@ -163,7 +164,8 @@ class Router:
     Depth-first search; long nets try Metal3 first."""
 
     LONG = 8          # nets spanning more columns than this try Metal3 first
-    BUDGET = 20000    # search nodes before giving up
+    BUDGET = 4000     # search nodes per attempt
+    ATTEMPTS = 12     # restarts with a reshuffled (seeded) order
 
     def __init__(self, name, width, terms, clock, pins=(), xs=()):
         self.name, self.width, self.clock, self.xs = name, width, clock, xs
@@ -273,10 +275,13 @@ class Router:
             ts = self.routed[n]
             mid = sum((t.lo + t.hi) / 2 for t in ts) / len(ts)
             first = 3 if span[n] > self.LONG else 2
-            return sorted(((lay, y) for lay in (2, 3) for y in self.ys),
-                          key=lambda c: (c[1] not in coarse, c[0] != first, abs(c[1] - mid)))
+            key = lambda c: (c[1] not in coarse, c[0] != first, abs(c[1] - mid))
+            if attempt:     # later attempts shuffle the order among near-equal choices
+                key = lambda c, k=key: (k(c)[0], k(c)[1], round(k(c)[2] + rng.random() * T.trk_pitch, 3))
+            return sorted(((lay, y) for lay in (2, 3) for y in self.ys), key=key)
 
         budget = [self.BUDGET]
+        attempt, rng = 0, None
 
         def ok(n, c):
             if not self.tracks_ok(n, c, asg):
@@ -310,9 +315,18 @@ class Router:
                 del asg[n]
             return False
 
-        if not dfs(0):
+        import random
+        fixed = dict(asg)
+        for attempt in range(self.ATTEMPTS):
+            rng = random.Random(attempt)
+            asg.clear()
+            asg.update(fixed)
+            budget[0] = self.BUDGET
+            if dfs(0):
+                break
+        else:
             raise PdkError(f"{self.name}: no track assignment meets M1_b/Mn_b "
-                           f"({len(order)} nets{', search budget spent' if budget[0] < 0 else ''})")
+                           f"({len(order)} nets, {self.ATTEMPTS} attempts)")
         return asg
 
 
@@ -499,6 +513,9 @@ def build(spec: Spec) -> Built:
             m2 = (x0, snap(y - R.Mn_a / 2), x1, snap(y + R.Mn_a / 2))
             prims.pin(cell, net, *m2, layer="Metal2")
             built.m2_pins[net] = m2
+            if layer == 3:
+                x0, x1 = foot[3][0]
+                built.m3_pins[net] = (x0, snap(y - R.Mn_a / 2), x1, snap(y + R.Mn_a / 2))
     # pins: the longest stub of each pin net; the clock also on its Metal2 spine
     for net, kind in spec.pins.items():
         if net in RAILS:

@@ -22,13 +22,13 @@ def _result(check, top):
     return json.loads(p.read_text())
 
 
-@pytest.mark.parametrize("top", flow.tops())
+@pytest.mark.parametrize("top", flow.tops("drc"))
 def test_drc_clean(top):
     r = _result("drc", top)
     assert r["errors"] == 0, r["by_rule"]
 
 
-@pytest.mark.parametrize("top", flow.tops())
+@pytest.mark.parametrize("top", flow.tops("lvs"))
 def test_lvs_match_both_tools(top):
     r = _result("lvs", top)
     assert r["klayout"], r["klayout_summary"]

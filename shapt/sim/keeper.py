@@ -1,0 +1,379 @@
+"""Keeper test of the clocked cells: dynamic nodes hold through a long evaluate
+with every data input low, at the fast/hot corner, with a noise pulse on the inputs.
+
+    python3 -m shapt.sim.keeper CELL [--netlist hand|pex|rc|PATH] [--no-keeper]
+                                [--t-eval 200n] [--temp 125] [--noise 0.3]
+
+Protocol (one transient, corner mos_ff, 1.32 V, 125 C unless told):
+  0 .. t_pre      precharge: clk low, every data input low;
+  t_pre           clk rises (t_edge) and stays high for ``t_eval``;
+  evaluate        every data input stays low, except one noise pulse per data
+                  input in turn (``noise`` V, ``t_noise`` flat top, 20 ps edges,
+                  input k at t_pre + 5 ns + k * 5 ns), below the NMOS threshold.
+Pass: every dynamic node stays above ``node_min`` * VDD (0.8) from the end of
+the clk edge to the end of evaluate, and every output stays below
+``out_max`` * VDD (0.2) over the same window (the model's outputs for all-low
+inputs are 0).
+
+Dynamic nodes are found in the netlist, not listed by hand: a net on one
+source/drain of a PMOS whose gate is the clock and whose other source/drain is
+VDD.  A keeper is a PMOS between a dynamic node and VDD whose gate is not the
+clock.  In the R+C netlist a terminal carries a ``.tN``/``.nN`` suffix; nets are
+compared without it and the clk PMOS's own terminal node is the one measured.
+
+``remove_keepers(text)`` writes the netlist without its keepers: the test's
+teeth (a keeper-less node must droop; see KEEPERLESS below).
+
+Products: out/sim/keeper/CELL/<tag>/ (deck, data, log).
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from shapt import model
+from shapt.sim import bench
+from shapt.sim.bench import SimError
+
+OUT = bench.OUT_DIR / "keeper"
+FF_HOT = bench.Corner("ff_hot", "mos_ff", 1.32, 125.0)
+PMOS = {"sg13_lv_pmos", "sg13_hv_pmos"}
+NMOS = {"sg13_lv_nmos", "sg13_hv_nmos"}
+_SUFFIX = re.compile(r"\.[tn]\d+$")
+
+
+def base(net: str) -> str:
+    """Net name without the R+C netlist's terminal suffix (.t0, .n3)."""
+    return _SUFFIX.sub("", net)
+
+
+@dataclass
+class Device:
+    name: str
+    d: str
+    g: str
+    s: str
+    b: str
+    model: str
+    line_no: int        # index of the logical line in the subckt body
+
+
+@dataclass
+class NodeResult:
+    node: str           # netlist node measured
+    label: str          # readable name: the hand net, or the keeper gate / output it drives
+    vmin: float         # V
+    t_min: float        # s
+    keeper: str | None  # keeper device name (None: no keeper found)
+
+
+@dataclass
+class KeeperResult:
+    ok: bool
+    cell: str
+    netlist: str
+    corner: str
+    vdd: float
+    temp: float
+    t_eval: float
+    nodes: list[NodeResult] = field(default_factory=list)
+    outputs: dict = field(default_factory=dict)     # output -> max V in evaluate
+    failures: list[str] = field(default_factory=list)
+    seconds: float = 0.0
+    workdir: Path | None = None
+
+    @property
+    def vmin(self) -> float:
+        return min(n.vmin for n in self.nodes)
+
+    def summary(self) -> str:
+        head = (f"{self.cell} keeper [{Path(self.netlist).name}] {self.corner} {self.vdd:g} V "
+                f"{self.temp:g} C, {self.t_eval * 1e9:g} ns evaluate:")
+        nodes = ", ".join(f"{n.label} {n.vmin:.3f}" for n in self.nodes)
+        outs = ", ".join(f"{o} {v:.3f}" for o, v in self.outputs.items())
+        verdict = "PASS" if self.ok else "FAIL (" + "; ".join(self.failures) + ")"
+        return f"{head} {verdict}\n  min node V: {nodes}\n  max output V: {outs}\n  {self.seconds:.1f} s"
+
+
+# ------------------------------------------------------------------ netlist
+def _subckt_lines(text: str, cell: str) -> tuple[list[str], list[str], int, int]:
+    """(all physical lines, pins, first body line index, .ends index) of .subckt cell.
+    Continuation lines are not expected in device lines of these netlists; they
+    are joined for reading only."""
+    lines = text.splitlines()
+    start = end = None
+    pins: list[str] = []
+    for i, ln in enumerate(lines):
+        tok = ln.split()
+        if not tok:
+            continue
+        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1].upper() == cell.upper():
+            start = i
+            pins = [t for t in tok[2:] if "=" not in t]
+        elif start is not None and tok[0].lower() == ".ends":
+            end = i
+            break
+    if start is None or end is None:
+        raise SimError(f"no .subckt {cell} in the netlist")
+    return lines, pins, start + 1, end
+
+
+def devices(text: str, cell: str) -> list[Device]:
+    lines, _pins, a, b = _subckt_lines(text, cell)
+    out = []
+    for i in range(a, b):
+        tok = lines[i].split()
+        if not tok or tok[0][0] in "*+." or tok[0][0].upper() not in "MX":
+            continue
+        if len(tok) >= 6 and tok[5] in PMOS | NMOS:
+            out.append(Device(tok[0], tok[1], tok[2], tok[3], tok[4], tok[5], i))
+    if any(lines[i].lstrip().startswith("+") for i in range(a, b)):
+        raise SimError("continuation lines inside the subckt are not supported by the keeper test")
+    return out
+
+
+def dynamic_nodes(devs: list[Device], clock: str = model.CLOCK) -> dict[str, list[Device]]:
+    """{measured node: [keeper devices]} for every clk-precharged net."""
+    dyn: dict[str, str] = {}          # base net -> measured node
+    for d in devs:
+        if d.model not in PMOS or base(d.g).upper() != clock.upper():
+            continue
+        for x, y in ((d.d, d.s), (d.s, d.d)):
+            if base(y).upper() == "VDD" and base(x).upper() != "VDD":
+                dyn.setdefault(base(x), x)
+    keepers: dict[str, list[Device]] = {n: [] for n in dyn.values()}
+    for d in devs:
+        if d.model not in PMOS or base(d.g).upper() == clock.upper():
+            continue
+        for x, y in ((d.d, d.s), (d.s, d.d)):
+            if base(y).upper() == "VDD" and base(x) in dyn:
+                keepers[dyn[base(x)]].append(d)
+    return keepers
+
+
+def _label(node: str, keepers: list[Device], devs: list[Device], pins: set[str]) -> str:
+    """A readable name: hand nets are readable; an extracted a_x_y# node is named
+    after the output its inverter drives or its keeper's gate."""
+    b = base(node)
+    if not re.match(r"a_\d+_\d+#?$", b):
+        return b
+    for d in devs:          # the inverter whose gate is the node, driving a pin
+        if base(d.g) == b and d.model in PMOS:
+            for x in (d.d, d.s):
+                if base(x) in pins and base(x).upper() not in ("VDD", "VSS"):
+                    return f"x{base(x)}({b})"
+    if keepers:
+        return f"x[{base(keepers[0].g)}]({b})"
+    return b
+
+
+def remove_keepers(text: str, cell: str) -> tuple[str, list[str]]:
+    """The netlist text without the keeper PMOS lines; (text, removed names)."""
+    devs = devices(text, cell)
+    ks = [k for v in dynamic_nodes(devs).values() for k in v]
+    if not ks:
+        raise SimError(f"{cell}: no keeper found in the netlist")
+    drop = {k.line_no for k in ks}
+    lines = text.splitlines()
+    return "\n".join(l for i, l in enumerate(lines) if i not in drop) + "\n", [k.name for k in ks]
+
+
+# ------------------------------------------------------------------ deck
+def _node(pin: str) -> str:
+    return "n_" + pin.lower()
+
+
+def build_deck(cell: str, netlist: Path, cor: bench.Corner, *, t_pre: float, t_eval: float,
+               t_edge: float, noise: float, t_noise: float, noise_inputs: list[str],
+               c_load: float, options: str, measured: list[str], tmax: float = 1e-9
+               ) -> tuple[str, float, float]:
+    _fn, ins, outs = model.CELL_MODEL[cell]
+    sub, pins = bench.load_cdl(netlist, cell)
+    want = set(ins) | set(outs) | set(model.SUPPLIES)
+    if {p.upper() for p in pins} != {p.upper() for p in want}:
+        raise SimError(f"{netlist}: .SUBCKT {cell} pins {' '.join(pins)} differ from the model's")
+    vdd = cor.vdd
+    t_on = t_pre + t_edge
+    t_end = t_pre + t_eval
+    L = [f"* SHAPT keeper test: {cell}, {cor.lib} {vdd:g} V {cor.temp:g} C, from {netlist}",
+         f".lib cornerMOSlv.lib {cor.lib}",
+         f".temp {cor.temp:g}",
+         f".option {options}",
+         sub.rstrip(),
+         f"Vdd vdd_node 0 DC {vdd:g}",
+         "Vss vss_node 0 DC 0",
+         f"V_clk {_node(model.CLOCK)} 0 {bench.pwl([(0, 0), (t_pre, 0), (t_on, vdd), (t_end + 1e-9, vdd)])}"]
+    data = model.data_inputs(cell)
+    for k, p in enumerate(data):
+        pts = [(0.0, 0.0)]
+        if p in noise_inputs:
+            t0 = t_on + 5e-9 + 5e-9 * noise_inputs.index(p)
+            if t0 + t_noise + 40e-12 > t_end:
+                raise SimError(f"evaluate of {t_eval:g} s too short for the noise pulses")
+            pts += [(t0, 0.0), (t0 + 20e-12, noise), (t0 + 20e-12 + t_noise, noise),
+                    (t0 + 40e-12 + t_noise, 0.0)]
+        pts.append((t_end + 1e-9, 0.0))
+        L.append(f"V_{p.lower()} {_node(p)} 0 {bench.pwl(pts)}")
+    nodes = []
+    for p in pins:
+        if p.upper() in ("VDD", "VSS"):
+            nodes.append(p.lower() + "_node")
+        else:
+            nodes.append(_node(next(q for q in ins + outs if q.upper() == p.upper())))
+    L.append(f"Xdut {' '.join(nodes)} {cell}")
+    for o in outs:
+        L.append(f"Cl_{o.lower()} {_node(o)} 0 {c_load:g}")
+    vecs = [f"v({_node(o)})" for o in outs] + [f"v(xdut.{m.lower()})" for m in measured]
+    L += [".control",
+          "set wr_singlescale",
+          "set wr_vecnames",
+          "option numdgt=7",
+          f"tran {t_edge / 5:g} {t_end:g} 0 {tmax:g}",
+          f"wrdata keeper.dat {' '.join(vecs)}",
+          "quit",
+          ".endc",
+          ".end", ""]
+    return "\n".join(L), t_on, t_end
+
+
+SOLVERS = ["method=gear", "method=gear reltol=1e-4"]
+
+
+def default_netlist(cell: str) -> Path:
+    return bench.CELLS_DIR / f"{cell}.cdl"
+
+
+def check_keeper(cell: str, netlist_path: str | Path | None = None, *,
+                 corner: bench.Corner | str = FF_HOT, temp: float | None = None,
+                 t_pre: float = 2e-9, t_eval: float = 200e-9, t_edge: float = 50e-12,
+                 noise: float = 0.3, t_noise: float = 100e-12,
+                 noise_inputs: list[str] | None = None, c_load: float = 0.8e-15,
+                 node_min: float = 0.8, out_max: float = 0.2,
+                 keepers: bool = True, workdir: str | Path | None = None) -> KeeperResult:
+    """Keeper test of ``cell`` on ``netlist_path`` (default: the hand CDL).
+
+    ``corner``: a bench.Corner or a corner name (default mos_ff at 1.32 V, 125 C);
+    ``temp`` overrides its temperature.  ``keepers=False`` runs the same test on
+    a copy with every keeper PMOS removed (the teeth of the test)."""
+    start = time.monotonic()
+    if cell not in model.CELL_MODEL or not model.is_clocked(cell):
+        raise SimError(f"{cell}: not a clocked cell of shapt.model.CELL_MODEL")
+    cor = bench.corner(corner) if isinstance(corner, str) else corner
+    if temp is not None:
+        cor = bench.Corner(f"{cor.name}@{temp:g}C", cor.lib, cor.vdd, temp)
+    src = Path(netlist_path) if netlist_path is not None else default_netlist(cell)
+    if not src.is_file():
+        raise SimError(f"netlist not found: {src}")
+    text = src.read_text()
+    tag = f"{src.stem}-{cor.name}-{t_eval * 1e9:g}ns" + ("" if keepers else "-nokeeper")
+    if src.parent.name in ("pex", "rc"):
+        tag = f"{src.parent.name}-{tag}"
+    wd = Path(workdir) if workdir is not None else OUT / cell / tag
+    wd.mkdir(parents=True, exist_ok=True)
+    net = src
+    if not keepers:
+        text, _removed = remove_keepers(text, cell)
+        net = wd / f"{cell}.cdl"
+        net.write_text(text)
+    devs = devices(text, cell)
+    dyn = dynamic_nodes(devs)
+    if not dyn:
+        raise SimError(f"{cell}: no clk-precharged node found in {src}")
+    _l, pins, _a, _b = _subckt_lines(text, cell)
+    pinset = set(pins)
+    measured = list(dyn)
+    dat = wd / "keeper.dat"
+    for i, opt in enumerate(SOLVERS):
+        deck, t_on, t_end = build_deck(
+            cell, net, cor, t_pre=t_pre, t_eval=t_eval, t_edge=t_edge, noise=noise,
+            t_noise=t_noise, noise_inputs=list(noise_inputs if noise_inputs is not None
+                                               else model.data_inputs(cell)),
+            c_load=c_load, options=opt, measured=measured)
+        dat.unlink(missing_ok=True)
+        try:
+            bench.run_ngspice(deck, wd, "keeper.sp")
+            break
+        except bench.ConvergenceError:
+            if i == len(SOLVERS) - 1:
+                raise
+    names, cols = bench.read_wrdata(dat)
+    t = cols[0]
+    if t[-1] < t_end * (1 - 1e-6):
+        raise SimError(f"transient stopped early at {t[-1]:g} s: {wd}")
+    _fn, _ins, outs = model.CELL_MODEL[cell]
+    if len(names) != 1 + len(outs) + len(measured):
+        raise SimError(f"{dat}: expected {1 + len(outs) + len(measured)} columns, got {len(names)}")
+    win = [i for i, x in enumerate(t) if t_on <= x <= t_end]
+    vdd = cor.vdd
+    res = KeeperResult(ok=True, cell=cell, netlist=str(net), corner=cor.lib, vdd=vdd,
+                       temp=cor.temp, t_eval=t_eval, workdir=wd)
+    expect = model.evaluate(cell, {p: 0 for p in model.data_inputs(cell)})
+    for k, o in enumerate(outs):
+        v = cols[1 + k]
+        vmax = max(v[i] for i in win)
+        res.outputs[o] = vmax
+        if expect[o] != 0:
+            raise SimError(f"{cell}: output {o} is not low for all-low inputs in the model")
+        if vmax > out_max * vdd:
+            res.failures.append(f"output {o} rose to {vmax:.3f} V > {out_max * vdd:.3f} V")
+    for k, m in enumerate(measured):
+        v = cols[1 + len(outs) + k]
+        i_min = min(win, key=lambda i: v[i])
+        ks = dyn[m]
+        nr = NodeResult(m, _label(m, ks, devs, pinset), v[i_min], t[i_min],
+                        ks[0].name if ks else None)
+        res.nodes.append(nr)
+        if nr.vmin < node_min * vdd:
+            res.failures.append(f"node {nr.label} fell to {nr.vmin:.3f} V < {node_min * vdd:.3f} V"
+                                f" at {nr.t_min * 1e9:.2f} ns")
+    res.ok = not res.failures
+    res.seconds = time.monotonic() - start
+    return res
+
+
+# Keeper-less droop (the teeth), measured by python3 -m shapt.sim.keeper CELL --no-keeper;
+# see the module's report in the test file for the numbers.
+KEEPERLESS = dict(corner=FF_HOT, t_eval=200e-9)
+
+
+def _time(s: str) -> float:
+    units = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    s = s.strip().lower().removesuffix("s")
+    if s and s[-1] in units:
+        return float(s[:-1]) * units[s[-1]]
+    return float(s)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m shapt.sim.keeper", description=__doc__.splitlines()[0])
+    ap.add_argument("cell")
+    ap.add_argument("--netlist", default="hand",
+                    help="hand (shapt/cells/CELL.cdl), pex or rc (extracted by shapt.sim.post), or a path")
+    ap.add_argument("--no-keeper", action="store_true", help="remove every keeper first (teeth)")
+    ap.add_argument("--t-eval", default="200n")
+    ap.add_argument("--temp", type=float, default=None, help="override 125 C")
+    ap.add_argument("--noise", type=float, default=0.3)
+    a = ap.parse_args(argv)
+    try:
+        if a.netlist == "hand":
+            path = None
+        elif a.netlist in ("pex", "rc"):
+            from shapt.sim import post
+            path = post.extracted_netlists(a.cell)[a.netlist]
+        else:
+            path = Path(a.netlist)
+        r = check_keeper(a.cell, path, temp=a.temp, t_eval=_time(a.t_eval), noise=a.noise,
+                         keepers=not a.no_keeper)
+    except (SimError, ValueError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    print(r.summary())
+    return 0 if r.ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -43,3 +43,6 @@ Every cell side by side in three rows (row 1 mirrored: rows share rails), a TAP 
 | top | DRC errors | LVS KLayout | LVS netgen |
 |---|---|---|---|
 | array | 0 | match | match |
+| kit_abutment | 0 | - | - |
+
+`kit_abutment`: one row alternating our cells with kit cells (sg13g2_inv_1, nand2_1, dfrbp_1, fill_2, referenced as they are) and the row mirrored above it: our template abuts the kit's rows.
