@@ -45,14 +45,17 @@ class Corner:
     lib: str          # section of cornerMOSlv.lib
     vdd: float        # V
     temp: float       # C
+    cycle: float      # s: the library's rated clock cycle at this corner (half precharge, half evaluate)
 
 
+# Rated cycle: 2 ns at tt/ff/sf/fs; 4 ns at ss, where the extracted LEV1_DOM GP
+# needs 1.3 ns of evaluate (docs/sizing.md, reports/cells_timing.md).
 CORNERS = {
-    "tt": Corner("tt", "mos_tt", 1.20, 27.0),
-    "ss": Corner("ss", "mos_ss", 1.08, 125.0),
-    "ff": Corner("ff", "mos_ff", 1.32, -40.0),
-    "sf": Corner("sf", "mos_sf", 1.20, 27.0),
-    "fs": Corner("fs", "mos_fs", 1.20, 27.0),
+    "tt": Corner("tt", "mos_tt", 1.20, 27.0, 2e-9),
+    "ss": Corner("ss", "mos_ss", 1.08, 125.0, 4e-9),
+    "ff": Corner("ff", "mos_ff", 1.32, -40.0, 2e-9),
+    "sf": Corner("sf", "mos_sf", 1.20, 27.0, 2e-9),
+    "fs": Corner("fs", "mos_fs", 1.20, 27.0, 2e-9),
 }
 
 

@@ -171,7 +171,7 @@ def build_deck(cell: str, cdl: Path, corner: bench.Corner, period: float, t_edge
 
 
 def check(cell: str, corner: str = "tt", cdl: str | Path | None = None, *,
-          period: float = 2e-9, t_edge: float = 50e-12, t_in: float = 100e-12,
+          period: float | None = None, t_edge: float = 50e-12, t_in: float = 100e-12,
           c_load: float = 0.8e-15, workdir: str | Path | None = None,
           vectors: list[int] | None = None) -> Result:
     """Simulate ``cell`` on every input combination (or on the ``vectors``
@@ -191,7 +191,7 @@ def check(cell: str, corner: str = "tt", cdl: str | Path | None = None, *,
     workdir = Path(workdir)
     dat = workdir / "func.dat"
     for i, solver in enumerate(SOLVER_LADDER):
-        deck, vecs, samples = build_deck(cell, cdl, cor, period, t_edge, t_in, c_load,
+        deck, vecs, samples = build_deck(cell, cdl, cor, period or cor.cycle, t_edge, t_in, c_load,
                                          vectors, **solver)
         if dat.exists():
             dat.unlink()
@@ -241,11 +241,11 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("cell")
     ap.add_argument("--corner", default="tt", help="tt (1.2 V, 27 C), ss (1.08 V, 125 C), ff, sf, fs")
     ap.add_argument("--cdl", default=None, help="netlist (default shapt/cells/CELL.cdl)")
-    ap.add_argument("--period", default="2n", help="cycle per vector (default 2n)")
+    ap.add_argument("--period", default=None, help="cycle per vector (default: the corner's rated cycle)")
     ap.add_argument("-v", "--verbose", action="store_true", help="list every mismatch")
     a = ap.parse_args(argv)
     try:
-        r = check(a.cell, a.corner, a.cdl, period=_time(a.period))
+        r = check(a.cell, a.corner, a.cdl, period=_time(a.period) if a.period else None)
     except (SimError, ValueError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

@@ -6,14 +6,28 @@ with every data input low, at the fast/hot corner, with a noise pulse on the inp
 
 Protocol (one transient, corner mos_ff, 1.32 V, 125 C unless told):
   0 .. t_pre      precharge: clk low, every data input low;
-  t_pre           clk rises (t_edge) and stays high for ``t_eval``;
-  evaluate        every data input stays low, except one noise pulse per data
-                  input in turn (``noise`` V, ``t_noise`` flat top, 20 ps edges,
-                  input k at t_pre + 5 ns + k * 5 ns), below the NMOS threshold.
+  t_pre           clk rises (t_edge) and stays high for ``t_eval`` (200 ns);
+  evaluate        every data input low, except
+    - glitches:   one ``noise`` V pulse (0.3 V, ``t_noise`` = 100 ps flat top,
+                  20 ps edges) on each data input in turn, input k at
+                  t_on + 5 ns + k * 5 ns;
+    - DC noise:   then every data input together at ``noise`` V for ``t_dc``
+                  (50 ns) from t_on + 5 ns + N * 5 ns + 10 ns (ground bounce /
+                  coupling held on the inputs of a domino stage);
+    - then all low again to the end (a dropped node has to come back).
 Pass: every dynamic node stays above ``node_min`` * VDD (0.8) from the end of
 the clk edge to the end of evaluate, and every output stays below
 ``out_max`` * VDD (0.2) over the same window (the model's outputs for all-low
 inputs are 0).
+
+Why the DC noise: leakage alone does not drain most keeper-less nodes at
+ff/125 C.  The precharge PMOS's off-current holds the node against the
+pull-down's off-current: measured without keepers (hand CDL / pex, 1 us of
+evaluate, ff 125 C) only DOM_OR2's X and LEV1_DOM's xp0..xp3 (two parallel
+N branches) fall below 0.8 VDD; at fs 125 C (slow PMOS) a few more; at ff 150 C
+no more.  The 100 ps glitches move no node by more than ~40 mV.  0.3 V held on
+every input for 50 ns drains every keeper-less node to ground (hand, pex and rc)
+while every kept node stays above 0.9 VDD: that is the test's teeth.
 
 Dynamic nodes are found in the netlist, not listed by hand: a net on one
 source/drain of a PMOS whose gate is the clock and whose other source/drain is
@@ -40,7 +54,7 @@ from shapt.sim import bench
 from shapt.sim.bench import SimError
 
 OUT = bench.OUT_DIR / "keeper"
-FF_HOT = bench.Corner("ff_hot", "mos_ff", 1.32, 125.0)
+FF_HOT = bench.Corner("ff_hot", "mos_ff", 1.32, 125.0, 2e-9)
 PMOS = {"sg13_lv_pmos", "sg13_hv_pmos"}
 NMOS = {"sg13_lv_nmos", "sg13_hv_nmos"}
 _SUFFIX = re.compile(r"\.[tn]\d+$")
@@ -91,7 +105,8 @@ class KeeperResult:
         return min(n.vmin for n in self.nodes)
 
     def summary(self) -> str:
-        head = (f"{self.cell} keeper [{Path(self.netlist).name}] {self.corner} {self.vdd:g} V "
+        nl = Path(self.netlist)
+        head = (f"{self.cell} keeper [{nl.parent.name}/{nl.name}] {self.corner} {self.vdd:g} V "
                 f"{self.temp:g} C, {self.t_eval * 1e9:g} ns evaluate:")
         nodes = ", ".join(f"{n.label} {n.vmin:.3f}" for n in self.nodes)
         outs = ", ".join(f"{o} {v:.3f}" for o, v in self.outputs.items())
@@ -155,20 +170,34 @@ def dynamic_nodes(devs: list[Device], clock: str = model.CLOCK) -> dict[str, lis
     return keepers
 
 
-def _label(node: str, keepers: list[Device], devs: list[Device], pins: set[str]) -> str:
-    """A readable name: hand nets are readable; an extracted a_x_y# node is named
-    after the output its inverter drives or its keeper's gate."""
+def _signature(node: str, devs: list[Device], pins: set[str]) -> tuple:
+    """What a dynamic node touches, in pin names only (layout and hand netlists
+    agree on pin names, not on inner ones): the pins on the gates of the devices
+    at the node, and the pins on the source/drain of the devices it gates."""
     b = base(node)
-    if not re.match(r"a_\d+_\d+#?$", b):
-        return b
-    for d in devs:          # the inverter whose gate is the node, driving a pin
-        if base(d.g) == b and d.model in PMOS:
-            for x in (d.d, d.s):
-                if base(x) in pins and base(x).upper() not in ("VDD", "VSS"):
-                    return f"x{base(x)}({b})"
-    if keepers:
-        return f"x[{base(keepers[0].g)}]({b})"
-    return b
+    rails = {"VDD", "VSS"}
+    gates = {base(d.g) for d in devs if b in (base(d.d), base(d.s))}
+    driven = {base(x) for d in devs if base(d.g) == b for x in (d.d, d.s)}
+    return (frozenset(g for g in gates if g in pins and g.upper() not in rails),
+            frozenset(x for x in driven if x in pins and x.upper() not in rails))
+
+
+def hand_names(cell: str, text: str) -> dict[str, str]:
+    """{measured node of ``text``: hand-CDL net} for the dynamic nodes whose pin
+    signature matches exactly one hand-CDL dynamic node (others keep their name)."""
+    hand_text = default_netlist(cell).read_text()
+    hdevs = devices(hand_text, cell)
+    _l, hpins, _a, _b = _subckt_lines(hand_text, cell)
+    hsig: dict[tuple, list[str]] = {}
+    for n in dynamic_nodes(hdevs):
+        hsig.setdefault(_signature(n, hdevs, set(hpins)), []).append(base(n))
+    devs = devices(text, cell)
+    _l, pins, _a, _b = _subckt_lines(text, cell)
+    out = {}
+    for n in dynamic_nodes(devs):
+        m = hsig.get(_signature(n, devs, set(pins)), [])
+        out[n] = m[0] if len(m) == 1 else base(n)
+    return out
 
 
 def remove_keepers(text: str, cell: str) -> tuple[str, list[str]]:
@@ -189,6 +218,7 @@ def _node(pin: str) -> str:
 
 def build_deck(cell: str, netlist: Path, cor: bench.Corner, *, t_pre: float, t_eval: float,
                t_edge: float, noise: float, t_noise: float, noise_inputs: list[str],
+               t_dc: float,
                c_load: float, options: str, measured: list[str], tmax: float = 1e-9
                ) -> tuple[str, float, float]:
     _fn, ins, outs = model.CELL_MODEL[cell]
@@ -208,14 +238,26 @@ def build_deck(cell: str, netlist: Path, cor: bench.Corner, *, t_pre: float, t_e
          "Vss vss_node 0 DC 0",
          f"V_clk {_node(model.CLOCK)} 0 {bench.pwl([(0, 0), (t_pre, 0), (t_on, vdd), (t_end + 1e-9, vdd)])}"]
     data = model.data_inputs(cell)
-    for k, p in enumerate(data):
+    for p in noise_inputs:
+        if p not in data:
+            raise SimError(f"{cell}: {p} is not a data input")
+    edges = 20e-12
+    pulses: dict[str, list[tuple[float, float]]] = {p: [] for p in data}
+    for k, p in enumerate(noise_inputs):
+        pulses[p].append((t_on + 5e-9 + 5e-9 * k, t_noise))
+    t_dc0 = t_on + 5e-9 + 5e-9 * len(noise_inputs) + 10e-9
+    if t_dc > 0:
+        for p in data:
+            pulses[p].append((t_dc0, t_dc))
+        last = t_dc0 + t_dc
+    else:
+        last = t_on + 5e-9 * (len(noise_inputs) + 1)
+    if last + 2 * edges + 20e-9 > t_end:
+        raise SimError(f"evaluate of {t_eval:g} s too short for the noise schedule (ends {last:g} s)")
+    for p in data:
         pts = [(0.0, 0.0)]
-        if p in noise_inputs:
-            t0 = t_on + 5e-9 + 5e-9 * noise_inputs.index(p)
-            if t0 + t_noise + 40e-12 > t_end:
-                raise SimError(f"evaluate of {t_eval:g} s too short for the noise pulses")
-            pts += [(t0, 0.0), (t0 + 20e-12, noise), (t0 + 20e-12 + t_noise, noise),
-                    (t0 + 40e-12 + t_noise, 0.0)]
+        for t0, w in pulses[p]:
+            pts += [(t0, 0.0), (t0 + edges, noise), (t0 + edges + w, noise), (t0 + 2 * edges + w, 0.0)]
         pts.append((t_end + 1e-9, 0.0))
         L.append(f"V_{p.lower()} {_node(p)} 0 {bench.pwl(pts)}")
     nodes = []
@@ -227,7 +269,14 @@ def build_deck(cell: str, netlist: Path, cor: bench.Corner, *, t_pre: float, t_e
     L.append(f"Xdut {' '.join(nodes)} {cell}")
     for o in outs:
         L.append(f"Cl_{o.lower()} {_node(o)} 0 {c_load:g}")
-    vecs = [f"v({_node(o)})" for o in outs] + [f"v(xdut.{m.lower()})" for m in measured]
+    by_pin = {q.upper(): q for q in ins + outs}
+
+    def probe(m: str) -> str:
+        # a dynamic node that is also a port (a layout short onto a pin) has no
+        # inner name: probe the outside node
+        return f"v({_node(by_pin[m.upper()])})" if m.upper() in by_pin else f"v(xdut.{m.lower()})"
+
+    vecs = [f"v({_node(o)})" for o in outs] + [probe(m) for m in measured]
     L += [".control",
           "set wr_singlescale",
           "set wr_vecnames",
@@ -251,7 +300,8 @@ def check_keeper(cell: str, netlist_path: str | Path | None = None, *,
                  corner: bench.Corner | str = FF_HOT, temp: float | None = None,
                  t_pre: float = 2e-9, t_eval: float = 200e-9, t_edge: float = 50e-12,
                  noise: float = 0.3, t_noise: float = 100e-12,
-                 noise_inputs: list[str] | None = None, c_load: float = 0.8e-15,
+                 noise_inputs: list[str] | None = None, t_dc: float = 50e-9,
+                 c_load: float = 0.8e-15,
                  node_min: float = 0.8, out_max: float = 0.2,
                  keepers: bool = True, workdir: str | Path | None = None) -> KeeperResult:
     """Keeper test of ``cell`` on ``netlist_path`` (default: the hand CDL).
@@ -264,11 +314,12 @@ def check_keeper(cell: str, netlist_path: str | Path | None = None, *,
         raise SimError(f"{cell}: not a clocked cell of shapt.model.CELL_MODEL")
     cor = bench.corner(corner) if isinstance(corner, str) else corner
     if temp is not None:
-        cor = bench.Corner(f"{cor.name}@{temp:g}C", cor.lib, cor.vdd, temp)
+        cor = bench.Corner(f"{cor.name}@{temp:g}C", cor.lib, cor.vdd, temp, cor.cycle)
     src = Path(netlist_path) if netlist_path is not None else default_netlist(cell)
     if not src.is_file():
         raise SimError(f"netlist not found: {src}")
     text = src.read_text()
+    labels = hand_names(cell, text)        # from the netlist with its keepers
     tag = f"{src.stem}-{cor.name}-{t_eval * 1e9:g}ns" + ("" if keepers else "-nokeeper")
     if src.parent.name in ("pex", "rc"):
         tag = f"{src.parent.name}-{tag}"
@@ -283,8 +334,6 @@ def check_keeper(cell: str, netlist_path: str | Path | None = None, *,
     dyn = dynamic_nodes(devs)
     if not dyn:
         raise SimError(f"{cell}: no clk-precharged node found in {src}")
-    _l, pins, _a, _b = _subckt_lines(text, cell)
-    pinset = set(pins)
     measured = list(dyn)
     dat = wd / "keeper.dat"
     for i, opt in enumerate(SOLVERS):
@@ -292,6 +341,7 @@ def check_keeper(cell: str, netlist_path: str | Path | None = None, *,
             cell, net, cor, t_pre=t_pre, t_eval=t_eval, t_edge=t_edge, noise=noise,
             t_noise=t_noise, noise_inputs=list(noise_inputs if noise_inputs is not None
                                                else model.data_inputs(cell)),
+            t_dc=t_dc,
             c_load=c_load, options=opt, measured=measured)
         dat.unlink(missing_ok=True)
         try:
@@ -324,7 +374,7 @@ def check_keeper(cell: str, netlist_path: str | Path | None = None, *,
         v = cols[1 + len(outs) + k]
         i_min = min(win, key=lambda i: v[i])
         ks = dyn[m]
-        nr = NodeResult(m, _label(m, ks, devs, pinset), v[i_min], t[i_min],
+        nr = NodeResult(m, labels.get(m, base(m)), v[i_min], t[i_min],
                         ks[0].name if ks else None)
         res.nodes.append(nr)
         if nr.vmin < node_min * vdd:
@@ -333,11 +383,6 @@ def check_keeper(cell: str, netlist_path: str | Path | None = None, *,
     res.ok = not res.failures
     res.seconds = time.monotonic() - start
     return res
-
-
-# Keeper-less droop (the teeth), measured by python3 -m shapt.sim.keeper CELL --no-keeper;
-# see the module's report in the test file for the numbers.
-KEEPERLESS = dict(corner=FF_HOT, t_eval=200e-9)
 
 
 def _time(s: str) -> float:
@@ -356,7 +401,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--no-keeper", action="store_true", help="remove every keeper first (teeth)")
     ap.add_argument("--t-eval", default="200n")
     ap.add_argument("--temp", type=float, default=None, help="override 125 C")
-    ap.add_argument("--noise", type=float, default=0.3)
+    ap.add_argument("--noise", type=float, default=0.3, help="noise level, V (0.3)")
+    ap.add_argument("--t-dc", default="50n", help="all-input DC noise length (0: none)")
     a = ap.parse_args(argv)
     try:
         if a.netlist == "hand":
@@ -367,6 +413,7 @@ def main(argv: list[str] | None = None) -> int:
         else:
             path = Path(a.netlist)
         r = check_keeper(a.cell, path, temp=a.temp, t_eval=_time(a.t_eval), noise=a.noise,
+                         t_dc=_time(a.t_dc),
                          keepers=not a.no_keeper)
     except (SimError, ValueError) as e:
         print(f"error: {e}", file=sys.stderr)

@@ -2,6 +2,7 @@
 the same all-vector precharge/evaluate check as the pre-layout one.
 
     python3 -m shapt.sim.post CELL [--corner tt|ss] [--netlist pex|rc] [--gds PATH]
+                              [--fresh] [--period 2n]
 
 - Extraction (shapt.verify.magic.extract, flattened frame, ports from the top
   cell's labels) of ``out/gds/CELL_frame.gds`` (``--gds`` for another file;
@@ -147,10 +148,12 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--netlist", default="pex", choices=NETLISTS)
     ap.add_argument("--gds", default=None, help="frame GDS (default out/gds/CELL_frame.gds)")
     ap.add_argument("--fresh", action="store_true", help="build the frame from source first")
+    ap.add_argument("--period", default=None, help="cycle per vector (default: the corner's rated cycle)")
     ap.add_argument("-v", "--verbose", action="store_true", help="list every mismatch")
     a = ap.parse_args(argv)
     try:
-        r = check_post(a.cell, a.corner, a.netlist, gds=a.gds, fresh=a.fresh)
+        r = check_post(a.cell, a.corner, a.netlist, gds=a.gds, fresh=a.fresh,
+                       period=func._time(a.period) if a.period else None)
     except (SimError, ValueError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

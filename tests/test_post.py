@@ -1,0 +1,316 @@
+"""Post-layout checks: function check of the Magic-extracted frames, keeper test,
+and planted faults that the named check must catch.
+
+- Every cell of shapt.model.CELL_MODEL: the frame is built from the current
+  source (out/sim/post/CELL/gds/), extracted with Magic (C-only 'pex'
+  netlist), and the all-vector precharge/evaluate check of shapt.sim.func runs
+  on it at tt and ss (shapt.sim.post).
+- Every clocked cell: keeper test (shapt.sim.keeper; mos_ff, 1.32 V, 125 C,
+  200 ns evaluate, glitches + 50 ns DC noise) on the hand CDL and on the
+  extracted netlist; and the same test with the keepers removed must fail on
+  every dynamic node (the test's teeth).
+- Planted faults, each built from source into out/faults/<fault>/ (never
+  committed), each checked damaged (must FAIL) and clean (must PASS):
+    a. LEV2_DOM, P1 <-> G1 on the gates (spec edit): kit LVS (layout only);
+       post-layout function check (layout and netlist both).
+    b. DOM_OR2, keeper drain cut off the dynamic node onto its own dangling
+       diffusion (spec edit): kit LVS (layout only); keeper test (both).
+    c. LEV3_CD, P2 <-> G2 (spec edit): kit LVS (layout only); post-layout
+       function check (layout only, against the model; and both).
+    d. LEV2_DOM, GGP stack's inner node xGGP_3 split in two (spec edit): kit
+       LVS (layout only); post-layout function check (both).
+"""
+from __future__ import annotations
+
+import re
+import shutil
+from functools import lru_cache
+from pathlib import Path
+
+import pytest
+
+from shapt import model
+from shapt.model import CELL_MODEL
+from shapt.sim import func, keeper, post
+from shapt.sim.bench import SimError
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = ROOT / "out" / "faults"
+CLOCKED = sorted(c for c in CELL_MODEL if model.is_clocked(c))
+
+pytestmark = pytest.mark.skipif(
+    shutil.which("ngspice") is None or shutil.which("magic") is None,
+    reason="ngspice or magic not on PATH")
+
+
+# ------------------------------------------------------------------ clean frames
+@lru_cache(maxsize=None)
+def extracted(cell: str) -> dict:
+    """Frame built from source, extracted once per session."""
+    base = post.POST_DIR / cell
+    gds = post.build_frame(cell, base / "gds")
+    return post.extracted_netlists(cell, gds, base)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("cell", sorted(CELL_MODEL))
+def test_post_layout_function(cell, corner):
+    r = post.check_post(cell, corner, "pex", extracted=extracted(cell))
+    data = model.data_inputs(cell)
+    assert r.n_vectors == 1 << len(data)
+    assert r.ok, r.summary()
+
+
+@pytest.mark.parametrize("cell", CLOCKED)
+@pytest.mark.parametrize("netlist", ["hand", "pex"])
+def test_keeper_holds(cell, netlist):
+    path = None if netlist == "hand" else extracted(cell)["pex"]
+    r = keeper.check_keeper(cell, path)
+    assert r.nodes, f"{cell}: no dynamic node found"
+    assert all(n.keeper for n in r.nodes), f"{cell}: dynamic node without keeper: {r.summary()}"
+    assert r.ok, r.summary()
+
+
+@pytest.mark.parametrize("cell", CLOCKED)
+@pytest.mark.parametrize("netlist", ["hand", "pex"])
+def test_keeper_test_has_teeth(cell, netlist):
+    """Keepers removed from the netlist: every dynamic node must fall below 0.8 VDD."""
+    path = None if netlist == "hand" else extracted(cell)["pex"]
+    r = keeper.check_keeper(cell, path, keepers=False)
+    assert not r.ok
+    low = [n for n in r.nodes if n.vmin < 0.8 * r.vdd]
+    assert len(low) == len(r.nodes), r.summary()
+
+
+# ------------------------------------------------------------------ fault building
+def _swap(s: str, a: str, b: str) -> str:
+    """Exchange whole-word tokens a and b (net names) in s."""
+    tmp = "\0"
+    s = re.sub(rf"(?<![\w]){re.escape(a)}(?![\w])", tmp, s)
+    s = re.sub(rf"(?<![\w]){re.escape(b)}(?![\w])", a, s)
+    return s.replace(tmp, b)
+
+
+def _cdl_edit(cell: str, edit) -> str:
+    """The hand CDL with ``edit`` applied to the device lines of .SUBCKT cell only."""
+    text = (ROOT / "shapt" / "cells" / f"{cell}.cdl").read_text()
+    out, inside = [], False
+    for ln in text.splitlines():
+        tok = ln.split()
+        if tok and tok[0].upper() == ".SUBCKT":
+            inside = True
+        elif tok and tok[0].upper() == ".ENDS":
+            inside = False
+        elif inside and tok and tok[0][0] in "Mm":
+            ln = edit(ln)
+        out.append(ln)
+    new = "\n".join(out) + "\n"
+    assert new != text, f"CDL edit changed nothing in {cell}"
+    return new
+
+
+def _frame_cdl(cell: str, cdl_text: str) -> str:
+    """CELL_frame netlist from a (possibly damaged) CELL netlist, as tile.frame_cdl does."""
+    from shapt import tile
+    pins = tile.subckt_pins(cdl_text, cell)
+    body = tile.subckt_body(cdl_text, cell)
+    return f".SUBCKT {cell}_frame {' '.join(pins)}\n" + "\n".join(body) + "\n.ENDS\n"
+
+
+def _build(cell: str, spec, where: Path) -> Path:
+    from shapt import cells, stack, tile
+    from shapt.build import write_gds
+    where.mkdir(parents=True, exist_ok=True)
+    top, _ = tile.frame(stack.build(spec), cells.get("TAP"))
+    gds = where / f"{cell}_frame.gds"
+    write_gds(gds, top)
+    return gds
+
+
+class Fault:
+    """A damaged copy: layout (from an edited spec) and the matching netlist edit."""
+
+    def __init__(self, tag: str, cell: str, spec_edit, cdl_edit):
+        self.tag, self.cell = tag, cell
+        self.dir = FAULTS / tag
+        self.spec_edit, self.cdl_edit = spec_edit, cdl_edit
+
+    @property
+    def spec(self):
+        from shapt import cells
+        mod = {"LEV2_DOM": cells.lev2_dom, "LEV3_CD": cells.lev3_cd, "DOM_OR2": cells.dom_or2}[self.cell]
+        s = mod.spec()
+        n, p = self.spec_edit(s.n, s.p)
+        assert (n, p) != (s.n, s.p), f"{self.tag}: spec edit changed nothing"
+        s.n, s.p = n, p
+        return s
+
+    def clean(self) -> dict:
+        """Clean frame from source, hand CDL, frame CDL (same source as the fault)."""
+        from shapt import tile
+        d = self.dir / "clean"
+        gds = post.build_frame(self.cell, d)
+        ref = d / f"{self.cell}_frame.cdl"
+        ref.write_text(tile.frame_cdl(self.cell))
+        return dict(gds=gds, frame_cdl=ref, cdl=ROOT / "shapt" / "cells" / f"{self.cell}.cdl", dir=d)
+
+    def damaged(self) -> dict:
+        d = self.dir / "damaged"
+        gds = _build(self.cell, self.spec, d)
+        cdl_text = _cdl_edit(self.cell, self.cdl_edit)
+        cdl = d / f"{self.cell}.cdl"
+        cdl.write_text(cdl_text)
+        ref = d / f"{self.cell}_frame.cdl"
+        ref.write_text(_frame_cdl(self.cell, cdl_text))
+        return dict(gds=gds, frame_cdl=ref, cdl=cdl, dir=d)
+
+
+def _swap_fault(tag, cell, a, b):
+    return Fault(tag, cell, lambda n, p: (_swap(n, a, b), _swap(p, a, b)), lambda ln: _swap(ln, a, b))
+
+
+FAULT_A = _swap_fault("a_lev2_p1_g1", "LEV2_DOM", "P1", "G1")
+# keeper drain moved off X onto its own diffusion island Xk (dangling); hand netlist: MP1 Xk Z VDD VDD
+FAULT_B = Fault("b_or2_keeper_drain", "DOM_OR2",
+                lambda n, p: (n, p.replace(" X [Z:", " X . Xk [Z:")),
+                lambda ln: ln.replace("MP1 X Z VDD", "MP1 Xk Z VDD"))
+FAULT_C = _swap_fault("c_lev3cd_p2_g2", "LEV3_CD", "P2", "G2")
+# GGP stack: P1's lower source (xGGP_3, shared with P0's drain) on a net of its own
+FAULT_D = Fault("d_lev2_stack_split", "LEV2_DOM",
+                lambda n, p: (n.replace("[P1:w=0.68] xGGP_3 ", "[P1:w=0.68] xGGP_3b ", 1), p),
+                lambda ln: ln.replace("MS1 s2 P1 s3 ", "MS1 s2 P1 s3b "))
+
+
+def _lvs(gds: Path, frame_cdl: Path, cell: str, run_dir: Path) -> bool:
+    from shapt.verify import lvs
+    return lvs.run(gds, frame_cdl, f"{cell}_frame", run_dir).match
+
+
+def _distinguishing(cell: str, a: str, b: str, n: int = 6) -> list[int]:
+    """Vector indices where exchanging inputs a and b changes the model's outputs."""
+    data = model.data_inputs(cell)
+    out = []
+    for k in range(1 << len(data)):
+        v = {p: (k >> i) & 1 for i, p in enumerate(data)}
+        w = dict(v, **{a: v[b], b: v[a]})
+        if model.evaluate(cell, v) != model.evaluate(cell, w):
+            out.append(k)
+    assert out, f"{cell}: {a} and {b} are interchangeable in the model"
+    step = max(1, len(out) // n)
+    return out[::step][:n]
+
+
+def _post(cell: str, paths: dict, tag: str, corner="tt", vectors=None):
+    ex = post.extracted_netlists(cell, paths["gds"], paths["dir"] / f"post-{tag}")
+    return post.check_post(cell, corner, "pex", extracted=ex, vectors=vectors,
+                           workdir=paths["dir"] / f"post-{tag}")
+
+
+def _ex(paths: dict, cell: str) -> dict:
+    return post.extracted_netlists(cell, paths["gds"], paths["dir"] / "post")
+
+
+# ------------------------------------------------------------------ a. LEV2_DOM P1 <-> G1
+def test_fault_a_swap_caught_by_lvs():
+    f = FAULT_A
+    c, d = f.clean(), f.damaged()
+    assert _lvs(c["gds"], c["frame_cdl"], f.cell, c["dir"] / "lvs")
+    # layout damaged, schematic clean
+    assert not _lvs(d["gds"], c["frame_cdl"], f.cell, d["dir"] / "lvs-layout-only")
+    # both damaged: consistent, LVS cannot see it (the function check must)
+    assert _lvs(d["gds"], d["frame_cdl"], f.cell, d["dir"] / "lvs-both")
+
+
+def test_fault_a_swap_caught_by_function_check():
+    f = FAULT_A
+    vec = _distinguishing(f.cell, "P1", "G1")
+    c, d = f.clean(), f.damaged()
+    rc = post.check_post(f.cell, "tt", "pex", extracted=_ex(c, f.cell), vectors=vec,
+                         workdir=c["dir"] / "post-tt")
+    assert rc.ok, rc.summary()
+    rd = post.check_post(f.cell, "tt", "pex", extracted=_ex(d, f.cell), vectors=vec,
+                         workdir=d["dir"] / "post-tt")
+    assert not rd.ok, rd.summary()
+    # the edited hand netlist fails the pre-layout check too
+    assert not func.check(f.cell, "tt", d["cdl"], vectors=vec, workdir=d["dir"] / "pre-tt").ok
+
+
+# ------------------------------------------------------------------ b. DOM_OR2 keeper drain cut
+def test_fault_b_keeper_cut_caught_by_lvs():
+    f = FAULT_B
+    c, d = f.clean(), f.damaged()
+    assert _lvs(c["gds"], c["frame_cdl"], f.cell, c["dir"] / "lvs")
+    assert not _lvs(d["gds"], c["frame_cdl"], f.cell, d["dir"] / "lvs-layout-only")
+    assert _lvs(d["gds"], d["frame_cdl"], f.cell, d["dir"] / "lvs-both")
+
+
+def test_fault_b_keeper_cut_caught_by_keeper_test():
+    f = FAULT_B
+    c, d = f.clean(), f.damaged()
+    # the cut does not change the logic: the function check passes on it
+    assert post.check_post(f.cell, "tt", "pex", extracted=_ex(d, f.cell),
+                           workdir=d["dir"] / "post-tt").ok
+    for tag, paths in (("clean", c), ("damaged", d)):
+        ex = _ex(paths, f.cell)
+        rk = keeper.check_keeper(f.cell, ex["pex"], workdir=paths["dir"] / "keeper-pex")
+        rh = keeper.check_keeper(f.cell, paths["cdl"], workdir=paths["dir"] / "keeper-hand")
+        if tag == "clean":
+            assert rk.ok and rh.ok, rk.summary() + "\n" + rh.summary()
+        else:
+            assert not rk.ok, rk.summary()
+            assert not rh.ok, rh.summary()
+            # the node that lost its keeper is the one that fails
+            assert any(n.keeper is None and n.vmin < 0.8 * rk.vdd for n in rk.nodes), rk.summary()
+
+
+# ------------------------------------------------------------------ c. LEV3_CD P2 <-> G2
+def test_fault_c_swap_caught_by_lvs_and_function_check():
+    f = FAULT_C
+    vec = _distinguishing(f.cell, "P2", "G2")
+    c, d = f.clean(), f.damaged()
+    assert _lvs(c["gds"], c["frame_cdl"], f.cell, c["dir"] / "lvs")
+    assert not _lvs(d["gds"], c["frame_cdl"], f.cell, d["dir"] / "lvs-layout-only")
+    assert _lvs(d["gds"], d["frame_cdl"], f.cell, d["dir"] / "lvs-both")
+    rc = post.check_post(f.cell, "tt", "pex", extracted=_ex(c, f.cell), vectors=vec,
+                         workdir=c["dir"] / "post-tt")
+    assert rc.ok, rc.summary()
+    # the layout alone (checked against the model) and the edited netlist both fail
+    rd = post.check_post(f.cell, "tt", "pex", extracted=_ex(d, f.cell), vectors=vec,
+                         workdir=d["dir"] / "post-tt")
+    assert not rd.ok, rd.summary()
+    assert not func.check(f.cell, "tt", d["cdl"], vectors=vec, workdir=d["dir"] / "pre-tt").ok
+
+
+# ------------------------------------------------------------------ d. LEV2_DOM stack node split
+def test_fault_d_inner_node_cut_caught_by_lvs():
+    f = FAULT_D
+    c, d = f.clean(), f.damaged()
+    assert _lvs(c["gds"], c["frame_cdl"], f.cell, c["dir"] / "lvs")
+    assert not _lvs(d["gds"], c["frame_cdl"], f.cell, d["dir"] / "lvs-layout-only")
+
+
+def test_fault_d_inner_node_cut_caught_by_function_check():
+    f = FAULT_D
+    data = model.data_inputs(f.cell)
+    all_p = sum(1 << data.index(p) for p in ("P0", "P1", "P2", "P3"))
+    vec = [0, all_p, all_p | (1 << data.index("G0")), 255]
+    c, d = f.clean(), f.damaged()
+    rc = post.check_post(f.cell, "tt", "pex", extracted=_ex(c, f.cell), vectors=vec,
+                         workdir=c["dir"] / "post-tt")
+    assert rc.ok, rc.summary()
+    rd = post.check_post(f.cell, "tt", "pex", extracted=_ex(d, f.cell), vectors=vec,
+                         workdir=d["dir"] / "post-tt")
+    assert not rd.ok, rd.summary()
+    assert {m.output for m in rd.mismatches} == {"GGP"}, rd.summary()
+
+
+def test_adapter_rejects_a_missing_pin(tmp_path):
+    """The extracted netlist must carry every model pin: a dropped port is an error."""
+    ex = extracted("DOM_OR2")
+    raw = Path(ex["lvs"]).with_name("DOM_OR2_frame_pex.spice")
+    bad = tmp_path / "bad.spice"
+    text = raw.read_text()
+    bad.write_text(re.sub(r"^(\.subckt DOM_OR2_frame.*?) B( |$)", r"\1\2", text, count=1, flags=re.M | re.I))
+    assert bad.read_text() != text
+    with pytest.raises(SimError):
+        post.adapt(bad, "DOM_OR2", tmp_path / "DOM_OR2.cdl")
