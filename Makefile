@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 J ?= 2
 
-.PHONY: all setup gds drc lvs func report docs test clean
+.PHONY: all setup gds drc lvs func verilog post report docs test clean
 all: gds drc lvs report docs
 
 setup:
@@ -31,6 +31,13 @@ lvs: gds
 # pre-layout function check of every hand CDL at tt and ss against shapt/model.py
 func:
 	$(PYTHON) -m shapt.flow func -j $(J)
+
+verilog:
+	$(PYTHON) -m shapt.views.verilog_check
+
+# extracted (Magic, C) function check at tt and ss, and the keeper test, every cell
+post: gds
+	$(PYTHON) -m pytest -q tests/test_post.py -k "post_layout_function or keeper"
 
 report: drc lvs func
 	$(PYTHON) -m shapt.report reports/cells.md

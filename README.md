@@ -31,7 +31,8 @@ at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), KLayout with `/opt/eda/bin/pytho
 | cells, one module each beside its hand CDL | `shapt/cells/` |
 | tap frame and abutment array (with their netlists) | `shapt/tile.py` |
 | verification wrappers | `shapt/verify/` (kit DRC, kit LVS, Magic, netgen) |
-| logic model, ngspice benches | `shapt/model.py`, `shapt/sim/` |
+| logic model, ngspice benches | `shapt/model.py`, `shapt/sim/` (func: pre-layout, post: extracted, keeper, timing, mc) |
+| Verilog models | `views/verilog/` (`shapt/views/verilog_check.py`) |
 | reports | `shapt/report.py` -> `reports/cells.md` |
 
 ## Make targets
@@ -42,6 +43,8 @@ at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), KLayout with `/opt/eda/bin/pytho
 | `make drc` | kit `run_drc.py --no_density` on every frame and the array (`out/results/drc/*.json`) |
 | `make lvs` | kit KLayout LVS (deep) and netgen on the Magic extraction, every frame and the array |
 | `make func` | pre-layout function check of every hand CDL in ngspice at tt and ss against `shapt/model.py` |
+| `make verilog` | `views/verilog/shapt_cells.v` checked in Icarus against `shapt/model.py` on every vector |
+| `make post` | Magic extraction of every frame; the function check on the extracted netlist at tt and ss; the keeper test |
 | `make report` | `reports/cells.md` |
 | `make docs` | `docs/template.md`, `docs/template.png` |
 
@@ -61,7 +64,8 @@ Build products stay in `out/` (git-ignored).
 | LEV3_DOM | domino LEV3 (eqs. 3-4), footless, for the all-domino tree |
 | LEV3_CD | domino-compound LEV3 with the c8/c12 branch (Fig. 4), footless |
 
-Sizing rationale: `docs/sizing.md`. Logic model shared by every check: `shapt/model.py`.
+Sizing rationale: `docs/sizing.md`. Rated clock cycle: 2 ns at tt, 4 ns at ss (half
+precharge, half evaluate), `shapt/sim/bench.py` `CORNERS`. Logic model shared by every check: `shapt/model.py`.
 
 ## Rules kept
 
