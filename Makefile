@@ -9,8 +9,8 @@ export PDK := ihp-sg13g2
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 J ?= 2
 
-.PHONY: all setup gds drc lvs func verilog post report docs test clean
-all: gds drc lvs report docs
+.PHONY: all setup gds drc lvs func verilog post trees report docs test clean
+all: gds drc lvs report trees docs
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -38,6 +38,11 @@ verilog:
 # extracted (Magic, C) function check at tt and ss, and the keeper test, every cell
 post: gds
 	$(PYTHON) -m pytest -q tests/test_post.py -k "post_layout_function or keeper"
+
+# the two 32-bit trees: schematic netlists and Verilog from shapt/tree.py, pre-layout check
+trees: gds
+	$(PYTHON) -m shapt.tree
+	$(PYTHON) -m shapt.trees_report reports/trees.md
 
 report: drc lvs func
 	$(PYTHON) -m shapt.report reports/cells.md

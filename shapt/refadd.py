@@ -1,0 +1,23 @@
+"""Reference adder: the carries of a + b computed the plain way (integer addition),
+never from the tree's equations.  c_k is the carry into bit k."""
+
+
+def carry_into(a: int, b: int, k: int, cin: int = 0) -> int:
+    mask = (1 << k) - 1
+    return ((a & mask) + (b & mask) + cin) >> k
+
+
+def tree_carries(a: int, b: int, width: int = 32) -> dict[str, int]:
+    """c4, c8, ..., c(width-4) and the upper half's group P/G (GP16, GG16) of a + b."""
+    out = {f"c{k}": carry_into(a, b, k) for k in range(4, width, 4)}
+    half = width // 2
+    hi_a, hi_b = a >> half, b >> half
+    m = (1 << half) - 1
+    out["GG16"] = carry_into(hi_a, hi_b, half)                 # generate of bits 16..31
+    out["GP16"] = int(all(((hi_a | hi_b) >> i) & 1 for i in range(half)))  # all propagate (a|b)
+    return out
+
+
+def critical_vector(width: int = 32) -> tuple[int, int]:
+    """The paper's critical operation: a0 = b0 = 1, then a_i = 0, b_i = 1 (i = 1..width-1)."""
+    return 1, (1 << width) - 1

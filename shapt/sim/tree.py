@@ -1,0 +1,142 @@
+"""Pre-layout simulation of a whole tree: its schematic (shapt/tree.py over the
+hand leaf CDLs) in ngspice, every carry against the reference adder.
+
+One cycle per vector: the operands change in precharge (clk low), clk rises at
+half cycle, carries are sampled at the end of evaluate.  0.4 fF on every output
+(the paper's load for a carry).  On the paper's critical vector the arrival time
+of each carry (clk 50 % to carry 50 %) is measured.
+
+    python3 -m shapt.sim.tree BK32_MIX [--corner tt] [--random 20] [--seed 1]
+"""
+from __future__ import annotations
+
+import argparse
+import random
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import refadd, tree
+from . import bench
+
+C_LOAD = 0.4e-15
+T_EDGE = 50e-12
+
+
+def vectors(n_random: int, seed: int, width: int = 32) -> list[tuple[str, int, int]]:
+    full = (1 << width) - 1
+    v = [("critical", *refadd.critical_vector(width)), ("zeros", 0, 0), ("ones", full, full),
+         ("alternating", 0x55555555 & full, 0xAAAAAAAA & full)]
+    # a carry born in bit 0 and killed in group g (a = b = 0 there), propagated elsewhere
+    for g in range(1, width // 4):
+        b = full & ~(0xF << (4 * g))
+        v.append((f"kill@{g}", 1, b))
+    rng = random.Random(seed)
+    v += [(f"rand{k}", rng.getrandbits(width), rng.getrandbits(width)) for k in range(n_random)]
+    return v
+
+
+@dataclass
+class TreeResult:
+    name: str
+    corner: str
+    n_vectors: int
+    mismatches: list[str] = field(default_factory=list)
+    arrival_ps: dict[str, float] = field(default_factory=dict)   # critical vector
+    energy_fj: float = 0.0                                       # mean per cycle over the vectors
+
+    @property
+    def ok(self) -> bool:
+        return not self.mismatches
+
+
+def run(name: str, corner: str = "tt", n_random: int = 20, seed: int = 1,
+        cdl: Path | None = None, cycle: float | None = None) -> TreeResult:
+    t = tree.describe(name)
+    cor = bench.corner(corner)
+    period = cycle or 2 * cor.cycle            # three levels of leaves in one evaluate
+    cdl = Path(cdl or Path("out/cdl") / f"{name}.cdl")
+    if not cdl.is_file():
+        raise bench.SimError(f"{cdl} missing: run `python3 -m shapt.tree` after `make gds`")
+    sub, pins = bench.load_cdl(cdl, name)
+    vecs = vectors(n_random, seed, t.width)
+    vdd = cor.vdd
+    src = {p: [(0.0, 0.0)] for p in t.inputs}
+    for k, (_, a, b) in enumerate(vecs):
+        t0 = k * period
+        for i in range(t.width):
+            for p, word in ((f"a{i}", a), (f"b{i}", b)):
+                v = vdd * ((word >> i) & 1)
+                if src[p][-1][1] != v:
+                    src[p] += [(t0 + 0.1 * period, src[p][-1][1]), (t0 + 0.1 * period + T_EDGE, v)]
+        src["clk"] += [(t0 + period / 2, 0.0), (t0 + period / 2 + T_EDGE, vdd),
+                       (t0 + period, vdd), (t0 + period + T_EDGE, 0.0)]
+    tstop = len(vecs) * period
+    L = [f"* {name} pre-layout tree check, corner {cor.name}",
+         f".lib cornerMOSlv.lib {cor.lib}", f".temp {cor.temp:g}", ".option OPTIONS",
+         sub.rstrip(), f"Vdd vdd 0 DC {vdd:g}", "Vss vss 0 DC 0"]
+    for p in t.inputs:
+        L.append(f"V_{p} n_{p} 0 {bench.pwl(src[p] + [(tstop + period, src[p][-1][1])])}")
+    node = lambda p: {"VDD": "vdd", "VSS": "vss"}.get(p.upper(), f"n_{p}")
+    L.append(f"Xdut {' '.join(node(p) for p in pins)} {name}")
+    for o in t.outputs:
+        L.append(f"Cl_{o} n_{o} 0 {C_LOAD:g}")
+    outs = " ".join(f"v(n_{o})" for o in t.outputs)
+    L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+          f"tran {T_EDGE / 5:g} {tstop:g} 0 {period / 20:g}",
+          f"wrdata tree.dat v(n_clk) i(Vdd) {outs}", "quit", ".endc", ".end", ""]
+    work = bench.OUT_DIR / "tree" / name / cor.name
+    deck = "\n".join(L)
+    try:
+        bench.run_ngspice(deck.replace("OPTIONS", "method=gear"), work)
+    except bench.ConvergenceError:     # the func check's second solver setting
+        bench.run_ngspice(deck.replace("OPTIONS", "method=gear reltol=1e-4 rshunt=1e10"), work)
+    names, cols = bench.read_wrdata(work / "tree.dat")
+    col = dict(zip(names, cols))
+    tt = cols[0]
+    res = TreeResult(name, cor.name, len(vecs))
+    for k, (label, a, b) in enumerate(vecs):
+        want = refadd.tree_carries(a, b, t.width)
+        t_eval = k * period + 0.98 * period
+        t_pre = k * period + 0.48 * period
+        for o in t.outputs:
+            v = bench.sample(tt, col[f"v(n_{o})"], t_eval)
+            got = int(v > vdd / 2)
+            if got != want[o]:
+                res.mismatches.append(f"{label} a={a:#010x} b={b:#010x}: {o}={got} expected {want[o]} ({v:.3f} V)")
+            vp = bench.sample(tt, col[f"v(n_{o})"], t_pre)
+            if vp > vdd / 2:
+                res.mismatches.append(f"{label}: {o} high in precharge ({vp:.3f} V)")
+    # arrival times on the critical vector (vector 0)
+    tc = period / 2 + T_EDGE / 2
+    for o in t.outputs:
+        v = col[f"v(n_{o})"]
+        for i in range(1, len(tt)):
+            if tt[i] > tc and tt[i] < period and v[i - 1] < vdd / 2 <= v[i]:
+                x = tt[i - 1] + (tt[i] - tt[i - 1]) * (vdd / 2 - v[i - 1]) / (v[i] - v[i - 1])
+                res.arrival_ps[o] = round((x - tc) * 1e12, 1)
+                break
+    # energy per cycle: supply charge over all cycles
+    i = col["i(Vdd)"]
+    q = sum((tt[k + 1] - tt[k]) * (i[k] + i[k + 1]) / 2 for k in range(len(tt) - 1))
+    res.energy_fj = round(-q * vdd / len(vecs) * 1e15, 1)
+    return res
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser()
+    ap.add_argument("tree", choices=list(tree.VARIANTS))
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--random", type=int, default=20)
+    ap.add_argument("--seed", type=int, default=1)
+    a = ap.parse_args(argv)
+    r = run(a.tree, a.corner, a.random, a.seed)
+    print(f"{r.name} {r.corner}: {'PASS' if r.ok else 'FAIL'} {r.n_vectors} vectors, "
+          f"energy {r.energy_fj} fJ/cycle; critical vector arrivals (ps): {r.arrival_ps}")
+    for m in r.mismatches[:5]:
+        print("  " + m)
+    return 0 if r.ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

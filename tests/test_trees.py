@@ -1,0 +1,72 @@
+"""The two 32-bit trees from one description: model, Verilog and the pre-layout
+schematic in ngspice all equal the reference adder; damaged copies are caught."""
+import random
+from pathlib import Path
+
+import pytest
+
+from shapt import refadd, tree
+from shapt.sim import tree as tree_sim
+
+ROOT = Path(__file__).resolve().parents[1]
+RNG = random.Random(7)
+VECS = [refadd.critical_vector(), (0, 0), (2**32 - 1, 2**32 - 1)] + \
+       [(RNG.getrandbits(32), RNG.getrandbits(32)) for _ in range(300)]
+
+
+def test_reference_adder_is_plain_addition():
+    assert refadd.carry_into(0xF, 0x1, 4) == 1 and refadd.carry_into(0xE, 0x1, 4) == 0
+    a, b = refadd.critical_vector()
+    assert all(v == 1 for k, v in refadd.tree_carries(a, b).items() if k.startswith("c"))
+
+
+@pytest.mark.parametrize("name", list(tree.VARIANTS))
+def test_model_tree_equals_reference_adder(name):
+    t = tree.describe(name)
+    for a, b in VECS:
+        assert tree.evaluate(t, a, b) == refadd.tree_carries(a, b), (hex(a), hex(b))
+
+
+@pytest.mark.parametrize("name", list(tree.VARIANTS))
+def test_committed_verilog_is_regenerated(name):
+    assert (ROOT / "views/verilog" / f"{name}.v").read_text() == tree.verilog(tree.describe(name))
+
+
+@pytest.mark.parametrize("name", list(tree.VARIANTS))
+def test_verilog_tree_equals_reference_adder(name):
+    assert tree.verilog_check(name, VECS) == []
+
+
+def test_verilog_check_catches_a_miswired_tree(tmp_path):
+    bad = tree.describe("BK32_MIX")
+    inst, cell, pins = bad.insts[-3]          # L3_lo: swap two inputs
+    pins["P1"], pins["G1"] = pins["G1"], pins["P1"]
+    views = tmp_path / "v"
+    views.mkdir()
+    (views / "shapt_cells.v").write_text((ROOT / "views/verilog/shapt_cells.v").read_text())
+    (views / "BK32_MIX.v").write_text(tree.verilog(bad))
+    assert tree.verilog_check("BK32_MIX", VECS[:50], views=views, work=tmp_path / "w")
+
+
+def test_unknown_tree_names_itself():
+    with pytest.raises(ValueError, match="no tree named 'BK99'"):
+        tree.describe("BK99")
+
+
+@pytest.mark.parametrize("name", list(tree.VARIANTS))
+def test_prelayout_schematic_equals_reference_adder(name):
+    r = tree_sim.run(name, "tt", n_random=20)
+    assert r.ok, r.mismatches[:5]
+    assert set(r.arrival_ps) == set(tree.describe(name).outputs)
+
+
+def test_prelayout_check_catches_a_miswired_schematic(tmp_path):
+    bad = tree.describe("BK32_DOM")
+    inst, cell, pins = bad.insts[-2]          # L3_hi: its G0 (c16) from the wrong net
+    pins["G0"] = "c12"
+    cdl = tmp_path / "BK32_DOM.cdl"
+    cdl.write_text(tree.schematic(bad))
+    for leaf in ("LEV1_DOM", "LEV2_DOM", "LEV3_DOM"):
+        (tmp_path / f"{leaf}.cdl").write_text((ROOT / "shapt/cells" / f"{leaf}.cdl").read_text())
+    r = tree_sim.run("BK32_DOM", "tt", n_random=4, cdl=cdl)
+    assert not r.ok
