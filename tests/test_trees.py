@@ -57,7 +57,9 @@ def test_unknown_tree_names_itself():
 def test_prelayout_schematic_equals_reference_adder(name):
     r = tree_sim.run(name, "tt", n_random=20)
     assert r.ok, r.mismatches[:5]
-    assert set(r.arrival_ps) == set(tree.describe(name).outputs)
+    # on the critical vector every carry rises (GG16 stays low: no generate in bits 16..31)
+    assert {k for k in r.arrival_ps if k.startswith("c")} == {f"c{k}" for k in tree.CARRIES}
+    assert "GG16" not in r.arrival_ps
 
 
 def test_prelayout_check_catches_a_miswired_schematic(tmp_path):
