@@ -33,7 +33,8 @@ at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), KLayout with `/opt/eda/bin/pytho
 | verification wrappers | `shapt/verify/` (kit DRC, kit LVS, Magic, netgen) |
 | logic model, ngspice benches | `shapt/model.py`, `shapt/sim/` (func: pre-layout, post: extracted, keeper, timing, mc) |
 | Verilog models | `views/verilog/` (`shapt/views/verilog_check.py`) |
-| reports | `shapt/report.py` -> `reports/cells.md` |
+| tree description (one for every view) | `shapt/tree.py`; reference adder `shapt/refadd.py` |
+| reports | `shapt/report.py` -> `reports/cells.md`; `shapt/trees_report.py` -> `reports/trees.md` |
 
 ## Make targets
 
@@ -45,6 +46,7 @@ at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), KLayout with `/opt/eda/bin/pytho
 | `make func` | pre-layout function check of every hand CDL in ngspice at tt and ss against `shapt/model.py` |
 | `make verilog` | `views/verilog/shapt_cells.v` checked in Icarus against `shapt/model.py` on every vector |
 | `make post` | Magic extraction of every frame; the function check on the extracted netlist at tt and ss; the keeper test |
+| `make trees` | `out/cdl/BK32_DOM.cdl`, `out/cdl/BK32_MIX.cdl` (schematics from `shapt/tree.py`), `views/verilog/BK32_*.v`, `reports/trees.md` (pre-layout tree check against the reference adder, arrival order) |
 | `make report` | `reports/cells.md` |
 | `make docs` | `docs/template.md`, `docs/template.png` |
 
