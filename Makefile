@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 J ?= 2
 
-.PHONY: all setup gds drc lvs func verilog post trees report docs test clean
+.PHONY: all setup gds drc lvs func verilog post trees timing mc report docs test clean
 all: gds drc lvs report trees docs
 
 setup:
@@ -43,6 +43,17 @@ post: gds
 trees: gds
 	$(PYTHON) -m shapt.tree
 	$(PYTHON) -m shapt.trees_report reports/trees.md
+
+# per-cell delay / energy tables at tt and ss, 0.8 and 0.4 fF (extracted)
+timing: gds
+	$(PYTHON) -m shapt.sim.timing --full-loads
+
+# mismatch Monte Carlo of the extracted leaves: `make mc N=1000` writes the committed
+# reports/mc.md; a smaller N writes out/mc/mc_N.md and checks it against reports/mc.md
+N ?= 50
+mc: gds
+	@if [ "$(N)" = "1000" ]; then $(PYTHON) -m shapt.sim.mc --n 1000; \
+	else $(PYTHON) -m shapt.sim.mc --n $(N) --out out/mc/mc_$(N).md --check reports/mc.md; fi
 
 report: drc lvs func
 	$(PYTHON) -m shapt.report reports/cells.md

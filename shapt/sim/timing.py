@@ -1,50 +1,53 @@
 """Post-layout timing and energy of every cell (Magic C-only 'pex' netlist of CELL_frame).
 
     python3 -m shapt.sim.timing [CELL ...] [--corners tt,ss] [--loads 0.8f,0.4f]
-                                [-j N] [--out reports/cells_timing.md]
+                                [--full-loads] [-j N] [--out FILE] [--area-from-generator]
+
+The committed reports/cells_timing.md: ``python3 -m shapt.sim.timing --full-loads``
+(every cell, tt and ss, 0.8 and 0.4 fF, every vector at both loads; 2.3 min on
+8 cores).  Without --full-loads (the CI run, ~4 min on 2 cores) or for a subset
+the report goes to out/timing/cells_timing.md unless --out says otherwise.
 
 Netlists: out/gds/CELL_frame.gds (``make gds``) extracted by Magic into
-out/timing/extract/CELL_frame/ (shapt.verify.magic.extract; C-only netlist, no R).
+out/timing/extract/CELL_frame/ (shapt.verify.magic.extract; C only, no R).
 Decks, data and logs: out/timing/sim/CELL/<corner>-<load>/.
+ngspice: Gear, reltol=1e-6, one thread per process (``OPTIONS``).
 
-Domino cells (clk low = precharge, clk high = evaluate), one cycle of
-``PERIOD`` per input vector, every vector of the data inputs in one transient:
-  * clk comes from an ideal 30 ps ramp through an extracted CLKBUF whose output
-    CK carries its rated load: the cell's clk pin plus a lumped capacitor
-    C_rated - C_clk, C_rated = 16 x C_in(INV_X1) (the buffer's rated load).
+Domino cells (clk low = precharge, clk high = evaluate): one input vector per
+cycle of ``PERIOD`` (``T_PRE`` precharge, then evaluate), all in one transient:
+  * clk: an ideal 30 ps ramp into an extracted CLKBUF whose output carries its
+    rated load: the cell's clk pin plus a capacitor C_rated - C_clk,
+    C_rated = 16 x C_in(INV_X1).
   * footed cells (DOM_OR2, DOM_AND2, LEV1_DOM, LEV1_CD): the operands change in
-    precharge (5 % of the period after the clock falls) and hold through evaluate.
+    the middle of precharge and hold through evaluate.
   * footless cells (LEV2_DOM, LEV3_DOM, LEV3_CD): their inputs must be low in
     precharge; an input at 1 is a copy of the cell's own clk pin voltage
-    (B source v(clk) * bit), i.e. it rises exactly with clk: the latest a
-    domino input can arrive without a precharge fight, and clk->out equals
-    input->out.
-  * delay of output o for vector v = t50(o rising) - t50(clk rising at the cell pin).
-    The critical delay of o is the largest over every vector that raises o;
-    the vector is named in the table.  ``CRITICAL`` holds the designed
-    critical vector of each output (the one shapt.sim.mc uses); the report
-    says how far it is from the exhaustive worst.
-  * energy of vector v: VDD x the charge from the cell's supply from the clock
-    rise of v's evaluate to the next clock rise (evaluate v + the precharge
-    that restores it), mean over all vectors; plus the clock share
-    E_clk = E_CLKBUF x C_clk / C_rated, E_CLKBUF = the buffer's mean energy per
-    cycle at its rated load and C_clk = the charge into the cell's clk pin on a
-    rising clk edge / VDD (measured with an ideal clk ramp, all inputs low).
-    Input drivers' energy is not counted.
-Static cells (INV_X*, CLKBUF): the input comes from an ideal ramp through an
-extracted INV_X1 (a realistic edge); input-to-output delay for both output
-edges; energy = VDD x supply charge of one input cycle (rise + fall), second cycle.
+    (B source v(clk) x bit): the latest a domino input may arrive, and
+    clk->out = input->out.  Only vectors with G_i -> P_i (``all_vectors``, 81).
+  * delay of output o on vector v: t50(o rising) - t50(clk rising at the pin).
+    Critical delay of o = the largest over every vector that raises o (the
+    vector is reported; it depends a little on the vector before it).
+    ``CRITICAL`` holds each output's designed critical vector (used by
+    shapt.sim.mc); the report gives its delay beside the worst.
+  * at the loads after the first (default): only each output's worst vector
+    at the first load and its designed vector, each after its predecessor in
+    the exhaustive sequence (delays only); ``--full-loads``: every vector.
+  * energy of vector v: VDD x the cell's supply charge from v's clk rise to the
+    next (evaluate v + the precharge that restores it), mean over all vectors;
+    clock share E_clk = E_CLKBUF x C_clk / C_rated, E_CLKBUF = the buffer's
+    energy per cycle at its rated load, C_clk = charge into the clk pin on an
+    ideal rising ramp (inputs low, outputs loaded) / VDD.  Input drivers' energy
+    is not counted.
+Static cells (INV_X*, CLKBUF): input from an ideal ramp through an extracted
+INV_X1; input->output delay for both output edges; energy = VDD x supply
+charge over one input cycle (rise + fall), second cycle.
 FO4 of INV_X1: ideal ramp -> INV_X1 (driving the DUT and 3 more INV_X1) ->
 INV_X1 (DUT) -> 4 x INV_X1; FO4 = mean of the DUT's rise and fall delays.
-Area: shapt.cells.get(CELL).width x 3.78 um (the GDS prBoundary when the
-generator fails).
+Area: shapt.cells.get(CELL).width x 3.78 um (GDS prBoundary if the generator fails).
 
-Each output carries ``load`` (0.8 fF, the paper's Table I/II, and 0.4 fF).
-Corners: tt (mos_tt, 1.2 V, 27 C) and ss (mos_ss, 1.08 V, 125 C) by default.
-
-Python use: ``characterize(cell, corner, load)`` -> CellTiming;
-``run_domino(cell, corner, load, vectors, netlist=...)`` for one bench on any
-netlist (a damaged copy, a mismatch deck: ``lib=`` / ``control=``).
+Python: ``characterize(cell, corner, load)`` -> CellTiming; ``run_domino`` /
+``run_static`` for one bench on any netlist (a damaged copy via
+``scale_devices``; a mismatch deck via ``domino_deck(lib=, control=)``).
 """
 from __future__ import annotations
 
@@ -54,7 +57,7 @@ import os
 import re
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -67,14 +70,26 @@ OUT = ROOT / "out" / "timing"
 REPORT = ROOT / "reports" / "cells_timing.md"
 
 ROW_H = 3.78
-PERIOD = 3e-9            # one vector per cycle: precharge half, evaluate half
+PERIOD = 3e-9            # one vector per cycle: precharge T_PRE, then evaluate
+T_PRE = 1e-9             # LEV1_DOM GP needs ~1.3 ns of evaluate at ss
 T_EDGE = 30e-12          # ideal ramps (clock into CLKBUF, shaping inverters), 0-100 %
 RATED_FANOUT = 16        # CLKBUF rated load, INV_X1 inputs
 STATIC = ["INV_X1", "INV_X2", "INV_X4", "CLKBUF"]
 FOOTLESS = {"LEV2_DOM", "LEV3_DOM", "LEV3_CD"}
 DOMINO = ["DOM_OR2", "DOM_AND2", "LEV1_DOM", "LEV1_CD", "LEV2_DOM", "LEV3_DOM", "LEV3_CD"]
 ALL = STATIC + DOMINO
-OPTIONS = "method=gear"
+# Gear: the trapezoidal rule gives up on floating domino nodes (see shapt.sim.func).
+# num_threads=1: ngspice's OpenMP default is 2 threads per process, which only
+# slows a machine that runs one ngspice per core.
+# reltol=1e-6: the default 1e-3 put a keeper-fought LEV2_DOM GGP 16 % early and
+# made it non-monotonic in the load; 1e-6 is within 0.4 % of a 2 ps tmax run.
+OPTIONS = "method=gear num_threads=1 reltol=1e-6"
+# The exhaustive vector search of cells with more than SEARCH_MIN vectors runs at
+# COARSE (2x faster; LEV1_DOM delays ~2 % early, energy 0.6 % low); each output's
+# TOP_K slowest vectors there are then measured again at OPTIONS.
+COARSE = "method=gear num_threads=1 reltol=1e-5"
+SEARCH_MIN = 16
+TOP_K = 3
 
 
 def _v(**bits) -> dict:
@@ -83,17 +98,28 @@ def _v(**bits) -> dict:
 
 _LEV1_CRIT = _v(a0=1, b0=1, a1=0, b1=1, a2=0, b2=1, a3=0, b3=1)
 _PG_CRIT = _v(P0=1, G0=1, P1=1, G1=0, P2=1, G2=0, P3=1, G3=0)
-# Designed critical vector per output: a generate at bit 0 propagated through
-# every higher position (the paper's Fig. 9 vector, a0=b0=1, a_i=0, b_i=1);
-# propagate outputs with every p/P through its slowest pull-down branch.
+# Designed critical vector per output (the vector shapt.sim.mc measures): by
+# default a generate at bit 0 propagated through every higher position (the
+# paper's Fig. 9 vector: a0=b0=1, a_i=0, b_i=1) and every p/P through one
+# transistor of its pull-down.  Where the exhaustive search of this module found
+# a vector 2 % or more slower at tt on the extracted layout, that vector
+# (marked "search") replaced the textbook one; the report keeps both columns.
 CRITICAL: dict[str, dict[str, dict]] = {
     "DOM_OR2": {"Z": _v(A=1, B=0)},
     "DOM_AND2": {"Z": _v(A=1, B=1)},
-    "LEV1_DOM": {"GG": _LEV1_CRIT, "GP": _v(a0=0, b0=1, a1=0, b1=1, a2=0, b2=1, a3=0, b3=1)},
-    "LEV1_CD": {"GG": _LEV1_CRIT, "GP": _v(a0=0, b0=1, a1=0, b1=1, a2=0, b2=1, a3=0, b3=1)},
+    "LEV1_DOM": {"GG": _LEV1_CRIT,
+                 # search: p1, p2 through their a transistor (textbook: all b, 5.8 % faster)
+                 "GP": _v(a0=0, b0=1, a1=1, b1=0, a2=1, b2=0, a3=0, b3=1)},
+    "LEV1_CD": {  # search: G32 = p3 g2 through a3 (textbook g0 chain: 15 % faster)
+                "GG": _v(a0=0, b0=0, a1=0, b1=1, a2=1, b2=1, a3=1, b3=0),
+                "GP": _v(a0=0, b0=1, a1=0, b1=1, a2=1, b2=0, a3=0, b3=1)},
     "LEV2_DOM": {"GGG": _PG_CRIT, "GGP": _PG_CRIT},
     "LEV3_DOM": {"PP": _PG_CRIT, "c8": _PG_CRIT, "c12": _PG_CRIT, "c16": _PG_CRIT},
-    "LEV3_CD": {"PP": _PG_CRIT, "c8": _PG_CRIT, "c12": _PG_CRIT, "c16": _PG_CRIT},
+    "LEV3_CD": {  # search: PP with every G low (5 % slower), c8 and c12 with G3 (G2) high
+                "PP": _v(P0=1, G0=0, P1=1, G1=0, P2=1, G2=0, P3=1, G3=0),
+                "c8": _v(P0=1, G0=1, P1=1, G1=0, P2=1, G2=1, P3=1, G3=1),
+                "c12": _v(P0=1, G0=1, P1=1, G1=0, P2=1, G2=0, P3=1, G3=1),
+                "c16": _PG_CRIT},
 }
 
 # Perri, Lanuzza, Corsonello, Tables I and II (ST 45 nm, 1 V, 27 C, 0.8 fF, post-layout):
@@ -217,24 +243,26 @@ def _run(deck: str, workdir: Path, name: str, cols: int) -> tuple[list[str], lis
     dat = workdir / (Path(name).stem + ".dat")
     if dat.exists():
         dat.unlink()
-    bench.run_ngspice(deck, workdir, name)
+    bench.run_ngspice(deck, workdir, name, timeout=1800)
     names, data = bench.read_wrdata(dat)
     if len(names) != cols:
         raise SimError(f"{dat}: expected {cols} columns, got {len(names)}")
     return names, data
 
 
-def _head(title: str, corner: bench.Corner, lib: str | None) -> list[str]:
+def _head(title: str, corner: bench.Corner, lib: str | None,
+          options: str | None = None) -> list[str]:
     return [f"* SHAPT timing: {title}",
             f".lib cornerMOSlv.lib {lib or corner.lib}",
             f".temp {corner.temp:g}",
-            f".option {OPTIONS}"]
+            f".option {options or OPTIONS}"]
 
 
 def _tail(tstop: float, tstep: float, tmax: float, vecs: list[str], dat: str,
           control: str | None = None) -> list[str]:
-    if control is not None:
-        return [".control", control, ".endc", ".end", ""]
+    if control is not None:       # a caller's control block around this transient
+        return [".control", control.format(tran=f"tran {tstep:g} {tstop:g} 0 {tmax:g}",
+                                           vecs=" ".join(vecs)), ".endc", ".end", ""]
     return [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
             f"tran {tstep:g} {tstop:g} 0 {tmax:g}",
             f"wrdata {dat} {' '.join(vecs)}", "quit", ".endc", ".end", ""]
@@ -288,7 +316,7 @@ class DominoRun:
 def domino_deck(cell: str, corner: bench.Corner, load: float, vectors: list[dict],
                 netlist: Path, buf_netlist: Path, c_rest: float, period: float = PERIOD,
                 lib: str | None = None, control: str | None = None,
-                dat: str = "dom.dat") -> tuple[str, list[str]]:
+                dat: str = "dom.dat", options: str | None = None) -> tuple[str, list[str]]:
     """Deck text and the wrdata vector names (time first)."""
     top, btop = f"{cell}_frame", "CLKBUF_frame"
     _check_pins(cell, netlist, top)
@@ -298,8 +326,9 @@ def domino_deck(cell: str, corner: bench.Corner, load: float, vectors: list[dict
     data = model.data_inputs(cell)
     vdd = corner.vdd
     n = len(vectors)
-    tstop = n * period + period / 2 + 50e-12
-    L = _head(f"{cell} domino bench, corner {corner.name}, load {load:g}", corner, lib)
+    tpre = T_PRE
+    tstop = n * period + tpre + 50e-12
+    L = _head(f"{cell} domino bench, corner {corner.name}, load {load:g}", corner, lib, options)
     L += [dut.rstrip()]
     if btop.upper() != top.upper():
         L += [buf.rstrip()]
@@ -307,7 +336,7 @@ def domino_deck(cell: str, corner: bench.Corner, load: float, vectors: list[dict
     ck = [(0.0, 0.0)]
     for k in range(n):
         t0 = k * period
-        ck += [(t0 + period / 2, 0.0), (t0 + period / 2 + T_EDGE, vdd),
+        ck += [(t0 + tpre, 0.0), (t0 + tpre + T_EDGE, vdd),
                (t0 + period, vdd), (t0 + period + T_EDGE, 0.0)]
     L.append(f"Vclk n_clkin 0 {bench.pwl(ck)}")
     L.append(_call("Xbuf", btop, _pins_in_order(buf_netlist, btop),
@@ -320,7 +349,7 @@ def domino_deck(cell: str, corner: bench.Corner, load: float, vectors: list[dict
         prev = 0
         for k, vec in enumerate(vectors):
             if vec[p] != prev:
-                tc = k * period + 0.05 * period
+                tc = k * period + tpre / 2        # clk is low at the cell by then
                 pts += [(tc, float(prev)), (tc + T_EDGE, float(vec[p]))]
                 prev = vec[p]
         if cell in FOOTLESS:
@@ -347,12 +376,13 @@ def measure_domino(cell: str, corner: bench.Corner, load: float, vectors: list[d
     vdd = corner.vdd
     half = vdd / 2
     n = len(vectors)
-    if t[-1] < n * period + period / 2:
+    tpre = T_PRE
+    if t[-1] < n * period + tpre:
         raise SimError(f"{cell}: transient stopped early at {t[-1]:g} s")
     vclk = cols["v(n_clk)"]
     t_ck = []
     for k in range(n):
-        x = crossings(t, vclk, half, True, k * period + period / 2, (k + 1) * period)
+        x = crossings(t, vclk, half, True, k * period + tpre, (k + 1) * period)
         if not x:
             raise SimError(f"{cell}: clk at the cell pin never rises in cycle {k}")
         t_ck.append(x[0])
@@ -368,16 +398,16 @@ def measure_domino(cell: str, corner: bench.Corner, load: float, vectors: list[d
                 if got != exp[o]:
                     raise SimError(f"{cell} {corner.name}: {o}={got} at the end of evaluate,"
                                    f" expected {exp[o]} for {vec}")
-                pre = bench.sample(t, v, end - 0.52 * period)
+                pre = bench.sample(t, v, k * period + 0.95 * tpre)
                 if pre > half:
                     raise SimError(f"{cell} {corner.name}: {o} high at the end of precharge ({vec})")
             if exp[o]:
-                x = crossings(t, v, half, True, t_ck[k] - 0.1 * period, end)
+                x = crossings(t, v, half, True, k * period + tpre, end)
                 d[o] = (x[0] - t_ck[k]) if x else None
             else:
                 d[o] = None
         delay.append(d)
-        a = k * period + period / 2
+        a = k * period + tpre
         b = a + period
         energy.append(-vdd * integral(t, cols["i(Vdd)"], a, b))
         e_buf.append(-vdd * integral(t, cols["i(Vddck)"], a, b))
@@ -387,24 +417,38 @@ def measure_domino(cell: str, corner: bench.Corner, load: float, vectors: list[d
 def run_domino(cell: str, corner: str, load: float, vectors: list[dict] | None = None, *,
                netlist: Path | None = None, buf_netlist: Path | None = None,
                c_rest: float | None = None, workdir: Path | None = None,
-               check: bool = True, period: float | None = None) -> DominoRun:
+               check: bool = True, period: float | None = None,
+               options: str | None = None) -> DominoRun:
     """One transient over ``vectors`` (default: every data vector, binary count)."""
     cor = bench.corner(corner)
     netlist = Path(netlist) if netlist else pex_netlist(cell)
     buf_netlist = Path(buf_netlist) if buf_netlist else pex_netlist("CLKBUF")
-    data = model.data_inputs(cell)
     if vectors is None:
-        vectors = [{p: (k >> i) & 1 for i, p in enumerate(data)} for k in range(1 << len(data))]
+        vectors = all_vectors(cell)
     if c_rest is None:
         c_rest = clock_rest(cell, cor.name, netlist)
     wd = Path(workdir) if workdir else OUT / "sim" / cell / f"{cor.name}-{load * 1e15:g}f"
     period = period or PERIOD
-    deck, vecs = domino_deck(cell, cor, load, vectors, netlist, buf_netlist, c_rest, period)
+    deck, vecs = domino_deck(cell, cor, load, vectors, netlist, buf_netlist, c_rest, period,
+                             options=options)
     names, data_cols = _run(deck, wd, "dom.sp", len(vecs))
     cols = dict(zip(vecs[1:], data_cols[1:]))
     r = measure_domino(cell, cor, load, vectors, data_cols[0], cols, period, check=check)
     r.workdir = wd
     return r
+
+
+def all_vectors(cell: str) -> list[dict]:
+    """Every data vector (binary count, pin i = bit i) that can reach the cell:
+    for the P/G inputs of LEV2/LEV3 a generate implies a propagate (G_i = 1 ->
+    P_i = 1, inclusive propagate from the level below), 81 of 256."""
+    data = model.data_inputs(cell)
+    out = []
+    for k in range(1 << len(data)):
+        v = {p: (k >> i) & 1 for i, p in enumerate(data)}
+        if all(not (p.startswith("G") and v[p] and not v.get("P" + p[1:], 1)) for p in data):
+            out.append(v)
+    return out
 
 
 _CAP_CACHE: dict = {}
@@ -539,25 +583,65 @@ class CellTiming:
     c_rated: float = 0.0
     n_vectors: int = 0
     seconds: float = 0.0
+    derived_energy: bool = False                # delays only (energy not measured: nan)
 
 
 def _vec_str(vec: dict) -> str:
     return " ".join(f"{p}={b}" for p, b in vec.items())
 
 
-def characterize(cell: str, corner: str, load: float, netlist: Path | None = None) -> CellTiming:
+def characterize(cell: str, corner: str, load: float, netlist: Path | None = None, *,
+                 buf_netlist: Path | None = None, c_clk: float | None = None,
+                 c_rated: float | None = None, workdir: Path | None = None,
+                 ref: CellTiming | None = None) -> CellTiming:
+    """Timing and energy of ``cell``.  Domino cells: every valid vector (all_vectors);
+    with ``ref`` (the same cell and corner at another load) only each output's
+    worst vector at ``ref`` and its designed vector, each after its predecessor in
+    the exhaustive sequence (delays only; energy nan).
+    Netlists default to the extracted frames; ``c_clk``/``c_rated`` to fresh pin_cap runs."""
     start = time.monotonic()
     if cell in STATIC:
-        r = run_static(cell, corner, load, netlist)
+        r = run_static(cell, corner, load, netlist, workdir=workdir)
         _fn, _i, (out,) = model.CELL_MODEL[cell]
         return CellTiming(cell, corner, load, "static", delay={out: max(r.rise, r.fall)},
                           rise=r.rise, fall=r.fall, energy=r.energy, n_vectors=2,
                           seconds=time.monotonic() - start)
     netlist = Path(netlist) if netlist else pex_netlist(cell)
-    c_clk = pin_cap(cell, model.CLOCK, corner, netlist)
-    c_rated = rated_load(corner)
-    r = run_domino(cell, corner, load, netlist=netlist, c_rest=max(0.0, c_rated - c_clk))
+    if c_clk is None:
+        c_clk = pin_cap(cell, model.CLOCK, corner, netlist)
+    if c_rated is None:
+        c_rated = rated_load(corner)
     _fn, _ins, outs = model.CELL_MODEL[cell]
+    allv = all_vectors(cell)
+    rest = max(0.0, c_rated - c_clk)
+    wd = Path(workdir) if workdir else OUT / "sim" / cell / f"{bench.corner(corner).name}-{load * 1e15:g}f"
+    coarse = None
+    if ref is not None:
+        cands = {o: [ref.vector[o]] for o in outs}
+    elif len(allv) > SEARCH_MIN:
+        # search every vector at COARSE tolerance (energy from this run), then
+        # measure each output's TOP_K slowest vectors again at full accuracy
+        coarse = run_domino(cell, corner, load, allv, netlist=netlist, buf_netlist=buf_netlist,
+                            c_rest=rest, workdir=wd / "search", options=COARSE)
+        cands = {}
+        for o in outs:
+            ranked = sorted(((d[o], k) for k, d in enumerate(coarse.delay) if d[o] is not None),
+                            reverse=True)
+            cands[o] = [allv[k] for _d, k in ranked[:TOP_K]]
+    else:
+        cands = None
+    if cands is None:
+        seq = allv
+    else:
+        # each candidate and the designed vector after its predecessor in the
+        # exhaustive sequence (the same history as in the search)
+        seq = []
+        for o in outs:
+            for v in cands[o] + [_pick(CRITICAL[cell][o], allv)]:
+                i = allv.index(v)
+                seq += allv[max(0, i - 1):i + 1]
+    r = run_domino(cell, corner, load, seq, netlist=netlist, buf_netlist=buf_netlist,
+                   c_rest=rest, workdir=wd)
     ct = CellTiming(cell, corner, load, "domino", c_clk=c_clk, c_rated=c_rated,
                     n_vectors=len(r.vectors))
     for o in outs:
@@ -567,83 +651,124 @@ def characterize(cell: str, corner: str, load: float, netlist: Path | None = Non
         worst, k = max(cand)
         ct.delay[o] = worst
         ct.vector[o] = r.vectors[k]
-        crit = CRITICAL[cell][o]
-        kk = next(i for i, v in enumerate(r.vectors) if all(v[p] == crit[p] for p in v))
-        ct.designed[o] = r.delay[kk][o]
-    ct.energy = sum(r.energy) / len(r.energy)
-    ct.e_buf = sum(r.e_buf) / len(r.e_buf)
+        crit = _pick(CRITICAL[cell][o], allv)
+        ct.designed[o] = max(r.delay[i][o] for i, v in enumerate(r.vectors) if v == crit)
+    full = coarse if coarse is not None else (r if cands is None else None)
+    if full is not None:
+        ct.energy = sum(full.energy) / len(full.energy)
+        ct.e_buf = sum(full.e_buf) / len(full.e_buf)
+        ct.n_vectors = len(full.vectors)
+    else:
+        # not derived from ref: C VDD^2 per rising output misses the longer keeper
+        # fight of a slower output (LEV2_DOM tt: 0.40 fJ derived, 0.60 fJ measured)
+        ct.energy = ct.e_buf = float("nan")
+        ct.derived_energy = True
     ct.e_clk = ct.e_buf * c_clk / c_rated
     ct.seconds = time.monotonic() - start
     return ct
 
 
-def _job(args):
-    cell, corner, load = args
+def _pick(vec: dict, allv: list[dict]) -> dict:
+    data = list(allv[0])
+    v = {p: vec[p] for p in data}
+    if v not in allv:
+        raise SimError(f"designed vector {v} is not a valid input")
+    return v
+
+
+def _job(kw):
     try:
-        return characterize(cell, corner, load)
+        return characterize(**kw)
     except SimError as e:
         return e
 
 
+def _cap_job(args):
+    cell, pin, corner, net = args
+    return pin_cap(cell, pin, corner, net)
+
+
+def _fo4_job(corner):
+    return fo4(corner)
+
+
+def _area_job(args):
+    return area(*args)
+
+
 # ---------------------------------------------------------------- report
-def area(cell: str) -> tuple[float, str]:
-    """(um2, source): generator width x 3.78, or the GDS prBoundary when the generator fails."""
-    try:
-        from shapt import cells
-        return cells.get(cell).width * ROW_H, "generator"
-    except Exception as e:       # noqa: BLE001 - a generator in the middle of an edit
-        import gdstk
-        gds = ROOT / "out" / "gds" / f"{cell}.gds"
-        lib = gdstk.read_gds(str(gds))
-        top = next(c for c in lib.cells if c.name == cell)
-        boxes = [p.bounding_box() for p in top.polygons if p.layer == 189 and p.datatype == 4]
-        if not boxes:
-            raise SimError(f"{cell}: no generator ({e}) and no prBoundary in {gds}") from None
-        (x0, y0), (x1, y1) = boxes[0]
-        return (x1 - x0) * ROW_H, f"GDS prBoundary (generator failed: {str(e)[:80]})"
+def gds_width(cell: str) -> float:
+    """Width of the prBoundary (189/4) of out/gds/CELL.gds, the layout that was extracted."""
+    import gdstk
+    gds = ROOT / "out" / "gds" / f"{cell}.gds"
+    if not gds.is_file():
+        raise SimError(f"{gds} missing: run `make gds` first")
+    top = next((c for c in gdstk.read_gds(str(gds)).cells if c.name == cell), None)
+    boxes = [p.bounding_box() for p in (top.polygons if top else []) if p.layer == 189 and p.datatype == 4]
+    if not boxes:
+        raise SimError(f"{gds}: no prBoundary (189/4) in cell {cell}")
+    (x0, _y0), (x1, _y1) = boxes[0]
+    return x1 - x0
+
+
+def area(cell: str, generator: bool = False) -> tuple[float, str]:
+    """(um2, source) = width x 3.78.  Width of the extracted GDS's prBoundary, or with
+    ``generator`` shapt.cells.get(cell).width (seconds to minutes per cell: it
+    re-runs the router), falling back to the GDS when the generator fails."""
+    if generator:
+        try:
+            from shapt import cells
+            return cells.get(cell).width * ROW_H, "generator"
+        except Exception as e:       # noqa: BLE001 - a generator in the middle of an edit
+            return gds_width(cell) * ROW_H, f"GDS prBoundary (generator failed: {str(e)[:80]})"
+    return gds_width(cell) * ROW_H, "gds"
 
 
 def _ps(x):
-    return "-" if x is None else f"{x * 1e12:.1f}"
+    return "-" if x is None or x != x else f"{x * 1e12:.1f}"
 
 
 def _fj(x):
-    return f"{x * 1e15:.2f}"
+    return "-" if x is None or x != x else f"{x * 1e15:.2f}"
 
 
 def write_report(results: list[CellTiming], fo4s: dict, areas: dict, path: Path,
-                 corners: list[str], loads: list[float], seconds: float) -> str:
+                 corners: list[str], loads: list[float], seconds: float,
+                 command: str = "python3 -m shapt.sim.timing") -> str:
     by = {(r.cell, r.corner, r.load): r for r in results}
     cells = [c for c in ALL if any(r.cell == c for r in results)]
+    ref_load = 0.8e-15 if 0.8e-15 in loads else loads[0]
+
+    def is_ref(cor, ld):
+        return cor == "tt" and abs(ld - ref_load) < 1e-19
+
     L = ["# Cell timing and energy (post-layout, Magic C-only extraction)", "",
-         "Written by `python3 -m shapt.sim.timing` (shapt/sim/timing.py; method in its docstring)"
-         f" in {seconds:.0f} s. Corners: " + ", ".join(
+         f"Written by `{command}` (shapt/sim/timing.py, method in its docstring) in {seconds:.0f} s."
+         " Corners: " + ", ".join(
              f"{c} ({bench.corner(c).lib}, {bench.corner(c).vdd:g} V, {bench.corner(c).temp:g} C)" for c in corners)
-         + "; output loads " + ", ".join(f"{x * 1e15:g} fF" for x in loads) + ".", "",
-         "- Domino cells: delay = clk 50 % (rising, at the cell pin, clock through an extracted"
-         " CLKBUF at its rated load) to output 50 % (rising), the worst over every input vector"
-         " that raises the output (vector named). Footed cells get their operands during"
-         " precharge; footless cells (LEV2_DOM, LEV3_*) get every 1-input as a copy of their clk"
-         " pin, so clk->out = input->out.",
-         "- Energy per cycle = VDD x cell supply charge over evaluate + the following precharge,"
-         " mean over all input vectors; clk share = E(CLKBUF per cycle at rated load)"
-         " x C_clk / C_rated, C_rated = 16 x C_in(INV_X1), C_clk = charge into the clk pin on"
-         " a rising edge / VDD. E total = cell + clk share.",
-         "- Static cells: input driven through an extracted INV_X1; rise/fall = output edge.",
-         "- FO4 = INV_X1 driving 4 INV_X1 (mean of rise and fall).", ""]
-    L.append("## FO4 of INV_X1")
-    L.append("")
-    L.append("| corner | FO4 [ps] | rise [ps] | fall [ps] |")
-    L.append("|---|---|---|---|")
+         + "; every output loaded with " + " or ".join(f"{x * 1e15:g} fF" for x in loads) + ".", "",
+         "- Domino cells, one vector per 3 ns cycle (1 ns precharge, 2 ns evaluate): delay = clk 50 %"
+         " rising at the cell pin (clock through an extracted CLKBUF at its rated load) to output"
+         " 50 % rising. `delay` is the worst over every input vector that raises the output"
+         " (`worst vector`; LEV2/LEV3: only vectors with G_i -> P_i, 81 of 256); `designed` is the"
+         " designed critical vector of shapt.sim.timing.CRITICAL (the one shapt.sim.mc uses)."
+         " Footed cells get their operands in precharge; footless cells (LEV2_DOM, LEV3_*) get each"
+         " 1-input as a copy of their own clk pin voltage, so clk->out = input->out.",
+         "- Energy per cycle = VDD x the cell's supply charge over one evaluate + the following"
+         " precharge, mean over all vectors; clk share = E_CLKBUF x C_clk / C_rated with E_CLKBUF"
+         " the buffer's energy per cycle at its rated load C_rated = 16 x C_in(INV_X1) and C_clk the"
+         " charge into the cell's clk pin on a rising edge / VDD. E total = cell + clk share."
+         " `-`: not measured (a load run on the worst vectors only; `--full-loads` measures all).",
+         "- Static cells: input from an ideal ramp through an extracted INV_X1; rise/fall = output edge.",
+         "- FO4 = INV_X1 driving 4 INV_X1, its input from an INV_X1 with fan-out 4 (mean of rise and fall).",
+         "- ngspice: Gear, reltol=1e-6 (the default 1e-3 put keeper-fought delays 16 % early).", ""]
+    L += ["## FO4 of INV_X1", "", "| corner | FO4 [ps] | rise [ps] | fall [ps] |", "|---|---|---|---|"]
     for c in corners:
         f, r, fl = fo4s[c]
         L.append(f"| {c} | {_ps(f)} | {_ps(r)} | {_ps(fl)} |")
-    L.append("")
-    # static
-    L.append("## Static cells")
-    L.append("")
-    L.append("| cell | corner | load | rise [ps] | fall [ps] | rise [FO4] | fall [FO4] | E/cycle [fJ] | area [um2] |")
-    L.append("|---|---|---|---|---|---|---|---|---|")
+    L += ["", "## Static cells", "",
+          "| cell | corner | load | rise [ps] | fall [ps] | rise [FO4] | fall [FO4] | E/cycle [fJ] | area [um2] |",
+          "|---|---|---|---|---|---|---|---|---|"]
     for c in cells:
         if c not in STATIC:
             continue
@@ -655,84 +780,90 @@ def write_report(results: list[CellTiming], fo4s: dict, areas: dict, path: Path,
                 f = fo4s[cor][0]
                 L.append(f"| {c} | {cor} | {ld * 1e15:g} fF | {_ps(r.rise)} | {_ps(r.fall)} |"
                          f" {r.rise / f:.2f} | {r.fall / f:.2f} | {_fj(r.energy)} | {areas[c][0]:.1f} |")
-    L.append("")
-    # domino: per cell tables (Table I style) and energy (Table II style)
-    L.append("## Domino cells: critical delay per output (Table I style)")
-    L.append("")
+    L += ["", "## Domino cells: critical delay per output (Table I style)", ""]
     for c in cells:
         if c in STATIC:
             continue
-        _fn, _ins, outs = model.CELL_MODEL[c]
-        L.append(f"### {c}" + (f" (paper: {PAPER[c]['impl']})" if c in PAPER else ""))
+        outs = model.CELL_MODEL[c][2]
+        pap = PAPER.get(c)
+        L.append(f"### {c}" + (f" (paper: {pap['impl']})" if pap else ""))
         L.append("")
-        L.append("| output | corner | load | delay [ps] | [FO4] | designed vector [ps] | worst vector |"
-                 + (" paper mu [ps] |" if c in PAPER else ""))
-        L.append("|---|---|---|---|---|---|---|" + ("---|" if c in PAPER else ""))
+        L.append("| output | corner | load | delay [ps] | delay [FO4] | designed [ps] | worst vector |"
+                 + (" paper mu [ps] | paper sigma [ps] |" if pap else ""))
+        L.append("|---|---|---|---|---|---|---|" + ("---|---|" if pap else ""))
         for o in outs:
             for cor in corners:
                 for ld in loads:
                     r = by.get((c, cor, ld))
                     if r is None:
                         continue
-                    pap = PAPER.get(c, {}).get("d", {}).get(o)
-                    ptxt = (f" {pap[0]:g} |" if pap and cor == "tt" and abs(ld - 0.8e-15) < 1e-18
-                            else " |") if c in PAPER else ""
-                    L.append(f"| {o} | {cor} | {ld * 1e15:g} fF | {_ps(r.delay[o])} |"
-                             f" {r.delay[o] / fo4s[cor][0]:.2f} | {_ps(r.designed[o])} |"
-                             f" {_vec_str(r.vector[o])} |{ptxt}")
-        L.append("")
-        L.append(f"Designed critical vectors (used by shapt.sim.mc): " + "; ".join(
-            f"{o}: {_vec_str(CRITICAL[c][o])}" for o in outs))
-        L.append("")
-    L.append("## Domino cells: energy per cycle and area (Table II style)")
-    L.append("")
-    L.append("| cell | corner | load | E cell [fJ] | clk share [fJ] | E total [fJ] | C_clk [fF] |"
-             " E CLKBUF [fJ] | area [um2] | paper E [fJ] | paper area [um2] |")
-    L.append("|---|---|---|---|---|---|---|---|---|---|---|")
+                    row = (f"| {o} | {cor} | {ld * 1e15:g} fF | {_ps(r.delay[o])} |"
+                           f" {r.delay[o] / fo4s[cor][0]:.2f} | {_ps(r.designed[o])} | {_vec_str(r.vector[o])} |")
+                    if pap:
+                        pd = pap["d"].get(o)
+                        row += (f" {pd[0]:g} | {pd[1]:g} |" if pd and is_ref(cor, ld) else " | |")
+                    L.append(row)
+        L += ["", "Designed critical vectors: " + "; ".join(
+            f"{o}: {_vec_str(CRITICAL[c][o])}" for o in outs), ""]
+    L += ["## Domino cells: energy per cycle and area (Table II style)", "",
+          "| cell | corner | load | E cell [fJ] | clk share [fJ] | E total [fJ] | C_clk [fF] |"
+          " E CLKBUF [fJ] | vectors | area [um2] | paper mu_E [fJ] | paper area [um2] |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in cells:
         if c in STATIC:
             continue
+        pap = PAPER.get(c)
         for cor in corners:
             for ld in loads:
                 r = by.get((c, cor, ld))
                 if r is None:
                     continue
-                pap = PAPER.get(c)
-                first = cor == "tt" and abs(ld - 0.8e-15) < 1e-18
+                first = pap and is_ref(cor, ld)
                 L.append(f"| {c} | {cor} | {ld * 1e15:g} fF | {_fj(r.energy)} | {_fj(r.e_clk)} |"
                          f" {_fj(r.energy + r.e_clk)} | {r.c_clk * 1e15:.2f} | {_fj(r.e_buf)} |"
-                         f" {areas[c][0]:.1f} | {pap['E'][0] if pap and first else ''} |"
-                         f" {pap['area'] if pap and first else ''} |")
-    L.append("")
-    # ratios
-    L.append("## Ratios against the paper")
-    L.append("")
-    L.append("The paper is ST 45 nm at 1 V (post-layout, 27 C, 0.8 fF); this kit is IHP SG13G2 130 nm"
-             " at 1.2 V, so absolute ps and fJ do not compare: compare the ratios"
-             " (new / reference, tt, 0.8 fF).")
-    L.append("")
-    L.append("| ratio | quantity | ours | paper |")
-    L.append("|---|---|---|---|")
+                         f" {r.n_vectors} | {areas[c][0]:.1f} | {pap['E'][0] if first else ''} |"
+                         f" {pap['area'] if first else ''} |")
+    L += ["", "## Ratios against the paper", "",
+          "The paper is ST 45 nm at 1 V (post-layout, 27 C, 0.8 fF); this kit is IHP SG13G2 130 nm at"
+          " 1.2 V, so absolute ps, fJ and um2 do not compare: compare ratios (new / reference; ours"
+          f" at tt, {ref_load * 1e15:g} fF; the paper's delays are Monte Carlo means).", "",
+          "| ratio | quantity | ours | paper |", "|---|---|---|---|"]
     for new, ref in RATIOS:
-        a, b = by.get((new, "tt", 0.8e-15)), by.get((ref, "tt", 0.8e-15))
-        if a is None or b is None:
+        a_, b_ = by.get((new, "tt", ref_load)), by.get((ref, "tt", ref_load))
+        if a_ is None or b_ is None:
             continue
         for o in model.CELL_MODEL[new][2]:
             pa, pb = PAPER[new]["d"].get(o), PAPER[ref]["d"].get(o)
-            if o in b.delay:
-                L.append(f"| {new}/{ref} | delay {o} | {a.delay[o] / b.delay[o]:.2f} |"
-                         f" {pa[0] / pb[0]:.2f} |" if pa and pb else "")
-        L.append(f"| {new}/{ref} | worst output delay | {max(a.delay.values()) / max(b.delay.values()):.2f} |"
+            if o in b_.delay and pa and pb:
+                L.append(f"| {new}/{ref} | delay {o} | {a_.delay[o] / b_.delay[o]:.2f} | {pa[0] / pb[0]:.2f} |")
+        L.append(f"| {new}/{ref} | slowest output | {max(a_.delay.values()) / max(b_.delay.values()):.2f} |"
                  f" {max(x[0] for x in PAPER[new]['d'].values()) / max(x[0] for x in PAPER[ref]['d'].values()):.2f} |")
-        L.append(f"| {new}/{ref} | energy | {(a.energy + a.e_clk) / (b.energy + b.e_clk):.2f} |"
+        L.append(f"| {new}/{ref} | energy (total) | {(a_.energy + a_.e_clk) / (b_.energy + b_.e_clk):.2f} |"
                  f" {PAPER[new]['E'][0] / PAPER[ref]['E'][0]:.2f} |")
         L.append(f"| {new}/{ref} | area | {areas[new][0] / areas[ref][0]:.2f} |"
                  f" {PAPER[new]['area'] / PAPER[ref]['area']:.2f} |")
     L.append("")
-    notes = [f"- {c}: area from {src}" for c, (a_, src) in areas.items() if src != "generator"]
-    if notes:
-        L += ["## Notes", ""] + notes + [""]
-    text = "\n".join(l for l in L if l is not None) + "\n"
+    # observations that can be read off the numbers
+    obs = []
+    for c in cells:
+        if c in STATIC:
+            continue
+        r = by.get((c, "tt", ref_load))
+        if r is None:
+            continue
+        slow = max(r.delay, key=r.delay.get)
+        obs.append(f"- {c}: slowest output {slow} ({_ps(r.delay[slow])} ps ="
+                   f" {r.delay[slow] / fo4s['tt'][0]:.1f} FO4 at tt)" +
+                   "".join(f"; designed vector of {o} {100 * (1 - r.designed[o] / r.delay[o]):.1f} % faster"
+                           " than the worst vector" for o in r.delay
+                           if r.designed[o] is not None and r.designed[o] < 0.98 * r.delay[o]))
+    srcs = {src for _a, src in areas.values()}
+    notes = ["- area = width x 3.78 um, width from the prBoundary of out/gds/CELL.gds (the extracted"
+             " layout; `--area-from-generator` asks shapt.cells.get)"] if srcs == {"gds"} else \
+        [f"- {c}: area from {src}" for c, (_a, src) in areas.items()]
+    if obs or notes:
+        L += ["## Observations", ""] + obs + notes + [""]
+    text = "\n".join(L) + "\n"
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(".tmp")
@@ -756,7 +887,14 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--corners", default="tt,ss")
     ap.add_argument("--loads", default="0.8f,0.4f")
     ap.add_argument("-j", type=int, default=os.cpu_count() or 2)
-    ap.add_argument("--out", default=str(REPORT))
+    ap.add_argument("--out", default=None,
+                    help="report (default: reports/cells_timing.md, the committed one, for every"
+                         " cell at tt,ss, 0.8f,0.4f with --full-loads; else out/timing/cells_timing.md)")
+    ap.add_argument("--area-from-generator", action="store_true",
+                    help="area from shapt.cells.get(CELL).width (slow) instead of the extracted GDS's prBoundary")
+    ap.add_argument("--full-loads", action="store_true",
+                    help="every vector at every load (energy at every load); default: every vector at"
+                         " the first load only, the other loads on the worst vectors found there")
     a = ap.parse_args(argv)
     start = time.monotonic()
     cells = a.cells or ALL
@@ -766,30 +904,60 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     corners = [bench.corner(c).name for c in a.corners.split(",") if c]
     loads = [parse_value(x) for x in a.loads.split(",") if x]
+    if a.out is None:
+        whole = (set(cells) == set(ALL) and corners == ["tt", "ss"] and loads == [0.8e-15, 0.4e-15]
+                 and a.full_loads)
+        a.out = str(REPORT if whole else OUT / "cells_timing.md")
     try:
-        for c in sorted(set(cells) | {"CLKBUF", "INV_X1"}):   # extract once, serially
-            pex_netlist(c)
+        nets = {c: pex_netlist(c) for c in sorted(set(cells) | {"CLKBUF", "INV_X1"})}  # serially
     except SimError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    jobs = [(c, cor, ld) for c in cells for cor in corners for ld in loads]
-    # the long ones first
-    jobs.sort(key=lambda j: -(1 << len(model.data_inputs(j[0]))) if j[0] in DOMINO else 0)
     results, errors = [], []
     with ProcessPoolExecutor(max(1, a.j)) as ex:
-        fo4_f = {c: ex.submit(fo4, c) for c in corners}
-        for job, r in zip(jobs, ex.map(_job, jobs)):
-            if isinstance(r, Exception):
-                errors.append(f"{job[0]} {job[1]} {job[2] * 1e15:g} fF: {r}")
-                print(f"FAIL {errors[-1]}", file=sys.stderr)
-            else:
+        fo4_f = {c: ex.submit(_fo4_job, c) for c in corners}
+        capjobs = [("INV_X1", "A", cor, nets["INV_X1"]) for cor in corners] + \
+                  [(c, model.CLOCK, cor, nets[c]) for c in cells if c in DOMINO for cor in corners]
+        caps = dict(zip([(j[0], j[2]) for j in capjobs], ex.map(_cap_job, capjobs)))
+        def kw_of(c, cor, ld, ref=None):
+            kw = dict(cell=c, corner=cor, load=ld, netlist=nets[c])
+            if c in DOMINO:
+                kw.update(buf_netlist=nets["CLKBUF"], c_clk=caps[(c, cor)],
+                          c_rated=RATED_FANOUT * caps[("INV_X1", cor)], ref=ref)
+            return kw
+        # domino cells: every vector at the first load, then the other loads on the
+        # worst vectors found there; the long ones first
+        first = [kw_of(c, cor, ld) for c in cells for cor in corners
+                 for ld in (loads if a.full_loads else loads[:1])]
+        first.sort(key=lambda kw: -len(all_vectors(kw["cell"])) if kw["cell"] in DOMINO else 0)
+        first += [kw_of(c, cor, ld) for c in cells if c in STATIC for cor in corners for ld in loads[1:]]
+        pending = {ex.submit(_job, kw): kw for kw in first}
+        area_f = None
+        while pending:
+            done, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for f in done:
+                kw = pending.pop(f)
+                r = f.result()
+                if isinstance(r, Exception):
+                    errors.append(f"{kw['cell']} {kw['corner']} {kw['load'] * 1e15:g} fF: {r}")
+                    print(f"FAIL {errors[-1]}", file=sys.stderr, flush=True)
+                    continue
                 results.append(r)
                 print(f"{r.cell} {r.corner} {r.load * 1e15:g}f: " + ", ".join(
                     f"{o} {d * 1e12:.1f} ps" for o, d in r.delay.items())
                       + f", E {(r.energy + r.e_clk) * 1e15:.2f} fJ ({r.seconds:.1f} s)", flush=True)
+                if r.kind == "domino" and kw.get("ref") is None and not a.full_loads:
+                    for ld in loads[1:]:
+                        k2 = kw_of(r.cell, r.corner, ld, ref=r)
+                        pending[ex.submit(_job, k2)] = k2
+            if area_f is None and len(pending) <= max(1, a.j):
+                area_f = {c: ex.submit(_area_job, (c, a.area_from_generator)) for c in cells}
+        if area_f is None:
+            area_f = {c: ex.submit(_area_job, (c, a.area_from_generator)) for c in cells}
         fo4s = {c: f.result() for c, f in fo4_f.items()}
-    areas = {c: area(c) for c in cells}
-    write_report(results, fo4s, areas, Path(a.out), corners, loads, time.monotonic() - start)
+        areas = {c: f.result() for c, f in area_f.items()}
+    write_report(results, fo4s, areas, Path(a.out), corners, loads, time.monotonic() - start,
+                 " ".join(["python3 -m shapt.sim.timing"] + (argv if argv is not None else sys.argv[1:])))
     print(f"wrote {a.out} ({time.monotonic() - start:.0f} s)")
     if errors:
         print(f"{len(errors)} failing: " + "; ".join(errors), file=sys.stderr)

@@ -1,0 +1,226 @@
+"""Post-layout timing (shapt.sim.timing) and mismatch Monte Carlo (shapt.sim.mc).
+
+Needs out/gds/CELL_frame.gds (`make gds`), Magic and ngspice.
+
+Timing: every output of every cell on its designed critical vector (the
+exhaustive vector search is the report's job, python3 -m shapt.sim.timing):
+finite and positive at tt and ss, ss slower than tt, 0.8 fF slower than 0.4 fF;
+damaged netlists (a keeper 10x wider, an output inverter halved, an inverter's
+NMOS halved) must move the delay.
+MC: same seed -> same numbers (and a sample does not depend on its chunk), a
+different seed -> different numbers; the 50-sample run (the CI run, written to
+out/mc/mc_ci.md) agrees with the committed reports/mc.md; agree() flags a
+committed table whose mean is shifted by 5 sigma.
+"""
+import math
+import random
+import shutil
+from pathlib import Path
+
+import pytest
+
+from shapt import model
+from shapt.sim import mc, timing
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRATCH = ROOT / "out" / "timing" / "test"
+COMMITTED = ROOT / "reports" / "mc.md"
+CI_MD = ROOT / "out" / "mc" / "mc_ci.md"
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("magic") is None,
+                                reason="ngspice or magic not on PATH")
+
+
+# ------------------------------------------------------------------ timing
+def _domino(cell, corner, load, netlist=None, tag="ok"):
+    outs = model.CELL_MODEL[cell][2]
+    vecs = []
+    for o in outs:
+        v = timing.CRITICAL[cell][o]
+        if v not in vecs:
+            vecs.append(v)
+    r = timing.run_domino(cell, corner, load, vecs, netlist=netlist,
+                          workdir=SCRATCH / cell / f"{corner}-{load * 1e15:g}-{tag}", check=netlist is None)
+    return {o: r.delay[vecs.index(timing.CRITICAL[cell][o])][o] for o in outs}
+
+
+@pytest.fixture(scope="module")
+def delays():
+    """{(cell, corner, load): {output: s}} on the designed critical vectors."""
+    out = {}
+    for cell in timing.ALL:
+        for cor in ("tt", "ss"):
+            for ld in (0.8e-15, 0.4e-15):
+                if cell in timing.STATIC:
+                    r = timing.run_static(cell, cor, ld, workdir=SCRATCH / cell / f"{cor}-{ld * 1e15:g}")
+                    out[(cell, cor, ld)] = {"rise": r.rise, "fall": r.fall}
+                else:
+                    out[(cell, cor, ld)] = _domino(cell, cor, ld)
+    return out
+
+
+@pytest.mark.parametrize("cell", timing.ALL)
+def test_delay_finite_positive_and_ordered(cell, delays):
+    for cor in ("tt", "ss"):
+        for ld in (0.8e-15, 0.4e-15):
+            for o, d in delays[(cell, cor, ld)].items():
+                assert d is not None and math.isfinite(d) and 0 < d < timing.PERIOD, \
+                    f"{cell} {o} {cor} {ld * 1e15:g} fF: delay {d}"
+    for o in delays[(cell, "tt", 0.8e-15)]:
+        for ld in (0.8e-15, 0.4e-15):
+            tt, ss = delays[(cell, "tt", ld)][o], delays[(cell, "ss", ld)][o]
+            assert ss > 1.1 * tt, f"{cell} {o} {ld * 1e15:g} fF: ss {ss * 1e12:.1f} ps not slower than tt {tt * 1e12:.1f} ps"
+        for cor in ("tt", "ss"):
+            hi, lo = delays[(cell, cor, 0.8e-15)][o], delays[(cell, cor, 0.4e-15)][o]
+            assert hi > lo, f"{cell} {o} {cor}: 0.8 fF {hi * 1e12:.2f} ps not slower than 0.4 fF {lo * 1e12:.2f} ps"
+
+
+def _damaged(cell, tag, select, factor):
+    src = timing.pex_netlist(cell)
+    dst = SCRATCH / "damaged" / tag / src.name
+    n = timing.scale_devices(src, dst, select, factor)
+    assert n > 0, f"damage {tag} changed no device of {src}"
+    return dst
+
+
+def _is_keeper(m, d, g, s, b, pins):
+    # PMOS from VDD whose gate is one of the cell's outputs (domino keeper)
+    return m == "sg13_lv_pmos" and g in pins and g.upper() not in ("CLK", "VDD", "VSS")
+
+
+def test_keeper_10x_wider_is_seen():
+    cell = "LEV2_DOM"
+    good = _domino(cell, "tt", 0.8e-15)
+    bad = _domino(cell, "tt", 0.8e-15, _damaged(cell, "keeper10x", _is_keeper, 10.0), "keeper10x")
+    for o in good:
+        assert bad[o] is None or bad[o] > 1.2 * good[o], \
+            f"{cell} {o}: keeper 10x wider, delay {bad[o]} vs {good[o]} (not seen)"
+
+
+def test_output_inverter_halved_is_seen():
+    cell, out = "LEV3_DOM", "c16"
+
+    def inv(m, d, g, s, b, pins):
+        return out in (d, s) and g != out and g.upper() not in ("VDD", "VSS")
+    good = _domino(cell, "tt", 0.8e-15)
+    bad = _domino(cell, "tt", 0.8e-15, _damaged(cell, "inv_half", inv, 0.5), "inv_half")
+    assert bad[out] is not None and bad[out] > good[out] + 2e-12, \
+        f"{cell} {out}: output inverter halved, {bad[out]} vs {good[out]} (not seen)"
+    others = [o for o in good if o != out]
+    assert all(abs(bad[o] - good[o]) < 0.05 * good[o] for o in others), \
+        f"halving the {out} inverter moved other outputs: {bad} vs {good}"
+
+
+def test_static_nmos_halved_is_seen():
+    def nmos(m, d, g, s, b, pins):
+        return m == "sg13_lv_nmos"
+    net = _damaged("INV_X1", "inv_n_half", nmos, 0.5)
+    good = timing.run_static("INV_X1", "tt", 0.8e-15, workdir=SCRATCH / "INV_X1" / "ok")
+    bad = timing.run_static("INV_X1", "tt", 0.8e-15, net, workdir=SCRATCH / "INV_X1" / "n_half")
+    assert bad.fall > 1.2 * good.fall, f"NMOS halved: fall {bad.fall} vs {good.fall}"
+
+
+def test_fo4_sane():
+    f, r, fl = timing.fo4("tt")
+    fs, _, _ = timing.fo4("ss")
+    assert 5e-12 < f < 1e-9 and fs > f
+
+
+# ------------------------------------------------------------------ Monte Carlo
+def _numbers(res):
+    return [(s.k, tuple(sorted(s.delay.items())), s.energy) for r in res.values() for s in r.samples]
+
+
+def test_mc_same_seed_same_numbers(tmp_path):
+    a = mc.run(["LEV2_DOM"], n=3, seed=11, jobs=2, outdir=tmp_path / "a")
+    b = mc.run(["LEV2_DOM"], n=3, seed=11, jobs=1, outdir=tmp_path / "b")   # other chunking
+    c = mc.run(["LEV2_DOM"], n=3, seed=12, jobs=1, outdir=tmp_path / "c")
+    assert _numbers(a) == _numbers(b), "same seed, different numbers"
+    na, nc = _numbers(a), _numbers(c)
+    # seed 11 sample 1 is setseed 12, as is seed 12 sample 0
+    assert na[1][1:] == nc[0][1:], "sample k must depend on seed + k only"
+    assert na[0][1:] != na[1][1:], "two samples with different seeds gave the same numbers"
+    assert all(s.delay[o] is not None for r in a.values() for s in r.samples for o in s.delay)
+
+
+@pytest.fixture(scope="module")
+def ci_run():
+    """The CI Monte Carlo: 50 samples of the five leaves, report in out/mc/mc_ci.md."""
+    res = mc.run(mc.CELLS, n=50, seed=1)
+    mc.write_report(res, CI_MD, 0, 0)
+    return res
+
+
+def test_mc_agrees_with_committed(ci_run):
+    if not COMMITTED.is_file():
+        pytest.skip(f"{COMMITTED} not written yet: run `python3 -m shapt.sim.mc --n 1000`")
+    dis = mc.agree(ci_run, COMMITTED)
+    assert not dis, "50-sample run disagrees with reports/mc.md:\n" + "\n".join(dis)
+
+
+def _edit(md: str, key, edit) -> str:
+    """The report with row (cell, output) (output 'E': the energy row) passed through
+    ``edit(row: dict, mu_column, sigma_column)``."""
+    out = []
+    header = None
+    for line in md.splitlines():
+        if line.startswith("|"):
+            cells = [x.strip() for x in line.strip().strip("|").split("|")]
+            if header is None:
+                header = cells
+            elif not set(line.replace("|", "").strip()) <= {"-", " "}:
+                row = dict(zip(header, cells))
+                hit = row.get("cell") == key[0] and (row.get("output") == key[1] if "output" in row
+                                                     else key[1] == "E" and "mu [fJ]" in row)
+                if hit:
+                    unit = "ps" if "mu [ps]" in row else "fJ"
+                    edit(row, f"mu [{unit}]", f"sigma [{unit}]")
+                    line = "| " + " | ".join(row[h] for h in header) + " |"
+        else:
+            header = None
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def _shift(md: str, key, by_sigma: float) -> str:
+    """The mean of (cell, output) moved by ``by_sigma`` sigma."""
+    def edit(row, mu, sg):
+        row[mu] = f"{float(row[mu]) + by_sigma * float(row[sg]):.4f}"
+    return _edit(md, key, edit)
+
+
+def test_agree_flags_shifted_mean(ci_run):
+    # the committed report if there is one, else the CI run's own report
+    committed = COMMITTED.read_text() if COMMITTED.is_file() else CI_MD.read_text()
+    for key in [("LEV1_CD", "GG"), ("LEV3_DOM", "c16"), ("LEV2_DOM", "E")]:
+        damaged = _shift(committed, key, 5.0)
+        assert damaged != committed, f"could not damage {key}"
+        dis = mc.agree(ci_run, damaged)
+        name = f"{key[0]} {'energy' if key[1] == 'E' else key[1]}"
+        assert any(d.startswith(name + ":") and "mean" in d for d in dis), \
+            f"mean of {key} shifted by 5 sigma not flagged: {dis}"
+
+
+def test_agree_unit():
+    """agree() on hand-made tables: equal -> nothing; 5 sigma -> flagged; missing row -> flagged."""
+    res = {}
+    rng = random.Random(3)
+    r = mc.CellMC("LEV2_DOM", 50, 1)
+    for k in range(50):
+        r.samples.append(mc.Sample(k, {"GGP": 400e-12 + rng.gauss(0, 20e-12),
+                                       "GGG": 300e-12 + rng.gauss(0, 15e-12)},
+                                   50e-15 + rng.gauss(0, 0.5e-15)))
+    res["LEV2_DOM"] = r
+    md = mc.write_report(res, SCRATCH / "agree_unit.md", 0, 0)
+    assert mc.agree(res, md) == []
+    assert mc.agree(md, md) == []
+    assert any("GGP" in d for d in mc.agree(res, _shift(md, ("LEV2_DOM", "GGP"), 5.0)))
+    assert any("energy" in d for d in mc.agree(res, _shift(md, ("LEV2_DOM", "E"), -5.0)))
+    gone = "\n".join(l for l in md.splitlines() if "| GGG |" not in l)
+    assert any("GGG: not in the committed report" in d for d in mc.agree(res, gone))
+    # sigma three times larger in the committed table: flagged as a sigma disagreement
+    def triple(row, mu, sg):
+        row[sg] = f"{3 * float(row[sg]):.4f}"
+    wide = _edit(md, ("LEV2_DOM", "GGG"), triple)
+    assert wide != md
+    assert any("GGG: sigma" in d for d in mc.agree(res, wide))

@@ -47,6 +47,8 @@ at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), KLayout with `/opt/eda/bin/pytho
 | `make verilog` | `views/verilog/shapt_cells.v` checked in Icarus against `shapt/model.py` on every vector |
 | `make post` | Magic extraction of every frame; the function check on the extracted netlist at tt and ss; the keeper test |
 | `make trees` | `out/cdl/BK32_DOM.cdl`, `out/cdl/BK32_MIX.cdl` (schematics from `shapt/tree.py`), `views/verilog/BK32_*.v`, `reports/trees.md` (pre-layout tree check against the reference adder, arrival order) |
+| `make timing` | `reports/cells_timing.md`: delay and energy per cell and output, tt and ss, 0.8 / 0.4 fF, FO4 |
+| `make mc N=1000` | `reports/mc.md`: mismatch Monte Carlo of the extracted leaves (CI runs N=50 and checks agreement) |
 | `make report` | `reports/cells.md` |
 | `make docs` | `docs/template.md`, `docs/template.png` |
 
