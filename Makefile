@@ -10,7 +10,7 @@ LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 J ?= 2
 
 .PHONY: all setup gds drc lvs func verilog post trees timing mc report docs test clean
-all: gds drc lvs report trees docs
+all: gds drc lvs report trees timing docs
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
