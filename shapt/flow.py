@@ -40,6 +40,8 @@ def do_drc(top: str) -> dict:
 def do_lvs(top: str) -> dict:
     from .verify import lvs, magic, netgen
     gds, cdl = _gds(top), OUT / "cdl" / f"{top}.cdl"
+    if (OUT / "cdl" / f"{top}.lvs.cdl").is_file():     # a macro's flat schematic for LVS
+        cdl = OUT / "cdl" / f"{top}.lvs.cdl"
     k = lvs.run(gds, cdl, top, OUT / "lvs" / top)
     res = {"top": top, "klayout": bool(k.match), "klayout_summary": k.summary if not k.match else ""}
     ext = magic.extract(gds, top, OUT / "magic" / top)

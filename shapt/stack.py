@@ -67,6 +67,7 @@ class Spec:
     pins: dict[str, str]          # net -> 'input' | 'output' | 'inout'
     clock: str | None = None      # clock net carried on the spine track
     min_sites: int = 1
+    land_pins: bool = True        # every pin reachable from Metal4 (tree leaves, row cells)
 
 
 @dataclass
@@ -81,6 +82,7 @@ class Built:
     m2_pins: dict[str, tuple] = field(default_factory=dict)   # pin net -> its Metal2 piece
     m3_pins: dict[str, tuple] = field(default_factory=dict)   # pin net -> its Metal3 track
     taps: int = 0                # tap pairs inside the cell (cells wider than T.tap_every)
+    tap_xs: list = field(default_factory=list)   # centres of those taps
 
 
 _G = re.compile(r"^\[([A-Za-z_][\w]*)(?::(.*))?\]$")
@@ -161,13 +163,13 @@ def parse_row(row: str, s: str, wdef: float, cell: str):
 class Router:
     """Give each multi-column net one horizontal track: (layer, y), layer 2 = Metal2,
     3 = Metal3 (reached through a Via1 + Via2 stack in each of its columns).
-    Depth-first search; long nets try Metal3 first."""
+    Pins prefer Metal3 (their track is their landing from Metal4)."""
 
-    LONG = 8          # nets spanning more columns than this try Metal3 first
-    BUDGET = 4000     # search nodes per attempt
-    ATTEMPTS = 12     # restarts with a reshuffled (seeded) order
+    STRETCH = 2       # how far (in landing lengths) a pin's Metal2 piece may stretch
+    LANDINGS = 3      # landing positions offered along a pin's Metal2 piece
+    EFFORT = 20.0     # CP-SAT deterministic time limit (about seconds)
 
-    def __init__(self, name, width, terms, clock, pins=(), xs=()):
+    def __init__(self, name, width, terms, clock, pins=(), xs=(), land=True):
         self.name, self.width, self.clock, self.xs = name, width, clock, xs
         self.vx, self.vy = prims.via_pad_half()
         self.terms = terms
@@ -183,6 +185,7 @@ class Router:
         self.routed = {n: ts for n, ts in nets.items()
                        if len({t.slot for t in ts}) > 1 or n == clock or n in pins}
         self.pins = set(pins)
+        self.land = land            # every pin gets a Metal3 landing
         self.foot: dict[tuple[str, int], list[tuple[float, float]]] = {}
         for n in self.routed:
             for layer in (2, 3):
@@ -244,89 +247,131 @@ class Router:
         tlo, _ = self.stub(tt[0], asg.get(tn))
         return tlo - bhi >= R.M1_b - 1e-9
 
-    def tracks_ok(self, net, track, asg) -> bool:
-        layer, y = track
-        mine = self.foot[(net, layer)]
-        for o, (lo_, yo) in asg.items():
-            if abs(y - yo) >= T.trk_pitch - 1e-9:
-                continue
-            theirs = self.foot[(o, lo_)]
-            for lay in (2, 3):
-                for a0, a1 in mine[lay]:
-                    for b0, b1 in theirs[lay]:
-                        if a0 - b1 < R.Mn_b - 1e-9 and b0 - a1 < R.Mn_b - 1e-9:
-                            return False
-        return True
+    def landing(self, m2, x):
+        """Metal3 landing (Mn_d area) over a Via2 at x on the Metal2 piece m2."""
+        half = R.Vn_a / 2 + R.Mn_c1
+        return self._piece(x - half, x + half, R.Mn_d / R.Mn_a)
+
+    def pin_pieces(self, m2):
+        """(Metal2 piece, Via2 x) choices of a pin on Metal2: landings along its
+        piece, and the piece stretched left or right to a landing past its end
+        (where Metal3 above the piece is taken)."""
+        half = R.Vn_a / 2 + R.Vn_c1
+        lo, hi = snap_up(m2[0] + half), snap(m2[1] - half)
+        k = max(1, min(self.LANDINGS, int((hi - lo) / T.trk_pitch) + 1))
+        out = [(m2, snap(lo + (hi - lo) * i / (k - 1)) if k > 1 else snap((lo + hi) / 2)) for i in range(k)]
+        step = snap_up(R.Mn_d / R.Mn_a + R.Mn_b)      # one landing length further out
+        for j in range(1, self.STRETCH + 1):
+            d = j * step
+            if m2[0] - d >= R.Mn_b / 2 - 1e-9:
+                out.append(((snap(m2[0] - d), m2[1]), snap(m2[0] - d + half)))
+            if m2[1] + d <= self.width - R.Mn_b / 2 + 1e-9:
+                out.append(((m2[0], snap(m2[1] + d)), snap(m2[1] + d - half)))
+        return out
+
+    def candidates(self, n):
+        """(track, footprint, landing) choices of net n.  A pin on Metal2 reserves a
+        Metal3 landing over its piece (a tile reaches it through Via2 + Via3); a
+        pin on Metal3 lands on its own track."""
+        if n == self.clock:
+            return [((2, T.y_clk), self.foot[(n, 2)], None)]
+        out = []
+        for lay in (2, 3):
+            f = self.foot[(n, lay)]
+            for y in self.ys:
+                if lay == 3 or n not in self.pins or not self.land:
+                    out.append(((lay, y), f, None))
+                    continue
+                for m2, xv in self.pin_pieces(f[2][0]):
+                    out.append(((lay, y), {2: [m2], 3: [self.landing(m2, xv)]}, (xv, self.landing(m2, xv))))
+        return out
+
+    @staticmethod
+    def _clash(fa, ya, fb, yb) -> bool:
+        if abs(ya - yb) >= T.trk_pitch - 1e-9:
+            return False
+        return any(a0 - b1 < R.Mn_b - 1e-9 and b0 - a1 < R.Mn_b - 1e-9
+                   for lay in (2, 3) for a0, a1 in fa[lay] for b0, b1 in fb[lay])
+
+    def _col_ok(self, slot, tracks) -> bool:
+        """Column `slot` keeps M1_b between its two stubs, given {net: track}."""
+        ts = self.by_slot.get(slot, [])
+        b = [t for t in ts if t.kind == "b"]
+        tt = [t for t in ts if t.kind == "t"]
+        if not b or not tt or b[0].net == tt[0].net:
+            return True
+        _, bhi = self.stub(b[0], tracks.get(b[0].net))
+        tlo, _ = self.stub(tt[0], tracks.get(tt[0].net))
+        return tlo - bhi >= R.M1_b - 1e-9
 
     def solve(self) -> dict[str, tuple[int, float]]:
-        asg: dict[str, tuple[int, float]] = {}
-        if self.clock:
-            if self.clock not in self.routed:
-                raise PdkError(f"{self.name}: clock net {self.clock} has no terminal")
-            asg[self.clock] = (2, T.y_clk)
-        span = {n: max(t.slot for t in ts) - min(t.slot for t in ts) for n, ts in self.routed.items()}
-        left = {n: min(t.slot for t in ts) for n, ts in self.routed.items()}
-        # left-edge order; each net tries the coarse track grid (pitch apart, so
-        # tracks pack without gaps) nearest its terminals first, then the fine grid
-        order = sorted((n for n in self.routed if n not in asg), key=lambda n: (left[n], -span[n]))
+        """One track per routed net (and a landing per pin) by CP-SAT: every pair of
+        choices that breaks Mn_b (tracks) or M1_b (the two stubs of a column) is
+        excluded; among the legal assignments the cheapest (coarse grid, preferred
+        layer, near the net's terminals) is taken.  Deterministic (one worker,
+        deterministic time limit)."""
+        from ortools.sat.python import cp_model
+        if self.clock and self.clock not in self.routed:
+            raise PdkError(f"{self.name}: clock net {self.clock} has no terminal")
         coarse = set(self.ys[::2])
-
-        def cands(n):
+        nets = sorted(self.routed)
+        cand = {n: self.candidates(n) for n in nets}
+        m = cp_model.CpModel()
+        x = {}
+        cost = []
+        for n in nets:
             ts = self.routed[n]
             mid = sum((t.lo + t.hi) / 2 for t in ts) / len(ts)
-            first = 3 if span[n] > self.LONG else 2
-            key = lambda c: (c[1] not in coarse, c[0] != first, abs(c[1] - mid))
-            if attempt:     # later attempts shuffle the order among near-equal choices
-                key = lambda c, k=key: (k(c)[0], k(c)[1], round(k(c)[2] + rng.random() * T.trk_pitch, 3))
-            return sorted(((lay, y) for lay in (2, 3) for y in self.ys), key=key)
-
-        budget = [self.BUDGET]
-        attempt, rng = 0, None
-
-        def ok(n, c):
-            if not self.tracks_ok(n, c, asg):
-                return False
-            asg[n] = c
-            good = all(self.column_ok(t.slot, asg) for t in self.routed[n])
-            del asg[n]
-            return good
-
-        def dfs(i):
-            # the net with the fewest tracks left goes next (ties: leftmost);
-            # a net with none left sends the search back at once
-            free = [n for n in order if n not in asg]
-            if not free:
-                return True
-            best = None
-            for n in free:
-                f = [c for c in cands(n) if ok(n, c)]
-                if not f:
-                    return False
-                if best is None or len(f) < len(best[1]):
-                    best = (n, f)
-            n, f = best
-            for c in f:
-                budget[0] -= 1
-                if budget[0] < 0:
-                    return False
-                asg[n] = c
-                if dfs(i + 1):
-                    return True
-                del asg[n]
-            return False
-
-        import random
-        fixed = dict(asg)
-        for attempt in range(self.ATTEMPTS):
-            rng = random.Random(attempt)
-            asg.clear()
-            asg.update(fixed)
-            budget[0] = self.BUDGET
-            if dfs(0):
-                break
-        else:
-            raise PdkError(f"{self.name}: no track assignment meets M1_b/Mn_b "
-                           f"({len(order)} nets, {self.ATTEMPTS} attempts)")
+            first = 3 if n in self.pins else 2
+            slots = {t.slot for t in ts}
+            keep = []
+            for k, (trk, f, land) in enumerate(cand[n]):
+                # a column partner that has no track of its own is fixed: check alone
+                if not all(self._col_ok(s_, {n: trk}) for s_ in slots):
+                    continue
+                v = m.NewBoolVar(f"{n}_{k}")
+                x[(n, k)] = v
+                keep.append(v)
+                c = 40 * (trk[1] not in coarse) + 20 * (trk[0] != first) + round(10 * abs(trk[1] - mid))
+                if land:
+                    m0 = self.foot[(n, 2)][2][0]
+                    c += round(10 * abs(land[0] - (m0[0] + m0[1]) / 2))
+                cost.append(c * v)
+            if not keep:
+                raise PdkError(f"{self.name}: net {n} has no legal track (rule M1_b)")
+            m.AddExactlyOne(keep)
+        # pairs: tracks (Mn_b) and shared columns (M1_b)
+        for i, a in enumerate(nets):
+            for b in nets[i + 1:]:
+                shared = {t.slot for t in self.routed[a]} & {t.slot for t in self.routed[b]}
+                for ka, (ta, fa, _) in enumerate(cand[a]):
+                    if (a, ka) not in x:
+                        continue
+                    for kb, (tb, fb, _) in enumerate(cand[b]):
+                        if (b, kb) not in x or (not shared and abs(ta[1] - tb[1]) >= T.trk_pitch - 1e-9):
+                            continue
+                        bad = self._clash(fa, ta[1], fb, tb[1])
+                        if not bad and shared:
+                            bad = not all(self._col_ok(s_, {a: ta, b: tb}) for s_ in shared)
+                        if bad:
+                            m.AddBoolOr([x[(a, ka)].Not(), x[(b, kb)].Not()])
+        m.Minimize(sum(cost))
+        sol = cp_model.CpSolver()
+        sol.parameters.num_workers = 1
+        sol.parameters.random_seed = 1
+        sol.parameters.max_deterministic_time = self.EFFORT
+        st = sol.Solve(m)
+        if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            raise PdkError(f"{self.name}: no track assignment meets M1_b/Mn_b ({len(nets)} nets, "
+                           f"{sol.StatusName(st)})")
+        asg, self.landings = {}, {}
+        for n in nets:
+            for k, (trk, f, land) in enumerate(cand[n]):
+                if (n, k) in x and sol.Value(x[(n, k)]):
+                    asg[n] = trk
+                    self.foot[(n, trk[0])] = f
+                    if land:
+                        self.landings[n] = land
         return asg
 
 
@@ -428,7 +473,7 @@ def build(spec: Spec) -> Built:
 
     # ---- wiring ----------------------------------------------------------
     router = Router(name, width, terms, spec.clock,
-                    [p for p in spec.pins if p not in RAILS], xs)
+                    [p for p in spec.pins if p not in RAILS], xs, spec.land_pins)
     asg = router.solve()
     vx, vy = router.vx, router.vy
     built = Built(name, cell, width, devs, tracks=asg, clock=spec.clock)
@@ -513,9 +558,14 @@ def build(spec: Spec) -> Built:
             m2 = (x0, snap(y - R.Mn_a / 2), x1, snap(y + R.Mn_a / 2))
             prims.pin(cell, net, *m2, layer="Metal2")
             built.m2_pins[net] = m2
-            if layer == 3:
-                x0, x1 = foot[3][0]
-                built.m3_pins[net] = (x0, snap(y - R.Mn_a / 2), x1, snap(y + R.Mn_a / 2))
+            if net == spec.clock or net not in router.landings and layer == 2:
+                continue
+            if layer == 2:      # the landing: Via2 on the piece under a Metal3 piece (drawn above)
+                prims.via2(cell, router.landings[net][0], y)
+            x0, x1 = foot[3][0]
+            m3 = (x0, snap(y - R.Mn_a / 2), x1, snap(y + R.Mn_a / 2))
+            prims.pin(cell, net, *m3, layer="Metal3")
+            built.m3_pins[net] = m3
     # pins: the longest stub of each pin net; the clock also on its Metal2 spine
     for net, kind in spec.pins.items():
         if net in RAILS:
@@ -532,6 +582,7 @@ def build(spec: Spec) -> Built:
     for k in range(n_taps):
         x0 = round(width * (k + 1) / (n_taps + 1) / T.site) * T.site
         prims.tap_pair(cell, snap(x0 - T.tap_w / 2), snap(x0 + T.tap_w / 2))
+        built.tap_xs.append(snap(x0))
     built.taps = n_taps
     prims.rails(cell, width)
     prims.wells(cell, width)

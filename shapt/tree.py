@@ -36,6 +36,7 @@ class Tree:
     inputs: list[str]
     outputs: list[str]
     insts: list[tuple[str, str, dict[str, str]]] = field(default_factory=list)  # (name, cell, pin->net)
+    rows: list[list[str]] = field(default_factory=list)   # floorplan: instance names per row, left to right
 
 
 def describe(name: str) -> Tree:
@@ -64,7 +65,25 @@ def describe(name: str) -> Tree:
     l2.update({f"G{j}": f"GG_{4 + j}" for j in range(4)})
     l2.update(clk="clk", GGP="GP16", GGG="GG16")
     t.insts.append(("L2_hi", leaf["LEV2"], l2))
+    clock_rows(t, [[i for i, _, _ in t.insts if i.startswith("L1_")],
+                   [i for i, _, _ in t.insts if not i.startswith("L1_")]])
     return t
+
+
+def clock_rows(t: Tree, rows: list[list[str]]):
+    """Floorplan and clock: each row of leaves gets a CLKBUF before every leaf; the
+    buffers of a row drive its Metal2 clock spine (net ck<r>) in parallel, and the
+    leaves of the row take their clk from the spine."""
+    where = {i: r for r, names in enumerate(rows) for i in names}
+    insts, t.rows = [], [[] for _ in rows]
+    for inst, cell, pins in t.insts:
+        r = where[inst]
+        insts.append((f"CB_{inst}", "CLKBUF", {"A": "clk", "CK": f"ck{r}"}))
+        insts.append((inst, cell, {**pins, "clk": f"ck{r}"}))
+    for r, names in enumerate(rows):
+        for i in names:
+            t.rows[r] += [f"CB_{i}", i]
+    t.insts = insts
 
 
 def _ports(t: Tree) -> list[str]:

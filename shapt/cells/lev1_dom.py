@@ -38,7 +38,8 @@ def spec() -> Spec:
     n, p = join(*frags)
     pins = {f"{x}{i}": "input" for x in "ab" for i in range(4)}
     pins.update(clk="input", GP="output", GG="output")
-    return Spec("LEV1_DOM", n=n, p=p, wn=TAPER[0], wp=W_INV_P, pins=pins, clock="clk")
+    return Spec("LEV1_DOM", n=n, p=p, wn=TAPER[0], wp=W_INV_P, pins=pins, clock="clk",
+                land_pins=False)   # pins not all reachable from Metal4 yet (BK32_DOM blocked)
 
 
 def build():

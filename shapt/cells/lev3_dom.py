@@ -27,7 +27,8 @@ def spec() -> Spec:
     n, p = join(*frags)
     pins = {x: "input" for x in P + G}
     pins.update(clk="input", PP="output", c8="output", c12="output", c16="output")
-    return Spec("LEV3_DOM", n=n, p=p, wn=TAPER[0], wp=W_INV_P, pins=pins, clock="clk")
+    return Spec("LEV3_DOM", n=n, p=p, wn=TAPER[0], wp=W_INV_P, pins=pins, clock="clk",
+                land_pins=False)   # pins not all reachable from Metal4 yet (BK32_DOM blocked)
 
 
 def build():

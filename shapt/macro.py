@@ -1,0 +1,374 @@
+"""Tiler: a carry tree (shapt/tree.py) as a placed and routed macro.
+
+Placement: the rows of the tree's floorplan (``Tree.rows``), row 0 at y = 0,
+row 1 mirrored above it (the two share the VDD rail), each row
+TAP | cells abutting ... | TAP, a TAP inserted wherever the next device would sit
+more than ``T.tap_every`` from a tie (cells wider than that carry their own
+taps).  The cells of a row abut, so the row's CLKBUFs drive one Metal2 clock
+spine.  Row 1 is centred over row 0.
+
+Routing over the cells, on the two layers the leaves leave free:
+  - every pin has a Metal3 landing in its cell (shapt/stack.py); a Via3 on it
+    starts a vertical Metal4 branch;
+  - a net with two or more pins gets one horizontal Metal5 trunk; each pin's
+    branch runs from its landing to the trunk (Via4);
+  - a macro input leaves on Metal4 through the bottom edge, an output through
+    the top edge (from the pin nearest that edge);
+  - power: Metal4 straps (VSS, VDD) over the end TAPs of row 1, via stacks on
+    the rails.
+Trunks take tracks by left edge, nearest the shared VDD rail first; branch x
+positions are chosen pin by pin (earliest landing end first), each keeping
+Mn_b from every branch it would pass.  Nothing that cannot be met is drawn:
+the first pin or net without room raises, naming it.
+
+    python3 -m shapt.macro BK32_MIX [--out out]   -> out/gds/BK32_MIX.gds, out/cdl/BK32_MIX.cdl,
+                                                     views/lef/BK32_MIX.lef
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+from . import prims, tree as treemod
+from .pdk import PdkError
+from .rules import R, L, snap, snap_up
+from .template import T
+
+VIA_END = None      # filled by _geom(): half via + end enclosure
+
+
+@dataclass
+class Pin:
+    net: str
+    inst: str
+    pin: str
+    lo: float           # range of the Via3 centre along the landing
+    hi: float
+    y: float
+    x: float | None = None
+    span: tuple[float, float] | None = None   # Metal4 branch (centre line)
+
+
+@dataclass
+class Macro:
+    name: str
+    width: float
+    height: float
+    cell: gdstk.Cell
+    placed: list = field(default_factory=list)      # (inst, cellname, x, row)
+    pins: list = field(default_factory=list)        # Pin
+    trunks: dict = field(default_factory=dict)      # net -> (y, x0, x1)
+    ports: dict = field(default_factory=dict)       # net -> (layer, rect, direction)
+    straps: list = field(default_factory=list)      # (net, x)
+
+
+def _half_via() -> float:
+    return R.Vn_a / 2 + R.Vn_c1          # via centre to the end of its metal
+
+
+def _pitch() -> float:
+    return R.Mn_a + R.Mn_b               # Metal4 / Metal5 line pitch
+
+
+def row_cells(names: list[str], cellname: dict, builts: dict) -> list[str]:
+    """The row with its TAPs: a TAP at each end, and before a cell that would put
+    two ties more than 2 tap_every apart (LU.a / LU.b: every device within
+    tap_every of a tie; cells wider than that carry their own taps)."""
+    row, since = ["TAP"], 0.0
+    for n in names:
+        b = builts[cellname[n]]
+        first = b.tap_xs[0] if b.tap_xs else b.width
+        if since + first > 2 * T.tap_every:
+            row.append("TAP")
+            since = 0.0
+        row.append(n)
+        since = b.width - b.tap_xs[-1] if b.tap_xs else since + b.width
+    row.append("TAP")
+    return row
+
+
+def place(t: treemod.Tree, builts: dict) -> tuple[list, float]:
+    cellname = {i: c for i, c, _ in t.insts}
+    cellname["TAP"] = "TAP"
+    rows = [row_cells(r, cellname, builts) for r in t.rows]
+    widths = [sum(builts[cellname[n]].width for n in r) for r in rows]
+    W = max(widths)
+    placed = []
+    for r, names in enumerate(rows):
+        x = snap(round((W - widths[r]) / 2 / T.site) * T.site)
+        clocked = [k for k, n in enumerate(names) if builts[cellname[n]].clock]
+        if clocked and any(names[k] == "TAP" for k in range(clocked[0], clocked[-1])):
+            raise PdkError(f"{t.name}: a TAP splits the clock spine of row {r}")
+        for k, n in enumerate(names):
+            inst = n if n != "TAP" else f"TAP_{r}_{k}"
+            placed.append((inst, cellname[n], x, r))
+            x = snap(x + builts[cellname[n]].width)
+    return placed, W
+
+
+def _to_macro(rect, x, r):
+    x0, y0, x1, y1 = rect
+    if r % 2 == 0:
+        return (x + x0, r * T.H + y0, x + x1, r * T.H + y1)
+    top = (r + 1) * T.H
+    return (x + x0, top - y1, x + x1, top - y0)
+
+
+def collect_pins(t, placed, builts) -> list[Pin]:
+    pins_of = {i: p for i, _, p in t.insts}
+    hv = _half_via()
+    out = []
+    for inst, cname, x, r in placed:
+        if cname == "TAP":
+            continue
+        b = builts[cname]
+        for pin, net in pins_of[inst].items():
+            if pin == b.clock:
+                continue            # the spine
+            if pin not in b.m3_pins:
+                raise PdkError(f"{t.name}: pin {cname}.{pin} has no Metal3 landing (land_pins)")
+            x0, y0, x1, y1 = _to_macro(b.m3_pins[pin], x, r)
+            out.append(Pin(net, inst, pin, snap_up(x0 + hv), snap(x1 - hv), snap((y0 + y1) / 2)))
+    return out
+
+
+def assign_trunks(t, pins, H2) -> dict:
+    """Metal5 trunk per multi-pin net: left edge order, the free track nearest the
+    shared VDD rail (y = H)."""
+    by_net: dict[str, list[Pin]] = {}
+    for p in pins:
+        by_net.setdefault(p.net, []).append(p)
+    hv, pitch = _half_via(), _pitch()
+    lo_y = snap_up(R.Mn_b / 2 + R.Mn_a / 2)
+    ys = [snap(lo_y + k * pitch) for k in range(int((H2 - 2 * lo_y) / pitch) + 1)]
+    ys.sort(key=lambda y: abs(y - T.H))
+    used: dict[float, list[tuple[float, float]]] = {y: [] for y in ys}
+    trunks = {}
+    nets = [n for n, ps in by_net.items() if len(ps) > 1]
+    nets.sort(key=lambda n: min(p.lo for p in by_net[n]))
+    for n in nets:
+        ps = by_net[n]
+        x0 = min(p.lo for p in ps) - hv
+        x1 = max(p.hi for p in ps) + hv
+        if x1 - x0 < R.Mn_d / R.Mn_a:
+            x1 = x0 + R.Mn_d / R.Mn_a
+        for y in ys:
+            if all(x0 - b1 >= R.Mn_b - 1e-9 or b0 - x1 >= R.Mn_b - 1e-9 for b0, b1 in used[y]):
+                used[y].append((x0, x1))
+                trunks[n] = y
+                break
+        else:
+            raise PdkError(f"{t.name}: no Metal5 track left for the trunk of net {n} (rule Mn_b)")
+    return trunks
+
+
+def branch_spans(t, pins, trunks, H2):
+    """Each pin's Metal4 branch (centre-line y range) and the exit pin of each port."""
+    by_net: dict[str, list[Pin]] = {}
+    for p in pins:
+        by_net.setdefault(p.net, []).append(p)
+    exits = {}
+    for n, ps in by_net.items():
+        for p in ps:
+            if n in trunks:
+                p.span = (min(p.y, trunks[n]), max(p.y, trunks[n]))
+            else:
+                p.span = (p.y, p.y)
+        if n in t.inputs:
+            e = min(ps, key=lambda p: p.y)
+            e.span = (0.0, e.span[1])
+            exits[n] = (e, "bottom")
+        elif n in t.outputs:
+            e = max(ps, key=lambda p: p.y)
+            e.span = (e.span[0], H2)
+            exits[n] = (e, "top")
+
+    for n in list(t.inputs) + list(t.outputs):
+        if n not in by_net:
+            raise PdkError(f"{t.name}: port {n} reaches no pin")
+    return exits
+
+
+def metal_span(span, H2):
+    """Metal extent of a branch: via ends, min area, inside the macro."""
+    hv = _half_via()
+    a, b = span[0] - hv, span[1] + hv
+    need = R.Mn_d / R.Mn_a
+    if b - a < need:
+        g = (need - (b - a)) / 2
+        a, b = a - g, b + g
+    if a < 0:
+        a, b = 0.0, max(b - a, need)
+    if b > H2:
+        a, b = min(a, H2 - need), H2
+    return snap(a), snap_up(b)
+
+
+def assign_x(t, pins, straps, H2):
+    """Branch x per pin: pins by landing end, leftmost x that keeps Mn_b to every
+    branch (and strap) whose metal it would pass."""
+    pitch = _pitch()
+    done: list[tuple[float, tuple[float, float]]] = [(x, (0.0, H2)) for _, x in straps]
+    for p in sorted(pins, key=lambda p: (p.hi, p.lo)):
+        a, b = metal_span(p.span, H2)
+        x = p.lo
+        while x <= p.hi + 1e-9:
+            block = [bx for bx, (c, d) in done
+                     if abs(bx - x) < pitch - 1e-9 and a - d < R.Mn_b - 1e-9 and c - b < R.Mn_b - 1e-9]
+            if not block:
+                break
+            x = snap_up(max(block) + pitch)
+        else:
+            raise PdkError(f"{t.name}: no Metal4 room for pin {p.inst}.{p.pin} (net {p.net}) "
+                           f"in x {p.lo:.3f}..{p.hi:.3f} (rule Mn_b)")
+        p.x = snap(x)
+        done.append((p.x, (a, b)))
+
+
+def via3(cell, x, y):
+    v = R.Vn_a / 2
+    prims.rect(cell, L.Via3, x - v, y - v, x + v, y + v)
+
+
+def via4(cell, x, y):
+    v = R.Vn_a / 2
+    prims.rect(cell, L.Via4, x - v, y - v, x + v, y + v)
+
+
+def rail_stack(cell, x, y_rail, y):
+    """Metal1 rail (centre y_rail) up to a vertical Metal4 strap, Via2/Via3 at (x, y)
+    where the strap's end cap fits inside the macro; the Via1 sits where its Metal1
+    pad stays inside the rail (end caps along it); Metal2 / Metal3 pieces of
+    minimum area join them."""
+    need = R.Mn_d / R.Mn_a
+    v = R.V1_a / 2
+    inside = T.rail_w / 2 - v - R.V1_c
+    y1 = min(max(y, y_rail - inside), y_rail + inside)
+    prims.rect(cell, L.Via1, x - v, y1 - v, x + v, y1 + v)
+    prims.rect(cell, L.Metal1, x - v - R.V1_c1, y1 - v - R.V1_c, x + v + R.V1_c1, y1 + v + R.V1_c)
+    prims.via2(cell, x, y)
+    via3(cell, x, y)
+    w = R.Mn_a / 2
+    prims.rect(cell, L.Metal2, snap(x - need / 2), min(y, y1) - w, snap_up(x + need / 2), max(y, y1) + w)
+    prims.m3_track(cell, snap(x - need / 2), snap_up(x + need / 2), y)
+
+
+def build(name: str, builts: dict | None = None) -> Macro:
+    from . import cells
+    t = treemod.describe(name)
+    if builts is None:
+        need = {c for _, c, _ in t.insts} | {"TAP"}
+        builts = {c: cells.get(c) for c in need}
+    H2 = len(t.rows) * T.H
+    placed, W = place(t, builts)
+    top = gdstk.Cell(name)
+    m = Macro(name, W, H2, top, placed)
+    for inst, cname, x, r in placed:
+        mirrored = r % 2 == 1
+        top.add(gdstk.Reference(builts[cname].cell, (x, (r + 1) * T.H if mirrored else r * T.H),
+                                x_reflection=mirrored))
+    # power straps over the end TAPs of the upper row
+    row1_taps = [(x, r) for inst, c, x, r in placed if c == "TAP" and r == len(t.rows) - 1]
+    for x, r in (row1_taps[0], row1_taps[-1]):
+        m.straps += [("VSS", snap(x + T.site / 2)), ("VDD", snap(x + 3 * T.site / 2))]
+    # routing
+    pins = collect_pins(t, placed, builts)
+    count: dict[str, int] = {}
+    for p in pins:
+        count[p.net] = count.get(p.net, 0) + 1
+    ports = set(t.inputs) | set(t.outputs)
+    pins = [p for p in pins if count[p.net] > 1 or p.net in ports]   # an unused output stays open
+    trunks = assign_trunks(t, pins, H2)
+    exits = branch_spans(t, pins, trunks, H2)
+    assign_x(t, pins, m.straps, H2)
+    m.pins, m.trunks = pins, trunks
+    hv = _half_via()
+    w = R.Mn_a / 2
+    for p in pins:
+        a, b = metal_span(p.span, H2)
+        prims.rect(top, L.Metal4, p.x - w, a, p.x + w, b)
+        via3(top, p.x, p.y)
+        if p.net in trunks:
+            via4(top, p.x, trunks[p.net])
+    by_net: dict[str, list[Pin]] = {}
+    for p in pins:
+        by_net.setdefault(p.net, []).append(p)
+    for n, y in trunks.items():
+        xs = [p.x for p in by_net[n]]
+        x0, x1 = min(xs) - hv, max(xs) + hv
+        if x1 - x0 < R.Mn_d / R.Mn_a:
+            g = (R.Mn_d / R.Mn_a - (x1 - x0)) / 2
+            x0, x1 = x0 - g, x1 + g
+        prims.rect(top, L.Metal5, snap(x0), y - w, snap_up(x1), y + w)
+    # ports: the exit end of each port's branch, one Metal4 pitch long
+    plen = snap_up(max(_pitch(), R.Mn_d / R.Mn_a))
+    for n, (p, edge) in exits.items():
+        y0, y1 = (0.0, plen) if edge == "bottom" else (H2 - plen, H2)
+        rect = (snap(p.x - w), y0, snap(p.x + w), y1)
+        prims.pin(top, n, *rect, layer="Metal4")
+        m.ports[n] = ("Metal4", rect, "INPUT" if edge == "bottom" else "OUTPUT")
+    for net, x in m.straps:
+        prims.rect(top, L.Metal4, x - w, 0.0, x + w, H2)
+        for k in range(len(t.rows) + 1):
+            y = k * T.H
+            if (net == "VSS") == (k % 2 == 0):   # inside the macro: the Metal4 end cap fits
+                rail_stack(top, x, y, min(max(y, hv), H2 - hv))
+        rect = (snap(x - w), 0.0, snap(x + w), H2)
+        prims.pin(top, net, *rect, layer="Metal4")
+        m.ports.setdefault(net, ("Metal4", [], "INOUT"))[1].append(rect)
+    prims.rect(top, L.prBoundary_boundary, 0, 0, W, H2)
+    return m
+
+
+def write(m: Macro, out: Path, lef_dir: Path | None = None):
+    from .build import write_gds, write_text
+    t = treemod.describe(m.name)
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    (out / "cdl").mkdir(parents=True, exist_ok=True)
+    write_gds(out / "gds" / f"{m.name}.gds", m.cell)
+    write_text(out / "cdl" / f"{m.name}.cdl", treemod.schematic(t))
+    write_text(out / "cdl" / f"{m.name}.lvs.cdl", flat_schematic(t))
+    if lef_dir is not None:
+        from .views import lef_block
+        lef_dir.mkdir(parents=True, exist_ok=True)
+        write_text(lef_dir / f"{m.name}.lef", lef_block.lef(m))
+
+
+def flat_schematic(t: treemod.Tree) -> str:
+    """The tree's schematic (its description over the hand CDLs) flattened for the
+    kit LVS: the tapless leaves have no bulk of their own to compare by cell."""
+    from . import tile
+    ports = treemod._ports(t)
+    lines = [f"* {t.name}: flat schematic from shapt/tree.py and the hand leaf CDLs (for LVS)",
+             f".SUBCKT {t.name} {' '.join(ports)}"]
+    for inst, cell, pins in t.insts:
+        lines += tile.flat_devices(cell, inst, {**pins, "VDD": "VDD", "VSS": "VSS"})
+    lines.append(".ENDS")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser()
+    ap.add_argument("trees", nargs="*")
+    ap.add_argument("--out", default="out")
+    ap.add_argument("--lef", default="views/lef")
+    a = ap.parse_args(argv)
+    try:
+        for n in a.trees or list(treemod.VARIANTS):
+            for ext in ("gds", "cdl"):
+                (Path(a.out) / ext / f"{n}.{ext}").unlink(missing_ok=True)
+            m = build(n)
+            write(m, Path(a.out), Path(a.lef) if a.lef else None)
+            print(f"{n}: {m.width:.2f} x {m.height:.2f} um, {len(m.pins)} pins, {len(m.trunks)} trunks")
+    except PdkError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
