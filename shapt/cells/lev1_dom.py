@@ -32,14 +32,16 @@ def spec() -> Spec:
     G = [f"g{i}" for i in range(4)]
     group = pg_group(P, G, "xGP", CHAIN)
     frags = []
-    for i in range(4):
-        frags += pg_bit(i) + (group[i] if i < 3 else [])
+    for i in range(3):
+        frags += pg_bit(i) + group[i]
+    # bit 3: g3 before p3, so a3 (and b3) keep Metal3 room for a pin landing
+    # under the long p3 / n1 / xGP_1 tracks that run into the heads
+    frags += pg_bit(3)[::-1]
     frags += heads_with_bit3("p3", "g3", "xGP", "GP", CHAIN, "GG")
     n, p = join(*frags)
     pins = {f"{x}{i}": "input" for x in "ab" for i in range(4)}
     pins.update(clk="input", GP="output", GG="output")
-    return Spec("LEV1_DOM", n=n, p=p, wn=TAPER[0], wp=W_INV_P, pins=pins, clock="clk",
-                land_pins=False)   # pins not all reachable from Metal4 yet (BK32_DOM blocked)
+    return Spec("LEV1_DOM", n=n, p=p, wn=TAPER[0], wp=W_INV_P, pins=pins, clock="clk")
 
 
 def build():

@@ -20,15 +20,18 @@ def spec() -> Spec:
     G = [f"G{i}" for i in range(4)]
     bits = pg_group(P, G, "xPP", CHAIN)
     x1 = domino("X1", "c8", f"VSS {g('G0', T1)} ~ {g('P1', T0)} X1 {g('G1', T0)} VSS")
-    x2 = domino("X2", "c12", f"VSS {g('G2', T0)} X2 {g('P2', T0)} k1 {g('G1', T1)} VSS "
-                             f"{g('G0', T2)} ~ {g('P1', T1)} k1")
-    frags = bits[0] + bits[1] + [x1] + bits[2] + [x2]
-    frags += heads_with_bit3("P3", "G3", "xPP", "PP", CHAIN, "c16")
+    x2 = domino("X2", "c12", f"VSS {g('G1', T1)} k1 {g('P1', T1)} ~ {g('G0', T2)} VSS "
+                             f"{g('G2', T0)} X2 {g('P2', T0)} k1")
+    # Order chosen so every pin gets a Metal3 landing: the G0 / P1 / G1 columns
+    # (bit 0, bit 1, X1, X2) sit together at the left; P1's stack device shares
+    # xPP_3 with bit 0, bit 1's and bit 2's chain devices share n2; the c16 head
+    # comes before the PP head.
+    heads = heads_with_bit3("P3", "G3", "xPP", "PP", CHAIN, "c16")
+    frags = [bits[1][0]] + bits[0] + [x1, x2, bits[1][1], bits[2][1], bits[2][0]] + heads[::-1]
     n, p = join(*frags)
     pins = {x: "input" for x in P + G}
     pins.update(clk="input", PP="output", c8="output", c12="output", c16="output")
-    return Spec("LEV3_DOM", n=n, p=p, wn=TAPER[0], wp=W_INV_P, pins=pins, clock="clk",
-                land_pins=False)   # pins not all reachable from Metal4 yet (BK32_DOM blocked)
+    return Spec("LEV3_DOM", n=n, p=p, wn=TAPER[0], wp=W_INV_P, pins=pins, clock="clk")
 
 
 def build():

@@ -1,0 +1,156 @@
+"""The tiled trees after extraction: Magic parasitics (C, cthresh 0) of the macro
+GDS (shapt/macro.py) through the tree check of shapt/sim/tree.py, and a mismatch
+Monte Carlo of the worst carry delay on the paper's critical vector.
+
+    python3 -m shapt.sim.tree_post BK32_MIX [--corner tt] [--random 20]
+    python3 -m shapt.sim.tree_post BK32_MIX --mc 50 [-j 8]
+
+The extracted netlist's ports are the macro's labels (Metal4 port pins and the
+power straps), so it drops in for the schematic with the same .subckt name.
+Cycle: the macro's rated cycle per corner (``CYCLE``), half precharge, half
+evaluate; the clock reaches the leaves through the macro's own CLKBUFs.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import shutil
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .. import refadd, tree
+from . import bench, tree as tree_sim
+from .bench import SimError
+
+OUT = bench.OUT_DIR / "trees"
+GDS = bench.ROOT / "out" / "gds"
+# rated cycle of the extracted macros (s): three levels of leaves plus the
+# Metal4/Metal5 wiring settle within half of it at the corner
+CYCLE = {"tt": 6e-9, "ss": 10e-9, "ff": 6e-9}
+MC_LIB, MC_TEMP = "mos_tt_mismatch", 75.0      # the paper's Fig. 10: 75 C
+C_LOAD = tree_sim.C_LOAD
+
+
+def extract(name: str) -> Path:
+    """Magic C-only netlist of out/gds/NAME.gds (re-extracted each call)."""
+    from ..verify import VerifyError, magic
+    gds = GDS / f"{name}.gds"
+    if not gds.is_file():
+        raise SimError(f"{gds} missing: run `python3 -m shapt.macro {name}` first")
+    try:
+        return Path(magic.extract(gds, name, OUT / name / "extract")["pex"])
+    except VerifyError as e:
+        raise SimError(str(e)) from None
+
+
+def check(name: str, corner: str, n_random: int = 20, pex: Path | None = None):
+    pex = pex or extract(name)
+    return tree_sim.run(name, corner, n_random, cdl=pex, cycle=CYCLE[corner])
+
+
+# ------------------------------------------------------------------ Monte Carlo
+def _mc_deck(name: str, pex: Path, ks: list[int], seed: int) -> str:
+    t = tree.describe(name)
+    cor = bench.corner("tt")
+    vdd, period = cor.vdd, CYCLE["tt"]
+    sub, pins = bench.load_cdl(pex, name)
+    a, b = refadd.critical_vector(t.width)
+    L = [f"* {name} extracted, mismatch Monte Carlo, critical vector", f".lib cornerMOSlv.lib {MC_LIB}",
+         f".temp {MC_TEMP:g}", ".option method=gear", sub.rstrip(), f"Vdd vdd 0 DC {vdd:g}", "Vss vss 0 DC 0"]
+    for i in range(t.width):
+        L.append(f"V_a{i} n_a{i} 0 DC {vdd * ((a >> i) & 1):g}")
+        L.append(f"V_b{i} n_b{i} 0 DC {vdd * ((b >> i) & 1):g}")
+    te = tree_sim.T_EDGE
+    L.append(f"V_clk n_clk 0 PWL(0 0 {period / 2:g} 0 {period / 2 + te:g} {vdd:g})")
+    node = lambda p: {"VDD": "vdd", "VSS": "vss"}.get(p.upper(), f"n_{p}")
+    L.append(f"Xdut {' '.join(node(p) for p in pins)} {name}")
+    for o in t.outputs:
+        L.append(f"Cl_{o} n_{o} 0 {C_LOAD:g}")
+    carries = [f"c{k}" for k in tree.CARRIES]
+    L += [".control", "option numdgt=7"]
+    tc = period / 2 + te / 2
+    for k in ks:
+        L += [f"setseed {seed + k}", "mc_source", f"tran {te / 5:g} {period:g}"]
+        for c in carries:
+            L.append(f"meas tran s{k}_{c} when v(n_{c})={vdd / 2:g} rise=1 from={tc:g}")
+        L.append("destroy all")
+    L += ["quit", ".endc", ".end", ""]
+    return "\n".join(L)
+
+
+_MEAS = re.compile(r"^s(\d+)_(c\d+)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def _mc_chunk(name, pex, ks, seed, work) -> dict[int, dict[str, float]]:
+    work = Path(work)
+    if work.exists():
+        shutil.rmtree(work)
+    try:
+        bench.run_ngspice(_mc_deck(name, pex, ks, seed), work)
+    except SimError:
+        pass                # a failed measure still leaves the others in the log
+    log = (work / "deck.log").read_text(errors="replace") if (work / "deck.log").is_file() else ""
+    res: dict[int, dict[str, float]] = {k: {} for k in ks}
+    tc = CYCLE["tt"] / 2 + tree_sim.T_EDGE / 2
+    for m in _MEAS.finditer(log):
+        res[int(m.group(1))][m.group(2)] = (float(m.group(3)) - tc) * 1e12
+    return res
+
+
+def mc(name: str, n: int, seed: int = 1, jobs: int | None = None, chunk: int = 5):
+    """Worst-carry delay (ps) per sample, and the samples that failed (a carry
+    that never rose)."""
+    pex = extract(name)
+    jobs = jobs or os.cpu_count() or 2
+    ks = list(range(n))
+    chunks = [ks[i:i + chunk] for i in range(0, n, chunk)]
+    out: dict[int, dict[str, float]] = {}
+    with ThreadPoolExecutor(jobs) as ex:
+        for r in ex.map(lambda c: _mc_chunk(name, pex, c, seed, OUT / name / "mc" / f"chunk{c[0]}"), chunks):
+            out.update(r)
+    carries = [f"c{k}" for k in tree.CARRIES]
+    worst, fails = [], 0
+    for k in ks:
+        if all(c in out[k] for c in carries):
+            worst.append(max(out[k][c] for c in carries))
+        else:
+            fails += 1
+    return worst, fails
+
+
+def stats(xs: list[float]) -> tuple[float, float]:
+    mu = sum(xs) / len(xs)
+    sd = (sum((x - mu) ** 2 for x in xs) / max(1, len(xs) - 1)) ** 0.5
+    return mu, sd
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser()
+    ap.add_argument("tree", choices=list(tree.VARIANTS))
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--random", type=int, default=20)
+    ap.add_argument("--mc", type=int, default=0)
+    ap.add_argument("-j", type=int, default=None)
+    a = ap.parse_args(argv)
+    try:
+        if a.mc:
+            w, f = mc(a.tree, a.mc, jobs=a.j)
+            mu, sd = stats(w)
+            print(f"{a.tree} MC {a.mc}: worst carry mu {mu:.1f} ps sigma {sd:.1f} ps "
+                  f"mu+3sigma {mu + 3 * sd:.1f} ps, {f} failed")
+            return 0
+        r = check(a.tree, a.corner, a.random)
+    except SimError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    print(f"{r.name} {r.corner} extracted: {'PASS' if r.ok else 'FAIL'} {r.n_vectors} vectors, "
+          f"energy {r.energy_fj} fJ/cycle; critical vector arrivals (ps): {r.arrival_ps}")
+    for m in r.mismatches[:5]:
+        print("  " + m)
+    return 0 if r.ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
