@@ -20,8 +20,10 @@ OUT = Path("out")
 
 def tops(check: str = "drc") -> list[str]:
     frames = [f"{n}_frame" for n in cells.CELLS if n != "TAP"]
+    from .tree import VARIANTS
     extra = {"drc": ["array", "kit_abutment"], "lvs": ["array"]}.get(check, [])
-    return frames + extra
+    macros = list(VARIANTS) if check in ("drc", "lvs") else []
+    return frames + extra + macros
 
 
 def _gds(top):

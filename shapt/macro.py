@@ -5,7 +5,8 @@ row 1 mirrored above it (the two share the VDD rail), each row
 TAP | cells abutting ... | TAP, a TAP inserted wherever the next device would sit
 more than ``T.tap_every`` from a tie (cells wider than that carry their own
 taps).  The cells of a row abut, so the row's CLKBUFs drive one Metal2 clock
-spine.  Row 1 is centred over row 0.
+spine (a Metal2 piece carries it over a TAP).  Upper rows place each leaf near the
+row-0 leaves it talks to and fill the gaps with TAPs, so every row spans the macro.
 
 Routing over the cells, on the two layers the leaves leave free:
   - every pin has a Metal3 landing in its cell (shapt/stack.py); a Via3 on it
@@ -77,9 +78,14 @@ def _pitch() -> float:
 def row_cells(names: list[str], cellname: dict, builts: dict) -> list[str]:
     """The row with its TAPs: a TAP at each end, and before a cell that would put
     two ties more than 2 tap_every apart (LU.a / LU.b: every device within
-    tap_every of a tie; cells wider than that carry their own taps)."""
+    tap_every of a tie; cells wider than that carry their own taps).  TAPs
+    already in `names` (fillers) count as ties."""
     row, since = ["TAP"], 0.0
     for n in names:
+        if n == "TAP":
+            row.append(n)
+            since = 0.0
+            continue
         b = builts[cellname[n]]
         first = b.tap_xs[0] if b.tap_xs else b.width
         if since + first > 2 * T.tap_every:
@@ -91,18 +97,42 @@ def row_cells(names: list[str], cellname: dict, builts: dict) -> list[str]:
     return row
 
 
+def _spread(t, names, cellname, builts, centre) -> list[str]:
+    """An upper row: each leaf (with the CLKBUF before it) as near as it can sit to
+    the centre of the row-0 leaves it talks to, the gaps filled with TAPs."""
+    units = [names[k:k + 2] for k in range(0, len(names), 2)]
+    nets = {i: set(p.values()) for i, _, p in t.insts}
+    def target(u):
+        xs = [centre[j] for j in centre if nets[j] & nets[u[-1]] - {"clk"}]
+        return sum(xs) / len(xs) if xs else 0.0
+    out, x = [], T.tap_w
+    for u in sorted(units, key=target):
+        w = sum(builts[cellname[n]].width for n in u)
+        k = max(0, int((target(u) - w / 2 - x) / T.tap_w))
+        out += ["TAP"] * k + u
+        x += k * T.tap_w + w
+    return out
+
+
 def place(t: treemod.Tree, builts: dict) -> tuple[list, float]:
     cellname = {i: c for i, c, _ in t.insts}
     cellname["TAP"] = "TAP"
-    rows = [row_cells(r, cellname, builts) for r in t.rows]
+    row0 = row_cells(t.rows[0], cellname, builts)
+    centre, x = {}, 0.0
+    for n in row0:
+        centre[n] = x + builts[cellname[n]].width / 2
+        x += builts[cellname[n]].width
+    centre = {n: c for n, c in centre.items() if n != "TAP"}
+    rows = [row0] + [row_cells(_spread(t, r, cellname, builts, centre), cellname, builts) for r in t.rows[1:]]
     widths = [sum(builts[cellname[n]].width for n in r) for r in rows]
     W = max(widths)
+    for r, names in enumerate(rows):     # fill every row to the macro's width (within a site) with TAPs
+        while widths[r] + T.tap_w <= W + 1e-6:
+            names.insert(len(names) - 1, "TAP")
+            widths[r] += T.tap_w
     placed = []
     for r, names in enumerate(rows):
-        x = snap(round((W - widths[r]) / 2 / T.site) * T.site)
-        clocked = [k for k, n in enumerate(names) if builts[cellname[n]].clock]
-        if clocked and any(names[k] == "TAP" for k in range(clocked[0], clocked[-1])):
-            raise PdkError(f"{t.name}: a TAP splits the clock spine of row {r}")
+        x = 0.0
         for k, n in enumerate(names):
             inst = n if n != "TAP" else f"TAP_{r}_{k}"
             placed.append((inst, cellname[n], x, r))
@@ -271,6 +301,15 @@ def build(name: str, builts: dict | None = None) -> Macro:
         mirrored = r % 2 == 1
         top.add(gdstk.Reference(builts[cname].cell, (x, (r + 1) * T.H if mirrored else r * T.H),
                                 x_reflection=mirrored))
+    # a TAP inside a row's run of clocked cells: the spine crosses it on Metal2
+    for r in range(len(t.rows)):
+        row = sorted((x, c) for _, c, x, rr in placed if rr == r)
+        clk = [k for k, (_, c) in enumerate(row) if builts[c].clock]
+        for k in range(clk[0], clk[-1]) if clk else ():
+            x, c = row[k]
+            if c == "TAP":
+                y = r * T.H + T.y_clk if r % 2 == 0 else (r + 1) * T.H - T.y_clk
+                prims.m2_track(top, x, snap(x + builts[c].width), y)
     # power straps over the end TAPs of the upper row
     row1_taps = [(x, r) for inst, c, x, r in placed if c == "TAP" and r == len(t.rows) - 1]
     for x, r in (row1_taps[0], row1_taps[-1]):

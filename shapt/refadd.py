@@ -18,6 +18,24 @@ def tree_carries(a: int, b: int, width: int = 32) -> dict[str, int]:
     return out
 
 
+def reference(a: int, b: int, outputs: list[str], width: int) -> dict[str, int]:
+    """Each named tree output of a + b: c<k> the carry into bit k (k = width: carry
+    out), GG<h> / GP<h> the group generate / propagate (a|b) of bits h..width-1."""
+    out = {}
+    for o in outputs:
+        if o.startswith("c"):
+            out[o] = carry_into(a, b, int(o[1:]))
+        elif o.startswith("GG"):
+            h = int(o[2:])
+            out[o] = carry_into(a >> h, b >> h, width - h)
+        elif o.startswith("GP"):
+            h = int(o[2:])
+            out[o] = int(all(((a | b) >> i) & 1 for i in range(h, width)))
+        else:
+            raise ValueError(f"reference adder: unknown output '{o}'")
+    return out
+
+
 def critical_vector(width: int = 32) -> tuple[int, int]:
     """The paper's critical operation: a0 = b0 = 1, then a_i = 0, b_i = 1 (i = 1..width-1)."""
     return 1, (1 << width) - 1

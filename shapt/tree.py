@@ -22,11 +22,15 @@ from pathlib import Path
 
 from . import tile
 
-VARIANTS = {
-    "BK32_DOM": {"LEV1": "LEV1_DOM", "LEV2": "LEV2_DOM", "LEV3": "LEV3_DOM"},
-    "BK32_MIX": {"LEV1": "LEV1_CD", "LEV2": "LEV2_DOM", "LEV3": "LEV3_CD"},
-}
-CARRIES = [4 * k for k in range(1, 8)]      # c4 .. c28
+DOM = {"LEV1": "LEV1_DOM", "LEV2": "LEV2_DOM", "LEV3": "LEV3_DOM"}
+MIX = {"LEV1": "LEV1_CD", "LEV2": "LEV2_DOM", "LEV3": "LEV3_CD"}
+VARIANTS = {"BK32_DOM": (32, DOM), "BK32_MIX": (32, MIX)}
+WIDE = {"BK64_DOM": (64, DOM), "BK64_MIX": (64, MIX)}     # next release (issue 8)
+CARRIES = [4 * k for k in range(1, 8)]      # c4 .. c28 of the 32-bit trees
+
+
+def carries(t: "Tree") -> list[str]:
+    return [o for o in t.outputs if o.startswith("c") and int(o[1:]) < t.width]
 
 
 @dataclass
@@ -40,10 +44,12 @@ class Tree:
 
 
 def describe(name: str) -> Tree:
-    if name not in VARIANTS:
-        raise ValueError(f"no tree named '{name}' (known: {', '.join(VARIANTS)})")
-    leaf = VARIANTS[name]
-    n = 32
+    known = {**VARIANTS, **WIDE}
+    if name not in known:
+        raise ValueError(f"no tree named '{name}' (known: {', '.join(known)})")
+    n, leaf = known[name]
+    if n == 64:
+        return _bk64(name, leaf)
     t = Tree(name, n, [f"a{i}" for i in range(n)] + [f"b{i}" for i in range(n)] + ["clk"],
              [f"c{k}" for k in CARRIES] + ["GP16", "GG16"])
     for g in range(n // 4):
@@ -65,6 +71,45 @@ def describe(name: str) -> Tree:
     l2.update({f"G{j}": f"GG_{4 + j}" for j in range(4)})
     l2.update(clk="clk", GGP="GP16", GGG="GG16")
     t.insts.append(("L2_hi", leaf["LEV2"], l2))
+    clock_rows(t, [[i for i, _, _ in t.insts if i.startswith("L1_")],
+                   [i for i, _, _ in t.insts if not i.startswith("L1_")]])
+    return t
+
+
+def _lev3(t, inst, cell, P, G, PP, c):
+    pins = {f"P{j}": P[j] for j in range(4)}
+    pins.update({f"G{j}": G[j] for j in range(4)})
+    pins.update(clk="clk", PP=PP, c8=c[0], c12=c[1], c16=c[2])
+    t.insts.append((inst, cell, pins))
+
+
+def _bk64(name: str, leaf: dict) -> Tree:
+    """64 bits from the same leaves: 16 LEV1; block 0 (bits 0..15) by LEV3 (eq. 3);
+    blocks 1..3 by LEV2 (their 16-bit group P/G); one LEV3 over the blocks gives
+    c32, c48, c64 (G0 = c16, P0 = PP15); one LEV3 per upper block gives its inner
+    carries from c16k (eq. 4)."""
+    n = 64
+    t = Tree(name, n, [f"a{i}" for i in range(n)] + [f"b{i}" for i in range(n)] + ["clk"],
+             [f"c{k}" for k in range(4, n + 1, 4)])
+    gg = lambda g: "c4" if g == 0 else f"GG_{g}"
+    for g in range(n // 4):
+        pins = {f"a{j}": f"a{4 * g + j}" for j in range(4)}
+        pins.update({f"b{j}": f"b{4 * g + j}" for j in range(4)})
+        pins.update(clk="clk", GP=f"GP_{g}", GG=gg(g))
+        t.insts.append((f"L1_{g}", leaf["LEV1"], pins))
+    _lev3(t, "L3_b0", leaf["LEV3"], [f"GP_{j}" for j in range(4)], [gg(j) for j in range(4)],
+          "PP15", ["c8", "c12", "c16"])
+    for k in (1, 2, 3):
+        pins = {f"P{j}": f"GP_{4 * k + j}" for j in range(4)}
+        pins.update({f"G{j}": f"GG_{4 * k + j}" for j in range(4)})
+        pins.update(clk="clk", GGP=f"BP{k}", GGG=f"BG{k}")
+        t.insts.append((f"L2_b{k}", leaf["LEV2"], pins))
+    _lev3(t, "L3_top", leaf["LEV3"], ["PP15", "BP1", "BP2", "BP3"], ["c16", "BG1", "BG2", "BG3"],
+          "PP63", ["c32", "c48", "c64"])
+    for k in (1, 2, 3):
+        _lev3(t, f"L3_b{k}", leaf["LEV3"], ["PP15" if k == 1 else f"BP{k - 1}"] +
+              [f"GP_{4 * k + j}" for j in range(3)], [f"c{16 * k}"] + [f"GG_{4 * k + j}" for j in range(3)],
+              f"PPb{k}", [f"c{16 * k + 4}", f"c{16 * k + 8}", f"c{16 * k + 12}"])
     clock_rows(t, [[i for i, _, _ in t.insts if i.startswith("L1_")],
                    [i for i, _, _ in t.insts if not i.startswith("L1_")]])
     return t
@@ -152,7 +197,7 @@ def main(argv=None) -> int:
     ap.add_argument("--out", default="out")
     ap.add_argument("--views", default="views/verilog")
     a = ap.parse_args(argv)
-    for name in VARIANTS:
+    for name in [*VARIANTS, *WIDE]:
         t = describe(name)
         cdl = Path(a.out) / "cdl" / f"{name}.cdl"
         cdl.parent.mkdir(parents=True, exist_ok=True)
@@ -173,15 +218,16 @@ def verilog_check(name: str, vecs: list[tuple[int, int]], views: Path = Path("vi
     import subprocess
     from . import refadd
     t = describe(name)
+    n = t.width
     work.mkdir(parents=True, exist_ok=True)
-    tb = [f"`timescale 1ns/1ps", "module tb;", "  reg [31:0] A, B; reg clk;",
+    tb = [f"`timescale 1ns/1ps", "module tb;", f"  reg [{n - 1}:0] A, B; reg clk;",
           f"  wire {', '.join(t.outputs)};", "  wire VDD, VSS;"]
-    conns = [f".a{i}(A[{i}])" for i in range(32)] + [f".b{i}(B[{i}])" for i in range(32)]
+    conns = [f".a{i}(A[{i}])" for i in range(n)] + [f".b{i}(B[{i}])" for i in range(n)]
     conns += [".clk(clk)"] + [f".{o}({o})" for o in t.outputs] + [".VDD(VDD)", ".VSS(VSS)"]
     tb.append(f"  {name} dut ({', '.join(conns)});")
     tb.append("  initial begin")
     for a, b in vecs:
-        tb.append(f"    clk = 0; A = 32'h{a:08x}; B = 32'h{b:08x}; #1 "
+        tb.append(f"    clk = 0; A = {n}'h{a:0{n // 4}x}; B = {n}'h{b:0{n // 4}x}; #1 "
                   f"$display(\"P %h %h {' '.join(['%b'] * len(t.outputs))}\", A, B, {', '.join(t.outputs)});")
         tb.append(f"    clk = 1; #1 $display(\"E %h %h {' '.join(['%b'] * len(t.outputs))}\", A, B, "
                   f"{', '.join(t.outputs)});")
@@ -201,7 +247,7 @@ def verilog_check(name: str, vecs: list[tuple[int, int]], views: Path = Path("vi
         n_lines += 1
         a, b = int(f[1], 16), int(f[2], 16)
         got = dict(zip(t.outputs, (int(x) for x in f[3:])))
-        want = refadd.tree_carries(a, b) if f[0] == "E" else {o: 0 for o in t.outputs}
+        want = refadd.reference(a, b, t.outputs, n) if f[0] == "E" else {o: 0 for o in t.outputs}
         if got != want:
             bad.append(f"{f[0]} a={a:#010x} b={b:#010x}: got {got}, expected {want}")
     if n_lines != 2 * len(vecs):

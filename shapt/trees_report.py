@@ -1,62 +1,140 @@
 """reports/trees.md: the two trees before layout (schematic from the tree
-description over the hand leaf CDLs), beside the paper's Table III / Fig. 9.
+description over the hand leaf CDLs) and after (the tiled macro of shapt/macro.py,
+Magic C extraction), beside the paper's Table III / Fig. 9 / Fig. 10.
 
-    python3 -m shapt.trees_report [reports/trees.md] [--random 20]
+    python3 -m shapt.trees_report [reports/trees.md] [--random 20] [--mc N] [-j J]
+    python3 -m shapt.trees_report reports/trees_mc.md --mc-only --mc 200
+
+Also writes out/results/trees.json (pass/fail of every run, read by the tests).
 """
 from __future__ import annotations
 
 import argparse
+import json
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import tree
-from .sim import tree as tree_sim
+from .sim import tree as tree_sim, tree_post
 
-PAPER = {"BK32_DOM": ("CONV_DOM", 228.14, 249.4, 286), "BK32_MIX": ("NEW_CD+CONV_CD", 162.01, 144.3, 139)}
+# paper Table III (ST 45 nm, 1 V, post-layout, 75 C): label, mu, sigma, E_TT, E_FF, E_SS, area
+PAPER = {"BK32_DOM": ("CONV_DOM", 228.14, 15.53, 249.4, 273.4, 237.6, 286),
+         "BK32_MIX": ("NEW_CD+CONV_CD", 162.01, 12.27, 144.3, 160.7, 137.3, 139)}
+RESULTS = Path("out/results/trees.json")
+
+
+def worst(r) -> float:
+    c = [v for k, v in r.arrival_ps.items() if k.startswith("c")]
+    return max(c) if len(c) == len(tree.CARRIES) else float("nan")
+
+
+def order(r) -> str:
+    ks = sorted((k for k in r.arrival_ps if k.startswith("c")), key=r.arrival_ps.get)
+    return ", ".join(f"{k} {r.arrival_ps[k]:.0f}" for k in ks)
+
+
+def mc_section(names, n, jobs) -> tuple[list[str], dict]:
+    L = [f"## Mismatch Monte Carlo of the extracted trees ({n} samples), beside the paper's Fig. 10", "",
+         f"`{tree_post.MC_LIB}`, {tree_post.MC_TEMP:g} C, 1.2 V, the paper's critical vector after a "
+         "precharge, 0.4 fF per carry; delay = clk 50 % at the macro pin to the last carry's 50 %.", "",
+         "| tree | samples | failed | mu (ps) | sigma (ps) | mu+3sigma (ps) | sigma/mu | paper mu | paper sigma | paper mu+3sigma |",
+         "|---|---|---|---|---|---|---|---|---|---|"]
+    res = {}
+    for name in names:
+        w, fails = tree_post.mc(name, n, jobs=jobs)
+        mu, sd = tree_post.stats(w) if w else (float("nan"), float("nan"))
+        p = PAPER[name]
+        L.append(f"| {name} | {n} | {fails} | {mu:.0f} | {sd:.1f} | {mu + 3 * sd:.0f} | {sd / mu:.3f} | "
+                 f"{p[1]} | {p[2]} | {p[1] + 3 * p[2]:.0f} |")
+        res[name] = {"n": n, "fails": fails, "mu": mu, "sigma": sd}
+    return L + [""], res
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("dest", nargs="?", default="reports/trees.md")
     ap.add_argument("--random", type=int, default=20)
+    ap.add_argument("--mc", type=int, default=10)
+    ap.add_argument("--mc-only", action="store_true")
+    ap.add_argument("-j", type=int, default=2)
     a = ap.parse_args(argv)
-    res = {(n, c): tree_sim.run(n, c, a.random) for n in tree.VARIANTS for c in ("tt", "ss")}
+    names = list(tree.VARIANTS)
+    if a.mc_only:
+        L, mc = mc_section(names, a.mc, a.j)
+        Path(a.dest).write_text("\n".join(["# Tree Monte Carlo", "", "Written by `make mc-trees`.", ""] + L))
+        print(f"wrote {a.dest}")
+        return 0 if all(m["fails"] == 0 for m in mc.values()) else 1
+    from .macro import build as build_macro
+    pex = {n: tree_post.extract(n) for n in names}
+    jobs = [("pre", n, c) for n in names for c in ("tt", "ss")] + \
+           [("post", n, c) for n in names for c in ("tt", "ss", "ff")]
+
+    def run(job):
+        kind, n, c = job
+        if kind == "pre":
+            return tree_sim.run(n, c, a.random)
+        return tree_post.check(n, c, a.random, pex=pex[n])
+    with ThreadPoolExecutor(max(1, a.j)) as ex:
+        res = dict(zip(jobs, ex.map(run, jobs)))
+    areas = {}
+    for n in names:
+        m = build_macro(n)
+        areas[n] = (m.width, m.height)
+    cyc = tree_post.CYCLE
     L = ["# The 32-bit radix-4 Brent-Kung trees", "",
-         "Written by `make trees`. **Pre-layout**: the schematic netlist written from "
-         "`shapt/tree.py` over the hand leaf CDLs, in ngspice (mos_tt 1.2 V 27 C; mos_ss 1.08 V 125 C), "
-         "0.4 fF on every carry. The tiled, extracted trees are the next step (issue 5); this "
-         "report will gain their columns.", "",
-         f"Vectors per run: the paper's critical vector (a0 = b0 = 1, a_i = 0, b_i = 1), all zeros, "
-         f"all ones, alternating, a carry killed in each group 1..7, and {a.random} random pairs; "
-         "every carry compared with the reference adder (`shapt/refadd.py`, plain integer addition).", "",
-         "| tree | corner | vectors | carries = reference adder | worst carry (ps) | energy / cycle (fJ) |",
-         "|---|---|---|---|---|---|"]
-    for (n, c), r in res.items():
-        worst = max(v for k, v in r.arrival_ps.items() if k.startswith("c"))
-        L.append(f"| {n} | {c} | {r.n_vectors} | {'yes' if r.ok else '**NO** ' + r.mismatches[0]} | "
-                 f"{worst:.0f} | {r.energy_fj:.0f} |")
-    L += ["", "Energy per cycle is the supply charge times VDD over all vectors of the run, "
-          "clock input driven ideally (the clock buffers come with the tiled tree).", "",
-          "## Arrival of the carries on the critical vector (tt), beside the paper's Fig. 9", ""]
-    for n in tree.VARIANTS:
-        r = res[(n, "tt")]
-        order = sorted((k for k in r.arrival_ps if k.startswith("c")), key=r.arrival_ps.get)
-        L.append(f"- **{n}**: " + ", ".join(f"{k} {r.arrival_ps[k]:.0f} ps" for k in order))
+         "Written by `make trees`. Both trees come from one description (`shapt/tree.py`): the "
+         "schematic netlist over the hand leaf CDLs, the Verilog model and the tiled macro "
+         "(`shapt/macro.py`: leaves, a CLKBUF before every leaf on each row's clock spine, taps, "
+         "Metal4/Metal5 routing; DRC and LVS in `reports/cells.md`'s flow, LEF in `views/lef/`).", "",
+         "- **pre-layout**: the schematic (with its clock buffers) in ngspice, cycle 2x the leaves' rated cycle.",
+         f"- **extracted**: the macro GDS through Magic (C, cthresh 0), cycle {cyc['tt'] * 1e9:g} ns at tt and ff, "
+         f"{cyc['ss'] * 1e9:g} ns at ss (half precharge, half evaluate).", "",
+         f"Corners: tt = mos_tt 1.2 V 27 C, ss = mos_ss 1.08 V 125 C, ff = mos_ff 1.32 V -40 C; 0.4 fF on every "
+         f"carry. Vectors per run: the paper's critical vector (a0 = b0 = 1, a_i = 0, b_i = 1), all zeros, "
+         f"all ones, alternating, a carry killed in each group 1..7, and {a.random} random pairs; every carry "
+         "at the end of evaluate (and low at the end of precharge) compared with the reference adder "
+         "(`shapt/refadd.py`, plain integer addition). Energy per cycle: supply charge x VDD, mean over all "
+         "vectors of the run, the macro's clock buffers included.", "",
+         "| tree | netlist | corner | vectors | carries = reference adder | worst carry (ps) | energy / cycle (fJ) |",
+         "|---|---|---|---|---|---|---|"]
+    for (kind, n, c), r in res.items():
+        ok = "yes" if r.ok else "**NO** " + r.mismatches[0]
+        L.append(f"| {n} | {'schematic' if kind == 'pre' else 'extracted'} | {c} | {r.n_vectors} | {ok} | "
+                 f"{worst(r):.0f} | {r.energy_fj:.0f} |")
+    L += ["", "## Arrival of the carries on the critical vector (tt, ps from the clock pin), beside the paper's Fig. 9", ""]
+    for n in names:
+        L.append(f"- **{n}** schematic: {order(res[('pre', n, 'tt')])}")
+        L.append(f"- **{n}** extracted: {order(res[('post', n, 'tt')])}")
     L += ["", "Paper, Fig. 9: the all-domino tree gives c4 .. c28 in order; the mixed tree gives "
           "c16 before c12 and c28 before c24.", "",
           "## Beside the paper's Table III (ST 45 nm, 1 V, post-layout, 75 C)", "",
-          "| tree | paper | paper mu (ps) | paper energy TT (fJ) | paper area (um2) | ours worst carry tt (ps) | ours energy tt (fJ) |",
-          "|---|---|---|---|---|---|---|"]
-    for n, (lab, mu, e, area) in PAPER.items():
-        r = res[(n, "tt")]
-        worst = max(v for k, v in r.arrival_ps.items() if k.startswith("c"))
-        L.append(f"| {n} | {lab} | {mu} | {e} | {area} | {worst:.0f} | {r.energy_fj:.0f} |")
-    d, m = res[("BK32_DOM", "tt")], res[("BK32_MIX", "tt")]
-    wd = max(v for k, v in d.arrival_ps.items() if k.startswith("c"))
-    wm = max(v for k, v in m.arrival_ps.items() if k.startswith("c"))
-    L += ["", f"Mixed / all-domino at tt: delay {wm / wd:.2f}, energy {m.energy_fj / d.energy_fj:.2f} "
-          f"(paper: {162.01 / 228.14:.2f} and {144.3 / 249.4:.2f}).", ""]
+          "| tree | paper | paper mu (ps) | paper E TT / FF / SS (fJ) | paper area (um2) | ours: worst carry tt extracted (ps) "
+          "| ours: E tt / ff / ss extracted (fJ) | ours: macro W x H (um) | ours: area (um2) |",
+          "|---|---|---|---|---|---|---|---|---|"]
+    for n in names:
+        lab, mu, sd, ett, eff, ess, area = PAPER[n]
+        e = [res[("post", n, c)].energy_fj for c in ("tt", "ff", "ss")]
+        w, h = areas[n]
+        L.append(f"| {n} | {lab} | {mu} | {ett} / {eff} / {ess} | {area} | {worst(res[('post', n, 'tt')]):.0f} | "
+                 f"{e[0]:.0f} / {e[1]:.0f} / {e[2]:.0f} | {w:.2f} x {h:.2f} | {w * h:.0f} |")
+    d, m = res[("post", "BK32_DOM", "tt")], res[("post", "BK32_MIX", "tt")]
+    (wd, hd), (wm, hm) = areas["BK32_DOM"], areas["BK32_MIX"]
+    L += ["", f"Mixed / all-domino, extracted at tt: delay {worst(m) / worst(d):.2f}, energy "
+          f"{m.energy_fj / d.energy_fj:.2f}, area {wm * hm / (wd * hd):.2f} (paper: {162.01 / 228.14:.2f}, "
+          f"{144.3 / 249.4:.2f}, {139 / 286:.2f}).", ""]
+    mc = {}
+    if a.mc:
+        sec, mc = mc_section(names, a.mc, a.j)
+        L += sec
+        L += ["`make mc-trees N=...` runs more samples into `reports/trees_mc.md`.", ""]
     Path(a.dest).write_text("\n".join(L))
+    RESULTS.parent.mkdir(parents=True, exist_ok=True)
+    RESULTS.write_text(json.dumps({
+        "runs": [{"kind": k, "tree": n, "corner": c, "ok": r.ok, "worst_ps": worst(r),
+                  "arrival_ps": r.arrival_ps, "energy_fj": r.energy_fj, "mismatches": r.mismatches[:5]}
+                 for (k, n, c), r in res.items()],
+        "mc": mc}, indent=1))
     print(f"wrote {a.dest}")
     bad = [k for k, r in res.items() if not r.ok]
     return 1 if bad else 0

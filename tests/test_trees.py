@@ -39,7 +39,7 @@ def test_verilog_tree_equals_reference_adder(name):
 
 def test_verilog_check_catches_a_miswired_tree(tmp_path):
     bad = tree.describe("BK32_MIX")
-    inst, cell, pins = bad.insts[-3]          # L3_lo: swap two inputs
+    inst, cell, pins = next(i for i in bad.insts if i[0] == "L3_lo")   # swap two inputs
     pins["P1"], pins["G1"] = pins["G1"], pins["P1"]
     views = tmp_path / "v"
     views.mkdir()
@@ -64,11 +64,11 @@ def test_prelayout_schematic_equals_reference_adder(name):
 
 def test_prelayout_check_catches_a_miswired_schematic(tmp_path):
     bad = tree.describe("BK32_DOM")
-    inst, cell, pins = bad.insts[-2]          # L3_hi: its G0 (c16) from the wrong net
+    inst, cell, pins = next(i for i in bad.insts if i[0] == "L3_hi")   # its G0 (c16) from the wrong net
     pins["G0"] = "c12"
     cdl = tmp_path / "BK32_DOM.cdl"
     cdl.write_text(tree.schematic(bad))
-    for leaf in ("LEV1_DOM", "LEV2_DOM", "LEV3_DOM"):
+    for leaf in ("LEV1_DOM", "LEV2_DOM", "LEV3_DOM", "CLKBUF"):
         (tmp_path / f"{leaf}.cdl").write_text((ROOT / "shapt/cells" / f"{leaf}.cdl").read_text())
     r = tree_sim.run("BK32_DOM", "tt", n_random=4, cdl=cdl)
     assert not r.ok

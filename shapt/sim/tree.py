@@ -25,8 +25,9 @@ T_EDGE = 50e-12
 
 def vectors(n_random: int, seed: int, width: int = 32) -> list[tuple[str, int, int]]:
     full = (1 << width) - 1
+    alt = int("5" * (width // 4), 16)
     v = [("critical", *refadd.critical_vector(width)), ("zeros", 0, 0), ("ones", full, full),
-         ("alternating", 0x55555555 & full, 0xAAAAAAAA & full)]
+         ("alternating", alt, full & ~alt)]
     # a carry born in bit 0 and killed in group g (a = b = 0 there), propagated elsewhere
     for g in range(1, width // 4):
         b = full & ~(0xF << (4 * g))
@@ -51,7 +52,7 @@ class TreeResult:
 
 
 def run(name: str, corner: str = "tt", n_random: int = 20, seed: int = 1,
-        cdl: Path | None = None, cycle: float | None = None) -> TreeResult:
+        cdl: Path | None = None, cycle: float | None = None, tag: str = "") -> TreeResult:
     t = tree.describe(name)
     cor = bench.corner(corner)
     period = cycle or 2 * cor.cycle            # three levels of leaves in one evaluate
@@ -85,7 +86,7 @@ def run(name: str, corner: str = "tt", n_random: int = 20, seed: int = 1,
     L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
           f"tran {T_EDGE / 5:g} {tstop:g} 0 {period / 20:g}",
           f"wrdata tree.dat v(n_clk) i(Vdd) {outs}", "quit", ".endc", ".end", ""]
-    work = bench.OUT_DIR / "tree" / name / cor.name
+    work = bench.OUT_DIR / "tree" / name / (cor.name + (f"-{tag}" if tag else ""))
     deck = "\n".join(L)
     try:
         bench.run_ngspice(deck.replace("OPTIONS", "method=gear"), work)
@@ -96,7 +97,7 @@ def run(name: str, corner: str = "tt", n_random: int = 20, seed: int = 1,
     tt = cols[0]
     res = TreeResult(name, cor.name, len(vecs))
     for k, (label, a, b) in enumerate(vecs):
-        want = refadd.tree_carries(a, b, t.width)
+        want = refadd.reference(a, b, t.outputs, t.width)
         t_eval = k * period + 0.98 * period
         t_pre = k * period + 0.48 * period
         for o in t.outputs:

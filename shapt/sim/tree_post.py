@@ -47,7 +47,7 @@ def extract(name: str) -> Path:
 
 def check(name: str, corner: str, n_random: int = 20, pex: Path | None = None):
     pex = pex or extract(name)
-    return tree_sim.run(name, corner, n_random, cdl=pex, cycle=CYCLE[corner])
+    return tree_sim.run(name, corner, n_random, cdl=pex, cycle=CYCLE[corner], tag="extracted")
 
 
 # ------------------------------------------------------------------ Monte Carlo
