@@ -397,7 +397,7 @@ def main(argv=None) -> int:
     ap.add_argument("--lef", default="views/lef")
     a = ap.parse_args(argv)
     try:
-        for n in a.trees or list(treemod.VARIANTS):
+        for n in a.trees or [*treemod.VARIANTS, *treemod.WIDE]:
             for ext in ("gds", "cdl"):
                 (Path(a.out) / ext / f"{n}.{ext}").unlink(missing_ok=True)
             m = build(n)

@@ -25,8 +25,9 @@ RESULTS = Path("out/results/trees.json")
 
 
 def worst(r) -> float:
-    c = [v for k, v in r.arrival_ps.items() if k.startswith("c")]
-    return max(c) if len(c) == len(tree.CARRIES) else float("nan")
+    want = tree.carries(tree.describe(r.name))
+    c = [r.arrival_ps[k] for k in want if k in r.arrival_ps]
+    return max(c) if len(c) == len(want) else float("nan")
 
 
 def order(r) -> str:
@@ -55,6 +56,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("dest", nargs="?", default="reports/trees.md")
     ap.add_argument("--random", type=int, default=20)
+    ap.add_argument("--random-wide", type=int, default=4, help="random vectors for the 64-bit trees")
     ap.add_argument("--mc", type=int, default=10)
     ap.add_argument("--mc-only", action="store_true")
     ap.add_argument("-j", type=int, default=2)
@@ -66,19 +68,21 @@ def main(argv=None) -> int:
         print(f"wrote {a.dest}")
         return 0 if all(m["fails"] == 0 for m in mc.values()) else 1
     from .macro import build as build_macro
-    pex = {n: tree_post.extract(n) for n in names}
-    jobs = [("pre", n, c) for n in names for c in ("tt", "ss")] + \
-           [("post", n, c) for n in names for c in ("tt", "ss", "ff")]
+    wide = list(tree.WIDE)
+    pex = {n: tree_post.extract(n) for n in names + wide}
+    jobs = [("post", n, c) for n in wide for c in ("tt", "ss")] + \
+           [("post", n, c) for n in names for c in ("tt", "ss", "ff")] + \
+           [("pre", n, c) for n in names for c in ("tt", "ss")]
 
     def run(job):
         kind, n, c = job
         if kind == "pre":
             return tree_sim.run(n, c, a.random)
-        return tree_post.check(n, c, a.random, pex=pex[n])
+        return tree_post.check(n, c, a.random_wide if n in wide else a.random, pex=pex[n])
     with ThreadPoolExecutor(max(1, a.j)) as ex:
         res = dict(zip(jobs, ex.map(run, jobs)))
     areas = {}
-    for n in names:
+    for n in names + wide:
         m = build_macro(n)
         areas[n] = (m.width, m.height)
     cyc = tree_post.CYCLE
@@ -98,7 +102,9 @@ def main(argv=None) -> int:
          "vectors of the run, the macro's clock buffers included.", "",
          "| tree | netlist | corner | vectors | carries = reference adder | worst carry (ps) | energy / cycle (fJ) |",
          "|---|---|---|---|---|---|---|"]
-    for (kind, n, c), r in res.items():
+    for (kind, n, c), r in sorted(res.items(), key=lambda kv: (kv[0][1], kv[0][0] == "post", kv[0][2])):
+        if n in wide:
+            continue
         ok = "yes" if r.ok else "**NO** " + r.mismatches[0]
         L.append(f"| {n} | {'schematic' if kind == 'pre' else 'extracted'} | {c} | {r.n_vectors} | {ok} | "
                  f"{worst(r):.0f} | {r.energy_fj:.0f} |")
@@ -123,6 +129,30 @@ def main(argv=None) -> int:
     L += ["", f"Mixed / all-domino, extracted at tt: delay {worst(m) / worst(d):.2f}, energy "
           f"{m.energy_fj / d.energy_fj:.2f}, area {wm * hm / (wd * hd):.2f} (paper: {162.01 / 228.14:.2f}, "
           f"{144.3 / 249.4:.2f}, {139 / 286:.2f}).", ""]
+    L += ["## Next release: 64-bit Brent-Kung trees from the same leaves", "",
+          "`BK64_DOM` / `BK64_MIX` (`shapt/tree.py` `_bk64`): 16 LEV1; LEV3 over groups 0..3 (c8, c12, c16); "
+          "LEV2 over each upper 16-bit block (its group P/G); one LEV3 over the four blocks (G0 = c16: c32, c48, "
+          "c64); one LEV3 per upper block for its inner carries from c16k (eq. 4). No new leaf: the block-level "
+          "carries are eq. 3/4 one level up, which LEV3 already computes. Same tiler, same checks "
+          f"(DRC/LVS in `reports/cells.md`); extracted with the paper's critical vector generalised to 64 bits, "
+          f"the fixed vectors and {a.random_wide} random pairs, cycle 1.5x the 32-bit one.", "",
+          "| tree | corner | vectors | carries = reference adder | worst carry (ps) | energy / cycle (fJ) | W x H (um) | area (um2) |",
+          "|---|---|---|---|---|---|---|---|"]
+    for n in wide:
+        w, h = areas[n]
+        for c in ("tt", "ss"):
+            r = res[("post", n, c)]
+            ok = "yes" if r.ok else "**NO** " + r.mismatches[0]
+            L.append(f"| {n} | {c} | {r.n_vectors} | {ok} | {worst(r):.0f} | {r.energy_fj:.0f} | {w:.2f} x {h:.2f} | {w * h:.0f} |")
+    for n32 in names:
+        w, h = areas[n32]
+        r = res[("post", n32, "tt")]
+        L.append(f"| {n32} (beside) | tt | {r.n_vectors} | {'yes' if r.ok else 'NO'} | {worst(r):.0f} | "
+                 f"{r.energy_fj:.0f} | {w:.2f} x {h:.2f} | {w * h:.0f} |")
+    L.append("")
+    for n in wide:
+        L.append(f"- **{n}** extracted arrival order (tt, ps): {order(res[('post', n, 'tt')])}")
+    L.append("")
     mc = {}
     if a.mc:
         sec, mc = mc_section(names, a.mc, a.j)

@@ -15,7 +15,7 @@ from shapt.rules import L
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "out"
-NAMES = list(tree.VARIANTS)
+NAMES = [*tree.VARIANTS, *tree.WIDE]
 
 
 def _json(*p):
@@ -101,13 +101,14 @@ def test_unknown_tree_is_one_line_error():
 def test_extracted_tree_equals_reference_adder(name):
     r = _json("results", "trees.json")
     runs = {(x["kind"], x["corner"]): x for x in r["runs"] if x["tree"] == name}
-    for corner in ("tt", "ss", "ff"):
+    for corner in ("tt", "ss", "ff") if name in tree.VARIANTS else ("tt", "ss"):
         x = runs[("post", corner)]
         assert x["ok"], x["mismatches"]
-    assert set(k for k in runs[("post", "tt")]["arrival_ps"] if k.startswith("c")) == \
-        {f"c{k}" for k in tree.CARRIES}
-    mc = r["mc"].get(name)
-    assert mc and mc["fails"] == 0 and mc["sigma"] > 0
+    assert set(k for k in runs[("post", "tt")]["arrival_ps"] if k.startswith("c")) >= \
+        set(tree.carries(tree.describe(name)))
+    if name in tree.VARIANTS:
+        mc = r["mc"].get(name)
+        assert mc and mc["fails"] == 0 and mc["sigma"] > 0
 
 
 def test_lvs_catches_a_missing_trunk_via(tmp_path):

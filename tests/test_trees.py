@@ -20,21 +20,28 @@ def test_reference_adder_is_plain_addition():
     assert all(v == 1 for k, v in refadd.tree_carries(a, b).items() if k.startswith("c"))
 
 
-@pytest.mark.parametrize("name", list(tree.VARIANTS))
+@pytest.mark.parametrize("name", [*tree.VARIANTS, *tree.WIDE])
 def test_model_tree_equals_reference_adder(name):
     t = tree.describe(name)
-    for a, b in VECS:
-        assert tree.evaluate(t, a, b) == refadd.tree_carries(a, b), (hex(a), hex(b))
+    rng = random.Random(t.width)
+    vecs = [refadd.critical_vector(t.width)] + [(rng.getrandbits(t.width), rng.getrandbits(t.width))
+                                                for _ in range(300)]
+    for a, b in vecs:
+        assert tree.evaluate(t, a, b) == refadd.reference(a, b, t.outputs, t.width), (hex(a), hex(b))
 
 
-@pytest.mark.parametrize("name", list(tree.VARIANTS))
+@pytest.mark.parametrize("name", [*tree.VARIANTS, *tree.WIDE])
 def test_committed_verilog_is_regenerated(name):
     assert (ROOT / "views/verilog" / f"{name}.v").read_text() == tree.verilog(tree.describe(name))
 
 
-@pytest.mark.parametrize("name", list(tree.VARIANTS))
+@pytest.mark.parametrize("name", [*tree.VARIANTS, *tree.WIDE])
 def test_verilog_tree_equals_reference_adder(name):
-    assert tree.verilog_check(name, VECS) == []
+    n = tree.describe(name).width
+    rng = random.Random(n)
+    vecs = [refadd.critical_vector(n), (0, 0), (2**n - 1, 2**n - 1)] + \
+           [(rng.getrandbits(n), rng.getrandbits(n)) for _ in range(100)]
+    assert tree.verilog_check(name, vecs) == []
 
 
 def test_verilog_check_catches_a_miswired_tree(tmp_path):

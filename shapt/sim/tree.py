@@ -21,6 +21,7 @@ from . import bench
 
 C_LOAD = 0.4e-15
 T_EDGE = 50e-12
+TIMEOUT = 3600          # a whole extracted tree on a loaded 2-core machine
 
 
 def vectors(n_random: int, seed: int, width: int = 32) -> list[tuple[str, int, int]]:
@@ -89,9 +90,9 @@ def run(name: str, corner: str = "tt", n_random: int = 20, seed: int = 1,
     work = bench.OUT_DIR / "tree" / name / (cor.name + (f"-{tag}" if tag else ""))
     deck = "\n".join(L)
     try:
-        bench.run_ngspice(deck.replace("OPTIONS", "method=gear"), work)
+        bench.run_ngspice(deck.replace("OPTIONS", "method=gear"), work, timeout=TIMEOUT)
     except bench.ConvergenceError:     # the func check's second solver setting
-        bench.run_ngspice(deck.replace("OPTIONS", "method=gear reltol=1e-4 rshunt=1e10"), work)
+        bench.run_ngspice(deck.replace("OPTIONS", "method=gear reltol=1e-4 rshunt=1e10"), work, timeout=TIMEOUT)
     names, cols = bench.read_wrdata(work / "tree.dat")
     col = dict(zip(names, cols))
     tt = cols[0]

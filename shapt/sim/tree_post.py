@@ -45,9 +45,15 @@ def extract(name: str) -> Path:
         raise SimError(str(e)) from None
 
 
+def cycle(name: str, corner: str) -> float:
+    """Rated cycle of a macro: CYCLE for 32 bits; a 64-bit tree has one LEV3 more
+    on its critical path (c16 -> c48 -> c60) and half as long again."""
+    return CYCLE[corner] * (1.5 if tree.describe(name).width > 32 else 1.0)
+
+
 def check(name: str, corner: str, n_random: int = 20, pex: Path | None = None):
     pex = pex or extract(name)
-    return tree_sim.run(name, corner, n_random, cdl=pex, cycle=CYCLE[corner], tag="extracted")
+    return tree_sim.run(name, corner, n_random, cdl=pex, cycle=cycle(name, corner), tag="extracted")
 
 
 # ------------------------------------------------------------------ Monte Carlo
@@ -88,7 +94,7 @@ def _mc_chunk(name, pex, ks, seed, work) -> dict[int, dict[str, float]]:
     if work.exists():
         shutil.rmtree(work)
     try:
-        bench.run_ngspice(_mc_deck(name, pex, ks, seed), work)
+        bench.run_ngspice(_mc_deck(name, pex, ks, seed), work, timeout=tree_sim.TIMEOUT)
     except SimError:
         pass                # a failed measure still leaves the others in the log
     log = (work / "deck.log").read_text(errors="replace") if (work / "deck.log").is_file() else ""

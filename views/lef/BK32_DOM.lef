@@ -13,8 +13,8 @@ MACRO BK32_DOM
     USE POWER ;
     PORT
       LAYER Metal4 ;
-        RECT 146.540 0.000 146.740 7.560 ;
-        RECT 220.460 0.000 220.660 7.560 ;
+        RECT 0.620 0.000 0.820 7.560 ;
+        RECT 366.380 0.000 366.580 7.560 ;
     END
   END VDD
   PIN VSS
@@ -22,8 +22,8 @@ MACRO BK32_DOM
     USE GROUND ;
     PORT
       LAYER Metal4 ;
-        RECT 146.060 0.000 146.260 7.560 ;
-        RECT 219.980 0.000 220.180 7.560 ;
+        RECT 0.140 0.000 0.340 7.560 ;
+        RECT 365.900 0.000 366.100 7.560 ;
     END
   END VSS
   PIN GG16
@@ -31,7 +31,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 218.460 6.840 218.660 7.560 ;
+        RECT 283.740 6.840 283.940 7.560 ;
     END
   END GG16
   PIN GP16
@@ -39,7 +39,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 215.565 6.840 215.765 7.560 ;
+        RECT 280.845 6.840 281.045 7.560 ;
     END
   END GP16
   PIN a0
@@ -559,7 +559,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 158.885 6.840 159.085 7.560 ;
+        RECT 92.645 6.840 92.845 7.560 ;
     END
   END c12
   PIN c16
@@ -567,7 +567,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 180.545 6.840 180.745 7.560 ;
+        RECT 245.825 6.840 246.025 7.560 ;
     END
   END c16
   PIN c20
@@ -575,7 +575,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 182.005 6.840 182.205 7.560 ;
+        RECT 247.285 6.840 247.485 7.560 ;
     END
   END c20
   PIN c24
@@ -583,7 +583,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 186.245 6.840 186.445 7.560 ;
+        RECT 251.525 6.840 251.725 7.560 ;
     END
   END c24
   PIN c28
@@ -591,7 +591,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 197.320 6.840 197.520 7.560 ;
+        RECT 262.600 6.840 262.800 7.560 ;
     END
   END c28
   PIN c4
@@ -599,7 +599,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 153.185 6.840 153.385 7.560 ;
+        RECT 86.945 6.840 87.145 7.560 ;
     END
   END c4
   PIN c8
@@ -607,7 +607,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 154.645 6.840 154.845 7.560 ;
+        RECT 88.405 6.840 88.605 7.560 ;
     END
   END c8
   PIN clk
@@ -626,6 +626,8 @@ MACRO BK32_DOM
     LAYER Metal3 ;
       RECT 0.000 0.000 366.720 7.560 ;
     LAYER Metal4 ;
+      RECT 0.140 0.000 0.340 7.560 ;
+      RECT 0.620 0.000 0.820 7.560 ;
       RECT 1.270 0.000 1.470 4.185 ;
       RECT 7.265 0.000 7.465 1.285 ;
       RECT 7.995 0.000 8.195 1.695 ;
@@ -644,104 +646,100 @@ MACRO BK32_DOM
       RECT 62.425 0.000 62.625 2.105 ;
       RECT 71.765 0.000 71.965 1.695 ;
       RECT 72.495 0.000 72.695 2.105 ;
+      RECT 80.950 3.750 81.150 5.890 ;
       RECT 81.835 0.000 82.035 1.285 ;
       RECT 82.565 0.000 82.765 2.925 ;
+      RECT 85.485 2.930 85.685 5.070 ;
+      RECT 86.000 3.340 86.200 5.890 ;
+      RECT 86.945 4.160 87.145 7.560 ;
       RECT 87.965 1.260 88.165 3.220 ;
-      RECT 90.665 2.490 90.865 4.860 ;
+      RECT 88.405 5.190 88.605 7.560 ;
+      RECT 90.665 2.490 90.865 3.630 ;
+      RECT 91.185 3.340 91.385 5.480 ;
       RECT 92.470 1.670 92.670 4.040 ;
+      RECT 92.645 5.600 92.845 7.560 ;
+      RECT 96.155 4.160 96.355 5.890 ;
+      RECT 96.885 4.570 97.085 6.300 ;
       RECT 98.465 0.000 98.665 1.285 ;
       RECT 99.195 0.000 99.395 1.695 ;
+      RECT 102.795 3.340 102.995 6.300 ;
+      RECT 103.310 2.930 103.510 6.710 ;
+      RECT 103.720 2.520 103.920 5.480 ;
+      RECT 106.225 4.980 106.425 5.890 ;
       RECT 107.295 0.000 107.495 1.285 ;
       RECT 108.025 0.000 108.225 2.105 ;
       RECT 117.365 0.000 117.565 1.695 ;
       RECT 118.095 0.000 118.295 2.105 ;
       RECT 127.435 0.000 127.635 1.285 ;
       RECT 128.165 0.000 128.365 2.925 ;
-      RECT 133.565 1.260 133.765 2.810 ;
-      RECT 136.265 2.490 136.465 5.270 ;
+      RECT 133.565 1.260 133.765 4.860 ;
+      RECT 136.265 2.490 136.465 4.450 ;
       RECT 138.070 1.670 138.270 4.040 ;
       RECT 144.065 0.000 144.265 1.285 ;
       RECT 144.795 0.000 144.995 1.695 ;
-      RECT 146.060 0.000 146.260 7.560 ;
-      RECT 146.540 0.000 146.740 7.560 ;
-      RECT 147.190 3.750 147.390 5.890 ;
-      RECT 151.725 2.930 151.925 5.070 ;
-      RECT 152.240 3.340 152.440 5.890 ;
       RECT 152.895 0.000 153.095 1.285 ;
-      RECT 153.185 4.160 153.385 7.560 ;
       RECT 153.625 0.000 153.825 2.105 ;
-      RECT 154.645 5.190 154.845 7.560 ;
-      RECT 157.425 4.570 157.625 5.480 ;
-      RECT 158.885 5.600 159.085 7.560 ;
-      RECT 162.395 4.980 162.595 5.890 ;
       RECT 162.965 0.000 163.165 1.695 ;
-      RECT 163.125 2.520 163.325 6.300 ;
       RECT 163.695 0.000 163.895 2.105 ;
-      RECT 169.035 3.340 169.235 6.300 ;
-      RECT 169.550 4.160 169.750 6.710 ;
-      RECT 169.960 2.930 170.160 5.480 ;
-      RECT 172.465 4.570 172.665 5.890 ;
       RECT 173.035 0.000 173.235 1.285 ;
       RECT 173.765 0.000 173.965 2.925 ;
-      RECT 174.550 3.750 174.750 5.890 ;
       RECT 179.165 1.260 179.365 3.630 ;
-      RECT 179.600 4.570 179.800 5.890 ;
-      RECT 180.010 2.520 180.210 5.070 ;
-      RECT 180.545 2.930 180.745 7.560 ;
-      RECT 181.865 2.490 182.065 4.450 ;
-      RECT 182.005 5.190 182.205 7.560 ;
+      RECT 181.865 2.490 182.065 3.220 ;
       RECT 183.670 1.670 183.870 4.040 ;
-      RECT 184.785 3.340 184.985 5.480 ;
-      RECT 186.245 5.600 186.445 7.560 ;
       RECT 189.665 0.000 189.865 1.285 ;
-      RECT 189.755 4.160 189.955 5.890 ;
       RECT 190.395 0.000 190.595 1.695 ;
-      RECT 190.485 2.930 190.685 6.300 ;
-      RECT 196.395 4.570 196.595 6.300 ;
-      RECT 196.910 4.980 197.110 6.710 ;
-      RECT 197.320 5.190 197.520 7.560 ;
       RECT 198.495 0.000 198.695 1.285 ;
       RECT 199.225 0.000 199.425 2.105 ;
-      RECT 201.910 3.750 202.110 5.890 ;
-      RECT 206.230 2.520 206.430 5.890 ;
-      RECT 206.960 3.340 207.160 6.300 ;
-      RECT 208.415 2.930 208.615 5.480 ;
       RECT 208.565 0.000 208.765 1.695 ;
       RECT 209.295 0.000 209.495 2.105 ;
-      RECT 210.170 4.160 210.370 5.890 ;
-      RECT 211.625 4.570 211.825 5.890 ;
-      RECT 213.380 4.980 213.580 6.300 ;
-      RECT 214.835 2.110 215.035 6.300 ;
-      RECT 215.565 5.190 215.765 7.560 ;
-      RECT 218.050 5.390 218.250 6.710 ;
-      RECT 218.460 5.190 218.660 7.560 ;
       RECT 218.635 0.000 218.835 1.285 ;
       RECT 219.365 0.000 219.565 2.925 ;
-      RECT 219.980 0.000 220.180 7.560 ;
-      RECT 220.460 0.000 220.660 7.560 ;
-      RECT 224.765 1.260 224.965 2.810 ;
-      RECT 227.465 2.490 227.665 3.630 ;
+      RECT 224.765 1.260 224.965 3.630 ;
+      RECT 227.465 2.490 227.665 4.450 ;
       RECT 229.270 1.670 229.470 4.040 ;
       RECT 235.265 0.000 235.465 1.285 ;
       RECT 235.995 0.000 236.195 1.695 ;
+      RECT 239.830 3.750 240.030 5.890 ;
       RECT 244.095 0.000 244.295 1.285 ;
+      RECT 244.365 3.340 244.565 5.070 ;
       RECT 244.825 0.000 245.025 2.105 ;
+      RECT 244.880 4.980 245.080 5.890 ;
+      RECT 245.825 2.520 246.025 7.560 ;
+      RECT 247.285 5.190 247.485 7.560 ;
+      RECT 250.065 4.160 250.265 5.480 ;
+      RECT 251.525 5.600 251.725 7.560 ;
       RECT 254.165 0.000 254.365 1.695 ;
       RECT 254.895 0.000 255.095 2.105 ;
+      RECT 255.035 2.930 255.235 5.890 ;
+      RECT 255.765 4.570 255.965 6.300 ;
+      RECT 261.675 2.520 261.875 6.300 ;
+      RECT 262.190 4.980 262.390 6.710 ;
+      RECT 262.600 5.190 262.800 7.560 ;
       RECT 264.235 0.000 264.435 1.285 ;
       RECT 264.965 0.000 265.165 2.925 ;
-      RECT 270.365 1.260 270.565 3.220 ;
-      RECT 273.065 2.490 273.265 4.450 ;
+      RECT 267.190 3.750 267.390 5.890 ;
+      RECT 270.365 1.260 270.565 4.860 ;
+      RECT 271.510 3.340 271.710 5.890 ;
+      RECT 272.240 4.160 272.440 6.300 ;
+      RECT 273.065 2.490 273.265 3.220 ;
+      RECT 273.695 4.570 273.895 5.480 ;
       RECT 274.870 1.670 275.070 4.040 ;
+      RECT 275.450 2.930 275.650 5.890 ;
+      RECT 276.905 2.520 277.105 5.890 ;
+      RECT 278.660 4.980 278.860 6.300 ;
+      RECT 280.115 3.340 280.315 6.300 ;
+      RECT 280.845 5.190 281.045 7.560 ;
       RECT 280.865 0.000 281.065 1.285 ;
       RECT 281.595 0.000 281.795 1.695 ;
+      RECT 283.330 4.160 283.530 6.710 ;
+      RECT 283.740 5.190 283.940 7.560 ;
       RECT 289.695 0.000 289.895 1.285 ;
       RECT 290.425 0.000 290.625 2.105 ;
       RECT 299.765 0.000 299.965 1.695 ;
       RECT 300.495 0.000 300.695 2.105 ;
       RECT 309.835 0.000 310.035 1.285 ;
       RECT 310.565 0.000 310.765 2.925 ;
-      RECT 315.965 1.260 316.165 4.860 ;
+      RECT 315.965 1.260 316.165 2.810 ;
       RECT 318.665 2.490 318.865 5.270 ;
       RECT 320.470 1.670 320.670 4.040 ;
       RECT 326.465 0.000 326.665 1.285 ;
@@ -752,28 +750,30 @@ MACRO BK32_DOM
       RECT 346.095 0.000 346.295 2.105 ;
       RECT 355.435 0.000 355.635 1.285 ;
       RECT 356.165 0.000 356.365 2.925 ;
-      RECT 361.565 1.260 361.765 2.400 ;
-      RECT 364.265 2.490 364.465 5.680 ;
+      RECT 361.565 1.260 361.765 3.630 ;
+      RECT 364.265 2.490 364.465 4.450 ;
+      RECT 365.900 0.000 366.100 7.560 ;
+      RECT 366.380 0.000 366.580 7.560 ;
     LAYER Metal5 ;
       RECT 1.170 3.795 320.770 3.995 ;
-      RECT 42.265 3.385 152.540 3.585 ;
-      RECT 44.965 4.205 153.485 4.405 ;
-      RECT 87.865 2.975 152.025 3.175 ;
-      RECT 90.565 4.615 157.725 4.815 ;
-      RECT 133.465 2.565 163.425 2.765 ;
-      RECT 136.165 5.025 162.695 5.225 ;
-      RECT 168.935 3.385 179.465 3.585 ;
-      RECT 169.450 4.205 182.165 4.405 ;
-      RECT 169.860 2.975 180.845 3.175 ;
-      RECT 172.365 4.615 179.900 4.815 ;
-      RECT 179.910 2.565 225.065 2.765 ;
-      RECT 184.685 3.385 227.765 3.585 ;
-      RECT 189.655 4.205 273.365 4.405 ;
-      RECT 190.385 2.975 270.665 3.175 ;
-      RECT 196.295 4.615 316.265 4.815 ;
-      RECT 196.810 5.025 318.965 5.225 ;
-      RECT 214.735 2.155 361.865 2.355 ;
-      RECT 217.950 5.435 364.565 5.635 ;
+      RECT 42.265 3.385 86.300 3.585 ;
+      RECT 44.965 4.205 87.245 4.405 ;
+      RECT 85.385 2.975 88.265 3.175 ;
+      RECT 90.565 3.385 91.485 3.585 ;
+      RECT 96.055 4.205 136.565 4.405 ;
+      RECT 96.785 4.615 133.865 4.815 ;
+      RECT 102.695 3.385 179.465 3.585 ;
+      RECT 103.210 2.975 182.165 3.175 ;
+      RECT 103.620 2.565 246.125 2.765 ;
+      RECT 106.125 5.025 245.180 5.225 ;
+      RECT 224.665 3.385 271.810 3.585 ;
+      RECT 227.365 4.205 272.540 4.405 ;
+      RECT 254.935 2.975 275.750 3.175 ;
+      RECT 255.665 4.615 273.995 4.815 ;
+      RECT 261.575 2.565 316.265 2.765 ;
+      RECT 262.090 5.025 318.965 5.225 ;
+      RECT 280.015 3.385 361.865 3.585 ;
+      RECT 283.230 4.205 364.565 4.405 ;
   END
 END BK32_DOM
 

@@ -13,8 +13,8 @@ MACRO BK32_MIX
     USE POWER ;
     PORT
       LAYER Metal4 ;
-        RECT 92.780 0.000 92.980 7.560 ;
-        RECT 170.540 0.000 170.740 7.560 ;
+        RECT 0.620 0.000 0.820 7.560 ;
+        RECT 262.700 0.000 262.900 7.560 ;
     END
   END VDD
   PIN VSS
@@ -22,8 +22,8 @@ MACRO BK32_MIX
     USE GROUND ;
     PORT
       LAYER Metal4 ;
-        RECT 92.300 0.000 92.500 7.560 ;
-        RECT 170.060 0.000 170.260 7.560 ;
+        RECT 0.140 0.000 0.340 7.560 ;
+        RECT 262.220 0.000 262.420 7.560 ;
     END
   END VSS
   PIN GG16
@@ -31,7 +31,7 @@ MACRO BK32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 168.540 6.840 168.740 7.560 ;
+        RECT 213.660 6.840 213.860 7.560 ;
     END
   END GG16
   PIN GP16
@@ -39,7 +39,7 @@ MACRO BK32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 165.645 6.840 165.845 7.560 ;
+        RECT 210.765 6.840 210.965 7.560 ;
     END
   END GP16
   PIN a0
@@ -151,7 +151,7 @@ MACRO BK32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 170.950 0.000 171.150 0.720 ;
+        RECT 170.465 0.000 170.665 0.720 ;
     END
   END a20
   PIN a21
@@ -159,7 +159,7 @@ MACRO BK32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 171.360 0.000 171.560 0.720 ;
+        RECT 171.195 0.000 171.395 0.720 ;
     END
   END a21
   PIN a22
@@ -559,7 +559,7 @@ MACRO BK32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 108.345 6.840 108.545 7.560 ;
+        RECT 68.985 6.840 69.185 7.560 ;
     END
   END c12
   PIN c16
@@ -567,7 +567,7 @@ MACRO BK32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 132.730 6.840 132.930 7.560 ;
+        RECT 177.850 6.840 178.050 7.560 ;
     END
   END c16
   PIN c20
@@ -575,7 +575,7 @@ MACRO BK32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 134.010 6.840 134.210 7.560 ;
+        RECT 179.130 6.840 179.330 7.560 ;
     END
   END c20
   PIN c24
@@ -583,7 +583,7 @@ MACRO BK32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 137.625 6.840 137.825 7.560 ;
+        RECT 182.745 6.840 182.945 7.560 ;
     END
   END c24
   PIN c28
@@ -591,7 +591,7 @@ MACRO BK32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 140.540 6.840 140.740 7.560 ;
+        RECT 185.660 6.840 185.860 7.560 ;
     END
   END c28
   PIN c4
@@ -599,7 +599,7 @@ MACRO BK32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 103.450 6.840 103.650 7.560 ;
+        RECT 64.090 6.840 64.290 7.560 ;
     END
   END c4
   PIN c8
@@ -607,7 +607,7 @@ MACRO BK32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 104.730 6.840 104.930 7.560 ;
+        RECT 65.370 6.840 65.570 7.560 ;
     END
   END c8
   PIN clk
@@ -626,6 +626,8 @@ MACRO BK32_MIX
     LAYER Metal3 ;
       RECT 0.000 0.000 263.040 7.560 ;
     LAYER Metal4 ;
+      RECT 0.140 0.000 0.340 7.560 ;
+      RECT 0.620 0.000 0.820 7.560 ;
       RECT 1.270 0.000 1.470 4.185 ;
       RECT 7.265 0.000 7.465 0.875 ;
       RECT 7.995 0.000 8.195 2.105 ;
@@ -644,99 +646,95 @@ MACRO BK32_MIX
       RECT 42.095 0.000 42.295 1.285 ;
       RECT 50.500 2.080 50.700 3.220 ;
       RECT 52.620 2.490 52.820 4.860 ;
+      RECT 54.070 3.750 54.270 5.890 ;
       RECT 56.265 0.000 56.465 1.695 ;
       RECT 56.995 0.000 57.195 1.285 ;
       RECT 57.725 0.000 57.925 2.925 ;
       RECT 58.455 0.000 58.655 2.105 ;
+      RECT 60.580 3.340 60.780 6.300 ;
+      RECT 61.385 2.930 61.585 6.710 ;
+      RECT 64.090 4.160 64.290 7.560 ;
+      RECT 65.370 5.600 65.570 7.560 ;
+      RECT 65.780 4.570 65.980 6.300 ;
       RECT 66.550 1.670 66.750 4.040 ;
+      RECT 66.960 3.340 67.160 6.300 ;
+      RECT 67.595 4.160 67.795 7.120 ;
+      RECT 68.985 5.600 69.185 7.560 ;
+      RECT 70.660 2.930 70.860 5.890 ;
+      RECT 71.900 4.570 72.100 5.480 ;
       RECT 72.545 0.000 72.745 0.875 ;
       RECT 73.275 0.000 73.475 2.105 ;
       RECT 74.005 0.000 74.205 2.515 ;
       RECT 74.735 0.000 74.935 1.285 ;
-      RECT 83.140 2.080 83.340 2.810 ;
-      RECT 85.260 2.490 85.460 5.270 ;
+      RECT 77.745 2.520 77.945 5.890 ;
+      RECT 81.770 4.980 81.970 6.300 ;
+      RECT 83.140 2.080 83.340 4.450 ;
+      RECT 85.260 2.490 85.460 3.630 ;
       RECT 88.905 0.000 89.105 1.695 ;
       RECT 89.635 0.000 89.835 1.285 ;
       RECT 90.365 0.000 90.565 2.925 ;
       RECT 91.095 0.000 91.295 2.105 ;
-      RECT 92.300 0.000 92.500 7.560 ;
-      RECT 92.780 0.000 92.980 7.560 ;
-      RECT 93.430 3.750 93.630 5.890 ;
       RECT 99.190 1.670 99.390 4.040 ;
-      RECT 99.940 3.340 100.140 6.300 ;
-      RECT 100.745 2.930 100.945 6.710 ;
-      RECT 103.450 4.160 103.650 7.560 ;
-      RECT 104.730 5.600 104.930 7.560 ;
-      RECT 105.140 4.570 105.340 6.300 ;
       RECT 105.185 0.000 105.385 0.875 ;
       RECT 105.915 0.000 106.115 2.105 ;
-      RECT 106.225 4.980 106.425 6.300 ;
       RECT 106.645 0.000 106.845 2.515 ;
-      RECT 107.055 2.520 107.255 7.120 ;
       RECT 107.375 0.000 107.575 1.285 ;
-      RECT 108.345 5.600 108.545 7.560 ;
-      RECT 110.020 3.340 110.220 5.890 ;
-      RECT 111.260 4.160 111.460 5.480 ;
-      RECT 115.780 2.080 115.980 3.220 ;
-      RECT 117.105 2.930 117.305 5.890 ;
-      RECT 117.900 2.490 118.100 4.860 ;
-      RECT 121.130 4.570 121.330 6.300 ;
+      RECT 115.780 2.080 115.980 2.810 ;
+      RECT 117.900 2.490 118.100 5.270 ;
       RECT 121.545 0.000 121.745 1.695 ;
       RECT 122.275 0.000 122.475 1.285 ;
-      RECT 122.710 3.750 122.910 5.890 ;
       RECT 123.005 0.000 123.205 2.925 ;
       RECT 123.735 0.000 123.935 2.105 ;
-      RECT 129.220 3.340 129.420 6.300 ;
-      RECT 130.025 2.930 130.225 6.710 ;
       RECT 131.830 1.670 132.030 4.040 ;
-      RECT 132.730 4.160 132.930 7.560 ;
-      RECT 134.010 5.600 134.210 7.560 ;
-      RECT 134.420 3.340 134.620 6.300 ;
-      RECT 135.505 4.160 135.705 6.300 ;
-      RECT 136.235 4.570 136.435 7.120 ;
-      RECT 137.625 5.600 137.825 7.560 ;
       RECT 137.825 0.000 138.025 0.875 ;
       RECT 138.555 0.000 138.755 2.105 ;
       RECT 139.285 0.000 139.485 2.515 ;
       RECT 140.015 0.000 140.215 1.285 ;
-      RECT 140.540 5.190 140.740 7.560 ;
-      RECT 146.385 2.520 146.585 5.890 ;
-      RECT 148.420 2.080 148.620 3.220 ;
-      RECT 150.410 4.980 150.610 6.300 ;
-      RECT 150.540 2.490 150.740 3.630 ;
-      RECT 151.990 3.750 152.190 5.890 ;
+      RECT 148.420 2.080 148.620 3.630 ;
+      RECT 150.540 2.490 150.740 4.450 ;
       RECT 154.185 0.000 154.385 1.695 ;
       RECT 154.915 0.000 155.115 1.285 ;
       RECT 155.645 0.000 155.845 2.925 ;
-      RECT 156.310 2.930 156.510 5.890 ;
       RECT 156.375 0.000 156.575 2.105 ;
-      RECT 157.040 3.340 157.240 6.300 ;
-      RECT 158.495 4.570 158.695 5.480 ;
-      RECT 160.250 4.160 160.450 5.890 ;
-      RECT 161.705 2.520 161.905 5.890 ;
-      RECT 163.460 4.980 163.660 6.300 ;
       RECT 164.470 1.670 164.670 4.040 ;
-      RECT 164.915 3.340 165.115 6.300 ;
-      RECT 165.645 5.190 165.845 7.560 ;
-      RECT 168.130 2.930 168.330 6.710 ;
-      RECT 168.540 5.190 168.740 7.560 ;
-      RECT 170.060 0.000 170.260 7.560 ;
-      RECT 170.540 0.000 170.740 7.560 ;
-      RECT 170.950 0.000 171.150 0.875 ;
-      RECT 171.360 0.000 171.560 2.105 ;
+      RECT 167.830 3.750 168.030 5.890 ;
+      RECT 170.465 0.000 170.665 0.875 ;
+      RECT 171.195 0.000 171.395 2.105 ;
       RECT 171.925 0.000 172.125 2.515 ;
       RECT 172.655 0.000 172.855 1.285 ;
+      RECT 174.340 2.930 174.540 6.300 ;
+      RECT 175.145 3.340 175.345 6.710 ;
+      RECT 177.850 4.570 178.050 7.560 ;
+      RECT 179.130 5.600 179.330 7.560 ;
+      RECT 179.540 4.160 179.740 6.300 ;
+      RECT 180.625 2.930 180.825 6.300 ;
       RECT 181.060 2.080 181.260 4.860 ;
-      RECT 183.180 2.490 183.380 4.450 ;
+      RECT 181.470 4.570 181.670 7.120 ;
+      RECT 182.745 5.600 182.945 7.560 ;
+      RECT 183.180 2.490 183.380 3.220 ;
+      RECT 185.660 5.190 185.860 7.560 ;
       RECT 186.825 0.000 187.025 1.695 ;
       RECT 187.555 0.000 187.755 1.285 ;
       RECT 188.285 0.000 188.485 2.925 ;
       RECT 189.015 0.000 189.215 2.105 ;
+      RECT 191.505 2.520 191.705 5.890 ;
+      RECT 195.530 4.980 195.730 6.300 ;
       RECT 197.110 1.670 197.310 4.040 ;
+      RECT 197.520 3.750 197.720 5.890 ;
+      RECT 201.430 3.340 201.630 5.890 ;
+      RECT 202.160 4.160 202.360 6.300 ;
       RECT 203.105 0.000 203.305 0.875 ;
+      RECT 203.615 4.570 203.815 5.480 ;
       RECT 203.835 0.000 204.035 2.105 ;
       RECT 204.565 0.000 204.765 2.515 ;
       RECT 205.295 0.000 205.495 1.285 ;
+      RECT 205.370 2.930 205.570 5.890 ;
+      RECT 206.825 2.520 207.025 5.890 ;
+      RECT 208.580 4.980 208.780 6.300 ;
+      RECT 210.035 3.340 210.235 6.300 ;
+      RECT 210.765 5.190 210.965 7.560 ;
+      RECT 213.250 4.160 213.450 6.710 ;
+      RECT 213.660 5.190 213.860 7.560 ;
       RECT 213.700 2.080 213.900 2.810 ;
       RECT 215.820 2.490 216.020 5.270 ;
       RECT 219.465 0.000 219.665 1.695 ;
@@ -749,31 +747,33 @@ MACRO BK32_MIX
       RECT 237.205 0.000 237.405 2.515 ;
       RECT 237.935 0.000 238.135 1.285 ;
       RECT 246.340 2.080 246.540 3.630 ;
-      RECT 248.460 2.490 248.660 3.220 ;
+      RECT 248.460 2.490 248.660 4.450 ;
       RECT 252.105 0.000 252.305 1.695 ;
       RECT 252.835 0.000 253.035 1.285 ;
       RECT 253.565 0.000 253.765 2.925 ;
       RECT 254.295 0.000 254.495 2.105 ;
+      RECT 262.220 0.000 262.420 7.560 ;
+      RECT 262.700 0.000 262.900 7.560 ;
     LAYER Metal5 ;
       RECT 1.170 3.795 230.050 3.995 ;
-      RECT 17.760 3.385 100.240 3.585 ;
-      RECT 19.880 4.205 103.750 4.405 ;
-      RECT 50.400 2.975 101.045 3.175 ;
-      RECT 52.520 4.615 105.440 4.815 ;
-      RECT 83.040 2.565 107.355 2.765 ;
-      RECT 85.160 5.025 106.525 5.225 ;
-      RECT 109.920 3.385 129.520 3.585 ;
-      RECT 111.160 4.205 133.030 4.405 ;
-      RECT 115.680 2.975 117.405 3.175 ;
-      RECT 117.800 4.615 121.430 4.815 ;
-      RECT 129.925 2.975 156.610 3.175 ;
-      RECT 134.320 3.385 157.340 3.585 ;
-      RECT 135.405 4.205 183.480 4.405 ;
-      RECT 136.135 4.615 181.360 4.815 ;
-      RECT 146.285 2.565 214.000 2.765 ;
-      RECT 150.310 5.025 216.120 5.225 ;
-      RECT 164.815 3.385 246.640 3.585 ;
-      RECT 168.030 2.975 248.760 3.175 ;
+      RECT 17.760 3.385 60.880 3.585 ;
+      RECT 19.880 4.205 64.390 4.405 ;
+      RECT 50.400 2.975 61.685 3.175 ;
+      RECT 52.520 4.615 66.080 4.815 ;
+      RECT 66.860 3.385 85.560 3.585 ;
+      RECT 67.495 4.205 83.440 4.405 ;
+      RECT 70.560 2.975 174.640 3.175 ;
+      RECT 71.800 4.615 178.150 4.815 ;
+      RECT 77.645 2.565 116.080 2.765 ;
+      RECT 81.670 5.025 118.200 5.225 ;
+      RECT 148.320 3.385 201.730 3.585 ;
+      RECT 150.440 4.205 202.460 4.405 ;
+      RECT 180.525 2.975 205.670 3.175 ;
+      RECT 180.960 4.615 203.915 4.815 ;
+      RECT 191.405 2.565 214.000 2.765 ;
+      RECT 195.430 5.025 216.120 5.225 ;
+      RECT 209.935 3.385 246.640 3.585 ;
+      RECT 213.150 4.205 248.760 4.405 ;
   END
 END BK32_MIX
 

@@ -1,0 +1,1518 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO BK64_DOM
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN BK64_DOM 0 0 ;
+  SIZE 731.520 BY 7.560 ;
+  SYMMETRY X Y ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal4 ;
+        RECT 0.620 0.000 0.820 7.560 ;
+        RECT 730.700 0.000 730.900 7.560 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal4 ;
+        RECT 0.140 0.000 0.340 7.560 ;
+        RECT 730.220 0.000 730.420 7.560 ;
+    END
+  END VSS
+  PIN a0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 7.265 0.000 7.465 0.720 ;
+    END
+  END a0
+  PIN a1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 16.095 0.000 16.295 0.720 ;
+    END
+  END a1
+  PIN a10
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 117.365 0.000 117.565 0.720 ;
+    END
+  END a10
+  PIN a11
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 127.435 0.000 127.635 0.720 ;
+    END
+  END a11
+  PIN a12
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 144.065 0.000 144.265 0.720 ;
+    END
+  END a12
+  PIN a13
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 152.895 0.000 153.095 0.720 ;
+    END
+  END a13
+  PIN a14
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 162.965 0.000 163.165 0.720 ;
+    END
+  END a14
+  PIN a15
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 173.035 0.000 173.235 0.720 ;
+    END
+  END a15
+  PIN a16
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 189.665 0.000 189.865 0.720 ;
+    END
+  END a16
+  PIN a17
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 198.495 0.000 198.695 0.720 ;
+    END
+  END a17
+  PIN a18
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 208.565 0.000 208.765 0.720 ;
+    END
+  END a18
+  PIN a19
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 218.635 0.000 218.835 0.720 ;
+    END
+  END a19
+  PIN a2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 26.165 0.000 26.365 0.720 ;
+    END
+  END a2
+  PIN a20
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 235.265 0.000 235.465 0.720 ;
+    END
+  END a20
+  PIN a21
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 244.095 0.000 244.295 0.720 ;
+    END
+  END a21
+  PIN a22
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 254.165 0.000 254.365 0.720 ;
+    END
+  END a22
+  PIN a23
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 264.235 0.000 264.435 0.720 ;
+    END
+  END a23
+  PIN a24
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 280.865 0.000 281.065 0.720 ;
+    END
+  END a24
+  PIN a25
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 289.695 0.000 289.895 0.720 ;
+    END
+  END a25
+  PIN a26
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 299.765 0.000 299.965 0.720 ;
+    END
+  END a26
+  PIN a27
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 309.835 0.000 310.035 0.720 ;
+    END
+  END a27
+  PIN a28
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 326.465 0.000 326.665 0.720 ;
+    END
+  END a28
+  PIN a29
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 335.295 0.000 335.495 0.720 ;
+    END
+  END a29
+  PIN a3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 36.235 0.000 36.435 0.720 ;
+    END
+  END a3
+  PIN a30
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 345.365 0.000 345.565 0.720 ;
+    END
+  END a30
+  PIN a31
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 355.435 0.000 355.635 0.720 ;
+    END
+  END a31
+  PIN a32
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 372.065 0.000 372.265 0.720 ;
+    END
+  END a32
+  PIN a33
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 380.895 0.000 381.095 0.720 ;
+    END
+  END a33
+  PIN a34
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 390.965 0.000 391.165 0.720 ;
+    END
+  END a34
+  PIN a35
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 401.035 0.000 401.235 0.720 ;
+    END
+  END a35
+  PIN a36
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 417.665 0.000 417.865 0.720 ;
+    END
+  END a36
+  PIN a37
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 426.495 0.000 426.695 0.720 ;
+    END
+  END a37
+  PIN a38
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 436.565 0.000 436.765 0.720 ;
+    END
+  END a38
+  PIN a39
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 446.635 0.000 446.835 0.720 ;
+    END
+  END a39
+  PIN a4
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 52.865 0.000 53.065 0.720 ;
+    END
+  END a4
+  PIN a40
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 463.265 0.000 463.465 0.720 ;
+    END
+  END a40
+  PIN a41
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 472.095 0.000 472.295 0.720 ;
+    END
+  END a41
+  PIN a42
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 482.165 0.000 482.365 0.720 ;
+    END
+  END a42
+  PIN a43
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 492.235 0.000 492.435 0.720 ;
+    END
+  END a43
+  PIN a44
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 508.865 0.000 509.065 0.720 ;
+    END
+  END a44
+  PIN a45
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 517.695 0.000 517.895 0.720 ;
+    END
+  END a45
+  PIN a46
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 527.765 0.000 527.965 0.720 ;
+    END
+  END a46
+  PIN a47
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 537.835 0.000 538.035 0.720 ;
+    END
+  END a47
+  PIN a48
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 554.465 0.000 554.665 0.720 ;
+    END
+  END a48
+  PIN a49
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 563.295 0.000 563.495 0.720 ;
+    END
+  END a49
+  PIN a5
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 61.695 0.000 61.895 0.720 ;
+    END
+  END a5
+  PIN a50
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 573.365 0.000 573.565 0.720 ;
+    END
+  END a50
+  PIN a51
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 583.435 0.000 583.635 0.720 ;
+    END
+  END a51
+  PIN a52
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 600.065 0.000 600.265 0.720 ;
+    END
+  END a52
+  PIN a53
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 608.895 0.000 609.095 0.720 ;
+    END
+  END a53
+  PIN a54
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 618.965 0.000 619.165 0.720 ;
+    END
+  END a54
+  PIN a55
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 629.035 0.000 629.235 0.720 ;
+    END
+  END a55
+  PIN a56
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 645.665 0.000 645.865 0.720 ;
+    END
+  END a56
+  PIN a57
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 654.495 0.000 654.695 0.720 ;
+    END
+  END a57
+  PIN a58
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 664.565 0.000 664.765 0.720 ;
+    END
+  END a58
+  PIN a59
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 674.635 0.000 674.835 0.720 ;
+    END
+  END a59
+  PIN a6
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 71.765 0.000 71.965 0.720 ;
+    END
+  END a6
+  PIN a60
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 691.265 0.000 691.465 0.720 ;
+    END
+  END a60
+  PIN a61
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 700.095 0.000 700.295 0.720 ;
+    END
+  END a61
+  PIN a62
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 710.165 0.000 710.365 0.720 ;
+    END
+  END a62
+  PIN a63
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 720.235 0.000 720.435 0.720 ;
+    END
+  END a63
+  PIN a7
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 81.835 0.000 82.035 0.720 ;
+    END
+  END a7
+  PIN a8
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 98.465 0.000 98.665 0.720 ;
+    END
+  END a8
+  PIN a9
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 107.295 0.000 107.495 0.720 ;
+    END
+  END a9
+  PIN b0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 7.995 0.000 8.195 0.720 ;
+    END
+  END b0
+  PIN b1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 16.885 0.000 17.085 0.720 ;
+    END
+  END b1
+  PIN b10
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 118.095 0.000 118.295 0.720 ;
+    END
+  END b10
+  PIN b11
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 128.165 0.000 128.365 0.720 ;
+    END
+  END b11
+  PIN b12
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 144.795 0.000 144.995 0.720 ;
+    END
+  END b12
+  PIN b13
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 153.625 0.000 153.825 0.720 ;
+    END
+  END b13
+  PIN b14
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 163.695 0.000 163.895 0.720 ;
+    END
+  END b14
+  PIN b15
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 173.765 0.000 173.965 0.720 ;
+    END
+  END b15
+  PIN b16
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 190.395 0.000 190.595 0.720 ;
+    END
+  END b16
+  PIN b17
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 199.225 0.000 199.425 0.720 ;
+    END
+  END b17
+  PIN b18
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 209.295 0.000 209.495 0.720 ;
+    END
+  END b18
+  PIN b19
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 219.365 0.000 219.565 0.720 ;
+    END
+  END b19
+  PIN b2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 26.895 0.000 27.095 0.720 ;
+    END
+  END b2
+  PIN b20
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 235.995 0.000 236.195 0.720 ;
+    END
+  END b20
+  PIN b21
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 244.825 0.000 245.025 0.720 ;
+    END
+  END b21
+  PIN b22
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 254.895 0.000 255.095 0.720 ;
+    END
+  END b22
+  PIN b23
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 264.965 0.000 265.165 0.720 ;
+    END
+  END b23
+  PIN b24
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 281.595 0.000 281.795 0.720 ;
+    END
+  END b24
+  PIN b25
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 290.425 0.000 290.625 0.720 ;
+    END
+  END b25
+  PIN b26
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 300.495 0.000 300.695 0.720 ;
+    END
+  END b26
+  PIN b27
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 310.565 0.000 310.765 0.720 ;
+    END
+  END b27
+  PIN b28
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 327.195 0.000 327.395 0.720 ;
+    END
+  END b28
+  PIN b29
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 336.025 0.000 336.225 0.720 ;
+    END
+  END b29
+  PIN b3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 36.965 0.000 37.165 0.720 ;
+    END
+  END b3
+  PIN b30
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 346.095 0.000 346.295 0.720 ;
+    END
+  END b30
+  PIN b31
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 356.165 0.000 356.365 0.720 ;
+    END
+  END b31
+  PIN b32
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 372.795 0.000 372.995 0.720 ;
+    END
+  END b32
+  PIN b33
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 381.625 0.000 381.825 0.720 ;
+    END
+  END b33
+  PIN b34
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 391.695 0.000 391.895 0.720 ;
+    END
+  END b34
+  PIN b35
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 401.765 0.000 401.965 0.720 ;
+    END
+  END b35
+  PIN b36
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 418.395 0.000 418.595 0.720 ;
+    END
+  END b36
+  PIN b37
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 427.225 0.000 427.425 0.720 ;
+    END
+  END b37
+  PIN b38
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 437.295 0.000 437.495 0.720 ;
+    END
+  END b38
+  PIN b39
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 447.365 0.000 447.565 0.720 ;
+    END
+  END b39
+  PIN b4
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 53.595 0.000 53.795 0.720 ;
+    END
+  END b4
+  PIN b40
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 463.995 0.000 464.195 0.720 ;
+    END
+  END b40
+  PIN b41
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 472.825 0.000 473.025 0.720 ;
+    END
+  END b41
+  PIN b42
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 482.895 0.000 483.095 0.720 ;
+    END
+  END b42
+  PIN b43
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 492.965 0.000 493.165 0.720 ;
+    END
+  END b43
+  PIN b44
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 509.595 0.000 509.795 0.720 ;
+    END
+  END b44
+  PIN b45
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 518.425 0.000 518.625 0.720 ;
+    END
+  END b45
+  PIN b46
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 528.495 0.000 528.695 0.720 ;
+    END
+  END b46
+  PIN b47
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 538.565 0.000 538.765 0.720 ;
+    END
+  END b47
+  PIN b48
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 555.195 0.000 555.395 0.720 ;
+    END
+  END b48
+  PIN b49
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 564.025 0.000 564.225 0.720 ;
+    END
+  END b49
+  PIN b5
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 62.425 0.000 62.625 0.720 ;
+    END
+  END b5
+  PIN b50
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 574.095 0.000 574.295 0.720 ;
+    END
+  END b50
+  PIN b51
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 584.165 0.000 584.365 0.720 ;
+    END
+  END b51
+  PIN b52
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 600.795 0.000 600.995 0.720 ;
+    END
+  END b52
+  PIN b53
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 609.625 0.000 609.825 0.720 ;
+    END
+  END b53
+  PIN b54
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 619.695 0.000 619.895 0.720 ;
+    END
+  END b54
+  PIN b55
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 629.765 0.000 629.965 0.720 ;
+    END
+  END b55
+  PIN b56
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 646.535 0.000 646.735 0.720 ;
+    END
+  END b56
+  PIN b57
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 655.225 0.000 655.425 0.720 ;
+    END
+  END b57
+  PIN b58
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 665.295 0.000 665.495 0.720 ;
+    END
+  END b58
+  PIN b59
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 675.365 0.000 675.565 0.720 ;
+    END
+  END b59
+  PIN b6
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 72.495 0.000 72.695 0.720 ;
+    END
+  END b6
+  PIN b60
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 691.995 0.000 692.195 0.720 ;
+    END
+  END b60
+  PIN b61
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 700.825 0.000 701.025 0.720 ;
+    END
+  END b61
+  PIN b62
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 710.895 0.000 711.095 0.720 ;
+    END
+  END b62
+  PIN b63
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 720.965 0.000 721.165 0.720 ;
+    END
+  END b63
+  PIN b7
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 82.565 0.000 82.765 0.720 ;
+    END
+  END b7
+  PIN b8
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 99.195 0.000 99.395 0.720 ;
+    END
+  END b8
+  PIN b9
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 108.025 0.000 108.225 0.720 ;
+    END
+  END b9
+  PIN c12
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 92.165 6.840 92.365 7.560 ;
+    END
+  END c12
+  PIN c16
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 7.265 6.840 7.465 7.560 ;
+    END
+  END c16
+  PIN c20
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 247.765 6.840 247.965 7.560 ;
+    END
+  END c20
+  PIN c24
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 252.005 6.840 252.205 7.560 ;
+    END
+  END c24
+  PIN c28
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 263.080 6.840 263.280 7.560 ;
+    END
+  END c28
+  PIN c32
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 428.225 6.840 428.425 7.560 ;
+    END
+  END c32
+  PIN c36
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 429.685 6.840 429.885 7.560 ;
+    END
+  END c36
+  PIN c4
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 86.465 6.840 86.665 7.560 ;
+    END
+  END c4
+  PIN c40
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 433.925 6.840 434.125 7.560 ;
+    END
+  END c40
+  PIN c44
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 445.000 6.840 445.200 7.560 ;
+    END
+  END c44
+  PIN c48
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 611.105 6.840 611.305 7.560 ;
+    END
+  END c48
+  PIN c52
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 612.565 6.840 612.765 7.560 ;
+    END
+  END c52
+  PIN c56
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 616.805 6.840 617.005 7.560 ;
+    END
+  END c56
+  PIN c60
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 627.880 6.840 628.080 7.560 ;
+    END
+  END c60
+  PIN c64
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 24.040 6.840 24.240 7.560 ;
+    END
+  END c64
+  PIN c8
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 87.925 6.840 88.125 7.560 ;
+    END
+  END c8
+  PIN clk
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal4 ;
+        RECT 1.270 0.000 1.470 0.720 ;
+    END
+  END clk
+  OBS
+    LAYER Metal1 ;
+      RECT 0.000 0.000 731.520 7.560 ;
+    LAYER Metal2 ;
+      RECT 0.000 0.000 731.520 7.560 ;
+    LAYER Metal3 ;
+      RECT 0.000 0.000 731.520 7.560 ;
+    LAYER Metal4 ;
+      RECT 0.140 0.000 0.340 7.560 ;
+      RECT 0.620 0.000 0.820 7.560 ;
+      RECT 1.270 0.000 1.470 4.185 ;
+      RECT 1.680 3.750 1.880 5.890 ;
+      RECT 5.805 3.340 6.005 5.070 ;
+      RECT 6.320 4.160 6.520 5.890 ;
+      RECT 7.265 0.000 7.465 1.285 ;
+      RECT 7.265 2.930 7.465 7.560 ;
+      RECT 7.995 0.000 8.195 1.695 ;
+      RECT 8.725 4.570 8.925 5.480 ;
+      RECT 11.505 2.520 11.705 5.480 ;
+      RECT 12.965 4.980 13.165 5.890 ;
+      RECT 16.095 0.000 16.295 1.285 ;
+      RECT 16.475 2.110 16.675 5.890 ;
+      RECT 16.885 0.000 17.085 2.105 ;
+      RECT 17.205 5.390 17.405 6.300 ;
+      RECT 23.115 1.700 23.315 6.300 ;
+      RECT 23.630 5.800 23.830 6.710 ;
+      RECT 24.040 5.190 24.240 7.560 ;
+      RECT 26.165 0.000 26.365 1.695 ;
+      RECT 26.895 0.000 27.095 2.105 ;
+      RECT 36.235 0.000 36.435 1.285 ;
+      RECT 36.965 0.000 37.165 2.925 ;
+      RECT 42.365 1.060 42.565 1.780 ;
+      RECT 45.065 2.490 45.265 6.500 ;
+      RECT 46.870 1.670 47.070 4.040 ;
+      RECT 52.865 0.000 53.065 1.285 ;
+      RECT 53.595 0.000 53.795 1.695 ;
+      RECT 61.695 0.000 61.895 1.285 ;
+      RECT 62.425 0.000 62.625 2.105 ;
+      RECT 71.765 0.000 71.965 1.695 ;
+      RECT 72.495 0.000 72.695 2.105 ;
+      RECT 80.470 3.750 80.670 5.890 ;
+      RECT 81.835 0.000 82.035 1.285 ;
+      RECT 82.565 0.000 82.765 2.925 ;
+      RECT 85.005 0.880 85.205 5.070 ;
+      RECT 85.520 1.290 85.720 5.890 ;
+      RECT 86.465 6.010 86.665 7.560 ;
+      RECT 87.925 5.190 88.125 7.560 ;
+      RECT 87.965 0.855 88.165 1.575 ;
+      RECT 90.665 1.290 90.865 2.780 ;
+      RECT 91.075 1.290 91.275 5.480 ;
+      RECT 92.165 5.600 92.365 7.560 ;
+      RECT 92.470 1.670 92.670 4.040 ;
+      RECT 95.675 5.600 95.875 6.500 ;
+      RECT 96.405 6.010 96.605 6.910 ;
+      RECT 98.465 0.000 98.665 1.285 ;
+      RECT 99.195 0.000 99.395 1.695 ;
+      RECT 102.315 1.290 102.515 6.300 ;
+      RECT 102.830 0.880 103.030 6.710 ;
+      RECT 103.240 2.930 103.440 5.480 ;
+      RECT 105.745 4.160 105.945 5.890 ;
+      RECT 107.295 0.000 107.495 1.285 ;
+      RECT 108.025 0.000 108.225 2.105 ;
+      RECT 117.365 0.000 117.565 1.695 ;
+      RECT 118.095 0.000 118.295 2.105 ;
+      RECT 127.435 0.000 127.635 1.285 ;
+      RECT 128.165 0.000 128.365 2.925 ;
+      RECT 133.565 1.260 133.765 6.910 ;
+      RECT 136.265 2.490 136.465 6.500 ;
+      RECT 138.070 1.670 138.270 4.040 ;
+      RECT 144.065 0.000 144.265 1.285 ;
+      RECT 144.795 0.000 144.995 1.695 ;
+      RECT 152.895 0.000 153.095 1.285 ;
+      RECT 153.625 0.000 153.825 2.105 ;
+      RECT 162.965 0.000 163.165 1.695 ;
+      RECT 163.695 0.000 163.895 2.105 ;
+      RECT 173.035 0.000 173.235 1.285 ;
+      RECT 173.765 0.000 173.965 2.925 ;
+      RECT 179.165 1.060 179.365 1.780 ;
+      RECT 181.865 0.880 182.065 2.780 ;
+      RECT 183.670 1.670 183.870 4.040 ;
+      RECT 189.665 0.000 189.865 1.285 ;
+      RECT 190.395 0.000 190.595 1.695 ;
+      RECT 198.495 0.000 198.695 1.285 ;
+      RECT 199.225 0.000 199.425 2.105 ;
+      RECT 208.565 0.000 208.765 1.695 ;
+      RECT 209.295 0.000 209.495 2.105 ;
+      RECT 218.635 0.000 218.835 1.285 ;
+      RECT 219.365 0.000 219.565 2.925 ;
+      RECT 224.765 1.060 224.965 1.780 ;
+      RECT 227.465 2.490 227.665 6.500 ;
+      RECT 229.270 1.670 229.470 4.040 ;
+      RECT 235.265 0.000 235.465 1.285 ;
+      RECT 235.995 0.000 236.195 1.695 ;
+      RECT 240.310 3.750 240.510 5.890 ;
+      RECT 244.095 0.000 244.295 1.285 ;
+      RECT 244.825 0.000 245.025 2.105 ;
+      RECT 245.360 4.160 245.560 5.890 ;
+      RECT 245.770 1.290 245.970 5.070 ;
+      RECT 246.305 2.930 246.505 6.300 ;
+      RECT 247.765 5.190 247.965 7.560 ;
+      RECT 250.545 5.190 250.745 6.500 ;
+      RECT 252.005 5.600 252.205 7.560 ;
+      RECT 254.165 0.000 254.365 1.695 ;
+      RECT 254.895 0.000 255.095 2.105 ;
+      RECT 255.515 4.160 255.715 5.890 ;
+      RECT 256.245 2.930 256.445 6.300 ;
+      RECT 262.155 0.880 262.355 6.300 ;
+      RECT 262.670 6.305 262.870 7.025 ;
+      RECT 263.080 5.190 263.280 7.560 ;
+      RECT 264.235 0.000 264.435 1.285 ;
+      RECT 264.965 0.000 265.165 2.925 ;
+      RECT 267.670 3.750 267.870 5.890 ;
+      RECT 270.365 1.260 270.565 3.220 ;
+      RECT 271.990 1.290 272.190 5.890 ;
+      RECT 272.720 5.895 272.920 6.615 ;
+      RECT 273.065 2.490 273.265 4.450 ;
+      RECT 274.175 2.930 274.375 5.480 ;
+      RECT 274.870 1.670 275.070 4.040 ;
+      RECT 275.930 4.160 276.130 5.890 ;
+      RECT 277.385 0.880 277.585 5.890 ;
+      RECT 279.140 6.010 279.340 6.910 ;
+      RECT 280.595 4.160 280.795 6.300 ;
+      RECT 280.865 0.000 281.065 1.285 ;
+      RECT 281.325 3.340 281.525 5.480 ;
+      RECT 281.595 0.000 281.795 1.695 ;
+      RECT 283.810 2.930 284.010 6.710 ;
+      RECT 284.220 2.520 284.420 5.480 ;
+      RECT 289.695 0.000 289.895 1.285 ;
+      RECT 290.425 0.000 290.625 2.105 ;
+      RECT 299.765 0.000 299.965 1.695 ;
+      RECT 300.495 0.000 300.695 2.105 ;
+      RECT 309.835 0.000 310.035 1.285 ;
+      RECT 310.565 0.000 310.765 2.925 ;
+      RECT 315.965 0.855 316.165 1.575 ;
+      RECT 318.665 2.490 318.865 6.910 ;
+      RECT 320.470 1.670 320.670 4.040 ;
+      RECT 326.465 0.000 326.665 1.285 ;
+      RECT 327.195 0.000 327.395 1.695 ;
+      RECT 335.295 0.000 335.495 1.285 ;
+      RECT 336.025 0.000 336.225 2.105 ;
+      RECT 345.365 0.000 345.565 1.695 ;
+      RECT 346.095 0.000 346.295 2.105 ;
+      RECT 355.435 0.000 355.635 1.285 ;
+      RECT 356.165 0.000 356.365 2.925 ;
+      RECT 361.565 1.260 361.765 4.450 ;
+      RECT 364.265 2.490 364.465 3.220 ;
+      RECT 366.070 1.670 366.270 4.040 ;
+      RECT 372.065 0.000 372.265 1.285 ;
+      RECT 372.795 0.000 372.995 1.695 ;
+      RECT 380.895 0.000 381.095 1.285 ;
+      RECT 381.625 0.000 381.825 2.105 ;
+      RECT 390.965 0.000 391.165 1.695 ;
+      RECT 391.695 0.000 391.895 2.105 ;
+      RECT 401.035 0.000 401.235 1.285 ;
+      RECT 401.765 0.000 401.965 2.925 ;
+      RECT 407.165 1.260 407.365 4.450 ;
+      RECT 409.865 2.490 410.065 3.220 ;
+      RECT 411.670 1.670 411.870 4.040 ;
+      RECT 417.665 0.000 417.865 1.285 ;
+      RECT 418.395 0.000 418.595 1.695 ;
+      RECT 422.230 3.750 422.430 5.890 ;
+      RECT 426.495 0.000 426.695 1.285 ;
+      RECT 426.765 4.160 426.965 5.070 ;
+      RECT 427.225 0.000 427.425 2.105 ;
+      RECT 427.280 3.340 427.480 5.890 ;
+      RECT 428.225 4.570 428.425 7.560 ;
+      RECT 429.685 5.190 429.885 7.560 ;
+      RECT 432.465 2.930 432.665 5.480 ;
+      RECT 433.925 5.600 434.125 7.560 ;
+      RECT 436.565 0.000 436.765 1.695 ;
+      RECT 437.295 0.000 437.495 2.105 ;
+      RECT 437.435 3.340 437.635 5.890 ;
+      RECT 438.165 4.570 438.365 6.300 ;
+      RECT 444.075 2.520 444.275 6.300 ;
+      RECT 444.590 1.290 444.790 6.710 ;
+      RECT 445.000 5.190 445.200 7.560 ;
+      RECT 446.635 0.000 446.835 1.285 ;
+      RECT 447.365 0.000 447.565 2.925 ;
+      RECT 449.590 3.750 449.790 5.890 ;
+      RECT 452.765 1.260 452.965 4.860 ;
+      RECT 453.910 4.160 454.110 5.890 ;
+      RECT 454.640 2.930 454.840 6.300 ;
+      RECT 455.465 2.490 455.665 3.630 ;
+      RECT 456.095 4.570 456.295 5.480 ;
+      RECT 457.270 1.670 457.470 4.040 ;
+      RECT 457.850 3.340 458.050 5.890 ;
+      RECT 459.305 2.520 459.505 5.890 ;
+      RECT 461.060 1.290 461.260 6.300 ;
+      RECT 462.515 3.340 462.715 6.300 ;
+      RECT 463.245 5.075 463.445 5.795 ;
+      RECT 463.265 0.000 463.465 1.285 ;
+      RECT 463.995 0.000 464.195 1.695 ;
+      RECT 465.730 4.160 465.930 6.710 ;
+      RECT 466.140 2.110 466.340 5.480 ;
+      RECT 472.095 0.000 472.295 1.285 ;
+      RECT 472.825 0.000 473.025 2.105 ;
+      RECT 482.165 0.000 482.365 1.695 ;
+      RECT 482.895 0.000 483.095 2.105 ;
+      RECT 492.235 0.000 492.435 1.285 ;
+      RECT 492.965 0.000 493.165 2.925 ;
+      RECT 498.365 1.260 498.565 2.810 ;
+      RECT 501.065 1.290 501.265 2.780 ;
+      RECT 502.870 1.670 503.070 4.040 ;
+      RECT 508.865 0.000 509.065 1.285 ;
+      RECT 509.595 0.000 509.795 1.695 ;
+      RECT 517.695 0.000 517.895 1.285 ;
+      RECT 518.425 0.000 518.625 2.105 ;
+      RECT 527.765 0.000 527.965 1.695 ;
+      RECT 528.495 0.000 528.695 2.105 ;
+      RECT 537.835 0.000 538.035 1.285 ;
+      RECT 538.565 0.000 538.765 2.925 ;
+      RECT 543.965 1.260 544.165 3.630 ;
+      RECT 546.665 2.490 546.865 4.450 ;
+      RECT 548.470 1.670 548.670 4.040 ;
+      RECT 554.465 0.000 554.665 1.285 ;
+      RECT 555.195 0.000 555.395 1.695 ;
+      RECT 563.295 0.000 563.495 1.285 ;
+      RECT 564.025 0.000 564.225 2.105 ;
+      RECT 573.365 0.000 573.565 1.695 ;
+      RECT 574.095 0.000 574.295 2.105 ;
+      RECT 583.435 0.000 583.635 1.285 ;
+      RECT 584.165 0.000 584.365 2.925 ;
+      RECT 589.565 1.260 589.765 3.630 ;
+      RECT 592.265 2.490 592.465 4.450 ;
+      RECT 594.070 1.670 594.270 4.040 ;
+      RECT 600.065 0.000 600.265 1.285 ;
+      RECT 600.795 0.000 600.995 1.695 ;
+      RECT 605.110 3.750 605.310 5.890 ;
+      RECT 608.895 0.000 609.095 1.285 ;
+      RECT 609.625 0.000 609.825 2.105 ;
+      RECT 609.645 3.340 609.845 5.070 ;
+      RECT 610.160 5.280 610.360 6.000 ;
+      RECT 611.105 4.980 611.305 7.560 ;
+      RECT 612.565 5.190 612.765 7.560 ;
+      RECT 615.345 4.160 615.545 5.480 ;
+      RECT 616.805 5.600 617.005 7.560 ;
+      RECT 618.965 0.000 619.165 1.695 ;
+      RECT 619.695 0.000 619.895 2.105 ;
+      RECT 620.315 2.930 620.515 5.890 ;
+      RECT 621.045 4.570 621.245 6.300 ;
+      RECT 626.955 2.520 627.155 6.300 ;
+      RECT 627.470 4.980 627.670 6.710 ;
+      RECT 627.880 5.190 628.080 7.560 ;
+      RECT 629.035 0.000 629.235 1.285 ;
+      RECT 629.765 0.000 629.965 2.925 ;
+      RECT 632.470 3.750 632.670 5.890 ;
+      RECT 635.165 1.260 635.365 4.860 ;
+      RECT 636.790 3.340 636.990 5.890 ;
+      RECT 637.520 4.160 637.720 6.300 ;
+      RECT 637.865 2.490 638.065 3.220 ;
+      RECT 638.975 4.570 639.175 5.480 ;
+      RECT 639.670 1.670 639.870 4.040 ;
+      RECT 640.730 2.930 640.930 5.890 ;
+      RECT 642.185 2.520 642.385 5.890 ;
+      RECT 643.940 4.980 644.140 6.300 ;
+      RECT 645.395 3.340 645.595 6.300 ;
+      RECT 645.665 0.000 645.865 1.285 ;
+      RECT 646.125 1.700 646.325 5.480 ;
+      RECT 646.535 0.000 646.735 1.695 ;
+      RECT 648.610 4.160 648.810 6.710 ;
+      RECT 649.020 5.190 649.220 6.090 ;
+      RECT 654.495 0.000 654.695 1.285 ;
+      RECT 655.225 0.000 655.425 2.105 ;
+      RECT 664.565 0.000 664.765 1.695 ;
+      RECT 665.295 0.000 665.495 2.105 ;
+      RECT 674.635 0.000 674.835 1.285 ;
+      RECT 675.365 0.000 675.565 2.925 ;
+      RECT 680.765 1.260 680.965 2.810 ;
+      RECT 683.465 2.490 683.665 5.270 ;
+      RECT 685.270 1.670 685.470 4.040 ;
+      RECT 691.265 0.000 691.465 1.285 ;
+      RECT 691.995 0.000 692.195 1.695 ;
+      RECT 700.095 0.000 700.295 1.285 ;
+      RECT 700.825 0.000 701.025 2.105 ;
+      RECT 710.165 0.000 710.365 1.695 ;
+      RECT 710.895 0.000 711.095 2.105 ;
+      RECT 720.235 0.000 720.435 1.285 ;
+      RECT 720.965 0.000 721.165 2.925 ;
+      RECT 726.365 1.260 726.565 3.630 ;
+      RECT 729.065 2.490 729.265 4.450 ;
+      RECT 730.220 0.000 730.420 7.560 ;
+      RECT 730.700 0.000 730.900 7.560 ;
+    LAYER Metal5 ;
+      RECT 1.170 3.795 685.570 3.995 ;
+      RECT 5.705 3.385 427.580 3.585 ;
+      RECT 6.220 4.205 245.660 4.405 ;
+      RECT 7.165 2.975 246.605 3.175 ;
+      RECT 8.625 4.615 428.525 4.815 ;
+      RECT 11.405 2.565 284.520 2.765 ;
+      RECT 12.865 5.025 611.405 5.225 ;
+      RECT 16.375 2.155 466.440 2.355 ;
+      RECT 17.105 5.435 610.460 5.635 ;
+      RECT 23.015 1.745 646.425 1.945 ;
+      RECT 23.530 5.845 649.320 6.045 ;
+      RECT 42.265 1.335 85.820 1.535 ;
+      RECT 44.965 6.255 86.765 6.455 ;
+      RECT 84.905 0.925 88.265 1.125 ;
+      RECT 90.565 1.335 91.375 1.535 ;
+      RECT 95.575 6.255 136.565 6.455 ;
+      RECT 96.305 6.665 133.865 6.865 ;
+      RECT 102.215 1.335 179.465 1.535 ;
+      RECT 102.730 0.925 182.165 1.125 ;
+      RECT 224.665 1.335 272.290 1.535 ;
+      RECT 227.365 6.255 273.020 6.455 ;
+      RECT 255.415 4.205 276.230 4.405 ;
+      RECT 256.145 2.975 274.475 3.175 ;
+      RECT 262.055 0.925 316.265 1.125 ;
+      RECT 262.570 6.665 318.965 6.865 ;
+      RECT 280.495 4.205 361.865 4.405 ;
+      RECT 283.710 2.975 364.565 3.175 ;
+      RECT 407.065 4.205 454.210 4.405 ;
+      RECT 409.765 2.975 454.940 3.175 ;
+      RECT 437.335 3.385 458.150 3.585 ;
+      RECT 438.065 4.615 456.395 4.815 ;
+      RECT 443.975 2.565 498.665 2.765 ;
+      RECT 444.490 1.335 501.365 1.535 ;
+      RECT 462.415 3.385 544.265 3.585 ;
+      RECT 465.630 4.205 546.965 4.405 ;
+      RECT 589.465 3.385 637.090 3.585 ;
+      RECT 592.165 4.205 637.820 4.405 ;
+      RECT 620.215 2.975 641.030 3.175 ;
+      RECT 620.945 4.615 639.275 4.815 ;
+      RECT 626.855 2.565 681.065 2.765 ;
+      RECT 627.370 5.025 683.765 5.225 ;
+      RECT 645.295 3.385 726.665 3.585 ;
+      RECT 648.510 4.205 729.365 4.405 ;
+  END
+END BK64_DOM
+
+END LIBRARY

@@ -1,0 +1,1518 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO BK64_MIX
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN BK64_MIX 0 0 ;
+  SIZE 524.160 BY 7.560 ;
+  SYMMETRY X Y ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal4 ;
+        RECT 0.620 0.000 0.820 7.560 ;
+        RECT 523.340 0.000 523.540 7.560 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal4 ;
+        RECT 0.140 0.000 0.340 7.560 ;
+        RECT 522.860 0.000 523.060 7.560 ;
+    END
+  END VSS
+  PIN a0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 7.265 0.000 7.465 0.720 ;
+    END
+  END a0
+  PIN a1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 7.995 0.000 8.195 0.720 ;
+    END
+  END a1
+  PIN a10
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 88.905 0.000 89.105 0.720 ;
+    END
+  END a10
+  PIN a11
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 89.635 0.000 89.835 0.720 ;
+    END
+  END a11
+  PIN a12
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 105.185 0.000 105.385 0.720 ;
+    END
+  END a12
+  PIN a13
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 105.915 0.000 106.115 0.720 ;
+    END
+  END a13
+  PIN a14
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 121.545 0.000 121.745 0.720 ;
+    END
+  END a14
+  PIN a15
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 122.275 0.000 122.475 0.720 ;
+    END
+  END a15
+  PIN a16
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 137.825 0.000 138.025 0.720 ;
+    END
+  END a16
+  PIN a17
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 138.555 0.000 138.755 0.720 ;
+    END
+  END a17
+  PIN a18
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 154.185 0.000 154.385 0.720 ;
+    END
+  END a18
+  PIN a19
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 154.915 0.000 155.115 0.720 ;
+    END
+  END a19
+  PIN a2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 23.625 0.000 23.825 0.720 ;
+    END
+  END a2
+  PIN a20
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 170.465 0.000 170.665 0.720 ;
+    END
+  END a20
+  PIN a21
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 171.195 0.000 171.395 0.720 ;
+    END
+  END a21
+  PIN a22
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 186.825 0.000 187.025 0.720 ;
+    END
+  END a22
+  PIN a23
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 187.555 0.000 187.755 0.720 ;
+    END
+  END a23
+  PIN a24
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 203.105 0.000 203.305 0.720 ;
+    END
+  END a24
+  PIN a25
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 203.835 0.000 204.035 0.720 ;
+    END
+  END a25
+  PIN a26
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 219.465 0.000 219.665 0.720 ;
+    END
+  END a26
+  PIN a27
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 220.195 0.000 220.395 0.720 ;
+    END
+  END a27
+  PIN a28
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 235.745 0.000 235.945 0.720 ;
+    END
+  END a28
+  PIN a29
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 236.475 0.000 236.675 0.720 ;
+    END
+  END a29
+  PIN a3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 24.355 0.000 24.555 0.720 ;
+    END
+  END a3
+  PIN a30
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 252.105 0.000 252.305 0.720 ;
+    END
+  END a30
+  PIN a31
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 252.835 0.000 253.035 0.720 ;
+    END
+  END a31
+  PIN a32
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 268.385 0.000 268.585 0.720 ;
+    END
+  END a32
+  PIN a33
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 269.115 0.000 269.315 0.720 ;
+    END
+  END a33
+  PIN a34
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 284.745 0.000 284.945 0.720 ;
+    END
+  END a34
+  PIN a35
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 285.475 0.000 285.675 0.720 ;
+    END
+  END a35
+  PIN a36
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 301.025 0.000 301.225 0.720 ;
+    END
+  END a36
+  PIN a37
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 301.755 0.000 301.955 0.720 ;
+    END
+  END a37
+  PIN a38
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 317.385 0.000 317.585 0.720 ;
+    END
+  END a38
+  PIN a39
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 318.115 0.000 318.315 0.720 ;
+    END
+  END a39
+  PIN a4
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 39.905 0.000 40.105 0.720 ;
+    END
+  END a4
+  PIN a40
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 333.665 0.000 333.865 0.720 ;
+    END
+  END a40
+  PIN a41
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 334.395 0.000 334.595 0.720 ;
+    END
+  END a41
+  PIN a42
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 350.025 0.000 350.225 0.720 ;
+    END
+  END a42
+  PIN a43
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 350.755 0.000 350.955 0.720 ;
+    END
+  END a43
+  PIN a44
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 366.305 0.000 366.505 0.720 ;
+    END
+  END a44
+  PIN a45
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 367.035 0.000 367.235 0.720 ;
+    END
+  END a45
+  PIN a46
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 382.665 0.000 382.865 0.720 ;
+    END
+  END a46
+  PIN a47
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 383.395 0.000 383.595 0.720 ;
+    END
+  END a47
+  PIN a48
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 398.945 0.000 399.145 0.720 ;
+    END
+  END a48
+  PIN a49
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 399.675 0.000 399.875 0.720 ;
+    END
+  END a49
+  PIN a5
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 40.635 0.000 40.835 0.720 ;
+    END
+  END a5
+  PIN a50
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 415.305 0.000 415.505 0.720 ;
+    END
+  END a50
+  PIN a51
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 416.035 0.000 416.235 0.720 ;
+    END
+  END a51
+  PIN a52
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 431.585 0.000 431.785 0.720 ;
+    END
+  END a52
+  PIN a53
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 432.315 0.000 432.515 0.720 ;
+    END
+  END a53
+  PIN a54
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 447.945 0.000 448.145 0.720 ;
+    END
+  END a54
+  PIN a55
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 448.675 0.000 448.875 0.720 ;
+    END
+  END a55
+  PIN a56
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 464.225 0.000 464.425 0.720 ;
+    END
+  END a56
+  PIN a57
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 464.955 0.000 465.155 0.720 ;
+    END
+  END a57
+  PIN a58
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 480.585 0.000 480.785 0.720 ;
+    END
+  END a58
+  PIN a59
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 481.315 0.000 481.515 0.720 ;
+    END
+  END a59
+  PIN a6
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 56.265 0.000 56.465 0.720 ;
+    END
+  END a6
+  PIN a60
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 496.865 0.000 497.065 0.720 ;
+    END
+  END a60
+  PIN a61
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 497.595 0.000 497.795 0.720 ;
+    END
+  END a61
+  PIN a62
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 513.225 0.000 513.425 0.720 ;
+    END
+  END a62
+  PIN a63
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 513.955 0.000 514.155 0.720 ;
+    END
+  END a63
+  PIN a7
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 56.995 0.000 57.195 0.720 ;
+    END
+  END a7
+  PIN a8
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 72.545 0.000 72.745 0.720 ;
+    END
+  END a8
+  PIN a9
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 73.275 0.000 73.475 0.720 ;
+    END
+  END a9
+  PIN b0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 9.455 0.000 9.655 0.720 ;
+    END
+  END b0
+  PIN b1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 8.725 0.000 8.925 0.720 ;
+    END
+  END b1
+  PIN b10
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 91.095 0.000 91.295 0.720 ;
+    END
+  END b10
+  PIN b11
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 90.365 0.000 90.565 0.720 ;
+    END
+  END b11
+  PIN b12
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 107.375 0.000 107.575 0.720 ;
+    END
+  END b12
+  PIN b13
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 106.645 0.000 106.845 0.720 ;
+    END
+  END b13
+  PIN b14
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 123.735 0.000 123.935 0.720 ;
+    END
+  END b14
+  PIN b15
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 123.005 0.000 123.205 0.720 ;
+    END
+  END b15
+  PIN b16
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 140.015 0.000 140.215 0.720 ;
+    END
+  END b16
+  PIN b17
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 139.285 0.000 139.485 0.720 ;
+    END
+  END b17
+  PIN b18
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 156.375 0.000 156.575 0.720 ;
+    END
+  END b18
+  PIN b19
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 155.645 0.000 155.845 0.720 ;
+    END
+  END b19
+  PIN b2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 25.815 0.000 26.015 0.720 ;
+    END
+  END b2
+  PIN b20
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 172.655 0.000 172.855 0.720 ;
+    END
+  END b20
+  PIN b21
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 171.925 0.000 172.125 0.720 ;
+    END
+  END b21
+  PIN b22
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 189.015 0.000 189.215 0.720 ;
+    END
+  END b22
+  PIN b23
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 188.285 0.000 188.485 0.720 ;
+    END
+  END b23
+  PIN b24
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 205.295 0.000 205.495 0.720 ;
+    END
+  END b24
+  PIN b25
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 204.565 0.000 204.765 0.720 ;
+    END
+  END b25
+  PIN b26
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 221.655 0.000 221.855 0.720 ;
+    END
+  END b26
+  PIN b27
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 220.925 0.000 221.125 0.720 ;
+    END
+  END b27
+  PIN b28
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 237.935 0.000 238.135 0.720 ;
+    END
+  END b28
+  PIN b29
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 237.205 0.000 237.405 0.720 ;
+    END
+  END b29
+  PIN b3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 25.355 0.000 25.555 0.720 ;
+    END
+  END b3
+  PIN b30
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 254.295 0.000 254.495 0.720 ;
+    END
+  END b30
+  PIN b31
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 253.565 0.000 253.765 0.720 ;
+    END
+  END b31
+  PIN b32
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 270.575 0.000 270.775 0.720 ;
+    END
+  END b32
+  PIN b33
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 269.845 0.000 270.045 0.720 ;
+    END
+  END b33
+  PIN b34
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 286.935 0.000 287.135 0.720 ;
+    END
+  END b34
+  PIN b35
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 286.205 0.000 286.405 0.720 ;
+    END
+  END b35
+  PIN b36
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 303.215 0.000 303.415 0.720 ;
+    END
+  END b36
+  PIN b37
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 302.485 0.000 302.685 0.720 ;
+    END
+  END b37
+  PIN b38
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 319.575 0.000 319.775 0.720 ;
+    END
+  END b38
+  PIN b39
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 318.845 0.000 319.045 0.720 ;
+    END
+  END b39
+  PIN b4
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 42.095 0.000 42.295 0.720 ;
+    END
+  END b4
+  PIN b40
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 335.855 0.000 336.055 0.720 ;
+    END
+  END b40
+  PIN b41
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 335.125 0.000 335.325 0.720 ;
+    END
+  END b41
+  PIN b42
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 352.215 0.000 352.415 0.720 ;
+    END
+  END b42
+  PIN b43
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 351.485 0.000 351.685 0.720 ;
+    END
+  END b43
+  PIN b44
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 368.495 0.000 368.695 0.720 ;
+    END
+  END b44
+  PIN b45
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 367.765 0.000 367.965 0.720 ;
+    END
+  END b45
+  PIN b46
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 384.855 0.000 385.055 0.720 ;
+    END
+  END b46
+  PIN b47
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 384.125 0.000 384.325 0.720 ;
+    END
+  END b47
+  PIN b48
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 401.135 0.000 401.335 0.720 ;
+    END
+  END b48
+  PIN b49
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 400.405 0.000 400.605 0.720 ;
+    END
+  END b49
+  PIN b5
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 41.365 0.000 41.565 0.720 ;
+    END
+  END b5
+  PIN b50
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 417.495 0.000 417.695 0.720 ;
+    END
+  END b50
+  PIN b51
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 416.765 0.000 416.965 0.720 ;
+    END
+  END b51
+  PIN b52
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 433.775 0.000 433.975 0.720 ;
+    END
+  END b52
+  PIN b53
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 433.045 0.000 433.245 0.720 ;
+    END
+  END b53
+  PIN b54
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 450.135 0.000 450.335 0.720 ;
+    END
+  END b54
+  PIN b55
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 449.405 0.000 449.605 0.720 ;
+    END
+  END b55
+  PIN b56
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 466.415 0.000 466.615 0.720 ;
+    END
+  END b56
+  PIN b57
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 465.685 0.000 465.885 0.720 ;
+    END
+  END b57
+  PIN b58
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 482.775 0.000 482.975 0.720 ;
+    END
+  END b58
+  PIN b59
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 482.045 0.000 482.245 0.720 ;
+    END
+  END b59
+  PIN b6
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 58.455 0.000 58.655 0.720 ;
+    END
+  END b6
+  PIN b60
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 499.055 0.000 499.255 0.720 ;
+    END
+  END b60
+  PIN b61
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 498.325 0.000 498.525 0.720 ;
+    END
+  END b61
+  PIN b62
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 515.415 0.000 515.615 0.720 ;
+    END
+  END b62
+  PIN b63
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 514.685 0.000 514.885 0.720 ;
+    END
+  END b63
+  PIN b7
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 57.725 0.000 57.925 0.720 ;
+    END
+  END b7
+  PIN b8
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 74.735 0.000 74.935 0.720 ;
+    END
+  END b8
+  PIN b9
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 74.005 0.000 74.205 0.720 ;
+    END
+  END b9
+  PIN c12
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 68.505 6.840 68.705 7.560 ;
+    END
+  END c12
+  PIN c16
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 11.290 6.840 11.490 7.560 ;
+    END
+  END c16
+  PIN c20
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 178.650 6.840 178.850 7.560 ;
+    END
+  END c20
+  PIN c24
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 182.265 6.840 182.465 7.560 ;
+    END
+  END c24
+  PIN c28
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 185.180 6.840 185.380 7.560 ;
+    END
+  END c28
+  PIN c32
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 308.410 6.840 308.610 7.560 ;
+    END
+  END c32
+  PIN c36
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 309.690 6.840 309.890 7.560 ;
+    END
+  END c36
+  PIN c4
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 63.610 6.840 63.810 7.560 ;
+    END
+  END c4
+  PIN c40
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 313.305 6.840 313.505 7.560 ;
+    END
+  END c40
+  PIN c44
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 316.220 6.840 316.420 7.560 ;
+    END
+  END c44
+  PIN c48
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 438.490 6.840 438.690 7.560 ;
+    END
+  END c48
+  PIN c52
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 439.770 6.840 439.970 7.560 ;
+    END
+  END c52
+  PIN c56
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 443.385 6.840 443.585 7.560 ;
+    END
+  END c56
+  PIN c60
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 446.300 6.840 446.500 7.560 ;
+    END
+  END c60
+  PIN c64
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 19.100 6.840 19.300 7.560 ;
+    END
+  END c64
+  PIN c8
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 64.890 6.840 65.090 7.560 ;
+    END
+  END c8
+  PIN clk
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal4 ;
+        RECT 1.270 0.000 1.470 0.720 ;
+    END
+  END clk
+  OBS
+    LAYER Metal1 ;
+      RECT 0.000 0.000 524.160 7.560 ;
+    LAYER Metal2 ;
+      RECT 0.000 0.000 524.160 7.560 ;
+    LAYER Metal3 ;
+      RECT 0.000 0.000 524.160 7.560 ;
+    LAYER Metal4 ;
+      RECT 0.140 0.000 0.340 7.560 ;
+      RECT 0.620 0.000 0.820 7.560 ;
+      RECT 1.270 0.000 1.470 4.185 ;
+      RECT 1.680 3.750 1.880 5.890 ;
+      RECT 7.265 0.000 7.465 0.875 ;
+      RECT 7.780 3.340 7.980 6.300 ;
+      RECT 7.995 0.000 8.195 2.105 ;
+      RECT 8.585 4.160 8.785 6.710 ;
+      RECT 8.725 0.000 8.925 2.515 ;
+      RECT 9.455 0.000 9.655 1.285 ;
+      RECT 11.290 2.930 11.490 7.560 ;
+      RECT 12.570 4.570 12.770 5.890 ;
+      RECT 12.980 2.520 13.180 6.300 ;
+      RECT 14.065 4.980 14.265 6.300 ;
+      RECT 14.795 2.110 14.995 7.120 ;
+      RECT 16.185 5.280 16.385 6.000 ;
+      RECT 17.860 1.675 18.060 2.395 ;
+      RECT 19.100 5.190 19.300 7.560 ;
+      RECT 19.980 2.490 20.180 6.090 ;
+      RECT 23.625 0.000 23.825 1.695 ;
+      RECT 24.355 0.000 24.555 1.285 ;
+      RECT 24.945 1.290 25.145 5.890 ;
+      RECT 25.355 0.000 25.555 2.925 ;
+      RECT 25.815 0.000 26.015 2.105 ;
+      RECT 28.970 5.895 29.170 6.615 ;
+      RECT 33.910 1.670 34.110 4.040 ;
+      RECT 39.905 0.000 40.105 0.875 ;
+      RECT 40.635 0.000 40.835 2.105 ;
+      RECT 41.365 0.000 41.565 2.515 ;
+      RECT 42.095 0.000 42.295 1.285 ;
+      RECT 50.500 0.880 50.700 2.370 ;
+      RECT 52.620 2.490 52.820 6.910 ;
+      RECT 53.590 3.750 53.790 5.890 ;
+      RECT 56.265 0.000 56.465 1.695 ;
+      RECT 56.995 0.000 57.195 1.285 ;
+      RECT 57.725 0.000 57.925 2.925 ;
+      RECT 58.455 0.000 58.655 2.105 ;
+      RECT 60.100 1.700 60.300 6.300 ;
+      RECT 60.905 0.880 61.105 6.710 ;
+      RECT 63.610 5.800 63.810 7.560 ;
+      RECT 64.890 5.600 65.090 7.560 ;
+      RECT 65.300 6.010 65.500 6.910 ;
+      RECT 66.550 1.670 66.750 4.040 ;
+      RECT 67.115 5.800 67.315 7.120 ;
+      RECT 67.525 1.700 67.725 6.300 ;
+      RECT 68.505 5.600 68.705 7.560 ;
+      RECT 70.180 3.340 70.380 5.890 ;
+      RECT 71.420 2.930 71.620 5.480 ;
+      RECT 72.545 0.000 72.745 0.875 ;
+      RECT 73.275 0.000 73.475 2.105 ;
+      RECT 74.005 0.000 74.205 2.515 ;
+      RECT 74.735 0.000 74.935 1.285 ;
+      RECT 77.265 0.880 77.465 5.890 ;
+      RECT 81.290 6.010 81.490 6.910 ;
+      RECT 83.140 2.080 83.340 6.090 ;
+      RECT 85.260 1.700 85.460 2.780 ;
+      RECT 88.905 0.000 89.105 1.695 ;
+      RECT 89.635 0.000 89.835 1.285 ;
+      RECT 90.365 0.000 90.565 2.925 ;
+      RECT 91.095 0.000 91.295 2.105 ;
+      RECT 99.190 1.670 99.390 4.040 ;
+      RECT 105.185 0.000 105.385 0.875 ;
+      RECT 105.915 0.000 106.115 2.105 ;
+      RECT 106.645 0.000 106.845 2.515 ;
+      RECT 107.375 0.000 107.575 1.285 ;
+      RECT 115.780 0.880 115.980 2.370 ;
+      RECT 117.900 2.490 118.100 6.910 ;
+      RECT 121.545 0.000 121.745 1.695 ;
+      RECT 122.275 0.000 122.475 1.285 ;
+      RECT 123.005 0.000 123.205 2.925 ;
+      RECT 123.735 0.000 123.935 2.105 ;
+      RECT 131.830 1.670 132.030 4.040 ;
+      RECT 137.825 0.000 138.025 0.875 ;
+      RECT 138.555 0.000 138.755 2.105 ;
+      RECT 139.285 0.000 139.485 2.515 ;
+      RECT 140.015 0.000 140.215 1.285 ;
+      RECT 148.420 1.675 148.620 2.395 ;
+      RECT 150.540 2.490 150.740 6.090 ;
+      RECT 154.185 0.000 154.385 1.695 ;
+      RECT 154.915 0.000 155.115 1.285 ;
+      RECT 155.645 0.000 155.845 2.925 ;
+      RECT 156.375 0.000 156.575 2.105 ;
+      RECT 164.470 1.670 164.670 4.040 ;
+      RECT 167.350 3.750 167.550 5.890 ;
+      RECT 170.465 0.000 170.665 0.875 ;
+      RECT 171.195 0.000 171.395 2.105 ;
+      RECT 171.925 0.000 172.125 2.515 ;
+      RECT 172.655 0.000 172.855 1.285 ;
+      RECT 173.860 3.340 174.060 6.300 ;
+      RECT 174.665 1.700 174.865 6.710 ;
+      RECT 177.370 2.930 177.570 6.300 ;
+      RECT 178.650 5.600 178.850 7.560 ;
+      RECT 179.060 5.690 179.260 6.410 ;
+      RECT 180.145 3.340 180.345 6.300 ;
+      RECT 181.060 2.080 181.260 3.220 ;
+      RECT 181.470 2.930 181.670 7.120 ;
+      RECT 182.265 5.600 182.465 7.560 ;
+      RECT 183.180 2.490 183.380 3.630 ;
+      RECT 185.180 5.190 185.380 7.560 ;
+      RECT 186.825 0.000 187.025 1.695 ;
+      RECT 187.555 0.000 187.755 1.285 ;
+      RECT 188.285 0.000 188.485 2.925 ;
+      RECT 189.015 0.000 189.215 2.105 ;
+      RECT 191.025 0.880 191.225 5.890 ;
+      RECT 195.050 6.010 195.250 6.910 ;
+      RECT 196.630 3.750 196.830 5.890 ;
+      RECT 197.110 1.670 197.310 4.040 ;
+      RECT 200.950 1.700 201.150 5.890 ;
+      RECT 201.680 5.690 201.880 6.410 ;
+      RECT 203.105 0.000 203.305 0.875 ;
+      RECT 203.135 2.930 203.335 5.480 ;
+      RECT 203.835 0.000 204.035 2.105 ;
+      RECT 204.565 0.000 204.765 2.515 ;
+      RECT 204.890 3.340 205.090 5.890 ;
+      RECT 205.295 0.000 205.495 1.285 ;
+      RECT 206.345 0.880 206.545 5.890 ;
+      RECT 208.100 6.010 208.300 6.910 ;
+      RECT 209.555 3.340 209.755 6.300 ;
+      RECT 210.285 4.160 210.485 5.480 ;
+      RECT 212.770 2.930 212.970 6.710 ;
+      RECT 213.180 2.520 213.380 5.480 ;
+      RECT 213.700 0.880 213.900 2.370 ;
+      RECT 215.820 2.490 216.020 6.910 ;
+      RECT 219.465 0.000 219.665 1.695 ;
+      RECT 220.195 0.000 220.395 1.285 ;
+      RECT 220.925 0.000 221.125 2.925 ;
+      RECT 221.655 0.000 221.855 2.105 ;
+      RECT 229.750 1.670 229.950 4.040 ;
+      RECT 235.745 0.000 235.945 0.875 ;
+      RECT 236.475 0.000 236.675 2.105 ;
+      RECT 237.205 0.000 237.405 2.515 ;
+      RECT 237.935 0.000 238.135 1.285 ;
+      RECT 246.340 2.080 246.540 3.630 ;
+      RECT 248.460 2.490 248.660 3.220 ;
+      RECT 252.105 0.000 252.305 1.695 ;
+      RECT 252.835 0.000 253.035 1.285 ;
+      RECT 253.565 0.000 253.765 2.925 ;
+      RECT 254.295 0.000 254.495 2.105 ;
+      RECT 262.390 1.670 262.590 4.040 ;
+      RECT 268.385 0.000 268.585 0.875 ;
+      RECT 269.115 0.000 269.315 2.105 ;
+      RECT 269.845 0.000 270.045 2.515 ;
+      RECT 270.575 0.000 270.775 1.285 ;
+      RECT 278.980 2.080 279.180 3.630 ;
+      RECT 281.100 2.490 281.300 3.220 ;
+      RECT 284.745 0.000 284.945 1.695 ;
+      RECT 285.475 0.000 285.675 1.285 ;
+      RECT 286.205 0.000 286.405 2.925 ;
+      RECT 286.935 0.000 287.135 2.105 ;
+      RECT 295.030 1.670 295.230 4.040 ;
+      RECT 298.390 3.750 298.590 5.890 ;
+      RECT 301.025 0.000 301.225 0.875 ;
+      RECT 301.755 0.000 301.955 2.105 ;
+      RECT 302.485 0.000 302.685 2.515 ;
+      RECT 303.215 0.000 303.415 1.285 ;
+      RECT 304.900 4.160 305.100 6.300 ;
+      RECT 305.705 3.340 305.905 6.710 ;
+      RECT 308.410 4.570 308.610 7.560 ;
+      RECT 309.690 5.600 309.890 7.560 ;
+      RECT 310.100 2.930 310.300 6.300 ;
+      RECT 311.185 4.160 311.385 6.300 ;
+      RECT 311.620 2.080 311.820 4.860 ;
+      RECT 312.030 4.570 312.230 7.120 ;
+      RECT 313.305 5.600 313.505 7.560 ;
+      RECT 313.740 2.490 313.940 4.450 ;
+      RECT 316.220 5.190 316.420 7.560 ;
+      RECT 317.385 0.000 317.585 1.695 ;
+      RECT 318.115 0.000 318.315 1.285 ;
+      RECT 318.845 0.000 319.045 2.925 ;
+      RECT 319.575 0.000 319.775 2.105 ;
+      RECT 322.065 2.520 322.265 5.890 ;
+      RECT 326.090 1.700 326.290 6.300 ;
+      RECT 327.670 1.670 327.870 4.040 ;
+      RECT 328.080 3.750 328.280 5.890 ;
+      RECT 331.990 3.340 332.190 5.890 ;
+      RECT 332.720 2.930 332.920 6.300 ;
+      RECT 333.665 0.000 333.865 0.875 ;
+      RECT 334.175 4.570 334.375 5.480 ;
+      RECT 334.395 0.000 334.595 2.105 ;
+      RECT 335.125 0.000 335.325 2.515 ;
+      RECT 335.855 0.000 336.055 1.285 ;
+      RECT 335.930 4.160 336.130 5.890 ;
+      RECT 337.385 2.520 337.585 5.890 ;
+      RECT 339.140 1.700 339.340 6.300 ;
+      RECT 340.595 3.340 340.795 6.300 ;
+      RECT 341.325 2.110 341.525 5.480 ;
+      RECT 343.810 4.160 344.010 6.710 ;
+      RECT 344.220 4.870 344.420 5.590 ;
+      RECT 344.260 2.080 344.460 2.810 ;
+      RECT 346.380 1.700 346.580 2.780 ;
+      RECT 350.025 0.000 350.225 1.695 ;
+      RECT 350.755 0.000 350.955 1.285 ;
+      RECT 351.485 0.000 351.685 2.925 ;
+      RECT 352.215 0.000 352.415 2.105 ;
+      RECT 360.310 1.670 360.510 4.040 ;
+      RECT 366.305 0.000 366.505 0.875 ;
+      RECT 367.035 0.000 367.235 2.105 ;
+      RECT 367.765 0.000 367.965 2.515 ;
+      RECT 368.495 0.000 368.695 1.285 ;
+      RECT 376.900 2.080 377.100 3.630 ;
+      RECT 379.020 2.490 379.220 4.450 ;
+      RECT 382.665 0.000 382.865 1.695 ;
+      RECT 383.395 0.000 383.595 1.285 ;
+      RECT 384.125 0.000 384.325 2.925 ;
+      RECT 384.855 0.000 385.055 2.105 ;
+      RECT 392.950 1.670 393.150 4.040 ;
+      RECT 398.945 0.000 399.145 0.875 ;
+      RECT 399.675 0.000 399.875 2.105 ;
+      RECT 400.405 0.000 400.605 2.515 ;
+      RECT 401.135 0.000 401.335 1.285 ;
+      RECT 409.540 2.080 409.740 3.630 ;
+      RECT 411.660 2.490 411.860 4.450 ;
+      RECT 415.305 0.000 415.505 1.695 ;
+      RECT 416.035 0.000 416.235 1.285 ;
+      RECT 416.765 0.000 416.965 2.925 ;
+      RECT 417.495 0.000 417.695 2.105 ;
+      RECT 425.590 1.670 425.790 4.040 ;
+      RECT 428.470 3.750 428.670 5.890 ;
+      RECT 431.585 0.000 431.785 0.875 ;
+      RECT 432.315 0.000 432.515 2.105 ;
+      RECT 433.045 0.000 433.245 2.515 ;
+      RECT 433.775 0.000 433.975 1.285 ;
+      RECT 434.980 2.110 435.180 6.300 ;
+      RECT 435.785 3.340 435.985 6.710 ;
+      RECT 438.490 5.390 438.690 7.560 ;
+      RECT 439.770 5.600 439.970 7.560 ;
+      RECT 440.180 4.160 440.380 6.300 ;
+      RECT 441.265 2.930 441.465 6.300 ;
+      RECT 442.180 2.080 442.380 4.860 ;
+      RECT 442.590 4.570 442.790 7.120 ;
+      RECT 443.385 5.600 443.585 7.560 ;
+      RECT 444.300 2.490 444.500 3.220 ;
+      RECT 446.300 5.190 446.500 7.560 ;
+      RECT 447.945 0.000 448.145 1.695 ;
+      RECT 448.675 0.000 448.875 1.285 ;
+      RECT 449.405 0.000 449.605 2.925 ;
+      RECT 450.135 0.000 450.335 2.105 ;
+      RECT 452.145 2.520 452.345 5.890 ;
+      RECT 456.170 4.980 456.370 6.300 ;
+      RECT 457.750 3.750 457.950 5.890 ;
+      RECT 458.230 1.670 458.430 4.040 ;
+      RECT 462.070 3.340 462.270 5.890 ;
+      RECT 462.800 4.160 463.000 6.300 ;
+      RECT 464.225 0.000 464.425 0.875 ;
+      RECT 464.255 4.570 464.455 5.480 ;
+      RECT 464.955 0.000 465.155 2.105 ;
+      RECT 465.685 0.000 465.885 2.515 ;
+      RECT 466.010 2.930 466.210 5.890 ;
+      RECT 466.415 0.000 466.615 1.285 ;
+      RECT 467.465 2.520 467.665 5.890 ;
+      RECT 469.220 4.980 469.420 6.300 ;
+      RECT 470.675 3.340 470.875 6.300 ;
+      RECT 471.405 1.290 471.605 5.480 ;
+      RECT 473.890 4.160 474.090 6.710 ;
+      RECT 474.300 5.190 474.500 6.500 ;
+      RECT 474.820 2.080 475.020 2.810 ;
+      RECT 476.940 2.490 477.140 5.270 ;
+      RECT 480.585 0.000 480.785 1.695 ;
+      RECT 481.315 0.000 481.515 1.285 ;
+      RECT 482.045 0.000 482.245 2.925 ;
+      RECT 482.775 0.000 482.975 2.105 ;
+      RECT 490.870 1.670 491.070 4.040 ;
+      RECT 496.865 0.000 497.065 0.875 ;
+      RECT 497.595 0.000 497.795 2.105 ;
+      RECT 498.325 0.000 498.525 2.515 ;
+      RECT 499.055 0.000 499.255 1.285 ;
+      RECT 507.460 2.080 507.660 3.630 ;
+      RECT 509.580 2.490 509.780 4.450 ;
+      RECT 513.225 0.000 513.425 1.695 ;
+      RECT 513.955 0.000 514.155 1.285 ;
+      RECT 514.685 0.000 514.885 2.925 ;
+      RECT 515.415 0.000 515.615 2.105 ;
+      RECT 522.860 0.000 523.060 7.560 ;
+      RECT 523.340 0.000 523.540 7.560 ;
+    LAYER Metal5 ;
+      RECT 1.170 3.795 491.170 3.995 ;
+      RECT 7.680 3.385 174.160 3.585 ;
+      RECT 8.485 4.205 305.200 4.405 ;
+      RECT 11.190 2.975 177.670 3.175 ;
+      RECT 12.470 4.615 308.710 4.815 ;
+      RECT 12.880 2.565 213.480 2.765 ;
+      RECT 13.965 5.025 344.520 5.225 ;
+      RECT 14.695 2.155 435.280 2.355 ;
+      RECT 16.085 5.435 438.790 5.635 ;
+      RECT 17.760 1.745 60.400 1.945 ;
+      RECT 19.880 5.845 63.910 6.045 ;
+      RECT 24.845 1.335 471.705 1.535 ;
+      RECT 28.870 6.255 474.600 6.455 ;
+      RECT 50.400 0.925 61.205 1.125 ;
+      RECT 52.520 6.665 65.600 6.865 ;
+      RECT 67.015 5.845 83.440 6.045 ;
+      RECT 67.425 1.745 85.560 1.945 ;
+      RECT 77.165 0.925 116.080 1.125 ;
+      RECT 81.190 6.665 118.200 6.865 ;
+      RECT 148.320 1.745 201.250 1.945 ;
+      RECT 150.440 5.845 201.980 6.045 ;
+      RECT 180.045 3.385 205.190 3.585 ;
+      RECT 180.960 2.975 203.435 3.175 ;
+      RECT 190.925 0.925 214.000 1.125 ;
+      RECT 194.950 6.665 216.120 6.865 ;
+      RECT 209.455 3.385 246.640 3.585 ;
+      RECT 212.670 2.975 248.760 3.175 ;
+      RECT 278.880 3.385 332.290 3.585 ;
+      RECT 281.000 2.975 333.020 3.175 ;
+      RECT 311.085 4.205 336.230 4.405 ;
+      RECT 311.520 4.615 334.475 4.815 ;
+      RECT 321.965 2.565 344.560 2.765 ;
+      RECT 325.990 1.745 346.680 1.945 ;
+      RECT 340.495 3.385 377.200 3.585 ;
+      RECT 343.710 4.205 379.320 4.405 ;
+      RECT 409.440 3.385 462.370 3.585 ;
+      RECT 411.560 4.205 463.100 4.405 ;
+      RECT 441.165 2.975 466.310 3.175 ;
+      RECT 442.080 4.615 464.555 4.815 ;
+      RECT 452.045 2.565 475.120 2.765 ;
+      RECT 456.070 5.025 477.240 5.225 ;
+      RECT 470.575 3.385 507.760 3.585 ;
+      RECT 473.790 4.205 509.880 4.405 ;
+  END
+END BK64_MIX
+
+END LIBRARY
