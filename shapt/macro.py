@@ -15,8 +15,8 @@ Routing over the cells, on the two layers the leaves leave free:
     branch runs from its landing to the trunk (Via4);
   - a macro input leaves on Metal4 through the bottom edge, an output through
     the top edge (from the pin nearest that edge);
-  - power: Metal4 straps (VSS, VDD) over the end TAPs of row 1, via stacks on
-    the rails.
+  - power: a Metal4 strap over each end TAP of row 1 (VSS left, VDD right),
+    via stacks on its rails.
 Trunks take tracks by left edge, nearest the shared VDD rail first; branch x
 positions are chosen pin by pin (earliest landing end first), each keeping
 Mn_b from every branch it would pass.  Nothing that cannot be met is drawn:
@@ -310,10 +310,10 @@ def build(name: str, builts: dict | None = None) -> Macro:
             if c == "TAP":
                 y = r * T.H + T.y_clk if r % 2 == 0 else (r + 1) * T.H - T.y_clk
                 prims.m2_track(top, x, snap(x + builts[c].width), y)
-    # power straps over the end TAPs of the upper row
-    row1_taps = [(x, r) for inst, c, x, r in placed if c == "TAP" and r == len(t.rows) - 1]
-    for x, r in (row1_taps[0], row1_taps[-1]):
-        m.straps += [("VSS", snap(x + T.site / 2)), ("VDD", snap(x + 3 * T.site / 2))]
+    # power straps over the end TAPs of the upper row: VSS at the left end, VDD at the
+    # right end (far apart, so a block's top-metal stripes can land on each alone)
+    row1_taps = [x for inst, c, x, r in placed if c == "TAP" and r == len(t.rows) - 1]
+    m.straps = [("VSS", snap(row1_taps[0] + T.tap_w / 2)), ("VDD", snap(row1_taps[-1] + T.tap_w / 2))]
     # routing
     pins = collect_pins(t, placed, builts)
     count: dict[str, int] = {}

@@ -13,8 +13,7 @@ MACRO BK32_DOM
     USE POWER ;
     PORT
       LAYER Metal4 ;
-        RECT 0.620 0.000 0.820 7.560 ;
-        RECT 366.380 0.000 366.580 7.560 ;
+        RECT 366.140 0.000 366.340 7.560 ;
     END
   END VDD
   PIN VSS
@@ -22,8 +21,7 @@ MACRO BK32_DOM
     USE GROUND ;
     PORT
       LAYER Metal4 ;
-        RECT 0.140 0.000 0.340 7.560 ;
-        RECT 365.900 0.000 366.100 7.560 ;
+        RECT 0.380 0.000 0.580 7.560 ;
     END
   END VSS
   PIN GG16
@@ -626,8 +624,7 @@ MACRO BK32_DOM
     LAYER Metal3 ;
       RECT 0.000 0.000 366.720 7.560 ;
     LAYER Metal4 ;
-      RECT 0.140 0.000 0.340 7.560 ;
-      RECT 0.620 0.000 0.820 7.560 ;
+      RECT 0.380 0.000 0.580 7.560 ;
       RECT 1.270 0.000 1.470 4.185 ;
       RECT 7.265 0.000 7.465 1.285 ;
       RECT 7.995 0.000 8.195 1.695 ;
@@ -752,8 +749,7 @@ MACRO BK32_DOM
       RECT 356.165 0.000 356.365 2.925 ;
       RECT 361.565 1.260 361.765 3.630 ;
       RECT 364.265 2.490 364.465 4.450 ;
-      RECT 365.900 0.000 366.100 7.560 ;
-      RECT 366.380 0.000 366.580 7.560 ;
+      RECT 366.140 0.000 366.340 7.560 ;
     LAYER Metal5 ;
       RECT 1.170 3.795 320.770 3.995 ;
       RECT 42.265 3.385 86.300 3.585 ;

@@ -13,8 +13,7 @@ MACRO BK32_MIX
     USE POWER ;
     PORT
       LAYER Metal4 ;
-        RECT 0.620 0.000 0.820 7.560 ;
-        RECT 262.700 0.000 262.900 7.560 ;
+        RECT 262.460 0.000 262.660 7.560 ;
     END
   END VDD
   PIN VSS
@@ -22,8 +21,7 @@ MACRO BK32_MIX
     USE GROUND ;
     PORT
       LAYER Metal4 ;
-        RECT 0.140 0.000 0.340 7.560 ;
-        RECT 262.220 0.000 262.420 7.560 ;
+        RECT 0.380 0.000 0.580 7.560 ;
     END
   END VSS
   PIN GG16
@@ -626,8 +624,7 @@ MACRO BK32_MIX
     LAYER Metal3 ;
       RECT 0.000 0.000 263.040 7.560 ;
     LAYER Metal4 ;
-      RECT 0.140 0.000 0.340 7.560 ;
-      RECT 0.620 0.000 0.820 7.560 ;
+      RECT 0.380 0.000 0.580 7.560 ;
       RECT 1.270 0.000 1.470 4.185 ;
       RECT 7.265 0.000 7.465 0.875 ;
       RECT 7.995 0.000 8.195 2.105 ;
@@ -752,8 +749,7 @@ MACRO BK32_MIX
       RECT 252.835 0.000 253.035 1.285 ;
       RECT 253.565 0.000 253.765 2.925 ;
       RECT 254.295 0.000 254.495 2.105 ;
-      RECT 262.220 0.000 262.420 7.560 ;
-      RECT 262.700 0.000 262.900 7.560 ;
+      RECT 262.460 0.000 262.660 7.560 ;
     LAYER Metal5 ;
       RECT 1.170 3.795 230.050 3.995 ;
       RECT 17.760 3.385 60.880 3.585 ;

@@ -13,8 +13,7 @@ MACRO BK64_DOM
     USE POWER ;
     PORT
       LAYER Metal4 ;
-        RECT 0.620 0.000 0.820 7.560 ;
-        RECT 730.700 0.000 730.900 7.560 ;
+        RECT 730.460 0.000 730.660 7.560 ;
     END
   END VDD
   PIN VSS
@@ -22,8 +21,7 @@ MACRO BK64_DOM
     USE GROUND ;
     PORT
       LAYER Metal4 ;
-        RECT 0.140 0.000 0.340 7.560 ;
-        RECT 730.220 0.000 730.420 7.560 ;
+        RECT 0.380 0.000 0.580 7.560 ;
     END
   END VSS
   PIN a0
@@ -1194,8 +1192,7 @@ MACRO BK64_DOM
     LAYER Metal3 ;
       RECT 0.000 0.000 731.520 7.560 ;
     LAYER Metal4 ;
-      RECT 0.140 0.000 0.340 7.560 ;
-      RECT 0.620 0.000 0.820 7.560 ;
+      RECT 0.380 0.000 0.580 7.560 ;
       RECT 1.270 0.000 1.470 4.185 ;
       RECT 1.680 3.750 1.880 5.890 ;
       RECT 5.805 3.340 6.005 5.070 ;
@@ -1466,8 +1463,7 @@ MACRO BK64_DOM
       RECT 720.965 0.000 721.165 2.925 ;
       RECT 726.365 1.260 726.565 3.630 ;
       RECT 729.065 2.490 729.265 4.450 ;
-      RECT 730.220 0.000 730.420 7.560 ;
-      RECT 730.700 0.000 730.900 7.560 ;
+      RECT 730.460 0.000 730.660 7.560 ;
     LAYER Metal5 ;
       RECT 1.170 3.795 685.570 3.995 ;
       RECT 5.705 3.385 427.580 3.585 ;

@@ -13,8 +13,7 @@ MACRO BK64_MIX
     USE POWER ;
     PORT
       LAYER Metal4 ;
-        RECT 0.620 0.000 0.820 7.560 ;
-        RECT 523.340 0.000 523.540 7.560 ;
+        RECT 523.100 0.000 523.300 7.560 ;
     END
   END VDD
   PIN VSS
@@ -22,8 +21,7 @@ MACRO BK64_MIX
     USE GROUND ;
     PORT
       LAYER Metal4 ;
-        RECT 0.140 0.000 0.340 7.560 ;
-        RECT 522.860 0.000 523.060 7.560 ;
+        RECT 0.380 0.000 0.580 7.560 ;
     END
   END VSS
   PIN a0
@@ -1194,8 +1192,7 @@ MACRO BK64_MIX
     LAYER Metal3 ;
       RECT 0.000 0.000 524.160 7.560 ;
     LAYER Metal4 ;
-      RECT 0.140 0.000 0.340 7.560 ;
-      RECT 0.620 0.000 0.820 7.560 ;
+      RECT 0.380 0.000 0.580 7.560 ;
       RECT 1.270 0.000 1.470 4.185 ;
       RECT 1.680 3.750 1.880 5.890 ;
       RECT 7.265 0.000 7.465 0.875 ;
@@ -1466,8 +1463,7 @@ MACRO BK64_MIX
       RECT 513.955 0.000 514.155 1.285 ;
       RECT 514.685 0.000 514.885 2.925 ;
       RECT 515.415 0.000 515.615 2.105 ;
-      RECT 522.860 0.000 523.060 7.560 ;
-      RECT 523.340 0.000 523.540 7.560 ;
+      RECT 523.100 0.000 523.300 7.560 ;
     LAYER Metal5 ;
       RECT 1.170 3.795 491.170 3.995 ;
       RECT 7.680 3.385 174.160 3.585 ;

@@ -33,20 +33,23 @@ at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), KLayout with `/opt/eda/bin/pytho
 | verification wrappers | `shapt/verify/` (kit DRC, kit LVS, Magic, netgen) |
 | logic model, ngspice benches | `shapt/model.py`, `shapt/sim/` (func: pre-layout, post: extracted, keeper, timing, mc) |
 | Verilog models | `views/verilog/` (`shapt/views/verilog_check.py`) |
-| tree description (one for every view) | `shapt/tree.py`; reference adder `shapt/refadd.py` |
+| tree description (one for every view: schematic, Verilog, floorplan, clock buffers) | `shapt/tree.py`; reference adder `shapt/refadd.py` |
+| tiler: placed and routed tree macros, block LEF | `shapt/macro.py`, `shapt/views/lef_block.py` -> `views/lef/BK*.lef` |
 | reports | `shapt/report.py` -> `reports/cells.md`; `shapt/trees_report.py` -> `reports/trees.md` |
 
 ## Make targets
 
 | target | product |
 |---|---|
-| `make gds` | `out/gds/CELL.gds`, `out/cdl/CELL.cdl`, `out/gds/CELL_frame.gds` + `.cdl` (cell between two TAPs), `out/gds/array.gds` + `.cdl` |
+| `make gds` | `out/gds/CELL.gds`, `out/cdl/CELL.cdl`, `out/gds/CELL_frame.gds` + `.cdl` (cell between two TAPs), `out/gds/array.gds` + `.cdl`; the tree macros `out/gds/BK32_DOM.gds` ... `BK64_MIX.gds` with `out/cdl/NAME.lvs.cdl` (flat schematic for LVS) and `out/lef/NAME.lef` |
+| `make lef` | copies the regenerated macro LEF to `views/lef/` (committed; a test checks they are equal) |
 | `make drc` | kit `run_drc.py --no_density` on every frame and the array (`out/results/drc/*.json`) |
 | `make lvs` | kit KLayout LVS (deep) and netgen on the Magic extraction, every frame and the array |
 | `make func` | pre-layout function check of every hand CDL in ngspice at tt and ss against `shapt/model.py` |
 | `make verilog` | `views/verilog/shapt_cells.v` checked in Icarus against `shapt/model.py` on every vector |
 | `make post` | Magic extraction of every frame; the function check on the extracted netlist at tt and ss; the keeper test |
-| `make trees` | `out/cdl/BK32_DOM.cdl`, `out/cdl/BK32_MIX.cdl` (schematics from `shapt/tree.py`), `views/verilog/BK32_*.v`, `reports/trees.md` (pre-layout tree check against the reference adder, arrival order) |
+| `make trees` | `out/cdl/BK*.cdl` (schematics from `shapt/tree.py`), `views/verilog/BK*.v`, `reports/trees.md`: pre-layout and extracted (Magic C of the macro) checks against the reference adder at tt/ss/ff, arrival order, energy, area, a small tree Monte Carlo (`NT=10`) |
+| `make mc-trees N=200` | `reports/trees_mc.md`: mismatch Monte Carlo of the extracted 32-bit trees at 75 C (paper Fig. 10) |
 | `make timing` | `reports/cells_timing.md`: delay and energy per cell and output, tt and ss, 0.8 / 0.4 fF, FO4 |
 | `make mc N=1000` | `reports/mc.md`: mismatch Monte Carlo of the extracted leaves (CI runs N=50 and checks agreement) |
 | `make report` | `reports/cells.md` |
@@ -70,6 +73,28 @@ Build products stay in `out/` (git-ignored).
 
 Sizing rationale: `docs/sizing.md`. Rated clock cycle: 2 ns at tt, 4 ns at ss (half
 precharge, half evaluate), `shapt/sim/bench.py` `CORNERS`. Logic model shared by every check: `shapt/model.py`.
+
+## Tree macros (`shapt/macro.py`)
+
+One description per tree (`shapt/tree.py`): instances, nets, the floorplan (row 0: the LEV1 leaves;
+row 1, mirrored on the shared VDD rail: LEV2/LEV3), and a CLKBUF before every leaf. The tiler
+places the rows (TAPs by the latch-up policy; upper-row leaves above the LEV1s they read, gaps
+filled with TAPs), so each row's CLKBUFs and leaves share one Metal2 clock spine. Routing uses the
+two layers the leaves leave free: every leaf pin has a Metal3 landing (the cell router,
+a CP-SAT model in `shapt/stack.py`, reserves it), a Via3 starts a vertical Metal4 branch, each
+multi-pin net gets one Metal5 trunk; inputs leave on Metal4 at the bottom edge, outputs at the top;
+VDD/VSS are Metal4 straps with via stacks to the rails. The LEF is `CLASS BLOCK` with those pins
+and OBS on Metal1..Metal5.
+
+| macro | bits | leaves | W x H (um) |
+|---|---|---|---|
+| BK32_DOM | 32 | LEV1_DOM x8, LEV3_DOM x2, LEV2_DOM | 366.72 x 7.56 |
+| BK32_MIX | 32 | LEV1_CD x8, LEV3_CD x2, LEV2_DOM | 263.04 x 7.56 |
+| BK64_DOM | 64 | LEV1_DOM x16, LEV3_DOM x5, LEV2_DOM x3 | 731.52 x 7.56 |
+| BK64_MIX | 64 | LEV1_CD x16, LEV3_CD x5, LEV2_DOM x3 | 524.16 x 7.56 |
+
+Kit DRC and LVS (both tools) of every macro: `reports/cells.md`; timing, energy, Monte Carlo:
+`reports/trees.md`.
 
 ## Rules kept
 
