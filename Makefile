@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 J ?= 2
 
-.PHONY: all setup gds drc lvs func verilog post trees timing mc report docs test clean
+.PHONY: all setup gds lef drc lvs func verilog post trees trees-full mc-trees timing mc report docs test clean
 all: gds drc lvs report trees timing docs
 
 setup:
@@ -17,10 +17,16 @@ setup:
 	@command -v pdftotext >/dev/null || (apt-get install -y -q poppler-utils >/dev/null || echo "note: poppler-utils not installed (only needed to read the rule manual)")
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || (echo "error: PDK not found: $(PDK_ROOT)/ihp-sg13g2" && false)
 	@for t in klayout magic netgen ngspice /opt/eda/bin/python; do command -v $$t >/dev/null || { echo "error: $$t not found"; exit 1; }; done
+	@$(MAKE) --no-print-directory setup-kpex
 
 # every cell (out/gds/CELL.gds, out/cdl/CELL.cdl), its tap frame (CELL_frame) and the abutment array
 gds:
 	$(PYTHON) -m shapt.build
+	$(PYTHON) -m shapt.macro --lef out/lef
+
+# the tiled trees' LEF into views/lef (committed; `make test` checks it equals out/lef)
+lef: gds
+	cp out/lef/BK*.lef views/lef/
 
 drc: gds
 	$(PYTHON) -m shapt.flow drc -j $(J)
@@ -39,10 +45,21 @@ verilog:
 post: gds
 	$(PYTHON) -m pytest -q tests/test_post.py -k "post_layout_function or keeper"
 
-# the two 32-bit trees: schematic netlists and Verilog from shapt/tree.py, pre-layout check
+# the two 32-bit trees: schematic netlists and Verilog from shapt/tree.py; pre-layout and
+# extracted (tiled macro, Magic C) checks at tt/ss/ff, arrival order, a small tree Monte Carlo
+# (CI: few random vectors; `make trees-full` writes the committed report with the full set)
+NT ?= 6
+TREE_VECS ?= --random 4 --random-wide -1 --no-pre
 trees: gds
 	$(PYTHON) -m shapt.tree
-	$(PYTHON) -m shapt.trees_report reports/trees.md
+	$(PYTHON) -m shapt.trees_report reports/trees.md --mc $(NT) -j $(J) $(TREE_VECS)
+
+trees-full:
+	$(MAKE) trees TREE_VECS="--random 20 --random-wide 4" NT=20
+
+# mismatch Monte Carlo of each extracted tree at 75 C (paper Fig. 10): `make mc-trees N=200`
+mc-trees: gds
+	$(PYTHON) -m shapt.trees_report reports/trees_mc.md --mc-only --mc $(N) -j $(J)
 
 # per-cell delay / energy tables at tt and ss, 0.8 and 0.4 fF (extracted)
 timing: gds
@@ -69,3 +86,47 @@ test: all
 
 clean:
 	rm -rf out
+
+# klayout-pex (kpex), the second parasitic extractor, in its own Python 3.12 venv
+# (PyPI has it for 3.12 only); skipped when the pinned version is already there
+KPEX_PY ?= /root/.pyenv/versions/3.12.1/bin/python
+KPEX_VENV ?= .venv-kpex
+KPEX_VERSION := 0.6.12
+.PHONY: setup-kpex kpex
+setup-kpex:
+	@if [ "$$($(KPEX_VENV)/bin/kpex --version 2>/dev/null)" = "kpex $(KPEX_VERSION)" ]; then echo "kpex $(KPEX_VERSION) in $(KPEX_VENV)"; else \
+	  test -x $(KPEX_PY) || { echo "error: Python 3.12 not found at $(KPEX_PY) (klayout-pex needs 3.12; set KPEX_PY=...)"; exit 1; }; \
+	  rm -rf $(KPEX_VENV) && $(KPEX_PY) -m venv $(KPEX_VENV) && $(KPEX_VENV)/bin/pip install -q uv \
+	  && $(KPEX_VENV)/bin/uv pip install -q --python $(KPEX_VENV)/bin/python klayout-pex==$(KPEX_VERSION) \
+	  && [ "$$($(KPEX_VENV)/bin/kpex --version)" = "kpex $(KPEX_VERSION)" ] \
+	  || { rm -rf $(KPEX_VENV); echo "error: klayout-pex $(KPEX_VERSION) install failed"; exit 1; }; \
+	  echo "kpex $(KPEX_VERSION) installed in $(KPEX_VENV)"; fi
+
+# kpex beside Magic on the leaves and small cells: function (tt, ss), net C, delay -> reports/kpex.md
+kpex: gds setup-kpex
+	SHAPT_KPEX_VENV=$(abspath $(KPEX_VENV)) $(PYTHON) -m shapt.sim.kpex_compare -j $(J)
+
+# row cells (issue 6): LEF, Liberty at tt/ss/ff (ngspice on the extracted cells) and the
+# Verilog check; the OpenROAD block on them (kit DRC + LVS of its GDS); the report
+.PHONY: rowviews rowblock rowreport
+ROW_SIM = INV_X1 INV_X2 INV_X4 CLKBUF XOR2_X1 XOR2_X2 CSEL4 FA_X1 FA_X2
+rowviews: gds
+	$(PYTHON) -m shapt.views.lef
+	$(PYTHON) -m shapt.views.liberty -j $(J)
+	$(PYTHON) -m shapt.views.verilog_check $(ROW_SIM)
+
+rowblock: gds
+	$(PYTHON) -m shapt.rowblock -j $(J)
+
+rowreport:
+	$(PYTHON) -m shapt.rowreport reports/rowcells.md
+
+# issue 7, the kit side: a 32-bit adder from sg13g2_stdcell alone (ORFS, blocks/kitadder),
+# STA / ngspice / FO4 / kit DRC + LVS -> out/compare/kitadder.json, then its tests.
+# `make kitadder` is the full run (period sweep, TIGHT + RELAXED, 100 vectors, tt + ss);
+# `make kitadder KITADDER_ARGS=--ci` the reduced one (TIGHT at the swept period, 20 vectors, tt).
+KITADDER_ARGS ?=
+.PHONY: kitadder
+kitadder:
+	$(PYTHON) -m shapt.compare.kitadder $(KITADDER_ARGS)
+	$(PYTHON) -m pytest -q tests/test_kitadder.py

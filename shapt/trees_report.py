@@ -59,6 +59,7 @@ def main(argv=None) -> int:
     ap.add_argument("--random-wide", type=int, default=4, help="random vectors for the 64-bit trees")
     ap.add_argument("--mc", type=int, default=10)
     ap.add_argument("--mc-only", action="store_true")
+    ap.add_argument("--no-pre", action="store_true", help="skip the pre-layout runs (CI: tests/test_trees.py runs them)")
     ap.add_argument("-j", type=int, default=2)
     a = ap.parse_args(argv)
     names = list(tree.VARIANTS)
@@ -72,7 +73,7 @@ def main(argv=None) -> int:
     pex = {n: tree_post.extract(n) for n in names + wide}
     jobs = [("post", n, c) for n in wide for c in ("tt", "ss")] + \
            [("post", n, c) for n in names for c in ("tt", "ss", "ff")] + \
-           [("pre", n, c) for n in names for c in ("tt", "ss")]
+           ([] if a.no_pre else [("pre", n, c) for n in names for c in ("tt", "ss")])
 
     def run(job):
         kind, n, c = job
@@ -110,7 +111,8 @@ def main(argv=None) -> int:
                  f"{worst(r):.0f} | {r.energy_fj:.0f} |")
     L += ["", "## Arrival of the carries on the critical vector (tt, ps from the clock pin), beside the paper's Fig. 9", ""]
     for n in names:
-        L.append(f"- **{n}** schematic: {order(res[('pre', n, 'tt')])}")
+        if ("pre", n, "tt") in res:
+            L.append(f"- **{n}** schematic: {order(res[('pre', n, 'tt')])}")
         L.append(f"- **{n}** extracted: {order(res[('post', n, 'tt')])}")
     L += ["", "Paper, Fig. 9: the all-domino tree gives c4 .. c28 in order; the mixed tree gives "
           "c16 before c12 and c28 before c24.", "",
@@ -134,8 +136,10 @@ def main(argv=None) -> int:
           "LEV2 over each upper 16-bit block (its group P/G); one LEV3 over the four blocks (G0 = c16: c32, c48, "
           "c64); one LEV3 per upper block for its inner carries from c16k (eq. 4). No new leaf: the block-level "
           "carries are eq. 3/4 one level up, which LEV3 already computes. Same tiler, same checks "
-          f"(DRC/LVS in `reports/cells.md`); extracted with the paper's critical vector generalised to 64 bits, "
-          f"the fixed vectors and {a.random_wide} random pairs, cycle 1.5x the 32-bit one.", "",
+          f"(DRC/LVS in `reports/cells.md`); extracted with the paper's critical vector generalised to 64 bits, " +
+          (f"the fixed vectors and {a.random_wide} random pairs" if a.random_wide >= 0 else
+           "the critical vector and all zeros only (reduced set, CI)") +
+          ", cycle 2x the 32-bit one.", "",
           "| tree | corner | vectors | carries = reference adder | worst carry (ps) | energy / cycle (fJ) | W x H (um) | area (um2) |",
           "|---|---|---|---|---|---|---|---|"]
     for n in wide:

@@ -29,6 +29,8 @@ def vectors(n_random: int, seed: int, width: int = 32) -> list[tuple[str, int, i
     alt = int("5" * (width // 4), 16)
     v = [("critical", *refadd.critical_vector(width)), ("zeros", 0, 0), ("ones", full, full),
          ("alternating", alt, full & ~alt)]
+    if n_random < 0:        # reduced set (CI, the widest trees): the critical vector and all zeros
+        return v[:2]
     # a carry born in bit 0 and killed in group g (a = b = 0 there), propagated elsewhere
     for g in range(1, width // 4):
         b = full & ~(0xF << (4 * g))

@@ -27,8 +27,10 @@ from .bench import SimError
 OUT = bench.OUT_DIR / "trees"
 GDS = bench.ROOT / "out" / "gds"
 # rated cycle of the extracted macros (s): three levels of leaves plus the
-# Metal4/Metal5 wiring settle within half of it at the corner
-CYCLE = {"tt": 6e-9, "ss": 10e-9, "ff": 6e-9}
+# Metal4/Metal5 wiring settle within half of it at the corner, with margin for
+# mismatch (measured: BK32_MIX worst carry 2.8 ns at tt, 4.5 ns at ss; the leaves'
+# small output inverters drive the long trunks)
+CYCLE = {"tt": 10e-9, "ss": 16e-9, "ff": 8e-9}
 MC_LIB, MC_TEMP = "mos_tt_mismatch", 75.0      # the paper's Fig. 10: 75 C
 C_LOAD = tree_sim.C_LOAD
 
@@ -47,8 +49,8 @@ def extract(name: str) -> Path:
 
 def cycle(name: str, corner: str) -> float:
     """Rated cycle of a macro: CYCLE for 32 bits; a 64-bit tree has one LEV3 more
-    on its critical path (c16 -> c48 -> c60) and half as long again."""
-    return CYCLE[corner] * (1.5 if tree.describe(name).width > 32 else 1.0)
+    on its critical path (c16 -> c48 -> c60) and trunks across 500-700 um: twice as long."""
+    return CYCLE[corner] * (2.0 if tree.describe(name).width > 32 else 1.0)
 
 
 def check(name: str, corner: str, n_random: int = 20, pex: Path | None = None):

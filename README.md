@@ -15,7 +15,8 @@ Every cell has a CDL netlist written by hand. Devices: `sg13_lv_nmos`,
     make setup && make      # install what is needed, build every cell, DRC, LVS, reports, docs
     make test               # the same from scratch, then the tests (pytest)
 
-`.ci/run` runs `make test`. Needs on the machine (all present on `chip`): the kit
+`.ci/run` runs `make test`. `make setup` also installs klayout-pex 0.6.12 (the second extractor) in
+its own Python 3.12 venv `.venv-kpex/` (PyPI serves it for 3.12 only); `make kpex` writes `reports/kpex.md`. Needs on the machine (all present on `chip`): the kit
 at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), KLayout with `/opt/eda/bin/python`
 (the kit's run_drc.py / run_lvs.py), Magic, netgen, ngspice. `make setup` pip-installs
 `gdstk` and `pytest` (requirements.txt).
@@ -49,6 +50,7 @@ at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), KLayout with `/opt/eda/bin/pytho
 | `make verilog` | `views/verilog/shapt_cells.v` checked in Icarus against `shapt/model.py` on every vector |
 | `make post` | Magic extraction of every frame; the function check on the extracted netlist at tt and ss; the keeper test |
 | `make trees` | `out/cdl/BK*.cdl` (schematics from `shapt/tree.py`), `views/verilog/BK*.v`, `reports/trees.md`: pre-layout and extracted (Magic C of the macro) checks against the reference adder at tt/ss/ff, arrival order, energy, area, a small tree Monte Carlo (`NT=10`) |
+| `make trees-full` | the same with 20 random vectors (4 for the 64-bit trees), pre-layout runs and a 20-sample tree Monte Carlo |
 | `make mc-trees N=200` | `reports/trees_mc.md`: mismatch Monte Carlo of the extracted 32-bit trees at 75 C (paper Fig. 10) |
 | `make timing` | `reports/cells_timing.md`: delay and energy per cell and output, tt and ss, 0.8 / 0.4 fF, FO4 |
 | `make mc N=1000` | `reports/mc.md`: mismatch Monte Carlo of the extracted leaves (CI runs N=50 and checks agreement) |
