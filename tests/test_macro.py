@@ -125,7 +125,7 @@ def test_lvs_catches_a_missing_trunk_via(tmp_path):
 
 
 def test_extracted_check_catches_swapped_carries(tmp_path):
-    """The extracted BK32_MIX netlist with ports c8 and c12 swapped must fail."""
+    """The extracted BK32_MIX netlist with the nets behind ports c8 and c12 swapped must fail."""
     from shapt.sim import tree_post
     pex = OUT / "sim" / "trees" / "BK32_MIX" / "extract" / "BK32_MIX_pex.spice"
     if not pex.is_file():
@@ -136,7 +136,7 @@ def test_extracted_check_catches_swapped_carries(tmp_path):
             in_head = True
         elif not line.startswith("+"):
             in_head = False
-        if in_head:
+        if not in_head:     # the body's nets swapped, the ports left: the ports now reach the other net
             line = " ".join({"c8": "c12", "c12": "c8"}.get(w, w) for w in line.split())
         out.append(line)
     bad = tmp_path / "BK32_MIX.cdl"
