@@ -167,7 +167,7 @@ class Router:
 
     STRETCH = 2       # how far (in landing lengths) a pin's Metal2 piece may stretch
     LANDINGS = 3      # landing positions offered along a pin's Metal2 piece
-    EFFORT = 20.0     # CP-SAT deterministic time limit (about seconds)
+    EFFORT = 20       # CP-SAT deterministic time limit (about seconds)
 
     def __init__(self, name, width, terms, clock, pins=(), xs=(), land=True):
         self.name, self.width, self.clock, self.xs = name, width, clock, xs
