@@ -17,7 +17,7 @@ Slice height 3.78 um, site 0.48 um.
 | LEV1_DOM | 41.28 x 3.78 | 156.04 | 75 | 0 | match | match |  |  |
 | LEV1_CD | 28.32 x 3.78 | 107.05 | 50 | 0 | match | match |  |  |
 | LEV2_DOM | 13.92 x 3.78 | 52.62 | 19 | 0 | match | match |  |  |
-| LEV3_DOM | 24.00 x 3.78 | 90.72 | 35 | 0 | match | match |  |  |
+| LEV3_DOM | 23.04 x 3.78 | 87.09 | 35 | 0 | match | match |  |  |
 | LEV3_CD | 24.96 x 3.78 | 94.35 | 44 | 0 | match | match |  |  |
 
 ## Tree leaves
@@ -29,7 +29,7 @@ Pre-layout function check: the hand CDL in ngspice over all 256 input vectors (p
 | LEV1_DOM | 156.0 | 75 | 10 | 2 | pass | pass | LEV1 CONV_DOM | 28.6 |
 | LEV1_CD | 107.0 | 50 | 4 | 1 | pass | pass | LEV1 NEW_CD | 14.6 |
 | LEV2_DOM | 52.6 | 19 | 2 | 0 | pass | pass | LEV2 CONV_DOM | 6.6 |
-| LEV3_DOM | 90.7 | 35 | 4 | 1 | pass | pass | LEV3 CONV_DOM | 12.2 |
+| LEV3_DOM | 87.1 | 35 | 4 | 1 | pass | pass | LEV3 CONV_DOM | 12.2 |
 | LEV3_CD | 94.3 | 44 | 4 | 1 | pass | pass | LEV3 CONV_CD | 13.3 |
 
 LEV1 New_CD / Conv_Dom: area 0.69, transistors 0.67 (paper Table II area ratio 0.51; the paper counts up to 43 % fewer transistors). Our New_CD carries a feedback inverter per dynamic node for its keeper (16 transistors the paper's count leaves out); without them the transistor ratio would be 0.45.
@@ -46,3 +46,14 @@ Every cell side by side in three rows (row 1 mirrored: rows share rails), a TAP 
 | kit_abutment | 0 | - | - |
 
 `kit_abutment`: one row alternating our cells with kit cells (sg13g2_inv_1, nand2_1, dfrbp_1, fill_2, referenced as they are) and the row mirrored above it: our template abuts the kit's rows.
+
+## Tiled trees (shapt/macro.py)
+
+| macro | DRC errors | LVS KLayout | LVS netgen |
+|---|---|---|---|
+| BK32_DOM | 0 | match | match |
+| BK32_MIX | 0 | match | match |
+| BK64_DOM | 0 | match | match |
+| BK64_MIX | 0 | match | match |
+
+Delays, energy and the Monte Carlo of the extracted trees: `reports/trees.md`.
