@@ -175,3 +175,46 @@ def evaluate(cell: str, values: dict) -> dict:
     fn, _ins, outs = CELL_MODEL[cell]
     r = fn(**{k: v for k, v in values.items() if k in data_inputs(cell)})
     return {o: r[o] for o in outs}
+
+
+# --------------------------------------------------------------- row cells (static)
+def xor2(A: int, B: int) -> dict:
+    """XOR2_X1/X2: the sum-stage slice, Y = A xor B (s = p xor c)."""
+    return dict(Y=_bit(A) ^ _bit(B))
+
+
+def full_add(A: int, B: int, CI: int) -> dict:
+    """FA_X1/X2: S = A xor B xor CI, CO = majority(A, B, CI)."""
+    a, b, c = _bit(A), _bit(B), _bit(CI)
+    return dict(S=a ^ b ^ c, CO=(a & b) | (c & (a | b)))
+
+
+def csel4(p: Sequence[int], g: Sequence[int], cin: int) -> dict:
+    """CSEL4: sums of a 4-bit group, p = [p0..p3], g = [g0..g2], group carry-in cin.
+
+    Local carries for carry-in 0 and 1 (c_{i+1}^x = g_i + p_i c_i^x, c_0^x = x),
+    candidate sums s_i^x = p_i xor c_i^x, and cin selects: s_i = s_i^cin."""
+    p = _bits(p, 4, "p")
+    g = _bits(g, 3, "g")
+    cin = _bit(cin)
+    out = {}
+    for x in (0, 1):
+        c = [x]
+        for i in range(3):
+            c.append(g[i] | (p[i] & c[i]))
+        out[x] = [p[i] ^ c[i] for i in range(4)]
+    return {f"s{i}": out[cin][i] for i in range(4)}
+
+
+def _csel4_cell(p0, p1, p2, p3, g0, g1, g2, cin):
+    return csel4([p0, p1, p2, p3], [g0, g1, g2], cin)
+
+
+ROW_MODEL: dict[str, tuple[Callable[..., dict], list[str], list[str]]] = {
+    "XOR2_X1": (xor2, ["A", "B"], ["Y"]),
+    "XOR2_X2": (xor2, ["A", "B"], ["Y"]),
+    "FA_X1": (full_add, ["A", "B", "CI"], ["S", "CO"]),
+    "FA_X2": (full_add, ["A", "B", "CI"], ["S", "CO"]),
+    "CSEL4": (_csel4_cell, ["p0", "p1", "p2", "p3", "g0", "g1", "g2", "cin"], ["s0", "s1", "s2", "s3"]),
+}
+CELL_MODEL.update(ROW_MODEL)

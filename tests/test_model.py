@@ -117,6 +117,9 @@ EXPECTED_PINS = {
     "LEV2_DOM": ("P0 P1 P2 P3 G0 G1 G2 G3 clk", "GGP GGG"),
     "LEV3_DOM": ("P0 P1 P2 P3 G0 G1 G2 G3 clk", "PP c8 c12 c16"),
     "LEV3_CD": ("P0 P1 P2 P3 G0 G1 G2 G3 clk", "PP c8 c12 c16"),
+    # static row cells (tests/test_rowcells.py checks their functions)
+    "XOR2_X1": ("A B", "Y"), "XOR2_X2": ("A B", "Y"), "FA_X1": ("A B CI", "S CO"),
+    "FA_X2": ("A B CI", "S CO"), "CSEL4": ("p0 p1 p2 p3 g0 g1 g2 cin", "s0 s1 s2 s3"),
 }
 
 
@@ -149,6 +152,8 @@ def test_cell_table_functions(cell):
             exp = {"CK": v["A"]}
         elif cell == "DOM_OR2":
             exp = {"Z": v["A"] | v["B"]}
+        elif cell in model.ROW_MODEL:
+            exp = model.ROW_MODEL[cell][0](**v)
         else:
             exp = {"Z": v["A"] & v["B"]}
         assert r == {o: exp[o] for o in outs}, (cell, v)

@@ -116,7 +116,9 @@ def test_cli(tmp_path):
     r = subprocess.run([sys.executable, "-m", "shapt.views.verilog_check", "--verilog", str(p)],
                        cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 1
-    assert r.stdout.strip().splitlines()[-1] == f"{len(CELL_MODEL) - 1} passed, 1 failed"
+    # the row cells' modules are in shapt_row.v, not in this copy: they fail too
+    n_row = len(verilog_check.model.ROW_MODEL)
+    assert r.stdout.strip().splitlines()[-1] == f"{len(CELL_MODEL) - 1 - n_row} passed, {1 + n_row} failed"
 
 
 def test_cli_missing_iverilog(tmp_path):

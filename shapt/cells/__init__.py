@@ -8,6 +8,7 @@ from pathlib import Path
 
 from ..pdk import PdkError
 from . import tap, inv, clkbuf, dom_or2, dom_and2, lev1_dom, lev1_cd, lev2_dom, lev3_dom, lev3_cd
+from . import xor2, fa, csel4
 
 HERE = Path(__file__).parent
 
@@ -24,7 +25,17 @@ CELLS = {
     "LEV2_DOM": lev2_dom.build,
     "LEV3_DOM": lev3_dom.build,
     "LEV3_CD": lev3_cd.build,
+    # static row cells (issue 6)
+    "XOR2_X1": lambda: xor2.build(1),
+    "XOR2_X2": lambda: xor2.build(2),
+    "CSEL4": csel4.build,
+    "FA_X1": lambda: fa.build(1),
+    "FA_X2": lambda: fa.build(2),
 }
+
+# cells with LEF, Liberty and Verilog views for placed-and-routed rows
+ROW_CELLS = ["INV_X1", "INV_X2", "INV_X4", "CLKBUF", "TAP",
+             "XOR2_X1", "XOR2_X2", "CSEL4", "FA_X1", "FA_X2"]
 
 
 def get(name: str):

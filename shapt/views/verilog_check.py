@@ -25,6 +25,12 @@ from shapt.model import CELL_MODEL, CLOCK
 
 ROOT = Path(__file__).resolve().parents[2]
 DEFAULT_VERILOG = ROOT / "views" / "verilog" / "shapt_cells.v"
+ROW_VERILOG = ROOT / "views" / "verilog" / "shapt_row.v"      # the static row cells (model.ROW_MODEL)
+
+
+def home(cell: str) -> Path:
+    """The Verilog file that holds ``cell``'s module."""
+    return ROW_VERILOG if cell in model.ROW_MODEL else DEFAULT_VERILOG
 CELLS_DIR = ROOT / "shapt" / "cells"
 OUT = ROOT / "out" / "verilog"
 
@@ -122,7 +128,7 @@ def check(cell: str, verilog=None) -> tuple[bool, int, str | None]:
     """
     if cell not in CELL_MODEL:
         raise KeyError(cell)
-    verilog = Path(verilog) if verilog else DEFAULT_VERILOG
+    verilog = Path(verilog) if verilog else home(cell)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise ToolMissing(f"{tool} not found on PATH")
@@ -175,7 +181,8 @@ def check(cell: str, verilog=None) -> tuple[bool, int, str | None]:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m shapt.views.verilog_check",
                                  description="Exhaustive check of the Verilog views against shapt.model")
-    ap.add_argument("--verilog", default=str(DEFAULT_VERILOG), help="Verilog file (default %(default)s)")
+    ap.add_argument("--verilog", default=None,
+                    help=f"Verilog file (default {DEFAULT_VERILOG.name}, {ROW_VERILOG.name} for the row cells)")
     ap.add_argument("cells", nargs="*", metavar="CELL", help="cells (default: every cell of CELL_MODEL)")
     a = ap.parse_args(argv)
     cells = a.cells or list(CELL_MODEL)

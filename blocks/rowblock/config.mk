@@ -1,0 +1,32 @@
+# rowblock: OpenROAD-flow-scripts design on the SHAPT row cells (platform ihp-sg13g2).
+# Run through `make rowblock` (shapt/rowblock.py), which sets SHAPT_ROOT and WORK_HOME=out/rowblock.
+export DESIGN_NAME     = rowblock
+export DESIGN_NICKNAME = rowblock
+export PLATFORM        = ihp-sg13g2
+
+export ROWBLOCK_DIR = $(SHAPT_ROOT)/blocks/rowblock
+export VERILOG_FILES = $(ROWBLOCK_DIR)/rowblock.v
+export SDC_FILE      = $(ROWBLOCK_DIR)/rowblock.sdc
+
+# our cells: LEF, GDS (written by shapt.rowblock from the generators), Liberty per corner
+export ADDITIONAL_LEFS      = $(SHAPT_ROOT)/views/lef/shapt_row.lef
+export ADDITIONAL_GDS       = $(SHAPT_ROOT)/out/rowblock/shapt_row.gds
+export ROW_LIB_DIR ?= $(SHAPT_ROOT)/views/lib
+export ADDITIONAL_TYP_LIBS  = $(ROW_LIB_DIR)/shapt_row_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(ROW_LIB_DIR)/shapt_row_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS = $(ROW_LIB_DIR)/shapt_row_fast_1p32V_m40C.lib
+
+# our cells are placed as instantiated, never picked by synthesis or the resizer
+export DONT_USE_CELLS += INV_X1 INV_X2 INV_X4 CLKBUF TAP XOR2_X1 XOR2_X2 FA_X1 FA_X2 CSEL4
+
+# our cells are tapless: TAP (two sites) fills the row gaps first, so ties sit all
+# along every row; the kit cells carry their own
+export FILL_CELLS = TAP sg13g2_fill_1
+# power: Metal1 followpins to a TopMetal ring only (no stripe via stacks over our
+# cells' Metal2/Metal3)
+export PDN_TCL = $(ROWBLOCK_DIR)/pdn.tcl
+
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.55
+export USE_FILL         = 0
+export SKIP_LAST_GASP   = 1

@@ -1,0 +1,1 @@
+"""Comparisons of SHAPT against the kit's standard cells (issue 7)."""

@@ -1,0 +1,181 @@
+"""LEF abstracts of the row cells (views/lef/shapt_row.lef), from the generated layout.
+
+    python3 -m shapt.views.lef [--out views/lef/shapt_row.lef]
+
+Each macro: CLASS CORE (TAP: CORE WELLTAP), SITE CoreSite, SYMMETRY X Y, SIZE from
+the cell's prBoundary.  Metal is split into connected pieces (Metal1, Via1,
+Metal2, Via2, Metal3 rectangles, joined where they overlap or a via lands);
+the piece that holds a pin's label shape (Metal1 stub, Metal2 piece, Metal3
+landing) is that pin's PORT, on every layer it has; VDD/VSS are the rails and
+everything joined to them.  All other metal and cuts are OBS.  Output is
+deterministic (sorted, fixed number format): a test diffs it against the
+committed file.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from ..rules import L
+from ..template import T
+
+ROOT = Path(__file__).resolve().parents[2]
+DEFAULT_OUT = ROOT / "views" / "lef" / "shapt_row.lef"
+LAYERS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3"]
+# which metal layers each cut joins
+CUTS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
+POWER = {"VDD": "POWER", "VSS": "GROUND"}
+
+
+def _f(v: float) -> str:
+    s = f"{round(v, 4):.4f}".rstrip("0").rstrip(".")
+    return "0" if s in ("-0", "") else s
+
+
+def _rects(cell) -> list[tuple[str, tuple[float, float, float, float]]]:
+    out = []
+    for lay in LAYERS:
+        ld = getattr(L, lay)
+        for p in cell.polygons:
+            if (p.layer, p.datatype) != ld:
+                continue
+            (x0, y0), (x1, y1) = p.bounding_box()
+            if len(p.points) != 4:
+                raise ValueError(f"{cell.name}: non-rectangular {lay} shape")
+            out.append((lay, (round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4))))
+    return sorted(set(out))
+
+
+def _touch(a, b) -> bool:
+    return a[0] <= b[2] + 1e-9 and b[0] <= a[2] + 1e-9 and a[1] <= b[3] + 1e-9 and b[1] <= a[3] + 1e-9
+
+
+def _overlap(a, b) -> bool:
+    return a[0] < b[2] - 1e-9 and b[0] < a[2] - 1e-9 and a[1] < b[3] - 1e-9 and b[1] < a[3] - 1e-9
+
+
+def components(rects):
+    """Union-find over the rectangles: same metal layer touching, or a cut overlapping metal."""
+    parent = list(range(len(rects)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    for i, (la, ra) in enumerate(rects):
+        for j in range(i + 1, len(rects)):
+            lb, rb = rects[j]
+            if la == lb and la.startswith("Metal") and _touch(ra, rb):
+                pass
+            elif la in CUTS and lb in CUTS[la] and _overlap(ra, rb):
+                pass
+            elif lb in CUTS and la in CUTS[lb] and _overlap(ra, rb):
+                pass
+            else:
+                continue
+            parent[find(i)] = find(j)
+    return [find(i) for i in range(len(rects))]
+
+
+def macro(name: str, built) -> list[str]:
+    rects = _rects(built.cell)
+    comp = components(rects)
+    owner: dict[int, str] = {}
+
+    def claim(net, lay, r):
+        for i, (l2, r2) in enumerate(rects):
+            if l2 == lay and _overlap(r, r2) or (l2 == lay and r2 == tuple(round(v, 4) for v in r)):
+                c = comp[i]
+                if owner.get(c, net) != net:
+                    raise ValueError(f"{name}: pins {owner[c]} and {net} share metal")
+                owner[c] = net
+                return
+        raise ValueError(f"{name}: pin {net} has no {lay} shape under its label")
+
+    for net, rs in sorted(built.pins.items()):
+        claim(net, "Metal1", rs[0])
+    for net, r in sorted(built.m2_pins.items()):
+        claim(net, "Metal2", r)
+    for net, r in sorted(getattr(built, "m3_pins", {}).items()):
+        claim(net, "Metal3", r)
+    h = T.rail_w / 2
+    claim("VSS", "Metal1", (0.0, -h, built.width, h))
+    claim("VDD", "Metal1", (0.0, T.H - h, built.width, T.H + h))
+
+    def shapes(pred):
+        by = {}
+        for i, (lay, r) in enumerate(rects):
+            if pred(comp[i]):
+                by.setdefault(lay, []).append(r)
+        out = []
+        for lay in LAYERS:
+            if lay in by:
+                out.append(f"      LAYER {lay} ;")
+                out += [f"        RECT {' '.join(_f(v) for v in r)} ;" for r in sorted(by[lay])]
+        return out
+
+    tap = name == "TAP"
+    lines = [f"MACRO {name}",
+             f"  CLASS {'CORE WELLTAP' if tap else 'CORE'} ;",
+             "  ORIGIN 0 0 ;",
+             f"  FOREIGN {name} 0 0 ;",
+             f"  SIZE {_f(built.width)} BY {_f(T.H)} ;",
+             "  SYMMETRY X Y ;",
+             "  SITE CoreSite ;"]
+    from .. import model
+    ins, outs = ([], [])
+    if name in model.CELL_MODEL:
+        _fn, ins, outs = model.CELL_MODEL[name]
+    order = [p for p in ins + outs if p in built.pins] + ["VDD", "VSS"]
+    missing = set(built.pins) - set(order)
+    if missing:
+        raise ValueError(f"{name}: pins {sorted(missing)} not in shapt.model")
+    for net in order:
+        lines.append(f"  PIN {net}")
+        if net in POWER:
+            lines += ["    DIRECTION INOUT ;", f"    USE {POWER[net]} ;", "    SHAPE ABUTMENT ;"]
+        else:
+            lines += [f"    DIRECTION {'INPUT' if net in ins else 'OUTPUT'} ;", "    USE SIGNAL ;"]
+        lines.append("    PORT")
+        lines += shapes(lambda c, n=net: owner.get(c) == n)
+        lines += ["    END", f"  END {net}"]
+    obs = shapes(lambda c: c not in owner)
+    if obs:
+        lines += ["  OBS"] + [l[2:] for l in obs] + ["  END"]
+    lines.append(f"END {name}")
+    return lines
+
+
+def lef_text(names=None) -> str:
+    from .. import cells
+    names = names or cells.ROW_CELLS
+    out = ["# SHAPT row cells: LEF abstracts written by shapt/views/lef.py from the generated layouts.",
+           "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+    for n in names:
+        out += macro(n, cells.get(n)) + [""]
+    out.append("END LIBRARY")
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m shapt.views.lef")
+    ap.add_argument("--out", default=str(DEFAULT_OUT))
+    a = ap.parse_args(argv)
+    from ..pdk import PdkError
+    try:
+        text = lef_text()
+    except (PdkError, ValueError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    p = Path(a.out)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(text)
+    print(f"wrote {p}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

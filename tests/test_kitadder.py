@@ -1,0 +1,132 @@
+"""The kit adder of issue 7 (shapt/compare/kitadder.py): every figure of
+out/compare/kitadder.json present and sane, kit DRC 0 and LVS match, the STA delay
+within 15 % of the ngspice cross-check, and a damaged netlist caught by the
+gate-level simulation.  Skipped when `make kitadder` has not been run."""
+from __future__ import annotations
+
+import json
+import math
+import os
+from pathlib import Path
+
+import pytest
+
+from shapt.compare import kitadder as K
+
+DATA = Path(os.environ.get("KITADDER_JSON", K.JSON_OUT)).resolve()
+
+
+@pytest.fixture(scope="module")
+def report() -> dict:
+    if not DATA.is_file():
+        pytest.skip(f"{DATA.relative_to(K.ROOT)} not found: run `make kitadder` (or --ci) first")
+    return json.loads(DATA.read_text())
+
+
+def _variants(report: dict) -> list[str]:
+    names = ["TIGHT"] + (["RELAXED"] if report["mode"] == "full" else [])
+    for n in names:
+        assert n in report, f"variant {n} missing from {DATA}"
+    return names
+
+
+def _pos(x) -> bool:
+    return isinstance(x, (int, float)) and math.isfinite(x) and x > 0
+
+
+def test_fo4(report):
+    fo4 = report["fo4"]
+    for c in ("tt", "ss"):
+        assert _pos(fo4[c]["fo4_ps"]) and _pos(fo4[c]["tphl_ps"]) and _pos(fo4[c]["tplh_ps"])
+        assert 20 < fo4[c]["fo4_ps"] < 400, fo4[c]
+    assert fo4["ss"]["fo4_ps"] > fo4["tt"]["fo4_ps"]
+
+
+def test_figures_present(report):
+    plan = report["plan"]
+    for n in _variants(report):
+        r = report[n]
+        for key in ("cells", "transistors", "area_um2"):
+            assert _pos(r[key]), (n, key, r[key])
+        assert sum(r["cells_by_master"].values()) == r["cells"]
+        for c in ("tt", "ss"):
+            assert _pos(r["sta"][c]["delay_ns"]), (n, c)
+            assert _pos(r["sta"][c]["leakage_nw"]), (n, c)
+            assert r["sta"][c]["unannotated_drivers"] == 0, (n, c, "SPEF does not cover every driver")
+            assert _pos(r["sta_flow_spef_ns"][c])
+        assert r["sta"]["ss"]["delay_ns"] > r["sta"]["tt"]["delay_ns"]
+        for c in plan["energy_corners"]:
+            e = r["energy"][c]
+            assert e["vectors"] == plan["vectors"]
+            assert _pos(e["energy_fj"]) and _pos(e["energy_min_fj"]), (n, c, e)
+            assert _pos(r["leakage_ngspice"][c]["leakage_nw"])
+        for c in plan["crit_corners"]:
+            assert _pos(r["crit"][c]["ngspice_delay_ns"]), (n, c)
+        assert r["spice_netlist"]["instances"] == r["cells"]
+
+
+def test_spice_functional(report):
+    """The routed netlist in ngspice adds: every output right at the end of every cycle,
+    and every critical-vector transition toggles its endpoint."""
+    for n in _variants(report):
+        for c, e in report[n]["energy"].items():
+            assert not e["mismatches"], (n, c, e["mismatches"][:3])
+        for c, r in report[n]["crit"].items():
+            assert r["untoggled"] == 0, (n, c, [m for m in r["transitions"] if not m["toggled"]])
+
+
+def test_drc_clean(report):
+    for n in _variants(report):
+        d = report[n]["drc"]
+        assert d["errors"] == 0, (n, d["by_rule"])
+
+
+def test_lvs_match(report):
+    for n in _variants(report):
+        assert report[n]["lvs"]["match"] is True, (n, report[n]["lvs"]["summary"])
+
+
+def test_sta_within_15pct_of_ngspice(report):
+    for n in _variants(report):
+        for c, r in report[n]["crit"].items():
+            ratio = r["sta_delay_ns"] / r["ngspice_delay_ns"]
+            assert abs(ratio - 1) <= 0.15, (n, c, r["sta_delay_ns"], r["ngspice_delay_ns"])
+
+
+def test_gate_sim_recorded(report):
+    for n in _variants(report):
+        g = report[n]["gate_sim"]
+        assert g["vectors"] > 1000 and g["mismatches"] == 0, (n, g)
+
+
+def _netlist(report) -> Path:
+    v = K.ROOT / report["TIGHT"]["netlist"]
+    if not v.is_file():
+        pytest.skip(f"{v} not found")
+    return v
+
+
+def test_gate_sim_routed_netlist_adds(report, tmp_path):
+    res = K.gate_sim(_netlist(report), tmp_path / "good", n=500)
+    assert res["mismatches"] == 0, res
+
+
+def test_gate_sim_catches_a_swapped_cell(report, tmp_path):
+    """One NAND2 of the routed netlist made a NOR2: Icarus with the kit's models must
+    see wrong sums."""
+    text = _netlist(report).read_text()
+    bad = tmp_path / "bad.v"
+    bad.write_text(K.swap_cell(text, "sg13g2_nand2_1", "sg13g2_nor2_1"))
+    res = K.gate_sim(bad, tmp_path / "bad", n=500)
+    assert res["mismatches"] > 0, res
+
+
+def test_swap_cell_rejects_missing_cell():
+    with pytest.raises(K.KitAdderError):
+        K.swap_cell("module m; endmodule\n", "sg13g2_nand2_1", "sg13g2_nor2_1")
+
+
+def test_bad_input_one_line_error(capsys):
+    assert K.main(["--vectors", "0"]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and err[0].startswith("error:")
