@@ -26,7 +26,7 @@ gds:
 
 # the tiled trees' LEF into views/lef (committed; `make test` checks it equals out/lef)
 lef: gds
-	cp out/lef/BK*.lef views/lef/
+	cp out/lef/BK*.lef out/lef/HC*.lef views/lef/
 
 drc: gds
 	$(PYTHON) -m shapt.flow drc -j $(J)

@@ -20,9 +20,9 @@ OUT = Path("out")
 
 def tops(check: str = "drc") -> list[str]:
     frames = [f"{n}_frame" for n in cells.CELLS if n != "TAP"]
-    from .tree import VARIANTS, WIDE
+    from .tree import VARIANTS, NEXT
     extra = {"drc": ["array", "kit_abutment"], "lvs": ["array"]}.get(check, [])
-    macros = [*VARIANTS, *WIDE] if check in ("drc", "lvs") else []
+    macros = [*VARIANTS, *NEXT] if check in ("drc", "lvs") else []
     return frames + extra + macros
 
 

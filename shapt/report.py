@@ -116,8 +116,8 @@ def main(argv=None) -> int:
               "`kit_abutment`: one row alternating our cells with kit cells (sg13g2_inv_1, nand2_1, "
               "dfrbp_1, fill_2, referenced as they are) and the row mirrored above it: our template "
               "abuts the kit's rows.", ""]
-    from .tree import VARIANTS, WIDE
-    VARIANTS = [*VARIANTS, *WIDE]
+    from .tree import VARIANTS, NEXT
+    VARIANTS = [*VARIANTS, *NEXT]
     lines += ["## Tiled trees (shapt/macro.py)", "",
               "| macro | DRC errors | LVS KLayout | LVS netgen |", "|---|---|---|---|"]
     lines += [f"| {n} | {_drc(n)} | {_lvs(n, 'klayout')} | {_lvs(n, 'netgen')} |" for n in VARIANTS]

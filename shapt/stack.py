@@ -235,17 +235,14 @@ class Router:
         return min(lo, y - self.vy), max(hi, y + self.vy)
 
     def column_ok(self, slot, asg) -> bool:
+        """_col_ok for a partial assignment: a column whose stub nets are routed but
+        not yet assigned is not judged."""
         ts = self.by_slot.get(slot, [])
-        b = [t for t in ts if t.kind == "b"]
-        tt = [t for t in ts if t.kind == "t"]
-        if not b or not tt or b[0].net == tt[0].net:
-            return True
-        bn, tn = b[0].net, tt[0].net
-        if bn in self.routed and bn not in asg or tn in self.routed and tn not in asg:
-            return True
-        _, bhi = self.stub(b[0], asg.get(bn))
-        tlo, _ = self.stub(tt[0], asg.get(tn))
-        return tlo - bhi >= R.M1_b - 1e-9
+        for kind in ("b", "t"):
+            k = [t for t in ts if t.kind == kind]
+            if k and k[0].net in self.routed and k[0].net not in asg:
+                return True
+        return self._col_ok(slot, asg)
 
     def landing(self, m2, x):
         """Metal3 landing (Mn_d area) over a Via2 at x on the Metal2 piece m2."""

@@ -26,11 +26,14 @@ DOM = {"LEV1": "LEV1_DOM", "LEV2": "LEV2_DOM", "LEV3": "LEV3_DOM"}
 MIX = {"LEV1": "LEV1_CD", "LEV2": "LEV2_DOM", "LEV3": "LEV3_CD"}
 VARIANTS = {"BK32_DOM": (32, DOM), "BK32_MIX": (32, MIX)}
 WIDE = {"BK64_DOM": (64, DOM), "BK64_MIX": (64, MIX)}     # next release (issue 8)
+HC = {"HC32_DOM": (32, DOM), "HC32_MIX": (32, MIX)}       # next release: Han-Carlson (issue 8)
+NEXT = {**WIDE, **HC}         # every tree beyond the two 32-bit Brent-Kung ones
 CARRIES = [4 * k for k in range(1, 8)]      # c4 .. c28 of the 32-bit trees
 
 
 def carries(t: "Tree") -> list[str]:
-    return [o for o in t.outputs if o.startswith("c") and int(o[1:]) < t.width]
+    """The tree's carry outputs, c4 up to the carry out c<width> where it has one."""
+    return [o for o in t.outputs if o.startswith("c") and int(o[1:]) <= t.width]
 
 
 @dataclass
@@ -44,12 +47,14 @@ class Tree:
 
 
 def describe(name: str) -> Tree:
-    known = {**VARIANTS, **WIDE}
+    known = {**VARIANTS, **NEXT}
     if name not in known:
         raise ValueError(f"no tree named '{name}' (known: {', '.join(known)})")
     n, leaf = known[name]
     if n == 64:
         return _bk64(name, leaf)
+    if name in HC:
+        return _hc32(name, leaf)
     t = Tree(name, n, [f"a{i}" for i in range(n)] + [f"b{i}" for i in range(n)] + ["clk"],
              [f"c{k}" for k in CARRIES] + ["GP16", "GG16"])
     for g in range(n // 4):
@@ -110,6 +115,47 @@ def _bk64(name: str, leaf: dict) -> Tree:
         _lev3(t, f"L3_b{k}", leaf["LEV3"], ["PP15" if k == 1 else f"BP{k - 1}"] +
               [f"GP_{4 * k + j}" for j in range(3)], [f"c{16 * k}"] + [f"GG_{4 * k + j}" for j in range(3)],
               f"PPb{k}", [f"c{16 * k + 4}", f"c{16 * k + 8}", f"c{16 * k + 12}"])
+    clock_rows(t, [[i for i, _, _ in t.insts if i.startswith("L1_")],
+                   [i for i, _, _ in t.insts if not i.startswith("L1_")]])
+    return t
+
+
+def _hc32(name: str, leaf: dict) -> Tree:
+    """Radix-4 Han-Carlson, 32 bits (the paper's Fig. 1a), from the same three leaves.
+
+    Over the eight 4-bit groups, Han-Carlson takes the odd group positions (c8, c16,
+    c24, c32) through a Kogge-Stone step on overlapping windows and the even ones
+    (c12, c20, c28) one level later:
+      L3_lo   groups 0..3                         -> c8, c12, c16 (eq. 3), PP15
+      L2_mid  groups 2..5 (overlaps L3_lo: the    -> GP_25, GG_25  (group P/G of bits 8..23)
+              Kogge-Stone window, no BK node has it)
+      L3_hc   G0 = c8, then (GP_25, GG_25), group 6, group 7
+                                                  -> c24 = GG_25 + GP_25 c8, c28, c32;
+                                                     PP = PP15 GP_25 GP_6 GP_7 = P of bits 0..31
+      L3_fix  G0 = c16, groups 4, 5, 6            -> c20 = GG_4 + GP_4 c16 (the even fix-up)
+    No leaf is added: the fix-up is LEV3's first output; L3_fix's other two outputs
+    repeat c24 / c28 and are left open (a 2-input grey leaf would save them).
+    Every carry is three leaf levels deep, as in Brent-Kung, but c24..c32 start from
+    c8 instead of c16."""
+    n = 32
+    t = Tree(name, n, [f"a{i}" for i in range(n)] + [f"b{i}" for i in range(n)] + ["clk"],
+             [f"c{k}" for k in range(4, n + 1, 4)])
+    gg = lambda g: "c4" if g == 0 else f"GG_{g}"
+    for g in range(n // 4):
+        pins = {f"a{j}": f"a{4 * g + j}" for j in range(4)}
+        pins.update({f"b{j}": f"b{4 * g + j}" for j in range(4)})
+        pins.update(clk="clk", GP=f"GP_{g}", GG=gg(g))
+        t.insts.append((f"L1_{g}", leaf["LEV1"], pins))
+    _lev3(t, "L3_lo", leaf["LEV3"], [f"GP_{j}" for j in range(4)], [gg(j) for j in range(4)],
+          "PP15", ["c8", "c12", "c16"])
+    pins = {f"P{j}": f"GP_{2 + j}" for j in range(4)}
+    pins.update({f"G{j}": f"GG_{2 + j}" for j in range(4)})
+    pins.update(clk="clk", GGP="GP_25", GGG="GG_25")
+    t.insts.append(("L2_mid", leaf["LEV2"], pins))
+    _lev3(t, "L3_hc", leaf["LEV3"], ["PP15", "GP_25", "GP_6", "GP_7"], ["c8", "GG_25", "GG_6", "GG_7"],
+          "PP31", ["c24", "c28", "c32"])
+    _lev3(t, "L3_fix", leaf["LEV3"], ["PP15", "GP_4", "GP_5", "GP_6"], ["c16", "GG_4", "GG_5", "GG_6"],
+          "PP_fix", ["c20", "c24_fix", "c28_fix"])
     clock_rows(t, [[i for i, _, _ in t.insts if i.startswith("L1_")],
                    [i for i, _, _ in t.insts if not i.startswith("L1_")]])
     return t
@@ -197,7 +243,7 @@ def main(argv=None) -> int:
     ap.add_argument("--out", default="out")
     ap.add_argument("--views", default="views/verilog")
     a = ap.parse_args(argv)
-    for name in [*VARIANTS, *WIDE]:
+    for name in [*VARIANTS, *NEXT]:
         t = describe(name)
         cdl = Path(a.out) / "cdl" / f"{name}.cdl"
         cdl.parent.mkdir(parents=True, exist_ok=True)

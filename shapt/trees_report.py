@@ -30,6 +30,18 @@ def worst(r) -> float:
     return max(c) if len(c) == len(want) else float("nan")
 
 
+def noise(r) -> str:
+    return f"{r.noise_v:.2f} {r.noise_at}" if r.noise_at else "0"
+
+
+def lef_size(name: str) -> tuple[float, float]:
+    """The macro's W x H from its committed LEF (tests/test_macro.py keeps it equal to
+    the regenerated one)."""
+    import re
+    m = re.search(r"SIZE ([\d.]+) BY ([\d.]+)", Path(f"views/lef/{name}.lef").read_text())
+    return float(m.group(1)), float(m.group(2))
+
+
 def order(r) -> str:
     ks = sorted((k for k in r.arrival_ps if k.startswith("c")), key=r.arrival_ps.get)
     return ", ".join(f"{k} {r.arrival_ps[k]:.0f}" for k in ks)
@@ -56,7 +68,8 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("dest", nargs="?", default="reports/trees.md")
     ap.add_argument("--random", type=int, default=20)
-    ap.add_argument("--random-wide", type=int, default=4, help="random vectors for the 64-bit trees")
+    ap.add_argument("--random-wide", type=int, default=4,
+                    help="random vectors for the next-release trees (BK64, HC32)")
     ap.add_argument("--mc", type=int, default=10)
     ap.add_argument("--mc-only", action="store_true")
     ap.add_argument("--no-pre", action="store_true", help="skip the pre-layout runs (CI: tests/test_trees.py runs them)")
@@ -68,8 +81,7 @@ def main(argv=None) -> int:
         Path(a.dest).write_text("\n".join(["# Tree Monte Carlo", "", "Written by `make mc-trees`.", ""] + L))
         print(f"wrote {a.dest}")
         return 0 if all(m["fails"] == 0 for m in mc.values()) else 1
-    from .macro import build as build_macro
-    wide = list(tree.WIDE)
+    wide = list(tree.NEXT)
     pex = {n: tree_post.extract(n) for n in names + wide}
     jobs = [("post", n, c) for n in wide for c in ("tt", "ss")] + \
            [("post", n, c) for n in names for c in ("tt", "ss", "ff")] + \
@@ -82,10 +94,7 @@ def main(argv=None) -> int:
         return tree_post.check(n, c, a.random_wide if n in wide else a.random, pex=pex[n])
     with ThreadPoolExecutor(max(1, a.j)) as ex:
         res = dict(zip(jobs, ex.map(run, jobs)))
-    areas = {}
-    for n in names + wide:
-        m = build_macro(n)
-        areas[n] = (m.width, m.height)
+    areas = {n: lef_size(n) for n in names + wide}
     cyc = tree_post.CYCLE
     L = ["# The 32-bit radix-4 Brent-Kung trees", "",
          "Written by `make trees`. Both trees come from one description (`shapt/tree.py`): the "
@@ -101,14 +110,16 @@ def main(argv=None) -> int:
          "at the end of evaluate (and low at the end of precharge) compared with the reference adder "
          "(`shapt/refadd.py`, plain integer addition). Energy per cycle: supply charge x VDD, mean over all "
          "vectors of the run, the macro's clock buffers included.", "",
-         "| tree | netlist | corner | vectors | carries = reference adder | worst carry (ps) | energy / cycle (fJ) |",
-         "|---|---|---|---|---|---|---|"]
+         "Noise: the highest voltage, during evaluate, of a carry that must stay low (clock-edge coupling "
+         "onto the carry trunks, charge sharing), with the carry and vector where it was seen.", "",
+         "| tree | netlist | corner | vectors | carries = reference adder | worst carry (ps) | energy / cycle (fJ) | noise (V) |",
+         "|---|---|---|---|---|---|---|---|"]
     for (kind, n, c), r in sorted(res.items(), key=lambda kv: (kv[0][1], kv[0][0] == "post", kv[0][2])):
         if n in wide:
             continue
         ok = "yes" if r.ok else "**NO** " + r.mismatches[0]
         L.append(f"| {n} | {'schematic' if kind == 'pre' else 'extracted'} | {c} | {r.n_vectors} | {ok} | "
-                 f"{worst(r):.0f} | {r.energy_fj:.0f} |")
+                 f"{worst(r):.0f} | {r.energy_fj:.0f} | {noise(r)} |")
     L += ["", "## Arrival of the carries on the critical vector (tt, ps from the clock pin), beside the paper's Fig. 9", ""]
     for n in names:
         if ("pre", n, "tt") in res:
@@ -131,28 +142,35 @@ def main(argv=None) -> int:
     L += ["", f"Mixed / all-domino, extracted at tt: delay {worst(m) / worst(d):.2f}, energy "
           f"{m.energy_fj / d.energy_fj:.2f}, area {wm * hm / (wd * hd):.2f} (paper: {162.01 / 228.14:.2f}, "
           f"{144.3 / 249.4:.2f}, {139 / 286:.2f}).", ""]
-    L += ["## Next release: 64-bit Brent-Kung trees from the same leaves", "",
+    L += ["## Next release: 64-bit Brent-Kung and 32-bit Han-Carlson trees from the same leaves", "",
           "`BK64_DOM` / `BK64_MIX` (`shapt/tree.py` `_bk64`): 16 LEV1; LEV3 over groups 0..3 (c8, c12, c16); "
           "LEV2 over each upper 16-bit block (its group P/G); one LEV3 over the four blocks (G0 = c16: c32, c48, "
           "c64); one LEV3 per upper block for its inner carries from c16k (eq. 4). No new leaf: the block-level "
-          "carries are eq. 3/4 one level up, which LEV3 already computes. Same tiler, same checks "
-          f"(DRC/LVS in `reports/cells.md`); extracted with the paper's critical vector generalised to 64 bits, " +
+          "carries are eq. 3/4 one level up, which LEV3 already computes. Cycle 2x the 32-bit one.", "",
+          "`HC32_DOM` / `HC32_MIX` (`shapt/tree.py` `_hc32`, radix-4 Han-Carlson, the paper's Fig. 1a as far as "
+          "its text describes it): the odd group carries c8/c16/c24/c32 through a Kogge-Stone step over "
+          "overlapping windows (LEV3 over groups 0..3, LEV2 over groups 2..5, then LEV3 from c8 over "
+          "(groups 2..5, 6, 7)), the even ones one level later (c20 = LEV3's first output from c16). No new leaf: "
+          "the radix-2 fix-up is LEV3's first output; that LEV3's two other outputs repeat c24/c28 and stay open "
+          "(a 2-input grey leaf would save them). HC32 also gives the carry out c32.", "",
+          "Same tiler, same checks (DRC/LVS in `reports/cells.md`); extracted with the paper's critical vector "
+          "generalised to the width, " +
           (f"the fixed vectors and {a.random_wide} random pairs" if a.random_wide >= 0 else
-           "the critical vector and all zeros only (reduced set, CI)") +
-          ", cycle 2x the 32-bit one.", "",
-          "| tree | corner | vectors | carries = reference adder | worst carry (ps) | energy / cycle (fJ) | W x H (um) | area (um2) |",
-          "|---|---|---|---|---|---|---|---|"]
+           "the critical vector and all zeros only (reduced set, CI)") + ".", "",
+          "| tree | corner | vectors | carries = reference adder | worst carry (ps) | energy / cycle (fJ) | noise (V) | W x H (um) | area (um2) |",
+          "|---|---|---|---|---|---|---|---|---|"]
     for n in wide:
         w, h = areas[n]
         for c in ("tt", "ss"):
             r = res[("post", n, c)]
             ok = "yes" if r.ok else "**NO** " + r.mismatches[0]
-            L.append(f"| {n} | {c} | {r.n_vectors} | {ok} | {worst(r):.0f} | {r.energy_fj:.0f} | {w:.2f} x {h:.2f} | {w * h:.0f} |")
+            L.append(f"| {n} | {c} | {r.n_vectors} | {ok} | {worst(r):.0f} | {r.energy_fj:.0f} | {noise(r)} | "
+                     f"{w:.2f} x {h:.2f} | {w * h:.0f} |")
     for n32 in names:
         w, h = areas[n32]
         r = res[("post", n32, "tt")]
         L.append(f"| {n32} (beside) | tt | {r.n_vectors} | {'yes' if r.ok else 'NO'} | {worst(r):.0f} | "
-                 f"{r.energy_fj:.0f} | {w:.2f} x {h:.2f} | {w * h:.0f} |")
+                 f"{r.energy_fj:.0f} | {noise(r)} | {w:.2f} x {h:.2f} | {w * h:.0f} |")
     L.append("")
     for n in wide:
         L.append(f"- **{n}** extracted arrival order (tt, ps): {order(res[('post', n, 'tt')])}")
@@ -166,7 +184,8 @@ def main(argv=None) -> int:
     RESULTS.parent.mkdir(parents=True, exist_ok=True)
     RESULTS.write_text(json.dumps({
         "runs": [{"kind": k, "tree": n, "corner": c, "ok": r.ok, "worst_ps": worst(r),
-                  "arrival_ps": r.arrival_ps, "energy_fj": r.energy_fj, "mismatches": r.mismatches[:5]}
+                  "arrival_ps": r.arrival_ps, "energy_fj": r.energy_fj, "noise_v": r.noise_v,
+                  "noise_at": r.noise_at, "mismatches": r.mismatches[:5]}
                  for (k, n, c), r in res.items()],
         "mc": mc}, indent=1))
     print(f"wrote {a.dest}")

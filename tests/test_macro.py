@@ -15,7 +15,7 @@ from shapt.rules import L
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "out"
-NAMES = [*tree.VARIANTS, *tree.WIDE]
+NAMES = [*tree.VARIANTS, *tree.NEXT]
 
 
 def _json(*p):

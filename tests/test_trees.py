@@ -20,7 +20,7 @@ def test_reference_adder_is_plain_addition():
     assert all(v == 1 for k, v in refadd.tree_carries(a, b).items() if k.startswith("c"))
 
 
-@pytest.mark.parametrize("name", [*tree.VARIANTS, *tree.WIDE])
+@pytest.mark.parametrize("name", [*tree.VARIANTS, *tree.NEXT])
 def test_model_tree_equals_reference_adder(name):
     t = tree.describe(name)
     rng = random.Random(t.width)
@@ -30,12 +30,12 @@ def test_model_tree_equals_reference_adder(name):
         assert tree.evaluate(t, a, b) == refadd.reference(a, b, t.outputs, t.width), (hex(a), hex(b))
 
 
-@pytest.mark.parametrize("name", [*tree.VARIANTS, *tree.WIDE])
+@pytest.mark.parametrize("name", [*tree.VARIANTS, *tree.NEXT])
 def test_committed_verilog_is_regenerated(name):
     assert (ROOT / "views/verilog" / f"{name}.v").read_text() == tree.verilog(tree.describe(name))
 
 
-@pytest.mark.parametrize("name", [*tree.VARIANTS, *tree.WIDE])
+@pytest.mark.parametrize("name", [*tree.VARIANTS, *tree.NEXT])
 def test_verilog_tree_equals_reference_adder(name):
     n = tree.describe(name).width
     rng = random.Random(n)
@@ -79,3 +79,43 @@ def test_prelayout_check_catches_a_miswired_schematic(tmp_path):
         (tmp_path / f"{leaf}.cdl").write_text((ROOT / "shapt/cells" / f"{leaf}.cdl").read_text())
     r = tree_sim.run("BK32_DOM", "tt", n_random=4, cdl=cdl)
     assert not r.ok
+
+
+
+OUTS = ("GP", "GG", "GGP", "GGG", "PP", "c8", "c12", "c16")
+
+
+def hc_violations(t) -> list[str]:
+    """What keeps tree t from being the radix-4 Han-Carlson of shapt/tree.py: c24..c32
+    must come from c8 through the window over groups 2..5 (not from c16, as in
+    Brent-Kung), and every carry must be three leaf levels deep."""
+    drives = {net: pins for _, _, pins in t.insts for p, net in pins.items() if p in OUTS}
+    ins = lambda pins: [n for p, n in pins.items() if p[0] in "PG" and p not in OUTS]
+
+    def cone(net, seen):
+        if net in drives and net not in seen:
+            seen.add(net)
+            for n in ins(drives[net]):
+                cone(n, seen)
+        return seen
+
+    def depth(net):
+        return 1 + max((depth(n) for n in ins(drives[net])), default=0) if net in drives else 0
+
+    bad = []
+    for c in ("c24", "c28", "c32"):
+        k = cone(c, set()) if c in drives else set()
+        if "c8" not in k or "c16" in k or not {"GG_2", "GG_5"} <= k:
+            bad.append(f"{c} not from c8 over groups 2..5")
+    if max(depth(c) for c in tree.carries(t)) != 3:
+        bad.append("not three levels deep")
+    return bad
+
+
+@pytest.mark.parametrize("name", list(tree.HC))
+def test_han_carlson_structure(name):
+    assert hc_violations(tree.describe(name)) == []
+
+
+def test_han_carlson_check_refuses_brent_kung():
+    assert hc_violations(tree.describe("BK32_MIX"))

@@ -44,6 +44,7 @@ from pathlib import Path
 
 from shapt import model
 from shapt.sim import bench, func, keeper, timing
+from shapt.sim.post import adapt
 from shapt.sim.bench import SimError
 from shapt.verify import VerifyError, kpex, magic
 
@@ -57,36 +58,6 @@ DELAY_CORNER = "tt"
 
 
 # ------------------------------------------------------------------ netlists
-def adapt(netlist: str | Path, cell: str, dest: str | Path, top: str | None = None) -> Path:
-    """Copy of an extracted frame netlist with ``.subckt TOP`` renamed to ``cell``
-    (what func.check takes); the ports must be the model's pins exactly."""
-    top = top or f"{cell}_frame"
-    out, found = [], None
-    for line in Path(netlist).read_text().splitlines():
-        tok = line.split()
-        if tok and tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1].upper() == top.upper():
-            found = [t for t in tok[2:] if "=" not in t]
-            line = " ".join([tok[0], cell] + tok[2:])
-        elif tok and tok[0].lower() == ".ends" and len(tok) > 1 and tok[1].upper() == top.upper():
-            line = f".ends {cell}"
-        out.append(line)
-    if found is None:
-        raise SimError(f"{netlist}: no .subckt {top}")
-    _fn, ins, outs = model.CELL_MODEL[cell]
-    want = {p.upper() for p in ins + outs + model.SUPPLIES}
-    got = {p.upper() for p in found}
-    if got != want or len(found) != len(want):
-        raise SimError(f"{netlist}: extracted ports {' '.join(found)} differ from the model's "
-                       f"{' '.join(sorted(want))}")
-    dest = Path(dest)
-    dest.parent.mkdir(parents=True, exist_ok=True)
-    tmp = dest.with_name(dest.name + ".tmp")
-    tmp.write_text(f"* {cell}: {Path(netlist).name} with .subckt {top} renamed to {cell}\n"
-                   + "\n".join(out) + "\n")
-    tmp.replace(dest)
-    return dest
-
-
 def move_gate(src: str | Path, dst: str | Path, cell: str, gate: str, to: str) -> str:
     """Damaged copy: the first device of .subckt ``cell`` whose gate is ``gate``
     gets its gate on net ``to``; returns the device name."""

@@ -83,9 +83,12 @@ def adapt(netlist: str | Path, cell: str, dest: str | Path, top: str | None = No
     out, found = [], None
     for line in text.splitlines():
         m = _SUBCKT.match(line)
+        tok = line.split()
         if m and m.group(2).upper() == top.upper():
             found = [t for t in m.group(3).split() if "=" not in t]
             line = f"{m.group(1)}{cell}{m.group(3)}"
+        elif len(tok) > 1 and tok[0].lower() == ".ends" and tok[1].upper() == top.upper():
+            line = f".ends {cell}"          # kpex names the subckt it ends
         out.append(line)
     if found is None:
         raise SimError(f"{netlist}: no .subckt {top}")

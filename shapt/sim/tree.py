@@ -48,6 +48,8 @@ class TreeResult:
     mismatches: list[str] = field(default_factory=list)
     arrival_ps: dict[str, float] = field(default_factory=dict)   # critical vector
     energy_fj: float = 0.0                                       # mean per cycle over the vectors
+    noise_v: float = 0.0      # highest voltage in evaluate on a carry that must stay low
+    noise_at: str = ""        # which carry, which vector
 
     @property
     def ok(self) -> bool:
@@ -112,14 +114,28 @@ def run(name: str, corner: str = "tt", n_random: int = 20, seed: int = 1,
             if vp > vdd / 2:
                 res.mismatches.append(f"{label}: {o} high in precharge ({vp:.3f} V)")
     # arrival times on the critical vector (vector 0)
+    # (the last rising crossing of VDD/2 in evaluate: a coupling glitch at the clock
+    # edge that crosses and falls back is not the carry's arrival)
     tc = period / 2 + T_EDGE / 2
     for o in t.outputs:
         v = col[f"v(n_{o})"]
-        for i in range(1, len(tt)):
+        for i in range(len(tt) - 1, 0, -1):
             if tt[i] > tc and tt[i] < period and v[i - 1] < vdd / 2 <= v[i]:
                 x = tt[i - 1] + (tt[i] - tt[i - 1]) * (vdd / 2 - v[i - 1]) / (v[i] - v[i - 1])
                 res.arrival_ps[o] = round((x - tc) * 1e12, 1)
                 break
+    # noise: a carry that must stay low through evaluate (clock-edge coupling,
+    # charge sharing, leakage) -- its highest voltage there
+    import numpy as np
+    ta = np.asarray(tt)
+    for k, (label, a, b) in enumerate(vecs):
+        want = refadd.reference(a, b, t.outputs, t.width)
+        win = (ta > k * period + period / 2) & (ta < (k + 1) * period)
+        for o in t.outputs:
+            if want[o] == 0:
+                pk = float(np.asarray(col[f"v(n_{o})"])[win].max())
+                if pk > res.noise_v:
+                    res.noise_v, res.noise_at = round(pk, 3), f"{o} ({label})"
     # energy per cycle: supply charge over all cycles
     i = col["i(Vdd)"]
     q = sum((tt[k + 1] - tt[k]) * (i[k] + i[k + 1]) / 2 for k in range(len(tt) - 1))
@@ -129,7 +145,7 @@ def run(name: str, corner: str = "tt", n_random: int = 20, seed: int = 1,
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
-    ap.add_argument("tree", choices=list(tree.VARIANTS))
+    ap.add_argument("tree", choices=[*tree.VARIANTS, *tree.NEXT])
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--random", type=int, default=20)
     ap.add_argument("--seed", type=int, default=1)

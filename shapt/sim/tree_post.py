@@ -76,13 +76,14 @@ def _mc_deck(name: str, pex: Path, ks: list[int], seed: int) -> str:
     L.append(f"Xdut {' '.join(node(p) for p in pins)} {name}")
     for o in t.outputs:
         L.append(f"Cl_{o} n_{o} 0 {C_LOAD:g}")
-    carries = [f"c{k}" for k in tree.CARRIES]
+    carries = tree.carries(t)
     L += [".control", "option numdgt=7"]
     tc = period / 2 + te / 2
     for k in ks:
         L += [f"setseed {seed + k}", "mc_source", f"tran {te / 5:g} {period:g}"]
         for c in carries:
-            L.append(f"meas tran s{k}_{c} when v(n_{c})={vdd / 2:g} rise=1 from={tc:g}")
+            # the last rising crossing: a clock-edge coupling glitch is not the arrival
+            L.append(f"meas tran s{k}_{c} when v(n_{c})={vdd / 2:g} rise=LAST from={tc:g}")
         L.append("destroy all")
     L += ["quit", ".endc", ".end", ""]
     return "\n".join(L)
@@ -118,7 +119,7 @@ def mc(name: str, n: int, seed: int = 1, jobs: int | None = None, chunk: int = 5
     with ThreadPoolExecutor(jobs) as ex:
         for r in ex.map(lambda c: _mc_chunk(name, pex, c, seed, OUT / name / "mc" / f"chunk{c[0]}"), chunks):
             out.update(r)
-    carries = [f"c{k}" for k in tree.CARRIES]
+    carries = tree.carries(tree.describe(name))
     worst, fails = [], 0
     for k in ks:
         if all(c in out[k] for c in carries):
@@ -136,7 +137,7 @@ def stats(xs: list[float]) -> tuple[float, float]:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
-    ap.add_argument("tree", choices=list(tree.VARIANTS))
+    ap.add_argument("tree", choices=[*tree.VARIANTS, *tree.NEXT])
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--random", type=int, default=20)
     ap.add_argument("--mc", type=int, default=0)

@@ -50,7 +50,7 @@ at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), KLayout with `/opt/eda/bin/pytho
 | `make verilog` | `views/verilog/shapt_cells.v` checked in Icarus against `shapt/model.py` on every vector |
 | `make post` | Magic extraction of every frame; the function check on the extracted netlist at tt and ss; the keeper test |
 | `make trees` | `out/cdl/BK*.cdl` (schematics from `shapt/tree.py`), `views/verilog/BK*.v`, `reports/trees.md`: pre-layout and extracted (Magic C of the macro) checks against the reference adder at tt/ss/ff, arrival order, energy, area, a small tree Monte Carlo (`NT=10`) |
-| `make trees-full` | the same with 20 random vectors (4 for the 64-bit trees), pre-layout runs and a 20-sample tree Monte Carlo |
+| `make trees-full` | the same with 20 random vectors (4 for the 64-bit and Han-Carlson trees), pre-layout runs and a 20-sample tree Monte Carlo |
 | `make mc-trees N=200` | `reports/trees_mc.md`: mismatch Monte Carlo of the extracted 32-bit trees at 75 C (paper Fig. 10) |
 | `make timing` | `reports/cells_timing.md`: delay and energy per cell and output, tt and ss, 0.8 / 0.4 fF, FO4 |
 | `make mc N=1000` | `reports/mc.md`: mismatch Monte Carlo of the extracted leaves (CI runs N=50 and checks agreement) |
@@ -94,6 +94,14 @@ and OBS on Metal1..Metal5.
 | BK32_MIX | 32 | LEV1_CD x8, LEV3_CD x2, LEV2_DOM | 263.04 x 7.56 |
 | BK64_DOM | 64 | LEV1_DOM x16, LEV3_DOM x5, LEV2_DOM x3 | 731.52 x 7.56 |
 | BK64_MIX | 64 | LEV1_CD x16, LEV3_CD x5, LEV2_DOM x3 | 524.16 x 7.56 |
+| HC32_DOM | 32 | LEV1_DOM x8, LEV3_DOM x3, LEV2_DOM (Han-Carlson) | 366.72 x 7.56 |
+| HC32_MIX | 32 | LEV1_CD x8, LEV3_CD x3, LEV2_DOM (Han-Carlson) | 263.04 x 7.56 |
+
+The Han-Carlson trees (radix 4, the paper's Fig. 1a) use no new leaf: the odd group carries
+c8/c16/c24/c32 come from a Kogge-Stone step over overlapping windows (LEV3 over groups 0..3,
+LEV2 over groups 2..5, LEV3 from c8), the even ones one level later; the radix-2 fix-up c20 is
+a LEV3's first output (its two others repeat c24/c28 and stay open). They also give the carry
+out c32.
 
 Kit DRC and LVS (both tools) of every macro: `reports/cells.md`; timing, energy, Monte Carlo:
 `reports/trees.md`.
