@@ -16,6 +16,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import re
 import os
 import shutil
 import subprocess
@@ -46,8 +47,19 @@ def write_inputs():
     OUT.mkdir(parents=True, exist_ok=True)
     lib = gdstk.Library("shapt_row", unit=1e-6, precision=1e-9)
     texts = []
+    # `make gds` (a prerequisite of `make rowblock`) wrote out/gds/CELL.gds: take
+    # those when they are newer than every generator source (CSEL4's router
+    # takes about a minute), else build the cells here
+    src = ROOT / "shapt"
+    gen = [*(src / "cells").glob("*.py"), *(src / f"{m}.py" for m in ("stack", "prims", "rules", "template", "pdk"))]
+    newest = max(f.stat().st_mtime for f in gen if f.is_file())
     for n in cells.ROW_CELLS:
-        lib.add(cells.get(n).cell)
+        g = ROOT / "out" / "gds" / f"{n}.gds"
+        if g.is_file() and g.stat().st_mtime > newest:
+            cell = next(c for c in gdstk.read_gds(str(g)).cells if c.name == n)
+        else:
+            cell = cells.get(n).cell
+        lib.add(cell)
         texts.append(cells.cdl_path(n).read_text())
     tmp = OUT / "shapt_row.gds.tmp"
     lib.write_gds(tmp)
@@ -85,21 +97,112 @@ def run_checks() -> dict:
         raise SystemExit(f"error: {gds} missing: run the flow first")
     d = drc.run(gds, "rowblock", OUT / "drc")
     ref = OUT / "rowblock_lvs.cdl"
-    ref.write_text((RESULTS / "6_final.cdl").read_text() + "\n" + (OUT / "masters.cdl").read_text())
+    ref.write_text(lvs_reference((RESULTS / "6_final.cdl").read_text()) + "\n" + kit_cdl().read_text())
     v = lvs.run(gds, ref, "rowblock", OUT / "lvs")
     return {"drc_errors": d.errors, "drc_by_rule": d.by_rule, "drc_seconds": round(d.seconds, 1),
             "lvs_match": bool(v.match), "lvs_seconds": round(v.seconds, 1),
             "lvs_summary": "" if v.match else v.summary[:2000]}
 
 
-def cell_counts() -> dict:
+def _cdl_lines(text: str) -> list[str]:
+    """CDL lines with '+' continuations joined, comments dropped."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and out:
+            out[-1] += " " + raw[1:].strip()
+        elif raw.strip() and not raw.lstrip().startswith("*"):
+            out.append(raw.strip())
+    return out
+
+
+def row_subckts() -> dict:
+    """{cell: (pins, device lines)} of every row cell's hand CDL."""
     from . import cells
-    v = RESULTS / "6_final.v"
-    text = v.read_text() if v.is_file() else ""
-    import re
+    subs = {}
+    for n in cells.ROW_CELLS:
+        pins, devs, cur = None, [], None
+        for ln in _cdl_lines(cells.cdl_path(n).read_text()):
+            t = ln.split()
+            if t[0].upper() == ".SUBCKT" and t[1] == n:
+                pins, cur = t[2:], n
+            elif t[0].upper() == ".ENDS":
+                cur = None
+            elif cur and t[0][0] in "Mm":
+                devs.append(t)
+            elif cur:
+                raise ValueError(f"{n}.cdl: unexpected line {ln!r}")
+        subs[n] = (pins, devs)
+    return subs
+
+
+def lvs_reference(top_cdl: str) -> str:
+    """The block's schematic for the kit LVS: OpenROAD's CDL with every row-cell
+    instance expanded into its hand-CDL devices (internal nets named
+    instance/net).  Our row cells are tapless: their NWell and substrate are tied
+    by the TAP cells of the row, so in the layout their bulk is not the cell's own
+    VDD/VSS pin and a row cell cannot be compared as a subcircuit of its own; with
+    no subcircuit of that name in the schematic the kit LVS flattens the layout
+    cell too and compares every device of it in place.  The kit cells stay
+    subcircuits (the kit's CDL)."""
+    subs = row_subckts()
+    out = []
+    for ln in _cdl_lines(top_cdl):
+        t = ln.split()
+        if t[0][0] in "Xx" and t[-1] in subs:
+            pins, devs = subs[t[-1]]
+            conn = t[1:-1]
+            if len(conn) != len(pins):
+                raise ValueError(f"{t[0]}: {len(conn)} nets for {len(pins)} pins of {t[-1]}")
+            inst = re.sub(r"[^A-Za-z0-9_]", "_", t[0][1:].replace("\\", ""))
+            amap = dict(zip(pins, conn))
+            for d in devs:
+                nets = [amap.get(x, f"{inst}/{x}") for x in d[1:5]]
+                out.append(" ".join([f"{d[0]}_{inst}"] + nets + d[5:]))
+        else:
+            out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def flow_facts() -> dict:
+    """Die size, instance count, detailed-route violations and pin-access time of the run."""
+    out: dict = {}
+    d = RESULTS / "6_final.def"
+    if d.is_file():
+        t = d.read_text()
+        m = re.search(r"^UNITS DISTANCE MICRONS (\d+)", t, re.M)
+        u = int(m.group(1)) if m else 1000
+        m = re.search(r"^DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)", t, re.M)
+        if m:
+            x0, y0, x1, y1 = (int(v) for v in m.groups())
+            out["die_um"] = [(x1 - x0) / u, (y1 - y0) / u]
+        comps = re.findall(r"^\s*-\s+\S+\s+(\S+)", t[t.find("COMPONENTS"):t.find("END COMPONENTS")], re.M)
+        out["std_cells"] = sum(1 for c in comps if c not in ("TAP",) and not c.startswith("sg13g2_fill"))
+    m = re.search(r"^export CORE_UTILIZATION\s*=\s*(\S+)", (BLOCK / "config.mk").read_text(), re.M)
+    if m:
+        out["core_utilization"] = float(m.group(1))
+    logs = OUT / "logs" / "ihp-sg13g2" / "rowblock" / "base"
+    route = logs / "5_2_route.log"
+    if route.is_file():
+        v = re.findall(r"Number of violations = (\d+)", route.read_text())
+        out["drt_violations"] = int(v[-1]) if v else None
+    grt = logs / "5_1_grt.log"
+    if grt.is_file():
+        m = re.search(r"Complete pin access\.\s*\n.*?elapsed time = (\d+):(\d+):(\d+)", grt.read_text())
+        if m:
+            h, mi, se = (int(x) for x in m.groups())
+            out["pin_access_seconds"] = h * 3600 + mi * 60 + se
+    return out
+
+
+def cell_counts() -> dict:
+    """Instances of each row cell in the routed block (6_final.def: TAP is a filler
+    and does not appear in the Verilog)."""
+    from . import cells
+    d = RESULTS / "6_final.def"
+    text = d.read_text() if d.is_file() else ""
     counts = {}
     for n in cells.ROW_CELLS:
-        counts[n] = len(re.findall(rf"^\s*{n}\s+\S+\s*\(", text, re.M))
+        counts[n] = len(re.findall(rf"^\s*-\s+\S+\s+{n}\b", text, re.M))
     return counts
 
 
@@ -113,12 +216,26 @@ def main(argv=None) -> int:
     if a.libdir:
         LIB_DIR = Path(a.libdir).resolve()
     res = {}
+    t_start = time.monotonic()
     if a.stage in ("all", "flow"):
+        t0 = time.monotonic()
         write_inputs()
+        res["inputs_seconds"] = round(time.monotonic() - t0, 1)
         res["flow_seconds"] = round(run_flow(a.j), 1)
+    if a.stage in ("all", "flow"):
+        res.update(flow_facts())
     if a.stage in ("all", "check"):
+        # the kit's run_drc.py starts a thread per CPU: keep it (and the LVS) on -j CPUs
+        if hasattr(os, "sched_setaffinity"):
+            cpus = sorted(os.sched_getaffinity(0))
+            os.sched_setaffinity(0, cpus[:max(1, a.j)])
+        t0 = time.monotonic()
         res.update(run_checks())
+        res["check_seconds"] = round(time.monotonic() - t0, 1)
         res["instances"] = cell_counts()
+    if a.stage == "all":
+        res["total_seconds"] = round(time.monotonic() - t_start, 1)
+        res["jobs"] = a.j
     prev = OUT / "result.json"
     old = json.loads(prev.read_text()) if prev.is_file() else {}
     old.update(res)

@@ -67,14 +67,44 @@ def main(argv=None) -> int:
                  f"{lvs} | {fu} | {peer} | {pa} | {g.pin} -> {o} | {' / '.join(ds)} |")
     L += ["", "Kit peers are the sg13g2_stdcell cells of the same function (none for the full adder, "
           "the carry-select block and the tap: the kit has no such cells; its cells carry their own taps).", ""]
+    L += ["## Liberty characterization runtime", "",
+          "Wall times on the shared 8-core machine with other jobs running (load average about 17), "
+          "so about twice what an idle machine takes.", ""]
+    for f, what in (("liberty_run.json", "full (`make rowviews`)"),
+                    ("liberty_run_partial.json", "CI set (tests/test_rowcells.py)")):
+        q = ROOT / "out" / "row" / f
+        if q.is_file():
+            r = json.loads(q.read_text())
+            L.append(f"- {what}: {r['seconds']:.0f} s wall at `-j {r['jobs']}`, {r['runs']} edge-group runs "
+                     f"(7 transients each) + {r['leak_runs']} leakage runs, corners {', '.join(r['corners'])}"
+                     + (f", only {r['only']}" if r.get("only") else ""))
+        else:
+            L.append(f"- {what}: not run")
+    L.append("")
     rb = ROOT / "out" / "rowblock" / "result.json"
     L += ["## OpenROAD block (blocks/rowblock)", ""]
     if rb.is_file():
         r = json.loads(rb.read_text())
-        L += [f"- flow: {r.get('flow_seconds', '?')} s; merged GDS kit DRC (--no_density): "
-              f"{r.get('drc_errors', 'not run')} errors; kit LVS (deep): "
+        die = r.get("die_um")
+        L += ["A 32-bit adder on every row cell (blocks/rowblock/rowblock.v): FA_X1/FA_X2 ripple for "
+              "bits 0-7, XOR2 propagate slices and six CSEL4 carry-select blocks for bits 8-31 "
+              "(group carries from kit gates), INV/CLKBUF on carry-in and carry-out, TAP as filler. "
+              "ORFS, platform ihp-sg13g2, our LEF/GDS/Liberty; the kit's run_drc.py --no_density "
+              "and run_lvs.py --run_mode=deep on the merged GDS (`make rowblock`, shapt/rowblock.py).", "",
+              f"- die: {die[0]:.2f} x {die[1]:.2f} um (core utilization {r.get('core_utilization', '?')} %), "
+              f"{r.get('std_cells', '?')} instances without fillers" if die else "- die: ?",
+              f"- merged GDS, kit DRC (--no_density, every other rule): {r.get('drc_errors', 'not run')} errors"
+              + (f" {r.get('drc_by_rule')}" if r.get("drc_errors") else ""),
+              f"- kit LVS (deep), against OpenROAD's CDL with each row cell expanded into its hand CDL: "
               f"{'match' if r.get('lvs_match') else 'MISMATCH or not run'}",
-              "- row cells placed: " + ", ".join(f"{k} {v}" for k, v in r.get("instances", {}).items()), ""]
+              f"- detailed route: {r.get('drt_violations', '?')} violations; pin access "
+              f"{r.get('pin_access_seconds', '?')} s (was 1365 s with Metal1/Metal3 pin shapes)",
+              "- row cells placed: " + ", ".join(f"{k} {v}" for k, v in r.get("instances", {}).items()),
+              f"- runtime (`-j {r.get('jobs', '?')}`, wall): cell GDS {r.get('inputs_seconds', '?')} s, "
+              f"ORFS {r.get('flow_seconds', '?')} s, DRC {r.get('drc_seconds', '?')} s, "
+              f"LVS {r.get('lvs_seconds', '?')} s; total {r.get('total_seconds', '?')} s "
+              "(shared machine, load average about 17; the cell GDS step reads out/gds when `make gds` "
+              "has just written it)", ""]
     else:
         L += ["not run (`make rowblock`)", ""]
     dest.parent.mkdir(parents=True, exist_ok=True)

@@ -111,9 +111,54 @@ def test_lef_structure():
         _fn, ins, outs = model.CELL_MODEL[n]
         assert set(mac["pins"]) == set(ins + outs + ["VDD", "VSS"]), n
         for p in ins + outs:
-            assert mac["pins"][p].get("Metal1") and mac["pins"][p].get("Metal2"), (n, p)
-        if n in NEW_CELLS or n == "CLKBUF":      # cells with inner nets carry obstructions
-            assert mac["obs"].get("Metal1") and mac["obs"].get("Metal2"), n
+            # signal pins are reached on Metal2 (shapt/views/lef.py SIGNAL_PIN_LAYERS);
+            # their Metal1 stubs, vias and Metal3 are obstructions
+            assert set(mac["pins"][p]) == {"Metal2"}, (n, p, set(mac["pins"][p]))
+        assert mac["obs"].get("Metal1"), n
+        if n in NEW_CELLS or n == "CLKBUF":      # cells with inner nets carry Metal2 obstructions
+            assert mac["obs"].get("Metal2"), n
+
+
+def _kit_m2_track():
+    """(pitch, width) of Metal2 in the kit's tech LEF."""
+    tech = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+    m = re.search(r"^LAYER Metal2\b(.*?)^END Metal2", tech.read_text(), re.M | re.S)
+    pitch = float(re.search(r"^\s*PITCH\s+([\d.]+)", m.group(1), re.M).group(1))
+    width = float(re.search(r"^\s*WIDTH\s+([\d.]+)", m.group(1), re.M).group(1))
+    return pitch, width
+
+
+def m2_pins_off_track(text: str) -> list[str]:
+    """Signal pins with no Metal2 PORT rectangle long enough that a vertical Metal2
+    wire on a track of the kit's pitch lies on it wherever the cell is placed."""
+    pitch, width = _kit_m2_track()
+    bad = []
+    for n, mac in rowcheck.parse_lef(text).items():
+        for p, layers in mac["pins"].items():
+            if p in ("VDD", "VSS"):
+                continue
+            if not any(r[2] - r[0] >= pitch + width - 1e-6 and r[3] - r[1] >= width - 1e-6
+                       for r in layers.get("Metal2", [])):
+                bad.append(f"{n}.{p}")
+    return bad
+
+
+def test_lef_signal_pins_cross_a_metal2_track():
+    assert m2_pins_off_track(LEF.read_text()) == []
+
+
+def test_lef_short_pin_is_caught():
+    text = LEF.read_text()
+    a = text.index("MACRO FA_X1")
+    b = text.index("PIN CI", a)
+    e = text.index("END CI", b)
+    rect = re.compile(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;")
+
+    def shrink(m):
+        x0, y0, x1, y1 = (float(v) for v in m.groups())
+        return f"RECT {x0:g} {y0:g} {x0 + 0.3:g} {y1:g} ;"
+    bad = text[:b] + rect.sub(shrink, text[b:e]) + text[e:]
+    assert m2_pins_off_track(bad) == ["FA_X1.CI"]
 
 
 def test_lef_pins_on_layout():
@@ -134,16 +179,19 @@ def test_lef_pin_moved_off_its_shape_is_caught():
 
 
 # ------------------------------------------------------------------ Liberty
-# CI regenerates every cell but CSEL4 at every corner (about 4 CPU minutes);
-# CSEL4's 24 decks of 49 copies take about an hour of CPU: SHAPT_FULL_CHAR=1 adds it.
+# CI regenerates every cell at every corner: every cell but CSEL4 whole, CSEL4 for
+# the input edges in CI_ONLY (its leakage, those input pins and every arc from them;
+# the committed tables of its other inputs are not re-simulated in CI).  CSEL4's
+# eight edge groups at three corners take most of an hour of CPU; SHAPT_FULL_CHAR=1
+# regenerates them all and diffs the three files whole.
 FULL = os.environ.get("SHAPT_FULL_CHAR") == "1"
-REGEN_CELLS = None if FULL else [c for c in cells.ROW_CELLS if c != "CSEL4"]
+CI_ONLY = None if FULL else {"CSEL4": ["p3"]}
 
 
 @lru_cache(maxsize=None)
 def liberty_regenerated() -> dict:
     jobs = int(os.environ.get("SHAPT_JOBS", os.cpu_count() or 2))
-    paths = lib.characterize(("tt", "ss", "ff"), jobs, REGEN, names=REGEN_CELLS)
+    paths = lib.characterize(("tt", "ss", "ff"), jobs, REGEN, only=CI_ONLY)
     return {p.name: p.read_text() for p in paths}
 
 
@@ -152,28 +200,60 @@ def _cell_blocks(text: str) -> tuple[str, dict]:
     heads = list(re.finditer(r"^  cell \((\w+)\) \{", text, re.M))
     blocks = {}
     for m in heads:
-        a, b = rowcheck._block(text, m.start())
+        _a, b = rowcheck._block(text, m.start())
         blocks[m.group(1)] = text[m.start():b]
     return text[:heads[0].start()] if heads else text, blocks
+
+
+def liberty_regen_diff(committed: str, regen: str, only=CI_ONLY) -> list[str]:
+    """Differences between a committed Liberty text and its (possibly partial) regeneration."""
+    if not only:
+        return rowcheck.diff_ignoring_date(committed, regen)
+    h0, c0 = _cell_blocks(committed)
+    h1, c1 = _cell_blocks(regen)
+    out = rowcheck.diff_ignoring_date(h0, h1)
+    if set(c0) != set(cells.ROW_CELLS) or set(c1) != set(cells.ROW_CELLS):
+        out.append(f"cells: committed {sorted(c0)}, regenerated {sorted(c1)}")
+    for n in cells.ROW_CELLS:
+        if n in c0 and n in c1 and n not in only:
+            out += rowcheck.diff_ignoring_date(c0[n], c1[n])
+    for n, pins in only.items():
+        for pin in pins:
+            a, b = rowcheck.liberty_arcs(committed, n, pin), rowcheck.liberty_arcs(regen, n, pin)
+            if len(a) < 4 or a != b:
+                out.append(f"{n}: the blocks of input {pin} differ ({sorted(map(str, set(a) ^ set(b)))})")
+    return out
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_liberty_committed_equals_regenerated(corner):
     p = lib.lib_path(corner)
     assert p.is_file(), f"{p} missing: run `make rowviews`"
-    committed = p.read_text()
-    regen = liberty_regenerated()[p.name]
-    if FULL:
-        d = rowcheck.diff_ignoring_date(committed, regen)
-        assert not d, f"{p.name} differs from its regeneration:\n" + "\n".join(d)
-        return
-    h0, c0 = _cell_blocks(committed)
-    h1, c1 = _cell_blocks(regen)
-    assert not rowcheck.diff_ignoring_date(h0, h1), "library header differs"
-    assert set(c0) == set(cells.ROW_CELLS)
-    for n in REGEN_CELLS:
-        d = rowcheck.diff_ignoring_date(c0[n], c1[n])
-        assert not d, f"{p.name}: cell {n} differs from its regeneration:\n" + "\n".join(d)
+    d = liberty_regen_diff(p.read_text(), liberty_regenerated()[p.name])
+    assert not d, f"{p.name} differs from its regeneration:\n" + "\n".join(d)
+
+
+def test_liberty_regen_diff_catches_a_csel4_change():
+    """The partial comparison still sees a changed CSEL4 number on the regenerated input."""
+    text = lib.lib_path("tt").read_text()
+    only = {"CSEL4": ["p3"]}
+    arcs = rowcheck.liberty_arcs(text, "CSEL4", "p3")
+    blk = next(v for k, v in arcs.items() if isinstance(k, tuple) and k[1] == "timing")
+    m = re.search(r'"([\d.]+),', blk)
+    new_blk = blk[:m.start(1)] + f"{float(m.group(1)) * 2:.4g}" + blk[m.end(1):]
+    bad = text.replace(blk, new_blk, 1)
+    assert bad != text
+    assert liberty_regen_diff(text, text, only) == []
+    assert liberty_regen_diff(text, bad, only)
+
+
+def test_liberty_diff_catches_a_changed_value():
+    text = lib.lib_path("tt").read_text()
+    m = re.search(r"capacitance : ([\d.]+);", text)
+    bad = text[:m.start(1)] + f"{float(m.group(1)) * 1.01:.4g}" + text[m.end(1):]
+    assert bad != text and rowcheck.diff_ignoring_date(text, bad)
+    dated = text.replace("library (", "  date : \"today\";\nlibrary (", 1)
+    assert not rowcheck.diff_ignoring_date(text, dated)
 
 
 def test_liberty_file_names_follow_the_kit():
@@ -282,17 +362,62 @@ def test_row_verilog_compiles_clean():
 
 
 # ------------------------------------------------------------------ OpenROAD block
-def test_rowblock_drc_lvs():
-    """`make rowblock` (ORFS, about 40 minutes on a loaded 8-core machine: not run by CI)
-    leaves out/rowblock/result.json; when it is there it must say DRC 0 and LVS match
-    with every row cell placed."""
+RB_RESULT = ROOT / "out" / "rowblock" / "result.json"
+RB_RESULTS = ROOT / "out" / "rowblock" / "results" / "ihp-sg13g2" / "rowblock" / "base"
+
+
+def _rowblock_result() -> dict:
     import json
-    p = ROOT / "out" / "rowblock" / "result.json"
-    if not p.is_file() or "drc_errors" not in json.loads(p.read_text()):
-        pytest.skip("out/rowblock/result.json missing: run `make rowblock`")
-    r = json.loads(p.read_text())
+    if not RB_RESULT.is_file() or "drc_errors" not in json.loads(RB_RESULT.read_text()):
+        pytest.skip("out/rowblock/result.json missing: run `make rowblock` (a prerequisite of `make test`)")
+    return json.loads(RB_RESULT.read_text())
+
+
+def test_rowblock_drc_lvs():
+    """`make rowblock` (ORFS, then the kit's DRC and LVS of the merged GDS) leaves
+    out/rowblock/result.json: DRC 0, LVS match, every row cell placed, and the run
+    is not older than the LEF it placed."""
+    r = _rowblock_result()
     assert r["drc_errors"] == 0, r["drc_by_rule"]
     assert r["lvs_match"], r.get("lvs_summary", "")
     for n in cells.ROW_CELLS:
-        if n != "TAP":
-            assert r["instances"].get(n, 0) > 0, f"{n} not in the routed block"
+        assert r["instances"].get(n, 0) > 0, f"{n} not in the routed block"
+    assert RB_RESULT.stat().st_mtime >= LEF.stat().st_mtime, "rowblock is older than views/lef/shapt_row.lef"
+
+
+def test_rowblock_lvs_reference_expands_row_cells():
+    from shapt import rowblock
+    top = "\n".join([".SUBCKT top a b c s co VDD VSS",
+                      "Xu\\[0\\].f a b c s co VDD VSS FA_X1",
+                      "Xk a s VDD VSS sg13g2_inv_1", ".ENDS", ""])
+    ref = rowblock.lvs_reference(top)
+    pins, devs = rowblock.row_subckts()["FA_X1"]
+    lines = ref.splitlines()
+    assert sum(1 for ln in lines if ln.endswith("sg13g2_inv_1")) == 1
+    mine = [ln.split() for ln in lines if ln[0] in "Mm"]
+    assert len(mine) == len(devs) == 28
+    nets = {n for d in mine for n in d[1:5]}
+    assert {"a", "b", "c", "s", "co", "VDD", "VSS"} <= nets
+    assert all(n in {"a", "b", "c", "s", "co", "VDD", "VSS"} or n.startswith("u_0__f/") for n in nets)
+    with pytest.raises(ValueError):
+        rowblock.lvs_reference("Xbad a b FA_X1\n")
+
+
+def test_rowblock_lvs_catches_a_swapped_pair(tmp_path):
+    """The kit LVS of the routed block against its reference with one gate of one
+    full adder moved from its A input to its CI input must not match."""
+    from shapt import rowblock
+    from shapt.verify import lvs
+    _rowblock_result()
+    ref = rowblock.lvs_reference((RB_RESULTS / "6_final.cdl").read_text()) + "\n" + rowblock.kit_cdl().read_text()
+    lines = ref.splitlines()
+    k = next(i for i, ln in enumerate(lines) if ln.startswith("MNC1_rip_0__u_fa "))    # gate A
+    ci = next(ln for ln in lines if ln.startswith("MNC3_rip_0__u_fa ")).split()[2]     # gate CI
+    t = lines[k].split()
+    assert t[2] != ci
+    t[2] = ci
+    lines[k] = " ".join(t)
+    bad = tmp_path / "bad.cdl"
+    bad.write_text("\n".join(lines) + "\n")
+    v = lvs.run(RB_RESULTS / "6_final.gds", bad, "rowblock", tmp_path / "lvs")
+    assert not v.match

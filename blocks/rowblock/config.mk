@@ -17,6 +17,12 @@ export ADDITIONAL_SLOW_LIBS = $(ROW_LIB_DIR)/shapt_row_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS = $(ROW_LIB_DIR)/shapt_row_fast_1p32V_m40C.lib
 
 # our cells are placed as instantiated, never picked by synthesis or the resizer
+# and dont_touch (PRE_FLOORPLAN_TCL) keeps the buffer-like CLKBUF from being removed
+export PRE_FLOORPLAN_TCL = $(ROWBLOCK_DIR)/dont_touch.tcl
+# two free sites beside every row cell (pSD.k of a lone sg13g2_fill_1: see pad.tcl)
+export PRE_DETAIL_PLACE_TCL = $(ROWBLOCK_DIR)/pad.tcl
+export PRE_CTS_TCL          = $(ROWBLOCK_DIR)/pad.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(ROWBLOCK_DIR)/pad.tcl
 export DONT_USE_CELLS += INV_X1 INV_X2 INV_X4 CLKBUF TAP XOR2_X1 XOR2_X2 FA_X1 FA_X2 CSEL4
 
 # our cells are tapless: TAP (two sites) fills the row gaps first, so ties sit all
@@ -26,7 +32,10 @@ export FILL_CELLS = TAP sg13g2_fill_1
 # cells' Metal2/Metal3)
 export PDN_TCL = $(ROWBLOCK_DIR)/pdn.tcl
 
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY    = 0.55
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY    = 0.62
 export USE_FILL         = 0
 export SKIP_LAST_GASP   = 1
+# the detailed router takes the access points that global routing's pin_access
+# stored in 5_1_grt.odb instead of computing them a second time (half its runtime)
+export DETAILED_ROUTE_ARGS = -no_pin_access -verbose 1 -drc_report_iter_step 5

@@ -6,8 +6,9 @@ Each macro: CLASS CORE (TAP: CORE WELLTAP), SITE CoreSite, SYMMETRY X Y, SIZE fr
 the cell's prBoundary.  Metal is split into connected pieces (Metal1, Via1,
 Metal2, Via2, Metal3 rectangles, joined where they overlap or a via lands);
 the piece that holds a pin's label shape (Metal1 stub, Metal2 piece, Metal3
-landing) is that pin's PORT, on every layer it has; VDD/VSS are the rails and
-everything joined to them.  All other metal and cuts are OBS.  Output is
+landing) is that pin's metal: its Metal2 is the PORT (SIGNAL_PIN_LAYERS), the
+rest of it OBS; VDD/VSS are the rails and everything joined to them (Metal1).
+All other metal and cuts are OBS.  Output is
 deterministic (sorted, fixed number format): a test diffs it against the
 committed file.
 """
@@ -26,6 +27,15 @@ LAYERS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3"]
 # which metal layers each cut joins
 CUTS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
+# A signal pin's PORT is its Metal2 only: every pin of the row cells has a Metal2
+# piece at least T.pin_m2 long (the cell router's rule), so a vertical Metal2
+# track of the kit's grid crosses it wherever the cell sits.  Its Metal1 stubs,
+# Via1/Via2 and Metal3 track are OBS: a router then reaches the pin on Metal2 only
+# and never drops a via onto a Metal1 stub under the cell's own Metal2/Metal3
+# wiring.  (With those shapes in the PORT, OpenROAD's pin access tried every
+# Metal1/Metal3 point of CSEL4's long pins: 22 minutes of pin access and a
+# detailed route that did not converge.)
+SIGNAL_PIN_LAYERS = ("Metal2",)
 
 
 def _f(v: float) -> str:
@@ -105,10 +115,10 @@ def macro(name: str, built) -> list[str]:
     claim("VSS", "Metal1", (0.0, -h, built.width, h))
     claim("VDD", "Metal1", (0.0, T.H - h, built.width, T.H + h))
 
-    def shapes(pred):
+    def shapes(pred, layers=LAYERS):
         by = {}
         for i, (lay, r) in enumerate(rects):
-            if pred(comp[i]):
+            if pred(comp[i], lay) and lay in layers:
                 by.setdefault(lay, []).append(r)
         out = []
         for lay in LAYERS:
@@ -140,9 +150,10 @@ def macro(name: str, built) -> list[str]:
         else:
             lines += [f"    DIRECTION {'INPUT' if net in ins else 'OUTPUT'} ;", "    USE SIGNAL ;"]
         lines.append("    PORT")
-        lines += shapes(lambda c, n=net: owner.get(c) == n)
+        lines += shapes(lambda c, _l, n=net: owner.get(c) == n,
+                        LAYERS if net in POWER else SIGNAL_PIN_LAYERS)
         lines += ["    END", f"  END {net}"]
-    obs = shapes(lambda c: c not in owner)
+    obs = shapes(lambda c, lay: c not in owner or owner[c] not in POWER and lay not in SIGNAL_PIN_LAYERS)
     if obs:
         lines += ["  OBS"] + [l[2:] for l in obs] + ["  END"]
     lines.append(f"END {name}")

@@ -17,10 +17,16 @@ Method, per cell and corner:
     the other inputs sensitizes.  The side vectors are chosen greedily (binary
     order breaks ties) so that one input edge exercises as many arcs as it can;
     each arc's ``when`` is the side vector that measured it.
-  - one ngspice deck per (input, side vector): 7 input slews x 7 loads = 49
-    copies of the extracted cell in one transient (input rise, then fall),
-    each copy with its own VDD source.  Every output of a copy carries that
-    copy's load.  Delays at 50 %, transitions 20-80 % (scaled back to the
+  - one ngspice run per (input, side vector): 7 copies of the extracted cell
+    (the 7 loads), each with its own VDD source, driven by one input source;
+    one transient per input slew (input rise, then fall), the source's PWL
+    altered between them, so the netlist and the kit models are parsed once.
+    Every output of a copy carries that copy's load.  One slew per transient
+    keeps the copies switching together, so its time points serve all of them
+    (the former 49-copy transients took about ten times the CPU).  Time step:
+    ngspice's truncation-error control (gear, OPTIONS below); the tests
+    re-simulate one point per cell at a 1 ps step and require 10 %.  Runs go
+    in parallel (-j).  Delays at 50 %, transitions 20-80 % (scaled back to the
     table's 20-80 % convention), internal energy = VDD charge over the edge
     window less leakage, less C_load VDD^2 for a rising output.
   - pin capacitance: the input source's charge on a 40 ps edge over VDD, per
@@ -50,7 +56,17 @@ LIBNAME = "shapt_row"
 SLEWS = [0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64]          # ns, 20-80 %
 LOADS = [0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064]   # pF
 SLEW_LO, SLEW_HI = 0.2, 0.8
-TMAX = 0.02     # ns: transient step limit (checked against 5 ps in tests/test_rowcells.py)
+TSTEP = 0.1     # ns: transient step hint
+TMAX = 0.1      # ns: step limit on the quiet parts of a window
+# Truncation-error control tight enough for femtofarad nodes: ngspice's default
+# chgtol (1e-14 C) is ten times a 1 fF node's charge at 1 V and trtol=7 lets the
+# step cross a 20 ps output edge in two points (transitions 20 % off a 1 ps run).
+# With these, delays are within 1 % and transitions within 3 % of a 1 ps step
+# (INV_X1, XOR2_X1 at tt, every table point), at a tenth of its CPU; chgtol=1e-15
+# gave 6.5 %, 1e-17 no better than 1e-16.
+OPTIONS = "chgtol=1e-16 trtol=1"
+# the slew whose transient gives the pin capacitance
+CAP_SLEW = min(range(len(SLEWS)), key=lambda i: abs(SLEWS[i] - 0.04))
 
 
 @dataclass(frozen=True)
@@ -64,9 +80,9 @@ class LibCorner:
 
 
 CORNERS = {
-    "tt": LibCorner("tt", "typ_1p20V_25C", "mos_tt", 1.20, 25.0, 1.3),
-    "ss": LibCorner("ss", "slow_1p08V_125C", "mos_ss", 1.08, 125.0, 2.2),
-    "ff": LibCorner("ff", "fast_1p32V_m40C", "mos_ff", 1.32, -40.0, 1.1),
+    "tt": LibCorner("tt", "typ_1p20V_25C", "mos_tt", 1.20, 25.0, 2.0),
+    "ss": LibCorner("ss", "slow_1p08V_125C", "mos_ss", 1.08, 125.0, 3.0),
+    "ff": LibCorner("ff", "fast_1p32V_m40C", "mos_ff", 1.32, -40.0, 1.5),
 }
 
 # cells whose deepest path needs a longer window than the corner's settle time
@@ -263,11 +279,25 @@ def _ramp(slew_ns: float) -> float:
     return slew_ns / (SLEW_HI - SLEW_LO)
 
 
+def _pwl(s: float, vdd: float, t1: float, t2: float) -> str:
+    r = _ramp(s)
+    return f"0 0 {t1:g}n 0 {t1 + r:g}n {vdd:g} {t2:g}n {vdd:g} {t2 + r:g}n 0"
+
+
+def windows(cor: LibCorner, s: float) -> dict:
+    """Edge times (ns) of the transient at input slew s: rise at t1, fall at t2."""
+    t1 = 0.1
+    win = _ramp(s) + cor.settle
+    return dict(t1=t1, t2=t1 + win, tstop=t1 + 2 * win)
+
+
 def edge_deck(g: Group, cor: LibCorner, sub: str, pins: list[str], slews=None, loads=None,
               levels: dict | None = None):
-    """(deck, times) for the 49-copy deck of group g.  ``levels``: DC node voltages
-    of one copy (input low), given to every copy as .nodeset so the 49-copy
-    operating point converges."""
+    """(deck, [times per slew]) for group g: one copy of the cell per load, each
+    with its own VDD source, driven by one input source; the .control part runs
+    one transient per input slew (the source's PWL altered between them) and
+    writes edge{k}.dat.  ``levels``: DC node voltages of one copy (input low),
+    given to every copy as .nodeset."""
     slews = SLEWS if slews is None else slews
     loads = LOADS if loads is None else loads
     _fn, ins, outs = model.CELL_MODEL[g.cell]
@@ -278,55 +308,54 @@ def edge_deck(g: Group, cor: LibCorner, sub: str, pins: list[str], slews=None, l
         if t and t[0][0] in "XxCc" and t[0].lower() != ".subckt":
             inner |= {n.lower() for n in t[1:5 if t[0][0] in "Xx" else 3]}
     inner -= {p.lower() for p in pins} | {"0"}
-    t1 = 0.1
-    win = _ramp(max(slews)) + cor.settle
-    t2 = t1 + win
-    tstop = t2 + win
+    times = [windows(cor, s) for s in slews]
     L = [f"* SHAPT Liberty characterization: {g.cell} {g.pin} side {g.side} corner {cor.key}",
          f".lib cornerMOSlv.lib {cor.lib}",
          f".temp {cor.temp:g}",
-         ".option method=gear",
+         f".option method=gear {OPTIONS}",
          sub.rstrip(),
          "Vss vss 0 DC 0"]
     for p, v in g.side.items():
         L.append(f"V_{p} s_{p} 0 DC {v * vdd:g}")
-    for k, s in enumerate(slews):
-        r = _ramp(s)
-        L.append(f"Vin{k} in{k} 0 PWL(0 0 {t1:g}n 0 {t1 + r:g}n {vdd:g} {t2:g}n {vdd:g} {t2 + r:g}n 0)")
-    for k in range(len(slews)):
-        for j, c in enumerate(loads):
-            nodes = []
-            for p in pins:
-                P = p.upper()
-                if P == "VDD":
-                    nodes.append(f"vdd{k}_{j}")
-                elif P == "VSS":
-                    nodes.append("vss")
-                elif p == g.pin:
-                    nodes.append(f"in{k}")
-                elif p in g.side:
-                    nodes.append(f"s_{p}")
-                else:
-                    nodes.append(f"o_{p}{k}_{j}")
-            L.append(f"Vdd{k}_{j} vdd{k}_{j} 0 DC {vdd:g}")
-            L.append(f"X{k}_{j} {' '.join(nodes)} {g.cell}")
-            for o in outs:
-                L.append(f"Cl_{o}{k}_{j} o_{o}{k}_{j} 0 {c:g}p")
-            if levels:
-                ns = [f"v(x{k}_{j}.{n})={v:.5g}" for n, v in sorted(levels.items())
-                      if not n.startswith("o_") and n in inner]
-                ns += [f"v(o_{o}{k}_{j})={levels[f'o_{o}'.lower()]:.5g}" for o in outs
-                       if f"o_{o}".lower() in levels]
-                for i in range(0, len(ns), 8):
-                    L.append(".nodeset " + " ".join(ns[i:i + 8]))
-    vecs = [f"v(in{k})" for k in range(len(slews))] + [f"i(Vin{k})" for k in range(len(slews))]
-    for k in range(len(slews)):
-        for j in range(len(loads)):
-            vecs += [f"v(o_{o}{k}_{j})" for o, _s in g.arcs] + [f"i(Vdd{k}_{j})"]
+    tm = times[0]
+    L.append(f"Vin0 in0 0 PWL({_pwl(slews[0], vdd, tm['t1'], tm['t2'])})")
+    for j, c in enumerate(loads):
+        nodes = []
+        for p in pins:
+            P = p.upper()
+            if P == "VDD":
+                nodes.append(f"vdd0_{j}")
+            elif P == "VSS":
+                nodes.append("vss")
+            elif p == g.pin:
+                nodes.append("in0")
+            elif p in g.side:
+                nodes.append(f"s_{p}")
+            else:
+                nodes.append(f"o_{p}0_{j}")
+        L.append(f"Vdd0_{j} vdd0_{j} 0 DC {vdd:g}")
+        L.append(f"X0_{j} {' '.join(nodes)} {g.cell}")
+        for o in outs:
+            L.append(f"Cl_{o}0_{j} o_{o}0_{j} 0 {c:g}p")
+        if levels:
+            ns = [f"v(x0_{j}.{n})={v:.5g}" for n, v in sorted(levels.items())
+                  if not n.startswith("o_") and n in inner]
+            ns += [f"v(o_{o}0_{j})={levels[f'o_{o}'.lower()]:.5g}" for o in outs
+                   if f"o_{o}".lower() in levels]
+            for i in range(0, len(ns), 8):
+                L.append(".nodeset " + " ".join(ns[i:i + 8]))
+    vecs = ["v(in0)", "i(Vin0)"]
+    for j in range(len(loads)):
+        vecs += [f"v(o_{o}0_{j})" for o, _s in g.arcs] + [f"i(Vdd0_{j})"]
     vecs = list(dict.fromkeys(vecs))
-    L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
-          f"tran {TMAX:g}n {tstop:g}n", f"wrdata edge.dat {' '.join(vecs)}", "quit", ".endc", ".end", ""]
-    return "\n".join(L), dict(t1=t1, t2=t2, tstop=tstop)
+    L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
+    for k, (s, tm) in enumerate(zip(slews, times)):
+        if k:
+            L.append(f"alter @Vin0[pwl] = [ {_pwl(s, vdd, tm['t1'], tm['t2'])} ]")
+        L += [f"tran {TSTEP:g}n {tm['tstop']:g}n 0 {TMAX:g}n",
+              f"wrdata edge{k}.dat {' '.join(vecs)}", "destroy all"]
+    L += ["quit", ".endc", ".end", ""]
+    return "\n".join(L), times
 
 
 def _cross(t, v, level, t_from, rising):
@@ -357,9 +386,10 @@ def _value_at(t, y, at):
 
 
 def run_group(args) -> dict:
-    """Simulate one group at one corner; {(out, sense): tables}, input charge.
-    A group whose outputs do not settle in the corner's window is run again with
-    the settle time doubled (twice at most): deterministic, like the rest."""
+    """Simulate one group at one corner, every input slew; {(out, sense): tables},
+    input charge.  A group whose outputs do not settle in the corner's window is
+    run again with the settle time doubled (twice at most): deterministic, like
+    the rest."""
     g, ckey, netlist = args
     for stretch in (1, 2, 4):
         try:
@@ -373,6 +403,9 @@ class _Unsettled(CharError):
     pass
 
 
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+
+
 def _run_group(g, ckey, netlist, stretch) -> dict:
     from dataclasses import replace
     cor = CORNERS[ckey]
@@ -381,25 +414,27 @@ def _run_group(g, ckey, netlist, stretch) -> dict:
     side = "".join(f"{p}{v}" for p, v in g.side.items()) or "none"
     wd = WORK / g.cell / f"{ckey}-{g.pin}-{side}"
     levels = op_levels(g, cor, sub, pins, wd)
-    low = {k.lower(): v for k, v in levels.items()}
+    low = {kk.lower(): v for kk, v in levels.items()}
     sub = prune(sub, g.pin, g.side, _CaseDict(low))
-    deck, tm = edge_deck(g, cor, sub, pins, levels=low)
-    bench.run_ngspice(deck, wd, "edge.sp", timeout=1200)
-    names, cols = bench.read_wrdata(wd / "edge.dat")
-    col = {n.lower(): c for n, c in zip(names, cols)}
-    t = [x * 1e9 for x in cols[0]]          # ns
+    deck, times = edge_deck(g, cor, sub, pins, levels=low)
+    for old in wd.glob("edge*.dat"):
+        old.unlink()
+    bench.run_ngspice(deck, wd, "edge.sp", timeout=1800)
     vdd = cor.vdd
-    t1, t2, tstop = tm["t1"], tm["t2"], tm["tstop"]
-    res = {}
-    for o, sense in g.arcs:
-        out_rise_first = sense == "positive_unate"   # input rises first
-        tab = {k: [[0.0] * len(LOADS) for _ in SLEWS] for k in
-               ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
-        for k, s in enumerate(SLEWS):
-            vin = col[f"v(in{k})"]
+    res = {(o, sense): {kk: [[0.0] * len(LOADS) for _ in SLEWS] for kk in TABLES} for o, sense in g.arcs}
+    cap = None
+    for k, s in enumerate(SLEWS):
+        names, cols = bench.read_wrdata(wd / f"edge{k}.dat")
+        col = {n.lower(): c for n, c in zip(names, cols)}
+        t = [x * 1e9 for x in cols[0]]          # ns
+        t1, t2, tstop = times[k]["t1"], times[k]["t2"], times[k]["tstop"]
+        vin = col["v(in0)"]
+        for o, sense in g.arcs:
+            out_rise_first = sense == "positive_unate"   # input rises first
+            tab = res[(o, sense)]
             for j, c in enumerate(LOADS):
-                vo = col[f"v(o_{o.lower()}{k}_{j})"]
-                ivdd = [-x for x in col[f"i(vdd{k}_{j})"]]
+                vo = col[f"v(o_{o.lower()}0_{j})"]
+                ivdd = [-x for x in col[f"i(vdd0_{j})"]]
                 for edge, (ta, tb) in enumerate(((t1, t2), (t2, tstop))):
                     in_rising = edge == 0
                     out_rising = in_rising == out_rise_first
@@ -412,7 +447,7 @@ def _run_group(g, ckey, netlist, stretch) -> dict:
                         raise _Unsettled(f"{g.cell} {ckey} {g.pin}->{o} slew {s} load {c}: output did not "
                                         f"{'rise' if out_rising else 'fall'} and settle in its window ({wd})")
                     leak = _value_at(t, ivdd, tb - 1e-3)
-                    e = vdd * (_integral(t, ivdd, ta, tb) - leak * (tb - ta))   # V * uA... units below
+                    e = vdd * (_integral(t, ivdd, ta, tb) - leak * (tb - ta))
                     # currents are A, time ns: e in V*A*ns = nJ -> pJ
                     e *= 1e3
                     if out_rising:
@@ -421,15 +456,16 @@ def _run_group(g, ckey, netlist, stretch) -> dict:
                     tab[f"cell_{d}"][k][j] = tout - tin
                     tab[f"{d}_transition"][k][j] = hi - lo
                     tab[f"{d}_power"][k][j] = e
-        res[(o, sense)] = tab
-    # input capacitance: the source of the slew nearest 40 ps drives len(LOADS) copies
-    k = min(range(len(SLEWS)), key=lambda i: abs(SLEWS[i] - 0.04))
-    iin = [-x for x in col[f"i(vin{k})"]]
-    q_r = _integral(t, iin, t1, t2)          # A*ns = nC
-    q_f = -_integral(t, iin, t2, tstop)
-    n = len(LOADS)
-    cap = {"rise": q_r / vdd / n * 1e3, "fall": q_f / vdd / n * 1e3}   # nC/V = nF -> pF
+        if k == CAP_SLEW:
+            # input capacitance: the source drives len(LOADS) copies
+            iin = [-x for x in col["i(vin0)"]]
+            q_r = _integral(t, iin, t1, t2)          # A*ns = nC
+            q_f = -_integral(t, iin, t2, tstop)
+            n = len(LOADS)
+            cap = {"rise": q_r / vdd / n * 1e3, "fall": q_f / vdd / n * 1e3}   # nC/V = nF -> pF
     return {"group": g, "corner": ckey, "arcs": res, "cap": cap}
+
+
 
 
 # ------------------------------------------------------------------ leakage
@@ -558,6 +594,8 @@ def liberty_text(ckey: str, results: list, leaks: dict, names=None) -> str:
               '    pg_pin (VSS) { pg_type : primary_ground; voltage_name : "VSS"; }']
         for p in ins:
             caps = [r["cap"] for r in rs if r["group"].pin == p]
+            if not caps:        # a partial run (characterize(only=...)): pin not simulated
+                continue
             cr = max(c["rise"] for c in caps)
             cf = max(c["fall"] for c in caps)
             L += [f"    pin ({p}) {{", "      direction : input;",
@@ -600,8 +638,10 @@ def lib_path(ckey: str, out: Path = OUT_LIB) -> Path:
 
 
 def characterize(corners=("tt", "ss", "ff"), jobs: int = 2, out: Path = OUT_LIB, log=print,
-                 names=None) -> list[Path]:
-    """Characterize ``names`` (default every row cell) and write one Liberty file per corner."""
+                 names=None, only: dict | None = None) -> list[Path]:
+    """Characterize ``names`` (default every row cell) and write one Liberty file per
+    corner.  ``only`` {cell: [input pins]} restricts a cell to the edge groups of
+    those inputs (a partial file: the other pins and arcs of that cell are left out)."""
     import os
     from .. import cells
     os.environ.setdefault("OMP_NUM_THREADS", "1")     # one ngspice per worker, one thread each
@@ -612,6 +652,8 @@ def characterize(corners=("tt", "ss", "ff"), jobs: int = 2, out: Path = OUT_LIB,
     work = []
     for c in sim_cells:
         for g in groups(c):
+            if only and c in only and g.pin not in only[c]:
+                continue
             for ck in corners:
                 work.append((g, ck, nets[c]))
     # biggest decks first, so the pool ends together
@@ -626,8 +668,19 @@ def characterize(corners=("tt", "ss", "ff"), jobs: int = 2, out: Path = OUT_LIB,
         p.parent.mkdir(parents=True, exist_ok=True)
         p.write_text(liberty_text(ck, results, leaks, names))
         paths.append(p)
-    log(f"liberty: {len(work)} decks, {len(leak_work)} leakage decks, {time.monotonic() - t0:.0f} s")
+    secs = time.monotonic() - t0
+    log(f"liberty: {len(work)} decks, {len(leak_work)} leakage decks, {secs:.0f} s")
+    import json
+    runlog = RUNLOG if not only else RUNLOG.with_name("liberty_run_partial.json")
+    runlog.parent.mkdir(parents=True, exist_ok=True)
+    runlog.write_text(json.dumps({"seconds": round(secs, 1), "jobs": jobs, "runs": len(work),
+                                  "leak_runs": len(leak_work), "corners": list(corners),
+                                  "cells": names, "only": only, "out": str(out)}, indent=1))
     return paths
+
+
+RUNLOG = ROOT / "out" / "row" / "liberty_run.json"   # the last full characterize() run, for the report
+# (a partial one, characterize(only=...), writes liberty_run_partial.json beside it)
 
 
 def main(argv=None) -> int:

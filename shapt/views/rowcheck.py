@@ -156,6 +156,30 @@ def liberty_table(text: str, cell: str, out: str, related: str, table: str) -> l
     raise KeyError(f"{cell} {related}->{out}")
 
 
+def liberty_arcs(text: str, cell: str, related: str) -> dict:
+    """The parts of a cell's Liberty block that an edge on input ``related``
+    determines: {"leakage": line, "pin": input pin block, (out, kind, k): every
+    timing () / internal_power () block of output pin ``out`` with that related_pin}."""
+    m = re.search(rf"\bcell \({re.escape(cell)}\)", text)
+    if not m:
+        raise KeyError(cell)
+    c0, c1 = _block(text, m.end())
+    cell_t = text[c0:c1]
+    out = {"leakage": re.search(r"^\s*cell_leakage_power : .*$", cell_t, re.M).group(0)}
+    for pm in re.finditer(r"\bpin \((\w+)\)", cell_t):
+        p0, p1 = _block(cell_t, pm.end())
+        pin_t = cell_t[p0:p1]
+        if pm.group(1) == related:
+            out["pin"] = pin_t
+        k = 0
+        for tm in re.finditer(r"\b(timing|internal_power) \(\)", pin_t):
+            t0, t1 = _block(pin_t, tm.end())
+            if f'related_pin : "{related}"' in pin_t[t0:t1]:
+                out[(pm.group(1), tm.group(1), k)] = pin_t[t0:t1]
+                k += 1
+    return out
+
+
 def spot_delay(cell: str, corner: str, related: str, out: str, k: int, j: int,
                out_rising: bool, workdir: Path | None = None) -> float:
     """Delay (ns) at table point (slew k, load j): one copy of the extracted cell,

@@ -6,19 +6,33 @@ Delay: `cell_rise` of each cell's first characterized arc at input slew 0.08 ns 
 
 | cell | W x H (um) | area (um2) | transistors | DRC errors | LVS KLayout / netgen | func tt/ss | kit peer | peer area (um2) | arc | delay tt / ss / ff (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| INV_X1 | 1.44 x 3.78 | 5.44 | 2 | 0 | match / match | pass / pass | sg13g2_inv_1 | 5.44 | A -> Y | 73 / 96 / 55 |
+| INV_X1 | 1.44 x 3.78 | 5.44 | 2 | 0 | match / match | pass / pass | sg13g2_inv_1 | 5.44 | A -> Y | 73 / 97 / 55 |
 | INV_X2 | 2.40 x 3.78 | 9.07 | 4 | 0 | match / match | pass / pass | sg13g2_inv_2 | 7.26 | A -> Y | 60 / 78 / 44 |
-| INV_X4 | 3.84 x 3.78 | 14.52 | 8 | 0 | match / match | pass / pass | sg13g2_inv_4 | 10.89 | A -> Y | 51 / 67 / 36 |
-| CLKBUF | 4.32 x 3.78 | 16.33 | 10 | 0 | match / match | pass / pass | sg13g2_buf_4 | 14.52 | A -> CK | 116 / 166 / 87 |
+| INV_X4 | 3.84 x 3.78 | 14.52 | 8 | 0 | match / match | pass / pass | sg13g2_inv_4 | 10.89 | A -> Y | 51 / 68 / 36 |
+| CLKBUF | 4.32 x 3.78 | 16.33 | 10 | 0 | match / match | pass / pass | sg13g2_buf_4 | 14.52 | A -> CK | 116 / 167 / 87 |
 | TAP | 0.96 x 3.78 | 3.63 | 0 | in every frame | in every frame | - | - | - | - | - |
-| XOR2_X1 | 4.32 x 3.78 | 16.33 | 10 | 0 | match / match | pass / pass | sg13g2_xor2_1 | 14.52 | A -> Y | 195 / 291 / 134 |
-| XOR2_X2 | 6.72 x 3.78 | 25.40 | 16 | 0 | match / match | pass / pass | sg13g2_xor2_1 | 14.52 | A -> Y | 181 / 269 / 126 |
-| CSEL4 | 64.32 x 3.78 | 243.13 | 142 | 0 | match / match | pass / pass | - | - | p0 -> s0 | 124 / 182 / 87 |
-| FA_X1 | 10.56 x 3.78 | 39.92 | 28 | 0 | match / match | pass / pass | - | - | A -> S | 363 / 563 / 244 |
-| FA_X2 | 12.00 x 3.78 | 45.36 | 32 | 0 | match / match | pass / pass | - | - | A -> S | 434 / 673 / 290 |
+| XOR2_X1 | 4.32 x 3.78 | 16.33 | 10 | 0 | match / match | pass / pass | sg13g2_xor2_1 | 14.52 | A -> Y | 193 / 291 / 133 |
+| XOR2_X2 | 6.72 x 3.78 | 25.40 | 16 | 0 | match / match | pass / pass | sg13g2_xor2_1 | 14.52 | A -> Y | 179 / 269 / 125 |
+| CSEL4 | 64.32 x 3.78 | 243.13 | 142 | 0 | match / match | pass / pass | - | - | p0 -> s0 | 124 / 183 / 87 |
+| FA_X1 | 10.56 x 3.78 | 39.92 | 28 | 0 | match / match | pass / pass | - | - | A -> S | 363 / 563 / 242 |
+| FA_X2 | 12.00 x 3.78 | 45.36 | 32 | 0 | match / match | pass / pass | - | - | A -> S | 434 / 674 / 289 |
 
 Kit peers are the sg13g2_stdcell cells of the same function (none for the full adder, the carry-select block and the tap: the kit has no such cells; its cells carry their own taps).
 
+## Liberty characterization runtime
+
+Wall times on the shared 8-core machine with other jobs running (load average about 17), so about twice what an idle machine takes.
+
+- full (`make rowviews`): 2390 s wall at `-j 3`, 66 edge-group runs (7 transients each) + 27 leakage runs, corners tt, ss, ff
+- CI set (tests/test_rowcells.py): 450 s wall at `-j 2`, 45 edge-group runs (7 transients each) + 27 leakage runs, corners tt, ss, ff, only {'CSEL4': ['p3']}
+
 ## OpenROAD block (blocks/rowblock)
 
-not run (`make rowblock`)
+A 32-bit adder on every row cell (blocks/rowblock/rowblock.v): FA_X1/FA_X2 ripple for bits 0-7, XOR2 propagate slices and six CSEL4 carry-select blocks for bits 8-31 (group carries from kit gates), INV/CLKBUF on carry-in and carry-out, TAP as filler. ORFS, platform ihp-sg13g2, our LEF/GDS/Liberty; the kit's run_drc.py --no_density and run_lvs.py --run_mode=deep on the merged GDS (`make rowblock`, shapt/rowblock.py).
+
+- die: 113.50 x 113.50 um (core utilization 50.0 %), 130 instances without fillers
+- merged GDS, kit DRC (--no_density, every other rule): 0 errors
+- kit LVS (deep), against OpenROAD's CDL with each row cell expanded into its hand CDL: match
+- detailed route: 0 violations; pin access 53 s (was 1365 s with Metal1/Metal3 pin shapes)
+- row cells placed: INV_X1 2, INV_X2 1, INV_X4 1, CLKBUF 1, TAP 751, XOR2_X1 20, XOR2_X2 4, CSEL4 6, FA_X1 7, FA_X2 1
+- runtime (`-j 2`, wall): cell GDS 75.8 s, ORFS 230.6 s, DRC 100.4 s, LVS 17.7 s; total 424.7 s (shared machine, load average about 17; the cell GDS step reads out/gds when `make gds` has just written it)

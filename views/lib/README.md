@@ -21,15 +21,24 @@ itself:
 - arcs from `shapt/model.py`: per input, side vectors chosen greedily (binary order breaks
   ties) so one input edge sensitizes as many outputs as it can; unate arcs get their sense,
   XOR-like arcs are `non_unate` (one side vector gives both output edges);
-- one deck per input edge group and corner: 49 copies (7 slews x 7 loads) of the extracted
-  cell (C-only Magic netlist of CELL_frame) in one transient, input rise then fall, each copy
-  with its own VDD source; the copy is pruned to the structural fan-out of the toggling
-  input, everything else held at its DC operating-point level;
+- one ngspice run per input edge group and corner: 7 copies (the 7 loads) of the extracted
+  cell (C-only Magic netlist of CELL_frame), each with its own VDD source, driven by one
+  input source; one transient per input slew (input rise then fall), the source's PWL
+  altered between them (`alter`), so the netlist and the kit models are parsed once. The
+  copy is pruned to the structural fan-out of the toggling input, everything else held at
+  its DC operating-point level;
+- time step: ngspice's truncation-error control, `gear`, `chgtol=1e-16 trtol=1` (the default
+  chgtol, 1e-14 C, is ten times a 1 fF node's charge; with it the 20-80 % transitions of fast
+  edges came out up to 20 % off a 1 ps-step run). Against a 1 ps step: delays within 1 %,
+  transitions within 3 % (INV_X1, XOR2_X1, every table point at tt);
 - delays at 50 %, transitions 20-80 %, internal energy = VDD charge over the edge window
   less leakage (less C_load VDD^2 for a rising output), input capacitance from the input
   source's charge on a 40 ps edge; 4 significant digits. Deterministic: a rerun writes the
   same files (tests/test_rowcells.py diffs them).
 
-Cost: every cell but CSEL4 takes a few CPU minutes for all three corners (regenerated and
-diffed in CI); CSEL4's 24 decks take about an hour of CPU (`SHAPT_FULL_CHAR=1` makes the
-test regenerate and diff it too).
+Cost (`make rowviews`, `-j 3` on the shared 8-core machine): see `reports/rowcells.md`.
+Every cell but CSEL4 takes a few CPU minutes for the three corners; CSEL4 (8 inputs, up to
+142 devices in an edge's fan-out, delays up to 2.6 ns at ss) takes most of the time. CI
+(`tests/test_rowcells.py`) regenerates every other cell whole and CSEL4 for input `p3`
+(leakage, pin p3, every arc from p3) at the three corners; `SHAPT_FULL_CHAR=1` regenerates
+and diffs all of CSEL4 too.

@@ -1,0 +1,46 @@
+# rowblock: notes for blocks that place the SHAPT row cells
+
+What changed in the row cells' abstract and why (issue 6), for any ORFS block that reads
+`views/lef/shapt_row.lef` and `views/lib/*.lib` (cell and pin names are unchanged).
+
+## LEF pin access (views/lef/shapt_row.lef, shapt/views/lef.py)
+
+- A signal pin's PORT is now its **Metal2 only** (`SIGNAL_PIN_LAYERS`). Every pin of a row
+  cell has a Metal2 piece at least 0.68 um long (`T.pin_m2` = Metal2 pitch 0.48 + width 0.20,
+  the cell router's rule), so a vertical Metal2 track of the platform grid (make_tracks:
+  Metal2 every 0.42 um) crosses it wherever the cell is placed; the router reaches it on
+  Metal2 (planar access). `tests/test_rowcells.py` checks the length on every pin.
+- The rest of the pin's own metal (its Metal1 stubs, Via1, Via2 and its Metal3 track) is
+  now **OBS**, with all inner nets' Metal1/Metal2/Metal3. The router therefore never drops a
+  Via1 onto a Metal1 stub that sits under the cell's own Metal2/Metal3 wiring.
+- VDD/VSS: the Metal1 rails and everything joined to them, unchanged (`SHAPE ABUTMENT`).
+- Before: PORTs on Metal1 + Metal2 + Metal3. OpenROAD's pin access then tried every Metal1
+  and Metal3 point of the long CSEL4 pins: 22 min of pin access in global routing, and a
+  detailed route that did not converge (1 Metal2 spacing violation after 20 iterations).
+  Now: pin access about 40 s for the whole block, detailed route 0 violations in 8 iterations.
+
+## Flow settings that the row cells need (blocks/rowblock/config.mk)
+
+- `PRE_FLOORPLAN_TCL = dont_touch.tcl`: connects VDD/VSS of every row-cell instance, then
+  sets dont_touch on them. CLKBUF is a buffer by function (CK = A) and the floorplan's
+  `remove_buffers` deleted it otherwise. Connect power *before* dont_touch: a dont_touch
+  instance takes no new connections, and the CDL then shows its VDD/VSS unconnected.
+- `PRE_DETAIL_PLACE_TCL`, `PRE_CTS_TCL`, `PRE_GLOBAL_ROUTE_TCL = pad.tcl`: two free sites
+  on each side of every row cell. Our cells have no pSD strip along the VSS rail; the kit's
+  `sg13g2_fill_1` has a 0.62 x 0.36 one that passes pSD.k (0.25 um2) only by merging with a
+  neighbour's. A one-site gap beside a row cell got a lone fill_1 (one pSD.k error); with the
+  padding every gap beside a row cell takes a TAP first (two sites, full-width pSD strip).
+- `FILL_CELLS = TAP sg13g2_fill_1`: our cells are tapless; TAP fills the gaps (latch-up).
+- `DETAILED_ROUTE_ARGS = -no_pin_access ...`: detailed routing reuses the access points that
+  global routing's `pin_access` stored in 5_1_grt.odb.
+- `PDN_TCL = pdn.tcl`: Metal1 followpins into a TopMetal ring, no stripe via stacks over our
+  cells' Metal2/Metal3.
+
+## LVS of a block with row cells (shapt/rowblock.py `lvs_reference`)
+
+The row cells are tapless: in the layout their NWell/substrate are tied by the row's TAPs,
+so a row cell cannot be compared as a subcircuit of its own (its bulk is not its VDD/VSS
+pin). The reference netlist therefore expands every row-cell instance of OpenROAD's CDL into
+the devices of its hand CDL (internal nets `instance/net`); with no subcircuit of that name
+in the schematic the kit LVS (deep) flattens the layout cell as well and compares every
+device in place. Kit cells stay subcircuits (the kit's CDL).
