@@ -49,7 +49,7 @@ post: gds
 # extracted (tiled macro, Magic C) checks at tt/ss/ff, arrival order, a small tree Monte Carlo
 # (CI: few random vectors; `make trees-full` writes the committed report with the full set)
 NT ?= 6
-TREE_VECS ?= --random 4 --random-wide -1 --no-pre
+TREE_VECS ?= --random 1 --random-wide -1 --no-pre
 trees: gds
 	$(PYTHON) -m shapt.tree
 	$(PYTHON) -m shapt.trees_report reports/trees.md --mc $(NT) -j $(J) $(TREE_VECS)
@@ -81,7 +81,7 @@ docs: gds
 	$(KLAYOUT) -zz -rd gds=out/gds/DOM_OR2_frame.gds -rd cell=DOM_OR2_frame -rd png=docs/template.png \
 	    -rd lyp=$(LYP) -rd w=1100 -rd h=760 -r scripts/render_png.py
 
-test: all
+test: all compare-ci rowblock
 	$(PYTHON) -m pytest -q tests
 
 clean:
@@ -107,7 +107,9 @@ kpex: gds setup-kpex
 	SHAPT_KPEX_VENV=$(abspath $(KPEX_VENV)) $(PYTHON) -m shapt.sim.kpex_compare -j $(J)
 
 # row cells (issue 6): LEF, Liberty at tt/ss/ff (ngspice on the extracted cells) and the
-# Verilog check; the OpenROAD block on them (kit DRC + LVS of its GDS); the report
+# Verilog check; the OpenROAD block on them (kit DRC + LVS of its GDS, about 7 min on
+# 2 cores; `make test` runs it, tests/test_rowcells.py reads out/rowblock/result.json);
+# the report
 .PHONY: rowviews rowblock rowreport
 ROW_SIM = INV_X1 INV_X2 INV_X4 CLKBUF XOR2_X1 XOR2_X2 CSEL4 FA_X1 FA_X2
 rowviews: gds
@@ -130,3 +132,18 @@ KITADDER_ARGS ?=
 kitadder:
 	$(PYTHON) -m shapt.compare.kitadder $(KITADDER_ARGS)
 	$(PYTHON) -m pytest -q tests/test_kitadder.py
+
+# issue 7: the SHAPT 32-bit adder (BK32_MIX macro + row-cell sum stage) beside the kit's
+# in one OpenROAD block (blocks/compare: kit DRC + LVS of the merged GDS), both measured
+# -> reports/compare.md.  `make compare` is the full run (needs `make kitadder` first for
+# the kit's own TIGHT / RELAXED blocks); `make compare-ci` the reduced one that `make test`
+# runs: the shared block's kit adder is the TIGHT kit adder there, and the separate
+# blocks/kitadder flow is not run (out/compare/compare_ci.md).
+COMPARE_CORES ?= $(J)
+.PHONY: compare compare-ci
+compare: gds
+	$(PYTHON) -m shapt.compare.run --cores $(COMPARE_CORES)
+	$(PYTHON) -m pytest -q tests/test_compare.py
+
+compare-ci: gds
+	$(PYTHON) -m shapt.compare.run --ci --cores $(COMPARE_CORES)

@@ -65,6 +65,7 @@ class Macro:
     trunks: dict = field(default_factory=dict)      # net -> (y, x0, x1)
     ports: dict = field(default_factory=dict)       # net -> (layer, rect, direction)
     straps: list = field(default_factory=list)      # (net, x)
+    top_pads: list = field(default_factory=list)    # (net, TopMetal1 rect, [Metal5 pad rects])
 
 
 def _half_via() -> float:
@@ -168,7 +169,8 @@ def collect_pins(t, placed, builts) -> list[Pin]:
 
 def assign_trunks(t, pins, H2) -> dict:
     """Metal5 trunk per multi-pin net: left edge order, the free track nearest the
-    shared VDD rail (y = H)."""
+    shared VDD rail (y = H); the clock first, on the bottom edge track with its
+    neighbour track kept empty."""
     by_net: dict[str, list[Pin]] = {}
     for p in pins:
         by_net.setdefault(p.net, []).append(p)
@@ -178,14 +180,27 @@ def assign_trunks(t, pins, H2) -> dict:
     ys.sort(key=lambda y: abs(y - T.H))
     used: dict[float, list[tuple[float, float]]] = {y: [] for y in ys}
     trunks = {}
+    clocks = {pins["A"] for _, c, pins in t.insts if c == "CLKBUF"}
     nets = [n for n, ps in by_net.items() if len(ps) > 1]
-    nets.sort(key=lambda n: min(p.lo for p in by_net[n]))
+    nets.sort(key=lambda n: (n not in clocks, min(p.lo for p in by_net[n])))
     for n in nets:
         ps = by_net[n]
         x0 = min(p.lo for p in ps) - hv
         x1 = max(p.hi for p in ps) + hv
         if x1 - x0 < R.Mn_d / R.Mn_a:
             x1 = x0 + R.Mn_d / R.Mn_a
+        if n in clocks:
+            # the clock trunk runs the macro's length beside every carry trunk: it takes
+            # the bottom edge track and keeps the next one empty along it, so no signal
+            # trunk runs next to it (its edge coupling would kick the carries at each
+            # clock edge)
+            edge, keep = sorted(ys)[:2]
+            if used[edge] or used[keep]:
+                raise PdkError(f"{t.name}: clock net {n}: the edge tracks are taken")
+            used[edge].append((x0, x1))
+            used[keep].append((x0, x1))
+            trunks[n] = edge
+            continue
         for y in ys:
             if all(x0 - b1 >= R.Mn_b - 1e-9 or b0 - x1 >= R.Mn_b - 1e-9 for b0, b1 in used[y]):
                 used[y].append((x0, x1))
@@ -359,8 +374,60 @@ def build(name: str, builts: dict | None = None) -> Macro:
         rect = (snap(x - w), 0.0, snap(x + w), H2)
         prims.pin(top, net, *rect, layer="Metal4")
         m.ports.setdefault(net, ("Metal4", [], "INOUT"))[1].append(rect)
+    m.top_pads = top_power_pads(t, top, m.straps, trunks, by_net, W, H2)
     prims.rect(top, L.prBoundary_boundary, 0, 0, W, H2)
     return m
+
+
+def top_power_pads(t, cell, straps, trunks, by_net, W, H2) -> list:
+    """A TopMetal1 pad over each power strap, for a block's top-metal grid to land on
+    (a TopVia2 needs TV2_a + 2 TV2_c of TopMetal1): at the macro's end, the full height,
+    joined to the strap by Via4 / Metal5 pad / TopVia1 stacks wherever the Metal5 pad
+    keeps Mn_b from every trunk.  Nothing of the macro's cells is on TopMetal1."""
+    hv, w = _half_via(), R.Mn_a / 2
+    trunk_rects = []
+    for n, y in trunks.items():
+        xs = [p.x for p in by_net[n]]
+        x0, x1 = min(xs) - hv, max(xs) + hv
+        if x1 - x0 < R.Mn_d / R.Mn_a:
+            g = (R.Mn_d / R.Mn_a - (x1 - x0)) / 2
+            x0, x1 = x0 - g, x1 + g
+        trunk_rects.append((snap(x0), y - w, snap_up(x1), y + w))
+    pad_w = snap_up(max(R.TM1_a, R.TV2_a + 2 * R.TV2_c))
+    v4, tv = R.Vn_a / 2, R.TV1_a / 2
+    half_h = snap_up(max(v4 + R.Mn_c, tv + R.TV1_c))       # Metal5 pad half height
+    off = snap_up(tv + R.TV1_d)                             # TopVia1 centre from the pad's edge
+    pitch = snap_up(max(2 * half_h + R.Mn_b, R.TV1_a + R.TV1_b, R.Vn_a + R.Vn_b))
+    out = []
+    for net, xs in straps:
+        left = xs < W / 2
+        tx0, tx1 = (0.0, pad_w) if left else (snap(W - pad_w), W)
+        xv = snap_up(tx0 + off) if left else snap(tx1 - off)
+        mx0 = min(xs - v4 - R.Mn_c1, xv - tv - R.TV1_c)
+        mx1 = max(xs + v4 + R.Mn_c1, xv + tv + R.TV1_c)
+        mx0, mx1 = snap(mx0), snap_up(mx1)
+        pads, y = [], max(half_h, off)          # TopVia1 inside the pad by TV1_d, also at its ends
+        while y + max(half_h, off) <= H2 + 1e-9:
+            pad = (mx0, snap(y - half_h), mx1, snap_up(y + half_h))
+            clear = all(pad[0] - r[2] >= R.Mn_b - 1e-9 or r[0] - pad[2] >= R.Mn_b - 1e-9 or
+                        pad[1] - r[3] >= R.Mn_b - 1e-9 or r[1] - pad[3] >= R.Mn_b - 1e-9
+                        for r in trunk_rects)
+            if clear:
+                pads.append(pad)
+                y = snap(y + pitch)
+            else:
+                y = snap(y + R.grid * 10)
+        if not pads:
+            raise PdkError(f"{t.name}: no room for a Metal5 pad on the {net} strap (rule Mn_b to the trunks)")
+        for pad in pads:
+            yc = snap((pad[1] + pad[3]) / 2)
+            prims.rect(cell, L.Metal5, *pad)
+            via4(cell, xs, yc)
+            prims.rect(cell, L.TopVia1, xv - tv, yc - tv, xv + tv, yc + tv)
+        prims.rect(cell, L.TopMetal1, tx0, 0.0, tx1, H2)
+        prims.pin(cell, net, tx0, 0.0, tx1, H2, layer="TopMetal1")
+        out.append((net, (tx0, 0.0, tx1, H2), pads))
+    return out
 
 
 def write(m: Macro, out: Path, lef_dir: Path | None = None):
@@ -397,7 +464,7 @@ def main(argv=None) -> int:
     ap.add_argument("--lef", default="views/lef")
     a = ap.parse_args(argv)
     try:
-        for n in a.trees or [*treemod.VARIANTS, *treemod.WIDE]:
+        for n in a.trees or [*treemod.VARIANTS, *treemod.NEXT]:
             for ext in ("gds", "cdl"):
                 (Path(a.out) / ext / f"{n}.{ext}").unlink(missing_ok=True)
             m = build(n)

@@ -96,7 +96,7 @@ def main(argv=None) -> int:
         res = dict(zip(jobs, ex.map(run, jobs)))
     areas = {n: lef_size(n) for n in names + wide}
     cyc = tree_post.CYCLE
-    L = ["# The 32-bit radix-4 Brent-Kung trees", "",
+    L = ["# The carry trees: 32-bit radix-4 Brent-Kung, and the next release (64-bit, Han-Carlson)", "",
          "Written by `make trees`. Both trees come from one description (`shapt/tree.py`): the "
          "schematic netlist over the hand leaf CDLs, the Verilog model and the tiled macro "
          "(`shapt/macro.py`: leaves, a CLKBUF before every leaf on each row's clock spine, taps, "

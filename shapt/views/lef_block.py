@@ -1,6 +1,9 @@
 """LEF of a tiled macro (CLASS BLOCK): ports on Metal4 at the edges, power on the
 Metal4 straps, every routing layer the macro uses blocked over its area except
-Metal4 and Metal5, where the macro's own shapes are given as obstructions."""
+Metal4 and Metal5, where the macro's own shapes are given as obstructions.
+The TopMetal1 pads over the straps (shapt/macro.py top_power_pads) are
+obstructions here; with ``top_power=True`` (a block whose top-metal grid lands on
+them, blocks/compare) they are ports of VDD / VSS as well."""
 from __future__ import annotations
 
 from ..rules import R
@@ -10,7 +13,7 @@ def _r(rect) -> str:
     return " ".join(f"{v:.3f}" for v in rect)
 
 
-def lef(m) -> str:
+def lef(m, top_power: bool = False) -> str:
     out = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
            f"MACRO {m.name}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", "  FOREIGN {} 0 0 ;".format(m.name),
            f"  SIZE {m.width:.3f} BY {m.height:.3f} ;", "  SYMMETRY X Y ;"]
@@ -29,6 +32,11 @@ def lef(m) -> str:
         out.append(f"      LAYER {layer} ;")
         for r in rects:
             out.append(f"        RECT {_r(r)} ;")
+        if top_power and net in ("VDD", "VSS"):
+            out.append("      LAYER TopMetal1 ;")
+            for n, r, _ in m.top_pads:
+                if n == net:
+                    out.append(f"        RECT {_r(r)} ;")
         out.append("    END")
         out.append(f"  END {net}")
     out.append("  OBS")
@@ -46,7 +54,9 @@ def lef(m) -> str:
     for n, y in m.trunks.items():
         xs = [p.x for p in m.pins if p.net == n]
         m5.append((min(xs) - R.Mn_a, y - R.Mn_a / 2, max(xs) + R.Mn_a, y + R.Mn_a / 2))
-    for layer, rs in (("Metal4", m4), ("Metal5", m5)):
+    m5 += [r for _, _, pads in m.top_pads for r in pads]
+    tm1 = [] if top_power else [r for _, r, _ in m.top_pads]
+    for layer, rs in (("Metal4", m4), ("Metal5", m5), ("TopMetal1", tm1)):
         if rs:
             out.append(f"    LAYER {layer} ;")
             for r in sorted(rs):

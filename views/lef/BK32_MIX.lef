@@ -625,151 +625,170 @@ MACRO BK32_MIX
       RECT 0.000 0.000 263.040 7.560 ;
     LAYER Metal4 ;
       RECT 0.380 0.000 0.580 7.560 ;
-      RECT 1.270 0.000 1.470 4.185 ;
+      RECT 1.270 0.000 1.470 2.105 ;
       RECT 7.265 0.000 7.465 0.875 ;
       RECT 7.995 0.000 8.195 2.105 ;
       RECT 8.725 0.000 8.925 2.515 ;
       RECT 9.455 0.000 9.655 1.285 ;
-      RECT 17.860 2.080 18.060 3.630 ;
-      RECT 19.980 2.490 20.180 4.450 ;
+      RECT 17.860 2.080 18.060 4.040 ;
+      RECT 19.980 2.490 20.180 3.630 ;
       RECT 23.625 0.000 23.825 1.695 ;
       RECT 24.355 0.000 24.555 1.285 ;
       RECT 25.085 0.000 25.285 2.925 ;
       RECT 25.815 0.000 26.015 2.105 ;
-      RECT 33.910 1.670 34.110 4.040 ;
+      RECT 33.910 0.060 34.110 1.960 ;
       RECT 39.905 0.000 40.105 0.875 ;
       RECT 40.635 0.000 40.835 2.105 ;
       RECT 41.365 0.000 41.565 2.515 ;
       RECT 42.095 0.000 42.295 1.285 ;
-      RECT 50.500 2.080 50.700 3.220 ;
-      RECT 52.620 2.490 52.820 4.860 ;
-      RECT 54.070 3.750 54.270 5.890 ;
+      RECT 50.500 2.080 50.700 4.450 ;
+      RECT 52.620 2.490 52.820 3.220 ;
+      RECT 54.070 0.060 54.270 5.890 ;
       RECT 56.265 0.000 56.465 1.695 ;
       RECT 56.995 0.000 57.195 1.285 ;
       RECT 57.725 0.000 57.925 2.925 ;
       RECT 58.455 0.000 58.655 2.105 ;
-      RECT 60.580 3.340 60.780 6.300 ;
-      RECT 61.385 2.930 61.585 6.710 ;
-      RECT 64.090 4.160 64.290 7.560 ;
+      RECT 60.580 3.750 60.780 6.300 ;
+      RECT 61.385 4.160 61.585 6.710 ;
+      RECT 64.090 3.340 64.290 7.560 ;
       RECT 65.370 5.600 65.570 7.560 ;
-      RECT 65.780 4.570 65.980 6.300 ;
-      RECT 66.550 1.670 66.750 4.040 ;
-      RECT 66.960 3.340 67.160 6.300 ;
-      RECT 67.595 4.160 67.795 7.120 ;
+      RECT 65.780 2.930 65.980 6.300 ;
+      RECT 66.550 0.060 66.750 1.960 ;
+      RECT 66.865 3.750 67.065 6.300 ;
+      RECT 67.595 3.340 67.795 7.120 ;
       RECT 68.985 5.600 69.185 7.560 ;
-      RECT 70.660 2.930 70.860 5.890 ;
-      RECT 71.900 4.570 72.100 5.480 ;
+      RECT 70.660 4.160 70.860 5.890 ;
+      RECT 71.900 2.930 72.100 5.480 ;
       RECT 72.545 0.000 72.745 0.875 ;
       RECT 73.275 0.000 73.475 2.105 ;
       RECT 74.005 0.000 74.205 2.515 ;
       RECT 74.735 0.000 74.935 1.285 ;
-      RECT 77.745 2.520 77.945 5.890 ;
-      RECT 81.770 4.980 81.970 6.300 ;
-      RECT 83.140 2.080 83.340 4.450 ;
-      RECT 85.260 2.490 85.460 3.630 ;
+      RECT 77.745 4.570 77.945 5.890 ;
+      RECT 81.770 2.520 81.970 6.300 ;
+      RECT 83.140 2.080 83.340 3.630 ;
+      RECT 85.260 2.490 85.460 4.040 ;
       RECT 88.905 0.000 89.105 1.695 ;
       RECT 89.635 0.000 89.835 1.285 ;
       RECT 90.365 0.000 90.565 2.925 ;
       RECT 91.095 0.000 91.295 2.105 ;
-      RECT 99.190 1.670 99.390 4.040 ;
+      RECT 99.190 0.060 99.390 1.960 ;
       RECT 105.185 0.000 105.385 0.875 ;
       RECT 105.915 0.000 106.115 2.105 ;
       RECT 106.645 0.000 106.845 2.515 ;
       RECT 107.375 0.000 107.575 1.285 ;
-      RECT 115.780 2.080 115.980 2.810 ;
-      RECT 117.900 2.490 118.100 5.270 ;
+      RECT 115.780 2.080 115.980 4.860 ;
+      RECT 117.900 2.290 118.100 3.010 ;
       RECT 121.545 0.000 121.745 1.695 ;
       RECT 122.275 0.000 122.475 1.285 ;
       RECT 123.005 0.000 123.205 2.925 ;
       RECT 123.735 0.000 123.935 2.105 ;
-      RECT 131.830 1.670 132.030 4.040 ;
+      RECT 131.830 0.060 132.030 1.960 ;
       RECT 137.825 0.000 138.025 0.875 ;
       RECT 138.555 0.000 138.755 2.105 ;
       RECT 139.285 0.000 139.485 2.515 ;
       RECT 140.015 0.000 140.215 1.285 ;
-      RECT 148.420 2.080 148.620 3.630 ;
-      RECT 150.540 2.490 150.740 4.450 ;
+      RECT 148.420 2.080 148.620 4.040 ;
+      RECT 150.540 2.490 150.740 3.630 ;
       RECT 154.185 0.000 154.385 1.695 ;
       RECT 154.915 0.000 155.115 1.285 ;
       RECT 155.645 0.000 155.845 2.925 ;
       RECT 156.375 0.000 156.575 2.105 ;
-      RECT 164.470 1.670 164.670 4.040 ;
-      RECT 167.830 3.750 168.030 5.890 ;
+      RECT 164.470 0.060 164.670 1.960 ;
+      RECT 167.830 0.060 168.030 5.890 ;
       RECT 170.465 0.000 170.665 0.875 ;
       RECT 171.195 0.000 171.395 2.105 ;
       RECT 171.925 0.000 172.125 2.515 ;
       RECT 172.655 0.000 172.855 1.285 ;
-      RECT 174.340 2.930 174.540 6.300 ;
-      RECT 175.145 3.340 175.345 6.710 ;
-      RECT 177.850 4.570 178.050 7.560 ;
+      RECT 174.340 4.160 174.540 6.300 ;
+      RECT 175.145 3.750 175.345 6.710 ;
+      RECT 177.850 2.930 178.050 7.560 ;
       RECT 179.130 5.600 179.330 7.560 ;
-      RECT 179.540 4.160 179.740 6.300 ;
-      RECT 180.625 2.930 180.825 6.300 ;
-      RECT 181.060 2.080 181.260 4.860 ;
-      RECT 181.470 4.570 181.670 7.120 ;
+      RECT 179.540 3.340 179.740 6.300 ;
+      RECT 180.625 4.160 180.825 6.300 ;
+      RECT 181.060 2.080 181.260 3.220 ;
+      RECT 181.470 2.930 181.670 7.120 ;
       RECT 182.745 5.600 182.945 7.560 ;
-      RECT 183.180 2.490 183.380 3.220 ;
+      RECT 183.180 2.490 183.380 4.450 ;
       RECT 185.660 5.190 185.860 7.560 ;
       RECT 186.825 0.000 187.025 1.695 ;
       RECT 187.555 0.000 187.755 1.285 ;
       RECT 188.285 0.000 188.485 2.925 ;
       RECT 189.015 0.000 189.215 2.105 ;
-      RECT 191.505 2.520 191.705 5.890 ;
-      RECT 195.530 4.980 195.730 6.300 ;
-      RECT 197.110 1.670 197.310 4.040 ;
-      RECT 197.520 3.750 197.720 5.890 ;
-      RECT 201.430 3.340 201.630 5.890 ;
-      RECT 202.160 4.160 202.360 6.300 ;
+      RECT 191.505 4.570 191.705 5.890 ;
+      RECT 195.530 2.520 195.730 6.300 ;
+      RECT 197.110 0.060 197.310 1.960 ;
+      RECT 197.520 0.060 197.720 5.890 ;
+      RECT 201.430 3.750 201.630 5.890 ;
+      RECT 202.160 3.340 202.360 6.300 ;
       RECT 203.105 0.000 203.305 0.875 ;
-      RECT 203.615 4.570 203.815 5.480 ;
+      RECT 203.615 2.930 203.815 5.480 ;
       RECT 203.835 0.000 204.035 2.105 ;
       RECT 204.565 0.000 204.765 2.515 ;
       RECT 205.295 0.000 205.495 1.285 ;
-      RECT 205.370 2.930 205.570 5.890 ;
-      RECT 206.825 2.520 207.025 5.890 ;
-      RECT 208.580 4.980 208.780 6.300 ;
-      RECT 210.035 3.340 210.235 6.300 ;
+      RECT 205.370 4.160 205.570 5.890 ;
+      RECT 206.825 4.570 207.025 5.890 ;
+      RECT 208.580 2.520 208.780 6.300 ;
+      RECT 210.035 3.750 210.235 6.300 ;
       RECT 210.765 5.190 210.965 7.560 ;
-      RECT 213.250 4.160 213.450 6.710 ;
+      RECT 213.250 3.340 213.450 6.710 ;
       RECT 213.660 5.190 213.860 7.560 ;
-      RECT 213.700 2.080 213.900 2.810 ;
-      RECT 215.820 2.490 216.020 5.270 ;
+      RECT 213.700 2.080 213.900 4.860 ;
+      RECT 215.820 2.290 216.020 3.010 ;
       RECT 219.465 0.000 219.665 1.695 ;
       RECT 220.195 0.000 220.395 1.285 ;
       RECT 220.925 0.000 221.125 2.925 ;
       RECT 221.655 0.000 221.855 2.105 ;
-      RECT 229.750 1.670 229.950 4.040 ;
+      RECT 229.750 0.060 229.950 1.960 ;
       RECT 235.745 0.000 235.945 0.875 ;
       RECT 236.475 0.000 236.675 2.105 ;
       RECT 237.205 0.000 237.405 2.515 ;
       RECT 237.935 0.000 238.135 1.285 ;
-      RECT 246.340 2.080 246.540 3.630 ;
-      RECT 248.460 2.490 248.660 4.450 ;
+      RECT 246.340 2.080 246.540 4.040 ;
+      RECT 248.460 2.490 248.660 3.630 ;
       RECT 252.105 0.000 252.305 1.695 ;
       RECT 252.835 0.000 253.035 1.285 ;
       RECT 253.565 0.000 253.765 2.925 ;
       RECT 254.295 0.000 254.495 2.105 ;
       RECT 262.460 0.000 262.660 7.560 ;
     LAYER Metal5 ;
-      RECT 1.170 3.795 230.050 3.995 ;
-      RECT 17.760 3.385 60.880 3.585 ;
-      RECT 19.880 4.205 64.390 4.405 ;
-      RECT 50.400 2.975 61.685 3.175 ;
-      RECT 52.520 4.615 66.080 4.815 ;
-      RECT 66.860 3.385 85.560 3.585 ;
-      RECT 67.495 4.205 83.440 4.405 ;
-      RECT 70.560 2.975 174.640 3.175 ;
-      RECT 71.800 4.615 178.150 4.815 ;
-      RECT 77.645 2.565 116.080 2.765 ;
-      RECT 81.670 5.025 118.200 5.225 ;
-      RECT 148.320 3.385 201.730 3.585 ;
-      RECT 150.440 4.205 202.460 4.405 ;
-      RECT 180.525 2.975 205.670 3.175 ;
-      RECT 180.960 4.615 203.915 4.815 ;
-      RECT 191.405 2.565 214.000 2.765 ;
-      RECT 195.430 5.025 216.120 5.225 ;
-      RECT 209.935 3.385 246.640 3.585 ;
-      RECT 213.150 4.205 248.760 4.405 ;
+      RECT 0.320 0.320 0.940 0.940 ;
+      RECT 0.320 1.160 0.940 1.780 ;
+      RECT 0.320 2.000 0.940 2.620 ;
+      RECT 0.320 2.840 0.940 3.460 ;
+      RECT 0.320 3.680 0.940 4.300 ;
+      RECT 0.320 4.520 0.940 5.140 ;
+      RECT 0.320 5.360 0.940 5.980 ;
+      RECT 0.320 6.200 0.940 6.820 ;
+      RECT 1.170 0.105 230.050 0.305 ;
+      RECT 17.760 3.795 60.880 3.995 ;
+      RECT 19.880 3.385 64.390 3.585 ;
+      RECT 50.400 4.205 61.685 4.405 ;
+      RECT 52.520 2.975 66.080 3.175 ;
+      RECT 66.765 3.795 85.560 3.995 ;
+      RECT 67.495 3.385 83.440 3.585 ;
+      RECT 70.560 4.205 174.640 4.405 ;
+      RECT 71.800 2.975 178.150 3.175 ;
+      RECT 77.645 4.615 116.080 4.815 ;
+      RECT 81.670 2.565 118.200 2.765 ;
+      RECT 148.320 3.795 201.730 3.995 ;
+      RECT 150.440 3.385 202.460 3.585 ;
+      RECT 180.525 4.205 205.670 4.405 ;
+      RECT 180.960 2.975 203.915 3.175 ;
+      RECT 191.405 4.615 214.000 4.815 ;
+      RECT 195.430 2.565 216.120 2.765 ;
+      RECT 209.935 3.795 246.640 3.995 ;
+      RECT 213.150 3.385 248.760 3.585 ;
+      RECT 262.100 0.320 262.720 0.940 ;
+      RECT 262.100 1.160 262.720 1.780 ;
+      RECT 262.100 2.000 262.720 2.620 ;
+      RECT 262.100 2.840 262.720 3.460 ;
+      RECT 262.100 3.680 262.720 4.300 ;
+      RECT 262.100 4.520 262.720 5.140 ;
+      RECT 262.100 5.360 262.720 5.980 ;
+      RECT 262.100 6.200 262.720 6.820 ;
+    LAYER TopMetal1 ;
+      RECT 0.000 0.000 1.900 7.560 ;
+      RECT 261.140 0.000 263.040 7.560 ;
   END
 END BK32_MIX
 

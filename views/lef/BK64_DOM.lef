@@ -549,7 +549,7 @@ MACRO BK64_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 16.885 0.000 17.085 0.720 ;
+        RECT 16.825 0.000 17.025 0.720 ;
     END
   END b1
   PIN b10
@@ -957,7 +957,7 @@ MACRO BK64_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 646.535 0.000 646.735 0.720 ;
+        RECT 646.395 0.000 646.595 0.720 ;
     END
   END b56
   PIN b57
@@ -1193,65 +1193,65 @@ MACRO BK64_DOM
       RECT 0.000 0.000 731.520 7.560 ;
     LAYER Metal4 ;
       RECT 0.380 0.000 0.580 7.560 ;
-      RECT 1.270 0.000 1.470 4.185 ;
-      RECT 1.680 3.750 1.880 5.890 ;
-      RECT 5.805 3.340 6.005 5.070 ;
-      RECT 6.320 4.160 6.520 5.890 ;
+      RECT 1.270 0.000 1.470 2.105 ;
+      RECT 1.680 0.060 1.880 5.890 ;
+      RECT 5.805 3.750 6.005 5.070 ;
+      RECT 6.320 3.340 6.520 5.890 ;
       RECT 7.265 0.000 7.465 1.285 ;
-      RECT 7.265 2.930 7.465 7.560 ;
+      RECT 7.265 4.160 7.465 7.560 ;
       RECT 7.995 0.000 8.195 1.695 ;
-      RECT 8.725 4.570 8.925 5.480 ;
-      RECT 11.505 2.520 11.705 5.480 ;
-      RECT 12.965 4.980 13.165 5.890 ;
+      RECT 8.725 2.930 8.925 5.480 ;
+      RECT 11.505 4.570 11.705 5.480 ;
+      RECT 12.965 2.520 13.165 5.890 ;
       RECT 16.095 0.000 16.295 1.285 ;
-      RECT 16.475 2.110 16.675 5.890 ;
-      RECT 16.885 0.000 17.085 2.105 ;
-      RECT 17.205 5.390 17.405 6.300 ;
-      RECT 23.115 1.700 23.315 6.300 ;
-      RECT 23.630 5.800 23.830 6.710 ;
+      RECT 16.475 4.980 16.675 5.890 ;
+      RECT 16.825 0.000 17.025 2.105 ;
+      RECT 17.235 2.110 17.435 6.300 ;
+      RECT 23.115 5.390 23.315 6.300 ;
+      RECT 23.630 1.700 23.830 6.710 ;
       RECT 24.040 5.190 24.240 7.560 ;
       RECT 26.165 0.000 26.365 1.695 ;
       RECT 26.895 0.000 27.095 2.105 ;
       RECT 36.235 0.000 36.435 1.285 ;
       RECT 36.965 0.000 37.165 2.925 ;
-      RECT 42.365 1.060 42.565 1.780 ;
-      RECT 45.065 2.490 45.265 6.500 ;
-      RECT 46.870 1.670 47.070 4.040 ;
+      RECT 42.365 1.260 42.565 6.090 ;
+      RECT 45.065 1.290 45.265 2.780 ;
+      RECT 46.870 0.060 47.070 1.960 ;
       RECT 52.865 0.000 53.065 1.285 ;
       RECT 53.595 0.000 53.795 1.695 ;
       RECT 61.695 0.000 61.895 1.285 ;
       RECT 62.425 0.000 62.625 2.105 ;
       RECT 71.765 0.000 71.965 1.695 ;
       RECT 72.495 0.000 72.695 2.105 ;
-      RECT 80.470 3.750 80.670 5.890 ;
+      RECT 80.470 0.060 80.670 5.890 ;
       RECT 81.835 0.000 82.035 1.285 ;
       RECT 82.565 0.000 82.765 2.925 ;
-      RECT 85.005 0.880 85.205 5.070 ;
-      RECT 85.520 1.290 85.720 5.890 ;
-      RECT 86.465 6.010 86.665 7.560 ;
+      RECT 85.005 4.780 85.205 6.500 ;
+      RECT 85.520 5.485 85.720 6.205 ;
+      RECT 86.465 1.290 86.665 7.560 ;
       RECT 87.925 5.190 88.125 7.560 ;
-      RECT 87.965 0.855 88.165 1.575 ;
-      RECT 90.665 1.290 90.865 2.780 ;
-      RECT 91.075 1.290 91.275 5.480 ;
+      RECT 88.335 1.260 88.535 6.500 ;
+      RECT 90.665 2.490 90.865 6.090 ;
+      RECT 91.075 5.190 91.275 6.090 ;
       RECT 92.165 5.600 92.365 7.560 ;
-      RECT 92.470 1.670 92.670 4.040 ;
-      RECT 95.675 5.600 95.875 6.500 ;
-      RECT 96.405 6.010 96.605 6.910 ;
+      RECT 92.470 0.060 92.670 1.960 ;
+      RECT 95.675 1.290 95.875 5.890 ;
+      RECT 96.405 0.880 96.605 6.300 ;
       RECT 98.465 0.000 98.665 1.285 ;
       RECT 99.195 0.000 99.395 1.695 ;
-      RECT 102.315 1.290 102.515 6.300 ;
-      RECT 102.830 0.880 103.030 6.710 ;
-      RECT 103.240 2.930 103.440 5.480 ;
-      RECT 105.745 4.160 105.945 5.890 ;
+      RECT 102.315 5.690 102.515 6.410 ;
+      RECT 102.830 6.100 103.030 6.820 ;
+      RECT 103.045 4.160 103.245 5.480 ;
+      RECT 105.745 3.340 105.945 5.890 ;
       RECT 107.295 0.000 107.495 1.285 ;
       RECT 108.025 0.000 108.225 2.105 ;
       RECT 117.365 0.000 117.565 1.695 ;
       RECT 118.095 0.000 118.295 2.105 ;
       RECT 127.435 0.000 127.635 1.285 ;
       RECT 128.165 0.000 128.365 2.925 ;
-      RECT 133.565 1.260 133.765 6.910 ;
-      RECT 136.265 2.490 136.465 6.500 ;
-      RECT 138.070 1.670 138.270 4.040 ;
+      RECT 133.565 0.855 133.765 1.575 ;
+      RECT 136.265 1.290 136.465 2.780 ;
+      RECT 138.070 0.060 138.270 1.960 ;
       RECT 144.065 0.000 144.265 1.285 ;
       RECT 144.795 0.000 144.995 1.695 ;
       RECT 152.895 0.000 153.095 1.285 ;
@@ -1260,9 +1260,9 @@ MACRO BK64_DOM
       RECT 163.695 0.000 163.895 2.105 ;
       RECT 173.035 0.000 173.235 1.285 ;
       RECT 173.765 0.000 173.965 2.925 ;
-      RECT 179.165 1.060 179.365 1.780 ;
-      RECT 181.865 0.880 182.065 2.780 ;
-      RECT 183.670 1.670 183.870 4.040 ;
+      RECT 179.165 1.260 179.365 6.090 ;
+      RECT 181.865 2.490 182.065 6.500 ;
+      RECT 183.670 0.060 183.870 1.960 ;
       RECT 189.665 0.000 189.865 1.285 ;
       RECT 190.395 0.000 190.595 1.695 ;
       RECT 198.495 0.000 198.695 1.285 ;
@@ -1271,54 +1271,54 @@ MACRO BK64_DOM
       RECT 209.295 0.000 209.495 2.105 ;
       RECT 218.635 0.000 218.835 1.285 ;
       RECT 219.365 0.000 219.565 2.925 ;
-      RECT 224.765 1.060 224.965 1.780 ;
-      RECT 227.465 2.490 227.665 6.500 ;
-      RECT 229.270 1.670 229.470 4.040 ;
+      RECT 224.765 1.260 224.965 6.090 ;
+      RECT 227.465 1.290 227.665 2.780 ;
+      RECT 229.270 0.060 229.470 1.960 ;
       RECT 235.265 0.000 235.465 1.285 ;
       RECT 235.995 0.000 236.195 1.695 ;
-      RECT 240.310 3.750 240.510 5.890 ;
+      RECT 240.310 0.060 240.510 5.890 ;
       RECT 244.095 0.000 244.295 1.285 ;
       RECT 244.825 0.000 245.025 2.105 ;
-      RECT 245.360 4.160 245.560 5.890 ;
-      RECT 245.770 1.290 245.970 5.070 ;
-      RECT 246.305 2.930 246.505 6.300 ;
+      RECT 244.845 4.780 245.045 6.090 ;
+      RECT 245.360 3.340 245.560 5.890 ;
+      RECT 246.305 4.160 246.505 6.300 ;
       RECT 247.765 5.190 247.965 7.560 ;
-      RECT 250.545 5.190 250.745 6.500 ;
+      RECT 250.545 1.290 250.745 5.480 ;
       RECT 252.005 5.600 252.205 7.560 ;
       RECT 254.165 0.000 254.365 1.695 ;
       RECT 254.895 0.000 255.095 2.105 ;
-      RECT 255.515 4.160 255.715 5.890 ;
-      RECT 256.245 2.930 256.445 6.300 ;
-      RECT 262.155 0.880 262.355 6.300 ;
-      RECT 262.670 6.305 262.870 7.025 ;
+      RECT 255.515 3.340 255.715 5.890 ;
+      RECT 256.245 4.160 256.445 6.300 ;
+      RECT 262.155 5.895 262.355 6.615 ;
+      RECT 262.670 0.880 262.870 6.710 ;
       RECT 263.080 5.190 263.280 7.560 ;
       RECT 264.235 0.000 264.435 1.285 ;
       RECT 264.965 0.000 265.165 2.925 ;
-      RECT 267.670 3.750 267.870 5.890 ;
-      RECT 270.365 1.260 270.565 3.220 ;
-      RECT 271.990 1.290 272.190 5.890 ;
-      RECT 272.720 5.895 272.920 6.615 ;
-      RECT 273.065 2.490 273.265 4.450 ;
-      RECT 274.175 2.930 274.375 5.480 ;
-      RECT 274.870 1.670 275.070 4.040 ;
-      RECT 275.930 4.160 276.130 5.890 ;
-      RECT 277.385 0.880 277.585 5.890 ;
-      RECT 279.140 6.010 279.340 6.910 ;
-      RECT 280.595 4.160 280.795 6.300 ;
+      RECT 267.670 0.060 267.870 5.890 ;
+      RECT 270.365 1.260 270.565 4.450 ;
+      RECT 271.990 5.485 272.190 6.205 ;
+      RECT 272.720 1.290 272.920 6.300 ;
+      RECT 273.130 2.490 273.330 3.630 ;
+      RECT 274.175 4.160 274.375 5.480 ;
+      RECT 274.870 0.060 275.070 1.960 ;
+      RECT 275.930 3.340 276.130 5.890 ;
+      RECT 277.385 5.600 277.585 6.500 ;
+      RECT 279.140 0.880 279.340 6.300 ;
+      RECT 280.595 3.340 280.795 6.300 ;
       RECT 280.865 0.000 281.065 1.285 ;
-      RECT 281.325 3.340 281.525 5.480 ;
+      RECT 281.325 3.750 281.525 5.480 ;
       RECT 281.595 0.000 281.795 1.695 ;
-      RECT 283.810 2.930 284.010 6.710 ;
-      RECT 284.220 2.520 284.420 5.480 ;
+      RECT 283.810 4.160 284.010 6.710 ;
+      RECT 284.220 4.570 284.420 5.480 ;
       RECT 289.695 0.000 289.895 1.285 ;
       RECT 290.425 0.000 290.625 2.105 ;
       RECT 299.765 0.000 299.965 1.695 ;
       RECT 300.495 0.000 300.695 2.105 ;
       RECT 309.835 0.000 310.035 1.285 ;
       RECT 310.565 0.000 310.765 2.925 ;
-      RECT 315.965 0.855 316.165 1.575 ;
-      RECT 318.665 2.490 318.865 6.910 ;
-      RECT 320.470 1.670 320.670 4.040 ;
+      RECT 315.965 1.260 316.165 6.500 ;
+      RECT 318.665 0.880 318.865 2.780 ;
+      RECT 320.470 0.060 320.670 1.960 ;
       RECT 326.465 0.000 326.665 1.285 ;
       RECT 327.195 0.000 327.395 1.695 ;
       RECT 335.295 0.000 335.495 1.285 ;
@@ -1327,9 +1327,9 @@ MACRO BK64_DOM
       RECT 346.095 0.000 346.295 2.105 ;
       RECT 355.435 0.000 355.635 1.285 ;
       RECT 356.165 0.000 356.365 2.925 ;
-      RECT 361.565 1.260 361.765 4.450 ;
-      RECT 364.265 2.490 364.465 3.220 ;
-      RECT 366.070 1.670 366.270 4.040 ;
+      RECT 361.565 1.260 361.765 3.630 ;
+      RECT 364.265 2.490 364.465 4.450 ;
+      RECT 366.070 0.060 366.270 1.960 ;
       RECT 372.065 0.000 372.265 1.285 ;
       RECT 372.795 0.000 372.995 1.695 ;
       RECT 380.895 0.000 381.095 1.285 ;
@@ -1338,54 +1338,54 @@ MACRO BK64_DOM
       RECT 391.695 0.000 391.895 2.105 ;
       RECT 401.035 0.000 401.235 1.285 ;
       RECT 401.765 0.000 401.965 2.925 ;
-      RECT 407.165 1.260 407.365 4.450 ;
-      RECT 409.865 2.490 410.065 3.220 ;
-      RECT 411.670 1.670 411.870 4.040 ;
+      RECT 407.165 1.260 407.365 3.630 ;
+      RECT 409.865 2.490 410.065 4.450 ;
+      RECT 411.670 0.060 411.870 1.960 ;
       RECT 417.665 0.000 417.865 1.285 ;
       RECT 418.395 0.000 418.595 1.695 ;
-      RECT 422.230 3.750 422.430 5.890 ;
+      RECT 422.230 0.060 422.430 5.890 ;
       RECT 426.495 0.000 426.695 1.285 ;
-      RECT 426.765 4.160 426.965 5.070 ;
+      RECT 426.765 3.340 426.965 5.070 ;
       RECT 427.225 0.000 427.425 2.105 ;
-      RECT 427.280 3.340 427.480 5.890 ;
-      RECT 428.225 4.570 428.425 7.560 ;
+      RECT 427.280 3.750 427.480 5.890 ;
+      RECT 428.225 2.930 428.425 7.560 ;
       RECT 429.685 5.190 429.885 7.560 ;
-      RECT 432.465 2.930 432.665 5.480 ;
+      RECT 432.465 4.160 432.665 5.480 ;
       RECT 433.925 5.600 434.125 7.560 ;
       RECT 436.565 0.000 436.765 1.695 ;
       RECT 437.295 0.000 437.495 2.105 ;
-      RECT 437.435 3.340 437.635 5.890 ;
-      RECT 438.165 4.570 438.365 6.300 ;
-      RECT 444.075 2.520 444.275 6.300 ;
-      RECT 444.590 1.290 444.790 6.710 ;
+      RECT 437.435 3.750 437.635 5.890 ;
+      RECT 438.165 2.930 438.365 6.300 ;
+      RECT 444.075 4.570 444.275 6.300 ;
+      RECT 444.590 5.800 444.790 6.710 ;
       RECT 445.000 5.190 445.200 7.560 ;
       RECT 446.635 0.000 446.835 1.285 ;
       RECT 447.365 0.000 447.565 2.925 ;
-      RECT 449.590 3.750 449.790 5.890 ;
-      RECT 452.765 1.260 452.965 4.860 ;
-      RECT 453.910 4.160 454.110 5.890 ;
-      RECT 454.640 2.930 454.840 6.300 ;
-      RECT 455.465 2.490 455.665 3.630 ;
-      RECT 456.095 4.570 456.295 5.480 ;
-      RECT 457.270 1.670 457.470 4.040 ;
-      RECT 457.850 3.340 458.050 5.890 ;
-      RECT 459.305 2.520 459.505 5.890 ;
-      RECT 461.060 1.290 461.260 6.300 ;
-      RECT 462.515 3.340 462.715 6.300 ;
-      RECT 463.245 5.075 463.445 5.795 ;
+      RECT 449.590 0.060 449.790 5.890 ;
+      RECT 452.765 1.260 452.965 3.220 ;
+      RECT 453.910 3.340 454.110 5.890 ;
+      RECT 454.640 4.160 454.840 6.300 ;
+      RECT 455.465 2.490 455.665 4.040 ;
+      RECT 456.095 2.930 456.295 5.480 ;
+      RECT 457.270 0.060 457.470 1.960 ;
+      RECT 457.850 3.750 458.050 5.890 ;
+      RECT 459.305 4.570 459.505 5.890 ;
+      RECT 461.060 5.690 461.260 6.410 ;
+      RECT 462.515 3.750 462.715 6.300 ;
+      RECT 463.245 2.110 463.445 5.480 ;
       RECT 463.265 0.000 463.465 1.285 ;
       RECT 463.995 0.000 464.195 1.695 ;
-      RECT 465.730 4.160 465.930 6.710 ;
-      RECT 466.140 2.110 466.340 5.480 ;
+      RECT 465.730 3.340 465.930 6.710 ;
+      RECT 466.140 4.870 466.340 5.590 ;
       RECT 472.095 0.000 472.295 1.285 ;
       RECT 472.825 0.000 473.025 2.105 ;
       RECT 482.165 0.000 482.365 1.695 ;
       RECT 482.895 0.000 483.095 2.105 ;
       RECT 492.235 0.000 492.435 1.285 ;
       RECT 492.965 0.000 493.165 2.925 ;
-      RECT 498.365 1.260 498.565 2.810 ;
-      RECT 501.065 1.290 501.265 2.780 ;
-      RECT 502.870 1.670 503.070 4.040 ;
+      RECT 498.365 1.260 498.565 4.860 ;
+      RECT 501.065 2.490 501.265 6.090 ;
+      RECT 502.870 0.060 503.070 1.960 ;
       RECT 508.865 0.000 509.065 1.285 ;
       RECT 509.595 0.000 509.795 1.695 ;
       RECT 517.695 0.000 517.895 1.285 ;
@@ -1394,9 +1394,9 @@ MACRO BK64_DOM
       RECT 528.495 0.000 528.695 2.105 ;
       RECT 537.835 0.000 538.035 1.285 ;
       RECT 538.565 0.000 538.765 2.925 ;
-      RECT 543.965 1.260 544.165 3.630 ;
-      RECT 546.665 2.490 546.865 4.450 ;
-      RECT 548.470 1.670 548.670 4.040 ;
+      RECT 543.965 1.260 544.165 4.040 ;
+      RECT 546.665 2.490 546.865 3.630 ;
+      RECT 548.470 0.060 548.670 1.960 ;
       RECT 554.465 0.000 554.665 1.285 ;
       RECT 555.195 0.000 555.395 1.695 ;
       RECT 563.295 0.000 563.495 1.285 ;
@@ -1405,54 +1405,54 @@ MACRO BK64_DOM
       RECT 574.095 0.000 574.295 2.105 ;
       RECT 583.435 0.000 583.635 1.285 ;
       RECT 584.165 0.000 584.365 2.925 ;
-      RECT 589.565 1.260 589.765 3.630 ;
-      RECT 592.265 2.490 592.465 4.450 ;
-      RECT 594.070 1.670 594.270 4.040 ;
+      RECT 589.565 1.260 589.765 4.040 ;
+      RECT 592.265 2.490 592.465 3.630 ;
+      RECT 594.070 0.060 594.270 1.960 ;
       RECT 600.065 0.000 600.265 1.285 ;
       RECT 600.795 0.000 600.995 1.695 ;
-      RECT 605.110 3.750 605.310 5.890 ;
+      RECT 605.110 0.060 605.310 5.890 ;
       RECT 608.895 0.000 609.095 1.285 ;
       RECT 609.625 0.000 609.825 2.105 ;
-      RECT 609.645 3.340 609.845 5.070 ;
-      RECT 610.160 5.280 610.360 6.000 ;
-      RECT 611.105 4.980 611.305 7.560 ;
+      RECT 609.645 3.750 609.845 5.070 ;
+      RECT 610.160 2.110 610.360 5.890 ;
+      RECT 611.105 2.520 611.305 7.560 ;
       RECT 612.565 5.190 612.765 7.560 ;
-      RECT 615.345 4.160 615.545 5.480 ;
+      RECT 615.345 3.340 615.545 5.480 ;
       RECT 616.805 5.600 617.005 7.560 ;
       RECT 618.965 0.000 619.165 1.695 ;
       RECT 619.695 0.000 619.895 2.105 ;
-      RECT 620.315 2.930 620.515 5.890 ;
-      RECT 621.045 4.570 621.245 6.300 ;
-      RECT 626.955 2.520 627.155 6.300 ;
-      RECT 627.470 4.980 627.670 6.710 ;
+      RECT 620.315 4.160 620.515 5.890 ;
+      RECT 621.045 2.930 621.245 6.300 ;
+      RECT 626.955 4.570 627.155 6.300 ;
+      RECT 627.470 2.520 627.670 6.710 ;
       RECT 627.880 5.190 628.080 7.560 ;
       RECT 629.035 0.000 629.235 1.285 ;
       RECT 629.765 0.000 629.965 2.925 ;
-      RECT 632.470 3.750 632.670 5.890 ;
-      RECT 635.165 1.260 635.365 4.860 ;
-      RECT 636.790 3.340 636.990 5.890 ;
-      RECT 637.520 4.160 637.720 6.300 ;
-      RECT 637.865 2.490 638.065 3.220 ;
-      RECT 638.975 4.570 639.175 5.480 ;
-      RECT 639.670 1.670 639.870 4.040 ;
-      RECT 640.730 2.930 640.930 5.890 ;
-      RECT 642.185 2.520 642.385 5.890 ;
-      RECT 643.940 4.980 644.140 6.300 ;
-      RECT 645.395 3.340 645.595 6.300 ;
+      RECT 632.470 0.060 632.670 5.890 ;
+      RECT 635.165 1.260 635.365 3.220 ;
+      RECT 636.790 3.750 636.990 5.890 ;
+      RECT 637.520 3.340 637.720 6.300 ;
+      RECT 637.930 2.490 638.130 4.450 ;
+      RECT 638.975 2.930 639.175 5.480 ;
+      RECT 639.670 0.060 639.870 1.960 ;
+      RECT 640.730 4.160 640.930 5.890 ;
+      RECT 642.185 4.570 642.385 5.890 ;
+      RECT 643.940 2.520 644.140 6.300 ;
+      RECT 645.395 3.750 645.595 6.300 ;
       RECT 645.665 0.000 645.865 1.285 ;
-      RECT 646.125 1.700 646.325 5.480 ;
-      RECT 646.535 0.000 646.735 1.695 ;
-      RECT 648.610 4.160 648.810 6.710 ;
-      RECT 649.020 5.190 649.220 6.090 ;
+      RECT 646.125 5.075 646.325 5.795 ;
+      RECT 646.395 0.000 646.595 1.695 ;
+      RECT 648.610 3.340 648.810 6.710 ;
+      RECT 649.020 1.700 649.220 5.480 ;
       RECT 654.495 0.000 654.695 1.285 ;
       RECT 655.225 0.000 655.425 2.105 ;
       RECT 664.565 0.000 664.765 1.695 ;
       RECT 665.295 0.000 665.495 2.105 ;
       RECT 674.635 0.000 674.835 1.285 ;
       RECT 675.365 0.000 675.565 2.925 ;
-      RECT 680.765 1.260 680.965 2.810 ;
-      RECT 683.465 2.490 683.665 5.270 ;
-      RECT 685.270 1.670 685.470 4.040 ;
+      RECT 680.765 1.260 680.965 4.860 ;
+      RECT 683.465 2.290 683.665 3.010 ;
+      RECT 685.270 0.060 685.470 1.960 ;
       RECT 691.265 0.000 691.465 1.285 ;
       RECT 691.995 0.000 692.195 1.695 ;
       RECT 700.095 0.000 700.295 1.285 ;
@@ -1461,53 +1461,72 @@ MACRO BK64_DOM
       RECT 710.895 0.000 711.095 2.105 ;
       RECT 720.235 0.000 720.435 1.285 ;
       RECT 720.965 0.000 721.165 2.925 ;
-      RECT 726.365 1.260 726.565 3.630 ;
-      RECT 729.065 2.490 729.265 4.450 ;
+      RECT 726.365 1.260 726.565 4.040 ;
+      RECT 729.065 2.490 729.265 3.630 ;
       RECT 730.460 0.000 730.660 7.560 ;
     LAYER Metal5 ;
-      RECT 1.170 3.795 685.570 3.995 ;
-      RECT 5.705 3.385 427.580 3.585 ;
-      RECT 6.220 4.205 245.660 4.405 ;
-      RECT 7.165 2.975 246.605 3.175 ;
-      RECT 8.625 4.615 428.525 4.815 ;
-      RECT 11.405 2.565 284.520 2.765 ;
-      RECT 12.865 5.025 611.405 5.225 ;
-      RECT 16.375 2.155 466.440 2.355 ;
-      RECT 17.105 5.435 610.460 5.635 ;
-      RECT 23.015 1.745 646.425 1.945 ;
-      RECT 23.530 5.845 649.320 6.045 ;
-      RECT 42.265 1.335 85.820 1.535 ;
-      RECT 44.965 6.255 86.765 6.455 ;
-      RECT 84.905 0.925 88.265 1.125 ;
-      RECT 90.565 1.335 91.375 1.535 ;
-      RECT 95.575 6.255 136.565 6.455 ;
-      RECT 96.305 6.665 133.865 6.865 ;
-      RECT 102.215 1.335 179.465 1.535 ;
-      RECT 102.730 0.925 182.165 1.125 ;
-      RECT 224.665 1.335 272.290 1.535 ;
-      RECT 227.365 6.255 273.020 6.455 ;
-      RECT 255.415 4.205 276.230 4.405 ;
-      RECT 256.145 2.975 274.475 3.175 ;
-      RECT 262.055 0.925 316.265 1.125 ;
-      RECT 262.570 6.665 318.965 6.865 ;
-      RECT 280.495 4.205 361.865 4.405 ;
-      RECT 283.710 2.975 364.565 3.175 ;
-      RECT 407.065 4.205 454.210 4.405 ;
-      RECT 409.765 2.975 454.940 3.175 ;
-      RECT 437.335 3.385 458.150 3.585 ;
-      RECT 438.065 4.615 456.395 4.815 ;
-      RECT 443.975 2.565 498.665 2.765 ;
-      RECT 444.490 1.335 501.365 1.535 ;
-      RECT 462.415 3.385 544.265 3.585 ;
-      RECT 465.630 4.205 546.965 4.405 ;
-      RECT 589.465 3.385 637.090 3.585 ;
-      RECT 592.165 4.205 637.820 4.405 ;
-      RECT 620.215 2.975 641.030 3.175 ;
-      RECT 620.945 4.615 639.275 4.815 ;
-      RECT 626.855 2.565 681.065 2.765 ;
-      RECT 627.370 5.025 683.765 5.225 ;
-      RECT 645.295 3.385 726.665 3.585 ;
-      RECT 648.510 4.205 729.365 4.405 ;
+      RECT 0.320 0.320 0.940 0.940 ;
+      RECT 0.320 1.160 0.940 1.780 ;
+      RECT 0.320 2.000 0.940 2.620 ;
+      RECT 0.320 2.840 0.940 3.460 ;
+      RECT 0.320 3.680 0.940 4.300 ;
+      RECT 0.320 4.520 0.940 5.140 ;
+      RECT 0.320 5.360 0.940 5.980 ;
+      RECT 0.320 6.200 0.940 6.820 ;
+      RECT 1.170 0.105 685.570 0.305 ;
+      RECT 5.705 3.795 427.580 3.995 ;
+      RECT 6.220 3.385 245.660 3.585 ;
+      RECT 7.165 4.205 246.605 4.405 ;
+      RECT 8.625 2.975 428.525 3.175 ;
+      RECT 11.405 4.615 284.520 4.815 ;
+      RECT 12.865 2.565 611.405 2.765 ;
+      RECT 16.375 5.025 466.440 5.225 ;
+      RECT 17.135 2.155 610.460 2.355 ;
+      RECT 23.015 5.435 646.425 5.635 ;
+      RECT 23.530 1.745 649.320 1.945 ;
+      RECT 42.265 5.845 85.820 6.045 ;
+      RECT 44.965 1.335 86.765 1.535 ;
+      RECT 84.905 6.255 88.635 6.455 ;
+      RECT 90.565 5.845 91.375 6.045 ;
+      RECT 95.575 1.335 136.565 1.535 ;
+      RECT 96.305 0.925 133.865 1.125 ;
+      RECT 102.215 5.845 179.465 6.045 ;
+      RECT 102.730 6.255 182.165 6.455 ;
+      RECT 224.665 5.845 272.290 6.045 ;
+      RECT 227.365 1.335 273.020 1.535 ;
+      RECT 255.415 3.385 276.230 3.585 ;
+      RECT 256.145 4.205 274.475 4.405 ;
+      RECT 262.055 6.255 316.265 6.455 ;
+      RECT 262.570 0.925 318.965 1.125 ;
+      RECT 280.495 3.385 361.865 3.585 ;
+      RECT 283.710 4.205 364.565 4.405 ;
+      RECT 407.065 3.385 454.210 3.585 ;
+      RECT 409.765 4.205 454.940 4.405 ;
+      RECT 437.335 3.795 458.150 3.995 ;
+      RECT 438.065 2.975 456.395 3.175 ;
+      RECT 443.975 4.615 498.665 4.815 ;
+      RECT 444.490 5.845 501.365 6.045 ;
+      RECT 462.415 3.795 544.265 3.995 ;
+      RECT 465.630 3.385 546.965 3.585 ;
+      RECT 589.465 3.795 637.090 3.995 ;
+      RECT 592.165 3.385 637.820 3.585 ;
+      RECT 620.215 4.205 641.030 4.405 ;
+      RECT 620.945 2.975 639.275 3.175 ;
+      RECT 626.855 4.615 681.065 4.815 ;
+      RECT 627.370 2.565 683.765 2.765 ;
+      RECT 645.295 3.795 726.665 3.995 ;
+      RECT 648.510 3.385 729.365 3.585 ;
+      RECT 730.415 0.320 731.200 0.940 ;
+      RECT 730.415 1.160 731.200 1.780 ;
+      RECT 730.415 2.000 731.200 2.620 ;
+      RECT 730.415 2.840 731.200 3.460 ;
+      RECT 730.415 3.680 731.200 4.300 ;
+      RECT 730.415 4.520 731.200 5.140 ;
+      RECT 730.415 5.360 731.200 5.980 ;
+      RECT 730.415 6.200 731.200 6.820 ;
+    LAYER TopMetal1 ;
+      RECT 0.000 0.000 1.900 7.560 ;
+      RECT 729.620 0.000 731.520 7.560 ;
   END
 END BK64_DOM
 

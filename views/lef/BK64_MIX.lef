@@ -725,7 +725,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 25.355 0.000 25.555 0.720 ;
+        RECT 25.085 0.000 25.285 0.720 ;
     END
   END b3
   PIN b30
@@ -1193,321 +1193,340 @@ MACRO BK64_MIX
       RECT 0.000 0.000 524.160 7.560 ;
     LAYER Metal4 ;
       RECT 0.380 0.000 0.580 7.560 ;
-      RECT 1.270 0.000 1.470 4.185 ;
-      RECT 1.680 3.750 1.880 5.890 ;
+      RECT 1.270 0.000 1.470 2.105 ;
+      RECT 1.680 0.060 1.880 5.890 ;
       RECT 7.265 0.000 7.465 0.875 ;
-      RECT 7.780 3.340 7.980 6.300 ;
+      RECT 7.780 3.750 7.980 6.300 ;
       RECT 7.995 0.000 8.195 2.105 ;
-      RECT 8.585 4.160 8.785 6.710 ;
+      RECT 8.585 3.340 8.785 6.710 ;
       RECT 8.725 0.000 8.925 2.515 ;
       RECT 9.455 0.000 9.655 1.285 ;
-      RECT 11.290 2.930 11.490 7.560 ;
-      RECT 12.570 4.570 12.770 5.890 ;
-      RECT 12.980 2.520 13.180 6.300 ;
-      RECT 14.065 4.980 14.265 6.300 ;
-      RECT 14.795 2.110 14.995 7.120 ;
-      RECT 16.185 5.280 16.385 6.000 ;
-      RECT 17.860 1.675 18.060 2.395 ;
+      RECT 11.290 4.160 11.490 7.560 ;
+      RECT 12.570 2.930 12.770 5.890 ;
+      RECT 12.980 4.570 13.180 6.300 ;
+      RECT 14.065 2.520 14.265 6.300 ;
+      RECT 14.795 4.980 14.995 7.120 ;
+      RECT 16.185 2.110 16.385 5.890 ;
+      RECT 17.860 2.080 18.060 5.680 ;
       RECT 19.100 5.190 19.300 7.560 ;
-      RECT 19.980 2.490 20.180 6.090 ;
+      RECT 19.980 1.700 20.180 2.780 ;
       RECT 23.625 0.000 23.825 1.695 ;
       RECT 24.355 0.000 24.555 1.285 ;
-      RECT 24.945 1.290 25.145 5.890 ;
-      RECT 25.355 0.000 25.555 2.925 ;
+      RECT 24.945 5.485 25.145 6.205 ;
+      RECT 25.085 0.000 25.285 2.925 ;
       RECT 25.815 0.000 26.015 2.105 ;
-      RECT 28.970 5.895 29.170 6.615 ;
-      RECT 33.910 1.670 34.110 4.040 ;
+      RECT 28.970 1.290 29.170 6.300 ;
+      RECT 33.910 0.060 34.110 1.960 ;
       RECT 39.905 0.000 40.105 0.875 ;
       RECT 40.635 0.000 40.835 2.105 ;
       RECT 41.365 0.000 41.565 2.515 ;
       RECT 42.095 0.000 42.295 1.285 ;
-      RECT 50.500 0.880 50.700 2.370 ;
-      RECT 52.620 2.490 52.820 6.910 ;
-      RECT 53.590 3.750 53.790 5.890 ;
+      RECT 50.500 2.080 50.700 6.500 ;
+      RECT 52.620 0.880 52.820 2.780 ;
+      RECT 53.590 0.060 53.790 5.890 ;
       RECT 56.265 0.000 56.465 1.695 ;
       RECT 56.995 0.000 57.195 1.285 ;
       RECT 57.725 0.000 57.925 2.925 ;
       RECT 58.455 0.000 58.655 2.105 ;
-      RECT 60.100 1.700 60.300 6.300 ;
-      RECT 60.905 0.880 61.105 6.710 ;
-      RECT 63.610 5.800 63.810 7.560 ;
+      RECT 60.100 5.390 60.300 6.300 ;
+      RECT 60.905 6.100 61.105 6.820 ;
+      RECT 63.610 1.700 63.810 7.560 ;
       RECT 64.890 5.600 65.090 7.560 ;
-      RECT 65.300 6.010 65.500 6.910 ;
-      RECT 66.550 1.670 66.750 4.040 ;
-      RECT 67.115 5.800 67.315 7.120 ;
-      RECT 67.525 1.700 67.725 6.300 ;
+      RECT 65.300 0.880 65.500 6.300 ;
+      RECT 66.385 5.390 66.585 6.300 ;
+      RECT 66.550 0.060 66.750 1.960 ;
+      RECT 67.115 1.700 67.315 7.120 ;
       RECT 68.505 5.600 68.705 7.560 ;
-      RECT 70.180 3.340 70.380 5.890 ;
-      RECT 71.420 2.930 71.620 5.480 ;
+      RECT 70.180 3.750 70.380 5.890 ;
+      RECT 71.420 4.160 71.620 5.480 ;
       RECT 72.545 0.000 72.745 0.875 ;
       RECT 73.275 0.000 73.475 2.105 ;
       RECT 74.005 0.000 74.205 2.515 ;
       RECT 74.735 0.000 74.935 1.285 ;
-      RECT 77.265 0.880 77.465 5.890 ;
-      RECT 81.290 6.010 81.490 6.910 ;
-      RECT 83.140 2.080 83.340 6.090 ;
-      RECT 85.260 1.700 85.460 2.780 ;
+      RECT 77.265 5.600 77.465 6.500 ;
+      RECT 81.290 0.880 81.490 6.300 ;
+      RECT 83.140 1.675 83.340 2.395 ;
+      RECT 85.260 2.490 85.460 5.680 ;
       RECT 88.905 0.000 89.105 1.695 ;
       RECT 89.635 0.000 89.835 1.285 ;
       RECT 90.365 0.000 90.565 2.925 ;
       RECT 91.095 0.000 91.295 2.105 ;
-      RECT 99.190 1.670 99.390 4.040 ;
+      RECT 99.190 0.060 99.390 1.960 ;
       RECT 105.185 0.000 105.385 0.875 ;
       RECT 105.915 0.000 106.115 2.105 ;
       RECT 106.645 0.000 106.845 2.515 ;
       RECT 107.375 0.000 107.575 1.285 ;
-      RECT 115.780 0.880 115.980 2.370 ;
-      RECT 117.900 2.490 118.100 6.910 ;
+      RECT 115.780 2.080 115.980 6.500 ;
+      RECT 117.900 0.880 118.100 2.780 ;
       RECT 121.545 0.000 121.745 1.695 ;
       RECT 122.275 0.000 122.475 1.285 ;
       RECT 123.005 0.000 123.205 2.925 ;
       RECT 123.735 0.000 123.935 2.105 ;
-      RECT 131.830 1.670 132.030 4.040 ;
+      RECT 131.830 0.060 132.030 1.960 ;
       RECT 137.825 0.000 138.025 0.875 ;
       RECT 138.555 0.000 138.755 2.105 ;
       RECT 139.285 0.000 139.485 2.515 ;
       RECT 140.015 0.000 140.215 1.285 ;
-      RECT 148.420 1.675 148.620 2.395 ;
-      RECT 150.540 2.490 150.740 6.090 ;
+      RECT 148.420 2.080 148.620 5.680 ;
+      RECT 150.540 1.700 150.740 2.780 ;
       RECT 154.185 0.000 154.385 1.695 ;
       RECT 154.915 0.000 155.115 1.285 ;
       RECT 155.645 0.000 155.845 2.925 ;
       RECT 156.375 0.000 156.575 2.105 ;
-      RECT 164.470 1.670 164.670 4.040 ;
-      RECT 167.350 3.750 167.550 5.890 ;
+      RECT 164.470 0.060 164.670 1.960 ;
+      RECT 167.350 0.060 167.550 5.890 ;
       RECT 170.465 0.000 170.665 0.875 ;
       RECT 171.195 0.000 171.395 2.105 ;
       RECT 171.925 0.000 172.125 2.515 ;
       RECT 172.655 0.000 172.855 1.285 ;
-      RECT 173.860 3.340 174.060 6.300 ;
-      RECT 174.665 1.700 174.865 6.710 ;
-      RECT 177.370 2.930 177.570 6.300 ;
+      RECT 173.860 3.750 174.060 6.300 ;
+      RECT 174.665 5.390 174.865 6.710 ;
+      RECT 177.370 4.160 177.570 6.300 ;
       RECT 178.650 5.600 178.850 7.560 ;
-      RECT 179.060 5.690 179.260 6.410 ;
-      RECT 180.145 3.340 180.345 6.300 ;
-      RECT 181.060 2.080 181.260 3.220 ;
-      RECT 181.470 2.930 181.670 7.120 ;
+      RECT 179.060 1.700 179.260 6.300 ;
+      RECT 180.145 3.750 180.345 6.300 ;
+      RECT 181.060 2.080 181.260 4.450 ;
+      RECT 181.470 4.160 181.670 7.120 ;
       RECT 182.265 5.600 182.465 7.560 ;
-      RECT 183.180 2.490 183.380 3.630 ;
+      RECT 183.180 2.490 183.380 4.040 ;
       RECT 185.180 5.190 185.380 7.560 ;
       RECT 186.825 0.000 187.025 1.695 ;
       RECT 187.555 0.000 187.755 1.285 ;
       RECT 188.285 0.000 188.485 2.925 ;
       RECT 189.015 0.000 189.215 2.105 ;
-      RECT 191.025 0.880 191.225 5.890 ;
-      RECT 195.050 6.010 195.250 6.910 ;
-      RECT 196.630 3.750 196.830 5.890 ;
-      RECT 197.110 1.670 197.310 4.040 ;
-      RECT 200.950 1.700 201.150 5.890 ;
-      RECT 201.680 5.690 201.880 6.410 ;
+      RECT 191.025 5.600 191.225 6.500 ;
+      RECT 195.050 0.880 195.250 6.300 ;
+      RECT 196.630 0.060 196.830 5.890 ;
+      RECT 197.110 0.060 197.310 1.960 ;
+      RECT 200.950 5.280 201.150 6.000 ;
+      RECT 201.680 1.700 201.880 6.300 ;
       RECT 203.105 0.000 203.305 0.875 ;
-      RECT 203.135 2.930 203.335 5.480 ;
+      RECT 203.135 4.160 203.335 5.480 ;
       RECT 203.835 0.000 204.035 2.105 ;
       RECT 204.565 0.000 204.765 2.515 ;
-      RECT 204.890 3.340 205.090 5.890 ;
+      RECT 204.890 3.750 205.090 5.890 ;
       RECT 205.295 0.000 205.495 1.285 ;
-      RECT 206.345 0.880 206.545 5.890 ;
-      RECT 208.100 6.010 208.300 6.910 ;
-      RECT 209.555 3.340 209.755 6.300 ;
-      RECT 210.285 4.160 210.485 5.480 ;
-      RECT 212.770 2.930 212.970 6.710 ;
-      RECT 213.180 2.520 213.380 5.480 ;
-      RECT 213.700 0.880 213.900 2.370 ;
-      RECT 215.820 2.490 216.020 6.910 ;
+      RECT 206.345 5.600 206.545 6.500 ;
+      RECT 208.100 0.880 208.300 6.300 ;
+      RECT 209.555 3.750 209.755 6.300 ;
+      RECT 210.285 3.340 210.485 5.480 ;
+      RECT 212.770 4.160 212.970 6.710 ;
+      RECT 213.180 4.570 213.380 5.480 ;
+      RECT 213.700 2.080 213.900 6.500 ;
+      RECT 215.820 0.880 216.020 2.780 ;
       RECT 219.465 0.000 219.665 1.695 ;
       RECT 220.195 0.000 220.395 1.285 ;
       RECT 220.925 0.000 221.125 2.925 ;
       RECT 221.655 0.000 221.855 2.105 ;
-      RECT 229.750 1.670 229.950 4.040 ;
+      RECT 229.750 0.060 229.950 1.960 ;
       RECT 235.745 0.000 235.945 0.875 ;
       RECT 236.475 0.000 236.675 2.105 ;
       RECT 237.205 0.000 237.405 2.515 ;
       RECT 237.935 0.000 238.135 1.285 ;
-      RECT 246.340 2.080 246.540 3.630 ;
-      RECT 248.460 2.490 248.660 3.220 ;
+      RECT 246.340 2.080 246.540 4.040 ;
+      RECT 248.460 2.490 248.660 4.450 ;
       RECT 252.105 0.000 252.305 1.695 ;
       RECT 252.835 0.000 253.035 1.285 ;
       RECT 253.565 0.000 253.765 2.925 ;
       RECT 254.295 0.000 254.495 2.105 ;
-      RECT 262.390 1.670 262.590 4.040 ;
+      RECT 262.390 0.060 262.590 1.960 ;
       RECT 268.385 0.000 268.585 0.875 ;
       RECT 269.115 0.000 269.315 2.105 ;
       RECT 269.845 0.000 270.045 2.515 ;
       RECT 270.575 0.000 270.775 1.285 ;
-      RECT 278.980 2.080 279.180 3.630 ;
-      RECT 281.100 2.490 281.300 3.220 ;
+      RECT 278.980 2.080 279.180 4.040 ;
+      RECT 281.100 2.490 281.300 4.450 ;
       RECT 284.745 0.000 284.945 1.695 ;
       RECT 285.475 0.000 285.675 1.285 ;
       RECT 286.205 0.000 286.405 2.925 ;
       RECT 286.935 0.000 287.135 2.105 ;
-      RECT 295.030 1.670 295.230 4.040 ;
-      RECT 298.390 3.750 298.590 5.890 ;
+      RECT 295.030 0.060 295.230 1.960 ;
+      RECT 298.390 0.060 298.590 5.890 ;
       RECT 301.025 0.000 301.225 0.875 ;
       RECT 301.755 0.000 301.955 2.105 ;
       RECT 302.485 0.000 302.685 2.515 ;
       RECT 303.215 0.000 303.415 1.285 ;
-      RECT 304.900 4.160 305.100 6.300 ;
-      RECT 305.705 3.340 305.905 6.710 ;
-      RECT 308.410 4.570 308.610 7.560 ;
+      RECT 304.900 3.340 305.100 6.300 ;
+      RECT 305.705 3.750 305.905 6.710 ;
+      RECT 308.410 2.930 308.610 7.560 ;
       RECT 309.690 5.600 309.890 7.560 ;
-      RECT 310.100 2.930 310.300 6.300 ;
-      RECT 311.185 4.160 311.385 6.300 ;
-      RECT 311.620 2.080 311.820 4.860 ;
-      RECT 312.030 4.570 312.230 7.120 ;
+      RECT 310.100 4.160 310.300 6.300 ;
+      RECT 311.185 3.340 311.385 6.300 ;
+      RECT 311.620 2.080 311.820 3.220 ;
+      RECT 312.030 2.930 312.230 7.120 ;
       RECT 313.305 5.600 313.505 7.560 ;
-      RECT 313.740 2.490 313.940 4.450 ;
+      RECT 313.740 2.490 313.940 3.630 ;
       RECT 316.220 5.190 316.420 7.560 ;
       RECT 317.385 0.000 317.585 1.695 ;
       RECT 318.115 0.000 318.315 1.285 ;
       RECT 318.845 0.000 319.045 2.925 ;
       RECT 319.575 0.000 319.775 2.105 ;
-      RECT 322.065 2.520 322.265 5.890 ;
-      RECT 326.090 1.700 326.290 6.300 ;
-      RECT 327.670 1.670 327.870 4.040 ;
-      RECT 328.080 3.750 328.280 5.890 ;
-      RECT 331.990 3.340 332.190 5.890 ;
-      RECT 332.720 2.930 332.920 6.300 ;
+      RECT 322.065 4.570 322.265 5.890 ;
+      RECT 326.090 5.390 326.290 6.300 ;
+      RECT 327.670 0.060 327.870 1.960 ;
+      RECT 328.080 0.060 328.280 5.890 ;
+      RECT 331.990 3.750 332.190 5.890 ;
+      RECT 332.720 4.160 332.920 6.300 ;
       RECT 333.665 0.000 333.865 0.875 ;
-      RECT 334.175 4.570 334.375 5.480 ;
+      RECT 334.175 2.930 334.375 5.480 ;
       RECT 334.395 0.000 334.595 2.105 ;
       RECT 335.125 0.000 335.325 2.515 ;
       RECT 335.855 0.000 336.055 1.285 ;
-      RECT 335.930 4.160 336.130 5.890 ;
-      RECT 337.385 2.520 337.585 5.890 ;
-      RECT 339.140 1.700 339.340 6.300 ;
-      RECT 340.595 3.340 340.795 6.300 ;
-      RECT 341.325 2.110 341.525 5.480 ;
-      RECT 343.810 4.160 344.010 6.710 ;
-      RECT 344.220 4.870 344.420 5.590 ;
-      RECT 344.260 2.080 344.460 2.810 ;
-      RECT 346.380 1.700 346.580 2.780 ;
+      RECT 335.930 3.340 336.130 5.890 ;
+      RECT 337.385 4.570 337.585 5.890 ;
+      RECT 339.140 5.390 339.340 6.300 ;
+      RECT 340.595 3.750 340.795 6.300 ;
+      RECT 341.325 4.870 341.525 5.590 ;
+      RECT 343.810 3.340 344.010 6.710 ;
+      RECT 344.260 2.080 344.460 4.860 ;
+      RECT 344.670 2.520 344.870 5.480 ;
+      RECT 346.380 2.490 346.580 5.680 ;
       RECT 350.025 0.000 350.225 1.695 ;
       RECT 350.755 0.000 350.955 1.285 ;
       RECT 351.485 0.000 351.685 2.925 ;
       RECT 352.215 0.000 352.415 2.105 ;
-      RECT 360.310 1.670 360.510 4.040 ;
+      RECT 360.310 0.060 360.510 1.960 ;
       RECT 366.305 0.000 366.505 0.875 ;
       RECT 367.035 0.000 367.235 2.105 ;
       RECT 367.765 0.000 367.965 2.515 ;
       RECT 368.495 0.000 368.695 1.285 ;
-      RECT 376.900 2.080 377.100 3.630 ;
-      RECT 379.020 2.490 379.220 4.450 ;
+      RECT 376.900 2.080 377.100 4.040 ;
+      RECT 379.020 2.490 379.220 3.630 ;
       RECT 382.665 0.000 382.865 1.695 ;
       RECT 383.395 0.000 383.595 1.285 ;
       RECT 384.125 0.000 384.325 2.925 ;
       RECT 384.855 0.000 385.055 2.105 ;
-      RECT 392.950 1.670 393.150 4.040 ;
+      RECT 392.950 0.060 393.150 1.960 ;
       RECT 398.945 0.000 399.145 0.875 ;
       RECT 399.675 0.000 399.875 2.105 ;
       RECT 400.405 0.000 400.605 2.515 ;
       RECT 401.135 0.000 401.335 1.285 ;
-      RECT 409.540 2.080 409.740 3.630 ;
-      RECT 411.660 2.490 411.860 4.450 ;
+      RECT 409.540 2.080 409.740 4.040 ;
+      RECT 411.660 2.490 411.860 3.630 ;
       RECT 415.305 0.000 415.505 1.695 ;
       RECT 416.035 0.000 416.235 1.285 ;
       RECT 416.765 0.000 416.965 2.925 ;
       RECT 417.495 0.000 417.695 2.105 ;
-      RECT 425.590 1.670 425.790 4.040 ;
-      RECT 428.470 3.750 428.670 5.890 ;
+      RECT 425.590 0.060 425.790 1.960 ;
+      RECT 428.470 0.060 428.670 5.890 ;
       RECT 431.585 0.000 431.785 0.875 ;
       RECT 432.315 0.000 432.515 2.105 ;
       RECT 433.045 0.000 433.245 2.515 ;
       RECT 433.775 0.000 433.975 1.285 ;
-      RECT 434.980 2.110 435.180 6.300 ;
-      RECT 435.785 3.340 435.985 6.710 ;
-      RECT 438.490 5.390 438.690 7.560 ;
+      RECT 434.980 4.980 435.180 6.300 ;
+      RECT 435.785 3.750 435.985 6.710 ;
+      RECT 438.490 2.110 438.690 7.560 ;
       RECT 439.770 5.600 439.970 7.560 ;
-      RECT 440.180 4.160 440.380 6.300 ;
-      RECT 441.265 2.930 441.465 6.300 ;
-      RECT 442.180 2.080 442.380 4.860 ;
-      RECT 442.590 4.570 442.790 7.120 ;
+      RECT 440.180 3.340 440.380 6.300 ;
+      RECT 441.265 4.160 441.465 6.300 ;
+      RECT 442.180 2.080 442.380 3.220 ;
+      RECT 442.590 2.930 442.790 7.120 ;
       RECT 443.385 5.600 443.585 7.560 ;
-      RECT 444.300 2.490 444.500 3.220 ;
+      RECT 444.300 2.490 444.500 4.450 ;
       RECT 446.300 5.190 446.500 7.560 ;
       RECT 447.945 0.000 448.145 1.695 ;
       RECT 448.675 0.000 448.875 1.285 ;
       RECT 449.405 0.000 449.605 2.925 ;
       RECT 450.135 0.000 450.335 2.105 ;
-      RECT 452.145 2.520 452.345 5.890 ;
-      RECT 456.170 4.980 456.370 6.300 ;
-      RECT 457.750 3.750 457.950 5.890 ;
-      RECT 458.230 1.670 458.430 4.040 ;
-      RECT 462.070 3.340 462.270 5.890 ;
-      RECT 462.800 4.160 463.000 6.300 ;
+      RECT 452.145 4.570 452.345 5.890 ;
+      RECT 456.170 2.520 456.370 6.300 ;
+      RECT 457.750 0.060 457.950 5.890 ;
+      RECT 458.230 0.060 458.430 1.960 ;
+      RECT 462.070 3.750 462.270 5.890 ;
+      RECT 462.800 3.340 463.000 6.300 ;
       RECT 464.225 0.000 464.425 0.875 ;
-      RECT 464.255 4.570 464.455 5.480 ;
+      RECT 464.255 2.930 464.455 5.480 ;
       RECT 464.955 0.000 465.155 2.105 ;
       RECT 465.685 0.000 465.885 2.515 ;
-      RECT 466.010 2.930 466.210 5.890 ;
+      RECT 466.010 4.160 466.210 5.890 ;
       RECT 466.415 0.000 466.615 1.285 ;
-      RECT 467.465 2.520 467.665 5.890 ;
-      RECT 469.220 4.980 469.420 6.300 ;
-      RECT 470.675 3.340 470.875 6.300 ;
-      RECT 471.405 1.290 471.605 5.480 ;
-      RECT 473.890 4.160 474.090 6.710 ;
-      RECT 474.300 5.190 474.500 6.500 ;
-      RECT 474.820 2.080 475.020 2.810 ;
-      RECT 476.940 2.490 477.140 5.270 ;
+      RECT 467.465 4.570 467.665 5.890 ;
+      RECT 469.220 2.520 469.420 6.300 ;
+      RECT 470.675 3.750 470.875 6.300 ;
+      RECT 471.405 5.190 471.605 6.090 ;
+      RECT 473.890 3.340 474.090 6.710 ;
+      RECT 474.300 1.290 474.500 5.480 ;
+      RECT 474.820 2.080 475.020 4.860 ;
+      RECT 476.940 2.290 477.140 3.010 ;
       RECT 480.585 0.000 480.785 1.695 ;
       RECT 481.315 0.000 481.515 1.285 ;
       RECT 482.045 0.000 482.245 2.925 ;
       RECT 482.775 0.000 482.975 2.105 ;
-      RECT 490.870 1.670 491.070 4.040 ;
+      RECT 490.870 0.060 491.070 1.960 ;
       RECT 496.865 0.000 497.065 0.875 ;
       RECT 497.595 0.000 497.795 2.105 ;
       RECT 498.325 0.000 498.525 2.515 ;
       RECT 499.055 0.000 499.255 1.285 ;
-      RECT 507.460 2.080 507.660 3.630 ;
-      RECT 509.580 2.490 509.780 4.450 ;
+      RECT 507.460 2.080 507.660 4.040 ;
+      RECT 509.580 2.490 509.780 3.630 ;
       RECT 513.225 0.000 513.425 1.695 ;
       RECT 513.955 0.000 514.155 1.285 ;
       RECT 514.685 0.000 514.885 2.925 ;
       RECT 515.415 0.000 515.615 2.105 ;
       RECT 523.100 0.000 523.300 7.560 ;
     LAYER Metal5 ;
-      RECT 1.170 3.795 491.170 3.995 ;
-      RECT 7.680 3.385 174.160 3.585 ;
-      RECT 8.485 4.205 305.200 4.405 ;
-      RECT 11.190 2.975 177.670 3.175 ;
-      RECT 12.470 4.615 308.710 4.815 ;
-      RECT 12.880 2.565 213.480 2.765 ;
-      RECT 13.965 5.025 344.520 5.225 ;
-      RECT 14.695 2.155 435.280 2.355 ;
-      RECT 16.085 5.435 438.790 5.635 ;
-      RECT 17.760 1.745 60.400 1.945 ;
-      RECT 19.880 5.845 63.910 6.045 ;
-      RECT 24.845 1.335 471.705 1.535 ;
-      RECT 28.870 6.255 474.600 6.455 ;
-      RECT 50.400 0.925 61.205 1.125 ;
-      RECT 52.520 6.665 65.600 6.865 ;
-      RECT 67.015 5.845 83.440 6.045 ;
-      RECT 67.425 1.745 85.560 1.945 ;
-      RECT 77.165 0.925 116.080 1.125 ;
-      RECT 81.190 6.665 118.200 6.865 ;
-      RECT 148.320 1.745 201.250 1.945 ;
-      RECT 150.440 5.845 201.980 6.045 ;
-      RECT 180.045 3.385 205.190 3.585 ;
-      RECT 180.960 2.975 203.435 3.175 ;
-      RECT 190.925 0.925 214.000 1.125 ;
-      RECT 194.950 6.665 216.120 6.865 ;
-      RECT 209.455 3.385 246.640 3.585 ;
-      RECT 212.670 2.975 248.760 3.175 ;
-      RECT 278.880 3.385 332.290 3.585 ;
-      RECT 281.000 2.975 333.020 3.175 ;
-      RECT 311.085 4.205 336.230 4.405 ;
-      RECT 311.520 4.615 334.475 4.815 ;
-      RECT 321.965 2.565 344.560 2.765 ;
-      RECT 325.990 1.745 346.680 1.945 ;
-      RECT 340.495 3.385 377.200 3.585 ;
-      RECT 343.710 4.205 379.320 4.405 ;
-      RECT 409.440 3.385 462.370 3.585 ;
-      RECT 411.560 4.205 463.100 4.405 ;
-      RECT 441.165 2.975 466.310 3.175 ;
-      RECT 442.080 4.615 464.555 4.815 ;
-      RECT 452.045 2.565 475.120 2.765 ;
-      RECT 456.070 5.025 477.240 5.225 ;
-      RECT 470.575 3.385 507.760 3.585 ;
-      RECT 473.790 4.205 509.880 4.405 ;
+      RECT 0.320 0.320 0.940 0.940 ;
+      RECT 0.320 1.160 0.940 1.780 ;
+      RECT 0.320 2.000 0.940 2.620 ;
+      RECT 0.320 2.840 0.940 3.460 ;
+      RECT 0.320 3.680 0.940 4.300 ;
+      RECT 0.320 4.520 0.940 5.140 ;
+      RECT 0.320 5.360 0.940 5.980 ;
+      RECT 0.320 6.200 0.940 6.820 ;
+      RECT 1.170 0.105 491.170 0.305 ;
+      RECT 7.680 3.795 174.160 3.995 ;
+      RECT 8.485 3.385 305.200 3.585 ;
+      RECT 11.190 4.205 177.670 4.405 ;
+      RECT 12.470 2.975 308.710 3.175 ;
+      RECT 12.880 4.615 213.480 4.815 ;
+      RECT 13.965 2.565 344.970 2.765 ;
+      RECT 14.695 5.025 435.280 5.225 ;
+      RECT 16.085 2.155 438.790 2.355 ;
+      RECT 17.760 5.435 60.400 5.635 ;
+      RECT 19.880 1.745 63.910 1.945 ;
+      RECT 24.845 5.845 471.705 6.045 ;
+      RECT 28.870 1.335 474.600 1.535 ;
+      RECT 50.400 6.255 61.205 6.455 ;
+      RECT 52.520 0.925 65.600 1.125 ;
+      RECT 66.285 5.435 85.560 5.635 ;
+      RECT 67.015 1.745 83.440 1.945 ;
+      RECT 77.165 6.255 116.080 6.455 ;
+      RECT 81.190 0.925 118.200 1.125 ;
+      RECT 148.320 5.435 201.250 5.635 ;
+      RECT 150.440 1.745 201.980 1.945 ;
+      RECT 180.045 3.795 205.190 3.995 ;
+      RECT 180.960 4.205 203.435 4.405 ;
+      RECT 190.925 6.255 214.000 6.455 ;
+      RECT 194.950 0.925 216.120 1.125 ;
+      RECT 209.455 3.795 246.640 3.995 ;
+      RECT 212.670 4.205 248.760 4.405 ;
+      RECT 278.880 3.795 332.290 3.995 ;
+      RECT 281.000 4.205 333.020 4.405 ;
+      RECT 311.085 3.385 336.230 3.585 ;
+      RECT 311.520 2.975 334.475 3.175 ;
+      RECT 321.965 4.615 344.560 4.815 ;
+      RECT 325.990 5.435 346.680 5.635 ;
+      RECT 340.495 3.795 377.200 3.995 ;
+      RECT 343.710 3.385 379.320 3.585 ;
+      RECT 409.440 3.795 462.370 3.995 ;
+      RECT 411.560 3.385 463.100 3.585 ;
+      RECT 441.165 4.205 466.310 4.405 ;
+      RECT 442.080 2.975 464.555 3.175 ;
+      RECT 452.045 4.615 475.120 4.815 ;
+      RECT 456.070 2.565 477.240 2.765 ;
+      RECT 470.575 3.795 507.760 3.995 ;
+      RECT 473.790 3.385 509.880 3.585 ;
+      RECT 523.055 0.320 523.840 0.940 ;
+      RECT 523.055 1.160 523.840 1.780 ;
+      RECT 523.055 2.000 523.840 2.620 ;
+      RECT 523.055 2.840 523.840 3.460 ;
+      RECT 523.055 3.680 523.840 4.300 ;
+      RECT 523.055 4.520 523.840 5.140 ;
+      RECT 523.055 5.360 523.840 5.980 ;
+      RECT 523.055 6.200 523.840 6.820 ;
+    LAYER TopMetal1 ;
+      RECT 0.000 0.000 1.900 7.560 ;
+      RECT 522.260 0.000 524.160 7.560 ;
   END
 END BK64_MIX
 

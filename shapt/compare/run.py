@@ -1,0 +1,206 @@
+"""make compare: the SHAPT 32-bit adder beside the kit's, one report (issue 7).
+
+    python3 -m shapt.compare.run            # full: reports/compare.md
+    python3 -m shapt.compare.run --ci       # reduced (CI): out/compare/compare_ci.md
+
+Steps:
+ 1. views/verilog/SHAPT_ADD32_{MIX,DOM}.v regenerated into out/ and compared with the
+    committed ones; both simulated in Icarus against a + b (shapt/compare/adder.py).
+ 2. the shared block (blocks/compare, shapt/compare/block.py): ORFS, kit DRC
+    --no_density and kit LVS (deep) of the merged GDS.
+ 3. its export (OpenRCX SPEF); the SHAPT adder in ngspice, extracted cells and the
+    block's wiring (shapt/compare/shapt_sim.py): the critical vector, zeros, ones and
+    random vectors at tt and ss; leakage.  BK32_DOM (full only): the same cells with
+    the MIX block's wire C lumped per net.
+ 4. the kit adder in the block (shapt/compare/blockkit.py): STA tt/ss with the routed
+    parasitics, ngspice cross-check, energy, leakage.  The full report takes the kit's
+    own blocks (TIGHT, RELAXED) from out/compare/kitadder.json (make kitadder).
+ 5. FO4 of sg13g2_inv_1 at tt and ss; reports/compare.md.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import re
+import sys
+import time
+from pathlib import Path
+
+from . import adder, block, blockkit, kitadder, shapt_sim
+
+ROOT = adder.ROOT
+OUT = ROOT / "out" / "compare"
+REPORT = ROOT / "reports" / "compare.md"
+KIT_JSON = OUT / "kitadder.json"
+PAPER = {  # Table III, ST 45 nm 1 V, post-layout, 75 C, the 32-bit tree alone (carries)
+    "CONV_DOM": {"mu_ps": 228.14, "sigma_ps": 15.53, "e_tt": 249.4, "e_ff": 273.4, "e_ss": 237.6, "area": 286},
+    "NEW_CD+CONV_CD": {"mu_ps": 162.01, "sigma_ps": 12.27, "e_tt": 144.3, "e_ff": 160.7, "e_ss": 137.3, "area": 139},
+}
+# The paper gives no FO4 of its 45 nm 1 V process: a band, not a figure of the paper
+PAPER_FO4_PS = (15.0, 25.0)
+
+
+class Plan:
+    def __init__(self, ci: bool):
+        self.ci = ci
+        self.shapt_random = 2 if ci else 20
+        self.shapt_corners = ["tt"] if ci else ["tt", "ss"]
+        self.dom = not ci
+        self.leak_vectors = 1 if ci else 2
+        self.kit_vectors = 4 if ci else 20
+        self.kit_corners = ("tt",) if ci else ("tt", "ss")
+        self.kit_paths = 1 if ci else 4
+
+
+def lvs_devices(cdl: Path, top: str | None = None) -> int:
+    """M lines of a CDL (one per device finger group, as the kit CDL counts)."""
+    return sum(1 for ln in cdl.read_text().splitlines() if ln[:1] in "Mm")
+
+
+def shapt_counts(variant: str) -> dict:
+    from .. import cells
+    kit = kitadder.read_kit_cells()
+    tname = adder.TREES[variant]
+    macro_cdl = ROOT / "out" / "cdl" / f"{tname}.lvs.cdl"
+    dev = {"macro": lvs_devices(macro_cdl)}
+    n: dict[str, int] = {}
+    for i in adder.describe(variant):
+        n[i.cell] = n.get(i.cell, 0) + 1
+    for c, k in n.items():
+        if c == tname:
+            continue
+        per = kit[c].devices if c in kit else lvs_devices(cells.cdl_path(c))
+        dev[c] = per * k
+    # areas: the macro's outline, the row cells' LEF size, kit cells from the kit LEF
+    lef = (ROOT / "views" / "lef" / "shapt_row.lef").read_text()
+    klef = (kitadder.kit() / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef").read_text()
+
+    def size(cell):
+        for text in (lef, klef):
+            m = re.search(rf"^MACRO {cell}\s*\n.*?SIZE ([\d.]+) BY ([\d.]+)", text, re.S | re.M)
+            if m:
+                return float(m.group(1)) * float(m.group(2))
+        raise RuntimeError(f"no LEF size for {cell}")
+    mlef = (ROOT / "views" / "lef" / f"{tname}.lef").read_text()
+    m = re.search(r"SIZE ([\d.]+) BY ([\d.]+)", mlef)
+    area = {"macro": float(m.group(1)) * float(m.group(2))}
+    for c, k in n.items():
+        if c == tname:
+            continue
+        area[c] = size(c) * k
+    return {"instances": n, "transistors": dev, "transistors_total": sum(dev.values()),
+            "area_um2": {k: round(v, 2) for k, v in area.items()}, "area_total_um2": round(sum(area.values()), 2),
+            "macro_um": [float(m.group(1)), float(m.group(2))], "cells_total": sum(n.values())}
+
+
+def tree_alone() -> dict:
+    """The extracted trees alone at tt (out/results/trees.json, `make trees`): the worst
+    carry on the critical vector and the energy per cycle, the figures Table III gives."""
+    f = ROOT / "out" / "results" / "trees.json"
+    if not f.is_file():
+        return {}
+    out = {}
+    for x in json.loads(f.read_text())["runs"]:
+        if x["kind"] == "post" and x["corner"] == "tt" and x["tree"] in adder.TREES.values():
+            out[x["tree"]] = {"worst_ps": x["worst_ps"], "energy_fj": x["energy_fj"], "ok": x["ok"]}
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m shapt.compare.run")
+    ap.add_argument("--ci", action="store_true")
+    ap.add_argument("--cores", type=int, default=2)
+    ap.add_argument("--skip-block", action="store_true", help="reuse the routed block (debug)")
+    ap.add_argument("--out", type=Path, default=None)
+    a = ap.parse_args(argv)
+    plan = Plan(a.ci)
+    t0 = time.monotonic()
+    secs: dict[str, float] = {}
+    res: dict = {"mode": "ci" if a.ci else "full", "cores": a.cores}
+    try:
+        # 1. Verilog
+        t = time.monotonic()
+        gen = OUT / "verilog"
+        gen.mkdir(parents=True, exist_ok=True)
+        adder.write_views(gen)
+        res["verilog"] = {}
+        for v in adder.TREES:
+            f = f"{adder.top_name(v)}.v"
+            same = (gen / f).read_text() == (adder.VIEWS / f).read_text()
+            res["verilog"][v] = {"committed_equals_generated": same, **adder.sim(v)}
+        secs["verilog"] = time.monotonic() - t
+        # 2. block flow; then its DRC beside everything that reads the routed block
+        #    (LVS, export, the ngspice runs), `cores` jobs at a time
+        t = time.monotonic()
+        dims = block.write_inputs("BK32_MIX")
+        geo = block.geometry(dims["width"])
+        res["block"] = {"tree": "BK32_MIX", "macro_um": [dims["width"], dims["height"]], "geometry": geo,
+                        "cores": a.cores}
+        if not a.skip_block:
+            res["block"]["flow_seconds"] = round(block.run_flow("BK32_MIX", geo, a.cores), 1)
+        else:           # the routed block as it is: its flow time from the ORFS step logs
+            res["block"]["flow_seconds"] = block.flow_seconds_from_logs()
+            res["block"]["reused_flow"] = True
+        secs["block_flow"] = time.monotonic() - t
+        from concurrent.futures import ThreadPoolExecutor
+
+        def timed(key, fn, *args):
+            t1 = time.monotonic()
+            out = fn(*args)
+            secs[key] = time.monotonic() - t1
+            return out
+        with ThreadPoolExecutor(max(1, a.cores)) as pool:
+            f_drc = pool.submit(timed, "block_drc", block.check_drc)
+            res["block"].update(timed("block_lvs", block.check_lvs))
+            res["block"]["instances"] = block.instances()
+            timed("export", shapt_sim.export_block)
+            variants = ["MIX"] + (["DOM"] if plan.dom else [])
+            res["shapt"] = {v: {"counts": shapt_counts(v), "runs": {}, "leakage": {}} for v in variants}
+            for v in variants:      # netlists first (shared extraction), then the runs in parallel
+                shapt_sim.build(v, "spef" if v == "MIX" else "lumped")
+            jobs = {}
+            jobs["kit"] = pool.submit(timed, "kit_block", blockkit.measure, plan.kit_vectors,
+                                      plan.kit_paths, plan.kit_corners, 3600, plan.leak_vectors)
+            for v in variants:
+                w = "spef" if v == "MIX" else "lumped"
+                for c in plan.shapt_corners:
+                    # reuse: waveforms of a finished run of the same deck on the same netlist
+                    # (a re-run after a failure elsewhere); a new block gives a new netlist
+                    jobs[(v, c)] = pool.submit(timed, f"shapt_{v}_{c}", shapt_sim.run, v, c,
+                                               plan.shapt_random, w, None, 3600, False, True)
+                    jobs[(v, c, "leak")] = pool.submit(shapt_sim.leakage, v, c, w, plan.leak_vectors,
+                                                       20e-9, True)
+            for k, f in jobs.items():
+                if k == "kit":
+                    res["kit_block"] = f.result()
+                elif len(k) == 2:
+                    res["shapt"][k[0]]["runs"][k[1]] = f.result()
+                else:
+                    res["shapt"][k[0]]["leakage"][k[1]] = f.result()
+            res["block"].update(f_drc.result())
+        (block.OUT / "result.json").write_text(json.dumps(res["block"], indent=1) + "\n")
+        # 5. FO4, kit's own blocks
+        t = time.monotonic()
+        cells = kitadder.read_kit_cells()
+        res["fo4"] = {c: kitadder.fo4(c, cells, OUT / "fo4" / c) for c in ("tt", "ss")}
+        secs["fo4"] = time.monotonic() - t
+        res["trees"] = tree_alone()
+        if not a.ci:
+            if not KIT_JSON.is_file():
+                raise RuntimeError(f"{KIT_JSON} missing: run `make kitadder` (the kit's own blocks) first")
+            res["kitadder"] = json.loads(KIT_JSON.read_text())
+    except (RuntimeError, shapt_sim.SimError, kitadder.KitAdderError, block.BlockError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    res["seconds"] = {k: round(v, 1) for k, v in secs.items()}
+    res["seconds"]["total"] = round(time.monotonic() - t0, 1)
+    (OUT / ("compare_ci.json" if a.ci else "compare.json")).write_text(json.dumps(res, indent=1, default=str) + "\n")
+    from . import report
+    dest = a.out or (OUT / "compare_ci.md" if a.ci else REPORT)
+    dest.write_text(report.markdown(res))
+    print(f"wrote {dest} ({res['seconds']['total']:.0f} s)")
+    return 0 if report.ok(res) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

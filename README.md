@@ -56,6 +56,7 @@ at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), KLayout with `/opt/eda/bin/pytho
 | `make mc N=1000` | `reports/mc.md`: mismatch Monte Carlo of the extracted leaves (CI runs N=50 and checks agreement) |
 | `make report` | `reports/cells.md` |
 | `make docs` | `docs/template.md`, `docs/template.png` |
+| `make compare` / `make compare-ci` | `reports/compare.md` / `out/compare/compare_ci.md`: the SHAPT 32-bit adder beside the kit's (below) |
 
 Build products stay in `out/` (git-ignored).
 
@@ -105,6 +106,56 @@ out c32.
 
 Kit DRC and LVS (both tools) of every macro: `reports/cells.md`; timing, energy, Monte Carlo:
 `reports/trees.md`.
+
+## Row cells (issue 6)
+
+Static cells for ordinary placed-and-routed rows, on the slice template and the kit's
+`CoreSite` (0.48 x 3.78 um): XOR2_X1/X2 (NOR2 + AOI21), FA_X1/X2 (mirror adder: every output
+restored by an inverter from a rail, which NLDM can model; `shapt/cells/fa.py` says why not
+a transmission-gate adder), CSEL4 (4-bit carry-select sum block), and INV_X1/X2/X4, CLKBUF,
+TAP. Generators `shapt/cells/{xor2,fa,csel4,rowgates}.py` beside hand CDLs; DRC/LVS/function
+as every cell (`make drc lvs func`). Report: `reports/rowcells.md` (`make rowreport`).
+
+| view | where | how |
+|---|---|---|
+| LEF | `views/lef/shapt_row.lef` | `shapt/views/lef.py` from the layouts: CLASS CORE (TAP: CORE WELLTAP), SITE CoreSite, SYMMETRY X Y; signal pins on **Metal2** (each pin's Metal2 piece is at least Metal2 pitch + width long, so a vertical Metal2 track crosses it wherever the cell sits); the pin's Metal1 stubs, vias and Metal3 track and all inner metal are OBS; VDD/VSS the Metal1 rails |
+| Liberty | `views/lib/shapt_row_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` | `shapt/views/liberty.py`, our ngspice bench driver on the Magic-extracted netlists (why not CharLib: `views/lib/README.md`); NLDM 7x7, timing, internal power, leakage, pin capacitance |
+| Verilog | `views/verilog/shapt_row.v` | checked against `shapt/model.py` (`shapt/views/verilog_check.py`) |
+| block | `blocks/rowblock` | ORFS 32-bit adder on every row cell; kit DRC and LVS of the merged GDS (`make rowblock`, `shapt/rowblock.py`; notes for other blocks: `blocks/rowblock/NOTES.md`) |
+
+`make rowviews` regenerates LEF, Liberty (`-j $(J)`) and the Verilog check. `make test` runs
+`make rowblock` (7 min on 2 cores of the shared machine) and then `tests/test_rowcells.py` (10 min on 2 cores of the shared machine):
+
+- LEF equals its regeneration; every pin shape lies on the pin's metal; every signal pin
+  crosses a Metal2 track; damaged copies (a pin moved off its shape, a pin cut short) are caught.
+- Liberty equals its regeneration (a `date` line excepted). **CI regenerates a reduced set:**
+  every cell except CSEL4 completely at all three corners, and CSEL4 for its input `p3`
+  only (its leakage, the `p3` pin block and every timing/internal-power arc from `p3`, at all
+  three corners); CSEL4's other seven inputs (about 40 CPU minutes) are regenerated and
+  diffed whole with `SHAPT_FULL_CHAR=1` (`make rowviews` always does all of them).
+- one arc per cell re-simulated in ngspice (one copy, 1 ps step) within 10 % of its table;
+  the same check on a copy with that delay halved fails.
+- OpenSTA reads every Liberty file and reports a path through each cell.
+- KLayout XOR (Activ, GatPoly, Metal1) of every cell against every kit cell of its width: no equal.
+- the routed block: DRC 0, LVS match, every row cell placed; the LVS on a damaged reference
+  (one full-adder gate moved to another input) does not match.
+
+## The SHAPT adder beside the kit's (issue 7, `shapt/compare/`)
+
+| what | where |
+|---|---|
+| the SHAPT 32-bit adder: `BK32_MIX` (or `BK32_DOM`) macro + sum stage (32 `XOR2_X1` for p, 8 `CSEL4` with the tree's c4k as carry-in, 24 kit `sg13g2_and2_1` for g, one kit `sg13g2_a21o_1` for cout = GG16 \| GP16 & c16); structural Verilog written from one description | `shapt/compare/adder.py` -> `views/verilog/SHAPT_ADD32_{MIX,DOM}.v` |
+| the kit's adder alone (`a + b`, TIGHT Kogge-Stone / RELAXED ripple) | `shapt/compare/kitadder.py`, `blocks/kitadder/` (`make kitadder`) |
+| one OpenROAD block with both: the macro as a hard macro (GDS + a LEF view whose VDD / VSS ports are the macro's TopMetal1 pads; the block's TopMetal2 stripes land on them), the sum-stage cells do-not-touch, the kit adder with the TIGHT settings; kit DRC `--no_density` and LVS (deep) on the merged GDS | `blocks/compare/`, `shapt/compare/block.py` |
+| the extracted SHAPT adder in ngspice (Magic-extracted macro and row cells, kit CDL, the block's OpenRCX wiring) against a + b; delay, energy, leakage | `shapt/compare/shapt_sim.py` |
+| the kit adder inside the block: STA with routed parasitics, ngspice cross-check, energy | `shapt/compare/blockkit.py` |
+| report | `shapt/compare/run.py`, `shapt/compare/report.py` -> `reports/compare.md` |
+
+`make compare` is the full run (after `make kitadder`, whose out/compare/kitadder.json it reads for the
+kit's own TIGHT and RELAXED blocks): MIX and DOM at tt and ss, 20 random vectors. `make compare-ci`
+(part of `make test`) is the reduced run: the shared block, SHAPT MIX at tt on 2 random vectors, the
+block's kit adder as the TIGHT kit adder (the separate kitadder flow is not run), written to
+`out/compare/compare_ci.md`; `tests/test_compare.py` checks it.
 
 ## Rules kept
 

@@ -1,0 +1,121 @@
+# The SHAPT 32-bit adder beside the kit's (issue 7)
+
+Written by `make compare` (full run; 3 cores, 1218 s). Every figure below is from this one run except the kit's own blocks (`make kitadder`, out/compare/kitadder.json), which this run reads.
+
+## What is compared
+
+- **SHAPT MIX**: the `BK32_MIX` carry-tree macro (domino / domino-compound, `shapt/macro.py`) + the sum stage: 32 `XOR2_X1` (p = a xor b), 24 kit `sg13g2_and2_1` (g = a and b for the CSEL4 inputs; the row library has no AND2), 8 `CSEL4` (4-bit carry-select sums; cin = the tree's c4k through a row-library `CLKBUF` (7 of them: CSEL4's cin is 36 fF, too much for the tree's small output inverters), group 0 cin = 0 from a kit tie cell), 1 kit `sg13g2_a21o_1` (cout = GG16 | GP16 & c16). Verilog: `views/verilog/SHAPT_ADD32_MIX.v` (`shapt/compare/adder.py`).
+- **SHAPT DOM** (full run only): the same with the `BK32_DOM` macro.
+- **kit TIGHT**: `assign {cout, s} = a + b` synthesized from sg13g2_stdcell with the flow's Kogge-Stone wrapped-adder synthesis at a 0.4 ns budget (`blocks/kitadder/README.md`); **kit RELAXED**: ripple carry, area script, 20 ns budget (the smallest).
+
+## The shared block (`blocks/compare`)
+
+One OpenROAD block (platform ihp-sg13g2) holds the SHAPT MIX adder (the macro as a hard macro from its GDS and LEF, placed at x 38.88, y 71.82 um; the sum-stage cells placed and routed by the flow) and the kit TIGHT adder, each with its own ports. Die 340.8 x 158.76 um. The macro's power: its Metal4 straps carry TopMetal1 pads (Via4 / Metal5 / TopVia1 stacks inside the macro, `shapt/macro.py` top_power_pads); one VDD and one VSS TopMetal2 stripe of the block cross the macro and land on the pads (`blocks/compare/pdn.tcl`).
+
+| check | result |
+|---|---|
+| kit DRC `run_drc.py --no_density` (every other rule) on the merged 6_final.gds | **0 errors**  (172 s) |
+| kit LVS `run_lvs.py --run_mode=deep` against the flow's CDL + kit, row and macro CDL | **match** (26 s) |
+| flow (synthesis to 6_final.gds + CDL) | 331 s on 3 cores (sum of the step logs: this run took the routed block of the previous run, whose ngspice ss run had failed before the solver fallback was added) |
+
+## Figures
+
+Corners: tt = mos_tt 1.2 V 27 C (Liberty typ 25 C), ss = mos_ss 1.08 V 125 C (Liberty slow). FO4 of the kit's `sg13g2_inv_1` (ngspice, kit CDL, middle stage of an FO4 chain): **78.3 ps at tt, 121.4 ps at ss**. Every output loaded with 0.4 fF; inputs 50 ps ramps.
+
+| adder | delay tt (ns) | FO4 | delay ss (ns) | FO4 | energy / addition tt (fJ) | ss (fJ) | leakage tt (nW) | ss (nW) | area (um2) | cells | transistors |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| SHAPT MIX | 4.177 | 53.3 | 6.929 | 57.1 | 3780 | 3070 | 170.6 | 295.4 | 4801 | 73 | 2295 |
+| SHAPT DOM | 4.305 | 55.0 | 6.591 | 54.3 | 4484 | 3565 | 166.6 | 289.0 | 5585 | 73 | 2477 |
+| kit TIGHT (in the shared block) | 1.267 | 16.2 | 2.002 | 16.5 | 3856 | 3037 | 71.8 | 314.7 | 5269 | 554 | 3148 |
+| kit TIGHT (blocks/kitadder) | 1.260 | 16.1 | 1.981 | 16.3 | 3762 | 2965 | 72.6 | 321.2 | 5269 | 548 | 3124 |
+| kit RELAXED (blocks/kitadder) | 3.264 | 41.7 | 5.206 | 42.9 | 1052 | 839 | 24.2 | 116.2 | 1825 | 160 | 1010 |
+
+Delay sources: SHAPT = ngspice on the extracted netlist (below), the paper's critical vector; kit = OpenSTA with the kit Liberty and the routed OpenRCX parasitics (worst path), cross-checked in ngspice below.
+
+### Ratios SHAPT / kit
+
+| SHAPT | kit | delay tt | delay ss | energy tt | energy ss | leakage tt | leakage ss | area | transistors |
+|---|---|---|---|---|---|---|---|---|---|
+| SHAPT MIX | kit TIGHT (in the shared block) | 3.30 | 3.46 | 0.98 | 1.01 | 2.38 | 0.94 | 0.91 | 0.73 |
+| SHAPT MIX | kit TIGHT (blocks/kitadder) | 3.32 | 3.50 | 1.00 | 1.04 | 2.35 | 0.92 | 0.91 | 0.73 |
+| SHAPT MIX | kit RELAXED (blocks/kitadder) | 1.28 | 1.33 | 3.59 | 3.66 | 7.05 | 2.54 | 2.63 | 2.27 |
+| SHAPT DOM | kit TIGHT (in the shared block) | 3.40 | 3.29 | 1.16 | 1.17 | 2.32 | 0.92 | 1.06 | 0.79 |
+| SHAPT DOM | kit TIGHT (blocks/kitadder) | 3.42 | 3.33 | 1.19 | 1.20 | 2.29 | 0.90 | 1.06 | 0.79 |
+| SHAPT DOM | kit RELAXED (blocks/kitadder) | 1.32 | 1.27 | 4.26 | 4.25 | 6.89 | 2.49 | 3.06 | 2.45 |
+
+## SHAPT: proof that it adds (extracted ngspice)
+
+Netlist (`shapt/compare/shapt_sim.py`): the macro as Magic extracts it (C, cthresh 0, its own Metal4/Metal5 wiring inside); XOR2_X1 and CSEL4 as Magic extracts their tap frames (the netlists the row Liberty is characterized on); the kit cells of the sum stage from the kit CDL (schematic). **Wiring between them (MIX)**: the routed shared block: connectivity from its routed database (checked to equal `SHAPT_ADD32_MIX.v` instance by instance and pin by pin: no buffer, no resizing) and every SHAPT net's R and C from OpenRCX with the flow's rules, coupling to other nets taken to ground. Antenna diodes the flow put on SHAPT nets are not simulated. **DOM**: the block does not hold it; the same cells with each net's total wire C from the MIX block lumped on the net (its macro is 39 % wider: an estimate).
+
+Stimulus: one addition per clock cycle at the macro's rated cycle (tt 10 ns, ss 16 ns; `shapt/sim/tree_post.py` CYCLE): operands change in precharge (clk low, 10 % into the cycle), clk rises at half cycle; every s_i and cout sampled at the end of evaluate and compared with integer a + b; vectors: the paper's critical vector (a = 1, b = 2^32-1), zeros, ones, then random pairs (the kit benches' generator and seed).
+
+| adder | corner | wiring | vectors | all sums = a + b | delay, critical vector (ns) | worst over the vectors (ns) | energy / addition (fJ, random) | min..max (fJ) | leakage precharge / evaluate (nW) | ngspice (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| SHAPT MIX | tt | spef | 23 | yes | 4.177 | 4.177 (critical) | 3780 | 2693..5759 | 239.2 / 102.1 | 295 |
+| SHAPT MIX | ss | spef | 23 | yes | 6.929 | 6.929 (critical) | 3070 | 2197..4647 | 385.3 / 205.5 | 995 |
+| SHAPT DOM | tt | lumped | 23 | yes | 4.305 | 4.305 (critical) | 4484 | 3318..6485 | 200.4 / 132.9 | 303 |
+| SHAPT DOM | ss | lumped | 23 | yes | 6.591 | 6.591 (critical) | 3565 | 2642..5159 | 325.3 / 252.7 | 337 |
+
+ngspice solver per run: MIX tt: method=gear klu; MIX ss: method=gear reltol=1e-4 rshunt=1e10; DOM tt: method=gear klu; DOM ss: method=gear klu (the first of `method=gear klu`, `method=gear`, `method=gear reltol=1e-4 rshunt=1e10` that completes; the last is shapt/sim/tree.py's fallback).
+
+
+Icarus (the Verilog models: the adder over `shapt_cells.v`, `shapt_row.v`, `BK32_*.v` and the kit's cell models): SHAPT_ADD32_MIX 568 vectors, 0 mismatches, SHAPT_ADD32_DOM 568 vectors, 0 mismatches.
+
+- SHAPT MIX contents: BK32_MIX x1, XOR2_X1 x32, sg13g2_and2_1 x24, CLKBUF x7, CSEL4 x8, sg13g2_a21o_1 x1; transistors macro 617, XOR2_X1 320, sg13g2_and2_1 144, CLKBUF 70, CSEL4 1136, sg13g2_a21o_1 8; area (um2) macro 1988.58, XOR2_X1 522.55, sg13g2_and2_1 217.73, CLKBUF 114.31, CSEL4 1945.04, sg13g2_a21o_1 12.7.
+- SHAPT DOM contents: BK32_DOM x1, XOR2_X1 x32, sg13g2_and2_1 x24, CLKBUF x7, CSEL4 x8, sg13g2_a21o_1 x1; transistors macro 799, XOR2_X1 320, sg13g2_and2_1 144, CLKBUF 70, CSEL4 1136, sg13g2_a21o_1 8; area (um2) macro 2772.4, XOR2_X1 522.55, sg13g2_and2_1 217.73, CLKBUF 114.31, CSEL4 1945.04, sg13g2_a21o_1 12.7.
+
+## Kit adder: STA and the ngspice cross-check
+
+| adder | corner | STA worst path (ns) | ngspice, STA's critical transitions (ns) | STA / ngspice | energy (fJ, vectors) | leakage ngspice / STA (nW) |
+|---|---|---|---|---|---|---|
+| TIGHT in the shared block | tt | 1.2673 | 1.3579 | 0.933 | 3856 (20) | 71.8 / 72.9 |
+| TIGHT in the shared block | ss | 2.0021 | 2.1305 | 0.940 | 3037 (20) | 314.7 / 325.0 |
+| TIGHT (blocks/kitadder) | tt | 1.2595 | 1.2481 | 1.009 | 3762 (100) | 72.6 / 73.5 |
+| TIGHT (blocks/kitadder) | ss | 1.9806 | 1.9425 | 1.020 | 2965 (100) | 321.2 / 327.3 |
+| RELAXED (blocks/kitadder) | tt | 3.2636 | 3.1241 | 1.045 | 1052 (100) | 24.2 / 26.3 |
+| RELAXED (blocks/kitadder) | ss | 5.2058 | 4.9301 | 1.056 | 839 (100) | 116.2 / 119.3 |
+
+## Beside the paper's Table III
+
+The paper's figures are for the **tree alone** (carries, no sum stage), ST 45 nm 1 V, post-layout, 75 C, Monte Carlo mean; ours here are the **whole adder** at tt 27 C (tree alone: `reports/trees.md`). The paper states no FO4 of its process: its delays are shown in FO4 for an assumed 15..25 ps (a band, not a figure of the paper). Energy and area are not FO4-scalable across 45 nm 1 V and 130 nm 1.2 V and are listed as they are.
+
+| design | delay | in FO4 | energy TT (fJ) | area (um2) |
+|---|---|---|---|---|
+| paper CONV_DOM (tree) | 228 ps | 9.1..15.2 | 249.4 | 286 |
+| paper NEW_CD+CONV_CD (tree) | 162 ps | 6.5..10.8 | 144.3 | 139 |
+| SHAPT MIX (adder) | 4177 ps | 53.3 | 3780 | 4801 |
+| SHAPT DOM (adder) | 4305 ps | 55.0 | 4484 | 5585 |
+| SHAPT BK32_DOM (tree alone, `make trees`, carries) | 3135 ps | 40.0 | 2413 | 2772 |
+| SHAPT BK32_MIX (tree alone, `make trees`, carries) | 2708 ps | 34.6 | 1756 | 1989 |
+| kit TIGHT (in the shared block) | 1267 ps | 16.2 | 3856 | 5269 |
+| kit TIGHT (blocks/kitadder) | 1260 ps | 16.1 | 3762 | 5269 |
+| kit RELAXED (blocks/kitadder) | 3264 ps | 41.7 | 1052 | 1825 |
+
+The fair comparison with the paper is tree against tree in FO4: the paper's trees take about 6.5-15 FO4 (for the assumed FO4 band), ours 40 FO4 (BK32_DOM), 35 FO4 (BK32_MIX) at tt 27 C. Our leaves drive long Metal4/Metal5 trunks from small output inverters (reports/trees.md); the paper does not say how its wires were driven.
+
+
+## What differs (read before the ratios)
+
+- **What the delay measures.** SHAPT: clk 50 % (evaluate starts) to the last s / cout 50 % crossing, on the paper's critical vector (and the worst over all simulated vectors); the operands are already stable (they change in precharge), so p = a xor b and g = a and b are not on this path. Kit: operand change to the last output (OpenSTA worst path; ngspice on the STA's critical transitions agrees within a few %). A domino adder also needs the operands before evaluate and a precharge phase: in a pipeline its cycle is evaluate + precharge (here rated 10 ns at tt), the static adder's is its delay plus register overhead.
+- **Energy**: SHAPT per clock cycle (precharge + evaluate, clock buffers inside the macro included, the ideal clock source's own charge not), mean over the random vectors; kit per addition (one operand change per cycle, from the previous operands), the same operand pairs. Domino switches its dynamic nodes every cycle whatever the data; static logic only on toggles.
+- **Leakage**: SHAPT with the inputs held, clk low and clk high (the supply current averaged over the last 5 ns of a 20 ns hold: the domino nodes' DC solution does not converge from scratch; the table gives the mean of the two phases); kit at DC (ngspice operating points), OpenSTA's Liberty figure beside it.
+- **Area**: SHAPT = macro outline + the sum-stage cells' outlines (the block's fill TAPs not counted; our row cells are tapless and need them); kit = the placed logic cells' outlines (fill cells not counted).
+- **Netlists**: SHAPT cells Magic-extracted (C only, no R inside the cells); kit cells are schematic CDL (no cell-internal parasitics) with routed R and C; SHAPT wiring from the same block's OpenRCX (DOM: lumped estimate).
+- **Corners**: ngspice at 27 C / 125 C; the kit Liberty at 25 C / 125 C.
+
+## Runtimes (s)
+
+| step | s |
+|---|---|
+| verilog | 0 |
+| block_flow | 0 |
+| block_lvs | 26 |
+| export | 1 |
+| block_drc | 172 |
+| shapt_MIX_tt | 295 |
+| kit_block | 632 |
+| shapt_DOM_tt | 303 |
+| shapt_DOM_ss | 337 |
+| shapt_MIX_ss | 995 |
+| fo4 | 14 |
+| total | 1218 |
