@@ -352,12 +352,7 @@ def build(name: str, builts: dict | None = None) -> Macro:
     for p in pins:
         by_net.setdefault(p.net, []).append(p)
     for n, y in trunks.items():
-        xs = [p.x for p in by_net[n]]
-        x0, x1 = min(xs) - hv, max(xs) + hv
-        if x1 - x0 < R.Mn_d / R.Mn_a:
-            g = (R.Mn_d / R.Mn_a - (x1 - x0)) / 2
-            x0, x1 = x0 - g, x1 + g
-        prims.rect(top, L.Metal5, snap(x0), y - w, snap_up(x1), y + w)
+        prims.rect(top, L.Metal5, *trunk_rect(by_net[n], y))
     # ports: the exit end of each port's branch, one Metal4 pitch long
     plen = snap_up(max(_pitch(), R.Mn_d / R.Mn_a))
     for n, (p, edge) in exits.items():
@@ -379,20 +374,23 @@ def build(name: str, builts: dict | None = None) -> Macro:
     return m
 
 
+def trunk_rect(pins, y) -> tuple:
+    """The Metal5 trunk at y over its pins' branches: via ends, minimum area."""
+    hv, w = _half_via(), R.Mn_a / 2
+    xs = [p.x for p in pins]
+    x0, x1 = min(xs) - hv, max(xs) + hv
+    if x1 - x0 < R.Mn_d / R.Mn_a:
+        g = (R.Mn_d / R.Mn_a - (x1 - x0)) / 2
+        x0, x1 = x0 - g, x1 + g
+    return snap(x0), y - w, snap_up(x1), y + w
+
+
 def top_power_pads(t, cell, straps, trunks, by_net, W, H2) -> list:
     """A TopMetal1 pad over each power strap, for a block's top-metal grid to land on
     (a TopVia2 needs TV2_a + 2 TV2_c of TopMetal1): at the macro's end, the full height,
     joined to the strap by Via4 / Metal5 pad / TopVia1 stacks wherever the Metal5 pad
     keeps Mn_b from every trunk.  Nothing of the macro's cells is on TopMetal1."""
-    hv, w = _half_via(), R.Mn_a / 2
-    trunk_rects = []
-    for n, y in trunks.items():
-        xs = [p.x for p in by_net[n]]
-        x0, x1 = min(xs) - hv, max(xs) + hv
-        if x1 - x0 < R.Mn_d / R.Mn_a:
-            g = (R.Mn_d / R.Mn_a - (x1 - x0)) / 2
-            x0, x1 = x0 - g, x1 + g
-        trunk_rects.append((snap(x0), y - w, snap_up(x1), y + w))
+    trunk_rects = [trunk_rect(by_net[n], y) for n, y in trunks.items()]
     pad_w = snap_up(max(R.TM1_a, R.TV2_a + 2 * R.TV2_c))
     v4, tv = R.Vn_a / 2, R.TV1_a / 2
     half_h = snap_up(max(v4 + R.Mn_c, tv + R.TV1_c))       # Metal5 pad half height

@@ -57,12 +57,8 @@ def describe(name: str) -> Tree:
         return _hc32(name, leaf)
     t = Tree(name, n, [f"a{i}" for i in range(n)] + [f"b{i}" for i in range(n)] + ["clk"],
              [f"c{k}" for k in CARRIES] + ["GP16", "GG16"])
-    for g in range(n // 4):
-        pins = {f"a{j}": f"a{4 * g + j}" for j in range(4)}
-        pins.update({f"b{j}": f"b{4 * g + j}" for j in range(4)})
-        pins.update(clk="clk", GP=f"GP_{g}", GG="c4" if g == 0 else f"GG_{g}")
-        t.insts.append((f"L1_{g}", leaf["LEV1"], pins))
-    gg = lambda g: "c4" if g == 0 else f"GG_{g}"
+    _lev1_row(t, leaf)
+    gg = _gg
     lo = {f"P{j}": f"GP_{j}" for j in range(4)}
     lo.update({f"G{j}": gg(j) for j in range(4)})
     lo.update(clk="clk", PP="PP15", c8="c8", c12="c12", c16="c16")
@@ -81,6 +77,20 @@ def describe(name: str) -> Tree:
     return t
 
 
+def _gg(g: int) -> str:
+    """Group g's generate net; group 0's is the carry c4."""
+    return "c4" if g == 0 else f"GG_{g}"
+
+
+def _lev1_row(t: Tree, leaf: dict):
+    """One LEV1 per 4-bit group: a, b -> GP_g, GG_g (c4 for group 0)."""
+    for g in range(t.width // 4):
+        pins = {f"a{j}": f"a{4 * g + j}" for j in range(4)}
+        pins.update({f"b{j}": f"b{4 * g + j}" for j in range(4)})
+        pins.update(clk="clk", GP=f"GP_{g}", GG=_gg(g))
+        t.insts.append((f"L1_{g}", leaf["LEV1"], pins))
+
+
 def _lev3(t, inst, cell, P, G, PP, c):
     pins = {f"P{j}": P[j] for j in range(4)}
     pins.update({f"G{j}": G[j] for j in range(4)})
@@ -96,12 +106,8 @@ def _bk64(name: str, leaf: dict) -> Tree:
     n = 64
     t = Tree(name, n, [f"a{i}" for i in range(n)] + [f"b{i}" for i in range(n)] + ["clk"],
              [f"c{k}" for k in range(4, n + 1, 4)])
-    gg = lambda g: "c4" if g == 0 else f"GG_{g}"
-    for g in range(n // 4):
-        pins = {f"a{j}": f"a{4 * g + j}" for j in range(4)}
-        pins.update({f"b{j}": f"b{4 * g + j}" for j in range(4)})
-        pins.update(clk="clk", GP=f"GP_{g}", GG=gg(g))
-        t.insts.append((f"L1_{g}", leaf["LEV1"], pins))
+    gg = _gg
+    _lev1_row(t, leaf)
     _lev3(t, "L3_b0", leaf["LEV3"], [f"GP_{j}" for j in range(4)], [gg(j) for j in range(4)],
           "PP15", ["c8", "c12", "c16"])
     for k in (1, 2, 3):
@@ -140,12 +146,8 @@ def _hc32(name: str, leaf: dict) -> Tree:
     n = 32
     t = Tree(name, n, [f"a{i}" for i in range(n)] + [f"b{i}" for i in range(n)] + ["clk"],
              [f"c{k}" for k in range(4, n + 1, 4)])
-    gg = lambda g: "c4" if g == 0 else f"GG_{g}"
-    for g in range(n // 4):
-        pins = {f"a{j}": f"a{4 * g + j}" for j in range(4)}
-        pins.update({f"b{j}": f"b{4 * g + j}" for j in range(4)})
-        pins.update(clk="clk", GP=f"GP_{g}", GG=gg(g))
-        t.insts.append((f"L1_{g}", leaf["LEV1"], pins))
+    gg = _gg
+    _lev1_row(t, leaf)
     _lev3(t, "L3_lo", leaf["LEV3"], [f"GP_{j}" for j in range(4)], [gg(j) for j in range(4)],
           "PP15", ["c8", "c12", "c16"])
     pins = {f"P{j}": f"GP_{2 + j}" for j in range(4)}

@@ -157,6 +157,23 @@ kit's own TIGHT and RELAXED blocks): MIX and DOM at tt and ss, 20 random vectors
 block's kit adder as the TIGHT kit adder (the separate kitadder flow is not run), written to
 `out/compare/compare_ci.md`; `tests/test_compare.py` checks it.
 
+## Known problems (measured, not yet fixed)
+
+- **LEV1_CD under mismatch**: in the 1000-sample Monte Carlo (`reports/mc.md`) 3 samples
+  (seeds 330, 704, 818) leave GG below VDD/2 through the whole 2 ns evaluate: GG creeps up
+  (0.25 V after 1.9 ns). The compound nodes' keepers (0.15/0.13 um, gated by a 0.15 um
+  feedback inverter) fight a 3-high pull-down; minimum-size keepers also vary most. A weaker,
+  longer keeper is the fix to try; it changes every tree result and the Monte Carlo.
+- **Speed**: the extracted 32-bit trees take 35 (MIX) to 40 (DOM) FO4 of the kit's inverter,
+  against about 7 to 15 for the paper's; the SHAPT adder is 3.3x slower than the kit's
+  Kogge-Stone adder at about the same energy (`reports/compare.md`). Leaves are slow after
+  extraction (LEV1 about 740 ps) and their minimum output inverters drive Metal5 trunks
+  100-300 um long; a drive option for the tree leaves' outputs is the next lever.
+- **Trunk coupling**: carry trunks run side by side on Metal5 (up to 20 fF carry to carry);
+  the clock trunk is kept away from them (edge track, neighbour empty). `reports/trees.md`
+  gives the evaluate noise per run.
+- Row XOR2/FA are slower than the kit's xor2_1 (`reports/rowcells.md`); not resized.
+
 ## Rules kept
 
 No rule waived, no looser rule JSON (`--drc_json` is never passed), no DRC
