@@ -247,7 +247,10 @@ def run_ngspice(deck: str, workdir: Path, name: str = "deck.sp", timeout: float 
         raise SimError(f"kit .spiceinit not found: {init}")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(init, workdir / ".spiceinit")
+    # the kit's .spiceinit, and one thread per ngspice: the checks run J simulations side
+    # by side, and ngspice's default two OpenMP threads spin-waiting for each other on a
+    # busy core made a 23 s deck take over 10 min when two ran on two cores
+    (workdir / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
     (workdir / name).write_text(deck)
     env = dict(os.environ, PDK_ROOT=str(kit.parent), PDK="ihp-sg13g2")
     log = workdir / (Path(name).stem + ".log")
