@@ -19,6 +19,11 @@ Slice height 3.78 um, site 0.48 um.
 | LEV2_DOM | 13.92 x 3.78 | 52.62 | 19 | 0 | match | match |  |  |
 | LEV3_DOM | 23.04 x 3.78 | 87.09 | 35 | 0 | match | match |  |  |
 | LEV3_CD | 24.96 x 3.78 | 94.35 | 44 | 0 | match | match |  |  |
+| XOR2_X1 | 4.32 x 3.78 | 16.33 | 10 | 0 | match | match |  |  |
+| XOR2_X2 | 6.72 x 3.78 | 25.40 | 16 | 0 | match | match |  |  |
+| CSEL4 | 64.32 x 3.78 | 243.13 | 142 | 0 | match | match |  |  |
+| FA_X1 | 10.56 x 3.78 | 39.92 | 28 | 0 | match | match |  |  |
+| FA_X2 | 12.00 x 3.78 | 45.36 | 32 | 0 | match | match |  |  |
 
 ## Tree leaves
 
@@ -55,5 +60,7 @@ Every cell side by side in three rows (row 1 mirrored: rows share rails), a TAP 
 | BK32_MIX | 0 | match | match |
 | BK64_DOM | 0 | match | match |
 | BK64_MIX | 0 | match | match |
+| HC32_DOM | 0 | match | match |
+| HC32_MIX | 0 | match | match |
 
 Delays, energy and the Monte Carlo of the extracted trees: `reports/trees.md`.
