@@ -56,13 +56,7 @@ def cut(export: Path = shapt_sim.EXPORT, dest: Path = DEST) -> Path:
     nets -= {"VDD", "VSS"}
     text, kept = shapt_sim._spef_blocks(export / "flat.spef", lambda n, conns: n in nets)
     # coupling to a net outside the kit part: to ground
-    names = {}
-    nm = re.search(r"\*NAME_MAP(.*?)\n\s*\n(?=\*)", text, re.S)
-    if nm:
-        for ln in nm.group(1).splitlines():
-            g = ln.split(None, 1)
-            if len(g) == 2:
-                names[g[0]] = g[1].strip().replace("\\", "")
+    names = shapt_sim.spef_name_map(text)
     def ours(node: str) -> bool:
         """A node of a kept net, or a pin of a kit instance."""
         base = node.split(":")[0]

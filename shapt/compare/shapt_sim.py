@@ -119,17 +119,23 @@ def check_block_netlist(variant: str, insts) -> list[str]:
     return bad
 
 
-def _spef_blocks(path: Path, keep_net) -> tuple[str, set[str]]:
-    """The SPEF with only the D_NETs keep_net(name, conns) accepts (header kept)."""
-    text = path.read_text()
-    head, _, body = text.partition("*D_NET")
+def spef_name_map(text: str) -> dict[str, str]:
+    """A SPEF's *NAME_MAP: index (*12) -> net name, escapes removed."""
     names = {}
-    nm = re.search(r"\*NAME_MAP(.*?)\n\s*\n(?=\*)", head, re.S)
+    nm = re.search(r"\*NAME_MAP(.*?)\n\s*\n(?=\*)", text, re.S)
     if nm:
         for ln in nm.group(1).splitlines():
             f = ln.split(None, 1)
             if len(f) == 2:
                 names[f[0]] = f[1].strip().replace("\\", "")
+    return names
+
+
+def _spef_blocks(path: Path, keep_net) -> tuple[str, set[str]]:
+    """The SPEF with only the D_NETs keep_net(name, conns) accepts (header kept)."""
+    text = path.read_text()
+    head, _, body = text.partition("*D_NET")
+    names = spef_name_map(head)
     out, kept = [head], set()
     for blk in ("*D_NET" + body).split("*D_NET")[1:]:
         first = blk.split(None, 1)[0]
@@ -259,13 +265,7 @@ def build(variant: str, wiring: str) -> dict:
             # D_NET total cap is in the SPEF's C_UNIT
             m = re.search(r"\*C_UNIT\s+([\d.eE+-]+)\s+(\w+)", par_text)
             unit = float(m.group(1)) * {"PF": 1e-12, "FF": 1e-15}[m.group(2).upper()] if m else 1e-12
-            names = {}
-            nm = re.search(r"\*NAME_MAP(.*?)\n\s*\n(?=\*)", par_text, re.S)
-            if nm:
-                for ln in nm.group(1).splitlines():
-                    g = ln.split(None, 1)
-                    if len(g) == 2:
-                        names[g[0]] = _node_name(g[1].strip())
+            names = {k: _node_name(v) for k, v in spef_name_map(par_text).items()}
             lumped = {names.get(k, k): v * unit for k, v in lumped.items()}
         total = 0.0
         for k, i in enumerate(adder.describe(variant)):
