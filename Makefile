@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 J ?= 2
 
-.PHONY: all setup gds lef drc lvs func verilog post trees trees-full mc-trees timing mc report docs test clean
+.PHONY: all setup gds lef drc lvs func verilog post trees trees-full mc-trees timing timing-ci mc report docs test ci-products clean
 all: gds drc lvs report trees timing docs
 
 setup:
@@ -48,7 +48,7 @@ post: gds
 # the two 32-bit trees: schematic netlists and Verilog from shapt/tree.py; pre-layout and
 # extracted (tiled macro, Magic C) checks at tt/ss/ff, arrival order, a small tree Monte Carlo
 # (CI: few random vectors; `make trees-full` writes the committed report with the full set)
-NT ?= 6
+NT ?= 4
 TREE_VECS ?= --random 1 --random-wide -1 --no-pre
 trees: gds
 	$(PYTHON) -m shapt.tree
@@ -61,9 +61,16 @@ trees-full:
 mc-trees: gds
 	$(PYTHON) -m shapt.trees_report reports/trees_mc.md --mc-only --mc $(N) -j $(J)
 
-# per-cell delay / energy tables at tt and ss, 0.8 and 0.4 fF (extracted)
+# per-cell delay / energy tables at tt and ss, 0.8 and 0.4 fF (extracted): `make timing`
+# writes the committed reports/cells_timing.md (every vector at every corner and load);
+# `make timing-ci` (the run `make test` makes) takes every vector at tt 0.8 fF only, the
+# other corner and load on the worst vectors found there, and writes out/timing/cells_timing.md,
+# which tests/test_timing_mc.py holds against the committed report
 timing: gds
 	$(PYTHON) -m shapt.sim.timing --full-loads
+
+timing-ci: gds
+	$(PYTHON) -m shapt.sim.timing --first-corner-vectors -j $(J)
 
 # mismatch Monte Carlo of the extracted leaves: `make mc N=1000` writes the committed
 # reports/mc.md; a smaller N writes out/mc/mc_N.md and checks it against reports/mc.md
@@ -81,8 +88,18 @@ docs: gds
 	$(KLAYOUT) -zz -rd gds=out/gds/DOM_OR2_frame.gds -rd cell=DOM_OR2_frame -rd png=docs/template.png \
 	    -rd lyp=$(LYP) -rd w=1100 -rd h=760 -r scripts/render_png.py
 
-test: all compare-ci rowblock
-	$(PYTHON) -m pytest -q tests
+# `make test`: the CI-sized products (`make all` with timing-ci for timing, and the two
+# OpenROAD blocks) from source, J steps at a time (each step also runs J jobs: the steps'
+# idle stretches fill), then the tests in J pytest workers (one test file per worker)
+CI_PRODUCTS = gds drc lvs func report trees timing-ci docs compare-ci rowblock
+test:
+	$(MAKE) --no-print-directory -j $(J) -O ci-products
+	$(PYTHON) -m pytest -q -n $(J) --dist loadfile tests
+
+ci-products: $(CI_PRODUCTS)
+ifneq ($(filter ci-products,$(MAKECMDGOALS)),)
+compare-ci: trees     # the report's tree-alone rows read out/results/trees.json
+endif
 
 clean:
 	rm -rf out

@@ -20,8 +20,12 @@ like rails.
 """
 from __future__ import annotations
 
+import hashlib
+import json
+import os
 import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import gdstk
 
@@ -353,23 +357,47 @@ class Router:
                         if bad:
                             m.AddBoolOr([x[(a, ka)].Not(), x[(b, kb)].Not()])
         m.Minimize(sum(cost))
-        sol = cp_model.CpSolver()
-        sol.parameters.num_workers = 1
-        sol.parameters.random_seed = 1
-        sol.parameters.max_deterministic_time = self.EFFORT
-        st = sol.Solve(m)
-        if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            raise PdkError(f"{self.name}: no track assignment meets M1_b/Mn_b ({len(nets)} nets, "
-                           f"{sol.StatusName(st)})")
+        chosen = solve_cached(m, self.EFFORT, f"{self.name} ({len(nets)} nets)")
         asg, self.landings = {}, {}
         for n in nets:
             for k, (trk, f, land) in enumerate(cand[n]):
-                if (n, k) in x and sol.Value(x[(n, k)]):
+                if (n, k) in x and chosen[x[(n, k)].Index()]:
                     asg[n] = trk
                     self.foot[(n, trk[0])] = f
                     if land:
                         self.landings[n] = land
         return asg
+
+
+# Solutions of the router's CP-SAT models, kept in out/cache/cpsat/ by a hash of the
+# model and the solver settings.  The solve is deterministic (one worker, fixed seed,
+# deterministic time limit), so a stored answer is the answer the solver gives again;
+# `make clean` removes the store, so CI solves every model from scratch once.
+CACHE = Path(__file__).resolve().parents[1] / "out" / "cache" / "cpsat"
+
+
+def solve_cached(m, effort: float, what: str) -> list[bool]:
+    """Values of every variable of model m at the solver's answer."""
+    from ortools.sat.python import cp_model
+    import ortools
+    key = hashlib.sha256(str(m.Proto()).encode()
+                         + f"|{effort}|1|1|{ortools.__version__}".encode()).hexdigest()
+    f = CACHE / f"{key}.json"
+    if f.is_file():
+        return json.loads(f.read_text())
+    sol = cp_model.CpSolver()
+    sol.parameters.num_workers = 1
+    sol.parameters.random_seed = 1
+    sol.parameters.max_deterministic_time = effort
+    st = sol.Solve(m)
+    if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        raise PdkError(f"{what}: no track assignment meets M1_b/Mn_b ({sol.StatusName(st)})")
+    vals = [bool(v) for v in sol.ResponseProto().solution]
+    CACHE.mkdir(parents=True, exist_ok=True)
+    tmp = f.with_suffix(f".{os.getpid()}.tmp")
+    tmp.write_text(json.dumps(vals))
+    tmp.replace(f)          # atomic: a parallel reader sees the whole answer or none
+    return vals
 
 
 def build(spec: Spec) -> Built:

@@ -45,8 +45,19 @@ def test_prelayout_function(cell):
         if os.environ.get("SHAPT_REQUIRE_ALL_CELLS"):
             pytest.fail(f"{cell}: hand CDL missing: {cdl}")
         pytest.skip(f"{cell}: hand CDL not written yet: {cdl}")
+    # `make func` (a prerequisite of `make test` through `make report`) ran this check
+    # at tt and ss: its verdict, if it is not older than the netlist; else run it here
+    res = ROOT / "out" / "results" / "func" / f"{cell}_frame.json"
+    n = 1 << (len(CELL_MODEL[cell][1]) - (1 if "clk" in CELL_MODEL[cell][1] else 0))
+    if res.is_file() and res.stat().st_mtime >= cdl.stat().st_mtime:
+        import json
+        r = json.loads(res.read_text())
+        for corner in ("tt", "ss"):
+            assert r[f"{corner}_vectors"] == n, (corner, r)
+            assert r[corner], r.get(f"{corner}_summary")
+        return
     r = func.check(cell, "tt")
-    assert r.n_vectors == 1 << (len(CELL_MODEL[cell][1]) - (1 if "clk" in CELL_MODEL[cell][1] else 0))
+    assert r.n_vectors == n
     assert r.ok, r.summary()
 
 

@@ -2,9 +2,10 @@
 
 Needs out/gds/CELL_frame.gds (`make gds`), Magic and ngspice.
 
-Timing: every output of every cell on its designed critical vector (the
-exhaustive vector search is the report's job, python3 -m shapt.sim.timing):
-finite and positive at tt and ss, ss slower than tt, 0.8 fF slower than 0.4 fF;
+Timing: every output of every cell on its designed critical vector, as the CI
+timing run (`make timing-ci`) measured it: finite and positive at tt and ss, ss
+slower than tt, 0.8 fF slower than 0.4 fF; the CI run agrees with the committed
+reports/cells_timing.md;
 damaged netlists (a keeper 10x wider, an output inverter halved, an inverter's
 NMOS halved) must move the delay.
 MC: same seed -> same numbers (and a sample does not depend on its chunk), a
@@ -46,16 +47,21 @@ def _domino(cell, corner, load, netlist=None, tag="ok"):
 
 @pytest.fixture(scope="module")
 def delays():
-    """{(cell, corner, load): {output: s}} on the designed critical vectors."""
-    out = {}
-    for cell in timing.ALL:
-        for cor in ("tt", "ss"):
-            for ld in (0.8e-15, 0.4e-15):
-                if cell in timing.STATIC:
-                    r = timing.run_static(cell, cor, ld, workdir=SCRATCH / cell / f"{cor}-{ld * 1e15:g}")
-                    out[(cell, cor, ld)] = {"rise": r.rise, "fall": r.fall}
-                else:
-                    out[(cell, cor, ld)] = _domino(cell, cor, ld)
+    """{(cell, corner, load): {output: s}}: each domino output's delay on its designed
+    critical vector and each static cell's rise and fall, as the CI timing run
+    (`make timing-ci`, a prerequisite of `make test`) measured them."""
+    if not timing.CI_REPORT.is_file():
+        pytest.fail(f"{timing.CI_REPORT} missing: run `make timing-ci` first")
+    out: dict = {}
+    for key, v in timing._report_numbers(timing.CI_REPORT.read_text()).items():
+        if len(key) != 5 or not key[3].endswith(" fF"):
+            continue
+        head, name, cor, ld, col = key
+        ld = {"0.8 fF": 0.8e-15, "0.4 fF": 0.4e-15}.get(ld)
+        if head == "Static cells" and col in ("rise [ps]", "fall [ps]"):
+            out.setdefault((name, cor, ld), {})[col.split()[0]] = v * 1e-12
+        elif head.split()[0] in timing.DOMINO and col == "designed [ps]":
+            out.setdefault((head.split()[0], cor, ld), {})[name] = v * 1e-12
     return out
 
 
@@ -224,3 +230,25 @@ def test_agree_unit():
     wide = _edit(md, ("LEV2_DOM", "GGG"), triple)
     assert wide != md
     assert any("GGG: sigma" in d for d in mc.agree(res, wide))
+
+
+# ------------------------------------------------------------------ CI timing run
+def test_ci_timing_run_agrees_with_committed_report():
+    """`make timing-ci` (out/timing/cells_timing.md) reproduces every number of the
+    committed reports/cells_timing.md that it measures, within timing.TOL."""
+    if not timing.CI_REPORT.is_file():
+        pytest.fail(f"{timing.CI_REPORT} missing: run `make timing-ci` (a prerequisite of `make test`)")
+    dis = timing.agree(timing.CI_REPORT.read_text(), timing.REPORT.read_text())
+    assert not dis, "CI timing run disagrees with reports/cells_timing.md:\n" + "\n".join(dis)
+
+
+def test_timing_agree_flags_a_changed_delay_and_a_missing_row():
+    committed = timing.REPORT.read_text()
+    assert timing.agree(committed, committed) == []
+    row = next(l for l in committed.splitlines() if l.startswith("| GG | tt | 0.8 fF |"))
+    cells = row.split("|")
+    cells[4] = f" {float(cells[4]) * 1.05:.1f} "          # the delay 5 % slower
+    slower = committed.replace(row, "|".join(cells), 1)
+    assert any("GG / tt / 0.8 fF / delay [ps]" in d for d in timing.agree(slower, committed))
+    gone = committed.replace(row + "\n", "", 1)
+    assert any("row missing" in d for d in timing.agree(gone, committed))

@@ -32,7 +32,9 @@ export FILL_CELLS = TAP sg13g2_fill_1
 # cells' Metal2/Metal3)
 export PDN_TCL = $(ROWBLOCK_DIR)/pdn.tcl
 
-export CORE_UTILIZATION = 50
+# wide and low: CSEL4 (64.32 um) must fit a row with its padding
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 0.5
 export PLACE_DENSITY    = 0.62
 export USE_FILL         = 0
 export SKIP_LAST_GASP   = 1

@@ -1,12 +1,17 @@
 """Post-layout timing and energy of every cell (Magic C-only 'pex' netlist of CELL_frame).
 
     python3 -m shapt.sim.timing [CELL ...] [--corners tt,ss] [--loads 0.8f,0.4f]
-                                [--full-loads] [-j N] [--out FILE] [--area-from-generator]
+                                [--full-loads | --first-corner-vectors] [-j N] [--out FILE]
+                                [--area-from-generator]
 
 The committed reports/cells_timing.md: ``python3 -m shapt.sim.timing --full-loads``
 (every cell, tt and ss, 0.8 and 0.4 fF, every vector at both loads; 2.3 min on
-8 cores).  Without --full-loads (the CI run, ~4 min on 2 cores) or for a subset
-the report goes to out/timing/cells_timing.md unless --out says otherwise.
+8 cores, 16 min on 2).  Without --full-loads or for a subset the report goes to
+out/timing/cells_timing.md unless --out says otherwise.  The CI run (``make
+timing-ci``) adds --first-corner-vectors: every vector at the first corner and
+load only; the other corners and loads on each output's worst vector found there
+and its designed vector (delays only, energy '-'); tests/test_timing_mc.py holds
+it against the committed report (``agree``).
 
 Netlists: out/gds/CELL_frame.gds (``make gds``) extracted by Magic into
 out/timing/extract/CELL_frame/ (shapt.verify.magic.extract; C only, no R).
@@ -880,6 +885,61 @@ def parse_value(s: str) -> float:
     return float(s)
 
 
+# ---------------------------------------------------------------- CI run against the report
+CI_REPORT = OUT / "cells_timing.md"      # `make timing-ci`: no --full-loads
+TOL = 0.02                               # relative; the two runs differ only in the vectors
+                                         # measured at the second load
+
+
+def _report_numbers(md: str) -> dict[tuple, float]:
+    """{(heading, row key..., column): value} of every number in the report's tables.
+    A row's key is its non-numeric cells (the worst vector excepted: it may differ
+    between equally slow vectors); '-' and empty cells are not numbers, and the
+    count of vectors a run measured is the run's mode, not a result."""
+    out, head, cols = {}, "", None
+    for line in md.splitlines():
+        if line.startswith("#"):
+            head, cols = line.strip("# ").strip(), None
+            continue
+        if not line.startswith("|"):
+            cols = None
+            continue
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if cols is None:
+            cols = cells
+            continue
+        if set("".join(cells)) <= {"-"}:
+            continue
+        key, vals = [head], {}
+        for col, c in zip(cols, cells):
+            if c in ("", "-") or col == "vectors":      # how many the run measured: its mode
+                continue
+            try:
+                vals[col] = float(c)
+            except ValueError:
+                if col != "worst vector":
+                    key.append(c)
+        for col, v in vals.items():
+            out[(*key, col)] = v
+    return out
+
+
+def agree(ci_md: str, committed_md: str, tol: float = TOL) -> list[str]:
+    """Numbers of the committed report that the CI run does not reproduce within tol
+    (a number the CI run does not measure, '-', is not compared)."""
+    ci, ref = _report_numbers(ci_md), _report_numbers(committed_md)
+    bad = []
+    for k, v in ref.items():
+        if k not in ci:
+            if not any(k[:-1] == c[:-1] for c in ci):
+                bad.append(f"{' / '.join(k[:-1])}: row missing in the CI run")
+            continue
+        w = ci[k]
+        if abs(w - v) > tol * max(abs(v), abs(w)) + 0.05:
+            bad.append(f"{' / '.join(k)}: committed {v:g}, CI run {w:g}")
+    return sorted(set(bad))
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m shapt.sim.timing",
                                  description=__doc__.splitlines()[0])
@@ -895,7 +955,12 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--full-loads", action="store_true",
                     help="every vector at every load (energy at every load); default: every vector at"
                          " the first load only, the other loads on the worst vectors found there")
+    ap.add_argument("--first-corner-vectors", action="store_true",
+                    help="(CI) every vector at the first corner and load only; the other corners on"
+                         " the worst vectors found there (delays only)")
     a = ap.parse_args(argv)
+    if a.full_loads and a.first_corner_vectors:
+        ap.error("--full-loads and --first-corner-vectors exclude each other")
     start = time.monotonic()
     cells = a.cells or ALL
     bad = [c for c in cells if c not in ALL]
@@ -927,7 +992,8 @@ def main(argv: list[str] | None = None) -> int:
             return kw
         # domino cells: every vector at the first load, then the other loads on the
         # worst vectors found there; the long ones first
-        first = [kw_of(c, cor, ld) for c in cells for cor in corners
+        first = [kw_of(c, cor, ld) for c in cells
+                 for cor in (corners[:1] if a.first_corner_vectors and c in DOMINO else corners)
                  for ld in (loads if a.full_loads else loads[:1])]
         first.sort(key=lambda kw: -len(all_vectors(kw["cell"])) if kw["cell"] in DOMINO else 0)
         first += [kw_of(c, cor, ld) for c in cells if c in STATIC for cor in corners for ld in loads[1:]]
@@ -947,8 +1013,11 @@ def main(argv: list[str] | None = None) -> int:
                     f"{o} {d * 1e12:.1f} ps" for o, d in r.delay.items())
                       + f", E {(r.energy + r.e_clk) * 1e15:.2f} fJ ({r.seconds:.1f} s)", flush=True)
                 if r.kind == "domino" and kw.get("ref") is None and not a.full_loads:
-                    for ld in loads[1:]:
-                        k2 = kw_of(r.cell, r.corner, ld, ref=r)
+                    follow = [(r.corner, ld) for ld in loads[1:]]
+                    if a.first_corner_vectors:
+                        follow += [(cor, ld) for cor in corners[1:] for ld in loads]
+                    for cor, ld in follow:
+                        k2 = kw_of(r.cell, cor, ld, ref=r)
                         pending[ex.submit(_job, k2)] = k2
             if area_f is None and len(pending) <= max(1, a.j):
                 area_f = {c: ex.submit(_area_job, (c, a.area_from_generator)) for c in cells}

@@ -114,6 +114,7 @@ def mc(name: str, n: int, seed: int = 1, jobs: int | None = None, chunk: int = 5
     pex = extract(name)
     jobs = jobs or os.cpu_count() or 2
     ks = list(range(n))
+    chunk = max(1, min(chunk, -(-n // jobs)))     # every worker gets a share (sample k: seed + k)
     chunks = [ks[i:i + chunk] for i in range(0, n, chunk)]
     out: dict[int, dict[str, float]] = {}
     with ThreadPoolExecutor(jobs) as ex:

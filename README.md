@@ -13,9 +13,9 @@ Every cell has a CDL netlist written by hand. Devices: `sg13_lv_nmos`,
 ## Two commands (fresh `chip` machine)
 
     make setup && make      # install what is needed, build every cell, DRC, LVS, reports, docs
-    make test               # the same from scratch, then the tests (pytest)
+    make test               # the CI-sized products from scratch, then the tests (pytest, 2 workers)
 
-`.ci/run` runs `make test`. `make setup` also installs klayout-pex 0.6.12 (the second extractor) in
+`.ci/run` runs `make test` (about 50 min on 2 cores: see "CI budget" below). `make setup` also installs klayout-pex 0.6.12 (the second extractor) in
 its own Python 3.12 venv `.venv-kpex/` (PyPI serves it for 3.12 only); `make kpex` writes `reports/kpex.md`. Needs on the machine (all present on `chip`): the kit
 at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), KLayout with `/opt/eda/bin/python`
 (the kit's run_drc.py / run_lvs.py), Magic, netgen, ngspice. `make setup` pip-installs
@@ -49,12 +49,14 @@ at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), KLayout with `/opt/eda/bin/pytho
 | `make func` | pre-layout function check of every hand CDL in ngspice at tt and ss against `shapt/model.py` |
 | `make verilog` | `views/verilog/shapt_cells.v` checked in Icarus against `shapt/model.py` on every vector |
 | `make post` | Magic extraction of every frame; the function check on the extracted netlist at tt and ss; the keeper test |
-| `make trees` | `out/cdl/BK*.cdl` (schematics from `shapt/tree.py`), `views/verilog/BK*.v`, `reports/trees.md`: pre-layout and extracted (Magic C of the macro) checks against the reference adder at tt/ss/ff, arrival order, energy, area, a small tree Monte Carlo (`NT=10`) |
+| `make trees` | `out/cdl/BK*.cdl` (schematics from `shapt/tree.py`), `views/verilog/BK*.v`, `reports/trees.md`: pre-layout and extracted (Magic C of the macro) checks against the reference adder at tt/ss/ff, arrival order, energy, area, a small tree Monte Carlo (`NT=4` samples) |
 | `make trees-full` | the same with 20 random vectors (4 for the 64-bit and Han-Carlson trees), pre-layout runs and a 20-sample tree Monte Carlo |
 | `make mc-trees N=200` | `reports/trees_mc.md`: mismatch Monte Carlo of the extracted 32-bit trees at 75 C (paper Fig. 10) |
-| `make timing` | `reports/cells_timing.md`: delay and energy per cell and output, tt and ss, 0.8 / 0.4 fF, FO4 |
+| `make timing` | `reports/cells_timing.md`: delay and energy per cell and output, tt and ss, 0.8 / 0.4 fF, FO4 (every vector at every corner and load; 16 min on 2 cores) |
+| `make timing-ci` | `out/timing/cells_timing.md`: the same with every vector at tt 0.8 fF only, the other corner and load on the worst vectors found there (delays; energy at tt 0.8 fF); `tests/test_timing_mc.py` holds it within 2 % of the committed report |
 | `make mc N=1000` | `reports/mc.md`: mismatch Monte Carlo of the extracted leaves (CI runs N=50 and checks agreement) |
 | `make report` | `reports/cells.md` |
+| `make ci-products` | what `make test` builds before pytest (`make -j $(J)`): gds, drc, lvs, func, report, trees, timing-ci, docs, compare-ci, rowblock |
 | `make docs` | `docs/template.md`, `docs/template.png` |
 | `make compare` / `make compare-ci` | `reports/compare.md` / `out/compare/compare_ci.md`: the SHAPT 32-bit adder beside the kit's (below) |
 
@@ -121,10 +123,10 @@ as every cell (`make drc lvs func`). Report: `reports/rowcells.md` (`make rowrep
 | LEF | `views/lef/shapt_row.lef` | `shapt/views/lef.py` from the layouts: CLASS CORE (TAP: CORE WELLTAP), SITE CoreSite, SYMMETRY X Y; signal pins on **Metal2** (each pin's Metal2 piece is at least Metal2 pitch + width long, so a vertical Metal2 track crosses it wherever the cell sits); the pin's Metal1 stubs, vias and Metal3 track and all inner metal are OBS; VDD/VSS the Metal1 rails |
 | Liberty | `views/lib/shapt_row_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` | `shapt/views/liberty.py`, our ngspice bench driver on the Magic-extracted netlists (why not CharLib: `views/lib/README.md`); NLDM 7x7, timing, internal power, leakage, pin capacitance |
 | Verilog | `views/verilog/shapt_row.v` | checked against `shapt/model.py` (`shapt/views/verilog_check.py`) |
-| block | `blocks/rowblock` | ORFS 32-bit adder on every row cell; kit DRC and LVS of the merged GDS (`make rowblock`, `shapt/rowblock.py`; notes for other blocks: `blocks/rowblock/NOTES.md`) |
+| block | `blocks/rowblock` | ORFS 16-bit adder on every row cell (ripple FA_X1/FA_X2, XOR2_X1/X2 slices, three CSEL4, INV_X1/X2/X4 and CLKBUF buffers, TAP fill); kit DRC and LVS of the merged GDS (`make rowblock`, `shapt/rowblock.py`; notes for other blocks: `blocks/rowblock/NOTES.md`) |
 
 `make rowviews` regenerates LEF, Liberty (`-j $(J)`) and the Verilog check. `make test` runs
-`make rowblock` (7 min on 2 cores of the shared machine) and then `tests/test_rowcells.py` (10 min on 2 cores of the shared machine):
+`make rowblock` (8 min on 2 cores; the 32-bit version of the block took 14 min) and then `tests/test_rowcells.py` (10 min on 2 cores):
 
 - LEF equals its regeneration; every pin shape lies on the pin's metal; every signal pin
   crosses a Metal2 track; damaged copies (a pin moved off its shape, a pin cut short) are caught.
@@ -156,6 +158,24 @@ kit's own TIGHT and RELAXED blocks): MIX and DOM at tt and ss, 20 random vectors
 (part of `make test`) is the reduced run: the shared block, SHAPT MIX at tt on 2 random vectors, the
 block's kit adder as the TIGHT kit adder (the separate kitadder flow is not run), written to
 `out/compare/compare_ci.md`; `tests/test_compare.py` checks it.
+
+## CI budget (`make test` on 2 cores)
+
+`.ci/run` has 60 minutes on a 2-core machine. What keeps `make test` inside them:
+
+- the products are built `make -j $(J)` (`make ci-products`): each step also runs J jobs, and
+  the steps' serial stretches (ORFS, a tree's last ngspice run, KLayout) overlap;
+- pytest runs in J workers, one test file per worker (`pytest-xdist --dist loadfile`: a
+  file's session caches stay in one process); no two test files write one scratch folder;
+- the cell router's CP-SAT answers are kept in `out/cache/cpsat/` (a hash of the model):
+  CSEL4's 55 s solve happens once per `make clean`, not in every process that builds it;
+- `make timing-ci` instead of `make timing` (every vector at tt 0.8 fF only, 5 instead of 16
+  min), held within 2 % against the committed `reports/cells_timing.md`; the timing tests
+  read its numbers instead of simulating the critical vectors again; the pre-layout
+  function test reads the verdicts `make func` wrote (it runs the check itself when they are
+  missing or older than the netlist);
+- the row block is 16 bits (every row cell; 8 instead of 14 min), the tree Monte Carlo 4
+  samples split evenly over the jobs.
 
 ## Known problems (measured, not yet fixed)
 
