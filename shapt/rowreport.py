@@ -86,8 +86,8 @@ def main(argv=None) -> int:
     if rb.is_file():
         r = json.loads(rb.read_text())
         die = r.get("die_um")
-        L += ["A 32-bit adder on every row cell (blocks/rowblock/rowblock.v): FA_X1/FA_X2 ripple for "
-              "bits 0-7, XOR2 propagate slices and six CSEL4 carry-select blocks for bits 8-31 "
+        L += ["A 16-bit adder on every row cell (blocks/rowblock/rowblock.v): FA_X1/FA_X2 ripple for "
+              "bits 0-3, XOR2 propagate slices and three CSEL4 carry-select blocks for bits 4-15 "
               "(group carries from kit gates), INV/CLKBUF on carry-in and carry-out, TAP as filler. "
               "ORFS, platform ihp-sg13g2, our LEF/GDS/Liberty; the kit's run_drc.py --no_density "
               "and run_lvs.py --run_mode=deep on the merged GDS (`make rowblock`, shapt/rowblock.py).", "",
