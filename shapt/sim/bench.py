@@ -236,6 +236,23 @@ FAIL_PATTERN = (r"\b(error|fatal)\b|timestep too small|simulation\(s\) aborted|s
                 r"|no convergence|gmin stepping failed|source stepping failed")
 
 
+def table_rows(md: str):
+    """(heading, {column: cell}) of every data row of every markdown table in md (the
+    reports' tables); heading is the last '#' line above the table."""
+    head, cols = "", None
+    for line in md.splitlines():
+        if line.startswith("#"):
+            head, cols = line.strip("# ").strip(), None
+        elif not line.startswith("|"):
+            cols = None
+        else:
+            cells = [c.strip() for c in line.strip().strip("|").split("|")]
+            if cols is None:
+                cols = cells
+            elif not set("".join(cells)) <= {"-"}:
+                yield head, dict(zip(cols, cells))
+
+
 def run_ngspice(deck: str, workdir: Path, name: str = "deck.sp", timeout: float = 300) -> str:
     """Write ``deck`` to workdir/name beside the kit's .spiceinit; run ngspice -b."""
     exe = shutil.which("ngspice")

@@ -318,18 +318,7 @@ def parse_report(md: str | Path) -> dict[tuple[str, str], Stat]:
     text = Path(md).read_text() if isinstance(md, Path) or (isinstance(md, str) and "\n" not in md
                                                              and Path(md).is_file()) else str(md)
     out: dict[tuple[str, str], Stat] = {}
-    header: list[str] | None = None
-    for line in text.splitlines():
-        if not line.startswith("|"):
-            header = None
-            continue
-        cells = [x.strip() for x in line.strip().strip("|").split("|")]
-        if header is None:
-            header = cells
-            continue
-        if set(line.replace("|", "").strip()) <= {"-", " "}:
-            continue
-        row = dict(zip(header, cells))
+    for _head, row in bench.table_rows(text):
         try:
             if "output" in row and "mu [ps]" in row:
                 out[(row["cell"], row["output"])] = Stat(int(row["n"]), int(row["fails"]),

@@ -896,22 +896,10 @@ def _report_numbers(md: str) -> dict[tuple, float]:
     A row's key is its non-numeric cells (the worst vector excepted: it may differ
     between equally slow vectors); '-' and empty cells are not numbers, and the
     count of vectors a run measured is the run's mode, not a result."""
-    out, head, cols = {}, "", None
-    for line in md.splitlines():
-        if line.startswith("#"):
-            head, cols = line.strip("# ").strip(), None
-            continue
-        if not line.startswith("|"):
-            cols = None
-            continue
-        cells = [c.strip() for c in line.strip().strip("|").split("|")]
-        if cols is None:
-            cols = cells
-            continue
-        if set("".join(cells)) <= {"-"}:
-            continue
+    out = {}
+    for head, row in bench.table_rows(md):
         key, vals = [head], {}
-        for col, c in zip(cols, cells):
+        for col, c in row.items():
             if c in ("", "-") or col == "vectors":      # how many the run measured: its mode
                 continue
             try:
