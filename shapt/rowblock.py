@@ -79,7 +79,8 @@ def make_args(jobs: int) -> list[str]:
 
 
 def run_flow(jobs: int) -> float:
-    env = dict(os.environ, TMPDIR="/tmp")
+    from .verify import orfs_env
+    env = orfs_env()
     t0 = time.monotonic()
     log = OUT / "flow.log"
     with open(log, "w") as fh:

@@ -23,7 +23,7 @@ import sys
 import time
 from pathlib import Path
 
-from ..verify import VerifyError
+from ..verify import VerifyError, orfs_env
 from ..verify import drc as kit_drc
 from ..verify import lvs as kit_lvs
 
@@ -179,7 +179,7 @@ def write_inputs(tree: str) -> dict:
 
 def flow_env(tree: str, geo: dict, cores: int) -> dict:
     g = lambda v: " ".join(f"{x:g}" for x in v)
-    return dict(os.environ, TMPDIR="/tmp", SHAPT_ROOT=str(ROOT), COMPARE_IN=str(OUT / "in"),
+    return orfs_env(SHAPT_ROOT=str(ROOT), COMPARE_IN=str(OUT / "in"),
                 COMPARE_MACRO=tree, COMPARE_DIE=g(geo["die"]), COMPARE_CORE=g(geo["core"]),
                 COMPARE_MACRO_X=f"{geo['macro_xy'][0]:g}", COMPARE_MACRO_Y=f"{geo['macro_xy'][1]:g}",
                 COMPARE_HALO=f"{HALO:g}", COMPARE_TM1_OFFSET=f"{geo['tm1_offset']:g}",

@@ -61,7 +61,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..sim import bench
-from ..verify import VerifyError
+from ..verify import VerifyError, orfs_env
 from ..verify import drc as kit_drc
 from ..verify import lvs as kit_lvs
 
@@ -203,8 +203,7 @@ def run_flow(name: str, period: float, settings: dict, cores: int, target: str |
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    env = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(cores), KITADDER_PERIOD=f"{period:g}",
-               **COMMON_FLOW, **settings)
+    env = orfs_env(NUM_CORES=str(cores), KITADDER_PERIOD=f"{period:g}", **COMMON_FLOW, **settings)
     cmd = ["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={BLOCK / 'config.mk'}",
            f"WORK_HOME={work}", f"FLOW_VARIANT={name}"] + ([target] if target else [])
     dt = _run(cmd, work / "flow.log", env=env, cwd=work, what=f"ORFS {name}")

@@ -28,5 +28,20 @@ def tool_env() -> dict:
     return env
 
 
+
+# our own make's variables: the flow's Makefile is not safe under the -j and jobserver
+# that `make test` (make -j) passes down; parallelism inside the flow is NUM_CORES
+MAKE_VARS = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
+
+
+def orfs_env(**extra: str) -> dict:
+    """Environment for an OpenROAD-flow-scripts make: our make's variables removed,
+    TMPDIR=/tmp (yosys-abc hangs on a long TMPDIR), then ``extra``."""
+    env = {k: v for k, v in os.environ.items() if k not in MAKE_VARS}
+    env["TMPDIR"] = "/tmp"
+    env.update(extra)
+    return env
+
+
 def kit_python() -> str:
     return os.environ.get("SHAPT_KIT_PYTHON", "/opt/eda/bin/python")
