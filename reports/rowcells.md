@@ -28,11 +28,11 @@ Wall times on the shared 8-core machine with other jobs running (load average ab
 
 ## OpenROAD block (blocks/rowblock)
 
-A 32-bit adder on every row cell (blocks/rowblock/rowblock.v): FA_X1/FA_X2 ripple for bits 0-7, XOR2 propagate slices and six CSEL4 carry-select blocks for bits 8-31 (group carries from kit gates), INV/CLKBUF on carry-in and carry-out, TAP as filler. ORFS, platform ihp-sg13g2, our LEF/GDS/Liberty; the kit's run_drc.py --no_density and run_lvs.py --run_mode=deep on the merged GDS (`make rowblock`, shapt/rowblock.py).
+A 16-bit adder on every row cell (blocks/rowblock/rowblock.v): FA_X1/FA_X2 ripple for bits 0-3, XOR2 propagate slices and three CSEL4 carry-select blocks for bits 4-15 (group carries from kit gates), INV/CLKBUF on carry-in and carry-out, TAP as filler. ORFS, platform ihp-sg13g2, our LEF/GDS/Liberty; the kit's run_drc.py --no_density and run_lvs.py --run_mode=deep on the merged GDS (`make rowblock`, shapt/rowblock.py).
 
-- die: 113.50 x 113.50 um (core utilization 50.0 %), 130 instances without fillers
+- die: 121.67 x 78.33 um (core utilization 40.0 %), 59 instances without fillers
 - merged GDS, kit DRC (--no_density, every other rule): 0 errors
 - kit LVS (deep), against OpenROAD's CDL with each row cell expanded into its hand CDL: match
-- detailed route: 0 violations; pin access 53 s (was 1365 s with Metal1/Metal3 pin shapes)
-- row cells placed: INV_X1 2, INV_X2 1, INV_X4 1, CLKBUF 1, TAP 751, XOR2_X1 20, XOR2_X2 4, CSEL4 6, FA_X1 7, FA_X2 1
-- runtime (`-j 2`, wall): cell GDS 75.8 s, ORFS 230.6 s, DRC 100.4 s, LVS 17.7 s; total 424.7 s (shared machine, load average about 17; the cell GDS step reads out/gds when `make gds` has just written it)
+- detailed route: 0 violations; pin access 72 s (was 1365 s with Metal1/Metal3 pin shapes)
+- row cells placed: INV_X1 2, INV_X2 1, INV_X4 1, CLKBUF 1, TAP 561, XOR2_X1 8, XOR2_X2 4, CSEL4 3, FA_X1 3, FA_X2 1
+- runtime (`-j 2`, wall): cell GDS 0.5 s, ORFS 337.7 s, DRC 94.1 s, LVS 20.6 s; total 452.9 s (shared machine, load average about 17; the cell GDS step reads out/gds when `make gds` has just written it)
