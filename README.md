@@ -161,7 +161,10 @@ block's kit adder as the TIGHT kit adder (the separate kitadder flow is not run)
 
 ## CI budget (`make test` on 2 cores)
 
-`.ci/run` has 60 minutes on a 2-core machine. What keeps `make test` inside them:
+`.ci/run` has 60 minutes on a 2-core machine; the last landed CI run of the old `make test`
+took 4706 s. Its steps pinned to 2 cores here (s): gds 84, drc 272, lvs 82, func 105, report 69,
+trees 577, timing 983, compare-ci 677, rowblock (32-bit) 817, pytest about 1000, serial.
+What keeps `make test` inside the budget now:
 
 - the products are built `make -j $(J)` (`make ci-products`): each step also runs J jobs, and
   the steps' serial stretches (ORFS, a tree's last ngspice run, KLayout) overlap;
