@@ -1,22 +1,35 @@
 # SHAPT: every product of the library, from source.
-#   make setup   install what the project needs (pip, Debian packages)
-#   make         gds + drc + lvs + report + docs
-#   make test    everything above, then the tests (pytest)
+#   make setup     install what the project needs (apt, pip) and check every tool the tests use
+#   make           every product into out/ (cells, DRC, LVS, function, trees, timing, docs, blocks)
+#   make test      the CI-sized products from scratch, then the tests (pytest)
+#   make publish   copy the deterministic regenerations (out/regen/) over the committed files
+#   make reports   the full runs that write the committed simulated reports (long; not in CI)
+# Nothing that `make` or `make test` runs writes a committed file: they write out/ (the
+# regenerations of committed views, reports and docs under out/regen/, which the tests
+# compare with the committed ones). Every target runs at most J jobs in all (shapt/jobs.py:
+# under `make -j J` the steps share make's jobserver).
 PYTHON ?= python3
 KLAYOUT ?= klayout
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 J ?= 2
+REGEN := out/regen
+# every tool the tests use (make setup names the missing ones in one line)
+TOOLS := ngspice magic netgen klayout iverilog vvp sta openroad yosys /opt/eda/bin/python
+export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all setup gds lef drc lvs func verilog post trees trees-full mc-trees timing timing-ci mc report docs test ci-products clean
-all: gds drc lvs report trees timing docs
+.PHONY: all setup gds lef drc lvs func verilog post trees trees-full mc-trees timing timing-ci mc report docs test ci-products clean publish reports unmet unmet-ci
+all: gds drc lvs func report trees timing-ci docs compare-ci rowblock unmet-ci
 
 setup:
+	apt-get update -q >/dev/null
+	apt-get install -y -q poppler-utils >/dev/null
 	$(PYTHON) -m pip install -q -r requirements.txt
-	@command -v pdftotext >/dev/null || (apt-get install -y -q poppler-utils >/dev/null || echo "note: poppler-utils not installed (only needed to read the rule manual)")
-	@test -d $(PDK_ROOT)/ihp-sg13g2 || (echo "error: PDK not found: $(PDK_ROOT)/ihp-sg13g2" && false)
-	@for t in klayout magic netgen ngspice /opt/eda/bin/python; do command -v $$t >/dev/null || { echo "error: $$t not found"; exit 1; }; done
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "error: PDK not found: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
+	@miss=""; for t in $(TOOLS); do command -v $$t >/dev/null || miss="$$miss $$t"; done; \
+	  test -f $(FLOW_HOME)/Makefile || miss="$$miss FLOW_HOME=$(FLOW_HOME)"; \
+	  test -z "$$miss" || { echo "error: missing tools:$$miss"; exit 1; }
 	@$(MAKE) --no-print-directory setup-kpex
 
 # every cell (out/gds/CELL.gds, out/cdl/CELL.cdl), its tap frame (CELL_frame) and the abutment array
@@ -27,6 +40,13 @@ gds:
 # the tiled trees' LEF into views/lef (committed; `make test` checks it equals out/lef)
 lef: gds
 	cp out/lef/BK*.lef out/lef/HC*.lef views/lef/
+
+# the deterministic regenerations (out/regen/, written by `make report trees docs`) over the
+# committed files; tests/test_regen.py holds the committed files equal to them
+publish: lef
+	cp $(REGEN)/reports/cells.md reports/
+	cp $(REGEN)/views/verilog/*.v views/verilog/
+	cp $(REGEN)/docs/template.md $(REGEN)/docs/template.png docs/
 
 drc: gds
 	$(PYTHON) -m shapt.flow drc -j $(J)
@@ -50,12 +70,14 @@ post: gds
 # (CI: few random vectors; `make trees-full` writes the committed report with the full set)
 NT ?= 4
 TREE_VECS ?= --random 1 --random-wide -1 --no-pre
+TREES_MD ?= $(REGEN)/reports/trees.md
 trees: gds
-	$(PYTHON) -m shapt.tree
-	$(PYTHON) -m shapt.trees_report reports/trees.md --mc $(NT) -j $(J) $(TREE_VECS)
+	$(PYTHON) -m shapt.tree --views $(REGEN)/views/verilog
+	$(PYTHON) -m shapt.trees_report $(TREES_MD) --mc $(NT) -j $(J) $(TREE_VECS)
 
+# the committed reports/trees.md (tests/test_regen.py holds `make trees` against it)
 trees-full:
-	$(MAKE) trees TREE_VECS="--random 20 --random-wide 4" NT=20
+	$(MAKE) trees TREE_VECS="--random 20 --random-wide 4" NT=20 TREES_MD=reports/trees.md
 
 # mismatch Monte Carlo of each extracted tree at 75 C (paper Fig. 10): `make mc-trees N=200`
 mc-trees: gds
@@ -67,7 +89,7 @@ mc-trees: gds
 # other corner and load on the worst vectors found there, and writes out/timing/cells_timing.md,
 # which tests/test_timing_mc.py holds against the committed report
 timing: gds
-	$(PYTHON) -m shapt.sim.timing --full-loads
+	$(PYTHON) -m shapt.sim.timing --full-loads -j $(J)
 
 timing-ci: gds
 	$(PYTHON) -m shapt.sim.timing --first-corner-vectors -j $(J)
@@ -76,27 +98,54 @@ timing-ci: gds
 # reports/mc.md; a smaller N writes out/mc/mc_N.md and checks it against reports/mc.md
 N ?= 50
 mc: gds
-	@if [ "$(N)" = "1000" ]; then $(PYTHON) -m shapt.sim.mc --n 1000; \
-	else $(PYTHON) -m shapt.sim.mc --n $(N) --out out/mc/mc_$(N).md --check reports/mc.md; fi
+	@if [ "$(N)" = "1000" ]; then $(PYTHON) -m shapt.sim.mc --n 1000 -j $(J); \
+	else $(PYTHON) -m shapt.sim.mc --n $(N) -j $(J) --out out/mc/mc_$(N).md --check reports/mc.md; fi
+
+# the yardstick: FO4 and FO4x of the kit's sg13g2_inv_1 per corner -> out/fo4/fo4.json
+fo4:
+	$(PYTHON) -m shapt.sim.fo4 -j $(J)
+
+# the list of figures not yet met and brief items not built (docs/goals.yaml): `make unmet`
+# writes the committed reports/unmet.md; `make unmet-ci` (CI, at its end) this run's list
+unmet:
+	$(PYTHON) -m shapt.unmet --goals docs/goals.yaml --out reports/unmet.md
+
+unmet-ci:
+	@$(PYTHON) -m shapt.unmet --goals docs/goals.yaml --out $(REGEN)/reports/unmet.md >/dev/null
+	@cat $(REGEN)/reports/unmet.md
 
 report: drc lvs func
-	$(PYTHON) -m shapt.report reports/cells.md
+	$(PYTHON) -m shapt.report $(REGEN)/reports/cells.md
 
 # docs/template.md with its picture rendered from a generated cell
 docs: gds
-	$(PYTHON) -m shapt.docs docs/template.md
-	$(KLAYOUT) -zz -rd gds=out/gds/DOM_OR2_frame.gds -rd cell=DOM_OR2_frame -rd png=docs/template.png \
+	$(PYTHON) -m shapt.docs $(REGEN)/docs/template.md
+	$(KLAYOUT) -zz -rd gds=out/gds/DOM_OR2_frame.gds -rd cell=DOM_OR2_frame -rd png=$(REGEN)/docs/template.png \
 	    -rd lyp=$(LYP) -rd w=1100 -rd h=760 -r scripts/render_png.py
 
 # `make test`: the CI-sized products (`make all` with timing-ci for timing, and the two
 # OpenROAD blocks) from source, J steps at a time (each step also runs J jobs: the steps'
 # idle stretches fill), then the tests in J pytest workers (one test file per worker)
-CI_PRODUCTS = gds drc lvs func report trees timing-ci docs compare-ci rowblock
+CI_PRODUCTS = gds drc lvs func report trees timing-ci docs compare-ci rowblock fo4
 test:
 	$(MAKE) --no-print-directory -j $(J) -O ci-products
 	$(PYTHON) -m pytest -q -n $(J) --dist loadfile tests
 
 ci-products: $(CI_PRODUCTS)
+
+# the full runs behind the committed simulated reports (hours; `make publish` first for the
+# deterministic ones): trees, cell timing, leaf Monte Carlo, the adder comparison (after the
+# kit adder), row cells, kpex, and last the unmet list from their numbers
+reports: publish
+	$(MAKE) trees-full
+	$(MAKE) timing
+	$(MAKE) mc N=1000
+	$(MAKE) kitadder
+	$(MAKE) compare
+	$(MAKE) rowviews
+	$(MAKE) rowreport
+	$(MAKE) kpex
+	$(MAKE) fo4 unmet
 ifneq ($(filter ci-products,$(MAKECMDGOALS)),)
 compare-ci: trees     # the report's tree-alone rows read out/results/trees.json
 endif

@@ -49,7 +49,8 @@ def main(argv=None) -> int:
     rows = [f"| `{f.name}` | {getattr(T, f.name):.3f} | {MEANING.get(f.name, '')} |" for f in fields(T)]
     text = f"""# SHAPT slice template
 
-Written by `make docs` from `shapt/template.py`; every number below is computed
+Written by `make docs` (into out/regen/docs/; `make publish` copies it here) from
+`shapt/template.py`; every number below is computed
 from the kit's rule JSON (`shapt/rules.py` reads it by rule name) and the
 kit's standard-cell frame, so the cells abut sg13g2_stdcell and OpenROAD places them.
 

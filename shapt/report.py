@@ -69,7 +69,8 @@ def main(argv=None) -> int:
     dest = Path((argv or sys.argv[1:] or ["reports/cells.md"])[0])
     kit = kit_sizes()
     lines = ["# SHAPT cells", "",
-             "Written by `make report` from the generated layouts and the check results in `out/results/`.",
+             "Written by `make report` (into out/regen/reports/cells.md; `make publish` copies it here) from the "
+             "generated layouts and the check results in `out/results/`.",
              "DRC: kit run_drc.py `--no_density`, all other rules on, on the cell in its tap frame "
              "(TAP | cell | TAP). LVS: kit KLayout deck (deep) and netgen on the Magic extraction, "
              "both against the hand CDL.", "",

@@ -1,0 +1,107 @@
+"""Committed files against this run's regeneration (out/regen/, written by `make report
+trees docs`; no target that CI runs writes a committed file).
+
+- deterministic files (the trees' Verilog, reports/cells.md, docs/template.md and .png)
+  must be byte-equal to their regeneration (`make publish` copies them);
+- reports/trees.md is written by `make trees-full` (20 random vectors, 20 Monte Carlo
+  samples); CI's `make trees` runs the same benches on fewer vectors. Every run starts
+  with the paper's critical vector, so the worst carry of each (tree, netlist, corner)
+  must agree within TREE_TOL; energy (a mean over a different vector set) and the Monte
+  Carlo (another sample count) are not compared here.
+Each comparison fails on a damaged copy (a wire of a Verilog file changed, a worst
+carry moved just past the tolerance) and passes just inside it."""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import pytest
+
+from shapt import tree
+from shapt.sim import bench
+
+ROOT = Path(__file__).resolve().parents[1]
+REGEN = ROOT / "out" / "regen"
+TREE_TOL = 0.02         # worst carry, reduced CI run against the committed full run
+
+EXACT = [f"views/verilog/{n}.v" for n in [*tree.VARIANTS, *tree.NEXT]] + \
+        ["reports/cells.md", "docs/template.md", "docs/template.png"]
+
+
+def regen(rel: str) -> Path:
+    p = REGEN / rel
+    if not p.is_file():
+        pytest.fail(f"{p.relative_to(ROOT)} missing: run `make report trees docs` (part of `make test`)")
+    return p
+
+
+def differs(committed: bytes, regenerated: bytes) -> str:
+    """'' when equal, else where they first differ (line number for text)."""
+    if committed == regenerated:
+        return ""
+    a, b = committed.split(b"\n"), regenerated.split(b"\n")
+    for k, (x, y) in enumerate(zip(a, b), 1):
+        if x != y:
+            return f"line {k}: committed {x[:80]!r}, regenerated {y[:80]!r}"
+    return f"length: committed {len(a)} lines, regenerated {len(b)}"
+
+
+@pytest.mark.parametrize("rel", EXACT)
+def test_committed_equals_regeneration(rel):
+    d = differs((ROOT / rel).read_bytes(), regen(rel).read_bytes())
+    assert not d, f"{rel} differs from its regeneration (`make publish` after checking it): {d}"
+
+
+def test_a_changed_wire_is_caught():
+    text = (ROOT / "views/verilog/BK32_MIX.v").read_text()
+    net = next(n for n in ("GG_3", "GP_3", "c16") if f"({n})" in text)
+    bad = text.replace(f"({net})", "(c4)", 1)
+    assert bad != text
+    assert differs(bad.encode(), regen("views/verilog/BK32_MIX.v").read_bytes())
+
+
+# ------------------------------------------------------------------ trees.md
+def worst_carries(md: str) -> dict[tuple[str, str, str], float]:
+    """{(tree, netlist, corner): worst carry ps} of a trees report (the 32-bit table and the
+    next-release table, whose runs are all extracted)."""
+    out = {}
+    for _head, row in bench.table_rows(md):
+        if {"tree", "corner", "worst carry (ps)"} <= row.keys() and "(beside)" not in row["tree"]:
+            out[(row["tree"], row.get("netlist", "extracted"), row["corner"])] = float(row["worst carry (ps)"])
+    return out
+
+
+def tree_disagreements(ci_md: str, committed_md: str, tol: float = TREE_TOL) -> list[str]:
+    ci, ref = worst_carries(ci_md), worst_carries(committed_md)
+    bad = [f"{k}: not in the committed report" for k in ci if k not in ref]
+    if not ci:
+        bad.append("no worst-carry rows in the CI report")
+    for k, v in ci.items():
+        if k in ref and not (math.isfinite(v) and abs(v - ref[k]) <= tol * ref[k]):
+            bad.append(f"{k}: {v:.0f} ps here, {ref[k]:.0f} ps committed (tolerance {tol:.0%})")
+    return bad
+
+
+def test_trees_report_reproduces():
+    ci = regen("reports/trees.md").read_text()
+    bad = tree_disagreements(ci, (ROOT / "reports/trees.md").read_text())
+    assert not bad, "make trees disagrees with the committed reports/trees.md:\n" + "\n".join(bad)
+
+
+def _moved(md: str, factor: float) -> str:
+    """md with the first worst-carry figure of the 32-bit table times factor."""
+    lines = md.splitlines()
+    for i, line in enumerate(lines):
+        cells = line.split("|")
+        if len(cells) > 7 and cells[2].strip() in ("schematic", "extracted"):
+            cells[6] = f" {float(cells[6]) * factor:.1f} "
+            lines[i] = "|".join(cells)
+            return "\n".join(lines)
+    raise AssertionError("no worst-carry row found")
+
+
+@pytest.mark.parametrize("factor,ok", [(1 + TREE_TOL * 0.9, True), (1 + TREE_TOL * 1.1, False),
+                                       (1 - TREE_TOL * 0.9, True), (1 - TREE_TOL * 1.1, False)])
+def test_trees_tolerance_edges(factor, ok):
+    ref = (ROOT / "reports/trees.md").read_text()
+    assert (not tree_disagreements(_moved(ref, factor), ref)) == ok
