@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import cells, pdk, tile
+from . import cells, paper, pdk, tile
 from .template import T
 
 OUT = Path("out")
@@ -40,9 +40,7 @@ def dynamic_nodes(name: str) -> int:
 
 
 # the paper's Table II (post-layout, ST 45 nm): area um2 per module
-PAPER_AREA = {"LEV1_DOM": ("LEV1 CONV_DOM", 28.6), "LEV1_CD": ("LEV1 NEW_CD", 14.6),
-              "LEV2_DOM": ("LEV2 CONV_DOM", 6.6), "LEV3_DOM": ("LEV3 CONV_DOM", 12.2),
-              "LEV3_CD": ("LEV3 CONV_CD", 13.3)}
+PAPER_AREA = {n: (f"{m} {impl}", paper.leaves()[n]["area"]) for n, (m, impl, _, _) in paper.LEAVES.items()}
 
 
 def _res(check, top):
@@ -102,7 +100,7 @@ def main(argv=None) -> int:
     r_area = areas["LEV1_CD"] / areas["LEV1_DOM"]
     r_tr = counts["LEV1_CD"] / counts["LEV1_DOM"]
     lines += ["", f"LEV1 New_CD / Conv_Dom: area {r_area:.2f}, transistors {r_tr:.2f} "
-              f"(paper Table II area ratio {14.6 / 28.6:.2f}; the paper counts up to 43 % fewer transistors). "
+              f"(paper Table II area ratio {PAPER_AREA['LEV1_CD'][1] / PAPER_AREA['LEV1_DOM'][1]:.2f}; the paper counts up to 43 % fewer transistors). "
               "Our New_CD carries a feedback inverter per dynamic node for its keeper (16 transistors "
               "the paper's count leaves out); without them the transistor ratio would be "
               f"{(counts['LEV1_CD'] - 16) / counts['LEV1_DOM']:.2f}.",

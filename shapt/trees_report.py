@@ -15,12 +15,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import tree
+from . import paper, tree
 from .sim import tree as tree_sim, tree_post
 
 # paper Table III (ST 45 nm, 1 V, post-layout, 75 C): label, mu, sigma, E_TT, E_FF, E_SS, area
-PAPER = {"BK32_DOM": ("CONV_DOM", 228.14, 15.53, 249.4, 273.4, 237.6, 286),
-         "BK32_MIX": ("NEW_CD+CONV_CD", 162.01, 12.27, 144.3, 160.7, 137.3, 139)}
+PAPER = {n: (lab, *paper.tree32()[lab].values())
+         for n, lab in (("BK32_DOM", "CONV_DOM"), ("BK32_MIX", "NEW_CD+CONV_CD"))}
 RESULTS = Path("out/results/trees.json")
 
 
@@ -139,9 +139,10 @@ def main(argv=None) -> int:
                  f"{e[0]:.0f} / {e[1]:.0f} / {e[2]:.0f} | {w:.2f} x {h:.2f} | {w * h:.0f} |")
     d, m = res[("post", "BK32_DOM", "tt")], res[("post", "BK32_MIX", "tt")]
     (wd, hd), (wm, hm) = areas["BK32_DOM"], areas["BK32_MIX"]
+    pm, pd = PAPER["BK32_MIX"], PAPER["BK32_DOM"]     # label, mu, sigma, E_TT, E_FF, E_SS, area
     L += ["", f"Mixed / all-domino, extracted at tt: delay {worst(m) / worst(d):.2f}, energy "
-          f"{m.energy_fj / d.energy_fj:.2f}, area {wm * hm / (wd * hd):.2f} (paper: {162.01 / 228.14:.2f}, "
-          f"{144.3 / 249.4:.2f}, {139 / 286:.2f}).", ""]
+          f"{m.energy_fj / d.energy_fj:.2f}, area {wm * hm / (wd * hd):.2f} (paper: {pm[1] / pd[1]:.2f}, "
+          f"{pm[3] / pd[3]:.2f}, {pm[6] / pd[6]:.2f}).", ""]
     L += ["## Next release: 64-bit Brent-Kung and 32-bit Han-Carlson trees from the same leaves", "",
           "`BK64_DOM` / `BK64_MIX` (`shapt/tree.py` `_bk64`): 16 LEV1; LEV3 over groups 0..3 (c8, c12, c16); "
           "LEV2 over each upper 16-bit block (its group P/G); one LEV3 over the four blocks (G0 = c16: c32, c48, "

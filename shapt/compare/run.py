@@ -26,16 +26,14 @@ import sys
 import time
 from pathlib import Path
 
+from .. import paper
 from . import adder, block, blockkit, kitadder, shapt_sim
 
 ROOT = adder.ROOT
 OUT = ROOT / "out" / "compare"
 REPORT = ROOT / "reports" / "compare.md"
 KIT_JSON = OUT / "kitadder.json"
-PAPER = {  # Table III, ST 45 nm 1 V, post-layout, 75 C, the 32-bit tree alone (carries)
-    "CONV_DOM": {"mu_ps": 228.14, "sigma_ps": 15.53, "e_tt": 249.4, "e_ff": 273.4, "e_ss": 237.6, "area": 286},
-    "NEW_CD+CONV_CD": {"mu_ps": 162.01, "sigma_ps": 12.27, "e_tt": 144.3, "e_ff": 160.7, "e_ss": 137.3, "area": 139},
-}
+PAPER = paper.tree32()  # Table III, ST 45 nm 1 V, post-layout, 75 C, the 32-bit tree alone (carries)
 # The paper gives no FO4 of its 45 nm 1 V process: a band, not a figure of the paper
 PAPER_FO4_PS = (15.0, 25.0)
 

@@ -66,7 +66,7 @@ from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from shapt import model
+from shapt import model, paper
 from shapt.sim import bench
 from shapt.sim.bench import SimError
 
@@ -128,21 +128,8 @@ CRITICAL: dict[str, dict[str, dict]] = {
 }
 
 # Perri, Lanuzza, Corsonello, Tables I and II (ST 45 nm, 1 V, 27 C, 0.8 fF, post-layout):
-# delay mu/sigma [ps] per output, energy mu/sigma [fJ], area [um2].
-PAPER = {
-    "LEV1_DOM": dict(impl="Conv_Dom", d={"GG": (66.91, 5.14), "GP": (49.36, 3.89)},
-                     E=(32.37, 0.96), area=28.6),
-    "LEV1_CD": dict(impl="New_CD", d={"GG": (51.1, 3.84), "GP": (37.2, 2.81)},
-                    E=(13.78, 0.57), area=14.6),
-    "LEV2_DOM": dict(impl="Conv_Dom", d={"GGG": (37.89, 3.26), "GGP": (31.37, 2.92)},
-                     E=(7.68, 0.24), area=6.6),
-    "LEV3_DOM": dict(impl="Conv_Dom", d={"PP": (29.69, 2.73), "c8": (30.75, 2.77),
-                                         "c12": (51.03, 4.3), "c16": (70.22, 5.47)},
-                     E=(15.16, 0.45), area=12.2),
-    "LEV3_CD": dict(impl="Conv_CD", d={"PP": (35.92, 2.75), "c8": (32.2, 2.56),
-                                       "c12": (57.17, 4.27), "c16": (40.62, 2.84)},
-                    E=(17.49, 0.63), area=13.3),
-}
+# delay mu/sigma [ps] per output, energy mu/sigma [fJ], area [um2] (tests/fixtures/paper_tables.yaml).
+PAPER = paper.leaves()
 # pairs compared as ratios (ours vs the paper's): (new, reference)
 RATIOS = [("LEV1_CD", "LEV1_DOM"), ("LEV3_CD", "LEV3_DOM")]
 
