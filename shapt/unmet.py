@@ -1,0 +1,363 @@
+"""The unmet list: every goal of docs/goals.yaml not yet met, every brief item not built.
+
+    python3 -m shapt.unmet [--goals docs/goals.yaml] [--out reports/unmet.md]
+
+Each goal names a reader below (READERS) and the files it reads (paths relative to the
+repository; a list = the first that exists).  A reader returns the measured figure or
+raises NotMeasured; it never simulates.  A goal leaves the list only when its figure is
+read and meets the goal; a missing file or figure keeps the row as "not measured".  Items
+with ``built: false`` always stay.  A bad goals file (unknown reader, kind, role or
+argument; missing file) stops with one line naming it and writes nothing; the list is
+written to a temporary file and renamed, never left half written.
+"""
+from __future__ import annotations
+
+import argparse
+import inspect
+import json
+import math
+import operator
+import os
+import re
+import sys
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+ROOT = Path(__file__).resolve().parents[1]
+GOALS = ROOT / "docs" / "goals.yaml"
+REPORT = ROOT / "reports" / "unmet.md"
+KINDS = {"<=": operator.le, ">=": operator.ge}
+TREE_KIND = "post"                      # extracted runs of `make trees`
+FO4_HEADING = "FO4 of INV_X1"           # shapt/sim/timing.py write_report
+
+
+class GoalsError(Exception):
+    """The goals file cannot be read as goals (one line, names the entry)."""
+
+
+class NotMeasured(Exception):
+    """The figure is not in the files (the reason, one line)."""
+
+
+@dataclass
+class Measured:
+    value: float
+    detail: str = ""        # how it was formed, e.g. "631 ps / 78.0 ps"
+
+
+# ---------------------------------------------------------------- small readers
+READERS: dict[str, tuple[tuple[str, ...], callable]] = {}
+
+
+def reader(*roles: str):
+    """Register fn as a reader of the files named by roles."""
+    def reg(fn):
+        READERS[fn.__name__] = (roles, fn)
+        return fn
+    return reg
+
+
+def _ps(x: float) -> str:
+    return f"{x:.1f} ps"
+
+
+def _json(path: Path) -> dict:
+    if not path.is_file():
+        raise NotMeasured(f"{_rel(path)} missing")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as e:
+        raise NotMeasured(f"{_rel(path)} unreadable ({e.msg}, line {e.lineno})") from None
+
+
+def _text(path: Path) -> str:
+    if not path.is_file():
+        raise NotMeasured(f"{_rel(path)} missing")
+    return path.read_text()
+
+
+def _number(x, what: str) -> float:
+    if not isinstance(x, (int, float)) or isinstance(x, bool) or not math.isfinite(x):
+        raise NotMeasured(f"{what} is {x!r}")
+    return float(x)
+
+
+def tree_run(path: Path, tree: str, corner: str) -> dict:
+    """The extracted run of tree at corner in trees.json; a run that failed its check
+    (carries != reference adder) has no figure."""
+    runs = [r for r in _json(path).get("runs", [])
+            if r.get("kind") == TREE_KIND and r.get("tree") == tree and r.get("corner") == corner]
+    if not runs:
+        raise NotMeasured(f"no {TREE_KIND} {tree} {corner} run in {_rel(path)}")
+    if not runs[0].get("ok"):
+        raise NotMeasured(f"the {TREE_KIND} {tree} {corner} run failed its check ({_rel(path)})")
+    return runs[0]
+
+
+def fo4_ps(path: Path, corner: str, key: str = "fo4_ps") -> float:
+    """The kit inverter's FO4 (key fo4_ps) or its extracted FO4 (fo4x_ps) at corner."""
+    return _number(_json(path).get(corner, {}).get(key), f"{key} at {corner} in {_rel(path)}")
+
+
+@reader("trees", "fo4")
+def tree_worst_fo4(files, tree: str, corner: str) -> Measured:
+    w = _number(tree_run(files["trees"], tree, corner).get("worst_ps"), f"{tree} {corner} worst carry")
+    f = fo4_ps(files["fo4"], corner)
+    return Measured(w / f, f"{_ps(w)} / FO4 {_ps(f)}")
+
+
+@reader("trees")
+def tree_energy_pj(files, tree: str, corner: str) -> Measured:
+    e = _number(tree_run(files["trees"], tree, corner).get("energy_fj"), f"{tree} {corner} energy")
+    return Measured(e / 1000, f"{e:.0f} fJ")
+
+
+@reader("trees")
+def tree_ratio(files, field: str, num: str, den: str, corner: str) -> Measured:
+    a = _number(tree_run(files["trees"], num, corner).get(field), f"{num} {corner} {field}")
+    b = _number(tree_run(files["trees"], den, corner).get(field), f"{den} {corner} {field}")
+    return Measured(a / b, f"{a:g} / {b:g} ({field})")
+
+
+def lef_area(path: Path) -> tuple[float, float]:
+    m = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", _text(path), re.M)
+    if not m:
+        raise NotMeasured(f"no SIZE in {_rel(path)}")
+    return float(m.group(1)), float(m.group(2))
+
+
+@reader("num", "den")
+def lef_area_ratio(files) -> Measured:
+    (wa, ha), (wb, hb) = lef_area(files["num"]), lef_area(files["den"])
+    return Measured(wa * ha / (wb * hb), f"{wa:g} x {ha:g} / {wb:g} x {hb:g} um")
+
+
+def adder_runs(path: Path, variant: str, corner: str) -> tuple[dict, dict]:
+    """(the SHAPT adder's run, the kit TIGHT adder of the shared block) from compare_ci.json
+    (shapt/compare/run.py)."""
+    res = _json(path)
+    run = res.get("shapt", {}).get(variant, {}).get("runs", {}).get(corner)
+    if not run:
+        raise NotMeasured(f"no SHAPT {variant} {corner} run in {_rel(path)}")
+    if not run.get("ok"):
+        raise NotMeasured(f"the SHAPT {variant} {corner} run failed its check ({_rel(path)})")
+    kit = res.get("kit_block")
+    if not kit:
+        raise NotMeasured(f"no kit TIGHT adder (kit_block) in {_rel(path)}")
+    return run, kit
+
+
+@reader("compare")
+def adder_speedup(files, variant: str, corner: str) -> Measured:
+    """kit TIGHT delay (STA) / SHAPT delay (ngspice, the worst over the simulated vectors)."""
+    run, kit = adder_runs(files["compare"], variant, corner)
+    s = max(_number(run.get("delay_critical_ns"), "SHAPT critical delay"),
+            _number(run.get("delay_worst_ns"), "SHAPT worst delay"))
+    k = _number(kit.get("sta", {}).get(corner, {}).get("delay_ns"), f"kit TIGHT {corner} delay")
+    return Measured(k / s, f"kit {k * 1000:.0f} ps / SHAPT {s * 1000:.0f} ps")
+
+
+@reader("compare")
+def adder_energy_ratio(files, variant: str, corner: str) -> Measured:
+    run, kit = adder_runs(files["compare"], variant, corner)
+    s = _number(run.get("energy_fj"), "SHAPT energy")
+    k = _number(kit.get("energy", {}).get(corner, {}).get("energy_fj"), f"kit TIGHT {corner} energy")
+    return Measured(s / k, f"SHAPT {s:.0f} fJ / kit {k:.0f} fJ")
+
+
+def inv_x1_fo4_ps(path: Path, corner: str) -> float:
+    """INV_X1's FO4 [ps] at corner from the cell report's FO4 table."""
+    from shapt.sim import bench
+    for head, row in bench.table_rows(_text(path)):
+        if head == FO4_HEADING and row.get("corner") == corner:
+            col = next((c for c in row if c.startswith("FO4")), None)
+            try:
+                return float(row[col])
+            except (KeyError, ValueError):
+                break
+    raise NotMeasured(f"no {corner} row in '## {FO4_HEADING}' of {_rel(path)}")
+
+
+@reader("timing", "fo4")
+def inv_fo4_vs_fo4x(files, corner: str) -> Measured:
+    inv, fx = inv_x1_fo4_ps(files["timing"], corner), fo4_ps(files["fo4"], corner, "fo4x_ps")
+    return Measured(abs(inv / fx - 1) * 100, f"INV_X1 {_ps(inv)}, FO4x {_ps(fx)}")
+
+
+@reader("mc")
+def mc_fails(files, cell: str, min_samples: int) -> Measured:
+    """The most failing samples on any output (or the energy) of cell in the leaf Monte
+    Carlo report; every row must count min_samples samples (good + failed)."""
+    from shapt.sim import mc
+    rows = {k: s for k, s in mc.parse_report(_text(files["mc"])).items() if k[0] == cell}
+    if not rows:
+        raise NotMeasured(f"no {cell} rows in {_rel(files['mc'])}")
+    short = {k[1]: s.n + s.fails for k, s in rows.items() if s.n + s.fails < min_samples}
+    if short:
+        raise NotMeasured(f"fewer than {min_samples} samples in {_rel(files['mc'])}: {short}")
+    worst = max(rows, key=lambda k: rows[k].fails)
+    return Measured(rows[worst].fails, f"{worst[1]}: {rows[worst].fails} of {rows[worst].n + rows[worst].fails}")
+
+
+# ---------------------------------------------------------------- goals
+@dataclass
+class Goal:
+    id: str
+    figure: str
+    value: float = 0.0
+    unit: str = ""
+    kind: str = "<="
+    reader: str = ""
+    files: dict | None = None       # role -> [candidate paths]
+    args: dict | None = None
+    built: bool = True
+
+    def goal_text(self) -> str:
+        return f"{self.kind} {self.value:g} {self.unit}".strip()
+
+
+def _rel(p: Path) -> str:
+    try:
+        return str(Path(p).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(p)
+
+
+def parse_goal(e, i: int) -> Goal:
+    if not isinstance(e, dict) or not isinstance(e.get("id"), str) or not isinstance(e.get("figure"), str):
+        raise GoalsError(f"entry {i + 1}: needs an id and a figure")
+    gid = e["id"]
+    if e.get("built") is False:
+        return Goal(gid, e["figure"], built=False)
+    goal, meas = e.get("goal"), e.get("measured")
+    if not isinstance(goal, dict) or not isinstance(meas, dict):
+        raise GoalsError(f"goal '{gid}': needs goal and measured (or built: false)")
+    if goal.get("kind") not in KINDS:
+        raise GoalsError(f"goal '{gid}': unknown kind {goal.get('kind')!r} (one of {', '.join(KINDS)})")
+    if not isinstance(goal.get("value"), (int, float)) or isinstance(goal.get("value"), bool):
+        raise GoalsError(f"goal '{gid}': value {goal.get('value')!r} is not a number")
+    name = meas.get("reader")
+    if name not in READERS:
+        raise GoalsError(f"goal '{gid}': unknown reader {name!r}")
+    roles, fn = READERS[name]
+    files = meas.get("files") or {}
+    if not isinstance(files, dict) or set(files) != set(roles):
+        raise GoalsError(f"goal '{gid}': reader {name} reads files {{{', '.join(roles)}}}, "
+                         f"given {{{', '.join(files) if isinstance(files, dict) else files}}}")
+    args = meas.get("args") or {}
+    try:
+        inspect.signature(fn).bind(files, **args)
+    except TypeError as ex:
+        raise GoalsError(f"goal '{gid}': reader {name}: {ex}") from None
+    return Goal(gid, e["figure"], float(goal["value"]), str(goal.get("unit", "")), goal["kind"], name,
+                {r: [p] if isinstance(p, str) else list(p) for r, p in files.items()}, args)
+
+
+def load_goals(path: Path) -> list[Goal]:
+    path = Path(path)
+    if not path.is_file():
+        raise GoalsError(f"goals file {path} not found")
+    try:
+        entries = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as e:
+        raise GoalsError(f"goals file {path}: not YAML ({str(e).splitlines()[0]})") from None
+    if not isinstance(entries, list) or not entries:
+        raise GoalsError(f"goals file {path}: not a list of goals")
+    goals = [parse_goal(e, i) for i, e in enumerate(entries)]
+    seen = set()
+    for g in goals:
+        if g.id in seen:
+            raise GoalsError(f"goals file {path}: id '{g.id}' twice")
+        seen.add(g.id)
+    return goals
+
+
+# ---------------------------------------------------------------- judging
+@dataclass
+class Row:
+    goal: Goal
+    met: bool
+    measured: str           # "8.01 FO4 (625.0 ps / FO4 78.0 ps)" or "not measured: ..."
+    where: str
+
+
+def pick(paths: list[str], root: Path) -> Path:
+    """The first candidate that exists (else the first)."""
+    cands = [root / p for p in paths]
+    return next((p for p in cands if p.is_file()), cands[0])
+
+
+def judge(g: Goal, root: Path = ROOT) -> Row:
+    if not g.built:
+        return Row(g, False, "not built", "-")
+    files = {r: pick(ps, root) for r, ps in g.files.items()}
+    where = f"`{g.reader}`: " + ", ".join(_rel(p) for p in files.values())
+    try:
+        m = READERS[g.reader][1](files, **g.args)
+    except NotMeasured as e:
+        return Row(g, False, f"not measured: {e}", where)
+    text = f"{m.value:.4g} {g.unit}".strip() + (f" ({m.detail})" if m.detail else "")
+    return Row(g, KINDS[g.kind](m.value, g.value), text, where)
+
+
+def _cell(s: str) -> str:
+    return s.replace("|", "\\|")
+
+
+def markdown(rows: list[Row], goals_path: Path) -> str:
+    figs = [r for r in rows if r.goal.built]
+    unmet = [r for r in figs if not r.met]
+    unbuilt = [r for r in rows if not r.goal.built]
+    L = ["# Unmet goals", "",
+         f"Written by `python3 -m shapt.unmet` from `{_rel(goals_path)}` and the measured results named in "
+         "each row (read, never simulated here). A figure leaves this list only when it is read and meets "
+         "its goal; a missing product keeps its row as \"not measured\".", "",
+         f"## Figures not yet met ({len(unmet)} of {len(figs)})", "",
+         "| id | figure | goal | measured now | where measured |", "|---|---|---|---|---|"]
+    L += ["| " + " | ".join(_cell(c) for c in (r.goal.id, r.goal.figure, r.goal.goal_text(), r.measured, r.where))
+          + " |" for r in unmet]
+    L += ["", f"## Not built ({len(unbuilt)})", "", "| id | item |", "|---|---|"]
+    L += [f"| {_cell(r.goal.id)} | {_cell(r.goal.figure)} |" for r in unbuilt]
+    met = [r for r in figs if r.met]
+    L += ["", "Met: " + ("; ".join(f"{r.goal.id} ({r.measured})" for r in met) if met else "none") + ".", ""]
+    return "\n".join(L)
+
+
+def write_atomic(path: Path, text: str) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        os.replace(tmp, path)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
+
+
+def build(goals_path: Path, root: Path = ROOT) -> tuple[list[Row], str]:
+    rows = [judge(g, root) for g in load_goals(goals_path)]
+    return rows, markdown(rows, goals_path)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m shapt.unmet", description=__doc__.splitlines()[0])
+    ap.add_argument("--goals", type=Path, default=GOALS)
+    ap.add_argument("--out", type=Path, default=REPORT)
+    a = ap.parse_args(argv)
+    try:
+        rows, text = build(a.goals)
+    except GoalsError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    write_atomic(a.out, text)
+    n_unmet = sum(1 for r in rows if r.goal.built and not r.met)
+    print(f"wrote {a.out}: {n_unmet} figures not met, {sum(1 for r in rows if not r.goal.built)} items not built")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
