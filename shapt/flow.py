@@ -10,10 +10,9 @@ from __future__ import annotations
 import argparse
 import json
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import cells
+from . import cells, jobs
 
 OUT = Path("out")
 
@@ -82,13 +81,12 @@ def main(argv=None) -> int:
     for top in names:       # no stale verdicts
         (outdir / f"{top}.json").unlink(missing_ok=True)
     bad = 0
-    with ProcessPoolExecutor(a.j) as ex:
-        for top, res in zip(names, ex.map(CHECKS[a.check], names)):
-            (outdir / f"{top}.json").write_text(json.dumps(res, indent=1))
-            ok = (res.get("errors", 0) == 0 and res.get("klayout", True) and res.get("netgen", True)
-                  and res.get("ok", True))
-            bad += not ok
-            print(f"{a.check} {top}: {'ok' if ok else 'FAIL'} {json.dumps({k: v for k, v in res.items() if k != 'top'})}")
+    for top, res in zip(names, jobs.pmap(CHECKS[a.check], names, a.j, processes=True)):
+        (outdir / f"{top}.json").write_text(json.dumps(res, indent=1))
+        ok = (res.get("errors", 0) == 0 and res.get("klayout", True) and res.get("netgen", True)
+              and res.get("ok", True))
+        bad += not ok
+        print(f"{a.check} {top}: {'ok' if ok else 'FAIL'} {json.dumps({k: v for k, v in res.items() if k != 'top'})}")
     print(f"{a.check}: {len(names) - bad} clean, {bad} failing")
     return 1 if bad else 0
 

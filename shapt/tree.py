@@ -245,6 +245,7 @@ def main(argv=None) -> int:
     ap.add_argument("--out", default="out")
     ap.add_argument("--views", default="views/verilog")
     a = ap.parse_args(argv)
+    Path(a.views).mkdir(parents=True, exist_ok=True)
     for name in [*VARIANTS, *NEXT]:
         t = describe(name)
         cdl = Path(a.out) / "cdl" / f"{name}.cdl"
