@@ -119,29 +119,30 @@ def extracted_netlist() -> Path:
 
 
 # ------------------------------------------------------------------ the chain
-def _call(inst: str, pins: list[str], a: str, y: str) -> str:
+def _call(inst: str, cell: str, pins: list[str], a: str, y: str) -> str:
     nodes = {"A": a, "Y": y, "VDD": "vdd", "VSS": "0"}
     miss = [p for p in pins if p.upper() not in nodes]
     if miss:
-        raise SimError(f"{CELL}: unexpected pin(s) {' '.join(miss)}")
-    return f"{inst} {' '.join(nodes[p.upper()] for p in pins)} {CELL}"
+        raise SimError(f"{cell}: unexpected pin(s) {' '.join(miss)} (an inverter has A Y VDD VSS)")
+    return f"{inst} {' '.join(nodes[p.upper()] for p in pins)} {cell}"
 
 
-def deck(netlist: Path, corner: str, dat: str = "fo4.dat") -> str:
-    """ngspice deck of the chain on ``netlist`` (a netlist with .subckt CELL)."""
+def deck(netlist: Path, corner: str, cell: str = CELL, dat: str = "fo4.dat") -> str:
+    """ngspice deck of the chain of ``cell`` (an inverter: pins A Y VDD VSS in any
+    order) from ``netlist``."""
     cor = bench.corner(corner)
-    text, pins = bench.load_cdl(netlist, CELL)
+    text, pins = bench.load_cdl(netlist, cell)
     vdd = cor.vdd
     ramp = [(0.0, 0.0), (T_START, 0.0), (T_START + T_EDGE, vdd),
             (T_START + T_HOLD, vdd), (T_START + T_HOLD + T_EDGE, 0.0)]
-    L = [f"* FO4 chain of {CELL}, {STAGES} stages, fan-out {FANOUT}, corner {cor.name}",
+    L = [f"* FO4 chain of {cell}, {STAGES} stages, fan-out {FANOUT}, corner {cor.name}",
          f".lib cornerMOSlv.lib {cor.lib}", f".temp {cor.temp:g}",
          f".option method=gear reltol={RELTOL:g}", text.rstrip(),
          f"Vdd vdd 0 DC {vdd:g}", f"Vin s0 0 {bench.pwl(ramp)}"]
     for i in range(1, STAGES + 1):
-        L.append(_call(f"Xs{i}", pins, f"s{i - 1}", f"s{i}"))
+        L.append(_call(f"Xs{i}", cell, pins, f"s{i - 1}", f"s{i}"))
         loads = FANOUT - (1 if i < STAGES else 0)          # the next stage is one of the four
-        L += [_call(f"Xl{i}_{j}", pins, f"s{i}", f"l{i}_{j}") for j in range(loads)]
+        L += [_call(f"Xl{i}_{j}", cell, pins, f"s{i}", f"l{i}_{j}") for j in range(loads)]
     tstop = T_START + 2 * T_HOLD
     L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
           f"tran {T_MAX / 10:g} {tstop:g} 0 {T_MAX:g}",
@@ -160,12 +161,13 @@ def _cross(t: list[float], v: list[float], level: float, rising: bool, after: fl
     raise SimError(f"no {'rising' if rising else 'falling'} crossing of {level:g} V")
 
 
-def measure(netlist: Path, corner: str, workdir: Path) -> tuple[float, float]:
-    """(rise, fall) in s of the middle stage of the chain on ``netlist``."""
+def measure(netlist: Path, corner: str, workdir: Path, cell: str = CELL) -> tuple[float, float]:
+    """(rise, fall) in s of the middle stage of the chain of ``cell`` from ``netlist``
+    (any inverter: shapt.sim.timing measures the project's INV_X1 in the same chain)."""
     workdir = Path(workdir)
     dat = workdir / "fo4.dat"
     dat.unlink(missing_ok=True)
-    bench.run_ngspice(deck(netlist, corner), workdir, "fo4.sp")
+    bench.run_ngspice(deck(netlist, corner, cell), workdir, "fo4.sp")
     _names, (t, vin, vout) = bench.read_wrdata(dat)
     half = bench.corner(corner).vdd / 2
     # stage input s2 rises on the first input edge when MEASURED is odd
@@ -177,7 +179,7 @@ def measure(netlist: Path, corner: str, workdir: Path) -> tuple[float, float]:
     first, second = t_out - t_in, t_out2 - t_in2
     rise, fall = (second, first) if up else (first, second)
     if not (0 < rise < T_HOLD and 0 < fall < T_HOLD):
-        raise SimError(f"FO4 {corner}: implausible delays rise {rise:g} fall {fall:g} s ({workdir})")
+        raise SimError(f"FO4 {cell} {corner}: implausible delays rise {rise:g} fall {fall:g} s ({workdir})")
     return rise, fall
 
 

@@ -46,8 +46,11 @@ cycle of ``PERIOD`` (``T_PRE`` precharge, then evaluate), all in one transient:
 Static cells (INV_X*, CLKBUF): input from an ideal ramp through an extracted
 INV_X1; input->output delay for both output edges; energy = VDD x supply
 charge over one input cycle (rise + fall), second cycle.
-FO4 of INV_X1: ideal ramp -> INV_X1 (driving the DUT and 3 more INV_X1) ->
-INV_X1 (DUT) -> 4 x INV_X1; FO4 = mean of the DUT's rise and fall delays.
+Delays in FO4 divide by the project's one yardstick, the kit's sg13g2_inv_1 in a
+five-stage FO4 chain from the kit CDL (shapt/sim/fo4.py), and in FO4x by the same
+chain on the kit cell extracted with our Magic flow (these delays are extracted).
+The extracted INV_X1 in the same chain (``fo4``) is a property of the cell, reported
+beside them, not a unit.
 Area: shapt.cells.get(CELL).width x 3.78 um (GDS prBoundary if the generator fails).
 
 Python: ``characterize(cell, corner, load)`` -> CellTiming; ``run_domino`` /
@@ -537,35 +540,13 @@ def run_static(cell: str, corner: str, load: float, netlist: Path | None = None,
 
 
 def fo4(corner: str, workdir: Path | None = None) -> tuple[float, float, float]:
-    """(FO4, rise, fall) of INV_X1 driving 4 INV_X1, input edge from an FO4-loaded INV_X1."""
+    """(FO4, rise, fall) in s of the extracted INV_X1 (its frame, Magic C only) in the
+    yardstick's five-stage FO4 chain (shapt.sim.fo4.measure): a property of the cell,
+    to set beside the kit inverter's FO4x; delays in FO4 divide by shapt.sim.fo4."""
+    from shapt.sim import fo4 as yardstick
     cor = bench.corner(corner)
-    net = pex_netlist("INV_X1")
-    top = "INV_X1_frame"
-    text, _ = _sub(net, top)
-    pins = _pins_in_order(net, top)
-    vdd = cor.vdd
-    period = 2e-9
-    L = _head("FO4 INV_X1", cor, None) + [text.rstrip(), f"Vdd vdd 0 DC {vdd:g}",
-                                          f"Vdr vdr 0 DC {vdd:g}"]
-    pts = [(0.0, 0.0)]
-    for k in range(2):
-        t0 = k * period
-        pts += [(t0 + period / 4, 0.0), (t0 + period / 4 + T_EDGE, vdd),
-                (t0 + 3 * period / 4, vdd), (t0 + 3 * period / 4 + T_EDGE, 0.0)]
-    L.append(f"Vin n_src 0 {bench.pwl(pts)}")
-    L.append(_call("Xsh", top, pins, {"A": "n_src", "Y": "n_in", "VDD": "vdr", "VSS": "0"}))
-    for j in range(3):
-        L.append(_call(f"Xd{j}", top, pins, {"A": "n_in", "Y": f"n_d{j}", "VDD": "vdr", "VSS": "0"}))
-    L.append(_call("Xdut", top, pins, {"A": "n_in", "Y": "n_out", "VDD": "vdd", "VSS": "0"}))
-    for j in range(4):
-        L.append(_call(f"Xl{j}", top, pins, {"A": "n_out", "Y": f"n_l{j}", "VDD": "vdr", "VSS": "0"}))
-    L += _tail(2 * period, T_EDGE / 10, period / 40, ["v(n_in)", "v(n_out)"], "fo4.dat")
     wd = Path(workdir) if workdir else OUT / "sim" / "FO4" / cor.name
-    _n, (t, vin, vout) = _run("\n".join(L), wd, "fo4.sp", 3)
-    half = vdd / 2
-    t0 = period
-    rise = crossings(t, vout, half, True, t0, t0 + period)[0] - crossings(t, vin, half, False, t0, t0 + period)[0]
-    fall = crossings(t, vout, half, False, t0, t0 + period)[0] - crossings(t, vin, half, True, t0, t0 + period)[0]
+    rise, fall = yardstick.measure(pex_netlist("INV_X1"), cor.name, wd, cell="INV_X1_frame")
     return (rise + fall) / 2, rise, fall
 
 
@@ -739,7 +720,14 @@ def _fj(x):
 
 def write_report(results: list[CellTiming], fo4s: dict, areas: dict, path: Path,
                  corners: list[str], loads: list[float], seconds: float,
-                 command: str = "python3 -m shapt.sim.timing") -> str:
+                 command: str = "python3 -m shapt.sim.timing", kit: dict | None = None) -> str:
+    """``fo4s``: {corner: (FO4, rise, fall)} of the extracted INV_X1 (``fo4``), a property
+    of the cell; ``kit``: shapt.sim.fo4.table(corners), the unit of every [FO4] / [FO4x]
+    column (computed when not given)."""
+    from shapt.sim import fo4 as yardstick
+    kit = kit or yardstick.table(corners)
+    unit = {c: kit[c]["fo4_ps"] * 1e-12 for c in corners}        # s
+    unit_x = {c: kit[c]["fo4x_ps"] * 1e-12 for c in corners}
     by = {(r.cell, r.corner, r.load): r for r in results}
     cells = [c for c in ALL if any(r.cell == c for r in results)]
     ref_load = 0.8e-15 if 0.8e-15 in loads else loads[0]
@@ -765,15 +753,22 @@ def write_report(results: list[CellTiming], fo4s: dict, areas: dict, path: Path,
          " charge into the cell's clk pin on a rising edge / VDD. E total = cell + clk share."
          " `-`: not measured (a load run on the worst vectors only; `--full-loads` measures all).",
          "- Static cells: input from an ideal ramp through an extracted INV_X1; rise/fall = output edge.",
-         "- FO4 = INV_X1 driving 4 INV_X1, its input from an INV_X1 with fan-out 4 (mean of rise and fall).",
+         "- " + yardstick.line(corners, kit) + " Every delay here is extracted: [FO4] divides by FO4,"
+         " [FO4x] by FO4x.",
          "- ngspice: Gear, reltol=1e-6 (the default 1e-3 put keeper-fought delays 16 % early).", ""]
-    L += ["## FO4 of INV_X1", "", "| corner | FO4 [ps] | rise [ps] | fall [ps] |", "|---|---|---|---|"]
+    L += ["## INV_X1 in the FO4 chain (a property of the cell, not the unit)", "",
+          "The extracted INV_X1 (its frame, Magic C only) in the same five-stage chain as the kit"
+          " inverter (`shapt.sim.timing.fo4`), beside the kit's FO4 and FO4x.", "",
+          "| corner | INV_X1 FO4 [ps] | rise [ps] | fall [ps] | kit FO4 [ps] | kit FO4x [ps] | INV_X1 / FO4x |",
+          "|---|---|---|---|---|---|---|"]
     for c in corners:
         f, r, fl = fo4s[c]
-        L.append(f"| {c} | {_ps(f)} | {_ps(r)} | {_ps(fl)} |")
+        L.append(f"| {c} | {_ps(f)} | {_ps(r)} | {_ps(fl)} | {_ps(unit[c])} | {_ps(unit_x[c])} |"
+                 f" {f / unit_x[c]:.2f} |")
     L += ["", "## Static cells", "",
-          "| cell | corner | load | rise [ps] | fall [ps] | rise [FO4] | fall [FO4] | E/cycle [fJ] | area [um2] |",
-          "|---|---|---|---|---|---|---|---|---|"]
+          "| cell | corner | load | rise [ps] | fall [ps] | rise [FO4] | fall [FO4] | rise [FO4x] |"
+          " fall [FO4x] | E/cycle [fJ] | area [um2] |",
+          "|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in cells:
         if c not in STATIC:
             continue
@@ -782,9 +777,10 @@ def write_report(results: list[CellTiming], fo4s: dict, areas: dict, path: Path,
                 r = by.get((c, cor, ld))
                 if r is None:
                     continue
-                f = fo4s[cor][0]
+                f, fx = unit[cor], unit_x[cor]
                 L.append(f"| {c} | {cor} | {ld * 1e15:g} fF | {_ps(r.rise)} | {_ps(r.fall)} |"
-                         f" {r.rise / f:.2f} | {r.fall / f:.2f} | {_fj(r.energy)} | {areas[c][0]:.1f} |")
+                         f" {r.rise / f:.2f} | {r.fall / f:.2f} | {r.rise / fx:.2f} | {r.fall / fx:.2f} |"
+                         f" {_fj(r.energy)} | {areas[c][0]:.1f} |")
     L += ["", "## Domino cells: critical delay per output (Table I style)", ""]
     for c in cells:
         if c in STATIC:
@@ -793,9 +789,9 @@ def write_report(results: list[CellTiming], fo4s: dict, areas: dict, path: Path,
         pap = PAPER.get(c)
         L.append(f"### {c}" + (f" (paper: {pap['impl']})" if pap else ""))
         L.append("")
-        L.append("| output | corner | load | delay [ps] | delay [FO4] | designed [ps] | worst vector |"
+        L.append("| output | corner | load | delay [ps] | delay [FO4] | delay [FO4x] | designed [ps] | worst vector |"
                  + (" paper mu [ps] | paper sigma [ps] |" if pap else ""))
-        L.append("|---|---|---|---|---|---|---|" + ("---|---|" if pap else ""))
+        L.append("|---|---|---|---|---|---|---|---|" + ("---|---|" if pap else ""))
         for o in outs:
             for cor in corners:
                 for ld in loads:
@@ -803,7 +799,8 @@ def write_report(results: list[CellTiming], fo4s: dict, areas: dict, path: Path,
                     if r is None:
                         continue
                     row = (f"| {o} | {cor} | {ld * 1e15:g} fF | {_ps(r.delay[o])} |"
-                           f" {r.delay[o] / fo4s[cor][0]:.2f} | {_ps(r.designed[o])} | {_vec_str(r.vector[o])} |")
+                           f" {r.delay[o] / unit[cor]:.2f} | {r.delay[o] / unit_x[cor]:.2f} |"
+                           f" {_ps(r.designed[o])} | {_vec_str(r.vector[o])} |")
                     if pap:
                         pd = pap["d"].get(o)
                         row += (f" {pd[0]:g} | {pd[1]:g} |" if pd and is_ref(cor, ld) else " | |")
@@ -858,7 +855,7 @@ def write_report(results: list[CellTiming], fo4s: dict, areas: dict, path: Path,
             continue
         slow = max(r.delay, key=r.delay.get)
         obs.append(f"- {c}: slowest output {slow} ({_ps(r.delay[slow])} ps ="
-                   f" {r.delay[slow] / fo4s['tt'][0]:.1f} FO4 at tt)" +
+                   f" {r.delay[slow] / unit['tt']:.1f} FO4, {r.delay[slow] / unit_x['tt']:.1f} FO4x at tt)" +
                    "".join(f"; designed vector of {o} {100 * (1 - r.designed[o] / r.delay[o]):.1f} % faster"
                            " than the worst vector" for o in r.delay
                            if r.designed[o] is not None and r.designed[o] < 0.98 * r.delay[o]))
