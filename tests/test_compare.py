@@ -17,6 +17,7 @@ import pytest
 
 from shapt.compare import adder, block, report, run as crun, shapt_sim
 from shapt.rules import L
+from shapt.sim import fo4
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "out" / "compare"
@@ -192,7 +193,9 @@ def test_kit_adder_in_block(res):
 
 
 def test_fo4(res):
+    """The report's FO4 is the project's one yardstick (shapt/sim/fo4.py)."""
     assert 20 < res["fo4"]["tt"]["fo4_ps"] < res["fo4"]["ss"]["fo4_ps"] < 400
+    assert res["fo4"] == fo4.table(("tt", "ss"))
 
 
 # ------------------------------------------------------------------ the report

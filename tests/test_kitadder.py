@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from shapt.compare import kitadder as K
+from shapt.sim import fo4 as FO4
 
 DATA = Path(os.environ.get("KITADDER_JSON", K.JSON_OUT)).resolve()
 
@@ -35,10 +36,12 @@ def _pos(x) -> bool:
 
 
 def test_fo4(report):
+    """The project's one yardstick (shapt/sim/fo4.py, tests/test_fo4.py checks its numbers)."""
     fo4 = report["fo4"]
+    assert fo4["source"] == FO4.SOURCE
     for c in ("tt", "ss"):
-        assert _pos(fo4[c]["fo4_ps"]) and _pos(fo4[c]["tphl_ps"]) and _pos(fo4[c]["tplh_ps"])
-        assert 20 < fo4[c]["fo4_ps"] < 400, fo4[c]
+        assert _pos(fo4[c]["fo4_ps"]) and _pos(fo4[c]["fall_ps"]) and _pos(fo4[c]["rise_ps"])
+        assert 20 < fo4[c]["fo4_ps"] < fo4[c]["fo4x_ps"] < 400, fo4[c]
     assert fo4["ss"]["fo4_ps"] > fo4["tt"]["fo4_ps"]
 
 

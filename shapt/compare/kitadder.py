@@ -31,7 +31,8 @@ out/compare/kitadder.json):
    shapt/sim/tree.py (same seed), and the critical vectors (each of the STA's
    worst endpoints, a carry from the path's start bit to its end bit, both
    edges, plus bit 0 to cout) as the cross-check of the STA delay.
-4. FO4 of sg13g2_inv_1 at tt and ss (kit CDL, middle stage of an FO4 chain).
+4. FO4 and FO4x at tt and ss from shapt/sim/fo4.py (the project's one yardstick: the kit's
+   sg13g2_inv_1 in a five-stage FO4 chain, middle stage).
 5. Kit DRC (run_drc.py --no_density, every rule on) and LVS (run_lvs.py
    --run_mode=deep) of the merged 6_final.gds against the flow's netlist
    written as CDL with the kit's cell CDL.
@@ -60,7 +61,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..sim import bench
+from ..sim import bench, fo4
 from ..verify import VerifyError, orfs_env
 from ..verify import drc as kit_drc
 from ..verify import lvs as kit_lvs
@@ -821,64 +822,6 @@ def crit_delay(dest: Path, corner: str, vecs: list[dict], hold: float, diodes: b
     return out
 
 
-# ---------------------------------------------------------------- FO4
-def fo4(corner: str, cells: dict[str, Cell] | None = None, work: Path | None = None) -> dict:
-    """sg13g2_inv_1 driving four copies of itself: delay of the middle (3rd of 5) stage."""
-    cells = cells or read_kit_cells()
-    c = cells["sg13g2_inv_1"]
-    cor = bench.corner(corner)
-    work = work or OUT / "fo4" / corner
-    per = 2e-9 if corner != "ss" else 4e-9
-    L = [f"* FO4 of sg13g2_inv_1, corner {corner}", f".lib cornerMOSlv.lib {cor.lib}",
-         f".temp {cor.temp:g}", ".option method=gear",
-         f".subckt {c.name} {' '.join(c.pins)}", *c.lines, ".ends",
-         f"Vdd vdd 0 DC {cor.vdd:g}", "Vss vss 0 DC 0",
-         f"Vin in 0 PULSE(0 {cor.vdd:g} {per / 4:g} {T_EDGE:g} {T_EDGE:g} {per / 2 - T_EDGE:g} {per:g})",
-         "X0 n1 in vdd vss sg13g2_inv_1"]
-    pins = c.pins          # Y A VDD VSS
-    stages = 5
-    for k in range(1, stages + 1):
-        for j in range(4):
-            out = f"n{k + 1}" if j == 0 else f"d{k}_{j}"
-            conn = {"Y": out, "A": f"n{k}", "VDD": "vdd", "VSS": "vss"}
-            L.append(f"X{k}_{j} {' '.join(conn[p] for p in pins)} sg13g2_inv_1")
-    L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-          f"tran 0.5p {2 * per:g}", "wrdata fo4.dat v(n3) v(n4)", "quit", ".endc", ".end", ""]
-    try:
-        bench.run_ngspice("\n".join(L), work, "fo4.sp", timeout=600)
-    except bench.SimError as exc:
-        raise KitAdderError(str(exc)) from None
-    names, cols = bench.read_wrdata(work / "fo4.dat")
-    tt, v3, v4 = cols
-    half = cor.vdd / 2
-
-    def crossings(v):
-        xs = []
-        for i in range(1, len(tt)):
-            a, b = v[i - 1] - half, v[i] - half
-            if (a < 0 <= b) or (a >= 0 > b):
-                xs.append((tt[i - 1] + (tt[i] - tt[i - 1]) * (-a) / (b - a), b > a))
-        return xs
-    x3, x4 = crossings(v3), crossings(v4)
-    # second period: settled
-    d_fall = d_rise = None
-    for t, up in x3:
-        if t < per:
-            continue
-        nxt = next((u for u, _ in x4 if u > t), None)
-        if nxt is None:
-            continue
-        if up and d_fall is None:
-            d_fall = nxt - t          # n3 rises -> n4 falls
-        elif not up and d_rise is None:
-            d_rise = nxt - t
-    if d_fall is None or d_rise is None:
-        raise KitAdderError(f"FO4 {corner}: no edges measured (deck {work / 'fo4.sp'})")
-    return {"corner": corner, "tphl_ps": round(d_fall * 1e12, 2), "tplh_ps": round(d_rise * 1e12, 2),
-            "fo4_ps": round((d_fall + d_rise) / 2 * 1e12, 2),
-            "model": f"{cor.lib} {cor.vdd:g} V {cor.temp:g} C", "input_edge_ps": T_EDGE * 1e12}
-
-
 # ---------------------------------------------------------------- gate-level simulation (Icarus)
 TB = r"""
 `timescale 1ns/10ps
@@ -1124,7 +1067,10 @@ def _main(a) -> int:
                                                f"{bench.corner(c).temp:g} C",
                                     "liberty": kit_lib(c).name} for c in ("tt", "ss")}}
     base = OUT / "ci" if a.ci else OUT       # a --ci run never overwrites the full run's products
-    report["fo4"] = {c: fo4(c, cells, base / "fo4" / c) for c in ("tt", "ss")}
+    try:
+        report["fo4"] = fo4.table(("tt", "ss"))      # the project's one yardstick
+    except bench.SimError as exc:
+        raise KitAdderError(str(exc)) from None
     timeout = 3 * 3600
     variants: dict[str, Flow] = {}
     if a.ci or a.no_sweep:

@@ -1,6 +1,7 @@
 """reports/compare.md from the figures of shapt/compare/run.py (out/compare/compare.json)."""
 from __future__ import annotations
 
+from ..sim import fo4 as _fo4
 from . import run as _run
 
 
@@ -31,6 +32,7 @@ def rows(res: dict) -> list[dict]:
     """One row per adder with the headline figures (None where not measured)."""
     out = []
     fo4 = {c: res["fo4"][c]["fo4_ps"] / 1000 for c in ("tt", "ss")}
+    fo4x = {c: res["fo4"][c]["fo4x_ps"] / 1000 for c in ("tt", "ss")}
     for v, d in res.get("shapt", {}).items():
         r = {"name": f"SHAPT {v}", "what": f"{_run.adder.TREES[v]} macro + XOR2/CSEL4 sum stage",
              "delay_src": "ngspice, extracted" + (" + routed wiring" if v == "MIX" else " + lumped wire C"),
@@ -44,6 +46,8 @@ def rows(res: dict) -> list[dict]:
             lk = d["leakage"].get(c)
             r[f"leak_{c}"] = lk["leakage_nw"] if lk else None
             r[f"fo4_{c}"] = (r[f"delay_{c}"] / fo4[c]) if r[f"delay_{c}"] else None
+            # Magic-extracted cells and macro: also in FO4x (the kit inverter through the same flow)
+            r[f"fo4x_{c}"] = (r[f"delay_{c}"] / fo4x[c]) if r[f"delay_{c}"] else None
             r[f"ok_{c}"] = run["ok"] if run else None
         out.append(r)
     kb = res.get("kit_block")
@@ -117,15 +121,16 @@ def markdown(res: dict) -> str:
          f"{' (sum of the step logs: this run took the routed block of the previous run, whose ngspice ss run had failed before the solver fallback was added)' if b.get('reused_flow') else ''} |", ""]
     L += ["## Figures", "",
           f"Corners: tt = mos_tt 1.2 V 27 C (Liberty typ 25 C), ss = mos_ss 1.08 V 125 C (Liberty slow). "
-          f"FO4 of the kit's `sg13g2_inv_1` (ngspice, kit CDL, middle stage of an FO4 chain): "
-          f"**{fo4['tt']['fo4_ps']:.1f} ps at tt, {fo4['ss']['fo4_ps']:.1f} ps at ss**. "
+          + _fo4.line(("tt", "ss"), fo4) + " FO4x is given for the Magic-extracted SHAPT adders only "
+          "(the kit adders are timed by OpenSTA on the kit Liberty). "
           "Every output loaded with 0.4 fF; inputs 50 ps ramps.", "",
-          "| adder | delay tt (ns) | FO4 | delay ss (ns) | FO4 | energy / addition tt (fJ) | ss (fJ) | "
+          "| adder | delay tt (ns) | FO4 | FO4x | delay ss (ns) | FO4 | FO4x | energy / addition tt (fJ) | ss (fJ) | "
           "leakage tt (nW) | ss (nW) | area (um2) | cells | transistors |",
-          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in R:
-        L.append(f"| {r['name']} | {_f(r['delay_tt'], 3)} | {_f(r['fo4_tt'], 1)} | {_f(r['delay_ss'], 3)} | "
-                 f"{_f(r['fo4_ss'], 1)} | {_f(r['energy_tt'], 0)} | {_f(r['energy_ss'], 0)} | "
+        L.append(f"| {r['name']} | {_f(r['delay_tt'], 3)} | {_f(r['fo4_tt'], 1)} | {_f(r.get('fo4x_tt'), 1)} | "
+                 f"{_f(r['delay_ss'], 3)} | {_f(r['fo4_ss'], 1)} | {_f(r.get('fo4x_ss'), 1)} | "
+                 f"{_f(r['energy_tt'], 0)} | {_f(r['energy_ss'], 0)} | "
                  f"{_f(r['leak_tt'], 1)} | {_f(r['leak_ss'], 1)} | {_f(r['area_um2'], 0)} | {r['cells']} | "
                  f"{r['transistors']} |")
     L += ["", "Delay sources: SHAPT = ngspice on the extracted netlist (below), the paper's critical vector; "
@@ -214,7 +219,7 @@ def markdown(res: dict) -> str:
     # paper
     mix = res.get("shapt", {}).get("MIX", {}).get("runs", {}).get("tt")
     dom = res.get("shapt", {}).get("DOM", {}).get("runs", {}).get("tt")
-    fo = fo4["tt"]["fo4_ps"]
+    fo, fox = fo4["tt"]["fo4_ps"], fo4["tt"]["fo4x_ps"]
     lo, hi = _run.PAPER_FO4_PS
     L += ["## Beside the paper's Table III", "",
           "The paper's figures are for the **tree alone** (carries, no sum stage), ST 45 nm 1 V, post-layout, "
@@ -222,28 +227,30 @@ def markdown(res: dict) -> str:
           f"The paper states no FO4 of its process: its delays are shown in FO4 for an assumed {lo:g}..{hi:g} ps "
           "(a band, not a figure of the paper). Energy and area are not FO4-scalable across 45 nm 1 V and 130 nm "
           "1.2 V and are listed as they are.", "",
-          "| design | delay | in FO4 | energy TT (fJ) | area (um2) |", "|---|---|---|---|---|"]
+          "| design | delay | in FO4 | in FO4x | energy TT (fJ) | area (um2) |", "|---|---|---|---|---|---|"]
     for n, p in _run.PAPER.items():
-        L.append(f"| paper {n} (tree) | {p['mu_ps']:.0f} ps | {p['mu_ps'] / hi:.1f}..{p['mu_ps'] / lo:.1f} | "
+        L.append(f"| paper {n} (tree) | {p['mu_ps']:.0f} ps | {p['mu_ps'] / hi:.1f}..{p['mu_ps'] / lo:.1f} | - | "
                  f"{p['e_tt']} | {p['area']} |")
     for name, run, d in (("SHAPT MIX (adder)", mix, res.get("shapt", {}).get("MIX")),
                          ("SHAPT DOM (adder)", dom, res.get("shapt", {}).get("DOM"))):
         if run:
-            L.append(f"| {name} | {run['delay_critical_ns'] * 1000:.0f} ps | {run['delay_critical_ns'] * 1000 / fo:.1f} | "
+            ps = run['delay_critical_ns'] * 1000
+            L.append(f"| {name} | {ps:.0f} ps | {ps / fo:.1f} | {ps / fox:.1f} | "
                      f"{_f(run['energy_fj'], 0)} | {d['counts']['area_total_um2']:.0f} |")
     macro_um = {_run.adder.TREES[v]: d["counts"]["macro_um"] for v, d in res.get("shapt", {}).items()}
     for tname, t in sorted(res.get("trees", {}).items()):
         wh = macro_um.get(tname)
         area = f"{wh[0] * wh[1]:.0f}" if wh else "-"
         L.append(f"| SHAPT {tname} (tree alone, `make trees`, carries) | {t['worst_ps']:.0f} ps | "
-                 f"{t['worst_ps'] / fo:.1f} | {t['energy_fj']:.0f} | {area} |")
+                 f"{t['worst_ps'] / fo:.1f} | {t['worst_ps'] / fox:.1f} | {t['energy_fj']:.0f} | {area} |")
     for r in kits:
-        L.append(f"| {r['name']} | {r['delay_tt'] * 1000:.0f} ps | {r['fo4_tt']:.1f} | {_f(r['energy_tt'], 0)} | "
+        L.append(f"| {r['name']} | {r['delay_tt'] * 1000:.0f} ps | {r['fo4_tt']:.1f} | - | {_f(r['energy_tt'], 0)} | "
                  f"{_f(r['area_um2'], 0)} |")
     if res.get("trees"):
         L += ["", "The fair comparison with the paper is tree against tree in FO4: the paper's trees take about "
               "6.5-15 FO4 (for the assumed FO4 band), ours "
-              + ", ".join(f"{t['worst_ps'] / fo:.0f} FO4 ({n})" for n, t in sorted(res["trees"].items()))
+              + ", ".join(f"{t['worst_ps'] / fo:.0f} FO4 = {t['worst_ps'] / fox:.0f} FO4x ({n})"
+                          for n, t in sorted(res["trees"].items()))
               + " at tt 27 C. Our leaves drive long Metal4/Metal5 trunks from small output inverters "
               "(reports/trees.md); the paper does not say how its wires were driven."]
     L.append("")

@@ -15,7 +15,7 @@ Steps:
  4. the kit adder in the block (shapt/compare/blockkit.py): STA tt/ss with the routed
     parasitics, ngspice cross-check, energy, leakage.  The full report takes the kit's
     own blocks (TIGHT, RELAXED) from out/compare/kitadder.json (make kitadder).
- 5. FO4 of sg13g2_inv_1 at tt and ss; reports/compare.md.
+ 5. FO4 and FO4x at tt and ss (shapt/sim/fo4.py, the project's one yardstick); reports/compare.md.
 """
 from __future__ import annotations
 
@@ -26,6 +26,7 @@ import sys
 import time
 from pathlib import Path
 
+from ..sim import fo4
 from . import adder, block, blockkit, kitadder, shapt_sim
 
 ROOT = adder.ROOT
@@ -179,17 +180,16 @@ def main(argv=None) -> int:
                     res["shapt"][k[0]]["leakage"][k[1]] = f.result()
             res["block"].update(f_drc.result())
         (block.OUT / "result.json").write_text(json.dumps(res["block"], indent=1) + "\n")
-        # 5. FO4, kit's own blocks
+        # 5. FO4 (the project's yardstick), kit's own blocks
         t = time.monotonic()
-        cells = kitadder.read_kit_cells()
-        res["fo4"] = {c: kitadder.fo4(c, cells, OUT / "fo4" / c) for c in ("tt", "ss")}
+        res["fo4"] = fo4.table(("tt", "ss"))
         secs["fo4"] = time.monotonic() - t
         res["trees"] = tree_alone()
         if not a.ci:
             if not KIT_JSON.is_file():
                 raise RuntimeError(f"{KIT_JSON} missing: run `make kitadder` (the kit's own blocks) first")
             res["kitadder"] = json.loads(KIT_JSON.read_text())
-    except (RuntimeError, shapt_sim.SimError, kitadder.KitAdderError, block.BlockError) as e:
+    except (RuntimeError, shapt_sim.SimError, fo4.SimError, kitadder.KitAdderError, block.BlockError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     res["seconds"] = {k: round(v, 1) for k, v in secs.items()}
