@@ -16,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import tree
-from .sim import tree as tree_sim, tree_post
+from .sim import fo4, tree as tree_sim, tree_post
 
 # paper Table III (ST 45 nm, 1 V, post-layout, 75 C): label, mu, sigma, E_TT, E_FF, E_SS, area
 PAPER = {"BK32_DOM": ("CONV_DOM", 228.14, 15.53, 249.4, 273.4, 237.6, 286),
@@ -45,6 +45,22 @@ def lef_size(name: str) -> tuple[float, float]:
 def order(r) -> str:
     ks = sorted((k for k in r.arrival_ps if k.startswith("c")), key=r.arrival_ps.get)
     return ", ".join(f"{k} {r.arrival_ps[k]:.0f}" for k in ks)
+
+
+def fo4_section(worst_ps: dict, corners=("tt", "ss")) -> list[str]:
+    """The worst carry of every run at ``corners`` in FO4 and, extracted runs, FO4x
+    (shapt/sim/fo4.py); ``worst_ps``: {(kind, tree, corner): ps}, kind 'pre' or 'post'."""
+    tab = fo4.table(corners)
+    L = ["## Worst carry in FO4", "", fo4.line(corners, tab) + " Schematic runs: FO4 only.", "",
+         "| tree | netlist | corner | worst carry (ps) | FO4 | FO4x |", "|---|---|---|---|---|---|"]
+    runs = sorted((k for k in worst_ps if k[2] in corners),
+                  key=lambda k: (k[1], k[0] == "post", corners.index(k[2])))
+    for kind, n, c in runs:
+        w = worst_ps[(kind, n, c)]
+        fx = f"{w / tab[c]['fo4x_ps']:.1f}" if kind == "post" else "-"
+        L.append(f"| {n} | {'schematic' if kind == 'pre' else 'extracted'} | {c} | {w:.0f} | "
+                 f"{w / tab[c]['fo4_ps']:.1f} | {fx} |")
+    return L + [""]
 
 
 def mc_section(names, n, jobs) -> tuple[list[str], dict]:
@@ -120,7 +136,8 @@ def main(argv=None) -> int:
         ok = "yes" if r.ok else "**NO** " + r.mismatches[0]
         L.append(f"| {n} | {'schematic' if kind == 'pre' else 'extracted'} | {c} | {r.n_vectors} | {ok} | "
                  f"{worst(r):.0f} | {r.energy_fj:.0f} | {noise(r)} |")
-    L += ["", "## Arrival of the carries on the critical vector (tt, ps from the clock pin), beside the paper's Fig. 9", ""]
+    L += [""] + fo4_section({k: worst(r) for k, r in res.items()})
+    L += ["## Arrival of the carries on the critical vector (tt, ps from the clock pin), beside the paper's Fig. 9", ""]
     for n in names:
         if ("pre", n, "tt") in res:
             L.append(f"- **{n}** schematic: {order(res[('pre', n, 'tt')])}")
