@@ -32,7 +32,6 @@ from __future__ import annotations
 import argparse
 import fcntl
 import json
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -228,16 +227,16 @@ def _ps(s: float) -> float:
     return round(s * 1e12, 2)
 
 
-def table(corners=CORNERS, jobs: int = 1) -> dict:
+def table(corners=CORNERS, jobs: int = 1, force: bool = False) -> dict:
     """{corner: {fo4_ps, rise_ps, fall_ps, fo4x_ps, rise_x_ps, fall_x_ps}, "source": ...}
     from out/fo4/fo4.json, computed (every corner of CORNERS and any other asked for)
-    and cached when missing or older than its inputs."""
+    and cached when missing, older than its inputs, or ``force``."""
     corners = tuple(bench.corner(c).name for c in corners)
     OUT.mkdir(parents=True, exist_ok=True)
     with open(OUT / ".lock", "w") as lock:          # one writer; parallel test workers wait
         fcntl.flock(lock, fcntl.LOCK_EX)
         cached = _load()
-        if not _fresh(cached, corners):
+        if force or not _fresh(cached, corners):
             want = tuple(dict.fromkeys(CORNERS + corners))
             cached = {**compute(want, jobs), "source": SOURCE}
             tmp = JSON.with_suffix(".tmp")
@@ -269,9 +268,7 @@ def main(argv: list[str] | None = None) -> int:
     if a.j < 1:
         ap.error(f"-j must be at least 1 (got {a.j})")
     try:
-        if JSON.is_file():
-            os.utime(JSON, (0, 0))                    # the command always measures again
-        tab = table(CORNERS, a.j)
+        tab = table(CORNERS, a.j, force=True)
     except SimError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
