@@ -12,10 +12,10 @@ from __future__ import annotations
 import argparse
 import json
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import paper, tree
+from .jobs import pmap
 from .sim import fo4, tree as tree_sim, tree_post
 
 # paper Table III (ST 45 nm, 1 V, post-layout, 75 C): label, mu, sigma, E_TT, E_FF, E_SS, area
@@ -108,12 +108,13 @@ def main(argv=None) -> int:
         if kind == "pre":
             return tree_sim.run(n, c, a.random)
         return tree_post.check(n, c, a.random_wide if n in wide else a.random, pex=pex[n])
-    with ThreadPoolExecutor(max(1, a.j)) as ex:
-        res = dict(zip(jobs, ex.map(run, jobs)))
+    res = dict(zip(jobs, pmap(run, jobs, a.j)))
     areas = {n: lef_size(n) for n in names + wide}
     cyc = tree_post.CYCLE
     L = ["# The carry trees: 32-bit radix-4 Brent-Kung, and the next release (64-bit, Han-Carlson)", "",
-         "Written by `make trees`. Both trees come from one description (`shapt/tree.py`): the "
+         f"Written by `{'make trees-full' if Path(a.dest) == Path('reports/trees.md') else 'make trees'}` "
+         "(`make trees` is the reduced CI run; tests/test_regen.py holds its worst carries within 2 % of "
+         "`make trees-full`'s, the committed report). Both trees come from one description (`shapt/tree.py`): the "
          "schematic netlist over the hand leaf CDLs, the Verilog model and the tiled macro "
          "(`shapt/macro.py`: leaves, a CLKBUF before every leaf on each row's clock spine, taps, "
          "Metal4/Metal5 routing; DRC and LVS in `reports/cells.md`'s flow, LEF in `views/lef/`).", "",

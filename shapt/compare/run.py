@@ -26,7 +26,7 @@ import sys
 import time
 from pathlib import Path
 
-from .. import paper
+from .. import jobs, paper
 from ..sim import fo4
 from . import adder, block, blockkit, kitadder, shapt_sim
 
@@ -141,42 +141,42 @@ def main(argv=None) -> int:
             res["block"]["flow_seconds"] = block.flow_seconds_from_logs()
             res["block"]["reused_flow"] = True
         secs["block_flow"] = time.monotonic() - t
-        from concurrent.futures import ThreadPoolExecutor
 
         def timed(key, fn, *args):
             t1 = time.monotonic()
             out = fn(*args)
             secs[key] = time.monotonic() - t1
             return out
-        with ThreadPoolExecutor(max(1, a.cores)) as pool:
-            f_drc = pool.submit(timed, "block_drc", block.check_drc)
-            res["block"].update(timed("block_lvs", block.check_lvs))
-            res["block"]["instances"] = block.instances()
+
+        def prepare():
+            """The block's LVS, the export and the SHAPT netlists (beside the block DRC)."""
+            r = dict(timed("block_lvs", block.check_lvs), instances=block.instances())
             timed("export", shapt_sim.export_block)
-            variants = ["MIX"] + (["DOM"] if plan.dom else [])
-            res["shapt"] = {v: {"counts": shapt_counts(v), "runs": {}, "leakage": {}} for v in variants}
             for v in variants:      # netlists first (shared extraction), then the runs in parallel
                 shapt_sim.build(v, "spef" if v == "MIX" else "lumped")
-            jobs = {}
-            jobs["kit"] = pool.submit(timed, "kit_block", blockkit.measure, plan.kit_vectors,
-                                      plan.kit_paths, plan.kit_corners, 3600, plan.leak_vectors)
-            for v in variants:
-                w = "spef" if v == "MIX" else "lumped"
-                for c in plan.shapt_corners:
-                    # reuse: waveforms of a finished run of the same deck on the same netlist
-                    # (a re-run after a failure elsewhere); a new block gives a new netlist
-                    jobs[(v, c)] = pool.submit(timed, f"shapt_{v}_{c}", shapt_sim.run, v, c,
-                                               plan.shapt_random, w, None, 3600, False, True)
-                    jobs[(v, c, "leak")] = pool.submit(shapt_sim.leakage, v, c, w, plan.leak_vectors,
-                                                       20e-9, True)
-            for k, f in jobs.items():
-                if k == "kit":
-                    res["kit_block"] = f.result()
-                elif len(k) == 2:
-                    res["shapt"][k[0]]["runs"][k[1]] = f.result()
-                else:
-                    res["shapt"][k[0]]["leakage"][k[1]] = f.result()
-            res["block"].update(f_drc.result())
+            return r
+        variants = ["MIX"] + (["DOM"] if plan.dom else [])
+        for r in jobs.pmap(lambda f: f(), [lambda: timed("block_drc", block.check_drc), prepare], a.cores):
+            res["block"].update(r)
+        res["shapt"] = {v: {"counts": shapt_counts(v), "runs": {}, "leakage": {}} for v in variants}
+        runs = {"kit": lambda: timed("kit_block", blockkit.measure, plan.kit_vectors, plan.kit_paths,
+                                     plan.kit_corners, 3600, plan.leak_vectors)}
+        for v in variants:
+            w = "spef" if v == "MIX" else "lumped"
+            for c in plan.shapt_corners:
+                # reuse: waveforms of a finished run of the same deck on the same netlist
+                # (a re-run after a failure elsewhere); a new block gives a new netlist
+                runs[(v, c)] = (lambda v=v, c=c, w=w: timed(f"shapt_{v}_{c}", shapt_sim.run, v, c,
+                                                            plan.shapt_random, w, None, 3600, False, True))
+                runs[(v, c, "leak")] = (lambda v=v, c=c, w=w: shapt_sim.leakage(v, c, w, plan.leak_vectors,
+                                                                                 20e-9, True))
+        for k, r in zip(runs, jobs.pmap(lambda f: f(), runs.values(), a.cores)):
+            if k == "kit":
+                res["kit_block"] = r
+            elif len(k) == 2:
+                res["shapt"][k[0]]["runs"][k[1]] = r
+            else:
+                res["shapt"][k[0]]["leakage"][k[1]] = r
         (block.OUT / "result.json").write_text(json.dumps(res["block"], indent=1) + "\n")
         # 5. FO4 (the project's yardstick), kit's own blocks
         t = time.monotonic()
