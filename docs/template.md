@@ -1,6 +1,7 @@
 # SHAPT slice template
 
-Written by `make docs` from `shapt/template.py`; every number below is computed
+Written by `make docs` (into out/regen/docs/; `make publish` copies it here) from
+`shapt/template.py`; every number below is computed
 from the kit's rule JSON (`shapt/rules.py` reads it by rule name) and the
 kit's standard-cell frame, so the cells abut sg13g2_stdcell and OpenROAD places them.
 

@@ -1,6 +1,6 @@
 # SHAPT cells
 
-Written by `make report` from the generated layouts and the check results in `out/results/`.
+Written by `make report` (into out/regen/reports/cells.md; `make publish` copies it here) from the generated layouts and the check results in `out/results/`.
 DRC: kit run_drc.py `--no_density`, all other rules on, on the cell in its tap frame (TAP | cell | TAP). LVS: kit KLayout deck (deep) and netgen on the Magic extraction, both against the hand CDL.
 
 Slice height 3.78 um, site 0.48 um.
