@@ -210,7 +210,7 @@ def cell_counts() -> dict:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m shapt.rowblock")
     ap.add_argument("--stage", default="all", choices=["all", "flow", "check"])
-    ap.add_argument("-j", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("-j", type=int, default=2)
     ap.add_argument("--libdir", default=None, help="Liberty folder (default views/lib)")
     a = ap.parse_args(argv)
     global LIB_DIR

@@ -33,9 +33,9 @@ import argparse
 import fcntl
 import json
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from shapt.jobs import pmap
 from shapt.sim import bench
 from shapt.sim.bench import SimError
 
@@ -212,8 +212,7 @@ def compute(corners=CORNERS, jobs: int = 1) -> dict:
     def one(run):
         c, k = run
         return measure(nets[k], c, OUT / "sim" / c / ("extracted" if k else "cdl"))
-    with ThreadPoolExecutor(max(1, jobs)) as ex:
-        got = dict(zip(runs, ex.map(one, runs)))
+    got = dict(zip(runs, pmap(one, runs, jobs)))
     out = {}
     for c in corners:
         r, f = got[(c, "")]

@@ -38,11 +38,11 @@ import os
 import shutil
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from shapt import model
+from shapt.jobs import pmap
 from shapt.sim import bench, func, keeper, timing
 from shapt.sim.post import adapt
 from shapt.sim.bench import SimError
@@ -397,8 +397,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"error: {e}", file=sys.stderr)
         return 2
     jobs = [(c, gds_dir, cdl_dir, support, ("tt", "ss"), not a.no_delay) for c in cells]
-    with ProcessPoolExecutor(max_workers=max(1, a.j)) as ex:
-        results = list(ex.map(_job, jobs))
+    results = pmap(_job, jobs, a.j, processes=True)
     dt = time.monotonic() - t0
     write_report(results, Path(a.out), dt, kpex.version(), a.j)
     bad = 0
