@@ -26,6 +26,9 @@ Delay: clk 50 % to the last 50 % crossing of any s / cout in that evaluate, on t
 paper's critical vector (a = 1, b = 2^32 - 1) and the worst over all vectors.
 Energy per addition: supply charge x VDD per cycle, mean over the random vectors
 (operands from the generator and seed of shapt/sim/tree.py and kitadder.py).
+Time step: at most T_EDGE/5 (``bench.tran``) in the adder run and the leakage run;
+tests/test_steps.py halves it on the critical vector.  A run past its timeout stops
+with an error naming it (no other solver setting is tried).
 """
 from __future__ import annotations
 
@@ -156,16 +159,19 @@ def _sub(netlist: Path, cell: str) -> tuple[str, list[str]]:
         raise SimError(str(e)) from None
 
 
-def cell_netlists(variant: str) -> dict[str, tuple[str, list[str]]]:
-    """.subckt text and pin order of every master of the adder."""
+def cell_netlists(variant: str, tree_pex: Path | None = None,
+                  cells_dir: Path = OUT / "cells") -> dict[str, tuple[str, list[str]]]:
+    """.subckt text and pin order of every master of the adder; the macro extracted
+    again unless ``tree_pex`` (its extracted netlist) is given; the row cells
+    extracted into ``cells_dir``."""
     from ..sim import post, tree_post
     tname = adder.TREES[variant]
-    subs = {tname: _sub(tree_post.extract(tname), tname)}
+    subs = {tname: _sub(Path(tree_pex) if tree_pex else tree_post.extract(tname), tname)}
     for c in ("XOR2_X1", "CSEL4", "CLKBUF"):
         gds = ROOT / "out" / "gds" / f"{c}_frame.gds"
         if not gds.is_file():
             raise SimError(f"{gds} missing: run make gds first")
-        r = post.extracted_netlists(c, gds, OUT / "cells" / c)
+        r = post.extracted_netlists(c, gds, Path(cells_dir) / c)
         subs[c] = _sub(Path(r["pex"]), c)
     kit = kitadder.read_kit_cells()
     for c in (adder.KIT_AND, adder.KIT_AO, adder.KIT_TIE):
@@ -181,14 +187,14 @@ def port_node(net: str) -> str:
     return {"VDD": "vdd", "VSS": "vss", "tie0": "vss"}.get(net, net)
 
 
-def build(variant: str, wiring: str) -> dict:
-    """OUT/VARIANT_WIRING/adder.sp: subckts and the flat top (nodes vdd, vss, clk,
-    a_i, b_i, s_i, cout)."""
+def build(variant: str, wiring: str, dest: Path | None = None, tree_pex: Path | None = None) -> dict:
+    """OUT/VARIANT_WIRING/adder.sp (or dest/adder.sp): subckts and the flat top (nodes
+    vdd, vss, clk, a_i, b_i, s_i, cout); tree_pex: see cell_netlists."""
     if wiring == "spef" and variant != "MIX":
         raise SimError("the routed block holds the MIX adder only (use --wiring lumped for DOM)")
-    dest = OUT / f"{variant}_{wiring}"
+    dest = Path(dest) if dest else OUT / f"{variant}_{wiring}"
     dest.mkdir(parents=True, exist_ok=True)
-    subs = cell_netlists(variant)
+    subs = cell_netlists(variant, tree_pex, dest / "cells" if tree_pex else OUT / "cells")
     lines = ["* " + adder.top_name(variant) + f": extracted cells, wiring '{wiring}' (shapt/compare/shapt_sim.py)"]
     for text, _ in subs.values():
         lines.append(text.rstrip())
@@ -281,20 +287,27 @@ def build(variant: str, wiring: str) -> dict:
                     total += c
         info.update({"instances": len(adder.describe(variant)), "wire_c_ff": round(total * 1e15, 2)})
     (dest / "adder.sp").write_text("\n".join(lines) + "\n")
-    info["netlist"] = str((dest / "adder.sp").relative_to(ROOT))
+    net = (dest / "adder.sp").resolve()
+    info["netlist"] = str(net.relative_to(ROOT) if net.is_relative_to(ROOT) else net)
     (dest / "netlist.json").write_text(json.dumps(info, indent=1) + "\n")
     return info
 
 
 # ---------------------------------------------------------------- simulation
+CRITICAL_ONLY = -1      # n_random: the critical vector alone (the step test)
+
+
 def vectors(n_random: int) -> list[tuple[str, int, int]]:
     full = (1 << WIDTH) - 1
     v = [("critical", *refadd.critical_vector(WIDTH)), ("zeros", 0, 0), ("ones", full, full)]
+    if n_random == CRITICAL_ONLY:
+        return v[:1]
     v += [(f"rand{k}", a, b) for k, (a, b) in enumerate(kitadder.random_operands(n_random))]
     return v
 
 
-def _deck(netlist: Path, corner: str, vecs, period: float, save: list[str]) -> str:
+def _deck(netlist: Path, corner: str, vecs, period: float, save: list[str],
+          steps: float = bench.STEPS_PER_EDGE) -> str:
     cor = bench.corner(corner)
     vdd = cor.vdd
     src = {f"{p}_{i}": [(0.0, 0.0)] for p in "ab" for i in range(WIDTH)}
@@ -318,7 +331,7 @@ def _deck(netlist: Path, corner: str, vecs, period: float, save: list[str]) -> s
     for o in [f"s_{i}" for i in range(WIDTH)] + ["cout"]:
         L.append(f"Cl_{o} {o} 0 {C_LOAD:g}")
     L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-          f"tran {T_EDGE / 5:g} {tstop:g} 0 {period / 40:g}",
+          bench.tran(T_EDGE, tstop, steps),
           f"wrdata out.dat {' '.join(save)}", "quit", ".endc", ".end", ""]
     return "\n".join(L)
 
@@ -344,10 +357,12 @@ def _solve(deck: str, work: Path, timeout: float) -> str:
 
 
 def run(variant: str, corner: str, n_random: int, wiring: str, netlist: Path | None = None,
-        timeout: float = 3600, rebuild: bool = False, reuse: bool = False) -> dict:
+        timeout: float = 3600, rebuild: bool = False, reuse: bool = False,
+        steps: float = bench.STEPS_PER_EDGE) -> dict:
     """One transient run; the netlist as build() last wrote it (rebuild: write it first),
     or the given one (a damaged copy in the tests).  reuse: take the waveforms of a
-    finished run of the same deck and netlist (debugging the measurements)."""
+    finished run of the same deck and netlist (debugging the measurements).
+    steps: points per input edge (maximum step T_EDGE / steps)."""
     t_start = time.monotonic()
     stamp = OUT / f"{variant}_{wiring}" / "netlist.json"
     if netlist is not None:
@@ -364,7 +379,7 @@ def run(variant: str, corner: str, n_random: int, wiring: str, netlist: Path | N
     save = ["v(clk)", "i(Vdd)"] + [f"v({o})" for o in outs]
     work = OUT / f"{variant}_{wiring}" / f"sim_{corner}_{n_random}" if netlist is None else \
         Path(netlist).parent / f"sim_{corner}_{n_random}"
-    deck = _deck(net, corner, vecs, period, save)
+    deck = _deck(net, corner, vecs, period, save, steps)
     same = (work / "deck.sp").is_file() and (work / "deck.sp").read_text() == deck and \
         (work / "out.dat").is_file() and (work / "done").is_file() and \
         (work / "done").read_text() == net.read_text()
@@ -454,7 +469,7 @@ def leakage(variant: str, corner: str, wiring: str, n: int = 2, hold: float = 20
     L.append(f"V_clk clk 0 {bench.pwl(clk + [(tstop + hold, clk[-1][1])])}")
     L += [f"Cl_{o} {o} 0 {C_LOAD:g}" for o in [f"s_{i}" for i in range(WIDTH)] + ["cout"]]
     L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-          f"tran {T_EDGE / 5:g} {tstop:g} 0 {hold / 40:g}", "wrdata leak.dat i(Vdd)", "quit", ".endc", ".end", ""]
+          bench.tran(T_EDGE, tstop), "wrdata leak.dat i(Vdd)", "quit", ".endc", ".end", ""]
     work = dest / f"leak_{corner}"
     deck = "\n".join(L)
     same = (work / "deck.sp").is_file() and (work / "deck.sp").read_text().split("\n", 5)[-1] == deck.split("\n", 5)[-1] \

@@ -10,7 +10,16 @@
   does not define are read from ``<same folder>/<NAME>.cdl``.
 - ``Corner``/``CORNERS``: model section, supply and temperature.
 - ``run_ngspice(deck, workdir)``: writes the deck beside a copy of the kit's
-  .spiceinit, runs ``ngspice -b`` with PDK=ihp-sg13g2, returns the log.
+  .spiceinit, runs ``ngspice -b`` with PDK=ihp-sg13g2, returns the log.  A run
+  longer than its ``timeout`` raises ``SimTimeout``: it stops the check with an
+  error naming it, and no caller retries it with other settings or counts it as
+  a result (limits are counts; seconds only guard against a hung process).
+- ``tran(t_edge, tstop)``: the ``tran`` line of every transient whose result is a
+  delay, slew or energy: maximum step ``t_edge / STEPS_PER_EDGE`` (T_EDGE/5), so
+  a crossing is never interpolated over more than a fifth of the fastest source
+  edge.  ``step_converged(d, d_half)``: the step test (tests/test_steps.py) --
+  the result moves by less than ``STEP_TOL`` when the step is halved.
+- ``JOBS``: default count of parallel ngspice processes of every entry point (-j).
 - ``read_wrdata(path)``: columns written by ``wrdata`` with wr_singlescale/wr_vecnames.
 - ``pwl(points)``, ``sample(t, v, at)``: waveform helpers.
 """
@@ -37,6 +46,44 @@ class SimError(RuntimeError):
 
 class ConvergenceError(SimError):
     """ngspice gave up (timestep too small, no convergence): worth a retry."""
+
+
+class SimTimeout(SimError):
+    """ngspice ran past its wall-clock timeout: the run stops here (never retried
+    with other settings, never counted as a failed sample)."""
+
+
+# parallel ngspice processes of an entry point unless -j says otherwise: a small
+# fixed count, never the machine's core count (CI gives J cores)
+JOBS = 2
+
+# ------------------------------------------------------------------ time steps
+STEPS_PER_EDGE = 5      # maximum step = fastest source edge (0-100 %) / STEPS_PER_EDGE
+STEP_TOL = 0.01         # a result may move by less than this (relative) when the step halves
+
+
+def tran(t_edge: float, tstop: float, steps: float = STEPS_PER_EDGE,
+         tstep: float | None = None) -> str:
+    """``tran TSTEP TSTOP 0 TMAX`` (a .control line) with TMAX = t_edge / steps,
+    t_edge the fastest edge the bench drives; TSTEP (print step) = TMAX unless given.
+    The step test calls the bench with ``steps = 2 * STEPS_PER_EDGE``."""
+    if t_edge <= 0 or tstop <= 0 or steps <= 0:
+        raise SimError(f"tran: edge {t_edge:g} s, stop {tstop:g} s, {steps:g} steps per edge")
+    tmax = t_edge / steps
+    return f"tran {tstep or tmax:g} {tstop:g} 0 {tmax:g}"
+
+
+def step_change(d: float, d_half: float) -> float:
+    """Relative change of a result (delay, slew, energy) when the step is halved."""
+    if d_half == 0:
+        raise SimError("step test: zero result with the half step")
+    return abs(d - d_half) / abs(d_half)
+
+
+def step_converged(d: float, d_half: float, tol: float = STEP_TOL) -> bool:
+    """The step test: a result at the bench's step and at half of it (or at half its
+    reltol, for a bench on ngspice's own step control) differ by less than ``tol``."""
+    return step_change(d, d_half) < tol
 
 
 @dataclass(frozen=True)
@@ -275,7 +322,7 @@ def run_ngspice(deck: str, workdir: Path, name: str = "deck.sp", timeout: float 
         p = subprocess.run([exe, "-b", name], cwd=workdir, env=env, capture_output=True,
                            text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
-        raise SimError(f"ngspice timed out after {timeout:g} s: {workdir / name}") from None
+        raise SimTimeout(f"ngspice timed out after {timeout:g} s: {workdir / name}") from None
     log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
     bad = [ln for ln in (p.stdout + p.stderr).splitlines()
            if re.search(FAIL_PATTERN, ln, re.I) and "no error" not in ln.lower()]

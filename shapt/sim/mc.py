@@ -1,6 +1,6 @@
 """Mismatch Monte Carlo of the extracted carry-tree leaves (Perri et al. Tables I, II).
 
-    python3 -m shapt.sim.mc [--n 50] [--seed 1] [-j CPUS] [--out reports/mc.md]
+    python3 -m shapt.sim.mc [--n 50] [--seed 1] [-j 2] [--out reports/mc.md]
                             [--cells LEV1_DOM,...] [--keep-waves]
 
 Cells: LEV1_DOM, LEV1_CD, LEV2_DOM, LEV3_DOM, LEV3_CD, each the Magic C-only
@@ -19,9 +19,13 @@ One sample = one transient over
 Sample k runs after ``setseed SEED+k; mc_source`` in ngspice, so its numbers
 depend on (SEED, k) only, not on how samples are split over processes: the CI
 run (--n 50) is the first 50 samples of the 1000-sample run.  Samples are
-split into chunks, one ngspice process per chunk, os.cpu_count() at a time.
-A chunk that ngspice aborts is rerun one sample at a time; a sample that still
-fails, or whose output does not rise in evaluate, is counted under "fails".
+split into chunks, one ngspice process per chunk, -j at a time (default
+``bench.JOBS``).  A chunk that ngspice aborts is rerun one sample at a time with
+one fixed second solver setting (``RETRY_OPTIONS``); a sample that still fails,
+or whose output does not rise in evaluate, is counted under "fails".  A run past
+its timeout (``TIMEOUT_BASE + TIMEOUT_PER_SAMPLE`` per sample, a guard against a
+hung process) stops the Monte Carlo with ``bench.SimTimeout``: it is neither
+rerun with other settings nor counted.
 
 Raw data: out/mc/n<N>-seed<SEED>/CELL/samples.csv (one row per sample), decks
 and logs in .../CELL/chunk_*/ (waveforms deleted unless --keep-waves).
@@ -34,7 +38,6 @@ import argparse
 import csv
 import hashlib
 import math
-import os
 import random
 import shutil
 import sys
@@ -57,6 +60,8 @@ LOAD = 0.8e-15
 N_ENERGY = 4
 ENERGY_SEED = 20240
 CHUNK_MAX = 25
+RETRY_OPTIONS = "method=gear num_threads=1 reltol=1e-4 rshunt=1e10"   # an aborted sample's second run
+TIMEOUT_BASE, TIMEOUT_PER_SAMPLE = 120, 60      # s: wall-clock guard of one ngspice run
 Z = 4.0          # agreement bound, in standard errors
 
 
@@ -121,26 +126,31 @@ def _measure(cell: str, k: int, dat: Path, names: list[str], share: float) -> Sa
 
 
 def run_chunk(cell: str, ks: list[int], seed: int, nets: dict, c_rest: float, share: float,
-              workdir: Path, keep_waves: bool = False) -> list[Sample]:
-    """Samples ``ks`` of ``cell`` in one ngspice process (retried one by one on an abort)."""
+              workdir: Path, keep_waves: bool = False, timeout: float | None = None) -> list[Sample]:
+    """Samples ``ks`` of ``cell`` in one ngspice process (an aborted run: the missing
+    samples once more one by one at RETRY_OPTIONS).  A run past ``timeout`` (default
+    TIMEOUT_BASE + TIMEOUT_PER_SAMPLE per sample) raises bench.SimTimeout."""
     workdir = Path(workdir)
     if workdir.exists():
         shutil.rmtree(workdir)
     deck, names = _deck(cell, ks, seed, nets, c_rest)
+    limit = (lambda m: TIMEOUT_BASE + TIMEOUT_PER_SAMPLE * m) if timeout is None else (lambda m: timeout)
     try:
-        bench.run_ngspice(deck, workdir, "mc.sp", timeout=120 + 60 * len(ks))
+        bench.run_ngspice(deck, workdir, "mc.sp", timeout=limit(len(ks)))
+    except bench.SimTimeout:
+        raise                                  # a limit in seconds never changes settings or results
     except SimError:
         pass                                   # the samples it wrote are good; redo the rest
     for k in ks:
         if not (workdir / f"s{k}.dat").is_file():
-            for opt in ("method=gear num_threads=1 reltol=1e-4 rshunt=1e10",):
-                d1, _ = _deck(cell, [k], seed, nets, c_rest, options=opt)
-                try:
-                    bench.run_ngspice(d1, workdir / f"retry{k}", "mc.sp", timeout=300)
-                    shutil.move(str(workdir / f"retry{k}" / f"s{k}.dat"), str(workdir / f"s{k}.dat"))
-                    break
-                except (SimError, FileNotFoundError):
-                    continue
+            d1, _ = _deck(cell, [k], seed, nets, c_rest, options=RETRY_OPTIONS)
+            try:
+                bench.run_ngspice(d1, workdir / f"retry{k}", "mc.sp", timeout=limit(1))
+                shutil.move(str(workdir / f"retry{k}" / f"s{k}.dat"), str(workdir / f"s{k}.dat"))
+            except bench.SimTimeout:
+                raise
+            except (SimError, FileNotFoundError):
+                pass                           # counted under "fails" by _measure
     out = [_measure(cell, k, workdir / f"s{k}.dat", names, share) for k in ks]
     if not keep_waves:
         for k in ks:
@@ -160,13 +170,13 @@ class CellMC:
     buf_sha: str = ""           # same for CLKBUF
 
 
-def run(cells: list[str] | None = None, n: int = 50, seed: int = 1, jobs: int | None = None,
+def run(cells: list[str] | None = None, n: int = 50, seed: int = 1, jobs: int = bench.JOBS,
         keep_waves: bool = False, outdir: Path | None = None, progress=None) -> dict[str, CellMC]:
     """Run the Monte Carlo; {cell: CellMC}.  Raw rows in <outdir>/CELL/samples.csv,
     outdir default out/mc/n<N>-seed<SEED> (the CI run does not touch the 1000-sample data)."""
     cells = list(cells or CELLS)
     outdir = Path(outdir) if outdir else OUT / f"n{n}-seed{seed}"
-    jobs = jobs or os.cpu_count() or 2
+    jobs = max(1, jobs)
     nets = {c: timing.pex_netlist(c) for c in sorted(set(cells) | {"CLKBUF", "INV_X1"})}
     c_rated = timing.RATED_FANOUT * timing.pin_cap("INV_X1", "A", CORNER, nets["INV_X1"],
                                                    workdir=outdir / "pincap" / "INV_X1")
@@ -381,7 +391,7 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m shapt.sim.mc", description=__doc__.splitlines()[0])
     ap.add_argument("--n", type=int, default=50, help="samples per cell (default 50; the committed report: 1000)")
     ap.add_argument("--seed", type=int, default=1, help="sample k uses setseed SEED+k (default 1)")
-    ap.add_argument("-j", type=int, default=os.cpu_count() or 2, help="parallel ngspice processes")
+    ap.add_argument("-j", type=int, default=bench.JOBS, help="parallel ngspice processes")
     ap.add_argument("--cells", default=",".join(CELLS))
     ap.add_argument("--out", default=str(REPORT), help="report (default reports/mc.md)")
     ap.add_argument("--check", default=None, metavar="MD",

@@ -16,7 +16,11 @@ it against the committed report (``agree``).
 Netlists: out/gds/CELL_frame.gds (``make gds``) extracted by Magic into
 out/timing/extract/CELL_frame/ (shapt.verify.magic.extract; C only, no R).
 Decks, data and logs: out/timing/sim/CELL/<corner>-<load>/.
-ngspice: Gear, reltol=1e-6, one thread per process (``OPTIONS``).
+ngspice: Gear, one thread per process (``OPTIONS``).  Time step: ngspice's own
+truncation-error control at ``RELTOL`` = 1e-6 (the step limits of the tran lines,
+period/20 and period/40, are far above the steps that tolerance takes on an edge);
+tests/test_steps.py reruns LEV1_CD's critical vector at RELTOL/2 and requires the
+delay within 1 % (bench.step_converged).  Runs: -j processes (default bench.JOBS).
 
 Domino cells (clk low = precharge, clk high = evaluate): one input vector per
 cycle of ``PERIOD`` (``T_PRE`` precharge, then evaluate), all in one transient:
@@ -58,7 +62,6 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import re
 import sys
 import time
@@ -75,6 +78,7 @@ OUT = ROOT / "out" / "timing"
 REPORT = ROOT / "reports" / "cells_timing.md"
 
 ROW_H = 3.78
+REPORT_LOADS = [0.8e-15, 0.4e-15]     # F: the committed report's loads (--loads 0.8f,0.4f)
 PERIOD = 3e-9            # one vector per cycle: precharge T_PRE, then evaluate
 T_PRE = 1e-9             # LEV1_DOM GP needs ~1.3 ns of evaluate at ss
 T_EDGE = 30e-12          # ideal ramps (clock into CLKBUF, shaping inverters), 0-100 %
@@ -86,13 +90,20 @@ ALL = STATIC + DOMINO
 # Gear: the trapezoidal rule gives up on floating domino nodes (see shapt.sim.func).
 # num_threads=1: ngspice's OpenMP default is 2 threads per process, which only
 # slows a machine that runs one ngspice per core.
-# reltol=1e-6: the default 1e-3 put a keeper-fought LEV2_DOM GGP 16 % early and
+# RELTOL: the default 1e-3 put a keeper-fought LEV2_DOM GGP 16 % early and
 # made it non-monotonic in the load; 1e-6 is within 0.4 % of a 2 ps tmax run.
-OPTIONS = "method=gear num_threads=1 reltol=1e-6"
+RELTOL = 1e-6
+
+
+def options(reltol: float = RELTOL) -> str:
+    return f"method=gear num_threads=1 reltol={reltol:g}"
+
+
+OPTIONS = options()
 # The exhaustive vector search of cells with more than SEARCH_MIN vectors runs at
 # COARSE (2x faster; LEV1_DOM delays ~2 % early, energy 0.6 % low); each output's
 # TOP_K slowest vectors there are then measured again at OPTIONS.
-COARSE = "method=gear num_threads=1 reltol=1e-5"
+COARSE = options(1e-5)
 SEARCH_MIN = 16
 TOP_K = 3
 
@@ -885,6 +896,14 @@ def parse_value(s: str) -> float:
     return float(s)
 
 
+def is_whole_run(cells: list[str], corners: list[str], loads: list[float], full_loads: bool) -> bool:
+    """The run that writes the committed report: every cell, tt and ss, REPORT_LOADS
+    (parsed loads compared within 1e-9: parse_value("0.8f") is 8.000000000000001e-16)."""
+    return (set(cells) == set(ALL) and corners == ["tt", "ss"] and full_loads
+            and len(loads) == len(REPORT_LOADS)
+            and all(math.isclose(x, y, rel_tol=1e-9) for x, y in zip(loads, REPORT_LOADS)))
+
+
 # ---------------------------------------------------------------- CI run against the report
 CI_REPORT = OUT / "cells_timing.md"      # `make timing-ci`: no --full-loads
 TOL = 0.02                               # relative; the two runs differ only in the vectors
@@ -934,7 +953,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--corners", default="tt,ss")
     ap.add_argument("--loads", default="0.8f,0.4f")
-    ap.add_argument("-j", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("-j", type=int, default=bench.JOBS, help="parallel ngspice processes")
     ap.add_argument("--out", default=None,
                     help="report (default: reports/cells_timing.md, the committed one, for every"
                          " cell at tt,ss, 0.8f,0.4f with --full-loads; else out/timing/cells_timing.md)")
@@ -958,9 +977,7 @@ def main(argv: list[str] | None = None) -> int:
     corners = [bench.corner(c).name for c in a.corners.split(",") if c]
     loads = [parse_value(x) for x in a.loads.split(",") if x]
     if a.out is None:
-        whole = (set(cells) == set(ALL) and corners == ["tt", "ss"] and loads == [0.8e-15, 0.4e-15]
-                 and a.full_loads)
-        a.out = str(REPORT if whole else OUT / "cells_timing.md")
+        a.out = str(REPORT if is_whole_run(cells, corners, loads, a.full_loads) else OUT / "cells_timing.md")
     try:
         nets = {c: pex_netlist(c) for c in sorted(set(cells) | {"CLKBUF", "INV_X1"})}  # serially
     except SimError as e:

@@ -4,7 +4,8 @@ hand leaf CDLs) in ngspice, every carry against the reference adder.
 One cycle per vector: the operands change in precharge (clk low), clk rises at
 half cycle, carries are sampled at the end of evaluate.  0.4 fF on every output
 (the paper's load for a carry).  On the paper's critical vector the arrival time
-of each carry (clk 50 % to carry 50 %) is measured.
+of each carry (clk 50 % to carry 50 %) is measured.  Time step: at most T_EDGE/5
+(``bench.tran``; tests/test_steps.py halves it on the extracted BK32_MIX).
 
     python3 -m shapt.sim.tree BK32_MIX [--corner tt] [--random 20] [--seed 1]
 """
@@ -24,11 +25,16 @@ T_EDGE = 50e-12
 TIMEOUT = 3600          # a whole extracted tree on a loaded 2-core machine
 
 
+CRITICAL_ONLY = -2      # n_random: the critical vector alone (the step test)
+
+
 def vectors(n_random: int, seed: int, width: int = 32) -> list[tuple[str, int, int]]:
     full = (1 << width) - 1
     alt = int("5" * (width // 4), 16)
     v = [("critical", *refadd.critical_vector(width)), ("zeros", 0, 0), ("ones", full, full),
          ("alternating", alt, full & ~alt)]
+    if n_random == CRITICAL_ONLY:
+        return v[:1]
     if n_random < 0:        # reduced set (CI, the widest trees): the critical vector and all zeros
         return v[:2]
     # a carry born in bit 0 and killed in group g (a = b = 0 there), propagated elsewhere
@@ -57,7 +63,9 @@ class TreeResult:
 
 
 def run(name: str, corner: str = "tt", n_random: int = 20, seed: int = 1,
-        cdl: Path | None = None, cycle: float | None = None, tag: str = "") -> TreeResult:
+        cdl: Path | None = None, cycle: float | None = None, tag: str = "",
+        steps: float = bench.STEPS_PER_EDGE) -> TreeResult:
+    """The tree check; ``steps``: points per input edge (maximum step T_EDGE / steps)."""
     t = tree.describe(name)
     cor = bench.corner(corner)
     period = cycle or 2 * cor.cycle            # three levels of leaves in one evaluate
@@ -89,7 +97,7 @@ def run(name: str, corner: str = "tt", n_random: int = 20, seed: int = 1,
         L.append(f"Cl_{o} n_{o} 0 {C_LOAD:g}")
     outs = " ".join(f"v(n_{o})" for o in t.outputs)
     L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-          f"tran {T_EDGE / 5:g} {tstop:g} 0 {period / 20:g}",
+          bench.tran(T_EDGE, tstop, steps),
           f"wrdata tree.dat v(n_clk) i(Vdd) {outs}", "quit", ".endc", ".end", ""]
     work = bench.OUT_DIR / "tree" / name / (cor.name + (f"-{tag}" if tag else ""))
     deck = "\n".join(L)

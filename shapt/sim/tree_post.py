@@ -3,17 +3,20 @@ GDS (shapt/macro.py) through the tree check of shapt/sim/tree.py, and a mismatch
 Monte Carlo of the worst carry delay on the paper's critical vector.
 
     python3 -m shapt.sim.tree_post BK32_MIX [--corner tt] [--random 20]
-    python3 -m shapt.sim.tree_post BK32_MIX --mc 50 [-j 8]
+    python3 -m shapt.sim.tree_post BK32_MIX --mc 50 [-j 2]
 
 The extracted netlist's ports are the macro's labels (Metal4 port pins and the
 power straps), so it drops in for the schematic with the same .subckt name.
 Cycle: the macro's rated cycle per corner (``CYCLE``), half precharge, half
 evaluate; the clock reaches the leaves through the macro's own CLKBUFs.
+Time step: at most T_EDGE/5 (``bench.tran``), in the check and the Monte Carlo.
+Monte Carlo: -j parallel ngspice processes (default ``bench.JOBS``); a sample whose
+carry never rises is counted as failed; an ngspice run that passes its timeout
+stops the Monte Carlo with ``bench.SimTimeout``.
 """
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import shutil
 import sys
@@ -53,9 +56,11 @@ def cycle(name: str, corner: str) -> float:
     return CYCLE[corner] * (2.0 if tree.describe(name).width > 32 else 1.0)
 
 
-def check(name: str, corner: str, n_random: int = 20, pex: Path | None = None):
+def check(name: str, corner: str, n_random: int = 20, pex: Path | None = None,
+          tag: str = "extracted", steps: float = bench.STEPS_PER_EDGE):
     pex = pex or extract(name)
-    return tree_sim.run(name, corner, n_random, cdl=pex, cycle=cycle(name, corner), tag="extracted")
+    return tree_sim.run(name, corner, n_random, cdl=pex, cycle=cycle(name, corner), tag=tag,
+                        steps=steps)
 
 
 # ------------------------------------------------------------------ Monte Carlo
@@ -80,7 +85,7 @@ def _mc_deck(name: str, pex: Path, ks: list[int], seed: int) -> str:
     L += [".control", "option numdgt=7"]
     tc = period / 2 + te / 2
     for k in ks:
-        L += [f"setseed {seed + k}", "mc_source", f"tran {te / 5:g} {period:g}"]
+        L += [f"setseed {seed + k}", "mc_source", bench.tran(te, period)]
         for c in carries:
             # the last rising crossing: a clock-edge coupling glitch is not the arrival
             L.append(f"meas tran s{k}_{c} when v(n_{c})={vdd / 2:g} rise=LAST from={tc:g}")
@@ -92,14 +97,16 @@ def _mc_deck(name: str, pex: Path, ks: list[int], seed: int) -> str:
 _MEAS = re.compile(r"^s(\d+)_(c\d+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
-def _mc_chunk(name, pex, ks, seed, work) -> dict[int, dict[str, float]]:
+def _mc_chunk(name, pex, ks, seed, work, timeout: float = tree_sim.TIMEOUT) -> dict[int, dict[str, float]]:
     work = Path(work)
     if work.exists():
         shutil.rmtree(work)
     try:
-        bench.run_ngspice(_mc_deck(name, pex, ks, seed), work, timeout=tree_sim.TIMEOUT)
+        bench.run_ngspice(_mc_deck(name, pex, ks, seed), work, timeout=timeout)
+    except bench.SimTimeout:
+        raise               # a limit in seconds stops the run; it never becomes failed samples
     except SimError:
-        pass                # a failed measure still leaves the others in the log
+        pass                # a failed measure (a carry that never rose) leaves the others in the log
     log = (work / "deck.log").read_text(errors="replace") if (work / "deck.log").is_file() else ""
     res: dict[int, dict[str, float]] = {k: {} for k in ks}
     tc = CYCLE["tt"] / 2 + tree_sim.T_EDGE / 2
@@ -108,17 +115,20 @@ def _mc_chunk(name, pex, ks, seed, work) -> dict[int, dict[str, float]]:
     return res
 
 
-def mc(name: str, n: int, seed: int = 1, jobs: int | None = None, chunk: int = 5):
+def mc(name: str, n: int, seed: int = 1, jobs: int = bench.JOBS, chunk: int = 5,
+       pex: Path | None = None, timeout: float = tree_sim.TIMEOUT, work: Path | None = None):
     """Worst-carry delay (ps) per sample, and the samples that failed (a carry
-    that never rose)."""
-    pex = extract(name)
-    jobs = jobs or os.cpu_count() or 2
+    that never rose).  An ngspice run past ``timeout`` raises bench.SimTimeout."""
+    pex = pex or extract(name)
+    work = Path(work) if work else OUT / name / "mc"
+    jobs = max(1, jobs)
     ks = list(range(n))
     chunk = max(1, min(chunk, -(-n // jobs)))     # every worker gets a share (sample k: seed + k)
     chunks = [ks[i:i + chunk] for i in range(0, n, chunk)]
     out: dict[int, dict[str, float]] = {}
     with ThreadPoolExecutor(jobs) as ex:
-        for r in ex.map(lambda c: _mc_chunk(name, pex, c, seed, OUT / name / "mc" / f"chunk{c[0]}"), chunks):
+        for r in ex.map(lambda c: _mc_chunk(name, pex, c, seed, work / f"chunk{c[0]}",
+                                            timeout), chunks):
             out.update(r)
     carries = tree.carries(tree.describe(name))
     worst, fails = [], 0
@@ -142,7 +152,7 @@ def main(argv=None) -> int:
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--random", type=int, default=20)
     ap.add_argument("--mc", type=int, default=0)
-    ap.add_argument("-j", type=int, default=None)
+    ap.add_argument("-j", type=int, default=bench.JOBS, help="parallel ngspice processes")
     a = ap.parse_args(argv)
     try:
         if a.mc:

@@ -24,8 +24,10 @@ Method, per cell and corner:
     Every output of a copy carries that copy's load.  One slew per transient
     keeps the copies switching together, so its time points serve all of them
     (the former 49-copy transients took about ten times the CPU).  Time step:
-    ngspice's truncation-error control (gear, OPTIONS below); the tests
-    re-simulate one point per cell at a 1 ps step and require 10 %.  Runs go
+    ngspice's truncation-error control (gear, OPTIONS below) at RELTOL = 1e-3
+    (ngspice's default, stated); tests/test_steps.py reruns one arc at RELTOL/2
+    and requires every delay of its table within 1 % (bench.step_converged); the
+    row tests re-simulate one point per cell at a 1 ps step and require 10 %.  Runs go
     in parallel (-j).  Delays at 50 %, transitions 20-80 % (scaled back to the
     table's 20-80 % convention), internal energy = VDD charge over the edge
     window less leakage, less C_load VDD^2 for a rising output.
@@ -64,6 +66,7 @@ TMAX = 0.1      # ns: step limit on the quiet parts of a window
 # With these, delays are within 1 % and transitions within 3 % of a 1 ps step
 # (INV_X1, XOR2_X1 at tt, every table point), at a tenth of its CPU; chgtol=1e-15
 # gave 6.5 %, 1e-17 no better than 1e-16.
+RELTOL = 1e-3
 OPTIONS = "chgtol=1e-16 trtol=1"
 # the slew whose transient gives the pin capacitance
 CAP_SLEW = min(range(len(SLEWS)), key=lambda i: abs(SLEWS[i] - 0.04))
@@ -292,7 +295,7 @@ def windows(cor: LibCorner, s: float) -> dict:
 
 
 def edge_deck(g: Group, cor: LibCorner, sub: str, pins: list[str], slews=None, loads=None,
-              levels: dict | None = None):
+              levels: dict | None = None, reltol: float = RELTOL):
     """(deck, [times per slew]) for group g: one copy of the cell per load, each
     with its own VDD source, driven by one input source; the .control part runs
     one transient per input slew (the source's PWL altered between them) and
@@ -312,7 +315,7 @@ def edge_deck(g: Group, cor: LibCorner, sub: str, pins: list[str], slews=None, l
     L = [f"* SHAPT Liberty characterization: {g.cell} {g.pin} side {g.side} corner {cor.key}",
          f".lib cornerMOSlv.lib {cor.lib}",
          f".temp {cor.temp:g}",
-         f".option method=gear {OPTIONS}",
+         f".option method=gear {OPTIONS} reltol={reltol:g}",
          sub.rstrip(),
          "Vss vss 0 DC 0"]
     for p, v in g.side.items():
@@ -406,17 +409,17 @@ class _Unsettled(CharError):
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
 
-def _run_group(g, ckey, netlist, stretch) -> dict:
+def _run_group(g, ckey, netlist, stretch, reltol: float = RELTOL, work: Path = WORK) -> dict:
     from dataclasses import replace
     cor = CORNERS[ckey]
     cor = replace(cor, settle=cor.settle * stretch * SETTLE_SCALE.get(g.cell, 1.0))
     sub, pins = _subckt(Path(netlist), g.cell)
     side = "".join(f"{p}{v}" for p, v in g.side.items()) or "none"
-    wd = WORK / g.cell / f"{ckey}-{g.pin}-{side}"
+    wd = Path(work) / g.cell / f"{ckey}-{g.pin}-{side}"
     levels = op_levels(g, cor, sub, pins, wd)
     low = {kk.lower(): v for kk, v in levels.items()}
     sub = prune(sub, g.pin, g.side, _CaseDict(low))
-    deck, times = edge_deck(g, cor, sub, pins, levels=low)
+    deck, times = edge_deck(g, cor, sub, pins, levels=low, reltol=reltol)
     for old in wd.glob("edge*.dat"):
         old.unlink()
     bench.run_ngspice(deck, wd, "edge.sp", timeout=1800)

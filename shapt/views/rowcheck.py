@@ -8,7 +8,8 @@ report use.
   (Liberty ``date : ...``, LEF ``# date``) excepted.
 - ``liberty_table(text, cell, out, related, table)``: a 7x7 table of a Liberty text.
 - ``spot_delay(cell, corner, related, out, k, j, edge)``: an independent ngspice
-  deck (one copy of the extracted cell, ``.meas``) at table point (k, j).
+  deck (one copy of the extracted cell, ``.meas``, maximum step about 1 ps:
+  ``SPOT_STEPS_PER_EDGE``) at table point (k, j).
 - ``kit_xor(cells)``: KLayout XOR of Activ, GatPoly, Metal1 between each of our
   cells and every kit sg13g2_stdcell cell of the same width (run in the kit's
   Python, which has klayout.db); {our cell: [kit cells compared, equal ones]}.
@@ -24,6 +25,10 @@ from ..rules import L
 from . import lef as lefmod
 
 ROOT = Path(__file__).resolve().parents[2]
+# spot check time step: the fastest table edge (10 ps 20-80 %, 16.7 ps 0-100 %) over
+# SPOT_STEPS_PER_EDGE, about 1 ps at every table point: the reference for the
+# Liberty tables, finer than their own step control and than bench.STEPS_PER_EDGE
+SPOT_STEPS_PER_EDGE = 17
 
 
 # ------------------------------------------------------------------ LEF
@@ -212,7 +217,7 @@ def spot_delay(cell: str, corner: str, related: str, out: str, k: int, j: int,
     for o in outs:
         L_.append(f"C_{o} o_{o} 0 {lib.LOADS[j]:g}p")
     stop = t1 + r + cor.settle + 2
-    L_ += [f".tran 1p {stop:g}n",
+    L_ += ["." + bench.tran(lib._ramp(lib.SLEWS[0]) * 1e-9, stop * 1e-9, SPOT_STEPS_PER_EDGE),
            f".meas tran tin WHEN v(in)={vdd / 2:g} {'RISE' if in_rising else 'FALL'}=1",
            f".meas tran tout WHEN v(o_{out})={vdd / 2:g} {'RISE' if out_rising else 'FALL'}=1",
            ".meas tran dly PARAM='tout-tin'",
