@@ -188,13 +188,15 @@ def port_node(net: str) -> str:
 
 
 def build(variant: str, wiring: str, dest: Path | None = None, tree_pex: Path | None = None) -> dict:
-    """OUT/VARIANT_WIRING/adder.sp (or dest/adder.sp): subckts and the flat top (nodes
-    vdd, vss, clk, a_i, b_i, s_i, cout); tree_pex: see cell_netlists."""
+    """OUT/VARIANT_WIRING/adder.sp (or dest/adder.sp, the row cells extracted into
+    dest/cells): subckts and the flat top (nodes vdd, vss, clk, a_i, b_i, s_i, cout);
+    tree_pex: see cell_netlists."""
     if wiring == "spef" and variant != "MIX":
         raise SimError("the routed block holds the MIX adder only (use --wiring lumped for DOM)")
+    cells_dir = Path(dest) / "cells" if dest else OUT / "cells"
     dest = Path(dest) if dest else OUT / f"{variant}_{wiring}"
     dest.mkdir(parents=True, exist_ok=True)
-    subs = cell_netlists(variant, tree_pex, dest / "cells" if tree_pex else OUT / "cells")
+    subs = cell_netlists(variant, tree_pex, cells_dir)
     lines = ["* " + adder.top_name(variant) + f": extracted cells, wiring '{wiring}' (shapt/compare/shapt_sim.py)"]
     for text, _ in subs.values():
         lines.append(text.rstrip())
