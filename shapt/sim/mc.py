@@ -42,11 +42,12 @@ import random
 import shutil
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from shapt import model
+from shapt.jobs import pmap
 from shapt.sim import bench, timing
 from shapt.sim.bench import SimError
 
@@ -192,13 +193,15 @@ def run(cells: list[str] | None = None, n: int = 50, seed: int = 1, jobs: int = 
             ks = list(range(i, min(n, i + size)))
             work.append((c, ks, max(0.0, c_rated - c_clk), c_clk / c_rated,
                          outdir / c / f"chunk_{i:04d}"))
-    with ThreadPoolExecutor(max(1, jobs)) as ex:
-        futs = [(c, ex.submit(run_chunk, c, ks, seed, nets, rest, share, wd, keep_waves))
-                for c, ks, rest, share, wd in work]
-        for c, f in futs:
-            res[c].samples += f.result()
+    def chunk(w):
+        c, ks, rest, share, wd = w
+        got = run_chunk(c, ks, seed, nets, rest, share, wd, keep_waves)
+        with lock:
+            res[c].samples += got
             if progress:
                 progress(c, len(res[c].samples), n)
+    lock = threading.Lock()
+    pmap(chunk, work, max(1, jobs))
     for c, r in res.items():
         r.samples.sort(key=lambda s: s.k)
         write_csv(r, outdir / c / "samples.csv")

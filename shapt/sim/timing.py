@@ -68,11 +68,11 @@ import math
 import re
 import sys
 import time
-from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from shapt import model, paper
+from shapt.jobs import pmap
 from shapt.sim import bench
 from shapt.sim.bench import SimError
 
@@ -968,52 +968,50 @@ def main(argv: list[str] | None = None) -> int:
         print(f"error: {e}", file=sys.stderr)
         return 2
     results, errors = [], []
-    with ProcessPoolExecutor(max(1, a.j)) as ex:
-        fo4_f = {c: ex.submit(_fo4_job, c) for c in corners}
-        capjobs = [("INV_X1", "A", cor, nets["INV_X1"]) for cor in corners] + \
-                  [(c, model.CLOCK, cor, nets[c]) for c in cells if c in DOMINO for cor in corners]
-        caps = dict(zip([(j[0], j[2]) for j in capjobs], ex.map(_cap_job, capjobs)))
-        def kw_of(c, cor, ld, ref=None):
-            kw = dict(cell=c, corner=cor, load=ld, netlist=nets[c])
-            if c in DOMINO:
-                kw.update(buf_netlist=nets["CLKBUF"], c_clk=caps[(c, cor)],
-                          c_rated=RATED_FANOUT * caps[("INV_X1", cor)], ref=ref)
-            return kw
-        # domino cells: every vector at the first load, then the other loads on the
-        # worst vectors found there; the long ones first
-        first = [kw_of(c, cor, ld) for c in cells
-                 for cor in (corners[:1] if a.first_corner_vectors and c in DOMINO else corners)
-                 for ld in (loads if a.full_loads else loads[:1])]
-        first.sort(key=lambda kw: -len(all_vectors(kw["cell"])) if kw["cell"] in DOMINO else 0)
-        first += [kw_of(c, cor, ld) for c in cells if c in STATIC for cor in corners for ld in loads[1:]]
-        pending = {ex.submit(_job, kw): kw for kw in first}
-        area_f = None
-        while pending:
-            done, _ = wait(pending, return_when=FIRST_COMPLETED)
-            for f in done:
-                kw = pending.pop(f)
-                r = f.result()
-                if isinstance(r, Exception):
-                    errors.append(f"{kw['cell']} {kw['corner']} {kw['load'] * 1e15:g} fF: {r}")
-                    print(f"FAIL {errors[-1]}", file=sys.stderr, flush=True)
-                    continue
-                results.append(r)
-                print(f"{r.cell} {r.corner} {r.load * 1e15:g}f: " + ", ".join(
-                    f"{o} {d * 1e12:.1f} ps" for o, d in r.delay.items())
-                      + f", E {(r.energy + r.e_clk) * 1e15:.2f} fJ ({r.seconds:.1f} s)", flush=True)
-                if r.kind == "domino" and kw.get("ref") is None and not a.full_loads:
-                    follow = [(r.corner, ld) for ld in loads[1:]]
-                    if a.first_corner_vectors:
-                        follow += [(cor, ld) for cor in corners[1:] for ld in loads]
-                    for cor, ld in follow:
-                        k2 = kw_of(r.cell, cor, ld, ref=r)
-                        pending[ex.submit(_job, k2)] = k2
-            if area_f is None and len(pending) <= max(1, a.j):
-                area_f = {c: ex.submit(_area_job, (c, a.area_from_generator)) for c in cells}
-        if area_f is None:
-            area_f = {c: ex.submit(_area_job, (c, a.area_from_generator)) for c in cells}
-        fo4s = {c: f.result() for c, f in fo4_f.items()}
-        areas = {c: f.result() for c, f in area_f.items()}
+    # at most -j jobs in all (shapt.jobs: within make's jobserver under `make -j`)
+    run = lambda fn, items: pmap(fn, items, max(1, a.j), processes=True)
+    fo4s = dict(zip(corners, run(_fo4_job, corners)))
+    capjobs = [("INV_X1", "A", cor, nets["INV_X1"]) for cor in corners] + \
+              [(c, model.CLOCK, cor, nets[c]) for c in cells if c in DOMINO for cor in corners]
+    caps = dict(zip([(j[0], j[2]) for j in capjobs], run(_cap_job, capjobs)))
+
+    def kw_of(c, cor, ld, ref=None):
+        kw = dict(cell=c, corner=cor, load=ld, netlist=nets[c])
+        if c in DOMINO:
+            kw.update(buf_netlist=nets["CLKBUF"], c_clk=caps[(c, cor)],
+                      c_rated=RATED_FANOUT * caps[("INV_X1", cor)], ref=ref)
+        return kw
+
+    def collect(kws) -> list:
+        """Run the benches of kws; keep and print the results, note the failures."""
+        got = []
+        for kw, r in zip(kws, run(_job, kws)):
+            if isinstance(r, Exception):
+                errors.append(f"{kw['cell']} {kw['corner']} {kw['load'] * 1e15:g} fF: {r}")
+                print(f"FAIL {errors[-1]}", file=sys.stderr, flush=True)
+                continue
+            got.append((kw, r))
+            print(f"{r.cell} {r.corner} {r.load * 1e15:g}f: " + ", ".join(
+                f"{o} {d * 1e12:.1f} ps" for o, d in r.delay.items())
+                  + f", E {(r.energy + r.e_clk) * 1e15:.2f} fJ ({r.seconds:.1f} s)", flush=True)
+        results.extend(r for _, r in got)
+        return got
+    # domino cells: every vector at the first load, then the other loads on the
+    # worst vectors found there; the long ones first
+    first = [kw_of(c, cor, ld) for c in cells
+             for cor in (corners[:1] if a.first_corner_vectors and c in DOMINO else corners)
+             for ld in (loads if a.full_loads else loads[:1])]
+    first.sort(key=lambda kw: -len(all_vectors(kw["cell"])) if kw["cell"] in DOMINO else 0)
+    first += [kw_of(c, cor, ld) for c in cells if c in STATIC for cor in corners for ld in loads[1:]]
+    follow = []
+    for kw, r in collect(first):
+        if r.kind == "domino" and kw.get("ref") is None and not a.full_loads:
+            more = [(r.corner, ld) for ld in loads[1:]]
+            if a.first_corner_vectors:
+                more += [(cor, ld) for cor in corners[1:] for ld in loads]
+            follow += [kw_of(r.cell, cor, ld, ref=r) for cor, ld in more]
+    collect(follow)
+    areas = dict(zip(cells, run(_area_job, [(c, a.area_from_generator) for c in cells])))
     write_report(results, fo4s, areas, Path(a.out), corners, loads, time.monotonic() - start,
                  " ".join(["python3 -m shapt.sim.timing"] + (argv if argv is not None else sys.argv[1:])))
     print(f"wrote {a.out} ({time.monotonic() - start:.0f} s)")

@@ -20,10 +20,10 @@ import argparse
 import re
 import shutil
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import refadd, tree
+from ..jobs import pmap
 from . import bench, tree as tree_sim
 from .bench import SimError
 
@@ -126,10 +126,8 @@ def mc(name: str, n: int, seed: int = 1, jobs: int = bench.JOBS, chunk: int = 5,
     chunk = max(1, min(chunk, -(-n // jobs)))     # every worker gets a share (sample k: seed + k)
     chunks = [ks[i:i + chunk] for i in range(0, n, chunk)]
     out: dict[int, dict[str, float]] = {}
-    with ThreadPoolExecutor(jobs) as ex:
-        for r in ex.map(lambda c: _mc_chunk(name, pex, c, seed, work / f"chunk{c[0]}",
-                                            timeout), chunks):
-            out.update(r)
+    for r in pmap(lambda c: _mc_chunk(name, pex, c, seed, work / f"chunk{c[0]}", timeout), chunks, jobs):
+        out.update(r)
     carries = tree.carries(tree.describe(name))
     worst, fails = [], 0
     for k in ks:

@@ -43,11 +43,11 @@ import itertools
 import re
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import model
+from ..jobs import pmap
 from ..sim import bench
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -662,9 +662,8 @@ def characterize(corners=("tt", "ss", "ff"), jobs: int = 2, out: Path = OUT_LIB,
     # biggest decks first, so the pool ends together
     work.sort(key=lambda w: -(len(model.CELL_MODEL[w[0].cell][1]) * 100 + len(w[0].arcs)))
     leak_work = [(c, ck, nets[c]) for c in sim_cells for ck in corners]
-    with ProcessPoolExecutor(jobs) as ex:
-        results = list(ex.map(run_group, work))
-        leaks = {(r["cell"], r["corner"]): r["leak"] for r in ex.map(run_leak, leak_work)}
+    results = pmap(run_group, work, jobs, processes=True)
+    leaks = {(r["cell"], r["corner"]): r["leak"] for r in pmap(run_leak, leak_work, jobs, processes=True)}
     paths = []
     for ck in corners:
         p = lib_path(ck, out)
