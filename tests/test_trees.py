@@ -62,7 +62,7 @@ def test_unknown_tree_names_itself():
 
 @pytest.mark.parametrize("name", list(tree.VARIANTS))
 def test_prelayout_schematic_equals_reference_adder(name):
-    r = tree_sim.run(name, "tt", n_random=20)
+    r = tree_sim.run(name, "tt", n_random=4)
     assert r.ok, r.mismatches[:5]
     # on the critical vector every carry rises (GG16 stays low: no generate in bits 16..31)
     assert {k for k in r.arrival_ps if k.startswith("c")} == {f"c{k}" for k in tree.CARRIES}

@@ -12,14 +12,52 @@ Every cell has a CDL netlist written by hand. Devices: `sg13_lv_nmos`,
 
 ## Two commands (fresh `chip` machine)
 
-    make setup && make      # install what is needed, build every cell, DRC, LVS, reports, docs
-    make test               # the CI-sized products from scratch, then the tests (pytest, 2 workers)
+    make setup && make      # install and check the tools, then every product into out/ (cells, DRC, LVS, trees, timing, docs, blocks)
+    make test               # the CI-sized products from scratch, then the tests (pytest, J workers)
 
-`.ci/run` runs `make test` (about 50 min on 2 cores: see "CI budget" below). `make setup` also installs klayout-pex 0.6.12 (the second extractor) in
-its own Python 3.12 venv `.venv-kpex/` (PyPI serves it for 3.12 only); `make kpex` writes `reports/kpex.md`. Needs on the machine (all present on `chip`): the kit
-at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), KLayout with `/opt/eda/bin/python`
-(the kit's run_drc.py / run_lvs.py), Magic, netgen, ngspice. `make setup` pip-installs
-`gdstk` and `pytest` (requirements.txt).
+`.ci/run` runs `make setup`, `make clean`, `make test J=2` and, at its end, every run, prints the
+unmet list (`make unmet-ci`: this run's `reports/unmet.md`). `make setup` runs `apt-get update`,
+installs poppler-utils and requirements.txt (gdstk, pytest, pytest-xdist, ortools, PyYAML, pinned),
+checks every tool the tests use (ngspice, magic, netgen, klayout, iverilog, vvp, sta, openroad,
+yosys, the kit's Python, `$FLOW_HOME`) and names the missing ones in one line, and installs
+klayout-pex 0.6.12 (the second extractor) in its own Python 3.12 venv `.venv-kpex/` (PyPI
+serves it for 3.12 only). Nothing is read from or written to `$HOME`. Needs on the machine
+(all present on `chip`): the kit at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), KLayout
+with `/opt/eda/bin/python` (the kit's run_drc.py / run_lvs.py), Magic, netgen, ngspice,
+OpenROAD/OpenSTA, Yosys, Icarus and OpenROAD-flow-scripts.
+
+**Committed files are never written by `make` or `make test`.** The targets CI runs write
+`out/`; the regenerations of committed views, reports and docs go to `out/regen/` (same
+paths), and `tests/test_regen.py` compares them with the committed files (byte-equal for the
+deterministic ones, within a stated tolerance for simulated figures). `make publish` copies the
+deterministic ones over the committed files; `make reports` reruns the long simulations behind
+the committed reports (each report names the command that wrote it). Every target runs at most
+`J` jobs in all (`shapt/jobs.py`: the steps of `make -j J` share make's jobserver).
+
+## Honest numbers (issue 14)
+
+- **Time steps.** Every transient whose result is a delay, slew or energy takes a maximum step
+  of at most a fifth of the fastest edge it drives (`bench.tran`: `T_EDGE / 5`), or ngspice's
+  own step control at a stated reltol (`timing.RELTOL` 1e-6, `liberty.RELTOL` 1e-3).
+  `tests/test_steps.py` reruns one case per bench family (leaf, tree, adder, Liberty) with half
+  the step and holds the delays within 1 %; the tree bench at the old 500 ps step fails it.
+- **One FO4.** `shapt/sim/fo4.py`: the kit's `sg13g2_inv_1` from the kit CDL in a five-stage
+  chain, each stage driving four copies, middle stage, mean of rise and fall, per corner
+  (78.2 / 121.3 / 52.5 ps at tt / ss / ff); FO4x: the same cell extracted with our Magic flow
+  (88.1 / 137.4 / 58.8 ps). Every report that prints FO4 uses it and says so; our INV_X1's own
+  FO4 is a property of the cell in `reports/cells_timing.md`, not a unit.
+- **The unmet list.** `docs/goals.yaml` holds the goals (and the brief items not built);
+  `shapt/unmet.py` reads the measured figures from this run's products or from committed
+  reports that CI checks against its reduced runs, and writes `reports/unmet.md` (`make
+  unmet`; CI prints `make unmet-ci` at its end). A row leaves only when its figure is read and
+  meets the goal.
+- **No skips.** A missing tool or product fails the test that needs it (`tests/conftest.py`);
+  no pytest skip or xfail. The kit adder's figures come from a committed fixture
+  (`tests/fixtures/kitadder/`, with the command that made it).
+- **Limits by count.** A timeout stops a run with an error (`bench.SimTimeout`); it never
+  changes solver settings or becomes a failed sample.
+- The paper's table values are one fixture, `tests/fixtures/paper_tables.yaml` (`shapt/paper.py`),
+  checked against the reference text.
 
 ## Flow (one folder per step)
 
@@ -49,15 +87,19 @@ at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), KLayout with `/opt/eda/bin/pytho
 | `make func` | pre-layout function check of every hand CDL in ngspice at tt and ss against `shapt/model.py` |
 | `make verilog` | `views/verilog/shapt_cells.v` checked in Icarus against `shapt/model.py` on every vector |
 | `make post` | Magic extraction of every frame; the function check on the extracted netlist at tt and ss; the keeper test |
-| `make trees` | `out/cdl/BK*.cdl` (schematics from `shapt/tree.py`), `views/verilog/BK*.v`, `reports/trees.md`: pre-layout and extracted (Magic C of the macro) checks against the reference adder at tt/ss/ff, arrival order, energy, area, a small tree Monte Carlo (`NT=4` samples) |
-| `make trees-full` | the same with 20 random vectors (4 for the 64-bit and Han-Carlson trees), pre-layout runs and a 20-sample tree Monte Carlo |
+| `make trees` | `out/cdl/BK*.cdl` (schematics from `shapt/tree.py`), `out/regen/views/verilog/BK*.v`, `out/regen/reports/trees.md`: pre-layout and extracted (Magic C of the macro) checks against the reference adder at tt/ss/ff, arrival order, energy, area, a small tree Monte Carlo (`NT=4` samples) |
+| `make trees-full` | the committed `reports/trees.md`: the same with 20 random vectors (4 for the 64-bit and Han-Carlson trees), pre-layout runs and a 20-sample tree Monte Carlo |
 | `make mc-trees N=200` | `reports/trees_mc.md`: mismatch Monte Carlo of the extracted 32-bit trees at 75 C (paper Fig. 10) |
 | `make timing` | `reports/cells_timing.md`: delay and energy per cell and output, tt and ss, 0.8 / 0.4 fF, FO4 (every vector at every corner and load; 16 min on 2 cores) |
 | `make timing-ci` | `out/timing/cells_timing.md`: the same with every vector at tt 0.8 fF only, the other corner and load on the worst vectors found there (delays; energy at tt 0.8 fF); `tests/test_timing_mc.py` holds it within 2 % of the committed report |
 | `make mc N=1000` | `reports/mc.md`: mismatch Monte Carlo of the extracted leaves (CI runs N=50 and checks agreement) |
-| `make report` | `reports/cells.md` |
-| `make ci-products` | what `make test` builds before pytest (`make -j $(J)`): gds, drc, lvs, func, report, trees, timing-ci, docs, compare-ci, rowblock |
-| `make docs` | `docs/template.md`, `docs/template.png` |
+| `make report` | `out/regen/reports/cells.md` (`make publish` copies it to `reports/`) |
+| `make ci-products` | what `make test` builds before pytest (`make -j $(J)`, at most J jobs in all): gds, drc, lvs, func, report, trees, timing-ci, docs, compare-ci, rowblock, fo4 |
+| `make fo4` | `out/fo4/fo4.json`: the FO4 yardstick (kit `sg13g2_inv_1`, five-stage FO4 chain from the kit CDL, middle stage; FO4x on the Magic-extracted kit cell), the unit of every [FO4] in the reports |
+| `make unmet` / `make unmet-ci` | `reports/unmet.md` / `out/regen/reports/unmet.md` (printed): figures not yet met and brief items not built (`docs/goals.yaml`) |
+| `make publish` | copies `out/regen/` (cells report, tree Verilog, docs) and `out/lef/` over the committed files |
+| `make reports` | the full runs behind the committed simulated reports: trees-full, timing, mc N=1000, kitadder, compare, rowviews, rowreport, kpex, unmet (hours) |
+| `make docs` | `out/regen/docs/template.md`, `out/regen/docs/template.png` |
 | `make compare` / `make compare-ci` | `reports/compare.md` / `out/compare/compare_ci.md`: the SHAPT 32-bit adder beside the kit's (below) |
 
 Build products stay in `out/` (git-ignored).
