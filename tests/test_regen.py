@@ -105,3 +105,46 @@ def _moved(md: str, factor: float) -> str:
 def test_trees_tolerance_edges(factor, ok):
     ref = (ROOT / "reports/trees.md").read_text()
     assert (not tree_disagreements(_moved(ref, factor), ref)) == ok
+
+
+# ------------------------------------------------------------------ compare.md
+COMPARE_TOL = 0.02      # the SHAPT adder's critical-vector delay, CI run against the full run
+
+
+def adder_delays(md: str) -> dict[tuple[str, str, str], float]:
+    """{(adder, corner, wiring): delay on the critical vector, ns} of a compare report."""
+    out = {}
+    for _head, row in bench.table_rows(md):
+        if {"adder", "corner", "wiring", "delay, critical vector (ns)"} <= row.keys():
+            out[(row["adder"], row["corner"], row["wiring"])] = float(row["delay, critical vector (ns)"])
+    return out
+
+
+def compare_disagreements(ci_md: str, committed_md: str, tol: float = COMPARE_TOL) -> list[str]:
+    ci, ref = adder_delays(ci_md), adder_delays(committed_md)
+    bad = [] if ci else ["no SHAPT adder rows in the CI report"]
+    for k, v in ci.items():
+        if k not in ref:
+            bad.append(f"{k}: not in the committed report")
+        elif not (math.isfinite(v) and abs(v - ref[k]) <= tol * ref[k]):
+            bad.append(f"{k}: {v:.3f} ns here, {ref[k]:.3f} ns committed (tolerance {tol:.0%})")
+    return bad
+
+
+def test_compare_report_reproduces():
+    ci = ROOT / "out/compare/compare_ci.md"
+    if not ci.is_file():
+        pytest.fail(f"{ci.relative_to(ROOT)} missing: run `make compare-ci` (part of `make test`)")
+    bad = compare_disagreements(ci.read_text(), (ROOT / "reports/compare.md").read_text())
+    assert not bad, "make compare-ci disagrees with the committed reports/compare.md:\n" + "\n".join(bad)
+
+
+@pytest.mark.parametrize("factor,ok", [(1 + COMPARE_TOL * 0.9, True), (1 + COMPARE_TOL * 1.1, False),
+                                       (1 - COMPARE_TOL * 0.9, True), (1 - COMPARE_TOL * 1.1, False)])
+def test_compare_tolerance_edges(factor, ok):
+    ref = (ROOT / "reports/compare.md").read_text()
+    (k, v), = list(adder_delays(ref).items())[:1]
+    row = next(line for line in ref.splitlines() if line.startswith(f"| {k[0]} | {k[1]} | {k[2]} |"))
+    moved = ref.replace(row, row.replace(f"| {v:.3f} |", f"| {v * factor:.4f} |", 1), 1)
+    assert moved != ref
+    assert (not compare_disagreements(moved, ref)) == ok
