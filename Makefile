@@ -126,7 +126,7 @@ docs: gds
 # `make test`: the CI-sized products (`make all` with timing-ci for timing, and the two
 # OpenROAD blocks) from source, J steps at a time (each step also runs J jobs: the steps'
 # idle stretches fill), then the tests in J pytest workers (one test file per worker)
-CI_PRODUCTS = gds drc lvs func report trees timing-ci docs compare-ci rowblock fo4
+CI_PRODUCTS = gds drc lvs func report trees timing-ci docs compare-ci rowblock rowreport fo4
 test:
 	$(MAKE) --no-print-directory -j $(J) -O ci-products
 	$(PYTHON) -m pytest -q -n $(J) --dist loadfile tests
@@ -143,7 +143,7 @@ reports: publish
 	$(MAKE) kitadder
 	$(MAKE) compare
 	$(MAKE) rowviews
-	$(MAKE) rowreport
+	$(MAKE) rowreport ROWCELLS_MD=reports/rowcells.md
 	$(MAKE) kpex
 	$(MAKE) fo4 unmet
 ifneq ($(filter ci-products,$(MAKECMDGOALS)),)
@@ -186,8 +186,9 @@ rowviews: gds
 rowblock: gds
 	$(PYTHON) -m shapt.rowblock -j $(J)
 
-rowreport:
-	$(PYTHON) -m shapt.rowreport reports/rowcells.md
+ROWCELLS_MD ?= $(REGEN)/reports/rowcells.md
+rowreport: drc lvs func rowblock
+	$(PYTHON) -m shapt.rowreport $(ROWCELLS_MD)
 
 # issue 7, the kit side: a 32-bit adder from sg13g2_stdcell alone (ORFS, blocks/kitadder),
 # STA / ngspice / FO4 / kit DRC + LVS -> out/compare/kitadder.json, then its tests.

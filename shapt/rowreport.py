@@ -34,7 +34,9 @@ def main(argv=None) -> int:
     kit = kit_sizes()
     libs = {ck: lib.lib_path(ck).read_text() if lib.lib_path(ck).is_file() else None for ck in lib.CORNERS}
     L = ["# SHAPT row cells", "",
-         "Written by `make rowreport` from the generated layouts, `out/results/` (`make drc lvs func`), "
+         f"Written by `make rowreport{'' if dest == Path('out/regen/reports/rowcells.md') else ' ROWCELLS_MD=' + str(dest)}` "
+         "(tests/test_regen.py holds the cell table and the block's checks of CI's run equal to the committed ones) "
+         "from the generated layouts, `out/results/` (`make drc lvs func`), "
          "the committed Liberty files and `out/rowblock/result.json` (`make rowblock`).", "",
          f"Delay: `cell_rise` of each cell's first characterized arc at input slew {lib.SLEWS[K]} ns "
          f"(20-80 %), load {lib.LOADS[J] * 1000:g} fF, from views/lib/shapt_row_<corner>.lib "
@@ -67,20 +69,15 @@ def main(argv=None) -> int:
                  f"{lvs} | {fu} | {peer} | {pa} | {g.pin} -> {o} | {' / '.join(ds)} |")
     L += ["", "Kit peers are the sg13g2_stdcell cells of the same function (none for the full adder, "
           "the carry-select block and the tap: the kit has no such cells; its cells carry their own taps).", ""]
-    L += ["## Liberty characterization runtime", "",
-          "Wall times on the shared 8-core machine with other jobs running (load average about 17), "
-          "so about twice what an idle machine takes.", ""]
-    for f, what in (("liberty_run.json", "full (`make rowviews`)"),
-                    ("liberty_run_partial.json", "CI set (tests/test_rowcells.py)")):
-        q = ROOT / "out" / "row" / f
-        if q.is_file():
-            r = json.loads(q.read_text())
-            L.append(f"- {what}: {r['seconds']:.0f} s wall at `-j {r['jobs']}`, {r['runs']} edge-group runs "
-                     f"(7 transients each) + {r['leak_runs']} leakage runs, corners {', '.join(r['corners'])}"
-                     + (f", only {r['only']}" if r.get("only") else ""))
-        else:
-            L.append(f"- {what}: not run")
-    L.append("")
+    runs = [(what, json.loads(q.read_text())) for f, what in
+            (("liberty_run.json", "full (`make rowviews`)"), ("liberty_run_partial.json", "CI set (tests/test_rowcells.py)"))
+            if (q := ROOT / "out" / "row" / f).is_file()]
+    if runs:            # wall times of this machine's Liberty runs (not repeated by a rerun elsewhere)
+        L += ["## Liberty characterization runtime", ""]
+        L += [f"- {what}: {r['seconds']:.0f} s wall at `-j {r['jobs']}`, {r['runs']} edge-group runs "
+              f"(7 transients each) + {r['leak_runs']} leakage runs, corners {', '.join(r['corners'])}"
+              + (f", only {r['only']}" if r.get("only") else "") for what, r in runs]
+        L.append("")
     rb = ROOT / "out" / "rowblock" / "result.json"
     L += ["## OpenROAD block (blocks/rowblock)", ""]
     if rb.is_file():
@@ -103,7 +100,7 @@ def main(argv=None) -> int:
               f"- runtime (`-j {r.get('jobs', '?')}`, wall): cell GDS {r.get('inputs_seconds', '?')} s, "
               f"ORFS {r.get('flow_seconds', '?')} s, DRC {r.get('drc_seconds', '?')} s, "
               f"LVS {r.get('lvs_seconds', '?')} s; total {r.get('total_seconds', '?')} s "
-              "(shared machine, load average about 17; the cell GDS step reads out/gds when `make gds` "
+              "(on the machine that wrote this report; the cell GDS step reads out/gds when `make gds` "
               "has just written it)", ""]
     else:
         L += ["not run (`make rowblock`)", ""]

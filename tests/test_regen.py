@@ -148,3 +148,30 @@ def test_compare_tolerance_edges(factor, ok):
     moved = ref.replace(row, row.replace(f"| {v:.3f} |", f"| {v * factor:.4f} |", 1), 1)
     assert moved != ref
     assert (not compare_disagreements(moved, ref)) == ok
+
+
+# ------------------------------------------------------------------ rowcells.md
+ROW_FACTS = ("- die:", "- merged GDS", "- kit LVS", "- row cells placed:")
+
+
+def row_facts(md: str) -> list[str]:
+    """The lines of a row-cell report that a rerun must repeat: the cell table (sizes,
+    checks, Liberty delays) and the block's die, DRC, LVS, routing faults and placement
+    (not its run times)."""
+    keep = [line for line in md.splitlines() if line.startswith("| ") and " x 3.78 |" in line]
+    keep += [line for line in md.splitlines() if line.startswith(ROW_FACTS)]
+    keep += [line.split(";")[0] for line in md.splitlines() if line.startswith("- detailed route:")]
+    return keep
+
+
+def test_rowcells_report_reproduces():
+    ci, ref = row_facts(regen("reports/rowcells.md").read_text()), row_facts((ROOT / "reports/rowcells.md").read_text())
+    assert len(ref) >= 14, "the committed reports/rowcells.md lost its table or block facts"
+    assert ci == ref, "make rowreport disagrees with the committed reports/rowcells.md:\n" + \
+        "\n".join(f"here {a!r}\ncommitted {b!r}" for a, b in zip(ci, ref) if a != b)
+
+
+def test_rowcells_changed_fact_is_caught():
+    ref = (ROOT / "reports/rowcells.md").read_text()
+    bad = ref.replace("| 0 | match / match |", "| 1 | match / match |", 1)
+    assert bad != ref and row_facts(bad) != row_facts(ref)

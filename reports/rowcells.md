@@ -1,6 +1,6 @@
 # SHAPT row cells
 
-Written by `make rowreport` from the generated layouts, `out/results/` (`make drc lvs func`), the committed Liberty files and `out/rowblock/result.json` (`make rowblock`).
+Written by `make rowreport ROWCELLS_MD=reports/rowcells.md` (tests/test_regen.py holds the cell table and the block's checks of CI's run equal to the committed ones) from the generated layouts, `out/results/` (`make drc lvs func`), the committed Liberty files and `out/rowblock/result.json` (`make rowblock`).
 
 Delay: `cell_rise` of each cell's first characterized arc at input slew 0.08 ns (20-80 %), load 8 fF, from views/lib/shapt_row_<corner>.lib (ngspice on the Magic-extracted netlist; tt 1.2 V 25 C, ss 1.08 V 125 C, ff 1.32 V -40 C).
 
@@ -19,13 +19,6 @@ Delay: `cell_rise` of each cell's first characterized arc at input slew 0.08 ns 
 
 Kit peers are the sg13g2_stdcell cells of the same function (none for the full adder, the carry-select block and the tap: the kit has no such cells; its cells carry their own taps).
 
-## Liberty characterization runtime
-
-Wall times on the shared 8-core machine with other jobs running (load average about 17), so about twice what an idle machine takes.
-
-- full (`make rowviews`): 2390 s wall at `-j 3`, 66 edge-group runs (7 transients each) + 27 leakage runs, corners tt, ss, ff
-- CI set (tests/test_rowcells.py): 450 s wall at `-j 2`, 45 edge-group runs (7 transients each) + 27 leakage runs, corners tt, ss, ff, only {'CSEL4': ['p3']}
-
 ## OpenROAD block (blocks/rowblock)
 
 A 16-bit adder on every row cell (blocks/rowblock/rowblock.v): FA_X1/FA_X2 ripple for bits 0-3, XOR2 propagate slices and three CSEL4 carry-select blocks for bits 4-15 (group carries from kit gates), INV/CLKBUF on carry-in and carry-out, TAP as filler. ORFS, platform ihp-sg13g2, our LEF/GDS/Liberty; the kit's run_drc.py --no_density and run_lvs.py --run_mode=deep on the merged GDS (`make rowblock`, shapt/rowblock.py).
@@ -33,6 +26,6 @@ A 16-bit adder on every row cell (blocks/rowblock/rowblock.v): FA_X1/FA_X2 rippl
 - die: 121.67 x 78.33 um (core utilization 40.0 %), 59 instances without fillers
 - merged GDS, kit DRC (--no_density, every other rule): 0 errors
 - kit LVS (deep), against OpenROAD's CDL with each row cell expanded into its hand CDL: match
-- detailed route: 0 violations; pin access 72 s (was 1365 s with Metal1/Metal3 pin shapes)
+- detailed route: 0 violations; pin access 10 s (was 1365 s with Metal1/Metal3 pin shapes)
 - row cells placed: INV_X1 2, INV_X2 1, INV_X4 1, CLKBUF 1, TAP 561, XOR2_X1 8, XOR2_X2 4, CSEL4 3, FA_X1 3, FA_X2 1
-- runtime (`-j 2`, wall): cell GDS 0.5 s, ORFS 337.7 s, DRC 94.1 s, LVS 20.6 s; total 452.9 s (shared machine, load average about 17; the cell GDS step reads out/gds when `make gds` has just written it)
+- runtime (`-j 3`, wall): cell GDS 0.2 s, ORFS 83.3 s, DRC 43.6 s, LVS 11.1 s; total 138.2 s (on the machine that wrote this report; the cell GDS step reads out/gds when `make gds` has just written it)
