@@ -241,3 +241,13 @@ def test_real_list_from_real_products(tmp_path):
         if all(not (ROOT / p).is_file() for paths in g.files.values() for p in paths):
             assert rs[g.id].measured.endswith("missing") and not rs[g.id].met
         assert (f"| {g.id} |" in text) == (not rs[g.id].met)
+
+
+def test_committed_list_is_this_runs():
+    """reports/unmet.md (`make unmet`) lists the same goals as this run's products give:
+    in CI every product exists, so every goal is measured here."""
+    import re
+    rows, _ = unmet.build(unmet.GOALS)
+    assert [r.goal.id for r in rows if r.measured.startswith("not measured")] == []
+    committed = set(re.findall(r"^\| (\w+) \|", (ROOT / "reports/unmet.md").read_text(), re.M)) - {"id"}
+    assert committed == {r.goal.id for r in rows if not r.met}
