@@ -657,7 +657,7 @@ def _deck(dest: Path, cor: bench.Corner, states: list[tuple[int, int]], hold: fl
     for o in [f"s_{i}" for i in range(WIDTH)] + ["cout"]:
         L.append(f"Cl_{o} {o} 0 {C_LOAD:g}")
     L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-          f"tran {T_EDGE / 5:g} {tstop:g} 0 {min(hold / 40, 50e-12):g}",
+          f"tran {T_EDGE / 5:g} {tstop:g} 0 {T_EDGE / 5:g}",
           f"wrdata {dat} {' '.join(save)}", "quit", ".endc", ".end", ""]
     return "\n".join(L)
 
