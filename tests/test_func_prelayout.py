@@ -1,13 +1,10 @@
 """Pre-layout function check (ngspice, kit PSP models) of every hand CDL,
 and damaged copies that the check must reject.
 
-Every cell of shapt.model.CELL_MODEL is a test case: it runs when
-shapt/cells/CELL.cdl exists, otherwise it is skipped with a reason naming the
-missing file (pytest -rs lists them; SHAPT_REQUIRE_ALL_CELLS=1 turns a missing
-CDL into a failure).  A CDL in shapt/cells/ that is neither in CELL_MODEL nor a
+Every cell of shapt.model.CELL_MODEL is a test case; a cell without its hand
+CDL shapt/cells/CELL.cdl fails, naming the missing file.  A CDL in shapt/cells/ that is neither in CELL_MODEL nor a
 device-free cell (TAP) fails test_every_cdl_is_checked.
 """
-import os
 import re
 import shutil
 import subprocess
@@ -25,7 +22,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "shapt" / "cells"
 DAMAGED = ROOT / "out" / "sim" / "func_damaged"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+pytestmark = pytest.mark.tools("ngspice")
 
 
 def _has_devices(cdl: Path) -> bool:
@@ -42,9 +39,7 @@ def test_every_cdl_is_checked():
 def test_prelayout_function(cell):
     cdl = CELLS / f"{cell}.cdl"
     if not cdl.is_file():
-        if os.environ.get("SHAPT_REQUIRE_ALL_CELLS"):
-            pytest.fail(f"{cell}: hand CDL missing: {cdl}")
-        pytest.skip(f"{cell}: hand CDL not written yet: {cdl}")
+        pytest.fail(f"{cell}: hand CDL missing: {cdl}")
     # `make func` (a prerequisite of `make test` through `make report`) ran this check
     # at tt and ss: its verdict, if it is not older than the netlist; else run it here
     res = ROOT / "out" / "results" / "func" / f"{cell}_frame.json"
@@ -75,7 +70,7 @@ def _damage(cell: str, tag: str, edit) -> Path:
 
 def _need(cell):
     if not (CELLS / f"{cell}.cdl").is_file():
-        pytest.skip(f"{cell}: hand CDL not written yet")
+        pytest.fail(f"{cell}: hand CDL missing: {CELLS / f'{cell}.cdl'}")
 
 
 def _swap_nets(src: str, x: str, y: str) -> str:

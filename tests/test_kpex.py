@@ -13,12 +13,11 @@ check, and its wrapper and the check catch damage.
   wrapper must refuse the run (kpex's own LVS does not match; kpex itself
   exits 0 and writes a netlist all the same).
 
-Skipped, with the reason, when kpex is not installed (``make setup-kpex``).
+Fails, naming it, when kpex is not installed (``make setup-kpex``, part of ``make setup``).
 About 2 min on 2 cores (kpex ~15-25 s a cell, single thread).
 """
 from __future__ import annotations
 
-import shutil
 from functools import lru_cache
 from pathlib import Path
 
@@ -33,12 +32,15 @@ ROOT = Path(__file__).resolve().parents[1]
 WORK = ROOT / "out" / "kpex" / "test"
 CELLS = ["LEV1_CD", "LEV2_DOM"]
 
-_why = kpex.unavailable()
-pytestmark = [
-    pytest.mark.skipif(_why is not None, reason=str(_why)),
-    pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("magic") is None,
-                       reason="ngspice or magic not on PATH"),
-]
+pytestmark = pytest.mark.tools("ngspice", "magic")
+
+
+@pytest.fixture(autouse=True, scope="module")
+def _kpex_installed():
+    """kpex missing is a failure naming it (`make setup` installs it)."""
+    why = kpex.unavailable()
+    if why:
+        pytest.fail(why, pytrace=False)
 
 
 def _frame(cell: str, dest: Path, damage=None) -> tuple[Path, Path]:

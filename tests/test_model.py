@@ -175,10 +175,9 @@ MUTANTS = {
 }
 
 
-@pytest.mark.skipif(bool(__import__("os").environ.get("SHAPT_MUTANT")), reason="inside a mutant run")
 @pytest.mark.parametrize("name", sorted(MUTANTS))
 def test_damaged_model_is_caught(name):
-    import os
+    import re
     import shutil
     import subprocess
     import sys
@@ -196,7 +195,9 @@ def test_damaged_model_is_caught(name):
     (d / "shapt" / "model.py").write_text(src.replace(old, new))
     shutil.copy(root / "tests" / "conftest.py", d / "tests")
     shutil.copy(Path(__file__), d / "tests")
+    # the mutant run leaves this test out (it would recurse) on its command line
     r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider",
-                        "tests/test_model.py"], cwd=d, capture_output=True, text=True,
-                       env=dict(os.environ, SHAPT_MUTANT="1"), timeout=120)
+                        "tests/test_model.py", "--deselect", "tests/test_model.py::test_damaged_model_is_caught"],
+                       cwd=d, capture_output=True, text=True, timeout=120)
     assert r.returncode == 1, f"mutant {name} of shapt/model.py passed tests/test_model.py:\n{r.stdout[-2000:]}"
+    assert re.search(r"\b\d+ deselected\b", r.stdout), f"mutant run did not leave this test out:\n{r.stdout[-2000:]}"

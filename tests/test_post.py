@@ -23,7 +23,6 @@ and planted faults that the named check must catch.
 from __future__ import annotations
 
 import re
-import shutil
 from functools import lru_cache
 from pathlib import Path
 
@@ -38,9 +37,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "out" / "faults"
 CLOCKED = sorted(c for c in CELL_MODEL if model.is_clocked(c))
 
-pytestmark = pytest.mark.skipif(
-    shutil.which("ngspice") is None or shutil.which("magic") is None,
-    reason="ngspice or magic not on PATH")
+pytestmark = pytest.mark.tools("ngspice", "magic")
 
 
 # ------------------------------------------------------------------ clean frames

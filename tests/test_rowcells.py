@@ -18,12 +18,12 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
 import subprocess
 from functools import lru_cache
 from pathlib import Path
 
 import pytest
+from conftest import require_product
 
 from shapt import cells, model
 from shapt.views import lef as lefmod
@@ -315,7 +315,7 @@ def _sta_netlist() -> str:
     return "\n".join(lines)
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) not on PATH")
+@pytest.mark.tools("sta")
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_opensta_reads_liberty_and_reports_each_cell(corner, tmp_path):
     v = tmp_path / "sta_row.v"
@@ -353,7 +353,7 @@ def test_no_cell_equals_a_kit_cell(tmp_path):
 
 
 # ------------------------------------------------------------------ Verilog
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not on PATH")
+@pytest.mark.tools("iverilog")
 def test_row_verilog_compiles_clean():
     from shapt.views.verilog_check import ROW_VERILOG
     r = subprocess.run(["iverilog", "-Wall", "-o", "/dev/null", str(ROW_VERILOG)],
@@ -368,8 +368,9 @@ RB_RESULTS = ROOT / "out" / "rowblock" / "results" / "ihp-sg13g2" / "rowblock" /
 
 def _rowblock_result() -> dict:
     import json
-    if not RB_RESULT.is_file() or "drc_errors" not in json.loads(RB_RESULT.read_text()):
-        pytest.skip("out/rowblock/result.json missing: run `make rowblock` (a prerequisite of `make test`)")
+    require_product(RB_RESULT, "make rowblock")
+    if "drc_errors" not in json.loads(RB_RESULT.read_text()):
+        pytest.fail(f"{RB_RESULT} has no DRC result: run `make rowblock` again", pytrace=False)
     return json.loads(RB_RESULT.read_text())
 
 

@@ -15,10 +15,10 @@ committed table whose mean is shifted by 5 sigma.
 """
 import math
 import random
-import shutil
 from pathlib import Path
 
 import pytest
+from conftest import require_product
 
 from shapt import model
 from shapt.sim import mc, timing
@@ -28,8 +28,7 @@ SCRATCH = ROOT / "out" / "timing" / "test"
 COMMITTED = ROOT / "reports" / "mc.md"
 CI_MD = ROOT / "out" / "mc" / "mc_ci.md"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("magic") is None,
-                                reason="ngspice or magic not on PATH")
+pytestmark = pytest.mark.tools("ngspice", "magic")
 
 
 # ------------------------------------------------------------------ timing
@@ -158,8 +157,7 @@ def ci_run():
 
 
 def test_mc_agrees_with_committed(ci_run):
-    if not COMMITTED.is_file():
-        pytest.skip(f"{COMMITTED} not written yet: run `python3 -m shapt.sim.mc --n 1000`")
+    require_product(COMMITTED, "make mc N=1000")
     dis = mc.agree(ci_run, COMMITTED)
     assert not dis, "50-sample run disagrees with reports/mc.md:\n" + "\n".join(dis)
 
@@ -196,8 +194,7 @@ def _shift(md: str, key, by_sigma: float) -> str:
 
 
 def test_agree_flags_shifted_mean(ci_run):
-    # the committed report if there is one, else the CI run's own report
-    committed = COMMITTED.read_text() if COMMITTED.is_file() else CI_MD.read_text()
+    committed = require_product(COMMITTED, "make mc N=1000").read_text()
     for key in [("LEV1_CD", "GG"), ("LEV3_DOM", "c16"), ("LEV2_DOM", "E")]:
         damaged = _shift(committed, key, 5.0)
         assert damaged != committed, f"could not damage {key}"

@@ -1,7 +1,6 @@
 """Verilog views (views/verilog/shapt_cells.v) against shapt.model, exhaustively,
 and damaged copies (out/verilog/damaged/) that the check must reject."""
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -15,8 +14,7 @@ from shapt.views.verilog_check import DEFAULT_VERILOG, check
 ROOT = Path(__file__).resolve().parents[1]
 DAMAGED = ROOT / "out" / "verilog" / "damaged"
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
-                                reason="iverilog/vvp not on PATH")
+pytestmark = pytest.mark.tools("iverilog", "vvp")
 
 
 def test_compiles_clean_with_wall():
