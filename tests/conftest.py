@@ -5,6 +5,8 @@ build product is a failure that names it.
   test it marks fails in setup when one of the tools is not on PATH.
 - ``require_tool("iverilog")`` and ``require_product(path, "make X")`` do the
   same from inside a test or fixture; ``require_product`` returns the path.
+- A test that is skipped or xfailed all the same (pytest.skip, importorskip,
+  a skip/xfail mark) is reported as failed.
 
 This file is copied into the mutant runs of tests/test_model.py: it imports
 nothing of shapt.
@@ -48,3 +50,14 @@ def pytest_configure(config):
 def pytest_runtest_setup(item):
     for mark in item.iter_markers(name=TOOLS_MARK):
         require_tool(*mark.args)
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    """A skip or an xfail (a pytest.skip, importorskip or mark from anywhere) is reported
+    as a failure."""
+    rep = (yield).get_result()
+    if rep.skipped or hasattr(rep, "wasxfail"):
+        why = getattr(rep, "wasxfail", "") or (rep.longrepr[2] if isinstance(rep.longrepr, tuple) else rep.longrepr)
+        rep.outcome = "failed"
+        rep.longrepr = f"skipped or xfail, and no test may be: {why}"
