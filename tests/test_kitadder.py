@@ -1,26 +1,38 @@
-"""The kit adder of issue 7 (shapt/compare/kitadder.py): every figure of
-out/compare/kitadder.json present and sane, kit DRC 0 and LVS match, the STA delay
-within 15 % of the ngspice cross-check, and a damaged netlist caught by the
-gate-level simulation.  Skipped when `make kitadder` has not been run."""
+"""The kit adder of issue 7 (shapt/compare/kitadder.py): every figure of its
+report present and sane, kit DRC 0 and LVS match, the STA delay within 15 % of
+the ngspice cross-check, and a damaged netlist caught by the gate-level
+simulation.
+
+CI cannot afford the kit adder flow (ORFS + STA + ngspice), so the report and the
+routed netlist it gate-simulates are committed fixtures, tests/fixtures/kitadder/
+(README.md there: the command and commit that made them).  KITADDER_JSON=PATH
+tests another report instead (out/compare/kitadder.json after `make kitadder`),
+with the routed netlist that report names."""
 from __future__ import annotations
 
 import json
 import math
 import os
+import re
+from collections import Counter
 from pathlib import Path
 
 import pytest
+from conftest import require_product
 
 from shapt.compare import kitadder as K
 
-DATA = Path(os.environ.get("KITADDER_JSON", K.JSON_OUT)).resolve()
+FIXTURE = Path(__file__).resolve().parent / "fixtures" / "kitadder"
+FIXTURE_JSON = FIXTURE / "kitadder.json"
+FIXTURE_NETLIST = FIXTURE / "kitadder_TIGHT.v"     # the report's TIGHT "netlist"
+DATA = Path(os.environ.get("KITADDER_JSON", FIXTURE_JSON)).resolve()
+REFRESH = "make kitadder` and the copy in `tests/fixtures/kitadder/README.md"
+MAKE = "make kitadder" if DATA != FIXTURE_JSON else REFRESH
 
 
 @pytest.fixture(scope="module")
 def report() -> dict:
-    if not DATA.is_file():
-        pytest.skip(f"{DATA.relative_to(K.ROOT)} not found: run `make kitadder` (or --ci) first")
-    return json.loads(DATA.read_text())
+    return json.loads(require_product(DATA, MAKE).read_text())
 
 
 def _variants(report: dict) -> list[str]:
@@ -100,10 +112,15 @@ def test_gate_sim_recorded(report):
 
 
 def _netlist(report) -> Path:
-    v = K.ROOT / report["TIGHT"]["netlist"]
-    if not v.is_file():
-        pytest.skip(f"{v} not found")
-    return v
+    v = FIXTURE_NETLIST if DATA == FIXTURE_JSON else K.ROOT / report["TIGHT"]["netlist"]
+    return require_product(v, MAKE)
+
+
+def test_netlist_is_the_reports(report):
+    """The gate-simulated netlist holds the report's TIGHT cells, master by master."""
+    got = Counter(re.findall(r"^\s*(sg13g2_\w+)\s", _netlist(report).read_text(), re.M))
+    logic = {m: n for m, n in got.items() if m not in K.FILLERS}
+    assert logic == report["TIGHT"]["cells_by_master"]
 
 
 def test_gate_sim_routed_netlist_adds(report, tmp_path):
