@@ -2,8 +2,9 @@
 and damaged copies that the check must reject.
 
 Every cell of shapt.model.CELL_MODEL is a test case; a cell without its hand
-CDL shapt/cells/CELL.cdl fails, naming the missing file.  A CDL in shapt/cells/ that is neither in CELL_MODEL nor a
-device-free cell (TAP) fails test_every_cdl_is_checked.
+CDL shapt/cells/CELL.cdl fails, naming the missing file.  A CDL in shapt/cells/
+that is neither in CELL_MODEL nor a device-free cell (TAP) fails
+test_every_cdl_is_checked.
 """
 import re
 import shutil
