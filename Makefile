@@ -197,8 +197,8 @@ rowreport: drc lvs func rowblock
 KITADDER_ARGS ?=
 .PHONY: kitadder
 kitadder:
-	$(PYTHON) -m shapt.compare.kitadder $(KITADDER_ARGS)
-	$(PYTHON) -m pytest -q tests/test_kitadder.py
+	$(PYTHON) -m shapt.compare.kitadder --cores $(J) $(KITADDER_ARGS)
+	KITADDER_JSON=out/compare/kitadder.json $(PYTHON) -m pytest -q tests/test_kitadder.py
 
 # issue 7: the SHAPT 32-bit adder (BK32_MIX macro + row-cell sum stage) beside the kit's
 # in one OpenROAD block (blocks/compare: kit DRC + LVS of the merged GDS), both measured

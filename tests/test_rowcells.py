@@ -190,7 +190,7 @@ CI_ONLY = None if FULL else {"CSEL4": ["p3"]}
 
 @lru_cache(maxsize=None)
 def liberty_regenerated() -> dict:
-    jobs = int(os.environ.get("SHAPT_JOBS", os.cpu_count() or 2))
+    jobs = int(os.environ.get("SHAPT_JOBS", 1))     # pytest runs J workers: one job each
     paths = lib.characterize(("tt", "ss", "ff"), jobs, REGEN, only=CI_ONLY)
     return {p.name: p.read_text() for p in paths}
 

@@ -47,7 +47,6 @@ wires are the SPEF's.
 from __future__ import annotations
 
 import argparse
-import concurrent.futures as cf
 import json
 import os
 import random
@@ -61,6 +60,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..jobs import pmap
 from ..sim import bench, fo4
 from ..verify import VerifyError, orfs_env
 from ..verify import drc as kit_drc
@@ -1027,8 +1027,7 @@ def summary(report: dict) -> dict:
 
 
 def _pool(jobs: list, workers: int):
-    with cf.ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
-        return list(ex.map(lambda j: j(), jobs))
+    return pmap(lambda j: j(), jobs, max(1, workers))
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -1037,7 +1036,7 @@ def main(argv: list[str] | None = None) -> int:
                     help="reduced: TIGHT only at the swept period, 20 vectors, tt energy")
     ap.add_argument("--vectors", type=int, default=None, help="random vectors for energy (full 100, ci 20)")
     ap.add_argument("--out", type=Path, default=JSON_OUT)
-    ap.add_argument("--cores", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--cores", type=int, default=2)
     ap.add_argument("--no-sweep", action="store_true", help="full mode without the period sweep and survey")
     ap.add_argument("--reuse", action="store_true",
                     help="take finished flow runs with the same settings as they are (measure again only)")
