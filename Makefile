@@ -140,7 +140,6 @@ reports: publish
 	$(MAKE) trees-full
 	$(MAKE) timing
 	$(MAKE) mc N=1000
-	$(MAKE) kitadder
 	$(MAKE) compare
 	$(MAKE) rowviews
 	$(MAKE) rowreport ROWCELLS_MD=reports/rowcells.md
@@ -202,14 +201,16 @@ kitadder:
 
 # issue 7: the SHAPT 32-bit adder (BK32_MIX macro + row-cell sum stage) beside the kit's
 # in one OpenROAD block (blocks/compare: kit DRC + LVS of the merged GDS), both measured
-# -> reports/compare.md.  `make compare` is the full run (needs `make kitadder` first for
-# the kit's own TIGHT / RELAXED blocks); `make compare-ci` the reduced one that `make test`
+# -> reports/compare.md.  `make compare` is the full run (the kit's own blocks from the
+# committed fixture tests/fixtures/kitadder/, one `make kitadder` run; KIT_JSON=out/compare/kitadder.json
+# for a fresh one); `make compare-ci` the reduced one that `make test`
 # runs: the shared block's kit adder is the TIGHT kit adder there, and the separate
 # blocks/kitadder flow is not run (out/compare/compare_ci.md).
 COMPARE_CORES ?= $(J)
 .PHONY: compare compare-ci
+KIT_JSON ?= tests/fixtures/kitadder/kitadder.json
 compare: gds
-	$(PYTHON) -m shapt.compare.run --cores $(COMPARE_CORES)
+	$(PYTHON) -m shapt.compare.run --cores $(COMPARE_CORES) --kit-json $(KIT_JSON)
 	$(PYTHON) -m pytest -q tests/test_compare.py
 
 compare-ci: gds

@@ -91,8 +91,8 @@ def markdown(res: dict) -> str:
     L = ["# The SHAPT 32-bit adder beside the kit's (issue 7)", "",
          f"Written by `make compare` ({'reduced CI run, `make compare-ci`' if ci else 'full run'}; "
          f"{res['cores']} cores, {res['seconds']['total']:.0f} s). Every figure below is from this one run "
-         "except the kit's own blocks (`make kitadder`, out/compare/kitadder.json), "
-         "which this run reads." if not ci else
+         f"except the kit's own blocks (`make kitadder`: `{res.get('kitadder_json', '?')}`, "
+         f"{res.get('kitadder', {}).get('mode', '?')} mode), which this run reads." if not ci else
          f"Written by `make compare-ci` (reduced CI run, {res['cores']} cores, {res['seconds']['total']:.0f} s).",
          "", "## What is compared", "",
          "- **SHAPT MIX**: the `BK32_MIX` carry-tree macro (domino / domino-compound, `shapt/macro.py`) + the sum "

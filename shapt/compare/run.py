@@ -33,7 +33,9 @@ from . import adder, block, blockkit, kitadder, shapt_sim
 ROOT = adder.ROOT
 OUT = ROOT / "out" / "compare"
 REPORT = ROOT / "reports" / "compare.md"
-KIT_JSON = OUT / "kitadder.json"
+# the kit's own blocks: the committed fixture of one `make kitadder` run (its README names the
+# command); --kit-json takes a fresh out/compare/kitadder.json instead
+KIT_JSON = ROOT / "tests" / "fixtures" / "kitadder" / "kitadder.json"
 PAPER = paper.tree32()  # Table III, ST 45 nm 1 V, post-layout, 75 C, the 32-bit tree alone (carries)
 # The paper gives no FO4 of its 45 nm 1 V process: a band, not a figure of the paper
 PAPER_FO4_PS = (15.0, 25.0)
@@ -111,6 +113,7 @@ def main(argv=None) -> int:
     ap.add_argument("--cores", type=int, default=2)
     ap.add_argument("--skip-block", action="store_true", help="reuse the routed block (debug)")
     ap.add_argument("--out", type=Path, default=None)
+    ap.add_argument("--kit-json", type=Path, default=KIT_JSON, help="the kit's own blocks (`make kitadder`)")
     a = ap.parse_args(argv)
     plan = Plan(a.ci)
     t0 = time.monotonic()
@@ -184,9 +187,10 @@ def main(argv=None) -> int:
         secs["fo4"] = time.monotonic() - t
         res["trees"] = tree_alone()
         if not a.ci:
-            if not KIT_JSON.is_file():
-                raise RuntimeError(f"{KIT_JSON} missing: run `make kitadder` (the kit's own blocks) first")
-            res["kitadder"] = json.loads(KIT_JSON.read_text())
+            if not a.kit_json.is_file():
+                raise RuntimeError(f"{a.kit_json} missing: run `make kitadder` (the kit's own blocks) first")
+            res["kitadder"] = json.loads(a.kit_json.read_text())
+            res["kitadder_json"] = str(a.kit_json.resolve().relative_to(ROOT))
     except (RuntimeError, shapt_sim.SimError, fo4.SimError, kitadder.KitAdderError, block.BlockError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
