@@ -129,7 +129,7 @@ docs: gds
 CI_PRODUCTS = gds drc lvs func report trees timing-ci docs compare-ci rowblock rowreport fo4
 test:
 	$(MAKE) --no-print-directory -j $(J) -O ci-products
-	$(PYTHON) -m pytest -q -n $(J) --dist loadfile tests
+	$(PYTHON) -m pytest -q -n $(J) --dist loadfile --durations=15 tests
 
 ci-products: $(CI_PRODUCTS)
 
