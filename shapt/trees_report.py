@@ -86,11 +86,15 @@ def main(argv=None) -> int:
     ap.add_argument("--random", type=int, default=20)
     ap.add_argument("--random-wide", type=int, default=4,
                     help="random vectors for the next-release trees (BK64, HC32)")
+    ap.add_argument("--random-corners", type=int, default=None,
+                    help="random vectors of the 32-bit trees at ss and ff (default: --random; -1: the reduced set)")
     ap.add_argument("--mc", type=int, default=10)
     ap.add_argument("--mc-only", action="store_true")
     ap.add_argument("--no-pre", action="store_true", help="skip the pre-layout runs (CI: tests/test_trees.py runs them)")
     ap.add_argument("-j", type=int, default=2)
     a = ap.parse_args(argv)
+    if a.random_corners is None:
+        a.random_corners = a.random
     names = list(tree.VARIANTS)
     if a.mc_only:
         L, mc = mc_section(names, a.mc, a.j)
@@ -107,7 +111,8 @@ def main(argv=None) -> int:
         kind, n, c = job
         if kind == "pre":
             return tree_sim.run(n, c, a.random)
-        return tree_post.check(n, c, a.random_wide if n in wide else a.random, pex=pex[n])
+        return tree_post.check(n, c, a.random_wide if n in wide else a.random if c == "tt" else a.random_corners,
+                               pex=pex[n])
     res = dict(zip(jobs, pmap(run, jobs, a.j)))
     areas = {n: lef_size(n) for n in names + wide}
     cyc = tree_post.CYCLE
@@ -123,7 +128,11 @@ def main(argv=None) -> int:
          f"{cyc['ss'] * 1e9:g} ns at ss (half precharge, half evaluate).", "",
          f"Corners: tt = mos_tt 1.2 V 27 C, ss = mos_ss 1.08 V 125 C, ff = mos_ff 1.32 V -40 C; 0.4 fF on every "
          f"carry. Vectors per run: the paper's critical vector (a0 = b0 = 1, a_i = 0, b_i = 1), all zeros, "
-         f"all ones, alternating, a carry killed in each group 1..7, and {a.random} random pairs; every carry "
+         f"all ones, alternating, a carry killed in each group 1..7, and {a.random} random pairs"
+         + ("" if a.random_corners == a.random else
+            " at tt; at ss and ff " + (f"the same with {a.random_corners} random pairs" if a.random_corners >= 0
+                                       else "the critical vector and all zeros only (reduced set, CI)"))
+         + "; every carry "
          "at the end of evaluate (and low at the end of precharge) compared with the reference adder "
          "(`shapt/refadd.py`, plain integer addition). Energy per cycle: supply charge x VDD, mean over all "
          "vectors of the run, the macro's clock buffers included.", "",
