@@ -77,7 +77,7 @@ trees: gds
 
 # the committed reports/trees.md (tests/test_regen.py holds `make trees` against it)
 trees-full:
-	$(MAKE) trees TREE_VECS="--random 20 --random-wide 4" NT=20 TREES_MD=reports/trees.md
+	$(MAKE) trees TREE_VECS="--random 20 --random-wide -1" NT=20 TREES_MD=reports/trees.md
 
 # mismatch Monte Carlo of each extracted tree at 75 C (paper Fig. 10): `make mc-trees N=200`
 mc-trees: gds

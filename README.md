@@ -88,7 +88,7 @@ the committed reports (each report names the command that wrote it). Every targe
 | `make verilog` | `views/verilog/shapt_cells.v` checked in Icarus against `shapt/model.py` on every vector |
 | `make post` | Magic extraction of every frame; the function check on the extracted netlist at tt and ss; the keeper test |
 | `make trees` | `out/cdl/BK*.cdl` (schematics from `shapt/tree.py`), `out/regen/views/verilog/BK*.v`, `out/regen/reports/trees.md`: pre-layout and extracted (Magic C of the macro) checks against the reference adder at tt/ss/ff, arrival order, energy, area, a small tree Monte Carlo (`NT=4` samples) |
-| `make trees-full` | the committed `reports/trees.md`: the same with 20 random vectors (4 for the 64-bit and Han-Carlson trees), pre-layout runs and a 20-sample tree Monte Carlo |
+| `make trees-full` | the committed `reports/trees.md`: the same with 20 random vectors at every corner (the 64-bit and Han-Carlson trees: the critical vector and all zeros; with the 10 ps step a 23-vector BK64 run at ss passes an hour), pre-layout runs and a 20-sample tree Monte Carlo |
 | `make mc-trees N=200` | `reports/trees_mc.md`: mismatch Monte Carlo of the extracted 32-bit trees at 75 C (paper Fig. 10) |
 | `make timing` | `reports/cells_timing.md`: delay and energy per cell and output, tt and ss, 0.8 / 0.4 fF, FO4 (every vector at every corner and load; 16 min on 2 cores) |
 | `make timing-ci` | `out/timing/cells_timing.md`: the same with every vector at tt 0.8 fF only, the other corner and load on the worst vectors found there (delays; energy at tt 0.8 fF); `tests/test_timing_mc.py` holds it within 2 % of the committed report |
