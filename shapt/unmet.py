@@ -31,7 +31,7 @@ GOALS = ROOT / "docs" / "goals.yaml"
 REPORT = ROOT / "reports" / "unmet.md"
 KINDS = {"<=": operator.le, ">=": operator.ge}
 TREE_KIND = "post"                      # extracted runs of `make trees`
-FO4_HEADING = "FO4 of INV_X1"           # shapt/sim/timing.py write_report
+FO4_HEADING = "INV_X1 in the FO4 chain (a property of the cell, not the unit)"  # timing.py write_report
 
 
 class GoalsError(Exception):
@@ -173,7 +173,7 @@ def inv_x1_fo4_ps(path: Path, corner: str) -> float:
     from shapt.sim import bench
     for head, row in bench.table_rows(_text(path)):
         if head == FO4_HEADING and row.get("corner") == corner:
-            col = next((c for c in row if c.startswith("FO4")), None)
+            col = next((c for c in row if c.startswith("INV_X1 FO4")), None)
             try:
                 return float(row[col])
             except (KeyError, ValueError):
