@@ -11,7 +11,9 @@ and its delays must move by less than ``bench.STEP_TOL`` (1 %):
   adder    shapt/compare/shapt_sim.py, the extracted SHAPT adder (wiring 'none'), critical vector, tt
   Liberty  shapt/views/liberty.py, INV_X1 A -> Y at tt (7 slews x 7 loads, both edges)
 
-The gate fails the tree bench at the old 500 ps maximum step (extracted BK32_DOM).  A run past its
+The step test (``bench.step_test``) also holds the bench's maximum step to T_EDGE/5:
+the old tree bench (500 ps maximum step) fails it, and its carries are off by more
+than 1 % against T_EDGE/5 (extracted BK32_DOM).  A run past its
 timeout raises bench.SimTimeout instead of becoming failed samples.
 """
 from __future__ import annotations
@@ -62,6 +64,11 @@ def test_step_gate_both_ways():
     assert bench.step_converged(1.0 - 0.99 * tol, 1.0)
     assert not bench.step_converged(1.0 + 1.01 * tol, 1.0)       # just past
     assert not bench.step_converged(1.0 - 1.01 * tol, 1.0)
+    edge, h = 50e-12, 50e-12 / bench.STEPS_PER_EDGE
+    assert bench.step_test(f"tran {h:g} 1e-08 0 {h:g}", edge, {}, {}) == []            # at the limit
+    assert bench.step_test(f"tran {h:g} 1e-08 0 {h * 1.01:g}", edge, {}, {})           # just past
+    assert bench.step_test(f"tran {h:g} 1e-08", edge, {}, {}) == []                     # ngspice's default
+    assert bench.step_test("tran 10p 10n 0 10p", edge, {"d": 1.0}, {"d": 1.02})         # moved 2 %
 
 
 # ------------------------------------------------------------------ leaf
@@ -85,29 +92,47 @@ def test_leaf_step(tmp_path):
 
 
 # ------------------------------------------------------------------ tree
-def _tree_arrivals(steps: float, name: str = "BK32_MIX") -> dict[str, float]:
-    r = tree_post.check(name, "tt", tree_sim.CRITICAL_ONLY, pex=_tree_pex(name),
-                        tag=f"steps{steps:g}", steps=steps)
+OLD_TREE_TSTEP = tree_sim.T_EDGE / bench.STEPS_PER_EDGE   # the old deck: tran 10p <stop> 0 500p
+
+
+def _deck_tran(deck: Path) -> str:
+    """The tran line of a deck that ran."""
+    return next(line.strip() for line in deck.read_text().splitlines() if line.strip().startswith("tran "))
+
+
+def _tree_arrivals(steps: float, name: str = "BK32_MIX", tstep: float | None = None):
+    """(arrivals on the critical vector, the deck's tran line) of the extracted tree at tt."""
+    tag = f"steps{steps:g}" + (f"-tstep{tstep:g}" if tstep else "")
+    r = tree_post.check(name, "tt", tree_sim.CRITICAL_ONLY, pex=_tree_pex(name), tag=tag, steps=steps,
+                        tstep=tstep)
     assert r.ok, r.mismatches[:3]
-    return r.arrival_ps
+    return r.arrival_ps, _deck_tran(bench.OUT_DIR / "tree" / name / f"tt-{tag}" / "deck.sp")
 
 
 def test_tree_step():
-    """tree.py at T_EDGE/5 and T_EDGE/10: every carry of the critical vector within 1 %."""
+    """tree.py at T_EDGE/5 and T_EDGE/10: the step test passes (every carry within 1 %)."""
     start = time.monotonic()
-    d, d_half = _tree_arrivals(bench.STEPS_PER_EDGE), _tree_arrivals(HALF)
+    (d, line), (d_half, _) = _tree_arrivals(bench.STEPS_PER_EDGE), _tree_arrivals(HALF)
     _report("tree BK32_MIX", d, d_half, time.monotonic() - start)
-    _assert_converged(d, d_half)
+    assert bench.step_test(line, tree_sim.T_EDGE, d, d_half) == []
 
 
 def test_tree_old_step_fails():
-    """The old 500 ps maximum step against 250 ps must fail the step test: on BK32_DOM
-    (the issue's case: c24 moves 6.5 %; on BK32_MIX only c16 moves, by 1.04 %)."""
-    steps = tree_sim.T_EDGE / OLD_TREE_TMAX
+    """The old tree bench (``tran 10p <stop> 0 500p``) fails the step test: its maximum
+    step is 50 times T_EDGE/5.  Halving it alone would not show the error (500 -> 250 ps
+    moves BK32_DOM's carries by 0.3 %: the points that matter are already shorter), but
+    its figures are off: c4 870 ps against 953 ps at T_EDGE/5."""
+    old = tree_sim.T_EDGE / OLD_TREE_TMAX
     start = time.monotonic()
-    d, d_half = _tree_arrivals(steps, "BK32_DOM"), _tree_arrivals(2 * steps, "BK32_DOM")
-    _report("tree BK32_DOM, old step", d, d_half, time.monotonic() - start)
-    assert any(not bench.step_converged(d[k], d_half[k]) for k in d)
+    (d, line), (d_half, _) = (_tree_arrivals(old, "BK32_DOM", OLD_TREE_TSTEP),
+                              _tree_arrivals(2 * old, "BK32_DOM", OLD_TREE_TSTEP))
+    fine, fine_line = _tree_arrivals(bench.STEPS_PER_EDGE, "BK32_DOM")
+    _report("tree BK32_DOM, old step against T_EDGE/5", d, fine, time.monotonic() - start)
+    assert line == "tran 1e-11 1e-08 0 5e-10"
+    bad = bench.step_test(line, tree_sim.T_EDGE, d, d_half)
+    assert bad and bad[0].startswith("maximum step 500 ps"), bad
+    assert bench.step_test(fine_line, tree_sim.T_EDGE, fine, fine) == []
+    assert any(not bench.step_converged(d[k], fine[k]) for k in d), "the old step gave the same carries"
 
 
 # ------------------------------------------------------------------ adder
@@ -117,13 +142,14 @@ def test_adder_step(tmp_path):
     start = time.monotonic()
     info = shapt_sim.build("MIX", "none", dest=tmp_path / "adder", tree_pex=_tree_pex())
     net = Path(info["netlist"])
-    d = {}
+    d, lines = {}, {}
     for key, steps in (("h", bench.STEPS_PER_EDGE), ("half", HALF)):
         r = shapt_sim.run("MIX", "tt", shapt_sim.CRITICAL_ONLY, "none", netlist=net, steps=steps)
         assert r["ok"], r["mismatches"][:3]
         d[key] = {"critical": r["delay_critical_ns"]}
+        lines[key] = _deck_tran(net.parent / f"sim_tt_{shapt_sim.CRITICAL_ONLY}" / "deck.sp")
     _report("adder MIX", d["h"], d["half"], time.monotonic() - start)
-    _assert_converged(d["h"], d["half"])
+    assert bench.step_test(lines["h"], shapt_sim.T_EDGE, d["h"], d["half"]) == []
 
 
 # ------------------------------------------------------------------ Liberty

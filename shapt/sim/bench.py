@@ -80,6 +80,37 @@ def step_change(d: float, d_half: float) -> float:
     return abs(d - d_half) / abs(d_half)
 
 
+def max_step(tran_line: str) -> float:
+    """The maximum time step of an ngspice ``tran TSTEP TSTOP [TSTART [TMAX]]`` line (ngspice's
+    default without TMAX: the smaller of TSTEP and (TSTOP - TSTART) / 50)."""
+    f = [parse_si(x) for x in tran_line.split()[1:5]]
+    if len(f) < 2:
+        raise SimError(f"not a tran line: {tran_line!r}")
+    return f[3] if len(f) == 4 else min(f[0], (f[1] - (f[2] if len(f) > 2 else 0)) / 50)
+
+
+def step_test(tran_line: str, t_edge: float, d: dict, d_half: dict, tol: float = STEP_TOL) -> list[str]:
+    """The step test of a bench: its maximum step is at most ``t_edge / STEPS_PER_EDGE``
+    and no result moves by ``tol`` or more with half the step.  [] when it passes."""
+    bad = []
+    h = max_step(tran_line)
+    if h > t_edge / STEPS_PER_EDGE * (1 + 1e-9):
+        bad.append(f"maximum step {h * 1e12:g} ps > {t_edge * 1e12:g} ps / {STEPS_PER_EDGE} ({tran_line!r})")
+    bad += [f"{k}: {d[k]:g} -> {d_half[k]:g} with half the step" for k in d
+            if not step_converged(d[k], d_half[k], tol)]
+    return bad
+
+
+def parse_si(x: str) -> float:
+    """A SPICE number, with an optional unit s or F: 10p, 1e-11, 2.5n, 0.8f, 0.8fF, 3meg ..."""
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[afpnumkgt])?[sf]?", x.strip().lower())
+    if not m:
+        raise SimError(f"not a number: {x!r}")
+    scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+             "g": 1e9, "t": 1e12}
+    return float(m.group(1)) * scale.get(m.group(2) or "", 1.0)
+
+
 def step_converged(d: float, d_half: float, tol: float = STEP_TOL) -> bool:
     """The step test: a result at the bench's step and at half of it (or at half its
     reltol, for a bench on ngspice's own step control) differ by less than ``tol``."""

@@ -872,12 +872,7 @@ def write_report(results: list[CellTiming], fo4s: dict, areas: dict, path: Path,
     return text
 
 
-def parse_value(s: str) -> float:
-    units = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
-    s = s.strip().lower().removesuffix("f") if s.strip().lower().endswith("ff") else s.strip().lower()
-    if s and s[-1] in units:
-        return float(s[:-1]) * units[s[-1]]
-    return float(s)
+parse_value = bench.parse_si
 
 
 def is_whole_run(cells: list[str], corners: list[str], loads: list[float], full_loads: bool) -> bool:

@@ -64,8 +64,9 @@ class TreeResult:
 
 def run(name: str, corner: str = "tt", n_random: int = 20, seed: int = 1,
         cdl: Path | None = None, cycle: float | None = None, tag: str = "",
-        steps: float = bench.STEPS_PER_EDGE) -> TreeResult:
-    """The tree check; ``steps``: points per input edge (maximum step T_EDGE / steps)."""
+        steps: float = bench.STEPS_PER_EDGE, tstep: float | None = None) -> TreeResult:
+    """The tree check; ``steps``: points per input edge (maximum step T_EDGE / steps);
+    ``tstep``: ngspice's print step (default: the maximum step)."""
     t = tree.describe(name)
     cor = bench.corner(corner)
     period = cycle or 2 * cor.cycle            # three levels of leaves in one evaluate
@@ -97,7 +98,7 @@ def run(name: str, corner: str = "tt", n_random: int = 20, seed: int = 1,
         L.append(f"Cl_{o} n_{o} 0 {C_LOAD:g}")
     outs = " ".join(f"v(n_{o})" for o in t.outputs)
     L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-          bench.tran(T_EDGE, tstop, steps),
+          bench.tran(T_EDGE, tstop, steps, tstep),
           f"wrdata tree.dat v(n_clk) i(Vdd) {outs}", "quit", ".endc", ".end", ""]
     work = bench.OUT_DIR / "tree" / name / (cor.name + (f"-{tag}" if tag else ""))
     deck = "\n".join(L)

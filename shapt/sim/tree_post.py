@@ -57,10 +57,10 @@ def cycle(name: str, corner: str) -> float:
 
 
 def check(name: str, corner: str, n_random: int = 20, pex: Path | None = None,
-          tag: str = "extracted", steps: float = bench.STEPS_PER_EDGE):
+          tag: str = "extracted", steps: float = bench.STEPS_PER_EDGE, tstep: float | None = None):
     pex = pex or extract(name)
     return tree_sim.run(name, corner, n_random, cdl=pex, cycle=cycle(name, corner), tag=tag,
-                        steps=steps)
+                        steps=steps, tstep=tstep)
 
 
 # ------------------------------------------------------------------ Monte Carlo
