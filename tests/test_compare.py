@@ -176,7 +176,7 @@ def test_extracted_adder_catches_a_cut_group_carry(tmp_path):
     lines[xs[3]] = " ".join(g3)
     bad = tmp_path / "adder.sp"
     bad.write_text("\n".join(lines) + "\n")
-    r = shapt_sim.run("MIX", "tt", 0, "spef", netlist=bad)
+    r = shapt_sim.run("MIX", "tt", shapt_sim.CRITICAL_ONLY, "spef", netlist=bad)
     assert not r["ok"] and r["n_mismatches"] > 0
 
 

@@ -77,7 +77,7 @@ def test_prelayout_check_catches_a_miswired_schematic(tmp_path):
     cdl.write_text(tree.schematic(bad))
     for leaf in ("LEV1_DOM", "LEV2_DOM", "LEV3_DOM", "CLKBUF"):
         (tmp_path / f"{leaf}.cdl").write_text((ROOT / "shapt/cells" / f"{leaf}.cdl").read_text())
-    r = tree_sim.run("BK32_DOM", "tt", n_random=4, cdl=cdl)
+    r = tree_sim.run("BK32_DOM", "tt", n_random=0, cdl=cdl)
     assert not r.ok
 
 
