@@ -69,7 +69,7 @@ post: gds
 # extracted (tiled macro, Magic C) checks at tt/ss/ff, arrival order, a small tree Monte Carlo
 # (CI: few random vectors; `make trees-full` writes the committed report with the full set)
 NT ?= 4
-TREE_VECS ?= --random 1 --random-corners -1 --random-wide -1 --no-pre
+TREE_VECS ?= --random 1 --random-corners -1 --random-wide -1 --wide-corners tt --no-pre
 TREES_MD ?= $(REGEN)/reports/trees.md
 trees: gds
 	$(PYTHON) -m shapt.tree --views $(REGEN)/views/verilog

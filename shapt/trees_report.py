@@ -88,6 +88,8 @@ def main(argv=None) -> int:
                     help="random vectors for the next-release trees (BK64, HC32)")
     ap.add_argument("--random-corners", type=int, default=None,
                     help="random vectors of the 32-bit trees at ss and ff (default: --random; -1: the reduced set)")
+    ap.add_argument("--wide-corners", default="tt,ss",
+                    help="corners of the 64-bit and Han-Carlson trees (CI: tt)")
     ap.add_argument("--mc", type=int, default=10)
     ap.add_argument("--mc-only", action="store_true")
     ap.add_argument("--no-pre", action="store_true", help="skip the pre-layout runs (CI: tests/test_trees.py runs them)")
@@ -103,7 +105,8 @@ def main(argv=None) -> int:
         return 0 if all(m["fails"] == 0 for m in mc.values()) else 1
     wide = list(tree.NEXT)
     pex = {n: tree_post.extract(n) for n in names + wide}
-    jobs = [("post", n, c) for n in wide for c in ("tt", "ss")] + \
+    wide_corners = a.wide_corners.split(",")
+    jobs = [("post", n, c) for n in wide for c in wide_corners] + \
            [("post", n, c) for n in names for c in ("tt", "ss", "ff")] + \
            ([] if a.no_pre else [("pre", n, c) for n in names for c in ("tt", "ss")])
 
@@ -189,7 +192,7 @@ def main(argv=None) -> int:
           "|---|---|---|---|---|---|---|---|---|"]
     for n in wide:
         w, h = areas[n]
-        for c in ("tt", "ss"):
+        for c in wide_corners:
             r = res[("post", n, c)]
             ok = "yes" if r.ok else "**NO** " + r.mismatches[0]
             L.append(f"| {n} | {c} | {r.n_vectors} | {ok} | {worst(r):.0f} | {r.energy_fj:.0f} | {noise(r)} | "

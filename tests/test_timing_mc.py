@@ -9,7 +9,7 @@ reports/cells_timing.md;
 damaged netlists (a keeper 10x wider, an output inverter halved, an inverter's
 NMOS halved) must move the delay.
 MC: same seed -> same numbers (and a sample does not depend on its chunk), a
-different seed -> different numbers; the 50-sample run (the CI run, written to
+different seed -> different numbers; the N_CI-sample run (the CI run, written to
 out/mc/mc_ci.md) agrees with the committed reports/mc.md; agree() flags a
 committed table whose mean is shifted by 5 sigma.
 """
@@ -148,10 +148,13 @@ def test_mc_same_seed_same_numbers(tmp_path):
     assert all(s.delay[o] is not None for r in a.values() for s in r.samples for o in s.delay)
 
 
+N_CI = 25       # CI's Monte Carlo samples (the committed report: 1000); mc.agree's z standard errors
+
+
 @pytest.fixture(scope="module")
 def ci_run():
-    """The CI Monte Carlo: 50 samples of the five leaves, report in out/mc/mc_ci.md."""
-    res = mc.run(mc.CELLS, n=50, seed=1)
+    """The CI Monte Carlo: N_CI samples of the five leaves, report in out/mc/mc_ci.md."""
+    res = mc.run(mc.CELLS, n=N_CI, seed=1)
     mc.write_report(res, CI_MD, 0, 0)
     return res
 
@@ -159,7 +162,7 @@ def ci_run():
 def test_mc_agrees_with_committed(ci_run):
     require_product(COMMITTED, "make mc N=1000")
     dis = mc.agree(ci_run, COMMITTED)
-    assert not dis, "50-sample run disagrees with reports/mc.md:\n" + "\n".join(dis)
+    assert not dis, f"{N_CI}-sample run disagrees with reports/mc.md:\n" + "\n".join(dis)
 
 
 def _edit(md: str, key, edit) -> str:

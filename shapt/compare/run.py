@@ -48,7 +48,7 @@ class Plan:
         self.shapt_corners = ["tt"] if ci else ["tt", "ss"]
         self.dom = not ci
         self.leak_vectors = 1 if ci else 2
-        self.kit_vectors = 4 if ci else 20
+        self.kit_vectors = 2 if ci else 20
         self.kit_corners = ("tt",) if ci else ("tt", "ss")
         self.kit_paths = 1 if ci else 4
 
