@@ -20,7 +20,10 @@ TOOLS := ngspice magic netgen klayout iverilog vvp sta openroad yosys /opt/eda/b
 export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: all setup gds lef drc lvs func verilog post trees trees-full mc-trees timing timing-ci mc report docs test ci-products clean publish reports unmet unmet-ci
-all: gds drc lvs func report trees timing-ci docs compare-ci rowblock unmet-ci
+# what `make test` builds before pytest (and `make`, the main job, with the unmet list)
+CI_PRODUCTS = gds drc lvs func report trees timing-ci docs compare-ci rowblock rowreport fo4
+all: $(CI_PRODUCTS)
+	@$(MAKE) --no-print-directory unmet-ci
 
 setup:
 	apt-get update -q >/dev/null
@@ -126,7 +129,6 @@ docs: gds
 # `make test`: the CI-sized products (`make all` with timing-ci for timing, and the two
 # OpenROAD blocks) from source, J steps at a time (each step also runs J jobs: the steps'
 # idle stretches fill), then the tests in J pytest workers (one test file per worker)
-CI_PRODUCTS = gds drc lvs func report trees timing-ci docs compare-ci rowblock rowreport fo4
 test:
 	$(MAKE) --no-print-directory -j $(J) -O ci-products
 	$(PYTHON) -m pytest -q -n $(J) --dist loadfile --durations=15 tests
@@ -145,7 +147,7 @@ reports: publish
 	$(MAKE) rowreport ROWCELLS_MD=reports/rowcells.md
 	$(MAKE) kpex
 	$(MAKE) fo4 unmet
-ifneq ($(filter ci-products,$(MAKECMDGOALS)),)
+ifneq ($(filter ci-products all,$(or $(MAKECMDGOALS),all)),)
 compare-ci: trees     # the report's tree-alone rows read out/results/trees.json
 endif
 
