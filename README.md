@@ -203,24 +203,27 @@ block's kit adder as the TIGHT kit adder (the separate kitadder flow is not run)
 
 ## CI budget (`make test` on 2 cores)
 
-`.ci/run` has 60 minutes on a 2-core machine; the last landed CI run of the old `make test`
-took 4706 s. Its steps pinned to 2 cores here (s): gds 84, drc 272, lvs 82, func 105, report 69,
-trees 577, timing 983, compare-ci 677, rowblock (32-bit) 817, pytest about 1000, serial.
-What keeps `make test` inside the budget now:
+`.ci/run` has 60 minutes on a 2-core machine. The run before issue 14 took 5294 s on the CI
+machine; with the 10 ps time steps the tree and adder benches cost 2 to 5 times more. A clean
+clone pinned to 2 cores here (`taskset -c 0,1`, empty HOME) took CI_MINUTES (see the closing note
+of issue 14 for the step times). What keeps `make test` inside the budget:
 
-- the products are built `make -j $(J)` (`make ci-products`): each step also runs J jobs, and
-  the steps' serial stretches (ORFS, a tree's last ngspice run, KLayout) overlap;
+- the products are built `make -j $(J)` (`make ci-products`) and every step takes its extra
+  jobs from make's jobserver (`shapt/jobs.py`): at most J jobs run, and the steps' serial
+  stretches (ORFS, a tree's last ngspice run, KLayout) are filled by other steps;
 - pytest runs in J workers, one test file per worker (`pytest-xdist --dist loadfile`: a
-  file's session caches stay in one process); no two test files write one scratch folder;
+  file's session caches stay in one process), one job each; no two test files write one
+  scratch folder; `--durations=15` names the longest tests in every run;
 - the cell router's CP-SAT answers are kept in `out/cache/cpsat/` (a hash of the model):
   CSEL4's 55 s solve happens once per `make clean`, not in every process that builds it;
-- `make timing-ci` instead of `make timing` (every vector at tt 0.8 fF only, 5 instead of 16
-  min), held within 2 % against the committed `reports/cells_timing.md`; the timing tests
-  read its numbers instead of simulating the critical vectors again; the pre-layout
-  function test reads the verdicts `make func` wrote (it runs the check itself when they are
-  missing or older than the netlist);
-- the row block is 16 bits (every row cell; 8 instead of 14 min), the tree Monte Carlo 4
-  samples split evenly over the jobs.
+- `make timing-ci` instead of `make timing` (every vector at tt 0.8 fF only), held within 2 %
+  against the committed `reports/cells_timing.md`; the pre-layout function test reads the
+  verdicts `make func` wrote;
+- reduced runs checked against the committed full runs: `make trees` (the 32-bit trees on
+  12 vectors at tt and the critical vector and all zeros at ss and ff, the 64-bit and
+  Han-Carlson trees at tt, a 4-sample tree Monte Carlo) against `make trees-full`; the leaf
+  Monte Carlo on 25 samples against `make mc N=1000`; `make compare-ci` against `make compare`;
+- the row block is 16 bits (every row cell); the kit adder's own flow is a committed fixture.
 
 ## Known problems (measured, not yet fixed)
 
@@ -229,15 +232,20 @@ What keeps `make test` inside the budget now:
   (0.25 V after 1.9 ns). The compound nodes' keepers (0.15/0.13 um, gated by a 0.15 um
   feedback inverter) fight a 3-high pull-down; minimum-size keepers also vary most. A weaker,
   longer keeper is the fix to try; it changes every tree result and the Monte Carlo.
-- **Speed**: the extracted 32-bit trees take 35 (MIX) to 40 (DOM) FO4 of the kit's inverter,
-  against about 7 to 15 for the paper's; the SHAPT adder is 3.3x slower than the kit's
-  Kogge-Stone adder at about the same energy (`reports/compare.md`). Leaves are slow after
+- **Speed**: with the 10 ps time step the extracted 32-bit trees take 34.6 (MIX, 2709 ps) to
+  41.7 (DOM, 3260 ps) FO4 of the kit's inverter at tt (78.2 ps; 30.7 / 37.0 FO4x), against
+  about 7 to 15 for the paper's; the SHAPT adder is about 3.2x slower than the kit's
+  Kogge-Stone adder at more energy (`reports/compare.md`). Every goal not met is a row of
+  `reports/unmet.md`. Leaves are slow after
   extraction (LEV1 about 740 ps) and their minimum output inverters drive Metal5 trunks
   100-300 um long; a drive option for the tree leaves' outputs is the next lever.
 - **Trunk coupling**: carry trunks run side by side on Metal5 (up to 20 fF carry to carry);
   the clock trunk is kept away from them (edge track, neighbour empty). `reports/trees.md`
   gives the evaluate noise per run.
 - Row XOR2/FA are slower than the kit's xor2_1 (`reports/rowcells.md`); not resized.
+- Our INV_X1 has the kit inverter's devices but, extracted, 129.9 ps FO4 in the kit's chain
+  against the kit cell's 88.1 ps (FO4x): its input Metal1 runs beside the output (A-Y 0.85 fF
+  against 0.07 fF), issue 15.
 
 ## Rules kept
 

@@ -1,27 +1,56 @@
 # The carry trees: 32-bit radix-4 Brent-Kung, and the next release (64-bit, Han-Carlson)
 
-Written by `make trees`. Both trees come from one description (`shapt/tree.py`): the schematic netlist over the hand leaf CDLs, the Verilog model and the tiled macro (`shapt/macro.py`: leaves, a CLKBUF before every leaf on each row's clock spine, taps, Metal4/Metal5 routing; DRC and LVS in `reports/cells.md`'s flow, LEF in `views/lef/`).
+Written by `make trees-full` (`make trees` is the reduced CI run; tests/test_regen.py holds its worst carries within 2 % of `make trees-full`'s, the committed report). Both trees come from one description (`shapt/tree.py`): the schematic netlist over the hand leaf CDLs, the Verilog model and the tiled macro (`shapt/macro.py`: leaves, a CLKBUF before every leaf on each row's clock spine, taps, Metal4/Metal5 routing; DRC and LVS in `reports/cells.md`'s flow, LEF in `views/lef/`).
 
 - **pre-layout**: the schematic (with its clock buffers) in ngspice, cycle 2x the leaves' rated cycle.
 - **extracted**: the macro GDS through Magic (C, cthresh 0), cycle 10 ns at tt and ff, 16 ns at ss (half precharge, half evaluate).
 
-Corners: tt = mos_tt 1.2 V 27 C, ss = mos_ss 1.08 V 125 C, ff = mos_ff 1.32 V -40 C; 0.4 fF on every carry. Vectors per run: the paper's critical vector (a0 = b0 = 1, a_i = 0, b_i = 1), all zeros, all ones, alternating, a carry killed in each group 1..7, and 1 random pairs; every carry at the end of evaluate (and low at the end of precharge) compared with the reference adder (`shapt/refadd.py`, plain integer addition). Energy per cycle: supply charge x VDD, mean over all vectors of the run, the macro's clock buffers included.
+Corners: tt = mos_tt 1.2 V 27 C, ss = mos_ss 1.08 V 125 C, ff = mos_ff 1.32 V -40 C; 0.4 fF on every carry. Vectors per run: the paper's critical vector (a0 = b0 = 1, a_i = 0, b_i = 1), all zeros, all ones, alternating, a carry killed in each group 1..7, and 20 random pairs; every carry at the end of evaluate (and low at the end of precharge) compared with the reference adder (`shapt/refadd.py`, plain integer addition). Energy per cycle: supply charge x VDD, mean over all vectors of the run, the macro's clock buffers included.
 
 Noise: the highest voltage, during evaluate, of a carry that must stay low (clock-edge coupling onto the carry trunks, charge sharing), with the carry and vector where it was seen.
 
 | tree | netlist | corner | vectors | carries = reference adder | worst carry (ps) | energy / cycle (fJ) | noise (V) |
 |---|---|---|---|---|---|---|---|
-| BK32_DOM | extracted | ff | 12 | yes | 1900 | 2956 | 0.11 c4 (alternating) |
-| BK32_DOM | extracted | ss | 12 | yes | 4571 | 1900 | 0.09 c4 (alternating) |
-| BK32_DOM | extracted | tt | 12 | yes | 3063 | 2429 | 0.10 c4 (alternating) |
-| BK32_MIX | extracted | ff | 12 | yes | 1480 | 2102 | 0.22 c4 (rand0) |
-| BK32_MIX | extracted | ss | 12 | yes | 4238 | 1385 | 0.16 c4 (rand0) |
-| BK32_MIX | extracted | tt | 12 | yes | 2708 | 1769 | 0.18 c4 (rand0) |
+| BK32_DOM | schematic | ss | 31 | yes | 1501 | 888 | 0.03 c16 (alternating) |
+| BK32_DOM | schematic | tt | 31 | yes | 979 | 1138 | 0.03 c16 (alternating) |
+| BK32_DOM | extracted | ff | 31 | yes | 2021 | 2904 | 0.13 c4 (rand0) |
+| BK32_DOM | extracted | ss | 31 | yes | 4924 | 1873 | 0.11 c4 (rand0) |
+| BK32_DOM | extracted | tt | 31 | yes | 3260 | 2388 | 0.11 c4 (rand0) |
+| BK32_MIX | schematic | ss | 31 | yes | 1265 | 652 | 0.02 c4 (rand11) |
+| BK32_MIX | schematic | tt | 31 | yes | 789 | 825 | 0.02 c4 (rand11) |
+| BK32_MIX | extracted | ff | 31 | yes | 1672 | 2088 | 0.23 c4 (rand1) |
+| BK32_MIX | extracted | ss | 31 | yes | 4454 | 1372 | 0.17 c4 (rand1) |
+| BK32_MIX | extracted | tt | 31 | yes | 2709 | 1715 | 0.18 c4 (rand1) |
+
+## Worst carry in FO4
+
+FO4 = the kit's sg13g2_inv_1 in a five-stage FO4 chain (kit CDL, each stage driving four copies, middle stage, mean of rise and fall; shapt/sim/fo4.py): 78.2 ps at tt, 121.3 ps at ss; FO4x = the same cell extracted with our Magic flow: 88.1 ps at tt, 137.4 ps at ss. Schematic runs: FO4 only.
+
+| tree | netlist | corner | worst carry (ps) | FO4 | FO4x |
+|---|---|---|---|---|---|
+| BK32_DOM | schematic | tt | 979 | 12.5 | - |
+| BK32_DOM | schematic | ss | 1501 | 12.4 | - |
+| BK32_DOM | extracted | tt | 3260 | 41.7 | 37.0 |
+| BK32_DOM | extracted | ss | 4924 | 40.6 | 35.8 |
+| BK32_MIX | schematic | tt | 789 | 10.1 | - |
+| BK32_MIX | schematic | ss | 1265 | 10.4 | - |
+| BK32_MIX | extracted | tt | 2709 | 34.6 | 30.7 |
+| BK32_MIX | extracted | ss | 4454 | 36.7 | 32.4 |
+| BK64_DOM | extracted | tt | 8921 | 114.0 | 101.2 |
+| BK64_DOM | extracted | ss | 12637 | 104.2 | 91.9 |
+| BK64_MIX | extracted | tt | 6984 | 89.3 | 79.3 |
+| BK64_MIX | extracted | ss | 11112 | 91.6 | 80.9 |
+| HC32_DOM | extracted | tt | 3037 | 38.8 | 34.5 |
+| HC32_DOM | extracted | ss | 4656 | 38.4 | 33.9 |
+| HC32_MIX | extracted | tt | 3177 | 40.6 | 36.1 |
+| HC32_MIX | extracted | ss | 5063 | 41.7 | 36.8 |
 
 ## Arrival of the carries on the critical vector (tt, ps from the clock pin), beside the paper's Fig. 9
 
-- **BK32_DOM** extracted: c4 870, c8 1211, c12 1583, c16 2547, c20 2874, c24 2885, c28 3063
-- **BK32_MIX** extracted: c4 721, c8 1275, c12 1480, c16 1796, c28 2481, c20 2502, c24 2708
+- **BK32_DOM** schematic: c4 463, c8 601, c12 632, c16 744, c20 887, c24 921, c28 979
+- **BK32_DOM** extracted: c4 953, c8 1380, c12 1780, c16 2646, c20 3121, c24 3184, c28 3260
+- **BK32_MIX** schematic: c4 339, c8 511, c16 532, c12 593, c20 706, c28 711, c24 789
+- **BK32_MIX** extracted: c4 729, c8 1294, c12 1497, c16 1789, c28 2482, c20 2504, c24 2709
 
 Paper, Fig. 9: the all-domino tree gives c4 .. c28 in order; the mixed tree gives c16 before c12 and c28 before c24.
 
@@ -29,10 +58,10 @@ Paper, Fig. 9: the all-domino tree gives c4 .. c28 in order; the mixed tree give
 
 | tree | paper | paper mu (ps) | paper E TT / FF / SS (fJ) | paper area (um2) | ours: worst carry tt extracted (ps) | ours: E tt / ff / ss extracted (fJ) | ours: macro W x H (um) | ours: area (um2) |
 |---|---|---|---|---|---|---|---|---|
-| BK32_DOM | CONV_DOM | 228.14 | 249.4 / 273.4 / 237.6 | 286 | 3063 | 2429 / 2956 / 1900 | 366.72 x 7.56 | 2772 |
-| BK32_MIX | NEW_CD+CONV_CD | 162.01 | 144.3 / 160.7 / 137.3 | 139 | 2708 | 1769 / 2102 / 1385 | 263.04 x 7.56 | 1989 |
+| BK32_DOM | CONV_DOM | 228.14 | 249.4 / 273.4 / 237.6 | 286 | 3260 | 2388 / 2904 / 1873 | 366.72 x 7.56 | 2772 |
+| BK32_MIX | NEW_CD+CONV_CD | 162.01 | 144.3 / 160.7 / 137.3 | 139 | 2709 | 1715 / 2088 / 1372 | 263.04 x 7.56 | 1989 |
 
-Mixed / all-domino, extracted at tt: delay 0.88, energy 0.73, area 0.72 (paper: 0.71, 0.58, 0.49).
+Mixed / all-domino, extracted at tt: delay 0.83, energy 0.72, area 0.72 (paper: 0.71, 0.58, 0.49).
 
 ## Next release: 64-bit Brent-Kung and 32-bit Han-Carlson trees from the same leaves
 
@@ -44,29 +73,29 @@ Same tiler, same checks (DRC/LVS in `reports/cells.md`); extracted with the pape
 
 | tree | corner | vectors | carries = reference adder | worst carry (ps) | energy / cycle (fJ) | noise (V) | W x H (um) | area (um2) |
 |---|---|---|---|---|---|---|---|---|
-| BK64_DOM | tt | 2 | yes | 8384 | 4221 | 0.14 c4 (zeros) | 731.52 x 7.56 | 5530 |
-| BK64_DOM | ss | 2 | yes | 12214 | 3259 | 0.15 c4 (zeros) | 731.52 x 7.56 | 5530 |
-| BK64_MIX | tt | 2 | yes | 6445 | 3043 | 0.11 c4 (zeros) | 524.16 x 7.56 | 3963 |
-| BK64_MIX | ss | 2 | yes | 9995 | 2399 | 0.12 c4 (zeros) | 524.16 x 7.56 | 3963 |
-| HC32_DOM | tt | 2 | yes | 3015 | 1925 | 0.06 c16 (zeros) | 366.72 x 7.56 | 2772 |
-| HC32_DOM | ss | 2 | yes | 4450 | 1490 | 0.07 c16 (zeros) | 366.72 x 7.56 | 2772 |
-| HC32_MIX | tt | 2 | yes | 3032 | 1436 | 0.03 c32 (zeros) | 263.04 x 7.56 | 1989 |
-| HC32_MIX | ss | 2 | yes | 4837 | 1157 | 0.03 c4 (zeros) | 263.04 x 7.56 | 1989 |
-| BK32_DOM (beside) | tt | 12 | yes | 3063 | 2429 | 0.10 c4 (alternating) | 366.72 x 7.56 | 2772 |
-| BK32_MIX (beside) | tt | 12 | yes | 2708 | 1769 | 0.18 c4 (rand0) | 263.04 x 7.56 | 1989 |
+| BK64_DOM | tt | 2 | yes | 8921 | 4360 | 0.14 c4 (zeros) | 731.52 x 7.56 | 5530 |
+| BK64_DOM | ss | 2 | yes | 12637 | 3350 | 0.15 c4 (zeros) | 731.52 x 7.56 | 5530 |
+| BK64_MIX | tt | 2 | yes | 6984 | 3110 | 0.11 c4 (zeros) | 524.16 x 7.56 | 3963 |
+| BK64_MIX | ss | 2 | yes | 11112 | 2469 | 0.12 c4 (zeros) | 524.16 x 7.56 | 3963 |
+| HC32_DOM | tt | 2 | yes | 3037 | 1972 | 0.06 c16 (zeros) | 366.72 x 7.56 | 2772 |
+| HC32_DOM | ss | 2 | yes | 4656 | 1534 | 0.07 c16 (zeros) | 366.72 x 7.56 | 2772 |
+| HC32_MIX | tt | 2 | yes | 3177 | 1501 | 0.04 c32 (zeros) | 263.04 x 7.56 | 1989 |
+| HC32_MIX | ss | 2 | yes | 5063 | 1192 | 0.03 c32 (zeros) | 263.04 x 7.56 | 1989 |
+| BK32_DOM (beside) | tt | 31 | yes | 3260 | 2388 | 0.11 c4 (rand0) | 366.72 x 7.56 | 2772 |
+| BK32_MIX (beside) | tt | 31 | yes | 2709 | 1715 | 0.18 c4 (rand1) | 263.04 x 7.56 | 1989 |
 
-- **BK64_DOM** extracted arrival order (tt, ps): c4 1071, c8 1502, c12 1610, c16 2909, c20 3611, c24 3621, c28 3696, c32 4656, c44 5609, c36 5615, c40 5616, c64 7154, c48 7169, c56 8251, c60 8346, c52 8384
-- **BK64_MIX** extracted arrival order (tt, ps): c4 996, c8 1664, c12 1831, c16 2053, c28 2792, c20 2805, c24 2972, c64 3416, c32 4034, c44 5042, c36 5046, c40 5197, c48 5534, c56 6400, c60 6440, c52 6445
-- **HC32_DOM** extracted arrival order (tt, ps): c4 902, c8 1489, c12 1618, c16 2226, c20 2650, c24 2963, c32 3006, c28 3015
-- **HC32_MIX** extracted arrival order (tt, ps): c4 640, c8 1370, c12 1730, c16 2094, c20 2825, c32 2841, c24 2854, c28 3032
+- **BK64_DOM** extracted arrival order (tt, ps): c4 1145, c8 1559, c12 1746, c16 3002, c20 3710, c24 3713, c28 3791, c32 4725, c40 5863, c36 5965, c44 5986, c64 7432, c48 7580, c56 8779, c52 8920, c60 8921
+- **BK64_MIX** extracted arrival order (tt, ps): c4 1012, c8 1695, c12 1898, c16 2051, c28 2809, c20 2819, c24 3027, c64 3420, c32 4029, c44 5151, c36 5160, c40 5368, c48 5538, c60 6765, c52 6774, c56 6984
+- **HC32_DOM** extracted arrival order (tt, ps): c4 953, c8 1520, c12 1849, c16 2270, c20 2879, c24 3005, c32 3027, c28 3037
+- **HC32_MIX** extracted arrival order (tt, ps): c4 728, c8 1429, c12 1798, c16 2151, c20 2914, c32 2958, c24 2973, c28 3177
 
-## Mismatch Monte Carlo of the extracted trees (6 samples), beside the paper's Fig. 10
+## Mismatch Monte Carlo of the extracted trees (20 samples), beside the paper's Fig. 10
 
 `mos_tt_mismatch`, 75 C, 1.2 V, the paper's critical vector after a precharge, 0.4 fF per carry; delay = clk 50 % at the macro pin to the last carry's 50 %.
 
 | tree | samples | failed | mu (ps) | sigma (ps) | mu+3sigma (ps) | sigma/mu | paper mu | paper sigma | paper mu+3sigma |
 |---|---|---|---|---|---|---|---|---|---|
-| BK32_DOM | 6 | 0 | 3107 | 135.1 | 3512 | 0.043 | 228.14 | 15.53 | 275 |
-| BK32_MIX | 6 | 0 | 2711 | 59.9 | 2891 | 0.022 | 162.01 | 12.27 | 199 |
+| BK32_DOM | 20 | 0 | 3195 | 157.7 | 3668 | 0.049 | 228.14 | 15.53 | 275 |
+| BK32_MIX | 20 | 0 | 2718 | 49.5 | 2866 | 0.018 | 162.01 | 12.27 | 199 |
 
 `make mc-trees N=...` runs more samples into `reports/trees_mc.md`.
