@@ -101,9 +101,11 @@ def test_unknown_tree_is_one_line_error():
 def test_extracted_tree_equals_reference_adder(name):
     r = _json("results", "trees.json")
     runs = {(x["kind"], x["corner"]): x for x in r["runs"] if x["tree"] == name}
-    for corner in ("tt", "ss", "ff") if name in tree.VARIANTS else ("tt", "ss"):
-        x = runs[("post", corner)]
-        assert x["ok"], x["mismatches"]
+    # `make trees`: the 32-bit trees at tt, ss and ff, the wider ones at tt (`make trees-full`: tt, ss)
+    need = ("tt", "ss", "ff") if name in tree.VARIANTS else ("tt",)
+    assert {("post", c) for c in need} <= runs.keys(), sorted(runs)
+    for x in runs.values():
+        assert x["ok"], (x["kind"], x["corner"], x["mismatches"])
     assert set(k for k in runs[("post", "tt")]["arrival_ps"] if k.startswith("c")) >= \
         set(tree.carries(tree.describe(name)))
     if name in tree.VARIANTS:

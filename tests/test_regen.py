@@ -67,7 +67,9 @@ def worst_carries(md: str) -> dict[tuple[str, str, str], float]:
     out = {}
     for _head, row in bench.table_rows(md):
         if {"tree", "corner", "worst carry (ps)"} <= row.keys() and "(beside)" not in row["tree"]:
-            out[(row["tree"], row.get("netlist", "extracted"), row["corner"])] = float(row["worst carry (ps)"])
+            # first table with the run (the FO4 section repeats the figure)
+            out.setdefault((row["tree"], row.get("netlist", "extracted"), row["corner"]),
+                           float(row["worst carry (ps)"]))
     return out
 
 

@@ -1,6 +1,6 @@
 # The SHAPT 32-bit adder beside the kit's (issue 7)
 
-Written by `make compare` (full run; 3 cores, 1218 s). Every figure below is from this one run except the kit's own blocks (`make kitadder`, out/compare/kitadder.json), which this run reads.
+Written by `make compare` (full run; 2 cores, 5183 s). Every figure below is from this one run except the kit's own blocks (`make kitadder`: `tests/fixtures/kitadder/kitadder.json`, ci mode), which this run reads.
 
 ## What is compared
 
@@ -14,21 +14,20 @@ One OpenROAD block (platform ihp-sg13g2) holds the SHAPT MIX adder (the macro as
 
 | check | result |
 |---|---|
-| kit DRC `run_drc.py --no_density` (every other rule) on the merged 6_final.gds | **0 errors**  (172 s) |
-| kit LVS `run_lvs.py --run_mode=deep` against the flow's CDL + kit, row and macro CDL | **match** (26 s) |
-| flow (synthesis to 6_final.gds + CDL) | 331 s on 3 cores (sum of the step logs: this run took the routed block of the previous run, whose ngspice ss run had failed before the solver fallback was added) |
+| kit DRC `run_drc.py --no_density` (every other rule) on the merged 6_final.gds | **0 errors**  (131 s) |
+| kit LVS `run_lvs.py --run_mode=deep` against the flow's CDL + kit, row and macro CDL | **match** (24 s) |
+| flow (synthesis to 6_final.gds + CDL) | 207 s on 2 cores |
 
 ## Figures
 
-Corners: tt = mos_tt 1.2 V 27 C (Liberty typ 25 C), ss = mos_ss 1.08 V 125 C (Liberty slow). FO4 of the kit's `sg13g2_inv_1` (ngspice, kit CDL, middle stage of an FO4 chain): **78.3 ps at tt, 121.4 ps at ss**. Every output loaded with 0.4 fF; inputs 50 ps ramps.
+Corners: tt = mos_tt 1.2 V 27 C (Liberty typ 25 C), ss = mos_ss 1.08 V 125 C (Liberty slow). FO4 = the kit's sg13g2_inv_1 in a five-stage FO4 chain (kit CDL, each stage driving four copies, middle stage, mean of rise and fall; shapt/sim/fo4.py): 78.2 ps at tt, 121.3 ps at ss; FO4x = the same cell extracted with our Magic flow: 88.1 ps at tt, 137.4 ps at ss. FO4x is given for the Magic-extracted SHAPT adders only (the kit adders are timed by OpenSTA on the kit Liberty). Every output loaded with 0.4 fF; inputs 50 ps ramps.
 
-| adder | delay tt (ns) | FO4 | delay ss (ns) | FO4 | energy / addition tt (fJ) | ss (fJ) | leakage tt (nW) | ss (nW) | area (um2) | cells | transistors |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| SHAPT MIX | 4.177 | 53.3 | 6.929 | 57.1 | 3780 | 3070 | 170.6 | 295.4 | 4801 | 73 | 2295 |
-| SHAPT DOM | 4.305 | 55.0 | 6.591 | 54.3 | 4484 | 3565 | 166.6 | 289.0 | 5585 | 73 | 2477 |
-| kit TIGHT (in the shared block) | 1.267 | 16.2 | 2.002 | 16.5 | 3856 | 3037 | 71.8 | 314.7 | 5269 | 554 | 3148 |
-| kit TIGHT (blocks/kitadder) | 1.260 | 16.1 | 1.981 | 16.3 | 3762 | 2965 | 72.6 | 321.2 | 5269 | 548 | 3124 |
-| kit RELAXED (blocks/kitadder) | 3.264 | 41.7 | 5.206 | 42.9 | 1052 | 839 | 24.2 | 116.2 | 1825 | 160 | 1010 |
+| adder | delay tt (ns) | FO4 | FO4x | delay ss (ns) | FO4 | FO4x | energy / addition tt (fJ) | ss (fJ) | leakage tt (nW) | ss (nW) | area (um2) | cells | transistors |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| SHAPT MIX | 4.216 | 53.9 | 47.8 | 6.844 | 56.4 | 49.8 | 3850 | 3091 | 185.2 | 307.0 | 4801 | 73 | 2295 |
+| SHAPT DOM | 4.416 | 56.5 | 50.1 | 6.705 | 55.3 | 48.8 | 4512 | 3590 | 179.5 | 307.8 | 5585 | 73 | 2477 |
+| kit TIGHT (in the shared block) | 1.309 | 16.7 | - | 2.052 | 16.9 | - | 3910 | 3078 | 72.2 | 316.6 | 5309 | 565 | 3192 |
+| kit TIGHT (blocks/kitadder) | 1.260 | 16.1 | - | 1.981 | 16.3 | - | 3905 | - | 72.2 | 327.3 | 5269 | 548 | 3124 |
 
 Delay sources: SHAPT = ngspice on the extracted netlist (below), the paper's critical vector; kit = OpenSTA with the kit Liberty and the routed OpenRCX parasitics (worst path), cross-checked in ngspice below.
 
@@ -36,12 +35,10 @@ Delay sources: SHAPT = ngspice on the extracted netlist (below), the paper's cri
 
 | SHAPT | kit | delay tt | delay ss | energy tt | energy ss | leakage tt | leakage ss | area | transistors |
 |---|---|---|---|---|---|---|---|---|---|
-| SHAPT MIX | kit TIGHT (in the shared block) | 3.30 | 3.46 | 0.98 | 1.01 | 2.38 | 0.94 | 0.91 | 0.73 |
-| SHAPT MIX | kit TIGHT (blocks/kitadder) | 3.32 | 3.50 | 1.00 | 1.04 | 2.35 | 0.92 | 0.91 | 0.73 |
-| SHAPT MIX | kit RELAXED (blocks/kitadder) | 1.28 | 1.33 | 3.59 | 3.66 | 7.05 | 2.54 | 2.63 | 2.27 |
-| SHAPT DOM | kit TIGHT (in the shared block) | 3.40 | 3.29 | 1.16 | 1.17 | 2.32 | 0.92 | 1.06 | 0.79 |
-| SHAPT DOM | kit TIGHT (blocks/kitadder) | 3.42 | 3.33 | 1.19 | 1.20 | 2.29 | 0.90 | 1.06 | 0.79 |
-| SHAPT DOM | kit RELAXED (blocks/kitadder) | 1.32 | 1.27 | 4.26 | 4.25 | 6.89 | 2.49 | 3.06 | 2.45 |
+| SHAPT MIX | kit TIGHT (in the shared block) | 3.22 | 3.34 | 0.98 | 1.00 | 2.57 | 0.97 | 0.90 | 0.72 |
+| SHAPT MIX | kit TIGHT (blocks/kitadder) | 3.35 | 3.46 | 0.99 | - | 2.57 | 0.94 | 0.91 | 0.73 |
+| SHAPT DOM | kit TIGHT (in the shared block) | 3.37 | 3.27 | 1.15 | 1.17 | 2.49 | 0.97 | 1.05 | 0.78 |
+| SHAPT DOM | kit TIGHT (blocks/kitadder) | 3.51 | 3.39 | 1.16 | - | 2.49 | 0.94 | 1.06 | 0.79 |
 
 ## SHAPT: proof that it adds (extracted ngspice)
 
@@ -51,12 +48,12 @@ Stimulus: one addition per clock cycle at the macro's rated cycle (tt 10 ns, ss 
 
 | adder | corner | wiring | vectors | all sums = a + b | delay, critical vector (ns) | worst over the vectors (ns) | energy / addition (fJ, random) | min..max (fJ) | leakage precharge / evaluate (nW) | ngspice (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| SHAPT MIX | tt | spef | 23 | yes | 4.177 | 4.177 (critical) | 3780 | 2693..5759 | 239.2 / 102.1 | 295 |
-| SHAPT MIX | ss | spef | 23 | yes | 6.929 | 6.929 (critical) | 3070 | 2197..4647 | 385.3 / 205.5 | 995 |
-| SHAPT DOM | tt | lumped | 23 | yes | 4.305 | 4.305 (critical) | 4484 | 3318..6485 | 200.4 / 132.9 | 303 |
-| SHAPT DOM | ss | lumped | 23 | yes | 6.591 | 6.591 (critical) | 3565 | 2642..5159 | 325.3 / 252.7 | 337 |
+| SHAPT MIX | tt | spef | 23 | yes | 4.216 | 4.216 (critical) | 3850 | 2778..5842 | 262.5 / 107.9 | 1005 |
+| SHAPT MIX | ss | spef | 23 | yes | 6.844 | 6.844 (critical) | 3091 | 2229..4673 | 398.1 / 215.8 | 1600 |
+| SHAPT DOM | tt | lumped | 23 | yes | 4.416 | 4.416 (critical) | 4512 | 3355..6533 | 216.3 / 142.6 | 1199 |
+| SHAPT DOM | ss | lumped | 23 | yes | 6.705 | 6.705 (critical) | 3590 | 2675..5200 | 356.5 / 259.0 | 1584 |
 
-ngspice solver per run: MIX tt: method=gear klu; MIX ss: method=gear reltol=1e-4 rshunt=1e10; DOM tt: method=gear klu; DOM ss: method=gear klu (the first of `method=gear klu`, `method=gear`, `method=gear reltol=1e-4 rshunt=1e10` that completes; the last is shapt/sim/tree.py's fallback).
+ngspice solver per run: MIX tt: method=gear klu; MIX ss: method=gear klu; DOM tt: method=gear klu; DOM ss: method=gear klu (the first of `method=gear klu`, `method=gear`, `method=gear reltol=1e-4 rshunt=1e10` that completes; the last is shapt/sim/tree.py's fallback).
 
 
 Icarus (the Verilog models: the adder over `shapt_cells.v`, `shapt_row.v`, `BK32_*.v` and the kit's cell models): SHAPT_ADD32_MIX 568 vectors, 0 mismatches, SHAPT_ADD32_DOM 568 vectors, 0 mismatches.
@@ -68,30 +65,27 @@ Icarus (the Verilog models: the adder over `shapt_cells.v`, `shapt_row.v`, `BK32
 
 | adder | corner | STA worst path (ns) | ngspice, STA's critical transitions (ns) | STA / ngspice | energy (fJ, vectors) | leakage ngspice / STA (nW) |
 |---|---|---|---|---|---|---|
-| TIGHT in the shared block | tt | 1.2673 | 1.3579 | 0.933 | 3856 (20) | 71.8 / 72.9 |
-| TIGHT in the shared block | ss | 2.0021 | 2.1305 | 0.940 | 3037 (20) | 314.7 / 325.0 |
-| TIGHT (blocks/kitadder) | tt | 1.2595 | 1.2481 | 1.009 | 3762 (100) | 72.6 / 73.5 |
-| TIGHT (blocks/kitadder) | ss | 1.9806 | 1.9425 | 1.020 | 2965 (100) | 321.2 / 327.3 |
-| RELAXED (blocks/kitadder) | tt | 3.2636 | 3.1241 | 1.045 | 1052 (100) | 24.2 / 26.3 |
-| RELAXED (blocks/kitadder) | ss | 5.2058 | 4.9301 | 1.056 | 839 (100) | 116.2 / 119.3 |
+| TIGHT in the shared block | tt | 1.3094 | 1.3662 | 0.958 | 3910 (20) | 72.2 / 73.1 |
+| TIGHT in the shared block | ss | 2.0520 | 2.1428 | 0.958 | 3078 (20) | 316.6 / 326.5 |
+| TIGHT (blocks/kitadder) | tt | 1.2595 | 1.2123 | 1.039 | 3905 (20) | 72.2 / 73.5 |
+| TIGHT (blocks/kitadder) | ss | 1.9806 | - | - | - (20) | - / 327.3 |
 
 ## Beside the paper's Table III
 
 The paper's figures are for the **tree alone** (carries, no sum stage), ST 45 nm 1 V, post-layout, 75 C, Monte Carlo mean; ours here are the **whole adder** at tt 27 C (tree alone: `reports/trees.md`). The paper states no FO4 of its process: its delays are shown in FO4 for an assumed 15..25 ps (a band, not a figure of the paper). Energy and area are not FO4-scalable across 45 nm 1 V and 130 nm 1.2 V and are listed as they are.
 
-| design | delay | in FO4 | energy TT (fJ) | area (um2) |
-|---|---|---|---|---|
-| paper CONV_DOM (tree) | 228 ps | 9.1..15.2 | 249.4 | 286 |
-| paper NEW_CD+CONV_CD (tree) | 162 ps | 6.5..10.8 | 144.3 | 139 |
-| SHAPT MIX (adder) | 4177 ps | 53.3 | 3780 | 4801 |
-| SHAPT DOM (adder) | 4305 ps | 55.0 | 4484 | 5585 |
-| SHAPT BK32_DOM (tree alone, `make trees`, carries) | 3135 ps | 40.0 | 2413 | 2772 |
-| SHAPT BK32_MIX (tree alone, `make trees`, carries) | 2708 ps | 34.6 | 1756 | 1989 |
-| kit TIGHT (in the shared block) | 1267 ps | 16.2 | 3856 | 5269 |
-| kit TIGHT (blocks/kitadder) | 1260 ps | 16.1 | 3762 | 5269 |
-| kit RELAXED (blocks/kitadder) | 3264 ps | 41.7 | 1052 | 1825 |
+| design | delay | in FO4 | in FO4x | energy TT (fJ) | area (um2) |
+|---|---|---|---|---|---|
+| paper CONV_DOM (tree) | 228 ps | 9.1..15.2 | - | 249.4 | 286 |
+| paper NEW_CD+CONV_CD (tree) | 162 ps | 6.5..10.8 | - | 144.3 | 139 |
+| SHAPT MIX (adder) | 4216 ps | 53.9 | 47.8 | 3850 | 4801 |
+| SHAPT DOM (adder) | 4416 ps | 56.5 | 50.1 | 4512 | 5585 |
+| SHAPT BK32_DOM (tree alone, `make trees`, carries) | 3260 ps | 41.7 | 37.0 | 2388 | 2772 |
+| SHAPT BK32_MIX (tree alone, `make trees`, carries) | 2709 ps | 34.6 | 30.7 | 1715 | 1989 |
+| kit TIGHT (in the shared block) | 1309 ps | 16.7 | - | 3910 | 5309 |
+| kit TIGHT (blocks/kitadder) | 1260 ps | 16.1 | - | 3905 | 5269 |
 
-The fair comparison with the paper is tree against tree in FO4: the paper's trees take about 6.5-15 FO4 (for the assumed FO4 band), ours 40 FO4 (BK32_DOM), 35 FO4 (BK32_MIX) at tt 27 C. Our leaves drive long Metal4/Metal5 trunks from small output inverters (reports/trees.md); the paper does not say how its wires were driven.
+The fair comparison with the paper is tree against tree in FO4: the paper's trees take about 6.5-15 FO4 (for the assumed FO4 band), ours 42 FO4 = 37 FO4x (BK32_DOM), 35 FO4 = 31 FO4x (BK32_MIX) at tt 27 C. Our leaves drive long Metal4/Metal5 trunks from small output inverters (reports/trees.md); the paper does not say how its wires were driven.
 
 
 ## What differs (read before the ratios)
@@ -108,14 +102,14 @@ The fair comparison with the paper is tree against tree in FO4: the paper's tree
 | step | s |
 |---|---|
 | verilog | 0 |
-| block_flow | 0 |
-| block_lvs | 26 |
-| export | 1 |
-| block_drc | 172 |
-| shapt_MIX_tt | 295 |
-| kit_block | 632 |
-| shapt_DOM_tt | 303 |
-| shapt_DOM_ss | 337 |
-| shapt_MIX_ss | 995 |
-| fo4 | 14 |
-| total | 1218 |
+| block_flow | 207 |
+| block_lvs | 25 |
+| export | 0 |
+| block_drc | 131 |
+| shapt_MIX_tt | 1005 |
+| kit_block | 1779 |
+| shapt_MIX_ss | 1600 |
+| shapt_DOM_tt | 1199 |
+| shapt_DOM_ss | 1584 |
+| fo4 | 0 |
+| total | 5183 |
