@@ -206,8 +206,8 @@ block's kit adder as the TIGHT kit adder (the separate kitadder flow is not run)
 `.ci/run` has 60 minutes on a 2-core machine. The run before issue 14 took 5294 s on the CI
 machine; with the 10 ps time steps the tree and adder benches cost 2 to 5 times more. A clean
 clone pinned to 2 cores here (`taskset`, empty HOME) took 40.5 min: setup 0.2, products 27.7
-(gds 1, fo4 0.5, func 0.5, lvs 2.5, drc 4, then timing-ci, docs, rowblock, report, rowreport,
-trees and compare-ci side by side, compare-ci last at 12.6 of them), pytest 12.6 (longest: the
+(gds 1, fo4 0.5, func 0.5, lvs 2.5, drc 4; then timing-ci, docs, rowblock, report, rowreport
+and trees side by side for 10.5; compare-ci, after trees, 9.3), pytest 12.6 (longest: the
 CI Liberty regeneration 303 s, the 25-sample leaf Monte Carlo 233 s, the adder step test 119 s). What keeps `make test` inside the budget:
 
 - the products are built `make -j $(J)` (`make ci-products`) and every step takes its extra
