@@ -100,6 +100,7 @@ def main(argv=None) -> int:
     names = list(tree.VARIANTS)
     if a.mc_only:
         L, mc = mc_section(names, a.mc, a.j)
+        Path(a.dest).parent.mkdir(parents=True, exist_ok=True)
         Path(a.dest).write_text("\n".join(["# Tree Monte Carlo", "", "Written by `make mc-trees`.", ""] + L))
         print(f"wrote {a.dest}")
         return 0 if all(m["fails"] == 0 for m in mc.values()) else 1
@@ -211,6 +212,7 @@ def main(argv=None) -> int:
         sec, mc = mc_section(names, a.mc, a.j)
         L += sec
         L += ["`make mc-trees N=...` runs more samples into `reports/trees_mc.md`.", ""]
+    Path(a.dest).parent.mkdir(parents=True, exist_ok=True)
     Path(a.dest).write_text("\n".join(L))
     RESULTS.parent.mkdir(parents=True, exist_ok=True)
     RESULTS.write_text(json.dumps({
