@@ -205,10 +205,12 @@ block's kit adder as the TIGHT kit adder (the separate kitadder flow is not run)
 
 `.ci/run` has 60 minutes on a 2-core machine. The run before issue 14 took 5294 s on the CI
 machine; with the 10 ps time steps the tree and adder benches cost 2 to 5 times more. A clean
-clone pinned to 2 cores here (`taskset`, empty HOME) took 40.5 min: setup 0.2, products 27.7
-(gds 1, fo4 0.5, func 0.5, lvs 2.5, drc 4; then timing-ci, docs, rowblock, report, rowreport
-and trees side by side for 10.5; compare-ci, after trees, 9.3), pytest 12.6 (longest: the
-CI Liberty regeneration 303 s, the 25-sample leaf Monte Carlo 233 s, the adder step test 119 s). What keeps `make test` inside the budget:
+clone pinned to 2 cores here (`taskset -c 0,1`, HOME an empty folder) took 42.5 min, all 449 tests
+passed, none skipped: setup 0.3, products 28.1 (gds 1, func 0.7, lvs 2.7, drc 3.1; then
+timing-ci, docs, rowblock, report, rowreport and trees side by side for 10.9; compare-ci, after
+trees, 9.8), pytest 14.2 (longest: the CI Liberty regeneration 363 s, the 25-sample leaf Monte
+Carlo 237 s, the adder step test 142 s, the swapped-carries tree check 119 s).
+What keeps `make test` inside the budget:
 
 - the products are built `make -j $(J)` (`make ci-products`) and every step takes its extra
   jobs from make's jobserver (`shapt/jobs.py`): at most J jobs run, and the steps' serial
