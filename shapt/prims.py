@@ -91,9 +91,13 @@ def rails(cell, w):
 
 def wells(cell, w):
     """NWell and pSD bands of the template across the cell and past its sides
-    (as the kit's rows do: neighbours' bands merge)."""
+    (as the kit's rows do: neighbours' bands merge).  The pSD band under the VSS
+    rail ([-ptap_psd, +ptap_psd], the p-tap's) is drawn in every cell, tapped or
+    not, as every kit cell has it: a kit cell's piece of that band (a lone
+    sg13g2_fill_1's is 0.62 x 0.36, under pSD.k) always merges with ours."""
     rect(cell, L.NWell, -T.nw_ext, T.nw_bot, w + T.nw_ext, T.nw_top)
     rect(cell, L.pSD, -T.psd_ext, T.psd_bot, w + T.psd_ext, T.psd_top)
+    rect(cell, L.pSD, -T.psd_ext, -T.ptap_psd, w + T.psd_ext, T.ptap_psd)
 
 
 def boundary(cell, w):
