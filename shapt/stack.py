@@ -71,7 +71,10 @@ class Spec:
     pins: dict[str, str]          # net -> 'input' | 'output' | 'inout'
     clock: str | None = None      # clock net carried on the spine track
     min_sites: int = 1
-    land_pins: bool = True        # every pin reachable from Metal4 (tree leaves, row cells)
+    # pin style: True (tree leaves, CLKBUF): one Metal3 landing per pin for the tiler's
+    # Metal4; False (row cells): the pin is its Metal1, as in the kit's cells, reached by a
+    # router's Via1 (a pin on one gate gets a pad that holds one, T.pin_pad)
+    land_pins: bool = True
 
 
 @dataclass
@@ -83,8 +86,7 @@ class Built:
     pins: dict[str, list[tuple[float, float, float, float]]] = field(default_factory=dict)
     tracks: dict[str, float] = field(default_factory=dict)
     clock: str | None = None     # net on the Metal2 clock spine (abuts)
-    m2_pins: dict[str, tuple] = field(default_factory=dict)   # pin net -> its Metal2 piece
-    m3_pins: dict[str, tuple] = field(default_factory=dict)   # pin net -> its Metal3 track
+    m3_pins: dict[str, tuple] = field(default_factory=dict)   # pin net -> its Metal3 landing
     taps: int = 0                # tap pairs inside the cell (cells wider than T.tap_every)
     tap_xs: list = field(default_factory=list)   # centres of those taps
 
@@ -130,6 +132,15 @@ def column_xs(rows: dict, dev_at: dict) -> list[float]:
     return xs
 
 
+def dynamic_nodes(devs: list[Dev], rows: dict, clock: str | None) -> set[str]:
+    """Nets precharged by a PMOS on the clock: the drain of each such device."""
+    if not clock:
+        return set()
+    diff = rows["p"][1]
+    return {diff[j] for d in devs if d.row == "p" and d.gate == clock
+            for j in (d.slot - 1, d.slot + 1) if diff.get(j) not in (None, "~", *RAILS)}
+
+
 def parse_row(row: str, s: str, wdef: float, cell: str):
     toks = s.split()
     if len(toks) % 2 == 0:
@@ -167,14 +178,25 @@ def parse_row(row: str, s: str, wdef: float, cell: str):
 class Router:
     """Give each multi-column net one horizontal track: (layer, y), layer 2 = Metal2,
     3 = Metal3 (reached through a Via1 + Via2 stack in each of its columns).
-    Pins prefer Metal3 (their track is their landing from Metal4)."""
+    Landed pins (tree leaves) get a track too, one column or many: on Metal3 it is
+    their landing from Metal4, on Metal2 a Via2 and a short Metal3 landing sit on it.
+    Costs: the Metal1 a track adds to its columns' stubs (a gate is reached at its
+    pad, a diffusion strip next to its contacts), and the length over which a track
+    runs beside another net's at less than NEAR pitches (two nets keep apart where a
+    track is free)."""
 
     STRETCH = 2       # how far (in landing lengths) a pin's Metal2 piece may stretch
     LANDINGS = 3      # landing positions offered along a pin's Metal2 piece
     EFFORT = 20       # CP-SAT deterministic time limit (about seconds)
+    NEAR_EFFORT = 2   # the same for the second solve (tracks kept apart), from the first's answer
+    NEAR = 2          # tracks closer than NEAR track pitches couple: their overlap costs
+    W_STUB = 10       # cost per 0.1 um of Metal1 a track adds to a column
+    W_NEAR = 6        # cost per 0.1 um that two nets' tracks run side by side (at 1 pitch;
+                      # half of it at 1.5 pitches)
 
-    def __init__(self, name, width, terms, clock, pins=(), xs=(), land=True):
+    def __init__(self, name, width, terms, clock, pins=(), xs=(), land=True, quiet=()):
         self.name, self.width, self.clock, self.xs = name, width, clock, xs
+        self.quiet = set(quiet)     # nets kept apart from the others' tracks (dynamic nodes)
         self.vx, self.vy = prims.via_pad_half()
         self.terms = terms
         self.by_slot: dict[int, list[Term]] = {}
@@ -187,7 +209,7 @@ class Router:
         # a net gets a track when it spans columns, is the clock, or is a pin
         # (the pin's Metal2 piece crosses a vertical routing track wherever the cell sits)
         self.routed = {n: ts for n, ts in nets.items()
-                       if len({t.slot for t in ts}) > 1 or n == clock or n in pins}
+                       if len({t.slot for t in ts}) > 1 or n == clock or (land and n in pins)}
         self.pins = set(pins)
         self.land = land            # every pin gets a Metal3 landing
         self.foot: dict[tuple[str, int], list[tuple[float, float]]] = {}
@@ -218,13 +240,12 @@ class Router:
         xs = sorted({self.xs[t.slot] for t in self.routed[n]})
         end = R.V1_a / 2 + R.Mn_c1
         area = R.Mn_d / R.Mn_a
-        pin = T.pin_m2 if n in self.pins else 0.0
         if layer == 2:
-            return {2: [self._piece(xs[0] - end, xs[-1] + end, max(area, pin))], 3: []}
+            return {2: [self._piece(xs[0] - end, xs[-1] + end, area)], 3: []}
         m3 = self._piece(xs[0] - end, xs[-1] + end, area)
         m2 = []
-        for x in xs:           # a Metal2 landing (min area, pin length) under each Via2
-            lo, hi = self._piece(x - end, x + end, max(area, pin))
+        for x in xs:           # a Metal2 landing (min area) under each Via2
+            lo, hi = self._piece(x - end, x + end, area)
             if m2 and lo - m2[-1][1] < R.Mn_b - 1e-9:
                 m2[-1] = (m2[-1][0], max(hi, m2[-1][1]))
             else:
@@ -294,6 +315,61 @@ class Router:
         return any(a0 - b1 < R.Mn_b - 1e-9 and b0 - a1 < R.Mn_b - 1e-9
                    for lay in (2, 3) for a0, a1 in fa[lay] for b0, b1 in fb[lay])
 
+    def added_m1(self, t: Term, track) -> float:
+        """Metal1 that track adds to terminal t's stub (its via pad beyond the stub)."""
+        lo, hi = self.stub(t, track)
+        return (hi - lo) - (t.hi - t.lo)
+
+    def near_terms(self, m, nets, cand, x) -> list:
+        """Cost terms of tracks side by side, by (layer, y) per net (a pin's landing
+        variants share their track's cost: the net's own footprint on that layer)."""
+        on = {}
+        for n in nets:
+            by = {}
+            for k, (trk, _f, _l) in enumerate(cand[n]):
+                if (n, k) in x:
+                    by.setdefault(trk, []).append(x[(n, k)])
+            for trk, vs in by.items():
+                u = m.NewBoolVar("")
+                m.Add(sum(vs) == u)
+                on[(n, trk)] = u
+        ext = {n: (min(a0 for f in self.foot_of(n) for a0, _ in f), max(a1 for f in self.foot_of(n) for _, a1 in f))
+               for n in nets}
+        terms = []
+        for i, a in enumerate(nets):
+            for b in nets[i + 1:]:
+                if ext[a][1] <= ext[b][0] or ext[b][1] <= ext[a][0]:
+                    continue
+                if not ({a, b} & self.quiet):
+                    continue
+                for (na, ta), ua in on.items():
+                    if na != a:
+                        continue
+                    for (nb, tb), ub in on.items():
+                        if nb != b or abs(ta[1] - tb[1]) >= self.NEAR * T.trk_pitch - 1e-9:
+                            continue
+                        w = self.near_cost(self.foot[(a, ta[0])], ta, self.foot[(b, tb[0])], tb)
+                        if w:
+                            z = m.NewBoolVar("")
+                            m.AddBoolOr([ua.Not(), ub.Not(), z])
+                            terms.append(w * z)
+        return terms
+
+    def foot_of(self, n):
+        return [iv for lay in (2, 3) if (n, lay) in self.foot for iv in self.foot[(n, lay)].values() if iv]
+
+    def near_cost(self, fa, ta, fb, tb) -> int:
+        """Cost of two nets' tracks side by side: their overlap along x on one layer at
+        less than NEAR pitches (full at one pitch, falling to 0 at NEAR), or on Metal2
+        and Metal3 over each other at one y."""
+        dy = abs(ta[1] - tb[1])
+        span = (self.NEAR - 1) * T.trk_pitch
+        k = min(1.0, (self.NEAR * T.trk_pitch - dy) / span) if dy > 1e-9 else 1.0
+        pairs = [(2, 2), (3, 3)] if dy > 1e-9 else [(2, 3), (3, 2)]
+        ov = sum(max(0.0, min(a1, b1) - max(a0, b0))
+                 for la, lb in pairs for a0, a1 in fa[la] for b0, b1 in fb[lb])
+        return round(self.W_NEAR * k * ov / 0.1)
+
     def _col_ok(self, slot, tracks) -> bool:
         """Column `slot` keeps M1_b between its two stubs, given {net: track}."""
         ts = self.by_slot.get(slot, [])
@@ -322,7 +398,6 @@ class Router:
         cost = []
         for n in nets:
             ts = self.routed[n]
-            mid = sum((t.lo + t.hi) / 2 for t in ts) / len(ts)
             first = 3 if n in self.pins else 2
             slots = {t.slot for t in ts}
             keep = []
@@ -333,7 +408,8 @@ class Router:
                 v = m.NewBoolVar(f"{n}_{k}")
                 x[(n, k)] = v
                 keep.append(v)
-                c = 40 * (trk[1] not in coarse) + 20 * (trk[0] != first) + round(10 * abs(trk[1] - mid))
+                added = sum(self.added_m1(t, trk) for t in ts)
+                c = 40 * (trk[1] not in coarse) + 20 * (trk[0] != first) + round(self.W_STUB * added / 0.1)
                 if land:
                     m0 = self.foot[(n, 2)][2][0]
                     c += round(10 * abs(land[0] - (m0[0] + m0[1]) / 2))
@@ -349,15 +425,25 @@ class Router:
                     if (a, ka) not in x:
                         continue
                     for kb, (tb, fb, _) in enumerate(cand[b]):
-                        if (b, kb) not in x or (not shared and abs(ta[1] - tb[1]) >= T.trk_pitch - 1e-9):
+                        dy = abs(ta[1] - tb[1])
+                        if (b, kb) not in x or (not shared and dy >= self.NEAR * T.trk_pitch - 1e-9):
                             continue
                         bad = self._clash(fa, ta[1], fb, tb[1])
                         if not bad and shared:
                             bad = not all(self._col_ok(s_, {a: ta, b: tb}) for s_ in shared)
                         if bad:
                             m.AddBoolOr([x[(a, ka)].Not(), x[(b, kb)].Not()])
+        # first the legal assignment with the least Metal1, then (from it) the dynamic
+        # nodes kept apart from other tracks, within NEAR_EFFORT
         m.Minimize(sum(cost))
-        chosen = solve_cached(m, self.EFFORT, f"{self.name} ({len(nets)} nets)")
+        what = f"{self.name} ({len(nets)} nets)"
+        chosen = solve_cached(m, self.EFFORT, what)
+        near = self.near_terms(m, nets, cand, x)
+        if near:
+            for v in x.values():
+                m.AddHint(v, chosen[v.Index()])
+            m.Minimize(sum(cost) + sum(near))
+            chosen = solve_cached(m, self.NEAR_EFFORT, what)
         asg, self.landings = {}, {}
         for n in nets:
             for k, (trk, f, land) in enumerate(cand[n]):
@@ -498,7 +584,8 @@ def build(spec: Spec) -> Built:
 
     # ---- wiring ----------------------------------------------------------
     router = Router(name, width, terms, spec.clock,
-                    [p for p in spec.pins if p not in RAILS], xs, spec.land_pins)
+                    [p for p in spec.pins if p not in RAILS], xs, spec.land_pins,
+                    dynamic_nodes(devs, rows, spec.clock))
     asg = router.solve()
     vx, vy = router.vx, router.vy
     built = Built(name, cell, width, devs, tracks=asg, clock=spec.clock)
@@ -531,7 +618,12 @@ def build(spec: Spec) -> Built:
             else:
                 cl, ch = snap(t.lo + R.M1_c1), t.cut_hi
             prims.contact_column(cell, _x(t.slot), cl, ch, from_top=(t.row == "p"))
-    # stretch pin stubs (router access) and meet M1_d (area) inside the column's free span
+    # meet M1_d (area) inside the column's free span; a row cell's pin that is one gate
+    # alone gets a pad a router's Via1 lands on (V1_c, V1_c1), of M1_d area
+    gate_only = {(t.slot, t.net) for t in terms if not t.diff} - {(t.slot, t.net) for t in terms if t.diff}
+    pads = {k for k in stubs if k in gate_only and k[1] in spec.pins and k[1] not in asg
+            and not spec.land_pins}
+    pad_w, pad_h = T.pin_pad_w, T.pin_pad_h
     for (slot, net), s in stubs.items():
         if net in RAILS:
             continue
@@ -543,16 +635,21 @@ def build(spec: Spec) -> Built:
             elif o[0] >= s[1]:
                 free_hi = min(free_hi, o[0] - R.M1_b)
         need_len = R.M1_d / R.M1_a
-        if net in spec.pins:
-            s[0], s[1] = min(s[0], free_lo), max(s[1], free_hi)
+        if (slot, net) in pads:
+            mid = snap((s[0] + s[1]) / 2)
+            s[0], s[1] = snap(mid - pad_h / 2), snap(mid + pad_h / 2)
+            shift = max(0.0, free_lo - s[0]) - max(0.0, s[1] - free_hi)
+            s[0], s[1] = snap(s[0] + shift), snap(s[1] + shift)
+            if s[0] < free_lo - 1e-9 or s[1] > free_hi + 1e-9:
+                raise PdkError(f"{name}: rule M1_b cannot be met: pin pad of {net} at slot {slot}")
         elif s[1] - s[0] < need_len:
             s[1] = min(free_hi, snap_up(s[0] + need_len))
             s[0] = min(s[0], snap(s[1] - snap_up(need_len)))
             if s[0] < free_lo - 1e-9:
                 raise PdkError(f"{name}: rule M1_d cannot be met on {net} at slot {slot}")
-    hw = R.M1_a / 2
     for (slot, net), (lo, hi) in stubs.items():
         x = _x(slot)
+        hw = pad_w / 2 if (slot, net) in pads else R.M1_a / 2
         prims.rect(cell, L.Metal1, x - hw, snap(lo), x + hw, snap(hi))
         if net in spec.pins:
             built.pins.setdefault(net, []).append((x - hw, snap(lo), x + hw, snap(hi)))
@@ -578,20 +675,14 @@ def build(spec: Spec) -> Built:
             prims.m2_track(cell, x0, x1, y)
         for x0, x1 in foot[3]:
             prims.m3_track(cell, x0, x1, y)
-        if net in spec.pins:
-            x0, x1 = max(foot[2], key=lambda r: r[1] - r[0])
-            m2 = (x0, snap(y - R.Mn_a / 2), x1, snap(y + R.Mn_a / 2))
-            prims.pin(cell, net, *m2, layer="Metal2")
-            built.m2_pins[net] = m2
-            if net == spec.clock or net not in router.landings and layer == 2:
-                continue
+        if net in spec.pins and spec.land_pins and net != spec.clock:
             if layer == 2:      # the landing: Via2 on the piece under a Metal3 piece (drawn above)
                 prims.via2(cell, router.landings[net][0], y)
             x0, x1 = foot[3][0]
             m3 = (x0, snap(y - R.Mn_a / 2), x1, snap(y + R.Mn_a / 2))
             prims.pin(cell, net, *m3, layer="Metal3")
             built.m3_pins[net] = m3
-    # pins: the longest stub of each pin net; the clock also on its Metal2 spine
+    # pins: the longest Metal1 stub (or pad) of each pin net
     for net, kind in spec.pins.items():
         if net in RAILS:
             continue

@@ -23,7 +23,6 @@ from .rules import R, need, snap, snap_up
 SITE_W = 0.48          # CoreSite width
 CELL_H = 3.78          # CoreSite height = slice height
 RAIL_W = 0.44          # Metal1 VSS/VDD rail width, centred on the cell edges
-M2_PITCHES = (0.48, 0.42)   # vertical Metal2 pitch: kit tech LEF / ORFS make_tracks
 # --- design choices of this template ---
 WN_MAX = 0.74          # widest N finger (N row height)
 WP_MAX = 1.16          # widest P finger (P row height)
@@ -66,7 +65,8 @@ class Template:
     trk_pitch: float    # min centre distance of two tracks that overlap in x
     trk_lo: float
     trk_hi: float
-    pin_m2: float       # length of a pin's Metal2 piece: crosses a vertical track anywhere
+    pin_pad_w: float    # a row cell's pin on one gate: a Metal1 pad that holds a router's Via1
+    pin_pad_h: float    #   (V1_c sides, V1_c1 ends) and meets M1_d
     y_clk: float        # clock spine: Metal2 track, full cell width, in every clocked cell
     tap_every: float    # a tap cell at least every this many um along a row
     tap_w: float        # tap cell width
@@ -128,6 +128,9 @@ def _build() -> Template:
     trk_hi = snap(CELL_H - trk_lo)
     trk_pitch = snap_up(R.Mn_a + R.Mn_b)
     tap_w = 2 * SITE_W
+    pin_pad_w = snap_up(R.V1_a + 2 * R.V1_c)
+    pin_pad_h = snap_up(max(R.V1_a + 2 * R.V1_c1, R.M1_d / pin_pad_w))
+    need(col - pin_pad_w / 2 - R.M1_a / 2 >= R.M1_b - 1e-9, "M1_b", "a pin pad beside a neighbour's stub")
     need(tap_w - R.Act_b >= R.Cnt_a + 2 * R.Cnt_c, "Act_b", "tap cell too narrow for a contact")
     return Template(
         H=CELL_H, site=SITE_W, rail_w=RAIL_W, bit_pitch=BIT_PITCH,
@@ -135,7 +138,7 @@ def _build() -> Template:
         y_pad_n=y_pad_n, y_pad_p=y_pad_p, y_pad=y_pad, nw_bot=nw_bot, nw_top=nw_top, nw_ext=nw_ext,
         psd_bot=psd_bot, psd_top=psd_top, psd_ext=psd_ext, ptap_psd=ptap_psd, tap_h=tap_h, col=col, x0=x0,
         trk_step=snap(trk_pitch / 2), trk_pitch=trk_pitch, trk_lo=trk_lo, trk_hi=trk_hi,
-        pin_m2=snap_up(max(M2_PITCHES) + R.Mn_a), y_clk=trk_hi, tap_every=R.LU_a, tap_w=tap_w)
+        pin_pad_w=pin_pad_w, pin_pad_h=pin_pad_h, y_clk=trk_hi, tap_every=R.LU_a, tap_w=tap_w)
 
 
 T = _build()

@@ -9,7 +9,7 @@ import pytest
 from shapt import cells, flow, tile
 from shapt.build import write_gds, write_text
 from shapt.rules import R, L
-from shapt.template import T, M2_PITCHES
+from shapt.template import T
 from shapt.verify import drc, lvs, magic, netgen
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,15 +36,23 @@ def test_lvs_match_both_tools(top):
 
 
 def test_widths_on_site_grid_and_pins_on_metal1():
+    """Every cell on whole sites; every pin one Metal1 shape; a tree leaf's (and
+    CLKBUF's) pins each one Metal3 landing of Mn_d area, a row cell's none (its pin is
+    the Metal1, as in the kit's cells); no Metal1 stub of a pin runs the cell's height."""
     for n in cells.CELLS:
         b = cells.get(n)
         assert round(b.width / T.site, 6) % 1 == 0, n
         for net, rects in b.pins.items():
             assert len(rects) == 1
-            # every signal pin also has a Metal2 piece that crosses a vertical
-            # Metal2 routing track wherever the cell is placed
-            x0, _, x1, _ = b.m2_pins[net]
-            assert x1 - x0 >= max(M2_PITCHES) + R.Mn_a - 1e-9, (n, net)
+            x0, y0, x1, y1 = rects[0]
+            assert y1 - y0 < T.m1_hi - T.m1_lo - 1e-9, (n, net, "pin stub over the cell's height")
+        landed = set(b.m3_pins)
+        if n in cells.ROW_CELLS and n != "CLKBUF":
+            assert not landed, n
+        elif n != "TAP":
+            assert landed == set(b.pins) - {b.clock}, n
+            for net, (x0, y0, x1, y1) in b.m3_pins.items():
+                assert (x1 - x0) * (y1 - y0) >= R.Mn_d - 1e-9, (n, net)
 
 
 def _polys(cell, layer):

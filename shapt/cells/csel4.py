@@ -55,7 +55,7 @@ def spec(mirrored: frozenset = frozenset()) -> Spec:
     pins.update({f"g{i}": "input" for i in range(3)})
     pins["cin"] = "input"
     pins.update({f"s{i}": "output" for i in range(4)})
-    return Spec("CSEL4", n=n, p=p, wn=WN, wp=WP, pins=pins)
+    return Spec("CSEL4", n=n, p=p, wn=WN, wp=WP, pins=pins, land_pins=False)
 
 
 def _fragments():
@@ -91,7 +91,7 @@ def build():
     b = _BUILT[0]
     return dataclasses.replace(b, cell=b.cell.copy(b.name, deep_copy=True), devices=list(b.devices),
                         pins={k: list(v) for k, v in b.pins.items()}, tracks=dict(b.tracks),
-                        m2_pins=dict(b.m2_pins), m3_pins=dict(b.m3_pins))
+                        m3_pins=dict(b.m3_pins))
 
 
 _BUILT: list = []

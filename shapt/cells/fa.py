@@ -43,7 +43,7 @@ def spec(drive: int) -> Spec:
             f"VDD {Cp} ~ {Bp} ~ {Ap} Sb {cob[1]} zp {Ap} VDD {Bp} zp {Cp} VDD")
     n, p = join(co, carry, summ, so)
     return Spec(f"FA_X{drive}", n=n, p=p, wn=WN, wp=WP,
-                pins={"A": "input", "B": "input", "CI": "input", "S": "output", "CO": "output"})
+                pins={"A": "input", "B": "input", "CI": "input", "S": "output", "CO": "output"}, land_pins=False)
 
 
 def build(drive: int):

@@ -11,7 +11,7 @@ def spec(drive: int) -> Spec:
         n += ["[A]", "VSS" if rail else "Y"]
         p += ["[A]", "VDD" if rail else "Y"]
     return Spec(f"INV_X{drive}", n=" ".join(n), p=" ".join(p), wn=WN, wp=WP,
-                pins={"A": "input", "Y": "output"})
+                pins={"A": "input", "Y": "output"}, land_pins=False)
 
 
 def build(drive: int):

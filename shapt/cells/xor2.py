@@ -21,7 +21,7 @@ SIZES = {1: dict(wn_nor=0.42, wp_nor=1.10, wn_a=0.42, wn_s=0.74, wp=1.10),
 def spec(drive: int) -> Spec:
     n, p = xor2("A", "B", "Y", fingers=drive, **SIZES[drive])
     return Spec(f"XOR2_X{drive}", n=n, p=p, wn=0.74, wp=1.10,
-                pins={"A": "input", "B": "input", "Y": "output"})
+                pins={"A": "input", "B": "input", "Y": "output"}, land_pins=False)
 
 
 def build(drive: int):

@@ -5,9 +5,9 @@
 Each macro: CLASS CORE (TAP: CORE WELLTAP), SITE CoreSite, SYMMETRY X Y, SIZE from
 the cell's prBoundary.  Metal is split into connected pieces (Metal1, Via1,
 Metal2, Via2, Metal3 rectangles, joined where they overlap or a via lands);
-the piece that holds a pin's label shape (Metal1 stub, Metal2 piece, Metal3
-landing) is that pin's metal: its Metal2 is the PORT (SIGNAL_PIN_LAYERS), the
-rest of it OBS; VDD/VSS are the rails and everything joined to them (Metal1).
+the piece that holds a pin's label shape (its Metal1 stub or pad) is that pin's
+metal: its Metal1 is the PORT (SIGNAL_PIN_LAYERS), as in the kit's cells, the
+rest of it (vias, an inner Metal2 track, CLKBUF's Metal3 landing) OBS; VDD/VSS are the rails and everything joined to them (Metal1).
 All other metal and cuts are OBS.  Output is
 deterministic (sorted, fixed number format): a test diffs it against the
 committed file.
@@ -27,15 +27,13 @@ LAYERS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3"]
 # which metal layers each cut joins
 CUTS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
-# A signal pin's PORT is its Metal2 only: every pin of the row cells has a Metal2
-# piece at least T.pin_m2 long (the cell router's rule), so a vertical Metal2
-# track of the kit's grid crosses it wherever the cell sits.  Its Metal1 stubs,
-# Via1/Via2 and Metal3 track are OBS: a router then reaches the pin on Metal2 only
-# and never drops a via onto a Metal1 stub under the cell's own Metal2/Metal3
-# wiring.  (With those shapes in the PORT, OpenROAD's pin access tried every
-# Metal1/Metal3 point of CSEL4's long pins: 22 minutes of pin access and a
-# detailed route that did not converge.)
-SIGNAL_PIN_LAYERS = ("Metal2",)
+# A signal pin's PORT is its Metal1 only, as in the kit's cells: short stubs and
+# gate pads (shapt/stack.py), each holding the kit's Via1 (Via1_YY: a 0.21 x 0.29
+# Metal1 pad) where it keeps M1_b from its neighbours; the router lands a Via1 on
+# it.  Its vias and any Metal2/Metal3 of the pin's net are OBS.  (Before issue 15
+# the PORT was a Metal2 piece; earlier, Metal1 + Metal2 + Metal3 pins running the
+# cell's height gave OpenROAD's pin access 22 minutes on CSEL4's long pins.)
+SIGNAL_PIN_LAYERS = ("Metal1",)
 
 
 def _f(v: float) -> str:
@@ -107,9 +105,7 @@ def macro(name: str, built) -> list[str]:
 
     for net, rs in sorted(built.pins.items()):
         claim(net, "Metal1", rs[0])
-    for net, r in sorted(built.m2_pins.items()):
-        claim(net, "Metal2", r)
-    for net, r in sorted(getattr(built, "m3_pins", {}).items()):
+    for net, r in sorted(built.m3_pins.items()):
         claim(net, "Metal3", r)
     h = T.rail_w / 2
     claim("VSS", "Metal1", (0.0, -h, built.width, h))
