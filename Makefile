@@ -21,7 +21,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: all setup gds lef drc lvs func verilog post trees trees-full mc-trees timing timing-ci mc report docs test ci-products clean publish reports unmet unmet-ci
 # what `make test` builds before pytest (and `make`, the main job, with the unmet list)
-CI_PRODUCTS = gds drc lvs func report trees timing-ci docs compare-ci rowblock rowreport fo4
+CI_PRODUCTS = gds drc lvs func report trees timing-ci docs compare-ci rowblock rowreport fo4 parasitics-ci
 all: $(CI_PRODUCTS)
 	@$(MAKE) --no-print-directory unmet-ci
 
@@ -104,6 +104,18 @@ mc: gds
 	@if [ "$(N)" = "1000" ]; then $(PYTHON) -m shapt.sim.mc --n 1000 -j $(J); \
 	else $(PYTHON) -m shapt.sim.mc --n $(N) -j $(J) --out out/mc/mc_$(N).md --check reports/mc.md; fi
 
+# per-node parasitics (issue 15): wire C (Magic, every frame) against gate + diffusion C (ngspice on
+# the hand CDL's devices), beside the committed before (tests/cases/parasitics/before.json) and the
+# kit inverter; out/parasitics/parasitics.json for the unmet list.  `make parasitics` writes the
+# committed reports/parasitics.md, `make parasitics-ci` (CI) its regeneration, which
+# tests/test_parasitics.py holds within the report's stated tolerance
+.PHONY: parasitics parasitics-ci
+parasitics: gds
+	$(PYTHON) -m shapt.parasitics -j $(J)
+
+parasitics-ci: gds
+	$(PYTHON) -m shapt.parasitics -j $(J) --out $(REGEN)/reports/parasitics.md
+
 # the yardstick: FO4 and FO4x of the kit's sg13g2_inv_1 per corner -> out/fo4/fo4.json
 fo4:
 	$(PYTHON) -m shapt.sim.fo4 -j $(J)
@@ -137,7 +149,7 @@ ci-products: $(CI_PRODUCTS)
 
 # the full runs behind the committed simulated reports (hours; `make publish` first for the
 # deterministic ones): trees, cell timing, leaf Monte Carlo, the adder comparison (after the
-# kit adder), row cells, kpex, and last the unmet list from their numbers
+# kit adder), row cells, kpex, parasitics, and last the unmet list from their numbers
 reports: publish
 	$(MAKE) trees-full
 	$(MAKE) timing
@@ -146,6 +158,7 @@ reports: publish
 	$(MAKE) rowviews
 	$(MAKE) rowreport ROWCELLS_MD=reports/rowcells.md
 	$(MAKE) kpex
+	$(MAKE) parasitics
 	$(MAKE) fo4 unmet
 ifneq ($(filter ci-products all,$(or $(MAKECMDGOALS),all)),)
 compare-ci: trees     # the report's tree-alone rows read out/results/trees.json

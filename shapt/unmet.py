@@ -202,6 +202,18 @@ def mc_fails(files, cell: str, min_samples: int) -> Measured:
     return Measured(rows[worst].fails, f"{worst[1]}: {rows[worst].fails} of {rows[worst].n + rows[worst].fails}")
 
 
+@reader("now", "before")
+def leaf_dyn_wire_ratio(files) -> Measured:
+    """The worst wire C now / before over the dynamic nodes of the tree leaves
+    (shapt/parasitics.py: this run's JSON against the committed before)."""
+    from shapt import parasitics
+    try:
+        w, where = parasitics.worst_ratio(_json(files["now"]), _json(files["before"]))
+    except (parasitics.ParasiticsError, KeyError, TypeError, ZeroDivisionError) as e:
+        raise NotMeasured(f"{_rel(files['now'])}: {e}") from None
+    return Measured(_number(w, "worst wire C ratio"), where)
+
+
 # ---------------------------------------------------------------- goals
 @dataclass
 class Goal:

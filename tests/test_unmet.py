@@ -77,6 +77,14 @@ def set_mc_gg(case, n, fails):
     f.write_text(f.read_text().replace("| LEV1_CD | New_CD | GG | 1000 | 0 |", f"| LEV1_CD | New_CD | GG | {n} | {fails} |"))
 
 
+def set_leaf_wire(case, wire):
+    """The case's worst dynamic node (LEV1_CD nG10, 6 fF before) at ``wire`` fF now."""
+    f = case / "parasitics.json"
+    d = json.loads(f.read_text())
+    d["cells"]["LEV1_CD"]["nets"]["nG10"]["wire"] = wire
+    f.write_text(json.dumps(d))
+
+
 # goal: (set it just met, set it just past: one ps / one percent / one sample)
 EDGES = {
     "bk32_mix_delay_tt": (lambda c: set_tree(c, "BK32_MIX", "tt", "worst_ps", 624.0),   # 8 x 78 ps
@@ -103,6 +111,8 @@ EDGES = {
                    lambda c: set_inv_fo4(c, 97.7)),
     "lev1_cd_mc": (lambda c: set_mc_gg(c, 1000, 0),
                    lambda c: set_mc_gg(c, 999, 1)),
+    "leaf_dyn_wire": (lambda c: set_leaf_wire(c, 3.0),                  # 6 fF before x 0.5
+                      lambda c: set_leaf_wire(c, 3.03)),
 }
 
 
@@ -113,7 +123,7 @@ def test_case_meets_every_goal_and_lists_the_unbuilt(case):
     out = case / "unmet.md"
     assert unmet.main(["--goals", str(case_goals(case)), "--out", str(out)]) == 0
     text = out.read_text()
-    assert "## Figures not yet met (0 of 12)" in text
+    assert f"## Figures not yet met (0 of {len(EDGES)})" in text
     assert "| leaves_pitch_matched |" in text and "| tree_liberty |" in text
 
 

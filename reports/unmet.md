@@ -2,7 +2,7 @@
 
 Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured results named in each row (read, never simulated here). A figure leaves this list only when it is read and meets its goal; a missing product keeps its row as "not measured".
 
-## Figures not yet met (11 of 12)
+## Figures not yet met (12 of 13)
 
 | id | figure | goal | measured now | where measured |
 |---|---|---|---|---|
@@ -16,6 +16,7 @@ Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured resu
 | mix_dom_energy | BK32_MIX / BK32_DOM energy per cycle, extracted, tt (paper 0.58) | <= 0.65 | 0.7214 (1798.7 / 2493.3 (energy_fj)) | `tree_ratio`: out/results/trees.json |
 | mix_dom_area | BK32_MIX / BK32_DOM macro area, LEF SIZE (paper 0.49) | <= 0.55 | 0.7173 (263.04 x 7.56 / 366.72 x 7.56 um) | `lef_area_ratio`: views/lef/BK32_MIX.lef, views/lef/BK32_DOM.lef |
 | inv_x1_fo4 | INV_X1 extracted FO4, its distance from the kit inverter's extracted FO4 (FO4x), tt | <= 10 % | 47.41 % (INV_X1 129.9 ps, FO4x 88.1 ps) | `inv_fo4_vs_fo4x`: out/timing/cells_timing.md, out/fo4/fo4.json |
+| leaf_dyn_wire | Wire C of every dynamic node of every tree leaf, now / before the wiring change (9e10305), the worst node (Magic, frames) | <= 0.5 | 1 (LEV1_CD nG10: 5.80 fF / 5.80 fF) | `leaf_dyn_wire_ratio`: out/parasitics/parasitics.json, tests/cases/parasitics/before.json |
 | lev1_cd_mc | LEV1_CD failing samples in the mismatch Monte Carlo (1000 samples; the most on any output) | <= 0 samples | 3 samples (GG: 3 of 1000) | `mc_fails`: reports/mc.md |
 
 ## Not built (2)
