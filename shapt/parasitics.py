@@ -524,9 +524,17 @@ def markdown(now: dict, before: dict, seconds: float, jobs: int, command: str) -
           "`leaf_dyn_wire`) is at most 0.5.",
           "",
           "| cell | node | wire before | wire now | ratio | gate+diff | total now |", "|---|---|---|---|---|---|---|"]
-    for c, n, b, w in leaf_dynamic(now, before, strict=False):
+    rows = leaf_dynamic(now, before, strict=False)
+    for c, n, b, w in rows:
         r = now["cells"][c]["nets"][n]
         L.append(f"| {c} | {n} | {_f(b)} | {_f(w)} | {_ratio(w, b)} | {r['device']:.2f} | {r['total']:.2f} |")
+    L += ["", "Mean over each leaf's dynamic nodes, now:", "",
+          "| cell | dynamic nodes | mean wire | mean gate+diff | mean total | wire share |", "|---|---|---|---|---|---|"]
+    for c in dict.fromkeys(r[0] for r in rows):
+        rs = [now["cells"][c]["nets"][n] for c2, n, _b, _w in rows if c2 == c]
+        m = {k: sum(r[k] for r in rs) / len(rs) for k in ("wire", "device", "total")}
+        L.append(f"| {c} | {len(rs)} | {m['wire']:.2f} | {m['device']:.2f} | {m['total']:.2f} | "
+                 f"{m['wire'] / m['total']:.0%} |")
     L += ["", "## Every node of every cell", "",
           "Per cell: the diffusion AS + AD of the layout (Magic) and of the model's default for the hand "
           "CDL, and the three largest couplings between two signal nets, now and before.", ""]
