@@ -39,6 +39,7 @@ import math
 import os
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -70,6 +71,9 @@ LAYOUT_SOURCES = ["shapt/stack.py", "shapt/prims.py", "shapt/template.py", "shap
                   "shapt/rules.py", "shapt/build.py", "shapt/cells"]
 
 
+_PATCH = threading.Lock()       # dynamic_nodes patches module attributes: one cell at a time
+
+
 class ParasiticsError(RuntimeError):
     """A missing frame, failed extraction, unmatched net or failed simulation (one line)."""
 
@@ -92,21 +96,22 @@ def dynamic_nodes(cell: str) -> list[str]:
     if mod is cells or spec is None or inspect.signature(spec).parameters:
         return []
     seen: list[str] = []
-    orig = gates.domino
+    with _PATCH:
+        orig = gates.domino
 
-    def spy(x, *a, **k):
-        seen.append(x)
-        return orig(x, *a, **k)
-    users = [m for m in (importlib.import_module(n) for n in list(sys.modules)
-                         if n.startswith("shapt.cells"))
-             if getattr(m, "domino", None) is orig]
-    for m in users:
-        m.domino = spy
-    try:
-        spec()
-    finally:
+        def spy(x, *a, **k):
+            seen.append(x)
+            return orig(x, *a, **k)
+        users = [m for m in (importlib.import_module(n) for n in list(sys.modules)
+                             if n.startswith("shapt.cells"))
+                 if getattr(m, "domino", None) is orig]
         for m in users:
-            m.domino = orig
+            m.domino = spy
+        try:
+            spec()
+        finally:
+            for m in users:
+                m.domino = orig
     return sorted(set(seen))
 
 
@@ -123,8 +128,11 @@ def xref(lvs_netlist: Path, schematic: Path, top: str, work: Path) -> dict[str, 
     """{Magic net: hand-CDL net} from KLayout's netlist comparer (kit Python); must match."""
     out = work / "xref.json"
     out.unlink(missing_ok=True)
-    p = subprocess.run([kit_python(), str(kpex.XREF), "compare", str(lvs_netlist), str(schematic), str(out)],
-                       capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=600)
+    try:
+        p = subprocess.run([kit_python(), str(kpex.XREF), "compare", str(lvs_netlist), str(schematic), str(out)],
+                           capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=600)
+    except (OSError, subprocess.TimeoutExpired) as e:
+        raise ParasiticsError(f"{top}: net cross reference did not run: {e}") from None
     if p.returncode != 0 or not out.is_file():
         msg = (p.stderr.strip().splitlines() or [f"exit {p.returncode}"])[-1]
         raise ParasiticsError(f"{top}: net cross reference failed: {msg}")
@@ -262,6 +270,9 @@ def device_caps(cell: str, work: Path) -> dict[str, float]:
         sub = bench.parse_cdl(cells.cdl_path(cell))[cell.upper()]
     except (SimError, KeyError) as e:
         raise ParasiticsError(f"{cell}: hand CDL: {e}") from None
+    other = [ln.split()[0] for ln in sub.lines if len(ln.split()) < 6 or ln.split()[5] not in bench.KIT_DEVICES]
+    if other:
+        raise ParasiticsError(f"{cell}: hand CDL line {other[0]} is not a kit MOS device (a flat CDL is expected)")
     return node_caps(cell, sub.lines, work)
 
 

@@ -43,6 +43,14 @@ def test_domino_nodes_are_the_precharged_nets(cell):
     assert got and got == pre
 
 
+def test_dynamic_nodes_in_threads():
+    """The run measures cells in threads: each cell gets its own nodes (the patch is locked)."""
+    from shapt.jobs import pmap
+    names = P.leaves() * 3
+    got = pmap(P.dynamic_nodes, names, 6)
+    assert got == [P.dynamic_nodes(c) for c in names]
+
+
 def test_non_domino_cell_has_no_dynamic_node():
     assert P.dynamic_nodes("INV_X1") == [] and P.dynamic_nodes("FA_X1") == []
 
@@ -73,8 +81,14 @@ def test_before_has_the_issue_numbers():
         assert r["total"] == pytest.approx(r["wire"] + r["device"], abs=2e-4)
 
 
+def marked(doc: dict) -> dict:
+    return {c: sorted(n for n, r in v["nets"].items() if r["dynamic"]) for c, v in doc["cells"].items()}
+
+
 def test_before_covers_every_cell_but_tap():
-    assert sorted(before()["cells"]) == sorted(P.report_cells())
+    b = before()
+    assert sorted(b["cells"]) == sorted(P.report_cells())
+    assert marked(b) == {c: P.dynamic_nodes(c) for c in P.report_cells()}
 
 
 def test_report_before_columns_are_the_before_file():
@@ -142,6 +156,7 @@ def products() -> dict:
 def test_run_covers_every_cell_and_the_kit_inverter():
     now = products()
     assert sorted(now["cells"]) == sorted(P.report_cells())
+    assert marked(now) == {c: P.dynamic_nodes(c) for c in P.report_cells()}
     assert coupling(now["kit"][P.KIT_INV], "A", "Y") == pytest.approx(0.07, abs=0.01)
     c = now["check"]
     assert c["whole"]["A"] == pytest.approx(now["cells"][c["cell"]]["nets"]["A"]["total"], rel=0.01)
