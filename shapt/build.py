@@ -59,7 +59,7 @@ def main(argv=None) -> int:
             write_gds(out / "gds" / "array.gds", top)
             write_text(out / "cdl" / "array.cdl", cdl)
             write_gds(out / "gds" / "kit_abutment.gds",
-                      tile.kit_abutment(builts, [n for n in names if n != "TAP"]))
+                      tile.kit_abutment(builts, names))
     except PdkError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

@@ -9,6 +9,7 @@ the layout).
 """
 from __future__ import annotations
 
+import math
 import re
 from pathlib import Path
 
@@ -143,31 +144,67 @@ def array(builts: dict, names: list[str], nrows: int = 3):
     return top, "\n".join(lines) + "\n"
 
 
-KIT_NEIGHBOURS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_dfrbp_1", "sg13g2_fill_2")
+# Every kit cell a placer or a filler step may put beside one of ours: the fillers and
+# decaps (LEF CLASS CORE SPACER), the antenna diode (CORE ANTENNACELL), the ties, and
+# three logic cells.  The kit has no tap cell (no CLASS CORE WELLTAP, no macro named
+# *tap*: its cells carry their own taps); the project's tap is our TAP.
+KIT_FILLERS = ("sg13g2_fill_1", "sg13g2_fill_2", "sg13g2_fill_4", "sg13g2_fill_8")
+KIT_DECAPS = ("sg13g2_decap_4", "sg13g2_decap_8")
+KIT_ANTENNA_TIES = ("sg13g2_antennanp", "sg13g2_tiehi", "sg13g2_tielo")
+KIT_LOGIC = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_dfrbp_1")
+KIT_NEIGHBOURS = KIT_FILLERS + KIT_DECAPS + KIT_ANTENNA_TIES + KIT_LOGIC
+
+# DEF orientations of a row not mirrored (N, and FN: flipped in x) and of a mirrored
+# row (FS, and S: FS flipped in x), as gdstk (x_reflection, rotation in half turns)
+ROW_ORIENTS = (("N", "FN"), ("FS", "S"))
+ORIENT = {"N": (False, 0), "FN": (True, 1), "FS": (True, 0), "S": (False, 1)}
 
 
-def kit_abutment(builts: dict, names: list[str]):
-    """One row alternating our cells with kit sg13g2_stdcell cells (used as they
-    are, by reference, for a DRC of the abutment only), and the row mirrored
-    above it.  Proves the template abuts the kit's rows."""
+def place(cell, w: float, x: float, y0: float, orient: str) -> gdstk.Reference:
+    """cell (width w, height T.H) with its footprint [x, x+w] x [y0, y0+H] in a DEF
+    orientation: FN and S swap the cell's left and right edges."""
+    refl, half_turns = ORIENT[orient]
+    ox = x + w if orient in ("FN", "S") else x
+    oy = y0 + T.H if orient in ("FS", "S") else y0
+    return gdstk.Reference(cell, (ox, oy), rotation=math.pi * half_turns, x_reflection=refl)
+
+
+def kit_cells(names) -> tuple[dict, dict]:
+    """The kit's sg13g2_stdcell GDS cells by name, and their widths (prBoundary)."""
     from . import pdk
     kit = gdstk.read_gds(str(pdk.pdk_root() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
     kc = {c.name: c for c in kit.cells}
+    missing = [n for n in names if n not in kc]
+    if missing:
+        raise pdk.PdkError(f"kit cell(s) not in sg13g2_stdcell.gds: {', '.join(missing)}")
     kw = {}
-    for n in KIT_NEIGHBOURS:
-        (x0, _), (x1, _) = [b for b in [p.bounding_box() for p in kc[n].polygons
-                                        if (p.layer, p.datatype) == L.prBoundary_boundary]][0]
+    for n in names:
+        (x0, _), (x1, _) = [p.bounding_box() for p in kc[n].polygons
+                            if (p.layer, p.datatype) == L.prBoundary_boundary][0]
         kw[n] = round(x1 - x0, 3)
-    top = gdstk.Cell("kit_abutment")
-    for r in range(2):
-        x = 0.0
-        seq = []
-        for i, n in enumerate(names):
-            seq += [KIT_NEIGHBOURS[i % len(KIT_NEIGHBOURS)], n]
-        seq.append(KIT_NEIGHBOURS[0])
-        for n in seq:
-            cell, w = (kc[n], kw[n]) if n in kc else (builts[n].cell, builts[n].width)
-            mirrored = r == 1
-            top.add(gdstk.Reference(cell, (x, 2 * T.H if mirrored else 0), x_reflection=mirrored))
-            x += w
+    return kc, kw
+
+
+def kit_abutment(builts: dict, names: list[str], neighbours=KIT_NEIGHBOURS, top_name="kit_abutment"):
+    """Our cells beside kit sg13g2_stdcell cells (referenced as they are, for a DRC
+    of the abutment only).  Two rows per kit neighbour K, stacked as a block's rows
+    (odd rows mirrored, rows sharing rails): in each, every cell c of `names` twice,
+    plain and flipped in x, with K between and at both ends:
+        K c K c' K d K d' ... K      (row not mirrored: c in N, c' in FN;
+                                      mirrored row: FS and S; K in the same turns)
+    so every one of our cells has every K on its left and on its right, in all four
+    orientations a placer gives it.  One row per neighbour keeps the layout (and its
+    DRC run) small: no cell pair is repeated."""
+    kc, kw = kit_cells(neighbours)
+    top = gdstk.Cell(top_name)
+    for k, n_kit in enumerate(neighbours):
+        for m, orients in enumerate(ROW_ORIENTS):
+            y0, x = (2 * k + m) * T.H, 0.0
+            seq = [(cell, o) for cell in names for o in orients]
+            for j, (n, o) in enumerate(seq):
+                top.add(place(kc[n_kit], kw[n_kit], x, y0, o))
+                x += kw[n_kit]
+                top.add(place(builts[n].cell, builts[n].width, x, y0, o))
+                x += builts[n].width
+            top.add(place(kc[n_kit], kw[n_kit], x, y0, orients[0]))
     return top

@@ -19,20 +19,18 @@ export ADDITIONAL_FAST_LIBS = $(ROW_LIB_DIR)/shapt_row_fast_1p32V_m40C.lib
 # our cells are placed as instantiated, never picked by synthesis or the resizer
 # and dont_touch (PRE_FLOORPLAN_TCL) keeps the buffer-like CLKBUF from being removed
 export PRE_FLOORPLAN_TCL = $(ROWBLOCK_DIR)/dont_touch.tcl
-# two free sites beside every row cell (pSD.k of a lone sg13g2_fill_1: see pad.tcl)
-export PRE_DETAIL_PLACE_TCL = $(ROWBLOCK_DIR)/pad.tcl
-export PRE_CTS_TCL          = $(ROWBLOCK_DIR)/pad.tcl
-export PRE_GLOBAL_ROUTE_TCL = $(ROWBLOCK_DIR)/pad.tcl
 export DONT_USE_CELLS += INV_X1 INV_X2 INV_X4 CLKBUF TAP XOR2_X1 XOR2_X2 FA_X1 FA_X2 CSEL4
 
 # our cells are tapless: TAP (two sites) fills the row gaps first, so ties sit all
-# along every row; the kit cells carry their own
+# along every row; the kit cells carry their own.  A one-site gap takes a sg13g2_fill_1,
+# beside one of our cells too: every cell draws the kit's VSS pSD band, which the
+# fill_1's piece merges with (no padding; tests/test_abutment.py, shapt/tile.py kit_abutment)
 export FILL_CELLS = TAP sg13g2_fill_1
 # power: Metal1 followpins to a TopMetal ring only (no stripe via stacks over our
 # cells' Metal2/Metal3)
 export PDN_TCL = $(ROWBLOCK_DIR)/pdn.tcl
 
-# wide and low: CSEL4 (64.32 um) must fit a row with its padding
+# wide and low: CSEL4 (64.32 um) must fit a row
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 0.5
 export PLACE_DENSITY    = 0.62

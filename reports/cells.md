@@ -50,7 +50,7 @@ Every cell side by side in three rows (row 1 mirrored: rows share rails), a TAP 
 | array | 0 | match | match |
 | kit_abutment | 0 | - | - |
 
-`kit_abutment`: one row alternating our cells with kit cells (sg13g2_inv_1, nand2_1, dfrbp_1, fill_2, referenced as they are) and the row mirrored above it: our template abuts the kit's rows.
+`kit_abutment`: every cell (TAP too) beside every kit cell a placer or filler step may put next to it (referenced as they are): the fillers sg13g2_fill_1/2/4/8, the decaps decap_4/8, the antenna diode antennanp, the ties tiehi/tielo and the logic cells inv_1, nand2_1, dfrbp_1 (the kit has no tap cell). Two rows per kit cell, stacked as a block's rows (the second mirrored): our cells plain and flipped in x, the kit cell on both sides of each, so every cell meets every kit neighbour on its left and right in all four orientations (N, FN, FS, S). No padding is needed beside our cells.
 
 ## Tiled trees (shapt/macro.py)
 

@@ -25,12 +25,17 @@ What changed in the row cells' abstract and why (issue 6), for any ORFS block th
   sets dont_touch on them. CLKBUF is a buffer by function (CK = A) and the floorplan's
   `remove_buffers` deleted it otherwise. Connect power *before* dont_touch: a dont_touch
   instance takes no new connections, and the CDL then shows its VDD/VSS unconnected.
-- `PRE_DETAIL_PLACE_TCL`, `PRE_CTS_TCL`, `PRE_GLOBAL_ROUTE_TCL = pad.tcl`: two free sites
-  on each side of every row cell. Our cells have no pSD strip along the VSS rail; the kit's
-  `sg13g2_fill_1` has a 0.62 x 0.36 one that passes pSD.k (0.25 um2) only by merging with a
-  neighbour's. A one-site gap beside a row cell got a lone fill_1 (one pSD.k error); with the
-  padding every gap beside a row cell takes a TAP first (two sites, full-width pSD strip).
-- `FILL_CELLS = TAP sg13g2_fill_1`: our cells are tapless; TAP fills the gaps (latch-up).
+- No placement padding (issue 15). Until then `pad.tcl` (`PRE_DETAIL_PLACE_TCL`, `PRE_CTS_TCL`,
+  `PRE_GLOBAL_ROUTE_TCL`) kept two free sites on each side of every row cell: our cells had no
+  pSD along the VSS rail, and the kit's `sg13g2_fill_1` has a 0.62 x 0.36 piece there that passes
+  pSD.k (0.25 um2) only by merging with a neighbour's, so a lone fill_1 beside a row cell was a
+  pSD.k error. What replaced it: every cell now draws the kit cells' p-tap pSD band under the VSS
+  rail (`shapt/prims.py` `wells`, y -0.18..0.18, 0.07 past each side), so a fill_1 (or any kit
+  cell) merges with ours. `shapt/tile.py` `kit_abutment` places every cell beside every kit
+  filler, decap, the antenna cell, the ties and three logic cells, on both sides, in all four row
+  orientations (kit DRC 0, `tests/test_abutment.py`; with the band removed a fill_1 gives pSD.k).
+- `FILL_CELLS = TAP sg13g2_fill_1`: our cells are tapless; TAP fills the gaps (latch-up), a
+  one-site gap takes a fill_1, beside our cells too.
 - `DETAILED_ROUTE_ARGS = -no_pin_access ...`: detailed routing reuses the access points that
   global routing's `pin_access` stored in 5_1_grt.odb.
 - `PDN_TCL = pdn.tcl`: Metal1 followpins into a TopMetal ring, no stripe via stacks over our
