@@ -146,8 +146,7 @@ def array(builts: dict, names: list[str], nrows: int = 3):
 
 # Every kit cell a placer or a filler step may put beside one of ours: the fillers and
 # decaps (LEF CLASS CORE SPACER), the antenna diode (CORE ANTENNACELL), the ties, and
-# three logic cells.  The kit has no tap cell (no CLASS CORE WELLTAP, no macro named
-# *tap*: its cells carry their own taps); the project's tap is our TAP.
+# three logic cells.  The kit has no tap cell (see kit_abutment).
 KIT_FILLERS = ("sg13g2_fill_1", "sg13g2_fill_2", "sg13g2_fill_4", "sg13g2_fill_8")
 KIT_DECAPS = ("sg13g2_decap_4", "sg13g2_decap_8")
 KIT_ANTENNA_TIES = ("sg13g2_antennanp", "sg13g2_tiehi", "sg13g2_tielo")
@@ -193,15 +192,17 @@ def kit_abutment(builts: dict, names: list[str], neighbours=KIT_NEIGHBOURS, top_
         K c K c' K d K d' ... K      (row not mirrored: c in N, c' in FN;
                                       mirrored row: FS and S; K in the same turns)
     so every one of our cells has every K on its left and on its right, in all four
-    orientations a placer gives it.  One row per neighbour keeps the layout (and its
-    DRC run) small: no cell pair is repeated."""
+    orientations a placer gives it.  A row pair per neighbour keeps the layout (and
+    its DRC run) small: each (cell, orientation, side, neighbour) is placed once.  The kit LEF has no tap cell (no CLASS
+    CORE WELLTAP or ENDCAP, no macro named *tap*; its cells carry their own taps), so
+    the only tap a row holds is ours, TAP, which is one of `names`."""
     kc, kw = kit_cells(neighbours)
     top = gdstk.Cell(top_name)
     for k, n_kit in enumerate(neighbours):
         for m, orients in enumerate(ROW_ORIENTS):
             y0, x = (2 * k + m) * T.H, 0.0
             seq = [(cell, o) for cell in names for o in orients]
-            for j, (n, o) in enumerate(seq):
+            for n, o in seq:
                 top.add(place(kc[n_kit], kw[n_kit], x, y0, o))
                 x += kw[n_kit]
                 top.add(place(builts[n].cell, builts[n].width, x, y0, o))

@@ -26,6 +26,6 @@ A 16-bit adder on every row cell (blocks/rowblock/rowblock.v): FA_X1/FA_X2 rippl
 - die: 121.67 x 78.33 um (core utilization 40.0 %), 59 instances without fillers
 - merged GDS, kit DRC (--no_density, every other rule): 0 errors
 - kit LVS (deep), against OpenROAD's CDL with each row cell expanded into its hand CDL: match
-- detailed route: 0 violations; pin access 10 s (was 1365 s with Metal1/Metal3 pin shapes)
-- row cells placed: INV_X1 2, INV_X2 1, INV_X4 1, CLKBUF 1, TAP 561, XOR2_X1 8, XOR2_X2 4, CSEL4 3, FA_X1 3, FA_X2 1
-- runtime (`-j 3`, wall): cell GDS 0.2 s, ORFS 83.3 s, DRC 43.6 s, LVS 11.1 s; total 138.2 s (on the machine that wrote this report; the cell GDS step reads out/gds when `make gds` has just written it)
+- detailed route: 0 violations; pin access 42 s (was 1365 s with Metal1/Metal3 pin shapes)
+- row cells placed: INV_X1 2, INV_X2 1, INV_X4 1, CLKBUF 1, TAP 563, XOR2_X1 8, XOR2_X2 4, CSEL4 3, FA_X1 3, FA_X2 1
+- runtime (`-j 2`, wall): cell GDS 0.2 s, ORFS 198.5 s, DRC 56.5 s, LVS 12.7 s; total 267.9 s (on the machine that wrote this report; the cell GDS step reads out/gds when `make gds` has just written it)
