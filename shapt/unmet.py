@@ -29,7 +29,7 @@ import yaml
 ROOT = Path(__file__).resolve().parents[1]
 GOALS = ROOT / "docs" / "goals.yaml"
 REPORT = ROOT / "reports" / "unmet.md"
-KINDS = {"<=": operator.le, ">=": operator.ge}
+KINDS = {"<=": operator.le, ">=": operator.ge, "<": operator.lt}
 TREE_KIND = "post"                      # extracted runs of `make trees`
 FO4_HEADING = "INV_X1 in the FO4 chain (a property of the cell, not the unit)"  # timing.py write_report
 
@@ -200,6 +200,26 @@ def mc_fails(files, cell: str, min_samples: int) -> Measured:
         raise NotMeasured(f"fewer than {min_samples} samples in {_rel(files['mc'])}: {short}")
     worst = max(rows, key=lambda k: rows[k].fails)
     return Measured(rows[worst].fails, f"{worst[1]}: {rows[worst].fails} of {rows[worst].n + rows[worst].fails}")
+
+
+@reader("timing", "before")
+def leaf_delay_ratio(files, corner: str, load: str) -> Measured:
+    """The largest delay now / before over every output of every tree leaf (domino
+    table of shapt.sim.timing's report, the critical delay at corner and load)."""
+    from shapt.sim import timing
+    from shapt.parasitics import leaves
+    LEAVES = set(leaves())
+    now, old = (timing._report_numbers(_text(files[k])) for k in ("timing", "before"))
+    pick = lambda nums: {(k[0].split()[0], k[1]): v for k, v in nums.items()
+                         if k[0].split()[0] in LEAVES and k[2:] == (corner, load, "delay [ps]")}
+    a, b = pick(now), pick(old)
+    if not b:
+        raise NotMeasured(f"no leaf delays at {corner} {load} in {_rel(files['before'])}")
+    missing = sorted(set(b) - set(a))
+    if missing:
+        raise NotMeasured(f"{_rel(files['timing'])}: no {' '.join(missing[0])} at {corner} {load}")
+    worst = max(b, key=lambda k: a[k] / b[k])
+    return Measured(a[worst] / b[worst], f"{' '.join(worst)}: {_ps(a[worst])} / {_ps(b[worst])}")
 
 
 @reader("now", "before")

@@ -1,6 +1,7 @@
 """The unmet list (shapt/unmet.py) from docs/goals.yaml and small measured results of
 tests/cases/unmet/ (every goal just met there), and from the real products."""
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -85,6 +86,13 @@ def set_leaf_wire(case, wire):
     f.write_text(json.dumps(d))
 
 
+def set_leaf_delay(case, ps):
+    """The case's LEV1_CD GP delay now (500.0 ps before)."""
+    f = case / "cells_timing.md"
+    f.write_text(re.sub(r"\| GP \| tt \| 0\.8 fF \| 49\d\.\d \| 49\d\.\d \||\| GP \| tt \| 0\.8 fF \| 500\.0 \| 500\.0 \|",
+                        f"| GP | tt | 0.8 fF | {ps} | {ps} |", f.read_text()))
+
+
 # goal: (set it just met, set it just past: one ps / one percent / one sample)
 EDGES = {
     "bk32_mix_delay_tt": (lambda c: set_tree(c, "BK32_MIX", "tt", "worst_ps", 624.0),   # 8 x 78 ps
@@ -111,6 +119,8 @@ EDGES = {
                    lambda c: set_inv_fo4(c, 97.7)),
     "lev1_cd_mc": (lambda c: set_mc_gg(c, 1000, 0),
                    lambda c: set_mc_gg(c, 999, 1)),
+    "leaf_delay_before": (lambda c: set_leaf_delay(c, 499.9),           # < 500.0 ps before
+                          lambda c: set_leaf_delay(c, 500.0)),
     "leaf_dyn_wire": (lambda c: set_leaf_wire(c, 3.0),                  # 6 fF before x 0.5
                       lambda c: set_leaf_wire(c, 3.03)),
 }
@@ -196,7 +206,7 @@ def test_unbuilt_items_always_stay(case):
 
 @pytest.mark.parametrize("damage,named", [
     (lambda e: e[0]["measured"].__setitem__("reader", "tree_worst_ns"), "unknown reader 'tree_worst_ns'"),
-    (lambda e: e[0]["goal"].__setitem__("kind", "<"), "unknown kind '<'"),
+    (lambda e: e[0]["goal"].__setitem__("kind", "<<"), "unknown kind '<<'"),
     (lambda e: e[0]["measured"]["files"].pop("fo4"), "reads files {trees, fo4}"),
     (lambda e: e[0]["measured"]["args"].__setitem__("corners", "tt"), "unexpected keyword argument 'corners'"),
     (lambda e: e[0]["goal"].__setitem__("value", "eight"), "value 'eight' is not a number"),

@@ -12,3 +12,37 @@
 | cell | corner | load | rise [ps] | fall [ps] |
 |---|---|---|---|---|
 | INV_X1 | tt | 0.8 fF | 30.6 | 33.2 |
+
+## Domino cells: critical delay per output (Table I style)
+
+### LEV1_CD (paper: New_CD)
+
+| output | corner | load | delay [ps] | designed [ps] | worst vector |
+|---|---|---|---|---|---|
+| GP | tt | 0.8 fF | 499.5 | 499.5 | a0=1 |
+| GG | tt | 0.8 fF | 599.4 | 599.4 | a0=1 |
+
+### LEV1_DOM
+
+| output | corner | load | delay [ps] | designed [ps] | worst vector |
+|---|---|---|---|---|---|
+| GP | tt | 0.8 fF | 799.2 | 799.2 | a0=1 |
+
+### LEV2_DOM
+
+| output | corner | load | delay [ps] | designed [ps] | worst vector |
+|---|---|---|---|---|---|
+| GP | tt | 0.8 fF | 399.6 | 399.6 | a0=1 |
+
+### LEV3_CD
+
+| output | corner | load | delay [ps] | designed [ps] | worst vector |
+|---|---|---|---|---|---|
+| c16 | tt | 0.8 fF | 699.3 | 699.3 | a0=1 |
+
+### LEV3_DOM
+
+| output | corner | load | delay [ps] | designed [ps] | worst vector |
+|---|---|---|---|---|---|
+| c16 | tt | 0.8 fF | 899.1 | 899.1 | a0=1 |
+
