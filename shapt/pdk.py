@@ -88,3 +88,25 @@ def kit_row_bands(cell: str = "sg13g2_inv_1") -> dict[str, float]:
     r = lambda v: round(float(v), 3)
     return {"nw_bot": r(nw[0][0][1]), "nw_ext": r(-nw[0][0][0]),
             "psd_bot": r(psd[0][0][1]), "psd_ext": r(-psd[0][0][0])}
+
+
+@lru_cache(maxsize=None)
+def magic_cut_input(magic_layer: str = "m2c") -> list[tuple[str, float]]:
+    """The operations (grow / shrink, um) by which Magic's GDS input makes a via layer
+    (``layer m2c VIA1 ...`` in the kit's ihp-sg13g2-cifin.tech, first style)."""
+    import re
+    p = pdk_root() / "libs.tech/magic/ihp-sg13g2-cifin.tech"
+    if not p.is_file():
+        raise PdkError(f"Magic GDS input rules not found: {p}")
+    lines = p.read_text().splitlines()
+    start = next((i for i, l in enumerate(lines) if l.split()[:2] == ["layer", magic_layer]), None)
+    if start is None:
+        raise PdkError(f"Magic layer '{magic_layer}' not in {p}")
+    ops = []
+    for line in lines[start + 1:]:
+        w = line.split()
+        if not w or w[0] in ("layer", "style", "end", "labels", "calma"):
+            break
+        if w[0] in ("grow", "shrink"):
+            ops.append((w[0], int(w[1]) / 1000))      # the file's units are nm
+    return ops

@@ -29,7 +29,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import prims
+from . import pdk, prims
 from .pdk import PdkError
 from .rules import R, L, snap, snap_up
 from .template import T
@@ -132,6 +132,37 @@ def column_xs(rows: dict, dev_at: dict) -> list[float]:
     return xs
 
 
+def magic_join(via: int) -> tuple[float, float]:
+    """(gap, overlap): Magic's GDS input makes Via<via> (pdk.magic_cut_input: grow g, grow c,
+    shrink c, shrink o, grow o -- a closing that joins the cuts of a via array, then an
+    opening that drops a thin bridge) into one contact from two cuts that face each other
+    across a gap of 2 (g + c) or less with their projections overlapping by 2 o - 2 g or more.
+    The kit's Vn_b (0.22) is exactly that gap: two nets one track pitch apart with vias in
+    one column are one net in Magic's extraction, though not in KLayout's."""
+    ops = pdk.magic_cut_input({1: "m2c", 2: "m3c"}[via])
+    kinds = [k for k, _ in ops]
+    if kinds != ["grow", "grow", "shrink", "shrink", "grow"]:
+        raise PdkError(f"Magic's via{via} input is not grow, close, open: {ops}")
+    g, c, o = ops[0][1], ops[1][1], ops[3][1]
+    return 2 * (g + c), 2 * (o - g)
+
+
+def magic_merge_check(name: str, cuts: list[tuple[int, str, float, float]]):
+    """Raise when two via cuts of different nets on one via layer would be one contact in
+    Magic's extraction (magic_join), though the kit's rules allow them."""
+    size = {1: R.V1_a, 2: R.Vn_a}
+    for i, (la, na, xa, ya) in enumerate(cuts):
+        for lb, nb, xb, yb in cuts[i + 1:]:
+            if la != lb or na == nb:
+                continue
+            across, along = sorted((abs(xa - xb), abs(ya - yb)))
+            gap, overlap = magic_join(la)
+            if along - size[la] <= gap + 1e-9 and size[la] - across >= overlap - 1e-9:
+                raise PdkError(f"{name}: Via{la} cuts of {na} and {nb} at ({xa:.3f}, {ya:.3f}) and "
+                               f"({xb:.3f}, {yb:.3f}) would be one contact in Magic's extraction "
+                               f"(ihp-sg13g2-cifin.tech)")
+
+
 def dynamic_nodes(devs: list[Dev], rows: dict, clock: str | None) -> set[str]:
     """Nets precharged by a PMOS on the clock: the drain of each such device."""
     if not clock:
@@ -190,8 +221,9 @@ class Router:
     EFFORT = 20       # CP-SAT deterministic time limit (about seconds)
     NEAR_EFFORT = 2   # the same for the second solve (tracks kept apart), from the first's answer
     NEAR = 2          # tracks closer than NEAR track pitches couple: their overlap costs
-    W_STUB = 10       # cost per 0.1 um of Metal1 a track adds to a column
-    W_NEAR = 6        # cost per 0.1 um that two nets' tracks run side by side (at 1 pitch;
+    COST_LEN = 20     # grid steps (0.1 um) per cost unit of length
+    W_STUB = 10       # cost per COST_LEN of Metal1 a track adds to a column
+    W_NEAR = 6        # cost per COST_LEN that two nets' tracks run side by side (at 1 pitch;
                       # half of it at 1.5 pitches)
 
     def __init__(self, name, width, terms, clock, pins=(), xs=(), land=True, quiet=()):
@@ -368,7 +400,7 @@ class Router:
         pairs = [(2, 2), (3, 3)] if dy > 1e-9 else [(2, 3), (3, 2)]
         ov = sum(max(0.0, min(a1, b1) - max(a0, b0))
                  for la, lb in pairs for a0, a1 in fa[la] for b0, b1 in fb[lb])
-        return round(self.W_NEAR * k * ov / 0.1)
+        return round(self.W_NEAR * k * ov / (self.COST_LEN * R.grid))
 
     def _col_ok(self, slot, tracks) -> bool:
         """Column `slot` keeps M1_b between its two stubs, given {net: track}."""
@@ -398,7 +430,7 @@ class Router:
         cost = []
         for n in nets:
             ts = self.routed[n]
-            first = 3 if n in self.pins else 2
+            first = 3 if n in self.pins and self.land else 2     # a landed pin: its track is its landing
             slots = {t.slot for t in ts}
             keep = []
             for k, (trk, f, land) in enumerate(cand[n]):
@@ -409,7 +441,7 @@ class Router:
                 x[(n, k)] = v
                 keep.append(v)
                 added = sum(self.added_m1(t, trk) for t in ts)
-                c = 40 * (trk[1] not in coarse) + 20 * (trk[0] != first) + round(self.W_STUB * added / 0.1)
+                c = 40 * (trk[1] not in coarse) + 20 * (trk[0] != first) + round(self.W_STUB * added / (self.COST_LEN * R.grid))
                 if land:
                     m0 = self.foot[(n, 2)][2][0]
                     c += round(10 * abs(land[0] - (m0[0] + m0[1]) / 2))
@@ -654,6 +686,7 @@ def build(spec: Spec) -> Built:
         if net in spec.pins:
             built.pins.setdefault(net, []).append((x - hw, snap(lo), x + hw, snap(hi)))
     # vias and tracks
+    cuts = []
     for net, (layer, y) in asg.items():
         slots = sorted({t.slot for t in router.routed[net]})
         last = None
@@ -664,8 +697,10 @@ def build(spec: Spec) -> Built:
                 prims.rect(cell, L.Metal1, _x(last), y - vy, _x(s_), y + vy)
                 continue
             prims.via1(cell, _x(s_), y)
+            cuts.append((1, net, _x(s_), y))
             if layer == 3:
                 prims.via2(cell, _x(s_), y)
+                cuts.append((2, net, _x(s_), y))
             last = s_
         for a, b in zip(slots, slots[1:]):      # bridge same-net pads closer than M1_b
             if _x(b) - _x(a) - 2 * vx < R.M1_b - 1e-9:
@@ -678,10 +713,12 @@ def build(spec: Spec) -> Built:
         if net in spec.pins and spec.land_pins and net != spec.clock:
             if layer == 2:      # the landing: Via2 on the piece under a Metal3 piece (drawn above)
                 prims.via2(cell, router.landings[net][0], y)
+                cuts.append((2, net, router.landings[net][0], y))
             x0, x1 = foot[3][0]
             m3 = (x0, snap(y - R.Mn_a / 2), x1, snap(y + R.Mn_a / 2))
             prims.pin(cell, net, *m3, layer="Metal3")
             built.m3_pins[net] = m3
+    magic_merge_check(name, cuts)
     # pins: the longest Metal1 stub (or pad) of each pin net
     for net, kind in spec.pins.items():
         if net in RAILS:

@@ -101,3 +101,27 @@ def test_lvs_catches_the_only_contact_of_a_node_removed(tmp_path):
     assert not lvs.run(gds, ref, top.name, tmp_path / "lvs").match
     ext = magic.extract(gds, top.name, tmp_path / "magic")
     assert not netgen.run(Path(ext["lvs"]), ref, top.name, tmp_path / "netgen").match
+
+
+@pytest.mark.parametrize("across,along,joined", [
+    (0.0, "gap", True),            # two cuts in one column at the kit's Vn_b: one contact in Magic
+    (0.0, "gap+", False),          # one grid step further apart
+    ("ov", "gap", True),           # offset across just inside the join's overlap
+    ("ov+", "gap", False),         # one grid step past it
+])
+def test_magic_via_join_check(across, along, joined):
+    """stack.magic_merge_check: different-net Via2 cuts that Magic's GDS input would join
+    (the kit's cifin closing/opening) raise; one grid step further they pass; one net never."""
+    from shapt import stack
+    from shapt.pdk import PdkError
+    gap, overlap = stack.magic_join(2)
+    a, g = R.Vn_a, R.grid
+    dy = {"gap": a + gap, "gap+": a + gap + g}[along]
+    dx = {"ov": a - overlap, "ov+": a - overlap + g}.get(across, across)
+    cuts = [(2, "n1", 1.0, 1.0), (2, "n2", 1.0 + dx, 1.0 + dy)]
+    if joined:
+        with pytest.raises(PdkError, match="one contact in Magic"):
+            stack.magic_merge_check("X", cuts)
+    else:
+        stack.magic_merge_check("X", cuts)
+    stack.magic_merge_check("X", [(2, "n1", 1.0, 1.0), (2, "n1", 1.0 + dx, 1.0 + dy)])

@@ -111,54 +111,57 @@ def test_lef_structure():
         _fn, ins, outs = model.CELL_MODEL[n]
         assert set(mac["pins"]) == set(ins + outs + ["VDD", "VSS"]), n
         for p in ins + outs:
-            # signal pins are reached on Metal2 (shapt/views/lef.py SIGNAL_PIN_LAYERS);
-            # their Metal1 stubs, vias and Metal3 are obstructions
-            assert set(mac["pins"][p]) == {"Metal2"}, (n, p, set(mac["pins"][p]))
+            # signal pins are on Metal1, as the kit's, with the Metal2 track that joins their
+            # columns (shapt/views/lef.py SIGNAL_PIN_LAYERS); their vias are obstructions
+            assert "Metal1" in mac["pins"][p] and set(mac["pins"][p]) <= {"Metal1", "Metal2"}, (n, p)
         assert mac["obs"].get("Metal1"), n
         if n in NEW_CELLS or n == "CLKBUF":      # cells with inner nets carry Metal2 obstructions
             assert mac["obs"].get("Metal2"), n
 
 
-def _kit_m2_track():
-    """(pitch, width) of Metal2 in the kit's tech LEF."""
-    tech = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
-    m = re.search(r"^LAYER Metal2\b(.*?)^END Metal2", tech.read_text(), re.M | re.S)
-    pitch = float(re.search(r"^\s*PITCH\s+([\d.]+)", m.group(1), re.M).group(1))
-    width = float(re.search(r"^\s*WIDTH\s+([\d.]+)", m.group(1), re.M).group(1))
-    return pitch, width
-
-
-def m2_pins_off_track(text: str) -> list[str]:
-    """Signal pins with no Metal2 PORT rectangle long enough that a vertical Metal2
-    wire on a track of the kit's pitch lies on it wherever the cell is placed."""
-    pitch, width = _kit_m2_track()
+def pins_without_via1_room(text: str) -> list[str]:
+    """Signal pins with no Metal1 PORT rectangle that a router's Via1 lands on: at least
+    M1_a wide and, the other way, the Via1's Metal1 pad long (V1_a + 2 V1_c1; the kit's
+    Via1_YY pad is 0.21 x 0.29, its sides come with the via)."""
+    from shapt.rules import R
+    long_ = R.V1_a + 2 * R.V1_c1
     bad = []
     for n, mac in rowcheck.parse_lef(text).items():
         for p, layers in mac["pins"].items():
             if p in ("VDD", "VSS"):
                 continue
-            if not any(r[2] - r[0] >= pitch + width - 1e-6 and r[3] - r[1] >= width - 1e-6
-                       for r in layers.get("Metal2", [])):
+            if not any(min(r[2] - r[0], r[3] - r[1]) >= R.M1_a - 1e-6
+                       and max(r[2] - r[0], r[3] - r[1]) >= long_ - 1e-6
+                       for r in layers.get("Metal1", [])):
                 bad.append(f"{n}.{p}")
     return bad
 
 
-def test_lef_signal_pins_cross_a_metal2_track():
-    assert m2_pins_off_track(LEF.read_text()) == []
+def test_lef_signal_pins_hold_a_via1():
+    assert pins_without_via1_room(LEF.read_text()) == []
 
 
-def test_lef_short_pin_is_caught():
-    text = LEF.read_text()
-    a = text.index("MACRO FA_X1")
-    b = text.index("PIN CI", a)
-    e = text.index("END CI", b)
+def _set_pin_rects(text, cell, pin, fn):
+    a = text.index(f"MACRO {cell}")
+    b = text.index(f"PIN {pin}", a)
+    e = text.index(f"END {pin}", b)
     rect = re.compile(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;")
+    return text[:b] + rect.sub(lambda m: fn(*(float(v) for v in m.groups())), text[b:e]) + text[e:]
 
-    def shrink(m):
-        x0, y0, x1, y1 = (float(v) for v in m.groups())
-        return f"RECT {x0:g} {y0:g} {x0 + 0.3:g} {y1:g} ;"
-    bad = text[:b] + rect.sub(shrink, text[b:e]) + text[e:]
-    assert m2_pins_off_track(bad) == ["FA_X1.CI"]
+
+@pytest.mark.parametrize("short,caught", [(0.005, True), (0.0, False)])
+def test_lef_short_pin_is_caught(short, caught):
+    """Every Metal1 rectangle of FA_X1.CI cut to the Via1 pad's length (just inside) or one
+    grid step shorter (just past)."""
+    from shapt.rules import R
+    long_ = R.V1_a + 2 * R.V1_c1 - short
+
+    def cut(x0, y0, x1, y1):
+        if x1 - x0 >= y1 - y0:
+            return f"RECT {x0:g} {y0:g} {min(x1, x0 + long_):g} {y1:g} ;"
+        return f"RECT {x0:g} {y0:g} {x1:g} {min(y1, y0 + long_):g} ;"
+    bad = _set_pin_rects(LEF.read_text(), "FA_X1", "CI", cut)
+    assert (pins_without_via1_room(bad) == ["FA_X1.CI"]) == caught
 
 
 def test_lef_pins_on_layout():

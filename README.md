@@ -127,8 +127,9 @@ One description per tree (`shapt/tree.py`): instances, nets, the floorplan (row 
 row 1, mirrored on the shared VDD rail: LEV2/LEV3), and a CLKBUF before every leaf. The tiler
 places the rows (TAPs by the latch-up policy; upper-row leaves above the LEV1s they read, gaps
 filled with TAPs), so each row's CLKBUFs and leaves share one Metal2 clock spine. Routing uses the
-two layers the leaves leave free: every leaf pin has a Metal3 landing (the cell router,
-a CP-SAT model in `shapt/stack.py`, reserves it), a Via3 starts a vertical Metal4 branch, each
+two layers the leaves leave free: every leaf pin has one Metal3 landing (the cell router,
+a CP-SAT model in `shapt/stack.py`, reserves it; it also keeps the dynamic nodes' tracks apart from
+other nets' where a track is free), a Via3 starts a vertical Metal4 branch, each
 multi-pin net gets one Metal5 trunk; inputs leave on Metal4 at the bottom edge, outputs at the top;
 VDD/VSS are Metal4 straps with via stacks to the rails. The LEF is `CLASS BLOCK` with those pins
 and OBS on Metal1..Metal5.
@@ -162,7 +163,7 @@ as every cell (`make drc lvs func`). Report: `reports/rowcells.md` (`make rowrep
 
 | view | where | how |
 |---|---|---|
-| LEF | `views/lef/shapt_row.lef` | `shapt/views/lef.py` from the layouts: CLASS CORE (TAP: CORE WELLTAP), SITE CoreSite, SYMMETRY X Y; signal pins on **Metal2** (each pin's Metal2 piece is at least Metal2 pitch + width long, so a vertical Metal2 track crosses it wherever the cell sits); the pin's Metal1 stubs, vias and Metal3 track and all inner metal are OBS; VDD/VSS the Metal1 rails |
+| LEF | `views/lef/shapt_row.lef` | `shapt/views/lef.py` from the layouts: CLASS CORE (TAP: CORE WELLTAP), SITE CoreSite, SYMMETRY X Y; signal pins on **Metal1**, as the kit's (a drain strip, or a 0.21 x 0.43 um pad on a gate contact; each holds the kit's Via1); the pin's vias and inner Metal2 and all inner metal are OBS; VDD/VSS the Metal1 rails |
 | Liberty | `views/lib/shapt_row_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` | `shapt/views/liberty.py`, our ngspice bench driver on the Magic-extracted netlists (why not CharLib: `views/lib/README.md`); NLDM 7x7, timing, internal power, leakage, pin capacitance |
 | Verilog | `views/verilog/shapt_row.v` | checked against `shapt/model.py` (`shapt/views/verilog_check.py`) |
 | block | `blocks/rowblock` | ORFS 16-bit adder on every row cell (ripple FA_X1/FA_X2, XOR2_X1/X2 slices, three CSEL4, INV_X1/X2/X4 and CLKBUF buffers, TAP fill); kit DRC and LVS of the merged GDS (`make rowblock`, `shapt/rowblock.py`; notes for other blocks: `blocks/rowblock/NOTES.md`) |
@@ -171,7 +172,7 @@ as every cell (`make drc lvs func`). Report: `reports/rowcells.md` (`make rowrep
 `make rowblock` (8 min on 2 cores; the 32-bit version of the block took 14 min) and then `tests/test_rowcells.py` (10 min on 2 cores):
 
 - LEF equals its regeneration; every pin shape lies on the pin's metal; every signal pin
-  crosses a Metal2 track; damaged copies (a pin moved off its shape, a pin cut short) are caught.
+  holds a Via1 on Metal1; damaged copies (a pin moved off its shape, a pin cut short) are caught.
 - Liberty equals its regeneration (a `date` line excepted). **CI regenerates a reduced set:**
   every cell except CSEL4 completely at all three corners, and CSEL4 for its input `p3`
   only (its leakage, the `p3` pin block and every timing/internal-power arc from `p3`, at all

@@ -5,19 +5,19 @@ What changed in the row cells' abstract and why (issue 6), for any ORFS block th
 
 ## LEF pin access (views/lef/shapt_row.lef, shapt/views/lef.py)
 
-- A signal pin's PORT is now its **Metal2 only** (`SIGNAL_PIN_LAYERS`). Every pin of a row
-  cell has a Metal2 piece at least 0.68 um long (`T.pin_m2` = Metal2 pitch 0.48 + width 0.20,
-  the cell router's rule), so a vertical Metal2 track of the platform grid (make_tracks:
-  Metal2 every 0.42 um) crosses it wherever the cell is placed; the router reaches it on
-  Metal2 (planar access). `tests/test_rowcells.py` checks the length on every pin.
-- The rest of the pin's own metal (its Metal1 stubs, Via1, Via2 and its Metal3 track) is
-  now **OBS**, with all inner nets' Metal1/Metal2/Metal3. The router therefore never drops a
-  Via1 onto a Metal1 stub that sits under the cell's own Metal2/Metal3 wiring.
+- A signal pin's PORT is its **Metal1 only** (`SIGNAL_PIN_LAYERS`), as in the kit's cells
+  (issue 15): the pin's Metal1 stub (a drain strip between its contacts) or, for a pin on
+  one gate, a pad of `T.pin_pad_w` x `T.pin_pad_h` (0.21 x 0.43 um) on the gate contact.
+  Each holds the kit's Via1 (Via1_YY, a 0.21 x 0.29 Metal1 pad); the router lands one there
+  and leaves on Metal2. `tests/test_rowcells.py` checks every pin has a rectangle that long.
+- The rest of the pin's own metal (vias, an inner Metal2 track joining its gates) is
+  **OBS**, with all inner nets' Metal1/Metal2. Row cells have no Metal3.
 - VDD/VSS: the Metal1 rails and everything joined to them, unchanged (`SHAPE ABUTMENT`).
-- Before: PORTs on Metal1 + Metal2 + Metal3. OpenROAD's pin access then tried every Metal1
-  and Metal3 point of the long CSEL4 pins: 22 min of pin access in global routing, and a
-  detailed route that did not converge (1 Metal2 spacing violation after 20 iterations).
-  Now: pin access about 40 s for the whole block, detailed route 0 violations in 8 iterations.
+- History: issue 6 moved the PORTs from Metal1 + Metal2 + Metal3 (stubs running the cell's
+  height: 22 min of pin access on CSEL4's long pins, a detailed route that did not converge)
+  to a Metal2 piece 0.68 um long per pin; those pieces ran side by side over the cell and
+  coupled input to output (INV_X1 extracted FO4 130 ps against 88 ps for the kit's
+  inverter). Issue 15 took them out: INV_X1 89 ps.
 
 ## Flow settings that the row cells need (blocks/rowblock/config.mk)
 
