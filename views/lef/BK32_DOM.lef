@@ -589,7 +589,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 262.600 6.840 262.800 7.560 ;
+        RECT 263.220 6.840 263.420 7.560 ;
     END
   END c28
   PIN c4
@@ -625,7 +625,7 @@ MACRO BK32_DOM
       RECT 0.000 0.000 366.720 7.560 ;
     LAYER Metal4 ;
       RECT 0.380 0.000 0.580 7.560 ;
-      RECT 1.270 0.000 1.470 2.105 ;
+      RECT 1.270 0.000 1.470 1.695 ;
       RECT 7.265 0.000 7.465 1.285 ;
       RECT 7.995 0.000 8.195 1.695 ;
       RECT 16.095 0.000 16.295 1.285 ;
@@ -636,33 +636,33 @@ MACRO BK32_DOM
       RECT 36.965 0.000 37.165 2.925 ;
       RECT 42.365 1.260 42.565 4.040 ;
       RECT 45.065 2.490 45.265 3.630 ;
-      RECT 46.870 0.060 47.070 1.960 ;
+      RECT 46.870 0.060 47.070 1.550 ;
       RECT 52.865 0.000 53.065 1.285 ;
       RECT 53.595 0.000 53.795 1.695 ;
       RECT 61.695 0.000 61.895 1.285 ;
       RECT 62.425 0.000 62.625 2.105 ;
       RECT 71.765 0.000 71.965 1.695 ;
       RECT 72.495 0.000 72.695 2.105 ;
-      RECT 80.950 0.060 81.150 5.890 ;
+      RECT 80.950 0.060 81.150 6.300 ;
       RECT 81.835 0.000 82.035 1.285 ;
       RECT 82.565 0.000 82.765 2.925 ;
-      RECT 85.485 4.160 85.685 5.070 ;
-      RECT 86.000 3.750 86.200 5.890 ;
+      RECT 85.485 4.160 85.685 5.480 ;
+      RECT 86.000 3.750 86.200 6.300 ;
       RECT 86.945 3.340 87.145 7.560 ;
       RECT 87.965 1.260 88.165 4.450 ;
-      RECT 88.405 5.190 88.605 7.560 ;
+      RECT 88.405 6.010 88.605 7.560 ;
       RECT 90.665 2.490 90.865 4.040 ;
-      RECT 91.185 3.750 91.385 5.480 ;
-      RECT 92.470 0.060 92.670 1.960 ;
-      RECT 92.645 5.600 92.845 7.560 ;
-      RECT 96.155 3.340 96.355 5.890 ;
-      RECT 96.885 2.930 97.085 6.300 ;
+      RECT 91.185 3.750 91.385 5.070 ;
+      RECT 92.470 0.060 92.670 1.550 ;
+      RECT 92.645 6.010 92.845 7.560 ;
+      RECT 96.155 3.340 96.355 6.300 ;
+      RECT 96.885 2.930 97.085 5.890 ;
       RECT 98.465 0.000 98.665 1.285 ;
       RECT 99.195 0.000 99.395 1.695 ;
-      RECT 102.795 3.750 102.995 6.300 ;
-      RECT 103.310 4.160 103.510 6.710 ;
-      RECT 103.720 4.570 103.920 5.480 ;
-      RECT 106.225 2.520 106.425 5.890 ;
+      RECT 103.310 3.750 103.510 6.710 ;
+      RECT 103.930 4.570 104.130 7.120 ;
+      RECT 104.340 4.160 104.540 5.070 ;
+      RECT 106.225 2.520 106.425 6.300 ;
       RECT 107.295 0.000 107.495 1.285 ;
       RECT 108.025 0.000 108.225 2.105 ;
       RECT 117.365 0.000 117.565 1.695 ;
@@ -671,7 +671,7 @@ MACRO BK32_DOM
       RECT 128.165 0.000 128.365 2.925 ;
       RECT 133.565 1.260 133.765 3.220 ;
       RECT 136.265 2.490 136.465 3.630 ;
-      RECT 138.070 0.060 138.270 1.960 ;
+      RECT 138.070 0.060 138.270 1.550 ;
       RECT 144.065 0.000 144.265 1.285 ;
       RECT 144.795 0.000 144.995 1.695 ;
       RECT 152.895 0.000 153.095 1.285 ;
@@ -680,9 +680,9 @@ MACRO BK32_DOM
       RECT 163.695 0.000 163.895 2.105 ;
       RECT 173.035 0.000 173.235 1.285 ;
       RECT 173.765 0.000 173.965 2.925 ;
-      RECT 179.165 1.260 179.365 4.040 ;
-      RECT 181.865 2.490 182.065 4.450 ;
-      RECT 183.670 0.060 183.870 1.960 ;
+      RECT 179.165 1.260 179.365 4.860 ;
+      RECT 181.865 2.490 182.065 4.040 ;
+      RECT 183.670 0.060 183.870 1.550 ;
       RECT 189.665 0.000 189.865 1.285 ;
       RECT 190.395 0.000 190.595 1.695 ;
       RECT 198.495 0.000 198.695 1.285 ;
@@ -693,52 +693,52 @@ MACRO BK32_DOM
       RECT 219.365 0.000 219.565 2.925 ;
       RECT 224.765 1.260 224.965 4.040 ;
       RECT 227.465 2.490 227.665 3.630 ;
-      RECT 229.270 0.060 229.470 1.960 ;
+      RECT 229.270 0.060 229.470 1.550 ;
       RECT 235.265 0.000 235.465 1.285 ;
       RECT 235.995 0.000 236.195 1.695 ;
-      RECT 239.830 0.060 240.030 5.890 ;
+      RECT 239.830 0.060 240.030 6.300 ;
       RECT 244.095 0.000 244.295 1.285 ;
-      RECT 244.365 3.750 244.565 5.070 ;
+      RECT 244.365 3.750 244.565 5.480 ;
       RECT 244.825 0.000 245.025 2.105 ;
-      RECT 244.880 2.520 245.080 5.890 ;
-      RECT 245.825 4.570 246.025 7.560 ;
-      RECT 247.285 5.190 247.485 7.560 ;
-      RECT 250.065 3.340 250.265 5.480 ;
-      RECT 251.525 5.600 251.725 7.560 ;
+      RECT 244.880 2.520 245.080 6.300 ;
+      RECT 245.825 4.160 246.025 7.560 ;
+      RECT 247.285 6.010 247.485 7.560 ;
+      RECT 250.065 3.340 250.265 5.070 ;
+      RECT 251.525 6.010 251.725 7.560 ;
       RECT 254.165 0.000 254.365 1.695 ;
       RECT 254.895 0.000 255.095 2.105 ;
-      RECT 255.035 4.160 255.235 5.890 ;
-      RECT 255.765 2.930 255.965 6.300 ;
-      RECT 261.675 4.570 261.875 6.300 ;
-      RECT 262.190 2.520 262.390 6.710 ;
-      RECT 262.600 5.190 262.800 7.560 ;
+      RECT 255.035 4.160 255.235 6.300 ;
+      RECT 255.765 2.930 255.965 5.890 ;
+      RECT 262.190 4.570 262.390 6.710 ;
+      RECT 262.810 2.520 263.010 7.120 ;
+      RECT 263.220 4.780 263.420 7.560 ;
       RECT 264.235 0.000 264.435 1.285 ;
       RECT 264.965 0.000 265.165 2.925 ;
-      RECT 267.190 0.060 267.390 5.890 ;
+      RECT 267.190 0.060 267.390 6.300 ;
       RECT 270.365 1.260 270.565 3.220 ;
-      RECT 271.510 3.750 271.710 5.890 ;
-      RECT 272.240 3.340 272.440 6.300 ;
+      RECT 271.510 3.750 271.710 6.300 ;
+      RECT 272.240 3.340 272.440 5.890 ;
       RECT 273.065 2.490 273.265 4.450 ;
-      RECT 273.695 2.930 273.895 5.480 ;
-      RECT 274.870 0.060 275.070 1.960 ;
+      RECT 274.100 2.930 274.300 5.890 ;
+      RECT 274.870 0.060 275.070 1.550 ;
       RECT 275.450 4.160 275.650 5.890 ;
-      RECT 276.905 4.570 277.105 5.890 ;
-      RECT 278.660 2.520 278.860 6.300 ;
+      RECT 276.905 2.520 277.105 5.890 ;
+      RECT 278.660 4.570 278.860 6.300 ;
       RECT 280.115 3.750 280.315 6.300 ;
-      RECT 280.845 5.190 281.045 7.560 ;
+      RECT 280.845 6.420 281.045 7.560 ;
       RECT 280.865 0.000 281.065 1.285 ;
       RECT 281.595 0.000 281.795 1.695 ;
       RECT 283.330 3.340 283.530 6.710 ;
-      RECT 283.740 5.190 283.940 7.560 ;
+      RECT 283.740 4.780 283.940 7.560 ;
       RECT 289.695 0.000 289.895 1.285 ;
       RECT 290.425 0.000 290.625 2.105 ;
       RECT 299.765 0.000 299.965 1.695 ;
       RECT 300.495 0.000 300.695 2.105 ;
       RECT 309.835 0.000 310.035 1.285 ;
       RECT 310.565 0.000 310.765 2.925 ;
-      RECT 315.965 1.260 316.165 4.860 ;
-      RECT 318.665 2.290 318.865 3.010 ;
-      RECT 320.470 0.060 320.670 1.960 ;
+      RECT 315.965 1.260 316.165 2.810 ;
+      RECT 318.665 2.490 318.865 4.860 ;
+      RECT 320.470 0.060 320.670 1.550 ;
       RECT 326.465 0.000 326.665 1.285 ;
       RECT 327.195 0.000 327.395 1.695 ;
       RECT 335.295 0.000 335.495 1.285 ;
@@ -766,16 +766,16 @@ MACRO BK32_DOM
       RECT 90.565 3.795 91.485 3.995 ;
       RECT 96.055 3.385 136.565 3.585 ;
       RECT 96.785 2.975 133.865 3.175 ;
-      RECT 102.695 3.795 179.465 3.995 ;
-      RECT 103.210 4.205 182.165 4.405 ;
-      RECT 103.620 4.615 246.125 4.815 ;
+      RECT 103.210 3.795 182.165 3.995 ;
+      RECT 103.830 4.615 179.465 4.815 ;
+      RECT 104.240 4.205 246.125 4.405 ;
       RECT 106.125 2.565 245.180 2.765 ;
       RECT 224.665 3.795 271.810 3.995 ;
       RECT 227.365 3.385 272.540 3.585 ;
       RECT 254.935 4.205 275.750 4.405 ;
-      RECT 255.665 2.975 273.995 3.175 ;
-      RECT 261.575 4.615 316.265 4.815 ;
-      RECT 262.090 2.565 318.965 2.765 ;
+      RECT 255.665 2.975 274.400 3.175 ;
+      RECT 262.090 4.615 318.965 4.815 ;
+      RECT 262.710 2.565 316.265 2.765 ;
       RECT 280.015 3.795 361.865 3.995 ;
       RECT 283.230 3.385 364.565 3.585 ;
       RECT 365.780 0.320 366.400 0.940 ;

@@ -549,7 +549,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 8.725 0.000 8.925 0.720 ;
+        RECT 12.275 0.000 12.475 0.720 ;
     END
   END b1
   PIN b10
@@ -557,7 +557,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 91.095 0.000 91.295 0.720 ;
+        RECT 93.255 0.000 93.455 0.720 ;
     END
   END b10
   PIN b11
@@ -565,7 +565,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 90.365 0.000 90.565 0.720 ;
+        RECT 93.915 0.000 94.115 0.720 ;
     END
   END b11
   PIN b12
@@ -581,7 +581,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 106.645 0.000 106.845 0.720 ;
+        RECT 110.195 0.000 110.395 0.720 ;
     END
   END b13
   PIN b14
@@ -589,7 +589,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 123.735 0.000 123.935 0.720 ;
+        RECT 125.895 0.000 126.095 0.720 ;
     END
   END b14
   PIN b15
@@ -597,7 +597,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 123.005 0.000 123.205 0.720 ;
+        RECT 126.555 0.000 126.755 0.720 ;
     END
   END b15
   PIN b16
@@ -613,7 +613,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 139.285 0.000 139.485 0.720 ;
+        RECT 142.835 0.000 143.035 0.720 ;
     END
   END b17
   PIN b18
@@ -621,7 +621,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 156.375 0.000 156.575 0.720 ;
+        RECT 158.535 0.000 158.735 0.720 ;
     END
   END b18
   PIN b19
@@ -629,7 +629,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 155.645 0.000 155.845 0.720 ;
+        RECT 159.195 0.000 159.395 0.720 ;
     END
   END b19
   PIN b2
@@ -637,7 +637,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 25.815 0.000 26.015 0.720 ;
+        RECT 27.975 0.000 28.175 0.720 ;
     END
   END b2
   PIN b20
@@ -653,7 +653,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 171.925 0.000 172.125 0.720 ;
+        RECT 175.475 0.000 175.675 0.720 ;
     END
   END b21
   PIN b22
@@ -661,7 +661,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 189.015 0.000 189.215 0.720 ;
+        RECT 191.175 0.000 191.375 0.720 ;
     END
   END b22
   PIN b23
@@ -669,7 +669,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 188.285 0.000 188.485 0.720 ;
+        RECT 191.835 0.000 192.035 0.720 ;
     END
   END b23
   PIN b24
@@ -685,7 +685,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 204.565 0.000 204.765 0.720 ;
+        RECT 208.510 0.000 208.710 0.720 ;
     END
   END b25
   PIN b26
@@ -693,7 +693,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 221.655 0.000 221.855 0.720 ;
+        RECT 223.815 0.000 224.015 0.720 ;
     END
   END b26
   PIN b27
@@ -701,7 +701,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 220.925 0.000 221.125 0.720 ;
+        RECT 224.475 0.000 224.675 0.720 ;
     END
   END b27
   PIN b28
@@ -717,7 +717,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 237.205 0.000 237.405 0.720 ;
+        RECT 240.755 0.000 240.955 0.720 ;
     END
   END b29
   PIN b3
@@ -725,7 +725,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 25.085 0.000 25.285 0.720 ;
+        RECT 28.635 0.000 28.835 0.720 ;
     END
   END b3
   PIN b30
@@ -733,7 +733,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 254.295 0.000 254.495 0.720 ;
+        RECT 256.455 0.000 256.655 0.720 ;
     END
   END b30
   PIN b31
@@ -741,7 +741,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 253.565 0.000 253.765 0.720 ;
+        RECT 257.115 0.000 257.315 0.720 ;
     END
   END b31
   PIN b32
@@ -757,7 +757,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 269.845 0.000 270.045 0.720 ;
+        RECT 273.395 0.000 273.595 0.720 ;
     END
   END b33
   PIN b34
@@ -765,7 +765,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 286.935 0.000 287.135 0.720 ;
+        RECT 289.095 0.000 289.295 0.720 ;
     END
   END b34
   PIN b35
@@ -773,7 +773,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 286.205 0.000 286.405 0.720 ;
+        RECT 289.755 0.000 289.955 0.720 ;
     END
   END b35
   PIN b36
@@ -789,7 +789,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 302.485 0.000 302.685 0.720 ;
+        RECT 306.035 0.000 306.235 0.720 ;
     END
   END b37
   PIN b38
@@ -797,7 +797,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 319.575 0.000 319.775 0.720 ;
+        RECT 321.735 0.000 321.935 0.720 ;
     END
   END b38
   PIN b39
@@ -805,7 +805,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 318.845 0.000 319.045 0.720 ;
+        RECT 322.395 0.000 322.595 0.720 ;
     END
   END b39
   PIN b4
@@ -829,7 +829,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 335.125 0.000 335.325 0.720 ;
+        RECT 338.675 0.000 338.875 0.720 ;
     END
   END b41
   PIN b42
@@ -837,7 +837,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 352.215 0.000 352.415 0.720 ;
+        RECT 354.375 0.000 354.575 0.720 ;
     END
   END b42
   PIN b43
@@ -845,7 +845,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 351.485 0.000 351.685 0.720 ;
+        RECT 355.035 0.000 355.235 0.720 ;
     END
   END b43
   PIN b44
@@ -861,7 +861,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 367.765 0.000 367.965 0.720 ;
+        RECT 371.315 0.000 371.515 0.720 ;
     END
   END b45
   PIN b46
@@ -869,7 +869,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 384.855 0.000 385.055 0.720 ;
+        RECT 387.015 0.000 387.215 0.720 ;
     END
   END b46
   PIN b47
@@ -877,7 +877,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 384.125 0.000 384.325 0.720 ;
+        RECT 387.675 0.000 387.875 0.720 ;
     END
   END b47
   PIN b48
@@ -893,7 +893,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 400.405 0.000 400.605 0.720 ;
+        RECT 403.955 0.000 404.155 0.720 ;
     END
   END b49
   PIN b5
@@ -901,7 +901,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 41.365 0.000 41.565 0.720 ;
+        RECT 44.915 0.000 45.115 0.720 ;
     END
   END b5
   PIN b50
@@ -909,7 +909,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 417.495 0.000 417.695 0.720 ;
+        RECT 419.655 0.000 419.855 0.720 ;
     END
   END b50
   PIN b51
@@ -917,7 +917,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 416.765 0.000 416.965 0.720 ;
+        RECT 420.315 0.000 420.515 0.720 ;
     END
   END b51
   PIN b52
@@ -933,7 +933,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 433.045 0.000 433.245 0.720 ;
+        RECT 436.595 0.000 436.795 0.720 ;
     END
   END b53
   PIN b54
@@ -941,7 +941,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 450.135 0.000 450.335 0.720 ;
+        RECT 452.295 0.000 452.495 0.720 ;
     END
   END b54
   PIN b55
@@ -949,7 +949,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 449.405 0.000 449.605 0.720 ;
+        RECT 452.955 0.000 453.155 0.720 ;
     END
   END b55
   PIN b56
@@ -965,7 +965,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 465.685 0.000 465.885 0.720 ;
+        RECT 469.630 0.000 469.830 0.720 ;
     END
   END b57
   PIN b58
@@ -973,7 +973,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 482.775 0.000 482.975 0.720 ;
+        RECT 484.935 0.000 485.135 0.720 ;
     END
   END b58
   PIN b59
@@ -981,7 +981,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 482.045 0.000 482.245 0.720 ;
+        RECT 485.595 0.000 485.795 0.720 ;
     END
   END b59
   PIN b6
@@ -989,7 +989,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 58.455 0.000 58.655 0.720 ;
+        RECT 60.615 0.000 60.815 0.720 ;
     END
   END b6
   PIN b60
@@ -1005,7 +1005,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 498.325 0.000 498.525 0.720 ;
+        RECT 501.875 0.000 502.075 0.720 ;
     END
   END b61
   PIN b62
@@ -1013,7 +1013,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 515.415 0.000 515.615 0.720 ;
+        RECT 517.575 0.000 517.775 0.720 ;
     END
   END b62
   PIN b63
@@ -1021,7 +1021,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 514.685 0.000 514.885 0.720 ;
+        RECT 518.235 0.000 518.435 0.720 ;
     END
   END b63
   PIN b7
@@ -1029,7 +1029,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 57.725 0.000 57.925 0.720 ;
+        RECT 61.275 0.000 61.475 0.720 ;
     END
   END b7
   PIN b8
@@ -1045,7 +1045,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 74.005 0.000 74.205 0.720 ;
+        RECT 77.555 0.000 77.755 0.720 ;
     END
   END b9
   PIN c12
@@ -1061,7 +1061,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 11.290 6.840 11.490 7.560 ;
+        RECT 11.075 6.840 11.275 7.560 ;
     END
   END c16
   PIN c20
@@ -1085,7 +1085,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 185.180 6.840 185.380 7.560 ;
+        RECT 186.060 6.840 186.260 7.560 ;
     END
   END c28
   PIN c32
@@ -1093,7 +1093,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 308.410 6.840 308.610 7.560 ;
+        RECT 308.195 6.840 308.395 7.560 ;
     END
   END c32
   PIN c36
@@ -1109,7 +1109,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 63.610 6.840 63.810 7.560 ;
+        RECT 63.395 6.840 63.595 7.560 ;
     END
   END c4
   PIN c40
@@ -1125,7 +1125,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 316.220 6.840 316.420 7.560 ;
+        RECT 317.100 6.840 317.300 7.560 ;
     END
   END c44
   PIN c48
@@ -1133,7 +1133,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 438.490 6.840 438.690 7.560 ;
+        RECT 438.275 6.840 438.475 7.560 ;
     END
   END c48
   PIN c52
@@ -1157,7 +1157,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 446.300 6.840 446.500 7.560 ;
+        RECT 447.180 6.840 447.380 7.560 ;
     END
   END c60
   PIN c64
@@ -1165,7 +1165,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 19.100 6.840 19.300 7.560 ;
+        RECT 20.390 6.840 20.590 7.560 ;
     END
   END c64
   PIN c8
@@ -1193,276 +1193,276 @@ MACRO BK64_MIX
       RECT 0.000 0.000 524.160 7.560 ;
     LAYER Metal4 ;
       RECT 0.380 0.000 0.580 7.560 ;
-      RECT 1.270 0.000 1.470 2.105 ;
-      RECT 1.680 0.060 1.880 5.890 ;
+      RECT 1.270 0.000 1.470 1.695 ;
+      RECT 1.680 0.060 1.880 6.300 ;
       RECT 7.265 0.000 7.465 0.875 ;
-      RECT 7.780 3.750 7.980 6.300 ;
+      RECT 7.780 3.750 7.980 6.710 ;
       RECT 7.995 0.000 8.195 2.105 ;
-      RECT 8.585 3.340 8.785 6.710 ;
-      RECT 8.725 0.000 8.925 2.515 ;
+      RECT 8.585 3.340 8.785 5.480 ;
       RECT 9.455 0.000 9.655 1.285 ;
-      RECT 11.290 4.160 11.490 7.560 ;
-      RECT 12.570 2.930 12.770 5.890 ;
-      RECT 12.980 4.570 13.180 6.300 ;
-      RECT 14.065 2.520 14.265 6.300 ;
-      RECT 14.795 4.980 14.995 7.120 ;
-      RECT 16.185 2.110 16.385 5.890 ;
-      RECT 17.860 2.080 18.060 5.680 ;
-      RECT 19.100 5.190 19.300 7.560 ;
-      RECT 19.980 1.700 20.180 2.780 ;
+      RECT 11.075 4.160 11.275 7.560 ;
+      RECT 12.275 0.000 12.475 2.515 ;
+      RECT 12.570 2.930 12.770 6.300 ;
+      RECT 12.980 4.460 13.180 5.180 ;
+      RECT 14.795 2.520 14.995 7.120 ;
+      RECT 16.185 4.980 16.385 6.300 ;
+      RECT 18.375 1.670 18.575 2.400 ;
+      RECT 19.980 1.670 20.180 5.680 ;
+      RECT 20.390 4.780 20.590 7.560 ;
+      RECT 20.800 1.700 21.000 5.480 ;
       RECT 23.625 0.000 23.825 1.695 ;
-      RECT 24.355 0.000 24.555 1.285 ;
-      RECT 24.945 5.485 25.145 6.205 ;
-      RECT 25.085 0.000 25.285 2.925 ;
-      RECT 25.815 0.000 26.015 2.105 ;
-      RECT 28.970 1.290 29.170 6.300 ;
-      RECT 33.910 0.060 34.110 1.960 ;
+      RECT 24.355 0.000 24.555 2.105 ;
+      RECT 24.945 5.800 25.145 6.710 ;
+      RECT 27.975 0.000 28.175 2.515 ;
+      RECT 28.635 0.000 28.835 1.285 ;
+      RECT 29.045 1.290 29.245 6.300 ;
+      RECT 33.910 0.060 34.110 1.550 ;
       RECT 39.905 0.000 40.105 0.875 ;
       RECT 40.635 0.000 40.835 2.105 ;
-      RECT 41.365 0.000 41.565 2.515 ;
       RECT 42.095 0.000 42.295 1.285 ;
-      RECT 50.500 2.080 50.700 6.500 ;
-      RECT 52.620 0.880 52.820 2.780 ;
-      RECT 53.590 0.060 53.790 5.890 ;
+      RECT 44.915 0.000 45.115 2.515 ;
+      RECT 51.015 1.670 51.215 6.500 ;
+      RECT 52.620 0.880 52.820 1.960 ;
+      RECT 53.590 0.060 53.790 6.300 ;
       RECT 56.265 0.000 56.465 1.695 ;
-      RECT 56.995 0.000 57.195 1.285 ;
-      RECT 57.725 0.000 57.925 2.925 ;
-      RECT 58.455 0.000 58.655 2.105 ;
-      RECT 60.100 5.390 60.300 6.300 ;
-      RECT 60.905 6.100 61.105 6.820 ;
-      RECT 63.610 1.700 63.810 7.560 ;
-      RECT 64.890 5.600 65.090 7.560 ;
-      RECT 65.300 0.880 65.500 6.300 ;
-      RECT 66.385 5.390 66.585 6.300 ;
-      RECT 66.550 0.060 66.750 1.960 ;
-      RECT 67.115 1.700 67.315 7.120 ;
-      RECT 68.505 5.600 68.705 7.560 ;
-      RECT 70.180 3.750 70.380 5.890 ;
-      RECT 71.420 4.160 71.620 5.480 ;
+      RECT 56.995 0.000 57.195 2.105 ;
+      RECT 60.100 2.110 60.300 6.710 ;
+      RECT 60.615 0.000 60.815 2.515 ;
+      RECT 60.905 5.190 61.105 6.500 ;
+      RECT 61.275 0.000 61.475 1.285 ;
+      RECT 63.395 5.390 63.595 7.560 ;
+      RECT 64.890 6.010 65.090 7.560 ;
+      RECT 64.930 0.880 65.130 5.070 ;
+      RECT 66.550 0.060 66.750 1.550 ;
+      RECT 67.115 2.110 67.315 7.120 ;
+      RECT 68.505 6.010 68.705 7.560 ;
+      RECT 69.965 3.750 70.165 5.070 ;
+      RECT 72.300 4.160 72.500 5.070 ;
       RECT 72.545 0.000 72.745 0.875 ;
+      RECT 73.070 5.075 73.270 5.795 ;
       RECT 73.275 0.000 73.475 2.105 ;
-      RECT 74.005 0.000 74.205 2.515 ;
       RECT 74.735 0.000 74.935 1.285 ;
-      RECT 77.265 5.600 77.465 6.500 ;
+      RECT 77.265 6.100 77.465 6.820 ;
+      RECT 77.555 0.000 77.755 2.515 ;
       RECT 81.290 0.880 81.490 6.300 ;
-      RECT 83.140 1.675 83.340 2.395 ;
-      RECT 85.260 2.490 85.460 5.680 ;
+      RECT 83.655 1.670 83.855 2.400 ;
+      RECT 85.260 1.670 85.460 5.680 ;
       RECT 88.905 0.000 89.105 1.695 ;
-      RECT 89.635 0.000 89.835 1.285 ;
-      RECT 90.365 0.000 90.565 2.925 ;
-      RECT 91.095 0.000 91.295 2.105 ;
-      RECT 99.190 0.060 99.390 1.960 ;
+      RECT 89.635 0.000 89.835 2.105 ;
+      RECT 93.255 0.000 93.455 2.515 ;
+      RECT 93.915 0.000 94.115 1.285 ;
+      RECT 99.190 0.060 99.390 1.550 ;
       RECT 105.185 0.000 105.385 0.875 ;
       RECT 105.915 0.000 106.115 2.105 ;
-      RECT 106.645 0.000 106.845 2.515 ;
       RECT 107.375 0.000 107.575 1.285 ;
-      RECT 115.780 2.080 115.980 6.500 ;
-      RECT 117.900 0.880 118.100 2.780 ;
+      RECT 110.195 0.000 110.395 2.515 ;
+      RECT 116.295 1.670 116.495 6.500 ;
+      RECT 117.900 0.880 118.100 1.960 ;
       RECT 121.545 0.000 121.745 1.695 ;
-      RECT 122.275 0.000 122.475 1.285 ;
-      RECT 123.005 0.000 123.205 2.925 ;
-      RECT 123.735 0.000 123.935 2.105 ;
-      RECT 131.830 0.060 132.030 1.960 ;
+      RECT 122.275 0.000 122.475 2.105 ;
+      RECT 125.895 0.000 126.095 2.515 ;
+      RECT 126.555 0.000 126.755 1.285 ;
+      RECT 131.830 0.060 132.030 1.550 ;
       RECT 137.825 0.000 138.025 0.875 ;
       RECT 138.555 0.000 138.755 2.105 ;
-      RECT 139.285 0.000 139.485 2.515 ;
       RECT 140.015 0.000 140.215 1.285 ;
-      RECT 148.420 2.080 148.620 5.680 ;
-      RECT 150.540 1.700 150.740 2.780 ;
+      RECT 142.835 0.000 143.035 2.515 ;
+      RECT 148.935 1.670 149.135 2.400 ;
+      RECT 150.540 1.670 150.740 5.680 ;
       RECT 154.185 0.000 154.385 1.695 ;
-      RECT 154.915 0.000 155.115 1.285 ;
-      RECT 155.645 0.000 155.845 2.925 ;
-      RECT 156.375 0.000 156.575 2.105 ;
-      RECT 164.470 0.060 164.670 1.960 ;
-      RECT 167.350 0.060 167.550 5.890 ;
+      RECT 154.915 0.000 155.115 2.105 ;
+      RECT 158.535 0.000 158.735 2.515 ;
+      RECT 159.195 0.000 159.395 1.285 ;
+      RECT 164.470 0.060 164.670 1.550 ;
+      RECT 167.350 0.060 167.550 6.300 ;
       RECT 170.465 0.000 170.665 0.875 ;
       RECT 171.195 0.000 171.395 2.105 ;
-      RECT 171.925 0.000 172.125 2.515 ;
       RECT 172.655 0.000 172.855 1.285 ;
-      RECT 173.860 3.750 174.060 6.300 ;
-      RECT 174.665 5.390 174.865 6.710 ;
-      RECT 177.370 4.160 177.570 6.300 ;
-      RECT 178.650 5.600 178.850 7.560 ;
-      RECT 179.060 1.700 179.260 6.300 ;
-      RECT 180.145 3.750 180.345 6.300 ;
-      RECT 181.060 2.080 181.260 4.450 ;
-      RECT 181.470 4.160 181.670 7.120 ;
-      RECT 182.265 5.600 182.465 7.560 ;
-      RECT 183.180 2.490 183.380 4.040 ;
-      RECT 185.180 5.190 185.380 7.560 ;
+      RECT 173.860 3.750 174.060 6.710 ;
+      RECT 174.665 2.110 174.865 5.480 ;
+      RECT 175.475 0.000 175.675 2.515 ;
+      RECT 177.155 4.160 177.355 7.120 ;
+      RECT 178.650 6.010 178.850 7.560 ;
+      RECT 178.690 4.780 178.890 5.680 ;
+      RECT 180.875 3.750 181.075 7.120 ;
+      RECT 181.575 1.670 181.775 4.040 ;
+      RECT 182.265 6.010 182.465 7.560 ;
+      RECT 183.180 1.670 183.380 4.450 ;
+      RECT 186.060 4.780 186.260 7.560 ;
       RECT 186.825 0.000 187.025 1.695 ;
-      RECT 187.555 0.000 187.755 1.285 ;
-      RECT 188.285 0.000 188.485 2.925 ;
-      RECT 189.015 0.000 189.215 2.105 ;
-      RECT 191.025 5.600 191.225 6.500 ;
+      RECT 186.830 4.160 187.030 5.480 ;
+      RECT 187.555 0.000 187.755 2.105 ;
+      RECT 191.025 6.100 191.225 6.820 ;
+      RECT 191.175 0.000 191.375 2.515 ;
+      RECT 191.835 0.000 192.035 1.285 ;
       RECT 195.050 0.880 195.250 6.300 ;
-      RECT 196.630 0.060 196.830 5.890 ;
-      RECT 197.110 0.060 197.310 1.960 ;
-      RECT 200.950 5.280 201.150 6.000 ;
-      RECT 201.680 1.700 201.880 6.300 ;
+      RECT 196.630 0.060 196.830 6.300 ;
+      RECT 197.110 0.060 197.310 1.550 ;
+      RECT 200.950 2.110 201.150 6.300 ;
+      RECT 201.680 5.280 201.880 6.000 ;
       RECT 203.105 0.000 203.305 0.875 ;
-      RECT 203.135 4.160 203.335 5.480 ;
+      RECT 203.540 3.750 203.740 5.890 ;
       RECT 203.835 0.000 204.035 2.105 ;
-      RECT 204.565 0.000 204.765 2.515 ;
-      RECT 204.890 3.750 205.090 5.890 ;
+      RECT 204.890 4.160 205.090 5.890 ;
       RECT 205.295 0.000 205.495 1.285 ;
       RECT 206.345 5.600 206.545 6.500 ;
       RECT 208.100 0.880 208.300 6.300 ;
+      RECT 208.510 0.000 208.710 2.515 ;
       RECT 209.555 3.750 209.755 6.300 ;
-      RECT 210.285 3.340 210.485 5.480 ;
+      RECT 210.285 3.340 210.485 6.710 ;
       RECT 212.770 4.160 212.970 6.710 ;
-      RECT 213.180 4.570 213.380 5.480 ;
-      RECT 213.700 2.080 213.900 6.500 ;
-      RECT 215.820 0.880 216.020 2.780 ;
+      RECT 213.180 4.460 213.380 5.180 ;
+      RECT 214.215 1.670 214.415 6.500 ;
+      RECT 215.820 0.880 216.020 1.960 ;
       RECT 219.465 0.000 219.665 1.695 ;
-      RECT 220.195 0.000 220.395 1.285 ;
-      RECT 220.925 0.000 221.125 2.925 ;
-      RECT 221.655 0.000 221.855 2.105 ;
-      RECT 229.750 0.060 229.950 1.960 ;
+      RECT 220.195 0.000 220.395 2.105 ;
+      RECT 223.815 0.000 224.015 2.515 ;
+      RECT 224.475 0.000 224.675 1.285 ;
+      RECT 229.750 0.060 229.950 1.550 ;
       RECT 235.745 0.000 235.945 0.875 ;
       RECT 236.475 0.000 236.675 2.105 ;
-      RECT 237.205 0.000 237.405 2.515 ;
       RECT 237.935 0.000 238.135 1.285 ;
-      RECT 246.340 2.080 246.540 4.040 ;
-      RECT 248.460 2.490 248.660 4.450 ;
+      RECT 240.755 0.000 240.955 2.515 ;
+      RECT 246.855 1.670 247.055 4.040 ;
+      RECT 248.460 1.670 248.660 4.450 ;
       RECT 252.105 0.000 252.305 1.695 ;
-      RECT 252.835 0.000 253.035 1.285 ;
-      RECT 253.565 0.000 253.765 2.925 ;
-      RECT 254.295 0.000 254.495 2.105 ;
-      RECT 262.390 0.060 262.590 1.960 ;
+      RECT 252.835 0.000 253.035 2.105 ;
+      RECT 256.455 0.000 256.655 2.515 ;
+      RECT 257.115 0.000 257.315 1.285 ;
+      RECT 262.390 0.060 262.590 1.550 ;
       RECT 268.385 0.000 268.585 0.875 ;
       RECT 269.115 0.000 269.315 2.105 ;
-      RECT 269.845 0.000 270.045 2.515 ;
       RECT 270.575 0.000 270.775 1.285 ;
-      RECT 278.980 2.080 279.180 4.040 ;
-      RECT 281.100 2.490 281.300 4.450 ;
+      RECT 273.395 0.000 273.595 2.515 ;
+      RECT 279.495 1.670 279.695 4.040 ;
+      RECT 281.100 1.670 281.300 4.450 ;
       RECT 284.745 0.000 284.945 1.695 ;
-      RECT 285.475 0.000 285.675 1.285 ;
-      RECT 286.205 0.000 286.405 2.925 ;
-      RECT 286.935 0.000 287.135 2.105 ;
-      RECT 295.030 0.060 295.230 1.960 ;
-      RECT 298.390 0.060 298.590 5.890 ;
+      RECT 285.475 0.000 285.675 2.105 ;
+      RECT 289.095 0.000 289.295 2.515 ;
+      RECT 289.755 0.000 289.955 1.285 ;
+      RECT 295.030 0.060 295.230 1.550 ;
+      RECT 298.390 0.060 298.590 6.300 ;
       RECT 301.025 0.000 301.225 0.875 ;
       RECT 301.755 0.000 301.955 2.105 ;
-      RECT 302.485 0.000 302.685 2.515 ;
       RECT 303.215 0.000 303.415 1.285 ;
-      RECT 304.900 3.340 305.100 6.300 ;
-      RECT 305.705 3.750 305.905 6.710 ;
-      RECT 308.410 2.930 308.610 7.560 ;
-      RECT 309.690 5.600 309.890 7.560 ;
-      RECT 310.100 4.160 310.300 6.300 ;
-      RECT 311.185 3.340 311.385 6.300 ;
-      RECT 311.620 2.080 311.820 3.220 ;
-      RECT 312.030 2.930 312.230 7.120 ;
-      RECT 313.305 5.600 313.505 7.560 ;
-      RECT 313.740 2.490 313.940 3.630 ;
-      RECT 316.220 5.190 316.420 7.560 ;
+      RECT 304.900 3.340 305.100 6.710 ;
+      RECT 305.705 3.750 305.905 5.480 ;
+      RECT 306.035 0.000 306.235 2.515 ;
+      RECT 308.195 2.930 308.395 7.560 ;
+      RECT 309.690 6.010 309.890 7.560 ;
+      RECT 309.730 4.160 309.930 5.070 ;
+      RECT 312.135 1.670 312.335 3.630 ;
+      RECT 312.545 3.340 312.745 7.120 ;
+      RECT 313.305 6.010 313.505 7.560 ;
+      RECT 313.740 1.670 313.940 3.220 ;
+      RECT 317.100 4.780 317.300 7.560 ;
       RECT 317.385 0.000 317.585 1.695 ;
-      RECT 318.115 0.000 318.315 1.285 ;
-      RECT 318.845 0.000 319.045 2.925 ;
-      RECT 319.575 0.000 319.775 2.105 ;
-      RECT 322.065 4.570 322.265 5.890 ;
-      RECT 326.090 5.390 326.290 6.300 ;
-      RECT 327.670 0.060 327.870 1.960 ;
-      RECT 328.080 0.060 328.280 5.890 ;
-      RECT 331.990 3.750 332.190 5.890 ;
-      RECT 332.720 4.160 332.920 6.300 ;
+      RECT 317.870 2.930 318.070 5.480 ;
+      RECT 318.115 0.000 318.315 2.105 ;
+      RECT 321.735 0.000 321.935 2.515 ;
+      RECT 322.065 4.570 322.265 6.710 ;
+      RECT 322.395 0.000 322.595 1.285 ;
+      RECT 326.090 2.110 326.290 6.300 ;
+      RECT 327.670 0.060 327.870 1.550 ;
+      RECT 328.080 0.060 328.280 6.300 ;
+      RECT 331.990 3.750 332.190 6.300 ;
+      RECT 332.720 4.160 332.920 5.890 ;
       RECT 333.665 0.000 333.865 0.875 ;
-      RECT 334.175 2.930 334.375 5.480 ;
       RECT 334.395 0.000 334.595 2.105 ;
-      RECT 335.125 0.000 335.325 2.515 ;
+      RECT 334.580 3.340 334.780 5.890 ;
       RECT 335.855 0.000 336.055 1.285 ;
-      RECT 335.930 3.340 336.130 5.890 ;
+      RECT 335.930 2.930 336.130 5.890 ;
       RECT 337.385 4.570 337.585 5.890 ;
-      RECT 339.140 5.390 339.340 6.300 ;
+      RECT 338.675 0.000 338.875 2.515 ;
+      RECT 339.140 2.110 339.340 6.300 ;
       RECT 340.595 3.750 340.795 6.300 ;
-      RECT 341.325 4.870 341.525 5.590 ;
+      RECT 341.325 2.520 341.525 6.710 ;
       RECT 343.810 3.340 344.010 6.710 ;
-      RECT 344.260 2.080 344.460 4.860 ;
-      RECT 344.670 2.520 344.870 5.480 ;
-      RECT 346.380 2.490 346.580 5.680 ;
+      RECT 344.220 1.700 344.420 5.070 ;
+      RECT 344.775 1.670 344.975 4.860 ;
+      RECT 346.380 1.670 346.580 2.400 ;
       RECT 350.025 0.000 350.225 1.695 ;
-      RECT 350.755 0.000 350.955 1.285 ;
-      RECT 351.485 0.000 351.685 2.925 ;
-      RECT 352.215 0.000 352.415 2.105 ;
-      RECT 360.310 0.060 360.510 1.960 ;
+      RECT 350.755 0.000 350.955 2.105 ;
+      RECT 354.375 0.000 354.575 2.515 ;
+      RECT 355.035 0.000 355.235 1.285 ;
+      RECT 360.310 0.060 360.510 1.550 ;
       RECT 366.305 0.000 366.505 0.875 ;
       RECT 367.035 0.000 367.235 2.105 ;
-      RECT 367.765 0.000 367.965 2.515 ;
       RECT 368.495 0.000 368.695 1.285 ;
-      RECT 376.900 2.080 377.100 4.040 ;
-      RECT 379.020 2.490 379.220 3.630 ;
+      RECT 371.315 0.000 371.515 2.515 ;
+      RECT 377.415 1.670 377.615 4.040 ;
+      RECT 379.020 1.670 379.220 3.630 ;
       RECT 382.665 0.000 382.865 1.695 ;
-      RECT 383.395 0.000 383.595 1.285 ;
-      RECT 384.125 0.000 384.325 2.925 ;
-      RECT 384.855 0.000 385.055 2.105 ;
-      RECT 392.950 0.060 393.150 1.960 ;
+      RECT 383.395 0.000 383.595 2.105 ;
+      RECT 387.015 0.000 387.215 2.515 ;
+      RECT 387.675 0.000 387.875 1.285 ;
+      RECT 392.950 0.060 393.150 1.550 ;
       RECT 398.945 0.000 399.145 0.875 ;
       RECT 399.675 0.000 399.875 2.105 ;
-      RECT 400.405 0.000 400.605 2.515 ;
       RECT 401.135 0.000 401.335 1.285 ;
-      RECT 409.540 2.080 409.740 4.040 ;
-      RECT 411.660 2.490 411.860 3.630 ;
+      RECT 403.955 0.000 404.155 2.515 ;
+      RECT 410.055 1.670 410.255 4.040 ;
+      RECT 411.660 1.670 411.860 3.630 ;
       RECT 415.305 0.000 415.505 1.695 ;
-      RECT 416.035 0.000 416.235 1.285 ;
-      RECT 416.765 0.000 416.965 2.925 ;
-      RECT 417.495 0.000 417.695 2.105 ;
-      RECT 425.590 0.060 425.790 1.960 ;
-      RECT 428.470 0.060 428.670 5.890 ;
+      RECT 416.035 0.000 416.235 2.105 ;
+      RECT 419.655 0.000 419.855 2.515 ;
+      RECT 420.315 0.000 420.515 1.285 ;
+      RECT 425.590 0.060 425.790 1.550 ;
+      RECT 428.470 0.060 428.670 6.300 ;
       RECT 431.585 0.000 431.785 0.875 ;
       RECT 432.315 0.000 432.515 2.105 ;
-      RECT 433.045 0.000 433.245 2.515 ;
       RECT 433.775 0.000 433.975 1.285 ;
-      RECT 434.980 4.980 435.180 6.300 ;
-      RECT 435.785 3.750 435.985 6.710 ;
-      RECT 438.490 2.110 438.690 7.560 ;
-      RECT 439.770 5.600 439.970 7.560 ;
-      RECT 440.180 3.340 440.380 6.300 ;
-      RECT 441.265 4.160 441.465 6.300 ;
-      RECT 442.180 2.080 442.380 3.220 ;
-      RECT 442.590 2.930 442.790 7.120 ;
-      RECT 443.385 5.600 443.585 7.560 ;
-      RECT 444.300 2.490 444.500 4.450 ;
-      RECT 446.300 5.190 446.500 7.560 ;
+      RECT 434.980 2.520 435.180 6.710 ;
+      RECT 435.785 3.750 435.985 5.480 ;
+      RECT 436.595 0.000 436.795 2.515 ;
+      RECT 438.275 4.980 438.475 7.560 ;
+      RECT 439.770 6.010 439.970 7.560 ;
+      RECT 439.810 3.340 440.010 5.070 ;
+      RECT 441.995 4.160 442.195 7.120 ;
+      RECT 442.695 1.670 442.895 4.450 ;
+      RECT 443.385 6.010 443.585 7.560 ;
+      RECT 444.300 1.670 444.500 3.220 ;
+      RECT 447.180 4.780 447.380 7.560 ;
       RECT 447.945 0.000 448.145 1.695 ;
-      RECT 448.675 0.000 448.875 1.285 ;
-      RECT 449.405 0.000 449.605 2.925 ;
-      RECT 450.135 0.000 450.335 2.105 ;
-      RECT 452.145 4.570 452.345 5.890 ;
+      RECT 447.950 2.930 448.150 5.480 ;
+      RECT 448.675 0.000 448.875 2.105 ;
+      RECT 452.145 4.570 452.345 6.710 ;
+      RECT 452.295 0.000 452.495 2.515 ;
+      RECT 452.955 0.000 453.155 1.285 ;
       RECT 456.170 2.520 456.370 6.300 ;
-      RECT 457.750 0.060 457.950 5.890 ;
-      RECT 458.230 0.060 458.430 1.960 ;
-      RECT 462.070 3.750 462.270 5.890 ;
-      RECT 462.800 3.340 463.000 6.300 ;
+      RECT 457.750 0.060 457.950 6.300 ;
+      RECT 458.230 0.060 458.430 1.550 ;
+      RECT 462.070 3.750 462.270 6.300 ;
+      RECT 462.800 3.340 463.000 5.890 ;
       RECT 464.225 0.000 464.425 0.875 ;
-      RECT 464.255 2.930 464.455 5.480 ;
+      RECT 464.660 4.160 464.860 5.890 ;
       RECT 464.955 0.000 465.155 2.105 ;
-      RECT 465.685 0.000 465.885 2.515 ;
-      RECT 466.010 4.160 466.210 5.890 ;
+      RECT 466.010 2.930 466.210 5.890 ;
       RECT 466.415 0.000 466.615 1.285 ;
       RECT 467.465 4.570 467.665 5.890 ;
       RECT 469.220 2.520 469.420 6.300 ;
+      RECT 469.630 0.000 469.830 2.515 ;
       RECT 470.675 3.750 470.875 6.300 ;
-      RECT 471.405 5.190 471.605 6.090 ;
+      RECT 471.405 5.800 471.605 6.710 ;
       RECT 473.890 3.340 474.090 6.710 ;
-      RECT 474.300 1.290 474.500 5.480 ;
-      RECT 474.820 2.080 475.020 4.860 ;
-      RECT 476.940 2.290 477.140 3.010 ;
+      RECT 474.300 1.290 474.500 5.070 ;
+      RECT 475.335 1.670 475.535 4.860 ;
+      RECT 476.940 1.670 477.140 2.810 ;
       RECT 480.585 0.000 480.785 1.695 ;
-      RECT 481.315 0.000 481.515 1.285 ;
-      RECT 482.045 0.000 482.245 2.925 ;
-      RECT 482.775 0.000 482.975 2.105 ;
-      RECT 490.870 0.060 491.070 1.960 ;
+      RECT 481.315 0.000 481.515 2.105 ;
+      RECT 484.935 0.000 485.135 2.515 ;
+      RECT 485.595 0.000 485.795 1.285 ;
+      RECT 490.870 0.060 491.070 1.550 ;
       RECT 496.865 0.000 497.065 0.875 ;
       RECT 497.595 0.000 497.795 2.105 ;
-      RECT 498.325 0.000 498.525 2.515 ;
       RECT 499.055 0.000 499.255 1.285 ;
-      RECT 507.460 2.080 507.660 4.040 ;
-      RECT 509.580 2.490 509.780 3.630 ;
+      RECT 501.875 0.000 502.075 2.515 ;
+      RECT 507.975 1.670 508.175 4.040 ;
+      RECT 509.580 1.670 509.780 3.630 ;
       RECT 513.225 0.000 513.425 1.695 ;
-      RECT 513.955 0.000 514.155 1.285 ;
-      RECT 514.685 0.000 514.885 2.925 ;
-      RECT 515.415 0.000 515.615 2.105 ;
+      RECT 513.955 0.000 514.155 2.105 ;
+      RECT 517.575 0.000 517.775 2.515 ;
+      RECT 518.235 0.000 518.435 1.285 ;
       RECT 523.100 0.000 523.300 7.560 ;
     LAYER Metal5 ;
       RECT 0.320 0.320 0.940 0.940 ;
@@ -1476,45 +1476,45 @@ MACRO BK64_MIX
       RECT 1.170 0.105 491.170 0.305 ;
       RECT 7.680 3.795 174.160 3.995 ;
       RECT 8.485 3.385 305.200 3.585 ;
-      RECT 11.190 4.205 177.670 4.405 ;
-      RECT 12.470 2.975 308.710 3.175 ;
+      RECT 10.975 4.205 177.455 4.405 ;
+      RECT 12.470 2.975 308.495 3.175 ;
       RECT 12.880 4.615 213.480 4.815 ;
-      RECT 13.965 2.565 344.970 2.765 ;
-      RECT 14.695 5.025 435.280 5.225 ;
-      RECT 16.085 2.155 438.790 2.355 ;
-      RECT 17.760 5.435 60.400 5.635 ;
-      RECT 19.880 1.745 63.910 1.945 ;
+      RECT 14.695 2.565 435.280 2.765 ;
+      RECT 16.085 5.025 438.575 5.225 ;
+      RECT 18.275 2.155 60.400 2.355 ;
+      RECT 19.880 5.435 63.695 5.635 ;
+      RECT 20.700 1.745 344.520 1.945 ;
       RECT 24.845 5.845 471.705 6.045 ;
-      RECT 28.870 1.335 474.600 1.535 ;
-      RECT 50.400 6.255 61.205 6.455 ;
-      RECT 52.520 0.925 65.600 1.125 ;
-      RECT 66.285 5.435 85.560 5.635 ;
-      RECT 67.015 1.745 83.440 1.945 ;
-      RECT 77.165 6.255 116.080 6.455 ;
+      RECT 28.945 1.335 474.600 1.535 ;
+      RECT 50.915 6.255 61.205 6.455 ;
+      RECT 52.520 0.925 65.230 1.125 ;
+      RECT 67.015 2.155 83.955 2.355 ;
+      RECT 72.970 5.435 85.560 5.635 ;
+      RECT 77.165 6.255 116.595 6.455 ;
       RECT 81.190 0.925 118.200 1.125 ;
-      RECT 148.320 5.435 201.250 5.635 ;
-      RECT 150.440 1.745 201.980 1.945 ;
-      RECT 180.045 3.795 205.190 3.995 ;
-      RECT 180.960 4.205 203.435 4.405 ;
-      RECT 190.925 6.255 214.000 6.455 ;
+      RECT 148.835 2.155 201.250 2.355 ;
+      RECT 150.440 5.435 201.980 5.635 ;
+      RECT 180.775 3.795 203.840 3.995 ;
+      RECT 183.080 4.205 205.190 4.405 ;
+      RECT 190.925 6.255 214.515 6.455 ;
       RECT 194.950 0.925 216.120 1.125 ;
-      RECT 209.455 3.795 246.640 3.995 ;
+      RECT 209.455 3.795 247.155 3.995 ;
       RECT 212.670 4.205 248.760 4.405 ;
-      RECT 278.880 3.795 332.290 3.995 ;
+      RECT 279.395 3.795 332.290 3.995 ;
       RECT 281.000 4.205 333.020 4.405 ;
-      RECT 311.085 3.385 336.230 3.585 ;
-      RECT 311.520 2.975 334.475 3.175 ;
-      RECT 321.965 4.615 344.560 4.815 ;
-      RECT 325.990 5.435 346.680 5.635 ;
-      RECT 340.495 3.795 377.200 3.995 ;
+      RECT 312.035 3.385 334.880 3.585 ;
+      RECT 313.640 2.975 336.230 3.175 ;
+      RECT 321.965 4.615 345.075 4.815 ;
+      RECT 325.990 2.155 346.680 2.355 ;
+      RECT 340.495 3.795 377.715 3.995 ;
       RECT 343.710 3.385 379.320 3.585 ;
-      RECT 409.440 3.795 462.370 3.995 ;
+      RECT 409.955 3.795 462.370 3.995 ;
       RECT 411.560 3.385 463.100 3.585 ;
-      RECT 441.165 4.205 466.310 4.405 ;
-      RECT 442.080 2.975 464.555 3.175 ;
-      RECT 452.045 4.615 475.120 4.815 ;
+      RECT 441.895 4.205 464.960 4.405 ;
+      RECT 444.200 2.975 466.310 3.175 ;
+      RECT 452.045 4.615 475.635 4.815 ;
       RECT 456.070 2.565 477.240 2.765 ;
-      RECT 470.575 3.795 507.760 3.995 ;
+      RECT 470.575 3.795 508.275 3.995 ;
       RECT 473.790 3.385 509.880 3.585 ;
       RECT 523.055 0.320 523.840 0.940 ;
       RECT 523.055 1.160 523.840 1.780 ;

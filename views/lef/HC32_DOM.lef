@@ -581,7 +581,7 @@ MACRO HC32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 331.240 6.840 331.440 7.560 ;
+        RECT 331.860 6.840 332.060 7.560 ;
     END
   END c32
   PIN c4
@@ -597,7 +597,7 @@ MACRO HC32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 314.465 6.840 314.665 7.560 ;
+        RECT 88.405 6.840 88.605 7.560 ;
     END
   END c8
   PIN clk
@@ -617,7 +617,7 @@ MACRO HC32_DOM
       RECT 0.000 0.000 366.720 7.560 ;
     LAYER Metal4 ;
       RECT 0.380 0.000 0.580 7.560 ;
-      RECT 1.270 0.000 1.470 2.105 ;
+      RECT 1.270 0.000 1.470 1.695 ;
       RECT 7.265 0.000 7.465 1.285 ;
       RECT 7.995 0.000 8.195 1.695 ;
       RECT 16.095 0.000 16.295 1.285 ;
@@ -628,33 +628,33 @@ MACRO HC32_DOM
       RECT 36.965 0.000 37.165 2.925 ;
       RECT 42.365 1.260 42.565 4.040 ;
       RECT 45.065 2.490 45.265 3.630 ;
-      RECT 46.870 0.060 47.070 1.960 ;
+      RECT 46.870 0.060 47.070 1.550 ;
       RECT 52.865 0.000 53.065 1.285 ;
       RECT 53.595 0.000 53.795 1.695 ;
       RECT 61.695 0.000 61.895 1.285 ;
       RECT 62.425 0.000 62.625 2.105 ;
       RECT 71.765 0.000 71.965 1.695 ;
       RECT 72.495 0.000 72.695 2.105 ;
-      RECT 80.950 0.060 81.150 5.890 ;
+      RECT 80.950 0.060 81.150 6.300 ;
       RECT 81.835 0.000 82.035 1.285 ;
       RECT 82.565 0.000 82.765 2.925 ;
-      RECT 85.485 4.160 85.685 5.070 ;
-      RECT 86.000 3.750 86.200 5.890 ;
+      RECT 85.485 4.160 85.685 5.480 ;
+      RECT 86.000 3.750 86.200 6.300 ;
       RECT 86.945 3.340 87.145 7.560 ;
       RECT 87.965 1.260 88.165 4.450 ;
-      RECT 88.405 3.750 88.605 5.480 ;
+      RECT 88.405 3.750 88.605 7.560 ;
       RECT 90.665 2.490 90.865 3.220 ;
-      RECT 91.185 2.930 91.385 5.480 ;
-      RECT 92.470 0.060 92.670 1.960 ;
-      RECT 92.645 5.600 92.845 7.560 ;
-      RECT 96.155 3.340 96.355 5.890 ;
-      RECT 96.885 4.570 97.085 6.300 ;
+      RECT 91.185 2.930 91.385 5.070 ;
+      RECT 92.470 0.060 92.670 1.550 ;
+      RECT 92.645 6.010 92.845 7.560 ;
+      RECT 96.155 3.340 96.355 6.300 ;
+      RECT 96.885 4.570 97.085 5.890 ;
       RECT 98.465 0.000 98.665 1.285 ;
       RECT 99.195 0.000 99.395 1.695 ;
-      RECT 102.795 4.160 102.995 6.300 ;
-      RECT 103.310 2.930 103.510 6.710 ;
-      RECT 103.720 2.520 103.920 5.480 ;
-      RECT 106.225 4.980 106.425 5.890 ;
+      RECT 103.310 4.160 103.510 6.710 ;
+      RECT 103.930 2.520 104.130 7.120 ;
+      RECT 104.340 2.930 104.540 5.070 ;
+      RECT 106.225 4.980 106.425 6.300 ;
       RECT 107.295 0.000 107.495 1.285 ;
       RECT 108.025 0.000 108.225 2.105 ;
       RECT 117.365 0.000 117.565 1.695 ;
@@ -663,7 +663,7 @@ MACRO HC32_DOM
       RECT 128.165 0.000 128.365 2.925 ;
       RECT 133.565 1.260 133.765 4.860 ;
       RECT 136.265 2.490 136.465 3.630 ;
-      RECT 138.070 0.060 138.270 1.960 ;
+      RECT 138.070 0.060 138.270 1.550 ;
       RECT 144.065 0.000 144.265 1.285 ;
       RECT 144.795 0.000 144.995 1.695 ;
       RECT 152.895 0.000 153.095 1.285 ;
@@ -672,22 +672,22 @@ MACRO HC32_DOM
       RECT 163.695 0.000 163.895 2.105 ;
       RECT 173.035 0.000 173.235 1.285 ;
       RECT 173.765 0.000 173.965 2.925 ;
-      RECT 176.470 0.060 176.670 5.890 ;
-      RECT 179.165 1.260 179.365 4.450 ;
-      RECT 180.790 4.570 180.990 5.890 ;
-      RECT 181.520 3.340 181.720 6.300 ;
-      RECT 181.930 2.490 182.130 3.220 ;
-      RECT 182.975 4.160 183.175 5.480 ;
-      RECT 183.670 0.060 183.870 1.960 ;
-      RECT 184.730 2.930 184.930 5.890 ;
+      RECT 176.470 0.060 176.670 6.300 ;
+      RECT 179.165 1.260 179.365 2.810 ;
+      RECT 180.790 4.570 180.990 6.300 ;
+      RECT 181.520 3.340 181.720 5.890 ;
+      RECT 181.930 2.490 182.130 4.450 ;
+      RECT 183.380 2.520 183.580 5.890 ;
+      RECT 183.670 0.060 183.870 1.550 ;
+      RECT 184.730 4.160 184.930 5.890 ;
       RECT 186.185 3.340 186.385 5.890 ;
       RECT 187.940 4.160 188.140 6.300 ;
-      RECT 189.395 2.930 189.595 6.300 ;
+      RECT 189.395 4.570 189.595 6.300 ;
       RECT 189.665 0.000 189.865 1.285 ;
-      RECT 190.125 4.570 190.325 5.480 ;
+      RECT 190.125 2.520 190.325 6.710 ;
       RECT 190.395 0.000 190.595 1.695 ;
       RECT 192.610 2.110 192.810 6.710 ;
-      RECT 193.020 5.075 193.220 5.795 ;
+      RECT 193.020 4.780 193.220 5.680 ;
       RECT 198.495 0.000 198.695 1.285 ;
       RECT 199.225 0.000 199.425 2.105 ;
       RECT 208.565 0.000 208.765 1.695 ;
@@ -696,61 +696,61 @@ MACRO HC32_DOM
       RECT 219.365 0.000 219.565 2.925 ;
       RECT 224.765 1.260 224.965 3.630 ;
       RECT 227.465 2.490 227.665 4.450 ;
-      RECT 229.270 0.060 229.470 1.960 ;
+      RECT 229.270 0.060 229.470 1.550 ;
       RECT 235.265 0.000 235.465 1.285 ;
       RECT 235.995 0.000 236.195 1.695 ;
-      RECT 239.830 0.060 240.030 5.890 ;
+      RECT 239.830 0.060 240.030 6.300 ;
       RECT 244.095 0.000 244.295 1.285 ;
-      RECT 244.365 3.340 244.565 5.070 ;
+      RECT 244.365 3.340 244.565 5.480 ;
       RECT 244.825 0.000 245.025 2.105 ;
-      RECT 244.880 4.980 245.080 5.890 ;
-      RECT 245.825 2.520 246.025 7.560 ;
-      RECT 247.285 5.190 247.485 7.560 ;
-      RECT 250.065 4.160 250.265 5.480 ;
+      RECT 244.880 4.980 245.080 6.300 ;
+      RECT 245.825 2.930 246.025 7.560 ;
+      RECT 247.285 6.010 247.485 7.560 ;
+      RECT 250.065 4.160 250.265 5.070 ;
       RECT 254.165 0.000 254.365 1.695 ;
       RECT 254.895 0.000 255.095 2.105 ;
-      RECT 255.305 2.110 255.505 5.890 ;
-      RECT 255.765 2.930 255.965 6.300 ;
-      RECT 261.675 3.340 261.875 6.300 ;
-      RECT 262.190 4.160 262.390 6.710 ;
+      RECT 255.305 2.110 255.505 6.300 ;
+      RECT 255.765 4.570 255.965 5.890 ;
+      RECT 262.190 3.340 262.390 6.710 ;
+      RECT 262.810 4.160 263.010 7.120 ;
       RECT 264.235 0.000 264.435 1.285 ;
       RECT 264.965 0.000 265.165 2.925 ;
-      RECT 270.365 1.260 270.565 3.220 ;
+      RECT 270.365 1.260 270.565 4.860 ;
       RECT 273.065 2.085 273.265 2.805 ;
-      RECT 274.870 0.060 275.070 1.960 ;
+      RECT 274.870 0.060 275.070 1.550 ;
       RECT 280.865 0.000 281.065 1.285 ;
       RECT 281.595 0.000 281.795 1.695 ;
       RECT 289.695 0.000 289.895 1.285 ;
       RECT 290.425 0.000 290.625 2.105 ;
       RECT 299.765 0.000 299.965 1.695 ;
       RECT 300.495 0.000 300.695 2.105 ;
-      RECT 308.470 0.060 308.670 5.890 ;
+      RECT 308.470 0.060 308.670 6.300 ;
       RECT 309.835 0.000 310.035 1.285 ;
       RECT 310.565 0.000 310.765 2.925 ;
-      RECT 313.005 4.460 313.205 5.180 ;
-      RECT 313.520 4.980 313.720 5.890 ;
-      RECT 314.465 3.750 314.665 7.560 ;
-      RECT 315.925 5.190 316.125 7.560 ;
-      RECT 315.965 1.260 316.165 3.630 ;
-      RECT 318.665 2.490 318.865 4.450 ;
-      RECT 318.705 5.075 318.905 5.795 ;
-      RECT 320.165 5.600 320.365 7.560 ;
-      RECT 320.470 0.060 320.670 1.960 ;
-      RECT 323.675 4.160 323.875 5.890 ;
-      RECT 324.405 3.340 324.605 6.300 ;
+      RECT 313.005 2.520 313.205 5.480 ;
+      RECT 313.520 4.980 313.720 6.300 ;
+      RECT 314.465 3.750 314.665 5.890 ;
+      RECT 315.925 6.010 316.125 7.560 ;
+      RECT 315.965 1.260 316.165 4.450 ;
+      RECT 318.665 2.490 318.865 3.630 ;
+      RECT 318.705 4.780 318.905 5.680 ;
+      RECT 320.165 6.010 320.365 7.560 ;
+      RECT 320.470 0.060 320.670 1.550 ;
+      RECT 323.675 3.340 323.875 6.300 ;
+      RECT 324.405 4.160 324.605 5.890 ;
       RECT 326.465 0.000 326.665 1.285 ;
       RECT 327.195 0.000 327.395 1.695 ;
-      RECT 330.315 3.750 330.515 6.300 ;
-      RECT 330.830 3.340 331.030 6.710 ;
-      RECT 331.240 5.190 331.440 7.560 ;
+      RECT 330.830 3.750 331.030 6.710 ;
+      RECT 331.450 3.340 331.650 7.120 ;
+      RECT 331.860 4.780 332.060 7.560 ;
       RECT 335.295 0.000 335.495 1.285 ;
       RECT 336.025 0.000 336.225 2.105 ;
       RECT 345.365 0.000 345.565 1.695 ;
       RECT 346.095 0.000 346.295 2.105 ;
       RECT 355.435 0.000 355.635 1.285 ;
       RECT 356.165 0.000 356.365 2.925 ;
-      RECT 361.565 1.260 361.765 4.040 ;
-      RECT 364.265 2.490 364.465 3.630 ;
+      RECT 361.565 1.260 361.765 3.630 ;
+      RECT 364.265 2.490 364.465 4.040 ;
       RECT 365.660 0.000 365.860 7.560 ;
     LAYER Metal5 ;
       RECT 0.320 0.320 0.940 0.940 ;
@@ -769,20 +769,20 @@ MACRO HC32_DOM
       RECT 90.565 2.975 91.485 3.175 ;
       RECT 96.055 3.385 181.820 3.585 ;
       RECT 96.785 4.615 181.090 4.815 ;
-      RECT 102.695 4.205 183.275 4.405 ;
-      RECT 103.210 2.975 185.030 3.175 ;
-      RECT 103.620 2.565 246.125 2.765 ;
+      RECT 103.210 4.205 185.030 4.405 ;
+      RECT 103.830 2.565 183.680 2.765 ;
+      RECT 104.240 2.975 246.125 3.175 ;
       RECT 106.125 5.025 313.820 5.225 ;
       RECT 186.085 3.385 244.665 3.585 ;
       RECT 187.840 4.205 250.365 4.405 ;
-      RECT 189.295 2.975 270.665 3.175 ;
-      RECT 190.025 4.615 313.305 4.815 ;
+      RECT 189.295 4.615 270.665 4.815 ;
+      RECT 190.025 2.565 313.305 2.765 ;
       RECT 192.510 2.155 273.365 2.355 ;
       RECT 192.920 5.435 319.005 5.635 ;
-      RECT 261.575 3.385 324.705 3.585 ;
-      RECT 262.090 4.205 323.975 4.405 ;
-      RECT 330.215 3.795 361.865 3.995 ;
-      RECT 330.730 3.385 364.565 3.585 ;
+      RECT 262.090 3.385 323.975 3.585 ;
+      RECT 262.710 4.205 324.705 4.405 ;
+      RECT 330.730 3.795 364.565 3.995 ;
+      RECT 331.350 3.385 361.865 3.585 ;
       RECT 365.615 0.320 366.400 0.940 ;
       RECT 365.615 1.160 366.400 1.780 ;
       RECT 365.615 2.000 366.400 2.620 ;

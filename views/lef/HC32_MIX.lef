@@ -157,7 +157,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 187.555 0.000 187.755 0.720 ;
+        RECT 187.720 0.000 187.920 0.720 ;
     END
   END a23
   PIN a24
@@ -293,7 +293,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 8.725 0.000 8.925 0.720 ;
+        RECT 12.275 0.000 12.475 0.720 ;
     END
   END b1
   PIN b10
@@ -301,7 +301,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 91.095 0.000 91.295 0.720 ;
+        RECT 93.255 0.000 93.455 0.720 ;
     END
   END b10
   PIN b11
@@ -309,7 +309,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 90.365 0.000 90.565 0.720 ;
+        RECT 93.915 0.000 94.115 0.720 ;
     END
   END b11
   PIN b12
@@ -325,7 +325,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 106.645 0.000 106.845 0.720 ;
+        RECT 110.195 0.000 110.395 0.720 ;
     END
   END b13
   PIN b14
@@ -333,7 +333,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 123.735 0.000 123.935 0.720 ;
+        RECT 125.895 0.000 126.095 0.720 ;
     END
   END b14
   PIN b15
@@ -341,7 +341,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 123.005 0.000 123.205 0.720 ;
+        RECT 126.555 0.000 126.755 0.720 ;
     END
   END b15
   PIN b16
@@ -357,7 +357,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 139.285 0.000 139.485 0.720 ;
+        RECT 142.835 0.000 143.035 0.720 ;
     END
   END b17
   PIN b18
@@ -365,7 +365,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 156.375 0.000 156.575 0.720 ;
+        RECT 158.535 0.000 158.735 0.720 ;
     END
   END b18
   PIN b19
@@ -373,7 +373,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 155.645 0.000 155.845 0.720 ;
+        RECT 159.195 0.000 159.395 0.720 ;
     END
   END b19
   PIN b2
@@ -381,7 +381,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 25.815 0.000 26.015 0.720 ;
+        RECT 27.975 0.000 28.175 0.720 ;
     END
   END b2
   PIN b20
@@ -397,7 +397,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 171.925 0.000 172.125 0.720 ;
+        RECT 175.475 0.000 175.675 0.720 ;
     END
   END b21
   PIN b22
@@ -405,7 +405,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 189.015 0.000 189.215 0.720 ;
+        RECT 191.175 0.000 191.375 0.720 ;
     END
   END b22
   PIN b23
@@ -413,7 +413,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 188.285 0.000 188.485 0.720 ;
+        RECT 191.835 0.000 192.035 0.720 ;
     END
   END b23
   PIN b24
@@ -429,7 +429,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 204.565 0.000 204.765 0.720 ;
+        RECT 208.115 0.000 208.315 0.720 ;
     END
   END b25
   PIN b26
@@ -437,7 +437,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 221.655 0.000 221.855 0.720 ;
+        RECT 223.815 0.000 224.015 0.720 ;
     END
   END b26
   PIN b27
@@ -445,7 +445,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 220.925 0.000 221.125 0.720 ;
+        RECT 224.475 0.000 224.675 0.720 ;
     END
   END b27
   PIN b28
@@ -461,7 +461,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 237.205 0.000 237.405 0.720 ;
+        RECT 240.755 0.000 240.955 0.720 ;
     END
   END b29
   PIN b3
@@ -469,7 +469,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 25.085 0.000 25.285 0.720 ;
+        RECT 28.635 0.000 28.835 0.720 ;
     END
   END b3
   PIN b30
@@ -477,7 +477,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 254.295 0.000 254.495 0.720 ;
+        RECT 256.455 0.000 256.655 0.720 ;
     END
   END b30
   PIN b31
@@ -485,7 +485,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 253.565 0.000 253.765 0.720 ;
+        RECT 257.115 0.000 257.315 0.720 ;
     END
   END b31
   PIN b4
@@ -501,7 +501,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 41.365 0.000 41.565 0.720 ;
+        RECT 44.915 0.000 45.115 0.720 ;
     END
   END b5
   PIN b6
@@ -509,7 +509,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 58.455 0.000 58.655 0.720 ;
+        RECT 60.615 0.000 60.815 0.720 ;
     END
   END b6
   PIN b7
@@ -517,7 +517,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 57.725 0.000 57.925 0.720 ;
+        RECT 61.275 0.000 61.475 0.720 ;
     END
   END b7
   PIN b8
@@ -533,7 +533,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 74.005 0.000 74.205 0.720 ;
+        RECT 77.555 0.000 77.755 0.720 ;
     END
   END b9
   PIN c12
@@ -549,7 +549,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 177.850 6.840 178.050 7.560 ;
+        RECT 177.635 6.840 177.835 7.560 ;
     END
   END c16
   PIN c20
@@ -581,7 +581,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 234.140 6.840 234.340 7.560 ;
+        RECT 235.020 6.840 235.220 7.560 ;
     END
   END c32
   PIN c4
@@ -589,7 +589,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 64.090 6.840 64.290 7.560 ;
+        RECT 63.875 6.840 64.075 7.560 ;
     END
   END c4
   PIN c8
@@ -597,7 +597,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 226.330 6.840 226.530 7.560 ;
+        RECT 226.115 6.840 226.315 7.560 ;
     END
   END c8
   PIN clk
@@ -617,140 +617,140 @@ MACRO HC32_MIX
       RECT 0.000 0.000 263.040 7.560 ;
     LAYER Metal4 ;
       RECT 0.380 0.000 0.580 7.560 ;
-      RECT 1.270 0.000 1.470 2.105 ;
+      RECT 1.270 0.000 1.470 1.695 ;
       RECT 7.265 0.000 7.465 0.875 ;
       RECT 7.995 0.000 8.195 2.105 ;
-      RECT 8.725 0.000 8.925 2.515 ;
       RECT 9.455 0.000 9.655 1.285 ;
-      RECT 17.860 2.080 18.060 4.040 ;
-      RECT 19.980 2.490 20.180 3.630 ;
+      RECT 12.275 0.000 12.475 2.515 ;
+      RECT 18.375 1.670 18.575 4.040 ;
+      RECT 19.980 1.670 20.180 3.630 ;
       RECT 23.625 0.000 23.825 1.695 ;
-      RECT 24.355 0.000 24.555 1.285 ;
-      RECT 25.085 0.000 25.285 2.925 ;
-      RECT 25.815 0.000 26.015 2.105 ;
-      RECT 33.910 0.060 34.110 1.960 ;
+      RECT 24.355 0.000 24.555 2.105 ;
+      RECT 27.975 0.000 28.175 2.515 ;
+      RECT 28.635 0.000 28.835 1.285 ;
+      RECT 33.910 0.060 34.110 1.550 ;
       RECT 39.905 0.000 40.105 0.875 ;
       RECT 40.635 0.000 40.835 2.105 ;
-      RECT 41.365 0.000 41.565 2.515 ;
       RECT 42.095 0.000 42.295 1.285 ;
-      RECT 50.500 2.080 50.700 4.450 ;
-      RECT 52.620 2.490 52.820 3.220 ;
-      RECT 54.070 0.060 54.270 5.890 ;
+      RECT 44.915 0.000 45.115 2.515 ;
+      RECT 51.015 1.670 51.215 4.450 ;
+      RECT 52.620 1.670 52.820 3.220 ;
+      RECT 54.070 0.060 54.270 6.300 ;
       RECT 56.265 0.000 56.465 1.695 ;
-      RECT 56.995 0.000 57.195 1.285 ;
-      RECT 57.725 0.000 57.925 2.925 ;
-      RECT 58.455 0.000 58.655 2.105 ;
-      RECT 60.580 3.750 60.780 6.300 ;
-      RECT 61.385 4.160 61.585 6.710 ;
-      RECT 64.090 3.340 64.290 7.560 ;
-      RECT 65.370 3.750 65.570 5.890 ;
-      RECT 65.780 2.930 65.980 6.300 ;
-      RECT 66.550 0.060 66.750 1.960 ;
-      RECT 66.865 3.340 67.065 6.300 ;
-      RECT 67.595 4.160 67.795 7.120 ;
-      RECT 68.985 5.600 69.185 7.560 ;
-      RECT 70.660 2.930 70.860 5.890 ;
-      RECT 71.900 4.570 72.100 5.480 ;
+      RECT 56.995 0.000 57.195 2.105 ;
+      RECT 60.580 3.750 60.780 6.710 ;
+      RECT 60.615 0.000 60.815 2.515 ;
+      RECT 61.275 0.000 61.475 1.285 ;
+      RECT 61.385 4.160 61.585 5.480 ;
+      RECT 63.875 3.340 64.075 7.560 ;
+      RECT 65.370 3.750 65.570 6.300 ;
+      RECT 65.780 2.930 65.980 5.070 ;
+      RECT 66.550 0.060 66.750 1.550 ;
+      RECT 67.595 3.340 67.795 7.120 ;
+      RECT 68.985 6.010 69.185 7.560 ;
+      RECT 70.445 4.160 70.645 5.070 ;
       RECT 72.545 0.000 72.745 0.875 ;
+      RECT 72.780 2.930 72.980 5.070 ;
       RECT 73.275 0.000 73.475 2.105 ;
-      RECT 74.005 0.000 74.205 2.515 ;
+      RECT 73.550 4.570 73.750 5.480 ;
       RECT 74.735 0.000 74.935 1.285 ;
-      RECT 77.745 2.520 77.945 5.890 ;
+      RECT 77.555 0.000 77.755 2.515 ;
+      RECT 77.965 2.520 78.165 6.710 ;
       RECT 81.770 4.980 81.970 6.300 ;
-      RECT 83.140 2.080 83.340 4.450 ;
-      RECT 85.260 2.490 85.460 3.630 ;
+      RECT 83.655 1.670 83.855 3.630 ;
+      RECT 85.260 1.670 85.460 4.860 ;
       RECT 88.905 0.000 89.105 1.695 ;
-      RECT 89.635 0.000 89.835 1.285 ;
-      RECT 90.365 0.000 90.565 2.925 ;
-      RECT 91.095 0.000 91.295 2.105 ;
-      RECT 99.190 0.060 99.390 1.960 ;
+      RECT 89.635 0.000 89.835 2.105 ;
+      RECT 93.255 0.000 93.455 2.515 ;
+      RECT 93.915 0.000 94.115 1.285 ;
+      RECT 99.190 0.060 99.390 1.550 ;
       RECT 105.185 0.000 105.385 0.875 ;
       RECT 105.915 0.000 106.115 2.105 ;
-      RECT 106.645 0.000 106.845 2.515 ;
       RECT 107.375 0.000 107.575 1.285 ;
-      RECT 115.780 2.080 115.980 2.810 ;
-      RECT 117.900 2.490 118.100 5.270 ;
+      RECT 110.195 0.000 110.395 2.515 ;
+      RECT 116.295 1.670 116.495 2.810 ;
+      RECT 117.900 1.670 118.100 5.270 ;
       RECT 121.545 0.000 121.745 1.695 ;
-      RECT 122.275 0.000 122.475 1.285 ;
-      RECT 123.005 0.000 123.205 2.925 ;
-      RECT 123.735 0.000 123.935 2.105 ;
-      RECT 124.630 0.060 124.830 5.890 ;
-      RECT 128.950 4.160 129.150 5.890 ;
-      RECT 129.680 3.340 129.880 6.300 ;
-      RECT 131.135 2.520 131.335 5.480 ;
-      RECT 131.830 0.060 132.030 1.960 ;
+      RECT 122.275 0.000 122.475 2.105 ;
+      RECT 124.630 0.060 124.830 6.300 ;
+      RECT 125.895 0.000 126.095 2.515 ;
+      RECT 126.555 0.000 126.755 1.285 ;
+      RECT 128.950 3.340 129.150 6.300 ;
+      RECT 129.680 4.570 129.880 5.890 ;
+      RECT 131.540 2.520 131.740 5.890 ;
+      RECT 131.830 0.060 132.030 1.550 ;
       RECT 132.890 4.980 133.090 5.890 ;
       RECT 134.345 3.340 134.545 5.890 ;
-      RECT 136.100 4.160 136.300 6.300 ;
+      RECT 136.100 4.570 136.300 6.300 ;
       RECT 137.555 2.520 137.755 6.300 ;
       RECT 137.825 0.000 138.025 0.875 ;
-      RECT 138.285 4.870 138.485 5.590 ;
+      RECT 138.285 4.980 138.485 6.710 ;
       RECT 138.555 0.000 138.755 2.105 ;
-      RECT 139.285 0.000 139.485 2.515 ;
       RECT 140.015 0.000 140.215 1.285 ;
       RECT 140.770 2.110 140.970 6.710 ;
-      RECT 141.180 5.075 141.380 5.795 ;
-      RECT 148.420 2.080 148.620 3.630 ;
-      RECT 150.540 2.490 150.740 4.450 ;
+      RECT 141.180 4.780 141.380 5.680 ;
+      RECT 142.835 0.000 143.035 2.515 ;
+      RECT 148.935 1.670 149.135 3.630 ;
+      RECT 150.540 1.670 150.740 4.860 ;
       RECT 154.185 0.000 154.385 1.695 ;
-      RECT 154.915 0.000 155.115 1.285 ;
-      RECT 155.645 0.000 155.845 2.925 ;
-      RECT 156.375 0.000 156.575 2.105 ;
-      RECT 164.470 0.060 164.670 1.960 ;
-      RECT 167.830 0.060 168.030 5.890 ;
+      RECT 154.915 0.000 155.115 2.105 ;
+      RECT 158.535 0.000 158.735 2.515 ;
+      RECT 159.195 0.000 159.395 1.285 ;
+      RECT 164.470 0.060 164.670 1.550 ;
+      RECT 167.830 0.060 168.030 6.300 ;
       RECT 170.465 0.000 170.665 0.875 ;
       RECT 171.195 0.000 171.395 2.105 ;
-      RECT 171.925 0.000 172.125 2.515 ;
       RECT 172.655 0.000 172.855 1.285 ;
-      RECT 174.340 2.930 174.540 6.300 ;
-      RECT 175.145 3.340 175.345 6.710 ;
-      RECT 177.850 4.570 178.050 7.560 ;
-      RECT 179.130 5.600 179.330 7.560 ;
-      RECT 179.540 4.160 179.740 6.300 ;
-      RECT 180.625 2.110 180.825 6.300 ;
-      RECT 181.060 2.080 181.260 2.810 ;
-      RECT 181.470 2.520 181.670 7.120 ;
-      RECT 183.180 2.085 183.380 2.805 ;
+      RECT 174.340 4.160 174.540 6.710 ;
+      RECT 175.145 3.340 175.345 5.480 ;
+      RECT 175.475 0.000 175.675 2.515 ;
+      RECT 177.635 2.930 177.835 7.560 ;
+      RECT 179.130 6.010 179.330 7.560 ;
+      RECT 179.170 4.460 179.370 5.180 ;
+      RECT 181.575 1.670 181.775 2.810 ;
+      RECT 181.985 2.520 182.185 7.120 ;
+      RECT 183.180 1.670 183.380 2.400 ;
       RECT 186.825 0.000 187.025 1.695 ;
-      RECT 187.555 0.000 187.755 1.285 ;
-      RECT 188.285 0.000 188.485 2.925 ;
-      RECT 189.015 0.000 189.215 2.105 ;
-      RECT 191.505 3.340 191.705 5.890 ;
-      RECT 195.530 4.160 195.730 6.300 ;
-      RECT 197.110 0.060 197.310 1.960 ;
+      RECT 187.310 2.110 187.510 5.480 ;
+      RECT 187.720 0.000 187.920 2.105 ;
+      RECT 191.175 0.000 191.375 2.515 ;
+      RECT 191.505 3.340 191.705 6.710 ;
+      RECT 191.835 0.000 192.035 1.285 ;
+      RECT 195.530 2.930 195.730 6.300 ;
+      RECT 197.110 0.060 197.310 1.550 ;
       RECT 203.105 0.000 203.305 0.875 ;
       RECT 203.835 0.000 204.035 2.105 ;
-      RECT 204.565 0.000 204.765 2.515 ;
       RECT 205.295 0.000 205.495 1.285 ;
-      RECT 213.700 2.080 213.900 3.630 ;
-      RECT 215.820 2.490 216.020 4.450 ;
-      RECT 216.310 0.060 216.510 5.890 ;
+      RECT 208.115 0.000 208.315 2.515 ;
+      RECT 214.215 1.670 214.415 3.630 ;
+      RECT 215.820 1.670 216.020 3.220 ;
+      RECT 216.310 0.060 216.510 6.300 ;
       RECT 219.465 0.000 219.665 1.695 ;
-      RECT 220.195 0.000 220.395 1.285 ;
-      RECT 220.925 0.000 221.125 2.925 ;
-      RECT 221.655 0.000 221.855 2.105 ;
-      RECT 222.820 2.930 223.020 6.300 ;
-      RECT 223.625 4.980 223.825 6.710 ;
-      RECT 226.330 3.750 226.530 7.560 ;
-      RECT 227.610 5.600 227.810 7.560 ;
-      RECT 228.020 5.390 228.220 6.300 ;
-      RECT 229.105 4.160 229.305 6.300 ;
-      RECT 229.750 0.060 229.950 1.960 ;
+      RECT 220.195 0.000 220.395 2.105 ;
+      RECT 222.820 4.160 223.020 6.710 ;
+      RECT 223.625 4.870 223.825 5.590 ;
+      RECT 223.815 0.000 224.015 2.515 ;
+      RECT 224.475 0.000 224.675 1.285 ;
+      RECT 226.115 3.750 226.315 7.560 ;
+      RECT 227.610 6.010 227.810 7.560 ;
+      RECT 227.650 4.780 227.850 5.680 ;
+      RECT 229.750 0.060 229.950 1.550 ;
       RECT 229.835 3.340 230.035 7.120 ;
-      RECT 231.225 5.600 231.425 7.560 ;
-      RECT 234.140 5.190 234.340 7.560 ;
+      RECT 231.225 6.010 231.425 7.560 ;
+      RECT 235.020 4.780 235.220 7.560 ;
       RECT 235.745 0.000 235.945 0.875 ;
+      RECT 235.790 2.930 235.990 5.480 ;
       RECT 236.475 0.000 236.675 2.105 ;
-      RECT 237.205 0.000 237.405 2.515 ;
       RECT 237.935 0.000 238.135 1.285 ;
-      RECT 239.985 3.750 240.185 5.890 ;
+      RECT 239.985 3.750 240.185 6.710 ;
+      RECT 240.755 0.000 240.955 2.515 ;
       RECT 244.010 3.340 244.210 6.300 ;
-      RECT 246.340 2.080 246.540 4.040 ;
-      RECT 248.460 2.490 248.660 3.630 ;
+      RECT 246.855 1.670 247.055 4.040 ;
+      RECT 248.460 1.670 248.660 3.630 ;
       RECT 252.105 0.000 252.305 1.695 ;
-      RECT 252.835 0.000 253.035 1.285 ;
-      RECT 253.565 0.000 253.765 2.925 ;
-      RECT 254.295 0.000 254.495 2.105 ;
+      RECT 252.835 0.000 253.035 2.105 ;
+      RECT 256.455 0.000 256.655 2.515 ;
+      RECT 257.115 0.000 257.315 1.285 ;
       RECT 261.980 0.000 262.180 7.560 ;
     LAYER Metal5 ;
       RECT 0.320 0.320 0.940 0.940 ;
@@ -762,26 +762,26 @@ MACRO HC32_MIX
       RECT 0.320 5.360 0.940 5.980 ;
       RECT 0.320 6.200 0.940 6.820 ;
       RECT 1.170 0.105 230.050 0.305 ;
-      RECT 17.760 3.795 60.880 3.995 ;
-      RECT 19.880 3.385 64.390 3.585 ;
-      RECT 50.400 4.205 61.685 4.405 ;
+      RECT 18.275 3.795 60.880 3.995 ;
+      RECT 19.880 3.385 64.175 3.585 ;
+      RECT 50.915 4.205 61.685 4.405 ;
       RECT 52.520 2.975 66.080 3.175 ;
-      RECT 65.270 3.795 226.630 3.995 ;
-      RECT 66.765 3.385 129.980 3.585 ;
-      RECT 67.495 4.205 129.250 4.405 ;
-      RECT 70.560 2.975 223.120 3.175 ;
-      RECT 71.800 4.615 178.150 4.815 ;
-      RECT 77.645 2.565 131.435 2.765 ;
+      RECT 65.270 3.795 226.415 3.995 ;
+      RECT 67.495 3.385 129.250 3.585 ;
+      RECT 70.345 4.205 223.120 4.405 ;
+      RECT 72.680 2.975 177.935 3.175 ;
+      RECT 73.450 4.615 129.980 4.815 ;
+      RECT 77.865 2.565 131.840 2.765 ;
       RECT 81.670 5.025 133.190 5.225 ;
       RECT 134.245 3.385 175.445 3.585 ;
-      RECT 136.000 4.205 179.840 4.405 ;
-      RECT 137.455 2.565 181.770 2.765 ;
+      RECT 136.000 4.615 179.470 4.815 ;
+      RECT 137.455 2.565 182.285 2.765 ;
       RECT 138.185 5.025 223.925 5.225 ;
-      RECT 140.670 2.155 183.480 2.355 ;
-      RECT 141.080 5.435 228.320 5.635 ;
+      RECT 140.670 2.155 187.610 2.355 ;
+      RECT 141.080 5.435 227.950 5.635 ;
       RECT 191.405 3.385 230.135 3.585 ;
-      RECT 195.430 4.205 229.405 4.405 ;
-      RECT 239.885 3.795 246.640 3.995 ;
+      RECT 195.430 2.975 236.090 3.175 ;
+      RECT 239.885 3.795 247.155 3.995 ;
       RECT 243.910 3.385 248.760 3.585 ;
       RECT 261.935 0.320 262.720 0.940 ;
       RECT 261.935 1.160 262.720 1.780 ;

@@ -40,7 +40,8 @@ kit's standard-cell frame, so the cells abut sg13g2_stdcell and OpenROAD places 
 | `trk_pitch` | 0.410 | Metal2 tracks overlapping in x keep this distance (Mn_a + Mn_b) |
 | `trk_lo` | 0.585 | lowest Metal2 track |
 | `trk_hi` | 3.195 | highest Metal2 track |
-| `pin_m2` | 0.680 | every signal pin has a Metal2 piece this long (a vertical Metal2 pitch + Mn_a): it crosses a routing track wherever the cell sits |
+| `pin_pad_w` | 0.210 | width of a row cell's pin pad on a gate: holds the kit's Via1 (V1_a + 2 V1_c) |
+| `pin_pad_h` | 0.430 | its length: the Via1 pad (V1_a + 2 V1_c1) and M1_d area |
 | `y_clk` | 3.195 | clock spine: Metal2 track at this y, full width of every clocked cell (abuts like a rail); the macro's vertical clock trunk is Metal4 |
 | `tap_every` | 20.000 | tap policy: a TAP cell at least every this many um of row (LU_a, LU_b = 20 um) |
 | `tap_w` | 0.960 | TAP cell width (n-tap under VDD, p-tap under VSS) |
