@@ -43,7 +43,6 @@ import threading
 import time
 from pathlib import Path
 
-import gdstk
 
 from . import cells, tile, tree
 from .cells import gates
@@ -307,19 +306,24 @@ def _sha(p: Path) -> str:
     return hashlib.sha1(p.read_bytes()).hexdigest()[:12]
 
 
-def measure_cell(cell: str, gds_dir: Path, out: Path = OUT) -> dict:
-    """The cell's record: nets (wire, to rails, device, total [fF], kind, dynamic), couplings."""
-    gds = gds_dir / f"{cell}_frame.gds"
+def extract_frame(cell: str, gds_dir: Path, work: Path) -> tuple[Path, Path, dict]:
+    """(GDS, frame schematic, Magic's netlists) of CELL_frame, extracted in work/magic."""
+    gds, top = gds_dir / f"{cell}_frame.gds", f"{cell}_frame"
     if not gds.is_file():
         raise ParasiticsError(f"{gds} missing: run `make gds` first")
-    top, work = f"{cell}_frame", out / cell
     work.mkdir(parents=True, exist_ok=True)
     sch = work / f"{top}.cdl"
     sch.write_text(tile.frame_cdl(cell))
     try:
-        ex = magic.extract(gds, top, work / "magic")
+        return gds, sch, magic.extract(gds, top, work / "magic")
     except VerifyError as e:
         raise ParasiticsError(str(e)) from None
+
+
+def measure_cell(cell: str, gds_dir: Path, out: Path = OUT) -> dict:
+    """The cell's record: nets (wire, to rails, device, total [fF], kind, dynamic), couplings."""
+    top, work = f"{cell}_frame", out / cell
+    gds, sch, ex = extract_frame(cell, gds_dir, work)
     pairs = pairs_by_name(ex["pex"], top, xref(ex["lvs"], sch, top, work))
     wires = wire_split(pairs)
     dev = device_caps(cell, work / "devc")
@@ -343,23 +347,11 @@ def measure_cell(cell: str, gds_dir: Path, out: Path = OUT) -> dict:
 def kit_inverter(out: Path = OUT) -> dict:
     """sg13g2_inv_1 cut from the kit GDS and extracted the same way (every net is a pin)."""
     from .sim import fo4
-    src = fo4.kit_gds()
-    if not src.is_file():
-        raise ParasiticsError(f"kit GDS not found: {src}")
-    lib = gdstk.read_gds(str(src))
-    cell = next((c for c in lib.cells if c.name == KIT_INV), None)
-    if cell is None:
-        raise ParasiticsError(f"{src}: no cell {KIT_INV}")
-    one = gdstk.Library(lib.name, unit=lib.unit, precision=lib.precision)
-    one.add(cell, *cell.dependencies(True))
     work = out / KIT_INV
-    work.mkdir(parents=True, exist_ok=True)
-    gds = work / f"{KIT_INV}.gds"
-    one.write_gds(str(work / f"{KIT_INV}.gds.tmp"))
-    (work / f"{KIT_INV}.gds.tmp").replace(gds)
     try:
+        gds = fo4.cell_gds(work)
         ex = magic.extract(gds, KIT_INV, work / "magic")
-    except VerifyError as e:
+    except (SimError, VerifyError) as e:
         raise ParasiticsError(str(e)) from None
     pairs = pairs_by_name(ex["pex"], KIT_INV, None)
     wires = wire_split(pairs)
@@ -371,16 +363,8 @@ def whole_check(cell: str, gds_dir: Path, out: Path = OUT) -> dict:
     """{net: C [fF]} by the same sweep on Magic's whole netlist of the frame (its devices with
     the layout's AS/AD and every capacitor): a check of the split, where a net touches no
     diffusion (a gate-only input) it must equal wire + gate."""
-    gds, top, work = gds_dir / f"{cell}_frame.gds", f"{cell}_frame", out / "check" / cell
-    if not gds.is_file():
-        raise ParasiticsError(f"{gds} missing: run `make gds` first")
-    work.mkdir(parents=True, exist_ok=True)
-    sch = work / f"{top}.cdl"
-    sch.write_text(tile.frame_cdl(cell))
-    try:
-        ex = magic.extract(gds, top, work / "magic")
-    except VerifyError as e:
-        raise ParasiticsError(str(e)) from None
+    top, work = f"{cell}_frame", out / "check" / cell
+    _gds, sch, ex = extract_frame(cell, gds_dir, work)
     names = xref(ex["lvs"], sch, top, work)
     caps = node_caps(top, subckt_lines(ex["pex"], top), work / "caps")
     return {names.get(n, n): _ff(c) for n, c in sorted(caps.items())}

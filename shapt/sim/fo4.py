@@ -90,8 +90,9 @@ def cdl_netlist() -> Path:
     return dst
 
 
-def cell_gds() -> Path:
-    """sg13g2_inv_1 alone (with whatever it references) from the kit GDS, in out/."""
+def cell_gds(where: Path | None = None) -> Path:
+    """sg13g2_inv_1 alone (with whatever it references) from the kit GDS, in out/ (or in
+    the folder ``where``); written under a temporary name and renamed."""
     import gdstk
     src = kit_gds()
     if not src.is_file():
@@ -102,9 +103,11 @@ def cell_gds() -> Path:
         raise SimError(f"{src}: no cell {CELL}")
     out = gdstk.Library(lib.name, unit=lib.unit, precision=lib.precision)
     out.add(cell, *cell.dependencies(True))
-    dst = OUT / "gds" / f"{CELL}.gds"
+    dst = (Path(where) if where else OUT / "gds") / f"{CELL}.gds"
     dst.parent.mkdir(parents=True, exist_ok=True)
-    out.write_gds(str(dst))
+    tmp = dst.with_name(dst.name + ".tmp")
+    out.write_gds(str(tmp))
+    tmp.replace(dst)
     return dst
 
 

@@ -59,6 +59,48 @@ the committed reports (each report names the command that wrote it). Every targe
 - The paper's table values are one fixture, `tests/fixtures/paper_tables.yaml` (`shapt/paper.py`),
   checked against the reference text.
 
+## Cells drawn like library cells (issue 15)
+
+- **Wiring that does not load the nodes** (`shapt/stack.py`). A gate is reached at its contact
+  pad: no pin stub runs the cell's height any more (INV_X1's input strip ran over the whole gate,
+  0.2 um from the output's: A-Y 0.85 fF, now 0.11 fF). The track router (CP-SAT) costs the
+  Metal1 a track adds to its columns' stubs, and in a second solve from the first answer keeps
+  the dynamic nodes' tracks apart from other nets' where a track is free (overlap within two
+  pitches costs, `Router.NEAR`, `W_NEAR`). Every number is a rule or template field.
+- **Pins.** Row cells (INV_X*, XOR2_X*, FA_X*, CSEL4): the pin is its Metal1, as in the kit's
+  cells -- a drain strip, or on one gate a 0.21 x 0.43 um pad (`T.pin_pad_w`, `T.pin_pad_h`)
+  that holds the kit's Via1 -- plus the Metal2 track that joins a pin's columns (LEF PORT Metal1
+  + Metal2, vias OBS); their tracks prefer Metal2. Tree leaves and CLKBUF: one Metal3 landing
+  per pin (no Metal2 pin piece beside it).
+- **Magic joins different-net vias at the kit's minimum spacing.** Magic's GDS input
+  (`ihp-sg13g2-cifin.tech`, m2c/m3c: grow, close, open) makes two Via2 cuts one track pitch
+  apart in one column (0.22 um = Vn_b) one contact; KLayout does not. A router setting that
+  put one net's landing over another's via stack gave a cell that is DRC clean and KLayout-LVS
+  clean but Magic-LVS wrong. `stack.magic_merge_check` now refuses such a layout, reading the
+  numbers from the kit's Magic file (`pdk.magic_cut_input`).
+- **Abutment.** Every cell draws the p-tap pSD band under the VSS rail as every kit cell does,
+  so a lone `sg13g2_fill_1` beside ours no longer raises pSD.k; the row block's two-site padding
+  is gone (`blocks/rowblock/pad.tcl` removed). The `kit_abutment` layout puts every cell, TAP
+  too, with every kit filler, decap, antenna diode, tie and three logic cells on both sides, in
+  N/FN and FS/S rows (the kit has no tap cell); `tests/test_abutment.py` reads the layout back
+  and holds every pairing, with a just-past case (a neighbour moved one grid step) and a DRC
+  case (the band removed: pSD.k 4; with it 0).
+- **Parasitics** (`shapt/parasitics.py`, `make parasitics` -> `reports/parasitics.md`): per node
+  of every cell, wire C (Magic, ground + couplings) against gate + diffusion C (ngspice on the
+  hand CDL's devices), before (`tests/cases/parasitics/before.json`, layout 9e10305) and now,
+  and the three largest couplings; CI's regeneration holds within 2 % or 0.05 fF.
+- **Figures** (tt, Magic extraction, same devices; the unmet list holds those not met):
+
+  | figure | before (9e10305) | now | goal |
+  |---|---|---|---|
+  | INV_X1 extracted FO4 (kit `sg13g2_inv_1` FO4x 88.1 ps) | 129.9 ps (+47 %) | 89.3 ps (+1.4 %) | within 10 %: met |
+  | tree leaves' critical delays, now / before (14 outputs, 0.8 fF) | 1 | 0.78 to 0.95 (LEV1_DOM GG 750.0 -> 710.4 ps the least gain) | each < 1: met |
+  | wire C of every leaf dynamic node, now / before | 1 | 0.69 to 0.99 (LEV1_CD mean 6.41 -> 5.13 fF, LEV3_CD 5.82 -> 5.15 fF; worst LEV1_DOM xp0 2.18 -> 2.15 fF) | <= 0.5: **not met** (unmet list) |
+
+  The dynamic nodes' wire is mostly their own Metal2 track running the length of a domino
+  fragment and on to the static gate that reads it (LEV1_CD's nG10: 10.5 um); halving it needs
+  the fragments rearranged round the node, which the sizing and pitch-matching issues redo.
+
 ## Flow (one folder per step)
 
 | step | where |
