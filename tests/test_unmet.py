@@ -263,11 +263,21 @@ def test_real_list_from_real_products(tmp_path):
         assert (f"| {g.id} |" in text) == (not rs[g.id].met)
 
 
+def reads_a_committed_report(goal) -> bool:
+    """Some file the goal reads is only a committed report (reports/), which CI does not
+    rebuild (e.g. the 1000-sample leaf Monte Carlo)."""
+    return any(all(Path(unmet._rel(p)).parts[:1] == ("reports",) for p in ps)
+               for ps in (goal.files or {}).values())
+
+
 def test_committed_list_is_this_runs():
     """reports/unmet.md (`make unmet`) lists the same goals as this run's products give:
-    in CI every product exists, so every goal is measured here."""
+    in CI every product exists, so every goal read from them is measured here (a goal read
+    from a committed report may be "not measured" -- e.g. fewer Monte Carlo samples than it
+    asks -- and then stays in the list like any unmet goal)."""
     import re
     rows, _ = unmet.build(unmet.GOALS)
-    assert [r.goal.id for r in rows if r.measured.startswith("not measured")] == []
+    assert [r.goal.id for r in rows
+            if r.measured.startswith("not measured") and not reads_a_committed_report(r.goal)] == []
     committed = set(re.findall(r"^\| (\w+) \|", (ROOT / "reports/unmet.md").read_text(), re.M)) - {"id"}
     assert committed == {r.goal.id for r in rows if not r.met}
