@@ -13,14 +13,14 @@ Noise: the highest voltage, during evaluate, of a carry that must stay low (cloc
 |---|---|---|---|---|---|---|---|
 | BK32_DOM | schematic | ss | 31 | yes | 1501 | 888 | 0.03 c16 (alternating) |
 | BK32_DOM | schematic | tt | 31 | yes | 979 | 1138 | 0.03 c16 (alternating) |
-| BK32_DOM | extracted | ff | 31 | yes | 2021 | 2904 | 0.13 c4 (rand0) |
-| BK32_DOM | extracted | ss | 31 | yes | 4924 | 1873 | 0.11 c4 (rand0) |
-| BK32_DOM | extracted | tt | 31 | yes | 3260 | 2388 | 0.11 c4 (rand0) |
+| BK32_DOM | extracted | ff | 31 | yes | 1526 | 2741 | 0.17 c16 (alternating) |
+| BK32_DOM | extracted | ss | 31 | yes | 3655 | 1765 | 0.14 c16 (alternating) |
+| BK32_DOM | extracted | tt | 31 | yes | 2410 | 2252 | 0.14 c16 (alternating) |
 | BK32_MIX | schematic | ss | 31 | yes | 1265 | 652 | 0.02 c4 (rand11) |
 | BK32_MIX | schematic | tt | 31 | yes | 789 | 825 | 0.02 c4 (rand11) |
-| BK32_MIX | extracted | ff | 31 | yes | 1672 | 2088 | 0.23 c4 (rand1) |
-| BK32_MIX | extracted | ss | 31 | yes | 4454 | 1372 | 0.17 c4 (rand1) |
-| BK32_MIX | extracted | tt | 31 | yes | 2709 | 1715 | 0.18 c4 (rand1) |
+| BK32_MIX | extracted | ff | 31 | yes | 1414 | 1934 | 0.22 c4 (rand0) |
+| BK32_MIX | extracted | ss | 31 | yes | 3780 | 1272 | 0.17 c4 (rand0) |
+| BK32_MIX | extracted | tt | 31 | yes | 2304 | 1589 | 0.18 c4 (rand0) |
 
 ## Worst carry in FO4
 
@@ -30,27 +30,27 @@ FO4 = the kit's sg13g2_inv_1 in a five-stage FO4 chain (kit CDL, each stage driv
 |---|---|---|---|---|---|
 | BK32_DOM | schematic | tt | 979 | 12.5 | - |
 | BK32_DOM | schematic | ss | 1501 | 12.4 | - |
-| BK32_DOM | extracted | tt | 3260 | 41.7 | 37.0 |
-| BK32_DOM | extracted | ss | 4924 | 40.6 | 35.8 |
+| BK32_DOM | extracted | tt | 2410 | 30.8 | 27.3 |
+| BK32_DOM | extracted | ss | 3655 | 30.1 | 26.6 |
 | BK32_MIX | schematic | tt | 789 | 10.1 | - |
 | BK32_MIX | schematic | ss | 1265 | 10.4 | - |
-| BK32_MIX | extracted | tt | 2709 | 34.6 | 30.7 |
-| BK32_MIX | extracted | ss | 4454 | 36.7 | 32.4 |
-| BK64_DOM | extracted | tt | 8921 | 114.0 | 101.2 |
-| BK64_DOM | extracted | ss | 12637 | 104.2 | 91.9 |
-| BK64_MIX | extracted | tt | 6984 | 89.3 | 79.3 |
-| BK64_MIX | extracted | ss | 11112 | 91.6 | 80.9 |
-| HC32_DOM | extracted | tt | 3037 | 38.8 | 34.5 |
-| HC32_DOM | extracted | ss | 4656 | 38.4 | 33.9 |
-| HC32_MIX | extracted | tt | 3177 | 40.6 | 36.1 |
-| HC32_MIX | extracted | ss | 5063 | 41.7 | 36.8 |
+| BK32_MIX | extracted | tt | 2304 | 29.5 | 26.2 |
+| BK32_MIX | extracted | ss | 3780 | 31.2 | 27.5 |
+| BK64_DOM | extracted | tt | 4554 | 58.2 | 51.7 |
+| BK64_DOM | extracted | ss | 6728 | 55.5 | 49.0 |
+| BK64_MIX | extracted | tt | 5340 | 68.3 | 60.6 |
+| BK64_MIX | extracted | ss | 8581 | 70.7 | 62.4 |
+| HC32_DOM | extracted | tt | 2990 | 38.2 | 33.9 |
+| HC32_DOM | extracted | ss | 4531 | 37.4 | 33.0 |
+| HC32_MIX | extracted | tt | 2960 | 37.8 | 33.6 |
+| HC32_MIX | extracted | ss | 4692 | 38.7 | 34.1 |
 
 ## Arrival of the carries on the critical vector (tt, ps from the clock pin), beside the paper's Fig. 9
 
 - **BK32_DOM** schematic: c4 463, c8 601, c12 632, c16 744, c20 887, c24 921, c28 979
-- **BK32_DOM** extracted: c4 953, c8 1380, c12 1780, c16 2646, c20 3121, c24 3184, c28 3260
+- **BK32_DOM** extracted: c4 874, c8 1211, c12 1604, c16 1798, c20 2307, c24 2336, c28 2410
 - **BK32_MIX** schematic: c4 339, c8 511, c16 532, c12 593, c20 706, c28 711, c24 789
-- **BK32_MIX** extracted: c4 729, c8 1294, c12 1497, c16 1789, c28 2482, c20 2504, c24 2709
+- **BK32_MIX** extracted: c4 739, c8 1308, c16 1495, c12 1496, c28 2063, c20 2111, c24 2304
 
 Paper, Fig. 9: the all-domino tree gives c4 .. c28 in order; the mixed tree gives c16 before c12 and c28 before c24.
 
@@ -58,10 +58,10 @@ Paper, Fig. 9: the all-domino tree gives c4 .. c28 in order; the mixed tree give
 
 | tree | paper | paper mu (ps) | paper E TT / FF / SS (fJ) | paper area (um2) | ours: worst carry tt extracted (ps) | ours: E tt / ff / ss extracted (fJ) | ours: macro W x H (um) | ours: area (um2) |
 |---|---|---|---|---|---|---|---|---|
-| BK32_DOM | CONV_DOM | 228.14 | 249.4 / 273.4 / 237.6 | 286 | 3260 | 2388 / 2904 / 1873 | 366.72 x 7.56 | 2772 |
-| BK32_MIX | NEW_CD+CONV_CD | 162.01 | 144.3 / 160.7 / 137.3 | 139 | 2709 | 1715 / 2088 / 1372 | 263.04 x 7.56 | 1989 |
+| BK32_DOM | CONV_DOM | 228.14 | 249.4 / 273.4 / 237.6 | 286 | 2410 | 2252 / 2741 / 1765 | 366.72 x 7.56 | 2772 |
+| BK32_MIX | NEW_CD+CONV_CD | 162.01 | 144.3 / 160.7 / 137.3 | 139 | 2304 | 1589 / 1934 / 1272 | 263.04 x 7.56 | 1989 |
 
-Mixed / all-domino, extracted at tt: delay 0.83, energy 0.72, area 0.72 (paper: 0.71, 0.58, 0.49).
+Mixed / all-domino, extracted at tt: delay 0.96, energy 0.71, area 0.72 (paper: 0.71, 0.58, 0.49).
 
 ## Next release: 64-bit Brent-Kung and 32-bit Han-Carlson trees from the same leaves
 
@@ -73,21 +73,21 @@ Same tiler, same checks (DRC/LVS in `reports/cells.md`); extracted with the pape
 
 | tree | corner | vectors | carries = reference adder | worst carry (ps) | energy / cycle (fJ) | noise (V) | W x H (um) | area (um2) |
 |---|---|---|---|---|---|---|---|---|
-| BK64_DOM | tt | 2 | yes | 8921 | 4360 | 0.14 c4 (zeros) | 731.52 x 7.56 | 5530 |
-| BK64_DOM | ss | 2 | yes | 12637 | 3350 | 0.15 c4 (zeros) | 731.52 x 7.56 | 5530 |
-| BK64_MIX | tt | 2 | yes | 6984 | 3110 | 0.11 c4 (zeros) | 524.16 x 7.56 | 3963 |
-| BK64_MIX | ss | 2 | yes | 11112 | 2469 | 0.12 c4 (zeros) | 524.16 x 7.56 | 3963 |
-| HC32_DOM | tt | 2 | yes | 3037 | 1972 | 0.06 c16 (zeros) | 366.72 x 7.56 | 2772 |
-| HC32_DOM | ss | 2 | yes | 4656 | 1534 | 0.07 c16 (zeros) | 366.72 x 7.56 | 2772 |
-| HC32_MIX | tt | 2 | yes | 3177 | 1501 | 0.04 c32 (zeros) | 263.04 x 7.56 | 1989 |
-| HC32_MIX | ss | 2 | yes | 5063 | 1192 | 0.03 c32 (zeros) | 263.04 x 7.56 | 1989 |
-| BK32_DOM (beside) | tt | 31 | yes | 3260 | 2388 | 0.11 c4 (rand0) | 366.72 x 7.56 | 2772 |
-| BK32_MIX (beside) | tt | 31 | yes | 2709 | 1715 | 0.18 c4 (rand1) | 263.04 x 7.56 | 1989 |
+| BK64_DOM | tt | 2 | yes | 4554 | 3756 | 0.14 c4 (zeros) | 731.52 x 7.56 | 5530 |
+| BK64_DOM | ss | 2 | yes | 6728 | 2910 | 0.15 c4 (zeros) | 731.52 x 7.56 | 5530 |
+| BK64_MIX | tt | 2 | yes | 5340 | 2761 | 0.04 c60 (zeros) | 524.16 x 7.56 | 3963 |
+| BK64_MIX | ss | 2 | yes | 8581 | 2196 | 0.04 c32 (zeros) | 524.16 x 7.56 | 3963 |
+| HC32_DOM | tt | 2 | yes | 2990 | 1880 | 0.03 c16 (zeros) | 366.72 x 7.56 | 2772 |
+| HC32_DOM | ss | 2 | yes | 4531 | 1459 | 0.04 c16 (zeros) | 366.72 x 7.56 | 2772 |
+| HC32_MIX | tt | 2 | yes | 2960 | 1361 | 0.04 c32 (zeros) | 263.04 x 7.56 | 1989 |
+| HC32_MIX | ss | 2 | yes | 4692 | 1082 | 0.04 c32 (zeros) | 263.04 x 7.56 | 1989 |
+| BK32_DOM (beside) | tt | 31 | yes | 2410 | 2252 | 0.14 c16 (alternating) | 366.72 x 7.56 | 2772 |
+| BK32_MIX (beside) | tt | 31 | yes | 2304 | 1589 | 0.18 c4 (rand0) | 263.04 x 7.56 | 1989 |
 
-- **BK64_DOM** extracted arrival order (tt, ps): c4 1145, c8 1559, c12 1746, c16 3002, c20 3710, c24 3713, c28 3791, c32 4725, c40 5863, c36 5965, c44 5986, c64 7432, c48 7580, c56 8779, c52 8920, c60 8921
-- **BK64_MIX** extracted arrival order (tt, ps): c4 1012, c8 1695, c12 1898, c16 2051, c28 2809, c20 2819, c24 3027, c64 3420, c32 4029, c44 5151, c36 5160, c40 5368, c48 5538, c60 6765, c52 6774, c56 6984
-- **HC32_DOM** extracted arrival order (tt, ps): c4 953, c8 1520, c12 1849, c16 2270, c20 2879, c24 3005, c32 3027, c28 3037
-- **HC32_MIX** extracted arrival order (tt, ps): c4 728, c8 1429, c12 1798, c16 2151, c20 2914, c32 2958, c24 2973, c28 3177
+- **BK64_DOM** extracted arrival order (tt, ps): c4 1052, c8 1398, c12 1558, c16 2566, c24 3178, c20 3188, c28 3241, c32 3630, c48 3721, c64 3910, c40 4302, c36 4338, c44 4408, c56 4443, c52 4484, c60 4554
+- **BK64_MIX** extracted arrival order (tt, ps): c4 1024, c8 1650, c12 1840, c16 1979, c28 2750, c20 2775, c32 2861, c24 2967, c64 3215, c44 3692, c36 3719, c40 3914, c48 4088, c60 5117, c52 5145, c56 5340
+- **HC32_DOM** extracted arrival order (tt, ps): c4 874, c8 1640, c12 1990, c16 2184, c20 2692, c32 2980, c24 2984, c28 2990
+- **HC32_MIX** extracted arrival order (tt, ps): c4 739, c8 1422, c16 1648, c12 1722, c20 2520, c32 2722, c24 2764, c28 2960
 
 ## Mismatch Monte Carlo of the extracted trees (20 samples), beside the paper's Fig. 10
 
@@ -95,7 +95,7 @@ Same tiler, same checks (DRC/LVS in `reports/cells.md`); extracted with the pape
 
 | tree | samples | failed | mu (ps) | sigma (ps) | mu+3sigma (ps) | sigma/mu | paper mu | paper sigma | paper mu+3sigma |
 |---|---|---|---|---|---|---|---|---|---|
-| BK32_DOM | 20 | 0 | 3195 | 157.7 | 3668 | 0.049 | 228.14 | 15.53 | 275 |
-| BK32_MIX | 20 | 0 | 2718 | 49.5 | 2866 | 0.018 | 162.01 | 12.27 | 199 |
+| BK32_DOM | 20 | 0 | 2390 | 111.7 | 2725 | 0.047 | 228.14 | 15.53 | 275 |
+| BK32_MIX | 20 | 0 | 2365 | 191.5 | 2940 | 0.081 | 162.01 | 12.27 | 199 |
 
 `make mc-trees N=...` runs more samples into `reports/trees_mc.md`.
