@@ -37,8 +37,8 @@ setup:
 
 # every cell (out/gds/CELL.gds, out/cdl/CELL.cdl), its tap frame (CELL_frame) and the abutment array
 gds:
-	$(PYTHON) -m shapt.build
-	$(PYTHON) -m shapt.macro --lef out/lef
+	$(PYTHON) -m shapt.build -j $(J)
+	$(PYTHON) -m shapt.macro --lef out/lef -j $(J)
 
 # the tiled trees' LEF into views/lef (committed; `make test` checks it equals out/lef)
 lef: gds

@@ -1,6 +1,9 @@
 """make gds: every cell, its frame and the abutment array, into out/.
 
-    python3 -m shapt.build [--out out] [CELL ...]
+    python3 -m shapt.build [--out out] [-j J] [CELL ...]
+
+With -j J the router's solves (shapt/stack.py, cached in out/cache/cpsat) run first in J
+processes; the cells are then drawn from the cache one by one, as without -j.
 """
 from __future__ import annotations
 
@@ -28,9 +31,16 @@ def write_text(path: Path, text: str):
     tmp.replace(path)
 
 
+def _solve(name: str) -> None:
+    """Build one cell for its router solves only (they land in the solve cache)."""
+    from . import cells
+    cells.get(name)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--out", default="out")
+    ap.add_argument("-j", type=int, default=1, help="processes for the router's solves")
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
     out = Path(a.out)
@@ -44,6 +54,9 @@ def main(argv=None) -> int:
         for stem in stale:
             for d, ext in (("gds", "gds"), ("cdl", "cdl")):
                 (out / d / f"{stem}.{ext}").unlink(missing_ok=True)
+        if a.j > 1:
+            from .jobs import pmap
+            pmap(_solve, sorted(names, key=lambda n: n != "CSEL4"), a.j, processes=True)
         builts = {n: cells.get(n) for n in set(names) | {"TAP"}}
         for n in names:
             b = builts[n]

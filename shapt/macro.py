@@ -460,18 +460,27 @@ def main(argv=None) -> int:
     ap.add_argument("trees", nargs="*")
     ap.add_argument("--out", default="out")
     ap.add_argument("--lef", default="views/lef")
+    ap.add_argument("-j", type=int, default=1, help="macros built at once (processes)")
     a = ap.parse_args(argv)
+    from .jobs import pmap
+    names = a.trees or [*treemod.VARIANTS, *treemod.NEXT]
     try:
-        for n in a.trees or [*treemod.VARIANTS, *treemod.NEXT]:
-            for ext in ("gds", "cdl"):
-                (Path(a.out) / ext / f"{n}.{ext}").unlink(missing_ok=True)
-            m = build(n)
-            write(m, Path(a.out), Path(a.lef) if a.lef else None)
-            print(f"{n}: {m.width:.2f} x {m.height:.2f} um, {len(m.pins)} pins, {len(m.trunks)} trunks")
+        for line in pmap(_build_one, [(n, a.out, a.lef) for n in names], a.j, processes=True):
+            print(line)
     except PdkError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
     return 0
+
+
+def _build_one(args) -> str:
+    """Build, write and describe one macro (a process of main's map)."""
+    n, out, lef = args
+    for ext in ("gds", "cdl"):
+        (Path(out) / ext / f"{n}.{ext}").unlink(missing_ok=True)
+    m = build(n)
+    write(m, Path(out), Path(lef) if lef else None)
+    return f"{n}: {m.width:.2f} x {m.height:.2f} um, {len(m.pins)} pins, {len(m.trunks)} trunks"
 
 
 if __name__ == "__main__":

@@ -274,25 +274,23 @@ What keeps `make test` inside the budget:
 
 ## Known problems (measured, not yet fixed)
 
-- **LEV1_CD under mismatch**: in the 1000-sample Monte Carlo (`reports/mc.md`) 3 samples
-  (seeds 330, 704, 818) leave GG below VDD/2 through the whole 2 ns evaluate: GG creeps up
-  (0.25 V after 1.9 ns). The compound nodes' keepers (0.15/0.13 um, gated by a 0.15 um
-  feedback inverter) fight a 3-high pull-down; minimum-size keepers also vary most. A weaker,
-  longer keeper is the fix to try; it changes every tree result and the Monte Carlo.
-- **Speed**: with the 10 ps time step the extracted 32-bit trees take 34.6 (MIX, 2709 ps) to
-  41.7 (DOM, 3260 ps) FO4 of the kit's inverter at tt (78.2 ps; 30.7 / 37.0 FO4x), against
-  about 7 to 15 for the paper's; the SHAPT adder is about 3.2x slower than the kit's
-  Kogge-Stone adder at more energy (`reports/compare.md`). Every goal not met is a row of
-  `reports/unmet.md`. Leaves are slow after
-  extraction (LEV1 about 740 ps) and their minimum output inverters drive Metal5 trunks
-  100-300 um long; a drive option for the tree leaves' outputs is the next lever.
+- **LEV1_CD under mismatch**: the 1000-sample Monte Carlo of the layout before issue 15 had 3
+  samples leaving GG below VDD/2 through the whole evaluate (the compound nodes' 0.15/0.13 um
+  keepers against a 3-high pull-down). On the issue-15 layout the committed run
+  (`reports/mc.md`) has 200 samples per leaf and no failing one; the 1000-sample figure is not
+  measured (the unmet list keeps the goal as "not measured").
+- **Speed**: extracted at tt the 32-bit trees take 29.5 (MIX, 2304 ps) and 30.8 (DOM, 2410 ps)
+  FO4 of the kit's inverter (78.2 ps), against about 7 to 15 for the paper's; the SHAPT adder
+  is slower than the kit's Kogge-Stone adder (`reports/compare.md`). Every goal not met is a row
+  of `reports/unmet.md`. The leaves' minimum output devices drive Metal5 trunks 100-300 um
+  long: sizing (drive strengths) and a pitch-matched floorplan are the next levers.
+- **Dynamic-node wiring**: issue 15 cut the leaves' dynamic-node wire C by 1 to 31 %, not by
+  half; most of it is each node's own Metal2 track across its domino fragment
+  (`reports/parasitics.md`).
 - **Trunk coupling**: carry trunks run side by side on Metal5 (up to 20 fF carry to carry);
   the clock trunk is kept away from them (edge track, neighbour empty). `reports/trees.md`
   gives the evaluate noise per run.
 - Row XOR2/FA are slower than the kit's xor2_1 (`reports/rowcells.md`); not resized.
-- Our INV_X1 has the kit inverter's devices but, extracted, 129.9 ps FO4 in the kit's chain
-  against the kit cell's 88.1 ps (FO4x): its input Metal1 runs beside the output (A-Y 0.85 fF
-  against 0.07 fF), issue 15.
 
 ## Rules kept
 
