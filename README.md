@@ -284,6 +284,14 @@ What keeps `make test` inside the budget:
   is slower than the kit's Kogge-Stone adder (`reports/compare.md`). Every goal not met is a row
   of `reports/unmet.md`. The leaves' minimum output devices drive Metal5 trunks 100-300 um
   long: sizing (drive strengths) and a pitch-matched floorplan are the next levers.
+- **Compare block DRC (issue 15, open)**: with the row cells' LEF ports on Metal1 + the Metal2
+  track joining a pin's columns, the routed compare block (`make compare`, 2026-12-17) has **5
+  M2.b errors**: OpenROAD lands its Metal2 wire 35 nm beside the same net's Metal2 port track of
+  a CSEL4 (FS) and of one other cell, overlapping 40 nm along x (same net to the router, a notch
+  to the kit DRC). The row block is clean (DRC 0, LVS match). Ports only on Metal1 gave
+  DRT-0073 (no access point) on XOR2_X1.A and CSEL4.p0, whose Metal1 lies under their own
+  Metal2 track. The pin shapes must change (ports on the router's Metal2 grid, or pins whose
+  Metal1 is not covered by their own track); `make compare` and CI's compare-ci fail until then.
 - **Dynamic-node wiring**: issue 15 cut the leaves' dynamic-node wire C by 1 to 31 %, not by
   half; most of it is each node's own Metal2 track across its domino fragment
   (`reports/parasitics.md`).
