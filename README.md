@@ -248,7 +248,9 @@ block's kit adder as the TIGHT kit adder (the separate kitadder flow is not run)
 
 `.ci/run` has 60 minutes on a 2-core machine. The run before issue 14 took 5294 s on the CI
 machine; with the 10 ps time steps the tree and adder benches cost 2 to 5 times more. A clean
-clone pinned to 2 cores here (`taskset -c 0,1`, HOME an empty folder) took 42.5 min, all 449 tests
+clone pinned to 2 cores here (`taskset -c 0,1`, HOME an empty folder) took 42.5 min before issue 15
+(issue 15 adds the larger kit abutment DRC, about 3 min of one job, and `make parasitics-ci`, about 1 min;
+`make gds` now solves in J processes; not re-measured on an idle machine yet), all 449 tests
 passed, none skipped: setup 0.3, products 28.1 (gds 1, func 0.7, lvs 2.7, drc 3.1; then
 timing-ci, docs, rowblock, report, rowreport and trees side by side for 10.9; compare-ci, after
 trees, 9.8), pytest 14.2 (longest: the CI Liberty regeneration 363 s, the 25-sample leaf Monte
