@@ -294,6 +294,9 @@ What keeps `make test` inside the budget:
   DRT-0073 (no access point) on XOR2_X1.A and CSEL4.p0, whose Metal1 lies under their own
   Metal2 track. The pin shapes must change (ports on the router's Metal2 grid, or pins whose
   Metal1 is not covered by their own track); `make compare` and CI's compare-ci fail until then.
+  The same ports slowed the block's detailed route: CI's compare-ci (2 cores, loaded machine)
+  took 2531 s, 22 min of it in detailed routing (the issue-14 run: 9.8 min for the whole step);
+  a clean-clone `.ci/run` stopped there after 5437 s with the 5 M2.b errors.
 - **Dynamic-node wiring**: issue 15 cut the leaves' dynamic-node wire C by 1 to 31 %, not by
   half; most of it is each node's own Metal2 track across its domino fragment
   (`reports/parasitics.md`).
