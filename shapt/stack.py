@@ -151,12 +151,13 @@ def magic_merge_check(name: str, cuts: list[tuple[int, str, float, float]]):
     """Raise when two via cuts of different nets on one via layer would be one contact in
     Magic's extraction (magic_join), though the kit's rules allow them."""
     size = {1: R.V1_a, 2: R.Vn_a}
+    join = {v: magic_join(v) for v in size}
     for i, (la, na, xa, ya) in enumerate(cuts):
         for lb, nb, xb, yb in cuts[i + 1:]:
             if la != lb or na == nb:
                 continue
             across, along = sorted((abs(xa - xb), abs(ya - yb)))
-            gap, overlap = magic_join(la)
+            gap, overlap = join[la]
             if along - size[la] <= gap + 1e-9 and size[la] - across >= overlap - 1e-9:
                 raise PdkError(f"{name}: Via{la} cuts of {na} and {nb} at ({xa:.3f}, {ya:.3f}) and "
                                f"({xb:.3f}, {yb:.3f}) would be one contact in Magic's extraction "
@@ -457,8 +458,7 @@ class Router:
                     if (a, ka) not in x:
                         continue
                     for kb, (tb, fb, _) in enumerate(cand[b]):
-                        dy = abs(ta[1] - tb[1])
-                        if (b, kb) not in x or (not shared and dy >= self.NEAR * T.trk_pitch - 1e-9):
+                        if (b, kb) not in x or (not shared and abs(ta[1] - tb[1]) >= T.trk_pitch - 1e-9):
                             continue
                         bad = self._clash(fa, ta[1], fb, tb[1])
                         if not bad and shared:
