@@ -73,7 +73,8 @@ class Spec:
     min_sites: int = 1
     # pin style: True (tree leaves, CLKBUF): one Metal3 landing per pin for the tiler's
     # Metal4; False (row cells): the pin is its Metal1, as in the kit's cells, reached by a
-    # router's Via1 (a pin on one gate gets a pad that holds one, T.pin_pad)
+    # router's Via1 (a pin on one gate gets a pad that holds one, T.pin_pad); a pin that
+    # spans columns also has its track and a Metal3 landing on it (Router "tracked")
     land_pins: bool = True
 
 
@@ -227,7 +228,7 @@ class Router:
     W_NEAR = 6        # cost per COST_LEN that two nets' tracks run side by side (at 1 pitch;
                       # half of it at 1.5 pitches)
 
-    def __init__(self, name, width, terms, clock, pins=(), xs=(), land=True, quiet=()):
+    def __init__(self, name, width, terms, clock, pins=(), xs=(), land="every", quiet=()):
         self.name, self.width, self.clock, self.xs = name, width, clock, xs
         self.quiet = set(quiet)     # nets kept apart from the others' tracks (dynamic nodes)
         self.vx, self.vy = prims.via_pad_half()
@@ -242,15 +243,25 @@ class Router:
         # a net gets a track when it spans columns, is the clock, or is a pin
         # (the pin's Metal2 piece crosses a vertical routing track wherever the cell sits)
         self.routed = {n: ts for n, ts in nets.items()
-                       if len({t.slot for t in ts}) > 1 or n == clock or (land and n in pins)}
+                       if len({t.slot for t in ts}) > 1 or n == clock or (land == "every" and n in pins)}
         self.pins = set(pins)
-        self.land = land            # every pin gets a Metal3 landing
+        # Metal3 landings: "every" pin gets a track and a landing (tree leaves, CLKBUF: the
+        # tiler's Metal4 drops on it); "tracked": a pin that spans columns (a row cell's)
+        # gets one over its track, where a block router's Via3 from the free Metal4 reaches
+        # it (its Metal1 and Metal2 may lie among the cell's other tracks)
+        if land not in ("every", "tracked"):
+            raise PdkError(f"{name}: unknown landing style {land!r}")
+        self.land = land
         self.foot: dict[tuple[str, int], list[tuple[float, float]]] = {}
         for n in self.routed:
             for layer in (2, 3):
                 if n == clock and layer == 3:
                     continue
                 self.foot[(n, layer)] = self._footprint(n, layer)
+        self.cut_size = {1: R.V1_a, 2: R.Vn_a}
+        self.join = {v: magic_join(v) for v in self.cut_size}
+        # the farthest two cuts of one via layer may be and still be one in Magic
+        self.join_reach = max(self.cut_size[v] + self.join[v][0] for v in self.cut_size)
         k = int(round((T.trk_hi - T.trk_lo) / T.trk_step))
         self.ys = [snap(T.trk_lo + i * T.trk_step) for i in range(k + 1)]
 
@@ -348,6 +359,29 @@ class Router:
         return any(a0 - b1 < R.Mn_b - 1e-9 and b0 - a1 < R.Mn_b - 1e-9
                    for lay in (2, 3) for a0, a1 in fa[lay] for b0, b1 in fb[lay])
 
+    def cuts(self, n, trk, land) -> list[tuple[int, float, float]]:
+        """(via layer, x, y) of the cuts a choice draws: Via1 on each column (and Via2 on a
+        Metal3 track), Via2 under a landing (build draws the same)."""
+        layer, y = trk
+        xs = sorted({self.xs[t.slot] for t in self.routed[n]}) if n != self.clock else []
+        out = [(v, x, y) for x in xs for v in ((1, 2) if layer == 3 else (1,))]
+        if land and layer == 2:
+            out.append((2, land[0], y))
+        return out
+
+    def merged(self, ca, cb) -> bool:
+        """Two choices' cuts of one via layer that Magic would read as one (magic_join)."""
+        for la, xa, ya in ca:
+            for lb, xb, yb in cb:
+                if la != lb:
+                    continue
+                across, along = sorted((abs(xa - xb), abs(ya - yb)))
+                gap, overlap = self.join[la]
+                size = self.cut_size[la]
+                if along - size <= gap + 1e-9 and size - across >= overlap - 1e-9:
+                    return True
+        return False
+
     def added_m1(self, t: Term, track) -> float:
         """Metal1 that track adds to terminal t's stub (its via pad beyond the stub)."""
         lo, hi = self.stub(t, track)
@@ -418,20 +452,46 @@ class Router:
         """One track per routed net (and a landing per pin) by CP-SAT: every pair of
         choices that breaks Mn_b (tracks) or M1_b (the two stubs of a column) is
         excluded; among the legal assignments the cheapest (coarse grid, preferred
-        layer, near the net's terminals) is taken.  Deterministic (one worker,
-        deterministic time limit)."""
-        from ortools.sat.python import cp_model
+        layer, near the net's terminals) is taken.  Cuts that Magic would join
+        (magic_join) are excluded lazily: where an answer has two nets' cuts joined,
+        every joining pair of choices of those two nets is excluded and the model
+        solved again.  Deterministic (one worker, deterministic time limit)."""
         if self.clock and self.clock not in self.routed:
             raise PdkError(f"{self.name}: clock net {self.clock} has no terminal")
-        coarse = set(self.ys[::2])
         nets = sorted(self.routed)
         cand = {n: self.candidates(n) for n in nets}
+        cuts = {(n, k): self.cuts(n, trk, land) for n in nets for k, (trk, _f, land) in enumerate(cand[n])}
+        apart: set[tuple[str, str]] = set()
+        for _ in range(len(nets) * (len(nets) - 1) // 2 + 1):
+            pick = self._solve(nets, cand, cuts, apart)
+            joined = {(a, b) for i, a in enumerate(nets) for b in nets[i + 1:]
+                      if self.merged(cuts[(a, pick[a])], cuts[(b, pick[b])])}
+            if not joined:
+                break
+            apart |= joined
+        else:
+            raise PdkError(f"{self.name}: the router kept joining via cuts (magic_join)")
+        asg, self.landings = {}, {}
+        for n in nets:
+            trk, f, land = cand[n][pick[n]]
+            asg[n] = trk
+            self.foot[(n, trk[0])] = f
+            if land:
+                self.landings[n] = land
+        return asg
+
+    def _solve(self, nets, cand, cuts, apart) -> dict[str, int]:
+        """The CP-SAT model and its answer: {net: index of its chosen candidate}; the net
+        pairs in `apart` also keep their cuts from joining in Magic."""
+        from ortools.sat.python import cp_model
+        coarse = set(self.ys[::2])
         m = cp_model.CpModel()
         x = {}
         cost = []
         for n in nets:
             ts = self.routed[n]
-            first = 3 if n in self.pins and self.land else 2     # a landed pin: its track is its landing
+            # a leaf's pin prefers Metal3 (its track is its landing); a row cell's Metal2
+            first = 3 if n in self.pins and self.land == "every" else 2
             slots = {t.slot for t in ts}
             keep = []
             for k, (trk, f, land) in enumerate(cand[n]):
@@ -450,19 +510,26 @@ class Router:
             if not keep:
                 raise PdkError(f"{self.name}: net {n} has no legal track (rule M1_b)")
             m.AddExactlyOne(keep)
-        # pairs: tracks (Mn_b) and shared columns (M1_b)
+        # pairs: tracks (Mn_b), shared columns (M1_b), and for the pairs in `apart` cuts
+        # Magic would join
+        reach = max(T.trk_pitch, self.join_reach)
         for i, a in enumerate(nets):
             for b in nets[i + 1:]:
                 shared = {t.slot for t in self.routed[a]} & {t.slot for t in self.routed[b]}
+                # tracks a pitch apart never clash; cuts a join reach apart may join
+                far = reach + 1e-9 if (a, b) in apart else T.trk_pitch - 1e-9
                 for ka, (ta, fa, _) in enumerate(cand[a]):
                     if (a, ka) not in x:
                         continue
                     for kb, (tb, fb, _) in enumerate(cand[b]):
-                        if (b, kb) not in x or (not shared and abs(ta[1] - tb[1]) >= T.trk_pitch - 1e-9):
+                        dy = abs(ta[1] - tb[1])
+                        if (b, kb) not in x or (not shared and (dy > far if (a, b) in apart else dy >= far)):
                             continue
                         bad = self._clash(fa, ta[1], fb, tb[1])
                         if not bad and shared:
                             bad = not all(self._col_ok(s_, {a: ta, b: tb}) for s_ in shared)
+                        if not bad and (a, b) in apart:
+                            bad = self.merged(cuts[(a, ka)], cuts[(b, kb)])
                         if bad:
                             m.AddBoolOr([x[(a, ka)].Not(), x[(b, kb)].Not()])
         # first the legal assignment with the least Metal1, then (from it) the dynamic
@@ -476,15 +543,7 @@ class Router:
                 m.AddHint(v, chosen[v.Index()])
             m.Minimize(sum(cost) + sum(near))
             chosen = solve_cached(m, self.NEAR_EFFORT, what)
-        asg, self.landings = {}, {}
-        for n in nets:
-            for k, (trk, f, land) in enumerate(cand[n]):
-                if (n, k) in x and chosen[x[(n, k)].Index()]:
-                    asg[n] = trk
-                    self.foot[(n, trk[0])] = f
-                    if land:
-                        self.landings[n] = land
-        return asg
+        return {n: k for (n, k), v in x.items() if chosen[v.Index()]}
 
 
 # Solutions of the router's CP-SAT models, kept in out/cache/cpsat/ by a hash of the
@@ -616,7 +675,7 @@ def build(spec: Spec) -> Built:
 
     # ---- wiring ----------------------------------------------------------
     router = Router(name, width, terms, spec.clock,
-                    [p for p in spec.pins if p not in RAILS], xs, spec.land_pins,
+                    [p for p in spec.pins if p not in RAILS], xs, "every" if spec.land_pins else "tracked",
                     dynamic_nodes(devs, rows, spec.clock))
     asg = router.solve()
     vx, vy = router.vx, router.vy
@@ -710,7 +769,7 @@ def build(spec: Spec) -> Built:
             prims.m2_track(cell, x0, x1, y)
         for x0, x1 in foot[3]:
             prims.m3_track(cell, x0, x1, y)
-        if net in spec.pins and spec.land_pins and net != spec.clock:
+        if net in spec.pins and net != spec.clock:
             if layer == 2:      # the landing: Via2 on the piece under a Metal3 piece (drawn above)
                 prims.via2(cell, router.landings[net][0], y)
                 cuts.append((2, net, router.landings[net][0], y))

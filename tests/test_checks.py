@@ -37,8 +37,9 @@ def test_lvs_match_both_tools(top):
 
 def test_widths_on_site_grid_and_pins_on_metal1():
     """Every cell on whole sites; every pin one Metal1 shape; a tree leaf's (and
-    CLKBUF's) pins each one Metal3 landing of Mn_d area, a row cell's none (its pin is
-    the Metal1, as in the kit's cells); no Metal1 stub of a pin runs the cell's height."""
+    CLKBUF's) pins each one Metal3 landing of Mn_d area, a row cell's those that span
+    columns (their track's; a pin on one column is its Metal1, as in the kit's cells);
+    no Metal1 stub of a pin runs the cell's height."""
     for n in cells.CELLS:
         b = cells.get(n)
         assert round(b.width / T.site, 6) % 1 == 0, n
@@ -48,11 +49,11 @@ def test_widths_on_site_grid_and_pins_on_metal1():
             assert y1 - y0 < T.m1_hi - T.m1_lo - 1e-9, (n, net, "pin stub over the cell's height")
         landed = set(b.m3_pins)
         if n in cells.ROW_CELLS and n != "CLKBUF":
-            assert not landed, n
+            assert landed == set(b.pins) & set(b.tracks), n
         elif n != "TAP":
             assert landed == set(b.pins) - {b.clock}, n
-            for net, (x0, y0, x1, y1) in b.m3_pins.items():
-                assert (x1 - x0) * (y1 - y0) >= R.Mn_d - 1e-9, (n, net)
+        for net, (x0, y0, x1, y1) in b.m3_pins.items():
+            assert (x1 - x0) * (y1 - y0) >= R.Mn_d - 1e-9, (n, net)
 
 
 def _polys(cell, layer):

@@ -111,9 +111,11 @@ def test_lef_structure():
         _fn, ins, outs = model.CELL_MODEL[n]
         assert set(mac["pins"]) == set(ins + outs + ["VDD", "VSS"]), n
         for p in ins + outs:
-            # signal pins are on Metal1, as the kit's, with the Metal2 track that joins their
-            # columns (shapt/views/lef.py SIGNAL_PIN_LAYERS); their vias are obstructions
-            assert "Metal1" in mac["pins"][p] and set(mac["pins"][p]) <= {"Metal1", "Metal2"}, (n, p)
+            # signal pins are on Metal1, as the kit's, with the track that joins their
+            # columns and its Metal3 landing (shapt/views/lef.py SIGNAL_PIN_LAYERS); their
+            # vias are obstructions
+            assert "Metal1" in mac["pins"][p] and set(mac["pins"][p]) <= {"Metal1", "Metal2", "Metal3"}, (n, p)
+            assert ("Metal3" in mac["pins"][p]) == (p in cells.get(n).tracks), (n, p, "landing")
         assert mac["obs"].get("Metal1"), n
         if n in NEW_CELLS or n == "CLKBUF":      # cells with inner nets carry Metal2 obstructions
             assert mac["obs"].get("Metal2"), n

@@ -6,8 +6,9 @@ Each macro: CLASS CORE (TAP: CORE WELLTAP), SITE CoreSite, SYMMETRY X Y, SIZE fr
 the cell's prBoundary.  Metal is split into connected pieces (Metal1, Via1,
 Metal2, Via2, Metal3 rectangles, joined where they overlap or a via lands);
 the piece that holds a pin's label shape (its Metal1 stub or pad) is that pin's
-metal: its Metal1 (as in the kit's cells) and the Metal2 track joining its columns
-are the PORT (SIGNAL_PIN_LAYERS), the rest of it (vias, CLKBUF's Metal3 landing) OBS; VDD/VSS are the rails and everything joined to them (Metal1).
+metal: its Metal1 (as in the kit's cells), the track joining its columns and its Metal3
+landing are the PORT (SIGNAL_PIN_LAYERS), its vias OBS; VDD/VSS are the rails and
+everything joined to them (Metal1).
 All other metal and cuts are OBS.  Output is
 deterministic (sorted, fixed number format): a test diffs it against the
 committed file.
@@ -30,11 +31,14 @@ POWER = {"VDD": "POWER", "VSS": "GROUND"}
 # A signal pin's PORT is its Metal1, as in the kit's cells -- short stubs and gate pads
 # (shapt/stack.py), each holding the kit's Via1 (Via1_YY: a 0.21 x 0.29 Metal1 pad) where
 # it keeps M1_b from its neighbours -- and, where the pin reaches several columns, the
-# Metal2 track that joins them: the router lands a Via1 on the Metal1 or joins the
-# track.  Row cells leave Metal3 free.  (Before issue 15 the PORT was a Metal2 piece
-# 0.68 um long per pin, with a Metal3 landing; earlier, Metal1 + Metal2 + Metal3 pins
-# running the cell's height gave OpenROAD's pin access 22 minutes on CSEL4's long pins.)
-SIGNAL_PIN_LAYERS = ("Metal1", "Metal2")
+# track that joins them (Metal2 or Metal3) with a Metal3 landing on it: the router lands a
+# Via1 on the Metal1, joins the track, or drops a Via3 from the free Metal4 on the landing
+# (a pin's Metal1 and Metal2 may lie among the cell's other tracks: with Metal1 + Metal2
+# ports only, OpenROAD left CSEL4's g1 jogging 35 nm from another net's Metal2 after 60
+# iterations).  Before issue 15 the PORT was a Metal2 piece 0.68 um long per pin, with a
+# Metal3 landing; earlier, Metal1 + Metal2 + Metal3 pins running the cell's height gave
+# OpenROAD's pin access 22 minutes on CSEL4's long pins.
+SIGNAL_PIN_LAYERS = ("Metal1", "Metal2", "Metal3")
 
 
 def _f(v: float) -> str:
