@@ -69,15 +69,23 @@ the committed reports (each report names the command that wrote it). Every targe
   pitches costs, `Router.NEAR`, `W_NEAR`). Every number is a rule or template field.
 - **Pins.** Row cells (INV_X*, XOR2_X*, FA_X*, CSEL4): the pin is its Metal1, as in the kit's
   cells -- a drain strip, or on one gate a 0.21 x 0.43 um pad (`T.pin_pad_w`, `T.pin_pad_h`)
-  that holds the kit's Via1 -- plus the Metal2 track that joins a pin's columns (LEF PORT Metal1
-  + Metal2, vias OBS); their tracks prefer Metal2. Tree leaves and CLKBUF: one Metal3 landing
-  per pin (no Metal2 pin piece beside it).
+  that holds the kit's Via1. A pin that spans columns also has the track that joins them
+  (preferring Metal2) and one Metal3 landing (Mn_d area) on it, where a block router's Via3 from
+  Metal4 (free over every row cell) reaches it (`Router` landing style "tracked"; LEF PORT
+  Metal1 + track + landing, vias OBS). With Metal1 + Metal2 ports alone the pin's Metal1 and
+  track could lie among the cell's other tracks: OpenROAD left CSEL4's g1 jogging 35 nm from
+  another net's Metal2 pad after 60 rip-up iterations (5 M2.b errors in the compare block, the
+  detailed route 282 s on 4 threads); with the landings it converges in 4 iterations (98 s), DRC 0.
+  Tree leaves and CLKBUF: one Metal3 landing per pin (no Metal2 pin piece beside it).
 - **Magic joins different-net vias at the kit's minimum spacing.** Magic's GDS input
   (`ihp-sg13g2-cifin.tech`, m2c/m3c: grow, close, open) makes two Via2 cuts one track pitch
   apart in one column (0.22 um = Vn_b) one contact; KLayout does not. A router setting that
   put one net's landing over another's via stack gave a cell that is DRC clean and KLayout-LVS
   clean but Magic-LVS wrong. `stack.magic_merge_check` now refuses such a layout, reading the
-  numbers from the kit's Magic file (`pdk.magic_cut_input`).
+  numbers from the kit's Magic file (`pdk.magic_cut_input`), and the router excludes such
+  pairs lazily: where an answer joins two nets' cuts, every joining pair of choices of those
+  nets is excluded and the model solved again (the row cells' landings needed it: XOR2_X1's A
+  and B landings one pitch apart in one column; the leaves' answers are unchanged).
 - **Abutment.** Every cell draws the p-tap pSD band under the VSS rail as every kit cell does,
   so a lone `sg13g2_fill_1` beside ours no longer raises pSD.k; the row block's two-site padding
   is gone (`blocks/rowblock/pad.tcl` removed). The `kit_abutment` layout puts every cell, TAP
@@ -286,17 +294,6 @@ What keeps `make test` inside the budget:
   is slower than the kit's Kogge-Stone adder (`reports/compare.md`). Every goal not met is a row
   of `reports/unmet.md`. The leaves' minimum output devices drive Metal5 trunks 100-300 um
   long: sizing (drive strengths) and a pitch-matched floorplan are the next levers.
-- **Compare block DRC (issue 15, open)**: with the row cells' LEF ports on Metal1 + the Metal2
-  track joining a pin's columns, the routed compare block (`make compare`, 2026-12-17) has **5
-  M2.b errors**: OpenROAD lands its Metal2 wire 35 nm beside the same net's Metal2 port track of
-  a CSEL4 (FS) and of one other cell, overlapping 40 nm along x (same net to the router, a notch
-  to the kit DRC). The row block is clean (DRC 0, LVS match). Ports only on Metal1 gave
-  DRT-0073 (no access point) on XOR2_X1.A and CSEL4.p0, whose Metal1 lies under their own
-  Metal2 track. The pin shapes must change (ports on the router's Metal2 grid, or pins whose
-  Metal1 is not covered by their own track); `make compare` and CI's compare-ci fail until then.
-  The same ports slowed the block's detailed route: CI's compare-ci (2 cores, loaded machine)
-  took 2531 s, 22 min of it in detailed routing (the issue-14 run: 9.8 min for the whole step);
-  a clean-clone `.ci/run` stopped there after 5437 s with the 5 M2.b errors.
 - **Dynamic-node wiring**: issue 15 cut the leaves' dynamic-node wire C by 1 to 31 %, not by
   half; most of it is each node's own Metal2 track across its domino fragment
   (`reports/parasitics.md`).
