@@ -20,6 +20,8 @@ like rails.
 """
 from __future__ import annotations
 
+from functools import lru_cache
+
 import hashlib
 import json
 import os
@@ -148,18 +150,30 @@ def magic_join(via: int) -> tuple[float, float]:
     return 2 * (g + c), 2 * (o - g)
 
 
+CUT_SIZE = {1: "V1_a", 2: "Vn_a"}     # the rule giving each via layer's cut size
+
+
+@lru_cache(maxsize=None)
+def join_numbers(via: int) -> tuple[float, float, float]:
+    """(cut size, gap, overlap) of magic_join for Via<via>, read once."""
+    return (getattr(R, CUT_SIZE[via]), *magic_join(via))
+
+
+def cuts_join(via: int, xa: float, ya: float, xb: float, yb: float) -> bool:
+    """Two cuts of Via<via> centred at (xa, ya) and (xb, yb) are one contact in Magic."""
+    size, gap, overlap = join_numbers(via)
+    across, along = sorted((abs(xa - xb), abs(ya - yb)))
+    return along - size <= gap + 1e-9 and size - across >= overlap - 1e-9
+
+
 def magic_merge_check(name: str, cuts: list[tuple[int, str, float, float]]):
     """Raise when two via cuts of different nets on one via layer would be one contact in
     Magic's extraction (magic_join), though the kit's rules allow them."""
-    size = {1: R.V1_a, 2: R.Vn_a}
-    join = {v: magic_join(v) for v in size}
     for i, (la, na, xa, ya) in enumerate(cuts):
         for lb, nb, xb, yb in cuts[i + 1:]:
             if la != lb or na == nb:
                 continue
-            across, along = sorted((abs(xa - xb), abs(ya - yb)))
-            gap, overlap = join[la]
-            if along - size[la] <= gap + 1e-9 and size[la] - across >= overlap - 1e-9:
+            if cuts_join(la, xa, ya, xb, yb):
                 raise PdkError(f"{name}: Via{la} cuts of {na} and {nb} at ({xa:.3f}, {ya:.3f}) and "
                                f"({xb:.3f}, {yb:.3f}) would be one contact in Magic's extraction "
                                f"(ihp-sg13g2-cifin.tech)")
@@ -258,10 +272,8 @@ class Router:
                 if n == clock and layer == 3:
                     continue
                 self.foot[(n, layer)] = self._footprint(n, layer)
-        self.cut_size = {1: R.V1_a, 2: R.Vn_a}
-        self.join = {v: magic_join(v) for v in self.cut_size}
         # the farthest two cuts of one via layer may be and still be one in Magic
-        self.join_reach = max(self.cut_size[v] + self.join[v][0] for v in self.cut_size)
+        self.join_reach = max(join_numbers(v)[0] + join_numbers(v)[1] for v in CUT_SIZE)
         k = int(round((T.trk_hi - T.trk_lo) / T.trk_step))
         self.ys = [snap(T.trk_lo + i * T.trk_step) for i in range(k + 1)]
 
@@ -371,16 +383,7 @@ class Router:
 
     def merged(self, ca, cb) -> bool:
         """Two choices' cuts of one via layer that Magic would read as one (magic_join)."""
-        for la, xa, ya in ca:
-            for lb, xb, yb in cb:
-                if la != lb:
-                    continue
-                across, along = sorted((abs(xa - xb), abs(ya - yb)))
-                gap, overlap = self.join[la]
-                size = self.cut_size[la]
-                if along - size <= gap + 1e-9 and size - across >= overlap - 1e-9:
-                    return True
-        return False
+        return any(la == lb and cuts_join(la, xa, ya, xb, yb) for la, xa, ya in ca for lb, xb, yb in cb)
 
     def added_m1(self, t: Term, track) -> float:
         """Metal1 that track adds to terminal t's stub (its via pad beyond the stub)."""

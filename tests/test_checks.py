@@ -126,3 +126,29 @@ def test_magic_via_join_check(across, along, joined):
     else:
         stack.magic_merge_check("X", cuts)
     stack.magic_merge_check("X", [(2, "n1", 1.0, 1.0), (2, "n1", 1.0 + dx, 1.0 + dy)])
+
+
+@pytest.mark.parametrize("lazy", [True, False])
+def test_router_keeps_magic_joins_apart(lazy, monkeypatch):
+    """The router's answer for XOR2_X1 first puts A's and B's Metal3 landings one track
+    pitch apart in one column (Via2 cuts Magic joins); the lazy exclusion solves again
+    with those two nets kept apart and the cell builds.  With one pass only (the
+    exclusion off) the build's own magic_merge_check refuses it."""
+    from shapt import stack
+    from shapt.cells import xor2
+    from shapt.pdk import PdkError
+    passes = []
+    solve = stack.Router._solve
+
+    def one(self, nets, cand, cuts, apart):
+        passes.append(set(apart))
+        return solve(self, nets, cand, cuts, apart if lazy else set())
+    monkeypatch.setattr(stack.Router, "_solve", one)
+    if lazy:
+        b = stack.build(xor2.spec(1))
+        assert len(passes) >= 2 and passes[-1] >= {("A", "B")}, passes
+        assert set(b.m3_pins) == {"A", "B", "Y"}
+    else:
+        monkeypatch.setattr(stack.Router, "merged", lambda self, ca, cb: False)
+        with pytest.raises(PdkError, match="one contact in Magic"):
+            stack.build(xor2.spec(1))
