@@ -1,6 +1,6 @@
 # Cell timing and energy (post-layout, Magic C-only extraction)
 
-Written by `python3 -m shapt.sim.timing --full-loads -j 2` (shapt/sim/timing.py, method in its docstring) in 1142 s. Corners: tt (mos_tt, 1.2 V, 27 C), ss (mos_ss, 1.08 V, 125 C); every output loaded with 0.8 fF or 0.4 fF.
+Written by `python3 -m shapt.sim.timing --full-loads -j 3` (shapt/sim/timing.py, method in its docstring) in 304 s. Corners: tt (mos_tt, 1.2 V, 27 C), ss (mos_ss, 1.08 V, 125 C); every output loaded with 0.8 fF or 0.4 fF.
 
 - Domino cells, one vector per 3 ns cycle (1 ns precharge, 2 ns evaluate): delay = clk 50 % rising at the cell pin (clock through an extracted CLKBUF at its rated load) to output 50 % rising. `delay` is the worst over every input vector that raises the output (`worst vector`; LEV2/LEV3: only vectors with G_i -> P_i, 81 of 256); `designed` is the designed critical vector of shapt.sim.timing.CRITICAL (the one shapt.sim.mc uses). Footed cells get their operands in precharge; footless cells (LEV2_DOM, LEV3_*) get each 1-input as a copy of their own clk pin voltage, so clk->out = input->out.
 - Energy per cycle = VDD x the cell's supply charge over one evaluate + the following precharge, mean over all vectors; clk share = E_CLKBUF x C_clk / C_rated with E_CLKBUF the buffer's energy per cycle at its rated load C_rated = 16 x C_in(INV_X1) and C_clk the charge into the cell's clk pin on a rising edge / VDD. E total = cell + clk share. `-`: not measured (a load run on the worst vectors only; `--full-loads` measures all).
@@ -25,14 +25,14 @@ The extracted INV_X1 (its frame, Magic C only) in the same five-stage chain as t
 | INV_X1 | tt | 0.4 fF | 21.1 | 23.1 | 0.27 | 0.30 | 0.24 | 0.26 | 4.52 | 5.4 |
 | INV_X1 | ss | 0.8 fF | 36.8 | 39.8 | 0.30 | 0.33 | 0.27 | 0.29 | 4.31 | 5.4 |
 | INV_X1 | ss | 0.4 fF | 34.6 | 37.6 | 0.29 | 0.31 | 0.25 | 0.27 | 3.77 | 5.4 |
-| INV_X2 | tt | 0.8 fF | 27.3 | 30.8 | 0.35 | 0.39 | 0.31 | 0.35 | 9.35 | 9.1 |
-| INV_X2 | tt | 0.4 fF | 26.4 | 29.9 | 0.34 | 0.38 | 0.30 | 0.34 | 8.70 | 9.1 |
-| INV_X2 | ss | 0.8 fF | 45.0 | 50.0 | 0.37 | 0.41 | 0.33 | 0.36 | 7.80 | 9.1 |
-| INV_X2 | ss | 0.4 fF | 43.7 | 48.6 | 0.36 | 0.40 | 0.32 | 0.35 | 7.27 | 9.1 |
-| INV_X4 | tt | 0.8 fF | 32.0 | 37.5 | 0.41 | 0.48 | 0.36 | 0.43 | 15.36 | 14.5 |
-| INV_X4 | tt | 0.4 fF | 31.4 | 36.8 | 0.40 | 0.47 | 0.36 | 0.42 | 14.76 | 14.5 |
-| INV_X4 | ss | 0.8 fF | 53.7 | 61.0 | 0.44 | 0.50 | 0.39 | 0.44 | 12.60 | 14.5 |
-| INV_X4 | ss | 0.4 fF | 52.8 | 60.1 | 0.44 | 0.50 | 0.38 | 0.44 | 12.11 | 14.5 |
+| INV_X2 | tt | 0.8 fF | 27.9 | 31.5 | 0.36 | 0.40 | 0.32 | 0.36 | 9.60 | 9.1 |
+| INV_X2 | tt | 0.4 fF | 27.1 | 30.7 | 0.35 | 0.39 | 0.31 | 0.35 | 8.95 | 9.1 |
+| INV_X2 | ss | 0.8 fF | 46.1 | 51.2 | 0.38 | 0.42 | 0.34 | 0.37 | 8.01 | 9.1 |
+| INV_X2 | ss | 0.4 fF | 44.8 | 49.9 | 0.37 | 0.41 | 0.33 | 0.36 | 7.47 | 9.1 |
+| INV_X4 | tt | 0.8 fF | 32.3 | 37.8 | 0.41 | 0.48 | 0.37 | 0.43 | 15.52 | 14.5 |
+| INV_X4 | tt | 0.4 fF | 31.7 | 37.2 | 0.41 | 0.48 | 0.36 | 0.42 | 14.91 | 14.5 |
+| INV_X4 | ss | 0.8 fF | 54.2 | 61.6 | 0.45 | 0.51 | 0.39 | 0.45 | 12.73 | 14.5 |
+| INV_X4 | ss | 0.4 fF | 53.3 | 60.6 | 0.44 | 0.50 | 0.39 | 0.44 | 12.23 | 14.5 |
 | CLKBUF | tt | 0.8 fF | 87.8 | 96.7 | 1.12 | 1.24 | 1.00 | 1.10 | 44.64 | 16.3 |
 | CLKBUF | tt | 0.4 fF | 87.1 | 96.0 | 1.11 | 1.23 | 0.99 | 1.09 | 44.05 | 16.3 |
 | CLKBUF | ss | 0.8 fF | 142.0 | 152.2 | 1.17 | 1.25 | 1.03 | 1.11 | 35.34 | 16.3 |
@@ -57,7 +57,7 @@ Designed critical vectors: Z: A=1 B=0
 |---|---|---|---|---|---|---|---|
 | Z | tt | 0.8 fF | 184.4 | 2.36 | 2.09 | 184.4 | A=1 B=1 |
 | Z | tt | 0.4 fF | 180.6 | 2.31 | 2.05 | 180.6 | A=1 B=1 |
-| Z | ss | 0.8 fF | 297.8 | 2.46 | 2.17 | 297.8 | A=1 B=1 |
+| Z | ss | 0.8 fF | 297.9 | 2.46 | 2.17 | 297.9 | A=1 B=1 |
 | Z | ss | 0.4 fF | 292.0 | 2.41 | 2.12 | 292.0 | A=1 B=1 |
 
 Designed critical vectors: Z: A=1 B=1
@@ -66,13 +66,13 @@ Designed critical vectors: Z: A=1 B=1
 
 | output | corner | load | delay [ps] | delay [FO4] | delay [FO4x] | designed [ps] | worst vector | paper mu [ps] | paper sigma [ps] |
 |---|---|---|---|---|---|---|---|---|---|
-| GP | tt | 0.8 fF | 731.5 | 9.35 | 8.30 | 722.7 | a0=0 a1=1 a2=1 a3=0 b0=1 b1=0 b2=1 b3=1 | 49.36 | 3.89 |
-| GP | tt | 0.4 fF | 720.6 | 9.21 | 8.18 | 712.2 | a0=0 a1=1 a2=1 a3=0 b0=1 b1=0 b2=1 b3=1 | | |
-| GP | ss | 0.8 fF | 1155.0 | 9.52 | 8.40 | 1140.3 | a0=0 a1=1 a2=1 a3=1 b0=1 b1=0 b2=0 b3=1 | | |
-| GP | ss | 0.4 fF | 1137.7 | 9.38 | 8.28 | 1125.0 | a0=0 a1=1 a2=0 a3=1 b0=1 b1=0 b2=1 b3=1 | | |
-| GG | tt | 0.8 fF | 710.4 | 9.08 | 8.06 | 700.3 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=0 b2=0 b3=0 | 66.91 | 5.14 |
-| GG | tt | 0.4 fF | 699.5 | 8.94 | 7.94 | 689.3 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=0 b2=0 b3=0 | | |
-| GG | ss | 0.8 fF | 1105.6 | 9.12 | 8.04 | 1098.1 | a0=1 a1=1 a2=1 a3=0 b0=1 b1=0 b2=0 b3=1 | | |
+| GP | tt | 0.8 fF | 731.6 | 9.35 | 8.30 | 722.8 | a0=0 a1=1 a2=1 a3=1 b0=1 b1=0 b2=1 b3=0 | 49.36 | 3.89 |
+| GP | tt | 0.4 fF | 720.5 | 9.21 | 8.18 | 712.2 | a0=0 a1=1 a2=1 a3=0 b0=1 b1=0 b2=1 b3=1 | | |
+| GP | ss | 0.8 fF | 1155.0 | 9.52 | 8.40 | 1140.8 | a0=0 a1=1 a2=1 a3=1 b0=1 b1=0 b2=0 b3=1 | | |
+| GP | ss | 0.4 fF | 1138.6 | 9.39 | 8.28 | 1125.0 | a0=0 a1=1 a2=1 a3=1 b0=1 b1=0 b2=0 b3=1 | | |
+| GG | tt | 0.8 fF | 703.6 | 9.00 | 7.98 | 700.3 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 | 66.91 | 5.14 |
+| GG | tt | 0.4 fF | 699.4 | 8.94 | 7.94 | 689.3 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=0 b2=0 b3=0 | | |
+| GG | ss | 0.8 fF | 1115.3 | 9.20 | 8.12 | 1097.8 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=0 b2=0 b3=0 | | |
 | GG | ss | 0.4 fF | 1088.9 | 8.98 | 7.92 | 1081.2 | a0=1 a1=1 a2=1 a3=0 b0=1 b1=0 b2=0 b3=1 | | |
 
 Designed critical vectors: GP: a0=0 b0=1 a1=1 b1=0 a2=1 b2=0 a3=0 b3=1; GG: a0=1 b0=1 a1=0 b1=1 a2=0 b2=1 a3=0 b3=1
@@ -81,14 +81,14 @@ Designed critical vectors: GP: a0=0 b0=1 a1=1 b1=0 a2=1 b2=0 a3=0 b3=1; GG: a0=1
 
 | output | corner | load | delay [ps] | delay [FO4] | delay [FO4x] | designed [ps] | worst vector | paper mu [ps] | paper sigma [ps] |
 |---|---|---|---|---|---|---|---|---|---|
-| GP | tt | 0.8 fF | 498.0 | 6.37 | 5.65 | 498.0 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 | 37.2 | 2.81 |
-| GP | tt | 0.4 fF | 489.3 | 6.26 | 5.55 | 489.3 | a0=0 a1=0 a2=1 a3=0 b0=1 b1=1 b2=0 b3=1 | | |
+| GP | tt | 0.8 fF | 498.0 | 6.37 | 5.65 | 498.0 | a0=0 a1=0 a2=1 a3=0 b0=1 b1=1 b2=0 b3=1 | 37.2 | 2.81 |
+| GP | tt | 0.4 fF | 489.2 | 6.25 | 5.55 | 489.2 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 | | |
 | GP | ss | 0.8 fF | 832.3 | 6.86 | 6.06 | 832.3 | a0=0 a1=0 a2=1 a3=0 b0=1 b1=1 b2=0 b3=1 | | |
-| GP | ss | 0.4 fF | 817.4 | 6.74 | 5.95 | 817.4 | a0=0 a1=0 a2=1 a3=0 b0=1 b1=1 b2=0 b3=1 | | |
-| GG | tt | 0.8 fF | 689.5 | 8.81 | 7.82 | 642.2 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=0 b2=0 b3=0 | 51.1 | 3.84 |
-| GG | tt | 0.4 fF | 683.4 | 8.74 | 7.75 | 635.3 | a0=1 a1=1 a2=1 a3=0 b0=1 b1=0 b2=0 b3=1 | | |
-| GG | ss | 0.8 fF | 1107.6 | 9.13 | 8.06 | 1033.6 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 | | |
-| GG | ss | 0.4 fF | 1095.5 | 9.03 | 7.97 | 1021.6 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=0 b2=0 b3=0 | | |
+| GP | ss | 0.4 fF | 817.3 | 6.74 | 5.95 | 817.1 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 | | |
+| GG | tt | 0.8 fF | 689.5 | 8.81 | 7.82 | 641.1 | a0=1 a1=1 a2=1 a3=0 b0=1 b1=0 b2=0 b3=1 | 51.1 | 3.84 |
+| GG | tt | 0.4 fF | 683.4 | 8.74 | 7.75 | 635.3 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 | | |
+| GG | ss | 0.8 fF | 1107.5 | 9.13 | 8.06 | 1031.0 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 | | |
+| GG | ss | 0.4 fF | 1095.6 | 9.03 | 7.97 | 1021.5 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 | | |
 
 Designed critical vectors: GP: a0=0 b0=1 a1=0 b1=1 a2=1 b2=0 a3=0 b3=1; GG: a0=0 b0=0 a1=0 b1=1 a2=1 b2=1 a3=1 b3=0
 
@@ -98,12 +98,12 @@ Designed critical vectors: GP: a0=0 b0=1 a1=0 b1=1 a2=1 b2=0 a3=0 b3=1; GG: a0=0
 |---|---|---|---|---|---|---|---|---|---|
 | GGP | tt | 0.8 fF | 410.7 | 5.25 | 4.66 | 404.9 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 | 31.37 | 2.92 |
 | GGP | tt | 0.4 fF | 401.0 | 5.13 | 4.55 | 395.0 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 | | |
-| GGP | ss | 0.8 fF | 634.7 | 5.23 | 4.62 | 623.9 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 | | |
-| GGP | ss | 0.4 fF | 620.1 | 5.11 | 4.51 | 609.3 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 | | |
+| GGP | ss | 0.8 fF | 634.5 | 5.23 | 4.62 | 623.9 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 | | |
+| GGP | ss | 0.4 fF | 620.1 | 5.11 | 4.51 | 609.0 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 | | |
 | GGG | tt | 0.8 fF | 386.3 | 4.94 | 4.38 | 386.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | 37.89 | 3.26 |
 | GGG | tt | 0.4 fF | 375.5 | 4.80 | 4.26 | 375.5 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
 | GGG | ss | 0.8 fF | 594.4 | 4.90 | 4.33 | 594.4 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
-| GGG | ss | 0.4 fF | 578.2 | 4.77 | 4.21 | 578.2 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
+| GGG | ss | 0.4 fF | 577.9 | 4.76 | 4.20 | 577.9 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
 
 Designed critical vectors: GGP: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; GGG: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0
 
@@ -121,7 +121,7 @@ Designed critical vectors: GGP: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; GGG: P0
 | c8 | ss | 0.4 fF | 435.1 | 3.59 | 3.17 | 434.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 | | |
 | c12 | tt | 0.8 fF | 372.8 | 4.77 | 4.23 | 372.8 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | 51.03 | 4.3 |
 | c12 | tt | 0.4 fF | 365.1 | 4.67 | 4.14 | 365.1 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
-| c12 | ss | 0.8 fF | 597.4 | 4.93 | 4.35 | 597.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 | | |
+| c12 | ss | 0.8 fF | 597.3 | 4.92 | 4.35 | 597.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
 | c12 | ss | 0.4 fF | 585.6 | 4.83 | 4.26 | 585.6 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
 | c16 | tt | 0.8 fF | 396.0 | 5.06 | 4.49 | 396.0 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | 70.22 | 5.47 |
 | c16 | tt | 0.4 fF | 385.6 | 4.93 | 4.38 | 385.6 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
@@ -135,11 +135,11 @@ Designed critical vectors: PP: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c8: P0=1
 | output | corner | load | delay [ps] | delay [FO4] | delay [FO4x] | designed [ps] | worst vector | paper mu [ps] | paper sigma [ps] |
 |---|---|---|---|---|---|---|---|---|---|
 | PP | tt | 0.8 fF | 424.2 | 5.42 | 4.81 | 378.0 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=1 G3=0 | 35.92 | 2.75 |
-| PP | tt | 0.4 fF | 416.2 | 5.32 | 4.72 | 369.5 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=1 G3=0 | | |
+| PP | tt | 0.4 fF | 416.2 | 5.32 | 4.72 | 369.6 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=1 G3=0 | | |
 | PP | ss | 0.8 fF | 703.2 | 5.80 | 5.12 | 628.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=1 G3=0 | | |
-| PP | ss | 0.4 fF | 689.6 | 5.69 | 5.02 | 614.2 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=1 G3=0 | | |
-| c8 | tt | 0.8 fF | 489.2 | 6.25 | 5.55 | 485.2 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 | 32.2 | 2.56 |
-| c8 | tt | 0.4 fF | 483.0 | 6.17 | 5.48 | 478.2 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 | | |
+| PP | ss | 0.4 fF | 689.6 | 5.69 | 5.02 | 614.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=1 G3=0 | | |
+| c8 | tt | 0.8 fF | 489.3 | 6.25 | 5.55 | 485.2 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 | 32.2 | 2.56 |
+| c8 | tt | 0.4 fF | 483.0 | 6.17 | 5.48 | 478.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 | | |
 | c8 | ss | 0.8 fF | 809.9 | 6.68 | 5.89 | 800.9 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 | | |
 | c8 | ss | 0.4 fF | 799.9 | 6.59 | 5.82 | 789.9 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 | | |
 | c12 | tt | 0.8 fF | 672.4 | 8.60 | 7.63 | 672.4 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 | 57.17 | 4.27 |
@@ -147,9 +147,9 @@ Designed critical vectors: PP: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c8: P0=1
 | c12 | ss | 0.8 fF | 1113.0 | 9.18 | 8.10 | 1113.0 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 | | |
 | c12 | ss | 0.4 fF | 1092.6 | 9.01 | 7.95 | 1092.6 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 | | |
 | c16 | tt | 0.8 fF | 438.3 | 5.60 | 4.97 | 438.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | 40.62 | 2.84 |
-| c16 | tt | 0.4 fF | 428.3 | 5.48 | 4.86 | 428.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
+| c16 | tt | 0.4 fF | 428.4 | 5.48 | 4.86 | 428.4 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
 | c16 | ss | 0.8 fF | 720.9 | 5.94 | 5.25 | 720.9 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
-| c16 | ss | 0.4 fF | 705.3 | 5.81 | 5.13 | 705.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
+| c16 | ss | 0.4 fF | 705.2 | 5.81 | 5.13 | 705.2 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
 
 Designed critical vectors: PP: P0=1 G0=0 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c8: P0=1 G0=1 P1=1 G1=0 P2=1 G2=1 P3=1 G3=1; c12: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=1; c16: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0
 
@@ -158,20 +158,20 @@ Designed critical vectors: PP: P0=1 G0=0 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c8: P0=1
 | cell | corner | load | E cell [fJ] | clk share [fJ] | E total [fJ] | C_clk [fF] | E CLKBUF [fJ] | vectors | area [um2] | paper mu_E [fJ] | paper area [um2] |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | DOM_OR2 | tt | 0.8 fF | 16.27 | 7.72 | 23.99 | 3.57 | 144.26 | 4 | 14.5 |  |  |
-| DOM_OR2 | tt | 0.4 fF | 15.73 | 7.72 | 23.45 | 3.57 | 144.26 | 4 | 14.5 |  |  |
+| DOM_OR2 | tt | 0.4 fF | 15.73 | 7.72 | 23.44 | 3.57 | 144.26 | 4 | 14.5 |  |  |
 | DOM_OR2 | ss | 0.8 fF | 12.88 | 6.08 | 18.96 | 3.44 | 112.56 | 4 | 14.5 |  |  |
-| DOM_OR2 | ss | 0.4 fF | 12.46 | 6.08 | 18.54 | 3.44 | 112.56 | 4 | 14.5 |  |  |
+| DOM_OR2 | ss | 0.4 fF | 12.46 | 6.08 | 18.53 | 3.44 | 112.56 | 4 | 14.5 |  |  |
 | DOM_AND2 | tt | 0.8 fF | 5.79 | 7.42 | 13.22 | 3.45 | 143.69 | 4 | 14.5 |  |  |
 | DOM_AND2 | tt | 0.4 fF | 5.60 | 7.42 | 13.03 | 3.45 | 143.69 | 4 | 14.5 |  |  |
-| DOM_AND2 | ss | 0.8 fF | 4.53 | 5.84 | 10.36 | 3.32 | 112.12 | 4 | 14.5 |  |  |
+| DOM_AND2 | ss | 0.8 fF | 4.53 | 5.84 | 10.37 | 3.32 | 112.12 | 4 | 14.5 |  |  |
 | DOM_AND2 | ss | 0.4 fF | 4.38 | 5.84 | 10.22 | 3.32 | 112.12 | 4 | 14.5 |  |  |
-| LEV1_DOM | tt | 0.8 fF | 133.00 | 59.77 | 192.77 | 27.39 | 145.70 | 256 | 156.0 | 32.37 | 28.6 |
-| LEV1_DOM | tt | 0.4 fF | 132.27 | 59.77 | 192.04 | 27.39 | 145.69 | 256 | 156.0 |  |  |
+| LEV1_DOM | tt | 0.8 fF | 133.00 | 59.77 | 192.77 | 27.39 | 145.69 | 256 | 156.0 | 32.37 | 28.6 |
+| LEV1_DOM | tt | 0.4 fF | 132.27 | 59.78 | 192.04 | 27.39 | 145.70 | 256 | 156.0 |  |  |
 | LEV1_DOM | ss | 0.8 fF | 103.45 | 47.37 | 150.82 | 26.57 | 113.64 | 256 | 156.0 |  |  |
-| LEV1_DOM | ss | 0.4 fF | 102.88 | 47.37 | 150.25 | 26.57 | 113.64 | 256 | 156.0 |  |  |
-| LEV1_CD | tt | 0.8 fF | 74.74 | 31.29 | 106.03 | 14.35 | 145.62 | 256 | 107.0 | 13.78 | 14.6 |
+| LEV1_DOM | ss | 0.4 fF | 102.89 | 47.37 | 150.26 | 26.57 | 113.64 | 256 | 156.0 |  |  |
+| LEV1_CD | tt | 0.8 fF | 74.74 | 31.29 | 106.03 | 14.35 | 145.63 | 256 | 107.0 | 13.78 | 14.6 |
 | LEV1_CD | tt | 0.4 fF | 74.29 | 31.29 | 105.58 | 14.35 | 145.63 | 256 | 107.0 |  |  |
-| LEV1_CD | ss | 0.8 fF | 59.08 | 24.79 | 83.87 | 13.91 | 113.59 | 256 | 107.0 |  |  |
+| LEV1_CD | ss | 0.8 fF | 59.08 | 24.79 | 83.86 | 13.91 | 113.59 | 256 | 107.0 |  |  |
 | LEV1_CD | ss | 0.4 fF | 58.70 | 24.79 | 83.49 | 13.91 | 113.59 | 256 | 107.0 |  |  |
 | LEV2_DOM | tt | 0.8 fF | 14.11 | 7.39 | 21.49 | 3.45 | 143.14 | 81 | 52.6 | 7.68 | 6.6 |
 | LEV2_DOM | tt | 0.4 fF | 13.51 | 7.39 | 20.90 | 3.45 | 143.12 | 81 | 52.6 |  |  |
@@ -180,7 +180,7 @@ Designed critical vectors: PP: P0=1 G0=0 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c8: P0=1
 | LEV3_DOM | tt | 0.8 fF | 35.95 | 15.82 | 51.77 | 7.37 | 143.32 | 81 | 87.1 | 15.16 | 12.2 |
 | LEV3_DOM | tt | 0.4 fF | 34.62 | 15.82 | 50.44 | 7.37 | 143.31 | 81 | 87.1 |  |  |
 | LEV3_DOM | ss | 0.8 fF | 28.11 | 12.69 | 40.80 | 7.23 | 111.84 | 81 | 87.1 |  |  |
-| LEV3_DOM | ss | 0.4 fF | 27.10 | 12.69 | 39.78 | 7.23 | 111.83 | 81 | 87.1 |  |  |
+| LEV3_DOM | ss | 0.4 fF | 27.10 | 12.69 | 39.79 | 7.23 | 111.83 | 81 | 87.1 |  |  |
 | LEV3_CD | tt | 0.8 fF | 67.97 | 18.95 | 86.93 | 8.80 | 143.80 | 81 | 94.3 | 17.49 | 13.3 |
 | LEV3_CD | tt | 0.4 fF | 66.89 | 18.95 | 85.84 | 8.80 | 143.78 | 81 | 94.3 |  |  |
 | LEV3_CD | ss | 0.8 fF | 54.85 | 15.25 | 70.10 | 8.66 | 112.22 | 81 | 94.3 |  |  |
@@ -193,7 +193,7 @@ The paper is ST 45 nm at 1 V (post-layout, 27 C, 0.8 fF); this kit is IHP SG13G2
 | ratio | quantity | ours | paper |
 |---|---|---|---|
 | LEV1_CD/LEV1_DOM | delay GP | 0.68 | 0.75 |
-| LEV1_CD/LEV1_DOM | delay GG | 0.97 | 0.76 |
+| LEV1_CD/LEV1_DOM | delay GG | 0.98 | 0.76 |
 | LEV1_CD/LEV1_DOM | slowest output | 0.94 | 0.76 |
 | LEV1_CD/LEV1_DOM | energy (total) | 0.55 | 0.43 |
 | LEV1_CD/LEV1_DOM | area | 0.69 | 0.51 |
@@ -209,8 +209,8 @@ The paper is ST 45 nm at 1 V (post-layout, 27 C, 0.8 fF); this kit is IHP SG13G2
 
 - DOM_OR2: slowest output Z (147.8 ps = 1.9 FO4, 1.7 FO4x at tt)
 - DOM_AND2: slowest output Z (184.4 ps = 2.4 FO4, 2.1 FO4x at tt)
-- LEV1_DOM: slowest output GP (731.5 ps = 9.4 FO4, 8.3 FO4x at tt)
-- LEV1_CD: slowest output GG (689.5 ps = 8.8 FO4, 7.8 FO4x at tt); designed vector of GG 6.9 % faster than the worst vector
+- LEV1_DOM: slowest output GP (731.6 ps = 9.4 FO4, 8.3 FO4x at tt)
+- LEV1_CD: slowest output GG (689.5 ps = 8.8 FO4, 7.8 FO4x at tt); designed vector of GG 7.0 % faster than the worst vector
 - LEV2_DOM: slowest output GGP (410.7 ps = 5.3 FO4, 4.7 FO4x at tt)
 - LEV3_DOM: slowest output PP (412.2 ps = 5.3 FO4, 4.7 FO4x at tt); designed vector of PP 2.7 % faster than the worst vector
 - LEV3_CD: slowest output c12 (672.4 ps = 8.6 FO4, 7.6 FO4x at tt); designed vector of PP 10.9 % faster than the worst vector

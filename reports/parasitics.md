@@ -1,6 +1,6 @@
 # Parasitics per node: wire against gate + diffusion
 
-Written by `python3 -m shapt.parasitics` (shapt/parasitics.py; method in its docstring) in 65 s with 2 parallel jobs. Layout: git 9492b27; before: `tests/cases/parasitics/before.json` (git 9e10305). Corner tt (1.2 V, 27 C). All C in fF.
+Written by `python3 -m shapt.parasitics` (shapt/parasitics.py; method in its docstring) in 24 s with 3 parallel jobs. Layout: git 717ea79; before: `tests/cases/parasitics/before.json` (git 9e10305). Corner tt (1.2 V, 27 C). All C in fF.
 
 - **wire**: Magic's C-only netlist of `out/gds/CELL_frame.gds` (the flow's `_pex.spice`, cthresh 0): every capacitor on the net, to ground and every coupling (a coupling counts on both of its nets); *to rails* is the part of it to VDD and VSS. Magic leaves gate and junction capacitance to the models. Nets named as in the hand CDL through KLayout's netlist comparer (a mismatch stops the run).
 - **gate + diffusion**: ngspice, tt models, the hand CDL's devices alone, every net held by a source: the net swept 0 to VDD (7 points), every other signal net at 0 V and again at VDD; C = -Im(I)/(2 pi f) of a 1 MHz AC analysis at each point, averaged over the sweep (= charge swing / VDD) and over the two neighbour levels (a rail: at its own level). The hand CDL gives no AS/AD/PS/PD, so the kit models compute the diffusion: as = ad = w x 0.34 um, ps = pd = 2 (w + 0.34 um) (ng = 1; `sg13g2_moslv_mod.lib`, z1). The layout's own diffusion (Magic's AS + AD, used by the extracted simulations) is set beside it per cell.
@@ -71,25 +71,25 @@ Diffusion AS + AD: layout 1.656 um2, model default 1.251 um2. Largest couplings 
 
 ### INV_X2
 
-Diffusion AS + AD: layout 2.760 um2, model default 2.502 um2. Largest couplings now: A-Y 0.52; before: A-Y 1.63.
+Diffusion AS + AD: layout 2.760 um2, model default 2.502 um2. Largest couplings now: A-Y 0.61; before: A-Y 1.63.
 
 | net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
 |---|---|---|---|---|---|---|---|
-| A | pin | 2.88 | 0.97 | 0.45 | 5.32 | 8.20 | 6.28 |
-| Y | pin | 2.19 | 1.19 | 0.68 | 3.33 | 5.51 | 4.52 |
-| VDD | rail | 1.08 | 0.72 | 0.24 | 2.28 | 3.36 | 3.00 |
-| VSS | rail | 1.23 | 0.89 | 0.24 | 1.70 | 2.94 | 2.59 |
+| A | pin | 2.88 | 1.10 | 0.50 | 5.32 | 8.20 | 6.42 |
+| Y | pin | 2.19 | 1.34 | 0.73 | 3.33 | 5.51 | 4.66 |
+| VDD | rail | 1.08 | 0.74 | 0.24 | 2.28 | 3.36 | 3.02 |
+| VSS | rail | 1.23 | 0.97 | 0.24 | 1.70 | 2.94 | 2.67 |
 
 ### INV_X4
 
-Diffusion AS + AD: layout 4.968 um2, model default 5.005 um2. Largest couplings now: A-Y 0.75; before: A-Y 3.32.
+Diffusion AS + AD: layout 4.968 um2, model default 5.005 um2. Largest couplings now: A-Y 0.80; before: A-Y 3.32.
 
 | net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
 |---|---|---|---|---|---|---|---|
-| A | pin | 5.74 | 1.60 | 0.85 | 10.63 | 16.38 | 12.23 |
-| Y | pin | 4.04 | 1.82 | 1.08 | 6.65 | 10.69 | 8.48 |
-| VDD | rail | 1.81 | 1.12 | 0.27 | 4.55 | 6.36 | 5.68 |
-| VSS | rail | 1.94 | 1.35 | 0.27 | 3.41 | 5.35 | 4.76 |
+| A | pin | 5.74 | 1.68 | 0.88 | 10.63 | 16.38 | 12.32 |
+| Y | pin | 4.04 | 1.91 | 1.11 | 6.65 | 10.69 | 8.57 |
+| VDD | rail | 1.81 | 1.13 | 0.27 | 4.55 | 6.36 | 5.69 |
+| VSS | rail | 1.94 | 1.41 | 0.27 | 3.41 | 5.35 | 4.81 |
 
 ### CLKBUF
 
@@ -337,90 +337,90 @@ Diffusion AS + AD: layout 10.335 um2, model default 9.588 um2. Largest couplings
 
 ### XOR2_X1
 
-Diffusion AS + AD: layout 5.496 um2, model default 5.603 um2. Largest couplings now: A-nx 0.34, B-nx 0.33, A-Y 0.32; before: A-Y 1.09, B-nx 0.83, B-Y 0.69.
+Diffusion AS + AD: layout 5.496 um2, model default 5.603 um2. Largest couplings now: B-nx 0.58, A-B 0.49, A-Y 0.29; before: A-Y 1.09, B-nx 0.83, B-Y 0.69.
 
 | net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
 |---|---|---|---|---|---|---|---|
-| A | pin | 3.14 | 1.33 | 0.41 | 4.54 | 7.67 | 5.87 |
-| B | pin | 3.28 | 1.40 | 0.69 | 4.49 | 7.76 | 5.88 |
-| Y | pin | 2.37 | 0.97 | 0.19 | 3.08 | 5.45 | 4.05 |
-| m | inner | 0.78 | 0.55 | 0.26 | 2.80 | 3.59 | 3.35 |
-| np | inner | 0.07 | 0.05 | 0.03 | 1.86 | 1.92 | 1.91 |
-| nx | inner | 1.93 | 1.41 | 0.56 | 3.97 | 5.90 | 5.38 |
-| sn | inner | 0.04 | 0.04 | 0.02 | 1.50 | 1.54 | 1.54 |
-| VDD | rail | 1.40 | 1.15 | 0.28 | 4.79 | 6.19 | 5.93 |
+| A | pin | 3.14 | 1.51 | 0.46 | 4.54 | 7.67 | 6.04 |
+| B | pin | 3.28 | 1.89 | 0.56 | 4.49 | 7.76 | 6.37 |
+| Y | pin | 2.37 | 0.97 | 0.28 | 3.08 | 5.45 | 4.05 |
+| m | inner | 0.78 | 0.55 | 0.29 | 2.80 | 3.59 | 3.35 |
+| np | inner | 0.07 | 0.06 | 0.03 | 1.86 | 1.92 | 1.91 |
+| nx | inner | 1.93 | 1.47 | 0.55 | 3.97 | 5.90 | 5.44 |
+| sn | inner | 0.04 | 0.04 | 0.01 | 1.50 | 1.54 | 1.54 |
+| VDD | rail | 1.40 | 1.17 | 0.28 | 4.79 | 6.19 | 5.96 |
 | VSS | rail | 1.96 | 1.56 | 0.28 | 2.93 | 4.89 | 4.49 |
 
 ### XOR2_X2
 
-Diffusion AS + AD: layout 8.976 um2, model default 9.466 um2. Largest couplings now: A-nx 1.25, A-B 0.85, B-Y 0.77; before: A-Y 2.09, B-Y 1.32, B-nx 1.21.
+Diffusion AS + AD: layout 8.976 um2, model default 9.466 um2. Largest couplings now: A-nx 1.25, A-B 0.86, B-Y 0.78; before: A-Y 2.09, B-Y 1.32, B-nx 1.21.
 
 | net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
 |---|---|---|---|---|---|---|---|
-| A | pin | 5.12 | 2.98 | 0.52 | 7.29 | 12.41 | 10.27 |
-| B | pin | 5.09 | 2.49 | 0.63 | 7.34 | 12.43 | 9.83 |
-| Y | pin | 5.31 | 2.05 | 0.49 | 6.16 | 11.46 | 8.21 |
-| m | inner | 1.44 | 1.04 | 0.42 | 5.61 | 7.05 | 6.65 |
+| A | pin | 5.12 | 3.06 | 0.56 | 7.29 | 12.41 | 10.35 |
+| B | pin | 5.09 | 2.57 | 0.68 | 7.34 | 12.43 | 9.91 |
+| Y | pin | 5.31 | 2.14 | 0.54 | 6.16 | 11.46 | 8.30 |
+| m | inner | 1.44 | 1.05 | 0.42 | 5.61 | 7.05 | 6.66 |
 | np | inner | 0.07 | 0.06 | 0.03 | 1.96 | 2.03 | 2.01 |
-| nx | inner | 3.61 | 2.73 | 0.85 | 6.53 | 10.14 | 9.26 |
+| nx | inner | 3.61 | 2.74 | 0.85 | 6.53 | 10.14 | 9.27 |
 | sn1 | inner | 0.04 | 0.04 | 0.01 | 1.50 | 1.54 | 1.54 |
 | sn2 | inner | 0.04 | 0.04 | 0.01 | 1.50 | 1.54 | 1.54 |
-| VDD | rail | 1.97 | 1.67 | 0.38 | 7.70 | 9.67 | 9.37 |
-| VSS | rail | 2.81 | 2.04 | 0.38 | 5.27 | 8.09 | 7.32 |
+| VDD | rail | 1.97 | 1.69 | 0.38 | 7.70 | 9.67 | 9.39 |
+| VSS | rail | 2.81 | 2.18 | 0.38 | 5.27 | 8.09 | 7.45 |
 
 ### CSEL4
 
-Diffusion AS + AD: layout 44.937 um2, model default 43.296 um2. Largest couplings now: cin-p2 4.39, cin-p1 4.11, cin-cinb 3.82; before: nc2_0-nc2_1 4.19, cin-g0 4.14, g0-p1 3.69.
+Diffusion AS + AD: layout 44.937 um2, model default 43.296 um2. Largest couplings now: cin-cinb 12.43, cin-p2 4.38, cinb-g0 4.30; before: nc2_0-nc2_1 4.19, cin-g0 4.14, g0-p1 3.69.
 
 | net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
 |---|---|---|---|---|---|---|---|
-| cin | pin | 21.00 | 18.86 | 2.27 | 8.40 | 29.39 | 27.25 |
-| g0 | pin | 12.86 | 6.38 | 1.70 | 4.88 | 17.74 | 11.27 |
-| g1 | pin | 3.04 | 1.52 | 0.51 | 2.16 | 5.20 | 3.68 |
-| g2 | pin | 3.59 | 1.74 | 0.53 | 2.16 | 5.75 | 3.90 |
-| p0 | pin | 5.16 | 2.51 | 0.73 | 4.86 | 10.02 | 7.37 |
-| p1 | pin | 13.09 | 12.07 | 1.40 | 6.73 | 19.82 | 18.80 |
-| p2 | pin | 11.38 | 12.46 | 1.56 | 6.13 | 17.51 | 18.59 |
-| p3 | pin | 7.15 | 3.89 | 0.90 | 4.10 | 11.25 | 7.99 |
-| s0 | pin | 2.57 | 0.85 | 0.21 | 3.08 | 5.65 | 3.93 |
-| s1 | pin | 2.04 | 1.20 | 0.37 | 1.98 | 4.02 | 3.19 |
-| s2 | pin | 2.45 | 0.96 | 0.42 | 1.98 | 4.44 | 2.94 |
-| s3 | pin | 1.42 | 0.78 | 0.45 | 1.98 | 3.40 | 2.76 |
-| a_s1 | inner | 3.13 | 2.71 | 0.50 | 3.26 | 6.39 | 5.96 |
-| a_s2 | inner | 3.37 | 3.03 | 0.48 | 3.26 | 6.63 | 6.28 |
-| a_s3 | inner | 3.44 | 2.61 | 0.66 | 3.26 | 6.70 | 5.86 |
-| b_s1 | inner | 2.40 | 2.15 | 0.57 | 3.37 | 5.76 | 5.51 |
-| b_s2 | inner | 2.92 | 2.63 | 0.48 | 3.37 | 6.29 | 5.99 |
-| b_s3 | inner | 2.42 | 2.18 | 0.54 | 3.37 | 5.78 | 5.54 |
-| c1_1 | inner | 3.33 | 3.22 | 0.57 | 1.67 | 5.00 | 4.89 |
-| c2_0 | inner | 1.64 | 1.60 | 0.53 | 1.67 | 3.30 | 3.27 |
-| c2_1 | inner | 2.61 | 2.49 | 0.49 | 1.67 | 4.28 | 4.16 |
-| cinb | inner | 9.54 | 10.10 | 3.45 | 4.32 | 13.87 | 14.42 |
-| m_nc2_0 | inner | 0.88 | 0.50 | 0.24 | 1.17 | 2.06 | 1.68 |
-| m_nc2_1 | inner | 0.76 | 0.45 | 0.25 | 1.17 | 1.94 | 1.63 |
-| m_nc3_0 | inner | 0.81 | 0.79 | 0.20 | 1.17 | 1.98 | 1.96 |
-| m_nc3_1 | inner | 0.78 | 0.61 | 0.24 | 1.17 | 1.95 | 1.78 |
+| cin | pin | 21.00 | 27.16 | 2.22 | 8.40 | 29.39 | 35.56 |
+| g0 | pin | 12.86 | 8.65 | 2.13 | 4.88 | 17.74 | 13.53 |
+| g1 | pin | 3.04 | 2.77 | 0.62 | 2.16 | 5.20 | 4.92 |
+| g2 | pin | 3.59 | 2.52 | 0.57 | 2.16 | 5.75 | 4.67 |
+| p0 | pin | 5.16 | 2.76 | 0.77 | 4.86 | 10.02 | 7.63 |
+| p1 | pin | 13.09 | 10.19 | 1.75 | 6.73 | 19.82 | 16.92 |
+| p2 | pin | 11.38 | 12.56 | 1.54 | 6.13 | 17.51 | 18.69 |
+| p3 | pin | 7.15 | 4.29 | 0.92 | 4.10 | 11.25 | 8.39 |
+| s0 | pin | 2.57 | 1.05 | 0.24 | 3.08 | 5.65 | 4.13 |
+| s1 | pin | 2.04 | 1.34 | 0.40 | 1.98 | 4.02 | 3.33 |
+| s2 | pin | 2.45 | 1.04 | 0.46 | 1.98 | 4.44 | 3.02 |
+| s3 | pin | 1.42 | 0.84 | 0.51 | 1.98 | 3.40 | 2.83 |
+| a_s1 | inner | 3.13 | 3.10 | 0.52 | 3.26 | 6.39 | 6.36 |
+| a_s2 | inner | 3.37 | 2.85 | 0.49 | 3.26 | 6.63 | 6.10 |
+| a_s3 | inner | 3.44 | 2.83 | 0.65 | 3.26 | 6.70 | 6.09 |
+| b_s1 | inner | 2.40 | 2.53 | 0.54 | 3.37 | 5.76 | 5.89 |
+| b_s2 | inner | 2.92 | 2.62 | 0.46 | 3.37 | 6.29 | 5.98 |
+| b_s3 | inner | 2.42 | 2.14 | 0.55 | 3.37 | 5.78 | 5.51 |
+| c1_1 | inner | 3.33 | 1.87 | 0.54 | 1.67 | 5.00 | 3.54 |
+| c2_0 | inner | 1.64 | 2.27 | 0.46 | 1.67 | 3.30 | 3.94 |
+| c2_1 | inner | 2.61 | 2.88 | 0.50 | 1.67 | 4.28 | 4.55 |
+| cinb | inner | 9.54 | 21.76 | 2.49 | 4.32 | 13.87 | 26.08 |
+| m_nc2_0 | inner | 0.88 | 0.84 | 0.20 | 1.17 | 2.06 | 2.02 |
+| m_nc2_1 | inner | 0.76 | 0.83 | 0.20 | 1.17 | 1.94 | 2.00 |
+| m_nc3_0 | inner | 0.81 | 0.83 | 0.20 | 1.17 | 1.98 | 2.00 |
+| m_nc3_1 | inner | 0.78 | 0.66 | 0.20 | 1.17 | 1.95 | 1.83 |
 | m_s0 | inner | 0.86 | 0.63 | 0.24 | 2.80 | 3.66 | 3.43 |
-| m_t1_0 | inner | 0.79 | 0.51 | 0.24 | 1.55 | 2.34 | 2.06 |
-| m_t1_1 | inner | 0.91 | 0.82 | 0.25 | 0.94 | 1.86 | 1.77 |
-| m_t2_0 | inner | 0.96 | 0.87 | 0.21 | 0.94 | 1.90 | 1.81 |
-| m_t2_1 | inner | 0.98 | 0.89 | 0.21 | 0.94 | 1.92 | 1.84 |
-| m_t3_0 | inner | 0.96 | 0.87 | 0.21 | 0.94 | 1.90 | 1.82 |
-| m_t3_1 | inner | 1.00 | 0.91 | 0.21 | 0.94 | 1.94 | 1.86 |
-| nc1 | inner | 7.75 | 6.45 | 1.71 | 4.31 | 12.05 | 10.75 |
-| nc2_0 | inner | 11.27 | 8.73 | 1.84 | 4.57 | 15.84 | 13.30 |
-| nc2_1 | inner | 9.33 | 7.29 | 1.73 | 4.57 | 13.90 | 11.87 |
-| nc3_0 | inner | 5.59 | 4.99 | 0.87 | 3.49 | 9.09 | 8.49 |
-| nc3_1 | inner | 5.98 | 5.70 | 1.04 | 3.49 | 9.48 | 9.20 |
-| nd_t1_1 | inner | 2.40 | 2.01 | 0.41 | 2.15 | 4.55 | 4.17 |
-| nd_t2_0 | inner | 1.94 | 1.88 | 0.44 | 2.15 | 4.10 | 4.03 |
-| nd_t2_1 | inner | 2.46 | 2.07 | 0.41 | 2.15 | 4.61 | 4.22 |
-| nd_t3_0 | inner | 2.05 | 1.43 | 0.51 | 2.15 | 4.20 | 3.58 |
-| nd_t3_1 | inner | 2.22 | 2.04 | 0.45 | 2.15 | 4.38 | 4.19 |
+| m_t1_0 | inner | 0.79 | 0.51 | 0.21 | 1.55 | 2.34 | 2.06 |
+| m_t1_1 | inner | 0.91 | 0.84 | 0.25 | 0.94 | 1.86 | 1.78 |
+| m_t2_0 | inner | 0.96 | 0.89 | 0.13 | 0.94 | 1.90 | 1.84 |
+| m_t2_1 | inner | 0.98 | 0.97 | 0.15 | 0.94 | 1.92 | 1.91 |
+| m_t3_0 | inner | 0.96 | 0.78 | 0.22 | 0.94 | 1.90 | 1.72 |
+| m_t3_1 | inner | 1.00 | 0.56 | 0.22 | 0.94 | 1.94 | 1.50 |
+| nc1 | inner | 7.75 | 7.38 | 1.31 | 4.31 | 12.05 | 11.69 |
+| nc2_0 | inner | 11.27 | 9.26 | 1.73 | 4.57 | 15.84 | 13.83 |
+| nc2_1 | inner | 9.33 | 6.46 | 2.29 | 4.57 | 13.90 | 11.03 |
+| nc3_0 | inner | 5.59 | 4.86 | 1.08 | 3.49 | 9.09 | 8.35 |
+| nc3_1 | inner | 5.98 | 6.14 | 0.78 | 3.49 | 9.48 | 9.64 |
+| nd_t1_1 | inner | 2.40 | 1.96 | 0.42 | 2.15 | 4.55 | 4.11 |
+| nd_t2_0 | inner | 1.94 | 1.54 | 0.45 | 2.15 | 4.10 | 3.69 |
+| nd_t2_1 | inner | 2.46 | 1.72 | 0.42 | 2.15 | 4.61 | 3.87 |
+| nd_t3_0 | inner | 2.05 | 1.50 | 0.50 | 2.15 | 4.20 | 3.66 |
+| nd_t3_1 | inner | 2.22 | 1.74 | 0.52 | 2.15 | 4.38 | 3.89 |
 | np_s0 | inner | 0.04 | 0.03 | 0.02 | 1.03 | 1.06 | 1.06 |
 | np_t1_0 | inner | 0.04 | 0.03 | 0.01 | 1.03 | 1.06 | 1.06 |
-| nx_s0 | inner | 1.97 | 1.36 | 0.55 | 3.31 | 5.28 | 4.67 |
-| nx_t1_0 | inner | 2.42 | 1.94 | 0.45 | 2.44 | 4.86 | 4.38 |
+| nx_s0 | inner | 1.97 | 1.36 | 0.55 | 3.31 | 5.28 | 4.66 |
+| nx_t1_0 | inner | 2.42 | 1.93 | 0.43 | 2.44 | 4.86 | 4.37 |
 | q_a_s1 | inner | 0.02 | 0.02 | 0.01 | 0.87 | 0.89 | 0.89 |
 | q_a_s2 | inner | 0.02 | 0.02 | 0.01 | 0.87 | 0.89 | 0.89 |
 | q_a_s3 | inner | 0.02 | 0.02 | 0.01 | 0.87 | 0.89 | 0.89 |
@@ -429,7 +429,7 @@ Diffusion AS + AD: layout 44.937 um2, model default 43.296 um2. Largest coupling
 | q_b_s3 | inner | 0.02 | 0.02 | 0.01 | 0.87 | 0.89 | 0.89 |
 | q_nc1 | inner | 0.04 | 0.03 | 0.01 | 1.03 | 1.06 | 1.06 |
 | q_nc2_0 | inner | 0.02 | 0.02 | 0.01 | 0.63 | 0.65 | 0.65 |
-| q_nc2_1 | inner | 0.02 | 0.02 | 0.01 | 0.63 | 0.65 | 0.65 |
+| q_nc2_1 | inner | 0.02 | 0.02 | 0.00 | 0.63 | 0.65 | 0.65 |
 | q_nc3_0 | inner | 0.02 | 0.02 | 0.01 | 0.63 | 0.65 | 0.65 |
 | q_nc3_1 | inner | 0.02 | 0.02 | 0.01 | 0.63 | 0.65 | 0.65 |
 | q_s1 | inner | 0.04 | 0.04 | 0.02 | 1.50 | 1.54 | 1.54 |
@@ -446,29 +446,29 @@ Diffusion AS + AD: layout 44.937 um2, model default 43.296 um2. Largest coupling
 | r_t3_0 | inner | 0.03 | 0.02 | 0.01 | 0.78 | 0.80 | 0.80 |
 | r_t3_1 | inner | 0.02 | 0.02 | 0.01 | 0.78 | 0.80 | 0.80 |
 | sn_s0 | inner | 0.04 | 0.04 | 0.01 | 1.50 | 1.54 | 1.54 |
-| sn_t1_0 | inner | 0.03 | 0.03 | 0.01 | 0.93 | 0.96 | 0.95 |
-| t1_0 | inner | 5.11 | 6.14 | 0.46 | 3.10 | 8.21 | 9.24 |
-| t1_1 | inner | 3.18 | 2.55 | 0.56 | 2.67 | 5.86 | 5.22 |
-| t2_0 | inner | 4.06 | 3.62 | 0.85 | 2.67 | 6.73 | 6.30 |
-| t2_1 | inner | 3.31 | 3.31 | 0.44 | 2.67 | 5.98 | 5.99 |
-| t3_0 | inner | 3.58 | 2.82 | 0.82 | 2.67 | 6.25 | 5.50 |
-| t3_1 | inner | 3.02 | 2.84 | 0.46 | 2.67 | 5.69 | 5.51 |
-| VDD | rail | 20.00 | 18.01 | 2.58 | 36.14 | 56.14 | 54.14 |
-| VSS | rail | 25.45 | 23.33 | 2.58 | 27.64 | 53.08 | 50.96 |
+| sn_t1_0 | inner | 0.03 | 0.03 | 0.01 | 0.93 | 0.96 | 0.96 |
+| t1_0 | inner | 5.11 | 3.96 | 0.78 | 3.10 | 8.21 | 7.06 |
+| t1_1 | inner | 3.18 | 2.73 | 0.62 | 2.67 | 5.86 | 5.40 |
+| t2_0 | inner | 4.06 | 3.29 | 0.84 | 2.67 | 6.73 | 5.97 |
+| t2_1 | inner | 3.31 | 2.37 | 0.42 | 2.67 | 5.98 | 5.04 |
+| t3_0 | inner | 3.58 | 3.07 | 0.81 | 2.67 | 6.25 | 5.74 |
+| t3_1 | inner | 3.02 | 2.58 | 0.43 | 2.67 | 5.69 | 5.26 |
+| VDD | rail | 20.00 | 17.90 | 2.58 | 36.14 | 56.14 | 54.04 |
+| VSS | rail | 25.45 | 23.51 | 2.58 | 27.64 | 53.08 | 51.14 |
 
 ### FA_X1
 
-Diffusion AS + AD: layout 12.987 um2, model default 14.742 um2. Largest couplings now: B-CI 1.83, A-B 1.54, A-Cob 1.27; before: A-B 2.38, A-CI 1.31, A-Cob 0.83.
+Diffusion AS + AD: layout 12.987 um2, model default 14.742 um2. Largest couplings now: A-B 1.62, B-Cob 1.48, A-CI 1.39; before: A-B 2.38, A-CI 1.31, A-Cob 0.83.
 
 | net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
 |---|---|---|---|---|---|---|---|
-| A | pin | 7.30 | 3.89 | 0.76 | 8.22 | 15.52 | 12.11 |
-| B | pin | 6.46 | 4.46 | 0.76 | 8.44 | 14.90 | 12.90 |
-| CI | pin | 5.38 | 3.84 | 0.72 | 6.27 | 11.66 | 10.11 |
-| CO | pin | 0.72 | 0.49 | 0.27 | 1.66 | 2.38 | 2.16 |
+| A | pin | 7.30 | 4.21 | 0.78 | 8.22 | 15.52 | 12.43 |
+| B | pin | 6.46 | 4.46 | 0.82 | 8.44 | 14.90 | 12.90 |
+| CI | pin | 5.38 | 3.72 | 0.76 | 6.27 | 11.66 | 9.99 |
+| CO | pin | 0.72 | 0.49 | 0.27 | 1.66 | 2.38 | 2.15 |
 | S | pin | 0.75 | 0.52 | 0.26 | 1.66 | 2.41 | 2.19 |
-| Cob | inner | 4.02 | 3.81 | 0.81 | 7.38 | 11.40 | 11.19 |
-| Sb | inner | 2.35 | 2.50 | 0.56 | 5.43 | 7.78 | 7.94 |
+| Cob | inner | 4.02 | 4.06 | 0.81 | 7.38 | 11.40 | 11.44 |
+| Sb | inner | 2.35 | 2.51 | 0.55 | 5.43 | 7.78 | 7.94 |
 | u1 | inner | 0.02 | 0.02 | 0.01 | 1.22 | 1.24 | 1.24 |
 | u1p | inner | 0.03 | 0.02 | 0.01 | 1.56 | 1.59 | 1.58 |
 | u2 | inner | 0.02 | 0.01 | 0.01 | 1.22 | 1.25 | 1.24 |
@@ -476,34 +476,34 @@ Diffusion AS + AD: layout 12.987 um2, model default 14.742 um2. Largest coupling
 | xn | inner | 0.02 | 0.02 | 0.01 | 1.22 | 1.25 | 1.24 |
 | xp | inner | 0.03 | 0.03 | 0.01 | 1.53 | 1.56 | 1.55 |
 | y | inner | 1.10 | 1.15 | 0.36 | 1.84 | 2.93 | 2.99 |
-| yp | inner | 1.44 | 0.70 | 0.39 | 2.27 | 3.71 | 2.97 |
-| z | inner | 0.89 | 0.49 | 0.29 | 2.45 | 3.34 | 2.94 |
+| yp | inner | 1.44 | 0.69 | 0.39 | 2.27 | 3.71 | 2.97 |
+| z | inner | 0.89 | 0.50 | 0.29 | 2.45 | 3.34 | 2.96 |
 | zp | inner | 0.82 | 0.81 | 0.31 | 3.02 | 3.84 | 3.83 |
-| VDD | rail | 4.17 | 2.99 | 0.47 | 12.28 | 16.45 | 15.27 |
-| VSS | rail | 4.72 | 3.48 | 0.47 | 9.02 | 13.75 | 12.50 |
+| VDD | rail | 4.17 | 3.01 | 0.47 | 12.28 | 16.45 | 15.29 |
+| VSS | rail | 4.72 | 3.58 | 0.47 | 9.02 | 13.75 | 12.60 |
 
 ### FA_X2
 
-Diffusion AS + AD: layout 15.195 um2, model default 17.245 um2. Largest couplings now: A-B 1.53, B-Cob 1.48, A-CI 1.30; before: B-CI 2.23, A-CI 1.30, A-Cob 1.27.
+Diffusion AS + AD: layout 15.195 um2, model default 17.245 um2. Largest couplings now: B-CI 1.84, A-B 1.62, A-Cob 1.28; before: B-CI 2.23, A-CI 1.30, A-Cob 1.27.
 
 | net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
 |---|---|---|---|---|---|---|---|
-| A | pin | 6.61 | 4.01 | 0.75 | 8.22 | 14.83 | 12.23 |
-| B | pin | 6.66 | 4.32 | 0.78 | 8.44 | 15.10 | 12.76 |
-| CI | pin | 6.44 | 3.58 | 0.72 | 6.27 | 12.71 | 9.85 |
-| CO | pin | 1.02 | 0.73 | 0.28 | 3.33 | 4.35 | 4.05 |
-| S | pin | 1.01 | 0.79 | 0.25 | 3.33 | 4.33 | 4.12 |
-| Cob | inner | 4.26 | 4.58 | 1.11 | 10.04 | 14.30 | 14.62 |
-| Sb | inner | 3.14 | 3.12 | 0.89 | 8.09 | 11.24 | 11.21 |
+| A | pin | 6.61 | 4.04 | 0.78 | 8.22 | 14.83 | 12.25 |
+| B | pin | 6.66 | 4.61 | 0.81 | 8.44 | 15.10 | 13.05 |
+| CI | pin | 6.44 | 4.30 | 0.84 | 6.27 | 12.71 | 10.58 |
+| CO | pin | 1.02 | 0.70 | 0.30 | 3.33 | 4.35 | 4.03 |
+| S | pin | 1.01 | 0.80 | 0.25 | 3.33 | 4.33 | 4.13 |
+| Cob | inner | 4.26 | 3.79 | 0.97 | 10.04 | 14.30 | 13.83 |
+| Sb | inner | 3.14 | 2.71 | 0.91 | 8.09 | 11.24 | 10.80 |
 | u1 | inner | 0.02 | 0.02 | 0.01 | 1.22 | 1.24 | 1.24 |
 | u1p | inner | 0.03 | 0.02 | 0.01 | 1.56 | 1.59 | 1.58 |
-| u2 | inner | 0.02 | 0.01 | 0.01 | 1.22 | 1.25 | 1.24 |
+| u2 | inner | 0.02 | 0.02 | 0.01 | 1.22 | 1.25 | 1.24 |
 | u2p | inner | 0.03 | 0.02 | 0.01 | 1.53 | 1.56 | 1.55 |
 | xn | inner | 0.02 | 0.02 | 0.01 | 1.22 | 1.25 | 1.24 |
 | xp | inner | 0.03 | 0.03 | 0.01 | 1.53 | 1.56 | 1.55 |
-| y | inner | 1.09 | 1.15 | 0.36 | 1.84 | 2.93 | 2.99 |
-| yp | inner | 0.99 | 0.69 | 0.39 | 2.27 | 3.26 | 2.97 |
-| z | inner | 0.88 | 0.51 | 0.29 | 2.45 | 3.33 | 2.96 |
+| y | inner | 1.09 | 1.12 | 0.36 | 1.84 | 2.93 | 2.96 |
+| yp | inner | 0.99 | 0.71 | 0.39 | 2.27 | 3.26 | 2.98 |
+| z | inner | 0.88 | 0.80 | 0.27 | 2.45 | 3.33 | 3.25 |
 | zp | inner | 1.07 | 0.81 | 0.31 | 3.02 | 4.09 | 3.83 |
-| VDD | rail | 4.60 | 3.43 | 0.55 | 14.56 | 19.16 | 17.99 |
-| VSS | rail | 5.01 | 3.85 | 0.55 | 10.73 | 15.74 | 14.58 |
+| VDD | rail | 4.60 | 3.45 | 0.55 | 14.56 | 19.16 | 18.01 |
+| VSS | rail | 5.01 | 3.91 | 0.55 | 10.73 | 15.74 | 14.63 |
