@@ -78,6 +78,10 @@ class Spec:
     # router's Via1 (a pin on one gate gets a pad that holds one, T.pin_pad); a pin that
     # spans columns also has its track and a Metal3 landing on it (Router "tracked")
     land_pins: bool = True
+    # net pairs whose tracks the router keeps apart, as a dynamic node from every other
+    # net (Router.near_terms): a net and its complement switch opposite ways, so their
+    # coupling counts twice (CSEL4's cin and cinb run the cell's length)
+    apart: tuple[tuple[str, str], ...] = ()
 
 
 @dataclass
@@ -242,9 +246,12 @@ class Router:
     W_NEAR = 6        # cost per COST_LEN that two nets' tracks run side by side (at 1 pitch;
                       # half of it at 1.5 pitches)
 
-    def __init__(self, name, width, terms, clock, pins=(), xs=(), land="every", quiet=()):
+    def __init__(self, name, width, terms, clock, pins=(), xs=(), land="every", quiet=(), apart=()):
         self.name, self.width, self.clock, self.xs = name, width, clock, xs
         self.quiet = set(quiet)     # nets kept apart from the others' tracks (dynamic nodes)
+        self.apart = {frozenset(p) for p in apart}      # pairs kept apart (Spec.apart)
+        for n in {n for p in apart for n in p} - {t.net for t in terms}:
+            raise PdkError(f"{name}: net {n} of Spec.apart is not a net of the cell")
         self.vx, self.vy = prims.via_pad_half()
         self.terms = terms
         self.by_slot: dict[int, list[Term]] = {}
@@ -410,7 +417,7 @@ class Router:
             for b in nets[i + 1:]:
                 if ext[a][1] <= ext[b][0] or ext[b][1] <= ext[a][0]:
                     continue
-                if not ({a, b} & self.quiet):
+                if not ({a, b} & self.quiet) and frozenset((a, b)) not in self.apart:
                     continue
                 for (na, ta), ua in on.items():
                     if na != a:
@@ -679,7 +686,7 @@ def build(spec: Spec) -> Built:
     # ---- wiring ----------------------------------------------------------
     router = Router(name, width, terms, spec.clock,
                     [p for p in spec.pins if p not in RAILS], xs, "every" if spec.land_pins else "tracked",
-                    dynamic_nodes(devs, rows, spec.clock))
+                    dynamic_nodes(devs, rows, spec.clock), spec.apart)
     asg = router.solve()
     vx, vy = router.vx, router.vy
     built = Built(name, cell, width, devs, tracks=asg, clock=spec.clock)

@@ -26,6 +26,7 @@ import pytest
 from conftest import require_product
 
 from shapt import cells, model
+from shapt.template import T
 from shapt.views import lef as lefmod
 from shapt.views import liberty as lib
 from shapt.views import rowcheck
@@ -115,8 +116,11 @@ def test_lef_structure():
             # columns and its Metal3 landing (shapt/views/lef.py SIGNAL_PIN_LAYERS); their
             # vias are obstructions
             assert "Metal1" in mac["pins"][p] and set(mac["pins"][p]) <= {"Metal1", "Metal2", "Metal3"}, (n, p)
-            assert ("Metal3" in mac["pins"][p]) == (p in cells.get(n).tracks), (n, p, "landing")
-        assert mac["obs"].get("Metal1"), n
+            assert ("Metal3" in mac["pins"][p]) == (p in cells.get(n).m3_pins), (n, p, "landing")
+        # a cell with inner nets obstructs their Metal1; an inverter has none (as the kit's)
+        b = cells.get(n)
+        inner = ({d.gate for d in b.devices} | set(b.tracks)) - set(b.pins) - {"VDD", "VSS"}
+        assert bool(mac["obs"].get("Metal1")) == bool(inner), (n, sorted(inner))
         if n in NEW_CELLS or n == "CLKBUF":      # cells with inner nets carry Metal2 obstructions
             assert mac["obs"].get("Metal2"), n
 
@@ -427,3 +431,22 @@ def test_rowblock_lvs_catches_a_swapped_pair(tmp_path):
     bad.write_text("\n".join(lines) + "\n")
     v = lvs.run(RB_RESULTS / "6_final.gds", bad, "rowblock", tmp_path / "lvs")
     assert not v.match
+
+
+def test_csel4_keeps_cin_apart_from_cinb():
+    """CSEL4's Spec.apart: cin and its complement cinb run the cell's length and switch
+    opposite ways; their tracks stay at least Router.NEAR pitches apart (with them one
+    pitch apart the cin-cinb coupling was 12.4 fF and the adder missed its ss cycle)."""
+    from shapt.stack import Router
+    b = cells.get("CSEL4")
+    (_, ya), (_, yb) = b.tracks["cin"], b.tracks["cinb"]
+    assert abs(ya - yb) >= Router.NEAR * T.trk_pitch - 1e-9, (b.tracks["cin"], b.tracks["cinb"])
+
+
+def test_apart_names_an_unknown_net():
+    import dataclasses
+    from shapt.cells import xor2
+    from shapt.pdk import PdkError
+    from shapt.stack import build
+    with pytest.raises(PdkError, match="net nosuch of Spec.apart"):
+        build(dataclasses.replace(xor2.spec(1), apart=(("A", "nosuch"),)))

@@ -55,7 +55,7 @@ def spec(mirrored: frozenset = frozenset()) -> Spec:
     pins.update({f"g{i}": "input" for i in range(3)})
     pins["cin"] = "input"
     pins.update({f"s{i}": "output" for i in range(4)})
-    return Spec("CSEL4", n=n, p=p, wn=WN, wp=WP, pins=pins, land_pins=False)
+    return Spec("CSEL4", n=n, p=p, wn=WN, wp=WP, pins=pins, land_pins=False, apart=(("cin", "cinb"),))
 
 
 def _fragments():
