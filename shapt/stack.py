@@ -361,7 +361,11 @@ class Router:
         if n == self.clock:
             return [((2, T.y_clk), self.foot[(n, 2)], None)]
         out = []
-        for lay in (2, 3):
+        # a row cell's pin runs on Metal2 under its one short landing: a Metal3 track as
+        # port gives a block router's pin access an access point per Metal4 track along
+        # it (CSEL4's cin on Metal3: OpenROAD's pin access 29 CPU-minutes, was 2)
+        layers = (2,) if self.land == "tracked" and n in self.pins else (2, 3)
+        for lay in layers:
             f = self.foot[(n, lay)]
             for y in self.ys:
                 if lay == 3 or n not in self.pins or not self.land:

@@ -117,6 +117,13 @@ def test_lef_structure():
             # vias are obstructions
             assert "Metal1" in mac["pins"][p] and set(mac["pins"][p]) <= {"Metal1", "Metal2", "Metal3"}, (n, p)
             assert ("Metal3" in mac["pins"][p]) == (p in cells.get(n).m3_pins), (n, p, "landing")
+            if n != "CLKBUF":       # a row cell's Metal3 port is one landing, never a track
+                from shapt.rules import R
+                m3 = mac["pins"][p].get("Metal3", [])
+                if m3:      # the landing and its Via2's pad
+                    x0, y0 = min(r[0] for r in m3), min(r[1] for r in m3)
+                    x1, y1 = max(r[2] for r in m3), max(r[3] for r in m3)
+                    assert (x1 - x0) * (y1 - y0) < 2 * R.Mn_d, (n, p, m3)
         # a cell with inner nets obstructs their Metal1; an inverter has none (as the kit's)
         b = cells.get(n)
         inner = ({d.gate for d in b.devices} | set(b.tracks)) - set(b.pins) - {"VDD", "VSS"}

@@ -31,11 +31,12 @@ POWER = {"VDD": "POWER", "VSS": "GROUND"}
 # A signal pin's PORT is its Metal1, as in the kit's cells -- short stubs and gate pads
 # (shapt/stack.py), each holding the kit's Via1 (Via1_YY: a 0.21 x 0.29 Metal1 pad) where
 # it keeps M1_b from its neighbours -- and, where the pin reaches several columns, the
-# track that joins them (Metal2 or Metal3) with a Metal3 landing on it: the router lands a
+# Metal2 track that joins them with one Metal3 landing on it: the router lands a
 # Via1 on the Metal1, joins the track, or drops a Via3 from the free Metal4 on the landing
 # (a pin's Metal1 and Metal2 may lie among the cell's other tracks: with Metal1 + Metal2
 # ports only, OpenROAD left CSEL4's g1 jogging 35 nm from another net's Metal2 after 60
-# iterations).  Before issue 15 the PORT was a Metal2 piece 0.68 um long per pin, with a
+# iterations; a pin on a Metal3 track as port, CSEL4's cin, gave pin access 29 CPU-minutes
+# instead of 2).  Before issue 15 the PORT was a Metal2 piece 0.68 um long per pin, with a
 # Metal3 landing; earlier, Metal1 + Metal2 + Metal3 pins running the cell's height gave
 # OpenROAD's pin access 22 minutes on CSEL4's long pins.
 SIGNAL_PIN_LAYERS = ("Metal1", "Metal2", "Metal3")

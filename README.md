@@ -69,10 +69,11 @@ the committed reports (each report names the command that wrote it). Every targe
   pitches costs, `Router.NEAR`, `W_NEAR`). Every number is a rule or template field.
 - **Pins.** Row cells (INV_X*, XOR2_X*, FA_X*, CSEL4): the pin is its Metal1, as in the kit's
   cells -- a drain strip, or on one gate a 0.21 x 0.43 um pad (`T.pin_pad_w`, `T.pin_pad_h`)
-  that holds the kit's Via1. A pin that spans columns also has the track that joins them
-  (preferring Metal2) and one Metal3 landing (Mn_d area) on it, where a block router's Via3 from
-  Metal4 (free over every row cell) reaches it (`Router` landing style "tracked"; LEF PORT
-  Metal1 + track + landing, vias OBS). With Metal1 + Metal2 ports alone the pin's Metal1 and
+  that holds the kit's Via1. A pin that spans columns also has the Metal2 track that joins
+  them and one Metal3 landing (Mn_d area) on it, where a block router's Via3 from Metal4 (free
+  over every row cell) reaches it (`Router` landing style "tracked"; LEF PORT Metal1 + track +
+  landing, vias OBS). A pin on a Metal3 track as port made OpenROAD's pin access slow again
+  (CSEL4's cin: 29 CPU-minutes against 2), so a row cell's pins stay on Metal2. With Metal1 + Metal2 ports alone the pin's Metal1 and
   track could lie among the cell's other tracks: OpenROAD left CSEL4's g1 jogging 35 nm from
   another net's Metal2 pad after 60 rip-up iterations (5 M2.b errors in the compare block, the
   detailed route 282 s on 4 threads); with the landings it converges in 4 iterations (98 s), DRC 0.

@@ -63,8 +63,8 @@ touches more than one column gets one horizontal Metal2 or Metal3 track, chosen
 (CP-SAT, shapt/stack.py) so the two stubs sharing a column keep M1_b, tracks keep
 Mn_b, no two nets' via cuts join in Magic's GDS input, and the least Metal1 is
 added. Pins are Metal1 stubs or gate pads (8/2 pin + 8/25 text), as in the
-kit's cells; a row cell's pin that spans columns also has its track and one
-Metal3 landing on it (a block router's Via3 from Metal4), a tree leaf's every
+kit's cells; a row cell's pin that spans columns also has its Metal2 track and
+one Metal3 landing on it (a block router's Via3 from Metal4), a tree leaf's every
 pin a Metal3 landing for the tiler's Metal4. Clocked cells carry their clock on the Metal2 spine
 track at `y_clk` across the whole cell: a clock buffer (CLKBUF) abutting a row of
 domino cells clocks them by abutment.
