@@ -93,6 +93,7 @@ class Built:
     pins: dict[str, list[tuple[float, float, float, float]]] = field(default_factory=dict)
     tracks: dict[str, float] = field(default_factory=dict)
     clock: str | None = None     # net on the Metal2 clock spine (abuts)
+    land_pins: bool = True       # Spec.land_pins
     m3_pins: dict[str, tuple] = field(default_factory=dict)   # pin net -> its Metal3 landing
     taps: int = 0                # tap pairs inside the cell (cells wider than T.tap_every)
     tap_xs: list = field(default_factory=list)   # centres of those taps
@@ -693,7 +694,7 @@ def build(spec: Spec) -> Built:
                     dynamic_nodes(devs, rows, spec.clock), spec.apart)
     asg = router.solve()
     vx, vy = router.vx, router.vy
-    built = Built(name, cell, width, devs, tracks=asg, clock=spec.clock)
+    built = Built(name, cell, width, devs, tracks=asg, clock=spec.clock, land_pins=spec.land_pins)
     stubs: dict[tuple[int, str], list] = {}   # (slot, net) -> [lo, hi]
     # grow contacts toward the channel, one at a time, while the column keeps M1_b
     step = prims.cnt_pitch()

@@ -112,10 +112,11 @@ def test_lef_structure():
         _fn, ins, outs = model.CELL_MODEL[n]
         assert set(mac["pins"]) == set(ins + outs + ["VDD", "VSS"]), n
         for p in ins + outs:
-            # signal pins are on Metal1, as the kit's, with the track that joins their
-            # columns and its Metal3 landing (shapt/views/lef.py SIGNAL_PIN_LAYERS); their
-            # vias are obstructions
-            assert "Metal1" in mac["pins"][p] and set(mac["pins"][p]) <= {"Metal1", "Metal2", "Metal3"}, (n, p)
+            # signal pins are on Metal1, as the kit's, with the Metal3 landing on the track
+            # that joins their columns (shapt/views/lef.py SIGNAL_PIN_LAYERS); the track and
+            # the vias are obstructions (CLKBUF, landed as a leaf: its whole pin metal)
+            layers = set(lefmod.LANDED_PIN_LAYERS if n == "CLKBUF" else lefmod.SIGNAL_PIN_LAYERS)
+            assert "Metal1" in mac["pins"][p] and set(mac["pins"][p]) <= layers, (n, p)
             assert ("Metal3" in mac["pins"][p]) == (p in cells.get(n).m3_pins), (n, p, "landing")
             if n != "CLKBUF":       # a row cell's Metal3 port is one landing, never a track
                 from shapt.rules import R

@@ -6,9 +6,9 @@ Each macro: CLASS CORE (TAP: CORE WELLTAP), SITE CoreSite, SYMMETRY X Y, SIZE fr
 the cell's prBoundary.  Metal is split into connected pieces (Metal1, Via1,
 Metal2, Via2, Metal3 rectangles, joined where they overlap or a via lands);
 the piece that holds a pin's label shape (its Metal1 stub or pad) is that pin's
-metal: its Metal1 (as in the kit's cells), the track joining its columns and its Metal3
-landing are the PORT (SIGNAL_PIN_LAYERS), its vias OBS; VDD/VSS are the rails and
-everything joined to them (Metal1).
+metal: its Metal1 (as in the kit's cells) and its Metal3 landing are the PORT
+(SIGNAL_PIN_LAYERS), its track and vias OBS; VDD/VSS are the rails and everything
+joined to them (Metal1).
 All other metal and cuts are OBS.  Output is
 deterministic (sorted, fixed number format): a test diffs it against the
 committed file.
@@ -30,16 +30,19 @@ CUTS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 # A signal pin's PORT is its Metal1, as in the kit's cells -- short stubs and gate pads
 # (shapt/stack.py), each holding the kit's Via1 (Via1_YY: a 0.21 x 0.29 Metal1 pad) where
-# it keeps M1_b from its neighbours -- and, where the pin reaches several columns, the
-# Metal2 track that joins them with one Metal3 landing on it: the router lands a
-# Via1 on the Metal1, joins the track, or drops a Via3 from the free Metal4 on the landing
-# (a pin's Metal1 and Metal2 may lie among the cell's other tracks: with Metal1 + Metal2
-# ports only, OpenROAD left CSEL4's g1 jogging 35 nm from another net's Metal2 after 60
-# iterations; a pin on a Metal3 track as port, CSEL4's cin, gave pin access 29 CPU-minutes
-# instead of 2).  Before issue 15 the PORT was a Metal2 piece 0.68 um long per pin, with a
-# Metal3 landing; earlier, Metal1 + Metal2 + Metal3 pins running the cell's height gave
-# OpenROAD's pin access 22 minutes on CSEL4's long pins.
-SIGNAL_PIN_LAYERS = ("Metal1", "Metal2", "Metal3")
+# it keeps M1_b from its neighbours -- and, where the pin reaches several columns, the one
+# Metal3 landing on the Metal2 track that joins them: the router lands a Via1 on the
+# Metal1 or drops a Via3 from the free Metal4 on the landing.  The track itself is an
+# obstruction: as PORT, the row cells' long Metal2 tracks (CSEL4's run up to 60 um among
+# its other tracks) gave OpenROAD's pin access an access point per crossing Metal2 track
+# and took it from seconds to minutes; with Metal1 + Metal2 ports alone OpenROAD left
+# CSEL4's g1 jogging 35 nm from another net's Metal2 after 60 iterations.  Before issue 15
+# the PORT was a Metal2 piece 0.68 um long per pin, with a Metal3 landing; earlier,
+# Metal1 + Metal2 + Metal3 pins running the cell's height gave OpenROAD's pin access 22
+# minutes on CSEL4's long pins.  CLKBUF (pins landed as a tree leaf's, Spec.land_pins) keeps
+# its whole pin metal as PORT: its clock is the Metal2 spine.
+SIGNAL_PIN_LAYERS = ("Metal1", "Metal3")
+LANDED_PIN_LAYERS = ("Metal1", "Metal2", "Metal3")
 
 
 def _f(v: float) -> str:
@@ -130,6 +133,7 @@ def macro(name: str, built) -> list[str]:
         return out
 
     tap = name == "TAP"
+    pin_layers = LANDED_PIN_LAYERS if built.land_pins else SIGNAL_PIN_LAYERS
     lines = [f"MACRO {name}",
              f"  CLASS {'CORE WELLTAP' if tap else 'CORE'} ;",
              "  ORIGIN 0 0 ;",
@@ -153,9 +157,9 @@ def macro(name: str, built) -> list[str]:
             lines += [f"    DIRECTION {'INPUT' if net in ins else 'OUTPUT'} ;", "    USE SIGNAL ;"]
         lines.append("    PORT")
         lines += shapes(lambda c, _l, n=net: owner.get(c) == n,
-                        LAYERS if net in POWER else SIGNAL_PIN_LAYERS)
+                        LAYERS if net in POWER else pin_layers)
         lines += ["    END", f"  END {net}"]
-    obs = shapes(lambda c, lay: c not in owner or owner[c] not in POWER and lay not in SIGNAL_PIN_LAYERS)
+    obs = shapes(lambda c, lay: c not in owner or owner[c] not in POWER and lay not in pin_layers)
     if obs:
         lines += ["  OBS"] + [l[2:] for l in obs] + ["  END"]
     lines.append(f"END {name}")

@@ -66,14 +66,20 @@ the committed reports (each report names the command that wrote it). Every targe
   0.2 um from the output's: A-Y 0.85 fF, now 0.11 fF). The track router (CP-SAT) costs the
   Metal1 a track adds to its columns' stubs, and in a second solve from the first answer keeps
   the dynamic nodes' tracks apart from other nets' where a track is free (overlap within two
-  pitches costs, `Router.NEAR`, `W_NEAR`). Every number is a rule or template field.
+  pitches costs, `Router.NEAR`, `W_NEAR`); a cell may name more pairs to keep apart
+  (`Spec.apart`: CSEL4's cin and its complement cinb, which ran one pitch apart over the cell's
+  60 um with 12.4 fF between them, and the SHAPT adder missed its ss cycle by three sums). Every
+  number is a rule or template field.
 - **Pins.** Row cells (INV_X*, XOR2_X*, FA_X*, CSEL4): the pin is its Metal1, as in the kit's
   cells -- a drain strip, or on one gate a 0.21 x 0.43 um pad (`T.pin_pad_w`, `T.pin_pad_h`)
   that holds the kit's Via1. A pin that spans columns also has the Metal2 track that joins
   them and one Metal3 landing (Mn_d area) on it, where a block router's Via3 from Metal4 (free
-  over every row cell) reaches it (`Router` landing style "tracked"; LEF PORT Metal1 + track +
-  landing, vias OBS). A pin on a Metal3 track as port made OpenROAD's pin access slow again
-  (CSEL4's cin: 29 CPU-minutes against 2), so a row cell's pins stay on Metal2. With Metal1 + Metal2 ports alone the pin's Metal1 and
+  over every row cell) reaches it (`Router` landing style "tracked"; LEF PORT Metal1 +
+  landing, the track and the vias OBS). Long tracks as PORT made OpenROAD's pin access slow
+  again (CSEL4's cin on a Metal3 track: 29 CPU-minutes in the compare block, against 2; its
+  twelve pins on Metal2 tracks as PORT: the row block's pin access several minutes, against
+  24 s with the tracks as OBS), so a row cell's pins run on Metal2 and only their landings are
+  PORT. With Metal1 + Metal2 ports alone the pin's Metal1 and
   track could lie among the cell's other tracks: OpenROAD left CSEL4's g1 jogging 35 nm from
   another net's Metal2 pad after 60 rip-up iterations (5 M2.b errors in the compare block, the
   detailed route 282 s on 4 threads); with the landings it converges in 4 iterations (98 s), DRC 0.
