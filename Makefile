@@ -21,7 +21,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: all setup gds lef drc lvs func verilog post trees trees-full mc-trees timing timing-ci mc report docs test ci-products clean publish reports unmet unmet-ci
 # what `make test` builds before pytest (and `make`, the main job, with the unmet list)
-CI_PRODUCTS = gds drc lvs func report trees timing-ci docs compare-ci rowblock rowreport fo4 parasitics-ci
+CI_PRODUCTS = gds compare-ci-run drc lvs func report trees timing-ci docs compare-ci rowblock rowreport fo4 parasitics-ci
 all: $(CI_PRODUCTS)
 	@$(MAKE) --no-print-directory unmet-ci
 
@@ -161,7 +161,7 @@ reports: publish
 	$(MAKE) parasitics
 	$(MAKE) fo4 unmet
 ifneq ($(filter ci-products all,$(or $(MAKECMDGOALS),all)),)
-compare-ci: trees     # the report's tree-alone rows read out/results/trees.json
+compare-ci: trees fo4     # the report's tree-alone rows read out/results/trees.json
 endif
 
 clean:
@@ -228,5 +228,11 @@ compare: gds
 	$(PYTHON) -m shapt.compare.run --cores $(COMPARE_CORES) --kit-json $(KIT_JSON)
 	$(PYTHON) -m pytest -q tests/test_compare.py
 
-compare-ci: gds
-	$(PYTHON) -m shapt.compare.run --ci --cores $(COMPARE_CORES)
+# compare-ci in two steps: the block and the ngspice runs (started first in `make test`,
+# beside the other products), then the report, after `trees` in `make test`
+.PHONY: compare-ci-run
+compare-ci-run: gds
+	$(PYTHON) -m shapt.compare.run --ci --cores $(COMPARE_CORES) --measure-only
+
+compare-ci: compare-ci-run
+	$(PYTHON) -m shapt.compare.run --ci --report-only

@@ -114,7 +114,14 @@ def main(argv=None) -> int:
     ap.add_argument("--skip-block", action="store_true", help="reuse the routed block (debug)")
     ap.add_argument("--out", type=Path, default=None)
     ap.add_argument("--kit-json", type=Path, default=KIT_JSON, help="the kit's own blocks (`make kitadder`)")
+    ap.add_argument("--measure-only", action="store_true",
+                    help="the block, its checks and the ngspice runs into the JSON, no report")
+    ap.add_argument("--report-only", action="store_true",
+                    help="the report from the JSON of a --measure-only run, with the FO4 and the "
+                         "tree-alone rows (out/results/trees.json) read now")
     a = ap.parse_args(argv)
+    if a.report_only:
+        return report_from(OUT / ("compare_ci.json" if a.ci else "compare.json"), a)
     plan = Plan(a.ci)
     t0 = time.monotonic()
     secs: dict[str, float] = {}
@@ -181,11 +188,6 @@ def main(argv=None) -> int:
             else:
                 res["shapt"][k[0]]["leakage"][k[1]] = r
         (block.OUT / "result.json").write_text(json.dumps(res["block"], indent=1) + "\n")
-        # 5. FO4 (the project's yardstick), kit's own blocks
-        t = time.monotonic()
-        res["fo4"] = fo4.table(("tt", "ss"))
-        secs["fo4"] = time.monotonic() - t
-        res["trees"] = tree_alone()
         if not a.ci:
             if not a.kit_json.is_file():
                 raise RuntimeError(f"{a.kit_json} missing: run `make kitadder` (the kit's own blocks) first")
@@ -196,9 +198,36 @@ def main(argv=None) -> int:
         return 2
     res["seconds"] = {k: round(v, 1) for k, v in secs.items()}
     res["seconds"]["total"] = round(time.monotonic() - t0, 1)
-    (OUT / ("compare_ci.json" if a.ci else "compare.json")).write_text(json.dumps(res, indent=1, default=str) + "\n")
+    dest = OUT / ("compare_ci.json" if a.ci else "compare.json")
+    dest.write_text(json.dumps(res, indent=1, default=str) + "\n")
+    if a.measure_only:
+        print(f"wrote {dest} ({res['seconds']['total']:.0f} s; the report: --report-only)")
+        return 0
+    return report_from(dest, a)
+
+
+def report_from(src: Path, a) -> int:
+    """The report of one run's measurements (src), with the FO4 (the project's yardstick)
+    and the trees alone (`make trees`) read now: `make compare-ci` measures while the trees
+    are simulated and reports after them."""
     from . import report
-    dest = a.out or (OUT / "compare_ci.md" if a.ci else REPORT)
+    if not src.is_file():
+        print(f"error: {src} missing: run python3 -m shapt.compare.run --measure-only first", file=sys.stderr)
+        return 2
+    res = json.loads(src.read_text())
+    t = time.monotonic()
+    try:
+        res["fo4"] = fo4.table(("tt", "ss"))
+    except fo4.SimError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    secs = res["seconds"]
+    total = secs.pop("total")
+    secs["fo4"] = round(time.monotonic() - t, 1)
+    secs["total"] = round(total + secs["fo4"], 1)
+    res["trees"] = tree_alone()
+    src.write_text(json.dumps(res, indent=1, default=str) + "\n")
+    dest = a.out or (OUT / "compare_ci.md" if res["mode"] == "ci" else REPORT)
     dest.write_text(report.markdown(res))
     print(f"wrote {dest} ({res['seconds']['total']:.0f} s)")
     return 0 if report.ok(res) else 1
