@@ -13,15 +13,15 @@ Delay: `cell_rise` of each cell's first characterized arc at input slew 0.08 ns 
 | TAP | 0.96 x 3.78 | 3.63 | 0 | in every frame | in every frame | - | - | - | - | - |
 | XOR2_X1 | 4.32 x 3.78 | 16.33 | 10 | 0 | match / match | pass / pass | sg13g2_xor2_1 | 14.52 | A -> Y | 180 / 271 / 126 |
 | XOR2_X2 | 6.72 x 3.78 | 25.40 | 16 | 0 | match / match | pass / pass | sg13g2_xor2_1 | 14.52 | A -> Y | 167 / 250 / 118 |
-| CSEL4 | 64.32 x 3.78 | 243.13 | 142 | 0 | match / match | pass / pass | - | - | p0 -> s0 | 108 / 156 / 77 |
-| FA_X1 | 10.56 x 3.78 | 39.92 | 28 | 0 | match / match | pass / pass | - | - | A -> S | 339 / 524 / 228 |
-| FA_X2 | 12.00 x 3.78 | 45.36 | 32 | 0 | match / match | pass / pass | - | - | A -> S | 421 / 651 / 281 |
+| CSEL4 | 64.32 x 3.78 | 243.13 | 142 | 0 | match / match | pass / pass | - | - | p0 -> s0 | 112 / 162 / 79 |
+| FA_X1 | 10.56 x 3.78 | 39.92 | 28 | 0 | match / match | pass / pass | - | - | A -> S | 348 / 540 / 233 |
+| FA_X2 | 12.00 x 3.78 | 45.36 | 32 | 0 | match / match | pass / pass | - | - | A -> S | 417 / 646 / 278 |
 
 Kit peers are the sg13g2_stdcell cells of the same function (none for the full adder, the carry-select block and the tap: the kit has no such cells; its cells carry their own taps).
 
 ## Liberty characterization runtime
 
-- full (`make rowviews`): 443 s wall at `-j 3`, 66 edge-group runs (7 transients each) + 27 leakage runs, corners tt, ss, ff
+- full (`make rowviews`): 716 s wall at `-j 3`, 66 edge-group runs (7 transients each) + 27 leakage runs, corners tt, ss, ff
 
 ## OpenROAD block (blocks/rowblock)
 
@@ -30,6 +30,6 @@ A 16-bit adder on every row cell (blocks/rowblock/rowblock.v): FA_X1/FA_X2 rippl
 - die: 121.67 x 78.33 um (core utilization 40.0 %), 59 instances without fillers
 - merged GDS, kit DRC (--no_density, every other rule): 0 errors
 - kit LVS (deep), against OpenROAD's CDL with each row cell expanded into its hand CDL: match
-- detailed route: 0 violations; pin access 48 s (was 1365 s with Metal1/Metal3 pin shapes)
-- row cells placed: INV_X1 2, INV_X2 1, INV_X4 1, CLKBUF 1, TAP 562, XOR2_X1 8, XOR2_X2 4, CSEL4 3, FA_X1 3, FA_X2 1
-- runtime (`-j 3`, wall): cell GDS 8.7 s, ORFS 97.1 s, DRC 22.4 s, LVS 4.7 s; total 133.0 s (on the machine that wrote this report; the cell GDS step reads out/gds when `make gds` has just written it)
+- detailed route: 0 violations; pin access 16 s (was 1365 s with Metal1/Metal3 pin shapes)
+- row cells placed: INV_X1 2, INV_X2 1, INV_X4 1, CLKBUF 1, TAP 569, XOR2_X1 8, XOR2_X2 4, CSEL4 3, FA_X1 3, FA_X2 1
+- runtime (`-j 3`, wall): cell GDS 5.8 s, ORFS 94.8 s, DRC 55.1 s, LVS 9.4 s; total 165.1 s (on the machine that wrote this report; the cell GDS step reads out/gds when `make gds` has just written it)
