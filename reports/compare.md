@@ -1,6 +1,6 @@
 # The SHAPT 32-bit adder beside the kit's (issue 7)
 
-Written by `make compare` (full run; 4 cores, 7754 s). Every figure below is from this one run except the kit's own blocks (`make kitadder`: `tests/fixtures/kitadder/kitadder.json`, ci mode), which this run reads.
+Written by `make compare` (full run; 5 cores, 3578 s). Every figure below is from this one run except the kit's own blocks (`make kitadder`: `tests/fixtures/kitadder/kitadder.json`, ci mode), which this run reads.
 
 ## What is compared
 
@@ -14,9 +14,9 @@ One OpenROAD block (platform ihp-sg13g2) holds the SHAPT MIX adder (the macro as
 
 | check | result |
 |---|---|
-| kit DRC `run_drc.py --no_density` (every other rule) on the merged 6_final.gds | **5 errors** {'M2.b': 5} (249 s) |
-| kit LVS `run_lvs.py --run_mode=deep` against the flow's CDL + kit, row and macro CDL | **match** (40 s) |
-| flow (synthesis to 6_final.gds + CDL) | 1275 s on 4 cores |
+| kit DRC `run_drc.py --no_density` (every other rule) on the merged 6_final.gds | **0 errors**  (157 s) |
+| kit LVS `run_lvs.py --run_mode=deep` against the flow's CDL + kit, row and macro CDL | **match** (22 s) |
+| flow (synthesis to 6_final.gds + CDL) | 162 s on 5 cores |
 
 ## Figures
 
@@ -24,9 +24,9 @@ Corners: tt = mos_tt 1.2 V 27 C (Liberty typ 25 C), ss = mos_ss 1.08 V 125 C (Li
 
 | adder | delay tt (ns) | FO4 | FO4x | delay ss (ns) | FO4 | FO4x | energy / addition tt (fJ) | ss (fJ) | leakage tt (nW) | ss (nW) | area (um2) | cells | transistors |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| SHAPT MIX | 4.659 | 59.6 | 52.9 | 7.532 | 62.1 | 54.8 | 3565 | 2858 | 175.6 | 296.1 | 4801 | 73 | 2295 |
-| SHAPT DOM | 3.610 | 46.1 | 41.0 | 5.576 | 46.0 | 40.6 | 4236 | 3364 | 170.6 | 297.5 | 5585 | 73 | 2477 |
-| kit TIGHT (in the shared block) | 1.305 | 16.7 | - | 2.051 | 16.9 | - | 3987 | 3138 | 76.0 | 333.4 | 5454 | 575 | 3232 |
+| SHAPT MIX | 4.257 | 54.4 | 48.3 | 6.894 | 56.8 | 50.2 | 3578 | 2871 | 183.7 | 305.8 | 4801 | 73 | 2295 |
+| SHAPT DOM | 3.640 | 46.5 | 41.3 | 5.612 | 46.3 | 40.8 | 4247 | 3374 | 178.8 | 307.4 | 5585 | 73 | 2477 |
+| kit TIGHT (in the shared block) | 1.293 | 16.5 | - | 2.027 | 16.7 | - | 4026 | 3173 | 75.8 | 333.0 | 5438 | 567 | 3200 |
 | kit TIGHT (blocks/kitadder) | 1.260 | 16.1 | - | 1.981 | 16.3 | - | 3905 | - | 72.2 | 327.3 | 5269 | 548 | 3124 |
 
 Delay sources: SHAPT = ngspice on the extracted netlist (below), the paper's critical vector; kit = OpenSTA with the kit Liberty and the routed OpenRCX parasitics (worst path), cross-checked in ngspice below.
@@ -35,10 +35,10 @@ Delay sources: SHAPT = ngspice on the extracted netlist (below), the paper's cri
 
 | SHAPT | kit | delay tt | delay ss | energy tt | energy ss | leakage tt | leakage ss | area | transistors |
 |---|---|---|---|---|---|---|---|---|---|
-| SHAPT MIX | kit TIGHT (in the shared block) | 3.57 | 3.67 | 0.89 | 0.91 | 2.31 | 0.89 | 0.88 | 0.71 |
-| SHAPT MIX | kit TIGHT (blocks/kitadder) | 3.70 | 3.80 | 0.91 | - | 2.43 | 0.90 | 0.91 | 0.73 |
-| SHAPT DOM | kit TIGHT (in the shared block) | 2.77 | 2.72 | 1.06 | 1.07 | 2.25 | 0.89 | 1.02 | 0.77 |
-| SHAPT DOM | kit TIGHT (blocks/kitadder) | 2.87 | 2.82 | 1.08 | - | 2.36 | 0.91 | 1.06 | 0.79 |
+| SHAPT MIX | kit TIGHT (in the shared block) | 3.29 | 3.40 | 0.89 | 0.90 | 2.42 | 0.92 | 0.88 | 0.72 |
+| SHAPT MIX | kit TIGHT (blocks/kitadder) | 3.38 | 3.48 | 0.92 | - | 2.54 | 0.93 | 0.91 | 0.73 |
+| SHAPT DOM | kit TIGHT (in the shared block) | 2.81 | 2.77 | 1.05 | 1.06 | 2.36 | 0.92 | 1.03 | 0.77 |
+| SHAPT DOM | kit TIGHT (blocks/kitadder) | 2.89 | 2.83 | 1.09 | - | 2.48 | 0.94 | 1.06 | 0.79 |
 
 ## SHAPT: proof that it adds (extracted ngspice)
 
@@ -48,10 +48,10 @@ Stimulus: one addition per clock cycle at the macro's rated cycle (tt 10 ns, ss 
 
 | adder | corner | wiring | vectors | all sums = a + b | delay, critical vector (ns) | worst over the vectors (ns) | energy / addition (fJ, random) | min..max (fJ) | leakage precharge / evaluate (nW) | ngspice (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| SHAPT MIX | tt | spef | 23 | yes | 4.659 | 4.659 (critical) | 3565 | 2512..5224 | 246.9 / 104.2 | 2188 |
-| SHAPT MIX | ss | spef | 23 | yes | 7.532 | 7.532 (critical) | 2858 | 2015..4160 | 380.5 / 211.7 | 3240 |
-| SHAPT DOM | tt | lumped | 23 | yes | 3.610 | 3.610 (critical) | 4236 | 3102..6000 | 198.7 / 142.5 | 2228 |
-| SHAPT DOM | ss | lumped | 23 | yes | 5.576 | 5.576 (critical) | 3364 | 2471..4762 | 336.5 / 258.6 | 3424 |
+| SHAPT MIX | tt | spef | 23 | yes | 4.257 | 4.257 (critical) | 3578 | 2595..5322 | 241.2 / 126.1 | 1545 |
+| SHAPT MIX | ss | spef | 23 | yes | 6.894 | 6.894 (critical) | 2871 | 2081..4253 | 374.0 / 237.6 | 2263 |
+| SHAPT DOM | tt | lumped | 23 | yes | 3.640 | 3.640 (critical) | 4247 | 3192..6128 | 193.1 / 164.5 | 1647 |
+| SHAPT DOM | ss | lumped | 23 | yes | 5.612 | 5.612 (critical) | 3374 | 2542..4866 | 330.0 / 284.7 | 2327 |
 
 ngspice solver per run: MIX tt: method=gear klu; MIX ss: method=gear klu; DOM tt: method=gear klu; DOM ss: method=gear klu (the first of `method=gear klu`, `method=gear`, `method=gear reltol=1e-4 rshunt=1e10` that completes; the last is shapt/sim/tree.py's fallback).
 
@@ -65,8 +65,8 @@ Icarus (the Verilog models: the adder over `shapt_cells.v`, `shapt_row.v`, `BK32
 
 | adder | corner | STA worst path (ns) | ngspice, STA's critical transitions (ns) | STA / ngspice | energy (fJ, vectors) | leakage ngspice / STA (nW) |
 |---|---|---|---|---|---|---|
-| TIGHT in the shared block | tt | 1.3050 | 1.2883 | 1.013 | 3987 (20) | 76.0 / 76.8 |
-| TIGHT in the shared block | ss | 2.0513 | 2.0216 | 1.015 | 3138 (20) | 333.4 / 343.8 |
+| TIGHT in the shared block | tt | 1.2931 | 1.2845 | 1.007 | 4026 (20) | 75.8 / 76.7 |
+| TIGHT in the shared block | ss | 2.0266 | 2.0061 | 1.010 | 3173 (20) | 333.0 / 342.9 |
 | TIGHT (blocks/kitadder) | tt | 1.2595 | 1.2123 | 1.039 | 3905 (20) | 72.2 / 73.5 |
 | TIGHT (blocks/kitadder) | ss | 1.9806 | - | - | - (20) | - / 327.3 |
 
@@ -78,14 +78,10 @@ The paper's figures are for the **tree alone** (carries, no sum stage), ST 45 nm
 |---|---|---|---|---|---|
 | paper CONV_DOM (tree) | 228 ps | 9.1..15.2 | - | 249.4 | 286 |
 | paper NEW_CD+CONV_CD (tree) | 162 ps | 6.5..10.8 | - | 144.3 | 139 |
-| SHAPT MIX (adder) | 4659 ps | 59.6 | 52.9 | 3565 | 4801 |
-| SHAPT DOM (adder) | 3610 ps | 46.1 | 41.0 | 4236 | 5585 |
-| SHAPT BK32_DOM (tree alone, `make trees`, carries) | 2410 ps | 30.8 | 27.3 | 2252 | 2772 |
-| SHAPT BK32_MIX (tree alone, `make trees`, carries) | 2304 ps | 29.5 | 26.2 | 1589 | 1989 |
-| kit TIGHT (in the shared block) | 1305 ps | 16.7 | - | 3987 | 5454 |
+| SHAPT MIX (adder) | 4257 ps | 54.4 | 48.3 | 3578 | 4801 |
+| SHAPT DOM (adder) | 3640 ps | 46.5 | 41.3 | 4247 | 5585 |
+| kit TIGHT (in the shared block) | 1293 ps | 16.5 | - | 4026 | 5438 |
 | kit TIGHT (blocks/kitadder) | 1260 ps | 16.1 | - | 3905 | 5269 |
-
-The fair comparison with the paper is tree against tree in FO4: the paper's trees take about 6.5-15 FO4 (for the assumed FO4 band), ours 31 FO4 = 27 FO4x (BK32_DOM), 29 FO4 = 26 FO4x (BK32_MIX) at tt 27 C. Our leaves drive long Metal4/Metal5 trunks from small output inverters (reports/trees.md); the paper does not say how its wires were driven.
 
 
 ## What differs (read before the ratios)
@@ -102,14 +98,14 @@ The fair comparison with the paper is tree against tree in FO4: the paper's tree
 | step | s |
 |---|---|
 | verilog | 0 |
-| block_flow | 1275 |
-| block_lvs | 41 |
+| block_flow | 162 |
+| block_lvs | 23 |
 | export | 1 |
-| block_drc | 249 |
-| shapt_MIX_tt | 2188 |
-| shapt_MIX_ss | 3240 |
-| kit_block | 3434 |
-| shapt_DOM_tt | 2228 |
-| shapt_DOM_ss | 3424 |
+| block_drc | 157 |
+| shapt_MIX_tt | 1545 |
+| shapt_DOM_tt | 1647 |
+| shapt_MIX_ss | 2264 |
+| kit_block | 2413 |
+| shapt_DOM_ss | 2327 |
 | fo4 | 0 |
-| total | 7754 |
+| total | 3578 |
