@@ -21,7 +21,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: all setup gds lef drc lvs func verilog post trees trees-full mc-trees timing timing-ci mc report docs test ci-products clean publish reports unmet unmet-ci
 # what `make test` builds before pytest (and `make`, the main job, with the unmet list)
-CI_PRODUCTS = gds compare-ci-run drc lvs func report trees timing-ci docs compare-ci rowblock rowreport fo4 parasitics-ci
+CI_PRODUCTS = gds drc lvs func report trees timing-ci docs compare-ci-run compare-ci rowblock rowreport fo4 parasitics-ci
 all: $(CI_PRODUCTS)
 	@$(MAKE) --no-print-directory unmet-ci
 
@@ -228,8 +228,8 @@ compare: gds
 	$(PYTHON) -m shapt.compare.run --cores $(COMPARE_CORES) --kit-json $(KIT_JSON)
 	$(PYTHON) -m pytest -q tests/test_compare.py
 
-# compare-ci in two steps: the block and the ngspice runs (started first in `make test`,
-# beside the other products), then the report, after `trees` in `make test`
+# compare-ci in two steps: the block and the ngspice runs (in `make test` beside the
+# trees, not after them), then the report, after `trees` in `make test`
 .PHONY: compare-ci-run
 compare-ci-run: gds
 	$(PYTHON) -m shapt.compare.run --ci --cores $(COMPARE_CORES) --measure-only

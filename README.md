@@ -151,7 +151,7 @@ the committed reports (each report names the command that wrote it). Every targe
 | `make timing-ci` | `out/timing/cells_timing.md`: the same with every vector at tt 0.8 fF only, the other corner and load on the worst vectors found there (delays; energy at tt 0.8 fF); `tests/test_timing_mc.py` holds it within 2 % of the committed report |
 | `make mc N=1000` | `reports/mc.md`: mismatch Monte Carlo of the extracted leaves (CI runs N=50 and checks agreement) |
 | `make report` | `out/regen/reports/cells.md` (`make publish` copies it to `reports/`) |
-| `make ci-products` | what `make test` builds before pytest (`make -j $(J)`, at most J jobs in all): gds, compare-ci-run, drc, lvs, func, report, trees, timing-ci, docs, compare-ci, rowblock, rowreport, fo4, parasitics-ci |
+| `make ci-products` | what `make test` builds before pytest (`make -j $(J)`, at most J jobs in all): gds, drc, lvs, func, report, trees, timing-ci, docs, compare-ci-run, compare-ci, rowblock, rowreport, fo4, parasitics-ci |
 | `make fo4` | `out/fo4/fo4.json`: the FO4 yardstick (kit `sg13g2_inv_1`, five-stage FO4 chain from the kit CDL, middle stage; FO4x on the Magic-extracted kit cell), the unit of every [FO4] in the reports |
 | `make unmet` / `make unmet-ci` | `reports/unmet.md` / `out/regen/reports/unmet.md` (printed): figures not yet met and brief items not built (`docs/goals.yaml`) |
 | `make publish` | copies `out/regen/` (cells report, tree Verilog, docs) and `out/lef/` over the committed files |
@@ -258,9 +258,10 @@ kit's own TIGHT and RELAXED blocks): MIX and DOM at tt and ss, 20 random vectors
 (part of `make test`) is the reduced run: the shared block, SHAPT MIX at tt on 2 random vectors, the
 block's kit adder as the TIGHT kit adder (the separate kitadder flow is not run), written to
 `out/compare/compare_ci.md`; `tests/test_compare.py` checks it. In `make test` it runs in two
-steps: `compare-ci-run` (`--measure-only`: the block, its checks and the ngspice runs) starts
-right after `gds`, beside the other products, and `compare-ci` (`--report-only`) writes the
-report after `trees` and `fo4`, whose figures it reads.
+steps: `compare-ci-run` (`--measure-only`: the block, its checks and the ngspice runs) runs
+beside the trees instead of after them, and `compare-ci` (`--report-only`) writes the report
+after `trees` and `fo4`, whose figures it reads. (Started first, right after `gds`, it pushed
+the trees behind it and the products took 43 min instead of 34.)
 
 ## CI budget (`make test` on 2 cores)
 
