@@ -267,13 +267,17 @@ the trees behind it and the products took 43 min instead of 34.)
 
 `.ci/run` has 60 minutes on a 2-core machine. The run before issue 14 took 5294 s on the CI
 machine; with the 10 ps time steps the tree and adder benches cost 2 to 5 times more. A clean
-clone pinned to 2 cores here (`taskset -c 0,1`, HOME an empty folder) took 42.5 min before issue 15
-(issue 15 adds the larger kit abutment DRC, about 3 min of one job, and `make parasitics-ci`, about 1 min;
-`make gds` now solves in J processes; not re-measured on an idle machine yet), all 449 tests
-passed, none skipped: setup 0.3, products 28.1 (gds 1, func 0.7, lvs 2.7, drc 3.1; then
+clone pinned to 2 cores here (`taskset -c 0,1`, HOME an empty folder) took 42.5 min before issue 15,
+all 449 tests passed: setup 0.3, products 28.1 (gds 1, func 0.7, lvs 2.7, drc 3.1; then
 timing-ci, docs, rowblock, report, rowreport and trees side by side for 10.9; compare-ci, after
-trees, 9.8), pytest 14.2 (longest: the CI Liberty regeneration 363 s, the 25-sample leaf Monte
-Carlo 237 s, the adder step test 142 s, the swapped-carries tree check 119 s).
+trees, 9.8), pytest 14.2. Issue 15 adds the larger kit abutment DRC (about 3 min of one job),
+`make parasitics-ci` (about 1 min) and three CP-SAT passes for CSEL4 (the lazy cut exclusion;
+`make gds` 2.6 min). On the issue-15 code, clean clones pinned to 2 cores here, each beside
+another long run on other cores: 55.0 min, all 498 tests passed (products 38.6, pytest 16.5;
+none skipped); the run before it, beside the last `make compare`, 59.9 min. The longest tests: the CI Liberty regeneration 382 s, the 25-sample leaf
+Monte Carlo 329 s, the BK32_DOM pre-layout check 181 s, the swapped-carries tree check 168 s,
+the adder step test 159 s. That is near the budget; the next issues (sizing, the pitch-matched
+trees, the Liberty sign-off) must pay for what they add.
 What keeps `make test` inside the budget:
 
 - the products are built `make -j $(J)` (`make ci-products`) and every step takes its extra
@@ -305,6 +309,13 @@ What keeps `make test` inside the budget:
   is slower than the kit's Kogge-Stone adder (`reports/compare.md`). Every goal not met is a row
   of `reports/unmet.md`. The leaves' minimum output devices drive Metal5 trunks 100-300 um
   long: sizing (drive strengths) and a pitch-matched floorplan are the next levers.
+- **The SHAPT adder's evaluate margin at ss**: inside the adder the tree's carries come late:
+  at ss c24 reaches the macro pin 6.3 ns after clk (the tree alone: 3.8 ns worst), its minimum
+  output inverter driving the block's wire to a CLKBUF, and CSEL4's cin -> s path takes 0.9 ns
+  more. With CSEL4's cin beside cinb (one intermediate layout of issue 15) the critical vector
+  missed the 8 ns evaluate by three sums; the committed adder takes 6.894 ns at ss. Sizing the
+  tree's outputs (the next issue) is the fix.
+- **CI time**: a clean clone on 2 cores here takes about 55 min, near the 60-minute budget.
 - **Dynamic-node wiring**: issue 15 cut the leaves' dynamic-node wire C by 1 to 31 %, not by
   half; most of it is each node's own Metal2 track across its domino fragment
   (`reports/parasitics.md`).
