@@ -20,13 +20,12 @@ like rails.
 """
 from __future__ import annotations
 
-from functools import lru_cache
-
 import hashlib
 import json
 import os
 import re
 from dataclasses import dataclass, field
+from functools import lru_cache
 from pathlib import Path
 
 import gdstk
@@ -369,7 +368,7 @@ class Router:
         for lay in layers:
             f = self.foot[(n, lay)]
             for y in self.ys:
-                if lay == 3 or n not in self.pins or not self.land:
+                if lay == 3 or n not in self.pins:
                     out.append(((lay, y), f, None))
                     continue
                 for m2, xv in self.pin_pieces(f[2][0]):

@@ -111,14 +111,15 @@ def test_lef_structure():
             continue
         _fn, ins, outs = model.CELL_MODEL[n]
         assert set(mac["pins"]) == set(ins + outs + ["VDD", "VSS"]), n
+        b = cells.get(n)
         for p in ins + outs:
             # signal pins are on Metal1, as the kit's, with the Metal3 landing on the track
             # that joins their columns (shapt/views/lef.py SIGNAL_PIN_LAYERS); the track and
             # the vias are obstructions (CLKBUF, landed as a leaf: its whole pin metal)
-            layers = set(lefmod.LANDED_PIN_LAYERS if n == "CLKBUF" else lefmod.SIGNAL_PIN_LAYERS)
+            layers = set(lefmod.LANDED_PIN_LAYERS if b.land_pins else lefmod.SIGNAL_PIN_LAYERS)
             assert "Metal1" in mac["pins"][p] and set(mac["pins"][p]) <= layers, (n, p)
-            assert ("Metal3" in mac["pins"][p]) == (p in cells.get(n).m3_pins), (n, p, "landing")
-            if n != "CLKBUF":       # a row cell's Metal3 port is one landing, never a track
+            assert ("Metal3" in mac["pins"][p]) == (p in b.m3_pins), (n, p, "landing")
+            if not b.land_pins:     # a row cell's Metal3 port is one landing, never a track
                 from shapt.rules import R
                 m3 = mac["pins"][p].get("Metal3", [])
                 if m3:      # the landing and its Via2's pad
@@ -126,7 +127,6 @@ def test_lef_structure():
                     x1, y1 = max(r[2] for r in m3), max(r[3] for r in m3)
                     assert (x1 - x0) * (y1 - y0) < 2 * R.Mn_d, (n, p, m3)
         # a cell with inner nets obstructs their Metal1; an inverter has none (as the kit's)
-        b = cells.get(n)
         inner = ({d.gate for d in b.devices} | set(b.tracks)) - set(b.pins) - {"VDD", "VSS"}
         assert bool(mac["obs"].get("Metal1")) == bool(inner), (n, sorted(inner))
         if n in NEW_CELLS or n == "CLKBUF":      # cells with inner nets carry Metal2 obstructions
