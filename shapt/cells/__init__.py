@@ -4,6 +4,7 @@
 """
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 from ..pdk import PdkError
@@ -36,6 +37,23 @@ CELLS = {
 # cells with LEF, Liberty and Verilog views for placed-and-routed rows
 ROW_CELLS = ["INV_X1", "INV_X2", "INV_X4", "CLKBUF", "TAP",
              "XOR2_X1", "XOR2_X2", "CSEL4", "FA_X1", "FA_X2"]
+
+
+# the carry-tree leaves; each comes in drives: LEAF is X1 (minimum devices, as first
+# drawn), LEAF_X4 the drive shapt.sizing sizes for a trunk load (sizing.RATED_FF)
+LEAVES = ["LEV1_DOM", "LEV1_CD", "LEV2_DOM", "LEV3_DOM", "LEV3_CD"]
+
+
+def base(name: str) -> str:
+    """The leaf a drive belongs to: LEV1_CD_X4 -> LEV1_CD; any other name unchanged."""
+    m = re.fullmatch(r"(.+)_X(\d+)", name)
+    return m.group(1) if m and m.group(1) in LEAVES else name
+
+
+def drive(name: str) -> int:
+    """Drive strength of a leaf cell name: LEV1_CD -> 1, LEV1_CD_X4 -> 4."""
+    b = base(name)
+    return 1 if b == name else int(name[len(b) + 2:])
 
 
 def get(name: str):
