@@ -158,6 +158,10 @@ CELL_MODEL: dict[str, tuple[Callable[..., dict], list[str], list[str]]] = {
     "LEV3_CD": (_lev3_cell, list(_PG_IN), list(_LEV3_OUT)),
 }
 
+# sized drives of the tree leaves (shapt/sizing.py): the logic of their X1
+for _leaf in ("LEV2_DOM",):
+    CELL_MODEL[f"{_leaf}_X4"] = CELL_MODEL[_leaf]
+
 SUPPLIES = ["VDD", "VSS"]
 CLOCK = "clk"
 

@@ -23,6 +23,11 @@ class Sizing:
     h: float = 3.0              # stage effort: C driven / C of one gate input
     cg_ff_um: float = 1.45      # gate C per um of width, sg13_lv tt (INV_X1 A: 2.66 fF on 0.74 + 1.10 um,
     #                             reports/parasitics.md)
+    skew: float = 4.0           # P : N of a gate whose output only rises in evaluate (its N only
+    #                             restores the output in precharge)
+    wire_ff: float = 5.0        # wire C of a dynamic node (X1 leaves: 1.7-5.5 fF, reports/parasitics.md)
+    pre_ff_um: float = 20.0     # node C per um of precharge PMOS (X1: 7.4-8.6 fF on 0.40 um restore
+    #                             within the precharge half cycle at ss)
 
 
 S = Sizing()
@@ -48,3 +53,124 @@ def rated_load_ff(cell: str) -> float:
     if k not in RATED_FF:
         raise PdkError(f"{cell}: no drive X{k} in the sizing table (drives: 1, {', '.join(map(str, RATED_FF))})")
     return RATED_FF[k]
+
+
+# ---- X4 and up: every width from the loads ---------------------------------------------
+# Input C (in units of "one gate input") of the static gate that drives each output, and
+# the gates each dynamic node drives: (gate, how many of its inputs the node drives)
+OUT_GATE = {"LEV2_DOM": "inv", "LEV3_DOM": "inv", "LEV1_DOM": "inv", "LEV1_CD": "static", "LEV3_CD": "static"}
+NODE_FANOUT = {
+    "LEV2_DOM": {"xGGP": 1, "xGGG": 1},
+    "LEV1_CD": {"nP10": 1, "nP32": 2, "nG10": 1, "nG32": 1},
+}
+
+
+@dataclass(frozen=True)
+class Stage:
+    """One sized stage: output gate input widths (N, P per input), the pull-down scale
+    against X1 (the X1 widths times s_pd), the precharge width and the node C it is for."""
+    wn: float
+    wp: float
+    c_in_ff: float
+
+
+def out_gate(c_load_ff: float, s: Sizing = S) -> Stage:
+    """A gate whose output rises in evaluate, driving c_load: each input C = c_load / h,
+    split P : N = skew : 1 (a series P stack gets that width in every device)."""
+    c_in = c_load_ff / s.h
+    w = c_in / s.cg_ff_um
+    return Stage(wn=round(w / (1 + s.skew), 3), wp=round(w * s.skew / (1 + s.skew), 3), c_in_ff=c_in)
+
+
+@dataclass(frozen=True)
+class Node:
+    c_ff: float         # node C: driven gate inputs + wire
+    w_pd: float         # every pull-down device (each input's C = C_node / h)
+    w_foot: float       # the clocked foot (footed nodes): X1's foot / top ratio
+    w_pre: float        # precharge PMOS width
+    keeper_ratio: float  # keeper width / pull-down device width
+
+
+def node(c_gates_ff: float, w_keep: float, s: Sizing = S) -> Node:
+    from .cells.gates import TAPER
+    c = c_gates_ff + s.wire_ff
+    w = c / (s.h * s.cg_ff_um)
+    return Node(c_ff=round(c, 3), w_pd=round(w, 2), w_foot=round(w * TAPER[2] / TAPER[0], 2),
+                w_pre=round(max(c / s.pre_ff_um, 0.4), 2), keeper_ratio=round(w_keep / w, 4))
+
+
+def leaf(cell: str, s: Sizing = S) -> tuple[Stage, dict[str, Node]]:
+    """The output stage and the dynamic nodes of a sized leaf drive (X4 and up)."""
+    from .cells.gates import W_KEEP
+    leaf_name, k = cells.base(cell), cells.drive(cell)
+    if k == 1 or leaf_name not in NODE_FANOUT:
+        raise PdkError(f"{cell}: not a sized drive in the sizing table")
+    out = out_gate(rated_load_ff(cell), s)
+    c_one = out.c_in_ff
+    nodes = {x: node(n * c_one, W_KEEP, s) for x, n in NODE_FANOUT[leaf_name].items()}
+    return out, nodes
+
+
+# ---- the hand CDL of a sized drive ------------------------------------------------------
+def spec_devices(spec) -> list[tuple[str, str, str, str, float]]:
+    """(row, gate, drain, source, width) of a Spec's devices, fingers between the same nets
+    merged into one device (their widths summed); a shared diffusion '~' gets a name."""
+    merged: dict[tuple, float] = {}
+    for row, s in (("n", spec.n), ("p", spec.p)):
+        toks = s.split()
+        for i in range(1, len(toks), 2):
+            t = toks[i]
+            if t == ".":
+                continue
+            gate, _, opt = t[1:-1].partition(":")
+            w = float(opt.split("w=")[1].split(",")[0]) if "w=" in opt else (spec.wn if row == "n" else spec.wp)
+            ends = [toks[i - 1] if toks[i - 1] != "~" else f"{row}{i - 1}_",
+                    toks[i + 1] if toks[i + 1] != "~" else f"{row}{i + 1}_"]
+            key = (row, gate, *sorted(ends))
+            merged[key] = round(merged.get(key, 0.0) + w, 4)
+    return [(*k, w) for k, w in merged.items()]
+
+
+def sized_cdl(cell: str) -> str:
+    """The netlist of a sized drive: the X1 hand CDL's header and pins, the devices of the
+    drive's generator (shapt/cells), one line per device, its fingers' widths summed."""
+    from . import cells as C
+    import importlib
+    leaf_name = C.base(cell)
+    x1 = C.cdl_path(leaf_name).read_text().splitlines()
+    head = [ln for ln in x1[:x1.index(next(ln for ln in x1 if ln.upper().startswith(".SUBCKT")))]]
+    pins = next(ln for ln in x1 if ln.upper().startswith(".SUBCKT")).split()[2:]
+    mod = importlib.import_module(f".cells.{leaf_name.lower()}", __package__)
+    spec = mod.spec(C.drive(cell))
+    out = [ln.replace(leaf_name, cell, 1) if i == 0 else ln for i, ln in enumerate(head)]
+    out.append(f"* X{C.drive(cell)}: widths from shapt.sizing (every output rated {rated_load_ff(cell):g} fF, "
+               f"stage effort h = {S.h:g}):")
+    out.append("*   every pull-down device of a node one width (its input C = C_node / h), no taper;")
+    out.append("*   a device of width W is W / k in k fingers in the layout.")
+    out.append(f".SUBCKT {cell} {' '.join(pins)}")
+    model = {"n": ("sg13_lv_nmos", "VSS"), "p": ("sg13_lv_pmos", "VDD")}
+    count: dict[str, int] = {}
+    for row, gate, a, b, w in spec_devices(spec):
+        nm = f"M{row.upper()}{gate}"
+        count[nm] = count.get(nm, 0) + 1
+        out.append(f"{nm}_{count[nm]} {a} {gate} {b} {model[row][1]} {model[row][0]} w={w:.2f}u l=0.13u ng=1 m=1")
+    out.append(".ENDS")
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None) -> int:
+    import argparse
+    import sys
+    ap = argparse.ArgumentParser(description="print the hand CDL of a sized leaf drive")
+    ap.add_argument("--cdl", required=True, metavar="CELL")
+    a = ap.parse_args(argv)
+    try:
+        sys.stdout.write(sized_cdl(a.cdl))
+    except PdkError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

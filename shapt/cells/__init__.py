@@ -24,6 +24,7 @@ CELLS = {
     "LEV1_DOM": lev1_dom.build,
     "LEV1_CD": lev1_cd.build,
     "LEV2_DOM": lev2_dom.build,
+    "LEV2_DOM_X4": lambda: lev2_dom.build(4),
     "LEV3_DOM": lev3_dom.build,
     "LEV3_CD": lev3_cd.build,
     # static row cells (issue 6)

@@ -5,6 +5,12 @@ argued in docs/sizing.md; nets are named by the caller so fragments stay local.
 """
 from __future__ import annotations
 
+import math
+import re
+
+from ..stack import join
+from ..template import WN_MAX, WP_MAX
+
 # sizes (docs/sizing.md)
 W_PRE = 0.40                    # precharge PMOS
 W_KEEP = 0.15                   # keeper PMOS (minimum width, L = Gat_a)
@@ -102,3 +108,77 @@ def heads_with_bit3(P3: str, G3: str, stack: str, stack_out: str, chain: dict[in
     s_n = f"{stack}_1 {g(P3, t)} {stack} . VSS {g(stack, W_INV_N)} {stack_out}"
     c_n = f"{chain[2]} {g(P3, t)} {chain[3]} {g(G3, t)} VSS {g(chain[3], W_INV_N)} {chain_out}"
     return [(s_n, s_p), (c_n, c_p)]
+
+
+# ---- drives above X1: widths from shapt.sizing, wide devices in fingers ----------------
+
+_W = re.compile(r"^\[([A-Za-z_]\w*):w=([0-9.]+)\]$")
+W_STEP = 0.01                   # finger widths are written (CDL, g()) to 0.01 um
+
+
+def devices(frag: tuple[str, str]) -> list[tuple[str, str, float]]:
+    """(row, gate net, width) of every device of a fragment (widths must be explicit)."""
+    out = []
+    for row, s in zip("np", frag):
+        for t in s.split()[1::2]:
+            if t == ".":
+                continue
+            m = _W.match(t)
+            if not m:
+                raise ValueError(f"fragment gate '{t}' has no explicit width")
+            out.append((row, m.group(1), float(m.group(2))))
+    return out
+
+
+def scaled(frag: tuple[str, str], sn: float, sp: float) -> tuple[str, str]:
+    """The fragment with every N width times sn and every P width times sp."""
+    def row(s, f):
+        return " ".join(g(m.group(1), float(m.group(2)) * f) if (m := _W.match(t)) else t
+                        for t in s.split())
+    return row(frag[0], sn), row(frag[1], sp)
+
+
+def uniform(frag: tuple[str, str], w: float) -> tuple[str, str]:
+    """The fragment with every device (either row) of width w."""
+    return tuple(" ".join(g(m.group(1), w) if (m := re.match(r"^\[([A-Za-z_]\w*)(?::.*)?\]$", t)) else t
+                          for t in s.split()) for s in frag)
+
+
+def fingers_needed(frag: tuple[str, str]) -> int:
+    """Copies needed so no device is wider than its row (T.yn_top - T.yn_bot, ... )."""
+    return max([math.ceil(w / (WN_MAX if r == "n" else WP_MAX) - 1e-9) for r, _n, w in devices(frag)] + [1])
+
+
+def finger(frag: tuple[str, str], tag: str) -> tuple[str, str]:
+    """A fragment whose devices may be wider than their row, as k parallel copies of
+    width w / k (rounded up to W_STEP), joined mirrored (stack.join).  A shared
+    diffusion '~' becomes the named net tag<i>, the same in every copy, so each device
+    is k fingers between the same nets (the hand CDL writes it as one device of
+    width k x w / k)."""
+    k = fingers_needed(frag)
+    if k == 1:
+        return frag
+    i = iter(range(1000))
+    rows = [" ".join(f"{tag}{next(i)}" if t == "~" else t for t in s.split()) for s in frag]
+    one = tuple(" ".join(g(m.group(1), math.ceil(float(m.group(2)) / k / W_STEP - 1e-6) * W_STEP)
+                         if (m := _W.match(t)) else t for t in s.split()) for s in rows)
+    return join(*[one] * k)
+
+
+def domino_x(x: str, z: str, pdn: str, *, w_pre: float, w_keep: float, inv: tuple[float, float],
+             foot: float | None = None, keeper_gate: str | None = None, clk: str = "clk"):
+    """A sized domino node: the pieces of ``domino`` as fragments of their own, each in
+    fingers: output inverter x -> z (inv = (Wn, Wp)), precharge (and the foot under it,
+    same columns), keeper over an empty N slot, pull-down ``pdn`` (N row only, widths
+    already sized; footed: starting at 'F')."""
+    kg = keeper_gate or z
+    frags = [finger((f"{z} {g(x, inv[0])} VSS", f"{z} {g(x, inv[1])} VDD"), f"{z}_i")]
+    if foot is not None:
+        f = f"F_{x}"
+        frags.append(finger((f"VSS {g(clk, foot)} {f}", f"VDD {g(clk, w_pre)} {x}"), f"{x}_f"))
+        pdn = " ".join(f if t == "F" else t for t in pdn.split())
+    else:
+        frags.append(finger(("", f"VDD {g(clk, w_pre)} {x}"), f"{x}_p"))
+    frags.append(("", f"{x} {g(kg, w_keep)} VDD"))
+    frags.append(finger((pdn, ""), f"{x}_s"))
+    return frags
