@@ -26,6 +26,7 @@ class Sizing:
     skew: float = 4.0           # P : N of a gate whose output only rises in evaluate (its N only
     #                             restores the output in precharge)
     wire_ff: float = 5.0        # wire C of a dynamic node (X1 leaves: 1.7-5.5 fF, reports/parasitics.md)
+    foot_ratio: float = 2.0     # clocked foot / pull-down device (the foot carries every branch)
     pre_ff_um: float = 20.0     # node C per um of precharge PMOS (X1: 7.4-8.6 fF on 0.40 um restore
     #                             within the precharge half cycle at ss)
 
@@ -61,6 +62,7 @@ def rated_load_ff(cell: str) -> float:
 OUT_GATE = {"LEV2_DOM": "inv", "LEV3_DOM": "inv", "LEV1_DOM": "inv", "LEV1_CD": "static", "LEV3_CD": "static"}
 NODE_FANOUT = {
     "LEV2_DOM": {"xGGP": 1, "xGGG": 1},
+    "LEV3_DOM": {"xPP": 1, "X3": 1, "X2": 1, "X1": 1},
     "LEV1_CD": {"nP10": 1, "nP32": 2, "nG10": 1, "nG32": 1},
 }
 
@@ -86,16 +88,15 @@ def out_gate(c_load_ff: float, s: Sizing = S) -> Stage:
 class Node:
     c_ff: float         # node C: driven gate inputs + wire
     w_pd: float         # every pull-down device (each input's C = C_node / h)
-    w_foot: float       # the clocked foot (footed nodes): X1's foot / top ratio
+    w_foot: float       # the clocked foot (footed nodes): S.foot_ratio x w_pd
     w_pre: float        # precharge PMOS width
     keeper_ratio: float  # keeper width / pull-down device width
 
 
 def node(c_gates_ff: float, w_keep: float, s: Sizing = S) -> Node:
-    from .cells.gates import TAPER
     c = c_gates_ff + s.wire_ff
     w = c / (s.h * s.cg_ff_um)
-    return Node(c_ff=round(c, 3), w_pd=round(w, 2), w_foot=round(w * TAPER[2] / TAPER[0], 2),
+    return Node(c_ff=round(c, 3), w_pd=round(w, 2), w_foot=round(w * s.foot_ratio, 2),
                 w_pre=round(max(c / s.pre_ff_um, 0.4), 2), keeper_ratio=round(w_keep / w, 4))
 
 

@@ -26,6 +26,7 @@ CELLS = {
     "LEV2_DOM": lev2_dom.build,
     "LEV2_DOM_X4": lambda: lev2_dom.build(4),
     "LEV3_DOM": lev3_dom.build,
+    "LEV3_DOM_X4": lambda: lev3_dom.build(4),
     "LEV3_CD": lev3_cd.build,
     # static row cells (issue 6)
     "XOR2_X1": lambda: xor2.build(1),

@@ -149,20 +149,23 @@ def fingers_needed(frag: tuple[str, str]) -> int:
     return max([math.ceil(w / (WN_MAX if r == "n" else WP_MAX) - 1e-9) for r, _n, w in devices(frag)] + [1])
 
 
-def finger(frag: tuple[str, str], tag: str) -> tuple[str, str]:
+def finger(frag: tuple[str, str], tag: str | None, local: frozenset = frozenset()) -> tuple[str, str]:
     """A fragment whose devices may be wider than their row, as k parallel copies of
     width w / k (rounded up to W_STEP), joined mirrored (stack.join).  A shared
     diffusion '~' becomes the named net tag<i>, the same in every copy, so each device
     is k fingers between the same nets (the hand CDL writes it as one device of
-    width k x w / k)."""
+    width k x w / k); with tag None it stays unnamed: k series chains side by side,
+    each its own devices in the hand CDL (no track for the chains' inner nodes).  Nets in
+    `local` are named per copy (net_0, net_1, ...): inner nodes whose tracks then stay short."""
     k = fingers_needed(frag)
     if k == 1:
         return frag
     i = iter(range(1000))
-    rows = [" ".join(f"{tag}{next(i)}" if t == "~" else t for t in s.split()) for s in frag]
+    rows = [" ".join(f"{tag}{next(i)}" if t == "~" and tag else t for t in s.split()) for s in frag]
     one = tuple(" ".join(g(m.group(1), math.ceil(float(m.group(2)) / k / W_STEP - 1e-6) * W_STEP)
                          if (m := _W.match(t)) else t for t in s.split()) for s in rows)
-    return join(*[one] * k)
+    copies = [tuple(" ".join(f"{t}_{c}" if t in local else t for t in s.split()) for s in one) for c in range(k)]
+    return join(*copies)
 
 
 def domino_x(x: str, z: str, pdn: str, *, w_pre: float, w_keep: float, inv: tuple[float, float],
@@ -175,10 +178,43 @@ def domino_x(x: str, z: str, pdn: str, *, w_pre: float, w_keep: float, inv: tupl
     frags = [finger((f"{z} {g(x, inv[0])} VSS", f"{z} {g(x, inv[1])} VDD"), f"{z}_i")]
     if foot is not None:
         f = f"F_{x}"
-        frags.append(finger((f"VSS {g(clk, foot)} {f}", f"VDD {g(clk, w_pre)} {x}"), f"{x}_f"))
+        # foot and precharge in fingers of their own counts, over the same first columns
+        frags.append((finger((f"VSS {g(clk, foot)} {f}", ""), f"{x}_f")[0],
+                      finger(("", f"VDD {g(clk, w_pre)} {x}"), f"{x}_p")[1]))
         pdn = " ".join(f if t == "F" else t for t in pdn.split())
     else:
         frags.append(finger(("", f"VDD {g(clk, w_pre)} {x}"), f"{x}_p"))
     frags.append(("", f"{x} {g(kg, w_keep)} VDD"))
-    frags.append(finger((pdn, ""), f"{x}_s"))
+    frags += [finger((seg, ""), None) for seg in pieces(pdn)]
     return frags
+
+
+DENSE_MAX = 4       # nets a piece of a fingered pull-down may have: each runs a track along it
+
+
+def pieces(row: str) -> list[str]:
+    """A one-row pull-down cut into pieces to finger one by one: its series chains
+    (D G ~ G ... D between named diffusions), neighbours merged while a piece has at most
+    DENSE_MAX nets.  In fingers every net of a piece has a column every few slots along
+    it, so it needs a track of its own there: a whole network's inputs, inner nodes and
+    node at once exceed the cell's tracks (T.trk_lo..T.trk_hi less the clock spine)."""
+    toks = row.split()
+    if not toks:
+        return []
+    chains, cur = [], [toks[0]]
+    for i in range(1, len(toks), 2):
+        cur += toks[i:i + 2]
+        if toks[i + 1] != "~":
+            chains.append(cur)
+            cur = [toks[i + 1]]
+
+    def nets(ts):
+        return {t.split(":")[0].strip("[]") for t in ts} - {"~", ".", "VSS"}
+    out = [chains[0]]
+    for c in chains[1:]:
+        if out[-1][-1] == c[0] and len(nets(out[-1] + c)) <= DENSE_MAX:
+            out[-1] = out[-1] + c[1:]
+        else:
+            out.append(c)
+    return [" ".join(p) for p in out]
+

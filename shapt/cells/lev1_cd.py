@@ -8,32 +8,56 @@ then two static gates (inputs fall only in evaluate, so outputs only rise):
     GP = NOR2(nP32, nP10)                    = P32 P10
     GG = OAI21(nG32; nP32, nG10)             = G32 + P32 G10
 Each dynamic node has a keeper driven by its own small feedback inverter.
+X1 (LEV1_CD): the minimum devices of shapt/cells/gates.py.  X4 (LEV1_CD_X4): the same
+network with the widths of shapt.sizing, wide devices in fingers.
 """
+from .. import sizing
 from ..stack import Spec, build as stack_build, join
-from .gates import domino, g, nor2, oai21, TAPER, W_FB, W_INV_P
+from .gates import domino, domino_x, finger, g, nor2, oai21, uniform, TAPER, W_FB, W_INV_P, W_KEEP
 
 T0, T1, T2, T3 = TAPER
 
 
-def pair(lo: int):
+def networks(lo: int) -> dict[str, tuple[str, float]]:
+    """The two pull-downs of bits lo+1, lo from the foot 'F': node -> (N row, X1 foot)."""
     a0, b0, a1, b1 = f"a{lo}", f"b{lo}", f"a{lo + 1}", f"b{lo + 1}"
     k = f"{lo + 1}{lo}"
-    p = domino(f"nP{k}", f"kP{k}", f"F {g(a0, T1)} m{k} {g(a1, T0)} nP{k} {g(b1, T0)} m{k} {g(b0, T1)} F",
-               foot=T2, wn_inv=W_FB, wp_inv=W_FB)
-    # Euler path of a1 b1 + (a1 + b1) a0 b0 from the dynamic node
-    gg = domino(f"nG{k}", f"kG{k}",
-                f"nG{k} {g(a1, T0)} ~ {g(b1, T1)} F {g(b0, T2)} ~ {g(a0, T1)} j{k} {g(a1, T0)} nG{k} {g(b1, T0)} j{k}",
-                foot=T3, wn_inv=W_FB, wp_inv=W_FB)
-    return [p, gg]
+    return {
+        f"nP{k}": (f"F {g(a0, T1)} m{k} {g(a1, T0)} nP{k} {g(b1, T0)} m{k} {g(b0, T1)} F", T2),
+        # Euler path of a1 b1 + (a1 + b1) a0 b0 from the dynamic node
+        f"nG{k}": (f"nG{k} {g(a1, T0)} ~ {g(b1, T1)} F {g(b0, T2)} ~ {g(a0, T1)} j{k} {g(a1, T0)} nG{k} "
+                   f"{g(b1, T0)} j{k}", T3),
+    }
 
 
-def spec() -> Spec:
-    frags = pair(0) + [nor2("nP32", "nP10", "GP"), oai21("nG32", "nP32", "nG10", "GG")] + pair(2)
+def pair(lo: int):
+    return [domino(x, "k" + x[1:], pdn, foot=foot, wn_inv=W_FB, wp_inv=W_FB)
+            for x, (pdn, foot) in networks(lo).items()]
+
+
+def pair_x(lo: int, nodes: dict[str, sizing.Node]):
+    frags = []
+    for x, (pdn, _foot) in networks(lo).items():
+        z = nodes[x]
+        frags += domino_x(x, "k" + x[1:], uniform((pdn, ""), z.w_pd)[0], foot=z.w_foot, w_pre=z.w_pre,
+                          w_keep=W_KEEP, inv=(W_FB, W_FB))
+    return frags
+
+
+def spec(drive: int = 1) -> Spec:
+    name = "LEV1_CD" if drive == 1 else f"LEV1_CD_X{drive}"
+    if drive == 1:
+        frags = pair(0) + [nor2("nP32", "nP10", "GP"), oai21("nG32", "nP32", "nG10", "GG")] + pair(2)
+    else:
+        out, nodes = sizing.leaf(name)
+        gates = [finger(nor2("nP32", "nP10", "GP", out.wn, out.wp), None),
+                 finger(oai21("nG32", "nP32", "nG10", "GG", out.wn, out.wp), None)]
+        frags = pair_x(0, nodes) + gates + pair_x(2, nodes)
     n, p = join(*frags)
     pins = {f"{x}{i}": "input" for x in "ab" for i in range(4)}
     pins.update(clk="input", GP="output", GG="output")
-    return Spec("LEV1_CD", n=n, p=p, wn=T0, wp=W_INV_P, pins=pins, clock="clk")
+    return Spec(name, n=n, p=p, wn=T0, wp=W_INV_P, pins=pins, clock="clk")
 
 
-def build():
-    return stack_build(spec())
+def build(drive: int = 1):
+    return stack_build(spec(drive))

@@ -7,32 +7,53 @@ propagate is inclusive (P_i = 1 whenever G_i = 1), so an inner node would also
 discharge backwards through P_i and G_i of the bit above.  The stacks are 2, 3
 and 4 deep, so c8, c12, c16 arrive in that order.  For eq. 4 the same cell
 takes G0 = c16, P0 = PP15.  4 dynamic nodes.
+X1 (LEV3_DOM): the minimum devices of shapt/cells/gates.py.  X4 (LEV3_DOM_X4): the same
+network with the widths of shapt.sizing, wide devices in fingers.
 """
+from .. import sizing
 from ..stack import Spec, build as stack_build, join
-from .gates import domino, g, TAPER, W_INV_P, pg_group, heads_with_bit3
+from .gates import domino, domino_x, finger, g, uniform, TAPER, W_INV_P, W_KEEP, pg_group, heads_with_bit3
 
 CHAIN = {0: "n3", 1: "n2", 2: "n1", 3: "X3"}
 T0, T1, T2 = TAPER[0], TAPER[1], TAPER[2]
+P = [f"P{i}" for i in range(4)]
+G = [f"G{i}" for i in range(4)]
+# the pull-downs of c8 (X1) and c12 (X2)
+PDN = {"X1": f"VSS {g('G0', T1)} ~ {g('P1', T0)} X1 {g('G1', T0)} VSS",
+       "X2": f"VSS {g('G1', T1)} k1 {g('P1', T1)} ~ {g('G0', T2)} VSS {g('G2', T0)} X2 {g('P2', T0)} k1"}
 
 
-def spec() -> Spec:
-    P = [f"P{i}" for i in range(4)]
-    G = [f"G{i}" for i in range(4)]
+def spec(drive: int = 1) -> Spec:
+    name = "LEV3_DOM" if drive == 1 else f"LEV3_DOM_X{drive}"
     bits = pg_group(P, G, "xPP", CHAIN)
-    x1 = domino("X1", "c8", f"VSS {g('G0', T1)} ~ {g('P1', T0)} X1 {g('G1', T0)} VSS")
-    x2 = domino("X2", "c12", f"VSS {g('G1', T1)} k1 {g('P1', T1)} ~ {g('G0', T2)} VSS "
-                             f"{g('G2', T0)} X2 {g('P2', T0)} k1")
-    # Order chosen so every pin gets a Metal3 landing: the G0 / P1 / G1 columns
-    # (bit 0, bit 1, X1, X2) sit together at the left; P1's stack device shares
-    # xPP_3 with bit 0, bit 1's and bit 2's chain devices share n2; the c16 head
-    # comes before the PP head.
-    heads = heads_with_bit3("P3", "G3", "xPP", "PP", CHAIN, "c16")
-    frags = [bits[1][0]] + bits[0] + [x1, x2, bits[1][1], bits[2][1], bits[2][0]] + heads[::-1]
+    if drive == 1:
+        x1 = domino("X1", "c8", PDN["X1"])
+        x2 = domino("X2", "c12", PDN["X2"])
+        # Order chosen so every pin gets a Metal3 landing: the G0 / P1 / G1 columns
+        # (bit 0, bit 1, X1, X2) sit together at the left; P1's stack device shares
+        # xPP_3 with bit 0, bit 1's and bit 2's chain devices share n2; the c16 head
+        # comes before the PP head.
+        heads = heads_with_bit3("P3", "G3", "xPP", "PP", CHAIN, "c16")
+        frags = [bits[1][0]] + bits[0] + [x1, x2, bits[1][1], bits[2][1], bits[2][0]] + heads[::-1]
+    else:
+        out, nodes = sizing.leaf(name)
+
+        def pd(f, x):
+            return finger(uniform(f, nodes[x].w_pd), None)
+
+        def head(x, z, pdn=""):
+            return domino_x(x, z, uniform((pdn, ""), nodes[x].w_pd)[0], w_pre=nodes[x].w_pre,
+                            w_keep=W_KEEP, inv=(out.wn, out.wp))
+        bit3 = [pd(("xPP_1 [P3] xPP", ""), "xPP"), pd((f"{CHAIN[2]} [P3] {CHAIN[3]} [G3] VSS", ""), "X3")]
+        frags = ([pd(bits[1][0], "xPP")] + [pd(f, "X3") for f in bits[0]] + head("X1", "c8", PDN["X1"])
+                 + head("X2", "c12", PDN["X2"]) + [pd(bits[1][1], "X3"), pd(bits[2][1], "X3"),
+                                                   pd(bits[2][0], "xPP")]
+                 + bit3 + head("X3", "c16") + head("xPP", "PP"))
     n, p = join(*frags)
     pins = {x: "input" for x in P + G}
     pins.update(clk="input", PP="output", c8="output", c12="output", c16="output")
-    return Spec("LEV3_DOM", n=n, p=p, wn=TAPER[0], wp=W_INV_P, pins=pins, clock="clk")
+    return Spec(name, n=n, p=p, wn=T0, wp=W_INV_P, pins=pins, clock="clk")
 
 
-def build():
-    return stack_build(spec())
+def build(drive: int = 1):
+    return stack_build(spec(drive))
