@@ -60,6 +60,7 @@ def rated_load_ff(cell: str) -> float:
 # Input C (in units of "one gate input") of the static gate that drives each output, and
 # the gates each dynamic node drives: (gate, how many of its inputs the node drives)
 OUT_GATE = {"LEV2_DOM": "inv", "LEV3_DOM": "inv", "LEV1_DOM": "inv", "LEV1_CD": "static", "LEV3_CD": "static"}
+FOOTED = {"LEV1_CD", "LEV1_DOM"}      # leaves whose first dynamic nodes have a clocked foot
 NODE_FANOUT = {
     "LEV2_DOM": {"xGGP": 1, "xGGG": 1},
     "LEV3_DOM": {"xPP": 1, "X3": 1, "X2": 1, "X1": 1},
@@ -159,14 +160,37 @@ def sized_cdl(cell: str) -> str:
     return "\n".join(out) + "\n"
 
 
+def table() -> str:
+    """The sizing table of every sized drive (markdown, docs/sizing.md's generated part)."""
+    from . import cells as C
+    from .cells.gates import W_KEEP
+    rows = ["| cell | rated load (fF) | output gate N / P per input (um) | node | node C (fF) | "
+            "pull-down device (um) | foot (um) | precharge (um) | keeper / pull-down |",
+            "|---|---|---|---|---|---|---|---|---|"]
+    for cell in sized_cells():
+        out, nodes = leaf(cell)
+        foot = C.base(cell) in FOOTED
+        for i, (x, z) in enumerate(nodes.items()):
+            head = (f"| {cell} | {rated_load_ff(cell):g} | {out.wn:.2f} / {out.wp:.2f} |" if i == 0 else "| | | |")
+            rows.append(f"{head} {x} | {z.c_ff:.1f} | {z.w_pd:.2f} | {f'{z.w_foot:.2f}' if foot else '-'} | "
+                        f"{z.w_pre:.2f} | {W_KEEP:.2f} / {z.w_pd:.2f} = {z.keeper_ratio:.3f} |")
+    return "\n".join(rows) + "\n"
+
+
+def sized_cells() -> list[str]:
+    """The cells of shapt.cells.CELLS that are sized drives (X4 and up)."""
+    from . import cells as C
+    return [n for n in C.CELLS if C.base(n) != n]
+
+
 def main(argv=None) -> int:
     import argparse
     import sys
-    ap = argparse.ArgumentParser(description="print the hand CDL of a sized leaf drive")
-    ap.add_argument("--cdl", required=True, metavar="CELL")
+    ap = argparse.ArgumentParser(description="the sizing table, or the hand CDL of a sized leaf drive")
+    ap.add_argument("--cdl", metavar="CELL")
     a = ap.parse_args(argv)
     try:
-        sys.stdout.write(sized_cdl(a.cdl))
+        sys.stdout.write(sized_cdl(a.cdl) if a.cdl else table())
     except PdkError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

@@ -81,6 +81,9 @@ class Spec:
     # net (Router.near_terms): a net and its complement switch opposite ways, so their
     # coupling counts twice (CSEL4's cin and cinb run the cell's length)
     apart: tuple[tuple[str, str], ...] = ()
+    # sized drives (shapt/sizing.py): neighbouring fingers of one gate joined in poly, one
+    # contact each run (stack.strapped): fewer columns per net, so fewer tracks clash
+    strap: bool = False
 
 
 @dataclass
@@ -591,6 +594,30 @@ def solve_cached(m, effort: float, what: str) -> list[bool]:
     return vals
 
 
+def strapped(devs: list[Dev], dev_at: dict) -> dict[int, int]:
+    """Gate columns joined in poly (Spec.strap): a run of one-row gates of one net in
+    neighbouring gate columns (one diffusion column between each two) gets one poly
+    contact, at its middle gate; the others reach it by a GatPoly strap at T.y_pad over
+    the channel.  {slot of a joined gate: slot of its run's contacted gate}."""
+    def one_row(i):
+        dn, dp = dev_at.get(("n", i)), dev_at.get(("p", i))
+        return (dn or dp) if bool(dn) != bool(dp) else None
+    out: dict[int, int] = {}
+    slots = sorted({d.slot for d in devs})
+    run: list[int] = []
+    for i in slots + [None]:
+        d = one_row(i) if i is not None else None
+        if run and d and i == run[-1] + 2 and (one_row(run[-1]).row, one_row(run[-1]).gate,
+                                                 one_row(run[-1]).l) == (d.row, d.gate, d.l):
+            run.append(i)
+            continue
+        if len(run) > 1:
+            lead = run[len(run) // 2]
+            out.update({j: lead for j in run if j != lead})
+        run = [i] if d else []
+    return out
+
+
 def build(spec: Spec) -> Built:
     name = spec.name
     rows = {}
@@ -655,9 +682,21 @@ def build(spec: Spec) -> Built:
 
     # ---- gates -----------------------------------------------------------
     pad_m1 = R.Cnt_a / 2 + R.M1_c1
+    follow = strapped(devs, dev_at) if spec.strap else {}
+    for lead in set(follow.values()):   # one poly strap along each run, as wide as a pad
+        run = [lead] + [i for i, ld in follow.items() if ld == lead]
+        e = R.Cnt_a / 2 + R.Cnt_d
+        prims.rect(cell, L.GatPoly, _x(min(run)) - e, T.y_pad - e, _x(max(run)) + e, T.y_pad + e)
     for i in sorted({d.slot for d in devs}):
         dn, dp = dev_at.get(("n", i)), dev_at.get(("p", i))
         x = _x(i)
+        if i in follow:     # a finger joined in poly to its run's contacted gate
+            d = dn or dp
+            if d.row == "n":
+                prims.rect(cell, L.GatPoly, x - d.l / 2, T.yn_bot - R.Gat_c, x + d.l / 2, T.y_pad)
+            else:
+                prims.rect(cell, L.GatPoly, x - d.l / 2, T.y_pad, x + d.l / 2, T.yp_top + R.Gat_c)
+            continue
         if dn and dp and dn.gate == dp.gate:
             if dn.l != dp.l:
                 raise PdkError(f"{name}: slot {i} shares a poly line with two lengths")

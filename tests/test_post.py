@@ -15,6 +15,8 @@ and planted faults that the named check must catch.
        post-layout function check (layout and netlist both).
     b. DOM_OR2, keeper drain cut off the dynamic node onto its own dangling
        diffusion (spec edit): kit LVS (layout only); keeper test (both).
+      a4, b4: the same faults in the sized drives LEV2_DOM_X4 (P1 <-> G1) and
+       LEV3_DOM_X4 (the PP keeper's drain).
     c. LEV3_CD, P2 <-> G2 (spec edit): kit LVS (layout only); post-layout
        function check (layout only, against the model; and both).
     d. LEV2_DOM, GGP stack's inner node xGGP_3 split in two (spec edit): kit
@@ -135,8 +137,9 @@ class Fault:
     @property
     def spec(self):
         from shapt import cells
-        mod = {"LEV2_DOM": cells.lev2_dom, "LEV3_CD": cells.lev3_cd, "DOM_OR2": cells.dom_or2}[self.cell]
-        s = mod.spec()
+        mod = {"LEV2_DOM": cells.lev2_dom, "LEV3_CD": cells.lev3_cd, "DOM_OR2": cells.dom_or2,
+               "LEV3_DOM": cells.lev3_dom}[cells.base(self.cell)]
+        s = mod.spec(cells.drive(self.cell)) if cells.base(self.cell) != self.cell else mod.spec()
         n, p = self.spec_edit(s.n, s.p)
         assert (n, p) != (s.n, s.p), f"{self.tag}: spec edit changed nothing"
         s.n, s.p = n, p
@@ -171,6 +174,11 @@ FAULT_A = _swap_fault("a_lev2_p1_g1", "LEV2_DOM", "P1", "G1")
 FAULT_B = Fault("b_or2_keeper_drain", "DOM_OR2",
                 lambda n, p: (n, p.replace(" X [Z:", " X . Xk [Z:")),
                 lambda ln: ln.replace("MP1 X Z VDD", "MP1 Xk Z VDD"))
+# the same two faults in sized drives (issue 16): X4 fingers, one CDL line per device
+FAULT_A4 = _swap_fault("a4_lev2x4_p1_g1", "LEV2_DOM_X4", "P1", "G1")
+FAULT_B4 = Fault("b4_lev3domx4_keeper_drain", "LEV3_DOM_X4",
+                 lambda n, p: (n, p.replace(" xPP [PP:w=0.15] VDD", " xPP . xPPk [PP:w=0.15] VDD")),
+                 lambda ln: ln.replace("MPPP_1 VDD PP xPP ", "MPPP_1 VDD PP xPPk "))
 FAULT_C = _swap_fault("c_lev3cd_p2_g2", "LEV3_CD", "P2", "G2")
 # GGP stack: P1's lower source (xGGP_3, shared with P0's drain) on a net of its own
 FAULT_D = Fault("d_lev2_stack_split", "LEV2_DOM",
@@ -208,8 +216,8 @@ def _ex(paths: dict, cell: str) -> dict:
 
 
 # ------------------------------------------------------------------ a. LEV2_DOM P1 <-> G1
-def test_fault_a_swap_caught_by_lvs():
-    f = FAULT_A
+@pytest.mark.parametrize("f", [FAULT_A, FAULT_A4], ids=lambda f: f.cell)
+def test_fault_a_swap_caught_by_lvs(f):
     c, d = f.clean(), f.damaged()
     assert _lvs(c["gds"], c["frame_cdl"], f.cell, c["dir"] / "lvs")
     # layout damaged, schematic clean
@@ -218,8 +226,8 @@ def test_fault_a_swap_caught_by_lvs():
     assert _lvs(d["gds"], d["frame_cdl"], f.cell, d["dir"] / "lvs-both")
 
 
-def test_fault_a_swap_caught_by_function_check():
-    f = FAULT_A
+@pytest.mark.parametrize("f", [FAULT_A, FAULT_A4], ids=lambda f: f.cell)
+def test_fault_a_swap_caught_by_function_check(f):
     vec = _distinguishing(f.cell, "P1", "G1")
     c, d = f.clean(), f.damaged()
     rc = post.check_post(f.cell, "tt", "pex", extracted=_ex(c, f.cell), vectors=vec,
@@ -233,16 +241,16 @@ def test_fault_a_swap_caught_by_function_check():
 
 
 # ------------------------------------------------------------------ b. DOM_OR2 keeper drain cut
-def test_fault_b_keeper_cut_caught_by_lvs():
-    f = FAULT_B
+@pytest.mark.parametrize("f", [FAULT_B, FAULT_B4], ids=lambda f: f.cell)
+def test_fault_b_keeper_cut_caught_by_lvs(f):
     c, d = f.clean(), f.damaged()
     assert _lvs(c["gds"], c["frame_cdl"], f.cell, c["dir"] / "lvs")
     assert not _lvs(d["gds"], c["frame_cdl"], f.cell, d["dir"] / "lvs-layout-only")
     assert _lvs(d["gds"], d["frame_cdl"], f.cell, d["dir"] / "lvs-both")
 
 
-def test_fault_b_keeper_cut_caught_by_keeper_test():
-    f = FAULT_B
+@pytest.mark.parametrize("f", [FAULT_B, FAULT_B4], ids=lambda f: f.cell)
+def test_fault_b_keeper_cut_caught_by_keeper_test(f):
     c, d = f.clean(), f.damaged()
     # the cut does not change the logic: the function check passes on it
     assert post.check_post(f.cell, "tt", "pex", extracted=_ex(d, f.cell),

@@ -11,6 +11,8 @@ Each dynamic node has a keeper driven by its own small feedback inverter.
 X1 (LEV1_CD): the minimum devices of shapt/cells/gates.py.  X4 (LEV1_CD_X4): the same
 network with the widths of shapt.sizing, wide devices in fingers.
 """
+from __future__ import annotations
+
 from .. import sizing
 from ..stack import Spec, build as stack_build, join
 from .gates import domino, domino_x, finger, g, nor2, oai21, uniform, TAPER, W_FB, W_INV_P, W_KEEP
@@ -56,7 +58,7 @@ def spec(drive: int = 1) -> Spec:
     n, p = join(*frags)
     pins = {f"{x}{i}": "input" for x in "ab" for i in range(4)}
     pins.update(clk="input", GP="output", GG="output")
-    return Spec(name, n=n, p=p, wn=T0, wp=W_INV_P, pins=pins, clock="clk")
+    return Spec(name, n=n, p=p, wn=T0, wp=W_INV_P, pins=pins, clock="clk", strap=drive > 1)
 
 
 def build(drive: int = 1):

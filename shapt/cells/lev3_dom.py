@@ -52,7 +52,7 @@ def spec(drive: int = 1) -> Spec:
     n, p = join(*frags)
     pins = {x: "input" for x in P + G}
     pins.update(clk="input", PP="output", c8="output", c12="output", c16="output")
-    return Spec(name, n=n, p=p, wn=T0, wp=W_INV_P, pins=pins, clock="clk")
+    return Spec(name, n=n, p=p, wn=T0, wp=W_INV_P, pins=pins, clock="clk", strap=drive > 1)
 
 
 def build(drive: int = 1):
