@@ -5,9 +5,9 @@ and planted faults that the named check must catch.
   source (out/sim/post/CELL/gds/), extracted with Magic (C-only 'pex'
   netlist), and the all-vector precharge/evaluate check of shapt.sim.func runs
   on it at tt and ss (shapt.sim.post).
-- Every clocked cell: keeper test (shapt.sim.keeper; mos_ff, 1.32 V, 125 C,
-  200 ns evaluate, glitches + 50 ns DC noise) on the hand CDL and on the
-  extracted netlist; and the same test with the keepers removed must fail on
+- Every clocked cell: keeper test (shapt.sim.keeper; mos_ff, 1.32 V, 125 C, and
+  mos_ss, 1.08 V, 125 C; 200 ns evaluate, glitches + 50 ns DC noise) on the hand
+  CDL and on the extracted netlist; and the same test with the keepers removed must fail on
   every dynamic node (the test's teeth).
 - Planted faults, each built from source into out/faults/<fault>/ (never
   committed), each checked damaged (must FAIL) and clean (must PASS):
@@ -62,9 +62,12 @@ def test_post_layout_function(cell, corner):
 
 @pytest.mark.parametrize("cell", CLOCKED)
 @pytest.mark.parametrize("netlist", ["hand", "pex"])
-def test_keeper_holds(cell, netlist):
+@pytest.mark.parametrize("corner", ["ff_hot", "ss"])
+def test_keeper_holds(cell, netlist, corner):
+    """At ff 125 C (the most leakage) and at ss 125 C, 1.08 V (the weakest keeper)."""
     path = None if netlist == "hand" else extracted(cell)["pex"]
-    r = keeper.check_keeper(cell, path)
+    r = keeper.check_keeper(cell, path, corner=keeper.FF_HOT if corner == "ff_hot" else corner,
+                            workdir=keeper.OUT / cell / f"{netlist}-{corner}")
     assert r.nodes, f"{cell}: no dynamic node found"
     assert all(n.keeper for n in r.nodes), f"{cell}: dynamic node without keeper: {r.summary()}"
     assert r.ok, r.summary()
