@@ -57,21 +57,23 @@ def rated_load_ff(cell: str) -> float:
 
 
 # ---- X4 and up: every width from the loads ---------------------------------------------
-# Input C (in units of "one gate input") of the static gate that drives each output, and
-# the gates each dynamic node drives: (gate, how many of its inputs the node drives)
-OUT_GATE = {"LEV2_DOM": "inv", "LEV3_DOM": "inv", "LEV1_DOM": "inv", "LEV1_CD": "static", "LEV3_CD": "static"}
+# the nodes that drive a leaf's output gates: node -> how many output-gate inputs it drives
 FOOTED = {"LEV1_CD", "LEV1_DOM"}      # leaves whose first dynamic nodes have a clocked foot
+# a leaf's first-level nodes whose inverters drive pull-downs of its output nodes:
+# node -> (inverter output, {output node: pull-down devices the inverter's output drives})
+INNER = {"LEV1_DOM": {**{f"xp{i}": (f"p{i}", {"xGP": 1, "xGG": int(i > 0)}) for i in range(4)},
+                      **{f"xg{i}": (f"g{i}", {"xGG": 1}) for i in range(4)}}}
 NODE_FANOUT = {
     "LEV2_DOM": {"xGGP": 1, "xGGG": 1},
     "LEV3_DOM": {"xPP": 1, "X3": 1, "X2": 1, "X1": 1},
     "LEV1_CD": {"nP10": 1, "nP32": 2, "nG10": 1, "nG32": 1},
+    "LEV1_DOM": {"xGP": 1, "xGG": 1},
 }
 
 
 @dataclass(frozen=True)
 class Stage:
-    """One sized stage: output gate input widths (N, P per input), the pull-down scale
-    against X1 (the X1 widths times s_pd), the precharge width and the node C it is for."""
+    """A gate whose output rises in evaluate: its N and P width per input, its input C."""
     wn: float
     wp: float
     c_in_ff: float
@@ -101,16 +103,21 @@ def node(c_gates_ff: float, w_keep: float, s: Sizing = S) -> Node:
                 w_pre=round(max(c / s.pre_ff_um, 0.4), 2), keeper_ratio=round(w_keep / w, 4))
 
 
-def leaf(cell: str, s: Sizing = S) -> tuple[Stage, dict[str, Node]]:
-    """The output stage and the dynamic nodes of a sized leaf drive (X4 and up)."""
+def leaf(cell: str, s: Sizing = S) -> tuple[Stage, dict[str, Node], dict[str, Stage]]:
+    """The output gates' stage, the dynamic nodes and the inner inverters (node -> the
+    stage of the inverter it drives, LEV1_DOM's p_i / g_i) of a sized leaf drive."""
     from .cells.gates import W_KEEP
     leaf_name, k = cells.base(cell), cells.drive(cell)
     if k == 1 or leaf_name not in NODE_FANOUT:
         raise PdkError(f"{cell}: not a sized drive in the sizing table")
     out = out_gate(rated_load_ff(cell), s)
-    c_one = out.c_in_ff
-    nodes = {x: node(n * c_one, W_KEEP, s) for x, n in NODE_FANOUT[leaf_name].items()}
-    return out, nodes
+    nodes = {x: node(n * out.c_in_ff, W_KEEP, s) for x, n in NODE_FANOUT[leaf_name].items()}
+    inv = {}
+    for x, (_z, drives) in INNER.get(leaf_name, {}).items():
+        load = sum(n * nodes[y].w_pd for y, n in drives.items()) * s.cg_ff_um + s.wire_ff
+        inv[x] = out_gate(load, s)
+        nodes[x] = node(inv[x].c_in_ff, W_KEEP, s)
+    return out, nodes, inv
 
 
 # ---- the hand CDL of a sized drive ------------------------------------------------------
@@ -164,15 +171,17 @@ def table() -> str:
     """The sizing table of every sized drive (markdown, docs/sizing.md's generated part)."""
     from . import cells as C
     from .cells.gates import W_KEEP
-    rows = ["| cell | rated load (fF) | output gate N / P per input (um) | node | node C (fF) | "
+    rows = ["| cell | rated load (fF) | gate the node drives, N / P per input (um) | node | node C (fF) | "
             "pull-down device (um) | foot (um) | precharge (um) | keeper / pull-down |",
             "|---|---|---|---|---|---|---|---|---|"]
     for cell in sized_cells():
-        out, nodes = leaf(cell)
-        foot = C.base(cell) in FOOTED
+        out, nodes, inv = leaf(cell)
         for i, (x, z) in enumerate(nodes.items()):
-            head = (f"| {cell} | {rated_load_ff(cell):g} | {out.wn:.2f} / {out.wp:.2f} |" if i == 0 else "| | | |")
-            rows.append(f"{head} {x} | {z.c_ff:.1f} | {z.w_pd:.2f} | {f'{z.w_foot:.2f}' if foot else '-'} | "
+            head = f"| {cell} | {rated_load_ff(cell):g} |" if i == 0 else "| | |"
+            g = inv.get(x, out)
+            foot = C.base(cell) in FOOTED and (x in inv or C.base(cell) == "LEV1_CD")
+            rows.append(f"{head} {g.wn:.2f} / {g.wp:.2f} | {x} | {z.c_ff:.1f} | {z.w_pd:.2f} | "
+                        f"{f'{z.w_foot:.2f}' if foot else '-'} | "
                         f"{z.w_pre:.2f} | {W_KEEP:.2f} / {z.w_pd:.2f} = {z.keeper_ratio:.3f} |")
     return "\n".join(rows) + "\n"
 

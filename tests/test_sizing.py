@@ -17,7 +17,9 @@ from pathlib import Path
 import pytest
 
 from shapt import cells, sizing
-from shapt.cells.gates import W_STEP
+from shapt.cells.gates import W_FB, W_STEP
+
+W_KEEP_FB = W_FB          # a compound node's keeper feedback inverter stays minimum
 from shapt.pdk import PdkError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,7 +38,7 @@ def _devices(text: str) -> list[tuple[str, str, str, float]]:
 
 
 def test_there_are_sized_drives():
-    assert set(SIZED) >= {"LEV2_DOM_X4", "LEV3_DOM_X4"}
+    assert set(SIZED) >= {"LEV1_DOM_X4", "LEV2_DOM_X4", "LEV3_DOM_X4"}
 
 
 @pytest.mark.parametrize("cell", SIZED)
@@ -50,7 +52,7 @@ def test_hand_cdl_equals_the_sizing_table(cell):
 def test_widths_are_the_tables(cell):
     """Every pull-down device (an NMOS on a data input) and every output-gate device has
     the table's width, up to the fingers' rounding (k x W_STEP)."""
-    out, nodes = sizing.leaf(cell)
+    out, nodes, _inv = sizing.leaf(cell)
     w_pd = {z.w_pd for z in nodes.values()}
     devs = _devices((ROOT / "shapt" / "cells" / f"{cell}.cdl").read_text())
     from shapt import model
@@ -62,14 +64,16 @@ def test_widths_are_the_tables(cell):
         ok = [(x, k) for x in w_pd for k in [math.ceil(x / 0.74 - 1e-9)]
               if x - 1e-9 <= w <= x + k * W_STEP + 1e-9 or abs(w - math.ceil(x / k / W_STEP - 1e-6) * W_STEP) < 1e-9]
         assert ok, (cell, w, w_pd)
-    out_p = [w for m, g, _d, w in devs if m == "sg13_lv_pmos" and g in nodes]
-    assert out_p and all(out.wp - 1e-9 <= w <= out.wp + math.ceil(out.wp / 1.16) * W_STEP + 1e-9
-                         for w in out_p), (cell, out_p, out.wp)
+    out_p = [(g, w) for m, g, _d, w in devs if m == "sg13_lv_pmos" and g in nodes and w > W_KEEP_FB]
+    assert out_p
+    for g, w in out_p:      # the P of the gate each node drives: the output gates', or its inverter's
+        wp = _inv.get(g, out).wp
+        assert wp - 1e-9 <= w <= wp + math.ceil(wp / 1.16) * W_STEP + 1e-9, (cell, g, w, wp)
 
 
 def test_widths_check_has_teeth(tmp_path):
     """A CDL with one pull-down at half width is not the table's."""
-    cell = SIZED[0]
+    cell = "LEV2_DOM_X4"
     text = (ROOT / "shapt" / "cells" / f"{cell}.cdl").read_text()
     bad = re.sub(r"(M\w+ \S+ P0 \S+ VSS sg13_lv_nmos w=)([0-9.]+)u",
                  lambda m: f"{m.group(1)}{float(m.group(2)) / 2:.2f}u", text, count=1)

@@ -22,6 +22,7 @@ CELLS = {
     "DOM_OR2": dom_or2.build,
     "DOM_AND2": dom_and2.build,
     "LEV1_DOM": lev1_dom.build,
+    "LEV1_DOM_X4": lambda: lev1_dom.build(4),
     "LEV1_CD": lev1_cd.build,
     "LEV2_DOM": lev2_dom.build,
     "LEV2_DOM_X4": lambda: lev2_dom.build(4),

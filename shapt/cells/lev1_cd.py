@@ -51,7 +51,7 @@ def spec(drive: int = 1) -> Spec:
     if drive == 1:
         frags = pair(0) + [nor2("nP32", "nP10", "GP"), oai21("nG32", "nP32", "nG10", "GG")] + pair(2)
     else:
-        out, nodes = sizing.leaf(name)
+        out, nodes, _inv = sizing.leaf(name)
         gates = [finger(nor2("nP32", "nP10", "GP", out.wn, out.wp), None),
                  finger(oai21("nG32", "nP32", "nG10", "GG", out.wn, out.wp), None)]
         frags = pair_x(0, nodes) + gates + pair_x(2, nodes)

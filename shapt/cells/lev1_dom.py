@@ -12,37 +12,67 @@ precharge):
 so only the chain nodes cross from one bit slice to the next.  The heads of GP
 and GG (precharge, keeper, output inverter) close the row with bit 3's devices
 under them.  10 dynamic nodes.  Stack widths taper by 1.5 toward VSS.
+X1 (LEV1_DOM): the minimum devices of shapt/cells/gates.py.  X4 (LEV1_DOM_X4): the same
+network with the widths of shapt.sizing (p_i / g_i inverters sized for the group
+pull-downs they drive), wide devices in fingers.
 """
+from .. import sizing
 from ..stack import Spec, build as stack_build, join
-from .gates import domino, g, TAPER, W_INV_P, pg_group, heads_with_bit3
+from .gates import domino, domino_x, finger, g, uniform, TAPER, W_INV_P, W_KEEP, pg_group, heads_with_bit3
 
 CHAIN = {0: "n3", 1: "n2", 2: "n1", 3: "xGG"}
+P = [f"p{i}" for i in range(4)]
+G = [f"g{i}" for i in range(4)]
+
+
+def pg_nets(i):
+    """The OR2 (p_i) and AND2 (g_i) pull-downs of operand bit i from the foot 'F'."""
+    return {f"xp{i}": (f"F {g(f'a{i}', TAPER[0])} xp{i} {g(f'b{i}', TAPER[0])} F", TAPER[1]),
+            f"xg{i}": (f"F {g(f'a{i}', TAPER[1])} ~ {g(f'b{i}', TAPER[0])} xg{i}", TAPER[2])}
 
 
 def pg_bit(i):
     """Footed domino OR2 (p_i) and AND2 (g_i) of operand bit i."""
-    return [
-        domino(f"xp{i}", f"p{i}", f"F {g(f'a{i}', TAPER[0])} xp{i} {g(f'b{i}', TAPER[0])} F", foot=TAPER[1]),
-        domino(f"xg{i}", f"g{i}", f"F {g(f'a{i}', TAPER[1])} ~ {g(f'b{i}', TAPER[0])} xg{i}", foot=TAPER[2]),
-    ]
+    return [domino(x, x[1:], pdn, foot=foot) for x, (pdn, foot) in pg_nets(i).items()]
 
 
-def spec() -> Spec:
-    P = [f"p{i}" for i in range(4)]
-    G = [f"g{i}" for i in range(4)]
+def pg_bit_x(i, nodes, inv):
+    frags = []
+    for x, (pdn, _foot) in pg_nets(i).items():
+        z = nodes[x]
+        frags += domino_x(x, x[1:], uniform((pdn, ""), z.w_pd)[0], foot=z.w_foot, w_pre=z.w_pre,
+                          w_keep=W_KEEP, inv=(inv[x].wn, inv[x].wp))
+    return frags
+
+
+def spec(drive: int = 1) -> Spec:
+    name = "LEV1_DOM" if drive == 1 else f"LEV1_DOM_X{drive}"
     group = pg_group(P, G, "xGP", CHAIN)
     frags = []
-    for i in range(3):
-        frags += pg_bit(i) + group[i]
-    # bit 3: g3 before p3, so a3 (and b3) keep Metal3 room for a pin landing
-    # under the long p3 / n1 / xGP_1 tracks that run into the heads
-    frags += pg_bit(3)[::-1]
-    frags += heads_with_bit3("p3", "g3", "xGP", "GP", CHAIN, "GG")
+    if drive == 1:
+        for i in range(3):
+            frags += pg_bit(i) + group[i]
+        # bit 3: g3 before p3, so a3 (and b3) keep Metal3 room for a pin landing
+        # under the long p3 / n1 / xGP_1 tracks that run into the heads
+        frags += pg_bit(3)[::-1]
+        frags += heads_with_bit3("p3", "g3", "xGP", "GP", CHAIN, "GG")
+    else:
+        out, nodes, inv = sizing.leaf(name)
+        w = nodes["xGP"].w_pd            # both group nodes drive the same rated load
+
+        def pd(f):
+            return finger(uniform(f, w), None)
+        for i in range(3):
+            frags += pg_bit_x(i, nodes, inv) + [pd(f) for f in group[i]]
+        frags += pg_bit_x(3, nodes, inv)
+        frags += [pd(("xGP_1 [p3] xGP", "")), pd((f"{CHAIN[2]} [p3] {CHAIN[3]} [g3] VSS", ""))]
+        for x, z in (("xGP", "GP"), ("xGG", "GG")):
+            frags += domino_x(x, z, "", w_pre=nodes[x].w_pre, w_keep=W_KEEP, inv=(out.wn, out.wp))
     n, p = join(*frags)
     pins = {f"{x}{i}": "input" for x in "ab" for i in range(4)}
     pins.update(clk="input", GP="output", GG="output")
-    return Spec("LEV1_DOM", n=n, p=p, wn=TAPER[0], wp=W_INV_P, pins=pins, clock="clk")
+    return Spec(name, n=n, p=p, wn=TAPER[0], wp=W_INV_P, pins=pins, clock="clk", strap=drive > 1)
 
 
-def build():
-    return stack_build(spec())
+def build(drive: int = 1):
+    return stack_build(spec(drive))

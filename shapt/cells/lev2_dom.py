@@ -21,7 +21,7 @@ def spec(drive: int = 1) -> Spec:
         frags = [f for bit in pg_group(P, G, "xGGP", CHAIN) for f in bit]
         frags += heads_with_bit3("P3", "G3", "xGGP", "GGP", CHAIN, "GGG")
     else:
-        out, nodes = sizing.leaf(name)
+        out, nodes, _inv = sizing.leaf(name)
         w = nodes["xGGP"].w_pd            # both nodes drive the same rated load
         bits = [f for bit in pg_group(P, G, "xGGP", CHAIN) for f in bit]
         bits += [("xGGP_1 [P3] xGGP", ""), (f"{CHAIN[2]} [P3] {CHAIN[3]} [G3] VSS", "")]

@@ -36,7 +36,7 @@ def spec(drive: int = 1) -> Spec:
         heads = heads_with_bit3("P3", "G3", "xPP", "PP", CHAIN, "c16")
         frags = [bits[1][0]] + bits[0] + [x1, x2, bits[1][1], bits[2][1], bits[2][0]] + heads[::-1]
     else:
-        out, nodes = sizing.leaf(name)
+        out, nodes, _inv = sizing.leaf(name)
 
         def pd(f, x):
             return finger(uniform(f, nodes[x].w_pd), None)
