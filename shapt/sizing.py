@@ -121,10 +121,10 @@ def leaf(cell: str, s: Sizing = S) -> tuple[Stage, dict[str, Node], dict[str, St
 
 
 # ---- the hand CDL of a sized drive ------------------------------------------------------
-def spec_devices(spec) -> list[tuple[str, str, str, str, float]]:
-    """(row, gate, drain, source, width) of a Spec's devices, fingers between the same nets
-    merged into one device (their widths summed); a shared diffusion '~' gets a name."""
-    merged: dict[tuple, float] = {}
+def spec_devices(spec) -> list[tuple[str, str, str, str, float, int]]:
+    """(row, gate, drain, source, finger width, fingers) of a Spec's devices: fingers of one
+    width between the same nets counted as one device; a shared diffusion '~' gets a name."""
+    merged: dict[tuple, int] = {}
     for row, s in (("n", spec.n), ("p", spec.p)):
         toks = s.split()
         for i in range(1, len(toks), 2):
@@ -135,14 +135,14 @@ def spec_devices(spec) -> list[tuple[str, str, str, str, float]]:
             w = float(opt.split("w=")[1].split(",")[0]) if "w=" in opt else (spec.wn if row == "n" else spec.wp)
             ends = [toks[i - 1] if toks[i - 1] != "~" else f"{row}{i - 1}_",
                     toks[i + 1] if toks[i + 1] != "~" else f"{row}{i + 1}_"]
-            key = (row, gate, *sorted(ends))
-            merged[key] = round(merged.get(key, 0.0) + w, 4)
-    return [(*k, w) for k, w in merged.items()]
+            key = (row, gate, *sorted(ends), round(w, 4))
+            merged[key] = merged.get(key, 0) + 1
+    return [(*k, n) for k, n in merged.items()]
 
 
 def sized_cdl(cell: str) -> str:
     """The netlist of a sized drive: the X1 hand CDL's header and pins, the devices of the
-    drive's generator (shapt/cells), one line per device, its fingers' widths summed."""
+    drive's generator (shapt/cells), one line per finger (MN<gate>_<i>f<j>)."""
     from . import cells as C
     import importlib
     leaf_name = C.base(cell)
@@ -155,14 +155,17 @@ def sized_cdl(cell: str) -> str:
     out.append(f"* X{C.drive(cell)}: widths from shapt.sizing (every output rated {rated_load_ff(cell):g} fF, "
                f"stage effort h = {S.h:g}):")
     out.append("*   every pull-down device of a node one width (its input C = C_node / h), no taper;")
-    out.append("*   a device of width W is W / k in k fingers in the layout.")
+    out.append("*   a device of width W is k fingers of W / k, one line each (M..._<i>f<j>).")
     out.append(f".SUBCKT {cell} {' '.join(pins)}")
     model = {"n": ("sg13_lv_nmos", "VSS"), "p": ("sg13_lv_pmos", "VDD")}
     count: dict[str, int] = {}
-    for row, gate, a, b, w in spec_devices(spec):
+    for row, gate, a, b, w, k in spec_devices(spec):
         nm = f"M{row.upper()}{gate}"
         count[nm] = count.get(nm, 0) + 1
-        out.append(f"{nm}_{count[nm]} {a} {gate} {b} {model[row][1]} {model[row][0]} w={w:.2f}u l=0.13u ng=1 m=1")
+        for f in range(k):      # one line per finger, as the layout has them (netgen's parallel merge)
+            fing = f"f{f + 1}" if k > 1 else ""
+            out.append(f"{nm}_{count[nm]}{fing} {a} {gate} {b} {model[row][1]} {model[row][0]} "
+                       f"w={w:.2f}u l=0.13u ng=1 m=1")
     out.append(".ENDS")
     return "\n".join(out) + "\n"
 

@@ -27,14 +27,16 @@ SIZED = sizing.sized_cells()
 
 
 def _devices(text: str) -> list[tuple[str, str, str, float]]:
-    """(model, gate, sorted diffusions, width) of every device line of a CDL."""
-    out = []
+    """(model, gate, sorted diffusions, width) of every device of a CDL, the finger lines of
+    one device (M..._<i>f<j>) summed."""
+    dev: dict[tuple, float] = {}
     for ln in text.splitlines():
         t = ln.split()
         if t and t[0][0] in "Mm":
             w = float(re.search(r"w=([0-9.]+)u", ln).group(1))
-            out.append((t[5], t[2], " ".join(sorted((t[1], t[3]))), w))
-    return sorted(out)
+            key = (re.sub(r"f\d+$", "", t[0]), t[5], t[2], " ".join(sorted((t[1], t[3]))))
+            dev[key] = round(dev.get(key, 0.0) + w, 4)
+    return sorted((*k[1:], w) for k, w in dev.items())
 
 
 def test_there_are_sized_drives():
