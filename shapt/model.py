@@ -149,6 +149,7 @@ CELL_MODEL: dict[str, tuple[Callable[..., dict], list[str], list[str]]] = {
     "INV_X2": (_inv_cell, ["A"], ["Y"]),
     "INV_X4": (_inv_cell, ["A"], ["Y"]),
     "CLKBUF": (_clkbuf_cell, ["A"], ["CK"]),
+    "CLKBUF_X4": (_clkbuf_cell, ["A"], ["CK"]),
     "DOM_OR2": (_or2_cell, ["A", "B", "clk"], ["Z"]),
     "DOM_AND2": (_and2_cell, ["A", "B", "clk"], ["Z"]),
     "LEV1_DOM": (_lev1_cell(lev1), list(_LEV1_IN), ["GP", "GG"]),

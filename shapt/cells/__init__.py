@@ -19,6 +19,7 @@ CELLS = {
     "INV_X2": lambda: inv.build(2),
     "INV_X4": lambda: inv.build(4),
     "CLKBUF": clkbuf.build,
+    "CLKBUF_X4": lambda: clkbuf.build(4),
     "DOM_OR2": dom_or2.build,
     "DOM_AND2": dom_and2.build,
     "LEV1_DOM": lev1_dom.build,
