@@ -168,14 +168,19 @@ Build products stay in `out/` (git-ignored).
 | TAP | n-tap under VDD, p-tap under VSS; all other cells are tapless |
 | INV_X1, INV_X2, INV_X4 | static inverters |
 | CLKBUF | 1x -> 4x inverter pair, FO4 per stage; output on the clock spine |
+| CLKBUF_X4 | 4x -> 16x, rated 64 INV_X1 inputs (~170 fF): a spine of sized leaves from one buffer |
 | DOM_OR2, DOM_AND2 | footed domino gates with keeper (paper Fig. 2a-b) |
 | LEV1_DOM | conventional domino LEV1 (eq. 1): footed OR2/AND2 per bit, footless AND4 (GP) and Manchester OR-AND (GG), 10 dynamic nodes |
 | LEV1_CD | the paper's New_CD LEV1 (eq. 5): 4 footed dynamic nodes, static NOR2 (GP) and OAI21 (GG) |
 | LEV2_DOM | domino LEV2 (eq. 2), footless |
 | LEV3_DOM | domino LEV3 (eqs. 3-4), footless, for the all-domino tree |
 | LEV3_CD | domino-compound LEV3 with the c8/c12 branch (Fig. 4), footless |
+| LEV1_DOM_X4, LEV2_DOM_X4, LEV3_DOM_X4 | the same leaves sized by logical effort for 30 fF on every output (`shapt/sizing.py`), wide devices in fingers joined in poly |
 
-Sizing rationale: `docs/sizing.md`. Rated clock cycle: 2 ns at tt, 4 ns at ss (half
+A leaf's name is its X1 drive (minimum devices); `LEAF_X4` is sized by `shapt/sizing.py`
+(stage effort 3, `python3 -m shapt.sizing` prints the table, `--cdl LEAF_X4` its hand CDL).
+LEV1_CD_X4 is sized but not built (its fingered pull-downs need more tracks than a row has:
+`docs/sizing.md`); LEV3_CD_X4 is not built yet. Sizing rationale: `docs/sizing.md`. Rated clock cycle: 2 ns at tt, 4 ns at ss (half
 precharge, half evaluate), `shapt/sim/bench.py` `CORNERS`. Logic model shared by every check: `shapt/model.py`.
 
 ## Tree macros (`shapt/macro.py`)
