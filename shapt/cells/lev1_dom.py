@@ -62,8 +62,14 @@ def spec(drive: int = 1) -> Spec:
 
         def pd(f):
             return finger(uniform(f, w), None)
+        # bit-sliced, the stack's and the chain's inner nodes run a bit slice long (tens of
+        # fF): each gets its own precharge PMOS over the empty P row, so their charge does not
+        # share into xGP / xGG in evaluate (the extracted cell failed without)
+        inner = {0: ("xGP_3", "n3"), 1: ("xGP_2", "n2"), 2: ("xGP_1", "n1")}
         for i in range(3):
-            frags += pg_bit_x(i, nodes, inv) + [pd(f) for f in group[i]]
+            pre = " ".join(f"[clk:w={nodes[x].w_pre:.2f}]" for x in ("xGP", "xGG"))
+            a, b = inner[i]
+            frags += pg_bit_x(i, nodes, inv) + [pd(f) for f in group[i]] + [("", f"{a} {pre.split()[0]} VDD {pre.split()[1]} {b}")]
         frags += pg_bit_x(3, nodes, inv)
         frags += [pd(("xGP_1 [p3] xGP", "")), pd((f"{CHAIN[2]} [p3] {CHAIN[3]} [g3] VSS", ""))]
         for x, z in (("xGP", "GP"), ("xGG", "GG")):

@@ -31,7 +31,7 @@ while every kept node stays above 0.9 VDD: that is the test's teeth.
 
 Dynamic nodes are found in the netlist, not listed by hand: a net on one
 source/drain of a PMOS whose gate is the clock and whose other source/drain is
-VDD.  A keeper is a PMOS between a dynamic node and VDD whose gate is not the
+VDD, and that drives a gate (LEV1_DOM_X4's precharged stack inner nodes drive none).  A keeper is a PMOS between a dynamic node and VDD whose gate is not the
 clock.  In the R+C netlist a terminal carries a ``.tN``/``.nN`` suffix; nets are
 compared without it and the clk PMOS's own terminal node is the one measured.
 
@@ -152,13 +152,15 @@ def devices(text: str, cell: str) -> list[Device]:
 
 
 def dynamic_nodes(devs: list[Device], clock: str = model.CLOCK) -> dict[str, list[Device]]:
-    """{measured node: [keeper devices]} for every clk-precharged net."""
+    """{measured node: [keeper devices]} for every clk-precharged net that drives a gate
+    (a stack's inner node precharged by a clk PMOS of its own drives none: not a node)."""
     dyn: dict[str, str] = {}          # base net -> measured node
+    gates = {base(d.g) for d in devs}
     for d in devs:
         if d.model not in PMOS or base(d.g).upper() != clock.upper():
             continue
         for x, y in ((d.d, d.s), (d.s, d.d)):
-            if base(y).upper() == "VDD" and base(x).upper() != "VDD":
+            if base(y).upper() == "VDD" and base(x).upper() != "VDD" and base(x) in gates:
                 dyn.setdefault(base(x), x)
     keepers: dict[str, list[Device]] = {n: [] for n in dyn.values()}
     for d in devs:
