@@ -72,6 +72,10 @@ the compound cell's input load stays of the same order as the conventional one.
   only) `S.foot_ratio` x that width.
 * **Precharge**: C_node / `S.pre_ff_um`, at least X1's 0.40 um: no more node per um of
   precharge than X1's, which restore within the precharge half cycle at ss.
+* **Inner nodes** of LEV1_DOM_X4's group stack and chain: bit-sliced, each runs a bit
+  slice long (tens of fF of wire and wide diffusion); without their own precharge PMOS
+  (as wide as the node's) the extracted cell lost GP and GG to charge sharing on 5 of 256
+  vectors. LEV2_DOM_X4 and LEV3_DOM_X4 keep theirs short and need none (full margin).
 * **Keepers and their feedback inverters**: minimum, as X1; the keeper-to-pull-down
   ratio is printed per node below (1/23 against X1's 1/2).
 * Wide devices become fingers in the cell's N and P rows (`gates.finger`): k copies of
