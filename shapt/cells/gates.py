@@ -130,14 +130,6 @@ def devices(frag: tuple[str, str]) -> list[tuple[str, str, float]]:
     return out
 
 
-def scaled(frag: tuple[str, str], sn: float, sp: float) -> tuple[str, str]:
-    """The fragment with every N width times sn and every P width times sp."""
-    def row(s, f):
-        return " ".join(g(m.group(1), float(m.group(2)) * f) if (m := _W.match(t)) else t
-                        for t in s.split())
-    return row(frag[0], sn), row(frag[1], sp)
-
-
 def uniform(frag: tuple[str, str], w: float) -> tuple[str, str]:
     """The fragment with every device (either row) of width w."""
     return tuple(" ".join(g(m.group(1), w) if (m := re.match(r"^\[([A-Za-z_]\w*)(?::.*)?\]$", t)) else t
@@ -149,23 +141,18 @@ def fingers_needed(frag: tuple[str, str]) -> int:
     return max([math.ceil(w / (WN_MAX if r == "n" else WP_MAX) - 1e-9) for r, _n, w in devices(frag)] + [1])
 
 
-def finger(frag: tuple[str, str], tag: str | None, local: frozenset = frozenset()) -> tuple[str, str]:
+def finger(frag: tuple[str, str]) -> tuple[str, str]:
     """A fragment whose devices may be wider than their row, as k parallel copies of
-    width w / k (rounded up to W_STEP), joined mirrored (stack.join).  A shared
-    diffusion '~' becomes the named net tag<i>, the same in every copy, so each device
-    is k fingers between the same nets (the hand CDL writes it as one device of
-    width k x w / k); with tag None it stays unnamed: k series chains side by side,
-    each its own devices in the hand CDL (no track for the chains' inner nodes).  Nets in
-    `local` are named per copy (net_0, net_1, ...): inner nodes whose tracks then stay short."""
+    width w / k (rounded up to W_STEP), joined mirrored (stack.join): each device is k
+    fingers between the same nets; a series chain (D G ~ G D) is k chains side by side,
+    their inner nodes unrouted shared diffusion.  The hand CDL (shapt.sizing.sized_cdl)
+    writes one line per finger."""
     k = fingers_needed(frag)
     if k == 1:
         return frag
-    i = iter(range(1000))
-    rows = [" ".join(f"{tag}{next(i)}" if t == "~" and tag else t for t in s.split()) for s in frag]
     one = tuple(" ".join(g(m.group(1), math.ceil(float(m.group(2)) / k / W_STEP - 1e-6) * W_STEP)
-                         if (m := _W.match(t)) else t for t in s.split()) for s in rows)
-    copies = [tuple(" ".join(f"{t}_{c}" if t in local else t for t in s.split()) for s in one) for c in range(k)]
-    return join(*copies)
+                         if (m := _W.match(t)) else t for t in s.split()) for s in frag)
+    return join(*[one] * k)
 
 
 def domino_x(x: str, z: str, pdn: str, *, w_pre: float, w_keep: float, inv: tuple[float, float],
@@ -175,17 +162,16 @@ def domino_x(x: str, z: str, pdn: str, *, w_pre: float, w_keep: float, inv: tupl
     same columns), keeper over an empty N slot, pull-down ``pdn`` (N row only, widths
     already sized; footed: starting at 'F')."""
     kg = keeper_gate or z
-    frags = [finger((f"{z} {g(x, inv[0])} VSS", f"{z} {g(x, inv[1])} VDD"), f"{z}_i")]
+    frags = [finger((f"{z} {g(x, inv[0])} VSS", f"{z} {g(x, inv[1])} VDD"))]
     if foot is not None:
         f = f"F_{x}"
         # foot and precharge in fingers of their own counts, over the same first columns
-        frags.append((finger((f"VSS {g(clk, foot)} {f}", ""), f"{x}_f")[0],
-                      finger(("", f"VDD {g(clk, w_pre)} {x}"), f"{x}_p")[1]))
+        frags.append((finger((f"VSS {g(clk, foot)} {f}", ""))[0], finger(("", f"VDD {g(clk, w_pre)} {x}"))[1]))
         pdn = " ".join(f if t == "F" else t for t in pdn.split())
     else:
-        frags.append(finger(("", f"VDD {g(clk, w_pre)} {x}"), f"{x}_p"))
+        frags.append(finger(("", f"VDD {g(clk, w_pre)} {x}")))
     frags.append(("", f"{x} {g(kg, w_keep)} VDD"))
-    frags += [finger((seg, ""), None) for seg in pieces(pdn)]
+    frags += [finger((seg, "")) for seg in pieces(pdn)]
     return frags
 
 

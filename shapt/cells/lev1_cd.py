@@ -52,8 +52,8 @@ def spec(drive: int = 1) -> Spec:
         frags = pair(0) + [nor2("nP32", "nP10", "GP"), oai21("nG32", "nP32", "nG10", "GG")] + pair(2)
     else:
         out, nodes, _inv = sizing.leaf(name)
-        gates = [finger(nor2("nP32", "nP10", "GP", out.wn, out.wp), None),
-                 finger(oai21("nG32", "nP32", "nG10", "GG", out.wn, out.wp), None)]
+        gates = [finger(nor2("nP32", "nP10", "GP", out.wn, out.wp)),
+                 finger(oai21("nG32", "nP32", "nG10", "GG", out.wn, out.wp))]
         frags = pair_x(0, nodes) + gates + pair_x(2, nodes)
     n, p = join(*frags)
     pins = {f"{x}{i}": "input" for x in "ab" for i in range(4)}

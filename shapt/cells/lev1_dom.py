@@ -61,7 +61,7 @@ def spec(drive: int = 1) -> Spec:
         w = nodes["xGP"].w_pd            # both group nodes drive the same rated load
 
         def pd(f):
-            return finger(uniform(f, w), None)
+            return finger(uniform(f, w))
         # bit-sliced, the stack's and the chain's inner nodes run a bit slice long (tens of
         # fF): each gets its own precharge PMOS over the empty P row, so their charge does not
         # share into xGP / xGG in evaluate (the extracted cell failed without)

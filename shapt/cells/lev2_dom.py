@@ -25,7 +25,7 @@ def spec(drive: int = 1) -> Spec:
         w = nodes["xGGP"].w_pd            # both nodes drive the same rated load
         bits = [f for bit in pg_group(P, G, "xGGP", CHAIN) for f in bit]
         bits += [("xGGP_1 [P3] xGGP", ""), (f"{CHAIN[2]} [P3] {CHAIN[3]} [G3] VSS", "")]
-        frags = [finger(uniform(f, w), f"t{i}_") for i, f in enumerate(bits)]
+        frags = [finger(uniform(f, w)) for f in bits]
         for x, z in (("xGGP", "GGP"), ("xGGG", "GGG")):
             frags += domino_x(x, z, "", w_pre=nodes[x].w_pre, w_keep=W_KEEP, inv=(out.wn, out.wp))
     n, p = join(*frags)

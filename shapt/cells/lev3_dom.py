@@ -39,7 +39,7 @@ def spec(drive: int = 1) -> Spec:
         out, nodes, _inv = sizing.leaf(name)
 
         def pd(f, x):
-            return finger(uniform(f, nodes[x].w_pd), None)
+            return finger(uniform(f, nodes[x].w_pd))
 
         def head(x, z, pdn=""):
             return domino_x(x, z, uniform((pdn, ""), nodes[x].w_pd)[0], w_pre=nodes[x].w_pre,
