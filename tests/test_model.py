@@ -111,12 +111,17 @@ def test_rejects_non_bits():
 
 EXPECTED_PINS = {
     "INV_X1": ("A", "Y"), "INV_X2": ("A", "Y"), "INV_X4": ("A", "Y"), "CLKBUF": ("A", "CK"),
+    "CLKBUF_X4": ("A", "CK"),
     "DOM_OR2": ("A B clk", "Z"), "DOM_AND2": ("A B clk", "Z"),
     "LEV1_DOM": ("a0 a1 a2 a3 b0 b1 b2 b3 clk", "GP GG"),
     "LEV1_CD": ("a0 a1 a2 a3 b0 b1 b2 b3 clk", "GP GG"),
     "LEV2_DOM": ("P0 P1 P2 P3 G0 G1 G2 G3 clk", "GGP GGG"),
     "LEV3_DOM": ("P0 P1 P2 P3 G0 G1 G2 G3 clk", "PP c8 c12 c16"),
     "LEV3_CD": ("P0 P1 P2 P3 G0 G1 G2 G3 clk", "PP c8 c12 c16"),
+    # sized drives (shapt/sizing.py): the X1's pins
+    "LEV1_DOM_X4": ("a0 a1 a2 a3 b0 b1 b2 b3 clk", "GP GG"),
+    "LEV2_DOM_X4": ("P0 P1 P2 P3 G0 G1 G2 G3 clk", "GGP GGG"),
+    "LEV3_DOM_X4": ("P0 P1 P2 P3 G0 G1 G2 G3 clk", "PP c8 c12 c16"),
     # static row cells (tests/test_rowcells.py checks their functions)
     "XOR2_X1": ("A B", "Y"), "XOR2_X2": ("A B", "Y"), "FA_X1": ("A B CI", "S CO"),
     "FA_X2": ("A B CI", "S CO"), "CSEL4": ("p0 p1 p2 p3 g0 g1 g2 cin", "s0 s1 s2 s3"),
@@ -142,13 +147,13 @@ def test_cell_table_functions(cell):
         assert set(r) == set(outs)
         if cell.startswith("LEV1"):
             exp = lev1([v[f"a{i}"] for i in range(4)], [v[f"b{i}"] for i in range(4)])
-        elif cell == "LEV2_DOM":
+        elif cell.startswith("LEV2_DOM"):
             exp = lev2([v[f"P{i}"] for i in range(4)], [v[f"G{i}"] for i in range(4)])
         elif cell.startswith("LEV3"):
             exp = lev3([v[f"P{i}"] for i in range(4)], [v[f"G{i}"] for i in range(4)])
         elif cell.startswith("INV"):
             exp = {"Y": 1 - v["A"]}
-        elif cell == "CLKBUF":
+        elif cell.startswith("CLKBUF"):
             exp = {"CK": v["A"]}
         elif cell == "DOM_OR2":
             exp = {"Z": v["A"] | v["B"]}

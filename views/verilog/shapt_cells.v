@@ -124,3 +124,50 @@ module LEV3_CD (input wire P0, input wire P1, input wire P2, input wire P3,
 endmodule
 
 `default_nettype wire
+
+// ------------------------------------------------------------ sized drives (shapt/sizing.py)
+// the same logic as their X1 drive; widths differ only
+
+module CLKBUF_X4 (input wire A, output wire CK, inout wire VDD, inout wire VSS);
+  wire nA = ~A;
+  assign CK = ~nA;
+endmodule
+
+module LEV1_DOM_X4 (input wire a0, input wire a1, input wire a2, input wire a3,
+                    input wire b0, input wire b1, input wire b2, input wire b3,
+                    input wire clk, output wire GP, output wire GG,
+                    inout wire VDD, inout wire VSS);
+  wire p0 = clk & (a0 | b0);
+  wire p1 = clk & (a1 | b1);
+  wire p2 = clk & (a2 | b2);
+  wire p3 = clk & (a3 | b3);
+  wire g0 = clk & (a0 & b0);
+  wire g1 = clk & (a1 & b1);
+  wire g2 = clk & (a2 & b2);
+  wire g3 = clk & (a3 & b3);
+  assign GP = clk & (p3 & p2 & p1 & p0);
+  assign GG = clk & (g3 | (p3 & (g2 | (p2 & (g1 | (p1 & g0))))));
+endmodule
+
+module LEV2_DOM_X4 (input wire P0, input wire P1, input wire P2, input wire P3,
+                    input wire G0, input wire G1, input wire G2, input wire G3,
+                    input wire clk, output wire GGP, output wire GGG,
+                    inout wire VDD, inout wire VSS);
+  assign GGP = clk & (P3 & P2 & P1 & P0);
+  assign GGG = clk & (G3 | (P3 & (G2 | (P2 & (G1 | (P1 & G0))))));
+endmodule
+
+module LEV3_DOM_X4 (input wire P0, input wire P1, input wire P2, input wire P3,
+                    input wire G0, input wire G1, input wire G2, input wire G3,
+                    input wire clk, output wire PP, output wire c8,
+                    output wire c12, output wire c16,
+                    inout wire VDD, inout wire VSS);
+  wire XP = ~(clk & (P3 & P2 & P1 & P0));
+  wire X1 = ~(clk & (G1 | (P1 & G0)));
+  wire X2 = ~(clk & (G2 | (P2 & (G1 | (P1 & G0)))));
+  wire X3 = ~(clk & (G3 | (P3 & (G2 | (P2 & (G1 | (P1 & G0)))))));
+  assign PP  = ~XP;
+  assign c8  = ~X1;
+  assign c12 = ~X2;
+  assign c16 = ~X3;
+endmodule
