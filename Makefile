@@ -97,6 +97,14 @@ timing: gds
 timing-ci: gds
 	$(PYTHON) -m shapt.sim.timing --first-corner-vectors -j $(J)
 
+# the slew a footless leaf's data inputs see inside the extracted BK32_MIX (10-90 % rise, tt and
+# ss, about 1 min each): the committed tests/cases/tree_slew/BK32_MIX_{tt,ss}.json, the source
+# of shapt.sim.timing.TREE_SLEW (not in CI; tests/test_timing_slew.py holds the two equal)
+.PHONY: tree-slew
+tree-slew: gds
+	$(PYTHON) -m shapt.sim.tree_slew --corner tt
+	$(PYTHON) -m shapt.sim.tree_slew --corner ss
+
 # mismatch Monte Carlo of the extracted leaves: `make mc N=1000` writes the committed
 # reports/mc.md; a smaller N writes out/mc/mc_N.md and checks it against reports/mc.md
 N ?= 50
