@@ -64,6 +64,7 @@ Python: ``characterize(cell, corner, load)`` -> CellTiming; ``run_domino`` /
 from __future__ import annotations
 
 import argparse
+import json
 import math
 import re
 import sys
@@ -71,7 +72,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from shapt import model, paper
+from shapt import cells as cellmod, model, paper
 from shapt.jobs import pmap
 from shapt.sim import bench
 from shapt.sim.bench import SimError
@@ -87,15 +88,96 @@ T_PRE = 1e-9             # LEV1_DOM GP needs ~1.3 ns of evaluate at ss
 T_EDGE = 30e-12          # ideal ramps (clock into CLKBUF, shaping inverters), 0-100 %
 RATED_FANOUT = 16        # CLKBUF rated load, INV_X1 inputs
 STATIC = ["INV_X1", "INV_X2", "INV_X4", "CLKBUF"]
+# per-leaf tables (FOOTLESS, DOMINO_BASES, CRITICAL) are keyed by the leaf, shapt.cells.base(cell):
+# every drive of a leaf (LEAF = X1, LEAF_X4, ...) reuses its leaf's entries
 FOOTLESS = {"LEV2_DOM", "LEV3_DOM", "LEV3_CD"}
-DOMINO = ["DOM_OR2", "DOM_AND2", "LEV1_DOM", "LEV1_CD", "LEV2_DOM", "LEV3_DOM", "LEV3_CD"]
+DOMINO_BASES = ["DOM_OR2", "DOM_AND2", "LEV1_DOM", "LEV1_CD", "LEV2_DOM", "LEV3_DOM", "LEV3_CD"]
+
+
+def _drives(name: str) -> list[str]:
+    """Every cell of shapt.cells that is leaf ``name`` or one of its drives, X1 first."""
+    return sorted((c for c in cellmod.CELLS if cellmod.base(c) == name), key=cellmod.drive)
+
+
+DOMINO = [c for b in DOMINO_BASES for c in _drives(b)]
 ALL = STATIC + DOMINO
+LEAVES = [c for c in DOMINO if cellmod.base(c) in cellmod.LEAVES]   # every tree leaf drive
+
+
+def leaf_name(cell: str) -> str:
+    """The name the per-leaf tables and the logic model know a cell by (shapt.cells.base)."""
+    return cellmod.base(cell)
+
+
+def is_footless(cell: str) -> bool:
+    return leaf_name(cell) in FOOTLESS
 # Gear: the trapezoidal rule gives up on floating domino nodes (see shapt.sim.func).
 # num_threads=1: ngspice's OpenMP default is 2 threads per process, which only
 # slows a machine that runs one ngspice per core.
 # RELTOL: the default 1e-3 put a keeper-fought LEV2_DOM GGP 16 % early and
 # made it non-monotonic in the load; 1e-6 is within 0.4 % of a 2 ps tmax run.
 RELTOL = 1e-6
+
+
+# ---- the input edge of the leaf timing tables (issue 16)
+# The slew a footless leaf's data inputs see inside the tree: the largest 10-90 % rise over
+# every LEV2/LEV3 data input net of the extracted BK32_MIX (c16, the LEV3_CD -> LEV3_CD
+# carry on its 106 um trunk, at both corners; at tt the nets range from 92.5 ps (GG_1) to
+# 1323.5 ps, median 383 ps; at ss 146.8 to 2079.1 ps).  Source: the committed
+# tests/cases/tree_slew/BK32_MIX_<corner>.json (`make tree-slew`, shapt/sim/tree_slew.py);
+# tests/test_timing_slew.py holds these equal to it.
+TREE_SLEW = {"tt": 1323.5e-12, "ss": 2079.1e-12}
+SLEW_LO, SLEW_HI = 0.1, 0.9     # a slew's levels (fractions of VDD), as shapt.sim.tree_slew
+SLEW_TOL = 0.10                 # the driven edge must give the asked slew within this (relative)
+# The tree edge (a linear ramp, 0-100 % = slew / 0.8) starts this long after the ideal clock
+# edge: the clock is high at the cell pin by then (CLKBUF at its rated load; checked per cycle).
+SLEW_LAG = 200e-12
+LEAF_LOADS = [5e-15, 10e-15, 20e-15, 40e-15]     # the leaf tables' load axis (plus each drive's rating)
+FAST, TREE, CLOCK_EDGE = "fast", "tree", "clock"  # input edges: clk copy, tree slew, footed (operands in precharge)
+
+
+def edges(cell: str) -> list[str]:
+    """The input edges a leaf's table is measured at: footless both, footed the clock's."""
+    return [FAST, TREE] if is_footless(cell) else [CLOCK_EDGE]
+
+
+def ramp_time(slew: float) -> float:
+    """0-100 % time of a linear ramp whose 10-90 % time is ``slew``."""
+    return slew / (SLEW_HI - SLEW_LO)
+
+
+def slew_period(slew: float | None) -> float:
+    """One vector's cycle: PERIOD, or with the tree edge as much longer as the edge
+    (its lag and ramp) takes, so that the evaluate after the edge stays PERIOD - T_PRE."""
+    return PERIOD if slew is None else PERIOD + SLEW_LAG + ramp_time(slew)
+
+
+def slew_error(measured: float, asked: float) -> float:
+    """Relative distance of a measured slew from the asked one."""
+    return abs(measured / asked - 1)
+
+
+def check_slew(measured: float, asked: float, what: str = "input edge") -> float:
+    """The gate on the driven edge: within SLEW_TOL of the asked slew, else SimError."""
+    e = slew_error(measured, asked)
+    if e > SLEW_TOL:
+        raise SimError(f"{what}: 10-90 % {measured * 1e12:.1f} ps, asked {asked * 1e12:.1f} ps"
+                       f" ({100 * e:.1f} % off, limit {100 * SLEW_TOL:g} %)")
+    return measured
+
+
+def rise_points(t: list[float], v: list[float], vdd: float, t0: float,
+                t1: float) -> tuple[float, float, float] | None:
+    """(t10, t50, t90) of v's rise in [t0, t1): the first SLEW_HI crossing, back to the
+    last SLEW_LO and half crossings before it; None if v does not reach SLEW_HI there."""
+    hi = crossings(t, v, SLEW_HI * vdd, True, t0, t1)
+    if not hi:
+        return None
+    lo = crossings(t, v, SLEW_LO * vdd, True, t0, hi[0])
+    mid = crossings(t, v, vdd / 2, True, t0, hi[0])
+    if not lo or not mid:
+        raise SimError(f"a rise to {SLEW_HI:g} VDD at {hi[0]:g} s without its lower crossings after {t0:g} s")
+    return lo[-1], mid[-1], hi[0]
 
 
 def options(reltol: float = RELTOL) -> str:
@@ -187,7 +269,7 @@ def _pins_in_order(netlist: Path, top: str) -> list[str]:
 
 
 def _check_pins(cell: str, netlist: Path, top: str):
-    _fn, ins, outs = model.CELL_MODEL[cell]
+    _fn, ins, outs = model.CELL_MODEL[leaf_name(cell)]
     want = {p.upper() for p in ins + outs + model.SUPPLIES}
     got = {p.upper() for p in _pins_in_order(netlist, top)}
     if got != want:
@@ -284,7 +366,7 @@ def pin_cap(cell: str, pin: str, corner: str = "tt", netlist: Path | None = None
     top = f"{cell}_frame"
     _check_pins(cell, netlist, top)
     text, _ = _sub(netlist, top)
-    _fn, ins, outs = model.CELL_MODEL[cell]
+    _fn, ins, outs = model.CELL_MODEL[leaf_name(cell)]
     nodes = {"VDD": "vdd", "VSS": "0"}
     for p in ins + outs:
         nodes[p.upper()] = "n_" + p.lower()
@@ -317,19 +399,24 @@ class DominoRun:
     e_buf: list[float]             # per vector, CLKBUF supply, J
     t_ck: list[float] = field(default_factory=list)   # clk 50 % rise per vector
     workdir: Path | None = None
+    edge: list = field(default_factory=list)  # per vector: 10-90 % of the input edge (s; tree: the 1-inputs, else clk)
 
 
 def domino_deck(cell: str, corner: bench.Corner, load: float, vectors: list[dict],
                 netlist: Path, buf_netlist: Path, c_rest: float, period: float = PERIOD,
                 lib: str | None = None, control: str | None = None,
-                dat: str = "dom.dat", options: str | None = None) -> tuple[str, list[str]]:
-    """Deck text and the wrdata vector names (time first)."""
+                dat: str = "dom.dat", options: str | None = None,
+                slew: float | None = None) -> tuple[str, list[str]]:
+    """Deck text and the wrdata vector names (time first).  ``slew``: a footless cell's
+    1-inputs rise as the tree edge (``tree_edge``) instead of as a copy of its clk pin."""
+    if slew is not None and not is_footless(cell):
+        raise SimError(f"{cell}: footed, its operands arrive in precharge (input edge: the clock's)")
     top, btop = f"{cell}_frame", "CLKBUF_frame"
     _check_pins(cell, netlist, top)
     dut, _ = _sub(netlist, top)
     buf, _ = _sub(buf_netlist, btop)
-    _fn, ins, outs = model.CELL_MODEL[cell]
-    data = model.data_inputs(cell)
+    _fn, ins, outs = model.CELL_MODEL[leaf_name(cell)]
+    data = model.data_inputs(leaf_name(cell))
     vdd = corner.vdd
     n = len(vectors)
     tpre = T_PRE
@@ -350,6 +437,8 @@ def domino_deck(cell: str, corner: bench.Corner, load: float, vectors: list[dict
     L.append("Vck n_ck n_clk DC 0")
     if c_rest > 0:
         L.append(f"Crest n_ck 0 {c_rest:g}")
+    if slew is not None:
+        L.append(f"Vramp n_ramp 0 {bench.pwl(tree_edge(n, period, slew, vdd))}")
     for p in data:
         pts = [(0.0, 0.0)]
         prev = 0
@@ -358,9 +447,10 @@ def domino_deck(cell: str, corner: bench.Corner, load: float, vectors: list[dict
                 tc = k * period + tpre / 2        # clk is low at the cell by then
                 pts += [(tc, float(prev)), (tc + T_EDGE, float(vec[p]))]
                 prev = vec[p]
-        if cell in FOOTLESS:
+        if is_footless(cell):
             L.append(f"Vsel_{p.lower()} sel_{p.lower()} 0 {bench.pwl(pts)}")
-            L.append(f"B_{p.lower()} n_{p.lower()} 0 V=v(n_clk)*v(sel_{p.lower()})")
+            edge = "v(n_ramp)" if slew is not None else "v(n_clk)"
+            L.append(f"B_{p.lower()} n_{p.lower()} 0 V={edge}*v(sel_{p.lower()})")
         else:
             L.append(f"V_{p.lower()} n_{p.lower()} 0 {bench.pwl([(a, b * vdd) for a, b in pts])}")
     nodes = {"VDD": "vdd", "VSS": "0", "CLK": "n_clk"}
@@ -370,15 +460,35 @@ def domino_deck(cell: str, corner: bench.Corner, load: float, vectors: list[dict
     for o in outs:
         L.append(f"Cl_{o.lower()} n_{o.lower()} 0 {load:g}")
     vecs = ["v(n_clk)"] + [f"v(n_{o.lower()})" for o in outs] + ["i(Vdd)", "i(Vddck)"]
+    if slew is not None:
+        vecs += [f"v(n_{p.lower()})" for p in data]
     L += _tail(tstop, T_EDGE / 10, period / 20, vecs, dat, control)
     return "\n".join(L), ["time"] + vecs
 
 
+def tree_edge(n: int, period: float, slew: float, vdd: float) -> list[tuple[float, float]]:
+    """PWL points of the tree edge over n cycles: 0 through precharge, a linear ramp to VDD
+    of 10-90 % time ``slew`` from SLEW_LAG after the ideal clock edge, VDD to the cycle's
+    end, back to 0 with the clock's fall (T_EDGE).  An ideal source: the slew measured in
+    the tree is the waveform at the leaf pin, its own load included, so the bench gives the
+    pin that waveform whatever the drive's input C (a finite driver's edge would change with it)."""
+    pts = [(0.0, 0.0)]
+    for k in range(n):
+        t0 = k * period + T_PRE + SLEW_LAG
+        if t0 + ramp_time(slew) >= (k + 1) * period:
+            raise SimError(f"tree edge of {slew * 1e12:.0f} ps does not fit a {period * 1e12:.0f} ps cycle")
+        pts += [(t0, 0.0), (t0 + ramp_time(slew), vdd), ((k + 1) * period, vdd),
+                ((k + 1) * period + T_EDGE, 0.0)]
+    return pts
+
+
 def measure_domino(cell: str, corner: bench.Corner, load: float, vectors: list[dict],
                    t: list[float], cols: dict[str, list[float]], period: float = PERIOD,
-                   check: bool = True) -> DominoRun:
-    """Delays and energies from one bench's waveforms (columns named as in domino_deck)."""
-    _fn, _ins, outs = model.CELL_MODEL[cell]
+                   check: bool = True, slew: float | None = None) -> DominoRun:
+    """Delays and energies from one bench's waveforms (columns named as in domino_deck).
+    Delay from the clk pin's 50 % rise; with ``slew`` (the tree edge) from the 1-inputs'
+    50 % rise, each cycle's edge held to the asked slew (``check_slew``) and after the clock."""
+    _fn, _ins, outs = model.CELL_MODEL[leaf_name(cell)]
     vdd = corner.vdd
     half = vdd / 2
     n = len(vectors)
@@ -392,9 +502,10 @@ def measure_domino(cell: str, corner: bench.Corner, load: float, vectors: list[d
         if not x:
             raise SimError(f"{cell}: clk at the cell pin never rises in cycle {k}")
         t_ck.append(x[0])
+    t_ref, edge = _input_edges(cell, corner, vectors, t, cols, period, t_ck, slew)
     delay, energy, e_buf = [], [], []
     for k, vec in enumerate(vectors):
-        exp = model.evaluate(cell, vec)
+        exp = model.evaluate(leaf_name(cell), vec)
         d = {}
         for o in outs:
             v = cols[f"v(n_{o.lower()})"]
@@ -409,7 +520,7 @@ def measure_domino(cell: str, corner: bench.Corner, load: float, vectors: list[d
                     raise SimError(f"{cell} {corner.name}: {o} high at the end of precharge ({vec})")
             if exp[o]:
                 x = crossings(t, v, half, True, k * period + tpre, end)
-                d[o] = (x[0] - t_ck[k]) if x else None
+                d[o] = (x[0] - t_ref[k]) if x else None
             else:
                 d[o] = None
         delay.append(d)
@@ -417,15 +528,44 @@ def measure_domino(cell: str, corner: bench.Corner, load: float, vectors: list[d
         b = a + period
         energy.append(-vdd * integral(t, cols["i(Vdd)"], a, b))
         e_buf.append(-vdd * integral(t, cols["i(Vddck)"], a, b))
-    return DominoRun(cell, corner.name, load, vectors, delay, energy, e_buf, t_ck)
+    return DominoRun(cell, corner.name, load, vectors, delay, energy, e_buf, t_ck, edge=edge)
+
+
+def _input_edges(cell, corner, vectors, t, cols, period, t_ck, slew) -> tuple[list, list]:
+    """(delay reference, 10-90 % of the input edge) per cycle: the clk pin's 50 % and its
+    rise; with ``slew`` the latest 1-input's 50 % and the slowest 1-input's rise (None in a
+    cycle without a 1-input), held to ``slew`` and to start after the clk pin's 50 %."""
+    vdd = corner.vdd
+    ref, edge = [], []
+    for k, vec in enumerate(vectors):
+        win = (k * period + T_PRE, (k + 1) * period)
+        if slew is None:
+            ck = rise_points(t, cols["v(n_clk)"], vdd, *win)
+            ref.append(t_ck[k])
+            edge.append(ck[2] - ck[0] if ck else None)
+            continue
+        ones = [p for p in model.data_inputs(leaf_name(cell)) if vec[p]]
+        pts = [rise_points(t, cols[f"v(n_{p.lower()})"], vdd, *win) for p in ones]
+        if any(x is None for x in pts):
+            raise SimError(f"{cell} {corner.name}: a 1-input does not rise in cycle {k} ({vec})")
+        if not pts:
+            ref.append(t_ck[k])
+            edge.append(None)
+            continue
+        if min(x[0] for x in pts) < t_ck[k]:
+            raise SimError(f"{cell} {corner.name}: the tree edge starts before the clock reaches the pin (cycle {k})")
+        ref.append(max(x[1] for x in pts))
+        edge.append(check_slew(max(x[2] - x[0] for x in pts), slew, f"{cell} {corner.name} cycle {k} tree edge"))
+    return ref, edge
 
 
 def run_domino(cell: str, corner: str, load: float, vectors: list[dict] | None = None, *,
                netlist: Path | None = None, buf_netlist: Path | None = None,
                c_rest: float | None = None, workdir: Path | None = None,
                check: bool = True, period: float | None = None,
-               options: str | None = None) -> DominoRun:
-    """One transient over ``vectors`` (default: every data vector, binary count)."""
+               options: str | None = None, slew: float | None = None) -> DominoRun:
+    """One transient over ``vectors`` (default: every data vector, binary count);
+    ``slew``: the footless cell's 1-inputs as the tree edge (``domino_deck``)."""
     cor = bench.corner(corner)
     netlist = Path(netlist) if netlist else pex_netlist(cell)
     buf_netlist = Path(buf_netlist) if buf_netlist else pex_netlist("CLKBUF")
@@ -434,12 +574,12 @@ def run_domino(cell: str, corner: str, load: float, vectors: list[dict] | None =
     if c_rest is None:
         c_rest = clock_rest(cell, cor.name, netlist)
     wd = Path(workdir) if workdir else OUT / "sim" / cell / f"{cor.name}-{load * 1e15:g}f"
-    period = period or PERIOD
+    period = period or slew_period(slew)
     deck, vecs = domino_deck(cell, cor, load, vectors, netlist, buf_netlist, c_rest, period,
-                             options=options)
+                             options=options, slew=slew)
     names, data_cols = _run(deck, wd, "dom.sp", len(vecs))
     cols = dict(zip(vecs[1:], data_cols[1:]))
-    r = measure_domino(cell, cor, load, vectors, data_cols[0], cols, period, check=check)
+    r = measure_domino(cell, cor, load, vectors, data_cols[0], cols, period, check=check, slew=slew)
     r.workdir = wd
     return r
 
@@ -448,7 +588,7 @@ def all_vectors(cell: str) -> list[dict]:
     """Every data vector (binary count, pin i = bit i) that can reach the cell:
     for the P/G inputs of LEV2/LEV3 a generate implies a propagate (G_i = 1 ->
     P_i = 1, inclusive propagate from the level below), 81 of 256."""
-    data = model.data_inputs(cell)
+    data = model.data_inputs(leaf_name(cell))
     out = []
     for k in range(1 << len(data)):
         v = {p: (k >> i) & 1 for i, p in enumerate(data)}
@@ -480,7 +620,7 @@ def static_deck(cell: str, corner: bench.Corner, load: float, netlist: Path,
     _check_pins(cell, netlist, top)
     dut, _ = _sub(netlist, top)
     inv, _ = _sub(inv_netlist, itop)
-    _fn, (pin,), (out,) = model.CELL_MODEL[cell]
+    _fn, (pin,), (out,) = model.CELL_MODEL[leaf_name(cell)]
     vdd = corner.vdd
     L = _head(f"{cell} static bench, corner {corner.name}, load {load:g}", corner, None)
     L += [dut.rstrip()] + ([inv.rstrip()] if itop.upper() != top.upper() else [])
@@ -568,6 +708,8 @@ class CellTiming:
     n_vectors: int = 0
     seconds: float = 0.0
     derived_energy: bool = False                # delays only (energy not measured: nan)
+    input_edge: str = ""                        # leaf tables: FAST, TREE or CLOCK_EDGE ("": the main tables)
+    edge: float = float("nan")                  # the input edge's 10-90 % (s), the largest over the vectors
 
 
 def _vec_str(vec: dict) -> str:
@@ -577,16 +719,23 @@ def _vec_str(vec: dict) -> str:
 def characterize(cell: str, corner: str, load: float, netlist: Path | None = None, *,
                  buf_netlist: Path | None = None, c_clk: float | None = None,
                  c_rated: float | None = None, workdir: Path | None = None,
-                 ref: CellTiming | None = None) -> CellTiming:
+                 ref: CellTiming | None = None, input_edge: str = "") -> CellTiming:
     """Timing and energy of ``cell``.  Domino cells: every valid vector (all_vectors);
     with ``ref`` (the same cell and corner at another load) only each output's
     worst vector at ``ref`` and its designed vector, each after its predecessor in
     the exhaustive sequence (delays only; energy nan).
-    Netlists default to the extracted frames; ``c_clk``/``c_rated`` to fresh pin_cap runs."""
+    Netlists default to the extracted frames; ``c_clk``/``c_rated`` to fresh pin_cap runs.
+    ``input_edge`` (the leaf tables): TREE drives a footless cell's 1-inputs with the tree
+    edge (TREE_SLEW at the corner), FAST or CLOCK_EDGE is the main bench (needs ``ref``)."""
     start = time.monotonic()
+    slew = TREE_SLEW[bench.corner(corner).name] if input_edge == TREE else None
+    if input_edge and input_edge not in edges(cell):
+        raise SimError(f"{cell}: no {input_edge} input edge (its edges: {', '.join(edges(cell))})")
+    if input_edge and ref is None:
+        raise SimError(f"{cell}: a leaf table run measures the worst vectors of a ref run")
     if cell in STATIC:
         r = run_static(cell, corner, load, netlist, workdir=workdir)
-        _fn, _i, (out,) = model.CELL_MODEL[cell]
+        _fn, _i, (out,) = model.CELL_MODEL[leaf_name(cell)]
         return CellTiming(cell, corner, load, "static", delay={out: max(r.rise, r.fall)},
                           rise=r.rise, fall=r.fall, energy=r.energy, n_vectors=2,
                           seconds=time.monotonic() - start)
@@ -595,10 +744,11 @@ def characterize(cell: str, corner: str, load: float, netlist: Path | None = Non
         c_clk = pin_cap(cell, model.CLOCK, corner, netlist)
     if c_rated is None:
         c_rated = rated_load(corner)
-    _fn, _ins, outs = model.CELL_MODEL[cell]
+    _fn, _ins, outs = model.CELL_MODEL[leaf_name(cell)]
     allv = all_vectors(cell)
     rest = max(0.0, c_rated - c_clk)
-    wd = Path(workdir) if workdir else OUT / "sim" / cell / f"{bench.corner(corner).name}-{load * 1e15:g}f"
+    wd = Path(workdir) if workdir else OUT / "sim" / cell / (
+        f"{bench.corner(corner).name}-{load * 1e15:g}f" + (f"-{input_edge}" if input_edge else ""))
     coarse = None
     if ref is not None:
         cands = {o: [ref.vector[o]] for o in outs}
@@ -621,13 +771,14 @@ def characterize(cell: str, corner: str, load: float, netlist: Path | None = Non
         # exhaustive sequence (the same history as in the search)
         seq = []
         for o in outs:
-            for v in cands[o] + [_pick(CRITICAL[cell][o], allv)]:
+            for v in cands[o] + [_pick(CRITICAL[leaf_name(cell)][o], allv)]:
                 i = allv.index(v)
                 seq += allv[max(0, i - 1):i + 1]
     r = run_domino(cell, corner, load, seq, netlist=netlist, buf_netlist=buf_netlist,
-                   c_rest=rest, workdir=wd)
+                   c_rest=rest, workdir=wd, slew=slew)
     ct = CellTiming(cell, corner, load, "domino", c_clk=c_clk, c_rated=c_rated,
-                    n_vectors=len(r.vectors))
+                    n_vectors=len(r.vectors), input_edge=input_edge,
+                    edge=max((e for e in r.edge if e is not None), default=float("nan")))
     for o in outs:
         cand = [(d[o], k) for k, d in enumerate(r.delay) if d[o] is not None]
         if not cand:
@@ -635,7 +786,7 @@ def characterize(cell: str, corner: str, load: float, netlist: Path | None = Non
         worst, k = max(cand)
         ct.delay[o] = worst
         ct.vector[o] = r.vectors[k]
-        crit = _pick(CRITICAL[cell][o], allv)
+        crit = _pick(CRITICAL[leaf_name(cell)][o], allv)
         ct.designed[o] = max(r.delay[i][o] for i, v in enumerate(r.vectors) if v == crit)
     full = coarse if coarse is not None else (r if cands is None else None)
     if full is not None:
@@ -680,6 +831,64 @@ def _area_job(args):
     return area(*args)
 
 
+# ---------------------------------------------------------------- leaf tables (issue 16)
+LEAF_JSON = OUT / "leaf_rated.json"        # the unmet list's leaf_rated_fo4 reads it
+
+
+def leaf_rated_load(cell: str) -> float:
+    """A leaf drive's rated load per output (F): shapt.sizing.rated_load_ff."""
+    from shapt import sizing
+    return sizing.rated_load_ff(cell) * 1e-15
+
+
+def leaf_loads(cell: str) -> list[float]:
+    """The load axis of a leaf drive's table: LEAF_LOADS and its rated load, ascending."""
+    r = leaf_rated_load(cell)
+    return sorted(set(LEAF_LOADS) | {r}) if all(not math.isclose(r, x) for x in LEAF_LOADS) else list(LEAF_LOADS)
+
+
+def leaf_plan(cell: str, corners: list[str], mode: str) -> list[tuple[str, float, str]]:
+    """(corner, load, input edge) of the runs of a leaf drive: ``full`` every corner, load
+    and edge; ``rated`` the first corner at the rated load, each edge; ``none`` nothing."""
+    if mode == "none":
+        return []
+    if mode == "rated":
+        return [(corners[0], leaf_rated_load(cell), e) for e in edges(cell)]
+    return [(cor, ld, e) for cor in corners for ld in leaf_loads(cell) for e in edges(cell)]
+
+
+def rated_edge(cell: str) -> str:
+    """The input edge of the rated figure: the tree's slew, or a footed leaf's clock."""
+    return TREE if is_footless(cell) else CLOCK_EDGE
+
+
+def leaf_rated(results: list[CellTiming], corner: str = "tt") -> dict:
+    """{cell: {output, delay_ps, load_ff, input_edge, edge_ps}}: each leaf drive's slowest
+    output at its rated load and the tree's input edge (``rated_edge``) at ``corner``."""
+    out = {}
+    for r in results:
+        if (r.corner == corner and r.input_edge == rated_edge(r.cell)
+                and math.isclose(r.load, leaf_rated_load(r.cell))):
+            o = max(r.delay, key=r.delay.get)
+            out[r.cell] = {"output": o, "delay_ps": round(r.delay[o] * 1e12, 1),
+                           "load_ff": round(r.load * 1e15, 3), "input_edge": r.input_edge,
+                           "edge_ps": round(r.edge * 1e12, 1)}
+    return out
+
+
+def write_leaf_json(results: list[CellTiming], corner: str = "tt", path: Path = LEAF_JSON) -> Path:
+    data = {"corner": corner, "tree_slew_ps": round(TREE_SLEW[corner] * 1e12, 1),
+            "source": "shapt/sim/timing.py leaf tables: slowest output of each leaf drive at its rated"
+                      " load (shapt.sizing.rated_load_ff), footless leaves' 1-inputs at the tree slew"
+                      " (TREE_SLEW), footed leaves' operands in precharge (input edge: the clock's)",
+            "cells": leaf_rated(results, corner)}
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps(data, indent=1) + "\n")
+    tmp.replace(path)
+    return path
+
+
 # ---------------------------------------------------------------- report
 def gds_width(cell: str) -> float:
     """Width of the prBoundary (189/4) of out/gds/CELL.gds, the layout that was extracted."""
@@ -718,7 +927,8 @@ def _fj(x):
 
 def write_report(results: list[CellTiming], fo4s: dict, areas: dict, path: Path,
                  corners: list[str], loads: list[float], seconds: float,
-                 command: str = "python3 -m shapt.sim.timing", kit: dict | None = None) -> str:
+                 command: str = "python3 -m shapt.sim.timing", kit: dict | None = None,
+                 leaf: list[CellTiming] | None = None) -> str:
     """``fo4s``: {corner: (FO4, rise, fall)} of the extracted INV_X1 (``fo4``), a property
     of the cell; ``kit``: shapt.sim.fo4.table(corners), the unit of every [FO4] / [FO4x]
     column (computed when not given)."""
@@ -783,7 +993,7 @@ def write_report(results: list[CellTiming], fo4s: dict, areas: dict, path: Path,
     for c in cells:
         if c in STATIC:
             continue
-        outs = model.CELL_MODEL[c][2]
+        outs = model.CELL_MODEL[leaf_name(c)][2]
         pap = PAPER.get(c)
         L.append(f"### {c}" + (f" (paper: {pap['impl']})" if pap else ""))
         L.append("")
@@ -804,7 +1014,7 @@ def write_report(results: list[CellTiming], fo4s: dict, areas: dict, path: Path,
                         row += (f" {pd[0]:g} | {pd[1]:g} |" if pd and is_ref(cor, ld) else " | |")
                     L.append(row)
         L += ["", "Designed critical vectors: " + "; ".join(
-            f"{o}: {_vec_str(CRITICAL[c][o])}" for o in outs), ""]
+            f"{o}: {_vec_str(CRITICAL[leaf_name(c)][o])}" for o in outs), ""]
     L += ["## Domino cells: energy per cycle and area (Table II style)", "",
           "| cell | corner | load | E cell [fJ] | clk share [fJ] | E total [fJ] | C_clk [fF] |"
           " E CLKBUF [fJ] | vectors | area [um2] | paper mu_E [fJ] | paper area [um2] |",
@@ -823,6 +1033,7 @@ def write_report(results: list[CellTiming], fo4s: dict, areas: dict, path: Path,
                          f" {_fj(r.energy + r.e_clk)} | {r.c_clk * 1e15:.2f} | {_fj(r.e_buf)} |"
                          f" {r.n_vectors} | {areas[c][0]:.1f} | {pap['E'][0] if first else ''} |"
                          f" {pap['area'] if first else ''} |")
+    L += leaf_section(leaf or [], [c for c in cells if c in LEAVES], corners, unit)
     L += ["", "## Ratios against the paper", "",
           "The paper is ST 45 nm at 1 V (post-layout, 27 C, 0.8 fF); this kit is IHP SG13G2 130 nm at"
           " 1.2 V, so absolute ps, fJ and um2 do not compare: compare ratios (new / reference; ours"
@@ -832,7 +1043,7 @@ def write_report(results: list[CellTiming], fo4s: dict, areas: dict, path: Path,
         a_, b_ = by.get((new, "tt", ref_load)), by.get((ref, "tt", ref_load))
         if a_ is None or b_ is None:
             continue
-        for o in model.CELL_MODEL[new][2]:
+        for o in model.CELL_MODEL[leaf_name(new)][2]:
             pa, pb = PAPER[new]["d"].get(o), PAPER[ref]["d"].get(o)
             if o in b_.delay and pa and pb:
                 L.append(f"| {new}/{ref} | delay {o} | {a_.delay[o] / b_.delay[o]:.2f} | {pa[0] / pb[0]:.2f} |")
@@ -872,6 +1083,66 @@ def write_report(results: list[CellTiming], fo4s: dict, areas: dict, path: Path,
     return text
 
 
+def _fo4(d: float | None, unit: float) -> str:
+    return "-" if d is None else f"{d / unit:.2f}"
+
+
+def _edge_text(e: str) -> str:
+    return {FAST: "fast (clk copy)", TREE: "tree slew", CLOCK_EDGE: "clock (operands in precharge)"}[e]
+
+
+def _load_text(cell: str, ld: float) -> str:
+    return f"{ld * 1e15:g} fF" + (" (rated)" if math.isclose(ld, leaf_rated_load(cell)) else "")
+
+
+def leaf_section(leaf: list[CellTiming], cells: list[str], corners: list[str], unit: dict) -> list[str]:
+    """The leaf timing tables: every row of the full plan, '-' where this run did not measure it."""
+    if not cells:
+        return []
+    by = {(r.cell, r.corner, r.load, r.input_edge): r for r in leaf}
+    get = lambda c, cor, ld, e: next((r for (c2, cor2, ld2, e2), r in by.items()
+                                      if (c2, cor2, e2) == (c, cor, e) and math.isclose(ld2, ld)), None)
+    L = ["", "## Leaf timing tables (every drive, 5 to 40 fF and its rated load, two input edges)", "",
+         "Each tree leaf drive on each output's worst vector at the first load above (every vector"
+         " there) and its designed vector, each after its predecessor; `delay` is the slower. Loads:"
+         f" {', '.join(f'{x * 1e15:g}' for x in LEAF_LOADS)} fF and the drive's rated load"
+         " (shapt.sizing.rated_load_ff). Input edges of the footless leaves (LEV2, LEV3): `fast` ="
+         " each 1-input a copy of the cell's clk pin (clock through CLKBUF at its rated load; delay"
+         " from clk 50 %); `tree slew` = each 1-input a linear ramp with the 10-90 % rise the slowest"
+         " footless-leaf data input has in the extracted BK32_MIX (TREE_SLEW: " + ", ".join(
+             f"{c} {TREE_SLEW[c] * 1e12:.1f} ps" for c in corners if c in TREE_SLEW) +
+         "; c16 on its trunk, tests/cases/tree_slew/, `make tree-slew`), starting"
+         f" {SLEW_LAG * 1e12:.0f} ps after the ideal clock edge, delay from the 1-inputs' 50 % rise."
+         " Footed leaves (LEV1) take their operands in precharge: their input edge is the clock's."
+         " `edge 10-90` is measured in the run at the pin (the clk pin, or the slowest 1-input;"
+         f" the tree edge is held within {100 * SLEW_TOL:g} % of TREE_SLEW). [FO4] = the kit"
+         " inverter's FO4 at the corner. `make timing-ci` measures the tt rows at the rated load;"
+         " `-`: not measured in this run.", "",
+         "| cell | output | corner | load | input edge | edge 10-90 [ps] | delay [ps] | delay [FO4] | worst vector |",
+         "|---|---|---|---|---|---|---|---|---|"]
+    for c in cells:
+        for o in model.CELL_MODEL[leaf_name(c)][2]:
+            for cor in corners:
+                for ld in leaf_loads(c):
+                    for e in edges(c):
+                        r = get(c, cor, ld, e)
+                        d = r.delay[o] if r else None
+                        L.append(f"| {c} | {o} | {cor} | {_load_text(c, ld)} | {_edge_text(e)} |"
+                                 f" {_ps(r.edge if r else None)} | {_ps(d)} |"
+                                 f" {_fo4(d, unit[cor])} |"
+                                 f" {_vec_str(r.vector[o]) if r else '-'} |")
+    L += ["", "### Slowest output at the rated load (tt)", "",
+          "| cell | load | input edge | slowest output | delay [ps] | delay [FO4] |", "|---|---|---|---|---|---|"]
+    for c in cells:
+        for e in edges(c):
+            r = get(c, "tt", leaf_rated_load(c), e) if "tt" in corners else None
+            o = max(r.delay, key=r.delay.get) if r else "-"
+            d = r.delay[o] if r else None
+            L.append(f"| {c} | {_load_text(c, leaf_rated_load(c))} | {_edge_text(e)} | {o} | {_ps(d)} |"
+                     f" {_fo4(d, unit['tt'])} |")
+    return L
+
+
 parse_value = bench.parse_si
 
 
@@ -896,28 +1167,41 @@ def _report_numbers(md: str) -> dict[tuple, float]:
     count of vectors a run measured is the run's mode, not a result."""
     out = {}
     for head, row in bench.table_rows(md):
-        key, vals = [head], {}
-        for col, c in row.items():
-            if c in ("", "-") or col == "vectors":      # how many the run measured: its mode
-                continue
-            try:
-                vals[col] = float(c)
-            except ValueError:
-                if col != "worst vector":
-                    key.append(c)
+        key, vals = _row_key(head, row)
         for col, v in vals.items():
             out[(*key, col)] = v
     return out
 
 
+def _row_key(head: str, row: dict) -> tuple[tuple, dict]:
+    """(the row's key, {column: number}) as _report_numbers reads them."""
+    key, vals = [head], {}
+    for col, c in row.items():
+        if c in ("", "-") or col == "vectors":      # how many the run measured: its mode
+            continue
+        try:
+            vals[col] = float(c)
+        except ValueError:
+            if col != "worst vector":
+                key.append(c)
+    return tuple(key), vals
+
+
+def _report_rows(md: str) -> set[tuple]:
+    """The key of every table row, a row of '-' only (printed, not measured) included."""
+    return {_row_key(head, row)[0] for head, row in bench.table_rows(md)}
+
+
 def agree(ci_md: str, committed_md: str, tol: float = TOL) -> list[str]:
     """Numbers of the committed report that the CI run does not reproduce within tol
-    (a number the CI run does not measure, '-', is not compared)."""
+    (a number the CI run does not measure, '-', is not compared; a committed row the CI
+    run does not print at all is reported missing)."""
     ci, ref = _report_numbers(ci_md), _report_numbers(committed_md)
+    rows = _report_rows(ci_md)
     bad = []
     for k, v in ref.items():
         if k not in ci:
-            if not any(k[:-1] == c[:-1] for c in ci):
+            if k[:-1] not in rows:
                 bad.append(f"{' / '.join(k[:-1])}: row missing in the CI run")
             continue
         w = ci[k]
@@ -944,6 +1228,10 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--first-corner-vectors", action="store_true",
                     help="(CI) every vector at the first corner and load only; the other corners on"
                          " the worst vectors found there (delays only)")
+    ap.add_argument("--leaf-tables", choices=["full", "rated", "none"], default=None,
+                    help="leaf timing tables: full = every leaf drive at LEAF_LOADS and its rated load at"
+                         " every corner, each input edge; rated = the first corner at the rated load (CI);"
+                         " default full with --full-loads, rated with --first-corner-vectors, else none")
     a = ap.parse_args(argv)
     if a.full_loads and a.first_corner_vectors:
         ap.error("--full-loads and --first-corner-vectors exclude each other")
@@ -970,14 +1258,16 @@ def main(argv: list[str] | None = None) -> int:
               [(c, model.CLOCK, cor, nets[c]) for c in cells if c in DOMINO for cor in corners]
     caps = dict(zip([(j[0], j[2]) for j in capjobs], run(_cap_job, capjobs)))
 
-    def kw_of(c, cor, ld, ref=None):
+    def kw_of(c, cor, ld, ref=None, input_edge=""):
         kw = dict(cell=c, corner=cor, load=ld, netlist=nets[c])
         if c in DOMINO:
             kw.update(buf_netlist=nets["CLKBUF"], c_clk=caps[(c, cor)],
                       c_rated=RATED_FANOUT * caps[("INV_X1", cor)], ref=ref)
+        if input_edge:
+            kw.update(input_edge=input_edge)
         return kw
 
-    def collect(kws) -> list:
+    def collect(kws, keep=None) -> list:
         """Run the benches of kws; keep and print the results, note the failures."""
         got = []
         for kw, r in zip(kws, run(_job, kws)):
@@ -986,10 +1276,10 @@ def main(argv: list[str] | None = None) -> int:
                 print(f"FAIL {errors[-1]}", file=sys.stderr, flush=True)
                 continue
             got.append((kw, r))
-            print(f"{r.cell} {r.corner} {r.load * 1e15:g}f: " + ", ".join(
+            print(f"{r.cell} {r.corner} {r.load * 1e15:g}f{' ' + r.input_edge if r.input_edge else ''}: " + ", ".join(
                 f"{o} {d * 1e12:.1f} ps" for o, d in r.delay.items())
                   + f", E {(r.energy + r.e_clk) * 1e15:.2f} fJ ({r.seconds:.1f} s)", flush=True)
-        results.extend(r for _, r in got)
+        (results if keep is None else keep).extend(r for _, r in got)
         return got
     # domino cells: every vector at the first load, then the other loads on the
     # worst vectors found there; the long ones first
@@ -998,17 +1288,30 @@ def main(argv: list[str] | None = None) -> int:
              for ld in (loads if a.full_loads else loads[:1])]
     first.sort(key=lambda kw: -len(all_vectors(kw["cell"])) if kw["cell"] in DOMINO else 0)
     first += [kw_of(c, cor, ld) for c in cells if c in STATIC for cor in corners for ld in loads[1:]]
-    follow = []
+    follow, refs = [], {}
     for kw, r in collect(first):
+        if r.kind == "domino" and r.load == loads[0]:
+            refs[(r.cell, r.corner)] = r
         if r.kind == "domino" and kw.get("ref") is None and not a.full_loads:
             more = [(r.corner, ld) for ld in loads[1:]]
             if a.first_corner_vectors:
                 more += [(cor, ld) for cor in corners[1:] for ld in loads]
             follow += [kw_of(r.cell, cor, ld, ref=r) for cor, ld in more]
     collect(follow)
+    # the leaf tables (issue 16): each leaf drive on each output's worst vector at the first
+    # load, at LEAF_LOADS and its rated load, each input edge; the long ones first
+    mode = a.leaf_tables or ("full" if a.full_loads else "rated" if a.first_corner_vectors else "none")
+    plan = [kw_of(c, cor, ld, refs[(c, cor)], e) for c in cells if c in LEAVES
+            for cor, ld, e in leaf_plan(c, corners, mode) if (c, cor) in refs]
+    plan.sort(key=lambda kw: -(kw["load"] + (1 if kw.get("input_edge") == TREE else 0)))
+    leaf_results: list[CellTiming] = []
+    collect(plan, keep=leaf_results)
+    if leaf_results:
+        print(f"wrote {write_leaf_json(leaf_results, corners[0])}")
     areas = dict(zip(cells, run(_area_job, [(c, a.area_from_generator) for c in cells])))
     write_report(results, fo4s, areas, Path(a.out), corners, loads, time.monotonic() - start,
-                 " ".join(["python3 -m shapt.sim.timing"] + (argv if argv is not None else sys.argv[1:])))
+                 " ".join(["python3 -m shapt.sim.timing"] + (argv if argv is not None else sys.argv[1:])),
+                 leaf=leaf_results)
     print(f"wrote {a.out} ({time.monotonic() - start:.0f} s)")
     if errors:
         print(f"{len(errors)} failing: " + "; ".join(errors), file=sys.stderr)
