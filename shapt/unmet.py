@@ -222,6 +222,27 @@ def leaf_delay_ratio(files, corner: str, load: str) -> Measured:
     return Measured(a[worst] / b[worst], f"{' '.join(worst)}: {_ps(a[worst])} / {_ps(b[worst])}")
 
 
+@reader("leaf", "fo4")
+def leaf_rated_fo4(files, corner: str) -> Measured:
+    """The slowest output over every tree leaf drive at its rated load and the tree's input
+    edge (out/timing/leaf_rated.json, shapt.sim.timing), in the kit inverter's FO4 at
+    corner; every leaf drive of shapt.cells must be there."""
+    from shapt.sim import timing
+    data = _json(files["leaf"])
+    if data.get("corner") != corner:
+        raise NotMeasured(f"{_rel(files['leaf'])} is for corner {data.get('corner')!r}, not {corner}")
+    got = data.get("cells") or {}
+    missing = [c for c in timing.LEAVES if c not in got]
+    if missing:
+        raise NotMeasured(f"no {', '.join(missing)} in {_rel(files['leaf'])}")
+    d = {c: _number(got[c].get("delay_ps"), f"{c} delay in {_rel(files['leaf'])}") for c in timing.LEAVES}
+    worst = max(d, key=d.get)
+    f = fo4_ps(files["fo4"], corner)
+    w = got[worst]
+    return Measured(d[worst] / f, f"{worst} {w.get('output')} at {w.get('load_ff')} fF, {w.get('input_edge')} edge:"
+                                  f" {_ps(d[worst])} / FO4 {_ps(f)}")
+
+
 @reader("now", "before")
 def leaf_dyn_wire_ratio(files) -> Measured:
     """The worst wire C now / before over the dynamic nodes of the tree leaves

@@ -30,7 +30,19 @@ def case_goals(case: Path, entries=None) -> Path:
 def case(tmp_path) -> Path:
     d = tmp_path / "case"
     shutil.copytree(CASE, d)
+    _every_leaf_drive(d / "leaf_rated.json")
     return d
+
+
+def _every_leaf_drive(f: Path):
+    """Every leaf drive this code has (shapt.sim.timing.LEAVES: drives added later too) in the
+    case's leaf_rated.json, the ones it does not name at its fastest entry."""
+    from shapt.sim import timing
+    d = json.loads(f.read_text())
+    low = min(d["cells"].values(), key=lambda x: x["delay_ps"])
+    for c in timing.LEAVES:
+        d["cells"].setdefault(c, dict(low))
+    f.write_text(json.dumps(d))
 
 
 def rows(case: Path, entries=None) -> dict:
@@ -86,6 +98,14 @@ def set_leaf_wire(case, wire):
     f.write_text(json.dumps(d))
 
 
+def set_leaf_rated(case, ps):
+    """The case's slowest leaf drive at its rated load (LEV3_CD c16, 156.0 ps = 2 FO4 of 78 ps) at ``ps``."""
+    f = case / "leaf_rated.json"
+    d = json.loads(f.read_text())
+    d["cells"]["LEV3_CD"]["delay_ps"] = ps
+    f.write_text(json.dumps(d))
+
+
 def set_leaf_delay(case, ps):
     """The case's LEV1_CD GP delay now (500.0 ps before)."""
     f = case / "cells_timing.md"
@@ -121,6 +141,8 @@ EDGES = {
                    lambda c: set_mc_gg(c, 999, 1)),
     "leaf_delay_before": (lambda c: set_leaf_delay(c, 499.9),           # < 500.0 ps before
                           lambda c: set_leaf_delay(c, 500.0)),
+    "leaf_rated_fo4": (lambda c: set_leaf_rated(c, 156.0),               # 2 x 78 ps
+                       lambda c: set_leaf_rated(c, 157.0)),
     "leaf_dyn_wire": (lambda c: set_leaf_wire(c, 3.0),                  # 6 fF before x 0.5
                       lambda c: set_leaf_wire(c, 3.03)),
 }
@@ -187,7 +209,25 @@ def test_unusable_figure_is_not_measured(case, field, value, why):
 def test_fo4_missing_keeps_fo4_rows(case):
     (case / "fo4.json").unlink()
     assert unmet_ids(rows(case)) == {"bk32_mix_delay_tt", "bk32_dom_delay_tt", "bk32_mix_delay_ss",
-                                     "bk32_dom_delay_ss", "inv_x1_fo4"}
+                                     "bk32_dom_delay_ss", "inv_x1_fo4", "leaf_rated_fo4"}
+
+
+def test_leaf_rated_needs_every_leaf_drive(case):
+    f = case / "leaf_rated.json"
+    d = json.loads(f.read_text())
+    del d["cells"]["LEV2_DOM"]
+    f.write_text(json.dumps(d))
+    r = rows(case)["leaf_rated_fo4"]
+    assert not r.met and r.measured.startswith("not measured: no LEV2_DOM in")
+
+
+def test_leaf_rated_other_corner_is_not_measured(case):
+    f = case / "leaf_rated.json"
+    d = json.loads(f.read_text())
+    d["corner"] = "ss"
+    f.write_text(json.dumps(d))
+    r = rows(case)["leaf_rated_fo4"]
+    assert not r.met and "not tt" in r.measured
 
 
 def test_mc_with_fewer_samples_is_not_measured(case):
