@@ -2,7 +2,7 @@
 
     python3 -m shapt.sim.timing [CELL ...] [--corners tt,ss] [--loads 0.8f,0.4f]
                                 [--full-loads | --first-corner-vectors] [-j N] [--out FILE]
-                                [--area-from-generator]
+                                [--area-from-generator] [--leaf-tables full|rated|none]
 
 The committed reports/cells_timing.md: ``python3 -m shapt.sim.timing --full-loads``
 (every cell, tt and ss, 0.8 and 0.4 fF, every vector at both loads; 2.3 min on
@@ -47,6 +47,25 @@ cycle of ``PERIOD`` (``T_PRE`` precharge, then evaluate), all in one transient:
     energy per cycle at its rated load, C_clk = charge into the clk pin on an
     ideal rising ramp (inputs low, outputs loaded) / VDD.  Input drivers' energy
     is not counted.
+Leaf timing tables (issue 16; every drive of every tree leaf, shapt.cells.LEAVES, the per-leaf
+tables keyed by shapt.cells.base so a drive LEAF_X4 reuses LEAF's):
+  * each output's worst vector at the first load (and its designed vector, each after its
+    predecessor) at LEAF_LOADS (5, 10, 20, 40 fF) and the drive's rated load
+    (shapt.sizing.rated_load_ff), tt and ss, at each input edge (``edges``):
+  * footless leaves: ``fast``, the main bench (1-inputs a copy of the clk pin, about 125 ps
+    10-90 % there at tt), and ``tree``: the 1-inputs as one linear ramp (``tree_edge``, an
+    ideal source: the tree's slew was measured at the pin, its load included) whose 10-90 %
+    time is TREE_SLEW, the slowest footless-leaf data input of the extracted BK32_MIX
+    (shapt.sim.tree_slew), starting SLEW_LAG after the ideal clock edge; the cycle grows by
+    that much (``slew_period``); delay from the 1-inputs' 50 % rise; every cycle's edge is
+    measured at the pins and must be within SLEW_TOL (10 %) of TREE_SLEW (``check_slew``).
+  * footed leaves (LEV1): operands arrive in precharge, so their input edge is the clock's
+    (``clock``, the main bench).
+  * ``--leaf-tables full`` (default with --full-loads): every row; ``rated`` (default with
+    --first-corner-vectors, CI): the first corner at the rated load.  The report prints
+    every row of the full plan ('-' where not measured); out/timing/leaf_rated.json holds
+    each drive's slowest output at its rated load and the tree's edge at the first corner
+    (the unmet list's leaf_rated_fo4).
 Static cells (INV_X*, CLKBUF): input from an ideal ramp through an extracted
 INV_X1; input->output delay for both output edges; energy = VDD x supply
 charge over one input cycle (rise + fall), second cycle.
