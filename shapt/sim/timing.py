@@ -51,7 +51,9 @@ Leaf timing tables (issue 16; every drive of every tree leaf, shapt.cells.LEAVES
 tables keyed by shapt.cells.base so a drive LEAF_X4 reuses LEAF's):
   * each output's worst vector at the first load (and its designed vector, each after its
     predecessor) at LEAF_LOADS (5, 10, 20, 40 fF) and the drive's rated load
-    (shapt.sizing.rated_load_ff), tt and ss, at each input edge (``edges``):
+    (shapt.sizing.rated_load_ff), tt and ss, at each input edge (``edges``), in a cycle
+    LEAF_STRETCH (2) times the rated one (``leaf_cycle``: an X1 leaf at 40 fF does not settle
+    in 1 + 2 ns at ss; the delays at tt 3 fF move by less than 0.1 ps):
   * footless leaves: ``fast``, the main bench (1-inputs a copy of the clk pin, about 125 ps
     10-90 % there at tt), and ``tree``: the 1-inputs as one linear ramp (``tree_edge``, an
     ideal source: the tree's slew was measured at the pin, its load included) whose 10-90 %
@@ -165,10 +167,23 @@ def ramp_time(slew: float) -> float:
     return slew / (SLEW_HI - SLEW_LO)
 
 
-def slew_period(slew: float | None) -> float:
-    """One vector's cycle: PERIOD, or with the tree edge as much longer as the edge
-    (its lag and ramp) takes, so that the evaluate after the edge stays PERIOD - T_PRE."""
-    return PERIOD if slew is None else PERIOD + SLEW_LAG + ramp_time(slew)
+def slew_period(slew: float | None, period: float = PERIOD) -> float:
+    """One vector's cycle: ``period``, or with the tree edge as much longer as the edge
+    (its lag and ramp) takes, so that the evaluate after the edge stays period - tpre."""
+    return period if slew is None else period + SLEW_LAG + ramp_time(slew)
+
+
+# The leaf tables' cycle: precharge and evaluate LEAF_STRETCH times the rated cycle's.  An X1
+# leaf at 40 fF does not settle in the rated one at ss (`make timing` at 1 + 2 ns: LEV1_DOM and
+# LEV1_CD GP still low at the end of evaluate at 40 fF, LEV3_CD c12 at 20 fF; LEV3_CD c8 still
+# high at the end of precharge at 40 fF); a table of delays needs every output settled.
+LEAF_STRETCH = 2.0
+
+
+def leaf_cycle(slew: float | None) -> tuple[float, float]:
+    """(precharge, cycle) of a leaf table run."""
+    tpre = LEAF_STRETCH * T_PRE
+    return tpre, slew_period(slew, LEAF_STRETCH * PERIOD)
 
 
 def slew_error(measured: float, asked: float) -> float:
@@ -425,7 +440,7 @@ def domino_deck(cell: str, corner: bench.Corner, load: float, vectors: list[dict
                 netlist: Path, buf_netlist: Path, c_rest: float, period: float = PERIOD,
                 lib: str | None = None, control: str | None = None,
                 dat: str = "dom.dat", options: str | None = None,
-                slew: float | None = None) -> tuple[str, list[str]]:
+                slew: float | None = None, tpre: float = T_PRE) -> tuple[str, list[str]]:
     """Deck text and the wrdata vector names (time first).  ``slew``: a footless cell's
     1-inputs rise as the tree edge (``tree_edge``) instead of as a copy of its clk pin."""
     if slew is not None and not is_footless(cell):
@@ -438,7 +453,6 @@ def domino_deck(cell: str, corner: bench.Corner, load: float, vectors: list[dict
     data = model.data_inputs(leaf_name(cell))
     vdd = corner.vdd
     n = len(vectors)
-    tpre = T_PRE
     tstop = n * period + tpre + 50e-12
     L = _head(f"{cell} domino bench, corner {corner.name}, load {load:g}", corner, lib, options)
     L += [dut.rstrip()]
@@ -457,7 +471,7 @@ def domino_deck(cell: str, corner: bench.Corner, load: float, vectors: list[dict
     if c_rest > 0:
         L.append(f"Crest n_ck 0 {c_rest:g}")
     if slew is not None:
-        L.append(f"Vramp n_ramp 0 {bench.pwl(tree_edge(n, period, slew, vdd))}")
+        L.append(f"Vramp n_ramp 0 {bench.pwl(tree_edge(n, period, slew, vdd, tpre))}")
     for p in data:
         pts = [(0.0, 0.0)]
         prev = 0
@@ -485,7 +499,8 @@ def domino_deck(cell: str, corner: bench.Corner, load: float, vectors: list[dict
     return "\n".join(L), ["time"] + vecs
 
 
-def tree_edge(n: int, period: float, slew: float, vdd: float) -> list[tuple[float, float]]:
+def tree_edge(n: int, period: float, slew: float, vdd: float,
+              tpre: float = T_PRE) -> list[tuple[float, float]]:
     """PWL points of the tree edge over n cycles: 0 through precharge, a linear ramp to VDD
     of 10-90 % time ``slew`` from SLEW_LAG after the ideal clock edge, VDD to the cycle's
     end, back to 0 with the clock's fall (T_EDGE).  An ideal source: the slew measured in
@@ -493,7 +508,7 @@ def tree_edge(n: int, period: float, slew: float, vdd: float) -> list[tuple[floa
     pin that waveform whatever the drive's input C (a finite driver's edge would change with it)."""
     pts = [(0.0, 0.0)]
     for k in range(n):
-        t0 = k * period + T_PRE + SLEW_LAG
+        t0 = k * period + tpre + SLEW_LAG
         if t0 + ramp_time(slew) >= (k + 1) * period:
             raise SimError(f"tree edge of {slew * 1e12:.0f} ps does not fit a {period * 1e12:.0f} ps cycle")
         pts += [(t0, 0.0), (t0 + ramp_time(slew), vdd), ((k + 1) * period, vdd),
@@ -503,7 +518,7 @@ def tree_edge(n: int, period: float, slew: float, vdd: float) -> list[tuple[floa
 
 def measure_domino(cell: str, corner: bench.Corner, load: float, vectors: list[dict],
                    t: list[float], cols: dict[str, list[float]], period: float = PERIOD,
-                   check: bool = True, slew: float | None = None) -> DominoRun:
+                   check: bool = True, slew: float | None = None, tpre: float = T_PRE) -> DominoRun:
     """Delays and energies from one bench's waveforms (columns named as in domino_deck).
     Delay from the clk pin's 50 % rise; with ``slew`` (the tree edge) from the 1-inputs'
     50 % rise, each cycle's edge held to the asked slew (``check_slew``) and after the clock."""
@@ -511,7 +526,6 @@ def measure_domino(cell: str, corner: bench.Corner, load: float, vectors: list[d
     vdd = corner.vdd
     half = vdd / 2
     n = len(vectors)
-    tpre = T_PRE
     if t[-1] < n * period + tpre:
         raise SimError(f"{cell}: transient stopped early at {t[-1]:g} s")
     vclk = cols["v(n_clk)"]
@@ -521,7 +535,7 @@ def measure_domino(cell: str, corner: bench.Corner, load: float, vectors: list[d
         if not x:
             raise SimError(f"{cell}: clk at the cell pin never rises in cycle {k}")
         t_ck.append(x[0])
-    t_ref, edge = _input_edges(cell, corner, vectors, t, cols, period, t_ck, slew)
+    t_ref, edge = _input_edges(cell, corner, vectors, t, cols, period, t_ck, slew, tpre)
     delay, energy, e_buf = [], [], []
     for k, vec in enumerate(vectors):
         exp = model.evaluate(leaf_name(cell), vec)
@@ -550,14 +564,14 @@ def measure_domino(cell: str, corner: bench.Corner, load: float, vectors: list[d
     return DominoRun(cell, corner.name, load, vectors, delay, energy, e_buf, t_ck, edge=edge)
 
 
-def _input_edges(cell, corner, vectors, t, cols, period, t_ck, slew) -> tuple[list, list]:
+def _input_edges(cell, corner, vectors, t, cols, period, t_ck, slew, tpre) -> tuple[list, list]:
     """(delay reference, 10-90 % of the input edge) per cycle: the clk pin's 50 % and its
     rise; with ``slew`` the latest 1-input's 50 % and the slowest 1-input's rise (None in a
     cycle without a 1-input), held to ``slew`` and to start after the clk pin's 50 %."""
     vdd = corner.vdd
     ref, edge = [], []
     for k, vec in enumerate(vectors):
-        win = (k * period + T_PRE, (k + 1) * period)
+        win = (k * period + tpre, (k + 1) * period)
         if slew is None:
             ck = rise_points(t, cols["v(n_clk)"], vdd, *win)
             ref.append(t_ck[k])
@@ -582,9 +596,11 @@ def run_domino(cell: str, corner: str, load: float, vectors: list[dict] | None =
                netlist: Path | None = None, buf_netlist: Path | None = None,
                c_rest: float | None = None, workdir: Path | None = None,
                check: bool = True, period: float | None = None,
-               options: str | None = None, slew: float | None = None) -> DominoRun:
+               options: str | None = None, slew: float | None = None,
+               tpre: float = T_PRE) -> DominoRun:
     """One transient over ``vectors`` (default: every data vector, binary count);
-    ``slew``: the footless cell's 1-inputs as the tree edge (``domino_deck``)."""
+    ``slew``: the footless cell's 1-inputs as the tree edge (``domino_deck``); ``tpre``
+    and ``period``: the cycle (default T_PRE and PERIOD, longer by the tree edge)."""
     cor = bench.corner(corner)
     netlist = Path(netlist) if netlist else pex_netlist(cell)
     buf_netlist = Path(buf_netlist) if buf_netlist else pex_netlist("CLKBUF")
@@ -595,10 +611,11 @@ def run_domino(cell: str, corner: str, load: float, vectors: list[dict] | None =
     wd = Path(workdir) if workdir else OUT / "sim" / cell / f"{cor.name}-{load * 1e15:g}f"
     period = period or slew_period(slew)
     deck, vecs = domino_deck(cell, cor, load, vectors, netlist, buf_netlist, c_rest, period,
-                             options=options, slew=slew)
+                             options=options, slew=slew, tpre=tpre)
     names, data_cols = _run(deck, wd, "dom.sp", len(vecs))
     cols = dict(zip(vecs[1:], data_cols[1:]))
-    r = measure_domino(cell, cor, load, vectors, data_cols[0], cols, period, check=check, slew=slew)
+    r = measure_domino(cell, cor, load, vectors, data_cols[0], cols, period, check=check, slew=slew,
+                       tpre=tpre)
     r.workdir = wd
     return r
 
@@ -793,8 +810,9 @@ def characterize(cell: str, corner: str, load: float, netlist: Path | None = Non
             for v in cands[o] + [_pick(CRITICAL[leaf_name(cell)][o], allv)]:
                 i = allv.index(v)
                 seq += allv[max(0, i - 1):i + 1]
+    tpre, period = leaf_cycle(slew) if input_edge else (T_PRE, None)
     r = run_domino(cell, corner, load, seq, netlist=netlist, buf_netlist=buf_netlist,
-                   c_rest=rest, workdir=wd, slew=slew)
+                   c_rest=rest, workdir=wd, slew=slew, tpre=tpre, period=period)
     ct = CellTiming(cell, corner, load, "domino", c_clk=c_clk, c_rated=c_rated,
                     n_vectors=len(r.vectors), input_edge=input_edge,
                     edge=max((e for e in r.edge if e is not None), default=float("nan")))
@@ -1123,7 +1141,10 @@ def leaf_section(leaf: list[CellTiming], cells: list[str], corners: list[str], u
                                       if (c2, cor2, e2) == (c, cor, e) and math.isclose(ld2, ld)), None)
     L = ["", "## Leaf timing tables (every drive, 5 to 40 fF and its rated load, two input edges)", "",
          "Each tree leaf drive on each output's worst vector at the first load above (every vector"
-         " there) and its designed vector, each after its predecessor; `delay` is the slower. Loads:"
+         " there) and its designed vector, each after its predecessor; `delay` is the slower. Cycle:"
+         f" {LEAF_STRETCH:g} x the rated one ({LEAF_STRETCH * T_PRE * 1e9:g} ns precharge,"
+         f" {LEAF_STRETCH * (PERIOD - T_PRE) * 1e9:g} ns evaluate after the input edge; an X1 leaf at"
+         " 40 fF does not settle in the rated cycle at ss). Loads:"
          f" {', '.join(f'{x * 1e15:g}' for x in LEAF_LOADS)} fF and the drive's rated load"
          " (shapt.sizing.rated_load_ff). Input edges of the footless leaves (LEV2, LEV3): `fast` ="
          " each 1-input a copy of the cell's clk pin (clock through CLKBUF at its rated load; delay"

@@ -116,6 +116,44 @@ the committed reports (each report names the command that wrote it). Every targe
   fragment and on to the static gate that reads it (LEV1_CD's nG10: 10.5 um); halving it needs
   the fragments rearranged round the node, which the sizing and pitch-matching issues redo.
 
+## Leaf timing tables (issue 16, first part)
+
+- **The tree's input slew** (`shapt/sim/tree_slew.py`, `make tree-slew`): out/gds/BK32_MIX.gds with a
+  Metal4 text label on the branch of every net that feeds a LEV2/LEV3 data input (so Magic names
+  it; the geometry is the macro's), Magic C-only extraction as the tree bench's, the tree bench's
+  stimulus on the critical vector and all ones; 10-90 % rise in evaluate. At tt the 18 nets rise
+  in 92.5 ps (GG_1) to 1323.5 ps (c16, LEV3_CD -> LEV3_CD on its trunk), median 383 ps (PP15 979.7,
+  GP_4 681.0, c4 510.1 ps); at ss 146.8 to 2079.1 ps (c16). `timing.TREE_SLEW` is the largest, per
+  corner (1323.5 / 2079.1 ps); `tests/test_timing_slew.py` holds it equal to the committed JSON.
+- **The driver** (`timing.tree_edge`): each 1-input of a footless leaf is one linear ramp with
+  that 10-90 % time (0-100 % = slew / 0.8), an ideal source starting 200 ps after the ideal clock
+  edge (the clock is high at the pin by then; checked per cycle). Ideal, because the slew was
+  measured at the pin in the tree with the pin's own load; a finite driver's edge would change with
+  each drive's input C. The bench measures the edge at the pins every cycle and stops if it is
+  more than 10 % off (`check_slew`). Delay from the 1-inputs' 50 % rise. The fast edge is the old
+  bench (each 1-input a copy of the clk pin: 125.6 ps 10-90 % there at tt, CLKBUF at its rated
+  load). Footed leaves (LEV1_*) take their operands in precharge: their input edge is the clock's.
+- **Tables**: every leaf drive (`timing.LEAVES`: the cells of `shapt.cells` whose `base` is a leaf;
+  `CRITICAL`, `FOOTLESS` keyed by the base) on each output's worst vector at 0.8 fF, at 5, 10, 20,
+  40 fF and its rated load (`shapt.sizing.rated_load_ff`), tt and ss, each input edge
+  (`reports/cells_timing.md`, section "Leaf timing tables"). The X1 leaves' slowest output at the
+  rated load, tt (FO4 = the kit inverter's, 78.2 ps):
+
+  | leaf | rated load | fast edge | tree slew (1323.5 ps) |
+  |---|---|---|---|
+  X1_TABLE
+
+  `leaf_rated_fo4` (goal <= 2.0 FO4, 156 ps) is in the unmet list at 16.42 FO4 (LEV3_CD c12).
+  With the tree's slow edges the footless leaves take 540 to 600 ps more than with the clock copy:
+  the keepers (0.15 um) hold the dynamic nodes while the inputs creep up.
+- **CI**: `make timing-ci` adds the 8 tt rated-load runs (80 s of ngspice, about 45 s on 2 cores)
+  and `tests/test_timing_slew.py` (23 tests, about 5 s): the rated-load tree-slew entry of LEV2_DOM
+  against an independent deck (agrees within 0.1 %; tolerance 2 %, twice, half or the fast-edge
+  entry fail), the driver's edge at the pins within 10 % (9 % passes, 11 % stops the run), the
+  committed table complete and rising with the load, every rated row measured in CI,
+  `leaf_rated.json` equal to the CI table. A row of the full table that CI does not measure is
+  printed with `-` and not compared (`timing.agree`); a row CI does not print is still flagged.
+
 ## Flow (one folder per step)
 
 | step | where |
@@ -147,8 +185,9 @@ the committed reports (each report names the command that wrote it). Every targe
 | `make trees` | `out/cdl/BK*.cdl` (schematics from `shapt/tree.py`), `out/regen/views/verilog/BK*.v`, `out/regen/reports/trees.md`: pre-layout and extracted (Magic C of the macro) checks against the reference adder at tt/ss/ff, arrival order, energy, area, a small tree Monte Carlo (`NT=4` samples) |
 | `make trees-full` | the committed `reports/trees.md`: the same with 20 random vectors at every corner (the 64-bit and Han-Carlson trees: the critical vector and all zeros; with the 10 ps step a 23-vector BK64 run at ss passes an hour), pre-layout runs and a 20-sample tree Monte Carlo |
 | `make mc-trees N=200` | `reports/trees_mc.md`: mismatch Monte Carlo of the extracted 32-bit trees at 75 C (paper Fig. 10) |
-| `make timing` | `reports/cells_timing.md`: delay and energy per cell and output, tt and ss, 0.8 / 0.4 fF, FO4 (every vector at every corner and load; 16 min on 2 cores) |
-| `make timing-ci` | `out/timing/cells_timing.md`: the same with every vector at tt 0.8 fF only, the other corner and load on the worst vectors found there (delays; energy at tt 0.8 fF); `tests/test_timing_mc.py` holds it within 2 % of the committed report |
+| `make timing` | `reports/cells_timing.md`: delay and energy per cell and output, tt and ss, 0.8 / 0.4 fF, FO4 (every vector at every corner and load), and the leaf timing tables (every leaf drive at 5, 10, 20, 40 fF and its rated load, tt and ss, fast and tree-slew input edges; below) (TIMING_MIN min on 2 cores) |
+| `make timing-ci` | `out/timing/cells_timing.md`: the same with every vector at tt 0.8 fF only, the other corner and load on the worst vectors found there (delays; energy at tt 0.8 fF), the leaf tables at tt and each drive's rated load only, and `out/timing/leaf_rated.json` (the unmet list's `leaf_rated_fo4`); `tests/test_timing_mc.py` holds it within 2 % of the committed report |
+| `make tree-slew` | `tests/cases/tree_slew/BK32_MIX_{tt,ss}.json` (committed; not in CI): the 10-90 % rise of every footless-leaf data input net in the extracted BK32_MIX, the source of `timing.TREE_SLEW` (about 1 min per corner) |
 | `make mc N=1000` | `reports/mc.md`: mismatch Monte Carlo of the extracted leaves (CI runs N=50 and checks agreement) |
 | `make report` | `out/regen/reports/cells.md` (`make publish` copies it to `reports/`) |
 | `make ci-products` | what `make test` builds before pytest (`make -j $(J)`, at most J jobs in all): gds, drc, lvs, func, report, trees, timing-ci, docs, compare-ci-run, compare-ci, rowblock, rowreport, fo4, parasitics-ci |
