@@ -85,7 +85,8 @@ def labelled_gds(name: str, nets: set[str], work: Path) -> Path:
     return out
 
 
-def deck(name: str, corner: str, pex: Path, probes: list[str]) -> tuple[str, float, list]:
+def deck(name: str, corner: str, pex: Path, probes: list[str],
+         steps: float = bench.STEPS_PER_EDGE) -> tuple[str, float, list]:
     """(deck, cycle, vectors): the tree bench's stimulus, every probe net written out."""
     t = tree.describe(name)
     cor = bench.corner(corner)
@@ -117,7 +118,7 @@ def deck(name: str, corner: str, pex: Path, probes: list[str]) -> tuple[str, flo
     if missing:
         raise SimError(f"{pex}: no port for net(s) {' '.join(missing)} (labels lost?)")
     L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-          bench.tran(te, tstop), "wrdata slew.dat " + " ".join(f"v(n_{n})" for n in probes),
+          bench.tran(te, tstop, steps), "wrdata slew.dat " + " ".join(f"v(n_{n})" for n in probes),
           "quit", ".endc", ".end", ""]
     return "\n".join(L), period, vecs
 
@@ -135,7 +136,10 @@ def rise_10_90(t: list[float], v: list[float], vdd: float, t0: float, t1: float)
     return hi[0] - lo[-1]
 
 
-def measure(name: str = TREE, corner: str = "tt", work: Path | None = None) -> dict:
+def measure(name: str = TREE, corner: str = "tt", work: Path | None = None,
+            steps: float = bench.STEPS_PER_EDGE) -> dict:
+    """The slews (see the module docstring); ``steps``: points per input edge (the maximum
+    step T_EDGE / steps; the step test halves it)."""
     t = tree.describe(name)
     nets = leaf_input_nets(t)
     work = Path(work) if work else WORK / f"{name}-{corner}"
@@ -146,7 +150,7 @@ def measure(name: str = TREE, corner: str = "tt", work: Path | None = None) -> d
     except VerifyError as e:
         raise SimError(str(e)) from None
     probes = sorted(nets)
-    text, period, vecs = deck(name, corner, pex, probes)
+    text, period, vecs = deck(name, corner, pex, probes, steps)
     bench.run_ngspice(text, work, "slew.sp", timeout=tree_sim.TIMEOUT)
     names, cols = bench.read_wrdata(work / "slew.dat")
     col = dict(zip(names, cols))
@@ -177,9 +181,11 @@ def main(argv=None) -> int:
     ap.add_argument("--tree", default=TREE)
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--out", type=Path, default=None, help="JSON (default tests/cases/tree_slew/TREE_CORNER.json)")
+    ap.add_argument("--steps", type=float, default=bench.STEPS_PER_EDGE,
+                    help="points per input edge (maximum step T_EDGE / steps)")
     a = ap.parse_args(argv)
     try:
-        r = measure(a.tree, a.corner)
+        r = measure(a.tree, a.corner, WORK / f"{a.tree}-{a.corner}-steps{a.steps:g}", steps=a.steps)
     except SimError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
