@@ -18,6 +18,10 @@ GG_g rises).  The slew of a net is its 10-90 % rise time in evaluate (the first 
 crossing after the clock edge, back to the last 10 % crossing before it), the largest
 over the vectors that raise it.  The leaf bench's slow driver takes the largest over
 every net (``worst``).
+
+Time step: at most T_EDGE / 5 (``bench.tran``, 10 ps).  Halving it (``--steps 10``, tt) moved
+the worst net, c16, from 1323.5 to 1324.0 ps (0.04 %); the fastest nets (GG_1 92.5 -> 91.4 ps,
+1.2 %: nine steps on their rise) more.
 """
 from __future__ import annotations
 
