@@ -1132,47 +1132,45 @@ def _load_text(cell: str, ld: float) -> str:
     return f"{ld * 1e15:g} fF" + (" (rated)" if math.isclose(ld, leaf_rated_load(cell)) else "")
 
 
-def leaf_section(leaf: list[CellTiming], cells: list[str], corners: list[str], unit: dict) -> list[str]:
-    """The leaf timing tables: every row of the full plan, '-' where this run did not measure it."""
-    if not cells:
-        return []
-    by = {(r.cell, r.corner, r.load, r.input_edge): r for r in leaf}
-    get = lambda c, cor, ld, e: next((r for (c2, cor2, ld2, e2), r in by.items()
-                                      if (c2, cor2, e2) == (c, cor, e) and math.isclose(ld2, ld)), None)
-    L = ["", "## Leaf timing tables (every drive, 5 to 40 fF and its rated load, two input edges)", "",
-         "Each tree leaf drive on each output's worst vector at the first load above (every vector"
-         " there) and its designed vector, each after its predecessor; `delay` is the slower. Cycle:"
-         f" {LEAF_STRETCH:g} x the rated one ({LEAF_STRETCH * T_PRE * 1e9:g} ns precharge,"
-         f" {LEAF_STRETCH * (PERIOD - T_PRE) * 1e9:g} ns evaluate after the input edge; an X1 leaf at"
-         " 40 fF does not settle in the rated cycle at ss). Loads:"
-         f" {', '.join(f'{x * 1e15:g}' for x in LEAF_LOADS)} fF and the drive's rated load"
-         " (shapt.sizing.rated_load_ff). Input edges of the footless leaves (LEV2, LEV3): `fast` ="
-         " each 1-input a copy of the cell's clk pin (clock through CLKBUF at its rated load; delay"
-         " from clk 50 %); `tree slew` = each 1-input a linear ramp with the 10-90 % rise the slowest"
-         " footless-leaf data input has in the extracted BK32_MIX (TREE_SLEW: " + ", ".join(
-             f"{c} {TREE_SLEW[c] * 1e12:.1f} ps" for c in corners if c in TREE_SLEW) +
-         "; c16 on its trunk, tests/cases/tree_slew/, `make tree-slew`), starting"
-         f" {SLEW_LAG * 1e12:.0f} ps after the ideal clock edge, delay from the 1-inputs' 50 % rise."
-         " Footed leaves (LEV1) take their operands in precharge: their input edge is the clock's."
-         " `edge 10-90` is measured in the run at the pin (the clk pin, or the slowest 1-input;"
-         f" the tree edge is held within {100 * SLEW_TOL:g} % of TREE_SLEW). [FO4] = the kit"
-         " inverter's FO4 at the corner. `make timing-ci` measures the tt rows at the rated load;"
-         " `-`: not measured in this run.", "",
-         "| cell | output | corner | load | input edge | edge 10-90 [ps] | delay [ps] | delay [FO4] | worst vector |",
-         "|---|---|---|---|---|---|---|---|---|"]
-    for c in cells:
-        for o in model.CELL_MODEL[leaf_name(c)][2]:
-            for cor in corners:
-                for ld in leaf_loads(c):
-                    for e in edges(c):
-                        r = get(c, cor, ld, e)
-                        d = r.delay[o] if r else None
-                        L.append(f"| {c} | {o} | {cor} | {_load_text(c, ld)} | {_edge_text(e)} |"
-                                 f" {_ps(r.edge if r else None)} | {_ps(d)} |"
-                                 f" {_fo4(d, unit[cor])} |"
-                                 f" {_vec_str(r.vector[o]) if r else '-'} |")
-    L += ["", "### Slowest output at the rated load (tt)", "",
-          "| cell | load | input edge | slowest output | delay [ps] | delay [FO4] |", "|---|---|---|---|---|---|"]
+def _leaf_intro(corners: list[str]) -> list[str]:
+    return ["", "## Leaf timing tables (every drive, 5 to 40 fF and its rated load, two input edges)", "",
+            "Each tree leaf drive on each output's worst vector at the first load above (every vector"
+            " there) and its designed vector, each after its predecessor; `delay` is the slower. Cycle:"
+            f" {LEAF_STRETCH:g} x the rated one ({LEAF_STRETCH * T_PRE * 1e9:g} ns precharge,"
+            f" {LEAF_STRETCH * (PERIOD - T_PRE) * 1e9:g} ns evaluate after the input edge; an X1 leaf at"
+            " 40 fF does not settle in the rated cycle at ss). Loads:"
+            f" {', '.join(f'{x * 1e15:g}' for x in LEAF_LOADS)} fF and the drive's rated load"
+            " (shapt.sizing.rated_load_ff). Input edges of the footless leaves (LEV2, LEV3): `fast` ="
+            " each 1-input a copy of the cell's clk pin (clock through CLKBUF at its rated load; delay"
+            " from clk 50 %); `tree slew` = each 1-input a linear ramp with the 10-90 % rise the slowest"
+            " footless-leaf data input has in the extracted BK32_MIX (TREE_SLEW: " + ", ".join(
+                f"{c} {TREE_SLEW[c] * 1e12:.1f} ps" for c in corners if c in TREE_SLEW) +
+            "; c16 on its trunk, tests/cases/tree_slew/, `make tree-slew`), starting"
+            f" {SLEW_LAG * 1e12:.0f} ps after the ideal clock edge, delay from the 1-inputs' 50 % rise."
+            " Footed leaves (LEV1) take their operands in precharge: their input edge is the clock's."
+            " `edge 10-90` is measured in the run at the pin (the clk pin, or the slowest 1-input;"
+            f" the tree edge is held within {100 * SLEW_TOL:g} % of TREE_SLEW). [FO4] = the kit"
+            " inverter's FO4 at the corner. `make timing-ci` measures the tt rows at the rated load;"
+            " `-`: not measured in this run.", ""]
+
+
+def _leaf_getter(leaf: list[CellTiming]):
+    """get(cell, corner, load, edge) -> the run or None (loads compared with isclose)."""
+    by = {(r.cell, r.corner, r.input_edge): [] for r in leaf}
+    for r in leaf:
+        by[(r.cell, r.corner, r.input_edge)].append(r)
+    return lambda c, cor, ld, e: next((r for r in by.get((c, cor, e), []) if math.isclose(r.load, ld)), None)
+
+
+def _leaf_row(c: str, o: str, cor: str, ld: float, e: str, r: CellTiming | None, unit: float) -> str:
+    d = r.delay[o] if r else None
+    return (f"| {c} | {o} | {cor} | {_load_text(c, ld)} | {_edge_text(e)} | {_ps(r.edge if r else None)} |"
+            f" {_ps(d)} | {_fo4(d, unit)} | {_vec_str(r.vector[o]) if r else '-'} |")
+
+
+def _leaf_summary(cells: list[str], get, corners: list[str], unit: dict) -> list[str]:
+    L = ["", "### Slowest output at the rated load (tt)", "",
+         "| cell | load | input edge | slowest output | delay [ps] | delay [FO4] |", "|---|---|---|---|---|---|"]
     for c in cells:
         for e in edges(c):
             r = get(c, "tt", leaf_rated_load(c), e) if "tt" in corners else None
@@ -1181,6 +1179,20 @@ def leaf_section(leaf: list[CellTiming], cells: list[str], corners: list[str], u
             L.append(f"| {c} | {_load_text(c, leaf_rated_load(c))} | {_edge_text(e)} | {o} | {_ps(d)} |"
                      f" {_fo4(d, unit['tt'])} |")
     return L
+
+
+def leaf_section(leaf: list[CellTiming], cells: list[str], corners: list[str], unit: dict) -> list[str]:
+    """The leaf timing tables: every row of the full plan, '-' where this run did not measure it."""
+    if not cells:
+        return []
+    get = _leaf_getter(leaf)
+    L = _leaf_intro(corners) + [
+        "| cell | output | corner | load | input edge | edge 10-90 [ps] | delay [ps] | delay [FO4] | worst vector |",
+        "|---|---|---|---|---|---|---|---|---|"]
+    L += [_leaf_row(c, o, cor, ld, e, get(c, cor, ld, e), unit[cor]) for c in cells
+          for o in model.CELL_MODEL[leaf_name(c)][2] for cor in corners
+          for ld in leaf_loads(c) for e in edges(c)]
+    return L + _leaf_summary(cells, get, corners, unit)
 
 
 parse_value = bench.parse_si
