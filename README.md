@@ -131,7 +131,7 @@ the committed reports (each report names the command that wrote it). Every targe
   measured at the pin in the tree with the pin's own load; a finite driver's edge would change with
   each drive's input C. The bench measures the edge at the pins every cycle and stops if it is
   more than 10 % off (`check_slew`). Delay from the 1-inputs' 50 % rise. The fast edge is the old
-  bench (each 1-input a copy of the clk pin: 125.6 ps 10-90 % there at tt, CLKBUF at its rated
+  bench (each 1-input a copy of the clk pin: 126 to 132 ps 10-90 % there at tt, CLKBUF at its rated
   load). Footed leaves (LEV1_*) take their operands in precharge: their input edge is the clock's.
 - **Tables**: every leaf drive (`timing.LEAVES`: the cells of `shapt.cells` whose `base` is a leaf;
   `CRITICAL`, `FOOTLESS` keyed by the base) on each output's worst vector at 0.8 fF, at 5, 10, 20,
@@ -141,11 +141,18 @@ the committed reports (each report names the command that wrote it). Every targe
 
   | leaf | rated load | fast edge | tree slew (1323.5 ps) |
   |---|---|---|---|
-  X1_TABLE
+  | LEV1_DOM | 3.04 fF | clock (footed): GP 788.2 ps, 10.08 FO4 | - |
+  | LEV1_CD | 3.26 fF | clock (footed): GG 728.8 ps, 9.32 FO4 | - |
+  | LEV2_DOM | 3.04 fF | GGP 459.7 ps, 5.88 FO4 | GGP 1057.8 ps, 13.52 FO4 |
+  | LEV3_DOM | 3.04 fF | PP 468.0 ps, 5.98 FO4 | c16 1057.8 ps, 13.52 FO4 |
+  | LEV3_CD | 3.26 fF | c12 743.7 ps, 9.51 FO4 | c12 1284.4 ps, 16.42 FO4 |
 
   `leaf_rated_fo4` (goal <= 2.0 FO4, 156 ps) is in the unmet list at 16.42 FO4 (LEV3_CD c12).
-  With the tree's slow edges the footless leaves take 540 to 600 ps more than with the clock copy:
-  the keepers (0.15 um) hold the dynamic nodes while the inputs creep up.
+  With the tree's slow edge (from the inputs' 50 %) the footless leaves' slowest outputs take 540
+  to 600 ps more than with the clock copy: the minimum pull-down stacks conduct little while their
+  gates creep up, against the 0.15 um keepers (the two are not separated here). The tables run in a
+  cycle twice the rated one (`timing.LEAF_STRETCH`): X1 leaves at 20-40 fF did not settle in
+  1 + 2 ns at ss (LEV1 GP low at the end of evaluate, LEV3_CD c8 high at the end of precharge).
 - **CI**: `make timing-ci` adds the 8 tt rated-load runs (80 s of ngspice, about 45 s on 2 cores)
   and `tests/test_timing_slew.py` (23 tests, about 5 s): the rated-load tree-slew entry of LEV2_DOM
   against an independent deck (agrees within 0.1 %; tolerance 2 %, twice, half or the fast-edge
@@ -185,7 +192,7 @@ the committed reports (each report names the command that wrote it). Every targe
 | `make trees` | `out/cdl/BK*.cdl` (schematics from `shapt/tree.py`), `out/regen/views/verilog/BK*.v`, `out/regen/reports/trees.md`: pre-layout and extracted (Magic C of the macro) checks against the reference adder at tt/ss/ff, arrival order, energy, area, a small tree Monte Carlo (`NT=4` samples) |
 | `make trees-full` | the committed `reports/trees.md`: the same with 20 random vectors at every corner (the 64-bit and Han-Carlson trees: the critical vector and all zeros; with the 10 ps step a 23-vector BK64 run at ss passes an hour), pre-layout runs and a 20-sample tree Monte Carlo |
 | `make mc-trees N=200` | `reports/trees_mc.md`: mismatch Monte Carlo of the extracted 32-bit trees at 75 C (paper Fig. 10) |
-| `make timing` | `reports/cells_timing.md`: delay and energy per cell and output, tt and ss, 0.8 / 0.4 fF, FO4 (every vector at every corner and load), and the leaf timing tables (every leaf drive at 5, 10, 20, 40 fF and its rated load, tt and ss, fast and tree-slew input edges; below) (TIMING_MIN min on 2 cores) |
+| `make timing` | `reports/cells_timing.md`: delay and energy per cell and output, tt and ss, 0.8 / 0.4 fF, FO4 (every vector at every corner and load), and the leaf timing tables (every leaf drive at 5, 10, 20, 40 fF and its rated load, tt and ss, fast and tree-slew input edges; below) (13.5 min on 2 cores, the leaf tables' 80 runs 7 min of ngspice of it) |
 | `make timing-ci` | `out/timing/cells_timing.md`: the same with every vector at tt 0.8 fF only, the other corner and load on the worst vectors found there (delays; energy at tt 0.8 fF), the leaf tables at tt and each drive's rated load only, and `out/timing/leaf_rated.json` (the unmet list's `leaf_rated_fo4`); `tests/test_timing_mc.py` holds it within 2 % of the committed report |
 | `make tree-slew` | `tests/cases/tree_slew/BK32_MIX_{tt,ss}.json` (committed; not in CI): the 10-90 % rise of every footless-leaf data input net in the extracted BK32_MIX, the source of `timing.TREE_SLEW` (about 1 min per corner) |
 | `make mc N=1000` | `reports/mc.md`: mismatch Monte Carlo of the extracted leaves (CI runs N=50 and checks agreement) |

@@ -2,7 +2,7 @@
 
 Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured results named in each row (read, never simulated here). A figure leaves this list only when it is read and meets its goal; a missing product keeps its row as "not measured".
 
-## Figures not yet met (11 of 14)
+## Figures not yet met (12 of 15)
 
 | id | figure | goal | measured now | where measured |
 |---|---|---|---|---|
@@ -16,6 +16,7 @@ Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured resu
 | mix_dom_energy | BK32_MIX / BK32_DOM energy per cycle, extracted, tt (paper 0.58) | <= 0.65 | 0.7087 (1644.6 / 2320.6 (energy_fj)) | `tree_ratio`: out/results/trees.json |
 | mix_dom_area | BK32_MIX / BK32_DOM macro area, LEF SIZE (paper 0.49) | <= 0.55 | 0.7173 (263.04 x 7.56 / 366.72 x 7.56 um) | `lef_area_ratio`: views/lef/BK32_MIX.lef, views/lef/BK32_DOM.lef |
 | leaf_dyn_wire | Wire C of every dynamic node of every tree leaf, now / before the wiring change (9e10305), the worst node (Magic, frames) | <= 0.5 | 0.9877 (LEV1_DOM xp0: 2.15 fF / 2.18 fF) | `leaf_dyn_wire_ratio`: out/parasitics/parasitics.json, tests/cases/parasitics/before.json |
+| leaf_rated_fo4 | Each tree leaf drive's slowest output at its rated load (shapt.sizing) and the tree's input slew (footless leaves; footed ones take their operands in precharge), extracted, tt, in FO4 (tt); the slowest drive | <= 2 FO4 | 16.42 FO4 (LEV3_CD c12 at 3.26 fF, tree edge: 1284.4 ps / FO4 78.2 ps) | `leaf_rated_fo4`: out/timing/leaf_rated.json, out/fo4/fo4.json |
 | lev1_cd_mc | LEV1_CD failing samples in the mismatch Monte Carlo (1000 samples; the most on any output) | <= 0 samples | not measured: fewer than 1000 samples in reports/mc.md: {'GP': 200, 'GG': 200, 'E': 200} | `mc_fails`: reports/mc.md |
 
 ## Not built (2)
@@ -25,4 +26,4 @@ Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured resu
 | leaves_pitch_matched | Tree leaves pitch-matched to the template's bit pitch |
 | tree_liberty | Liberty for the tree macros |
 
-Met: bk32_mix_energy (1.645 pJ (1645 fJ)); inv_x1_fo4 (1.339 % (INV_X1 89.3 ps, FO4x 88.1 ps)); leaf_delay_before (0.9381 (LEV1_DOM GG: 703.6 ps / 750.0 ps)).
+Met: bk32_mix_energy (1.645 pJ (1645 fJ)); inv_x1_fo4 (1.339 % (INV_X1 89.3 ps, FO4x 88.1 ps)); leaf_delay_before (0.9472 (LEV1_DOM GG: 710.4 ps / 750.0 ps)).
