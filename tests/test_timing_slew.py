@@ -128,7 +128,8 @@ def test_driver_just_past_the_slew_fails(monkeypatch, factor, ok):
     """A bench whose edge is `factor` x the asked slew: 9 % passes, 11 % stops the run."""
     vec = _vector(_worst(ci_md(), CELL, timing.TREE))
     edge = timing.tree_edge
-    monkeypatch.setattr(timing, "tree_edge", lambda n, period, slew, vdd: edge(n, period, factor * slew, vdd))
+    monkeypatch.setattr(timing, "tree_edge", lambda n, period, slew, vdd, tpre=timing.T_PRE:
+                        edge(n, period, factor * slew, vdd, tpre))
     if ok:
         r = _run_tree_edge(f"x{factor}", vec)
         assert r.edge[1] == pytest.approx(factor * timing.TREE_SLEW["tt"], rel=1e-3)
