@@ -138,6 +138,22 @@ def test_driver_just_past_the_slew_fails(monkeypatch, factor, ok):
             _run_tree_edge(f"x{factor}", vec)
 
 
+def test_tree_edge_step():
+    """The tree-edge bench on ngspice's own step control: LEV2_DOM's rated tree-slew vector at
+    RELTOL and at RELTOL / 2 (the leaf table's cycle) agree within bench.STEP_TOL."""
+    vec = _vector(_worst(ci_md(), CELL, timing.TREE))
+    tpre, period = timing.leaf_cycle(timing.TREE_SLEW["tt"])
+    d = {}
+    for key, rt in (("h", timing.RELTOL), ("half", timing.RELTOL / 2)):
+        r = timing.run_domino(CELL, "tt", timing.leaf_rated_load(CELL), [{p: 0 for p in vec}, vec],
+                              slew=timing.TREE_SLEW["tt"], tpre=tpre, period=period,
+                              workdir=SCRATCH / f"step-{key}", options=timing.options(rt))
+        d[key] = {o: x for o, x in r.delay[1].items() if x is not None}
+    assert d["h"] and set(d["h"]) == set(d["half"])
+    for o in d["h"]:
+        assert bench.step_converged(d["h"][o], d["half"][o]), (o, d["h"][o], d["half"][o])
+
+
 def test_footed_leaf_takes_no_tree_edge():
     with pytest.raises(bench.SimError, match="no tree input edge"):
         timing.characterize("LEV1_CD", "tt", 5e-15, input_edge=timing.TREE, ref=object())
