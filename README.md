@@ -155,9 +155,9 @@ the committed reports (each report names the command that wrote it). Every targe
   1 + 2 ns at ss (LEV1 GP low at the end of evaluate, LEV3_CD c8 high at the end of precharge).
 - **CI**: `make timing-ci` adds the 8 tt rated-load runs: 42.6 s of ngspice, about 25 s on 2 cores
   (here `make timing-ci` took 197 s with them and 204 s with `--leaf-tables none`: within the
-  machine's noise), and `tests/test_timing_slew.py` (23 tests, about 3 s): the rated-load tree-slew entry of LEV2_DOM
+  machine's noise), and `tests/test_timing_slew.py` (24 tests, about 6 s): the rated-load tree-slew entry of LEV2_DOM
   against an independent deck (agrees within 0.1 %; tolerance 2 %, twice, half or the fast-edge
-  entry fail), the driver's edge at the pins within 10 % (9 % passes, 11 % stops the run), the
+  entry fail), the driver's edge at the pins within 10 % (9 % passes, 11 % stops the run), its step test, the
   committed table complete and rising with the load, every rated row measured in CI,
   `leaf_rated.json` equal to the CI table. A row of the full table that CI does not measure is
   printed with `-` and not compared (`timing.agree`); a row CI does not print is still flagged.
@@ -325,7 +325,7 @@ none skipped); the run before it, beside the last `make compare`, 59.9 min. The 
 Monte Carlo 329 s, the BK32_DOM pre-layout check 181 s, the swapped-carries tree check 168 s,
 the adder step test 159 s. That is near the budget; the next issues (sizing, the pitch-matched
 trees, the Liberty sign-off) must pay for what they add. The leaf timing tables (issue 16) add
-about 25 s to `make timing-ci` and 3 s of tests (measured on their own; the whole `make test`
+about 25 s to `make timing-ci` and 6 s of tests (measured on their own; the whole `make test`
 was not rerun on a clean clone for them).
 What keeps `make test` inside the budget:
 
