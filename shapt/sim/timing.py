@@ -53,8 +53,9 @@ tables keyed by shapt.cells.base so a drive LEAF_X4 reuses LEAF's):
     predecessor) at LEAF_LOADS (5, 10, 20, 40 fF) and the drive's rated load
     (shapt.sizing.rated_load_ff), tt and ss, at each input edge (``edges``), in a cycle
     LEAF_STRETCH (2) times the rated one (``leaf_cycle``: an X1 leaf at 40 fF does not settle
-    in 1 + 2 ns at ss; the delays at tt 3 fF move by less than 0.1 ps):
-  * footless leaves: ``fast``, the main bench (1-inputs a copy of the clk pin, about 125 ps
+    in 1 + 2 ns at ss; LEV2_DOM's rated vectors after an all-zero cycle moved by less than
+    0.1 ps, the tt rated-load delays after their predecessors by at most 0.34 %):
+  * footless leaves: ``fast``, the main bench (1-inputs a copy of the clk pin, 126-132 ps
     10-90 % there at tt), and ``tree``: the 1-inputs as one linear ramp (``tree_edge``, an
     ideal source: the tree's slew was measured at the pin, its load included) whose 10-90 %
     time is TREE_SLEW, the slowest footless-leaf data input of the extracted BK32_MIX
@@ -132,6 +133,8 @@ def leaf_name(cell: str) -> str:
 
 def is_footless(cell: str) -> bool:
     return leaf_name(cell) in FOOTLESS
+
+
 # Gear: the trapezoidal rule gives up on floating domino nodes (see shapt.sim.func).
 # num_threads=1: ngspice's OpenMP default is 2 threads per process, which only
 # slows a machine that runs one ngspice per core.
