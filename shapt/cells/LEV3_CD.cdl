@@ -2,12 +2,14 @@
 * Footless dynamic nodes (inputs are domino outputs, low in precharge), active low:
 *   nP10 = not(P1 P0)     nG10 = not(G1 + P1 G0)
 *   nP32 = not(P3 P2)     nG32 = not(G3 + P3 G2)
+*   nP2  = not(P2)        nG2  = not(G2)          (one NMOS pull-down each)
 * Static gates; their inputs only fall during evaluate, so their outputs only rise:
 *   PP  = NOR2(nP32, nP10)                = P3 P2 P1 P0
 *   c16 = OAI21(nG32; nP32, nG10)         = G32 + P32 G10
 *   c8  = INV(nG10)                       (also drives nG10's keeper)
-*   n12 = AOI21(G2; P2, c8) falls, c12 = INV(n12) = G2 + P2 c8 rises
-* Keepers of nP10, nP32, nG32 are driven by small feedback inverters kP10, kP32, kG32.
+*   c12 = OAI21(nG2; nP2, nG10)           = G2 + P2 c8
+* Keepers of nP10, nP32, nG32, nP2, nG2 are driven by small feedback inverters kP10,
+* kP32, kG32, kP2, kG2.
 .SUBCKT LEV3_CD P0 P1 P2 P3 G0 G1 G2 G3 clk PP c8 c12 c16 VDD VSS
 * ---- nP10
 MPP10 nP10 clk VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1
@@ -51,13 +53,23 @@ MN16C c16 nG10 m16 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 MP16A c16 nG32 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
 MP16B s16 nP32 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
 MP16C c16 nG10 s16 VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-* ---- n12 = AOI21(G2; P2, c8), c12 = INV(n12)
-MN12A n12 G2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-MN12B s12 P2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-MN12C n12 c8 s12 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-MP12A m12 G2 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-MP12B n12 P2 m12 VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-MP12C n12 c8 m12 VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-MIP12 c12 n12 VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1
-MIN12 c12 n12 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+* ---- nG2
+MPG2 nG2 clk VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1
+MKG2 nG2 kG2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+MFPG2 kG2 nG2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+MFNG2 kG2 nG2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MG2B nG2 G2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+* ---- nP2
+MPP2 nP2 clk VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1
+MKP2 nP2 kP2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+MFPP2 kP2 nP2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+MFNP2 kP2 nP2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MP2B nP2 P2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+* ---- c12 = OAI21(nG2; nP2, nG10)
+MN12A m12 nG2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+MN12B c12 nP2 m12 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+MN12C c12 nG10 m12 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+MP12A c12 nG2 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MP12B s12 nP2 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MP12C c12 nG10 s12 VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
 .ENDS

@@ -104,7 +104,7 @@ module LEV3_DOM (input wire P0, input wire P1, input wire P2, input wire P3,
 endmodule
 
 // domino-compound LEV3: footless active-low dynamic nodes, static NOR2/OAI21/
-// INV/AOI21 after them
+// INV after them
 module LEV3_CD (input wire P0, input wire P1, input wire P2, input wire P3,
                 input wire G0, input wire G1, input wire G2, input wire G3,
                 input wire clk, output wire PP, output wire c8,
@@ -114,13 +114,12 @@ module LEV3_CD (input wire P0, input wire P1, input wire P2, input wire P3,
   wire nG10 = ~(clk & (G1 | (P1 & G0)));
   wire nP32 = ~(clk & (P3 & P2));
   wire nG32 = ~(clk & (G3 | (P3 & G2)));
-  // AOI21 is static: in silicon c12 = G2 during precharge, which is 0 because
-  // G2 is a domino output.  The model states that input assumption with clk.
-  wire n12  = ~(clk & (G2 | (P2 & c8)));     // AOI21
+  wire nP2  = ~(clk & P2);
+  wire nG2  = ~(clk & G2);
   assign PP  = ~(nP32 | nP10);               // NOR2
   assign c16 = ~(nG32 & (nP32 | nG10));      // OAI21
   assign c8  = ~nG10;                        // INV
-  assign c12 = ~n12;                         // INV
+  assign c12 = ~(nG2 & (nP2 | nG10));        // OAI21
 endmodule
 
 `default_nettype wire

@@ -16,10 +16,13 @@ layout generator and LVS keep the two equal.
 
 ## Static gates: minimum
 
-Static gates (NOR2, OAI21, AOI21 and the inverters of the compound cells) take
+Static gates (NOR2, OAI21 and the inverters of the compound cells) take
 the minimum contactable NMOS, 0.30 um, and PMOS 0.45 um (x1.5 for the hole
 mobility of sg13_lv_pmos), as the paper applies the minimum-size criterion to
-its static gates.
+its static gates. LEV3_CD's c12 = G2 + P2 c8 is one such OAI21, over nG2 and
+nP2 (footless dynamic nodes with one 0.30 um pull-down each) and nG10: one
+static stage after the dynamic nodes, as c16, instead of the inverter -> AOI21
+-> inverter chain it was.
 
 ## Dynamic gates
 
