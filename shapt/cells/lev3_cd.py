@@ -14,22 +14,24 @@ was an inverter -> AOI21 -> inverter chain, three stages after nG10).  nP10,
 nP32, nG32, nP2 and nG2 carry a small feedback inverter for their keepers.
 """
 from ..stack import Spec, build as stack_build, join
-from .gates import domino, g, nor2, oai21, TAPER, W_FB, W_INV_N, W_INV_P, W_KEEP, W_PRE
+from .gates import domino, g, nor2, oai21, TAPER, W_FB, W_INV_N, W_INV_P
 
 T0, T1 = TAPER[0], TAPER[1]
 
 
-def domino1(x: str, z: str, a: str, w: float = T0, clk: str = "clk"):
-    """Footless dynamic node x = not(a) with one pull-down (width w), precharge, keeper
-    and feedback inverter x -> z (W_FB) driving the keeper.
-
-    As gates.domino's footless head (precharge and keeper in the P row, the feedback
-    inverter beside them), with the pull-down in the N slot under the keeper: it shares
-    its VSS column with the inverter and its drain x with the precharge's.
+def domino1(x: str, z: str, a: str, w: float = T0):
+    """Footless dynamic node x = not(a): gates.domino's head (precharge, keeper, feedback
+    inverter x -> z of W_FB driving the keeper) with its one pull-down (width w) in the
+    N slots under the precharge and keeper, where the footless head leaves them empty.
+    The inverter's N device is turned round so the pull-down shares its VSS column, and
+    the pull-down's drain x lines up with the precharge's.
     """
-    p = f"VDD {g(clk, W_PRE)} {x} {g(z, W_KEEP)} VDD {g(x, W_FB)} {z}"
-    n = f". . {x} {g(a, w)} VSS {g(x, W_FB)} {z}"
-    return n, p
+    n, p = domino(x, z, "", wn_inv=W_FB, wp_inv=W_FB)
+    lead = n.split()
+    if lead[:5] != [".", ".", ".", ".", z] or lead[6] != "VSS":
+        raise ValueError(f"{x}: unexpected footless domino head {n!r}")
+    inv_n = lead[4:7][::-1]                     # VSS [x] z
+    return " ".join([".", ".", x, g(a, w), *inv_n]), p
 
 
 def mirror(frag):
