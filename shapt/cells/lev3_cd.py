@@ -40,22 +40,24 @@ def mirror(frag):
 
 
 def spec() -> Spec:
-    # Order: nG10 between the two OAI21s that read it (c16 left, c12 right), nG32 and nP32
-    # beside c16's OAI21, nP10 beside the NOR2, and nP2 / nG2 (sharing their precharge VDD
-    # column) beside c12's OAI21.  Against the first order (nP10, nG10, c12, nG2, nP2, NOR2,
-    # c16, nP32, nG32) it cuts nG10's wire C from 6.7 to 4.0 fF and the cell by 3 sites.
+    # Order: nG10 between the two OAI21s that read it (c12 left, c16 right), nG32 and nP32
+    # beside c16's OAI21, nP10 beside the NOR2, and nG2 / nP2 (sharing their precharge VDD
+    # column) beside c12's OAI21; the inputs stay in bit order enough for the tiler's Metal5
+    # trunks (BK64_MIX found no track for GG_3 with nP10 and nP32 at the left).  Against the
+    # first order (nP10, nG10, c12, nG2, nP2, NOR2, c16, nP32, nG32) nG10's wire C is
+    # 4.0 fF instead of 6.7 and the cell 3 sites narrower.
     frags = [
-        mirror(domino("nP10", "kP10", f"VSS {g('P0', T1)} ~ {g('P1', T0)} nP10", wn_inv=W_FB, wp_inv=W_FB)),
-        nor2("nP32", "nP10", "PP"),
-        mirror(domino("nP32", "kP32", f"VSS {g('P2', T1)} ~ {g('P3', T0)} nP32", wn_inv=W_FB, wp_inv=W_FB)),
-        mirror(domino("nG32", "kG32", f"VSS {g('G2', T1)} ~ {g('P3', T0)} nG32 {g('G3', T0)} VSS",
-                      wn_inv=W_FB, wp_inv=W_FB)),
-        oai21("nG32", "nP32", "nG10", "c16"),
+        mirror(domino1("nG2", "kG2", "G2")),
+        domino1("nP2", "kP2", "P2"),
+        mirror(oai21("nG2", "nP2", "nG10", "c12")),
         domino("nG10", "c8", f"VSS {g('G0', T1)} ~ {g('P1', T0)} nG10 {g('G1', T0)} VSS",
                wn_inv=W_INV_N, wp_inv=W_INV_P),
-        oai21("nG2", "nP2", "nG10", "c12"),
-        mirror(domino1("nP2", "kP2", "P2")),
-        domino1("nG2", "kG2", "G2"),
+        mirror(oai21("nG32", "nP32", "nG10", "c16")),
+        mirror(domino("nG32", "kG32", f"VSS {g('G2', T1)} ~ {g('P3', T0)} nG32 {g('G3', T0)} VSS",
+                      wn_inv=W_FB, wp_inv=W_FB)),
+        mirror(domino("nP32", "kP32", f"VSS {g('P2', T1)} ~ {g('P3', T0)} nP32", wn_inv=W_FB, wp_inv=W_FB)),
+        nor2("nP32", "nP10", "PP"),
+        mirror(domino("nP10", "kP10", f"VSS {g('P0', T1)} ~ {g('P1', T0)} nP10", wn_inv=W_FB, wp_inv=W_FB)),
     ]
     n, p = join(*frags)
     pins = {f"{x}{i}": "input" for x in "PG" for i in range(4)}
