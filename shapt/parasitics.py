@@ -69,6 +69,13 @@ ABS_TOL_FF = 0.05
 LAYOUT_SOURCES = ["shapt/stack.py", "shapt/prims.py", "shapt/template.py", "shapt/tile.py",
                   "shapt/rules.py", "shapt/build.py", "shapt/cells"]
 
+# Nets redrawn after the before layout (9e10305): they have no before figures (the report
+# prints "-", the ratio leaves them out; any other node without a before stops the ratio).
+# Issue 16: LEV3_CD's c12 is one OAI21 over the new one-transistor dynamic nodes nG2 and nP2;
+# the INV -> AOI21 -> INV chain (n12; its series nodes s12, m12) is gone, and m12 / s12 now
+# name the OAI21's series nodes (as m16 / s16 do c16's), other nodes than the before's.
+REDRAWN = {"LEV3_CD": ("nG2", "nP2", "n12", "m12", "s12")}
+
 
 _PATCH = threading.Lock()       # dynamic_nodes patches module attributes: one cell at a time
 
@@ -415,6 +422,12 @@ def read_json(path: Path, what: str) -> dict:
         raise ParasiticsError(f"{what} {path}: not JSON ({e.msg})") from None
 
 
+def before_nets(before: dict, cell: str) -> dict:
+    """The before file's nodes of cell that name the same node now (REDRAWN left out)."""
+    nets = before.get("cells", {}).get(cell, {}).get("nets", {})
+    return {n: r for n, r in nets.items() if n not in REDRAWN.get(cell, ())}
+
+
 def leaf_dynamic(now: dict, before: dict, strict: bool = True) -> list[tuple[str, str, float | None, float]]:
     """(cell, node, wire before or None, wire now) [fF] of every dynamic node of every leaf
     (strict: every leaf must be measured; else the measured ones)."""
@@ -427,7 +440,7 @@ def leaf_dynamic(now: dict, before: dict, strict: bool = True) -> list[tuple[str
             if not strict:
                 continue
             raise ParasiticsError(f"leaf {c} not measured")
-        b = before.get("cells", {}).get(c, {}).get("nets", {})
+        b = before_nets(before, c)
         for n, r in nets.items():
             if r["dynamic"]:
                 out.append((c, n, b[n]["wire"] if n in b else None, r["wire"]))
@@ -435,13 +448,15 @@ def leaf_dynamic(now: dict, before: dict, strict: bool = True) -> list[tuple[str
 
 
 def worst_ratio(now: dict, before: dict) -> tuple[float, str]:
-    """The largest wire C now / before over the leaves' dynamic nodes, and which node."""
+    """The largest wire C now / before over the leaves' dynamic nodes, and which node
+    (nodes redrawn since the before layout, REDRAWN, have no before and are left out)."""
     rows = leaf_dynamic(now, before)
     if not rows:
         raise ParasiticsError("no dynamic node in any leaf")
     for c, n, b, _w in rows:
-        if not b:
+        if not b and n not in REDRAWN.get(c, ()):
             raise ParasiticsError(f"{c} {n}: no wire C before")
+    rows = [r for r in rows if r[2]]
     c, n, b, w = max(rows, key=lambda r: r[3] / r[2])
     return w / b, f"{c} {n}: {w:.2f} fF / {b:.2f} fF"
 
@@ -465,6 +480,9 @@ def markdown(now: dict, before: dict, seconds: float, jobs: int, command: str) -
     try:
         w, where = worst_ratio(now, before)
         worst = f"**{w:.3f}** ({where})"
+        new_nodes = [f"{c} {n}" for c, n, b, _w in leaf_dynamic(now, before, strict=False) if b is None]
+        if new_nodes:
+            worst += f"; drawn after the before layout, no ratio: {', '.join(new_nodes)}"
     except ParasiticsError as e:
         worst = f"not measured: {e}"
     L = ["# Parasitics per node: wire against gate + diffusion",
@@ -535,7 +553,7 @@ def markdown(now: dict, before: dict, seconds: float, jobs: int, command: str) -
           "CDL, and the three largest couplings between two signal nets, now and before.", ""]
     for c, rec in now["cells"].items():
         b = before.get("cells", {}).get(c, {})
-        bn = b.get("nets", {})
+        bn = before_nets(before, c)
         d = rec["diffusion_um2"]
         L += [f"### {c}", "",
               f"Diffusion AS + AD: layout {d['layout']:.3f} um2, model default {d['model']:.3f} um2. "

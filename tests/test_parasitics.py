@@ -86,9 +86,27 @@ def marked(doc: dict) -> dict:
 
 
 def test_before_covers_every_cell_but_tap():
+    """The before file marks every dynamic node of today's cells but those drawn after it
+    (P.REDRAWN), and those are today's dynamic nodes or gone."""
     b = before()
     assert sorted(b["cells"]) == sorted(P.report_cells())
-    assert marked(b) == {c: P.dynamic_nodes(c) for c in P.report_cells()}
+    assert marked(b) == {c: [n for n in P.dynamic_nodes(c) if n not in P.REDRAWN.get(c, ())]
+                         for c in P.report_cells()}
+    assert set(P.REDRAWN) <= set(P.report_cells())
+
+
+def test_redrawn_nodes_are_named_exactly():
+    """A redrawn name must be a node of today's layout or of the before's (no stray names),
+    and a dynamic node without a before figure that is not named stops the ratio."""
+    now, b = products(), before()
+    for c, names in P.REDRAWN.items():
+        for n in names:
+            assert n in now["cells"][c]["nets"] or n in b["cells"][c]["nets"], (c, n)
+    c = next(iter(P.REDRAWN))
+    cut = {**b, "cells": {**b["cells"], c: {**b["cells"][c], "nets": {
+        k: v for k, v in b["cells"][c]["nets"].items() if k != "nG10"}}}}
+    with pytest.raises(P.ParasiticsError, match=f"{c} nG10: no wire C before"):
+        P.worst_ratio(now, cut)
 
 
 def test_report_before_columns_are_the_before_file():
@@ -100,7 +118,7 @@ def test_report_before_columns_are_the_before_file():
         if col in ("wire before", "total before"):
             assert v == pytest.approx(b[cell]["nets"][net][col.split()[0]], abs=0.006), (cell, net, col)
             n += 1
-    assert n == 2 * sum(len(c["nets"]) for c in b.values())
+    assert n == 2 * sum(len(P.before_nets(before(), c)) for c in b)
 
 
 # ------------------------------------------------------------------ the method
