@@ -29,7 +29,7 @@ MACRO BK32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 213.660 6.840 213.860 7.560 ;
+        RECT 214.620 6.840 214.820 7.560 ;
     END
   END GG16
   PIN GP16
@@ -37,7 +37,7 @@ MACRO BK32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 210.765 6.840 210.965 7.560 ;
+        RECT 211.725 6.840 211.925 7.560 ;
     END
   END GP16
   PIN a0
@@ -557,7 +557,7 @@ MACRO BK32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 68.985 6.840 69.185 7.560 ;
+        RECT 63.050 6.840 63.250 7.560 ;
     END
   END c12
   PIN c16
@@ -565,7 +565,7 @@ MACRO BK32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 177.635 6.840 177.835 7.560 ;
+        RECT 179.590 6.840 179.790 7.560 ;
     END
   END c16
   PIN c20
@@ -573,7 +573,7 @@ MACRO BK32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 179.130 6.840 179.330 7.560 ;
+        RECT 180.170 6.840 180.370 7.560 ;
     END
   END c20
   PIN c24
@@ -581,7 +581,7 @@ MACRO BK32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 182.745 6.840 182.945 7.560 ;
+        RECT 176.810 6.840 177.010 7.560 ;
     END
   END c24
   PIN c28
@@ -589,7 +589,7 @@ MACRO BK32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 186.540 6.840 186.740 7.560 ;
+        RECT 182.870 6.840 183.070 7.560 ;
     END
   END c28
   PIN c4
@@ -597,7 +597,7 @@ MACRO BK32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 63.875 6.840 64.075 7.560 ;
+        RECT 65.830 6.840 66.030 7.560 ;
     END
   END c4
   PIN c8
@@ -605,7 +605,7 @@ MACRO BK32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 65.370 6.840 65.570 7.560 ;
+        RECT 66.410 6.840 66.610 7.560 ;
     END
   END c8
   PIN clk
@@ -643,30 +643,30 @@ MACRO BK32_MIX
       RECT 44.915 0.000 45.115 2.515 ;
       RECT 51.015 1.670 51.215 4.450 ;
       RECT 52.620 1.670 52.820 3.220 ;
-      RECT 54.070 0.060 54.270 6.300 ;
+      RECT 53.110 0.060 53.310 6.300 ;
       RECT 56.265 0.000 56.465 1.695 ;
       RECT 56.995 0.000 57.195 2.105 ;
-      RECT 60.580 3.750 60.780 6.710 ;
+      RECT 58.375 4.570 58.575 7.120 ;
       RECT 60.615 0.000 60.815 2.515 ;
+      RECT 61.025 2.520 61.225 5.685 ;
       RECT 61.275 0.000 61.475 1.285 ;
-      RECT 61.385 4.160 61.585 5.480 ;
-      RECT 63.875 3.340 64.075 7.560 ;
-      RECT 65.370 6.010 65.570 7.560 ;
-      RECT 65.410 2.930 65.610 5.070 ;
+      RECT 63.050 4.780 63.250 7.560 ;
+      RECT 64.510 2.930 64.710 6.710 ;
+      RECT 65.830 3.340 66.030 7.560 ;
+      RECT 66.410 4.780 66.610 7.560 ;
       RECT 66.550 0.060 66.750 1.550 ;
-      RECT 67.595 3.750 67.795 7.120 ;
-      RECT 68.985 6.010 69.185 7.560 ;
-      RECT 70.445 3.340 70.645 5.070 ;
+      RECT 66.820 4.160 67.020 6.300 ;
+      RECT 69.110 3.340 69.310 5.070 ;
       RECT 72.545 0.000 72.745 0.875 ;
-      RECT 72.780 4.160 72.980 5.070 ;
       RECT 73.275 0.000 73.475 2.105 ;
-      RECT 73.550 2.930 73.750 5.480 ;
+      RECT 74.145 2.930 74.345 6.710 ;
+      RECT 74.660 4.980 74.860 7.120 ;
       RECT 74.735 0.000 74.935 1.285 ;
       RECT 77.555 0.000 77.755 2.515 ;
-      RECT 77.745 4.570 77.945 6.710 ;
-      RECT 81.770 2.520 81.970 6.300 ;
-      RECT 83.655 1.670 83.855 4.040 ;
-      RECT 85.260 1.670 85.460 3.220 ;
+      RECT 79.690 2.110 79.890 5.070 ;
+      RECT 82.320 3.750 82.520 6.710 ;
+      RECT 83.655 1.670 83.855 2.810 ;
+      RECT 85.260 1.670 85.460 4.860 ;
       RECT 88.905 0.000 89.105 1.695 ;
       RECT 89.635 0.000 89.835 2.105 ;
       RECT 93.255 0.000 93.455 2.515 ;
@@ -676,8 +676,8 @@ MACRO BK32_MIX
       RECT 105.915 0.000 106.115 2.105 ;
       RECT 107.375 0.000 107.575 1.285 ;
       RECT 110.195 0.000 110.395 2.515 ;
-      RECT 116.295 1.670 116.495 4.860 ;
-      RECT 117.900 1.670 118.100 2.810 ;
+      RECT 116.295 1.670 116.495 3.220 ;
+      RECT 117.900 1.670 118.100 5.270 ;
       RECT 121.545 0.000 121.745 1.695 ;
       RECT 122.275 0.000 122.475 2.105 ;
       RECT 125.895 0.000 126.095 2.515 ;
@@ -688,51 +688,51 @@ MACRO BK32_MIX
       RECT 140.015 0.000 140.215 1.285 ;
       RECT 142.835 0.000 143.035 2.515 ;
       RECT 148.935 1.670 149.135 4.040 ;
-      RECT 150.540 1.670 150.740 3.220 ;
+      RECT 150.540 1.670 150.740 4.450 ;
       RECT 154.185 0.000 154.385 1.695 ;
       RECT 154.915 0.000 155.115 2.105 ;
       RECT 158.535 0.000 158.735 2.515 ;
       RECT 159.195 0.000 159.395 1.285 ;
       RECT 164.470 0.060 164.670 1.550 ;
-      RECT 167.830 0.060 168.030 6.300 ;
+      RECT 166.870 0.060 167.070 6.300 ;
       RECT 170.465 0.000 170.665 0.875 ;
       RECT 171.195 0.000 171.395 2.105 ;
+      RECT 172.135 2.930 172.335 7.120 ;
       RECT 172.655 0.000 172.855 1.285 ;
-      RECT 174.340 3.340 174.540 6.710 ;
-      RECT 175.145 3.750 175.345 5.480 ;
+      RECT 174.325 4.570 174.525 5.685 ;
       RECT 175.475 0.000 175.675 2.515 ;
-      RECT 177.635 4.160 177.835 7.560 ;
-      RECT 179.130 6.010 179.330 7.560 ;
-      RECT 179.170 2.930 179.370 5.070 ;
-      RECT 181.575 1.670 181.775 3.630 ;
-      RECT 181.985 3.340 182.185 7.120 ;
-      RECT 182.745 6.010 182.945 7.560 ;
-      RECT 183.180 1.670 183.380 4.450 ;
-      RECT 186.540 4.780 186.740 7.560 ;
+      RECT 176.810 4.780 177.010 7.560 ;
+      RECT 178.270 4.160 178.470 6.710 ;
+      RECT 179.590 3.340 179.790 7.560 ;
+      RECT 180.170 4.780 180.370 7.560 ;
+      RECT 180.580 3.750 180.780 6.300 ;
+      RECT 181.575 1.670 181.775 4.860 ;
+      RECT 182.870 4.780 183.070 7.560 ;
+      RECT 183.180 1.670 183.380 3.220 ;
       RECT 186.825 0.000 187.025 1.695 ;
-      RECT 187.310 4.160 187.510 5.480 ;
       RECT 187.555 0.000 187.755 2.105 ;
+      RECT 187.905 3.340 188.105 6.710 ;
+      RECT 188.420 2.520 188.620 7.120 ;
       RECT 191.175 0.000 191.375 2.515 ;
-      RECT 191.505 4.570 191.705 6.710 ;
       RECT 191.835 0.000 192.035 1.285 ;
-      RECT 195.530 2.520 195.730 6.300 ;
+      RECT 196.080 2.110 196.280 6.710 ;
       RECT 197.110 0.060 197.310 1.550 ;
-      RECT 197.520 0.060 197.720 6.300 ;
-      RECT 201.430 3.750 201.630 6.300 ;
-      RECT 202.160 2.930 202.360 5.890 ;
+      RECT 198.070 0.060 198.270 6.300 ;
+      RECT 202.390 3.750 202.590 6.300 ;
       RECT 203.105 0.000 203.305 0.875 ;
+      RECT 203.120 4.160 203.320 5.890 ;
       RECT 203.835 0.000 204.035 2.105 ;
-      RECT 204.020 3.340 204.220 5.890 ;
+      RECT 204.980 4.570 205.180 5.890 ;
       RECT 205.295 0.000 205.495 1.285 ;
-      RECT 205.370 4.160 205.570 5.890 ;
-      RECT 206.825 4.570 207.025 5.890 ;
+      RECT 206.330 2.930 206.530 5.890 ;
+      RECT 207.785 3.340 207.985 5.890 ;
       RECT 208.115 0.000 208.315 2.515 ;
-      RECT 208.580 2.520 208.780 6.300 ;
-      RECT 210.035 3.750 210.235 6.300 ;
-      RECT 210.765 6.420 210.965 7.560 ;
-      RECT 213.250 3.340 213.450 6.710 ;
-      RECT 213.660 4.780 213.860 7.560 ;
-      RECT 214.215 1.670 214.415 4.860 ;
+      RECT 209.540 2.520 209.740 6.300 ;
+      RECT 210.995 3.750 211.195 6.300 ;
+      RECT 211.725 6.420 211.925 7.560 ;
+      RECT 214.210 4.160 214.410 6.710 ;
+      RECT 214.215 1.670 214.415 3.630 ;
+      RECT 214.620 4.780 214.820 7.560 ;
       RECT 215.820 1.670 216.020 2.810 ;
       RECT 219.465 0.000 219.665 1.695 ;
       RECT 220.195 0.000 220.395 2.105 ;
@@ -744,7 +744,7 @@ MACRO BK32_MIX
       RECT 237.935 0.000 238.135 1.285 ;
       RECT 240.755 0.000 240.955 2.515 ;
       RECT 246.855 1.670 247.055 4.040 ;
-      RECT 248.460 1.670 248.660 3.630 ;
+      RECT 248.460 1.670 248.660 4.450 ;
       RECT 252.105 0.000 252.305 1.695 ;
       RECT 252.835 0.000 253.035 2.105 ;
       RECT 256.455 0.000 256.655 2.515 ;
@@ -760,24 +760,24 @@ MACRO BK32_MIX
       RECT 0.320 5.360 0.940 5.980 ;
       RECT 0.320 6.200 0.940 6.820 ;
       RECT 1.170 0.105 230.050 0.305 ;
-      RECT 18.275 3.795 60.880 3.995 ;
-      RECT 19.880 3.385 64.175 3.585 ;
-      RECT 50.915 4.205 61.685 4.405 ;
-      RECT 52.520 2.975 65.710 3.175 ;
-      RECT 67.495 3.795 83.955 3.995 ;
-      RECT 70.345 3.385 174.640 3.585 ;
-      RECT 72.680 4.205 177.935 4.405 ;
-      RECT 73.450 2.975 85.560 3.175 ;
-      RECT 77.645 4.615 116.595 4.815 ;
-      RECT 81.670 2.565 118.200 2.765 ;
-      RECT 148.835 3.795 201.730 3.995 ;
-      RECT 150.440 2.975 202.460 3.175 ;
-      RECT 181.475 3.385 204.320 3.585 ;
-      RECT 183.080 4.205 205.670 4.405 ;
-      RECT 191.405 4.615 214.515 4.815 ;
-      RECT 195.430 2.565 216.120 2.765 ;
-      RECT 209.935 3.795 247.155 3.995 ;
-      RECT 213.150 3.385 248.760 3.585 ;
+      RECT 18.275 3.795 82.620 3.995 ;
+      RECT 19.880 3.385 66.130 3.585 ;
+      RECT 50.915 4.205 67.120 4.405 ;
+      RECT 52.520 2.975 64.810 3.175 ;
+      RECT 58.275 4.615 85.560 4.815 ;
+      RECT 60.925 2.565 83.955 2.765 ;
+      RECT 69.010 3.385 179.890 3.585 ;
+      RECT 74.045 2.975 116.595 3.175 ;
+      RECT 74.560 5.025 118.200 5.225 ;
+      RECT 79.590 2.155 196.380 2.355 ;
+      RECT 148.835 3.795 202.690 3.995 ;
+      RECT 150.440 4.205 203.420 4.405 ;
+      RECT 172.035 2.975 206.630 3.175 ;
+      RECT 174.225 4.615 205.280 4.815 ;
+      RECT 187.805 3.385 214.515 3.585 ;
+      RECT 188.320 2.565 216.120 2.765 ;
+      RECT 210.895 3.795 247.155 3.995 ;
+      RECT 214.110 4.205 248.760 4.405 ;
       RECT 262.100 0.320 262.720 0.940 ;
       RECT 262.100 1.160 262.720 1.780 ;
       RECT 262.100 2.000 262.720 2.620 ;

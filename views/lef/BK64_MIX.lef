@@ -685,7 +685,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 208.510 0.000 208.710 0.720 ;
+        RECT 208.115 0.000 208.315 0.720 ;
     END
   END b25
   PIN b26
@@ -965,7 +965,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 469.630 0.000 469.830 0.720 ;
+        RECT 469.235 0.000 469.435 0.720 ;
     END
   END b57
   PIN b58
@@ -1053,7 +1053,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 68.505 6.840 68.705 7.560 ;
+        RECT 62.570 6.840 62.770 7.560 ;
     END
   END c12
   PIN c16
@@ -1061,7 +1061,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 11.075 6.840 11.275 7.560 ;
+        RECT 13.990 6.840 14.190 7.560 ;
     END
   END c16
   PIN c20
@@ -1069,7 +1069,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 178.650 6.840 178.850 7.560 ;
+        RECT 179.690 6.840 179.890 7.560 ;
     END
   END c20
   PIN c24
@@ -1077,7 +1077,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 182.265 6.840 182.465 7.560 ;
+        RECT 176.330 6.840 176.530 7.560 ;
     END
   END c24
   PIN c28
@@ -1085,7 +1085,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 186.060 6.840 186.260 7.560 ;
+        RECT 182.390 6.840 182.590 7.560 ;
     END
   END c28
   PIN c32
@@ -1093,7 +1093,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 308.195 6.840 308.395 7.560 ;
+        RECT 310.150 6.840 310.350 7.560 ;
     END
   END c32
   PIN c36
@@ -1101,7 +1101,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 309.690 6.840 309.890 7.560 ;
+        RECT 310.730 6.840 310.930 7.560 ;
     END
   END c36
   PIN c4
@@ -1109,7 +1109,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 63.395 6.840 63.595 7.560 ;
+        RECT 65.350 6.840 65.550 7.560 ;
     END
   END c4
   PIN c40
@@ -1117,7 +1117,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 313.305 6.840 313.505 7.560 ;
+        RECT 307.370 6.840 307.570 7.560 ;
     END
   END c40
   PIN c44
@@ -1125,7 +1125,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 317.100 6.840 317.300 7.560 ;
+        RECT 313.430 6.840 313.630 7.560 ;
     END
   END c44
   PIN c48
@@ -1133,7 +1133,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 438.275 6.840 438.475 7.560 ;
+        RECT 440.230 6.840 440.430 7.560 ;
     END
   END c48
   PIN c52
@@ -1141,7 +1141,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 439.770 6.840 439.970 7.560 ;
+        RECT 440.810 6.840 441.010 7.560 ;
     END
   END c52
   PIN c56
@@ -1149,7 +1149,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 443.385 6.840 443.585 7.560 ;
+        RECT 437.450 6.840 437.650 7.560 ;
     END
   END c56
   PIN c60
@@ -1157,7 +1157,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 447.180 6.840 447.380 7.560 ;
+        RECT 443.510 6.840 443.710 7.560 ;
     END
   END c60
   PIN c64
@@ -1165,7 +1165,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 20.390 6.840 20.590 7.560 ;
+        RECT 17.270 6.840 17.470 7.560 ;
     END
   END c64
   PIN c8
@@ -1173,7 +1173,7 @@ MACRO BK64_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 64.890 6.840 65.090 7.560 ;
+        RECT 65.930 6.840 66.130 7.560 ;
     END
   END c8
   PIN clk
@@ -1195,27 +1195,27 @@ MACRO BK64_MIX
       RECT 0.380 0.000 0.580 7.560 ;
       RECT 1.270 0.000 1.470 1.695 ;
       RECT 1.680 0.060 1.880 6.300 ;
+      RECT 6.535 3.750 6.735 7.120 ;
       RECT 7.265 0.000 7.465 0.875 ;
-      RECT 7.780 3.750 7.980 6.710 ;
       RECT 7.995 0.000 8.195 2.105 ;
-      RECT 8.585 3.340 8.785 5.480 ;
+      RECT 8.725 3.340 8.925 5.685 ;
       RECT 9.455 0.000 9.655 1.285 ;
-      RECT 11.075 4.160 11.275 7.560 ;
+      RECT 11.210 4.160 11.410 5.070 ;
       RECT 12.275 0.000 12.475 2.515 ;
-      RECT 12.570 2.930 12.770 6.300 ;
-      RECT 12.980 4.460 13.180 5.180 ;
-      RECT 14.795 2.520 14.995 7.120 ;
-      RECT 16.185 4.980 16.385 6.300 ;
+      RECT 12.670 2.930 12.870 6.710 ;
+      RECT 13.990 2.520 14.190 7.560 ;
+      RECT 14.570 4.665 14.770 5.385 ;
+      RECT 14.980 4.570 15.180 6.300 ;
+      RECT 17.270 4.780 17.470 7.560 ;
       RECT 18.375 1.670 18.575 2.400 ;
       RECT 19.980 1.670 20.180 5.680 ;
-      RECT 20.390 4.780 20.590 7.560 ;
-      RECT 20.800 1.700 21.000 5.480 ;
+      RECT 22.305 1.700 22.505 6.710 ;
+      RECT 22.820 5.800 23.020 7.120 ;
       RECT 23.625 0.000 23.825 1.695 ;
       RECT 24.355 0.000 24.555 2.105 ;
-      RECT 24.945 5.800 25.145 6.710 ;
       RECT 27.975 0.000 28.175 2.515 ;
       RECT 28.635 0.000 28.835 1.285 ;
-      RECT 29.045 1.290 29.245 6.300 ;
+      RECT 30.480 1.290 30.680 6.710 ;
       RECT 33.910 0.060 34.110 1.550 ;
       RECT 39.905 0.000 40.105 0.875 ;
       RECT 40.635 0.000 40.835 2.105 ;
@@ -1223,30 +1223,30 @@ MACRO BK64_MIX
       RECT 44.915 0.000 45.115 2.515 ;
       RECT 51.015 1.670 51.215 6.500 ;
       RECT 52.620 0.880 52.820 1.960 ;
-      RECT 53.590 0.060 53.790 6.300 ;
+      RECT 53.030 0.060 53.230 6.300 ;
       RECT 56.265 0.000 56.465 1.695 ;
       RECT 56.995 0.000 57.195 2.105 ;
-      RECT 60.100 2.110 60.300 6.710 ;
+      RECT 57.895 6.510 58.095 7.230 ;
+      RECT 60.085 5.395 60.285 7.320 ;
       RECT 60.615 0.000 60.815 2.515 ;
-      RECT 60.905 5.190 61.105 6.500 ;
       RECT 61.275 0.000 61.475 1.285 ;
-      RECT 63.395 5.390 63.595 7.560 ;
-      RECT 64.890 6.010 65.090 7.560 ;
-      RECT 64.930 0.880 65.130 5.070 ;
+      RECT 62.570 4.780 62.770 7.560 ;
+      RECT 64.030 0.880 64.230 6.710 ;
+      RECT 65.350 5.390 65.550 7.560 ;
+      RECT 65.930 4.780 66.130 7.560 ;
+      RECT 66.340 5.895 66.540 6.615 ;
       RECT 66.550 0.060 66.750 1.550 ;
-      RECT 67.115 2.110 67.315 7.120 ;
-      RECT 68.505 6.010 68.705 7.560 ;
-      RECT 69.965 3.750 70.165 5.070 ;
-      RECT 72.300 4.160 72.500 5.070 ;
+      RECT 68.630 2.520 68.830 5.070 ;
       RECT 72.545 0.000 72.745 0.875 ;
-      RECT 73.070 5.075 73.270 5.795 ;
       RECT 73.275 0.000 73.475 2.105 ;
+      RECT 73.665 5.390 73.865 6.710 ;
+      RECT 74.180 0.880 74.380 7.120 ;
       RECT 74.735 0.000 74.935 1.285 ;
-      RECT 77.265 6.100 77.465 6.820 ;
       RECT 77.555 0.000 77.755 2.515 ;
-      RECT 81.290 0.880 81.490 6.300 ;
-      RECT 83.655 1.670 83.855 2.400 ;
-      RECT 85.260 1.670 85.460 5.680 ;
+      RECT 79.210 1.290 79.410 5.070 ;
+      RECT 81.840 2.110 82.040 6.710 ;
+      RECT 83.655 1.670 83.855 7.320 ;
+      RECT 85.260 1.670 85.460 6.910 ;
       RECT 88.905 0.000 89.105 1.695 ;
       RECT 89.635 0.000 89.835 2.105 ;
       RECT 93.255 0.000 93.455 2.515 ;
@@ -1256,7 +1256,7 @@ MACRO BK64_MIX
       RECT 105.915 0.000 106.115 2.105 ;
       RECT 107.375 0.000 107.575 1.285 ;
       RECT 110.195 0.000 110.395 2.515 ;
-      RECT 116.295 1.670 116.495 6.500 ;
+      RECT 116.295 1.670 116.495 5.680 ;
       RECT 117.900 0.880 118.100 1.960 ;
       RECT 121.545 0.000 121.745 1.695 ;
       RECT 122.275 0.000 122.475 2.105 ;
@@ -1274,46 +1274,46 @@ MACRO BK64_MIX
       RECT 158.535 0.000 158.735 2.515 ;
       RECT 159.195 0.000 159.395 1.285 ;
       RECT 164.470 0.060 164.670 1.550 ;
-      RECT 167.350 0.060 167.550 6.300 ;
+      RECT 166.390 0.060 166.590 6.300 ;
       RECT 170.465 0.000 170.665 0.875 ;
       RECT 171.195 0.000 171.395 2.105 ;
+      RECT 171.655 6.210 171.855 7.120 ;
       RECT 172.655 0.000 172.855 1.285 ;
-      RECT 173.860 3.750 174.060 6.710 ;
-      RECT 174.665 2.110 174.865 5.480 ;
+      RECT 173.845 0.880 174.045 5.685 ;
       RECT 175.475 0.000 175.675 2.515 ;
-      RECT 177.155 4.160 177.355 7.120 ;
-      RECT 178.650 6.010 178.850 7.560 ;
-      RECT 178.690 4.780 178.890 5.680 ;
-      RECT 180.875 3.750 181.075 7.120 ;
-      RECT 181.575 1.670 181.775 4.040 ;
-      RECT 182.265 6.010 182.465 7.560 ;
-      RECT 183.180 1.670 183.380 4.450 ;
-      RECT 186.060 4.780 186.260 7.560 ;
+      RECT 176.330 4.780 176.530 7.560 ;
+      RECT 177.790 5.390 177.990 6.710 ;
+      RECT 179.110 2.520 179.310 6.710 ;
+      RECT 179.690 4.780 179.890 7.560 ;
+      RECT 180.100 2.110 180.300 6.300 ;
+      RECT 181.575 0.880 181.775 1.960 ;
+      RECT 182.390 4.780 182.590 7.560 ;
+      RECT 183.180 1.670 183.380 6.500 ;
       RECT 186.825 0.000 187.025 1.695 ;
-      RECT 186.830 4.160 187.030 5.480 ;
+      RECT 187.425 2.520 187.625 6.710 ;
       RECT 187.555 0.000 187.755 2.105 ;
-      RECT 191.025 6.100 191.225 6.820 ;
+      RECT 187.940 6.510 188.140 7.230 ;
       RECT 191.175 0.000 191.375 2.515 ;
       RECT 191.835 0.000 192.035 1.285 ;
-      RECT 195.050 0.880 195.250 6.300 ;
-      RECT 196.630 0.060 196.830 6.300 ;
+      RECT 195.600 1.290 195.800 6.710 ;
       RECT 197.110 0.060 197.310 1.550 ;
-      RECT 200.950 2.110 201.150 6.300 ;
-      RECT 201.680 5.280 201.880 6.000 ;
+      RECT 197.590 0.060 197.790 6.300 ;
+      RECT 201.910 2.110 202.110 6.300 ;
+      RECT 202.640 5.280 202.840 6.000 ;
       RECT 203.105 0.000 203.305 0.875 ;
-      RECT 203.540 3.750 203.740 5.890 ;
       RECT 203.835 0.000 204.035 2.105 ;
-      RECT 204.890 4.160 205.090 5.890 ;
+      RECT 204.500 0.880 204.700 5.890 ;
       RECT 205.295 0.000 205.495 1.285 ;
-      RECT 206.345 5.600 206.545 6.500 ;
-      RECT 208.100 0.880 208.300 6.300 ;
-      RECT 208.510 0.000 208.710 2.515 ;
-      RECT 209.555 3.750 209.755 6.300 ;
-      RECT 210.285 3.340 210.485 6.710 ;
-      RECT 212.770 4.160 212.970 6.710 ;
-      RECT 213.180 4.460 213.380 5.180 ;
-      RECT 214.215 1.670 214.415 6.500 ;
-      RECT 215.820 0.880 216.020 1.960 ;
+      RECT 205.850 5.600 206.050 6.500 ;
+      RECT 207.305 2.520 207.505 5.890 ;
+      RECT 208.115 0.000 208.315 2.515 ;
+      RECT 209.060 6.010 209.260 6.910 ;
+      RECT 210.515 2.110 210.715 6.300 ;
+      RECT 211.245 4.570 211.445 6.710 ;
+      RECT 213.730 5.390 213.930 6.710 ;
+      RECT 214.215 1.670 214.415 2.810 ;
+      RECT 214.625 2.930 214.825 5.070 ;
+      RECT 215.820 1.670 216.020 6.910 ;
       RECT 219.465 0.000 219.665 1.695 ;
       RECT 220.195 0.000 220.395 2.105 ;
       RECT 223.815 0.000 224.015 2.515 ;
@@ -1323,8 +1323,8 @@ MACRO BK64_MIX
       RECT 236.475 0.000 236.675 2.105 ;
       RECT 237.935 0.000 238.135 1.285 ;
       RECT 240.755 0.000 240.955 2.515 ;
-      RECT 246.855 1.670 247.055 4.040 ;
-      RECT 248.460 1.670 248.660 4.450 ;
+      RECT 246.855 1.670 247.055 2.400 ;
+      RECT 248.460 1.670 248.660 5.680 ;
       RECT 252.105 0.000 252.305 1.695 ;
       RECT 252.835 0.000 253.035 2.105 ;
       RECT 256.455 0.000 256.655 2.515 ;
@@ -1334,53 +1334,53 @@ MACRO BK64_MIX
       RECT 269.115 0.000 269.315 2.105 ;
       RECT 270.575 0.000 270.775 1.285 ;
       RECT 273.395 0.000 273.595 2.515 ;
-      RECT 279.495 1.670 279.695 4.040 ;
-      RECT 281.100 1.670 281.300 4.450 ;
+      RECT 279.495 1.670 279.695 3.220 ;
+      RECT 281.100 1.670 281.300 2.810 ;
       RECT 284.745 0.000 284.945 1.695 ;
       RECT 285.475 0.000 285.675 2.105 ;
       RECT 289.095 0.000 289.295 2.515 ;
       RECT 289.755 0.000 289.955 1.285 ;
       RECT 295.030 0.060 295.230 1.550 ;
-      RECT 298.390 0.060 298.590 6.300 ;
+      RECT 297.430 0.060 297.630 6.300 ;
       RECT 301.025 0.000 301.225 0.875 ;
       RECT 301.755 0.000 301.955 2.105 ;
+      RECT 302.695 2.110 302.895 7.120 ;
       RECT 303.215 0.000 303.415 1.285 ;
-      RECT 304.900 3.340 305.100 6.710 ;
-      RECT 305.705 3.750 305.905 5.480 ;
+      RECT 304.885 5.180 305.085 5.900 ;
       RECT 306.035 0.000 306.235 2.515 ;
-      RECT 308.195 2.930 308.395 7.560 ;
-      RECT 309.690 6.010 309.890 7.560 ;
-      RECT 309.730 4.160 309.930 5.070 ;
-      RECT 312.135 1.670 312.335 3.630 ;
-      RECT 312.545 3.340 312.745 7.120 ;
-      RECT 313.305 6.010 313.505 7.560 ;
-      RECT 313.740 1.670 313.940 3.220 ;
-      RECT 317.100 4.780 317.300 7.560 ;
+      RECT 307.370 4.780 307.570 7.560 ;
+      RECT 308.830 2.520 309.030 6.710 ;
+      RECT 310.150 4.980 310.350 7.560 ;
+      RECT 310.730 4.780 310.930 7.560 ;
+      RECT 311.140 2.930 311.340 6.300 ;
+      RECT 312.135 1.670 312.335 5.680 ;
+      RECT 313.430 4.780 313.630 7.560 ;
+      RECT 313.740 1.670 313.940 2.400 ;
       RECT 317.385 0.000 317.585 1.695 ;
-      RECT 317.870 2.930 318.070 5.480 ;
       RECT 318.115 0.000 318.315 2.105 ;
+      RECT 318.465 4.980 318.665 6.710 ;
+      RECT 318.980 1.290 319.180 7.120 ;
       RECT 321.735 0.000 321.935 2.515 ;
-      RECT 322.065 4.570 322.265 6.710 ;
       RECT 322.395 0.000 322.595 1.285 ;
-      RECT 326.090 2.110 326.290 6.300 ;
+      RECT 326.640 4.570 326.840 6.710 ;
       RECT 327.670 0.060 327.870 1.550 ;
-      RECT 328.080 0.060 328.280 6.300 ;
-      RECT 331.990 3.750 332.190 6.300 ;
-      RECT 332.720 4.160 332.920 5.890 ;
+      RECT 328.630 0.060 328.830 6.300 ;
+      RECT 332.950 2.930 333.150 6.300 ;
       RECT 333.665 0.000 333.865 0.875 ;
+      RECT 333.680 2.520 333.880 5.890 ;
       RECT 334.395 0.000 334.595 2.105 ;
-      RECT 334.580 3.340 334.780 5.890 ;
+      RECT 335.540 5.280 335.740 6.000 ;
       RECT 335.855 0.000 336.055 1.285 ;
-      RECT 335.930 2.930 336.130 5.890 ;
-      RECT 337.385 4.570 337.585 5.890 ;
+      RECT 336.890 2.110 337.090 5.890 ;
+      RECT 338.345 4.980 338.545 5.890 ;
       RECT 338.675 0.000 338.875 2.515 ;
-      RECT 339.140 2.110 339.340 6.300 ;
-      RECT 340.595 3.750 340.795 6.300 ;
-      RECT 341.325 2.520 341.525 6.710 ;
-      RECT 343.810 3.340 344.010 6.710 ;
-      RECT 344.220 1.700 344.420 5.070 ;
-      RECT 344.775 1.670 344.975 4.860 ;
-      RECT 346.380 1.670 346.580 2.400 ;
+      RECT 340.100 1.290 340.300 6.300 ;
+      RECT 341.555 2.930 341.755 6.300 ;
+      RECT 342.285 3.340 342.485 6.710 ;
+      RECT 344.770 4.570 344.970 6.710 ;
+      RECT 345.180 1.670 345.380 5.270 ;
+      RECT 345.590 3.750 345.790 5.070 ;
+      RECT 346.380 1.265 346.580 1.985 ;
       RECT 350.025 0.000 350.225 1.695 ;
       RECT 350.755 0.000 350.955 2.105 ;
       RECT 354.375 0.000 354.575 2.515 ;
@@ -1390,8 +1390,8 @@ MACRO BK64_MIX
       RECT 367.035 0.000 367.235 2.105 ;
       RECT 368.495 0.000 368.695 1.285 ;
       RECT 371.315 0.000 371.515 2.515 ;
-      RECT 377.415 1.670 377.615 4.040 ;
-      RECT 379.020 1.670 379.220 3.630 ;
+      RECT 377.415 1.670 377.615 3.220 ;
+      RECT 379.020 1.670 379.220 4.860 ;
       RECT 382.665 0.000 382.865 1.695 ;
       RECT 383.395 0.000 383.595 2.105 ;
       RECT 387.015 0.000 387.215 2.515 ;
@@ -1402,52 +1402,52 @@ MACRO BK64_MIX
       RECT 401.135 0.000 401.335 1.285 ;
       RECT 403.955 0.000 404.155 2.515 ;
       RECT 410.055 1.670 410.255 4.040 ;
-      RECT 411.660 1.670 411.860 3.630 ;
+      RECT 411.660 1.670 411.860 3.220 ;
       RECT 415.305 0.000 415.505 1.695 ;
       RECT 416.035 0.000 416.235 2.105 ;
       RECT 419.655 0.000 419.855 2.515 ;
       RECT 420.315 0.000 420.515 1.285 ;
       RECT 425.590 0.060 425.790 1.550 ;
-      RECT 428.470 0.060 428.670 6.300 ;
+      RECT 427.510 0.060 427.710 6.300 ;
       RECT 431.585 0.000 431.785 0.875 ;
       RECT 432.315 0.000 432.515 2.105 ;
+      RECT 432.775 4.570 432.975 7.120 ;
       RECT 433.775 0.000 433.975 1.285 ;
-      RECT 434.980 2.520 435.180 6.710 ;
-      RECT 435.785 3.750 435.985 5.480 ;
+      RECT 434.965 2.520 435.165 5.685 ;
       RECT 436.595 0.000 436.795 2.515 ;
-      RECT 438.275 4.980 438.475 7.560 ;
-      RECT 439.770 6.010 439.970 7.560 ;
-      RECT 439.810 3.340 440.010 5.070 ;
-      RECT 441.995 4.160 442.195 7.120 ;
-      RECT 442.695 1.670 442.895 4.450 ;
-      RECT 443.385 6.010 443.585 7.560 ;
-      RECT 444.300 1.670 444.500 3.220 ;
-      RECT 447.180 4.780 447.380 7.560 ;
+      RECT 437.450 4.780 437.650 7.560 ;
+      RECT 438.910 2.930 439.110 6.710 ;
+      RECT 440.230 4.160 440.430 7.560 ;
+      RECT 440.810 4.780 441.010 7.560 ;
+      RECT 441.220 3.750 441.420 6.300 ;
+      RECT 442.695 1.670 442.895 2.810 ;
+      RECT 443.510 4.780 443.710 7.560 ;
+      RECT 444.300 1.670 444.500 4.860 ;
       RECT 447.945 0.000 448.145 1.695 ;
-      RECT 447.950 2.930 448.150 5.480 ;
+      RECT 448.545 4.160 448.745 6.710 ;
       RECT 448.675 0.000 448.875 2.105 ;
-      RECT 452.145 4.570 452.345 6.710 ;
+      RECT 449.060 4.980 449.260 7.120 ;
       RECT 452.295 0.000 452.495 2.515 ;
       RECT 452.955 0.000 453.155 1.285 ;
-      RECT 456.170 2.520 456.370 6.300 ;
-      RECT 457.750 0.060 457.950 6.300 ;
+      RECT 456.720 3.340 456.920 6.710 ;
       RECT 458.230 0.060 458.430 1.550 ;
-      RECT 462.070 3.750 462.270 6.300 ;
-      RECT 462.800 3.340 463.000 5.890 ;
+      RECT 458.710 0.060 458.910 6.300 ;
+      RECT 463.030 3.750 463.230 6.300 ;
+      RECT 463.760 2.930 463.960 5.890 ;
       RECT 464.225 0.000 464.425 0.875 ;
-      RECT 464.660 4.160 464.860 5.890 ;
       RECT 464.955 0.000 465.155 2.105 ;
-      RECT 466.010 2.930 466.210 5.890 ;
+      RECT 465.620 2.520 465.820 5.890 ;
       RECT 466.415 0.000 466.615 1.285 ;
-      RECT 467.465 4.570 467.665 5.890 ;
-      RECT 469.220 2.520 469.420 6.300 ;
-      RECT 469.630 0.000 469.830 2.515 ;
-      RECT 470.675 3.750 470.875 6.300 ;
-      RECT 471.405 5.800 471.605 6.710 ;
-      RECT 473.890 3.340 474.090 6.710 ;
-      RECT 474.300 1.290 474.500 5.070 ;
-      RECT 475.335 1.670 475.535 4.860 ;
-      RECT 476.940 1.670 477.140 2.810 ;
+      RECT 466.970 4.570 467.170 5.890 ;
+      RECT 468.425 4.160 468.625 5.890 ;
+      RECT 469.235 0.000 469.435 2.515 ;
+      RECT 470.180 4.980 470.380 6.300 ;
+      RECT 471.635 3.750 471.835 6.300 ;
+      RECT 472.365 1.700 472.565 6.710 ;
+      RECT 474.850 3.340 475.050 6.710 ;
+      RECT 475.260 4.780 475.460 6.090 ;
+      RECT 475.335 1.670 475.535 4.450 ;
+      RECT 476.940 1.670 477.140 5.270 ;
       RECT 480.585 0.000 480.785 1.695 ;
       RECT 481.315 0.000 481.515 2.105 ;
       RECT 484.935 0.000 485.135 2.515 ;
@@ -1474,48 +1474,48 @@ MACRO BK64_MIX
       RECT 0.320 5.360 0.940 5.980 ;
       RECT 0.320 6.200 0.940 6.820 ;
       RECT 1.170 0.105 491.170 0.305 ;
-      RECT 7.680 3.795 174.160 3.995 ;
-      RECT 8.485 3.385 305.200 3.585 ;
-      RECT 10.975 4.205 177.455 4.405 ;
-      RECT 12.470 2.975 308.495 3.175 ;
-      RECT 12.880 4.615 213.480 4.815 ;
-      RECT 14.695 2.565 435.280 2.765 ;
-      RECT 16.085 5.025 438.575 5.225 ;
-      RECT 18.275 2.155 60.400 2.355 ;
-      RECT 19.880 5.435 63.695 5.635 ;
-      RECT 20.700 1.745 344.520 1.945 ;
-      RECT 24.845 5.845 471.705 6.045 ;
-      RECT 28.945 1.335 474.600 1.535 ;
-      RECT 50.915 6.255 61.205 6.455 ;
-      RECT 52.520 0.925 65.230 1.125 ;
-      RECT 67.015 2.155 83.955 2.355 ;
-      RECT 72.970 5.435 85.560 5.635 ;
-      RECT 77.165 6.255 116.595 6.455 ;
-      RECT 81.190 0.925 118.200 1.125 ;
-      RECT 148.835 2.155 201.250 2.355 ;
-      RECT 150.440 5.435 201.980 5.635 ;
-      RECT 180.775 3.795 203.840 3.995 ;
-      RECT 183.080 4.205 205.190 4.405 ;
-      RECT 190.925 6.255 214.515 6.455 ;
-      RECT 194.950 0.925 216.120 1.125 ;
-      RECT 209.455 3.795 247.155 3.995 ;
-      RECT 212.670 4.205 248.760 4.405 ;
-      RECT 279.395 3.795 332.290 3.995 ;
-      RECT 281.000 4.205 333.020 4.405 ;
-      RECT 312.035 3.385 334.880 3.585 ;
-      RECT 313.640 2.975 336.230 3.175 ;
-      RECT 321.965 4.615 345.075 4.815 ;
-      RECT 325.990 2.155 346.680 2.355 ;
-      RECT 340.495 3.795 377.715 3.995 ;
-      RECT 343.710 3.385 379.320 3.585 ;
-      RECT 409.955 3.795 462.370 3.995 ;
-      RECT 411.560 3.385 463.100 3.585 ;
-      RECT 441.895 4.205 464.960 4.405 ;
-      RECT 444.200 2.975 466.310 3.175 ;
-      RECT 452.045 4.615 475.635 4.815 ;
-      RECT 456.070 2.565 477.240 2.765 ;
-      RECT 470.575 3.795 508.275 3.995 ;
-      RECT 473.790 3.385 509.880 3.585 ;
+      RECT 6.435 3.795 345.890 3.995 ;
+      RECT 8.625 3.385 457.020 3.585 ;
+      RECT 11.110 4.205 440.530 4.405 ;
+      RECT 12.570 2.975 214.925 3.175 ;
+      RECT 13.890 2.565 179.410 2.765 ;
+      RECT 14.470 5.025 310.450 5.225 ;
+      RECT 14.880 4.615 326.940 4.815 ;
+      RECT 18.275 2.155 82.140 2.355 ;
+      RECT 19.880 5.435 65.650 5.635 ;
+      RECT 22.205 1.745 472.665 1.945 ;
+      RECT 22.720 5.845 475.560 6.045 ;
+      RECT 30.380 1.335 195.900 1.535 ;
+      RECT 50.915 6.255 66.640 6.455 ;
+      RECT 52.520 0.925 64.330 1.125 ;
+      RECT 57.795 6.665 85.560 6.865 ;
+      RECT 59.985 7.075 83.955 7.275 ;
+      RECT 73.565 5.435 116.595 5.635 ;
+      RECT 74.080 0.925 118.200 1.125 ;
+      RECT 148.835 2.155 202.210 2.355 ;
+      RECT 150.440 5.435 202.940 5.635 ;
+      RECT 171.555 6.255 206.150 6.455 ;
+      RECT 173.745 0.925 204.800 1.125 ;
+      RECT 187.325 2.565 214.515 2.765 ;
+      RECT 187.840 6.665 216.120 6.865 ;
+      RECT 210.415 2.155 247.155 2.355 ;
+      RECT 213.630 5.435 248.760 5.635 ;
+      RECT 279.395 2.975 333.250 3.175 ;
+      RECT 281.000 2.565 333.980 2.765 ;
+      RECT 302.595 2.155 337.190 2.355 ;
+      RECT 304.785 5.435 335.840 5.635 ;
+      RECT 318.365 5.025 345.480 5.225 ;
+      RECT 318.880 1.335 346.680 1.535 ;
+      RECT 341.455 2.975 377.715 3.175 ;
+      RECT 344.670 4.615 379.320 4.815 ;
+      RECT 409.955 3.795 463.330 3.995 ;
+      RECT 411.560 2.975 464.060 3.175 ;
+      RECT 432.675 4.615 467.270 4.815 ;
+      RECT 434.865 2.565 465.920 2.765 ;
+      RECT 448.445 4.205 475.635 4.405 ;
+      RECT 448.960 5.025 477.240 5.225 ;
+      RECT 471.535 3.795 508.275 3.995 ;
+      RECT 474.750 3.385 509.880 3.585 ;
       RECT 523.055 0.320 523.840 0.940 ;
       RECT 523.055 1.160 523.840 1.780 ;
       RECT 523.055 2.000 523.840 2.620 ;

@@ -157,7 +157,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 187.720 0.000 187.920 0.720 ;
+        RECT 187.555 0.000 187.755 0.720 ;
     END
   END a23
   PIN a24
@@ -541,7 +541,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 68.985 6.840 69.185 7.560 ;
+        RECT 63.050 6.840 63.250 7.560 ;
     END
   END c12
   PIN c16
@@ -549,7 +549,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 177.635 6.840 177.835 7.560 ;
+        RECT 179.590 6.840 179.790 7.560 ;
     END
   END c16
   PIN c20
@@ -557,7 +557,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 179.130 6.840 179.330 7.560 ;
+        RECT 180.170 6.840 180.370 7.560 ;
     END
   END c20
   PIN c24
@@ -565,7 +565,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 227.610 6.840 227.810 7.560 ;
+        RECT 228.650 6.840 228.850 7.560 ;
     END
   END c24
   PIN c28
@@ -573,7 +573,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 231.225 6.840 231.425 7.560 ;
+        RECT 225.290 6.840 225.490 7.560 ;
     END
   END c28
   PIN c32
@@ -581,7 +581,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 235.020 6.840 235.220 7.560 ;
+        RECT 231.350 6.840 231.550 7.560 ;
     END
   END c32
   PIN c4
@@ -589,7 +589,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 63.875 6.840 64.075 7.560 ;
+        RECT 65.830 6.840 66.030 7.560 ;
     END
   END c4
   PIN c8
@@ -597,7 +597,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 226.115 6.840 226.315 7.560 ;
+        RECT 228.070 6.840 228.270 7.560 ;
     END
   END c8
   PIN clk
@@ -635,29 +635,29 @@ MACRO HC32_MIX
       RECT 44.915 0.000 45.115 2.515 ;
       RECT 51.015 1.670 51.215 4.450 ;
       RECT 52.620 1.670 52.820 3.220 ;
-      RECT 54.070 0.060 54.270 6.300 ;
+      RECT 53.110 0.060 53.310 6.300 ;
       RECT 56.265 0.000 56.465 1.695 ;
       RECT 56.995 0.000 57.195 2.105 ;
-      RECT 60.580 3.750 60.780 6.710 ;
+      RECT 58.375 4.570 58.575 7.120 ;
       RECT 60.615 0.000 60.815 2.515 ;
+      RECT 61.025 2.520 61.225 5.685 ;
       RECT 61.275 0.000 61.475 1.285 ;
-      RECT 61.385 4.160 61.585 5.480 ;
-      RECT 63.875 3.340 64.075 7.560 ;
-      RECT 65.370 3.750 65.570 6.300 ;
-      RECT 65.780 2.930 65.980 5.070 ;
+      RECT 63.050 4.780 63.250 7.560 ;
+      RECT 64.510 2.930 64.710 6.710 ;
+      RECT 65.830 3.340 66.030 7.560 ;
+      RECT 66.410 2.930 66.610 5.070 ;
       RECT 66.550 0.060 66.750 1.550 ;
-      RECT 67.595 3.340 67.795 7.120 ;
-      RECT 68.985 6.010 69.185 7.560 ;
-      RECT 70.445 4.160 70.645 5.070 ;
+      RECT 66.820 4.160 67.020 6.300 ;
+      RECT 69.110 3.340 69.310 5.070 ;
       RECT 72.545 0.000 72.745 0.875 ;
-      RECT 72.780 2.930 72.980 5.070 ;
       RECT 73.275 0.000 73.475 2.105 ;
-      RECT 73.550 4.570 73.750 5.480 ;
+      RECT 74.145 4.980 74.345 6.710 ;
+      RECT 74.660 2.110 74.860 7.120 ;
       RECT 74.735 0.000 74.935 1.285 ;
       RECT 77.555 0.000 77.755 2.515 ;
-      RECT 77.965 2.520 78.165 6.710 ;
-      RECT 81.770 4.980 81.970 6.300 ;
-      RECT 83.655 1.670 83.855 3.630 ;
+      RECT 79.690 4.780 79.890 5.680 ;
+      RECT 82.320 3.750 82.520 6.710 ;
+      RECT 83.655 1.670 83.855 2.810 ;
       RECT 85.260 1.670 85.460 4.860 ;
       RECT 88.905 0.000 89.105 1.695 ;
       RECT 89.635 0.000 89.835 2.105 ;
@@ -668,85 +668,85 @@ MACRO HC32_MIX
       RECT 105.915 0.000 106.115 2.105 ;
       RECT 107.375 0.000 107.575 1.285 ;
       RECT 110.195 0.000 110.395 2.515 ;
-      RECT 116.295 1.670 116.495 2.810 ;
-      RECT 117.900 1.670 118.100 5.270 ;
+      RECT 116.295 1.670 116.495 5.270 ;
+      RECT 117.900 1.670 118.100 2.400 ;
       RECT 121.545 0.000 121.745 1.695 ;
       RECT 122.275 0.000 122.475 2.105 ;
       RECT 124.630 0.060 124.830 6.300 ;
       RECT 125.895 0.000 126.095 2.515 ;
       RECT 126.555 0.000 126.755 1.285 ;
-      RECT 128.950 3.340 129.150 6.300 ;
+      RECT 128.950 2.520 129.150 6.300 ;
       RECT 129.680 4.570 129.880 5.890 ;
-      RECT 131.540 2.520 131.740 5.890 ;
+      RECT 131.540 4.980 131.740 5.890 ;
       RECT 131.830 0.060 132.030 1.550 ;
-      RECT 132.890 4.980 133.090 5.890 ;
-      RECT 134.345 3.340 134.545 5.890 ;
-      RECT 136.100 4.570 136.300 6.300 ;
-      RECT 137.555 2.520 137.755 6.300 ;
+      RECT 132.890 2.110 133.090 5.890 ;
+      RECT 134.345 3.750 134.545 5.890 ;
+      RECT 136.100 4.160 136.300 6.300 ;
+      RECT 137.555 4.570 137.755 6.300 ;
       RECT 137.825 0.000 138.025 0.875 ;
-      RECT 138.285 4.980 138.485 6.710 ;
+      RECT 138.285 2.520 138.485 6.710 ;
       RECT 138.555 0.000 138.755 2.105 ;
       RECT 140.015 0.000 140.215 1.285 ;
-      RECT 140.770 2.110 140.970 6.710 ;
-      RECT 141.180 4.780 141.380 5.680 ;
+      RECT 140.770 4.980 140.970 6.710 ;
+      RECT 141.180 2.110 141.380 5.070 ;
       RECT 142.835 0.000 143.035 2.515 ;
-      RECT 148.935 1.670 149.135 3.630 ;
-      RECT 150.540 1.670 150.740 4.860 ;
+      RECT 148.935 1.670 149.135 4.040 ;
+      RECT 150.540 1.670 150.740 4.450 ;
       RECT 154.185 0.000 154.385 1.695 ;
       RECT 154.915 0.000 155.115 2.105 ;
       RECT 158.535 0.000 158.735 2.515 ;
       RECT 159.195 0.000 159.395 1.285 ;
       RECT 164.470 0.060 164.670 1.550 ;
-      RECT 167.830 0.060 168.030 6.300 ;
+      RECT 166.870 0.060 167.070 6.300 ;
       RECT 170.465 0.000 170.665 0.875 ;
       RECT 171.195 0.000 171.395 2.105 ;
+      RECT 172.135 4.980 172.335 7.120 ;
       RECT 172.655 0.000 172.855 1.285 ;
-      RECT 174.340 4.160 174.540 6.710 ;
-      RECT 175.145 3.340 175.345 5.480 ;
+      RECT 174.325 4.570 174.525 5.685 ;
       RECT 175.475 0.000 175.675 2.515 ;
-      RECT 177.635 2.930 177.835 7.560 ;
-      RECT 179.130 6.010 179.330 7.560 ;
-      RECT 179.170 4.460 179.370 5.180 ;
-      RECT 181.575 1.670 181.775 2.810 ;
-      RECT 181.985 2.520 182.185 7.120 ;
-      RECT 183.180 1.670 183.380 2.400 ;
+      RECT 178.270 4.160 178.470 6.710 ;
+      RECT 179.590 3.340 179.790 7.560 ;
+      RECT 180.170 4.780 180.370 7.560 ;
+      RECT 180.580 3.750 180.780 6.300 ;
+      RECT 181.575 1.670 181.775 4.860 ;
+      RECT 183.180 1.670 183.380 5.270 ;
       RECT 186.825 0.000 187.025 1.695 ;
-      RECT 187.310 2.110 187.510 5.480 ;
-      RECT 187.720 0.000 187.920 2.105 ;
+      RECT 187.555 0.000 187.755 2.105 ;
+      RECT 187.905 3.340 188.105 6.710 ;
+      RECT 188.420 4.160 188.620 7.120 ;
       RECT 191.175 0.000 191.375 2.515 ;
-      RECT 191.505 3.340 191.705 6.710 ;
       RECT 191.835 0.000 192.035 1.285 ;
-      RECT 195.530 2.930 195.730 6.300 ;
+      RECT 196.080 5.390 196.280 6.710 ;
       RECT 197.110 0.060 197.310 1.550 ;
       RECT 203.105 0.000 203.305 0.875 ;
       RECT 203.835 0.000 204.035 2.105 ;
       RECT 205.295 0.000 205.495 1.285 ;
       RECT 208.115 0.000 208.315 2.515 ;
       RECT 214.215 1.670 214.415 3.630 ;
-      RECT 215.820 1.670 216.020 3.220 ;
-      RECT 216.310 0.060 216.510 6.300 ;
+      RECT 215.350 0.060 215.550 6.300 ;
+      RECT 215.820 1.670 216.020 4.450 ;
       RECT 219.465 0.000 219.665 1.695 ;
       RECT 220.195 0.000 220.395 2.105 ;
-      RECT 222.820 4.160 223.020 6.710 ;
-      RECT 223.625 4.870 223.825 5.590 ;
+      RECT 220.615 4.160 220.815 7.120 ;
+      RECT 222.805 3.340 223.005 5.685 ;
       RECT 223.815 0.000 224.015 2.515 ;
       RECT 224.475 0.000 224.675 1.285 ;
-      RECT 226.115 3.750 226.315 7.560 ;
-      RECT 227.610 6.010 227.810 7.560 ;
-      RECT 227.650 4.780 227.850 5.680 ;
+      RECT 225.290 4.780 225.490 7.560 ;
+      RECT 226.750 2.110 226.950 6.710 ;
+      RECT 228.070 2.930 228.270 7.560 ;
+      RECT 228.650 4.780 228.850 7.560 ;
+      RECT 229.060 2.520 229.260 6.300 ;
       RECT 229.750 0.060 229.950 1.550 ;
-      RECT 229.835 3.340 230.035 7.120 ;
-      RECT 231.225 6.010 231.425 7.560 ;
-      RECT 235.020 4.780 235.220 7.560 ;
+      RECT 231.350 4.780 231.550 7.560 ;
       RECT 235.745 0.000 235.945 0.875 ;
-      RECT 235.790 2.930 235.990 5.480 ;
+      RECT 236.385 3.750 236.585 6.710 ;
       RECT 236.475 0.000 236.675 2.105 ;
+      RECT 236.900 4.160 237.100 7.120 ;
       RECT 237.935 0.000 238.135 1.285 ;
-      RECT 239.985 3.750 240.185 6.710 ;
       RECT 240.755 0.000 240.955 2.515 ;
-      RECT 244.010 3.340 244.210 6.300 ;
+      RECT 244.560 5.390 244.760 6.710 ;
       RECT 246.855 1.670 247.055 4.040 ;
-      RECT 248.460 1.670 248.660 3.630 ;
+      RECT 248.460 1.670 248.660 4.450 ;
       RECT 252.105 0.000 252.305 1.695 ;
       RECT 252.835 0.000 253.035 2.105 ;
       RECT 256.455 0.000 256.655 2.515 ;
@@ -762,27 +762,27 @@ MACRO HC32_MIX
       RECT 0.320 5.360 0.940 5.980 ;
       RECT 0.320 6.200 0.940 6.820 ;
       RECT 1.170 0.105 230.050 0.305 ;
-      RECT 18.275 3.795 60.880 3.995 ;
-      RECT 19.880 3.385 64.175 3.585 ;
-      RECT 50.915 4.205 61.685 4.405 ;
-      RECT 52.520 2.975 66.080 3.175 ;
-      RECT 65.270 3.795 226.415 3.995 ;
-      RECT 67.495 3.385 129.250 3.585 ;
-      RECT 70.345 4.205 223.120 4.405 ;
-      RECT 72.680 2.975 177.935 3.175 ;
-      RECT 73.450 4.615 129.980 4.815 ;
-      RECT 77.865 2.565 131.840 2.765 ;
-      RECT 81.670 5.025 133.190 5.225 ;
-      RECT 134.245 3.385 175.445 3.585 ;
-      RECT 136.000 4.615 179.470 4.815 ;
-      RECT 137.455 2.565 182.285 2.765 ;
-      RECT 138.185 5.025 223.925 5.225 ;
-      RECT 140.670 2.155 187.610 2.355 ;
-      RECT 141.080 5.435 227.950 5.635 ;
-      RECT 191.405 3.385 230.135 3.585 ;
-      RECT 195.430 2.975 236.090 3.175 ;
-      RECT 239.885 3.795 247.155 3.995 ;
-      RECT 243.910 3.385 248.760 3.585 ;
+      RECT 18.275 3.795 82.620 3.995 ;
+      RECT 19.880 3.385 66.130 3.585 ;
+      RECT 50.915 4.205 67.120 4.405 ;
+      RECT 52.520 2.975 64.810 3.175 ;
+      RECT 58.275 4.615 129.980 4.815 ;
+      RECT 60.925 2.565 129.250 2.765 ;
+      RECT 66.310 2.975 228.370 3.175 ;
+      RECT 69.010 3.385 179.890 3.585 ;
+      RECT 74.045 5.025 131.840 5.225 ;
+      RECT 74.560 2.155 133.190 2.355 ;
+      RECT 79.590 5.435 244.860 5.635 ;
+      RECT 134.245 3.795 180.880 3.995 ;
+      RECT 136.000 4.205 178.570 4.405 ;
+      RECT 137.455 4.615 181.875 4.815 ;
+      RECT 138.185 2.565 229.360 2.765 ;
+      RECT 140.670 5.025 183.480 5.225 ;
+      RECT 141.080 2.155 227.050 2.355 ;
+      RECT 187.805 3.385 223.105 3.585 ;
+      RECT 188.320 4.205 220.915 4.405 ;
+      RECT 236.285 3.795 247.155 3.995 ;
+      RECT 236.800 4.205 248.760 4.405 ;
       RECT 261.935 0.320 262.720 0.940 ;
       RECT 261.935 1.160 262.720 1.780 ;
       RECT 261.935 2.000 262.720 2.620 ;

@@ -18,7 +18,7 @@ Slice height 3.78 um, site 0.48 um.
 | LEV1_CD | 28.32 x 3.78 | 107.05 | 50 | 0 | match | match |  |  |
 | LEV2_DOM | 13.92 x 3.78 | 52.62 | 19 | 0 | match | match |  |  |
 | LEV3_DOM | 23.04 x 3.78 | 87.09 | 35 | 0 | match | match |  |  |
-| LEV3_CD | 24.96 x 3.78 | 94.35 | 44 | 0 | match | match |  |  |
+| LEV3_CD | 26.88 x 3.78 | 101.61 | 52 | 0 | match | match |  |  |
 | XOR2_X1 | 4.32 x 3.78 | 16.33 | 10 | 0 | match | match |  |  |
 | XOR2_X2 | 6.72 x 3.78 | 25.40 | 16 | 0 | match | match |  |  |
 | CSEL4 | 64.32 x 3.78 | 243.13 | 142 | 0 | match | match |  |  |
@@ -35,7 +35,7 @@ Pre-layout function check: the hand CDL in ngspice over all 256 input vectors (p
 | LEV1_CD | 107.0 | 50 | 4 | 1 | pass | pass | LEV1 NEW_CD | 14.6 |
 | LEV2_DOM | 52.6 | 19 | 2 | 0 | pass | pass | LEV2 CONV_DOM | 6.6 |
 | LEV3_DOM | 87.1 | 35 | 4 | 1 | pass | pass | LEV3 CONV_DOM | 12.2 |
-| LEV3_CD | 94.3 | 44 | 4 | 1 | pass | pass | LEV3 CONV_CD | 13.3 |
+| LEV3_CD | 101.6 | 52 | 6 | 1 | pass | pass | LEV3 CONV_CD | 13.3 |
 
 LEV1 New_CD / Conv_Dom: area 0.69, transistors 0.67 (paper Table II area ratio 0.51; the paper counts up to 43 % fewer transistors). Our New_CD carries a feedback inverter per dynamic node for its keeper (16 transistors the paper's count leaves out); without them the transistor ratio would be 0.45.
 Cells wider than the tap pitch carry taps under their rails (no row area).
