@@ -1,6 +1,6 @@
 # Parasitics per node: wire against gate + diffusion
 
-Written by `python3 -m shapt.parasitics` (shapt/parasitics.py; method in its docstring) in 38 s with 3 parallel jobs. Layout: git 25e98d3; before: `tests/cases/parasitics/before.json` (git 9e10305). Corner tt (1.2 V, 27 C). All C in fF.
+Written by `python3 -m shapt.parasitics` (shapt/parasitics.py; method in its docstring) in 32 s with 3 parallel jobs. Layout: git 6778d89; before: `tests/cases/parasitics/before.json` (git 9e10305). Corner tt (1.2 V, 27 C). All C in fF.
 
 - **wire**: Magic's C-only netlist of `out/gds/CELL_frame.gds` (the flow's `_pex.spice`, cthresh 0): every capacitor on the net, to ground and every coupling (a coupling counts on both of its nets); *to rails* is the part of it to VDD and VSS. Magic leaves gate and junction capacitance to the models. Nets named as in the hand CDL through KLayout's netlist comparer (a mismatch stops the run).
 - **gate + diffusion**: ngspice, tt models, the hand CDL's devices alone, every net held by a source: the net swept 0 to VDD (7 points), every other signal net at 0 V and again at VDD; C = -Im(I)/(2 pi f) of a 1 MHz AC analysis at each point, averaged over the sweep (= charge swing / VDD) and over the two neighbour levels (a rail: at its own level). The hand CDL gives no AS/AD/PS/PD, so the kit models compute the diffusion: as = ad = w x 0.34 um, ps = pd = 2 (w + 0.34 um) (ng = 1; `sg13g2_moslv_mod.lib`, z1). The layout's own diffusion (Magic's AS + AD, used by the extracted simulations) is set beside it per cell.
@@ -15,7 +15,7 @@ Written by `python3 -m shapt.parasitics` (shapt/parasitics.py; method in its doc
 
 ## Dynamic nodes of the tree leaves: wire C before / now
 
-Worst now / before: **0.988** (LEV1_DOM xp0: 2.15 fF / 2.18 fF); the goal (docs/goals.yaml, `leaf_dyn_wire`) is at most 0.5.
+Worst now / before: **0.988** (LEV1_DOM xp0: 2.15 fF / 2.18 fF); drawn after the before layout, no ratio: LEV3_CD nG2, LEV3_CD nP2; the goal (docs/goals.yaml, `leaf_dyn_wire`) is at most 0.5.
 
 | cell | node | wire before | wire now | ratio | gate+diff | total now |
 |---|---|---|---|---|---|---|
@@ -35,10 +35,12 @@ Worst now / before: **0.988** (LEV1_DOM xp0: 2.15 fF / 2.18 fF); the goal (docs/
 | LEV1_DOM | xp3 | 2.49 | 2.17 | 0.872 | 2.12 | 4.29 |
 | LEV2_DOM | xGGG | 2.05 | 1.47 | 0.717 | 2.12 | 3.59 |
 | LEV2_DOM | xGGP | 2.07 | 1.46 | 0.704 | 1.80 | 3.26 |
-| LEV3_CD | nG10 | 5.84 | 5.72 | 0.980 | 3.09 | 8.81 |
-| LEV3_CD | nG32 | 5.34 | 4.33 | 0.811 | 2.62 | 6.95 |
-| LEV3_CD | nP10 | 6.54 | 6.08 | 0.930 | 2.24 | 8.32 |
-| LEV3_CD | nP32 | 5.58 | 4.49 | 0.806 | 3.34 | 7.84 |
+| LEV3_CD | nG10 | 5.84 | 4.03 | 0.691 | 4.06 | 8.09 |
+| LEV3_CD | nG2 | - | 3.11 | - | 2.31 | 5.43 |
+| LEV3_CD | nG32 | 5.34 | 3.16 | 0.592 | 2.62 | 5.78 |
+| LEV3_CD | nP10 | 6.54 | 2.60 | 0.397 | 2.24 | 4.84 |
+| LEV3_CD | nP2 | - | 2.67 | - | 2.27 | 4.94 |
+| LEV3_CD | nP32 | 5.58 | 4.25 | 0.763 | 3.34 | 7.60 |
 | LEV3_DOM | X1 | 2.87 | 2.19 | 0.763 | 2.12 | 4.31 |
 | LEV3_DOM | X2 | 3.49 | 2.97 | 0.851 | 2.12 | 5.09 |
 | LEV3_DOM | X3 | 2.07 | 1.68 | 0.813 | 2.12 | 3.80 |
@@ -51,7 +53,7 @@ Mean over each leaf's dynamic nodes, now:
 | LEV1_CD | 4 | 5.13 | 2.99 | 8.12 | 63% |
 | LEV1_DOM | 10 | 2.11 | 1.96 | 4.07 | 52% |
 | LEV2_DOM | 2 | 1.47 | 1.96 | 3.43 | 43% |
-| LEV3_CD | 4 | 5.15 | 2.83 | 7.98 | 65% |
+| LEV3_CD | 6 | 3.30 | 2.81 | 6.11 | 54% |
 | LEV3_DOM | 4 | 2.08 | 2.04 | 4.12 | 50% |
 
 ## Every node of every cell
@@ -298,42 +300,45 @@ Diffusion AS + AD: layout 10.161 um2, model default 9.520 um2. Largest couplings
 
 ### LEV3_CD
 
-Diffusion AS + AD: layout 10.335 um2, model default 9.588 um2. Largest couplings now: P2-nG10 1.43, c8-nP10 1.36, c8-nG10 1.09; before: nG32-nP32 1.51, c8-nP10 1.36, c16-nG10 1.20.
+Diffusion AS + AD: layout 11.932 um2, model default 10.676 um2. Largest couplings now: P1-P2 1.23, P1-P3 0.95, kG32-nG32 0.88; before: nG32-nP32 1.51, c8-nP10 1.36, c16-nG10 1.20.
 
 | net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
 |---|---|---|---|---|---|---|---|
-| G0 | pin | 1.53 | 0.84 | 0.31 | 0.72 | 2.25 | 1.56 |
-| G1 | pin | 1.39 | 0.59 | 0.23 | 0.48 | 1.88 | 1.07 |
-| G2 | pin | 5.30 | 5.61 | 0.60 | 1.80 | 7.10 | 7.41 |
-| G3 | pin | 0.87 | 0.57 | 0.27 | 0.48 | 1.35 | 1.05 |
-| P0 | pin | 1.14 | 0.58 | 0.23 | 0.72 | 1.86 | 1.30 |
-| P1 | pin | 2.70 | 1.53 | 0.49 | 0.88 | 3.57 | 2.41 |
-| P2 | pin | 3.87 | 3.61 | 1.02 | 1.74 | 5.60 | 5.35 |
-| P3 | pin | 2.98 | 1.66 | 0.51 | 0.88 | 3.86 | 2.54 |
-| PP | pin | 2.15 | 1.18 | 0.23 | 1.03 | 3.18 | 2.21 |
-| c12 | pin | 1.18 | 1.23 | 0.18 | 0.66 | 1.84 | 1.89 |
-| c16 | pin | 3.00 | 1.94 | 0.29 | 1.40 | 4.40 | 3.34 |
-| c8 | pin | 5.71 | 4.29 | 0.69 | 1.82 | 7.53 | 6.11 |
-| clk | pin | 7.44 | 6.56 | 2.73 | 2.11 | 9.55 | 8.67 |
-| kG32 | inner | 1.46 | 1.82 | 0.48 | 0.50 | 1.96 | 2.32 |
-| kP10 | inner | 1.56 | 1.33 | 0.45 | 0.50 | 2.05 | 1.83 |
-| kP32 | inner | 1.59 | 1.63 | 0.38 | 0.50 | 2.08 | 2.13 |
-| m12 | inner | 1.38 | 1.02 | 0.13 | 1.17 | 2.55 | 2.20 |
-| m16 | inner | 0.87 | 0.66 | 0.23 | 0.94 | 1.81 | 1.61 |
-| n12 | inner | 2.89 | 2.58 | 0.58 | 2.43 | 5.32 | 5.01 |
-| nG10 | inner, dyn | 5.84 | 5.72 | 1.09 | 3.09 | 8.93 | 8.81 |
-| nG32 | inner, dyn | 5.34 | 4.33 | 1.04 | 2.62 | 7.96 | 6.95 |
-| nP10 | inner, dyn | 6.54 | 6.08 | 0.84 | 2.24 | 8.78 | 8.32 |
-| nP32 | inner, dyn | 5.58 | 4.49 | 1.09 | 3.34 | 8.92 | 7.84 |
-| s12 | inner | 0.02 | 0.02 | 0.00 | 0.63 | 0.65 | 0.65 |
+| G0 | pin | 1.53 | 0.79 | 0.18 | 0.72 | 2.25 | 1.51 |
+| G1 | pin | 1.39 | 0.80 | 0.19 | 0.48 | 1.88 | 1.28 |
+| G2 | pin | 5.30 | 2.85 | 1.06 | 1.20 | 7.10 | 4.05 |
+| G3 | pin | 0.87 | 0.68 | 0.27 | 0.48 | 1.35 | 1.16 |
+| P0 | pin | 1.14 | 0.49 | 0.17 | 0.72 | 1.86 | 1.21 |
+| P1 | pin | 2.70 | 4.82 | 0.69 | 0.88 | 3.57 | 5.70 |
+| P2 | pin | 3.87 | 4.57 | 0.61 | 1.20 | 5.60 | 5.78 |
+| P3 | pin | 2.98 | 2.14 | 0.41 | 0.88 | 3.86 | 3.02 |
+| PP | pin | 2.15 | 1.05 | 0.27 | 1.03 | 3.18 | 2.08 |
+| c12 | pin | 1.18 | 1.52 | 0.29 | 1.40 | 1.84 | 2.92 |
+| c16 | pin | 3.00 | 1.74 | 0.37 | 1.40 | 4.40 | 3.14 |
+| c8 | pin | 5.71 | 1.58 | 0.47 | 0.85 | 7.53 | 2.42 |
+| clk | pin | 7.44 | 7.83 | 3.02 | 3.17 | 9.55 | 11.00 |
+| kG2 | inner | - | 0.96 | 0.38 | 0.50 | - | 1.45 |
+| kG32 | inner | 1.46 | 2.21 | 0.46 | 0.50 | 1.96 | 2.71 |
+| kP10 | inner | 1.56 | 1.69 | 0.36 | 0.50 | 2.05 | 2.19 |
+| kP2 | inner | - | 1.22 | 0.28 | 0.50 | - | 1.71 |
+| kP32 | inner | 1.59 | 1.60 | 0.37 | 0.50 | 2.08 | 2.10 |
+| m12 | inner | - | 0.60 | 0.22 | 0.94 | - | 1.55 |
+| m16 | inner | 0.87 | 0.48 | 0.24 | 0.94 | 1.81 | 1.43 |
+| nG10 | inner, dyn | 5.84 | 4.03 | 1.05 | 4.06 | 8.93 | 8.09 |
+| nG2 | inner, dyn | - | 3.11 | 0.91 | 2.31 | - | 5.43 |
+| nG32 | inner, dyn | 5.34 | 3.16 | 0.79 | 2.62 | 7.96 | 5.78 |
+| nP10 | inner, dyn | 6.54 | 2.60 | 0.85 | 2.24 | 8.78 | 4.84 |
+| nP2 | inner, dyn | - | 2.67 | 0.74 | 2.27 | - | 4.94 |
+| nP32 | inner, dyn | 5.58 | 4.25 | 1.20 | 3.34 | 8.92 | 7.60 |
+| s12 | inner | - | 0.03 | 0.01 | 0.78 | - | 0.80 |
 | s16 | inner | 0.03 | 0.03 | 0.01 | 0.78 | 0.80 | 0.80 |
-| sg10 | inner | 0.02 | 0.02 | 0.00 | 0.78 | 0.80 | 0.80 |
-| sg32 | inner | 0.02 | 0.01 | 0.01 | 0.78 | 0.80 | 0.79 |
-| sp10 | inner | 0.02 | 0.01 | 0.01 | 0.78 | 0.80 | 0.79 |
-| sp32 | inner | 0.02 | 0.02 | 0.00 | 0.78 | 0.80 | 0.80 |
+| sg10 | inner | 0.02 | 0.02 | 0.01 | 0.78 | 0.80 | 0.79 |
+| sg32 | inner | 0.02 | 0.02 | 0.01 | 0.78 | 0.80 | 0.80 |
+| sp10 | inner | 0.02 | 0.02 | 0.01 | 0.78 | 0.80 | 0.80 |
+| sp32 | inner | 0.02 | 0.02 | 0.01 | 0.78 | 0.80 | 0.80 |
 | spp | inner | 0.02 | 0.03 | 0.01 | 0.78 | 0.80 | 0.80 |
-| VDD | rail | 8.10 | 7.37 | 1.21 | 7.10 | 15.20 | 14.47 |
-| VSS | rail | 9.88 | 9.17 | 1.21 | 7.73 | 17.61 | 16.90 |
+| VDD | rail | 8.10 | 8.41 | 1.29 | 8.31 | 15.20 | 16.72 |
+| VSS | rail | 9.88 | 10.07 | 1.29 | 8.37 | 17.61 | 18.44 |
 
 ### XOR2_X1
 
