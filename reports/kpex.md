@@ -1,21 +1,21 @@
 # klayout-pex beside Magic
 
-Written by `python3 -m shapt.sim.kpex_compare` (`make kpex`, shapt/sim/kpex_compare.py; method in its docstring) in 270 s with 2 parallel jobs. kpex 0.6.12, 2.5D engine, `--mode CC` (ground and coupling C, no R), one thread; Magic: the flow's C-only `pex` netlist (shapt.verify.magic, cthresh 0). Both from the same `out/gds/CELL_frame.gds`; kpex's own kit LVS against `out/cdl/CELL_frame.cdl` matched for every cell below (a mismatch is an error, not a row).
+Written by `python3 -m shapt.sim.kpex_compare` (`make kpex`, shapt/sim/kpex_compare.py; method in its docstring) in 96 s with 3 parallel jobs. kpex 0.6.12, 2.5D engine, `--mode CC` (ground and coupling C, no R), one thread; Magic: the flow's C-only `pex` netlist (shapt.verify.magic, cthresh 0). Both from the same `out/gds/CELL_frame.gds`; kpex's own kit LVS against `out/cdl/CELL_frame.cdl` matched for every cell below (a mismatch is an error, not a row).
 
 Function: shapt.sim.func.check on the kpex netlist (every input vector, precharge and evaluate, 0.8 fF), tt (1.2 V, 27 C, 2 ns) and ss (1.08 V, 125 C, 4 ns). C: total capacitance (every capacitor on the net, ground and coupling) summed over the outputs and the dynamic nodes; per net below. Delay at tt, 0.8 fF, clk 50 % at the pin -> output 50 % rising on the output's designed critical vector (shapt.sim.timing.CRITICAL), clk through Magic's CLKBUF at its rated load; the slowest output (by Magic) in this table, every output below. ratio = kpex / Magic.
 
 | cell | kpex function tt | kpex function ss | key nets | C Magic [fF] | C kpex [fF] | C ratio | delay of | delay Magic [ps] | delay kpex [ps] | delay ratio | kpex [s] | Magic [s] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| LEV1_DOM | pass (256 vectors) | pass (256 vectors) | 12 | 23.85 | 15.57 | 0.653 | GP | 690.4 | 556.0 | 0.805 | 43.6 | 0.7 |
-| LEV1_CD | pass (256 vectors) | pass (256 vectors) | 6 | 24.53 | 15.98 | 0.651 | GG | 639.0 | 521.3 | 0.816 | 32.6 | 0.6 |
-| LEV2_DOM | pass (256 vectors) | pass (256 vectors) | 4 | 5.88 | 4.00 | 0.679 | GGP | 395.8 | 346.8 | 0.876 | 17.1 | 0.7 |
-| LEV3_DOM | pass (256 vectors) | pass (256 vectors) | 8 | 15.55 | 10.16 | 0.654 | c16 | 394.2 | 349.8 | 0.887 | 27.4 | 0.7 |
-| LEV3_CD | pass (256 vectors) | pass (256 vectors) | 8 | 29.26 | 18.63 | 0.637 | c12 | 671.9 | 528.2 | 0.786 | 28.6 | 0.7 |
-| DOM_OR2 | pass (4 vectors) | pass (4 vectors) | 2 | 3.02 | 2.10 | 0.695 | Z | 147.7 | 136.5 | 0.924 | 14.1 | 0.7 |
-| DOM_AND2 | pass (4 vectors) | pass (4 vectors) | 2 | 3.02 | 2.14 | 0.709 | Z | 184.4 | 169.5 | 0.920 | 13.5 | 0.6 |
-| INV_X1 | pass (2 vectors) | pass (2 vectors) | 1 | 0.42 | 0.32 | 0.755 | Y fall | 24.5 | 23.7 | 0.968 | 13.3 | 0.5 |
+| LEV1_DOM | pass (256 vectors) | pass (256 vectors) | 12 | 23.85 | 15.57 | 0.653 | GP | 690.4 | 556.0 | 0.805 | 23.5 | 0.5 |
+| LEV1_CD | pass (256 vectors) | pass (256 vectors) | 6 | 24.53 | 15.98 | 0.651 | GG | 639.0 | 521.3 | 0.816 | 18.0 | 0.5 |
+| LEV2_DOM | pass (256 vectors) | pass (256 vectors) | 4 | 5.88 | 4.00 | 0.679 | GGP | 395.8 | 346.8 | 0.876 | 8.5 | 0.3 |
+| LEV3_DOM | pass (256 vectors) | pass (256 vectors) | 8 | 15.55 | 10.16 | 0.654 | c16 | 394.2 | 349.8 | 0.887 | 13.1 | 0.3 |
+| LEV3_CD | pass (256 vectors) | pass (256 vectors) | 10 | 25.70 | 17.50 | 0.681 | c16 | 396.8 | 344.5 | 0.868 | 15.9 | 0.4 |
+| DOM_OR2 | pass (4 vectors) | pass (4 vectors) | 2 | 3.02 | 2.10 | 0.695 | Z | 147.7 | 136.5 | 0.924 | 6.2 | 0.3 |
+| DOM_AND2 | pass (4 vectors) | pass (4 vectors) | 2 | 3.02 | 2.14 | 0.709 | Z | 184.4 | 169.5 | 0.920 | 6.6 | 0.3 |
+| INV_X1 | pass (2 vectors) | pass (2 vectors) | 1 | 0.42 | 0.32 | 0.755 | Y fall | 24.5 | 23.7 | 0.968 | 7.0 | 0.4 |
 
-kpex / Magic, key-net capacitance: 0.64 to 0.75; delay: 0.78 to 0.97 (every output below). Split by net pair (all capacitors of the cell except VDD-VSS): a transistor's gate net with its own source/drain net (gate-S/D) against every other pair:
+kpex / Magic, key-net capacitance: 0.65 to 0.75; delay: 0.81 to 0.97 (every output below). Split by net pair (all capacitors of the cell except VDD-VSS): a transistor's gate net with its own source/drain net (gate-S/D) against every other pair:
 
 | cell | gate-S/D Magic [fF] | gate-S/D kpex [fF] | ratio | other Magic [fF] | other kpex [fF] | ratio |
 |---|---|---|---|---|---|---|
@@ -23,12 +23,12 @@ kpex / Magic, key-net capacitance: 0.64 to 0.75; delay: 0.78 to 0.97 (every outp
 | LEV1_CD | 23.29 | 16.37 | 0.703 | 21.49 | 14.48 | 0.674 |
 | LEV2_DOM | 5.99 | 4.55 | 0.759 | 8.37 | 5.87 | 0.702 |
 | LEV3_DOM | 12.18 | 9.06 | 0.744 | 21.90 | 14.29 | 0.653 |
-| LEV3_CD | 19.52 | 14.55 | 0.745 | 17.54 | 11.38 | 0.649 |
+| LEV3_CD | 21.29 | 15.88 | 0.746 | 16.46 | 10.89 | 0.662 |
 | DOM_OR2 | 2.90 | 2.10 | 0.724 | 1.34 | 1.05 | 0.781 |
 | DOM_AND2 | 2.41 | 1.85 | 0.769 | 1.37 | 1.04 | 0.760 |
 | INV_X1 | 0.35 | 0.29 | 0.819 | 0.31 | 0.24 | 0.789 |
 
-Source: git 9492b27-dirty. Frame GDS (sha1): LEV1_DOM 183c87443a, LEV1_CD ca6481eb4e, LEV2_DOM f713fd07de, LEV3_DOM 7a38fb1951, LEV3_CD 7f70d81e93, DOM_OR2 329d25eaaf, DOM_AND2 b58297e43a, INV_X1 b9c7d24dab.
+Source: git bd0e4c7. Frame GDS (sha1): LEV1_DOM 955c2183ea, LEV1_CD bb92dc4459, LEV2_DOM 19c8323286, LEV3_DOM 31bece3940, LEV3_CD bd0af7f273, DOM_OR2 adb9392e82, DOM_AND2 a8f2ea1770, INV_X1 91527ed1f9.
 
 ## Total capacitance per net
 
@@ -66,14 +66,16 @@ out = output pin (plus its 0.8 fF load in the benches, not counted here); dyn = 
 | LEV3_DOM | X2 | dyn | 2.97 | 1.90 | 0.639 |
 | LEV3_DOM | X3 | dyn | 1.68 | 1.13 | 0.669 |
 | LEV3_DOM | xPP | dyn | 1.47 | 1.01 | 0.684 |
-| LEV3_CD | PP | out | 1.18 | 0.75 | 0.637 |
-| LEV3_CD | c8 | out | 4.29 | 2.65 | 0.617 |
-| LEV3_CD | c12 | out | 1.23 | 0.74 | 0.602 |
-| LEV3_CD | c16 | out | 1.94 | 1.17 | 0.603 |
-| LEV3_CD | nG10 | dyn | 5.72 | 3.65 | 0.638 |
-| LEV3_CD | nG32 | dyn | 4.33 | 2.90 | 0.671 |
-| LEV3_CD | nP10 | dyn | 6.08 | 3.71 | 0.611 |
-| LEV3_CD | nP32 | dyn | 4.49 | 3.05 | 0.680 |
+| LEV3_CD | PP | out | 1.05 | 0.67 | 0.641 |
+| LEV3_CD | c8 | out | 1.58 | 1.07 | 0.678 |
+| LEV3_CD | c12 | out | 1.52 | 0.97 | 0.636 |
+| LEV3_CD | c16 | out | 1.74 | 1.10 | 0.632 |
+| LEV3_CD | nG10 | dyn | 4.03 | 2.83 | 0.702 |
+| LEV3_CD | nG2 | dyn | 3.11 | 2.13 | 0.684 |
+| LEV3_CD | nG32 | dyn | 3.16 | 2.12 | 0.671 |
+| LEV3_CD | nP10 | dyn | 2.60 | 1.80 | 0.692 |
+| LEV3_CD | nP2 | dyn | 2.67 | 1.84 | 0.691 |
+| LEV3_CD | nP32 | dyn | 4.25 | 2.98 | 0.700 |
 | DOM_OR2 | Z | out | 1.26 | 0.92 | 0.724 |
 | DOM_OR2 | X | dyn | 1.76 | 1.19 | 0.674 |
 | DOM_AND2 | Z | out | 1.22 | 0.89 | 0.731 |
@@ -94,10 +96,10 @@ out = output pin (plus its 0.8 fF load in the benches, not counted here); dyn = 
 | LEV3_DOM | c8 | 274.3 | 233.4 | 0.851 |
 | LEV3_DOM | c12 | 369.1 | 306.8 | 0.831 |
 | LEV3_DOM | c16 | 394.2 | 349.8 | 0.887 |
-| LEV3_CD | PP | 381.3 | 317.3 | 0.832 |
-| LEV3_CD | c8 | 485.8 | 378.9 | 0.780 |
-| LEV3_CD | c12 | 671.9 | 528.2 | 0.786 |
-| LEV3_CD | c16 | 437.8 | 356.3 | 0.814 |
+| LEV3_CD | PP | 349.6 | 303.0 | 0.867 |
+| LEV3_CD | c8 | 375.8 | 331.3 | 0.882 |
+| LEV3_CD | c12 | 383.4 | 338.5 | 0.883 |
+| LEV3_CD | c16 | 396.8 | 344.5 | 0.868 |
 | DOM_OR2 | Z | 147.7 | 136.5 | 0.924 |
 | DOM_AND2 | Z | 184.4 | 169.5 | 0.920 |
 | INV_X1 | Y rise | 22.6 | 21.8 | 0.967 |
@@ -125,10 +127,10 @@ The four net pairs of each cell with the largest |Magic - kpex| capacitance (cou
 | LEV3_DOM | G0 - P1 | 2.20 | 1.16 | -1.04 |
 | LEV3_DOM | G1 - P1 | 1.85 | 0.98 | -0.87 |
 | LEV3_DOM | X1 - c8 | 0.95 | 0.53 | -0.42 |
-| LEV3_CD | P2 - nG10 | 1.43 | 0.74 | -0.69 |
-| LEV3_CD | c8 - nP10 | 1.36 | 0.71 | -0.65 |
-| LEV3_CD | G2 - nP10 | 1.03 | 0.53 | -0.50 |
-| LEV3_CD | c8 - nG10 | 1.09 | 0.63 | -0.47 |
+| LEV3_CD | P1 - P2 | 1.23 | 0.63 | -0.60 |
+| LEV3_CD | P1 - P3 | 0.95 | 0.50 | -0.45 |
+| LEV3_CD | kG32 - nG32 | 0.88 | 0.49 | -0.38 |
+| LEV3_CD | kP10 - nP10 | 0.85 | 0.47 | -0.38 |
 | DOM_OR2 | X - clk | 0.47 | 0.28 | -0.19 |
 | DOM_OR2 | X - Z | 0.38 | 0.23 | -0.15 |
 | DOM_OR2 | A - F | 0.22 | 0.12 | -0.09 |
@@ -150,7 +152,7 @@ The four net pairs of each cell with the largest |Magic - kpex| capacitance (cou
 | LEV1_CD | 312 | 301 |
 | LEV2_DOM | 138 | 143 |
 | LEV3_DOM | 234 | 234 |
-| LEV3_CD | 253 | 260 |
+| LEV3_CD | 303 | 282 |
 | DOM_OR2 | 28 | 35 |
 | DOM_AND2 | 33 | 39 |
 | INV_X1 | 6 | 9 |
