@@ -16,11 +16,11 @@ Noise: the highest voltage, during evaluate, of a carry that must stay low (cloc
 | BK32_DOM | extracted | ff | 31 | yes | 1526 | 2741 | 0.17 c16 (alternating) |
 | BK32_DOM | extracted | ss | 31 | yes | 3655 | 1765 | 0.14 c16 (alternating) |
 | BK32_DOM | extracted | tt | 31 | yes | 2410 | 2252 | 0.14 c16 (alternating) |
-| BK32_MIX | schematic | ss | 31 | yes | 1265 | 652 | 0.02 c4 (rand11) |
-| BK32_MIX | schematic | tt | 31 | yes | 789 | 825 | 0.02 c4 (rand11) |
-| BK32_MIX | extracted | ff | 31 | yes | 1414 | 1934 | 0.22 c4 (rand0) |
-| BK32_MIX | extracted | ss | 31 | yes | 3780 | 1272 | 0.17 c4 (rand0) |
-| BK32_MIX | extracted | tt | 31 | yes | 2304 | 1589 | 0.18 c4 (rand0) |
+| BK32_MIX | schematic | ss | 31 | yes | 1196 | 672 | 0.02 c4 (rand11) |
+| BK32_MIX | schematic | tt | 31 | yes | 747 | 850 | 0.02 c4 (rand11) |
+| BK32_MIX | extracted | ff | 31 | yes | 1313 | 2008 | 0.23 c4 (rand0) |
+| BK32_MIX | extracted | ss | 31 | yes | 3490 | 1320 | 0.18 c4 (rand0) |
+| BK32_MIX | extracted | tt | 31 | yes | 2144 | 1650 | 0.19 c4 (rand0) |
 
 ## Worst carry in FO4
 
@@ -32,25 +32,25 @@ FO4 = the kit's sg13g2_inv_1 in a five-stage FO4 chain (kit CDL, each stage driv
 | BK32_DOM | schematic | ss | 1501 | 12.4 | - |
 | BK32_DOM | extracted | tt | 2410 | 30.8 | 27.3 |
 | BK32_DOM | extracted | ss | 3655 | 30.1 | 26.6 |
-| BK32_MIX | schematic | tt | 789 | 10.1 | - |
-| BK32_MIX | schematic | ss | 1265 | 10.4 | - |
-| BK32_MIX | extracted | tt | 2304 | 29.5 | 26.2 |
-| BK32_MIX | extracted | ss | 3780 | 31.2 | 27.5 |
+| BK32_MIX | schematic | tt | 747 | 9.5 | - |
+| BK32_MIX | schematic | ss | 1196 | 9.9 | - |
+| BK32_MIX | extracted | tt | 2144 | 27.4 | 24.3 |
+| BK32_MIX | extracted | ss | 3490 | 28.8 | 25.4 |
 | BK64_DOM | extracted | tt | 4554 | 58.2 | 51.7 |
 | BK64_DOM | extracted | ss | 6728 | 55.5 | 49.0 |
-| BK64_MIX | extracted | tt | 5340 | 68.3 | 60.6 |
-| BK64_MIX | extracted | ss | 8581 | 70.7 | 62.4 |
+| BK64_MIX | extracted | tt | 7882 | 100.8 | 89.4 |
+| BK64_MIX | extracted | ss | 12322 | 101.6 | 89.7 |
 | HC32_DOM | extracted | tt | 2990 | 38.2 | 33.9 |
 | HC32_DOM | extracted | ss | 4531 | 37.4 | 33.0 |
-| HC32_MIX | extracted | tt | 2960 | 37.8 | 33.6 |
-| HC32_MIX | extracted | ss | 4692 | 38.7 | 34.1 |
+| HC32_MIX | extracted | tt | 2680 | 34.3 | 30.4 |
+| HC32_MIX | extracted | ss | 4193 | 34.6 | 30.5 |
 
 ## Arrival of the carries on the critical vector (tt, ps from the clock pin), beside the paper's Fig. 9
 
 - **BK32_DOM** schematic: c4 463, c8 601, c12 632, c16 744, c20 887, c24 921, c28 979
 - **BK32_DOM** extracted: c4 874, c8 1211, c12 1604, c16 1798, c20 2307, c24 2336, c28 2410
-- **BK32_MIX** schematic: c4 339, c8 511, c16 532, c12 593, c20 706, c28 711, c24 789
-- **BK32_MIX** extracted: c4 739, c8 1308, c16 1495, c12 1496, c28 2063, c20 2111, c24 2304
+- **BK32_MIX** schematic: c4 339, c8 514, c12 535, c16 549, c20 726, c24 747, c28 747
+- **BK32_MIX** extracted: c4 766, c8 1209, c12 1228, c16 1537, c20 2123, c24 2142, c28 2144
 
 Paper, Fig. 9: the all-domino tree gives c4 .. c28 in order; the mixed tree gives c16 before c12 and c28 before c24.
 
@@ -59,9 +59,9 @@ Paper, Fig. 9: the all-domino tree gives c4 .. c28 in order; the mixed tree give
 | tree | paper | paper mu (ps) | paper E TT / FF / SS (fJ) | paper area (um2) | ours: worst carry tt extracted (ps) | ours: E tt / ff / ss extracted (fJ) | ours: macro W x H (um) | ours: area (um2) |
 |---|---|---|---|---|---|---|---|---|
 | BK32_DOM | CONV_DOM | 228.14 | 249.4 / 273.4 / 237.6 | 286 | 2410 | 2252 / 2741 / 1765 | 366.72 x 7.56 | 2772 |
-| BK32_MIX | NEW_CD+CONV_CD | 162.01 | 144.3 / 160.7 / 137.3 | 139 | 2304 | 1589 / 1934 / 1272 | 263.04 x 7.56 | 1989 |
+| BK32_MIX | NEW_CD+CONV_CD | 162.01 | 144.3 / 160.7 / 137.3 | 139 | 2144 | 1650 / 2008 / 1320 | 263.04 x 7.56 | 1989 |
 
-Mixed / all-domino, extracted at tt: delay 0.96, energy 0.71, area 0.72 (paper: 0.71, 0.58, 0.49).
+Mixed / all-domino, extracted at tt: delay 0.89, energy 0.73, area 0.72 (paper: 0.71, 0.58, 0.49).
 
 ## Next release: 64-bit Brent-Kung and 32-bit Han-Carlson trees from the same leaves
 
@@ -75,19 +75,19 @@ Same tiler, same checks (DRC/LVS in `reports/cells.md`); extracted with the pape
 |---|---|---|---|---|---|---|---|---|
 | BK64_DOM | tt | 2 | yes | 4554 | 3756 | 0.14 c4 (zeros) | 731.52 x 7.56 | 5530 |
 | BK64_DOM | ss | 2 | yes | 6728 | 2910 | 0.15 c4 (zeros) | 731.52 x 7.56 | 5530 |
-| BK64_MIX | tt | 2 | yes | 5340 | 2761 | 0.04 c60 (zeros) | 524.16 x 7.56 | 3963 |
-| BK64_MIX | ss | 2 | yes | 8581 | 2196 | 0.04 c32 (zeros) | 524.16 x 7.56 | 3963 |
+| BK64_MIX | tt | 2 | yes | 7882 | 3071 | 0.04 c64 (zeros) | 524.16 x 7.56 | 3963 |
+| BK64_MIX | ss | 2 | yes | 12322 | 2428 | 0.04 c16 (zeros) | 524.16 x 7.56 | 3963 |
 | HC32_DOM | tt | 2 | yes | 2990 | 1880 | 0.03 c16 (zeros) | 366.72 x 7.56 | 2772 |
 | HC32_DOM | ss | 2 | yes | 4531 | 1459 | 0.04 c16 (zeros) | 366.72 x 7.56 | 2772 |
-| HC32_MIX | tt | 2 | yes | 2960 | 1361 | 0.04 c32 (zeros) | 263.04 x 7.56 | 1989 |
-| HC32_MIX | ss | 2 | yes | 4692 | 1082 | 0.04 c32 (zeros) | 263.04 x 7.56 | 1989 |
+| HC32_MIX | tt | 2 | yes | 2680 | 1412 | 0.04 c12 (zeros) | 263.04 x 7.56 | 1989 |
+| HC32_MIX | ss | 2 | yes | 4193 | 1120 | 0.03 c4 (zeros) | 263.04 x 7.56 | 1989 |
 | BK32_DOM (beside) | tt | 31 | yes | 2410 | 2252 | 0.14 c16 (alternating) | 366.72 x 7.56 | 2772 |
-| BK32_MIX (beside) | tt | 31 | yes | 2304 | 1589 | 0.18 c4 (rand0) | 263.04 x 7.56 | 1989 |
+| BK32_MIX (beside) | tt | 31 | yes | 2144 | 1650 | 0.19 c4 (rand0) | 263.04 x 7.56 | 1989 |
 
 - **BK64_DOM** extracted arrival order (tt, ps): c4 1052, c8 1398, c12 1558, c16 2566, c24 3178, c20 3188, c28 3241, c32 3630, c48 3721, c64 3910, c40 4302, c36 4338, c44 4408, c56 4443, c52 4484, c60 4554
-- **BK64_MIX** extracted arrival order (tt, ps): c4 1024, c8 1650, c12 1840, c16 1979, c28 2750, c20 2775, c32 2861, c24 2967, c64 3215, c44 3692, c36 3719, c40 3914, c48 4088, c60 5117, c52 5145, c56 5340
+- **BK64_MIX** extracted arrival order (tt, ps): c4 1036, c8 1626, c12 1649, c16 2229, c20 3195, c24 3215, c28 3220, c64 4422, c32 4958, c48 5779, c36 5895, c40 5914, c44 5916, c52 7862, c56 7880, c60 7882
 - **HC32_DOM** extracted arrival order (tt, ps): c4 874, c8 1640, c12 1990, c16 2184, c20 2692, c32 2980, c24 2984, c28 2990
-- **HC32_MIX** extracted arrival order (tt, ps): c4 739, c8 1422, c16 1648, c12 1722, c20 2520, c32 2722, c24 2764, c28 2960
+- **HC32_MIX** extracted arrival order (tt, ps): c4 768, c12 1509, c8 1512, c16 1899, c20 2504, c24 2660, c28 2678, c32 2680
 
 ## Mismatch Monte Carlo of the extracted trees (20 samples), beside the paper's Fig. 10
 
@@ -96,6 +96,6 @@ Same tiler, same checks (DRC/LVS in `reports/cells.md`); extracted with the pape
 | tree | samples | failed | mu (ps) | sigma (ps) | mu+3sigma (ps) | sigma/mu | paper mu | paper sigma | paper mu+3sigma |
 |---|---|---|---|---|---|---|---|---|---|
 | BK32_DOM | 20 | 0 | 2390 | 111.7 | 2725 | 0.047 | 228.14 | 15.53 | 275 |
-| BK32_MIX | 20 | 0 | 2365 | 191.5 | 2940 | 0.081 | 162.01 | 12.27 | 199 |
+| BK32_MIX | 20 | 0 | 2136 | 54.8 | 2300 | 0.026 | 162.01 | 12.27 | 199 |
 
 `make mc-trees N=...` runs more samples into `reports/trees_mc.md`.
