@@ -42,8 +42,8 @@ def mirror(frag):
 def spec() -> Spec:
     # Order: nG10 between the two OAI21s that read it (c12 left, c16 right), nG32 and nP32
     # beside c16's OAI21, nP10 beside the NOR2, and nG2 / nP2 (sharing their precharge VDD
-    # column) beside c12's OAI21.  The pins' x decide the macros' Metal5 trunks: the mirror
-    # image with nP10 and nP32 at the left left BK64_MIX no track for GG_3.  Against the
+    # column) beside c12's OAI21.  The pins' x decide the macros' Metal5 trunks: the same
+    # fragments from nP10 (left) to nG2 (right) left BK64_MIX no track for GG_3.  Against the
     # first order (nP10, nG10, c12, nG2, nP2, NOR2, c16, nP32, nG32) nG10's wire C is
     # 4.0 fF instead of 6.7 and the cell 3 sites narrower.
     frags = [
