@@ -1,35 +1,63 @@
 """LEV3_CD: domino-compound LEV3 (eqs. 3-4, the paper's Fig. 4 with the c8/c12 branch).
 
-Four footless dynamic nodes (inputs are domino outputs, low in precharge):
+Six footless dynamic nodes (inputs are domino outputs, low in precharge):
     nP10 = not(P1 P0)          nG10 = not(G1 + P1 G0)
     nP32 = not(P3 P2)          nG32 = not(G3 + P3 G2)
+    nP2  = not(P2)             nG2  = not(G2)          (one NMOS pull-down each)
 then static gates (their inputs only fall in evaluate, so their outputs only rise):
     PP  = NOR2(nP32, nP10)
     c16 = OAI21(nG32; nP32, nG10)  = G32 + P32 G10
     c8  = INV(nG10)                 (also the keeper feedback of nG10)
-    c12 = INV(AOI21(G2; P2, c8))    = G2 + P2 c8      (the c8/c12 branch)
-c12 goes through three static stages after nG10, c16 through one: c16 is ready
-before c12, as in the paper.  nP10, nP32, nG32 carry a small feedback inverter
-for their keepers.
+    c12 = OAI21(nG2; nP2, nG10)    = G2 + P2 c8      (the c8/c12 branch)
+c12 and c16 are each one static gate after the dynamic nodes (the c12 branch
+was an inverter -> AOI21 -> inverter chain, three stages after nG10).  nP10,
+nP32, nG32, nP2 and nG2 carry a small feedback inverter for their keepers.
 """
 from ..stack import Spec, build as stack_build, join
-from .gates import domino, g, inv, nor2, oai21, aoi21, TAPER, W_FB, W_INV_N, W_INV_P
+from .gates import domino, g, nor2, oai21, TAPER, W_FB, W_INV_N, W_INV_P
 
 T0, T1 = TAPER[0], TAPER[1]
 
 
+def domino1(x: str, z: str, a: str, w: float = T0):
+    """Footless dynamic node x = not(a): gates.domino's head (precharge, keeper, feedback
+    inverter x -> z of W_FB driving the keeper) with its one pull-down (width w) in the
+    N slots under the precharge and keeper, where the footless head leaves them empty.
+    The inverter's N device is turned round so the pull-down shares its VSS column, and
+    the pull-down's drain x lines up with the precharge's.
+    """
+    n, p = domino(x, z, "", wn_inv=W_FB, wp_inv=W_FB)
+    lead = n.split()
+    if lead[:5] != [".", ".", ".", ".", z] or lead[6] != "VSS":
+        raise ValueError(f"{x}: unexpected footless domino head {n!r}")
+    inv_n = lead[4:7][::-1]                     # VSS [x] z
+    return " ".join([".", ".", x, g(a, w), *inv_n]), p
+
+
+def mirror(frag):
+    """The fragment left-right mirrored (its rows read backwards)."""
+    return tuple(" ".join(r.split()[::-1]) for r in frag)
+
+
 def spec() -> Spec:
+    # Order: nG10 between the two OAI21s that read it (c12 left, c16 right), nG32 and nP32
+    # beside c16's OAI21, nP10 beside the NOR2, and nG2 / nP2 (sharing their precharge VDD
+    # column) beside c12's OAI21.  The pins' x decide the macros' Metal5 trunks: the same
+    # fragments from nP10 (left) to nG2 (right) left BK64_MIX no track for GG_3.  Against the
+    # first order (nP10, nG10, c12, nG2, nP2, NOR2, c16, nP32, nG32) nG10's wire C is
+    # 4.0 fF instead of 6.7 and the cell 3 sites narrower.
     frags = [
-        domino("nP10", "kP10", f"VSS {g('P0', T1)} ~ {g('P1', T0)} nP10", wn_inv=W_FB, wp_inv=W_FB),
+        mirror(domino1("nG2", "kG2", "G2")),
+        domino1("nP2", "kP2", "P2"),
+        mirror(oai21("nG2", "nP2", "nG10", "c12")),
         domino("nG10", "c8", f"VSS {g('G0', T1)} ~ {g('P1', T0)} nG10 {g('G1', T0)} VSS",
                wn_inv=W_INV_N, wp_inv=W_INV_P),
-        aoi21("G2", "P2", "c8", "n12"),
-        inv("n12", "c12", W_INV_N, W_INV_P),
+        mirror(oai21("nG32", "nP32", "nG10", "c16")),
+        mirror(domino("nG32", "kG32", f"VSS {g('G2', T1)} ~ {g('P3', T0)} nG32 {g('G3', T0)} VSS",
+                      wn_inv=W_FB, wp_inv=W_FB)),
+        mirror(domino("nP32", "kP32", f"VSS {g('P2', T1)} ~ {g('P3', T0)} nP32", wn_inv=W_FB, wp_inv=W_FB)),
         nor2("nP32", "nP10", "PP"),
-        oai21("nG32", "nP32", "nG10", "c16"),
-        domino("nP32", "kP32", f"VSS {g('P2', T1)} ~ {g('P3', T0)} nP32", wn_inv=W_FB, wp_inv=W_FB),
-        domino("nG32", "kG32", f"VSS {g('G2', T1)} ~ {g('P3', T0)} nG32 {g('G3', T0)} VSS",
-               wn_inv=W_FB, wp_inv=W_FB),
+        mirror(domino("nP10", "kP10", f"VSS {g('P0', T1)} ~ {g('P1', T0)} nP10", wn_inv=W_FB, wp_inv=W_FB)),
     ]
     n, p = join(*frags)
     pins = {f"{x}{i}": "input" for x in "PG" for i in range(4)}
