@@ -68,6 +68,7 @@ NODE_FANOUT = {
     "LEV3_DOM": {"xPP": 1, "X3": 1, "X2": 1, "X1": 1},
     "LEV1_CD": {"nP10": 1, "nP32": 2, "nG10": 1, "nG32": 1},
     "LEV1_DOM": {"xGP": 1, "xGG": 1},
+    "LEV3_CD": {"nP10": 1, "nP32": 2, "nG10": 3, "nG32": 1, "nP2": 1, "nG2": 1},
 }
 
 

@@ -122,6 +122,7 @@ EXPECTED_PINS = {
     "LEV1_DOM_X4": ("a0 a1 a2 a3 b0 b1 b2 b3 clk", "GP GG"),
     "LEV2_DOM_X4": ("P0 P1 P2 P3 G0 G1 G2 G3 clk", "GGP GGG"),
     "LEV3_DOM_X4": ("P0 P1 P2 P3 G0 G1 G2 G3 clk", "PP c8 c12 c16"),
+    "LEV3_CD_X4": ("P0 P1 P2 P3 G0 G1 G2 G3 clk", "PP c8 c12 c16"),
     # static row cells (tests/test_rowcells.py checks their functions)
     "XOR2_X1": ("A B", "Y"), "XOR2_X2": ("A B", "Y"), "FA_X1": ("A B CI", "S CO"),
     "FA_X2": ("A B CI", "S CO"), "CSEL4": ("p0 p1 p2 p3 g0 g1 g2 cin", "s0 s1 s2 s3"),

@@ -70,7 +70,9 @@ def test_widths_are_the_tables(cell):
     assert out_p
     for g, w in out_p:      # the P of the gate each node drives: the output gates', or its inverter's
         wp = _inv.get(g, out).wp
-        assert wp - 1e-9 <= w <= wp + math.ceil(wp / 1.16) * W_STEP + 1e-9, (cell, g, w, wp)
+        k = math.ceil(wp / 1.16 - 1e-9)     # in a series P stack, each finger's chain is its own
+        assert (wp - 1e-9 <= w <= wp + k * W_STEP + 1e-9
+                or abs(w - math.ceil(wp / k / W_STEP - 1e-6) * W_STEP) < 1e-9), (cell, g, w, wp)
 
 
 def test_widths_check_has_teeth(tmp_path):

@@ -12,9 +12,15 @@ then static gates (their inputs only fall in evaluate, so their outputs only ris
 c12 and c16 are each one static gate after the dynamic nodes (the c12 branch
 was an inverter -> AOI21 -> inverter chain, three stages after nG10).  nP10,
 nP32, nG32, nP2 and nG2 carry a small feedback inverter for their keepers.
+X1 (LEV3_CD): the minimum devices of shapt/cells/gates.py.  X4 (LEV3_CD_X4): the same
+network with the widths of shapt.sizing (nG10 drives c8, c12 and c16: three rated
+gates), wide devices in fingers.
 """
+from __future__ import annotations
+
+from .. import sizing
 from ..stack import Spec, build as stack_build, join
-from .gates import domino, g, nor2, oai21, TAPER, W_FB, W_INV_N, W_INV_P
+from .gates import domino, domino_x, finger, g, nor2, oai21, uniform, TAPER, W_FB, W_INV_N, W_INV_P, W_KEEP
 
 T0, T1 = TAPER[0], TAPER[1]
 
@@ -39,7 +45,39 @@ def mirror(frag):
     return tuple(" ".join(r.split()[::-1]) for r in frag)
 
 
-def spec() -> Spec:
+# the pull-downs of the two-input nodes, from VSS
+PDN = {"nG10": f"VSS {g('G0', T1)} ~ {g('P1', T0)} nG10 {g('G1', T0)} VSS",
+       "nG32": f"VSS {g('G2', T1)} ~ {g('P3', T0)} nG32 {g('G3', T0)} VSS",
+       "nP32": f"VSS {g('P2', T1)} ~ {g('P3', T0)} nP32",
+       "nP10": f"VSS {g('P0', T1)} ~ {g('P1', T0)} nP10",
+       "nG2": f"VSS {g('G2', T0)} nG2", "nP2": f"VSS {g('P2', T0)} nP2"}
+
+
+def spec_x(drive: int) -> Spec:
+    """The sized drive: the X1's order, each node and gate of shapt.sizing's widths."""
+    name = f"LEV3_CD_X{drive}"
+    out, nodes, _inv = sizing.leaf(name)
+
+    def node(x, z, inv=(W_FB, W_FB)):
+        return domino_x(x, z, uniform((PDN[x], ""), nodes[x].w_pd)[0], w_pre=nodes[x].w_pre,
+                        w_keep=W_KEEP, inv=inv)
+    frags = (node("nG2", "kG2") + node("nP2", "kP2")
+             + [finger(oai21("nG2", "nP2", "nG10", "c12", out.wn, out.wp))]
+             + node("nG10", "c8", (out.wn, out.wp))
+             + [finger(oai21("nG32", "nP32", "nG10", "c16", out.wn, out.wp))]
+             + node("nG32", "kG32") + node("nP32", "kP32")
+             + [finger(nor2("nP32", "nP10", "PP", out.wn, out.wp))] + node("nP10", "kP10"))
+    n, p = join(*frags)
+    return Spec(name, n=n, p=p, wn=T0, wp=W_INV_P, pins=PINS, clock="clk", strap=True)
+
+
+PINS = {**{f"{x}{i}": "input" for x in "PG" for i in range(4)},
+        "clk": "input", "PP": "output", "c8": "output", "c12": "output", "c16": "output"}
+
+
+def spec(drive: int = 1) -> Spec:
+    if drive > 1:
+        return spec_x(drive)
     # Order: nG10 between the two OAI21s that read it (c12 left, c16 right), nG32 and nP32
     # beside c16's OAI21, nP10 beside the NOR2, and nG2 / nP2 (sharing their precharge VDD
     # column) beside c12's OAI21.  The pins' x decide the macros' Metal5 trunks: the same
@@ -60,10 +98,8 @@ def spec() -> Spec:
         mirror(domino("nP10", "kP10", f"VSS {g('P0', T1)} ~ {g('P1', T0)} nP10", wn_inv=W_FB, wp_inv=W_FB)),
     ]
     n, p = join(*frags)
-    pins = {f"{x}{i}": "input" for x in "PG" for i in range(4)}
-    pins.update(clk="input", PP="output", c8="output", c12="output", c16="output")
-    return Spec("LEV3_CD", n=n, p=p, wn=T0, wp=W_INV_P, pins=pins, clock="clk")
+    return Spec("LEV3_CD", n=n, p=p, wn=T0, wp=W_INV_P, pins=PINS, clock="clk")
 
 
-def build():
-    return stack_build(spec())
+def build(drive: int = 1):
+    return stack_build(spec(drive))

@@ -170,3 +170,20 @@ module LEV3_DOM_X4 (input wire P0, input wire P1, input wire P2, input wire P3,
   assign c12 = ~X2;
   assign c16 = ~X3;
 endmodule
+
+module LEV3_CD_X4 (input wire P0, input wire P1, input wire P2, input wire P3,
+                   input wire G0, input wire G1, input wire G2, input wire G3,
+                   input wire clk, output wire PP, output wire c8,
+                   output wire c12, output wire c16,
+                   inout wire VDD, inout wire VSS);
+  wire nP10 = ~(clk & (P1 & P0));
+  wire nG10 = ~(clk & (G1 | (P1 & G0)));
+  wire nP32 = ~(clk & (P3 & P2));
+  wire nG32 = ~(clk & (G3 | (P3 & G2)));
+  wire nP2  = ~(clk & P2);
+  wire nG2  = ~(clk & G2);
+  assign PP  = ~(nP32 | nP10);               // NOR2
+  assign c16 = ~(nG32 & (nP32 | nG10));      // OAI21
+  assign c8  = ~nG10;                        // INV
+  assign c12 = ~(nG2 & (nP2 | nG10));        // OAI21
+endmodule

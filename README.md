@@ -222,12 +222,12 @@ Build products stay in `out/` (git-ignored).
 | LEV2_DOM | domino LEV2 (eq. 2), footless |
 | LEV3_DOM | domino LEV3 (eqs. 3-4), footless, for the all-domino tree |
 | LEV3_CD | domino-compound LEV3 with the c8/c12 branch (Fig. 4), footless |
-| LEV1_DOM_X4, LEV2_DOM_X4, LEV3_DOM_X4 | the same leaves sized by logical effort for 30 fF on every output (`shapt/sizing.py`), wide devices in fingers joined in poly |
+| LEV1_DOM_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4 | the same leaves sized by logical effort for 30 fF on every output (`shapt/sizing.py`), wide devices in fingers joined in poly |
 
 A leaf's name is its X1 drive (minimum devices); `LEAF_X4` is sized by `shapt/sizing.py`
 (stage effort 3, `python3 -m shapt.sizing` prints the table, `--cdl LEAF_X4` its hand CDL).
 LEV1_CD_X4 is sized but not built (its fingered pull-downs need more tracks than a row has:
-`docs/sizing.md`); LEV3_CD_X4 is not built yet. Sizing rationale: `docs/sizing.md`. Rated clock cycle: 2 ns at tt, 4 ns at ss (half
+`docs/sizing.md`). Sizing rationale: `docs/sizing.md`. Rated clock cycle: 2 ns at tt, 4 ns at ss (half
 precharge, half evaluate), `shapt/sim/bench.py` `CORNERS`. Logic model shared by every check: `shapt/model.py`.
 
 ## Tree macros (`shapt/macro.py`)
