@@ -75,6 +75,8 @@ LAYOUT_SOURCES = ["shapt/stack.py", "shapt/prims.py", "shapt/template.py", "shap
 # the INV -> AOI21 -> INV chain (n12; its series nodes s12, m12) is gone, and m12 / s12 now
 # name the OAI21's series nodes (as m16 / s16 do c16's), other nodes than the before's.
 REDRAWN = {"LEV3_CD": ("nG2", "nP2", "n12", "m12", "s12")}
+# Cells drawn after the before layout (issue 16: the sized drives, CLKBUF_X4): no before.
+NEW_CELLS = ("LEV1_DOM_X4", "LEV2_DOM_X4", "LEV3_DOM_X4", "LEV3_CD_X4", "CLKBUF_X4")
 
 
 _PATCH = threading.Lock()       # dynamic_nodes patches module attributes: one cell at a time
@@ -95,29 +97,35 @@ def leaves() -> list[str]:
 
 
 def dynamic_nodes(cell: str) -> list[str]:
-    """The nets ``gates.domino`` makes the dynamic node x of while cell's ``spec()`` runs
-    ([] for a cell module without a ``spec()`` of no arguments, which no leaf is)."""
-    mod = inspect.getmodule(cells.CELLS[cell])
+    """The nets ``gates.domino`` (``gates.domino_x`` in a sized drive) makes the dynamic node x
+    of while cell's ``spec()`` runs (``spec(drive)`` for a drive LEAF_X4; [] for a cell module
+    whose ``spec`` needs arguments, which no leaf's does)."""
+    mod = inspect.getmodule(cells.CELLS[cells.base(cell)])
     spec = getattr(mod, "spec", None)
-    if mod is cells or spec is None or inspect.signature(spec).parameters:
+    if mod is cells or spec is None or any(p.default is inspect.Parameter.empty
+                                           for p in inspect.signature(spec).parameters.values()):
         return []
+    args = (cells.drive(cell),) if cells.base(cell) != cell else ()
     seen: list[str] = []
     with _PATCH:
-        orig = gates.domino
+        patched = []
+        for name in ("domino", "domino_x"):
+            orig = getattr(gates, name)
 
-        def spy(x, *a, **k):
-            seen.append(x)
-            return orig(x, *a, **k)
-        users = [m for m in (importlib.import_module(n) for n in list(sys.modules)
-                             if n.startswith("shapt.cells"))
-                 if getattr(m, "domino", None) is orig]
-        for m in users:
-            m.domino = spy
-        try:
-            spec()
-        finally:
+            def spy(x, *a, _orig=orig, **k):
+                seen.append(x)
+                return _orig(x, *a, **k)
+            users = [m for m in (importlib.import_module(n) for n in list(sys.modules)
+                                 if n.startswith("shapt.cells"))
+                     if getattr(m, name, None) is orig]
             for m in users:
-                m.domino = orig
+                setattr(m, name, spy)
+                patched.append((m, name, orig))
+        try:
+            spec(*args)
+        finally:
+            for m, name, orig in patched:
+                setattr(m, name, orig)
     return sorted(set(seen))
 
 

@@ -87,11 +87,12 @@ def marked(doc: dict) -> dict:
 
 def test_before_covers_every_cell_but_tap():
     """The before file marks every dynamic node of today's cells but those drawn after it
-    (P.REDRAWN), and those are today's dynamic nodes or gone."""
+    (P.REDRAWN; whole cells: P.NEW_CELLS), and those are today's dynamic nodes or gone."""
     b = before()
-    assert sorted(b["cells"]) == sorted(P.report_cells())
-    assert marked(b) == {c: [n for n in P.dynamic_nodes(c) if n not in P.REDRAWN.get(c, ())]
-                         for c in P.report_cells()}
+    old = [c for c in P.report_cells() if c not in P.NEW_CELLS]
+    assert sorted(b["cells"]) == sorted(old)
+    assert set(P.NEW_CELLS) <= set(P.report_cells())
+    assert marked(b) == {c: [n for n in P.dynamic_nodes(c) if n not in P.REDRAWN.get(c, ())] for c in old}
     assert set(P.REDRAWN) <= set(P.report_cells())
 
 
