@@ -112,6 +112,12 @@ mc: gds
 	@if [ "$(N)" = "1000" ]; then $(PYTHON) -m shapt.sim.mc --n 1000 -j $(J); \
 	else $(PYTHON) -m shapt.sim.mc --n $(N) -j $(J) --out out/mc/mc_$(N).md --check reports/mc.md; fi
 
+# the same Monte Carlo of the sized drives (issue 16), 50 samples: reports/mc_drives.md
+MC_DRIVES = LEV1_DOM_X4,LEV2_DOM_X4,LEV3_DOM_X4,LEV3_CD_X4
+.PHONY: mc-drives
+mc-drives: gds
+	$(PYTHON) -m shapt.sim.mc --n 50 -j $(J) --cells $(MC_DRIVES) --out reports/mc_drives.md
+
 # per-node parasitics (issue 15): wire C (Magic, every frame) against gate + diffusion C (ngspice on
 # the hand CDL's devices), beside the committed before (tests/cases/parasitics/before.json) and the
 # kit inverter; out/parasitics/parasitics.json for the unmet list.  `make parasitics` writes the

@@ -202,6 +202,24 @@ def mc_fails(files, cell: str, min_samples: int) -> Measured:
     return Measured(rows[worst].fails, f"{worst[1]}: {rows[worst].fails} of {rows[worst].n + rows[worst].fails}")
 
 
+@reader("mc")
+def mc_fails_cells(files, cells: list[str], min_samples: int) -> Measured:
+    """The most failing samples on any output (or the energy) of any of cells in a leaf Monte
+    Carlo report; every cell must be there with at least min_samples samples a row."""
+    from shapt.sim import mc
+    rows = mc.parse_report(_text(files["mc"]))
+    missing = [c for c in cells if not any(k[0] == c for k in rows)]
+    if missing:
+        raise NotMeasured(f"no {', '.join(missing)} rows in {_rel(files['mc'])}")
+    mine = {k: s for k, s in rows.items() if k[0] in cells}
+    short = {f"{k[0]} {k[1]}": s.n + s.fails for k, s in mine.items() if s.n + s.fails < min_samples}
+    if short:
+        raise NotMeasured(f"fewer than {min_samples} samples in {_rel(files['mc'])}: {short}")
+    worst = max(mine, key=lambda k: mine[k].fails)
+    return Measured(mine[worst].fails, f"{worst[0]} {worst[1]}: {mine[worst].fails} of "
+                                       f"{mine[worst].n + mine[worst].fails} (every row: >= {min_samples})")
+
+
 @reader("timing", "before")
 def leaf_delay_ratio(files, corner: str, load: str) -> Measured:
     """The largest delay now / before over every output of every tree leaf (domino

@@ -46,7 +46,7 @@ import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from shapt import model
+from shapt import cells as shapt_cells, model
 from shapt.jobs import pmap
 from shapt.sim import bench, timing
 from shapt.sim.bench import SimError
@@ -72,7 +72,7 @@ def vectors(cell: str) -> tuple[list[dict], dict[str, int]]:
     data = model.data_inputs(cell)
     vecs: list[dict] = []
     where: dict[str, int] = {}
-    for o, v in timing.CRITICAL[cell].items():
+    for o, v in timing.CRITICAL[shapt_cells.base(cell)].items():
         v = {p: v[p] for p in data}
         if v not in vecs:
             vecs.append(v)
@@ -402,7 +402,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--keep-waves", action="store_true")
     a = ap.parse_args(argv)
     cells = [c for c in a.cells.split(",") if c]
-    bad = [c for c in cells if c not in timing.CRITICAL]
+    bad = [c for c in cells if shapt_cells.base(c) not in timing.CRITICAL]
     if bad or a.n < 2:
         print(f"error: unknown cell(s) {' '.join(bad)}" if bad else "error: --n must be >= 2", file=sys.stderr)
         return 2
