@@ -56,6 +56,7 @@ class TreeResult:
     energy_fj: float = 0.0                                       # mean per cycle over the vectors
     noise_v: float = 0.0      # highest voltage in evaluate on a carry that must stay low
     noise_at: str = ""        # which carry, which vector
+    edges_ps: dict[str, tuple] = field(default_factory=dict)   # probed net: (10-90 % rise, 90-10 % fall)
 
     @property
     def ok(self) -> bool:
@@ -64,9 +65,12 @@ class TreeResult:
 
 def run(name: str, corner: str = "tt", n_random: int = 20, seed: int = 1,
         cdl: Path | None = None, cycle: float | None = None, tag: str = "",
-        steps: float = bench.STEPS_PER_EDGE, tstep: float | None = None) -> TreeResult:
+        steps: float = bench.STEPS_PER_EDGE, tstep: float | None = None,
+        probes: tuple[str, ...] = ()) -> TreeResult:
     """The tree check; ``steps``: points per input edge (maximum step T_EDGE / steps);
-    ``tstep``: ngspice's print step (default: the maximum step)."""
+    ``tstep``: ngspice's print step (default: the maximum step); ``probes``: nets inside
+    the tree (e.g. the clock spines) whose edges at the first clock rise and fall are
+    measured (``TreeResult.edges_ps``)."""
     t = tree.describe(name)
     cor = bench.corner(corner)
     period = cycle or 2 * cor.cycle            # three levels of leaves in one evaluate
@@ -96,7 +100,7 @@ def run(name: str, corner: str = "tt", n_random: int = 20, seed: int = 1,
     L.append(f"Xdut {' '.join(node(p) for p in pins)} {name}")
     for o in t.outputs:
         L.append(f"Cl_{o} n_{o} 0 {C_LOAD:g}")
-    outs = " ".join(f"v(n_{o})" for o in t.outputs)
+    outs = " ".join([f"v(n_{o})" for o in t.outputs] + [f"v(xdut.{p})" for p in probes])
     L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
           bench.tran(T_EDGE, tstop, steps, tstep),
           f"wrdata tree.dat v(n_clk) i(Vdd) {outs}", "quit", ".endc", ".end", ""]
@@ -145,11 +149,31 @@ def run(name: str, corner: str = "tt", n_random: int = 20, seed: int = 1,
                 pk = float(np.asarray(col[f"v(n_{o})"])[win].max())
                 if pk > res.noise_v:
                     res.noise_v, res.noise_at = round(pk, 3), f"{o} ({label})"
+    for p in probes:
+        res.edges_ps[p] = clock_edges(tt, col[f"v(xdut.{p})"], vdd, period)
     # energy per cycle: supply charge over all cycles
     i = col["i(Vdd)"]
     q = sum((tt[k + 1] - tt[k]) * (i[k] + i[k + 1]) / 2 for k in range(len(tt) - 1))
     res.energy_fj = round(-q * vdd / len(vecs) * 1e15, 1)
     return res
+
+
+def _cross(t, v, level: float, rising: bool, lo: float, hi: float) -> float | None:
+    """The first time in (lo, hi) at which v crosses level in the given direction."""
+    for i in range(1, len(t)):
+        if lo < t[i] < hi and (v[i - 1] < level <= v[i] if rising else v[i - 1] > level >= v[i]):
+            return t[i - 1] + (t[i] - t[i - 1]) * (level - v[i - 1]) / (v[i] - v[i - 1])
+    return None
+
+
+def clock_edges(t, v, vdd: float, period: float) -> tuple:
+    """(10-90 % rise after the first clock rise, 90-10 % fall after the first clock fall) in
+    ps of a clock net; None where the run has no such edge (the fall needs a second vector)."""
+    def edge(rising, lo, hi):
+        a = _cross(t, v, (0.1 if rising else 0.9) * vdd, rising, lo, hi)
+        b = _cross(t, v, (0.9 if rising else 0.1) * vdd, rising, lo, hi)
+        return round((b - a) * 1e12, 1) if a is not None and b is not None else None
+    return edge(True, period / 2, period), edge(False, period, 1.5 * period)
 
 
 def main(argv=None) -> int:
