@@ -21,7 +21,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: all setup gds lef drc lvs func verilog post trees trees-full mc-trees timing timing-ci mc report docs test ci-products clean publish reports unmet unmet-ci
 # what `make test` builds before pytest (and `make`, the main job, with the unmet list)
-CI_PRODUCTS = gds drc lvs func report trees timing-ci docs compare-ci-run compare-ci rowblock rowreport fo4 parasitics-ci
+CI_PRODUCTS = gds drc lvs func report trees timing-ci docs compare-ci-run compare-ci rowblock rowreport fo4 parasitics-ci sized-tree-ci
 all: $(CI_PRODUCTS)
 	@$(MAKE) --no-print-directory unmet-ci
 
@@ -116,6 +116,22 @@ parasitics: gds
 parasitics-ci: gds
 	$(PYTHON) -m shapt.parasitics -j $(J) --out $(REGEN)/reports/parasitics.md
 
+# issue 16's figure: the BK32_MIX schematic with the wire loads of today's extracted macro (Magic C of
+# out/gds/BK32_MIX.gds, read at run time), each leaf in the drive its load needs (X1 / X4), beside the
+# same with every leaf X1 (shapt/sim/tree_sized.py).  `make sized-tree` writes the committed
+# reports/tree_sized.md and .json (tt and ss, the tree bench's 31 vectors); `make sized-tree-ci` (CI:
+# tt, the critical vector, about 35 CPU-seconds, 20 s on 2 cores) writes out/tree_sized/tree_sized.json,
+# which the unmet list reads, and its report under out/regen/.  CLKBUF=... names the clock buffer cell
+CLKBUF ?= CLKBUF
+.PHONY: sized-tree sized-tree-ci
+sized-tree: gds fo4
+	$(PYTHON) -m shapt.sim.tree_sized --corners tt ss --random 20 -j $(J) --clkbuf $(CLKBUF) \
+	    --json reports/tree_sized.json --report reports/tree_sized.md
+
+sized-tree-ci: gds fo4
+	$(PYTHON) -m shapt.sim.tree_sized --corners tt --random -2 -j $(J) --clkbuf $(CLKBUF) \
+	    --json out/tree_sized/tree_sized.json --report $(REGEN)/reports/tree_sized.md
+
 # the yardstick: FO4 and FO4x of the kit's sg13g2_inv_1 per corner -> out/fo4/fo4.json
 fo4:
 	$(PYTHON) -m shapt.sim.fo4 -j $(J)
@@ -149,7 +165,7 @@ ci-products: $(CI_PRODUCTS)
 
 # the full runs behind the committed simulated reports (hours; `make publish` first for the
 # deterministic ones): trees, cell timing, leaf Monte Carlo, the adder comparison (after the
-# kit adder), row cells, kpex, parasitics, and last the unmet list from their numbers
+# kit adder), row cells, kpex, parasitics, the sized tree, and last the unmet list from their numbers
 reports: publish
 	$(MAKE) trees-full
 	$(MAKE) timing
@@ -159,6 +175,7 @@ reports: publish
 	$(MAKE) rowreport ROWCELLS_MD=reports/rowcells.md
 	$(MAKE) kpex
 	$(MAKE) parasitics
+	$(MAKE) sized-tree
 	$(MAKE) fo4 unmet
 ifneq ($(filter ci-products all,$(or $(MAKECMDGOALS),all)),)
 compare-ci: trees fo4     # the report's tree-alone rows read out/results/trees.json

@@ -109,6 +109,21 @@ def tree_worst_fo4(files, tree: str, corner: str) -> Measured:
     return Measured(w / f, f"{_ps(w)} / FO4 {_ps(f)}")
 
 
+@reader("sized", "fo4")
+def sized_tree_fo4(files, schematic: str, corner: str) -> Measured:
+    """The worst carry of a run of shapt/sim/tree_sized.py (schematic 'sized' or 'x1') at
+    corner, in FO4; a run whose carries differ from the reference adder has no figure."""
+    runs = [r for r in _json(files["sized"]).get("runs", [])
+            if r.get("schematic") == schematic and r.get("corner") == corner]
+    if not runs:
+        raise NotMeasured(f"no {schematic} {corner} run in {_rel(files['sized'])}")
+    if not runs[0].get("ok"):
+        raise NotMeasured(f"the {schematic} {corner} run failed its check ({_rel(files['sized'])})")
+    w = _number(runs[0].get("worst_ps"), f"{schematic} {corner} worst carry")
+    f = fo4_ps(files["fo4"], corner)
+    return Measured(w / f, f"{_ps(w)} ({runs[0].get('worst_carry', '?')}) / FO4 {_ps(f)}")
+
+
 @reader("trees")
 def tree_energy_pj(files, tree: str, corner: str) -> Measured:
     e = _number(tree_run(files["trees"], tree, corner).get("energy_fj"), f"{tree} {corner} energy")

@@ -52,6 +52,15 @@ def set_tree(case, tree, corner, field, value, kind="post"):
     f.write_text(json.dumps(d))
 
 
+def set_sized(case, schematic, corner, field, value):
+    f = case / "tree_sized.json"
+    d = json.loads(f.read_text())
+    for r in d["runs"]:
+        if (r["schematic"], r["corner"]) == (schematic, corner):
+            r[field] = value
+    f.write_text(json.dumps(d))
+
+
 def set_compare(case, shapt_delay=None, shapt_energy=None):
     f = case / "compare_ci.json"
     d = json.loads(f.read_text())
@@ -103,6 +112,8 @@ EDGES = {
                           lambda c: set_tree(c, "BK32_MIX", "ss", "worst_ps", 961.0)),
     "bk32_dom_delay_ss": (lambda c: set_tree(c, "BK32_DOM", "ss", "worst_ps", 1200.0),
                           lambda c: set_tree(c, "BK32_DOM", "ss", "worst_ps", 1201.0)),
+    "bk32_mix_sized_pre": (lambda c: set_sized(c, "sized", "tt", "worst_ps", 780.0),     # 10 x 78 ps
+                           lambda c: set_sized(c, "sized", "tt", "worst_ps", 781.0)),
     "adder_speed": (lambda c: set_compare(c, shapt_delay=0.5),          # kit 0.8 ns / 1.6
                     lambda c: set_compare(c, shapt_delay=0.505)),
     "adder_energy": (lambda c: set_compare(c, shapt_energy=1000.0),     # kit 1000 fJ
@@ -187,7 +198,7 @@ def test_unusable_figure_is_not_measured(case, field, value, why):
 def test_fo4_missing_keeps_fo4_rows(case):
     (case / "fo4.json").unlink()
     assert unmet_ids(rows(case)) == {"bk32_mix_delay_tt", "bk32_dom_delay_tt", "bk32_mix_delay_ss",
-                                     "bk32_dom_delay_ss", "inv_x1_fo4"}
+                                     "bk32_dom_delay_ss", "inv_x1_fo4", "bk32_mix_sized_pre"}
 
 
 def test_mc_with_fewer_samples_is_not_measured(case):

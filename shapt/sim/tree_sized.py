@@ -61,6 +61,11 @@ def wires_path(name: str = TREE) -> Path:
     return OUT / f"wires_{name}.json"
 
 
+def cdl_path(name: str, schematic: str) -> Path:
+    """The netlist of one schematic ('x1' or 'sized') of the tree."""
+    return OUT / f"{name}_{schematic}.cdl"
+
+
 def tree_nets(t: tree.Tree) -> list[str]:
     """Every net of the tree description but the rails."""
     return sorted({n for _i, _c, pins in t.insts for n in pins.values()} - set(RAILS))
@@ -293,7 +298,7 @@ def build(name: str = TREE, clkbuf: str = CLKBUF, wires: dict | None = None) -> 
     sz = variant(t, choice, clkbuf)
     paths = {}
     for key, tv in (("x1", x1), ("sized", sz)):
-        p = OUT / f"{name}_{key}.cdl"
+        p = cdl_path(name, key)
         p.parent.mkdir(parents=True, exist_ok=True)
         p.write_text(netlist(tv, wires, "X1 leaves" if key == "x1" else "sized leaves"))
         paths[key] = p
