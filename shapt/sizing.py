@@ -57,21 +57,23 @@ def rated_load_ff(cell: str) -> float:
 
 
 # ---- X4 and up: every width from the loads ---------------------------------------------
-# Input C (in units of "one gate input") of the static gate that drives each output, and
-# the gates each dynamic node drives: (gate, how many of its inputs the node drives)
-OUT_GATE = {"LEV2_DOM": "inv", "LEV3_DOM": "inv", "LEV1_DOM": "inv", "LEV1_CD": "static", "LEV3_CD": "static"}
+# the nodes that drive a leaf's output gates: node -> how many output-gate inputs it drives
 FOOTED = {"LEV1_CD", "LEV1_DOM"}      # leaves whose first dynamic nodes have a clocked foot
+# a leaf's first-level nodes whose inverters drive pull-downs of its output nodes:
+# node -> (inverter output, {output node: pull-down devices the inverter's output drives})
+INNER = {"LEV1_DOM": {**{f"xp{i}": (f"p{i}", {"xGP": 1, "xGG": int(i > 0)}) for i in range(4)},
+                      **{f"xg{i}": (f"g{i}", {"xGG": 1}) for i in range(4)}}}
 NODE_FANOUT = {
     "LEV2_DOM": {"xGGP": 1, "xGGG": 1},
     "LEV3_DOM": {"xPP": 1, "X3": 1, "X2": 1, "X1": 1},
     "LEV1_CD": {"nP10": 1, "nP32": 2, "nG10": 1, "nG32": 1},
+    "LEV1_DOM": {"xGP": 1, "xGG": 1},
 }
 
 
 @dataclass(frozen=True)
 class Stage:
-    """One sized stage: output gate input widths (N, P per input), the pull-down scale
-    against X1 (the X1 widths times s_pd), the precharge width and the node C it is for."""
+    """A gate whose output rises in evaluate: its N and P width per input, its input C."""
     wn: float
     wp: float
     c_in_ff: float
@@ -101,23 +103,28 @@ def node(c_gates_ff: float, w_keep: float, s: Sizing = S) -> Node:
                 w_pre=round(max(c / s.pre_ff_um, 0.4), 2), keeper_ratio=round(w_keep / w, 4))
 
 
-def leaf(cell: str, s: Sizing = S) -> tuple[Stage, dict[str, Node]]:
-    """The output stage and the dynamic nodes of a sized leaf drive (X4 and up)."""
+def leaf(cell: str, s: Sizing = S) -> tuple[Stage, dict[str, Node], dict[str, Stage]]:
+    """The output gates' stage, the dynamic nodes and the inner inverters (node -> the
+    stage of the inverter it drives, LEV1_DOM's p_i / g_i) of a sized leaf drive."""
     from .cells.gates import W_KEEP
     leaf_name, k = cells.base(cell), cells.drive(cell)
     if k == 1 or leaf_name not in NODE_FANOUT:
         raise PdkError(f"{cell}: not a sized drive in the sizing table")
     out = out_gate(rated_load_ff(cell), s)
-    c_one = out.c_in_ff
-    nodes = {x: node(n * c_one, W_KEEP, s) for x, n in NODE_FANOUT[leaf_name].items()}
-    return out, nodes
+    nodes = {x: node(n * out.c_in_ff, W_KEEP, s) for x, n in NODE_FANOUT[leaf_name].items()}
+    inv = {}
+    for x, (_z, drives) in INNER.get(leaf_name, {}).items():
+        load = sum(n * nodes[y].w_pd for y, n in drives.items()) * s.cg_ff_um + s.wire_ff
+        inv[x] = out_gate(load, s)
+        nodes[x] = node(inv[x].c_in_ff, W_KEEP, s)
+    return out, nodes, inv
 
 
 # ---- the hand CDL of a sized drive ------------------------------------------------------
-def spec_devices(spec) -> list[tuple[str, str, str, str, float]]:
-    """(row, gate, drain, source, width) of a Spec's devices, fingers between the same nets
-    merged into one device (their widths summed); a shared diffusion '~' gets a name."""
-    merged: dict[tuple, float] = {}
+def spec_devices(spec) -> list[tuple[str, str, str, str, float, int]]:
+    """(row, gate, drain, source, finger width, fingers) of a Spec's devices: fingers of one
+    width between the same nets counted as one device; a shared diffusion '~' gets a name."""
+    merged: dict[tuple, int] = {}
     for row, s in (("n", spec.n), ("p", spec.p)):
         toks = s.split()
         for i in range(1, len(toks), 2):
@@ -128,14 +135,14 @@ def spec_devices(spec) -> list[tuple[str, str, str, str, float]]:
             w = float(opt.split("w=")[1].split(",")[0]) if "w=" in opt else (spec.wn if row == "n" else spec.wp)
             ends = [toks[i - 1] if toks[i - 1] != "~" else f"{row}{i - 1}_",
                     toks[i + 1] if toks[i + 1] != "~" else f"{row}{i + 1}_"]
-            key = (row, gate, *sorted(ends))
-            merged[key] = round(merged.get(key, 0.0) + w, 4)
-    return [(*k, w) for k, w in merged.items()]
+            key = (row, gate, *sorted(ends), round(w, 4))
+            merged[key] = merged.get(key, 0) + 1
+    return [(*k, n) for k, n in merged.items()]
 
 
 def sized_cdl(cell: str) -> str:
     """The netlist of a sized drive: the X1 hand CDL's header and pins, the devices of the
-    drive's generator (shapt/cells), one line per device, its fingers' widths summed."""
+    drive's generator (shapt/cells), one line per finger (MN<gate>_<i>f<j>)."""
     from . import cells as C
     import importlib
     leaf_name = C.base(cell)
@@ -148,14 +155,17 @@ def sized_cdl(cell: str) -> str:
     out.append(f"* X{C.drive(cell)}: widths from shapt.sizing (every output rated {rated_load_ff(cell):g} fF, "
                f"stage effort h = {S.h:g}):")
     out.append("*   every pull-down device of a node one width (its input C = C_node / h), no taper;")
-    out.append("*   a device of width W is W / k in k fingers in the layout.")
+    out.append("*   a device of width W is k fingers of W / k, one line each (M..._<i>f<j>).")
     out.append(f".SUBCKT {cell} {' '.join(pins)}")
     model = {"n": ("sg13_lv_nmos", "VSS"), "p": ("sg13_lv_pmos", "VDD")}
     count: dict[str, int] = {}
-    for row, gate, a, b, w in spec_devices(spec):
+    for row, gate, a, b, w, k in spec_devices(spec):
         nm = f"M{row.upper()}{gate}"
         count[nm] = count.get(nm, 0) + 1
-        out.append(f"{nm}_{count[nm]} {a} {gate} {b} {model[row][1]} {model[row][0]} w={w:.2f}u l=0.13u ng=1 m=1")
+        for f in range(k):      # one line per finger, as the layout has them (netgen's parallel merge)
+            fing = f"f{f + 1}" if k > 1 else ""
+            out.append(f"{nm}_{count[nm]}{fing} {a} {gate} {b} {model[row][1]} {model[row][0]} "
+                       f"w={w:.2f}u l=0.13u ng=1 m=1")
     out.append(".ENDS")
     return "\n".join(out) + "\n"
 
@@ -164,15 +174,17 @@ def table() -> str:
     """The sizing table of every sized drive (markdown, docs/sizing.md's generated part)."""
     from . import cells as C
     from .cells.gates import W_KEEP
-    rows = ["| cell | rated load (fF) | output gate N / P per input (um) | node | node C (fF) | "
+    rows = ["| cell | rated load (fF) | gate the node drives, N / P per input (um) | node | node C (fF) | "
             "pull-down device (um) | foot (um) | precharge (um) | keeper / pull-down |",
             "|---|---|---|---|---|---|---|---|---|"]
     for cell in sized_cells():
-        out, nodes = leaf(cell)
-        foot = C.base(cell) in FOOTED
+        out, nodes, inv = leaf(cell)
         for i, (x, z) in enumerate(nodes.items()):
-            head = (f"| {cell} | {rated_load_ff(cell):g} | {out.wn:.2f} / {out.wp:.2f} |" if i == 0 else "| | | |")
-            rows.append(f"{head} {x} | {z.c_ff:.1f} | {z.w_pd:.2f} | {f'{z.w_foot:.2f}' if foot else '-'} | "
+            head = f"| {cell} | {rated_load_ff(cell):g} |" if i == 0 else "| | |"
+            g = inv.get(x, out)
+            foot = C.base(cell) in FOOTED and (x in inv or C.base(cell) == "LEV1_CD")
+            rows.append(f"{head} {g.wn:.2f} / {g.wp:.2f} | {x} | {z.c_ff:.1f} | {z.w_pd:.2f} | "
+                        f"{f'{z.w_foot:.2f}' if foot else '-'} | "
                         f"{z.w_pre:.2f} | {W_KEEP:.2f} / {z.w_pd:.2f} = {z.keeper_ratio:.3f} |")
     return "\n".join(rows) + "\n"
 
