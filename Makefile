@@ -119,17 +119,19 @@ parasitics-ci: gds
 # issue 16's figure: the BK32_MIX schematic with the wire loads of today's extracted macro (Magic C of
 # out/gds/BK32_MIX.gds, read at run time), each leaf in the drive its load needs (X1 / X4), beside the
 # same with every leaf X1 (shapt/sim/tree_sized.py).  `make sized-tree` writes the committed
-# reports/tree_sized.md and .json (tt and ss, the tree bench's 31 vectors); `make sized-tree-ci` (CI:
-# tt, the critical vector, about 35 CPU-seconds, 20 s on 2 cores) writes out/tree_sized/tree_sized.json,
+# reports/tree_sized.md and .json (tt and ss, the tree bench's 31 vectors; beside it at tt the sized
+# tree with BESIDE_CLKBUF buffers; about 100 CPU-minutes); `make sized-tree-ci` (CI: the sized tree
+# alone, tt, the critical vector: one ngspice process, about 45 s) writes out/tree_sized/tree_sized.json,
 # which the unmet list reads, and its report under out/regen/.  CLKBUF=... names the clock buffer cell
 CLKBUF ?= CLKBUF
+BESIDE_CLKBUF ?= CLKBUF_X4
 .PHONY: sized-tree sized-tree-ci
 sized-tree: gds fo4
 	$(PYTHON) -m shapt.sim.tree_sized --corners tt ss --random 20 -j $(J) --clkbuf $(CLKBUF) \
-	    --json reports/tree_sized.json --report reports/tree_sized.md
+	    --beside-clkbuf $(BESIDE_CLKBUF) --json reports/tree_sized.json --report reports/tree_sized.md
 
 sized-tree-ci: gds fo4
-	$(PYTHON) -m shapt.sim.tree_sized --corners tt --random -2 -j $(J) --clkbuf $(CLKBUF) \
+	$(PYTHON) -m shapt.sim.tree_sized --corners tt --random -2 --schematics sized -j $(J) --clkbuf $(CLKBUF) \
 	    --json out/tree_sized/tree_sized.json --report $(REGEN)/reports/tree_sized.md
 
 # the yardstick: FO4 and FO4x of the kit's sg13g2_inv_1 per corner -> out/fo4/fo4.json

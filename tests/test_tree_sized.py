@@ -2,7 +2,7 @@
 
 The drive choice and the wire-C lumping from the tree description (no simulation); the
 unmet reader on a worst carry just past and just within 10 FO4; this run's `make
-sized-tree-ci` (tt, the critical vector): every carry right in both schematics, the
+sized-tree-ci` (the sized tree, tt, the critical vector): every carry right, the
 netlists' capacitors equal to its wire JSON, its worst carries within 2 % of the committed
 `make sized-tree` (reports/tree_sized.json), which must itself be right on every vector."""
 import json
@@ -139,7 +139,7 @@ def test_reader_failed_run_is_not_measured(tmp_path):
 def test_ci_run_every_carry_right():
     res = ci_result()
     runs = {(r["schematic"], r["corner"]): r for r in res["runs"]}
-    assert set(runs) == {("x1", "tt"), ("sized", "tt")}
+    assert set(runs) == {("sized", "tt")}
     for key, r in runs.items():
         assert r["ok"] and not r["mismatches"], (key, r["mismatches"])
         assert set(tree.carries(BK)) <= set(r["arrival_ps"]), key
@@ -149,7 +149,7 @@ def test_ci_netlists_carry_the_wire_json():
     res = ci_result()
     wires = json.loads(require_product(S.wires_path(), MAKE_CI).read_text())["nets"]
     assert set(wires) == set(S.tree_nets(BK))
-    for key in ("x1", "sized"):
+    for key in res["clock"]:
         text = require_product(S.cdl_path("BK32_MIX", key), MAKE_CI).read_text()
         for n, v in wires.items():
             assert S.cap_ff(text, n) * 1e15 == pytest.approx(v, abs=1e-9), (key, n)

@@ -1,6 +1,7 @@
 """A sized BK32_MIX schematic with the wire loads of today's macro (issue 16's figure).
 
     python3 -m shapt.sim.tree_sized [--corners tt ss] [--random 20] [-j J] [--clkbuf CLKBUF]
+                                    [--beside-clkbuf CLKBUF_X4] [--schematics x1 sized]
                                     [--json out/tree_sized/tree_sized.json] [--report reports/tree_sized.md]
     python3 -m shapt.sim.tree_sized --wires-only          # out/tree_sized/wires_BK32_MIX.json alone
 
@@ -26,7 +27,8 @@
    every leaf X1.  Both through the pre-layout tree bench (``shapt.sim.tree.run``: every
    carry against ``shapt.refadd``) at the extracted macro's rated cycle
    (``tree_post.cycle``: the X1 tree with its wire loads needs more than the schematic's
-   2 ns of evaluate), the clock spines probed for their edges.
+   2 ns of evaluate), the clock spines probed for their edges.  ``--beside-clkbuf``: the sized
+   tree also with another clock buffer cell in every buffer position (first corner only).
 """
 from __future__ import annotations
 
@@ -285,8 +287,14 @@ def simulate(name: str, schematic: str, cdl: Path, corner: str, n_random: int, s
                {k: list(v) for k, v in r.edges_ps.items()}, r.mismatches[:10], round(time.monotonic() - t0, 1))
 
 
-def build(name: str = TREE, clkbuf: str = CLKBUF, wires: dict | None = None) -> dict:
-    """Wire loads, drive choice, clock loads and the two netlists (out/tree_sized/)."""
+def beside_key(clkbuf: str) -> str:
+    """The schematic key of the sized tree with another clock buffer."""
+    return f"sized+{clkbuf}"
+
+
+def build(name: str = TREE, clkbuf: str = CLKBUF, wires: dict | None = None, beside: tuple = ()) -> dict:
+    """Wire loads, drive choice, clock loads and the netlists (out/tree_sized/): X1, sized, and
+    sized with each clock buffer of ``beside`` instead of clkbuf."""
     t = tree.describe(name)
     if wires is None:
         w = measure_wires(name)
@@ -294,25 +302,27 @@ def build(name: str = TREE, clkbuf: str = CLKBUF, wires: dict | None = None) -> 
         parasitics.write_json(wires_path(name), w)
         wires = w["nets"]
     choice, ld = choose(t, wires)
-    x1 = variant(t, {}, clkbuf)
-    sz = variant(t, choice, clkbuf)
+    trees = {"x1": variant(t, {}, clkbuf), "sized": variant(t, choice, clkbuf)}
+    trees.update({beside_key(b): variant(t, choice, b) for b in beside})
     paths = {}
-    for key, tv in (("x1", x1), ("sized", sz)):
+    for key, tv in trees.items():
         p = cdl_path(name, key)
         p.parent.mkdir(parents=True, exist_ok=True)
-        p.write_text(netlist(tv, wires, "X1 leaves" if key == "x1" else "sized leaves"))
+        p.write_text(netlist(tv, wires, "X1 leaves" if key == "x1" else f"sized leaves ({key})"))
         paths[key] = p
     over = {i: max(v.values()) for i, v in ld.items() if max(v.values()) > sizing.rated_load_ff(choice[i])}
     return {"tree": name, "clkbuf": clkbuf, "choice": choice, "loads_ff": ld,
             "rated_ff": {i: sizing.rated_load_ff(c) for i, c in choice.items()}, "over_rating": over,
-            "clock": {"x1": clock_loads(x1, wires), "sized": clock_loads(sz, wires)},
+            "clock": {k: clock_loads(tv, wires) for k, tv in trees.items()}, "beside": list(beside),
             "cdl": {k: str(p.relative_to(ROOT)) for k, p in paths.items()}, "wires_ff": wires}
 
 
-def run_all(built: dict, corners: list[str], n_random: int, seed: int, jobs: int) -> list[Run]:
+def run_all(built: dict, corners: list[str], n_random: int, seed: int, jobs: int,
+            schematics: tuple = SCHEMATICS) -> list[Run]:
+    """The tree bench on each of schematics at every corner, the beside buffers at the first."""
     name = built["tree"]
     probes = tuple(sorted(built["clock"]["x1"]))
-    todo = [(s, c) for c in corners for s in SCHEMATICS]
+    todo = [(s, c) for c in corners for s in schematics] + [(beside_key(b), corners[0]) for b in built["beside"]]
     return pmap(lambda sc: simulate(name, sc[0], ROOT / built["cdl"][sc[0]], sc[1], n_random, seed, probes),
                 todo, jobs)
 
@@ -354,6 +364,12 @@ def _fo4(x: float, f: float) -> str:
     return f"{x / f:.2f}" if x == x else "-"
 
 
+def label(schematic: str) -> str:
+    if schematic == "x1":
+        return "X1 leaves"
+    return "sized" if schematic == "sized" else f"sized, {schematic.split('+', 1)[1]} buffers"
+
+
 def report(res: dict, command: str) -> str:
     t = tree.describe(res["tree"])
     w = res["wires"]
@@ -382,13 +398,13 @@ def report(res: dict, command: str) -> str:
     for r in res["runs"]:
         f = res["fo4_ps"][r["corner"]]
         met = "met" if r["ok"] and r["worst_ps"] <= GOAL_FO4 * f else "not met"
-        L.append(f"| {'X1 leaves' if r['schematic'] == 'x1' else 'sized'} | {r['corner']} | {r['n_vectors']} | "
+        L.append(f"| {label(r['schematic'])} | {r['corner']} | {r['n_vectors']} | "
                  f"{'yes' if r['ok'] else 'NO'} | {r['worst_ps']:.1f} ({r['worst_carry']}) | {_fo4(r['worst_ps'], f)} | "
                  f"<= {GOAL_FO4:g} FO4: {met} | {r['energy_fj']:.0f} | {r['noise_v']:.2f} {r['noise_at']} |")
     L += ["", "Arrival on the critical vector (clk 50 % to carry 50 %, ps):", "",
           "| schematic | corner | " + " | ".join(t.outputs) + " |", "|---|---|" + "---|" * len(t.outputs)]
     for r in res["runs"]:
-        L.append(f"| {r['schematic']} | {r['corner']} | " +
+        L.append(f"| {label(r['schematic'])} | {r['corner']} | " +
                  " | ".join(f"{r['arrival_ps'][o]:.0f}" if o in r["arrival_ps"] else "-" for o in t.outputs) + " |")
     bad = [m for r in res["runs"] for m in r["mismatches"]]
     if bad:
@@ -411,7 +427,7 @@ def report(res: dict, command: str) -> str:
         L.append(f"| {n} | {'clock input (ideal source)' if n == 'clk' else 'CLKBUFs (spine)'} | {res['wires_ff'][n]:.2f} |")
     ops = [res["wires_ff"][n] for n in t.inputs if n != "clk"]
     L.append(f"| a*, b* (64 operands) | ideal sources | {min(ops):.2f} to {max(ops):.2f} |")
-    L += ["", f"## Clock: the load each `{res['clkbuf']}` sees and the spine's edges", "",
+    L += ["", "## Clock: the load each buffer sees and the spine's edges", "",
           "The buffers of a row drive its spine in parallel: load per buffer = (spine wire + the leaves' clock-pin "
           "gate C) / buffers. Edges: 10-90 % rise after the first clock rise, 90-10 % fall after the first clock "
           "fall (ps; the bench's clock source has 50 ps edges).", "",
@@ -420,7 +436,7 @@ def report(res: dict, command: str) -> str:
     for r in res["runs"]:
         for n, c in res["clock"][r["schematic"]].items():
             rise, fall = r["clock_edges_ps"].get(n, (None, None))
-            L.append(f"| {r['schematic']} | {r['corner']} | {n} | {c['wire_ff']:.1f} | {c['pins_ff']:.1f} | "
+            L.append(f"| {label(r['schematic'])} | {r['corner']} | {n} | {c['wire_ff']:.1f} | {c['pins_ff']:.1f} | "
                      f"{c['total_ff']:.1f} | {c['buffers']} | {c['per_buffer_ff']:.1f} | "
                      f"{'-' if rise is None else f'{rise:.0f}'} | {'-' if fall is None else f'{fall:.0f}'} |")
     return "\n".join(L) + "\n"
@@ -434,9 +450,12 @@ def main(argv=None) -> int:
                     help="random vectors (-1: the critical vector and all zeros; -2: the critical vector)")
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--clkbuf", default=CLKBUF, help="the clock buffer cell before every leaf")
+    ap.add_argument("--beside-clkbuf", nargs="*", default=[],
+                    help="also the sized tree with these clock buffers (first corner only)")
     ap.add_argument("-j", type=int, default=bench.JOBS)
     ap.add_argument("--json", type=Path, default=JSON)
     ap.add_argument("--report", type=Path, default=OUT / "tree_sized.md")
+    ap.add_argument("--schematics", nargs="+", default=list(SCHEMATICS), choices=SCHEMATICS)
     ap.add_argument("--wires-only", action="store_true")
     a = ap.parse_args(argv)
     t0 = time.monotonic()
@@ -446,8 +465,8 @@ def main(argv=None) -> int:
         print(f"wrote {wires_path(a.tree).relative_to(ROOT)}")
         if a.wires_only:
             return 0
-        built = build(a.tree, a.clkbuf, meta["nets"])
-        runs = run_all(built, a.corners, a.random, a.seed, a.j)
+        built = build(a.tree, a.clkbuf, meta["nets"], tuple(a.beside_clkbuf))
+        runs = run_all(built, a.corners, a.random, a.seed, a.j, tuple(a.schematics))
         res = result(built, meta, runs, a.corners, a.random, time.monotonic() - t0, a.j)
     except (SimError, sizing.PdkError) as e:
         print(f"error: {e}", file=sys.stderr)
