@@ -98,6 +98,36 @@ def test_sized_netlist_is_the_tree_with_other_cells():
     assert "XL1_0 a0 a1 a2 a3 b0 b1 b2 b3 ck0 GP_0 c4 VDD VSS LEV1_CD_X4" in text
 
 
+def _widths(cdl: str) -> dict:
+    """{(gate, sorted diffusion nets, model): total width x m [um]}."""
+    out: dict = {}
+    for ln in cdl.splitlines():
+        tok = ln.split()
+        if tok and tok[0][0] == "M":
+            par = dict(x.split("=", 1) for x in tok[6:])
+            key = (tok[2], tuple(sorted((tok[1], tok[3]))), tok[5])
+            out[key] = round(out.get(key, 0.0) + float(par["w"].rstrip("u")) * int(par["m"]), 4)
+    return out
+
+
+@pytest.mark.parametrize("cell", ["LEV1_CD_X4", "LEV2_DOM_X4"])
+def test_parallel_fingers_merged_the_same_devices(cell):
+    gen = sizing.sized_cdl(cell)
+    merged = S.merge_parallel(gen)
+    assert _widths(merged) == _widths(gen)
+    n = lambda c: sum(1 for ln in c.splitlines() if ln.startswith("M"))
+    assert n(merged) < n(gen)
+    assert S.cell_cdl(cell) == merged
+
+
+def test_series_fingers_are_not_merged():
+    cdl = ("MA x a n1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1\nMB n1 b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1\n"
+           "MC x a n2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1\nMD x a n1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1\n"
+           "ME n1 a x VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2\n")
+    got = S.merge_parallel(cdl).splitlines()
+    assert got[0].endswith("m=3") and len(got) == 4      # ME (drain and source swapped) joins MA
+
+
 def test_clock_buffer_is_a_parameter():
     t = S.variant(BK, {}, clkbuf="CLKBUF_BIG")
     assert {c for i, c, _ in t.insts if i.startswith("CB_")} == {"CLKBUF_BIG"}
