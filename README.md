@@ -151,11 +151,12 @@ the committed reports (each report names the command that wrote it). Every targe
 | `make timing-ci` | `out/timing/cells_timing.md`: the same with every vector at tt 0.8 fF only, the other corner and load on the worst vectors found there (delays; energy at tt 0.8 fF); `tests/test_timing_mc.py` holds it within 2 % of the committed report |
 | `make mc N=1000` | `reports/mc.md`: mismatch Monte Carlo of the extracted leaves (CI runs N=50 and checks agreement) |
 | `make report` | `out/regen/reports/cells.md` (`make publish` copies it to `reports/`) |
-| `make ci-products` | what `make test` builds before pytest (`make -j $(J)`, at most J jobs in all): gds, drc, lvs, func, report, trees, timing-ci, docs, compare-ci-run, compare-ci, rowblock, rowreport, fo4, parasitics-ci |
+| `make ci-products` | what `make test` builds before pytest (`make -j $(J)`, at most J jobs in all): gds, drc, lvs, func, report, trees, timing-ci, docs, compare-ci-run, compare-ci, rowblock, rowreport, fo4, parasitics-ci, sized-tree-ci |
+| `make sized-tree` / `make sized-tree-ci` | `reports/tree_sized.md` + `.json` / `out/tree_sized/tree_sized.json` (CI, about 35 s on one core): the BK32_MIX schematic with the wire C of today's extracted macro, each leaf in the drive its load needs (X1 / X4), beside X1 only and (full run) beside CLKBUF_X4 buffers (`shapt/sim/tree_sized.py`; the issue-16 figure, unmet row `bk32_mix_sized_pre`) |
 | `make fo4` | `out/fo4/fo4.json`: the FO4 yardstick (kit `sg13g2_inv_1`, five-stage FO4 chain from the kit CDL, middle stage; FO4x on the Magic-extracted kit cell), the unit of every [FO4] in the reports |
 | `make unmet` / `make unmet-ci` | `reports/unmet.md` / `out/regen/reports/unmet.md` (printed): figures not yet met and brief items not built (`docs/goals.yaml`) |
 | `make publish` | copies `out/regen/` (cells report, tree Verilog, docs) and `out/lef/` over the committed files |
-| `make reports` | the full runs behind the committed simulated reports: trees-full, timing, mc N=1000, kitadder, compare, rowviews, rowreport, kpex, unmet (hours) |
+| `make reports` | the full runs behind the committed simulated reports: trees-full, timing, mc N=1000, kitadder, compare, rowviews, rowreport, kpex, parasitics, sized-tree, unmet (hours) |
 | `make docs` | `out/regen/docs/template.md`, `out/regen/docs/template.png` |
 | `make compare` / `make compare-ci` | `reports/compare.md` / `out/compare/compare_ci.md`: the SHAPT 32-bit adder beside the kit's (below) |
 
