@@ -57,6 +57,7 @@ class TreeResult:
     noise_v: float = 0.0      # highest voltage in evaluate on a carry that must stay low
     noise_at: str = ""        # which carry, which vector
     edges_ps: dict[str, tuple] = field(default_factory=dict)   # probed net: (10-90 % rise, 90-10 % fall)
+    rise_ps: dict[str, float] = field(default_factory=dict)    # output: 10-90 % rise, critical vector
 
     @property
     def ok(self) -> bool:
@@ -151,6 +152,8 @@ def run(name: str, corner: str = "tt", n_random: int = 20, seed: int = 1,
                     res.noise_v, res.noise_at = round(pk, 3), f"{o} ({label})"
     for p in probes:
         res.edges_ps[p] = clock_edges(tt, col[f"v(xdut.{p})"], vdd, period)
+    for o in res.arrival_ps:
+        res.rise_ps[o] = clock_edges(tt, col[f"v(n_{o})"], vdd, period)[0]
     # energy per cycle: supply charge over all cycles
     i = col["i(Vdd)"]
     q = sum((tt[k + 1] - tt[k]) * (i[k] + i[k + 1]) / 2 for k in range(len(tt) - 1))
@@ -168,7 +171,8 @@ def _cross(t, v, level: float, rising: bool, lo: float, hi: float) -> float | No
 
 def clock_edges(t, v, vdd: float, period: float) -> tuple:
     """(10-90 % rise after the first clock rise, 90-10 % fall after the first clock fall) in
-    ps of a clock net; None where the run has no such edge (the fall needs a second vector)."""
+    ps of a clock net (or the rise of a carry in the first evaluate); None where the run has
+    no such edge (the fall needs a second vector)."""
     def edge(rising, lo, hi):
         a = _cross(t, v, (0.1 if rising else 0.9) * vdd, rising, lo, hi)
         b = _cross(t, v, (0.9 if rising else 0.1) * vdd, rising, lo, hi)

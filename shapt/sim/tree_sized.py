@@ -298,6 +298,7 @@ class Run:
     noise_v: float
     noise_at: str
     clock_edges_ps: dict
+    rise_ps: dict
     mismatches: list
     seconds: float
 
@@ -312,7 +313,8 @@ def simulate(name: str, schematic: str, cdl: Path, corner: str, n_random: int, s
     worst = max(got, key=got.get) if len(got) == len(car) else ""
     return Run(schematic, corner, r.ok and bool(worst), r.n_vectors, got[worst] if worst else float("nan"),
                worst, r.arrival_ps, r.energy_fj, r.noise_v, r.noise_at,
-               {k: list(v) for k, v in r.edges_ps.items()}, r.mismatches[:10], round(time.monotonic() - t0, 1))
+               {k: list(v) for k, v in r.edges_ps.items()}, r.rise_ps, r.mismatches[:10],
+               round(time.monotonic() - t0, 1))
 
 
 def beside_key(clkbuf: str) -> str:
@@ -339,7 +341,9 @@ def build(name: str = TREE, clkbuf: str = CLKBUF, wires: dict | None = None, bes
         p.write_text(netlist(tv, wires, "X1 leaves" if key == "x1" else f"sized leaves ({key})"))
         paths[key] = p
     over = {i: max(v.values()) for i, v in ld.items() if max(v.values()) > sizing.rated_load_ff(choice[i])}
+    x1_cells = {i: c for i, c, _ in t.insts if cells.base(c) in cells.LEAVES}
     return {"tree": name, "clkbuf": clkbuf, "choice": choice, "loads_ff": ld,
+            "loads_x1_ff": loads(t, x1_cells, wires),
             "rated_ff": {i: sizing.rated_load_ff(c) for i, c in choice.items()}, "over_rating": over,
             "clock": {k: clock_loads(tv, wires) for k, tv in trees.items()}, "beside": list(beside),
             "cdl": {k: str(p.relative_to(ROOT)) for k, p in paths.items()}, "wires_ff": wires}
@@ -373,12 +377,13 @@ def fo4_table(corners: list[str]) -> dict[str, float]:
 
 
 def result(built: dict, wires_meta: dict, runs: list[Run], corners: list[str], n_random: int,
-           seconds: float, jobs: int) -> dict:
+           seconds: float, jobs: int, command: str = "") -> dict:
     f = fo4_table(corners)
-    return {"tree": built["tree"], "goal_fo4": GOAL_FO4, "fo4_ps": f, "clkbuf": built["clkbuf"],
+    return {"tree": built["tree"], "command": command, "goal_fo4": GOAL_FO4, "fo4_ps": f, "clkbuf": built["clkbuf"],
             "vectors": vectors_text(n_random), "cycle_ns": {c: tree_post.cycle(built["tree"], c) * 1e9 for c in corners},
             "wires": {k: v for k, v in wires_meta.items() if k != "nets"},
-            "choice": built["choice"], "loads_ff": built["loads_ff"], "rated_ff": built["rated_ff"],
+            "choice": built["choice"], "loads_ff": built["loads_ff"], "loads_x1_ff": built["loads_x1_ff"],
+            "rated_ff": built["rated_ff"],
             "over_rating": built["over_rating"], "clock": built["clock"], "wires_ff": built["wires_ff"],
             "runs": [asdict(r) for r in runs], "seconds": round(seconds, 1), "jobs": jobs}
 
@@ -398,11 +403,37 @@ def label(schematic: str) -> str:
     return "sized" if schematic == "sized" else f"sized, {schematic.split('+', 1)[1]} buffers"
 
 
-def report(res: dict, command: str) -> str:
+def where_time_goes(res: dict, t: tree.Tree) -> list[str]:
+    """Each tree output on the critical vector at the first corner: its driver, the load and
+    rating in X1 and sized, arrival and 10-90 % rise in both."""
+    c0 = res["runs"][0]["corner"]
+    runs = {r["schematic"]: r for r in res["runs"] if r["corner"] == c0}
+    if not {"x1", "sized"} <= set(runs):
+        return []
+    x1 = {i: c for i, c, _ in t.insts}
+    L = ["", f"Where the time goes ({c0}, critical vector): each output's driver, its load against the "
+         "drive's rating, its arrival and its 10-90 % rise (ps), X1 -> sized:", "",
+         "| output | driver | X1: load / rated (fF) | sized: drive, load / rated (fF) | arrival X1 -> sized | "
+         "rise X1 -> sized |", "|---|---|---|---|---|---|"]
+    drv = _drivers(t)
+    for o in t.outputs:
+        if o not in runs["sized"]["arrival_ps"] or o not in drv:
+            continue
+        i, p = drv[o]
+        a = [runs[k]["arrival_ps"].get(o) for k in ("x1", "sized")]
+        r = [runs[k].get("rise_ps", {}).get(o) for k in ("x1", "sized")]
+        f = lambda x: "-" if x is None else f"{x:.0f}"
+        L.append(f"| {o} | {i}.{p} | {res['loads_x1_ff'][i][p]:.1f} / {sizing.rated_load_ff(x1[i]):g} | "
+                 f"{res['choice'][i]}, {res['loads_ff'][i][p]:.1f} / {res['rated_ff'][i]:g} | "
+                 f"{f(a[0])} -> {f(a[1])} | {f(r[0])} -> {f(r[1])} |")
+    return L
+
+
+def report(res: dict) -> str:
     t = tree.describe(res["tree"])
     w = res["wires"]
     L = [f"# {res['tree']}: sized pre-layout schematic with the extracted wire loads (issue 16)", "",
-         f"Written by `{command}` (`shapt/sim/tree_sized.py`; its docstring gives the method). "
+         f"Written by `{res['command']}` (`shapt/sim/tree_sized.py`; its docstring gives the method). "
          f"{res['seconds']:.0f} s with {res['jobs']} ngspice processes.", "",
          f"- **Wire loads**: read at run time from today's macro, `out/gds/{res['tree']}.gds` "
          f"(layout commit {w['layout_commit']}, GDS sha1 {w['gds_sha1']}): {w['method']}. Written to "
@@ -434,6 +465,7 @@ def report(res: dict, command: str) -> str:
     for r in res["runs"]:
         L.append(f"| {label(r['schematic'])} | {r['corner']} | " +
                  " | ".join(f"{r['arrival_ps'][o]:.0f}" if o in r["arrival_ps"] else "-" for o in t.outputs) + " |")
+    L += where_time_goes(res, t)
     bad = [m for r in res["runs"] for m in r["mismatches"]]
     if bad:
         L += ["", "Mismatches (first ten per run):", ""] + [f"- {m}" for m in bad]
@@ -486,6 +518,7 @@ def main(argv=None) -> int:
     ap.add_argument("--schematics", nargs="+", default=list(SCHEMATICS), choices=SCHEMATICS)
     ap.add_argument("--wires-only", action="store_true")
     a = ap.parse_args(argv)
+    cmd = ("python3 -m shapt.sim.tree_sized " + " ".join(argv if argv is not None else sys.argv[1:])).strip()
     t0 = time.monotonic()
     try:
         meta = measure_wires(a.tree)
@@ -495,14 +528,13 @@ def main(argv=None) -> int:
             return 0
         built = build(a.tree, a.clkbuf, meta["nets"], tuple(a.beside_clkbuf))
         runs = run_all(built, a.corners, a.random, a.seed, a.j, tuple(a.schematics))
-        res = result(built, meta, runs, a.corners, a.random, time.monotonic() - t0, a.j)
+        res = result(built, meta, runs, a.corners, a.random, time.monotonic() - t0, a.j, cmd)
     except (SimError, sizing.PdkError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    cmd = "python3 -m shapt.sim.tree_sized " + " ".join(argv if argv is not None else sys.argv[1:])
     parasitics.write_json(a.json, res)
     a.report.parent.mkdir(parents=True, exist_ok=True)
-    a.report.write_text(report(res, cmd.strip()))
+    a.report.write_text(report(res))
     for r in runs:
         print(f"{a.tree} {r.schematic} {r.corner}: {'PASS' if r.ok else 'FAIL'} {r.n_vectors} vectors, worst carry "
               f"{r.worst_ps:.1f} ps ({r.worst_carry}) = {r.worst_ps / res['fo4_ps'][r.corner]:.2f} FO4, "
