@@ -152,7 +152,7 @@ the committed reports (each report names the command that wrote it). Every targe
 | `make mc N=1000` | `reports/mc.md`: mismatch Monte Carlo of the extracted leaves (CI runs N=50 and checks agreement) |
 | `make report` | `out/regen/reports/cells.md` (`make publish` copies it to `reports/`) |
 | `make ci-products` | what `make test` builds before pytest (`make -j $(J)`, at most J jobs in all): gds, drc, lvs, func, report, trees, timing-ci, docs, compare-ci-run, compare-ci, rowblock, rowreport, fo4, parasitics-ci, sized-tree-ci |
-| `make sized-tree` / `make sized-tree-ci` | `reports/tree_sized.md` + `.json` / `out/tree_sized/tree_sized.json` (CI, about 35 s on one core): the BK32_MIX schematic with the wire C of today's extracted macro, each leaf in the drive its load needs (X1 / X4), beside X1 only and (full run) beside CLKBUF_X4 buffers (`shapt/sim/tree_sized.py`; the issue-16 figure, unmet row `bk32_mix_sized_pre`) |
+| `make sized-tree` / `make sized-tree-ci` | `reports/tree_sized.md` + `.json` / `out/tree_sized/tree_sized.json` (CI: the sized tree, tt, the critical vector; one ngspice process, about 30 s; the full run 49 CPU-minutes, 26 min at J=2): the BK32_MIX schematic with the wire C of today's extracted macro, each leaf in the drive its load needs (X1 / X4), beside X1 only and (full run) beside CLKBUF_X4 buffers (`shapt/sim/tree_sized.py`; the issue-16 figure, unmet row `bk32_mix_sized_pre`) |
 | `make fo4` | `out/fo4/fo4.json`: the FO4 yardstick (kit `sg13g2_inv_1`, five-stage FO4 chain from the kit CDL, middle stage; FO4x on the Magic-extracted kit cell), the unit of every [FO4] in the reports |
 | `make unmet` / `make unmet-ci` | `reports/unmet.md` / `out/regen/reports/unmet.md` (printed): figures not yet met and brief items not built (`docs/goals.yaml`) |
 | `make publish` | copies `out/regen/` (cells report, tree Verilog, docs) and `out/lef/` over the committed files |
@@ -315,6 +315,16 @@ What keeps `make test` inside the budget:
   is slower than the kit's Kogge-Stone adder (`reports/compare.md`). Every goal not met is a row
   of `reports/unmet.md`. The leaves' minimum output devices drive Metal5 trunks 100-300 um
   long: sizing (drive strengths) and a pitch-matched floorplan are the next levers.
+- **The sized tree (issue 16's schematic figure)**: the BK32_MIX schematic with the wire C of today's
+  macro and each leaf in the drive its load needs takes 1536 ps = 19.6 FO4 at tt (every leaf X1:
+  2046 ps = 26.2 FO4; at ss 20.3 against 27.1 FO4), at 3.29 pJ per cycle against 1.21 pJ
+  (`reports/tree_sized.md`; goal 10 FO4, unmet row `bk32_mix_sized_pre`). Only the eight LEV1s
+  take X4 (LEV1_CD_X4 as a schematic: its layout is not built); L2_hi's loads are within X1's
+  rating; LEV3_CD has no X4, and L3_lo drives c16 and PP15 (30.6 / 30.3 fF, nine times its
+  3.26 fF rating) with 930 ps edges: c16 at 915 ps, c24 another 621 ps later in L3_hi. A
+  LEV3_CD_X4 is the next lever (the choice takes it once `lev3_cd.spec` takes a drive). The X4
+  LEV1s put 414 fF of clock gate on ck0: 61 fF per CLKBUF (rated about 43 fF), a 154 ps rise;
+  with CLKBUF_X4 in every buffer position 62 ps and 1479 ps worst carry, at 4.48 pJ per cycle.
 - **The SHAPT adder's evaluate margin at ss**: inside the adder the tree's carries come late:
   at ss c24 reaches the macro pin 6.3 ns after clk (the tree alone: 3.8 ns worst), its minimum
   output inverter driving the block's wire to a CLKBUF, and CSEL4's cin -> s path takes 0.9 ns
