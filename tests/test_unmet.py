@@ -99,6 +99,12 @@ def set_mc_gg(case, n, fails):
     f.write_text(f.read_text().replace("| LEV1_CD | New_CD | GG | 1000 | 0 |", f"| LEV1_CD | New_CD | GG | {n} | {fails} |"))
 
 
+def set_drive_mc(case, n, fails):
+    """The case's LEV3_CD_X4 c12 row of the drives' Monte Carlo at n good samples, fails failing."""
+    f = case / "mc_drives.md"
+    f.write_text(f.read_text().replace("| LEV3_CD_X4 | | c12 | 50 | 0 |", f"| LEV3_CD_X4 | | c12 | {n} | {fails} |"))
+
+
 def set_leaf_wire(case, wire):
     """The case's worst dynamic node (LEV1_CD nG10, 6 fF before) at ``wire`` fF now."""
     f = case / "parasitics.json"
@@ -150,6 +156,8 @@ EDGES = {
                    lambda c: set_inv_fo4(c, 97.7)),
     "lev1_cd_mc": (lambda c: set_mc_gg(c, 1000, 0),
                    lambda c: set_mc_gg(c, 999, 1)),
+    "leaf_drives_mc": (lambda c: set_drive_mc(c, 50, 0),
+                       lambda c: set_drive_mc(c, 49, 1)),
     "leaf_delay_before": (lambda c: set_leaf_delay(c, 499.9),           # < 500.0 ps before
                           lambda c: set_leaf_delay(c, 500.0)),
     "leaf_rated_fo4": (lambda c: set_leaf_rated(c, 156.0),               # 2 x 78 ps
@@ -163,7 +171,7 @@ def test_case_meets_every_goal_and_lists_the_unbuilt(case):
     rs = rows(case)
     assert unmet_ids(rs) == set(), {i: rs[i].measured for i in unmet_ids(rs)}
     assert {i for i, r in rs.items() if not r.goal.built} == {"leaves_pitch_matched", "tree_liberty", "leaf_drives",
-                                                              "clkbuf_drive", "leaf_drives_mc"}
+                                                              "clkbuf_drive"}
     out = case / "unmet.md"
     assert unmet.main(["--goals", str(case_goals(case)), "--out", str(out)]) == 0
     text = out.read_text()
