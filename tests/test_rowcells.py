@@ -196,20 +196,36 @@ def test_lef_pin_moved_off_its_shape_is_caught():
 
 
 # ------------------------------------------------------------------ Liberty
-# CI regenerates every cell at every corner: every cell but CSEL4 whole, CSEL4 for
+# CI regenerates every cell at every corner: at tt every cell but CSEL4 whole, CSEL4 for
 # the input edges in CI_ONLY (its leakage, those input pins and every arc from them;
-# the committed tables of its other inputs are not re-simulated in CI).  CSEL4's
-# eight edge groups at three corners take most of an hour of CPU; SHAPT_FULL_CHAR=1
-# regenerates them all and diffs the three files whole.
+# the committed tables of its other inputs are not re-simulated in CI); at ss and ff
+# every cell's leakage and its first input's edge groups (ci_only: the same bench
+# at the other models; the whole of tt plus one input a cell there take a third of the
+# CPU of all three whole).  CSEL4's eight edge groups at three corners take most of an
+# hour of CPU; SHAPT_FULL_CHAR=1 regenerates them all and diffs the three files whole.
 FULL = os.environ.get("SHAPT_FULL_CHAR") == "1"
 CI_ONLY = None if FULL else {"CSEL4": ["p3"]}
+
+
+def _first_inputs() -> dict:
+    return {c: [model.CELL_MODEL[c][1][0]] for c in cells.ROW_CELLS if c != "TAP"}
+
+
+def ci_only(corner: str) -> dict | None:
+    """The edge groups CI regenerates at corner (None: every one)."""
+    if FULL:
+        return None
+    return CI_ONLY if corner == "tt" else {**_first_inputs(), **CI_ONLY}
 
 
 @lru_cache(maxsize=None)
 def liberty_regenerated() -> dict:
     jobs = int(os.environ.get("SHAPT_JOBS", 1))     # pytest runs J workers: one job each
-    paths = lib.characterize(("tt", "ss", "ff"), jobs, REGEN, only=CI_ONLY)
-    return {p.name: p.read_text() for p in paths}
+    out = {}
+    for corners in ((("tt", "ss", "ff"),) if FULL else (("tt",), ("ss", "ff"))):
+        paths = lib.characterize(corners, jobs, REGEN / corners[0], only=ci_only(corners[0]))
+        out.update({p.name: p.read_text() for p in paths})
+    return out
 
 
 def _cell_blocks(text: str) -> tuple[str, dict]:
@@ -246,7 +262,7 @@ def liberty_regen_diff(committed: str, regen: str, only=CI_ONLY) -> list[str]:
 def test_liberty_committed_equals_regenerated(corner):
     p = lib.lib_path(corner)
     assert p.is_file(), f"{p} missing: run `make rowviews`"
-    d = liberty_regen_diff(p.read_text(), liberty_regenerated()[p.name])
+    d = liberty_regen_diff(p.read_text(), liberty_regenerated()[p.name], ci_only(corner))
     assert not d, f"{p.name} differs from its regeneration:\n" + "\n".join(d)
 
 
@@ -262,6 +278,20 @@ def test_liberty_regen_diff_catches_a_csel4_change():
     assert bad != text
     assert liberty_regen_diff(text, text, only) == []
     assert liberty_regen_diff(text, bad, only)
+
+
+def test_liberty_ci_subset_at_ss_catches_a_first_input_change():
+    """At ss and ff CI compares each cell's first input: a changed XOR2_X1 A number is seen."""
+    only = {"XOR2_X1": ["A"], "INV_X1": ["A"]}
+    text = lib.lib_path("ss").read_text()
+    arcs = rowcheck.liberty_arcs(text, "XOR2_X1", "A")
+    blk = next(v for k, v in arcs.items() if isinstance(k, tuple) and k[1] == "timing")
+    m = re.search(r'"([\d.]+),', blk)
+    bad = text.replace(blk, blk[:m.start(1)] + f"{float(m.group(1)) * 2:.4g}" + blk[m.end(1):], 1)
+    assert bad != text
+    assert liberty_regen_diff(text, text, only) == []
+    assert liberty_regen_diff(text, bad, only)
+    assert ci_only("ss")["XOR2_X1"] == ["A"] and ci_only("tt") == CI_ONLY
 
 
 def test_liberty_diff_catches_a_changed_value():
