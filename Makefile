@@ -186,6 +186,7 @@ reports: publish
 	$(MAKE) trees-full
 	$(MAKE) timing
 	$(MAKE) mc N=1000
+	$(MAKE) mc-drives
 	$(MAKE) compare
 	$(MAKE) rowviews
 	$(MAKE) rowreport ROWCELLS_MD=reports/rowcells.md

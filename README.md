@@ -359,8 +359,9 @@ What keeps `make test` inside the budget:
   keepers against a 3-high pull-down). On the issue-15 layout the committed run
   (`reports/mc.md`) has 200 samples per leaf and no failing one; the 1000-sample figure is not
   measured (the unmet list keeps the goal as "not measured").
-- **Speed**: extracted at tt the 32-bit trees take 29.5 (MIX, 2304 ps) and 30.8 (DOM, 2410 ps)
-  FO4 of the kit's inverter (78.2 ps), against about 7 to 15 for the paper's; the SHAPT adder
+- **Speed**: extracted at tt the 32-bit trees take 27.4 (MIX, 2144 ps, with issue 16's compound
+  c12 in LEV3_CD; 29.5 before) and 30.8 (DOM, 2410 ps) FO4 of the kit's inverter (78.2 ps),
+  against about 7 to 15 for the paper's; the trees are still built from the X1 leaves; the SHAPT adder
   is slower than the kit's Kogge-Stone adder (`reports/compare.md`). Every goal not met is a row
   of `reports/unmet.md`. The leaves' minimum output devices drive Metal5 trunks 100-300 um
   long: sizing (drive strengths) and a pitch-matched floorplan are the next levers.
@@ -381,6 +382,14 @@ What keeps `make test` inside the budget:
   missed the 8 ns evaluate by three sums; the committed adder takes 6.894 ns at ss. Sizing the
   tree's outputs (the next issue) is the fix.
 - **CI time**: a clean clone on 2 cores here takes about 55 min, near the 60-minute budget.
+- **BK64_MIX after the new LEV3_CD** (issue 16): 5340 -> 7882 ps at tt (12322 ps at ss). The leaf's
+  pins moved and the tiler's greedy Metal5 trunk assignment now puts c48 between two full-length
+  trunks (72 and 77 fF of coupling; c48 about 182 fF, 6.25 ns rise). The fix belongs to the tiler
+  (`shapt/macro.py`) or the pitch-matched floorplan (issue 17); BK32_MIX and HC32_MIX got faster.
+- **Carry order**: with the compound c12, c12 now arrives before c16 in BK32_MIX (1228 against
+  1537 ps), not after it as in the paper's Fig. 9.
+- `reports/compare.md` (the full adder comparison, an hour on 5 cores) predates issue 16's
+  LEV3_CD; `make compare-ci` (CI) measures the current adder (4.198 ns at tt).
 - **Dynamic-node wiring**: issue 15 cut the leaves' dynamic-node wire C by 1 to 31 %, not by
   half; most of it is each node's own Metal2 track across its domino fragment
   (`reports/parasitics.md`).
