@@ -12,13 +12,18 @@ Slice height 3.78 um, site 0.48 um.
 | INV_X2 | 2.40 x 3.78 | 9.07 | 4 | 0 | match | match | sg13g2_inv_2 | 7.26 |
 | INV_X4 | 3.84 x 3.78 | 14.52 | 8 | 0 | match | match | sg13g2_inv_4 | 10.89 |
 | CLKBUF | 4.32 x 3.78 | 16.33 | 10 | 0 | match | match | sg13g2_buf_4 | 14.52 |
+| CLKBUF_X4 | 15.36 x 3.78 | 58.06 | 40 | 0 | match | match |  |  |
 | DOM_OR2 | 3.84 x 3.78 | 14.52 | 7 | 0 | match | match |  |  |
 | DOM_AND2 | 3.84 x 3.78 | 14.52 | 7 | 0 | match | match |  |  |
 | LEV1_DOM | 41.28 x 3.78 | 156.04 | 75 | 0 | match | match |  |  |
+| LEV1_DOM_X4 | 159.36 x 3.78 | 602.38 | 244 | 0 | match | match |  |  |
 | LEV1_CD | 28.32 x 3.78 | 107.05 | 50 | 0 | match | match |  |  |
 | LEV2_DOM | 13.92 x 3.78 | 52.62 | 19 | 0 | match | match |  |  |
+| LEV2_DOM_X4 | 55.20 x 3.78 | 208.66 | 79 | 0 | match | match |  |  |
 | LEV3_DOM | 23.04 x 3.78 | 87.09 | 35 | 0 | match | match |  |  |
+| LEV3_DOM_X4 | 92.16 x 3.78 | 348.36 | 143 | 0 | match | match |  |  |
 | LEV3_CD | 26.88 x 3.78 | 101.61 | 52 | 0 | match | match |  |  |
+| LEV3_CD_X4 | 104.64 x 3.78 | 395.54 | 198 | 0 | match | match |  |  |
 | XOR2_X1 | 4.32 x 3.78 | 16.33 | 10 | 0 | match | match |  |  |
 | XOR2_X2 | 6.72 x 3.78 | 25.40 | 16 | 0 | match | match |  |  |
 | CSEL4 | 64.32 x 3.78 | 243.13 | 142 | 0 | match | match |  |  |
