@@ -15,6 +15,7 @@ committed table whose mean is shifted by 5 sigma.
 """
 import math
 import random
+import re
 from pathlib import Path
 
 import pytest
@@ -252,3 +253,22 @@ def test_timing_agree_flags_a_changed_delay_and_a_missing_row():
     assert any("GG / tt / 0.8 fF / delay [ps]" in d for d in timing.agree(slower, committed))
     gone = committed.replace(row + "\n", "", 1)
     assert any("row missing" in d for d in timing.agree(gone, committed))
+
+
+def test_committed_ref_reads_the_reports_worst_vectors(tmp_path):
+    """CI measures a sized drive on the committed report's worst vectors (timing.committed_ref):
+    every output's vector as the report prints it; a cell or load the report lacks gives None."""
+    rep = timing.REPORT.read_text()
+    for cell in [c for c in timing.DOMINO if c in rep]:
+        r = timing.committed_ref(cell, "tt", timing.REPORT_LOADS[0])
+        assert r is not None, cell
+        outs = model.CELL_MODEL[timing.leaf_name(cell)][2]
+        assert set(r.vector) == set(outs)
+        for o, v in r.vector.items():
+            assert f"| {o} | tt | 0.8 fF |" in rep and timing._vec_str(v) in rep
+    assert timing.committed_ref("LEV2_DOM", "tt", 7e-15) is None
+    cut = tmp_path / "cells_timing.md"
+    gone = re.sub(r"^### LEV2_DOM\b", "### LEV2_DOM_GONE", rep, flags=re.M)
+    assert gone != rep
+    cut.write_text(gone)
+    assert timing.committed_ref("LEV2_DOM", "tt", 0.8e-15, cut) is None

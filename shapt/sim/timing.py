@@ -755,6 +755,24 @@ def _vec_str(vec: dict) -> str:
     return " ".join(f"{p}={b}" for p, b in vec.items())
 
 
+def committed_ref(cell: str, corner: str, load: float, path: Path = REPORT) -> CellTiming | None:
+    """Each output's worst vector of cell at corner and load in the committed report, as a ref
+    run (None if the report lacks one): CI measures a sized drive (LEAF_X4) on these and its
+    designed vectors instead of searching every vector (the X1 leaves' searches run in CI;
+    `make timing` searches every drive)."""
+    if not Path(path).is_file():
+        return None
+    vec = {}
+    for head, row in bench.table_rows(Path(path).read_text()):
+        if (head.split()[0] == cell and row.get("corner") == corner and "worst vector" in row
+                and row.get("load") == f"{load * 1e15:g} fF" and row["worst vector"] not in ("", "-")):
+            vec[row["output"]] = {k: int(v) for k, v in (t.split("=") for t in row["worst vector"].split())}
+    outs = model.CELL_MODEL[leaf_name(cell)][2]
+    if set(vec) != set(outs):
+        return None
+    return CellTiming(cell, corner, load, "domino", vector=vec)
+
+
 def characterize(cell: str, corner: str, load: float, netlist: Path | None = None, *,
                  buf_netlist: Path | None = None, c_clk: float | None = None,
                  c_rated: float | None = None, workdir: Path | None = None,
@@ -1341,13 +1359,23 @@ def main(argv: list[str] | None = None) -> int:
     first = [kw_of(c, cor, ld) for c in cells
              for cor in (corners[:1] if a.first_corner_vectors and c in DOMINO else corners)
              for ld in (loads if a.full_loads else loads[:1])]
+    # CI: a sized drive on the committed report's worst vectors (committed_ref), not a search
+    from_report = set()
+    if a.first_corner_vectors:
+        for kw in first:
+            c = kw["cell"]
+            if c in DOMINO and cellmod.base(c) != c:
+                ref = committed_ref(c, kw["corner"], kw["load"])
+                if ref is not None:
+                    kw["ref"] = ref
+                    from_report.add(c)
     first.sort(key=lambda kw: -len(all_vectors(kw["cell"])) if kw["cell"] in DOMINO else 0)
     first += [kw_of(c, cor, ld) for c in cells if c in STATIC for cor in corners for ld in loads[1:]]
     follow, refs = [], {}
     for kw, r in collect(first):
         if r.kind == "domino" and r.load == loads[0]:
             refs[(r.cell, r.corner)] = r
-        if r.kind == "domino" and kw.get("ref") is None and not a.full_loads:
+        if r.kind == "domino" and (kw.get("ref") is None or r.cell in from_report) and not a.full_loads:
             more = [(r.corner, ld) for ld in loads[1:]]
             if a.first_corner_vectors:
                 more += [(cor, ld) for cor in corners[1:] for ld in loads]
