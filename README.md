@@ -116,6 +116,42 @@ the committed reports (each report names the command that wrote it). Every targe
   fragment and on to the static gate that reads it (LEV1_CD's nG10: 10.5 um); halving it needs
   the fragments rearranged round the node, which the sizing and pitch-matching issues redo.
 
+## Leaves sized by logical effort, in drives (issue 16)
+
+- **The sizing table** (`shapt/sizing.py`, `docs/sizing.md`; `python3 -m shapt.sizing` prints it):
+  stage effort h = 3, gate C 1.45 fF/um (INV_X1's measured input), P : N skew 4 for gates whose
+  output rises in evaluate, 5 fF of wire per dynamic node. X4 rates every output for 30 fF: output
+  gates 1.38 / 5.52 um per input, every pull-down device C_node / (h cg) (3.45 um for a node that
+  drives one rated gate, 5.75 for two, 8.05 for LEV3_CD's nG10 with three), feet twice that,
+  precharge C_node / 20 fF/um, keepers and their feedback inverters minimum (keeper / pull-down
+  1/23 to 1/54). X1 (the cell names without a suffix) stays the minimum drive.
+- **Drives built** (each DRC 0 in its frame and the array, LVS match in KLayout and netgen,
+  pre- and post-layout function at tt and ss, keeper test at ff 125 C and ss 125 C, 50-sample
+  mismatch Monte Carlo without a failing sample in `reports/mc_drives.md`):
+
+  | cell | W x H (um) | transistors | slowest output, tt, 0.8 fF, fast edge (X1) |
+  |---|---|---|---|
+  | LEV1_DOM_X4 | 159.36 x 3.78 | 244 | GG 381.6 ps (GP 731.5) |
+  | LEV2_DOM_X4 | 55.20 x 3.78 | 79 | GGG 167.6 ps (GGP 410.7) |
+  | LEV3_DOM_X4 | 92.16 x 3.78 | 143 | PP 177.2 ps (PP 412.2) |
+  | LEV3_CD_X4 | 104.64 x 3.78 | 198 | c16 161.7 ps (c16 397.3) |
+  | CLKBUF_X4 | 15.36 x 3.78 | 40 | 4x into 16x inverter, rated 64 INV_X1 inputs (~170 fF) |
+
+  Wide devices are fingers (`gates.finger`; neighbouring fingers of one gate joined in poly,
+  `Spec.strap`, one contact a run); the hand CDL of a drive is written by `python3 -m
+  shapt.sizing --cdl LEAF_X4` (one line per finger) and held equal by `tests/test_sizing.py`.
+  LEV1_DOM_X4's bit-sliced stack and chain nodes run a slice long: each has its own precharge
+  PMOS (without, the extracted cell lost GP / GG to charge sharing on 5 of 256 vectors).
+- **Not built: LEV1_CD_X4.** It is sized (`lev1_cd.spec(4)`, its schematic is in the sized-tree
+  study) but a single row has no track assignment for it: over its fingered pull-downs seven
+  nets (four operands, the foot, the inner node, the node) cross every column, and the row has
+  six tracks beside the clock spine. Two rows or a router with dog-legs (issue 17's leaves).
+- **LEV3_CD's c12** is one OAI21(nG2; nP2, nG10) over two one-transistor dynamic nodes (was
+  INV -> AOI21 -> INV): c12 672 -> 384 ps at tt 0.8 fF, BK32_MIX extracted 2304 -> 2144 ps.
+- **The trees** are still built from the X1 leaves (the old floorplan); the X4 drives are for
+  the pitch-matched trees (issue 17). Planted faults in the drives: LEV2_DOM_X4 P1 <-> G1 and
+  LEV3_DOM_X4's PP keeper drain cut, each caught (LVS, function check, keeper test).
+
 ## Leaf timing tables (issue 16, first part)
 
 - **The tree's input slew** (`shapt/sim/tree_slew.py`, `make tree-slew`): out/gds/BK32_MIX.gds with a
