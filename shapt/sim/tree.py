@@ -64,6 +64,22 @@ class TreeResult:
         return not self.mismatches
 
 
+def stimulus(t, vecs, period: float, vdd: float, t_edge: float) -> tuple[dict, float]:
+    """PWL points {input: [(t, v)]} of tree t for vecs (one a period: operands change at a
+    tenth of it, in precharge; clk high for its second half), and the end time."""
+    src = {p: [(0.0, 0.0)] for p in t.inputs}
+    for k, (_, a, b) in enumerate(vecs):
+        t0 = k * period
+        for i in range(t.width):
+            for p, word in ((f"a{i}", a), (f"b{i}", b)):
+                v = vdd * ((word >> i) & 1)
+                if src[p][-1][1] != v:
+                    src[p] += [(t0 + 0.1 * period, src[p][-1][1]), (t0 + 0.1 * period + t_edge, v)]
+        src["clk"] += [(t0 + period / 2, 0.0), (t0 + period / 2 + t_edge, vdd),
+                       (t0 + period, vdd), (t0 + period + t_edge, 0.0)]
+    return src, len(vecs) * period
+
+
 def run(name: str, corner: str = "tt", n_random: int = 20, seed: int = 1,
         cdl: Path | None = None, cycle: float | None = None, tag: str = "",
         steps: float = bench.STEPS_PER_EDGE, tstep: float | None = None,
@@ -81,17 +97,7 @@ def run(name: str, corner: str = "tt", n_random: int = 20, seed: int = 1,
     sub, pins = bench.load_cdl(cdl, name)
     vecs = vectors(n_random, seed, t.width)
     vdd = cor.vdd
-    src = {p: [(0.0, 0.0)] for p in t.inputs}
-    for k, (_, a, b) in enumerate(vecs):
-        t0 = k * period
-        for i in range(t.width):
-            for p, word in ((f"a{i}", a), (f"b{i}", b)):
-                v = vdd * ((word >> i) & 1)
-                if src[p][-1][1] != v:
-                    src[p] += [(t0 + 0.1 * period, src[p][-1][1]), (t0 + 0.1 * period + T_EDGE, v)]
-        src["clk"] += [(t0 + period / 2, 0.0), (t0 + period / 2 + T_EDGE, vdd),
-                       (t0 + period, vdd), (t0 + period + T_EDGE, 0.0)]
-    tstop = len(vecs) * period
+    src, tstop = stimulus(t, vecs, period, vdd, T_EDGE)
     L = [f"* {name} pre-layout tree check, corner {cor.name}",
          f".lib cornerMOSlv.lib {cor.lib}", f".temp {cor.temp:g}", ".option OPTIONS",
          sub.rstrip(), f"Vdd vdd 0 DC {vdd:g}", "Vss vss 0 DC 0"]

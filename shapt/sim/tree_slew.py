@@ -97,17 +97,7 @@ def deck(name: str, corner: str, pex: Path, probes: list[str],
     period = tree_post.cycle(name, corner)
     vecs = vectors(t.width)
     vdd, te = cor.vdd, tree_sim.T_EDGE
-    src = {p: [(0.0, 0.0)] for p in t.inputs}
-    for k, (_, a, b) in enumerate(vecs):
-        t0 = k * period
-        for i in range(t.width):
-            for p, word in ((f"a{i}", a), (f"b{i}", b)):
-                v = vdd * ((word >> i) & 1)
-                if src[p][-1][1] != v:
-                    src[p] += [(t0 + 0.1 * period, src[p][-1][1]), (t0 + 0.1 * period + te, v)]
-        src["clk"] += [(t0 + period / 2, 0.0), (t0 + period / 2 + te, vdd),
-                       (t0 + period, vdd), (t0 + period + te, 0.0)]
-    tstop = len(vecs) * period
+    src, tstop = tree_sim.stimulus(t, vecs, period, vdd, te)
     sub, pins = bench.load_cdl(pex, name)
     L = [f"* {name} extracted, leaf input slews, corner {cor.name}",
          f".lib cornerMOSlv.lib {cor.lib}", f".temp {cor.temp:g}", ".option method=gear num_threads=1",

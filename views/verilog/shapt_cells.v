@@ -125,35 +125,26 @@ endmodule
 `default_nettype wire
 
 // ------------------------------------------------------------ sized drives (shapt/sizing.py)
-// the same logic as their X1 drive; widths differ only
+// each its X1 drive's logic (the widths differ only): an instance of the X1 module
 
 module CLKBUF_X4 (input wire A, output wire CK, inout wire VDD, inout wire VSS);
-  wire nA = ~A;
-  assign CK = ~nA;
+  CLKBUF x1 (.A(A), .CK(CK), .VDD(VDD), .VSS(VSS));
 endmodule
 
 module LEV1_DOM_X4 (input wire a0, input wire a1, input wire a2, input wire a3,
                     input wire b0, input wire b1, input wire b2, input wire b3,
                     input wire clk, output wire GP, output wire GG,
                     inout wire VDD, inout wire VSS);
-  wire p0 = clk & (a0 | b0);
-  wire p1 = clk & (a1 | b1);
-  wire p2 = clk & (a2 | b2);
-  wire p3 = clk & (a3 | b3);
-  wire g0 = clk & (a0 & b0);
-  wire g1 = clk & (a1 & b1);
-  wire g2 = clk & (a2 & b2);
-  wire g3 = clk & (a3 & b3);
-  assign GP = clk & (p3 & p2 & p1 & p0);
-  assign GG = clk & (g3 | (p3 & (g2 | (p2 & (g1 | (p1 & g0))))));
+  LEV1_DOM x1 (.a0(a0), .a1(a1), .a2(a2), .a3(a3), .b0(b0), .b1(b1), .b2(b2), .b3(b3),
+        .clk(clk), .GP(GP), .GG(GG), .VDD(VDD), .VSS(VSS));
 endmodule
 
 module LEV2_DOM_X4 (input wire P0, input wire P1, input wire P2, input wire P3,
                     input wire G0, input wire G1, input wire G2, input wire G3,
                     input wire clk, output wire GGP, output wire GGG,
                     inout wire VDD, inout wire VSS);
-  assign GGP = clk & (P3 & P2 & P1 & P0);
-  assign GGG = clk & (G3 | (P3 & (G2 | (P2 & (G1 | (P1 & G0))))));
+  LEV2_DOM x1 (.P0(P0), .P1(P1), .P2(P2), .P3(P3), .G0(G0), .G1(G1), .G2(G2), .G3(G3),
+        .clk(clk), .GGP(GGP), .GGG(GGG), .VDD(VDD), .VSS(VSS));
 endmodule
 
 module LEV3_DOM_X4 (input wire P0, input wire P1, input wire P2, input wire P3,
@@ -161,14 +152,8 @@ module LEV3_DOM_X4 (input wire P0, input wire P1, input wire P2, input wire P3,
                     input wire clk, output wire PP, output wire c8,
                     output wire c12, output wire c16,
                     inout wire VDD, inout wire VSS);
-  wire XP = ~(clk & (P3 & P2 & P1 & P0));
-  wire X1 = ~(clk & (G1 | (P1 & G0)));
-  wire X2 = ~(clk & (G2 | (P2 & (G1 | (P1 & G0)))));
-  wire X3 = ~(clk & (G3 | (P3 & (G2 | (P2 & (G1 | (P1 & G0)))))));
-  assign PP  = ~XP;
-  assign c8  = ~X1;
-  assign c12 = ~X2;
-  assign c16 = ~X3;
+  LEV3_DOM x1 (.P0(P0), .P1(P1), .P2(P2), .P3(P3), .G0(G0), .G1(G1), .G2(G2), .G3(G3),
+        .clk(clk), .PP(PP), .c8(c8), .c12(c12), .c16(c16), .VDD(VDD), .VSS(VSS));
 endmodule
 
 module LEV3_CD_X4 (input wire P0, input wire P1, input wire P2, input wire P3,
@@ -176,14 +161,6 @@ module LEV3_CD_X4 (input wire P0, input wire P1, input wire P2, input wire P3,
                    input wire clk, output wire PP, output wire c8,
                    output wire c12, output wire c16,
                    inout wire VDD, inout wire VSS);
-  wire nP10 = ~(clk & (P1 & P0));
-  wire nG10 = ~(clk & (G1 | (P1 & G0)));
-  wire nP32 = ~(clk & (P3 & P2));
-  wire nG32 = ~(clk & (G3 | (P3 & G2)));
-  wire nP2  = ~(clk & P2);
-  wire nG2  = ~(clk & G2);
-  assign PP  = ~(nP32 | nP10);               // NOR2
-  assign c16 = ~(nG32 & (nP32 | nG10));      // OAI21
-  assign c8  = ~nG10;                        // INV
-  assign c12 = ~(nG2 & (nP2 | nG10));        // OAI21
+  LEV3_CD x1 (.P0(P0), .P1(P1), .P2(P2), .P3(P3), .G0(G0), .G1(G1), .G2(G2), .G3(G3), .clk(clk),
+        .PP(PP), .c8(c8), .c12(c12), .c16(c16), .VDD(VDD), .VSS(VSS));
 endmodule
