@@ -105,7 +105,7 @@ def _deck(cell: str, ks: list[int], seed: int, nets: dict, c_rest: float,
           options: str | None = None) -> tuple[str, list[str]]:
     cor = bench.corner(CORNER)
     vecs, _ = vectors(cell)
-    return timing.domino_deck(cell, cor, LOAD, vecs, nets[cell], nets["CLKBUF"], c_rest,
+    return timing.domino_deck(cell, cor, LOAD, vecs, nets[cell], nets[timing.clock_buffer(cell)], c_rest,
                               lib=LIB, control=_control(ks, seed), options=options)
 
 
@@ -178,16 +178,17 @@ def run(cells: list[str] | None = None, n: int = 50, seed: int = 1, jobs: int = 
     cells = list(cells or CELLS)
     outdir = Path(outdir) if outdir else OUT / f"n{n}-seed{seed}"
     jobs = max(1, jobs)
-    nets = {c: timing.pex_netlist(c) for c in sorted(set(cells) | {"CLKBUF", "INV_X1"})}
-    c_rated = timing.RATED_FANOUT * timing.pin_cap("INV_X1", "A", CORNER, nets["INV_X1"],
-                                                   workdir=outdir / "pincap" / "INV_X1")
+    nets = {c: timing.pex_netlist(c) for c in sorted(set(cells) | {"CLKBUF", "INV_X1"}
+                                                     | {timing.clock_buffer(c) for c in cells})}
+    c_in = timing.pin_cap("INV_X1", "A", CORNER, nets["INV_X1"], workdir=outdir / "pincap" / "INV_X1")
     res: dict[str, CellMC] = {}
     work = []
     for c in cells:
         c_clk = timing.pin_cap(c, model.CLOCK, CORNER, nets[c], workdir=outdir / "pincap" / c)
+        c_rated = timing.buffer_fanout(c) * c_in      # the rated load of the cell's clock buffer
         res[c] = CellMC(c, n, seed, c_clk=c_clk, c_rated=c_rated,
                         netlist_sha=hashlib.sha1(nets[c].read_bytes()).hexdigest()[:10],
-                        buf_sha=hashlib.sha1(nets["CLKBUF"].read_bytes()).hexdigest()[:10])
+                        buf_sha=hashlib.sha1(nets[timing.clock_buffer(c)].read_bytes()).hexdigest()[:10])
         size = max(1, min(CHUNK_MAX, math.ceil(n * len(cells) / jobs / len(cells))))
         for i in range(0, n, size):
             ks = list(range(i, min(n, i + size)))
@@ -266,19 +267,19 @@ def write_report(res: dict[str, CellMC], path: Path, seconds: float, jobs: int) 
          f"Written by `python3 -m shapt.sim.mc --n {n} --seed {seed}` (shapt/sim/mc.py, method in its"
          f" docstring) in {seconds:.0f} s on {jobs} parallel ngspice processes.",
          f"Samples: {n} (sample k: `setseed {seed}+k; mc_source`), `.lib cornerMOSlv.lib {LIB}`"
-         f" (1.2 V, 27 C), Magic C-only extraction of CELL_frame, clk through an extracted CLKBUF at"
+         f" (1.2 V, 27 C), Magic C-only extraction of CELL_frame, clk through an extracted CLKBUF (CLKBUF_X4 for a sized drive) at"
          f" its rated load, every output loaded with {LOAD * 1e15:g} fF.",
          "Delay: designed critical vector of each output (shapt.sim.timing.CRITICAL), clk 50 % at the"
          " cell pin -> output 50 % rising. Energy per cycle: mean over the run's cycles (the critical"
          f" vectors + {N_ENERGY} fixed random vectors) of VDD x cell supply charge (evaluate + following"
-         " precharge) + CLKBUF energy x C_clk / C_rated (C_rated = 16 x C_in(INV_X1)).",
+         " precharge) + clock buffer energy x C_clk / C_rated (C_rated = 16 x C_in(INV_X1), X4: 64 x).",
          "Paper: Perri, Lanuzza, Corsonello, Tables I/II, ST 45 nm 1 V, 1000 Monte Carlo runs for delay;"
          " their energy sigma is from a corner analysis, ours from mismatch only. Compare ratios"
          " (sigma/mu, CD/Dom), not absolute ps/fJ. fails = samples whose output did not rise in"
          " evaluate or whose simulation failed (excluded from the statistics).",
          "Extracted netlists (sha1): " + ", ".join(f"{c} {r.netlist_sha}" for c, r in res.items()
                                                   if r.netlist_sha)
-         + f", CLKBUF {any_r.buf_sha}.", "",
+         + f", {timing.clock_buffer(any_r.cell)} {any_r.buf_sha}.", "",
          "## Delay", "",
          "| cell | impl | output | n | fails | mu [ps] | sigma [ps] | mu+3sigma [ps] | sigma/mu [%]"
          " | paper mu [ps] | paper sigma [ps] | paper sigma/mu [%] |",

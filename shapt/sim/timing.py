@@ -110,7 +110,18 @@ REPORT_LOADS = [0.8e-15, 0.4e-15]     # F: the committed report's loads (--loads
 PERIOD = 3e-9            # one vector per cycle: precharge T_PRE, then evaluate
 T_PRE = 1e-9             # LEV1_DOM GP needs ~1.3 ns of evaluate at ss
 T_EDGE = 30e-12          # ideal ramps (clock into CLKBUF, shaping inverters), 0-100 %
-RATED_FANOUT = 16        # CLKBUF rated load, INV_X1 inputs
+RATED_FANOUT = 16        # CLKBUF rated load, INV_X1 inputs (CLKBUF_X4: 4 x that)
+
+
+def clock_buffer(cell: str) -> str:
+    """The clock buffer a cell's bench drives its clk through: CLKBUF for X1, CLKBUF_X4 for a
+    sized drive (LEV1_DOM_X4's clk alone is more than CLKBUF's rated load)."""
+    return "CLKBUF_X4" if cellmod.drive(cell) > 1 else "CLKBUF"
+
+
+def buffer_fanout(cell: str) -> int:
+    """The rated load of cell's clock buffer, in INV_X1 inputs."""
+    return RATED_FANOUT * cellmod.drive(cell)
 STATIC = ["INV_X1", "INV_X2", "INV_X4", "CLKBUF"]
 # per-leaf tables (FOOTLESS, DOMINO_BASES, CRITICAL) are keyed by the leaf, shapt.cells.base(cell):
 # every drive of a leaf (LEAF = X1, LEAF_X4, ...) reuses its leaf's entries
@@ -450,7 +461,7 @@ def domino_deck(cell: str, corner: bench.Corner, load: float, vectors: list[dict
     1-inputs rise as the tree edge (``tree_edge``) instead of as a copy of its clk pin."""
     if slew is not None and not is_footless(cell):
         raise SimError(f"{cell}: footed, its operands arrive in precharge (input edge: the clock's)")
-    top, btop = f"{cell}_frame", "CLKBUF_frame"
+    top, btop = f"{cell}_frame", f"{clock_buffer(cell)}_frame"
     _check_pins(cell, netlist, top)
     dut, _ = _sub(netlist, top)
     buf, _ = _sub(buf_netlist, btop)
@@ -608,7 +619,7 @@ def run_domino(cell: str, corner: str, load: float, vectors: list[dict] | None =
     and ``period``: the cycle (default T_PRE and PERIOD, longer by the tree edge)."""
     cor = bench.corner(corner)
     netlist = Path(netlist) if netlist else pex_netlist(cell)
-    buf_netlist = Path(buf_netlist) if buf_netlist else pex_netlist("CLKBUF")
+    buf_netlist = Path(buf_netlist) if buf_netlist else pex_netlist(clock_buffer(cell))
     if vectors is None:
         vectors = all_vectors(cell)
     if c_rest is None:
@@ -649,9 +660,9 @@ def rated_load(corner: str) -> float:
 
 
 def clock_rest(cell: str, corner: str, netlist: Path | None = None) -> float:
-    """Lumped capacitor beside the cell on CK so that CLKBUF sees its rated load."""
+    """Lumped capacitor beside the cell on CK so that its clock buffer sees its rated load."""
     c = pin_cap(cell, model.CLOCK, corner, netlist)
-    return max(0.0, rated_load(corner) - c)
+    return max(0.0, rated_load(corner) * cellmod.drive(cell) - c)
 
 
 # ---------------------------------------------------------------- static bench
@@ -802,7 +813,7 @@ def characterize(cell: str, corner: str, load: float, netlist: Path | None = Non
     if c_clk is None:
         c_clk = pin_cap(cell, model.CLOCK, corner, netlist)
     if c_rated is None:
-        c_rated = rated_load(corner)
+        c_rated = rated_load(corner) * cellmod.drive(cell)
     _fn, _ins, outs = model.CELL_MODEL[leaf_name(cell)]
     allv = all_vectors(cell)
     rest = max(0.0, c_rated - c_clk)
@@ -1321,7 +1332,8 @@ def main(argv: list[str] | None = None) -> int:
     if a.out is None:
         a.out = str(REPORT if is_whole_run(cells, corners, loads, a.full_loads) else OUT / "cells_timing.md")
     try:
-        nets = {c: pex_netlist(c) for c in sorted(set(cells) | {"CLKBUF", "INV_X1"})}  # serially
+        nets = {c: pex_netlist(c) for c in sorted(set(cells) | {"CLKBUF", "INV_X1"}
+                                                   | {clock_buffer(c) for c in cells if c in DOMINO})}  # serially
     except SimError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
@@ -1336,8 +1348,8 @@ def main(argv: list[str] | None = None) -> int:
     def kw_of(c, cor, ld, ref=None, input_edge=""):
         kw = dict(cell=c, corner=cor, load=ld, netlist=nets[c])
         if c in DOMINO:
-            kw.update(buf_netlist=nets["CLKBUF"], c_clk=caps[(c, cor)],
-                      c_rated=RATED_FANOUT * caps[("INV_X1", cor)], ref=ref)
+            kw.update(buf_netlist=nets[clock_buffer(c)], c_clk=caps[(c, cor)],
+                      c_rated=buffer_fanout(c) * caps[("INV_X1", cor)], ref=ref)
         if input_edge:
             kw.update(input_edge=input_edge)
         return kw

@@ -1,6 +1,6 @@
 # Parasitics per node: wire against gate + diffusion
 
-Written by `python3 -m shapt.parasitics` (shapt/parasitics.py; method in its docstring) in 32 s with 3 parallel jobs. Layout: git 6778d89; before: `tests/cases/parasitics/before.json` (git 9e10305). Corner tt (1.2 V, 27 C). All C in fF.
+Written by `python3 -m shapt.parasitics` (shapt/parasitics.py; method in its docstring) in 695 s with 1 parallel jobs. Layout: git a725a0e; before: `tests/cases/parasitics/before.json` (git 9e10305). Corner tt (1.2 V, 27 C). All C in fF.
 
 - **wire**: Magic's C-only netlist of `out/gds/CELL_frame.gds` (the flow's `_pex.spice`, cthresh 0): every capacitor on the net, to ground and every coupling (a coupling counts on both of its nets); *to rails* is the part of it to VDD and VSS. Magic leaves gate and junction capacitance to the models. Nets named as in the hand CDL through KLayout's netlist comparer (a mismatch stops the run).
 - **gate + diffusion**: ngspice, tt models, the hand CDL's devices alone, every net held by a source: the net swept 0 to VDD (7 points), every other signal net at 0 V and again at VDD; C = -Im(I)/(2 pi f) of a 1 MHz AC analysis at each point, averaged over the sweep (= charge swing / VDD) and over the two neighbour levels (a rail: at its own level). The hand CDL gives no AS/AD/PS/PD, so the kit models compute the diffusion: as = ad = w x 0.34 um, ps = pd = 2 (w + 0.34 um) (ng = 1; `sg13g2_moslv_mod.lib`, z1). The layout's own diffusion (Magic's AS + AD, used by the extracted simulations) is set beside it per cell.
@@ -105,6 +105,18 @@ Diffusion AS + AD: layout 6.072 um2, model default 6.256 um2. Largest couplings 
 | VDD | rail | 1.60 | 1.46 | 0.30 | 5.69 | 7.30 | 7.15 |
 | VSS | rail | 1.71 | 1.55 | 0.30 | 4.26 | 5.97 | 5.81 |
 
+### CLKBUF_X4
+
+Diffusion AS + AD: layout 22.632 um2, model default 25.024 um2. Largest couplings now: CK-nA 2.90, A-nA 1.22, A-CK 0.04; before: -.
+
+| net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
+|---|---|---|---|---|---|---|---|
+| A | pin | - | 2.28 | 1.01 | 10.63 | - | 12.91 |
+| CK | pin | - | 6.56 | 3.62 | 26.61 | - | 33.18 |
+| nA | inner | - | 8.01 | 3.88 | 49.19 | - | 57.20 |
+| VDD | rail | - | 4.91 | 0.59 | 22.77 | - | 27.68 |
+| VSS | rail | - | 4.79 | 0.59 | 17.04 | - | 21.83 |
+
 ### DOM_OR2
 
 Diffusion AS + AD: layout 2.799 um2, model default 2.645 um2. Largest couplings now: X-clk 0.47, X-Z 0.38, Z-clk 0.25; before: X-Z 0.66, X-clk 0.47, A-X 0.41.
@@ -192,6 +204,70 @@ Diffusion AS + AD: layout 21.060 um2, model default 19.169 um2. Largest coupling
 | VDD | rail | 12.86 | 11.98 | 2.00 | 10.18 | 23.04 | 22.16 |
 | VSS | rail | 16.63 | 15.58 | 2.00 | 19.23 | 35.87 | 34.81 |
 
+### LEV1_DOM_X4
+
+Diffusion AS + AD: layout 99.861 um2, model default 102.666 um2. Largest couplings now: g2-p2 5.27, g3-p3 5.16, a2-p2 3.75; before: -.
+
+| net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
+|---|---|---|---|---|---|---|---|
+| GG | pin | - | 3.16 | 1.51 | 6.27 | - | 9.43 |
+| GP | pin | - | 3.01 | 1.66 | 6.27 | - | 9.28 |
+| a0 | pin | - | 5.36 | 1.32 | 5.57 | - | 10.93 |
+| a1 | pin | - | 9.58 | 1.30 | 6.15 | - | 15.73 |
+| a2 | pin | - | 9.55 | 0.96 | 6.15 | - | 15.70 |
+| a3 | pin | - | 9.68 | 1.43 | 6.15 | - | 15.84 |
+| b0 | pin | - | 6.57 | 1.11 | 5.57 | - | 12.14 |
+| b1 | pin | - | 7.32 | 1.23 | 6.15 | - | 13.48 |
+| b2 | pin | - | 8.33 | 1.87 | 6.15 | - | 14.48 |
+| b3 | pin | - | 10.31 | 0.96 | 6.15 | - | 16.47 |
+| clk | pin | - | 42.42 | 21.31 | 65.62 | - | 108.04 |
+| F_xg0 | inner | - | 1.84 | 0.96 | 5.87 | - | 7.72 |
+| F_xg1 | inner | - | 2.98 | 0.89 | 5.87 | - | 8.85 |
+| F_xg2 | inner | - | 4.16 | 0.54 | 5.87 | - | 10.04 |
+| F_xg3 | inner | - | 2.57 | 0.61 | 5.87 | - | 8.45 |
+| F_xp0 | inner | - | 2.75 | 1.11 | 7.82 | - | 10.57 |
+| F_xp1 | inner | - | 6.50 | 0.96 | 9.44 | - | 15.94 |
+| F_xp2 | inner | - | 5.02 | 0.95 | 9.44 | - | 14.45 |
+| F_xp3 | inner | - | 5.03 | 0.81 | 9.44 | - | 14.47 |
+| g0 | inner | - | 9.14 | 1.66 | 7.73 | - | 16.87 |
+| g1 | inner | - | 9.15 | 1.91 | 7.73 | - | 16.88 |
+| g2 | inner | - | 11.89 | 1.60 | 7.73 | - | 19.61 |
+| g3 | inner | - | 12.17 | 1.79 | 7.73 | - | 19.89 |
+| n1 | inner | - | 8.98 | 3.22 | 11.13 | - | 20.12 |
+| n156_ | inner | - | 0.02 | 0.00 | 1.30 | - | 1.32 |
+| n160_ | inner | - | 0.02 | 0.01 | 1.30 | - | 1.32 |
+| n164_ | inner | - | 0.02 | 0.00 | 1.30 | - | 1.32 |
+| n2 | inner | - | 10.17 | 2.26 | 11.13 | - | 21.30 |
+| n268_ | inner | - | 0.02 | 0.01 | 1.30 | - | 1.32 |
+| n272_ | inner | - | 0.02 | 0.00 | 1.30 | - | 1.32 |
+| n276_ | inner | - | 0.02 | 0.00 | 1.30 | - | 1.32 |
+| n3 | inner | - | 8.21 | 2.56 | 7.64 | - | 15.85 |
+| n380_ | inner | - | 0.02 | 0.01 | 1.30 | - | 1.32 |
+| n384_ | inner | - | 0.02 | 0.01 | 1.30 | - | 1.32 |
+| n388_ | inner | - | 0.02 | 0.00 | 1.30 | - | 1.32 |
+| n56_ | inner | - | 0.02 | 0.00 | 1.30 | - | 1.32 |
+| n60_ | inner | - | 0.02 | 0.01 | 1.30 | - | 1.32 |
+| n64_ | inner | - | 0.02 | 0.01 | 1.30 | - | 1.32 |
+| p0 | inner | - | 8.08 | 2.69 | 7.73 | - | 15.81 |
+| p1 | inner | - | 15.87 | 2.42 | 13.23 | - | 29.10 |
+| p2 | inner | - | 16.33 | 2.35 | 13.23 | - | 29.55 |
+| p3 | inner | - | 12.98 | 3.51 | 13.23 | - | 26.21 |
+| xGG | inner, dyn | - | 7.89 | 1.97 | 17.48 | - | 25.37 |
+| xGP | inner, dyn | - | 7.93 | 1.42 | 13.97 | - | 21.90 |
+| xGP_1 | inner | - | 14.88 | 1.42 | 7.62 | - | 22.50 |
+| xGP_2 | inner | - | 10.11 | 2.36 | 7.62 | - | 17.72 |
+| xGP_3 | inner | - | 9.34 | 1.47 | 7.64 | - | 16.98 |
+| xg0 | inner, dyn | - | 5.56 | 0.91 | 5.65 | - | 11.22 |
+| xg1 | inner, dyn | - | 7.19 | 0.84 | 5.65 | - | 12.84 |
+| xg2 | inner, dyn | - | 6.66 | 0.95 | 5.65 | - | 12.31 |
+| xg3 | inner, dyn | - | 4.91 | 0.99 | 5.65 | - | 10.56 |
+| xp0 | inner, dyn | - | 4.74 | 1.05 | 7.60 | - | 12.34 |
+| xp1 | inner, dyn | - | 8.94 | 1.17 | 10.10 | - | 19.03 |
+| xp2 | inner, dyn | - | 7.05 | 1.29 | 10.10 | - | 17.15 |
+| xp3 | inner, dyn | - | 6.83 | 1.23 | 10.10 | - | 16.92 |
+| VDD | rail | - | 38.49 | 7.45 | 41.37 | - | 79.86 |
+| VSS | rail | - | 60.97 | 7.45 | 110.60 | - | 171.57 |
+
 ### LEV1_CD
 
 Diffusion AS + AD: layout 13.213 um2, model default 12.206 um2. Largest couplings now: a2-a3 1.67, a0-b0 1.27, clk-nG32 0.89; before: a1-b1 2.10, clk-nP10 1.91, a2-a3 1.85.
@@ -263,6 +339,34 @@ Diffusion AS + AD: layout 6.522 um2, model default 5.624 um2. Largest couplings 
 | VDD | rail | 3.90 | 3.23 | 0.81 | 2.04 | 5.93 | 5.27 |
 | VSS | rail | 5.94 | 5.24 | 0.81 | 6.47 | 12.41 | 11.71 |
 
+### LEV2_DOM_X4
+
+Diffusion AS + AD: layout 34.905 um2, model default 36.482 um2. Largest couplings now: n2-xGGP_2 2.67, n3-xGGP_2 2.46, GGP-xGGP 1.62; before: -.
+
+| net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
+|---|---|---|---|---|---|---|---|
+| G0 | pin | - | 2.96 | 0.91 | 5.51 | - | 8.47 |
+| G1 | pin | - | 2.84 | 0.90 | 5.51 | - | 8.35 |
+| G2 | pin | - | 3.13 | 0.75 | 5.51 | - | 8.64 |
+| G3 | pin | - | 2.76 | 0.97 | 5.51 | - | 8.27 |
+| GGG | pin | - | 2.91 | 1.40 | 6.27 | - | 9.18 |
+| GGP | pin | - | 3.54 | 1.18 | 6.27 | - | 9.81 |
+| P0 | pin | - | 2.71 | 1.06 | 5.51 | - | 8.23 |
+| P1 | pin | - | 3.86 | 1.86 | 10.00 | - | 13.87 |
+| P2 | pin | - | 3.89 | 1.84 | 10.00 | - | 13.90 |
+| P3 | pin | - | 4.42 | 1.54 | 10.00 | - | 14.43 |
+| clk | pin | - | 7.44 | 4.10 | 2.00 | - | 9.44 |
+| n1 | inner | - | 5.71 | 1.26 | 10.51 | - | 16.21 |
+| n2 | inner | - | 5.89 | 1.54 | 10.51 | - | 16.39 |
+| n3 | inner | - | 5.78 | 0.78 | 7.01 | - | 12.79 |
+| xGGG | inner, dyn | - | 6.33 | 1.97 | 17.48 | - | 23.81 |
+| xGGP | inner, dyn | - | 6.96 | 2.76 | 13.97 | - | 20.92 |
+| xGGP_1 | inner | - | 4.99 | 0.70 | 6.99 | - | 11.98 |
+| xGGP_2 | inner | - | 8.06 | 0.36 | 6.99 | - | 15.05 |
+| xGGP_3 | inner | - | 3.11 | 1.21 | 7.01 | - | 10.12 |
+| VDD | rail | - | 11.48 | 2.71 | 13.39 | - | 24.87 |
+| VSS | rail | - | 21.00 | 2.71 | 40.04 | - | 61.04 |
+
 ### LEV3_DOM
 
 Diffusion AS + AD: layout 10.161 um2, model default 9.520 um2. Largest couplings now: n3-s2 2.40, G0-P1 2.20, G1-P1 1.85; before: n3-s2 2.40, G1-P1 2.05, G0-s2 1.96.
@@ -297,6 +401,49 @@ Diffusion AS + AD: layout 10.161 um2, model default 9.520 um2. Largest couplings
 | xPP | inner, dyn | 2.12 | 1.47 | 0.47 | 1.80 | 3.92 | 3.27 |
 | VDD | rail | 7.13 | 6.03 | 1.20 | 4.07 | 11.20 | 10.10 |
 | VSS | rail | 10.24 | 8.80 | 1.20 | 10.64 | 20.88 | 19.44 |
+
+### LEV3_DOM_X4
+
+Diffusion AS + AD: layout 60.291 um2, model default 65.926 um2. Largest couplings now: n3-xPP_2 11.21, G0-P1 9.79, G1-n3 8.34; before: -.
+
+| net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
+|---|---|---|---|---|---|---|---|
+| G0 | pin | - | 20.18 | 2.13 | 16.54 | - | 36.72 |
+| G1 | pin | - | 22.12 | 2.32 | 16.54 | - | 38.66 |
+| G2 | pin | - | 7.74 | 2.50 | 11.02 | - | 18.76 |
+| G3 | pin | - | 2.34 | 0.96 | 5.51 | - | 7.85 |
+| P0 | pin | - | 3.27 | 1.07 | 5.51 | - | 8.78 |
+| P1 | pin | - | 25.74 | 3.88 | 20.01 | - | 45.75 |
+| P2 | pin | - | 10.54 | 2.26 | 15.01 | - | 25.55 |
+| P3 | pin | - | 3.70 | 1.45 | 10.00 | - | 13.71 |
+| PP | pin | - | 3.03 | 1.29 | 6.27 | - | 9.30 |
+| c12 | pin | - | 4.43 | 1.25 | 6.27 | - | 10.70 |
+| c16 | pin | - | 3.42 | 0.97 | 6.27 | - | 9.69 |
+| c8 | pin | - | 4.62 | 1.14 | 6.27 | - | 10.89 |
+| clk | pin | - | 14.11 | 7.12 | 4.01 | - | 18.12 |
+| X1 | inner, dyn | - | 5.99 | 2.62 | 17.48 | - | 23.47 |
+| X2 | inner, dyn | - | 10.20 | 2.12 | 17.48 | - | 27.68 |
+| X3 | inner, dyn | - | 6.24 | 2.90 | 17.48 | - | 23.73 |
+| k1 | inner | - | 6.17 | 1.65 | 10.51 | - | 16.68 |
+| n1 | inner | - | 8.79 | 1.08 | 10.51 | - | 19.30 |
+| n102_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n108_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n114_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n120_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n2 | inner | - | 4.00 | 1.44 | 10.51 | - | 14.51 |
+| n3 | inner | - | 23.19 | 0.75 | 7.01 | - | 30.20 |
+| n48_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.43 |
+| n54_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.43 |
+| n60_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.43 |
+| n66_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.43 |
+| n72_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.43 |
+| n96_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| xPP | inner, dyn | - | 8.41 | 2.29 | 13.97 | - | 22.37 |
+| xPP_1 | inner | - | 2.41 | 0.48 | 6.99 | - | 9.40 |
+| xPP_2 | inner | - | 19.08 | 3.07 | 6.99 | - | 26.08 |
+| xPP_3 | inner | - | 2.49 | 0.81 | 7.01 | - | 9.50 |
+| VDD | rail | - | 20.33 | 4.34 | 26.77 | - | 47.10 |
+| VSS | rail | - | 36.02 | 4.34 | 71.68 | - | 107.70 |
 
 ### LEV3_CD
 
@@ -339,6 +486,85 @@ Diffusion AS + AD: layout 11.932 um2, model default 10.676 um2. Largest coupling
 | spp | inner | 0.02 | 0.03 | 0.01 | 0.78 | 0.80 | 0.80 |
 | VDD | rail | 8.10 | 8.41 | 1.29 | 8.31 | 15.20 | 16.72 |
 | VSS | rail | 9.88 | 10.07 | 1.29 | 8.37 | 17.61 | 18.44 |
+
+### LEV3_CD_X4
+
+Diffusion AS + AD: layout 78.743 um2, model default 89.121 um2. Largest couplings now: G2-P1 9.49, clk-nP32 5.50, P2-P3 5.33; before: -.
+
+| net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
+|---|---|---|---|---|---|---|---|
+| G0 | pin | - | 13.66 | 1.60 | 13.00 | - | 26.66 |
+| G1 | pin | - | 10.59 | 2.51 | 13.00 | - | 23.59 |
+| G2 | pin | - | 19.84 | 5.14 | 11.02 | - | 30.86 |
+| G3 | pin | - | 4.49 | 1.07 | 5.51 | - | 10.00 |
+| P0 | pin | - | 2.34 | 0.87 | 5.51 | - | 7.85 |
+| P1 | pin | - | 27.54 | 4.02 | 16.80 | - | 44.34 |
+| P2 | pin | - | 22.39 | 3.20 | 14.71 | - | 37.10 |
+| P3 | pin | - | 14.57 | 1.74 | 13.35 | - | 27.92 |
+| PP | pin | - | 5.32 | 0.87 | 7.75 | - | 13.07 |
+| c12 | pin | - | 7.80 | 1.63 | 12.31 | - | 20.11 |
+| c16 | pin | - | 8.95 | 1.16 | 12.31 | - | 21.26 |
+| c8 | pin | - | 3.48 | 1.30 | 6.27 | - | 9.75 |
+| clk | pin | - | 21.90 | 8.22 | 8.05 | - | 29.94 |
+| kG2 | inner | - | 1.33 | 0.55 | 0.50 | - | 1.82 |
+| kG32 | inner | - | 1.73 | 0.39 | 0.50 | - | 2.22 |
+| kP10 | inner | - | 1.70 | 0.51 | 0.50 | - | 2.19 |
+| kP2 | inner | - | 1.73 | 0.42 | 0.50 | - | 2.23 |
+| kP32 | inner | - | 1.35 | 0.54 | 0.50 | - | 1.84 |
+| m_c12 | inner | - | 2.62 | 1.10 | 4.42 | - | 7.05 |
+| m_c16 | inner | - | 4.39 | 1.07 | 4.42 | - | 8.81 |
+| n104_ | inner | - | 0.02 | 0.01 | 1.50 | - | 1.53 |
+| n110_ | inner | - | 0.02 | 0.01 | 1.50 | - | 1.53 |
+| n116_ | inner | - | 0.02 | 0.01 | 1.50 | - | 1.53 |
+| n122_ | inner | - | 0.02 | 0.01 | 1.50 | - | 1.53 |
+| n128_ | inner | - | 0.02 | 0.01 | 1.50 | - | 1.53 |
+| n134_ | inner | - | 0.02 | 0.01 | 1.50 | - | 1.53 |
+| n140_ | inner | - | 0.02 | 0.01 | 1.50 | - | 1.53 |
+| n146_ | inner | - | 0.02 | 0.01 | 1.50 | - | 1.53 |
+| n190_ | inner | - | 0.02 | 0.00 | 1.40 | - | 1.43 |
+| n196_ | inner | - | 0.02 | 0.00 | 1.40 | - | 1.43 |
+| n202_ | inner | - | 0.02 | 0.00 | 1.40 | - | 1.43 |
+| n208_ | inner | - | 0.02 | 0.00 | 1.40 | - | 1.43 |
+| n214_ | inner | - | 0.02 | 0.00 | 1.40 | - | 1.43 |
+| n230_ | inner | - | 0.02 | 0.01 | 1.46 | - | 1.48 |
+| n234_ | inner | - | 0.02 | 0.01 | 1.46 | - | 1.48 |
+| n238_ | inner | - | 0.02 | 0.01 | 1.46 | - | 1.48 |
+| n242_ | inner | - | 0.02 | 0.01 | 1.46 | - | 1.48 |
+| n246_ | inner | - | 0.02 | 0.01 | 1.46 | - | 1.48 |
+| n250_ | inner | - | 0.02 | 0.01 | 1.46 | - | 1.48 |
+| n254_ | inner | - | 0.02 | 0.01 | 1.46 | - | 1.48 |
+| n258_ | inner | - | 0.02 | 0.01 | 1.46 | - | 1.48 |
+| n290_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n294_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n298_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n302_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n306_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n86_ | inner | - | 0.02 | 0.01 | 1.50 | - | 1.53 |
+| n92_ | inner | - | 0.02 | 0.01 | 1.50 | - | 1.53 |
+| n98_ | inner | - | 0.02 | 0.01 | 1.50 | - | 1.53 |
+| nG10 | inner, dyn | - | 20.93 | 5.08 | 45.20 | - | 66.13 |
+| nG2 | inner, dyn | - | 8.91 | 2.26 | 14.43 | - | 23.33 |
+| nG32 | inner, dyn | - | 10.59 | 2.44 | 17.92 | - | 28.51 |
+| nP10 | inner, dyn | - | 7.35 | 2.10 | 13.59 | - | 20.93 |
+| nP2 | inner, dyn | - | 8.95 | 2.13 | 14.22 | - | 23.17 |
+| nP32 | inner, dyn | - | 19.87 | 4.52 | 26.67 | - | 46.55 |
+| p154_ | inner | - | 0.07 | 0.02 | 1.87 | - | 1.94 |
+| p158_ | inner | - | 0.07 | 0.02 | 1.87 | - | 1.94 |
+| p166_ | inner | - | 0.07 | 0.02 | 1.87 | - | 1.94 |
+| p170_ | inner | - | 0.07 | 0.02 | 1.87 | - | 1.94 |
+| p178_ | inner | - | 0.07 | 0.02 | 1.87 | - | 1.94 |
+| p262_ | inner | - | 0.07 | 0.02 | 1.87 | - | 1.94 |
+| p266_ | inner | - | 0.07 | 0.02 | 1.87 | - | 1.94 |
+| p270_ | inner | - | 0.07 | 0.02 | 1.87 | - | 1.94 |
+| p274_ | inner | - | 0.07 | 0.02 | 1.87 | - | 1.94 |
+| p278_ | inner | - | 0.07 | 0.02 | 1.87 | - | 1.94 |
+| p40_ | inner | - | 0.06 | 0.02 | 1.87 | - | 1.94 |
+| p44_ | inner | - | 0.06 | 0.02 | 1.87 | - | 1.94 |
+| p52_ | inner | - | 0.06 | 0.02 | 1.87 | - | 1.94 |
+| p56_ | inner | - | 0.06 | 0.02 | 1.87 | - | 1.94 |
+| p64_ | inner | - | 0.07 | 0.02 | 1.87 | - | 1.94 |
+| VDD | rail | - | 26.33 | 4.40 | 55.24 | - | 81.57 |
+| VSS | rail | - | 39.48 | 4.40 | 76.37 | - | 115.86 |
 
 ### XOR2_X1
 
