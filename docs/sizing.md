@@ -87,6 +87,11 @@ the compound cell's input load stays of the same order as the conventional one.
   every net of a fingered piece has a column every few slots, so it takes a track of its
   own along the piece, and the cell has six beside the clock spine.
 
+**Clock buffer**: a sized drive's clock load is several X1 leaves' (LEV1_DOM_X4's feet alone
+are some 50 fF against CLKBUF's rated 43 fF; through CLKBUF its precharge did not end in the
+timing bench's 1 ns at ss). CLKBUF_X4 (4x into 16x, rated 64 INV_X1 inputs, about 170 fF) is
+the buffer of the X4 drives in the timing and Monte Carlo benches (`timing.clock_buffer`).
+
 The hand CDL of a drive (`shapt/cells/LEAF_X4.cdl`) is written by `python3 -m shapt.sizing
 --cdl LEAF_X4` (one line per device, the widths of its fingers summed; series chains in
 fingers are separate chains) and held equal to the generator by tests/test_sizing.py;
