@@ -27,6 +27,8 @@ class Sizing:
     #                             restores the output in precharge)
     wire_ff: float = 5.0        # wire C of a dynamic node (X1 leaves: 1.7-5.5 fF, reports/parasitics.md)
     foot_ratio: float = 2.0     # clocked foot / pull-down device (the foot carries every branch)
+    keeper_ratio: float = 1 / 30  # weakest keeper / pull-down device (at 1/54 the extracted
+    #                             LEV3_CD_X4's nG10 fell to 0.78 VDD in the ff 125 C keeper test)
     pre_ff_um: float = 20.0     # node C per um of precharge PMOS (X1: 7.4-8.6 fF on 0.40 um restore
     #                             within the precharge half cycle at ss)
 
@@ -94,14 +96,16 @@ class Node:
     w_pd: float         # every pull-down device (each input's C = C_node / h)
     w_foot: float       # the clocked foot (footed nodes): S.foot_ratio x w_pd
     w_pre: float        # precharge PMOS width
+    w_keep: float       # keeper: the minimum, or S.keeper_ratio x w_pd if that is wider
     keeper_ratio: float  # keeper width / pull-down device width
 
 
 def node(c_gates_ff: float, w_keep: float, s: Sizing = S) -> Node:
     c = c_gates_ff + s.wire_ff
     w = c / (s.h * s.cg_ff_um)
+    k = max(w_keep, round(w * s.keeper_ratio + 0.005, 2))
     return Node(c_ff=round(c, 3), w_pd=round(w, 2), w_foot=round(w * s.foot_ratio, 2),
-                w_pre=round(max(c / s.pre_ff_um, 0.4), 2), keeper_ratio=round(w_keep / w, 4))
+                w_pre=round(max(c / s.pre_ff_um, 0.4), 2), w_keep=k, keeper_ratio=round(k / w, 4))
 
 
 def leaf(cell: str, s: Sizing = S) -> tuple[Stage, dict[str, Node], dict[str, Stage]]:
@@ -186,7 +190,7 @@ def table() -> str:
             foot = C.base(cell) in FOOTED and (x in inv or C.base(cell) == "LEV1_CD")
             rows.append(f"{head} {g.wn:.2f} / {g.wp:.2f} | {x} | {z.c_ff:.1f} | {z.w_pd:.2f} | "
                         f"{f'{z.w_foot:.2f}' if foot else '-'} | "
-                        f"{z.w_pre:.2f} | {W_KEEP:.2f} / {z.w_pd:.2f} = {z.keeper_ratio:.3f} |")
+                        f"{z.w_pre:.2f} | {z.w_keep:.2f} / {z.w_pd:.2f} = {z.keeper_ratio:.3f} |")
     return "\n".join(rows) + "\n"
 
 

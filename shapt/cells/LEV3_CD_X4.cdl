@@ -176,7 +176,7 @@ MPnG10_6f4 VDD nG10 c8 VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPnG10_6f5 VDD nG10 c8 VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPclk_3f1 VDD clk nG10 VDD sg13_lv_pmos w=0.88u l=0.13u ng=1 m=1
 MPclk_3f2 VDD clk nG10 VDD sg13_lv_pmos w=0.88u l=0.13u ng=1 m=1
-MPc8_1 VDD c8 nG10 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+MPc8_1 VDD c8 nG10 VDD sg13_lv_pmos w=0.27u l=0.13u ng=1 m=1
 MPnG32_1f1 VDD nG32 c16 VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPnG32_1f2 VDD nG32 c16 VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPnG32_1f3 VDD nG32 c16 VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
@@ -198,7 +198,7 @@ MPkG32_1 VDD kG32 nG32 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 MPnP32_6 VDD nP32 kP32 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 MPclk_5f1 VDD clk nP32 VDD sg13_lv_pmos w=0.63u l=0.13u ng=1 m=1
 MPclk_5f2 VDD clk nP32 VDD sg13_lv_pmos w=0.63u l=0.13u ng=1 m=1
-MPkP32_1 VDD kP32 nP32 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+MPkP32_1 VDD kP32 nP32 VDD sg13_lv_pmos w=0.20u l=0.13u ng=1 m=1
 MPnP32_7 VDD nP32 p262_ VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPnP10_1 PP nP10 p262_ VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPnP10_2 PP nP10 p266_ VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1

@@ -15,7 +15,7 @@ from __future__ import annotations
 
 from .. import sizing
 from ..stack import Spec, build as stack_build, join
-from .gates import domino, domino_x, finger, g, nor2, oai21, uniform, TAPER, W_FB, W_INV_P, W_KEEP
+from .gates import domino, domino_x, finger, g, nor2, oai21, uniform, TAPER, W_FB, W_INV_P
 
 T0, T1, T2, T3 = TAPER
 
@@ -42,7 +42,7 @@ def pair_x(lo: int, nodes: dict[str, sizing.Node]):
     for x, (pdn, _foot) in networks(lo).items():
         z = nodes[x]
         frags += domino_x(x, "k" + x[1:], uniform((pdn, ""), z.w_pd)[0], foot=z.w_foot, w_pre=z.w_pre,
-                          w_keep=W_KEEP, inv=(W_FB, W_FB))
+                          w_keep=z.w_keep, inv=(W_FB, W_FB))
     return frags
 
 

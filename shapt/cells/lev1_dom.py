@@ -18,7 +18,7 @@ pull-downs they drive), wide devices in fingers.
 """
 from .. import sizing
 from ..stack import Spec, build as stack_build, join
-from .gates import domino, domino_x, finger, g, uniform, TAPER, W_INV_P, W_KEEP, pg_group, heads_with_bit3
+from .gates import domino, domino_x, finger, g, uniform, TAPER, W_INV_P, pg_group, heads_with_bit3
 
 CHAIN = {0: "n3", 1: "n2", 2: "n1", 3: "xGG"}
 P = [f"p{i}" for i in range(4)]
@@ -41,7 +41,7 @@ def pg_bit_x(i, nodes, inv):
     for x, (pdn, _foot) in pg_nets(i).items():
         z = nodes[x]
         frags += domino_x(x, x[1:], uniform((pdn, ""), z.w_pd)[0], foot=z.w_foot, w_pre=z.w_pre,
-                          w_keep=W_KEEP, inv=(inv[x].wn, inv[x].wp))
+                          w_keep=z.w_keep, inv=(inv[x].wn, inv[x].wp))
     return frags
 
 
@@ -73,7 +73,7 @@ def spec(drive: int = 1) -> Spec:
         frags += pg_bit_x(3, nodes, inv)
         frags += [pd(("xGP_1 [p3] xGP", "")), pd((f"{CHAIN[2]} [p3] {CHAIN[3]} [g3] VSS", ""))]
         for x, z in (("xGP", "GP"), ("xGG", "GG")):
-            frags += domino_x(x, z, "", w_pre=nodes[x].w_pre, w_keep=W_KEEP, inv=(out.wn, out.wp))
+            frags += domino_x(x, z, "", w_pre=nodes[x].w_pre, w_keep=nodes[x].w_keep, inv=(out.wn, out.wp))
     n, p = join(*frags)
     pins = {f"{x}{i}": "input" for x in "ab" for i in range(4)}
     pins.update(clk="input", GP="output", GG="output")

@@ -8,7 +8,7 @@ inverters for the rated load), wide devices in fingers.
 """
 from .. import sizing
 from ..stack import Spec, build as stack_build, join
-from .gates import g, TAPER, W_INV_P, W_KEEP, pg_group, heads_with_bit3, domino_x, finger, uniform
+from .gates import g, TAPER, W_INV_P, pg_group, heads_with_bit3, domino_x, finger, uniform
 
 CHAIN = {0: "n3", 1: "n2", 2: "n1", 3: "xGGG"}
 P = [f"P{i}" for i in range(4)]
@@ -27,7 +27,7 @@ def spec(drive: int = 1) -> Spec:
         bits += [("xGGP_1 [P3] xGGP", ""), (f"{CHAIN[2]} [P3] {CHAIN[3]} [G3] VSS", "")]
         frags = [finger(uniform(f, w)) for f in bits]
         for x, z in (("xGGP", "GGP"), ("xGGG", "GGG")):
-            frags += domino_x(x, z, "", w_pre=nodes[x].w_pre, w_keep=W_KEEP, inv=(out.wn, out.wp))
+            frags += domino_x(x, z, "", w_pre=nodes[x].w_pre, w_keep=nodes[x].w_keep, inv=(out.wn, out.wp))
     n, p = join(*frags)
     pins = {x: "input" for x in P + G}
     pins.update(clk="input", GGP="output", GGG="output")

@@ -20,7 +20,7 @@ from __future__ import annotations
 
 from .. import sizing
 from ..stack import Spec, build as stack_build, join
-from .gates import domino, domino_x, finger, g, nor2, oai21, uniform, TAPER, W_FB, W_INV_N, W_INV_P, W_KEEP
+from .gates import domino, domino_x, finger, g, nor2, oai21, uniform, TAPER, W_FB, W_INV_N, W_INV_P
 
 T0, T1 = TAPER[0], TAPER[1]
 
@@ -60,7 +60,7 @@ def spec_x(drive: int) -> Spec:
 
     def node(x, z, inv=(W_FB, W_FB)):
         return domino_x(x, z, uniform((PDN[x], ""), nodes[x].w_pd)[0], w_pre=nodes[x].w_pre,
-                        w_keep=W_KEEP, inv=inv)
+                        w_keep=nodes[x].w_keep, inv=inv)
     frags = (node("nG2", "kG2") + node("nP2", "kP2")
              + [finger(oai21("nG2", "nP2", "nG10", "c12", out.wn, out.wp))]
              + node("nG10", "c8", (out.wn, out.wp))

@@ -12,7 +12,7 @@ network with the widths of shapt.sizing, wide devices in fingers.
 """
 from .. import sizing
 from ..stack import Spec, build as stack_build, join
-from .gates import domino, domino_x, finger, g, uniform, TAPER, W_INV_P, W_KEEP, pg_group, heads_with_bit3
+from .gates import domino, domino_x, finger, g, uniform, TAPER, W_INV_P, pg_group, heads_with_bit3
 
 CHAIN = {0: "n3", 1: "n2", 2: "n1", 3: "X3"}
 T0, T1, T2 = TAPER[0], TAPER[1], TAPER[2]
@@ -43,7 +43,7 @@ def spec(drive: int = 1) -> Spec:
 
         def head(x, z, pdn=""):
             return domino_x(x, z, uniform((pdn, ""), nodes[x].w_pd)[0], w_pre=nodes[x].w_pre,
-                            w_keep=W_KEEP, inv=(out.wn, out.wp))
+                            w_keep=nodes[x].w_keep, inv=(out.wn, out.wp))
         bit3 = [pd(("xPP_1 [P3] xPP", ""), "xPP"), pd((f"{CHAIN[2]} [P3] {CHAIN[3]} [G3] VSS", ""), "X3")]
         frags = ([pd(bits[1][0], "xPP")] + [pd(f, "X3") for f in bits[0]] + head("X1", "c8", PDN["X1"])
                  + head("X2", "c12", PDN["X2"]) + [pd(bits[1][1], "X3"), pd(bits[2][1], "X3"),
