@@ -107,6 +107,9 @@ def test_effort_rule():
     z = sizing.node(10.0, 0.15)
     assert z.w_pd * sizing.S.h * sizing.S.cg_ff_um == pytest.approx(15.0, rel=1e-2)
     assert z.w_foot == pytest.approx(sizing.S.foot_ratio * z.w_pd, abs=0.01)
+    assert z.w_keep == 0.15                     # 3.45 um / 30 < the minimum keeper
+    big = sizing.node(30.0, 0.15)               # LEV3_CD_X4's nG10: 8.05 um pull-downs
+    assert big.w_keep >= big.w_pd * sizing.S.keeper_ratio - 1e-9 and big.w_keep < big.w_pd / 25
 
 
 def test_rated_loads():
