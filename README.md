@@ -402,15 +402,13 @@ What keeps `make test` inside the budget:
   of `reports/unmet.md`. The leaves' minimum output devices drive Metal5 trunks 100-300 um
   long: sizing (drive strengths) and a pitch-matched floorplan are the next levers.
 - **The sized tree (issue 16's schematic figure)**: the BK32_MIX schematic with the wire C of today's
-  macro and each leaf in the drive its load needs takes 1536 ps = 19.6 FO4 at tt (every leaf X1:
-  2046 ps = 26.2 FO4; at ss 20.3 against 27.1 FO4), at 3.29 pJ per cycle against 1.21 pJ
-  (`reports/tree_sized.md`; goal 10 FO4, unmet row `bk32_mix_sized_pre`). Only the eight LEV1s
-  take X4 (LEV1_CD_X4 as a schematic: its layout is not built); L2_hi's loads are within X1's
-  rating; LEV3_CD has no X4, and L3_lo drives c16 and PP15 (30.6 / 30.3 fF, nine times its
-  3.26 fF rating) with 930 ps edges: c16 at 915 ps, c24 another 621 ps later in L3_hi. A
-  LEV3_CD_X4 is the next lever (the choice takes it once `lev3_cd.spec` takes a drive). The X4
-  LEV1s put 414 fF of clock gate on ck0: 61 fF per CLKBUF (rated about 43 fF), a 154 ps rise;
-  with CLKBUF_X4 in every buffer position 62 ps and 1479 ps worst carry, at 4.48 pJ per cycle.
+  macro and each leaf in the drive its load needs (X1 or X4) takes 693 ps = 8.86 FO4 at tt (goal
+  10 FO4: met; every leaf X1: 2088 ps = 26.7 FO4) and 9.08 FO4 at ss, at 3.78 pJ per cycle
+  against 1.28 pJ (`reports/tree_sized.md`); with CLKBUF_X4 in every buffer position 636 ps =
+  8.13 FO4 at 4.95 pJ. It is a schematic: the X4 leaves' own wiring is not in it, LEV1_CD_X4 has
+  no layout, and the run predates the wider nG10 / nP32 keepers of LEV3_CD_X4 (0.15 -> 0.27 /
+  0.20 um; `make sized-tree-ci` in CI measures the current ones on the critical vector). The
+  extracted trees are still built from X1 leaves: 27.4 FO4 (issue 17 tiles the drives).
 - **The SHAPT adder's evaluate margin at ss**: inside the adder the tree's carries come late:
   at ss c24 reaches the macro pin 6.3 ns after clk (the tree alone: 3.8 ns worst), its minimum
   output inverter driving the block's wire to a CLKBUF, and CSEL4's cin -> s path takes 0.9 ns
