@@ -80,6 +80,20 @@ def stimulus(t, vecs, period: float, vdd: float, t_edge: float) -> tuple[dict, f
     return src, len(vecs) * period
 
 
+def deck_head(t, name: str, title: str, cor, options: str, sub: str, pins: list[str], src: dict,
+              tstop: float, period: float) -> list[str]:
+    """A tree deck up to its control block: models, the tree's subcircuit, supplies, the
+    inputs' PWL sources (held to tstop + period), the tree instance, C_LOAD on every output."""
+    L = [f"* {title}", f".lib cornerMOSlv.lib {cor.lib}", f".temp {cor.temp:g}", f".option {options}",
+         sub.rstrip(), f"Vdd vdd 0 DC {cor.vdd:g}", "Vss vss 0 DC 0"]
+    for p in t.inputs:
+        L.append(f"V_{p} n_{p} 0 {bench.pwl(src[p] + [(tstop + period, src[p][-1][1])])}")
+    node = lambda p: {"VDD": "vdd", "VSS": "vss"}.get(p.upper(), f"n_{p}")
+    L.append(f"Xdut {' '.join(node(p) for p in pins)} {name}")
+    L += [f"Cl_{o} n_{o} 0 {C_LOAD:g}" for o in t.outputs]
+    return L
+
+
 def run(name: str, corner: str = "tt", n_random: int = 20, seed: int = 1,
         cdl: Path | None = None, cycle: float | None = None, tag: str = "",
         steps: float = bench.STEPS_PER_EDGE, tstep: float | None = None,
@@ -98,15 +112,8 @@ def run(name: str, corner: str = "tt", n_random: int = 20, seed: int = 1,
     vecs = vectors(n_random, seed, t.width)
     vdd = cor.vdd
     src, tstop = stimulus(t, vecs, period, vdd, T_EDGE)
-    L = [f"* {name} pre-layout tree check, corner {cor.name}",
-         f".lib cornerMOSlv.lib {cor.lib}", f".temp {cor.temp:g}", ".option OPTIONS",
-         sub.rstrip(), f"Vdd vdd 0 DC {vdd:g}", "Vss vss 0 DC 0"]
-    for p in t.inputs:
-        L.append(f"V_{p} n_{p} 0 {bench.pwl(src[p] + [(tstop + period, src[p][-1][1])])}")
-    node = lambda p: {"VDD": "vdd", "VSS": "vss"}.get(p.upper(), f"n_{p}")
-    L.append(f"Xdut {' '.join(node(p) for p in pins)} {name}")
-    for o in t.outputs:
-        L.append(f"Cl_{o} n_{o} 0 {C_LOAD:g}")
+    L = deck_head(t, name, f"{name} pre-layout tree check, corner {cor.name}", cor, "OPTIONS",
+                  sub, pins, src, tstop, period)
     outs = " ".join([f"v(n_{o})" for o in t.outputs] + [f"v(xdut.{p})" for p in probes])
     L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
           bench.tran(T_EDGE, tstop, steps, tstep),

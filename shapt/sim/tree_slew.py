@@ -99,15 +99,8 @@ def deck(name: str, corner: str, pex: Path, probes: list[str],
     vdd, te = cor.vdd, tree_sim.T_EDGE
     src, tstop = tree_sim.stimulus(t, vecs, period, vdd, te)
     sub, pins = bench.load_cdl(pex, name)
-    L = [f"* {name} extracted, leaf input slews, corner {cor.name}",
-         f".lib cornerMOSlv.lib {cor.lib}", f".temp {cor.temp:g}", ".option method=gear num_threads=1",
-         sub.rstrip(), f"Vdd vdd 0 DC {vdd:g}", "Vss vss 0 DC 0"]
-    for p in t.inputs:
-        L.append(f"V_{p} n_{p} 0 {bench.pwl(src[p] + [(tstop + period, src[p][-1][1])])}")
-    node = lambda p: {"VDD": "vdd", "VSS": "vss"}.get(p.upper(), f"n_{p}")
-    L.append(f"Xdut {' '.join(node(p) for p in pins)} {name}")
-    for o in t.outputs:
-        L.append(f"Cl_{o} n_{o} 0 {tree_sim.C_LOAD:g}")
+    L = tree_sim.deck_head(t, name, f"{name} extracted, leaf input slews, corner {cor.name}", cor,
+                           "method=gear num_threads=1", sub, pins, src, tstop, period)
     missing = [n for n in probes if n not in pins]
     if missing:
         raise SimError(f"{pex}: no port for net(s) {' '.join(missing)} (labels lost?)")
