@@ -1,6 +1,6 @@
 # Parasitics per node: wire against gate + diffusion
 
-Written by `python3 -m shapt.parasitics` (shapt/parasitics.py; method in its docstring) in 695 s with 1 parallel jobs. Layout: git a725a0e; before: `tests/cases/parasitics/before.json` (git 9e10305). Corner tt (1.2 V, 27 C). All C in fF.
+Written by `python3 -m shapt.parasitics` (shapt/parasitics.py; method in its docstring) in 62 s with 2 parallel jobs. Layout: git 748ba00; before: `tests/cases/parasitics/before.json` (git 9e10305). Corner tt (1.2 V, 27 C). All C in fF.
 
 - **wire**: Magic's C-only netlist of `out/gds/CELL_frame.gds` (the flow's `_pex.spice`, cthresh 0): every capacitor on the net, to ground and every coupling (a coupling counts on both of its nets); *to rails* is the part of it to VDD and VSS. Magic leaves gate and junction capacitance to the models. Nets named as in the hand CDL through KLayout's netlist comparer (a mismatch stops the run).
 - **gate + diffusion**: ngspice, tt models, the hand CDL's devices alone, every net held by a source: the net swept 0 to VDD (7 points), every other signal net at 0 V and again at VDD; C = -Im(I)/(2 pi f) of a 1 MHz AC analysis at each point, averaged over the sweep (= charge swing / VDD) and over the two neighbour levels (a rail: at its own level). The hand CDL gives no AS/AD/PS/PD, so the kit models compute the diffusion: as = ad = w x 0.34 um, ps = pd = 2 (w + 0.34 um) (ng = 1; `sg13g2_moslv_mod.lib`, z1). The layout's own diffusion (Magic's AS + AD, used by the extracted simulations) is set beside it per cell.
@@ -489,7 +489,7 @@ Diffusion AS + AD: layout 11.932 um2, model default 10.676 um2. Largest coupling
 
 ### LEV3_CD_X4
 
-Diffusion AS + AD: layout 78.743 um2, model default 89.121 um2. Largest couplings now: G2-P1 9.49, clk-nP32 5.50, P2-P3 5.33; before: -.
+Diffusion AS + AD: layout 78.794 um2, model default 89.236 um2. Largest couplings now: G2-P1 9.49, clk-nP32 5.50, P2-P3 5.33; before: -.
 
 | net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
 |---|---|---|---|---|---|---|---|
@@ -504,13 +504,13 @@ Diffusion AS + AD: layout 78.743 um2, model default 89.121 um2. Largest coupling
 | PP | pin | - | 5.32 | 0.87 | 7.75 | - | 13.07 |
 | c12 | pin | - | 7.80 | 1.63 | 12.31 | - | 20.11 |
 | c16 | pin | - | 8.95 | 1.16 | 12.31 | - | 21.26 |
-| c8 | pin | - | 3.48 | 1.30 | 6.27 | - | 9.75 |
+| c8 | pin | - | 3.47 | 1.29 | 6.43 | - | 9.90 |
 | clk | pin | - | 21.90 | 8.22 | 8.05 | - | 29.94 |
 | kG2 | inner | - | 1.33 | 0.55 | 0.50 | - | 1.82 |
 | kG32 | inner | - | 1.73 | 0.39 | 0.50 | - | 2.22 |
 | kP10 | inner | - | 1.70 | 0.51 | 0.50 | - | 2.19 |
 | kP2 | inner | - | 1.73 | 0.42 | 0.50 | - | 2.23 |
-| kP32 | inner | - | 1.35 | 0.54 | 0.50 | - | 1.84 |
+| kP32 | inner | - | 1.34 | 0.54 | 0.56 | - | 1.90 |
 | m_c12 | inner | - | 2.62 | 1.10 | 4.42 | - | 7.05 |
 | m_c16 | inner | - | 4.39 | 1.07 | 4.42 | - | 8.81 |
 | n104_ | inner | - | 0.02 | 0.01 | 1.50 | - | 1.53 |
@@ -542,12 +542,12 @@ Diffusion AS + AD: layout 78.743 um2, model default 89.121 um2. Largest coupling
 | n86_ | inner | - | 0.02 | 0.01 | 1.50 | - | 1.53 |
 | n92_ | inner | - | 0.02 | 0.01 | 1.50 | - | 1.53 |
 | n98_ | inner | - | 0.02 | 0.01 | 1.50 | - | 1.53 |
-| nG10 | inner, dyn | - | 20.93 | 5.08 | 45.20 | - | 66.13 |
+| nG10 | inner, dyn | - | 20.93 | 5.08 | 45.30 | - | 66.23 |
 | nG2 | inner, dyn | - | 8.91 | 2.26 | 14.43 | - | 23.33 |
 | nG32 | inner, dyn | - | 10.59 | 2.44 | 17.92 | - | 28.51 |
 | nP10 | inner, dyn | - | 7.35 | 2.10 | 13.59 | - | 20.93 |
 | nP2 | inner, dyn | - | 8.95 | 2.13 | 14.22 | - | 23.17 |
-| nP32 | inner, dyn | - | 19.87 | 4.52 | 26.67 | - | 46.55 |
+| nP32 | inner, dyn | - | 19.87 | 4.52 | 26.71 | - | 46.59 |
 | p154_ | inner | - | 0.07 | 0.02 | 1.87 | - | 1.94 |
 | p158_ | inner | - | 0.07 | 0.02 | 1.87 | - | 1.94 |
 | p166_ | inner | - | 0.07 | 0.02 | 1.87 | - | 1.94 |
@@ -563,8 +563,8 @@ Diffusion AS + AD: layout 78.743 um2, model default 89.121 um2. Largest coupling
 | p52_ | inner | - | 0.06 | 0.02 | 1.87 | - | 1.94 |
 | p56_ | inner | - | 0.06 | 0.02 | 1.87 | - | 1.94 |
 | p64_ | inner | - | 0.07 | 0.02 | 1.87 | - | 1.94 |
-| VDD | rail | - | 26.33 | 4.40 | 55.24 | - | 81.57 |
-| VSS | rail | - | 39.48 | 4.40 | 76.37 | - | 115.86 |
+| VDD | rail | - | 26.32 | 4.40 | 55.42 | - | 81.73 |
+| VSS | rail | - | 39.48 | 4.40 | 76.37 | - | 115.85 |
 
 ### XOR2_X1
 
