@@ -128,7 +128,7 @@ parasitics-ci: gds
 # out/gds/BK32_MIX.gds, read at run time), each leaf in the drive its load needs (X1 / X4), beside the
 # same with every leaf X1 (shapt/sim/tree_sized.py).  `make sized-tree` writes the committed
 # reports/tree_sized.md and .json (tt and ss, the tree bench's 31 vectors; beside it at tt the sized
-# tree with BESIDE_CLKBUF buffers; 49 CPU-minutes, 26 min at J=2); `make sized-tree-ci` (CI: the sized
+# tree with BESIDE_CLKBUF buffers; 49-58 CPU-minutes, 26-30 min at J=2); `make sized-tree-ci` (CI: the sized
 # tree alone, tt, the critical vector: one ngspice process, about 30 s) writes out/tree_sized/tree_sized.json,
 # which the unmet list reads, and its report under out/regen/.  CLKBUF=... names the clock buffer cell
 CLKBUF ?= CLKBUF

@@ -1,8 +1,8 @@
 # BK32_MIX: sized pre-layout schematic with the extracted wire loads (issue 16)
 
-Written by `python3 -m shapt.sim.tree_sized --corners tt ss --random 20 -j 2 --clkbuf CLKBUF --beside-clkbuf CLKBUF_X4 --json reports/tree_sized.json --report reports/tree_sized.md` (`shapt/sim/tree_sized.py`; its docstring gives the method). 1543 s with 2 ngspice processes.
+Written by `python3 -m shapt.sim.tree_sized --corners tt ss --random 20 -j 2 --clkbuf CLKBUF --beside-clkbuf CLKBUF_X4 --json reports/tree_sized.json --report reports/tree_sized.md` (`shapt/sim/tree_sized.py`; its docstring gives the method). 1757 s with 2 ngspice processes.
 
-- **Wire loads**: read at run time from today's macro, `out/gds/BK32_MIX.gds` (layout commit d9445af, GDS sha1 a17782765814): Magic C-only extraction of out/gds/NAME.gds (magic.extract as tree_post.extract runs it, cthresh 0); nets named by KLayout's comparer against out/cdl/NAME.lvs.cdl; wire C = every capacitor on the net, ground and coupling (a coupling counts on both nets); no device C. Written to `out/tree_sized/wires_BK32_MIX.json`; each is one capacitor to VSS on its net in both netlists.
+- **Wire loads**: read at run time from today's macro, `out/gds/BK32_MIX.gds` (layout commit d56583e, GDS sha1 6b4e763f6ea9): Magic C-only extraction of out/gds/NAME.gds (magic.extract as tree_post.extract runs it, cthresh 0); nets named by KLayout's comparer against out/cdl/NAME.lvs.cdl; wire C = every capacitor on the net, ground and coupling (a coupling counts on both nets); no device C. Written to `out/tree_sized/wires_BK32_MIX.json`; each is one capacitor to VSS on its net in both netlists.
 - **Drives**: each leaf instance takes the smallest drive whose rated load (`shapt.sizing.rated_load_ff`) covers its largest output load: wire C + the gate C of the pins the output drives (`S.cg_ff_um` x gate width) + 0.4 fF on a tree output (the bench's load). Drives that exist as generators: LEV1_CD: LEV1_CD, LEV1_CD_X4; LEV2_DOM: LEV2_DOM, LEV2_DOM_X4; LEV3_CD: LEV3_CD.
 - **Bench**: `shapt.sim.tree.run` (every carry against `shapt.refadd`, maximum step T_EDGE/5) on the usual set of the tree bench (critical, zeros, ones, alternating, a carry killed in each group, 20 random, seed 1); cycle = the extracted macro's rated cycle (tt 10 ns, ss 16 ns), half precharge, half evaluate (the X1 tree with these loads needs more than the schematic bench's 2 ns evaluate). Clock buffers: `CLKBUF` before every leaf, as in the schematic. FO4 = the kit `sg13g2_inv_1` FO4 (`out/fo4/fo4.json`: tt 78.2 ps, ss 121.3 ps).
 - Not included: the leaves' own internal wiring (dynamic nodes, the X4 drives' fingers), which the extracted leaves have and these schematics do not; the operands come from ideal sources (their energy is not in the supply current).
