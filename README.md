@@ -366,15 +366,14 @@ What keeps `make test` inside the budget:
   of `reports/unmet.md`. The leaves' minimum output devices drive Metal5 trunks 100-300 um
   long: sizing (drive strengths) and a pitch-matched floorplan are the next levers.
 - **The sized tree (issue 16's schematic figure)**: the BK32_MIX schematic with the wire C of today's
-  macro and each leaf in the drive its load needs takes 1536 ps = 19.6 FO4 at tt (every leaf X1:
-  2046 ps = 26.2 FO4; at ss 20.3 against 27.1 FO4), at 3.29 pJ per cycle against 1.21 pJ
-  (`reports/tree_sized.md`; goal 10 FO4, unmet row `bk32_mix_sized_pre`). Only the eight LEV1s
-  take X4 (LEV1_CD_X4 as a schematic: its layout is not built); L2_hi's loads are within X1's
-  rating; LEV3_CD has no X4, and L3_lo drives c16 and PP15 (30.6 / 30.3 fF, nine times its
-  3.26 fF rating) with 930 ps edges: c16 at 915 ps, c24 another 621 ps later in L3_hi. A
-  LEV3_CD_X4 is the next lever (the choice takes it once `lev3_cd.spec` takes a drive). The X4
-  LEV1s put 414 fF of clock gate on ck0: 61 fF per CLKBUF (rated about 43 fF), a 154 ps rise;
-  with CLKBUF_X4 in every buffer position 62 ps and 1479 ps worst carry, at 4.48 pJ per cycle.
+  macro and each leaf in the drive its load needs takes 693 ps = 8.86 FO4 at tt and 9.08 FO4 at ss
+  (goal 10 FO4: met; every leaf X1: 2088 ps = 26.7 FO4), at 3.78 pJ per cycle against 1.28 pJ
+  (`reports/tree_sized.md`, unmet row `bk32_mix_sized_pre`). X4: the eight LEV1s (LEV1_CD_X4 as a
+  schematic: its layout is not built) and L3_lo (LEV3_CD_X4: c16 33.1 fF, PP15 18.5 fF); L3_hi and
+  L2_hi stay X1 (their loads are within X1's rating). Four LEV1s and L3_lo see more than X4's 30 fF
+  (up to 34 fF, with LEV3_CD_X4's inputs). The X4 LEV1s put 414 fF of clock gate on ck0: 61 fF per
+  CLKBUF (rated about 43 fF), a 154 ps rise (224 ps at ss); CLKBUF_X4 in every buffer position: 62 ps,
+  636 ps = 8.13 FO4, at 4.95 pJ per cycle.
 - **The SHAPT adder's evaluate margin at ss**: inside the adder the tree's carries come late:
   at ss c24 reaches the macro pin 6.3 ns after clk (the tree alone: 3.8 ns worst), its minimum
   output inverter driving the block's wire to a CLKBUF, and CSEL4's cin -> s path takes 0.9 ns

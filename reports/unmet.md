@@ -25,4 +25,4 @@ Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured resu
 | leaves_pitch_matched | Tree leaves pitch-matched to the template's bit pitch |
 | tree_liberty | Liberty for the tree macros |
 
-Met: bk32_mix_energy (1.65 pJ (1650 fJ)); inv_x1_fo4 (1.339 % (INV_X1 89.3 ps, FO4x 88.1 ps)); leaf_delay_before (0.9383 (LEV1_DOM GG: 703.7 ps / 750.0 ps)).
+Met: bk32_mix_sized_pre (8.861 FO4 (693.1 ps (c28) / FO4 78.2 ps)); bk32_mix_energy (1.65 pJ (1650 fJ)); inv_x1_fo4 (1.339 % (INV_X1 89.3 ps, FO4x 88.1 ps)); leaf_delay_before (0.9383 (LEV1_DOM GG: 703.7 ps / 750.0 ps)).
