@@ -235,7 +235,7 @@ the committed reports (each report names the command that wrote it). Every targe
 | `make mc N=1000` | `reports/mc.md`: mismatch Monte Carlo of the extracted leaves (CI runs N=50 and checks agreement) |
 | `make report` | `out/regen/reports/cells.md` (`make publish` copies it to `reports/`) |
 | `make ci-products` | what `make test` builds before pytest (`make -j $(J)`, at most J jobs in all): gds, drc, lvs, func, report, trees, timing-ci, docs, compare-ci-run, compare-ci, rowblock, rowreport, fo4, parasitics-ci, sized-tree-ci |
-| `make sized-tree` / `make sized-tree-ci` | `reports/tree_sized.md` + `.json` / `out/tree_sized/tree_sized.json` (CI: the sized tree, tt, the critical vector; one ngspice process, about 30 s; the full run 49 CPU-minutes, 26 min at J=2): the BK32_MIX schematic with the wire C of today's extracted macro, each leaf in the drive its load needs (X1 / X4), beside X1 only and (full run) beside CLKBUF_X4 buffers (`shapt/sim/tree_sized.py`; the issue-16 figure, unmet row `bk32_mix_sized_pre`) |
+| `make sized-tree` / `make sized-tree-ci` | `reports/tree_sized.md` + `.json` / `out/tree_sized/tree_sized.json` (CI: the sized tree, tt, the critical vector; one ngspice process, about 20-30 s; the full run 49-58 CPU-minutes, 26-30 min at J=2): the BK32_MIX schematic with the wire C of today's extracted macro, each leaf in the drive its load needs (X1 / X4), beside X1 only and (full run) beside CLKBUF_X4 buffers (`shapt/sim/tree_sized.py`; the issue-16 figure, unmet row `bk32_mix_sized_pre`) |
 | `make fo4` | `out/fo4/fo4.json`: the FO4 yardstick (kit `sg13g2_inv_1`, five-stage FO4 chain from the kit CDL, middle stage; FO4x on the Magic-extracted kit cell), the unit of every [FO4] in the reports |
 | `make unmet` / `make unmet-ci` | `reports/unmet.md` / `out/regen/reports/unmet.md` (printed): figures not yet met and brief items not built (`docs/goals.yaml`) |
 | `make publish` | copies `out/regen/` (cells report, tree Verilog, docs) and `out/lef/` over the committed files |
@@ -402,13 +402,18 @@ What keeps `make test` inside the budget:
   of `reports/unmet.md`. The leaves' minimum output devices drive Metal5 trunks 100-300 um
   long: sizing (drive strengths) and a pitch-matched floorplan are the next levers.
 - **The sized tree (issue 16's schematic figure)**: the BK32_MIX schematic with the wire C of today's
-  macro and each leaf in the drive its load needs (X1 or X4) takes 693 ps = 8.86 FO4 at tt (goal
-  10 FO4: met; every leaf X1: 2088 ps = 26.7 FO4) and 9.08 FO4 at ss, at 3.78 pJ per cycle
-  against 1.28 pJ (`reports/tree_sized.md`); with CLKBUF_X4 in every buffer position 636 ps =
-  8.13 FO4 at 4.95 pJ. It is a schematic: the X4 leaves' own wiring is not in it, LEV1_CD_X4 has
-  no layout, and the run predates the wider nG10 / nP32 keepers of LEV3_CD_X4 (0.15 -> 0.27 /
-  0.20 um; `make sized-tree-ci` in CI measures the current ones on the critical vector). The
-  extracted trees are still built from X1 leaves: 27.4 FO4 (issue 17 tiles the drives).
+  macro and each leaf in the drive its load needs takes 693 ps = 8.86 FO4 at tt and 9.08 FO4 at ss
+  (goal 10 FO4: met; every leaf X1: 2088 ps = 26.7 FO4), at 3.78 pJ per cycle against 1.28 pJ
+  (`reports/tree_sized.md`, unmet row `bk32_mix_sized_pre`). X4: the eight LEV1s (LEV1_CD_X4 as a
+  schematic: its layout is not built) and L3_lo (LEV3_CD_X4: c16 33.1 fF, PP15 18.5 fF); L3_hi and
+  L2_hi stay X1 (their loads are within X1's rating). Four LEV1s and L3_lo see more than X4's 30 fF
+  (up to 34 fF, with LEV3_CD_X4's inputs). The X4 LEV1s put 414 fF of clock gate on ck0: 61 fF per
+  CLKBUF (rated about 43 fF), a 154 ps rise (224 ps at ss); CLKBUF_X4 in every buffer position: 62 ps,
+  636 ps = 8.13 FO4, at 4.95 pJ per cycle.
+  It is a schematic: the X4 leaves' own wiring is not in it, and the run predates the wider
+  nG10 / nP32 keepers of LEV3_CD_X4 (0.15 -> 0.27 / 0.20 um; `make sized-tree-ci` in CI measures
+  the current ones on the critical vector). The extracted trees are still built from X1 leaves:
+  27.4 FO4 (issue 17 tiles the drives).
 - **The SHAPT adder's evaluate margin at ss**: inside the adder the tree's carries come late:
   at ss c24 reaches the macro pin 6.3 ns after clk (the tree alone: 3.8 ns worst), its minimum
   output inverter driving the block's wire to a CLKBUF, and CSEL4's cin -> s path takes 0.9 ns
