@@ -134,7 +134,12 @@ def _drives(name: str) -> list[str]:
     return sorted((c for c in cellmod.CELLS if cellmod.base(c) == name), key=cellmod.drive)
 
 
-DOMINO = [c for b in DOMINO_BASES for c in _drives(b)]
+# The sized drives (LEAF_X4) are not in the tables yet: at ss, in this bench's 1 ns precharge,
+# LEV1_DOM_X4's GG does not fall (its rated half cycle, 2 ns, restores it: shapt.sim.func passes),
+# and LEV3_DOM_X4's PP droops by charge sharing at 0.4 fF (its stack's inner nodes need a
+# precharge of their own, as LEV1_DOM_X4's have).  reports/unmet.md, row x4_timing.
+TIMED_DRIVES = (1,)
+DOMINO = [c for b in DOMINO_BASES for c in _drives(b) if cellmod.drive(c) in TIMED_DRIVES]
 ALL = STATIC + DOMINO
 LEAVES = [c for c in DOMINO if cellmod.base(c) in cellmod.LEAVES]   # every tree leaf drive
 

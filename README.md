@@ -129,14 +129,19 @@ the committed reports (each report names the command that wrote it). Every targe
   pre- and post-layout function at tt and ss, keeper test at ff 125 C and ss 125 C, 50-sample
   mismatch Monte Carlo without a failing sample in `reports/mc_drives.md`):
 
-  | cell | W x H (um) | transistors | slowest output, tt, 0.8 fF, fast edge (X1) |
-  |---|---|---|---|
-  | LEV1_DOM_X4 | 159.36 x 3.78 | 244 | GG 381.6 ps (GP 731.5) |
-  | LEV2_DOM_X4 | 55.20 x 3.78 | 79 | GGG 167.6 ps (GGP 410.7) |
-  | LEV3_DOM_X4 | 92.16 x 3.78 | 143 | PP 177.2 ps (PP 412.2) |
-  | LEV3_CD_X4 | 104.64 x 3.78 | 198 | c16 161.7 ps (c16 397.3) |
-  | CLKBUF_X4 | 15.36 x 3.78 | 40 | 4x into 16x inverter, rated 64 INV_X1 inputs (~170 fF) |
+  | cell | W x H (um) | transistors | slowest output, tt, 0.8 fF (Monte Carlo mean, 50 samples) | X1 (`reports/cells_timing.md`) |
+  |---|---|---|---|---|
+  | LEV1_DOM_X4 | 159.36 x 3.78 | 244 | GG 363.9 ps | GP 731.5 ps |
+  | LEV2_DOM_X4 | 55.20 x 3.78 | 79 | GGP 154.4 ps | GGP 410.7 ps |
+  | LEV3_DOM_X4 | 92.16 x 3.78 | 143 | PP 158.5 ps | PP 412.2 ps |
+  | LEV3_CD_X4 | 104.64 x 3.78 | 198 | c16 156.1 ps | c16 397.3 ps |
+  | CLKBUF_X4 | 15.36 x 3.78 | 40 | 4x into 16x inverter, rated 64 INV_X1 inputs (~170 fF); the X4 drives' clock buffer in the benches | |
 
+  Not yet in the timing tables (`reports/unmet.md`, row x4_timing): at ss, in the timing bench's
+  1 ns precharge, LEV1_DOM_X4's GG does not fall (the rated half cycle, 2 ns, restores it: the
+  function checks pass) and LEV3_DOM_X4's PP droops by charge sharing at 0.4 fF (its stack's inner
+  nodes want a precharge of their own, as LEV1_DOM_X4's have). So the figure "each leaf drive at
+  its rated load and the tree's slew <= 2 FO4" is read for the X1 leaves only.
   Wide devices are fingers (`gates.finger`; neighbouring fingers of one gate joined in poly,
   `Spec.strap`, one contact a run); the hand CDL of a drive is written by `python3 -m
   shapt.sizing --cdl LEAF_X4` (one line per finger) and held equal by `tests/test_sizing.py`.

@@ -1,6 +1,6 @@
 # Cell timing and energy (post-layout, Magic C-only extraction)
 
-Written by `python3 -m shapt.sim.timing --full-loads -j 3` (shapt/sim/timing.py, method in its docstring) in 1974 s. Corners: tt (mos_tt, 1.2 V, 27 C), ss (mos_ss, 1.08 V, 125 C); every output loaded with 0.8 fF or 0.4 fF.
+Written by `python3 -m shapt.sim.timing --full-loads -j 6` (shapt/sim/timing.py, method in its docstring) in 324 s. Corners: tt (mos_tt, 1.2 V, 27 C), ss (mos_ss, 1.08 V, 125 C); every output loaded with 0.8 fF or 0.4 fF.
 
 - Domino cells, one vector per 3 ns cycle (1 ns precharge, 2 ns evaluate): delay = clk 50 % rising at the cell pin (clock through an extracted CLKBUF at its rated load) to output 50 % rising. `delay` is the worst over every input vector that raises the output (`worst vector`; LEV2/LEV3: only vectors with G_i -> P_i, 81 of 256); `designed` is the designed critical vector of shapt.sim.timing.CRITICAL (the one shapt.sim.mc uses). Footed cells get their operands in precharge; footless cells (LEV2_DOM, LEV3_*) get each 1-input as a copy of their own clk pin voltage, so clk->out = input->out.
 - Energy per cycle = VDD x the cell's supply charge over one evaluate + the following precharge, mean over all vectors; clk share = E_CLKBUF x C_clk / C_rated with E_CLKBUF the buffer's energy per cycle at its rated load C_rated = 16 x C_in(INV_X1) and C_clk the charge into the cell's clk pin on a rising edge / VDD. E total = cell + clk share. `-`: not measured (a load run on the worst vectors only; `--full-loads` measures all).
@@ -77,17 +77,6 @@ Designed critical vectors: Z: A=1 B=1
 
 Designed critical vectors: GP: a0=0 b0=1 a1=1 b1=0 a2=1 b2=0 a3=0 b3=1; GG: a0=1 b0=1 a1=0 b1=1 a2=0 b2=1 a3=0 b3=1
 
-### LEV1_DOM_X4
-
-| output | corner | load | delay [ps] | delay [FO4] | delay [FO4x] | designed [ps] | worst vector |
-|---|---|---|---|---|---|---|---|
-| GP | tt | 0.8 fF | 371.6 | 4.75 | 4.22 | 370.8 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=1 b2=1 b3=1 |
-| GP | tt | 0.4 fF | 371.0 | 4.74 | 4.21 | 370.0 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=1 b2=1 b3=1 |
-| GG | tt | 0.8 fF | 381.6 | 4.88 | 4.33 | 381.6 | a0=1 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
-| GG | tt | 0.4 fF | 381.0 | 4.87 | 4.32 | 381.0 | a0=1 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
-
-Designed critical vectors: GP: a0=0 b0=1 a1=1 b1=0 a2=1 b2=0 a3=0 b3=1; GG: a0=1 b0=1 a1=0 b1=1 a2=0 b2=1 a3=0 b3=1
-
 ### LEV1_CD (paper: New_CD)
 
 | output | corner | load | delay [ps] | delay [FO4] | delay [FO4x] | designed [ps] | worst vector | paper mu [ps] | paper sigma [ps] |
@@ -118,21 +107,6 @@ Designed critical vectors: GP: a0=0 b0=1 a1=0 b1=1 a2=1 b2=0 a3=0 b3=1; GG: a0=0
 
 Designed critical vectors: GGP: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; GGG: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0
 
-### LEV2_DOM_X4
-
-| output | corner | load | delay [ps] | delay [FO4] | delay [FO4x] | designed [ps] | worst vector |
-|---|---|---|---|---|---|---|---|
-| GGP | tt | 0.8 fF | 163.8 | 2.09 | 1.86 | 160.1 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| GGP | tt | 0.4 fF | 163.2 | 2.09 | 1.85 | 159.4 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| GGP | ss | 0.8 fF | 262.9 | 2.17 | 1.91 | 256.9 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| GGP | ss | 0.4 fF | 261.9 | 2.16 | 1.91 | 255.9 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| GGG | tt | 0.8 fF | 167.6 | 2.14 | 1.90 | 167.6 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| GGG | tt | 0.4 fF | 166.9 | 2.13 | 1.89 | 166.9 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| GGG | ss | 0.8 fF | 269.6 | 2.22 | 1.96 | 269.6 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| GGG | ss | 0.4 fF | 268.6 | 2.21 | 1.95 | 268.6 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-
-Designed critical vectors: GGP: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; GGG: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0
-
 ### LEV3_DOM (paper: Conv_Dom)
 
 | output | corner | load | delay [ps] | delay [FO4] | delay [FO4x] | designed [ps] | worst vector | paper mu [ps] | paper sigma [ps] |
@@ -153,29 +127,6 @@ Designed critical vectors: GGP: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; GGG: P0
 | c16 | tt | 0.4 fF | 385.6 | 4.93 | 4.38 | 385.6 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
 | c16 | ss | 0.8 fF | 608.3 | 5.02 | 4.43 | 608.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
 | c16 | ss | 0.4 fF | 592.6 | 4.89 | 4.31 | 592.6 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
-
-Designed critical vectors: PP: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c8: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c12: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c16: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0
-
-### LEV3_DOM_X4
-
-| output | corner | load | delay [ps] | delay [FO4] | delay [FO4x] | designed [ps] | worst vector |
-|---|---|---|---|---|---|---|---|
-| PP | tt | 0.8 fF | 177.2 | 2.27 | 2.01 | 173.3 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| PP | tt | 0.4 fF | 176.6 | 2.26 | 2.00 | 172.6 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| PP | ss | 0.8 fF | 283.3 | 2.34 | 2.06 | 277.3 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| PP | ss | 0.4 fF | 282.3 | 2.33 | 2.05 | 276.3 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| c8 | tt | 0.8 fF | 103.5 | 1.32 | 1.17 | 102.8 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| c8 | tt | 0.4 fF | 103.1 | 1.32 | 1.17 | 102.4 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| c8 | ss | 0.8 fF | 167.0 | 1.38 | 1.22 | 166.0 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| c8 | ss | 0.4 fF | 166.4 | 1.37 | 1.21 | 165.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| c12 | tt | 0.8 fF | 143.4 | 1.83 | 1.63 | 143.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| c12 | tt | 0.4 fF | 142.9 | 1.83 | 1.62 | 142.7 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| c12 | ss | 0.8 fF | 231.3 | 1.91 | 1.68 | 231.1 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| c12 | ss | 0.4 fF | 230.4 | 1.90 | 1.68 | 230.2 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| c16 | tt | 0.8 fF | 165.1 | 2.11 | 1.87 | 165.1 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| c16 | tt | 0.4 fF | 164.4 | 2.10 | 1.87 | 164.4 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| c16 | ss | 0.8 fF | 266.0 | 2.19 | 1.94 | 266.0 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| c16 | ss | 0.4 fF | 265.0 | 2.18 | 1.93 | 265.0 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 
 Designed critical vectors: PP: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c8: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c12: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c16: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0
 
@@ -202,29 +153,6 @@ Designed critical vectors: PP: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c8: P0=1
 
 Designed critical vectors: PP: P0=1 G0=0 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c8: P0=1 G0=1 P1=1 G1=0 P2=1 G2=1 P3=1 G3=1; c12: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=1; c16: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0
 
-### LEV3_CD_X4
-
-| output | corner | load | delay [ps] | delay [FO4] | delay [FO4x] | designed [ps] | worst vector |
-|---|---|---|---|---|---|---|---|
-| PP | tt | 0.8 fF | 156.1 | 2.00 | 1.77 | 140.5 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| PP | tt | 0.4 fF | 155.4 | 1.99 | 1.76 | 139.7 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| PP | ss | 0.8 fF | 252.0 | 2.08 | 1.83 | 226.0 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| PP | ss | 0.4 fF | 250.9 | 2.07 | 1.83 | 224.9 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| c8 | tt | 0.8 fF | 122.2 | 1.56 | 1.39 | 122.2 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| c8 | tt | 0.4 fF | 121.7 | 1.56 | 1.38 | 121.7 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| c8 | ss | 0.8 fF | 197.3 | 1.63 | 1.44 | 197.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| c8 | ss | 0.4 fF | 196.6 | 1.62 | 1.43 | 196.6 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| c12 | tt | 0.8 fF | 142.9 | 1.83 | 1.62 | 142.9 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| c12 | tt | 0.4 fF | 142.3 | 1.82 | 1.61 | 142.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| c12 | ss | 0.8 fF | 229.9 | 1.90 | 1.67 | 229.9 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| c12 | ss | 0.4 fF | 229.0 | 1.89 | 1.67 | 229.0 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| c16 | tt | 0.8 fF | 161.7 | 2.07 | 1.84 | 161.7 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| c16 | tt | 0.4 fF | 161.1 | 2.06 | 1.83 | 161.1 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| c16 | ss | 0.8 fF | 260.6 | 2.15 | 1.90 | 259.8 | P0=0 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| c16 | ss | 0.4 fF | 259.6 | 2.14 | 1.89 | 258.8 | P0=0 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-
-Designed critical vectors: PP: P0=1 G0=0 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c8: P0=1 G0=1 P1=1 G1=0 P2=1 G2=1 P3=1 G3=1; c12: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=1; c16: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0
-
 ## Domino cells: energy per cycle and area (Table II style)
 
 | cell | corner | load | E cell [fJ] | clk share [fJ] | E total [fJ] | C_clk [fF] | E CLKBUF [fJ] | vectors | area [um2] | paper mu_E [fJ] | paper area [um2] |
@@ -241,8 +169,6 @@ Designed critical vectors: PP: P0=1 G0=0 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c8: P0=1
 | LEV1_DOM | tt | 0.4 fF | 132.27 | 59.78 | 192.05 | 27.39 | 145.70 | 256 | 156.0 |  |  |
 | LEV1_DOM | ss | 0.8 fF | 103.45 | 47.37 | 150.82 | 26.57 | 113.64 | 256 | 156.0 |  |  |
 | LEV1_DOM | ss | 0.4 fF | 102.88 | 47.37 | 150.25 | 26.57 | 113.64 | 256 | 156.0 |  |  |
-| LEV1_DOM_X4 | tt | 0.8 fF | 752.14 | 379.75 | 1131.89 | 112.05 | 226.29 | 256 | 602.4 |  |  |
-| LEV1_DOM_X4 | tt | 0.4 fF | 751.65 | 379.76 | 1131.41 | 112.05 | 226.29 | 256 | 602.4 |  |  |
 | LEV1_CD | tt | 0.8 fF | 74.74 | 31.29 | 106.03 | 14.35 | 145.63 | 256 | 107.0 | 13.78 | 14.6 |
 | LEV1_CD | tt | 0.4 fF | 74.29 | 31.29 | 105.58 | 14.35 | 145.62 | 256 | 107.0 |  |  |
 | LEV1_CD | ss | 0.8 fF | 59.07 | 24.79 | 83.86 | 13.91 | 113.59 | 256 | 107.0 |  |  |
@@ -251,26 +177,14 @@ Designed critical vectors: PP: P0=1 G0=0 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c8: P0=1
 | LEV2_DOM | tt | 0.4 fF | 13.51 | 7.39 | 20.90 | 3.45 | 143.12 | 81 | 52.6 |  |  |
 | LEV2_DOM | ss | 0.8 fF | 10.87 | 5.92 | 16.79 | 3.38 | 111.71 | 81 | 52.6 |  |  |
 | LEV2_DOM | ss | 0.4 fF | 10.43 | 5.92 | 16.35 | 3.38 | 111.69 | 81 | 52.6 |  |  |
-| LEV2_DOM_X4 | tt | 0.8 fF | 48.22 | 20.43 | 68.64 | 9.56 | 142.69 | 81 | 208.7 |  |  |
-| LEV2_DOM_X4 | tt | 0.4 fF | 47.79 | 20.43 | 68.22 | 9.56 | 142.68 | 81 | 208.7 |  |  |
-| LEV2_DOM_X4 | ss | 0.8 fF | 38.37 | 16.46 | 54.84 | 9.42 | 111.34 | 81 | 208.7 |  |  |
-| LEV2_DOM_X4 | ss | 0.4 fF | 38.02 | 16.46 | 54.48 | 9.42 | 111.34 | 81 | 208.7 |  |  |
 | LEV3_DOM | tt | 0.8 fF | 35.95 | 15.82 | 51.77 | 7.37 | 143.32 | 81 | 87.1 | 15.16 | 12.2 |
 | LEV3_DOM | tt | 0.4 fF | 34.62 | 15.82 | 50.44 | 7.37 | 143.31 | 81 | 87.1 |  |  |
 | LEV3_DOM | ss | 0.8 fF | 28.11 | 12.69 | 40.80 | 7.23 | 111.84 | 81 | 87.1 |  |  |
 | LEV3_DOM | ss | 0.4 fF | 27.10 | 12.69 | 39.78 | 7.23 | 111.83 | 81 | 87.1 |  |  |
-| LEV3_DOM_X4 | tt | 0.8 fF | 117.65 | 38.98 | 156.63 | 18.37 | 141.66 | 81 | 348.4 |  |  |
-| LEV3_DOM_X4 | tt | 0.4 fF | 116.65 | 38.98 | 155.64 | 18.37 | 141.66 | 81 | 348.4 |  |  |
-| LEV3_DOM_X4 | ss | 0.8 fF | 93.89 | 31.39 | 125.28 | 18.10 | 110.52 | 81 | 348.4 |  |  |
-| LEV3_DOM_X4 | ss | 0.4 fF | 93.07 | 31.39 | 124.46 | 18.10 | 110.52 | 81 | 348.4 |  |  |
 | LEV3_CD | tt | 0.8 fF | 71.35 | 24.05 | 95.40 | 11.20 | 143.41 | 81 | 101.6 | 17.49 | 13.3 |
 | LEV3_CD | tt | 0.4 fF | 70.26 | 24.05 | 94.31 | 11.20 | 143.40 | 81 | 101.6 |  |  |
 | LEV3_CD | ss | 0.8 fF | 57.59 | 19.29 | 76.88 | 10.99 | 111.91 | 81 | 101.6 |  |  |
 | LEV3_CD | ss | 0.4 fF | 56.72 | 19.29 | 76.01 | 10.99 | 111.90 | 81 | 101.6 |  |  |
-| LEV3_CD_X4 | tt | 0.8 fF | 250.59 | 67.10 | 317.70 | 30.32 | 147.77 | 81 | 395.5 |  |  |
-| LEV3_CD_X4 | tt | 0.4 fF | 249.56 | 67.10 | 316.66 | 30.32 | 147.78 | 81 | 395.5 |  |  |
-| LEV3_CD_X4 | ss | 0.8 fF | 201.38 | 53.71 | 255.09 | 29.63 | 115.53 | 81 | 395.5 |  |  |
-| LEV3_CD_X4 | ss | 0.4 fF | 200.55 | 53.71 | 254.26 | 29.63 | 115.53 | 81 | 395.5 |  |  |
 
 ## Leaf timing tables (every drive, 5 to 40 fF and its rated load, two input edges)
 
@@ -298,26 +212,6 @@ Each tree leaf drive on each output's worst vector at the first load above (ever
 | LEV1_DOM | GG | ss | 10 fF | clock (operands in precharge) | 194.9 | 1397.8 | 11.52 | a0=1 a1=1 a2=0 a3=1 b0=1 b1=0 b2=1 b3=0 |
 | LEV1_DOM | GG | ss | 20 fF | clock (operands in precharge) | 194.9 | 1627.7 | 13.42 | a0=1 a1=1 a2=0 a3=1 b0=1 b1=0 b2=1 b3=0 |
 | LEV1_DOM | GG | ss | 40 fF | clock (operands in precharge) | 194.9 | 2042.2 | 16.84 | a0=1 a1=1 a2=0 a3=1 b0=1 b1=0 b2=1 b3=0 |
-| LEV1_DOM_X4 | GP | tt | 5 fF | clock (operands in precharge) | 235.3 | 379.7 | 4.85 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=1 b2=1 b3=1 |
-| LEV1_DOM_X4 | GP | tt | 10 fF | clock (operands in precharge) | 235.3 | 386.0 | 4.93 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=1 b2=1 b3=1 |
-| LEV1_DOM_X4 | GP | tt | 20 fF | clock (operands in precharge) | 235.3 | 396.5 | 5.07 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=1 b2=1 b3=1 |
-| LEV1_DOM_X4 | GP | tt | 30 fF (rated) | clock (operands in precharge) | 235.2 | 405.8 | 5.19 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=1 b2=1 b3=1 |
-| LEV1_DOM_X4 | GP | tt | 40 fF | clock (operands in precharge) | 235.2 | 414.1 | 5.29 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=1 b2=1 b3=1 |
-| LEV1_DOM_X4 | GP | ss | 5 fF | clock (operands in precharge) | - | - | - | - |
-| LEV1_DOM_X4 | GP | ss | 10 fF | clock (operands in precharge) | - | - | - | - |
-| LEV1_DOM_X4 | GP | ss | 20 fF | clock (operands in precharge) | - | - | - | - |
-| LEV1_DOM_X4 | GP | ss | 30 fF (rated) | clock (operands in precharge) | - | - | - | - |
-| LEV1_DOM_X4 | GP | ss | 40 fF | clock (operands in precharge) | - | - | - | - |
-| LEV1_DOM_X4 | GG | tt | 5 fF | clock (operands in precharge) | 235.3 | 388.9 | 4.97 | a0=1 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
-| LEV1_DOM_X4 | GG | tt | 10 fF | clock (operands in precharge) | 235.3 | 395.0 | 5.05 | a0=1 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
-| LEV1_DOM_X4 | GG | tt | 20 fF | clock (operands in precharge) | 235.3 | 405.5 | 5.18 | a0=1 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
-| LEV1_DOM_X4 | GG | tt | 30 fF (rated) | clock (operands in precharge) | 235.2 | 414.7 | 5.30 | a0=1 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
-| LEV1_DOM_X4 | GG | tt | 40 fF | clock (operands in precharge) | 235.2 | 423.0 | 5.41 | a0=1 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
-| LEV1_DOM_X4 | GG | ss | 5 fF | clock (operands in precharge) | - | - | - | - |
-| LEV1_DOM_X4 | GG | ss | 10 fF | clock (operands in precharge) | - | - | - | - |
-| LEV1_DOM_X4 | GG | ss | 20 fF | clock (operands in precharge) | - | - | - | - |
-| LEV1_DOM_X4 | GG | ss | 30 fF (rated) | clock (operands in precharge) | - | - | - | - |
-| LEV1_DOM_X4 | GG | ss | 40 fF | clock (operands in precharge) | - | - | - | - |
 | LEV1_CD | GP | tt | 3.26 fF (rated) | clock (operands in precharge) | 128.8 | 546.1 | 6.98 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 |
 | LEV1_CD | GP | tt | 5 fF | clock (operands in precharge) | 128.8 | 574.8 | 7.35 | a0=0 a1=0 a2=1 a3=0 b0=1 b1=1 b2=0 b3=1 |
 | LEV1_CD | GP | tt | 10 fF | clock (operands in precharge) | 128.8 | 650.5 | 8.32 | a0=0 a1=0 a2=1 a3=0 b0=1 b1=1 b2=0 b3=1 |
@@ -378,46 +272,6 @@ Each tree leaf drive on each output's worst vector at the first load above (ever
 | LEV2_DOM | GGG | ss | 20 fF | tree slew | 2079.1 | 2023.1 | 16.68 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV2_DOM | GGG | ss | 40 fF | fast (clk copy) | 187.0 | 1483.9 | 12.23 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV2_DOM | GGG | ss | 40 fF | tree slew | 2079.1 | 2432.3 | 20.05 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGP | tt | 5 fF | fast (clk copy) | 125.8 | 170.7 | 2.18 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV2_DOM_X4 | GGP | tt | 5 fF | tree slew | 1323.5 | 500.5 | 6.40 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV2_DOM_X4 | GGP | tt | 10 fF | fast (clk copy) | 126.0 | 176.7 | 2.26 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV2_DOM_X4 | GGP | tt | 10 fF | tree slew | 1323.5 | 509.3 | 6.51 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV2_DOM_X4 | GGP | tt | 20 fF | fast (clk copy) | 126.3 | 186.8 | 2.39 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV2_DOM_X4 | GGP | tt | 20 fF | tree slew | 1323.5 | 523.5 | 6.69 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV2_DOM_X4 | GGP | tt | 30 fF (rated) | fast (clk copy) | 126.4 | 195.7 | 2.50 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV2_DOM_X4 | GGP | tt | 30 fF (rated) | tree slew | 1323.5 | 535.2 | 6.84 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV2_DOM_X4 | GGP | tt | 40 fF | fast (clk copy) | 126.5 | 203.7 | 2.60 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV2_DOM_X4 | GGP | tt | 40 fF | tree slew | 1323.5 | 545.4 | 6.97 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV2_DOM_X4 | GGP | ss | 5 fF | fast (clk copy) | 186.3 | 274.1 | 2.26 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGP | ss | 5 fF | tree slew | 2079.1 | 842.5 | 6.95 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGP | ss | 10 fF | fast (clk copy) | 186.3 | 283.3 | 2.34 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGP | ss | 10 fF | tree slew | 2079.1 | 856.3 | 7.06 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGP | ss | 20 fF | fast (clk copy) | 186.3 | 299.0 | 2.47 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGP | ss | 20 fF | tree slew | 2079.1 | 878.3 | 7.24 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGP | ss | 30 fF (rated) | fast (clk copy) | 186.3 | 312.6 | 2.58 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGP | ss | 30 fF (rated) | tree slew | 2079.1 | 896.3 | 7.39 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGP | ss | 40 fF | fast (clk copy) | 186.3 | 325.0 | 2.68 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGP | ss | 40 fF | tree slew | 2079.1 | 912.1 | 7.52 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | tt | 5 fF | fast (clk copy) | 125.8 | 174.6 | 2.23 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | tt | 5 fF | tree slew | 1323.5 | 506.1 | 6.47 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | tt | 10 fF | fast (clk copy) | 126.0 | 180.8 | 2.31 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | tt | 10 fF | tree slew | 1323.5 | 515.0 | 6.58 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | tt | 20 fF | fast (clk copy) | 126.3 | 191.2 | 2.44 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | tt | 20 fF | tree slew | 1323.5 | 529.4 | 6.77 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | tt | 30 fF (rated) | fast (clk copy) | 126.4 | 200.2 | 2.56 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | tt | 30 fF (rated) | tree slew | 1323.5 | 541.2 | 6.92 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | tt | 40 fF | fast (clk copy) | 126.5 | 208.4 | 2.66 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | tt | 40 fF | tree slew | 1323.5 | 551.5 | 7.05 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | ss | 5 fF | fast (clk copy) | 186.3 | 284.1 | 2.34 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | ss | 5 fF | tree slew | 2079.1 | 858.9 | 7.08 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | ss | 10 fF | fast (clk copy) | 186.3 | 293.6 | 2.42 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | ss | 10 fF | tree slew | 2079.1 | 872.7 | 7.20 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | ss | 20 fF | fast (clk copy) | 186.3 | 309.8 | 2.55 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | ss | 20 fF | tree slew | 2079.1 | 894.8 | 7.38 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | ss | 30 fF (rated) | fast (clk copy) | 186.3 | 323.7 | 2.67 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | ss | 30 fF (rated) | tree slew | 2079.1 | 912.8 | 7.53 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | ss | 40 fF | fast (clk copy) | 186.3 | 336.4 | 2.77 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | ss | 40 fF | tree slew | 2079.1 | 928.7 | 7.66 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_DOM | PP | tt | 3.04 fF (rated) | fast (clk copy) | 126.8 | 468.0 | 5.98 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
 | LEV3_DOM | PP | tt | 3.04 fF (rated) | tree slew | 1324.0 | 1051.5 | 13.44 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
 | LEV3_DOM | PP | tt | 5 fF | fast (clk copy) | 126.8 | 509.6 | 6.51 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
@@ -498,86 +352,6 @@ Each tree leaf drive on each output's worst vector at the first load above (ever
 | LEV3_DOM | c16 | ss | 20 fF | tree slew | 2079.5 | 2044.4 | 16.86 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_DOM | c16 | ss | 40 fF | fast (clk copy) | 188.4 | 1497.0 | 12.34 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_DOM | c16 | ss | 40 fF | tree slew | 2079.5 | 2453.8 | 20.23 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | tt | 5 fF | fast (clk copy) | 126.0 | 184.7 | 2.36 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | tt | 5 fF | tree slew | 1324.0 | 525.5 | 6.72 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | tt | 10 fF | fast (clk copy) | 126.2 | 190.8 | 2.44 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | tt | 10 fF | tree slew | 1324.0 | 534.1 | 6.83 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | tt | 20 fF | fast (clk copy) | 126.5 | 201.1 | 2.57 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | tt | 20 fF | tree slew | 1324.0 | 547.8 | 7.00 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | tt | 30 fF (rated) | fast (clk copy) | 126.6 | 210.0 | 2.68 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | tt | 30 fF (rated) | tree slew | 1324.0 | 559.1 | 7.15 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | tt | 40 fF | fast (clk copy) | 126.7 | 218.3 | 2.79 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM_X4 | PP | tt | 40 fF | tree slew | 1324.0 | 569.0 | 7.27 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | ss | 5 fF | fast (clk copy) | 187.6 | 295.9 | 2.44 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | ss | 5 fF | tree slew | 2079.5 | 882.5 | 7.28 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | ss | 10 fF | fast (clk copy) | 187.8 | 305.4 | 2.52 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | ss | 10 fF | tree slew | 2079.5 | 895.8 | 7.39 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | ss | 20 fF | fast (clk copy) | 188.1 | 321.3 | 2.65 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | ss | 20 fF | tree slew | 2079.5 | 917.0 | 7.56 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | ss | 30 fF (rated) | fast (clk copy) | 188.2 | 335.5 | 2.77 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM_X4 | PP | ss | 30 fF (rated) | tree slew | 2079.5 | 934.4 | 7.70 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | ss | 40 fF | fast (clk copy) | 188.2 | 348.4 | 2.87 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM_X4 | PP | ss | 40 fF | tree slew | 2079.5 | 949.6 | 7.83 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_DOM_X4 | c8 | tt | 5 fF | fast (clk copy) | 126.0 | 107.8 | 1.38 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM_X4 | c8 | tt | 5 fF | tree slew | 1324.0 | 324.9 | 4.15 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c8 | tt | 10 fF | fast (clk copy) | 126.2 | 112.2 | 1.43 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM_X4 | c8 | tt | 10 fF | tree slew | 1324.0 | 333.3 | 4.26 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c8 | tt | 20 fF | fast (clk copy) | 126.5 | 119.8 | 1.53 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM_X4 | c8 | tt | 20 fF | tree slew | 1324.0 | 346.8 | 4.43 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c8 | tt | 30 fF (rated) | fast (clk copy) | 126.6 | 126.6 | 1.62 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM_X4 | c8 | tt | 30 fF (rated) | tree slew | 1324.0 | 357.6 | 4.57 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c8 | tt | 40 fF | fast (clk copy) | 126.7 | 133.0 | 1.70 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM_X4 | c8 | tt | 40 fF | tree slew | 1324.0 | 367.0 | 4.69 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c8 | ss | 5 fF | fast (clk copy) | 187.6 | 173.6 | 1.43 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM_X4 | c8 | ss | 5 fF | tree slew | 2079.5 | 566.8 | 4.67 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c8 | ss | 10 fF | fast (clk copy) | 187.8 | 180.3 | 1.49 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM_X4 | c8 | ss | 10 fF | tree slew | 2079.5 | 580.0 | 4.78 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c8 | ss | 20 fF | fast (clk copy) | 188.1 | 192.0 | 1.58 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM_X4 | c8 | ss | 20 fF | tree slew | 2079.5 | 601.0 | 4.95 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c8 | ss | 30 fF (rated) | fast (clk copy) | 188.2 | 202.5 | 1.67 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM_X4 | c8 | ss | 30 fF (rated) | tree slew | 2079.5 | 617.8 | 5.09 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c8 | ss | 40 fF | fast (clk copy) | 188.2 | 212.3 | 1.75 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM_X4 | c8 | ss | 40 fF | tree slew | 2079.5 | 632.2 | 5.21 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c12 | tt | 5 fF | fast (clk copy) | 126.0 | 148.8 | 1.90 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM_X4 | c12 | tt | 5 fF | tree slew | 1324.0 | 442.7 | 5.66 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c12 | tt | 10 fF | fast (clk copy) | 126.2 | 154.1 | 1.97 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM_X4 | c12 | tt | 10 fF | tree slew | 1324.0 | 451.3 | 5.77 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c12 | tt | 20 fF | fast (clk copy) | 126.5 | 163.2 | 2.09 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM_X4 | c12 | tt | 20 fF | tree slew | 1324.0 | 465.2 | 5.95 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c12 | tt | 30 fF (rated) | fast (clk copy) | 126.6 | 171.1 | 2.19 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM_X4 | c12 | tt | 30 fF (rated) | tree slew | 1324.0 | 476.5 | 6.09 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c12 | tt | 40 fF | fast (clk copy) | 126.7 | 178.4 | 2.28 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM_X4 | c12 | tt | 40 fF | tree slew | 1324.0 | 486.4 | 6.22 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c12 | ss | 5 fF | fast (clk copy) | 187.6 | 239.9 | 1.98 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM_X4 | c12 | ss | 5 fF | tree slew | 2079.5 | 754.9 | 6.22 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c12 | ss | 10 fF | fast (clk copy) | 187.8 | 248.0 | 2.04 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM_X4 | c12 | ss | 10 fF | tree slew | 2079.5 | 768.3 | 6.33 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c12 | ss | 20 fF | fast (clk copy) | 188.1 | 262.0 | 2.16 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM_X4 | c12 | ss | 20 fF | tree slew | 2079.5 | 789.8 | 6.51 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c12 | ss | 30 fF (rated) | fast (clk copy) | 188.2 | 274.3 | 2.26 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM_X4 | c12 | ss | 30 fF (rated) | tree slew | 2079.5 | 807.2 | 6.65 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c12 | ss | 40 fF | fast (clk copy) | 188.2 | 285.5 | 2.35 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM_X4 | c12 | ss | 40 fF | tree slew | 2079.5 | 822.3 | 6.78 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | tt | 5 fF | fast (clk copy) | 126.0 | 172.0 | 2.20 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | tt | 5 fF | tree slew | 1324.0 | 497.9 | 6.37 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | tt | 10 fF | fast (clk copy) | 126.2 | 178.1 | 2.28 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | tt | 10 fF | tree slew | 1324.0 | 506.9 | 6.48 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | tt | 20 fF | fast (clk copy) | 126.5 | 188.6 | 2.41 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | tt | 20 fF | tree slew | 1324.0 | 521.4 | 6.67 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | tt | 30 fF (rated) | fast (clk copy) | 126.6 | 197.7 | 2.53 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | tt | 30 fF (rated) | tree slew | 1324.0 | 533.2 | 6.82 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | tt | 40 fF | fast (clk copy) | 126.7 | 205.9 | 2.63 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | tt | 40 fF | tree slew | 1324.0 | 543.6 | 6.95 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | ss | 5 fF | fast (clk copy) | 187.6 | 277.2 | 2.29 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | ss | 5 fF | tree slew | 2079.5 | 841.5 | 6.94 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | ss | 10 fF | fast (clk copy) | 187.8 | 286.9 | 2.37 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | ss | 10 fF | tree slew | 2079.5 | 855.5 | 7.05 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | ss | 20 fF | fast (clk copy) | 188.1 | 303.1 | 2.50 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | ss | 20 fF | tree slew | 2079.5 | 877.8 | 7.24 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | ss | 30 fF (rated) | fast (clk copy) | 188.2 | 317.2 | 2.62 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | ss | 30 fF (rated) | tree slew | 2079.5 | 896.1 | 7.39 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | ss | 40 fF | fast (clk copy) | 188.2 | 329.9 | 2.72 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | ss | 40 fF | tree slew | 2079.5 | 912.1 | 7.52 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_CD | PP | tt | 3.26 fF (rated) | fast (clk copy) | 128.4 | 401.7 | 5.14 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
 | LEV3_CD | PP | tt | 3.26 fF (rated) | tree slew | 1324.0 | 962.5 | 12.31 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
 | LEV3_CD | PP | tt | 5 fF | fast (clk copy) | 128.3 | 429.1 | 5.49 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
@@ -658,106 +432,19 @@ Each tree leaf drive on each output's worst vector at the first load above (ever
 | LEV3_CD | c16 | ss | 20 fF | tree slew | 2079.5 | 2052.7 | 16.92 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_CD | c16 | ss | 40 fF | fast (clk copy) | 190.4 | 1664.8 | 13.73 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_CD | c16 | ss | 40 fF | tree slew | 2079.5 | 2558.8 | 21.10 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD_X4 | PP | tt | 5 fF | fast (clk copy) | 146.2 | 163.3 | 2.09 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | tt | 5 fF | tree slew | 1324.0 | 396.8 | 5.07 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | tt | 10 fF | fast (clk copy) | 146.2 | 170.7 | 2.18 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | tt | 10 fF | tree slew | 1324.0 | 405.8 | 5.19 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | tt | 20 fF | fast (clk copy) | 146.3 | 184.3 | 2.36 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | tt | 20 fF | tree slew | 1324.0 | 421.4 | 5.39 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | tt | 30 fF (rated) | fast (clk copy) | 146.6 | 197.2 | 2.52 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | tt | 30 fF (rated) | tree slew | 1324.0 | 435.2 | 5.56 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | tt | 40 fF | fast (clk copy) | 147.2 | 209.7 | 2.68 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | tt | 40 fF | tree slew | 1324.0 | 448.0 | 5.73 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | ss | 5 fF | fast (clk copy) | 216.0 | 263.5 | 2.17 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | ss | 5 fF | tree slew | 2079.5 | 684.4 | 5.64 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | ss | 10 fF | fast (clk copy) | 216.3 | 275.1 | 2.27 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | ss | 10 fF | tree slew | 2079.5 | 698.5 | 5.76 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | ss | 20 fF | fast (clk copy) | 217.2 | 296.3 | 2.44 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | ss | 20 fF | tree slew | 2079.5 | 723.0 | 5.96 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | ss | 30 fF (rated) | fast (clk copy) | 218.3 | 316.4 | 2.61 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | ss | 30 fF (rated) | tree slew | 2079.5 | 744.9 | 6.14 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | ss | 40 fF | fast (clk copy) | 219.1 | 335.9 | 2.77 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | ss | 40 fF | tree slew | 2079.5 | 765.2 | 6.31 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | c8 | tt | 5 fF | fast (clk copy) | 146.2 | 126.5 | 1.62 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | tt | 5 fF | tree slew | 1324.0 | 341.7 | 4.37 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | tt | 10 fF | fast (clk copy) | 146.2 | 130.9 | 1.67 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | tt | 10 fF | tree slew | 1324.0 | 350.4 | 4.48 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | tt | 20 fF | fast (clk copy) | 146.3 | 138.3 | 1.77 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | tt | 20 fF | tree slew | 1324.0 | 364.1 | 4.65 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | tt | 30 fF (rated) | fast (clk copy) | 146.6 | 144.9 | 1.85 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | tt | 30 fF (rated) | tree slew | 1324.0 | 374.9 | 4.79 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | tt | 40 fF | fast (clk copy) | 147.2 | 151.0 | 1.93 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | tt | 40 fF | tree slew | 1324.0 | 384.0 | 4.91 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | ss | 5 fF | fast (clk copy) | 216.0 | 204.5 | 1.69 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | ss | 5 fF | tree slew | 2079.5 | 595.8 | 4.91 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | ss | 10 fF | fast (clk copy) | 216.3 | 211.3 | 1.74 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | ss | 10 fF | tree slew | 2079.5 | 609.5 | 5.03 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | ss | 20 fF | fast (clk copy) | 217.2 | 222.8 | 1.84 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | ss | 20 fF | tree slew | 2079.5 | 630.9 | 5.20 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | ss | 30 fF (rated) | fast (clk copy) | 218.3 | 232.9 | 1.92 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | ss | 30 fF (rated) | tree slew | 2079.5 | 647.7 | 5.34 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | ss | 40 fF | fast (clk copy) | 219.1 | 242.5 | 2.00 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | ss | 40 fF | tree slew | 2079.5 | 661.9 | 5.46 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c12 | tt | 5 fF | fast (clk copy) | 146.2 | 148.8 | 1.90 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | tt | 5 fF | tree slew | 1324.0 | 365.3 | 4.67 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | tt | 10 fF | fast (clk copy) | 146.2 | 155.5 | 1.99 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | tt | 10 fF | tree slew | 1324.0 | 373.8 | 4.78 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | tt | 20 fF | fast (clk copy) | 146.3 | 168.4 | 2.15 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | tt | 20 fF | tree slew | 1324.0 | 388.9 | 4.97 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | tt | 30 fF (rated) | fast (clk copy) | 146.6 | 180.8 | 2.31 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | tt | 30 fF (rated) | tree slew | 1324.0 | 402.4 | 5.15 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | tt | 40 fF | fast (clk copy) | 147.2 | 192.9 | 2.47 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | tt | 40 fF | tree slew | 1324.0 | 415.0 | 5.31 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | ss | 5 fF | fast (clk copy) | 216.0 | 239.2 | 1.97 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | ss | 5 fF | tree slew | 2079.5 | 633.3 | 5.22 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | ss | 10 fF | fast (clk copy) | 216.3 | 249.6 | 2.06 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | ss | 10 fF | tree slew | 2079.5 | 646.6 | 5.33 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | ss | 20 fF | fast (clk copy) | 217.2 | 269.5 | 2.22 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | ss | 20 fF | tree slew | 2079.5 | 670.1 | 5.53 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | ss | 30 fF (rated) | fast (clk copy) | 218.3 | 288.7 | 2.38 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | ss | 30 fF (rated) | tree slew | 2079.5 | 691.3 | 5.70 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | ss | 40 fF | fast (clk copy) | 219.1 | 307.6 | 2.54 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | ss | 40 fF | tree slew | 2079.5 | 711.0 | 5.86 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c16 | tt | 5 fF | fast (clk copy) | 146.2 | 168.4 | 2.15 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | tt | 5 fF | tree slew | 1324.0 | 390.0 | 4.99 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | tt | 10 fF | fast (clk copy) | 146.2 | 175.7 | 2.25 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | tt | 10 fF | tree slew | 1324.0 | 397.8 | 5.09 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | tt | 20 fF | fast (clk copy) | 146.3 | 189.5 | 2.42 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | tt | 20 fF | tree slew | 1324.0 | 412.0 | 5.27 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | tt | 30 fF (rated) | fast (clk copy) | 146.6 | 202.7 | 2.59 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | tt | 30 fF (rated) | tree slew | 1324.0 | 425.3 | 5.44 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | tt | 40 fF | fast (clk copy) | 147.2 | 215.3 | 2.75 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | tt | 40 fF | tree slew | 1324.0 | 438.1 | 5.60 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | ss | 5 fF | fast (clk copy) | 216.0 | 271.8 | 2.24 | P0=0 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | ss | 5 fF | tree slew | 2079.5 | 673.4 | 5.55 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | ss | 10 fF | fast (clk copy) | 216.3 | 283.5 | 2.34 | P0=0 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | ss | 10 fF | tree slew | 2079.5 | 685.4 | 5.65 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | ss | 20 fF | fast (clk copy) | 217.2 | 305.7 | 2.52 | P0=0 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | ss | 20 fF | tree slew | 2079.5 | 707.6 | 5.83 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | ss | 30 fF (rated) | fast (clk copy) | 218.3 | 326.8 | 2.69 | P0=0 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | ss | 30 fF (rated) | tree slew | 2079.5 | 728.3 | 6.00 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | ss | 40 fF | fast (clk copy) | 219.1 | 347.1 | 2.86 | P0=0 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | ss | 40 fF | tree slew | 2079.5 | 748.4 | 6.17 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 
 ### Slowest output at the rated load (tt)
 
 | cell | load | input edge | slowest output | delay [ps] | delay [FO4] |
 |---|---|---|---|---|---|
 | LEV1_DOM | 3.04 fF (rated) | clock (operands in precharge) | GP | 788.1 | 10.08 |
-| LEV1_DOM_X4 | 30 fF (rated) | clock (operands in precharge) | GG | 414.7 | 5.30 |
 | LEV1_CD | 3.26 fF (rated) | clock (operands in precharge) | GG | 728.8 | 9.32 |
 | LEV2_DOM | 3.04 fF (rated) | fast (clk copy) | GGP | 459.7 | 5.88 |
 | LEV2_DOM | 3.04 fF (rated) | tree slew | GGP | 1057.8 | 13.52 |
-| LEV2_DOM_X4 | 30 fF (rated) | fast (clk copy) | GGG | 200.2 | 2.56 |
-| LEV2_DOM_X4 | 30 fF (rated) | tree slew | GGG | 541.2 | 6.92 |
 | LEV3_DOM | 3.04 fF (rated) | fast (clk copy) | PP | 468.0 | 5.98 |
 | LEV3_DOM | 3.04 fF (rated) | tree slew | c16 | 1057.8 | 13.52 |
-| LEV3_DOM_X4 | 30 fF (rated) | fast (clk copy) | PP | 210.0 | 2.68 |
-| LEV3_DOM_X4 | 30 fF (rated) | tree slew | PP | 559.1 | 7.15 |
 | LEV3_CD | 3.26 fF (rated) | fast (clk copy) | c16 | 446.6 | 5.71 |
 | LEV3_CD | 3.26 fF (rated) | tree slew | c16 | 1001.9 | 12.81 |
-| LEV3_CD_X4 | 30 fF (rated) | fast (clk copy) | c16 | 202.7 | 2.59 |
-| LEV3_CD_X4 | 30 fF (rated) | tree slew | PP | 435.2 | 5.56 |
 
 ## Ratios against the paper
 
@@ -783,13 +470,9 @@ The paper is ST 45 nm at 1 V (post-layout, 27 C, 0.8 fF); this kit is IHP SG13G2
 - DOM_OR2: slowest output Z (147.8 ps = 1.9 FO4, 1.7 FO4x at tt)
 - DOM_AND2: slowest output Z (184.4 ps = 2.4 FO4, 2.1 FO4x at tt)
 - LEV1_DOM: slowest output GP (731.5 ps = 9.4 FO4, 8.3 FO4x at tt)
-- LEV1_DOM_X4: slowest output GG (381.6 ps = 4.9 FO4, 4.3 FO4x at tt)
 - LEV1_CD: slowest output GG (689.5 ps = 8.8 FO4, 7.8 FO4x at tt); designed vector of GG 7.0 % faster than the worst vector
 - LEV2_DOM: slowest output GGP (410.7 ps = 5.3 FO4, 4.7 FO4x at tt)
-- LEV2_DOM_X4: slowest output GGG (167.6 ps = 2.1 FO4, 1.9 FO4x at tt); designed vector of GGP 2.3 % faster than the worst vector
 - LEV3_DOM: slowest output PP (412.2 ps = 5.3 FO4, 4.7 FO4x at tt); designed vector of PP 2.7 % faster than the worst vector
-- LEV3_DOM_X4: slowest output PP (177.2 ps = 2.3 FO4, 2.0 FO4x at tt); designed vector of PP 2.3 % faster than the worst vector
 - LEV3_CD: slowest output c16 (397.3 ps = 5.1 FO4, 4.5 FO4x at tt); designed vector of PP 3.5 % faster than the worst vector
-- LEV3_CD_X4: slowest output c16 (161.7 ps = 2.1 FO4, 1.8 FO4x at tt); designed vector of PP 10.0 % faster than the worst vector
 - area = width x 3.78 um, width from the prBoundary of out/gds/CELL.gds (the extracted layout; `--area-from-generator` asks shapt.cells.get)
 
