@@ -425,7 +425,10 @@ What keeps `make test` inside the budget:
   more. With CSEL4's cin beside cinb (one intermediate layout of issue 15) the critical vector
   missed the 8 ns evaluate by three sums; the committed adder takes 6.894 ns at ss. Sizing the
   tree's outputs (the next issue) is the fix.
-- **CI time**: a clean clone on 2 cores here takes about 55 min, near the 60-minute budget.
+- **CI time**: a clean clone on 2 cores here took 59.2 min on the issue-16 code (649 passed;
+  products 39.9, pytest 18.9), at the 60-minute budget: the X4 drives' DRC, LVS, function and
+  post-layout checks and their planted faults cost about 6 min; the ss/ff Liberty regeneration on
+  each cell's first input and timing-ci's committed worst vectors for drives won some back.
 - **BK64_MIX after the new LEV3_CD** (issue 16): 5340 -> 7882 ps at tt (12322 ps at ss). The leaf's
   pins moved and the tiler's greedy Metal5 trunk assignment now puts c48 between two full-length
   trunks (72 and 77 fF of coupling; c48 about 182 fF, 6.25 ns rise). The fix belongs to the tiler
