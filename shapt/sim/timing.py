@@ -10,9 +10,10 @@ The committed reports/cells_timing.md: ``python3 -m shapt.sim.timing --full-load
 out/timing/cells_timing.md unless --out says otherwise.  The CI run (``make
 timing-ci``) adds --first-corner-vectors: every vector at the first corner and
 load only; the other corners and loads on each output's worst vector found there
-and its designed vector (delays only, energy '-'); a sized drive (LEAF_X4) is measured
-on the committed report's worst vectors and its designed ones, not searched
-(``committed_ref``: LEV1_DOM_X4's search alone is 396 s of ngspice); tests/test_timing_mc.py
+and its designed vector (delays only, energy '-'); a sized drive (LEAF_X4), once
+TIMED_DRIVES admits it (none is timed yet), is measured on the committed report's worst
+vectors and its designed ones, not searched (``committed_ref``: LEV1_DOM_X4's search alone
+is 396 s of ngspice); tests/test_timing_mc.py
 holds it against the committed report (``agree``).
 
 Netlists: out/gds/CELL_frame.gds (``make gds``) extracted by Magic into
