@@ -30,7 +30,7 @@ class Sizing:
     keeper_ratio: float = 1 / 30  # weakest keeper / pull-down device (at 1/54 the extracted
     #                             LEV3_CD_X4's nG10 fell to 0.78 VDD in the ff 125 C keeper test)
     pre_ff_um: float = 20.0     # node C per um of precharge PMOS (X1: 7.4-8.6 fF on 0.40 um restore
-    #                             within the precharge half cycle at ss)
+    #                             within the precharge half cycle at ss), per domino level (PRE_LEVELS)
 
 
 S = Sizing()
@@ -65,6 +65,11 @@ FOOTED = {"LEV1_CD", "LEV1_DOM"}      # leaves whose first dynamic nodes have a 
 # node -> (inverter output, {output node: pull-down devices the inverter's output drives})
 INNER = {"LEV1_DOM": {**{f"xp{i}": (f"p{i}", {"xGP": 1, "xGG": int(i > 0)}) for i in range(4)},
                       **{f"xg{i}": (f"g{i}", {"xGG": 1}) for i in range(4)}}}
+# domino levels one after another in a leaf's precharge: LEV1_DOM's group nodes (footless)
+# restore only once its p_i / g_i have fallen, so each level gets 1/k of the half cycle and
+# k times the precharge (LEV1_DOM_X4 at 1x: GG fell 0.94 ns after the clock at ss, past the
+# timing bench's 1 ns precharge; at 2x 0.58 ns).  Every other leaf: 1.
+PRE_LEVELS = {"LEV1_DOM": 2}
 NODE_FANOUT = {
     "LEV2_DOM": {"xGGP": 1, "xGGG": 1},
     "LEV3_DOM": {"xPP": 1, "X3": 1, "X2": 1, "X1": 1},
@@ -100,12 +105,13 @@ class Node:
     keeper_ratio: float  # keeper width / pull-down device width
 
 
-def node(c_gates_ff: float, w_keep: float, s: Sizing = S) -> Node:
+def node(c_gates_ff: float, w_keep: float, s: Sizing = S, levels: int = 1) -> Node:
+    """A dynamic node driving c_gates_ff of gate inputs; ``levels``: PRE_LEVELS of its leaf."""
     c = c_gates_ff + s.wire_ff
     w = c / (s.h * s.cg_ff_um)
     k = max(w_keep, round(w * s.keeper_ratio + 0.005, 2))
     return Node(c_ff=round(c, 3), w_pd=round(w, 2), w_foot=round(w * s.foot_ratio, 2),
-                w_pre=round(max(c / s.pre_ff_um, 0.4), 2), w_keep=k, keeper_ratio=round(k / w, 4))
+                w_pre=round(max(levels * c / s.pre_ff_um, 0.4), 2), w_keep=k, keeper_ratio=round(k / w, 4))
 
 
 def leaf(cell: str, s: Sizing = S) -> tuple[Stage, dict[str, Node], dict[str, Stage]]:
@@ -116,12 +122,13 @@ def leaf(cell: str, s: Sizing = S) -> tuple[Stage, dict[str, Node], dict[str, St
     if k == 1 or leaf_name not in NODE_FANOUT:
         raise PdkError(f"{cell}: not a sized drive in the sizing table")
     out = out_gate(rated_load_ff(cell), s)
-    nodes = {x: node(n * out.c_in_ff, W_KEEP, s) for x, n in NODE_FANOUT[leaf_name].items()}
+    lv = PRE_LEVELS.get(leaf_name, 1)
+    nodes = {x: node(n * out.c_in_ff, W_KEEP, s, lv) for x, n in NODE_FANOUT[leaf_name].items()}
     inv = {}
     for x, (_z, drives) in INNER.get(leaf_name, {}).items():
         load = sum(n * nodes[y].w_pd for y, n in drives.items()) * s.cg_ff_um + s.wire_ff
         inv[x] = out_gate(load, s)
-        nodes[x] = node(inv[x].c_in_ff, W_KEEP, s)
+        nodes[x] = node(inv[x].c_in_ff, W_KEEP, s, lv)
     return out, nodes, inv
 
 

@@ -75,12 +75,12 @@ MNclk_4f3 F_xg1 clk VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 MNclk_4f4 F_xg1 clk VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 MNclk_4f5 F_xg1 clk VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 MNclk_4f6 F_xg1 clk VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MNa1_2 F_xg1 a1 n156_ VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MNb1_2 n156_ b1 xg1 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MNb1_3 n160_ b1 xg1 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MNa1_3 F_xg1 a1 n160_ VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MNa1_4 F_xg1 a1 n164_ VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MNb1_4 n164_ b1 xg1 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+MNa1_2 F_xg1 a1 n160_ VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+MNb1_2 n160_ b1 xg1 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+MNb1_3 n164_ b1 xg1 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+MNa1_3 F_xg1 a1 n164_ VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+MNa1_4 F_xg1 a1 n168_ VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+MNb1_4 n168_ b1 xg1 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 MNp1_1f1 xGP_2 p1 xGP_3 VSS sg13_lv_nmos w=0.69u l=0.13u ng=1 m=1
 MNp1_1f2 xGP_2 p1 xGP_3 VSS sg13_lv_nmos w=0.69u l=0.13u ng=1 m=1
 MNp1_1f3 xGP_2 p1 xGP_3 VSS sg13_lv_nmos w=0.69u l=0.13u ng=1 m=1
@@ -122,12 +122,12 @@ MNclk_6f3 F_xg2 clk VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 MNclk_6f4 F_xg2 clk VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 MNclk_6f5 F_xg2 clk VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 MNclk_6f6 F_xg2 clk VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MNa2_2 F_xg2 a2 n268_ VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MNb2_2 n268_ b2 xg2 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MNb2_3 n272_ b2 xg2 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MNa2_3 F_xg2 a2 n272_ VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MNa2_4 F_xg2 a2 n276_ VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MNb2_4 n276_ b2 xg2 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+MNa2_2 F_xg2 a2 n276_ VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+MNb2_2 n276_ b2 xg2 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+MNb2_3 n280_ b2 xg2 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+MNa2_3 F_xg2 a2 n280_ VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+MNa2_4 F_xg2 a2 n284_ VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+MNb2_4 n284_ b2 xg2 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 MNp2_1f1 xGP_1 p2 xGP_2 VSS sg13_lv_nmos w=0.69u l=0.13u ng=1 m=1
 MNp2_1f2 xGP_1 p2 xGP_2 VSS sg13_lv_nmos w=0.69u l=0.13u ng=1 m=1
 MNp2_1f3 xGP_1 p2 xGP_2 VSS sg13_lv_nmos w=0.69u l=0.13u ng=1 m=1
@@ -169,12 +169,12 @@ MNclk_8f3 F_xg3 clk VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 MNclk_8f4 F_xg3 clk VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 MNclk_8f5 F_xg3 clk VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 MNclk_8f6 F_xg3 clk VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MNa3_2 F_xg3 a3 n380_ VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MNb3_2 n380_ b3 xg3 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MNb3_3 n384_ b3 xg3 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MNa3_3 F_xg3 a3 n384_ VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MNa3_4 F_xg3 a3 n388_ VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MNb3_4 n388_ b3 xg3 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+MNa3_2 F_xg3 a3 n392_ VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+MNb3_2 n392_ b3 xg3 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+MNb3_3 n396_ b3 xg3 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+MNa3_3 F_xg3 a3 n396_ VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+MNa3_4 F_xg3 a3 n400_ VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+MNb3_4 n400_ b3 xg3 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 MNp3_1f1 xGP p3 xGP_1 VSS sg13_lv_nmos w=0.69u l=0.13u ng=1 m=1
 MNp3_1f2 xGP p3 xGP_1 VSS sg13_lv_nmos w=0.69u l=0.13u ng=1 m=1
 MNp3_1f3 xGP p3 xGP_1 VSS sg13_lv_nmos w=0.69u l=0.13u ng=1 m=1
@@ -202,57 +202,65 @@ MNxGG_1f4 GG xGG VSS VSS sg13_lv_nmos w=0.28u l=0.13u ng=1 m=1
 MNxGG_1f5 GG xGG VSS VSS sg13_lv_nmos w=0.28u l=0.13u ng=1 m=1
 MPxp0_1f1 VDD xp0 p0 VDD sg13_lv_pmos w=0.92u l=0.13u ng=1 m=1
 MPxp0_1f2 VDD xp0 p0 VDD sg13_lv_pmos w=0.92u l=0.13u ng=1 m=1
-MPclk_1 VDD clk xp0 VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+MPclk_1 VDD clk xp0 VDD sg13_lv_pmos w=0.83u l=0.13u ng=1 m=1
 MPp0_1 VDD p0 xp0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 MPxg0_1f1 VDD xg0 g0 VDD sg13_lv_pmos w=0.92u l=0.13u ng=1 m=1
 MPxg0_1f2 VDD xg0 g0 VDD sg13_lv_pmos w=0.92u l=0.13u ng=1 m=1
-MPclk_2 VDD clk xg0 VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+MPclk_2 VDD clk xg0 VDD sg13_lv_pmos w=0.83u l=0.13u ng=1 m=1
 MPg0_1 VDD g0 xg0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MPclk_3 VDD clk xGP_3 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
-MPclk_4 VDD clk n3 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MPclk_3f1 VDD clk xGP_3 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MPclk_3f2 VDD clk xGP_3 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MPclk_4f1 VDD clk n3 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MPclk_4f2 VDD clk n3 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
 MPxp1_1f1 VDD xp1 p1 VDD sg13_lv_pmos w=0.92u l=0.13u ng=1 m=1
 MPxp1_1f2 VDD xp1 p1 VDD sg13_lv_pmos w=0.92u l=0.13u ng=1 m=1
 MPxp1_1f3 VDD xp1 p1 VDD sg13_lv_pmos w=0.92u l=0.13u ng=1 m=1
-MPclk_5 VDD clk xp1 VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+MPclk_5 VDD clk xp1 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
 MPp1_1 VDD p1 xp1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 MPxg1_1f1 VDD xg1 g1 VDD sg13_lv_pmos w=0.92u l=0.13u ng=1 m=1
 MPxg1_1f2 VDD xg1 g1 VDD sg13_lv_pmos w=0.92u l=0.13u ng=1 m=1
-MPclk_6 VDD clk xg1 VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+MPclk_6 VDD clk xg1 VDD sg13_lv_pmos w=0.83u l=0.13u ng=1 m=1
 MPg1_1 VDD g1 xg1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MPclk_7 VDD clk xGP_2 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
-MPclk_8 VDD clk n2 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MPclk_7f1 VDD clk xGP_2 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MPclk_7f2 VDD clk xGP_2 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MPclk_8f1 VDD clk n2 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MPclk_8f2 VDD clk n2 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
 MPxp2_1f1 VDD xp2 p2 VDD sg13_lv_pmos w=0.92u l=0.13u ng=1 m=1
 MPxp2_1f2 VDD xp2 p2 VDD sg13_lv_pmos w=0.92u l=0.13u ng=1 m=1
 MPxp2_1f3 VDD xp2 p2 VDD sg13_lv_pmos w=0.92u l=0.13u ng=1 m=1
-MPclk_9 VDD clk xp2 VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+MPclk_9 VDD clk xp2 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
 MPp2_1 VDD p2 xp2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 MPxg2_1f1 VDD xg2 g2 VDD sg13_lv_pmos w=0.92u l=0.13u ng=1 m=1
 MPxg2_1f2 VDD xg2 g2 VDD sg13_lv_pmos w=0.92u l=0.13u ng=1 m=1
-MPclk_10 VDD clk xg2 VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+MPclk_10 VDD clk xg2 VDD sg13_lv_pmos w=0.83u l=0.13u ng=1 m=1
 MPg2_1 VDD g2 xg2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MPclk_11 VDD clk xGP_1 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
-MPclk_12 VDD clk n1 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MPclk_11f1 VDD clk xGP_1 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MPclk_11f2 VDD clk xGP_1 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MPclk_12f1 VDD clk n1 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MPclk_12f2 VDD clk n1 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
 MPxp3_1f1 VDD xp3 p3 VDD sg13_lv_pmos w=0.92u l=0.13u ng=1 m=1
 MPxp3_1f2 VDD xp3 p3 VDD sg13_lv_pmos w=0.92u l=0.13u ng=1 m=1
 MPxp3_1f3 VDD xp3 p3 VDD sg13_lv_pmos w=0.92u l=0.13u ng=1 m=1
-MPclk_13 VDD clk xp3 VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+MPclk_13 VDD clk xp3 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
 MPp3_1 VDD p3 xp3 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 MPxg3_1f1 VDD xg3 g3 VDD sg13_lv_pmos w=0.92u l=0.13u ng=1 m=1
 MPxg3_1f2 VDD xg3 g3 VDD sg13_lv_pmos w=0.92u l=0.13u ng=1 m=1
-MPclk_14 VDD clk xg3 VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+MPclk_14 VDD clk xg3 VDD sg13_lv_pmos w=0.83u l=0.13u ng=1 m=1
 MPg3_1 VDD g3 xg3 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 MPxGP_1f1 GP xGP VDD VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPxGP_1f2 GP xGP VDD VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPxGP_1f3 GP xGP VDD VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPxGP_1f4 GP xGP VDD VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPxGP_1f5 GP xGP VDD VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
-MPclk_15 VDD clk xGP VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MPclk_15f1 VDD clk xGP VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MPclk_15f2 VDD clk xGP VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
 MPGP_1 VDD GP xGP VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 MPxGG_1f1 GG xGG VDD VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPxGG_1f2 GG xGG VDD VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPxGG_1f3 GG xGG VDD VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPxGG_1f4 GG xGG VDD VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPxGG_1f5 GG xGG VDD VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
-MPclk_16 VDD clk xGG VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MPclk_16f1 VDD clk xGG VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MPclk_16f2 VDD clk xGG VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
 MPGG_1 VDD GG xGG VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 .ENDS

@@ -67,9 +67,9 @@ def spec(drive: int = 1) -> Spec:
         # share into xGP / xGG in evaluate (the extracted cell failed without)
         inner = {0: ("xGP_3", "n3"), 1: ("xGP_2", "n2"), 2: ("xGP_1", "n1")}
         for i in range(3):
-            pre = " ".join(f"[clk:w={nodes[x].w_pre:.2f}]" for x in ("xGP", "xGG"))
             a, b = inner[i]
-            frags += pg_bit_x(i, nodes, inv) + [pd(f) for f in group[i]] + [("", f"{a} {pre.split()[0]} VDD {pre.split()[1]} {b}")]
+            pre = finger(("", f"{a} {g('clk', nodes['xGP'].w_pre)} VDD {g('clk', nodes['xGG'].w_pre)} {b}"))
+            frags += pg_bit_x(i, nodes, inv) + [pd(f) for f in group[i]] + [pre]
         frags += pg_bit_x(3, nodes, inv)
         frags += [pd(("xGP_1 [p3] xGP", "")), pd((f"{CHAIN[2]} [p3] {CHAIN[3]} [g3] VSS", ""))]
         for x, z in (("xGP", "GP"), ("xGG", "GG")):

@@ -10,9 +10,8 @@ The committed reports/cells_timing.md: ``python3 -m shapt.sim.timing --full-load
 out/timing/cells_timing.md unless --out says otherwise.  The CI run (``make
 timing-ci``) adds --first-corner-vectors: every vector at the first corner and
 load only; the other corners and loads on each output's worst vector found there
-and its designed vector (delays only, energy '-'); a sized drive (LEAF_X4), once
-TIMED_DRIVES admits it (none is timed yet), is measured on the committed report's worst
-vectors and its designed ones, not searched (``committed_ref``: LEV1_DOM_X4's search alone
+and its designed vector (delays only, energy '-'); a sized drive (LEAF_X4) is measured on the
+committed report's worst vectors and its designed ones, not searched (``committed_ref``: LEV1_DOM_X4's search alone
 is 396 s of ngspice); tests/test_timing_mc.py
 holds it against the committed report (``agree``).
 
@@ -135,11 +134,10 @@ def _drives(name: str) -> list[str]:
     return sorted((c for c in cellmod.CELLS if cellmod.base(c) == name), key=cellmod.drive)
 
 
-# The sized drives (LEAF_X4) are not in the tables yet: at ss, in this bench's 1 ns precharge,
-# LEV1_DOM_X4's GG does not fall (its rated half cycle, 2 ns, restores it: shapt.sim.func passes),
-# and LEV3_DOM_X4's PP droops by charge sharing at 0.4 fF (its stack's inner nodes need a
-# precharge of their own, as LEV1_DOM_X4's have).  reports/unmet.md, row x4_timing.
-TIMED_DRIVES = (1,)
+# The drives timed in the tables: X1 and the sized X4 (LEV1_DOM_X4 entered once its precharge
+# counted its two domino levels, shapt.sizing.PRE_LEVELS: at one it failed this bench's 1 ns
+# precharge at ss).
+TIMED_DRIVES = (1, 4)
 DOMINO = [c for b in DOMINO_BASES for c in _drives(b) if cellmod.drive(c) in TIMED_DRIVES]
 ALL = STATIC + DOMINO
 LEAVES = [c for c in DOMINO if cellmod.base(c) in cellmod.LEAVES]   # every tree leaf drive
