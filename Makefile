@@ -21,7 +21,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: all setup gds lef drc lvs func verilog post trees trees-full mc-trees timing timing-ci mc report docs test ci-products clean publish reports unmet unmet-ci
 # what `make test` builds before pytest (and `make`, the main job, with the unmet list)
-CI_PRODUCTS = gds drc lvs func report trees timing-ci docs compare-ci-run compare-ci rowblock rowreport fo4 parasitics-ci sized-tree-ci
+CI_PRODUCTS = gds drc lvs func report trees timing-ci docs compare-ci-run compare-ci rowblock rowreport fo4 parasitics-ci sized-tree-ci spine-ci
 all: $(CI_PRODUCTS)
 	@$(MAKE) --no-print-directory unmet-ci
 
@@ -148,6 +148,17 @@ sized-tree-ci: gds fo4
 	$(PYTHON) -m shapt.sim.tree_sized --corners tt --random -2 --schematics sized -j $(J) --clkbuf $(CLKBUF) \
 	    --json out/tree_sized/tree_sized.json --report $(REGEN)/reports/tree_sized.md
 
+# CLKBUF_X4 on the sized trees' clock spine with the most load per buffer, against the kit FO4 (unmet
+# row clkbuf_drive; shapt/sim/spine.py): `make spine` the committed reports/clkbuf.md + .json (tt, ss:
+# the whole spine, the rated load, today's spine with X1 CLKBUFs; about 3 min); `make spine-ci` (CI)
+# out/spine/spine.json, the spine reduced to one buffer's share (about 1 min), which the unmet list reads
+.PHONY: spine spine-ci
+spine: gds fo4
+	$(PYTHON) -m shapt.sim.spine --json reports/clkbuf.json --report reports/clkbuf.md
+
+spine-ci: gds fo4
+	$(PYTHON) -m shapt.sim.spine --ci --json out/spine/spine.json
+
 # the yardstick: FO4 and FO4x of the kit's sg13g2_inv_1 per corner -> out/fo4/fo4.json
 fo4:
 	$(PYTHON) -m shapt.sim.fo4 -j $(J)
@@ -193,6 +204,7 @@ reports: publish
 	$(MAKE) kpex
 	$(MAKE) parasitics
 	$(MAKE) sized-tree
+	$(MAKE) spine
 	$(MAKE) fo4 unmet
 ifneq ($(filter ci-products all,$(or $(MAKECMDGOALS),all)),)
 compare-ci: trees fo4     # the report's tree-alone rows read out/results/trees.json
