@@ -424,7 +424,8 @@ def report(res: dict, command: str) -> str:
          f"- **The spine**: {the['tree']} {the['net']} (row {the['net'][2:]}) with every leaf in its largest built drive: "
          f"{leaves}, each behind its own {res['buffer']}, {the['buffers']} buffers in parallel on one Metal2 track "
          f"{the['length_um']:.1f} um long: of the sized trees' spines the one with the most load per buffer (table below).",
-         "- **The load CLKBUF_X4 is sized for**: one LEV1_DOM_X4 per buffer on that spine, "
+         f"- **The load CLKBUF_X4 is sized for**: {len(the['leaves']) / the['buffers']:g} leaf per buffer "
+         f"({' / '.join(dict.fromkeys(the['leaves']))}) on that spine, "
          + ", ".join(f"{r['load_per_buffer_ff']:.1f} fF per buffer at {c}" for c, r in sp_runs.items())
          + f" (its clock pin and its share of the track over TAPs). There it takes {_fo4s(sp_runs)}; goal <= "
          f"{res['goal_fo4']:g} FO4: **{'met' if met else 'missed'}**; transition "

@@ -95,6 +95,20 @@ are some 50 fF against CLKBUF's rated 43 fF; through CLKBUF its precharge did no
 timing bench's 1 ns at ss). CLKBUF_X4 (4x into 16x, rated 64 INV_X1 inputs, about 170 fF) is
 the buffer of the X4 drives in the timing and Monte Carlo benches (`timing.clock_buffer`).
 
+**The load CLKBUF_X4 is sized for** (`make spine`, `reports/clkbuf.md`): one LEV1_DOM_X4 per
+buffer on BK32_DOM's LEV1 spine (ck0: eight LEV1_DOM_X4, each behind its own CLKBUF_X4, the
+eight in parallel), 112 fF per buffer at tt and 108 fF at ss: the leaf's extracted clock pin
+and its share of the track over TAPs (the track over a cell is in the cell's extracted pin C).
+There it takes 1.86 FO4 at tt and ss (goal 2 FO4: two stages at effort 4), its edge 0.66 x the
+FO4 stage's own. Its nominal rating, 64 INV_X1 inputs, holds counted as gate C (171 fF): it
+stays within 2 FO4 up to 176 fF at tt and 164 fF at ss. Counted as the charge INV_X1's inputs
+draw (267 fF at tt, the way the leaves' clock pins are measured) it takes 2.19 FO4. The
+smallest drive within 2 FO4 on that spine is k = 2.6 (no CLKBUF_X3 exists). The "197 fF from
+eight CLKBUFs" of today's BK32_MIX spine added the macro's whole extracted clock wire (76 fF),
+which is mostly the clock wiring inside the eight LEV1_CD and CLKBUF frames (7.29 + 1.73 fF
+each, `reports/parasitics.md`) that their extracted netlists already hold: by the frames that
+spine carries 14.4 fF per buffer.
+
 The hand CDL of a drive (`shapt/cells/LEAF_X4.cdl`) is written by `python3 -m shapt.sizing
 --cdl LEAF_X4` (one line per device, the widths of its fingers summed; series chains in
 fingers are separate chains) and held equal to the generator by tests/test_sizing.py;
