@@ -276,6 +276,22 @@ def leaf_rated_fo4(files, corner: str) -> Measured:
                                   f" {_ps(d[worst])} / FO4 {_ps(f)}")
 
 
+@reader("spine", "fo4")
+def clkbuf_spine_fo4(files, corners: list[str]) -> Measured:
+    """The clock buffer on its spine (shapt/sim/spine.py, case 'spine': 50 % of its input to 50 %
+    of the spine, the slower edge) in the kit inverter's FO4 at each corner; the worst corner."""
+    runs = {r.get("corner"): r for r in _json(files["spine"]).get("runs", []) if r.get("case") == "spine"}
+    missing = [c for c in corners if c not in runs]
+    if missing:
+        raise NotMeasured(f"no spine run at {', '.join(missing)} in {_rel(files['spine'])}")
+    f = {c: fo4_ps(files["fo4"], c) for c in corners}
+    d = {c: _number(runs[c].get("delay_ps"), f"spine delay at {c} in {_rel(files['spine'])}") for c in corners}
+    w = max(corners, key=lambda c: d[c] / f[c])
+    r = runs[w]
+    return Measured(d[w] / f[w], f"{r.get('buffer')}, {r.get('load_per_buffer_ff')} fF per buffer, {w}:"
+                                 f" {_ps(d[w])} / FO4 {_ps(f[w])}")
+
+
 @reader("now", "before")
 def leaf_dyn_wire_ratio(files) -> Measured:
     """The worst wire C now / before over the dynamic nodes of the tree leaves
