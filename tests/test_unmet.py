@@ -128,6 +128,14 @@ def set_leaf_delay(case, ps):
                         f"| GP | tt | 0.8 fF | {ps} | {ps} |", f.read_text()))
 
 
+def set_spine(case, ps):
+    """The case's CLKBUF_X4 spine delay at tt (the worse corner once past 2 FO4 of 78 ps) at ``ps``."""
+    f = case / "spine.json"
+    d = json.loads(f.read_text())
+    next(r for r in d["runs"] if (r["case"], r["corner"]) == ("spine", "tt"))["delay_ps"] = ps
+    f.write_text(json.dumps(d))
+
+
 # goal: (set it just met, set it just past: one ps / one percent / one sample)
 EDGES = {
     "bk32_mix_delay_tt": (lambda c: set_tree(c, "BK32_MIX", "tt", "worst_ps", 624.0),   # 8 x 78 ps
@@ -164,6 +172,8 @@ EDGES = {
                        lambda c: set_leaf_rated(c, 157.0)),
     "leaf_dyn_wire": (lambda c: set_leaf_wire(c, 3.0),                  # 6 fF before x 0.5
                       lambda c: set_leaf_wire(c, 3.03)),
+    "clkbuf_drive": (lambda c: set_spine(c, 156.0),                     # 2 x 78 ps
+                     lambda c: set_spine(c, 157.0)),
 }
 
 
@@ -171,7 +181,7 @@ def test_case_meets_every_goal_and_lists_the_unbuilt(case):
     rs = rows(case)
     assert unmet_ids(rs) == set(), {i: rs[i].measured for i in unmet_ids(rs)}
     assert {i for i, r in rs.items() if not r.goal.built} == {"leaves_pitch_matched", "tree_liberty", "leaf_drives",
-                                                              "clkbuf_drive", "x4_timing"}
+                                                              "x4_timing"}
     out = case / "unmet.md"
     assert unmet.main(["--goals", str(case_goals(case)), "--out", str(out)]) == 0
     text = out.read_text()
@@ -230,7 +240,7 @@ def test_fo4_missing_keeps_fo4_rows(case):
     (case / "fo4.json").unlink()
     assert unmet_ids(rows(case)) == {"bk32_mix_delay_tt", "bk32_dom_delay_tt", "bk32_mix_delay_ss",
                                      "bk32_dom_delay_ss", "inv_x1_fo4", "leaf_rated_fo4",
-                                     "bk32_mix_sized_pre"}
+                                     "bk32_mix_sized_pre", "clkbuf_drive"}
 
 
 def test_leaf_rated_needs_every_leaf_drive(case):
