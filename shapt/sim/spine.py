@@ -15,8 +15,8 @@ latch-up policy).  A spine runs from the first clocked cell of its row to the la
 
 **Its load.**  Every clocked cell carries the spine's track over its whole width (the
 template's ``T.y_clk`` Metal2 track), so its extracted netlist (Magic, C only, the cell's
-frame as shapt/sim/timing.py extracts it) holds the track over the cell, and a leaf's clock
-pin C (``timing.pin_cap``: the charge the pin draws on a full rising ramp / VDD, Miller and
+frame as shapt/sim/timing.py extracts it, here into out/spine/extract/) holds the track over
+the cell, and a leaf's clock pin C (``timing.pin_cap``: the charge the pin draws on a full rising ramp / VDD, Miller and
 wiring included) holds its piece of the spine.  The spine wire is the track's length x the
 extracted Metal2 C per um (``track_c_per_um``: Magic on a row of TAPs with the macro's track
 over them, two lengths, the difference per um); only the part over TAPs is not inside a cell
@@ -191,14 +191,33 @@ def track_c_per_um() -> dict:
 
 
 # ------------------------------------------------------------------ loads
+def pex(cell: str) -> Path:
+    """The Magic C-only netlist of CELL_frame (out/gds, ``make gds``), extracted as
+    timing.pex_netlist does but into out/spine/extract/ (timing-ci extracts beside it in CI)."""
+    from shapt.verify import VerifyError, magic
+    gds = timing.frame_gds(cell)
+    if not gds.is_file():
+        raise SimError(f"{gds} missing: run `make gds` (python3 -m shapt.build) first")
+    run_dir = OUT / "extract" / f"{cell}_frame"
+    net = run_dir / f"{cell}_frame_pex.spice"
+    if not net.is_file() or net.stat().st_mtime < gds.stat().st_mtime:
+        try:
+            magic.extract(gds, f"{cell}_frame", run_dir)
+        except VerifyError as e:
+            raise SimError(str(e)) from None
+    return net
+
+
 @functools.lru_cache(maxsize=None)
 def clock_pin_ff(cell: str, corner: str) -> float:
-    return timing.pin_cap(cell, model.CLOCK, corner) * 1e15
+    return timing.pin_cap(cell, model.CLOCK, corner, pex(cell),
+                          workdir=OUT / "sim" / "pincap" / f"{cell}-{corner}") * 1e15
 
 
 @functools.lru_cache(maxsize=None)
 def inv_in_ff(corner: str) -> float:
-    return timing.pin_cap("INV_X1", "A", corner) * 1e15
+    return timing.pin_cap("INV_X1", "A", corner, pex("INV_X1"),
+                          workdir=OUT / "sim" / "pincap" / f"INV_X1-{corner}") * 1e15
 
 
 def load(sp: dict, c_um: float, corner: str) -> dict:
@@ -231,7 +250,8 @@ def fo4_edge(corner: str) -> float:
     """10-90 % output edge (s) of the kit FO4 chain's middle stage (kit CDL), mean of rise and fall."""
     from shapt.sim import fo4
     wd = OUT / "fo4edge" / corner
-    fo4.measure(fo4.cdl_netlist(), corner, wd)
+    cdl = fo4.OUT / f"{fo4.CELL}.cdl"           # `make fo4` cut it from the kit CDL
+    fo4.measure(cdl if cdl.is_file() else fo4.cdl_netlist(), corner, wd)
     _n, (t, _vin, vout) = bench.read_wrdata(wd / "fo4.dat")
     vdd = bench.corner(corner).vdd
     return (edge_10_90(t, vout, vdd, True) + edge_10_90(t, vout, vdd, False)) / 2
@@ -245,7 +265,7 @@ def deck(buffer: str, n_buf: int, leaves: list[str], c_lump_ff: float, corner: s
     cor = bench.corner(corner)
     subs, text = {}, []
     for c in dict.fromkeys([buffer] + leaves):
-        net = timing.pex_netlist(c)
+        net = pex(c)
         body, pins = bench.load_cdl(net, f"{c}_frame")
         subs[c] = pins
         text.append(body.rstrip())
