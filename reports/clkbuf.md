@@ -1,6 +1,6 @@
 # CLKBUF_X4 on a clock spine of sized leaves
 
-Written by `python3 -m shapt.sim.spine` (`shapt/sim/spine.py`; its docstring gives the method), 105 s. Extracted (Magic, C only) buffers and leaves; FO4 = the kit `sg13g2_inv_1` FO4 at the same corner (`out/fo4/fo4.json`, fo4_ps, kit CDL).
+Written by `python3 -m shapt.sim.spine` (`shapt/sim/spine.py`; its docstring gives the method), 102 s. Extracted (Magic, C only) buffers and leaves; FO4 = the kit `sg13g2_inv_1` FO4 at the same corner (`out/fo4/fo4.json`, fo4_ps, kit CDL).
 
 ## Summary
 
