@@ -160,7 +160,7 @@ CELL_MODEL: dict[str, tuple[Callable[..., dict], list[str], list[str]]] = {
 }
 
 # sized drives of the tree leaves (shapt/sizing.py): the logic of their X1
-for _leaf in ("LEV1_DOM", "LEV2_DOM", "LEV3_DOM", "LEV3_CD"):
+for _leaf in ("LEV1_DOM", "LEV1_CD", "LEV2_DOM", "LEV3_DOM", "LEV3_CD"):
     CELL_MODEL[f"{_leaf}_X4"] = CELL_MODEL[_leaf]
 
 SUPPLIES = ["VDD", "VSS"]

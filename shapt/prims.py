@@ -50,6 +50,24 @@ def via2(cell, x, y):
     rect(cell, L.Metal3, x - v - R.Mn_c1, y - v - R.Mn_c, x + v + R.Mn_c1, y + v + R.Mn_c)
 
 
+def via3(cell, x, y):
+    """Via3 cut on a horizontal Metal3 landing (Vn_c, Vn_c1) under a vertical Metal4 pad
+    (Mn_c sides, Mn_c1 end caps)."""
+    v = R.Vn_a / 2
+    rect(cell, L.Via3, x - v, y - v, x + v, y + v)
+    rect(cell, L.Metal3, x - v - R.Vn_c1, y - v - R.Vn_c, x + v + R.Vn_c1, y + v + R.Vn_c)
+    rect(cell, L.Metal4, x - v - R.Mn_c, y - v - R.Mn_c1, x + v + R.Mn_c, y + v + R.Mn_c1)
+
+
+def via4(cell, x, y):
+    """Via4 cut on a vertical Metal4 (Vn_c sides, Vn_c1 end caps) under a horizontal Metal5
+    pad (Mn_c, Mn_c1)."""
+    v = R.Vn_a / 2
+    rect(cell, L.Via4, x - v, y - v, x + v, y + v)
+    rect(cell, L.Metal4, x - v - R.Vn_c, y - v - R.Vn_c1, x + v + R.Vn_c, y + v + R.Vn_c1)
+    rect(cell, L.Metal5, x - v - R.Mn_c1, y - v - R.Mn_c, x + v + R.Mn_c1, y + v + R.Mn_c)
+
+
 def via_pad_half() -> tuple[float, float]:
     """Half width, half height of the Metal1 pad under a Via1."""
     return R.V1_a / 2 + R.V1_c, R.V1_a / 2 + R.V1_c1

@@ -99,6 +99,7 @@ class Built:
     m3_pins: dict[str, tuple] = field(default_factory=dict)   # pin net -> its Metal3 landing
     taps: int = 0                # tap pairs inside the cell (cells wider than T.tap_every)
     tap_xs: list = field(default_factory=list)   # centres of those taps
+    height: float = T.H          # one template row; a cell of two rows (shapt.tall) 2 T.H
 
 
 _G = re.compile(r"^\[([A-Za-z_][\w]*)(?::(.*))?\]$")
@@ -149,7 +150,7 @@ def magic_join(via: int) -> tuple[float, float]:
     across a gap of 2 (g + c) or less with their projections overlapping by 2 o - 2 g or more.
     The kit's Vn_b (0.22) is exactly that gap: two nets one track pitch apart with vias in
     one column are one net in Magic's extraction, though not in KLayout's."""
-    ops = pdk.magic_cut_input({1: "m2c", 2: "m3c"}[via])
+    ops = pdk.magic_cut_input(MAGIC_CUT[via])
     kinds = [k for k, _ in ops]
     if kinds != ["grow", "grow", "shrink", "shrink", "grow"]:
         raise PdkError(f"Magic's via{via} input is not grow, close, open: {ops}")
@@ -158,12 +159,14 @@ def magic_join(via: int) -> tuple[float, float]:
 
 
 CUT_SIZE = {1: "V1_a", 2: "Vn_a"}     # the rule giving each via layer's cut size
+CUT_SIZE_UP = {3: "Vn_a", 4: "Vn_a"}  # the same for the straps of a two-row cell (shapt.tall)
+MAGIC_CUT = {1: "m2c", 2: "m3c", 3: "via3", 4: "via4"}     # each via layer in Magic's GDS input
 
 
 @lru_cache(maxsize=None)
 def join_numbers(via: int) -> tuple[float, float, float]:
     """(cut size, gap, overlap) of magic_join for Via<via>, read once."""
-    return (getattr(R, CUT_SIZE[via]), *magic_join(via))
+    return (getattr(R, {**CUT_SIZE, **CUT_SIZE_UP}[via]), *magic_join(via))
 
 
 def cuts_join(via: int, xa: float, ya: float, xb: float, yb: float) -> bool:

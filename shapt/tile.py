@@ -31,11 +31,26 @@ def cdl_text(name: str) -> str:
     return cells.cdl_path(name).read_text()
 
 
+def rows_of(built) -> int:
+    """Template rows a cell spans (Built.height / T.H): 1, or 2 for a cell of shapt.tall."""
+    k = round(built.height / T.H)
+    if k < 1 or abs(k * T.H - built.height) > 1e-6:
+        raise ValueError(f"{built.name}: height {built.height} is not a whole number of rows")
+    return k
+
+
+def row_ref(cell, x: float, r: int) -> gdstk.Reference:
+    """cell (one row high) at x in row r of a block's stacking (odd rows mirrored)."""
+    return gdstk.Reference(cell, (x, (r + 1) * T.H if r % 2 else r * T.H), x_reflection=bool(r % 2))
+
+
 def frame(built, tap):
+    """TAP | cell | TAP; a cell of two rows gets a TAP in each row on each side."""
     top = gdstk.Cell(f"{built.name}_frame")
-    top.add(gdstk.Reference(tap.cell, (0, 0)))
+    rows = range(rows_of(built))
+    top.add(*[row_ref(tap.cell, 0, r) for r in rows])
     top.add(gdstk.Reference(built.cell, (T.tap_w, 0)))
-    top.add(gdstk.Reference(tap.cell, (T.tap_w + built.width, 0)))
+    top.add(*[row_ref(tap.cell, T.tap_w + built.width, r) for r in rows])
     # the frame's own ports: the cell's pin labels, repeated at the top level
     lay, dt = L.Metal1_text
     for net, rects in built.pins.items():

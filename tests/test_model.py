@@ -120,6 +120,7 @@ EXPECTED_PINS = {
     "LEV3_CD": ("P0 P1 P2 P3 G0 G1 G2 G3 clk", "PP c8 c12 c16"),
     # sized drives (shapt/sizing.py): the X1's pins
     "LEV1_DOM_X4": ("a0 a1 a2 a3 b0 b1 b2 b3 clk", "GP GG"),
+    "LEV1_CD_X4": ("a0 a1 a2 a3 b0 b1 b2 b3 clk", "GP GG"),
     "LEV2_DOM_X4": ("P0 P1 P2 P3 G0 G1 G2 G3 clk", "GGP GGG"),
     "LEV3_DOM_X4": ("P0 P1 P2 P3 G0 G1 G2 G3 clk", "PP c8 c12 c16"),
     "LEV3_CD_X4": ("P0 P1 P2 P3 G0 G1 G2 G3 clk", "PP c8 c12 c16"),

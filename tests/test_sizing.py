@@ -40,7 +40,7 @@ def _devices(text: str) -> list[tuple[str, str, str, float]]:
 
 
 def test_there_are_sized_drives():
-    assert set(SIZED) >= {"LEV1_DOM_X4", "LEV2_DOM_X4", "LEV3_DOM_X4"}
+    assert set(SIZED) >= {"LEV1_DOM_X4", "LEV1_CD_X4", "LEV2_DOM_X4", "LEV3_DOM_X4", "LEV3_CD_X4"}
 
 
 @pytest.mark.parametrize("cell", SIZED)

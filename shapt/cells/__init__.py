@@ -25,6 +25,7 @@ CELLS = {
     "LEV1_DOM": lev1_dom.build,
     "LEV1_DOM_X4": lambda: lev1_dom.build(4),
     "LEV1_CD": lev1_cd.build,
+    "LEV1_CD_X4": lambda: lev1_cd.build(4),
     "LEV2_DOM": lev2_dom.build,
     "LEV2_DOM_X4": lambda: lev2_dom.build(4),
     "LEV3_DOM": lev3_dom.build,

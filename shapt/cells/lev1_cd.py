@@ -9,11 +9,18 @@ then two static gates (inputs fall only in evaluate, so outputs only rise):
     GG = OAI21(nG32; nP32, nG10)             = G32 + P32 G10
 Each dynamic node has a keeper driven by its own small feedback inverter.
 X1 (LEV1_CD): the minimum devices of shapt/cells/gates.py.  X4 (LEV1_CD_X4): the same
-network with the widths of shapt.sizing, wide devices in fingers.
+network with the widths of shapt.sizing, wide devices in fingers, on two rows (shapt.tall).  One row has no track assignment for it (over a fingered nG
+pull-down seven nets, four operands, the foot, the inner node and the node, cross every
+column).  Two rows do, with each bit pair's pieces in an order that keeps every operand's
+track short: nG's head, its two a1 b1 pieces, its a0 b0 chain, then nP's a0 and b0
+pieces, its a1 b1 piece and its head (BIT_ORDER).  The lower row holds OAI21 (GG), bits
+1..0 and NOR2 (GP); the upper row (mirrored, the VDD rail shared) bits 3..2.  nP32 and
+nG32 reach the output gates on Metal4 straps, the two clock spines meet on Metal2 risers.
 """
 from __future__ import annotations
 
 from .. import sizing
+from .. import tall
 from ..stack import Spec, build as stack_build, join
 from .gates import domino, domino_x, finger, g, nor2, oai21, uniform, TAPER, W_FB, W_INV_P
 
@@ -37,29 +44,82 @@ def pair(lo: int):
             for x, (pdn, foot) in networks(lo).items()]
 
 
+def node_x(x: str, nodes: dict[str, sizing.Node]):
+    """The fragments of dynamic node x of a sized drive (x = nP10, nG32, ...)."""
+    pdn, _foot = networks(int(x[-1]))[x]
+    z = nodes[x]
+    return domino_x(x, "k" + x[1:], uniform((pdn, ""), z.w_pd)[0], foot=z.w_foot, w_pre=z.w_pre,
+                    w_keep=z.w_keep, inv=(W_FB, W_FB))
+
+
 def pair_x(lo: int, nodes: dict[str, sizing.Node]):
-    frags = []
-    for x, (pdn, _foot) in networks(lo).items():
-        z = nodes[x]
-        frags += domino_x(x, "k" + x[1:], uniform((pdn, ""), z.w_pd)[0], foot=z.w_foot, w_pre=z.w_pre,
-                          w_keep=z.w_keep, inv=(W_FB, W_FB))
-    return frags
+    return [f for x in networks(lo) for f in node_x(x, nodes)]
+
+
+# a sized drive's two rows (shapt.tall): the nets of both rows, on Metal4 straps
+STRAPS = ("nP32", "nG32")
+# the order of a bit pair's pieces in its row, as indices into node_x(nG) + node_x(nP)
+# (head: keeper inverter, foot and precharge, keeper; then the pull-down pieces of
+# gates.pieces): nG's head, a1 b1 pieces, a0 b0 chain, nP's a0 piece, b0 piece, a1 b1
+# piece, head.  In node order (nG's then nP's pieces as domino_x gives them) the row of
+# bits 1..0 has no track assignment; in this order each operand's track is short.
+BIT_ORDER = (0, 1, 2, 3, 5, 4, 9, 11, 10, 8, 7, 6)
+# where the output gates go among bits 1..0's pieces (indices into BIT_ORDER's list):
+# OAI21 first, NOR2 before the last two pieces (other places: no track assignment)
+AT_OAI, AT_NOR = 0, 10
+
+
+def _name(drive: int) -> str:
+    return "LEV1_CD" if drive == 1 else f"LEV1_CD_X{drive}"
+
+
+def _gates(drive: int):
+    out, _nodes, _inv = sizing.leaf(_name(drive))
+    return (finger(nor2("nP32", "nP10", "GP", out.wn, out.wp)),
+            finger(oai21("nG32", "nP32", "nG10", "GG", out.wn, out.wp)))
+
+
+def _spec(name: str, frags, pins: dict, strap: bool) -> Spec:
+    n, p = join(*frags)
+    return Spec(name, n=n, p=p, wn=T0, wp=W_INV_P, pins=pins, clock="clk", strap=strap)
 
 
 def spec(drive: int = 1) -> Spec:
-    name = "LEV1_CD" if drive == 1 else f"LEV1_CD_X{drive}"
+    """The cell's devices in one row (X1: its layout; a sized drive: its netlist, the two
+    rows of rows() one after the other)."""
     if drive == 1:
         frags = pair(0) + [nor2("nP32", "nP10", "GP"), oai21("nG32", "nP32", "nG10", "GG")] + pair(2)
     else:
-        out, nodes, _inv = sizing.leaf(name)
-        gates = [finger(nor2("nP32", "nP10", "GP", out.wn, out.wp)),
-                 finger(oai21("nG32", "nP32", "nG10", "GG", out.wn, out.wp))]
-        frags = pair_x(0, nodes) + gates + pair_x(2, nodes)
-    n, p = join(*frags)
+        _out, nodes, _inv = sizing.leaf(_name(drive))
+        frags = pair_x(0, nodes) + list(_gates(drive)) + pair_x(2, nodes)
     pins = {f"{x}{i}": "input" for x in "ab" for i in range(4)}
     pins.update(clk="input", GP="output", GG="output")
-    return Spec(name, n=n, p=p, wn=T0, wp=W_INV_P, pins=pins, clock="clk", strap=drive > 1)
+    return _spec(_name(drive), frags, pins, drive > 1)
+
+
+def bit_pair(lo: int, nodes: dict[str, sizing.Node]) -> list:
+    """The pieces of bits lo+1, lo (nG, nP) in BIT_ORDER."""
+    frags = node_x(f"nG{lo + 1}{lo}", nodes) + node_x(f"nP{lo + 1}{lo}", nodes)
+    if len(frags) != len(BIT_ORDER):
+        raise ValueError(f"bit pair {lo}: {len(frags)} pieces, BIT_ORDER has {len(BIT_ORDER)}")
+    return [frags[i] for i in BIT_ORDER]
+
+
+def rows(drive: int) -> tuple[Spec, Spec]:
+    """The lower row (OAI21, bits 1..0, NOR2: the outputs, clk, a0..b1) and the upper row
+    (bits 3..2: a2..b3) of a sized drive; STRAPS are pins of both (the router lands them)."""
+    _out, nodes, _inv = sizing.leaf(_name(drive))
+    nor, oai = _gates(drive)
+    lo = bit_pair(0, nodes)
+    lo = lo[:AT_OAI] + [oai] + lo[AT_OAI:AT_NOR] + [nor] + lo[AT_NOR:]
+    straps = {n: "input" for n in STRAPS}
+    lo_pins = {f"{x}{i}": "input" for i in (0, 1) for x in "ab"}
+    up_pins = {f"{x}{i}": "input" for i in (2, 3) for x in "ab"}
+    return (_spec(_name(drive), lo, {**lo_pins, "clk": "input", "GP": "output", "GG": "output", **straps}, True),
+            _spec(_name(drive), bit_pair(2, nodes), {**up_pins, **straps}, True))
 
 
 def build(drive: int = 1):
-    return stack_build(spec(drive))
+    if drive == 1:
+        return stack_build(spec(drive))
+    return tall.build(_name(drive), *rows(drive), straps=STRAPS)
