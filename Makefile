@@ -113,7 +113,7 @@ mc: gds
 	else $(PYTHON) -m shapt.sim.mc --n $(N) -j $(J) --out out/mc/mc_$(N).md --check reports/mc.md; fi
 
 # the same Monte Carlo of the sized drives (issue 16), 50 samples: reports/mc_drives.md
-MC_DRIVES = LEV1_DOM_X4,LEV2_DOM_X4,LEV3_DOM_X4,LEV3_CD_X4
+MC_DRIVES = LEV1_DOM_X4,LEV1_CD_X4,LEV2_DOM_X4,LEV3_DOM_X4,LEV3_CD_X4
 .PHONY: mc-drives
 mc-drives: gds
 	$(PYTHON) -m shapt.sim.mc --n 50 -j $(J) --cells $(MC_DRIVES) --out reports/mc_drives.md

@@ -76,7 +76,7 @@ LAYOUT_SOURCES = ["shapt/stack.py", "shapt/prims.py", "shapt/template.py", "shap
 # name the OAI21's series nodes (as m16 / s16 do c16's), other nodes than the before's.
 REDRAWN = {"LEV3_CD": ("nG2", "nP2", "n12", "m12", "s12")}
 # Cells drawn after the before layout (issue 16: the sized drives, CLKBUF_X4): no before.
-NEW_CELLS = ("LEV1_DOM_X4", "LEV2_DOM_X4", "LEV3_DOM_X4", "LEV3_CD_X4", "CLKBUF_X4")
+NEW_CELLS = ("LEV1_DOM_X4", "LEV1_CD_X4", "LEV2_DOM_X4", "LEV3_DOM_X4", "LEV3_CD_X4", "CLKBUF_X4")
 
 
 _PATCH = threading.Lock()       # dynamic_nodes patches module attributes: one cell at a time

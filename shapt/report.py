@@ -82,7 +82,7 @@ def main(argv=None) -> int:
         pa = f"{kit[peer][0] * kit[peer][1]:.2f}" if peer in kit else ""
         drc = _drc(top) if n != "TAP" else "in every frame"
         lv = (_lvs(top, "klayout"), _lvs(top, "netgen")) if n != "TAP" else ("in every frame",) * 2
-        lines.append(f"| {n} | {b.width:.2f} x {T.H:.2f} | {b.width * T.H:.2f} | {transistors(n)} | "
+        lines.append(f"| {n} | {b.width:.2f} x {b.height:.2f} | {b.width * b.height:.2f} | {transistors(n)} | "
                      f"{drc} | {lv[0]} | {lv[1]} | {peer} | {pa} |")
     lines += ["", "## Tree leaves", "",
               "Pre-layout function check: the hand CDL in ngspice over all 256 input vectors "
@@ -93,7 +93,7 @@ def main(argv=None) -> int:
     areas, counts = {}, {}
     for n, (label, parea) in PAPER_AREA.items():
         b = cells.get(n)
-        areas[n], counts[n] = b.width * T.H, transistors(n)
+        areas[n], counts[n] = b.width * b.height, transistors(n)
         f = _res("func", f"{n}_frame")
         ft = ("pass" if f["tt"] else "**FAIL**") if f else "not run"
         fs = ("pass" if f["ss"] else "**FAIL**") if f else "not run"

@@ -49,7 +49,7 @@ def main(argv=None) -> int:
         peer = PEER.get(n, "-")
         pa = f"{kit[peer][0] * kit[peer][1]:.2f}" if peer in kit else "-"
         if n == "TAP":
-            L.append(f"| TAP | {b.width:.2f} x {T.H:.2f} | {b.width * T.H:.2f} | 0 | in every frame | "
+            L.append(f"| TAP | {b.width:.2f} x {b.height:.2f} | {b.width * b.height:.2f} | 0 | in every frame | "
                      "in every frame | - | - | - | - | - |")
             continue
         d, v, f = _res("drc", f"{n}_frame"), _res("lvs", f"{n}_frame"), _res("func", f"{n}_frame")
@@ -65,7 +65,7 @@ def main(argv=None) -> int:
                 ds.append(f"{rowcheck.liberty_table(libs[ck], n, o, g.pin, 'cell_rise')[K][J] * 1000:.0f}")
             except (KeyError, TypeError, ValueError, AttributeError):
                 ds.append("-")
-        L.append(f"| {n} | {b.width:.2f} x {T.H:.2f} | {b.width * T.H:.2f} | {transistors(n)} | {drc} | "
+        L.append(f"| {n} | {b.width:.2f} x {b.height:.2f} | {b.width * b.height:.2f} | {transistors(n)} | {drc} | "
                  f"{lvs} | {fu} | {peer} | {pa} | {g.pin} -> {o} | {' / '.join(ds)} |")
     L += ["", "Kit peers are the sg13g2_stdcell cells of the same function (none for the full adder, "
           "the carry-select block and the tap: the kit has no such cells; its cells carry their own taps).", ""]

@@ -104,31 +104,45 @@ def _row_with_taps(names: list[str], builts: dict) -> list[str]:
 
 
 def array(builts: dict, names: list[str], nrows: int = 3):
-    """Every cell side by side in each row (rotated order per row), rows mirrored in turn."""
+    """Every one-row cell side by side in each row (rotated order per row), rows mirrored
+    in turn; the cells two rows high (shapt.tall) side by side in a band of two rows above
+    them, starting at an even row (VSS below, the band's rows sharing VDD), with a TAP in
+    each of its rows where a row of one-row cells has one."""
     top = gdstk.Cell("array")
     insts, clock_runs = [], []
+    single = [n for n in names if rows_of(builts[n]) == 1]
+    tall = [n for n in names if rows_of(builts[n]) == 2]
+    if len(single) + len(tall) != len(names):
+        raise ValueError("array: cells more than two rows high")
+    band = nrows + nrows % 2 if tall else None          # the band's lower row
+    used = list(range(nrows)) + ([band, band + 1] if tall else [])
     # VDD rails: one per pair of rows sharing it (separate NWells); VSS: one net
     # (all p-taps sit in the one substrate).  Each rail gets a label at the top.
     lay, dt = L.Metal1_text
-    vdd_of_row = {r: f"VDD{r // 2}" if r >= 2 else "VDD" for r in range(nrows)}
-    for r in range(nrows):
+    vdd_of_row = {r: f"VDD{r // 2}" if r >= 2 else "VDD" for r in used}
+    for r in used:
         y_vdd = T.H * (r + 1) if r % 2 == 0 else T.H * r
         top.add(gdstk.Label(vdd_of_row[r], (T.tap_w / 2, y_vdd), layer=lay, texttype=dt))
-    for k in range(0, nrows + 1, 2):
+    for k in sorted({r + r % 2 for r in used}):     # row r's VSS rail
         top.add(gdstk.Label("VSS", (T.tap_w / 2, T.H * k), layer=lay, texttype=dt))
-    for r in range(nrows):
-        order = names[r % len(names):] + names[:r % len(names)]
+    runs = [(r, single[r % len(single):] + single[:r % len(single)]) for r in range(nrows)]
+    if tall:
+        runs.append((band, tall))
+    for r, order in runs:
         if r % 2:
             order = order[::-1]
         x = 0.0
         prev_clocked = None
         for i, n in enumerate(_row_with_taps(order, builts)):
             b = builts[n]
-            mirrored = r % 2 == 1
-            origin = (x, (r + 1) * T.H if mirrored else r * T.H)
-            top.add(gdstk.Reference(b.cell, origin, x_reflection=mirrored))
+            if r == band and rows_of(b) == 1:      # a TAP of the band: one in each of its rows
+                for k in (0, 1):
+                    top.add(row_ref(b.cell, x, r + k))
+                    insts.append((f"r{r + k}_{i}", n))
+            else:
+                top.add(row_ref(b.cell, x, r))
+                insts.append((f"r{r}_{i}", n))
             inst = f"r{r}_{i}"
-            insts.append((inst, n))
             if b.clock:     # the Metal2 spine joins the clock of abutting clocked cells
                 if prev_clocked is not None:
                     clock_runs[-1].append(inst)
@@ -174,12 +188,12 @@ ROW_ORIENTS = (("N", "FN"), ("FS", "S"))
 ORIENT = {"N": (False, 0), "FN": (True, 1), "FS": (True, 0), "S": (False, 1)}
 
 
-def place(cell, w: float, x: float, y0: float, orient: str) -> gdstk.Reference:
-    """cell (width w, height T.H) with its footprint [x, x+w] x [y0, y0+H] in a DEF
+def place(cell, w: float, x: float, y0: float, orient: str, h: float = T.H) -> gdstk.Reference:
+    """cell (width w, height h) with its footprint [x, x+w] x [y0, y0+h] in a DEF
     orientation: FN and S swap the cell's left and right edges."""
     refl, half_turns = ORIENT[orient]
     ox = x + w if orient in ("FN", "S") else x
-    oy = y0 + T.H if orient in ("FS", "S") else y0
+    oy = y0 + h if orient in ("FS", "S") else y0
     return gdstk.Reference(cell, (ox, oy), rotation=math.pi * half_turns, x_reflection=refl)
 
 
@@ -210,17 +224,30 @@ def kit_abutment(builts: dict, names: list[str], neighbours=KIT_NEIGHBOURS, top_
     orientations a placer gives it.  A row pair per neighbour keeps the layout (and
     its DRC run) small: each (cell, orientation, side, neighbour) is placed once.  The kit LEF has no tap cell (no CLASS
     CORE WELLTAP or ENDCAP, no macro named *tap*; its cells carry their own taps), so
-    the only tap a row holds is ours, TAP, which is one of `names`."""
+    the only tap a row holds is ours, TAP, which is one of `names`.
+    A cell two rows high (shapt.tall) spans the pair, after the one-row cells, in all
+    four orientations, with K in both rows on each side:  ... K | c (N) | K | c (FN) | K
+    | c (FS) | K | c (S) | K."""
     kc, kw = kit_cells(neighbours)
     top = gdstk.Cell(top_name)
+    single = [n for n in names if rows_of(builts[n]) == 1]
+    tall = [n for n in names if rows_of(builts[n]) == 2]
     for k, n_kit in enumerate(neighbours):
         for m, orients in enumerate(ROW_ORIENTS):
             y0, x = (2 * k + m) * T.H, 0.0
-            seq = [(cell, o) for cell in names for o in orients]
+            seq = [(cell, o) for cell in single for o in orients]
             for n, o in seq:
                 top.add(place(kc[n_kit], kw[n_kit], x, y0, o))
                 x += kw[n_kit]
                 top.add(place(builts[n].cell, builts[n].width, x, y0, o))
                 x += builts[n].width
             top.add(place(kc[n_kit], kw[n_kit], x, y0, orients[0]))
+        x += kw[n_kit]
+        for n, o in ((n, o) for n in tall for o in ORIENT):
+            b = builts[n]
+            top.add(place(b.cell, b.width, x, 2 * k * T.H, o, b.height))
+            x += b.width
+            for m, orients in enumerate(ROW_ORIENTS):
+                top.add(place(kc[n_kit], kw[n_kit], x, (2 * k + m) * T.H, orients[0]))
+            x += kw[n_kit]
     return top

@@ -38,8 +38,8 @@ def kit_neighbours() -> set[str]:
 
 
 def placements(top: gdstk.Cell):
-    """(cell name, orientation, x0, x1, y0) of every reference of top, its footprint
-    read from the referenced cell's prBoundary."""
+    """(cell name, orientation, x0, x1, y0, rows) of every reference of top, its footprint
+    read from the referenced cell's prBoundary (rows: 1, or 2 for a cell of shapt.tall)."""
     out = []
     for r in top.references:
         q = round(r.rotation / (math.pi / 2)) % 4
@@ -50,31 +50,36 @@ def placements(top: gdstk.Cell):
         assert boxes, f"{r.cell.name}: no prBoundary"
         x0, y0 = min(b[0][0] for b in boxes), min(b[0][1] for b in boxes)
         x1, y1 = max(b[1][0] for b in boxes), max(b[1][1] for b in boxes)
-        assert abs(y1 - y0 - T.H) < EPS, f"{r.cell.name}: footprint not one row high"
-        out.append((r.cell.name, o, x0, x1, y0))
+        k = round((y1 - y0) / T.H)
+        assert k in (1, 2) and abs(y1 - y0 - k * T.H) < EPS, f"{r.cell.name}: footprint not one or two rows high"
+        out.append((r.cell.name, o, x0, x1, y0, k))
     return out
 
 
 def abutments(top: gdstk.Cell) -> set[tuple]:
     """(our cell, its orientation, side, kit cell) for every kit cell abutting one of
-    ours in the same row.  Every placement sits in a row of the block's stacking
-    (row k at y = k H, mirrored when k is odd)."""
+    ours in the same row -- in each row it spans, for a cell two rows high.  Every
+    placement sits in a row of the block's stacking (row k at y = k H, mirrored when k is
+    odd); a cell two rows high starts on an even row (VSS below), in any orientation."""
     rows: dict[int, list] = {}
-    for name, o, x0, x1, y0 in placements(top):
+    height = {}
+    for name, o, x0, x1, y0, n in placements(top):
         k = round(y0 / T.H)
-        assert abs(y0 - k * T.H) < EPS and MIRRORED[o] == (k % 2 == 1), (name, o, y0)
-        rows.setdefault(k, []).append((x0, x1, name, o))
-    found = set()
+        assert abs(y0 - k * T.H) < EPS and (k % 2 == 0 if n == 2 else MIRRORED[o] == (k % 2 == 1)), (name, o, y0)
+        height[name] = n
+        for j in range(n):
+            rows.setdefault(k + j, []).append((x0, x1, name, o, j))
+    seen: dict[tuple, set] = {}
     for row in rows.values():
         row.sort()
-        for (ax0, ax1, a, ao), (bx0, bx1, b, bo) in zip(row, row[1:]):
+        for (ax0, ax1, a, ao, aj), (bx0, bx1, b, bo, bj) in zip(row, row[1:]):
             if abs(bx0 - ax1) > EPS:
                 continue
             if a in cells.CELLS and b not in cells.CELLS:
-                found.add((a, ao, "right", b))
+                seen.setdefault((a, ao, "right", b), set()).add(aj)
             if b in cells.CELLS and a not in cells.CELLS:
-                found.add((b, bo, "left", a))
-    return found
+                seen.setdefault((b, bo, "left", a), set()).add(bj)
+    return {key for key, js in seen.items() if js == set(range(height[key[0]]))}
 
 
 def missing(top: gdstk.Cell) -> set[tuple]:
@@ -122,6 +127,24 @@ def test_a_moved_or_missing_neighbour_is_found(shift, gap):
         ref.origin = (ref.origin[0] + shift * R.grid, ref.origin[1])
     want = {("INV_X1", "FS", "right", "sg13g2_fill_1"), ("INV_X1", "S", "left", "sg13g2_fill_1")}
     assert missing(top) == (want if gap else set())
+
+
+@pytest.mark.parametrize("removed", [False, True])
+def test_a_two_row_cell_needs_its_neighbour_in_both_rows(removed):
+    """Just inside: the sg13g2_fill_1 right of the first LEV1_CD_X4 in N in both of its
+    rows; just past: the one in its upper row removed.  Then exactly the two sides it
+    served (N right, FN left) go missing, though the lower row's neighbour is there."""
+    top = _top()
+    pl = placements(top)
+    cell = min((p for p in pl if p[0] == "LEV1_CD_X4" and p[1] == "N"), key=lambda p: (p[4], p[2]))
+    assert cell[5] == 2
+    right = [i for i, p in enumerate(pl) if p[0] == "sg13g2_fill_1" and abs(p[2] - cell[3]) < EPS
+             and min(abs(p[4] - cell[4]), abs(p[4] - cell[4] - T.H)) < EPS]
+    assert len(right) == 2
+    if removed:
+        top.remove(top.references[max(right, key=lambda i: pl[i][4])])
+    want = {("LEV1_CD_X4", "N", "right", "sg13g2_fill_1"), ("LEV1_CD_X4", "FN", "left", "sg13g2_fill_1")}
+    assert missing(top) == (want if removed else set())
 
 
 def _small_row(tmp_path, damaged: bool):

@@ -170,8 +170,8 @@ EDGES = {
 def test_case_meets_every_goal_and_lists_the_unbuilt(case):
     rs = rows(case)
     assert unmet_ids(rs) == set(), {i: rs[i].measured for i in unmet_ids(rs)}
-    assert {i for i, r in rs.items() if not r.goal.built} == {"leaves_pitch_matched", "tree_liberty", "leaf_drives",
-                                                              "clkbuf_drive", "x4_timing"}
+    assert {i for i, r in rs.items() if not r.goal.built} == {"leaves_pitch_matched", "tree_liberty", "clkbuf_drive",
+                                                              "x4_timing"}
     out = case / "unmet.md"
     assert unmet.main(["--goals", str(case_goals(case)), "--out", str(out)]) == 0
     text = out.read_text()

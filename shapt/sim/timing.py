@@ -80,7 +80,7 @@ five-stage FO4 chain from the kit CDL (shapt/sim/fo4.py), and in FO4x by the sam
 chain on the kit cell extracted with our Magic flow (these delays are extracted).
 The extracted INV_X1 in the same chain (``fo4``) is a property of the cell, reported
 beside them, not a unit.
-Area: shapt.cells.get(CELL).width x 3.78 um (GDS prBoundary if the generator fails).
+Area: shapt.cells.get(CELL).width x .height (3.78 um a row; GDS prBoundary if the generator fails).
 
 Python: ``characterize(cell, corner, load)`` -> CellTiming; ``run_domino`` /
 ``run_static`` for one bench on any netlist (a damaged copy via
@@ -967,8 +967,9 @@ def write_leaf_json(results: list[CellTiming], corner: str = "tt", path: Path = 
 
 
 # ---------------------------------------------------------------- report
-def gds_width(cell: str) -> float:
-    """Width of the prBoundary (189/4) of out/gds/CELL.gds, the layout that was extracted."""
+def gds_size(cell: str) -> tuple[float, float]:
+    """Width and height of the prBoundary (189/4) of out/gds/CELL.gds, the layout that was
+    extracted (a cell of two rows, shapt.tall, is 2 x ROW_H high)."""
     import gdstk
     gds = ROOT / "out" / "gds" / f"{cell}.gds"
     if not gds.is_file():
@@ -977,21 +978,24 @@ def gds_width(cell: str) -> float:
     boxes = [p.bounding_box() for p in (top.polygons if top else []) if p.layer == 189 and p.datatype == 4]
     if not boxes:
         raise SimError(f"{gds}: no prBoundary (189/4) in cell {cell}")
-    (x0, _y0), (x1, _y1) = boxes[0]
-    return x1 - x0
+    (x0, y0), (x1, y1) = boxes[0]
+    return x1 - x0, y1 - y0
 
 
 def area(cell: str, generator: bool = False) -> tuple[float, str]:
-    """(um2, source) = width x 3.78.  Width of the extracted GDS's prBoundary, or with
-    ``generator`` shapt.cells.get(cell).width (seconds to minutes per cell: it
+    """(um2, source) = width x height.  The extracted GDS's prBoundary, or with
+    ``generator`` shapt.cells.get(cell).width x .height (seconds to minutes per cell: it
     re-runs the router), falling back to the GDS when the generator fails."""
     if generator:
         try:
             from shapt import cells
-            return cells.get(cell).width * ROW_H, "generator"
+            b = cells.get(cell)
+            return b.width * b.height, "generator"
         except Exception as e:       # noqa: BLE001 - a generator in the middle of an edit
-            return gds_width(cell) * ROW_H, f"GDS prBoundary (generator failed: {str(e)[:80]})"
-    return gds_width(cell) * ROW_H, "gds"
+            w, h = gds_size(cell)
+            return w * h, f"GDS prBoundary (generator failed: {str(e)[:80]})"
+    w, h = gds_size(cell)
+    return w * h, "gds"
 
 
 def _ps(x):

@@ -24,9 +24,10 @@ from ..template import T
 
 ROOT = Path(__file__).resolve().parents[2]
 DEFAULT_OUT = ROOT / "views" / "lef" / "shapt_row.lef"
-LAYERS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3"]
-# which metal layers each cut joins
-CUTS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
+LAYERS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
+# which metal layers each cut joins (Via3 .. Metal5: the straps of a two-row cell, shapt.tall)
+CUTS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4"),
+        "Via4": ("Metal4", "Metal5")}
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 # A signal pin's PORT is its Metal1, as in the kit's cells -- short stubs and gate pads
 # (shapt/stack.py), each holding the kit's Via1 (Via1_YY: a 0.21 x 0.29 Metal1 pad) where
@@ -117,8 +118,8 @@ def macro(name: str, built) -> list[str]:
     for net, r in sorted(built.m3_pins.items()):
         claim(net, "Metal3", r)
     h = T.rail_w / 2
-    claim("VSS", "Metal1", (0.0, -h, built.width, h))
-    claim("VDD", "Metal1", (0.0, T.H - h, built.width, T.H + h))
+    for k in range(round(built.height / T.H) + 1):      # rails on every row edge: VSS, VDD, VSS ...
+        claim("VDD" if k % 2 else "VSS", "Metal1", (0.0, k * T.H - h, built.width, k * T.H + h))
 
     def shapes(pred, layers=LAYERS):
         by = {}
@@ -138,7 +139,7 @@ def macro(name: str, built) -> list[str]:
              f"  CLASS {'CORE WELLTAP' if tap else 'CORE'} ;",
              "  ORIGIN 0 0 ;",
              f"  FOREIGN {name} 0 0 ;",
-             f"  SIZE {_f(built.width)} BY {_f(T.H)} ;",
+             f"  SIZE {_f(built.width)} BY {_f(built.height)} ;",
              "  SYMMETRY X Y ;",
              "  SITE CoreSite ;"]
     from .. import model

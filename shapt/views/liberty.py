@@ -581,7 +581,7 @@ def liberty_text(ckey: str, results: list, leaks: dict, names=None) -> str:
             by_cell.setdefault(r["group"].cell, []).append(r)
     for cell in names or cells.ROW_CELLS:
         b = cells.get(cell)
-        area = b.width * T.H
+        area = b.width * b.height
         L += ["", f"  cell ({cell}) {{", f"    area : {_n(area)};"]
         if cell == "TAP":
             L += ["    is_physical_only : true;" if False else "    dont_touch : true;", "    dont_use : true;",

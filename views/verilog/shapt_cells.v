@@ -139,6 +139,14 @@ module LEV1_DOM_X4 (input wire a0, input wire a1, input wire a2, input wire a3,
         .clk(clk), .GP(GP), .GG(GG), .VDD(VDD), .VSS(VSS));
 endmodule
 
+module LEV1_CD_X4 (input wire a0, input wire a1, input wire a2, input wire a3,
+                   input wire b0, input wire b1, input wire b2, input wire b3,
+                   input wire clk, output wire GP, output wire GG,
+                   inout wire VDD, inout wire VSS);
+  LEV1_CD x1 (.a0(a0), .a1(a1), .a2(a2), .a3(a3), .b0(b0), .b1(b1), .b2(b2), .b3(b3),
+        .clk(clk), .GP(GP), .GG(GG), .VDD(VDD), .VSS(VSS));
+endmodule
+
 module LEV2_DOM_X4 (input wire P0, input wire P1, input wire P2, input wire P3,
                     input wire G0, input wire G1, input wire G2, input wire G3,
                     input wire clk, output wire GGP, output wire GGG,
