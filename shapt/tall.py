@@ -20,6 +20,7 @@ substrate through the rows' in-cell taps, as the rows of a block do.
 from __future__ import annotations
 
 import dataclasses
+import itertools
 
 import gdstk
 
@@ -87,6 +88,7 @@ class Rows:
     """The flat cell of two routed rows and what is drawn on it after routing."""
 
     STEP = 10       # grid steps between the strap positions tried along a landing
+    TRIES = 40      # positions tried on each landing for a strap with a jog (nearest its middle)
 
     def __init__(self, name: str, lo: Built, up: Built):
         self.name, self.rows, self.width = name, (lo, up), lo.width
@@ -103,14 +105,14 @@ class Rows:
             raise PdkError(f"{self.name}: strap net {net} has no Metal3 landing in row {k} (a pin of both rows)")
         return r if k == 0 else _mirror(r)
 
-    def _xs(self, r) -> list[float]:
-        """x of a Via3 on landing r (Vn_c1 end caps), its middle first."""
+    def _xs(self, x0: float, x1: float) -> list[float]:
+        """x of a Via3 on Metal3 from x0 to x1 (Vn_c1 end caps), the middle first."""
         e = R.Vn_a / 2 + R.Vn_c1
-        x, out = snap_up(r[0] + e), []
-        while x <= r[2] - e + 1e-9:
+        x, out = snap_up(x0 + e), []
+        while x <= x1 - e + 1e-9:
             out.append(x)
             x = snap(x + self.STEP * R.grid)
-        mid = (r[0] + r[2]) / 2
+        mid = (x0 + x1) / 2
         return sorted(out, key=lambda x: (abs(x - mid), x))
 
     def _cut_ok(self, via: int, x: float, y: float, net: str) -> bool:
@@ -139,12 +141,12 @@ class Rows:
         else a Metal4 line on each and a Metal5 jog between them (nearest the shared rail)."""
         ra, rb = self.landing(0, net), self.landing(1, net)
         ya, yb = (ra[1] + ra[3]) / 2, (rb[1] + rb[3]) / 2
-        xa_s, xb_s = self._xs(ra), self._xs(rb)
-        both = [x for x in xa_s if x in set(xb_s)]
-        tries = [(x, x, None) for x in both]
-        if not both:
-            jogs = [snap(T.H + s * i * T.trk_step) for i in range(int((yb - ya) / 2 / T.trk_step) + 1) for s in (1, -1)]
-            tries = [(xa, xb, yj) for xa in xa_s for xb in sorted(xb_s, key=lambda x: abs(x - xa)) for yj in jogs]
+        xa_s, xb_s = self._xs(ra[0], ra[2])[:self.TRIES], self._xs(rb[0], rb[2])[:self.TRIES]
+        both = self._xs(max(ra[0], rb[0]), min(ra[2], rb[2]))     # over both landings
+        jogs = [snap(T.H + s * i * T.trk_step) for i in range(int((yb - ya) / 2 / T.trk_step) + 1) for s in (1, -1)]
+        tries = itertools.chain(((x, x, None) for x in both),
+                                ((xa, xb, yj) for xa in xa_s for xb in sorted(xb_s, key=lambda x: abs(x - xa))
+                                 for yj in jogs))
         found = next((t for t in tries if self._path_ok(net, *self._path(t[0], ya, t[1], yb, t[2]))), None)
         if found is None:
             raise PdkError(f"{self.name}: rule Mn_b cannot be met: no Metal4/Metal5 strap joins net {net}'s "
