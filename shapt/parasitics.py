@@ -66,7 +66,7 @@ KIT_INV = "sg13g2_inv_1"
 REL_TOL = 0.02
 ABS_TOL_FF = 0.05
 # what decides the layout: the last commit touching these is the layout's commit
-LAYOUT_SOURCES = ["shapt/stack.py", "shapt/prims.py", "shapt/template.py", "shapt/tile.py",
+LAYOUT_SOURCES = ["shapt/stack.py", "shapt/tall.py", "shapt/prims.py", "shapt/template.py", "shapt/tile.py",
                   "shapt/rules.py", "shapt/build.py", "shapt/cells"]
 
 # Nets redrawn after the before layout (9e10305): they have no before figures (the report

@@ -75,8 +75,11 @@ def main(argv=None) -> int:
              f"Slice height {T.H} um, site {T.site} um.", "",
              "| cell | W x H (um) | area (um2) | transistors | DRC errors | LVS KLayout | LVS netgen | kit peer | peer area (um2) |",
              "|---|---|---|---|---|---|---|---|---|"]
+    tall = []
     for n in cells.CELLS:
         b = cells.get(n)
+        if b.height > T.H:
+            tall.append(n)
         top = n if n == "TAP" else f"{n}_frame"
         peer = KIT_PEER.get(n, "")
         pa = f"{kit[peer][0] * kit[peer][1]:.2f}" if peer in kit else ""
@@ -108,7 +111,9 @@ def main(argv=None) -> int:
               "Cells wider than the tap pitch carry taps under their rails (no row area).", ""]
     lines += ["", "## Abutment array", "",
               "Every cell side by side in three rows (row 1 mirrored: rows share rails), "
-              f"a TAP at each row end and at least every {T.tap_every:g} um.", "",
+              f"a TAP at each row end and at least every {T.tap_every:g} um; the cells two rows high "
+              f"({', '.join(tall)}) side by side in a "
+              "band of two rows above them (a TAP in each of its rows).", "",
               f"| top | DRC errors | LVS KLayout | LVS netgen |", "|---|---|---|---|",
               f"| array | {_drc('array')} | {_lvs('array', 'klayout')} | {_lvs('array', 'netgen')} |",
               f"| kit_abutment | {_drc('kit_abutment')} | - | - |", "",
@@ -118,7 +123,8 @@ def main(argv=None) -> int:
               "nand2_1, dfrbp_1 (the kit has no tap cell). Two rows per kit cell, stacked as a "
               "block's rows (the second mirrored): our cells plain and flipped in x, the kit cell on "
               "both sides of each, so every cell meets every kit neighbour on its left and right in "
-              "all four orientations (N, FN, FS, S). No padding is needed beside our cells.", ""]
+              "all four orientations (N, FN, FS, S); a cell two rows high spans the row pair, with the "
+              "kit cell in both rows on each side. No padding is needed beside our cells.", ""]
     from .tree import VARIANTS, NEXT
     VARIANTS = [*VARIANTS, *NEXT]
     lines += ["## Tiled trees (shapt/macro.py)", "",

@@ -132,6 +132,7 @@ the committed reports (each report names the command that wrote it). Every targe
   | cell | W x H (um) | transistors | slowest output, tt, 0.8 fF (Monte Carlo mean, 50 samples) | X1 (`reports/cells_timing.md`) |
   |---|---|---|---|---|
   | LEV1_DOM_X4 | 159.36 x 3.78 | 244 | GG 363.9 ps | GP 731.5 ps |
+  | LEV1_CD_X4 | 72.48 x 7.56 (two rows, 548.0 um2) | 225 | GG 182.1 ps | GG 689.5 ps |
   | LEV2_DOM_X4 | 55.20 x 3.78 | 79 | GGP 154.4 ps | GGP 410.7 ps |
   | LEV3_DOM_X4 | 92.16 x 3.78 | 143 | PP 158.5 ps | PP 412.2 ps |
   | LEV3_CD_X4 | 104.64 x 3.78 | 198 | c16 156.1 ps | c16 397.3 ps |
@@ -147,10 +148,20 @@ the committed reports (each report names the command that wrote it). Every targe
   shapt.sizing --cdl LEAF_X4` (one line per finger) and held equal by `tests/test_sizing.py`.
   LEV1_DOM_X4's bit-sliced stack and chain nodes run a slice long: each has its own precharge
   PMOS (without, the extracted cell lost GP / GG to charge sharing on 5 of 256 vectors).
-- **Not built: LEV1_CD_X4.** It is sized (`lev1_cd.spec(4)`, its schematic is in the sized-tree
-  study) but a single row has no track assignment for it: over its fingered pull-downs seven
-  nets (four operands, the foot, the inner node, the node) cross every column, and the row has
-  six tracks beside the clock spine. Two rows or a router with dog-legs (issue 17's leaves).
+- **LEV1_CD_X4 on two rows** (`shapt/tall.py`). One row has no track assignment for it (over its
+  fingered nG pull-downs seven nets, four operands, the foot, the inner node and the node, cross
+  every column; the row has six tracks beside the clock spine). Two template rows, each routed
+  alone by the same router, the upper one mirrored about the shared VDD rail (VSS, VDD, VSS):
+  the lower row holds OAI21 (GG), bits 1..0 and NOR2 (GP), the upper row bits 3..2, each bit
+  pair's pieces in an order that keeps the operands' tracks short (`lev1_cd.BIT_ORDER`; in node
+  order the pair has no track assignment, `tests/test_tall.py`). The nets of both rows, nP32 and
+  nG32, are pins of both rows' Specs, so the router lands them; one Metal4 strap each joins the
+  two landings (a Metal5 jog where the landings do not overlap in x); the two clock spines meet
+  on Metal2 risers across the band between them, which holds no other Metal2. The cell is flat,
+  2 x 3.78 um high (`Built.height`): the frame has a TAP in each row on each side, the array puts
+  two-row cells in a band of two rows above the others, `kit_abutment` puts them in all four
+  orientations with the kit cell in both rows on each side, the LEF and the area reports read the
+  height, and the tiler refuses them (issue 17). 548.0 um2 against LEV1_DOM_X4's 602.4 um2.
 - **LEV3_CD's c12** is one OAI21(nG2; nP2, nG10) over two one-transistor dynamic nodes (was
   INV -> AOI21 -> INV): c12 672 -> 384 ps at tt 0.8 fF, BK32_MIX extracted 2304 -> 2144 ps.
 - **The trees** are still built from the X1 leaves (the old floorplan); the X4 drives are for
@@ -264,11 +275,11 @@ Build products stay in `out/` (git-ignored).
 | LEV2_DOM | domino LEV2 (eq. 2), footless |
 | LEV3_DOM | domino LEV3 (eqs. 3-4), footless, for the all-domino tree |
 | LEV3_CD | domino-compound LEV3 with the c8/c12 branch (Fig. 4), footless |
-| LEV1_DOM_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4 | the same leaves sized by logical effort for 30 fF on every output (`shapt/sizing.py`), wide devices in fingers joined in poly |
+| LEV1_DOM_X4, LEV1_CD_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4 | the same leaves sized by logical effort for 30 fF on every output (`shapt/sizing.py`), wide devices in fingers joined in poly; LEV1_CD_X4 two rows high (`shapt/tall.py`) |
 
 A leaf's name is its X1 drive (minimum devices); `LEAF_X4` is sized by `shapt/sizing.py`
 (stage effort 3, `python3 -m shapt.sizing` prints the table, `--cdl LEAF_X4` its hand CDL).
-LEV1_CD_X4 is sized but not built (its fingered pull-downs need more tracks than a row has:
+LEV1_CD_X4 is two template rows high (its fingered pull-downs need more tracks than a row has:
 `docs/sizing.md`). Sizing rationale: `docs/sizing.md`. Rated clock cycle: 2 ns at tt, 4 ns at ss (half
 precharge, half evaluate), `shapt/sim/bench.py` `CORNERS`. Logic model shared by every check: `shapt/model.py`.
 
@@ -409,8 +420,8 @@ What keeps `make test` inside the budget:
 - **The sized tree (issue 16's schematic figure)**: the BK32_MIX schematic with the wire C of today's
   macro and each leaf in the drive its load needs takes 693 ps = 8.86 FO4 at tt and 9.08 FO4 at ss
   (goal 10 FO4: met; every leaf X1: 2088 ps = 26.7 FO4), at 3.78 pJ per cycle against 1.28 pJ
-  (`reports/tree_sized.md`, unmet row `bk32_mix_sized_pre`). X4: the eight LEV1s (LEV1_CD_X4 as a
-  schematic: its layout is not built) and L3_lo (LEV3_CD_X4: c16 33.1 fF, PP15 18.5 fF); L3_hi and
+  (`reports/tree_sized.md`, unmet row `bk32_mix_sized_pre`). X4: the eight LEV1s (LEV1_CD_X4's
+  schematic; its two-row layout came later and is not in the run) and L3_lo (LEV3_CD_X4: c16 33.1 fF, PP15 18.5 fF); L3_hi and
   L2_hi stay X1 (their loads are within X1's rating). Four LEV1s and L3_lo see more than X4's 30 fF
   (up to 34 fF, with LEV3_CD_X4's inputs). The X4 LEV1s put 414 fF of clock gate on ck0: 61 fF per
   CLKBUF (rated about 43 fF), a 154 ps rise (224 ps at ss); CLKBUF_X4 in every buffer position: 62 ps,

@@ -18,6 +18,7 @@ Slice height 3.78 um, site 0.48 um.
 | LEV1_DOM | 41.28 x 3.78 | 156.04 | 75 | 0 | match | match |  |  |
 | LEV1_DOM_X4 | 159.36 x 3.78 | 602.38 | 244 | 0 | match | match |  |  |
 | LEV1_CD | 28.32 x 3.78 | 107.05 | 50 | 0 | match | match |  |  |
+| LEV1_CD_X4 | 72.48 x 7.56 | 547.95 | 225 | 0 | match | match |  |  |
 | LEV2_DOM | 13.92 x 3.78 | 52.62 | 19 | 0 | match | match |  |  |
 | LEV2_DOM_X4 | 55.20 x 3.78 | 208.66 | 79 | 0 | match | match |  |  |
 | LEV3_DOM | 23.04 x 3.78 | 87.09 | 35 | 0 | match | match |  |  |
@@ -48,14 +49,14 @@ Cells wider than the tap pitch carry taps under their rails (no row area).
 
 ## Abutment array
 
-Every cell side by side in three rows (row 1 mirrored: rows share rails), a TAP at each row end and at least every 20 um.
+Every cell side by side in three rows (row 1 mirrored: rows share rails), a TAP at each row end and at least every 20 um; the cells two rows high (LEV1_CD_X4) side by side in a band of two rows above them (a TAP in each of its rows).
 
 | top | DRC errors | LVS KLayout | LVS netgen |
 |---|---|---|---|
 | array | 0 | match | match |
 | kit_abutment | 0 | - | - |
 
-`kit_abutment`: every cell (TAP too) beside every kit cell a placer or filler step may put next to it (referenced as they are): the fillers sg13g2_fill_1/2/4/8, the decaps decap_4/8, the antenna diode antennanp, the ties tiehi/tielo and the logic cells inv_1, nand2_1, dfrbp_1 (the kit has no tap cell). Two rows per kit cell, stacked as a block's rows (the second mirrored): our cells plain and flipped in x, the kit cell on both sides of each, so every cell meets every kit neighbour on its left and right in all four orientations (N, FN, FS, S). No padding is needed beside our cells.
+`kit_abutment`: every cell (TAP too) beside every kit cell a placer or filler step may put next to it (referenced as they are): the fillers sg13g2_fill_1/2/4/8, the decaps decap_4/8, the antenna diode antennanp, the ties tiehi/tielo and the logic cells inv_1, nand2_1, dfrbp_1 (the kit has no tap cell). Two rows per kit cell, stacked as a block's rows (the second mirrored): our cells plain and flipped in x, the kit cell on both sides of each, so every cell meets every kit neighbour on its left and right in all four orientations (N, FN, FS, S); a cell two rows high spans the row pair, with the kit cell in both rows on each side. No padding is needed beside our cells.
 
 ## Tiled trees (shapt/macro.py)
 

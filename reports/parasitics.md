@@ -1,6 +1,6 @@
 # Parasitics per node: wire against gate + diffusion
 
-Written by `python3 -m shapt.parasitics` (shapt/parasitics.py; method in its docstring) in 62 s with 2 parallel jobs. Layout: git 748ba00; before: `tests/cases/parasitics/before.json` (git 9e10305). Corner tt (1.2 V, 27 C). All C in fF.
+Written by `python3 -m shapt.parasitics` (shapt/parasitics.py; method in its docstring) in 59 s with 2 parallel jobs. Layout: git 007b5e7; before: `tests/cases/parasitics/before.json` (git 9e10305). Corner tt (1.2 V, 27 C). All C in fF.
 
 - **wire**: Magic's C-only netlist of `out/gds/CELL_frame.gds` (the flow's `_pex.spice`, cthresh 0): every capacitor on the net, to ground and every coupling (a coupling counts on both of its nets); *to rails* is the part of it to VDD and VSS. Magic leaves gate and junction capacitance to the models. Nets named as in the hand CDL through KLayout's netlist comparer (a mismatch stops the run).
 - **gate + diffusion**: ngspice, tt models, the hand CDL's devices alone, every net held by a source: the net swept 0 to VDD (7 points), every other signal net at 0 V and again at VDD; C = -Im(I)/(2 pi f) of a 1 MHz AC analysis at each point, averaged over the sweep (= charge swing / VDD) and over the two neighbour levels (a rail: at its own level). The hand CDL gives no AS/AD/PS/PD, so the kit models compute the diffusion: as = ad = w x 0.34 um, ps = pd = 2 (w + 0.34 um) (ng = 1; `sg13g2_moslv_mod.lib`, z1). The layout's own diffusion (Magic's AS + AD, used by the extracted simulations) is set beside it per cell.
@@ -310,6 +310,73 @@ Diffusion AS + AD: layout 13.213 um2, model default 12.206 um2. Largest coupling
 | sgp | inner | 0.03 | 0.02 | 0.01 | 0.78 | 0.80 | 0.80 |
 | VDD | rail | 8.53 | 7.68 | 1.41 | 5.21 | 13.74 | 12.89 |
 | VSS | rail | 11.50 | 10.97 | 1.41 | 12.37 | 23.87 | 23.34 |
+
+### LEV1_CD_X4
+
+Diffusion AS + AD: layout 91.968 um2, model default 102.388 um2. Largest couplings now: F_nP32-m32 6.36, a3-b3 4.20, F_nP10-m10 4.01; before: -.
+
+| net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
+|---|---|---|---|---|---|---|---|
+| GG | pin | - | 10.92 | 1.39 | 12.31 | - | 23.22 |
+| GP | pin | - | 5.82 | 0.96 | 7.75 | - | 13.57 |
+| a0 | pin | - | 4.84 | 1.58 | 10.00 | - | 14.84 |
+| a1 | pin | - | 16.05 | 2.05 | 15.01 | - | 31.06 |
+| a2 | pin | - | 6.36 | 1.79 | 13.35 | - | 19.71 |
+| a3 | pin | - | 16.42 | 2.56 | 18.35 | - | 34.77 |
+| b0 | pin | - | 6.73 | 1.45 | 10.00 | - | 16.74 |
+| b1 | pin | - | 14.80 | 2.18 | 15.01 | - | 29.81 |
+| b2 | pin | - | 6.20 | 2.11 | 13.35 | - | 19.55 |
+| b3 | pin | - | 15.51 | 3.58 | 18.35 | - | 33.86 |
+| clk | pin | - | 24.36 | 13.17 | 56.16 | - | 80.52 |
+| F_nG10 | inner | - | 8.70 | 2.39 | 14.02 | - | 22.72 |
+| F_nG32 | inner | - | 7.26 | 2.42 | 14.02 | - | 21.28 |
+| F_nP10 | inner | - | 8.67 | 2.60 | 14.02 | - | 22.70 |
+| F_nP32 | inner | - | 11.31 | 3.42 | 23.39 | - | 34.70 |
+| j10 | inner | - | 7.19 | 0.34 | 10.49 | - | 17.67 |
+| j32 | inner | - | 5.78 | 0.36 | 10.49 | - | 16.27 |
+| kG10 | inner | - | 3.68 | 0.67 | 0.50 | - | 4.18 |
+| kG32 | inner | - | 2.10 | 0.70 | 0.50 | - | 2.59 |
+| kP10 | inner | - | 3.05 | 1.21 | 0.50 | - | 3.55 |
+| kP32 | inner | - | 2.60 | 0.75 | 0.56 | - | 3.16 |
+| m10 | inner | - | 8.59 | 0.48 | 13.98 | - | 22.57 |
+| m32 | inner | - | 11.08 | 0.78 | 23.32 | - | 34.40 |
+| m_GG | inner | - | 3.24 | 1.09 | 4.42 | - | 7.66 |
+| n100_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n104_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n108_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n112_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n116_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n120_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n124_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n128_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n336_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n340_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n344_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n348_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n352_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n356_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n360_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n364_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n368_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n372_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n92_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| n96_ | inner | - | 0.02 | 0.01 | 1.40 | - | 1.42 |
+| nG10 | inner, dyn | - | 12.97 | 2.40 | 20.37 | - | 33.34 |
+| nG32 | inner, dyn | - | 14.55 | 3.20 | 21.39 | - | 35.94 |
+| nP10 | inner, dyn | - | 9.95 | 2.12 | 17.08 | - | 27.03 |
+| nP32 | inner, dyn | - | 27.24 | 6.38 | 32.54 | - | 59.78 |
+| p154_ | inner | - | 0.07 | 0.03 | 1.87 | - | 1.94 |
+| p158_ | inner | - | 0.07 | 0.03 | 1.87 | - | 1.94 |
+| p162_ | inner | - | 0.07 | 0.03 | 1.87 | - | 1.94 |
+| p166_ | inner | - | 0.07 | 0.03 | 1.87 | - | 1.94 |
+| p170_ | inner | - | 0.07 | 0.03 | 1.87 | - | 1.94 |
+| p178_ | inner | - | 0.07 | 0.03 | 1.87 | - | 1.94 |
+| p182_ | inner | - | 0.07 | 0.03 | 1.87 | - | 1.94 |
+| p190_ | inner | - | 0.06 | 0.03 | 1.87 | - | 1.94 |
+| p194_ | inner | - | 0.07 | 0.03 | 1.87 | - | 1.94 |
+| p202_ | inner | - | 0.07 | 0.03 | 1.87 | - | 1.94 |
+| VDD | rail | - | 25.85 | 1.43 | 30.73 | - | 56.58 |
+| VSS | rail | - | 41.51 | 1.43 | 108.81 | - | 150.32 |
 
 ### LEV2_DOM
 

@@ -19,13 +19,12 @@ Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured resu
 | leaf_rated_fo4 | Each tree leaf drive's slowest output at its rated load (shapt.sizing) and the tree's input slew (footless leaves; footed ones take their operands in precharge), extracted, tt, in FO4 (tt); the slowest drive | <= 2 FO4 | 13.52 FO4 (LEV2_DOM GGP at 3.04 fF, tree edge: 1057.8 ps / FO4 78.2 ps) | `leaf_rated_fo4`: out/timing/leaf_rated.json, out/fo4/fo4.json |
 | lev1_cd_mc | LEV1_CD failing samples in the mismatch Monte Carlo (1000 samples; the most on any output) | <= 0 samples | not measured: fewer than 1000 samples in reports/mc.md: {'GP': 200, 'GG': 200, 'E': 200} | `mc_fails`: reports/mc.md |
 
-## Not built (5)
+## Not built (4)
 
 | id | item |
 |---|---|
 | leaves_pitch_matched | Tree leaves pitch-matched to the template's bit pitch |
 | tree_liberty | Liberty for the tree macros |
-| leaf_drives | Every tree leaf in a second drive (LEAF_X4, shapt/sizing.py) - built LEV1_DOM_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4; not LEV1_CD_X4 (sized, but a single row has no track assignment for its fingered pull-downs) |
 | x4_timing | Timing tables of the X4 drives (shapt/sim/timing.py) - at ss in the bench's 1 ns precharge LEV1_DOM_X4's GG does not fall (2 ns, the rated half cycle, restores it) and LEV3_DOM_X4's PP droops by charge sharing at 0.4 fF (its stack's inner nodes want their own precharge, as LEV1_DOM_X4's have) |
 | clkbuf_drive | CLKBUF_X4 (built, rated 64 INV_X1 inputs) measured on a clock spine of sized leaves against FO4 |
 
