@@ -94,13 +94,14 @@ def test_damaged_swapped_inputs_in_logic():
 
 
 def test_damaged_missing_module():
-    # a module no other instantiates (an X1 with a drive is inside its LEAF_X4's module)
+    # a module no other instantiates (an X1 with a drive is inside its LEAF_X4's module, and
+    # every leaf has one: a drive's module)
     text = DEFAULT_VERILOG.read_text()
-    a, b = _module(text, "LEV1_CD")
+    a, b = _module(text, "LEV1_CD_X4")
     DAMAGED.mkdir(parents=True, exist_ok=True)
     p = DAMAGED / "missing_module.v"
     p.write_text(text[:a] + text[b:])
-    assert "not found" in _caught(p, "LEV1_CD")
+    assert "not found" in _caught(p, "LEV1_CD_X4")
 
 
 def test_cli(tmp_path):
