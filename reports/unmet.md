@@ -25,7 +25,6 @@ Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured resu
 |---|---|
 | leaves_pitch_matched | Tree leaves pitch-matched to the template's bit pitch |
 | tree_liberty | Liberty for the tree macros |
-| leaf_drives | Every tree leaf in a second drive (LEAF_X4, shapt/sizing.py) - built LEV1_DOM_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4; not LEV1_CD_X4 (sized, but a single row has no track assignment for its fingered pull-downs) |
 | x4_timing | Timing tables of the X4 drives (shapt/sim/timing.py) - at ss in the bench's 1 ns precharge LEV1_DOM_X4's GG does not fall (2 ns, the rated half cycle, restores it) and LEV3_DOM_X4's PP droops by charge sharing at 0.4 fF (its stack's inner nodes want their own precharge, as LEV1_DOM_X4's have) |
 
 Met: bk32_mix_sized_pre (8.865 FO4 (693.4 ps (c28) / FO4 78.2 ps)); bk32_mix_energy (1.704 pJ (1704 fJ)); inv_x1_fo4 (1.339 % (INV_X1 89.3 ps, FO4x 88.1 ps)); leaf_delay_before (0.9381 (LEV1_DOM GG: 703.6 ps / 750.0 ps)); clkbuf_drive (1.865 FO4 (CLKBUF_X4, 107.78 fF per buffer, ss: 226.2 ps / FO4 121.3 ps)); leaf_drives_mc (0 samples (LEV1_DOM_X4 GP: 0 of 50 (every row: >= 50))).
