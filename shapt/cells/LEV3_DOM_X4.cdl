@@ -140,18 +140,20 @@ MPX2_1f4 VDD X2 c12 VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPX2_1f5 VDD X2 c12 VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPclk_2 VDD clk X2 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
 MPc12_1 VDD c12 X2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+MPclk_3 VDD clk xPP_1 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MPclk_4 VDD clk n1 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
 MPX3_1f1 VDD X3 c16 VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPX3_1f2 VDD X3 c16 VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPX3_1f3 VDD X3 c16 VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPX3_1f4 VDD X3 c16 VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPX3_1f5 VDD X3 c16 VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
-MPclk_3 VDD clk X3 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MPclk_5 VDD clk X3 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
 MPc16_1 VDD c16 X3 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 MPxPP_1f1 PP xPP VDD VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPxPP_1f2 PP xPP VDD VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPxPP_1f3 PP xPP VDD VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPxPP_1f4 PP xPP VDD VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPxPP_1f5 PP xPP VDD VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
-MPclk_4 VDD clk xPP VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MPclk_6 VDD clk xPP VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
 MPPP_1 VDD PP xPP VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 .ENDS

@@ -175,6 +175,13 @@ def domino_x(x: str, z: str, pdn: str, *, w_pre: float, w_keep: float, inv: tupl
     return frags
 
 
+def inner_precharge(a: str, b: str, w_a: float, w_b: float, clk: str = "clk") -> tuple[str, str]:
+    """Precharge PMOS of two inner nodes of a sized stack / chain (a, b), over an empty N row:
+    a bit-sliced inner node runs a slice long and would share its charge into the dynamic
+    node in evaluate (docs/sizing.md, "Inner nodes")."""
+    return finger(("", f"{a} {g(clk, w_a)} VDD {g(clk, w_b)} {b}"))
+
+
 DENSE_MAX = 4       # nets a piece of a fingered pull-down may have: each runs a track along it
 
 

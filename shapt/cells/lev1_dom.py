@@ -18,7 +18,7 @@ pull-downs they drive), wide devices in fingers.
 """
 from .. import sizing
 from ..stack import Spec, build as stack_build, join
-from .gates import domino, domino_x, finger, g, uniform, TAPER, W_INV_P, pg_group, heads_with_bit3
+from .gates import domino, domino_x, finger, g, inner_precharge, uniform, TAPER, W_INV_P, pg_group, heads_with_bit3
 
 CHAIN = {0: "n3", 1: "n2", 2: "n1", 3: "xGG"}
 P = [f"p{i}" for i in range(4)]
@@ -68,7 +68,7 @@ def spec(drive: int = 1) -> Spec:
         inner = {0: ("xGP_3", "n3"), 1: ("xGP_2", "n2"), 2: ("xGP_1", "n1")}
         for i in range(3):
             a, b = inner[i]
-            pre = finger(("", f"{a} {g('clk', nodes['xGP'].w_pre)} VDD {g('clk', nodes['xGG'].w_pre)} {b}"))
+            pre = inner_precharge(a, b, nodes["xGP"].w_pre, nodes["xGG"].w_pre)
             frags += pg_bit_x(i, nodes, inv) + [pd(f) for f in group[i]] + [pre]
         frags += pg_bit_x(3, nodes, inv)
         frags += [pd(("xGP_1 [p3] xGP", "")), pd((f"{CHAIN[2]} [p3] {CHAIN[3]} [g3] VSS", ""))]

@@ -12,7 +12,7 @@ network with the widths of shapt.sizing, wide devices in fingers.
 """
 from .. import sizing
 from ..stack import Spec, build as stack_build, join
-from .gates import domino, domino_x, finger, g, uniform, TAPER, W_INV_P, pg_group, heads_with_bit3
+from .gates import domino, domino_x, finger, g, inner_precharge, uniform, TAPER, W_INV_P, pg_group, heads_with_bit3
 
 CHAIN = {0: "n3", 1: "n2", 2: "n1", 3: "X3"}
 T0, T1, T2 = TAPER[0], TAPER[1], TAPER[2]
@@ -45,10 +45,16 @@ def spec(drive: int = 1) -> Spec:
             return domino_x(x, z, uniform((pdn, ""), nodes[x].w_pd)[0], w_pre=nodes[x].w_pre,
                             w_keep=nodes[x].w_keep, inv=(out.wn, out.wp))
         bit3 = [pd(("xPP_1 [P3] xPP", ""), "xPP"), pd((f"{CHAIN[2]} [P3] {CHAIN[3]} [G3] VSS", ""), "X3")]
-        frags = ([pd(bits[1][0], "xPP")] + [pd(f, "X3") for f in bits[0]] + head("X1", "c8", PDN["X1"])
-                 + head("X2", "c12", PDN["X2"]) + [pd(bits[1][1], "X3"), pd(bits[2][1], "X3"),
-                                                   pd(bits[2][0], "xPP")]
-                 + bit3 + head("X3", "c16") + head("xPP", "PP"))
+
+        def pre(i):     # the stack's and the chain's inner nodes of bit i (sizing.md, "Inner nodes")
+            return inner_precharge(f"xPP_{3 - i}", CHAIN[i], nodes["xPP"].w_pre, nodes["X3"].w_pre)
+        # only the inner nodes next to the heads (bit 2's xPP_1, n1): at ss 0.4 fF PP rose on
+        # P3 P2 /P1 P0 by charge sharing without; precharging all three pairs cost 46 % of PP's
+        # delay (every inner node then discharges on the worst vector), this pair 13 %
+        frags = ([pd(bits[1][0], "xPP")] + [pd(f, "X3") for f in bits[0]]
+                 + head("X1", "c8", PDN["X1"]) + head("X2", "c12", PDN["X2"])
+                 + [pd(bits[1][1], "X3"), pd(bits[2][1], "X3"), pd(bits[2][0], "xPP")]
+                 + bit3 + [pre(2)] + head("X3", "c16") + head("xPP", "PP"))
     n, p = join(*frags)
     pins = {x: "input" for x in P + G}
     pins.update(clk="input", PP="output", c8="output", c12="output", c16="output")

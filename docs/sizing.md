@@ -83,7 +83,12 @@ the compound cell's input load stays of the same order as the conventional one.
 * **Inner nodes** of LEV1_DOM_X4's group stack and chain: bit-sliced, each runs a bit
   slice long (tens of fF of wire and wide diffusion); without their own precharge PMOS
   (as wide as the node's) the extracted cell lost GP and GG to charge sharing on 5 of 256
-  vectors. LEV2_DOM_X4 and LEV3_DOM_X4 keep theirs short and need none (full margin).
+  vectors. LEV3_DOM_X4: at ss 0.4 fF its PP rose on P3 P2 /P1 P0 (xPP shared with xPP_1 and
+  xPP_2); the two inner nodes next to the heads (xPP_1, n1) now have a precharge PMOS
+  (`gates.inner_precharge`): every vector passes at tt and ss, PP 176.7 -> 199.0 ps at tt
+  0.8 fF. Precharging all three pairs also passed but cost 46 % (PP 231.7 ps): every inner
+  node then discharges on the worst vector. LEV2_DOM_X4 passes every vector at tt and ss,
+  0.4 and 0.8 fF, without.
 * **Keepers and their feedback inverters**: minimum, as X1, unless that is weaker than
   `S.keeper_ratio` = 1/30 of the node's pull-down device: LEV3_CD_X4's nG10 (8.05 um
   pull-downs) has a 0.27 um keeper, its nP32 0.20 um. At 0.15 um (1/54) the extracted
