@@ -30,7 +30,7 @@ class Sizing:
     keeper_ratio: float = 1 / 30  # weakest keeper / pull-down device (at 1/54 the extracted
     #                             LEV3_CD_X4's nG10 fell to 0.78 VDD in the ff 125 C keeper test)
     pre_ff_um: float = 20.0     # node C per um of precharge PMOS (X1: 7.4-8.6 fF on 0.40 um restore
-    #                             within the precharge half cycle at ss), per domino level (PRE_LEVELS)
+    #                             within the precharge half cycle at ss), times PRE_FACTOR
 
 
 S = Sizing()
@@ -65,11 +65,15 @@ FOOTED = {"LEV1_CD", "LEV1_DOM"}      # leaves whose first dynamic nodes have a 
 # node -> (inverter output, {output node: pull-down devices the inverter's output drives})
 INNER = {"LEV1_DOM": {**{f"xp{i}": (f"p{i}", {"xGP": 1, "xGG": int(i > 0)}) for i in range(4)},
                       **{f"xg{i}": (f"g{i}", {"xGG": 1}) for i in range(4)}}}
-# domino levels one after another in a leaf's precharge: LEV1_DOM's group nodes (footless)
-# restore only once its p_i / g_i have fallen, so each level gets 1/k of the half cycle and
-# k times the precharge (LEV1_DOM_X4 at 1x: GG fell 0.94 ns after the clock at ss, past the
-# timing bench's 1 ns precharge; at 2x 0.58 ns).  Every other leaf: 1.
-PRE_LEVELS = {"LEV1_DOM": 2}
+# precharge multiplier of a leaf whose precharge path is more than one node: the smallest whole
+# factor that restores its slowest output by 0.8 of the timing bench's 1 ns precharge at ss
+# (extracted, clk through CLKBUF_X4 at its rated load; the bench samples at 0.95).
+# LEV1_DOM: its group nodes (footless) rise only once p_i / g_i have fallen: two domino levels
+#   in series (x1: GG fell 0.94 ns after the clock; x2: 0.59 ns).
+# LEV1_CD: footed nodes precharge their whole pull-down network while the operands are still
+#   high (they change mid-precharge), then its static OAI21 restores GG (x1: GG never fell in
+#   the 1 ns; x2: 0.90 ns into the cycle; x3: 0.76 ns).  Every other leaf: 1.
+PRE_FACTOR = {"LEV1_DOM": 2, "LEV1_CD": 3}
 NODE_FANOUT = {
     "LEV2_DOM": {"xGGP": 1, "xGGG": 1},
     "LEV3_DOM": {"xPP": 1, "X3": 1, "X2": 1, "X1": 1},
@@ -105,13 +109,13 @@ class Node:
     keeper_ratio: float  # keeper width / pull-down device width
 
 
-def node(c_gates_ff: float, w_keep: float, s: Sizing = S, levels: int = 1) -> Node:
-    """A dynamic node driving c_gates_ff of gate inputs; ``levels``: PRE_LEVELS of its leaf."""
+def node(c_gates_ff: float, w_keep: float, s: Sizing = S, pre_factor: int = 1) -> Node:
+    """A dynamic node driving c_gates_ff of gate inputs; ``pre_factor``: PRE_FACTOR of its leaf."""
     c = c_gates_ff + s.wire_ff
     w = c / (s.h * s.cg_ff_um)
     k = max(w_keep, round(w * s.keeper_ratio + 0.005, 2))
     return Node(c_ff=round(c, 3), w_pd=round(w, 2), w_foot=round(w * s.foot_ratio, 2),
-                w_pre=round(max(levels * c / s.pre_ff_um, 0.4), 2), w_keep=k, keeper_ratio=round(k / w, 4))
+                w_pre=round(max(pre_factor * c / s.pre_ff_um, 0.4), 2), w_keep=k, keeper_ratio=round(k / w, 4))
 
 
 def leaf(cell: str, s: Sizing = S) -> tuple[Stage, dict[str, Node], dict[str, Stage]]:
@@ -122,7 +126,7 @@ def leaf(cell: str, s: Sizing = S) -> tuple[Stage, dict[str, Node], dict[str, St
     if k == 1 or leaf_name not in NODE_FANOUT:
         raise PdkError(f"{cell}: not a sized drive in the sizing table")
     out = out_gate(rated_load_ff(cell), s)
-    lv = PRE_LEVELS.get(leaf_name, 1)
+    lv = PRE_FACTOR.get(leaf_name, 1)
     nodes = {x: node(n * out.c_in_ff, W_KEEP, s, lv) for x, n in NODE_FANOUT[leaf_name].items()}
     inv = {}
     for x, (_z, drives) in INNER.get(leaf_name, {}).items():

@@ -199,10 +199,12 @@ MNb3_7f3 j32 b3 nG32 VSS sg13_lv_nmos w=0.69u l=0.13u ng=1 m=1
 MNb3_7f4 j32 b3 nG32 VSS sg13_lv_nmos w=0.69u l=0.13u ng=1 m=1
 MNb3_7f5 j32 b3 nG32 VSS sg13_lv_nmos w=0.69u l=0.13u ng=1 m=1
 MPnP10_1 VDD nP10 kP10 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MPclk_1 VDD clk nP10 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MPclk_1f1 VDD clk nP10 VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
+MPclk_1f2 VDD clk nP10 VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
 MPkP10_1 VDD kP10 nP10 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 MPnG10_1 VDD nG10 kG10 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MPclk_2 VDD clk nG10 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MPclk_2f1 VDD clk nG10 VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
+MPclk_2f2 VDD clk nG10 VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
 MPkG10_1 VDD kG10 nG10 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 MPnP32_1 VDD nP32 p154_ VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPnP10_2 GP nP10 p154_ VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
@@ -230,10 +232,13 @@ MPnP32_9 VDD nP32 p194_ VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPnP32_10 VDD nP32 p202_ VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPnG10_6 GG nG10 p202_ VDD sg13_lv_pmos w=1.11u l=0.13u ng=1 m=1
 MPnP32_11 VDD nP32 kP32 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MPclk_3f1 VDD clk nP32 VDD sg13_lv_pmos w=0.63u l=0.13u ng=1 m=1
-MPclk_3f2 VDD clk nP32 VDD sg13_lv_pmos w=0.63u l=0.13u ng=1 m=1
+MPclk_3f1 VDD clk nP32 VDD sg13_lv_pmos w=0.94u l=0.13u ng=1 m=1
+MPclk_3f2 VDD clk nP32 VDD sg13_lv_pmos w=0.94u l=0.13u ng=1 m=1
+MPclk_3f3 VDD clk nP32 VDD sg13_lv_pmos w=0.94u l=0.13u ng=1 m=1
+MPclk_3f4 VDD clk nP32 VDD sg13_lv_pmos w=0.94u l=0.13u ng=1 m=1
 MPkP32_1 VDD kP32 nP32 VDD sg13_lv_pmos w=0.20u l=0.13u ng=1 m=1
 MPnG32_2 VDD nG32 kG32 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MPclk_4 VDD clk nG32 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MPclk_4f1 VDD clk nG32 VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
+MPclk_4f2 VDD clk nG32 VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
 MPkG32_1 VDD kG32 nG32 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 .ENDS
