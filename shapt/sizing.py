@@ -66,13 +66,14 @@ FOOTED = {"LEV1_CD", "LEV1_DOM"}      # leaves whose first dynamic nodes have a 
 INNER = {"LEV1_DOM": {**{f"xp{i}": (f"p{i}", {"xGP": 1, "xGG": int(i > 0)}) for i in range(4)},
                       **{f"xg{i}": (f"g{i}", {"xGG": 1}) for i in range(4)}}}
 # precharge multiplier of a leaf whose precharge path is more than one node: the smallest whole
-# factor that restores its slowest output by 0.8 of the timing bench's 1 ns precharge at ss
-# (extracted, clk through CLKBUF_X4 at its rated load; the bench samples at 0.95).
+# factor that brings its slowest output low by 0.85 of the timing bench's 1 ns precharge at ss
+# (extracted, clk through CLKBUF_X4 at its rated load; the bench samples at 0.95;
+# tests/test_precharge.py, times from the ideal clock edge).
 # LEV1_DOM: its group nodes (footless) rise only once p_i / g_i have fallen: two domino levels
-#   in series (x1: GG fell 0.94 ns after the clock; x2: 0.59 ns).
+#   in series (x1: GG not low within the 1 ns; x2: 0.83 ns).
 # LEV1_CD: footed nodes precharge their whole pull-down network while the operands are still
-#   high (they change mid-precharge), then its static OAI21 restores GG (x1: GG never fell in
-#   the 1 ns; x2: 0.90 ns into the cycle; x3: 0.76 ns).  Every other leaf: 1.
+#   high (they change mid-precharge), then its static OAI21 restores GG (x1: GG not low within
+#   the 1 ns; x2: 0.89 ns; x3: 0.75 ns).  Every other leaf: 1 (LEV3_CD_X4: 0.81 ns).
 PRE_FACTOR = {"LEV1_DOM": 2, "LEV1_CD": 3}
 NODE_FANOUT = {
     "LEV2_DOM": {"xGGP": 1, "xGGG": 1},

@@ -76,13 +76,15 @@ the compound cell's input load stays of the same order as the conventional one.
 * **Precharge**: k x C_node / `S.pre_ff_um`, at least X1's 0.40 um: no more node per um of
   precharge than X1's, which restore within the precharge half cycle at ss. k (`PRE_FACTOR`)
   is 1 unless a leaf's precharge path is more than one node; then it is the smallest whole
-  factor that brings its slowest output low by 0.8 of the timing bench's 1 ns precharge at ss
-  (extracted, clock through CLKBUF_X4 at its rated load). LEV1_DOM (k = 2): its group nodes
-  rise only once its p_i / g_i have fallen, two domino levels in series; at k = 1 GG fell
-  0.94 ns after the clock, at k = 2 0.59 ns (159.36 -> 166.08 um). LEV1_CD (k = 3): its
-  footed nodes precharge their whole pull-down network while the operands are still high
-  (they change in the middle of precharge), and its static OAI21 then restores GG; at k = 1
-  GG did not fall in the 1 ns, at 2 it fell 0.90 ns into the cycle, at 3 0.76 ns.
+  factor that brings its slowest output low by 0.85 of the timing bench's 1 ns precharge at ss
+  (extracted, clock through CLKBUF_X4 at its rated load; the bench samples at 0.95). LEV1_DOM
+  (k = 2): its group nodes rise only once its p_i / g_i have fallen, two domino levels in
+  series; at k = 1 GG is not low within the 1 ns, at k = 2 0.83 ns after the ideal clock edge
+  (0.59 ns after the clock at the pin; 159.36 -> 166.08 um). LEV1_CD (k = 3): its footed nodes
+  precharge their whole pull-down network while the operands are still high (they change in
+  the middle of precharge), and its static OAI21 then restores GG; at k = 1 GG is not low
+  within the 1 ns, at 2 0.89 ns, at 3 0.75 ns. LEV3_CD_X4 at k = 1: 0.81 ns.
+  `tests/test_precharge.py` holds each drive within 0.85 and each k > 1 past it at k - 1.
 * **Inner nodes** of LEV1_DOM_X4's group stack and chain: bit-sliced, each runs a bit
   slice long (tens of fF of wire and wide diffusion); without their own precharge PMOS
   (as wide as the node's) the extracted cell lost GP and GG to charge sharing on 5 of 256
