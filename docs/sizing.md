@@ -80,7 +80,7 @@ the compound cell's input load stays of the same order as the conventional one.
   (extracted, clock through CLKBUF_X4 at its rated load; the bench samples at 0.95). LEV1_DOM
   (k = 2): its group nodes rise only once its p_i / g_i have fallen, two domino levels in
   series; at k = 1 GG is not low within the 1 ns, at k = 2 0.83 ns after the ideal clock edge
-  (0.59 ns after the clock at the pin; 159.36 -> 166.08 um). LEV1_CD (k = 3): its footed nodes
+  (0.59 ns after the clock at the pin; 159.36 -> 165.60 um). LEV1_CD (k = 3): its footed nodes
   precharge their whole pull-down network while the operands are still high (they change in
   the middle of precharge), and its static OAI21 then restores GG; at k = 1 GG is not low
   within the 1 ns, at 2 0.89 ns, at 3 0.75 ns. LEV3_CD_X4 at k = 1: 0.81 ns.
