@@ -113,12 +113,34 @@ def _built(cell: str):
     return _BUILTS[cell]
 
 
+class _OneRow:
+    """A two-row cell (shapt.tall: LEV1_CD_X4) as the tiler's one-row footprint of its width: the
+    tiler places one-row cells only (issue 17); the cell joins its two rows' clock spines, its
+    extracted clock pin holds both, so a spine counts its width once."""
+
+    def __init__(self, built):
+        self._b = built
+
+    def __getattr__(self, k):
+        return getattr(self._b, k)
+
+    @property
+    def height(self):
+        from shapt.template import T
+        return T.H
+
+
+def _one_row(built):
+    from shapt.template import T
+    return _OneRow(built) if built.height > T.H + 1e-9 else built
+
+
 def spines(t: tree.Tree) -> list[dict]:
     """Per row: its spine net, buffers, leaves (inst, cell), length and length over TAPs (um),
     from the tiler's placement."""
     from shapt import macro
     names = {c for _i, c, _p in t.insts} | {"TAP"}
-    placed, _w = macro.place(t, {c: _built(c) for c in names})
+    placed, _w = macro.place(t, {c: _one_row(_built(c)) for c in names})
     pins = {i: p for i, _c, p in t.insts}
     out = []
     for r in range(len(t.rows)):

@@ -123,26 +123,31 @@ the committed reports (each report names the command that wrote it). Every targe
   output rises in evaluate, 5 fF of wire per dynamic node. X4 rates every output for 30 fF: output
   gates 1.38 / 5.52 um per input, every pull-down device C_node / (h cg) (3.45 um for a node that
   drives one rated gate, 5.75 for two, 8.05 for LEV3_CD's nG10 with three), feet twice that,
-  precharge C_node / 20 fF/um, keepers and their feedback inverters minimum (keeper / pull-down
-  1/23 to 1/54). X1 (the cell names without a suffix) stays the minimum drive.
+  precharge k x C_node / 20 fF/um (`PRE_FACTOR` k: LEV1_DOM 2, LEV1_CD 3, else 1: the smallest
+  whole factor that brings the slowest output low by 0.85 of the timing bench's 1 ns precharge
+  at ss; `tests/test_precharge.py` holds each drive inside and each k - 1 past it), keepers and
+  their feedback inverters minimum (keeper / pull-down 1/23 to 1/54). X1 (the cell names
+  without a suffix) stays the minimum drive.
 - **Drives built** (each DRC 0 in its frame and the array, LVS match in KLayout and netgen,
   pre- and post-layout function at tt and ss, keeper test at ff 125 C and ss 125 C, 50-sample
-  mismatch Monte Carlo without a failing sample in `reports/mc_drives.md`):
+  mismatch Monte Carlo without a failing sample in `reports/mc_drives.md`, timing tables in
+  `reports/cells_timing.md` at tt and ss, 0.4 / 0.8 fF and 5 to 40 fF and 30 fF rated):
 
   | cell | W x H (um) | transistors | slowest output, tt, 0.8 fF (Monte Carlo mean, 50 samples) | X1 (`reports/cells_timing.md`) |
   |---|---|---|---|---|
-  | LEV1_DOM_X4 | 159.36 x 3.78 | 244 | GG 363.9 ps | GP 731.5 ps |
-  | LEV1_CD_X4 | 72.48 x 7.56 (two rows, 548.0 um2) | 225 | GG 182.1 ps | GG 689.5 ps |
+  | LEV1_DOM_X4 | 165.60 x 3.78 | 252 | GG 374.1 ps | GP 731.5 ps |
+  | LEV1_CD_X4 | 72.48 x 7.56 (two rows, 548.0 um2) | 230 | GG 186.6 ps | GG 689.5 ps |
   | LEV2_DOM_X4 | 55.20 x 3.78 | 79 | GGP 154.4 ps | GGP 410.7 ps |
-  | LEV3_DOM_X4 | 92.16 x 3.78 | 143 | PP 158.5 ps | PP 412.2 ps |
+  | LEV3_DOM_X4 | 93.60 x 3.78 | 145 | c16 187.8 ps | PP 412.2 ps |
   | LEV3_CD_X4 | 104.64 x 3.78 | 198 | c16 156.1 ps | c16 397.3 ps |
-  | CLKBUF_X4 | 15.36 x 3.78 | 40 | 4x into 16x inverter, rated 64 INV_X1 inputs (~170 fF); the X4 drives' clock buffer in the benches | |
+  | CLKBUF_X4 | 15.36 x 3.78 | 40 | 4x into 16x inverter; the X4 drives' clock buffer in the benches; on the sized trees' heaviest spine 1.86 FO4 (`reports/clkbuf.md`) | |
 
-  Not yet in the timing tables (`reports/unmet.md`, row x4_timing): at ss, in the timing bench's
-  1 ns precharge, LEV1_DOM_X4's GG does not fall (the rated half cycle, 2 ns, restores it: the
-  function checks pass) and LEV3_DOM_X4's PP droops by charge sharing at 0.4 fF (its stack's inner
-  nodes want a precharge of their own, as LEV1_DOM_X4's have). So the figure "each leaf drive at
-  its rated load and the tree's slew <= 2 FO4" is read for the X1 leaves only.
+  Entering the timing tables took two precharge fixes (both found by the bench's 1 ns precharge at
+  ss): LEV1_DOM_X4's and LEV1_CD_X4's outputs were not low by the end of precharge (`PRE_FACTOR`
+  above; LEV1_DOM_X4 159.36 -> 165.60 um, GG 363.9 -> 374.1 ps), and LEV3_DOM_X4's PP rose by
+  charge sharing at 0.4 fF on P3 P2 /P1 P0: its inner nodes next to the heads (xPP_1, n1) got a
+  precharge PMOS (`gates.inner_precharge`; PP 176.7 -> 199.0 ps worst vector; all three pairs
+  would cost 46 %). LEV2_DOM_X4 passes every vector without.
   Wide devices are fingers (`gates.finger`; neighbouring fingers of one gate joined in poly,
   `Spec.strap`, one contact a run); the hand CDL of a drive is written by `python3 -m
   shapt.sizing --cdl LEAF_X4` (one line per finger) and held equal by `tests/test_sizing.py`.
