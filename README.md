@@ -198,14 +198,21 @@ the committed reports (each report names the command that wrote it). Every targe
 
   | leaf | rated load | fast edge | tree slew (1323.5 ps) |
   |---|---|---|---|
-  | LEV1_DOM | 3.04 fF | clock (footed): GP 788.2 ps, 10.08 FO4 | - |
+  | LEV1_DOM | 3.04 fF | clock (footed): GP 788.1 ps, 10.08 FO4 | - |
+  | LEV1_DOM_X4 | 30 fF | clock (footed): GG 406.7 ps, 5.20 FO4 | - |
   | LEV1_CD | 3.26 fF | clock (footed): GG 728.8 ps, 9.32 FO4 | - |
+  | LEV1_CD_X4 | 30 fF | clock (footed): GG 252.3 ps, 3.23 FO4 | - |
   | LEV2_DOM | 3.04 fF | GGP 459.7 ps, 5.88 FO4 | GGP 1057.8 ps, 13.52 FO4 |
+  | LEV2_DOM_X4 | 30 fF | GGG 201.2 ps, 2.57 FO4 | GGG 544.0 ps, 6.95 FO4 |
   | LEV3_DOM | 3.04 fF | PP 468.0 ps, 5.98 FO4 | c16 1057.8 ps, 13.52 FO4 |
-  | LEV3_CD | 3.26 fF | c12 743.7 ps, 9.51 FO4 | c12 1284.4 ps, 16.42 FO4 |
+  | LEV3_DOM_X4 | 30 fF | PP 231.2 ps, 2.96 FO4 | PP 603.9 ps, 7.72 FO4 |
+  | LEV3_CD | 3.26 fF | c16 446.6 ps, 5.71 FO4 | c16 1001.9 ps, 12.81 FO4 |
+  | LEV3_CD_X4 | 30 fF | c16 199.3 ps, 2.55 FO4 | PP 435.1 ps, 5.56 FO4 |
 
-  `leaf_rated_fo4` (goal <= 2.0 FO4, 156 ps) is in the unmet list at 16.42 FO4 (LEV3_CD c12).
-  With the tree's slow edge (from the inputs' 50 %) the footless leaves' slowest outputs take 540
+  `leaf_rated_fo4` (goal <= 2.0 FO4, 156 ps) is in the unmet list at 13.52 FO4 (LEV2_DOM GGP,
+  X1; the X4 drives at 30 fF: 2.55-3.23 FO4 with the fast edge or the clock, 5.56-7.72 with the
+  tree's 1323.5 ps edge, most of it the edge itself: the delay runs from the inputs' 50 %).
+  With the tree's slow edge the X1 footless leaves' slowest outputs take 540
   to 600 ps more than with the clock copy: the minimum pull-down stacks conduct little while their
   gates creep up, against the 0.15 um keepers (the two are not separated here). The tables run in a
   cycle twice the rated one (`timing.LEAF_STRETCH`): X1 leaves at 20-40 fF did not settle in
