@@ -16,13 +16,13 @@ Slice height 3.78 um, site 0.48 um.
 | DOM_OR2 | 3.84 x 3.78 | 14.52 | 7 | 0 | match | match |  |  |
 | DOM_AND2 | 3.84 x 3.78 | 14.52 | 7 | 0 | match | match |  |  |
 | LEV1_DOM | 41.28 x 3.78 | 156.04 | 75 | 0 | match | match |  |  |
-| LEV1_DOM_X4 | 159.36 x 3.78 | 602.38 | 244 | 0 | match | match |  |  |
+| LEV1_DOM_X4 | 165.60 x 3.78 | 625.97 | 252 | 0 | match | match |  |  |
 | LEV1_CD | 28.32 x 3.78 | 107.05 | 50 | 0 | match | match |  |  |
-| LEV1_CD_X4 | 72.48 x 7.56 | 547.95 | 225 | 0 | match | match |  |  |
+| LEV1_CD_X4 | 72.48 x 7.56 | 547.95 | 230 | 0 | match | match |  |  |
 | LEV2_DOM | 13.92 x 3.78 | 52.62 | 19 | 0 | match | match |  |  |
 | LEV2_DOM_X4 | 55.20 x 3.78 | 208.66 | 79 | 0 | match | match |  |  |
 | LEV3_DOM | 23.04 x 3.78 | 87.09 | 35 | 0 | match | match |  |  |
-| LEV3_DOM_X4 | 92.16 x 3.78 | 348.36 | 143 | 0 | match | match |  |  |
+| LEV3_DOM_X4 | 93.60 x 3.78 | 353.81 | 145 | 0 | match | match |  |  |
 | LEV3_CD | 26.88 x 3.78 | 101.61 | 52 | 0 | match | match |  |  |
 | LEV3_CD_X4 | 104.64 x 3.78 | 395.54 | 198 | 0 | match | match |  |  |
 | XOR2_X1 | 4.32 x 3.78 | 16.33 | 10 | 0 | match | match |  |  |
