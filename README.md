@@ -166,7 +166,7 @@ the committed reports (each report names the command that wrote it). Every targe
   2 x 3.78 um high (`Built.height`): the frame has a TAP in each row on each side, the array puts
   two-row cells in a band of two rows above the others, `kit_abutment` puts them in all four
   orientations with the kit cell in both rows on each side, the LEF and the area reports read the
-  height, and the tiler refuses them (issue 17). 548.0 um2 against LEV1_DOM_X4's 602.4 um2.
+  height, and the tiler refuses them (issue 17). 548.0 um2 against LEV1_DOM_X4's 626.0 um2.
 - **LEV3_CD's c12** is one OAI21(nG2; nP2, nG10) over two one-transistor dynamic nodes (was
   INV -> AOI21 -> INV): c12 672 -> 384 ps at tt 0.8 fF, BK32_MIX extracted 2304 -> 2144 ps.
 - **The trees** are still built from the X1 leaves (the old floorplan); the X4 drives are for

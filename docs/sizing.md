@@ -133,8 +133,8 @@ LVS holds the layout to it.
 pull-down seven nets (four operands, the foot, the inner node, the node) each need a track
 of their own, and a row has six beside the clock spine. It is built on two
 template rows (`shapt/tall.py`): each row routed alone by the same router, the upper one
-mirrored about the shared VDD rail, 72.48 x 7.56 um (548.0 um2; LEV1_DOM_X4 159.36 x 3.78 um,
-602.4 um2). The lower row holds OAI21 (GG), bits 1..0 and NOR2 (GP); the upper row bits 3..2.
+mirrored about the shared VDD rail, 72.48 x 7.56 um (548.0 um2; LEV1_DOM_X4 165.60 x 3.78 um,
+626.0 um2). The lower row holds OAI21 (GG), bits 1..0 and NOR2 (GP); the upper row bits 3..2.
 A bit pair's pieces go in an order that keeps each operand's track short (`lev1_cd.BIT_ORDER`:
 nG's head, its a1 b1 pieces, its a0 b0 chain, then nP's a0, b0 and a1 b1 pieces and head; in
 node order the pair alone has no track assignment). The two nets between the rows, nP32 and
