@@ -38,6 +38,31 @@ def do_drc(top: str) -> dict:
     return {"top": top, "errors": r.errors, "by_rule": dict(r.by_rule)}
 
 
+# The DRC's KLayout runs: the kit abutment layout and the array alone (most of their time
+# is the deck's work), the cell frames in one run and the macros in another
+# (shapt.verify.drc.run_batch: the deck's start-up, most of a small frame's 15-20 s, once a
+# batch; one run of all of them together was slower than these four side by side)
+DRC_ALONE = ("kit_abutment", "array")
+
+
+def drc_groups(names: list[str]) -> list[list[str]]:
+    """The KLayout runs of a DRC over ``names``, longest first: each DRC_ALONE top alone,
+    the frames in one batch, the macros in another."""
+    alone = [[t] for t in DRC_ALONE if t in names]
+    frames = [t for t in names if t not in DRC_ALONE and t.endswith("_frame")]
+    others = [t for t in names if t not in DRC_ALONE and not t.endswith("_frame")]
+    return alone[:1] + [g for g in (frames, others) if g] + alone[1:]
+
+
+def do_drc_group(group: list[str]) -> list[dict]:
+    if len(group) == 1:
+        return [do_drc(group[0])]
+    from .verify import drc
+    tag = "frames" if group[0].endswith("_frame") else "macros"
+    res = drc.run_batch([(_gds(t), t) for t in group], OUT / "drc" / f"batch_{tag}")
+    return [{"top": t, "errors": res[t].errors, "by_rule": dict(res[t].by_rule)} for t in group]
+
+
 def do_lvs(top: str) -> dict:
     from .verify import lvs, magic, netgen
     gds, cdl = _gds(top), OUT / "cdl" / f"{top}.cdl"
@@ -81,7 +106,13 @@ def main(argv=None) -> int:
     for top in names:       # no stale verdicts
         (outdir / f"{top}.json").unlink(missing_ok=True)
     bad = 0
-    for top, res in zip(names, jobs.pmap(CHECKS[a.check], names, a.j, processes=True)):
+    if a.check == "drc":
+        groups = drc_groups(names)
+        got = {r["top"]: r for rs in jobs.pmap(do_drc_group, groups, a.j, processes=True) for r in rs}
+        results = [got[t] for t in names]
+    else:
+        results = jobs.pmap(CHECKS[a.check], names, a.j, processes=True)
+    for top, res in zip(names, results):
         (outdir / f"{top}.json").write_text(json.dumps(res, indent=1))
         ok = (res.get("errors", 0) == 0 and res.get("klayout", True) and res.get("netgen", True)
               and res.get("ok", True))

@@ -61,8 +61,11 @@ def _polys(cell, layer):
     return [p for p in cell.polygons if p.layer == l and p.datatype == d]
 
 
-def test_drc_catches_a_spacing_cut_below_its_rule(tmp_path):
-    """Move one Metal1 stub of INV_X2 toward its neighbour to M1_b - 10 nm."""
+@pytest.fixture(scope="module")
+def spacing_cut(tmp_path_factory):
+    """INV_X2's frame with one Metal1 stub moved toward its neighbour to M1_b - 10 nm:
+    (gds, top name, the kit DRC of it alone)."""
+    tmp_path = tmp_path_factory.mktemp("spacing_cut")
     b = cells.get("INV_X2")
     stubs = [p for p in _polys(b.cell, L.Metal1)
              if p.bounding_box()[1][0] - p.bounding_box()[0][0] <= R.M1_a + 1e-6
@@ -81,8 +84,34 @@ def test_drc_catches_a_spacing_cut_below_its_rule(tmp_path):
     gds = tmp_path / "bad.gds"
     top, _ = tile.frame(b, cells.get("TAP"))
     write_gds(gds, top)
-    r = drc.run(gds, top.name, tmp_path / "drc")
+    return gds, top.name, drc.run(gds, top.name, tmp_path / "drc")
+
+
+def test_drc_catches_a_spacing_cut_below_its_rule(spacing_cut):
+    """Move one Metal1 stub of INV_X2 toward its neighbour to M1_b - 10 nm."""
+    r = spacing_cut[2]
     assert r.errors > 0 and "M1.b" in r.by_rule, r.by_rule
+
+
+def test_drc_batch_gives_each_top_its_own_markers(spacing_cut, tmp_path):
+    """`make drc` checks the frames, the array and the macros in one KLayout run
+    (drc.run_batch): the damaged frame between two clean ones gets exactly the markers of
+    its run alone, the clean ones none."""
+    gds, name, alone = spacing_cut
+    clean = [(ROOT / "out" / "gds" / f"{t}.gds", t) for t in ("INV_X1_frame", "BK32_MIX")]
+    for p, _ in clean:
+        assert p.is_file(), f"{p} missing: run `make gds` first"
+    res = drc.run_batch([clean[0], (gds, name), clean[1]], tmp_path / "batch")
+    assert res[name].by_rule == alone.by_rule and res[name].errors == alone.errors
+    assert res["INV_X1_frame"].errors == 0 and res["BK32_MIX"].errors == 0
+
+
+def test_drc_groups_run_every_top_once():
+    names = flow.tops("drc")
+    groups = flow.drc_groups(names)
+    assert sorted(t for g in groups for t in g) == sorted(names)
+    assert groups[0] == ["kit_abutment"] and groups[-1] == ["array"] and len(groups) == 4
+    assert all(t.endswith("_frame") for t in groups[1])
 
 
 def test_lvs_catches_the_only_contact_of_a_node_removed(tmp_path):

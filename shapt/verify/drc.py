@@ -1,6 +1,7 @@
 """Kit KLayout DRC (run_drc.py, all rules except density)."""
 from __future__ import annotations
 
+import re
 import subprocess
 import sys
 import time
@@ -104,6 +105,88 @@ def _run_once(gds: Path, top: str, run_dir: Path, timeout: float) -> DrcResult:
     return DrcResult(errors=errors, by_rule=dict(sorted(counts.items())), log=log,
                      ok=(errors == 0), lyrdb=reports[-1], seconds=dt,
                      returncode=proc.returncode)
+
+
+# ------------------------------------------------------------------ several tops, one run
+BATCH_TOP = "DRC_BATCH"
+# Space between two tops in a batch: more than any distance a rule of the deck measures
+# between shapes that are not pads or fill (LU.a / LU.b 20 um to a tap, the largest), so no
+# marker of one top depends on another.
+BATCH_GAP = 100.0
+
+
+def _item_cells(path: Path) -> list[tuple[str, str, str]]:
+    """(category, cell, values text) of every item of a lyrdb."""
+    root = ET.parse(path).getroot()
+    items = root.find("items")
+    out = []
+    for item in (items.findall("item") if items is not None else []):
+        vals = " ".join((v.text or "") for v in item.iter("value"))
+        out.append((_category(item.findtext("category")), (item.findtext("cell") or "").strip(), vals))
+    return out
+
+
+def run_batch(tops: list[tuple[Path, str]], run_dir: Path, gap: float = BATCH_GAP,
+              timeout: float = 3600) -> dict[str, DrcResult]:
+    """Kit DRC of several top cells in one KLayout run: {top: DrcResult}.
+
+    One GDS holds every top in a row, ``gap`` apart, each with its own copy of every cell
+    under it (renamed ``B<k>_<name>``), so each top's hierarchy and surroundings are
+    those of a run on it alone; run_drc.py reports a marker in the cell it lies in
+    (deep mode), which names its top.  A marker in the batch's own top cell goes to the
+    top whose box (widened by half the gap) holds it; a marker no top holds is an error.
+    The KLayout start-up (most of a small cell's 15-20 s) is paid once."""
+    import gdstk
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    names = [t for _, t in tops]
+    if len(set(names)) != len(names) or BATCH_TOP in names:
+        raise VerifyError(f"DRC batch: top names must be distinct and not {BATCH_TOP}: {names}")
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = gdstk.Cell(BATCH_TOP)
+    owner: dict[str, str] = {}
+    boxes: list[tuple[str, float, float]] = []
+    x = 0.0
+    for k, (gds, name) in enumerate(tops):
+        gds = Path(gds)
+        if not gds.is_file():
+            raise VerifyError(f"DRC {name}: GDS not found: {gds}")
+        src = gdstk.read_gds(str(gds))
+        found = [c for c in src.cells if c.name == name]
+        if not found:
+            raise VerifyError(f"DRC {name}: no cell {name} in {gds}")
+        t = found[0]
+        for c in [t, *t.dependencies(True)]:
+            if not isinstance(c, gdstk.Cell):
+                raise VerifyError(f"DRC {name}: raw cell {c.name} in {gds}")
+            c.name = f"B{k}_{c.name}"
+            owner[c.name] = name
+            lib.add(c)
+        (x0, y0), (x1, _y1) = t.bounding_box()
+        top.add(gdstk.Reference(t, (x - x0, 0.0)))
+        boxes.append((name, x, x + (x1 - x0)))
+        x += (x1 - x0) + gap
+    lib.add(top)
+    gds_path = run_dir / f"{BATCH_TOP}.gds"
+    lib.write_gds(str(gds_path))
+    whole = run(gds_path, BATCH_TOP, run_dir, timeout)
+    per: dict[str, Counter] = {n: Counter() for n in names}
+    for cat, cell, vals in _item_cells(whole.lyrdb):
+        cell = cell.split(":")[0]
+        if cell in owner:
+            per[owner[cell]][cat] += 1
+            continue
+        xs = [float(a) for a in re.findall(r"([-+]?[0-9.]+(?:e[-+]?\d+)?),[-+]?[0-9.]", vals)]
+        hit = [n for n, a, b in boxes if xs and a - gap / 2 <= min(xs) and max(xs) <= b + gap / 2]
+        if cell != BATCH_TOP or len(hit) != 1:
+            raise VerifyError(f"DRC batch: marker {cat} in cell {cell!r} ({vals.strip()[:80]}) belongs to no one top"
+                              f" (log {whole.log})")
+        per[hit[0]][cat] += 1
+    if sum(sum(c.values()) for c in per.values()) != whole.errors:
+        raise VerifyError(f"DRC batch: {whole.errors} markers, not all attributed (log {whole.log})")
+    return {n: DrcResult(errors=sum(per[n].values()), by_rule=dict(sorted(per[n].items())), log=whole.log,
+                         ok=not per[n], lyrdb=whole.lyrdb, seconds=whole.seconds, returncode=whole.returncode)
+            for n in names}
 
 
 def main(argv: list[str] | None = None) -> int:
