@@ -20,8 +20,12 @@ TOOLS := ngspice magic netgen klayout iverilog vvp sta openroad yosys /opt/eda/b
 export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: all setup gds lef drc lvs func verilog post trees trees-full mc-trees timing timing-ci mc report docs test ci-products clean publish reports unmet unmet-ci
-# what `make test` builds before pytest (and `make`, the main job, with the unmet list)
-CI_PRODUCTS = gds drc lvs func report trees timing-ci docs compare-ci-run compare-ci rowblock rowreport fo4 parasitics-ci sized-tree-ci
+# what `make test` builds before pytest (and `make`, the main job, with the unmet list).
+# The order is the order `make -j` starts them in once their prerequisites are built: the
+# two longest steps first after gds (compare-ci-run: its ORFS and block DRC stretches run on
+# one core and are filled by the others; trees), then the rest by length, so that the last
+# steps to end are short ones (started last, compare-ci-run ran alone for its last 6 min)
+CI_PRODUCTS = gds func compare-ci-run trees timing-ci drc lvs rowblock parasitics-ci fo4 sized-tree-ci docs report rowreport compare-ci
 all: $(CI_PRODUCTS)
 	@$(MAKE) --no-print-directory unmet-ci
 

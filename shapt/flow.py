@@ -94,6 +94,19 @@ def do_func(top: str) -> dict:
 CHECKS = {"drc": do_drc, "lvs": do_lvs, "func": do_func}
 
 
+def cost(check: str, top: str) -> float:
+    """A guess of a check's run time, to start the longest first (the results do not depend
+    on the order): func, vectors x the hand CDL's size; lvs, the GDS's size."""
+    if check == "func":
+        from . import model
+        cell = top.removesuffix("_frame")
+        cdl = Path(__file__).parent / "cells" / f"{cell}.cdl"
+        size = cdl.stat().st_size if cdl.is_file() else 0
+        return (1 << len(model.data_inputs(cell))) * size if cell in model.CELL_MODEL else 0
+    p = OUT / "gds" / f"{top}.gds"
+    return p.stat().st_size if p.is_file() else 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("check", choices=CHECKS)
@@ -111,7 +124,9 @@ def main(argv=None) -> int:
         got = {r["top"]: r for rs in jobs.pmap(do_drc_group, groups, a.j, processes=True) for r in rs}
         results = [got[t] for t in names]
     else:
-        results = jobs.pmap(CHECKS[a.check], names, a.j, processes=True)
+        order = sorted(names, key=lambda t: -cost(a.check, t))
+        got = dict(zip(order, jobs.pmap(CHECKS[a.check], order, a.j, processes=True)))
+        results = [got[t] for t in names]
     for top, res in zip(names, results):
         (outdir / f"{top}.json").write_text(json.dumps(res, indent=1))
         ok = (res.get("errors", 0) == 0 and res.get("klayout", True) and res.get("netgen", True)
