@@ -205,3 +205,40 @@ def test_subcell_calls_resolved(tmp_path):
     (tmp_path / "CLKBUF.cdl").write_text(
         ".SUBCKT CLKBUF A CK VDD VSS\nX1 A CK VDD VSS / INV_X1\n.ENDS\n")
     assert not func.check("CLKBUF", "tt", tmp_path / "CLKBUF.cdl").ok
+
+
+def _width_per_device(text: str) -> dict:
+    """{(drain, gate, source, bulk, model, l): total width x m} of a subcircuit text."""
+    out: dict = {}
+    for ln in text.splitlines():
+        tok = ln.split()
+        if len(tok) < 6 or tok[5] not in bench.KIT_DEVICES:
+            continue
+        par = dict(x.split("=", 1) for x in tok[6:])
+        key = (*tok[1:6], par["l"])
+        out[key] = out.get(key, 0.0) + bench.parse_si(par["w"]) * float(par.get("m", 1))
+    return out
+
+
+@pytest.mark.parametrize("cell", sorted(CELL_MODEL))
+def test_merged_fingers_are_the_same_circuit(cell):
+    """func.check simulates a hand CDL with its identical parallel fingers as one device of
+    m = their count (func.merge_parallel): the same devices on the same nodes, the same total
+    width; a cell without such fingers gets its netlist unchanged."""
+    sub, _ = bench.load_cdl(CELLS / f"{cell}.cdl", cell)
+    merged = func.merge_parallel(sub)
+    a, b = _width_per_device(sub), _width_per_device(merged)
+    assert a.keys() == b.keys()
+    assert all(abs(a[k] - b[k]) < 1e-12 * a[k] for k in a), cell
+    if len(merged.splitlines()) == len(sub.splitlines()):
+        assert merged == sub
+
+
+def test_a_damaged_finger_is_not_merged():
+    """One finger of LEV2_DOM_X4's P0 device on another drain stays a device of its own."""
+    sub, _ = bench.load_cdl(CELLS / "LEV2_DOM_X4.cdl", "LEV2_DOM_X4")
+    bad = sub.replace("XMNP0_1f3 VSS P0 xGGP_3 ", "XMNP0_1f3 VSS P0 xGGP_2 ", 1)
+    assert bad != sub
+    merged = func.merge_parallel(bad)
+    lines = [ln.split() for ln in merged.splitlines() if ln.startswith("XMNP0_1")]
+    assert sorted((t[3], t[-1]) for t in lines) == [("xGGP_2", "m=1"), ("xGGP_3", "m=4")], lines
