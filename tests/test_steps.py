@@ -213,3 +213,24 @@ def test_timing_report_loads_parse():
     assert timing.is_whole_run(timing.ALL, ["tt", "ss"], loads, True)
     assert not timing.is_whole_run(timing.ALL, ["tt", "ss"], [0.8e-15, 0.41e-15], True)
     assert not timing.is_whole_run(timing.ALL, ["tt", "ss"], loads, False)
+
+
+# ------------------------------------------------------------------ 0 F capacitors
+def test_zero_caps_dropped_others_kept():
+    """bench.drop_zero_caps (the tree and adder benches): a 0 F capacitor goes, any other
+    element stays, and a 0 F capacitor that is the only element on a node stays."""
+    text = "\n".join([".subckt T a b c", "XM1 a b 0 0 sg13_lv_nmos w=1u l=0.13u", "C1 a b 0",
+                      "C2 a 0 0.5f", "C3 b c 0", "C4 a b 0.0f", "R1 a b 10", ".ends"]) + "\n"
+    got = bench.drop_zero_caps(text).splitlines()
+    assert "C1 a b 0" not in got and "C4 a b 0.0f" not in got
+    assert "C2 a 0 0.5f" in got and "R1 a b 10" in got and got[1].startswith("XM1")
+    assert "C3 b c 0" in got          # c is on nothing else
+
+
+def test_zero_caps_of_the_extracted_tree():
+    """The extracted BK32_MIX `make trees` simulates: only its 0 F capacitors go."""
+    sub, _ = bench.load_cdl(_tree_pex(), "BK32_MIX")
+    kept = bench.drop_zero_caps(sub).splitlines()
+    gone = set(sub.splitlines()) - set(kept)
+    assert gone and all(ln.split()[0][0] == "C" and bench.parse_si(ln.split()[3]) == 0 for ln in gone)
+    assert sum(1 for ln in kept if ln.startswith("X")) == sum(1 for ln in sub.splitlines() if ln.startswith("X"))

@@ -154,7 +154,8 @@ def _spef_blocks(path: Path, keep_net) -> tuple[str, set[str]]:
 # ---------------------------------------------------------------- netlist
 def _sub(netlist: Path, cell: str) -> tuple[str, list[str]]:
     try:
-        return bench.load_cdl(netlist, cell)
+        sub, pins = bench.load_cdl(netlist, cell)
+        return bench.drop_zero_caps(sub), pins     # the extracted netlists' 0 F capacitors
     except bench.SimError as e:
         raise SimError(str(e)) from None
 

@@ -260,6 +260,38 @@ def load_cdl(path: Path, top: str) -> tuple[str, list[str]]:
     return "\n".join(text) + "\n", list(subs[top.upper()].pins)
 
 
+def drop_zero_caps(text: str) -> str:
+    """ngspice subcircuit text without its capacitors of exactly 0 F (Magic's C-only netlists
+    with cthresh 0 write one for every coupling it finds below its resolution: a third of the
+    extracted BK32_MIX's 4952).  A 0 F capacitor adds nothing to any equation; it only adds
+    entries to the sparse matrix (the extracted BK32_MIX at ff: 11 % of ngspice's CPU, the
+    same time points, outputs within 1e-13 V).  A capacitor whose removal would leave one of
+    its nodes on no other element stays."""
+    lines = text.splitlines()
+
+    def zero(t: list[str]) -> bool:
+        if len(t) != 4 or t[0][0] not in "Cc":
+            return False
+        try:
+            return parse_si(t[3]) == 0.0
+        except SimError:
+            return False
+    uses: dict[str, int] = {}
+    for ln in lines:
+        t = ln.split()
+        if t and not ln.startswith(".") and not zero(t):
+            for n in t[1:]:
+                if "=" not in n:
+                    uses[n] = uses.get(n, 0) + 1
+    out = []
+    for ln in lines:
+        t = ln.split()
+        if t and zero(t) and uses.get(t[1]) and uses.get(t[2]):
+            continue
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
 # ------------------------------------------------------------------ waveforms
 def pwl(points: list[tuple[float, float]], per_line: int = 6) -> str:
     """PWL(...) with continuation lines; points sorted by time, duplicates dropped."""

@@ -109,6 +109,7 @@ def run(name: str, corner: str = "tt", n_random: int = 20, seed: int = 1,
     if not cdl.is_file():
         raise bench.SimError(f"{cdl} missing: run `python3 -m shapt.tree` after `make gds`")
     sub, pins = bench.load_cdl(cdl, name)
+    sub = bench.drop_zero_caps(sub)     # the extracted macro's 0 F capacitors
     vecs = vectors(n_random, seed, t.width)
     vdd = cor.vdd
     src, tstop = stimulus(t, vecs, period, vdd, T_EDGE)

@@ -69,6 +69,7 @@ def _mc_deck(name: str, pex: Path, ks: list[int], seed: int) -> str:
     cor = bench.corner("tt")
     vdd, period = cor.vdd, CYCLE["tt"]
     sub, pins = bench.load_cdl(pex, name)
+    sub = bench.drop_zero_caps(sub)
     a, b = refadd.critical_vector(t.width)
     L = [f"* {name} extracted, mismatch Monte Carlo, critical vector", f".lib cornerMOSlv.lib {MC_LIB}",
          f".temp {MC_TEMP:g}", ".option method=gear", sub.rstrip(), f"Vdd vdd 0 DC {vdd:g}", "Vss vss 0 DC 0"]
