@@ -226,7 +226,7 @@ the committed reports (each report names the command that wrote it). Every targe
 |---|---|
 | `make gds` | `out/gds/CELL.gds`, `out/cdl/CELL.cdl`, `out/gds/CELL_frame.gds` + `.cdl` (cell between two TAPs), `out/gds/array.gds` + `.cdl`; the tree macros `out/gds/BK32_DOM.gds` ... `BK64_MIX.gds` with `out/cdl/NAME.lvs.cdl` (flat schematic for LVS) and `out/lef/NAME.lef` |
 | `make lef` | copies the regenerated macro LEF to `views/lef/` (committed; a test checks they are equal) |
-| `make drc` | kit `run_drc.py --no_density` on every frame and the array (`out/results/drc/*.json`) |
+| `make drc` | kit `run_drc.py --no_density` on every frame, the array, the kit abutment layout and the macros (`out/results/drc/*.json`); the 21 frames share one KLayout run and the 6 macros another (`shapt.verify.drc.run_batch`: each top with its own copy of its cells, 100 um apart; a marker goes to the top whose cell holds it), kit_abutment and the array run alone |
 | `make lvs` | kit KLayout LVS (deep) and netgen on the Magic extraction, every frame and the array |
 | `make func` | pre-layout function check of every hand CDL in ngspice at tt and ss against `shapt/model.py` |
 | `make verilog` | `views/verilog/shapt_cells.v` checked in Icarus against `shapt/model.py` on every vector |
@@ -354,8 +354,9 @@ block's kit adder as the TIGHT kit adder (the separate kitadder flow is not run)
 `out/compare/compare_ci.md`; `tests/test_compare.py` checks it. In `make test` it runs in two
 steps: `compare-ci-run` (`--measure-only`: the block, its checks and the ngspice runs) runs
 beside the trees instead of after them, and `compare-ci` (`--report-only`) writes the report
-after `trees` and `fo4`, whose figures it reads. (Started first, right after `gds`, it pushed
-the trees behind it and the products took 43 min instead of 34.)
+after `trees` and `fo4`, whose figures it reads. `compare-ci-run` and `trees` start together
+right after `gds` (the order of `CI_PRODUCTS`): started after the others, `compare-ci-run` ran
+alone for its last 6 min (ORFS and the block DRC on one core).
 
 ## CI budget (`make test` on 2 cores)
 
@@ -374,6 +375,13 @@ the adder step test 159 s. That is near the budget; the next issues (sizing, the
 trees, the Liberty sign-off) must pay for what they add. The leaf timing tables (issue 16) add
 about 25 s to `make timing-ci` and 6 s of tests (measured on their own; the whole `make test`
 was not rerun on a clean clone for them).
+CI time work (branch h5-ci-time; this machine, `taskset -c 2,3`, `make -j 2 -O ci-products` from
+`rm -rf out`, then the CI's pytest line): products 1912 -> 1688 s (idle core time 218 -> 28 s:
+`compare-ci-run` no longer ends alone; DRC in 4 KLayout runs instead of 29, 752 -> 247 s of
+run time; `make func` 294 -> 205 s, its longest checks first and a sized drive's identical
+fingers as one device; the tree and adder benches without the extracted netlists' 0 F
+capacitors, the tree runs 868 -> 723 s, every figure of `out/results/trees.json` the same);
+pytest 910 -> 911 s (649 -> 675 passed; the new tests take 17 s). In all 2822 -> 2599 s.
 What keeps `make test` inside the budget:
 
 - the products are built `make -j $(J)` (`make ci-products`) and every step takes its extra
