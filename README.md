@@ -438,17 +438,16 @@ What keeps `make test` inside the budget:
   of `reports/unmet.md`. The leaves' minimum output devices drive Metal5 trunks 100-300 um
   long: sizing (drive strengths) and a pitch-matched floorplan are the next levers.
 - **The sized tree (issue 16's schematic figure)**: the BK32_MIX schematic with the wire C of today's
-  macro and each leaf in the drive its load needs takes 693 ps = 8.86 FO4 at tt and 9.08 FO4 at ss
-  (goal 10 FO4: met; every leaf X1: 2088 ps = 26.7 FO4), at 3.78 pJ per cycle against 1.28 pJ
-  (`reports/tree_sized.md`, unmet row `bk32_mix_sized_pre`). X4: the eight LEV1s (LEV1_CD_X4's
-  schematic; its two-row layout came later and is not in the run) and L3_lo (LEV3_CD_X4: c16 33.1 fF, PP15 18.5 fF); L3_hi and
-  L2_hi stay X1 (their loads are within X1's rating). Four LEV1s and L3_lo see more than X4's 30 fF
-  (up to 34 fF, with LEV3_CD_X4's inputs). The X4 LEV1s put 414 fF of clock gate on ck0: 61 fF per
-  CLKBUF (rated about 43 fF), a 154 ps rise (224 ps at ss); CLKBUF_X4 in every buffer position: 62 ps,
-  636 ps = 8.13 FO4, at 4.95 pJ per cycle.
-  It is a schematic: the X4 leaves' own wiring is not in it, and the run predates the wider
-  nG10 / nP32 keepers of LEV3_CD_X4 (0.15 -> 0.27 / 0.20 um; `make sized-tree-ci` in CI measures
-  the current ones on the critical vector). The extracted trees are still built from X1 leaves:
+  macro and each leaf in the drive its load needs takes 708 ps = 9.05 FO4 at tt and 9.28 FO4 at ss
+  (goal 10 FO4: met; every leaf X1: 2088 ps = 26.7 FO4), at 3.80 pJ per cycle against 1.28 pJ
+  (`reports/tree_sized.md`, unmet row `bk32_mix_sized_pre`; 693 ps before LEV1_CD_X4's precharge
+  took `PRE_FACTOR` 3). X4: the eight LEV1s (LEV1_CD_X4) and L3_lo (LEV3_CD_X4: c16 33.1 fF, PP15
+  18.5 fF); L3_hi and L2_hi stay X1 (their loads are within X1's rating). Four LEV1s and L3_lo see
+  more than X4's 30 fF (up to 34 fF, with LEV3_CD_X4's inputs). The X4 LEV1s put 496 fF of clock
+  gate on ck0: 71.5 fF per CLKBUF, a 172 ps rise (250 ps at ss); CLKBUF_X4 in every buffer
+  position: 644 ps = 8.23 FO4, at 4.97 pJ per cycle.
+  It is a schematic: the X4 leaves' own wiring is not in it. The extracted trees are still built
+  from X1 leaves:
   27.4 FO4 (issue 17 tiles the drives).
 - **The SHAPT adder's evaluate margin at ss**: inside the adder the tree's carries come late:
   at ss c24 reaches the macro pin 6.3 ns after clk (the tree alone: 3.8 ns worst), its minimum

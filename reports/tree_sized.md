@@ -1,8 +1,8 @@
 # BK32_MIX: sized pre-layout schematic with the extracted wire loads (issue 16)
 
-Written by `python3 -m shapt.sim.tree_sized --corners tt ss --random 20 -j 2 --clkbuf CLKBUF --beside-clkbuf CLKBUF_X4 --json reports/tree_sized.json --report reports/tree_sized.md` (`shapt/sim/tree_sized.py`; its docstring gives the method). 1964 s with 2 ngspice processes.
+Written by `python3 -m shapt.sim.tree_sized --corners tt ss --random 20 -j 4 --clkbuf CLKBUF --beside-clkbuf CLKBUF_X4 --json reports/tree_sized.json --report reports/tree_sized.md` (`shapt/sim/tree_sized.py`; its docstring gives the method). 803 s with 4 ngspice processes.
 
-- **Wire loads**: read at run time from today's macro, `out/gds/BK32_MIX.gds` (layout commit a725a0e, GDS sha1 14d440afb47a): Magic C-only extraction of out/gds/NAME.gds (magic.extract as tree_post.extract runs it, cthresh 0); nets named by KLayout's comparer against out/cdl/NAME.lvs.cdl; wire C = every capacitor on the net, ground and coupling (a coupling counts on both nets); no device C. Written to `out/tree_sized/wires_BK32_MIX.json`; each is one capacitor to VSS on its net in both netlists.
+- **Wire loads**: read at run time from today's macro, `out/gds/BK32_MIX.gds` (layout commit 7eaf3ac, GDS sha1 41b5ab42d5bb): Magic C-only extraction of out/gds/NAME.gds (magic.extract as tree_post.extract runs it, cthresh 0); nets named by KLayout's comparer against out/cdl/NAME.lvs.cdl; wire C = every capacitor on the net, ground and coupling (a coupling counts on both nets); no device C. Written to `out/tree_sized/wires_BK32_MIX.json`; each is one capacitor to VSS on its net in both netlists.
 - **Drives**: each leaf instance takes the smallest drive whose rated load (`shapt.sizing.rated_load_ff`) covers its largest output load: wire C + the gate C of the pins the output drives (`S.cg_ff_um` x gate width) + 0.4 fF on a tree output (the bench's load). Drives that exist as generators: LEV1_CD: LEV1_CD, LEV1_CD_X4; LEV2_DOM: LEV2_DOM, LEV2_DOM_X4; LEV3_CD: LEV3_CD, LEV3_CD_X4.
 - **Bench**: `shapt.sim.tree.run` (every carry against `shapt.refadd`, maximum step T_EDGE/5) on the usual set of the tree bench (critical, zeros, ones, alternating, a carry killed in each group, 20 random, seed 1); cycle = the extracted macro's rated cycle (tt 10 ns, ss 16 ns), half precharge, half evaluate (the X1 tree with these loads needs more than the schematic bench's 2 ns evaluate). Clock buffers: `CLKBUF` before every leaf, as in the schematic. FO4 = the kit `sg13g2_inv_1` FO4 (`out/fo4/fo4.json`: tt 78.2 ps, ss 121.3 ps).
 - Not included: the leaves' own internal wiring (dynamic nodes, the X4 drives' fingers), which the extracted leaves have and these schematics do not; the operands come from ideal sources (their energy is not in the supply current).
@@ -12,33 +12,33 @@ Written by `python3 -m shapt.sim.tree_sized --corners tt ss --random 20 -j 2 --c
 | schematic | corner | vectors | carries = reference adder | worst carry (ps) | FO4 | goal | energy / cycle (fJ) | noise (V) |
 |---|---|---|---|---|---|---|---|---|
 | X1 leaves | tt | 31 | yes | 2088.3 (c28) | 26.70 | <= 10 FO4: not met | 1278 | 0.01 c12 (rand10) |
-| sized | tt | 31 | yes | 693.1 (c28) | 8.86 | <= 10 FO4: met | 3780 | 0.04 c4 (rand11) |
+| sized | tt | 31 | yes | 708.1 (c28) | 9.05 | <= 10 FO4: met | 3797 | 0.04 c4 (rand11) |
 | X1 leaves | ss | 31 | yes | 3346.4 (c28) | 27.59 | <= 10 FO4: not met | 1015 | 0.01 c12 (rand10) |
-| sized | ss | 31 | yes | 1101.6 (c28) | 9.08 | <= 10 FO4: met | 3006 | 0.04 c4 (rand11) |
-| sized, CLKBUF_X4 buffers | tt | 31 | yes | 636.3 (c28) | 8.13 | <= 10 FO4: met | 4948 | 0.04 c4 (rand11) |
+| sized | ss | 31 | yes | 1125.4 (c28) | 9.28 | <= 10 FO4: met | 3019 | 0.04 c4 (rand11) |
+| sized, CLKBUF_X4 buffers | tt | 31 | yes | 643.9 (c28) | 8.23 | <= 10 FO4: met | 4966 | 0.04 c4 (rand11) |
 
 Arrival on the critical vector (clk 50 % to carry 50 %, ps):
 
 | schematic | corner | c4 | c8 | c12 | c16 | c20 | c24 | c28 | GP16 | GG16 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | X1 leaves | tt | 634 | 1057 | 1076 | 1539 | 2066 | 2085 | 2088 | 1316 | - |
-| sized | tt | 306 | 392 | 409 | 454 | 669 | 690 | 693 | 532 | - |
+| sized | tt | 321 | 407 | 424 | 469 | 684 | 705 | 708 | 546 | - |
 | X1 leaves | ss | 1008 | 1689 | 1718 | 2457 | 3312 | 3341 | 3346 | 2059 | - |
-| sized | ss | 481 | 622 | 649 | 718 | 1064 | 1096 | 1102 | 826 | - |
-| sized, CLKBUF_X4 buffers | tt | 249 | 335 | 352 | 397 | 612 | 633 | 636 | 476 | - |
+| sized | ss | 505 | 646 | 673 | 742 | 1088 | 1120 | 1125 | 848 | - |
+| sized, CLKBUF_X4 buffers | tt | 256 | 343 | 360 | 405 | 620 | 640 | 644 | 482 | - |
 
 Where the time goes (tt, critical vector): each output's driver, its load against the drive's rating, its arrival and its 10-90 % rise (ps), X1 -> sized:
 
 | output | driver | X1: load / rated (fF) | sized: drive, load / rated (fF) | arrival X1 -> sized | rise X1 -> sized |
 |---|---|---|---|---|---|
-| c4 | L1_0.GG | 20.2 / 3.26 | LEV1_CD_X4, 31.3 / 30 | 634 -> 306 | 629 -> 129 |
-| c8 | L3_lo.c8 | 2.9 / 3.26 | LEV3_CD_X4, 2.9 / 30 | 1057 -> 392 | 110 -> 28 |
-| c12 | L3_lo.c12 | 2.2 / 3.26 | LEV3_CD_X4, 2.2 / 30 | 1076 -> 409 | 148 -> 50 |
-| c16 | L3_lo.c16 | 33.1 / 3.26 | LEV3_CD_X4, 33.1 / 30 | 1539 -> 454 | 1001 -> 120 |
-| c20 | L3_hi.c8 | 2.9 / 3.26 | LEV3_CD, 2.9 / 3.26 | 2066 -> 669 | 116 -> 99 |
-| c24 | L3_hi.c12 | 2.2 / 3.26 | LEV3_CD, 2.2 / 3.26 | 2085 -> 690 | 155 -> 138 |
-| c28 | L3_hi.c16 | 2.4 / 3.26 | LEV3_CD, 2.4 / 3.26 | 2088 -> 693 | 159 -> 143 |
-| GP16 | L2_hi.GGP | 2.4 / 3.04 | LEV2_DOM, 2.4 / 3.04 | 1316 -> 532 | 104 -> 95 |
+| c4 | L1_0.GG | 20.2 / 3.26 | LEV1_CD_X4, 31.3 / 30 | 634 -> 321 | 629 -> 130 |
+| c8 | L3_lo.c8 | 2.9 / 3.26 | LEV3_CD_X4, 2.9 / 30 | 1057 -> 407 | 110 -> 29 |
+| c12 | L3_lo.c12 | 2.2 / 3.26 | LEV3_CD_X4, 2.2 / 30 | 1076 -> 424 | 148 -> 50 |
+| c16 | L3_lo.c16 | 33.1 / 3.26 | LEV3_CD_X4, 33.1 / 30 | 1539 -> 469 | 1001 -> 119 |
+| c20 | L3_hi.c8 | 2.9 / 3.26 | LEV3_CD, 2.9 / 3.26 | 2066 -> 684 | 116 -> 98 |
+| c24 | L3_hi.c12 | 2.2 / 3.26 | LEV3_CD, 2.2 / 3.26 | 2085 -> 705 | 155 -> 138 |
+| c28 | L3_hi.c16 | 2.4 / 3.26 | LEV3_CD, 2.4 / 3.26 | 2088 -> 708 | 159 -> 142 |
+| GP16 | L2_hi.GGP | 2.4 / 3.04 | LEV2_DOM, 2.4 / 3.04 | 1316 -> 546 | 104 -> 95 |
 
 ## Drive of each leaf
 
@@ -99,11 +99,11 @@ The buffers of a row drive its spine in parallel: load per buffer = (spine wire 
 |---|---|---|---|---|---|---|---|---|---|
 | X1 leaves | tt | ck0 | 76.3 | 51.5 | 127.8 | 8 | 16.0 | 55 | 53 |
 | X1 leaves | tt | ck1 | 34.2 | 8.1 | 42.3 | 3 | 14.1 | 49 | 50 |
-| sized | tt | ck0 | 76.3 | 414.5 | 490.8 | 8 | 61.4 | 154 | 101 |
+| sized | tt | ck0 | 76.3 | 496.0 | 572.4 | 8 | 71.5 | 172 | 114 |
 | sized | tt | ck1 | 34.2 | 13.4 | 47.6 | 3 | 15.9 | 52 | 52 |
 | X1 leaves | ss | ck0 | 76.3 | 51.5 | 127.8 | 8 | 16.0 | 82 | 78 |
 | X1 leaves | ss | ck1 | 34.2 | 8.1 | 42.3 | 3 | 14.1 | 74 | 76 |
-| sized | ss | ck0 | 76.3 | 414.5 | 490.8 | 8 | 61.4 | 224 | 155 |
+| sized | ss | ck0 | 76.3 | 496.0 | 572.4 | 8 | 71.5 | 250 | 175 |
 | sized | ss | ck1 | 34.2 | 13.4 | 47.6 | 3 | 15.9 | 77 | 78 |
-| sized, CLKBUF_X4 buffers | tt | ck0 | 76.3 | 414.5 | 490.8 | 8 | 61.4 | 62 | 51 |
+| sized, CLKBUF_X4 buffers | tt | ck0 | 76.3 | 496.0 | 572.4 | 8 | 71.5 | 65 | 55 |
 | sized, CLKBUF_X4 buffers | tt | ck1 | 34.2 | 13.4 | 47.6 | 3 | 15.9 | 36 | 38 |
