@@ -19,12 +19,11 @@ Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured resu
 | leaf_rated_fo4 | Each tree leaf drive's slowest output at its rated load (shapt.sizing) and the tree's input slew (footless leaves; footed ones take their operands in precharge), extracted, tt, in FO4 (tt); the slowest drive | <= 2 FO4 | 13.52 FO4 (LEV2_DOM GGP at 3.04 fF, tree edge: 1057.8 ps / FO4 78.2 ps) | `leaf_rated_fo4`: out/timing/leaf_rated.json, out/fo4/fo4.json |
 | lev1_cd_mc | LEV1_CD failing samples in the mismatch Monte Carlo (1000 samples; the most on any output) | <= 0 samples | not measured: fewer than 1000 samples in reports/mc.md: {'GP': 200, 'GG': 200, 'E': 200} | `mc_fails`: reports/mc.md |
 
-## Not built (4)
+## Not built (2)
 
 | id | item |
 |---|---|
 | leaves_pitch_matched | Tree leaves pitch-matched to the template's bit pitch |
 | tree_liberty | Liberty for the tree macros |
-| x4_timing | Timing tables of the X4 drives (shapt/sim/timing.py) - at ss in the bench's 1 ns precharge LEV1_DOM_X4's GG does not fall (2 ns, the rated half cycle, restores it) and LEV3_DOM_X4's PP droops by charge sharing at 0.4 fF (its stack's inner nodes want their own precharge, as LEV1_DOM_X4's have) |
 
-Met: bk32_mix_sized_pre (8.865 FO4 (693.4 ps (c28) / FO4 78.2 ps)); bk32_mix_energy (1.704 pJ (1704 fJ)); inv_x1_fo4 (1.339 % (INV_X1 89.3 ps, FO4x 88.1 ps)); leaf_delay_before (0.9381 (LEV1_DOM GG: 703.6 ps / 750.0 ps)); clkbuf_drive (1.865 FO4 (CLKBUF_X4, 107.78 fF per buffer, ss: 226.2 ps / FO4 121.3 ps)); leaf_drives_mc (0 samples (LEV1_DOM_X4 GP: 0 of 50 (every row: >= 50))).
+Met: bk32_mix_sized_pre (9.053 FO4 (708.1 ps (c28) / FO4 78.2 ps)); bk32_mix_energy (1.704 pJ (1704 fJ)); inv_x1_fo4 (1.339 % (INV_X1 89.3 ps, FO4x 88.1 ps)); leaf_delay_before (0.9381 (LEV1_DOM GG: 703.6 ps / 750.0 ps)); clkbuf_drive (1.904 FO4 (CLKBUF_X4, 126.33 fF per buffer, ss: 231.0 ps / FO4 121.3 ps)); leaf_drives_mc (0 samples (LEV1_DOM_X4 GP: 0 of 50 (every row: >= 50))).
