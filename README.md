@@ -405,6 +405,12 @@ run time; `make func` 294 -> 205 s, its longest checks first and a sized drive's
 fingers as one device; the tree and adder benches without the extracted netlists' 0 F
 capacitors, the tree runs 868 -> 723 s, every figure of `out/results/trees.json` the same);
 pytest 910 -> 911 s (649 -> 675 passed; the new tests take 17 s). In all 2822 -> 2599 s.
+Issue 16 as a whole (the five X4 drives in every check, their timing tables in `make timing-ci`,
+`tests/test_precharge.py`, `make spine-ci`), with that work: a clean clone pinned to 2 cores
+here (`taskset -c 0,1`, empty HOME, nothing else running) took 2960 s = 49.3 min, 730 tests
+passed (setup 3.2, products 29.3, pytest 16.8 min). The longest tests: the 25-sample leaf Monte
+Carlo's setup 234 s, the CI Liberty regeneration 225 s, the adder step test 118 s, the
+swapped-carries tree check 96 s.
 What keeps `make test` inside the budget:
 
 - the products are built `make -j $(J)` (`make ci-products`) and every step takes its extra
