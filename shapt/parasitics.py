@@ -289,8 +289,7 @@ def device_caps(cell: str, work: Path) -> dict[str, float]:
         raise ParasiticsError(f"{cell}: hand CDL line {other[0]} is not a kit MOS device (a flat CDL is expected)")
     # a sized drive's identical parallel fingers as one device of m = their count: the same
     # C on every net (LEV1_DOM_X4: 10.3 -> 4.1 s of ngspice, every net's C the same to the bit)
-    from .sim import func
-    return node_caps(cell, func.merge_parallel("\n".join(sub.lines)).splitlines(), work)
+    return node_caps(cell, bench.merge_parallel("\n".join(sub.lines)).splitlines(), work)
 
 
 def subckt_lines(netlist: Path, top: str) -> list[str]:

@@ -223,10 +223,10 @@ def _width_per_device(text: str) -> dict:
 @pytest.mark.parametrize("cell", sorted(CELL_MODEL))
 def test_merged_fingers_are_the_same_circuit(cell):
     """func.check simulates a hand CDL with its identical parallel fingers as one device of
-    m = their count (func.merge_parallel): the same devices on the same nodes, the same total
+    m = their count (bench.merge_parallel): the same devices on the same nodes, the same total
     width; a cell without such fingers gets its netlist unchanged."""
     sub, _ = bench.load_cdl(CELLS / f"{cell}.cdl", cell)
-    merged = func.merge_parallel(sub)
+    merged = bench.merge_parallel(sub)
     a, b = _width_per_device(sub), _width_per_device(merged)
     assert a.keys() == b.keys()
     assert all(abs(a[k] - b[k]) < 1e-12 * a[k] for k in a), cell
@@ -239,6 +239,6 @@ def test_a_damaged_finger_is_not_merged():
     sub, _ = bench.load_cdl(CELLS / "LEV2_DOM_X4.cdl", "LEV2_DOM_X4")
     bad = sub.replace("XMNP0_1f3 VSS P0 xGGP_3 ", "XMNP0_1f3 VSS P0 xGGP_2 ", 1)
     assert bad != sub
-    merged = func.merge_parallel(bad)
+    merged = bench.merge_parallel(bad)
     lines = [ln.split() for ln in merged.splitlines() if ln.startswith("XMNP0_1")]
     assert sorted((t[3], t[-1]) for t in lines) == [("xGGP_2", "m=1"), ("xGGP_3", "m=4")], lines

@@ -12,6 +12,7 @@ import pytest
 
 from conftest import require_product
 from shapt import cells, sizing, tree, unmet
+from shapt.sim import bench
 from shapt.sim import tree as tree_sim
 from shapt.sim import tree_sized as S
 
@@ -113,7 +114,7 @@ def _widths(cdl: str) -> dict:
 @pytest.mark.parametrize("cell", ["LEV1_CD_X4", "LEV2_DOM_X4"])
 def test_parallel_fingers_merged_the_same_devices(cell):
     gen = sizing.sized_cdl(cell)
-    merged = S.merge_parallel(gen)
+    merged = bench.merge_parallel(gen)
     assert _widths(merged) == _widths(gen)
     n = lambda c: sum(1 for ln in c.splitlines() if ln.startswith("M"))
     assert n(merged) < n(gen)
@@ -124,7 +125,7 @@ def test_series_fingers_are_not_merged():
     cdl = ("MA x a n1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1\nMB n1 b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1\n"
            "MC x a n2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1\nMD x a n1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1\n"
            "ME n1 a x VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2\n")
-    got = S.merge_parallel(cdl).splitlines()
+    got = bench.merge_parallel(cdl).splitlines()
     assert got[0].endswith("m=3") and len(got) == 4      # ME (drain and source swapped) joins MA
 
 

@@ -260,6 +260,55 @@ def load_cdl(path: Path, top: str) -> tuple[str, list[str]]:
     return "\n".join(text) + "\n", list(subs[top.upper()].pins)
 
 
+def merge_parallel(text: str) -> str:
+    """Netlist text (a CDL's M lines or ngspice's X lines) with identical parallel kit devices
+    as one device of m = the sum of their m.
+
+    Two device lines merge when they have the same gate, bulk, model and parameters (but m) and
+    the same two diffusion nets, drain and source either way round; within one subcircuit
+    only.  The kit's sg13_lv_* pass m to the model's mult, so the circuit is the same; a sized
+    drive's netlist has one line per finger (LEV1_DOM_X4: 244), which ngspice solves several
+    times slower than the merged devices.  Lines that differ in anything, a damaged finger
+    too, stay apart; the first line of a group keeps its place and names, its m the sum."""
+    out: list[str] = []
+    at: dict[tuple, int] = {}
+    total: dict[int, float] = {}
+    for ln in text.splitlines():
+        tok = ln.split()
+        if ln.lower().startswith((".subckt", ".ends")):
+            at.clear()
+            out.append(ln)
+            continue
+        if len(tok) < 6 or tok[0][0] not in "MmXx" or tok[5] not in KIT_DEVICES \
+                or any("=" not in x for x in tok[6:]):
+            out.append(ln)
+            continue
+        ms = [x for x in tok[6:] if x.lower().startswith("m=")]
+        if len(ms) > 1:
+            out.append(ln)
+            continue
+        key = (tuple(sorted((tok[1], tok[3]))), tok[2], tok[4], tok[5],
+               tuple(sorted(x for x in tok[6:] if not x.lower().startswith("m="))))
+        m = float(ms[0].split("=", 1)[1]) if ms else 1.0
+        if key in at:
+            total[at[key]] += m
+            continue
+        at[key] = len(out)
+        total[len(out)] = m
+        out.append(ln)
+    for i, m in total.items():
+        tok = out[i].split()
+        ms = [k for k, x in enumerate(tok) if x.lower().startswith("m=")]
+        if ms and float(tok[ms[0]].split("=", 1)[1]) == m:
+            continue
+        if ms:
+            tok[ms[0]] = f"m={m:g}"
+        else:
+            tok.append(f"m={m:g}")
+        out[i] = " ".join(tok)
+    return "\n".join(out) + "\n"
+
+
 def drop_zero_caps(text: str) -> str:
     """ngspice subcircuit text without its capacitors of exactly 0 F (Magic's C-only netlists
     with cthresh 0 write one for every coupling it finds below its resolution: a third of the

@@ -88,47 +88,6 @@ SOLVER_LADDER = [
 ]
 
 
-def merge_parallel(text: str) -> str:
-    """ngspice subcircuit text with identical parallel kit devices as one device.
-
-    Two device lines merge only when everything but their name and ``m`` is the same, in the
-    same order (drain, gate, source, bulk, model, every other parameter): one line of
-    m = the sum of their m.  The kit's sg13_lv_* pass m to the model's mult, so the circuit
-    is the same one; a sized drive's hand CDL has one line per finger (LEV1_DOM_X4: 244), which
-    ngspice solves several times slower than the merged devices.  Lines that differ in
-    anything, a damaged finger too, stay apart."""
-    out: list[str] = []
-    at: dict[tuple, int] = {}
-    m_of: dict[int, float] = {}
-    for ln in text.splitlines():
-        tok = ln.split()
-        if ln.lower().startswith((".subckt", ".ends")):
-            at.clear()                 # merge within one subcircuit only
-            out.append(ln)
-            continue
-        if len(tok) < 6 or tok[0][0] not in "Xx" or tok[5] not in bench.KIT_DEVICES:
-            out.append(ln)
-            continue
-        par = [x for x in tok[6:] if not x.lower().startswith("m=")]
-        ms = [x for x in tok[6:] if x.lower().startswith("m=")]
-        if len(ms) > 1 or any("=" not in x for x in tok[6:]):
-            out.append(ln)
-            continue
-        m = float(ms[0].split("=", 1)[1]) if ms else 1.0
-        key = (tuple(tok[1:6]), tuple(par))
-        if key in at:
-            m_of[at[key]] += m
-            continue
-        at[key] = len(out)
-        m_of[len(out)] = m
-        out.append(ln)
-    for i, m in m_of.items():
-        tok = out[i].split()
-        if float(next((x.split("=", 1)[1] for x in tok[6:] if x.lower().startswith("m=")), 1)) != m:
-            out[i] = " ".join([x for x in tok if not x.lower().startswith("m=")] + [f"m={m:g}"])
-    return "\n".join(out) + "\n"
-
-
 def build_deck(cell: str, cdl: Path, corner: bench.Corner, period: float, t_edge: float,
                t_in: float, c_load: float, vectors_sel: list[int] | None = None,
                options: str = "method=gear", tmax_per_period: float = 10
@@ -141,7 +100,7 @@ def build_deck(cell: str, cdl: Path, corner: bench.Corner, period: float, t_edge
         raise SimError(f"unknown cell: {cell} (not in shapt.model.CELL_MODEL)")
     _fn, ins, outs = model.CELL_MODEL[cell]
     sub, pins = bench.load_cdl(cdl, cell)
-    sub = merge_parallel(sub)
+    sub = bench.merge_parallel(sub)   # a sized drive's fingers as m-devices
     want = set(ins) | set(outs) | set(model.SUPPLIES)
     if {p.upper() for p in pins} != {p.upper() for p in want} or len(pins) != len(want):
         raise SimError(f"{cdl}: .SUBCKT {cell} pins {' '.join(pins)} differ from the model's"

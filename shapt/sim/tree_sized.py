@@ -149,35 +149,8 @@ def pick(load_ff: float, names: list[str]) -> str:
 
 def cell_cdl(cell: str) -> str:
     """The netlist of a cell: the hand CDL (X1, CLKBUF ...), or the sized drive's generator
-    with its identical parallel fingers as one device of m = their count (``merge_parallel``)."""
-    return merge_parallel(sizing.sized_cdl(cell)) if cells.drive(cell) > 1 else tile.cdl_text(cell)
-
-
-def merge_parallel(cdl: str) -> str:
-    """The CDL with identical devices in parallel (same gate, bulk, model and size, the same
-    two diffusion nets) as one device of m = the sum of their m: the kit's sg13_lv_* pass m to
-    the model's mult, so the circuit is the same; ngspice solves the fingered X4 drives (one
-    line per finger, 225 devices in LEV1_CD_X4) in less than half the time."""
-    out: list[str] = []
-    at: dict[tuple, int] = {}
-    for ln in cdl.splitlines():
-        tok = ln.split()
-        if not tok or tok[0][0] not in "Mm" or len(tok) < 6:
-            out.append(ln)
-            continue
-        par = dict(x.split("=", 1) for x in tok[6:] if "=" in x)
-        key = (tuple(sorted((tok[1], tok[3]))), tok[2], tok[4], tok[5],
-               tuple(sorted((k, v) for k, v in par.items() if k != "m")))
-        m = int(par.get("m", "1"))
-        if key in at:
-            i = at[key]
-            t = out[i].split()
-            t = [f"m={int(x.split('=')[1]) + m}" if x.startswith("m=") else x for x in t]
-            out[i] = " ".join(t)
-        else:
-            at[key] = len(out)
-            out.append(ln if "m" in par else f"{ln} m=1")
-    return "\n".join(out) + "\n"
+    with its identical parallel fingers as one device of m = their count (``bench.merge_parallel``)."""
+    return bench.merge_parallel(sizing.sized_cdl(cell)) if cells.drive(cell) > 1 else tile.cdl_text(cell)
 
 
 _GATE_UM: dict[str, dict[str, float]] = {}
