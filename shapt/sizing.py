@@ -127,13 +127,13 @@ def leaf(cell: str, s: Sizing = S) -> tuple[Stage, dict[str, Node], dict[str, St
     if k == 1 or leaf_name not in NODE_FANOUT:
         raise PdkError(f"{cell}: not a sized drive in the sizing table")
     out = out_gate(rated_load_ff(cell), s)
-    lv = PRE_FACTOR.get(leaf_name, 1)
-    nodes = {x: node(n * out.c_in_ff, W_KEEP, s, lv) for x, n in NODE_FANOUT[leaf_name].items()}
+    k_pre = PRE_FACTOR.get(leaf_name, 1)
+    nodes = {x: node(n * out.c_in_ff, W_KEEP, s, k_pre) for x, n in NODE_FANOUT[leaf_name].items()}
     inv = {}
     for x, (_z, drives) in INNER.get(leaf_name, {}).items():
         load = sum(n * nodes[y].w_pd for y, n in drives.items()) * s.cg_ff_um + s.wire_ff
         inv[x] = out_gate(load, s)
-        nodes[x] = node(inv[x].c_in_ff, W_KEEP, s, lv)
+        nodes[x] = node(inv[x].c_in_ff, W_KEEP, s, k_pre)
     return out, nodes, inv
 
 

@@ -9,9 +9,9 @@ then two static gates (inputs fall only in evaluate, so outputs only rise):
     GG = OAI21(nG32; nP32, nG10)             = G32 + P32 G10
 Each dynamic node has a keeper driven by its own small feedback inverter.
 X1 (LEV1_CD): the minimum devices of shapt/cells/gates.py.  X4 (LEV1_CD_X4): the same
-network with the widths of shapt.sizing, wide devices in fingers, on two rows (shapt.tall).  One row has no track assignment for it (over a fingered nG
-pull-down seven nets, four operands, the foot, the inner node and the node, cross every
-column).  Two rows do, with each bit pair's pieces in an order that keeps every operand's
+network with the widths of shapt.sizing, wide devices in fingers, on two rows (shapt.tall).
+One row has no track assignment for it (over a fingered nG pull-down seven nets, four
+operands, the foot, the inner node and the node, cross every column).  Two rows do, with each bit pair's pieces in an order that keeps every operand's
 track short: nG's head, its two a1 b1 pieces, its a0 b0 chain, then nP's a0 and b0
 pieces, its a1 b1 piece and its head (BIT_ORDER).  The lower row holds OAI21 (GG), bits
 1..0 and NOR2 (GP); the upper row (mirrored, the VDD rail shared) bits 3..2.  nP32 and

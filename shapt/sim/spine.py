@@ -214,20 +214,9 @@ def track_c_per_um() -> dict:
 
 # ------------------------------------------------------------------ loads
 def pex(cell: str) -> Path:
-    """The Magic C-only netlist of CELL_frame (out/gds, ``make gds``), extracted as
-    timing.pex_netlist does but into out/spine/extract/ (timing-ci extracts beside it in CI)."""
-    from shapt.verify import VerifyError, magic
-    gds = timing.frame_gds(cell)
-    if not gds.is_file():
-        raise SimError(f"{gds} missing: run `make gds` (python3 -m shapt.build) first")
-    run_dir = OUT / "extract" / f"{cell}_frame"
-    net = run_dir / f"{cell}_frame_pex.spice"
-    if not net.is_file() or net.stat().st_mtime < gds.stat().st_mtime:
-        try:
-            magic.extract(gds, f"{cell}_frame", run_dir)
-        except VerifyError as e:
-            raise SimError(str(e)) from None
-    return net
+    """The Magic C-only netlist of CELL_frame (out/gds, ``make gds``), extracted as timing does
+    but into out/spine/extract/ (timing-ci extracts beside it in CI)."""
+    return timing.pex_netlist(cell, where=OUT / "extract")
 
 
 @functools.lru_cache(maxsize=None)

@@ -105,7 +105,6 @@ ROOT = bench.ROOT
 OUT = ROOT / "out" / "timing"
 REPORT = ROOT / "reports" / "cells_timing.md"
 
-ROW_H = 3.78
 REPORT_LOADS = [0.8e-15, 0.4e-15]     # F: the committed report's loads (--loads 0.8f,0.4f)
 PERIOD = 3e-9            # one vector per cycle: precharge T_PRE, then evaluate
 T_PRE = 1e-9             # LEV1_DOM GP needs ~1.3 ns of evaluate at ss
@@ -134,9 +133,8 @@ def _drives(name: str) -> list[str]:
     return sorted((c for c in cellmod.CELLS if cellmod.base(c) == name), key=cellmod.drive)
 
 
-# The drives timed in the tables: X1 and the sized X4 (LEV1_DOM_X4 entered once its precharge
-# counted its two domino levels, shapt.sizing.PRE_LEVELS: at one it failed this bench's 1 ns
-# precharge at ss).
+# The drives timed in the tables: X1 and the sized X4 (LEV1_DOM_X4 and LEV1_CD_X4 entered once
+# their precharge took shapt.sizing.PRE_FACTOR: at 1 they failed this bench's 1 ns precharge at ss).
 TIMED_DRIVES = (1, 4)
 DOMINO = [c for b in DOMINO_BASES for c in _drives(b) if cellmod.drive(c) in TIMED_DRIVES]
 ALL = STATIC + DOMINO
@@ -289,13 +287,14 @@ def frame_gds(cell: str) -> Path:
     return ROOT / "out" / "gds" / f"{cell}_frame.gds"
 
 
-def pex_netlist(cell: str, force: bool = False) -> Path:
-    """The Magic C-only netlist of CELL_frame (extracted again when the GDS is newer)."""
+def pex_netlist(cell: str, force: bool = False, where: Path | None = None) -> Path:
+    """The Magic C-only netlist of CELL_frame (extracted again when the GDS is newer), in
+    ``where`` (default out/timing/extract; a step that runs beside timing-ci has its own)."""
     from shapt.verify import VerifyError, magic
     gds = frame_gds(cell)
     if not gds.is_file():
         raise SimError(f"{gds} missing: run `make gds` (python3 -m shapt.build) first")
-    run = OUT / "extract" / f"{cell}_frame"
+    run = (where or OUT / "extract") / f"{cell}_frame"
     pex = run / f"{cell}_frame_pex.spice"
     if force or not pex.is_file() or pex.stat().st_mtime < gds.stat().st_mtime:
         try:
@@ -967,7 +966,7 @@ def write_leaf_json(results: list[CellTiming], corner: str = "tt", path: Path = 
 # ---------------------------------------------------------------- report
 def gds_size(cell: str) -> tuple[float, float]:
     """Width and height of the prBoundary (189/4) of out/gds/CELL.gds, the layout that was
-    extracted (a cell of two rows, shapt.tall, is 2 x ROW_H high)."""
+    extracted (a cell of two rows, shapt.tall, is two template rows high)."""
     import gdstk
     gds = ROOT / "out" / "gds" / f"{cell}.gds"
     if not gds.is_file():
