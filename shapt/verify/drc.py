@@ -41,14 +41,19 @@ def _category(text: str) -> str:
 
 def parse_lyrdb(path: Path) -> tuple[str, Counter]:
     """Return (top-cell, Counter of rule -> number of items)."""
+    top = (ET.parse(path).getroot().findtext("top-cell") or "").strip()
+    return top, Counter(cat for cat, _cell, _vals in _item_cells(path))
+
+
+def _item_cells(path: Path) -> list[tuple[str, str, str]]:
+    """(category, cell, values text) of every item of a lyrdb."""
     root = ET.parse(path).getroot()
-    top = (root.findtext("top-cell") or "").strip()
-    counts: Counter = Counter()
     items = root.find("items")
-    if items is not None:
-        for item in items.findall("item"):
-            counts[_category(item.findtext("category"))] += 1
-    return top, counts
+    out = []
+    for item in (items.findall("item") if items is not None else []):
+        vals = " ".join((v.text or "") for v in item.iter("value"))
+        out.append((_category(item.findtext("category")), (item.findtext("cell") or "").strip(), vals))
+    return out
 
 
 def run(gds: Path, top: str, run_dir: Path, timeout: float = 3600) -> DrcResult:
@@ -113,17 +118,6 @@ BATCH_TOP = "DRC_BATCH"
 # between shapes that are not pads or fill (LU.a / LU.b 20 um to a tap, the largest), so no
 # marker of one top depends on another.
 BATCH_GAP = 100.0
-
-
-def _item_cells(path: Path) -> list[tuple[str, str, str]]:
-    """(category, cell, values text) of every item of a lyrdb."""
-    root = ET.parse(path).getroot()
-    items = root.find("items")
-    out = []
-    for item in (items.findall("item") if items is not None else []):
-        vals = " ".join((v.text or "") for v in item.iter("value"))
-        out.append((_category(item.findtext("category")), (item.findtext("cell") or "").strip(), vals))
-    return out
 
 
 def run_batch(tops: list[tuple[Path, str]], run_dir: Path, gap: float = BATCH_GAP,
