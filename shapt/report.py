@@ -78,7 +78,7 @@ def main(argv=None) -> int:
     tall = []
     for n in cells.CELLS:
         b = cells.get(n)
-        if b.height > T.H:
+        if b.rows > 1:
             tall.append(n)
         top = n if n == "TAP" else f"{n}_frame"
         peer = KIT_PEER.get(n, "")

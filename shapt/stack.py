@@ -101,6 +101,14 @@ class Built:
     tap_xs: list = field(default_factory=list)   # centres of those taps
     height: float = T.H          # one template row; a cell of two rows (shapt.tall) 2 T.H
 
+    @property
+    def rows(self) -> int:
+        """Template rows the cell spans (height / T.H): 1, or 2 for a cell of shapt.tall."""
+        k = round(self.height / T.H)
+        if k < 1 or abs(k * T.H - self.height) > 1e-6:
+            raise ValueError(f"{self.name}: height {self.height} is not a whole number of rows")
+        return k
+
 
 _G = re.compile(r"^\[([A-Za-z_][\w]*)(?::(.*))?\]$")
 

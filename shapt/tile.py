@@ -31,14 +31,6 @@ def cdl_text(name: str) -> str:
     return cells.cdl_path(name).read_text()
 
 
-def rows_of(built) -> int:
-    """Template rows a cell spans (Built.height / T.H): 1, or 2 for a cell of shapt.tall."""
-    k = round(built.height / T.H)
-    if k < 1 or abs(k * T.H - built.height) > 1e-6:
-        raise ValueError(f"{built.name}: height {built.height} is not a whole number of rows")
-    return k
-
-
 def row_ref(cell, x: float, r: int) -> gdstk.Reference:
     """cell (one row high) at x in row r of a block's stacking (odd rows mirrored)."""
     return gdstk.Reference(cell, (x, (r + 1) * T.H if r % 2 else r * T.H), x_reflection=bool(r % 2))
@@ -47,7 +39,7 @@ def row_ref(cell, x: float, r: int) -> gdstk.Reference:
 def frame(built, tap):
     """TAP | cell | TAP; a cell of two rows gets a TAP in each row on each side."""
     top = gdstk.Cell(f"{built.name}_frame")
-    rows = range(rows_of(built))
+    rows = range(built.rows)
     top.add(*[row_ref(tap.cell, 0, r) for r in rows])
     top.add(gdstk.Reference(built.cell, (T.tap_w, 0)))
     top.add(*[row_ref(tap.cell, T.tap_w + built.width, r) for r in rows])
@@ -110,8 +102,8 @@ def array(builts: dict, names: list[str], nrows: int = 3):
     each of its rows where a row of one-row cells has one."""
     top = gdstk.Cell("array")
     insts, clock_runs = [], []
-    single = [n for n in names if rows_of(builts[n]) == 1]
-    tall = [n for n in names if rows_of(builts[n]) == 2]
+    single = [n for n in names if builts[n].rows == 1]
+    tall = [n for n in names if builts[n].rows == 2]
     if len(single) + len(tall) != len(names):
         raise ValueError("array: cells more than two rows high")
     band = nrows + nrows % 2 if tall else None          # the band's lower row
@@ -135,7 +127,7 @@ def array(builts: dict, names: list[str], nrows: int = 3):
         prev_clocked = None
         for i, n in enumerate(_row_with_taps(order, builts)):
             b = builts[n]
-            if r == band and rows_of(b) == 1:      # a TAP of the band: one in each of its rows
+            if r == band and b.rows == 1:      # a TAP of the band: one in each of its rows
                 for k in (0, 1):
                     top.add(row_ref(b.cell, x, r + k))
                     insts.append((f"r{r + k}_{i}", n))
@@ -230,8 +222,8 @@ def kit_abutment(builts: dict, names: list[str], neighbours=KIT_NEIGHBOURS, top_
     | c (FS) | K | c (S) | K."""
     kc, kw = kit_cells(neighbours)
     top = gdstk.Cell(top_name)
-    single = [n for n in names if rows_of(builts[n]) == 1]
-    tall = [n for n in names if rows_of(builts[n]) == 2]
+    single = [n for n in names if builts[n].rows == 1]
+    tall = [n for n in names if builts[n].rows == 2]
     for k, n_kit in enumerate(neighbours):
         for m, orients in enumerate(ROW_ORIENTS):
             y0, x = (2 * k + m) * T.H, 0.0

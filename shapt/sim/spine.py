@@ -117,6 +117,7 @@ class _OneRow:
     """A two-row cell (shapt.tall: LEV1_CD_X4) as the tiler's one-row footprint of its width: the
     tiler places one-row cells only (issue 17); the cell joins its two rows' clock spines, its
     extracted clock pin holds both, so a spine counts its width once."""
+    rows = 1
 
     def __init__(self, built):
         self._b = built
@@ -124,15 +125,9 @@ class _OneRow:
     def __getattr__(self, k):
         return getattr(self._b, k)
 
-    @property
-    def height(self):
-        from shapt.template import T
-        return T.H
-
 
 def _one_row(built):
-    from shapt.template import T
-    return _OneRow(built) if built.height > T.H + 1e-9 else built
+    return _OneRow(built) if built.rows > 1 else built
 
 
 def spines(t: tree.Tree) -> list[dict]:

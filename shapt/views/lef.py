@@ -118,7 +118,7 @@ def macro(name: str, built) -> list[str]:
     for net, r in sorted(built.m3_pins.items()):
         claim(net, "Metal3", r)
     h = T.rail_w / 2
-    for k in range(round(built.height / T.H) + 1):      # rails on every row edge: VSS, VDD, VSS ...
+    for k in range(built.rows + 1):      # rails on every row edge: VSS, VDD, VSS ...
         claim("VDD" if k % 2 else "VSS", "Metal1", (0.0, k * T.H - h, built.width, k * T.H + h))
 
     def shapes(pred, layers=LAYERS):
