@@ -2,11 +2,15 @@
 
     python3 -m shapt.unmet [--goals docs/goals.yaml] [--out reports/unmet.md]
 
-Each goal names a reader below (READERS) and the files it reads (paths relative to the
+Each goal names the section of the specification it comes from (docs/spec.md, ``spec:
+"§n.m"``), a reader below (READERS) and the files it reads (paths relative to the
 repository; a list = the first that exists).  A reader returns the measured figure or
 raises NotMeasured; it never simulates.  A goal leaves the list only when its figure is
 read and meets the goal; a missing file or figure keeps the row as "not measured".  Items
-with ``built: false`` always stay.  A bad goals file (unknown reader, kind, role or
+with ``built: false`` always stay.  A goal with ``when: end`` is read from what the whole CI
+run writes, tests included (.ci/run's own record, the tests' Monte Carlo and Liberty
+regenerations): `make unmet-ci` at the end of .ci/run judges it, and before the run has
+written it the row stays as "not measured".  A bad goals file (unknown reader, kind, role or
 argument; missing file) stops with one line naming it and writes nothing; the list is
 written to a temporary file and renamed, never left half written.
 """
@@ -28,6 +32,7 @@ import yaml
 
 ROOT = Path(__file__).resolve().parents[1]
 GOALS = ROOT / "docs" / "goals.yaml"
+SPEC = ROOT / "docs" / "spec.md"
 REPORT = ROOT / "reports" / "unmet.md"
 KINDS = {"<=": operator.le, ">=": operator.ge, "<": operator.lt}
 TREE_KIND = "post"                      # extracted runs of `make trees`
@@ -304,6 +309,132 @@ def leaf_dyn_wire_ratio(files) -> Measured:
     return Measured(_number(w, "worst wire C ratio"), where)
 
 
+@reader("trees")
+def tree_noise_vdd(files) -> Measured:
+    """The highest evaluate noise on a carry that must stay low (trees.json's noise_v: the
+    highest voltage in evaluate of a carry whose reference value is 0) over every run, in
+    VDD of the run's corner."""
+    from shapt.sim import bench
+    runs = _json(files["trees"]).get("runs", [])
+    if not runs:
+        raise NotMeasured(f"no run in {_rel(files['trees'])}")
+    share = {}
+    for r in runs:
+        key = (r.get("tree"), r.get("kind"), r.get("corner"))
+        if key[2] not in bench.CORNERS:
+            raise NotMeasured(f"{_rel(files['trees'])}: a run at unknown corner {key[2]!r}")
+        share[key] = _number(r.get("noise_v"), f"noise of {' '.join(map(str, key))}") / bench.CORNERS[key[2]].vdd
+    worst = max(share, key=share.get)
+    r = next(r for r in runs if (r.get("tree"), r.get("kind"), r.get("corner")) == worst)
+    return Measured(share[worst], f"{' '.join(worst)}: {r['noise_v']:.3f} V on {r.get('noise_at')}")
+
+
+@reader("mc")
+def mc_least_samples(files, cells: list[str]) -> Measured:
+    """The fewest samples (good + failing) of any row (output or energy) of any of cells in a
+    leaf Monte Carlo report; a cell the report does not hold counts 0 samples."""
+    from shapt.sim import mc
+    rows = mc.parse_report(_text(files["mc"]))
+    per = {c: min((s.n + s.fails for k, s in rows.items() if k[0] == c), default=0) for c in cells}
+    least = min(cells, key=lambda c: per[c])
+    absent = [c for c in cells if per[c] == 0]
+    return Measured(per[least], f"{least}: {per[least]}"
+                    + (f"; not in the report: {', '.join(absent)}" if absent else ""))
+
+
+@reader("mc")
+def mc_energy_w(files, cells: list[str]) -> Measured:
+    """The share of cells whose energy row in a leaf Monte Carlo report gives mu + 3 sigma."""
+    from shapt.sim import bench
+    energy = [row for _h, row in bench.table_rows(_text(files["mc"])) if "mu [fJ]" in row]
+    if not energy:
+        raise NotMeasured(f"no energy table in {_rel(files['mc'])}")
+    have = set()
+    for row in energy:
+        col = next((k for k in row if k.replace(" ", "").startswith("mu+3sigma")), None)
+        try:
+            if col is not None and row.get("cell") in cells and math.isfinite(float(row[col])):
+                have.add(row["cell"])
+        except ValueError:
+            pass
+    lack = [c for c in cells if c not in have]
+    return Measured(len(have) / len(cells), f"{len(have)} of {len(cells)} cells"
+                    + (f"; no energy mu+3sigma for {', '.join(lack)}" if lack else ""))
+
+
+def liberty_inputs(text: str) -> set[tuple[str, str]]:
+    """{(cell, input pin)} of a Liberty text: the pins whose block says direction : input."""
+    from shapt.views import rowcheck
+    out = set()
+    for m in re.finditer(r"\bcell \((\w+)\)", text):
+        c0, c1 = rowcheck._block(text, m.end())
+        cell_t = text[c0:c1]
+        for pm in re.finditer(r"\bpin \((\w+)\)", cell_t):
+            p0, p1 = rowcheck._block(cell_t, pm.end())
+            if re.search(r"\bdirection : input;", cell_t[p0:p1]):
+                out.add((m.group(1), pm.group(1)))
+    return out
+
+
+@reader("committed", "regen")
+def liberty_regen_share(files, corners: list[str]) -> Measured:
+    """The share of (cell, input pin, corner) of the committed row-cell Liberty files (folder
+    ``committed``) whose pin the CI regeneration wrote (the same file name, once, under the
+    folder ``regen``); a partial regeneration leaves a pin out."""
+    from shapt.views import liberty
+    total, done, short = 0, 0, []
+    for ck in corners:
+        name = liberty.lib_path(ck).name
+        want = liberty_inputs(_text(Path(files["committed"]) / name))
+        if not want:
+            raise NotMeasured(f"no input pin in {_rel(Path(files['committed']) / name)}")
+        got = sorted(Path(files["regen"]).glob(f"**/{name}"))
+        if len(got) != 1:
+            raise NotMeasured(f"{len(got)} regenerations of {name} under {_rel(files['regen'])} (one expected)")
+        have = liberty_inputs(got[0].read_text()) & want
+        total, done = total + len(want), done + len(have)
+        if len(have) < len(want):
+            short.append(f"{ck} {len(have)} of {len(want)}")
+    return Measured(done / total, f"{done} of {total} (cell, input, corner)"
+                    + (f"; {', '.join(short)}" if short else ""))
+
+
+def _devices(text: str) -> list[tuple[str, ...]]:
+    """The device lines of a CDL without their names, sorted."""
+    return sorted(tuple(ln.split()[1:]) for ln in text.splitlines() if ln[:1] in ("M", "m"))
+
+
+@reader("cells")
+def drive_cdl_from_spec(files) -> Measured:
+    """How many sized drives' CDLs (folder ``cells``) hold exactly the devices that
+    shapt.sizing writes from the drive's layout Spec: a schematic taken from the layout's own
+    source, which LVS cannot hold against it."""
+    from shapt import sizing
+    drives = sizing.sized_cells()
+    if not drives:
+        raise NotMeasured("no sized drive in shapt.cells")
+    same = [c for c in drives if _devices(_text(Path(files["cells"]) / f"{c}.cdl")) == _devices(sizing.sized_cdl(c))]
+    return Measured(len(same), f"{len(same)} of {len(drives)} drives" + (f": {', '.join(same)}" if same else ""))
+
+
+@reader("run", "end")
+def ci_minutes(files, cores: int | None = None) -> Measured:
+    """.ci/run's wall time in minutes, from its start (out/ci/run.json: start_epoch, nproc, j)
+    to its end (out/ci/run_end.json: end_epoch, written just before the unmet list).  With
+    ``cores``, only a run on a machine of that many cores (nproc) measures it."""
+    run, end = _json(files["run"]), _json(files["end"])
+    start = _number(run.get("start_epoch"), f"start_epoch in {_rel(files['run'])}")
+    stop = _number(end.get("end_epoch"), f"end_epoch in {_rel(files['end'])}")
+    n, j = run.get("nproc"), run.get("j")
+    minutes = (stop - start) / 60
+    if minutes < 0:
+        raise NotMeasured(f"the run ended before it started ({_rel(files['end'])})")
+    if cores is not None and n != cores:
+        raise NotMeasured(f"this run had {n} cores (J = {j}) and took {minutes:.1f} min; "
+                          f"the {cores}-core time is measured only by a run on {cores} cores")
+    return Measured(minutes, f"{n} cores, J = {j}")
+
+
 # ---------------------------------------------------------------- goals
 @dataclass
 class Goal:
@@ -316,6 +447,8 @@ class Goal:
     files: dict | None = None       # role -> [candidate paths]
     args: dict | None = None
     built: bool = True
+    spec: str = ""                  # the section of docs/spec.md, "§n.m"
+    at_end: bool = False            # when: end (read from what the whole CI run writes)
 
     def goal_text(self) -> str:
         return f"{self.kind} {self.value:g} {self.unit}".strip()
@@ -328,12 +461,29 @@ def _rel(p: Path) -> str:
         return str(p)
 
 
-def parse_goal(e, i: int) -> Goal:
+SPEC_REF = re.compile(r"§(\d+)(?:\.(\d+))?")
+
+
+def spec_sections(path: Path = SPEC) -> set[str]:
+    """The section numbers docs/spec.md defines: "§n" of its "## §n" headings, "§n.m" of
+    its "- §n.m" items."""
+    text = Path(path).read_text() if Path(path).is_file() else ""
+    return set(re.findall(r"^## (§\d+)\b", text, re.M)) | set(re.findall(r"^- (§\d+\.\d+)\b", text, re.M))
+
+
+def parse_goal(e, i: int, sections: set[str] | None = None) -> Goal:
     if not isinstance(e, dict) or not isinstance(e.get("id"), str) or not isinstance(e.get("figure"), str):
         raise GoalsError(f"entry {i + 1}: needs an id and a figure")
     gid = e["id"]
+    ref = e.get("spec")
+    if not isinstance(ref, str) or not SPEC_REF.fullmatch(ref):
+        raise GoalsError(f"goal '{gid}': needs spec: the section of docs/spec.md it comes from (\"§n.m\")")
+    if sections is not None and ref not in sections:
+        raise GoalsError(f"goal '{gid}': spec {ref} is not a section of docs/spec.md")
+    if e.get("when", "run") not in ("run", "end"):
+        raise GoalsError(f"goal '{gid}': unknown when {e.get('when')!r} (run or end)")
     if e.get("built") is False:
-        return Goal(gid, e["figure"], built=False)
+        return Goal(gid, e["figure"], built=False, spec=ref)
     goal, meas = e.get("goal"), e.get("measured")
     if not isinstance(goal, dict) or not isinstance(meas, dict):
         raise GoalsError(f"goal '{gid}': needs goal and measured (or built: false)")
@@ -355,10 +505,11 @@ def parse_goal(e, i: int) -> Goal:
     except TypeError as ex:
         raise GoalsError(f"goal '{gid}': reader {name}: {ex}") from None
     return Goal(gid, e["figure"], float(goal["value"]), str(goal.get("unit", "")), goal["kind"], name,
-                {r: [p] if isinstance(p, str) else list(p) for r, p in files.items()}, args)
+                {r: [p] if isinstance(p, str) else list(p) for r, p in files.items()}, args,
+                spec=ref, at_end=e.get("when") == "end")
 
 
-def load_goals(path: Path) -> list[Goal]:
+def load_goals(path: Path, spec: Path = SPEC) -> list[Goal]:
     path = Path(path)
     if not path.is_file():
         raise GoalsError(f"goals file {path} not found")
@@ -368,7 +519,10 @@ def load_goals(path: Path) -> list[Goal]:
         raise GoalsError(f"goals file {path}: not YAML ({str(e).splitlines()[0]})") from None
     if not isinstance(entries, list) or not entries:
         raise GoalsError(f"goals file {path}: not a list of goals")
-    goals = [parse_goal(e, i) for i, e in enumerate(entries)]
+    sections = spec_sections(spec)
+    if not sections:
+        raise GoalsError(f"specification {spec}: missing or without sections")
+    goals = [parse_goal(e, i, sections) for i, e in enumerate(entries)]
     seen = set()
     for g in goals:
         if g.id in seen:
@@ -415,14 +569,16 @@ def markdown(rows: list[Row], goals_path: Path) -> str:
     unbuilt = [r for r in rows if not r.goal.built]
     L = ["# Unmet goals", "",
          f"Written by `python3 -m shapt.unmet` from `{_rel(goals_path)}` and the measured results named in "
-         "each row (read, never simulated here). A figure leaves this list only when it is read and meets "
+         "each row (read, never simulated here); each row names the section of the specification "
+         "(`docs/spec.md`) it comes from. A figure leaves this list only when it is read and meets "
          "its goal; a missing product keeps its row as \"not measured\".", "",
          f"## Figures not yet met ({len(unmet)} of {len(figs)})", "",
-         "| id | figure | goal | measured now | where measured |", "|---|---|---|---|---|"]
-    L += ["| " + " | ".join(_cell(c) for c in (r.goal.id, r.goal.figure, r.goal.goal_text(), r.measured, r.where))
+         "| id | spec | figure | goal | measured now | where measured |", "|---|---|---|---|---|---|"]
+    L += ["| " + " | ".join(_cell(c) for c in (r.goal.id, r.goal.spec, r.goal.figure, r.goal.goal_text(),
+                                               r.measured, r.where))
           + " |" for r in unmet]
-    L += ["", f"## Not built ({len(unbuilt)})", "", "| id | item |", "|---|---|"]
-    L += [f"| {_cell(r.goal.id)} | {_cell(r.goal.figure)} |" for r in unbuilt]
+    L += ["", f"## Not built ({len(unbuilt)})", "", "| id | spec | item |", "|---|---|---|"]
+    L += [f"| {_cell(r.goal.id)} | {r.goal.spec} | {_cell(r.goal.figure)} |" for r in unbuilt]
     met = [r for r in figs if r.met]
     L += ["", "Met: " + ("; ".join(f"{r.goal.id} ({r.measured})" for r in met) if met else "none") + ".", ""]
     return "\n".join(L)

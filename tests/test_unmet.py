@@ -1,5 +1,6 @@
 """The unmet list (shapt/unmet.py) from docs/goals.yaml and small measured results of
-tests/cases/unmet/ (every goal just met there), and from the real products."""
+tests/cases/unmet/ (every goal just met there), and from the real products; every goal
+names a section of the specification (docs/spec.md)."""
 import json
 import re
 import shutil
@@ -31,7 +32,37 @@ def case(tmp_path) -> Path:
     d = tmp_path / "case"
     shutil.copytree(CASE, d)
     _every_leaf_drive(d / "leaf_rated.json")
+    _drive_schematics(d / "cells")
     return d
+
+
+def _merged(cdl: str) -> str:
+    """A drive's netlist as a schematic draws it: the parallel fingers of one device (same
+    nets, model and length) one line with their total width."""
+    keep, widths = [], {}
+    for ln in cdl.splitlines():
+        t = ln.split()
+        if ln[:1] in ("M", "m"):
+            key = tuple(t[1:6]) + tuple(x for x in t[6:] if not x.startswith("w="))
+            if key not in widths:
+                keep.append(key)
+                widths[key] = 0.0
+            widths[key] += float(next(x for x in t if x.startswith("w="))[2:-1])
+        elif not (ln.upper().startswith(".ENDS")):
+            keep.append(ln)
+    out = [ln if isinstance(ln, str) else f"M{i} " + " ".join(ln[:5]) + f" w={widths[ln]:.2f}u " + " ".join(ln[5:])
+           for i, ln in enumerate(keep)]
+    return "\n".join(out + [".ENDS"]) + "\n"
+
+
+def _drive_schematics(d: Path):
+    """Every sized drive's CDL in d as a schematic whose devices are not the Spec's fingers."""
+    from shapt import sizing
+    d.mkdir(exist_ok=True)
+    for c in sizing.sized_cells():
+        text = _merged(sizing.sized_cdl(c))
+        assert unmet._devices(text) != unmet._devices(sizing.sized_cdl(c)), c
+        (d / f"{c}.cdl").write_text(text)
 
 
 def _every_leaf_drive(f: Path):
@@ -136,6 +167,49 @@ def set_spine(case, ps):
     f.write_text(json.dumps(d))
 
 
+def set_mc_rows(case, name, cell, n):
+    """Every row of cell in the case's Monte Carlo report ``name`` at n good samples."""
+    f = case / name
+    f.write_text(re.sub(rf"^(\| {cell} \|(?: [^|]* \|){{1,2}}) \d+ \| 0 \|", rf"\1 {n} | 0 |",
+                        f.read_text(), flags=re.M))
+
+
+def set_energy_w(case, cell, value):
+    """The case's energy mu+3sigma of cell in mc.md."""
+    f = case / "mc.md"
+    f.write_text(re.sub(rf"^(\| {cell} \| [^|]* \| 1000 \| 0 \| [\d.]+ \| [\d.]+ \|) [^|]+ \|",
+                        rf"\1 {value} |", f.read_text(), flags=re.M))
+
+
+def drop_regen_pin(case, name, cell, pin):
+    """Pin ``pin`` of ``cell`` left out of the case's regenerated Liberty ``name``."""
+    f = next((case / "regen").glob(f"**/{name}"))
+    text = f.read_text()
+    from shapt.views import rowcheck
+    c0 = text.index(f"cell ({cell})")
+    p = text.index(f"pin ({pin})", c0)
+    a, b = rowcheck._block(text, p)
+    f.write_text(text[:p] + text[b:])
+
+
+def spec_cdl(case, cell):
+    """The case's CDL of a sized drive replaced by the one shapt.sizing writes from its Spec."""
+    from shapt import sizing
+    (case / "cells" / f"{cell}.cdl").write_text(sizing.sized_cdl(cell))
+
+
+def set_noise(case, tree, corner, v):
+    set_tree(case, tree, corner, "noise_v", v)
+
+
+def set_ci_time(case, seconds, nproc=2):
+    f = case / "run.json"
+    d = json.loads(f.read_text())
+    d["nproc"] = nproc
+    f.write_text(json.dumps(d))
+    (case / "run_end.json").write_text(json.dumps({"end_epoch": d["start_epoch"] + seconds}))
+
+
 # goal: (set it just met, set it just past: one ps / one percent / one sample)
 EDGES = {
     "bk32_mix_delay_tt": (lambda c: set_tree(c, "BK32_MIX", "tt", "worst_ps", 624.0),   # 8 x 78 ps
@@ -174,18 +248,38 @@ EDGES = {
                       lambda c: set_leaf_wire(c, 3.03)),
     "clkbuf_drive": (lambda c: set_spine(c, 156.0),                     # 2 x 78 ps
                      lambda c: set_spine(c, 157.0)),
+    "mc_full_samples": (lambda c: set_mc_rows(c, "mc.md", "LEV3_CD_X4", 1000),
+                        lambda c: set_mc_rows(c, "mc.md", "LEV3_CD_X4", 999)),
+    "mc_ci_samples": (lambda c: set_mc_rows(c, "mc_ci.md", "LEV2_DOM_X4", 50),
+                      lambda c: set_mc_rows(c, "mc_ci.md", "LEV2_DOM_X4", 49)),
+    "mc_energy_w": (lambda c: set_energy_w(c, "LEV3_DOM", 43.0),
+                    lambda c: set_energy_w(c, "LEV3_DOM", "-")),
+    "liberty_ci_whole": (lambda c: None,                                # every (cell, input, corner)
+                         lambda c: drop_regen_pin(c, "shapt_row_fast_1p32V_m40C.lib", "XOR2_X1", "B")),
+    "drive_cdl_by_hand": (lambda c: None,                               # no drive's CDL is its Spec's
+                          lambda c: spec_cdl(c, "LEV2_DOM_X4")),
+    "tree_noise": (lambda c: set_noise(c, "BK32_MIX", "tt", 0.12),      # 0.1 x 1.2 V
+                   lambda c: set_noise(c, "BK32_MIX", "tt", 0.1212)),
+    "ci_time": (lambda c: set_ci_time(c, 3600, nproc=8),                # 60 min on any machine
+                lambda c: set_ci_time(c, 3606, nproc=8)),
+    "ci_time_2core": (lambda c: set_ci_time(c, 3600),                   # 60 min on 2 cores
+                      lambda c: set_ci_time(c, 3606)),
 }
+UNBUILT = {"leaves_pitch_matched", "tree_liberty", "row_abutment_no_short", "data_buffers", "row_speed_area",
+           "adder_map", "liberty_signoff", "liberty_independent_bench", "lvs_size_port_faults", "gcd_block",
+           "block_constraints", "fault_opens", "checks_fail_closed", "one_solver_setting", "gates_just_past",
+           "minmax_both_orders", "independent_bench"}
 
 
 def test_case_meets_every_goal_and_lists_the_unbuilt(case):
     rs = rows(case)
     assert unmet_ids(rs) == set(), {i: rs[i].measured for i in unmet_ids(rs)}
-    assert {i for i, r in rs.items() if not r.goal.built} == {"leaves_pitch_matched", "tree_liberty"}
+    assert {i for i, r in rs.items() if not r.goal.built} == UNBUILT
     out = case / "unmet.md"
     assert unmet.main(["--goals", str(case_goals(case)), "--out", str(out)]) == 0
     text = out.read_text()
     assert f"## Figures not yet met (0 of {len(EDGES)})" in text
-    assert "| leaves_pitch_matched |" in text and "| tree_liberty |" in text
+    assert all(f"| {i} | {rs[i].goal.spec} |" in text for i in UNBUILT)
 
 
 def test_every_goal_has_an_edge_case():
@@ -221,7 +315,7 @@ def test_missing_measurement_is_not_measured(case):
     (case / "trees.json").unlink()
     rs = rows(case)
     tree_goals = {i for i, r in rs.items() if r.goal.built and "trees" in r.goal.files}
-    assert len(tree_goals) == 7
+    assert len(tree_goals) == 8
     assert unmet_ids(rs) == tree_goals
     for i in tree_goals:
         assert rs[i].measured == f"not measured: {case / 'trees.json'} missing"
@@ -267,11 +361,11 @@ def test_mc_with_fewer_samples_is_not_measured(case):
 
 
 def test_unbuilt_items_always_stay(case):
-    entries = [{"id": "x", "figure": "a row cell", "built": False}]
+    entries = [{"id": "x", "spec": "§2.6", "figure": "a row cell", "built": False}]
     rs = rows(case, entries)
     assert not rs["x"].met and rs["x"].measured == "not built"
     text = unmet.markdown(list(rs.values()), case / "goals.yaml")
-    assert "## Not built (1)" in text and "| x | a row cell |" in text
+    assert "## Not built (1)" in text and "| x | §2.6 | a row cell |" in text
 
 
 @pytest.mark.parametrize("damage,named", [
@@ -281,6 +375,10 @@ def test_unbuilt_items_always_stay(case):
     (lambda e: e[0]["measured"]["args"].__setitem__("corners", "tt"), "unexpected keyword argument 'corners'"),
     (lambda e: e[0]["goal"].__setitem__("value", "eight"), "value 'eight' is not a number"),
     (lambda e: e.append(dict(e[0])), "id 'bk32_mix_delay_tt' twice"),
+    (lambda e: e[0].pop("spec"), "needs spec: the section of docs/spec.md"),
+    (lambda e: e[0].__setitem__("spec", "§42.1"), "spec §42.1 is not a section of docs/spec.md"),
+    (lambda e: e[0].__setitem__("spec", "3.3"), "needs spec: the section of docs/spec.md"),
+    (lambda e: e[0].__setitem__("when", "later"), "unknown when 'later'"),
 ])
 def test_bad_goals_file_one_line_error_and_no_list(case, capsys, damage, named):
     entries = yaml.safe_load(unmet.GOALS.read_text())
@@ -328,7 +426,7 @@ def test_real_list_from_real_products(tmp_path):
         if not g.built:
             assert f"| {g.id} |" in text
             continue
-        if all(not (ROOT / p).is_file() for paths in g.files.values() for p in paths):
+        if all(not (ROOT / p).exists() for paths in g.files.values() for p in paths):
             assert rs[g.id].measured.endswith("missing") and not rs[g.id].met
         assert (f"| {g.id} |" in text) == (not rs[g.id].met)
 
@@ -344,10 +442,49 @@ def test_committed_list_is_this_runs():
     """reports/unmet.md (`make unmet`) lists the same goals as this run's products give:
     in CI every product exists, so every goal read from them is measured here (a goal read
     from a committed report may be "not measured" -- e.g. fewer Monte Carlo samples than it
-    asks -- and then stays in the list like any unmet goal)."""
+    asks -- and then stays in the list like any unmet goal).  A goal read at the end of the
+    CI run (when: end: its wall time, the tests' own Monte Carlo and Liberty regeneration) is
+    judged by `make unmet-ci` after the tests and is left out of this comparison."""
     import re
     rows, _ = unmet.build(unmet.GOALS)
-    assert [r.goal.id for r in rows
+    now = [r for r in rows if not r.goal.at_end]
+    assert [r.goal.id for r in now
             if r.measured.startswith("not measured") and not reads_a_committed_report(r.goal)] == []
     committed = set(re.findall(r"^\| (\w+) \|", (ROOT / "reports/unmet.md").read_text(), re.M)) - {"id"}
-    assert committed == {r.goal.id for r in rows if not r.met}
+    at_end = {r.goal.id for r in rows if r.goal.at_end}
+    assert committed - at_end == {r.goal.id for r in now if not r.met}
+
+
+def test_every_goal_cites_a_section_of_the_specification():
+    sections = unmet.spec_sections()
+    assert {"§1", "§9", "§3.3", "§9.2"} <= sections
+    goals = unmet.load_goals(unmet.GOALS)
+    assert all(g.spec in sections for g in goals)
+    text = unmet.GOALS.read_text()
+    assert not re.search(r"\b(issue \d+|the brief)\b", text, re.I)
+
+
+def test_spec_sections_need_the_file(tmp_path):
+    assert unmet.spec_sections(tmp_path / "nospec.md") == set()
+    with pytest.raises(unmet.GoalsError, match="nospec.md: missing or without sections"):
+        unmet.load_goals(unmet.GOALS, tmp_path / "nospec.md")
+
+
+def test_ci_time_other_machine_is_not_measured_for_two_cores(case):
+    set_ci_time(case, 600, nproc=8)
+    rs = rows(case)
+    assert rs["ci_time"].met
+    assert rs["ci_time_2core"].measured.startswith("not measured: this run had 8 cores")
+
+
+def test_liberty_regen_needs_one_file_a_corner(case):
+    f = case / "regen" / "ss" / "shapt_row_slow_1p08V_125C.lib"
+    (case / "regen" / "tt" / f.name).write_text(f.read_text())
+    assert "2 regenerations of shapt_row_slow_1p08V_125C.lib" in rows(case)["liberty_ci_whole"].measured
+
+
+def test_mc_counts_an_absent_drive_as_none(case):
+    f = case / "mc_ci.md"
+    f.write_text("\n".join(l for l in f.read_text().splitlines() if "| LEV1_CD_X4 |" not in l) + "\n")
+    r = rows(case)["mc_ci_samples"]
+    assert not r.met and r.measured.startswith("0 samples") and "not in the report: LEV1_CD_X4" in r.measured

@@ -1,16 +1,49 @@
-# Mismatch Monte Carlo (a small case for tests/test_unmet.py)
+# Mismatch Monte Carlo (a small case for tests/test_unmet.py: every leaf drive at 1000 samples)
 
 ## Delay
 
-| cell | impl | output | n | fails | mu [ps] | sigma [ps] |
-|---|---|---|---|---|---|---|
-| LEV1_DOM | Conv_Dom | GP | 990 | 10 | 785.28 | 56.01 |
-| LEV1_CD | New_CD | GP | 1000 | 0 | 580.92 | 34.12 |
-| LEV1_CD | New_CD | GG | 1000 | 0 | 769.03 | 132.34 |
+| cell | impl | output | n | fails | mu [ps] | sigma [ps] | mu+3sigma [ps] |
+|---|---|---|---|---|---|---|---|
+| LEV1_DOM | Conv_Dom | GP | 990 | 10 | 500.00 | 20.00 | 560.00 |
+| LEV1_DOM | Conv_Dom | GG | 1000 | 0 | 510.00 | 20.00 | 570.00 |
+| LEV1_CD | New_CD | GP | 1000 | 0 | 500.00 | 20.00 | 560.00 |
+| LEV1_CD | New_CD | GG | 1000 | 0 | 510.00 | 20.00 | 570.00 |
+| LEV2_DOM | Conv_Dom | GGP | 1000 | 0 | 500.00 | 20.00 | 560.00 |
+| LEV2_DOM | Conv_Dom | GGG | 1000 | 0 | 510.00 | 20.00 | 570.00 |
+| LEV3_DOM | Conv_Dom | PP | 1000 | 0 | 500.00 | 20.00 | 560.00 |
+| LEV3_DOM | Conv_Dom | c8 | 1000 | 0 | 510.00 | 20.00 | 570.00 |
+| LEV3_DOM | Conv_Dom | c12 | 1000 | 0 | 520.00 | 20.00 | 580.00 |
+| LEV3_DOM | Conv_Dom | c16 | 1000 | 0 | 530.00 | 20.00 | 590.00 |
+| LEV3_CD | Conv_CD | PP | 1000 | 0 | 500.00 | 20.00 | 560.00 |
+| LEV3_CD | Conv_CD | c8 | 1000 | 0 | 510.00 | 20.00 | 570.00 |
+| LEV3_CD | Conv_CD | c12 | 1000 | 0 | 520.00 | 20.00 | 580.00 |
+| LEV3_CD | Conv_CD | c16 | 1000 | 0 | 530.00 | 20.00 | 590.00 |
+| LEV1_DOM_X4 |  | GP | 1000 | 0 | 500.00 | 20.00 | 560.00 |
+| LEV1_DOM_X4 |  | GG | 1000 | 0 | 510.00 | 20.00 | 570.00 |
+| LEV1_CD_X4 |  | GP | 1000 | 0 | 500.00 | 20.00 | 560.00 |
+| LEV1_CD_X4 |  | GG | 1000 | 0 | 510.00 | 20.00 | 570.00 |
+| LEV2_DOM_X4 |  | GGP | 1000 | 0 | 500.00 | 20.00 | 560.00 |
+| LEV2_DOM_X4 |  | GGG | 1000 | 0 | 510.00 | 20.00 | 570.00 |
+| LEV3_DOM_X4 |  | PP | 1000 | 0 | 500.00 | 20.00 | 560.00 |
+| LEV3_DOM_X4 |  | c8 | 1000 | 0 | 510.00 | 20.00 | 570.00 |
+| LEV3_DOM_X4 |  | c12 | 1000 | 0 | 520.00 | 20.00 | 580.00 |
+| LEV3_DOM_X4 |  | c16 | 1000 | 0 | 530.00 | 20.00 | 590.00 |
+| LEV3_CD_X4 |  | PP | 1000 | 0 | 500.00 | 20.00 | 560.00 |
+| LEV3_CD_X4 |  | c8 | 1000 | 0 | 510.00 | 20.00 | 570.00 |
+| LEV3_CD_X4 |  | c12 | 1000 | 0 | 520.00 | 20.00 | 580.00 |
+| LEV3_CD_X4 |  | c16 | 1000 | 0 | 530.00 | 20.00 | 590.00 |
 
 ## Energy per cycle
 
-| cell | impl | n | fails | mu [fJ] | sigma [fJ] |
-|---|---|---|---|---|---|
-| LEV1_DOM | Conv_Dom | 1000 | 0 | 40.1 | 1.2 |
-| LEV1_CD | New_CD | 1000 | 0 | 20.3 | 0.8 |
+| cell | impl | n | fails | mu [fJ] | sigma [fJ] | mu+3sigma [fJ] |
+|---|---|---|---|---|---|---|
+| LEV1_DOM | Conv_Dom | 1000 | 0 | 40.0 | 1.0 | 43.0 |
+| LEV1_CD | New_CD | 1000 | 0 | 40.0 | 1.0 | 43.0 |
+| LEV2_DOM | Conv_Dom | 1000 | 0 | 40.0 | 1.0 | 43.0 |
+| LEV3_DOM | Conv_Dom | 1000 | 0 | 40.0 | 1.0 | 43.0 |
+| LEV3_CD | Conv_CD | 1000 | 0 | 40.0 | 1.0 | 43.0 |
+| LEV1_DOM_X4 |  | 1000 | 0 | 40.0 | 1.0 | 43.0 |
+| LEV1_CD_X4 |  | 1000 | 0 | 40.0 | 1.0 | 43.0 |
+| LEV2_DOM_X4 |  | 1000 | 0 | 40.0 | 1.0 | 43.0 |
+| LEV3_DOM_X4 |  | 1000 | 0 | 40.0 | 1.0 | 43.0 |
+| LEV3_CD_X4 |  | 1000 | 0 | 40.0 | 1.0 | 43.0 |
