@@ -1,4 +1,5 @@
-"""The unmet list: every goal of docs/goals.yaml not yet met, every brief item not built.
+"""The unmet list: every goal of docs/goals.yaml not yet met, every item of the specification
+(docs/spec.md) not built.
 
     python3 -m shapt.unmet [--goals docs/goals.yaml] [--out reports/unmet.md]
 
