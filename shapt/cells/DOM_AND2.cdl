@@ -1,4 +1,4 @@
-* DOM_AND2: footed domino AND2 (Perri et al., Fig. 2b).
+* DOM_AND2: footed domino AND2 (Fig. 2b in Section 3.1 of "Design of high-speed low-power parallel-prefix adder trees in nanometer technologies").
 * clk low: MP0 precharges X high, Z low.  clk high: X falls if A and B are high.
 * Z = A & B during evaluate; monotonically rising in evaluate.  MP1 is the keeper.
 .SUBCKT DOM_AND2 A B clk Z VDD VSS

@@ -1,4 +1,4 @@
-* DOM_OR2: footed domino OR2 (Perri et al., Fig. 2a).
+* DOM_OR2: footed domino OR2 (Fig. 2a in Section 3.1 of "Design of high-speed low-power parallel-prefix adder trees in nanometer technologies").
 * clk low: MP0 precharges X high, Z low.  clk high: X falls if A or B is high.
 * Z = A | B during evaluate; Z only rises in evaluate (monotonic), so it may feed
 * another domino stage.  MP1 is the keeper (gate Z): holds X high against leakage.

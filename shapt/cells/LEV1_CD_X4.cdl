@@ -1,4 +1,4 @@
-* LEV1_CD_X4: the paper's New_CD LEV1 (Perri et al. eq. 5, Fig. 5), domino-compound.
+* LEV1_CD_X4: the New_CD LEV1 (eq. 5 and Fig. 5 in Section 3.2 of "Design of high-speed low-power parallel-prefix adder trees in nanometer technologies"), domino-compound.
 * Footed dynamic nodes (operands are not low in precharge), active low:
 *   nP10 = not((a1 + b1)(a0 + b0))     nG10 = not(a1 b1 + (a1 + b1) a0 b0)
 *   nP32 = not((a3 + b3)(a2 + b2))     nG32 = not(a3 b3 + (a3 + b3) a2 b2)

@@ -1,4 +1,4 @@
-* LEV1_DOM: conventional domino LEV1 of a radix-4 tree (Perri et al. eq. 1).
+* LEV1_DOM: conventional domino LEV1 of a radix-4 tree (eq. 1 in Section 2 of "Design of high-speed low-power parallel-prefix adder trees in nanometer technologies").
 *   p_i = a_i | b_i, g_i = a_i & b_i        footed domino OR2 / AND2 (operand inputs)
 *   GP  = p3 p2 p1 p0                       footless domino AND4 (series stack)
 *   GG  = g3 + p3 (g2 + p2 (g1 + p1 g0))    footless domino Manchester OR-AND

@@ -1,4 +1,4 @@
-* LEV2_DOM_X4: domino LEV2 (Perri et al. eq. 2).
+* LEV2_DOM_X4: domino LEV2 (eq. 2 in Section 2 of "Design of high-speed low-power parallel-prefix adder trees in nanometer technologies").
 *   GGP = P3 P2 P1 P0                       footless domino AND4 (series stack)
 *   GGG = G3 + P3 (G2 + P2 (G1 + P1 G0))    footless domino Manchester OR-AND
 * Inputs are LEV1 domino outputs: low in precharge, rising only in evaluate, so

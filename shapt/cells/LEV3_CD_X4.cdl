@@ -1,4 +1,4 @@
-* LEV3_CD_X4: domino-compound LEV3 (Perri et al. eqs. 3-4, Fig. 4 with the c8/c12 branch).
+* LEV3_CD_X4: domino-compound LEV3 (eqs. 3-4 in Section 2 and Fig. 4 with the c8/c12 branch in Section 3.1 of "Design of high-speed low-power parallel-prefix adder trees in nanometer technologies").
 * Footless dynamic nodes (inputs are domino outputs, low in precharge), active low:
 *   nP10 = not(P1 P0)     nG10 = not(G1 + P1 G0)
 *   nP32 = not(P3 P2)     nG32 = not(G3 + P3 G2)

@@ -1,4 +1,4 @@
-* LEV3_DOM: domino LEV3 (Perri et al. eqs. 3-4) for the all-domino tree.
+* LEV3_DOM: domino LEV3 (eqs. 3-4 in Section 2 of "Design of high-speed low-power parallel-prefix adder trees in nanometer technologies") for the all-domino tree.
 *   PP  = P3 P2 P1 P0                 footless domino AND4
 *   c8  = G1 + P1 G0                  dynamic node X1 (own pull-down)
 *   c12 = G2 + P2 (G1 + P1 G0)        dynamic node X2 (own pull-down)
@@ -6,7 +6,7 @@
 * (inner chain nodes cannot serve as c8/c12: with inclusive propagate they would
 * also discharge backwards through P_i G_i of the bit above.)
 * Footless: inputs are domino outputs (low in precharge).  Each X is precharged,
-* kept and buffered by an inverter; all outputs rise monotonically in evaluate.  For eq. 4 the same cell takes G0 = c16 and P0 = PP15.
+* kept and buffered by an inverter; all outputs rise monotonically in evaluate.  For the paper's eq. 4 (Section 2) the same cell takes G0 = c16 and P0 = PP15.
 .SUBCKT LEV3_DOM P0 P1 P2 P3 G0 G1 G2 G3 clk PP c8 c12 c16 VDD VSS
 * ---- PP
 MPPP xPP clk VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1

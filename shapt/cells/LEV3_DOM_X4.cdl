@@ -1,4 +1,4 @@
-* LEV3_DOM_X4: domino LEV3 (Perri et al. eqs. 3-4) for the all-domino tree.
+* LEV3_DOM_X4: domino LEV3 (eqs. 3-4 in Section 2 of "Design of high-speed low-power parallel-prefix adder trees in nanometer technologies") for the all-domino tree.
 *   PP  = P3 P2 P1 P0                 footless domino AND4
 *   c8  = G1 + P1 G0                  dynamic node X1 (own pull-down)
 *   c12 = G2 + P2 (G1 + P1 G0)        dynamic node X2 (own pull-down)
@@ -6,7 +6,7 @@
 * (inner chain nodes cannot serve as c8/c12: with inclusive propagate they would
 * also discharge backwards through P_i G_i of the bit above.)
 * Footless: inputs are domino outputs (low in precharge).  Each X is precharged,
-* kept and buffered by an inverter; all outputs rise monotonically in evaluate.  For eq. 4 the same cell takes G0 = c16 and P0 = PP15.
+* kept and buffered by an inverter; all outputs rise monotonically in evaluate.  For the paper's eq. 4 (Section 2) the same cell takes G0 = c16 and P0 = PP15.
 * X4: widths from shapt.sizing (every output rated 30 fF, stage effort h = 3):
 *   every pull-down device of a node one width (its input C = C_node / h), no taper;
 *   a device of width W is k fingers of W / k, one line each (M..._<i>f<j>).

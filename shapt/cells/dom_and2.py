@@ -1,4 +1,5 @@
-"""DOM_AND2: footed domino AND2 (paper Fig. 2b).
+"""DOM_AND2: footed domino AND2 (Fig. 2b in Section 3.1 of
+*Design of high-speed low-power parallel-prefix adder trees in nanometer technologies*).
 
 Precharge PMOS (clk) and keeper PMOS (gate Z) on the dynamic node X; series
 pull-down clk foot -> A -> B to X; output inverter X -> Z.

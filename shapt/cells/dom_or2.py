@@ -1,4 +1,5 @@
-"""DOM_OR2: footed domino OR2 (paper Fig. 2a).
+"""DOM_OR2: footed domino OR2 (Fig. 2a in Section 3.1 of
+*Design of high-speed low-power parallel-prefix adder trees in nanometer technologies*).
 
 Precharge PMOS (clk) and keeper PMOS (gate Z) on the dynamic node X, A || B
 pull-down over the clk foot, output inverter X -> Z.

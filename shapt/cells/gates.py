@@ -14,7 +14,8 @@ from ..template import WN_MAX, WP_MAX
 # sizes (docs/sizing.md)
 W_PRE = 0.40                    # precharge PMOS
 W_KEEP = 0.15                   # keeper PMOS (minimum width, L = Gat_a)
-W_INV_N, W_INV_P = 0.30, 0.40   # domino output inverter, 4/3 aspect as in the paper
+W_INV_N, W_INV_P = 0.30, 0.40   # domino output inverter, 4/3 aspect as in Section 3.1 of
+#   *Design of high-speed low-power parallel-prefix adder trees in nanometer technologies*
 W_FB = 0.15                     # keeper feedback inverter of a compound node (N and P)
 W_SN, W_SP = 0.30, 0.45         # static gates (minimum contactable N)
 TAPER = (0.30, 0.45, 0.68, 0.74)  # 1.5 taper from the dynamic node down; capped by the N row (T.yn_top - T.yn_bot)

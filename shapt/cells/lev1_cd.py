@@ -1,4 +1,5 @@
-"""LEV1_CD: the paper's New_CD LEV1 (eq. 5, Fig. 5), domino-compound.
+"""LEV1_CD: the New_CD LEV1, domino-compound (eq. 5 and Fig. 5 in Section 3.2 of
+*Design of high-speed low-power parallel-prefix adder trees in nanometer technologies*).
 
 One propagate and one generate per two bit positions, four footed dynamic nodes
 (operand inputs are not low in precharge):

@@ -1,4 +1,5 @@
-"""LEV1_DOM: conventional domino LEV1 (eq. 1), bit-sliced.
+"""LEV1_DOM: conventional domino LEV1, bit-sliced (eq. 1 in Section 2 of
+*Design of high-speed low-power parallel-prefix adder trees in nanometer technologies*).
 
 Per bit i: p_i = a_i | b_i and g_i = a_i & b_i in footed domino OR2 / AND2 (the
 inputs are the operands, not low in precharge), then the bit's devices of the

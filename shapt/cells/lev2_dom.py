@@ -1,4 +1,5 @@
-"""LEV2_DOM: domino LEV2 (eq. 2): GGP = P3 P2 P1 P0, GGG = G3 + P3 (G2 + P2 (G1 + P1 G0)).
+"""LEV2_DOM: domino LEV2: GGP = P3 P2 P1 P0, GGG = G3 + P3 (G2 + P2 (G1 + P1 G0)) (eq. 2 in
+Section 2 of *Design of high-speed low-power parallel-prefix adder trees in nanometer technologies*).
 
 Both footless: every input is a LEV1 output, low in precharge and rising only in
 evaluate.  Bit-sliced like LEV1_DOM's group gates; 2 dynamic nodes.

@@ -1,5 +1,6 @@
 // SHAPT cell library: logic models of the hand netlists (shapt/cells/*.cdl).
-// Written by hand from Perri, Lanuzza, Corsonello eqs. 1-5.
+// Written by hand from eqs. 1-5 of "Design of high-speed low-power parallel-prefix
+// adder trees in nanometer technologies" (eqs. 1-4 in Section 2, eq. 5 in Section 3.2).
 // Port names and order follow each .SUBCKT line; VDD/VSS are inout, unused.
 // Domino cells: clk = 0 precharges (every dynamic node high, every output 0);
 // clk = 1 evaluates (output = function of the inputs).  Dynamic nodes are
@@ -31,21 +32,21 @@ module TAP (inout wire VDD, inout wire VSS);
 endmodule
 
 // ------------------------------------------------------------ domino gates
-// footed domino OR2 (Fig. 2a): X precharged high, Z = ~X
+// footed domino OR2 (the paper's Fig. 2a, Section 3.1): X precharged high, Z = ~X
 module DOM_OR2 (input wire A, input wire B, input wire clk, output wire Z,
                 inout wire VDD, inout wire VSS);
   wire X = ~(clk & (A | B));
   assign Z = ~X;
 endmodule
 
-// footed domino AND2 (Fig. 2b)
+// footed domino AND2 (the paper's Fig. 2b, Section 3.1)
 module DOM_AND2 (input wire A, input wire B, input wire clk, output wire Z,
                  inout wire VDD, inout wire VSS);
   wire X = ~(clk & (A & B));
   assign Z = ~X;
 endmodule
 
-// ------------------------------------------------------------ LEV1 (eq. 1)
+// ------------------------------------------------------------ LEV1 (the paper's eq. 1, Section 2)
 // conventional domino: p_i = a_i | b_i, g_i = a_i & b_i (footed, low in
 // precharge), GP = p3 p2 p1 p0, GG = g3 + p3 (g2 + p2 (g1 + p1 g0)) (footless)
 module LEV1_DOM (input wire a0, input wire a1, input wire a2, input wire a3,
@@ -64,7 +65,7 @@ module LEV1_DOM (input wire a0, input wire a1, input wire a2, input wire a3,
   assign GG = clk & (g3 | (p3 & (g2 | (p2 & (g1 | (p1 & g0))))));
 endmodule
 
-// New_CD LEV1 (eq. 5): four footed active-low dynamic nodes, then NOR2 / OAI21
+// New_CD LEV1 (the paper's eq. 5, Section 3.2): four footed active-low dynamic nodes, then NOR2 / OAI21
 module LEV1_CD (input wire a0, input wire a1, input wire a2, input wire a3,
                 input wire b0, input wire b1, input wire b2, input wire b3,
                 input wire clk, output wire GP, output wire GG,
@@ -77,7 +78,7 @@ module LEV1_CD (input wire a0, input wire a1, input wire a2, input wire a3,
   assign GG = ~(nG32 & (nP32 | nG10));        // OAI21
 endmodule
 
-// ------------------------------------------------------------ LEV2 (eq. 2)
+// ------------------------------------------------------------ LEV2 (the paper's eq. 2, Section 2)
 module LEV2_DOM (input wire P0, input wire P1, input wire P2, input wire P3,
                  input wire G0, input wire G1, input wire G2, input wire G3,
                  input wire clk, output wire GGP, output wire GGG,
@@ -86,7 +87,7 @@ module LEV2_DOM (input wire P0, input wire P1, input wire P2, input wire P3,
   assign GGG = clk & (G3 | (P3 & (G2 | (P2 & (G1 | (P1 & G0))))));
 endmodule
 
-// ------------------------------------------------------------ LEV3 (eqs. 3-4)
+// ------------------------------------------------------------ LEV3 (the paper's eqs. 3-4, Section 2)
 // all-domino: dynamic nodes X1 (c8), X2 (c12), X3 (c16), each with an inverter
 module LEV3_DOM (input wire P0, input wire P1, input wire P2, input wire P3,
                  input wire G0, input wire G1, input wire G2, input wire G3,
