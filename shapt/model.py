@@ -1,4 +1,5 @@
-"""The one logic model of the carry tree (Perri, Lanuzza, Corsonello, eqs. 1-5).
+"""The one logic model of the carry tree (eqs. 1-5 of *Design of high-speed low-power parallel-prefix adder trees in nanometer technologies*:
+eqs. 1-4 in its Section 2, eq. 5 in its Section 3.2).
 
 Pure functions on ints 0/1.  Every other model (Verilog, reference adder,
 pre-layout and post-layout function checks) takes its expected values from here.
@@ -39,9 +40,9 @@ def _group4(p: list[int], g: list[int]) -> tuple[int, int]:
     return P, G
 
 
-# --------------------------------------------------------------- eq. 1
+# --------------------------------------------------------------- the paper's eq. 1 (Section 2)
 def lev1(a: Sequence[int], b: Sequence[int]) -> dict:
-    """LEV1 (eq. 1): a, b = [a0..a3], [b0..b3]; p = a|b, g = a&b."""
+    """LEV1 (the paper's eq. 1, Section 2): a, b = [a0..a3], [b0..b3]; p = a|b, g = a&b."""
     a = _bits(a, 4, "a")
     b = _bits(b, 4, "b")
     p = [x | y for x, y in zip(a, b)]
@@ -50,9 +51,9 @@ def lev1(a: Sequence[int], b: Sequence[int]) -> dict:
     return dict(GP=GP, GG=GG)
 
 
-# --------------------------------------------------------------- eq. 5 (New_CD)
+# --------------------------------------------------------------- the paper's eq. 5 (Section 3.2; New_CD)
 def lev1_cd(a: Sequence[int], b: Sequence[int]) -> dict:
-    """LEV1 New_CD (eq. 5): four active-low dynamic nodes, then NOR2 / OAI21.
+    """LEV1 New_CD (the paper's eq. 5, Section 3.2): four active-low dynamic nodes, then NOR2 / OAI21.
 
     nP10 = not(p1 p0), nG10 = not(g1 + p1 g0)  (g0 = a0 b0), same for bits 3,2;
     GP = NOR(nP32, nP10); GG = OAI21 = not(nG32 & (nP32 | nG10)).
@@ -72,16 +73,16 @@ def lev1_cd(a: Sequence[int], b: Sequence[int]) -> dict:
     return dict(nP10=nP10, nG10=nG10, nP32=nP32, nG32=nG32, GP=GP, GG=GG)
 
 
-# --------------------------------------------------------------- eq. 2
+# --------------------------------------------------------------- the paper's eq. 2 (Section 2)
 def lev2(P: Sequence[int], G: Sequence[int]) -> dict:
-    """LEV2 (eq. 2): P, G = [P0..P3], [G0..G3]."""
+    """LEV2 (the paper's eq. 2, Section 2): P, G = [P0..P3], [G0..G3]."""
     GGP, GGG = _group4(_bits(P, 4, "P"), _bits(G, 4, "G"))
     return dict(GGP=GGP, GGG=GGG)
 
 
-# --------------------------------------------------------------- eqs. 3, 4
+# --------------------------------------------------------------- the paper's eqs. 3, 4 (Section 2)
 def lev3(P: Sequence[int], G: Sequence[int]) -> dict:
-    """LEV3 (eq. 3; eq. 4 is the same cell with G0 := c16, P0 := PP15)."""
+    """LEV3 (the paper's eq. 3, Section 2; its eq. 4 is the same cell with G0 := c16, P0 := PP15)."""
     P = _bits(P, 4, "P")
     G = _bits(G, 4, "G")
     PP, c16 = _group4(P, G)

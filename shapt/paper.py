@@ -1,7 +1,7 @@
 """The reference paper's table values, from one fixture (tests/fixtures/paper_tables.yaml).
 
-Perri, Lanuzza, Corsonello, *Design of high-speed low-power parallel-prefix adder trees
-in nanometer technologies* (the fixture names the text it was taken from; tests/test_paper.py
+*Design of high-speed low-power parallel-prefix adder trees in nanometer technologies*,
+Section 4, Tables I-III (the fixture names the text it was taken from; tests/test_paper.py
 checks every value against it).  Tables I and II are per leaf module and implementation,
 Table III per 32-bit tree.
 

@@ -37,5 +37,7 @@ def reference(a: int, b: int, outputs: list[str], width: int) -> dict[str, int]:
 
 
 def critical_vector(width: int = 32) -> tuple[int, int]:
-    """The paper's critical operation: a0 = b0 = 1, then a_i = 0, b_i = 1 (i = 1..width-1)."""
+    """The critical operation of Fig. 9 in Section 4 of
+    *Design of high-speed low-power parallel-prefix adder trees in nanometer technologies*:
+    a0 = b0 = 1, then a_i = 0, b_i = 1 (i = 1..width-1)."""
     return 1, (1 << width) - 1

@@ -1,6 +1,8 @@
 """One description of a radix-4 Brent-Kung carry tree, and the views made from it.
 
-The paper's Fig. 1b for 32 bits (groups of four bits, g = 0..7):
+The paper's Fig. 1b for 32 bits (*Design of high-speed low-power parallel-prefix adder trees
+in nanometer technologies*, Section 2; groups of four bits, g = 0..7; eqs. 1-4 in its
+Section 2, eq. 5 in its Section 3.2):
   LEV1_g       a[4g..4g+3], b[4g..4g+3] -> GP_g, GG_g           (eq. 1 / eq. 5); c4 = GG_0
   LEV3_lo      P = GP_0..3, G = GG_0..3 -> PP15, c8, c12, c16   (eq. 3)
   LEV3_hi      P = PP15, GP_4..6; G = c16, GG_4..6 -> PP27, c20, c24, c28   (eq. 4)
@@ -8,8 +10,8 @@ The paper's Fig. 1b for 32 bits (groups of four bits, g = 0..7):
                c32 = GG16 + GP16 c16 for the stage after the tree)
 
 Variants pick the leaf of each level: BK32_DOM all domino; BK32_MIX the paper's
-New_CD LEV1 + domino LEV2 + domino-compound LEV3.  The same description gives
-the schematic netlist (from the hand CDLs), the Verilog model and the layout.
+New_CD LEV1 + domino LEV2 + domino-compound LEV3 (its Section 4, Table III).
+The same description gives the schematic netlist (from the hand CDLs), the Verilog model and the layout.
 
     python3 -m shapt.tree [--out out]      writes out/cdl/BK32_*.cdl and views/verilog/BK32_*.v
 """
@@ -25,8 +27,8 @@ from . import tile
 DOM = {"LEV1": "LEV1_DOM", "LEV2": "LEV2_DOM", "LEV3": "LEV3_DOM"}
 MIX = {"LEV1": "LEV1_CD", "LEV2": "LEV2_DOM", "LEV3": "LEV3_CD"}
 VARIANTS = {"BK32_DOM": (32, DOM), "BK32_MIX": (32, MIX)}
-WIDE = {"BK64_DOM": (64, DOM), "BK64_MIX": (64, MIX)}     # next release (issue 8)
-HC = {"HC32_DOM": (32, DOM), "HC32_MIX": (32, MIX)}       # next release: Han-Carlson (issue 8)
+WIDE = {"BK64_DOM": (64, DOM), "BK64_MIX": (64, MIX)}     # next release (the specification, §3)
+HC = {"HC32_DOM": (32, DOM), "HC32_MIX": (32, MIX)}       # next release: Han-Carlson (the specification, §3)
 NEXT = {**WIDE, **HC}         # every tree beyond the two 32-bit Brent-Kung ones
 CARRIES = [4 * k for k in range(1, 8)]      # c4 .. c28 of the 32-bit trees
 
@@ -99,10 +101,10 @@ def _lev3(t, inst, cell, P, G, PP, c):
 
 
 def _bk64(name: str, leaf: dict) -> Tree:
-    """64 bits from the same leaves: 16 LEV1; block 0 (bits 0..15) by LEV3 (eq. 3);
+    """64 bits from the same leaves: 16 LEV1; block 0 (bits 0..15) by LEV3 (the paper's eq. 3, Section 2);
     blocks 1..3 by LEV2 (their 16-bit group P/G); one LEV3 over the blocks gives
     c32, c48, c64 (G0 = c16, P0 = PP15); one LEV3 per upper block gives its inner
-    carries from c16k (eq. 4)."""
+    carries from c16k (the paper's eq. 4, Section 2)."""
     n = 64
     t = Tree(name, n, [f"a{i}" for i in range(n)] + [f"b{i}" for i in range(n)] + ["clk"],
              [f"c{k}" for k in range(4, n + 1, 4)])
@@ -127,12 +129,12 @@ def _bk64(name: str, leaf: dict) -> Tree:
 
 
 def _hc32(name: str, leaf: dict) -> Tree:
-    """Radix-4 Han-Carlson, 32 bits (the paper's Fig. 1a), from the same three leaves.
+    """Radix-4 Han-Carlson, 32 bits (the paper's Fig. 1a, Section 2), from the same three leaves.
 
     Over the eight 4-bit groups, Han-Carlson takes the odd group positions (c8, c16,
     c24, c32) through a Kogge-Stone step on overlapping windows and the even ones
     (c12, c20, c28) one level later:
-      L3_lo   groups 0..3                         -> c8, c12, c16 (eq. 3), PP15
+      L3_lo   groups 0..3                         -> c8, c12, c16 (the paper's eq. 3), PP15
       L2_mid  groups 2..5 (overlaps L3_lo: the    -> GP_25, GG_25  (group P/G of bits 8..23)
               Kogge-Stone window, no BK node has it)
       L3_hc   G0 = c8, then (GP_25, GG_25), group 6, group 7

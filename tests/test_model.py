@@ -1,4 +1,5 @@
-"""shapt.model: the equations agree with each other and with integer addition."""
+"""shapt.model: the equations agree with each other and with integer addition (eqs. 1-4 in
+Section 2 and eq. 5 in Section 3.2 of *Design of high-speed low-power parallel-prefix adder trees in nanometer technologies*)."""
 import itertools
 import random
 
@@ -77,7 +78,7 @@ def test_lev3_carries_of_16bit_add():
 
 
 def test_lev3_eq4_chaining_32bit():
-    """eq. 4: the same LEV3 cell with G0 := c16, P0 := PP15 and nibbles 4..6 on
+    """The paper's eq. 4 (Section 2): the same LEV3 cell with G0 := c16, P0 := PP15 and nibbles 4..6 on
     inputs 1..3 gives c20, c24, c28 on its c8, c12, c16 outputs."""
     rng = random.Random(2)
     pairs = [(rng.getrandbits(32), rng.getrandbits(32)) for _ in range(2000)]

@@ -1,5 +1,6 @@
-"""The paper fixture (tests/fixtures/paper_tables.yaml) against the reference text, and the
-modules that print the paper's figures read it."""
+"""The paper fixture (tests/fixtures/paper_tables.yaml: Tables I-III in Section 4 of
+*Design of high-speed low-power parallel-prefix adder trees in nanometer technologies*)
+against the reference text, and the modules that print the paper's figures read it."""
 import re
 import pytest
 

@@ -5,8 +5,9 @@ trees docs`; no target that CI runs writes a committed file).
   must be byte-equal to their regeneration (`make publish` copies them);
 - reports/trees.md is written by `make trees-full` (20 random vectors, 20 Monte Carlo
   samples); CI's `make trees` runs the same benches on fewer vectors. Every run starts
-  with the paper's critical vector, so the worst carry of each (tree, netlist, corner)
-  must agree within TREE_TOL; energy (a mean over a different vector set) and the Monte
+  with the critical vector of Fig. 9 (Section 4) of *Design of high-speed low-power
+  parallel-prefix adder trees in nanometer technologies*, so the worst carry of each
+  (tree, netlist, corner) must agree within TREE_TOL; energy (a mean over a different vector set) and the Monte
   Carlo (another sample count) are not compared here.
 Each comparison fails on a damaged copy (a wire of a Verilog file changed, a worst
 carry moved just past the tolerance) and passes just inside it."""
