@@ -49,7 +49,7 @@ cycle of ``PERIOD`` (``T_PRE`` precharge, then evaluate), all in one transient:
     energy per cycle at its rated load, C_clk = charge into the clk pin on an
     ideal rising ramp (inputs low, outputs loaded) / VDD.  Input drivers' energy
     is not counted.
-Leaf timing tables (issue 16; every drive of every tree leaf, shapt.cells.LEAVES, the per-leaf
+Leaf timing tables (the specification §6.1; every drive of every tree leaf, shapt.cells.LEAVES, the per-leaf
 tables keyed by shapt.cells.base so a drive LEAF_X4 reuses LEAF's):
   * each output's worst vector at the first load (and its designed vector, each after its
     predecessor) at LEAF_LOADS (5, 10, 20, 40 fF) and the drive's rated load
@@ -158,7 +158,7 @@ def is_footless(cell: str) -> bool:
 RELTOL = 1e-6
 
 
-# ---- the input edge of the leaf timing tables (issue 16)
+# ---- the input edge of the leaf timing tables (the specification §6.1)
 # The slew a footless leaf's data inputs see inside the tree: the largest 10-90 % rise over
 # every LEV2/LEV3 data input net of the extracted BK32_MIX (c16, the LEV3_CD -> LEV3_CD
 # carry on its 106 um trunk, at both corners; at tt the nets range from 92.5 ps (GG_1) to
@@ -252,8 +252,9 @@ def _v(**bits) -> dict:
 _LEV1_CRIT = _v(a0=1, b0=1, a1=0, b1=1, a2=0, b2=1, a3=0, b3=1)
 _PG_CRIT = _v(P0=1, G0=1, P1=1, G1=0, P2=1, G2=0, P3=1, G3=0)
 # Designed critical vector per output (the vector shapt.sim.mc measures): by
-# default a generate at bit 0 propagated through every higher position (the
-# paper's Fig. 9 vector: a0=b0=1, a_i=0, b_i=1) and every p/P through one
+# default a generate at bit 0 propagated through every higher position (the critical
+# operation of Fig. 9, Section 4, of *Design of high-speed low-power parallel-prefix adder
+# trees in nanometer technologies*: a0=b0=1, a_i=0, b_i=1) and every p/P through one
 # transistor of its pull-down.  Where the exhaustive search of this module found
 # a vector 2 % or more slower at tt on the extracted layout, that vector
 # (marked "search") replaced the textbook one; the report keeps both columns.
@@ -275,7 +276,8 @@ CRITICAL: dict[str, dict[str, dict]] = {
                 "c16": _PG_CRIT},
 }
 
-# Perri, Lanuzza, Corsonello, Tables I and II (ST 45 nm, 1 V, 27 C, 0.8 fF, post-layout):
+# The paper's Tables I and II (Section 4; its 45 nm 1 V CMOS process, Section 3.3; 27 C, 0.8 fF,
+# post-layout):
 # delay mu/sigma [ps] per output, energy mu/sigma [fJ], area [um2] (tests/fixtures/paper_tables.yaml).
 PAPER = paper.leaves()
 # pairs compared as ratios (ours vs the paper's): (new, reference)
@@ -905,7 +907,7 @@ def _area_job(args):
     return area(*args)
 
 
-# ---------------------------------------------------------------- leaf tables (issue 16)
+# ---------------------------------------------------------------- leaf tables (the specification §6.1)
 LEAF_JSON = OUT / "leaf_rated.json"        # the unmet list's leaf_rated_fo4 reads it
 
 
@@ -1041,7 +1043,9 @@ def write_report(results: list[CellTiming], fo4s: dict, areas: dict, path: Path,
          "- Static cells: input from an ideal ramp through an extracted INV_X1; rise/fall = output edge.",
          "- " + yardstick.line(corners, kit) + " Every delay here is extracted: [FO4] divides by FO4,"
          " [FO4x] by FO4x.",
-         "- ngspice: Gear, reltol=1e-6 (the default 1e-3 put keeper-fought delays 16 % early).", ""]
+         "- ngspice: Gear, reltol=1e-6 (the default 1e-3 put keeper-fought delays 16 % early).",
+         "- paper: *Design of high-speed low-power parallel-prefix adder trees in nanometer technologies*,"
+         " Tables I and II (Section 4).", ""]
     L += ["## INV_X1 in the FO4 chain (a property of the cell, not the unit)", "",
           "The extracted INV_X1 (its frame, Magic C only) in the same five-stage chain as the kit"
           " inverter (`shapt.sim.timing.fo4`), beside the kit's FO4 and FO4x.", "",
@@ -1067,7 +1071,7 @@ def write_report(results: list[CellTiming], fo4s: dict, areas: dict, path: Path,
                 L.append(f"| {c} | {cor} | {ld * 1e15:g} fF | {_ps(r.rise)} | {_ps(r.fall)} |"
                          f" {r.rise / f:.2f} | {r.fall / f:.2f} | {r.rise / fx:.2f} | {r.fall / fx:.2f} |"
                          f" {_fj(r.energy)} | {areas[c][0]:.1f} |")
-    L += ["", "## Domino cells: critical delay per output (Table I style)", ""]
+    L += ["", "## Domino cells: critical delay per output (as the paper's Table I, Section 4)", ""]
     for c in cells:
         if c in STATIC:
             continue
@@ -1093,7 +1097,7 @@ def write_report(results: list[CellTiming], fo4s: dict, areas: dict, path: Path,
                     L.append(row)
         L += ["", "Designed critical vectors: " + "; ".join(
             f"{o}: {_vec_str(CRITICAL[leaf_name(c)][o])}" for o in outs), ""]
-    L += ["## Domino cells: energy per cycle and area (Table II style)", "",
+    L += ["## Domino cells: energy per cycle and area (as the paper's Table II, Section 4)", "",
           "| cell | corner | load | E cell [fJ] | clk share [fJ] | E total [fJ] | C_clk [fF] |"
           " E CLKBUF [fJ] | vectors | area [um2] | paper mu_E [fJ] | paper area [um2] |",
           "|---|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -1113,9 +1117,10 @@ def write_report(results: list[CellTiming], fo4s: dict, areas: dict, path: Path,
                          f" {pap['area'] if first else ''} |")
     L += leaf_section(leaf or [], [c for c in cells if c in LEAVES], corners, unit)
     L += ["", "## Ratios against the paper", "",
-          "The paper is ST 45 nm at 1 V (post-layout, 27 C, 0.8 fF); this kit is IHP SG13G2 130 nm at"
-          " 1.2 V, so absolute ps, fJ and um2 do not compare: compare ratios (new / reference; ours"
-          f" at tt, {ref_load * 1e15:g} fF; the paper's delays are Monte Carlo means).", "",
+          "The paper's figures are for its 45 nm 1 V CMOS process (Section 3.3; post-layout, 27 C, 0.8 fF:"
+          " Section 4); this kit is IHP SG13G2 130 nm at 1.2 V, so absolute ps, fJ and um2 do not compare:"
+          f" compare ratios (new / reference; ours at tt, {ref_load * 1e15:g} fF; the paper's delays are"
+          " Monte Carlo means, Section 3.3).", "",
           "| ratio | quantity | ours | paper |", "|---|---|---|---|"]
     for new, ref in RATIOS:
         a_, b_ = by.get((new, "tt", ref_load)), by.get((ref, "tt", ref_load))
@@ -1402,7 +1407,7 @@ def main(argv: list[str] | None = None) -> int:
                 more += [(cor, ld) for cor in corners[1:] for ld in loads]
             follow += [kw_of(r.cell, cor, ld, ref=r) for cor, ld in more]
     collect(follow)
-    # the leaf tables (issue 16): each leaf drive on each output's worst vector at the first
+    # the leaf tables (the specification §6.1): each leaf drive on each output's worst vector at the first
     # load, at LEAF_LOADS and its rated load, each input edge; the long ones first
     mode = a.leaf_tables or ("full" if a.full_loads else "rated" if a.first_corner_vectors else "none")
     plan = [kw_of(c, cor, ld, refs[(c, cor)], e) for c in cells if c in LEAVES

@@ -7,6 +7,7 @@ Written by `python3 -m shapt.sim.timing --full-loads -j 2` (shapt/sim/timing.py,
 - Static cells: input from an ideal ramp through an extracted INV_X1; rise/fall = output edge.
 - FO4 = the kit's sg13g2_inv_1 in a five-stage FO4 chain (kit CDL, each stage driving four copies, middle stage, mean of rise and fall; shapt/sim/fo4.py): 78.2 ps at tt, 121.3 ps at ss; FO4x = the same cell extracted with our Magic flow: 88.1 ps at tt, 137.4 ps at ss. Every delay here is extracted: [FO4] divides by FO4, [FO4x] by FO4x.
 - ngspice: Gear, reltol=1e-6 (the default 1e-3 put keeper-fought delays 16 % early).
+- paper: *Design of high-speed low-power parallel-prefix adder trees in nanometer technologies*, Tables I and II (Section 4).
 
 ## INV_X1 in the FO4 chain (a property of the cell, not the unit)
 
@@ -38,7 +39,7 @@ The extracted INV_X1 (its frame, Magic C only) in the same five-stage chain as t
 | CLKBUF | ss | 0.8 fF | 154.4 | 162.7 | 1.27 | 1.34 | 1.12 | 1.18 | 36.09 | 16.3 |
 | CLKBUF | ss | 0.4 fF | 153.4 | 161.6 | 1.26 | 1.33 | 1.12 | 1.18 | 35.60 | 16.3 |
 
-## Domino cells: critical delay per output (Table I style)
+## Domino cells: critical delay per output (as the paper's Table I, Section 4)
 
 ### DOM_OR2
 
@@ -153,7 +154,7 @@ Designed critical vectors: PP: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c8: P0=1
 
 Designed critical vectors: PP: P0=1 G0=0 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c8: P0=1 G0=1 P1=1 G1=0 P2=1 G2=1 P3=1 G3=1; c12: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=1; c16: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0
 
-## Domino cells: energy per cycle and area (Table II style)
+## Domino cells: energy per cycle and area (as the paper's Table II, Section 4)
 
 | cell | corner | load | E cell [fJ] | clk share [fJ] | E total [fJ] | C_clk [fF] | E CLKBUF [fJ] | vectors | area [um2] | paper mu_E [fJ] | paper area [um2] |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -188,7 +189,7 @@ Designed critical vectors: PP: P0=1 G0=0 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c8: P0=1
 
 ## Ratios against the paper
 
-The paper is ST 45 nm at 1 V (post-layout, 27 C, 0.8 fF); this kit is IHP SG13G2 130 nm at 1.2 V, so absolute ps, fJ and um2 do not compare: compare ratios (new / reference; ours at tt, 0.8 fF; the paper's delays are Monte Carlo means).
+The paper's figures are for its 45 nm 1 V CMOS process (Section 3.3; post-layout, 27 C, 0.8 fF: Section 4); this kit is IHP SG13G2 130 nm at 1.2 V, so absolute ps, fJ and um2 do not compare: compare ratios (new / reference; ours at tt, 0.8 fF; the paper's delays are Monte Carlo means, Section 3.3).
 
 | ratio | quantity | ours | paper |
 |---|---|---|---|

@@ -1,4 +1,4 @@
-# Parasitics before issue 15's wiring change
+# Parasitics before the wiring change at commit 9e10305
 
 `before.json`: every cell's nodes (wire C from Magic, gate + diffusion C from ngspice on the
 hand CDL, total; the three largest couplings) of the layout at commit 9e10305 (branch

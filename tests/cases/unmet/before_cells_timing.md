@@ -1,6 +1,8 @@
 # Cell timing before (a small case for tests/test_unmet.py)
 
-## Domino cells: critical delay per output (Table I style)
+- paper: *Design of high-speed low-power parallel-prefix adder trees in nanometer technologies*, Tables I and II (Section 4).
+
+## Domino cells: critical delay per output (as the paper's Table I, Section 4)
 
 ### LEV1_CD (paper: New_CD)
 

@@ -1,5 +1,7 @@
 # Cell timing (a small case for tests/test_unmet.py)
 
+- paper: *Design of high-speed low-power parallel-prefix adder trees in nanometer technologies*, Tables I and II (Section 4).
+
 ## INV_X1 in the FO4 chain (a property of the cell, not the unit)
 
 | corner | INV_X1 FO4 [ps] | rise [ps] | fall [ps] | kit FO4 [ps] | kit FO4x [ps] | INV_X1 / FO4x |
@@ -13,7 +15,7 @@
 |---|---|---|---|---|
 | INV_X1 | tt | 0.8 fF | 30.6 | 33.2 |
 
-## Domino cells: critical delay per output (Table I style)
+## Domino cells: critical delay per output (as the paper's Table I, Section 4)
 
 ### LEV1_CD (paper: New_CD)
 
