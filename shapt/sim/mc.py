@@ -1,7 +1,10 @@
-"""Mismatch Monte Carlo of the extracted carry-tree leaves (Perri et al. Tables I, II).
+"""Mismatch Monte Carlo of the extracted carry-tree leaves.
 
     python3 -m shapt.sim.mc [--n 50] [--seed 1] [-j 2] [--out reports/mc.md]
                             [--cells LEV1_DOM,...] [--keep-waves]
+
+Beside Tables I and II (Section 4) of *Design of high-speed low-power parallel-prefix adder
+trees in nanometer technologies*.
 
 Cells: LEV1_DOM, LEV1_CD, LEV2_DOM, LEV3_DOM, LEV3_CD, each the Magic C-only
 netlist of CELL_frame driven by an extracted CLKBUF at its rated load, on the
@@ -273,8 +276,9 @@ def write_report(res: dict[str, CellMC], path: Path, seconds: float, jobs: int) 
          " cell pin -> output 50 % rising. Energy per cycle: mean over the run's cycles (the critical"
          f" vectors + {N_ENERGY} fixed random vectors) of VDD x cell supply charge (evaluate + following"
          " precharge) + clock buffer energy x C_clk / C_rated (C_rated = 16 x C_in(INV_X1), X4: 64 x).",
-         "Paper: Perri, Lanuzza, Corsonello, Tables I/II, ST 45 nm 1 V, 1000 Monte Carlo runs for delay;"
-         " their energy sigma is from a corner analysis, ours from mismatch only. Compare ratios"
+         "Paper: *Design of high-speed low-power parallel-prefix adder trees in nanometer technologies*,"
+         " Tables I/II (Section 4), its 45 nm 1 V CMOS process, 1000 Monte Carlo runs for delay (Section 3.3);"
+         " their energy sigma is from a corner analysis (Section 3.3), ours from mismatch only. Compare ratios"
          " (sigma/mu, CD/Dom), not absolute ps/fJ. fails = samples whose output did not rise in"
          " evaluate or whose simulation failed (excluded from the statistics).",
          "Extracted netlists (sha1): " + ", ".join(f"{c} {r.netlist_sha}" for c, r in res.items()

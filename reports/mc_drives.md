@@ -3,7 +3,7 @@
 Written by `python3 -m shapt.sim.mc --n 50 --seed 1` (shapt/sim/mc.py, method in its docstring) in 1542 s on 2 parallel ngspice processes.
 Samples: 50 (sample k: `setseed 1+k; mc_source`), `.lib cornerMOSlv.lib mos_tt_mismatch` (1.2 V, 27 C), Magic C-only extraction of CELL_frame, clk through an extracted CLKBUF (CLKBUF_X4 for a sized drive) at its rated load, every output loaded with 0.8 fF.
 Delay: designed critical vector of each output (shapt.sim.timing.CRITICAL), clk 50 % at the cell pin -> output 50 % rising. Energy per cycle: mean over the run's cycles (the critical vectors + 4 fixed random vectors) of VDD x cell supply charge (evaluate + following precharge) + clock buffer energy x C_clk / C_rated (C_rated = 16 x C_in(INV_X1), X4: 64 x).
-Paper: Perri, Lanuzza, Corsonello, Tables I/II, ST 45 nm 1 V, 1000 Monte Carlo runs for delay; their energy sigma is from a corner analysis, ours from mismatch only. Compare ratios (sigma/mu, CD/Dom), not absolute ps/fJ. fails = samples whose output did not rise in evaluate or whose simulation failed (excluded from the statistics).
+Paper: *Design of high-speed low-power parallel-prefix adder trees in nanometer technologies*, Tables I/II (Section 4), its 45 nm 1 V CMOS process, 1000 Monte Carlo runs for delay (Section 3.3); their energy sigma is from a corner analysis (Section 3.3), ours from mismatch only. Compare ratios (sigma/mu, CD/Dom), not absolute ps/fJ. fails = samples whose output did not rise in evaluate or whose simulation failed (excluded from the statistics).
 Extracted netlists (sha1): LEV1_DOM_X4 677464c98a, LEV1_CD_X4 ca2105ad9b, LEV2_DOM_X4 c41979b278, LEV3_DOM_X4 f2f86904a2, LEV3_CD_X4 3f4b5e903a, CLKBUF_X4 16640d0b80.
 
 ## Delay
