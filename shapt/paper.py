@@ -38,6 +38,11 @@ def tables(path: Path = FIXTURE) -> dict:
     return yaml.safe_load(Path(path).read_text())
 
 
+def title() -> str:
+    """The paper's title as the fixture gives it (the reports name the paper by it)."""
+    return tables()["source"]["title"]
+
+
 def source_text() -> Path:
     """The reference text the fixture names, relative to the repository root; in a git
     worktree, relative to the main checkout (the worktree's own parent holds no refs)."""

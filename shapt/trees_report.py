@@ -1,6 +1,7 @@
 """reports/trees.md: the two trees before layout (schematic from the tree
 description over the hand leaf CDLs) and after (the tiled macro of shapt/macro.py,
-Magic C extraction), beside the paper's Table III / Fig. 9 / Fig. 10.
+Magic C extraction), beside Table III and Figs. 9 and 10 (Section 4) of *Design of
+high-speed low-power parallel-prefix adder trees in nanometer technologies*.
 
     python3 -m shapt.trees_report [reports/trees.md] [--random 20] [--mc N] [-j J]
     python3 -m shapt.trees_report reports/trees_mc.md --mc-only --mc 200
@@ -18,7 +19,8 @@ from . import paper, tree
 from .jobs import pmap
 from .sim import fo4, tree as tree_sim, tree_post
 
-# paper Table III (ST 45 nm, 1 V, post-layout, 75 C): label, mu, sigma, E_TT, E_FF, E_SS, area
+# the paper's Table III (Section 4; its 45 nm 1 V CMOS process, Section 3.3; post-layout, 75 C):
+# label, mu, sigma, E_TT, E_FF, E_SS, area
 PAPER = {n: (lab, *paper.tree32()[lab].values())
          for n, lab in (("BK32_DOM", "CONV_DOM"), ("BK32_MIX", "NEW_CD+CONV_CD"))}
 RESULTS = Path("out/results/trees.json")
@@ -64,8 +66,8 @@ def fo4_section(worst_ps: dict, corners=("tt", "ss")) -> list[str]:
 
 
 def mc_section(names, n, jobs) -> tuple[list[str], dict]:
-    L = [f"## Mismatch Monte Carlo of the extracted trees ({n} samples), beside the paper's Fig. 10", "",
-         f"`{tree_post.MC_LIB}`, {tree_post.MC_TEMP:g} C, 1.2 V, the paper's critical vector after a "
+    L = [f"## Mismatch Monte Carlo of the extracted trees ({n} samples), beside the paper's Fig. 10 (Section 4)", "",
+         f"`{tree_post.MC_LIB}`, {tree_post.MC_TEMP:g} C, 1.2 V, the paper's critical vector (Fig. 9, Section 4) after a "
          "precharge, 0.4 fF per carry; delay = clk 50 % at the macro pin to the last carry's 50 %.", "",
          "| tree | samples | failed | mu (ps) | sigma (ps) | mu+3sigma (ps) | sigma/mu | paper mu | paper sigma | paper mu+3sigma |",
          "|---|---|---|---|---|---|---|---|---|---|"]
@@ -101,7 +103,8 @@ def main(argv=None) -> int:
     if a.mc_only:
         L, mc = mc_section(names, a.mc, a.j)
         Path(a.dest).parent.mkdir(parents=True, exist_ok=True)
-        Path(a.dest).write_text("\n".join(["# Tree Monte Carlo", "", "Written by `make mc-trees`.", ""] + L))
+        Path(a.dest).write_text("\n".join(["# Tree Monte Carlo", "", f"Written by `make mc-trees`. The paper: *{paper.title()}*.",
+                                           ""] + L))
         print(f"wrote {a.dest}")
         return 0 if all(m["fails"] == 0 for m in mc.values()) else 1
     wide = list(tree.NEXT)
@@ -131,7 +134,8 @@ def main(argv=None) -> int:
          f"- **extracted**: the macro GDS through Magic (C, cthresh 0), cycle {cyc['tt'] * 1e9:g} ns at tt and ff, "
          f"{cyc['ss'] * 1e9:g} ns at ss (half precharge, half evaluate).", "",
          f"Corners: tt = mos_tt 1.2 V 27 C, ss = mos_ss 1.08 V 125 C, ff = mos_ff 1.32 V -40 C; 0.4 fF on every "
-         f"carry. Vectors per run: the paper's critical vector (a0 = b0 = 1, a_i = 0, b_i = 1), all zeros, "
+         f"carry. Vectors per run: the critical vector of *{paper.title()}* (\"the paper\"; Section 4, Fig. 9: "
+         f"a0 = b0 = 1, a_i = 0, b_i = 1), all zeros, "
          f"all ones, alternating, a carry killed in each group 1..7, and {a.random} random pairs"
          + ("" if a.random_corners == a.random else
             " at tt; at ss and ff " + (f"the same with {a.random_corners} random pairs" if a.random_corners >= 0
@@ -151,14 +155,15 @@ def main(argv=None) -> int:
         L.append(f"| {n} | {'schematic' if kind == 'pre' else 'extracted'} | {c} | {r.n_vectors} | {ok} | "
                  f"{worst(r):.0f} | {r.energy_fj:.0f} | {noise(r)} |")
     L += [""] + fo4_section({k: worst(r) for k, r in res.items()})
-    L += ["## Arrival of the carries on the critical vector (tt, ps from the clock pin), beside the paper's Fig. 9", ""]
+    L += ["## Arrival of the carries on the critical vector (tt, ps from the clock pin), beside the paper's Fig. 9 "
+          "(Section 4)", ""]
     for n in names:
         if ("pre", n, "tt") in res:
             L.append(f"- **{n}** schematic: {order(res[('pre', n, 'tt')])}")
         L.append(f"- **{n}** extracted: {order(res[('post', n, 'tt')])}")
-    L += ["", "Paper, Fig. 9: the all-domino tree gives c4 .. c28 in order; the mixed tree gives "
+    L += ["", "Paper, Fig. 9 (Section 4): the all-domino tree gives c4 .. c28 in order; the mixed tree gives "
           "c16 before c12 and c28 before c24.", "",
-          "## Beside the paper's Table III (ST 45 nm, 1 V, post-layout, 75 C)", "",
+          "## Beside the paper's Table III (Section 4: its 45 nm 1 V CMOS process of Section 3.3, post-layout, 75 C)", "",
           "| tree | paper | paper mu (ps) | paper E TT / FF / SS (fJ) | paper area (um2) | ours: worst carry tt extracted (ps) "
           "| ours: E tt / ff / ss extracted (fJ) | ours: macro W x H (um) | ours: area (um2) |",
           "|---|---|---|---|---|---|---|---|---|"]
@@ -172,14 +177,14 @@ def main(argv=None) -> int:
     (wd, hd), (wm, hm) = areas["BK32_DOM"], areas["BK32_MIX"]
     pm, pd = PAPER["BK32_MIX"], PAPER["BK32_DOM"]     # label, mu, sigma, E_TT, E_FF, E_SS, area
     L += ["", f"Mixed / all-domino, extracted at tt: delay {worst(m) / worst(d):.2f}, energy "
-          f"{m.energy_fj / d.energy_fj:.2f}, area {wm * hm / (wd * hd):.2f} (paper: {pm[1] / pd[1]:.2f}, "
+          f"{m.energy_fj / d.energy_fj:.2f}, area {wm * hm / (wd * hd):.2f} (paper, Table III: {pm[1] / pd[1]:.2f}, "
           f"{pm[3] / pd[3]:.2f}, {pm[6] / pd[6]:.2f}).", ""]
     L += ["## Next release: 64-bit Brent-Kung and 32-bit Han-Carlson trees from the same leaves", "",
           "`BK64_DOM` / `BK64_MIX` (`shapt/tree.py` `_bk64`): 16 LEV1; LEV3 over groups 0..3 (c8, c12, c16); "
           "LEV2 over each upper 16-bit block (its group P/G); one LEV3 over the four blocks (G0 = c16: c32, c48, "
-          "c64); one LEV3 per upper block for its inner carries from c16k (eq. 4). No new leaf: the block-level "
-          "carries are eq. 3/4 one level up, which LEV3 already computes. Cycle 2x the 32-bit one.", "",
-          "`HC32_DOM` / `HC32_MIX` (`shapt/tree.py` `_hc32`, radix-4 Han-Carlson, the paper's Fig. 1a as far as "
+          "c64); one LEV3 per upper block for its inner carries from c16k (the paper's eq. 4, Section 2). No new leaf: "
+          "the block-level carries are the paper's eqs. 3/4 one level up, which LEV3 already computes. Cycle 2x the 32-bit one.", "",
+          "`HC32_DOM` / `HC32_MIX` (`shapt/tree.py` `_hc32`, radix-4 Han-Carlson, the paper's Fig. 1a (Section 2) as far as "
           "its text describes it): the odd group carries c8/c16/c24/c32 through a Kogge-Stone step over "
           "overlapping windows (LEV3 over groups 0..3, LEV2 over groups 2..5, then LEV3 from c8 over "
           "(groups 2..5, 6, 7)), the even ones one level later (c20 = LEV3's first output from c16). No new leaf: "

@@ -49,7 +49,7 @@ import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from shapt import cells as shapt_cells, model
+from shapt import cells as shapt_cells, model, paper
 from shapt.jobs import pmap
 from shapt.sim import bench, timing
 from shapt.sim.bench import SimError
@@ -276,8 +276,8 @@ def write_report(res: dict[str, CellMC], path: Path, seconds: float, jobs: int) 
          " cell pin -> output 50 % rising. Energy per cycle: mean over the run's cycles (the critical"
          f" vectors + {N_ENERGY} fixed random vectors) of VDD x cell supply charge (evaluate + following"
          " precharge) + clock buffer energy x C_clk / C_rated (C_rated = 16 x C_in(INV_X1), X4: 64 x).",
-         "Paper: *Design of high-speed low-power parallel-prefix adder trees in nanometer technologies*,"
-         " Tables I/II (Section 4), its 45 nm 1 V CMOS process, 1000 Monte Carlo runs for delay (Section 3.3);"
+         f"Paper: *{paper.title()}*, Tables I/II (Section 4), its 45 nm 1 V CMOS process, 1000 Monte Carlo"
+         " runs for delay (Section 3.3);"
          " their energy sigma is from a corner analysis (Section 3.3), ours from mismatch only. Compare ratios"
          " (sigma/mu, CD/Dom), not absolute ps/fJ. fails = samples whose output did not rise in"
          " evaluate or whose simulation failed (excluded from the statistics).",

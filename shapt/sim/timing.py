@@ -1044,8 +1044,7 @@ def write_report(results: list[CellTiming], fo4s: dict, areas: dict, path: Path,
          "- " + yardstick.line(corners, kit) + " Every delay here is extracted: [FO4] divides by FO4,"
          " [FO4x] by FO4x.",
          "- ngspice: Gear, reltol=1e-6 (the default 1e-3 put keeper-fought delays 16 % early).",
-         "- paper: *Design of high-speed low-power parallel-prefix adder trees in nanometer technologies*,"
-         " Tables I and II (Section 4).", ""]
+         f"- paper: *{paper.title()}*, Tables I and II (Section 4).", ""]
     L += ["## INV_X1 in the FO4 chain (a property of the cell, not the unit)", "",
           "The extracted INV_X1 (its frame, Magic C only) in the same five-stage chain as the kit"
           " inverter (`shapt.sim.timing.fo4`), beside the kit's FO4 and FO4x.", "",

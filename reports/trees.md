@@ -5,7 +5,7 @@ Written by `make trees-full` (`make trees` is the reduced CI run; tests/test_reg
 - **pre-layout**: the schematic (with its clock buffers) in ngspice, cycle 2x the leaves' rated cycle.
 - **extracted**: the macro GDS through Magic (C, cthresh 0), cycle 10 ns at tt and ff, 16 ns at ss (half precharge, half evaluate).
 
-Corners: tt = mos_tt 1.2 V 27 C, ss = mos_ss 1.08 V 125 C, ff = mos_ff 1.32 V -40 C; 0.4 fF on every carry. Vectors per run: the paper's critical vector (a0 = b0 = 1, a_i = 0, b_i = 1), all zeros, all ones, alternating, a carry killed in each group 1..7, and 20 random pairs; every carry at the end of evaluate (and low at the end of precharge) compared with the reference adder (`shapt/refadd.py`, plain integer addition). Energy per cycle: supply charge x VDD, mean over all vectors of the run, the macro's clock buffers included.
+Corners: tt = mos_tt 1.2 V 27 C, ss = mos_ss 1.08 V 125 C, ff = mos_ff 1.32 V -40 C; 0.4 fF on every carry. Vectors per run: the critical vector of *Design of high-speed low-power parallel-prefix adder trees in nanometer technologies* ("the paper"; Section 4, Fig. 9: a0 = b0 = 1, a_i = 0, b_i = 1), all zeros, all ones, alternating, a carry killed in each group 1..7, and 20 random pairs; every carry at the end of evaluate (and low at the end of precharge) compared with the reference adder (`shapt/refadd.py`, plain integer addition). Energy per cycle: supply charge x VDD, mean over all vectors of the run, the macro's clock buffers included.
 
 Noise: the highest voltage, during evaluate, of a carry that must stay low (clock-edge coupling onto the carry trunks, charge sharing), with the carry and vector where it was seen.
 
@@ -45,29 +45,29 @@ FO4 = the kit's sg13g2_inv_1 in a five-stage FO4 chain (kit CDL, each stage driv
 | HC32_MIX | extracted | tt | 2680 | 34.3 | 30.4 |
 | HC32_MIX | extracted | ss | 4193 | 34.6 | 30.5 |
 
-## Arrival of the carries on the critical vector (tt, ps from the clock pin), beside the paper's Fig. 9
+## Arrival of the carries on the critical vector (tt, ps from the clock pin), beside the paper's Fig. 9 (Section 4)
 
 - **BK32_DOM** schematic: c4 463, c8 601, c12 632, c16 744, c20 887, c24 921, c28 979
 - **BK32_DOM** extracted: c4 874, c8 1211, c12 1604, c16 1798, c20 2307, c24 2336, c28 2410
 - **BK32_MIX** schematic: c4 339, c8 514, c12 535, c16 549, c20 726, c24 747, c28 747
 - **BK32_MIX** extracted: c4 766, c8 1209, c12 1228, c16 1537, c20 2123, c24 2142, c28 2144
 
-Paper, Fig. 9: the all-domino tree gives c4 .. c28 in order; the mixed tree gives c16 before c12 and c28 before c24.
+Paper, Fig. 9 (Section 4): the all-domino tree gives c4 .. c28 in order; the mixed tree gives c16 before c12 and c28 before c24.
 
-## Beside the paper's Table III (ST 45 nm, 1 V, post-layout, 75 C)
+## Beside the paper's Table III (Section 4: its 45 nm 1 V CMOS process of Section 3.3, post-layout, 75 C)
 
 | tree | paper | paper mu (ps) | paper E TT / FF / SS (fJ) | paper area (um2) | ours: worst carry tt extracted (ps) | ours: E tt / ff / ss extracted (fJ) | ours: macro W x H (um) | ours: area (um2) |
 |---|---|---|---|---|---|---|---|---|
 | BK32_DOM | CONV_DOM | 228.14 | 249.4 / 273.4 / 237.6 | 286 | 2410 | 2252 / 2741 / 1765 | 366.72 x 7.56 | 2772 |
 | BK32_MIX | NEW_CD+CONV_CD | 162.01 | 144.3 / 160.7 / 137.3 | 139 | 2144 | 1650 / 2008 / 1320 | 263.04 x 7.56 | 1989 |
 
-Mixed / all-domino, extracted at tt: delay 0.89, energy 0.73, area 0.72 (paper: 0.71, 0.58, 0.49).
+Mixed / all-domino, extracted at tt: delay 0.89, energy 0.73, area 0.72 (paper, Table III: 0.71, 0.58, 0.49).
 
 ## Next release: 64-bit Brent-Kung and 32-bit Han-Carlson trees from the same leaves
 
-`BK64_DOM` / `BK64_MIX` (`shapt/tree.py` `_bk64`): 16 LEV1; LEV3 over groups 0..3 (c8, c12, c16); LEV2 over each upper 16-bit block (its group P/G); one LEV3 over the four blocks (G0 = c16: c32, c48, c64); one LEV3 per upper block for its inner carries from c16k (eq. 4). No new leaf: the block-level carries are eq. 3/4 one level up, which LEV3 already computes. Cycle 2x the 32-bit one.
+`BK64_DOM` / `BK64_MIX` (`shapt/tree.py` `_bk64`): 16 LEV1; LEV3 over groups 0..3 (c8, c12, c16); LEV2 over each upper 16-bit block (its group P/G); one LEV3 over the four blocks (G0 = c16: c32, c48, c64); one LEV3 per upper block for its inner carries from c16k (the paper's eq. 4, Section 2). No new leaf: the block-level carries are the paper's eqs. 3/4 one level up, which LEV3 already computes. Cycle 2x the 32-bit one.
 
-`HC32_DOM` / `HC32_MIX` (`shapt/tree.py` `_hc32`, radix-4 Han-Carlson, the paper's Fig. 1a as far as its text describes it): the odd group carries c8/c16/c24/c32 through a Kogge-Stone step over overlapping windows (LEV3 over groups 0..3, LEV2 over groups 2..5, then LEV3 from c8 over (groups 2..5, 6, 7)), the even ones one level later (c20 = LEV3's first output from c16). No new leaf: the radix-2 fix-up is LEV3's first output; that LEV3's two other outputs repeat c24/c28 and stay open (a 2-input grey leaf would save them). HC32 also gives the carry out c32.
+`HC32_DOM` / `HC32_MIX` (`shapt/tree.py` `_hc32`, radix-4 Han-Carlson, the paper's Fig. 1a (Section 2) as far as its text describes it): the odd group carries c8/c16/c24/c32 through a Kogge-Stone step over overlapping windows (LEV3 over groups 0..3, LEV2 over groups 2..5, then LEV3 from c8 over (groups 2..5, 6, 7)), the even ones one level later (c20 = LEV3's first output from c16). No new leaf: the radix-2 fix-up is LEV3's first output; that LEV3's two other outputs repeat c24/c28 and stay open (a 2-input grey leaf would save them). HC32 also gives the carry out c32.
 
 Same tiler, same checks (DRC/LVS in `reports/cells.md`); extracted with the paper's critical vector generalised to the width, the critical vector and all zeros only (reduced set, CI).
 
@@ -89,9 +89,9 @@ Same tiler, same checks (DRC/LVS in `reports/cells.md`); extracted with the pape
 - **HC32_DOM** extracted arrival order (tt, ps): c4 874, c8 1640, c12 1990, c16 2184, c20 2692, c32 2980, c24 2984, c28 2990
 - **HC32_MIX** extracted arrival order (tt, ps): c4 768, c12 1509, c8 1512, c16 1899, c20 2504, c24 2660, c28 2678, c32 2680
 
-## Mismatch Monte Carlo of the extracted trees (20 samples), beside the paper's Fig. 10
+## Mismatch Monte Carlo of the extracted trees (20 samples), beside the paper's Fig. 10 (Section 4)
 
-`mos_tt_mismatch`, 75 C, 1.2 V, the paper's critical vector after a precharge, 0.4 fF per carry; delay = clk 50 % at the macro pin to the last carry's 50 %.
+`mos_tt_mismatch`, 75 C, 1.2 V, the paper's critical vector (Fig. 9, Section 4) after a precharge, 0.4 fF per carry; delay = clk 50 % at the macro pin to the last carry's 50 %.
 
 | tree | samples | failed | mu (ps) | sigma (ps) | mu+3sigma (ps) | sigma/mu | paper mu | paper sigma | paper mu+3sigma |
 |---|---|---|---|---|---|---|---|---|---|
