@@ -1,6 +1,7 @@
 """reports/compare.md from the figures of shapt/compare/run.py (out/compare/compare.json)."""
 from __future__ import annotations
 
+from .. import paper as _paper
 from ..sim import fo4 as _fo4
 from . import run as _run
 
@@ -88,7 +89,7 @@ def markdown(res: dict) -> str:
     fo4 = res["fo4"]
     b = res["block"]
     R = rows(res)
-    L = ["# The SHAPT 32-bit adder beside the kit's (issue 7)", "",
+    L = ["# The SHAPT 32-bit adder beside the kit's (the specification §6.5)", "",
          f"Written by `make compare` ({'reduced CI run, `make compare-ci`' if ci else 'full run'}; "
          f"{res['cores']} cores, {res['seconds']['total']:.0f} s). Every figure below is from this one run "
          f"except the kit's own blocks (`make kitadder`: `{res.get('kitadder_json', '?')}`, "
@@ -133,7 +134,8 @@ def markdown(res: dict) -> str:
                  f"{_f(r['energy_tt'], 0)} | {_f(r['energy_ss'], 0)} | "
                  f"{_f(r['leak_tt'], 1)} | {_f(r['leak_ss'], 1)} | {_f(r['area_um2'], 0)} | {r['cells']} | "
                  f"{r['transistors']} |")
-    L += ["", "Delay sources: SHAPT = ngspice on the extracted netlist (below), the paper's critical vector; "
+    L += ["", "Delay sources: SHAPT = ngspice on the extracted netlist (below), the critical vector of "
+          f"*{_paper.title()}* (\"the paper\"; Section 4, Fig. 9); "
           "kit = OpenSTA with the kit Liberty and the routed OpenRCX parasitics (worst path), cross-checked in "
           "ngspice below.", ""]
     # ratios
@@ -221,9 +223,9 @@ def markdown(res: dict) -> str:
     dom = res.get("shapt", {}).get("DOM", {}).get("runs", {}).get("tt")
     fo, fox = fo4["tt"]["fo4_ps"], fo4["tt"]["fo4x_ps"]
     lo, hi = _run.PAPER_FO4_PS
-    L += ["## Beside the paper's Table III", "",
-          "The paper's figures are for the **tree alone** (carries, no sum stage), ST 45 nm 1 V, post-layout, "
-          "75 C, Monte Carlo mean; ours here are the **whole adder** at tt 27 C (tree alone: `reports/trees.md`). "
+    L += ["## Beside the paper's Table III (Section 4)", "",
+          "The paper's figures are for the **tree alone** (carries, no sum stage), its 45 nm 1 V CMOS process "
+          "(Section 3.3), post-layout, 75 C, Monte Carlo mean (Section 4); ours here are the **whole adder** at tt 27 C (tree alone: `reports/trees.md`). "
           f"The paper states no FO4 of its process: its delays are shown in FO4 for an assumed {lo:g}..{hi:g} ps "
           "(a band, not a figure of the paper). Energy and area are not FO4-scalable across 45 nm 1 V and 130 nm "
           "1.2 V and are listed as they are.", "",

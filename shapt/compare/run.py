@@ -1,4 +1,4 @@
-"""make compare: the SHAPT 32-bit adder beside the kit's, one report (issue 7).
+"""make compare: the SHAPT 32-bit adder beside the kit's, one report (the specification §6.5).
 
     python3 -m shapt.compare.run            # full: reports/compare.md
     python3 -m shapt.compare.run --ci       # reduced (CI): out/compare/compare_ci.md
@@ -36,7 +36,9 @@ REPORT = ROOT / "reports" / "compare.md"
 # the kit's own blocks: the committed fixture of one `make kitadder` run (its README names the
 # command); --kit-json takes a fresh out/compare/kitadder.json instead
 KIT_JSON = ROOT / "tests" / "fixtures" / "kitadder" / "kitadder.json"
-PAPER = paper.tree32()  # Table III, ST 45 nm 1 V, post-layout, 75 C, the 32-bit tree alone (carries)
+# Table III (Section 4) of *Design of high-speed low-power parallel-prefix adder trees in nanometer
+# technologies*: its 45 nm 1 V CMOS process (Section 3.3), post-layout, 75 C, the 32-bit tree alone (carries)
+PAPER = paper.tree32()
 # The paper gives no FO4 of its 45 nm 1 V process: a band, not a figure of the paper
 PAPER_FO4_PS = (15.0, 25.0)
 
@@ -96,7 +98,7 @@ def shapt_counts(variant: str) -> dict:
 
 def tree_alone() -> dict:
     """The extracted trees alone at tt (out/results/trees.json, `make trees`): the worst
-    carry on the critical vector and the energy per cycle, the figures Table III gives."""
+    carry on the critical vector and the energy per cycle, the figures the paper's Table III gives."""
     f = ROOT / "out" / "results" / "trees.json"
     if not f.is_file():
         return {}

@@ -1,4 +1,4 @@
-# The SHAPT 32-bit adder beside the kit's (issue 7)
+# The SHAPT 32-bit adder beside the kit's (the specification §6.5)
 
 Written by `make compare` (full run; 5 cores, 3578 s). Every figure below is from this one run except the kit's own blocks (`make kitadder`: `tests/fixtures/kitadder/kitadder.json`, ci mode), which this run reads.
 
@@ -29,7 +29,7 @@ Corners: tt = mos_tt 1.2 V 27 C (Liberty typ 25 C), ss = mos_ss 1.08 V 125 C (Li
 | kit TIGHT (in the shared block) | 1.293 | 16.5 | - | 2.027 | 16.7 | - | 4026 | 3173 | 75.8 | 333.0 | 5438 | 567 | 3200 |
 | kit TIGHT (blocks/kitadder) | 1.260 | 16.1 | - | 1.981 | 16.3 | - | 3905 | - | 72.2 | 327.3 | 5269 | 548 | 3124 |
 
-Delay sources: SHAPT = ngspice on the extracted netlist (below), the paper's critical vector; kit = OpenSTA with the kit Liberty and the routed OpenRCX parasitics (worst path), cross-checked in ngspice below.
+Delay sources: SHAPT = ngspice on the extracted netlist (below), the critical vector of *Design of high-speed low-power parallel-prefix adder trees in nanometer technologies* ("the paper"; Section 4, Fig. 9); kit = OpenSTA with the kit Liberty and the routed OpenRCX parasitics (worst path), cross-checked in ngspice below.
 
 ### Ratios SHAPT / kit
 
@@ -70,9 +70,9 @@ Icarus (the Verilog models: the adder over `shapt_cells.v`, `shapt_row.v`, `BK32
 | TIGHT (blocks/kitadder) | tt | 1.2595 | 1.2123 | 1.039 | 3905 (20) | 72.2 / 73.5 |
 | TIGHT (blocks/kitadder) | ss | 1.9806 | - | - | - (20) | - / 327.3 |
 
-## Beside the paper's Table III
+## Beside the paper's Table III (Section 4)
 
-The paper's figures are for the **tree alone** (carries, no sum stage), ST 45 nm 1 V, post-layout, 75 C, Monte Carlo mean; ours here are the **whole adder** at tt 27 C (tree alone: `reports/trees.md`). The paper states no FO4 of its process: its delays are shown in FO4 for an assumed 15..25 ps (a band, not a figure of the paper). Energy and area are not FO4-scalable across 45 nm 1 V and 130 nm 1.2 V and are listed as they are.
+The paper's figures are for the **tree alone** (carries, no sum stage), its 45 nm 1 V CMOS process (Section 3.3), post-layout, 75 C, Monte Carlo mean (Section 4); ours here are the **whole adder** at tt 27 C (tree alone: `reports/trees.md`). The paper states no FO4 of its process: its delays are shown in FO4 for an assumed 15..25 ps (a band, not a figure of the paper). Energy and area are not FO4-scalable across 45 nm 1 V and 130 nm 1.2 V and are listed as they are.
 
 | design | delay | in FO4 | in FO4x | energy TT (fJ) | area (um2) |
 |---|---|---|---|---|---|
