@@ -39,7 +39,8 @@ def dynamic_nodes(name: str) -> int:
     return len(nodes)
 
 
-# the paper's Table II (post-layout, ST 45 nm): area um2 per module
+# Table II (Section 4) of *Design of high-speed low-power parallel-prefix adder trees in nanometer
+# technologies* (post-layout, its 45 nm 1 V CMOS process of Section 3.3): area um2 per module
 PAPER_AREA = {n: (f"{m} {impl}", paper.leaves()[n]["area"]) for n, (m, impl, _, _) in paper.LEAVES.items()}
 
 
@@ -90,7 +91,8 @@ def main(argv=None) -> int:
     lines += ["", "## Tree leaves", "",
               "Pre-layout function check: the hand CDL in ngspice over all 256 input vectors "
               "(precharge, then evaluate), every output compared with `shapt/model.py`; "
-              "tt = mos_tt 1.2 V 27 C, ss = mos_ss 1.08 V 125 C.", "",
+              "tt = mos_tt 1.2 V 27 C, ss = mos_ss 1.08 V 125 C. `paper` columns: Table II (Section 4) of "
+              f"*{paper.title()}*.", "",
               "| cell | area (um2) | transistors | dynamic nodes | in-cell taps | pre-layout tt | pre-layout ss | paper module | paper area (um2) |",
               "|---|---|---|---|---|---|---|---|---|"]
     areas, counts = {}, {}
@@ -104,7 +106,8 @@ def main(argv=None) -> int:
     r_area = areas["LEV1_CD"] / areas["LEV1_DOM"]
     r_tr = counts["LEV1_CD"] / counts["LEV1_DOM"]
     lines += ["", f"LEV1 New_CD / Conv_Dom: area {r_area:.2f}, transistors {r_tr:.2f} "
-              f"(paper Table II area ratio {PAPER_AREA['LEV1_CD'][1] / PAPER_AREA['LEV1_DOM'][1]:.2f}; the paper counts up to 43 % fewer transistors). "
+              f"(the paper's Table II area ratio {PAPER_AREA['LEV1_CD'][1] / PAPER_AREA['LEV1_DOM'][1]:.2f}; its Section 3.2 counts "
+              "up to 43 % fewer transistors). "
               "Our New_CD carries a feedback inverter per dynamic node for its keeper (16 transistors "
               "the paper's count leaves out); without them the transistor ratio would be "
               f"{(counts['LEV1_CD'] - 16) / counts['LEV1_DOM']:.2f}.",

@@ -130,6 +130,8 @@ def write_views(dest: Path = VIEWS) -> list[Path]:
 
 
 # ---------------------------------------------------------------- Icarus check
+# The first vector is the critical operation of Fig. 9 (Section 4) of *Design of high-speed
+# low-power parallel-prefix adder trees in nanometer technologies* (a = 1, b = 2^32 - 1).
 TB = r"""
 `timescale 1ns/1ps
 module tb;
@@ -154,7 +156,7 @@ module tb;
   endtask
   initial begin
     bad = 0; seed = %SEED%;
-    check(32'h1, 32'hffffffff);        // the paper's critical vector
+    check(32'h1, 32'hffffffff);        // the critical vector (shapt/refadd.py critical_vector)
     check(0, 0); check(32'hffffffff, 32'hffffffff); check(32'h55555555, 32'haaaaaaaa);
     for (k = 0; k < 32; k = k + 1) begin
       check(32'hffffffff >> k, 1 << (31 - k)); check(1 << k, 1 << k);

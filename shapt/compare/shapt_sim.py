@@ -23,7 +23,8 @@ and cout; the cycle is the macro's rated one (shapt/sim/tree_post.py CYCLE: tt 1
 ss 16 ns).  Checked at the end of every evaluate against integer a + b
 (shapt/refadd.py carry_into for every bit), and every tree carry low in precharge.
 Delay: clk 50 % to the last 50 % crossing of any s / cout in that evaluate, on the
-paper's critical vector (a = 1, b = 2^32 - 1) and the worst over all vectors.
+critical vector of Fig. 9 (Section 4) of *Design of high-speed low-power parallel-prefix
+adder trees in nanometer technologies* (a = 1, b = 2^32 - 1) and the worst over all vectors.
 Energy per addition: supply charge x VDD per cycle, mean over the random vectors
 (operands from the generator and seed of shapt/sim/tree.py and kitadder.py).
 Time step: at most T_EDGE/5 (``bench.tran``) in the adder run and the leakage run;

@@ -3,8 +3,9 @@ hand leaf CDLs) in ngspice, every carry against the reference adder.
 
 One cycle per vector: the operands change in precharge (clk low), clk rises at
 half cycle, carries are sampled at the end of evaluate.  0.4 fF on every output
-(the paper's load for a carry).  On the paper's critical vector the arrival time
-of each carry (clk 50 % to carry 50 %) is measured.  Time step: at most T_EDGE/5
+(the load for a carry in Section 4 of *Design of high-speed low-power parallel-prefix
+adder trees in nanometer technologies*).  On the paper's critical vector (Section 4,
+Fig. 9) the arrival time of each carry (clk 50 % to carry 50 %) is measured.  Time step: at most T_EDGE/5
 (``bench.tran``; tests/test_steps.py halves it on the extracted BK32_MIX).
 
     python3 -m shapt.sim.tree BK32_MIX [--corner tt] [--random 20] [--seed 1]

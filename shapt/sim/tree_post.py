@@ -1,6 +1,7 @@
 """The tiled trees after extraction: Magic parasitics (C, cthresh 0) of the macro
 GDS (shapt/macro.py) through the tree check of shapt/sim/tree.py, and a mismatch
-Monte Carlo of the worst carry delay on the paper's critical vector.
+Monte Carlo of the worst carry delay on the critical vector of Fig. 9 (Section 4) of
+*Design of high-speed low-power parallel-prefix adder trees in nanometer technologies*.
 
     python3 -m shapt.sim.tree_post BK32_MIX [--corner tt] [--random 20]
     python3 -m shapt.sim.tree_post BK32_MIX --mc 50 [-j 2]
@@ -34,7 +35,7 @@ GDS = bench.ROOT / "out" / "gds"
 # mismatch (measured: BK32_MIX worst carry 2.8 ns at tt, 4.5 ns at ss; the leaves'
 # small output inverters drive the long trunks)
 CYCLE = {"tt": 10e-9, "ss": 16e-9, "ff": 8e-9}
-MC_LIB, MC_TEMP = "mos_tt_mismatch", 75.0      # the paper's Fig. 10: 75 C
+MC_LIB, MC_TEMP = "mos_tt_mismatch", 75.0      # the paper's Fig. 10 (Section 4): 75 C
 C_LOAD = tree_sim.C_LOAD
 
 

@@ -1,4 +1,4 @@
-"""A sized BK32_MIX schematic with the wire loads of today's macro (issue 16's figure).
+"""A sized BK32_MIX schematic with the wire loads of today's macro (the specification §3.3, bk32_mix_sized_pre).
 
     python3 -m shapt.sim.tree_sized [--corners tt ss] [--random 20] [-j J] [--clkbuf CLKBUF]
                                     [--beside-clkbuf CLKBUF_X4] [--schematics x1 sized]
@@ -42,7 +42,7 @@ import time
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from .. import cells, model, parasitics, sizing, tile, tree
+from .. import cells, model, paper, parasitics, sizing, tile, tree
 from ..jobs import pmap
 from . import bench, fo4, tree as tree_sim, tree_post
 from .bench import SimError
@@ -335,7 +335,7 @@ def run_all(built: dict, corners: list[str], n_random: int, seed: int, jobs: int
 # ------------------------------------------------------------------ results
 def vectors_text(n_random: int) -> str:
     if n_random == tree_sim.CRITICAL_ONLY:
-        return "the paper's critical vector"
+        return f"the critical vector of *{paper.title()}* (Section 4, Fig. 9)"
     if n_random < 0:
         return "the critical vector and all zeros"
     return (f"the usual set of the tree bench (critical, zeros, ones, alternating, a carry killed in each "
@@ -405,7 +405,7 @@ def where_time_goes(res: dict, t: tree.Tree) -> list[str]:
 def report(res: dict) -> str:
     t = tree.describe(res["tree"])
     w = res["wires"]
-    L = [f"# {res['tree']}: sized pre-layout schematic with the extracted wire loads (issue 16)", "",
+    L = [f"# {res['tree']}: sized pre-layout schematic with the extracted wire loads (the specification §3.3)", "",
          f"Written by `{res['command']}` (`shapt/sim/tree_sized.py`; its docstring gives the method). "
          f"{res['seconds']:.0f} s with {res['jobs']} ngspice processes.", "",
          f"- **Wire loads**: read at run time from today's macro, `out/gds/{res['tree']}.gds` "

@@ -13,8 +13,9 @@ C-only extraction (the tree bench's, shapt.sim.tree_post), so a net is one node:
 waveform at the driver is the waveform at every leaf pin on it.  The tree bench's
 stimulus (shapt.sim.tree: operands in precharge with 50 ps edges, an ideal 50 ps clock
 into the macro's own CLKBUFs, 0.4 fF on every output, the macro's rated cycle) on two
-vectors: the paper's critical vector (every GP_g, c4, PP15, c16 rise) and all ones (every
-GG_g rises).  The slew of a net is its 10-90 % rise time in evaluate (the first 90 %
+vectors: the critical vector of Fig. 9 (Section 4) of *Design of high-speed low-power
+parallel-prefix adder trees in nanometer technologies* (every GP_g, c4, PP15, c16 rise) and
+all ones (every GG_g rises).  The slew of a net is its 10-90 % rise time in evaluate (the first 90 %
 crossing after the clock edge, back to the last 10 % crossing before it), the largest
 over the vectors that raise it.  The leaf bench's slow driver takes the largest over
 every net (``worst``).

@@ -33,7 +33,7 @@ Slice height 3.78 um, site 0.48 um.
 
 ## Tree leaves
 
-Pre-layout function check: the hand CDL in ngspice over all 256 input vectors (precharge, then evaluate), every output compared with `shapt/model.py`; tt = mos_tt 1.2 V 27 C, ss = mos_ss 1.08 V 125 C.
+Pre-layout function check: the hand CDL in ngspice over all 256 input vectors (precharge, then evaluate), every output compared with `shapt/model.py`; tt = mos_tt 1.2 V 27 C, ss = mos_ss 1.08 V 125 C. `paper` columns: Table II (Section 4) of *Design of high-speed low-power parallel-prefix adder trees in nanometer technologies*.
 
 | cell | area (um2) | transistors | dynamic nodes | in-cell taps | pre-layout tt | pre-layout ss | paper module | paper area (um2) |
 |---|---|---|---|---|---|---|---|---|
@@ -43,7 +43,7 @@ Pre-layout function check: the hand CDL in ngspice over all 256 input vectors (p
 | LEV3_DOM | 87.1 | 35 | 4 | 1 | pass | pass | LEV3 CONV_DOM | 12.2 |
 | LEV3_CD | 101.6 | 52 | 6 | 1 | pass | pass | LEV3 CONV_CD | 13.3 |
 
-LEV1 New_CD / Conv_Dom: area 0.69, transistors 0.67 (paper Table II area ratio 0.51; the paper counts up to 43 % fewer transistors). Our New_CD carries a feedback inverter per dynamic node for its keeper (16 transistors the paper's count leaves out); without them the transistor ratio would be 0.45.
+LEV1 New_CD / Conv_Dom: area 0.69, transistors 0.67 (the paper's Table II area ratio 0.51; its Section 3.2 counts up to 43 % fewer transistors). Our New_CD carries a feedback inverter per dynamic node for its keeper (16 transistors the paper's count leaves out); without them the transistor ratio would be 0.45.
 Cells wider than the tap pitch carry taps under their rails (no row area).
 
 

@@ -1,4 +1,4 @@
-# BK32_MIX: sized pre-layout schematic with the extracted wire loads (issue 16)
+# BK32_MIX: sized pre-layout schematic with the extracted wire loads (the specification §3.3)
 
 Written by `python3 -m shapt.sim.tree_sized --corners tt ss --random 20 -j 4 --clkbuf CLKBUF --beside-clkbuf CLKBUF_X4 --json reports/tree_sized.json --report reports/tree_sized.md` (`shapt/sim/tree_sized.py`; its docstring gives the method). 803 s with 4 ngspice processes.
 
