@@ -86,7 +86,8 @@ trees: gds
 trees-full:
 	$(MAKE) trees TREE_VECS="--random 20 --random-wide -1" NT=20 TREES_MD=reports/trees.md
 
-# mismatch Monte Carlo of each extracted tree at 75 C (paper Fig. 10): `make mc-trees N=200`
+# mismatch Monte Carlo of each extracted tree at 75 C (Fig. 10, Section 4, of *Design of high-speed
+# low-power parallel-prefix adder trees in nanometer technologies*): `make mc-trees N=200`
 mc-trees: gds
 	$(PYTHON) -m shapt.trees_report reports/trees_mc.md --mc-only --mc $(N) -j $(J)
 
@@ -116,13 +117,13 @@ mc: gds
 	@if [ "$(N)" = "1000" ]; then $(PYTHON) -m shapt.sim.mc --n 1000 -j $(J); \
 	else $(PYTHON) -m shapt.sim.mc --n $(N) -j $(J) --out out/mc/mc_$(N).md --check reports/mc.md; fi
 
-# the same Monte Carlo of the sized drives (issue 16), 50 samples: reports/mc_drives.md
+# the same Monte Carlo of the sized drives (the specification §6.4), 50 samples: reports/mc_drives.md
 MC_DRIVES = LEV1_DOM_X4,LEV1_CD_X4,LEV2_DOM_X4,LEV3_DOM_X4,LEV3_CD_X4
 .PHONY: mc-drives
 mc-drives: gds
 	$(PYTHON) -m shapt.sim.mc --n 50 -j $(J) --cells $(MC_DRIVES) --out reports/mc_drives.md
 
-# per-node parasitics (issue 15): wire C (Magic, every frame) against gate + diffusion C (ngspice on
+# per-node parasitics (the specification §6.2): wire C (Magic, every frame) against gate + diffusion C (ngspice on
 # the hand CDL's devices), beside the committed before (tests/cases/parasitics/before.json) and the
 # kit inverter; out/parasitics/parasitics.json for the unmet list.  `make parasitics` writes the
 # committed reports/parasitics.md, `make parasitics-ci` (CI) its regeneration, which
@@ -134,8 +135,8 @@ parasitics: gds
 parasitics-ci: gds
 	$(PYTHON) -m shapt.parasitics -j $(J) --out $(REGEN)/reports/parasitics.md
 
-# issue 16's figure: the BK32_MIX schematic with the wire loads of today's extracted macro (Magic C of
-# out/gds/BK32_MIX.gds, read at run time), each leaf in the drive its load needs (X1 / X4), beside the
+# the specification's §3.3 figure bk32_mix_sized_pre: the BK32_MIX schematic with the wire loads
+# of today's extracted macro (Magic C of out/gds/BK32_MIX.gds, read at run time), each leaf in the drive its load needs (X1 / X4), beside the
 # same with every leaf X1 (shapt/sim/tree_sized.py).  `make sized-tree` writes the committed
 # reports/tree_sized.md and .json (tt and ss, the tree bench's 31 vectors; beside it at tt the sized
 # tree with BESIDE_CLKBUF buffers; 49-58 CPU-minutes, 26-30 min at J=2); `make sized-tree-ci` (CI: the sized
@@ -167,7 +168,8 @@ spine-ci: gds fo4
 fo4:
 	$(PYTHON) -m shapt.sim.fo4 -j $(J)
 
-# the list of figures not yet met and brief items not built (docs/goals.yaml): `make unmet`
+# the list of figures not yet met and items of the specification not built (docs/goals.yaml; the
+# specification §10): `make unmet`
 # writes the committed reports/unmet.md; `make unmet-ci` (CI, at its end) this run's list
 unmet:
 	$(PYTHON) -m shapt.unmet --goals docs/goals.yaml --out reports/unmet.md
@@ -236,7 +238,7 @@ setup-kpex:
 kpex: gds setup-kpex
 	SHAPT_KPEX_VENV=$(abspath $(KPEX_VENV)) $(PYTHON) -m shapt.sim.kpex_compare -j $(J)
 
-# row cells (issue 6): LEF, Liberty at tt/ss/ff (ngspice on the extracted cells) and the
+# row cells (the specification §2.6, §4): LEF, Liberty at tt/ss/ff (ngspice on the extracted cells) and the
 # Verilog check; the OpenROAD block on them (kit DRC + LVS of its GDS, about 7 min on
 # 2 cores; `make test` runs it, tests/test_rowcells.py reads out/rowblock/result.json);
 # the report
@@ -254,7 +256,7 @@ ROWCELLS_MD ?= $(REGEN)/reports/rowcells.md
 rowreport: drc lvs func rowblock
 	$(PYTHON) -m shapt.rowreport $(ROWCELLS_MD)
 
-# issue 7, the kit side: a 32-bit adder from sg13g2_stdcell alone (ORFS, blocks/kitadder),
+# the kit side of the specification's §6.5: a 32-bit adder from sg13g2_stdcell alone (ORFS, blocks/kitadder),
 # STA / ngspice / FO4 / kit DRC + LVS -> out/compare/kitadder.json, then its tests.
 # `make kitadder` is the full run (period sweep, TIGHT + RELAXED, 100 vectors, tt + ss);
 # `make kitadder KITADDER_ARGS=--ci` the reduced one (TIGHT at the swept period, 20 vectors, tt).
@@ -264,7 +266,7 @@ kitadder:
 	$(PYTHON) -m shapt.compare.kitadder --cores $(J) $(KITADDER_ARGS)
 	KITADDER_JSON=out/compare/kitadder.json $(PYTHON) -m pytest -q tests/test_kitadder.py
 
-# issue 7: the SHAPT 32-bit adder (BK32_MIX macro + row-cell sum stage) beside the kit's
+# the specification §6.5: the SHAPT 32-bit adder (BK32_MIX macro + row-cell sum stage) beside the kit's
 # in one OpenROAD block (blocks/compare: kit DRC + LVS of the merged GDS), both measured
 # -> reports/compare.md.  `make compare` is the full run (the kit's own blocks from the
 # committed fixture tests/fixtures/kitadder/, one `make kitadder` run; KIT_JSON=out/compare/kitadder.json

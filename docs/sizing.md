@@ -1,7 +1,8 @@
 # Transistor sizing of the SHAPT leaves (SG13G2, sg13_lv, 1.2 V)
 
-The paper's sizes are for ST 45 nm (minimum width 0.12 um); they do not carry
-over. The sizes below are in `shapt/cells/gates.py` and in every hand CDL; the
+The sizes of *Design of high-speed low-power parallel-prefix adder trees in nanometer
+technologies* ("the paper") are for its 45 nm 1 V CMOS process (Section 3.3; minimum
+width 0.12 um, Section 3.1); they do not carry over. The sizes below are in `shapt/cells/gates.py` and in every hand CDL; the
 layout generator and LVS keep the two equal.
 
 ## Limits from the template
@@ -19,7 +20,7 @@ layout generator and LVS keep the two equal.
 Static gates (NOR2, OAI21 and the inverters of the compound cells) take
 the minimum contactable NMOS, 0.30 um, and PMOS 0.45 um (x1.5 for the hole
 mobility of sg13_lv_pmos), as the paper applies the minimum-size criterion to
-its static gates. LEV3_CD's c12 = G2 + P2 c8 is one such OAI21, over nG2 and
+its static gates (Section 3.2). LEV3_CD's c12 = G2 + P2 c8 is one such OAI21, over nG2 and
 nP2 (footless dynamic nodes with one 0.30 um pull-down each) and nG10: one
 static stage after the dynamic nodes, as c16, instead of the inverter -> AOI21
 -> inverter chain it was.
@@ -27,7 +28,7 @@ static stage after the dynamic nodes, as c16, instead of the inverter -> AOI21
 ## Dynamic gates
 
 * **Output inverter** of a domino node: N 0.30 / P 0.40 um, the paper's 4/3
-  aspect ratio; the P side drives the monotonic rising output.
+  aspect ratio (Section 3.1); the P side drives the monotonic rising output.
 * **Precharge PMOS**: 0.40 um. Precharge is off the critical path; 0.40 um
   restores a node of a few fF within the precharge half-cycle at ss.
 * **Pull-down stacks** taper by 1.5 from the dynamic node toward VSS: 0.30,
@@ -44,7 +45,7 @@ static stage after the dynamic nodes, as c16, instead of the inverter -> AOI21
   a 2-stack. The pre-layout function check passes at mos_ss, 1.08 V, 125 C
   (`python3 -m shapt.sim.func CELL --corner ss`), so evaluation wins at the
   slow corner; the keeper holds the node against leakage in a long evaluate
-  (the keeper test of the extraction issue).
+  (the keeper test, `shapt/sim/keeper.py`; the specification §5.4).
 * **Keeper feedback** of a domino-compound node: its own inverter, N 0.15 /
   P 0.15 um, except nG10 of LEV3_CD whose keeper is driven by the c8 output
   inverter that exists anyway.
@@ -53,8 +54,8 @@ static stage after the dynamic nodes, as c16, instead of the inverter -> AOI21
 
 In LEV1_DOM each operand bit drives one OR2 input (0.30 um) and one AND2 input
 (0.45 or 0.30 um). In LEV1_CD a0/b0 drive the P pair (0.45 um) and the G
-network (0.45 + 0.68 um); a1/b1 drive 0.30 + 0.30 + 0.45 um. As in the paper,
-the compound cell's input load stays of the same order as the conventional one.
+network (0.45 + 0.68 um); a1/b1 drive 0.30 + 0.30 + 0.45 um. As in the paper
+(Section 3.2), the compound cell's input load stays of the same order as the conventional one.
 
 ## Drives by logical effort (X4)
 
