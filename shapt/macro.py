@@ -119,7 +119,7 @@ def place(t: treemod.Tree, builts: dict) -> tuple[list, float]:
     cellname = {i: c for i, c, _ in t.insts}
     cellname["TAP"] = "TAP"
     tall = sorted({c for c in cellname.values() if builts[c].rows > 1})
-    if tall:        # the tiler places one-row cells (a cell of two rows, shapt.tall: issue 17)
+    if tall:        # the tiler places one-row cells (a cell of two rows, shapt.tall: the specification §3.2)
         raise PdkError(f"{t.name}: {', '.join(tall)} two rows high; the tiler places one-row cells")
     row0 = row_cells(t.rows[0], cellname, builts)
     centre, x = {}, 0.0

@@ -71,11 +71,11 @@ LAYOUT_SOURCES = ["shapt/stack.py", "shapt/tall.py", "shapt/prims.py", "shapt/te
 
 # Nets redrawn after the before layout (9e10305): they have no before figures (the report
 # prints "-", the ratio leaves them out; any other node without a before stops the ratio).
-# Issue 16: LEV3_CD's c12 is one OAI21 over the new one-transistor dynamic nodes nG2 and nP2;
+# Since commit e5b58c0: LEV3_CD's c12 is one OAI21 over the new one-transistor dynamic nodes nG2 and nP2;
 # the INV -> AOI21 -> INV chain (n12; its series nodes s12, m12) is gone, and m12 / s12 now
 # name the OAI21's series nodes (as m16 / s16 do c16's), other nodes than the before's.
 REDRAWN = {"LEV3_CD": ("nG2", "nP2", "n12", "m12", "s12")}
-# Cells drawn after the before layout (issue 16: the sized drives, CLKBUF_X4): no before.
+# Cells drawn after the before layout (the sized drives of the specification §2.4, CLKBUF_X4): no before.
 NEW_CELLS = ("LEV1_DOM_X4", "LEV1_CD_X4", "LEV2_DOM_X4", "LEV3_DOM_X4", "LEV3_CD_X4", "CLKBUF_X4")
 
 

@@ -1,4 +1,4 @@
-"""Cells two template rows high: a leaf whose devices do not fit one row (issue 16).
+"""Cells two template rows high: a leaf whose devices do not fit one row (the specification §2.1, §2.4).
 
 Two stack.Spec rows, each routed by stack.build alone, stacked as two rows of a block:
 the lower one as any cell (VSS on y = 0, VDD on y = H), the upper one mirrored about the

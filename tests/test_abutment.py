@@ -150,7 +150,7 @@ def test_a_two_row_cell_needs_its_neighbour_in_both_rows(removed):
 def _small_row(tmp_path, damaged: bool):
     """INV_X1 (plain and flipped) between kit sg13g2_fill_1 cells, in a row and a mirrored
     row: the kit abutment layout for one cell and one neighbour.  damaged: the VSS pSD
-    band [-T.ptap_psd, +T.ptap_psd] taken out of INV_X1 (the cell edge before issue 15)."""
+    band [-T.ptap_psd, +T.ptap_psd] taken out of INV_X1 (the cell edge before commit 9e10305)."""
     b = cells.get("INV_X1")
     if damaged:
         band = [p for p in b.cell.polygons if (p.layer, p.datatype) == L.pSD

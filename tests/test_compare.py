@@ -1,7 +1,8 @@
-"""Issue 7 (shapt/compare): the SHAPT adder's Verilog adds, the shared block is DRC 0 /
-LVS match with the macro powered from the block's grid, the extracted SHAPT adder equals
-a + b in ngspice, the kit adder in the block is timed, and reports/compare.md is written
-from one run.  Each check is also run on a damaged copy, which must fail.
+"""The adder comparison of the specification §6.5 (shapt/compare): the SHAPT adder's Verilog
+adds, the shared block is DRC 0 / LVS match with the macro powered from the block's grid,
+the extracted SHAPT adder equals a + b in ngspice, the kit adder in the block is timed, and
+reports/compare.md is written from one run. Each check is also run on a damaged copy, which
+must fail.
 
 Needs `make compare-ci` (or `make compare`) for the result files (out/compare)."""
 from __future__ import annotations

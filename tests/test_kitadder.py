@@ -1,4 +1,4 @@
-"""The kit adder of issue 7 (shapt/compare/kitadder.py): every figure of its
+"""The kit adder of the specification §6.5 (shapt/compare/kitadder.py): every figure of its
 report present and sane, kit DRC 0 and LVS match, the STA delay within 15 % of
 the ngspice cross-check, and a damaged netlist caught by the gate-level
 simulation.

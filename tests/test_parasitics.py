@@ -1,7 +1,7 @@
 """The parasitic report (shapt/parasitics.py, `make parasitics` / `make parasitics-ci`).
 
 - the dynamic nodes that gates.domino makes agree with the hand CDLs' clk-precharged nets;
-- the committed before file holds the issue's numbers (INV_X1 A-Y and A to the rails, a
+- the committed before file holds the before layout's numbers (INV_X1 A-Y and A to the rails, a
   compound leaf's dynamic node) and the committed report's before columns are that file's;
 - the split is consistent: ngspice on Magic's whole netlist of a gate-only input gives
   wire + gate; a damaged Magic netlist stops the net naming;
@@ -59,14 +59,15 @@ def test_leaves_are_the_tree_cells():
     assert P.leaves() == ["LEV1_CD", "LEV1_DOM", "LEV2_DOM", "LEV3_CD", "LEV3_DOM"]
 
 
-# ------------------------------------------------------------------ before: the issue's numbers
+# ------------------------------------------------------------------ before: the before layout's numbers
 def coupling(rec: dict, a: str, b: str) -> float:
     return next(v for x, y, v in rec["couplings"] if {x, y} == {a, b})
 
 
-def test_before_has_the_issue_numbers():
-    """Issue 15: INV_X1 A-Y about 0.85 fF, A to the rails about 0.71 fF; a dynamic node of the
-    compound leaves about 9 fF, about 6.5 fF of it wire; the kit inverter A-Y about 0.07 fF."""
+def test_before_has_the_before_layout_numbers():
+    """The layout at 9e10305, before the wiring change: INV_X1 A-Y about 0.85 fF, A to the rails
+    about 0.71 fF; a dynamic node of the compound leaves about 9 fF, about 6.5 fF of it
+    wire; the kit inverter A-Y about 0.07 fF."""
     b = before()
     assert b["layout_commit"] == "9e10305"
     inv = b["cells"]["INV_X1"]

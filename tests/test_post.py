@@ -177,7 +177,7 @@ FAULT_A = _swap_fault("a_lev2_p1_g1", "LEV2_DOM", "P1", "G1")
 FAULT_B = Fault("b_or2_keeper_drain", "DOM_OR2",
                 lambda n, p: (n, p.replace(" X [Z:", " X . Xk [Z:")),
                 lambda ln: ln.replace("MP1 X Z VDD", "MP1 Xk Z VDD"))
-# the same two faults in sized drives (issue 16): X4 fingers, one CDL line per device
+# the same two faults in sized drives (the specification §2.4): X4 fingers, one CDL line per device
 FAULT_A4 = _swap_fault("a4_lev2x4_p1_g1", "LEV2_DOM_X4", "P1", "G1")
 FAULT_B4 = Fault("b4_lev3domx4_keeper_drain", "LEV3_DOM_X4",
                  lambda n, p: (n, p.replace(" xPP [PP:w=0.15] VDD", " xPP . xPPk [PP:w=0.15] VDD")),

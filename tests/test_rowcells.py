@@ -1,4 +1,4 @@
-"""Row cells (issue 6): XOR2_X1/X2, CSEL4, FA_X1/X2 beside INV_X*, CLKBUF, TAP.
+"""Row cells (the specification §2.6): XOR2_X1/X2, CSEL4, FA_X1/X2 beside INV_X*, CLKBUF, TAP.
 
 - models against integer arithmetic;
 - LEF (views/lef/shapt_row.lef) and Liberty (views/lib/shapt_row_*.lib) equal

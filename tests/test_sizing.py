@@ -1,4 +1,5 @@
-"""Issue 16: the sizing table (shapt/sizing.py) and the sized drives built from it.
+"""The sizing table of the drives (the specification §2.4; shapt/sizing.py) and the sized
+drives built from it.
 
 - every sized drive's hand CDL is the one the sizing table and its generator give
   (the sizes written out), and its pull-downs and output gates have the table's widths;

@@ -1,4 +1,4 @@
-"""Time steps and time limits of the ngspice benches (issue 14).
+"""Time steps and time limits of the ngspice benches (the specification §8.1, §8.5).
 
 Every transient whose result is a delay, slew or energy takes at most a fifth of
 the fastest edge it drives per step (``bench.tran``), or ngspice's own step
@@ -27,7 +27,7 @@ import pytest
 from shapt.sim import bench, mc, timing, tree as tree_sim, tree_post
 
 ROOT = Path(__file__).resolve().parents[1]
-OLD_TREE_TMAX = 500e-12          # shapt/sim/tree.py before issue 14: period / 20 on the 10 ns cycle
+OLD_TREE_TMAX = 500e-12          # shapt/sim/tree.py before commit ca654ff: period / 20 on the 10 ns cycle
 HALF = 2 * bench.STEPS_PER_EDGE  # the step test: half the maximum step
 
 

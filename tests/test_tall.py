@@ -1,4 +1,4 @@
-"""Cells two template rows high (shapt/tall.py; issue 16's LEV1_CD_X4).
+"""Cells two template rows high (shapt/tall.py; the specification §2.4's LEV1_CD_X4).
 
 - the cell is flat, 2 H high, one prBoundary, rails VSS / VDD / VSS, its strap nets joined
   by Metal4 and not pins;

@@ -1,4 +1,4 @@
-"""The leaf timing tables of shapt.sim.timing (issue 16): the tree slew and its source, the
+"""The leaf timing tables of shapt.sim.timing (the specification §6.1): the tree slew and its source, the
 driver that gives it, one table entry against an independent bench, the load axis, the CI
 run's reduced table and the unmet list's JSON.
 

@@ -1,4 +1,5 @@
-"""The sized BK32_MIX schematic with the extracted wire loads (shapt/sim/tree_sized.py, issue 16).
+"""The sized BK32_MIX schematic with the extracted wire loads (shapt/sim/tree_sized.py, the
+specification §3.3).
 
 The drive choice and the wire-C lumping from the tree description (no simulation); the
 unmet reader on a worst carry just past and just within 10 FO4; this run's `make

@@ -1,4 +1,4 @@
-# kitadder: a 32-bit adder from sg13g2_stdcell alone (issue 7, the kit side).
+# kitadder: a 32-bit adder from sg13g2_stdcell alone (the kit side of the specification's §6.5).
 # Driven by shapt/compare/kitadder.py, which sets per variant (TIGHT / RELAXED):
 #   KITADDER_PERIOD  the combinational budget in ns (kitadder.sdc)
 #   SYNTH_ARGS, ABC_AREA, SYNTH_WRAPPED_ADDERS, SWAP_ARITH_OPERATORS, WORK_HOME, FLOW_VARIANT

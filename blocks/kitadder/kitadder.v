@@ -1,5 +1,5 @@
-// KIT side of issue 7: the plain 32-bit adder, built from sg13g2_stdcell alone by
-// the flow (blocks/kitadder/config.mk). Combinational: no clock, no carry-in.
+// KIT side of the adder comparison (the specification §6.5): the plain 32-bit adder,
+// built from sg13g2_stdcell alone by the flow (blocks/kitadder/config.mk). Combinational: no clock, no carry-in.
 module kitadder (
     input  wire [31:0] a,
     input  wire [31:0] b,

@@ -32,7 +32,7 @@ CELLS = {
     "LEV3_DOM_X4": lambda: lev3_dom.build(4),
     "LEV3_CD": lev3_cd.build,
     "LEV3_CD_X4": lambda: lev3_cd.build(4),
-    # static row cells (issue 6)
+    # static row cells (the specification §2.6)
     "XOR2_X1": lambda: xor2.build(1),
     "XOR2_X2": lambda: xor2.build(2),
     "CSEL4": csel4.build,

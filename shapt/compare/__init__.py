@@ -1,1 +1,1 @@
-"""Comparisons of SHAPT against the kit's standard cells (issue 7)."""
+"""Comparisons of SHAPT against the kit's standard cells (the specification §6.5)."""

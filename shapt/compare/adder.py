@@ -1,4 +1,4 @@
-"""The SHAPT 32-bit adder (issue 7): a carry-tree macro (BK32_MIX, or BK32_DOM) and
+"""The SHAPT 32-bit adder (the specification §6.5): a carry-tree macro (BK32_MIX, or BK32_DOM) and
 the sum stage from the row cells.
 
     python3 -m shapt.compare.adder            # writes views/verilog/SHAPT_ADD32_{MIX,DOM}.v

@@ -1,6 +1,7 @@
-"""The shared OpenROAD block of issue 7 (blocks/compare): the SHAPT adder (carry-tree
-macro as a hard macro, row-cell sum stage) beside the kit adder (a + b, TIGHT
-settings), placed, routed, kit DRC (--no_density) and kit LVS (deep) on the merged GDS.
+"""The shared OpenROAD block of the adder comparison (the specification §5.6, §6.5;
+blocks/compare): the SHAPT adder (carry-tree macro as a hard macro, row-cell sum stage)
+beside the kit adder (a + b, TIGHT settings), placed, routed, kit DRC (--no_density) and kit
+LVS (deep) on the merged GDS.
 
     python3 -m shapt.compare.block [--tree BK32_MIX] [--cores 2] [--stage all|flow|check]
 

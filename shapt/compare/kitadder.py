@@ -1,5 +1,6 @@
-"""The kit side of issue 7: a 32-bit adder from sg13g2_stdcell alone, built with
-OpenROAD-flow-scripts and measured the way the SHAPT macro is.
+"""The kit side of the adder comparison (the specification §6.5): a 32-bit adder from
+sg13g2_stdcell alone, built with OpenROAD-flow-scripts and measured the way the SHAPT macro
+is.
 
     python3 -m shapt.compare.kitadder          # full: survey, sweep, TIGHT + RELAXED, 100 vectors, tt + ss
     python3 -m shapt.compare.kitadder --ci     # TIGHT only at the swept period, 20 vectors, tt

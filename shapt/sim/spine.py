@@ -1,4 +1,4 @@
-"""A clock buffer on a clock spine of sized leaves, against the kit FO4 (issue 16, unmet row clkbuf_drive).
+"""A clock buffer on a clock spine of sized leaves, against the kit FO4 (the specification §2.5, unmet row clkbuf_drive).
 
     python3 -m shapt.sim.spine [--ci] [--corners tt ss] [--json FILE] [--report FILE]
 
@@ -115,7 +115,7 @@ def _built(cell: str):
 
 class _OneRow:
     """A two-row cell (shapt.tall: LEV1_CD_X4) as the tiler's one-row footprint of its width: the
-    tiler places one-row cells only (issue 17); the cell joins its two rows' clock spines, its
+    tiler places one-row cells only (the specification §3.2); the cell joins its two rows' clock spines, its
     extracted clock pin holds both, so a spine counts its width once."""
     rows = 1
 

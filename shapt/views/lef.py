@@ -37,8 +37,8 @@ POWER = {"VDD": "POWER", "VSS": "GROUND"}
 # obstruction: as PORT, the row cells' long Metal2 tracks (CSEL4's run up to 60 um among
 # its other tracks) gave OpenROAD's pin access an access point per crossing Metal2 track
 # and took it from seconds to minutes; with Metal1 + Metal2 ports alone OpenROAD left
-# CSEL4's g1 jogging 35 nm from another net's Metal2 after 60 iterations.  Before issue 15
-# the PORT was a Metal2 piece 0.68 um long per pin, with a Metal3 landing; earlier,
+# CSEL4's g1 jogging 35 nm from another net's Metal2 after 60 iterations.  Before the wiring change
+# after commit 9e10305 the PORT was a Metal2 piece 0.68 um long per pin, with a Metal3 landing; earlier,
 # Metal1 + Metal2 + Metal3 pins running the cell's height gave OpenROAD's pin access 22
 # minutes on CSEL4's long pins.  CLKBUF (pins landed as a tree leaf's, Spec.land_pins) keeps
 # its whole pin metal as PORT: its clock is the Metal2 spine.

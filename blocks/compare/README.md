@@ -1,4 +1,4 @@
-# compare: the SHAPT adder beside the kit's adder, one block (issue 7)
+# compare: the SHAPT adder beside the kit's adder, one block (the specification §6.5)
 
 Driven by `shapt/compare/block.py` (inputs, flow, kit DRC + LVS) from `shapt/compare/run.py`
 (`make compare`, `make compare-ci`); products under `out/compare/block/`.

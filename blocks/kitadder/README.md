@@ -1,4 +1,4 @@
-# kitadder: the kit side of issue 7
+# kitadder: the kit side of the adder comparison (the specification §6.5)
 
 A 32-bit adder (`assign {cout, s} = a + b;`, no carry-in, combinational) built from
 `sg13g2_stdcell` alone with OpenROAD-flow-scripts on platform ihp-sg13g2, to set

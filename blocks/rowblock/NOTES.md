@@ -1,23 +1,23 @@
 # rowblock: notes for blocks that place the SHAPT row cells
 
-What changed in the row cells' abstract and why (issue 6), for any ORFS block that reads
+What changed in the row cells' abstract and why, for any ORFS block that reads
 `views/lef/shapt_row.lef` and `views/lib/*.lib` (cell and pin names are unchanged).
 
 ## LEF pin access (views/lef/shapt_row.lef, shapt/views/lef.py)
 
 - A signal pin's PORT is its **Metal1 only** (`SIGNAL_PIN_LAYERS`), as in the kit's cells
-  (issue 15): the pin's Metal1 stub (a drain strip between its contacts) or, for a pin on
-  one gate, a pad of `T.pin_pad_w` x `T.pin_pad_h` (0.21 x 0.43 um) on the gate contact.
+  (since the wiring change after commit 9e10305): the pin's Metal1 stub (a drain strip
+  between its contacts) or, for a pin on one gate, a pad of `T.pin_pad_w` x `T.pin_pad_h` (0.21 x 0.43 um) on the gate contact.
   Each holds the kit's Via1 (Via1_YY, a 0.21 x 0.29 Metal1 pad); the router lands one there
   and leaves on Metal2. `tests/test_rowcells.py` checks every pin has a rectangle that long.
 - The rest of the pin's own metal (vias, an inner Metal2 track joining its gates) is
   **OBS**, with all inner nets' Metal1/Metal2. Row cells have no Metal3.
 - VDD/VSS: the Metal1 rails and everything joined to them, unchanged (`SHAPE ABUTMENT`).
-- History: issue 6 moved the PORTs from Metal1 + Metal2 + Metal3 (stubs running the cell's
+- History: commit 9901c70 moved the PORTs from Metal1 + Metal2 + Metal3 (stubs running the cell's
   height: 22 min of pin access on CSEL4's long pins, a detailed route that did not converge)
   to a Metal2 piece 0.68 um long per pin; those pieces ran side by side over the cell and
   coupled input to output (INV_X1 extracted FO4 130 ps against 88 ps for the kit's
-  inverter). Issue 15 took them out: INV_X1 89 ps.
+  inverter). The wiring change after commit 9e10305 (fc8e0ea) took them out: INV_X1 89 ps.
 
 ## Flow settings that the row cells need (blocks/rowblock/config.mk)
 
@@ -25,7 +25,7 @@ What changed in the row cells' abstract and why (issue 6), for any ORFS block th
   sets dont_touch on them. CLKBUF is a buffer by function (CK = A) and the floorplan's
   `remove_buffers` deleted it otherwise. Connect power *before* dont_touch: a dont_touch
   instance takes no new connections, and the CDL then shows its VDD/VSS unconnected.
-- No placement padding (issue 15). Until then `pad.tcl` (`PRE_DETAIL_PLACE_TCL`, `PRE_CTS_TCL`,
+- No placement padding (since commit 5b43d6f). Until then `pad.tcl` (`PRE_DETAIL_PLACE_TCL`, `PRE_CTS_TCL`,
   `PRE_GLOBAL_ROUTE_TCL`) kept two free sites on each side of every row cell: our cells had no
   pSD along the VSS rail, and the kit's `sg13g2_fill_1` has a 0.62 x 0.36 piece there that passes
   pSD.k (0.25 um2) only by merging with a neighbour's, so a lone fill_1 beside a row cell was a
