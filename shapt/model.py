@@ -1,5 +1,7 @@
-"""The one logic model of the carry tree (eqs. 1-5 of *Design of high-speed low-power parallel-prefix adder trees in nanometer technologies*:
-eqs. 1-4 in its Section 2, eq. 5 in its Section 3.2).
+"""The one logic model of the carry tree.
+
+Eqs. 1-5 of *Design of high-speed low-power parallel-prefix adder trees in nanometer
+technologies*: eqs. 1-4 in its Section 2, eq. 5 in its Section 3.2.
 
 Pure functions on ints 0/1.  Every other model (Verilog, reference adder,
 pre-layout and post-layout function checks) takes its expected values from here.

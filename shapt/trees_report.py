@@ -182,8 +182,9 @@ def main(argv=None) -> int:
     L += ["## Next release: 64-bit Brent-Kung and 32-bit Han-Carlson trees from the same leaves", "",
           "`BK64_DOM` / `BK64_MIX` (`shapt/tree.py` `_bk64`): 16 LEV1; LEV3 over groups 0..3 (c8, c12, c16); "
           "LEV2 over each upper 16-bit block (its group P/G); one LEV3 over the four blocks (G0 = c16: c32, c48, "
-          "c64); one LEV3 per upper block for its inner carries from c16k (the paper's eq. 4, Section 2). No new leaf: "
-          "the block-level carries are the paper's eqs. 3/4 one level up, which LEV3 already computes. Cycle 2x the 32-bit one.", "",
+          "c64); one LEV3 per upper block for its inner carries from c16k (the paper's eq. 4, Section 2). "
+          "No new leaf: the block-level carries are the paper's eqs. 3/4 one level up, which LEV3 already "
+          "computes. Cycle 2x the 32-bit one.", "",
           "`HC32_DOM` / `HC32_MIX` (`shapt/tree.py` `_hc32`, radix-4 Han-Carlson, the paper's Fig. 1a (Section 2) as far as "
           "its text describes it): the odd group carries c8/c16/c24/c32 through a Kogge-Stone step over "
           "overlapping windows (LEV3 over groups 0..3, LEV2 over groups 2..5, then LEV3 from c8 over "

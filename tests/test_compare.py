@@ -202,6 +202,8 @@ def test_fo4(res):
 # ------------------------------------------------------------------ the report
 def test_report_from_one_run(res):
     md = report.markdown(res)
+    # "Table III": the section beside Table III (Section 4) of *Design of high-speed low-power
+    # parallel-prefix adder trees in nanometer technologies*
     for key in ("FO4", "Ratios SHAPT / kit", "Table III", "What differs", "errors", "match"):
         assert key in md, key
     assert report.ok(res)

@@ -6,8 +6,8 @@ footless Manchester chain (node X3); c12 and c8 each in a pull-down of their own
 (X2, X1).  A shared chain cannot give c8 and c12 from its inner nodes: the group
 propagate is inclusive (P_i = 1 whenever G_i = 1), so an inner node would also
 discharge backwards through P_i and G_i of the bit above.  The stacks are 2, 3
-and 4 deep, so c8, c12, c16 arrive in that order.  For the paper's eq. 4 the
-same cell takes G0 = c16, P0 = PP15.  4 dynamic nodes.
+and 4 deep, so c8, c12, c16 arrive in that order.  For the paper's eq. 4
+(Section 2) the same cell takes G0 = c16, P0 = PP15.  4 dynamic nodes.
 X1 (LEV3_DOM): the minimum devices of shapt/cells/gates.py.  X4 (LEV3_DOM_X4): the same
 network with the widths of shapt.sizing, wide devices in fingers.
 """

@@ -98,7 +98,8 @@ def shapt_counts(variant: str) -> dict:
 
 def tree_alone() -> dict:
     """The extracted trees alone at tt (out/results/trees.json, `make trees`): the worst
-    carry on the critical vector and the energy per cycle, the figures the paper's Table III gives."""
+    carry on the critical vector and the energy per cycle, the figures the paper's Table III
+    (Section 4) gives."""
     f = ROOT / "out" / "results" / "trees.json"
     if not f.is_file():
         return {}
