@@ -1,7 +1,7 @@
 """The reference paper's table values, from one fixture (tests/fixtures/paper_tables.yaml).
 
-Perri, Lanuzza, Corsonello, *Design of high-speed low-power parallel-prefix adder trees
-in nanometer technologies* (the fixture names the text it was taken from; tests/test_paper.py
+*Design of high-speed low-power parallel-prefix adder trees in nanometer technologies*,
+Section 4, Tables I-III (the fixture names the text it was taken from; tests/test_paper.py
 checks every value against it).  Tables I and II are per leaf module and implementation,
 Table III per 32-bit tree.
 
@@ -36,6 +36,11 @@ TREE_KEYS = ("mu_ps", "sigma_ps", "e_tt", "e_ff", "e_ss", "area")
 def tables(path: Path = FIXTURE) -> dict:
     """The fixture as written (source, table_I, table_II, table_III)."""
     return yaml.safe_load(Path(path).read_text())
+
+
+def title() -> str:
+    """The paper's title as the fixture gives it (the reports name the paper by it)."""
+    return tables()["source"]["title"]
 
 
 def source_text() -> Path:

@@ -1,7 +1,8 @@
-"""Issue 7 (shapt/compare): the SHAPT adder's Verilog adds, the shared block is DRC 0 /
-LVS match with the macro powered from the block's grid, the extracted SHAPT adder equals
-a + b in ngspice, the kit adder in the block is timed, and reports/compare.md is written
-from one run.  Each check is also run on a damaged copy, which must fail.
+"""The adder comparison of the specification §6.5 (shapt/compare): the SHAPT adder's Verilog
+adds, the shared block is DRC 0 / LVS match with the macro powered from the block's grid,
+the extracted SHAPT adder equals a + b in ngspice, the kit adder in the block is timed, and
+reports/compare.md is written from one run. Each check is also run on a damaged copy, which
+must fail.
 
 Needs `make compare-ci` (or `make compare`) for the result files (out/compare)."""
 from __future__ import annotations
@@ -201,6 +202,8 @@ def test_fo4(res):
 # ------------------------------------------------------------------ the report
 def test_report_from_one_run(res):
     md = report.markdown(res)
+    # "Table III": the section beside Table III (Section 4) of *Design of high-speed low-power
+    # parallel-prefix adder trees in nanometer technologies*
     for key in ("FO4", "Ratios SHAPT / kit", "Table III", "What differs", "errors", "match"):
         assert key in md, key
     assert report.ok(res)

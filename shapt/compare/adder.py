@@ -1,4 +1,4 @@
-"""The SHAPT 32-bit adder (issue 7): a carry-tree macro (BK32_MIX, or BK32_DOM) and
+"""The SHAPT 32-bit adder (the specification §6.5): a carry-tree macro (BK32_MIX, or BK32_DOM) and
 the sum stage from the row cells.
 
     python3 -m shapt.compare.adder            # writes views/verilog/SHAPT_ADD32_{MIX,DOM}.v
@@ -130,6 +130,8 @@ def write_views(dest: Path = VIEWS) -> list[Path]:
 
 
 # ---------------------------------------------------------------- Icarus check
+# The first vector is the critical operation of Fig. 9 (Section 4) of *Design of high-speed
+# low-power parallel-prefix adder trees in nanometer technologies* (a = 1, b = 2^32 - 1).
 TB = r"""
 `timescale 1ns/1ps
 module tb;
@@ -154,7 +156,7 @@ module tb;
   endtask
   initial begin
     bad = 0; seed = %SEED%;
-    check(32'h1, 32'hffffffff);        // the paper's critical vector
+    check(32'h1, 32'hffffffff);        // the critical vector (shapt/refadd.py critical_vector)
     check(0, 0); check(32'hffffffff, 32'hffffffff); check(32'h55555555, 32'haaaaaaaa);
     for (k = 0; k < 32; k = k + 1) begin
       check(32'hffffffff >> k, 1 << (31 - k)); check(1 << k, 1 << k);
