@@ -11,6 +11,7 @@ import gdstk
 import pytest
 
 from conftest import ROOT, require_product
+from faults import shape_moved, shape_removed
 from shapt import cells, pdk, tile
 from shapt.build import write_gds
 from shapt.rules import L, R
@@ -122,9 +123,9 @@ def test_a_moved_or_missing_neighbour_is_found(shift, gap):
     top = _top()
     ref = _fill1_right_of_first(top, "FS")
     if shift is None:
-        top.remove(ref)
-    else:
-        ref.origin = (ref.origin[0] + shift * R.grid, ref.origin[1])
+        shape_removed.reference_removed(top, ref)
+    elif shift:
+        shape_moved.reference_moved(ref, shift * R.grid)
     want = {("INV_X1", "FS", "right", "sg13g2_fill_1"), ("INV_X1", "S", "left", "sg13g2_fill_1")}
     assert missing(top) == (want if gap else set())
 
@@ -142,7 +143,7 @@ def test_a_two_row_cell_needs_its_neighbour_in_both_rows(removed):
              and min(abs(p[4] - cell[4]), abs(p[4] - cell[4] - T.H)) < EPS]
     assert len(right) == 2
     if removed:
-        top.remove(top.references[max(right, key=lambda i: pl[i][4])])
+        shape_removed.reference_removed(top, top.references[max(right, key=lambda i: pl[i][4])])
     want = {("LEV1_CD_X4", "N", "right", "sg13g2_fill_1"), ("LEV1_CD_X4", "FN", "left", "sg13g2_fill_1")}
     assert missing(top) == (want if removed else set())
 
@@ -150,13 +151,11 @@ def test_a_two_row_cell_needs_its_neighbour_in_both_rows(removed):
 def _small_row(tmp_path, damaged: bool):
     """INV_X1 (plain and flipped) between kit sg13g2_fill_1 cells, in a row and a mirrored
     row: the kit abutment layout for one cell and one neighbour.  damaged: the VSS pSD
-    band [-T.ptap_psd, +T.ptap_psd] taken out of INV_X1 (the cell edge before issue 15)."""
+    band [-T.ptap_psd, +T.ptap_psd] taken out of INV_X1 (the cell edge before issue 15;
+    the planted fault tests/faults/shape_removed.py)."""
     b = cells.get("INV_X1")
     if damaged:
-        band = [p for p in b.cell.polygons if (p.layer, p.datatype) == L.pSD
-                and abs(p.bounding_box()[0][1] + T.ptap_psd) < EPS and abs(p.bounding_box()[1][1] - T.ptap_psd) < EPS]
-        assert len(band) == 1, "the VSS pSD band of INV_X1 not found"
-        b.cell.remove(*band)
+        shape_removed.vss_psd_band(b)
     top = tile.kit_abutment({"INV_X1": b}, ["INV_X1"], neighbours=("sg13g2_fill_1",), top_name="abut_small")
     gds = tmp_path / "abut_small.gds"
     write_gds(gds, top)

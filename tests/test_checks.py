@@ -1,14 +1,16 @@
 """Every frame and the array: DRC 0 and LVS match in both tools (results of `make drc lvs`),
-and each check catches a damaged copy."""
+and each check catches a damaged copy (planted faults of tests/faults: shape_moved,
+shape_removed)."""
 import json
 from pathlib import Path
 
 import gdstk
 import pytest
 
+from faults import shape_moved, shape_removed
 from shapt import cells, flow, tile
 from shapt.build import write_gds, write_text
-from shapt.rules import R, L
+from shapt.rules import R
 from shapt.template import T
 from shapt.verify import drc, lvs, magic, netgen
 
@@ -56,31 +58,14 @@ def test_widths_on_site_grid_and_pins_on_metal1():
             assert (x1 - x0) * (y1 - y0) >= R.Mn_d - 1e-9, (n, net)
 
 
-def _polys(cell, layer):
-    l, d = layer
-    return [p for p in cell.polygons if p.layer == l and p.datatype == d]
-
-
 @pytest.fixture(scope="module")
 def spacing_cut(tmp_path_factory):
     """INV_X2's frame with one Metal1 stub moved toward its neighbour to M1_b - 10 nm:
     (gds, top name, the kit DRC of it alone)."""
     tmp_path = tmp_path_factory.mktemp("spacing_cut")
     b = cells.get("INV_X2")
-    stubs = [p for p in _polys(b.cell, L.Metal1)
-             if p.bounding_box()[1][0] - p.bounding_box()[0][0] <= R.M1_a + 1e-6
-             and p.bounding_box()[0][1] > -1e-6 and p.bounding_box()[1][1] < T.H]
-    best = None
-    for a in stubs:
-        for c in stubs:
-            (ax0, ay0), (ax1, ay1) = a.bounding_box()
-            (cx0, cy0), (cx1, cy1) = c.bounding_box()
-            gap = cx0 - ax1
-            if gap > 0 and min(ay1, cy1) - max(ay0, cy0) > 0.1 and (best is None or gap < best[0]):
-                best = (gap, c)
-    assert best, "no neighbouring stubs found"
-    gap, victim = best
-    victim.translate(-(gap - (R.M1_b - 2 * R.grid)), 0)
+    gap = shape_moved.metal1_stub_to_below_m1b(b)
+    assert gap > R.M1_b - 2 * R.grid, "no neighbouring stubs found"
     gds = tmp_path / "bad.gds"
     top, _ = tile.frame(b, cells.get("TAP"))
     write_gds(gds, top)
@@ -117,13 +102,7 @@ def test_drc_groups_run_every_top_once():
 def test_lvs_catches_the_only_contact_of_a_node_removed(tmp_path):
     """Remove the one poly contact of DOM_OR2's input B: both LVS tools must fail."""
     b = cells.get("DOM_OR2")
-    (x0, y0, x1, y1), = b.pins["B"]
-    xc = (x0 + x1) / 2
-    cuts = [p for p in _polys(b.cell, L.Cont)
-            if abs((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2 - xc) < 1e-6
-            and T.yn_top < p.bounding_box()[0][1] < T.yp_bot]
-    assert len(cuts) == 1
-    b.cell.remove(cuts[0])
+    shape_removed.input_contact(b, "B")
     top, cdl = tile.frame(b, cells.get("TAP"))
     gds, ref = tmp_path / "bad.gds", tmp_path / "DOM_OR2_frame.cdl"
     write_gds(gds, top)

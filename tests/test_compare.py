@@ -1,7 +1,8 @@
 """Issue 7 (shapt/compare): the SHAPT adder's Verilog adds, the shared block is DRC 0 /
 LVS match with the macro powered from the block's grid, the extracted SHAPT adder equals
 a + b in ngspice, the kit adder in the block is timed, and reports/compare.md is written
-from one run.  Each check is also run on a damaged copy, which must fail.
+from one run.  Each check is also run on a damaged copy (a planted fault of tests/faults),
+which must fail.
 
 Needs `make compare-ci` (or `make compare`) for the result files (out/compare)."""
 from __future__ import annotations
@@ -15,6 +16,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
+import faults
+from faults import cell_swap, lef_pin, net_swap, reconnect_pin
 from shapt.compare import adder, block, report, run as crun, shapt_sim
 from shapt.rules import L
 from shapt.sim import fo4
@@ -52,10 +55,22 @@ def test_adder_verilog_adds(variant, tmp_path):
 def test_damaged_adder_verilog_fails(tmp_path):
     """Group 3 of the sum stage fed (buffered) c8 in place of c12: Icarus must see wrong sums."""
     text = (adder.VIEWS / "SHAPT_ADD32_MIX.v").read_text()
-    bad = re.sub(r"(CSEL4 u_s3 \(.*?\.cin\()cb12\)", r"\1cb8)", text)
+    bad = reconnect_pin.adder_cin_cb8(text)
     assert bad != text
-    f = tmp_path / "SHAPT_ADD32_MIX.v"
-    f.write_text(bad)
+    f = faults.write(tmp_path / "SHAPT_ADD32_MIX.v", bad, reconnect_pin.NAME,
+                     "SHAPT_ADD32_MIX Verilog, CSEL4 u_s3 cin cb12 -> cb8")
+    r = adder.sim("MIX", f, n=200, work=tmp_path)
+    assert r["mismatches"] > 0, r
+
+
+def test_adder_verilog_with_a_swapped_cell_fails(tmp_path):
+    """The sum stage's first kit AND2 (a group generate) made an OR2: Icarus must see wrong
+    sums (the clean file adds: test_adder_verilog_adds)."""
+    text = (adder.VIEWS / "SHAPT_ADD32_MIX.v").read_text()
+    bad = cell_swap.swap_cell(text, adder.KIT_AND, "sg13g2_or2_1")
+    assert bad != text
+    f = faults.write(tmp_path / "SHAPT_ADD32_MIX.v", bad, cell_swap.NAME,
+                     f"SHAPT_ADD32_MIX Verilog, the first {adder.KIT_AND} made sg13g2_or2_1")
     r = adder.sim("MIX", f, n=200, work=tmp_path)
     assert r["mismatches"] > 0, r
 
@@ -115,8 +130,7 @@ def test_block_lef_power_pads_on_the_layout():
     assert lef.count("LAYER TopMetal1") >= 2
     assert top_pads_off_shape(lef, gds, "BK32_MIX") == []
     # damaged: the VDD pad's LEF rect moved by one TopMetal1 width
-    m = re.search(r"(PIN VDD\n(?:.*\n)*?\s*LAYER TopMetal1 ;\n\s*RECT )([-\d.]+)", lef)
-    moved = lef[:m.start(2)] + f"{float(m.group(2)) - 2.0:.3f}" + lef[m.end(2):]
+    moved = lef_pin.block_pin_x0_moved(lef, "VDD", -2.0, layer="TopMetal1")
     assert len(top_pads_off_shape(moved, gds, "BK32_MIX")) == 1
 
 
@@ -136,11 +150,18 @@ def test_block_pdn_reaches_the_macro_pads(res):
 def test_block_netlist_check_catches_a_swap():
     insts, _ = shapt_sim.block_shapt()
     assert shapt_sim.check_block_netlist("MIX", insts) == []
-    s2 = next(i for i in insts if i.name.endswith("u_s2"))
-    s3 = next(i for i in insts if i.name.endswith("u_s3"))
-    s2.pins["cin"], s3.pins["cin"] = s3.pins["cin"], s2.pins["cin"]
+    net_swap.swap_instance_pins(insts, "u_s2", "u_s3", "cin")
     bad = shapt_sim.check_block_netlist("MIX", insts)
     assert len(bad) == 2 and all("cin" in b for b in bad), bad
+
+
+def test_block_netlist_check_catches_a_swapped_cell():
+    """One XOR2_X1 of the block made an XOR2_X2 (same pins, another drive): the check names it."""
+    insts, _ = shapt_sim.block_shapt()
+    assert shapt_sim.check_block_netlist("MIX", insts) == []
+    cell_swap.swap_master(insts, "u_p0", "XOR2_X2")
+    bad = shapt_sim.check_block_netlist("MIX", insts)
+    assert len(bad) == 1 and "u_p0: XOR2_X2 in the block, XOR2_X1 in the adder" in bad[0], bad
 
 
 # ------------------------------------------------------------------ SHAPT in ngspice
@@ -166,16 +187,10 @@ def test_extracted_adder_catches_a_cut_group_carry(tmp_path):
     src = shapt_sim.OUT / "MIX_spef" / "adder.sp"
     if not src.is_file():
         pytest.fail(f"{src} missing: run make compare-ci first")
-    lines = src.read_text().splitlines()
-    xs = [k for k, ln in enumerate(lines) if ln.startswith("Xs") and ln.endswith(" CSEL4")]
-    assert len(xs) == 8
-    pins = next(ln for ln in lines if ln.lower().startswith(".subckt csel4")).split()[2:]
-    k_cin = pins.index("cin")
-    g3 = lines[xs[3]].split()
-    g3[1 + k_cin] = "vss"
-    lines[xs[3]] = " ".join(g3)
-    bad = tmp_path / "adder.sp"
-    bad.write_text("\n".join(lines) + "\n")
+    text = src.read_text()
+    assert len([ln for ln in text.splitlines() if ln.startswith("Xs") and ln.endswith(" CSEL4")]) == 8
+    bad = faults.write(tmp_path / "adder.sp", reconnect_pin.extracted_cin_low(text), reconnect_pin.NAME,
+                       "extracted SHAPT adder, CSEL4 group 3 cin tied to vss")
     r = shapt_sim.run("MIX", "tt", shapt_sim.CRITICAL_ONLY, "spef", netlist=bad)
     assert not r["ok"] and r["n_mismatches"] > 0
 

@@ -1,5 +1,6 @@
 """Pre-layout function check (ngspice, kit PSP models) of every hand CDL,
-and damaged copies that the check must reject.
+and damaged copies (planted faults of tests/faults, written with their marker to
+out/sim/func_damaged/) that the check must reject.
 
 Every cell of shapt.model.CELL_MODEL is a test case; a cell without its hand
 CDL shapt/cells/CELL.cdl fails, naming the missing file.  A CDL in shapt/cells/
@@ -14,6 +15,8 @@ from pathlib import Path
 
 import pytest
 
+import faults
+from faults import move_gate, net_swap, port_damage
 from shapt import model
 from shapt.model import CELL_MODEL
 from shapt.sim import bench, func
@@ -58,15 +61,13 @@ def test_prelayout_function(cell):
 
 
 # ------------------------------------------------------------------ damaged copies
-def _damage(cell: str, tag: str, edit) -> Path:
+def _damage(cell: str, tag: str, fault, edit, what: str) -> Path:
+    """The hand CDL of cell with ``edit`` (a function of planted fault module ``fault``)
+    applied, written with the fault's marker to out/sim/func_damaged/<tag>/."""
     src = (CELLS / f"{cell}.cdl").read_text()
     out = edit(src)
     assert out != src, f"damage {tag} did not change {cell}.cdl"
-    d = DAMAGED / tag
-    d.mkdir(parents=True, exist_ok=True)
-    p = d / f"{cell}.cdl"
-    p.write_text(out)
-    return p
+    return faults.write(DAMAGED / tag / f"{cell}.cdl", out, fault.NAME, f"{cell} hand CDL, {what}")
 
 
 def _need(cell):
@@ -74,23 +75,10 @@ def _need(cell):
         pytest.fail(f"{cell}: hand CDL missing: {CELLS / f'{cell}.cdl'}")
 
 
-def _swap_nets(src: str, x: str, y: str) -> str:
-    """Swap nets x and y on every device/instance line (the .SUBCKT header is kept,
-    so the pins still connect by name and the cell's wiring is what changed)."""
-    out = []
-    for ln in src.splitlines(keepends=True):
-        if re.match(r"\s*[MmXx]", ln):
-            toks = ln.split()
-            toks = [y if t == x else x if t == y else t for t in toks]
-            ln = " ".join(toks) + "\n"
-        out.append(ln)
-    return "".join(out)
-
-
 def test_damaged_or2_gate_tied_to_a():
     _need("DOM_OR2")
-    p = _damage("DOM_OR2", "or2_mnb_gate_a",
-                lambda s: re.sub(r"^(MNB\s+\S+\s+)B(\s)", r"\1A\2", s, count=1, flags=re.M))
+    p = _damage("DOM_OR2", "or2_mnb_gate_a", move_gate,
+                lambda s: move_gate.move_terminal(s, "MNB", "B", "A"), "MNB gate B -> A")
     r = func.check("DOM_OR2", "tt", p)
     assert not r.ok
     assert any(m.vector == {"A": 0, "B": 1} and m.output == "Z" for m in r.mismatches), r.summary()
@@ -98,8 +86,8 @@ def test_damaged_or2_gate_tied_to_a():
 
 def test_damaged_inverter_output_renamed():
     _need("INV_X1")
-    p = _damage("INV_X1", "inv_output_renamed",
-                lambda s: re.sub(r"^(M\w+\s+)Y(\s)", r"\1Yint\2", s, flags=re.M))
+    p = _damage("INV_X1", "inv_output_renamed", port_damage,
+                lambda s: port_damage.output_off_port(s, "Y", "Yint"), "drains on Y moved to Yint")
     r = func.check("INV_X1", "tt", p)
     assert not r.ok, r.summary()
 
@@ -107,8 +95,8 @@ def test_damaged_inverter_output_renamed():
 def test_damaged_and2_becomes_buffer():
     """DOM_AND2 with input B's transistor gate tied to clk: Z = A, wrong for A=1 B=0."""
     _need("DOM_AND2")
-    p = _damage("DOM_AND2", "and2_b_gate_clk",
-                lambda s: re.sub(r"^(MNB\s+\S+\s+)B(\s)", r"\1clk\2", s, count=1, flags=re.M))
+    p = _damage("DOM_AND2", "and2_b_gate_clk", move_gate,
+                lambda s: move_gate.move_terminal(s, "MNB", "B", "clk"), "MNB gate B -> clk")
     r = func.check("DOM_AND2", "tt", p)
     assert not r.ok
     assert r.mismatches[0].vector == {"A": 1, "B": 0}, r.summary()
@@ -118,23 +106,23 @@ def test_damaged_precharge_stuck():
     """DOM_OR2 whose precharge device never turns on: Z sticks high after the
     first discharge; the precharge sample must catch it."""
     _need("DOM_OR2")
-    p = _damage("DOM_OR2", "or2_no_precharge",
-                lambda s: re.sub(r"^(MP0\s+\S+\s+)clk(\s)", r"\1VDD\2", s, count=1, flags=re.M))
+    p = _damage("DOM_OR2", "or2_no_precharge", move_gate,
+                lambda s: move_gate.move_terminal(s, "MP0", "clk", "VDD"), "precharge MP0 gate clk -> VDD")
     r = func.check("DOM_OR2", "tt", p)
     assert not r.ok
     assert any(m.phase == "precharge" for m in r.mismatches), r.summary()
 
 
 # asymmetric input pairs: swapping their wiring changes the function
-LEV_SWAPS = {"LEV1_DOM": ("a0", "a3"), "LEV1_CD": ("a0", "a3"), "LEV2_DOM": ("G0", "G3"),
-             "LEV3_DOM": ("G0", "G3"), "LEV3_CD": ("G0", "G3")}
+LEV_SWAPS = net_swap.LEV_SWAPS
 
 
 @pytest.mark.parametrize("cell", sorted(LEV_SWAPS))
 def test_damaged_lev_inputs_swapped(cell):
     _need(cell)
     x, y = LEV_SWAPS[cell]
-    p = _damage(cell, f"{cell.lower()}_swap_{x}_{y}", lambda s: _swap_nets(s, x, y))
+    p = _damage(cell, f"{cell.lower()}_swap_{x}_{y}", net_swap, lambda s: net_swap.swap_on_devices(s, x, y),
+                f"{x} <-> {y} on the device lines")
     # the vectors on which the swap changes the model's answer (first 8, to keep
     # the run short); the check must reject the damaged netlist on them
     data = model.data_inputs(cell)
@@ -162,8 +150,8 @@ def test_missing_netlist_and_cell():
 
 def test_pin_list_mismatch(tmp_path):
     _need("INV_X1")
-    p = tmp_path / "INV_X1.cdl"
-    p.write_text((CELLS / "INV_X1.cdl").read_text().replace(" A Y ", " A Q ", 1))
+    p = faults.write(tmp_path / "INV_X1.cdl", port_damage.header_pin_renamed((CELLS / "INV_X1.cdl").read_text()),
+                     port_damage.NAME, "INV_X1 hand CDL, .SUBCKT pin Y renamed Q")
     with pytest.raises(SimError, match="pins"):
         func.check("INV_X1", "tt", p)
 
@@ -177,8 +165,8 @@ def test_cli_exit_codes():
     _need("DOM_OR2")
     ok = _cli("DOM_OR2")
     assert ok.returncode == 0 and "PASS" in ok.stdout, ok.stdout + ok.stderr
-    bad = _damage("DOM_OR2", "or2_mnb_gate_a_cli",
-                  lambda s: re.sub(r"^(MNB\s+\S+\s+)B(\s)", r"\1A\2", s, count=1, flags=re.M))
+    bad = _damage("DOM_OR2", "or2_mnb_gate_a_cli", move_gate,
+                  lambda s: move_gate.move_terminal(s, "MNB", "B", "A"), "MNB gate B -> A")
     r = _cli("DOM_OR2", "--cdl", str(bad))
     assert r.returncode == 1
     assert len(r.stdout.strip().splitlines()) == 1 and "A=0 B=1" in r.stdout, r.stdout
@@ -237,7 +225,7 @@ def test_merged_fingers_are_the_same_circuit(cell):
 def test_a_damaged_finger_is_not_merged():
     """One finger of LEV2_DOM_X4's P0 device on another drain stays a device of its own."""
     sub, _ = bench.load_cdl(CELLS / "LEV2_DOM_X4.cdl", "LEV2_DOM_X4")
-    bad = sub.replace("XMNP0_1f3 VSS P0 xGGP_3 ", "XMNP0_1f3 VSS P0 xGGP_2 ", 1)
+    bad = move_gate.move_terminal(sub, "XMNP0_1f3", "xGGP_3", "xGGP_2", terminal=3)
     assert bad != sub
     merged = bench.merge_parallel(bad)
     lines = [ln.split() for ln in merged.splitlines() if ln.startswith("XMNP0_1")]

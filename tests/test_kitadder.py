@@ -1,7 +1,7 @@
 """The kit adder of issue 7 (shapt/compare/kitadder.py): every figure of its
 report present and sane, kit DRC 0 and LVS match, the STA delay within 15 % of
-the ngspice cross-check, and a damaged netlist caught by the gate-level
-simulation.
+the ngspice cross-check, and a damaged netlist (the planted fault
+tests/faults/cell_swap.py) caught by the gate-level simulation.
 
 CI cannot afford the kit adder flow (ORFS + STA + ngspice), so the report and the
 routed netlist it gate-simulates are committed fixtures, tests/fixtures/kitadder/
@@ -19,6 +19,9 @@ from pathlib import Path
 
 import pytest
 from conftest import require_product
+
+import faults
+from faults import cell_swap
 
 from shapt.compare import kitadder as K
 from shapt.sim import fo4 as FO4
@@ -135,15 +138,15 @@ def test_gate_sim_catches_a_swapped_cell(report, tmp_path):
     """One NAND2 of the routed netlist made a NOR2: Icarus with the kit's models must
     see wrong sums."""
     text = _netlist(report).read_text()
-    bad = tmp_path / "bad.v"
-    bad.write_text(K.swap_cell(text, "sg13g2_nand2_1", "sg13g2_nor2_1"))
+    bad = faults.write(tmp_path / "bad.v", cell_swap.swap_cell(text, "sg13g2_nand2_1", "sg13g2_nor2_1"),
+                       cell_swap.NAME, "kit adder routed netlist, first sg13g2_nand2_1 made sg13g2_nor2_1")
     res = K.gate_sim(bad, tmp_path / "bad", n=500)
     assert res["mismatches"] > 0, res
 
 
 def test_swap_cell_rejects_missing_cell():
-    with pytest.raises(K.KitAdderError):
-        K.swap_cell("module m; endmodule\n", "sg13g2_nand2_1", "sg13g2_nor2_1")
+    with pytest.raises(faults.FaultError):
+        cell_swap.swap_cell("module m; endmodule\n", "sg13g2_nand2_1", "sg13g2_nor2_1")
 
 
 def test_bad_input_one_line_error(capsys):

@@ -7,10 +7,10 @@ check, and its wrapper and the check catch damage.
   ss must pass; every output and dynamic node carries capacitance, within a
   factor of Magic's on the same net (the net names came through the LVS cross
   reference).
-- Damaged kpex netlist: one LEV2_DOM device's gate moved from G1 to P1 -> the
-  function check at tt must fail.
-- Damaged layout: the only poly contact of DOM_OR2's input B removed -> the
-  wrapper must refuse the run (kpex's own LVS does not match; kpex itself
+- Damaged kpex netlist (planted fault tests/faults/move_gate.py): one LEV2_DOM
+  device's gate moved from G1 to P1 -> the function check at tt must fail.
+- Damaged layout (tests/faults/shape_removed.py): the only poly contact of DOM_OR2's
+  input B removed -> the wrapper must refuse the run (kpex's own LVS does not match; kpex itself
   exits 0 and writes a netlist all the same).
 
 Fails, naming it, when kpex is not installed (``make setup-kpex``, part of ``make setup``).
@@ -23,6 +23,7 @@ from pathlib import Path
 
 import pytest
 
+from faults import move_gate, shape_removed
 from shapt import model
 from shapt.sim import func
 from shapt.sim import kpex_compare as kc
@@ -99,7 +100,7 @@ def test_function_check_catches_a_moved_gate_in_the_kpex_netlist():
     cell = "LEV2_DOM"
     ex = extracted(cell)
     bad = WORK / cell / "damaged" / f"{cell}.cdl"
-    dev = kc.move_gate(ex["func"], bad, cell, "G1", "P1")
+    dev = move_gate.move_gate(ex["func"], bad, cell, "G1", "P1")
     assert dev
     r = func.check(cell, "tt", bad, workdir=WORK / cell / "damaged-tt")
     assert not r.ok, f"gate of {dev} moved G1 -> P1 not caught"
@@ -107,19 +108,8 @@ def test_function_check_catches_a_moved_gate_in_the_kpex_netlist():
 
 def test_kpex_wrapper_refuses_a_layout_that_fails_its_lvs():
     """The only poly contact of DOM_OR2's input B removed."""
-    from shapt.rules import L
-    from shapt.template import T
-
-    def cut(b):
-        (x0, _y0, x1, _y1), = b.pins["B"]
-        xc = (x0 + x1) / 2
-        cuts = [p for p in b.cell.polygons if (p.layer, p.datatype) == tuple(L.Cont)
-                and abs((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2 - xc) < 1e-6
-                and T.yn_top < p.bounding_box()[0][1] < T.yp_bot]
-        assert len(cuts) == 1
-        b.cell.remove(cuts[0])
-
-    gds, cdl = _frame("DOM_OR2", WORK / "DOM_OR2_cut" / "src", damage=cut)
+    gds, cdl = _frame("DOM_OR2", WORK / "DOM_OR2_cut" / "src",
+                      damage=lambda b: shape_removed.input_contact(b, "B"))
     run = WORK / "DOM_OR2_cut"
     with pytest.raises(VerifyError, match="LVS .* does not match"):
         kpex.extract(gds, cdl, "DOM_OR2_frame", run)

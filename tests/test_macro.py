@@ -1,5 +1,6 @@
 """The tiled trees (shapt/macro.py): DRC / LVS clean, LEF committed = regenerated and
-on the layout's pins, extracted runs equal the reference adder; damaged copies caught.
+on the layout's pins, extracted runs equal the reference adder; damaged copies (planted
+faults of tests/faults: lef_pin, shape_removed, net_swap) caught.
 
 Needs `make gds drc lvs trees` (as `make test` runs them) for the result files."""
 import json
@@ -9,6 +10,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
+import faults
+from faults import lef_pin, net_swap, shape_removed
 from shapt import macro, tree
 from shapt.pdk import PdkError
 from shapt.rules import L
@@ -86,8 +89,7 @@ def test_lef_pins_sit_on_layout_pins(name):
 
 def test_lef_pin_moved_off_its_shape_is_caught():
     lef = (ROOT / "views/lef" / "BK32_MIX.lef").read_text()
-    m = re.search(r"(PIN c8\n(?:.*\n)*?\s*RECT )([-\d.]+)", lef)
-    moved = lef[:m.start(2)] + f"{float(m.group(2)) + 0.48:.3f}" + lef[m.end(2):]
+    moved = lef_pin.block_pin_x0_moved(lef, "c8", 0.48)
     bad = pins_off_shape(moved, OUT / "gds" / "BK32_MIX.gds", "BK32_MIX")
     assert len(bad) == 1 and bad[0].startswith("c8 ")
 
@@ -118,8 +120,7 @@ def test_lvs_catches_a_missing_trunk_via(tmp_path):
     from shapt.verify import lvs
     lib = gdstk.read_gds(str(OUT / "gds" / "BK32_MIX.gds"))
     top = next(c for c in lib.top_level() if c.name == "BK32_MIX")
-    vias = [p for p in top.polygons if (p.layer, p.datatype) == L.Via4]
-    top.remove(vias[len(vias) // 2])
+    shape_removed.middle_via4(top)
     bad = tmp_path / "BK32_MIX.gds"
     lib.write_gds(str(bad))
     r = lvs.run(bad, OUT / "cdl" / "BK32_MIX.lvs.cdl", "BK32_MIX", tmp_path / "lvs")
@@ -132,16 +133,8 @@ def test_extracted_check_catches_swapped_carries(tmp_path):
     pex = OUT / "sim" / "trees" / "BK32_MIX" / "extract" / "BK32_MIX_pex.spice"
     if not pex.is_file():
         pytest.fail(f"{pex} missing: run make trees first")
-    out, in_head = [], False
-    for line in pex.read_text().splitlines():
-        if line.lower().startswith(".subckt bk32_mix "):
-            in_head = True
-        elif not line.startswith("+"):
-            in_head = False
-        if not in_head:     # the body's nets swapped, the ports left: the ports now reach the other net
-            line = " ".join({"c8": "c12", "c12": "c8"}.get(w, w) for w in line.split())
-        out.append(line)
-    bad = tmp_path / "BK32_MIX.cdl"
-    bad.write_text("\n".join(out) + "\n")
+    # the body's nets swapped, the ports left: the ports now reach the other net
+    bad = faults.write(tmp_path / "BK32_MIX.cdl", net_swap.swap_in_body(pex.read_text(), "BK32_MIX", "c8", "c12"),
+                       net_swap.NAME, "BK32_MIX extracted netlist, c8 <-> c12 in its body, ports kept")
     r = tree_post.check("BK32_MIX", "tt", n_random=0, pex=bad)
     assert not r.ok

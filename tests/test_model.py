@@ -4,6 +4,7 @@ import random
 
 import pytest
 
+from faults import model_mutant
 from shapt import model
 from shapt.model import CELL_MODEL, lev1, lev1_cd, lev2, lev3
 
@@ -169,39 +170,20 @@ def test_cell_table_functions(cell):
 
 
 # ------------------------------------------------------------------ damaged copies
-# Each mutant copy of shapt/model.py must make this file fail.
-MUTANTS = {
-    "cd_nG10_uses_or": ("((a[hi] | b[hi]) & a[lo] & b[lo])", "((a[hi] | b[hi]) & (a[lo] | b[lo]))"),
-    "cd_oai_wrong": ("GG = 1 - (nG32 & (nP32 | nG10))", "GG = 1 - (nG32 & (nP10 | nG10))"),
-    "group_drops_term": ("| (p[3] & p[2] & g[1]) ", ""),
-    "lev3_c12_drops_term": ("c12 = G[2] | (P[2] & G[1]) | (P[2] & P[1] & G[0])", "c12 = G[2] | (P[2] & G[1])"),
-    "lev1_pin_order": ('_LEV1_IN = ["a0", "a1", "a2", "a3", "b0",', '_LEV1_IN = ["a1", "a0", "a2", "a3", "b0",'),
-    "pg_pin_order": ('_PG_IN = ["P0", "P1", "P2", "P3", "G0", "G1", "G2", "G3", "clk"]',
-                     '_PG_IN = ["P0", "P1", "P2", "P3", "G3", "G1", "G2", "G0", "clk"]'),
-    "lev3_outputs_swapped": ('_LEV3_OUT = ["PP", "c8", "c12", "c16"]', '_LEV3_OUT = ["PP", "c12", "c8", "c16"]'),
-}
-
-
-@pytest.mark.parametrize("name", sorted(MUTANTS))
+# Each mutant copy of shapt/model.py (the planted fault tests/faults/model_mutant.py) must
+# make this file fail.
+@pytest.mark.parametrize("name", sorted(model_mutant.MUTANTS))
 def test_damaged_model_is_caught(name):
     import re
-    import shutil
     import subprocess
     import sys
     from pathlib import Path
 
     root = Path(__file__).resolve().parents[1]
-    old, new = MUTANTS[name]
-    src = (root / "shapt" / "model.py").read_text()
-    assert src.count(old) == 1, f"mutant {name}: pattern not found once in shapt/model.py"
-    d = root / "out" / "mutants" / "model" / name
-    shutil.rmtree(d, ignore_errors=True)
-    (d / "shapt").mkdir(parents=True)
-    (d / "tests").mkdir()
-    (d / "shapt" / "__init__.py").write_text("")
-    (d / "shapt" / "model.py").write_text(src.replace(old, new))
-    shutil.copy(root / "tests" / "conftest.py", d / "tests")
-    shutil.copy(Path(__file__), d / "tests")
+    old, _new = model_mutant.MUTANTS[name]
+    assert (root / "shapt" / "model.py").read_text().count(old) == 1, \
+        f"mutant {name}: pattern not found once in shapt/model.py"
+    d = model_mutant.write_mutant(name, root / "out" / "mutants" / "model" / name, root)
     # the mutant run leaves this test out (it would recurse) on its command line
     r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider",
                         "tests/test_model.py", "--deselect", "tests/test_model.py::test_damaged_model_is_caught"],

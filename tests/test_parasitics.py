@@ -4,7 +4,8 @@
 - the committed before file holds the issue's numbers (INV_X1 A-Y and A to the rails, a
   compound leaf's dynamic node) and the committed report's before columns are that file's;
 - the split is consistent: ngspice on Magic's whole netlist of a gate-only input gives
-  wire + gate; a damaged Magic netlist stops the net naming;
+  wire + gate; a damaged Magic netlist (the planted fault tests/faults/move_gate.py) stops
+  the net naming;
 - the CI regeneration equals the committed report within REL_TOL or ABS_TOL_FF (a figure
   just past either fails, just inside passes; a missing row fails);
 - bad input: one line, nothing written.
@@ -18,9 +19,9 @@ from pathlib import Path
 import pytest
 
 from conftest import require_product
+from faults import move_gate
 from shapt import parasitics as P
 from shapt.sim import keeper
-from shapt.sim.kpex_compare import move_gate
 from shapt import cells, unmet
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -162,7 +163,7 @@ def test_damaged_netlist_stops_the_naming(tmp_path):
     sch.write_text(tile.frame_cdl("DOM_OR2"))
     assert P.xref(ex["lvs"], sch, "DOM_OR2_frame", tmp_path)["Z"] == "Z"
     bad = tmp_path / "bad.spice"
-    move_gate(ex["lvs"], bad, "DOM_OR2_frame", "A", "B")
+    move_gate.move_gate(ex["lvs"], bad, "DOM_OR2_frame", "A", "B")
     with pytest.raises(P.ParasiticsError, match="do not match"):
         P.xref(bad, sch, "DOM_OR2_frame", tmp_path)
 

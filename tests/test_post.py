@@ -7,36 +7,39 @@ and planted faults that the named check must catch.
   on it at tt and ss (shapt.sim.post).
 - Every clocked cell: keeper test (shapt.sim.keeper; mos_ff, 1.32 V, 125 C, and
   mos_ss, 1.08 V, 125 C; 200 ns evaluate, glitches + 50 ns DC noise) on the hand
-  CDL and on the extracted netlist; and the same test with the keepers removed must fail on
-  every dynamic node (the test's teeth).
-- Planted faults, each built from source into out/faults/<fault>/ (never
-  committed), each checked damaged (must FAIL) and clean (must PASS):
-    a. LEV2_DOM, P1 <-> G1 on the gates (spec edit): kit LVS (layout only);
+  CDL and on the extracted netlist; and the same test on a copy with the keepers removed
+  (the planted fault tests/faults/keeper_removed.py) must fail on every dynamic node
+  (the test's teeth).
+- Planted faults (tests/faults), each built from source into out/faults/<fault>/<tag>/
+  (never committed), each checked damaged (must FAIL) and clean (must PASS):
+    a. net_swap: LEV2_DOM, P1 <-> G1 on the gates (spec edit): kit LVS (layout only);
        post-layout function check (layout and netlist both).
-    b. DOM_OR2, keeper drain cut off the dynamic node onto its own dangling
-       diffusion (spec edit): kit LVS (layout only); keeper test (both).
+    b. keeper_drain_cut: DOM_OR2, keeper drain cut off the dynamic node onto its own
+       dangling diffusion (spec edit): kit LVS (layout only); keeper test (both).
       a4, b4: the same faults in the sized drives LEV2_DOM_X4 (P1 <-> G1) and
        LEV3_DOM_X4 (the PP keeper's drain).
-    c. LEV3_CD, P2 <-> G2 (spec edit): kit LVS (layout only); post-layout
+    c. net_swap: LEV3_CD, P2 <-> G2 (spec edit): kit LVS (layout only); post-layout
        function check (layout only, against the model; and both).
-    d. LEV2_DOM, GGP stack's inner node xGGP_3 split in two (spec edit): kit
-       LVS (layout only); post-layout function check (both).
+    d. stack_node_split: LEV2_DOM, GGP stack's inner node xGGP_3 split in two (spec
+       edit): kit LVS (layout only); post-layout function check (both).
+    port_damage: DOM_OR2_frame's extracted netlist without its port B: the adapter
+       refuses it.
 """
 from __future__ import annotations
 
-import re
 from functools import lru_cache
 from pathlib import Path
 
 import pytest
 
+import faults
+from faults import keeper_drain_cut, keeper_removed, net_swap, port_damage, stack_node_split
 from shapt import model
 from shapt.model import CELL_MODEL
 from shapt.sim import func, keeper, post
 from shapt.sim.bench import SimError
 
 ROOT = Path(__file__).resolve().parents[1]
-FAULTS = ROOT / "out" / "faults"
 CLOCKED = sorted(c for c in CELL_MODEL if model.is_clocked(c))
 
 pytestmark = pytest.mark.tools("ngspice", "magic")
@@ -76,117 +79,21 @@ def test_keeper_holds(cell, netlist, corner):
 @pytest.mark.parametrize("cell", CLOCKED)
 @pytest.mark.parametrize("netlist", ["hand", "pex"])
 def test_keeper_test_has_teeth(cell, netlist):
-    """Keepers removed from the netlist: every dynamic node must fall below 0.8 VDD."""
-    path = None if netlist == "hand" else extracted(cell)["pex"]
-    r = keeper.check_keeper(cell, path, keepers=False)
+    """Keepers removed from a copy of the netlist: every dynamic node must fall below 0.8 VDD."""
+    src = keeper.default_netlist(cell) if netlist == "hand" else extracted(cell)["pex"]
+    bad, gone = keeper_removed.write_without_keepers(
+        src, faults.OUT / keeper_removed.NAME / cell / netlist / f"{cell}.cdl", cell)
+    assert gone
+    r = keeper.check_keeper(cell, bad, workdir=keeper.OUT / cell / f"{netlist}-teeth")
     assert not r.ok
     low = [n for n in r.nodes if n.vmin < 0.8 * r.vdd]
     assert len(low) == len(r.nodes), r.summary()
 
 
-# ------------------------------------------------------------------ fault building
-def _swap(s: str, a: str, b: str) -> str:
-    """Exchange whole-word tokens a and b (net names) in s."""
-    tmp = "\0"
-    s = re.sub(rf"(?<![\w]){re.escape(a)}(?![\w])", tmp, s)
-    s = re.sub(rf"(?<![\w]){re.escape(b)}(?![\w])", a, s)
-    return s.replace(tmp, b)
-
-
-def _cdl_edit(cell: str, edit) -> str:
-    """The hand CDL with ``edit`` applied to the device lines of .SUBCKT cell only."""
-    text = (ROOT / "shapt" / "cells" / f"{cell}.cdl").read_text()
-    out, inside = [], False
-    for ln in text.splitlines():
-        tok = ln.split()
-        if tok and tok[0].upper() == ".SUBCKT":
-            inside = True
-        elif tok and tok[0].upper() == ".ENDS":
-            inside = False
-        elif inside and tok and tok[0][0] in "Mm":
-            ln = edit(ln)
-        out.append(ln)
-    new = "\n".join(out) + "\n"
-    assert new != text, f"CDL edit changed nothing in {cell}"
-    return new
-
-
-def _frame_cdl(cell: str, cdl_text: str) -> str:
-    """CELL_frame netlist from a (possibly damaged) CELL netlist, as tile.frame_cdl does."""
-    from shapt import tile
-    pins = tile.subckt_pins(cdl_text, cell)
-    body = tile.subckt_body(cdl_text, cell)
-    return f".SUBCKT {cell}_frame {' '.join(pins)}\n" + "\n".join(body) + "\n.ENDS\n"
-
-
-def _build(cell: str, spec, where: Path) -> Path:
-    from shapt import cells, stack, tile
-    from shapt.build import write_gds
-    where.mkdir(parents=True, exist_ok=True)
-    top, _ = tile.frame(stack.build(spec), cells.get("TAP"))
-    gds = where / f"{cell}_frame.gds"
-    write_gds(gds, top)
-    return gds
-
-
-class Fault:
-    """A damaged copy: layout (from an edited spec) and the matching netlist edit."""
-
-    def __init__(self, tag: str, cell: str, spec_edit, cdl_edit):
-        self.tag, self.cell = tag, cell
-        self.dir = FAULTS / tag
-        self.spec_edit, self.cdl_edit = spec_edit, cdl_edit
-
-    @property
-    def spec(self):
-        from shapt import cells
-        mod = {"LEV2_DOM": cells.lev2_dom, "LEV3_CD": cells.lev3_cd, "DOM_OR2": cells.dom_or2,
-               "LEV3_DOM": cells.lev3_dom}[cells.base(self.cell)]
-        s = mod.spec(cells.drive(self.cell)) if cells.base(self.cell) != self.cell else mod.spec()
-        n, p = self.spec_edit(s.n, s.p)
-        assert (n, p) != (s.n, s.p), f"{self.tag}: spec edit changed nothing"
-        s.n, s.p = n, p
-        return s
-
-    def clean(self) -> dict:
-        """Clean frame from source, hand CDL, frame CDL (same source as the fault)."""
-        from shapt import tile
-        d = self.dir / "clean"
-        gds = post.build_frame(self.cell, d)
-        ref = d / f"{self.cell}_frame.cdl"
-        ref.write_text(tile.frame_cdl(self.cell))
-        return dict(gds=gds, frame_cdl=ref, cdl=ROOT / "shapt" / "cells" / f"{self.cell}.cdl", dir=d)
-
-    def damaged(self) -> dict:
-        d = self.dir / "damaged"
-        gds = _build(self.cell, self.spec, d)
-        cdl_text = _cdl_edit(self.cell, self.cdl_edit)
-        cdl = d / f"{self.cell}.cdl"
-        cdl.write_text(cdl_text)
-        ref = d / f"{self.cell}_frame.cdl"
-        ref.write_text(_frame_cdl(self.cell, cdl_text))
-        return dict(gds=gds, frame_cdl=ref, cdl=cdl, dir=d)
-
-
-def _swap_fault(tag, cell, a, b):
-    return Fault(tag, cell, lambda n, p: (_swap(n, a, b), _swap(p, a, b)), lambda ln: _swap(ln, a, b))
-
-
-FAULT_A = _swap_fault("a_lev2_p1_g1", "LEV2_DOM", "P1", "G1")
-# keeper drain moved off X onto its own diffusion island Xk (dangling); hand netlist: MP1 Xk Z VDD VDD
-FAULT_B = Fault("b_or2_keeper_drain", "DOM_OR2",
-                lambda n, p: (n, p.replace(" X [Z:", " X . Xk [Z:")),
-                lambda ln: ln.replace("MP1 X Z VDD", "MP1 Xk Z VDD"))
-# the same two faults in sized drives (issue 16): X4 fingers, one CDL line per device
-FAULT_A4 = _swap_fault("a4_lev2x4_p1_g1", "LEV2_DOM_X4", "P1", "G1")
-FAULT_B4 = Fault("b4_lev3domx4_keeper_drain", "LEV3_DOM_X4",
-                 lambda n, p: (n, p.replace(" xPP [PP:w=0.15] VDD", " xPP . xPPk [PP:w=0.15] VDD")),
-                 lambda ln: ln.replace("MPPP_1 VDD PP xPP ", "MPPP_1 VDD PP xPPk "))
-FAULT_C = _swap_fault("c_lev3cd_p2_g2", "LEV3_CD", "P2", "G2")
-# GGP stack: P1's lower source (xGGP_3, shared with P0's drain) on a net of its own
-FAULT_D = Fault("d_lev2_stack_split", "LEV2_DOM",
-                lambda n, p: (n.replace("[P1:w=0.68] xGGP_3 ", "[P1:w=0.68] xGGP_3b ", 1), p),
-                lambda ln: ln.replace("MS1 s2 P1 s3 ", "MS1 s2 P1 s3b "))
+# ------------------------------------------------------------------ planted faults
+FAULT_A, FAULT_A4, FAULT_C = net_swap.LEV2_DOM, net_swap.LEV2_DOM_X4, net_swap.LEV3_CD
+FAULT_B, FAULT_B4 = keeper_drain_cut.DOM_OR2, keeper_drain_cut.LEV3_DOM_X4
+FAULT_D = stack_node_split.LEV2_DOM
 
 
 def _lvs(gds: Path, frame_cdl: Path, cell: str, run_dir: Path) -> bool:
@@ -316,9 +223,9 @@ def test_adapter_rejects_a_missing_pin(tmp_path):
     """The extracted netlist must carry every model pin: a dropped port is an error."""
     ex = extracted("DOM_OR2")
     raw = Path(ex["lvs"]).with_name("DOM_OR2_frame_pex.spice")
-    bad = tmp_path / "bad.spice"
     text = raw.read_text()
-    bad.write_text(re.sub(r"^(\.subckt DOM_OR2_frame.*?) B( |$)", r"\1\2", text, count=1, flags=re.M | re.I))
+    bad = faults.write(tmp_path / "bad.spice", port_damage.port_dropped(text, "DOM_OR2_frame", "B"),
+                       port_damage.NAME, "DOM_OR2_frame extracted netlist, port B dropped from its .subckt line")
     assert bad.read_text() != text
     with pytest.raises(SimError):
         post.adapt(bad, "DOM_OR2", tmp_path / "DOM_OR2.cdl")

@@ -8,11 +8,14 @@ discharges every node), then ``SECOND``: a footed leaf's operands change in the 
 cycle 1's precharge (the bench's timing), so its pull-down network is charged with the node
 until then (a3..a0 = 1, b1 = 1 was LEV1_DOM_X4's failing vector at factor 1 and LEV1_CD_X4's
 slowest at 2); a footless leaf's inputs fall with the clock.
+The narrower precharge is a planted fault (tests/faults/device_width.py) on a copy of the
+extracted netlist.
 """
 from pathlib import Path
 
 import pytest
 
+from faults import device_width
 from shapt import cells, model, sizing
 from shapt.sim import bench, timing
 
@@ -46,8 +49,8 @@ def restore_time(cell: str, netlist: Path, tag: str) -> float:
 
 def precharge_scaled(cell: str, factor: float) -> Path:
     dst = SCRATCH / f"{cell}-pre{factor:.3f}.spice"
-    n = timing.scale_devices(timing.pex_netlist(cell), dst,
-                             lambda m, d, g, s, b, pins: "pmos" in m and g == "clk", factor)
+    n = device_width.scale_devices(timing.pex_netlist(cell), dst, device_width.is_precharge, factor,
+                                   f"{cell}_frame extracted, precharge PMOS width")
     assert n > 0, f"{cell}: no precharge PMOS found"
     return dst
 

@@ -8,8 +8,9 @@ trees docs`; no target that CI runs writes a committed file).
   with the paper's critical vector, so the worst carry of each (tree, netlist, corner)
   must agree within TREE_TOL; energy (a mean over a different vector set) and the Monte
   Carlo (another sample count) are not compared here.
-Each comparison fails on a damaged copy (a wire of a Verilog file changed, a worst
-carry moved just past the tolerance) and passes just inside it."""
+Each comparison fails on a damaged copy (a wire of a Verilog file changed: the planted fault
+tests/faults/reconnect_pin.py; a worst carry moved just past the tolerance) and passes just
+inside it."""
 from __future__ import annotations
 
 import math
@@ -17,6 +18,7 @@ from pathlib import Path
 
 import pytest
 
+from faults import reconnect_pin
 from shapt import tree
 from shapt.sim import bench
 
@@ -54,8 +56,7 @@ def test_committed_equals_regeneration(rel):
 
 def test_a_changed_wire_is_caught():
     text = (ROOT / "views/verilog/BK32_MIX.v").read_text()
-    net = next(n for n in ("GG_3", "GP_3", "c16") if f"({n})" in text)
-    bad = text.replace(f"({net})", "(c4)", 1)
+    bad, _net = reconnect_pin.tree_wire_c4(text)
     assert bad != text
     assert differs(bad.encode(), regen("views/verilog/BK32_MIX.v").read_bytes())
 

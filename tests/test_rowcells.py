@@ -11,6 +11,7 @@
 - no cell equals a kit sg13g2_stdcell cell of its width (KLayout XOR of Activ,
   GatPoly, Metal1);
 - shapt_row.v compiles clean (its per-vector check is tests/test_verilog.py).
+The damaged copies are planted faults of tests/faults (lef_pin, liberty_value, move_gate).
 DRC/LVS of the frames and the array are tests/test_checks.py (every CELLS entry);
 pre- and post-layout function checks are test_func_prelayout.py / test_post.py.
 """
@@ -25,6 +26,8 @@ from pathlib import Path
 import pytest
 from conftest import require_product
 
+import faults
+from faults import lef_pin, liberty_value, move_gate
 from shapt import cells, model
 from shapt.template import T
 from shapt.views import lef as lefmod
@@ -155,26 +158,13 @@ def test_lef_signal_pins_hold_a_via1():
     assert pins_without_via1_room(LEF.read_text()) == []
 
 
-def _set_pin_rects(text, cell, pin, fn):
-    a = text.index(f"MACRO {cell}")
-    b = text.index(f"PIN {pin}", a)
-    e = text.index(f"END {pin}", b)
-    rect = re.compile(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;")
-    return text[:b] + rect.sub(lambda m: fn(*(float(v) for v in m.groups())), text[b:e]) + text[e:]
-
-
 @pytest.mark.parametrize("short,caught", [(0.005, True), (0.0, False)])
 def test_lef_short_pin_is_caught(short, caught):
     """Every Metal1 rectangle of FA_X1.CI cut to the Via1 pad's length (just inside) or one
     grid step shorter (just past)."""
     from shapt.rules import R
     long_ = R.V1_a + 2 * R.V1_c1 - short
-
-    def cut(x0, y0, x1, y1):
-        if x1 - x0 >= y1 - y0:
-            return f"RECT {x0:g} {y0:g} {min(x1, x0 + long_):g} {y1:g} ;"
-        return f"RECT {x0:g} {y0:g} {x1:g} {min(y1, y0 + long_):g} ;"
-    bad = _set_pin_rects(LEF.read_text(), "FA_X1", "CI", cut)
+    bad = lef_pin.pin_cut(LEF.read_text(), "FA_X1", "CI", long_)
     assert (pins_without_via1_room(bad) == ["FA_X1.CI"]) == caught
 
 
@@ -184,12 +174,7 @@ def test_lef_pins_on_layout():
 
 def test_lef_pin_moved_off_its_shape_is_caught():
     text = LEF.read_text()
-    a = text.index("MACRO XOR2_X1")
-    b = text.index("PIN A", a)
-    m = re.compile(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;").search(text, b)
-    x0, y0, x1, y1 = (float(v) for v in m.groups())
-    moved = f"RECT {x0 + 1.0:g} {y0:g} {x1 + 1.0:g} {y1:g} ;"
-    bad = text[:m.start()] + moved + text[m.end():]
+    bad = lef_pin.first_rect_moved(text, "XOR2_X1", "A", 1.0)
     probs = rowcheck.lef_pins_on_layout(bad, ["XOR2_X1"])
     assert probs and all("XOR2_X1.A" in p for p in probs), probs
     assert rowcheck.diff_ignoring_date(text, bad)
@@ -270,11 +255,7 @@ def test_liberty_regen_diff_catches_a_csel4_change():
     """The partial comparison still sees a changed CSEL4 number on the regenerated input."""
     text = lib.lib_path("tt").read_text()
     only = {"CSEL4": ["p3"]}
-    arcs = rowcheck.liberty_arcs(text, "CSEL4", "p3")
-    blk = next(v for k, v in arcs.items() if isinstance(k, tuple) and k[1] == "timing")
-    m = re.search(r'"([\d.]+),', blk)
-    new_blk = blk[:m.start(1)] + f"{float(m.group(1)) * 2:.4g}" + blk[m.end(1):]
-    bad = text.replace(blk, new_blk, 1)
+    bad = liberty_value.first_timing_number_doubled(text, "CSEL4", "p3")
     assert bad != text
     assert liberty_regen_diff(text, text, only) == []
     assert liberty_regen_diff(text, bad, only)
@@ -284,10 +265,7 @@ def test_liberty_ci_subset_at_ss_catches_a_first_input_change():
     """At ss and ff CI compares each cell's first input: a changed XOR2_X1 A number is seen."""
     only = {"XOR2_X1": ["A"], "INV_X1": ["A"]}
     text = lib.lib_path("ss").read_text()
-    arcs = rowcheck.liberty_arcs(text, "XOR2_X1", "A")
-    blk = next(v for k, v in arcs.items() if isinstance(k, tuple) and k[1] == "timing")
-    m = re.search(r'"([\d.]+),', blk)
-    bad = text.replace(blk, blk[:m.start(1)] + f"{float(m.group(1)) * 2:.4g}" + blk[m.end(1):], 1)
+    bad = liberty_value.first_timing_number_doubled(text, "XOR2_X1", "A")
     assert bad != text
     assert liberty_regen_diff(text, text, only) == []
     assert liberty_regen_diff(text, bad, only)
@@ -296,8 +274,7 @@ def test_liberty_ci_subset_at_ss_catches_a_first_input_change():
 
 def test_liberty_diff_catches_a_changed_value():
     text = lib.lib_path("tt").read_text()
-    m = re.search(r"capacitance : ([\d.]+);", text)
-    bad = text[:m.start(1)] + f"{float(m.group(1)) * 1.01:.4g}" + text[m.end(1):]
+    bad = liberty_value.first_capacitance_scaled(text, 1.01)
     assert bad != text and rowcheck.diff_ignoring_date(text, bad)
     dated = text.replace("library (", "  date : \"today\";\nlibrary (", 1)
     assert not rowcheck.diff_ignoring_date(text, dated)
@@ -333,11 +310,7 @@ def test_liberty_delay_halved_is_caught():
     g = lib.groups(cell)[0]
     out = g.arcs[0][0]
     table = rowcheck.liberty_table(text, cell, out, g.pin, "cell_rise")
-    halved = text
-    for row in table:
-        old = ", ".join(lib._n(x) for x in row)
-        new = ", ".join(lib._n(x / 2) for x in row)
-        halved = halved.replace(f'"{old}"', f'"{new}"', 1)
+    halved = liberty_value.table_scaled(text, table, 0.5)
     assert halved != text
     got, want = _spot(cell, halved)
     assert abs(got - want) > 0.10 * want, "a halved delay passed the re-simulation check"
@@ -453,20 +426,14 @@ def test_rowblock_lvs_reference_expands_row_cells():
 
 def test_rowblock_lvs_catches_a_swapped_pair(tmp_path):
     """The kit LVS of the routed block against its reference with one gate of one
-    full adder moved from its A input to its CI input must not match."""
+    full adder moved from its A input to its CI input (the planted fault
+    tests/faults/move_gate.py) must not match."""
     from shapt import rowblock
     from shapt.verify import lvs
     _rowblock_result()
     ref = rowblock.lvs_reference((RB_RESULTS / "6_final.cdl").read_text()) + "\n" + rowblock.kit_cdl().read_text()
-    lines = ref.splitlines()
-    k = next(i for i, ln in enumerate(lines) if ln.startswith("MNC1_rip_0__u_fa "))    # gate A
-    ci = next(ln for ln in lines if ln.startswith("MNC3_rip_0__u_fa ")).split()[2]     # gate CI
-    t = lines[k].split()
-    assert t[2] != ci
-    t[2] = ci
-    lines[k] = " ".join(t)
-    bad = tmp_path / "bad.cdl"
-    bad.write_text("\n".join(lines) + "\n")
+    bad = faults.write(tmp_path / "bad.cdl", move_gate.rowblock_a_to_ci(ref), move_gate.NAME,
+                       "row block LVS reference, the first full adder's MNC1 gate A -> its CI net")
     v = lvs.run(RB_RESULTS / "6_final.gds", bad, "rowblock", tmp_path / "lvs")
     assert not v.match
 

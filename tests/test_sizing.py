@@ -16,6 +16,7 @@ from pathlib import Path
 
 import pytest
 
+from faults import device_width
 from shapt import cells, sizing
 from shapt.cells.gates import W_FB, W_STEP
 
@@ -75,12 +76,14 @@ def test_widths_are_the_tables(cell):
                 or abs(w - math.ceil(wp / k / W_STEP - 1e-6) * W_STEP) < 1e-9), (cell, g, w, wp)
 
 
-def test_widths_check_has_teeth(tmp_path):
-    """A CDL with one pull-down at half width is not the table's."""
-    cell = "LEV2_DOM_X4"
+@pytest.mark.parametrize("cell, gate", [("LEV2_DOM_X4", "P0"), ("LEV1_CD_X4", "a0")])
+def test_widths_check_has_teeth(cell, gate):
+    """A CDL with one pull-down (finger) at half width (the planted fault
+    tests/faults/device_width.py, in memory) is not the table's: in a one-row drive and in
+    the two-row LEV1_CD_X4 (the clean CDLs equal it: test_hand_cdl_equals_the_sizing_table)."""
     text = (ROOT / "shapt" / "cells" / f"{cell}.cdl").read_text()
-    bad = re.sub(r"(M\w+ \S+ P0 \S+ VSS sg13_lv_nmos w=)([0-9.]+)u",
-                 lambda m: f"{m.group(1)}{float(m.group(2)) / 2:.2f}u", text, count=1)
+    assert _devices(text) == _devices(sizing.sized_cdl(cell))
+    bad = device_width.scale_first(text, 0.5, gate=gate, model="sg13_lv_nmos")
     assert bad != text
     assert _devices(bad) != _devices(sizing.sized_cdl(cell))
 

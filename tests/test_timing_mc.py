@@ -6,8 +6,8 @@ Timing: every output of every cell on its designed critical vector, as the CI
 timing run (`make timing-ci`) measured it: finite and positive at tt and ss, ss
 slower than tt, 0.8 fF slower than 0.4 fF; the CI run agrees with the committed
 reports/cells_timing.md;
-damaged netlists (a keeper 10x wider, an output inverter halved, an inverter's
-NMOS halved) must move the delay.
+damaged netlists (planted faults of tests/faults/device_width.py: a keeper 10x wider,
+an output inverter halved, an inverter's NMOS halved) must move the delay.
 MC: same seed -> same numbers (and a sample does not depend on its chunk), a
 different seed -> different numbers; the N_CI-sample run (the CI run, written to
 out/mc/mc_ci.md) agrees with the committed reports/mc.md; agree() flags a
@@ -20,6 +20,7 @@ from pathlib import Path
 
 import pytest
 from conftest import require_product
+from faults import device_width
 
 from shapt import model
 from shapt.sim import mc, timing
@@ -84,20 +85,15 @@ def test_delay_finite_positive_and_ordered(cell, delays):
 def _damaged(cell, tag, select, factor):
     src = timing.pex_netlist(cell)
     dst = SCRATCH / "damaged" / tag / src.name
-    n = timing.scale_devices(src, dst, select, factor)
+    n = device_width.scale_devices(src, dst, select, factor, f"{cell}_frame extracted, {tag}")
     assert n > 0, f"damage {tag} changed no device of {src}"
     return dst
-
-
-def _is_keeper(m, d, g, s, b, pins):
-    # PMOS from VDD whose gate is one of the cell's outputs (domino keeper)
-    return m == "sg13_lv_pmos" and g in pins and g.upper() not in ("CLK", "VDD", "VSS")
 
 
 def test_keeper_10x_wider_is_seen():
     cell = "LEV2_DOM"
     good = _domino(cell, "tt", 0.8e-15)
-    bad = _domino(cell, "tt", 0.8e-15, _damaged(cell, "keeper10x", _is_keeper, 10.0), "keeper10x")
+    bad = _domino(cell, "tt", 0.8e-15, _damaged(cell, "keeper10x", device_width.is_keeper, 10.0), "keeper10x")
     for o in good:
         assert bad[o] is None or bad[o] > 1.2 * good[o], \
             f"{cell} {o}: keeper 10x wider, delay {bad[o]} vs {good[o]} (not seen)"
@@ -105,9 +101,7 @@ def test_keeper_10x_wider_is_seen():
 
 def test_output_inverter_halved_is_seen():
     cell, out = "LEV3_DOM", "c16"
-
-    def inv(m, d, g, s, b, pins):
-        return out in (d, s) and g != out and g.upper() not in ("VDD", "VSS")
+    inv = device_width.drives(out)
     good = _domino(cell, "tt", 0.8e-15)
     bad = _domino(cell, "tt", 0.8e-15, _damaged(cell, "inv_half", inv, 0.5), "inv_half")
     assert bad[out] is not None and bad[out] > good[out] + 2e-12, \
@@ -118,9 +112,7 @@ def test_output_inverter_halved_is_seen():
 
 
 def test_static_nmos_halved_is_seen():
-    def nmos(m, d, g, s, b, pins):
-        return m == "sg13_lv_nmos"
-    net = _damaged("INV_X1", "inv_n_half", nmos, 0.5)
+    net = _damaged("INV_X1", "inv_n_half", device_width.is_nmos, 0.5)
     good = timing.run_static("INV_X1", "tt", 0.8e-15, workdir=SCRATCH / "INV_X1" / "ok")
     bad = timing.run_static("INV_X1", "tt", 0.8e-15, net, workdir=SCRATCH / "INV_X1" / "n_half")
     assert bad.fall > 1.2 * good.fall, f"NMOS halved: fall {bad.fall} vs {good.fall}"

@@ -1,10 +1,13 @@
 """The two 32-bit trees from one description: model, Verilog and the pre-layout
-schematic in ngspice all equal the reference adder; damaged copies are caught."""
+schematic in ngspice all equal the reference adder; damaged copies (planted faults of
+tests/faults: net_swap, reconnect_pin) are caught."""
 import random
 from pathlib import Path
 
 import pytest
 
+import faults
+from faults import net_swap, reconnect_pin
 from shapt import refadd, tree
 from shapt.sim import tree as tree_sim
 
@@ -45,13 +48,11 @@ def test_verilog_tree_equals_reference_adder(name):
 
 
 def test_verilog_check_catches_a_miswired_tree(tmp_path):
-    bad = tree.describe("BK32_MIX")
-    inst, cell, pins = next(i for i in bad.insts if i[0] == "L3_lo")   # swap two inputs
-    pins["P1"], pins["G1"] = pins["G1"], pins["P1"]
+    bad = net_swap.swap_tree_pins(tree.describe("BK32_MIX"), "L3_lo", "P1", "G1")   # swap two inputs
     views = tmp_path / "v"
     views.mkdir()
     (views / "shapt_cells.v").write_text((ROOT / "views/verilog/shapt_cells.v").read_text())
-    (views / "BK32_MIX.v").write_text(tree.verilog(bad))
+    faults.write(views / "BK32_MIX.v", tree.verilog(bad), net_swap.NAME, "BK32_MIX tree Verilog, L3_lo P1 <-> G1")
     assert tree.verilog_check("BK32_MIX", VECS[:50], views=views, work=tmp_path / "w")
 
 
@@ -70,11 +71,9 @@ def test_prelayout_schematic_equals_reference_adder(name):
 
 
 def test_prelayout_check_catches_a_miswired_schematic(tmp_path):
-    bad = tree.describe("BK32_DOM")
-    inst, cell, pins = next(i for i in bad.insts if i[0] == "L3_hi")   # its G0 (c16) from the wrong net
-    pins["G0"] = "c12"
-    cdl = tmp_path / "BK32_DOM.cdl"
-    cdl.write_text(tree.schematic(bad))
+    bad = reconnect_pin.tree_pin(tree.describe("BK32_DOM"), "L3_hi", "G0", "c12")   # its G0 (c16) from the wrong net
+    cdl = faults.write(tmp_path / "BK32_DOM.cdl", tree.schematic(bad), reconnect_pin.NAME,
+                       "BK32_DOM schematic, L3_hi G0 on c12")
     for leaf in ("LEV1_DOM", "LEV2_DOM", "LEV3_DOM", "CLKBUF"):
         (tmp_path / f"{leaf}.cdl").write_text((ROOT / "shapt/cells" / f"{leaf}.cdl").read_text())
     r = tree_sim.run("BK32_DOM", "tt", n_random=0, cdl=cdl)

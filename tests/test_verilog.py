@@ -1,12 +1,14 @@
 """Verilog views (views/verilog/shapt_cells.v) against shapt.model, exhaustively,
-and damaged copies (out/verilog/damaged/) that the check must reject."""
-import re
+and damaged copies (the planted fault tests/faults/verilog_model.py, written with its
+marker to out/verilog/damaged/) that the check must reject."""
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+import faults
+from faults import verilog_model
 from shapt.model import CELL_MODEL
 from shapt.views import verilog_check
 from shapt.views.verilog_check import DEFAULT_VERILOG, check
@@ -33,22 +35,11 @@ def test_cell_equivalent(cell):
     assert n == 2 ** len(data) * (2 if "clk" in inputs else 1)
 
 
-def _module(text: str, cell: str) -> tuple[int, int]:
-    m = re.search(r"^module\s+" + cell + r"\b.*?^endmodule", text, re.S | re.M)
-    assert m, f"module {cell} not found"
-    return m.span()
-
-
-def _damage(name: str, cell: str, old: str, new: str) -> Path:
-    """Copy of the Verilog with `old` replaced by `new` inside module `cell` only."""
-    text = DEFAULT_VERILOG.read_text()
-    a, b = _module(text, cell)
-    body = text[a:b]
-    assert body.count(old) == 1, f"{old!r} not found once in {cell}"
-    DAMAGED.mkdir(parents=True, exist_ok=True)
-    p = DAMAGED / f"{name}.v"
-    p.write_text(text[:a] + body.replace(old, new) + text[b:])
-    return p
+def _damage(name: str) -> Path:
+    """Copy of the Verilog with edit ``name`` of verilog_model.EDITS (inside its cell's
+    module only), with the marker."""
+    text, what = verilog_model.edited(DEFAULT_VERILOG.read_text(), name)
+    return faults.write(DAMAGED / f"{name}.v", text, verilog_model.NAME, what)
 
 
 def _caught(path: Path, cell: str):
@@ -62,45 +53,39 @@ def _caught(path: Path, cell: str):
 
 
 def test_damaged_or_to_and():
-    p = _damage("or_to_and", "LEV2_DOM", "(G1 | (P1 & G0))", "(G1 & (P1 & G0))")
+    p = _damage("or_to_and")
     assert "evaluate" in _caught(p, "LEV2_DOM")
 
 
 def test_damaged_ignores_clk():
-    p = _damage("ignores_clk", "DOM_OR2", "wire X = ~(clk & (A | B));", "wire X = ~(A | B);")
+    p = _damage("ignores_clk")
     assert "precharge" in _caught(p, "DOM_OR2")
 
 
 def test_damaged_ignores_clk_compound():
     # a compound cell whose dynamic node nG10 is not precharged: c8 = ~nG10
     # rises in precharge.  (nP10 alone would not show: GP = NOR(nP32, nP10).)
-    p = _damage("ignores_clk_cd", "LEV3_CD", "wire nG10 = ~(clk & ", "wire nG10 = ~(1'b1 & ")
+    p = _damage("ignores_clk_cd")
     assert "precharge" in _caught(p, "LEV3_CD")
 
 
 def test_damaged_swapped_inputs():
     # LEV3_CD P2/G2 swapped in the port list: same names, wrong function
-    p = _damage("swap_p2_g2", "LEV3_CD",
-                "input wire P2, input wire P3,\n                input wire G0, input wire G1, input wire G2,",
-                "input wire G2, input wire P3,\n                input wire G0, input wire G1, input wire P2,")
+    p = _damage("swap_p2_g2")
     assert "CDL" in _caught(p, "LEV3_CD")
 
 
 def test_damaged_swapped_inputs_in_logic():
     # P2/G2 swapped in the equations (port list intact): caught by simulation
-    p = _damage("swap_p2_g2_logic", "LEV3_CD",
-                "wire nG32 = ~(clk & (G3 | (P3 & G2)));", "wire nG32 = ~(clk & (G3 | (P3 & P2)));")
+    p = _damage("swap_p2_g2_logic")
     assert "evaluate" in _caught(p, "LEV3_CD")
 
 
 def test_damaged_missing_module():
     # a module no other instantiates (an X1 with a drive is inside its LEAF_X4's module, and
     # every leaf has one: a drive's module)
-    text = DEFAULT_VERILOG.read_text()
-    a, b = _module(text, "LEV1_CD_X4")
-    DAMAGED.mkdir(parents=True, exist_ok=True)
-    p = DAMAGED / "missing_module.v"
-    p.write_text(text[:a] + text[b:])
+    text, what = verilog_model.module_removed(DEFAULT_VERILOG.read_text(), "LEV1_CD_X4")
+    p = faults.write(DAMAGED / "missing_module.v", text, verilog_model.NAME, what)
     assert "not found" in _caught(p, "LEV1_CD_X4")
 
 
@@ -112,7 +97,7 @@ def test_cli(tmp_path):
     r = subprocess.run([sys.executable, "-m", "shapt.views.verilog_check", "NO_SUCH_CELL"],
                        cwd=ROOT, capture_output=True, text=True)
     assert r.returncode != 0 and len(r.stderr.strip().splitlines()) == 1
-    p = _damage("or_to_and_cli", "DOM_OR2", "(A | B)", "(A & B)")
+    p = _damage("or_to_and_cli")
     r = subprocess.run([sys.executable, "-m", "shapt.views.verilog_check", "--verilog", str(p)],
                        cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 1
