@@ -886,15 +886,6 @@ def gate_sim(netlist: Path, work: Path, n: int = 2000, seed: int = 7) -> dict:
     return {"vectors": int(m.group(1)), "mismatches": int(m.group(2))}
 
 
-def swap_cell(text: str, old: str, new: str, nth: int = 0) -> str:
-    """A damaged copy of a Verilog netlist: the nth instance of cell old made a new."""
-    hits = [m for m in re.finditer(rf"^(\s*){re.escape(old)}(\s)", text, re.M)]
-    if len(hits) <= nth:
-        raise KitAdderError(f"no instance #{nth} of {old} in the netlist")
-    m = hits[nth]
-    return text[:m.start()] + m.group(1) + new + m.group(2) + text[m.end():]
-
-
 # ---------------------------------------------------------------- one variant, measured
 @dataclass
 class Plan:

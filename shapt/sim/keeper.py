@@ -1,8 +1,8 @@
 """Keeper test of the clocked cells: dynamic nodes hold through a long evaluate
 with every data input low, at the fast/hot corner, with a noise pulse on the inputs.
 
-    python3 -m shapt.sim.keeper CELL [--netlist hand|pex|rc|PATH] [--no-keeper]
-                                [--t-eval 200n] [--temp 125] [--noise 0.3]
+    python3 -m shapt.sim.keeper CELL [--netlist hand|pex|rc|PATH] [--t-eval 200n]
+                                [--temp 125] [--noise 0.3]
 
 Protocol (one transient, corner mos_ff, 1.32 V, 125 C unless told):
   0 .. t_pre      precharge: clk low, every data input low;
@@ -27,16 +27,15 @@ evaluate, ff 125 C) only DOM_OR2's X and LEV1_DOM's xp0..xp3 (two parallel
 N branches) fall below 0.8 VDD; at fs 125 C (slow PMOS) a few more; at ff 150 C
 no more.  The 100 ps glitches move no node by more than ~40 mV.  0.3 V held on
 every input for 50 ns drains every keeper-less node to ground (hand, pex and rc)
-while every kept node stays above 0.9 VDD: that is the test's teeth.
+while every kept node stays above 0.9 VDD: that is the test's teeth
+(tests/test_post.py runs the test on copies without keepers, planted by
+tests/faults/keeper_removed.py).
 
 Dynamic nodes are found in the netlist, not listed by hand: a net on one
 source/drain of a PMOS whose gate is the clock and whose other source/drain is
 VDD, and that drives a gate (LEV1_DOM_X4's precharged stack inner nodes drive none).  A keeper is a PMOS between a dynamic node and VDD whose gate is not the
 clock.  In the R+C netlist a terminal carries a ``.tN``/``.nN`` suffix; nets are
 compared without it and the clk PMOS's own terminal node is the one measured.
-
-``remove_keepers(text)`` writes the netlist without its keepers: the test's
-teeth (a keeper-less node must droop; see KEEPERLESS below).
 
 Products: out/sim/keeper/CELL/<tag>/ (deck, data, log).
 """
@@ -202,17 +201,6 @@ def hand_names(cell: str, text: str) -> dict[str, str]:
     return out
 
 
-def remove_keepers(text: str, cell: str) -> tuple[str, list[str]]:
-    """The netlist text without the keeper PMOS lines; (text, removed names)."""
-    devs = devices(text, cell)
-    ks = [k for v in dynamic_nodes(devs).values() for k in v]
-    if not ks:
-        raise SimError(f"{cell}: no keeper found in the netlist")
-    drop = {k.line_no for k in ks}
-    lines = text.splitlines()
-    return "\n".join(l for i, l in enumerate(lines) if i not in drop) + "\n", [k.name for k in ks]
-
-
 # ------------------------------------------------------------------ deck
 def _node(pin: str) -> str:
     return "n_" + pin.lower()
@@ -305,12 +293,11 @@ def check_keeper(cell: str, netlist_path: str | Path | None = None, *,
                  noise_inputs: list[str] | None = None, t_dc: float = 50e-9,
                  c_load: float = 0.8e-15,
                  node_min: float = 0.8, out_max: float = 0.2,
-                 keepers: bool = True, workdir: str | Path | None = None) -> KeeperResult:
+                 workdir: str | Path | None = None) -> KeeperResult:
     """Keeper test of ``cell`` on ``netlist_path`` (default: the hand CDL).
 
     ``corner``: a bench.Corner or a corner name (default mos_ff at 1.32 V, 125 C);
-    ``temp`` overrides its temperature.  ``keepers=False`` runs the same test on
-    a copy with every keeper PMOS removed (the teeth of the test)."""
+    ``temp`` overrides its temperature."""
     start = time.monotonic()
     if cell not in model.CELL_MODEL or not model.is_clocked(cell):
         raise SimError(f"{cell}: not a clocked cell of shapt.model.CELL_MODEL")
@@ -321,17 +308,13 @@ def check_keeper(cell: str, netlist_path: str | Path | None = None, *,
     if not src.is_file():
         raise SimError(f"netlist not found: {src}")
     text = src.read_text()
-    labels = hand_names(cell, text)        # from the netlist with its keepers
-    tag = f"{src.stem}-{cor.name}-{t_eval * 1e9:g}ns" + ("" if keepers else "-nokeeper")
+    labels = hand_names(cell, text)
+    tag = f"{src.stem}-{cor.name}-{t_eval * 1e9:g}ns"
     if src.parent.name in ("pex", "rc"):
         tag = f"{src.parent.name}-{tag}"
     wd = Path(workdir) if workdir is not None else OUT / cell / tag
     wd.mkdir(parents=True, exist_ok=True)
     net = src
-    if not keepers:
-        text, _removed = remove_keepers(text, cell)
-        net = wd / f"{cell}.cdl"
-        net.write_text(text)
     devs = devices(text, cell)
     dyn = dynamic_nodes(devs)
     if not dyn:
@@ -400,7 +383,6 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("cell")
     ap.add_argument("--netlist", default="hand",
                     help="hand (shapt/cells/CELL.cdl), pex or rc (extracted by shapt.sim.post), or a path")
-    ap.add_argument("--no-keeper", action="store_true", help="remove every keeper first (teeth)")
     ap.add_argument("--t-eval", default="200n")
     ap.add_argument("--temp", type=float, default=None, help="override 125 C")
     ap.add_argument("--noise", type=float, default=0.3, help="noise level, V (0.3)")
@@ -415,8 +397,7 @@ def main(argv: list[str] | None = None) -> int:
         else:
             path = Path(a.netlist)
         r = check_keeper(a.cell, path, temp=a.temp, t_eval=_time(a.t_eval), noise=a.noise,
-                         t_dc=_time(a.t_dc),
-                         keepers=not a.no_keeper)
+                         t_dc=_time(a.t_dc))
     except (SimError, ValueError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

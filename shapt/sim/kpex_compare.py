@@ -58,29 +58,6 @@ DELAY_CORNER = "tt"
 
 
 # ------------------------------------------------------------------ netlists
-def move_gate(src: str | Path, dst: str | Path, cell: str, gate: str, to: str) -> str:
-    """Damaged copy: the first device of .subckt ``cell`` whose gate is ``gate``
-    gets its gate on net ``to``; returns the device name."""
-    lines = Path(src).read_text().splitlines()
-    inside, hit = False, None
-    for i, line in enumerate(lines):
-        tok = line.split()
-        if not tok:
-            continue
-        if tok[0].lower() == ".subckt":
-            inside = tok[1].upper() == cell.upper()
-        elif inside and hit is None and tok[0][0] in "XxMm" and len(tok) >= 6 \
-                and tok[5] in bench.KIT_DEVICES and tok[2] == gate:
-            tok[2] = to
-            lines[i] = " ".join(tok)
-            hit = tok[0]
-    if hit is None:
-        raise SimError(f"{src}: no device gated by {gate} in .subckt {cell}")
-    Path(dst).parent.mkdir(parents=True, exist_ok=True)
-    Path(dst).write_text("\n".join(lines) + "\n")
-    return hit
-
-
 def key_nets(cell: str, schematic: Path) -> tuple[list[str], list[str]]:
     """(outputs, dynamic nodes) of the hand frame CDL, in its spelling."""
     top = f"{cell}_frame"

@@ -82,15 +82,14 @@ beside them, not a unit.
 Area: shapt.cells.get(CELL).width x .height (3.78 um a row; GDS prBoundary if the generator fails).
 
 Python: ``characterize(cell, corner, load)`` -> CellTiming; ``run_domino`` /
-``run_static`` for one bench on any netlist (a damaged copy via
-``scale_devices``; a mismatch deck via ``domino_deck(lib=, control=)``).
+``run_static`` for one bench on any netlist (a mismatch deck via
+``domino_deck(lib=, control=)``).
 """
 from __future__ import annotations
 
 import argparse
 import json
 import math
-import re
 import sys
 import time
 from dataclasses import dataclass, field
@@ -328,28 +327,6 @@ def _check_pins(cell: str, netlist: Path, top: str):
     if got != want:
         raise SimError(f"{netlist}: .subckt {top} pins {' '.join(sorted(got))} differ from"
                        f" the model's {' '.join(sorted(want))}")
-
-
-def scale_devices(src: Path, dst: Path, select, factor: float) -> int:
-    """Copy netlist ``src`` to ``dst`` with the width of every kit device for which
-    ``select(model, d, g, s, b, outputs)`` is true multiplied by ``factor``
-    (``outputs`` = the .subckt pins); returns how many devices changed.
-    For damaged copies (a keeper 10x wider, an output inverter halved)."""
-    out, n, pins = [], 0, []
-    for line in Path(src).read_text().splitlines():
-        tok = line.split()
-        if tok and tok[0].lower() == ".subckt":
-            pins = tok[2:]
-        if len(tok) >= 6 and tok[0][0] in "XxMm" and tok[5] in bench.KIT_DEVICES \
-                and select(tok[5], tok[1], tok[2], tok[3], tok[4], pins):
-            def mul(m):
-                return f"{m.group(1)}{float(m.group(2)) * factor:.4g}u"
-            line, k = re.subn(r"(\bw=)([\d.]+)u", mul, line)
-            n += k
-        out.append(line)
-    Path(dst).parent.mkdir(parents=True, exist_ok=True)
-    Path(dst).write_text("\n".join(out) + "\n")
-    return n
 
 
 # ---------------------------------------------------------------- waveforms
