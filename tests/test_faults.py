@@ -14,7 +14,8 @@
     the marker under out/faults/<fault>/<kind>/, and the kit LVS of the product's GDS
     against it must not match; the clean reference, the one `make lvs` / `make rowblock`
     compared, matched (out/results/lvs/TOP.json, out/rowblock/result.json, not older than
-    the GDS and the reference).  A missing product fails.
+    the GDS and the reference).  A missing product fails.  The (fault, kind) pairs that fit
+    and are not run are faults.NOT_RUN, each with its reason.
 """
 from __future__ import annotations
 
@@ -82,6 +83,13 @@ def test_each_kind_names_tests_that_plant_it(name):
             assert any(a.name == name for n in imports for a in n.names), f"{path} does not import faults.{name}"
             if t == GENERIC:
                 assert (name, kind) in {(c.fault, c.kind) for c in CASES}, (name, kind)
+
+
+def test_pairs_not_run_are_declared_nowhere():
+    """A pair in NOT_RUN is a generic fault's kind that no test plants: none declares it."""
+    for (name, kind), why in faults.NOT_RUN.items():
+        assert name in faults.FAULTS and kind in faults.KINDS and why, (name, kind)
+        assert kind not in faults.module(name).KINDS, (name, kind)
 
 
 def test_every_generic_case_is_declared_by_its_fault():

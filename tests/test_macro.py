@@ -94,6 +94,13 @@ def test_lef_pin_moved_off_its_shape_is_caught():
     assert len(bad) == 1 and bad[0].startswith("c8 ")
 
 
+def test_lef_pins_swapped_are_caught():
+    """The names of pins c8 and c12 exchanged in the LEF: both are off the layout's labels."""
+    lef = (ROOT / "views/lef" / "BK32_MIX.lef").read_text()
+    bad = pins_off_shape(net_swap.swap_lef_pins(lef, "c8", "c12"), OUT / "gds" / "BK32_MIX.gds", "BK32_MIX")
+    assert sorted(b.split()[0] for b in bad) == ["c12", "c8"], bad
+
+
 def test_unknown_tree_is_one_line_error():
     with pytest.raises(ValueError, match="no tree named 'BK64_X'"):
         macro.build("BK64_X")

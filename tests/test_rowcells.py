@@ -11,7 +11,8 @@
 - no cell equals a kit sg13g2_stdcell cell of its width (KLayout XOR of Activ,
   GatPoly, Metal1);
 - shapt_row.v compiles clean (its per-vector check is tests/test_verilog.py).
-The damaged copies are planted faults of tests/faults (lef_pin, liberty_value, move_gate).
+The damaged copies are planted faults of tests/faults (lef_pin, liberty_value, move_gate,
+device_width, net_swap).
 DRC/LVS of the frames and the array are tests/test_checks.py (every CELLS entry);
 pre- and post-layout function checks are test_func_prelayout.py / test_post.py.
 """
@@ -27,7 +28,7 @@ import pytest
 from conftest import require_product
 
 import faults
-from faults import lef_pin, liberty_value, move_gate
+from faults import device_width, lef_pin, liberty_value, move_gate, net_swap
 from shapt import cells, model
 from shapt.template import T
 from shapt.views import lef as lefmod
@@ -272,6 +273,16 @@ def test_liberty_ci_subset_at_ss_catches_a_first_input_change():
     assert ci_only("ss")["XOR2_X1"] == ["A"] and ci_only("tt") == CI_ONLY
 
 
+def test_liberty_diff_catches_swapped_pins():
+    """FA_X1's inputs A and CI exchanged in its block (the planted fault
+    tests/faults/net_swap.py): the comparison CI runs at tt sees it, the clean text passes."""
+    text = lib.lib_path("tt").read_text()
+    bad = net_swap.swap_in_liberty_cell(text, "FA_X1", "A", "CI")
+    assert bad != text
+    assert liberty_regen_diff(text, text, ci_only("tt")) == []
+    assert liberty_regen_diff(text, bad, ci_only("tt"))
+
+
 def test_liberty_diff_catches_a_changed_value():
     text = lib.lib_path("tt").read_text()
     bad = liberty_value.first_capacitance_scaled(text, 1.01)
@@ -315,6 +326,24 @@ def test_liberty_delay_halved_is_caught():
     got, want = _spot(cell, halved)
     assert abs(got - want) > 0.10 * want, "a halved delay passed the re-simulation check"
     assert rowcheck.diff_ignoring_date(text, halved)
+
+
+def test_liberty_arc_on_a_narrower_cell_is_caught(tmp_path):
+    """The same re-simulation on a copy of XOR2_X1's extracted netlist with the devices that
+    drive its output at half width (the planted fault tests/faults/device_width.py): the
+    committed table no longer describes the cell (the clean cell passes:
+    test_liberty_arc_resimulated_within_10_percent)."""
+    text = lib.lib_path("tt").read_text()
+    cell = "XOR2_X1"
+    g = lib.groups(cell)[0]
+    out = g.arcs[0][0]
+    net = tmp_path / f"{cell}.cdl"
+    n = device_width.scale_devices(lib.extracted(cell), net, device_width.drives(out), 0.5,
+                                   f"{cell} extracted, the devices driving {out}")
+    assert n > 0
+    want = rowcheck.liberty_table(text, cell, out, g.pin, "cell_rise")[3][3]
+    got = rowcheck.spot_delay(cell, "tt", g.pin, out, 3, 3, out_rising=True, workdir=tmp_path / "spot", netlist=net)
+    assert abs(got - want) > 0.10 * want, f"{cell} at half drive: table {want:.4f} ns, re-simulated {got:.4f} ns"
 
 
 # ------------------------------------------------------------------ OpenSTA

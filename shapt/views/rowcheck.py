@@ -186,9 +186,10 @@ def liberty_arcs(text: str, cell: str, related: str) -> dict:
 
 
 def spot_delay(cell: str, corner: str, related: str, out: str, k: int, j: int,
-               out_rising: bool, workdir: Path | None = None) -> float:
-    """Delay (ns) at table point (slew k, load j): one copy of the extracted cell,
-    the group's side vector, a single input edge, measured by ngspice .meas."""
+               out_rising: bool, workdir: Path | None = None, netlist: Path | None = None) -> float:
+    """Delay (ns) at table point (slew k, load j): one copy of the extracted cell (or of
+    ``netlist``, a .subckt CELL), the group's side vector, a single input edge, measured
+    by ngspice .meas."""
     from .. import model
     from ..sim import bench
     from . import liberty as lib
@@ -196,7 +197,7 @@ def spot_delay(cell: str, corner: str, related: str, out: str, k: int, j: int,
     g = next(g for g in lib.groups(cell) if g.pin == related and any(o == out for o, _ in g.arcs))
     sense = dict(g.arcs)[out]
     in_rising = out_rising if sense == "positive_unate" else not out_rising
-    sub, pins = bench.load_cdl(lib.extracted(cell), cell)
+    sub, pins = bench.load_cdl(Path(netlist) if netlist is not None else lib.extracted(cell), cell)
     _fn, ins, outs = model.CELL_MODEL[cell]
     vdd = cor.vdd
     r = lib._ramp(lib.SLEWS[k])

@@ -17,6 +17,8 @@ damage is code of this package only.
   ``DELIBERATE TEST BUG: <fault>: <what>`` in the format's own comment syntax
   (``COMMENTS``); a suffix it does not know is refused.  GDS has no comment: a damaged GDS
   is written without a marker (keep it under out/).
+- ``NOT_RUN``: the (fault, kind) pairs where a generic fault fits and no test plants it,
+  each with the reason (the project's unmet list carries them).
 - ``CellFault``: a cell damaged in its layout (an edited Spec, built from source) and in
   its hand netlist, with a clean copy built from the same source.
 
@@ -61,6 +63,17 @@ LIBERTY = "Liberty"
 VERILOG = "Verilog"         # structural netlists and cell models in Verilog
 MODEL = "model"             # shapt/model.py, the reference of the function checks
 KINDS = (FRAME1, FRAME2, MACRO, ROWBLOCK, ADDER, LEF, LIBERTY, VERILOG, MODEL)
+
+# generic faults' kinds that fit and are not run, and why
+_BLOCK_LVS = ("a kit LVS of the whole adder block against a damaged reference took 38-46 s each "
+              "(three pytest workers on three cores; the clean block alone 23 s on one core), the "
+              "three about 2 CPU-minutes; the same damages are caught in the tree macro and the "
+              "row block (tests/test_faults.py)")
+NOT_RUN = {
+    ("move_gate", ADDER): _BLOCK_LVS,
+    ("device_width", ADDER): _BLOCK_LVS,
+    ("keeper_removed", ADDER): _BLOCK_LVS,
+}
 
 # the first-line comment of a damaged copy, per suffix: (before, after)
 COMMENTS = {

@@ -15,6 +15,9 @@ device drawn or netlisted at the wrong size.
   sizing-table check sees it (tests/test_sizing.py); the same in
   out/cdl/LEV1_CD_X4_frame.cdl: the kit LVS does not match (tests/test_faults.py); its
   precharge narrowed, as LEV1_DOM_X4's (tests/test_precharge.py).
+- Liberty: XOR2_X1's extracted netlist with the devices that drive its output Y at half
+  width: the one-copy ngspice re-simulation of a committed cell_rise entry is more than
+  10 % off it (tests/test_rowcells.py).
 - tree macro, row block: the first device on a1 of BK32_MIX's LVS reference, the first full
   adder's MNC1 in the row block's LVS reference, halved: the kit LVS does not match
   (tests/test_faults.py).
@@ -24,7 +27,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from . import FRAME1, FRAME2, MACRO, ROWBLOCK, FaultError, write
+from . import FRAME1, FRAME2, LIBERTY, MACRO, ROWBLOCK, FaultError, write
 
 NAME = "device_width"
 KINDS = {
@@ -38,6 +41,7 @@ KINDS = {
              "tests/test_faults.py::test_lvs_catches_a_damaged_reference"],
     MACRO: ["tests/test_faults.py::test_lvs_catches_a_damaged_reference"],
     ROWBLOCK: ["tests/test_faults.py::test_lvs_catches_a_damaged_reference"],
+    LIBERTY: ["tests/test_rowcells.py::test_liberty_arc_on_a_narrower_cell_is_caught"],
 }
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 

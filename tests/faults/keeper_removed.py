@@ -10,6 +10,7 @@ evaluate.
 - two-row frame: LEV1_CD_X4, the same (tests/test_post.py).
 - tree macro: the keepers of BK32_MIX's first leaf row (the nodes precharged by ck0)
   removed from its LVS reference: the kit LVS does not match (tests/test_faults.py).
+(The row cells are static: the row block has no keeper.)
 """
 from __future__ import annotations
 

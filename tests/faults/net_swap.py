@@ -17,6 +17,11 @@ no longer computes what its ports say.
   out/cdl/BK32_MIX.lvs.cdl: the kit LVS does not match (tests/test_faults.py).
 - row block: one CSEL4 instance's p1 and g1 nets exchanged in the routed block's netlist
   before its LVS reference is made: the kit LVS does not match (tests/test_faults.py).
+- LEF: the names of pins c8 and c12 exchanged in views/lef/BK32_MIX.lef: the check against
+  the layout's pin labels in out/gds/BK32_MIX.gds names both (tests/test_macro.py).
+- Liberty: FA_X1's inputs A and CI exchanged in its cell block of the typical Liberty file
+  (its tables now hang on the other pin): the regeneration diff that CI runs sees it
+  (tests/test_rowcells.py).
 - Verilog: BK32_MIX's L3_lo P1 <-> G1 in the tree description, written as Verilog: the
   Verilog tree check against the reference adder fails (tests/test_trees.py).
 - adder block: CSEL4 u_s2's and u_s3's carry-in nets exchanged in the block netlist read
@@ -26,8 +31,8 @@ from __future__ import annotations
 
 import re
 
-from . import (ADDER, FRAME1, FRAME2, MACRO, ROWBLOCK, VERILOG, CellFault, FaultError,
-               changed)
+from . import (ADDER, FRAME1, FRAME2, LEF, LIBERTY, MACRO, ROWBLOCK, VERILOG, CellFault,
+               FaultError, changed)
 
 NAME = "net_swap"
 KINDS = {
@@ -39,6 +44,8 @@ KINDS = {
     MACRO: ["tests/test_macro.py::test_extracted_check_catches_swapped_carries",
             "tests/test_faults.py::test_lvs_catches_a_damaged_reference"],
     ROWBLOCK: ["tests/test_faults.py::test_lvs_catches_a_damaged_reference"],
+    LEF: ["tests/test_macro.py::test_lef_pins_swapped_are_caught"],
+    LIBERTY: ["tests/test_rowcells.py::test_liberty_diff_catches_swapped_pins"],
     VERILOG: ["tests/test_trees.py::test_verilog_check_catches_a_miswired_tree"],
     ADDER: ["tests/test_compare.py::test_block_netlist_check_catches_a_swap"],
 }
@@ -118,6 +125,26 @@ def swap_tree_pins(t, inst: str, a: str, b: str):
         raise FaultError(f"{inst}: {a} and {b} on one net")
     pins[a], pins[b] = pins[b], pins[a]
     return t
+
+
+def swap_lef_pins(text: str, a: str, b: str) -> str:
+    """A LEF with the names of pins a and b exchanged (their PIN and END lines)."""
+    def one(m):
+        return f"{m.group(1)}{ {a: b, b: a}[m.group(2)]}{m.group(3)}"
+    out = re.sub(rf"^(\s*(?:PIN|END) )({re.escape(a)}|{re.escape(b)})(\s*)$", one, text, flags=re.M)
+    return changed(out, text, f"LEF pins {a} <-> {b}")
+
+
+def swap_in_liberty_cell(text: str, cell: str, a: str, b: str) -> str:
+    """A Liberty text with the whole words a and b (pin names) exchanged inside the block
+    of ``cell`` only."""
+    from shapt.views import rowcheck
+    m = re.search(rf"^  cell \({re.escape(cell)}\) \{{", text, re.M)
+    if not m:
+        raise FaultError(f"no cell {cell} in the Liberty text")
+    _a, e = rowcheck._block(text, m.start())
+    return changed(text[:m.start()] + swap_words(text[m.start():e], a, b) + text[e:], text,
+                   f"{cell}: {a} <-> {b}")
 
 
 def _cell_swap(tag: str, cell: str, a: str, b: str) -> CellFault:
