@@ -11,7 +11,7 @@
 (b) The generic faults in the kinds no other test file plants them in (``CASES``): each
     damages the LVS reference of a product that `make test` built (the two-row frame
     LEV1_CD_X4_frame, the tree macro BK32_MIX, the routed row block) in a copy written with
-    the marker under out/faults/<fault>/<kind>/, and the kit LVS of the product's GDS
+    the marker under out/faults/lvs/<fault>/<kind>/, and the kit LVS of the product's GDS
     against it must not match; the clean reference, the one `make lvs` / `make rowblock`
     compared, matched (out/results/lvs/TOP.json, out/rowblock/result.json, not older than
     the GDS and the reference).  A missing product fails.  The (fault, kind) pairs that fit
@@ -264,7 +264,7 @@ def test_lvs_catches_a_damaged_reference(c):
         from shapt import rowblock
         bad += "\n" + rowblock.kit_cdl().read_text()
     assert bad != clean
-    d = OUT / "faults" / c.fault / _slug(c.kind)
+    d = OUT / "faults" / "lvs" / c.fault / _slug(c.kind)
     ref = faults.write(d / f"{c.top}.cdl", bad, c.fault, f"{c.top} LVS reference, {c.what}")
     r = lvs.run(gds, ref, c.top, d / "lvs")
     assert not r.match, f"{c.fault} in the {c.kind} ({c.what}) not caught by the kit LVS"

@@ -11,8 +11,8 @@ the netlist unchanged).
   XOR2_X2: the block netlist check names it (tests/test_compare.py).
 - tree macro: BK32_MIX's L3_lo leaf LEV3_CD made LEV3_DOM in the tree description, flattened
   as its LVS reference: the kit LVS of out/gds/BK32_MIX.gds does not match
-  (tests/test_faults.py).  (The tree's Verilog is no kind of this fault: a leaf's drives and
-  its DOM / CD forms compute one function, which is all the Verilog check compares.)
+  (tests/test_faults.py).  (Not planted in the tree's Verilog: a leaf's drives and its DOM /
+  CD forms compute one function, and the Verilog check compares functions only.)
 - row block: the first XOR2_X1 instance of the routed block's netlist made XOR2_X2 before its
   LVS reference is made: the kit LVS does not match (tests/test_faults.py).
 """

@@ -5,10 +5,10 @@ the check, not written to disk).
 
 - Liberty: views/lib/shapt_row_typ_1p20V_25C.lib with the first number of a timing block of
   CSEL4's input p3 doubled: the partial regeneration diff that CI runs sees it; the same on
-  XOR2_X1's input A in the slow file: the ss/ff subset diff sees it; the first pin
-  capacitance times 1.01: the regeneration diff sees it; XOR2_X1's first cell_rise table
-  halved: the independent one-copy ngspice re-simulation is more than 10 % off it and the
-  diff sees it (tests/test_rowcells.py).
+  XOR2_X1's input A in the slow file: the ss/ff subset diff sees it; the first
+  ``capacitance`` attribute times 1.01: the regeneration diff sees it; XOR2_X1's first
+  cell_rise table halved: the independent one-copy ngspice re-simulation is more than 10 %
+  off it and the diff sees it (tests/test_rowcells.py).
 """
 from __future__ import annotations
 

@@ -8,7 +8,7 @@ dynamic node, two inputs exchanged, or a module removed.
   without the clock, LEV3_CD's P2 / G2 exchanged in the port list and in the equations,
   LEV1_CD_X4's module removed, DOM_OR2's A | B made A & B (through the command line): the
   exhaustive check against shapt/model.py fails on the damaged cell (evaluate, precharge,
-  the CDL's pin order, or the module not found) and passes the cells left alone
+  the CDL's pin order, or the module not found) and passes two cells left alone
   (tests/test_verilog.py).
 """
 from __future__ import annotations
