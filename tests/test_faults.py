@@ -10,12 +10,13 @@
     fault.
 (b) The generic faults in the kinds no other test file plants them in (``CASES``): each
     damages the LVS reference of a product that `make test` built (the two-row frame
-    LEV1_CD_X4_frame, the tree macro BK32_MIX, the routed row block) in a copy written with
-    the marker under out/faults/lvs/<fault>/<kind>/, and the kit LVS of the product's GDS
-    against it must not match; the clean reference, the one `make lvs` / `make rowblock`
-    compared, matched (out/results/lvs/TOP.json, out/rowblock/result.json, not older than
-    the GDS and the reference).  A missing product fails.  The (fault, kind) pairs that fit
-    and are not run are faults.NOT_RUN, each with its reason.
+    LEV1_CD_X4_frame, the tree macro BK32_MIX, the routed row block, the compare block) in a
+    copy written with the marker under out/faults/lvs/<fault>/<kind>/, and the kit LVS of the
+    product's GDS against it must not match; the clean reference, the one `make lvs` / `make
+    rowblock` / `make compare-ci-run` compared, matched (out/results/lvs/TOP.json,
+    out/rowblock/result.json, out/compare/block/result.json, not older than the GDS and the
+    reference).  A missing product fails.  The (fault, kind) pairs that fit and are not run
+    would be faults.NOT_RUN, each with its reason (none now).
 """
 from __future__ import annotations
 
@@ -30,7 +31,7 @@ import pytest
 from conftest import ROOT, require_product
 
 import faults
-from faults import (FRAME2, MACRO, ROWBLOCK, cell_swap, device_width, keeper_removed, move_gate,
+from faults import (ADDER, FRAME2, MACRO, ROWBLOCK, cell_swap, device_width, keeper_removed, move_gate,
                     net_swap)
 
 OUT = ROOT / "out"
@@ -215,6 +216,12 @@ CASES = [
          lambda t: device_width.scale_first(_rowblock(t), 0.5, device="MNC1_rip_0__u_fa")),
     Case("cell_swap", ROWBLOCK, "rowblock", "the first XOR2_X1 made XOR2_X2",
          lambda t: _rowblock(cell_swap.swap_cdl_instance(t, "XOR2_X1", "XOR2_X2"))),
+    Case("move_gate", ADDER, "compare", "the first device on u_shapt.c12: gate -> u_shapt.c16",
+         lambda t: move_gate.first_gate_moved(t, "compare", "u_shapt.c12", "u_shapt.c16")[0]),
+    Case("device_width", ADDER, "compare", "the first device on u_shapt.c12 at half width",
+         lambda t: device_width.scale_first(t, 0.5, gate="u_shapt.c12")),
+    Case("keeper_removed", ADDER, "compare", "the keepers of BK32_MIX's ck0 row removed",
+         lambda t: keeper_removed.remove_keepers(t, "BK32_MIX", clock="ck0")[0]),
 ]
 
 
@@ -238,6 +245,18 @@ def _product(c: Case) -> tuple[Path, str, str]:
         clean = rowblock.lvs_reference(top.read_text()) + "\n" + rowblock.kit_cdl().read_text()
         assert ref.read_text() == clean, "out/rowblock/rowblock_lvs.cdl is not the reference made from 6_final.cdl"
         return gds, clean, top.read_text()
+    if c.kind == ADDER:
+        from shapt.compare import block
+        gds = require_product(block.results_dir() / "6_final.gds", "make compare-ci-run")
+        ref = require_product(block.OUT / "lvs_ref.cdl", "make compare-ci-run")
+        res = require_product(block.OUT / "result.json", "make compare-ci-run")
+        assert json.loads(res.read_text())["lvs_match"] is True, "the clean compare block does not match"
+        _newer(res, gds, ref)
+        clean = (block.OUT / "in" / "lvs_masters.cdl").read_text() + "\n" + block.flatten_cells(
+            (block.results_dir() / "6_final.cdl").read_text(),
+            json.loads((block.OUT / "in" / "flat_cells.json").read_text()))
+        assert ref.read_text() == clean, f"{ref} is not the reference made from 6_final.cdl"
+        return gds, clean, clean
     gds = require_product(OUT / "gds" / f"{c.top}.gds", "make gds")
     name = f"{c.top}.lvs.cdl" if c.kind == MACRO else f"{c.top}.cdl"
     ref = require_product(OUT / "cdl" / name, "make gds")

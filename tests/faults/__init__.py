@@ -64,16 +64,8 @@ VERILOG = "Verilog"         # structural netlists and cell models in Verilog
 MODEL = "model"             # shapt/model.py, the reference of the function checks
 KINDS = (FRAME1, FRAME2, MACRO, ROWBLOCK, ADDER, LEF, LIBERTY, VERILOG, MODEL)
 
-# generic faults' kinds that fit and are not run, and why
-_BLOCK_LVS = ("a kit LVS of the whole adder block against a damaged reference took 38-46 s each "
-              "(three pytest workers on three cores; the clean block alone 23 s on one core), the "
-              "three about 2 CPU-minutes; the same damages are caught in the tree macro and the "
-              "row block (tests/test_faults.py)")
-NOT_RUN = {
-    ("move_gate", ADDER): _BLOCK_LVS,
-    ("device_width", ADDER): _BLOCK_LVS,
-    ("keeper_removed", ADDER): _BLOCK_LVS,
-}
+# generic faults' kinds that fit and are not run, and why (none: every pair that fits runs)
+NOT_RUN: dict = {}
 
 # the first-line comment of a damaged copy, per suffix: (before, after)
 COMMENTS = {

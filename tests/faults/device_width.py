@@ -18,8 +18,9 @@ device drawn or netlisted at the wrong size.
 - Liberty: XOR2_X1's extracted netlist with the devices that drive its output Y at half
   width: the one-copy ngspice re-simulation of a committed cell_rise entry is more than
   10 % off it (tests/test_rowcells.py).
-- tree macro, row block: the first device on a1 of BK32_MIX's LVS reference, the first full
-  adder's MNC1 in the row block's LVS reference, halved: the kit LVS does not match
+- tree macro, row block, adder block: the first device on a1 of BK32_MIX's LVS reference,
+  the first full adder's MNC1 in the row block's LVS reference, the first device on
+  u_shapt.c12 in the compare block's LVS reference, halved: the kit LVS does not match
   (tests/test_faults.py).
 """
 from __future__ import annotations
@@ -27,7 +28,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from . import FRAME1, FRAME2, LIBERTY, MACRO, ROWBLOCK, FaultError, write
+from . import ADDER, FRAME1, FRAME2, LIBERTY, MACRO, ROWBLOCK, FaultError, write
 
 NAME = "device_width"
 KINDS = {
@@ -42,6 +43,7 @@ KINDS = {
     MACRO: ["tests/test_faults.py::test_lvs_catches_a_damaged_reference"],
     ROWBLOCK: ["tests/test_faults.py::test_lvs_catches_a_damaged_reference"],
     LIBERTY: ["tests/test_rowcells.py::test_liberty_arc_on_a_narrower_cell_is_caught"],
+    ADDER: ["tests/test_faults.py::test_lvs_catches_a_damaged_reference"],
 }
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 

@@ -10,19 +10,22 @@ evaluate.
 - two-row frame: LEV1_CD_X4, the same (tests/test_post.py).
 - tree macro: the keepers of BK32_MIX's first leaf row (the nodes precharged by ck0)
   removed from its LVS reference: the kit LVS does not match (tests/test_faults.py).
+- adder block: the same keepers removed from the BK32_MIX subcircuit of the compare block's
+  LVS reference: the kit LVS does not match (tests/test_faults.py).
 (The row cells are static: the row block has no keeper.)
 """
 from __future__ import annotations
 
 from pathlib import Path
 
-from . import FRAME1, FRAME2, MACRO, FaultError, write
+from . import ADDER, FRAME1, FRAME2, MACRO, FaultError, write
 
 NAME = "keeper_removed"
 KINDS = {
     FRAME1: ["tests/test_post.py::test_keeper_test_has_teeth"],
     FRAME2: ["tests/test_post.py::test_keeper_test_has_teeth"],
     MACRO: ["tests/test_faults.py::test_lvs_catches_a_damaged_reference"],
+    ADDER: ["tests/test_faults.py::test_lvs_catches_a_damaged_reference"],
 }
 
 

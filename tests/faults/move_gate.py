@@ -17,13 +17,15 @@ another net of a netlist: a wrong or open connection inside a cell.
   does not match (tests/test_faults.py).
 - row block: in the routed block's LVS reference one full adder's gate on A -> its CI
   net: the kit LVS does not match (tests/test_rowcells.py).
+- adder block: in the compare block's LVS reference the first device on the sum stage's
+  carry u_shapt.c12 -> u_shapt.c16: the kit LVS does not match (tests/test_faults.py).
 """
 from __future__ import annotations
 
 import re
 from pathlib import Path
 
-from . import FRAME1, FRAME2, MACRO, ROWBLOCK, FaultError, write
+from . import ADDER, FRAME1, FRAME2, MACRO, ROWBLOCK, FaultError, write
 
 NAME = "move_gate"
 KINDS = {
@@ -37,6 +39,7 @@ KINDS = {
     FRAME2: ["tests/test_faults.py::test_lvs_catches_a_damaged_reference"],
     MACRO: ["tests/test_faults.py::test_lvs_catches_a_damaged_reference"],
     ROWBLOCK: ["tests/test_rowcells.py::test_rowblock_lvs_catches_a_swapped_pair"],
+    ADDER: ["tests/test_faults.py::test_lvs_catches_a_damaged_reference"],
 }
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 
