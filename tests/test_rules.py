@@ -62,14 +62,47 @@ def test_unknown_cell_is_one_line(tmp_path):
     assert not list(tmp_path.rglob("*.gds"))
 
 
+def kit_site(lef: Path) -> tuple[float, float]:
+    """(width, height) of the SITE CoreSite block of a LEF file."""
+    m = re.search(r"^SITE\s+CoreSite\b(.*?)^END\s+CoreSite", lef.read_text(), re.S | re.M)
+    assert m, f"no SITE CoreSite in {lef}"
+    s = re.search(r"\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", m.group(1))
+    assert s, f"SITE CoreSite in {lef} has no SIZE"
+    return float(s.group(1)), float(s.group(2))
+
+
+def site_is(w: float, h: float, site: tuple[float, float]) -> bool:
+    """Our slice (width w, height h) is exactly the site (within a tenth of the grid)."""
+    return abs(w - site[0]) < R.grid / 10 and abs(h - site[1]) < R.grid / 10
+
+
+def kit_site_lefs() -> list[Path]:
+    """The kit's stdcell LEF, where CoreSite is defined, and the flow platform's copy of it
+    (the block flows place our rows on the platform's site)."""
+    return [pdk.pdk_root() / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
+            Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef"]
+
+
 def test_frame_matches_the_kit_stdcell_row():
     lef = (pdk.pdk_root() / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef").read_text()
     m = re.search(r"MACRO sg13g2_inv_1\b.*?SIZE ([\d.]+) BY ([\d.]+).*?PIN VDD.*?RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", lef, re.S)
     assert float(m.group(2)) == CELL_H
     assert float(m.group(6)) - float(m.group(4)) == pytest.approx(RAIL_W)
     assert (float(m.group(4)) + float(m.group(6))) / 2 == pytest.approx(CELL_H)
-    assert re.search(r"SITE CoreSite.*?SIZE 0.48 BY 3.78", (Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) /
-                     "platforms/ihp-sg13g2/lef/sg13g2_tech.lef").read_text(), re.S) or SITE_W == 0.48
+
+
+@pytest.mark.parametrize("lef", kit_site_lefs(), ids=["kit", "flow"])
+def test_slice_is_the_kit_coresite(lef):
+    """SITE_W and CELL_H are the CoreSite of the kit's LEF (and of the flow's copy)."""
+    site = kit_site(lef)
+    assert site_is(SITE_W, CELL_H, site), f"slice {SITE_W} x {CELL_H} against CoreSite {site[0]} x {site[1]} in {lef}"
+
+
+@pytest.mark.parametrize("dw,dh", [(1, 0), (-1, 0), (0, 1), (0, -1)])
+def test_slice_one_grid_step_off_the_coresite_fails(dw, dh):
+    """Just past: a slice one grid step wider, narrower, taller or lower is not the site."""
+    site = kit_site(kit_site_lefs()[0])
+    assert not site_is(SITE_W + dw * R.grid, CELL_H + dh * R.grid, site)
 
 
 GEOMETRY = ["shapt/stack.py", "shapt/prims.py", "shapt/tile.py", "shapt/cells/tap.py"]
