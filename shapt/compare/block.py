@@ -187,15 +187,6 @@ def flow_env(tree: str, geo: dict, cores: int) -> dict:
                 NUM_CORES=str(cores))
 
 
-def flow_seconds_from_logs() -> float:
-    """Sum of the "Elapsed time" lines of the flow's step logs."""
-    tot = 0.0
-    for f in (OUT / "flow" / "logs" / "ihp-sg13g2" / TOP / "base").glob("*.log"):
-        for m in re.finditer(r"Elapsed time: (?:(\d+):)?(\d+):([\d.]+)\[h:\]min:sec", f.read_text(errors="replace")):
-            tot += int(m.group(1) or 0) * 3600 + int(m.group(2)) * 60 + float(m.group(3))
-    return round(tot, 1)
-
-
 def results_dir() -> Path:
     return OUT / "flow" / "results" / "ihp-sg13g2" / TOP / "base"
 

@@ -117,8 +117,7 @@ def markdown(res: dict) -> str:
          f"**{b['drc_errors']} errors** {b.get('drc_by_rule') or ''} ({b['drc_seconds']:.0f} s) |",
          f"| kit LVS `run_lvs.py --run_mode=deep` against the flow's CDL + kit, row and macro CDL | "
          f"**{'match' if b['lvs_match'] else 'MISMATCH'}** ({b['lvs_seconds']:.0f} s) |",
-         f"| flow (synthesis to 6_final.gds + CDL) | {b['flow_seconds']:.0f} s on {b['cores']} cores"
-         f"{' (sum of the step logs: this run took the routed block of the previous run, whose ngspice ss run had failed before the solver fallback was added)' if b.get('reused_flow') else ''} |", ""]
+         f"| flow (synthesis to 6_final.gds + CDL) | {b['flow_seconds']:.0f} s on {b['cores']} cores |", ""]
     L += ["## Figures", "",
           f"Corners: tt = mos_tt 1.2 V 27 C (Liberty typ 25 C), ss = mos_ss 1.08 V 125 C (Liberty slow). "
           + _fo4.line(("tt", "ss"), fo4) + " FO4x is given for the Magic-extracted SHAPT adders only "

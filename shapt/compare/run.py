@@ -111,7 +111,6 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m shapt.compare.run")
     ap.add_argument("--ci", action="store_true")
     ap.add_argument("--cores", type=int, default=2)
-    ap.add_argument("--skip-block", action="store_true", help="reuse the routed block (debug)")
     ap.add_argument("--out", type=Path, default=None)
     ap.add_argument("--kit-json", type=Path, default=KIT_JSON, help="the kit's own blocks (`make kitadder`)")
     ap.add_argument("--measure-only", action="store_true",
@@ -145,11 +144,7 @@ def main(argv=None) -> int:
         geo = block.geometry(dims["width"])
         res["block"] = {"tree": "BK32_MIX", "macro_um": [dims["width"], dims["height"]], "geometry": geo,
                         "cores": a.cores}
-        if not a.skip_block:
-            res["block"]["flow_seconds"] = round(block.run_flow("BK32_MIX", geo, a.cores), 1)
-        else:           # the routed block as it is: its flow time from the ORFS step logs
-            res["block"]["flow_seconds"] = block.flow_seconds_from_logs()
-            res["block"]["reused_flow"] = True
+        res["block"]["flow_seconds"] = round(block.run_flow("BK32_MIX", geo, a.cores), 1)
         secs["block_flow"] = time.monotonic() - t
 
         def timed(key, fn, *args):
