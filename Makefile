@@ -1,5 +1,5 @@
 # SHAPT: every product of the library, from source.
-#   make setup     install what the project needs (apt, pip) and check every tool the tests use
+#   make setup     install what the project needs (pip) and check every tool the tests use
 #   make           every product into out/ (cells, DRC, LVS, function, trees, timing, docs, blocks)
 #   make test      the CI-sized products from scratch, then the tests (pytest)
 #   make publish   copy the deterministic regenerations (out/regen/) over the committed files
@@ -18,6 +18,17 @@ REGEN := out/regen
 # every tool the tests use (make setup names the missing ones in one line)
 TOOLS := ngspice magic netgen klayout iverilog vvp sta openroad yosys /opt/eda/bin/python
 export FLOW_HOME ?= /opt/orfs/flow
+# nothing is written to $HOME: the tools' own config, state and cache folders are under out/
+# (KLayout makes ~/.klayout, yosys ~/.local/state/yosys/history; pip runs `rustc --version` for
+# its user agent, and rustc, a rustup proxy here, writes ~/.rustup/settings.toml); `make setup`
+# installs with pip --no-cache-dir and uv --no-cache
+TOOL_HOME := $(CURDIR)/out/home
+export KLAYOUT_HOME := $(TOOL_HOME)/klayout
+export RUSTUP_HOME := $(TOOL_HOME)/rustup
+export XDG_CONFIG_HOME := $(TOOL_HOME)/config
+export XDG_CACHE_HOME := $(TOOL_HOME)/cache
+export XDG_STATE_HOME := $(TOOL_HOME)/state
+export XDG_DATA_HOME := $(TOOL_HOME)/data
 
 .PHONY: all setup gds lef drc lvs func verilog post trees trees-full mc-trees timing timing-ci mc report docs test ci-products clean publish reports unmet unmet-ci
 # what `make test` builds before pytest (and `make`, the main job, with the unmet list).
@@ -30,9 +41,7 @@ all: $(CI_PRODUCTS)
 	@$(MAKE) --no-print-directory unmet-ci
 
 setup:
-	apt-get update -q >/dev/null
-	apt-get install -y -q poppler-utils >/dev/null
-	$(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "error: PDK not found: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
 	@miss=""; for t in $(TOOLS); do command -v $$t >/dev/null || miss="$$miss $$t"; done; \
 	  test -f $(FLOW_HOME)/Makefile || miss="$$miss FLOW_HOME=$(FLOW_HOME)"; \
@@ -226,8 +235,8 @@ KPEX_VERSION := 0.6.12
 setup-kpex:
 	@if [ "$$($(KPEX_VENV)/bin/kpex --version 2>/dev/null)" = "kpex $(KPEX_VERSION)" ]; then echo "kpex $(KPEX_VERSION) in $(KPEX_VENV)"; else \
 	  test -x $(KPEX_PY) || { echo "error: Python 3.12 not found at $(KPEX_PY) (klayout-pex needs 3.12; set KPEX_PY=...)"; exit 1; }; \
-	  rm -rf $(KPEX_VENV) && $(KPEX_PY) -m venv $(KPEX_VENV) && $(KPEX_VENV)/bin/pip install -q uv \
-	  && $(KPEX_VENV)/bin/uv pip install -q --python $(KPEX_VENV)/bin/python klayout-pex==$(KPEX_VERSION) \
+	  rm -rf $(KPEX_VENV) && $(KPEX_PY) -m venv $(KPEX_VENV) && $(KPEX_VENV)/bin/pip install -q --no-cache-dir --disable-pip-version-check uv \
+	  && UV_LINK_MODE=copy $(KPEX_VENV)/bin/uv pip install -q --no-cache --python $(KPEX_VENV)/bin/python klayout-pex==$(KPEX_VERSION) \
 	  && [ "$$($(KPEX_VENV)/bin/kpex --version)" = "kpex $(KPEX_VERSION)" ] \
 	  || { rm -rf $(KPEX_VENV); echo "error: klayout-pex $(KPEX_VERSION) install failed"; exit 1; }; \
 	  echo "kpex $(KPEX_VERSION) installed in $(KPEX_VENV)"; fi
