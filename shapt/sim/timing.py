@@ -413,7 +413,9 @@ def _tail(tstop: float, tstep: float, tmax: float, vecs: list[str], dat: str,
 def pin_cap(cell: str, pin: str, corner: str = "tt", netlist: Path | None = None,
             load: float = 0.8e-15, workdir: Path | None = None) -> float:
     """Charge drawn by ``pin`` on an ideal rising ramp 0 -> VDD, / VDD (F).
-    Other inputs low, outputs loaded with ``load``."""
+    Other inputs low, outputs loaded with ``load``.  ``workdir`` defaults to
+    out/timing/sim/CELL/CORNER-pincap-PIN, the timing run's own (one run per cell, pin and
+    corner); every other caller passes a folder of its own."""
     cor = bench.corner(corner)
     netlist = Path(netlist) if netlist else pex_netlist(cell)
     top = f"{cell}_frame"
@@ -625,9 +627,9 @@ def run_domino(cell: str, corner: str, load: float, vectors: list[dict] | None =
     buf_netlist = Path(buf_netlist) if buf_netlist else pex_netlist(clock_buffer(cell))
     if vectors is None:
         vectors = all_vectors(cell)
-    if c_rest is None:
-        c_rest = clock_rest(cell, cor.name, netlist)
     wd = Path(workdir) if workdir else OUT / "sim" / cell / f"{cor.name}-{load * 1e15:g}f"
+    if c_rest is None:      # the pin cap runs in this run's folder, as the run itself
+        c_rest = clock_rest(cell, cor.name, netlist, workdir=wd)
     period = period or slew_period(slew)
     deck, vecs = domino_deck(cell, cor, load, vectors, netlist, buf_netlist, c_rest, period,
                              options=options, slew=slew, tpre=tpre)
@@ -655,17 +657,21 @@ def all_vectors(cell: str) -> list[dict]:
 _CAP_CACHE: dict = {}
 
 
-def rated_load(corner: str) -> float:
+def rated_load(corner: str, workdir: Path | None = None) -> float:
+    """CLKBUF's rated load (RATED_FANOUT INV_X1 inputs), once per process and corner; the pin
+    cap run goes to ``workdir`` (a caller's own folder: pin_cap's default is shared)."""
     key = ("rated", corner)
     if key not in _CAP_CACHE:
-        _CAP_CACHE[key] = RATED_FANOUT * pin_cap("INV_X1", "A", corner)
+        _CAP_CACHE[key] = RATED_FANOUT * pin_cap("INV_X1", "A", corner, workdir=workdir)
     return _CAP_CACHE[key]
 
 
-def clock_rest(cell: str, corner: str, netlist: Path | None = None) -> float:
-    """Lumped capacitor beside the cell on CK so that its clock buffer sees its rated load."""
-    c = pin_cap(cell, model.CLOCK, corner, netlist)
-    return max(0.0, rated_load(corner) * cellmod.drive(cell) - c)
+def clock_rest(cell: str, corner: str, netlist: Path | None = None, workdir: Path | None = None) -> float:
+    """Lumped capacitor beside the cell on CK so that its clock buffer sees its rated load;
+    the pin cap runs in ``workdir``/pincap-clk and pincap-rated (a run's own folder)."""
+    wd = Path(workdir) if workdir else None
+    c = pin_cap(cell, model.CLOCK, corner, netlist, workdir=wd / "pincap-clk" if wd else None)
+    return max(0.0, rated_load(corner, wd / "pincap-rated" if wd else None) * cellmod.drive(cell) - c)
 
 
 # ---------------------------------------------------------------- static bench
@@ -813,15 +819,15 @@ def characterize(cell: str, corner: str, load: float, netlist: Path | None = Non
                           rise=r.rise, fall=r.fall, energy=r.energy, n_vectors=2,
                           seconds=time.monotonic() - start)
     netlist = Path(netlist) if netlist else pex_netlist(cell)
-    if c_clk is None:
-        c_clk = pin_cap(cell, model.CLOCK, corner, netlist)
+    wd = Path(workdir) if workdir else OUT / "sim" / cell / (
+        f"{bench.corner(corner).name}-{load * 1e15:g}f" + (f"-{input_edge}" if input_edge else ""))
+    if c_clk is None:       # the pin cap runs in this run's folder, as the runs themselves
+        c_clk = pin_cap(cell, model.CLOCK, corner, netlist, workdir=wd / "pincap-clk")
     if c_rated is None:
-        c_rated = rated_load(corner) * cellmod.drive(cell)
+        c_rated = rated_load(corner, wd / "pincap-rated") * cellmod.drive(cell)
     _fn, _ins, outs = model.CELL_MODEL[leaf_name(cell)]
     allv = all_vectors(cell)
     rest = max(0.0, c_rated - c_clk)
-    wd = Path(workdir) if workdir else OUT / "sim" / cell / (
-        f"{bench.corner(corner).name}-{load * 1e15:g}f" + (f"-{input_edge}" if input_edge else ""))
     coarse = None
     if ref is not None:
         cands = {o: [ref.vector[o]] for o in outs}
