@@ -163,11 +163,12 @@ def _sub(netlist: Path, cell: str) -> tuple[str, list[str]]:
 def cell_netlists(variant: str, tree_pex: Path | None = None,
                   cells_dir: Path = OUT / "cells") -> dict[str, tuple[str, list[str]]]:
     """.subckt text and pin order of every master of the adder; the macro extracted
-    again unless ``tree_pex`` (its extracted netlist) is given; the row cells
-    extracted into ``cells_dir``."""
+    again (into ``cells_dir``/NAME: `make trees` runs beside, with its own extraction)
+    unless ``tree_pex`` (its extracted netlist) is given; the row cells extracted into
+    ``cells_dir``."""
     from ..sim import post, tree_post
     tname = adder.TREES[variant]
-    subs = {tname: _sub(Path(tree_pex) if tree_pex else tree_post.extract(tname), tname)}
+    subs = {tname: _sub(Path(tree_pex) if tree_pex else tree_post.extract(tname, Path(cells_dir) / tname), tname)}
     for c in ("XOR2_X1", "CSEL4", "CLKBUF"):
         gds = ROOT / "out" / "gds" / f"{c}_frame.gds"
         if not gds.is_file():

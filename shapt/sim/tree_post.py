@@ -38,14 +38,16 @@ MC_LIB, MC_TEMP = "mos_tt_mismatch", 75.0      # the paper's Fig. 10: 75 C
 C_LOAD = tree_sim.C_LOAD
 
 
-def extract(name: str) -> Path:
-    """Magic C-only netlist of out/gds/NAME.gds (re-extracted each call)."""
+def extract(name: str, where: Path | None = None) -> Path:
+    """Magic C-only netlist of out/gds/NAME.gds (re-extracted each call), in ``where``
+    (default out/sim/trees/NAME/extract, the trees run's; a step that runs beside it, as
+    the adder comparison does, passes its own: the extraction rewrites the folder)."""
     from ..verify import VerifyError, magic
     gds = GDS / f"{name}.gds"
     if not gds.is_file():
         raise SimError(f"{gds} missing: run `python3 -m shapt.macro {name}` first")
     try:
-        return Path(magic.extract(gds, name, OUT / name / "extract")["pex"])
+        return Path(magic.extract(gds, name, Path(where) if where else OUT / name / "extract")["pex"])
     except VerifyError as e:
         raise SimError(str(e)) from None
 
