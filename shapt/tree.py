@@ -250,9 +250,16 @@ def main(argv=None) -> int:
         t = describe(name)
         cdl = Path(a.out) / "cdl" / f"{name}.cdl"
         cdl.parent.mkdir(parents=True, exist_ok=True)
-        cdl.write_text(schematic(t))
+        text = schematic(t)
+        # `make gds` (shapt.macro) writes the same schematic here, and steps beside `make trees`
+        # read it: rewritten only when it differs, and whole (a temporary file renamed over it)
+        same = cdl.is_file() and cdl.read_text() == text
+        if not same:
+            tmp = cdl.with_name(cdl.name + ".tmp")
+            tmp.write_text(text)
+            tmp.replace(cdl)
         Path(a.views, f"{name}.v").write_text(verilog(t))
-        print(f"wrote {cdl} and {a.views}/{name}.v")
+        print(f"{'kept' if same else 'wrote'} {cdl} and wrote {a.views}/{name}.v")
     return 0
 
 
