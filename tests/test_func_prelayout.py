@@ -22,6 +22,7 @@ from shapt.sim.bench import SimError
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "shapt" / "cells"
 DAMAGED = ROOT / "out" / "sim" / "func_damaged"
+SCRATCH = ROOT / "out" / "sim" / "func_test"     # this file's runs of the undamaged CDLs (not make func's folders)
 
 pytestmark = pytest.mark.tools("ngspice")
 
@@ -52,7 +53,7 @@ def test_prelayout_function(cell):
             assert r[f"{corner}_vectors"] == n, (corner, r)
             assert r[corner], r.get(f"{corner}_summary")
         return
-    r = func.check(cell, "tt")
+    r = func.check(cell, "tt", workdir=SCRATCH / cell / "tt")
     assert r.n_vectors == n
     assert r.ok, r.summary()
 
@@ -149,7 +150,7 @@ def test_damaged_lev_inputs_swapped(cell):
     assert r.n_vectors == len(diff[:8])
     assert not r.ok, f"{cell} with {x}/{y} swapped passed the function check"
     # and the undamaged netlist passes the same vectors
-    assert func.check(cell, "tt", vectors=diff[:8]).ok
+    assert func.check(cell, "tt", vectors=diff[:8], workdir=SCRATCH / cell / "tt-swap-vectors").ok
 
 
 # ------------------------------------------------------------------ errors and CLI
@@ -190,7 +191,7 @@ def test_cli_exit_codes():
 
 def test_ss_corner_dom_or2():
     _need("DOM_OR2")
-    r = func.check("DOM_OR2", "ss")
+    r = func.check("DOM_OR2", "ss", workdir=SCRATCH / "DOM_OR2" / "ss")
     assert r.ok, r.summary()
     assert r.corner == "ss"
 

@@ -143,5 +143,5 @@ def test_extracted_check_catches_swapped_carries(tmp_path):
         out.append(line)
     bad = tmp_path / "BK32_MIX.cdl"
     bad.write_text("\n".join(out) + "\n")
-    r = tree_post.check("BK32_MIX", "tt", n_random=0, pex=bad)
+    r = tree_post.check("BK32_MIX", "tt", n_random=0, pex=bad, tag="swapped")   # not make trees' run folder
     assert not r.ok

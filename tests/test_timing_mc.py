@@ -127,8 +127,8 @@ def test_static_nmos_halved_is_seen():
 
 
 def test_fo4_sane():
-    f, r, fl = timing.fo4("tt")
-    fs, _, _ = timing.fo4("ss")
+    f, r, fl = timing.fo4("tt", workdir=SCRATCH / "fo4" / "tt")      # not timing-ci's run folder
+    fs, _, _ = timing.fo4("ss", workdir=SCRATCH / "fo4" / "ss")
     assert 5e-12 < f < 1e-9 and fs > f
 
 

@@ -251,16 +251,22 @@ def edge_10_90(t: list[float], v: list[float], vdd: float, rising: bool, after: 
     return b[0] - a[0]
 
 
-@functools.lru_cache(maxsize=None)
-def fo4_edge(corner: str) -> float:
-    """10-90 % output edge (s) of the kit FO4 chain's middle stage (kit CDL), mean of rise and fall."""
-    from shapt.sim import fo4
-    wd = OUT / "fo4edge" / corner
-    cdl = fo4.OUT / f"{fo4.CELL}.cdl"           # `make fo4` cut it from the kit CDL
-    fo4.measure(cdl if cdl.is_file() else fo4.cdl_netlist(), corner, wd)
-    _n, (t, _vin, vout) = bench.read_wrdata(wd / "fo4.dat")
-    vdd = bench.corner(corner).vdd
-    return (edge_10_90(t, vout, vdd, True) + edge_10_90(t, vout, vdd, False)) / 2
+_EDGE: dict[str, float] = {}
+
+
+def fo4_edge(corner: str, workdir: Path | None = None) -> float:
+    """10-90 % output edge (s) of the kit FO4 chain's middle stage (kit CDL), mean of rise and fall;
+    once per process and corner, the chain run in ``workdir`` (default OUT/fo4edge/CORNER; a
+    bench passes a folder of its own: a test beside the spine step runs it too)."""
+    if corner not in _EDGE:
+        from shapt.sim import fo4
+        wd = Path(workdir) if workdir else OUT / "fo4edge" / corner
+        cdl = fo4.OUT / f"{fo4.CELL}.cdl"           # `make fo4` cut it from the kit CDL
+        fo4.measure(cdl if cdl.is_file() else fo4.cdl_netlist(), corner, wd)
+        _n, (t, _vin, vout) = bench.read_wrdata(wd / "fo4.dat")
+        vdd = bench.corner(corner).vdd
+        _EDGE[corner] = (edge_10_90(t, vout, vdd, True) + edge_10_90(t, vout, vdd, False)) / 2
+    return _EDGE[corner]
 
 
 # ------------------------------------------------------------------ the bench
@@ -301,7 +307,7 @@ def measure(buffer: str, n_buf: int, leaves: list[str], c_lump_ff: float, corner
     """{delay_rise_ps, delay_fall_ps, delay_ps (slower), tr_ps, tf_ps, slew_ps (slower), edge_in_ps,
     seconds} of one spine bench."""
     cor = bench.corner(corner)
-    edge = fo4_edge(cor.name)
+    edge = fo4_edge(cor.name, Path(workdir) / "fo4edge")
     ramp = edge / 0.8                        # a linear ramp whose 10-90 % is the FO4 stage's edge
     t0 = time.monotonic()
     dat = Path(workdir) / "spine.dat"
