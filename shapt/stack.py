@@ -24,6 +24,7 @@ import hashlib
 import json
 import os
 import re
+import threading
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -599,7 +600,7 @@ def solve_cached(m, effort: float, what: str) -> list[bool]:
         raise PdkError(f"{what}: no track assignment meets M1_b/Mn_b ({sol.StatusName(st)})")
     vals = [bool(v) for v in sol.ResponseProto().solution]
     CACHE.mkdir(parents=True, exist_ok=True)
-    tmp = f.with_suffix(f".{os.getpid()}.tmp")
+    tmp = f.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")   # one writer per temporary
     tmp.write_text(json.dumps(vals))
     tmp.replace(f)          # atomic: a parallel reader sees the whole answer or none
     return vals
