@@ -143,5 +143,5 @@ def test_extracted_check_catches_swapped_carries(tmp_path):
     # the body's nets swapped, the ports left: the ports now reach the other net
     bad = faults.write(tmp_path / "BK32_MIX.cdl", net_swap.swap_in_body(pex.read_text(), "BK32_MIX", "c8", "c12"),
                        net_swap.NAME, "BK32_MIX extracted netlist, c8 <-> c12 in its body, ports kept")
-    r = tree_post.check("BK32_MIX", "tt", n_random=0, pex=bad)
+    r = tree_post.check("BK32_MIX", "tt", n_random=0, pex=bad, tag="swapped")   # not make trees' run folder
     assert not r.ok
