@@ -1,30 +1,43 @@
 # SHAPT
 
-A full-custom cell library and a 32-bit radix-4 Brent-Kung carry tree in domino
-and domino-compound logic for the open IHP SG13G2 130 nm kit, after Perri,
-Lanuzza and Corsonello, *Design of high-speed low-power parallel-prefix adder
-trees in nanometer technologies* (`../shared/refs/000_*.txt`).
+A full-custom cell library for the open IHP SG13G2 130 nm kit: domino and domino-compound
+carry-tree leaves, radix-4 Brent-Kung and Han-Carlson carry-tree macros tiled from them, and
+static row cells for placed-and-routed blocks, each with its views (GDS, CDL, LEF, Liberty,
+Verilog). The trees follow *Design of high-speed low-power parallel-prefix adder trees in
+nanometer technologies* ("the paper"; its equations (1)-(4) in Section 2, its New_CD LEV1 in
+Section 3.2).
 
-Layout is generated in Python (gdstk polygons) from one table of the kit's own
-rule values, read by rule name from the JSON that the kit's `run_drc.py` loads.
-Every cell has a CDL netlist written by hand. Devices: `sg13_lv_nmos`,
-`sg13_lv_pmos`, 1.2 V.
+- What the library must be and the limits it is held to: `docs/spec.md` (the specification).
+- What it is not yet: `reports/unmet.md` (every figure not met and every item not built; CI
+  prints it at the end of every run). The library is not released while it holds a row.
+- How it came to be as it is (design notes, measurements, history): `docs/notes.md`;
+  transistor sizing: `docs/sizing.md`; the slice template: `docs/template.md`.
+
+Layout is generated in Python (gdstk polygons) from one table of the kit's own rule values,
+read by rule name from the JSON that the kit's `run_drc.py` loads. Devices: `sg13_lv_nmos`,
+`sg13_lv_pmos`, 1.2 V. Every X1 cell and every row cell has a CDL netlist written by hand
+beside its generator; the five X4 leaf drives' CDLs are written by `python3 -m shapt.sizing
+--cdl` from the same description that draws them (unmet row `drive_cdl_by_hand`).
 
 ## Two commands (fresh `chip` machine)
 
     make setup && make      # install and check the tools, then every product into out/ (cells, DRC, LVS, trees, timing, docs, blocks)
-    make test               # the CI-sized products from scratch, then the tests (pytest, J workers)
+    make test J=$(nproc)    # the CI-sized products from scratch, then the tests (pytest, J workers)
 
-`.ci/run` runs `make setup`, `make clean`, `make test J=2` and, at its end, every run, prints the
-unmet list (`make unmet-ci`: this run's `reports/unmet.md`). `make setup` runs `apt-get update`,
-installs poppler-utils and requirements.txt (gdstk, pytest, pytest-xdist, ortools, PyYAML, pinned),
-checks every tool the tests use (ngspice, magic, netgen, klayout, iverilog, vvp, sta, openroad,
-yosys, the kit's Python, `$FLOW_HOME`) and names the missing ones in one line, and installs
-klayout-pex 0.6.12 (the second extractor) in its own Python 3.12 venv `.venv-kpex/` (PyPI
-serves it for 3.12 only). Nothing is read from or written to `$HOME`. Needs on the machine
-(all present on `chip`): the kit at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), KLayout
-with `/opt/eda/bin/python` (the kit's run_drc.py / run_lvs.py), Magic, netgen, ngspice,
-OpenROAD/OpenSTA, Yosys, Icarus and OpenROAD-flow-scripts.
+`.ci/run` runs `make setup`, `make clean` and `make test J=$J`, J = the cores it may use
+(`nproc`) capped at one job per 1024 MB of MemAvailable, and at its end, every run, prints the
+unmet list (`make unmet-ci`: this run's `reports/unmet.md`) and its own wall time. `make setup`
+installs requirements.txt (gdstk, numpy, pytest, pytest-xdist, ortools, PyYAML, pinned) with pip
+`--no-cache-dir`, checks every tool the tests use (ngspice, magic, netgen, klayout, iverilog,
+vvp, sta, openroad, yosys, the kit's Python, `$FLOW_HOME`) and names the missing ones in one
+line, and installs klayout-pex 0.6.12 (the second extractor) in its own Python 3.12 venv
+`.venv-kpex/` without a cache (PyPI serves it for 3.12 only). Nothing is written to `$HOME`: the
+tools' own folders (`KLAYOUT_HOME`, `RUSTUP_HOME`, the XDG config, cache, state and data
+folders) point into `out/home/` (Makefile); the Pythons themselves are read from where the
+machine has them (`/root/.pyenv`). Needs on the machine (all present on `chip`): the kit at
+`$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), KLayout with `/opt/eda/bin/python` (the kit's
+run_drc.py / run_lvs.py), Magic, netgen, ngspice, OpenROAD/OpenSTA, Yosys, Icarus and
+OpenROAD-flow-scripts.
 
 **Committed files are never written by `make` or `make test`.** The targets CI runs write
 `out/`; the regenerations of committed views, reports and docs go to `out/regen/` (same
@@ -34,214 +47,16 @@ deterministic ones over the committed files; `make reports` reruns the long simu
 the committed reports (each report names the command that wrote it). Every target runs at most
 `J` jobs in all (`shapt/jobs.py`: the steps of `make -j J` share make's jobserver).
 
-## Honest numbers (issue 14)
+## Corners
 
-- **Time steps.** Every transient whose result is a delay, slew or energy takes a maximum step
-  of at most a fifth of the fastest edge it drives (`bench.tran`: `T_EDGE / 5`), or ngspice's
-  own step control at a stated reltol (`timing.RELTOL` 1e-6, `liberty.RELTOL` 1e-3).
-  `tests/test_steps.py` reruns one case per bench family (leaf, tree, adder, Liberty) with half
-  the step and holds the delays within 1 %; the tree bench at the old 500 ps step fails it.
-- **One FO4.** `shapt/sim/fo4.py`: the kit's `sg13g2_inv_1` from the kit CDL in a five-stage
-  chain, each stage driving four copies, middle stage, mean of rise and fall, per corner
-  (78.2 / 121.3 / 52.5 ps at tt / ss / ff); FO4x: the same cell extracted with our Magic flow
-  (88.1 / 137.4 / 58.8 ps). Every report that prints FO4 uses it and says so; our INV_X1's own
-  FO4 is a property of the cell in `reports/cells_timing.md`, not a unit.
-- **The unmet list.** `docs/goals.yaml` holds the goals (and the brief items not built);
-  `shapt/unmet.py` reads the measured figures from this run's products or from committed
-  reports that CI checks against its reduced runs, and writes `reports/unmet.md` (`make
-  unmet`; CI prints `make unmet-ci` at its end). A row leaves only when its figure is read and
-  meets the goal.
-- **No skips.** A missing tool or product fails the test that needs it (`tests/conftest.py`);
-  no pytest skip or xfail. The kit adder's figures come from a committed fixture
-  (`tests/fixtures/kitadder/`, with the command that made it).
-- **Limits by count.** A timeout stops a run with an error (`bench.SimTimeout`); it never
-  changes solver settings or becomes a failed sample.
-- The paper's table values are one fixture, `tests/fixtures/paper_tables.yaml` (`shapt/paper.py`),
-  checked against the reference text.
+| corner | models | VDD | temperature | rated cycle (half precharge, half evaluate) | Liberty |
+|---|---|---|---|---|---|
+| tt | mos_tt | 1.20 V | 27 C | 2 ns | `views/lib/shapt_row_typ_1p20V_25C.lib` |
+| ss | mos_ss | 1.08 V | 125 C | 4 ns | `views/lib/shapt_row_slow_1p08V_125C.lib` |
+| ff | mos_ff | 1.32 V | -40 C | 2 ns | `views/lib/shapt_row_fast_1p32V_m40C.lib` |
 
-## Cells drawn like library cells (issue 15)
-
-- **Wiring that does not load the nodes** (`shapt/stack.py`). A gate is reached at its contact
-  pad: no pin stub runs the cell's height any more (INV_X1's input strip ran over the whole gate,
-  0.2 um from the output's: A-Y 0.85 fF, now 0.11 fF). The track router (CP-SAT) costs the
-  Metal1 a track adds to its columns' stubs, and in a second solve from the first answer keeps
-  the dynamic nodes' tracks apart from other nets' where a track is free (overlap within two
-  pitches costs, `Router.NEAR`, `W_NEAR`); a cell may name more pairs to keep apart
-  (`Spec.apart`: CSEL4's cin and its complement cinb, which ran one pitch apart over the cell's
-  60 um with 12.4 fF between them, and the SHAPT adder missed its ss cycle by three sums). Every
-  number is a rule or template field.
-- **Pins.** Row cells (INV_X*, XOR2_X*, FA_X*, CSEL4): the pin is its Metal1, as in the kit's
-  cells -- a drain strip, or on one gate a 0.21 x 0.43 um pad (`T.pin_pad_w`, `T.pin_pad_h`)
-  that holds the kit's Via1. A pin that spans columns also has the Metal2 track that joins
-  them and one Metal3 landing (Mn_d area) on it, where a block router's Via3 from Metal4 (free
-  over every row cell) reaches it (`Router` landing style "tracked"; LEF PORT Metal1 +
-  landing, the track and the vias OBS). Long tracks as PORT made OpenROAD's pin access slow
-  again (CSEL4's cin on a Metal3 track: 29 CPU-minutes in the compare block, against 2; its
-  twelve pins on Metal2 tracks as PORT: the row block's pin access several minutes, against
-  24 s with the tracks as OBS), so a row cell's pins run on Metal2 and only their landings are
-  PORT. With Metal1 + Metal2 ports alone the pin's Metal1 and
-  track could lie among the cell's other tracks: OpenROAD left CSEL4's g1 jogging 35 nm from
-  another net's Metal2 pad after 60 rip-up iterations (5 M2.b errors in the compare block, the
-  detailed route 282 s on 4 threads); with the landings it converges in 4 iterations (98 s), DRC 0.
-  Tree leaves and CLKBUF: one Metal3 landing per pin (no Metal2 pin piece beside it).
-- **Magic joins different-net vias at the kit's minimum spacing.** Magic's GDS input
-  (`ihp-sg13g2-cifin.tech`, m2c/m3c: grow, close, open) makes two Via2 cuts one track pitch
-  apart in one column (0.22 um = Vn_b) one contact; KLayout does not. A router setting that
-  put one net's landing over another's via stack gave a cell that is DRC clean and KLayout-LVS
-  clean but Magic-LVS wrong. `stack.magic_merge_check` now refuses such a layout, reading the
-  numbers from the kit's Magic file (`pdk.magic_cut_input`), and the router excludes such
-  pairs lazily: where an answer joins two nets' cuts, every joining pair of choices of those
-  nets is excluded and the model solved again (the row cells' landings needed it: XOR2_X1's A
-  and B landings one pitch apart in one column; the leaves' answers are unchanged).
-- **Abutment.** Every cell draws the p-tap pSD band under the VSS rail as every kit cell does,
-  so a lone `sg13g2_fill_1` beside ours no longer raises pSD.k; the row block's two-site padding
-  is gone (`blocks/rowblock/pad.tcl` removed). The `kit_abutment` layout puts every cell, TAP
-  too, with every kit filler, decap, antenna diode, tie and three logic cells on both sides, in
-  N/FN and FS/S rows (the kit has no tap cell); `tests/test_abutment.py` reads the layout back
-  and holds every pairing, with a just-past case (a neighbour moved one grid step) and a DRC
-  case (the band removed: pSD.k 4; with it 0).
-- **Parasitics** (`shapt/parasitics.py`, `make parasitics` -> `reports/parasitics.md`): per node
-  of every cell, wire C (Magic, ground + couplings) against gate + diffusion C (ngspice on the
-  hand CDL's devices), before (`tests/cases/parasitics/before.json`, layout 9e10305) and now,
-  and the three largest couplings; CI's regeneration holds within 2 % or 0.05 fF.
-- **Figures** (tt, Magic extraction, same devices; the unmet list holds those not met):
-
-  | figure | before (9e10305) | now | goal |
-  |---|---|---|---|
-  | INV_X1 extracted FO4 (kit `sg13g2_inv_1` FO4x 88.1 ps) | 129.9 ps (+47 %) | 89.3 ps (+1.4 %) | within 10 %: met |
-  | tree leaves' critical delays, now / before (14 outputs, 0.8 fF) | 1 | 0.78 to 0.95 (LEV1_DOM GG 750.0 -> 710.4 ps the least gain) | each < 1: met |
-  | wire C of every leaf dynamic node, now / before | 1 | 0.69 to 0.99 (LEV1_CD mean 6.41 -> 5.13 fF, LEV3_CD 5.82 -> 5.15 fF; worst LEV1_DOM xp0 2.18 -> 2.15 fF) | <= 0.5: **not met** (unmet list) |
-
-  The dynamic nodes' wire is mostly their own Metal2 track running the length of a domino
-  fragment and on to the static gate that reads it (LEV1_CD's nG10: 10.5 um); halving it needs
-  the fragments rearranged round the node, which the sizing and pitch-matching issues redo.
-
-## Leaves sized by logical effort, in drives (issue 16)
-
-- **The sizing table** (`shapt/sizing.py`, `docs/sizing.md`; `python3 -m shapt.sizing` prints it):
-  stage effort h = 3, gate C 1.45 fF/um (INV_X1's measured input), P : N skew 4 for gates whose
-  output rises in evaluate, 5 fF of wire per dynamic node. X4 rates every output for 30 fF: output
-  gates 1.38 / 5.52 um per input, every pull-down device C_node / (h cg) (3.45 um for a node that
-  drives one rated gate, 5.75 for two, 8.05 for LEV3_CD's nG10 with three), feet twice that,
-  precharge k x C_node / 20 fF/um (`PRE_FACTOR` k: LEV1_DOM 2, LEV1_CD 3, else 1: the smallest
-  whole factor that brings the slowest output low by 0.85 of the timing bench's 1 ns precharge
-  at ss; `tests/test_precharge.py` holds each drive inside and each k - 1 past it), keepers and
-  their feedback inverters minimum (keeper / pull-down 1/23 to 1/54). X1 (the cell names
-  without a suffix) stays the minimum drive.
-- **Drives built** (each DRC 0 in its frame and the array, LVS match in KLayout and netgen,
-  pre- and post-layout function at tt and ss, keeper test at ff 125 C and ss 125 C, 50-sample
-  mismatch Monte Carlo without a failing sample in `reports/mc_drives.md`, timing tables in
-  `reports/cells_timing.md` at tt and ss, 0.4 / 0.8 fF and 5 to 40 fF and 30 fF rated):
-
-  | cell | W x H (um) | transistors | slowest output, tt, 0.8 fF (Monte Carlo mean, 50 samples) | X1 (`reports/cells_timing.md`) |
-  |---|---|---|---|---|
-  | LEV1_DOM_X4 | 165.60 x 3.78 | 252 | GG 374.1 ps | GP 731.5 ps |
-  | LEV1_CD_X4 | 72.48 x 7.56 (two rows, 548.0 um2) | 230 | GG 186.6 ps | GG 689.5 ps |
-  | LEV2_DOM_X4 | 55.20 x 3.78 | 79 | GGP 154.4 ps | GGP 410.7 ps |
-  | LEV3_DOM_X4 | 93.60 x 3.78 | 145 | c16 187.8 ps | PP 412.2 ps |
-  | LEV3_CD_X4 | 104.64 x 3.78 | 198 | c16 156.1 ps | c16 397.3 ps |
-  | CLKBUF_X4 | 15.36 x 3.78 | 40 | 4x into 16x inverter; the X4 drives' clock buffer in the benches; on the sized trees' heaviest spine 1.86 FO4 (`reports/clkbuf.md`) | |
-
-  Entering the timing tables took two precharge fixes (both found by the bench's 1 ns precharge at
-  ss): LEV1_DOM_X4's and LEV1_CD_X4's outputs were not low by the end of precharge (`PRE_FACTOR`
-  above; LEV1_DOM_X4 159.36 -> 165.60 um, GG 363.9 -> 374.1 ps), and LEV3_DOM_X4's PP rose by
-  charge sharing at 0.4 fF on P3 P2 /P1 P0: its inner nodes next to the heads (xPP_1, n1) got a
-  precharge PMOS (`gates.inner_precharge`; PP 176.7 -> 199.0 ps worst vector; all three pairs
-  would cost 46 %). LEV2_DOM_X4 passes every vector without.
-  Wide devices are fingers (`gates.finger`; neighbouring fingers of one gate joined in poly,
-  `Spec.strap`, one contact a run); the hand CDL of a drive is written by `python3 -m
-  shapt.sizing --cdl LEAF_X4` (one line per finger) and held equal by `tests/test_sizing.py`.
-  LEV1_DOM_X4's bit-sliced stack and chain nodes run a slice long: each has its own precharge
-  PMOS (without, the extracted cell lost GP / GG to charge sharing on 5 of 256 vectors).
-- **LEV1_CD_X4 on two rows** (`shapt/tall.py`). One row has no track assignment for it (over its
-  fingered nG pull-downs seven nets, four operands, the foot, the inner node and the node, cross
-  every column; the row has six tracks beside the clock spine). Two template rows, each routed
-  alone by the same router, the upper one mirrored about the shared VDD rail (VSS, VDD, VSS):
-  the lower row holds OAI21 (GG), bits 1..0 and NOR2 (GP), the upper row bits 3..2, each bit
-  pair's pieces in an order that keeps the operands' tracks short (`lev1_cd.BIT_ORDER`; in node
-  order the pair has no track assignment, `tests/test_tall.py`). The nets of both rows, nP32 and
-  nG32, are pins of both rows' Specs, so the router lands them; one Metal4 strap each joins the
-  two landings (a Metal5 jog where the landings do not overlap in x); the two clock spines meet
-  on Metal2 risers across the band between them, which holds no other Metal2. The cell is flat,
-  2 x 3.78 um high (`Built.height`): the frame has a TAP in each row on each side, the array puts
-  two-row cells in a band of two rows above the others, `kit_abutment` puts them in all four
-  orientations with the kit cell in both rows on each side, the LEF and the area reports read the
-  height, and the tiler refuses them (issue 17). 548.0 um2 against LEV1_DOM_X4's 626.0 um2.
-- **LEV3_CD's c12** is one OAI21(nG2; nP2, nG10) over two one-transistor dynamic nodes (was
-  INV -> AOI21 -> INV): c12 672 -> 384 ps at tt 0.8 fF, BK32_MIX extracted 2304 -> 2144 ps.
-- **The trees** are still built from the X1 leaves (the old floorplan); the X4 drives are for
-  the pitch-matched trees (issue 17). Planted faults in the drives: LEV2_DOM_X4 P1 <-> G1 and
-  LEV3_DOM_X4's PP keeper drain cut, each caught (LVS, function check, keeper test).
-
-## Leaf timing tables (issue 16, first part)
-
-- **The tree's input slew** (`shapt/sim/tree_slew.py`, `make tree-slew`): out/gds/BK32_MIX.gds with a
-  Metal4 text label on the branch of every net that feeds a LEV2/LEV3 data input (so Magic names
-  it; the geometry is the macro's), Magic C-only extraction as the tree bench's, the tree bench's
-  stimulus on the critical vector and all ones; 10-90 % rise in evaluate. At tt the 18 nets rise
-  in 92.5 ps (GG_1) to 1323.5 ps (c16, LEV3_CD -> LEV3_CD on its trunk), median 383 ps (PP15 979.7,
-  GP_4 681.0, c4 510.1 ps); at ss 146.8 to 2079.1 ps (c16). `timing.TREE_SLEW` is the largest, per
-  corner (1323.5 / 2079.1 ps); `tests/test_timing_slew.py` holds it equal to the committed JSON.
-- **The driver** (`timing.tree_edge`): each 1-input of a footless leaf is one linear ramp with
-  that 10-90 % time (0-100 % = slew / 0.8), an ideal source starting 200 ps after the ideal clock
-  edge (the clock is high at the pin by then; checked per cycle). Ideal, because the slew was
-  measured at the pin in the tree with the pin's own load; a finite driver's edge would change with
-  each drive's input C. The bench measures the edge at the pins every cycle and stops if it is
-  more than 10 % off (`check_slew`). Delay from the 1-inputs' 50 % rise. The fast edge is the old
-  bench (each 1-input a copy of the clk pin: 126 to 132 ps 10-90 % there at tt, CLKBUF at its rated
-  load). Footed leaves (LEV1_*) take their operands in precharge: their input edge is the clock's.
-- **Tables**: every leaf drive (`timing.LEAVES`: the cells of `shapt.cells` whose `base` is a leaf;
-  `CRITICAL`, `FOOTLESS` keyed by the base) on each output's worst vector at 0.8 fF, at 5, 10, 20,
-  40 fF and its rated load (`shapt.sizing.rated_load_ff`), tt and ss, each input edge
-  (`reports/cells_timing.md`, section "Leaf timing tables"). The X1 leaves' slowest output at the
-  rated load, tt (FO4 = the kit inverter's, 78.2 ps):
-
-  | leaf | rated load | fast edge | tree slew (1323.5 ps) |
-  |---|---|---|---|
-  | LEV1_DOM | 3.04 fF | clock (footed): GP 788.1 ps, 10.08 FO4 | - |
-  | LEV1_DOM_X4 | 30 fF | clock (footed): GG 406.7 ps, 5.20 FO4 | - |
-  | LEV1_CD | 3.26 fF | clock (footed): GG 728.8 ps, 9.32 FO4 | - |
-  | LEV1_CD_X4 | 30 fF | clock (footed): GG 252.3 ps, 3.23 FO4 | - |
-  | LEV2_DOM | 3.04 fF | GGP 459.7 ps, 5.88 FO4 | GGP 1057.8 ps, 13.52 FO4 |
-  | LEV2_DOM_X4 | 30 fF | GGG 201.2 ps, 2.57 FO4 | GGG 544.0 ps, 6.95 FO4 |
-  | LEV3_DOM | 3.04 fF | PP 468.0 ps, 5.98 FO4 | c16 1057.8 ps, 13.52 FO4 |
-  | LEV3_DOM_X4 | 30 fF | PP 231.2 ps, 2.96 FO4 | PP 603.9 ps, 7.72 FO4 |
-  | LEV3_CD | 3.26 fF | c16 446.6 ps, 5.71 FO4 | c16 1001.9 ps, 12.81 FO4 |
-  | LEV3_CD_X4 | 30 fF | c16 199.3 ps, 2.55 FO4 | PP 435.1 ps, 5.56 FO4 |
-
-  `leaf_rated_fo4` (goal <= 2.0 FO4, 156 ps) is in the unmet list at 13.52 FO4 (LEV2_DOM GGP,
-  X1; the X4 drives at 30 fF: 2.55-3.23 FO4 with the fast edge or the clock, 5.56-7.72 with the
-  tree's 1323.5 ps edge, most of it the edge itself: the delay runs from the inputs' 50 %).
-  With the tree's slow edge the X1 footless leaves' slowest outputs take 540
-  to 600 ps more than with the clock copy: the minimum pull-down stacks conduct little while their
-  gates creep up, against the 0.15 um keepers (the two are not separated here). The tables run in a
-  cycle twice the rated one (`timing.LEAF_STRETCH`): X1 leaves at 20-40 fF did not settle in
-  1 + 2 ns at ss (LEV1 GP low at the end of evaluate, LEV3_CD c8 high at the end of precharge).
-- **CI**: `make timing-ci` adds the 8 tt rated-load runs: 42.6 s of ngspice, about 25 s on 2 cores
-  (here `make timing-ci` took 197 s with them and 204 s with `--leaf-tables none`: within the
-  machine's noise), and `tests/test_timing_slew.py` (24 tests, about 6 s): the rated-load tree-slew entry of LEV2_DOM
-  against an independent deck (agrees within 0.1 %; tolerance 2 %, twice, half or the fast-edge
-  entry fail), the driver's edge at the pins within 10 % (9 % passes, 11 % stops the run), its step test, the
-  committed table complete and rising with the load, every rated row measured in CI,
-  `leaf_rated.json` equal to the CI table. A row of the full table that CI does not measure is
-  printed with `-` and not compared (`timing.agree`); a row CI does not print is still flagged.
-
-## Flow (one folder per step)
-
-| step | where |
-|---|---|
-| kit files: rule JSON, layer table | `shapt/pdk.py`, `shapt/rules.py` (`R.Cnt_a`, `L.Metal1`) |
-| slice template (numbers in `docs/template.md`) | `shapt/template.py` (`T.col`, `T.y_clk` ...) |
-| drawing primitives | `shapt/prims.py` (contact rows, via, poly contact, rails, pins) |
-| columns-of-transistors generator + track router | `shapt/stack.py` |
-| cells, one module each beside its hand CDL | `shapt/cells/` |
-| tap frame and abutment array (with their netlists) | `shapt/tile.py` |
-| verification wrappers | `shapt/verify/` (kit DRC, kit LVS, Magic, netgen) |
-| logic model, ngspice benches | `shapt/model.py`, `shapt/sim/` (func: pre-layout, post: extracted, keeper, timing, mc) |
-| Verilog models | `views/verilog/` (`shapt/views/verilog_check.py`) |
-| tree description (one for every view: schematic, Verilog, floorplan, clock buffers) | `shapt/tree.py`; reference adder `shapt/refadd.py` |
-| tiler: placed and routed tree macros, block LEF | `shapt/macro.py`, `shapt/views/lef_block.py` -> `views/lef/BK*.lef` |
-| reports | `shapt/report.py` -> `reports/cells.md`; `shapt/trees_report.py` -> `reports/trees.md` |
+FO4, the unit of every delay printed in FO4, is the kit's `sg13g2_inv_1` in an FO4 chain at the
+same corner: 78.2 / 121.3 / 52.5 ps at tt / ss / ff (`make fo4`, `shapt/sim/fo4.py`).
 
 ## Make targets
 
@@ -256,16 +71,16 @@ the committed reports (each report names the command that wrote it). Every targe
 | `make post` | Magic extraction of every frame; the function check on the extracted netlist at tt and ss; the keeper test |
 | `make trees` | `out/cdl/BK*.cdl` (schematics from `shapt/tree.py`), `out/regen/views/verilog/BK*.v`, `out/regen/reports/trees.md`: pre-layout and extracted (Magic C of the macro) checks against the reference adder at tt/ss/ff, arrival order, energy, area, a small tree Monte Carlo (`NT=4` samples) |
 | `make trees-full` | the committed `reports/trees.md`: the same with 20 random vectors at every corner (the 64-bit and Han-Carlson trees: the critical vector and all zeros; with the 10 ps step a 23-vector BK64 run at ss passes an hour), pre-layout runs and a 20-sample tree Monte Carlo |
-| `make mc-trees N=200` | `reports/trees_mc.md`: mismatch Monte Carlo of the extracted 32-bit trees at 75 C (paper Fig. 10) |
+| `make mc-trees N=200` | `reports/trees_mc.md`: mismatch Monte Carlo of the extracted 32-bit trees at 75 C (the paper's Figure 10, Section 4) |
 | `make timing` | `reports/cells_timing.md`: delay and energy per cell and output, tt and ss, 0.8 / 0.4 fF, FO4 (every vector at every corner and load), and the leaf timing tables (every leaf drive at 5, 10, 20, 40 fF and its rated load, tt and ss, fast and tree-slew input edges; below) (13.5 min on 2 cores, the leaf tables' 80 runs 7 min of ngspice of it) |
 | `make timing-ci` | `out/timing/cells_timing.md`: the same with every vector at tt 0.8 fF only, the other corner and load on the worst vectors found there (delays; energy at tt 0.8 fF), the leaf tables at tt and each drive's rated load only, and `out/timing/leaf_rated.json` (the unmet list's `leaf_rated_fo4`); `tests/test_timing_mc.py` holds it within 2 % of the committed report |
 | `make tree-slew` | `tests/cases/tree_slew/BK32_MIX_{tt,ss}.json` (committed; not in CI): the 10-90 % rise of every footless-leaf data input net in the extracted BK32_MIX, the source of `timing.TREE_SLEW` (about 1 min per corner) |
-| `make mc N=1000` | `reports/mc.md`: mismatch Monte Carlo of the extracted leaves (CI runs N=50 and checks agreement) |
+| `make mc N=1000` | `reports/mc.md`: mismatch Monte Carlo of the extracted leaves (the committed report holds 200 samples per leaf, CI runs 25 and checks agreement: unmet rows `mc_full_samples`, `mc_ci_samples`) |
 | `make report` | `out/regen/reports/cells.md` (`make publish` copies it to `reports/`) |
 | `make ci-products` | what `make test` builds before pytest (`make -j $(J)`, at most J jobs in all): gds, drc, lvs, func, report, trees, timing-ci, docs, compare-ci-run, compare-ci, rowblock, rowreport, fo4, parasitics-ci, sized-tree-ci |
-| `make sized-tree` / `make sized-tree-ci` | `reports/tree_sized.md` + `.json` / `out/tree_sized/tree_sized.json` (CI: the sized tree, tt, the critical vector; one ngspice process, about 20-30 s; the full run 49-58 CPU-minutes, 26-30 min at J=2): the BK32_MIX schematic with the wire C of today's extracted macro, each leaf in the drive its load needs (X1 / X4), beside X1 only and (full run) beside CLKBUF_X4 buffers (`shapt/sim/tree_sized.py`; the issue-16 figure, unmet row `bk32_mix_sized_pre`) |
+| `make sized-tree` / `make sized-tree-ci` | `reports/tree_sized.md` + `.json` / `out/tree_sized/tree_sized.json` (CI: the sized tree, tt, the critical vector; one ngspice process, about 20-30 s; the full run 49-58 CPU-minutes, 26-30 min at J=2): the BK32_MIX schematic with the wire C of today's extracted macro, each leaf in the drive its load needs (X1 / X4), beside X1 only and (full run) beside CLKBUF_X4 buffers (`shapt/sim/tree_sized.py`; unmet row `bk32_mix_sized_pre`) |
 | `make fo4` | `out/fo4/fo4.json`: the FO4 yardstick (kit `sg13g2_inv_1`, five-stage FO4 chain from the kit CDL, middle stage; FO4x on the Magic-extracted kit cell), the unit of every [FO4] in the reports |
-| `make unmet` / `make unmet-ci` | `reports/unmet.md` / `out/regen/reports/unmet.md` (printed): figures not yet met and brief items not built (`docs/goals.yaml`) |
+| `make unmet` / `make unmet-ci` | `reports/unmet.md` / `out/regen/reports/unmet.md` (printed): figures not yet met and items of the specification not built (`docs/goals.yaml`, `docs/spec.md`) |
 | `make publish` | copies `out/regen/` (cells report, tree Verilog, docs) and `out/lef/` over the committed files |
 | `make reports` | the full runs behind the committed simulated reports: trees-full, timing, mc N=1000, kitadder, compare, rowviews, rowreport, kpex, parasitics, sized-tree, unmet (hours) |
 | `make docs` | `out/regen/docs/template.md`, `out/regen/docs/template.png` |
@@ -281,16 +96,17 @@ Build products stay in `out/` (git-ignored).
 | INV_X1, INV_X2, INV_X4 | static inverters |
 | CLKBUF | 1x -> 4x inverter pair, FO4 per stage; output on the clock spine |
 | CLKBUF_X4 | 4x -> 16x, rated 64 INV_X1 inputs (~170 fF): a spine of sized leaves from one buffer |
-| DOM_OR2, DOM_AND2 | footed domino gates with keeper (paper Fig. 2a-b) |
-| LEV1_DOM | conventional domino LEV1 (eq. 1): footed OR2/AND2 per bit, footless AND4 (GP) and Manchester OR-AND (GG), 10 dynamic nodes |
-| LEV1_CD | the paper's New_CD LEV1 (eq. 5): 4 footed dynamic nodes, static NOR2 (GP) and OAI21 (GG) |
-| LEV2_DOM | domino LEV2 (eq. 2), footless |
-| LEV3_DOM | domino LEV3 (eqs. 3-4), footless, for the all-domino tree |
-| LEV3_CD | domino-compound LEV3 with the c8/c12 branch (Fig. 4), footless |
+| DOM_OR2, DOM_AND2 | footed domino gates with keeper (the paper's Figure 2a-b, Section 3.1) |
+| LEV1_DOM | conventional domino LEV1 (equation (1), Section 2): footed OR2/AND2 per bit, footless AND4 (GP) and Manchester OR-AND (GG), 10 dynamic nodes |
+| LEV1_CD | the paper's New_CD LEV1 (equation (5), Figure 5, Section 3.2): 4 footed dynamic nodes, static NOR2 (GP) and OAI21 (GG) |
+| LEV2_DOM | domino LEV2 (equation (2), Section 2), footless |
+| LEV3_DOM | domino LEV3 (equations (3)-(4), Section 2), footless, for the all-domino tree |
+| LEV3_CD | domino-compound LEV3 with the c8/c12 branch (equations (3)-(4); Figure 4, Section 3.1), footless |
 | LEV1_DOM_X4, LEV1_CD_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4 | the same leaves sized by logical effort for 30 fF on every output (`shapt/sizing.py`), wide devices in fingers joined in poly; LEV1_CD_X4 two rows high (`shapt/tall.py`) |
 
 A leaf's name is its X1 drive (minimum devices); `LEAF_X4` is sized by `shapt/sizing.py`
-(stage effort 3, `python3 -m shapt.sizing` prints the table, `--cdl LEAF_X4` its hand CDL).
+(stage effort 3, `python3 -m shapt.sizing` prints the table, `--cdl LEAF_X4` writes its CDL from the
+drive's layout description: not a schematic written by hand, unmet row `drive_cdl_by_hand`).
 LEV1_CD_X4 is two template rows high (its fingered pull-downs need more tracks than a row has:
 `docs/sizing.md`). Sizing rationale: `docs/sizing.md`. Rated clock cycle: 2 ns at tt, 4 ns at ss (half
 precharge, half evaluate), `shapt/sim/bench.py` `CORNERS`. Logic model shared by every check: `shapt/model.py`.
@@ -317,7 +133,7 @@ and OBS on Metal1..Metal5.
 | HC32_DOM | 32 | LEV1_DOM x8, LEV3_DOM x3, LEV2_DOM (Han-Carlson) | 366.72 x 7.56 |
 | HC32_MIX | 32 | LEV1_CD x8, LEV3_CD x3, LEV2_DOM (Han-Carlson) | 263.04 x 7.56 |
 
-The Han-Carlson trees (radix 4, the paper's Fig. 1a) use no new leaf: the odd group carries
+The Han-Carlson trees (radix 4, the paper's Figure 1a, Section 2) use no new leaf: the odd group carries
 c8/c16/c24/c32 come from a Kogge-Stone step over overlapping windows (LEV3 over groups 0..3,
 LEV2 over groups 2..5, LEV3 from c8), the even ones one level later; the radix-2 fix-up c20 is
 a LEV3's first output (its two others repeat c24/c28 and stay open). They also give the carry
@@ -326,7 +142,7 @@ out c32.
 Kit DRC and LVS (both tools) of every macro: `reports/cells.md`; timing, energy, Monte Carlo:
 `reports/trees.md`.
 
-## Row cells (issue 6)
+## Row cells
 
 Static cells for ordinary placed-and-routed rows, on the slice template and the kit's
 `CoreSite` (0.48 x 3.78 um): XOR2_X1/X2 (NOR2 + AOI21), FA_X1/X2 (mirror adder: every output
@@ -351,7 +167,8 @@ as every cell (`make drc lvs func`). Report: `reports/rowcells.md` (`make rowrep
   every cell except CSEL4 completely at all three corners, and CSEL4 for its input `p3`
   only (its leakage, the `p3` pin block and every timing/internal-power arc from `p3`, at all
   three corners); CSEL4's other seven inputs (about 40 CPU minutes) are regenerated and
-  diffed whole with `SHAPT_FULL_CHAR=1` (`make rowviews` always does all of them).
+  diffed whole with `SHAPT_FULL_CHAR=1` (`make rowviews` always does all of them); the
+  specification asks CI for every cell whole (unmet row `liberty_ci_whole`).
 - one arc per cell re-simulated in ngspice (one copy, 1 ps step) within 10 % of its table;
   the same check on a copy with that delay halved fails.
 - OpenSTA reads every Liberty file and reports a path through each cell.
@@ -359,7 +176,26 @@ as every cell (`make drc lvs func`). Report: `reports/rowcells.md` (`make rowrep
 - the routed block: DRC 0, LVS match, every row cell placed; the LVS on a damaged reference
   (one full-adder gate moved to another input) does not match.
 
-## The SHAPT adder beside the kit's (issue 7, `shapt/compare/`)
+## Using the row cells in a block
+
+With OpenROAD-flow-scripts (platform `ihp-sg13g2`), as `blocks/rowblock/config.mk` does:
+
+    export ADDITIONAL_LEFS      = $(SHAPT)/views/lef/shapt_row.lef
+    export ADDITIONAL_GDS       = $(SHAPT)/out/rowblock/shapt_row.gds      # every row cell, `make rowblock` writes it
+    export ADDITIONAL_TYP_LIBS  = $(SHAPT)/views/lib/shapt_row_typ_1p20V_25C.lib
+    export ADDITIONAL_SLOW_LIBS = $(SHAPT)/views/lib/shapt_row_slow_1p08V_125C.lib
+    export ADDITIONAL_FAST_LIBS = $(SHAPT)/views/lib/shapt_row_fast_1p32V_m40C.lib
+    export FILL_CELLS           = TAP sg13g2_fill_1                        # the row cells are tapless: TAP fills the gaps
+
+For LVS, give the kit's CDL and `out/rowblock/shapt_row.cdl` (the hand CDLs of every row cell)
+to the kit's `run_lvs.py --run_mode=deep`. The settings the row block needs today and why
+(power connected before `dont_touch`, CLKBUF kept from `remove_buffers`, no placement
+padding): `blocks/rowblock/NOTES.md`. Synthesis does not yet pick the multi-output cells
+(FA, CSEL4; unmet row `adder_map`), and there is no SHAPT data buffer yet (`data_buffers`).
+A tree macro goes in as a hard macro, its LEF (`views/lef/BK*.lef`, `CLASS BLOCK`) and GDS
+(`make gds`: `out/gds/BK*.gds`), as `blocks/compare` places BK32_MIX.
+
+## The SHAPT adder beside the kit's (`shapt/compare/`)
 
 | what | where |
 |---|---|
@@ -381,110 +217,51 @@ after `trees` and `fo4`, whose figures it reads. `compare-ci-run` and `trees` st
 right after `gds` (the order of `CI_PRODUCTS`): started after the others, `compare-ci-run` ran
 alone for its last 6 min (ORFS and the block DRC on one core).
 
-## CI budget (`make test` on 2 cores)
+## CI time
 
-`.ci/run` has 60 minutes on a 2-core machine. The run before issue 14 took 5294 s on the CI
-machine; with the 10 ps time steps the tree and adder benches cost 2 to 5 times more. A clean
-clone pinned to 2 cores here (`taskset -c 0,1`, HOME an empty folder) took 42.5 min before issue 15,
-all 449 tests passed: setup 0.3, products 28.1 (gds 1, func 0.7, lvs 2.7, drc 3.1; then
-timing-ci, docs, rowblock, report, rowreport and trees side by side for 10.9; compare-ci, after
-trees, 9.8), pytest 14.2. Issue 15 adds the larger kit abutment DRC (about 3 min of one job),
-`make parasitics-ci` (about 1 min) and three CP-SAT passes for CSEL4 (the lazy cut exclusion;
-`make gds` 2.6 min). On the issue-15 code, clean clones pinned to 2 cores here, each beside
-another long run on other cores: 55.0 min, all 498 tests passed (products 38.6, pytest 16.5;
-none skipped); the run before it, beside the last `make compare`, 59.9 min. The longest tests: the CI Liberty regeneration 382 s, the 25-sample leaf
-Monte Carlo 329 s, the BK32_DOM pre-layout check 181 s, the swapped-carries tree check 168 s,
-the adder step test 159 s. That is near the budget; the next issues (sizing, the pitch-matched
-trees, the Liberty sign-off) must pay for what they add. The leaf timing tables (issue 16) add
-about 25 s to `make timing-ci` and 6 s of tests (measured on their own; the whole `make test`
-was not rerun on a clean clone for them).
-CI time work (branch h5-ci-time; this machine, `taskset -c 2,3`, `make -j 2 -O ci-products` from
-`rm -rf out`, then the CI's pytest line): products 1912 -> 1688 s (idle core time 218 -> 28 s:
-`compare-ci-run` no longer ends alone; DRC in 4 KLayout runs instead of 29, 752 -> 247 s of
-run time; `make func` 294 -> 205 s, its longest checks first and a sized drive's identical
-fingers as one device; the tree and adder benches without the extracted netlists' 0 F
-capacitors, the tree runs 868 -> 723 s, every figure of `out/results/trees.json` the same);
-pytest 910 -> 911 s (649 -> 675 passed; the new tests take 17 s). In all 2822 -> 2599 s.
-Issue 16 as a whole (the five X4 drives in every check, their timing tables in `make timing-ci`,
-`tests/test_precharge.py`, `make spine-ci`), with that work: a clean clone pinned to 2 cores
-here (`taskset -c 0,1`, empty HOME, nothing else running) took 2960 s = 49.3 min, 730 tests
-passed (setup 3.2, products 29.3, pytest 16.8 min). The longest tests: the 25-sample leaf Monte
-Carlo's setup 234 s, the CI Liberty regeneration 225 s, the adder step test 118 s, the
-swapped-carries tree check 96 s.
-What keeps `make test` inside the budget:
+`.ci/run` prints its wall time at its end; the unmet list judges it (`ci_time` on the machine it
+ran on, `ci_time_2core` only on a 2-core machine; `docs/spec.md` §9.2). Runs here, each a clean
+clone with `../shared` beside it and HOME an empty folder:
 
-- the products are built `make -j $(J)` (`make ci-products`) and every step takes its extra
-  jobs from make's jobserver (`shapt/jobs.py`): at most J jobs run, and the steps' serial
-  stretches (ORFS, a tree's last ngspice run, KLayout) are filled by other steps;
-- pytest runs in J workers, one test file per worker (`pytest-xdist --dist loadfile`: a
-  file's session caches stay in one process), one job each; no two test files write one
-  scratch folder; `--durations=15` names the longest tests in every run;
-- the cell router's CP-SAT answers are kept in `out/cache/cpsat/` (a hash of the model):
-  CSEL4's 55 s solve happens once per `make clean`, not in every process that builds it;
-- `make timing-ci` instead of `make timing` (every vector at tt 0.8 fF only), held within 2 %
-  against the committed `reports/cells_timing.md`; the pre-layout function test reads the
-  verdicts `make func` wrote;
-- reduced runs checked against the committed full runs: `make trees` (the 32-bit trees on
-  12 vectors at tt and the critical vector and all zeros at ss and ff, the 64-bit and
-  Han-Carlson trees at tt, a 4-sample tree Monte Carlo) against `make trees-full`; the leaf
-  Monte Carlo on 25 samples against `make mc N=1000`; `make compare-ci` against `make compare`;
-- the row block is 16 bits (every row cell); the kit adder's own flow is a committed fixture.
+| run | commit | machine | wall time | tests |
+|---|---|---|---|---|
+| `make setup && make clean && make test J=8` | 603708b | 8 cores, 24 GB | 43.2 min (pytest 20.1) | 724 passed, 6 failed (the reference text's old file name) |
+| `bash .ci/run`, `taskset -c 0,1` | 214b90c | 2 cores | 49.3 min (setup 3.2, products 29.3, pytest 16.8) | 730 passed |
+
+The longest steps do not split across cores: the CI Liberty regeneration (409 s at J=8), the
+leaf Monte Carlo's setup (310 s), `compare-ci-run` (about 20 min: ORFS and the block's DRC).
+How the budget was kept: `docs/notes.md` ("CI budget").
 
 ## Known problems (measured, not yet fixed)
 
-- **LEV1_CD under mismatch**: the 1000-sample Monte Carlo of the layout before issue 15 had 3
-  samples leaving GG below VDD/2 through the whole evaluate (the compound nodes' 0.15/0.13 um
-  keepers against a 3-high pull-down). On the issue-15 layout the committed run
-  (`reports/mc.md`) has 200 samples per leaf and no failing one; the 1000-sample figure is not
-  measured (the unmet list keeps the goal as "not measured").
-- **Speed**: extracted at tt the 32-bit trees take 27.4 (MIX, 2144 ps, with issue 16's compound
-  c12 in LEV3_CD; 29.5 before) and 30.8 (DOM, 2410 ps) FO4 of the kit's inverter (78.2 ps),
-  against about 7 to 15 for the paper's; the trees are still built from the X1 leaves; the SHAPT adder
-  is slower than the kit's Kogge-Stone adder (`reports/compare.md`). Every goal not met is a row
-  of `reports/unmet.md`. The leaves' minimum output devices drive Metal5 trunks 100-300 um
-  long: sizing (drive strengths) and a pitch-matched floorplan are the next levers.
-- **The sized tree (issue 16's schematic figure)**: the BK32_MIX schematic with the wire C of today's
-  macro and each leaf in the drive its load needs takes 708 ps = 9.05 FO4 at tt and 9.28 FO4 at ss
-  (goal 10 FO4: met; every leaf X1: 2088 ps = 26.7 FO4), at 3.80 pJ per cycle against 1.28 pJ
-  (`reports/tree_sized.md`, unmet row `bk32_mix_sized_pre`; 693 ps before LEV1_CD_X4's precharge
-  took `PRE_FACTOR` 3). X4: the eight LEV1s (LEV1_CD_X4) and L3_lo (LEV3_CD_X4: c16 33.1 fF, PP15
-  18.5 fF); L3_hi and L2_hi stay X1 (their loads are within X1's rating). Four LEV1s and L3_lo see
-  more than X4's 30 fF (up to 34 fF, with LEV3_CD_X4's inputs). The X4 LEV1s put 496 fF of clock
-  gate on ck0: 71.5 fF per CLKBUF, a 172 ps rise (250 ps at ss); CLKBUF_X4 in every buffer
-  position: 644 ps = 8.23 FO4, at 4.97 pJ per cycle.
-  It is a schematic: the X4 leaves' own wiring is not in it. The extracted trees are still built
-  from X1 leaves:
-  27.4 FO4 (issue 17 tiles the drives).
-- **The SHAPT adder's evaluate margin at ss**: inside the adder the tree's carries come late:
-  at ss c24 reaches the macro pin 6.3 ns after clk (the tree alone: 3.8 ns worst), its minimum
-  output inverter driving the block's wire to a CLKBUF, and CSEL4's cin -> s path takes 0.9 ns
-  more. With CSEL4's cin beside cinb (one intermediate layout of issue 15) the critical vector
-  missed the 8 ns evaluate by three sums; the committed adder takes 6.894 ns at ss. Sizing the
-  tree's outputs (the next issue) is the fix.
-- **CI time**: a clean clone on 2 cores here took 59.2 min on the issue-16 code (649 passed;
-  products 39.9, pytest 18.9), at the 60-minute budget: the X4 drives' DRC, LVS, function and
-  post-layout checks and their planted faults cost about 6 min; the ss/ff Liberty regeneration on
-  each cell's first input and timing-ci's committed worst vectors for drives won some back.
-- **BK64_MIX after the new LEV3_CD** (issue 16): 5340 -> 7882 ps at tt (12322 ps at ss). The leaf's
-  pins moved and the tiler's greedy Metal5 trunk assignment now puts c48 between two full-length
-  trunks (72 and 77 fF of coupling; c48 about 182 fF, 6.25 ns rise). The fix belongs to the tiler
-  (`shapt/macro.py`) or the pitch-matched floorplan (issue 17); BK32_MIX and HC32_MIX got faster.
-- **Carry order**: with the compound c12, c12 now arrives before c16 in BK32_MIX (1228 against
-  1537 ps), not after it as in the paper's Fig. 9.
-- `reports/compare.md` (the full adder comparison, an hour on 5 cores) predates issue 16's
-  LEV3_CD; `make compare-ci` (CI) measures the current adder (4.198 ns at tt).
-- **Dynamic-node wiring**: issue 15 cut the leaves' dynamic-node wire C by 1 to 31 %, not by
-  half; most of it is each node's own Metal2 track across its domino fragment
-  (`reports/parasitics.md`).
+Every figure not met and every item not built is a row of `reports/unmet.md`, with its
+measured value; the main ones:
+
+- **Speed**: extracted at tt the 32-bit trees take 27.4 (BK32_MIX, 2144 ps) and 30.8 (BK32_DOM,
+  2410 ps) FO4 (`reports/trees.md`, `make trees-full`), against a limit of 8 and 10; the trees
+  are still tiled from the X1 leaves in one row, their minimum output devices driving Metal5
+  trunks 100-300 um long (the pitch-matched tiler of `docs/spec.md` §3.2 is not built). The
+  SHAPT adder is slower than the kit's Kogge-Stone adder (`make compare-ci`: 4.198 ns at tt,
+  the kit's 1.290 ns). The BK32_MIX schematic with today's wire loads and each leaf in the
+  drive its load needs takes 9.05 FO4 at tt (`reports/tree_sized.md`, `make sized-tree`).
+- **BK64_MIX**: 7882 ps at tt (12322 ps at ss): the tiler's greedy Metal5 trunk assignment puts
+  c48 between two full-length trunks (72 and 77 fF of coupling).
+- **Carry order**: c12 arrives before c16 in BK32_MIX (1228 against 1537 ps), not after it as
+  in the paper's Figure 9.
 - **Trunk coupling**: carry trunks run side by side on Metal5 (up to 20 fF carry to carry);
-  the clock trunk is kept away from them (edge track, neighbour empty). `reports/trees.md`
-  gives the evaluate noise per run.
-- Row XOR2/FA are slower than the kit's xor2_1 (`reports/rowcells.md`); not resized.
+  evaluate noise reaches 0.23 V on c4 at ff (`reports/trees.md`; the limit is 0.1 VDD, unmet
+  row `tree_noise`).
+- **Monte Carlo**: `reports/mc.md` holds 200 samples per X1 leaf (no failing sample); the
+  1000-sample run, the X4 drives in it and the energy's mu + 3 sigma are not there yet.
+- **Row cells**: XOR2/FA are slower than the kit's `sg13g2_xor2_1` (`reports/rowcells.md`);
+  two CLKBUFs side by side join their outputs (the output bar runs edge to edge).
+- **CI time on 2 cores** is a row of the unmet list (`ci_time_2core`) until a run on a 2-core
+  machine measures it within 60 minutes (see "CI time" below).
 
 ## Rules kept
 
 No rule waived, no looser rule JSON (`--drc_json` is never passed), no DRC
 category filtered, no `--disable_extra_rules`. LVS pass/fail is read from the
-log, not the exit code. Each check also runs on a damaged copy in the tests
-(a Metal1 space cut below M1.b must fail DRC; the only contact of a gate
-removed must fail both LVS tools).
+log, not the exit code. Each check also runs on a damaged copy in the tests: the
+planted faults are patches under `tests/faults/` that the tests apply to copies of the
+products (`docs/spec.md` §7); nothing in `shapt/` can plant one.

@@ -1,29 +1,52 @@
 # Unmet goals
 
-Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured results named in each row (read, never simulated here). A figure leaves this list only when it is read and meets its goal; a missing product keeps its row as "not measured".
+Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured results named in each row (read, never simulated here); each row names the section of the specification (`docs/spec.md`) it comes from. A figure leaves this list only when it is read and meets its goal; a missing product keeps its row as "not measured".
 
-## Figures not yet met (12 of 18)
+## Figures not yet met (20 of 26)
 
-| id | figure | goal | measured now | where measured |
-|---|---|---|---|---|
-| bk32_mix_delay_tt | BK32_MIX worst carry, extracted, tt, in FO4 (tt) | <= 8 FO4 | 27.41 FO4 (2144.1 ps / FO4 78.2 ps) | `tree_worst_fo4`: out/results/trees.json, out/fo4/fo4.json |
-| bk32_dom_delay_tt | BK32_DOM worst carry, extracted, tt, in FO4 (tt) | <= 10 FO4 | 30.81 FO4 (2409.9 ps / FO4 78.2 ps) | `tree_worst_fo4`: out/results/trees.json, out/fo4/fo4.json |
-| bk32_mix_delay_ss | BK32_MIX worst carry, extracted, ss, in FO4 (ss) | <= 8 FO4 | 28.77 FO4 (3490.0 ps / FO4 121.3 ps) | `tree_worst_fo4`: out/results/trees.json, out/fo4/fo4.json |
-| bk32_dom_delay_ss | BK32_DOM worst carry, extracted, ss, in FO4 (ss) | <= 10 FO4 | 30.13 FO4 (3654.7 ps / FO4 121.3 ps) | `tree_worst_fo4`: out/results/trees.json, out/fo4/fo4.json |
-| adder_speed | SHAPT 32-bit adder (BK32_MIX) speed-up over the kit TIGHT adder, tt (kit delay / SHAPT worst delay) | >= 1.6 | 0.3072 (kit 1290 ps / SHAPT 4198 ps) | `adder_speedup`: out/compare/compare_ci.json |
-| adder_energy | SHAPT 32-bit adder (BK32_MIX) energy per addition / the kit TIGHT adder's, tt | <= 1 | 1.166 (SHAPT 4507 fJ / kit 3866 fJ) | `adder_energy_ratio`: out/compare/compare_ci.json |
-| mix_dom_delay | BK32_MIX / BK32_DOM worst carry, extracted, tt (paper 0.71) | <= 0.75 | 0.8897 (2144.1 / 2409.9 (worst_ps)) | `tree_ratio`: out/results/trees.json |
-| mix_dom_energy | BK32_MIX / BK32_DOM energy per cycle, extracted, tt (paper 0.58) | <= 0.65 | 0.7345 (1704.4 / 2320.6 (energy_fj)) | `tree_ratio`: out/results/trees.json |
-| mix_dom_area | BK32_MIX / BK32_DOM macro area, LEF SIZE (paper 0.49) | <= 0.55 | 0.7173 (263.04 x 7.56 / 366.72 x 7.56 um) | `lef_area_ratio`: views/lef/BK32_MIX.lef, views/lef/BK32_DOM.lef |
-| leaf_dyn_wire | Wire C of every dynamic node of every tree leaf, now / before the wiring change (9e10305), the worst node (Magic, frames) | <= 0.5 | 0.9877 (LEV1_DOM xp0: 2.15 fF / 2.18 fF) | `leaf_dyn_wire_ratio`: out/parasitics/parasitics.json, tests/cases/parasitics/before.json |
-| leaf_rated_fo4 | Each tree leaf drive's slowest output at its rated load (shapt.sizing) and the tree's input slew (footless leaves; footed ones take their operands in precharge), extracted, tt, in FO4 (tt); the slowest drive | <= 2 FO4 | 13.52 FO4 (LEV2_DOM GGP at 3.04 fF, tree edge: 1057.8 ps / FO4 78.2 ps) | `leaf_rated_fo4`: out/timing/leaf_rated.json, out/fo4/fo4.json |
-| lev1_cd_mc | LEV1_CD failing samples in the mismatch Monte Carlo (1000 samples; the most on any output) | <= 0 samples | not measured: fewer than 1000 samples in reports/mc.md: {'GP': 200, 'GG': 200, 'E': 200} | `mc_fails`: reports/mc.md |
+| id | spec | figure | goal | measured now | where measured |
+|---|---|---|---|---|---|
+| bk32_mix_delay_tt | §3.3 | BK32_MIX worst carry, extracted, tt, in FO4 (tt) | <= 8 FO4 | 27.41 FO4 (2144.1 ps / FO4 78.2 ps) | `tree_worst_fo4`: out/results/trees.json, out/fo4/fo4.json |
+| bk32_dom_delay_tt | §3.3 | BK32_DOM worst carry, extracted, tt, in FO4 (tt) | <= 10 FO4 | 30.81 FO4 (2409.9 ps / FO4 78.2 ps) | `tree_worst_fo4`: out/results/trees.json, out/fo4/fo4.json |
+| bk32_mix_delay_ss | §3.3 | BK32_MIX worst carry, extracted, ss, in FO4 (ss) | <= 8 FO4 | 28.77 FO4 (3490.0 ps / FO4 121.3 ps) | `tree_worst_fo4`: out/results/trees.json, out/fo4/fo4.json |
+| bk32_dom_delay_ss | §3.3 | BK32_DOM worst carry, extracted, ss, in FO4 (ss) | <= 10 FO4 | 30.13 FO4 (3654.7 ps / FO4 121.3 ps) | `tree_worst_fo4`: out/results/trees.json, out/fo4/fo4.json |
+| adder_speed | §6.5 | SHAPT 32-bit adder (BK32_MIX) speed-up over the kit TIGHT adder, tt (kit delay / SHAPT worst delay) | >= 1.6 | 0.3072 (kit 1290 ps / SHAPT 4198 ps) | `adder_speedup`: out/compare/compare_ci.json |
+| adder_energy | §6.5 | SHAPT 32-bit adder (BK32_MIX) energy per addition / the kit TIGHT adder's, tt | <= 1 | 1.166 (SHAPT 4507 fJ / kit 3866 fJ) | `adder_energy_ratio`: out/compare/compare_ci.json |
+| mix_dom_delay | §3.3 | BK32_MIX / BK32_DOM worst carry, extracted, tt (the paper's Table III, Section 4, gives 0.71) | <= 0.75 | 0.8897 (2144.1 / 2409.9 (worst_ps)) | `tree_ratio`: out/results/trees.json |
+| mix_dom_energy | §3.3 | BK32_MIX / BK32_DOM energy per cycle, extracted, tt (the paper's Table III, Section 4, gives 0.58) | <= 0.65 | 0.7345 (1704.4 / 2320.6 (energy_fj)) | `tree_ratio`: out/results/trees.json |
+| mix_dom_area | §3.3 | BK32_MIX / BK32_DOM macro area, LEF SIZE (the paper's Table III, Section 4, gives 0.49) | <= 0.55 | 0.7173 (263.04 x 7.56 / 366.72 x 7.56 um) | `lef_area_ratio`: views/lef/BK32_MIX.lef, views/lef/BK32_DOM.lef |
+| leaf_dyn_wire | §6.2 | Wire C of every dynamic node of every tree leaf, now / before the wiring change (9e10305), the worst node (Magic, frames) | <= 0.5 | 0.9877 (LEV1_DOM xp0: 2.15 fF / 2.18 fF) | `leaf_dyn_wire_ratio`: out/parasitics/parasitics.json, tests/cases/parasitics/before.json |
+| leaf_rated_fo4 | §2.4 | Each tree leaf drive's slowest output at its rated load (shapt.sizing) and the tree's input slew (footless leaves; footed ones take their operands in precharge), extracted, tt, in FO4 (tt); the slowest drive | <= 2 FO4 | 13.52 FO4 (LEV2_DOM GGP at 3.04 fF, tree edge: 1057.8 ps / FO4 78.2 ps) | `leaf_rated_fo4`: out/timing/leaf_rated.json, out/fo4/fo4.json |
+| lev1_cd_mc | §6.4 | LEV1_CD failing samples in the mismatch Monte Carlo (1000 samples; the most on any output) | <= 0 samples | not measured: fewer than 1000 samples in reports/mc.md: {'GP': 200, 'GG': 200, 'E': 200} | `mc_fails`: reports/mc.md |
+| mc_full_samples | §6.4 | Samples per cell and output in the committed leaf Monte Carlo (reports/mc.md, `make mc N=1000`), the fewest over every leaf drive (X1 and X4; a drive not in the report counts 0) | >= 1000 samples | 0 samples (LEV1_DOM_X4: 0; not in the report: LEV1_DOM_X4, LEV1_CD_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4) | `mc_least_samples`: reports/mc.md |
+| mc_energy_w | §6.4 | Share of the leaf drives whose energy per cycle in reports/mc.md gives mu + 3 sigma | >= 1 | 0 (0 of 10 cells; no energy mu+3sigma for LEV1_DOM, LEV1_CD, LEV2_DOM, LEV3_DOM, LEV3_CD, LEV1_DOM_X4, LEV1_CD_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4) | `mc_energy_w`: reports/mc.md |
+| mc_ci_samples | §6.4 | Samples per cell and output in CI's leaf Monte Carlo (out/mc/mc_ci.md, written by tests/test_timing_mc.py), the fewest over every leaf drive (a drive CI does not run counts 0) | >= 50 samples | 0 samples (LEV1_DOM_X4: 0; not in the report: LEV1_DOM_X4, LEV1_CD_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4) | `mc_least_samples`: out/mc/mc_ci.md |
+| liberty_ci_whole | §4.1 | Share of the committed row-cell Liberty (cell, input pin, corner) that CI regenerates (out/row/regen, written by tests/test_rowcells.py) | >= 1 | 0.5 (33 of 66 (cell, input, corner); tt 15 of 22, ss 9 of 22, ff 9 of 22) | `liberty_regen_share`: views/lib, out/row/regen |
+| drive_cdl_by_hand | §2.7 | Sized drives whose CDL holds exactly the devices shapt.sizing writes from the layout's own Spec (a schematic derived from the layout) | <= 0 drives | 5 drives (5 of 5 drives: LEV1_DOM_X4, LEV1_CD_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4) | `drive_cdl_from_spec`: shapt/cells |
+| tree_noise | §3.4 | Highest evaluate noise on a carry that must stay low, every tree run of `make trees` (schematic and extracted, every corner), in VDD of its corner | <= 0.1 VDD | 0.1567 VDD (BK32_MIX post tt: 0.188 V on c4 (rand0)) | `tree_noise_vdd`: out/results/trees.json |
+| ci_time | §9.2 | .ci/run's wall time on the machine it ran on (out/ci/run.json to out/ci/run_end.json) | <= 60 min | not measured: out/ci/run.json missing | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
+| ci_time_2core | §9.2 | .ci/run's wall time on a 2-core machine (measured only by a run whose machine has 2 cores) | <= 60 min | not measured: out/ci/run.json missing | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
 
-## Not built (2)
+## Not built (17)
 
-| id | item |
-|---|---|
-| leaves_pitch_matched | Tree leaves pitch-matched to the template's bit pitch |
-| tree_liberty | Liberty for the tree macros |
+| id | spec | item |
+|---|---|---|
+| leaves_pitch_matched | §3.2 | Tree leaves pitch-matched to the template's bit pitch |
+| tree_liberty | §3.5 | Liberty for the tree macros |
+| row_abutment_no_short | §2.1 | No signal shape of a row cell reaches the cell's edge (CLKBUF's and CLKBUF_X4's outputs, DOM_AND2, DOM_OR2 and the leaves' bars run edge to edge), and an abutment LVS that fails when two abutting cells join two nets |
+| data_buffers | §2.6 | Data buffers BUF_X1, BUF_X2, BUF_X4 with every view |
+| row_speed_area | §2.6 | XOR2 and FA against the kit's sg13g2_xor2_1 and best full-adder equivalent (delay at the same load and slew, area within 1.2x), read from both Liberty files |
+| adder_map | §2.6 | An adder map file that makes synthesis map full adders to FA_X1/FA_X2, with a test that finds FA cells in a synthesized a + b |
+| liberty_signoff | §4.2 | Row-cell Liberty as sign-off STA needs it: worst side vector per non-unate arc (min the fastest), input C the largest over the states, internal power without other outputs' load, transitions never off a glitch, max_capacitance within max_transition at ss, leakage from every pin |
+| liberty_independent_bench | §4.2 | An independent bench that checks every Liberty entry type of every cell at every corner (two table points and the mixed corners) |
+| lvs_size_port_faults | §5.2 | LVS in both tools fails, on a one-row frame, the two-row frame, a tree macro and a routed block, one device's W and one's L just past the setup's tolerance, and two ports swapped in the .SUBCKT line of a subcircuit instantiated by position |
+| gcd_block | §5.6 | The flow's gcd with SHAPT's row views, placed, routed, DRC 0 and LVS match in CI, beside the kit-only gcd in the same run (area, period at three corners, power) |
+| block_constraints | §5.6 | Every block's constraints (period, I/O delays, driving cell and load, derates, max transition, capacitance, fanout, corner-RC pairing) stated in the specification and held to the SDC and scripts by a test |
+| fault_opens | §7 | Planted faults a Metal1 or Metal2 cut, a removed Via1, a rail cut and a width one step under the rule, on a frame and on a macro, through both LVS tools (Magic's extraction keeping same-named pieces apart) |
+| checks_fail_closed | §8.1 | Every parser and verdict reader fails on a missing or garbled input (an empty lyrdb, a truncated data line, a missing report section or result key, a SPEF without units, a log with neither verdict, a stale product), each with a test |
+| one_solver_setting | §8.1 | One solver setting per bench; a run that does not converge or settle is an error, never a rerun with other settings or a sample left out |
+| gates_just_past | §8.2 | A table of every pass/fail limit in tests/ and shapt/, each with a case just past it on each side and one just inside, DRC one per rule kind the cells rely on |
+| minmax_both_orders | §8.3 | Every worst, least or greatest value judged, reported or written to Liberty tested on unequal inputs in both orders |
+| independent_bench | §8.4 | The headline figure of every report recomputed in CI by a bench that shares no measuring code (kit FO4, each leaf's slowest output, BK32 worst carry and energy, the adder delay, a Monte Carlo mean and sigma, the kit adder's STA against ngspice) |
 
-Met: bk32_mix_sized_pre (9.053 FO4 (708.1 ps (c28) / FO4 78.2 ps)); bk32_mix_energy (1.704 pJ (1704 fJ)); inv_x1_fo4 (1.339 % (INV_X1 89.3 ps, FO4x 88.1 ps)); leaf_delay_before (0.9381 (LEV1_DOM GG: 703.6 ps / 750.0 ps)); clkbuf_drive (1.904 FO4 (CLKBUF_X4, 126.33 fF per buffer, ss: 231.0 ps / FO4 121.3 ps)); leaf_drives_mc (0 samples (LEV1_DOM_X4 GP: 0 of 50 (every row: >= 50))).
+Met: bk32_mix_sized_pre (9.053 FO4 (708.1 ps (c28) / FO4 78.2 ps)); bk32_mix_energy (1.704 pJ (1704 fJ)); inv_x1_fo4 (1.339 % (INV_X1 89.3 ps, FO4x 88.1 ps)); leaf_delay_before (0.9472 (LEV1_DOM GG: 710.4 ps / 750.0 ps)); clkbuf_drive (1.904 FO4 (CLKBUF_X4, 126.33 fF per buffer, ss: 231.0 ps / FO4 121.3 ps)); leaf_drives_mc (0 samples (LEV1_DOM_X4 GP: 0 of 50 (every row: >= 50))).

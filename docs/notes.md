@@ -1,0 +1,266 @@
+# Design notes and history
+
+How the library came to be as it is: the measurements behind its design choices, in the order
+they were made. The README describes the library as it is; `docs/spec.md` states what it must
+be; `reports/unmet.md` lists what it is not yet. A figure here names the run that made it; a
+figure without one is from the committed report the section names. "The paper" is *Design of
+high-speed low-power parallel-prefix adder trees in nanometer technologies*.
+
+## Flow (one folder per step)
+
+| step | where |
+|---|---|
+| kit files: rule JSON, layer table | `shapt/pdk.py`, `shapt/rules.py` (`R.Cnt_a`, `L.Metal1`) |
+| slice template (numbers in `docs/template.md`) | `shapt/template.py` (`T.col`, `T.y_clk` ...) |
+| drawing primitives | `shapt/prims.py` (contact rows, via, poly contact, rails, pins) |
+| columns-of-transistors generator + track router | `shapt/stack.py` |
+| cells, one module each beside its hand CDL | `shapt/cells/` |
+| tap frame and abutment array (with their netlists) | `shapt/tile.py` |
+| verification wrappers | `shapt/verify/` (kit DRC, kit LVS, Magic, netgen) |
+| logic model, ngspice benches | `shapt/model.py`, `shapt/sim/` (func: pre-layout, post: extracted, keeper, timing, mc) |
+| Verilog models | `views/verilog/` (`shapt/views/verilog_check.py`) |
+| tree description (one for every view: schematic, Verilog, floorplan, clock buffers) | `shapt/tree.py`; reference adder `shapt/refadd.py` |
+| tiler: placed and routed tree macros, block LEF | `shapt/macro.py`, `shapt/views/lef_block.py` -> `views/lef/BK*.lef` |
+| reports | `shapt/report.py` -> `reports/cells.md`; `shapt/trees_report.py` -> `reports/trees.md` |
+
+## Honest numbers
+
+- **Time steps.** Every transient whose result is a delay, slew or energy takes a maximum step
+  of at most a fifth of the fastest edge it drives (`bench.tran`: `T_EDGE / 5`), or ngspice's
+  own step control at a stated reltol (`timing.RELTOL` 1e-6, `liberty.RELTOL` 1e-3).
+  `tests/test_steps.py` reruns one case per bench family (leaf, tree, adder, Liberty) with half
+  the step and holds the delays within 1 %; the tree bench at the old 500 ps step fails it.
+- **One FO4.** `shapt/sim/fo4.py`: the kit's `sg13g2_inv_1` from the kit CDL in a five-stage
+  chain, each stage driving four copies, middle stage, mean of rise and fall, per corner
+  (78.2 / 121.3 / 52.5 ps at tt / ss / ff); FO4x: the same cell extracted with our Magic flow
+  (88.1 / 137.4 / 58.8 ps). Every report that prints FO4 uses it and says so; our INV_X1's own
+  FO4 is a property of the cell in `reports/cells_timing.md`, not a unit.
+- **The unmet list.** `docs/goals.yaml` holds the goals (and the items of the specification not built);
+  `shapt/unmet.py` reads the measured figures from this run's products or from committed
+  reports that CI checks against its reduced runs, and writes `reports/unmet.md` (`make
+  unmet`; CI prints `make unmet-ci` at its end). A row leaves only when its figure is read and
+  meets the goal.
+- **No skips.** A missing tool or product fails the test that needs it (`tests/conftest.py`);
+  no pytest skip or xfail. The kit adder's figures come from a committed fixture
+  (`tests/fixtures/kitadder/`, with the command that made it).
+- **Limits by count.** A timeout stops a run with an error (`bench.SimTimeout`); it never
+  changes solver settings or becomes a failed sample.
+- The paper's table values are one fixture, `tests/fixtures/paper_tables.yaml` (`shapt/paper.py`),
+  checked against the reference text.
+
+## Cells drawn like library cells (the wiring change, 9e10305)
+
+- **Wiring that does not load the nodes** (`shapt/stack.py`). A gate is reached at its contact
+  pad: no pin stub runs the cell's height any more (INV_X1's input strip ran over the whole gate,
+  0.2 um from the output's: A-Y 0.85 fF, now 0.11 fF). The track router (CP-SAT) costs the
+  Metal1 a track adds to its columns' stubs, and in a second solve from the first answer keeps
+  the dynamic nodes' tracks apart from other nets' where a track is free (overlap within two
+  pitches costs, `Router.NEAR`, `W_NEAR`); a cell may name more pairs to keep apart
+  (`Spec.apart`: CSEL4's cin and its complement cinb, which ran one pitch apart over the cell's
+  60 um with 12.4 fF between them, and the SHAPT adder missed its ss cycle by three sums). Every
+  number is a rule or template field.
+- **Pins.** Row cells (INV_X*, XOR2_X*, FA_X*, CSEL4): the pin is its Metal1, as in the kit's
+  cells -- a drain strip, or on one gate a 0.21 x 0.43 um pad (`T.pin_pad_w`, `T.pin_pad_h`)
+  that holds the kit's Via1. A pin that spans columns also has the Metal2 track that joins
+  them and one Metal3 landing (Mn_d area) on it, where a block router's Via3 from Metal4 (free
+  over every row cell) reaches it (`Router` landing style "tracked"; LEF PORT Metal1 +
+  landing, the track and the vias OBS). Long tracks as PORT made OpenROAD's pin access slow
+  again (CSEL4's cin on a Metal3 track: 29 CPU-minutes in the compare block, against 2; its
+  twelve pins on Metal2 tracks as PORT: the row block's pin access several minutes, against
+  24 s with the tracks as OBS), so a row cell's pins run on Metal2 and only their landings are
+  PORT. With Metal1 + Metal2 ports alone the pin's Metal1 and
+  track could lie among the cell's other tracks: OpenROAD left CSEL4's g1 jogging 35 nm from
+  another net's Metal2 pad after 60 rip-up iterations (5 M2.b errors in the compare block, the
+  detailed route 282 s on 4 threads); with the landings it converges in 4 iterations (98 s), DRC 0.
+  Tree leaves and CLKBUF: one Metal3 landing per pin (no Metal2 pin piece beside it).
+- **Magic joins different-net vias at the kit's minimum spacing.** Magic's GDS input
+  (`ihp-sg13g2-cifin.tech`, m2c/m3c: grow, close, open) makes two Via2 cuts one track pitch
+  apart in one column (0.22 um = Vn_b) one contact; KLayout does not. A router setting that
+  put one net's landing over another's via stack gave a cell that is DRC clean and KLayout-LVS
+  clean but Magic-LVS wrong. `stack.magic_merge_check` now refuses such a layout, reading the
+  numbers from the kit's Magic file (`pdk.magic_cut_input`), and the router excludes such
+  pairs lazily: where an answer joins two nets' cuts, every joining pair of choices of those
+  nets is excluded and the model solved again (the row cells' landings needed it: XOR2_X1's A
+  and B landings one pitch apart in one column; the leaves' answers are unchanged).
+- **Abutment.** Every cell draws the p-tap pSD band under the VSS rail as every kit cell does,
+  so a lone `sg13g2_fill_1` beside ours no longer raises pSD.k; the row block's two-site padding
+  is gone (`blocks/rowblock/pad.tcl` removed). The `kit_abutment` layout puts every cell, TAP
+  too, with every kit filler, decap, antenna diode, tie and three logic cells on both sides, in
+  N/FN and FS/S rows (the kit has no tap cell); `tests/test_abutment.py` reads the layout back
+  and holds every pairing, with a just-past case (a neighbour moved one grid step) and a DRC
+  case (the band removed: pSD.k 4; with it 0).
+- **Parasitics** (`shapt/parasitics.py`, `make parasitics` -> `reports/parasitics.md`): per node
+  of every cell, wire C (Magic, ground + couplings) against gate + diffusion C (ngspice on the
+  hand CDL's devices), before (`tests/cases/parasitics/before.json`, layout 9e10305) and now,
+  and the three largest couplings; CI's regeneration holds within 2 % or 0.05 fF.
+- **Figures** (tt, Magic extraction, same devices; the unmet list holds those not met):
+
+  | figure | before (9e10305) | now | goal |
+  |---|---|---|---|
+  | INV_X1 extracted FO4 (kit `sg13g2_inv_1` FO4x 88.1 ps) | 129.9 ps (+47 %) | 89.3 ps (+1.4 %) | within 10 %: met |
+  | tree leaves' critical delays, now / before (14 outputs, 0.8 fF) | 1 | 0.78 to 0.95 (LEV1_DOM GG 750.0 -> 710.4 ps the least gain) | each < 1: met |
+  | wire C of every leaf dynamic node, now / before | 1 | 0.69 to 0.99 (LEV1_CD mean 6.41 -> 5.13 fF, LEV3_CD 5.82 -> 5.15 fF; worst LEV1_DOM xp0 2.18 -> 2.15 fF) | <= 0.5: **not met** (unmet list) |
+
+  The dynamic nodes' wire is mostly their own Metal2 track running the length of a domino
+  fragment and on to the static gate that reads it (LEV1_CD's nG10: 10.5 um); halving it needs
+  the fragments rearranged round the node, which the drive sizing and the pitch-matched trees (`docs/spec.md` §3.2) redo.
+
+## Leaves sized by logical effort, in drives
+
+- **The sizing table** (`shapt/sizing.py`, `docs/sizing.md`; `python3 -m shapt.sizing` prints it):
+  stage effort h = 3, gate C 1.45 fF/um (INV_X1's measured input), P : N skew 4 for gates whose
+  output rises in evaluate, 5 fF of wire per dynamic node. X4 rates every output for 30 fF: output
+  gates 1.38 / 5.52 um per input, every pull-down device C_node / (h cg) (3.45 um for a node that
+  drives one rated gate, 5.75 for two, 8.05 for LEV3_CD's nG10 with three), feet twice that,
+  precharge k x C_node / 20 fF/um (`PRE_FACTOR` k: LEV1_DOM 2, LEV1_CD 3, else 1: the smallest
+  whole factor that brings the slowest output low by 0.85 of the timing bench's 1 ns precharge
+  at ss; `tests/test_precharge.py` holds each drive inside and each k - 1 past it), keepers and
+  their feedback inverters minimum (keeper / pull-down 1/23 to 1/54). X1 (the cell names
+  without a suffix) stays the minimum drive.
+- **Drives built** (each DRC 0 in its frame and the array, LVS match in KLayout and netgen,
+  pre- and post-layout function at tt and ss, keeper test at ff 125 C and ss 125 C, 50-sample
+  mismatch Monte Carlo without a failing sample in `reports/mc_drives.md`, timing tables in
+  `reports/cells_timing.md` at tt and ss, 0.4 / 0.8 fF and 5 to 40 fF and 30 fF rated):
+
+  | cell | W x H (um) | transistors | slowest output, tt, 0.8 fF (Monte Carlo mean, 50 samples) | X1 (`reports/cells_timing.md`) |
+  |---|---|---|---|---|
+  | LEV1_DOM_X4 | 165.60 x 3.78 | 252 | GG 374.1 ps | GP 731.5 ps |
+  | LEV1_CD_X4 | 72.48 x 7.56 (two rows, 548.0 um2) | 230 | GG 186.6 ps | GG 689.5 ps |
+  | LEV2_DOM_X4 | 55.20 x 3.78 | 79 | GGP 154.4 ps | GGP 410.7 ps |
+  | LEV3_DOM_X4 | 93.60 x 3.78 | 145 | c16 187.8 ps | PP 412.2 ps |
+  | LEV3_CD_X4 | 104.64 x 3.78 | 198 | c16 156.1 ps | c16 397.3 ps |
+  | CLKBUF_X4 | 15.36 x 3.78 | 40 | 4x into 16x inverter; the X4 drives' clock buffer in the benches; on the sized trees' heaviest spine 1.86 FO4 (`reports/clkbuf.md`) | |
+
+  Entering the timing tables took two precharge fixes (both found by the bench's 1 ns precharge at
+  ss): LEV1_DOM_X4's and LEV1_CD_X4's outputs were not low by the end of precharge (`PRE_FACTOR`
+  above; LEV1_DOM_X4 159.36 -> 165.60 um, GG 363.9 -> 374.1 ps), and LEV3_DOM_X4's PP rose by
+  charge sharing at 0.4 fF on P3 P2 /P1 P0: its inner nodes next to the heads (xPP_1, n1) got a
+  precharge PMOS (`gates.inner_precharge`; PP 176.7 -> 199.0 ps worst vector; all three pairs
+  would cost 46 %). LEV2_DOM_X4 passes every vector without.
+  Wide devices are fingers (`gates.finger`; neighbouring fingers of one gate joined in poly,
+  `Spec.strap`, one contact a run); the hand CDL of a drive is written by `python3 -m
+  shapt.sizing --cdl LEAF_X4` (one line per finger) and held equal by `tests/test_sizing.py`.
+  LEV1_DOM_X4's bit-sliced stack and chain nodes run a slice long: each has its own precharge
+  PMOS (without, the extracted cell lost GP / GG to charge sharing on 5 of 256 vectors).
+- **LEV1_CD_X4 on two rows** (`shapt/tall.py`). One row has no track assignment for it (over its
+  fingered nG pull-downs seven nets, four operands, the foot, the inner node and the node, cross
+  every column; the row has six tracks beside the clock spine). Two template rows, each routed
+  alone by the same router, the upper one mirrored about the shared VDD rail (VSS, VDD, VSS):
+  the lower row holds OAI21 (GG), bits 1..0 and NOR2 (GP), the upper row bits 3..2, each bit
+  pair's pieces in an order that keeps the operands' tracks short (`lev1_cd.BIT_ORDER`; in node
+  order the pair has no track assignment, `tests/test_tall.py`). The nets of both rows, nP32 and
+  nG32, are pins of both rows' Specs, so the router lands them; one Metal4 strap each joins the
+  two landings (a Metal5 jog where the landings do not overlap in x); the two clock spines meet
+  on Metal2 risers across the band between them, which holds no other Metal2. The cell is flat,
+  2 x 3.78 um high (`Built.height`): the frame has a TAP in each row on each side, the array puts
+  two-row cells in a band of two rows above the others, `kit_abutment` puts them in all four
+  orientations with the kit cell in both rows on each side, the LEF and the area reports read the
+  height, and the tiler refuses them (the pitch-matched tiler, `docs/spec.md` §3.2, is not built). 548.0 um2 against LEV1_DOM_X4's 626.0 um2.
+- **LEV3_CD's c12** is one OAI21(nG2; nP2, nG10) over two one-transistor dynamic nodes (was
+  INV -> AOI21 -> INV): c12 672 -> 384 ps at tt 0.8 fF, BK32_MIX extracted 2304 -> 2144 ps.
+- **The trees** are still built from the X1 leaves (the old floorplan); the X4 drives are for
+  the pitch-matched trees (`docs/spec.md` §3.2). Planted faults in the drives: LEV2_DOM_X4 P1 <-> G1 and
+  LEV3_DOM_X4's PP keeper drain cut, each caught (LVS, function check, keeper test).
+
+## Leaf timing tables
+
+- **The tree's input slew** (`shapt/sim/tree_slew.py`, `make tree-slew`): out/gds/BK32_MIX.gds with a
+  Metal4 text label on the branch of every net that feeds a LEV2/LEV3 data input (so Magic names
+  it; the geometry is the macro's), Magic C-only extraction as the tree bench's, the tree bench's
+  stimulus on the critical vector and all ones; 10-90 % rise in evaluate. At tt the 18 nets rise
+  in 92.5 ps (GG_1) to 1323.5 ps (c16, LEV3_CD -> LEV3_CD on its trunk), median 383 ps (PP15 979.7,
+  GP_4 681.0, c4 510.1 ps); at ss 146.8 to 2079.1 ps (c16). `timing.TREE_SLEW` is the largest, per
+  corner (1323.5 / 2079.1 ps); `tests/test_timing_slew.py` holds it equal to the committed JSON.
+- **The driver** (`timing.tree_edge`): each 1-input of a footless leaf is one linear ramp with
+  that 10-90 % time (0-100 % = slew / 0.8), an ideal source starting 200 ps after the ideal clock
+  edge (the clock is high at the pin by then; checked per cycle). Ideal, because the slew was
+  measured at the pin in the tree with the pin's own load; a finite driver's edge would change with
+  each drive's input C. The bench measures the edge at the pins every cycle and stops if it is
+  more than 10 % off (`check_slew`). Delay from the 1-inputs' 50 % rise. The fast edge is the old
+  bench (each 1-input a copy of the clk pin: 126 to 132 ps 10-90 % there at tt, CLKBUF at its rated
+  load). Footed leaves (LEV1_*) take their operands in precharge: their input edge is the clock's.
+- **Tables**: every leaf drive (`timing.LEAVES`: the cells of `shapt.cells` whose `base` is a leaf;
+  `CRITICAL`, `FOOTLESS` keyed by the base) on each output's worst vector at 0.8 fF, at 5, 10, 20,
+  40 fF and its rated load (`shapt.sizing.rated_load_ff`), tt and ss, each input edge
+  (`reports/cells_timing.md`, section "Leaf timing tables"). The X1 leaves' slowest output at the
+  rated load, tt (FO4 = the kit inverter's, 78.2 ps):
+
+  | leaf | rated load | fast edge | tree slew (1323.5 ps) |
+  |---|---|---|---|
+  | LEV1_DOM | 3.04 fF | clock (footed): GP 788.1 ps, 10.08 FO4 | - |
+  | LEV1_DOM_X4 | 30 fF | clock (footed): GG 406.7 ps, 5.20 FO4 | - |
+  | LEV1_CD | 3.26 fF | clock (footed): GG 728.8 ps, 9.32 FO4 | - |
+  | LEV1_CD_X4 | 30 fF | clock (footed): GG 252.3 ps, 3.23 FO4 | - |
+  | LEV2_DOM | 3.04 fF | GGP 459.7 ps, 5.88 FO4 | GGP 1057.8 ps, 13.52 FO4 |
+  | LEV2_DOM_X4 | 30 fF | GGG 201.2 ps, 2.57 FO4 | GGG 544.0 ps, 6.95 FO4 |
+  | LEV3_DOM | 3.04 fF | PP 468.0 ps, 5.98 FO4 | c16 1057.8 ps, 13.52 FO4 |
+  | LEV3_DOM_X4 | 30 fF | PP 231.2 ps, 2.96 FO4 | PP 603.9 ps, 7.72 FO4 |
+  | LEV3_CD | 3.26 fF | c16 446.6 ps, 5.71 FO4 | c16 1001.9 ps, 12.81 FO4 |
+  | LEV3_CD_X4 | 30 fF | c16 199.3 ps, 2.55 FO4 | PP 435.1 ps, 5.56 FO4 |
+
+  `leaf_rated_fo4` (goal <= 2.0 FO4, 156 ps) is in the unmet list at 13.52 FO4 (LEV2_DOM GGP,
+  X1; the X4 drives at 30 fF: 2.55-3.23 FO4 with the fast edge or the clock, 5.56-7.72 with the
+  tree's 1323.5 ps edge, most of it the edge itself: the delay runs from the inputs' 50 %).
+  With the tree's slow edge the X1 footless leaves' slowest outputs take 540
+  to 600 ps more than with the clock copy: the minimum pull-down stacks conduct little while their
+  gates creep up, against the 0.15 um keepers (the two are not separated here). The tables run in a
+  cycle twice the rated one (`timing.LEAF_STRETCH`): X1 leaves at 20-40 fF did not settle in
+  1 + 2 ns at ss (LEV1 GP low at the end of evaluate, LEV3_CD c8 high at the end of precharge).
+- **CI**: `make timing-ci` adds the 8 tt rated-load runs: 42.6 s of ngspice, about 25 s on 2 cores
+  (here `make timing-ci` took 197 s with them and 204 s with `--leaf-tables none`: within the
+  machine's noise), and `tests/test_timing_slew.py` (24 tests, about 6 s): the rated-load tree-slew entry of LEV2_DOM
+  against an independent deck (agrees within 0.1 %; tolerance 2 %, twice, half or the fast-edge
+  entry fail), the driver's edge at the pins within 10 % (9 % passes, 11 % stops the run), its step test, the
+  committed table complete and rising with the load, every rated row measured in CI,
+  `leaf_rated.json` equal to the CI table. A row of the full table that CI does not measure is
+  printed with `-` and not compared (`timing.agree`); a row CI does not print is still flagged.
+
+## CI budget (`make test` on 2 cores)
+
+`.ci/run` has 60 minutes (`docs/spec.md` §9.2). The run before the bench time steps were capped
+(`bench.tran`, "Honest numbers" above) took 5294 s on the CI machine; with the 10 ps time steps
+the tree and adder benches cost 2 to 5 times more. A clean clone pinned to 2 cores here
+(`taskset -c 0,1`, HOME an empty folder) took 42.5 min before the wiring change (9e10305),
+all 449 tests passed: setup 0.3, products 28.1 (gds 1, func 0.7, lvs 2.7, drc 3.1; then
+timing-ci, docs, rowblock, report, rowreport and trees side by side for 10.9; compare-ci, after
+trees, 9.8), pytest 14.2. The wiring change added the larger kit abutment DRC (about 3 min of one job),
+`make parasitics-ci` (about 1 min) and three CP-SAT passes for CSEL4 (the lazy cut exclusion;
+`make gds` 2.6 min). On that code, clean clones pinned to 2 cores here, each beside
+another long run on other cores: 55.0 min, all 498 tests passed (products 38.6, pytest 16.5;
+none skipped); the run before it, beside the last `make compare`, 59.9 min. The longest tests: the CI Liberty regeneration 382 s, the 25-sample leaf
+Monte Carlo 329 s, the BK32_DOM pre-layout check 181 s, the swapped-carries tree check 168 s,
+the adder step test 159 s. That is near the budget; what comes next (sizing, the pitch-matched
+trees, the Liberty sign-off) must pay for what it adds. The leaf timing tables add
+about 25 s to `make timing-ci` and 6 s of tests (measured on their own; the whole `make test`
+was not rerun on a clean clone for them).
+CI time work (branch h5-ci-time; this machine, `taskset -c 2,3`, `make -j 2 -O ci-products` from
+`rm -rf out`, then the CI's pytest line): products 1912 -> 1688 s (idle core time 218 -> 28 s:
+`compare-ci-run` no longer ends alone; DRC in 4 KLayout runs instead of 29, 752 -> 247 s of
+run time; `make func` 294 -> 205 s, its longest checks first and a sized drive's identical
+fingers as one device; the tree and adder benches without the extracted netlists' 0 F
+capacitors, the tree runs 868 -> 723 s, every figure of `out/results/trees.json` the same);
+pytest 910 -> 911 s (649 -> 675 passed; the new tests take 17 s). In all 2822 -> 2599 s.
+The drive sizing as a whole (the five X4 drives in every check, their timing tables in `make timing-ci`,
+`tests/test_precharge.py`, `make spine-ci`), with that work: a clean clone pinned to 2 cores
+here (`taskset -c 0,1`, empty HOME, nothing else running, main at 214b90c) took 2960 s = 49.3 min, 730 tests
+passed (setup 3.2, products 29.3, pytest 16.8 min). The longest tests: the 25-sample leaf Monte
+Carlo's setup 234 s, the CI Liberty regeneration 225 s, the adder step test 118 s, the
+swapped-carries tree check 96 s.
+What keeps `make test` inside the budget:
+
+- the products are built `make -j $(J)` (`make ci-products`) and every step takes its extra
+  jobs from make's jobserver (`shapt/jobs.py`): at most J jobs run, and the steps' serial
+  stretches (ORFS, a tree's last ngspice run, KLayout) are filled by other steps;
+- pytest runs in J workers, one test file per worker (`pytest-xdist --dist loadfile`: a
+  file's session caches stay in one process), one job each; no two test files write one
+  scratch folder; `--durations=15` names the longest tests in every run;
+- the cell router's CP-SAT answers are kept in `out/cache/cpsat/` (a hash of the model):
+  CSEL4's 55 s solve happens once per `make clean`, not in every process that builds it;
+- `make timing-ci` instead of `make timing` (every vector at tt 0.8 fF only), held within 2 %
+  against the committed `reports/cells_timing.md`; the pre-layout function test reads the
+  verdicts `make func` wrote;
+- reduced runs checked against the committed full runs: `make trees` (the 32-bit trees on
+  12 vectors at tt and the critical vector and all zeros at ss and ff, the 64-bit and
+  Han-Carlson trees at tt, a 4-sample tree Monte Carlo) against `make trees-full`; the leaf
+  Monte Carlo on 25 samples against `make mc N=1000`; `make compare-ci` against `make compare`;
+- the row block is 16 bits (every row cell); the kit adder's own flow is a committed fixture.
