@@ -137,6 +137,22 @@ def test_marker_refuses_an_unknown_fault_or_a_broken_line(tmp_path):
 
 
 @pytest.mark.tools("iverilog")
+def test_tool_outputs_of_a_damaged_copy_are_marked_once(tmp_path):
+    """mark_outputs puts the marker first in the netlists a tool wrote from a damaged copy
+    (Magic's .spice, the adapted .cdl), once, and leaves other files alone."""
+    (tmp_path / "extract").mkdir()
+    a = tmp_path / "extract" / "X_frame_pex.spice"
+    a.write_text("* NGSPICE file created from X_frame.ext\n.subckt X_frame A Y\n.ends\n")
+    b = tmp_path / "X.cdl"
+    b.write_text(".SUBCKT X A Y\n.ENDS\n")
+    log = tmp_path / "magic.log"
+    log.write_text("done\n")
+    assert faults.mark_outputs(tmp_path, "net_swap", "extracted from a damaged GDS") == [b, a]
+    assert faults.is_marked(a) and faults.is_marked(b) and log.read_text() == "done\n"
+    assert a.read_text().splitlines()[1] == "* NGSPICE file created from X_frame.ext"
+    assert faults.mark_outputs(tmp_path, "net_swap", "again") == []
+
+
 def test_marked_verilog_still_compiles(tmp_path):
     """The Verilog marker is a comment to the tool: a marked copy of the cells compiles."""
     import subprocess

@@ -116,13 +116,21 @@ def _distinguishing(cell: str, a: str, b: str, n: int = 6) -> list[int]:
 
 
 def _post(cell: str, paths: dict, tag: str, corner="tt", vectors=None):
-    ex = post.extracted_netlists(cell, paths["gds"], paths["dir"] / f"post-{tag}")
+    ex = _extract(cell, paths, paths["dir"] / f"post-{tag}")
     return post.check_post(cell, corner, "pex", extracted=ex, vectors=vectors,
                            workdir=paths["dir"] / f"post-{tag}")
 
 
+def _extract(cell: str, paths: dict, where: Path) -> dict:
+    """Magic's netlists of the frame in paths; of a damaged frame, marked as its fault's."""
+    ex = post.extracted_netlists(cell, paths["gds"], where)
+    if "fault" in paths:
+        faults.mark_outputs(where, paths["fault"], f"{cell}_frame extracted from the damaged layout, {paths['what']}")
+    return ex
+
+
 def _ex(paths: dict, cell: str) -> dict:
-    return post.extracted_netlists(cell, paths["gds"], paths["dir"] / "post")
+    return _extract(cell, paths, paths["dir"] / "post")
 
 
 # ------------------------------------------------------------------ a. LEV2_DOM P1 <-> G1

@@ -13,6 +13,8 @@ damage is code of this package only.
   damages, which design kinds it applies to and which check must catch it.  ``KINDS`` of
   a module maps each design kind it applies to to the tests that plant it there (all of
   them run in CI, every run).
+- ``mark_outputs(folder, fault, what)`` puts the marker first in the netlists a tool (Magic)
+  wrote from a damaged GDS, so that the damaged design's netlists carry it too.
 - ``write(path, text, fault, what)`` writes a damaged copy whose first line is the marker
   ``DELIBERATE TEST BUG: <fault>: <what>`` in the format's own comment syntax
   (``COMMENTS``); a suffix it does not know is refused.  GDS has no comment: a damaged GDS
@@ -115,6 +117,19 @@ def write(path, text: str, fault: str, what: str) -> Path:
     return p
 
 
+def mark_outputs(folder, fault: str, what: str) -> list[Path]:
+    """Put the marker first in every netlist a tool wrote under ``folder`` from a damaged
+    copy (Magic's extraction of a damaged GDS, its adapted netlists), so that no netlist of
+    the damaged design lies on disk unmarked; returns the files marked now."""
+    done = []
+    for p in sorted(Path(folder).rglob("*")):
+        if p.is_file() and p.suffix.lower() in (".spice", ".cdl", ".sp", ".cir") and not is_marked(p):
+            text = p.read_text()
+            p.write_text(marker(p.suffix, fault, what) + "\n" + text)
+            done.append(p)
+    return done
+
+
 def is_marked(path) -> bool:
     """Whether the file at ``path`` starts with a marker line."""
     first = Path(path).read_text().split("\n", 1)[0]
@@ -210,4 +225,4 @@ class CellFault:
         cdl = write(d / f"{self.cell}.cdl", text, self.fault, f"{self.cell} hand CDL, {self.what}")
         ref = write(d / f"{self.cell}_frame.cdl", frame_cdl(self.cell, text), self.fault,
                     f"{self.cell}_frame reference, {self.what}")
-        return dict(gds=gds, frame_cdl=ref, cdl=cdl, dir=d)
+        return dict(gds=gds, frame_cdl=ref, cdl=cdl, dir=d, fault=self.fault, what=self.what)
