@@ -7,6 +7,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
+import faults
 from faults import shape_moved, shape_removed
 from shapt import cells, flow, tile
 from shapt.build import write_gds, write_text
@@ -109,6 +110,7 @@ def test_lvs_catches_the_only_contact_of_a_node_removed(tmp_path):
     write_text(ref, tile.frame_cdl("DOM_OR2"))
     assert not lvs.run(gds, ref, top.name, tmp_path / "lvs").match
     ext = magic.extract(gds, top.name, tmp_path / "magic")
+    faults.mark_outputs(tmp_path / "magic", shape_removed.NAME, "DOM_OR2_frame extracted without B's poly contact")
     assert not netgen.run(Path(ext["lvs"]), ref, top.name, tmp_path / "netgen").match
 
 
