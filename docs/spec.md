@@ -224,9 +224,9 @@ extraction keeping same-named pieces apart (unmet `fault_opens`).
 - §9.1 Two commands on a fresh machine (the README's): `make setup && make` (install, then
   every product) and `make test` (the CI-sized products from source, then the tests).
   `.ci/run` runs `make setup`, `make clean` and `make test J=<the machine's cores>`, capped
-  by memory; it installs all it uses (apt after `apt-get update`, pip), needs nothing under
-  `$HOME`, rebuilds every cell from source, prints the unmet list and its own wall time at
-  its end, every run.
+  by memory; it installs all it uses that the machine does not have (pip; an apt package only
+  after `apt-get update`), writes nothing under `$HOME`, rebuilds every cell from source, and
+  prints the unmet list and its own wall time at its end, every run.
 - §9.2 `.ci/run` ends within 60 minutes on the machine it runs on, and within 60 minutes on 2
   cores (`ci_time_2core`: measured only by a run whose machine has 2 cores).
 
