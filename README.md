@@ -225,11 +225,13 @@ clone with `../shared` beside it and HOME an empty folder:
 
 | run | commit | machine | wall time | tests |
 |---|---|---|---|---|
-| `make setup && make clean && make test J=8` | 603708b | 8 cores, 24 GB | 43.2 min (pytest 20.1) | 724 passed, 6 failed (the reference text's old file name) |
-| `bash .ci/run`, `taskset -c 0,1` | 214b90c | 2 cores | 49.3 min (setup 3.2, products 29.3, pytest 16.8) | 730 passed |
+| `bash .ci/run` | 27fa792 | 8 cores, 24 GB (J = 8) | 33.6 min (pytest 16.5) | 825 passed |
+| `bash .ci/run`, `taskset -c 0,1` | 27fa792 | 2 cores (J = 2) | 108.5 min (pytest 34.7; `compare-ci-run` 34.9) | 825 passed |
 
-The longest steps do not split across cores: the CI Liberty regeneration (409 s at J=8), the
-leaf Monte Carlo's setup (310 s), `compare-ci-run` (about 20 min: ORFS and the block's DRC).
+The 2-core time is over the specification's 60 minutes and stays in the unmet list
+(`ci_time_2core`). The longest steps do not split across cores (27fa792, J = 8, then J = 2): the tt Liberty
+regeneration in CI (372 s, 439 s), the leaf Monte Carlo's setup (282 s, 508 s), `compare-ci-run`
+(878 s, 2093 s: ORFS and the block's DRC).
 How the budget was kept: `docs/notes.md` ("CI budget").
 
 ## Known problems (measured, not yet fixed)

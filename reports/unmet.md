@@ -2,7 +2,7 @@
 
 Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured results named in each row (read, never simulated here); each row names the section of the specification (`docs/spec.md`) it comes from. A figure leaves this list only when it is read and meets its goal; a missing product keeps its row as "not measured".
 
-## Figures not yet met (19 of 26)
+## Figures not yet met (20 of 26)
 
 | id | spec | figure | goal | measured now | where measured |
 |---|---|---|---|---|---|
@@ -24,7 +24,8 @@ Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured resu
 | liberty_ci_whole | §4.1 | Share of the committed row-cell Liberty (cell, input pin, corner) that CI regenerates (out/row/regen, written by tests/test_rowcells.py) | >= 1 | 0.5 (33 of 66 (cell, input, corner); tt 15 of 22, ss 9 of 22, ff 9 of 22) | `liberty_regen_share`: views/lib, out/row/regen |
 | drive_cdl_by_hand | §2.7 | Sized drives whose CDL holds exactly the devices shapt.sizing writes from the layout's own Spec (a schematic derived from the layout) | <= 0 drives | 5 drives (5 of 5 drives: LEV1_DOM_X4, LEV1_CD_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4) | `drive_cdl_from_spec`: shapt/cells |
 | tree_noise | §3.4 | Highest evaluate noise on a carry that must stay low, every tree run of `make trees` (schematic and extracted, every corner), in VDD of its corner | <= 0.1 VDD | 0.1567 VDD (BK32_MIX post tt: 0.188 V on c4 (rand0)) | `tree_noise_vdd`: out/results/trees.json |
-| ci_time_2core | §9.2 | .ci/run's wall time on a 2-core machine (measured only by a run whose machine has 2 cores) | <= 60 min | not measured: this run had 8 cores (J = 8) and took 42.4 min; the 2-core time is measured only by a run on 2 cores | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
+| ci_time | §9.2 | .ci/run's wall time on the machine it ran on (out/ci/run.json to out/ci/run_end.json) | <= 60 min | 108.5 min (2 cores, J = 2) | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
+| ci_time_2core | §9.2 | .ci/run's wall time on a 2-core machine (measured only by a run whose machine has 2 cores) | <= 60 min | 108.5 min (2 cores, J = 2) | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
 
 ## Not built (17)
 
@@ -48,4 +49,4 @@ Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured resu
 | minmax_both_orders | §8.3 | Every worst, least or greatest value judged, reported or written to Liberty tested on unequal inputs in both orders |
 | independent_bench | §8.4 | The headline figure of every report recomputed in CI by a bench that shares no measuring code (kit FO4, each leaf's slowest output, BK32 worst carry and energy, the adder delay, a Monte Carlo mean and sigma, the kit adder's STA against ngspice) |
 
-Met: bk32_mix_sized_pre (9.053 FO4 (708.1 ps (c28) / FO4 78.2 ps)); bk32_mix_energy (1.704 pJ (1704 fJ)); inv_x1_fo4 (1.339 % (INV_X1 89.3 ps, FO4x 88.1 ps)); leaf_delay_before (0.9381 (LEV1_DOM GG: 703.6 ps / 750.0 ps)); clkbuf_drive (1.904 FO4 (CLKBUF_X4, 126.33 fF per buffer, ss: 231.0 ps / FO4 121.3 ps)); leaf_drives_mc (0 samples (LEV1_DOM_X4 GP: 0 of 50 (every row: >= 50))); ci_time (42.37 min (8 cores, J = 8)).
+Met: bk32_mix_sized_pre (9.053 FO4 (708.1 ps (c28) / FO4 78.2 ps)); bk32_mix_energy (1.704 pJ (1704 fJ)); inv_x1_fo4 (1.339 % (INV_X1 89.3 ps, FO4x 88.1 ps)); leaf_delay_before (0.9381 (LEV1_DOM GG: 703.6 ps / 750.0 ps)); clkbuf_drive (1.904 FO4 (CLKBUF_X4, 126.33 fF per buffer, ss: 231.0 ps / FO4 121.3 ps)); leaf_drives_mc (0 samples (LEV1_DOM_X4 GP: 0 of 50 (every row: >= 50))).
