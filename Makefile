@@ -30,13 +30,13 @@ export XDG_CACHE_HOME := $(TOOL_HOME)/cache
 export XDG_STATE_HOME := $(TOOL_HOME)/state
 export XDG_DATA_HOME := $(TOOL_HOME)/data
 
-.PHONY: all setup gds lef drc lvs func verilog post trees trees-full mc-trees timing timing-ci mc report docs test ci-products clean publish reports unmet unmet-ci
+.PHONY: all setup gds lef drc lvs abutnets func verilog post trees trees-full mc-trees timing timing-ci mc report docs test ci-products clean publish reports unmet unmet-ci
 # what `make test` builds before pytest (and `make`, the main job, with the unmet list).
 # The order is the order `make -j` starts them in once their prerequisites are built: the
 # two longest steps first after gds (compare-ci-run: its ORFS and block DRC stretches run on
 # one core and are filled by the others; trees), then the rest by length, so that the last
 # steps to end are short ones (started last, compare-ci-run ran alone for its last 6 min)
-CI_PRODUCTS = gds func compare-ci-run trees timing-ci drc lvs rowblock parasitics-ci fo4 sized-tree-ci spine-ci docs report rowreport compare-ci
+CI_PRODUCTS = gds func compare-ci-run trees timing-ci drc lvs abutnets rowblock parasitics-ci fo4 sized-tree-ci spine-ci docs report rowreport compare-ci
 all: $(CI_PRODUCTS)
 	@$(MAKE) --no-print-directory unmet-ci
 
@@ -69,6 +69,12 @@ drc: gds
 
 lvs: gds
 	$(PYTHON) -m shapt.flow lvs -j $(J)
+
+# abutment connectivity: every ordered pair of our cells, and each beside every kit neighbour,
+# in the four orientation pairs of a row, extracted (KLayout): no net but the rails joins
+# across the common edge (DRC cannot see a short between touching shapes) -> out/abutment/
+abutnets: gds
+	$(PYTHON) -m shapt.verify.abutnets
 
 # pre-layout function check of every hand CDL at tt and ss against shapt/model.py
 func:

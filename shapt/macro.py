@@ -4,8 +4,9 @@ Placement: the rows of the tree's floorplan (``Tree.rows``), row 0 at y = 0,
 row 1 mirrored above it (the two share the VDD rail), each row
 TAP | cells abutting ... | TAP, a TAP inserted wherever the next device would sit
 more than ``T.tap_every`` from a tie (cells wider than that carry their own
-taps).  The cells of a row abut, so the row's CLKBUFs drive one Metal2 clock
-spine (a Metal2 piece carries it over a TAP).  Upper rows place each leaf near the
+taps).  The row's CLKBUFs drive one Metal2 clock spine that the tiler draws from
+the row's first clocked cell to its last (the cells' own spines stop short of their
+edges, so abutment alone joins no clock).  Upper rows place each leaf near the
 row-0 leaves it talks to and fill the gaps with TAPs, so every row spans the macro.
 
 Routing over the cells, on the two layers the leaves leave free:
@@ -305,6 +306,20 @@ def rail_stack(cell, x, y_rail, y):
     prims.m3_track(cell, snap(x - need / 2), snap_up(x + need / 2), y)
 
 
+def draw_spines(top, placed, builts, n_rows: int) -> None:
+    """Each row's Metal2 clock spine: one track from its first clocked cell to its last,
+    R.Mn_b/2 inside their outer edges as in a cell, over the gaps between the cells'
+    own spines (a cell's spine stops R.Mn_b/2 inside its edges, shapt/stack.py) and the
+    TAPs between them."""
+    edge = snap_up(R.Mn_b / 2)
+    for r in range(n_rows):
+        run = sorted((x, x + builts[c].width) for _, c, x, rr in placed if rr == r and builts[c].clock)
+        if not run:
+            continue
+        y = r * T.H + T.y_clk if r % 2 == 0 else (r + 1) * T.H - T.y_clk
+        prims.m2_track(top, snap(run[0][0] + edge), snap(run[-1][1] - edge), y)
+
+
 def build(name: str, builts: dict | None = None) -> Macro:
     from . import cells
     t = treemod.describe(name)
@@ -319,15 +334,7 @@ def build(name: str, builts: dict | None = None) -> Macro:
         mirrored = r % 2 == 1
         top.add(gdstk.Reference(builts[cname].cell, (x, (r + 1) * T.H if mirrored else r * T.H),
                                 x_reflection=mirrored))
-    # a TAP inside a row's run of clocked cells: the spine crosses it on Metal2
-    for r in range(len(t.rows)):
-        row = sorted((x, c) for _, c, x, rr in placed if rr == r)
-        clk = [k for k, (_, c) in enumerate(row) if builts[c].clock]
-        for k in range(clk[0], clk[-1]) if clk else ():
-            x, c = row[k]
-            if c == "TAP":
-                y = r * T.H + T.y_clk if r % 2 == 0 else (r + 1) * T.H - T.y_clk
-                prims.m2_track(top, x, snap(x + builts[c].width), y)
+    draw_spines(top, placed, builts, len(t.rows))
     # power straps over the end TAPs of the upper row: VSS at the left end, VDD at the
     # right end (far apart, so a block's top-metal stripes can land on each alone)
     row1_taps = [x for inst, c, x, r in placed if c == "TAP" and r == len(t.rows) - 1]

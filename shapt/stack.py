@@ -15,8 +15,10 @@ Wiring: every contacted column gets a vertical Metal1 stub; nets that touch
 more than one column get a horizontal Metal2 track, chosen by a small search
 that keeps the two stubs of a column apart (M1_b) and tracks apart (Mn_b).
 VSS / VDD columns run their stub into the rail.  A clocked cell carries the
-clock net on the template's clock spine track, full width, so clocks abut
-like rails.
+clock net on the template's clock spine track, across the cell but R.Mn_b/2
+inside each edge: two cells that abut never join their clocks (nor any other
+net but the rails); a tiler that wants one clock along a row draws the spine
+over the run (shapt/macro.py).
 """
 from __future__ import annotations
 
@@ -95,7 +97,7 @@ class Built:
     devices: list[Dev]
     pins: dict[str, list[tuple[float, float, float, float]]] = field(default_factory=dict)
     tracks: dict[str, float] = field(default_factory=dict)
-    clock: str | None = None     # net on the Metal2 clock spine (abuts)
+    clock: str | None = None     # net on the Metal2 clock spine (inside the edges)
     land_pins: bool = True       # Spec.land_pins
     m3_pins: dict[str, tuple] = field(default_factory=dict)   # pin net -> its Metal3 landing
     taps: int = 0                # tap pairs inside the cell (cells wider than T.tap_every)
@@ -313,8 +315,9 @@ class Router:
 
     def _footprint(self, n, layer):
         """{2: [...], 3: [...]} x-intervals the net occupies on Metal2 / Metal3 at its y."""
-        if n == self.clock:
-            return {2: [(0.0, self.width)], 3: []}
+        if n == self.clock:     # the spine, R.Mn_b/2 inside each edge (the tiler joins spines)
+            edge = snap_up(R.Mn_b / 2)
+            return {2: [(edge, snap(self.width - edge))], 3: []}
         xs = sorted({self.xs[t.slot] for t in self.routed[n]})
         end = R.V1_a / 2 + R.Mn_c1
         area = R.Mn_d / R.Mn_a

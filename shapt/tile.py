@@ -99,9 +99,11 @@ def array(builts: dict, names: list[str], nrows: int = 3):
     """Every one-row cell side by side in each row (rotated order per row), rows mirrored
     in turn; the cells two rows high (shapt.tall) side by side in a band of two rows above
     them, starting at an even row (VSS below, the band's rows sharing VDD), with a TAP in
-    each of its rows where a row of one-row cells has one."""
+    each of its rows where a row of one-row cells has one.  Every cell's pins and clock
+    are nets of their own in the CDL (only the rails are shared), so the array's LVS
+    fails where two abutting cells join a net."""
     top = gdstk.Cell("array")
-    insts, clock_runs = [], []
+    insts = []
     single = [n for n in names if builts[n].rows == 1]
     tall = [n for n in names if builts[n].rows == 2]
     if len(single) + len(tall) != len(names):
@@ -124,7 +126,6 @@ def array(builts: dict, names: list[str], nrows: int = 3):
         if r % 2:
             order = order[::-1]
         x = 0.0
-        prev_clocked = None
         for i, n in enumerate(_row_with_taps(order, builts)):
             b = builts[n]
             if r == band and b.rows == 1:      # a TAP of the band: one in each of its rows
@@ -134,20 +135,7 @@ def array(builts: dict, names: list[str], nrows: int = 3):
             else:
                 top.add(row_ref(b.cell, x, r))
                 insts.append((f"r{r}_{i}", n))
-            inst = f"r{r}_{i}"
-            if b.clock:     # the Metal2 spine joins the clock of abutting clocked cells
-                if prev_clocked is not None:
-                    clock_runs[-1].append(inst)
-                else:
-                    clock_runs.append([inst])
-                prev_clocked = inst
-            else:
-                prev_clocked = None
             x += b.width
-    clock_net = {}
-    for k, run in enumerate(clock_runs):
-        for inst in run:
-            clock_net[inst] = f"clk_{k}"
     lines = [f".SUBCKT array {' '.join(sorted(set(vdd_of_row.values())))} VSS"]
     for inst, n in insts:
         ports = {}
@@ -156,8 +144,6 @@ def array(builts: dict, names: list[str], nrows: int = 3):
                 ports[p] = vdd_of_row[int(inst[1:].split("_")[0])]
             elif p == "VSS":
                 ports[p] = p
-            elif inst in clock_net and p == builts[n].clock:
-                ports[p] = clock_net[inst]
             else:
                 ports[p] = f"{p}_{inst}"
         lines += flat_devices(n, inst, ports)

@@ -265,7 +265,7 @@ EDGES = {
     "ci_time_2core": (lambda c: set_ci_time(c, 3600),                   # 60 min on 2 cores
                       lambda c: set_ci_time(c, 3606)),
 }
-UNBUILT = {"leaves_pitch_matched", "tree_liberty", "row_abutment_no_short", "data_buffers", "row_speed_area",
+UNBUILT = {"leaves_pitch_matched", "tree_liberty", "data_buffers", "row_speed_area",
            "adder_map", "liberty_signoff", "liberty_independent_bench", "lvs_size_port_faults", "gcd_block",
            "block_constraints", "fault_opens", "checks_fail_closed", "one_solver_setting", "gates_just_past",
            "minmax_both_orders", "independent_bench"}

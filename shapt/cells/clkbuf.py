@@ -6,8 +6,9 @@ rated for 16 INV_X1 input loads (about 43 fF: the clk pins of about 8 domino cel
 of DOM_OR2 size).  CLKBUF_X4: a 4x inverter into a 16x one, rated for 64 INV_X1 inputs
 (about 170 fF): the clock of the sized leaves (shapt/sizing.py; LEV1_DOM_X4's feet
 alone are some 50 fF) or a whole spine of X1 leaves (197 fF from eight CLKBUFs in
-BK32_MIX) from one buffer.  Its output CK rides the template's Metal2 clock spine, so
-a row of clocked cells abutting it receives the clock by abutment.
+BK32_MIX) from one buffer.  Its output CK rides the template's Metal2 clock spine, which stops
+R.Mn_b/2 inside the cell's edges (two buffers side by side never join their outputs);
+the tiler draws the spine over a row of clocked cells that the buffer heads.
 """
 from ..stack import Spec, build as stack_build
 from .inv import WN, WP

@@ -48,6 +48,7 @@ FAULTS = (
     "cell_swap",
     "shape_removed",
     "shape_moved",
+    "spine_to_edge",
     "lef_pin",
     "liberty_value",
     "verilog_model",

@@ -39,9 +39,12 @@ nanometer technologies* ("the paper"); its table values live in one fixture,
 - §2.1 Template: the kit's `CoreSite` (0.48 x 3.78 um), Metal1 rails 0.44 um on the cell edges,
   every cell a whole number of sites wide and one or more rows high, tapless but for TAP. Every
   cell abuts every kit cell (fillers, decaps, antenna diode, ties, logic) and every SHAPT cell
-  in all four row orientations, DRC clean. No signal shape of a row cell reaches the cell's
-  edge, so two abutting cells never join two nets, and a check of the abutment layout fails
-  when they do (unmet `row_abutment_no_short`).
+  in all four row orientations, DRC clean. No signal shape of a cell reaches the cell's edge
+  (a clock spine stops `R.Mn_b`/2 inside it; a tiler that wants one clock along a row draws
+  the spine over the run), so two abutting cells never join two nets: every ordered pair of
+  cells, and each beside every kit neighbour, in the four orientation pairs of a row, is
+  extracted and joins nothing but its rails (`make abutnets`, `shapt/verify/abutnets.py`),
+  and the LVS of the abutment array keeps every cell's nets its own.
 - §2.2 Domino gates of the paper's Section 3.1 (Figure 2a-b): DOM_OR2, DOM_AND2, footed, with
   keeper.
 - §2.3 Tree leaves, each from its equation of the paper:

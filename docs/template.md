@@ -42,7 +42,7 @@ kit's standard-cell frame, so the cells abut sg13g2_stdcell and OpenROAD places 
 | `trk_hi` | 3.195 | highest Metal2 track |
 | `pin_pad_w` | 0.210 | width of a row cell's pin pad on a gate: holds the kit's Via1 (V1_a + 2 V1_c) |
 | `pin_pad_h` | 0.430 | its length: the Via1 pad (V1_a + 2 V1_c1) and M1_d area |
-| `y_clk` | 3.195 | clock spine: Metal2 track at this y, full width of every clocked cell (abuts like a rail); the macro's vertical clock trunk is Metal4 |
+| `y_clk` | 3.195 | clock spine: Metal2 track at this y across every clocked cell, Mn_b/2 inside its edges (abutting cells never join clocks; the tiler draws a row's spine over its run); the macro's vertical clock trunk is Metal4 |
 | `tap_every` | 20.000 | tap policy: a TAP cell at least every this many um of row (LU_a, LU_b = 20 um) |
 | `tap_w` | 0.960 | TAP cell width (n-tap under VDD, p-tap under VSS) |
 
@@ -66,8 +66,10 @@ added. Pins are Metal1 stubs or gate pads (8/2 pin + 8/25 text), as in the
 kit's cells; a row cell's pin that spans columns also has its Metal2 track and
 one Metal3 landing on it (a block router's Via3 from Metal4), a tree leaf's every
 pin a Metal3 landing for the tiler's Metal4. Clocked cells carry their clock on the Metal2 spine
-track at `y_clk` across the whole cell: a clock buffer (CLKBUF) abutting a row of
-domino cells clocks them by abutment.
+track at `y_clk` across the cell, Mn_b/2 inside each edge: no signal shape reaches a
+cell's edge, so two abutting cells join nothing but their rails (`make abutnets`). The
+tiler draws each row's spine from its first clocked cell to its last, so a clock buffer
+(CLKBUF) at the head of a row of domino cells clocks them all.
 
 ## Tap policy
 

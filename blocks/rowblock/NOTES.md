@@ -5,14 +5,38 @@ What changed in the row cells' abstract and why, for any ORFS block that reads
 
 ## LEF pin access (views/lef/shapt_row.lef, shapt/views/lef.py)
 
-- A signal pin's PORT is its **Metal1 only** (`SIGNAL_PIN_LAYERS`), as in the kit's cells
-  (since the wiring change after commit 9e10305): the pin's Metal1 stub (a drain strip
-  between its contacts) or, for a pin on one gate, a pad of `T.pin_pad_w` x `T.pin_pad_h` (0.21 x 0.43 um) on the gate contact.
-  Each holds the kit's Via1 (Via1_YY, a 0.21 x 0.29 Metal1 pad); the router lands one there
-  and leaves on Metal2. `tests/test_rowcells.py` checks every pin has a rectangle that long.
-- The rest of the pin's own metal (vias, an inner Metal2 track joining its gates) is
-  **OBS**, with all inner nets' Metal1/Metal2. Row cells have no Metal3.
-- VDD/VSS: the Metal1 rails and everything joined to them, unchanged (`SHAPE ABUTMENT`).
+What the LEF has, per cell (`tests/test_rowcells.py` holds this table equal to the one
+`shapt.views.lef.layers_table` reads from the committed LEF):
+
+<!-- lef-layers: begin -->
+| cell | signal pins: PORT layers | OBS layers |
+|---|---|---|
+| INV_X1 | A Metal1, Y Metal1 | - |
+| INV_X2 | A Metal1+Metal3, Y Metal1+Metal3 | Metal2+Via1+Via2 |
+| INV_X4 | A Metal1+Metal3, Y Metal1+Metal3 | Metal2+Via1+Via2 |
+| CLKBUF | A Metal1+Metal2+Metal3, CK Metal1+Metal2 | Metal1+Metal2+Via1+Via2 |
+| TAP | - | - |
+| XOR2_X1 | A Metal1+Metal3, B Metal1+Metal3, Y Metal1+Metal3 | Metal1+Metal2+Via1+Via2 |
+| XOR2_X2 | A Metal1+Metal3, B Metal1+Metal3, Y Metal1+Metal3 | Metal1+Metal2+Via1+Via2 |
+| CSEL4 | p0 Metal1+Metal3, p1 Metal1+Metal3, p2 Metal1+Metal3, p3 Metal1+Metal3, g0 Metal1+Metal3, g1 Metal1+Metal3, g2 Metal1+Metal3, cin Metal1+Metal3, s0 Metal1+Metal3, s1 Metal1+Metal3, s2 Metal1+Metal3, s3 Metal1+Metal3 | Metal1+Metal2+Metal3+Via1+Via2 |
+| FA_X1 | A Metal1+Metal3, B Metal1+Metal3, CI Metal1+Metal3, S Metal1, CO Metal1 | Metal1+Metal2+Via1+Via2 |
+| FA_X2 | A Metal1+Metal3, B Metal1+Metal3, CI Metal1+Metal3, S Metal1, CO Metal1 | Metal1+Metal2+Via1+Via2 |
+<!-- lef-layers: end -->
+
+- A signal pin's PORT is its Metal1 (`SIGNAL_PIN_LAYERS`): the pin's Metal1 stub (a drain
+  strip between its contacts) or, for a pin on one gate, a pad of `T.pin_pad_w` x `T.pin_pad_h`
+  (0.21 x 0.43 um) on the gate contact; each holds the kit's Via1 (Via1_YY) and the router
+  leaves on Metal2 (`tests/test_rowcells.py` checks every pin has a rectangle that long).
+- A pin whose net spans columns of the cell (stack.Spec `land="tracked"`) also has a Metal3
+  landing in its PORT: one Metal3 piece over its inner Metal2 track, reached through a Via2,
+  where a block router's Via3 from the free Metal4 lands. The inner Metal2 track and the
+  Via1 / Via2 under it are OBS, with every inner net's Metal1 / Metal2 (CSEL4's inner nets
+  also take Metal3).
+- CLKBUF is landed as a tree leaf (`Spec.land_pins`): its whole pin metal is PORT, A on
+  Metal1 + Metal2 + Metal3, CK on Metal1 and its Metal2 clock spine. The spine stops
+  `R.Mn_b`/2 inside the cell's edges (no signal shape of a cell reaches its edge: two
+  CLKBUFs side by side joined their outputs before; `make abutnets`).
+- VDD/VSS: the Metal1 rails and everything joined to them (`SHAPE ABUTMENT`).
 - History: commit 9901c70 moved the PORTs from Metal1 + Metal2 + Metal3 (stubs running the cell's
   height: 22 min of pin access on CSEL4's long pins, a detailed route that did not converge)
   to a Metal2 piece 0.68 um long per pin; those pieces ran side by side over the cell and
