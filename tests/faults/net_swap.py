@@ -21,9 +21,13 @@ no longer computes what its ports say.
   the layout's pin labels in out/gds/BK32_MIX.gds names both (tests/test_macro.py).
 - Liberty: FA_X1's inputs A and CI exchanged in its cell block of the typical Liberty file
   (its tables now hang on the other pin): the regeneration diff that CI runs sees it
-  (tests/test_rowcells.py).
+  (tests/test_rowcells.py); FA_X2's outputs S and CO exchanged in its cell block: OpenROAD
+  no longer lists FA_X2 as equivalent to FA_X1, the resizer's swap the adder map relies on
+  (tests/test_adder_map.py).
 - Verilog: BK32_MIX's L3_lo P1 <-> G1 in the tree description, written as Verilog: the
-  Verilog tree check against the reference adder fails (tests/test_trees.py).
+  Verilog tree check against the reference adder fails (tests/test_trees.py); the nets on
+  FA_X1's S and CO exchanged in a copy of the adder map views/yosys/shapt_adders.v: the
+  synthesized 8-bit a + b is no longer proved equal to a + b (tests/test_adder_map.py).
 - adder block: CSEL4 u_s2's and u_s3's carry-in nets exchanged in the block netlist read
   back from the routed block: the block netlist check names both (tests/test_compare.py).
 """
@@ -45,8 +49,10 @@ KINDS = {
             "tests/test_faults.py::test_lvs_catches_a_damaged_reference"],
     ROWBLOCK: ["tests/test_faults.py::test_lvs_catches_a_damaged_reference"],
     LEF: ["tests/test_macro.py::test_lef_pins_swapped_are_caught"],
-    LIBERTY: ["tests/test_rowcells.py::test_liberty_diff_catches_swapped_pins"],
-    VERILOG: ["tests/test_trees.py::test_verilog_check_catches_a_miswired_tree"],
+    LIBERTY: ["tests/test_rowcells.py::test_liberty_diff_catches_swapped_pins",
+              "tests/test_adder_map.py::test_fa_x2_with_s_co_swapped_is_no_longer_equivalent"],
+    VERILOG: ["tests/test_trees.py::test_verilog_check_catches_a_miswired_tree",
+              "tests/test_adder_map.py::test_damaged_map_s_co_swapped"],
     ADDER: ["tests/test_compare.py::test_block_netlist_check_catches_a_swap"],
 }
 
@@ -115,6 +121,27 @@ def swap_instance_pins(insts, a: str, b: str, pin: str) -> None:
     if ia.pins[pin] == ib.pins[pin]:
         raise FaultError(f"{a}.{pin} and {b}.{pin} are on one net")
     ia.pins[pin], ib.pins[pin] = ib.pins[pin], ia.pins[pin]
+
+
+def swap_port_nets(text: str, cell: str, a: str, b: str) -> str:
+    """A Verilog text with the nets on the named connections ``.a(...)`` and ``.b(...)`` of
+    its one instance of ``cell`` exchanged."""
+    hits = list(re.finditer(rf"\b{re.escape(cell)}\s+\w+\s*\((.*?)\)\s*;", text, re.S))
+    if len(hits) != 1:
+        raise FaultError(f"{len(hits)} instances of {cell} in the Verilog text, not one")
+    m = hits[0]
+    conns = m.group(1)
+    nets = {}
+    for pin in (a, b):
+        c = re.findall(rf"\.{re.escape(pin)}\s*\(([^()]*)\)", conns)
+        if len(c) != 1:
+            raise FaultError(f"{cell}: pin {pin} connected {len(c)} times, not once")
+        nets[pin] = c[0]
+    if nets[a].strip() == nets[b].strip():
+        raise FaultError(f"{cell}: pins {a} and {b} are on one net")
+    new = re.sub(rf"\.({re.escape(a)}|{re.escape(b)})\s*\([^()]*\)",
+                 lambda k: f".{k.group(1)}({nets[b if k.group(1) == a else a]})", conns)
+    return changed(text[:m.start(1)] + new + text[m.end(1):], text, f"{cell}: nets on {a} <-> {b}")
 
 
 def swap_tree_pins(t, inst: str, a: str, b: str):
