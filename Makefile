@@ -247,6 +247,16 @@ setup-kpex:
 kpex: gds setup-kpex
 	SHAPT_KPEX_VENV=$(abspath $(KPEX_VENV)) $(PYTHON) -m shapt.sim.kpex_compare -j $(J)
 
+# the adder map (the specification §2.6): a user's OpenROAD-flow-scripts design on the row cells sets
+#   export ADDER_MAP_FILE = <this checkout>/views/yosys/shapt_adders.v
+# in its config.mk (README, "Adder map"); `make adder-map` synthesizes an 8-bit a + b with it in the
+# flow's order (extract_fa, techmap -map, techmap, abc on the kit Liberty) into out/adder_map/, counts
+# the FA cells and proves the netlist equal to a + b (shapt/views/adder_map.py; tests/test_adder_map.py)
+ADDER_MAP_FILE := $(CURDIR)/views/yosys/shapt_adders.v
+.PHONY: adder-map
+adder-map:
+	$(PYTHON) -m shapt.views.adder_map --map $(ADDER_MAP_FILE)
+
 # row cells (the specification §2.6, §4): LEF, Liberty at tt/ss/ff (ngspice on the extracted cells) and the
 # Verilog check; the OpenROAD block on them (kit DRC + LVS of its GDS, about 7 min on
 # 2 cores; `make test` runs it, tests/test_rowcells.py reads out/rowblock/result.json);

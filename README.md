@@ -77,6 +77,7 @@ same corner: 78.2 / 121.3 / 52.5 ps at tt / ss / ff (`make fo4`, `shapt/sim/fo4.
 | `make tree-slew` | `tests/cases/tree_slew/BK32_MIX_{tt,ss}.json` (committed; not in CI): the 10-90 % rise of every footless-leaf data input net in the extracted BK32_MIX, the source of `timing.TREE_SLEW` (about 1 min per corner) |
 | `make mc N=1000` | `reports/mc.md`: mismatch Monte Carlo of the extracted leaves (the committed report holds 200 samples per leaf, CI runs 25 and checks agreement: unmet rows `mc_full_samples`, `mc_ci_samples`) |
 | `make report` | `out/regen/reports/cells.md` (`make publish` copies it to `reports/`) |
+| `make adder-map` | `out/adder_map/`: an 8-bit `a + b` synthesized with the adder map `views/yosys/shapt_adders.v` in the flow's order, its FA cells counted, the netlist proved equal to `a + b` (below, "Adder map") |
 | `make ci-products` | what `make test` builds before pytest (`make -j $(J)`, at most J jobs in all): gds, drc, lvs, func, report, trees, timing-ci, docs, compare-ci-run, compare-ci, rowblock, rowreport, fo4, parasitics-ci, sized-tree-ci |
 | `make sized-tree` / `make sized-tree-ci` | `reports/tree_sized.md` + `.json` / `out/tree_sized/tree_sized.json` (CI: the sized tree, tt, the critical vector; one ngspice process, about 20-30 s; the full run 49-58 CPU-minutes, 26-30 min at J=2): the BK32_MIX schematic with the wire C of today's extracted macro, each leaf in the drive its load needs (X1 / X4), beside X1 only and (full run) beside CLKBUF_X4 buffers (`shapt/sim/tree_sized.py`; unmet row `bk32_mix_sized_pre`) |
 | `make fo4` | `out/fo4/fo4.json`: the FO4 yardstick (kit `sg13g2_inv_1`, five-stage FO4 chain from the kit CDL, middle stage; FO4x on the Magic-extracted kit cell), the unit of every [FO4] in the reports |
@@ -190,8 +191,39 @@ With OpenROAD-flow-scripts (platform `ihp-sg13g2`), as `blocks/rowblock/config.m
 For LVS, give the kit's CDL and `out/rowblock/shapt_row.cdl` (the hand CDLs of every row cell)
 to the kit's `run_lvs.py --run_mode=deep`. The settings the row block needs today and why
 (power connected before `dont_touch`, CLKBUF kept from `remove_buffers`, no placement
-padding): `blocks/rowblock/NOTES.md`. Synthesis does not yet pick the multi-output cells
-(FA, CSEL4; unmet row `adder_map`), and there is no SHAPT data buffer yet (`data_buffers`).
+padding): `blocks/rowblock/NOTES.md`. Synthesis maps full adders to FA_X1 through the adder
+map (below); it does not pick CSEL4 (instantiate it), and there is no SHAPT data buffer yet
+(`data_buffers`).
+
+### Adder map (`ADDER_MAP_FILE`)
+
+Add to the design's `config.mk`, beside the lines above:
+
+    export ADDER_MAP_FILE = $(SHAPT)/views/yosys/shapt_adders.v
+
+(the Makefile's `ADDER_MAP_FILE` holds this checkout's path). The flow's `scripts/synth.tcl`
+then runs `extract_fa; techmap -map $ADDER_MAP_FILE; techmap; opt -fast -purge` after coarse
+synthesis and before latch / flip-flop mapping and abc. Every full adder `extract_fa` finds
+(a `$fa` bit with three live inputs) becomes one FA_X1 (S = sum, CO = carry, as in its
+Liberty); a half adder (a bit with a constant input) stays generic logic for abc. FA_X2 is
+equivalent to FA_X1 for the resizer (also under `MATCH_CELL_FOOTPRINT`), so it can upsize
+them, unless FA_X2 is in `DONT_USE_CELLS` (`blocks/rowblock/config.mk` lists every row cell
+there: it places them by hand). What synth.tcl says, exactly: the map is applied when
+`ADDER_MAP_FILE` is set and either neither `SWAP_ARITH_OPERATORS` nor
+`SYNTH_WRAPPED_OPERATORS` is set, or one of them is set and `design_has_extracted_operators`
+(`select -count a:implements_operator`) finds no wrapped operator (`synth_wrap_operators.tcl`
+wraps each `$alu` / `$macc` with A_WIDTH >= 10 and Y_WIDTH >= 14). With this machine's Yosys
+0.69 and ORFS, `yosys select -count` returns no Tcl value, so that test never finds one and
+the map is applied whenever `ADDER_MAP_FILE` is set: the flow's own `gcd`
+(`SWAP_ARITH_OPERATORS = 1`, a wrapped 16-bit `$alu`) synthesized with the map holds 9 FA_X1
+(`docs/notes.md`, "Adder map").
+
+`extract_fa` finds only the full adders that synthesis leaves as a ripple: with the flow's
+default `-extra-map lcu_kogge_stone.v` an 8-bit `a + b` keeps 7 (one per bit with a carry
+in), a 16-bit one 6 and a 32-bit one 3 (their carries come from the prefix tree).
+`make adder-map` (and `tests/test_adder_map.py`) synthesizes an 8-bit `a + b` in the flow's
+order, counts its FA cells (at least 7) and proves the netlist equal to `a + b` with Yosys
+`sat` (FA_X1 from `views/verilog/shapt_row.v`, kit cells from the kit Liberty's functions).
 A tree macro goes in as a hard macro, its LEF (`views/lef/BK*.lef`, `CLASS BLOCK`) and GDS
 (`make gds`: `out/gds/BK*.gds`), as `blocks/compare` places BK32_MIX.
 

@@ -264,3 +264,52 @@ What keeps `make test` inside the budget:
   Han-Carlson trees at tt, a 4-sample tree Monte Carlo) against `make trees-full`; the leaf
   Monte Carlo on 25 samples against `make mc N=1000`; `make compare-ci` against `make compare`;
 - the row block is 16 bits (every row cell); the kit adder's own flow is a committed fixture.
+
+## Adder map (`views/yosys/shapt_adders.v`)
+
+The flow's `ADDER_MAP_FILE` (the specification §2.6): `scripts/synth.tcl` runs `extract_fa;
+techmap -map $ADDER_MAP_FILE; techmap`. What Yosys 0.69 (this machine) gives the map, from
+`extract_fa` on an 8-bit `a + b` in the flow's order: `$fa` cells of WIDTH 1 only, Y the sum
+and X the carry, both true (inverted uses get `$_NOT_` gates outside the cell); a half adder is
+a `$fa` with C = 1'0. This Yosys has no `$_FA_` gate cell (`help $_FA_`: no such cell type), so
+the map has one module, for `$fa`, looping over WIDTH as the ORFS form does.
+
+- **FA_X1, not FA_X2.** FA_X1 is the smaller (39.92 against 45.36 um^2, 10.56 against 12.00 um
+  wide); in a ripple chain each CO drives one CI. OpenROAD's `report_equiv_cells` lists FA_X2
+  beside FA_X1, with and without `-match_cell_footprint` (neither Liberty cell has a
+  `cell_footprint`; the kit's cells have family footprints such as `AND2`), so the resizer can
+  upsize where timing needs it (`tests/test_adder_map.py` holds this).
+- **Half adders stay generic.** SHAPT has no half-adder cell; FA_X1 with a tied input (28
+  devices) is larger than the kit's XOR2 + AND2 (14.52 + 9.07 um^2) abc maps it to. The map
+  sends any bit with a constant input (`_TECHMAP_CONSTMSK_`) to `Y = A^B^C`, `X = maj(A,B,C)`
+  as generic logic, which `opt` folds.
+- **Sense.** FA_X1's Liberty functions are `A^B^CI` (S) and `(A*B)+(CI*(A+B))` (CO): its CDL's
+  inverting carry and sum stages each drive an output inverter, so Y -> S and X -> CO, nothing
+  inverted. With S and CO exchanged in the map the 8-bit netlist is not proved equal to `a + b`
+  (planted fault net_swap, `tests/test_adder_map.py`).
+- **Where it finds full adders.** `extract_fa` matches a majority and an XOR3 of the same
+  three signals, which a ripple has and a prefix tree does not. Runs here (`synth -run :fine`,
+  `synth -run fine:`, `opt -purge`, `extract_fa`, the map, `techmap`, `opt -fast -purge`;
+  FA_X1 counted with `stat`), `a + b` with N + 1 sum bits:
+
+  | N | flow default `-extra-map lcu_kogge_stone.v` | no `-extra-map` (Yosys's own `$lcu`) |
+  |---|---|---|
+  | 8 | 7 | 7 |
+  | 16 | 6 | 15 |
+  | 32 | 3 | 31 |
+
+  With N sum bits (carry out dropped) the 8-bit adder keeps 6: its top bit is an XOR3 only. The
+  flow passes no `-extra-map` when `SYNTH_OPERATIONS_ARGS` is set (synth.tcl replaces the
+  default with it). The test's 8-bit adder (7 = N - 1: bit 0 has no carry in) is in the first
+  column.
+- **gcd.** `make -C $FLOW_HOME DESIGN_CONFIG=.../designs/ihp-sg13g2/gcd/config.mk synth` with
+  `ADDER_MAP_FILE` and the row cells' LEF and Liberty (`ADDITIONAL_LEFS`, `ADDITIONAL_*_LIBS`),
+  `WORK_HOME=out/gcd_adder_map`, one core: `extract_fa` and the map ran although gcd sets
+  `SWAP_ARITH_OPERATORS = 1` and its 16-bit subtraction was wrapped
+  (`ALU_16_0_16_0_16_unused_CO[14:0]_X_*`, `implements_operator` set on its cells). By its
+  text synth.tcl skips the map then; it does not because `design_has_extracted_operators`
+  reads `[yosys select -count a:implements_operator]`, and in this Yosys that call returns an
+  empty Tcl result (a `yosys -c` script: `select -count` after setting the attribute on every
+  cell gives ""), which `expr {"" > 0}` takes as false. The netlist holds FA_X1 in every
+  architecture copy (Han-Carlson, the default, 9; Brent-Kung 9; Sklansky 5; Kogge-Stone 2) and
+  passes the flow's `check -assert`. Only synthesis was run, not the rest of gcd's flow.
