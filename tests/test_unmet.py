@@ -266,7 +266,7 @@ EDGES = {
                       lambda c: set_ci_time(c, 3606)),
 }
 UNBUILT = {"leaves_pitch_matched", "tree_liberty", "data_buffers", "row_speed_area",
-           "adder_map", "liberty_signoff", "liberty_independent_bench", "lvs_size_port_faults", "gcd_block",
+           "liberty_signoff", "liberty_independent_bench", "lvs_size_port_faults", "gcd_block",
            "block_constraints", "fault_opens", "checks_fail_closed", "one_solver_setting", "gates_just_past",
            "minmax_both_orders", "independent_bench"}
 

@@ -71,7 +71,9 @@ nanometer technologies* ("the paper"); its table values live in one fixture,
   has a SHAPT buffer while CLKBUF stays the clock cell (unmet `data_buffers`). XOR2 and FA no
   slower than the kit's `sg13g2_xor2_1` and its best full-adder equivalent at the same load
   and input slew, and no larger than 1.2x their area (unmet `row_speed_area`). An adder map
-  file makes synthesis map full adders to FA_X1/FA_X2 (unmet `adder_map`).
+  file (`views/yosys/shapt_adders.v`, the flow's `ADDER_MAP_FILE` form) makes synthesis map
+  full adders to FA_X1 (`make adder-map`: an 8-bit `a + b` holds an FA cell per bit with a
+  carry in and is proved equal to `a + b`).
 - §2.7 Every cell has a schematic (CDL) written by hand beside its generator
   (`shapt/cells/NAME.cdl`), not derived from the layout's own source: one line per logical
   device, nets named as in the paper's figure it draws from, sizes the sizing table's
