@@ -65,7 +65,8 @@ same corner: 78.2 / 121.3 / 52.5 ps at tt / ss / ff (`make fo4`, `shapt/sim/fo4.
 | `make gds` | `out/gds/CELL.gds`, `out/cdl/CELL.cdl`, `out/gds/CELL_frame.gds` + `.cdl` (cell between two TAPs), `out/gds/array.gds` + `.cdl`; the tree macros `out/gds/BK32_DOM.gds` ... `BK64_MIX.gds` with `out/cdl/NAME.lvs.cdl` (flat schematic for LVS) and `out/lef/NAME.lef` |
 | `make lef` | copies the regenerated macro LEF to `views/lef/` (committed; a test checks they are equal) |
 | `make drc` | kit `run_drc.py --no_density` on every frame, the array, the kit abutment layout and the macros (`out/results/drc/*.json`); the 21 frames share one KLayout run and the 6 macros another (`shapt.verify.drc.run_batch`: each top with its own copy of its cells, 100 um apart; a marker goes to the top whose cell holds it), kit_abutment and the array run alone |
-| `make lvs` | kit KLayout LVS (deep) and netgen on the Magic extraction, every frame and the array |
+| `make lvs` | kit KLayout LVS (deep) and netgen on the Magic extraction, every frame and the array (every cell's nets its own: an abutment that joins two nets fails it) |
+| `make abutnets` | `out/abutment/abutnets.json`: every ordered pair of cells, and each beside every kit filler, decap, tie, antenna and logic neighbour, in the four orientation pairs of a row, extracted by KLayout: no net but VDD-VDD and VSS-VSS joins across the common edge (no signal shape of a cell reaches its edge; a clock spine stops `R.Mn_b`/2 inside) |
 | `make func` | pre-layout function check of every hand CDL in ngspice at tt and ss against `shapt/model.py` |
 | `make verilog` | `views/verilog/shapt_cells.v` checked in Icarus against `shapt/model.py` on every vector |
 | `make post` | Magic extraction of every frame; the function check on the extracted netlist at tt and ss; the keeper test |
@@ -117,7 +118,8 @@ precharge, half evaluate), `shapt/sim/bench.py` `CORNERS`. Logic model shared by
 One description per tree (`shapt/tree.py`): instances, nets, the floorplan (row 0: the LEV1 leaves;
 row 1, mirrored on the shared VDD rail: LEV2/LEV3), and a CLKBUF before every leaf. The tiler
 places the rows (TAPs by the latch-up policy; upper-row leaves above the LEV1s they read, gaps
-filled with TAPs), so each row's CLKBUFs and leaves share one Metal2 clock spine. Routing uses the
+filled with TAPs) and draws each row's Metal2 clock spine from its first clocked cell to its last
+(a cell's own spine stops short of its edges, so cells join no clock by abutment alone). Routing uses the
 two layers the leaves leave free: every leaf pin has one Metal3 landing (the cell router,
 a CP-SAT model in `shapt/stack.py`, reserves it; it also keeps the dynamic nodes' tracks apart from
 other nets' where a track is free), a Via3 starts a vertical Metal4 branch, each
