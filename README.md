@@ -79,7 +79,7 @@ same corner: 78.2 / 121.3 / 52.5 ps at tt / ss / ff (`make fo4`, `shapt/sim/fo4.
 | `make mc N=1000` | `reports/mc.md`: mismatch Monte Carlo of the extracted leaves (the committed report holds 200 samples per leaf, CI runs 25 and checks agreement: unmet rows `mc_full_samples`, `mc_ci_samples`) |
 | `make report` | `out/regen/reports/cells.md` (`make publish` copies it to `reports/`) |
 | `make adder-map` | `out/adder_map/`: an 8-bit `a + b` synthesized with the adder map `views/yosys/shapt_adders.v` in the flow's order, its FA cells counted, the netlist proved equal to `a + b` (below, "Adder map") |
-| `make ci-products` | what `make test` builds before pytest (`make -j $(J)`, at most J jobs in all): gds, drc, lvs, func, report, trees, timing-ci, docs, compare-ci-run, compare-ci, rowblock, rowreport, fo4, parasitics-ci, sized-tree-ci |
+| `make ci-products` | what `make test` builds before pytest (`make -j $(J)`, at most J jobs in all): gds, drc, lvs, abutnets, func, report, trees, timing-ci, docs, compare-ci-run, compare-ci, rowblock, rowreport, fo4, parasitics-ci, sized-tree-ci |
 | `make sized-tree` / `make sized-tree-ci` | `reports/tree_sized.md` + `.json` / `out/tree_sized/tree_sized.json` (CI: the sized tree, tt, the critical vector; one ngspice process, about 20-30 s; the full run 49-58 CPU-minutes, 26-30 min at J=2): the BK32_MIX schematic with the wire C of today's extracted macro, each leaf in the drive its load needs (X1 / X4), beside X1 only and (full run) beside CLKBUF_X4 buffers (`shapt/sim/tree_sized.py`; unmet row `bk32_mix_sized_pre`) |
 | `make fo4` | `out/fo4/fo4.json`: the FO4 yardstick (kit `sg13g2_inv_1`, five-stage FO4 chain from the kit CDL, middle stage; FO4x on the Magic-extracted kit cell), the unit of every [FO4] in the reports |
 | `make unmet` / `make unmet-ci` | `reports/unmet.md` / `out/regen/reports/unmet.md` (printed): figures not yet met and items of the specification not built (`docs/goals.yaml`, `docs/spec.md`) |
