@@ -36,7 +36,7 @@ export XDG_DATA_HOME := $(TOOL_HOME)/data
 # two longest steps first after gds (compare-ci-run: its ORFS and block DRC stretches run on
 # one core and are filled by the others; trees), then the rest by length, so that the last
 # steps to end are short ones (started last, compare-ci-run ran alone for its last 6 min)
-CI_PRODUCTS = gds func compare-ci-run trees timing-ci drc lvs rowblock parasitics-ci fo4 sized-tree-ci spine-ci docs report rowreport compare-ci
+CI_PRODUCTS = gds func compare-ci-run trees timing-ci drc lvs rowblock gcd parasitics-ci fo4 sized-tree-ci spine-ci docs report rowreport compare-ci
 all: $(CI_PRODUCTS)
 	@$(MAKE) --no-print-directory unmet-ci
 
@@ -260,6 +260,14 @@ rowviews: gds
 
 rowblock: gds
 	$(PYTHON) -m shapt.rowblock -j $(J)
+
+# the flow's own gcd (config, SDC, Verilog read from $FLOW_HOME at run time) on SHAPT's row
+# views beside the kit-only gcd, in one run (blocks/gcd, shapt/gcdblock.py): both flows, kit
+# DRC + LVS of both, SHAPT cells counted, area, achieved period at typ/slow/fast, power ->
+# out/gcd/result.json (tests/test_gcdblock.py; unmet rows gcd_area, gcd_period, gcd_power)
+.PHONY: gcd
+gcd: gds
+	$(PYTHON) -m shapt.gcdblock -j $(J)
 
 ROWCELLS_MD ?= $(REGEN)/reports/rowcells.md
 rowreport: drc lvs func rowblock

@@ -41,10 +41,12 @@ def kit_cdl() -> Path:
     return flow_home() / "platforms" / "ihp-sg13g2" / "cdl" / "sg13g2_stdcell.cdl"
 
 
-def write_inputs():
+def write_inputs(out: Path = OUT) -> None:
+    """Into ``out``: shapt_row.gds (every row cell), shapt_row.cdl (their hand CDLs) and
+    masters.cdl (the kit's cell CDL, then ours: the masters of write_cdl and the LVS)."""
     import gdstk
     from . import cells
-    OUT.mkdir(parents=True, exist_ok=True)
+    out.mkdir(parents=True, exist_ok=True)
     lib = gdstk.Library("shapt_row", unit=1e-6, precision=1e-9)
     texts = []
     # `make gds` (a prerequisite of `make rowblock`) wrote out/gds/CELL.gds: take
@@ -61,12 +63,19 @@ def write_inputs():
             cell = cells.get(n).cell
         lib.add(cell)
         texts.append(cells.cdl_path(n).read_text())
-    tmp = OUT / "shapt_row.gds.tmp"
+    tmp = out / "shapt_row.gds.tmp"
     lib.write_gds(tmp)
-    tmp.replace(OUT / "shapt_row.gds")
-    (OUT / "shapt_row.cdl").write_text("\n".join(texts))
+    tmp.replace(out / "shapt_row.gds")
+    _write(out / "shapt_row.cdl", "\n".join(texts))
     # the CDL masters for write_cdl and the LVS: the kit's cells and ours
-    (OUT / "masters.cdl").write_text(kit_cdl().read_text() + "\n" + "\n".join(texts))
+    _write(out / "masters.cdl", kit_cdl().read_text() + "\n" + "\n".join(texts))
+
+
+def _write(path: Path, text: str) -> None:
+    """Write text to path through a temporary file (never left half written)."""
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
 
 
 LIB_DIR = ROOT / "views" / "lib"

@@ -189,6 +189,51 @@ def adder_energy_ratio(files, variant: str, corner: str) -> Measured:
     return Measured(s / k, f"SHAPT {s:.0f} fJ / kit {k:.0f} fJ")
 
 
+def gcd_variants(path: Path) -> tuple[dict, dict]:
+    """(the kit-only gcd, the SHAPT gcd) of one `make gcd` run (out/gcd/result.json,
+    shapt/gcdblock.py); a run whose blocks fail their checks (DRC, LVS, a figure missing)
+    has no figure."""
+    from shapt import gcdblock
+    res = _json(path)
+    bad = gcdblock.verdict(res)
+    if bad:
+        raise NotMeasured(f"{_rel(path)}: {bad[0]}")
+    return res["variants"]["kit"], res["variants"]["shapt"]
+
+
+@reader("gcd")
+def gcd_area_ratio(files) -> Measured:
+    """SHAPT gcd standard-cell area / the kit-only gcd's (fillers and TAPs not counted)."""
+    kit, sh = gcd_variants(files["gcd"])
+    a = _number(sh["area"]["std_cell_um2"], "SHAPT gcd area")
+    b = _number(kit["area"]["std_cell_um2"], "kit gcd area")
+    return Measured(a / b, f"SHAPT {a:.1f} um2 / kit {b:.1f} um2")
+
+
+@reader("gcd")
+def gcd_period_ratio(files, corners: list[str]) -> Measured:
+    """The worst over corners of SHAPT gcd achieved period / the kit-only gcd's (OpenSTA,
+    routed parasitics; period - worst setup slack)."""
+    kit, sh = gcd_variants(files["gcd"])
+    if not corners:
+        raise NotMeasured("no corner named")
+    p = {(v, c): _number(d.get("sta", {}).get(c, {}).get("achieved_period_ns"), f"{v} gcd period at {c}")
+         for v, d in (("SHAPT", sh), ("kit", kit)) for c in corners}
+    r = {c: p["SHAPT", c] / p["kit", c] for c in corners}
+    w = max(corners, key=lambda c: r[c])
+    return Measured(r[w], f"{w}: SHAPT {p['SHAPT', w]:.4f} ns / kit {p['kit', w]:.4f} ns; "
+                    + ", ".join(f"{c} {r[c]:.3f}" for c in corners))
+
+
+@reader("gcd")
+def gcd_power_ratio(files, corner: str) -> Measured:
+    """SHAPT gcd total power / the kit-only gcd's (OpenSTA report_power, routed parasitics)."""
+    kit, sh = gcd_variants(files["gcd"])
+    a, b = (_number(d.get("sta", {}).get(corner, {}).get("power_w", {}).get("total"), f"{v} gcd power at {corner}")
+            for v, d in (("SHAPT", sh), ("kit", kit)))
+    return Measured(a / b, f"{corner}: SHAPT {a * 1e3:.4f} mW / kit {b * 1e3:.4f} mW")
+
+
 def inv_x1_fo4_ps(path: Path, corner: str) -> float:
     """INV_X1's FO4 [ps] at corner from the cell report's FO4 table."""
     from shapt.sim import bench

@@ -210,6 +210,23 @@ def set_ci_time(case, seconds, nproc=2):
     (case / "run_end.json").write_text(json.dumps({"end_epoch": d["start_epoch"] + seconds}))
 
 
+def set_gcd(case, variant, figure, value, corner="typ"):
+    """A figure of the case's gcd result (result.json: both blocks 3000 um2, 2.3 ns at every
+    corner, 1.5 mW at typ)."""
+    f = case / "result.json"
+    d = json.loads(f.read_text())
+    v = d["variants"][variant]
+    if figure == "area":
+        v["area"]["std_cell_um2"] = value
+    elif figure == "period":
+        v["sta"][corner]["achieved_period_ns"] = value
+    elif figure == "power":
+        v["sta"][corner]["power_w"]["total"] = value
+    else:
+        v[figure] = value
+    f.write_text(json.dumps(d))
+
+
 # goal: (set it just met, set it just past: one ps / one percent / one sample)
 EDGES = {
     "bk32_mix_delay_tt": (lambda c: set_tree(c, "BK32_MIX", "tt", "worst_ps", 624.0),   # 8 x 78 ps
@@ -260,13 +277,19 @@ EDGES = {
                           lambda c: spec_cdl(c, "LEV2_DOM_X4")),
     "tree_noise": (lambda c: set_noise(c, "BK32_MIX", "tt", 0.12),      # 0.1 x 1.2 V
                    lambda c: set_noise(c, "BK32_MIX", "tt", 0.1212)),
+    "gcd_area": (lambda c: set_gcd(c, "shapt", "area", 3000.0),          # the kit's 3000 um2
+                 lambda c: set_gcd(c, "shapt", "area", 3000.3)),
+    "gcd_period": (lambda c: set_gcd(c, "shapt", "period", 2.3, "slow"),   # the kit's 2.3 ns
+                   lambda c: set_gcd(c, "shapt", "period", 2.3001, "slow")),
+    "gcd_power": (lambda c: set_gcd(c, "shapt", "power", 1.5e-3),         # the kit's 1.5 mW
+                  lambda c: set_gcd(c, "shapt", "power", 1.50015e-3)),
     "ci_time": (lambda c: set_ci_time(c, 3600, nproc=8),                # 60 min on any machine
                 lambda c: set_ci_time(c, 3606, nproc=8)),
     "ci_time_2core": (lambda c: set_ci_time(c, 3600),                   # 60 min on 2 cores
                       lambda c: set_ci_time(c, 3606)),
 }
 UNBUILT = {"leaves_pitch_matched", "tree_liberty", "row_abutment_no_short", "data_buffers", "row_speed_area",
-           "adder_map", "liberty_signoff", "liberty_independent_bench", "lvs_size_port_faults", "gcd_block",
+           "adder_map", "liberty_signoff", "liberty_independent_bench", "lvs_size_port_faults",
            "block_constraints", "fault_opens", "checks_fail_closed", "one_solver_setting", "gates_just_past",
            "minmax_both_orders", "independent_bench"}
 
@@ -488,3 +511,42 @@ def test_mc_counts_an_absent_drive_as_none(case):
     f.write_text("\n".join(l for l in f.read_text().splitlines() if "| LEV1_CD_X4 |" not in l) + "\n")
     r = rows(case)["mc_ci_samples"]
     assert not r.met and r.measured.startswith("0 samples") and "not in the report: LEV1_CD_X4" in r.measured
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+@pytest.mark.parametrize("variant,value", [("shapt", 2.3001), ("kit", 2.2999)])
+def test_gcd_period_one_corner_alone_past(case, corner, variant, value):
+    """gcd_period judges every corner: one corner alone just past (the SHAPT block slower, or
+    the kit's faster) keeps the row, and names that corner."""
+    set_gcd(case, variant, "period", value, corner)
+    r = rows(case)["gcd_period"]
+    assert not r.met and r.measured.startswith("1 (") and f"({corner}:" in r.measured
+
+
+@pytest.mark.parametrize("first,second", [("typ", "fast"), ("fast", "typ")])
+def test_gcd_period_worst_corner_both_orders(case, first, second):
+    """The worst corner is the one with the larger ratio, whichever corner holds it."""
+    set_gcd(case, "shapt", "period", 2.53, first)        # 1.1
+    set_gcd(case, "shapt", "period", 2.07, second)       # 0.9
+    r = rows(case)["gcd_period"]
+    assert r.measured.startswith("1.1 ") and f"({first}:" in r.measured and not r.met
+
+
+@pytest.mark.parametrize("gid", ["gcd_area", "gcd_period", "gcd_power"])
+@pytest.mark.parametrize("variant,field,value,why", [
+    ("shapt", "drc", {"errors": 1}, "shapt: DRC 1 errors"),
+    ("kit", "lvs", {"match": False}, "kit: LVS does not match"),
+])
+def test_gcd_failing_block_is_not_measured(case, gid, variant, field, value, why):
+    set_gcd(case, variant, field, value)
+    r = rows(case)[gid]
+    assert not r.met and r.measured.startswith("not measured") and why in r.measured
+
+
+def test_gcd_garbled_result_is_not_measured(case):
+    (case / "result.json").write_text('{"variants": ')
+    rs = rows(case)
+    for gid in ("gcd_area", "gcd_period", "gcd_power"):
+        assert rs[gid].measured.startswith("not measured") and "unreadable" in rs[gid].measured
+    (case / "result.json").unlink()
+    assert rows(case)["gcd_area"].measured.endswith("result.json missing")

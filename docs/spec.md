@@ -149,11 +149,24 @@ nanometer technologies* ("the paper"); its table values live in one fixture,
   beside the kit's), and a block nobody here wrote (the flow's `gcd` for this platform, from
   `$FLOW_HOME` at run time) with SHAPT's row views and the kit cells SHAPT replaces in
   `DONT_USE`, compared in one run with the kit-only block: area, achieved period at the
-  three corners, power, no worse than the kit's (unmet `gcd_block`). Each block is DRC 0 and
+  three corners, power, no worse than the kit's (§5.7). Each block is DRC 0 and
   LVS match (§5.1, §5.2). Every block's constraints (period, input and output delays,
   driving cell and load, derates, max transition, capacitance, fanout, and the RC setting
   paired with each corner) are stated here and a test holds the SDC and scripts to them
   (unmet `block_constraints`).
+- §5.7 The gcd block (`make gcd`, in CI): the flow's `gcd` for ihp-sg13g2 as shipped (its
+  config.mk, SDC with the 2.8 ns clock, and Verilog read from `$FLOW_HOME` at run time),
+  built twice in one run: with the kit's cells only (the shipped config untouched), and with
+  SHAPT's row views added and the kit cells SHAPT replaces in `DONT_USE_CELLS` (the kit's
+  inverters and `sg13g2_xor2_1`; its buffers and delay cells too once SHAPT has data
+  buffers); the SHAPT block carries no flow setting beyond the views, `DONT_USE_CELLS` and
+  what the README's "using the cells in a flow" lists. Both blocks DRC 0 (§5.1) and LVS
+  match (§5.2, deep, the SHAPT cells expanded into their devices); every SHAPT cell kind
+  counted in the routed netlist. SHAPT's block no worse than the kit's on each of:
+  standard-cell area, fillers and TAPs not counted (`gcd_area`); achieved period = clock
+  period - worst setup slack, OpenSTA on the flow's OpenRCX parasitics with each corner's
+  Liberty (kit + SHAPT) at typ, slow and fast, every corner (`gcd_period`); total power at
+  typ, OpenSTA `report_power` (`gcd_power`).
 
 ## §6 Proof runs
 
