@@ -468,6 +468,12 @@ def verdict(res: dict) -> list[str]:
     return bad
 
 
+def _check(vk: tuple[str, str]) -> dict:
+    """One kit check of one variant (a process of its own: KLayout's DRC or LVS)."""
+    variant, kind = vk
+    return {"drc": run_drc, "lvs": run_lvs}[kind](variant)
+
+
 def load_result(path: Path = RESULT) -> dict:
     """out/gcd/result.json, or one line naming what is wrong with it."""
     if not Path(path).is_file():
@@ -511,6 +517,7 @@ def run(a) -> int:
     if a.j < 1:
         raise GcdError(f"-j must be at least 1 (got {a.j})")
     t_start = time.monotonic()
+    commit = git_commit()           # the code this run's figures come from
     RESULT.unlink(missing_ok=True)
     # every tool of the run (the flows, the kit's DRC, which starts a thread per CPU) on J CPUs
     if hasattr(os, "sched_setaffinity"):
@@ -518,20 +525,24 @@ def run(a) -> int:
     buffers = a.buffers.split() if a.buffers is not None else None
     if a.stage in ("all", "flow"):
         OUT.mkdir(parents=True, exist_ok=True)
+        t0 = time.monotonic()
         rowblock.write_inputs(OUT)
+        inputs_seconds = round(time.monotonic() - t0, 1)
         check_buffers(flow_setting("shapt", "SHAPT_BUFFERS", buffers) if buffers is None else buffers)
+        t0 = time.monotonic()
         cores = max(1, -(-a.j // 2))
         jobs.pmap(lambda v: run_flow(v, cores, buffers), list(VARIANTS), a.j)
+        flows_seconds = round(time.monotonic() - t0, 1)
         if a.stage == "flow":
             return 0
     t_measure = time.monotonic()
     res = {"design": DESIGN, "platform": PLATFORM, "flow_home": str(rowblock.flow_home()),
-           "shipped_config": str(shipped_config()), "commit": git_commit(), "jobs": a.j,
+           "shipped_config": str(shipped_config()), "commit": commit, "jobs": a.j,
            "corners": {c: [kit_lib(c).name, row_lib(c).name] for c in CORNERS}, "power_corner": POWER_CORNER,
            "spef": "the flow's OpenRCX 6_final.spef (one RC corner, platform rcx_patterns.rules) at every corner"}
     variants = {v: measure(v) for v in VARIANTS}
     checks = [(v, k) for v in VARIANTS for k in ("drc", "lvs")]
-    got = jobs.pmap(lambda vk: (run_drc if vk[1] == "drc" else run_lvs)(vk[0]), checks, a.j, processes=True)
+    got = jobs.pmap(_check, checks, a.j, processes=True)
     for (v, k), r in zip(checks, got):
         variants[v][k] = r
     runs = [(v, c) for v in VARIANTS for c in CORNERS]
@@ -540,6 +551,8 @@ def run(a) -> int:
         variants[v].setdefault("sta", {})[c] = r
     res["variants"] = variants
     res["synth_kinds"] = synth_kinds(row_lib("typ").read_text(), variants["shapt"]["dont_use"])
+    if a.stage == "all":
+        res["inputs_seconds"], res["flows_seconds"] = inputs_seconds, flows_seconds
     res["measure_seconds"] = round(time.monotonic() - t_measure, 1)
     res["total_seconds"] = round(time.monotonic() - t_start, 1)
     res["verdict"] = verdict(res)

@@ -72,7 +72,7 @@ def test_gcd_dont_use_the_kit_cells_shapt_replaces():
     du = r["variants"]["shapt"]["dont_use"]
     for c in ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8", "sg13g2_inv_16", "sg13g2_xor2_1"):
         assert c in du
-    assert not set(du) & set(cells.ROW_CELLS)
+    assert set(du) & set(cells.ROW_CELLS) <= {"CLKBUF"}          # CLKBUF: see SINGLE_OUTPUT
     assert not any(c.startswith(("sg13g2_inv", "sg13g2_xor2")) for c in r["variants"]["kit"]["dont_use"])
     used = r["variants"]["shapt"]["instances"]
     assert not set(used) & set(du)
