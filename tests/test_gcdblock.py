@@ -136,6 +136,21 @@ def test_verdict_fails_just_past(variant, path, value, why):
 
 
 @pytest.mark.parametrize("variant", gcdblock.VARIANTS)
+@pytest.mark.parametrize("path,value", [
+    (("sta", "slow", "achieved_period_ns"), 1e-9),
+    (("sta", "typ", "power_w", "total"), 1e-12),
+    (("area", "std_cell_um2"), 1e-9),
+])
+def test_verdict_passes_just_inside(variant, path, value):
+    r = good()
+    d = r["variants"][variant]
+    for k in path[:-1]:
+        d = d[k]
+    d[path[-1]] = value
+    assert gcdblock.verdict(r) == []
+
+
+@pytest.mark.parametrize("variant", gcdblock.VARIANTS)
 def test_verdict_missing_corner_or_variant(variant):
     r = good()
     del r["variants"][variant]["sta"]["slow"]

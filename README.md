@@ -77,13 +77,14 @@ same corner: 78.2 / 121.3 / 52.5 ps at tt / ss / ff (`make fo4`, `shapt/sim/fo4.
 | `make tree-slew` | `tests/cases/tree_slew/BK32_MIX_{tt,ss}.json` (committed; not in CI): the 10-90 % rise of every footless-leaf data input net in the extracted BK32_MIX, the source of `timing.TREE_SLEW` (about 1 min per corner) |
 | `make mc N=1000` | `reports/mc.md`: mismatch Monte Carlo of the extracted leaves (the committed report holds 200 samples per leaf, CI runs 25 and checks agreement: unmet rows `mc_full_samples`, `mc_ci_samples`) |
 | `make report` | `out/regen/reports/cells.md` (`make publish` copies it to `reports/`) |
-| `make ci-products` | what `make test` builds before pytest (`make -j $(J)`, at most J jobs in all): gds, drc, lvs, func, report, trees, timing-ci, docs, compare-ci-run, compare-ci, rowblock, rowreport, fo4, parasitics-ci, sized-tree-ci |
+| `make ci-products` | what `make test` builds before pytest (`make -j $(J)`, at most J jobs in all): gds, drc, lvs, func, report, trees, timing-ci, docs, compare-ci-run, compare-ci, rowblock, gcd, rowreport, fo4, parasitics-ci, sized-tree-ci |
 | `make sized-tree` / `make sized-tree-ci` | `reports/tree_sized.md` + `.json` / `out/tree_sized/tree_sized.json` (CI: the sized tree, tt, the critical vector; one ngspice process, about 20-30 s; the full run 49-58 CPU-minutes, 26-30 min at J=2): the BK32_MIX schematic with the wire C of today's extracted macro, each leaf in the drive its load needs (X1 / X4), beside X1 only and (full run) beside CLKBUF_X4 buffers (`shapt/sim/tree_sized.py`; unmet row `bk32_mix_sized_pre`) |
 | `make fo4` | `out/fo4/fo4.json`: the FO4 yardstick (kit `sg13g2_inv_1`, five-stage FO4 chain from the kit CDL, middle stage; FO4x on the Magic-extracted kit cell), the unit of every [FO4] in the reports |
 | `make unmet` / `make unmet-ci` | `reports/unmet.md` / `out/regen/reports/unmet.md` (printed): figures not yet met and items of the specification not built (`docs/goals.yaml`, `docs/spec.md`) |
 | `make publish` | copies `out/regen/` (cells report, tree Verilog, docs) and `out/lef/` over the committed files |
 | `make reports` | the full runs behind the committed simulated reports: trees-full, timing, mc N=1000, kitadder, compare, rowviews, rowreport, kpex, parasitics, sized-tree, unmet (hours) |
 | `make docs` | `out/regen/docs/template.md`, `out/regen/docs/template.png` |
+| `make gcd` | `out/gcd/result.json`: the flow's own `gcd` (read from `$FLOW_HOME` at run time) on SHAPT's row views beside the kit-only gcd, both built in one run; kit DRC and LVS of both, SHAPT cells counted, area, achieved period at typ/slow/fast, power (`shapt/gcdblock.py`, `blocks/gcd/`; below) |
 | `make compare` / `make compare-ci` | `reports/compare.md` / `out/compare/compare_ci.md`: the SHAPT 32-bit adder beside the kit's (below) |
 
 Build products stay in `out/` (git-ignored).
@@ -176,24 +177,81 @@ as every cell (`make drc lvs func`). Report: `reports/rowcells.md` (`make rowrep
 - the routed block: DRC 0, LVS match, every row cell placed; the LVS on a damaged reference
   (one full-adder gate moved to another input) does not match.
 
-## Using the row cells in a block
+## Using the cells in a flow
 
-With OpenROAD-flow-scripts (platform `ihp-sg13g2`), as `blocks/rowblock/config.mk` does:
+With OpenROAD-flow-scripts (platform `ihp-sg13g2`), a design that synthesis maps onto the row
+cells needs these settings, as `blocks/gcd/config.mk` adds them to the flow's own `gcd`:
 
-    export ADDITIONAL_LEFS      = $(SHAPT)/views/lef/shapt_row.lef
-    export ADDITIONAL_GDS       = $(SHAPT)/out/rowblock/shapt_row.gds      # every row cell, `make rowblock` writes it
-    export ADDITIONAL_TYP_LIBS  = $(SHAPT)/views/lib/shapt_row_typ_1p20V_25C.lib
-    export ADDITIONAL_SLOW_LIBS = $(SHAPT)/views/lib/shapt_row_slow_1p08V_125C.lib
-    export ADDITIONAL_FAST_LIBS = $(SHAPT)/views/lib/shapt_row_fast_1p32V_m40C.lib
-    export FILL_CELLS           = TAP sg13g2_fill_1                        # the row cells are tapless: TAP fills the gaps
+    export ADDITIONAL_LEFS      += $(SHAPT)/views/lef/shapt_row.lef
+    export ADDITIONAL_GDS       += $(SHAPT)/out/gcd/shapt_row.gds          # every row cell; `make gcd` (or `make rowblock`) writes it
+    export ADDITIONAL_TYP_LIBS  += $(SHAPT)/views/lib/shapt_row_typ_1p20V_25C.lib
+    export ADDITIONAL_SLOW_LIBS += $(SHAPT)/views/lib/shapt_row_slow_1p08V_125C.lib
+    export ADDITIONAL_FAST_LIBS += $(SHAPT)/views/lib/shapt_row_fast_1p32V_m40C.lib
+    export DONT_USE_CELLS += sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_inv_16 sg13g2_xor2_1
+    export DONT_USE_CELLS += CLKBUF
+    export FILL_CELLS = TAP sg13g2_fill_1
 
-For LVS, give the kit's CDL and `out/rowblock/shapt_row.cdl` (the hand CDLs of every row cell)
-to the kit's `run_lvs.py --run_mode=deep`. The settings the row block needs today and why
-(power connected before `dont_touch`, CLKBUF kept from `remove_buffers`, no placement
-padding): `blocks/rowblock/NOTES.md`. Synthesis does not yet pick the multi-output cells
-(FA, CSEL4; unmet row `adder_map`), and there is no SHAPT data buffer yet (`data_buffers`).
+Each setting beyond the views, and why:
+
+- `DONT_USE_CELLS` of the kit cells SHAPT replaces (its inverters, `sg13g2_xor2_1`): without
+  it synthesis picks the kit's, which are smaller and faster (`reports/rowcells.md`).
+- `DONT_USE_CELLS += CLKBUF`: two CLKBUFs side by side join their outputs (the Metal2 output
+  bar runs to the cell edge; unmet row `row_abutment_no_short`). In gcd, CTS placed its dummy
+  load CLKBUF against a clock buffer CLKBUF: DRC clean, LVS mismatch. CTS takes the kit's
+  buffers while this holds (unmet row `gcd_flow_settings`).
+- `FILL_CELLS = TAP sg13g2_fill_1`: the row cells are tapless; TAP (two sites) fills the
+  row gaps, so taps sit along every row within the latch-up distance, and a one-site gap
+  takes a `sg13g2_fill_1`. The platform's decap fill is left out (as in the kit-only gcd:
+  a `sg13g2_decap_4` beside a `sg13g2_and2_1` is an M1.b error in the kit's full deck).
+- The kit's buffers (`sg13g2_buf_*`) stay in use: SHAPT has no data buffer yet (unmet row
+  `data_buffers`). With BUF_X1/X2/X4, `SHAPT_BUFFERS = BUF_X1 BUF_X2 BUF_X4` in
+  `blocks/gcd/config.mk` (its one buffer setting) also puts the kit's buffers and delay cells
+  in `DONT_USE_CELLS` (with the kit's buffers alone out the resizer takes
+  `sg13g2_dlygate4sd*`, with those out too it stops, `RSZ-0022 no buffers found`) and sets
+  `MIN_BUF_CELL_AND_PORTS` and `ABC_DRIVER_CELL` (with `override`: the platform's config,
+  read after the design's, sets them with `=`).
+
+Nothing else: no `PRE_FLOORPLAN_TCL`, no placement padding, the platform's PDN, pin access
+and detailed routing as they are. Synthesis does not pick the multi-output cells (FA, CSEL4;
+unmet row `adder_map`). For LVS, give the kit's CDL and the row cells' hand CDLs
+(`out/gcd/shapt_row.cdl`) to the kit's `run_lvs.py --run_mode=deep`, with every row-cell
+instance expanded into its devices (`shapt/rowblock.py` `lvs_reference`: the cells are
+tapless, so their bulks are the row's TAPs').
+
+A design that instantiates the row cells by hand (`blocks/rowblock`) needs more today (power
+connected before `dont_touch`, CLKBUF kept from `remove_buffers`): `blocks/rowblock/NOTES.md`.
 A tree macro goes in as a hard macro, its LEF (`views/lef/BK*.lef`, `CLASS BLOCK`) and GDS
 (`make gds`: `out/gds/BK*.gds`), as `blocks/compare` places BK32_MIX.
+
+### The flow's gcd on the row cells (`make gcd`)
+
+`shapt/gcdblock.py` builds the flow's own `gcd` for this platform twice in one run, its
+config.mk, SDC (2.8 ns clock) and Verilog read from `$FLOW_HOME` at run time: with the kit's
+cells only (`blocks/gcd/kit.mk`: the shipped config and one setting, no decap fill: with it
+the shipped gcd has an M1.b error in the kit's full deck and the decaps are not in the
+flow's CDL, so LVS does not match) and with the row cells (`blocks/gcd/config.mk`, the
+settings above). Both flows run at once (`WORK_HOME` `out/gcd/kit`, `out/gcd/shapt`, each
+`NUM_CORES` half of J); then on each `6_final.gds` the kit's DRC (`--no_density`, every
+other rule) and LVS (deep), the instances of every cell from `6_final.def`, the
+standard-cell area (fillers and TAPs not counted), OpenSTA on `6_final.v` with the flow's
+OpenRCX `6_final.spef` at typ, slow and fast (each corner's kit Liberty from the platform,
+and SHAPT's) for the achieved period (clock period - worst setup slack), and
+`report_power` at typ. `tests/test_gcdblock.py` reads `out/gcd/result.json`; the SHAPT
+block's figures against the kit's are unmet rows `gcd_area`, `gcd_period`, `gcd_power`
+until they are no worse.
+
+Measured by `make gcd J=3` (`taskset -c 4,5,6`) at commit c3978d0, `out/gcd/result.json`:
+
+| figure | kit only | SHAPT | SHAPT / kit |
+|---|---|---|---|
+| standard-cell area [um2] | 5588.4 | 5655.5 | 1.012 |
+| achieved period, typ [ns] | 2.3005 | 2.5178 | 1.094 |
+| achieved period, slow [ns] | 3.6196 | 3.9539 | 1.092 |
+| achieved period, fast [ns] | 1.7019 | 1.7835 | 1.048 |
+| power, typ [mW] | 1.7539 | 1.8201 | 1.038 |
+| kit DRC errors / LVS | 0 / match | 0 / match | |
+
+SHAPT cells in the SHAPT block: INV_X1 6, XOR2_X1 21 (and 4541 TAP fill); synthesis can use INV_X1/X2/X4 and XOR2_X1/X2 (CLKBUF is `DONT_USE` there), and picked INV_X1 and XOR2_X1 (the flow's `repair_timing` found no setup violation at typ, so nothing was upsized). `DONT_USE_CELLS` beyond the platform's (`sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2`): kit run none; SHAPT run the kit's `sg13g2_inv_1/2/4/8/16`, `sg13g2_xor2_1` and `CLKBUF` (the kit's buffers in use). The SHAPT block's worst path at typ and slow runs register to register (`dpath.b_reg` to `dpath.a_reg`); at typ it starts with an XOR2_X1 (177 ps, against 113 ps for the `sg13g2_xor2_1` at the head of the kit block's worst path; `reports/rowcells.md`) and carries three placement buffers (`sg13g2_buf_1`, 606 ps) that the kit block's worst path does not. The run took 5.9 min wall and 12.8 CPU-minutes on 3 cores (the two flows 4.5 min side by side, the checks and STA 1.4 min).
 
 ## The SHAPT adder beside the kit's (`shapt/compare/`)
 
@@ -232,6 +290,8 @@ The 2-core time is over the specification's 60 minutes and stays in the unmet li
 (`ci_time_2core`). The longest steps do not split across cores (27fa792, J = 8, then J = 2): the tt Liberty
 regeneration in CI (372 s, 439 s), the leaf Monte Carlo's setup (282 s, 508 s), `compare-ci-run`
 (878 s, 2093 s: ORFS and the block's DRC).
+`make gcd` came after those runs: alone, `make gcd J=3` under `taskset -c 4,5,6` took 5.9 min
+wall and 12.8 CPU-minutes (c3978d0); no whole CI run with it has been made here yet.
 How the budget was kept: `docs/notes.md` ("CI budget").
 
 ## Known problems (measured, not yet fixed)
@@ -257,6 +317,10 @@ measured value; the main ones:
   1000-sample run, the X4 drives in it and the energy's mu + 3 sigma are not there yet.
 - **Row cells**: XOR2/FA are slower than the kit's `sg13g2_xor2_1` (`reports/rowcells.md`);
   two CLKBUFs side by side join their outputs (the output bar runs edge to edge).
+- **gcd**: the flow's gcd on the row cells is 1.2 % larger, 9.4 % slower at typ (9.2 % at
+  slow, 4.8 % at fast) and takes 3.8 % more power at typ than the kit-only gcd in the same run
+  (`make gcd`; unmet rows `gcd_area`, `gcd_period`, `gcd_power`); CLKBUF is `DONT_USE` there
+  and the kit's buffers are in use (`gcd_flow_settings`).
 - **CI time on 2 cores** is a row of the unmet list (`ci_time_2core`) until a run on a 2-core
   machine measures it within 60 minutes (see "CI time" below).
 

@@ -264,3 +264,34 @@ What keeps `make test` inside the budget:
   Han-Carlson trees at tt, a 4-sample tree Monte Carlo) against `make trees-full`; the leaf
   Monte Carlo on 25 samples against `make mc N=1000`; `make compare-ci` against `make compare`;
 - the row block is 16 bits (every row cell); the kit adder's own flow is a committed fixture.
+
+## The flow's gcd on the row cells (`make gcd`, branch gcd-block)
+
+What was run, on this machine, `taskset -c 4,5,6`:
+
+- A first trial (uncommitted code of this branch, the platform's fill cells in the kit run,
+  CLKBUF allowed in the SHAPT run): the shipped gcd with the kit's cells had one M1.b error in
+  the kit's full deck (a `sg13g2_decap_4` at x 100.80 beside a `sg13g2_and2_1` at x 102.72,
+  row y 64.26) and its LVS did not match (the 1299 decaps have devices, and the flow's
+  `write_cdl` leaves them out of `6_final.cdl`). The kit variant (`blocks/gcd/kit.mk`) therefore
+  fills with `sg13g2_fill_1 sg13g2_fill_2`, as `blocks/kitadder` does. The SHAPT run was DRC
+  clean, but its LVS did not match: CTS used CLKBUF for every clock buffer and for its dummy
+  load `clkload0`, placed against `clkbuf_1_0_0_clk`, and the two Metal2 output bars joined
+  (unmet item `row_abutment_no_short`). CLKBUF went into the SHAPT run's `DONT_USE_CELLS`;
+  with CLKBUF in the clock tree that trial's SHAPT block drew 1.642 mW at typ against the kit
+  block's 1.754 mW (its achieved period at typ 2.578 ns against 2.3005 ns), so the figure
+  `gcd_power` is to be measured again once the bar is fixed and CLKBUF is back in use.
+- `make -o gds gcd J=3` at c3978d0 (5.9 min wall, 12.8 CPU-minutes; the two flows side by
+  side 4.5 min, NUM_CORES 2 each; the SHAPT flow took 270 s against the kit flow's 142 s, 190 s
+  of it the detailed route (pin access, then past iteration 30 before its last violation
+  cleared; the kit flow's cleared within 5 iterations)): both blocks DRC 0 and LVS match; figures in the README
+  ("The flow's gcd on the row cells"). The SHAPT block's std-cell area is 1.2 % larger
+  (XOR2_X1 16.33 um2 against the kit's `sg13g2_xor2_1`, 14.5 um2), and its die 0.8 % larger
+  (the die follows the synthesized area at gcd's `CORE_UTILIZATION = 20`).
+
+Not done: STA at each corner uses the one parasitics file the flow extracts (OpenRCX with the
+platform's `rcx_patterns.rules`, one RC corner); the platform has no per-corner RC rules, and
+the pairing of RC with corner is the specification's unmet item `block_constraints`. The
+row cells' Liberty has no `cell_footprint`, and the platform sets `MATCH_CELL_FOOTPRINT = 1`:
+whether the resizer would swap INV_X1 for INV_X2/X4 in a design that needs it was not tried
+here (gcd had no setup violation at typ to repair).

@@ -2,7 +2,7 @@
 
 Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured results named in each row (read, never simulated here); each row names the section of the specification (`docs/spec.md`) it comes from. A figure leaves this list only when it is read and meets its goal; a missing product keeps its row as "not measured".
 
-## Figures not yet met (20 of 26)
+## Figures not yet met (23 of 29)
 
 | id | spec | figure | goal | measured now | where measured |
 |---|---|---|---|---|---|
@@ -26,6 +26,9 @@ Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured resu
 | tree_noise | §3.4 | Highest evaluate noise on a carry that must stay low, every tree run of `make trees` (schematic and extracted, every corner), in VDD of its corner | <= 0.1 VDD | 0.1567 VDD (BK32_MIX post tt: 0.188 V on c4 (rand0)) | `tree_noise_vdd`: out/results/trees.json |
 | ci_time | §9.2 | .ci/run's wall time on the machine it ran on (out/ci/run.json to out/ci/run_end.json) | <= 60 min | 108.5 min (2 cores, J = 2) | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
 | ci_time_2core | §9.2 | .ci/run's wall time on a 2-core machine (measured only by a run whose machine has 2 cores) | <= 60 min | 108.5 min (2 cores, J = 2) | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
+| gcd_area | §5.7 | The flow's gcd on SHAPT's row views (kit cells SHAPT replaces in DONT_USE) / the kit-only gcd, same run, standard-cell area (fillers and TAPs not counted; `make gcd`) | <= 1 | 1.012 (SHAPT 5655.5 um2 / kit 5588.4 um2) | `gcd_area_ratio`: out/gcd/result.json |
+| gcd_period | §5.7 | The flow's gcd on SHAPT's row views / the kit-only gcd, same run, achieved period (clock period - worst setup slack, OpenSTA on the routed parasitics), the worst corner of typ, slow, fast | <= 1 | 1.094 (typ: SHAPT 2.5178 ns / kit 2.3005 ns; typ 1.094, slow 1.092, fast 1.048) | `gcd_period_ratio`: out/gcd/result.json |
+| gcd_power | §5.7 | The flow's gcd on SHAPT's row views / the kit-only gcd, same run, total power at typ (OpenSTA report_power, routed parasitics) | <= 1 | 1.038 (typ: SHAPT 1.8201 mW / kit 1.7539 mW) | `gcd_power_ratio`: out/gcd/result.json |
 
 ## Not built (17)
 
@@ -40,7 +43,7 @@ Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured resu
 | liberty_signoff | §4.2 | Row-cell Liberty as sign-off STA needs it: worst side vector per non-unate arc (min the fastest), input C the largest over the states, internal power without other outputs' load, transitions never off a glitch, max_capacitance within max_transition at ss, leakage from every pin |
 | liberty_independent_bench | §4.2 | An independent bench that checks every Liberty entry type of every cell at every corner (two table points and the mixed corners) |
 | lvs_size_port_faults | §5.2 | LVS in both tools fails, on a one-row frame, the two-row frame, a tree macro and a routed block, one device's W and one's L just past the setup's tolerance, and two ports swapped in the .SUBCKT line of a subcircuit instantiated by position |
-| gcd_block | §5.6 | The flow's gcd with SHAPT's row views, placed, routed, DRC 0 and LVS match in CI, beside the kit-only gcd in the same run (area, period at three corners, power) |
+| gcd_flow_settings | §5.7 | The gcd block on the row cells with no flow-side work-around -- today CLKBUF is DONT_USE there (two CLKBUFs side by side join their outputs, row_abutment_no_short; CTS takes the kit's buffers) and the kit's data buffers stay in use (no SHAPT data buffer, data_buffers) |
 | block_constraints | §5.6 | Every block's constraints (period, I/O delays, driving cell and load, derates, max transition, capacitance, fanout, corner-RC pairing) stated in the specification and held to the SDC and scripts by a test |
 | fault_opens | §7 | Planted faults a Metal1 or Metal2 cut, a removed Via1, a rail cut and a width one step under the rule, on a frame and on a macro, through both LVS tools (Magic's extraction keeping same-named pieces apart) |
 | checks_fail_closed | §8.1 | Every parser and verdict reader fails on a missing or garbled input (an empty lyrdb, a truncated data line, a missing report section or result key, a SPEF without units, a log with neither verdict, a stale product), each with a test |
