@@ -80,7 +80,7 @@ def test_gcd_dont_use_the_kit_cells_shapt_replaces():
 
 def test_gcd_is_newer_than_its_inputs():
     _result()
-    for f in (ROOT / "views/lef/shapt_row.lef", ROOT / "blocks/gcd/config.mk",
+    for f in (ROOT / "views/lef/shapt_row.lef", ROOT / "blocks/gcd/config.mk", ROOT / "blocks/gcd/kit.mk",
               *(gcdblock.row_lib(c) for c in gcdblock.CORNERS)):
         assert RESULT.stat().st_mtime >= f.stat().st_mtime, f"out/gcd/result.json is older than {f}"
 
@@ -360,3 +360,16 @@ def test_result_written_whole(tmp_path, monkeypatch):
     with pytest.raises(OSError):
         gcdblock.write_json(f, {"a": 2})
     assert json.loads(f.read_text()) == {"a": 1}
+
+
+def test_measure_without_a_flow_fails(tmp_path):
+    """Figures are never read from a folder the flow did not finish in (no flow.json), nor
+    from a flow whose DEF is gone."""
+    with pytest.raises(GcdError, match="flow.json missing: run the flow first"):
+        gcdblock.measure("kit", tmp_path)
+    (tmp_path / "kit").mkdir()
+    (tmp_path / "kit" / "flow.json").write_text('{"fill_cells": []}')
+    with pytest.raises(GcdError, match="6_final.def missing"):
+        gcdblock.measure("kit", tmp_path)
+    with pytest.raises(GcdError, match="6_final.v missing"):
+        gcdblock.sta_script("kit", "typ", tmp_path)

@@ -183,7 +183,7 @@ With OpenROAD-flow-scripts (platform `ihp-sg13g2`), a design that synthesis maps
 cells needs these settings, as `blocks/gcd/config.mk` adds them to the flow's own `gcd`:
 
     export ADDITIONAL_LEFS      += $(SHAPT)/views/lef/shapt_row.lef
-    export ADDITIONAL_GDS       += $(SHAPT)/out/gcd/shapt_row.gds          # every row cell; `make gcd` (or `make rowblock`) writes it
+    export ADDITIONAL_GDS       += $(SHAPT)/out/gcd/shapt_row.gds          # every row cell; `make gcd` writes it (`make rowblock` the same in out/rowblock/)
     export ADDITIONAL_TYP_LIBS  += $(SHAPT)/views/lib/shapt_row_typ_1p20V_25C.lib
     export ADDITIONAL_SLOW_LIBS += $(SHAPT)/views/lib/shapt_row_slow_1p08V_125C.lib
     export ADDITIONAL_FAST_LIBS += $(SHAPT)/views/lib/shapt_row_fast_1p32V_m40C.lib
