@@ -36,7 +36,7 @@ export XDG_DATA_HOME := $(TOOL_HOME)/data
 # two longest steps first after gds (compare-ci-run: its ORFS and block DRC stretches run on
 # one core and are filled by the others; trees), then the rest by length, so that the last
 # steps to end are short ones (started last, compare-ci-run ran alone for its last 6 min)
-CI_PRODUCTS = gds func compare-ci-run trees timing-ci drc lvs rowblock parasitics-ci fo4 sized-tree-ci spine-ci docs report rowreport compare-ci
+CI_PRODUCTS = gds func compare-ci-run trees timing-ci drc lvs rowblock parasitics-ci fo4 sized-tree-ci spine-ci docs report rowreport compare-ci rowvskit
 all: $(CI_PRODUCTS)
 	@$(MAKE) --no-print-directory unmet-ci
 
@@ -60,7 +60,7 @@ lef: gds
 # the deterministic regenerations (out/regen/, written by `make report trees docs`) over the
 # committed files; tests/test_regen.py holds the committed files equal to them
 publish: lef
-	cp $(REGEN)/reports/cells.md reports/
+	cp $(REGEN)/reports/cells.md $(REGEN)/reports/row_vs_kit.md reports/
 	cp $(REGEN)/views/verilog/*.v views/verilog/
 	cp $(REGEN)/docs/template.md $(REGEN)/docs/template.png docs/
 
@@ -252,7 +252,7 @@ kpex: gds setup-kpex
 # 2 cores; `make test` runs it, tests/test_rowcells.py reads out/rowblock/result.json);
 # the report
 .PHONY: rowviews rowblock rowreport
-ROW_SIM = INV_X1 INV_X2 INV_X4 CLKBUF XOR2_X1 XOR2_X2 CSEL4 FA_X1 FA_X2
+ROW_SIM = INV_X1 INV_X2 INV_X4 CLKBUF XOR2_X1 XOR2_X2 CSEL4 FA_X1 FA_X2 BUF_X1 BUF_X2 BUF_X4 BUF_X8
 rowviews: gds
 	$(PYTHON) -m shapt.views.lef
 	$(PYTHON) -m shapt.views.liberty -j $(J)
@@ -264,6 +264,15 @@ rowblock: gds
 ROWCELLS_MD ?= $(REGEN)/reports/rowcells.md
 rowreport: drc lvs func rowblock
 	$(PYTHON) -m shapt.rowreport $(ROWCELLS_MD)
+
+# the specification §2.8: XOR2, FA and the data buffers against the kit's cells from the two
+# Liberty files alone (the committed views/lib and the kit's sg13g2_stdcell lib; nothing
+# simulated, a second): $(REGEN)/reports/row_vs_kit.md, which tests/test_regen.py holds equal
+# to the committed reports/row_vs_kit.md (`make publish`, or ROWVSKIT_MD=reports/row_vs_kit.md)
+.PHONY: rowvskit
+ROWVSKIT_MD ?= $(REGEN)/reports/row_vs_kit.md
+rowvskit:
+	$(PYTHON) -m shapt.views.kitcompare $(ROWVSKIT_MD)
 
 # the kit side of the specification's §6.5: a 32-bit adder from sg13g2_stdcell alone (ORFS, blocks/kitadder),
 # STA / ngspice / FO4 / kit DRC + LVS -> out/compare/kitadder.json, then its tests.

@@ -191,6 +191,11 @@ def xor2(A: int, B: int) -> dict:
     return dict(Y=_bit(A) ^ _bit(B))
 
 
+def buf(A: int) -> dict:
+    """BUF_X1/X2/X4/X8: the data buffers, Y = A."""
+    return dict(Y=_bit(A))
+
+
 def full_add(A: int, B: int, CI: int) -> dict:
     """FA_X1/X2: S = A xor B xor CI, CO = majority(A, B, CI)."""
     a, b, c = _bit(A), _bit(B), _bit(CI)
@@ -224,5 +229,9 @@ ROW_MODEL: dict[str, tuple[Callable[..., dict], list[str], list[str]]] = {
     "FA_X1": (full_add, ["A", "B", "CI"], ["S", "CO"]),
     "FA_X2": (full_add, ["A", "B", "CI"], ["S", "CO"]),
     "CSEL4": (_csel4_cell, ["p0", "p1", "p2", "p3", "g0", "g1", "g2", "cin"], ["s0", "s1", "s2", "s3"]),
+    "BUF_X1": (buf, ["A"], ["Y"]),
+    "BUF_X2": (buf, ["A"], ["Y"]),
+    "BUF_X4": (buf, ["A"], ["Y"]),
+    "BUF_X8": (buf, ["A"], ["Y"]),
 }
 CELL_MODEL.update(ROW_MODEL)

@@ -75,8 +75,10 @@ LAYOUT_SOURCES = ["shapt/stack.py", "shapt/tall.py", "shapt/prims.py", "shapt/te
 # the INV -> AOI21 -> INV chain (n12; its series nodes s12, m12) is gone, and m12 / s12 now
 # name the OAI21's series nodes (as m16 / s16 do c16's), other nodes than the before's.
 REDRAWN = {"LEV3_CD": ("nG2", "nP2", "n12", "m12", "s12")}
-# Cells drawn after the before layout (the sized drives of the specification §2.4, CLKBUF_X4): no before.
-NEW_CELLS = ("LEV1_DOM_X4", "LEV1_CD_X4", "LEV2_DOM_X4", "LEV3_DOM_X4", "LEV3_CD_X4", "CLKBUF_X4")
+# Cells drawn after the before layout (the sized drives of the specification §2.4, CLKBUF_X4, the data
+# buffers of §2.6): no before.
+NEW_CELLS = ("LEV1_DOM_X4", "LEV1_CD_X4", "LEV2_DOM_X4", "LEV3_DOM_X4", "LEV3_CD_X4", "CLKBUF_X4",
+             "BUF_X1", "BUF_X2", "BUF_X4", "BUF_X8")
 
 
 _PATCH = threading.Lock()       # dynamic_nodes patches module attributes: one cell at a time

@@ -14,7 +14,8 @@ from .template import T
 
 OUT = Path("out")
 KIT_PEER = {"INV_X1": "sg13g2_inv_1", "INV_X2": "sg13g2_inv_2", "INV_X4": "sg13g2_inv_4",
-            "CLKBUF": "sg13g2_buf_4"}
+            "CLKBUF": "sg13g2_buf_4", "BUF_X1": "sg13g2_buf_1", "BUF_X2": "sg13g2_buf_2",
+            "BUF_X4": "sg13g2_buf_4", "BUF_X8": "sg13g2_buf_8"}
 
 
 def kit_sizes() -> dict[str, tuple[float, float]]:

@@ -20,7 +20,8 @@ from .views import rowcheck
 ROOT = Path(__file__).resolve().parents[1]
 RES = ROOT / "out" / "results"
 PEER = {"INV_X1": "sg13g2_inv_1", "INV_X2": "sg13g2_inv_2", "INV_X4": "sg13g2_inv_4",
-        "CLKBUF": "sg13g2_buf_4", "XOR2_X1": "sg13g2_xor2_1", "XOR2_X2": "sg13g2_xor2_1"}
+        "CLKBUF": "sg13g2_buf_4", "XOR2_X1": "sg13g2_xor2_1", "XOR2_X2": "sg13g2_xor2_1",
+        "BUF_X1": "sg13g2_buf_1", "BUF_X2": "sg13g2_buf_2", "BUF_X4": "sg13g2_buf_4", "BUF_X8": "sg13g2_buf_8"}
 K, J = 3, 3      # table point of the delay column: slew SLEWS[3], load LOADS[3]
 
 
@@ -68,7 +69,8 @@ def main(argv=None) -> int:
         L.append(f"| {n} | {b.width:.2f} x {b.height:.2f} | {b.width * b.height:.2f} | {transistors(n)} | {drc} | "
                  f"{lvs} | {fu} | {peer} | {pa} | {g.pin} -> {o} | {' / '.join(ds)} |")
     L += ["", "Kit peers are the sg13g2_stdcell cells of the same function (none for the full adder, "
-          "the carry-select block and the tap: the kit has no such cells; its cells carry their own taps).", ""]
+          "the carry-select block and the tap: the kit has no such cells; its cells carry their own taps). "
+          "Delay and area against the kit at one table point: reports/row_vs_kit.md (`make rowvskit`).", ""]
     runs = [(what, json.loads(q.read_text())) for f, what in
             (("liberty_run.json", "full (`make rowviews`)"), ("liberty_run_partial.json", "CI set (tests/test_rowcells.py)"))
             if (q := ROOT / "out" / "row" / f).is_file()]
@@ -85,7 +87,8 @@ def main(argv=None) -> int:
         die = r.get("die_um")
         L += ["A 16-bit adder on every row cell (blocks/rowblock/rowblock.v): FA_X1/FA_X2 ripple for "
               "bits 0-3, XOR2 propagate slices and three CSEL4 carry-select blocks for bits 4-15 "
-              "(group carries from kit gates), INV/CLKBUF on carry-in and carry-out, TAP as filler. "
+              "(group carries from kit gates), INV/CLKBUF on carry-in, INV and BUF_X1/X2/X4/X8 on carry-out, "
+              "TAP as filler. "
               "ORFS, platform ihp-sg13g2, our LEF/GDS/Liberty; the kit's run_drc.py --no_density "
               "and run_lvs.py --run_mode=deep on the merged GDS (`make rowblock`, shapt/rowblock.py).", "",
               f"- die: {die[0]:.2f} x {die[1]:.2f} um (core utilization {r.get('core_utilization', '?')} %), "

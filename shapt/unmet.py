@@ -377,6 +377,24 @@ def liberty_inputs(text: str) -> set[tuple[str, str]]:
     return out
 
 
+@reader("shapt", "kit")
+def row_vs_kit(files, figure: str) -> Measured:
+    """A row cell against the kit from the two Liberty files (shapt/views/kitcompare.py at its
+    POINT): figure xor2_delay, xor2_area (XOR2_X1 / sg13g2_xor2_1), fa_delay, fa_area (FA_X1 / the
+    best kit full-adder equivalent), each SHAPT / kit.  A missing or garbled file is not measured."""
+    from .views import kitcompare
+    try:
+        figs = kitcompare.figures(kitcompare.read_lib(files["shapt"]), kitcompare.read_lib(files["kit"]))
+    except kitcompare.LibertyError as e:
+        raise NotMeasured(str(e)) from None
+    if figure not in figs:
+        raise NotMeasured(f"no figure {figure} (one of {', '.join(figs)})")
+    v, how = figs[figure]
+    if not math.isfinite(v):
+        raise NotMeasured(f"{figure} is {v}")
+    return Measured(v, how)
+
+
 @reader("committed", "regen")
 def liberty_regen_share(files, corners: list[str]) -> Measured:
     """The share of (cell, input pin, corner) of the committed row-cell Liberty files (folder
@@ -542,8 +560,9 @@ class Row:
 
 
 def pick(paths: list[str], root: Path) -> Path:
-    """The first candidate that exists (else the first)."""
-    cands = [root / p for p in paths]
+    """The first candidate that exists (else the first); $VARIABLES expanded (the kit's files
+    under $PDK_ROOT)."""
+    cands = [root / os.path.expandvars(p) for p in paths]
     return next((p for p in cands if p.is_file()), cands[0])
 
 

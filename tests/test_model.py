@@ -129,6 +129,8 @@ EXPECTED_PINS = {
     # static row cells (tests/test_rowcells.py checks their functions)
     "XOR2_X1": ("A B", "Y"), "XOR2_X2": ("A B", "Y"), "FA_X1": ("A B CI", "S CO"),
     "FA_X2": ("A B CI", "S CO"), "CSEL4": ("p0 p1 p2 p3 g0 g1 g2 cin", "s0 s1 s2 s3"),
+    # data buffers (the specification §2.6): Y = A, not clock cells
+    "BUF_X1": ("A", "Y"), "BUF_X2": ("A", "Y"), "BUF_X4": ("A", "Y"), "BUF_X8": ("A", "Y"),
 }
 
 

@@ -1,8 +1,8 @@
 """Committed files against this run's regeneration (out/regen/, written by `make report
 trees docs`; no target that CI runs writes a committed file).
 
-- deterministic files (the trees' Verilog, reports/cells.md, docs/template.md and .png)
-  must be byte-equal to their regeneration (`make publish` copies them);
+- deterministic files (the trees' Verilog, reports/cells.md, docs/template.md and .png,
+  reports/row_vs_kit.md) must be byte-equal to their regeneration (`make publish` copies them);
 - reports/trees.md is written by `make trees-full` (20 random vectors, 20 Monte Carlo
   samples); CI's `make trees` runs the same benches on fewer vectors. Every run starts
   with the critical vector of Fig. 9 (Section 4) of *Design of high-speed low-power
@@ -28,7 +28,7 @@ REGEN = ROOT / "out" / "regen"
 TREE_TOL = 0.02         # worst carry, reduced CI run against the committed full run
 
 EXACT = [f"views/verilog/{n}.v" for n in [*tree.VARIANTS, *tree.NEXT]] + \
-        ["reports/cells.md", "docs/template.md", "docs/template.png"]
+        ["reports/cells.md", "docs/template.md", "docs/template.png", "reports/row_vs_kit.md"]
 
 
 def regen(rel: str) -> Path:

@@ -1,4 +1,5 @@
-"""Row cells (the specification §2.6): XOR2_X1/X2, CSEL4, FA_X1/X2 beside INV_X*, CLKBUF, TAP.
+"""Row cells (the specification §2.6): XOR2_X1/X2, CSEL4, FA_X1/X2, the data buffers BUF_X1/X2/X4/X8
+beside INV_X*, CLKBUF, TAP.
 
 - models against integer arithmetic;
 - LEF (views/lef/shapt_row.lef) and Liberty (views/lib/shapt_row_*.lib) equal
@@ -10,9 +11,11 @@
 - OpenSTA reads every Liberty file and reports a path through each cell;
 - no cell equals a kit sg13g2_stdcell cell of its width (KLayout XOR of Activ,
   GatPoly, Metal1);
-- shapt_row.v compiles clean (its per-vector check is tests/test_verilog.py).
+- shapt_row.v compiles clean (its per-vector check is tests/test_verilog.py);
+- the data buffers are buffers (Y = A), not clock cells: no clock net, no signal shape at the
+  cell's left or right edge (a shape moved onto the edge is caught), named apart from CLKBUF.
 The damaged copies are planted faults of tests/faults (lef_pin, liberty_value, move_gate,
-device_width, net_swap).
+device_width, net_swap, shape_moved).
 DRC/LVS of the frames and the array are tests/test_checks.py (every CELLS entry);
 pre- and post-layout function checks are test_func_prelayout.py / test_post.py.
 """
@@ -28,7 +31,7 @@ import pytest
 from conftest import require_product
 
 import faults
-from faults import device_width, lef_pin, liberty_value, move_gate, net_swap
+from faults import device_width, lef_pin, liberty_value, move_gate, net_swap, shape_moved
 from shapt import cells, model
 from shapt.template import T
 from shapt.views import lef as lefmod
@@ -40,6 +43,7 @@ LEF = ROOT / "views" / "lef" / "shapt_row.lef"
 REGEN = ROOT / "out" / "row" / "regen"
 SIM_CELLS = [c for c in cells.ROW_CELLS if c != "TAP"]
 NEW_CELLS = ["XOR2_X1", "XOR2_X2", "CSEL4", "FA_X1", "FA_X2"]
+BUF_CELLS = ["BUF_X1", "BUF_X2", "BUF_X4", "BUF_X8"]
 
 
 # ------------------------------------------------------------------ models
@@ -89,8 +93,74 @@ def test_row_cells_registered():
     for n in cells.ROW_CELLS:
         assert n in cells.CELLS
         assert cells.cdl_path(n).is_file()
-    for n in NEW_CELLS:
+    for n in NEW_CELLS + BUF_CELLS:
         assert n in model.ROW_MODEL
+    assert set(BUF_CELLS) <= set(cells.ROW_CELLS)
+
+
+# ------------------------------------------------------------------ data buffers
+def test_buffers_are_buffers():
+    """Y = A on both inputs, in the model and the Liberty function; the two stages' fingers
+    as buf.py states them, on one row of the INV_X1 pair; the CDL holds the same devices."""
+    from shapt.cells import buf
+    from shapt.cells.inv import WN, WP
+    for n in BUF_CELLS:
+        for a in (0, 1):
+            assert model.evaluate(n, {"A": a}) == {"Y": a}, n
+        assert lib.FUNCTIONS[n] == {"Y": "(A)"}
+        k1, k2 = buf.stages(int(n.removeprefix("BUF_X")))
+        assert k2 == int(n.removeprefix("BUF_X")) and k1 == -(-k2 // buf.STAGE_RATIO)
+        devs = [ln.split() for ln in cells.cdl_path(n).read_text().splitlines() if ln[:1] == "M"]
+        for gate, out, k in (("A", "nA", k1), ("nA", "Y", k2)):
+            for model_, w in (("sg13_lv_nmos", WN), ("sg13_lv_pmos", WP)):
+                got = [d for d in devs if d[2] == gate and d[5] == model_]
+                assert len(got) == k and all(d[1] == out and f"w={w:.2f}u" in d for d in got), (n, gate, model_)
+        assert len(devs) == 2 * (k1 + k2), n
+        b = cells.get(n)
+        assert len(b.devices) == 2 * (k1 + k2), n
+    with pytest.raises(ValueError):
+        buf.stages(3)
+
+
+def edge_shapes(b) -> list:
+    """Signal shapes of a built cell (Activ, GatPoly, Cont, Metal1-3, Via1-2; the rails and
+    the wells excepted) that reach its left or right edge."""
+    from shapt.rules import L
+    sig = {L.Activ, L.GatPoly, L.Cont, L.Metal1, L.Via1, L.Metal2, L.Via2, L.Metal3}
+    h = T.rail_w / 2
+    out = []
+    for p in b.cell.polygons:
+        if (p.layer, p.datatype) not in sig:
+            continue
+        (x0, y0), (x1, y1) = p.bounding_box()
+        if (p.layer, p.datatype) == L.Metal1 and any(abs(y0 - (k * T.H - h)) < 1e-6 and abs(y1 - (k * T.H + h)) < 1e-6
+                                                      for k in range(b.rows + 1)):
+            continue        # a rail
+        if x0 <= 1e-6 or x1 >= b.width - 1e-6:
+            out.append(((p.layer, p.datatype), round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
+    return out
+
+
+@pytest.mark.parametrize("cell", BUF_CELLS)
+def test_buffer_has_no_clock_and_no_shape_at_its_edge(cell):
+    """A data buffer is no clock cell: no Spec.clock (CLKBUF's clock spine is a full-width
+    Metal2 bar), and no signal shape reaches its left or right edge, so two abutting cells never
+    join two nets (the specification §2.1)."""
+    b = cells.get(cell)
+    assert b.clock is None and "CLK" not in cell
+    assert edge_shapes(b) == [], cell
+
+
+def test_edge_shape_is_caught():
+    """CLKBUF's clock spine reaches both edges (it is meant to); a BUF_X1 Metal1 shape moved
+    onto its left edge is caught, the clean cell passes."""
+    from shapt.rules import L
+    assert any(s[0] == L.Metal2 for s in edge_shapes(cells.get("CLKBUF")))
+    b = cells.get("BUF_X1")
+    assert edge_shapes(b) == []
+    (x0, _y0), _ = shape_moved.metal1_to_left_edge(b)     # the planted fault tests/faults/shape_moved.py
+    assert x0 > 0
+    assert edge_shapes(b), "a Metal1 shape on the left edge passed"
 
 
 # ------------------------------------------------------------------ LEF
@@ -242,6 +312,25 @@ def liberty_regen_diff(committed: str, regen: str, only=CI_ONLY) -> list[str]:
             if len(a) < 4 or a != b:
                 out.append(f"{n}: the blocks of input {pin} differ ({sorted(map(str, set(a) ^ set(b)))})")
     return out
+
+
+def test_liberty_merge_takes_the_named_cells_and_keeps_the_rest():
+    """liberty.merge (`python3 -m shapt.views.liberty --cells ...`): the named cells' blocks
+    from the new text, every other cell's kept, the row-cell order; a header that differs or a
+    cell in neither text stops it."""
+    text = lib.lib_path("tt").read_text()
+    h, blocks, tail = lib.cell_blocks(text)
+    assert h + "".join(blocks.values()) + tail == text and list(blocks) == cells.ROW_CELLS
+    new = text.replace(blocks["BUF_X2"], blocks["BUF_X2"].replace("area : ", "area : 9", 1))
+    merged = lib.merge(text, new, {"BUF_X2"})
+    assert merged == new and lib.merge(text, new, {"BUF_X1"}) == text
+    shuffled = h + "".join(blocks[c] for c in reversed(cells.ROW_CELLS)) + tail
+    assert lib.merge(shuffled, text, {"XOR2_X1"}) == text           # the row-cell order
+    with pytest.raises(lib.CharError, match="headers differ"):
+        lib.merge(text, text.replace("nom_voltage", "nom_voltage ", 1), {"BUF_X1"})
+    without = text.replace(blocks["FA_X1"], "")
+    with pytest.raises(lib.CharError, match="cell FA_X1: no block to merge"):
+        lib.merge(without, text, {"BUF_X1"})
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
@@ -484,3 +573,47 @@ def test_apart_names_an_unknown_net():
     from shapt.stack import build
     with pytest.raises(PdkError, match="net nosuch of Spec.apart"):
         build(dataclasses.replace(xor2.spec(1), apart=(("A", "nosuch"),)))
+
+
+# ------------------------------------------------------------------ pin pads beside a via
+def test_pin_pad_moves_off_a_neighbour_via():
+    """stack._pad_shift: a pin pad (T.pin_pad_w, wider than its gate's stub) centred between two
+    stubs keeps M1_b from both; a neighbour column's Via1 pad at a y the pad overlaps (BUF_X1's
+    A beside nA's via) moves it away by just the difference, a via on each side cannot be met
+    and raises, and a via out of the pad's y reach leaves it centred."""
+    from types import SimpleNamespace
+    from shapt import stack
+    from shapt.pdk import PdkError
+    from shapt.rules import R
+    pitch = T.pin_pad_w / 2 + R.M1_a / 2 + R.M1_b       # the template's column pitch, at its least
+    xof = lambda s: 0.26 + pitch * s                     # noqa: E731
+    stubs = {(1, "A"): [1.465, 1.895], (0, "n"): [0.5, 3.28], (2, "m"): [0.5, 3.28]}
+    vx, vy = 0.105, 0.145
+    Term = SimpleNamespace
+
+    def shift(vias):
+        router = SimpleNamespace(vx=vx, vy=vy, routed={n: [Term(slot=s)] for n, (s, _y) in vias.items()})
+        asg = {n: (2, y) for n, (_s, y) in vias.items()}
+        return stack._pad_shift((1, "A"), stubs, {(1, "A")}, asg, router, xof, T.pin_pad_w, "X")
+    assert shift({}) == 0.0
+    d = shift({"n": (0, 1.815)})
+    assert d == pytest.approx(R.M1_b - (pitch - T.pin_pad_w / 2 - vx), abs=R.grid) and d > 0
+    assert shift({"m": (2, 1.815)}) == pytest.approx(-d, abs=R.grid)
+    assert shift({"n": (0, 1.895 + vy + R.M1_b)}) == 0.0          # the via just out of reach
+    assert shift({"n": (0, 1.895 + vy + R.M1_b - R.grid)}) > 0    # one grid step nearer
+    with pytest.raises(PdkError, match="pin pad of A at slot 1 between two neighbours"):
+        shift({"n": (0, 1.815), "m": (2, 1.815)})
+
+
+def test_buf_x1_pad_keeps_m1b():
+    """BUF_X1's A pad (moved off nA's via) keeps M1_b from every other Metal1 shape."""
+    from shapt.rules import L, R
+    b = cells.get("BUF_X1")
+    (px0, py0, px1, py1), = b.pins["A"]
+    for p in b.cell.polygons:
+        if (p.layer, p.datatype) != L.Metal1:
+            continue
+        (x0, y0), (x1, y1) = p.bounding_box()
+        if x0 <= px1 and px0 <= x1 and y0 <= py1 and py0 <= y1:
+            continue                # the pad itself and the gate's Metal1 under it
+        assert max(x0 - px1, px0 - x1) >= R.M1_b - 1e-9 or max(y0 - py1, py0 - y1) >= R.M1_b - 1e-9, (x0, y0, x1, y1)

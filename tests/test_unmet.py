@@ -202,6 +202,30 @@ def set_noise(case, tree, corner, v):
     set_tree(case, tree, corner, "noise_v", v)
 
 
+ROW_SHAPT = "shapt_row_typ_1p20V_25C.lib"        # the case's made-up Liberty files (row_* goals)
+ROW_KIT = "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+def set_row(case, name, old, new):
+    """Every ``old`` in the case's Liberty file ``name`` replaced by ``new``."""
+    f = case / name
+    text = f.read_text()
+    assert old in text, (name, old)
+    f.write_text(text.replace(old, new))
+
+
+def set_kit_cell_delay(case, cell, d):
+    """Every delay table of one kit cell of the case at ``d`` ns (its transitions unchanged)."""
+    f = case / ROW_KIT
+    text = f.read_text()
+    a = text.index(f"cell ({cell})")
+    b = text.index("\n  cell (", a + 1) if "\n  cell (" in text[a + 1:] else len(text)
+    block = re.sub(r'values \("(0\.\d+), \1", "\1, \1"\)',
+                   lambda m: m.group(0) if m.group(1) == "0.04" else f'values ("{d:g}, {d:g}", "{d:g}, {d:g}")',
+                   text[a:b])
+    f.write_text(text[:a] + block + text[b:])
+
+
 def set_ci_time(case, seconds, nproc=2):
     f = case / "run.json"
     d = json.loads(f.read_text())
@@ -260,12 +284,22 @@ EDGES = {
                           lambda c: spec_cdl(c, "LEV2_DOM_X4")),
     "tree_noise": (lambda c: set_noise(c, "BK32_MIX", "tt", 0.12),      # 0.1 x 1.2 V
                    lambda c: set_noise(c, "BK32_MIX", "tt", 0.1212)),
+    # the row cells against the kit (the case: XOR2_X1 0.10 ns / 12 um2 against xor2_1 0.10 ns /
+    # 10 um2; FA_X1 0.15 ns / 57.6 um2 against ABC's six cells, 0.15 ns / 48 um2)
+    "row_xor2_delay": (lambda c: None,
+                       lambda c: set_row(c, ROW_SHAPT, '"0.1, 0.1"', '"0.1001, 0.1001"')),
+    "row_xor2_area": (lambda c: None,
+                      lambda c: set_row(c, ROW_SHAPT, "area : 12;", "area : 12.01;")),
+    "row_fa_delay": (lambda c: None,
+                     lambda c: set_row(c, ROW_SHAPT, '"0.15, 0.15"', '"0.1502, 0.1502"')),
+    "row_fa_area": (lambda c: None,
+                    lambda c: set_row(c, ROW_SHAPT, "area : 57.6;", "area : 57.65;")),
     "ci_time": (lambda c: set_ci_time(c, 3600, nproc=8),                # 60 min on any machine
                 lambda c: set_ci_time(c, 3606, nproc=8)),
     "ci_time_2core": (lambda c: set_ci_time(c, 3600),                   # 60 min on 2 cores
                       lambda c: set_ci_time(c, 3606)),
 }
-UNBUILT = {"leaves_pitch_matched", "tree_liberty", "row_abutment_no_short", "data_buffers", "row_speed_area",
+UNBUILT = {"leaves_pitch_matched", "tree_liberty", "row_abutment_no_short",
            "adder_map", "liberty_signoff", "liberty_independent_bench", "lvs_size_port_faults", "gcd_block",
            "block_constraints", "fault_opens", "checks_fail_closed", "one_solver_setting", "gates_just_past",
            "minmax_both_orders", "independent_bench"}
@@ -488,3 +522,60 @@ def test_mc_counts_an_absent_drive_as_none(case):
     f.write_text("\n".join(l for l in f.read_text().splitlines() if "| LEV1_CD_X4 |" not in l) + "\n")
     r = rows(case)["mc_ci_samples"]
     assert not r.met and r.measured.startswith("0 samples") and "not in the report: LEV1_CD_X4" in r.measured
+
+
+# ---------------------------------------------------------------- the row cells against the kit
+# the other side of each row_* limit: the kit's figure moved (just inside: the kit a step
+# slower or larger, just past: a step faster or smaller)
+KIT_EDGES = {
+    "row_xor2_delay": (lambda c: set_kit_cell_delay(c, "sg13g2_xor2_1", 0.1001),
+                       lambda c: set_kit_cell_delay(c, "sg13g2_xor2_1", 0.0999)),
+    "row_xor2_area": (lambda c: set_row(c, ROW_KIT, "area : 10;", "area : 10.01;"),
+                      lambda c: set_row(c, ROW_KIT, "area : 10;", "area : 9.99;")),
+    # ABC's S path is inv or nor2, (nor2,) a22oi: a22oi alone moves every path through it
+    "row_fa_delay": (lambda c: set_kit_cell_delay(c, "sg13g2_a22oi_1", 0.0502),
+                     lambda c: set_kit_cell_delay(c, "sg13g2_a22oi_1", 0.0498)),
+    "row_fa_area": (lambda c: set_row(c, ROW_KIT, "area : 11;", "area : 11.05;"),
+                    lambda c: set_row(c, ROW_KIT, "area : 11;", "area : 10.95;")),
+}
+
+
+@pytest.mark.parametrize("gid", sorted(KIT_EDGES))
+@pytest.mark.parametrize("side", ["inside", "past"])
+def test_row_vs_kit_edges_on_the_kit_side(case, gid, side):
+    inside, past = KIT_EDGES[gid]
+    (inside if side == "inside" else past)(case)
+    r = rows(case)[gid]
+    assert not r.measured.startswith("not measured"), r.measured
+    assert r.met == (side == "inside"), r.measured
+
+
+def test_row_vs_kit_reads_the_best_equivalent(case):
+    """The case's FA is judged against ABC's composition (the fastest); made slower than the
+    XOR compositions (every kit cell but the XORs at 0.07 ns: ABC 0.21 ns; xor2_nand, xor2_mux
+    and xnor2_mux 0.20 ns, areas 40, 32, 32), it is judged against the smallest of those tied,
+    the first in order: xor2_mux, area 10 + 10 + 12 = 32."""
+    for c in ("sg13g2_inv_1", "sg13g2_nor2_1", "sg13g2_a21oi_1", "sg13g2_nand3_1", "sg13g2_a22oi_1"):
+        set_kit_cell_delay(case, c, 0.07)
+    rs = rows(case)
+    assert "'xor2_mux' 200.0 ps" in rs["row_fa_delay"].measured and rs["row_fa_delay"].met
+    assert "'xor2_mux' 32 um2" in rs["row_fa_area"].measured and not rs["row_fa_area"].met
+
+
+@pytest.mark.parametrize("name", [ROW_SHAPT, ROW_KIT])
+@pytest.mark.parametrize("damage", ["missing", "truncated", "not a number", "no cell"])
+def test_row_vs_kit_missing_or_garbled_liberty_is_not_measured(case, name, damage):
+    f = case / name
+    text = f.read_text()
+    if damage == "missing":
+        f.unlink()
+    elif damage == "truncated":
+        f.write_text(text[:len(text) // 2])
+    elif damage == "not a number":
+        f.write_text(text.replace("area : ", "area : x", 1).replace('"0.1, 0.1"', '"0.1, 0.1q"'))
+    else:
+        cell = "XOR2_X1" if name == ROW_SHAPT else "sg13g2_xor2_1"
+        f.write_text(text.replace(f"cell ({cell})", "cell (OTHER)"))
+    rs = rows(case)
+    for gid in ("row_xor2_delay", "row_xor2_area", "row_fa_delay", "row_fa_area"):
+        assert not rs[gid].met and rs[gid].measured.startswith("not measured"), (gid, rs[gid].measured)

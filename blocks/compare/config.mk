@@ -22,7 +22,7 @@ export ADDITIONAL_GDS       = $(COMPARE_IN)/shapt.gds
 export ADDITIONAL_TYP_LIBS  = $(SHAPT_ROOT)/views/lib/shapt_row_typ_1p20V_25C.lib $(COMPARE_IN)/$(COMPARE_MACRO)_typ.lib
 export ADDITIONAL_SLOW_LIBS = $(SHAPT_ROOT)/views/lib/shapt_row_slow_1p08V_125C.lib $(COMPARE_IN)/$(COMPARE_MACRO)_slow.lib
 export ADDITIONAL_FAST_LIBS = $(SHAPT_ROOT)/views/lib/shapt_row_fast_1p32V_m40C.lib $(COMPARE_IN)/$(COMPARE_MACRO)_fast.lib
-export DONT_USE_CELLS += INV_X1 INV_X2 INV_X4 CLKBUF TAP XOR2_X1 XOR2_X2 FA_X1 FA_X2 CSEL4
+export DONT_USE_CELLS += INV_X1 INV_X2 INV_X4 CLKBUF TAP XOR2_X1 XOR2_X2 FA_X1 FA_X2 CSEL4 BUF_X1 BUF_X2 BUF_X4 BUF_X8
 
 # the kit adder's TIGHT settings (shapt/compare/kitadder.py TIGHT_FLOW, COMMON_FLOW)
 export SWAP_ARITH_OPERATORS = 1

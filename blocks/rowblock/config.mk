@@ -17,9 +17,9 @@ export ADDITIONAL_SLOW_LIBS = $(ROW_LIB_DIR)/shapt_row_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS = $(ROW_LIB_DIR)/shapt_row_fast_1p32V_m40C.lib
 
 # our cells are placed as instantiated, never picked by synthesis or the resizer
-# and dont_touch (PRE_FLOORPLAN_TCL) keeps the buffer-like CLKBUF from being removed
+# and dont_touch (PRE_FLOORPLAN_TCL) keeps the buffers (CLKBUF, BUF_X*) from being removed
 export PRE_FLOORPLAN_TCL = $(ROWBLOCK_DIR)/dont_touch.tcl
-export DONT_USE_CELLS += INV_X1 INV_X2 INV_X4 CLKBUF TAP XOR2_X1 XOR2_X2 FA_X1 FA_X2 CSEL4
+export DONT_USE_CELLS += INV_X1 INV_X2 INV_X4 CLKBUF TAP XOR2_X1 XOR2_X2 FA_X1 FA_X2 CSEL4 BUF_X1 BUF_X2 BUF_X4 BUF_X8
 
 # our cells are tapless: TAP (two sites) fills the row gaps first, so ties sit all
 # along every row; the kit cells carry their own.  A one-site gap takes a sg13g2_fill_1,

@@ -1,6 +1,6 @@
 # rowblock (PRE_FLOORPLAN_TCL): every row-cell instance stays as instantiated.
-# CLKBUF is a buffer by its function (CK = A): without dont_touch the floorplan's
-# remove_buffers / unbuffer move deletes it; no row cell is resized or swapped.
+# CLKBUF and BUF_X* are buffers by their function (CK = A, Y = A): without dont_touch the
+# floorplan's remove_buffers / unbuffer move deletes them; no row cell is resized or swapped.
 # A dont_touch instance takes no new connections, so VDD/VSS are connected first
 # (pdn.tcl repeats the same global connection for every other cell).
 source $::env(ROWBLOCK_DIR)/row_cells.tcl

@@ -3,7 +3,8 @@
 //   bits 4..15  p = a ^ b in XOR2_X1 slices (XOR2_X2 for bits 12..15), g = a & b and
 //               the group carries c8, c12, c16 from a behavioural stand-in (kit gates
 //               after synthesis), sums in three CSEL4 carry-select blocks
-//   cin buffered through INV_X1 -> INV_X2 -> CLKBUF; cout through INV_X4 -> INV_X1.
+//   cin buffered through INV_X1 -> INV_X2 -> CLKBUF; cout through INV_X4 -> INV_X1 and the
+//   data buffers BUF_X1 -> BUF_X2 -> BUF_X4 -> BUF_X8.
 // Every row cell is instantiated (TAP comes from the flow's tap/fill step).  16 bits,
 // not 32: every cell and every kind of connection is there, and the flow's pin access
 // and detailed routing take a third of the 32-bit block's time (CI budget).
@@ -64,7 +65,11 @@ module rowblock (
     end
   endgenerate
 
-  wire co_n;
+  wire co_n, co_b1, co_b2, co_b4, co_b8;
   INV_X4 u_co0 (.A(c[16]), .Y(co_n));
-  INV_X1 u_co1 (.A(co_n), .Y(cout));
+  INV_X1 u_co1 (.A(co_n), .Y(co_b1));
+  BUF_X1 u_co2 (.A(co_b1), .Y(co_b2));
+  BUF_X2 u_co3 (.A(co_b2), .Y(co_b4));
+  BUF_X4 u_co4 (.A(co_b4), .Y(co_b8));
+  BUF_X8 u_co5 (.A(co_b8), .Y(cout));
 endmodule

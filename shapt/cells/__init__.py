@@ -9,7 +9,7 @@ from pathlib import Path
 
 from ..pdk import PdkError
 from . import tap, inv, clkbuf, dom_or2, dom_and2, lev1_dom, lev1_cd, lev2_dom, lev3_dom, lev3_cd
-from . import xor2, fa, csel4
+from . import xor2, fa, csel4, buf
 
 HERE = Path(__file__).parent
 
@@ -20,6 +20,11 @@ CELLS = {
     "INV_X4": lambda: inv.build(4),
     "CLKBUF": clkbuf.build,
     "CLKBUF_X4": lambda: clkbuf.build(4),
+    # data buffers (the specification §2.6): the resizer's buffers; CLKBUF stays the clock cell
+    "BUF_X1": lambda: buf.build(1),
+    "BUF_X2": lambda: buf.build(2),
+    "BUF_X4": lambda: buf.build(4),
+    "BUF_X8": lambda: buf.build(8),
     "DOM_OR2": dom_or2.build,
     "DOM_AND2": dom_and2.build,
     "LEV1_DOM": lev1_dom.build,
@@ -42,7 +47,8 @@ CELLS = {
 
 # cells with LEF, Liberty and Verilog views for placed-and-routed rows
 ROW_CELLS = ["INV_X1", "INV_X2", "INV_X4", "CLKBUF", "TAP",
-             "XOR2_X1", "XOR2_X2", "CSEL4", "FA_X1", "FA_X2"]
+             "XOR2_X1", "XOR2_X2", "CSEL4", "FA_X1", "FA_X2",
+             "BUF_X1", "BUF_X2", "BUF_X4", "BUF_X8"]
 
 
 # the carry-tree leaves; each comes in drives: LEAF is X1 (minimum devices, as first

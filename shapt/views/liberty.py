@@ -1,7 +1,11 @@
 """Liberty (NLDM) views of the row cells, characterized with ngspice on the
 Magic-extracted netlists (C-only, of CELL_frame: the cell between two TAPs).
 
-    python3 -m shapt.views.liberty [-j 2] [--out views/lib] [--corner tt ...]
+    python3 -m shapt.views.liberty [-j 2] [--out views/lib] [--corner tt ...] [--cells CELL,...]
+
+With --cells only those row cells are characterized and their blocks merged into the Liberty
+files already in --out (``merge``: every other cell's block kept as it is, the cells in
+cells.ROW_CELLS order): a new cell costs its own runs, not the whole library's.
 
 Writes views/lib/shapt_row_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib
 (named like the kit's sg13g2_stdcell corners).
@@ -98,6 +102,7 @@ _C3 = f"(g2+(p2*{_C2}))"
 FUNCTIONS = {
     "INV_X1": {"Y": "(!A)"}, "INV_X2": {"Y": "(!A)"}, "INV_X4": {"Y": "(!A)"},
     "CLKBUF": {"CK": "(A)"},
+    "BUF_X1": {"Y": "(A)"}, "BUF_X2": {"Y": "(A)"}, "BUF_X4": {"Y": "(A)"}, "BUF_X8": {"Y": "(A)"},
     "XOR2_X1": {"Y": "(A^B)"}, "XOR2_X2": {"Y": "(A^B)"},
     "FA_X1": {"S": "(A^B^CI)", "CO": "((A*B)+(CI*(A+B)))"},
     "FA_X2": {"S": "(A^B^CI)", "CO": "((A*B)+(CI*(A+B)))"},
@@ -673,11 +678,65 @@ def characterize(corners=("tt", "ss", "ff"), jobs: int = 2, out: Path = OUT_LIB,
     secs = time.monotonic() - t0
     log(f"liberty: {len(work)} decks, {len(leak_work)} leakage decks, {secs:.0f} s")
     import json
-    runlog = RUNLOG if not only else RUNLOG.with_name("liberty_run_partial.json")
+    runlog = RUNLOG if not only and names == [c for c in cells.ROW_CELLS] else RUNLOG.with_name(
+        "liberty_run_partial.json" if only else "liberty_run_cells.json")
     runlog.parent.mkdir(parents=True, exist_ok=True)
     runlog.write_text(json.dumps({"seconds": round(secs, 1), "jobs": jobs, "runs": len(work),
                                   "leak_runs": len(leak_work), "corners": list(corners),
                                   "cells": names, "only": only, "out": str(out)}, indent=1))
+    return paths
+
+
+def cell_blocks(text: str) -> tuple[str, dict, str]:
+    """(header, {cell: its block text, from '  cell (' to its closing brace and newline},
+    the text after the last cell) of a Liberty text written by liberty_text."""
+    heads = list(re.finditer(r"^  cell \((\w+)\) \{", text, re.M))
+    if not heads:
+        raise CharError("no cell blocks in the Liberty text")
+    blocks, end = {}, heads[0].start()
+    for m in heads:
+        depth, k = 0, text.index("{", m.start())
+        for k in range(k, len(text)):
+            depth += {"{": 1, "}": -1}.get(text[k], 0)
+            if depth == 0:
+                break
+        if depth:
+            raise CharError(f"cell {m.group(1)}: unbalanced braces")
+        end = text.index("\n", k) + 1 if "\n" in text[k:] else len(text)
+        blocks[m.group(1)] = text[m.start() - 1 if text[m.start() - 1] == "\n" else m.start():end]
+    return text[:heads[0].start() - 1 if text[heads[0].start() - 1] == "\n" else heads[0].start()], blocks, text[end:]
+
+
+def merge(existing: str, new: str, names) -> str:
+    """``existing`` with the blocks of ``names`` taken from ``new`` (both written by
+    liberty_text at one corner): the cells in cells.ROW_CELLS order, the header ``new``'s,
+    which must equal ``existing``'s.  A row cell in neither text is an error."""
+    from .. import cells
+    h0, b0, t0 = cell_blocks(existing)
+    h1, b1, t1 = cell_blocks(new)
+    if h0 != h1:
+        raise CharError("the Liberty headers differ: regenerate the whole library")
+    out = [h1]
+    for c in cells.ROW_CELLS:
+        src = b1 if c in names else b0
+        if c not in src:
+            raise CharError(f"cell {c}: no block to merge ({'new' if c in names else 'existing'} text)")
+        out.append(src[c])
+    return "".join(out) + t1
+
+
+def characterize_merge(names, corners=("tt", "ss", "ff"), jobs: int = 2, out: Path = OUT_LIB,
+                       log=print) -> list[Path]:
+    """Characterize ``names`` alone and merge their blocks into the files in ``out``."""
+    tmp = WORK / "merge"
+    new = characterize(corners, jobs, tmp, log, names=list(names))
+    paths = []
+    for ck, p in zip(corners, new):
+        dest = lib_path(ck, out)
+        if not dest.is_file():
+            raise CharError(f"{dest} missing: characterize the whole library first")
+        dest.write_text(merge(dest.read_text(), p.read_text(), set(names)))
+        paths.append(dest)
     return paths
 
 
@@ -690,9 +749,20 @@ def main(argv=None) -> int:
     ap.add_argument("-j", type=int, default=2)
     ap.add_argument("--out", default=str(OUT_LIB))
     ap.add_argument("--corner", action="append", choices=list(CORNERS))
+    ap.add_argument("--cells", default=None, help="comma-separated row cells: characterize these alone "
+                    "and merge them into the files in --out")
     a = ap.parse_args(argv)
     try:
-        for p in characterize(tuple(a.corner or CORNERS), a.j, Path(a.out)):
+        if a.cells:
+            from .. import cells
+            names = a.cells.split(",")
+            bad = [c for c in names if c not in cells.ROW_CELLS or c == "TAP"]
+            if bad:
+                raise CharError(f"not characterized row cells: {' '.join(bad)}")
+            paths = characterize_merge(names, tuple(a.corner or CORNERS), a.j, Path(a.out))
+        else:
+            paths = characterize(tuple(a.corner or CORNERS), a.j, Path(a.out))
+        for p in paths:
             print(f"wrote {p}")
     except (CharError, bench.SimError) as e:
         print(f"error: {e}", file=sys.stderr)

@@ -10,7 +10,9 @@ test's temporary folder only).
   (tests/test_checks.py); in the kit abutment layout (out/gds/kit_abutment.gds, read into
   memory) the sg13g2_fill_1 right of the first FS INV_X1 moved right by one grid step (no
   longer abutting; in place, the clean case, nothing is missing): the abutment check finds
-  exactly the two sides it served missing (tests/test_abutment.py).
+  exactly the two sides it served missing (tests/test_abutment.py); a Metal1 shape of
+  BUF_X1 off the rails moved onto the cell's left edge: the edge check of the data buffers
+  finds it (tests/test_rowcells.py).
 """
 from __future__ import annotations
 
@@ -20,8 +22,24 @@ NAME = "shape_moved"
 KINDS = {
     FRAME1: ["tests/test_checks.py::test_drc_catches_a_spacing_cut_below_its_rule",
              "tests/test_checks.py::test_drc_batch_gives_each_top_its_own_markers",
-             "tests/test_abutment.py::test_a_moved_or_missing_neighbour_is_found"],
+             "tests/test_abutment.py::test_a_moved_or_missing_neighbour_is_found",
+             "tests/test_rowcells.py::test_edge_shape_is_caught"],
 }
+
+
+def metal1_to_left_edge(b) -> tuple:
+    """Move, in place, the first Metal1 shape of built cell ``b`` that is not a rail onto its
+    left edge (x0 = 0); returns its bounding box before."""
+    from shapt.rules import L
+    from shapt.template import T
+    h = T.rail_w / 2
+    inner = [p for p in b.cell.polygons if (p.layer, p.datatype) == L.Metal1
+             and p.bounding_box()[0][1] > h + 1e-6 and p.bounding_box()[1][1] < T.H - h - 1e-6]
+    if not inner:
+        raise FaultError(f"{b.name}: no Metal1 shape off the rails")
+    box = inner[0].bounding_box()
+    inner[0].translate(-box[0][0], 0)
+    return box
 
 
 def metal1_stub_to_below_m1b(b) -> float:

@@ -1,4 +1,4 @@
-// SHAPT static row cells: one module per cell of shapt/cells/{XOR2_X1,XOR2_X2,FA_X1,FA_X2,CSEL4}.cdl,
+// SHAPT static row cells: one module per cell of shapt/cells/{XOR2_X1,XOR2_X2,FA_X1,FA_X2,CSEL4,BUF_X*}.cdl,
 // same name and ports in the .SUBCKT order.  Written by hand from the cells' equations
 // (shapt/model.py ROW_MODEL); checked in Icarus on every input vector by
 // python3 -m shapt.views.verilog_check.  INV_X1/X2/X4, CLKBUF and TAP are in shapt_cells.v.
@@ -46,4 +46,25 @@ module CSEL4 (input wire p0, input wire p1, input wire p2, input wire p3,
   assign s1 = cin ? (p1 ^ c1_1) : (p1 ^ c1_0);
   assign s2 = cin ? (p2 ^ c2_1) : (p2 ^ c2_0);
   assign s3 = cin ? (p3 ^ c3_1) : (p3 ^ c3_0);
+endmodule
+
+// data buffers: Y = A (two inverter stages in the layout); not clock cells (CLKBUF is)
+module BUF_X1 (input wire A, output wire Y, inout wire VDD, inout wire VSS);
+  wire nA = ~A;
+  assign Y = ~nA;
+endmodule
+
+module BUF_X2 (input wire A, output wire Y, inout wire VDD, inout wire VSS);
+  wire nA = ~A;
+  assign Y = ~nA;
+endmodule
+
+module BUF_X4 (input wire A, output wire Y, inout wire VDD, inout wire VSS);
+  wire nA = ~A;
+  assign Y = ~nA;
+endmodule
+
+module BUF_X8 (input wire A, output wire Y, inout wire VDD, inout wire VSS);
+  wire nA = ~A;
+  assign Y = ~nA;
 endmodule

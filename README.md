@@ -84,6 +84,7 @@ same corner: 78.2 / 121.3 / 52.5 ps at tt / ss / ff (`make fo4`, `shapt/sim/fo4.
 | `make publish` | copies `out/regen/` (cells report, tree Verilog, docs) and `out/lef/` over the committed files |
 | `make reports` | the full runs behind the committed simulated reports: trees-full, timing, mc N=1000, kitadder, compare, rowviews, rowreport, kpex, parasitics, sized-tree, unmet (hours) |
 | `make docs` | `out/regen/docs/template.md`, `out/regen/docs/template.png` |
+| `make rowvskit` | `out/regen/reports/row_vs_kit.md` (`make publish` copies it to `reports/`): XOR2, FA and the data buffers against the kit's cells from the two Liberty files at one table point (the specification §2.8; `shapt/views/kitcompare.py`, a second) |
 | `make compare` / `make compare-ci` | `reports/compare.md` / `out/compare/compare_ci.md`: the SHAPT 32-bit adder beside the kit's (below) |
 
 Build products stay in `out/` (git-ignored).
@@ -96,6 +97,7 @@ Build products stay in `out/` (git-ignored).
 | INV_X1, INV_X2, INV_X4 | static inverters |
 | CLKBUF | 1x -> 4x inverter pair, FO4 per stage; output on the clock spine |
 | CLKBUF_X4 | 4x -> 16x, rated 64 INV_X1 inputs (~170 fF): a spine of sized leaves from one buffer |
+| BUF_X1, BUF_X2, BUF_X4, BUF_X8 | data buffers (Y = A): 1 -> 1, 1 -> 2, 2 -> 4, 3 -> 8 fingers of the INV_X1 pair; no clock net, the resizer's buffers (CLKBUF stays the clock cell) |
 | DOM_OR2, DOM_AND2 | footed domino gates with keeper (the paper's Figure 2a-b, Section 3.1) |
 | LEV1_DOM | conventional domino LEV1 (equation (1), Section 2): footed OR2/AND2 per bit, footless AND4 (GP) and Manchester OR-AND (GG), 10 dynamic nodes |
 | LEV1_CD | the paper's New_CD LEV1 (equation (5), Figure 5, Section 3.2): 4 footed dynamic nodes, static NOR2 (GP) and OAI21 (GG) |
@@ -147,18 +149,25 @@ Kit DRC and LVS (both tools) of every macro: `reports/cells.md`; timing, energy,
 Static cells for ordinary placed-and-routed rows, on the slice template and the kit's
 `CoreSite` (0.48 x 3.78 um): XOR2_X1/X2 (NOR2 + AOI21), FA_X1/X2 (mirror adder: every output
 restored by an inverter from a rail, which NLDM can model; `shapt/cells/fa.py` says why not
-a transmission-gate adder), CSEL4 (4-bit carry-select sum block), and INV_X1/X2/X4, CLKBUF,
-TAP. Generators `shapt/cells/{xor2,fa,csel4,rowgates}.py` beside hand CDLs; DRC/LVS/function
-as every cell (`make drc lvs func`). Report: `reports/rowcells.md` (`make rowreport`).
+a transmission-gate adder), CSEL4 (4-bit carry-select sum block), the data buffers
+BUF_X1/X2/X4/X8 (two inverter stages, no clock net: a block's resizer buffers with them while
+CLKBUF stays the clock cell), and INV_X1/X2/X4, CLKBUF, TAP. Generators
+`shapt/cells/{xor2,fa,csel4,buf,rowgates}.py` beside hand CDLs; DRC/LVS/function as every cell
+(`make drc lvs func`). Report: `reports/rowcells.md` (`make rowreport`). Against the kit's
+cells from the two Liberty files (XOR2 against `sg13g2_xor2_1`, FA against the best kit
+full-adder equivalent, the buffers against `sg13g2_buf_*`; the specification §2.8):
+`reports/row_vs_kit.md` (`make rowvskit`, `shapt/views/kitcompare.py`).
 
 | view | where | how |
 |---|---|---|
 | LEF | `views/lef/shapt_row.lef` | `shapt/views/lef.py` from the layouts: CLASS CORE (TAP: CORE WELLTAP), SITE CoreSite, SYMMETRY X Y; signal pins on **Metal1**, as the kit's (a drain strip, or a 0.21 x 0.43 um pad on a gate contact; each holds the kit's Via1); the pin's vias and inner Metal2 and all inner metal are OBS; VDD/VSS the Metal1 rails |
 | Liberty | `views/lib/shapt_row_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` | `shapt/views/liberty.py`, our ngspice bench driver on the Magic-extracted netlists (why not CharLib: `views/lib/README.md`); NLDM 7x7, timing, internal power, leakage, pin capacitance |
 | Verilog | `views/verilog/shapt_row.v` | checked against `shapt/model.py` (`shapt/views/verilog_check.py`) |
-| block | `blocks/rowblock` | ORFS 16-bit adder on every row cell (ripple FA_X1/FA_X2, XOR2_X1/X2 slices, three CSEL4, INV_X1/X2/X4 and CLKBUF buffers, TAP fill); kit DRC and LVS of the merged GDS (`make rowblock`, `shapt/rowblock.py`; notes for other blocks: `blocks/rowblock/NOTES.md`) |
+| block | `blocks/rowblock` | ORFS 16-bit adder on every row cell (ripple FA_X1/FA_X2, XOR2_X1/X2 slices, three CSEL4, INV_X1/X2/X4 and CLKBUF buffers, BUF_X1/X2/X4/X8 on cout, TAP fill); kit DRC and LVS of the merged GDS (`make rowblock`, `shapt/rowblock.py`; notes for other blocks: `blocks/rowblock/NOTES.md`) |
 
-`make rowviews` regenerates LEF, Liberty (`-j $(J)`) and the Verilog check. `make test` runs
+`make rowviews` regenerates LEF, Liberty (`-j $(J)`) and the Verilog check;
+`python3 -m shapt.views.liberty --cells BUF_X1,BUF_X2` characterizes the named cells alone and
+merges their blocks into the committed files (the four buffers at three corners: 36 s at `-j 2`). `make test` runs
 `make rowblock` (8 min on 2 cores; the 32-bit version of the block took 14 min) and then `tests/test_rowcells.py` (10 min on 2 cores):
 
 - LEF equals its regeneration; every pin shape lies on the pin's metal; every signal pin
@@ -189,9 +198,12 @@ With OpenROAD-flow-scripts (platform `ihp-sg13g2`), as `blocks/rowblock/config.m
 
 For LVS, give the kit's CDL and `out/rowblock/shapt_row.cdl` (the hand CDLs of every row cell)
 to the kit's `run_lvs.py --run_mode=deep`. The settings the row block needs today and why
-(power connected before `dont_touch`, CLKBUF kept from `remove_buffers`, no placement
-padding): `blocks/rowblock/NOTES.md`. Synthesis does not yet pick the multi-output cells
-(FA, CSEL4; unmet row `adder_map`), and there is no SHAPT data buffer yet (`data_buffers`).
+(power connected before `dont_touch`, CLKBUF and the BUF_X* instances kept from
+`remove_buffers`, no placement padding): `blocks/rowblock/NOTES.md`. Synthesis does not yet pick
+the multi-output cells (FA, CSEL4; unmet row `adder_map`). For the resizer, leave BUF_X1/X2/X4/X8
+out of `DONT_USE_CELLS` (with the kit's buffers in it, OpenROAD otherwise buffers with the kit's
+delay cells, and with those in it too stops with `[ERROR RSZ-0022] no buffers found`: a cell
+named as a clock buffer, CLKBUF, is a clock buffer only).
 A tree macro goes in as a hard macro, its LEF (`views/lef/BK*.lef`, `CLASS BLOCK`) and GDS
 (`make gds`: `out/gds/BK*.gds`), as `blocks/compare` places BK32_MIX.
 

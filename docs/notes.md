@@ -215,6 +215,32 @@ high-speed low-power parallel-prefix adder trees in nanometer technologies*.
   `leaf_rated.json` equal to the CI table. A row of the full table that CI does not measure is
   printed with `-` and not compared (`timing.agree`); a row CI does not print is still flagged.
 
+## Data buffers and the row cells against the kit
+
+- BUF_X1/X2/X4/X8 (`shapt/cells/buf.py`): OpenROAD's resizer takes a cell whose name says
+  clock buffer (CLKBUF) for a clock buffer only; a block with the kit's buffers in DONT_USE
+  buffered its ports and fanouts with the kit's delay cells, and with those in DONT_USE too
+  stopped (`[ERROR RSZ-0022] no buffers found`). Two inverter stages of the INV_X1 pair, no
+  clock net (CLKBUF's Metal2 spine is the only full-width bar). Stage ratio: 1 -> 4 (CLKBUF's,
+  clkbuf.STAGE) made BUF_X4 109 ps at 0.04 ns / 8 fF against the kit's buf_4 88 ps; 2 -> 4
+  gives 80 ps for 4.6 fF more on A (about 13 ps on an INV_X1 driver), so the rule is at most
+  3 output fingers per input finger (BUF_X8 3 -> 8: 85 ps, 2 -> 8 was 103 ps).
+- BUF_X1/X2 first failed M1.b: A is one gate, its Via1 pad (0.21 wide, wider than the 0.16
+  stub) sat 0.155 um from nA's Via1 pad on the next column at the same height. The router
+  checks the gate's stub, not the pad drawn after routing; `stack._pad_shift` now moves such a
+  pad off the neighbour (25 nm here) while it still encloses its gate's Metal1, and raises when
+  a neighbour on each side leaves no room. No other cell had such a pad: their layouts are
+  unchanged (every polygon XOR-compared before and after).
+- `reports/row_vs_kit.md` (`make rowvskit`, the specification §2.8): at tt, 0.04 ns, 8 fF
+  XOR2_X1 163 ps against sg13g2_xor2_1's 124 ps (area 1.13x), FA_X1 336 ps against the best
+  kit equivalent (two xor2_1 for S, nand2 + o21ai + nand2 for CO) 252 ps (area 0.76x). The
+  kit's xor2_1 is the same NOR2 + AOI21 as XOR2_X1. On the Liberty bench (extracted, tt, the
+  same point) XOR2_X1 with the kit's sizes (NOR 0.55 / 1.0, AOI 0.74 / 1.12 um) takes 157 ps,
+  with the NOR's and the AOI's N at 0.74 148 ps, every device at the row's largest single
+  finger (0.74 / 1.16) 145 ps: sizing alone does not reach 124 ps; the rest is the layout's
+  wire C (input C 4.8 / 6.7 fF against the kit's 5.7 / 5.1 fF with smaller devices). The
+  XOR2_X1 cell is unchanged (its views, the compare block and the parasitics report with it).
+
 ## CI budget (`make test` on 2 cores)
 
 `.ci/run` has 60 minutes (`docs/spec.md` §9.2). The run before the bench time steps were capped

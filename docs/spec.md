@@ -64,16 +64,38 @@ nanometer technologies* ("the paper"); its table values live in one fixture,
 - §2.5 Clock buffers: CLKBUF (1x into 4x) and CLKBUF_X4 (4x into 16x); CLKBUF_X4 on the sized
   trees' heaviest clock spine takes at most 2 FO4 at tt and ss (`clkbuf_drive`).
 - §2.6 Row cells for placed-and-routed rows: TAP, INV_X1, INV_X2, INV_X4, CLKBUF, XOR2_X1,
-  XOR2_X2, FA_X1, FA_X2, CSEL4, and data buffers BUF_X1, BUF_X2, BUF_X4 so a block's resizer
-  has a SHAPT buffer while CLKBUF stays the clock cell (unmet `data_buffers`). XOR2 and FA no
-  slower than the kit's `sg13g2_xor2_1` and its best full-adder equivalent at the same load
-  and input slew, and no larger than 1.2x their area (unmet `row_speed_area`). An adder map
-  file makes synthesis map full adders to FA_X1/FA_X2 (unmet `adder_map`).
+  XOR2_X2, FA_X1, FA_X2, CSEL4, and data buffers BUF_X1, BUF_X2, BUF_X4, BUF_X8 (Y = A, two
+  inverter stages, no clock net: no signal shape at the cell's edge) so a block's resizer
+  has a SHAPT buffer while CLKBUF stays the clock cell. XOR2 and FA no slower than the kit's
+  `sg13g2_xor2_1` and its best full-adder equivalent at the same load and input slew, and no
+  larger than 1.2x their area (§2.8). An adder map file makes synthesis map full adders to
+  FA_X1/FA_X2 (unmet `adder_map`).
 - §2.7 Every cell has a schematic (CDL) written by hand beside its generator
   (`shapt/cells/NAME.cdl`), not derived from the layout's own source: one line per logical
   device, nets named as in the paper's figure it draws from, sizes the sizing table's
   (unmet `drive_cdl_by_hand`: the X4 drives' CDLs are written today from the same `Spec`
   that draws them).
+
+- §2.8 Row cells against the kit, from the two Liberty files alone (`make rowvskit`,
+  `shapt/views/kitcompare.py`, `reports/row_vs_kit.md`) at one table point: tt, input slew
+  0.04 ns (20-80 %), 8 fF on every output. The point is on SHAPT's table grid; the two
+  libraries share none, so the kit's tables are interpolated bilinearly there, as an STA tool
+  does. A cell's delay is its worst arc (the largest `cell_rise` / `cell_fall` over every
+  timing group). The kit has no full-adder cell: its equivalents are what Yosys + ABC map a
+  1-bit full adder to with the kit's Liberty and three compositions of its XOR2 / XNOR2 cells
+  (NAND2 + OAI21 + NAND2 or MUX2 for the carry); each one's delay is its worst input-to-output
+  path (inner nets loaded with the pins they drive), its area its cells' sum, and the best is
+  the fastest (a tie: the smaller). Goals, SHAPT / kit:
+
+  | id | figure | limit |
+  |---|---|---|
+  | `row_xor2_delay` | XOR2_X1 worst arc / `sg13g2_xor2_1` worst arc | <= 1.0 |
+  | `row_xor2_area` | XOR2_X1 area / `sg13g2_xor2_1` area | <= 1.2 |
+  | `row_fa_delay` | FA_X1 worst arc / the best equivalent's worst path | <= 1.0 |
+  | `row_fa_area` | FA_X1 area / the best equivalent's area | <= 1.2 |
+
+  The report also sets XOR2_X2, FA_X2 and BUF_X1 / X2 / X4 / X8 beside the kit's xor2_1, the
+  best equivalent and buf_1 / 2 / 4 / 8, at tt, ss and ff.
 
 ## §3 Tree macros
 

@@ -2,7 +2,7 @@
 
 Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured results named in each row (read, never simulated here); each row names the section of the specification (`docs/spec.md`) it comes from. A figure leaves this list only when it is read and meets its goal; a missing product keeps its row as "not measured".
 
-## Figures not yet met (20 of 26)
+## Figures not yet met (22 of 30)
 
 | id | spec | figure | goal | measured now | where measured |
 |---|---|---|---|---|---|
@@ -26,16 +26,16 @@ Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured resu
 | tree_noise | §3.4 | Highest evaluate noise on a carry that must stay low, every tree run of `make trees` (schematic and extracted, every corner), in VDD of its corner | <= 0.1 VDD | 0.1567 VDD (BK32_MIX post tt: 0.188 V on c4 (rand0)) | `tree_noise_vdd`: out/results/trees.json |
 | ci_time | §9.2 | .ci/run's wall time on the machine it ran on (out/ci/run.json to out/ci/run_end.json) | <= 60 min | 108.5 min (2 cores, J = 2) | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
 | ci_time_2core | §9.2 | .ci/run's wall time on a 2-core machine (measured only by a run whose machine has 2 cores) | <= 60 min | 108.5 min (2 cores, J = 2) | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
+| row_xor2_delay | §2.8 | XOR2_X1 worst arc / sg13g2_xor2_1 worst arc, Liberty tt, 0.04 ns slew, 8 fF | <= 1 | 1.314 (XOR2_X1 162.6 ps (A->Y cell_rise) / sg13g2_xor2_1 123.8 ps (B->X cell_rise when !A)) | `row_vs_kit`: views/lib/shapt_row_typ_1p20V_25C.lib, /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib |
+| row_fa_delay | §2.8 | FA_X1 worst arc / the best kit full-adder equivalent's worst path, Liberty tt, 0.04 ns slew, 8 fF | <= 1 | 1.336 (FA_X1 336.3 ps (A->S cell_rise) / kit 'xor2_nand' 251.7 ps (S rise)) | `row_vs_kit`: views/lib/shapt_row_typ_1p20V_25C.lib, /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib |
 
-## Not built (17)
+## Not built (15)
 
 | id | spec | item |
 |---|---|---|
 | leaves_pitch_matched | §3.2 | Tree leaves pitch-matched to the template's bit pitch |
 | tree_liberty | §3.5 | Liberty for the tree macros |
 | row_abutment_no_short | §2.1 | No signal shape of a row cell reaches the cell's edge (CLKBUF's and CLKBUF_X4's outputs, DOM_AND2, DOM_OR2 and the leaves' bars run edge to edge), and an abutment LVS that fails when two abutting cells join two nets |
-| data_buffers | §2.6 | Data buffers BUF_X1, BUF_X2, BUF_X4 with every view |
-| row_speed_area | §2.6 | XOR2 and FA against the kit's sg13g2_xor2_1 and best full-adder equivalent (delay at the same load and slew, area within 1.2x), read from both Liberty files |
 | adder_map | §2.6 | An adder map file that makes synthesis map full adders to FA_X1/FA_X2, with a test that finds FA cells in a synthesized a + b |
 | liberty_signoff | §4.2 | Row-cell Liberty as sign-off STA needs it: worst side vector per non-unate arc (min the fastest), input C the largest over the states, internal power without other outputs' load, transitions never off a glitch, max_capacitance within max_transition at ss, leakage from every pin |
 | liberty_independent_bench | §4.2 | An independent bench that checks every Liberty entry type of every cell at every corner (two table points and the mixed corners) |
@@ -49,4 +49,4 @@ Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured resu
 | minmax_both_orders | §8.3 | Every worst, least or greatest value judged, reported or written to Liberty tested on unequal inputs in both orders |
 | independent_bench | §8.4 | The headline figure of every report recomputed in CI by a bench that shares no measuring code (kit FO4, each leaf's slowest output, BK32 worst carry and energy, the adder delay, a Monte Carlo mean and sigma, the kit adder's STA against ngspice) |
 
-Met: bk32_mix_sized_pre (9.053 FO4 (708.1 ps (c28) / FO4 78.2 ps)); bk32_mix_energy (1.704 pJ (1704 fJ)); inv_x1_fo4 (1.339 % (INV_X1 89.3 ps, FO4x 88.1 ps)); leaf_delay_before (0.9381 (LEV1_DOM GG: 703.6 ps / 750.0 ps)); clkbuf_drive (1.904 FO4 (CLKBUF_X4, 126.33 fF per buffer, ss: 231.0 ps / FO4 121.3 ps)); leaf_drives_mc (0 samples (LEV1_DOM_X4 GP: 0 of 50 (every row: >= 50))).
+Met: bk32_mix_sized_pre (9.053 FO4 (708.1 ps (c28) / FO4 78.2 ps)); bk32_mix_energy (1.704 pJ (1704 fJ)); inv_x1_fo4 (1.339 % (INV_X1 89.3 ps, FO4x 88.1 ps)); leaf_delay_before (0.9381 (LEV1_DOM GG: 703.6 ps / 750.0 ps)); clkbuf_drive (1.904 FO4 (CLKBUF_X4, 126.33 fF per buffer, ss: 231.0 ps / FO4 121.3 ps)); leaf_drives_mc (0 samples (LEV1_DOM_X4 GP: 0 of 50 (every row: >= 50))); row_xor2_area (1.125 (16.33 / 14.52 um2)); row_fa_area (0.7587 (FA_X1 39.92 / kit 'xor2_nand' 52.62 um2)).
