@@ -630,41 +630,6 @@ def strapped(devs: list[Dev], dev_at: dict) -> dict[int, int]:
     return out
 
 
-def _pad_shift(key, stubs, pads, asg, router, xof, pad_w: float, name: str) -> float:
-    """How far (um, + right) a row cell's pin pad at (slot, net) = key moves to keep M1_b from
-    the Metal1 of its neighbour columns (their stubs, pads and Via1 pads at the tracks) that it
-    overlaps in y within M1_b; 0 where none is that near.  The pad keeps enclosing its gate's
-    Metal1 (a shift of at most (pad_w - M1_a) / 2); a pad with no such place raises."""
-    slot, net = key
-    lo, hi = stubs[key]
-    x = xof(slot)
-    near = []           # Metal1 rectangles of the neighbour columns, other nets
-    for (sl, n), (a, b) in stubs.items():
-        if abs(sl - slot) == 1 and n != net:
-            hw = pad_w / 2 if (sl, n) in pads else R.M1_a / 2
-            near.append((xof(sl) - hw, a, xof(sl) + hw, b))
-    for n, (_layer, y) in asg.items():
-        if n == net:
-            continue
-        for sl in {t.slot for t in router.routed[n]}:
-            if abs(sl - slot) == 1:
-                near.append((xof(sl) - router.vx, y - router.vy, xof(sl) + router.vx, y + router.vy))
-    need_lo, need_hi = 0.0, 0.0         # the least shift right, the most (<= 0) shift left
-    for x0, y0, x1, y1 in near:
-        if max(y0 - hi, lo - y1) >= R.M1_b - 1e-9:
-            continue
-        if x1 <= x:          # on the left: the pad's left edge at least M1_b from x1
-            need_lo = max(need_lo, x1 + R.M1_b - (x - pad_w / 2))
-        else:
-            need_hi = min(need_hi, x0 - R.M1_b - (x + pad_w / 2))
-    if need_lo > 1e-9 and need_hi < -1e-9:
-        raise PdkError(f"{name}: rule M1_b cannot be met: pin pad of {net} at slot {slot} between two neighbours")
-    shift = snap_up(need_lo) if need_lo > 1e-9 else (-snap_up(-need_hi) if need_hi < -1e-9 else 0.0)
-    if abs(shift) > (pad_w - R.M1_a) / 2 + 1e-9:
-        raise PdkError(f"{name}: rule M1_b cannot be met: pin pad of {net} at slot {slot} beside a via")
-    return shift
-
-
 def build(spec: Spec) -> Built:
     name = spec.name
     rows = {}
@@ -838,13 +803,8 @@ def build(spec: Spec) -> Built:
             s[0] = min(s[0], snap(s[1] - snap_up(need_len)))
             if s[0] < free_lo - 1e-9:
                 raise PdkError(f"{name}: rule M1_d cannot be met on {net} at slot {slot}")
-    # a pad is wider than the stub it replaces: beside a neighbour column's Via1 pad (wider
-    # than that column's stub) at a y it overlaps it can come within M1_b; it then moves away
-    # from that pad by the difference, still enclosing its gate's Metal1 (BUF_X1's A beside
-    # nA's via).  Where no Metal1 is that near, the pad stays centred.
-    pad_dx = {k: _pad_shift(k, stubs, pads, asg, router, _x, pad_w, name) for k in pads}
     for (slot, net), (lo, hi) in stubs.items():
-        x = _x(slot) + pad_dx.get((slot, net), 0.0)
+        x = _x(slot)
         hw = pad_w / 2 if (slot, net) in pads else R.M1_a / 2
         prims.rect(cell, L.Metal1, x - hw, snap(lo), x + hw, snap(hi))
         if net in spec.pins:

@@ -40,7 +40,7 @@ def test_lvs_match_both_tools(top):
 
 def test_widths_on_site_grid_and_pins_on_metal1():
     """Every cell on whole sites; every pin one Metal1 shape; a tree leaf's (and
-    CLKBUF's) pins each one Metal3 landing of Mn_d area, a row cell's those that span
+    CLKBUF's, BUF_X1's and BUF_X2's) pins each one Metal3 landing of Mn_d area, a row cell's those that span
     columns (their track's; a pin on one column is its Metal1, as in the kit's cells);
     no Metal1 stub of a pin runs the cell's height."""
     for n in cells.CELLS:
@@ -51,9 +51,9 @@ def test_widths_on_site_grid_and_pins_on_metal1():
             x0, y0, x1, y1 = rects[0]
             assert y1 - y0 < T.m1_hi - T.m1_lo - 1e-9, (n, net, "pin stub over the cell's height")
         landed = set(b.m3_pins)
-        if n in cells.ROW_CELLS and n != "CLKBUF":
+        if n in cells.ROW_CELLS and not b.land_pins:
             assert landed == set(b.pins) & set(b.tracks), n
-        elif n != "TAP":
+        elif n != "TAP":        # a leaf, CLKBUF, BUF_X1/X2 (shapt/cells/buf.py: A on one gate)
             assert landed == set(b.pins) - {b.clock}, n
         for net, (x0, y0, x1, y1) in b.m3_pins.items():
             assert (x1 - x0) * (y1 - y0) >= R.Mn_d - 1e-9, (n, net)

@@ -18,18 +18,22 @@ Sizes (named constants below):
     CLKBUF's sizes) 109 ps with 4.3 fF on A, as 2 -> 4 80 ps with 8.9 fF; BUF_X8 as 2 -> 8
     103 ps / 8.9 fF, as 3 -> 8 85 ps / 13.6 fF.  The extra input C costs an INV_X1 driver
     about 2.5 ps per fF (13 ps for BUF_X4's 4.6 fF), less than the 29 ps it saves.
-  - BUF_X1 / BUF_X2: the pin A is one gate with a Via1 pad beside nA's via on column 0;
-    stack._pad_shift moves the pad 25 nm off it (M1_b).
+  - pins: where stage 1 is one finger (BUF_X1, BUF_X2) A is one gate, whose row-cell pin
+    would be a Metal1 pad (T.pin_pad) on column 1, between nA's drain on column 0 and nA's
+    gate on column 3: nA's Metal2 track runs over the pad (OpenROAD: `[ERROR DRT-0073] No
+    access point`) and its Via1 pad sits within M1_b of it.  Those two are landed as
+    CLKBUF's are (Spec.land_pins: a Metal3 landing per pin); BUF_X4 / BUF_X8 (A on two and
+    three gates, on a track with its landing) keep the row cells' Metal1 pins.
   - BUF_X8: a block's high-fanout nets (resets, enables, a port driving a bus) need it; the
     resizer otherwise builds one more level of X4 buffers.
 
 Against the kit (reports/row_vs_kit.md, `make rowvskit`, shapt/views/kitcompare.py: both
 Liberty files at tt, input slew 0.04 ns, load 8 fF, the kit's table interpolated as STA
-does): BUF_X1 / X2 / X4 / X8 81 / 86 / 80 / 85 ps against the kit's buf_1 / 2 / 4 / 8
+does): BUF_X1 / X2 / X4 / X8 83 / 88 / 80 / 85 ps against the kit's buf_1 / 2 / 4 / 8
 79 / 81 / 88 / 76 ps; areas 5 / 6 / 11 / 18 sites (9.07 / 10.89 / 19.96 / 32.66 um2)
-against 4 / 5 / 8 / 13 (7.26 / 9.07 / 14.52 / 23.59 um2); input C 4.2 / 4.2 / 8.9 / 13.6 fF
+against 4 / 5 / 8 / 13 (7.26 / 9.07 / 14.52 / 23.59 um2); input C 4.8 / 4.8 / 8.9 / 13.6 fF
 against 2.3 / 2.6 / 3.7 / 8.6 fF (the row cells' input C is about 1.45x the kit's for the
-same devices: INV_X1 4.2 fF, sg13g2_inv_1 2.9 fF).
+same devices: INV_X1 4.2 fF, sg13g2_inv_1 2.9 fF; BUF_X1/X2's landed A adds 0.5 fF).
 """
 from ..stack import Spec, build as stack_build
 from .clkbuf import inverter
@@ -55,7 +59,7 @@ def spec(drive: int) -> Spec:
         s2 = inverter("nA", "Y", k2, rail)
         rows[row] = " ".join(inverter("A", "nA", k1, rail) + (s2 if k2 % 2 == 0 else s2[::-1])[1:])
     return Spec(f"BUF_X{drive}", n=rows["n"], p=rows["p"], wn=WN, wp=WP,
-                pins={"A": "input", "Y": "output"}, land_pins=False)
+                pins={"A": "input", "Y": "output"}, land_pins=k1 == 1)
 
 
 def build(drive: int):

@@ -40,8 +40,9 @@ POWER = {"VDD": "POWER", "VSS": "GROUND"}
 # CSEL4's g1 jogging 35 nm from another net's Metal2 after 60 iterations.  Before the wiring change
 # after commit 9e10305 the PORT was a Metal2 piece 0.68 um long per pin, with a Metal3 landing; earlier,
 # Metal1 + Metal2 + Metal3 pins running the cell's height gave OpenROAD's pin access 22
-# minutes on CSEL4's long pins.  CLKBUF (pins landed as a tree leaf's, Spec.land_pins) keeps
-# its whole pin metal as PORT: its clock is the Metal2 spine.
+# minutes on CSEL4's long pins.  CLKBUF, BUF_X1 and BUF_X2 (pins landed as a tree leaf's,
+# Spec.land_pins) keep their whole pin metal as PORT: CLKBUF's clock is the Metal2 spine, the
+# two buffers' A is one gate under nA's track (shapt/cells/buf.py).
 SIGNAL_PIN_LAYERS = ("Metal1", "Metal3")
 LANDED_PIN_LAYERS = ("Metal1", "Metal2", "Metal3")
 

@@ -225,12 +225,14 @@ high-speed low-power parallel-prefix adder trees in nanometer technologies*.
   clkbuf.STAGE) made BUF_X4 109 ps at 0.04 ns / 8 fF against the kit's buf_4 88 ps; 2 -> 4
   gives 80 ps for 4.6 fF more on A (about 13 ps on an INV_X1 driver), so the rule is at most
   3 output fingers per input finger (BUF_X8 3 -> 8: 85 ps, 2 -> 8 was 103 ps).
-- BUF_X1/X2 first failed M1.b: A is one gate, its Via1 pad (0.21 wide, wider than the 0.16
-  stub) sat 0.155 um from nA's Via1 pad on the next column at the same height. The router
-  checks the gate's stub, not the pad drawn after routing; `stack._pad_shift` now moves such a
-  pad off the neighbour (25 nm here) while it still encloses its gate's Metal1, and raises when
-  a neighbour on each side leaves no room. No other cell had such a pad: their layouts are
-  unchanged (every polygon XOR-compared before and after).
+- BUF_X1/X2's A is one gate (column 1) between nA's drain (column 0) and nA's gate (column
+  3), so nA's Metal2 track runs over it. As a row-cell pin (a Metal1 pad of T.pin_pad, wider
+  than the 0.16 stub) it failed M1.b by 25 nm against nA's Via1 pad at the same height (the
+  router checks the gate's stub, not the pad drawn after routing), and with the pad moved off
+  (a first `stack._pad_shift`) OpenROAD found no access point for it under the track
+  (`[ERROR DRT-0073]`). They are landed as CLKBUF is (Spec.land_pins, a Metal3 landing per
+  pin); BUF_X4/X8 (A on two and three gates, tracked) keep the Metal1 pins. The generator
+  still has the hole: a single-gate pin pad beside another net's Via1 pad at its height.
 - `reports/row_vs_kit.md` (`make rowvskit`, the specification §2.8): at tt, 0.04 ns, 8 fF
   XOR2_X1 163 ps against sg13g2_xor2_1's 124 ps (area 1.13x), FA_X1 336 ps against the best
   kit equivalent (two xor2_1 for S, nand2 + o21ai + nand2 for CO) 252 ps (area 0.76x). The

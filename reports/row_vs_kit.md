@@ -12,24 +12,24 @@ Goals (the specification §2.8, docs/goals.yaml): delay SHAPT / kit <= 1, area S
 |---|---|---|---|---|---|---|---|---|
 | XOR2_X1 | sg13g2_xor2_1 | tt | 162.6 (A->Y cell_rise) | 123.8 (B->X cell_rise when !A) | 1.31 | 16.33 | 14.52 | 1.13 |
 | XOR2_X2 | sg13g2_xor2_1 | tt | 193.7 (A->Y cell_fall) | 123.8 (B->X cell_rise when !A) | 1.56 | 25.40 | 14.52 | 1.75 |
-| BUF_X1 | sg13g2_buf_1 | tt | 81.0 (A->Y cell_fall) | 79.4 (A->X cell_rise) | 1.02 | 9.07 | 7.26 | 1.25 |
-| BUF_X2 | sg13g2_buf_2 | tt | 86.1 (A->Y cell_fall) | 80.5 (A->X cell_fall) | 1.07 | 10.89 | 9.07 | 1.20 |
+| BUF_X1 | sg13g2_buf_1 | tt | 83.4 (A->Y cell_fall) | 79.4 (A->X cell_rise) | 1.05 | 9.07 | 7.26 | 1.25 |
+| BUF_X2 | sg13g2_buf_2 | tt | 88.2 (A->Y cell_fall) | 80.5 (A->X cell_fall) | 1.10 | 10.89 | 9.07 | 1.20 |
 | BUF_X4 | sg13g2_buf_4 | tt | 79.8 (A->Y cell_fall) | 88.0 (A->X cell_rise) | 0.91 | 19.96 | 14.52 | 1.38 |
 | BUF_X8 | sg13g2_buf_8 | tt | 85.2 (A->Y cell_fall) | 75.7 (A->X cell_fall) | 1.13 | 32.66 | 23.59 | 1.38 |
 | FA_X1 | best: xor2_nand | tt | 336.3 (A->S cell_rise) | 251.7 (S rise) | 1.34 | 39.92 | 52.62 | 0.76 |
 | FA_X2 | best: xor2_nand | tt | 405.1 (A->S cell_rise) | 251.7 (S rise) | 1.61 | 45.36 | 52.62 | 0.86 |
 | XOR2_X1 | sg13g2_xor2_1 | ss | 253.7 (A->Y cell_fall) | 187.3 (B->X cell_rise when !A) | 1.35 | 16.33 | 14.52 | 1.13 |
 | XOR2_X2 | sg13g2_xor2_1 | ss | 303.8 (A->Y cell_fall) | 187.3 (B->X cell_rise when !A) | 1.62 | 25.40 | 14.52 | 1.75 |
-| BUF_X1 | sg13g2_buf_1 | ss | 120.5 (A->Y cell_fall) | 117.6 (A->X cell_rise) | 1.02 | 9.07 | 7.26 | 1.25 |
-| BUF_X2 | sg13g2_buf_2 | ss | 127.0 (A->Y cell_fall) | 116.8 (A->X cell_fall) | 1.09 | 10.89 | 9.07 | 1.20 |
+| BUF_X1 | sg13g2_buf_1 | ss | 124.4 (A->Y cell_fall) | 117.6 (A->X cell_rise) | 1.06 | 9.07 | 7.26 | 1.25 |
+| BUF_X2 | sg13g2_buf_2 | ss | 130.5 (A->Y cell_fall) | 116.8 (A->X cell_fall) | 1.12 | 10.89 | 9.07 | 1.20 |
 | BUF_X4 | sg13g2_buf_4 | ss | 116.6 (A->Y cell_fall) | 129.9 (A->X cell_rise) | 0.90 | 19.96 | 14.52 | 1.38 |
 | BUF_X8 | sg13g2_buf_8 | ss | 124.8 (A->Y cell_fall) | 108.3 (A->X cell_fall) | 1.15 | 32.66 | 23.59 | 1.38 |
 | FA_X1 | best: xor2_nand | ss | 528.7 (A->S cell_rise) | 387.5 (S rise) | 1.36 | 39.92 | 52.62 | 0.76 |
 | FA_X2 | best: xor2_nand | ss | 634.0 (A->S cell_rise) | 387.5 (S rise) | 1.64 | 45.36 | 52.62 | 0.86 |
 | XOR2_X1 | sg13g2_xor2_1 | ff | 109.3 (A->Y cell_rise) | 84.7 (A->X cell_rise when !B) | 1.29 | 16.33 | 14.52 | 1.13 |
 | XOR2_X2 | sg13g2_xor2_1 | ff | 126.8 (A->Y cell_fall) | 84.7 (A->X cell_rise when !B) | 1.50 | 25.40 | 14.52 | 1.75 |
-| BUF_X1 | sg13g2_buf_1 | ff | 57.5 (A->Y cell_fall) | 55.8 (A->X cell_rise) | 1.03 | 9.07 | 7.26 | 1.25 |
-| BUF_X2 | sg13g2_buf_2 | ff | 60.7 (A->Y cell_fall) | 56.9 (A->X cell_fall) | 1.07 | 10.89 | 9.07 | 1.20 |
+| BUF_X1 | sg13g2_buf_1 | ff | 58.9 (A->Y cell_fall) | 55.8 (A->X cell_rise) | 1.06 | 9.07 | 7.26 | 1.25 |
+| BUF_X2 | sg13g2_buf_2 | ff | 62.0 (A->Y cell_fall) | 56.9 (A->X cell_fall) | 1.09 | 10.89 | 9.07 | 1.20 |
 | BUF_X4 | sg13g2_buf_4 | ff | 56.5 (A->Y cell_fall) | 64.0 (A->X cell_rise) | 0.88 | 19.96 | 14.52 | 1.38 |
 | BUF_X8 | sg13g2_buf_8 | ff | 59.9 (A->Y cell_fall) | 53.9 (A->X cell_fall) | 1.11 | 32.66 | 23.59 | 1.38 |
 | FA_X1 | best: xor2_nand | ff | 221.2 (A->S cell_rise) | 167.7 (S rise) | 1.32 | 39.92 | 52.62 | 0.76 |

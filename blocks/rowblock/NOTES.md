@@ -13,6 +13,10 @@ What changed in the row cells' abstract and why, for any ORFS block that reads
 - The rest of the pin's own metal (vias, an inner Metal2 track joining its gates) is
   **OBS**, with all inner nets' Metal1/Metal2. Row cells have no Metal3.
 - VDD/VSS: the Metal1 rails and everything joined to them, unchanged (`SHAPE ABUTMENT`).
+- CLKBUF, BUF_X1 and BUF_X2 keep their whole pin metal as PORT (Metal1, Metal2, the Metal3
+  landing: `LANDED_PIN_LAYERS`). The two buffers' A is one gate beside nA's drain, under nA's
+  Metal2 track: as a Metal1 pad it had no access point (`[ERROR DRT-0073] No access point for
+  u_co2/A (BUF_X1)`); landed, the router reaches its Metal3 (`shapt/cells/buf.py`).
 - History: commit 9901c70 moved the PORTs from Metal1 + Metal2 + Metal3 (stubs running the cell's
   height: 22 min of pin access on CSEL4's long pins, a detailed route that did not converge)
   to a Metal2 piece 0.68 um long per pin; those pieces ran side by side over the cell and
