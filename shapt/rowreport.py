@@ -72,13 +72,15 @@ def main(argv=None) -> int:
           "the carry-select block and the tap: the kit has no such cells; its cells carry their own taps). "
           "Delay and area against the kit at one table point: reports/row_vs_kit.md (`make rowvskit`).", ""]
     runs = [(what, json.loads(q.read_text())) for f, what in
-            (("liberty_run.json", "full (`make rowviews`)"), ("liberty_run_partial.json", "CI set (tests/test_rowcells.py)"))
+            (("liberty_run.json", "full (`make rowviews`)"), ("liberty_run_partial.json", "CI set (tests/test_rowcells.py)"),
+             ("liberty_run_cells.json", "named cells, merged into the committed files (`python3 -m shapt.views.liberty --cells`)"))
             if (q := ROOT / "out" / "row" / f).is_file()]
     if runs:            # wall times of this machine's Liberty runs (not repeated by a rerun elsewhere)
         L += ["## Liberty characterization runtime", ""]
         L += [f"- {what}: {r['seconds']:.0f} s wall at `-j {r['jobs']}`, {r['runs']} edge-group runs "
               f"(7 transients each) + {r['leak_runs']} leakage runs, corners {', '.join(r['corners'])}"
-              + (f", only {r['only']}" if r.get("only") else "") for what, r in runs]
+              + (f", only {r['only']}" if r.get("only") else "")
+              + (f", cells {', '.join(r['cells'])}" if what.startswith("named") else "") for what, r in runs]
         L.append("")
     rb = ROOT / "out" / "rowblock" / "result.json"
     L += ["## OpenROAD block (blocks/rowblock)", ""]

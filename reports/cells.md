@@ -13,6 +13,10 @@ Slice height 3.78 um, site 0.48 um.
 | INV_X4 | 3.84 x 3.78 | 14.52 | 8 | 0 | match | match | sg13g2_inv_4 | 10.89 |
 | CLKBUF | 4.32 x 3.78 | 16.33 | 10 | 0 | match | match | sg13g2_buf_4 | 14.52 |
 | CLKBUF_X4 | 15.36 x 3.78 | 58.06 | 40 | 0 | match | match |  |  |
+| BUF_X1 | 2.40 x 3.78 | 9.07 | 4 | 0 | match | match | sg13g2_buf_1 | 7.26 |
+| BUF_X2 | 2.88 x 3.78 | 10.89 | 6 | 0 | match | match | sg13g2_buf_2 | 9.07 |
+| BUF_X4 | 5.28 x 3.78 | 19.96 | 12 | 0 | match | match | sg13g2_buf_4 | 14.52 |
+| BUF_X8 | 8.64 x 3.78 | 32.66 | 22 | 0 | match | match | sg13g2_buf_8 | 23.59 |
 | DOM_OR2 | 3.84 x 3.78 | 14.52 | 7 | 0 | match | match |  |  |
 | DOM_AND2 | 3.84 x 3.78 | 14.52 | 7 | 0 | match | match |  |  |
 | LEV1_DOM | 41.28 x 3.78 | 156.04 | 75 | 0 | match | match |  |  |

@@ -1,6 +1,6 @@
 # Parasitics per node: wire against gate + diffusion
 
-Written by `python3 -m shapt.parasitics` (shapt/parasitics.py; method in its docstring) in 55 s with 2 parallel jobs. Layout: git 7eaf3ac; before: `tests/cases/parasitics/before.json` (git 9e10305). Corner tt (1.2 V, 27 C). All C in fF.
+Written by `python3 -m shapt.parasitics` (shapt/parasitics.py; method in its docstring) in 81 s with 2 parallel jobs. Layout: git 25645c1; before: `tests/cases/parasitics/before.json` (git 9e10305). Corner tt (1.2 V, 27 C). All C in fF.
 
 - **wire**: Magic's C-only netlist of `out/gds/CELL_frame.gds` (the flow's `_pex.spice`, cthresh 0): every capacitor on the net, to ground and every coupling (a coupling counts on both of its nets); *to rails* is the part of it to VDD and VSS. Magic leaves gate and junction capacitance to the models. Nets named as in the hand CDL through KLayout's netlist comparer (a mismatch stops the run).
 - **gate + diffusion**: ngspice, tt models, the hand CDL's devices alone, every net held by a source: the net swept 0 to VDD (7 points), every other signal net at 0 V and again at VDD; C = -Im(I)/(2 pi f) of a 1 MHz AC analysis at each point, averaged over the sweep (= charge swing / VDD) and over the two neighbour levels (a rail: at its own level). The hand CDL gives no AS/AD/PS/PD, so the kit models compute the diffusion: as = ad = w x 0.34 um, ps = pd = 2 (w + 0.34 um) (ng = 1; `sg13g2_moslv_mod.lib`, z1). The layout's own diffusion (Magic's AS + AD, used by the extracted simulations) is set beside it per cell.
@@ -116,6 +116,54 @@ Diffusion AS + AD: layout 22.632 um2, model default 25.024 um2. Largest coupling
 | nA | inner | - | 8.01 | 3.88 | 49.19 | - | 57.20 |
 | VDD | rail | - | 4.91 | 0.59 | 22.77 | - | 27.68 |
 | VSS | rail | - | 4.79 | 0.59 | 17.04 | - | 21.83 |
+
+### BUF_X1
+
+Diffusion AS + AD: layout 2.760 um2, model default 2.502 um2. Largest couplings now: A-nA 0.38, Y-nA 0.18, A-Y 0.01; before: -.
+
+| net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
+|---|---|---|---|---|---|---|---|
+| A | pin | - | 0.69 | 0.30 | 2.66 | - | 3.34 |
+| Y | pin | - | 0.59 | 0.40 | 1.66 | - | 2.26 |
+| nA | inner | - | 1.13 | 0.57 | 4.32 | - | 5.45 |
+| VDD | rail | - | 0.75 | 0.24 | 2.28 | - | 3.03 |
+| VSS | rail | - | 0.99 | 0.24 | 1.70 | - | 2.70 |
+
+### BUF_X2
+
+Diffusion AS + AD: layout 3.864 um2, model default 3.754 um2. Largest couplings now: A-nA 0.38, Y-nA 0.35, A-Y 0.01; before: -.
+
+| net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
+|---|---|---|---|---|---|---|---|
+| A | pin | - | 0.69 | 0.30 | 2.66 | - | 3.34 |
+| Y | pin | - | 0.79 | 0.42 | 3.33 | - | 4.11 |
+| nA | inner | - | 1.52 | 0.79 | 6.98 | - | 8.50 |
+| VDD | rail | - | 0.89 | 0.26 | 3.42 | - | 4.31 |
+| VSS | rail | - | 1.14 | 0.26 | 2.56 | - | 3.69 |
+
+### BUF_X4
+
+Diffusion AS + AD: layout 7.176 um2, model default 7.507 um2. Largest couplings now: Y-nA 0.99, A-nA 0.50, A-Y 0.03; before: -.
+
+| net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
+|---|---|---|---|---|---|---|---|
+| A | pin | - | 1.02 | 0.49 | 5.32 | - | 6.34 |
+| Y | pin | - | 1.78 | 0.76 | 6.65 | - | 8.43 |
+| nA | inner | - | 2.72 | 1.22 | 13.96 | - | 16.68 |
+| VDD | rail | - | 1.49 | 0.35 | 6.83 | - | 8.32 |
+| VSS | rail | - | 1.68 | 0.35 | 5.11 | - | 6.79 |
+
+### BUF_X8
+
+Diffusion AS + AD: layout 12.696 um2, model default 13.763 um2. Largest couplings now: Y-nA 1.38, A-nA 0.92, A-Y 0.01; before: -.
+
+| net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
+|---|---|---|---|---|---|---|---|
+| A | pin | - | 1.60 | 0.67 | 7.98 | - | 9.57 |
+| Y | pin | - | 2.98 | 1.58 | 13.31 | - | 16.28 |
+| nA | inner | - | 4.65 | 2.36 | 26.26 | - | 30.91 |
+| VDD | rail | - | 2.63 | 0.40 | 12.52 | - | 15.15 |
+| VSS | rail | - | 2.78 | 0.40 | 9.37 | - | 12.15 |
 
 ### DOM_OR2
 

@@ -3,7 +3,9 @@
 `shapt_row_typ_1p20V_25C.lib` (mos_tt, 1.2 V, 25 C), `shapt_row_slow_1p08V_125C.lib`
 (mos_ss, 1.08 V, 125 C), `shapt_row_fast_1p32V_m40C.lib` (mos_ff, 1.32 V, -40 C), named
 like the kit's sg13g2_stdcell corners. Cells: INV_X1/X2/X4, CLKBUF, TAP, XOR2_X1/X2,
-CSEL4, FA_X1/X2. Written by `make rowviews` (`python3 -m shapt.views.liberty -j N`).
+CSEL4, FA_X1/X2, BUF_X1/X2/X4/X8. Written by `make rowviews` (`python3 -m shapt.views.liberty -j N`);
+`--cells A,B` characterizes the named cells alone and merges their blocks into the files in
+`--out` (every other cell's block kept as it is; the BUF_X* blocks were added so).
 
 NLDM, 7 input slews (10-640 ps, 20-80 %) x 7 loads (1-64 fF): cell_rise/fall,
 rise/fall_transition, internal power (rise/fall energy), cell leakage (mean over input
