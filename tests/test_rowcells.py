@@ -203,7 +203,7 @@ def test_lef_structure():
         # a cell with inner nets obstructs their Metal1; an inverter has none (as the kit's)
         inner = ({d.gate for d in b.devices} | set(b.tracks)) - set(b.pins) - {"VDD", "VSS"}
         assert bool(mac["obs"].get("Metal1")) == bool(inner), (n, sorted(inner))
-        if n in NEW_CELLS or n == "CLKBUF":      # cells with inner nets carry Metal2 obstructions
+        if n in NEW_CELLS + BUF_CELLS or n == "CLKBUF":      # cells with inner nets carry Metal2 obstructions
             assert mac["obs"].get("Metal2"), n
 
 
