@@ -333,6 +333,17 @@ def test_liberty_merge_takes_the_named_cells_and_keeps_the_rest():
         lib.merge(without, text, {"BUF_X1"})
 
 
+def test_liberty_merge_needs_the_library_and_row_cells(tmp_path, capsys):
+    """--cells into a folder without the library stops before any run, one line; a name that
+    is no characterized row cell too; nothing is written."""
+    with pytest.raises(lib.CharError, match="missing: characterize the whole library first"):
+        lib.characterize_merge(["BUF_X1"], out=tmp_path)
+    assert lib.main(["--cells", "BUF_X1,NOSUCH,TAP", "--out", str(tmp_path)]) == 1
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and "NOSUCH TAP" in err
+    assert list(tmp_path.iterdir()) == []
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_liberty_committed_equals_regenerated(corner):
     p = lib.lib_path(corner)

@@ -14,7 +14,7 @@ Sizes (named constants below):
     effort of a two-stage buffer whose inverters load themselves (e .. 3.6), and what the
     kit's buf_4 / buf_8 use (first stage about 1/3 and 3/8 of the second); never below one
     finger: BUF_X1 1 -> 1, BUF_X2 1 -> 2, BUF_X4 2 -> 4, BUF_X8 3 -> 8.  Measured at tt, input
-    slew 0.04 ns, 8 fF (extracted, this module's bench): BUF_X4 as 1 -> 4 (clkbuf.STAGE = 4,
+    slew 0.04 ns, 8 fF (extracted, the Liberty bench on each variant; docs/notes.md): BUF_X4 as 1 -> 4 (clkbuf.STAGE = 4,
     CLKBUF's sizes) 109 ps with 4.3 fF on A, as 2 -> 4 80 ps with 8.9 fF; BUF_X8 as 2 -> 8
     103 ps / 8.9 fF, as 3 -> 8 85 ps / 13.6 fF.  The extra input C costs an INV_X1 driver
     about 2.5 ps per fF (13 ps for BUF_X4's 4.6 fF), less than the 29 ps it saves.
@@ -27,9 +27,9 @@ Sizes (named constants below):
   - BUF_X8: a block's high-fanout nets (resets, enables, a port driving a bus) need it; the
     resizer otherwise builds one more level of X4 buffers.
 
-Against the kit (reports/row_vs_kit.md, `make rowvskit`, shapt/views/kitcompare.py: both
-Liberty files at tt, input slew 0.04 ns, load 8 fF, the kit's table interpolated as STA
-does): BUF_X1 / X2 / X4 / X8 83 / 88 / 80 / 85 ps against the kit's buf_1 / 2 / 4 / 8
+Against the kit (reports/row_vs_kit.md, `make rowvskit` at commit 2396c5f,
+shapt/views/kitcompare.py: both Liberty files at tt, input slew 0.04 ns, load 8 fF, the
+kit's table interpolated as STA does): BUF_X1 / X2 / X4 / X8 83 / 88 / 80 / 85 ps against the kit's buf_1 / 2 / 4 / 8
 79 / 81 / 88 / 76 ps; areas 5 / 6 / 11 / 18 sites (9.07 / 10.89 / 19.96 / 32.66 um2)
 against 4 / 5 / 8 / 13 (7.26 / 9.07 / 14.52 / 23.59 um2); input C 4.8 / 4.8 / 8.9 / 13.6 fF
 against 2.3 / 2.6 / 3.7 / 8.6 fF (the row cells' input C is about 1.45x the kit's for the

@@ -496,7 +496,9 @@ def main(argv=None) -> int:
         print(f"error: {e}", file=sys.stderr)
         return 1
     dest.parent.mkdir(parents=True, exist_ok=True)
-    dest.write_text(text)
+    tmp = dest.with_name(dest.name + ".tmp")       # never a half-written report
+    tmp.write_text(text)
+    tmp.replace(dest)
     print(f"wrote {dest}")
     return 0
 

@@ -728,16 +728,17 @@ def merge(existing: str, new: str, names) -> str:
 def characterize_merge(names, corners=("tt", "ss", "ff"), jobs: int = 2, out: Path = OUT_LIB,
                        log=print) -> list[Path]:
     """Characterize ``names`` alone and merge their blocks into the files in ``out``."""
-    tmp = WORK / "merge"
-    new = characterize(corners, jobs, tmp, log, names=list(names))
-    paths = []
-    for ck, p in zip(corners, new):
-        dest = lib_path(ck, out)
-        if not dest.is_file():
-            raise CharError(f"{dest} missing: characterize the whole library first")
-        dest.write_text(merge(dest.read_text(), p.read_text(), set(names)))
-        paths.append(dest)
-    return paths
+    for ck in corners:
+        if not lib_path(ck, out).is_file():
+            raise CharError(f"{lib_path(ck, out)} missing: characterize the whole library first")
+    new = characterize(corners, jobs, WORK / "merge", log, names=list(names))
+    merged = [(lib_path(ck, out), merge(lib_path(ck, out).read_text(), p.read_text(), set(names)))
+              for ck, p in zip(corners, new)]       # every corner merged before any file is written
+    for dest, text in merged:
+        tmp = dest.with_name(dest.name + ".tmp")
+        tmp.write_text(text)
+        tmp.replace(dest)
+    return [dest for dest, _ in merged]
 
 
 RUNLOG = ROOT / "out" / "row" / "liberty_run.json"   # the last full characterize() run, for the report

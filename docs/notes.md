@@ -221,27 +221,31 @@ high-speed low-power parallel-prefix adder trees in nanometer technologies*.
   clock buffer (CLKBUF) for a clock buffer only; a block with the kit's buffers in DONT_USE
   buffered its ports and fanouts with the kit's delay cells, and with those in DONT_USE too
   stopped (`[ERROR RSZ-0022] no buffers found`). Two inverter stages of the INV_X1 pair, no
-  clock net (CLKBUF's Metal2 spine is the only full-width bar). Stage ratio: 1 -> 4 (CLKBUF's,
-  clkbuf.STAGE) made BUF_X4 109 ps at 0.04 ns / 8 fF against the kit's buf_4 88 ps; 2 -> 4
-  gives 80 ps for 4.6 fF more on A (about 13 ps on an INV_X1 driver), so the rule is at most
-  3 output fingers per input finger (BUF_X8 3 -> 8: 85 ps, 2 -> 8 was 103 ps).
+  clock net (CLKBUF's Metal2 spine is the only full-width bar). Stage ratio, on the Liberty
+  bench (`shapt.views.liberty._run_group` on each variant's extracted frame, tt, 0.04 ns,
+  8 fF; a scratch script at commit 0968104, not kept): 1 -> 4 (CLKBUF's, clkbuf.STAGE) made
+  BUF_X4 109 ps against the kit's buf_4 88 ps; 2 -> 4 gives 80 ps for 4.6 fF more on A
+  (about 13 ps on an INV_X1 driver), so the rule is at most 3 output fingers per input
+  finger (BUF_X8 3 -> 8: 85 ps; 2 -> 8 was 103 ps).
 - BUF_X1/X2's A is one gate (column 1) between nA's drain (column 0) and nA's gate (column
   3), so nA's Metal2 track runs over it. As a row-cell pin (a Metal1 pad of T.pin_pad, wider
   than the 0.16 stub) it failed M1.b by 25 nm against nA's Via1 pad at the same height (the
-  router checks the gate's stub, not the pad drawn after routing), and with the pad moved off
-  (a first `stack._pad_shift`) OpenROAD found no access point for it under the track
-  (`[ERROR DRT-0073]`). They are landed as CLKBUF is (Spec.land_pins, a Metal3 landing per
-  pin); BUF_X4/X8 (A on two and three gates, tracked) keep the Metal1 pins. The generator
-  still has the hole: a single-gate pin pad beside another net's Via1 pad at its height.
-- `reports/row_vs_kit.md` (`make rowvskit`, the specification §2.8): at tt, 0.04 ns, 8 fF
-  XOR2_X1 163 ps against sg13g2_xor2_1's 124 ps (area 1.13x), FA_X1 336 ps against the best
-  kit equivalent (two xor2_1 for S, nand2 + o21ai + nand2 for CO) 252 ps (area 0.76x). The
-  kit's xor2_1 is the same NOR2 + AOI21 as XOR2_X1. On the Liberty bench (extracted, tt, the
-  same point) XOR2_X1 with the kit's sizes (NOR 0.55 / 1.0, AOI 0.74 / 1.12 um) takes 157 ps,
-  with the NOR's and the AOI's N at 0.74 148 ps, every device at the row's largest single
-  finger (0.74 / 1.16) 145 ps: sizing alone does not reach 124 ps; the rest is the layout's
-  wire C (input C 4.8 / 6.7 fF against the kit's 5.7 / 5.1 fF with smaller devices). The
-  XOR2_X1 cell is unchanged (its views, the compare block and the parasitics report with it).
+  router checks the gate's stub, not the pad drawn after routing; `make drc`, commit
+  0968104's first BUF_X1/X2), and with the pad moved off it OpenROAD found no access point
+  under the track (`[ERROR DRT-0073]`, `make rowblock`). They are landed as CLKBUF is
+  (Spec.land_pins, a Metal3 landing per pin; commit 25645c1); BUF_X4/X8 (A on two and three
+  gates, tracked) keep the Metal1 pins. The generator still has the hole: a single-gate pin
+  pad beside another net's Via1 pad at its height.
+- `reports/row_vs_kit.md` (`make rowvskit`, the specification §2.8; commit 2396c5f): at tt,
+  0.04 ns, 8 fF XOR2_X1 163 ps against sg13g2_xor2_1's 124 ps (area 1.13x), FA_X1 336 ps
+  against the best kit equivalent (two xor2_1 for S, nand2 + o21ai + nand2 for CO) 252 ps
+  (area 0.76x). The kit's xor2_1 is the same NOR2 + AOI21 as XOR2_X1. On the Liberty bench
+  above (XOR2_X1 variants of `xor2.SIZES[1]`, commit 25645c1) XOR2_X1 with the kit's sizes
+  (NOR 0.55 / 1.0, AOI 0.74 / 1.12 um) takes 157 ps, with the NOR's and the AOI's N at 0.74
+  148 ps, every device at the row's largest single finger (0.74 / 1.16) 145 ps (input C
+  5.6 / 7.5 fF against 4.8 / 6.7): sizing alone does not reach 124 ps, the rest is the
+  layout's wire C. XOR2_X1 is unchanged (its views, the compare block and the parasitics
+  report with it).
 
 ## CI budget (`make test` on 2 cores)
 
