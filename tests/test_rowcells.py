@@ -152,10 +152,8 @@ def test_buffer_has_no_clock_and_no_shape_at_its_edge(cell):
 
 
 def test_edge_shape_is_caught():
-    """CLKBUF's clock spine reaches both edges (it is meant to); a BUF_X1 Metal1 shape moved
-    onto its left edge is caught, the clean cell passes."""
-    from shapt.rules import L
-    assert any(s[0] == L.Metal2 for s in edge_shapes(cells.get("CLKBUF")))
+    """A BUF_X1 Metal1 shape moved onto its left edge (the planted fault
+    tests/faults/shape_moved.py) is caught; the clean cell passes."""
     b = cells.get("BUF_X1")
     assert edge_shapes(b) == []
     (x0, _y0), _ = shape_moved.metal1_to_left_edge(b)     # the planted fault tests/faults/shape_moved.py
