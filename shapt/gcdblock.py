@@ -261,15 +261,29 @@ def die_area(text: str) -> float:
     return round((x1 - x0) * (y1 - y0) / int(u.group(1)) ** 2, 4)
 
 
-def synth_kinds(lib_text: str, dont_use: list[str]) -> list[str]:
+def map_cells(map_text: str) -> list[str]:
+    """The row cells an adder map (the flow's ADDER_MAP_FILE) instantiates: a line
+    `CELL name (` of Verilog, CELL a row cell.  Raises when it names none."""
+    from . import cells
+    found = [n for n in cells.ROW_CELLS if re.search(rf"^\s*{n}\s+\w+\s*\(", map_text, re.M)]
+    if not found:
+        raise GcdError("the adder map instantiates no SHAPT row cell")
+    return found
+
+
+def synth_kinds(lib_text: str, dont_use: list[str], mapped: list[str] = ()) -> list[str]:
     """SHAPT cells that synthesis and the resizer can pick: one output pin with a function,
-    not DONT_USE (a multi-output cell -- FA, CSEL4 -- needs an adder map)."""
+    not DONT_USE; and the cells of `mapped` (those the adder map instantiates: a
+    multi-output cell -- FA, CSEL4 -- is picked only through a map)."""
     from . import cells
     from .views import rowcheck
     out = []
     for m in re.finditer(r"\bcell \((\w+)\)", lib_text):
         name = m.group(1)
         if name not in cells.ROW_CELLS or name in dont_use:
+            continue
+        if name in mapped:
+            out.append(name)
             continue
         c0, c1 = rowcheck._block(lib_text, m.end())
         body = lib_text[c0:c1]
@@ -550,7 +564,10 @@ def run(a) -> int:
     for (v, c), r in zip(runs, got):
         variants[v].setdefault("sta", {})[c] = r
     res["variants"] = variants
-    res["synth_kinds"] = synth_kinds(row_lib("typ").read_text(), variants["shapt"]["dont_use"])
+    amap = flow_setting("shapt", "ADDER_MAP_FILE", buffers)
+    mapped = map_cells(Path(amap[0]).read_text()) if amap else []
+    res["adder_map"] = amap[0] if amap else None
+    res["synth_kinds"] = synth_kinds(row_lib("typ").read_text(), variants["shapt"]["dont_use"], mapped)
     if a.stage == "all":
         res["inputs_seconds"], res["flows_seconds"] = inputs_seconds, flows_seconds
     res["measure_seconds"] = round(time.monotonic() - t_measure, 1)

@@ -16,16 +16,13 @@ export ADDITIONAL_FAST_LIBS += $(SHAPT_ROOT)/views/lib/shapt_row_fast_1p32V_m40C
 # drives) and its XOR2 (XOR2_X1/X2)
 export DONT_USE_CELLS += sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_inv_16 \
                          sg13g2_xor2_1
-# CLKBUF stays out while two of them side by side join their outputs (its Metal2 output bar
-# runs to the cell edge; the first run had CTS's dummy load clkload0 abut clkbuf_1_0_0_clk,
-# an LVS mismatch): CTS takes the kit's buffers meanwhile
-export DONT_USE_CELLS += CLKBUF
+# full adders to FA_X1 (views/yosys/shapt_adders.v; README "Adder map")
+export ADDER_MAP_FILE = $(SHAPT_ROOT)/views/yosys/shapt_adders.v
 # SHAPT's data buffers, smallest first, pins A -> Y: the one setting of the buffer list.
-# Empty while SHAPT has none: the kit's buffers stay in use.  Given, they replace the kit's
-# buffers and its delay cells (which the resizer takes as buffers otherwise), synthesis's
-# pass-through buffer and ABC's driver (override: the platform's config, read after this
-# one, sets those two with =)
-export SHAPT_BUFFERS ?=
+# They replace the kit's buffers and its delay cells (which the resizer takes as buffers
+# otherwise), synthesis's pass-through buffer and ABC's driver (override: the platform's
+# config, read after this one, sets those two with =).  Empty: the kit's buffers stay in use
+export SHAPT_BUFFERS ?= BUF_X1 BUF_X2 BUF_X4 BUF_X8
 ifneq ($(strip $(SHAPT_BUFFERS)),)
 export DONT_USE_CELLS += sg13g2_buf_1 sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8 sg13g2_buf_16 \
                          sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1

@@ -21,6 +21,10 @@ What the LEF has, per cell (`tests/test_rowcells.py` holds this table equal to t
 | CSEL4 | p0 Metal1+Metal3, p1 Metal1+Metal3, p2 Metal1+Metal3, p3 Metal1+Metal3, g0 Metal1+Metal3, g1 Metal1+Metal3, g2 Metal1+Metal3, cin Metal1+Metal3, s0 Metal1+Metal3, s1 Metal1+Metal3, s2 Metal1+Metal3, s3 Metal1+Metal3 | Metal1+Metal2+Metal3+Via1+Via2 |
 | FA_X1 | A Metal1+Metal3, B Metal1+Metal3, CI Metal1+Metal3, S Metal1, CO Metal1 | Metal1+Metal2+Via1+Via2 |
 | FA_X2 | A Metal1+Metal3, B Metal1+Metal3, CI Metal1+Metal3, S Metal1, CO Metal1 | Metal1+Metal2+Via1+Via2 |
+| BUF_X1 | A Metal1+Metal2+Metal3, Y Metal1+Metal2+Metal3 | Metal1+Metal2+Via1+Via2 |
+| BUF_X2 | A Metal1+Metal2+Metal3, Y Metal1+Metal2+Metal3 | Metal1+Metal2+Via1+Via2 |
+| BUF_X4 | A Metal1+Metal3, Y Metal1+Metal3 | Metal1+Metal2+Via1+Via2 |
+| BUF_X8 | A Metal1+Metal3, Y Metal1+Metal3 | Metal1+Metal2+Via1+Via2 |
 <!-- lef-layers: end -->
 
 - A signal pin's PORT is its Metal1 (`SIGNAL_PIN_LAYERS`): the pin's Metal1 stub (a drain
