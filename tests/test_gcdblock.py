@@ -11,10 +11,11 @@ from shapt import cells, gcdblock
 from shapt.gcdblock import GcdError
 
 RESULT = gcdblock.RESULT
-# the SHAPT cells synthesis and the resizer can pick: one output with a function (FA and CSEL4
-# need an adder map; TAP is a filler); CLKBUF is DONT_USE in blocks/gcd/config.mk while two of
-# them side by side join their outputs
-SINGLE_OUTPUT = {"INV_X1", "INV_X2", "INV_X4", "CLKBUF", "XOR2_X1", "XOR2_X2"}
+# the SHAPT cells synthesis and the resizer can pick: one output with a function (TAP is a
+# filler), and FA_X1 through the adder map blocks/gcd/config.mk names (CSEL4: no map)
+SINGLE_OUTPUT = {"INV_X1", "INV_X2", "INV_X4", "CLKBUF", "XOR2_X1", "XOR2_X2",
+                 "BUF_X1", "BUF_X2", "BUF_X4", "BUF_X8"}
+MAPPED = {"FA_X1"}
 # the kinds this run must hold (gcd's first runs placed these)
 USED_KINDS = ("INV_X1", "XOR2_X1")
 
@@ -50,7 +51,7 @@ def test_gcd_counts_every_shapt_kind():
     s = r["variants"]["shapt"]["shapt_cells"]
     for k in USED_KINDS:
         assert k in r["synth_kinds"] and s[k] > 0, (k, s)
-    assert set(r["synth_kinds"]) == SINGLE_OUTPUT - set(r["variants"]["shapt"]["dont_use"])
+    assert set(r["synth_kinds"]) == (SINGLE_OUTPUT | MAPPED) - set(r["variants"]["shapt"]["dont_use"])
     assert not any(r["variants"]["kit"]["shapt_cells"].values())
 
 
@@ -319,10 +320,18 @@ def test_def_and_lef_garbled():
 
 
 def test_synth_kinds_from_liberty():
-    """Single-output cells with a function, less DONT_USE: FA (two outputs) is not one."""
+    """Single-output cells with a function, less DONT_USE: FA (two outputs) is not one, but
+    for the cells an adder map instantiates."""
     lib = gcdblock.row_lib("typ").read_text()
-    assert gcdblock.synth_kinds(lib, []) == ["INV_X1", "INV_X2", "INV_X4", "CLKBUF", "XOR2_X1", "XOR2_X2"]
+    single = ["INV_X1", "INV_X2", "INV_X4", "CLKBUF", "XOR2_X1", "XOR2_X2", "BUF_X1", "BUF_X2", "BUF_X4", "BUF_X8"]
+    assert gcdblock.synth_kinds(lib, []) == single
     assert "CLKBUF" not in gcdblock.synth_kinds(lib, ["CLKBUF"])
+    amap = (ROOT / "views" / "yosys" / "shapt_adders.v").read_text()
+    assert gcdblock.map_cells(amap) == ["FA_X1"]
+    assert set(gcdblock.synth_kinds(lib, [], gcdblock.map_cells(amap))) == set(single) | {"FA_X1"}
+    assert "FA_X1" not in gcdblock.synth_kinds(lib, ["FA_X1"], ["FA_X1"])
+    with pytest.raises(GcdError, match="no SHAPT row cell"):
+        gcdblock.map_cells(amap.replace("FA_X1 fa (", "nokit_fa fa ("))
 
 
 BUF_LEF = "MACRO BUF_X1\n  SIZE 1.44 BY 3.78 ;\nEND BUF_X1\n"

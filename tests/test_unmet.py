@@ -323,7 +323,7 @@ EDGES = {
                       lambda c: set_ci_time(c, 3606)),
 }
 UNBUILT = {"leaves_pitch_matched", "tree_liberty",
-           "liberty_signoff", "liberty_independent_bench", "lvs_size_port_faults", "gcd_flow_settings",
+           "liberty_signoff", "liberty_independent_bench", "lvs_size_port_faults",
            "block_constraints", "fault_opens", "checks_fail_closed", "one_solver_setting", "gates_just_past",
            "minmax_both_orders", "independent_bench"}
 

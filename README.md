@@ -192,49 +192,71 @@ merges their blocks into the committed files (the four buffers at three corners:
 ## Using the cells in a flow
 
 With OpenROAD-flow-scripts (platform `ihp-sg13g2`), a design that synthesis maps onto the row
-cells needs these settings, as `blocks/gcd/config.mk` adds them to the flow's own `gcd`:
+cells takes these settings, as `blocks/gcd/config.mk` adds them to the flow's own `gcd`
+(`$(SHAPT)` is this checkout):
 
     export ADDITIONAL_LEFS      += $(SHAPT)/views/lef/shapt_row.lef
     export ADDITIONAL_GDS       += $(SHAPT)/out/gcd/shapt_row.gds          # every row cell; `make gcd` writes it (`make rowblock` the same in out/rowblock/)
     export ADDITIONAL_TYP_LIBS  += $(SHAPT)/views/lib/shapt_row_typ_1p20V_25C.lib
     export ADDITIONAL_SLOW_LIBS += $(SHAPT)/views/lib/shapt_row_slow_1p08V_125C.lib
     export ADDITIONAL_FAST_LIBS += $(SHAPT)/views/lib/shapt_row_fast_1p32V_m40C.lib
+    export ADDER_MAP_FILE = $(SHAPT)/views/yosys/shapt_adders.v
     export DONT_USE_CELLS += sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_inv_16 sg13g2_xor2_1
-    export DONT_USE_CELLS += CLKBUF
+    export DONT_USE_CELLS += sg13g2_buf_1 sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8 sg13g2_buf_16 \
+                             sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
+    override export MIN_BUF_CELL_AND_PORTS = BUF_X1 A Y
+    override export ABC_DRIVER_CELL = BUF_X8
     export FILL_CELLS = TAP sg13g2_fill_1
 
-For LVS, give the kit's CDL and `out/rowblock/shapt_row.cdl` (the hand CDLs of every row cell)
-to the kit's `run_lvs.py --run_mode=deep`. The settings the row block needs today and why
-(power connected before `dont_touch`, CLKBUF and the BUF_X* instances kept from
-`remove_buffers`, no placement padding): `blocks/rowblock/NOTES.md`. Synthesis maps full adders
-to FA_X1 through the adder map (below); it does not pick CSEL4 (instantiate it). For the
-resizer, leave BUF_X1/X2/X4/X8 out of `DONT_USE_CELLS` (with the kit's buffers in it, OpenROAD
-otherwise buffers with the kit's delay cells, and with those in it too stops with
-`[ERROR RSZ-0022] no buffers found`: a cell named as a clock buffer, CLKBUF, is a clock buffer
-only).
+Each setting beyond the views, and why:
+
+- `DONT_USE_CELLS` of the kit cells SHAPT replaces: its inverters and `sg13g2_xor2_1`
+  (without it synthesis picks the kit's, which are smaller and faster: `reports/row_vs_kit.md`),
+  and its buffers, so that the resizer takes BUF_X1/X2/X4/X8. The kit's delay cells go with
+  them: with the kit's buffers out the resizer otherwise buffers with `sg13g2_dlygate4sd*`
+  (and with those out too and no SHAPT buffer it stops, `[ERROR RSZ-0022] no buffers found`:
+  a cell named as a clock buffer, CLKBUF, is a clock buffer only). CTS takes CLKBUF.
+- `MIN_BUF_CELL_AND_PORTS`, `ABC_DRIVER_CELL`: the platform names `sg13g2_buf_1` / `_4` there;
+  with those `DONT_USE` synthesis needs a buffer of ours (`override`: the platform's config is
+  read after the design's and sets them with `=`). `blocks/gcd/config.mk` sets the buffer
+  list in one variable, `SHAPT_BUFFERS`.
+- `ADDER_MAP_FILE`: full adders to FA_X1 (below).
+- `FILL_CELLS = TAP sg13g2_fill_1`: the row cells are tapless; TAP (two sites) fills the
+  row gaps, so taps sit along every row within the latch-up distance, and a one-site gap
+  takes a `sg13g2_fill_1` (every row cell draws the kit's VSS pSD band, so a fill_1 beside
+  one of ours is DRC clean). The platform's decap fill is left out (as in the kit-only gcd:
+  a `sg13g2_decap_4` beside a `sg13g2_and2_1` is an M1.b error in the kit's full deck).
+
+Nothing else: no `PRE_FLOORPLAN_TCL`, no `dont_touch`, no placement padding, the platform's
+PDN, CTS, pin access and detailed routing as they are. No signal shape of a row cell reaches
+its edge, so cells that abut join nothing but their rails (`make abutnets`). For LVS, give
+the kit's CDL and the row cells' hand CDLs (`out/gcd/shapt_row.cdl`) to the kit's
+`run_lvs.py --run_mode=deep`, with every row-cell instance expanded into its devices
+(`shapt/rowblock.py` `lvs_reference`: the cells are tapless, so their bulks are the row's
+TAPs').
+
+A design that instantiates the row cells by hand (`blocks/rowblock`) needs more today (power
+connected before `dont_touch`, CLKBUF and the BUF_X* instances kept from `remove_buffers`):
+`blocks/rowblock/NOTES.md`. A tree macro goes in as a hard macro, its LEF
+(`views/lef/BK*.lef`, `CLASS BLOCK`) and GDS (`make gds`: `out/gds/BK*.gds`), as
+`blocks/compare` places BK32_MIX.
 
 ### Adder map (`ADDER_MAP_FILE`)
 
-Add to the design's `config.mk`, beside the lines above:
-
-    export ADDER_MAP_FILE = $(SHAPT)/views/yosys/shapt_adders.v
-
-(the Makefile's `ADDER_MAP_FILE` holds this checkout's path). The flow's `scripts/synth.tcl`
-then runs `extract_fa; techmap -map $ADDER_MAP_FILE; techmap; opt -fast -purge` after coarse
-synthesis and before latch / flip-flop mapping and abc. Every full adder `extract_fa` finds
-(a `$fa` bit with three live inputs) becomes one FA_X1 (S = sum, CO = carry, as in its
-Liberty); a half adder (a bit with a constant input) stays generic logic for abc. FA_X2 is
-equivalent to FA_X1 for the resizer (also under `MATCH_CELL_FOOTPRINT`), so it can upsize
-them, unless FA_X2 is in `DONT_USE_CELLS` (`blocks/rowblock/config.mk` lists every row cell
-there: it places them by hand). What synth.tcl says, exactly: the map is applied when
-`ADDER_MAP_FILE` is set and either neither `SWAP_ARITH_OPERATORS` nor
+The flow's `scripts/synth.tcl` runs `extract_fa; techmap -map $ADDER_MAP_FILE; techmap; opt
+-fast -purge` after coarse synthesis and before latch / flip-flop mapping and abc. Every full
+adder `extract_fa` finds (a `$fa` bit with three live inputs) becomes one FA_X1 (S = sum, CO =
+carry, as in its Liberty); a half adder (a bit with a constant input) stays generic logic for
+abc. FA_X2 is equivalent to FA_X1 for the resizer (also under `MATCH_CELL_FOOTPRINT`), so it
+can upsize them, unless FA_X2 is in `DONT_USE_CELLS`. What synth.tcl says, exactly: the map is
+applied when `ADDER_MAP_FILE` is set and either neither `SWAP_ARITH_OPERATORS` nor
 `SYNTH_WRAPPED_OPERATORS` is set, or one of them is set and `design_has_extracted_operators`
 (`select -count a:implements_operator`) finds no wrapped operator (`synth_wrap_operators.tcl`
 wraps each `$alu` / `$macc` with A_WIDTH >= 10 and Y_WIDTH >= 14). With this machine's Yosys
 0.69 and ORFS, `yosys select -count` returns no Tcl value, so that test never finds one and
 the map is applied whenever `ADDER_MAP_FILE` is set: the flow's own `gcd`
-(`SWAP_ARITH_OPERATORS = 1`, a wrapped 16-bit `$alu`) synthesized with the map holds 9 FA_X1
-(`docs/notes.md`, "Adder map").
+(`SWAP_ARITH_OPERATORS = 1`, a wrapped 16-bit `$alu`) holds 9 FA_X1 (`docs/notes.md`,
+"Adder map").
 
 `extract_fa` finds only the full adders that synthesis leaves as a ripple: with the flow's
 default `-extra-map lcu_kogge_stone.v` an 8-bit `a + b` keeps 7 (one per bit with a carry
@@ -242,38 +264,6 @@ in), a 16-bit one 6 and a 32-bit one 3 (their carries come from the prefix tree)
 `make adder-map` (and `tests/test_adder_map.py`) synthesizes an 8-bit `a + b` in the flow's
 order, counts its FA cells (at least 7) and proves the netlist equal to `a + b` with Yosys
 `sat` (FA_X1 from `views/verilog/shapt_row.v`, kit cells from the kit Liberty's functions).
-
-Each setting beyond the views, and why:
-
-- `DONT_USE_CELLS` of the kit cells SHAPT replaces (its inverters, `sg13g2_xor2_1`): without
-  it synthesis picks the kit's, which are smaller and faster (`reports/rowcells.md`).
-- `DONT_USE_CELLS += CLKBUF`: two CLKBUFs side by side join their outputs (the Metal2 output
-  bar runs to the cell edge; unmet row `row_abutment_no_short`). In gcd, CTS placed its dummy
-  load CLKBUF against a clock buffer CLKBUF: DRC clean, LVS mismatch. CTS takes the kit's
-  buffers while this holds (unmet row `gcd_flow_settings`).
-- `FILL_CELLS = TAP sg13g2_fill_1`: the row cells are tapless; TAP (two sites) fills the
-  row gaps, so taps sit along every row within the latch-up distance, and a one-site gap
-  takes a `sg13g2_fill_1`. The platform's decap fill is left out (as in the kit-only gcd:
-  a `sg13g2_decap_4` beside a `sg13g2_and2_1` is an M1.b error in the kit's full deck).
-- The kit's buffers (`sg13g2_buf_*`) stay in use: SHAPT has no data buffer yet (unmet row
-  `data_buffers`). With BUF_X1/X2/X4, `SHAPT_BUFFERS = BUF_X1 BUF_X2 BUF_X4` in
-  `blocks/gcd/config.mk` (its one buffer setting) also puts the kit's buffers and delay cells
-  in `DONT_USE_CELLS` (with the kit's buffers alone out the resizer takes
-  `sg13g2_dlygate4sd*`, with those out too it stops, `RSZ-0022 no buffers found`) and sets
-  `MIN_BUF_CELL_AND_PORTS` and `ABC_DRIVER_CELL` (with `override`: the platform's config,
-  read after the design's, sets them with `=`).
-
-Nothing else: no `PRE_FLOORPLAN_TCL`, no placement padding, the platform's PDN, pin access
-and detailed routing as they are. Synthesis does not pick the multi-output cells (FA, CSEL4;
-unmet row `adder_map`). For LVS, give the kit's CDL and the row cells' hand CDLs
-(`out/gcd/shapt_row.cdl`) to the kit's `run_lvs.py --run_mode=deep`, with every row-cell
-instance expanded into its devices (`shapt/rowblock.py` `lvs_reference`: the cells are
-tapless, so their bulks are the row's TAPs').
-
-A design that instantiates the row cells by hand (`blocks/rowblock`) needs more today (power
-connected before `dont_touch`, CLKBUF kept from `remove_buffers`): `blocks/rowblock/NOTES.md`.
-A tree macro goes in as a hard macro, its LEF (`views/lef/BK*.lef`, `CLASS BLOCK`) and GDS
-(`make gds`: `out/gds/BK*.gds`), as `blocks/compare` places BK32_MIX.
 
 ### The flow's gcd on the row cells (`make gcd`)
 
@@ -292,18 +282,18 @@ and SHAPT's) for the achieved period (clock period - worst setup slack), and
 block's figures against the kit's are unmet rows `gcd_area`, `gcd_period`, `gcd_power`
 until they are no worse.
 
-Measured by `make gcd J=3` (`taskset -c 4,5,6`) at commit c3978d0, `out/gcd/result.json`:
+Measured by `make gcd J=5` (`taskset -c 0,1,2,3,7`) at commit 906096e, `out/gcd/result.json`:
 
 | figure | kit only | SHAPT | SHAPT / kit |
 |---|---|---|---|
-| standard-cell area [um2] | 5588.4 | 5655.5 | 1.012 |
-| achieved period, typ [ns] | 2.3005 | 2.5178 | 1.094 |
-| achieved period, slow [ns] | 3.6196 | 3.9539 | 1.092 |
-| achieved period, fast [ns] | 1.7019 | 1.7835 | 1.048 |
-| power, typ [mW] | 1.7539 | 1.8201 | 1.038 |
+| standard-cell area [um2] | 5588 | 5717 | 1.023 |
+| achieved period, typ [ns] | 2.3 | 2.661 | 1.157 |
+| achieved period, slow [ns] | 3.62 | 3.901 | 1.078 |
+| achieved period, fast [ns] | 1.702 | 1.927 | 1.132 |
+| power, typ [mW] | 1.754 | 1.742 | 0.993 |
 | kit DRC errors / LVS | 0 / match | 0 / match | |
 
-SHAPT cells in the SHAPT block: INV_X1 6, XOR2_X1 21 (and 4541 TAP fill); synthesis can use INV_X1/X2/X4 and XOR2_X1/X2 (CLKBUF is `DONT_USE` there), and picked INV_X1 and XOR2_X1 (the flow's `repair_timing` found no setup violation at typ, so nothing was upsized). `DONT_USE_CELLS` beyond the platform's (`sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2`): kit run none; SHAPT run the kit's `sg13g2_inv_1/2/4/8/16`, `sg13g2_xor2_1` and `CLKBUF` (the kit's buffers in use). The SHAPT block's worst path at typ and slow runs register to register (`dpath.b_reg` to `dpath.a_reg`); at typ it starts with an XOR2_X1 (177 ps, against 113 ps for the `sg13g2_xor2_1` at the head of the kit block's worst path; `reports/rowcells.md`) and carries three placement buffers (`sg13g2_buf_1`, 606 ps) that the kit block's worst path does not. The run took 5.9 min wall and 12.8 CPU-minutes on 3 cores (the two flows 4.5 min side by side, the checks and STA 1.4 min).
+SHAPT cells in the SHAPT block: INV_X1 5, CLKBUF 7, XOR2_X1 16, FA_X1 9, BUF_X1 78 (and 4514 TAP fill); synthesis and the resizer can use INV_X1, INV_X2, INV_X4, CLKBUF, XOR2_X1, XOR2_X2, FA_X1, BUF_X1, BUF_X2, BUF_X4, BUF_X8 (FA_X1 through the adder map).
 
 ## The SHAPT adder beside the kit's (`shapt/compare/`)
 
@@ -367,12 +357,14 @@ measured value; the main ones:
   row `tree_noise`).
 - **Monte Carlo**: `reports/mc.md` holds 200 samples per X1 leaf (no failing sample); the
   1000-sample run, the X4 drives in it and the energy's mu + 3 sigma are not there yet.
-- **Row cells**: XOR2/FA are slower than the kit's `sg13g2_xor2_1` (`reports/rowcells.md`);
-  two CLKBUFs side by side join their outputs (the output bar runs edge to edge).
-- **gcd**: the flow's gcd on the row cells is 1.2 % larger, 9.4 % slower at typ (9.2 % at
-  slow, 4.8 % at fast) and takes 3.8 % more power at typ than the kit-only gcd in the same run
-  (`make gcd`; unmet rows `gcd_area`, `gcd_period`, `gcd_power`); CLKBUF is `DONT_USE` there
-  and the kit's buffers are in use (`gcd_flow_settings`).
+- **Row cells**: XOR2_X1 and FA_X1 are slower than the kit's `sg13g2_xor2_1` and its best
+  full-adder composition at the same table point (1.31x and 1.34x at tt, `reports/row_vs_kit.md`;
+  unmet rows `row_xor2_delay`, `row_fa_delay`); the data buffers are larger than the kit's
+  (`reports/row_vs_kit.md`).
+- **gcd**: the flow's gcd on the row cells (SHAPT's inverters, XOR2, full adders through the
+  adder map, buffers and clock buffers) is 2.3 % larger and 15.7 % slower at typ (7.8 % at
+  slow, 13.2 % at fast) than the kit-only gcd in the same run, at 0.7 % less power at typ
+  (`make gcd` at 906096e; unmet rows `gcd_area`, `gcd_period`).
 - **CI time on 2 cores** is a row of the unmet list (`ci_time_2core`) until a run on a 2-core
   machine measures it within 60 minutes (see "CI time" below).
 

@@ -184,9 +184,10 @@ nanometer technologies* ("the paper"); its table values live in one fixture,
   config.mk, SDC with the 2.8 ns clock, and Verilog read from `$FLOW_HOME` at run time),
   built twice in one run: with the kit's cells only (the shipped config untouched), and with
   SHAPT's row views added and the kit cells SHAPT replaces in `DONT_USE_CELLS` (the kit's
-  inverters and `sg13g2_xor2_1`; its buffers and delay cells too once SHAPT has data
-  buffers); the SHAPT block carries no flow setting beyond the views, `DONT_USE_CELLS` and
-  what the README's "using the cells in a flow" lists. Both blocks DRC 0 (§5.1) and LVS
+  inverters, `sg13g2_xor2_1`, its buffers and the delay cells its resizer would take as
+  buffers), SHAPT's adder map as `ADDER_MAP_FILE`; the SHAPT block carries no flow setting
+  beyond the views, `DONT_USE_CELLS` and what the README's "using the cells in a flow"
+  lists (no padding, no `dont_touch`, CLKBUF and BUF_X* free for CTS and the resizer). Both blocks DRC 0 (§5.1) and LVS
   match (§5.2, deep, the SHAPT cells expanded into their devices); every SHAPT cell kind
   counted in the routed netlist. SHAPT's block no worse than the kit's on each of:
   standard-cell area, fillers and TAPs not counted (`gcd_area`); achieved period = clock
