@@ -376,3 +376,28 @@ the pairing of RC with corner is the specification's unmet item `block_constrain
 row cells' Liberty has no `cell_footprint`, and the platform sets `MATCH_CELL_FOOTPRINT = 1`:
 whether the resizer would swap INV_X1 for INV_X2/X4 in a design that needs it was not tried
 here (gcd had no setup violation at typ to repair).
+
+## No signal shape at a cell's edge (`make abutnets`)
+
+Before commit 1fb4612 every clocked cell (CLKBUF, CLKBUF_X4, DOM_AND2, DOM_OR2, every tree
+leaf) drew its Metal2 clock spine from its left edge to its right, so that a row of clocked
+cells shared one clock by abutment. In a placed block two such cells side by side join two
+nets: in the flow's gcd, CTS put its dummy-load CLKBUF against a CLKBUF of the tree, the
+dummy's output drove the tree's clock net, and only the block's LVS saw it (DRC and the
+router take touching shapes of one layer as one shape). The kit's DRC of `kit_abutment`
+could not see it either.
+
+- `shapt/stack.py`: the spine's Metal2 runs `R.Mn_b`/2 (0.105 um) inside each edge, so two
+  spines that meet across an edge are `R.Mn_b` apart (the M2.b spacing; kit DRC 0 on the
+  frames, the array, `kit_abutment` and the six macros, LVS match in both tools, with
+  `make drc lvs` after the change).
+- `shapt/macro.py` `draw_spines`: the tiler draws each row's spine from its first clocked
+  cell to its last, `R.Mn_b`/2 inside their outer edges, over the gaps and the TAPs between
+  them; the macros' Metal2 is the same union of shapes as before (their LEF did not change).
+- `shapt/tile.py` `array`: each cell's clock is a net of its own in the array's CDL, so the
+  array's LVS fails where two abutting cells join a net.
+- `shapt/verify/abutnets.py` (`make abutnets`, in CI): every ordered pair of cells (5812
+  pairs with the kit neighbours at 204bf57: 0 joins, 11628 rail nets), extracted by KLayout's
+  LayoutToNetlist with the kit's connectivity from diffusion to Metal5. The planted fault
+  `spine_to_edge` (tests/test_abutnets.py) draws CLKBUF's spine out to both edges (joins:
+  caught) and to one grid step short of them (no join: passes), on each side.
