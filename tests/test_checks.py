@@ -138,15 +138,26 @@ def test_magic_via_join_check(across, along, joined):
     stack.magic_merge_check("X", [(2, "n1", 1.0, 1.0), (2, "n1", 1.0 + dx, 1.0 + dy)])
 
 
+# XOR2_X1's sizes (um) at commit f759c49: a router case of its own (test below)
+FORMER_XOR2_X1 = dict(wn_nor=0.42, wp_nor=1.10, wn_a=0.42, wn_s=0.74, wp=1.10)
+
+
 @pytest.mark.parametrize("lazy", [True, False])
 def test_router_keeps_magic_joins_apart(lazy, monkeypatch):
-    """The router's answer for XOR2_X1 first puts A's and B's Metal3 landings one track
+    """The router's answer for XOR2_X1 as it was drawn at commit f759c49 (rowgates.xor2 at
+    its former sizes, FORMER_XOR2_X1) first puts A's and B's Metal3 landings one track
     pitch apart in one column (Via2 cuts Magic joins); the lazy exclusion solves again
     with those two nets kept apart and the cell builds.  With one pass only (the
-    exclusion off) the build's own magic_merge_check refuses it."""
+    exclusion off) the build's own magic_merge_check refuses it.  (Today's XOR2_X1, every
+    device at the row height, gets a first answer with no join.)"""
     from shapt import stack
-    from shapt.cells import xor2
+    from shapt.cells.rowgates import xor2
     from shapt.pdk import PdkError
+
+    def former():
+        n, p = xor2("A", "B", "Y", **FORMER_XOR2_X1)
+        return stack.Spec("XOR2_X1", n=n, p=p, wn=0.74, wp=1.10,
+                          pins={"A": "input", "B": "input", "Y": "output"}, land_pins=False)
     passes = []
     solve = stack.Router._solve
 
@@ -155,10 +166,10 @@ def test_router_keeps_magic_joins_apart(lazy, monkeypatch):
         return solve(self, nets, cand, cuts, apart if lazy else set())
     monkeypatch.setattr(stack.Router, "_solve", one)
     if lazy:
-        b = stack.build(xor2.spec(1))
+        b = stack.build(former())
         assert len(passes) >= 2 and passes[-1] >= {("A", "B")}, passes
         assert set(b.m3_pins) == {"A", "B", "Y"}
     else:
         monkeypatch.setattr(stack.Router, "merged", lambda self, ca, cb: False)
         with pytest.raises(PdkError, match="one contact in Magic"):
-            stack.build(xor2.spec(1))
+            stack.build(former())

@@ -11,6 +11,8 @@
 - every kit full-adder equivalent is a full adder (the kit's own function strings on all
   eight vectors), ABC's is what Yosys + ABC map a full adder to with the kit's Liberty, and
   the best is the fastest;
+- a higher drive holds against its X1 when it is no slower at the first load (equal: holds, a
+  step slower: not) and faster at the larger (equal: not, a step faster: holds);
 - reports/row_vs_kit.md equals its regeneration (tests/test_regen.py: EXACT).
 The unmet list's reader on the goals' edges, both sides, and on missing or garbled files:
 tests/test_unmet.py."""
@@ -271,3 +273,15 @@ def test_figures_are_ratios_of_the_report():
     text = K.report()
     for k, (v, _how) in f.items():
         assert f"| {k} | {v:.3f} |" in text
+
+
+@pytest.mark.parametrize("small,large,holds", [(0.0, -1e-4, True), (1e-4, -1e-4, False),
+                                               (0.0, 0.0, False), (-1e-4, -1e-4, True)])
+def test_drive_row_edges(small, large, holds):
+    """X2's worst arc at the first load (0.001 pF) equal to X1's or a step slower, at the larger
+    (0.01 pF) equal or a step faster: no slower first, strictly faster second."""
+    x1 = cell_text("X1", [("A", "negative_unate", [0.05, 0.2, 0.06, 0.21], [0.04, 0.15, 0.05, 0.16])])
+    x2 = cell_text("X2", [("A", "negative_unate", [0.05 + small, 0.2 + large, 0.06, 0.21],
+                           [0.04, 0.15, 0.05, 0.16])])
+    d1, d2, ok = K.drive_row(lib_of(x1, x2), "X1", "X2", 0.01, (0.001, 0.01))
+    assert ok == holds and d1 == pytest.approx([0.05, 0.2]) and d2 == pytest.approx([0.05 + small, 0.2 + large])

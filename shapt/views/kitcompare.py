@@ -28,7 +28,9 @@ Figures:
     the kit's smallest index, 0.0186 ns, as at ff, extrapolated linearly from the table's edge
     as OpenSTA does); its area is its cells' sum.  The best equivalent is the one with the least delay (on a tie, the least area); FA is
     judged against that one;
-  - BUF_X1 / X2 / X4 / X8 against sg13g2_buf_1 / 2 / 4 / 8.
+  - BUF_X1 / X2 / X4 / X8 against sg13g2_buf_1 / 2 / 4 / 8;
+  - the drives (DRIVES, ``drive_row``): XOR2_X2 and FA_X2 against their X1 from SHAPT's Liberty
+    alone, no slower at POINT and faster at LARGE_LOAD (32 fF), POINT's slew, every corner.
 The goals (docs/goals.yaml row_xor2_delay, row_xor2_area, row_fa_delay, row_fa_area; read by
 shapt/unmet.py) are delay ratio SHAPT / kit <= 1 and area ratio <= 1.2.
 """
@@ -79,6 +81,10 @@ PAIRS = [("XOR2_X1", "sg13g2_xor2_1"), ("XOR2_X2", "sg13g2_xor2_1"),
          ("BUF_X1", "sg13g2_buf_1"), ("BUF_X2", "sg13g2_buf_2"), ("BUF_X4", "sg13g2_buf_4"),
          ("BUF_X8", "sg13g2_buf_8")]
 FA_CELLS = ("FA_X1", "FA_X2")
+# a higher drive no slower than its X1 at POINT's load and faster at LARGE_LOAD (a SHAPT table
+# load, 4x POINT's), both at POINT's slew: the report's "Drives" section (not a goal of §2.8)
+DRIVES = (("XOR2_X1", "XOR2_X2"), ("FA_X1", "FA_X2"))
+LARGE_LOAD = 0.032          # pF
 
 
 class LibertyError(RuntimeError):
@@ -425,6 +431,16 @@ def figures(shapt: dict, kit: dict, slew: float = POINT[0], load: float = POINT[
             "fa_area": (f.area / afk, f"FA_X1 {f.area:.4g} / kit '{name}' {afk:.4g} um2")}
 
 
+def drive_row(shapt: dict, x1: str, xn: str, slew: float = POINT[0], loads=(POINT[1], LARGE_LOAD)):
+    """(worst arcs of x1 and xn at each load (ns), holds): xn no slower than x1 at loads[0] and
+    faster at loads[1:]."""
+    a, b = cell(shapt, x1, "SHAPT's Liberty"), cell(shapt, xn, "SHAPT's Liberty")
+    d1 = [worst_arc(a, slew, c)[0] for c in loads]
+    dn = [worst_arc(b, slew, c)[0] for c in loads]
+    holds = dn[0] <= d1[0] and all(y < x for x, y in zip(d1[1:], dn[1:]))
+    return d1, dn, holds
+
+
 # ------------------------------------------------------------------ report
 def report(shapt_dir: Path = SHAPT_LIB, kit_dir: Path | None = None) -> str:
     slew, load = POINT
@@ -473,6 +489,18 @@ def report(shapt_dir: Path = SHAPT_LIB, kit_dir: Path | None = None) -> str:
     L += ["", "`abc`: what Yosys + ABC map a 1-bit full adder to with the kit's typical Liberty "
           "(`synth -top fa; abc -liberty ...`; the same with `-D 1` and `-D 100`); the others: S from two "
           "XOR / XNOR cells, CO from NAND2 + OAI21 + NAND2 or a MUX2 on the propagate.", ""]
+    L += ["## Drives", "",
+          f"Each higher drive against its X1 from SHAPT's Liberty at input slew {slew:g} ns: no slower at "
+          f"{load * 1e3:g} fF and faster at {LARGE_LOAD * 1e3:g} fF (worst arcs; not a goal of §2.8).", "",
+          f"| cells | corner | X1 at {load * 1e3:g} fF (ps) | higher drive at {load * 1e3:g} fF (ps) | "
+          f"X1 at {LARGE_LOAD * 1e3:g} fF (ps) | higher drive at {LARGE_LOAD * 1e3:g} fF (ps) | holds |",
+          "|---|---|---|---|---|---|---|"]
+    for ck in CORNERS:
+        for x1, xn in DRIVES:
+            d1, dn, holds = drive_row(libs[ck][0], x1, xn, slew)
+            L.append(f"| {x1} / {xn} | {ck} | {d1[0] * 1e3:.1f} | {dn[0] * 1e3:.1f} | {d1[1] * 1e3:.1f} | "
+                     f"{dn[1] * 1e3:.1f} | {'yes' if holds else 'NO'} |")
+    L.append("")
     fig = figures(*libs["tt"], slew, load)
     L += ["## Judged (tt)", "", "| figure | SHAPT / kit | goal | met | from |", "|---|---|---|---|---|"]
     for k, goal in (("xor2_delay", DELAY_GOAL), ("xor2_area", AREA_GOAL), ("fa_delay", DELAY_GOAL),
