@@ -247,6 +247,17 @@ high-speed low-power parallel-prefix adder trees in nanometer technologies*.
   layout's wire C. XOR2_X1 is unchanged (its views, the compare block and the parasitics
   report with it).
 
+- XOR2 and FA for speed (commits d525ebf, 5138ad2; `docs/rowcells_speed.md` holds the variants
+  and their delays, `python3 scripts/rowsweep.py`): XOR2_X1 keeps the kit's NOR2 + AOI21 at the
+  row height with B at both series tops, 142 ps (1.15x sg13g2_xor2_1; 9 sites leave no room for
+  more: its wire C is the rest, unmet `row_xor2_delay`); XOR2_X2 is two whole XOR2_X1. FA_X1
+  keeps the mirror adder with its carry stage in two fingers, a small CO inverter and Cob's
+  track kept from the inputs' (Spec.apart): 244.8 ps, 0.97x the best kit equivalent (ss 0.99x,
+  ff 0.97x), 0.97x its area; FA_X2 has four carry fingers, two sum fingers and two S-inverter
+  fingers. Both X2 are faster than their X1 at 8 and 32 fF (`reports/row_vs_kit.md`, Drives).
+  Input C roughly doubled (FA_X1's A 13.7 -> 23.2 fF). XOR2_X1 also sits in the compare block
+  (32 of them) and the parasitics and row-cell reports: regenerated with it.
+
 ## CI budget (`make test` on 2 cores)
 
 `.ci/run` has 60 minutes (`docs/spec.md` §9.2). The run before the bench time steps were capped
