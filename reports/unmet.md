@@ -2,7 +2,7 @@
 
 Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured results named in each row (read, never simulated here); each row names the section of the specification (`docs/spec.md`) it comes from. A figure leaves this list only when it is read and meets its goal; a missing product keeps its row as "not measured".
 
-## Figures not yet met (22 of 30)
+## Figures not yet met (21 of 30)
 
 | id | spec | figure | goal | measured now | where measured |
 |---|---|---|---|---|---|
@@ -26,8 +26,7 @@ Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured resu
 | tree_noise | §3.4 | Highest evaluate noise on a carry that must stay low, every tree run of `make trees` (schematic and extracted, every corner), in VDD of its corner | <= 0.1 VDD | 0.1567 VDD (BK32_MIX post tt: 0.188 V on c4 (rand0)) | `tree_noise_vdd`: out/results/trees.json |
 | ci_time | §9.2 | .ci/run's wall time on the machine it ran on (out/ci/run.json to out/ci/run_end.json) | <= 60 min | 108.5 min (2 cores, J = 2) | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
 | ci_time_2core | §9.2 | .ci/run's wall time on a 2-core machine (measured only by a run whose machine has 2 cores) | <= 60 min | 108.5 min (2 cores, J = 2) | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
-| row_xor2_delay | §2.8 | XOR2_X1 worst arc / sg13g2_xor2_1 worst arc, Liberty tt, 0.04 ns slew, 8 fF | <= 1 | 1.314 (XOR2_X1 162.6 ps (A->Y cell_rise) / sg13g2_xor2_1 123.8 ps (B->X cell_rise when !A)) | `row_vs_kit`: views/lib/shapt_row_typ_1p20V_25C.lib, /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib |
-| row_fa_delay | §2.8 | FA_X1 worst arc / the best kit full-adder equivalent's worst path, Liberty tt, 0.04 ns slew, 8 fF | <= 1 | 1.336 (FA_X1 336.3 ps (A->S cell_rise) / kit 'xor2_nand' 251.7 ps (S rise)) | `row_vs_kit`: views/lib/shapt_row_typ_1p20V_25C.lib, /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib |
+| row_xor2_delay | §2.8 | XOR2_X1 worst arc / sg13g2_xor2_1 worst arc, Liberty tt, 0.04 ns slew, 8 fF | <= 1 | 1.147 (XOR2_X1 142.0 ps (A->Y cell_fall) / sg13g2_xor2_1 123.8 ps (B->X cell_rise when !A)) | `row_vs_kit`: views/lib/shapt_row_typ_1p20V_25C.lib, /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib |
 
 ## Not built (15)
 
@@ -49,4 +48,4 @@ Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured resu
 | minmax_both_orders | §8.3 | Every worst, least or greatest value judged, reported or written to Liberty tested on unequal inputs in both orders |
 | independent_bench | §8.4 | The headline figure of every report recomputed in CI by a bench that shares no measuring code (kit FO4, each leaf's slowest output, BK32 worst carry and energy, the adder delay, a Monte Carlo mean and sigma, the kit adder's STA against ngspice) |
 
-Met: bk32_mix_sized_pre (9.053 FO4 (708.1 ps (c28) / FO4 78.2 ps)); bk32_mix_energy (1.704 pJ (1704 fJ)); inv_x1_fo4 (1.339 % (INV_X1 89.3 ps, FO4x 88.1 ps)); leaf_delay_before (0.9381 (LEV1_DOM GG: 703.6 ps / 750.0 ps)); clkbuf_drive (1.904 FO4 (CLKBUF_X4, 126.33 fF per buffer, ss: 231.0 ps / FO4 121.3 ps)); leaf_drives_mc (0 samples (LEV1_DOM_X4 GP: 0 of 50 (every row: >= 50))); row_xor2_area (1.125 (16.33 / 14.52 um2)); row_fa_area (0.7587 (FA_X1 39.92 / kit 'xor2_nand' 52.62 um2)).
+Met: bk32_mix_sized_pre (9.053 FO4 (708.1 ps (c28) / FO4 78.2 ps)); bk32_mix_energy (1.704 pJ (1704 fJ)); inv_x1_fo4 (1.339 % (INV_X1 89.3 ps, FO4x 88.1 ps)); leaf_delay_before (0.9381 (LEV1_DOM GG: 703.6 ps / 750.0 ps)); clkbuf_drive (1.904 FO4 (CLKBUF_X4, 126.33 fF per buffer, ss: 231.0 ps / FO4 121.3 ps)); leaf_drives_mc (0 samples (LEV1_DOM_X4 GP: 0 of 50 (every row: >= 50))); row_xor2_area (1.125 (16.33 / 14.52 um2)); row_fa_delay (0.9725 (FA_X1 244.8 ps (B->S cell_rise) / kit 'xor2_nand' 251.7 ps (S rise))); row_fa_area (0.9655 (FA_X1 50.8 / kit 'xor2_nand' 52.62 um2)).
