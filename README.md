@@ -147,10 +147,10 @@ Kit DRC and LVS (both tools) of every macro: `reports/cells.md`; timing, energy,
 ## Row cells
 
 Static cells for ordinary placed-and-routed rows, on the slice template and the kit's
-`CoreSite` (0.48 x 3.78 um): XOR2_X1/X2 (NOR2 + AOI21), FA_X1/X2 (mirror adder: every output
-restored by an inverter from a rail, which NLDM can model; `shapt/cells/fa.py` says why not
-a transmission-gate adder), CSEL4 (4-bit carry-select sum block), the data buffers
-BUF_X1/X2/X4/X8 (two inverter stages, no clock net: a block's resizer buffers with them while
+`CoreSite` (0.48 x 3.78 um): XOR2_X1/X2 (NOR2 + AOI21; X2 is two whole X1), FA_X1/X2 (mirror
+adder, its carry stage in fingers: every output restored by an inverter from a rail, which
+NLDM can model; `shapt/cells/fa.py` says why not a transmission-gate adder), CSEL4 (4-bit
+carry-select sum block), the data buffers BUF_X1/X2/X4/X8 (two inverter stages, no clock net: a block's resizer buffers with them while
 CLKBUF stays the clock cell), and INV_X1/X2/X4, CLKBUF, TAP. Generators
 `shapt/cells/{xor2,fa,csel4,buf,rowgates}.py` beside hand CDLs; DRC/LVS/function as every cell
 (`make drc lvs func`). Report: `reports/rowcells.md` (`make rowreport`). Against the kit's
@@ -267,7 +267,9 @@ measured value; the main ones:
   row `tree_noise`).
 - **Monte Carlo**: `reports/mc.md` holds 200 samples per X1 leaf (no failing sample); the
   1000-sample run, the X4 drives in it and the energy's mu + 3 sigma are not there yet.
-- **Row cells**: XOR2/FA are slower than the kit's `sg13g2_xor2_1` (`reports/rowcells.md`);
+- **Row cells**: XOR2_X1 takes 1.15x the kit's `sg13g2_xor2_1` at 0.04 ns / 8 fF (FA_X1 is
+  0.97x the best kit full-adder equivalent; `reports/row_vs_kit.md`, unmet row
+  `row_xor2_delay`); FA_X1's inputs load 20-24 fF, FA_X2's 41-49 fF (the Liberty);
   two CLKBUFs side by side join their outputs (the output bar runs edge to edge).
 - **CI time on 2 cores** is a row of the unmet list (`ci_time_2core`) until a run on a 2-core
   machine measures it within 60 minutes (see "CI time" below).
