@@ -1,6 +1,6 @@
 # Parasitics per node: wire against gate + diffusion
 
-Written by `python3 -m shapt.parasitics` (shapt/parasitics.py; method in its docstring) in 81 s with 2 parallel jobs. Layout: git 25645c1; before: `tests/cases/parasitics/before.json` (git 9e10305). Corner tt (1.2 V, 27 C). All C in fF.
+Written by `python3 -m shapt.parasitics` (shapt/parasitics.py; method in its docstring) in 98 s with 1 parallel jobs. Layout: git d29a5e4; before: `tests/cases/parasitics/before.json` (git 9e10305). Corner tt (1.2 V, 27 C). All C in fF.
 
 - **wire**: Magic's C-only netlist of `out/gds/CELL_frame.gds` (the flow's `_pex.spice`, cthresh 0): every capacitor on the net, to ground and every coupling (a coupling counts on both of its nets); *to rails* is the part of it to VDD and VSS. Magic leaves gate and junction capacitance to the models. Nets named as in the hand CDL through KLayout's netlist comparer (a mismatch stops the run).
 - **gate + diffusion**: ngspice, tt models, the hand CDL's devices alone, every net held by a source: the net swept 0 to VDD (7 points), every other signal net at 0 V and again at VDD; C = -Im(I)/(2 pi f) of a 1 MHz AC analysis at each point, averaged over the sweep (= charge swing / VDD) and over the two neighbour levels (a rail: at its own level). The hand CDL gives no AS/AD/PS/PD, so the kit models compute the diffusion: as = ad = w x 0.34 um, ps = pd = 2 (w + 0.34 um) (ng = 1; `sg13g2_moslv_mod.lib`, z1). The layout's own diffusion (Magic's AS + AD, used by the extracted simulations) is set beside it per cell.
@@ -683,36 +683,37 @@ Diffusion AS + AD: layout 78.794 um2, model default 89.236 um2. Largest coupling
 
 ### XOR2_X1
 
-Diffusion AS + AD: layout 5.496 um2, model default 5.603 um2. Largest couplings now: B-nx 0.58, A-B 0.49, A-Y 0.29; before: A-Y 1.09, B-nx 0.83, B-Y 0.69.
+Diffusion AS + AD: layout 6.270 um2, model default 6.460 um2. Largest couplings now: B-nx 0.64, A-B 0.48, A-Y 0.40; before: A-Y 1.09, B-nx 0.83, B-Y 0.69.
 
 | net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
 |---|---|---|---|---|---|---|---|
-| A | pin | 3.14 | 1.51 | 0.46 | 4.54 | 7.67 | 6.04 |
-| B | pin | 3.28 | 1.89 | 0.56 | 4.49 | 7.76 | 6.37 |
-| Y | pin | 2.37 | 0.97 | 0.28 | 3.08 | 5.45 | 4.05 |
-| m | inner | 0.78 | 0.55 | 0.29 | 2.80 | 3.59 | 3.35 |
-| np | inner | 0.07 | 0.06 | 0.03 | 1.86 | 1.92 | 1.91 |
-| nx | inner | 1.93 | 1.47 | 0.55 | 3.97 | 5.90 | 5.44 |
+| A | pin | 3.14 | 1.62 | 0.50 | 5.31 | 7.67 | 6.93 |
+| B | pin | 3.28 | 1.77 | 0.47 | 5.03 | 7.76 | 6.80 |
+| Y | pin | 2.37 | 1.04 | 0.30 | 3.50 | 5.45 | 4.54 |
+| m | inner | 0.78 | 0.55 | 0.29 | 2.96 | 3.59 | 3.50 |
+| np | inner | 0.07 | 0.06 | 0.03 | 1.96 | 1.92 | 2.01 |
+| nx | inner | 1.93 | 1.46 | 0.56 | 5.24 | 5.90 | 6.71 |
 | sn | inner | 0.04 | 0.04 | 0.01 | 1.50 | 1.54 | 1.54 |
-| VDD | rail | 1.40 | 1.17 | 0.28 | 4.79 | 6.19 | 5.96 |
-| VSS | rail | 1.96 | 1.56 | 0.28 | 2.93 | 4.89 | 4.49 |
+| VDD | rail | 1.40 | 1.15 | 0.28 | 5.04 | 6.19 | 6.19 |
+| VSS | rail | 1.96 | 1.57 | 0.28 | 4.01 | 4.89 | 5.58 |
 
 ### XOR2_X2
 
-Diffusion AS + AD: layout 8.976 um2, model default 9.466 um2. Largest couplings now: A-nx 1.25, A-B 0.86, B-Y 0.78; before: A-Y 2.09, B-Y 1.32, B-nx 1.21.
+Diffusion AS + AD: layout 11.970 um2, model default 12.920 um2. Largest couplings now: B-nx 2.05, A-B 1.40, A-Y 1.05; before: A-Y 2.09, B-Y 1.32, B-nx 1.21.
 
 | net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
 |---|---|---|---|---|---|---|---|
-| A | pin | 5.12 | 3.06 | 0.56 | 7.29 | 12.41 | 10.35 |
-| B | pin | 5.09 | 2.57 | 0.68 | 7.34 | 12.43 | 9.91 |
-| Y | pin | 5.31 | 2.14 | 0.54 | 6.16 | 11.46 | 8.30 |
-| m | inner | 1.44 | 1.05 | 0.42 | 5.61 | 7.05 | 6.66 |
-| np | inner | 0.07 | 0.06 | 0.03 | 1.96 | 2.03 | 2.01 |
-| nx | inner | 3.61 | 2.74 | 0.85 | 6.53 | 10.14 | 9.27 |
+| A | pin | 5.12 | 3.68 | 0.83 | 10.62 | 12.41 | 14.30 |
+| B | pin | 5.09 | 4.64 | 0.83 | 10.06 | 12.43 | 14.70 |
+| Y | pin | 5.31 | 2.35 | 0.54 | 6.99 | 11.46 | 9.35 |
+| m | inner | 1.44 | 1.06 | 0.42 | 5.91 | 7.05 | 6.97 |
+| np1 | inner | - | 0.06 | 0.03 | 1.96 | - | 2.02 |
+| np2 | inner | - | 0.06 | 0.03 | 1.96 | - | 2.01 |
+| nx | inner | 3.61 | 3.99 | 1.13 | 10.49 | 10.14 | 14.48 |
 | sn1 | inner | 0.04 | 0.04 | 0.01 | 1.50 | 1.54 | 1.54 |
 | sn2 | inner | 0.04 | 0.04 | 0.01 | 1.50 | 1.54 | 1.54 |
-| VDD | rail | 1.97 | 1.69 | 0.38 | 7.70 | 9.67 | 9.39 |
-| VSS | rail | 2.81 | 2.18 | 0.38 | 5.27 | 8.09 | 7.45 |
+| VDD | rail | 1.97 | 1.98 | 0.39 | 10.08 | 9.67 | 12.06 |
+| VSS | rail | 2.81 | 2.61 | 0.39 | 8.01 | 8.09 | 10.62 |
 
 ### CSEL4
 
@@ -804,52 +805,64 @@ Diffusion AS + AD: layout 44.937 um2, model default 43.296 um2. Largest coupling
 
 ### FA_X1
 
-Diffusion AS + AD: layout 12.987 um2, model default 14.742 um2. Largest couplings now: B-CI 1.84, A-B 1.62, A-Cob 1.28; before: A-B 2.38, A-CI 1.31, A-Cob 0.83.
+Diffusion AS + AD: layout 19.826 um2, model default 23.977 um2. Largest couplings now: B-CI 2.59, A-B 2.40, Cob-yp 1.50; before: A-B 2.38, A-CI 1.31, A-Cob 0.83.
 
 | net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
 |---|---|---|---|---|---|---|---|
-| A | pin | 7.30 | 4.04 | 0.79 | 8.22 | 15.52 | 12.26 |
-| B | pin | 6.46 | 4.60 | 0.81 | 8.44 | 14.90 | 13.04 |
-| CI | pin | 5.38 | 3.92 | 0.76 | 6.27 | 11.66 | 10.20 |
-| CO | pin | 0.72 | 0.49 | 0.27 | 1.66 | 2.38 | 2.16 |
-| S | pin | 0.75 | 0.52 | 0.26 | 1.66 | 2.41 | 2.19 |
-| Cob | inner | 4.02 | 3.82 | 0.81 | 7.38 | 11.40 | 11.20 |
-| Sb | inner | 2.35 | 2.50 | 0.56 | 5.43 | 7.78 | 7.94 |
-| u1 | inner | 0.02 | 0.02 | 0.01 | 1.22 | 1.24 | 1.24 |
-| u1p | inner | 0.03 | 0.02 | 0.01 | 1.56 | 1.59 | 1.58 |
-| u2 | inner | 0.02 | 0.01 | 0.01 | 1.22 | 1.25 | 1.24 |
-| u2p | inner | 0.03 | 0.02 | 0.01 | 1.53 | 1.56 | 1.55 |
-| xn | inner | 0.02 | 0.02 | 0.01 | 1.22 | 1.25 | 1.24 |
-| xp | inner | 0.03 | 0.03 | 0.01 | 1.53 | 1.56 | 1.55 |
-| y | inner | 1.10 | 1.15 | 0.36 | 1.84 | 2.93 | 2.99 |
-| yp | inner | 1.44 | 0.70 | 0.39 | 2.27 | 3.71 | 2.97 |
-| z | inner | 0.89 | 0.49 | 0.29 | 2.45 | 3.34 | 2.94 |
-| zp | inner | 0.82 | 0.81 | 0.31 | 3.02 | 3.84 | 3.83 |
-| VDD | rail | 4.17 | 3.01 | 0.47 | 12.28 | 16.45 | 15.29 |
-| VSS | rail | 4.72 | 3.57 | 0.47 | 9.02 | 13.75 | 12.60 |
+| A | pin | 7.30 | 4.97 | 1.04 | 15.60 | 15.52 | 20.57 |
+| B | pin | 6.46 | 6.48 | 1.09 | 16.16 | 14.90 | 22.64 |
+| CI | pin | 5.38 | 6.21 | 1.01 | 10.40 | 11.66 | 16.61 |
+| CO | pin | 0.72 | 0.53 | 0.25 | 0.97 | 2.38 | 1.50 |
+| S | pin | 0.75 | 0.48 | 0.28 | 1.71 | 2.41 | 2.19 |
+| Cob | inner | 4.02 | 5.05 | 1.08 | 10.97 | 11.40 | 16.02 |
+| Sb | inner | 2.35 | 2.01 | 0.44 | 6.23 | 7.78 | 8.24 |
+| u1 | inner | 0.02 | 0.02 | 0.01 | 1.50 | 1.24 | 1.52 |
+| u1p | inner | 0.03 | 0.03 | 0.01 | 2.00 | 1.59 | 2.03 |
+| u2 | inner | 0.02 | 0.02 | 0.01 | 1.50 | 1.25 | 1.52 |
+| u2p | inner | 0.03 | 0.03 | 0.02 | 1.96 | 1.56 | 1.99 |
+| xn1 | inner | - | 0.02 | 0.01 | 1.50 | - | 1.52 |
+| xn2 | inner | - | 0.02 | 0.01 | 1.50 | - | 1.52 |
+| xp1 | inner | - | 0.04 | 0.02 | 1.96 | - | 1.99 |
+| xp2 | inner | - | 0.04 | 0.02 | 1.96 | - | 1.99 |
+| y | inner | 1.10 | 2.16 | 0.62 | 4.51 | 2.93 | 6.67 |
+| yp | inner | 1.44 | 2.27 | 0.68 | 5.83 | 3.71 | 8.10 |
+| z | inner | 0.89 | 0.88 | 0.31 | 3.01 | 3.34 | 3.89 |
+| zp | inner | 0.82 | 0.71 | 0.38 | 3.88 | 3.84 | 4.58 |
+| VDD | rail | 4.17 | 3.72 | 0.50 | 20.02 | 16.45 | 23.74 |
+| VSS | rail | 4.72 | 4.57 | 0.50 | 14.05 | 13.75 | 18.62 |
 
 ### FA_X2
 
-Diffusion AS + AD: layout 15.195 um2, model default 17.245 um2. Largest couplings now: B-CI 1.84, A-B 1.62, A-Cob 1.28; before: B-CI 2.23, A-CI 1.30, A-Cob 1.27.
+Diffusion AS + AD: layout 38.950 um2, model default 47.804 um2. Largest couplings now: B-CI 5.56, A-B 5.49, Cob-yp 3.26; before: B-CI 2.23, A-CI 1.30, A-Cob 1.27.
 
 | net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
 |---|---|---|---|---|---|---|---|
-| A | pin | 6.61 | 4.04 | 0.79 | 8.22 | 14.83 | 12.26 |
-| B | pin | 6.66 | 4.60 | 0.81 | 8.44 | 15.10 | 13.04 |
-| CI | pin | 6.44 | 3.92 | 0.76 | 6.27 | 12.71 | 10.20 |
-| CO | pin | 1.02 | 0.73 | 0.28 | 3.33 | 4.35 | 4.06 |
-| S | pin | 1.01 | 0.79 | 0.25 | 3.33 | 4.33 | 4.12 |
-| Cob | inner | 4.26 | 4.34 | 1.11 | 10.04 | 14.30 | 14.38 |
-| Sb | inner | 3.14 | 3.12 | 0.90 | 8.09 | 11.24 | 11.21 |
-| u1 | inner | 0.02 | 0.02 | 0.01 | 1.22 | 1.24 | 1.24 |
-| u1p | inner | 0.03 | 0.02 | 0.01 | 1.56 | 1.59 | 1.58 |
-| u2 | inner | 0.02 | 0.01 | 0.01 | 1.22 | 1.25 | 1.24 |
-| u2p | inner | 0.03 | 0.02 | 0.01 | 1.53 | 1.56 | 1.55 |
-| xn | inner | 0.02 | 0.02 | 0.01 | 1.22 | 1.25 | 1.24 |
-| xp | inner | 0.03 | 0.03 | 0.01 | 1.53 | 1.56 | 1.55 |
-| y | inner | 1.09 | 1.15 | 0.36 | 1.84 | 2.93 | 2.99 |
-| yp | inner | 0.99 | 0.70 | 0.39 | 2.27 | 3.26 | 2.97 |
-| z | inner | 0.88 | 0.49 | 0.29 | 2.45 | 3.33 | 2.94 |
-| zp | inner | 1.07 | 0.81 | 0.31 | 3.02 | 4.09 | 3.83 |
-| VDD | rail | 4.60 | 3.45 | 0.55 | 14.56 | 19.16 | 18.01 |
-| VSS | rail | 5.01 | 3.94 | 0.55 | 10.73 | 15.74 | 14.67 |
+| A | pin | 6.61 | 11.34 | 2.07 | 31.20 | 14.83 | 42.54 |
+| B | pin | 6.66 | 13.76 | 2.12 | 32.32 | 15.10 | 46.07 |
+| CI | pin | 6.44 | 13.51 | 1.87 | 20.80 | 12.71 | 34.31 |
+| CO | pin | 1.02 | 0.53 | 0.25 | 1.71 | 4.35 | 2.24 |
+| S | pin | 1.01 | 0.70 | 0.30 | 3.42 | 4.33 | 4.13 |
+| Cob | inner | 4.26 | 11.36 | 1.59 | 21.63 | 14.30 | 32.99 |
+| Sb | inner | 3.14 | 5.37 | 0.83 | 12.47 | 11.24 | 17.84 |
+| u1 | inner | 0.02 | 0.02 | 0.01 | 1.50 | 1.24 | 1.52 |
+| u1p | inner | 0.03 | 0.03 | 0.01 | 2.00 | 1.59 | 2.03 |
+| u2 | inner | 0.02 | 0.02 | 0.01 | 1.50 | 1.25 | 1.52 |
+| u2p | inner | 0.03 | 0.03 | 0.02 | 1.96 | 1.56 | 1.99 |
+| u3 | inner | - | 0.02 | 0.01 | 1.50 | - | 1.52 |
+| u3p | inner | - | 0.03 | 0.01 | 2.00 | - | 2.03 |
+| u4 | inner | - | 0.02 | 0.01 | 1.50 | - | 1.52 |
+| u4p | inner | - | 0.03 | 0.02 | 1.96 | - | 1.99 |
+| xn1 | inner | - | 0.02 | 0.01 | 1.50 | - | 1.52 |
+| xn2 | inner | - | 0.02 | 0.01 | 1.50 | - | 1.52 |
+| xn3 | inner | - | 0.02 | 0.01 | 1.50 | - | 1.53 |
+| xn4 | inner | - | 0.02 | 0.01 | 1.50 | - | 1.52 |
+| xp1 | inner | - | 0.04 | 0.02 | 1.96 | - | 1.99 |
+| xp2 | inner | - | 0.04 | 0.02 | 1.96 | - | 1.99 |
+| xp3 | inner | - | 0.04 | 0.02 | 1.96 | - | 1.99 |
+| xp4 | inner | - | 0.04 | 0.02 | 1.96 | - | 1.99 |
+| y | inner | 1.09 | 4.69 | 1.31 | 9.02 | 2.93 | 13.71 |
+| yp | inner | 0.99 | 4.85 | 1.41 | 11.67 | 3.26 | 16.51 |
+| z | inner | 0.88 | 2.58 | 0.77 | 6.01 | 3.33 | 8.59 |
+| zp | inner | 1.07 | 2.50 | 0.89 | 7.75 | 4.09 | 10.25 |
+| VDD | rail | 4.60 | 6.85 | 0.82 | 39.91 | 19.16 | 46.76 |
+| VSS | rail | 5.01 | 8.41 | 0.82 | 27.96 | 15.74 | 36.38 |
