@@ -545,7 +545,8 @@ def test_rowblock_lvs_reference_expands_row_cells():
     lines = ref.splitlines()
     assert sum(1 for ln in lines if ln.endswith("sg13g2_inv_1")) == 1
     mine = [ln.split() for ln in lines if ln[0] in "Mm"]
-    assert len(mine) == len(devs) == 28
+    hand = [ln for ln in cells.cdl_path("FA_X1").read_text().splitlines() if ln[:1] == "M"]
+    assert len(mine) == len(devs) == len(hand) == 38      # FA_X1's hand CDL: every device expanded
     nets = {n for d in mine for n in d[1:5]}
     assert {"a", "b", "c", "s", "co", "VDD", "VSS"} <= nets
     assert all(n in {"a", "b", "c", "s", "co", "VDD", "VSS"} or n.startswith("u_0__f/") for n in nets)
