@@ -74,7 +74,11 @@ LAYOUT_SOURCES = ["shapt/stack.py", "shapt/tall.py", "shapt/prims.py", "shapt/te
 # Since commit e5b58c0: LEV3_CD's c12 is one OAI21 over the new one-transistor dynamic nodes nG2 and nP2;
 # the INV -> AOI21 -> INV chain (n12; its series nodes s12, m12) is gone, and m12 / s12 now
 # name the OAI21's series nodes (as m16 / s16 do c16's), other nodes than the before's.
-REDRAWN = {"LEV3_CD": ("nG2", "nP2", "n12", "m12", "s12")}
+# Since commit d525ebf: FA_X1 / FA_X2's carry stage is in fingers, each finger's A-B series node
+# its own (xn1, xn2, ... / xp1, ...: no node is the before's xn / xp), and XOR2_X2 is two whole
+# XOR2_X1, each NOR's series P node its own (np1, np2 for the before's np).
+REDRAWN = {"LEV3_CD": ("nG2", "nP2", "n12", "m12", "s12"),
+           "FA_X1": ("xn", "xp"), "FA_X2": ("xn", "xp"), "XOR2_X2": ("np",)}
 # Cells drawn after the before layout (the sized drives of the specification §2.4, CLKBUF_X4, the data
 # buffers of §2.6): no before.
 NEW_CELLS = ("LEV1_DOM_X4", "LEV1_CD_X4", "LEV2_DOM_X4", "LEV3_DOM_X4", "LEV3_CD_X4", "CLKBUF_X4",
