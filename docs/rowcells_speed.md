@@ -70,9 +70,9 @@ no assignment, `INFEASIBLE`).
 ## Where XOR2_X1's time goes
 
 XOR2_X1 is the kit's own topology at sizes at least the kit's, so the 15 % it lacks is the
-layout. A scratch run at d525ebf (not kept) on the Liberty bench: the chosen rows' extracted
-netlist with Magic's C lines dropped (junction areas kept) gives 126.7 ps, against 142.1 ps
-with them; the kit xor2_1's schematic (its CDL, no junction or wire C) gives 122.3 ps
+layout. A scratch run on the Liberty bench (not kept; the chosen rows drawn before d525ebf with
+their inner nets named nx and m, 142.1 ps as XOR2_X1): that extracted netlist with Magic's C
+lines dropped (junction areas kept) gives 126.7 ps; the kit xor2_1's schematic (its CDL, no junction or wire C) gives 122.3 ps
 against its Liberty's 123.8 ps. Every contacted column of this generator has its Metal1 stub
 and every net on more than one column a Metal2 track across the cell: about 1.5 fF on nx
 (0.6 fF of it to B, which switches against it) and 1 fF on Y. Within 9 sites (1.2x the kit's
