@@ -151,10 +151,10 @@ Kit DRC and LVS (both tools) of every macro: `reports/cells.md`; timing, energy,
 ## Row cells
 
 Static cells for ordinary placed-and-routed rows, on the slice template and the kit's
-`CoreSite` (0.48 x 3.78 um): XOR2_X1/X2 (NOR2 + AOI21), FA_X1/X2 (mirror adder: every output
-restored by an inverter from a rail, which NLDM can model; `shapt/cells/fa.py` says why not
-a transmission-gate adder), CSEL4 (4-bit carry-select sum block), the data buffers
-BUF_X1/X2/X4/X8 (two inverter stages, no clock net: a block's resizer buffers with them while
+`CoreSite` (0.48 x 3.78 um): XOR2_X1/X2 (NOR2 + AOI21), FA_X1/X2 (mirror
+adder, its carry stage in fingers: every output restored by an inverter from a rail, which
+NLDM can model; `shapt/cells/fa.py` says why not a transmission-gate adder), CSEL4 (4-bit
+carry-select sum block), the data buffers BUF_X1/X2/X4/X8 (two inverter stages, no clock net: a block's resizer buffers with them while
 CLKBUF stays the clock cell), and INV_X1/X2/X4, CLKBUF, TAP. Generators
 `shapt/cells/{xor2,fa,csel4,buf,rowgates}.py` beside hand CDLs; DRC/LVS/function as every cell
 (`make drc lvs func`). Report: `reports/rowcells.md` (`make rowreport`). Against the kit's
@@ -357,10 +357,11 @@ measured value; the main ones:
   row `tree_noise`).
 - **Monte Carlo**: `reports/mc.md` holds 200 samples per X1 leaf (no failing sample); the
   1000-sample run, the X4 drives in it and the energy's mu + 3 sigma are not there yet.
-- **Row cells**: XOR2_X1 and FA_X1 are slower than the kit's `sg13g2_xor2_1` and its best
-  full-adder composition at the same table point (1.31x and 1.34x at tt, `reports/row_vs_kit.md`;
-  unmet rows `row_xor2_delay`, `row_fa_delay`); the data buffers are larger than the kit's
-  (`reports/row_vs_kit.md`).
+- **Row cells**: XOR2_X1 takes 1.31x the kit's `sg13g2_xor2_1` at 0.04 ns / 8 fF, and XOR2_X2
+  is slower than XOR2_X1 there (`reports/row_vs_kit.md`, unmet row `row_xor2_delay`; a faster
+  XOR2_X1, 1.15x, is on branch `xor-speed`, see `docs/rowcells_speed.md`); FA_X1 is 0.97x the
+  best kit full-adder equivalent, at an input load of 20-24 fF (FA_X2's 41-49 fF; the
+  Liberty); the data buffers are larger than the kit's.
 - **gcd**: the flow's gcd on the row cells (SHAPT's inverters, XOR2, full adders through the
   adder map, buffers and clock buffers) is 2.3 % larger and 15.7 % slower at typ (7.8 % at
   slow, 13.2 % at fast) than the kit-only gcd in the same run, at 0.7 % less power at typ
