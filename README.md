@@ -164,7 +164,7 @@ full-adder equivalent, the buffers against `sg13g2_buf_*`; the specification §2
 
 | view | where | how |
 |---|---|---|
-| LEF | `views/lef/shapt_row.lef` | `shapt/views/lef.py` from the layouts: CLASS CORE (TAP: CORE WELLTAP), SITE CoreSite, SYMMETRY X Y; signal pins on **Metal1**, as the kit's (a drain strip, or a 0.21 x 0.43 um pad on a gate contact; each holds the kit's Via1); the pin's vias and inner Metal2 and all inner metal are OBS; VDD/VSS the Metal1 rails |
+| LEF | `views/lef/shapt_row.lef` | `shapt/views/lef.py` from the layouts: CLASS CORE (TAP: CORE WELLTAP), SITE CoreSite, SYMMETRY X Y; signal pins on **Metal1**, as the kit's (a drain strip, or a 0.21 x 0.43 um pad on a gate contact; each holds the kit's Via1), and a Metal3 landing over the inner Metal2 track of a pin that spans columns (CLKBUF, BUF_X1/X2: their whole pin metal); the rest of the inner metal is OBS; VDD/VSS the Metal1 rails; each cell's PORT and OBS layers: `blocks/rowblock/NOTES.md`; no signal shape reaches a cell's edge |
 | Liberty | `views/lib/shapt_row_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` | `shapt/views/liberty.py`, our ngspice bench driver on the Magic-extracted netlists (why not CharLib: `views/lib/README.md`); NLDM 7x7, timing, internal power, leakage, pin capacitance |
 | Verilog | `views/verilog/shapt_row.v` | checked against `shapt/model.py` (`shapt/views/verilog_check.py`) |
 | block | `blocks/rowblock` | ORFS 16-bit adder on every row cell (ripple FA_X1/FA_X2, XOR2_X1/X2 slices, three CSEL4, INV_X1/X2/X4 and CLKBUF buffers, BUF_X1/X2/X4/X8 on cout, TAP fill); kit DRC and LVS of the merged GDS (`make rowblock`, `shapt/rowblock.py`; notes for other blocks: `blocks/rowblock/NOTES.md`) |

@@ -247,16 +247,20 @@ high-speed low-power parallel-prefix adder trees in nanometer technologies*.
   layout's wire C. XOR2_X1 is unchanged (its views, the compare block and the parasitics
   report with it).
 
-- XOR2 and FA for speed (commits d525ebf, 5138ad2; `docs/rowcells_speed.md` holds the variants
-  and their delays, `python3 scripts/rowsweep.py`): XOR2_X1 keeps the kit's NOR2 + AOI21 at the
-  row height with B at both series tops, 142 ps (1.15x sg13g2_xor2_1; 9 sites leave no room for
-  more: its wire C is the rest, unmet `row_xor2_delay`); XOR2_X2 is two whole XOR2_X1. FA_X1
-  keeps the mirror adder with its carry stage in two fingers, a small CO inverter and Cob's
-  track kept from the inputs' (Spec.apart): 244.8 ps, 0.97x the best kit equivalent (ss 0.99x,
-  ff 0.97x), 0.97x its area; FA_X2 has four carry fingers, two sum fingers and two S-inverter
-  fingers. Both X2 are faster than their X1 at 8 and 32 fF (`reports/row_vs_kit.md`, Drives).
-  Input C roughly doubled (FA_X1's A 13.7 -> 23.2 fF). XOR2_X1 also sits in the compare block
-  (32 of them) and the parasitics and row-cell reports: regenerated with it.
+- XOR2 and FA for speed (branch `xor-speed`, commits d525ebf, 5138ad2; `docs/rowcells_speed.md`
+  holds the variants and their delays, `python3 scripts/rowsweep.py`). Merged: FA_X1 keeps the
+  mirror adder with its carry stage in two fingers, a small CO inverter and Cob's track kept
+  from the inputs' (Spec.apart): 244.8 ps, 0.97x the best kit equivalent (ss 0.99x, ff 0.97x),
+  0.97x its area; FA_X2 has four carry fingers, two sum fingers and two S-inverter fingers,
+  faster than FA_X1 at 8 and 32 fF (`reports/row_vs_kit.md`, Drives). Input C roughly doubled
+  (FA_X1's A 13.7 -> 23.2 fF). Not merged: the branch's XOR2_X1 (the kit's NOR2 + AOI21 at the
+  row height, B at both series tops: 142 ps, 1.15x sg13g2_xor2_1) and XOR2_X2 (two whole
+  XOR2_X1). XOR2_X1 sits in the compare block (32 of them); with the branch's layout the CI
+  compare run gave the SHAPT adder 4.128 ns against the committed full run's 4.257 ns
+  (`reports/compare.md`), 3.0 % off, past the 2 % that `tests/test_regen.py` holds: the
+  XOR2 change waits for a full `make compare` to be rerun and committed with it. XOR2_X1
+  stays at 162.6 ps (1.31x, unmet `row_xor2_delay`) and XOR2_X2 is slower than XOR2_X1 at
+  8 fF (`reports/row_vs_kit.md`, Drives: NO).
 
 ## CI budget (`make test` on 2 cores)
 

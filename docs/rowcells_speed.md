@@ -7,6 +7,10 @@ input slew 0.04 ns, 8 fF: delay ratio <= 1 within 1.2x the kit's area
 162.6 ps against 123.8 ps (1.31x) and FA_X1 336.3 ps against 251.7 ps (1.34x), and both X2
 drives were slower than their X1 at 8 fF (XOR2_X2 193.7 ps, FA_X2 405.1 ps).
 
+What is merged (commit of the merge into main, after fa-speed): FA_X1 and FA_X2 as below. XOR2_X1
+and XOR2_X2 stay as they were at f759c49 (`xor1_former`, `xor2_former`): the XOR2 variants
+here are on branch `xor-speed` only (docs/notes.md says why).
+
 ## The variants
 
 `python3 scripts/rowsweep.py -j 2` (commit 5138ad2; the cells as committed in d525ebf): each
