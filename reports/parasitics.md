@@ -1,6 +1,6 @@
 # Parasitics per node: wire against gate + diffusion
 
-Written by `python3 -m shapt.parasitics` (shapt/parasitics.py; method in its docstring) in 98 s with 1 parallel jobs. Layout: git d29a5e4; before: `tests/cases/parasitics/before.json` (git 9e10305). Corner tt (1.2 V, 27 C). All C in fF.
+Written by `python3 -m shapt.parasitics` (shapt/parasitics.py; method in its docstring) in 113 s with 3 parallel jobs. Layout: git 5949011; before: `tests/cases/parasitics/before.json` (git 9e10305). Corner tt (1.2 V, 27 C). All C in fF.
 
 - **wire**: Magic's C-only netlist of `out/gds/CELL_frame.gds` (the flow's `_pex.spice`, cthresh 0): every capacitor on the net, to ground and every coupling (a coupling counts on both of its nets); *to rails* is the part of it to VDD and VSS. Magic leaves gate and junction capacitance to the models. Nets named as in the hand CDL through KLayout's netlist comparer (a mismatch stops the run).
 - **gate + diffusion**: ngspice, tt models, the hand CDL's devices alone, every net held by a source: the net swept 0 to VDD (7 points), every other signal net at 0 V and again at VDD; C = -Im(I)/(2 pi f) of a 1 MHz AC analysis at each point, averaged over the sweep (= charge swing / VDD) and over the two neighbour levels (a rail: at its own level). The hand CDL gives no AS/AD/PS/PD, so the kit models compute the diffusion: as = ad = w x 0.34 um, ps = pd = 2 (w + 0.34 um) (ng = 1; `sg13g2_moslv_mod.lib`, z1). The layout's own diffusion (Magic's AS + AD, used by the extracted simulations) is set beside it per cell.
@@ -100,10 +100,10 @@ Diffusion AS + AD: layout 6.072 um2, model default 6.256 um2. Largest couplings 
 | net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
 |---|---|---|---|---|---|---|---|
 | A | pin | 1.52 | 0.69 | 0.30 | 2.66 | 4.18 | 3.35 |
-| CK | pin | 1.74 | 1.73 | 0.97 | 6.65 | 8.39 | 8.38 |
+| CK | pin | 1.74 | 1.71 | 0.95 | 6.65 | 8.39 | 8.36 |
 | nA | inner | 2.57 | 2.26 | 1.15 | 12.30 | 14.86 | 14.56 |
-| VDD | rail | 1.60 | 1.46 | 0.30 | 5.69 | 7.30 | 7.15 |
-| VSS | rail | 1.71 | 1.55 | 0.30 | 4.26 | 5.97 | 5.81 |
+| VDD | rail | 1.60 | 1.45 | 0.30 | 5.69 | 7.30 | 7.14 |
+| VSS | rail | 1.71 | 1.54 | 0.30 | 4.26 | 5.97 | 5.80 |
 
 ### CLKBUF_X4
 
@@ -112,10 +112,10 @@ Diffusion AS + AD: layout 22.632 um2, model default 25.024 um2. Largest coupling
 | net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
 |---|---|---|---|---|---|---|---|
 | A | pin | - | 2.28 | 1.01 | 10.63 | - | 12.91 |
-| CK | pin | - | 6.56 | 3.62 | 26.61 | - | 33.18 |
+| CK | pin | - | 6.54 | 3.60 | 26.61 | - | 33.16 |
 | nA | inner | - | 8.01 | 3.88 | 49.19 | - | 57.20 |
-| VDD | rail | - | 4.91 | 0.59 | 22.77 | - | 27.68 |
-| VSS | rail | - | 4.79 | 0.59 | 17.04 | - | 21.83 |
+| VDD | rail | - | 4.90 | 0.59 | 22.77 | - | 27.67 |
+| VSS | rail | - | 4.78 | 0.59 | 17.04 | - | 21.82 |
 
 ### BUF_X1
 
@@ -174,11 +174,11 @@ Diffusion AS + AD: layout 2.799 um2, model default 2.645 um2. Largest couplings 
 | A | pin | 1.02 | 0.62 | 0.15 | 0.87 | 1.89 | 1.49 |
 | B | pin | 1.07 | 0.51 | 0.24 | 0.87 | 1.94 | 1.38 |
 | Z | pin | 1.64 | 1.26 | 0.59 | 1.22 | 2.86 | 2.49 |
-| clk | pin | 1.59 | 1.40 | 0.63 | 2.03 | 3.62 | 3.43 |
+| clk | pin | 1.59 | 1.38 | 0.62 | 2.03 | 3.62 | 3.41 |
 | F | inner | 0.86 | 0.63 | 0.24 | 1.83 | 2.69 | 2.46 |
 | X | inner | 2.31 | 1.76 | 0.46 | 3.65 | 5.97 | 5.41 |
-| VDD | rail | 1.48 | 1.31 | 0.32 | 1.77 | 3.25 | 3.08 |
-| VSS | rail | 1.75 | 1.63 | 0.32 | 2.15 | 3.90 | 3.78 |
+| VDD | rail | 1.48 | 1.30 | 0.32 | 1.77 | 3.25 | 3.07 |
+| VSS | rail | 1.75 | 1.62 | 0.32 | 2.15 | 3.90 | 3.77 |
 
 ### DOM_AND2
 
@@ -189,12 +189,12 @@ Diffusion AS + AD: layout 2.799 um2, model default 2.645 um2. Largest couplings 
 | A | pin | 0.59 | 0.61 | 0.16 | 0.87 | 1.47 | 1.48 |
 | B | pin | 1.10 | 0.39 | 0.25 | 0.87 | 1.98 | 1.26 |
 | Z | pin | 1.63 | 1.22 | 0.58 | 1.22 | 2.86 | 2.44 |
-| clk | pin | 1.52 | 1.29 | 0.64 | 2.03 | 3.55 | 3.32 |
+| clk | pin | 1.52 | 1.27 | 0.62 | 2.03 | 3.55 | 3.30 |
 | X | inner | 2.25 | 1.80 | 0.57 | 3.04 | 5.29 | 4.84 |
 | n1 | inner | 0.04 | 0.03 | 0.01 | 1.22 | 1.26 | 1.25 |
 | n2 | inner | 0.04 | 0.03 | 0.01 | 1.22 | 1.26 | 1.25 |
-| VDD | rail | 1.48 | 1.31 | 0.32 | 1.77 | 3.25 | 3.08 |
-| VSS | rail | 1.66 | 1.55 | 0.32 | 2.15 | 3.81 | 3.69 |
+| VDD | rail | 1.48 | 1.30 | 0.32 | 1.77 | 3.25 | 3.07 |
+| VSS | rail | 1.66 | 1.54 | 0.32 | 2.15 | 3.81 | 3.68 |
 
 ### LEV1_DOM
 
@@ -212,7 +212,7 @@ Diffusion AS + AD: layout 21.060 um2, model default 19.169 um2. Largest coupling
 | b1 | pin | 3.53 | 2.15 | 0.46 | 0.88 | 4.41 | 3.03 |
 | b2 | pin | 3.39 | 2.63 | 0.35 | 0.88 | 4.27 | 3.51 |
 | b3 | pin | 2.77 | 1.81 | 0.52 | 0.88 | 3.65 | 2.69 |
-| clk | pin | 16.89 | 14.08 | 5.54 | 12.51 | 29.40 | 26.59 |
+| clk | pin | 16.89 | 14.06 | 5.52 | 12.51 | 29.40 | 26.57 |
 | F_xg0 | inner | 0.29 | 0.17 | 0.07 | 1.16 | 1.45 | 1.33 |
 | F_xg1 | inner | 0.31 | 0.19 | 0.07 | 1.16 | 1.46 | 1.34 |
 | F_xg2 | inner | 0.29 | 0.13 | 0.07 | 1.16 | 1.44 | 1.29 |
@@ -228,7 +228,7 @@ Diffusion AS + AD: layout 21.060 um2, model default 19.169 um2. Largest coupling
 | n1 | inner | 2.31 | 2.31 | 0.64 | 1.24 | 3.55 | 3.55 |
 | n2 | inner | 2.02 | 2.01 | 0.70 | 1.84 | 3.87 | 3.85 |
 | n3 | inner | 3.11 | 3.21 | 0.38 | 1.44 | 4.55 | 4.65 |
-| p0 | inner | 3.34 | 3.57 | 0.61 | 2.03 | 5.37 | 5.60 |
+| p0 | inner | 3.34 | 3.57 | 0.61 | 2.03 | 5.37 | 5.59 |
 | p1 | inner | 4.51 | 3.74 | 0.70 | 2.82 | 7.33 | 6.56 |
 | p2 | inner | 3.40 | 3.90 | 1.00 | 2.16 | 5.56 | 6.05 |
 | p3 | inner | 3.96 | 3.91 | 0.61 | 1.73 | 5.69 | 5.64 |
@@ -249,8 +249,8 @@ Diffusion AS + AD: layout 21.060 um2, model default 19.169 um2. Largest coupling
 | xp1 | inner, dyn | 2.59 | 1.95 | 0.44 | 2.12 | 4.70 | 4.06 |
 | xp2 | inner, dyn | 2.39 | 2.26 | 0.45 | 2.12 | 4.50 | 4.37 |
 | xp3 | inner, dyn | 2.49 | 2.17 | 0.43 | 2.12 | 4.61 | 4.29 |
-| VDD | rail | 12.86 | 11.98 | 2.00 | 10.18 | 23.04 | 22.16 |
-| VSS | rail | 16.63 | 15.58 | 2.00 | 19.23 | 35.87 | 34.81 |
+| VDD | rail | 12.86 | 11.98 | 2.00 | 10.18 | 23.04 | 22.15 |
+| VSS | rail | 16.63 | 15.57 | 2.00 | 19.23 | 35.87 | 34.80 |
 
 ### LEV1_DOM_X4
 
@@ -268,7 +268,7 @@ Diffusion AS + AD: layout 106.143 um2, model default 109.160 um2. Largest coupli
 | b1 | pin | - | 7.60 | 1.56 | 6.15 | - | 13.75 |
 | b2 | pin | - | 7.09 | 1.80 | 6.15 | - | 13.24 |
 | b3 | pin | - | 8.20 | 1.29 | 6.15 | - | 14.36 |
-| clk | pin | - | 48.40 | 23.01 | 78.45 | - | 126.85 |
+| clk | pin | - | 48.38 | 22.99 | 78.45 | - | 126.83 |
 | F_xg0 | inner | - | 1.78 | 0.96 | 5.87 | - | 7.65 |
 | F_xg1 | inner | - | 1.99 | 0.90 | 5.87 | - | 7.86 |
 | F_xg2 | inner | - | 3.32 | 0.59 | 5.87 | - | 9.20 |
@@ -313,8 +313,8 @@ Diffusion AS + AD: layout 106.143 um2, model default 109.160 um2. Largest coupli
 | xp1 | inner, dyn | - | 5.27 | 1.27 | 10.50 | - | 15.78 |
 | xp2 | inner, dyn | - | 6.48 | 1.25 | 10.50 | - | 16.98 |
 | xp3 | inner, dyn | - | 8.16 | 1.85 | 10.50 | - | 18.67 |
-| VDD | rail | - | 40.66 | 7.63 | 51.24 | - | 91.90 |
-| VSS | rail | - | 62.13 | 7.63 | 110.60 | - | 172.73 |
+| VDD | rail | - | 40.65 | 7.63 | 51.24 | - | 91.89 |
+| VSS | rail | - | 62.12 | 7.63 | 110.60 | - | 172.72 |
 
 ### LEV1_CD
 
@@ -332,7 +332,7 @@ Diffusion AS + AD: layout 13.213 um2, model default 12.206 um2. Largest coupling
 | b1 | pin | 5.55 | 3.24 | 0.55 | 1.53 | 7.08 | 4.77 |
 | b2 | pin | 3.63 | 2.50 | 0.35 | 1.64 | 5.27 | 4.14 |
 | b3 | pin | 4.26 | 3.58 | 0.69 | 1.53 | 5.80 | 5.12 |
-| clk | pin | 9.61 | 7.29 | 3.02 | 6.65 | 16.26 | 13.94 |
+| clk | pin | 9.61 | 7.27 | 3.00 | 6.65 | 16.26 | 13.92 |
 | F_nG10 | inner | 1.00 | 0.74 | 0.26 | 1.90 | 2.91 | 2.65 |
 | F_nG32 | inner | 1.01 | 1.03 | 0.26 | 1.90 | 2.91 | 2.93 |
 | F_nP10 | inner | 2.11 | 1.94 | 0.20 | 1.62 | 3.73 | 3.56 |
@@ -356,8 +356,8 @@ Diffusion AS + AD: layout 13.213 um2, model default 12.206 um2. Largest coupling
 | r32 | inner | 0.03 | 0.02 | 0.01 | 1.15 | 1.18 | 1.18 |
 | sgg | inner | 0.03 | 0.02 | 0.01 | 0.78 | 0.80 | 0.80 |
 | sgp | inner | 0.03 | 0.02 | 0.01 | 0.78 | 0.80 | 0.80 |
-| VDD | rail | 8.53 | 7.68 | 1.41 | 5.21 | 13.74 | 12.89 |
-| VSS | rail | 11.50 | 10.97 | 1.41 | 12.37 | 23.87 | 23.34 |
+| VDD | rail | 8.53 | 7.67 | 1.41 | 5.21 | 13.74 | 12.88 |
+| VSS | rail | 11.50 | 10.96 | 1.41 | 12.37 | 23.87 | 23.33 |
 
 ### LEV1_CD_X4
 
@@ -375,7 +375,7 @@ Diffusion AS + AD: layout 96.621 um2, model default 107.168 um2. Largest couplin
 | b1 | pin | - | 14.80 | 2.18 | 15.01 | - | 29.81 |
 | b2 | pin | - | 6.93 | 1.87 | 13.35 | - | 20.28 |
 | b3 | pin | - | 15.64 | 3.57 | 18.35 | - | 33.99 |
-| clk | pin | - | 27.02 | 14.61 | 65.62 | - | 92.64 |
+| clk | pin | - | 26.99 | 14.59 | 65.62 | - | 92.61 |
 | F_nG10 | inner | - | 8.70 | 2.39 | 14.02 | - | 22.72 |
 | F_nG32 | inner | - | 7.26 | 2.42 | 14.02 | - | 21.28 |
 | F_nP10 | inner | - | 8.67 | 2.60 | 14.02 | - | 22.70 |
@@ -423,8 +423,8 @@ Diffusion AS + AD: layout 96.621 um2, model default 107.168 um2. Largest couplin
 | p190_ | inner | - | 0.06 | 0.03 | 1.87 | - | 1.94 |
 | p194_ | inner | - | 0.07 | 0.03 | 1.87 | - | 1.94 |
 | p202_ | inner | - | 0.07 | 0.03 | 1.87 | - | 1.94 |
-| VDD | rail | - | 27.30 | 1.35 | 37.98 | - | 65.28 |
-| VSS | rail | - | 41.34 | 1.35 | 108.81 | - | 150.15 |
+| VDD | rail | - | 27.29 | 1.35 | 37.98 | - | 65.27 |
+| VSS | rail | - | 41.33 | 1.35 | 108.81 | - | 150.14 |
 
 ### LEV2_DOM
 
@@ -442,7 +442,7 @@ Diffusion AS + AD: layout 6.522 um2, model default 5.624 um2. Largest couplings 
 | P1 | pin | 1.72 | 0.95 | 0.33 | 1.97 | 3.69 | 2.92 |
 | P2 | pin | 1.85 | 0.86 | 0.42 | 1.31 | 3.16 | 2.18 |
 | P3 | pin | 2.10 | 1.47 | 0.40 | 0.88 | 2.98 | 2.35 |
-| clk | pin | 2.44 | 2.32 | 1.30 | 1.06 | 3.50 | 3.38 |
+| clk | pin | 2.44 | 2.31 | 1.28 | 1.06 | 3.50 | 3.36 |
 | c1 | inner | 1.34 | 1.38 | 0.37 | 1.24 | 2.58 | 2.62 |
 | c2 | inner | 1.22 | 0.97 | 0.30 | 1.84 | 3.06 | 2.81 |
 | c3 | inner | 1.31 | 0.89 | 0.25 | 1.44 | 2.75 | 2.33 |
@@ -451,8 +451,8 @@ Diffusion AS + AD: layout 6.522 um2, model default 5.624 um2. Largest couplings 
 | s3 | inner | 1.13 | 1.22 | 0.23 | 1.44 | 2.57 | 2.66 |
 | xGGG | inner, dyn | 2.05 | 1.47 | 0.47 | 2.12 | 4.17 | 3.59 |
 | xGGP | inner, dyn | 2.07 | 1.46 | 0.44 | 1.80 | 3.88 | 3.26 |
-| VDD | rail | 3.90 | 3.23 | 0.81 | 2.04 | 5.93 | 5.27 |
-| VSS | rail | 5.94 | 5.24 | 0.81 | 6.47 | 12.41 | 11.71 |
+| VDD | rail | 3.90 | 3.22 | 0.81 | 2.04 | 5.93 | 5.26 |
+| VSS | rail | 5.94 | 5.23 | 0.81 | 6.47 | 12.41 | 11.70 |
 
 ### LEV2_DOM_X4
 
@@ -470,7 +470,7 @@ Diffusion AS + AD: layout 34.905 um2, model default 36.482 um2. Largest coupling
 | P1 | pin | - | 3.86 | 1.86 | 10.00 | - | 13.87 |
 | P2 | pin | - | 3.89 | 1.84 | 10.00 | - | 13.90 |
 | P3 | pin | - | 4.42 | 1.54 | 10.00 | - | 14.43 |
-| clk | pin | - | 7.44 | 4.10 | 2.00 | - | 9.44 |
+| clk | pin | - | 7.42 | 4.08 | 2.00 | - | 9.42 |
 | n1 | inner | - | 5.71 | 1.26 | 10.51 | - | 16.21 |
 | n2 | inner | - | 5.89 | 1.54 | 10.51 | - | 16.39 |
 | n3 | inner | - | 5.78 | 0.78 | 7.01 | - | 12.79 |
@@ -479,8 +479,8 @@ Diffusion AS + AD: layout 34.905 um2, model default 36.482 um2. Largest coupling
 | xGGP_1 | inner | - | 4.99 | 0.70 | 6.99 | - | 11.98 |
 | xGGP_2 | inner | - | 8.06 | 0.36 | 6.99 | - | 15.05 |
 | xGGP_3 | inner | - | 3.11 | 1.21 | 7.01 | - | 10.12 |
-| VDD | rail | - | 11.48 | 2.71 | 13.39 | - | 24.87 |
-| VSS | rail | - | 21.00 | 2.71 | 40.04 | - | 61.04 |
+| VDD | rail | - | 11.48 | 2.71 | 13.39 | - | 24.86 |
+| VSS | rail | - | 20.99 | 2.71 | 40.04 | - | 61.03 |
 
 ### LEV3_DOM
 
@@ -500,7 +500,7 @@ Diffusion AS + AD: layout 10.161 um2, model default 9.520 um2. Largest couplings
 | c12 | pin | 3.10 | 2.40 | 0.40 | 0.85 | 3.95 | 3.24 |
 | c16 | pin | 1.59 | 1.24 | 0.39 | 0.85 | 2.43 | 2.09 |
 | c8 | pin | 2.86 | 2.36 | 0.40 | 0.85 | 3.71 | 3.20 |
-| clk | pin | 6.11 | 5.12 | 2.48 | 2.11 | 8.22 | 7.24 |
+| clk | pin | 6.11 | 5.10 | 2.46 | 2.11 | 8.22 | 7.22 |
 | X1 | inner, dyn | 2.87 | 2.19 | 0.59 | 2.12 | 4.99 | 4.31 |
 | X2 | inner, dyn | 3.49 | 2.97 | 0.59 | 2.12 | 5.61 | 5.09 |
 | X3 | inner, dyn | 2.07 | 1.68 | 0.45 | 2.12 | 4.19 | 3.80 |
@@ -514,8 +514,8 @@ Diffusion AS + AD: layout 10.161 um2, model default 9.520 um2. Largest couplings
 | s2 | inner | 6.91 | 4.14 | 0.87 | 1.15 | 8.06 | 5.29 |
 | s3 | inner | 0.28 | 0.14 | 0.07 | 1.44 | 1.73 | 1.58 |
 | xPP | inner, dyn | 2.12 | 1.47 | 0.47 | 1.80 | 3.92 | 3.27 |
-| VDD | rail | 7.13 | 6.03 | 1.20 | 4.07 | 11.20 | 10.10 |
-| VSS | rail | 10.24 | 8.80 | 1.20 | 10.64 | 20.88 | 19.44 |
+| VDD | rail | 7.13 | 6.02 | 1.20 | 4.07 | 11.20 | 10.09 |
+| VSS | rail | 10.24 | 8.79 | 1.20 | 10.64 | 20.88 | 19.43 |
 
 ### LEV3_DOM_X4
 
@@ -535,7 +535,7 @@ Diffusion AS + AD: layout 61.281 um2, model default 66.946 um2. Largest coupling
 | c12 | pin | - | 4.43 | 1.25 | 6.27 | - | 10.70 |
 | c16 | pin | - | 3.47 | 1.01 | 6.27 | - | 9.74 |
 | c8 | pin | - | 5.55 | 1.00 | 6.27 | - | 11.82 |
-| clk | pin | - | 14.88 | 7.77 | 6.01 | - | 20.89 |
+| clk | pin | - | 14.86 | 7.75 | 6.01 | - | 20.87 |
 | X1 | inner, dyn | - | 6.31 | 2.36 | 17.48 | - | 23.80 |
 | X2 | inner, dyn | - | 10.20 | 2.12 | 17.48 | - | 27.68 |
 | X3 | inner, dyn | - | 7.62 | 2.91 | 17.48 | - | 25.10 |
@@ -557,8 +557,8 @@ Diffusion AS + AD: layout 61.281 um2, model default 66.946 um2. Largest coupling
 | xPP_1 | inner | - | 6.93 | 0.68 | 7.62 | - | 14.54 |
 | xPP_2 | inner | - | 17.07 | 3.13 | 6.99 | - | 24.06 |
 | xPP_3 | inner | - | 2.49 | 0.81 | 7.01 | - | 9.51 |
-| VDD | rail | - | 20.87 | 4.38 | 28.33 | - | 49.20 |
-| VSS | rail | - | 36.85 | 4.38 | 71.68 | - | 108.53 |
+| VDD | rail | - | 20.86 | 4.38 | 28.33 | - | 49.20 |
+| VSS | rail | - | 36.84 | 4.38 | 71.68 | - | 108.52 |
 
 ### LEV3_CD
 
@@ -578,7 +578,7 @@ Diffusion AS + AD: layout 11.932 um2, model default 10.676 um2. Largest coupling
 | c12 | pin | 1.18 | 1.52 | 0.29 | 1.40 | 1.84 | 2.92 |
 | c16 | pin | 3.00 | 1.74 | 0.37 | 1.40 | 4.40 | 3.14 |
 | c8 | pin | 5.71 | 1.58 | 0.47 | 0.85 | 7.53 | 2.42 |
-| clk | pin | 7.44 | 7.83 | 3.02 | 3.17 | 9.55 | 11.00 |
+| clk | pin | 7.44 | 7.81 | 3.01 | 3.17 | 9.55 | 10.98 |
 | kG2 | inner | - | 0.96 | 0.38 | 0.50 | - | 1.45 |
 | kG32 | inner | 1.46 | 2.21 | 0.46 | 0.50 | 1.96 | 2.71 |
 | kP10 | inner | 1.56 | 1.69 | 0.36 | 0.50 | 2.05 | 2.19 |
@@ -599,8 +599,8 @@ Diffusion AS + AD: layout 11.932 um2, model default 10.676 um2. Largest coupling
 | sp10 | inner | 0.02 | 0.02 | 0.01 | 0.78 | 0.80 | 0.80 |
 | sp32 | inner | 0.02 | 0.02 | 0.01 | 0.78 | 0.80 | 0.80 |
 | spp | inner | 0.02 | 0.03 | 0.01 | 0.78 | 0.80 | 0.80 |
-| VDD | rail | 8.10 | 8.41 | 1.29 | 8.31 | 15.20 | 16.72 |
-| VSS | rail | 9.88 | 10.07 | 1.29 | 8.37 | 17.61 | 18.44 |
+| VDD | rail | 8.10 | 8.41 | 1.29 | 8.31 | 15.20 | 16.71 |
+| VSS | rail | 9.88 | 10.06 | 1.29 | 8.37 | 17.61 | 18.42 |
 
 ### LEV3_CD_X4
 
@@ -620,7 +620,7 @@ Diffusion AS + AD: layout 78.794 um2, model default 89.236 um2. Largest coupling
 | c12 | pin | - | 7.80 | 1.63 | 12.31 | - | 20.11 |
 | c16 | pin | - | 8.95 | 1.16 | 12.31 | - | 21.26 |
 | c8 | pin | - | 3.47 | 1.29 | 6.43 | - | 9.90 |
-| clk | pin | - | 21.90 | 8.22 | 8.05 | - | 29.94 |
+| clk | pin | - | 21.88 | 8.20 | 8.05 | - | 29.92 |
 | kG2 | inner | - | 1.33 | 0.55 | 0.50 | - | 1.82 |
 | kG32 | inner | - | 1.73 | 0.39 | 0.50 | - | 2.22 |
 | kP10 | inner | - | 1.70 | 0.51 | 0.50 | - | 2.19 |
@@ -678,42 +678,41 @@ Diffusion AS + AD: layout 78.794 um2, model default 89.236 um2. Largest coupling
 | p52_ | inner | - | 0.06 | 0.02 | 1.87 | - | 1.94 |
 | p56_ | inner | - | 0.06 | 0.02 | 1.87 | - | 1.94 |
 | p64_ | inner | - | 0.07 | 0.02 | 1.87 | - | 1.94 |
-| VDD | rail | - | 26.32 | 4.40 | 55.42 | - | 81.73 |
-| VSS | rail | - | 39.48 | 4.40 | 76.37 | - | 115.85 |
+| VDD | rail | - | 26.31 | 4.40 | 55.42 | - | 81.73 |
+| VSS | rail | - | 39.47 | 4.40 | 76.37 | - | 115.84 |
 
 ### XOR2_X1
 
-Diffusion AS + AD: layout 6.270 um2, model default 6.460 um2. Largest couplings now: B-nx 0.64, A-B 0.48, A-Y 0.40; before: A-Y 1.09, B-nx 0.83, B-Y 0.69.
+Diffusion AS + AD: layout 5.496 um2, model default 5.603 um2. Largest couplings now: B-nx 0.58, A-B 0.49, A-Y 0.29; before: A-Y 1.09, B-nx 0.83, B-Y 0.69.
 
 | net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
 |---|---|---|---|---|---|---|---|
-| A | pin | 3.14 | 1.62 | 0.50 | 5.31 | 7.67 | 6.93 |
-| B | pin | 3.28 | 1.77 | 0.47 | 5.03 | 7.76 | 6.80 |
-| Y | pin | 2.37 | 1.04 | 0.30 | 3.50 | 5.45 | 4.54 |
-| m | inner | 0.78 | 0.55 | 0.29 | 2.96 | 3.59 | 3.50 |
-| np | inner | 0.07 | 0.06 | 0.03 | 1.96 | 1.92 | 2.01 |
-| nx | inner | 1.93 | 1.46 | 0.56 | 5.24 | 5.90 | 6.71 |
+| A | pin | 3.14 | 1.51 | 0.46 | 4.54 | 7.67 | 6.04 |
+| B | pin | 3.28 | 1.89 | 0.56 | 4.49 | 7.76 | 6.37 |
+| Y | pin | 2.37 | 0.97 | 0.28 | 3.08 | 5.45 | 4.05 |
+| m | inner | 0.78 | 0.55 | 0.29 | 2.80 | 3.59 | 3.35 |
+| np | inner | 0.07 | 0.06 | 0.03 | 1.86 | 1.92 | 1.91 |
+| nx | inner | 1.93 | 1.47 | 0.55 | 3.97 | 5.90 | 5.44 |
 | sn | inner | 0.04 | 0.04 | 0.01 | 1.50 | 1.54 | 1.54 |
-| VDD | rail | 1.40 | 1.15 | 0.28 | 5.04 | 6.19 | 6.19 |
-| VSS | rail | 1.96 | 1.57 | 0.28 | 4.01 | 4.89 | 5.58 |
+| VDD | rail | 1.40 | 1.17 | 0.28 | 4.79 | 6.19 | 5.96 |
+| VSS | rail | 1.96 | 1.56 | 0.28 | 2.93 | 4.89 | 4.49 |
 
 ### XOR2_X2
 
-Diffusion AS + AD: layout 11.970 um2, model default 12.920 um2. Largest couplings now: B-nx 2.05, A-B 1.40, A-Y 1.05; before: A-Y 2.09, B-Y 1.32, B-nx 1.21.
+Diffusion AS + AD: layout 8.976 um2, model default 9.466 um2. Largest couplings now: A-nx 1.25, A-B 0.86, B-Y 0.78; before: A-Y 2.09, B-Y 1.32, B-nx 1.21.
 
 | net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
 |---|---|---|---|---|---|---|---|
-| A | pin | 5.12 | 3.68 | 0.83 | 10.62 | 12.41 | 14.30 |
-| B | pin | 5.09 | 4.64 | 0.83 | 10.06 | 12.43 | 14.70 |
-| Y | pin | 5.31 | 2.35 | 0.54 | 6.99 | 11.46 | 9.35 |
-| m | inner | 1.44 | 1.06 | 0.42 | 5.91 | 7.05 | 6.97 |
-| np1 | inner | - | 0.06 | 0.03 | 1.96 | - | 2.02 |
-| np2 | inner | - | 0.06 | 0.03 | 1.96 | - | 2.01 |
-| nx | inner | 3.61 | 3.99 | 1.13 | 10.49 | 10.14 | 14.48 |
+| A | pin | 5.12 | 3.06 | 0.56 | 7.29 | 12.41 | 10.35 |
+| B | pin | 5.09 | 2.57 | 0.68 | 7.34 | 12.43 | 9.91 |
+| Y | pin | 5.31 | 2.14 | 0.54 | 6.16 | 11.46 | 8.30 |
+| m | inner | 1.44 | 1.05 | 0.42 | 5.61 | 7.05 | 6.66 |
+| np | inner | 0.07 | 0.06 | 0.03 | 1.96 | 2.03 | 2.01 |
+| nx | inner | 3.61 | 2.74 | 0.85 | 6.53 | 10.14 | 9.27 |
 | sn1 | inner | 0.04 | 0.04 | 0.01 | 1.50 | 1.54 | 1.54 |
 | sn2 | inner | 0.04 | 0.04 | 0.01 | 1.50 | 1.54 | 1.54 |
-| VDD | rail | 1.97 | 1.98 | 0.39 | 10.08 | 9.67 | 12.06 |
-| VSS | rail | 2.81 | 2.61 | 0.39 | 8.01 | 8.09 | 10.62 |
+| VDD | rail | 1.97 | 1.69 | 0.38 | 7.70 | 9.67 | 9.39 |
+| VSS | rail | 2.81 | 2.18 | 0.38 | 5.27 | 8.09 | 7.45 |
 
 ### CSEL4
 
