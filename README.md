@@ -282,18 +282,18 @@ and SHAPT's) for the achieved period (clock period - worst setup slack), and
 block's figures against the kit's are unmet rows `gcd_area`, `gcd_period`, `gcd_power`
 until they are no worse.
 
-Measured by `make gcd J=5` (`taskset -c 0,1,2,3,7`) at commit 906096e, `out/gcd/result.json`:
+Measured by `make gcd J=3` (`taskset -c 4,5,6`) at commit 8cbb375, `out/gcd/result.json`:
 
 | figure | kit only | SHAPT | SHAPT / kit |
 |---|---|---|---|
-| standard-cell area [um2] | 5588 | 5717 | 1.023 |
-| achieved period, typ [ns] | 2.3 | 2.661 | 1.157 |
-| achieved period, slow [ns] | 3.62 | 3.901 | 1.078 |
-| achieved period, fast [ns] | 1.702 | 1.927 | 1.132 |
-| power, typ [mW] | 1.754 | 1.742 | 0.993 |
+| standard-cell area [um2] | 5588 | 5877 | 1.052 |
+| achieved period, typ [ns] | 2.3 | 2.665 | 1.158 |
+| achieved period, slow [ns] | 3.62 | 3.918 | 1.082 |
+| achieved period, fast [ns] | 1.702 | 1.942 | 1.141 |
+| power, typ [mW] | 1.754 | 1.813 | 1.034 |
 | kit DRC errors / LVS | 0 / match | 0 / match | |
 
-SHAPT cells in the SHAPT block: INV_X1 5, CLKBUF 7, XOR2_X1 16, FA_X1 9, BUF_X1 78 (and 4514 TAP fill); synthesis and the resizer can use INV_X1, INV_X2, INV_X4, CLKBUF, XOR2_X1, XOR2_X2, FA_X1, BUF_X1, BUF_X2, BUF_X4, BUF_X8 (FA_X1 through the adder map).
+SHAPT cells in the SHAPT block: INV_X1 5, CLKBUF 7, XOR2_X1 15, XOR2_X2 1, FA_X1 9, BUF_X1 82, BUF_X2 1 (and 4685 TAP fill); synthesis and the resizer can use INV_X1, INV_X2, INV_X4, CLKBUF, XOR2_X1, XOR2_X2, FA_X1, BUF_X1, BUF_X2, BUF_X4, BUF_X8 (FA_X1 through the adder map).
 
 ## The SHAPT adder beside the kit's (`shapt/compare/`)
 
@@ -363,9 +363,9 @@ measured value; the main ones:
   best kit full-adder equivalent, at an input load of 20-24 fF (FA_X2's 41-49 fF; the
   Liberty); the data buffers are larger than the kit's.
 - **gcd**: the flow's gcd on the row cells (SHAPT's inverters, XOR2, full adders through the
-  adder map, buffers and clock buffers) is 2.3 % larger and 15.7 % slower at typ (7.8 % at
-  slow, 13.2 % at fast) than the kit-only gcd in the same run, at 0.7 % less power at typ
-  (`make gcd` at 906096e; unmet rows `gcd_area`, `gcd_period`).
+  adder map, buffers and clock buffers) is 5.2 % larger, 15.8 % slower at typ (8.2 % at
+  slow, 14.1 % at fast) and takes 3.4 % more power at typ than the kit-only gcd in the
+  same run (`make gcd` at 8cbb375; unmet rows `gcd_area`, `gcd_period`, `gcd_power`).
 - **CI time on 2 cores** is a row of the unmet list (`ci_time_2core`) until a run on a 2-core
   machine measures it within 60 minutes (see "CI time" below).
 
