@@ -24,11 +24,11 @@ Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured resu
 | liberty_ci_whole | §4.1 | Share of the committed row-cell Liberty (cell, input pin, corner) that CI regenerates (out/row/regen, written by tests/test_rowcells.py) | >= 1 | 0.5769 (45 of 78 (cell, input, corner); tt 19 of 26, ss 13 of 26, ff 13 of 26) | `liberty_regen_share`: views/lib, out/row/regen |
 | drive_cdl_by_hand | §2.7 | Sized drives whose CDL holds exactly the devices shapt.sizing writes from the layout's own Spec (a schematic derived from the layout) | <= 0 drives | 5 drives (5 of 5 drives: LEV1_DOM_X4, LEV1_CD_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4) | `drive_cdl_from_spec`: shapt/cells |
 | tree_noise | §3.4 | Highest evaluate noise on a carry that must stay low, every tree run of `make trees` (schematic and extracted, every corner), in VDD of its corner | <= 0.1 VDD | 0.1567 VDD (BK32_MIX post tt: 0.188 V on c4 (rand0)) | `tree_noise_vdd`: out/results/trees.json |
-| ci_time_2core | §9.2 | .ci/run's wall time on a 2-core machine (measured only by a run whose machine has 2 cores) | <= 60 min | not measured: this run had 5 cores (J = 5) and took 35.4 min; the 2-core time is measured only by a run on 2 cores | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
+| ci_time_2core | §9.2 | .ci/run's wall time on a 2-core machine (measured only by a run whose machine has 2 cores) | <= 60 min | not measured: this run had 5 cores (J = 5) and took 38.0 min; the 2-core time is measured only by a run on 2 cores | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
 | row_xor2_delay | §2.8 | XOR2_X1 worst arc / sg13g2_xor2_1 worst arc, Liberty tt, 0.04 ns slew, 8 fF | <= 1 | 1.314 (XOR2_X1 162.6 ps (A->Y cell_rise) / sg13g2_xor2_1 123.8 ps (B->X cell_rise when !A)) | `row_vs_kit`: views/lib/shapt_row_typ_1p20V_25C.lib, /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib |
-| row_fa_delay | §2.8 | FA_X1 worst arc / the best kit full-adder equivalent's worst path, Liberty tt, 0.04 ns slew, 8 fF | <= 1 | 1.336 (FA_X1 336.3 ps (A->S cell_rise) / kit 'xor2_nand' 251.7 ps (S rise)) | `row_vs_kit`: views/lib/shapt_row_typ_1p20V_25C.lib, /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib |
-| gcd_area | §5.7 | The flow's gcd on SHAPT's row views (kit cells SHAPT replaces in DONT_USE) / the kit-only gcd, same run, standard-cell area (fillers and TAPs not counted; `make gcd`) | <= 1 | 1.023 (SHAPT 5717.2 um2 / kit 5588.4 um2) | `gcd_area_ratio`: out/gcd/result.json |
-| gcd_period | §5.7 | The flow's gcd on SHAPT's row views / the kit-only gcd, same run, achieved period (clock period - worst setup slack, OpenSTA on the routed parasitics), the worst corner of typ, slow, fast | <= 1 | 1.157 (typ: SHAPT 2.6612 ns / kit 2.3005 ns; typ 1.157, slow 1.078, fast 1.132) | `gcd_period_ratio`: out/gcd/result.json |
+| gcd_area | §5.7 | The flow's gcd on SHAPT's row views (kit cells SHAPT replaces in DONT_USE) / the kit-only gcd, same run, standard-cell area (fillers and TAPs not counted; `make gcd`) | <= 1 | 1.052 (SHAPT 5876.8 um2 / kit 5588.4 um2) | `gcd_area_ratio`: out/gcd/result.json |
+| gcd_period | §5.7 | The flow's gcd on SHAPT's row views / the kit-only gcd, same run, achieved period (clock period - worst setup slack, OpenSTA on the routed parasitics), the worst corner of typ, slow, fast | <= 1 | 1.158 (typ: SHAPT 2.6646 ns / kit 2.3005 ns; typ 1.158, slow 1.082, fast 1.141) | `gcd_period_ratio`: out/gcd/result.json |
+| gcd_power | §5.7 | The flow's gcd on SHAPT's row views / the kit-only gcd, same run, total power at typ (OpenSTA report_power, routed parasitics) | <= 1 | 1.034 (typ: SHAPT 1.8131 mW / kit 1.7539 mW) | `gcd_power_ratio`: out/gcd/result.json |
 
 ## Not built (12)
 
@@ -47,4 +47,4 @@ Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured resu
 | minmax_both_orders | §8.3 | Every worst, least or greatest value judged, reported or written to Liberty tested on unequal inputs in both orders |
 | independent_bench | §8.4 | The headline figure of every report recomputed in CI by a bench that shares no measuring code (kit FO4, each leaf's slowest output, BK32 worst carry and energy, the adder delay, a Monte Carlo mean and sigma, the kit adder's STA against ngspice) |
 
-Met: bk32_mix_sized_pre (9.053 FO4 (708.1 ps (c28) / FO4 78.2 ps)); bk32_mix_energy (1.704 pJ (1704 fJ)); inv_x1_fo4 (1.339 % (INV_X1 89.3 ps, FO4x 88.1 ps)); leaf_delay_before (0.9467 (LEV1_DOM GG: 710.0 ps / 750.0 ps)); clkbuf_drive (1.904 FO4 (CLKBUF_X4, 126.31 fF per buffer, ss: 231.0 ps / FO4 121.3 ps)); leaf_drives_mc (0 samples (LEV1_DOM_X4 GP: 0 of 50 (every row: >= 50))); ci_time (35.35 min (5 cores, J = 5)); row_xor2_area (1.125 (16.33 / 14.52 um2)); row_fa_area (0.7587 (FA_X1 39.92 / kit 'xor2_nand' 52.62 um2)); gcd_power (0.9933 (typ: SHAPT 1.7421 mW / kit 1.7539 mW)).
+Met: bk32_mix_sized_pre (9.053 FO4 (708.1 ps (c28) / FO4 78.2 ps)); bk32_mix_energy (1.704 pJ (1704 fJ)); inv_x1_fo4 (1.339 % (INV_X1 89.3 ps, FO4x 88.1 ps)); leaf_delay_before (0.9381 (LEV1_DOM GG: 703.6 ps / 750.0 ps)); clkbuf_drive (1.904 FO4 (CLKBUF_X4, 126.31 fF per buffer, ss: 231.0 ps / FO4 121.3 ps)); leaf_drives_mc (0 samples (LEV1_DOM_X4 GP: 0 of 50 (every row: >= 50))); ci_time (38.03 min (5 cores, J = 5)); row_xor2_area (1.125 (16.33 / 14.52 um2)); row_fa_delay (0.9725 (FA_X1 244.8 ps (B->S cell_rise) / kit 'xor2_nand' 251.7 ps (S rise))); row_fa_area (0.9655 (FA_X1 50.8 / kit 'xor2_nand' 52.62 um2)).
