@@ -213,14 +213,14 @@ def run_lvs(variant: str, out: Path = OUT) -> dict:
 
 # ---------------------------------------------------------------- netlist, area
 def lef_sizes(texts: list[str]) -> dict[str, float]:
-    """{macro: area um2} of LEF texts; a MACRO without SIZE is an error."""
+    """{macro: area um2} of LEF texts (rowcheck.parse_lef); a MACRO without SIZE is an error."""
+    from .views import rowcheck
     out = {}
     for text in texts:
-        for m in re.finditer(r"^MACRO (\S+)\s*$(.*?)^END \1\s*$", text, re.M | re.S):
-            s = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", m.group(2), re.M)
-            if not s:
-                raise GcdError(f"LEF macro {m.group(1)} has no SIZE")
-            out[m.group(1)] = float(s.group(1)) * float(s.group(2))
+        for name, m in rowcheck.parse_lef(text).items():
+            if "size" not in m:
+                raise GcdError(f"LEF macro {name} has no SIZE")
+            out[name] = m["size"][0] * m["size"][1]
     if not out:
         raise GcdError("no MACRO in the LEF files")
     return out

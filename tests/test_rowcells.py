@@ -183,18 +183,18 @@ def _notes_table(text: str) -> str:
 
 def test_rowblock_notes_say_what_the_lef_has():
     """blocks/rowblock/NOTES.md's table of PORT and OBS layers is the committed LEF's."""
-    assert _notes_table(NOTES.read_text()) == lefmod.layers_table(LEF.read_text())
+    assert _notes_table(NOTES.read_text()) == rowcheck.layers_table(LEF.read_text())
 
 
 def test_rowblock_notes_table_catches_a_changed_layer():
     text = NOTES.read_text()
     bad = text.replace("| INV_X1 | A Metal1, Y Metal1 |", "| INV_X1 | A Metal1+Metal3, Y Metal1 |", 1)
     assert bad != text
-    assert _notes_table(bad) != lefmod.layers_table(LEF.read_text())
+    assert _notes_table(bad) != rowcheck.layers_table(LEF.read_text())
     with pytest.raises(ValueError, match="no PORT layer"):
-        lefmod.layers_of("MACRO X\n  PIN A\n    PORT\n    END\n  END A\nEND X\n")
+        rowcheck.layers_of("MACRO X\n  PIN A\n    PORT\n    END\n  END A\nEND X\n")
     with pytest.raises(ValueError, match="without its END"):
-        lefmod.layers_of("VERSION 5.8 ;\nMACRO X\n  PIN A\n")
+        rowcheck.layers_of("VERSION 5.8 ;\nMACRO X\n  PIN A\n")
 
 
 def test_lef_structure():

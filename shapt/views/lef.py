@@ -16,7 +16,6 @@ committed file.
 from __future__ import annotations
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -178,35 +177,6 @@ def lef_text(names=None) -> str:
         out += macro(n, cells.get(n)) + [""]
     out.append("END LIBRARY")
     return "\n".join(out) + "\n"
-
-
-def layers_of(text: str) -> dict[str, dict]:
-    """{macro: {"pins": {pin: [layers of its PORT]}, "obs": [layers of its OBS]}} of a LEF.
-    Raises on a MACRO without END or a PIN without a PORT layer."""
-    out = {}
-    for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1$", text, re.S | re.M):
-        name, body = m.group(1), m.group(2)
-        pins = {}
-        for p in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1$", body, re.S | re.M):
-            lays = sorted(set(re.findall(r"LAYER (\S+) ;", p.group(2))))
-            if not lays:
-                raise ValueError(f"LEF {name}: pin {p.group(1)} has no PORT layer")
-            pins[p.group(1)] = lays
-        obs = re.search(r"^  OBS\n(.*?)^  END$", body, re.S | re.M)
-        out[name] = {"pins": pins, "obs": sorted(set(re.findall(r"LAYER (\S+) ;", obs.group(1)))) if obs else []}
-    if len(out) != text.count("\nMACRO "):
-        raise ValueError("LEF: a MACRO without its END")
-    return out
-
-
-def layers_table(text: str) -> str:
-    """Markdown: per cell, its signal pins' PORT layers and its OBS layers (VDD / VSS are
-    Metal1 rails, SHAPE ABUTMENT, in every cell)."""
-    rows = ["| cell | signal pins: PORT layers | OBS layers |", "|---|---|---|"]
-    for name, m in layers_of(text).items():
-        sig = ", ".join(f"{p} {'+'.join(ls)}" for p, ls in m["pins"].items() if p not in POWER) or "-"
-        rows.append(f"| {name} | {sig} | {'+'.join(m['obs']) or '-'} |")
-    return "\n".join(rows) + "\n"
 
 
 def main(argv=None) -> int:

@@ -43,7 +43,7 @@ def parse_lef(text: str) -> dict:
         t = raw.split()
         if not t or t[0].startswith("#"):
             continue
-        if t[0] == "MACRO":
+        if t[0] == "MACRO" and len(t) == 2:     # not PROPERTYDEFINITIONS' "MACRO name TYPE ;"
             cur = out.setdefault(t[1], {"pins": {}, "obs": {}})
         elif cur is None:
             continue
@@ -70,6 +70,33 @@ def parse_lef(text: str) -> dict:
         elif t[0] == "END" and in_obs:
             in_obs = False
     return out
+
+
+def layers_of(text: str) -> dict[str, dict]:
+    """{macro: {"pins": {pin: [layers of its PORT]}, "obs": [layers of its OBS]}} of a LEF
+    (parse_lef).  Raises on a MACRO without END or a PIN without a PORT layer."""
+    parsed = parse_lef(text)
+    ends = set(re.findall(r"^END (\S+)\s*$", text, re.M))
+    if any(name not in ends for name in parsed):
+        raise ValueError("LEF: a MACRO without its END")
+    out = {}
+    for name, m in parsed.items():
+        for pin, shapes in m["pins"].items():
+            if not shapes:
+                raise ValueError(f"LEF {name}: pin {pin} has no PORT layer")
+        out[name] = {"pins": {pin: sorted(shapes) for pin, shapes in m["pins"].items()},
+                     "obs": sorted(m["obs"])}
+    return out
+
+
+def layers_table(text: str) -> str:
+    """Markdown: per cell, its signal pins' PORT layers and its OBS layers (VDD / VSS are
+    Metal1 rails, SHAPE ABUTMENT, in every cell)."""
+    rows = ["| cell | signal pins: PORT layers | OBS layers |", "|---|---|---|"]
+    for name, m in layers_of(text).items():
+        sig = ", ".join(f"{p} {'+'.join(ls)}" for p, ls in m["pins"].items() if p not in lefmod.POWER) or "-"
+        rows.append(f"| {name} | {sig} | {'+'.join(m['obs']) or '-'} |")
+    return "\n".join(rows) + "\n"
 
 
 def _inside(r, s, eps=1e-6):

@@ -6,7 +6,7 @@ What changed in the row cells' abstract and why, for any ORFS block that reads
 ## LEF pin access (views/lef/shapt_row.lef, shapt/views/lef.py)
 
 What the LEF has, per cell (`tests/test_rowcells.py` holds this table equal to the one
-`shapt.views.lef.layers_table` reads from the committed LEF):
+`shapt.views.rowcheck.layers_table` reads from the committed LEF):
 
 <!-- lef-layers: begin -->
 | cell | signal pins: PORT layers | OBS layers |
