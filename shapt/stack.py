@@ -87,6 +87,10 @@ class Spec:
     # sized drives (shapt/sizing.py): neighbouring fingers of one gate joined in poly, one
     # contact each run (stack.strapped): fewer columns per net, so fewer tracks clash
     strap: bool = False
+    # tap pairs under the rails: None = the tap policy (a cell wider than T.tap_every carries
+    # int(width / T.tap_every) of them); a number = exactly that many (a leaf on the bit pitch
+    # carries one in each row, shapt.tall.on_pitch)
+    taps: int | None = None
 
 
 @dataclass
@@ -857,8 +861,8 @@ def build(spec: Spec) -> Built:
         prims.pin(cell, net, *r)
         built.pins[net] = [r]
     # a cell wider than the tap policy carries its own taps under the rails
-    # (they take no row area), at the policy's pitch
-    n_taps = int(width // T.tap_every)
+    # (they take no row area), at the policy's pitch; Spec.taps sets their number
+    n_taps = int(width // T.tap_every) if spec.taps is None else spec.taps
     for k in range(n_taps):
         x0 = round(width * (k + 1) / (n_taps + 1) / T.site) * T.site
         prims.tap_pair(cell, snap(x0 - T.tap_w / 2), snap(x0 + T.tap_w / 2))

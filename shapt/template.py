@@ -26,7 +26,10 @@ RAIL_W = 0.44          # Metal1 VSS/VDD rail width, centred on the cell edges
 # --- design choices of this template ---
 WN_MAX = 0.74          # widest N finger (N row height)
 WP_MAX = 1.16          # widest P finger (P row height)
-BIT_PITCH = 4 * SITE_W  # one bit slice = 4 sites (1.92 um); a radix-4 group is 4 slices
+RADIX = 4              # bits of a group: a LEV1 leaf reads RADIX bit slices (radix-4 trees)
+PITCH_SITES = 10       # sites of one bit slice: the widest row of a LEV1 leaf drawn on RADIX
+#                        slices (LEV1_DOM's first row, bits 0 and 1, 40 sites) fits at 10, not at 9
+BIT_PITCH = PITCH_SITES * SITE_W  # one bit slice = 10 sites (4.80 um); a radix-4 group is 4 slices
 TAP_EVERY = None       # filled from LU_a below
 
 

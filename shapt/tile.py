@@ -37,7 +37,7 @@ def row_ref(cell, x: float, r: int) -> gdstk.Reference:
 
 
 def frame(built, tap):
-    """TAP | cell | TAP; a cell of two rows gets a TAP in each row on each side."""
+    """TAP | cell | TAP; a cell of several rows gets a TAP in each row on each side."""
     top = gdstk.Cell(f"{built.name}_frame")
     rows = range(built.rows)
     top.add(*[row_ref(tap.cell, 0, r) for r in rows])
@@ -97,39 +97,41 @@ def _row_with_taps(names: list[str], builts: dict) -> list[str]:
 
 def array(builts: dict, names: list[str], nrows: int = 3):
     """Every one-row cell side by side in each row (rotated order per row), rows mirrored
-    in turn; the cells two rows high (shapt.tall) side by side in a band of two rows above
-    them, starting at an even row (VSS below, the band's rows sharing VDD), with a TAP in
+    in turn; the cells of several rows (shapt.tall) above them, one band per height, each
+    band starting at an even row (VSS below, its rows stacked as a block's), with a TAP in
     each of its rows where a row of one-row cells has one.  Every cell's pins and clock
     are nets of their own in the CDL (only the rails are shared), so the array's LVS
     fails where two abutting cells join a net."""
     top = gdstk.Cell("array")
     insts = []
     single = [n for n in names if builts[n].rows == 1]
-    tall = [n for n in names if builts[n].rows == 2]
-    if len(single) + len(tall) != len(names):
-        raise ValueError("array: cells more than two rows high")
-    band = nrows + nrows % 2 if tall else None          # the band's lower row
-    used = list(range(nrows)) + ([band, band + 1] if tall else [])
-    # VDD rails: one per pair of rows sharing it (separate NWells); VSS: one net
-    # (all p-taps sit in the one substrate).  Each rail gets a label at the top.
+    bands, r0 = {}, nrows + nrows % 2               # height -> (its band's lower row, its cells)
+    for h in sorted({builts[n].rows for n in names} - {1}):
+        bands[h] = (r0, [n for n in names if builts[n].rows == h])
+        r0 += h + h % 2
+    used = list(range(nrows)) + [b + k for h, (b, _c) in bands.items() for k in range(h)]
+    # VDD rails: one per pair of rows sharing it (separate NWells), one for a band whose cells
+    # join their VDD rails (shapt.tall: three rows or more); VSS: one net (all p-taps sit in
+    # the one substrate).  Each rail gets a label at the top.
     lay, dt = L.Metal1_text
     vdd_of_row = {r: f"VDD{r // 2}" if r >= 2 else "VDD" for r in used}
+    for h, (b, _c) in bands.items():
+        vdd_of_row.update({b + k: vdd_of_row[b] for k in range(h)})
     for r in used:
         y_vdd = T.H * (r + 1) if r % 2 == 0 else T.H * r
         top.add(gdstk.Label(vdd_of_row[r], (T.tap_w / 2, y_vdd), layer=lay, texttype=dt))
     for k in sorted({r + r % 2 for r in used}):     # row r's VSS rail
         top.add(gdstk.Label("VSS", (T.tap_w / 2, T.H * k), layer=lay, texttype=dt))
-    runs = [(r, single[r % len(single):] + single[:r % len(single)]) for r in range(nrows)]
-    if tall:
-        runs.append((band, tall))
-    for r, order in runs:
+    runs = [(r, 1, single[r % len(single):] + single[:r % len(single)]) for r in range(nrows)]
+    runs += [(b, h, cs) for h, (b, cs) in bands.items()]
+    for r, h, order in runs:
         if r % 2:
             order = order[::-1]
         x = 0.0
         for i, n in enumerate(_row_with_taps(order, builts)):
             b = builts[n]
-            if r == band and b.rows == 1:      # a TAP of the band: one in each of its rows
-                for k in (0, 1):
+            if h > 1 and b.rows == 1:      # a TAP of a band: one in each of its rows
+                for k in range(h):
                     top.add(row_ref(b.cell, x, r + k))
                     insts.append((f"r{r + k}_{i}", n))
             else:
@@ -203,16 +205,19 @@ def kit_abutment(builts: dict, names: list[str], neighbours=KIT_NEIGHBOURS, top_
     its DRC run) small: each (cell, orientation, side, neighbour) is placed once.  The kit LEF has no tap cell (no CLASS
     CORE WELLTAP or ENDCAP, no macro named *tap*; its cells carry their own taps), so
     the only tap a row holds is ours, TAP, which is one of `names`.
-    A cell two rows high (shapt.tall) spans the pair, after the one-row cells, in all
-    four orientations, with K in both rows on each side:  ... K | c (N) | K | c (FN) | K
-    | c (FS) | K | c (S) | K."""
+    A cell of several rows (shapt.tall) starts on the pair's lower row, after the one-row
+    cells, with K in each of its rows on each side, in every orientation its height allows
+    (``tall_orients``):  ... K | c (N) | K | c (FN) | K | c (FS) | K | c (S) | K.  A
+    neighbour's block has as many rows as the tallest cell (rounded up to a pair)."""
     kc, kw = kit_cells(neighbours)
     top = gdstk.Cell(top_name)
     single = [n for n in names if builts[n].rows == 1]
-    tall = [n for n in names if builts[n].rows == 2]
+    tall = [n for n in names if builts[n].rows > 1]
+    hmax = max([builts[n].rows for n in names] + [2])
+    block = hmax + hmax % 2
     for k, n_kit in enumerate(neighbours):
         for m, orients in enumerate(ROW_ORIENTS):
-            y0, x = (2 * k + m) * T.H, 0.0
+            y0, x = (block * k + m) * T.H, 0.0
             seq = [(cell, o) for cell in single for o in orients]
             for n, o in seq:
                 top.add(place(kc[n_kit], kw[n_kit], x, y0, o))
@@ -221,11 +226,23 @@ def kit_abutment(builts: dict, names: list[str], neighbours=KIT_NEIGHBOURS, top_
                 x += builts[n].width
             top.add(place(kc[n_kit], kw[n_kit], x, y0, orients[0]))
         x += kw[n_kit]
-        for n, o in ((n, o) for n in tall for o in ORIENT):
+        k_end = {0: x, 1: x}            # row -> where its last K ends
+        for n, o in ((n, o) for n in tall for o in tall_orients(builts[n].rows)):
             b = builts[n]
-            top.add(place(b.cell, b.width, x, 2 * k * T.H, o, b.height))
+            for m in range(b.rows):       # a K left of c in each of its rows
+                if abs(k_end.get(m, -1.0) - x) > 1e-6:
+                    top.add(place(kc[n_kit], kw[n_kit], x - kw[n_kit], (block * k + m) * T.H, ROW_ORIENTS[m % 2][0]))
+            top.add(place(b.cell, b.width, x, block * k * T.H, o, b.height))
             x += b.width
-            for m, orients in enumerate(ROW_ORIENTS):
-                top.add(place(kc[n_kit], kw[n_kit], x, (2 * k + m) * T.H, orients[0]))
+            for m in range(b.rows):
+                top.add(place(kc[n_kit], kw[n_kit], x, (block * k + m) * T.H, ROW_ORIENTS[m % 2][0]))
+                k_end[m] = x + kw[n_kit]
             x += kw[n_kit]
     return top
+
+
+def tall_orients(rows: int) -> tuple[str, ...]:
+    """The orientations a cell of `rows` rows takes starting on an even row (VSS below): all
+    four when its rails are symmetric about its middle (an even number of rows: VSS at both
+    ends), N and FN when they are not (VSS below, VDD on top)."""
+    return tuple(ORIENT) if rows % 2 == 0 else ("N", "FN")

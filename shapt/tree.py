@@ -18,11 +18,15 @@ The same description gives the schematic netlist (from the hand CDLs), the Veril
 from __future__ import annotations
 
 import argparse
+import functools
+import math
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import tile
+
+ROOT = Path(__file__).resolve().parents[1]
 
 DOM = {"LEV1": "LEV1_DOM", "LEV2": "LEV2_DOM", "LEV3": "LEV3_DOM"}
 MIX = {"LEV1": "LEV1_CD", "LEV2": "LEV2_DOM", "LEV3": "LEV3_CD"}
@@ -45,7 +49,9 @@ class Tree:
     inputs: list[str]
     outputs: list[str]
     insts: list[tuple[str, str, dict[str, str]]] = field(default_factory=list)  # (name, cell, pin->net)
-    rows: list[list[str]] = field(default_factory=list)   # floorplan: instance names per row, left to right
+    # floorplan: per band (0: the LEV1 leaves, 1: the upper leaves), its clock buffers and
+    # leaves by instance name; the tiler (shapt/macro.py) places them on the bit pitch
+    bands: list[list[str]] = field(default_factory=list)
 
 
 def describe(name: str) -> Tree:
@@ -74,8 +80,7 @@ def describe(name: str) -> Tree:
     l2.update({f"G{j}": f"GG_{4 + j}" for j in range(4)})
     l2.update(clk="clk", GGP="GP16", GGG="GG16")
     t.insts.append(("L2_hi", leaf["LEV2"], l2))
-    clock_rows(t, [[i for i, _, _ in t.insts if i.startswith("L1_")],
-                   [i for i, _, _ in t.insts if not i.startswith("L1_")]])
+    clock_bands(t)
     return t
 
 
@@ -123,8 +128,7 @@ def _bk64(name: str, leaf: dict) -> Tree:
         _lev3(t, f"L3_b{k}", leaf["LEV3"], ["PP15" if k == 1 else f"BP{k - 1}"] +
               [f"GP_{4 * k + j}" for j in range(3)], [f"c{16 * k}"] + [f"GG_{4 * k + j}" for j in range(3)],
               f"PPb{k}", [f"c{16 * k + 4}", f"c{16 * k + 8}", f"c{16 * k + 12}"])
-    clock_rows(t, [[i for i, _, _ in t.insts if i.startswith("L1_")],
-                   [i for i, _, _ in t.insts if not i.startswith("L1_")]])
+    clock_bands(t)
     return t
 
 
@@ -160,24 +164,91 @@ def _hc32(name: str, leaf: dict) -> Tree:
           "PP31", ["c24", "c28", "c32"])
     _lev3(t, "L3_fix", leaf["LEV3"], ["PP15", "GP_4", "GP_5", "GP_6"], ["c16", "GG_4", "GG_5", "GG_6"],
           "PP_fix", ["c20", "c24_fix", "c28_fix"])
-    clock_rows(t, [[i for i, _, _ in t.insts if i.startswith("L1_")],
-                   [i for i, _, _ in t.insts if not i.startswith("L1_")]])
+    clock_bands(t)
     return t
 
 
-def clock_rows(t: Tree, rows: list[list[str]]):
-    """Floorplan and clock: each row of leaves gets a CLKBUF before every leaf; the
-    buffers of a row drive its Metal2 clock spine (net ck<r>) in parallel, and the
-    leaves of the row take their clk from the spine."""
-    where = {i: r for r, names in enumerate(rows) for i in names}
-    insts, t.rows = [], [[] for _ in rows]
-    for inst, cell, pins in t.insts:
-        r = where[inst]
-        insts.append((f"CB_{inst}", "CLKBUF", {"A": "clk", "CK": f"ck{r}"}))
-        insts.append((inst, cell, {**pins, "clk": f"ck{r}"}))
-    for r, names in enumerate(rows):
-        for i in names:
-            t.rows[r] += [f"CB_{i}", i]
+# the clock buffer of a band's spine and what sizes it (the specification §2.5, §3.2)
+CLOCK_BUFFER = "CLKBUF_X4"
+CELLS_TIMING = ROOT / "reports" / "cells_timing.md"    # each leaf's C_clk (tt, 0.8 fF rows)
+CLKBUF_JSON = ROOT / "reports" / "clkbuf.json"        # track C per um; CLKBUF_X4's load at 2 FO4
+
+
+class ClockError(ValueError):
+    """A clock load that cannot be read from the committed reports."""
+
+
+@functools.lru_cache(maxsize=None)
+def clock_c_ff() -> dict[str, float]:
+    """{cell: C_clk [fF] at tt} from the committed cell timing report's energy table."""
+    if not CELLS_TIMING.is_file():
+        raise ClockError(f"{CELLS_TIMING} missing: the clock buffers are sized from its C_clk")
+    out, head = {}, None
+    for ln in CELLS_TIMING.read_text().splitlines():
+        cols = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if "C_clk [fF]" in cols:
+            head = cols
+            continue
+        if head and len(cols) == len(head) and cols[1] == "tt" and cols[2] == "0.8 fF":
+            out[cols[0]] = float(cols[head.index("C_clk [fF]")])
+        elif head and not ln.startswith("|"):
+            head = None
+    if not out:
+        raise ClockError(f"{CELLS_TIMING}: no C_clk table (cell | tt | 0.8 fF rows)")
+    return out
+
+
+@functools.lru_cache(maxsize=None)
+def clock_rating() -> tuple[float, float]:
+    """(track C per um [fF], CLKBUF_X4's load at 2 FO4 [fF], the lower of tt and ss)."""
+    import json
+    if not CLKBUF_JSON.is_file():
+        raise ClockError(f"{CLKBUF_JSON} missing: the clock buffers are sized from it")
+    d = json.loads(CLKBUF_JSON.read_text())
+    try:
+        return float(d["track"]["c_per_um_ff"]), min(float(v["load_ff"]) for v in d["load_at_goal"].values())
+    except (KeyError, TypeError, ValueError) as e:
+        raise ClockError(f"{CLKBUF_JSON}: no track C or load at 2 FO4 ({e})") from None
+
+
+def band_load_ff(cells_: list[str], core_um: float) -> float:
+    """A band's clock load: its leaves' C_clk (each holds its own piece of the spine) and the
+    spine over one row of the core (the gaps between the leaves, filled with TAPs: at most
+    the core's width)."""
+    cc = clock_c_ff()
+    missing = sorted({c for c in cells_ if c not in cc})
+    if missing:
+        raise ClockError(f"{CELLS_TIMING}: no C_clk for {', '.join(missing)}")
+    c_um, _rated = clock_rating()
+    return sum(cc[c] for c in cells_) + c_um * core_um
+
+
+def buffers_for(load_ff: float) -> int:
+    """CLKBUF_X4s a spine of that load needs: each drives at most its load at 2 FO4."""
+    return max(1, math.ceil(load_ff / clock_rating()[1] - 1e-9))
+
+
+def core_um(t: Tree) -> float:
+    """The width of the tree's core: one bit pitch per bit."""
+    from .template import T
+    return t.width * T.bit_pitch
+
+
+def clock_bands(t: Tree):
+    """Floorplan and clock: band 0 the LEV1 leaves, band 1 the upper ones.  Each band's
+    leaves take their clk from its Metal2 clock spine (net ck<b>), driven by as many
+    CLOCK_BUFFERs in parallel as the band's load needs (buffers_for), their inputs on clk."""
+    bands = [[i for i, _, _ in t.insts if i.startswith("L1_")],
+             [i for i, _, _ in t.insts if not i.startswith("L1_")]]
+    cell = {i: c for i, c, _ in t.insts}
+    insts, t.bands = [], []
+    for b, names in enumerate(bands):
+        n = buffers_for(band_load_ff([cell[i] for i in names], core_um(t)))
+        bufs = [f"CB{b}_{k}" for k in range(n)]
+        insts += [(i, CLOCK_BUFFER, {"A": "clk", "CK": f"ck{b}"}) for i in bufs]
+        t.bands.append(bufs + names)
+    where = {i: b for b, names in enumerate(bands) for i in names}
+    insts += [(i, c, {**p, "clk": f"ck{where[i]}"}) for i, c, p in t.insts]
     t.insts = insts
 
 

@@ -9,7 +9,10 @@ then two static gates (inputs fall only in evaluate, so outputs only rise):
     GP = NOR2(nP32, nP10)                    = P32 P10
     GG = OAI21(nG32; nP32, nG10)             = G32 + P32 G10
 Each dynamic node has a keeper driven by its own small feedback inverter.
-X1 (LEV1_CD): the minimum devices of shapt/cells/gates.py.  X4 (LEV1_CD_X4): the same
+X1 (LEV1_CD): the minimum devices of shapt/cells/gates.py, drawn to RADIX bit pitches on two
+rows (shapt.tall.on_pitch): the lower row bits 1..0, the upper row (mirrored) bits 3..2 and the
+output gates NOR2 / OAI21, so that GP and GG land in the row nearer the tree's upper leaves;
+nP10 and nG10 reach the gates on Metal4 straps (STRAPS_X1).  X4 (LEV1_CD_X4): the same
 network with the widths of shapt.sizing, wide devices in fingers, on two rows (shapt.tall).
 One row has no track assignment for it (over a fingered nG pull-down seven nets, four
 operands, the foot, the inner node and the node, cross every column).  Two rows do, with each bit pair's pieces in an order that keeps every operand's
@@ -22,7 +25,8 @@ from __future__ import annotations
 
 from .. import sizing
 from .. import tall
-from ..stack import Spec, build as stack_build, join
+from ..stack import Spec, join
+from ..template import RADIX
 from .gates import domino, domino_x, finger, g, nor2, oai21, uniform, TAPER, W_FB, W_INV_P
 
 T0, T1, T2, T3 = TAPER
@@ -86,8 +90,7 @@ def _spec(name: str, frags, pins: dict, strap: bool) -> Spec:
 
 
 def spec(drive: int = 1) -> Spec:
-    """The cell's devices in one row (X1: its layout; a sized drive: its netlist, the two
-    rows of rows() one after the other)."""
+    """The cell's devices in one row: its netlist (the rows of rows() one after the other)."""
     if drive == 1:
         frags = pair(0) + [nor2("nP32", "nP10", "GP"), oai21("nG32", "nP32", "nG10", "GG")] + pair(2)
     else:
@@ -106,6 +109,23 @@ def bit_pair(lo: int, nodes: dict[str, sizing.Node]) -> list:
     return [frags[i] for i in BIT_ORDER]
 
 
+# the X1's two rows (bits 1..0; bits 3..2 and the output gates): the nets of both, on Metal4 straps
+STRAPS_X1 = ("nP10", "nG10")
+
+
+def _ops(bits) -> dict:
+    return {f"{x}{i}": "input" for i in bits for x in "ab"}
+
+
+def rows_x1() -> tuple[Spec, Spec]:
+    """The X1's lower row (bits 1..0: a0..b1, clk) and upper row (bits 3..2, NOR2, OAI21:
+    a2..b3, GP, GG); STRAPS_X1 are pins of both (the router lands them)."""
+    straps = {n: "input" for n in STRAPS_X1}
+    gates = [nor2("nP32", "nP10", "GP"), oai21("nG32", "nP32", "nG10", "GG")]
+    return (_spec("LEV1_CD", pair(0), {**_ops((0, 1)), "clk": "input", **straps}, False),
+            _spec("LEV1_CD", pair(2) + gates, {**_ops((2, 3)), "GP": "output", "GG": "output", **straps}, False))
+
+
 def rows(drive: int) -> tuple[Spec, Spec]:
     """The lower row (OAI21, bits 1..0, NOR2: the outputs, clk, a0..b1) and the upper row
     (bits 3..2: a2..b3) of a sized drive; STRAPS are pins of both (the router lands them)."""
@@ -122,5 +142,5 @@ def rows(drive: int) -> tuple[Spec, Spec]:
 
 def build(drive: int = 1):
     if drive == 1:
-        return stack_build(spec(drive))
-    return tall.build(_name(drive), *rows(drive), straps=STRAPS)
+        return tall.on_pitch("LEV1_CD", list(rows_x1()), RADIX, straps=STRAPS_X1)
+    return tall.build(_name(drive), list(rows(drive)), straps=STRAPS)

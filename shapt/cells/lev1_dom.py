@@ -13,12 +13,17 @@ precharge):
 so only the chain nodes cross from one bit slice to the next.  The heads of GP
 and GG (precharge, keeper, output inverter) close the row with bit 3's devices
 under them.  10 dynamic nodes.  Stack widths taper by 1.5 toward VSS.
-X1 (LEV1_DOM): the minimum devices of shapt/cells/gates.py.  X4 (LEV1_DOM_X4): the same
+X1 (LEV1_DOM): the minimum devices of shapt/cells/gates.py, drawn to RADIX bit pitches on three
+rows (shapt.tall.on_pitch): bits 0 and 1, bit 2 (mirrored), bit 3 and the heads; the stack's
+and the chain's inner nodes that cross from one row to the next (xGP_2 and n2, xGP_1 and n1)
+on Metal4 straps (STRAPS_X1).  X4 (LEV1_DOM_X4): the same
 network with the widths of shapt.sizing (p_i / g_i inverters sized for the group
 pull-downs they drive), wide devices in fingers.
 """
 from .. import sizing
+from .. import tall
 from ..stack import Spec, build as stack_build, join
+from ..template import RADIX
 from .gates import domino, domino_x, finger, g, inner_precharge, uniform, TAPER, W_INV_P, pg_group, heads_with_bit3
 
 CHAIN = {0: "n3", 1: "n2", 2: "n1", 3: "xGG"}
@@ -81,5 +86,29 @@ def spec(drive: int = 1) -> Spec:
     return Spec(name, n=n, p=p, wn=TAPER[0], wp=W_INV_P, pins=pins, clock="clk", strap=drive > 1)
 
 
+# the X1's rows: bits 0-1 | bit 2 | bit 3 and the heads; the inner nodes between two rows
+STRAPS_X1 = ("xGP_2", "n2", "xGP_1", "n1")
+
+
+def rows_x1() -> list[Spec]:
+    """The X1's three rows; each strap a pin of the two rows it joins (the router lands it)."""
+    group = pg_group(P, G, "xGP", CHAIN)
+    ops = lambda bits: {f"{x}{i}": "input" for i in bits for x in "ab"}
+    inout = lambda *ns: {n: "input" for n in ns}
+    frags = [pg_bit(0) + group[0] + pg_bit(1) + group[1],
+             pg_bit(2) + group[2],
+             pg_bit(3)[::-1] + heads_with_bit3("p3", "g3", "xGP", "GP", CHAIN, "GG")]
+    pins = [{**ops((0, 1)), "clk": "input", **inout("xGP_2", "n2")},
+            {**ops((2,)), **inout("xGP_2", "n2", "xGP_1", "n1")},
+            {**ops((3,)), "GP": "output", "GG": "output", **inout("xGP_1", "n1")}]
+    out = []
+    for f, p in zip(frags, pins):
+        n, pp = join(*f)
+        out.append(Spec("LEV1_DOM", n=n, p=pp, wn=TAPER[0], wp=W_INV_P, pins=p, clock="clk"))
+    return out
+
+
 def build(drive: int = 1):
+    if drive == 1:
+        return tall.on_pitch("LEV1_DOM", rows_x1(), RADIX, straps=STRAPS_X1)
     return stack_build(spec(drive))

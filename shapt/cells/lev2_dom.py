@@ -7,7 +7,7 @@ X1 (LEV2_DOM): the minimum devices of shapt/cells/gates.py.  X4 (LEV2_DOM_X4): t
 same network with the widths of shapt.sizing (every pull-down device alike, output
 inverters for the rated load), wide devices in fingers.
 """
-from .. import sizing
+from .. import sizing, tall
 from ..stack import Spec, build as stack_build, join
 from .gates import g, TAPER, W_INV_P, pg_group, heads_with_bit3, domino_x, finger, uniform
 
@@ -32,7 +32,8 @@ def spec(drive: int = 1) -> Spec:
     n, p = join(*frags)
     pins = {x: "input" for x in P + G}
     pins.update(clk="input", GGP="output", GGG="output")
-    return Spec(name, n=n, p=p, wn=TAPER[0], wp=W_INV_P, pins=pins, clock="clk", strap=drive > 1)
+    s = Spec(name, n=n, p=p, wn=TAPER[0], wp=W_INV_P, pins=pins, clock="clk", strap=drive > 1)
+    return tall.fit_pitch(s) if drive == 1 else s     # X1: the tree's leaf, drawn to the bit pitch
 
 
 def build(drive: int = 1):

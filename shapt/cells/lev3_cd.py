@@ -19,7 +19,7 @@ gates), wide devices in fingers.
 """
 from __future__ import annotations
 
-from .. import sizing
+from .. import sizing, tall
 from ..stack import Spec, build as stack_build, join
 from .gates import domino, domino_x, finger, g, nor2, oai21, uniform, TAPER, W_FB, W_INV_N, W_INV_P
 
@@ -99,7 +99,8 @@ def spec(drive: int = 1) -> Spec:
         mirror(domino("nP10", "kP10", f"VSS {g('P0', T1)} ~ {g('P1', T0)} nP10", wn_inv=W_FB, wp_inv=W_FB)),
     ]
     n, p = join(*frags)
-    return Spec("LEV3_CD", n=n, p=p, wn=T0, wp=W_INV_P, pins=PINS, clock="clk")
+    # the tree's leaf, drawn to the bit pitch
+    return tall.fit_pitch(Spec("LEV3_CD", n=n, p=p, wn=T0, wp=W_INV_P, pins=PINS, clock="clk"))
 
 
 def build(drive: int = 1):

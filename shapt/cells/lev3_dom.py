@@ -11,7 +11,7 @@ and 4 deep, so c8, c12, c16 arrive in that order.  For the paper's eq. 4
 X1 (LEV3_DOM): the minimum devices of shapt/cells/gates.py.  X4 (LEV3_DOM_X4): the same
 network with the widths of shapt.sizing, wide devices in fingers.
 """
-from .. import sizing
+from .. import sizing, tall
 from ..stack import Spec, build as stack_build, join
 from .gates import domino, domino_x, finger, g, inner_precharge, uniform, TAPER, W_INV_P, pg_group, heads_with_bit3
 
@@ -59,7 +59,8 @@ def spec(drive: int = 1) -> Spec:
     n, p = join(*frags)
     pins = {x: "input" for x in P + G}
     pins.update(clk="input", PP="output", c8="output", c12="output", c16="output")
-    return Spec(name, n=n, p=p, wn=T0, wp=W_INV_P, pins=pins, clock="clk", strap=drive > 1)
+    s = Spec(name, n=n, p=p, wn=T0, wp=W_INV_P, pins=pins, clock="clk", strap=drive > 1)
+    return tall.fit_pitch(s) if drive == 1 else s     # X1: the tree's leaf, drawn to the bit pitch
 
 
 def build(drive: int = 1):

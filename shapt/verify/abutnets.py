@@ -9,10 +9,10 @@ outputs: the block's LVS failed, its DRC passed).  So every pair is extracted:
 1. Layout (gdstk): every ordered pair (a, b) of our cells, b's left edge on a's right
    edge, in the four orientation pairs of a row (N N, N FN, FN N, FN FN; a mirrored
    row's FS / S pairs are the same edges mirrored about the rail), and every cell with
-   every kit neighbour (shapt.tile.KIT_NEIGHBOURS) on each side.  A cell two rows high
-   pairs with the others of its height (the four orientations); the one-row cells
-   beside it sit in its lower row (N, FN) and its upper row (FS, S).  Each pair stands
-   alone on a grid, GAP apart.
+   every kit neighbour (shapt.tile.KIT_NEIGHBOURS) on each side.  A cell two or more rows
+   high pairs with the other tall cells from its lowest row (the four orientation pairs);
+   the one-row cells beside it sit in each of its rows (N, FN in an even row, FS, S in an
+   odd one).  Each pair stands alone on a grid, GAP apart.
 2. Extraction (KLayout LayoutToNetlist, hierarchical): the conductors and cuts of the
    kit's connectivity from the diffusion to Metal5 (source / drain = Activ not under
    GatPoly; the wells are left out: they are meant to merge), the pin texts naming nets.
@@ -59,29 +59,29 @@ class Pair:
     left: str
     right: str
     orients: tuple[str, str]
-    row: int = 0                # the row (of a tall cell's two) the one-row cell sits in
+    row: int = 0                # the row (of a tall cell's) the one-row cell sits in
 
 
 def pairs_of(parts: dict[str, Part], kit: tuple[str, ...] = ()) -> list[Pair]:
     """Every ordered pair of parts (kit neighbours on both sides of each part) in the
-    four orientation pairs; a tall part with each one-row part in both its rows."""
+    four orientation pairs; a tall part with each one-row part in each of its rows."""
     ours = [n for n in parts if n not in kit]
     out = []
     for a in ours:
         for b in ours + [k for k in kit]:
             for left, right in ((a, b), (b, a)) if b in kit else ((a, b),):
                 hs = {parts[left].rows, parts[right].rows}
-                rows = (0, 1) if hs == {1, 2} else (0,)
+                rows = tuple(range(max(hs))) if min(hs) == 1 else (0,)
                 out += [Pair(left, right, o, r) for o in ROW_PAIRS for r in rows]
     return out
 
 
 def layout(parts: dict[str, Part], pairs: list[Pair], top_name: str = "abutnets") -> tuple[gdstk.Cell, list]:
-    """The pairs on a grid: one per slot of width (widest pair + GAP), 2 rows + GAP high.
+    """The pairs on a grid: one per slot of width (widest pair + GAP), the tallest part + GAP high.
     Returns the top cell and, per pair, its slot's box."""
     top = gdstk.Cell(top_name)
     pitch_x = 2 * max(p.width for p in parts.values()) + GAP
-    pitch_y = 2 * T.H + GAP
+    pitch_y = max(p.rows for p in parts.values()) * T.H + GAP
     cols = max(1, int(len(pairs) ** 0.5))
     boxes = []
     for k, pr in enumerate(pairs):
@@ -90,8 +90,8 @@ def layout(parts: dict[str, Part], pairs: list[Pair], top_name: str = "abutnets"
             if xp is None:
                 xp = x + parts[pr.left].width
             h = part.rows * T.H
-            if part.rows == 1 and pr.row == 1:
-                top.add(tile.place(part.cell, part.width, xp, y + T.H, UPPER[o]))
+            if part.rows == 1 and pr.row:
+                top.add(tile.place(part.cell, part.width, xp, y + pr.row * T.H, UPPER[o] if pr.row % 2 else o))
             else:
                 top.add(tile.place(part.cell, part.width, xp, y, o, h))
         boxes.append((x, y, x + pitch_x - GAP, y + pitch_y - GAP))
