@@ -882,11 +882,26 @@ def carry_nets(m: Macro) -> list[dict]:
     return out
 
 
+def summary(m: Macro) -> dict:
+    """The macro's floorplan and routing figures as data (out/macro/NAME.json, read by the
+    trees report): size, operand port offsets, the farthest point from a tie, every leaf's
+    cell (its drive) and place, and each carry's trunk and Metal4 length."""
+    return {"name": m.name, "width_um": m.width, "height_um": m.height, "bit_pitch_um": T.bit_pitch,
+            "core_um": list(m.core), "operand_offsets_um": list(m.offsets),
+            "tie_reach": {"um": m.tie_reach[0], "row": m.tie_reach[1], "x_um": m.tie_reach[2]},
+            "leaves": [{"inst": p.inst, "cell": p.cell, "x_um": p.x, "pitch": round((p.x - m.core[0]) / T.bit_pitch, 3),
+                        "row": p.row, "rows": p.rows} for p in m.placed if p.cell != "TAP"],
+            "trunks": len(m.trunks), "carries": carry_nets(m)}
+
+
 def write(m: Macro, out: Path, lef_dir: Path | None = None):
+    import json
     from .build import write_gds, write_text
     t = treemod.describe(m.name)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "cdl").mkdir(parents=True, exist_ok=True)
+    (out / "macro").mkdir(parents=True, exist_ok=True)
+    write_text(out / "macro" / f"{m.name}.json", json.dumps(summary(m), indent=1) + "\n")
     write_gds(out / "gds" / f"{m.name}.gds", m.cell)
     write_text(out / "cdl" / f"{m.name}.cdl", treemod.schematic(t))
     write_text(out / "cdl" / f"{m.name}.lvs.cdl", flat_schematic(t))
@@ -932,6 +947,7 @@ def _build_one(args) -> str:
     n, out, lef = args
     for ext in ("gds", "cdl"):
         (Path(out) / ext / f"{n}.{ext}").unlink(missing_ok=True)
+    (Path(out) / "macro" / f"{n}.json").unlink(missing_ok=True)
     m = build(n)
     write(m, Path(out), Path(lef) if lef else None)
     return (f"{n}: {m.width:.2f} x {m.height:.2f} um, {len(m.pins)} pins, {len(m.trunks)} trunks, "

@@ -234,10 +234,11 @@ def core_um(t: Tree) -> float:
     return t.width * T.bit_pitch
 
 
-def clock_bands(t: Tree):
+def clock_bands(t: Tree, buffer: str = CLOCK_BUFFER):
     """Floorplan and clock: band 0 the LEV1 leaves, band 1 the upper ones.  Each band's
     leaves take their clk from its Metal2 clock spine (net ck<b>), driven by as many
-    CLOCK_BUFFERs in parallel as the band's load needs (buffers_for), their inputs on clk."""
+    buffers (CLOCK_BUFFER) in parallel as the band's load needs (buffers_for), their inputs
+    on clk."""
     bands = [[i for i, _, _ in t.insts if i.startswith("L1_")],
              [i for i, _, _ in t.insts if not i.startswith("L1_")]]
     cell = {i: c for i, c, _ in t.insts}
@@ -245,11 +246,20 @@ def clock_bands(t: Tree):
     for b, names in enumerate(bands):
         n = buffers_for(band_load_ff([cell[i] for i in names], core_um(t)))
         bufs = [f"CB{b}_{k}" for k in range(n)]
-        insts += [(i, CLOCK_BUFFER, {"A": "clk", "CK": f"ck{b}"}) for i in bufs]
+        insts += [(i, buffer, {"A": "clk", "CK": f"ck{b}"}) for i in bufs]
         t.bands.append(bufs + names)
     where = {i: b for b, names in enumerate(bands) for i in names}
     insts += [(i, c, {**p, "clk": f"ck{where[i]}"}) for i, c, p in t.insts]
     t.insts = insts
+
+
+def resized(t: Tree, choice: dict[str, str], buffer: str = CLOCK_BUFFER) -> Tree:
+    """The tree with each leaf instance of choice in that cell (a drive), its clock buffers
+    sized again for the bands' new load (clock_bands), each of them ``buffer``."""
+    leaves = [(i, choice.get(i, c), {**p, "clk": "clk"}) for i, c, p in t.insts if not i.startswith("CB")]
+    out = Tree(t.name, t.width, list(t.inputs), list(t.outputs), leaves)
+    clock_bands(out, buffer)
+    return out
 
 
 def _ports(t: Tree) -> list[str]:

@@ -44,6 +44,59 @@ def lef_size(name: str) -> tuple[float, float]:
     return float(m.group(1)), float(m.group(2))
 
 
+MACRO_JSON = Path("out/macro")
+
+
+def macro_summary(name: str) -> dict:
+    """out/macro/NAME.json, written with the macro by `make gds` (shapt.macro.summary)."""
+    f = MACRO_JSON / f"{name}.json"
+    if not f.is_file():
+        raise SystemExit(f"error: {f} missing: run `make gds` first")
+    return json.loads(f.read_text())
+
+
+def carry_c_ff(pex: Path, name: str, nets: list[str]) -> dict[str, float]:
+    """{carry: its extracted wire C [fF]}: every capacitor on the net in the Magic C netlist,
+    to ground and coupling alike (shapt.parasitics.wire_split); the carries are ports, so
+    Magic keeps their names."""
+    from . import parasitics
+    w = parasitics.wire_split(parasitics.pairs_by_name(pex, name, None))
+    missing = [n for n in nets if n not in w]
+    if missing:
+        raise SystemExit(f"error: {pex}: no extracted net for {', '.join(missing)}")
+    return {n: w[n][0] * 1e15 for n in nets}
+
+
+def floorplan_section(names: list[str], pex: dict) -> list[str]:
+    """Each macro's leaf positions with their drives, and each carry's trunk and C."""
+    L = ["## Floorplan: the leaves on the bit pitch, and the carry nets", "",
+         "Written with each macro by `make gds` (`out/macro/NAME.json`, `shapt.macro.summary`); the carry C from the "
+         "extraction this report runs (Magic, C only: every capacitor on the net, to ground and coupling alike).", "",
+         "| macro | W x H (um) | bit pitch (um) | operand ports a / b (um past i x pitch) | farthest point from a tie (um) |",
+         "|---|---|---|---|---|"]
+    sums = {n: macro_summary(n) for n in names}
+    for n, s in sums.items():
+        L.append(f"| {n} | {s['width_um']:.2f} x {s['height_um']:.2f} | {s['bit_pitch_um']:.2f} | "
+                 f"{s['operand_offsets_um'][0]:.3f} / {s['operand_offsets_um'][1]:.3f} | {s['tie_reach']['um']:.2f} "
+                 f"(row {s['tie_reach']['row']}) |")
+    L += ["", "Each leaf position and its drive (x in bit pitches from the core's left edge; the clock buffers "
+          "sit in the clock column left of the core):", "",
+          "| macro | leaf | cell (drive) | x (pitches) | rows |", "|---|---|---|---|---|"]
+    from . import cells
+    for n, s in sums.items():
+        for lf in s["leaves"]:
+            drv = f"X{cells.drive(lf['cell'])}" if cells.base(lf["cell"]) in cells.LEAVES else "buffer"
+            rows = f"{lf['row']}" if lf["rows"] == 1 else f"{lf['row']}..{lf['row'] + lf['rows'] - 1}"
+            L.append(f"| {n} | {lf['inst']} | {lf['cell']} ({drv}) | {lf['pitch']:g} | {rows} |")
+    L += ["", "Carry nets: the Metal5 trunk (0: one straight Metal4 line), the Metal4 branches and the "
+          "extracted C:", "", "| macro | carry | leaf pins | trunk (um) | Metal4 (um) | C (fF) |", "|---|---|---|---|---|---|"]
+    for n, s in sums.items():
+        cs = carry_c_ff(pex[n], n, [c["net"] for c in s["carries"]])
+        for c in s["carries"]:
+            L.append(f"| {n} | {c['net']} | {c['pins']} | {c['trunk_um']:.1f} | {c['metal4_um']:.1f} | {cs[c['net']]:.1f} |")
+    return L + [""]
+
+
 def order(r) -> str:
     ks = sorted((k for k in r.arrival_ps if k.startswith("c")), key=r.arrival_ps.get)
     return ", ".join(f"{k} {r.arrival_ps[k]:.0f}" for k in ks)
@@ -128,8 +181,9 @@ def main(argv=None) -> int:
          "(`make trees` is the reduced CI run; tests/test_regen.py holds its worst carries within 2 % of "
          "`make trees-full`'s, the committed report). Both trees come from one description (`shapt/tree.py`): the "
          "schematic netlist over the hand leaf CDLs, the Verilog model and the tiled macro "
-         "(`shapt/macro.py`: leaves, a CLKBUF before every leaf on each row's clock spine, taps, "
-         "Metal4/Metal5 routing; DRC and LVS in `reports/cells.md`'s flow, LEF in `views/lef/`).", "",
+         "(`shapt/macro.py`: leaves on the bit pitch, the LEV1 band and the upper band each on one clock spine "
+         "driven by the CLKBUF_X4s its load needs, taps, Metal4/Metal5 routing; DRC and LVS in "
+         "`reports/cells.md`'s flow, LEF in `views/lef/`).", "",
          "- **pre-layout**: the schematic (with its clock buffers) in ngspice, cycle 2x the leaves' rated cycle.",
          f"- **extracted**: the macro GDS through Magic (C, cthresh 0), cycle {cyc['tt'] * 1e9:g} ns at tt and ff, "
          f"{cyc['ss'] * 1e9:g} ns at ss (half precharge, half evaluate).", "",
@@ -213,6 +267,7 @@ def main(argv=None) -> int:
     for n in wide:
         L.append(f"- **{n}** extracted arrival order (tt, ps): {order(res[('post', n, 'tt')])}")
     L.append("")
+    L += floorplan_section(names + wide, pex)
     mc = {}
     if a.mc:
         sec, mc = mc_section(names, a.mc, a.j)

@@ -6,12 +6,13 @@
 ``make spine-ci`` (CI) writes out/spine/spine.json (``--ci``: the spine reduced to one buffer's
 share, below); tests/test_spine.py holds the two within ``REGEN_TOL``.
 
-**The spines.**  A tree's floorplan (shapt/tree.py ``clock_rows``) puts a clock buffer before
-every leaf; the buffers of a row drive the row's Metal2 clock spine (net ck<r>) in parallel.
-For BK32_DOM and BK32_MIX, every leaf in its largest built drive (``drive_of``: LEAF_X4 where
-shapt.cells builds it, LEV1_CD_X4 too once it is built) and every buffer ``BUFFER``
-(CLKBUF_X4), the rows are placed by the tiler (shapt/macro.py ``place``: TAPs by the
-latch-up policy).  A spine runs from the first clocked cell of its row to the last.
+**The spines.**  A tree's floorplan (shapt/tree.py ``clock_bands``) gives each band of leaves
+(the LEV1 ones, the upper ones) one Metal2 clock spine (net ck<b>), driven in parallel by as
+many ``BUFFER``s (CLKBUF_X4) as the band's clock load needs, each loaded with at most the
+load at which it takes 2 FO4 (this report's own ``load_at_goal``).  For BK32_DOM and
+BK32_MIX, every leaf in its largest built drive (``drive_of``: LEAF_X4 where shapt.cells
+builds it), the buffers sized again for that load (``shapt.tree.resized``).  A spine runs
+over one row of the tree's core (one bit pitch a bit).
 
 **Its load.**  Every clocked cell carries the spine's track over its whole width (the
 template's ``T.y_clk`` Metal2 track), so its extracted netlist (Magic, C only, the cell's
@@ -34,8 +35,8 @@ spine, each edge; the figure is the slower edge.  Transition = 10-90 % of the sp
 slower edge.  ``--ci``: a spine whose leaves are one cell, one per buffer, is the same
 circuit as one buffer with one leaf and its share of the wire (no wire R is modelled), which
 CI runs instead.  Beside it, the full run measures the buffer at its rated load (``RATED``
-INV_X1 inputs as one capacitor, C_in(INV_X1) by the same pin_cap) and, as the before, the X1
-``CLKBUF`` on today's spine (BK32_MIX row 0 with its X1 leaves).
+INV_X1 inputs as one capacitor, C_in(INV_X1) by the same pin_cap) and the macro's own spine
+(``BEFORE``: BK32_MIX's LEV1 band with its X1 leaves and its buffers).
 
 **The limits.**  Delay <= ``GOAL_FO4`` (2) kit FO4 at the same corner: two stages at an
 effort of 4 each.  Transition <= ``SLEW_LIMIT`` (1.5) x the FO4 stage's own edge: a stage's
@@ -67,7 +68,7 @@ REPORT_JSON = ROOT / "reports" / "clkbuf.json"
 
 TREES = ("BK32_DOM", "BK32_MIX")
 BUFFER = "CLKBUF_X4"
-BEFORE = ("BK32_MIX", "ck0", "CLKBUF")      # today's spine: its X1 leaves and X1 CLKBUFs
+BEFORE = ("BK32_MIX", "ck0", BUFFER)        # the macro's own spine: its X1 leaves and its buffers
 
 
 def buffer_drive(name: str) -> int:
@@ -97,11 +98,11 @@ def drive_of(leaf: str) -> str:
 
 
 def sized_tree(name: str, buffer: str = BUFFER, sized: bool = True) -> tree.Tree:
-    """The tree with every leaf in drive_of (or X1) and every clock buffer ``buffer``."""
+    """The tree with every leaf in drive_of (or X1), its bands' clock buffers ``buffer``, as
+    many as the leaves' clock load needs (shapt.tree.resized)."""
     t = tree.describe(name)
-    insts = [(i, buffer if c == "CLKBUF" else (drive_of(cells.base(c)) if sized else c), dict(p))
-             for i, c, p in t.insts]
-    return tree.Tree(t.name, t.width, list(t.inputs), list(t.outputs), insts, [list(r) for r in t.rows])
+    choice = {i: drive_of(cells.base(c)) for i, c, _p in t.insts if cells.base(c) in cells.LEAVES} if sized else {}
+    return tree.resized(t, choice, buffer)
 
 
 _BUILTS: dict = {}
@@ -113,46 +114,23 @@ def _built(cell: str):
     return _BUILTS[cell]
 
 
-class _OneRow:
-    """A two-row cell (shapt.tall: LEV1_CD_X4) as the tiler's one-row footprint of its width: the
-    tiler places one-row cells only (the specification §3.2); the cell joins its two rows' clock spines, its
-    extracted clock pin holds both, so a spine counts its width once."""
-    rows = 1
-
-    def __init__(self, built):
-        self._b = built
-
-    def __getattr__(self, k):
-        return getattr(self._b, k)
-
-
-def _one_row(built):
-    return _OneRow(built) if built.rows > 1 else built
-
-
 def spines(t: tree.Tree) -> list[dict]:
-    """Per row: its spine net, buffers, leaves (inst, cell), length and length over TAPs (um),
-    from the tiler's placement."""
-    from shapt import macro
-    names = {c for _i, c, _p in t.insts} | {"TAP"}
-    placed, _w = macro.place(t, {c: _one_row(_built(c)) for c in names})
+    """Per band (shapt.tree clock_bands): its spine net, buffers, leaves, the spine's length
+    over one row of the core and the part of it over TAPs, outside every leaf (the core less
+    the leaves side by side in it; the leaves' own spines are in their clock pins)."""
     pins = {i: p for i, _c, p in t.insts}
+    cell = {i: c for i, c, _p in t.insts}
+    core = tree.core_um(t)
     out = []
-    for r in range(len(t.rows)):
-        row = sorted((x, inst, c) for inst, c, x, rr in placed if rr == r)
-        clk = [k for k, (_x, _i, c) in enumerate(row) if _built(c).clock]
-        if not clk:
-            continue
-        run = row[clk[0]:clk[-1] + 1]
-        x0, x1 = run[0][0], run[-1][0] + _built(run[-1][2]).width
-        bufs = [i for _x, i, c in run if "CK" in pins.get(i, {})]
-        leaves = [(i, c) for _x, i, c in run if c != "TAP" and i not in bufs]
+    for names in t.bands:
+        bufs = [i for i in names if "CK" in pins[i]]
+        leaves = [cell[i] for i in names if i not in bufs]
         nets = {pins[i]["CK"] for i in bufs}
         if len(nets) != 1:
-            raise SimError(f"{t.name} row {r}: buffers on {len(nets)} clock nets ({', '.join(sorted(nets))})")
-        out.append({"tree": t.name, "net": nets.pop(), "buffer": _built_name(t, bufs[0]), "buffers": len(bufs),
-                    "leaves": [c for _i, c in leaves], "length_um": round(x1 - x0, 3),
-                    "tap_um": round(sum(_built(c).width for _x, _i, c in run if c == "TAP"), 3)})
+            raise SimError(f"{t.name}: a band's buffers on {len(nets)} clock nets ({', '.join(sorted(nets))})")
+        out.append({"tree": t.name, "net": nets.pop(), "buffer": cell[bufs[0]], "buffers": len(bufs),
+                    "leaves": leaves, "length_um": round(core, 3),
+                    "tap_um": round(max(0.0, core - sum(_built(c).width for c in leaves)), 3)})
     return out
 
 
@@ -483,11 +461,9 @@ def report(res: dict, command: str) -> str:
                  f"in the library). CLKBUF_X4 is {buffer_drive(res['buffer']) / kg:.2f} x that: it meets the goal "
                  "with margin, at some clock energy and area; the cell is unchanged.")
     if before:
-        L.append(f"- **Before**: today's {BEFORE[0]} {BEFORE[1]} (its X1 leaves, X1 `{BEFORE[2]}` before each): "
+        L.append(f"- **The macro's own spine**: {BEFORE[0]} {BEFORE[1]} (its X1 leaves, its `{BEFORE[2]}`s): "
                  + ", ".join(f"{r['load_per_buffer_ff']:.1f} fF per buffer at {c}" for c, r in before.items())
-                 + f", {_fo4s(before)}. The 197 fF quoted for this spine (eight buffers, 24.6 fF each) adds the "
-                 "macro's whole extracted clock wire (76 fF) to the clock pins; most of that wire is the clock "
-                 "wiring inside the leaves and buffers, which their extracted netlists already hold (docs/sizing.md).")
+                 + f", {_fo4s(before)}.")
     L += ["", "## The spines of the sized trees", "",
           "Every clocked cell carries the spine's Metal2 track over its width, so a leaf's extracted clock-pin C "
           "(`timing.pin_cap`: the charge a full rising ramp draws / VDD) holds its piece of the spine; only the part "
@@ -510,7 +486,7 @@ def report(res: dict, command: str) -> str:
           "transition rise / fall (ps) | transition [x FO4 edge] | verdict | right drive k |",
           "|---|---|---|---|---|---|---|---|---|---|---|"]
     names = {"spine": f"the spine ({the['tree']} {the['net']}, all buffers and leaves)", "rated": "rated load (lumped)",
-             "before": f"before: today's {BEFORE[0]} {BEFORE[1]}, X1 leaves"}
+             "before": f"the macro's own spine ({BEFORE[0]} {BEFORE[1]}, X1 leaves)"}
     for case, rs in (("spine", sp_runs), ("rated", rated), ("before", before)):
         for cor, r in rs.items():
             ok = ("met" if r["delay_ok"] else "**delay missed**") + ", " + ("met" if r["slew_ok"] else "**transition missed**")

@@ -52,7 +52,7 @@ OUT = ROOT / "out" / "tree_sized"
 JSON = OUT / "tree_sized.json"
 REPORT = ROOT / "reports" / "tree_sized.md"
 TREE = "BK32_MIX"
-CLKBUF = "CLKBUF"
+CLKBUF = tree.CLOCK_BUFFER
 RAILS = ("VDD", "VSS")
 GOAL_FO4 = 10.0          # docs/goals.yaml bk32_mix_sized_pre
 SCHEMATICS = ("x1", "sized")
@@ -207,9 +207,9 @@ def choose(t: tree.Tree, wires: dict[str, float]) -> tuple[dict[str, str], dict[
 
 # ------------------------------------------------------------------ 3. netlists
 def variant(t: tree.Tree, choice: dict[str, str], clkbuf: str = CLKBUF) -> tree.Tree:
-    """The tree with each leaf instance's cell from choice, every CLKBUF as clkbuf."""
-    insts = [(i, clkbuf if c == CLKBUF else choice.get(i, c), dict(p)) for i, c, p in t.insts]
-    return tree.Tree(t.name, t.width, list(t.inputs), list(t.outputs), insts, [list(r) for r in t.rows])
+    """The tree with each leaf instance's cell from choice, its bands' clock buffers clkbuf,
+    as many as the new leaves' clock load needs (shapt.tree.resized)."""
+    return tree.resized(t, choice, clkbuf)
 
 
 def netlist(t: tree.Tree, wires: dict[str, float], title: str) -> str:
