@@ -891,7 +891,8 @@ def summary(m: Macro) -> dict:
             "tie_reach": {"um": m.tie_reach[0], "row": m.tie_reach[1], "x_um": m.tie_reach[2]},
             "leaves": [{"inst": p.inst, "cell": p.cell, "x_um": p.x, "pitch": round((p.x - m.core[0]) / T.bit_pitch, 3),
                         "row": p.row, "rows": p.rows} for p in m.placed if p.cell != "TAP"],
-            "trunks": len(m.trunks), "carries": carry_nets(m)}
+            "trunks": {n: list(trunk_rect([p for p in m.pins if p.net == n], y)) for n, y in sorted(m.trunks.items())},
+            "carries": carry_nets(m)}
 
 
 def write(m: Macro, out: Path, lef_dir: Path | None = None):

@@ -159,12 +159,12 @@ RELTOL = 1e-6
 
 # ---- the input edge of the leaf timing tables (the specification §6.1)
 # The slew a footless leaf's data inputs see inside the tree: the largest 10-90 % rise over
-# every LEV2/LEV3 data input net of the extracted BK32_MIX (c16, the LEV3_CD -> LEV3_CD
-# carry on its 106 um trunk, at both corners; at tt the nets range from 92.5 ps (GG_1) to
-# 1323.5 ps, median 383 ps; at ss 146.8 to 2079.1 ps).  Source: the committed
+# every LEV2/LEV3 data input net of the extracted BK32_MIX (GP_4, the LEV1_CD -> LEV3_CD /
+# LEV2_DOM net over groups 4..7 of the macro on the bit pitch, at both corners; at tt the nets
+# range from 86.4 ps to 512.6 ps; at ss 138.2 to 806.7 ps).  Source: the committed
 # tests/cases/tree_slew/BK32_MIX_<corner>.json (`make tree-slew`, shapt/sim/tree_slew.py);
 # tests/test_timing_slew.py holds these equal to it.
-TREE_SLEW = {"tt": 1323.5e-12, "ss": 2079.1e-12}
+TREE_SLEW = {"tt": 512.6e-12, "ss": 806.7e-12}
 SLEW_LO, SLEW_HI = 0.1, 0.9     # a slew's levels (fractions of VDD), as shapt.sim.tree_slew
 SLEW_TOL = 0.10                 # the driven edge must give the asked slew within this (relative)
 # The tree edge (a linear ramp, 0-100 % = slew / 0.8) starts this long after the ideal clock

@@ -12,7 +12,7 @@ GP_g / GG_g, PP15, the carries c4 and c16), at the Via3 the macro generator put 
 C-only extraction (the tree bench's, shapt.sim.tree_post), so a net is one node: the
 waveform at the driver is the waveform at every leaf pin on it.  The tree bench's
 stimulus (shapt.sim.tree: operands in precharge with 50 ps edges, an ideal 50 ps clock
-into the macro's own CLKBUFs, 0.4 fF on every output, the macro's rated cycle) on two
+into the macro's own clock buffers, 0.4 fF on every output, the macro's rated cycle) on two
 vectors: the critical vector of Fig. 9 (Section 4) of *Design of high-speed low-power
 parallel-prefix adder trees in nanometer technologies* (every GP_g, c4, PP15, c16 rise) and
 all ones (every GG_g rises).  The slew of a net is its 10-90 % rise time in evaluate (the first 90 %
@@ -20,9 +20,9 @@ crossing after the clock edge, back to the last 10 % crossing before it), the la
 over the vectors that raise it.  The leaf bench's slow driver takes the largest over
 every net (``worst``).
 
-Time step: at most T_EDGE / 5 (``bench.tran``, 10 ps).  Halving it (``--steps 10``, tt) moved
-the worst net, c16, from 1323.5 to 1324.0 ps (0.04 %); the fastest nets (GG_1 92.5 -> 91.4 ps,
-1.2 %: nine steps on their rise) more.
+Time step: at most T_EDGE / 5 (``bench.tran``, 10 ps).  Halving it (``--steps 10``, tt, on the
+one-row macro of commit 79894e5) moved its worst net, c16, from 1323.5 to 1324.0 ps (0.04 %);
+the fastest nets (GG_1 92.5 -> 91.4 ps, 1.2 %: nine steps on their rise) more.
 """
 from __future__ import annotations
 
