@@ -153,16 +153,15 @@ parasitics-ci: gds
 # the specification's §3.3 figure bk32_mix_sized_pre: the BK32_MIX schematic with the wire loads
 # of today's extracted macro (Magic C of out/gds/BK32_MIX.gds, read at run time), each leaf in the drive its load needs (X1 / X4), beside the
 # same with every leaf X1 (shapt/sim/tree_sized.py).  `make sized-tree` writes the committed
-# reports/tree_sized.md and .json (tt and ss, the tree bench's 31 vectors; beside it at tt the sized
-# tree with BESIDE_CLKBUF buffers; 49-58 CPU-minutes, 26-30 min at J=2); `make sized-tree-ci` (CI: the sized
+# reports/tree_sized.md and .json (tt and ss, the tree bench's 31 vectors); `make sized-tree-ci` (CI: the sized
 # tree alone, tt, the critical vector: one ngspice process, about 30 s) writes out/tree_sized/tree_sized.json,
-# which the unmet list reads, and its report under out/regen/.  CLKBUF=... names the clock buffer cell
-CLKBUF ?= CLKBUF
-BESIDE_CLKBUF ?= CLKBUF_X4
+# which the unmet list reads, and its report under out/regen/.  CLKBUF=... names the clock buffer cell of
+# every band (as many of them as the band's clock load needs, shapt/tree.py)
+CLKBUF ?= CLKBUF_X4
 .PHONY: sized-tree sized-tree-ci
 sized-tree: gds fo4
 	$(PYTHON) -m shapt.sim.tree_sized --corners tt ss --random 20 -j $(J) --clkbuf $(CLKBUF) \
-	    --beside-clkbuf $(BESIDE_CLKBUF) --json reports/tree_sized.json --report reports/tree_sized.md
+	    --json reports/tree_sized.json --report reports/tree_sized.md
 
 sized-tree-ci: gds fo4
 	$(PYTHON) -m shapt.sim.tree_sized --corners tt --random -2 --schematics sized -j $(J) --clkbuf $(CLKBUF) \

@@ -14,7 +14,7 @@ MEANING = {
     "H": "slice (row) height = kit CoreSite height",
     "site": "placement site width = kit CoreSite; cell widths are multiples",
     "rail_w": "Metal1 VSS rail on y=0, VDD rail on y=H, centred on the cell edge",
-    "bit_pitch": "bit slice pitch (4 sites); a radix-4 group is 4 slices",
+    "bit_pitch": "bit slice pitch (10 sites); a radix-4 group is 4 slices, one LEV1 leaf (the bit pitch, below)",
     "m1_lo": "lowest signal Metal1 (rail half + M1_e to a wide line)",
     "m1_hi": "highest signal Metal1",
     "yn_bot": "N row Activ bottom (N fingers grow up from here)",
@@ -44,6 +44,16 @@ MEANING = {
 }
 
 
+def leaf_rows() -> list[str]:
+    """Each X1 tree leaf's rows and width in bit pitches, from its generator."""
+    from . import cells
+    out = []
+    for n in cells.LEAVES:
+        b = cells.get(n)
+        out.append(f"| {n} | {b.rows} | {b.width / T.bit_pitch:g} |")
+    return out
+
+
 def main(argv=None) -> int:
     dest = Path((argv or sys.argv[1:] or ["docs/template.md"])[0])
     from dataclasses import fields
@@ -70,8 +80,9 @@ kit's standard-cell frame, so the cells abut sg13g2_stdcell and OpenROAD places 
 VSS rail (Metal1) | N row | gate-contact channel | P row | VDD rail (Metal1).
 NWell covers y >= `nw_bot` (and past the top edge, so mirrored rows share it);
 pSD covers `psd_bot`..`psd_top`; the n-tap (N+ Activ, no pSD) sits under the VDD
-rail and the p-tap (P+ Activ in its own pSD band) under the VSS rail, in TAP cells only.
-Leaf cells are tapless.
+rail and the p-tap (P+ Activ in its own pSD band) under the VSS rail, in TAP cells and in
+cells that carry their own tap pairs (a cell wider than `tap_every`, a tree leaf on the bit
+pitch: one pair in each row); the other cells are tapless.
 
 ## Columns and wiring
 
@@ -90,11 +101,31 @@ cell's edge, so two abutting cells join nothing but their rails (`make abutnets`
 tiler draws each row's spine from its first clocked cell to its last, so a clock buffer
 (CLKBUF) at the head of a row of domino cells clocks them all.
 
+## The bit pitch
+
+The tree macros (`shapt/macro.py`) are tiled from slices one bit pitch wide: bit i's operand
+ports sit at x = i `bit_pitch` (+ one offset per tree), a LEV1 leaf spans the RADIX (4) slices
+of its group and every upper leaf a whole number of them over the groups it reads. A leaf
+whose devices do not fit one row of its slices is drawn on several rows stacked as a
+block's (`shapt/tall.py` `on_pitch`: each row at the leaf's width with one tap pair; rows
+joined by Metal4 straps; every pin's Metal3 landing keeps a clear Metal4 column down to the
+leaf's bottom edge, an input, or up to its top, an output, for the tiler's branches).
+`bit_pitch` is 10 sites: LEV1_DOM's first row (bits 0 and 1: their OR2 / AND2 nodes and
+group pieces) needs 40 sites, so 9 sites a bit (36 a group) does not fit it; at 10 its
+three rows take 40 | 21 | 26 sites and LEV1_CD's two rows 25 | 35. The upper leaves
+take LEV2_DOM 3, LEV3_DOM 5 and LEV3_CD 6 pitches.
+
+| leaf | rows | bit pitches |
+|---|---|---|
+{chr(10).join(leaf_rows())}
+
 ## Tap policy
 
 A TAP at each end of a row and before any cell that would leave more than
 `tap_every` um of row since the last TAP. LU.a/LU.b ask for every P+/N+ Activ
 within 20 um of a tie; taps at most 20 um apart keep every device within 10 um.
+In a tree macro the ties of a row are its TAPs and the leaves' own tap pairs; the tiler
+raises when any point of a row lies more than `tap_every` from one (LU_a).
 """
     dest.parent.mkdir(parents=True, exist_ok=True)
     dest.write_text(text)

@@ -48,7 +48,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import model, prims, tree as treemod
+from . import model, prims, tall, tree as treemod
 from .pdk import PdkError
 from .rules import R, L, snap, snap_up
 from .stack import cuts_join
@@ -324,7 +324,7 @@ def operand_offsets(builts: dict, lev1_cell: str) -> tuple[float, float]:
     run down past the ports), then nearest the leaf's own landings of that operand (the
     mean distance over its RADIX bits)."""
     b = builts[lev1_cell]
-    own = [r for r in _layer_boxes(b.cell, L.Metal4)]
+    own = tall.boxes(b.cell, L.Metal4)
     w, pitch = R.Mn_a / 2, pitch_grid()
     step = R.grid * 5
     cands = [snap(w + R.Mn_b / 2 + k * step) for k in range(int((pitch - 2 * w - R.Mn_b) / step) + 1)]
@@ -357,15 +357,6 @@ def operand_offsets(builts: dict, lev1_cell: str) -> tuple[float, float]:
             if min(d, pitch - d) >= p4 - 1e-9:
                 return oa, ob
     raise PdkError(f"{lev1_cell}: rule Mn_b cannot be met: no two operand port columns a Metal4 pitch apart")
-
-
-def _layer_boxes(cell, layer) -> list[tuple]:
-    out = []
-    for p in cell.polygons:
-        if (p.layer, p.datatype) == layer:
-            (x0, y0), (x1, y1) = p.bounding_box()
-            out.append((x0, y0, x1, y1))
-    return out
 
 
 # how far (bit pitches) a port other than an operand may sit from its net's landings
@@ -889,8 +880,9 @@ def summary(m: Macro) -> dict:
     return {"name": m.name, "width_um": m.width, "height_um": m.height, "bit_pitch_um": T.bit_pitch,
             "core_um": list(m.core), "operand_offsets_um": list(m.offsets),
             "tie_reach": {"um": m.tie_reach[0], "row": m.tie_reach[1], "x_um": m.tie_reach[2]},
-            "leaves": [{"inst": p.inst, "cell": p.cell, "x_um": p.x, "pitch": round((p.x - m.core[0]) / T.bit_pitch, 3),
-                        "row": p.row, "rows": p.rows} for p in m.placed if p.cell != "TAP"],
+            "leaves": [{"inst": p.inst, "cell": p.cell, "x_um": p.x, "width_um": p.width,
+                        "pitch": round((p.x - m.core[0]) / T.bit_pitch, 3), "row": p.row, "rows": p.rows}
+                       for p in m.placed if p.cell != "TAP"],
             "trunks": {n: list(trunk_rect([p for p in m.pins if p.net == n], y)) for n, y in sorted(m.trunks.items())},
             "carries": carry_nets(m)}
 

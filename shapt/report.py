@@ -112,23 +112,26 @@ def main(argv=None) -> int:
               "Our New_CD carries a feedback inverter per dynamic node for its keeper (16 transistors "
               "the paper's count leaves out); without them the transistor ratio would be "
               f"{(counts['LEV1_CD'] - 16) / counts['LEV1_DOM']:.2f}.",
-              "Cells wider than the tap pitch carry taps under their rails (no row area).", ""]
+              "Cells wider than the tap pitch, and the leaves on the bit pitch (one pair in each row), carry "
+              "taps under their rails (no row area).", ""]
     lines += ["", "## Abutment array", "",
               "Every cell side by side in three rows (row 1 mirrored: rows share rails), "
-              f"a TAP at each row end and at least every {T.tap_every:g} um; the cells two rows high "
-              f"({', '.join(tall)}) side by side in a "
-              "band of two rows above them (a TAP in each of its rows).", "",
+              f"a TAP at each row end and at least every {T.tap_every:g} um; the cells of several rows "
+              f"({', '.join(tall)}) above them, side by side in a band per height (a TAP in each of "
+              "its rows).", "",
               f"| top | DRC errors | LVS KLayout | LVS netgen |", "|---|---|---|---|",
               f"| array | {_drc('array')} | {_lvs('array', 'klayout')} | {_lvs('array', 'netgen')} |",
               f"| kit_abutment | {_drc('kit_abutment')} | - | - |", "",
               "`kit_abutment`: every cell (TAP too) beside every kit cell a placer or filler step may "
               "put next to it (referenced as they are): the fillers sg13g2_fill_1/2/4/8, the decaps "
               "decap_4/8, the antenna diode antennanp, the ties tiehi/tielo and the logic cells inv_1, "
-              "nand2_1, dfrbp_1 (the kit has no tap cell). Two rows per kit cell, stacked as a "
-              "block's rows (the second mirrored): our cells plain and flipped in x, the kit cell on "
+              "nand2_1, dfrbp_1 (the kit has no tap cell). A block of rows per kit cell (as many as "
+              "the tallest cell, rounded up to a pair), stacked as a block's rows (odd ones mirrored): our cells plain and flipped in x, the kit cell on "
               "both sides of each, so every cell meets every kit neighbour on its left and right in "
-              "all four orientations (N, FN, FS, S); a cell two rows high spans the row pair, with the "
-              "kit cell in both rows on each side. No padding is needed beside our cells.", ""]
+              "all four orientations (N, FN, FS, S); a cell of several rows spans as many rows from the "
+              "pair's lower one, with the kit cell in each of its rows on each side, in every orientation "
+              "its height allows (two rows: all four; three: N and FN, its rails not being symmetric). "
+              "No padding is needed beside our cells.", ""]
     from .tree import VARIANTS, NEXT
     VARIANTS = [*VARIANTS, *NEXT]
     lines += ["## Tiled trees (shapt/macro.py)", "",

@@ -92,7 +92,7 @@ def _flat(name: str, rows: list[Built]) -> gdstk.Cell:
     return cell
 
 
-def _boxes(cell, layer) -> list[tuple[float, float, float, float]]:
+def boxes(cell, layer) -> list[tuple[float, float, float, float]]:
     out = []
     for p in cell.polygons:
         if (p.layer, p.datatype) == layer:
@@ -107,7 +107,7 @@ def _apart(a, b, gap: float) -> bool:
 
 
 def _centres(cell, layer) -> list[tuple[float, float]]:
-    return [((b[0] + b[2]) / 2, (b[1] + b[3]) / 2) for b in _boxes(cell, layer)]
+    return [((b[0] + b[2]) / 2, (b[1] + b[3]) / 2) for b in boxes(cell, layer)]
 
 
 class Rows:
@@ -232,7 +232,7 @@ class Rows:
         y0, y1 = snap(lo - R.Mn_a / 2), snap(hi + R.Mn_a / 2)
         band = (0, snap(lo + R.Mn_a / 2), self.width, snap(hi - R.Mn_a / 2))
         spines = (lo, hi)     # only the clock has Metal2 on these
-        for o in _boxes(self.cell, L.Metal2):
+        for o in boxes(self.cell, L.Metal2):
             if not _apart(band, o, R.Mn_b) and min(abs((o[1] + o[3]) / 2 - y) for y in spines) > 1e-6:
                 raise PdkError(f"{self.name}: rule Mn_b cannot be met: Metal2 at {o} between the clock spines")
         for x in xs:
@@ -254,7 +254,7 @@ class Rows:
         if k % 2 == 0:
             raise PdkError(f"{self.name}: a spine link joins an odd row's spine to the next row's")
         ya, yb = self.spine_y(k), self.spine_y(k + 1)
-        m3_other = _boxes(self.cell, L.Metal3)
+        m3_other = boxes(self.cell, L.Metal3)
         for v in (2, 3):
             self.cuts.setdefault(v, [])
         for v, lay in ((2, L.Via2), (3, L.Via3)):
@@ -289,7 +289,7 @@ class Rows:
         """Join the rails of net at ys (rows of their own wells) by one Metal4 line, a Via1 /
         Via2 / Via3 stack on each rail (Metal2 and Metal3 pieces of Mn_d area along it), at the
         leftmost x away from the in-cell taps where it keeps the rules."""
-        m2_other, m3_other = _boxes(self.cell, L.Metal2), _boxes(self.cell, L.Metal3)
+        m2_other, m3_other = boxes(self.cell, L.Metal2), boxes(self.cell, L.Metal3)
         v1_other = _centres(self.cell, L.Via1)
         for v, lay in ((2, L.Via2), (3, L.Via3)):
             self.cuts.setdefault(v, [])

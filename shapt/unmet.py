@@ -408,6 +408,33 @@ def mc_energy_w(files, cells: list[str]) -> Measured:
                     + (f"; no energy mu+3sigma for {', '.join(lack)}" if lack else ""))
 
 
+@reader("BK32_DOM", "BK32_MIX", "BK64_DOM", "BK64_MIX", "HC32_DOM", "HC32_MIX")   # shapt.tree's six
+def leaves_off_pitch(files) -> Measured:
+    """Over the macros (out/macro/NAME.json, one role each, shapt.macro.summary): the tree
+    leaves not on the bit pitch (x from the core's left edge or width not a whole number of
+    bit pitches) and the rows past LU_a (their farthest point from a tie, tie_reach, above it)."""
+    from shapt import cells
+    from shapt.template import T
+    off, why = 0, []
+    for role, f in files.items():
+        d = _json(f)
+        try:
+            pitch, core0, reach = float(d["bit_pitch_um"]), float(d["core_um"][0]), float(d["tie_reach"]["um"])
+            leaves = [(lf["inst"], float(lf["x_um"]), float(lf["width_um"])) for lf in d["leaves"]
+                      if cells.base(lf["cell"]) in cells.LEAVES]
+        except (KeyError, TypeError, ValueError, IndexError) as e:
+            raise NotMeasured(f"{_rel(f)}: no leaf placement ({e})") from None
+        if not leaves:
+            raise NotMeasured(f"{_rel(f)}: no tree leaf placed")
+        whole = lambda v: abs(v / pitch - round(v / pitch)) < 1e-6
+        bad = [i for i, x, w in leaves if not (whole(x - core0) and whole(w))]
+        if reach > T.tap_every + 1e-9:
+            bad.append(f"a row {reach} um from a tie")
+        off += len(bad)
+        why += [f"{role}: {b}" for b in bad[:2]]
+    return Measured(off, f"{off} off the pitch" + (f" ({'; '.join(why[:3])})" if why else ""))
+
+
 def liberty_inputs(text: str) -> set[tuple[str, str]]:
     """{(cell, input pin)} of a Liberty text: the pins whose block says direction : input."""
     from shapt.views import rowcheck

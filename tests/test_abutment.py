@@ -4,6 +4,7 @@ placer or filler step may put beside it on its left and on its right, in each of
 four orientations a block gives it (N, FN in a row not mirrored; FS, S in a mirrored
 row).  And the kit DRC catches the old cell edge: with the VSS pSD band taken out of
 our cell, a kit sg13g2_fill_1 beside it raises pSD.k; with the band, 0 errors."""
+import functools
 import math
 import re
 
@@ -40,7 +41,7 @@ def kit_neighbours() -> set[str]:
 
 def placements(top: gdstk.Cell):
     """(cell name, orientation, x0, x1, y0, rows) of every reference of top, its footprint
-    read from the referenced cell's prBoundary (rows: 1, or 2 for a cell of shapt.tall)."""
+    read from the referenced cell's prBoundary (rows: 1, or more for a cell of shapt.tall)."""
     out = []
     for r in top.references:
         q = round(r.rotation / (math.pi / 2)) % 4
@@ -52,21 +53,23 @@ def placements(top: gdstk.Cell):
         x0, y0 = min(b[0][0] for b in boxes), min(b[0][1] for b in boxes)
         x1, y1 = max(b[1][0] for b in boxes), max(b[1][1] for b in boxes)
         k = round((y1 - y0) / T.H)
-        assert k in (1, 2) and abs(y1 - y0 - k * T.H) < EPS, f"{r.cell.name}: footprint not one or two rows high"
+        assert k >= 1 and abs(y1 - y0 - k * T.H) < EPS, f"{r.cell.name}: footprint not whole rows high"
         out.append((r.cell.name, o, x0, x1, y0, k))
     return out
 
 
 def abutments(top: gdstk.Cell) -> set[tuple]:
     """(our cell, its orientation, side, kit cell) for every kit cell abutting one of
-    ours in the same row -- in each row it spans, for a cell two rows high.  Every
+    ours in the same row -- in each row it spans, for a cell of several rows.  Every
     placement sits in a row of the block's stacking (row k at y = k H, mirrored when k is
-    odd); a cell two rows high starts on an even row (VSS below), in any orientation."""
+    odd); a cell of several rows starts on an even row (VSS below), in an orientation its
+    height allows (tile.tall_orients)."""
     rows: dict[int, list] = {}
     height = {}
     for name, o, x0, x1, y0, n in placements(top):
         k = round(y0 / T.H)
-        assert abs(y0 - k * T.H) < EPS and (k % 2 == 0 if n == 2 else MIRRORED[o] == (k % 2 == 1)), (name, o, y0)
+        assert abs(y0 - k * T.H) < EPS and (k % 2 == 0 and o in tile.tall_orients(n) if n > 1
+                                            else MIRRORED[o] == (k % 2 == 1)), (name, o, y0)
         height[name] = n
         for j in range(n):
             rows.setdefault(k + j, []).append((x0, x1, name, o, j))
@@ -83,8 +86,15 @@ def abutments(top: gdstk.Cell) -> set[tuple]:
     return {key for key, js in seen.items() if js == set(range(height[key[0]]))}
 
 
+@functools.lru_cache(maxsize=None)
+def orients(cell: str) -> tuple[str, ...]:
+    """The orientations a cell is placed in: all four, or those its height allows."""
+    rows = cells.get(cell).rows
+    return tuple(MIRRORED) if rows == 1 else tile.tall_orients(rows)
+
+
 def missing(top: gdstk.Cell) -> set[tuple]:
-    want = {(c, o, side, k) for c in cells.CELLS for o in MIRRORED
+    want = {(c, o, side, k) for c in cells.CELLS for o in orients(c)
             for side in ("left", "right") for k in kit_neighbours()}
     return want - abutments(top)
 

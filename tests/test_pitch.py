@@ -19,7 +19,6 @@ from __future__ import annotations
 import ast
 import json
 import math
-import re
 from pathlib import Path
 
 import pytest
@@ -29,6 +28,7 @@ from shapt import macro, tree
 from shapt.pdk import PdkError
 from shapt.rules import R, snap
 from shapt.template import RADIX, T
+from shapt.views import rowcheck
 
 ROOT = Path(__file__).resolve().parents[1]
 NAMES = [*tree.VARIANTS, *tree.NEXT]
@@ -68,25 +68,16 @@ def test_upper_leaves_over_the_groups_they_read(name):
     assert all(a[1] <= b[0] + 1e-6 for a, b in zip(spans, spans[1:]))
 
 
-def lef_ports(text: str) -> dict[str, tuple]:
-    out, cur = {}, None
-    for line in text.splitlines():
-        m = re.match(r"\s*PIN (\S+)", line)
-        if m:
-            cur = m.group(1)
-            continue
-        m = re.match(r"\s*RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", line)
-        if m and cur and cur not in out:
-            out[cur] = tuple(float(v) for v in m.groups())
-        if line.strip().startswith("END ") and cur and line.split()[1] == cur:
-            cur = None
-    return out
+def lef_ports(text: str, name: str) -> dict[str, tuple]:
+    """{pin: its first Metal4 RECT} of the macro's LEF (shapt.views.rowcheck.parse_lef)."""
+    pins = rowcheck.parse_lef(text)[name]["pins"]
+    return {p: layers["Metal4"][0] for p, layers in pins.items() if "Metal4" in layers}
 
 
 @pytest.mark.parametrize("name", NAMES)
 def test_operand_ports_at_bit_times_pitch(name):
     s = summary(name)
-    ports = lef_ports(require_product(ROOT / "out" / "lef" / f"{name}.lef", "make gds").read_text())
+    ports = lef_ports(require_product(ROOT / "out" / "lef" / f"{name}.lef", "make gds").read_text(), name)
     core0 = s["core_um"][0]
     for i in range(tree.describe(name).width):
         for op, off in zip("ab", s["operand_offsets_um"]):

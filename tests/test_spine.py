@@ -40,12 +40,14 @@ def test_ci_spine_agrees_with_the_committed_run():
         assert r["load_per_buffer_ff"] == pytest.approx(S.figure(full)[cor]["load_per_buffer_ff"], rel=S.REGEN_TOL)
 
 
-def test_ci_ran_the_reduced_spine():
+def test_ci_ran_the_spine_or_its_exact_reduction():
+    """CI runs one buffer and one leaf where the spine is that many times one buffer with one leaf
+    (S.reducible), else the whole spine."""
     ci = ci_result()
     the = next(sp for sp in ci["spines"] if (sp["tree"], sp["net"]) == (ci["spine"]["tree"], ci["spine"]["net"]))
-    assert S.reducible(the)
     assert the["per_buffer_ff"] == max(sp["per_buffer_ff"] for sp in ci["spines"])
-    assert all(r["buffers_simulated"] == 1 and r["leaves_simulated"] == 1 for r in S.figure(ci).values())
+    want = (1, 1) if S.reducible(the) else (the["buffers"], len(the["leaves"]))
+    assert all((r["buffers_simulated"], r["leaves_simulated"]) == want for r in S.figure(ci).values())
 
 
 @pytest.mark.parametrize("case", ["spine", "rated", "before"])

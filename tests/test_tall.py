@@ -45,7 +45,7 @@ def rows():
 
 
 def _boxes(cell, layer):
-    return tall._boxes(cell, layer)
+    return tall.boxes(cell, layer)
 
 
 def test_two_rows_flat_and_railed():

@@ -91,8 +91,9 @@ def test_wire_c_lumped_on_every_net():
 
 def test_sized_netlist_is_the_tree_with_other_cells():
     choice = {"L1_0": "LEV1_CD_X4", "L2_hi": "LEV2_DOM_X4"}
-    t = S.variant(BK, choice, clkbuf="CLKBUF")
-    assert [(i, p) for i, _c, p in t.insts] == [(i, p) for i, _c, p in BK.insts]
+    t = S.variant(BK, choice)
+    leaves = lambda tr: [(i, p) for i, _c, p in tr.insts if not i.startswith("CB")]
+    assert leaves(t) == leaves(BK)
     cell = {i: c for i, c, _ in t.insts}
     assert cell["L1_0"] == "LEV1_CD_X4" and cell["L2_hi"] == "LEV2_DOM_X4" and cell["L3_lo"] == "LEV3_CD"
     text = S.netlist(t, zero_wires(), "test")
@@ -132,14 +133,24 @@ def test_series_fingers_are_not_merged():
 
 def test_clock_buffer_is_a_parameter():
     t = S.variant(BK, {}, clkbuf="CLKBUF_BIG")
-    assert {c for i, c, _ in t.insts if i.startswith("CB_")} == {"CLKBUF_BIG"}
+    assert {c for i, c, _ in t.insts if i.startswith("CB")} == {"CLKBUF_BIG"}
+
+
+def test_sized_leaves_get_their_bands_buffers():
+    """The band buffers follow the leaves' clock load: all X4 LEV1 leaves need more than the X1's."""
+    x1 = S.variant(BK, {})
+    x4 = S.variant(BK, {i: "LEV1_CD_X4" for i, c, _ in BK.insts if c == "LEV1_CD"})
+    n = lambda t: sum(1 for i in t.bands[0] if i.startswith("CB"))
+    assert n(x4) > n(x1) >= 1
 
 
 def test_clock_load_per_buffer():
-    cl = S.clock_loads(S.variant(BK, {}), zero_wires(ck0=80.0))
+    t = S.variant(BK, {})
+    cl = S.clock_loads(t, zero_wires(ck0=80.0))
     pins = 8 * S.pin_c_ff("LEV1_CD", "clk")
-    assert cl["ck0"]["buffers"] == 8
-    assert cl["ck0"]["per_buffer_ff"] == pytest.approx((80.0 + pins) / 8, abs=0.01)
+    n = sum(1 for i in t.bands[0] if i.startswith("CB"))
+    assert cl["ck0"]["buffers"] == n
+    assert cl["ck0"]["per_buffer_ff"] == pytest.approx((80.0 + pins) / n, abs=0.01)
 
 
 # ------------------------------------------------------------------ the unmet reader

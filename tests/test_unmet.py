@@ -115,6 +115,33 @@ def set_compare(case, shapt_delay=None, shapt_energy=None):
     f.write_text(json.dumps(d))
 
 
+def set_macro(case, name, leaf_x=None, reach=None):
+    f = case / f"{name}.json"
+    d = json.loads(f.read_text())
+    if leaf_x:
+        next(lf for lf in d["leaves"] if lf["inst"] == leaf_x[0])["x_um"] = leaf_x[1]
+    if reach is not None:
+        d["tie_reach"]["um"] = reach
+    f.write_text(json.dumps(d))
+
+
+def test_a_macro_past_lu_a_is_off_the_pitch(case):
+    """The same figure's other term: a macro whose farthest point is one grid step past LU_a."""
+    set_macro(case, "HC32_DOM", reach=20.005)
+    r = rows(case)["leaves_pitch_matched"]
+    assert not r.met and "from a tie" in r.measured
+
+
+@pytest.mark.parametrize("key", ["leaves", "tie_reach", "core_um"])
+def test_a_macro_summary_without_a_field_is_not_measured(case, key):
+    f = case / "BK64_MIX.json"
+    d = json.loads(f.read_text())
+    del d[key]
+    f.write_text(json.dumps(d))
+    r = rows(case)["leaves_pitch_matched"]
+    assert not r.met and r.measured.startswith("not measured")
+
+
 def set_lef_width(case, name, w):
     f = case / f"{name}.lef"
     f.write_text(f.read_text().replace("SIZE 55.000", f"SIZE {w:.3f}").replace("SIZE 100.000", f"SIZE {w:.3f}"))
@@ -317,12 +344,16 @@ EDGES = {
                      lambda c: set_row(c, ROW_SHAPT, '"0.15, 0.15"', '"0.1502, 0.1502"')),
     "row_fa_area": (lambda c: None,
                     lambda c: set_row(c, ROW_SHAPT, "area : 57.6;", "area : 57.65;")),
+    # every leaf on the pitch, each macro's farthest point LU_a (20 um) from a tie; then one
+    # leaf a grid step off the pitch, or one macro's farthest point a grid step past LU_a
+    "leaves_pitch_matched": (lambda c: None,
+                             lambda c: set_macro(c, "BK32_MIX", leaf_x=("L3_lo", 41.285))),
     "ci_time": (lambda c: set_ci_time(c, 3600, nproc=8),                # 60 min on any machine
                 lambda c: set_ci_time(c, 3606, nproc=8)),
     "ci_time_2core": (lambda c: set_ci_time(c, 3600),                   # 60 min on 2 cores
                       lambda c: set_ci_time(c, 3606)),
 }
-UNBUILT = {"leaves_pitch_matched", "tree_liberty",
+UNBUILT = {"tree_liberty",
            "liberty_signoff", "liberty_independent_bench", "lvs_size_port_faults",
            "block_constraints", "fault_opens", "checks_fail_closed", "one_solver_setting", "gates_just_past",
            "minmax_both_orders", "independent_bench"}

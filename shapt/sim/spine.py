@@ -51,7 +51,6 @@ from __future__ import annotations
 import argparse
 import functools
 import json
-import math
 import sys
 import time
 from pathlib import Path
@@ -132,10 +131,6 @@ def spines(t: tree.Tree) -> list[dict]:
                     "leaves": leaves, "length_um": round(core, 3),
                     "tap_um": round(max(0.0, core - sum(_built(c).width for c in leaves)), 3)})
     return out
-
-
-def _built_name(t: tree.Tree, inst: str) -> str:
-    return next(c for i, c, _p in t.insts if i == inst)
 
 
 # ------------------------------------------------------------------ wire C per um

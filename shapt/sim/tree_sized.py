@@ -482,7 +482,7 @@ def main(argv=None) -> int:
     ap.add_argument("--random", type=int, default=20,
                     help="random vectors (-1: the critical vector and all zeros; -2: the critical vector)")
     ap.add_argument("--seed", type=int, default=1)
-    ap.add_argument("--clkbuf", default=CLKBUF, help="the clock buffer cell before every leaf")
+    ap.add_argument("--clkbuf", default=CLKBUF, help="the clock buffer cell of every band (as many as its load needs)")
     ap.add_argument("--beside-clkbuf", nargs="*", default=[],
                     help="also the sized tree with these clock buffers (first corner only)")
     ap.add_argument("-j", type=int, default=bench.JOBS)

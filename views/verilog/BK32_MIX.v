@@ -99,26 +99,17 @@ module BK32_MIX (
   wire PP27;
   wire ck0;
   wire ck1;
-  CLKBUF CB_L1_0 (.A(clk), .CK(ck0), .VDD(VDD), .VSS(VSS));
+  CLKBUF_X4 CB0_0 (.A(clk), .CK(ck0), .VDD(VDD), .VSS(VSS));
+  CLKBUF_X4 CB1_0 (.A(clk), .CK(ck1), .VDD(VDD), .VSS(VSS));
   LEV1_CD L1_0 (.a0(a0), .a1(a1), .a2(a2), .a3(a3), .b0(b0), .b1(b1), .b2(b2), .b3(b3), .clk(ck0), .GP(GP_0), .GG(c4), .VDD(VDD), .VSS(VSS));
-  CLKBUF CB_L1_1 (.A(clk), .CK(ck0), .VDD(VDD), .VSS(VSS));
   LEV1_CD L1_1 (.a0(a4), .a1(a5), .a2(a6), .a3(a7), .b0(b4), .b1(b5), .b2(b6), .b3(b7), .clk(ck0), .GP(GP_1), .GG(GG_1), .VDD(VDD), .VSS(VSS));
-  CLKBUF CB_L1_2 (.A(clk), .CK(ck0), .VDD(VDD), .VSS(VSS));
   LEV1_CD L1_2 (.a0(a8), .a1(a9), .a2(a10), .a3(a11), .b0(b8), .b1(b9), .b2(b10), .b3(b11), .clk(ck0), .GP(GP_2), .GG(GG_2), .VDD(VDD), .VSS(VSS));
-  CLKBUF CB_L1_3 (.A(clk), .CK(ck0), .VDD(VDD), .VSS(VSS));
   LEV1_CD L1_3 (.a0(a12), .a1(a13), .a2(a14), .a3(a15), .b0(b12), .b1(b13), .b2(b14), .b3(b15), .clk(ck0), .GP(GP_3), .GG(GG_3), .VDD(VDD), .VSS(VSS));
-  CLKBUF CB_L1_4 (.A(clk), .CK(ck0), .VDD(VDD), .VSS(VSS));
   LEV1_CD L1_4 (.a0(a16), .a1(a17), .a2(a18), .a3(a19), .b0(b16), .b1(b17), .b2(b18), .b3(b19), .clk(ck0), .GP(GP_4), .GG(GG_4), .VDD(VDD), .VSS(VSS));
-  CLKBUF CB_L1_5 (.A(clk), .CK(ck0), .VDD(VDD), .VSS(VSS));
   LEV1_CD L1_5 (.a0(a20), .a1(a21), .a2(a22), .a3(a23), .b0(b20), .b1(b21), .b2(b22), .b3(b23), .clk(ck0), .GP(GP_5), .GG(GG_5), .VDD(VDD), .VSS(VSS));
-  CLKBUF CB_L1_6 (.A(clk), .CK(ck0), .VDD(VDD), .VSS(VSS));
   LEV1_CD L1_6 (.a0(a24), .a1(a25), .a2(a26), .a3(a27), .b0(b24), .b1(b25), .b2(b26), .b3(b27), .clk(ck0), .GP(GP_6), .GG(GG_6), .VDD(VDD), .VSS(VSS));
-  CLKBUF CB_L1_7 (.A(clk), .CK(ck0), .VDD(VDD), .VSS(VSS));
   LEV1_CD L1_7 (.a0(a28), .a1(a29), .a2(a30), .a3(a31), .b0(b28), .b1(b29), .b2(b30), .b3(b31), .clk(ck0), .GP(GP_7), .GG(GG_7), .VDD(VDD), .VSS(VSS));
-  CLKBUF CB_L3_lo (.A(clk), .CK(ck1), .VDD(VDD), .VSS(VSS));
   LEV3_CD L3_lo (.P0(GP_0), .P1(GP_1), .P2(GP_2), .P3(GP_3), .G0(c4), .G1(GG_1), .G2(GG_2), .G3(GG_3), .clk(ck1), .PP(PP15), .c8(c8), .c12(c12), .c16(c16), .VDD(VDD), .VSS(VSS));
-  CLKBUF CB_L3_hi (.A(clk), .CK(ck1), .VDD(VDD), .VSS(VSS));
   LEV3_CD L3_hi (.P0(PP15), .P1(GP_4), .P2(GP_5), .P3(GP_6), .G0(c16), .G1(GG_4), .G2(GG_5), .G3(GG_6), .clk(ck1), .PP(PP27), .c8(c20), .c12(c24), .c16(c28), .VDD(VDD), .VSS(VSS));
-  CLKBUF CB_L2_hi (.A(clk), .CK(ck1), .VDD(VDD), .VSS(VSS));
   LEV2_DOM L2_hi (.P0(GP_4), .P1(GP_5), .P2(GP_6), .P3(GP_7), .G0(GG_4), .G1(GG_5), .G2(GG_6), .G3(GG_7), .clk(ck1), .GGP(GP16), .GGG(GG16), .VDD(VDD), .VSS(VSS));
 endmodule

@@ -96,48 +96,59 @@ Build products stay in `out/` (git-ignored).
 
 | cell | what |
 |---|---|
-| TAP | n-tap under VDD, p-tap under VSS; all other cells are tapless |
+| TAP | n-tap under VDD, p-tap under VSS; the row cells are tapless (the leaves carry a tap pair in each row) |
 | INV_X1, INV_X2, INV_X4 | static inverters |
 | CLKBUF | 1x -> 4x inverter pair, FO4 per stage; output on the clock spine |
 | CLKBUF_X4 | 4x -> 16x, rated 64 INV_X1 inputs (~170 fF): a spine of sized leaves from one buffer |
 | BUF_X1, BUF_X2, BUF_X4, BUF_X8 | data buffers (Y = A): 1 -> 1, 1 -> 2, 2 -> 4, 3 -> 8 fingers of the INV_X1 pair; no clock net, the resizer's buffers (CLKBUF stays the clock cell) |
 | DOM_OR2, DOM_AND2 | footed domino gates with keeper (the paper's Figure 2a-b, Section 3.1) |
-| LEV1_DOM | conventional domino LEV1 (equation (1), Section 2): footed OR2/AND2 per bit, footless AND4 (GP) and Manchester OR-AND (GG), 10 dynamic nodes |
-| LEV1_CD | the paper's New_CD LEV1 (equation (5), Figure 5, Section 3.2): 4 footed dynamic nodes, static NOR2 (GP) and OAI21 (GG) |
-| LEV2_DOM | domino LEV2 (equation (2), Section 2), footless |
-| LEV3_DOM | domino LEV3 (equations (3)-(4), Section 2), footless, for the all-domino tree |
-| LEV3_CD | domino-compound LEV3 with the c8/c12 branch (equations (3)-(4); Figure 4, Section 3.1), footless |
-| LEV1_DOM_X4, LEV1_CD_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4 | the same leaves sized by logical effort for 30 fF on every output (`shapt/sizing.py`), wide devices in fingers joined in poly; LEV1_CD_X4 two rows high (`shapt/tall.py`) |
+| LEV1_DOM | conventional domino LEV1 (equation (1), Section 2): footed OR2/AND2 per bit, footless AND4 (GP) and Manchester OR-AND (GG), 10 dynamic nodes; 4 bit pitches on 3 rows |
+| LEV1_CD | the paper's New_CD LEV1 (equation (5), Figure 5, Section 3.2): 4 footed dynamic nodes, static NOR2 (GP) and OAI21 (GG); 4 bit pitches on 2 rows |
+| LEV2_DOM | domino LEV2 (equation (2), Section 2), footless; 3 bit pitches |
+| LEV3_DOM | domino LEV3 (equations (3)-(4), Section 2), footless, for the all-domino tree; 5 bit pitches |
+| LEV3_CD | domino-compound LEV3 with the c8/c12 branch (equations (3)-(4); Figure 4, Section 3.1), footless; 6 bit pitches |
+| LEV1_DOM_X4, LEV1_CD_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4 | the same leaves sized by logical effort for 30 fF on every output (`shapt/sizing.py`), wide devices in fingers joined in poly; LEV1_CD_X4 two rows high (`shapt/tall.py`); not yet on the bit pitch (the macros use the X1 leaves) |
 
 A leaf's name is its X1 drive (minimum devices); `LEAF_X4` is sized by `shapt/sizing.py`
 (stage effort 3, `python3 -m shapt.sizing` prints the table, `--cdl LEAF_X4` writes its CDL from the
 drive's layout description: not a schematic written by hand, unmet row `drive_cdl_by_hand`).
 LEV1_CD_X4 is two template rows high (its fingered pull-downs need more tracks than a row has:
-`docs/sizing.md`). Sizing rationale: `docs/sizing.md`. Rated clock cycle: 2 ns at tt, 4 ns at ss (half
+`docs/sizing.md`). The X1 leaves are drawn to the bit pitch (`docs/template.md`, "The bit pitch"). Sizing rationale: `docs/sizing.md`. Rated clock cycle: 2 ns at tt, 4 ns at ss (half
 precharge, half evaluate), `shapt/sim/bench.py` `CORNERS`. Logic model shared by every check: `shapt/model.py`.
 
 ## Tree macros (`shapt/macro.py`)
 
-One description per tree (`shapt/tree.py`): instances, nets, the floorplan (row 0: the LEV1 leaves;
-row 1, mirrored on the shared VDD rail: LEV2/LEV3), and a CLKBUF before every leaf. The tiler
-places the rows (TAPs by the latch-up policy; upper-row leaves above the LEV1s they read, gaps
-filled with TAPs) and draws each row's Metal2 clock spine from its first clocked cell to its last
-(a cell's own spine stops short of its edges, so cells join no clock by abutment alone). Routing uses the
-two layers the leaves leave free: every leaf pin has one Metal3 landing (the cell router,
-a CP-SAT model in `shapt/stack.py`, reserves it; it also keeps the dynamic nodes' tracks apart from
-other nets' where a track is free), a Via3 starts a vertical Metal4 branch, each
-multi-pin net gets one Metal5 trunk; inputs leave on Metal4 at the bottom edge, outputs at the top;
-VDD/VSS are Metal4 straps with via stacks to the rails. The LEF is `CLASS BLOCK` with those pins
-and OBS on Metal1..Metal5.
+One description per tree (`shapt/tree.py`): instances, nets, and two bands of leaves (the LEV1
+leaves; the LEV2/LEV3 leaves), each band on one clock spine driven by as many CLKBUF_X4s as its
+clock load needs (each at most its load at 2 FO4: `reports/clkbuf.json`; the leaves' clock
+pins from `reports/cells_timing.md`). The macros are tiled on the bit pitch (`T.bit_pitch`,
+4.80 um = 10 sites, the same in every tree; `docs/template.md`):
+
+- every leaf is a whole number of bit pitches wide (`shapt/tall.py` `on_pitch`): LEV1_DOM 4
+  pitches on 3 rows, LEV1_CD 4 on 2, LEV2_DOM 3, LEV3_DOM 5, LEV3_CD 6 on one row, each row
+  with its own tap pair;
+- LEV1 group g sits at x = core + 4g pitches (band 0, from row 0); each upper leaf in the row
+  above, over the LEV1 groups it reads;
+- operand ports a_i / b_i on the bottom edge at x = core + i pitch + a fixed offset per tree
+  (the LEF gives them; `out/macro/NAME.json` the offsets), the clock on the bottom edge in the
+  clock column at the left end (the bands' CLKBUF_X4s between TAPs), the carries and the other
+  outputs on the top edge;
+- routing over the leaves on Metal4 (vertical branches from each pin's Metal3 landing) and
+  Metal5 (one trunk per net that is not one straight Metal4 line), around the leaves' own
+  Metal4 straps; a carry's trunk keeps the tracks beside it free of every other trunk but the
+  operands'; VDD / VSS are Metal4 straps over the end TAP columns with TopMetal1 pads over
+  them (a block's top-metal grid lands there). The LEF is `CLASS BLOCK` with those pins and
+  OBS on Metal1..Metal5;
+- every point of every row lies within LU_a (20 um) of a tie (the tiler raises otherwise).
 
 | macro | bits | leaves | W x H (um) |
 |---|---|---|---|
-| BK32_DOM | 32 | LEV1_DOM x8, LEV3_DOM x2, LEV2_DOM | 366.72 x 7.56 |
-| BK32_MIX | 32 | LEV1_CD x8, LEV3_CD x2, LEV2_DOM | 263.04 x 7.56 |
-| BK64_DOM | 64 | LEV1_DOM x16, LEV3_DOM x5, LEV2_DOM x3 | 731.52 x 7.56 |
-| BK64_MIX | 64 | LEV1_CD x16, LEV3_CD x5, LEV2_DOM x3 | 524.16 x 7.56 |
-| HC32_DOM | 32 | LEV1_DOM x8, LEV3_DOM x3, LEV2_DOM (Han-Carlson) | 366.72 x 7.56 |
-| HC32_MIX | 32 | LEV1_CD x8, LEV3_CD x3, LEV2_DOM (Han-Carlson) | 263.04 x 7.56 |
+| BK32_DOM | 32 | LEV1_DOM x8, LEV3_DOM x2, LEV2_DOM | 171.84 x 15.12 |
+| BK32_MIX | 32 | LEV1_CD x8, LEV3_CD x2, LEV2_DOM | 171.84 x 11.34 |
+| BK64_DOM | 64 | LEV1_DOM x16, LEV3_DOM x5, LEV2_DOM x3 | 325.44 x 15.12 |
+| BK64_MIX | 64 | LEV1_CD x16, LEV3_CD x5, LEV2_DOM x3 | 325.44 x 11.34 |
+| HC32_DOM | 32 | LEV1_DOM x8, LEV3_DOM x3, LEV2_DOM (Han-Carlson) | 171.84 x 15.12 |
+| HC32_MIX | 32 | LEV1_CD x8, LEV3_CD x3, LEV2_DOM (Han-Carlson) | 171.84 x 11.34 |
 
 The Han-Carlson trees (radix 4, the paper's Figure 1a, Section 2) use no new leaf: the odd group carries
 c8/c16/c24/c32 come from a Kogge-Stone step over overlapping windows (LEV3 over groups 0..3,

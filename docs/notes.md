@@ -416,3 +416,49 @@ could not see it either.
   LayoutToNetlist with the kit's connectivity from diffusion to Metal5. The planted fault
   `spine_to_edge` (tests/test_abutnets.py) draws CLKBUF's spine out to both edges (joins:
   caught) and to one grid step short of them (no join: passes), on each side.
+
+## Trees on the bit pitch (`shapt/tall.py` `on_pitch`, `shapt/macro.py`)
+
+The tiler before this change put every leaf in one of two rows, a CLKBUF before each, and
+routed over them (BK32_MIX 263.04 x 7.56 um, worst carry 2144 ps = 27.4 FO4 at tt,
+79894e5). The pitch-matched tiler of an earlier session (branch `pitch-trees`, e70f39f)
+never reached main and was not in this checkout; this one was written again from its
+closing note, keeping its choices where the note gives them:
+
+- **The bit pitch** is 10 sites, 4.80 um (`T.bit_pitch`): LEV1_DOM's first row needs 40 sites
+  (bits 0 and 1), so 9 sites a bit does not fit it (`docs/template.md`, "The bit pitch").
+- **Leaves on the pitch.** `shapt/tall.py` stacks any number of rows (row 2 on the shared VSS
+  rail, its clock spine joined to row 1's by a Metal4 line with a Via2 / Via3 stack on each
+  spine; the VDD rails of a cell of three rows, which sit in NWells of their own, joined by a
+  Metal4 line with a via stack on each). `on_pitch` builds every row at the leaf's width with
+  one tap pair and raises, naming the pitch, when a row needs more. LEV1_CD: bits 1..0 |
+  bits 3..2 and the output gates (nP10, nG10 on straps), 25 | 35 sites; LEV1_DOM: bits 0-1 |
+  bit 2 | bit 3 and the heads (xGP_2, n2, xGP_1, n1 on straps), 40 | 21 | 26 sites; LEV2_DOM,
+  LEV3_DOM, LEV3_CD one row each, 3, 5 and 6 pitches (`tall.fit_pitch`: the fewest pitches
+  that hold the row). The straps and links of a leaf on the pitch leave every pin's Metal3
+  landing a clear Metal4 column down to the leaf's bottom edge (an input) or up to its top
+  (an output); without that rule a strap of LEV1_CD lay over its GP landing and the tiler
+  found no branch for it.
+- **The floorplan.** Band 0: LEV1 group g at core + 4g pitches; band 1, one row above: each
+  upper leaf centred over the LEV1 groups it reads (or, reading none, over the leaves it reads),
+  on the pitch grid, pushed aside only by a neighbour; TAPs fill the gaps; a clock column at
+  the left end (TAP | CLKBUF_X4 | TAP per row, TAPs where a row has no buffer) and a TAP column
+  at the right end carry the VSS and VDD straps. MIX is 3 rows high (11.34 um), DOM 4
+  (15.12 um); both 171.84 um wide at 32 bits (17.28 + 32 x 4.80 + 0.96).
+- **The clock**: one spine per band, driven by ceil(load / 164.3 fF) CLKBUF_X4s, load = the
+  band's leaves' C_clk at tt (`reports/cells_timing.md`) + the track over one row of the core
+  (`reports/clkbuf.json`, 0.087 fF/um); 164.3 fF is CLKBUF_X4's load at 2 FO4 at ss, the
+  lower of tt and ss (`reports/clkbuf.md`). BK32_MIX: 1 + 1 buffers, BK32_DOM and HC32_DOM:
+  2 + 1, BK64_DOM 3 + 1, BK64_MIX 2 + 1.
+- **Routing.** Operand ports a_i / b_i at core + i pitch + one offset pair per tree (the
+  offsets whose Metal4 columns clear the LEV1 leaf's own Metal4 over its lowest row and pass
+  the fewest other landings there: MIX +2.305 / +1.180 um, DOM +1.955 / +2.430 um). Each
+  net is routed alone, carries first, then the other nets, the operands last: one straight
+  Metal4 line where its pins share an x, else a Metal5 trunk on the free track of least
+  branch length on which every branch finds room (the pins with the fewest free x first).
+  A net that finds no room takes up the nets whose Metal4 crosses its landings (each at
+  most `RIPUPS` times) and they are routed again after it. Two lines of one net closer than
+  Mn_b are a notch (M4.b), and two cuts of one net closer than Vn_b break V4.b: the board
+  holds a net's own shapes to the rules too (the first DRC of BK32_DOM had 9 M4.b and 9 V4.b
+  markers from two branches of one net 0.385 um apart on one trunk).
+

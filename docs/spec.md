@@ -111,7 +111,11 @@ nanometer technologies* ("the paper"); its table values live in one fixture,
   the template (`T.bit_pitch`), operand pins of bit i at x = i x pitch (+ a fixed offset), the
   same pitch in every tree, each upper leaf over the bits it reads, trunks as short as the
   tree allows, carry trunks that run side by side shielded or spaced, taps within the kit's
-  LU rules (unmet `leaves_pitch_matched`).
+  LU rules (`leaves_pitch_matched`: no leaf of the six macros off the pitch, no row past
+  LU_a; tests/test_pitch.py holds each term, the tie reach and the carry spacing just at and
+  just past their limits).  Each band of leaves (the LEV1 ones, the upper ones) has one clock
+  spine, driven by as many CLKBUF_X4s as its clock load needs (each at most the load at
+  which it takes 2 FO4, §2.5).
 - §3.3 Figures, extracted (Magic C) with 0.4 fF on every carry, the worst carry over the
   vectors of §6.3, in FO4 at the same corner:
 
