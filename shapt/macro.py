@@ -8,9 +8,9 @@ mirrored, neighbours sharing a rail):
   - band 1, one row above: each upper leaf over the LEV1 groups it reads (their middle,
     on the pitch grid; a leaf that reads no LEV1 output sits over those of the leaves it
     reads), the gaps filled with TAPs;
-  - the clock column at the left end: in each band the band's CLKBUF_X4s (shapt.tree
-    clock_bands: as many as its load needs) between two TAPs, TAPs in its other rows; a
-    TAP column at the right end.  Each row's Metal2 clock spine is drawn from its first
+  - the clock column at the left end: each band's CLKBUF_X4s (shapt.tree clock_bands: as
+    many as its load needs) over the band's rows in turn, side by side where a row holds
+    more than one, between TAPs (TAPs fill a row with fewer); a TAP column at the right end.  Each row's Metal2 clock spine is drawn from its first
     clocked cell to its last (a cell's own spine stops short of its edges); the rows of a
     leaf of several rows are joined inside it, so each band is one spine.
 
@@ -135,12 +135,13 @@ def upper_targets(t, lev1_x: dict[str, float], group_w: float) -> dict[str, floa
     def target(i, seen=()):
         if i in out:
             return out[i]
-        lev1 = [lev1_x[j] + group_w / 2 for j in reads[i] if j in lev1_x]
+        ins = sorted(reads[i])          # one order: the mean is the same float every run
+        lev1 = [lev1_x[j] + group_w / 2 for j in ins if j in lev1_x]
         if not lev1:
-            lev1 = [target(j, seen + (i,)) for j in reads[i] if j in upper and j not in seen]
+            lev1 = [target(j, seen + (i,)) for j in ins if j in upper and j not in seen]
         if not lev1:
             raise PdkError(f"{t.name}: upper leaf {i} reads no leaf")
-        out[i] = sum(lev1) / len(lev1)
+        out[i] = snap(sum(lev1) / len(lev1))
         return out[i]
     for i in upper:
         target(i)
@@ -154,7 +155,7 @@ def legalize(items: list[tuple[str, float, float]], lo: float, hi: float, grid: 
     order = sorted(items, key=lambda it: (it[1], it[0]))
     xs, end = [], lo
     for name, mid, w in order:
-        x = lo + round((mid - w / 2 - lo) / grid) * grid
+        x = lo + round(round((mid - w / 2 - lo) / grid, 6)) * grid
         x = max(x, end, lo)
         xs.append(snap(x))
         end = x + w
@@ -182,15 +183,19 @@ def floorplan(t, builts: dict) -> tuple[list[Place], float, float, tuple[float, 
         if abs(builts[cell[i]].width - group_w) > 1e-6:
             raise PdkError(f"{t.name}: {cell[i]} is {builts[cell[i]].width} um wide, not {RADIX} bit pitches ({group_w} um)")
     tap, buf = builts["TAP"], builts[treemod.CLOCK_BUFFER]
-    col = snap(2 * tap.width + buf.width)       # the clock column: TAP | CLKBUF_X4 | TAP
+    nrows = h0 + 1
+    band_rows = [list(range(h0)), [h0]]
+    # each band's buffers over its rows in turn; the clock column: TAP | the most buffers a
+    # row holds, side by side | TAP
+    in_row = {r: [] for r in range(nrows)}
+    for b, rows in enumerate(band_rows):
+        for k, i in enumerate(bufs[b]):
+            in_row[rows[k % len(rows)]].append(i)
+    per_row = max(len(v) for v in in_row.values())
+    col = snap(2 * tap.width + per_row * buf.width)
     core0 = col
     core1 = snap(core0 + len(lev1) * group_w)
     W = snap(core1 + tap.width)
-    nrows = h0 + 1
-    band_rows = [list(range(h0)), [h0]]
-    for b, rows in enumerate(band_rows):
-        if len(bufs[b]) > len(rows):
-            raise PdkError(f"{t.name}: band {b} needs {len(bufs[b])} clock buffers, its clock column has {len(rows)} rows")
     placed: list[Place] = []
     lev1_x = {}
     for g, i in enumerate(lev1):
@@ -203,14 +208,13 @@ def floorplan(t, builts: dict) -> tuple[list[Place], float, float, tuple[float, 
             raise PdkError(f"{t.name}: upper leaf {cell[i]} is {builts[cell[i]].rows} rows high; band 1 is one row")
     ux = legalize(items, core0, core1, pitch_grid(), f"{t.name} band 1")
     placed += [Place(i, cell[i], ux[i], h0, 1, builts[cell[i]].width) for i in ux]
-    for b, rows in enumerate(band_rows):        # the clock column
-        for k, r in enumerate(rows):
-            if k < len(bufs[b]):
-                placed += [Place(f"TAP_c{r}_0", "TAP", 0.0, r, 1, tap.width),
-                           Place(bufs[b][k], treemod.CLOCK_BUFFER, tap.width, r, 1, buf.width),
-                           Place(f"TAP_c{r}_1", "TAP", snap(tap.width + buf.width), r, 1, tap.width)]
-            else:
-                placed += _taps(r, 0.0, col, tap.width, f"c{r}")
+    for r, names in in_row.items():             # the clock column
+        x = tap.width
+        placed.append(Place(f"TAP_c{r}_0", "TAP", 0.0, r, 1, tap.width))
+        for i in names:
+            placed.append(Place(i, treemod.CLOCK_BUFFER, x, r, 1, buf.width))
+            x = snap(x + buf.width)
+        placed += _taps(r, x, col, tap.width, f"c{r}")
     # the upper row's gaps, the right TAP column
     used = sorted((p.x, p.x + p.width) for p in placed if p.row == h0 and p.x >= core0 - 1e-9)
     x = core0
@@ -591,8 +595,9 @@ def route(t, by_net: dict[str, list[Pin]], board: Board, tracks5: Tracks, operan
     operand's jog: the lowest such track; another net's: nearest its pins' middle) on
     which every branch finds room.  Carries first, then the other nets, the operands last;
     in each, the nets whose narrowest landing is narrowest first.  A net that finds no room
-    takes up the nets whose Metal4 crosses its landings (each at most RIPUPS times), is
-    routed, and they are routed again after it.  Returns {net: trunk y}."""
+    takes up the nets whose Metal4 crosses its landings (none: that lies in their columns
+    within half a row), each at most RIPUPS times, is routed, and they are routed again
+    after it.  Returns {net: trunk y}."""
     carries = set(treemod.carries(t)) | (set(t.outputs) - operands)
     kind = lambda n: "carry" if n in carries else ("operand" if n in operands else "net")
     queue = sorted(by_net, key=lambda n: ({"carry": 0, "net": 1, "operand": 2}[kind(n)],
@@ -606,7 +611,9 @@ def route(t, by_net: dict[str, list[Pin]], board: Board, tracks5: Tracks, operan
             if y is not None:
                 trunks[n] = y
             continue
-        blockers = [b for b in sorted(_blockers(board, by_net[n])) if ripped.get(b, 0) < RIPUPS]
+        blockers = [b for b in sorted(_blockers(board, by_net[n], 0.0)) if ripped.get(b, 0) < RIPUPS]
+        if not blockers:        # nothing over a landing: the nets in its column, half a row each way
+            blockers = [b for b in sorted(_blockers(board, by_net[n], T.H / 2)) if ripped.get(b, 0) < RIPUPS]
         if not blockers:
             raise PdkError(f"{t.name}: no Metal5 track on which every branch of net {n} finds room (rule Mn_b)")
         for b in blockers:
@@ -618,8 +625,9 @@ def route(t, by_net: dict[str, list[Pin]], board: Board, tracks5: Tracks, operan
     return trunks
 
 
-def _blockers(board: Board, ps: list[Pin]) -> set[str]:
-    """The nets whose Metal4 crosses one of these pins' landings (or a port's column end)."""
+def _blockers(board: Board, ps: list[Pin], reach: float) -> set[str]:
+    """The nets whose Metal4 lies in these pins' columns within reach of their landings (or a
+    port's column end)."""
     hv, w = _half_via(), R.Mn_a / 2
     out = set()
     first = tracks(0.0 + 2 * T.H)[0]
@@ -629,7 +637,7 @@ def _blockers(board: Board, ps: list[Pin]) -> set[str]:
         elif p.port:                    # a top port: its column down from the highest
             out |= board.near((p.lo - w, p.y - first - hv, p.hi + w, p.y))
         else:
-            out |= board.near((p.lo - w, p.y - hv, p.hi + w, p.y + hv))
+            out |= board.near((p.lo - w, p.y - hv - reach, p.hi + w, p.y + hv + reach))
     return {n for n in out if not n.startswith("?") and n not in ("VDD", "VSS") and n != ps[0].net}
 
 

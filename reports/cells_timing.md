@@ -1,6 +1,6 @@
 # Cell timing and energy (post-layout, Magic C-only extraction)
 
-Written by `python3 -m shapt.sim.timing --full-loads -j 4` (shapt/sim/timing.py, method in its docstring) in 2016 s. Corners: tt (mos_tt, 1.2 V, 27 C), ss (mos_ss, 1.08 V, 125 C); every output loaded with 0.8 fF or 0.4 fF.
+Written by `python3 -m shapt.sim.timing --full-loads -j 6` (shapt/sim/timing.py, method in its docstring) in 4364 s. Corners: tt (mos_tt, 1.2 V, 27 C), ss (mos_ss, 1.08 V, 125 C); every output loaded with 0.8 fF or 0.4 fF.
 
 - Domino cells, one vector per 3 ns cycle (1 ns precharge, 2 ns evaluate): delay = clk 50 % rising at the cell pin (clock through an extracted CLKBUF at its rated load) to output 50 % rising. `delay` is the worst over every input vector that raises the output (`worst vector`; LEV2/LEV3: only vectors with G_i -> P_i, 81 of 256); `designed` is the designed critical vector of shapt.sim.timing.CRITICAL (the one shapt.sim.mc uses). Footed cells get their operands in precharge; footless cells (LEV2_DOM, LEV3_*) get each 1-input as a copy of their own clk pin voltage, so clk->out = input->out.
 - Energy per cycle = VDD x the cell's supply charge over one evaluate + the following precharge, mean over all vectors; clk share = E_CLKBUF x C_clk / C_rated with E_CLKBUF the buffer's energy per cycle at its rated load C_rated = 16 x C_in(INV_X1) and C_clk the charge into the cell's clk pin on a rising edge / VDD. E total = cell + clk share. `-`: not measured (a load run on the worst vectors only; `--full-loads` measures all).
@@ -34,10 +34,10 @@ The extracted INV_X1 (its frame, Magic C only) in the same five-stage chain as t
 | INV_X4 | tt | 0.4 fF | 31.7 | 37.2 | 0.41 | 0.48 | 0.36 | 0.42 | 14.91 | 14.5 |
 | INV_X4 | ss | 0.8 fF | 54.2 | 61.6 | 0.45 | 0.51 | 0.39 | 0.45 | 12.73 | 14.5 |
 | INV_X4 | ss | 0.4 fF | 53.3 | 60.6 | 0.44 | 0.50 | 0.39 | 0.44 | 12.23 | 14.5 |
-| CLKBUF | tt | 0.8 fF | 87.8 | 96.7 | 1.12 | 1.24 | 1.00 | 1.10 | 44.64 | 16.3 |
-| CLKBUF | tt | 0.4 fF | 87.1 | 96.0 | 1.11 | 1.23 | 0.99 | 1.09 | 44.05 | 16.3 |
-| CLKBUF | ss | 0.8 fF | 142.0 | 152.2 | 1.17 | 1.25 | 1.03 | 1.11 | 35.34 | 16.3 |
-| CLKBUF | ss | 0.4 fF | 141.0 | 151.2 | 1.16 | 1.25 | 1.03 | 1.10 | 34.85 | 16.3 |
+| CLKBUF | tt | 0.8 fF | 87.7 | 96.6 | 1.12 | 1.24 | 1.00 | 1.10 | 44.61 | 16.3 |
+| CLKBUF | tt | 0.4 fF | 87.1 | 96.0 | 1.11 | 1.23 | 0.99 | 1.09 | 44.02 | 16.3 |
+| CLKBUF | ss | 0.8 fF | 141.9 | 152.1 | 1.17 | 1.25 | 1.03 | 1.11 | 35.32 | 16.3 |
+| CLKBUF | ss | 0.4 fF | 141.0 | 151.1 | 1.16 | 1.25 | 1.03 | 1.10 | 34.83 | 16.3 |
 
 ## Domino cells: critical delay per output (as the paper's Table I, Section 4)
 
@@ -46,9 +46,9 @@ The extracted INV_X1 (its frame, Magic C only) in the same five-stage chain as t
 | output | corner | load | delay [ps] | delay [FO4] | delay [FO4x] | designed [ps] | worst vector |
 |---|---|---|---|---|---|---|---|
 | Z | tt | 0.8 fF | 147.8 | 1.89 | 1.68 | 147.7 | A=0 B=1 |
-| Z | tt | 0.4 fF | 144.7 | 1.85 | 1.64 | 144.7 | A=0 B=1 |
-| Z | ss | 0.8 fF | 239.6 | 1.98 | 1.74 | 239.5 | A=0 B=1 |
-| Z | ss | 0.4 fF | 235.0 | 1.94 | 1.71 | 235.0 | A=0 B=1 |
+| Z | tt | 0.4 fF | 144.8 | 1.85 | 1.64 | 144.7 | A=0 B=1 |
+| Z | ss | 0.8 fF | 239.5 | 1.97 | 1.74 | 239.4 | A=0 B=1 |
+| Z | ss | 0.4 fF | 235.0 | 1.94 | 1.71 | 234.9 | A=0 B=1 |
 
 Designed critical vectors: Z: A=1 B=0
 
@@ -67,14 +67,14 @@ Designed critical vectors: Z: A=1 B=1
 
 | output | corner | load | delay [ps] | delay [FO4] | delay [FO4x] | designed [ps] | worst vector | paper mu [ps] | paper sigma [ps] |
 |---|---|---|---|---|---|---|---|---|---|
-| GP | tt | 0.8 fF | 731.5 | 9.35 | 8.30 | 722.6 | a0=0 a1=1 a2=1 a3=0 b0=1 b1=0 b2=1 b3=1 | 49.36 | 3.89 |
-| GP | tt | 0.4 fF | 720.6 | 9.21 | 8.18 | 712.2 | a0=0 a1=1 a2=1 a3=1 b0=1 b1=0 b2=1 b3=0 | | |
-| GP | ss | 0.8 fF | 1154.0 | 9.51 | 8.40 | 1140.3 | a0=0 a1=1 a2=0 a3=1 b0=1 b1=0 b2=1 b3=1 | | |
-| GP | ss | 0.4 fF | 1138.6 | 9.39 | 8.28 | 1125.0 | a0=0 a1=1 a2=1 a3=1 b0=1 b1=0 b2=0 b3=1 | | |
-| GG | tt | 0.8 fF | 703.6 | 9.00 | 7.98 | 700.3 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 | 66.91 | 5.14 |
-| GG | tt | 0.4 fF | 699.2 | 8.94 | 7.93 | 689.3 | a0=1 a1=1 a2=0 a3=1 b0=1 b1=0 b2=1 b3=0 | | |
-| GG | ss | 0.8 fF | 1105.5 | 9.11 | 8.04 | 1105.5 | a0=1 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 | | |
-| GG | ss | 0.4 fF | 1098.9 | 9.06 | 8.00 | 1081.6 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=0 b2=0 b3=0 | | |
+| GP | tt | 0.8 fF | 701.0 | 8.96 | 7.96 | 689.8 | a0=0 a1=1 a2=1 a3=1 b0=1 b1=0 b2=1 b3=0 | 49.36 | 3.89 |
+| GP | tt | 0.4 fF | 691.0 | 8.83 | 7.84 | 680.0 | a0=0 a1=1 a2=1 a3=0 b0=1 b1=0 b2=1 b3=1 | | |
+| GP | ss | 0.8 fF | 1105.4 | 9.11 | 8.04 | 1090.0 | a0=0 a1=1 a2=1 a3=0 b0=1 b1=0 b2=1 b3=1 | | |
+| GP | ss | 0.4 fF | 1090.4 | 8.99 | 7.93 | 1075.4 | a0=0 a1=1 a2=1 a3=0 b0=1 b1=0 b2=1 b3=1 | | |
+| GG | tt | 0.8 fF | 706.3 | 9.03 | 8.02 | 702.3 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 | 66.91 | 5.14 |
+| GG | tt | 0.4 fF | 695.5 | 8.89 | 7.89 | 691.1 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 | | |
+| GG | ss | 0.8 fF | 1112.5 | 9.17 | 8.09 | 1101.5 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 | | |
+| GG | ss | 0.4 fF | 1095.7 | 9.03 | 7.97 | 1085.2 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 | | |
 
 Designed critical vectors: GP: a0=0 b0=1 a1=1 b1=0 a2=1 b2=0 a3=0 b3=1; GG: a0=1 b0=1 a1=0 b1=1 a2=0 b2=1 a3=0 b3=1
 
@@ -82,9 +82,9 @@ Designed critical vectors: GP: a0=0 b0=1 a1=1 b1=0 a2=1 b2=0 a3=0 b3=1; GG: a0=1
 
 | output | corner | load | delay [ps] | delay [FO4] | delay [FO4x] | designed [ps] | worst vector |
 |---|---|---|---|---|---|---|---|
-| GP | tt | 0.8 fF | 364.9 | 4.67 | 4.14 | 362.4 | a0=0 a1=1 a2=0 a3=1 b0=1 b1=1 b2=1 b3=1 |
+| GP | tt | 0.8 fF | 364.9 | 4.67 | 4.14 | 362.5 | a0=0 a1=1 a2=0 a3=1 b0=1 b1=1 b2=1 b3=1 |
 | GP | tt | 0.4 fF | 364.3 | 4.66 | 4.13 | 361.8 | a0=0 a1=1 a2=0 a3=1 b0=1 b1=1 b2=1 b3=1 |
-| GP | ss | 0.8 fF | 594.2 | 4.90 | 4.32 | 592.1 | a0=0 a1=1 a2=0 a3=1 b0=1 b1=1 b2=1 b3=1 |
+| GP | ss | 0.8 fF | 594.1 | 4.90 | 4.32 | 592.1 | a0=0 a1=1 a2=0 a3=1 b0=1 b1=1 b2=1 b3=1 |
 | GP | ss | 0.4 fF | 593.1 | 4.89 | 4.32 | 591.1 | a0=0 a1=1 a2=0 a3=1 b0=1 b1=1 b2=1 b3=1 |
 | GG | tt | 0.8 fF | 373.6 | 4.78 | 4.24 | 373.6 | a0=1 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
 | GG | tt | 0.4 fF | 372.9 | 4.77 | 4.23 | 372.9 | a0=1 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
@@ -97,14 +97,14 @@ Designed critical vectors: GP: a0=0 b0=1 a1=1 b1=0 a2=1 b2=0 a3=0 b3=1; GG: a0=1
 
 | output | corner | load | delay [ps] | delay [FO4] | delay [FO4x] | designed [ps] | worst vector | paper mu [ps] | paper sigma [ps] |
 |---|---|---|---|---|---|---|---|---|---|
-| GP | tt | 0.8 fF | 498.0 | 6.37 | 5.65 | 498.0 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 | 37.2 | 2.81 |
-| GP | tt | 0.4 fF | 489.3 | 6.26 | 5.55 | 489.3 | a0=0 a1=0 a2=1 a3=0 b0=1 b1=1 b2=0 b3=1 | | |
-| GP | ss | 0.8 fF | 832.3 | 6.86 | 6.06 | 832.3 | a0=0 a1=0 a2=1 a3=0 b0=1 b1=1 b2=0 b3=1 | | |
-| GP | ss | 0.4 fF | 817.4 | 6.74 | 5.95 | 817.4 | a0=0 a1=0 a2=1 a3=0 b0=1 b1=1 b2=0 b3=1 | | |
-| GG | tt | 0.8 fF | 689.5 | 8.81 | 7.82 | 642.8 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=0 b2=0 b3=0 | 51.1 | 3.84 |
-| GG | tt | 0.4 fF | 683.4 | 8.74 | 7.75 | 636.6 | a0=1 a1=1 a2=0 a3=1 b0=1 b1=0 b2=1 b3=0 | | |
-| GG | ss | 0.8 fF | 1107.5 | 9.13 | 8.06 | 1033.2 | a0=1 a1=1 a2=0 a3=1 b0=1 b1=0 b2=1 b3=0 | | |
-| GG | ss | 0.4 fF | 1095.5 | 9.03 | 7.97 | 1021.4 | a0=1 a1=1 a2=1 a3=0 b0=1 b1=0 b2=0 b3=1 | | |
+| GP | tt | 0.8 fF | 516.9 | 6.61 | 5.87 | 516.9 | a0=0 a1=0 a2=1 a3=0 b0=1 b1=1 b2=0 b3=1 | 37.2 | 2.81 |
+| GP | tt | 0.4 fF | 507.9 | 6.49 | 5.76 | 507.9 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 | | |
+| GP | ss | 0.8 fF | 862.0 | 7.11 | 6.27 | 861.9 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 | | |
+| GP | ss | 0.4 fF | 846.9 | 6.98 | 6.16 | 846.9 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 | | |
+| GG | tt | 0.8 fF | 581.4 | 7.43 | 6.60 | 581.4 | a0=0 a1=0 a2=1 a3=1 b0=0 b1=1 b2=1 b3=0 | 51.1 | 3.84 |
+| GG | tt | 0.4 fF | 575.3 | 7.35 | 6.53 | 575.3 | a0=0 a1=0 a2=1 a3=1 b0=0 b1=1 b2=1 b3=0 | | |
+| GG | ss | 0.8 fF | 949.6 | 7.83 | 6.91 | 946.6 | a0=1 a1=1 a2=0 a3=1 b0=1 b1=0 b2=1 b3=0 | | |
+| GG | ss | 0.4 fF | 935.9 | 7.72 | 6.81 | 934.6 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=0 b2=0 b3=0 | | |
 
 Designed critical vectors: GP: a0=0 b0=1 a1=0 b1=1 a2=1 b2=0 a3=0 b3=1; GG: a0=0 b0=0 a1=0 b1=1 a2=1 b2=1 a3=1 b3=0
 
@@ -112,14 +112,14 @@ Designed critical vectors: GP: a0=0 b0=1 a1=0 b1=1 a2=1 b2=0 a3=0 b3=1; GG: a0=0
 
 | output | corner | load | delay [ps] | delay [FO4] | delay [FO4x] | designed [ps] | worst vector |
 |---|---|---|---|---|---|---|---|
-| GP | tt | 0.8 fF | 158.8 | 2.03 | 1.80 | 158.7 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 |
+| GP | tt | 0.8 fF | 158.7 | 2.03 | 1.80 | 158.7 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 |
 | GP | tt | 0.4 fF | 158.0 | 2.02 | 1.79 | 157.9 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 |
 | GP | ss | 0.8 fF | 260.2 | 2.15 | 1.89 | 260.1 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 |
 | GP | ss | 0.4 fF | 259.0 | 2.14 | 1.88 | 258.9 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 |
 | GG | tt | 0.8 fF | 201.7 | 2.58 | 2.29 | 187.9 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=0 b2=0 b3=0 |
 | GG | tt | 0.4 fF | 200.9 | 2.57 | 2.28 | 187.4 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=0 b2=0 b3=0 |
 | GG | ss | 0.8 fF | 329.7 | 2.72 | 2.40 | 308.8 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 |
-| GG | ss | 0.4 fF | 328.5 | 2.71 | 2.39 | 308.0 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 |
+| GG | ss | 0.4 fF | 328.5 | 2.71 | 2.39 | 307.7 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 |
 
 Designed critical vectors: GP: a0=0 b0=1 a1=0 b1=1 a2=1 b2=0 a3=0 b3=1; GG: a0=0 b0=0 a1=0 b1=1 a2=1 b2=1 a3=1 b3=0
 
@@ -127,14 +127,14 @@ Designed critical vectors: GP: a0=0 b0=1 a1=0 b1=1 a2=1 b2=0 a3=0 b3=1; GG: a0=0
 
 | output | corner | load | delay [ps] | delay [FO4] | delay [FO4x] | designed [ps] | worst vector | paper mu [ps] | paper sigma [ps] |
 |---|---|---|---|---|---|---|---|---|---|
-| GGP | tt | 0.8 fF | 410.7 | 5.25 | 4.66 | 404.9 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 | 31.37 | 2.92 |
-| GGP | tt | 0.4 fF | 401.0 | 5.13 | 4.55 | 395.0 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 | | |
-| GGP | ss | 0.8 fF | 634.5 | 5.23 | 4.62 | 623.8 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 | | |
-| GGP | ss | 0.4 fF | 620.1 | 5.11 | 4.51 | 609.3 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 | | |
-| GGG | tt | 0.8 fF | 386.3 | 4.94 | 4.38 | 386.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | 37.89 | 3.26 |
-| GGG | tt | 0.4 fF | 375.5 | 4.80 | 4.26 | 375.5 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
-| GGG | ss | 0.8 fF | 594.4 | 4.90 | 4.32 | 594.4 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
-| GGG | ss | 0.4 fF | 578.3 | 4.77 | 4.21 | 578.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
+| GGP | tt | 0.8 fF | 411.1 | 5.26 | 4.67 | 405.4 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 | 31.37 | 2.92 |
+| GGP | tt | 0.4 fF | 401.4 | 5.13 | 4.55 | 395.5 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 | | |
+| GGP | ss | 0.8 fF | 635.1 | 5.24 | 4.62 | 624.7 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 | | |
+| GGP | ss | 0.4 fF | 620.8 | 5.12 | 4.52 | 610.1 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 | | |
+| GGG | tt | 0.8 fF | 385.3 | 4.93 | 4.37 | 385.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | 37.89 | 3.26 |
+| GGG | tt | 0.4 fF | 374.5 | 4.79 | 4.25 | 374.5 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
+| GGG | ss | 0.8 fF | 592.8 | 4.89 | 4.31 | 592.8 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
+| GGG | ss | 0.4 fF | 576.6 | 4.75 | 4.20 | 576.6 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
 
 Designed critical vectors: GGP: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; GGG: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0
 
@@ -157,22 +157,22 @@ Designed critical vectors: GGP: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; GGG: P0
 
 | output | corner | load | delay [ps] | delay [FO4] | delay [FO4x] | designed [ps] | worst vector | paper mu [ps] | paper sigma [ps] |
 |---|---|---|---|---|---|---|---|---|---|
-| PP | tt | 0.8 fF | 412.2 | 5.27 | 4.68 | 401.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 | 29.69 | 2.73 |
-| PP | tt | 0.4 fF | 401.4 | 5.13 | 4.56 | 391.0 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 | | |
-| PP | ss | 0.8 fF | 638.0 | 5.26 | 4.64 | 619.1 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 | | |
-| PP | ss | 0.4 fF | 621.7 | 5.13 | 4.52 | 603.7 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 | | |
-| c8 | tt | 0.8 fF | 274.7 | 3.51 | 3.12 | 274.1 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 | 30.75 | 2.77 |
-| c8 | tt | 0.4 fF | 268.9 | 3.44 | 3.05 | 268.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 | | |
-| c8 | ss | 0.8 fF | 444.1 | 3.66 | 3.23 | 443.1 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 | | |
-| c8 | ss | 0.4 fF | 435.1 | 3.59 | 3.17 | 434.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 | | |
-| c12 | tt | 0.8 fF | 372.8 | 4.77 | 4.23 | 372.8 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | 51.03 | 4.3 |
-| c12 | tt | 0.4 fF | 365.1 | 4.67 | 4.14 | 365.1 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
-| c12 | ss | 0.8 fF | 597.3 | 4.92 | 4.35 | 597.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
-| c12 | ss | 0.4 fF | 585.6 | 4.83 | 4.26 | 585.6 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
-| c16 | tt | 0.8 fF | 396.0 | 5.06 | 4.49 | 396.0 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | 70.22 | 5.47 |
-| c16 | tt | 0.4 fF | 385.6 | 4.93 | 4.38 | 385.6 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
-| c16 | ss | 0.8 fF | 608.3 | 5.02 | 4.43 | 608.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
-| c16 | ss | 0.4 fF | 592.6 | 4.89 | 4.31 | 592.6 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
+| PP | tt | 0.8 fF | 429.2 | 5.49 | 4.87 | 404.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 | 29.69 | 2.73 |
+| PP | tt | 0.4 fF | 418.2 | 5.35 | 4.75 | 393.8 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 | | |
+| PP | ss | 0.8 fF | 659.5 | 5.44 | 4.80 | 623.4 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 | | |
+| PP | ss | 0.4 fF | 643.4 | 5.30 | 4.68 | 607.6 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 | | |
+| c8 | tt | 0.8 fF | 254.7 | 3.26 | 2.89 | 254.1 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 | 30.75 | 2.77 |
+| c8 | tt | 0.4 fF | 248.8 | 3.18 | 2.82 | 248.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 | | |
+| c8 | ss | 0.8 fF | 409.3 | 3.37 | 2.98 | 408.6 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 | | |
+| c8 | ss | 0.4 fF | 400.5 | 3.30 | 2.91 | 399.8 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 | | |
+| c12 | tt | 0.8 fF | 346.1 | 4.43 | 3.93 | 346.1 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | 51.03 | 4.3 |
+| c12 | tt | 0.4 fF | 338.6 | 4.33 | 3.84 | 338.6 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
+| c12 | ss | 0.8 fF | 551.9 | 4.55 | 4.02 | 551.9 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
+| c12 | ss | 0.4 fF | 540.2 | 4.45 | 3.93 | 540.2 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
+| c16 | tt | 0.8 fF | 402.1 | 5.14 | 4.56 | 402.1 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | 70.22 | 5.47 |
+| c16 | tt | 0.4 fF | 392.0 | 5.01 | 4.45 | 392.0 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
+| c16 | ss | 0.8 fF | 618.9 | 5.10 | 4.50 | 618.9 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
+| c16 | ss | 0.4 fF | 603.6 | 4.98 | 4.39 | 603.6 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
 
 Designed critical vectors: PP: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c8: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c12: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c16: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0
 
@@ -187,7 +187,7 @@ Designed critical vectors: PP: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c8: P0=1
 | c8 | tt | 0.8 fF | 105.6 | 1.35 | 1.20 | 105.1 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
 | c8 | tt | 0.4 fF | 105.2 | 1.35 | 1.19 | 104.7 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
 | c8 | ss | 0.8 fF | 170.5 | 1.41 | 1.24 | 169.7 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| c8 | ss | 0.4 fF | 169.8 | 1.40 | 1.24 | 169.1 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| c8 | ss | 0.4 fF | 169.8 | 1.40 | 1.24 | 169.0 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
 | c12 | tt | 0.8 fF | 143.4 | 1.83 | 1.63 | 143.2 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
 | c12 | tt | 0.4 fF | 142.9 | 1.83 | 1.62 | 142.7 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
 | c12 | ss | 0.8 fF | 231.3 | 1.91 | 1.68 | 231.0 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
@@ -204,21 +204,21 @@ Designed critical vectors: PP: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c8: P0=1
 | output | corner | load | delay [ps] | delay [FO4] | delay [FO4x] | designed [ps] | worst vector | paper mu [ps] | paper sigma [ps] |
 |---|---|---|---|---|---|---|---|---|---|
 | PP | tt | 0.8 fF | 357.5 | 4.57 | 4.06 | 344.9 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 | 35.92 | 2.75 |
-| PP | tt | 0.4 fF | 349.2 | 4.46 | 3.96 | 336.4 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 | | |
-| PP | ss | 0.8 fF | 594.8 | 4.90 | 4.33 | 572.4 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 | | |
-| PP | ss | 0.4 fF | 581.0 | 4.79 | 4.23 | 558.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 | | |
+| PP | tt | 0.4 fF | 349.1 | 4.46 | 3.96 | 336.4 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 | | |
+| PP | ss | 0.8 fF | 594.8 | 4.90 | 4.33 | 572.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 | | |
+| PP | ss | 0.4 fF | 581.0 | 4.79 | 4.23 | 558.2 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 | | |
 | c8 | tt | 0.8 fF | 374.8 | 4.79 | 4.25 | 374.8 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 | 32.2 | 2.56 |
-| c8 | tt | 0.4 fF | 367.1 | 4.69 | 4.17 | 367.1 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 | | |
+| c8 | tt | 0.4 fF | 367.0 | 4.69 | 4.17 | 367.0 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 | | |
 | c8 | ss | 0.8 fF | 605.1 | 4.99 | 4.40 | 605.1 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 | | |
-| c8 | ss | 0.4 fF | 593.2 | 4.89 | 4.32 | 593.2 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 | | |
+| c8 | ss | 0.4 fF | 593.1 | 4.89 | 4.31 | 593.1 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 | | |
 | c12 | tt | 0.8 fF | 383.9 | 4.91 | 4.36 | 383.9 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 | 57.17 | 4.27 |
 | c12 | tt | 0.4 fF | 374.8 | 4.79 | 4.25 | 374.8 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 | | |
-| c12 | ss | 0.8 fF | 616.9 | 5.09 | 4.49 | 616.9 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 | | |
-| c12 | ss | 0.4 fF | 602.4 | 4.97 | 4.38 | 602.4 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 | | |
+| c12 | ss | 0.8 fF | 616.8 | 5.09 | 4.49 | 616.8 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 | | |
+| c12 | ss | 0.4 fF | 602.3 | 4.97 | 4.38 | 602.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 | | |
 | c16 | tt | 0.8 fF | 397.3 | 5.08 | 4.51 | 397.3 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | 40.62 | 2.84 |
 | c16 | tt | 0.4 fF | 388.6 | 4.97 | 4.41 | 388.6 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
 | c16 | ss | 0.8 fF | 648.0 | 5.34 | 4.72 | 648.0 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
-| c16 | ss | 0.4 fF | 634.5 | 5.23 | 4.62 | 634.5 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
+| c16 | ss | 0.4 fF | 634.6 | 5.23 | 4.62 | 634.6 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 | | |
 
 Designed critical vectors: PP: P0=1 G0=0 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c8: P0=1 G0=1 P1=1 G1=0 P2=1 G2=1 P3=1 G3=1; c12: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=1; c16: P0=1 G0=1 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0
 
@@ -249,81 +249,81 @@ Designed critical vectors: PP: P0=1 G0=0 P1=1 G1=0 P2=1 G2=0 P3=1 G3=0; c8: P0=1
 
 | cell | corner | load | E cell [fJ] | clk share [fJ] | E total [fJ] | C_clk [fF] | E CLKBUF [fJ] | vectors | area [um2] | paper mu_E [fJ] | paper area [um2] |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| DOM_OR2 | tt | 0.8 fF | 16.27 | 7.72 | 23.99 | 3.57 | 144.26 | 4 | 14.5 |  |  |
-| DOM_OR2 | tt | 0.4 fF | 15.73 | 7.72 | 23.44 | 3.57 | 144.26 | 4 | 14.5 |  |  |
-| DOM_OR2 | ss | 0.8 fF | 12.88 | 6.08 | 18.96 | 3.44 | 112.56 | 4 | 14.5 |  |  |
-| DOM_OR2 | ss | 0.4 fF | 12.46 | 6.08 | 18.54 | 3.44 | 112.56 | 4 | 14.5 |  |  |
-| DOM_AND2 | tt | 0.8 fF | 5.79 | 7.42 | 13.22 | 3.45 | 143.69 | 4 | 14.5 |  |  |
-| DOM_AND2 | tt | 0.4 fF | 5.60 | 7.42 | 13.03 | 3.45 | 143.69 | 4 | 14.5 |  |  |
-| DOM_AND2 | ss | 0.8 fF | 4.53 | 5.84 | 10.36 | 3.32 | 112.12 | 4 | 14.5 |  |  |
-| DOM_AND2 | ss | 0.4 fF | 4.38 | 5.84 | 10.22 | 3.32 | 112.12 | 4 | 14.5 |  |  |
-| LEV1_DOM | tt | 0.8 fF | 133.00 | 59.78 | 192.77 | 27.39 | 145.70 | 256 | 156.0 | 32.37 | 28.6 |
-| LEV1_DOM | tt | 0.4 fF | 132.27 | 59.78 | 192.05 | 27.39 | 145.70 | 256 | 156.0 |  |  |
-| LEV1_DOM | ss | 0.8 fF | 103.45 | 47.37 | 150.82 | 26.57 | 113.64 | 256 | 156.0 |  |  |
-| LEV1_DOM | ss | 0.4 fF | 102.88 | 47.37 | 150.25 | 26.57 | 113.64 | 256 | 156.0 |  |  |
-| LEV1_DOM_X4 | tt | 0.8 fF | 748.58 | 285.39 | 1033.97 | 131.42 | 579.99 | 256 | 626.0 |  |  |
-| LEV1_DOM_X4 | tt | 0.4 fF | 748.08 | 285.40 | 1033.47 | 131.42 | 580.00 | 256 | 626.0 |  |  |
-| LEV1_DOM_X4 | ss | 0.8 fF | 602.73 | 223.62 | 826.35 | 126.26 | 451.53 | 256 | 626.0 |  |  |
-| LEV1_DOM_X4 | ss | 0.4 fF | 602.32 | 223.62 | 825.94 | 126.26 | 451.53 | 256 | 626.0 |  |  |
-| LEV1_CD | tt | 0.8 fF | 74.73 | 31.29 | 106.03 | 14.35 | 145.63 | 256 | 107.0 | 13.78 | 14.6 |
-| LEV1_CD | tt | 0.4 fF | 74.29 | 31.29 | 105.58 | 14.35 | 145.62 | 256 | 107.0 |  |  |
-| LEV1_CD | ss | 0.8 fF | 59.07 | 24.79 | 83.86 | 13.91 | 113.59 | 256 | 107.0 |  |  |
-| LEV1_CD | ss | 0.4 fF | 58.70 | 24.79 | 83.49 | 13.91 | 113.59 | 256 | 107.0 |  |  |
-| LEV1_CD_X4 | tt | 0.8 fF | 282.06 | 211.55 | 493.61 | 96.62 | 584.75 | 256 | 547.9 |  |  |
-| LEV1_CD_X4 | tt | 0.4 fF | 281.54 | 211.55 | 493.08 | 96.62 | 584.75 | 256 | 547.9 |  |  |
-| LEV1_CD_X4 | ss | 0.8 fF | 220.86 | 164.65 | 385.51 | 92.17 | 455.41 | 256 | 547.9 |  |  |
-| LEV1_CD_X4 | ss | 0.4 fF | 220.43 | 164.65 | 385.08 | 92.17 | 455.41 | 256 | 547.9 |  |  |
-| LEV2_DOM | tt | 0.8 fF | 14.11 | 7.39 | 21.49 | 3.45 | 143.14 | 81 | 52.6 | 7.68 | 6.6 |
-| LEV2_DOM | tt | 0.4 fF | 13.51 | 7.39 | 20.90 | 3.45 | 143.12 | 81 | 52.6 |  |  |
-| LEV2_DOM | ss | 0.8 fF | 10.87 | 5.92 | 16.80 | 3.38 | 111.71 | 81 | 52.6 |  |  |
-| LEV2_DOM | ss | 0.4 fF | 10.43 | 5.92 | 16.35 | 3.38 | 111.69 | 81 | 52.6 |  |  |
-| LEV2_DOM_X4 | tt | 0.8 fF | 48.22 | 20.35 | 68.57 | 9.56 | 568.72 | 81 | 208.7 |  |  |
-| LEV2_DOM_X4 | tt | 0.4 fF | 47.79 | 20.35 | 68.15 | 9.56 | 568.70 | 81 | 208.7 |  |  |
-| LEV2_DOM_X4 | ss | 0.8 fF | 38.37 | 16.39 | 54.77 | 9.42 | 443.50 | 81 | 208.7 |  |  |
-| LEV2_DOM_X4 | ss | 0.4 fF | 38.02 | 16.39 | 54.42 | 9.42 | 443.51 | 81 | 208.7 |  |  |
-| LEV3_DOM | tt | 0.8 fF | 35.95 | 15.82 | 51.77 | 7.37 | 143.32 | 81 | 87.1 | 15.16 | 12.2 |
-| LEV3_DOM | tt | 0.4 fF | 34.62 | 15.82 | 50.44 | 7.37 | 143.31 | 81 | 87.1 |  |  |
-| LEV3_DOM | ss | 0.8 fF | 28.11 | 12.69 | 40.80 | 7.23 | 111.84 | 81 | 87.1 |  |  |
-| LEV3_DOM | ss | 0.4 fF | 27.10 | 12.69 | 39.79 | 7.23 | 111.83 | 81 | 87.1 |  |  |
-| LEV3_DOM_X4 | tt | 0.8 fF | 141.03 | 45.16 | 186.18 | 21.17 | 569.66 | 81 | 353.8 |  |  |
-| LEV3_DOM_X4 | tt | 0.4 fF | 140.02 | 45.16 | 185.18 | 21.17 | 569.66 | 81 | 353.8 |  |  |
-| LEV3_DOM_X4 | ss | 0.8 fF | 113.25 | 36.20 | 149.45 | 20.78 | 444.24 | 81 | 353.8 |  |  |
-| LEV3_DOM_X4 | ss | 0.4 fF | 112.43 | 36.20 | 148.63 | 20.78 | 444.24 | 81 | 353.8 |  |  |
-| LEV3_CD | tt | 0.8 fF | 71.35 | 24.05 | 95.40 | 11.20 | 143.41 | 81 | 101.6 | 17.49 | 13.3 |
-| LEV3_CD | tt | 0.4 fF | 70.26 | 24.05 | 94.31 | 11.20 | 143.40 | 81 | 101.6 |  |  |
-| LEV3_CD | ss | 0.8 fF | 57.59 | 19.29 | 76.88 | 10.99 | 111.91 | 81 | 101.6 |  |  |
-| LEV3_CD | ss | 0.4 fF | 56.72 | 19.29 | 76.01 | 10.99 | 111.91 | 81 | 101.6 |  |  |
-| LEV3_CD_X4 | tt | 0.8 fF | 250.90 | 65.18 | 316.08 | 30.32 | 574.14 | 81 | 395.5 |  |  |
-| LEV3_CD_X4 | tt | 0.4 fF | 249.86 | 65.18 | 315.04 | 30.32 | 574.14 | 81 | 395.5 |  |  |
-| LEV3_CD_X4 | ss | 0.8 fF | 201.75 | 52.10 | 253.86 | 29.65 | 447.92 | 81 | 395.5 |  |  |
-| LEV3_CD_X4 | ss | 0.4 fF | 200.92 | 52.10 | 253.02 | 29.65 | 447.92 | 81 | 395.5 |  |  |
+| DOM_OR2 | tt | 0.8 fF | 16.27 | 7.68 | 23.95 | 3.55 | 144.23 | 4 | 14.5 |  |  |
+| DOM_OR2 | tt | 0.4 fF | 15.72 | 7.68 | 23.40 | 3.55 | 144.23 | 4 | 14.5 |  |  |
+| DOM_OR2 | ss | 0.8 fF | 12.88 | 6.04 | 18.93 | 3.42 | 112.53 | 4 | 14.5 |  |  |
+| DOM_OR2 | ss | 0.4 fF | 12.46 | 6.04 | 18.50 | 3.42 | 112.53 | 4 | 14.5 |  |  |
+| DOM_AND2 | tt | 0.8 fF | 5.79 | 7.38 | 13.17 | 3.43 | 143.66 | 4 | 14.5 |  |  |
+| DOM_AND2 | tt | 0.4 fF | 5.60 | 7.38 | 12.98 | 3.43 | 143.66 | 4 | 14.5 |  |  |
+| DOM_AND2 | ss | 0.8 fF | 4.53 | 5.80 | 10.33 | 3.30 | 112.09 | 4 | 14.5 |  |  |
+| DOM_AND2 | ss | 0.4 fF | 4.38 | 5.80 | 10.18 | 3.30 | 112.09 | 4 | 14.5 |  |  |
+| LEV1_DOM | tt | 0.8 fF | 126.36 | 65.99 | 192.34 | 30.36 | 145.13 | 256 | 217.7 | 32.37 | 28.6 |
+| LEV1_DOM | tt | 0.4 fF | 125.63 | 65.99 | 191.62 | 30.36 | 145.13 | 256 | 217.7 |  |  |
+| LEV1_DOM | ss | 0.8 fF | 98.10 | 52.45 | 150.55 | 29.53 | 113.18 | 256 | 217.7 |  |  |
+| LEV1_DOM | ss | 0.4 fF | 97.55 | 52.45 | 149.99 | 29.53 | 113.18 | 256 | 217.7 |  |  |
+| LEV1_DOM_X4 | tt | 0.8 fF | 748.58 | 285.34 | 1033.92 | 131.40 | 579.97 | 256 | 626.0 |  |  |
+| LEV1_DOM_X4 | tt | 0.4 fF | 748.08 | 285.34 | 1033.42 | 131.40 | 579.97 | 256 | 626.0 |  |  |
+| LEV1_DOM_X4 | ss | 0.8 fF | 602.72 | 223.58 | 826.30 | 126.24 | 451.51 | 256 | 626.0 |  |  |
+| LEV1_DOM_X4 | ss | 0.4 fF | 602.32 | 223.58 | 825.90 | 126.24 | 451.52 | 256 | 626.0 |  |  |
+| LEV1_CD | tt | 0.8 fF | 70.45 | 31.79 | 102.24 | 14.61 | 145.27 | 256 | 145.2 | 13.78 | 14.6 |
+| LEV1_CD | tt | 0.4 fF | 70.01 | 31.79 | 101.79 | 14.61 | 145.27 | 256 | 145.2 |  |  |
+| LEV1_CD | ss | 0.8 fF | 55.71 | 25.19 | 80.90 | 14.17 | 113.31 | 256 | 145.2 |  |  |
+| LEV1_CD | ss | 0.4 fF | 55.34 | 25.19 | 80.53 | 14.17 | 113.31 | 256 | 145.2 |  |  |
+| LEV1_CD_X4 | tt | 0.8 fF | 282.06 | 211.48 | 493.54 | 96.60 | 584.72 | 256 | 547.9 |  |  |
+| LEV1_CD_X4 | tt | 0.4 fF | 281.54 | 211.48 | 493.02 | 96.60 | 584.73 | 256 | 547.9 |  |  |
+| LEV1_CD_X4 | ss | 0.8 fF | 220.86 | 164.59 | 385.45 | 92.14 | 455.39 | 256 | 547.9 |  |  |
+| LEV1_CD_X4 | ss | 0.4 fF | 220.43 | 164.59 | 385.02 | 92.14 | 455.39 | 256 | 547.9 |  |  |
+| LEV2_DOM | tt | 0.8 fF | 14.10 | 7.44 | 21.54 | 3.47 | 143.11 | 81 | 54.4 | 7.68 | 6.6 |
+| LEV2_DOM | tt | 0.4 fF | 13.50 | 7.44 | 20.95 | 3.47 | 143.09 | 81 | 54.4 |  |  |
+| LEV2_DOM | ss | 0.8 fF | 10.87 | 5.97 | 16.83 | 3.40 | 111.68 | 81 | 54.4 |  |  |
+| LEV2_DOM | ss | 0.4 fF | 10.42 | 5.96 | 16.39 | 3.40 | 111.66 | 81 | 54.4 |  |  |
+| LEV2_DOM_X4 | tt | 0.8 fF | 48.22 | 20.31 | 68.53 | 9.54 | 568.68 | 81 | 208.7 |  |  |
+| LEV2_DOM_X4 | tt | 0.4 fF | 47.79 | 20.31 | 68.11 | 9.54 | 568.69 | 81 | 208.7 |  |  |
+| LEV2_DOM_X4 | ss | 0.8 fF | 38.37 | 16.36 | 54.73 | 9.40 | 443.47 | 81 | 208.7 |  |  |
+| LEV2_DOM_X4 | ss | 0.4 fF | 38.02 | 16.36 | 54.38 | 9.40 | 443.48 | 81 | 208.7 |  |  |
+| LEV3_DOM | tt | 0.8 fF | 34.25 | 16.05 | 50.29 | 7.48 | 143.22 | 81 | 90.7 | 15.16 | 12.2 |
+| LEV3_DOM | tt | 0.4 fF | 32.94 | 16.05 | 48.98 | 7.48 | 143.20 | 81 | 90.7 |  |  |
+| LEV3_DOM | ss | 0.8 fF | 26.68 | 12.88 | 39.56 | 7.34 | 111.76 | 81 | 90.7 |  |  |
+| LEV3_DOM | ss | 0.4 fF | 25.69 | 12.88 | 38.56 | 7.34 | 111.74 | 81 | 90.7 |  |  |
+| LEV3_DOM_X4 | tt | 0.8 fF | 141.03 | 45.11 | 186.14 | 21.15 | 569.63 | 81 | 353.8 |  |  |
+| LEV3_DOM_X4 | tt | 0.4 fF | 140.03 | 45.11 | 185.14 | 21.15 | 569.63 | 81 | 353.8 |  |  |
+| LEV3_DOM_X4 | ss | 0.8 fF | 113.25 | 36.17 | 149.42 | 20.76 | 444.21 | 81 | 353.8 |  |  |
+| LEV3_DOM_X4 | ss | 0.4 fF | 112.43 | 36.17 | 148.59 | 20.76 | 444.21 | 81 | 353.8 |  |  |
+| LEV3_CD | tt | 0.8 fF | 71.36 | 24.36 | 95.72 | 11.35 | 143.38 | 81 | 108.9 | 17.49 | 13.3 |
+| LEV3_CD | tt | 0.4 fF | 70.27 | 24.36 | 94.63 | 11.35 | 143.37 | 81 | 108.9 |  |  |
+| LEV3_CD | ss | 0.8 fF | 57.60 | 19.55 | 77.15 | 11.14 | 111.88 | 81 | 108.9 |  |  |
+| LEV3_CD | ss | 0.4 fF | 56.72 | 19.55 | 76.27 | 11.14 | 111.88 | 81 | 108.9 |  |  |
+| LEV3_CD_X4 | tt | 0.8 fF | 250.89 | 65.14 | 316.03 | 30.30 | 574.11 | 81 | 395.5 |  |  |
+| LEV3_CD_X4 | tt | 0.4 fF | 249.86 | 65.14 | 315.00 | 30.30 | 574.12 | 81 | 395.5 |  |  |
+| LEV3_CD_X4 | ss | 0.8 fF | 201.76 | 52.06 | 253.82 | 29.63 | 447.89 | 81 | 395.5 |  |  |
+| LEV3_CD_X4 | ss | 0.4 fF | 200.92 | 52.07 | 252.98 | 29.63 | 447.89 | 81 | 395.5 |  |  |
 
 ## Leaf timing tables (every drive, 5 to 40 fF and its rated load, two input edges)
 
-Each tree leaf drive on each output's worst vector at the first load above (every vector there) and its designed vector, each after its predecessor; `delay` is the slower. Cycle: 2 x the rated one (2 ns precharge, 4 ns evaluate after the input edge; an X1 leaf at 40 fF does not settle in the rated cycle at ss). Loads: 5, 10, 20, 40 fF and the drive's rated load (shapt.sizing.rated_load_ff). Input edges of the footless leaves (LEV2, LEV3): `fast` = each 1-input a copy of the cell's clk pin (clock through CLKBUF at its rated load; delay from clk 50 %); `tree slew` = each 1-input a linear ramp with the 10-90 % rise the slowest footless-leaf data input has in the extracted BK32_MIX (TREE_SLEW: tt 1323.5 ps, ss 2079.1 ps; c16 on its trunk, tests/cases/tree_slew/, `make tree-slew`), starting 200 ps after the ideal clock edge, delay from the 1-inputs' 50 % rise. Footed leaves (LEV1) take their operands in precharge: their input edge is the clock's. `edge 10-90` is measured in the run at the pin (the clk pin, or the slowest 1-input; the tree edge is held within 10 % of TREE_SLEW). [FO4] = the kit inverter's FO4 at the corner. `make timing-ci` measures the tt rows at the rated load; `-`: not measured in this run.
+Each tree leaf drive on each output's worst vector at the first load above (every vector there) and its designed vector, each after its predecessor; `delay` is the slower. Cycle: 2 x the rated one (2 ns precharge, 4 ns evaluate after the input edge; an X1 leaf at 40 fF does not settle in the rated cycle at ss). Loads: 5, 10, 20, 40 fF and the drive's rated load (shapt.sizing.rated_load_ff). Input edges of the footless leaves (LEV2, LEV3): `fast` = each 1-input a copy of the cell's clk pin (clock through CLKBUF at its rated load; delay from clk 50 %); `tree slew` = each 1-input a linear ramp with the 10-90 % rise the slowest footless-leaf data input has in the extracted BK32_MIX (TREE_SLEW: tt 512.6 ps, ss 806.7 ps; c16 on its trunk, tests/cases/tree_slew/, `make tree-slew`), starting 200 ps after the ideal clock edge, delay from the 1-inputs' 50 % rise. Footed leaves (LEV1) take their operands in precharge: their input edge is the clock's. `edge 10-90` is measured in the run at the pin (the clk pin, or the slowest 1-input; the tree edge is held within 10 % of TREE_SLEW). [FO4] = the kit inverter's FO4 at the corner. `make timing-ci` measures the tt rows at the rated load; `-`: not measured in this run.
 
 | cell | output | corner | load | input edge | edge 10-90 [ps] | delay [ps] | delay [FO4] | worst vector |
 |---|---|---|---|---|---|---|---|---|
-| LEV1_DOM | GP | tt | 3.04 fF (rated) | clock (operands in precharge) | 131.3 | 788.1 | 10.08 | a0=0 a1=1 a2=1 a3=0 b0=1 b1=0 b2=1 b3=1 |
-| LEV1_DOM | GP | tt | 5 fF | clock (operands in precharge) | 131.4 | 829.6 | 10.61 | a0=0 a1=1 a2=1 a3=0 b0=1 b1=0 b2=1 b3=1 |
-| LEV1_DOM | GP | tt | 10 fF | clock (operands in precharge) | 131.4 | 923.8 | 11.81 | a0=0 a1=1 a2=1 a3=0 b0=1 b1=0 b2=1 b3=1 |
-| LEV1_DOM | GP | tt | 20 fF | clock (operands in precharge) | 131.3 | 1089.1 | 13.92 | a0=0 a1=1 a2=1 a3=0 b0=1 b1=0 b2=1 b3=1 |
-| LEV1_DOM | GP | tt | 40 fF | clock (operands in precharge) | 131.4 | 1385.3 | 17.71 | a0=0 a1=1 a2=1 a3=0 b0=1 b1=0 b2=1 b3=1 |
-| LEV1_DOM | GP | ss | 3.04 fF (rated) | clock (operands in precharge) | 194.9 | 1241.2 | 10.23 | a0=0 a1=1 a2=0 a3=1 b0=1 b1=0 b2=1 b3=1 |
-| LEV1_DOM | GP | ss | 5 fF | clock (operands in precharge) | 194.9 | 1301.9 | 10.73 | a0=0 a1=1 a2=0 a3=1 b0=1 b1=0 b2=1 b3=1 |
-| LEV1_DOM | GP | ss | 10 fF | clock (operands in precharge) | 194.9 | 1435.9 | 11.84 | a0=0 a1=1 a2=0 a3=1 b0=1 b1=0 b2=1 b3=1 |
-| LEV1_DOM | GP | ss | 20 fF | clock (operands in precharge) | 194.9 | 1664.3 | 13.72 | a0=0 a1=1 a2=0 a3=1 b0=1 b1=0 b2=1 b3=1 |
-| LEV1_DOM | GP | ss | 40 fF | clock (operands in precharge) | 194.9 | 2072.1 | 17.08 | a0=0 a1=1 a2=0 a3=1 b0=1 b1=0 b2=1 b3=1 |
-| LEV1_DOM | GG | tt | 3.04 fF (rated) | clock (operands in precharge) | 131.3 | 761.4 | 9.73 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 |
-| LEV1_DOM | GG | tt | 5 fF | clock (operands in precharge) | 131.4 | 802.8 | 10.26 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 |
-| LEV1_DOM | GG | tt | 10 fF | clock (operands in precharge) | 131.4 | 896.4 | 11.46 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 |
-| LEV1_DOM | GG | tt | 20 fF | clock (operands in precharge) | 131.3 | 1060.3 | 13.56 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 |
-| LEV1_DOM | GG | tt | 40 fF | clock (operands in precharge) | 131.4 | 1356.9 | 17.35 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 |
-| LEV1_DOM | GG | ss | 3.04 fF (rated) | clock (operands in precharge) | 194.9 | 1193.7 | 9.84 | a0=1 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
-| LEV1_DOM | GG | ss | 5 fF | clock (operands in precharge) | 194.9 | 1254.0 | 10.34 | a0=1 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
-| LEV1_DOM | GG | ss | 10 fF | clock (operands in precharge) | 194.9 | 1387.7 | 11.44 | a0=1 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
-| LEV1_DOM | GG | ss | 20 fF | clock (operands in precharge) | 194.9 | 1618.3 | 13.34 | a0=1 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
-| LEV1_DOM | GG | ss | 40 fF | clock (operands in precharge) | 194.9 | 2032.9 | 16.76 | a0=1 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
+| LEV1_DOM | GP | tt | 3.04 fF (rated) | clock (operands in precharge) | 131.6 | 754.0 | 9.64 | a0=0 a1=1 a2=1 a3=1 b0=1 b1=0 b2=1 b3=0 |
+| LEV1_DOM | GP | tt | 5 fF | clock (operands in precharge) | 131.6 | 793.3 | 10.14 | a0=0 a1=1 a2=1 a3=1 b0=1 b1=0 b2=1 b3=0 |
+| LEV1_DOM | GP | tt | 10 fF | clock (operands in precharge) | 131.6 | 882.9 | 11.29 | a0=0 a1=1 a2=1 a3=1 b0=1 b1=0 b2=1 b3=0 |
+| LEV1_DOM | GP | tt | 20 fF | clock (operands in precharge) | 131.6 | 1041.3 | 13.31 | a0=0 a1=1 a2=1 a3=1 b0=1 b1=0 b2=1 b3=0 |
+| LEV1_DOM | GP | tt | 40 fF | clock (operands in precharge) | 131.6 | 1328.7 | 16.99 | a0=0 a1=1 a2=1 a3=1 b0=1 b1=0 b2=1 b3=0 |
+| LEV1_DOM | GP | ss | 3.04 fF (rated) | clock (operands in precharge) | 195.0 | 1185.4 | 9.77 | a0=0 a1=1 a2=1 a3=0 b0=1 b1=0 b2=1 b3=1 |
+| LEV1_DOM | GP | ss | 5 fF | clock (operands in precharge) | 195.1 | 1242.1 | 10.24 | a0=0 a1=1 a2=1 a3=0 b0=1 b1=0 b2=1 b3=1 |
+| LEV1_DOM | GP | ss | 10 fF | clock (operands in precharge) | 195.0 | 1369.2 | 11.29 | a0=0 a1=1 a2=1 a3=0 b0=1 b1=0 b2=1 b3=1 |
+| LEV1_DOM | GP | ss | 20 fF | clock (operands in precharge) | 195.0 | 1589.4 | 13.10 | a0=0 a1=1 a2=1 a3=0 b0=1 b1=0 b2=1 b3=1 |
+| LEV1_DOM | GP | ss | 40 fF | clock (operands in precharge) | 195.0 | 1988.4 | 16.39 | a0=0 a1=1 a2=1 a3=0 b0=1 b1=0 b2=1 b3=1 |
+| LEV1_DOM | GG | tt | 3.04 fF (rated) | clock (operands in precharge) | 131.6 | 764.3 | 9.77 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 |
+| LEV1_DOM | GG | tt | 5 fF | clock (operands in precharge) | 131.6 | 805.3 | 10.30 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 |
+| LEV1_DOM | GG | tt | 10 fF | clock (operands in precharge) | 131.6 | 897.8 | 11.48 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 |
+| LEV1_DOM | GG | tt | 20 fF | clock (operands in precharge) | 131.6 | 1060.3 | 13.55 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 |
+| LEV1_DOM | GG | tt | 40 fF | clock (operands in precharge) | 131.6 | 1355.5 | 17.33 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 |
+| LEV1_DOM | GG | ss | 3.04 fF (rated) | clock (operands in precharge) | 195.0 | 1199.9 | 9.89 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 |
+| LEV1_DOM | GG | ss | 5 fF | clock (operands in precharge) | 195.1 | 1259.6 | 10.38 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 |
+| LEV1_DOM | GG | ss | 10 fF | clock (operands in precharge) | 195.0 | 1391.6 | 11.47 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 |
+| LEV1_DOM | GG | ss | 20 fF | clock (operands in precharge) | 195.0 | 1619.6 | 13.35 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 |
+| LEV1_DOM | GG | ss | 40 fF | clock (operands in precharge) | 195.0 | 2032.1 | 16.75 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 |
 | LEV1_DOM_X4 | GP | tt | 5 fF | clock (operands in precharge) | 133.7 | 371.4 | 4.75 | a0=0 a1=1 a2=0 a3=1 b0=1 b1=1 b2=1 b3=1 |
 | LEV1_DOM_X4 | GP | tt | 10 fF | clock (operands in precharge) | 133.7 | 377.6 | 4.83 | a0=0 a1=1 a2=0 a3=1 b0=1 b1=1 b2=1 b3=1 |
 | LEV1_DOM_X4 | GP | tt | 20 fF | clock (operands in precharge) | 133.7 | 388.1 | 4.96 | a0=0 a1=1 a2=0 a3=1 b0=1 b1=1 b2=1 b3=1 |
@@ -333,7 +333,7 @@ Each tree leaf drive on each output's worst vector at the first load above (ever
 | LEV1_DOM_X4 | GP | ss | 10 fF | clock (operands in precharge) | 200.5 | 614.3 | 5.06 | a0=0 a1=1 a2=0 a3=1 b0=1 b1=1 b2=1 b3=1 |
 | LEV1_DOM_X4 | GP | ss | 20 fF | clock (operands in precharge) | 200.5 | 630.8 | 5.20 | a0=0 a1=1 a2=0 a3=1 b0=1 b1=1 b2=1 b3=1 |
 | LEV1_DOM_X4 | GP | ss | 30 fF (rated) | clock (operands in precharge) | 200.5 | 645.2 | 5.32 | a0=0 a1=1 a2=0 a3=1 b0=1 b1=1 b2=1 b3=1 |
-| LEV1_DOM_X4 | GP | ss | 40 fF | clock (operands in precharge) | 200.5 | 658.4 | 5.43 | a0=0 a1=1 a2=0 a3=1 b0=1 b1=1 b2=1 b3=1 |
+| LEV1_DOM_X4 | GP | ss | 40 fF | clock (operands in precharge) | 200.5 | 658.3 | 5.43 | a0=0 a1=1 a2=0 a3=1 b0=1 b1=1 b2=1 b3=1 |
 | LEV1_DOM_X4 | GG | tt | 5 fF | clock (operands in precharge) | 133.7 | 380.3 | 4.86 | a0=1 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
 | LEV1_DOM_X4 | GG | tt | 10 fF | clock (operands in precharge) | 133.7 | 386.6 | 4.94 | a0=1 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
 | LEV1_DOM_X4 | GG | tt | 20 fF | clock (operands in precharge) | 133.7 | 397.4 | 5.08 | a0=1 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
@@ -344,32 +344,32 @@ Each tree leaf drive on each output's worst vector at the first load above (ever
 | LEV1_DOM_X4 | GG | ss | 20 fF | clock (operands in precharge) | 200.5 | 647.4 | 5.34 | a0=1 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
 | LEV1_DOM_X4 | GG | ss | 30 fF (rated) | clock (operands in precharge) | 200.5 | 662.0 | 5.46 | a0=1 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
 | LEV1_DOM_X4 | GG | ss | 40 fF | clock (operands in precharge) | 200.5 | 675.2 | 5.57 | a0=1 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
-| LEV1_CD | GP | tt | 3.26 fF (rated) | clock (operands in precharge) | 129.0 | 546.1 | 6.98 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 |
-| LEV1_CD | GP | tt | 5 fF | clock (operands in precharge) | 129.0 | 574.8 | 7.35 | a0=0 a1=0 a2=1 a3=0 b0=1 b1=1 b2=0 b3=1 |
-| LEV1_CD | GP | tt | 10 fF | clock (operands in precharge) | 129.0 | 650.5 | 8.32 | a0=0 a1=0 a2=1 a3=0 b0=1 b1=1 b2=0 b3=1 |
-| LEV1_CD | GP | tt | 20 fF | clock (operands in precharge) | 129.0 | 794.8 | 10.16 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 |
-| LEV1_CD | GP | tt | 40 fF | clock (operands in precharge) | 129.0 | 1079.7 | 13.80 | a0=0 a1=0 a2=1 a3=0 b0=1 b1=1 b2=0 b3=1 |
-| LEV1_CD | GP | ss | 3.26 fF (rated) | clock (operands in precharge) | 191.1 | 912.5 | 7.52 | a0=0 a1=0 a2=1 a3=0 b0=1 b1=1 b2=0 b3=1 |
-| LEV1_CD | GP | ss | 5 fF | clock (operands in precharge) | 191.1 | 959.4 | 7.91 | a0=0 a1=0 a2=1 a3=0 b0=1 b1=1 b2=0 b3=1 |
-| LEV1_CD | GP | ss | 10 fF | clock (operands in precharge) | 191.0 | 1081.9 | 8.92 | a0=0 a1=0 a2=1 a3=0 b0=1 b1=1 b2=0 b3=1 |
-| LEV1_CD | GP | ss | 20 fF | clock (operands in precharge) | 191.0 | 1312.8 | 10.82 | a0=0 a1=0 a2=1 a3=0 b0=1 b1=1 b2=0 b3=1 |
-| LEV1_CD | GP | ss | 40 fF | clock (operands in precharge) | 191.1 | 1767.2 | 14.57 | a0=0 a1=0 a2=1 a3=0 b0=1 b1=1 b2=0 b3=1 |
-| LEV1_CD | GG | tt | 3.26 fF (rated) | clock (operands in precharge) | 129.0 | 728.8 | 9.32 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=0 b2=0 b3=0 |
-| LEV1_CD | GG | tt | 5 fF | clock (operands in precharge) | 129.0 | 754.6 | 9.65 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=0 b2=0 b3=0 |
-| LEV1_CD | GG | tt | 10 fF | clock (operands in precharge) | 129.0 | 826.4 | 10.56 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=0 b2=0 b3=0 |
-| LEV1_CD | GG | tt | 20 fF | clock (operands in precharge) | 129.0 | 968.6 | 12.38 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=0 b2=0 b3=0 |
-| LEV1_CD | GG | tt | 40 fF | clock (operands in precharge) | 129.0 | 1253.4 | 16.02 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=0 b2=0 b3=0 |
-| LEV1_CD | GG | ss | 3.26 fF (rated) | clock (operands in precharge) | 191.1 | 1178.2 | 9.71 | a0=1 a1=1 a2=0 a3=1 b0=1 b1=0 b2=1 b3=0 |
-| LEV1_CD | GG | ss | 5 fF | clock (operands in precharge) | 191.1 | 1222.5 | 10.08 | a0=1 a1=1 a2=0 a3=1 b0=1 b1=0 b2=1 b3=0 |
-| LEV1_CD | GG | ss | 10 fF | clock (operands in precharge) | 191.0 | 1342.8 | 11.07 | a0=1 a1=1 a2=0 a3=1 b0=1 b1=0 b2=1 b3=0 |
-| LEV1_CD | GG | ss | 20 fF | clock (operands in precharge) | 191.0 | 1573.0 | 12.97 | a0=1 a1=1 a2=0 a3=1 b0=1 b1=0 b2=1 b3=0 |
-| LEV1_CD | GG | ss | 40 fF | clock (operands in precharge) | 191.1 | 2028.3 | 16.72 | a0=1 a1=1 a2=0 a3=1 b0=1 b1=0 b2=1 b3=0 |
+| LEV1_CD | GP | tt | 3.26 fF (rated) | clock (operands in precharge) | 129.2 | 565.9 | 7.23 | a0=0 a1=0 a2=1 a3=0 b0=1 b1=1 b2=0 b3=1 |
+| LEV1_CD | GP | tt | 5 fF | clock (operands in precharge) | 129.2 | 595.2 | 7.61 | a0=0 a1=0 a2=1 a3=0 b0=1 b1=1 b2=0 b3=1 |
+| LEV1_CD | GP | tt | 10 fF | clock (operands in precharge) | 129.2 | 672.0 | 8.59 | a0=0 a1=0 a2=1 a3=0 b0=1 b1=1 b2=0 b3=1 |
+| LEV1_CD | GP | tt | 20 fF | clock (operands in precharge) | 129.2 | 817.2 | 10.45 | a0=0 a1=0 a2=1 a3=0 b0=1 b1=1 b2=0 b3=1 |
+| LEV1_CD | GP | tt | 40 fF | clock (operands in precharge) | 129.2 | 1102.4 | 14.09 | a0=0 a1=0 a2=1 a3=0 b0=1 b1=1 b2=0 b3=1 |
+| LEV1_CD | GP | ss | 3.26 fF (rated) | clock (operands in precharge) | 191.1 | 942.8 | 7.77 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 |
+| LEV1_CD | GP | ss | 5 fF | clock (operands in precharge) | 191.1 | 990.6 | 8.17 | a0=0 a1=0 a2=1 a3=0 b0=1 b1=1 b2=0 b3=1 |
+| LEV1_CD | GP | ss | 10 fF | clock (operands in precharge) | 191.1 | 1114.8 | 9.19 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 |
+| LEV1_CD | GP | ss | 20 fF | clock (operands in precharge) | 191.1 | 1346.9 | 11.11 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 |
+| LEV1_CD | GP | ss | 40 fF | clock (operands in precharge) | 191.1 | 1802.0 | 14.86 | a0=0 a1=0 a2=1 a3=0 b0=1 b1=1 b2=0 b3=1 |
+| LEV1_CD | GG | tt | 3.26 fF (rated) | clock (operands in precharge) | 129.2 | 615.5 | 7.87 | a0=0 a1=0 a2=1 a3=1 b0=0 b1=1 b2=1 b3=0 |
+| LEV1_CD | GG | tt | 5 fF | clock (operands in precharge) | 129.2 | 634.1 | 8.11 | a0=0 a1=0 a2=1 a3=1 b0=0 b1=1 b2=1 b3=0 |
+| LEV1_CD | GG | tt | 10 fF | clock (operands in precharge) | 129.2 | 679.9 | 8.69 | a0=0 a1=0 a2=1 a3=1 b0=0 b1=1 b2=1 b3=0 |
+| LEV1_CD | GG | tt | 20 fF | clock (operands in precharge) | 129.2 | 819.6 | 10.48 | a0=1 a1=1 a2=0 a3=1 b0=0 b1=1 b2=1 b3=0 |
+| LEV1_CD | GG | tt | 40 fF | clock (operands in precharge) | 129.2 | 1105.3 | 14.13 | a0=1 a1=1 a2=0 a3=1 b0=0 b1=1 b2=1 b3=0 |
+| LEV1_CD | GG | ss | 3.26 fF (rated) | clock (operands in precharge) | 191.1 | 1031.2 | 8.50 | a0=1 a1=1 a2=0 a3=1 b0=1 b1=0 b2=1 b3=0 |
+| LEV1_CD | GG | ss | 5 fF | clock (operands in precharge) | 191.1 | 1079.2 | 8.90 | a0=1 a1=1 a2=0 a3=1 b0=1 b1=0 b2=1 b3=0 |
+| LEV1_CD | GG | ss | 10 fF | clock (operands in precharge) | 191.1 | 1203.9 | 9.93 | a0=1 a1=1 a2=0 a3=1 b0=1 b1=0 b2=1 b3=0 |
+| LEV1_CD | GG | ss | 20 fF | clock (operands in precharge) | 191.1 | 1437.5 | 11.85 | a0=1 a1=1 a2=0 a3=1 b0=1 b1=0 b2=1 b3=0 |
+| LEV1_CD | GG | ss | 40 fF | clock (operands in precharge) | 191.1 | 1893.1 | 15.61 | a0=1 a1=1 a2=0 a3=1 b0=1 b1=0 b2=1 b3=0 |
 | LEV1_CD_X4 | GP | tt | 5 fF | clock (operands in precharge) | 136.1 | 167.8 | 2.14 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 |
 | LEV1_CD_X4 | GP | tt | 10 fF | clock (operands in precharge) | 136.1 | 176.0 | 2.25 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 |
 | LEV1_CD_X4 | GP | tt | 20 fF | clock (operands in precharge) | 136.1 | 191.0 | 2.44 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 |
 | LEV1_CD_X4 | GP | tt | 30 fF (rated) | clock (operands in precharge) | 136.1 | 204.7 | 2.62 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 |
 | LEV1_CD_X4 | GP | tt | 40 fF | clock (operands in precharge) | 136.1 | 217.8 | 2.78 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 |
-| LEV1_CD_X4 | GP | ss | 5 fF | clock (operands in precharge) | 199.8 | 275.0 | 2.27 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 |
+| LEV1_CD_X4 | GP | ss | 5 fF | clock (operands in precharge) | 199.9 | 275.0 | 2.27 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 |
 | LEV1_CD_X4 | GP | ss | 10 fF | clock (operands in precharge) | 199.8 | 287.9 | 2.37 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 |
 | LEV1_CD_X4 | GP | ss | 20 fF | clock (operands in precharge) | 199.8 | 311.2 | 2.57 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 |
 | LEV1_CD_X4 | GP | ss | 30 fF (rated) | clock (operands in precharge) | 199.7 | 332.6 | 2.74 | a0=0 a1=0 a2=1 a3=1 b0=1 b1=1 b2=0 b3=0 |
@@ -379,432 +379,432 @@ Each tree leaf drive on each output's worst vector at the first load above (ever
 | LEV1_CD_X4 | GG | tt | 20 fF | clock (operands in precharge) | 136.1 | 237.2 | 3.03 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=0 b2=0 b3=0 |
 | LEV1_CD_X4 | GG | tt | 30 fF (rated) | clock (operands in precharge) | 136.1 | 252.3 | 3.23 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=0 b2=0 b3=0 |
 | LEV1_CD_X4 | GG | tt | 40 fF | clock (operands in precharge) | 136.1 | 266.4 | 3.41 | a0=1 a1=1 a2=1 a3=1 b0=1 b1=0 b2=0 b3=0 |
-| LEV1_CD_X4 | GG | ss | 5 fF | clock (operands in precharge) | 199.8 | 346.2 | 2.85 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 |
+| LEV1_CD_X4 | GG | ss | 5 fF | clock (operands in precharge) | 199.9 | 346.2 | 2.85 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 |
 | LEV1_CD_X4 | GG | ss | 10 fF | clock (operands in precharge) | 199.8 | 360.3 | 2.97 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 |
-| LEV1_CD_X4 | GG | ss | 20 fF | clock (operands in precharge) | 199.8 | 386.1 | 3.18 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 |
+| LEV1_CD_X4 | GG | ss | 20 fF | clock (operands in precharge) | 199.8 | 386.0 | 3.18 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 |
 | LEV1_CD_X4 | GG | ss | 30 fF (rated) | clock (operands in precharge) | 199.7 | 409.6 | 3.38 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 |
 | LEV1_CD_X4 | GG | ss | 40 fF | clock (operands in precharge) | 199.7 | 431.8 | 3.56 | a0=1 a1=1 a2=0 a3=0 b0=1 b1=0 b2=1 b3=1 |
-| LEV2_DOM | GGP | tt | 3.04 fF (rated) | fast (clk copy) | 125.5 | 459.7 | 5.88 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV2_DOM | GGP | tt | 3.04 fF (rated) | tree slew | 1323.5 | 1057.8 | 13.52 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV2_DOM | GGP | tt | 5 fF | fast (clk copy) | 125.5 | 497.8 | 6.36 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV2_DOM | GGP | tt | 5 fF | tree slew | 1323.5 | 1094.1 | 13.99 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV2_DOM | GGP | tt | 10 fF | fast (clk copy) | 125.5 | 585.3 | 7.48 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV2_DOM | GGP | tt | 10 fF | tree slew | 1323.5 | 1178.4 | 15.07 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV2_DOM | GGP | tt | 20 fF | fast (clk copy) | 125.5 | 741.4 | 9.48 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM | GGP | tt | 20 fF | tree slew | 1323.5 | 1332.6 | 17.04 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV2_DOM | GGP | tt | 40 fF | fast (clk copy) | 125.5 | 1027.3 | 13.13 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM | GGP | tt | 40 fF | tree slew | 1323.5 | 1622.3 | 20.74 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV2_DOM | GGP | ss | 3.04 fF (rated) | fast (clk copy) | 187.1 | 706.4 | 5.82 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV2_DOM | GGP | ss | 3.04 fF (rated) | tree slew | 2079.1 | 1644.1 | 13.55 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV2_DOM | GGP | ss | 5 fF | fast (clk copy) | 187.1 | 761.3 | 6.28 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV2_DOM | GGP | ss | 5 fF | tree slew | 2079.1 | 1695.8 | 13.98 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV2_DOM | GGP | ss | 10 fF | fast (clk copy) | 187.1 | 884.2 | 7.29 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV2_DOM | GGP | ss | 10 fF | tree slew | 2079.1 | 1815.2 | 14.97 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV2_DOM | GGP | ss | 20 fF | fast (clk copy) | 187.1 | 1100.4 | 9.07 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM | GGP | ss | 20 fF | tree slew | 2079.1 | 2031.2 | 16.75 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV2_DOM | GGP | ss | 40 fF | fast (clk copy) | 187.1 | 1495.3 | 12.33 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM | GGP | ss | 40 fF | tree slew | 2079.1 | 2437.5 | 20.10 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV2_DOM | GGG | tt | 3.04 fF (rated) | fast (clk copy) | 125.5 | 440.1 | 5.63 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM | GGG | tt | 3.04 fF (rated) | tree slew | 1323.5 | 1042.3 | 13.33 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM | GGG | tt | 5 fF | fast (clk copy) | 125.5 | 480.3 | 6.14 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM | GGG | tt | 5 fF | tree slew | 1323.5 | 1080.9 | 13.82 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM | GGG | tt | 10 fF | fast (clk copy) | 125.5 | 570.8 | 7.30 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM | GGG | tt | 10 fF | tree slew | 1323.5 | 1168.7 | 14.94 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM | GGG | tt | 20 fF | fast (clk copy) | 125.5 | 729.3 | 9.32 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM | GGG | tt | 20 fF | tree slew | 1323.5 | 1325.9 | 16.95 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM | GGG | tt | 40 fF | fast (clk copy) | 125.5 | 1018.2 | 13.02 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM | GGG | tt | 40 fF | tree slew | 1323.5 | 1618.3 | 20.69 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM | GGG | ss | 3.04 fF (rated) | fast (clk copy) | 187.1 | 674.9 | 5.56 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM | GGG | ss | 3.04 fF (rated) | tree slew | 2079.1 | 1620.8 | 13.36 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM | GGG | ss | 5 fF | fast (clk copy) | 187.1 | 733.0 | 6.04 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM | GGG | ss | 5 fF | tree slew | 2079.1 | 1676.4 | 13.82 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM | GGG | ss | 10 fF | fast (clk copy) | 187.1 | 861.5 | 7.10 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM | GGG | ss | 10 fF | tree slew | 2079.1 | 1801.4 | 14.85 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM | GGG | ss | 20 fF | fast (clk copy) | 187.1 | 1082.4 | 8.92 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM | GGG | ss | 20 fF | tree slew | 2079.1 | 2023.1 | 16.68 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM | GGG | ss | 40 fF | fast (clk copy) | 187.1 | 1483.9 | 12.23 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM | GGG | ss | 40 fF | tree slew | 2079.1 | 2432.3 | 20.05 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGP | tt | 3.04 fF (rated) | fast (clk copy) | 125.5 | 460.0 | 5.88 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
+| LEV2_DOM | GGP | tt | 3.04 fF (rated) | tree slew | 512.6 | 609.4 | 7.79 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
+| LEV2_DOM | GGP | tt | 5 fF | fast (clk copy) | 125.5 | 498.2 | 6.37 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
+| LEV2_DOM | GGP | tt | 5 fF | tree slew | 512.6 | 646.6 | 8.27 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
+| LEV2_DOM | GGP | tt | 10 fF | fast (clk copy) | 125.5 | 585.7 | 7.49 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
+| LEV2_DOM | GGP | tt | 10 fF | tree slew | 512.6 | 732.4 | 9.36 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
+| LEV2_DOM | GGP | tt | 20 fF | fast (clk copy) | 125.5 | 741.9 | 9.48 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGP | tt | 20 fF | tree slew | 512.6 | 887.5 | 11.35 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGP | tt | 40 fF | fast (clk copy) | 125.5 | 1027.9 | 13.14 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGP | tt | 40 fF | tree slew | 512.6 | 1178.9 | 15.07 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGP | ss | 3.04 fF (rated) | fast (clk copy) | 187.0 | 707.1 | 5.83 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
+| LEV2_DOM | GGP | ss | 3.04 fF (rated) | tree slew | 806.7 | 949.7 | 7.83 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
+| LEV2_DOM | GGP | ss | 5 fF | fast (clk copy) | 187.0 | 762.0 | 6.28 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
+| LEV2_DOM | GGP | ss | 5 fF | tree slew | 806.7 | 1002.7 | 8.27 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
+| LEV2_DOM | GGP | ss | 10 fF | fast (clk copy) | 187.0 | 885.0 | 7.30 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
+| LEV2_DOM | GGP | ss | 10 fF | tree slew | 806.7 | 1123.7 | 9.26 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
+| LEV2_DOM | GGP | ss | 20 fF | fast (clk copy) | 187.0 | 1101.2 | 9.08 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGP | ss | 20 fF | tree slew | 806.7 | 1339.3 | 11.04 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
+| LEV2_DOM | GGP | ss | 40 fF | fast (clk copy) | 187.0 | 1496.4 | 12.34 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGP | ss | 40 fF | tree slew | 806.7 | 1744.7 | 14.38 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGG | tt | 3.04 fF (rated) | fast (clk copy) | 125.5 | 439.0 | 5.61 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGG | tt | 3.04 fF (rated) | tree slew | 512.6 | 591.6 | 7.56 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGG | tt | 5 fF | fast (clk copy) | 125.5 | 479.2 | 6.13 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGG | tt | 5 fF | tree slew | 512.6 | 630.9 | 8.07 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGG | tt | 10 fF | fast (clk copy) | 125.5 | 569.7 | 7.28 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGG | tt | 10 fF | tree slew | 512.6 | 720.4 | 9.21 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGG | tt | 20 fF | fast (clk copy) | 125.5 | 728.1 | 9.31 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGG | tt | 20 fF | tree slew | 512.6 | 879.6 | 11.25 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGG | tt | 40 fF | fast (clk copy) | 125.5 | 1016.9 | 13.00 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGG | tt | 40 fF | tree slew | 512.6 | 1172.6 | 14.99 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGG | ss | 3.04 fF (rated) | fast (clk copy) | 187.0 | 673.2 | 5.55 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGG | ss | 3.04 fF (rated) | tree slew | 806.7 | 921.3 | 7.60 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGG | ss | 5 fF | fast (clk copy) | 187.0 | 731.2 | 6.03 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGG | ss | 5 fF | tree slew | 806.7 | 978.2 | 8.06 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGG | ss | 10 fF | fast (clk copy) | 187.0 | 859.6 | 7.09 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGG | ss | 10 fF | tree slew | 806.7 | 1104.9 | 9.11 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGG | ss | 20 fF | fast (clk copy) | 187.0 | 1080.3 | 8.91 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGG | ss | 20 fF | tree slew | 806.7 | 1328.2 | 10.95 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGG | ss | 40 fF | fast (clk copy) | 187.0 | 1481.8 | 12.22 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM | GGG | ss | 40 fF | tree slew | 806.7 | 1736.4 | 14.32 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV2_DOM_X4 | GGP | tt | 5 fF | fast (clk copy) | 125.0 | 170.6 | 2.18 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGP | tt | 5 fF | tree slew | 1323.5 | 499.2 | 6.38 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGP | tt | 5 fF | tree slew | 512.6 | 296.5 | 3.79 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
 | LEV2_DOM_X4 | GGP | tt | 10 fF | fast (clk copy) | 125.0 | 176.5 | 2.26 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGP | tt | 10 fF | tree slew | 1323.5 | 508.0 | 6.50 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGP | tt | 10 fF | tree slew | 512.6 | 303.0 | 3.87 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
 | LEV2_DOM_X4 | GGP | tt | 20 fF | fast (clk copy) | 125.0 | 186.7 | 2.39 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGP | tt | 20 fF | tree slew | 1323.5 | 522.3 | 6.68 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGP | tt | 20 fF | tree slew | 512.6 | 313.8 | 4.01 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
 | LEV2_DOM_X4 | GGP | tt | 30 fF (rated) | fast (clk copy) | 125.0 | 195.4 | 2.50 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGP | tt | 30 fF (rated) | tree slew | 1323.5 | 534.0 | 6.83 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGP | tt | 30 fF (rated) | tree slew | 512.6 | 323.2 | 4.13 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
 | LEV2_DOM_X4 | GGP | tt | 40 fF | fast (clk copy) | 125.0 | 203.4 | 2.60 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGP | tt | 40 fF | tree slew | 1323.5 | 544.3 | 6.96 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGP | ss | 5 fF | fast (clk copy) | 186.3 | 274.1 | 2.26 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGP | ss | 5 fF | tree slew | 2079.1 | 842.5 | 6.95 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGP | tt | 40 fF | tree slew | 512.6 | 331.7 | 4.24 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGP | ss | 5 fF | fast (clk copy) | 186.2 | 274.1 | 2.26 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGP | ss | 5 fF | tree slew | 806.7 | 489.2 | 4.03 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
 | LEV2_DOM_X4 | GGP | ss | 10 fF | fast (clk copy) | 186.2 | 283.3 | 2.34 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGP | ss | 10 fF | tree slew | 2079.1 | 856.3 | 7.06 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGP | ss | 20 fF | fast (clk copy) | 186.3 | 299.0 | 2.47 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGP | ss | 20 fF | tree slew | 2079.1 | 878.3 | 7.24 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGP | ss | 30 fF (rated) | fast (clk copy) | 186.3 | 312.5 | 2.58 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGP | ss | 30 fF (rated) | tree slew | 2079.1 | 896.3 | 7.39 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGP | ss | 10 fF | tree slew | 806.7 | 499.0 | 4.11 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGP | ss | 20 fF | fast (clk copy) | 186.2 | 299.0 | 2.47 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGP | ss | 20 fF | tree slew | 806.7 | 515.7 | 4.25 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGP | ss | 30 fF (rated) | fast (clk copy) | 186.2 | 312.5 | 2.58 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGP | ss | 30 fF (rated) | tree slew | 806.7 | 529.8 | 4.37 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
 | LEV2_DOM_X4 | GGP | ss | 40 fF | fast (clk copy) | 186.2 | 324.9 | 2.68 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGP | ss | 40 fF | tree slew | 2079.1 | 912.1 | 7.52 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGP | ss | 40 fF | tree slew | 806.7 | 542.6 | 4.47 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
 | LEV2_DOM_X4 | GGG | tt | 5 fF | fast (clk copy) | 125.0 | 175.8 | 2.25 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | tt | 5 fF | tree slew | 1323.5 | 509.1 | 6.51 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGG | tt | 5 fF | tree slew | 512.6 | 301.8 | 3.86 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV2_DOM_X4 | GGG | tt | 10 fF | fast (clk copy) | 125.0 | 181.9 | 2.33 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | tt | 10 fF | tree slew | 1323.5 | 518.0 | 6.62 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGG | tt | 10 fF | tree slew | 512.6 | 308.3 | 3.94 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV2_DOM_X4 | GGG | tt | 20 fF | fast (clk copy) | 125.0 | 192.3 | 2.46 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | tt | 20 fF | tree slew | 1323.5 | 532.3 | 6.80 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGG | tt | 20 fF | tree slew | 512.6 | 319.3 | 4.08 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV2_DOM_X4 | GGG | tt | 30 fF (rated) | fast (clk copy) | 125.0 | 201.2 | 2.57 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | tt | 30 fF (rated) | tree slew | 1323.5 | 544.0 | 6.95 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGG | tt | 30 fF (rated) | tree slew | 512.6 | 328.7 | 4.20 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV2_DOM_X4 | GGG | tt | 40 fF | fast (clk copy) | 125.0 | 209.4 | 2.68 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | tt | 40 fF | tree slew | 1323.5 | 554.3 | 7.09 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | ss | 5 fF | fast (clk copy) | 186.3 | 283.3 | 2.34 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | ss | 5 fF | tree slew | 2079.1 | 858.9 | 7.08 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGG | tt | 40 fF | tree slew | 512.6 | 337.2 | 4.31 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGG | ss | 5 fF | fast (clk copy) | 186.2 | 283.3 | 2.34 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGG | ss | 5 fF | tree slew | 806.7 | 497.6 | 4.10 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV2_DOM_X4 | GGG | ss | 10 fF | fast (clk copy) | 186.2 | 292.8 | 2.41 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | ss | 10 fF | tree slew | 2079.1 | 872.7 | 7.20 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | ss | 20 fF | fast (clk copy) | 186.3 | 308.9 | 2.55 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | ss | 20 fF | tree slew | 2079.1 | 894.8 | 7.38 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | ss | 30 fF (rated) | fast (clk copy) | 186.3 | 322.8 | 2.66 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | ss | 30 fF (rated) | tree slew | 2079.1 | 912.8 | 7.53 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGG | ss | 10 fF | tree slew | 806.7 | 507.6 | 4.19 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGG | ss | 20 fF | fast (clk copy) | 186.2 | 308.9 | 2.55 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGG | ss | 20 fF | tree slew | 806.7 | 524.3 | 4.32 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGG | ss | 30 fF (rated) | fast (clk copy) | 186.2 | 322.8 | 2.66 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGG | ss | 30 fF (rated) | tree slew | 806.7 | 538.6 | 4.44 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV2_DOM_X4 | GGG | ss | 40 fF | fast (clk copy) | 186.2 | 335.4 | 2.77 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV2_DOM_X4 | GGG | ss | 40 fF | tree slew | 2079.1 | 928.7 | 7.66 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | PP | tt | 3.04 fF (rated) | fast (clk copy) | 126.8 | 468.0 | 5.98 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | PP | tt | 3.04 fF (rated) | tree slew | 1324.0 | 1051.5 | 13.44 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | PP | tt | 5 fF | fast (clk copy) | 126.8 | 509.6 | 6.51 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | PP | tt | 5 fF | tree slew | 1324.0 | 1089.9 | 13.93 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | PP | tt | 10 fF | fast (clk copy) | 126.8 | 603.1 | 7.71 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | PP | tt | 10 fF | tree slew | 1324.0 | 1178.6 | 15.07 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | PP | tt | 20 fF | fast (clk copy) | 126.8 | 764.8 | 9.78 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | PP | tt | 20 fF | tree slew | 1324.0 | 1339.5 | 17.12 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | PP | tt | 40 fF | fast (clk copy) | 126.8 | 1056.5 | 13.51 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | PP | tt | 40 fF | tree slew | 1324.0 | 1635.1 | 20.90 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | PP | ss | 3.04 fF (rated) | fast (clk copy) | 188.5 | 721.8 | 5.95 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | PP | ss | 3.04 fF (rated) | tree slew | 2079.5 | 1637.3 | 13.50 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | PP | ss | 5 fF | fast (clk copy) | 188.5 | 781.9 | 6.45 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | PP | ss | 5 fF | tree slew | 2079.5 | 1692.7 | 13.96 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | PP | ss | 10 fF | fast (clk copy) | 188.5 | 914.6 | 7.54 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | PP | ss | 10 fF | tree slew | 2079.5 | 1819.3 | 15.00 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | PP | ss | 20 fF | fast (clk copy) | 188.4 | 1138.7 | 9.39 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | PP | ss | 20 fF | tree slew | 2079.5 | 2045.7 | 16.87 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | PP | ss | 40 fF | fast (clk copy) | 188.4 | 1543.0 | 12.72 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | PP | ss | 40 fF | tree slew | 2079.5 | 2458.6 | 20.27 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | c8 | tt | 3.04 fF (rated) | fast (clk copy) | 126.8 | 304.4 | 3.89 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
-| LEV3_DOM | c8 | tt | 3.04 fF (rated) | tree slew | 1324.0 | 866.7 | 11.08 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
-| LEV3_DOM | c8 | tt | 5 fF | fast (clk copy) | 126.8 | 327.9 | 4.19 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
-| LEV3_DOM | c8 | tt | 5 fF | tree slew | 1324.0 | 890.9 | 11.39 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
-| LEV3_DOM | c8 | tt | 10 fF | fast (clk copy) | 126.8 | 383.0 | 4.90 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
-| LEV3_DOM | c8 | tt | 10 fF | tree slew | 1324.0 | 947.8 | 12.12 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
-| LEV3_DOM | c8 | tt | 20 fF | fast (clk copy) | 126.8 | 485.6 | 6.21 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
-| LEV3_DOM | c8 | tt | 20 fF | tree slew | 1324.0 | 1054.5 | 13.48 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
-| LEV3_DOM | c8 | tt | 40 fF | fast (clk copy) | 126.8 | 685.1 | 8.76 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | c8 | tt | 40 fF | tree slew | 1324.0 | 1259.8 | 16.11 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | c8 | ss | 3.04 fF (rated) | fast (clk copy) | 188.5 | 488.7 | 4.03 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM | c8 | ss | 3.04 fF (rated) | tree slew | 2079.5 | 1385.5 | 11.42 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | c8 | ss | 5 fF | fast (clk copy) | 188.5 | 523.7 | 4.32 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM | c8 | ss | 5 fF | tree slew | 2079.5 | 1422.3 | 11.73 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM | c8 | ss | 10 fF | fast (clk copy) | 188.5 | 605.7 | 4.99 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | c8 | ss | 10 fF | tree slew | 2079.5 | 1508.4 | 12.44 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM | c8 | ss | 20 fF | fast (clk copy) | 188.4 | 759.5 | 6.26 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | c8 | ss | 20 fF | tree slew | 2079.5 | 1669.4 | 13.76 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM | c8 | ss | 40 fF | fast (clk copy) | 188.4 | 1061.3 | 8.75 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | c8 | ss | 40 fF | tree slew | 2079.5 | 1980.7 | 16.33 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM | c12 | tt | 3.04 fF (rated) | fast (clk copy) | 126.8 | 412.0 | 5.27 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c12 | tt | 3.04 fF (rated) | tree slew | 1324.0 | 994.9 | 12.72 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c12 | tt | 5 fF | fast (clk copy) | 126.8 | 442.7 | 5.66 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c12 | tt | 5 fF | tree slew | 1324.0 | 1024.5 | 13.10 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c12 | tt | 10 fF | fast (clk copy) | 126.8 | 513.2 | 6.56 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c12 | tt | 10 fF | tree slew | 1324.0 | 1093.4 | 13.98 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c12 | tt | 20 fF | fast (clk copy) | 126.8 | 638.9 | 8.17 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c12 | tt | 20 fF | tree slew | 1324.0 | 1219.5 | 15.59 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c12 | tt | 40 fF | fast (clk copy) | 126.8 | 872.2 | 11.15 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c12 | tt | 40 fF | tree slew | 1324.0 | 1457.4 | 18.63 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c12 | ss | 3.04 fF (rated) | fast (clk copy) | 188.5 | 657.7 | 5.42 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM | c12 | ss | 3.04 fF (rated) | tree slew | 2079.5 | 1575.4 | 12.99 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c12 | ss | 5 fF | fast (clk copy) | 188.5 | 703.5 | 5.80 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM | c12 | ss | 5 fF | tree slew | 2079.5 | 1619.5 | 13.35 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c12 | ss | 10 fF | fast (clk copy) | 188.5 | 806.5 | 6.65 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM | c12 | ss | 10 fF | tree slew | 2079.5 | 1721.5 | 14.19 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM | c12 | ss | 20 fF | fast (clk copy) | 188.4 | 988.9 | 8.15 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c12 | ss | 20 fF | tree slew | 2079.5 | 1907.5 | 15.73 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM | c12 | ss | 40 fF | fast (clk copy) | 188.4 | 1330.3 | 10.97 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c12 | ss | 40 fF | tree slew | 2079.5 | 2258.5 | 18.62 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM | c16 | tt | 3.04 fF (rated) | fast (clk copy) | 126.8 | 448.0 | 5.73 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c16 | tt | 3.04 fF (rated) | tree slew | 1324.0 | 1057.8 | 13.52 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c16 | tt | 5 fF | fast (clk copy) | 126.8 | 488.2 | 6.24 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c16 | tt | 5 fF | tree slew | 1324.0 | 1095.9 | 14.01 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c16 | tt | 10 fF | fast (clk copy) | 126.8 | 579.4 | 7.41 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c16 | tt | 10 fF | tree slew | 1324.0 | 1182.9 | 15.12 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c16 | tt | 20 fF | fast (clk copy) | 126.8 | 738.7 | 9.44 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c16 | tt | 20 fF | tree slew | 1324.0 | 1339.6 | 17.13 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c16 | tt | 40 fF | fast (clk copy) | 126.8 | 1027.0 | 13.13 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c16 | tt | 40 fF | tree slew | 1324.0 | 1631.4 | 20.86 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c16 | ss | 3.04 fF (rated) | fast (clk copy) | 188.5 | 686.1 | 5.66 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c16 | ss | 3.04 fF (rated) | tree slew | 2079.5 | 1644.9 | 13.56 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c16 | ss | 5 fF | fast (clk copy) | 188.5 | 744.7 | 6.14 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c16 | ss | 5 fF | tree slew | 2079.5 | 1699.8 | 14.01 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c16 | ss | 10 fF | fast (clk copy) | 188.5 | 874.5 | 7.21 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c16 | ss | 10 fF | tree slew | 2079.5 | 1823.7 | 15.04 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c16 | ss | 20 fF | fast (clk copy) | 188.4 | 1096.3 | 9.04 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c16 | ss | 20 fF | tree slew | 2079.5 | 2044.4 | 16.86 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c16 | ss | 40 fF | fast (clk copy) | 188.4 | 1497.0 | 12.34 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM | c16 | ss | 40 fF | tree slew | 2079.5 | 2453.8 | 20.23 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV2_DOM_X4 | GGG | ss | 40 fF | tree slew | 806.7 | 551.5 | 4.55 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | PP | tt | 3.04 fF (rated) | fast (clk copy) | 126.4 | 483.3 | 6.18 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | PP | tt | 3.04 fF (rated) | tree slew | 512.8 | 628.6 | 8.04 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | PP | tt | 5 fF | fast (clk copy) | 126.3 | 522.8 | 6.68 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | PP | tt | 5 fF | tree slew | 512.8 | 666.7 | 8.52 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | PP | tt | 10 fF | fast (clk copy) | 126.3 | 611.2 | 7.81 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | PP | tt | 10 fF | tree slew | 512.8 | 753.0 | 9.63 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | PP | tt | 20 fF | fast (clk copy) | 126.3 | 767.1 | 9.81 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | PP | tt | 20 fF | tree slew | 512.8 | 908.0 | 11.61 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | PP | tt | 40 fF | fast (clk copy) | 126.3 | 1054.0 | 13.47 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | PP | tt | 40 fF | tree slew | 512.8 | 1196.5 | 15.30 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | PP | ss | 3.04 fF (rated) | fast (clk copy) | 187.9 | 739.5 | 6.10 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | PP | ss | 3.04 fF (rated) | tree slew | 807.2 | 976.7 | 8.05 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | PP | ss | 5 fF | fast (clk copy) | 187.9 | 796.4 | 6.57 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | PP | ss | 5 fF | tree slew | 807.2 | 1031.7 | 8.51 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | PP | ss | 10 fF | fast (clk copy) | 187.8 | 921.5 | 7.60 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | PP | ss | 10 fF | tree slew | 807.2 | 1153.7 | 9.51 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | PP | ss | 20 fF | fast (clk copy) | 187.8 | 1137.4 | 9.38 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | PP | ss | 20 fF | tree slew | 807.2 | 1369.0 | 11.29 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | PP | ss | 40 fF | fast (clk copy) | 187.8 | 1535.0 | 12.66 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | PP | ss | 40 fF | tree slew | 807.2 | 1769.8 | 14.59 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | c8 | tt | 3.04 fF (rated) | fast (clk copy) | 126.4 | 283.8 | 3.63 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | c8 | tt | 3.04 fF (rated) | tree slew | 512.8 | 442.4 | 5.66 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c8 | tt | 5 fF | fast (clk copy) | 126.3 | 306.8 | 3.92 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | c8 | tt | 5 fF | tree slew | 512.8 | 465.2 | 5.95 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c8 | tt | 10 fF | fast (clk copy) | 126.3 | 360.8 | 4.61 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | c8 | tt | 10 fF | tree slew | 512.8 | 520.0 | 6.65 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c8 | tt | 20 fF | fast (clk copy) | 126.3 | 462.1 | 5.91 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | c8 | tt | 20 fF | tree slew | 512.8 | 623.8 | 7.97 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c8 | tt | 40 fF | fast (clk copy) | 126.3 | 660.4 | 8.44 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | c8 | tt | 40 fF | tree slew | 512.8 | 825.7 | 10.56 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c8 | ss | 3.04 fF (rated) | fast (clk copy) | 187.9 | 453.4 | 3.74 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | c8 | ss | 3.04 fF (rated) | tree slew | 807.2 | 710.2 | 5.86 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | c8 | ss | 5 fF | fast (clk copy) | 187.9 | 487.8 | 4.02 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | c8 | ss | 5 fF | tree slew | 807.2 | 744.8 | 6.14 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | c8 | ss | 10 fF | fast (clk copy) | 187.8 | 568.4 | 4.69 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | c8 | ss | 10 fF | tree slew | 807.2 | 827.5 | 6.82 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | c8 | ss | 20 fF | fast (clk copy) | 187.8 | 720.6 | 5.94 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | c8 | ss | 20 fF | tree slew | 807.2 | 984.9 | 8.12 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | c8 | ss | 40 fF | fast (clk copy) | 187.8 | 1021.1 | 8.42 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | c8 | ss | 40 fF | tree slew | 807.2 | 1291.5 | 10.65 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=0 |
+| LEV3_DOM | c12 | tt | 3.04 fF (rated) | fast (clk copy) | 126.4 | 384.8 | 4.92 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c12 | tt | 3.04 fF (rated) | tree slew | 512.8 | 538.4 | 6.88 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c12 | tt | 5 fF | fast (clk copy) | 126.3 | 414.6 | 5.30 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c12 | tt | 5 fF | tree slew | 512.8 | 567.6 | 7.26 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c12 | tt | 10 fF | fast (clk copy) | 126.3 | 483.0 | 6.17 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c12 | tt | 10 fF | tree slew | 512.8 | 635.3 | 8.12 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c12 | tt | 20 fF | fast (clk copy) | 126.3 | 605.3 | 7.74 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c12 | tt | 20 fF | tree slew | 512.8 | 759.4 | 9.71 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c12 | tt | 40 fF | fast (clk copy) | 126.3 | 835.0 | 10.68 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c12 | tt | 40 fF | tree slew | 512.8 | 993.7 | 12.70 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c12 | ss | 3.04 fF (rated) | fast (clk copy) | 187.9 | 610.4 | 5.03 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c12 | ss | 3.04 fF (rated) | tree slew | 807.2 | 858.6 | 7.08 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c12 | ss | 5 fF | fast (clk copy) | 187.9 | 654.7 | 5.40 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c12 | ss | 5 fF | tree slew | 807.2 | 901.7 | 7.43 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c12 | ss | 10 fF | fast (clk copy) | 187.8 | 754.8 | 6.22 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c12 | ss | 10 fF | tree slew | 807.2 | 1001.3 | 8.26 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c12 | ss | 20 fF | fast (clk copy) | 187.8 | 932.7 | 7.69 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c12 | ss | 20 fF | tree slew | 807.2 | 1183.9 | 9.76 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c12 | ss | 40 fF | fast (clk copy) | 187.8 | 1270.0 | 10.47 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c12 | ss | 40 fF | tree slew | 807.2 | 1529.2 | 12.61 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c16 | tt | 3.04 fF (rated) | fast (clk copy) | 126.4 | 453.9 | 5.80 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c16 | tt | 3.04 fF (rated) | tree slew | 512.8 | 607.8 | 7.77 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c16 | tt | 5 fF | fast (clk copy) | 126.3 | 494.0 | 6.32 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c16 | tt | 5 fF | tree slew | 512.8 | 646.3 | 8.26 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c16 | tt | 10 fF | fast (clk copy) | 126.3 | 585.8 | 7.49 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c16 | tt | 10 fF | tree slew | 512.8 | 735.1 | 9.40 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c16 | tt | 20 fF | fast (clk copy) | 126.3 | 746.5 | 9.54 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c16 | tt | 20 fF | tree slew | 512.8 | 895.3 | 11.45 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c16 | tt | 40 fF | fast (clk copy) | 126.3 | 1034.9 | 13.23 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c16 | tt | 40 fF | tree slew | 512.8 | 1190.4 | 15.22 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c16 | ss | 3.04 fF (rated) | fast (clk copy) | 187.9 | 696.4 | 5.74 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c16 | ss | 3.04 fF (rated) | tree slew | 807.2 | 945.2 | 7.79 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c16 | ss | 5 fF | fast (clk copy) | 187.9 | 754.9 | 6.22 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c16 | ss | 5 fF | tree slew | 807.2 | 1000.6 | 8.25 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c16 | ss | 10 fF | fast (clk copy) | 187.8 | 886.1 | 7.31 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c16 | ss | 10 fF | tree slew | 807.2 | 1127.0 | 9.29 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c16 | ss | 20 fF | fast (clk copy) | 187.8 | 1109.4 | 9.15 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c16 | ss | 20 fF | tree slew | 807.2 | 1352.5 | 11.15 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c16 | ss | 40 fF | fast (clk copy) | 187.8 | 1509.0 | 12.44 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM | c16 | ss | 40 fF | tree slew | 807.2 | 1764.3 | 14.55 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | PP | tt | 5 fF | fast (clk copy) | 125.9 | 205.7 | 2.63 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | tt | 5 fF | tree slew | 1324.0 | 572.5 | 7.32 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | PP | tt | 5 fF | tree slew | 512.8 | 340.6 | 4.35 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | PP | tt | 10 fF | fast (clk copy) | 125.9 | 211.8 | 2.71 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | tt | 10 fF | tree slew | 1324.0 | 580.3 | 7.42 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | PP | tt | 10 fF | tree slew | 512.8 | 346.8 | 4.43 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | PP | tt | 20 fF | fast (clk copy) | 126.0 | 222.2 | 2.84 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | tt | 20 fF | tree slew | 1324.0 | 593.1 | 7.58 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | PP | tt | 20 fF | tree slew | 512.8 | 357.2 | 4.57 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | PP | tt | 30 fF (rated) | fast (clk copy) | 126.1 | 231.2 | 2.96 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | tt | 30 fF (rated) | tree slew | 1324.0 | 603.9 | 7.72 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | tt | 40 fF | fast (clk copy) | 126.2 | 239.4 | 3.06 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | tt | 40 fF | tree slew | 1324.0 | 613.5 | 7.84 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | PP | tt | 30 fF (rated) | tree slew | 512.8 | 366.2 | 4.68 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | PP | tt | 40 fF | fast (clk copy) | 126.1 | 239.4 | 3.06 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | PP | tt | 40 fF | tree slew | 512.8 | 374.4 | 4.79 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | PP | ss | 5 fF | fast (clk copy) | 187.6 | 333.3 | 2.75 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | ss | 5 fF | tree slew | 2079.5 | 961.3 | 7.93 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | PP | ss | 5 fF | tree slew | 807.2 | 558.5 | 4.60 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | PP | ss | 10 fF | fast (clk copy) | 187.7 | 342.8 | 2.83 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | ss | 10 fF | tree slew | 2079.5 | 973.4 | 8.03 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | PP | ss | 10 fF | tree slew | 807.2 | 568.0 | 4.68 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | PP | ss | 20 fF | fast (clk copy) | 187.8 | 358.9 | 2.96 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | ss | 20 fF | tree slew | 2079.5 | 993.1 | 8.19 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | PP | ss | 20 fF | tree slew | 807.2 | 584.0 | 4.81 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | PP | ss | 30 fF (rated) | fast (clk copy) | 187.9 | 372.8 | 3.07 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | ss | 30 fF (rated) | tree slew | 2079.5 | 1009.7 | 8.32 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | PP | ss | 30 fF (rated) | tree slew | 807.2 | 597.9 | 4.93 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | PP | ss | 40 fF | fast (clk copy) | 187.9 | 385.5 | 3.18 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | PP | ss | 40 fF | tree slew | 2079.5 | 1024.5 | 8.45 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | PP | ss | 40 fF | tree slew | 807.2 | 610.6 | 5.03 | P0=1 P1=1 P2=1 P3=1 G0=0 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | c8 | tt | 5 fF | fast (clk copy) | 125.9 | 109.7 | 1.40 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM_X4 | c8 | tt | 5 fF | tree slew | 1324.0 | 329.7 | 4.22 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_DOM_X4 | c8 | tt | 5 fF | tree slew | 512.8 | 205.8 | 2.63 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
 | LEV3_DOM_X4 | c8 | tt | 10 fF | fast (clk copy) | 125.9 | 114.0 | 1.46 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM_X4 | c8 | tt | 10 fF | tree slew | 1324.0 | 337.8 | 4.32 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_DOM_X4 | c8 | tt | 10 fF | tree slew | 512.8 | 211.2 | 2.70 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
 | LEV3_DOM_X4 | c8 | tt | 20 fF | fast (clk copy) | 126.0 | 121.5 | 1.55 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM_X4 | c8 | tt | 20 fF | tree slew | 1324.0 | 350.9 | 4.49 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_DOM_X4 | c8 | tt | 20 fF | tree slew | 512.8 | 220.1 | 2.81 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
 | LEV3_DOM_X4 | c8 | tt | 30 fF (rated) | fast (clk copy) | 126.1 | 128.2 | 1.64 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM_X4 | c8 | tt | 30 fF (rated) | tree slew | 1324.0 | 361.6 | 4.62 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM_X4 | c8 | tt | 40 fF | fast (clk copy) | 126.2 | 134.6 | 1.72 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM_X4 | c8 | tt | 40 fF | tree slew | 1324.0 | 370.8 | 4.74 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_DOM_X4 | c8 | tt | 30 fF (rated) | tree slew | 512.8 | 227.8 | 2.91 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_DOM_X4 | c8 | tt | 40 fF | fast (clk copy) | 126.1 | 134.6 | 1.72 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_DOM_X4 | c8 | tt | 40 fF | tree slew | 512.8 | 234.8 | 3.00 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
 | LEV3_DOM_X4 | c8 | ss | 5 fF | fast (clk copy) | 187.6 | 176.8 | 1.46 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM_X4 | c8 | ss | 5 fF | tree slew | 2079.5 | 574.4 | 4.74 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_DOM_X4 | c8 | ss | 5 fF | tree slew | 807.2 | 347.5 | 2.86 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
 | LEV3_DOM_X4 | c8 | ss | 10 fF | fast (clk copy) | 187.7 | 183.3 | 1.51 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM_X4 | c8 | ss | 10 fF | tree slew | 2079.5 | 587.2 | 4.84 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_DOM_X4 | c8 | ss | 10 fF | tree slew | 807.2 | 355.7 | 2.93 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
 | LEV3_DOM_X4 | c8 | ss | 20 fF | fast (clk copy) | 187.8 | 194.8 | 1.61 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM_X4 | c8 | ss | 20 fF | tree slew | 2079.5 | 607.6 | 5.01 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_DOM_X4 | c8 | ss | 20 fF | tree slew | 807.2 | 369.3 | 3.05 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
 | LEV3_DOM_X4 | c8 | ss | 30 fF (rated) | fast (clk copy) | 187.9 | 205.2 | 1.69 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM_X4 | c8 | ss | 30 fF (rated) | tree slew | 2079.5 | 624.0 | 5.15 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_DOM_X4 | c8 | ss | 30 fF (rated) | tree slew | 807.2 | 381.1 | 3.14 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
 | LEV3_DOM_X4 | c8 | ss | 40 fF | fast (clk copy) | 187.9 | 215.1 | 1.77 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_DOM_X4 | c8 | ss | 40 fF | tree slew | 2079.5 | 638.3 | 5.26 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_DOM_X4 | c8 | ss | 40 fF | tree slew | 807.2 | 391.9 | 3.23 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
 | LEV3_DOM_X4 | c12 | tt | 5 fF | fast (clk copy) | 125.9 | 148.8 | 1.90 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM_X4 | c12 | tt | 5 fF | tree slew | 1324.0 | 442.7 | 5.66 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | c12 | tt | 5 fF | tree slew | 512.8 | 266.7 | 3.41 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | c12 | tt | 10 fF | fast (clk copy) | 125.9 | 154.0 | 1.97 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM_X4 | c12 | tt | 10 fF | tree slew | 1324.0 | 451.3 | 5.77 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | c12 | tt | 10 fF | tree slew | 512.8 | 272.6 | 3.49 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | c12 | tt | 20 fF | fast (clk copy) | 126.0 | 163.0 | 2.08 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM_X4 | c12 | tt | 20 fF | tree slew | 1324.0 | 465.1 | 5.95 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | c12 | tt | 20 fF | tree slew | 512.8 | 282.5 | 3.61 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | c12 | tt | 30 fF (rated) | fast (clk copy) | 126.1 | 170.8 | 2.18 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM_X4 | c12 | tt | 30 fF (rated) | tree slew | 1324.0 | 476.5 | 6.09 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c12 | tt | 40 fF | fast (clk copy) | 126.2 | 178.0 | 2.28 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM_X4 | c12 | tt | 40 fF | tree slew | 1324.0 | 486.3 | 6.22 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | c12 | tt | 30 fF (rated) | tree slew | 512.8 | 291.1 | 3.72 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | c12 | tt | 40 fF | fast (clk copy) | 126.1 | 178.0 | 2.28 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_DOM_X4 | c12 | tt | 40 fF | tree slew | 512.8 | 298.8 | 3.82 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | c12 | ss | 5 fF | fast (clk copy) | 187.6 | 239.8 | 1.98 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM_X4 | c12 | ss | 5 fF | tree slew | 2079.5 | 754.8 | 6.22 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | c12 | ss | 5 fF | tree slew | 807.2 | 443.3 | 3.66 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | c12 | ss | 10 fF | fast (clk copy) | 187.7 | 247.9 | 2.04 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM_X4 | c12 | ss | 10 fF | tree slew | 2079.5 | 768.2 | 6.33 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | c12 | ss | 10 fF | tree slew | 807.2 | 452.3 | 3.73 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | c12 | ss | 20 fF | fast (clk copy) | 187.8 | 261.7 | 2.16 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM_X4 | c12 | ss | 20 fF | tree slew | 2079.5 | 789.7 | 6.51 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | c12 | ss | 20 fF | tree slew | 807.2 | 467.5 | 3.85 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | c12 | ss | 30 fF (rated) | fast (clk copy) | 187.9 | 273.8 | 2.26 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM_X4 | c12 | ss | 30 fF (rated) | tree slew | 2079.5 | 807.1 | 6.65 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | c12 | ss | 30 fF (rated) | tree slew | 807.2 | 480.6 | 3.96 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | c12 | ss | 40 fF | fast (clk copy) | 187.9 | 285.0 | 2.35 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_DOM_X4 | c12 | ss | 40 fF | tree slew | 2079.5 | 822.2 | 6.78 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | c12 | ss | 40 fF | tree slew | 807.2 | 492.5 | 4.06 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | c16 | tt | 5 fF | fast (clk copy) | 125.9 | 195.2 | 2.50 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | tt | 5 fF | tree slew | 1324.0 | 550.2 | 7.03 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | c16 | tt | 5 fF | tree slew | 512.8 | 326.2 | 4.17 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | c16 | tt | 10 fF | fast (clk copy) | 125.9 | 201.4 | 2.57 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | tt | 10 fF | tree slew | 1324.0 | 558.5 | 7.14 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | c16 | tt | 10 fF | tree slew | 512.8 | 332.5 | 4.25 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | c16 | tt | 20 fF | fast (clk copy) | 126.0 | 211.7 | 2.71 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | tt | 20 fF | tree slew | 1324.0 | 571.9 | 7.31 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | c16 | tt | 20 fF | tree slew | 512.8 | 343.0 | 4.39 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | c16 | tt | 30 fF (rated) | fast (clk copy) | 126.1 | 220.7 | 2.82 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | tt | 30 fF (rated) | tree slew | 1324.0 | 583.1 | 7.45 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | tt | 40 fF | fast (clk copy) | 126.2 | 228.8 | 2.93 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | tt | 40 fF | tree slew | 1324.0 | 593.0 | 7.58 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | ss | 5 fF | fast (clk copy) | 187.6 | 317.0 | 2.61 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | ss | 5 fF | tree slew | 2079.5 | 926.9 | 7.64 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | c16 | tt | 30 fF (rated) | tree slew | 512.8 | 352.0 | 4.50 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | c16 | tt | 40 fF | fast (clk copy) | 126.1 | 228.8 | 2.93 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | c16 | tt | 40 fF | tree slew | 512.8 | 360.2 | 4.61 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | c16 | ss | 5 fF | fast (clk copy) | 187.6 | 316.9 | 2.61 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | c16 | ss | 5 fF | tree slew | 807.2 | 536.4 | 4.42 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | c16 | ss | 10 fF | fast (clk copy) | 187.7 | 326.5 | 2.69 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | ss | 10 fF | tree slew | 2079.5 | 939.6 | 7.75 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | c16 | ss | 10 fF | tree slew | 807.2 | 545.9 | 4.50 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | c16 | ss | 20 fF | fast (clk copy) | 187.8 | 342.6 | 2.82 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | ss | 20 fF | tree slew | 2079.5 | 960.2 | 7.92 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | c16 | ss | 20 fF | tree slew | 807.2 | 562.0 | 4.63 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | c16 | ss | 30 fF (rated) | fast (clk copy) | 187.9 | 356.5 | 2.94 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | ss | 30 fF (rated) | tree slew | 2079.5 | 977.4 | 8.06 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_DOM_X4 | c16 | ss | 30 fF (rated) | tree slew | 807.2 | 575.9 | 4.75 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_DOM_X4 | c16 | ss | 40 fF | fast (clk copy) | 187.9 | 369.1 | 3.04 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_DOM_X4 | c16 | ss | 40 fF | tree slew | 2079.5 | 992.5 | 8.18 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD | PP | tt | 3.26 fF (rated) | fast (clk copy) | 128.4 | 401.7 | 5.14 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
-| LEV3_CD | PP | tt | 3.26 fF (rated) | tree slew | 1324.0 | 962.5 | 12.31 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
+| LEV3_DOM_X4 | c16 | ss | 40 fF | tree slew | 807.2 | 588.5 | 4.85 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD | PP | tt | 3.26 fF (rated) | fast (clk copy) | 128.4 | 401.7 | 5.13 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
+| LEV3_CD | PP | tt | 3.26 fF (rated) | tree slew | 512.8 | 556.2 | 7.11 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
 | LEV3_CD | PP | tt | 5 fF | fast (clk copy) | 128.3 | 429.1 | 5.49 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
-| LEV3_CD | PP | tt | 5 fF | tree slew | 1324.0 | 989.7 | 12.65 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
+| LEV3_CD | PP | tt | 5 fF | tree slew | 512.8 | 583.5 | 7.46 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
 | LEV3_CD | PP | tt | 10 fF | fast (clk copy) | 128.3 | 503.3 | 6.43 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
-| LEV3_CD | PP | tt | 10 fF | tree slew | 1324.0 | 1062.9 | 13.59 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
+| LEV3_CD | PP | tt | 10 fF | tree slew | 512.8 | 657.3 | 8.40 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
 | LEV3_CD | PP | tt | 20 fF | fast (clk copy) | 128.3 | 646.9 | 8.27 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
-| LEV3_CD | PP | tt | 20 fF | tree slew | 1324.0 | 1205.1 | 15.41 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
-| LEV3_CD | PP | tt | 40 fF | fast (clk copy) | 128.3 | 930.6 | 11.90 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
-| LEV3_CD | PP | tt | 40 fF | tree slew | 1324.0 | 1487.7 | 19.02 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
+| LEV3_CD | PP | tt | 20 fF | tree slew | 512.8 | 800.2 | 10.23 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
+| LEV3_CD | PP | tt | 40 fF | fast (clk copy) | 128.2 | 930.6 | 11.90 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
+| LEV3_CD | PP | tt | 40 fF | tree slew | 512.8 | 1083.5 | 13.85 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
 | LEV3_CD | PP | ss | 3.26 fF (rated) | fast (clk copy) | 190.6 | 667.5 | 5.50 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
-| LEV3_CD | PP | ss | 3.26 fF (rated) | tree slew | 2079.5 | 1561.2 | 12.87 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
-| LEV3_CD | PP | ss | 5 fF | fast (clk copy) | 190.7 | 712.0 | 5.87 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
-| LEV3_CD | PP | ss | 5 fF | tree slew | 2079.5 | 1605.1 | 13.23 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
-| LEV3_CD | PP | ss | 10 fF | fast (clk copy) | 190.6 | 831.1 | 6.85 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
-| LEV3_CD | PP | ss | 10 fF | tree slew | 2079.5 | 1722.7 | 14.20 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
+| LEV3_CD | PP | ss | 3.26 fF (rated) | tree slew | 807.2 | 919.5 | 7.58 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
+| LEV3_CD | PP | ss | 5 fF | fast (clk copy) | 190.6 | 712.0 | 5.87 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
+| LEV3_CD | PP | ss | 5 fF | tree slew | 807.2 | 963.8 | 7.95 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
+| LEV3_CD | PP | ss | 10 fF | fast (clk copy) | 190.5 | 831.1 | 6.85 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
+| LEV3_CD | PP | ss | 10 fF | tree slew | 807.2 | 1082.0 | 8.92 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
 | LEV3_CD | PP | ss | 20 fF | fast (clk copy) | 190.5 | 1060.1 | 8.74 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
-| LEV3_CD | PP | ss | 20 fF | tree slew | 2079.5 | 1949.7 | 16.07 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
+| LEV3_CD | PP | ss | 20 fF | tree slew | 807.2 | 1310.0 | 10.80 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
 | LEV3_CD | PP | ss | 40 fF | fast (clk copy) | 190.4 | 1512.0 | 12.47 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
-| LEV3_CD | PP | ss | 40 fF | tree slew | 2079.5 | 2400.3 | 19.79 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
+| LEV3_CD | PP | ss | 40 fF | tree slew | 807.2 | 1761.4 | 14.52 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=0 |
 | LEV3_CD | c8 | tt | 3.26 fF (rated) | fast (clk copy) | 128.4 | 415.0 | 5.31 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD | c8 | tt | 3.26 fF (rated) | tree slew | 1324.0 | 954.4 | 12.20 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD | c8 | tt | 3.26 fF (rated) | tree slew | 512.8 | 564.2 | 7.21 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
 | LEV3_CD | c8 | tt | 5 fF | fast (clk copy) | 128.3 | 438.8 | 5.61 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD | c8 | tt | 5 fF | tree slew | 1324.0 | 981.2 | 12.54 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD | c8 | tt | 10 fF | fast (clk copy) | 128.3 | 498.1 | 6.37 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD | c8 | tt | 10 fF | tree slew | 1324.0 | 1047.9 | 13.40 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD | c8 | tt | 5 fF | tree slew | 512.8 | 588.6 | 7.53 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD | c8 | tt | 10 fF | fast (clk copy) | 128.3 | 498.0 | 6.37 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD | c8 | tt | 10 fF | tree slew | 512.8 | 648.9 | 8.30 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
 | LEV3_CD | c8 | tt | 20 fF | fast (clk copy) | 128.3 | 602.2 | 7.70 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD | c8 | tt | 20 fF | tree slew | 1324.0 | 1161.7 | 14.85 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD | c8 | tt | 40 fF | fast (clk copy) | 128.3 | 801.2 | 10.24 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD | c8 | tt | 40 fF | tree slew | 1324.0 | 1367.2 | 17.48 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD | c8 | tt | 20 fF | tree slew | 512.8 | 754.5 | 9.65 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD | c8 | tt | 40 fF | fast (clk copy) | 128.2 | 801.2 | 10.24 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD | c8 | tt | 40 fF | tree slew | 512.8 | 955.9 | 12.22 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
 | LEV3_CD | c8 | ss | 3.26 fF (rated) | fast (clk copy) | 190.6 | 667.0 | 5.50 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD | c8 | ss | 3.26 fF (rated) | tree slew | 2079.5 | 1534.6 | 12.65 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD | c8 | ss | 5 fF | fast (clk copy) | 190.7 | 703.9 | 5.80 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD | c8 | ss | 5 fF | tree slew | 2079.5 | 1574.9 | 12.98 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD | c8 | ss | 10 fF | fast (clk copy) | 190.6 | 794.1 | 6.55 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD | c8 | ss | 10 fF | tree slew | 2079.5 | 1675.0 | 13.81 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD | c8 | ss | 20 fF | fast (clk copy) | 190.5 | 950.5 | 7.84 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD | c8 | ss | 20 fF | tree slew | 2079.5 | 1845.0 | 15.21 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD | c8 | ss | 40 fF | fast (clk copy) | 190.4 | 1249.9 | 10.31 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD | c8 | ss | 40 fF | tree slew | 2079.5 | 2154.4 | 17.76 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD | c8 | ss | 3.26 fF (rated) | tree slew | 807.2 | 912.2 | 7.52 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD | c8 | ss | 5 fF | fast (clk copy) | 190.6 | 703.8 | 5.80 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD | c8 | ss | 5 fF | tree slew | 807.2 | 949.4 | 7.83 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD | c8 | ss | 10 fF | fast (clk copy) | 190.5 | 794.1 | 6.55 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD | c8 | ss | 10 fF | tree slew | 807.2 | 1040.5 | 8.58 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD | c8 | ss | 20 fF | fast (clk copy) | 190.5 | 950.4 | 7.84 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD | c8 | ss | 20 fF | tree slew | 807.2 | 1199.3 | 9.89 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD | c8 | ss | 40 fF | fast (clk copy) | 190.4 | 1249.9 | 10.30 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD | c8 | ss | 40 fF | tree slew | 807.2 | 1503.8 | 12.40 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
 | LEV3_CD | c12 | tt | 3.26 fF (rated) | fast (clk copy) | 128.4 | 434.8 | 5.56 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD | c12 | tt | 3.26 fF (rated) | tree slew | 1324.0 | 989.8 | 12.65 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD | c12 | tt | 5 fF | fast (clk copy) | 128.3 | 467.7 | 5.98 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD | c12 | tt | 5 fF | tree slew | 1324.0 | 1023.2 | 13.08 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD | c12 | tt | 3.26 fF (rated) | tree slew | 512.8 | 585.1 | 7.48 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD | c12 | tt | 5 fF | fast (clk copy) | 128.3 | 467.6 | 5.98 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD | c12 | tt | 5 fF | tree slew | 512.8 | 617.7 | 7.90 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
 | LEV3_CD | c12 | tt | 10 fF | fast (clk copy) | 128.3 | 555.9 | 7.11 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD | c12 | tt | 10 fF | tree slew | 1324.0 | 1111.7 | 14.21 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD | c12 | tt | 10 fF | tree slew | 512.8 | 705.6 | 9.02 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
 | LEV3_CD | c12 | tt | 20 fF | fast (clk copy) | 128.3 | 721.8 | 9.23 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD | c12 | tt | 20 fF | tree slew | 1324.0 | 1278.0 | 16.34 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD | c12 | tt | 40 fF | fast (clk copy) | 128.3 | 1043.3 | 13.34 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD | c12 | tt | 40 fF | tree slew | 1324.0 | 1602.3 | 20.48 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD | c12 | tt | 20 fF | tree slew | 512.8 | 872.7 | 11.16 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD | c12 | tt | 40 fF | fast (clk copy) | 128.2 | 1043.3 | 13.34 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD | c12 | tt | 40 fF | tree slew | 512.8 | 1197.5 | 15.31 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
 | LEV3_CD | c12 | ss | 3.26 fF (rated) | fast (clk copy) | 190.6 | 697.3 | 5.75 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD | c12 | ss | 3.26 fF (rated) | tree slew | 2079.5 | 1582.4 | 13.05 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD | c12 | ss | 5 fF | fast (clk copy) | 190.7 | 748.6 | 6.17 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD | c12 | ss | 5 fF | tree slew | 2079.5 | 1633.5 | 13.47 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD | c12 | ss | 10 fF | fast (clk copy) | 190.6 | 885.0 | 7.30 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD | c12 | ss | 10 fF | tree slew | 2079.5 | 1769.8 | 14.59 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD | c12 | ss | 20 fF | fast (clk copy) | 190.5 | 1140.7 | 9.40 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD | c12 | ss | 20 fF | tree slew | 2079.5 | 2027.3 | 16.71 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD | c12 | ss | 3.26 fF (rated) | tree slew | 807.2 | 942.1 | 7.77 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD | c12 | ss | 5 fF | fast (clk copy) | 190.6 | 748.5 | 6.17 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD | c12 | ss | 5 fF | tree slew | 807.2 | 992.8 | 8.19 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD | c12 | ss | 10 fF | fast (clk copy) | 190.5 | 885.0 | 7.30 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD | c12 | ss | 10 fF | tree slew | 807.2 | 1128.9 | 9.31 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD | c12 | ss | 20 fF | fast (clk copy) | 190.5 | 1140.6 | 9.40 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD | c12 | ss | 20 fF | tree slew | 807.2 | 1387.3 | 11.44 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
 | LEV3_CD | c12 | ss | 40 fF | fast (clk copy) | 190.4 | 1637.8 | 13.50 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD | c12 | ss | 40 fF | tree slew | 2079.5 | 2530.7 | 20.86 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD | c12 | ss | 40 fF | tree slew | 807.2 | 1890.7 | 15.59 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
 | LEV3_CD | c16 | tt | 3.26 fF (rated) | fast (clk copy) | 128.4 | 446.6 | 5.71 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD | c16 | tt | 3.26 fF (rated) | tree slew | 1324.0 | 1001.9 | 12.81 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD | c16 | tt | 3.26 fF (rated) | tree slew | 512.8 | 597.8 | 7.64 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_CD | c16 | tt | 5 fF | fast (clk copy) | 128.3 | 478.9 | 6.12 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD | c16 | tt | 5 fF | tree slew | 1324.0 | 1033.8 | 13.22 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD | c16 | tt | 5 fF | tree slew | 512.8 | 629.9 | 8.05 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_CD | c16 | tt | 10 fF | fast (clk copy) | 128.3 | 566.7 | 7.25 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD | c16 | tt | 10 fF | tree slew | 1324.0 | 1121.2 | 14.33 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD | c16 | tt | 20 fF | fast (clk copy) | 128.3 | 733.2 | 9.37 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD | c16 | tt | 20 fF | tree slew | 1324.0 | 1288.9 | 16.48 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD | c16 | tt | 40 fF | fast (clk copy) | 128.3 | 1055.3 | 13.49 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD | c16 | tt | 40 fF | tree slew | 1324.0 | 1615.5 | 20.65 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD | c16 | ss | 3.26 fF (rated) | fast (clk copy) | 190.6 | 725.0 | 5.98 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD | c16 | ss | 3.26 fF (rated) | tree slew | 2079.5 | 1609.3 | 13.27 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD | c16 | ss | 5 fF | fast (clk copy) | 190.7 | 774.9 | 6.39 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD | c16 | ss | 5 fF | tree slew | 2079.5 | 1658.9 | 13.68 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD | c16 | ss | 10 fF | fast (clk copy) | 190.6 | 910.1 | 7.50 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD | c16 | ss | 10 fF | tree slew | 2079.5 | 1793.7 | 14.79 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD | c16 | tt | 10 fF | tree slew | 512.8 | 717.5 | 9.17 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD | c16 | tt | 20 fF | fast (clk copy) | 128.3 | 733.1 | 9.37 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD | c16 | tt | 20 fF | tree slew | 512.8 | 885.2 | 11.32 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD | c16 | tt | 40 fF | fast (clk copy) | 128.2 | 1055.3 | 13.49 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD | c16 | tt | 40 fF | tree slew | 512.8 | 1210.9 | 15.48 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD | c16 | ss | 3.26 fF (rated) | fast (clk copy) | 190.6 | 724.9 | 5.98 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD | c16 | ss | 3.26 fF (rated) | tree slew | 807.2 | 971.6 | 8.01 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD | c16 | ss | 5 fF | fast (clk copy) | 190.6 | 774.9 | 6.39 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD | c16 | ss | 5 fF | tree slew | 807.2 | 1021.2 | 8.42 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD | c16 | ss | 10 fF | fast (clk copy) | 190.5 | 910.1 | 7.50 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD | c16 | ss | 10 fF | tree slew | 807.2 | 1156.1 | 9.53 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_CD | c16 | ss | 20 fF | fast (clk copy) | 190.5 | 1166.3 | 9.62 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD | c16 | ss | 20 fF | tree slew | 2079.5 | 2052.7 | 16.92 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD | c16 | ss | 40 fF | fast (clk copy) | 190.4 | 1664.8 | 13.73 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD | c16 | ss | 40 fF | tree slew | 2079.5 | 2558.8 | 21.10 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD | c16 | ss | 20 fF | tree slew | 807.2 | 1414.9 | 11.67 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD | c16 | ss | 40 fF | fast (clk copy) | 190.4 | 1664.7 | 13.73 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD | c16 | ss | 40 fF | tree slew | 807.2 | 1919.2 | 15.82 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_CD_X4 | PP | tt | 5 fF | fast (clk copy) | 129.6 | 157.2 | 2.01 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | tt | 5 fF | tree slew | 1324.0 | 396.7 | 5.07 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
+| LEV3_CD_X4 | PP | tt | 5 fF | tree slew | 512.8 | 259.6 | 3.32 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
 | LEV3_CD_X4 | PP | tt | 10 fF | fast (clk copy) | 129.8 | 164.6 | 2.10 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | tt | 10 fF | tree slew | 1324.0 | 405.7 | 5.19 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | tt | 20 fF | fast (clk copy) | 130.0 | 178.2 | 2.28 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | tt | 20 fF | tree slew | 1324.0 | 421.3 | 5.39 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
+| LEV3_CD_X4 | PP | tt | 10 fF | tree slew | 512.8 | 267.1 | 3.41 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
+| LEV3_CD_X4 | PP | tt | 20 fF | fast (clk copy) | 129.9 | 178.2 | 2.28 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
+| LEV3_CD_X4 | PP | tt | 20 fF | tree slew | 512.8 | 280.6 | 3.59 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
 | LEV3_CD_X4 | PP | tt | 30 fF (rated) | fast (clk copy) | 130.1 | 191.0 | 2.44 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | tt | 30 fF (rated) | tree slew | 1324.0 | 435.1 | 5.56 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
+| LEV3_CD_X4 | PP | tt | 30 fF (rated) | tree slew | 512.8 | 293.1 | 3.75 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
 | LEV3_CD_X4 | PP | tt | 40 fF | fast (clk copy) | 130.1 | 203.5 | 2.60 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | tt | 40 fF | tree slew | 1324.0 | 447.9 | 5.73 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
+| LEV3_CD_X4 | PP | tt | 40 fF | tree slew | 512.8 | 305.2 | 3.90 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
 | LEV3_CD_X4 | PP | ss | 5 fF | fast (clk copy) | 193.0 | 253.7 | 2.09 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | ss | 5 fF | tree slew | 2079.5 | 686.1 | 5.66 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
+| LEV3_CD_X4 | PP | ss | 5 fF | tree slew | 807.2 | 434.6 | 3.58 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
 | LEV3_CD_X4 | PP | ss | 10 fF | fast (clk copy) | 193.1 | 265.2 | 2.19 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | ss | 10 fF | tree slew | 2079.5 | 700.3 | 5.77 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
+| LEV3_CD_X4 | PP | ss | 10 fF | tree slew | 807.2 | 446.3 | 3.68 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
 | LEV3_CD_X4 | PP | ss | 20 fF | fast (clk copy) | 193.3 | 286.3 | 2.36 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | ss | 20 fF | tree slew | 2079.5 | 724.8 | 5.98 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
+| LEV3_CD_X4 | PP | ss | 20 fF | tree slew | 807.2 | 467.4 | 3.85 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
 | LEV3_CD_X4 | PP | ss | 30 fF (rated) | fast (clk copy) | 193.4 | 306.3 | 2.53 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | ss | 30 fF (rated) | tree slew | 2079.5 | 746.7 | 6.16 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
+| LEV3_CD_X4 | PP | ss | 30 fF (rated) | tree slew | 807.2 | 487.0 | 4.02 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
 | LEV3_CD_X4 | PP | ss | 40 fF | fast (clk copy) | 193.4 | 325.8 | 2.69 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
-| LEV3_CD_X4 | PP | ss | 40 fF | tree slew | 2079.5 | 767.0 | 6.32 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
+| LEV3_CD_X4 | PP | ss | 40 fF | tree slew | 807.2 | 506.0 | 4.17 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=1 G2=0 G3=1 |
 | LEV3_CD_X4 | c8 | tt | 5 fF | fast (clk copy) | 129.6 | 120.1 | 1.54 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | tt | 5 fF | tree slew | 1324.0 | 346.0 | 4.42 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD_X4 | c8 | tt | 5 fF | tree slew | 512.8 | 223.0 | 2.85 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
 | LEV3_CD_X4 | c8 | tt | 10 fF | fast (clk copy) | 129.8 | 124.3 | 1.59 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | tt | 10 fF | tree slew | 1324.0 | 354.7 | 4.54 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | tt | 20 fF | fast (clk copy) | 130.0 | 131.5 | 1.68 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | tt | 20 fF | tree slew | 1324.0 | 368.5 | 4.71 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD_X4 | c8 | tt | 10 fF | tree slew | 512.8 | 228.5 | 2.92 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD_X4 | c8 | tt | 20 fF | fast (clk copy) | 129.9 | 131.5 | 1.68 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD_X4 | c8 | tt | 20 fF | tree slew | 512.8 | 237.1 | 3.03 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
 | LEV3_CD_X4 | c8 | tt | 30 fF (rated) | fast (clk copy) | 130.1 | 137.9 | 1.76 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | tt | 30 fF (rated) | tree slew | 1324.0 | 379.4 | 4.85 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD_X4 | c8 | tt | 30 fF (rated) | tree slew | 512.8 | 244.2 | 3.12 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
 | LEV3_CD_X4 | c8 | tt | 40 fF | fast (clk copy) | 130.1 | 144.0 | 1.84 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | tt | 40 fF | tree slew | 1324.0 | 388.6 | 4.97 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD_X4 | c8 | tt | 40 fF | tree slew | 512.8 | 250.5 | 3.20 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
 | LEV3_CD_X4 | c8 | ss | 5 fF | fast (clk copy) | 193.0 | 194.3 | 1.60 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | ss | 5 fF | tree slew | 2079.5 | 605.7 | 4.99 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD_X4 | c8 | ss | 5 fF | tree slew | 807.2 | 375.2 | 3.09 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
 | LEV3_CD_X4 | c8 | ss | 10 fF | fast (clk copy) | 193.1 | 200.7 | 1.66 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | ss | 10 fF | tree slew | 2079.5 | 619.5 | 5.11 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | ss | 20 fF | fast (clk copy) | 193.3 | 211.9 | 1.75 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | ss | 20 fF | tree slew | 2079.5 | 641.0 | 5.28 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD_X4 | c8 | ss | 10 fF | tree slew | 807.2 | 383.7 | 3.16 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD_X4 | c8 | ss | 20 fF | fast (clk copy) | 193.3 | 211.8 | 1.75 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD_X4 | c8 | ss | 20 fF | tree slew | 807.2 | 397.2 | 3.27 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
 | LEV3_CD_X4 | c8 | ss | 30 fF (rated) | fast (clk copy) | 193.4 | 221.8 | 1.83 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | ss | 30 fF (rated) | tree slew | 2079.5 | 658.0 | 5.43 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD_X4 | c8 | ss | 30 fF (rated) | tree slew | 807.2 | 408.4 | 3.37 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
 | LEV3_CD_X4 | c8 | ss | 40 fF | fast (clk copy) | 193.4 | 231.2 | 1.91 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
-| LEV3_CD_X4 | c8 | ss | 40 fF | tree slew | 2079.5 | 672.4 | 5.54 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
+| LEV3_CD_X4 | c8 | ss | 40 fF | tree slew | 807.2 | 418.2 | 3.45 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=1 G3=1 |
 | LEV3_CD_X4 | c12 | tt | 5 fF | fast (clk copy) | 129.6 | 143.6 | 1.84 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | tt | 5 fF | tree slew | 1324.0 | 369.2 | 4.72 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD_X4 | c12 | tt | 5 fF | tree slew | 512.8 | 243.7 | 3.12 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
 | LEV3_CD_X4 | c12 | tt | 10 fF | fast (clk copy) | 129.8 | 150.3 | 1.92 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | tt | 10 fF | tree slew | 1324.0 | 377.8 | 4.83 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | tt | 20 fF | fast (clk copy) | 130.0 | 163.2 | 2.09 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | tt | 20 fF | tree slew | 1324.0 | 393.0 | 5.02 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD_X4 | c12 | tt | 10 fF | tree slew | 512.8 | 250.5 | 3.20 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD_X4 | c12 | tt | 20 fF | fast (clk copy) | 129.9 | 163.2 | 2.09 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD_X4 | c12 | tt | 20 fF | tree slew | 512.8 | 263.3 | 3.37 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
 | LEV3_CD_X4 | c12 | tt | 30 fF (rated) | fast (clk copy) | 130.1 | 175.6 | 2.24 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | tt | 30 fF (rated) | tree slew | 1324.0 | 406.6 | 5.20 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD_X4 | c12 | tt | 30 fF (rated) | tree slew | 512.8 | 275.5 | 3.52 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
 | LEV3_CD_X4 | c12 | tt | 40 fF | fast (clk copy) | 130.1 | 187.7 | 2.40 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | tt | 40 fF | tree slew | 1324.0 | 419.3 | 5.36 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD_X4 | c12 | tt | 40 fF | tree slew | 512.8 | 287.5 | 3.68 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
 | LEV3_CD_X4 | c12 | ss | 5 fF | fast (clk copy) | 193.0 | 230.7 | 1.90 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | ss | 5 fF | tree slew | 2079.5 | 642.5 | 5.30 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD_X4 | c12 | ss | 5 fF | tree slew | 807.2 | 407.7 | 3.36 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
 | LEV3_CD_X4 | c12 | ss | 10 fF | fast (clk copy) | 193.1 | 241.1 | 1.99 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | ss | 10 fF | tree slew | 2079.5 | 655.9 | 5.41 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD_X4 | c12 | ss | 10 fF | tree slew | 807.2 | 418.3 | 3.45 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
 | LEV3_CD_X4 | c12 | ss | 20 fF | fast (clk copy) | 193.3 | 261.0 | 2.15 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | ss | 20 fF | tree slew | 2079.5 | 679.8 | 5.61 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD_X4 | c12 | ss | 20 fF | tree slew | 807.2 | 438.2 | 3.61 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
 | LEV3_CD_X4 | c12 | ss | 30 fF (rated) | fast (clk copy) | 193.4 | 280.2 | 2.31 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | ss | 30 fF (rated) | tree slew | 2079.5 | 701.2 | 5.78 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD_X4 | c12 | ss | 30 fF (rated) | tree slew | 807.2 | 457.3 | 3.77 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
 | LEV3_CD_X4 | c12 | ss | 40 fF | fast (clk copy) | 193.4 | 299.1 | 2.47 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
-| LEV3_CD_X4 | c12 | ss | 40 fF | tree slew | 2079.5 | 721.1 | 5.95 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
+| LEV3_CD_X4 | c12 | ss | 40 fF | tree slew | 807.2 | 476.0 | 3.92 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=1 |
 | LEV3_CD_X4 | c16 | tt | 5 fF | fast (clk copy) | 129.6 | 164.2 | 2.10 | P0=0 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | tt | 5 fF | tree slew | 1324.0 | 391.8 | 5.01 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD_X4 | c16 | tt | 5 fF | tree slew | 512.8 | 262.1 | 3.35 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_CD_X4 | c16 | tt | 10 fF | fast (clk copy) | 129.8 | 171.7 | 2.19 | P0=0 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | tt | 10 fF | tree slew | 1324.0 | 399.6 | 5.11 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | tt | 20 fF | fast (clk copy) | 130.0 | 185.9 | 2.38 | P0=0 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | tt | 20 fF | tree slew | 1324.0 | 413.9 | 5.29 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD_X4 | c16 | tt | 10 fF | tree slew | 512.8 | 269.2 | 3.44 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD_X4 | c16 | tt | 20 fF | fast (clk copy) | 129.9 | 185.9 | 2.38 | P0=0 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
+| LEV3_CD_X4 | c16 | tt | 20 fF | tree slew | 512.8 | 282.7 | 3.61 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_CD_X4 | c16 | tt | 30 fF (rated) | fast (clk copy) | 130.1 | 199.3 | 2.55 | P0=0 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | tt | 30 fF (rated) | tree slew | 1324.0 | 427.2 | 5.46 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD_X4 | c16 | tt | 30 fF (rated) | tree slew | 512.8 | 295.8 | 3.78 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_CD_X4 | c16 | tt | 40 fF | fast (clk copy) | 130.1 | 212.3 | 2.71 | P0=0 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | tt | 40 fF | tree slew | 1324.0 | 440.1 | 5.63 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD_X4 | c16 | tt | 40 fF | tree slew | 512.8 | 308.5 | 3.94 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_CD_X4 | c16 | ss | 5 fF | fast (clk copy) | 193.0 | 264.4 | 2.18 | P0=0 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | ss | 5 fF | tree slew | 2079.5 | 678.9 | 5.60 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD_X4 | c16 | ss | 5 fF | tree slew | 807.2 | 437.0 | 3.60 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_CD_X4 | c16 | ss | 10 fF | fast (clk copy) | 193.1 | 276.1 | 2.28 | P0=0 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | ss | 10 fF | tree slew | 2079.5 | 691.1 | 5.70 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD_X4 | c16 | ss | 10 fF | tree slew | 807.2 | 448.0 | 3.69 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_CD_X4 | c16 | ss | 20 fF | fast (clk copy) | 193.3 | 298.2 | 2.46 | P0=0 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | ss | 20 fF | tree slew | 2079.5 | 713.4 | 5.88 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD_X4 | c16 | ss | 20 fF | tree slew | 807.2 | 469.1 | 3.87 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
 | LEV3_CD_X4 | c16 | ss | 30 fF (rated) | fast (clk copy) | 193.4 | 319.1 | 2.63 | P0=0 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | ss | 30 fF (rated) | tree slew | 2079.5 | 734.3 | 6.05 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD_X4 | c16 | ss | 30 fF (rated) | tree slew | 807.2 | 489.8 | 4.04 | P0=0 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
 | LEV3_CD_X4 | c16 | ss | 40 fF | fast (clk copy) | 193.4 | 339.3 | 2.80 | P0=0 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
-| LEV3_CD_X4 | c16 | ss | 40 fF | tree slew | 2079.5 | 754.4 | 6.22 | P0=1 P1=1 P2=1 P3=1 G0=1 G1=0 G2=0 G3=0 |
+| LEV3_CD_X4 | c16 | ss | 40 fF | tree slew | 807.2 | 510.4 | 4.21 | P0=0 P1=1 P2=1 P3=1 G0=0 G1=1 G2=0 G3=0 |
 
 ### Slowest output at the rated load (tt)
 
 | cell | load | input edge | slowest output | delay [ps] | delay [FO4] |
 |---|---|---|---|---|---|
-| LEV1_DOM | 3.04 fF (rated) | clock (operands in precharge) | GP | 788.1 | 10.08 |
+| LEV1_DOM | 3.04 fF (rated) | clock (operands in precharge) | GG | 764.3 | 9.77 |
 | LEV1_DOM_X4 | 30 fF (rated) | clock (operands in precharge) | GG | 406.7 | 5.20 |
-| LEV1_CD | 3.26 fF (rated) | clock (operands in precharge) | GG | 728.8 | 9.32 |
+| LEV1_CD | 3.26 fF (rated) | clock (operands in precharge) | GG | 615.5 | 7.87 |
 | LEV1_CD_X4 | 30 fF (rated) | clock (operands in precharge) | GG | 252.3 | 3.23 |
-| LEV2_DOM | 3.04 fF (rated) | fast (clk copy) | GGP | 459.7 | 5.88 |
-| LEV2_DOM | 3.04 fF (rated) | tree slew | GGP | 1057.8 | 13.52 |
+| LEV2_DOM | 3.04 fF (rated) | fast (clk copy) | GGP | 460.0 | 5.88 |
+| LEV2_DOM | 3.04 fF (rated) | tree slew | GGP | 609.4 | 7.79 |
 | LEV2_DOM_X4 | 30 fF (rated) | fast (clk copy) | GGG | 201.2 | 2.57 |
-| LEV2_DOM_X4 | 30 fF (rated) | tree slew | GGG | 544.0 | 6.95 |
-| LEV3_DOM | 3.04 fF (rated) | fast (clk copy) | PP | 468.0 | 5.98 |
-| LEV3_DOM | 3.04 fF (rated) | tree slew | c16 | 1057.8 | 13.52 |
+| LEV2_DOM_X4 | 30 fF (rated) | tree slew | GGG | 328.7 | 4.20 |
+| LEV3_DOM | 3.04 fF (rated) | fast (clk copy) | PP | 483.3 | 6.18 |
+| LEV3_DOM | 3.04 fF (rated) | tree slew | PP | 628.6 | 8.04 |
 | LEV3_DOM_X4 | 30 fF (rated) | fast (clk copy) | PP | 231.2 | 2.96 |
-| LEV3_DOM_X4 | 30 fF (rated) | tree slew | PP | 603.9 | 7.72 |
+| LEV3_DOM_X4 | 30 fF (rated) | tree slew | PP | 366.2 | 4.68 |
 | LEV3_CD | 3.26 fF (rated) | fast (clk copy) | c16 | 446.6 | 5.71 |
-| LEV3_CD | 3.26 fF (rated) | tree slew | c16 | 1001.9 | 12.81 |
+| LEV3_CD | 3.26 fF (rated) | tree slew | c16 | 597.8 | 7.64 |
 | LEV3_CD_X4 | 30 fF (rated) | fast (clk copy) | c16 | 199.3 | 2.55 |
-| LEV3_CD_X4 | 30 fF (rated) | tree slew | PP | 435.1 | 5.56 |
+| LEV3_CD_X4 | 30 fF (rated) | tree slew | c16 | 295.8 | 3.78 |
 
 ## Ratios against the paper
 
@@ -812,30 +812,30 @@ The paper's figures are for its 45 nm 1 V CMOS process (Section 3.3; post-layout
 
 | ratio | quantity | ours | paper |
 |---|---|---|---|
-| LEV1_CD/LEV1_DOM | delay GP | 0.68 | 0.75 |
-| LEV1_CD/LEV1_DOM | delay GG | 0.98 | 0.76 |
-| LEV1_CD/LEV1_DOM | slowest output | 0.94 | 0.76 |
-| LEV1_CD/LEV1_DOM | energy (total) | 0.55 | 0.43 |
-| LEV1_CD/LEV1_DOM | area | 0.69 | 0.51 |
-| LEV3_CD/LEV3_DOM | delay PP | 0.87 | 1.21 |
-| LEV3_CD/LEV3_DOM | delay c8 | 1.36 | 1.05 |
-| LEV3_CD/LEV3_DOM | delay c12 | 1.03 | 1.12 |
-| LEV3_CD/LEV3_DOM | delay c16 | 1.00 | 0.58 |
-| LEV3_CD/LEV3_DOM | slowest output | 0.96 | 0.81 |
-| LEV3_CD/LEV3_DOM | energy (total) | 1.84 | 1.15 |
-| LEV3_CD/LEV3_DOM | area | 1.17 | 1.09 |
+| LEV1_CD/LEV1_DOM | delay GP | 0.74 | 0.75 |
+| LEV1_CD/LEV1_DOM | delay GG | 0.82 | 0.76 |
+| LEV1_CD/LEV1_DOM | slowest output | 0.82 | 0.76 |
+| LEV1_CD/LEV1_DOM | energy (total) | 0.53 | 0.43 |
+| LEV1_CD/LEV1_DOM | area | 0.67 | 0.51 |
+| LEV3_CD/LEV3_DOM | delay PP | 0.83 | 1.21 |
+| LEV3_CD/LEV3_DOM | delay c8 | 1.47 | 1.05 |
+| LEV3_CD/LEV3_DOM | delay c12 | 1.11 | 1.12 |
+| LEV3_CD/LEV3_DOM | delay c16 | 0.99 | 0.58 |
+| LEV3_CD/LEV3_DOM | slowest output | 0.93 | 0.81 |
+| LEV3_CD/LEV3_DOM | energy (total) | 1.90 | 1.15 |
+| LEV3_CD/LEV3_DOM | area | 1.20 | 1.09 |
 
 ## Observations
 
 - DOM_OR2: slowest output Z (147.8 ps = 1.9 FO4, 1.7 FO4x at tt)
 - DOM_AND2: slowest output Z (184.4 ps = 2.4 FO4, 2.1 FO4x at tt)
-- LEV1_DOM: slowest output GP (731.5 ps = 9.4 FO4, 8.3 FO4x at tt)
+- LEV1_DOM: slowest output GG (706.3 ps = 9.0 FO4, 8.0 FO4x at tt)
 - LEV1_DOM_X4: slowest output GG (373.6 ps = 4.8 FO4, 4.2 FO4x at tt)
-- LEV1_CD: slowest output GG (689.5 ps = 8.8 FO4, 7.8 FO4x at tt); designed vector of GG 6.8 % faster than the worst vector
+- LEV1_CD: slowest output GG (581.4 ps = 7.4 FO4, 6.6 FO4x at tt)
 - LEV1_CD_X4: slowest output GG (201.7 ps = 2.6 FO4, 2.3 FO4x at tt); designed vector of GG 6.8 % faster than the worst vector
-- LEV2_DOM: slowest output GGP (410.7 ps = 5.3 FO4, 4.7 FO4x at tt)
+- LEV2_DOM: slowest output GGP (411.1 ps = 5.3 FO4, 4.7 FO4x at tt)
 - LEV2_DOM_X4: slowest output GGG (167.2 ps = 2.1 FO4, 1.9 FO4x at tt); designed vector of GGP 2.4 % faster than the worst vector
-- LEV3_DOM: slowest output PP (412.2 ps = 5.3 FO4, 4.7 FO4x at tt); designed vector of PP 2.7 % faster than the worst vector
+- LEV3_DOM: slowest output PP (429.2 ps = 5.5 FO4, 4.9 FO4x at tt); designed vector of PP 5.8 % faster than the worst vector
 - LEV3_DOM_X4: slowest output PP (199.0 ps = 2.5 FO4, 2.3 FO4x at tt); designed vector of PP 3.7 % faster than the worst vector
 - LEV3_CD: slowest output c16 (397.3 ps = 5.1 FO4, 4.5 FO4x at tt); designed vector of PP 3.5 % faster than the worst vector
 - LEV3_CD_X4: slowest output c16 (157.2 ps = 2.0 FO4, 1.8 FO4x at tt); designed vector of PP 9.0 % faster than the worst vector
