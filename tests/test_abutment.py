@@ -158,6 +158,24 @@ def test_a_two_row_cell_needs_its_neighbour_in_both_rows(removed):
     assert missing(top) == (want if removed else set())
 
 
+@pytest.mark.parametrize("row", [None, 0, 1, 2])
+def test_a_three_row_cell_needs_its_neighbour_in_every_row(row):
+    """Just inside: the sg13g2_fill_1 right of the first LEV1_DOM in N in each of its three
+    rows; just past: the one in a single row removed (each row in turn). Then exactly the two
+    sides it served (N right, FN left) go missing."""
+    top = _top()
+    pl = placements(top)
+    cell = min((p for p in pl if p[0] == "LEV1_DOM" and p[1] == "N"), key=lambda p: (p[4], p[2]))
+    assert cell[5] == 3
+    right = sorted((i for i, p in enumerate(pl) if p[0] == "sg13g2_fill_1" and abs(p[2] - cell[3]) < EPS
+                    and any(abs(p[4] - cell[4] - k * T.H) < EPS for k in range(3))), key=lambda i: pl[i][4])
+    assert len(right) == 3
+    if row is not None:
+        shape_removed.reference_removed(top, top.references[right[row]])
+    want = {("LEV1_DOM", "N", "right", "sg13g2_fill_1"), ("LEV1_DOM", "FN", "left", "sg13g2_fill_1")}
+    assert missing(top) == (want if row is not None else set())
+
+
 def _small_row(tmp_path, damaged: bool):
     """INV_X1 (plain and flipped) between kit sg13g2_fill_1 cells, in a row and a mirrored
     row: the kit abutment layout for one cell and one neighbour.  damaged: the VSS pSD

@@ -121,7 +121,7 @@ def test_tree_old_step_fails():
     """The old tree bench (``tran 10p <stop> 0 500p``) fails the step test: its maximum
     step is 50 times T_EDGE/5.  Halving it alone would not show the error (500 -> 250 ps
     moves BK32_DOM's carries by 0.3 %: the points that matter are already shorter), but
-    its figures are off: c4 870 ps against 953 ps at T_EDGE/5."""
+    its figures are off (on the one-row macro of 79894e5: c4 870 ps against 953 ps at T_EDGE/5)."""
     old = tree_sim.T_EDGE / OLD_TREE_TMAX
     start = time.monotonic()
     (d, line), (d_half, _) = (_tree_arrivals(old, "BK32_DOM", OLD_TREE_TSTEP),

@@ -197,3 +197,26 @@ def test_leaves_are_whole_pitches_with_a_tap_pair_a_row(cell, pitches):
     b = cells.get(cell)
     assert b.width == pytest.approx(pitches * T.bit_pitch)
     assert b.taps == b.rows and len(b.tap_xs) == 1
+
+
+def _three_rows():
+    rows = [dataclasses.replace(s, name=f"D{k}", min_sites=40, taps=1) for k, s in enumerate(lev1_dom.rows_x1())]
+    return tall.Rows("D", tall._fit(rows))
+
+
+@pytest.mark.parametrize("what", ["spine_link", "rail_link"])
+def test_a_link_with_no_room_raises(what):
+    """A Metal4 obstacle over the whole cell: neither the spine link of rows 1 / 2 nor the VDD
+    rail link finds an x; each raises naming the rule."""
+    r = _three_rows()
+    r.m4.append(("other", (0.0, -T.H, r.width, 4 * T.H)))
+    with pytest.raises(PdkError, match="Mn_b"):
+        if what == "spine_link":
+            r.spine_link(1, "clk")
+        else:
+            r.rail_link("VDD", [T.H, 3 * T.H])
+
+
+def test_spine_link_joins_odd_rows_only():
+    with pytest.raises(PdkError, match="odd row"):
+        _three_rows().spine_link(0, "clk")

@@ -426,9 +426,10 @@ def report(res: dict, command: str) -> str:
          "Extracted (Magic, C only) buffers and leaves; FO4 = the kit `sg13g2_inv_1` FO4 at the same corner "
          "(`out/fo4/fo4.json`, fo4_ps, kit CDL).", "",
          "## Summary", "",
-         f"- **The spine**: {the['tree']} {the['net']} (row {the['net'][2:]}) with every leaf in its largest built drive: "
-         f"{leaves}, each behind its own {res['buffer']}, {the['buffers']} buffers in parallel on one Metal2 track "
-         f"{the['length_um']:.1f} um long: of the sized trees' spines the one with the most load per buffer (table below).",
+         f"- **The spine**: {the['tree']} {the['net']} (band {the['net'][2:]}) with every leaf in its largest built drive: "
+         f"{leaves}, driven by {the['buffers']} {res['buffer']}s in parallel (as many as its load needs, "
+         f"shapt.tree clock_bands), the spine {the['length_um']:.1f} um long a row: of the sized trees' spines the one "
+         "with the most load per buffer (table below).",
          f"- **The load CLKBUF_X4 is sized for**: {len(the['leaves']) / the['buffers']:g} leaf per buffer "
          f"({' / '.join(dict.fromkeys(the['leaves']))}) on that spine, "
          + ", ".join(f"{r['load_per_buffer_ff']:.1f} fF per buffer at {c}" for c, r in sp_runs.items())

@@ -1,6 +1,6 @@
 """A sized BK32_MIX schematic with the wire loads of today's macro (the specification §3.3, bk32_mix_sized_pre).
 
-    python3 -m shapt.sim.tree_sized [--corners tt ss] [--random 20] [-j J] [--clkbuf CLKBUF]
+    python3 -m shapt.sim.tree_sized [--corners tt ss] [--random 20] [-j J] [--clkbuf CLKBUF_X4]
                                     [--beside-clkbuf CLKBUF_X4] [--schematics x1 sized]
                                     [--json out/tree_sized/tree_sized.json] [--report reports/tree_sized.md]
     python3 -m shapt.sim.tree_sized --wires-only          # out/tree_sized/wires_BK32_MIX.json alone
@@ -22,7 +22,8 @@
    (``shapt.sizing.sized_cdl``).  A load over every rating takes the largest drive (flagged).
    Sinks first: loads only grow as sinks get bigger drives, so the choice is repeated
    until it holds (a fixed point from all X1).
-3. **Netlists**: the tree's instances over those cells (the CLKBUFs as in the schematic, the
+3. **Netlists**: the tree's instances over those cells (each band's clock buffers as many as its
+   leaves' clock load needs, shapt.tree.resized; the
    buffer cell a parameter), each kept net's wire C a capacitor to VSS; and the same with
    every leaf X1.  Both through the pre-layout tree bench (``shapt.sim.tree.run``: every
    carry against ``shapt.refadd``) at the extracted macro's rated cycle
@@ -238,7 +239,7 @@ def cap_ff(netlist_text: str, net: str) -> float:
 
 
 def spines(t: tree.Tree) -> dict[str, list[str]]:
-    """{clock net: the buffers driving it}, from the CLKBUF instances."""
+    """{clock net: the buffers driving it}, from the clock buffer instances."""
     out: dict[str, list[str]] = {}
     for inst, cell, pins in t.insts:
         if "CK" in pins:
@@ -419,7 +420,8 @@ def report(res: dict) -> str:
          f"{res['vectors']}; cycle = the extracted macro's rated cycle ("
          + ", ".join(f"{c} {v:g} ns" for c, v in res["cycle_ns"].items()) + "), half precharge, half evaluate "
          f"(the X1 tree with these loads needs more than the schematic bench's 2 ns evaluate). Clock buffers: "
-         f"`{res['clkbuf']}` before every leaf, as in the schematic. FO4 = the kit `sg13g2_inv_1` FO4 "
+         f"`{res['clkbuf']}`s, each band (the LEV1 leaves, the upper ones) as many as its leaves' clock load needs "
+         "(shapt.tree.resized: in the sized tree more than in the X1 one). FO4 = the kit `sg13g2_inv_1` FO4 "
          "(`out/fo4/fo4.json`: " + ", ".join(f"{c} {v:.1f} ps" for c, v in res["fo4_ps"].items()) + ").",
          "- Not included: the leaves' own internal wiring (dynamic nodes, the X4 drives' fingers), which the "
          "extracted leaves have and these schematics do not; the operands come from ideal sources (their "
@@ -457,7 +459,7 @@ def report(res: dict) -> str:
     for n in sorted(drv, key=lambda n: -res["wires_ff"][n]):
         L.append(f"| {n} | {drv[n][0]}.{drv[n][1]} | {res['wires_ff'][n]:.2f} |")
     for n in sorted(res["clock"]["x1"]) + ["clk"]:
-        L.append(f"| {n} | {'clock input (ideal source)' if n == 'clk' else 'CLKBUFs (spine)'} | {res['wires_ff'][n]:.2f} |")
+        L.append(f"| {n} | {'clock input (ideal source)' if n == 'clk' else 'clock buffers (spine)'} | {res['wires_ff'][n]:.2f} |")
     ops = [res["wires_ff"][n] for n in t.inputs if n != "clk"]
     L.append(f"| a*, b* (64 operands) | ideal sources | {min(ops):.2f} to {max(ops):.2f} |")
     L += ["", "## Clock: the load each buffer sees and the spine's edges", "",

@@ -6,14 +6,14 @@ MACRO BK32_DOM
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN BK32_DOM 0 0 ;
-  SIZE 366.720 BY 7.560 ;
+  SIZE 171.840 BY 15.120 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal4 ;
-        RECT 366.140 0.000 366.340 7.560 ;
+        RECT 171.260 0.000 171.460 15.120 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO BK32_DOM
     USE GROUND ;
     PORT
       LAYER Metal4 ;
-        RECT 0.380 0.000 0.580 7.560 ;
+        RECT 0.380 0.000 0.580 15.120 ;
     END
   END VSS
   PIN GG16
@@ -29,7 +29,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 283.740 6.840 283.940 7.560 ;
+        RECT 149.820 14.400 150.020 15.120 ;
     END
   END GG16
   PIN GP16
@@ -37,7 +37,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 280.845 6.840 281.045 7.560 ;
+        RECT 146.925 14.400 147.125 15.120 ;
     END
   END GP16
   PIN a0
@@ -45,7 +45,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 7.265 0.000 7.465 0.720 ;
+        RECT 19.135 0.000 19.335 0.720 ;
     END
   END a0
   PIN a1
@@ -53,7 +53,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 16.095 0.000 16.295 0.720 ;
+        RECT 23.935 0.000 24.135 0.720 ;
     END
   END a1
   PIN a10
@@ -61,7 +61,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 117.365 0.000 117.565 0.720 ;
+        RECT 67.135 0.000 67.335 0.720 ;
     END
   END a10
   PIN a11
@@ -69,7 +69,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 127.435 0.000 127.635 0.720 ;
+        RECT 71.935 0.000 72.135 0.720 ;
     END
   END a11
   PIN a12
@@ -77,7 +77,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 144.065 0.000 144.265 0.720 ;
+        RECT 76.735 0.000 76.935 0.720 ;
     END
   END a12
   PIN a13
@@ -85,7 +85,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 152.895 0.000 153.095 0.720 ;
+        RECT 81.535 0.000 81.735 0.720 ;
     END
   END a13
   PIN a14
@@ -93,7 +93,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 162.965 0.000 163.165 0.720 ;
+        RECT 86.335 0.000 86.535 0.720 ;
     END
   END a14
   PIN a15
@@ -101,7 +101,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 173.035 0.000 173.235 0.720 ;
+        RECT 91.135 0.000 91.335 0.720 ;
     END
   END a15
   PIN a16
@@ -109,7 +109,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 189.665 0.000 189.865 0.720 ;
+        RECT 95.935 0.000 96.135 0.720 ;
     END
   END a16
   PIN a17
@@ -117,7 +117,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 198.495 0.000 198.695 0.720 ;
+        RECT 100.735 0.000 100.935 0.720 ;
     END
   END a17
   PIN a18
@@ -125,7 +125,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 208.565 0.000 208.765 0.720 ;
+        RECT 105.535 0.000 105.735 0.720 ;
     END
   END a18
   PIN a19
@@ -133,7 +133,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 218.635 0.000 218.835 0.720 ;
+        RECT 110.335 0.000 110.535 0.720 ;
     END
   END a19
   PIN a2
@@ -141,7 +141,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 26.165 0.000 26.365 0.720 ;
+        RECT 28.735 0.000 28.935 0.720 ;
     END
   END a2
   PIN a20
@@ -149,7 +149,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 235.265 0.000 235.465 0.720 ;
+        RECT 115.135 0.000 115.335 0.720 ;
     END
   END a20
   PIN a21
@@ -157,7 +157,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 244.095 0.000 244.295 0.720 ;
+        RECT 119.935 0.000 120.135 0.720 ;
     END
   END a21
   PIN a22
@@ -165,7 +165,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 254.165 0.000 254.365 0.720 ;
+        RECT 124.735 0.000 124.935 0.720 ;
     END
   END a22
   PIN a23
@@ -173,7 +173,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 264.235 0.000 264.435 0.720 ;
+        RECT 129.535 0.000 129.735 0.720 ;
     END
   END a23
   PIN a24
@@ -181,7 +181,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 280.865 0.000 281.065 0.720 ;
+        RECT 134.335 0.000 134.535 0.720 ;
     END
   END a24
   PIN a25
@@ -189,7 +189,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 289.695 0.000 289.895 0.720 ;
+        RECT 139.135 0.000 139.335 0.720 ;
     END
   END a25
   PIN a26
@@ -197,7 +197,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 299.765 0.000 299.965 0.720 ;
+        RECT 143.935 0.000 144.135 0.720 ;
     END
   END a26
   PIN a27
@@ -205,7 +205,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 309.835 0.000 310.035 0.720 ;
+        RECT 148.735 0.000 148.935 0.720 ;
     END
   END a27
   PIN a28
@@ -213,7 +213,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 326.465 0.000 326.665 0.720 ;
+        RECT 153.535 0.000 153.735 0.720 ;
     END
   END a28
   PIN a29
@@ -221,7 +221,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 335.295 0.000 335.495 0.720 ;
+        RECT 158.335 0.000 158.535 0.720 ;
     END
   END a29
   PIN a3
@@ -229,7 +229,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 36.235 0.000 36.435 0.720 ;
+        RECT 33.535 0.000 33.735 0.720 ;
     END
   END a3
   PIN a30
@@ -237,7 +237,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 345.365 0.000 345.565 0.720 ;
+        RECT 163.135 0.000 163.335 0.720 ;
     END
   END a30
   PIN a31
@@ -245,7 +245,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 355.435 0.000 355.635 0.720 ;
+        RECT 167.935 0.000 168.135 0.720 ;
     END
   END a31
   PIN a4
@@ -253,7 +253,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 52.865 0.000 53.065 0.720 ;
+        RECT 38.335 0.000 38.535 0.720 ;
     END
   END a4
   PIN a5
@@ -261,7 +261,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 61.695 0.000 61.895 0.720 ;
+        RECT 43.135 0.000 43.335 0.720 ;
     END
   END a5
   PIN a6
@@ -269,7 +269,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 71.765 0.000 71.965 0.720 ;
+        RECT 47.935 0.000 48.135 0.720 ;
     END
   END a6
   PIN a7
@@ -277,7 +277,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 81.835 0.000 82.035 0.720 ;
+        RECT 52.735 0.000 52.935 0.720 ;
     END
   END a7
   PIN a8
@@ -285,7 +285,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 98.465 0.000 98.665 0.720 ;
+        RECT 57.535 0.000 57.735 0.720 ;
     END
   END a8
   PIN a9
@@ -293,7 +293,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 107.295 0.000 107.495 0.720 ;
+        RECT 62.335 0.000 62.535 0.720 ;
     END
   END a9
   PIN b0
@@ -301,7 +301,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 7.995 0.000 8.195 0.720 ;
+        RECT 19.610 0.000 19.810 0.720 ;
     END
   END b0
   PIN b1
@@ -309,7 +309,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 16.825 0.000 17.025 0.720 ;
+        RECT 24.410 0.000 24.610 0.720 ;
     END
   END b1
   PIN b10
@@ -317,7 +317,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 118.095 0.000 118.295 0.720 ;
+        RECT 67.610 0.000 67.810 0.720 ;
     END
   END b10
   PIN b11
@@ -325,7 +325,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 128.165 0.000 128.365 0.720 ;
+        RECT 72.410 0.000 72.610 0.720 ;
     END
   END b11
   PIN b12
@@ -333,7 +333,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 144.795 0.000 144.995 0.720 ;
+        RECT 77.210 0.000 77.410 0.720 ;
     END
   END b12
   PIN b13
@@ -341,7 +341,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 153.625 0.000 153.825 0.720 ;
+        RECT 82.010 0.000 82.210 0.720 ;
     END
   END b13
   PIN b14
@@ -349,7 +349,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 163.695 0.000 163.895 0.720 ;
+        RECT 86.810 0.000 87.010 0.720 ;
     END
   END b14
   PIN b15
@@ -357,7 +357,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 173.765 0.000 173.965 0.720 ;
+        RECT 91.610 0.000 91.810 0.720 ;
     END
   END b15
   PIN b16
@@ -365,7 +365,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 190.395 0.000 190.595 0.720 ;
+        RECT 96.410 0.000 96.610 0.720 ;
     END
   END b16
   PIN b17
@@ -373,7 +373,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 199.225 0.000 199.425 0.720 ;
+        RECT 101.210 0.000 101.410 0.720 ;
     END
   END b17
   PIN b18
@@ -381,7 +381,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 209.295 0.000 209.495 0.720 ;
+        RECT 106.010 0.000 106.210 0.720 ;
     END
   END b18
   PIN b19
@@ -389,7 +389,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 219.365 0.000 219.565 0.720 ;
+        RECT 110.810 0.000 111.010 0.720 ;
     END
   END b19
   PIN b2
@@ -397,7 +397,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 26.895 0.000 27.095 0.720 ;
+        RECT 29.210 0.000 29.410 0.720 ;
     END
   END b2
   PIN b20
@@ -405,7 +405,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 235.995 0.000 236.195 0.720 ;
+        RECT 115.610 0.000 115.810 0.720 ;
     END
   END b20
   PIN b21
@@ -413,7 +413,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 244.825 0.000 245.025 0.720 ;
+        RECT 120.410 0.000 120.610 0.720 ;
     END
   END b21
   PIN b22
@@ -421,7 +421,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 254.895 0.000 255.095 0.720 ;
+        RECT 125.210 0.000 125.410 0.720 ;
     END
   END b22
   PIN b23
@@ -429,7 +429,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 264.965 0.000 265.165 0.720 ;
+        RECT 130.010 0.000 130.210 0.720 ;
     END
   END b23
   PIN b24
@@ -437,7 +437,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 281.595 0.000 281.795 0.720 ;
+        RECT 134.810 0.000 135.010 0.720 ;
     END
   END b24
   PIN b25
@@ -445,7 +445,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 290.425 0.000 290.625 0.720 ;
+        RECT 139.610 0.000 139.810 0.720 ;
     END
   END b25
   PIN b26
@@ -453,7 +453,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 300.495 0.000 300.695 0.720 ;
+        RECT 144.410 0.000 144.610 0.720 ;
     END
   END b26
   PIN b27
@@ -461,7 +461,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 310.565 0.000 310.765 0.720 ;
+        RECT 149.210 0.000 149.410 0.720 ;
     END
   END b27
   PIN b28
@@ -469,7 +469,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 327.195 0.000 327.395 0.720 ;
+        RECT 154.010 0.000 154.210 0.720 ;
     END
   END b28
   PIN b29
@@ -477,7 +477,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 336.025 0.000 336.225 0.720 ;
+        RECT 158.810 0.000 159.010 0.720 ;
     END
   END b29
   PIN b3
@@ -485,7 +485,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 36.965 0.000 37.165 0.720 ;
+        RECT 34.010 0.000 34.210 0.720 ;
     END
   END b3
   PIN b30
@@ -493,7 +493,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 346.095 0.000 346.295 0.720 ;
+        RECT 163.610 0.000 163.810 0.720 ;
     END
   END b30
   PIN b31
@@ -501,7 +501,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 356.165 0.000 356.365 0.720 ;
+        RECT 168.410 0.000 168.610 0.720 ;
     END
   END b31
   PIN b4
@@ -509,7 +509,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 53.595 0.000 53.795 0.720 ;
+        RECT 38.810 0.000 39.010 0.720 ;
     END
   END b4
   PIN b5
@@ -517,7 +517,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 62.425 0.000 62.625 0.720 ;
+        RECT 43.610 0.000 43.810 0.720 ;
     END
   END b5
   PIN b6
@@ -525,7 +525,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 72.495 0.000 72.695 0.720 ;
+        RECT 48.410 0.000 48.610 0.720 ;
     END
   END b6
   PIN b7
@@ -533,7 +533,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 82.565 0.000 82.765 0.720 ;
+        RECT 53.210 0.000 53.410 0.720 ;
     END
   END b7
   PIN b8
@@ -541,7 +541,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 99.195 0.000 99.395 0.720 ;
+        RECT 58.010 0.000 58.210 0.720 ;
     END
   END b8
   PIN b9
@@ -549,7 +549,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 108.025 0.000 108.225 0.720 ;
+        RECT 62.810 0.000 63.010 0.720 ;
     END
   END b9
   PIN c12
@@ -557,7 +557,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 92.645 6.840 92.845 7.560 ;
+        RECT 53.765 14.400 53.965 15.120 ;
     END
   END c12
   PIN c16
@@ -565,7 +565,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 245.825 6.840 246.025 7.560 ;
+        RECT 55.045 14.400 55.245 15.120 ;
     END
   END c16
   PIN c20
@@ -573,7 +573,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 247.285 6.840 247.485 7.560 ;
+        RECT 116.725 14.400 116.925 15.120 ;
     END
   END c20
   PIN c24
@@ -581,7 +581,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 251.525 6.840 251.725 7.560 ;
+        RECT 120.965 14.400 121.165 15.120 ;
     END
   END c24
   PIN c28
@@ -589,7 +589,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 263.220 6.840 263.420 7.560 ;
+        RECT 132.040 14.400 132.240 15.120 ;
     END
   END c28
   PIN c4
@@ -597,7 +597,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 86.945 6.840 87.145 7.560 ;
+        RECT 18.495 14.400 18.695 15.120 ;
     END
   END c4
   PIN c8
@@ -605,7 +605,7 @@ MACRO BK32_DOM
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 88.405 6.840 88.605 7.560 ;
+        RECT 49.525 14.400 49.725 15.120 ;
     END
   END c8
   PIN clk
@@ -613,143 +613,415 @@ MACRO BK32_DOM
     USE CLOCK ;
     PORT
       LAYER Metal4 ;
-        RECT 1.270 0.000 1.470 0.720 ;
+        RECT 1.485 0.000 1.685 0.720 ;
     END
   END clk
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 366.720 7.560 ;
+      RECT 0.000 0.000 171.840 15.120 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 366.720 7.560 ;
+      RECT 0.000 0.000 171.840 15.120 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 366.720 7.560 ;
+      RECT 0.000 0.000 171.840 15.120 ;
     LAYER Metal4 ;
-      RECT 0.380 0.000 0.580 7.560 ;
-      RECT 1.270 0.000 1.470 1.695 ;
-      RECT 7.265 0.000 7.465 1.285 ;
-      RECT 7.995 0.000 8.195 1.695 ;
-      RECT 16.095 0.000 16.295 1.285 ;
-      RECT 16.825 0.000 17.025 2.105 ;
-      RECT 26.165 0.000 26.365 1.695 ;
-      RECT 26.895 0.000 27.095 2.105 ;
-      RECT 36.235 0.000 36.435 1.285 ;
-      RECT 36.965 0.000 37.165 2.925 ;
-      RECT 42.365 1.260 42.565 4.040 ;
-      RECT 45.065 2.490 45.265 3.630 ;
-      RECT 46.870 0.060 47.070 1.550 ;
-      RECT 52.865 0.000 53.065 1.285 ;
-      RECT 53.595 0.000 53.795 1.695 ;
-      RECT 61.695 0.000 61.895 1.285 ;
-      RECT 62.425 0.000 62.625 2.105 ;
-      RECT 71.765 0.000 71.965 1.695 ;
-      RECT 72.495 0.000 72.695 2.105 ;
-      RECT 80.950 0.060 81.150 6.300 ;
-      RECT 81.835 0.000 82.035 1.285 ;
-      RECT 82.565 0.000 82.765 2.925 ;
-      RECT 85.485 4.160 85.685 5.480 ;
-      RECT 86.000 3.750 86.200 6.300 ;
-      RECT 86.945 3.340 87.145 7.560 ;
-      RECT 87.965 1.260 88.165 4.450 ;
-      RECT 88.405 6.010 88.605 7.560 ;
-      RECT 90.665 2.490 90.865 4.040 ;
-      RECT 91.185 3.750 91.385 5.070 ;
-      RECT 92.470 0.060 92.670 1.550 ;
-      RECT 92.645 6.010 92.845 7.560 ;
-      RECT 96.155 3.340 96.355 6.300 ;
-      RECT 96.885 2.930 97.085 5.890 ;
-      RECT 98.465 0.000 98.665 1.285 ;
-      RECT 99.195 0.000 99.395 1.695 ;
-      RECT 103.310 3.750 103.510 6.710 ;
-      RECT 103.930 4.570 104.130 7.120 ;
-      RECT 104.340 4.160 104.540 5.070 ;
-      RECT 106.225 2.520 106.425 6.300 ;
-      RECT 107.295 0.000 107.495 1.285 ;
-      RECT 108.025 0.000 108.225 2.105 ;
-      RECT 117.365 0.000 117.565 1.695 ;
-      RECT 118.095 0.000 118.295 2.105 ;
-      RECT 127.435 0.000 127.635 1.285 ;
-      RECT 128.165 0.000 128.365 2.925 ;
-      RECT 133.565 1.260 133.765 3.220 ;
-      RECT 136.265 2.490 136.465 3.630 ;
-      RECT 138.070 0.060 138.270 1.550 ;
-      RECT 144.065 0.000 144.265 1.285 ;
-      RECT 144.795 0.000 144.995 1.695 ;
-      RECT 152.895 0.000 153.095 1.285 ;
-      RECT 153.625 0.000 153.825 2.105 ;
-      RECT 162.965 0.000 163.165 1.695 ;
-      RECT 163.695 0.000 163.895 2.105 ;
-      RECT 173.035 0.000 173.235 1.285 ;
-      RECT 173.765 0.000 173.965 2.925 ;
-      RECT 179.165 1.260 179.365 4.860 ;
-      RECT 181.865 2.490 182.065 4.040 ;
-      RECT 183.670 0.060 183.870 1.550 ;
-      RECT 189.665 0.000 189.865 1.285 ;
-      RECT 190.395 0.000 190.595 1.695 ;
-      RECT 198.495 0.000 198.695 1.285 ;
-      RECT 199.225 0.000 199.425 2.105 ;
-      RECT 208.565 0.000 208.765 1.695 ;
-      RECT 209.295 0.000 209.495 2.105 ;
-      RECT 218.635 0.000 218.835 1.285 ;
-      RECT 219.365 0.000 219.565 2.925 ;
-      RECT 224.765 1.260 224.965 4.040 ;
-      RECT 227.465 2.490 227.665 3.630 ;
-      RECT 229.270 0.060 229.470 1.550 ;
-      RECT 235.265 0.000 235.465 1.285 ;
-      RECT 235.995 0.000 236.195 1.695 ;
-      RECT 239.830 0.060 240.030 6.300 ;
-      RECT 244.095 0.000 244.295 1.285 ;
-      RECT 244.365 3.750 244.565 5.480 ;
-      RECT 244.825 0.000 245.025 2.105 ;
-      RECT 244.880 2.520 245.080 6.300 ;
-      RECT 245.825 4.160 246.025 7.560 ;
-      RECT 247.285 6.010 247.485 7.560 ;
-      RECT 250.065 3.340 250.265 5.070 ;
-      RECT 251.525 6.010 251.725 7.560 ;
-      RECT 254.165 0.000 254.365 1.695 ;
-      RECT 254.895 0.000 255.095 2.105 ;
-      RECT 255.035 4.160 255.235 6.300 ;
-      RECT 255.765 2.930 255.965 5.890 ;
-      RECT 262.190 4.570 262.390 6.710 ;
-      RECT 262.810 2.520 263.010 7.120 ;
-      RECT 263.220 4.780 263.420 7.560 ;
-      RECT 264.235 0.000 264.435 1.285 ;
-      RECT 264.965 0.000 265.165 2.925 ;
-      RECT 267.190 0.060 267.390 6.300 ;
-      RECT 270.365 1.260 270.565 3.220 ;
-      RECT 271.510 3.750 271.710 6.300 ;
-      RECT 272.240 3.340 272.440 5.890 ;
-      RECT 273.065 2.490 273.265 4.450 ;
-      RECT 274.100 2.930 274.300 5.890 ;
-      RECT 274.870 0.060 275.070 1.550 ;
-      RECT 275.450 4.160 275.650 5.890 ;
-      RECT 276.905 2.520 277.105 5.890 ;
-      RECT 278.660 4.570 278.860 6.300 ;
-      RECT 280.115 3.750 280.315 6.300 ;
-      RECT 280.845 6.420 281.045 7.560 ;
-      RECT 280.865 0.000 281.065 1.285 ;
-      RECT 281.595 0.000 281.795 1.695 ;
-      RECT 283.330 3.340 283.530 6.710 ;
-      RECT 283.740 4.780 283.940 7.560 ;
-      RECT 289.695 0.000 289.895 1.285 ;
-      RECT 290.425 0.000 290.625 2.105 ;
-      RECT 299.765 0.000 299.965 1.695 ;
-      RECT 300.495 0.000 300.695 2.105 ;
-      RECT 309.835 0.000 310.035 1.285 ;
-      RECT 310.565 0.000 310.765 2.925 ;
-      RECT 315.965 1.260 316.165 2.810 ;
-      RECT 318.665 2.490 318.865 4.860 ;
-      RECT 320.470 0.060 320.670 1.550 ;
-      RECT 326.465 0.000 326.665 1.285 ;
-      RECT 327.195 0.000 327.395 1.695 ;
-      RECT 335.295 0.000 335.495 1.285 ;
-      RECT 336.025 0.000 336.225 2.105 ;
-      RECT 345.365 0.000 345.565 1.695 ;
-      RECT 346.095 0.000 346.295 2.105 ;
-      RECT 355.435 0.000 355.635 1.285 ;
-      RECT 356.165 0.000 356.365 2.925 ;
-      RECT 361.565 1.260 361.765 4.040 ;
-      RECT 364.265 2.490 364.465 3.630 ;
-      RECT 366.140 0.000 366.340 7.560 ;
+      RECT 0.380 0.000 0.580 15.120 ;
+      RECT 1.485 0.000 1.685 14.005 ;
+      RECT 17.690 4.220 17.890 4.510 ;
+      RECT 17.690 4.220 17.890 10.900 ;
+      RECT 17.690 10.610 17.890 10.900 ;
+      RECT 18.145 3.635 18.345 3.925 ;
+      RECT 18.145 3.635 18.345 11.485 ;
+      RECT 18.145 11.195 18.345 11.485 ;
+      RECT 18.495 12.770 18.695 15.120 ;
+      RECT 19.135 0.000 19.335 0.905 ;
+      RECT 19.265 1.290 19.465 8.700 ;
+      RECT 19.610 0.000 19.810 0.720 ;
+      RECT 19.995 2.110 20.195 10.340 ;
+      RECT 20.020 0.060 20.220 1.550 ;
+      RECT 20.430 0.445 20.630 1.165 ;
+      RECT 20.430 1.700 20.630 6.710 ;
+      RECT 20.840 0.880 21.040 6.300 ;
+      RECT 23.935 0.000 24.135 0.720 ;
+      RECT 24.285 6.420 24.485 6.710 ;
+      RECT 24.285 6.420 24.485 8.700 ;
+      RECT 24.285 8.410 24.485 8.700 ;
+      RECT 24.410 0.000 24.610 0.905 ;
+      RECT 25.215 3.635 25.415 3.925 ;
+      RECT 25.215 3.635 25.415 7.120 ;
+      RECT 25.215 6.830 25.415 7.120 ;
+      RECT 25.395 10.050 25.595 11.830 ;
+      RECT 25.725 4.045 25.925 4.335 ;
+      RECT 25.725 4.045 25.925 6.710 ;
+      RECT 25.725 6.420 25.925 6.710 ;
+      RECT 26.255 6.830 26.455 7.120 ;
+      RECT 26.255 6.830 26.455 7.705 ;
+      RECT 26.255 7.415 26.455 7.705 ;
+      RECT 26.785 7.415 26.985 7.705 ;
+      RECT 26.785 7.415 26.985 8.290 ;
+      RECT 26.785 8.000 26.985 8.290 ;
+      RECT 28.095 0.060 28.295 1.140 ;
+      RECT 28.095 10.050 28.295 13.060 ;
+      RECT 28.735 0.000 28.935 2.135 ;
+      RECT 29.210 0.000 29.410 1.315 ;
+      RECT 29.620 0.470 29.820 2.370 ;
+      RECT 33.115 0.850 33.315 1.140 ;
+      RECT 33.115 0.850 33.315 3.925 ;
+      RECT 33.115 3.635 33.315 3.925 ;
+      RECT 33.535 0.000 33.735 1.725 ;
+      RECT 34.010 0.000 34.210 2.545 ;
+      RECT 35.085 0.440 35.285 0.730 ;
+      RECT 35.085 0.440 35.285 4.335 ;
+      RECT 35.085 4.045 35.285 4.335 ;
+      RECT 36.890 4.220 37.090 4.510 ;
+      RECT 36.890 4.220 37.090 10.900 ;
+      RECT 36.890 10.610 37.090 10.900 ;
+      RECT 37.345 3.635 37.545 3.925 ;
+      RECT 37.345 3.635 37.545 11.485 ;
+      RECT 37.345 11.195 37.545 11.485 ;
+      RECT 38.335 0.000 38.535 0.905 ;
+      RECT 38.465 1.290 38.665 8.700 ;
+      RECT 38.810 0.000 39.010 0.720 ;
+      RECT 39.195 2.110 39.395 10.340 ;
+      RECT 39.220 0.060 39.420 1.550 ;
+      RECT 39.630 0.445 39.830 1.165 ;
+      RECT 39.630 1.700 39.830 6.710 ;
+      RECT 40.040 0.880 40.240 6.300 ;
+      RECT 43.135 0.000 43.335 0.720 ;
+      RECT 43.485 6.420 43.685 6.710 ;
+      RECT 43.485 6.420 43.685 8.700 ;
+      RECT 43.485 8.410 43.685 8.700 ;
+      RECT 43.610 0.000 43.810 0.905 ;
+      RECT 44.415 3.635 44.615 3.925 ;
+      RECT 44.415 3.635 44.615 7.120 ;
+      RECT 44.415 6.830 44.615 7.120 ;
+      RECT 44.595 10.050 44.795 12.240 ;
+      RECT 44.925 4.045 45.125 4.335 ;
+      RECT 44.925 4.045 45.125 6.710 ;
+      RECT 44.925 6.420 45.125 6.710 ;
+      RECT 45.455 6.830 45.655 7.120 ;
+      RECT 45.455 6.830 45.655 7.705 ;
+      RECT 45.455 7.415 45.655 7.705 ;
+      RECT 45.985 7.415 46.185 7.705 ;
+      RECT 45.985 7.415 46.185 8.290 ;
+      RECT 45.985 8.000 46.185 8.290 ;
+      RECT 46.605 11.950 46.805 13.040 ;
+      RECT 47.120 11.540 47.320 13.450 ;
+      RECT 47.295 0.060 47.495 1.140 ;
+      RECT 47.530 10.050 47.730 11.420 ;
+      RECT 47.935 0.000 48.135 2.135 ;
+      RECT 48.065 12.770 48.265 13.860 ;
+      RECT 48.410 0.000 48.610 1.315 ;
+      RECT 48.820 0.470 49.020 2.370 ;
+      RECT 49.525 13.160 49.725 15.120 ;
+      RECT 52.305 11.130 52.505 12.630 ;
+      RECT 52.315 0.850 52.515 1.140 ;
+      RECT 52.315 0.850 52.515 3.925 ;
+      RECT 52.315 3.635 52.515 3.925 ;
+      RECT 52.735 0.000 52.935 1.725 ;
+      RECT 53.210 0.000 53.410 2.545 ;
+      RECT 53.765 13.160 53.965 15.120 ;
+      RECT 54.285 0.440 54.485 0.730 ;
+      RECT 54.285 0.440 54.485 4.335 ;
+      RECT 54.285 4.045 54.485 4.335 ;
+      RECT 55.045 13.590 55.245 15.120 ;
+      RECT 56.090 4.220 56.290 4.510 ;
+      RECT 56.090 4.220 56.290 10.900 ;
+      RECT 56.090 10.610 56.290 10.900 ;
+      RECT 56.545 3.635 56.745 3.925 ;
+      RECT 56.545 3.635 56.745 11.485 ;
+      RECT 56.545 11.195 56.745 11.485 ;
+      RECT 57.275 10.720 57.475 13.450 ;
+      RECT 57.535 0.000 57.735 1.725 ;
+      RECT 58.005 11.540 58.205 13.860 ;
+      RECT 58.010 0.000 58.210 0.720 ;
+      RECT 58.395 2.110 58.595 10.340 ;
+      RECT 58.420 0.060 58.620 1.550 ;
+      RECT 58.830 0.470 59.030 6.710 ;
+      RECT 59.240 0.880 59.440 8.700 ;
+      RECT 59.650 0.850 59.850 1.580 ;
+      RECT 60.060 1.700 60.260 6.300 ;
+      RECT 62.335 0.000 62.535 0.720 ;
+      RECT 62.685 6.420 62.885 6.710 ;
+      RECT 62.685 6.420 62.885 8.700 ;
+      RECT 62.685 8.410 62.885 8.700 ;
+      RECT 62.810 0.000 63.010 1.725 ;
+      RECT 63.615 3.635 63.815 3.925 ;
+      RECT 63.615 3.635 63.815 7.120 ;
+      RECT 63.615 6.830 63.815 7.120 ;
+      RECT 63.795 10.050 63.995 11.830 ;
+      RECT 64.125 4.045 64.325 4.335 ;
+      RECT 64.125 4.045 64.325 6.710 ;
+      RECT 64.125 6.420 64.325 6.710 ;
+      RECT 64.430 11.950 64.630 14.270 ;
+      RECT 64.655 6.830 64.855 7.120 ;
+      RECT 64.655 6.830 64.855 7.705 ;
+      RECT 64.655 7.415 64.855 7.705 ;
+      RECT 64.840 12.340 65.040 13.880 ;
+      RECT 65.185 7.415 65.385 7.705 ;
+      RECT 65.185 7.415 65.385 8.290 ;
+      RECT 65.185 8.000 65.385 8.290 ;
+      RECT 65.250 11.130 65.450 13.860 ;
+      RECT 66.495 0.060 66.695 1.140 ;
+      RECT 66.495 10.050 66.695 11.010 ;
+      RECT 67.135 0.000 67.335 0.905 ;
+      RECT 67.345 12.750 67.545 13.470 ;
+      RECT 67.610 0.000 67.810 2.135 ;
+      RECT 68.020 1.290 68.220 2.370 ;
+      RECT 71.515 0.850 71.715 1.140 ;
+      RECT 71.515 0.850 71.715 3.925 ;
+      RECT 71.515 3.635 71.715 3.925 ;
+      RECT 71.935 0.000 72.135 1.315 ;
+      RECT 72.410 0.000 72.610 2.545 ;
+      RECT 73.485 0.440 73.685 0.730 ;
+      RECT 73.485 0.440 73.685 4.335 ;
+      RECT 73.485 4.045 73.685 4.335 ;
+      RECT 75.290 4.220 75.490 4.510 ;
+      RECT 75.290 4.220 75.490 10.900 ;
+      RECT 75.290 10.610 75.490 10.900 ;
+      RECT 75.745 3.635 75.945 3.925 ;
+      RECT 75.745 3.635 75.945 11.485 ;
+      RECT 75.745 11.195 75.945 11.485 ;
+      RECT 76.735 0.000 76.935 0.905 ;
+      RECT 76.865 1.290 77.065 8.700 ;
+      RECT 77.210 0.000 77.410 0.720 ;
+      RECT 77.595 2.110 77.795 10.340 ;
+      RECT 77.620 0.060 77.820 1.550 ;
+      RECT 78.030 0.445 78.230 1.165 ;
+      RECT 78.030 1.700 78.230 6.710 ;
+      RECT 78.440 0.880 78.640 6.300 ;
+      RECT 81.535 0.000 81.735 0.720 ;
+      RECT 81.885 6.420 82.085 6.710 ;
+      RECT 81.885 6.420 82.085 8.700 ;
+      RECT 81.885 8.410 82.085 8.700 ;
+      RECT 82.010 0.000 82.210 0.905 ;
+      RECT 82.815 3.635 83.015 3.925 ;
+      RECT 82.815 3.635 83.015 7.120 ;
+      RECT 82.815 6.830 83.015 7.120 ;
+      RECT 82.995 10.050 83.195 11.420 ;
+      RECT 83.325 4.045 83.525 4.335 ;
+      RECT 83.325 4.045 83.525 6.710 ;
+      RECT 83.325 6.420 83.525 6.710 ;
+      RECT 83.855 6.830 84.055 7.120 ;
+      RECT 83.855 6.830 84.055 7.705 ;
+      RECT 83.855 7.415 84.055 7.705 ;
+      RECT 84.385 7.415 84.585 7.705 ;
+      RECT 84.385 7.415 84.585 8.290 ;
+      RECT 84.385 8.000 84.585 8.290 ;
+      RECT 85.695 0.060 85.895 1.140 ;
+      RECT 85.695 10.050 85.895 12.240 ;
+      RECT 86.335 0.000 86.535 2.135 ;
+      RECT 86.810 0.000 87.010 1.315 ;
+      RECT 87.220 0.470 87.420 2.370 ;
+      RECT 90.715 0.850 90.915 1.140 ;
+      RECT 90.715 0.850 90.915 3.925 ;
+      RECT 90.715 3.635 90.915 3.925 ;
+      RECT 91.135 0.000 91.335 1.725 ;
+      RECT 91.610 0.000 91.810 2.545 ;
+      RECT 92.685 0.440 92.885 0.730 ;
+      RECT 92.685 0.440 92.885 4.335 ;
+      RECT 92.685 4.045 92.885 4.335 ;
+      RECT 94.490 4.220 94.690 4.510 ;
+      RECT 94.490 4.220 94.690 10.900 ;
+      RECT 94.490 10.610 94.690 10.900 ;
+      RECT 94.945 3.635 95.145 3.925 ;
+      RECT 94.945 3.635 95.145 11.485 ;
+      RECT 94.945 11.195 95.145 11.485 ;
+      RECT 95.935 0.000 96.135 0.905 ;
+      RECT 96.065 1.290 96.265 8.700 ;
+      RECT 96.410 0.000 96.610 0.720 ;
+      RECT 96.795 2.110 96.995 10.340 ;
+      RECT 96.820 0.060 97.020 1.550 ;
+      RECT 97.230 0.445 97.430 1.165 ;
+      RECT 97.230 1.700 97.430 6.710 ;
+      RECT 97.640 0.880 97.840 6.300 ;
+      RECT 100.735 0.000 100.935 0.720 ;
+      RECT 101.085 6.420 101.285 6.710 ;
+      RECT 101.085 6.420 101.285 8.700 ;
+      RECT 101.085 8.410 101.285 8.700 ;
+      RECT 101.210 0.000 101.410 0.905 ;
+      RECT 102.015 3.635 102.215 3.925 ;
+      RECT 102.015 3.635 102.215 7.120 ;
+      RECT 102.015 6.830 102.215 7.120 ;
+      RECT 102.195 10.050 102.395 11.830 ;
+      RECT 102.525 4.045 102.725 4.335 ;
+      RECT 102.525 4.045 102.725 6.710 ;
+      RECT 102.525 6.420 102.725 6.710 ;
+      RECT 103.055 6.830 103.255 7.120 ;
+      RECT 103.055 6.830 103.255 7.705 ;
+      RECT 103.055 7.415 103.255 7.705 ;
+      RECT 103.585 7.415 103.785 7.705 ;
+      RECT 103.585 7.415 103.785 8.290 ;
+      RECT 103.585 8.000 103.785 8.290 ;
+      RECT 104.895 0.060 105.095 1.140 ;
+      RECT 104.895 10.050 105.095 12.650 ;
+      RECT 105.535 0.000 105.735 2.135 ;
+      RECT 106.010 0.000 106.210 1.315 ;
+      RECT 106.420 0.470 106.620 2.370 ;
+      RECT 109.915 0.850 110.115 1.140 ;
+      RECT 109.915 0.850 110.115 3.925 ;
+      RECT 109.915 3.635 110.115 3.925 ;
+      RECT 110.335 0.000 110.535 1.725 ;
+      RECT 110.810 0.000 111.010 2.545 ;
+      RECT 111.885 0.440 112.085 0.730 ;
+      RECT 111.885 0.440 112.085 4.335 ;
+      RECT 111.885 4.045 112.085 4.335 ;
+      RECT 113.690 4.220 113.890 4.510 ;
+      RECT 113.690 4.220 113.890 10.900 ;
+      RECT 113.690 10.610 113.890 10.900 ;
+      RECT 114.145 3.635 114.345 3.925 ;
+      RECT 114.145 3.635 114.345 11.485 ;
+      RECT 114.145 11.195 114.345 11.485 ;
+      RECT 114.320 12.750 114.520 13.470 ;
+      RECT 114.730 11.540 114.930 13.040 ;
+      RECT 115.135 0.000 115.335 0.905 ;
+      RECT 115.265 1.290 115.465 8.700 ;
+      RECT 115.265 13.365 115.465 14.085 ;
+      RECT 115.610 0.000 115.810 0.720 ;
+      RECT 115.995 2.110 116.195 10.340 ;
+      RECT 116.020 0.060 116.220 1.550 ;
+      RECT 116.430 0.445 116.630 1.165 ;
+      RECT 116.430 1.700 116.630 6.710 ;
+      RECT 116.725 13.160 116.925 15.120 ;
+      RECT 116.840 0.880 117.040 6.300 ;
+      RECT 119.505 12.135 119.705 12.855 ;
+      RECT 119.935 0.000 120.135 0.720 ;
+      RECT 120.285 6.420 120.485 6.710 ;
+      RECT 120.285 6.420 120.485 8.700 ;
+      RECT 120.285 8.410 120.485 8.700 ;
+      RECT 120.410 0.000 120.610 0.905 ;
+      RECT 120.965 13.160 121.165 15.120 ;
+      RECT 121.215 3.635 121.415 3.925 ;
+      RECT 121.215 3.635 121.415 7.120 ;
+      RECT 121.215 6.830 121.415 7.120 ;
+      RECT 121.395 10.050 121.595 11.420 ;
+      RECT 121.725 4.045 121.925 4.335 ;
+      RECT 121.725 4.045 121.925 6.710 ;
+      RECT 121.725 6.420 121.925 6.710 ;
+      RECT 122.255 6.830 122.455 7.120 ;
+      RECT 122.255 6.830 122.455 7.705 ;
+      RECT 122.255 7.415 122.455 7.705 ;
+      RECT 122.785 7.415 122.985 7.705 ;
+      RECT 122.785 7.415 122.985 8.290 ;
+      RECT 122.785 8.000 122.985 8.290 ;
+      RECT 124.095 0.060 124.295 1.140 ;
+      RECT 124.095 10.050 124.295 13.060 ;
+      RECT 124.505 12.750 124.705 13.470 ;
+      RECT 124.735 0.000 124.935 2.135 ;
+      RECT 125.205 11.130 125.405 13.860 ;
+      RECT 125.210 0.000 125.410 1.315 ;
+      RECT 125.620 0.470 125.820 2.370 ;
+      RECT 129.115 0.850 129.315 1.140 ;
+      RECT 129.115 0.850 129.315 3.925 ;
+      RECT 129.115 3.635 129.315 3.925 ;
+      RECT 129.535 0.000 129.735 1.725 ;
+      RECT 130.010 0.000 130.210 2.545 ;
+      RECT 131.085 0.440 131.285 0.730 ;
+      RECT 131.085 0.440 131.285 4.335 ;
+      RECT 131.085 4.045 131.285 4.335 ;
+      RECT 131.115 10.720 131.315 13.860 ;
+      RECT 131.630 11.950 131.830 14.270 ;
+      RECT 132.040 12.340 132.240 15.120 ;
+      RECT 132.890 4.220 133.090 4.510 ;
+      RECT 132.890 4.220 133.090 10.900 ;
+      RECT 132.890 10.610 133.090 10.900 ;
+      RECT 133.345 3.635 133.545 3.925 ;
+      RECT 133.345 3.635 133.545 11.485 ;
+      RECT 133.345 11.195 133.545 11.485 ;
+      RECT 134.335 0.000 134.535 0.905 ;
+      RECT 134.465 1.290 134.665 8.700 ;
+      RECT 134.810 0.000 135.010 0.720 ;
+      RECT 135.195 2.110 135.395 10.340 ;
+      RECT 135.220 0.060 135.420 1.550 ;
+      RECT 135.630 0.445 135.830 1.165 ;
+      RECT 135.630 1.700 135.830 6.710 ;
+      RECT 136.040 0.880 136.240 6.300 ;
+      RECT 137.590 11.540 137.790 13.450 ;
+      RECT 138.320 12.360 138.520 13.860 ;
+      RECT 139.135 0.000 139.335 0.720 ;
+      RECT 139.485 6.420 139.685 6.710 ;
+      RECT 139.485 6.420 139.685 8.700 ;
+      RECT 139.485 8.410 139.685 8.700 ;
+      RECT 139.610 0.000 139.810 0.905 ;
+      RECT 140.180 11.130 140.380 13.450 ;
+      RECT 140.415 3.635 140.615 3.925 ;
+      RECT 140.415 3.635 140.615 7.120 ;
+      RECT 140.415 6.830 140.615 7.120 ;
+      RECT 140.595 10.050 140.795 11.010 ;
+      RECT 140.925 4.045 141.125 4.335 ;
+      RECT 140.925 4.045 141.125 6.710 ;
+      RECT 140.925 6.420 141.125 6.710 ;
+      RECT 141.455 6.830 141.655 7.120 ;
+      RECT 141.455 6.830 141.655 7.705 ;
+      RECT 141.455 7.415 141.655 7.705 ;
+      RECT 141.530 12.750 141.730 13.470 ;
+      RECT 141.985 7.415 142.185 7.705 ;
+      RECT 141.985 7.415 142.185 8.290 ;
+      RECT 141.985 8.000 142.185 8.290 ;
+      RECT 143.295 0.060 143.495 1.140 ;
+      RECT 143.295 10.050 143.495 12.240 ;
+      RECT 143.705 10.720 143.905 13.450 ;
+      RECT 143.935 0.000 144.135 2.135 ;
+      RECT 144.410 0.000 144.610 1.315 ;
+      RECT 144.740 11.950 144.940 13.860 ;
+      RECT 144.820 0.470 145.020 2.370 ;
+      RECT 146.195 11.540 146.395 13.860 ;
+      RECT 146.925 13.980 147.125 15.120 ;
+      RECT 148.315 0.850 148.515 1.140 ;
+      RECT 148.315 0.850 148.515 3.925 ;
+      RECT 148.315 3.635 148.515 3.925 ;
+      RECT 148.735 0.000 148.935 1.725 ;
+      RECT 149.210 0.000 149.410 2.545 ;
+      RECT 149.410 11.950 149.610 14.270 ;
+      RECT 149.820 12.340 150.020 15.120 ;
+      RECT 150.285 0.440 150.485 0.730 ;
+      RECT 150.285 0.440 150.485 4.335 ;
+      RECT 150.285 4.045 150.485 4.335 ;
+      RECT 152.090 4.220 152.290 4.510 ;
+      RECT 152.090 4.220 152.290 10.900 ;
+      RECT 152.090 10.610 152.290 10.900 ;
+      RECT 152.545 3.635 152.745 3.925 ;
+      RECT 152.545 3.635 152.745 11.485 ;
+      RECT 152.545 11.195 152.745 11.485 ;
+      RECT 153.535 0.000 153.735 0.905 ;
+      RECT 153.665 1.290 153.865 8.700 ;
+      RECT 154.010 0.000 154.210 0.720 ;
+      RECT 154.395 2.110 154.595 10.340 ;
+      RECT 154.420 0.060 154.620 1.550 ;
+      RECT 154.830 0.445 155.030 1.165 ;
+      RECT 154.830 1.700 155.030 6.710 ;
+      RECT 155.240 0.880 155.440 6.300 ;
+      RECT 158.335 0.000 158.535 0.720 ;
+      RECT 158.685 6.420 158.885 6.710 ;
+      RECT 158.685 6.420 158.885 8.700 ;
+      RECT 158.685 8.410 158.885 8.700 ;
+      RECT 158.810 0.000 159.010 0.905 ;
+      RECT 159.615 3.635 159.815 3.925 ;
+      RECT 159.615 3.635 159.815 7.120 ;
+      RECT 159.615 6.830 159.815 7.120 ;
+      RECT 159.795 10.050 159.995 11.830 ;
+      RECT 160.125 4.045 160.325 4.335 ;
+      RECT 160.125 4.045 160.325 6.710 ;
+      RECT 160.125 6.420 160.325 6.710 ;
+      RECT 160.655 6.830 160.855 7.120 ;
+      RECT 160.655 6.830 160.855 7.705 ;
+      RECT 160.655 7.415 160.855 7.705 ;
+      RECT 161.185 7.415 161.385 7.705 ;
+      RECT 161.185 7.415 161.385 8.290 ;
+      RECT 161.185 8.000 161.385 8.290 ;
+      RECT 162.495 0.060 162.695 1.140 ;
+      RECT 162.495 10.050 162.695 12.240 ;
+      RECT 163.135 0.000 163.335 2.135 ;
+      RECT 163.610 0.000 163.810 1.315 ;
+      RECT 164.020 0.470 164.220 2.370 ;
+      RECT 167.515 0.850 167.715 1.140 ;
+      RECT 167.515 0.850 167.715 3.925 ;
+      RECT 167.515 3.635 167.715 3.925 ;
+      RECT 167.935 0.000 168.135 1.725 ;
+      RECT 168.410 0.000 168.610 2.545 ;
+      RECT 169.485 0.440 169.685 0.730 ;
+      RECT 169.485 0.440 169.685 4.335 ;
+      RECT 169.485 4.045 169.685 4.335 ;
+      RECT 171.260 0.000 171.460 15.120 ;
     LAYER Metal5 ;
       RECT 0.320 0.320 0.940 0.940 ;
       RECT 0.320 1.160 0.940 1.780 ;
@@ -759,36 +1031,189 @@ MACRO BK32_DOM
       RECT 0.320 4.520 0.940 5.140 ;
       RECT 0.320 5.360 0.940 5.980 ;
       RECT 0.320 6.200 0.940 6.820 ;
-      RECT 1.170 0.105 320.770 0.305 ;
-      RECT 42.265 3.795 86.300 3.995 ;
-      RECT 44.965 3.385 87.245 3.585 ;
-      RECT 85.385 4.205 88.265 4.405 ;
-      RECT 90.565 3.795 91.485 3.995 ;
-      RECT 96.055 3.385 136.565 3.585 ;
-      RECT 96.785 2.975 133.865 3.175 ;
-      RECT 103.210 3.795 182.165 3.995 ;
-      RECT 103.830 4.615 179.465 4.815 ;
-      RECT 104.240 4.205 246.125 4.405 ;
-      RECT 106.125 2.565 245.180 2.765 ;
-      RECT 224.665 3.795 271.810 3.995 ;
-      RECT 227.365 3.385 272.540 3.585 ;
-      RECT 254.935 4.205 275.750 4.405 ;
-      RECT 255.665 2.975 274.400 3.175 ;
-      RECT 262.090 4.615 318.965 4.815 ;
-      RECT 262.710 2.565 316.265 2.765 ;
-      RECT 280.015 3.795 361.865 3.995 ;
-      RECT 283.230 3.385 364.565 3.585 ;
-      RECT 365.780 0.320 366.400 0.940 ;
-      RECT 365.780 1.160 366.400 1.780 ;
-      RECT 365.780 2.000 366.400 2.620 ;
-      RECT 365.780 2.840 366.400 3.460 ;
-      RECT 365.780 3.680 366.400 4.300 ;
-      RECT 365.780 4.520 366.400 5.140 ;
-      RECT 365.780 5.360 366.400 5.980 ;
-      RECT 365.780 6.200 366.400 6.820 ;
+      RECT 0.320 7.040 0.940 7.660 ;
+      RECT 0.320 7.880 0.940 8.500 ;
+      RECT 0.320 8.720 0.940 9.340 ;
+      RECT 0.320 9.560 0.940 10.180 ;
+      RECT 0.320 10.400 0.940 11.020 ;
+      RECT 0.320 11.240 0.940 11.860 ;
+      RECT 0.320 12.080 0.940 12.700 ;
+      RECT 0.320 12.920 0.940 13.540 ;
+      RECT 0.320 13.760 0.940 14.380 ;
+      RECT 18.450 12.815 48.310 13.015 ;
+      RECT 19.090 0.515 20.675 0.715 ;
+      RECT 19.220 1.335 33.780 1.535 ;
+      RECT 19.555 0.105 20.275 0.305 ;
+      RECT 19.950 2.155 34.255 2.355 ;
+      RECT 20.385 1.745 28.980 1.945 ;
+      RECT 20.795 0.925 29.455 1.125 ;
+      RECT 23.890 0.105 28.340 0.305 ;
+      RECT 24.365 0.515 29.865 0.715 ;
+      RECT 25.170 3.680 25.460 3.880 ;
+      RECT 25.170 3.680 33.360 3.880 ;
+      RECT 25.350 11.585 47.365 11.785 ;
+      RECT 25.680 4.090 25.970 4.290 ;
+      RECT 25.680 4.090 35.330 4.290 ;
+      RECT 26.210 7.460 26.500 7.660 ;
+      RECT 26.210 7.460 27.030 7.660 ;
+      RECT 26.740 7.460 27.030 7.660 ;
+      RECT 33.070 3.680 33.360 3.880 ;
+      RECT 35.040 4.090 35.330 4.290 ;
+      RECT 38.290 0.515 39.875 0.715 ;
+      RECT 38.420 1.335 52.980 1.535 ;
+      RECT 38.755 0.105 39.475 0.305 ;
+      RECT 39.150 2.155 53.455 2.355 ;
+      RECT 39.585 1.745 48.180 1.945 ;
+      RECT 39.995 0.925 48.655 1.125 ;
+      RECT 43.090 0.105 47.540 0.305 ;
+      RECT 43.565 0.515 49.065 0.715 ;
+      RECT 44.370 3.680 44.660 3.880 ;
+      RECT 44.370 3.680 52.560 3.880 ;
+      RECT 44.550 11.995 46.850 12.195 ;
+      RECT 44.880 4.090 45.170 4.290 ;
+      RECT 44.880 4.090 54.530 4.290 ;
+      RECT 45.410 7.460 45.700 7.660 ;
+      RECT 45.410 7.460 46.230 7.660 ;
+      RECT 45.940 7.460 46.230 7.660 ;
+      RECT 47.485 11.175 52.550 11.375 ;
+      RECT 52.270 3.680 52.560 3.880 ;
+      RECT 54.240 4.090 54.530 4.290 ;
+      RECT 55.000 13.635 115.510 13.835 ;
+      RECT 57.230 10.765 66.740 10.965 ;
+      RECT 57.490 1.335 59.895 1.535 ;
+      RECT 57.955 0.105 58.675 0.305 ;
+      RECT 57.960 11.585 64.040 11.785 ;
+      RECT 58.350 2.155 72.655 2.355 ;
+      RECT 58.785 0.515 67.380 0.715 ;
+      RECT 59.195 0.925 72.180 1.125 ;
+      RECT 60.015 1.745 67.855 1.945 ;
+      RECT 62.290 0.105 66.740 0.305 ;
+      RECT 62.765 1.335 68.265 1.535 ;
+      RECT 63.570 3.680 63.860 3.880 ;
+      RECT 63.570 3.680 71.760 3.880 ;
+      RECT 64.080 4.090 64.370 4.290 ;
+      RECT 64.080 4.090 73.730 4.290 ;
+      RECT 64.385 11.995 85.940 12.195 ;
+      RECT 64.610 7.460 64.900 7.660 ;
+      RECT 64.610 7.460 65.430 7.660 ;
+      RECT 65.140 7.460 65.430 7.660 ;
+      RECT 65.205 11.175 83.240 11.375 ;
+      RECT 67.300 12.815 114.565 13.015 ;
+      RECT 71.470 3.680 71.760 3.880 ;
+      RECT 73.440 4.090 73.730 4.290 ;
+      RECT 76.690 0.515 78.275 0.715 ;
+      RECT 76.820 1.335 91.380 1.535 ;
+      RECT 77.155 0.105 77.875 0.305 ;
+      RECT 77.550 2.155 91.855 2.355 ;
+      RECT 77.985 1.745 86.580 1.945 ;
+      RECT 78.395 0.925 87.055 1.125 ;
+      RECT 81.490 0.105 85.940 0.305 ;
+      RECT 81.965 0.515 87.465 0.715 ;
+      RECT 82.770 3.680 83.060 3.880 ;
+      RECT 82.770 3.680 90.960 3.880 ;
+      RECT 83.280 4.090 83.570 4.290 ;
+      RECT 83.280 4.090 92.930 4.290 ;
+      RECT 83.810 7.460 84.100 7.660 ;
+      RECT 83.810 7.460 84.630 7.660 ;
+      RECT 84.340 7.460 84.630 7.660 ;
+      RECT 90.670 3.680 90.960 3.880 ;
+      RECT 92.640 4.090 92.930 4.290 ;
+      RECT 95.890 0.515 97.475 0.715 ;
+      RECT 96.020 1.335 110.580 1.535 ;
+      RECT 96.355 0.105 97.075 0.305 ;
+      RECT 96.750 2.155 111.055 2.355 ;
+      RECT 97.185 1.745 105.780 1.945 ;
+      RECT 97.595 0.925 106.255 1.125 ;
+      RECT 100.690 0.105 105.140 0.305 ;
+      RECT 101.165 0.515 106.665 0.715 ;
+      RECT 101.970 3.680 102.260 3.880 ;
+      RECT 101.970 3.680 110.160 3.880 ;
+      RECT 102.150 11.585 137.835 11.785 ;
+      RECT 102.480 4.090 102.770 4.290 ;
+      RECT 102.480 4.090 112.130 4.290 ;
+      RECT 103.010 7.460 103.300 7.660 ;
+      RECT 103.010 7.460 103.830 7.660 ;
+      RECT 103.540 7.460 103.830 7.660 ;
+      RECT 104.850 12.405 138.565 12.605 ;
+      RECT 109.870 3.680 110.160 3.880 ;
+      RECT 111.840 4.090 112.130 4.290 ;
+      RECT 115.090 0.515 116.675 0.715 ;
+      RECT 115.220 1.335 129.780 1.535 ;
+      RECT 115.555 0.105 116.275 0.305 ;
+      RECT 115.950 2.155 130.255 2.355 ;
+      RECT 116.385 1.745 124.980 1.945 ;
+      RECT 116.795 0.925 125.455 1.125 ;
+      RECT 119.890 0.105 124.340 0.305 ;
+      RECT 120.365 0.515 125.865 0.715 ;
+      RECT 121.170 3.680 121.460 3.880 ;
+      RECT 121.170 3.680 129.360 3.880 ;
+      RECT 121.350 11.175 140.425 11.375 ;
+      RECT 121.680 4.090 121.970 4.290 ;
+      RECT 121.680 4.090 131.330 4.290 ;
+      RECT 122.210 7.460 122.500 7.660 ;
+      RECT 122.210 7.460 123.030 7.660 ;
+      RECT 122.740 7.460 123.030 7.660 ;
+      RECT 124.050 12.815 141.775 13.015 ;
+      RECT 129.070 3.680 129.360 3.880 ;
+      RECT 131.040 4.090 131.330 4.290 ;
+      RECT 131.070 10.765 143.950 10.965 ;
+      RECT 131.585 11.995 144.985 12.195 ;
+      RECT 134.290 0.515 135.875 0.715 ;
+      RECT 134.420 1.335 148.980 1.535 ;
+      RECT 134.755 0.105 135.475 0.305 ;
+      RECT 135.150 2.155 149.455 2.355 ;
+      RECT 135.585 1.745 144.180 1.945 ;
+      RECT 135.995 0.925 144.655 1.125 ;
+      RECT 139.090 0.105 143.540 0.305 ;
+      RECT 139.565 0.515 145.065 0.715 ;
+      RECT 140.370 3.680 140.660 3.880 ;
+      RECT 140.370 3.680 148.560 3.880 ;
+      RECT 140.880 4.090 141.170 4.290 ;
+      RECT 140.880 4.090 150.530 4.290 ;
+      RECT 141.410 7.460 141.700 7.660 ;
+      RECT 141.410 7.460 142.230 7.660 ;
+      RECT 141.940 7.460 142.230 7.660 ;
+      RECT 146.150 11.585 160.040 11.785 ;
+      RECT 148.270 3.680 148.560 3.880 ;
+      RECT 149.365 11.995 162.740 12.195 ;
+      RECT 150.240 4.090 150.530 4.290 ;
+      RECT 153.490 0.515 155.075 0.715 ;
+      RECT 153.620 1.335 168.180 1.535 ;
+      RECT 153.955 0.105 154.675 0.305 ;
+      RECT 154.350 2.155 168.655 2.355 ;
+      RECT 154.785 1.745 163.380 1.945 ;
+      RECT 155.195 0.925 163.855 1.125 ;
+      RECT 158.290 0.105 162.740 0.305 ;
+      RECT 158.765 0.515 164.265 0.715 ;
+      RECT 159.570 3.680 159.860 3.880 ;
+      RECT 159.570 3.680 167.760 3.880 ;
+      RECT 160.080 4.090 160.370 4.290 ;
+      RECT 160.080 4.090 169.730 4.290 ;
+      RECT 160.610 7.460 160.900 7.660 ;
+      RECT 160.610 7.460 161.430 7.660 ;
+      RECT 161.140 7.460 161.430 7.660 ;
+      RECT 167.470 3.680 167.760 3.880 ;
+      RECT 169.440 4.090 169.730 4.290 ;
+      RECT 170.900 0.320 171.520 0.940 ;
+      RECT 170.900 1.160 171.520 1.780 ;
+      RECT 170.900 2.000 171.520 2.620 ;
+      RECT 170.900 2.840 171.520 3.460 ;
+      RECT 170.900 3.680 171.520 4.300 ;
+      RECT 170.900 4.520 171.520 5.140 ;
+      RECT 170.900 5.360 171.520 5.980 ;
+      RECT 170.900 6.200 171.520 6.820 ;
+      RECT 170.900 7.040 171.520 7.660 ;
+      RECT 170.900 7.880 171.520 8.500 ;
+      RECT 170.900 8.720 171.520 9.340 ;
+      RECT 170.900 9.560 171.520 10.180 ;
+      RECT 170.900 10.400 171.520 11.020 ;
+      RECT 170.900 11.240 171.520 11.860 ;
+      RECT 170.900 12.080 171.520 12.700 ;
+      RECT 170.900 12.920 171.520 13.540 ;
+      RECT 170.900 13.760 171.520 14.380 ;
     LAYER TopMetal1 ;
-      RECT 0.000 0.000 1.900 7.560 ;
-      RECT 364.820 0.000 366.720 7.560 ;
+      RECT 0.000 0.000 1.900 15.120 ;
+      RECT 169.940 0.000 171.840 15.120 ;
   END
 END BK32_DOM
 

@@ -6,14 +6,14 @@ MACRO HC32_MIX
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN HC32_MIX 0 0 ;
-  SIZE 263.040 BY 7.560 ;
+  SIZE 171.840 BY 11.340 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal4 ;
-        RECT 261.980 0.000 262.180 7.560 ;
+        RECT 171.260 0.000 171.460 11.340 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO HC32_MIX
     USE GROUND ;
     PORT
       LAYER Metal4 ;
-        RECT 0.380 0.000 0.580 7.560 ;
+        RECT 0.380 0.000 0.580 11.340 ;
     END
   END VSS
   PIN a0
@@ -29,7 +29,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 7.265 0.000 7.465 0.720 ;
+        RECT 19.485 0.000 19.685 0.720 ;
     END
   END a0
   PIN a1
@@ -37,7 +37,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 7.995 0.000 8.195 0.720 ;
+        RECT 24.285 0.000 24.485 0.720 ;
     END
   END a1
   PIN a10
@@ -45,7 +45,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 88.905 0.000 89.105 0.720 ;
+        RECT 67.485 0.000 67.685 0.720 ;
     END
   END a10
   PIN a11
@@ -53,7 +53,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 89.635 0.000 89.835 0.720 ;
+        RECT 72.285 0.000 72.485 0.720 ;
     END
   END a11
   PIN a12
@@ -61,7 +61,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 105.185 0.000 105.385 0.720 ;
+        RECT 77.085 0.000 77.285 0.720 ;
     END
   END a12
   PIN a13
@@ -69,7 +69,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 105.915 0.000 106.115 0.720 ;
+        RECT 81.885 0.000 82.085 0.720 ;
     END
   END a13
   PIN a14
@@ -77,7 +77,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 121.545 0.000 121.745 0.720 ;
+        RECT 86.685 0.000 86.885 0.720 ;
     END
   END a14
   PIN a15
@@ -85,7 +85,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 122.275 0.000 122.475 0.720 ;
+        RECT 91.485 0.000 91.685 0.720 ;
     END
   END a15
   PIN a16
@@ -93,7 +93,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 137.825 0.000 138.025 0.720 ;
+        RECT 96.285 0.000 96.485 0.720 ;
     END
   END a16
   PIN a17
@@ -101,7 +101,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 138.555 0.000 138.755 0.720 ;
+        RECT 101.085 0.000 101.285 0.720 ;
     END
   END a17
   PIN a18
@@ -109,7 +109,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 154.185 0.000 154.385 0.720 ;
+        RECT 105.885 0.000 106.085 0.720 ;
     END
   END a18
   PIN a19
@@ -117,7 +117,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 154.915 0.000 155.115 0.720 ;
+        RECT 110.685 0.000 110.885 0.720 ;
     END
   END a19
   PIN a2
@@ -125,7 +125,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 23.625 0.000 23.825 0.720 ;
+        RECT 29.085 0.000 29.285 0.720 ;
     END
   END a2
   PIN a20
@@ -133,7 +133,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 170.465 0.000 170.665 0.720 ;
+        RECT 115.485 0.000 115.685 0.720 ;
     END
   END a20
   PIN a21
@@ -141,7 +141,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 171.195 0.000 171.395 0.720 ;
+        RECT 120.285 0.000 120.485 0.720 ;
     END
   END a21
   PIN a22
@@ -149,7 +149,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 186.825 0.000 187.025 0.720 ;
+        RECT 125.085 0.000 125.285 0.720 ;
     END
   END a22
   PIN a23
@@ -157,7 +157,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 187.555 0.000 187.755 0.720 ;
+        RECT 129.885 0.000 130.085 0.720 ;
     END
   END a23
   PIN a24
@@ -165,7 +165,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 203.105 0.000 203.305 0.720 ;
+        RECT 134.685 0.000 134.885 0.720 ;
     END
   END a24
   PIN a25
@@ -173,7 +173,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 203.835 0.000 204.035 0.720 ;
+        RECT 139.485 0.000 139.685 0.720 ;
     END
   END a25
   PIN a26
@@ -181,7 +181,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 219.465 0.000 219.665 0.720 ;
+        RECT 144.285 0.000 144.485 0.720 ;
     END
   END a26
   PIN a27
@@ -189,7 +189,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 220.195 0.000 220.395 0.720 ;
+        RECT 149.085 0.000 149.285 0.720 ;
     END
   END a27
   PIN a28
@@ -197,7 +197,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 235.745 0.000 235.945 0.720 ;
+        RECT 153.885 0.000 154.085 0.720 ;
     END
   END a28
   PIN a29
@@ -205,7 +205,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 236.475 0.000 236.675 0.720 ;
+        RECT 158.685 0.000 158.885 0.720 ;
     END
   END a29
   PIN a3
@@ -213,7 +213,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 24.355 0.000 24.555 0.720 ;
+        RECT 33.885 0.000 34.085 0.720 ;
     END
   END a3
   PIN a30
@@ -221,7 +221,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 252.105 0.000 252.305 0.720 ;
+        RECT 163.485 0.000 163.685 0.720 ;
     END
   END a30
   PIN a31
@@ -229,7 +229,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 252.835 0.000 253.035 0.720 ;
+        RECT 168.285 0.000 168.485 0.720 ;
     END
   END a31
   PIN a4
@@ -237,7 +237,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 39.905 0.000 40.105 0.720 ;
+        RECT 38.685 0.000 38.885 0.720 ;
     END
   END a4
   PIN a5
@@ -245,7 +245,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 40.635 0.000 40.835 0.720 ;
+        RECT 43.485 0.000 43.685 0.720 ;
     END
   END a5
   PIN a6
@@ -253,7 +253,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 56.265 0.000 56.465 0.720 ;
+        RECT 48.285 0.000 48.485 0.720 ;
     END
   END a6
   PIN a7
@@ -261,7 +261,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 56.995 0.000 57.195 0.720 ;
+        RECT 53.085 0.000 53.285 0.720 ;
     END
   END a7
   PIN a8
@@ -269,7 +269,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 72.545 0.000 72.745 0.720 ;
+        RECT 57.885 0.000 58.085 0.720 ;
     END
   END a8
   PIN a9
@@ -277,7 +277,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 73.275 0.000 73.475 0.720 ;
+        RECT 62.685 0.000 62.885 0.720 ;
     END
   END a9
   PIN b0
@@ -285,7 +285,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 9.455 0.000 9.655 0.720 ;
+        RECT 18.360 0.000 18.560 0.720 ;
     END
   END b0
   PIN b1
@@ -293,7 +293,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 12.275 0.000 12.475 0.720 ;
+        RECT 23.160 0.000 23.360 0.720 ;
     END
   END b1
   PIN b10
@@ -301,7 +301,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 93.255 0.000 93.455 0.720 ;
+        RECT 66.360 0.000 66.560 0.720 ;
     END
   END b10
   PIN b11
@@ -309,7 +309,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 93.915 0.000 94.115 0.720 ;
+        RECT 71.160 0.000 71.360 0.720 ;
     END
   END b11
   PIN b12
@@ -317,7 +317,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 107.375 0.000 107.575 0.720 ;
+        RECT 75.960 0.000 76.160 0.720 ;
     END
   END b12
   PIN b13
@@ -325,7 +325,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 110.195 0.000 110.395 0.720 ;
+        RECT 80.760 0.000 80.960 0.720 ;
     END
   END b13
   PIN b14
@@ -333,7 +333,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 125.895 0.000 126.095 0.720 ;
+        RECT 85.560 0.000 85.760 0.720 ;
     END
   END b14
   PIN b15
@@ -341,7 +341,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 126.555 0.000 126.755 0.720 ;
+        RECT 90.360 0.000 90.560 0.720 ;
     END
   END b15
   PIN b16
@@ -349,7 +349,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 140.015 0.000 140.215 0.720 ;
+        RECT 95.160 0.000 95.360 0.720 ;
     END
   END b16
   PIN b17
@@ -357,7 +357,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 142.835 0.000 143.035 0.720 ;
+        RECT 99.960 0.000 100.160 0.720 ;
     END
   END b17
   PIN b18
@@ -365,7 +365,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 158.535 0.000 158.735 0.720 ;
+        RECT 104.760 0.000 104.960 0.720 ;
     END
   END b18
   PIN b19
@@ -373,7 +373,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 159.195 0.000 159.395 0.720 ;
+        RECT 109.560 0.000 109.760 0.720 ;
     END
   END b19
   PIN b2
@@ -381,7 +381,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 27.975 0.000 28.175 0.720 ;
+        RECT 27.960 0.000 28.160 0.720 ;
     END
   END b2
   PIN b20
@@ -389,7 +389,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 172.655 0.000 172.855 0.720 ;
+        RECT 114.360 0.000 114.560 0.720 ;
     END
   END b20
   PIN b21
@@ -397,7 +397,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 175.475 0.000 175.675 0.720 ;
+        RECT 119.160 0.000 119.360 0.720 ;
     END
   END b21
   PIN b22
@@ -405,7 +405,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 191.175 0.000 191.375 0.720 ;
+        RECT 123.960 0.000 124.160 0.720 ;
     END
   END b22
   PIN b23
@@ -413,7 +413,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 191.835 0.000 192.035 0.720 ;
+        RECT 128.760 0.000 128.960 0.720 ;
     END
   END b23
   PIN b24
@@ -421,7 +421,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 205.295 0.000 205.495 0.720 ;
+        RECT 133.560 0.000 133.760 0.720 ;
     END
   END b24
   PIN b25
@@ -429,7 +429,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 208.115 0.000 208.315 0.720 ;
+        RECT 138.360 0.000 138.560 0.720 ;
     END
   END b25
   PIN b26
@@ -437,7 +437,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 223.815 0.000 224.015 0.720 ;
+        RECT 143.160 0.000 143.360 0.720 ;
     END
   END b26
   PIN b27
@@ -445,7 +445,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 224.475 0.000 224.675 0.720 ;
+        RECT 147.960 0.000 148.160 0.720 ;
     END
   END b27
   PIN b28
@@ -453,7 +453,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 237.935 0.000 238.135 0.720 ;
+        RECT 152.760 0.000 152.960 0.720 ;
     END
   END b28
   PIN b29
@@ -461,7 +461,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 240.755 0.000 240.955 0.720 ;
+        RECT 157.560 0.000 157.760 0.720 ;
     END
   END b29
   PIN b3
@@ -469,7 +469,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 28.635 0.000 28.835 0.720 ;
+        RECT 32.760 0.000 32.960 0.720 ;
     END
   END b3
   PIN b30
@@ -477,7 +477,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 256.455 0.000 256.655 0.720 ;
+        RECT 162.360 0.000 162.560 0.720 ;
     END
   END b30
   PIN b31
@@ -485,7 +485,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 257.115 0.000 257.315 0.720 ;
+        RECT 167.160 0.000 167.360 0.720 ;
     END
   END b31
   PIN b4
@@ -493,7 +493,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 42.095 0.000 42.295 0.720 ;
+        RECT 37.560 0.000 37.760 0.720 ;
     END
   END b4
   PIN b5
@@ -501,7 +501,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 44.915 0.000 45.115 0.720 ;
+        RECT 42.360 0.000 42.560 0.720 ;
     END
   END b5
   PIN b6
@@ -509,7 +509,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 60.615 0.000 60.815 0.720 ;
+        RECT 47.160 0.000 47.360 0.720 ;
     END
   END b6
   PIN b7
@@ -517,7 +517,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 61.275 0.000 61.475 0.720 ;
+        RECT 51.960 0.000 52.160 0.720 ;
     END
   END b7
   PIN b8
@@ -525,7 +525,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 74.735 0.000 74.935 0.720 ;
+        RECT 56.760 0.000 56.960 0.720 ;
     END
   END b8
   PIN b9
@@ -533,7 +533,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 77.555 0.000 77.755 0.720 ;
+        RECT 61.560 0.000 61.760 0.720 ;
     END
   END b9
   PIN c12
@@ -541,7 +541,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 63.050 6.840 63.250 7.560 ;
+        RECT 47.210 10.620 47.410 11.340 ;
     END
   END c12
   PIN c16
@@ -549,7 +549,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 179.590 6.840 179.790 7.560 ;
+        RECT 43.670 10.620 43.870 11.340 ;
     END
   END c16
   PIN c20
@@ -557,7 +557,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 180.170 6.840 180.370 7.560 ;
+        RECT 117.770 10.620 117.970 11.340 ;
     END
   END c20
   PIN c24
@@ -565,7 +565,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 228.650 6.840 228.850 7.560 ;
+        RECT 146.570 10.620 146.770 11.340 ;
     END
   END c24
   PIN c28
@@ -573,7 +573,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 225.290 6.840 225.490 7.560 ;
+        RECT 143.210 10.620 143.410 11.340 ;
     END
   END c28
   PIN c32
@@ -581,7 +581,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 231.350 6.840 231.550 7.560 ;
+        RECT 149.270 10.620 149.470 11.340 ;
     END
   END c32
   PIN c4
@@ -589,7 +589,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 65.830 6.840 66.030 7.560 ;
+        RECT 21.285 10.620 21.485 11.340 ;
     END
   END c4
   PIN c8
@@ -597,7 +597,7 @@ MACRO HC32_MIX
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 228.070 6.840 228.270 7.560 ;
+        RECT 40.970 10.620 41.170 11.340 ;
     END
   END c8
   PIN clk
@@ -605,153 +605,281 @@ MACRO HC32_MIX
     USE CLOCK ;
     PORT
       LAYER Metal4 ;
-        RECT 1.270 0.000 1.470 0.720 ;
+        RECT 1.485 0.000 1.685 0.720 ;
     END
   END clk
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 263.040 7.560 ;
+      RECT 0.000 0.000 171.840 11.340 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 263.040 7.560 ;
+      RECT 0.000 0.000 171.840 11.340 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 263.040 7.560 ;
+      RECT 0.000 0.000 171.840 11.340 ;
     LAYER Metal4 ;
-      RECT 0.380 0.000 0.580 7.560 ;
-      RECT 1.270 0.000 1.470 1.695 ;
-      RECT 7.265 0.000 7.465 0.875 ;
-      RECT 7.995 0.000 8.195 2.105 ;
-      RECT 9.455 0.000 9.655 1.285 ;
-      RECT 12.275 0.000 12.475 2.515 ;
-      RECT 18.375 1.670 18.575 4.040 ;
-      RECT 19.980 1.670 20.180 3.630 ;
-      RECT 23.625 0.000 23.825 1.695 ;
-      RECT 24.355 0.000 24.555 2.105 ;
-      RECT 27.975 0.000 28.175 2.515 ;
-      RECT 28.635 0.000 28.835 1.285 ;
-      RECT 33.910 0.060 34.110 1.550 ;
-      RECT 39.905 0.000 40.105 0.875 ;
-      RECT 40.635 0.000 40.835 2.105 ;
-      RECT 42.095 0.000 42.295 1.285 ;
-      RECT 44.915 0.000 45.115 2.515 ;
-      RECT 51.015 1.670 51.215 4.450 ;
-      RECT 52.620 1.670 52.820 3.220 ;
-      RECT 53.110 0.060 53.310 6.300 ;
-      RECT 56.265 0.000 56.465 1.695 ;
-      RECT 56.995 0.000 57.195 2.105 ;
-      RECT 58.375 4.570 58.575 7.120 ;
-      RECT 60.615 0.000 60.815 2.515 ;
-      RECT 61.025 2.520 61.225 5.685 ;
-      RECT 61.275 0.000 61.475 1.285 ;
-      RECT 63.050 4.780 63.250 7.560 ;
-      RECT 64.510 2.930 64.710 6.710 ;
-      RECT 65.830 3.340 66.030 7.560 ;
-      RECT 66.410 2.930 66.610 5.070 ;
-      RECT 66.550 0.060 66.750 1.550 ;
-      RECT 66.820 4.160 67.020 6.300 ;
-      RECT 69.110 3.340 69.310 5.070 ;
-      RECT 72.545 0.000 72.745 0.875 ;
-      RECT 73.275 0.000 73.475 2.105 ;
-      RECT 74.145 4.980 74.345 6.710 ;
-      RECT 74.660 2.110 74.860 7.120 ;
-      RECT 74.735 0.000 74.935 1.285 ;
-      RECT 77.555 0.000 77.755 2.515 ;
-      RECT 79.690 4.780 79.890 5.680 ;
-      RECT 82.320 3.750 82.520 6.710 ;
-      RECT 83.655 1.670 83.855 2.810 ;
-      RECT 85.260 1.670 85.460 4.860 ;
-      RECT 88.905 0.000 89.105 1.695 ;
-      RECT 89.635 0.000 89.835 2.105 ;
-      RECT 93.255 0.000 93.455 2.515 ;
-      RECT 93.915 0.000 94.115 1.285 ;
-      RECT 99.190 0.060 99.390 1.550 ;
-      RECT 105.185 0.000 105.385 0.875 ;
-      RECT 105.915 0.000 106.115 2.105 ;
-      RECT 107.375 0.000 107.575 1.285 ;
-      RECT 110.195 0.000 110.395 2.515 ;
-      RECT 116.295 1.670 116.495 5.270 ;
-      RECT 117.900 1.670 118.100 2.400 ;
-      RECT 121.545 0.000 121.745 1.695 ;
-      RECT 122.275 0.000 122.475 2.105 ;
-      RECT 124.630 0.060 124.830 6.300 ;
-      RECT 125.895 0.000 126.095 2.515 ;
-      RECT 126.555 0.000 126.755 1.285 ;
-      RECT 128.950 2.520 129.150 6.300 ;
-      RECT 129.680 4.570 129.880 5.890 ;
-      RECT 131.540 4.980 131.740 5.890 ;
-      RECT 131.830 0.060 132.030 1.550 ;
-      RECT 132.890 2.110 133.090 5.890 ;
-      RECT 134.345 3.750 134.545 5.890 ;
-      RECT 136.100 4.160 136.300 6.300 ;
-      RECT 137.555 4.570 137.755 6.300 ;
-      RECT 137.825 0.000 138.025 0.875 ;
-      RECT 138.285 2.520 138.485 6.710 ;
-      RECT 138.555 0.000 138.755 2.105 ;
-      RECT 140.015 0.000 140.215 1.285 ;
-      RECT 140.770 4.980 140.970 6.710 ;
-      RECT 141.180 2.110 141.380 5.070 ;
-      RECT 142.835 0.000 143.035 2.515 ;
-      RECT 148.935 1.670 149.135 4.040 ;
-      RECT 150.540 1.670 150.740 4.450 ;
-      RECT 154.185 0.000 154.385 1.695 ;
-      RECT 154.915 0.000 155.115 2.105 ;
-      RECT 158.535 0.000 158.735 2.515 ;
-      RECT 159.195 0.000 159.395 1.285 ;
-      RECT 164.470 0.060 164.670 1.550 ;
-      RECT 166.870 0.060 167.070 6.300 ;
-      RECT 170.465 0.000 170.665 0.875 ;
-      RECT 171.195 0.000 171.395 2.105 ;
-      RECT 172.135 4.980 172.335 7.120 ;
-      RECT 172.655 0.000 172.855 1.285 ;
-      RECT 174.325 4.570 174.525 5.685 ;
-      RECT 175.475 0.000 175.675 2.515 ;
-      RECT 178.270 4.160 178.470 6.710 ;
-      RECT 179.590 3.340 179.790 7.560 ;
-      RECT 180.170 4.780 180.370 7.560 ;
-      RECT 180.580 3.750 180.780 6.300 ;
-      RECT 181.575 1.670 181.775 4.860 ;
-      RECT 183.180 1.670 183.380 5.270 ;
-      RECT 186.825 0.000 187.025 1.695 ;
-      RECT 187.555 0.000 187.755 2.105 ;
-      RECT 187.905 3.340 188.105 6.710 ;
-      RECT 188.420 4.160 188.620 7.120 ;
-      RECT 191.175 0.000 191.375 2.515 ;
-      RECT 191.835 0.000 192.035 1.285 ;
-      RECT 196.080 5.390 196.280 6.710 ;
-      RECT 197.110 0.060 197.310 1.550 ;
-      RECT 203.105 0.000 203.305 0.875 ;
-      RECT 203.835 0.000 204.035 2.105 ;
-      RECT 205.295 0.000 205.495 1.285 ;
-      RECT 208.115 0.000 208.315 2.515 ;
-      RECT 214.215 1.670 214.415 3.630 ;
-      RECT 215.350 0.060 215.550 6.300 ;
-      RECT 215.820 1.670 216.020 4.450 ;
-      RECT 219.465 0.000 219.665 1.695 ;
-      RECT 220.195 0.000 220.395 2.105 ;
-      RECT 220.615 4.160 220.815 7.120 ;
-      RECT 222.805 3.340 223.005 5.685 ;
-      RECT 223.815 0.000 224.015 2.515 ;
-      RECT 224.475 0.000 224.675 1.285 ;
-      RECT 225.290 4.780 225.490 7.560 ;
-      RECT 226.750 2.110 226.950 6.710 ;
-      RECT 228.070 2.930 228.270 7.560 ;
-      RECT 228.650 4.780 228.850 7.560 ;
-      RECT 229.060 2.520 229.260 6.300 ;
-      RECT 229.750 0.060 229.950 1.550 ;
-      RECT 231.350 4.780 231.550 7.560 ;
-      RECT 235.745 0.000 235.945 0.875 ;
-      RECT 236.385 3.750 236.585 6.710 ;
-      RECT 236.475 0.000 236.675 2.105 ;
-      RECT 236.900 4.160 237.100 7.120 ;
-      RECT 237.935 0.000 238.135 1.285 ;
-      RECT 240.755 0.000 240.955 2.515 ;
-      RECT 244.560 5.390 244.760 6.710 ;
-      RECT 246.855 1.670 247.055 4.040 ;
-      RECT 248.460 1.670 248.660 4.450 ;
-      RECT 252.105 0.000 252.305 1.695 ;
-      RECT 252.835 0.000 253.035 2.105 ;
-      RECT 256.455 0.000 256.655 2.515 ;
-      RECT 257.115 0.000 257.315 1.285 ;
-      RECT 261.980 0.000 262.180 7.560 ;
+      RECT 0.380 0.000 0.580 11.340 ;
+      RECT 1.485 0.000 1.685 9.255 ;
+      RECT 18.360 0.000 18.560 1.315 ;
+      RECT 19.065 1.260 19.265 1.550 ;
+      RECT 19.065 1.260 19.265 3.925 ;
+      RECT 19.065 3.635 19.265 3.925 ;
+      RECT 19.485 0.000 19.685 1.285 ;
+      RECT 19.895 0.060 20.095 7.120 ;
+      RECT 20.305 0.470 20.505 5.890 ;
+      RECT 21.285 8.260 21.485 11.340 ;
+      RECT 21.455 0.880 21.655 2.780 ;
+      RECT 21.865 1.290 22.065 6.710 ;
+      RECT 23.160 0.000 23.360 2.105 ;
+      RECT 24.285 0.000 24.485 2.515 ;
+      RECT 24.695 1.700 24.895 5.480 ;
+      RECT 25.275 1.260 25.475 1.550 ;
+      RECT 25.275 1.260 25.475 4.335 ;
+      RECT 25.275 4.045 25.475 4.335 ;
+      RECT 27.960 0.000 28.160 1.725 ;
+      RECT 29.085 0.000 29.285 0.720 ;
+      RECT 29.645 5.190 29.845 6.500 ;
+      RECT 30.060 3.635 30.260 3.925 ;
+      RECT 30.060 3.635 30.260 5.890 ;
+      RECT 30.060 5.600 30.260 5.890 ;
+      RECT 30.885 5.190 31.085 8.550 ;
+      RECT 32.710 4.045 32.910 4.335 ;
+      RECT 32.710 4.045 32.910 5.890 ;
+      RECT 32.710 5.600 32.910 5.890 ;
+      RECT 32.760 0.000 32.960 2.135 ;
+      RECT 33.885 0.000 34.085 0.905 ;
+      RECT 37.560 0.000 37.760 1.315 ;
+      RECT 38.265 1.260 38.465 1.550 ;
+      RECT 38.265 1.260 38.465 3.925 ;
+      RECT 38.265 3.635 38.465 3.925 ;
+      RECT 38.685 0.000 38.885 1.285 ;
+      RECT 39.095 0.060 39.295 7.120 ;
+      RECT 39.505 0.470 39.705 5.890 ;
+      RECT 40.655 0.880 40.855 2.780 ;
+      RECT 40.970 10.620 41.170 11.340 ;
+      RECT 41.065 1.290 41.265 6.710 ;
+      RECT 42.360 0.000 42.560 2.105 ;
+      RECT 42.535 7.440 42.735 8.290 ;
+      RECT 43.485 0.000 43.685 2.515 ;
+      RECT 43.670 9.900 43.870 11.340 ;
+      RECT 43.895 1.700 44.095 5.480 ;
+      RECT 44.475 1.260 44.675 1.550 ;
+      RECT 44.475 1.260 44.675 4.335 ;
+      RECT 44.475 4.045 44.675 4.335 ;
+      RECT 44.725 9.040 44.925 9.765 ;
+      RECT 47.160 0.000 47.360 1.725 ;
+      RECT 47.210 10.050 47.410 11.340 ;
+      RECT 48.285 0.000 48.485 0.720 ;
+      RECT 48.670 6.620 48.870 8.700 ;
+      RECT 48.845 5.190 49.045 6.090 ;
+      RECT 49.260 3.635 49.460 3.925 ;
+      RECT 49.260 3.635 49.460 5.890 ;
+      RECT 49.260 5.600 49.460 5.890 ;
+      RECT 49.990 8.120 50.190 8.840 ;
+      RECT 50.085 5.190 50.285 6.910 ;
+      RECT 50.495 5.800 50.695 9.110 ;
+      RECT 50.570 10.050 50.770 11.010 ;
+      RECT 51.910 4.045 52.110 4.335 ;
+      RECT 51.910 4.045 52.110 5.890 ;
+      RECT 51.910 5.600 52.110 5.890 ;
+      RECT 51.960 0.000 52.160 2.135 ;
+      RECT 53.085 0.000 53.285 0.905 ;
+      RECT 53.270 9.760 53.470 10.480 ;
+      RECT 56.760 0.000 56.960 2.135 ;
+      RECT 57.465 1.260 57.665 1.550 ;
+      RECT 57.465 1.260 57.665 3.925 ;
+      RECT 57.465 3.635 57.665 3.925 ;
+      RECT 57.885 0.000 58.085 1.285 ;
+      RECT 58.305 7.030 58.505 8.700 ;
+      RECT 58.395 0.470 58.595 5.890 ;
+      RECT 58.820 6.620 59.020 8.290 ;
+      RECT 59.230 0.060 59.430 7.120 ;
+      RECT 59.855 0.880 60.055 6.710 ;
+      RECT 60.265 1.700 60.465 2.780 ;
+      RECT 61.560 0.000 61.760 2.105 ;
+      RECT 62.685 0.000 62.885 2.515 ;
+      RECT 63.095 1.290 63.295 5.480 ;
+      RECT 63.675 1.260 63.875 1.550 ;
+      RECT 63.675 1.260 63.875 4.335 ;
+      RECT 63.675 4.045 63.875 4.335 ;
+      RECT 63.850 8.670 64.050 10.340 ;
+      RECT 66.360 0.000 66.560 1.315 ;
+      RECT 66.480 6.210 66.680 8.700 ;
+      RECT 67.485 0.000 67.685 0.720 ;
+      RECT 68.045 5.190 68.245 9.370 ;
+      RECT 68.460 3.635 68.660 3.925 ;
+      RECT 68.460 3.635 68.660 5.890 ;
+      RECT 68.460 5.600 68.660 5.890 ;
+      RECT 69.285 5.190 69.485 7.730 ;
+      RECT 71.110 4.045 71.310 4.335 ;
+      RECT 71.110 4.045 71.310 5.890 ;
+      RECT 71.110 5.600 71.310 5.890 ;
+      RECT 71.160 0.000 71.360 1.725 ;
+      RECT 72.285 0.000 72.485 0.905 ;
+      RECT 75.960 0.000 76.160 1.315 ;
+      RECT 76.665 1.260 76.865 1.550 ;
+      RECT 76.665 1.260 76.865 3.925 ;
+      RECT 76.665 3.635 76.865 3.925 ;
+      RECT 77.085 0.000 77.285 1.285 ;
+      RECT 77.495 0.060 77.695 7.120 ;
+      RECT 77.905 0.470 78.105 5.890 ;
+      RECT 79.055 0.880 79.255 2.780 ;
+      RECT 79.465 1.290 79.665 6.710 ;
+      RECT 80.760 0.000 80.960 2.105 ;
+      RECT 81.885 0.000 82.085 2.515 ;
+      RECT 82.295 1.700 82.495 5.480 ;
+      RECT 82.875 1.260 83.075 1.550 ;
+      RECT 82.875 1.260 83.075 4.335 ;
+      RECT 82.875 4.045 83.075 4.335 ;
+      RECT 84.790 8.940 84.990 9.660 ;
+      RECT 85.520 7.440 85.720 9.110 ;
+      RECT 85.560 0.000 85.760 1.725 ;
+      RECT 86.685 0.000 86.885 0.720 ;
+      RECT 87.245 5.190 87.445 7.320 ;
+      RECT 87.655 7.030 87.855 9.520 ;
+      RECT 87.660 3.635 87.860 3.925 ;
+      RECT 87.660 3.635 87.860 5.890 ;
+      RECT 87.660 5.600 87.860 5.890 ;
+      RECT 88.485 5.190 88.685 6.910 ;
+      RECT 88.895 6.620 89.095 9.520 ;
+      RECT 90.185 7.440 90.385 9.520 ;
+      RECT 90.310 4.045 90.510 4.335 ;
+      RECT 90.310 4.045 90.510 5.890 ;
+      RECT 90.310 5.600 90.510 5.890 ;
+      RECT 90.360 0.000 90.560 2.135 ;
+      RECT 91.485 0.000 91.685 0.905 ;
+      RECT 91.940 8.260 92.140 9.110 ;
+      RECT 93.395 7.030 93.595 9.110 ;
+      RECT 94.125 5.390 94.325 8.700 ;
+      RECT 95.160 0.000 95.360 1.315 ;
+      RECT 95.865 1.260 96.065 1.550 ;
+      RECT 95.865 1.260 96.065 3.925 ;
+      RECT 95.865 3.635 96.065 3.925 ;
+      RECT 96.285 0.000 96.485 1.285 ;
+      RECT 96.610 6.620 96.810 8.700 ;
+      RECT 96.825 9.080 97.025 10.340 ;
+      RECT 97.020 0.060 97.220 7.120 ;
+      RECT 97.430 0.470 97.630 5.890 ;
+      RECT 98.255 0.880 98.455 2.780 ;
+      RECT 98.665 1.290 98.865 6.710 ;
+      RECT 99.960 0.000 100.160 2.105 ;
+      RECT 101.085 0.000 101.285 2.515 ;
+      RECT 101.495 1.700 101.695 5.480 ;
+      RECT 102.075 1.260 102.275 1.550 ;
+      RECT 102.075 1.260 102.275 4.335 ;
+      RECT 102.075 4.045 102.275 4.335 ;
+      RECT 104.760 0.000 104.960 1.725 ;
+      RECT 105.885 0.000 106.085 0.720 ;
+      RECT 106.445 5.190 106.645 7.730 ;
+      RECT 106.860 3.635 107.060 3.925 ;
+      RECT 106.860 3.635 107.060 5.890 ;
+      RECT 106.860 5.600 107.060 5.890 ;
+      RECT 107.685 5.190 107.885 8.550 ;
+      RECT 109.510 4.045 109.710 4.335 ;
+      RECT 109.510 4.045 109.710 5.890 ;
+      RECT 109.510 5.600 109.710 5.890 ;
+      RECT 109.560 0.000 109.760 2.135 ;
+      RECT 109.735 6.620 109.935 8.290 ;
+      RECT 110.685 0.000 110.885 0.905 ;
+      RECT 111.925 7.030 112.125 9.725 ;
+      RECT 114.360 0.000 114.560 1.315 ;
+      RECT 115.065 1.260 115.265 1.550 ;
+      RECT 115.065 1.260 115.265 3.925 ;
+      RECT 115.065 3.635 115.265 3.925 ;
+      RECT 115.485 0.000 115.685 1.285 ;
+      RECT 115.870 8.120 116.070 8.840 ;
+      RECT 115.895 0.060 116.095 7.120 ;
+      RECT 116.305 0.470 116.505 5.890 ;
+      RECT 117.190 8.410 117.390 10.190 ;
+      RECT 117.455 0.880 117.655 2.780 ;
+      RECT 117.600 7.440 117.800 9.110 ;
+      RECT 117.770 10.050 117.970 11.340 ;
+      RECT 117.865 1.290 118.065 6.710 ;
+      RECT 119.160 0.000 119.360 2.105 ;
+      RECT 120.285 0.000 120.485 2.515 ;
+      RECT 120.695 1.700 120.895 5.480 ;
+      RECT 121.275 1.260 121.475 1.550 ;
+      RECT 121.275 1.260 121.475 4.335 ;
+      RECT 121.275 4.045 121.475 4.335 ;
+      RECT 123.960 0.000 124.160 1.725 ;
+      RECT 125.085 0.000 125.285 0.720 ;
+      RECT 125.645 5.190 125.845 7.320 ;
+      RECT 126.020 7.710 126.220 8.430 ;
+      RECT 126.060 3.635 126.260 3.925 ;
+      RECT 126.060 3.635 126.260 5.890 ;
+      RECT 126.060 5.600 126.260 5.890 ;
+      RECT 126.470 5.800 126.670 8.700 ;
+      RECT 126.885 5.190 127.085 6.910 ;
+      RECT 128.710 4.045 128.910 4.335 ;
+      RECT 128.710 4.045 128.910 5.890 ;
+      RECT 128.710 5.600 128.910 5.890 ;
+      RECT 128.760 0.000 128.960 2.135 ;
+      RECT 129.885 0.000 130.085 0.905 ;
+      RECT 133.560 0.000 133.760 1.315 ;
+      RECT 133.680 8.325 133.880 9.045 ;
+      RECT 134.265 1.260 134.465 1.550 ;
+      RECT 134.265 1.260 134.465 3.925 ;
+      RECT 134.265 3.635 134.465 3.925 ;
+      RECT 134.685 0.000 134.885 1.285 ;
+      RECT 135.095 0.060 135.295 7.120 ;
+      RECT 135.505 0.470 135.705 5.890 ;
+      RECT 136.655 0.880 136.855 2.780 ;
+      RECT 137.065 1.290 137.265 6.710 ;
+      RECT 138.360 0.000 138.560 2.105 ;
+      RECT 138.535 7.710 138.735 8.430 ;
+      RECT 139.485 0.000 139.685 2.515 ;
+      RECT 139.895 1.700 140.095 5.480 ;
+      RECT 140.475 1.260 140.675 1.550 ;
+      RECT 140.475 1.260 140.675 4.335 ;
+      RECT 140.475 4.045 140.675 4.335 ;
+      RECT 140.725 5.800 140.925 9.725 ;
+      RECT 143.160 0.000 143.360 1.725 ;
+      RECT 143.210 10.050 143.410 11.340 ;
+      RECT 144.285 0.000 144.485 0.720 ;
+      RECT 144.670 8.410 144.870 9.370 ;
+      RECT 144.845 5.190 145.045 6.090 ;
+      RECT 145.260 3.635 145.460 3.925 ;
+      RECT 145.260 3.635 145.460 5.890 ;
+      RECT 145.260 5.600 145.460 5.890 ;
+      RECT 145.990 8.410 146.190 11.010 ;
+      RECT 146.085 5.190 146.285 8.140 ;
+      RECT 146.495 5.390 146.695 9.110 ;
+      RECT 146.570 10.050 146.770 11.340 ;
+      RECT 147.910 4.045 148.110 4.335 ;
+      RECT 147.910 4.045 148.110 5.890 ;
+      RECT 147.910 5.600 148.110 5.890 ;
+      RECT 147.960 0.000 148.160 2.135 ;
+      RECT 149.085 0.000 149.285 0.905 ;
+      RECT 149.270 10.050 149.470 11.340 ;
+      RECT 152.760 0.000 152.960 1.315 ;
+      RECT 153.465 1.260 153.665 1.550 ;
+      RECT 153.465 1.260 153.665 3.925 ;
+      RECT 153.465 3.635 153.665 3.925 ;
+      RECT 153.885 0.000 154.085 1.285 ;
+      RECT 154.305 6.620 154.505 8.700 ;
+      RECT 154.395 0.470 154.595 5.890 ;
+      RECT 154.820 6.210 155.020 8.290 ;
+      RECT 155.230 0.060 155.430 7.120 ;
+      RECT 155.855 0.880 156.055 2.780 ;
+      RECT 156.265 1.290 156.465 6.710 ;
+      RECT 157.560 0.000 157.760 2.105 ;
+      RECT 158.685 0.000 158.885 2.515 ;
+      RECT 159.095 1.700 159.295 5.480 ;
+      RECT 159.675 1.260 159.875 1.550 ;
+      RECT 159.675 1.260 159.875 4.335 ;
+      RECT 159.675 4.045 159.875 4.335 ;
+      RECT 162.360 0.000 162.560 1.725 ;
+      RECT 162.480 8.325 162.680 9.045 ;
+      RECT 163.485 0.000 163.685 0.720 ;
+      RECT 164.045 5.190 164.245 6.910 ;
+      RECT 164.460 3.635 164.660 3.925 ;
+      RECT 164.460 3.635 164.660 5.890 ;
+      RECT 164.460 5.600 164.660 5.890 ;
+      RECT 165.285 5.190 165.485 6.500 ;
+      RECT 167.110 4.045 167.310 4.335 ;
+      RECT 167.110 4.045 167.310 5.890 ;
+      RECT 167.110 5.600 167.310 5.890 ;
+      RECT 167.160 0.000 167.360 2.135 ;
+      RECT 168.285 0.000 168.485 0.905 ;
+      RECT 171.260 0.000 171.460 11.340 ;
     LAYER Metal5 ;
       RECT 0.320 0.320 0.940 0.940 ;
       RECT 0.320 1.160 0.940 1.780 ;
@@ -761,39 +889,136 @@ MACRO HC32_MIX
       RECT 0.320 4.520 0.940 5.140 ;
       RECT 0.320 5.360 0.940 5.980 ;
       RECT 0.320 6.200 0.940 6.820 ;
-      RECT 1.170 0.105 230.050 0.305 ;
-      RECT 18.275 3.795 82.620 3.995 ;
-      RECT 19.880 3.385 66.130 3.585 ;
-      RECT 50.915 4.205 67.120 4.405 ;
-      RECT 52.520 2.975 64.810 3.175 ;
-      RECT 58.275 4.615 129.980 4.815 ;
-      RECT 60.925 2.565 129.250 2.765 ;
-      RECT 66.310 2.975 228.370 3.175 ;
-      RECT 69.010 3.385 179.890 3.585 ;
-      RECT 74.045 5.025 131.840 5.225 ;
-      RECT 74.560 2.155 133.190 2.355 ;
-      RECT 79.590 5.435 244.860 5.635 ;
-      RECT 134.245 3.795 180.880 3.995 ;
-      RECT 136.000 4.205 178.570 4.405 ;
-      RECT 137.455 4.615 181.875 4.815 ;
-      RECT 138.185 2.565 229.360 2.765 ;
-      RECT 140.670 5.025 183.480 5.225 ;
-      RECT 141.080 2.155 227.050 2.355 ;
-      RECT 187.805 3.385 223.105 3.585 ;
-      RECT 188.320 4.205 220.915 4.405 ;
-      RECT 236.285 3.795 247.155 3.995 ;
-      RECT 236.800 4.205 248.760 4.405 ;
-      RECT 261.935 0.320 262.720 0.940 ;
-      RECT 261.935 1.160 262.720 1.780 ;
-      RECT 261.935 2.000 262.720 2.620 ;
-      RECT 261.935 2.840 262.720 3.460 ;
-      RECT 261.935 3.680 262.720 4.300 ;
-      RECT 261.935 4.520 262.720 5.140 ;
-      RECT 261.935 5.360 262.720 5.980 ;
-      RECT 261.935 6.200 262.720 6.820 ;
+      RECT 0.320 7.040 0.940 7.660 ;
+      RECT 0.320 7.880 0.940 8.500 ;
+      RECT 0.320 8.720 0.940 9.340 ;
+      RECT 0.320 9.560 0.940 10.180 ;
+      RECT 0.320 10.400 0.940 11.020 ;
+      RECT 18.315 0.925 21.700 1.125 ;
+      RECT 19.020 3.680 19.310 3.880 ;
+      RECT 19.020 3.680 30.305 3.880 ;
+      RECT 19.850 0.105 29.330 0.305 ;
+      RECT 20.260 0.515 34.130 0.715 ;
+      RECT 21.240 8.305 50.235 8.505 ;
+      RECT 21.820 1.335 28.205 1.535 ;
+      RECT 24.650 1.745 33.005 1.945 ;
+      RECT 25.230 4.090 25.520 4.290 ;
+      RECT 25.230 4.090 32.955 4.290 ;
+      RECT 29.600 6.255 66.725 6.455 ;
+      RECT 30.015 3.680 30.305 3.880 ;
+      RECT 32.665 4.090 32.955 4.290 ;
+      RECT 37.515 0.925 40.900 1.125 ;
+      RECT 38.220 3.680 38.510 3.880 ;
+      RECT 38.220 3.680 49.505 3.880 ;
+      RECT 39.050 0.105 48.530 0.305 ;
+      RECT 39.460 0.515 53.330 0.715 ;
+      RECT 40.925 10.765 146.235 10.965 ;
+      RECT 41.020 1.335 47.405 1.535 ;
+      RECT 42.490 7.485 85.765 7.685 ;
+      RECT 43.625 9.945 117.435 10.145 ;
+      RECT 43.850 1.745 52.205 1.945 ;
+      RECT 44.430 4.090 44.720 4.290 ;
+      RECT 44.430 4.090 52.155 4.290 ;
+      RECT 44.680 9.125 85.035 9.325 ;
+      RECT 48.625 6.665 50.330 6.865 ;
+      RECT 48.800 5.845 50.740 6.045 ;
+      RECT 49.215 3.680 49.505 3.880 ;
+      RECT 51.865 4.090 52.155 4.290 ;
+      RECT 56.715 1.745 60.510 1.945 ;
+      RECT 57.420 3.680 57.710 3.880 ;
+      RECT 57.420 3.680 68.705 3.880 ;
+      RECT 58.260 7.075 87.900 7.275 ;
+      RECT 58.350 0.515 72.530 0.715 ;
+      RECT 58.775 6.665 89.140 6.865 ;
+      RECT 59.185 0.105 67.730 0.305 ;
+      RECT 59.810 0.925 66.605 1.125 ;
+      RECT 63.050 1.335 71.405 1.535 ;
+      RECT 63.630 4.090 63.920 4.290 ;
+      RECT 63.630 4.090 71.355 4.290 ;
+      RECT 63.805 8.715 162.725 8.915 ;
+      RECT 68.415 3.680 68.705 3.880 ;
+      RECT 71.065 4.090 71.355 4.290 ;
+      RECT 75.915 0.925 79.300 1.125 ;
+      RECT 76.620 3.680 76.910 3.880 ;
+      RECT 76.620 3.680 87.905 3.880 ;
+      RECT 77.450 0.105 86.930 0.305 ;
+      RECT 77.860 0.515 91.730 0.715 ;
+      RECT 79.420 1.335 85.805 1.535 ;
+      RECT 82.250 1.745 90.605 1.945 ;
+      RECT 82.830 4.090 83.120 4.290 ;
+      RECT 82.830 4.090 90.555 4.290 ;
+      RECT 87.615 3.680 87.905 3.880 ;
+      RECT 90.140 7.485 117.845 7.685 ;
+      RECT 90.265 4.090 90.555 4.290 ;
+      RECT 91.895 8.305 116.115 8.505 ;
+      RECT 93.350 7.075 125.890 7.275 ;
+      RECT 94.080 5.435 146.740 5.635 ;
+      RECT 95.115 0.925 98.500 1.125 ;
+      RECT 95.820 3.680 96.110 3.880 ;
+      RECT 95.820 3.680 107.105 3.880 ;
+      RECT 96.565 6.665 127.130 6.865 ;
+      RECT 96.780 9.125 144.915 9.325 ;
+      RECT 96.975 0.105 106.130 0.305 ;
+      RECT 97.385 0.515 110.930 0.715 ;
+      RECT 98.620 1.335 105.005 1.535 ;
+      RECT 101.450 1.745 109.805 1.945 ;
+      RECT 102.030 4.090 102.320 4.290 ;
+      RECT 102.030 4.090 109.755 4.290 ;
+      RECT 106.815 3.680 107.105 3.880 ;
+      RECT 109.465 4.090 109.755 4.290 ;
+      RECT 114.315 0.925 117.700 1.125 ;
+      RECT 115.020 3.680 115.310 3.880 ;
+      RECT 115.020 3.680 126.305 3.880 ;
+      RECT 115.850 0.105 125.330 0.305 ;
+      RECT 116.260 0.515 130.130 0.715 ;
+      RECT 117.820 1.335 124.205 1.535 ;
+      RECT 120.650 1.745 129.005 1.945 ;
+      RECT 121.230 4.090 121.520 4.290 ;
+      RECT 121.230 4.090 128.955 4.290 ;
+      RECT 125.975 7.895 146.330 8.095 ;
+      RECT 126.015 3.680 126.305 3.880 ;
+      RECT 126.425 5.845 145.090 6.045 ;
+      RECT 128.665 4.090 128.955 4.290 ;
+      RECT 133.515 0.925 136.900 1.125 ;
+      RECT 134.220 3.680 134.510 3.880 ;
+      RECT 134.220 3.680 145.505 3.880 ;
+      RECT 135.050 0.105 144.530 0.305 ;
+      RECT 135.460 0.515 149.330 0.715 ;
+      RECT 137.020 1.335 143.405 1.535 ;
+      RECT 139.850 1.745 148.205 1.945 ;
+      RECT 140.430 4.090 140.720 4.290 ;
+      RECT 140.430 4.090 148.155 4.290 ;
+      RECT 145.215 3.680 145.505 3.880 ;
+      RECT 147.865 4.090 148.155 4.290 ;
+      RECT 152.715 0.925 156.100 1.125 ;
+      RECT 153.420 3.680 153.710 3.880 ;
+      RECT 153.420 3.680 164.705 3.880 ;
+      RECT 154.260 6.665 164.290 6.865 ;
+      RECT 154.350 0.515 168.530 0.715 ;
+      RECT 154.775 6.255 165.530 6.455 ;
+      RECT 155.185 0.105 163.730 0.305 ;
+      RECT 156.220 1.335 162.605 1.535 ;
+      RECT 159.050 1.745 167.405 1.945 ;
+      RECT 159.630 4.090 159.920 4.290 ;
+      RECT 159.630 4.090 167.355 4.290 ;
+      RECT 164.415 3.680 164.705 3.880 ;
+      RECT 167.065 4.090 167.355 4.290 ;
+      RECT 170.900 0.320 171.520 0.940 ;
+      RECT 170.900 1.160 171.520 1.780 ;
+      RECT 170.900 2.000 171.520 2.620 ;
+      RECT 170.900 2.840 171.520 3.460 ;
+      RECT 170.900 3.680 171.520 4.300 ;
+      RECT 170.900 4.520 171.520 5.140 ;
+      RECT 170.900 5.360 171.520 5.980 ;
+      RECT 170.900 6.200 171.520 6.820 ;
+      RECT 170.900 7.040 171.520 7.660 ;
+      RECT 170.900 7.880 171.520 8.500 ;
+      RECT 170.900 8.720 171.520 9.340 ;
+      RECT 170.900 9.560 171.520 10.180 ;
+      RECT 170.900 10.400 171.520 11.020 ;
     LAYER TopMetal1 ;
-      RECT 0.000 0.000 1.900 7.560 ;
-      RECT 261.140 0.000 263.040 7.560 ;
+      RECT 0.000 0.000 1.900 11.340 ;
+      RECT 169.940 0.000 171.840 11.340 ;
   END
 END HC32_MIX
 
