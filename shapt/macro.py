@@ -10,27 +10,31 @@ mirrored, neighbours sharing a rail):
     reads), the gaps filled with TAPs;
   - the clock column at the left end: each band's CLKBUF_X4s (shapt.tree clock_bands: as
     many as its load needs) over the band's rows in turn, side by side where a row holds
-    more than one, between TAPs (TAPs fill a row with fewer); a TAP column at the right end.  Each row's Metal2 clock spine is drawn from its first
-    clocked cell to its last (a cell's own spine stops short of its edges); the rows of a
-    leaf of several rows are joined inside it, so each band is one spine.
+    more than one, between TAPs (TAPs fill a row with fewer); a TAP column at the right
+    end.  Each row's Metal2 clock spine is drawn from its first clocked cell to its last
+    (a cell's own spine stops short of its edges); the rows of a leaf of several rows are
+    joined inside it, so each band is one spine.
 
 Operand ports a_i / b_i sit on the bottom edge at x = core + i T.bit_pitch + OFF_A / OFF_B
 (``operand_offsets``: per tree, the offsets whose Metal4 columns clear the LEV1 leaf's own
-Metal4 and lie nearest its operand landings), the clock on the bottom edge in the clock
-column, the outputs on the top edge.
+Metal4 over its lowest row, pass the fewest other landings there and lie nearest its
+operand landings); any other port where the router puts it within PORT_REACH bit pitches
+of its net's landings: the clock on the bottom edge, the outputs on the top edge.
 
-Routing, on the two layers over the leaves' Metal1..Metal3:
+Routing, on the two layers over the leaves' Metal1..Metal3 (``route``: one net at a time):
   - every pin has a Metal3 landing in its cell (shapt/stack.py); a Via3 on it starts a
     vertical Metal4 branch;
-  - a net whose pins (and fixed port) share an x in their landings is one Metal4 line;
-    any other gets one horizontal Metal5 trunk, each pin's branch from its landing to the
-    trunk (Via4).  Trunks take the free track nearest their pins (least branch length),
-    carries first; a carry's trunk keeps the tracks beside it free of every other trunk
-    but the operands' (spaced: no coupling between carries, nor from a switching net);
-  - branch x positions are chosen pin by pin (fixed ports first, then the earliest landing
-    end), each keeping Mn_b from every other net's Metal4 (the cells' own straps and
-    links, the power straps) and every via cut apart (Vn_b, and never two cuts that Magic's
-    GDS input would join);
+  - a net whose pins (and port) share an x in their landings is one Metal4 line where it
+    finds room; any other gets one horizontal Metal5 trunk, each pin's branch from its
+    landing to the trunk (Via4), on the free track of least branch length on which every
+    branch finds room; carries first, then the other nets, the operands (on the lowest such
+    track) last; a carry's trunk keeps the tracks beside it free of every other trunk but
+    the operands' (spaced: no coupling between carries, nor from a switching net);
+  - each branch at the leftmost x of its landing that keeps Mn_b from every Metal4 (the
+    cells' own straps and links, the power straps, the other nets' branches; its own net's
+    too unless they overlap) and every via cut apart (Vn_b, and never two cuts that Magic's
+    GDS input would join); a net that finds no room takes up the nets in its way and is
+    routed before them (``RIPUPS``);
   - power: a Metal4 strap over the left TAP column (VSS) and the right one (VDD), via
     stacks on its rails, and a TopMetal1 pad over each for a block's top-metal grid.
 Nothing that cannot be met is drawn: the first pin, net or row without room raises, naming
