@@ -1,6 +1,6 @@
 # The carry trees: 32-bit radix-4 Brent-Kung, and the next release (64-bit, Han-Carlson)
 
-Written by `make trees-full` (`make trees` is the reduced CI run; tests/test_regen.py holds its worst carries within 2 % of `make trees-full`'s, the committed report). Both trees come from one description (`shapt/tree.py`): the schematic netlist over the hand leaf CDLs, the Verilog model and the tiled macro (`shapt/macro.py`: leaves, a CLKBUF before every leaf on each row's clock spine, taps, Metal4/Metal5 routing; DRC and LVS in `reports/cells.md`'s flow, LEF in `views/lef/`).
+Written by `make trees-full` (`make trees` is the reduced CI run; tests/test_regen.py holds its worst carries within 2 % of `make trees-full`'s, the committed report). Both trees come from one description (`shapt/tree.py`): the schematic netlist over the hand leaf CDLs, the Verilog model and the tiled macro (`shapt/macro.py`: leaves on the bit pitch, the LEV1 band and the upper band each on one clock spine driven by the CLKBUF_X4s its load needs, taps, Metal4/Metal5 routing; DRC and LVS in `reports/cells.md`'s flow, LEF in `views/lef/`).
 
 - **pre-layout**: the schematic (with its clock buffers) in ngspice, cycle 2x the leaves' rated cycle.
 - **extracted**: the macro GDS through Magic (C, cthresh 0), cycle 10 ns at tt and ff, 16 ns at ss (half precharge, half evaluate).
@@ -11,16 +11,16 @@ Noise: the highest voltage, during evaluate, of a carry that must stay low (cloc
 
 | tree | netlist | corner | vectors | carries = reference adder | worst carry (ps) | energy / cycle (fJ) | noise (V) |
 |---|---|---|---|---|---|---|---|
-| BK32_DOM | schematic | ss | 31 | yes | 1501 | 888 | 0.03 c16 (alternating) |
-| BK32_DOM | schematic | tt | 31 | yes | 979 | 1138 | 0.03 c16 (alternating) |
-| BK32_DOM | extracted | ff | 31 | yes | 1526 | 2741 | 0.17 c16 (alternating) |
-| BK32_DOM | extracted | ss | 31 | yes | 3655 | 1765 | 0.14 c16 (alternating) |
-| BK32_DOM | extracted | tt | 31 | yes | 2410 | 2252 | 0.14 c16 (alternating) |
-| BK32_MIX | schematic | ss | 31 | yes | 1196 | 672 | 0.02 c4 (rand11) |
-| BK32_MIX | schematic | tt | 31 | yes | 747 | 850 | 0.02 c4 (rand11) |
-| BK32_MIX | extracted | ff | 31 | yes | 1313 | 2008 | 0.23 c4 (rand0) |
-| BK32_MIX | extracted | ss | 31 | yes | 3490 | 1320 | 0.18 c4 (rand0) |
-| BK32_MIX | extracted | tt | 31 | yes | 2144 | 1650 | 0.19 c4 (rand0) |
+| BK32_DOM | schematic | ss | 31 | yes | 1501 | 916 | 0.03 c16 (alternating) |
+| BK32_DOM | schematic | tt | 31 | yes | 979 | 1173 | 0.03 c16 (alternating) |
+| BK32_DOM | extracted | ff | 31 | yes | 1215 | 2613 | 0.07 c4 (rand19) |
+| BK32_DOM | extracted | ss | 31 | yes | 2951 | 1682 | 0.06 c4 (rand19) |
+| BK32_DOM | extracted | tt | 31 | yes | 1908 | 2141 | 0.06 c4 (rand19) |
+| BK32_MIX | schematic | ss | 31 | yes | 1212 | 592 | 0.02 c4 (rand11) |
+| BK32_MIX | schematic | tt | 31 | yes | 757 | 749 | 0.02 c4 (rand11) |
+| BK32_MIX | extracted | ff | 31 | yes | 1074 | 1787 | 0.09 c16 (alternating) |
+| BK32_MIX | extracted | ss | 31 | yes | 2804 | 1173 | 0.07 c16 (alternating) |
+| BK32_MIX | extracted | tt | 31 | yes | 1708 | 1467 | 0.07 c16 (alternating) |
 
 ## Worst carry in FO4
 
@@ -30,27 +30,27 @@ FO4 = the kit's sg13g2_inv_1 in a five-stage FO4 chain (kit CDL, each stage driv
 |---|---|---|---|---|---|
 | BK32_DOM | schematic | tt | 979 | 12.5 | - |
 | BK32_DOM | schematic | ss | 1501 | 12.4 | - |
-| BK32_DOM | extracted | tt | 2410 | 30.8 | 27.3 |
-| BK32_DOM | extracted | ss | 3655 | 30.1 | 26.6 |
-| BK32_MIX | schematic | tt | 747 | 9.5 | - |
-| BK32_MIX | schematic | ss | 1196 | 9.9 | - |
-| BK32_MIX | extracted | tt | 2144 | 27.4 | 24.3 |
-| BK32_MIX | extracted | ss | 3490 | 28.8 | 25.4 |
-| BK64_DOM | extracted | tt | 4554 | 58.2 | 51.7 |
-| BK64_DOM | extracted | ss | 6728 | 55.5 | 49.0 |
-| BK64_MIX | extracted | tt | 7882 | 100.8 | 89.4 |
-| BK64_MIX | extracted | ss | 12322 | 101.6 | 89.7 |
-| HC32_DOM | extracted | tt | 2990 | 38.2 | 33.9 |
-| HC32_DOM | extracted | ss | 4531 | 37.4 | 33.0 |
-| HC32_MIX | extracted | tt | 2680 | 34.3 | 30.4 |
-| HC32_MIX | extracted | ss | 4193 | 34.6 | 30.5 |
+| BK32_DOM | extracted | tt | 1908 | 24.4 | 21.7 |
+| BK32_DOM | extracted | ss | 2951 | 24.3 | 21.5 |
+| BK32_MIX | schematic | tt | 757 | 9.7 | - |
+| BK32_MIX | schematic | ss | 1212 | 10.0 | - |
+| BK32_MIX | extracted | tt | 1708 | 21.8 | 19.4 |
+| BK32_MIX | extracted | ss | 2804 | 23.1 | 20.4 |
+| BK64_DOM | extracted | tt | 3291 | 42.1 | 37.3 |
+| BK64_DOM | extracted | ss | 5016 | 41.4 | 36.5 |
+| BK64_MIX | extracted | tt | 2906 | 37.1 | 33.0 |
+| BK64_MIX | extracted | ss | 4607 | 38.0 | 33.5 |
+| HC32_DOM | extracted | tt | 1932 | 24.7 | 21.9 |
+| HC32_DOM | extracted | ss | 2988 | 24.6 | 21.7 |
+| HC32_MIX | extracted | tt | 2268 | 29.0 | 25.7 |
+| HC32_MIX | extracted | ss | 3543 | 29.2 | 25.8 |
 
 ## Arrival of the carries on the critical vector (tt, ps from the clock pin), beside the paper's Fig. 9 (Section 4)
 
 - **BK32_DOM** schematic: c4 463, c8 601, c12 632, c16 744, c20 887, c24 921, c28 979
-- **BK32_DOM** extracted: c4 874, c8 1211, c12 1604, c16 1798, c20 2307, c24 2336, c28 2410
-- **BK32_MIX** schematic: c4 339, c8 514, c12 535, c16 549, c20 726, c24 747, c28 747
-- **BK32_MIX** extracted: c4 766, c8 1209, c12 1228, c16 1537, c20 2123, c24 2142, c28 2144
+- **BK32_DOM** extracted: c4 882, c8 1197, c12 1263, c16 1426, c20 1734, c24 1802, c28 1908
+- **BK32_MIX** schematic: c4 349, c8 525, c12 546, c16 560, c20 736, c24 757, c28 757
+- **BK32_MIX** extracted: c4 714, c8 1098, c12 1126, c16 1289, c20 1678, c24 1705, c28 1708
 
 Paper, Fig. 9 (Section 4): the all-domino tree gives c4 .. c28 in order; the mixed tree gives c16 before c12 and c28 before c24.
 
@@ -58,10 +58,10 @@ Paper, Fig. 9 (Section 4): the all-domino tree gives c4 .. c28 in order; the mix
 
 | tree | paper | paper mu (ps) | paper E TT / FF / SS (fJ) | paper area (um2) | ours: worst carry tt extracted (ps) | ours: E tt / ff / ss extracted (fJ) | ours: macro W x H (um) | ours: area (um2) |
 |---|---|---|---|---|---|---|---|---|
-| BK32_DOM | CONV_DOM | 228.14 | 249.4 / 273.4 / 237.6 | 286 | 2410 | 2252 / 2741 / 1765 | 366.72 x 7.56 | 2772 |
-| BK32_MIX | NEW_CD+CONV_CD | 162.01 | 144.3 / 160.7 / 137.3 | 139 | 2144 | 1650 / 2008 / 1320 | 263.04 x 7.56 | 1989 |
+| BK32_DOM | CONV_DOM | 228.14 | 249.4 / 273.4 / 237.6 | 286 | 1908 | 2141 / 2613 / 1682 | 171.84 x 15.12 | 2598 |
+| BK32_MIX | NEW_CD+CONV_CD | 162.01 | 144.3 / 160.7 / 137.3 | 139 | 1708 | 1467 / 1787 / 1173 | 171.84 x 11.34 | 1949 |
 
-Mixed / all-domino, extracted at tt: delay 0.89, energy 0.73, area 0.72 (paper, Table III: 0.71, 0.58, 0.49).
+Mixed / all-domino, extracted at tt: delay 0.90, energy 0.69, area 0.75 (paper, Table III: 0.71, 0.58, 0.49).
 
 ## Next release: 64-bit Brent-Kung and 32-bit Han-Carlson trees from the same leaves
 
@@ -73,21 +73,218 @@ Same tiler, same checks (DRC/LVS in `reports/cells.md`); extracted with the pape
 
 | tree | corner | vectors | carries = reference adder | worst carry (ps) | energy / cycle (fJ) | noise (V) | W x H (um) | area (um2) |
 |---|---|---|---|---|---|---|---|---|
-| BK64_DOM | tt | 2 | yes | 4554 | 3756 | 0.14 c4 (zeros) | 731.52 x 7.56 | 5530 |
-| BK64_DOM | ss | 2 | yes | 6728 | 2910 | 0.15 c4 (zeros) | 731.52 x 7.56 | 5530 |
-| BK64_MIX | tt | 2 | yes | 7882 | 3071 | 0.04 c64 (zeros) | 524.16 x 7.56 | 3963 |
-| BK64_MIX | ss | 2 | yes | 12322 | 2428 | 0.04 c16 (zeros) | 524.16 x 7.56 | 3963 |
-| HC32_DOM | tt | 2 | yes | 2990 | 1880 | 0.03 c16 (zeros) | 366.72 x 7.56 | 2772 |
-| HC32_DOM | ss | 2 | yes | 4531 | 1459 | 0.04 c16 (zeros) | 366.72 x 7.56 | 2772 |
-| HC32_MIX | tt | 2 | yes | 2680 | 1412 | 0.04 c12 (zeros) | 263.04 x 7.56 | 1989 |
-| HC32_MIX | ss | 2 | yes | 4193 | 1120 | 0.03 c4 (zeros) | 263.04 x 7.56 | 1989 |
-| BK32_DOM (beside) | tt | 31 | yes | 2410 | 2252 | 0.14 c16 (alternating) | 366.72 x 7.56 | 2772 |
-| BK32_MIX (beside) | tt | 31 | yes | 2144 | 1650 | 0.19 c4 (rand0) | 263.04 x 7.56 | 1989 |
+| BK64_DOM | tt | 2 | yes | 3291 | 3133 | 0.02 c16 (zeros) | 340.80 x 15.12 | 5153 |
+| BK64_DOM | ss | 2 | yes | 5016 | 2446 | 0.02 c16 (zeros) | 340.80 x 15.12 | 5153 |
+| BK64_MIX | tt | 2 | yes | 2906 | 2262 | 0.03 c48 (zeros) | 325.44 x 11.34 | 3690 |
+| BK64_MIX | ss | 2 | yes | 4607 | 1797 | 0.03 c48 (zeros) | 325.44 x 11.34 | 3690 |
+| HC32_DOM | tt | 2 | yes | 1932 | 1637 | 0.03 c16 (zeros) | 171.84 x 15.12 | 2598 |
+| HC32_DOM | ss | 2 | yes | 2988 | 1278 | 0.03 c16 (zeros) | 171.84 x 15.12 | 2598 |
+| HC32_MIX | tt | 2 | yes | 2268 | 1239 | 0.04 c12 (zeros) | 171.84 x 11.34 | 1949 |
+| HC32_MIX | ss | 2 | yes | 3543 | 984 | 0.03 c32 (zeros) | 171.84 x 11.34 | 1949 |
+| BK32_DOM (beside) | tt | 31 | yes | 1908 | 2141 | 0.06 c4 (rand19) | 171.84 x 15.12 | 2598 |
+| BK32_MIX (beside) | tt | 31 | yes | 1708 | 1467 | 0.07 c16 (alternating) | 171.84 x 11.34 | 1949 |
 
-- **BK64_DOM** extracted arrival order (tt, ps): c4 1052, c8 1398, c12 1558, c16 2566, c24 3178, c20 3188, c28 3241, c32 3630, c48 3721, c64 3910, c40 4302, c36 4338, c44 4408, c56 4443, c52 4484, c60 4554
-- **BK64_MIX** extracted arrival order (tt, ps): c4 1036, c8 1626, c12 1649, c16 2229, c20 3195, c24 3215, c28 3220, c64 4422, c32 4958, c48 5779, c36 5895, c40 5914, c44 5916, c52 7862, c56 7880, c60 7882
-- **HC32_DOM** extracted arrival order (tt, ps): c4 874, c8 1640, c12 1990, c16 2184, c20 2692, c32 2980, c24 2984, c28 2990
-- **HC32_MIX** extracted arrival order (tt, ps): c4 768, c12 1509, c8 1512, c16 1899, c20 2504, c24 2660, c28 2678, c32 2680
+- **BK64_DOM** extracted arrival order (tt, ps): c4 882, c8 1198, c12 1265, c16 1566, c20 1954, c24 1995, c28 2101, c32 2264, c36 2558, c40 2621, c64 2672, c44 2724, c48 2769, c52 3134, c56 3186, c60 3291
+- **BK64_MIX** extracted arrival order (tt, ps): c4 723, c8 1104, c12 1135, c16 1427, c20 1863, c24 1890, c28 1893, c32 2275, c48 2448, c64 2529, c36 2585, c40 2612, c44 2614, c52 2878, c56 2904, c60 2906
+- **HC32_DOM** extracted arrival order (tt, ps): c4 885, c12 1316, c8 1357, c16 1492, c24 1801, c20 1837, c28 1879, c32 1932
+- **HC32_MIX** extracted arrival order (tt, ps): c4 737, c12 1243, c8 1271, c16 1596, c20 2047, c24 2240, c28 2266, c32 2268
+
+## Floorplan: the leaves on the bit pitch, and the carry nets
+
+Written with each macro by `make gds` (`out/macro/NAME.json`, `shapt.macro.summary`); the carry C from the extraction this report runs (Magic, C only: every capacitor on the net, to ground and coupling alike).
+
+| macro | W x H (um) | bit pitch (um) | operand ports a / b (um past i x pitch) | farthest point from a tie (um) |
+|---|---|---|---|---|
+| BK32_DOM | 171.84 x 15.12 | 4.80 | 1.955 / 2.430 | 9.12 (row 2) |
+| BK32_MIX | 171.84 x 11.34 | 4.80 | 2.305 / 1.180 | 10.32 (row 2) |
+| BK64_DOM | 340.80 x 15.12 | 4.80 | 1.955 / 2.430 | 15.36 (row 0) |
+| BK64_MIX | 325.44 x 11.34 | 4.80 | 2.305 / 1.180 | 13.92 (row 2) |
+| HC32_DOM | 171.84 x 15.12 | 4.80 | 1.955 / 2.430 | 9.12 (row 2) |
+| HC32_MIX | 171.84 x 11.34 | 4.80 | 2.305 / 1.180 | 13.92 (row 2) |
+
+Each leaf position and its drive (x in bit pitches from the core's left edge; the clock buffers sit in the clock column left of the core):
+
+| macro | leaf | cell (drive) | x (pitches) | rows |
+|---|---|---|---|---|
+| BK32_DOM | L1_0 | LEV1_DOM (X1) | 0 | 0..2 |
+| BK32_DOM | L1_1 | LEV1_DOM (X1) | 4 | 0..2 |
+| BK32_DOM | L1_2 | LEV1_DOM (X1) | 8 | 0..2 |
+| BK32_DOM | L1_3 | LEV1_DOM (X1) | 12 | 0..2 |
+| BK32_DOM | L1_4 | LEV1_DOM (X1) | 16 | 0..2 |
+| BK32_DOM | L1_5 | LEV1_DOM (X1) | 20 | 0..2 |
+| BK32_DOM | L1_6 | LEV1_DOM (X1) | 24 | 0..2 |
+| BK32_DOM | L1_7 | LEV1_DOM (X1) | 28 | 0..2 |
+| BK32_DOM | L3_lo | LEV3_DOM (X1) | 6 | 3 |
+| BK32_DOM | L3_hi | LEV3_DOM (X1) | 20 | 3 |
+| BK32_DOM | L2_hi | LEV2_DOM (X1) | 25 | 3 |
+| BK32_DOM | CB0_0 | CLKBUF_X4 (buffer) | -3.4 | 0 |
+| BK32_DOM | CB0_1 | CLKBUF_X4 (buffer) | -3.4 | 1 |
+| BK32_DOM | CB1_0 | CLKBUF_X4 (buffer) | -3.4 | 3 |
+| BK32_MIX | L1_0 | LEV1_CD (X1) | 0 | 0..1 |
+| BK32_MIX | L1_1 | LEV1_CD (X1) | 4 | 0..1 |
+| BK32_MIX | L1_2 | LEV1_CD (X1) | 8 | 0..1 |
+| BK32_MIX | L1_3 | LEV1_CD (X1) | 12 | 0..1 |
+| BK32_MIX | L1_4 | LEV1_CD (X1) | 16 | 0..1 |
+| BK32_MIX | L1_5 | LEV1_CD (X1) | 20 | 0..1 |
+| BK32_MIX | L1_6 | LEV1_CD (X1) | 24 | 0..1 |
+| BK32_MIX | L1_7 | LEV1_CD (X1) | 28 | 0..1 |
+| BK32_MIX | L3_lo | LEV3_CD (X1) | 5 | 2 |
+| BK32_MIX | L3_hi | LEV3_CD (X1) | 19 | 2 |
+| BK32_MIX | L2_hi | LEV2_DOM (X1) | 25 | 2 |
+| BK32_MIX | CB0_0 | CLKBUF_X4 (buffer) | -3.4 | 0 |
+| BK32_MIX | CB1_0 | CLKBUF_X4 (buffer) | -3.4 | 2 |
+| BK64_DOM | L1_0 | LEV1_DOM (X1) | 0 | 0..2 |
+| BK64_DOM | L1_1 | LEV1_DOM (X1) | 4 | 0..2 |
+| BK64_DOM | L1_2 | LEV1_DOM (X1) | 8 | 0..2 |
+| BK64_DOM | L1_3 | LEV1_DOM (X1) | 12 | 0..2 |
+| BK64_DOM | L1_4 | LEV1_DOM (X1) | 16 | 0..2 |
+| BK64_DOM | L1_5 | LEV1_DOM (X1) | 20 | 0..2 |
+| BK64_DOM | L1_6 | LEV1_DOM (X1) | 24 | 0..2 |
+| BK64_DOM | L1_7 | LEV1_DOM (X1) | 28 | 0..2 |
+| BK64_DOM | L1_8 | LEV1_DOM (X1) | 32 | 0..2 |
+| BK64_DOM | L1_9 | LEV1_DOM (X1) | 36 | 0..2 |
+| BK64_DOM | L1_10 | LEV1_DOM (X1) | 40 | 0..2 |
+| BK64_DOM | L1_11 | LEV1_DOM (X1) | 44 | 0..2 |
+| BK64_DOM | L1_12 | LEV1_DOM (X1) | 48 | 0..2 |
+| BK64_DOM | L1_13 | LEV1_DOM (X1) | 52 | 0..2 |
+| BK64_DOM | L1_14 | LEV1_DOM (X1) | 56 | 0..2 |
+| BK64_DOM | L1_15 | LEV1_DOM (X1) | 60 | 0..2 |
+| BK64_DOM | L3_b0 | LEV3_DOM (X1) | 6 | 3 |
+| BK64_DOM | L3_b1 | LEV3_DOM (X1) | 20 | 3 |
+| BK64_DOM | L2_b1 | LEV2_DOM (X1) | 25 | 3 |
+| BK64_DOM | L3_top | LEV3_DOM (X1) | 30 | 3 |
+| BK64_DOM | L3_b2 | LEV3_DOM (X1) | 36 | 3 |
+| BK64_DOM | L2_b2 | LEV2_DOM (X1) | 41 | 3 |
+| BK64_DOM | L3_b3 | LEV3_DOM (X1) | 52 | 3 |
+| BK64_DOM | L2_b3 | LEV2_DOM (X1) | 57 | 3 |
+| BK64_DOM | CB0_0 | CLKBUF_X4 (buffer) | -6.6 | 0 |
+| BK64_DOM | CB0_3 | CLKBUF_X4 (buffer) | -3.4 | 0 |
+| BK64_DOM | CB0_1 | CLKBUF_X4 (buffer) | -6.6 | 1 |
+| BK64_DOM | CB0_2 | CLKBUF_X4 (buffer) | -6.6 | 2 |
+| BK64_DOM | CB1_0 | CLKBUF_X4 (buffer) | -6.6 | 3 |
+| BK64_MIX | L1_0 | LEV1_CD (X1) | 0 | 0..1 |
+| BK64_MIX | L1_1 | LEV1_CD (X1) | 4 | 0..1 |
+| BK64_MIX | L1_2 | LEV1_CD (X1) | 8 | 0..1 |
+| BK64_MIX | L1_3 | LEV1_CD (X1) | 12 | 0..1 |
+| BK64_MIX | L1_4 | LEV1_CD (X1) | 16 | 0..1 |
+| BK64_MIX | L1_5 | LEV1_CD (X1) | 20 | 0..1 |
+| BK64_MIX | L1_6 | LEV1_CD (X1) | 24 | 0..1 |
+| BK64_MIX | L1_7 | LEV1_CD (X1) | 28 | 0..1 |
+| BK64_MIX | L1_8 | LEV1_CD (X1) | 32 | 0..1 |
+| BK64_MIX | L1_9 | LEV1_CD (X1) | 36 | 0..1 |
+| BK64_MIX | L1_10 | LEV1_CD (X1) | 40 | 0..1 |
+| BK64_MIX | L1_11 | LEV1_CD (X1) | 44 | 0..1 |
+| BK64_MIX | L1_12 | LEV1_CD (X1) | 48 | 0..1 |
+| BK64_MIX | L1_13 | LEV1_CD (X1) | 52 | 0..1 |
+| BK64_MIX | L1_14 | LEV1_CD (X1) | 56 | 0..1 |
+| BK64_MIX | L1_15 | LEV1_CD (X1) | 60 | 0..1 |
+| BK64_MIX | L3_b0 | LEV3_CD (X1) | 5 | 2 |
+| BK64_MIX | L3_b1 | LEV3_CD (X1) | 19 | 2 |
+| BK64_MIX | L2_b1 | LEV2_DOM (X1) | 25 | 2 |
+| BK64_MIX | L3_top | LEV3_CD (X1) | 29 | 2 |
+| BK64_MIX | L3_b2 | LEV3_CD (X1) | 35 | 2 |
+| BK64_MIX | L2_b2 | LEV2_DOM (X1) | 41 | 2 |
+| BK64_MIX | L3_b3 | LEV3_CD (X1) | 51 | 2 |
+| BK64_MIX | L2_b3 | LEV2_DOM (X1) | 57 | 2 |
+| BK64_MIX | CB0_0 | CLKBUF_X4 (buffer) | -3.4 | 0 |
+| BK64_MIX | CB0_1 | CLKBUF_X4 (buffer) | -3.4 | 1 |
+| BK64_MIX | CB1_0 | CLKBUF_X4 (buffer) | -3.4 | 2 |
+| HC32_DOM | L1_0 | LEV1_DOM (X1) | 0 | 0..2 |
+| HC32_DOM | L1_1 | LEV1_DOM (X1) | 4 | 0..2 |
+| HC32_DOM | L1_2 | LEV1_DOM (X1) | 8 | 0..2 |
+| HC32_DOM | L1_3 | LEV1_DOM (X1) | 12 | 0..2 |
+| HC32_DOM | L1_4 | LEV1_DOM (X1) | 16 | 0..2 |
+| HC32_DOM | L1_5 | LEV1_DOM (X1) | 20 | 0..2 |
+| HC32_DOM | L1_6 | LEV1_DOM (X1) | 24 | 0..2 |
+| HC32_DOM | L1_7 | LEV1_DOM (X1) | 28 | 0..2 |
+| HC32_DOM | L3_lo | LEV3_DOM (X1) | 6 | 3 |
+| HC32_DOM | L2_mid | LEV2_DOM (X1) | 14 | 3 |
+| HC32_DOM | L3_fix | LEV3_DOM (X1) | 20 | 3 |
+| HC32_DOM | L3_hc | LEV3_DOM (X1) | 26 | 3 |
+| HC32_DOM | CB0_0 | CLKBUF_X4 (buffer) | -3.4 | 0 |
+| HC32_DOM | CB0_1 | CLKBUF_X4 (buffer) | -3.4 | 1 |
+| HC32_DOM | CB1_0 | CLKBUF_X4 (buffer) | -3.4 | 3 |
+| HC32_MIX | L1_0 | LEV1_CD (X1) | 0 | 0..1 |
+| HC32_MIX | L1_1 | LEV1_CD (X1) | 4 | 0..1 |
+| HC32_MIX | L1_2 | LEV1_CD (X1) | 8 | 0..1 |
+| HC32_MIX | L1_3 | LEV1_CD (X1) | 12 | 0..1 |
+| HC32_MIX | L1_4 | LEV1_CD (X1) | 16 | 0..1 |
+| HC32_MIX | L1_5 | LEV1_CD (X1) | 20 | 0..1 |
+| HC32_MIX | L1_6 | LEV1_CD (X1) | 24 | 0..1 |
+| HC32_MIX | L1_7 | LEV1_CD (X1) | 28 | 0..1 |
+| HC32_MIX | L3_lo | LEV3_CD (X1) | 5 | 2 |
+| HC32_MIX | L2_mid | LEV2_DOM (X1) | 14 | 2 |
+| HC32_MIX | L3_fix | LEV3_CD (X1) | 19 | 2 |
+| HC32_MIX | L3_hc | LEV3_CD (X1) | 25 | 2 |
+| HC32_MIX | CB0_0 | CLKBUF_X4 (buffer) | -3.4 | 0 |
+| HC32_MIX | CB1_0 | CLKBUF_X4 (buffer) | -3.4 | 2 |
+
+Carry nets: the Metal5 trunk (0: one straight Metal4 line), the Metal4 branches and the extracted C:
+
+| macro | carry | leaf pins | trunk (um) | Metal4 (um) | C (fF) |
+|---|---|---|---|---|---|
+| BK32_DOM | c4 | 2 | 29.9 | 6.5 | 8.6 |
+| BK32_DOM | c8 | 1 | 0.0 | 3.9 | 2.2 |
+| BK32_DOM | c12 | 1 | 0.0 | 3.9 | 2.3 |
+| BK32_DOM | c16 | 2 | 60.5 | 3.8 | 13.6 |
+| BK32_DOM | c20 | 1 | 0.0 | 3.9 | 2.2 |
+| BK32_DOM | c24 | 1 | 0.0 | 3.9 | 2.3 |
+| BK32_DOM | c28 | 1 | 0.0 | 5.6 | 2.3 |
+| BK32_MIX | c4 | 2 | 29.0 | 7.2 | 6.6 |
+| BK32_MIX | c8 | 1 | 0.0 | 2.6 | 1.7 |
+| BK32_MIX | c12 | 1 | 0.0 | 2.6 | 1.6 |
+| BK32_MIX | c16 | 2 | 73.8 | 3.9 | 12.3 |
+| BK32_MIX | c20 | 1 | 0.0 | 2.6 | 1.7 |
+| BK32_MIX | c24 | 1 | 0.0 | 2.6 | 1.7 |
+| BK32_MIX | c28 | 1 | 0.0 | 2.6 | 1.9 |
+| BK64_DOM | c4 | 2 | 29.9 | 6.5 | 8.6 |
+| BK64_DOM | c8 | 1 | 0.0 | 3.9 | 2.2 |
+| BK64_DOM | c12 | 1 | 0.0 | 3.9 | 2.3 |
+| BK64_DOM | c16 | 3 | 108.5 | 4.5 | 22.1 |
+| BK64_DOM | c20 | 1 | 0.0 | 3.9 | 2.2 |
+| BK64_DOM | c24 | 1 | 0.0 | 3.9 | 2.3 |
+| BK64_DOM | c28 | 1 | 0.0 | 5.6 | 2.1 |
+| BK64_DOM | c32 | 2 | 37.2 | 3.4 | 10.0 |
+| BK64_DOM | c36 | 1 | 0.0 | 3.9 | 2.2 |
+| BK64_DOM | c40 | 1 | 0.0 | 3.9 | 2.3 |
+| BK64_DOM | c44 | 1 | 0.0 | 5.6 | 2.1 |
+| BK64_DOM | c48 | 2 | 109.8 | 4.2 | 20.5 |
+| BK64_DOM | c52 | 1 | 0.0 | 3.9 | 2.2 |
+| BK64_DOM | c56 | 1 | 0.0 | 3.9 | 2.3 |
+| BK64_DOM | c60 | 1 | 0.0 | 5.6 | 2.1 |
+| BK64_DOM | c64 | 1 | 0.0 | 5.6 | 2.6 |
+| BK64_MIX | c4 | 2 | 29.0 | 7.2 | 6.7 |
+| BK64_MIX | c8 | 1 | 0.0 | 2.6 | 1.7 |
+| BK64_MIX | c12 | 1 | 0.0 | 2.6 | 1.6 |
+| BK64_MIX | c16 | 3 | 121.8 | 5.4 | 16.3 |
+| BK64_MIX | c20 | 1 | 0.0 | 2.6 | 1.7 |
+| BK64_MIX | c24 | 1 | 0.0 | 2.6 | 1.6 |
+| BK64_MIX | c28 | 1 | 0.0 | 2.6 | 1.9 |
+| BK64_MIX | c32 | 2 | 38.1 | 3.9 | 9.0 |
+| BK64_MIX | c36 | 1 | 0.0 | 2.6 | 1.7 |
+| BK64_MIX | c40 | 1 | 0.0 | 2.6 | 1.7 |
+| BK64_MIX | c44 | 1 | 0.0 | 2.6 | 1.9 |
+| BK64_MIX | c48 | 2 | 118.3 | 4.3 | 12.8 |
+| BK64_MIX | c52 | 1 | 0.0 | 2.6 | 1.8 |
+| BK64_MIX | c56 | 1 | 0.0 | 2.6 | 1.7 |
+| BK64_MIX | c60 | 1 | 0.0 | 2.6 | 1.9 |
+| BK64_MIX | c64 | 1 | 0.0 | 2.6 | 1.9 |
+| HC32_DOM | c4 | 2 | 29.9 | 6.5 | 8.7 |
+| HC32_DOM | c8 | 2 | 104.4 | 3.4 | 17.7 |
+| HC32_DOM | c12 | 1 | 0.0 | 3.9 | 2.3 |
+| HC32_DOM | c16 | 2 | 60.5 | 8.2 | 17.4 |
+| HC32_DOM | c20 | 1 | 0.0 | 3.9 | 2.3 |
+| HC32_DOM | c24 | 1 | 0.0 | 3.9 | 2.2 |
+| HC32_DOM | c28 | 1 | 0.0 | 3.9 | 2.3 |
+| HC32_DOM | c32 | 1 | 0.0 | 5.6 | 2.2 |
+| HC32_MIX | c4 | 2 | 29.0 | 7.2 | 6.0 |
+| HC32_MIX | c8 | 2 | 105.3 | 4.3 | 14.1 |
+| HC32_MIX | c12 | 1 | 0.0 | 2.6 | 1.7 |
+| HC32_MIX | c16 | 2 | 73.8 | 3.9 | 15.7 |
+| HC32_MIX | c20 | 1 | 0.0 | 2.6 | 1.7 |
+| HC32_MIX | c24 | 1 | 0.0 | 2.6 | 1.8 |
+| HC32_MIX | c28 | 1 | 0.0 | 2.6 | 1.7 |
+| HC32_MIX | c32 | 1 | 0.0 | 2.6 | 1.9 |
 
 ## Mismatch Monte Carlo of the extracted trees (20 samples), beside the paper's Fig. 10 (Section 4)
 
@@ -95,7 +292,7 @@ Same tiler, same checks (DRC/LVS in `reports/cells.md`); extracted with the pape
 
 | tree | samples | failed | mu (ps) | sigma (ps) | mu+3sigma (ps) | sigma/mu | paper mu | paper sigma | paper mu+3sigma |
 |---|---|---|---|---|---|---|---|---|---|
-| BK32_DOM | 20 | 0 | 2390 | 111.7 | 2725 | 0.047 | 228.14 | 15.53 | 275 |
-| BK32_MIX | 20 | 0 | 2136 | 54.8 | 2300 | 0.026 | 162.01 | 12.27 | 199 |
+| BK32_DOM | 20 | 0 | 1877 | 58.5 | 2052 | 0.031 | 228.14 | 15.53 | 275 |
+| BK32_MIX | 20 | 0 | 1772 | 60.3 | 1953 | 0.034 | 162.01 | 12.27 | 199 |
 
 `make mc-trees N=...` runs more samples into `reports/trees_mc.md`.
