@@ -113,15 +113,18 @@ def test_right_drive_is_the_rated_load_at_four():
 
 # ------------------------------------------------------------------ the bench
 def test_step_test_of_the_spine_bench():
-    """The reduced spine at tt with half the maximum step: delay and transition within 1 %."""
+    """The spine bench at tt on one buffer and one leaf of the spine with its share of the wire
+    (the spine's exact reduction where it has one, else its per-buffer slice), at the bench's
+    maximum step and at half of it: delay and transition within 1 %."""
     ci = ci_result()
     the = next(sp for sp in ci["spines"] if (sp["tree"], sp["net"]) == (ci["spine"]["tree"], ci["spine"]["net"]))
     r = S.figure(ci)["tt"]
-    half = S.measure(S.BUFFER, 1, the["leaves"][:1], r["lumped_ff"], "tt", S.OUT / "sim" / "tt" / "spine-half",
-                     steps=2 * S.STEPS)
+    lump = the["tap_wire_ff"] / the["buffers"]
+    full, half = (S.measure(S.BUFFER, 1, the["leaves"][:1], lump, "tt", S.OUT / "sim" / "tt" / f"spine-step{k}",
+                            steps=k * S.STEPS) for k in (1, 2))
     ramp = r["edge_in_ps"] * 1e-12 / 0.8
     tran = bench.tran(ramp, S.T_START + 2 * S.T_HOLD, S.STEPS)
-    assert bench.step_test(tran, ramp, {k: r[k] for k in ("delay_ps", "slew_ps")},
+    assert bench.step_test(tran, ramp, {k: full[k] for k in ("delay_ps", "slew_ps")},
                            {k: half[k] for k in ("delay_ps", "slew_ps")}) == []
 
 

@@ -198,6 +198,7 @@ module BK64_DOM (
   CLKBUF_X4 CB0_0 (.A(clk), .CK(ck0), .VDD(VDD), .VSS(VSS));
   CLKBUF_X4 CB0_1 (.A(clk), .CK(ck0), .VDD(VDD), .VSS(VSS));
   CLKBUF_X4 CB0_2 (.A(clk), .CK(ck0), .VDD(VDD), .VSS(VSS));
+  CLKBUF_X4 CB0_3 (.A(clk), .CK(ck0), .VDD(VDD), .VSS(VSS));
   CLKBUF_X4 CB1_0 (.A(clk), .CK(ck1), .VDD(VDD), .VSS(VSS));
   LEV1_DOM L1_0 (.a0(a0), .a1(a1), .a2(a2), .a3(a3), .b0(b0), .b1(b1), .b2(b2), .b3(b3), .clk(ck0), .GP(GP_0), .GG(c4), .VDD(VDD), .VSS(VSS));
   LEV1_DOM L1_1 (.a0(a4), .a1(a5), .a2(a6), .a3(a7), .b0(b4), .b1(b5), .b2(b6), .b3(b7), .clk(ck0), .GP(GP_1), .GG(GG_1), .VDD(VDD), .VSS(VSS));

@@ -352,22 +352,27 @@ How the budget was kept: `docs/notes.md` ("CI budget").
 Every figure not met and every item not built is a row of `reports/unmet.md`, with its
 measured value; the main ones:
 
-- **Speed**: extracted at tt the 32-bit trees take 27.4 (BK32_MIX, 2144 ps) and 30.8 (BK32_DOM,
-  2410 ps) FO4 (`reports/trees.md`, `make trees-full`), against a limit of 8 and 10; the trees
-  are still tiled from the X1 leaves in one row, their minimum output devices driving Metal5
-  trunks 100-300 um long (the pitch-matched tiler of `docs/spec.md` §3.2 is not built). The
-  SHAPT adder is slower than the kit's Kogge-Stone adder (`make compare-ci`: 4.198 ns at tt,
-  the kit's 1.290 ns). The BK32_MIX schematic with today's wire loads and each leaf in the
-  drive its load needs takes 9.05 FO4 at tt (`reports/tree_sized.md`, `make sized-tree`).
-- **BK64_MIX**: 7882 ps at tt (12322 ps at ss): the tiler's greedy Metal5 trunk assignment puts
-  c48 between two full-length trunks (72 and 77 fF of coupling).
-- **Carry order**: c12 arrives before c16 in BK32_MIX (1228 against 1537 ps), not after it as
+- **Speed**: extracted at tt the 32-bit trees on the bit pitch take 21.8 (BK32_MIX, 1708 ps) and
+  24.4 (BK32_DOM, 1908 ps) FO4 (`reports/trees.md`, `make trees-full`), against a limit of 8 and
+  10; they are tiled from the X1 leaves, whose minimum output devices drive the trunks (the
+  X4 drives are not yet placed in the macros). The BK32_MIX schematic with the macro's wire
+  loads and each leaf in the drive its load needs takes 7.56 FO4 at tt and 7.75 at ss
+  (`reports/tree_sized.md`, `make sized-tree`). The SHAPT adder is slower than the kit's
+  Kogge-Stone adder (`reports/compare.md`).
+- **Mixed against all-domino** (BK32, extracted, tt): delay 0.90, energy 0.69, area 0.75 (limits
+  0.75, 0.65, 0.55): LEV1_CD on the pitch takes two rows, LEV1_DOM three, and both are four
+  pitches wide, so the area ratio is the height ratio, 3 / 4 rows.
+- **Carry order**: c12 arrives before c16 in BK32_MIX (1126 against 1289 ps), not after it as
   in the paper's Figure 9.
-- **Trunk coupling**: carry trunks run side by side on Metal5 (up to 20 fF carry to carry);
-  evaluate noise reaches 0.23 V on c4 at ff (`reports/trees.md`; the limit is 0.1 VDD, unmet
-  row `tree_noise`).
-- **Monte Carlo**: `reports/mc.md` holds 200 samples per X1 leaf (no failing sample); the
-  1000-sample run, the X4 drives in it and the energy's mu + 3 sigma are not there yet.
+- **Evaluate noise** on a carry that must stay low is at most 0.09 V (c16 of BK32_MIX at ff,
+  `make trees-full`): the carry trunks are spaced (no other trunk but an operand's on the
+  tracks beside a carry's).
+- **Monte Carlo**: `reports/mc.md` holds 200 samples per X1 leaf; one of LEV1_CD's 200 samples
+  (seed 78) gives no GG in evaluate on its designed vector: nG32 falls only to 0.66 V, where its
+  keeper, still on, holds it against the pull-down, above its feedback inverter's switching
+  point (the sample rerun alone with nG32 and the keeper gate written out; the unmet row
+  `lev1_cd_mc` asks for no failing sample in 1000). The 1000-sample run, the
+  X4 drives in it and the energy's mu + 3 sigma are not there yet.
 - **Row cells**: XOR2_X1 takes 1.31x the kit's `sg13g2_xor2_1` at 0.04 ns / 8 fF, and XOR2_X2
   is slower than XOR2_X1 there (`reports/row_vs_kit.md`, unmet row `row_xor2_delay`; a faster
   XOR2_X1, 1.15x, is on branch `xor-speed`, see `docs/rowcells_speed.md`); FA_X1 is 0.97x the

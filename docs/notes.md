@@ -461,4 +461,22 @@ closing note, keeping its choices where the note gives them:
   Mn_b are a notch (M4.b), and two cuts of one net closer than Vn_b break V4.b: the board
   holds a net's own shapes to the rules too (the first DRC of BK32_DOM had 9 M4.b and 9 V4.b
   markers from two branches of one net 0.385 um apart on one trunk).
+- **Figures** (`make trees-full` at 30c6383, `reports/trees.md`; before: 79894e5's report):
+
+  | figure | before (one-row tiler) | on the pitch | limit |
+  |---|---|---|---|
+  | BK32_MIX worst carry, tt | 2144 ps = 27.4 FO4 | 1708 ps = 21.8 FO4 | 8 FO4 |
+  | BK32_MIX worst carry, ss | 3490 ps = 28.8 FO4 | 2804 ps = 23.1 FO4 | 8 FO4 |
+  | BK32_DOM worst carry, tt | 2410 ps = 30.8 FO4 | 1908 ps = 24.4 FO4 | 10 FO4 |
+  | BK32_DOM worst carry, ss | 3655 ps = 30.1 FO4 | 2951 ps = 24.3 FO4 | 10 FO4 |
+  | BK32_MIX energy per cycle, tt | 1704 fJ | 1467 fJ | 3.0 pJ |
+  | MIX / DOM delay, energy, area | 0.89, 0.73, 0.72 | 0.90, 0.69, 0.75 | 0.75, 0.65, 0.55 |
+  | BK64_MIX worst carry, tt | 7882 ps | 2906 ps | |
+  | highest evaluate noise | 0.23 V | 0.09 V (c16, ff) | 0.1 VDD |
+  | sized BK32_MIX schematic, the macro's wire loads (`make sized-tree`) | 9.05 FO4 | 7.56 FO4 tt, 7.75 ss | 10 FO4 |
+
+  The tree slew the leaf tables use (`make tree-slew`) fell from 1323.5 to 512.6 ps at tt (the
+  slowest net now GP_4, over groups 4..7; c16's trunk is 74 um). LEV1_DOM's clock pin grew from
+  27.4 to 30.4 fF (three rows of spine): BK64_DOM's LEV1 band needs four CLKBUF_X4s, two a row
+  in its clock column.
 
