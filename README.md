@@ -62,7 +62,7 @@ same corner: 78.2 / 121.3 / 52.5 ps at tt / ss / ff (`make fo4`, `shapt/sim/fo4.
 
 | target | product |
 |---|---|
-| `make gds` | `out/gds/CELL.gds`, `out/cdl/CELL.cdl`, `out/gds/CELL_frame.gds` + `.cdl` (cell between two TAPs), `out/gds/array.gds` + `.cdl`; the tree macros `out/gds/BK32_DOM.gds` ... `BK64_MIX.gds` with `out/cdl/NAME.lvs.cdl` (flat schematic for LVS) and `out/lef/NAME.lef` |
+| `make gds` | `out/gds/CELL.gds`, `out/cdl/CELL.cdl`, `out/gds/CELL_frame.gds` + `.cdl` (cell between two TAPs), `out/gds/array.gds` + `.cdl`; the tree macros `out/gds/BK32_DOM.gds` ... `BK64_MIX.gds` with `out/cdl/NAME.lvs.cdl` (flat schematic for LVS), `out/lef/NAME.lef` and `out/macro/NAME.json` (floorplan: leaf places and drives, operand port offsets, tie reach, trunks, carry nets) |
 | `make lef` | copies the regenerated macro LEF to `views/lef/` (committed; a test checks they are equal) |
 | `make drc` | kit `run_drc.py --no_density` on every frame, the array, the kit abutment layout and the macros (`out/results/drc/*.json`); the 21 frames share one KLayout run and the 6 macros another (`shapt.verify.drc.run_batch`: each top with its own copy of its cells, 100 um apart; a marker goes to the top whose cell holds it), kit_abutment and the array run alone |
 | `make lvs` | kit KLayout LVS (deep) and netgen on the Magic extraction, every frame and the array (every cell's nets its own: an abutment that joins two nets fails it) |
@@ -73,7 +73,7 @@ same corner: 78.2 / 121.3 / 52.5 ps at tt / ss / ff (`make fo4`, `shapt/sim/fo4.
 | `make trees` | `out/cdl/BK*.cdl` (schematics from `shapt/tree.py`), `out/regen/views/verilog/BK*.v`, `out/regen/reports/trees.md`: pre-layout and extracted (Magic C of the macro) checks against the reference adder at tt/ss/ff, arrival order, energy, area, a small tree Monte Carlo (`NT=4` samples) |
 | `make trees-full` | the committed `reports/trees.md`: the same with 20 random vectors at every corner (the 64-bit and Han-Carlson trees: the critical vector and all zeros; with the 10 ps step a 23-vector BK64 run at ss passes an hour), pre-layout runs and a 20-sample tree Monte Carlo |
 | `make mc-trees N=200` | `reports/trees_mc.md`: mismatch Monte Carlo of the extracted 32-bit trees at 75 C (the paper's Figure 10, Section 4) |
-| `make timing` | `reports/cells_timing.md`: delay and energy per cell and output, tt and ss, 0.8 / 0.4 fF, FO4 (every vector at every corner and load), and the leaf timing tables (every leaf drive at 5, 10, 20, 40 fF and its rated load, tt and ss, fast and tree-slew input edges; below) (13.5 min on 2 cores, the leaf tables' 80 runs 7 min of ngspice of it) |
+| `make timing` | `reports/cells_timing.md`: delay and energy per cell and output, tt and ss, 0.8 / 0.4 fF, FO4 (every vector at every corner and load), and the leaf timing tables (every leaf drive at 5, 10, 20, 40 fF and its rated load, tt and ss, fast and tree-slew input edges; below) (4384 s at J = 6 on 8 cores shared with other runs; the report of 353b2ad) |
 | `make timing-ci` | `out/timing/cells_timing.md`: the same with every vector at tt 0.8 fF only, the other corner and load on the worst vectors found there (delays; energy at tt 0.8 fF), the leaf tables at tt and each drive's rated load only, and `out/timing/leaf_rated.json` (the unmet list's `leaf_rated_fo4`); `tests/test_timing_mc.py` holds it within 2 % of the committed report |
 | `make tree-slew` | `tests/cases/tree_slew/BK32_MIX_{tt,ss}.json` (committed; not in CI): the 10-90 % rise of every footless-leaf data input net in the extracted BK32_MIX, the source of `timing.TREE_SLEW` (about 1 min per corner) |
 | `make mc N=1000` | `reports/mc.md`: mismatch Monte Carlo of the extracted leaves (the committed report holds 200 samples per leaf, CI runs 25 and checks agreement: unmet rows `mc_full_samples`, `mc_ci_samples`) |

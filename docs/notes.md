@@ -461,7 +461,7 @@ closing note, keeping its choices where the note gives them:
   Mn_b are a notch (M4.b), and two cuts of one net closer than Vn_b break V4.b: the board
   holds a net's own shapes to the rules too (the first DRC of BK32_DOM had 9 M4.b and 9 V4.b
   markers from two branches of one net 0.385 um apart on one trunk).
-- **Figures** (`make trees-full` at 30c6383, `reports/trees.md`; before: 79894e5's report):
+- **Figures** (`make trees-full` on the macros of 353b2ad, `reports/trees.md` as committed at 30c6383; before: 79894e5's report):
 
   | figure | before (one-row tiler) | on the pitch | limit |
   |---|---|---|---|
