@@ -1,6 +1,6 @@
 # The SHAPT 32-bit adder beside the kit's (the specification §6.5)
 
-Written by `make compare` (full run; 5 cores, 3578 s). Every figure below is from this one run except the kit's own blocks (`make kitadder`: `tests/fixtures/kitadder/kitadder.json`, ci mode), which this run reads.
+Written by `make compare` (full run; 8 cores, 3510 s). Every figure below is from this one run except the kit's own blocks (`make kitadder`: `tests/fixtures/kitadder/kitadder.json`, ci mode), which this run reads.
 
 ## What is compared
 
@@ -10,13 +10,13 @@ Written by `make compare` (full run; 5 cores, 3578 s). Every figure below is fro
 
 ## The shared block (`blocks/compare`)
 
-One OpenROAD block (platform ihp-sg13g2) holds the SHAPT MIX adder (the macro as a hard macro from its GDS and LEF, placed at x 38.88, y 71.82 um; the sum-stage cells placed and routed by the flow) and the kit TIGHT adder, each with its own ports. Die 340.8 x 158.76 um. The macro's power: its Metal4 straps carry TopMetal1 pads (Via4 / Metal5 / TopVia1 stacks inside the macro, `shapt/macro.py` top_power_pads); one VDD and one VSS TopMetal2 stripe of the block cross the macro and land on the pads (`blocks/compare/pdn.tcl`).
+One OpenROAD block (platform ihp-sg13g2) holds the SHAPT MIX adder (the macro as a hard macro from its GDS and LEF, placed at x 84.48, y 71.82 um; the sum-stage cells placed and routed by the flow) and the kit TIGHT adder, each with its own ports. Die 340.8 x 158.76 um. The macro's power: its Metal4 straps carry TopMetal1 pads (Via4 / Metal5 / TopVia1 stacks inside the macro, `shapt/macro.py` top_power_pads); one VDD and one VSS TopMetal2 stripe of the block cross the macro and land on the pads (`blocks/compare/pdn.tcl`).
 
 | check | result |
 |---|---|
-| kit DRC `run_drc.py --no_density` (every other rule) on the merged 6_final.gds | **0 errors**  (157 s) |
-| kit LVS `run_lvs.py --run_mode=deep` against the flow's CDL + kit, row and macro CDL | **match** (22 s) |
-| flow (synthesis to 6_final.gds + CDL) | 162 s on 5 cores |
+| kit DRC `run_drc.py --no_density` (every other rule) on the merged 6_final.gds | **0 errors**  (257 s) |
+| kit LVS `run_lvs.py --run_mode=deep` against the flow's CDL + kit, row and macro CDL | **match** (44 s) |
+| flow (synthesis to 6_final.gds + CDL) | 328 s on 8 cores |
 
 ## Figures
 
@@ -24,9 +24,9 @@ Corners: tt = mos_tt 1.2 V 27 C (Liberty typ 25 C), ss = mos_ss 1.08 V 125 C (Li
 
 | adder | delay tt (ns) | FO4 | FO4x | delay ss (ns) | FO4 | FO4x | energy / addition tt (fJ) | ss (fJ) | leakage tt (nW) | ss (nW) | area (um2) | cells | transistors |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| SHAPT MIX | 4.257 | 54.4 | 48.3 | 6.894 | 56.8 | 50.2 | 3578 | 2871 | 183.7 | 305.8 | 4801 | 73 | 2295 |
-| SHAPT DOM | 3.640 | 46.5 | 41.3 | 5.612 | 46.3 | 40.8 | 4247 | 3374 | 178.8 | 307.4 | 5585 | 73 | 2477 |
-| kit TIGHT (in the shared block) | 1.293 | 16.5 | - | 2.027 | 16.7 | - | 4026 | 3173 | 75.8 | 333.0 | 5438 | 567 | 3200 |
+| SHAPT MIX | 3.087 | 39.5 | 35.0 | 5.002 | 41.2 | 36.4 | 3424 | 2748 | 177.5 | 295.5 | 4761 | 73 | 2281 |
+| SHAPT DOM | 3.021 | 38.6 | 34.3 | 4.667 | 38.5 | 34.0 | 4104 | 3264 | 173.3 | 302.1 | 5411 | 73 | 2487 |
+| kit TIGHT (in the shared block) | 1.323 | 16.9 | - | 2.082 | 17.2 | - | 3985 | 3141 | 74.3 | 326.0 | 5367 | 562 | 3180 |
 | kit TIGHT (blocks/kitadder) | 1.260 | 16.1 | - | 1.981 | 16.3 | - | 3905 | - | 72.2 | 327.3 | 5269 | 548 | 3124 |
 
 Delay sources: SHAPT = ngspice on the extracted netlist (below), the critical vector of *Design of high-speed low-power parallel-prefix adder trees in nanometer technologies* ("the paper"; Section 4, Fig. 9); kit = OpenSTA with the kit Liberty and the routed OpenRCX parasitics (worst path), cross-checked in ngspice below.
@@ -35,10 +35,10 @@ Delay sources: SHAPT = ngspice on the extracted netlist (below), the critical ve
 
 | SHAPT | kit | delay tt | delay ss | energy tt | energy ss | leakage tt | leakage ss | area | transistors |
 |---|---|---|---|---|---|---|---|---|---|
-| SHAPT MIX | kit TIGHT (in the shared block) | 3.29 | 3.40 | 0.89 | 0.90 | 2.42 | 0.92 | 0.88 | 0.72 |
-| SHAPT MIX | kit TIGHT (blocks/kitadder) | 3.38 | 3.48 | 0.92 | - | 2.54 | 0.93 | 0.91 | 0.73 |
-| SHAPT DOM | kit TIGHT (in the shared block) | 2.81 | 2.77 | 1.05 | 1.06 | 2.36 | 0.92 | 1.03 | 0.77 |
-| SHAPT DOM | kit TIGHT (blocks/kitadder) | 2.89 | 2.83 | 1.09 | - | 2.48 | 0.94 | 1.06 | 0.79 |
+| SHAPT MIX | kit TIGHT (in the shared block) | 2.33 | 2.40 | 0.86 | 0.87 | 2.39 | 0.91 | 0.89 | 0.72 |
+| SHAPT MIX | kit TIGHT (blocks/kitadder) | 2.45 | 2.53 | 0.88 | - | 2.46 | 0.90 | 0.90 | 0.73 |
+| SHAPT DOM | kit TIGHT (in the shared block) | 2.28 | 2.24 | 1.03 | 1.04 | 2.33 | 0.93 | 1.01 | 0.78 |
+| SHAPT DOM | kit TIGHT (blocks/kitadder) | 2.40 | 2.36 | 1.05 | - | 2.40 | 0.92 | 1.03 | 0.80 |
 
 ## SHAPT: proof that it adds (extracted ngspice)
 
@@ -48,25 +48,25 @@ Stimulus: one addition per clock cycle at the macro's rated cycle (tt 10 ns, ss 
 
 | adder | corner | wiring | vectors | all sums = a + b | delay, critical vector (ns) | worst over the vectors (ns) | energy / addition (fJ, random) | min..max (fJ) | leakage precharge / evaluate (nW) | ngspice (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| SHAPT MIX | tt | spef | 23 | yes | 4.257 | 4.257 (critical) | 3578 | 2595..5322 | 241.2 / 126.1 | 1545 |
-| SHAPT MIX | ss | spef | 23 | yes | 6.894 | 6.894 (critical) | 2871 | 2081..4253 | 374.0 / 237.6 | 2263 |
-| SHAPT DOM | tt | lumped | 23 | yes | 3.640 | 3.640 (critical) | 4247 | 3192..6128 | 193.1 / 164.5 | 1647 |
-| SHAPT DOM | ss | lumped | 23 | yes | 5.612 | 5.612 (critical) | 3374 | 2542..4866 | 330.0 / 284.7 | 2327 |
+| SHAPT MIX | tt | spef | 23 | yes | 3.087 | 3.087 (critical) | 3424 | 2473..5259 | 234.2 / 120.8 | 1865 |
+| SHAPT MIX | ss | spef | 23 | yes | 5.002 | 5.002 (critical) | 2748 | 1982..4211 | 361.7 / 229.4 | 2742 |
+| SHAPT DOM | tt | lumped | 23 | yes | 3.021 | 3.021 (critical) | 4104 | 3169..5891 | 196.4 / 150.2 | 2009 |
+| SHAPT DOM | ss | lumped | 23 | yes | 4.667 | 4.667 (critical) | 3264 | 2525..4686 | 334.2 / 270.0 | 2867 |
 
 ngspice solver per run: MIX tt: method=gear klu; MIX ss: method=gear klu; DOM tt: method=gear klu; DOM ss: method=gear klu (the first of `method=gear klu`, `method=gear`, `method=gear reltol=1e-4 rshunt=1e10` that completes; the last is shapt/sim/tree.py's fallback).
 
 
 Icarus (the Verilog models: the adder over `shapt_cells.v`, `shapt_row.v`, `BK32_*.v` and the kit's cell models): SHAPT_ADD32_MIX 568 vectors, 0 mismatches, SHAPT_ADD32_DOM 568 vectors, 0 mismatches.
 
-- SHAPT MIX contents: BK32_MIX x1, XOR2_X1 x32, sg13g2_and2_1 x24, CLKBUF x7, CSEL4 x8, sg13g2_a21o_1 x1; transistors macro 617, XOR2_X1 320, sg13g2_and2_1 144, CLKBUF 70, CSEL4 1136, sg13g2_a21o_1 8; area (um2) macro 1988.58, XOR2_X1 522.55, sg13g2_and2_1 217.73, CLKBUF 114.31, CSEL4 1945.04, sg13g2_a21o_1 12.7.
-- SHAPT DOM contents: BK32_DOM x1, XOR2_X1 x32, sg13g2_and2_1 x24, CLKBUF x7, CSEL4 x8, sg13g2_a21o_1 x1; transistors macro 799, XOR2_X1 320, sg13g2_and2_1 144, CLKBUF 70, CSEL4 1136, sg13g2_a21o_1 8; area (um2) macro 2772.4, XOR2_X1 522.55, sg13g2_and2_1 217.73, CLKBUF 114.31, CSEL4 1945.04, sg13g2_a21o_1 12.7.
+- SHAPT MIX contents: BK32_MIX x1, XOR2_X1 x32, sg13g2_and2_1 x24, CLKBUF x7, CSEL4 x8, sg13g2_a21o_1 x1; transistors macro 603, XOR2_X1 320, sg13g2_and2_1 144, CLKBUF 70, CSEL4 1136, sg13g2_a21o_1 8; area (um2) macro 1948.67, XOR2_X1 522.55, sg13g2_and2_1 217.73, CLKBUF 114.31, CSEL4 1945.04, sg13g2_a21o_1 12.7.
+- SHAPT DOM contents: BK32_DOM x1, XOR2_X1 x32, sg13g2_and2_1 x24, CLKBUF x7, CSEL4 x8, sg13g2_a21o_1 x1; transistors macro 809, XOR2_X1 320, sg13g2_and2_1 144, CLKBUF 70, CSEL4 1136, sg13g2_a21o_1 8; area (um2) macro 2598.22, XOR2_X1 522.55, sg13g2_and2_1 217.73, CLKBUF 114.31, CSEL4 1945.04, sg13g2_a21o_1 12.7.
 
 ## Kit adder: STA and the ngspice cross-check
 
 | adder | corner | STA worst path (ns) | ngspice, STA's critical transitions (ns) | STA / ngspice | energy (fJ, vectors) | leakage ngspice / STA (nW) |
 |---|---|---|---|---|---|---|
-| TIGHT in the shared block | tt | 1.2931 | 1.2845 | 1.007 | 4026 (20) | 75.8 / 76.7 |
-| TIGHT in the shared block | ss | 2.0266 | 2.0061 | 1.010 | 3173 (20) | 333.0 / 342.9 |
+| TIGHT in the shared block | tt | 1.3225 | 1.2502 | 1.058 | 3985 (20) | 74.3 / 75.1 |
+| TIGHT in the shared block | ss | 2.0823 | 1.9681 | 1.058 | 3141 (20) | 326.0 / 335.8 |
 | TIGHT (blocks/kitadder) | tt | 1.2595 | 1.2123 | 1.039 | 3905 (20) | 72.2 / 73.5 |
 | TIGHT (blocks/kitadder) | ss | 1.9806 | - | - | - (20) | - / 327.3 |
 
@@ -78,10 +78,14 @@ The paper's figures are for the **tree alone** (carries, no sum stage), its 45 n
 |---|---|---|---|---|---|
 | paper CONV_DOM (tree) | 228 ps | 9.1..15.2 | - | 249.4 | 286 |
 | paper NEW_CD+CONV_CD (tree) | 162 ps | 6.5..10.8 | - | 144.3 | 139 |
-| SHAPT MIX (adder) | 4257 ps | 54.4 | 48.3 | 3578 | 4801 |
-| SHAPT DOM (adder) | 3640 ps | 46.5 | 41.3 | 4247 | 5585 |
-| kit TIGHT (in the shared block) | 1293 ps | 16.5 | - | 4026 | 5438 |
+| SHAPT MIX (adder) | 3087 ps | 39.5 | 35.0 | 3424 | 4761 |
+| SHAPT DOM (adder) | 3020 ps | 38.6 | 34.3 | 4104 | 5411 |
+| SHAPT BK32_DOM (tree alone, `make trees`, carries) | 1908 ps | 24.4 | 21.7 | 2141 | 2598 |
+| SHAPT BK32_MIX (tree alone, `make trees`, carries) | 1708 ps | 21.8 | 19.4 | 1467 | 1949 |
+| kit TIGHT (in the shared block) | 1322 ps | 16.9 | - | 3985 | 5367 |
 | kit TIGHT (blocks/kitadder) | 1260 ps | 16.1 | - | 3905 | 5269 |
+
+The fair comparison with the paper is tree against tree in FO4: the paper's trees take about 6.5-15 FO4 (for the assumed FO4 band), ours 24 FO4 = 22 FO4x (BK32_DOM), 22 FO4 = 19 FO4x (BK32_MIX) at tt 27 C. Our leaves drive long Metal4/Metal5 trunks from small output inverters (reports/trees.md); the paper does not say how its wires were driven.
 
 
 ## What differs (read before the ratios)
@@ -98,14 +102,14 @@ The paper's figures are for the **tree alone** (carries, no sum stage), its 45 n
 | step | s |
 |---|---|
 | verilog | 0 |
-| block_flow | 162 |
-| block_lvs | 23 |
+| block_flow | 328 |
+| block_lvs | 45 |
 | export | 1 |
-| block_drc | 157 |
-| shapt_MIX_tt | 1545 |
-| shapt_DOM_tt | 1647 |
-| shapt_MIX_ss | 2264 |
-| kit_block | 2413 |
-| shapt_DOM_ss | 2327 |
+| block_drc | 257 |
+| shapt_MIX_tt | 1865 |
+| shapt_DOM_tt | 2009 |
+| shapt_MIX_ss | 2742 |
+| shapt_DOM_ss | 2867 |
+| kit_block | 2925 |
 | fo4 | 0 |
-| total | 3578 |
+| total | 3510 |
