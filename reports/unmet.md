@@ -16,15 +16,15 @@ Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured resu
 | mix_dom_energy | §3.3 | BK32_MIX / BK32_DOM energy per cycle, extracted, tt (the paper's Table III, Section 4, gives 0.58) | <= 0.65 | 0.7037 (1523.5 / 2165.1 (energy_fj)) | `tree_ratio`: out/results/trees.json |
 | mix_dom_area | §3.3 | BK32_MIX / BK32_DOM macro area, LEF SIZE (the paper's Table III, Section 4, gives 0.49) | <= 0.55 | 0.75 (171.84 x 11.34 / 171.84 x 15.12 um) | `lef_area_ratio`: views/lef/BK32_MIX.lef, views/lef/BK32_DOM.lef |
 | leaf_dyn_wire | §6.2 | Wire C of every dynamic node of every tree leaf, now / before the wiring change (9e10305), the worst node (Magic, frames) | <= 0.5 | 1.026 (LEV1_CD nP32: 6.01 fF / 5.86 fF) | `leaf_dyn_wire_ratio`: out/parasitics/parasitics.json, tests/cases/parasitics/before.json |
-| leaf_rated_fo4 | §2.4 | Each tree leaf drive's slowest output at its rated load (shapt.sizing) and the tree's input slew (footless leaves; footed ones take their operands in precharge), extracted, tt, in FO4 (tt); the slowest drive | <= 2 FO4 | 9.771 FO4 (LEV1_DOM GG at 3.04 fF, clock edge: 764.3 ps / FO4 78.2 ps) | `leaf_rated_fo4`: out/timing/leaf_rated.json, out/fo4/fo4.json |
+| leaf_rated_fo4 | §2.4 | Each tree leaf drive's slowest output at its rated load (shapt.sizing) and the tree's input slew (footless leaves; footed ones take their operands in precharge), extracted, tt, in FO4 (tt); the slowest drive | <= 2 FO4 | 9.77 FO4 (LEV1_DOM GG at 3.04 fF, clock edge: 764.2 ps / FO4 78.2 ps) | `leaf_rated_fo4`: out/timing/leaf_rated.json, out/fo4/fo4.json |
 | lev1_cd_mc | §6.4 | LEV1_CD failing samples in the mismatch Monte Carlo (1000 samples; the most on any output) | <= 0 samples | not measured: fewer than 1000 samples in reports/mc.md: {'GP': 200, 'GG': 200, 'E': 200} | `mc_fails`: reports/mc.md |
 | mc_full_samples | §6.4 | Samples per cell and output in the committed leaf Monte Carlo (reports/mc.md, `make mc N=1000`), the fewest over every leaf drive (X1 and X4; a drive not in the report counts 0) | >= 1000 samples | 0 samples (LEV1_DOM_X4: 0; not in the report: LEV1_DOM_X4, LEV1_CD_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4) | `mc_least_samples`: reports/mc.md |
 | mc_energy_w | §6.4 | Share of the leaf drives whose energy per cycle in reports/mc.md gives mu + 3 sigma | >= 1 | 0 (0 of 10 cells; no energy mu+3sigma for LEV1_DOM, LEV1_CD, LEV2_DOM, LEV3_DOM, LEV3_CD, LEV1_DOM_X4, LEV1_CD_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4) | `mc_energy_w`: reports/mc.md |
 | mc_ci_samples | §6.4 | Samples per cell and output in CI's leaf Monte Carlo (out/mc/mc_ci.md, written by tests/test_timing_mc.py), the fewest over every leaf drive (a drive CI does not run counts 0) | >= 50 samples | 0 samples (LEV1_DOM_X4: 0; not in the report: LEV1_DOM_X4, LEV1_CD_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4) | `mc_least_samples`: out/mc/mc_ci.md |
 | liberty_ci_whole | §4.1 | Share of the committed row-cell Liberty (cell, input pin, corner) that CI regenerates (out/row/regen, written by tests/test_rowcells.py) | >= 1 | 0.5769 (45 of 78 (cell, input, corner); tt 19 of 26, ss 13 of 26, ff 13 of 26) | `liberty_regen_share`: views/lib, out/row/regen |
 | drive_cdl_by_hand | §2.7 | Sized drives whose CDL holds exactly the devices shapt.sizing writes from the layout's own Spec (a schematic derived from the layout) | <= 0 drives | 5 drives (5 of 5 drives: LEV1_DOM_X4, LEV1_CD_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4) | `drive_cdl_from_spec`: shapt/cells |
-| ci_time | §9.2 | .ci/run's wall time on the machine it ran on (out/ci/run.json to out/ci/run_end.json) | <= 60 min | 64.15 min (8 cores, J = 8) | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
-| ci_time_2core | §9.2 | .ci/run's wall time on a 2-core machine (measured only by a run whose machine has 2 cores) | <= 60 min | not measured: this run had 8 cores (J = 8) and took 64.2 min; the 2-core time is measured only by a run on 2 cores | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
+| ci_time | §9.2 | .ci/run's wall time on the machine it ran on (out/ci/run.json to out/ci/run_end.json) | <= 60 min | 60.33 min (8 cores, J = 8) | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
+| ci_time_2core | §9.2 | .ci/run's wall time on a 2-core machine (measured only by a run whose machine has 2 cores) | <= 60 min | not measured: this run had 8 cores (J = 8) and took 60.3 min; the 2-core time is measured only by a run on 2 cores | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
 | row_xor2_delay | §2.8 | XOR2_X1 worst arc / sg13g2_xor2_1 worst arc, Liberty tt, 0.04 ns slew, 8 fF | <= 1 | 1.314 (XOR2_X1 162.6 ps (A->Y cell_rise) / sg13g2_xor2_1 123.8 ps (B->X cell_rise when !A)) | `row_vs_kit`: views/lib/shapt_row_typ_1p20V_25C.lib, /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib |
 | gcd_area | §5.7 | The flow's gcd on SHAPT's row views (kit cells SHAPT replaces in DONT_USE) / the kit-only gcd, same run, standard-cell area (fillers and TAPs not counted; `make gcd`) | <= 1 | 1.052 (SHAPT 5876.8 um2 / kit 5588.4 um2) | `gcd_area_ratio`: out/gcd/result.json |
 | gcd_period | §5.7 | The flow's gcd on SHAPT's row views / the kit-only gcd, same run, achieved period (clock period - worst setup slack, OpenSTA on the routed parasitics), the worst corner of typ, slow, fast | <= 1 | 1.158 (typ: SHAPT 2.6646 ns / kit 2.3005 ns; typ 1.158, slow 1.082, fast 1.141) | `gcd_period_ratio`: out/gcd/result.json |
