@@ -119,8 +119,8 @@ def test_step_test_of_the_spine_bench():
     ci = ci_result()
     the = next(sp for sp in ci["spines"] if (sp["tree"], sp["net"]) == (ci["spine"]["tree"], ci["spine"]["net"]))
     r = S.figure(ci)["tt"]
-    lump = the["tap_wire_ff"] / the["buffers"]
-    full, half = (S.measure(S.BUFFER, 1, the["leaves"][:1], lump, "tt", S.OUT / "sim" / "tt" / f"spine-step{k}",
+    nb, leaves, lump = S.one_buffer_slice(the)
+    full, half = (S.measure(S.BUFFER, nb, leaves, lump, "tt", S.OUT / "sim" / "tt" / f"spine-step{k}",
                             steps=k * S.STEPS) for k in (1, 2))
     ramp = r["edge_in_ps"] * 1e-12 / 0.8
     tran = bench.tran(ramp, S.T_START + 2 * S.T_HOLD, S.STEPS)

@@ -212,6 +212,12 @@ def reducible(sp: dict) -> bool:
     return len(sp["leaves"]) == sp["buffers"] and len(set(sp["leaves"])) == 1
 
 
+def one_buffer_slice(sp: dict) -> tuple[int, list[str], float]:
+    """(buffers, leaves, lumped wire fF) of one buffer's slice: one buffer, one leaf and the
+    buffer's share of the wire over TAPs (the whole spine's exact reduction if reducible)."""
+    return 1, sp["leaves"][:1], sp["tap_wire_ff"] / sp["buffers"]
+
+
 # ------------------------------------------------------------------ the FO4 stage's edge
 def edge_10_90(t: list[float], v: list[float], vdd: float, rising: bool, after: float = 0.0) -> float:
     lo, hi = 0.1 * vdd, 0.9 * vdd
@@ -359,7 +365,7 @@ def run(corners=CORNERS, ci: bool = False) -> dict:
         cases = []
         sp = {**the, **load(the, c_um["c_per_um_ff"], cor)}
         if ci and reducible(sp):
-            cases.append(("spine", BUFFER, 1, sp["leaves"][:1], sp["tap_wire_ff"] / sp["buffers"], sp))
+            cases.append(("spine", BUFFER, *one_buffer_slice(sp), sp))
         else:
             cases.append(("spine", BUFFER, sp["buffers"], sp["leaves"], sp["tap_wire_ff"], sp))
         if not ci:
