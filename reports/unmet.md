@@ -2,7 +2,7 @@
 
 Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured results named in each row (read, never simulated here); each row names the section of the specification (`docs/spec.md`) it comes from. A figure leaves this list only when it is read and meets its goal; a missing product keeps its row as "not measured".
 
-## Figures not yet met (23 of 34)
+## Figures not yet met (22 of 34)
 
 | id | spec | figure | goal | measured now | where measured |
 |---|---|---|---|---|---|
@@ -16,15 +16,14 @@ Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured resu
 | mix_dom_energy | §3.3 | BK32_MIX / BK32_DOM energy per cycle, extracted, tt (the paper's Table III, Section 4, gives 0.58) | <= 0.65 | 0.7037 (1523.5 / 2165.1 (energy_fj)) | `tree_ratio`: out/results/trees.json |
 | mix_dom_area | §3.3 | BK32_MIX / BK32_DOM macro area, LEF SIZE (the paper's Table III, Section 4, gives 0.49) | <= 0.55 | 0.75 (171.84 x 11.34 / 171.84 x 15.12 um) | `lef_area_ratio`: views/lef/BK32_MIX.lef, views/lef/BK32_DOM.lef |
 | leaf_dyn_wire | §6.2 | Wire C of every dynamic node of every tree leaf, now / before the wiring change (9e10305), the worst node (Magic, frames) | <= 0.5 | 1.026 (LEV1_CD nP32: 6.01 fF / 5.86 fF) | `leaf_dyn_wire_ratio`: out/parasitics/parasitics.json, tests/cases/parasitics/before.json |
-| leaf_rated_fo4 | §2.4 | Each tree leaf drive's slowest output at its rated load (shapt.sizing) and the tree's input slew (footless leaves; footed ones take their operands in precharge), extracted, tt, in FO4 (tt); the slowest drive | <= 2 FO4 | 9.77 FO4 (LEV1_DOM GG at 3.04 fF, clock edge: 764.2 ps / FO4 78.2 ps) | `leaf_rated_fo4`: out/timing/leaf_rated.json, out/fo4/fo4.json |
+| leaf_rated_fo4 | §2.4 | Each tree leaf drive's slowest output at its rated load (shapt.sizing) and the tree's input slew (footless leaves; footed ones take their operands in precharge), extracted, tt, in FO4 (tt); the slowest drive | <= 2 FO4 | 9.771 FO4 (LEV1_DOM GG at 3.04 fF, clock edge: 764.3 ps / FO4 78.2 ps) | `leaf_rated_fo4`: out/timing/leaf_rated.json, out/fo4/fo4.json |
 | lev1_cd_mc | §6.4 | LEV1_CD failing samples in the mismatch Monte Carlo (1000 samples; the most on any output) | <= 0 samples | not measured: fewer than 1000 samples in reports/mc.md: {'GP': 200, 'GG': 200, 'E': 200} | `mc_fails`: reports/mc.md |
 | mc_full_samples | §6.4 | Samples per cell and output in the committed leaf Monte Carlo (reports/mc.md, `make mc N=1000`), the fewest over every leaf drive (X1 and X4; a drive not in the report counts 0) | >= 1000 samples | 0 samples (LEV1_DOM_X4: 0; not in the report: LEV1_DOM_X4, LEV1_CD_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4) | `mc_least_samples`: reports/mc.md |
 | mc_energy_w | §6.4 | Share of the leaf drives whose energy per cycle in reports/mc.md gives mu + 3 sigma | >= 1 | 0 (0 of 10 cells; no energy mu+3sigma for LEV1_DOM, LEV1_CD, LEV2_DOM, LEV3_DOM, LEV3_CD, LEV1_DOM_X4, LEV1_CD_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4) | `mc_energy_w`: reports/mc.md |
 | mc_ci_samples | §6.4 | Samples per cell and output in CI's leaf Monte Carlo (out/mc/mc_ci.md, written by tests/test_timing_mc.py), the fewest over every leaf drive (a drive CI does not run counts 0) | >= 50 samples | 0 samples (LEV1_DOM_X4: 0; not in the report: LEV1_DOM_X4, LEV1_CD_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4) | `mc_least_samples`: out/mc/mc_ci.md |
 | liberty_ci_whole | §4.1 | Share of the committed row-cell Liberty (cell, input pin, corner) that CI regenerates (out/row/regen, written by tests/test_rowcells.py) | >= 1 | 0.5769 (45 of 78 (cell, input, corner); tt 19 of 26, ss 13 of 26, ff 13 of 26) | `liberty_regen_share`: views/lib, out/row/regen |
 | drive_cdl_by_hand | §2.7 | Sized drives whose CDL holds exactly the devices shapt.sizing writes from the layout's own Spec (a schematic derived from the layout) | <= 0 drives | 5 drives (5 of 5 drives: LEV1_DOM_X4, LEV1_CD_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4) | `drive_cdl_from_spec`: shapt/cells |
-| ci_time | §9.2 | .ci/run's wall time on the machine it ran on (out/ci/run.json to out/ci/run_end.json) | <= 60 min | 60.33 min (8 cores, J = 8) | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
-| ci_time_2core | §9.2 | .ci/run's wall time on a 2-core machine (measured only by a run whose machine has 2 cores) | <= 60 min | not measured: this run had 8 cores (J = 8) and took 60.3 min; the 2-core time is measured only by a run on 2 cores | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
+| ci_time_2core | §9.2 | .ci/run's wall time on a 2-core machine (measured only by a run whose machine has 2 cores) | <= 60 min | not measured: this run had 8 cores (J = 8) and took 55.4 min; the 2-core time is measured only by a run on 2 cores | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
 | row_xor2_delay | §2.8 | XOR2_X1 worst arc / sg13g2_xor2_1 worst arc, Liberty tt, 0.04 ns slew, 8 fF | <= 1 | 1.314 (XOR2_X1 162.6 ps (A->Y cell_rise) / sg13g2_xor2_1 123.8 ps (B->X cell_rise when !A)) | `row_vs_kit`: views/lib/shapt_row_typ_1p20V_25C.lib, /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib |
 | gcd_area | §5.7 | The flow's gcd on SHAPT's row views (kit cells SHAPT replaces in DONT_USE) / the kit-only gcd, same run, standard-cell area (fillers and TAPs not counted; `make gcd`) | <= 1 | 1.052 (SHAPT 5876.8 um2 / kit 5588.4 um2) | `gcd_area_ratio`: out/gcd/result.json |
 | gcd_period | §5.7 | The flow's gcd on SHAPT's row views / the kit-only gcd, same run, achieved period (clock period - worst setup slack, OpenSTA on the routed parasitics), the worst corner of typ, slow, fast | <= 1 | 1.158 (typ: SHAPT 2.6646 ns / kit 2.3005 ns; typ 1.158, slow 1.082, fast 1.141) | `gcd_period_ratio`: out/gcd/result.json |
@@ -46,4 +45,4 @@ Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured resu
 | minmax_both_orders | §8.3 | Every worst, least or greatest value judged, reported or written to Liberty tested on unequal inputs in both orders |
 | independent_bench | §8.4 | The headline figure of every report recomputed in CI by a bench that shares no measuring code (kit FO4, each leaf's slowest output, BK32 worst carry and energy, the adder delay, a Monte Carlo mean and sigma, the kit adder's STA against ngspice) |
 
-Met: bk32_mix_sized_pre (7.556 FO4 (591.0 ps (c28) / FO4 78.2 ps)); bk32_mix_energy (1.524 pJ (1524 fJ)); inv_x1_fo4 (1.339 % (INV_X1 89.3 ps, FO4x 88.1 ps)); leaf_delay_before (0.9417 (LEV1_DOM GG: 706.3 ps / 750.0 ps)); leaves_pitch_matched (0 leaves (0 off the pitch)); clkbuf_drive (1.968 FO4 (CLKBUF_X4, 147.43 fF per buffer, ss: 238.7 ps / FO4 121.3 ps)); leaf_drives_mc (0 samples (LEV1_DOM_X4 GP: 0 of 50 (every row: >= 50))); tree_noise (0.06083 VDD (BK32_MIX post tt: 0.073 V on c16 (alternating))); row_xor2_area (1.125 (16.33 / 14.52 um2)); row_fa_delay (0.9725 (FA_X1 244.8 ps (B->S cell_rise) / kit 'xor2_nand' 251.7 ps (S rise))); row_fa_area (0.9655 (FA_X1 50.8 / kit 'xor2_nand' 52.62 um2)).
+Met: bk32_mix_sized_pre (7.556 FO4 (591.0 ps (c28) / FO4 78.2 ps)); bk32_mix_energy (1.524 pJ (1524 fJ)); inv_x1_fo4 (1.339 % (INV_X1 89.3 ps, FO4x 88.1 ps)); leaf_delay_before (0.9417 (LEV1_DOM GG: 706.3 ps / 750.0 ps)); leaves_pitch_matched (0 leaves (0 off the pitch)); clkbuf_drive (1.968 FO4 (CLKBUF_X4, 147.43 fF per buffer, ss: 238.7 ps / FO4 121.3 ps)); leaf_drives_mc (0 samples (LEV1_DOM_X4 GP: 0 of 50 (every row: >= 50))); tree_noise (0.06083 VDD (BK32_MIX post tt: 0.073 V on c16 (alternating))); ci_time (55.35 min (8 cores, J = 8)); row_xor2_area (1.125 (16.33 / 14.52 um2)); row_fa_delay (0.9725 (FA_X1 244.8 ps (B->S cell_rise) / kit 'xor2_nand' 251.7 ps (S rise))); row_fa_area (0.9655 (FA_X1 50.8 / kit 'xor2_nand' 52.62 um2)).
