@@ -15,6 +15,9 @@ export PDK := ihp-sg13g2
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 J ?= 2
 REGEN := out/regen
+# each step's wall and CPU seconds (its own and its children's: ngspice, magic, klayout, openroad),
+# a line per recipe command appended to out/ci/times.tsv: target, wall, user, system (docs/ci_time.md)
+TIMED = mkdir -p out/ci && /usr/bin/time -a -o out/ci/times.tsv -f '$@\t%e\t%U\t%S'
 # every tool the tests use (make setup names the missing ones in one line)
 TOOLS := ngspice magic netgen klayout iverilog vvp sta openroad yosys /opt/eda/bin/python
 export FLOW_HOME ?= /opt/orfs/flow
@@ -50,8 +53,8 @@ setup:
 
 # every cell (out/gds/CELL.gds, out/cdl/CELL.cdl), its tap frame (CELL_frame) and the abutment array
 gds:
-	$(PYTHON) -m shapt.build -j $(J)
-	$(PYTHON) -m shapt.macro --lef out/lef -j $(J)
+	$(TIMED) $(PYTHON) -m shapt.build -j $(J)
+	$(TIMED) $(PYTHON) -m shapt.macro --lef out/lef -j $(J)
 
 # the tiled trees' LEF into views/lef (committed; `make test` checks it equals out/lef)
 lef: gds
@@ -65,27 +68,27 @@ publish: lef
 	cp $(REGEN)/docs/template.md $(REGEN)/docs/template.png docs/
 
 drc: gds
-	$(PYTHON) -m shapt.flow drc -j $(J)
+	$(TIMED) $(PYTHON) -m shapt.flow drc -j $(J)
 
 lvs: gds
-	$(PYTHON) -m shapt.flow lvs -j $(J)
+	$(TIMED) $(PYTHON) -m shapt.flow lvs -j $(J)
 
 # abutment connectivity: every ordered pair of our cells, and each beside every kit neighbour,
 # in the four orientation pairs of a row, extracted (KLayout): no net but the rails joins
 # across the common edge (DRC cannot see a short between touching shapes) -> out/abutment/
 abutnets: gds
-	$(PYTHON) -m shapt.verify.abutnets
+	$(TIMED) $(PYTHON) -m shapt.verify.abutnets
 
 # pre-layout function check of every hand CDL at tt and ss against shapt/model.py
 func:
-	$(PYTHON) -m shapt.flow func -j $(J)
+	$(TIMED) $(PYTHON) -m shapt.flow func -j $(J)
 
 verilog:
-	$(PYTHON) -m shapt.views.verilog_check
+	$(TIMED) $(PYTHON) -m shapt.views.verilog_check
 
 # extracted (Magic, C) function check at tt and ss, and the keeper test, every cell
 post: gds
-	$(PYTHON) -m pytest -q tests/test_post.py -k "post_layout_function or keeper"
+	$(TIMED) $(PYTHON) -m pytest -q tests/test_post.py -k "post_layout_function or keeper"
 
 # the two 32-bit trees: schematic netlists and Verilog from shapt/tree.py; pre-layout and
 # extracted (tiled macro, Magic C) checks at tt/ss/ff, arrival order, a small tree Monte Carlo
@@ -94,8 +97,8 @@ NT ?= 4
 TREE_VECS ?= --random 1 --random-corners -1 --random-wide -1 --wide-corners tt --no-pre
 TREES_MD ?= $(REGEN)/reports/trees.md
 trees: gds
-	$(PYTHON) -m shapt.tree --views $(REGEN)/views/verilog
-	$(PYTHON) -m shapt.trees_report $(TREES_MD) --mc $(NT) -j $(J) $(TREE_VECS)
+	$(TIMED) $(PYTHON) -m shapt.tree --views $(REGEN)/views/verilog
+	$(TIMED) $(PYTHON) -m shapt.trees_report $(TREES_MD) --mc $(NT) -j $(J) $(TREE_VECS)
 
 # the committed reports/trees.md (tests/test_regen.py holds `make trees` against it)
 trees-full:
@@ -104,7 +107,7 @@ trees-full:
 # mismatch Monte Carlo of each extracted tree at 75 C (Fig. 10, Section 4, of *Design of high-speed
 # low-power parallel-prefix adder trees in nanometer technologies*): `make mc-trees N=200`
 mc-trees: gds
-	$(PYTHON) -m shapt.trees_report reports/trees_mc.md --mc-only --mc $(N) -j $(J)
+	$(TIMED) $(PYTHON) -m shapt.trees_report reports/trees_mc.md --mc-only --mc $(N) -j $(J)
 
 # per-cell delay / energy tables at tt and ss, 0.8 and 0.4 fF (extracted): `make timing`
 # writes the committed reports/cells_timing.md (every vector at every corner and load);
@@ -112,18 +115,18 @@ mc-trees: gds
 # other corner and load on the worst vectors found there, and writes out/timing/cells_timing.md,
 # which tests/test_timing_mc.py holds against the committed report
 timing: gds
-	$(PYTHON) -m shapt.sim.timing --full-loads -j $(J)
+	$(TIMED) $(PYTHON) -m shapt.sim.timing --full-loads -j $(J)
 
 timing-ci: gds
-	$(PYTHON) -m shapt.sim.timing --first-corner-vectors -j $(J)
+	$(TIMED) $(PYTHON) -m shapt.sim.timing --first-corner-vectors -j $(J)
 
 # the slew a footless leaf's data inputs see inside the extracted BK32_MIX (10-90 % rise, tt and
 # ss, about 1 min each): the committed tests/cases/tree_slew/BK32_MIX_{tt,ss}.json, the source
 # of shapt.sim.timing.TREE_SLEW (not in CI; tests/test_timing_slew.py holds the two equal)
 .PHONY: tree-slew
 tree-slew: gds
-	$(PYTHON) -m shapt.sim.tree_slew --corner tt
-	$(PYTHON) -m shapt.sim.tree_slew --corner ss
+	$(TIMED) $(PYTHON) -m shapt.sim.tree_slew --corner tt
+	$(TIMED) $(PYTHON) -m shapt.sim.tree_slew --corner ss
 
 # mismatch Monte Carlo of the extracted leaves: `make mc N=1000` writes the committed
 # reports/mc.md; a smaller N writes out/mc/mc_N.md and checks it against reports/mc.md
@@ -136,7 +139,7 @@ mc: gds
 MC_DRIVES = LEV1_DOM_X4,LEV1_CD_X4,LEV2_DOM_X4,LEV3_DOM_X4,LEV3_CD_X4
 .PHONY: mc-drives
 mc-drives: gds
-	$(PYTHON) -m shapt.sim.mc --n 50 -j $(J) --cells $(MC_DRIVES) --out reports/mc_drives.md
+	$(TIMED) $(PYTHON) -m shapt.sim.mc --n 50 -j $(J) --cells $(MC_DRIVES) --out reports/mc_drives.md
 
 # per-node parasitics (the specification §6.2): wire C (Magic, every frame) against gate + diffusion C (ngspice on
 # the hand CDL's devices), beside the committed before (tests/cases/parasitics/before.json) and the
@@ -145,10 +148,10 @@ mc-drives: gds
 # tests/test_parasitics.py holds within the report's stated tolerance
 .PHONY: parasitics parasitics-ci
 parasitics: gds
-	$(PYTHON) -m shapt.parasitics -j $(J)
+	$(TIMED) $(PYTHON) -m shapt.parasitics -j $(J)
 
 parasitics-ci: gds
-	$(PYTHON) -m shapt.parasitics -j $(J) --out $(REGEN)/reports/parasitics.md
+	$(TIMED) $(PYTHON) -m shapt.parasitics -j $(J) --out $(REGEN)/reports/parasitics.md
 
 # the specification's §3.3 figure bk32_mix_sized_pre: the BK32_MIX schematic with the wire loads
 # of today's extracted macro (Magic C of out/gds/BK32_MIX.gds, read at run time), each leaf in the drive its load needs (X1 / X4), beside the
@@ -160,11 +163,11 @@ parasitics-ci: gds
 CLKBUF ?= CLKBUF_X4
 .PHONY: sized-tree sized-tree-ci
 sized-tree: gds fo4
-	$(PYTHON) -m shapt.sim.tree_sized --corners tt ss --random 20 -j $(J) --clkbuf $(CLKBUF) \
+	$(TIMED) $(PYTHON) -m shapt.sim.tree_sized --corners tt ss --random 20 -j $(J) --clkbuf $(CLKBUF) \
 	    --json reports/tree_sized.json --report reports/tree_sized.md
 
 sized-tree-ci: gds fo4
-	$(PYTHON) -m shapt.sim.tree_sized --corners tt --random -2 --schematics sized -j $(J) --clkbuf $(CLKBUF) \
+	$(TIMED) $(PYTHON) -m shapt.sim.tree_sized --corners tt --random -2 --schematics sized -j $(J) --clkbuf $(CLKBUF) \
 	    --json out/tree_sized/tree_sized.json --report $(REGEN)/reports/tree_sized.md
 
 # CLKBUF_X4 on the sized trees' clock spine with the most load per buffer, against the kit FO4 (unmet
@@ -173,32 +176,32 @@ sized-tree-ci: gds fo4
 # out/spine/spine.json, the spine reduced to one buffer's share (about 1 min), which the unmet list reads
 .PHONY: spine spine-ci
 spine: gds fo4
-	$(PYTHON) -m shapt.sim.spine --json reports/clkbuf.json --report reports/clkbuf.md
+	$(TIMED) $(PYTHON) -m shapt.sim.spine --json reports/clkbuf.json --report reports/clkbuf.md
 
 spine-ci: gds fo4
-	$(PYTHON) -m shapt.sim.spine --ci --json out/spine/spine.json
+	$(TIMED) $(PYTHON) -m shapt.sim.spine --ci --json out/spine/spine.json
 
 # the yardstick: FO4 and FO4x of the kit's sg13g2_inv_1 per corner -> out/fo4/fo4.json
 fo4:
-	$(PYTHON) -m shapt.sim.fo4 -j $(J)
+	$(TIMED) $(PYTHON) -m shapt.sim.fo4 -j $(J)
 
 # the list of figures not yet met and items of the specification not built (docs/goals.yaml; the
 # specification §10): `make unmet`
 # writes the committed reports/unmet.md; `make unmet-ci` (CI, at its end) this run's list
 unmet:
-	$(PYTHON) -m shapt.unmet --goals docs/goals.yaml --out reports/unmet.md
+	$(TIMED) $(PYTHON) -m shapt.unmet --goals docs/goals.yaml --out reports/unmet.md
 
 unmet-ci:
 	@$(PYTHON) -m shapt.unmet --goals docs/goals.yaml --out $(REGEN)/reports/unmet.md >/dev/null
 	@cat $(REGEN)/reports/unmet.md
 
 report: drc lvs func
-	$(PYTHON) -m shapt.report $(REGEN)/reports/cells.md
+	$(TIMED) $(PYTHON) -m shapt.report $(REGEN)/reports/cells.md
 
 # docs/template.md with its picture rendered from a generated cell
 docs: gds
-	$(PYTHON) -m shapt.docs $(REGEN)/docs/template.md
-	$(KLAYOUT) -zz -rd gds=out/gds/DOM_OR2_frame.gds -rd cell=DOM_OR2_frame -rd png=$(REGEN)/docs/template.png \
+	$(TIMED) $(PYTHON) -m shapt.docs $(REGEN)/docs/template.md
+	$(TIMED) $(KLAYOUT) -zz -rd gds=out/gds/DOM_OR2_frame.gds -rd cell=DOM_OR2_frame -rd png=$(REGEN)/docs/template.png \
 	    -rd lyp=$(LYP) -rd w=1100 -rd h=760 -r scripts/render_png.py
 
 # `make test`: the CI-sized products (`make all` with timing-ci for timing, and the two
@@ -206,7 +209,7 @@ docs: gds
 # idle stretches fill), then the tests in J pytest workers (one test file per worker)
 test:
 	$(MAKE) --no-print-directory -j $(J) -O ci-products
-	$(PYTHON) -m pytest -q -n $(J) --dist loadfile --durations=15 tests
+	$(TIMED) $(PYTHON) -m pytest -q -n $(J) --dist loadfile --durations=20 --durations-min=0 tests
 
 ci-products: $(CI_PRODUCTS)
 
@@ -260,7 +263,7 @@ kpex: gds setup-kpex
 ADDER_MAP_FILE := $(CURDIR)/views/yosys/shapt_adders.v
 .PHONY: adder-map
 adder-map:
-	$(PYTHON) -m shapt.views.adder_map --map $(ADDER_MAP_FILE)
+	$(TIMED) $(PYTHON) -m shapt.views.adder_map --map $(ADDER_MAP_FILE)
 
 # row cells (the specification §2.6, §4): LEF, Liberty at tt/ss/ff (ngspice on the extracted cells) and the
 # Verilog check; the OpenROAD block on them (kit DRC + LVS of its GDS, about 7 min on
@@ -269,12 +272,12 @@ adder-map:
 .PHONY: rowviews rowblock rowreport
 ROW_SIM = INV_X1 INV_X2 INV_X4 CLKBUF XOR2_X1 XOR2_X2 CSEL4 FA_X1 FA_X2 BUF_X1 BUF_X2 BUF_X4 BUF_X8
 rowviews: gds
-	$(PYTHON) -m shapt.views.lef
-	$(PYTHON) -m shapt.views.liberty -j $(J)
-	$(PYTHON) -m shapt.views.verilog_check $(ROW_SIM)
+	$(TIMED) $(PYTHON) -m shapt.views.lef
+	$(TIMED) $(PYTHON) -m shapt.views.liberty -j $(J)
+	$(TIMED) $(PYTHON) -m shapt.views.verilog_check $(ROW_SIM)
 
 rowblock: gds
-	$(PYTHON) -m shapt.rowblock -j $(J)
+	$(TIMED) $(PYTHON) -m shapt.rowblock -j $(J)
 
 # the flow's own gcd (config, SDC, Verilog read from $FLOW_HOME at run time) on SHAPT's row
 # views beside the kit-only gcd, in one run (blocks/gcd, shapt/gcdblock.py): both flows, kit
@@ -282,11 +285,11 @@ rowblock: gds
 # out/gcd/result.json (tests/test_gcdblock.py; unmet rows gcd_area, gcd_period, gcd_power)
 .PHONY: gcd
 gcd: gds
-	$(PYTHON) -m shapt.gcdblock -j $(J)
+	$(TIMED) $(PYTHON) -m shapt.gcdblock -j $(J)
 
 ROWCELLS_MD ?= $(REGEN)/reports/rowcells.md
 rowreport: drc lvs func rowblock
-	$(PYTHON) -m shapt.rowreport $(ROWCELLS_MD)
+	$(TIMED) $(PYTHON) -m shapt.rowreport $(ROWCELLS_MD)
 
 # the specification §2.8: XOR2, FA and the data buffers against the kit's cells from the two
 # Liberty files alone (the committed views/lib and the kit's sg13g2_stdcell lib; nothing
@@ -295,7 +298,7 @@ rowreport: drc lvs func rowblock
 .PHONY: rowvskit
 ROWVSKIT_MD ?= $(REGEN)/reports/row_vs_kit.md
 rowvskit:
-	$(PYTHON) -m shapt.views.kitcompare $(ROWVSKIT_MD)
+	$(TIMED) $(PYTHON) -m shapt.views.kitcompare $(ROWVSKIT_MD)
 
 # the kit side of the specification's §6.5: a 32-bit adder from sg13g2_stdcell alone (ORFS, blocks/kitadder),
 # STA / ngspice / FO4 / kit DRC + LVS -> out/compare/kitadder.json, then its tests.
@@ -304,7 +307,7 @@ rowvskit:
 KITADDER_ARGS ?=
 .PHONY: kitadder
 kitadder:
-	$(PYTHON) -m shapt.compare.kitadder --cores $(J) $(KITADDER_ARGS)
+	$(TIMED) $(PYTHON) -m shapt.compare.kitadder --cores $(J) $(KITADDER_ARGS)
 	KITADDER_JSON=out/compare/kitadder.json $(PYTHON) -m pytest -q tests/test_kitadder.py
 
 # the specification §6.5: the SHAPT 32-bit adder (BK32_MIX macro + row-cell sum stage) beside the kit's
@@ -318,14 +321,14 @@ COMPARE_CORES ?= $(J)
 .PHONY: compare compare-ci
 KIT_JSON ?= tests/fixtures/kitadder/kitadder.json
 compare: gds
-	$(PYTHON) -m shapt.compare.run --cores $(COMPARE_CORES) --kit-json $(KIT_JSON)
-	$(PYTHON) -m pytest -q tests/test_compare.py
+	$(TIMED) $(PYTHON) -m shapt.compare.run --cores $(COMPARE_CORES) --kit-json $(KIT_JSON)
+	$(TIMED) $(PYTHON) -m pytest -q tests/test_compare.py
 
 # compare-ci in two steps: the block and the ngspice runs (in `make test` beside the
 # trees, not after them), then the report, after `trees` in `make test`
 .PHONY: compare-ci-run
 compare-ci-run: gds
-	$(PYTHON) -m shapt.compare.run --ci --cores $(COMPARE_CORES) --measure-only
+	$(TIMED) $(PYTHON) -m shapt.compare.run --ci --cores $(COMPARE_CORES) --measure-only
 
 compare-ci: compare-ci-run
-	$(PYTHON) -m shapt.compare.run --ci --report-only
+	$(TIMED) $(PYTHON) -m shapt.compare.run --ci --report-only
