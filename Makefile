@@ -213,10 +213,14 @@ test:
 
 ci-products: $(CI_PRODUCTS)
 
-# the full runs behind the committed simulated reports (hours; `make publish` first for the
-# deterministic ones): trees, cell timing, leaf Monte Carlo, the adder comparison (after the
+# the full runs behind the committed simulated reports (`make publish` first for the
+# deterministic ones; out/ci/reports_run.json and reports_end.json time it for the unmet list's
+# reports_time, docs/spec.md §9.3): trees, cell timing, leaf Monte Carlo, the adder comparison (after the
 # kit adder), row cells, kpex, parasitics, the sized tree, and last the unmet list from their numbers
-reports: publish
+reports:
+	mkdir -p out/ci && printf '{"start_epoch": %d, "nproc": %d, "j": %d}\n' "$$(date +%s)" "$$(nproc)" "$(J)" > out/ci/reports_run.json
+	rm -f out/ci/reports_end.json
+	$(MAKE) publish
 	$(MAKE) trees-full
 	$(MAKE) timing
 	$(MAKE) mc N=1000
@@ -228,6 +232,7 @@ reports: publish
 	$(MAKE) parasitics
 	$(MAKE) sized-tree
 	$(MAKE) spine
+	printf '{"end_epoch": %d}\n' "$$(date +%s)" > out/ci/reports_end.json
 	$(MAKE) fo4 unmet
 ifneq ($(filter ci-products all,$(or $(MAKECMDGOALS),all)),)
 compare-ci: trees fo4     # the report's tree-alone rows read out/results/trees.json
@@ -283,9 +288,14 @@ rowblock: gds
 # views beside the kit-only gcd, in one run (blocks/gcd, shapt/gcdblock.py): both flows, kit
 # DRC + LVS of both, SHAPT cells counted, area, achieved period at typ/slow/fast, power ->
 # out/gcd/result.json (tests/test_gcdblock.py; unmet rows gcd_area, gcd_period, gcd_power)
-.PHONY: gcd
+.PHONY: gcd gcd-kit
 gcd: gds
 	$(TIMED) $(PYTHON) -m shapt.gcdblock -j $(J)
+
+# the kit-only gcd alone, once per kit and tool version: the committed tests/cases/gcd/kit.json with
+# the versions it was made with (`make gcd` stops, naming them, when the installed ones differ)
+gcd-kit: gds
+	$(TIMED) $(PYTHON) -m shapt.gcdblock --kit-only -j $(J)
 
 ROWCELLS_MD ?= $(REGEN)/reports/rowcells.md
 rowreport: drc lvs func rowblock

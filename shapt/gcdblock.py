@@ -8,10 +8,19 @@ $FLOW_HOME at run time -- built twice in one run and measured side by side:
   setting SHAPT_BUFFERS, empty while SHAPT has no data buffer).
 
     python3 -m shapt.gcdblock [-j N] [--stage all|flow|measure]
+    python3 -m shapt.gcdblock --kit-only [-j N]      # make gcd-kit: tests/cases/gcd/kit.json
+
+The kit-only variant depends on nothing of SHAPT's cells, so it is made once per kit and
+tool version (``make gcd-kit``, ``--kit-only``) into the committed tests/cases/gcd/kit.json
+with the versions it was made with (``versions``: each tool's own version line, a hash of
+the kit's standard cells and KLayout decks, of the flow's platform and gcd design and of
+blocks/gcd/kit.mk).  ``make gcd`` runs the SHAPT variant and takes the kit variant from that
+file only when every version there equals the installed one (``check_versions``; a
+mismatch stops the run naming it: run `make gcd-kit`).
 
 1. out/gcd/shapt_row.gds + masters.cdl (shapt.rowblock.write_inputs).
-2. ORFS in $FLOW_HOME for each variant (WORK_HOME out/gcd/kit, out/gcd/shapt) to 6_final.gds
-   and 6_final.cdl, both at once (the second on a jobserver slot), each NUM_CORES = half of J.
+2. ORFS in $FLOW_HOME for the variant (WORK_HOME out/gcd/kit or out/gcd/shapt) to 6_final.gds
+   and 6_final.cdl, NUM_CORES = half of J (as when both variants ran side by side).
 3. On each 6_final.gds: kit run_drc.py --no_density, every other rule (shapt.verify.drc, as
    shapt.rowblock); kit run_lvs.py deep against 6_final.cdl with every row-cell instance
    expanded into its devices (shapt.rowblock.lvs_reference) + the platform's cell CDL.
@@ -27,6 +36,7 @@ failure or unparsed report stops the run with one line naming it.
 from __future__ import annotations
 
 import argparse
+import hashlib
 import json
 import math
 import os
@@ -54,6 +64,7 @@ ROW_LIB = {"typ": "shapt_row_typ_1p20V_25C", "slow": "shapt_row_slow_1p08V_125C"
            "fast": "shapt_row_fast_1p32V_m40C"}
 POWER_CORNER = "typ"
 STA_DIGITS = 4              # decimals of the slacks OpenSTA prints (ns)
+KIT_CASE = ROOT / "tests" / "cases" / "gcd" / "kit.json"
 # the flow's own steps are not bounded by count; a hung tool stops the run with an error
 FLOW_TIMEOUT = 5400
 STA_TIMEOUT = 900
@@ -428,6 +439,74 @@ def run_sta(variant: str, corner: str, out: Path = OUT) -> dict:
     return res
 
 
+# ---------------------------------------------------------------- the kit variant, once per version
+def tree_hash(*roots: Path) -> str:
+    """sha256 over every file under roots (sorted paths relative to their root, and contents;
+    Python's byte-code caches left out: a tool that imports the kit's scripts writes them)."""
+    h = hashlib.sha256()
+    for root in roots:
+        if not root.exists():
+            raise GcdError(f"not found: {root}")
+        files = [root] if root.is_file() else sorted(
+            f for f in root.rglob("*") if f.is_file() and "__pycache__" not in f.parts and f.suffix != ".pyc")
+        for f in files:
+            h.update(str(f.relative_to(root.parent if root.is_file() else root)).encode() + b"\0")
+            h.update(hashlib.sha256(f.read_bytes()).digest())
+    return h.hexdigest()
+
+
+def tool_version(cmd: list[str]) -> str:
+    """The first line a tool prints of its own version."""
+    try:
+        p = subprocess.run(cmd, capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as e:
+        raise GcdError(f"{cmd[0]}: no version ({e})") from None
+    line = (p.stdout.strip() or p.stderr.strip()).splitlines()
+    if p.returncode != 0 or not line:
+        raise GcdError(f"{' '.join(cmd)}: no version (rc={p.returncode})")
+    return line[0].strip()
+
+
+def versions() -> dict:
+    """What the kit-only variant's figures depend on, as installed now."""
+    from .pdk import PdkError, pdk_root
+    try:
+        kit = pdk_root()
+    except PdkError as e:
+        raise GcdError(str(e)) from None
+    design = rowblock.flow_home() / "designs"
+    return {"openroad": tool_version(["openroad", "-version"]), "yosys": tool_version(["yosys", "-V"]),
+            "klayout": tool_version(["klayout", "-v"]), "sta": tool_version(["sta", "-version"]),
+            "kit_stdcell": tree_hash(kit / "libs.ref" / "sg13g2_stdcell"),
+            "kit_klayout_tech": tree_hash(kit / "libs.tech" / "klayout"),
+            "flow_platform": tree_hash(platform_dir()),
+            "flow_gcd": tree_hash(design / PLATFORM / DESIGN, design / "src" / DESIGN),
+            "kit_mk": tree_hash(BLOCK / "kit.mk")}
+
+
+def check_versions(made: dict, now: dict) -> None:
+    """Stop, naming them, when the kit variant was made with other versions than installed."""
+    bad = [k for k in sorted(set(made) | set(now)) if made.get(k) != now.get(k)]
+    if bad:
+        raise GcdError(f"{KIT_CASE.relative_to(ROOT)} was made with other versions of "
+                       + ", ".join(f"{k} ({made.get(k)!r}, installed {now.get(k)!r})" for k in bad)
+                       + ": run `make gcd-kit`")
+
+
+def load_kit(path: Path = KIT_CASE) -> dict:
+    """The kit variant of the committed case, its versions checked against the installed ones."""
+    if not Path(path).is_file():
+        raise GcdError(f"{path} missing: run `make gcd-kit`")
+    try:
+        case = json.loads(Path(path).read_text())
+    except json.JSONDecodeError as e:
+        raise GcdError(f"{path}: not JSON ({e.msg}, line {e.lineno})") from None
+    if not isinstance(case, dict) or not isinstance(case.get("kit"), dict) or not isinstance(case.get("versions"), dict):
+        raise GcdError(f"{path}: not a kit-variant case (no kit or versions)")
+    check_versions(case["versions"], versions())
+    return case
+
+
 # ---------------------------------------------------------------- one variant's figures
 def measure(variant: str, out: Path = OUT) -> dict:
     from . import cells
@@ -517,6 +596,8 @@ def main(argv=None) -> int:
     ap.add_argument("-j", type=int, default=2)
     ap.add_argument("--stage", default="all", choices=["all", "flow", "measure"],
                     help="flow: the two flows only; measure: checks and figures on the flows there")
+    ap.add_argument("--kit-only", action="store_true",
+                    help="the kit-only variant alone, into tests/cases/gcd/kit.json with its versions (make gcd-kit)")
     ap.add_argument("--buffers", default=None,
                     help="SHAPT's data buffers, smallest first (default: blocks/gcd/config.mk's SHAPT_BUFFERS)")
     a = ap.parse_args(argv)
@@ -537,15 +618,19 @@ def run(a) -> int:
     if hasattr(os, "sched_setaffinity"):
         os.sched_setaffinity(0, sorted(os.sched_getaffinity(0))[:a.j])
     buffers = a.buffers.split() if a.buffers is not None else None
+    run_variants = ["kit"] if a.kit_only else ["shapt"]
+    case = None if a.kit_only else load_kit()       # a version mismatch stops here, before the flow
     if a.stage in ("all", "flow"):
         OUT.mkdir(parents=True, exist_ok=True)
         t0 = time.monotonic()
         rowblock.write_inputs(OUT)
         inputs_seconds = round(time.monotonic() - t0, 1)
-        check_buffers(flow_setting("shapt", "SHAPT_BUFFERS", buffers) if buffers is None else buffers)
+        if not a.kit_only:
+            check_buffers(flow_setting("shapt", "SHAPT_BUFFERS", buffers) if buffers is None else buffers)
         t0 = time.monotonic()
-        cores = max(1, -(-a.j // 2))
-        jobs.pmap(lambda v: run_flow(v, cores, buffers), list(VARIANTS), a.j)
+        cores = max(1, -(-a.j // 2))      # each flow's NUM_CORES as when both ran side by side
+        for v in run_variants:
+            run_flow(v, cores, buffers)
         flows_seconds = round(time.monotonic() - t0, 1)
         if a.stage == "flow":
             return 0
@@ -554,15 +639,24 @@ def run(a) -> int:
            "shipped_config": str(shipped_config()), "commit": commit, "jobs": a.j,
            "corners": {c: [kit_lib(c).name, row_lib(c).name] for c in CORNERS}, "power_corner": POWER_CORNER,
            "spef": "the flow's OpenRCX 6_final.spef (one RC corner, platform rcx_patterns.rules) at every corner"}
-    variants = {v: measure(v) for v in VARIANTS}
-    checks = [(v, k) for v in VARIANTS for k in ("drc", "lvs")]
+    variants = {v: measure(v) for v in run_variants}
+    checks = [(v, k) for v in run_variants for k in ("drc", "lvs")]
     got = jobs.pmap(_check, checks, a.j, processes=True)
     for (v, k), r in zip(checks, got):
         variants[v][k] = r
-    runs = [(v, c) for v in VARIANTS for c in CORNERS]
+    runs = [(v, c) for v in run_variants for c in CORNERS]
     got = jobs.pmap(lambda vc: run_sta(*vc), runs, a.j)
     for (v, c), r in zip(runs, got):
         variants[v].setdefault("sta", {})[c] = r
+    if a.kit_only:
+        KIT_CASE.parent.mkdir(parents=True, exist_ok=True)
+        write_json(KIT_CASE, {"made_by": "make gcd-kit (python3 -m shapt.gcdblock --kit-only)", "commit": commit,
+                              "versions": versions(), "kit": variants["kit"]})
+        print(f"wrote {KIT_CASE.relative_to(ROOT)}")
+        return 0
+    variants["kit"] = case["kit"]
+    res["kit_case"] = {"file": str(KIT_CASE.relative_to(ROOT)), "commit": case.get("commit"),
+                       "versions": case["versions"]}
     res["variants"] = variants
     amap = flow_setting("shapt", "ADDER_MAP_FILE", buffers)
     mapped = map_cells(Path(amap[0]).read_text()) if amap else []

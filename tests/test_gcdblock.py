@@ -382,3 +382,62 @@ def test_measure_without_a_flow_fails(tmp_path):
         gcdblock.measure("kit", tmp_path)
     with pytest.raises(GcdError, match="6_final.v missing"):
         gcdblock.sta_script("kit", "typ", tmp_path)
+
+
+# ---------------------------------------------------------------- the kit variant, once per version
+def test_kit_case_was_made_with_the_installed_versions():
+    """tests/cases/gcd/kit.json (`make gcd-kit`): every version it names equals the installed
+    one, else `make gcd` would take figures made with other tools or another kit."""
+    require_product(gcdblock.KIT_CASE, "make gcd-kit")
+    case = gcdblock.load_kit()          # raises, naming the versions, on a mismatch
+    assert set(case["versions"]) == set(gcdblock.versions())
+    assert case["kit"]["lvs"]["match"] is True and case["kit"]["drc"]["errors"] == 0
+
+
+def test_gcd_run_took_the_kit_variant_from_the_case():
+    r = _result()
+    case = json.loads(gcdblock.KIT_CASE.read_text())
+    assert r["kit_case"]["versions"] == case["versions"] == gcdblock.versions()
+    assert r["variants"]["kit"] == case["kit"]
+
+
+@pytest.mark.parametrize("key", ["openroad", "kit_stdcell", "flow_platform", "kit_mk"])
+def test_check_versions_one_version_past(key):
+    """One version changed (a tool, the kit, the flow's platform, the kit-only config) stops
+    the run naming it; the same versions pass."""
+    now = {"openroad": "26Q2", "yosys": "Yosys 0.69", "klayout": "KLayout 0.30.8", "sta": "3.1.0",
+           "kit_stdcell": "a" * 64, "kit_klayout_tech": "b" * 64, "flow_platform": "c" * 64,
+           "flow_gcd": "d" * 64, "kit_mk": "e" * 64}
+    gcdblock.check_versions(dict(now), now)
+    made = dict(now, **{key: now[key][:-1] + "0"})
+    with pytest.raises(GcdError, match=f"{key} .*make gcd-kit"):
+        gcdblock.check_versions(made, now)
+    less = {k: v for k, v in now.items() if k != key}
+    with pytest.raises(GcdError, match=key):
+        gcdblock.check_versions(less, now)
+
+
+def test_load_kit_missing_or_garbled(tmp_path):
+    with pytest.raises(GcdError, match="missing"):
+        gcdblock.load_kit(tmp_path / "kit.json")
+    f = tmp_path / "kit.json"
+    f.write_text('{"kit": {')
+    with pytest.raises(GcdError, match="not JSON"):
+        gcdblock.load_kit(f)
+    f.write_text('{"kit": {}}')
+    with pytest.raises(GcdError, match="no kit or versions"):
+        gcdblock.load_kit(f)
+
+
+def test_tree_hash_sees_a_changed_byte(tmp_path):
+    (tmp_path / "d").mkdir()
+    (tmp_path / "d" / "f.lib").write_text("cell (x) { }")
+    (tmp_path / "d" / "__pycache__").mkdir()
+    (tmp_path / "d" / "__pycache__" / "m.pyc").write_bytes(b"1")
+    h = gcdblock.tree_hash(tmp_path / "d")
+    (tmp_path / "d" / "__pycache__" / "m.pyc").write_bytes(b"2")      # a byte-code cache: not counted
+    assert gcdblock.tree_hash(tmp_path / "d") == h
+    (tmp_path / "d" / "f.lib").write_text("cell (y) { }")
+    assert gcdblock.tree_hash(tmp_path / "d") != h
+    with pytest.raises(GcdError, match="not found"):
+        gcdblock.tree_hash(tmp_path / "nothing")

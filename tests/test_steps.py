@@ -19,10 +19,12 @@ timeout raises bench.SimTimeout instead of becoming failed samples.
 from __future__ import annotations
 
 import inspect
+import json
 import time
 from pathlib import Path
 
 import pytest
+from conftest import require_product
 
 from shapt.sim import bench, mc, timing, tree as tree_sim, tree_post
 
@@ -109,12 +111,34 @@ def _tree_arrivals(steps: float, name: str = "BK32_MIX", tstep: float | None = N
     return r.arrival_ps, _deck_tran(bench.OUT_DIR / "tree" / name / f"tt-{tag}" / "deck.sp")
 
 
+def _trees_run(name: str):
+    """(arrivals on the critical vector, the deck's tran line) of `make trees`' own extracted run
+    of the tree at tt (its first vector is the critical one, after the same start: the arrivals
+    are those of a run of that vector alone), read instead of run again."""
+    from shapt import trees_report
+    res = require_product(ROOT / trees_report.RESULTS, "make trees")
+    run = next((x for x in json.loads(res.read_text())["runs"]
+                if (x["kind"], x["tree"], x["corner"]) == ("post", name, "tt")), None)
+    if run is None or not run["ok"]:
+        pytest.fail(f"{trees_report.RESULTS}: no good extracted {name} run at tt", pytrace=False)
+    return run["arrival_ps"], _deck_tran(bench.OUT_DIR / "tree" / name / "tt-extracted" / "deck.sp")
+
+
 def test_tree_step():
-    """tree.py at T_EDGE/5 and T_EDGE/10: the step test passes (every carry within 1 %)."""
+    """tree.py at T_EDGE/5 (`make trees`' run) and T_EDGE/10: the step test passes (every
+    carry within 1 %)."""
     start = time.monotonic()
-    (d, line), (d_half, _) = _tree_arrivals(bench.STEPS_PER_EDGE), _tree_arrivals(HALF)
+    (d, line), (d_half, _) = _trees_run("BK32_MIX"), _tree_arrivals(HALF)
     _report("tree BK32_MIX", d, d_half, time.monotonic() - start)
     assert bench.step_test(line, tree_sim.T_EDGE, d, d_half) == []
+
+
+def test_tree_product_is_the_critical_vector_alone():
+    """`make trees`' first period equals a run of the critical vector alone (the step tests
+    read it instead of running it): BK32_DOM, every carry within 0.1 ps."""
+    (d, _), (alone, _) = _trees_run("BK32_DOM"), _tree_arrivals(bench.STEPS_PER_EDGE, "BK32_DOM")
+    assert d.keys() == alone.keys() and d
+    assert all(abs(d[k] - alone[k]) <= 0.1 for k in d), {k: (d[k], alone[k]) for k in d}
 
 
 def test_tree_old_step_fails():
@@ -126,9 +150,9 @@ def test_tree_old_step_fails():
     start = time.monotonic()
     (d, line), (d_half, _) = (_tree_arrivals(old, "BK32_DOM", OLD_TREE_TSTEP),
                               _tree_arrivals(2 * old, "BK32_DOM", OLD_TREE_TSTEP))
-    fine, fine_line = _tree_arrivals(bench.STEPS_PER_EDGE, "BK32_DOM")
+    fine, fine_line = _trees_run("BK32_DOM")
     _report("tree BK32_DOM, old step against T_EDGE/5", d, fine, time.monotonic() - start)
-    assert line == "tran 1e-11 1e-08 0 5e-10"
+    assert line == f"tran 1e-11 {tree_post.bench_cycle('BK32_DOM', 'tt'):g} 0 5e-10"
     bad = bench.step_test(line, tree_sim.T_EDGE, d, d_half)
     assert bad and bad[0].startswith("maximum step 500 ps"), bad
     assert bench.step_test(fine_line, tree_sim.T_EDGE, fine, fine) == []

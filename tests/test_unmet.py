@@ -261,6 +261,15 @@ def set_ci_time(case, seconds, nproc=2):
     (case / "run_end.json").write_text(json.dumps({"end_epoch": d["start_epoch"] + seconds}))
 
 
+def set_reports_time(case, seconds, nproc=8):
+    """`make reports`' own start (reports_run.json) and end (reports_end.json)."""
+    f = case / "reports_run.json"
+    d = json.loads(f.read_text())
+    d["nproc"] = nproc
+    f.write_text(json.dumps(d))
+    (case / "reports_end.json").write_text(json.dumps({"end_epoch": d["start_epoch"] + seconds}))
+
+
 def set_gcd(case, variant, figure, value, corner="typ"):
     """A figure of the case's gcd result (result.json: both blocks 3000 um2, 2.3 ns at every
     corner, 1.5 mW at typ)."""
@@ -352,7 +361,14 @@ EDGES = {
                 lambda c: set_ci_time(c, 3606, nproc=8)),
     "ci_time_2core": (lambda c: set_ci_time(c, 3600),                   # 60 min on 2 cores
                       lambda c: set_ci_time(c, 3606)),
+    "ci_time_8core": (lambda c: set_ci_time(c, 1200, nproc=8),          # 20 min on 8 cores
+                      lambda c: set_ci_time(c, 1206, nproc=8)),
+    "reports_time": (lambda c: set_reports_time(c, 5400),               # make reports: 90 min on 8 cores
+                     lambda c: set_reports_time(c, 5406)),
 }
+# a case is one CI run on one machine (2 cores): the time goals of another machine are
+# measured only by their edge cases
+OTHER_MACHINE = {"ci_time_8core"}
 UNBUILT = {"tree_liberty",
            "liberty_signoff", "liberty_independent_bench", "lvs_size_port_faults",
            "block_constraints", "fault_opens", "checks_fail_closed", "one_solver_setting", "gates_just_past",
@@ -361,12 +377,13 @@ UNBUILT = {"tree_liberty",
 
 def test_case_meets_every_goal_and_lists_the_unbuilt(case):
     rs = rows(case)
-    assert unmet_ids(rs) == set(), {i: rs[i].measured for i in unmet_ids(rs)}
+    assert unmet_ids(rs) == OTHER_MACHINE, {i: rs[i].measured for i in unmet_ids(rs)}
+    assert all(rs[i].measured.startswith("not measured: this run had 2 cores") for i in OTHER_MACHINE)
     assert {i for i, r in rs.items() if not r.goal.built} == UNBUILT
     out = case / "unmet.md"
     assert unmet.main(["--goals", str(case_goals(case)), "--out", str(out)]) == 0
     text = out.read_text()
-    assert f"## Figures not yet met (0 of {len(EDGES)})" in text
+    assert f"## Figures not yet met ({len(OTHER_MACHINE)} of {len(EDGES)})" in text
     assert all(f"| {i} | {rs[i].goal.spec} |" in text for i in UNBUILT)
 
 
@@ -395,7 +412,7 @@ def test_unmeetable_goal_keeps_its_row(case):
     goal = next(e for e in entries if e["id"] == "bk32_mix_energy")
     goal["goal"]["value"] = -1.0                # no energy is below it
     rs = rows(case, entries)
-    assert unmet_ids(rs) == {"bk32_mix_energy"}
+    assert unmet_ids(rs) == {"bk32_mix_energy"} | OTHER_MACHINE
     assert rs["bk32_mix_energy"].measured.startswith("2.6 pJ")
 
 
@@ -404,7 +421,7 @@ def test_missing_measurement_is_not_measured(case):
     rs = rows(case)
     tree_goals = {i for i, r in rs.items() if r.goal.built and "trees" in r.goal.files}
     assert len(tree_goals) == 8
-    assert unmet_ids(rs) == tree_goals
+    assert unmet_ids(rs) == tree_goals | OTHER_MACHINE
     for i in tree_goals:
         assert rs[i].measured == f"not measured: {case / 'trees.json'} missing"
 
@@ -421,7 +438,7 @@ def test_fo4_missing_keeps_fo4_rows(case):
     (case / "fo4.json").unlink()
     assert unmet_ids(rows(case)) == {"bk32_mix_delay_tt", "bk32_dom_delay_tt", "bk32_mix_delay_ss",
                                      "bk32_dom_delay_ss", "inv_x1_fo4", "leaf_rated_fo4",
-                                     "bk32_mix_sized_pre", "clkbuf_drive"}
+                                     "bk32_mix_sized_pre", "clkbuf_drive"} | OTHER_MACHINE
 
 
 def test_leaf_rated_needs_every_leaf_drive(case):

@@ -180,8 +180,7 @@ def markdown(res: dict) -> str:
                      f"{_f(lk.get('precharge_nw'), 1)} / {_f(lk.get('evaluate_nw'), 1)} | {run['seconds']:.0f} |")
     L += ["", "ngspice solver per run: " + "; ".join(
         f"{v} {c}: {run.get('solver', 'method=gear klu')}" for v, d in res.get("shapt", {}).items()
-        for c, run in d["runs"].items()) + " (the first of `method=gear klu`, `method=gear`, "
-        "`method=gear reltol=1e-4 rshunt=1e10` that completes; the last is shapt/sim/tree.py's fallback).", ""]
+        for c, run in d["runs"].items()) + " (the adder benches' one setting, `shapt/compare/shapt_sim.py` SOLVER).", ""]
     L += ["", "Icarus (the Verilog models: the adder over `shapt_cells.v`, `shapt_row.v`, `BK32_*.v` and the kit's "
           "cell models): " + ", ".join(f"{_run.adder.top_name(v)} {x['vectors']} vectors, {x['mismatches']} mismatches"
                                           f"{'' if x['committed_equals_generated'] else ' (COMMITTED VIEW DIFFERS)'}"

@@ -329,7 +329,7 @@ def _deck(netlist: Path, corner: str, vecs, period: float, save: list[str],
                 (t0 + period + T_EDGE, 0.0)]
     tstop = len(vecs) * period
     L = [f"* SHAPT adder, corner {corner}", f".lib cornerMOSlv.lib {cor.lib}", f".temp {cor.temp:g}",
-         ".option method=gear klu", f".include {netlist}", f"Vdd vdd 0 DC {vdd:g}", "Vss vss 0 DC 0"]
+         f".option {SOLVER}", f".include {netlist}", f"Vdd vdd 0 DC {vdd:g}", "Vss vss 0 DC 0"]
     for n, pts in src.items():
         L.append(f"V_{n} {n} 0 {bench.pwl(pts + [(tstop + period, pts[-1][1])])}")
     L.append(f"V_clk clk 0 {bench.pwl(clk + [(tstop + period, clk[-1][1])])}")
@@ -341,24 +341,19 @@ def _deck(netlist: Path, corner: str, vecs, period: float, save: list[str],
     return "\n".join(L)
 
 
-SOLVERS = ["method=gear klu", "method=gear", "method=gear reltol=1e-4 rshunt=1e10"]
+# the one solver setting of the adder benches (as shapt/sim/tree.py's OPTIONS): a run that
+# does not converge with it is an error, never rerun with other settings
+SOLVER = "method=gear klu"
 
 
 def _solve(deck: str, work: Path, timeout: float) -> str:
-    """ngspice with the first solver setting that completes (KLU; the default sparse
-    solver; then, as shapt/sim/tree.py's second setting, reltol 1e-4 and 10 GOhm from
-    every node to ground); the setting used is kept in work/solver."""
-    err = None
-    for opt in SOLVERS:
-        try:
-            kitadder._ngspice(deck.replace(".option method=gear klu", f".option {opt}"), work, timeout=timeout)
-            (work / "solver").write_text(opt + "\n")
-            return opt
-        except kitadder.KitAdderError as e:
-            err = e
-            if not re.search(r"too small|singular|gmin|aborted|converge", str(e), re.I):
-                break
-    raise SimError(str(err))
+    """ngspice on the deck at SOLVER (kept in work/solver); a failure raises SimError."""
+    try:
+        kitadder._ngspice(deck, work, timeout=timeout)
+    except kitadder.KitAdderError as e:
+        raise SimError(str(e)) from None
+    (work / "solver").write_text(SOLVER + "\n")
+    return SOLVER
 
 
 def run(variant: str, corner: str, n_random: int, wiring: str, netlist: Path | None = None,
@@ -388,7 +383,7 @@ def run(variant: str, corner: str, n_random: int, wiring: str, netlist: Path | N
     same = (work / "deck.sp").is_file() and (work / "deck.sp").read_text() == deck and \
         (work / "out.dat").is_file() and (work / "done").is_file() and \
         (work / "done").read_text() == net.read_text()
-    solver = "method=gear klu"
+    solver = SOLVER
     if not (reuse and same):
         (work / "done").unlink(missing_ok=True)
         solver = _solve(deck, work, timeout)
@@ -435,12 +430,27 @@ def run(variant: str, corner: str, n_random: int, wiring: str, netlist: Path | N
             "netlist": info, "solver": solver, "seconds": round(time.monotonic() - t_start, 1)}
 
 
+# the leakage run's maximum step: a held state's current is read as a mean over its last
+# quarter, LEAK_POINTS steps at least; the state changes (T_EDGE ramps) take ngspice's own
+# step control, which starts each at T_EDGE/5 (the first step).  The evaluate current is not
+# settled in the step: on the unwired MIX adder at tt (one operand pair) it read 83.32 nW at
+# the delay benches' 10 ps, 82.60 at 50 ps (LEAK_POINTS 100, 4x faster), 80.98 at 200 ps;
+# the precharge current 26.00 / 26.01 / 25.99 nW (tests/test_savings.py holds it within LEAK_TOL)
+LEAK_POINTS = 100
+
+
+def leak_tran(hold: float, tstop: float) -> str:
+    """The tran line of the leakage run: first step T_EDGE/5, maximum step hold/4/LEAK_POINTS."""
+    return f"tran {T_EDGE / bench.STEPS_PER_EDGE:g} {tstop:g} 0 {hold / 4 / LEAK_POINTS:g}"
+
+
 def leakage(variant: str, corner: str, wiring: str, n: int = 2, hold: float = 20e-9,
             reuse: bool = False) -> dict:
     """Supply power (nW) with the inputs held: clk low (precharge) and clk high (evaluate)
     for n operand pairs, each state held `hold` and the supply current averaged over the
     last quarter of it (a transient, not an operating point: the DC solution of the
-    domino nodes with their keepers does not converge from scratch)."""
+    domino nodes with their keepers does not converge from scratch).  The result is a DC
+    current, so the step is ``leak_tran``'s, not a delay bench's T_EDGE/5."""
     dest = OUT / f"{variant}_{wiring}"
     net = dest / "adder.sp"
     if not net.is_file():
@@ -468,13 +478,13 @@ def leakage(variant: str, corner: str, wiring: str, n: int = 2, hold: float = 20
             clk += [(t0, clk[-1][1]), (t0 + T_EDGE, v)]
     tstop = len(states) * hold
     L = [f"* SHAPT adder leakage, corner {corner}", f".lib cornerMOSlv.lib {cor.lib}", f".temp {cor.temp:g}",
-         ".option method=gear klu", f".include {net}", f"Vdd vdd 0 DC {vdd:g}", "Vss vss 0 DC 0"]
+         f".option {SOLVER}", f".include {net}", f"Vdd vdd 0 DC {vdd:g}", "Vss vss 0 DC 0"]
     for nme, pts in src.items():
         L.append(f"V_{nme} {nme} 0 {bench.pwl(pts + [(tstop + hold, pts[-1][1])])}")
     L.append(f"V_clk clk 0 {bench.pwl(clk + [(tstop + hold, clk[-1][1])])}")
     L += [f"Cl_{o} {o} 0 {C_LOAD:g}" for o in [f"s_{i}" for i in range(WIDTH)] + ["cout"]]
     L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-          bench.tran(T_EDGE, tstop), "wrdata leak.dat i(Vdd)", "quit", ".endc", ".end", ""]
+          leak_tran(hold, tstop), "wrdata leak.dat i(Vdd)", "quit", ".endc", ".end", ""]
     work = dest / f"leak_{corner}"
     deck = "\n".join(L)
     same = (work / "deck.sp").is_file() and (work / "deck.sp").read_text().split("\n", 5)[-1] == deck.split("\n", 5)[-1] \

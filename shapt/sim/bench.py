@@ -309,6 +309,63 @@ def merge_parallel(text: str) -> str:
     return "\n".join(out) + "\n"
 
 
+DIFFUSION = ("ad", "as", "pd", "ps")      # an extracted device's drain / source area and perimeter
+
+
+def merge_fingers(text: str) -> str:
+    """Extracted netlist text with the parallel fingers of a kit device as one device of m =
+    their count: the same model, gate, bulk, w, l and other parameters, the same two
+    diffusion nets (drain and source either way round), within one subcircuit.  Unlike
+    ``merge_parallel``, fingers whose drain and source areas and perimeters differ (an end
+    finger's outer diffusion, a shared one's half) merge too: the merged device takes their
+    mean ad / as / pd / ps, each read on the first finger's drain and source sides, so that m
+    times it is their sum.  The kit's sg13_lv_* pass m to the model's mult and take as / ad /
+    ps / pd as given, and the junctions are linear in them, so the circuit is the same (with
+    the nominal models: a mismatch model draws one deviation per device line, so a Monte
+    Carlo deck keeps every finger).  Lines that differ in anything else stay apart."""
+    out: list[str] = []
+    at: dict[tuple, int] = {}
+    acc: dict[int, dict] = {}
+    for ln in text.splitlines():
+        tok = ln.split()
+        if ln.lower().startswith((".subckt", ".ends")):
+            at.clear()
+            out.append(ln)
+            continue
+        if len(tok) < 6 or tok[0][0] not in "MmXx" or tok[5] not in KIT_DEVICES \
+                or any("=" not in x for x in tok[6:]):
+            out.append(ln)
+            continue
+        par = dict(x.lower().split("=", 1) for x in tok[6:])
+        if "m" in par:
+            out.append(ln)
+            continue
+        key = (tuple(sorted((tok[1], tok[3]))), tok[2], tok[4], tok[5],
+               tuple(sorted((k, v) for k, v in par.items() if k not in DIFFUSION)))
+        diff = {k: parse_si(par[k]) for k in DIFFUSION if k in par}
+        if key not in at:
+            at[key] = len(out)
+            acc[len(out)] = {"d": tok[1], "n": 1, **diff}
+            out.append(ln)
+            continue
+        a = acc[at[key]]
+        if tok[1] != a["d"]:             # drain and source the other way round
+            diff = {{"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[k]: v for k, v in diff.items()}
+        if set(diff) != set(k for k in DIFFUSION if k in a):
+            raise SimError(f"merge_fingers: {tok[0]} gives other diffusion parameters than its first finger")
+        for k, v in diff.items():
+            a[k] += v
+        a["n"] += 1
+    for i, a in acc.items():
+        if a["n"] == 1:
+            continue
+        tok = out[i].split()
+        head, par = tok[:6], [x for x in tok[6:] if x.split("=", 1)[0].lower() not in DIFFUSION]
+        out[i] = " ".join(head + par + [f"{k}={a[k] / a['n']:.9g}" for k in DIFFUSION if k in a]
+                          + [f"m={a['n']}"])
+    return "\n".join(out) + "\n"
+
+
 def drop_zero_caps(text: str) -> str:
     """ngspice subcircuit text without its capacitors of exactly 0 F (Magic's C-only netlists
     with cthresh 0 write one for every coupling it finds below its resolution: a third of the

@@ -305,10 +305,12 @@ def pex_netlist(cell: str, force: bool = False, where: Path | None = None) -> Pa
     return pex
 
 
-def _sub(netlist: Path, top: str) -> tuple[str, dict[str, str]]:
-    """(ngspice text, {upper pin: pin as written}) of ``top`` in ``netlist``."""
+def _sub(netlist: Path, top: str, merge: bool = True) -> tuple[str, dict[str, str]]:
+    """(ngspice text, {upper pin: pin as written}) of ``top`` in ``netlist``; ``merge``: the
+    parallel fingers of each device as one (``bench.merge_fingers``: the same circuit with the
+    nominal models; a mismatch deck passes False and keeps every finger's own deviation)."""
     text, pins = bench.load_cdl(netlist, top)
-    return text, {p.upper(): p for p in pins}
+    return (bench.merge_fingers(text) if merge else text), {p.upper(): p for p in pins}
 
 
 def _call(inst: str, top: str, pins: list[str], nodes: dict[str, str]) -> str:
@@ -447,8 +449,9 @@ def domino_deck(cell: str, corner: bench.Corner, load: float, vectors: list[dict
         raise SimError(f"{cell}: footed, its operands arrive in precharge (input edge: the clock's)")
     top, btop = f"{cell}_frame", f"{clock_buffer(cell)}_frame"
     _check_pins(cell, netlist, top)
-    dut, _ = _sub(netlist, top)
-    buf, _ = _sub(buf_netlist, btop)
+    nominal = lib is None               # a Monte Carlo deck names its mismatch models
+    dut, _ = _sub(netlist, top, nominal)
+    buf, _ = _sub(buf_netlist, btop, nominal)
     _fn, ins, outs = model.CELL_MODEL[leaf_name(cell)]
     data = model.data_inputs(leaf_name(cell))
     vdd = corner.vdd

@@ -24,6 +24,10 @@ from . import bench
 C_LOAD = 0.4e-15
 T_EDGE = 50e-12
 TIMEOUT = 3600          # a whole extracted tree on a loaded 2-core machine
+# the one solver setting of every tree deck (schematic, extracted, Monte Carlo): Gear, KLU.
+# KLU gave the same carries, energy and noise as the default sparse solver on the extracted
+# BK32_MIX (tt, 12 vectors) in 89 % of its time (tests/test_trees.py holds the figures).
+OPTIONS = "method=gear klu"
 
 
 CRITICAL_ONLY = -2      # n_random: the critical vector alone (the step test)
@@ -122,10 +126,7 @@ def run(name: str, corner: str = "tt", n_random: int = 20, seed: int = 1,
           f"wrdata tree.dat v(n_clk) i(Vdd) {outs}", "quit", ".endc", ".end", ""]
     work = bench.OUT_DIR / "tree" / name / (cor.name + (f"-{tag}" if tag else ""))
     deck = "\n".join(L)
-    try:
-        bench.run_ngspice(deck.replace("OPTIONS", "method=gear"), work, timeout=TIMEOUT)
-    except bench.ConvergenceError:     # the func check's second solver setting
-        bench.run_ngspice(deck.replace("OPTIONS", "method=gear reltol=1e-4 rshunt=1e10"), work, timeout=TIMEOUT)
+    bench.run_ngspice(deck.replace("OPTIONS", OPTIONS), work, timeout=TIMEOUT)
     names, cols = bench.read_wrdata(work / "tree.dat")
     col = dict(zip(names, cols))
     tt = cols[0]

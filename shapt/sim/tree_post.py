@@ -8,8 +8,10 @@ Monte Carlo of the worst carry delay on the critical vector of Fig. 9 (Section 4
 
 The extracted netlist's ports are the macro's labels (Metal4 port pins and the
 power straps), so it drops in for the schematic with the same .subckt name.
-Cycle: the macro's rated cycle per corner (``CYCLE``), half precharge, half
-evaluate; the clock reaches the leaves through the macro's own CLKBUFs.
+Cycle: the check's own (``BENCH_CYCLE``, ``bench_cycle``), half precharge, half evaluate; the
+clock reaches the leaves through the macro's own CLKBUFs.  Its evaluate half is at least
+``BENCH_MARGIN`` times the slowest carry of any tree at that corner (tests/test_trees.py holds
+this run's carries to it); the macro's rated cycle (``CYCLE``, the adder comparison's) is longer.
 Time step: at most T_EDGE/5 (``bench.tran``), in the check and the Monte Carlo.
 Monte Carlo: -j parallel ngspice processes (default ``bench.JOBS``); a sample whose
 carry never rises is counted as failed; an ngspice run that passes its timeout
@@ -35,6 +37,14 @@ GDS = bench.ROOT / "out" / "gds"
 # mismatch (measured: BK32_MIX worst carry 2.8 ns at tt, 4.5 ns at ss; the leaves'
 # small output inverters drive the long trunks)
 CYCLE = {"tt": 10e-9, "ss": 16e-9, "ff": 8e-9}
+# the check's cycle: ngspice's time is about proportional to the simulated time (a T_EDGE/5
+# step throughout), so a cycle no longer than the slowest carry needs.  Slowest carries seen
+# (reports/trees.md at 5927388, the Monte Carlo's mu + 3 sigma included): tt 2268 ps
+# (HC32_MIX), ss 3543 ps (HC32_MIX), ff 1215 ps (BK32_DOM); a 64-bit tree twice the 32-bit
+# cycle as in ``cycle`` (BK64_DOM 3291 / 5016 ps).  Evaluate = half the cycle >= BENCH_MARGIN
+# x the slowest carry.
+BENCH_CYCLE = {"tt": 6e-9, "ss": 10e-9, "ff": 4e-9}
+BENCH_MARGIN = 1.3
 MC_LIB, MC_TEMP = "mos_tt_mismatch", 75.0      # the paper's Fig. 10 (Section 4): 75 C
 C_LOAD = tree_sim.C_LOAD
 
@@ -59,10 +69,15 @@ def cycle(name: str, corner: str) -> float:
     return CYCLE[corner] * (2.0 if tree.describe(name).width > 32 else 1.0)
 
 
+def bench_cycle(name: str, corner: str) -> float:
+    """The check's cycle of a macro: BENCH_CYCLE for 32 bits, twice that for 64 (as ``cycle``)."""
+    return BENCH_CYCLE[corner] * (2.0 if tree.describe(name).width > 32 else 1.0)
+
+
 def check(name: str, corner: str, n_random: int = 20, pex: Path | None = None,
           tag: str = "extracted", steps: float = bench.STEPS_PER_EDGE, tstep: float | None = None):
     pex = pex or extract(name)
-    return tree_sim.run(name, corner, n_random, cdl=pex, cycle=cycle(name, corner), tag=tag,
+    return tree_sim.run(name, corner, n_random, cdl=pex, cycle=bench_cycle(name, corner), tag=tag,
                         steps=steps, tstep=tstep)
 
 
@@ -70,12 +85,12 @@ def check(name: str, corner: str, n_random: int = 20, pex: Path | None = None,
 def _mc_deck(name: str, pex: Path, ks: list[int], seed: int) -> str:
     t = tree.describe(name)
     cor = bench.corner("tt")
-    vdd, period = cor.vdd, CYCLE["tt"]
+    vdd, period = cor.vdd, bench_cycle(name, "tt")
     sub, pins = bench.load_cdl(pex, name)
     sub = bench.drop_zero_caps(sub)
     a, b = refadd.critical_vector(t.width)
     L = [f"* {name} extracted, mismatch Monte Carlo, critical vector", f".lib cornerMOSlv.lib {MC_LIB}",
-         f".temp {MC_TEMP:g}", ".option method=gear", sub.rstrip(), f"Vdd vdd 0 DC {vdd:g}", "Vss vss 0 DC 0"]
+         f".temp {MC_TEMP:g}", f".option {tree_sim.OPTIONS}", sub.rstrip(), f"Vdd vdd 0 DC {vdd:g}", "Vss vss 0 DC 0"]
     for i in range(t.width):
         L.append(f"V_a{i} n_a{i} 0 DC {vdd * ((a >> i) & 1):g}")
         L.append(f"V_b{i} n_b{i} 0 DC {vdd * ((b >> i) & 1):g}")
@@ -113,7 +128,7 @@ def _mc_chunk(name, pex, ks, seed, work, timeout: float = tree_sim.TIMEOUT) -> d
         pass                # a failed measure (a carry that never rose) leaves the others in the log
     log = (work / "deck.log").read_text(errors="replace") if (work / "deck.log").is_file() else ""
     res: dict[int, dict[str, float]] = {k: {} for k in ks}
-    tc = CYCLE["tt"] / 2 + tree_sim.T_EDGE / 2
+    tc = bench_cycle(name, "tt") / 2 + tree_sim.T_EDGE / 2
     for m in _MEAS.finditer(log):
         res[int(m.group(1))][m.group(2)] = (float(m.group(3)) - tc) * 1e12
     return res

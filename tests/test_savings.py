@@ -1,0 +1,201 @@
+"""The CI savings of docs/ci_time.md, each held to the figure it could move.
+
+A saving that can move a figure is held within a stated tolerance of the run before it
+(tests/cases/savings/before.json: the figures of the clean-clone CI run of d3d7256 on 2
+cores, read from that run's products by tests/cases/savings/README.md's command), at
+the case where it moves most, by reading this run's products:
+
+  saving                                          figure held (tolerance)
+  extracted fingers merged (timing benches)       every cell's CI delays (MERGE_TOL)
+  tree check cycle (BENCH_CYCLE) and KLU          every extracted tree's worst carry (TREE_TOL),
+                                                  energy / cycle (TREE_E_TOL), noise (NOISE_TOL);
+                                                  the tree Monte Carlo's mu and sigma (TREE_TOL)
+  adder leakage at a DC step (leak_tran)          the SHAPT adder's leakage (LEAK_TOL)
+
+The kit-only gcd made once per version moves no figure: tests/test_gcdblock.py checks its
+versions against the installed tools.  The unit tests of the netlist transforms run here too.
+"""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import pytest
+from conftest import require_product
+
+from shapt.sim import bench
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+# ------------------------------------------------------------------ merge_fingers
+FINGERS = """.subckt C a y vdd vss
+X0 y a vss vss sg13_lv_nmos ad=0.1p pd=1u as=0.2p ps=2u w=0.6u l=0.13u
+X1 vss a y vss sg13_lv_nmos ad=0.3p pd=3u as=0.4p ps=4u w=0.6u l=0.13u
+X2 y a vss vss sg13_lv_nmos ad=0.5p pd=5u as=0.6p ps=6u w=0.6u l=0.13u
+X3 y a vss vss sg13_lv_nmos ad=0.1p pd=1u as=0.2p ps=2u w=0.7u l=0.13u
+X4 y b vss vss sg13_lv_nmos ad=0.1p pd=1u as=0.2p ps=2u w=0.6u l=0.13u
+X5 y a n1 vss sg13_lv_nmos ad=0.1p pd=1u as=0.2p ps=2u w=0.6u l=0.13u
+C0 y vss 1f
+.ends
+"""
+
+
+def _dev(text: str) -> dict[str, dict]:
+    out = {}
+    for ln in text.splitlines():
+        t = ln.split()
+        if t and t[0].startswith("X"):
+            out[t[0]] = {"nets": t[1:5], **{k: bench.parse_si(v) if k not in ("m",) else float(v)
+                                            for k, v in (x.split("=") for x in t[6:])}}
+    return out
+
+
+def test_merge_fingers_sums_the_diffusion_on_each_side():
+    """X0..X2 merge (X1 drain and source the other way round: its as goes to the drain side);
+    a finger of another w, gate or source net stays apart; a capacitor passes through."""
+    got = _dev(bench.merge_fingers(FINGERS))
+    assert set(got) == {"X0", "X3", "X4", "X5"}
+    x0 = got["X0"]
+    assert x0["m"] == 3
+    # drain side of X0 (y): X0 ad 0.1, X1 as 0.4, X2 ad 0.5; source side: 0.2, 0.3, 0.6
+    assert x0["ad"] * 3 == pytest.approx(1.0e-12) and x0["as"] * 3 == pytest.approx(1.1e-12)
+    assert x0["pd"] * 3 == pytest.approx(10e-6) and x0["ps"] * 3 == pytest.approx(11e-6)
+    assert "m" not in got["X3"] and "m" not in got["X5"]
+    assert "C0 y vss 1f" in bench.merge_fingers(FINGERS)
+
+
+def test_merge_fingers_keeps_a_damaged_finger_apart():
+    """A finger of a planted width fault differs in w: it is not merged into its neighbours."""
+    bad = FINGERS.replace("X2 y a vss vss sg13_lv_nmos ad=0.5p pd=5u as=0.6p ps=6u w=0.6u",
+                          "X2 y a vss vss sg13_lv_nmos ad=0.5p pd=5u as=0.6p ps=6u w=0.61u")
+    got = _dev(bench.merge_fingers(bad))
+    assert got["X0"]["m"] == 2 and "X2" in got
+
+
+def test_merge_fingers_refuses_other_diffusion_parameters():
+    bad = FINGERS.replace("X2 y a vss vss sg13_lv_nmos ad=0.5p pd=5u as=0.6p ps=6u",
+                          "X2 y a vss vss sg13_lv_nmos ad=0.5p pd=5u")
+    with pytest.raises(bench.SimError, match="other diffusion parameters"):
+        bench.merge_fingers(bad)
+
+
+# ------------------------------------------------------------------ held figures
+BEFORE = ROOT / "tests" / "cases" / "savings" / "before.json"
+MERGE_TOL = (0.002, 0.05)      # relative, absolute (ps; fF and fJ: the same absolute in their unit)
+TREE_TOL = 0.005               # worst carry and the Monte Carlo mean, relative
+TREE_E_TOL = 0.02              # energy / cycle, relative: less leakage in the shorter cycle
+NOISE_TOL = 0.01               # V
+MC_SIGMA_TOL = 0.05            # the tree Monte Carlo's sigma, relative
+LEAK_TOL = 0.02                # relative (shapt_sim.LEAK_POINTS: the evaluate current moves with the step)
+
+
+def before() -> dict:
+    return json.loads(require_product(BEFORE, "scripts/savings_before.py (tests/cases/savings/README.md)").read_text())
+
+
+def within(now: float, then: float, rel: float, ab: float = 0.0) -> bool:
+    return abs(now - then) <= rel * abs(then) + ab
+
+
+@pytest.mark.parametrize("now,then,ok", [(100.25, 100.0, True), (100.26, 100.0, False),
+                                         (99.75, 100.0, True), (99.74, 100.0, False)])
+def test_within_both_sides(now, then, ok):
+    assert within(now, then, 0.002, 0.05) == ok
+
+
+def timing_disagreements(now: dict, then: dict) -> list[str]:
+    """The delays ([ps]), C ([fF]) and energies ([fJ]) of the CI cell timing that moved past
+    MERGE_TOL, and those of the run before that this run does not print."""
+    bad = []
+    for k, v in then.items():
+        if not k.endswith(("[ps]", "[fF]", "[fJ]")):
+            continue
+        if k not in now:
+            bad.append(f"{k}: not in this run")
+        elif not within(now[k], v, *MERGE_TOL):
+            bad.append(f"{k}: {now[k]:g} now, {v:g} before")
+    return bad
+
+
+def test_merged_fingers_hold_the_cell_timing():
+    from shapt.sim import timing
+    md = require_product(timing.CI_REPORT, "make timing-ci").read_text()
+    now = {" / ".join(k): v for k, v in timing._report_numbers(md).items()}
+    then = before()["timing"]
+    assert any("LEV1_DOM_X4" in k for k in then)
+    bad = timing_disagreements(now, then)
+    assert not bad, "\n".join(bad)
+
+
+def test_timing_disagreements_one_figure_past():
+    then = {"LEV1_DOM_X4 / GP / tt / 0.8 fF / delay [ps]": 365.0, "LEV1_DOM_X4 / tt / 0.8 fF / C_clk [fF]": 131.4}
+    assert timing_disagreements(dict(then), then) == []
+    for k, v in then.items():
+        edge = MERGE_TOL[0] * v + MERGE_TOL[1]
+        assert timing_disagreements({**then, k: v + 0.99 * edge}, then) == []
+        assert timing_disagreements({**then, k: v - 1.01 * edge}, then) == [f"{k}: {v - 1.01 * edge:g} now, {v:g} before"]
+    assert timing_disagreements({}, then)
+
+
+def tree_disagreements(now_runs: list[dict], then: dict) -> list[str]:
+    now = {f"{r['tree']}/{r['corner']}": r for r in now_runs if r["kind"] == "post"}
+    bad = []
+    for k, v in then.items():
+        r = now.get(k)
+        if r is None:
+            bad.append(f"{k}: not in this run")
+            continue
+        if not within(r["worst_ps"], v["worst_ps"], TREE_TOL):
+            bad.append(f"{k}: worst carry {r['worst_ps']} ps now, {v['worst_ps']} before")
+        if not within(r["energy_fj"], v["energy_fj"], TREE_E_TOL):
+            bad.append(f"{k}: energy {r['energy_fj']} fJ now, {v['energy_fj']} before")
+        if not within(r["noise_v"], v["noise_v"], 0.0, NOISE_TOL):
+            bad.append(f"{k}: noise {r['noise_v']} V now, {v['noise_v']} before")
+    return bad
+
+
+def test_tree_cycle_and_klu_hold_the_trees():
+    from shapt import trees_report
+    now = json.loads(require_product(ROOT / trees_report.RESULTS, "make trees").read_text())
+    b = before()
+    bad = tree_disagreements(now["runs"], b["trees"])
+    for name, m in b["trees_mc"].items():
+        got = now["mc"].get(name)
+        if got is None or got["n"] != m["n"]:
+            bad.append(f"{name} Monte Carlo: {got} now, {m} before")
+            continue
+        if got["fails"] or not within(got["mu"], m["mu"], TREE_TOL):
+            bad.append(f"{name} Monte Carlo: mu {got['mu']:.1f} ps now, {m['mu']:.1f} before, {got['fails']} failed")
+        if not within(got["sigma"], m["sigma"], MC_SIGMA_TOL):
+            bad.append(f"{name} Monte Carlo: sigma {got['sigma']:.2f} ps now, {m['sigma']:.2f} before")
+    assert not bad, "\n".join(bad)
+
+
+@pytest.mark.parametrize("field,factor,ok", [
+    ("worst_ps", 1 + 0.99 * TREE_TOL, True), ("worst_ps", 1 - 1.01 * TREE_TOL, False),
+    ("energy_fj", 1 - 0.99 * TREE_E_TOL, True), ("energy_fj", 1 + 1.01 * TREE_E_TOL, False)])
+def test_tree_disagreements_one_figure_past(field, factor, ok):
+    then = {"BK32_MIX/tt": {"worst_ps": 1708.0, "energy_fj": 1467.0, "noise_v": 0.07},
+            "BK32_DOM/ss": {"worst_ps": 2951.0, "energy_fj": 1682.0, "noise_v": 0.06}}
+    runs = [{"kind": "post", "tree": k.split("/")[0], "corner": k.split("/")[1], **v} for k, v in then.items()]
+    assert tree_disagreements(runs, then) == []
+    runs[1] = {**runs[1], field: runs[1][field] * factor}
+    assert (tree_disagreements(runs, then) == []) == ok
+    runs[1] = {**runs[1], "noise_v": 0.06 + 1.01 * NOISE_TOL}
+    assert tree_disagreements(runs, then)
+    assert tree_disagreements(runs[:1], then) == ["BK32_DOM/ss: not in this run"]
+
+
+def test_leakage_step_holds_the_adder_leakage():
+    from shapt.compare import shapt_sim
+    comp = json.loads(require_product(ROOT / "out" / "compare" / "compare_ci.json", "make compare-ci").read_text())
+    bad = []
+    for key, v in before()["leakage"].items():
+        variant, corner = key.split("/")
+        got = comp["shapt"][variant]["leakage"].get(corner)
+        for f in ("precharge_nw", "evaluate_nw"):
+            if got is None or not within(got[f], v[f], LEAK_TOL):
+                bad.append(f"{key} {f}: {got and got[f]} nW now, {v[f]} before")
+    assert not bad, "\n".join(bad)
+    assert shapt_sim.leak_tran(20e-9, 80e-9) == "tran 1e-11 8e-08 0 5e-11"

@@ -273,6 +273,11 @@ extraction keeping same-named pieces apart (unmet `fault_opens`).
   prints the unmet list and its own wall time at its end, every run.
 - §9.2 `.ci/run` ends within 60 minutes on the machine it runs on, and within 60 minutes on 2
   cores (`ci_time_2core`: measured only by a run whose machine has 2 cores).
+- §9.3 `.ci/run` ends within 20 minutes on an 8-core machine (`ci_time_8core`: measured only by
+  a run whose machine has 8 cores); `make reports` regenerates every committed report within
+  90 minutes on 8 cores (`reports_time`: measured by `make reports` itself). Where the time goes
+  is in `docs/ci_time.md`. A saving never drops a check, corner, vector, fault or sample; one that
+  can move a figure is held to the run before it by a test (`tests/test_savings.py`).
 
 ## §10 The unmet list
 
