@@ -39,7 +39,7 @@ export XDG_DATA_HOME := $(TOOL_HOME)/data
 # two longest steps first after gds (compare-ci-run: its ORFS and block DRC stretches run on
 # one core and are filled by the others; trees), then the rest by length, so that the last
 # steps to end are short ones (started last, compare-ci-run ran alone for its last 6 min)
-CI_PRODUCTS = gds func compare-ci-run trees timing-ci drc lvs abutnets rowblock gcd parasitics-ci fo4 sized-tree-ci spine-ci docs report rowreport compare-ci rowvskit
+CI_PRODUCTS = gds func compare-ci-run trees liberty-ci timing-ci mc-ci drc lvs abutnets rowblock gcd parasitics-ci fo4 sized-tree-ci spine-ci docs report rowreport compare-ci rowvskit
 all: $(CI_PRODUCTS)
 	@$(MAKE) --no-print-directory unmet-ci
 
@@ -134,6 +134,13 @@ N ?= 50
 mc: gds
 	@if [ "$(N)" = "1000" ]; then $(PYTHON) -m shapt.sim.mc --n 1000 -j $(J); \
 	else $(PYTHON) -m shapt.sim.mc --n $(N) -j $(J) --out out/mc/mc_$(N).md --check reports/mc.md; fi
+
+# CI's Monte Carlo of the five X1 leaves, seed 1 (tests/test_timing_mc.py holds it to reports/mc.md
+# within its statistical tolerance): out/mc/mc_ci.md
+MC_CI_N = 25
+.PHONY: mc-ci
+mc-ci: gds
+	$(TIMED) $(PYTHON) -m shapt.sim.mc --n $(MC_CI_N) --seed 1 -j $(J) --out out/mc/mc_ci.md
 
 # the same Monte Carlo of the sized drives (the specification §6.4), 50 samples: reports/mc_drives.md
 MC_DRIVES = LEV1_DOM_X4,LEV1_CD_X4,LEV2_DOM_X4,LEV3_DOM_X4,LEV3_CD_X4
@@ -283,6 +290,13 @@ rowviews: gds
 
 rowblock: gds
 	$(TIMED) $(PYTHON) -m shapt.rowblock -j $(J)
+
+# CI's regeneration of the row cells' Liberty (shapt.views.liberty.characterize_ci: every edge group
+# at tt but CSEL4's other inputs, each cell's first input at ss and ff) -> out/row/regen/, which
+# tests/test_rowcells.py compares with the committed views/lib files
+.PHONY: liberty-ci
+liberty-ci: gds
+	$(TIMED) $(PYTHON) -m shapt.views.liberty --ci -j $(J)
 
 # the flow's own gcd (config, SDC, Verilog read from $FLOW_HOME at run time) on SHAPT's row
 # views beside the kit-only gcd, in one run (blocks/gcd, shapt/gcdblock.py): both flows, kit

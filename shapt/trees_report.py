@@ -175,7 +175,7 @@ def main(argv=None) -> int:
                                pex=pex[n])
     res = dict(zip(jobs, pmap(run, jobs, a.j)))
     areas = {n: lef_size(n) for n in names + wide}
-    cyc = tree_post.CYCLE
+    cyc = tree_post.BENCH_CYCLE
     L = ["# The carry trees: 32-bit radix-4 Brent-Kung, and the next release (64-bit, Han-Carlson)", "",
          f"Written by `{'make trees-full' if Path(a.dest) == Path('reports/trees.md') else 'make trees'}` "
          "(`make trees` is the reduced CI run; tests/test_regen.py holds its worst carries within 2 % of "
@@ -185,8 +185,10 @@ def main(argv=None) -> int:
          "driven by the CLKBUF_X4s its load needs, taps, Metal4/Metal5 routing; DRC and LVS in "
          "`reports/cells.md`'s flow, LEF in `views/lef/`).", "",
          "- **pre-layout**: the schematic (with its clock buffers) in ngspice, cycle 2x the leaves' rated cycle.",
-         f"- **extracted**: the macro GDS through Magic (C, cthresh 0), cycle {cyc['tt'] * 1e9:g} ns at tt and ff, "
-         f"{cyc['ss'] * 1e9:g} ns at ss (half precharge, half evaluate).", "",
+         f"- **extracted**: the macro GDS through Magic (C, cthresh 0), the check's cycle (`tree_post.BENCH_CYCLE`: "
+         f"evaluate at least {tree_post.BENCH_MARGIN:g}x the slowest carry) {cyc['tt'] * 1e9:g} ns at tt, "
+         f"{cyc['ss'] * 1e9:g} ns at ss, {cyc['ff'] * 1e9:g} ns at ff, twice that for 64 bits (half precharge, half "
+         "evaluate); KLU, Gear.", "",
          f"Corners: tt = mos_tt 1.2 V 27 C, ss = mos_ss 1.08 V 125 C, ff = mos_ff 1.32 V -40 C; 0.4 fF on every "
          f"carry. Vectors per run: the critical vector of *{paper.title()}* (\"the paper\"; Section 4, Fig. 9: "
          f"a0 = b0 = 1, a_i = 0, b_i = 1), all zeros, "

@@ -40,7 +40,6 @@ from shapt.views import rowcheck
 
 ROOT = Path(__file__).resolve().parents[1]
 LEF = ROOT / "views" / "lef" / "shapt_row.lef"
-REGEN = ROOT / "out" / "row" / "regen"
 SIM_CELLS = [c for c in cells.ROW_CELLS if c != "TAP"]
 NEW_CELLS = ["XOR2_X1", "XOR2_X2", "CSEL4", "FA_X1", "FA_X2"]
 BUF_CELLS = ["BUF_X1", "BUF_X2", "BUF_X4", "BUF_X8"]
@@ -275,35 +274,31 @@ def test_lef_pin_moved_off_its_shape_is_caught():
 
 
 # ------------------------------------------------------------------ Liberty
-# CI regenerates every cell at every corner: at tt every cell but CSEL4 whole, CSEL4 for
-# the input edges in CI_ONLY (its leakage, those input pins and every arc from them;
-# the committed tables of its other inputs are not re-simulated in CI); at ss and ff
-# every cell's leakage and its first input's edge groups (ci_only: the same bench
-# at the other models; the whole of tt plus one input a cell there take a third of the
-# CPU of all three whole).  CSEL4's eight edge groups at three corners take most of an
-# hour of CPU; SHAPT_FULL_CHAR=1 regenerates them all and diffs the three files whole.
+# CI's regeneration of the three files (`make liberty-ci`, shapt.views.liberty.characterize_ci:
+# every edge group at tt but CSEL4's other inputs, each cell's first input at ss and ff);
+# SHAPT_FULL_CHAR=1 regenerates them all here and diffs the three files whole.
 FULL = os.environ.get("SHAPT_FULL_CHAR") == "1"
-CI_ONLY = None if FULL else {"CSEL4": ["p3"]}
-
-
-def _first_inputs() -> dict:
-    return {c: [model.CELL_MODEL[c][1][0]] for c in cells.ROW_CELLS if c != "TAP"}
+CI_ONLY = None if FULL else lib.CI_ONLY
 
 
 def ci_only(corner: str) -> dict | None:
     """The edge groups CI regenerates at corner (None: every one)."""
-    if FULL:
-        return None
-    return CI_ONLY if corner == "tt" else {**_first_inputs(), **CI_ONLY}
+    return lib.ci_only(corner, FULL)
 
 
 @lru_cache(maxsize=None)
 def liberty_regenerated() -> dict:
-    jobs = int(os.environ.get("SHAPT_JOBS", 1))     # pytest runs J workers: one job each
+    """{file name: text} of CI's regeneration: `make liberty-ci`'s product (read, not run
+    again); with SHAPT_FULL_CHAR=1 every edge group, run here."""
+    if FULL:
+        jobs = int(os.environ.get("SHAPT_JOBS", 1))     # pytest runs J workers: one job each
+        paths = lib.characterize_ci(jobs, full=True)
+        return {p.name: p.read_text() for p in paths}
     out = {}
-    for corners in ((("tt", "ss", "ff"),) if FULL else (("tt",), ("ss", "ff"))):
-        paths = lib.characterize(corners, jobs, REGEN / corners[0], only=ci_only(corners[0]))
-        out.update({p.name: p.read_text() for p in paths})
+    for corners in lib.ci_sets():
+        for ck in corners:
+            p = require_product(lib.lib_path(ck, lib.CI_OUT / corners[0]), "make liberty-ci")
+            out[p.name] = p.read_text()
     return out
 
 

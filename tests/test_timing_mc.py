@@ -146,10 +146,13 @@ N_CI = 25       # CI's Monte Carlo samples (the committed report: 1000); mc.agre
 
 @pytest.fixture(scope="module")
 def ci_run():
-    """The CI Monte Carlo: N_CI samples of the five leaves, report in out/mc/mc_ci.md."""
-    res = mc.run(mc.CELLS, n=N_CI, seed=1)
-    mc.write_report(res, CI_MD, 0, 0)
-    return res
+    """The CI Monte Carlo, `make mc-ci`'s product (read, not run again): N_CI samples of the
+    five leaves, seed 1, its report out/mc/mc_ci.md."""
+    md = require_product(CI_MD, "make mc-ci").read_text()
+    got = mc.parse_report(md)
+    assert {c for c, _ in got} == set(mc.CELLS), sorted(got)
+    assert all(s.n + s.fails == N_CI for s in got.values()), {k: (s.n, s.fails) for k, s in got.items()}
+    return md
 
 
 def test_mc_agrees_with_committed(ci_run):

@@ -1,15 +1,17 @@
 """The two 32-bit trees from one description: model, Verilog and the pre-layout
 schematic in ngspice all equal the reference adder; damaged copies (planted faults of
 tests/faults: net_swap, reconnect_pin) are caught."""
+import json
 import random
 from pathlib import Path
 
 import pytest
+from conftest import require_product
 
 import faults
 from faults import net_swap, reconnect_pin
 from shapt import refadd, tree
-from shapt.sim import tree as tree_sim
+from shapt.sim import tree as tree_sim, tree_post
 
 ROOT = Path(__file__).resolve().parents[1]
 RNG = random.Random(7)
@@ -118,3 +120,44 @@ def test_han_carlson_structure(name):
 
 def test_han_carlson_check_refuses_brent_kung():
     assert hc_violations(tree.describe("BK32_MIX"))
+
+
+# ------------------------------------------------------------------ the check's cycle
+def cycle_shortfalls(runs: list[dict], mc: dict) -> list[str]:
+    """Extracted runs (and the tree Monte Carlo's mu + 3 sigma, at tt) whose slowest carry
+    times tree_post.BENCH_MARGIN does not fit the evaluate half of the check's cycle."""
+    bad = []
+    for r in runs:
+        if r["kind"] != "post":
+            continue
+        half = tree_post.bench_cycle(r["tree"], r["corner"]) / 2 * 1e12
+        if not r["worst_ps"] * tree_post.BENCH_MARGIN <= half:
+            bad.append(f"{r['tree']} {r['corner']}: {r['worst_ps']} ps x {tree_post.BENCH_MARGIN:g} > {half:g} ps")
+    for name, m in mc.items():
+        half = tree_post.bench_cycle(name, "tt") / 2 * 1e12
+        top = m["mu"] + 3 * m["sigma"]
+        if not top * tree_post.BENCH_MARGIN <= half:
+            bad.append(f"{name} Monte Carlo: mu + 3 sigma {top:.0f} ps x {tree_post.BENCH_MARGIN:g} > {half:g} ps")
+    return bad
+
+
+def test_check_cycle_leaves_its_margin():
+    """The check's cycle (tree_post.BENCH_CYCLE) gives every carry of `make trees` its margin."""
+    from shapt import trees_report
+    f = require_product(ROOT / trees_report.RESULTS, "make trees")
+    res = json.loads(f.read_text())
+    assert [r for r in res["runs"] if r["kind"] == "post"]
+    assert cycle_shortfalls(res["runs"], res["mc"]) == []
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_cycle_shortfalls_just_past(corner):
+    half = tree_post.BENCH_CYCLE[corner] / 2 * 1e12
+    edge = half / tree_post.BENCH_MARGIN
+    run = lambda w, tree_="BK32_MIX": {"kind": "post", "tree": tree_, "corner": corner, "worst_ps": w}
+    assert cycle_shortfalls([run(edge * 0.999), run(2 * edge * 0.999, "BK64_DOM")], {}) == []
+    assert cycle_shortfalls([run(edge * 0.999), run(edge * 1.001)], {})
+    assert cycle_shortfalls([run(2 * edge * 1.001, "BK64_DOM")], {})
+    if corner == "tt":
+        assert cycle_shortfalls([], {"BK32_DOM": {"mu": edge * 0.999 - 30, "sigma": 10}}) == []
+        assert cycle_shortfalls([], {"BK32_DOM": {"mu": edge * 1.001 - 30, "sigma": 10}})

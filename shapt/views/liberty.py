@@ -741,6 +741,42 @@ def characterize_merge(names, corners=("tt", "ss", "ff"), jobs: int = 2, out: Pa
     return [dest for dest, _ in merged]
 
 
+# CI's regeneration (`make liberty-ci`; tests/test_rowcells.py compares it with the committed
+# files): at tt every cell but CSEL4 whole, CSEL4 for the input edges in CI_ONLY (its leakage,
+# those input pins and every arc from them; the committed tables of its other inputs are not
+# re-simulated in CI); at ss and ff every cell's leakage and its first input's edge groups
+# (ci_only: the same bench at the other models; the whole of tt plus one input a cell there take
+# a third of the CPU of all three whole).  CSEL4's eight edge groups at three corners take most
+# of an hour of CPU; ``--ci --full`` regenerates them all (the three files whole).
+CI_ONLY = {"CSEL4": ["p3"]}
+CI_OUT = ROOT / "out" / "row" / "regen"
+
+
+def first_inputs() -> dict:
+    from .. import cells
+    return {c: [model.CELL_MODEL[c][1][0]] for c in cells.ROW_CELLS if c != "TAP"}
+
+
+def ci_only(corner: str, full: bool = False) -> dict | None:
+    """The edge groups CI regenerates at corner (None: every one)."""
+    if full:
+        return None
+    return CI_ONLY if corner == "tt" else {**first_inputs(), **CI_ONLY}
+
+
+def ci_sets(full: bool = False) -> tuple[tuple[str, ...], ...]:
+    """The corner sets of CI's regeneration, each into CI_OUT / its first corner."""
+    return (("tt", "ss", "ff"),) if full else (("tt",), ("ss", "ff"))
+
+
+def characterize_ci(jobs: int, out: Path = CI_OUT, full: bool = False, log=print) -> list[Path]:
+    """CI's regeneration: each corner set of ci_sets into out / its first corner."""
+    paths = []
+    for corners in ci_sets(full):
+        paths += characterize(corners, jobs, Path(out) / corners[0], log, only=ci_only(corners[0], full))
+    return paths
+
+
 RUNLOG = ROOT / "out" / "row" / "liberty_run.json"   # the last full characterize() run, for the report
 # (a partial one, characterize(only=...), writes liberty_run_partial.json beside it)
 
@@ -750,11 +786,15 @@ def main(argv=None) -> int:
     ap.add_argument("-j", type=int, default=2)
     ap.add_argument("--out", default=str(OUT_LIB))
     ap.add_argument("--corner", action="append", choices=list(CORNERS))
+    ap.add_argument("--ci", action="store_true", help="CI's regeneration (ci_only) into out/row/regen")
+    ap.add_argument("--full", action="store_true", help="with --ci: every edge group of every cell")
     ap.add_argument("--cells", default=None, help="comma-separated row cells: characterize these alone "
                     "and merge them into the files in --out")
     a = ap.parse_args(argv)
     try:
-        if a.cells:
+        if a.ci:
+            paths = characterize_ci(a.j, full=a.full)
+        elif a.cells:
             from .. import cells
             names = a.cells.split(",")
             bad = [c for c in names if c not in cells.ROW_CELLS or c == "TAP"]

@@ -186,7 +186,9 @@ nanometer technologies* ("the paper"); its table values live in one fixture,
   (unmet `block_constraints`).
 - §5.7 The gcd block (`make gcd`, in CI): the flow's `gcd` for ihp-sg13g2 as shipped (its
   config.mk, SDC with the 2.8 ns clock, and Verilog read from `$FLOW_HOME` at run time),
-  built twice in one run: with the kit's cells only (the shipped config untouched), and with
+  built twice: with the kit's cells only (the shipped config untouched; made once per kit and
+  tool version by `make gcd-kit` into the committed `tests/cases/gcd/kit.json`, which `make gcd`
+  takes only while every version it names equals the installed one), and with
   SHAPT's row views added and the kit cells SHAPT replaces in `DONT_USE_CELLS` (the kit's
   inverters, `sg13g2_xor2_1`, its buffers and the delay cells its resizer would take as
   buffers), SHAPT's adder map as `ADDER_MAP_FILE`; the SHAPT block carries no flow setting
