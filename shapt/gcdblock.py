@@ -495,12 +495,7 @@ def check_versions(made: dict, now: dict) -> None:
 
 def load_kit(path: Path = KIT_CASE) -> dict:
     """The kit variant of the committed case, its versions checked against the installed ones."""
-    if not Path(path).is_file():
-        raise GcdError(f"{path} missing: run `make gcd-kit`")
-    try:
-        case = json.loads(Path(path).read_text())
-    except json.JSONDecodeError as e:
-        raise GcdError(f"{path}: not JSON ({e.msg}, line {e.lineno})") from None
+    case = read_json(path, "make gcd-kit")
     if not isinstance(case, dict) or not isinstance(case.get("kit"), dict) or not isinstance(case.get("versions"), dict):
         raise GcdError(f"{path}: not a kit-variant case (no kit or versions)")
     check_versions(case["versions"], versions())
@@ -567,14 +562,19 @@ def _check(vk: tuple[str, str]) -> dict:
     return {"drc": run_drc, "lvs": run_lvs}[kind](variant)
 
 
-def load_result(path: Path = RESULT) -> dict:
-    """out/gcd/result.json, or one line naming what is wrong with it."""
+def read_json(path: Path, make: str):
+    """A JSON file's data, or one line naming it missing (and the command that writes it) or garbled."""
     if not Path(path).is_file():
-        raise GcdError(f"{path} missing: run `make gcd`")
+        raise GcdError(f"{path} missing: run `{make}`")
     try:
-        r = json.loads(Path(path).read_text())
+        return json.loads(Path(path).read_text())
     except json.JSONDecodeError as e:
         raise GcdError(f"{path}: not JSON ({e.msg}, line {e.lineno})") from None
+
+
+def load_result(path: Path = RESULT) -> dict:
+    """out/gcd/result.json, or one line naming what is wrong with it."""
+    r = read_json(path, "make gcd")
     if not isinstance(r, dict) or not isinstance(r.get("variants"), dict):
         raise GcdError(f"{path}: not a gcd result (no variants)")
     return r

@@ -87,13 +87,18 @@ def test_gcd_is_newer_than_its_inputs():
 
 
 # ---------------------------------------------------------------- result.json gates
-def test_load_result_missing_or_garbled(tmp_path):
-    with pytest.raises(GcdError, match="missing"):
-        gcdblock.load_result(tmp_path / "result.json")
+@pytest.mark.parametrize("load,make", [(gcdblock.load_result, "make gcd"), (gcdblock.load_kit, "make gcd-kit")])
+def test_load_missing_or_garbled(tmp_path, load, make):
+    with pytest.raises(GcdError, match=f"missing: run `{make}`"):
+        load(tmp_path / "result.json")
     f = tmp_path / "result.json"
     f.write_text('{"variants": {')
     with pytest.raises(GcdError, match="not JSON"):
-        gcdblock.load_result(f)
+        load(f)
+
+
+def test_load_result_not_a_result(tmp_path):
+    f = tmp_path / "result.json"
     f.write_text("[1, 2]")
     with pytest.raises(GcdError, match="not a gcd result"):
         gcdblock.load_result(f)
@@ -417,13 +422,9 @@ def test_check_versions_one_version_past(key):
         gcdblock.check_versions(less, now)
 
 
-def test_load_kit_missing_or_garbled(tmp_path):
-    with pytest.raises(GcdError, match="missing"):
-        gcdblock.load_kit(tmp_path / "kit.json")
+def test_load_kit_not_a_case(tmp_path):
+    """Missing and garbled files: test_load_missing_or_garbled (the same reader)."""
     f = tmp_path / "kit.json"
-    f.write_text('{"kit": {')
-    with pytest.raises(GcdError, match="not JSON"):
-        gcdblock.load_kit(f)
     f.write_text('{"kit": {}}')
     with pytest.raises(GcdError, match="no kit or versions"):
         gcdblock.load_kit(f)

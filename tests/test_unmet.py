@@ -253,21 +253,17 @@ def set_kit_cell_delay(case, cell, d):
     f.write_text(text[:a] + block + text[b:])
 
 
-def set_ci_time(case, seconds, nproc=2):
-    f = case / "run.json"
+def set_ci_time(case, seconds, nproc=2, run="run.json", end="run_end.json"):
+    """A timed run's machine (its start file) and end: .ci/run's, or `make reports`' own."""
+    f = case / run
     d = json.loads(f.read_text())
     d["nproc"] = nproc
     f.write_text(json.dumps(d))
-    (case / "run_end.json").write_text(json.dumps({"end_epoch": d["start_epoch"] + seconds}))
+    (case / end).write_text(json.dumps({"end_epoch": d["start_epoch"] + seconds}))
 
 
 def set_reports_time(case, seconds, nproc=8):
-    """`make reports`' own start (reports_run.json) and end (reports_end.json)."""
-    f = case / "reports_run.json"
-    d = json.loads(f.read_text())
-    d["nproc"] = nproc
-    f.write_text(json.dumps(d))
-    (case / "reports_end.json").write_text(json.dumps({"end_epoch": d["start_epoch"] + seconds}))
+    set_ci_time(case, seconds, nproc, "reports_run.json", "reports_end.json")
 
 
 def set_gcd(case, variant, figure, value, corner="typ"):

@@ -260,6 +260,24 @@ def load_cdl(path: Path, top: str) -> tuple[str, list[str]]:
     return "\n".join(text) + "\n", list(subs[top.upper()].pins)
 
 
+def _device_tokens(ln: str) -> list[str] | None:
+    """The tokens of a kit device line whose parameters are all name=value, else None."""
+    tok = ln.split()
+    if len(tok) < 6 or tok[0][0] not in "MmXx" or tok[5] not in KIT_DEVICES \
+            or any("=" not in x for x in tok[6:]):
+        return None
+    return tok
+
+
+def _devices(text: str, scope: dict):
+    """(line, its tokens or None where it is no kit device line) of every line; ``scope`` (a
+    merge's groups) is cleared at every .subckt and .ends: devices merge within one subcircuit."""
+    for ln in text.splitlines():
+        if ln.lower().startswith((".subckt", ".ends")):
+            scope.clear()
+        yield ln, _device_tokens(ln)
+
+
 def merge_parallel(text: str) -> str:
     """Netlist text (a CDL's M lines or ngspice's X lines) with identical parallel kit devices
     as one device of m = the sum of their m.
@@ -273,14 +291,8 @@ def merge_parallel(text: str) -> str:
     out: list[str] = []
     at: dict[tuple, int] = {}
     total: dict[int, float] = {}
-    for ln in text.splitlines():
-        tok = ln.split()
-        if ln.lower().startswith((".subckt", ".ends")):
-            at.clear()
-            out.append(ln)
-            continue
-        if len(tok) < 6 or tok[0][0] not in "MmXx" or tok[5] not in KIT_DEVICES \
-                or any("=" not in x for x in tok[6:]):
+    for ln, tok in _devices(text, at):
+        if tok is None:
             out.append(ln)
             continue
         ms = [x for x in tok[6:] if x.lower().startswith("m=")]
@@ -326,14 +338,8 @@ def merge_fingers(text: str) -> str:
     out: list[str] = []
     at: dict[tuple, int] = {}
     acc: dict[int, dict] = {}
-    for ln in text.splitlines():
-        tok = ln.split()
-        if ln.lower().startswith((".subckt", ".ends")):
-            at.clear()
-            out.append(ln)
-            continue
-        if len(tok) < 6 or tok[0][0] not in "MmXx" or tok[5] not in KIT_DEVICES \
-                or any("=" not in x for x in tok[6:]):
+    for ln, tok in _devices(text, at):
+        if tok is None:
             out.append(ln)
             continue
         par = dict(x.lower().split("=", 1) for x in tok[6:])
