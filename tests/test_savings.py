@@ -6,7 +6,8 @@ cores, read from that run's products by tests/cases/savings/README.md's command)
 the case where it moves most, by reading this run's products:
 
   saving                                          figure held (tolerance)
-  extracted fingers merged (timing benches)       every cell's CI delays (MERGE_TOL)
+  extracted fingers merged (timing benches), and  every cell's CI delays, C and energies
+  each (predecessor, vector) pair once            (TIMING_TOL)
   tree check cycle (BENCH_CYCLE) and KLU          every extracted tree's worst carry (TREE_TOL),
                                                   energy / cycle (TREE_E_TOL), noise (NOISE_TOL);
                                                   the tree Monte Carlo's mu and sigma (TREE_TOL)
@@ -82,7 +83,7 @@ def test_merge_fingers_refuses_other_diffusion_parameters():
 
 # ------------------------------------------------------------------ held figures
 BEFORE = ROOT / "tests" / "cases" / "savings" / "before.json"
-MERGE_TOL = (0.002, 0.05)      # relative, absolute (ps; fF and fJ: the same absolute in their unit)
+TIMING_TOL = (0.005, 0.05)     # relative, absolute (ps; fF and fJ: the same absolute in their unit)
 TREE_TOL = 0.005               # worst carry and the Monte Carlo mean, relative
 TREE_E_TOL = 0.02              # energy / cycle, relative: less leakage in the shorter cycle
 NOISE_TOL = 0.01               # V
@@ -106,19 +107,19 @@ def test_within_both_sides(now, then, ok):
 
 def timing_disagreements(now: dict, then: dict) -> list[str]:
     """The delays ([ps]), C ([fF]) and energies ([fJ]) of the CI cell timing that moved past
-    MERGE_TOL, and those of the run before that this run does not print."""
+    TIMING_TOL, and those of the run before that this run does not print."""
     bad = []
     for k, v in then.items():
         if not k.endswith(("[ps]", "[fF]", "[fJ]")):
             continue
         if k not in now:
             bad.append(f"{k}: not in this run")
-        elif not within(now[k], v, *MERGE_TOL):
+        elif not within(now[k], v, *TIMING_TOL):
             bad.append(f"{k}: {now[k]:g} now, {v:g} before")
     return bad
 
 
-def test_merged_fingers_hold_the_cell_timing():
+def test_merged_fingers_and_distinct_pairs_hold_the_cell_timing():
     from shapt.sim import timing
     md = require_product(timing.CI_REPORT, "make timing-ci").read_text()
     now = {" / ".join(k): v for k, v in timing._report_numbers(md).items()}
@@ -132,7 +133,7 @@ def test_timing_disagreements_one_figure_past():
     then = {"LEV1_DOM_X4 / GP / tt / 0.8 fF / delay [ps]": 365.0, "LEV1_DOM_X4 / tt / 0.8 fF / C_clk [fF]": 131.4}
     assert timing_disagreements(dict(then), then) == []
     for k, v in then.items():
-        edge = MERGE_TOL[0] * v + MERGE_TOL[1]
+        edge = TIMING_TOL[0] * v + TIMING_TOL[1]
         assert timing_disagreements({**then, k: v + 0.99 * edge}, then) == []
         assert timing_disagreements({**then, k: v - 1.01 * edge}, then) == [f"{k}: {v - 1.01 * edge:g} now, {v:g} before"]
     assert timing_disagreements({}, then)

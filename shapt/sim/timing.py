@@ -829,12 +829,15 @@ def characterize(cell: str, corner: str, load: float, netlist: Path | None = Non
         seq = allv
     else:
         # each candidate and the designed vector after its predecessor in the
-        # exhaustive sequence (the same history as in the search)
-        seq = []
+        # exhaustive sequence (the same history as in the search), each such pair once
+        # (outputs share vectors: LEV3_DOM_X4's 56 cycles are 38 distinct pairs)
+        seq, pairs = [], set()
         for o in outs:
             for v in cands[o] + [_pick(CRITICAL[leaf_name(cell)][o], allv)]:
                 i = allv.index(v)
-                seq += allv[max(0, i - 1):i + 1]
+                if i not in pairs:
+                    pairs.add(i)
+                    seq += allv[max(0, i - 1):i + 1]
     tpre, period = leaf_cycle(slew) if input_edge else (T_PRE, None)
     r = run_domino(cell, corner, load, seq, netlist=netlist, buf_netlist=buf_netlist,
                    c_rest=rest, workdir=wd, slew=slew, tpre=tpre, period=period)
