@@ -14,7 +14,9 @@ the case where it moves most, by reading this run's products:
   adder leakage at a DC step (leak_tran)          the SHAPT adder's leakage (LEAK_TOL)
 
 The kit-only gcd made once per version moves no figure: tests/test_gcdblock.py checks its
-versions against the installed tools.  The unit tests of the netlist transforms run here too.
+versions against the installed tools.  The merged stacks of the function check (pass / fail)
+keep its planted faults caught (tests/test_faults.py).  The unit tests of the netlist
+transforms run here too.
 """
 from __future__ import annotations
 
@@ -200,3 +202,42 @@ def test_leakage_step_holds_the_adder_leakage():
                 bad.append(f"{key} {f}: {got and got[f]} nW now, {v[f]} before")
     assert not bad, "\n".join(bad)
     assert shapt_sim.leak_tran(20e-9, 80e-9) == "tran 1e-11 8e-08 0 5e-11"
+
+
+# ------------------------------------------------------------------ merge_stacks (the function check)
+STACKS = """.subckt C a b y vdd vss
+X1 y a n1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+X2 n1 b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+X3 y a n2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+X4 vss b n2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+X5 y a n3 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+X6 n3 b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+X7 y a n4 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+X8 n4 b vss vss sg13_lv_nmos w=0.61u l=0.13u ng=1
+X9 y b n5 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+X10 n5 a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+X11 y a n6 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+X12 n6 b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+C1 n6 vss 1f
+.ends
+"""
+
+
+def test_merge_stacks_takes_identical_stacks_only():
+    """X1-X2, X3-X4 (drain and source the other way round) and X5-X6 are one stack of m = 3;
+    X7-X8 (a finger 0.01 um wider), X9-X10 (the gates in the other order) and X11-X12 (its inner
+    net on a capacitor too) stay as they are."""
+    got = bench.merge_stacks(STACKS)
+    names = [ln.split()[0] for ln in got.splitlines() if ln.startswith("X")]
+    assert names == ["X1", "X2", "X7", "X8", "X9", "X10", "X11", "X12"]
+    assert got.splitlines()[1].endswith(" m=3") and got.splitlines()[2].endswith(" m=3")
+    assert "C1 n6 vss 1f" in got
+
+
+def test_merge_stacks_multiplies_an_m_and_keeps_extracted_lines():
+    two = ".subckt C a y vss\nX1 y a n1 vss sg13_lv_nmos w=1u l=0.13u m=2\nX2 n1 a vss vss sg13_lv_nmos w=1u l=0.13u m=2\n" \
+          "X3 y a n2 vss sg13_lv_nmos w=1u l=0.13u m=2\nX4 n2 a vss vss sg13_lv_nmos w=1u l=0.13u m=2\n.ends\n"
+    got = [ln for ln in bench.merge_stacks(two).splitlines() if ln.startswith("X")]
+    assert got == ["X1 y a n1 vss sg13_lv_nmos w=1u l=0.13u m=4", "X2 n1 a vss vss sg13_lv_nmos w=1u l=0.13u m=4"]
+    ext = two.replace("w=1u", "ad=0.1p w=1u")
+    assert bench.merge_stacks(ext) == ext

@@ -321,6 +321,91 @@ def merge_parallel(text: str) -> str:
     return "\n".join(out) + "\n"
 
 
+def merge_stacks(text: str) -> str:
+    """Schematic netlist text (``merge_parallel``'s output) with identical parallel series stacks
+    as one stack of devices of m = their count.
+
+    A stack is a chain of kit devices joined through inner nets, each inner net on the drain or
+    source of exactly two devices and on nothing else (no gate, port, other element or other
+    subcircuit's line).  Two stacks are identical when they join the same two outer nets through
+    devices of the same gates, bulks, models and parameters in the same order.  By symmetry their
+    inner nets carry the same voltages, so one stack of m-devices is the same circuit (a sized
+    drive's CDL draws a stack once per finger, LEV3_CD_X4: 126 devices after merge_parallel).
+    Drain and source are taken as the same terminal, so this is for netlists without diffusion
+    areas (a schematic: the kit's model then computes them alike for both); a line with
+    as / ad / ps / pd, or a stack whose devices differ in anything, a damaged finger too, stays."""
+    lines = text.splitlines()
+    out: list[str | None] = list(lines)
+    start = 0
+    for i, ln in enumerate(lines + [".ends"]):
+        if ln.lower().startswith(".subckt"):
+            start = i
+        elif ln.lower().startswith(".ends") and i > start:
+            _merge_stacks_in(lines, out, start, i)
+            start = i
+    return "\n".join(x for x in out if x is not None) + "\n"
+
+
+def _merge_stacks_in(lines: list[str], out: list, lo: int, hi: int) -> None:
+    """merge_stacks on the lines lo..hi (one subcircuit, its .subckt line at lo)."""
+    dev: dict[int, list[str]] = {}
+    uses: dict[str, int] = {}
+    for i in range(lo, hi):
+        tok = _device_tokens(lines[i]) if i > lo else None
+        if tok is not None and not any(x.split("=", 1)[0].lower() in DIFFUSION for x in tok[6:]):
+            dev[i] = tok
+            for n in (tok[1], tok[3]):
+                uses[n] = uses.get(n, 0) + 1
+            for n in (tok[2], tok[4]):
+                uses[n] = uses.get(n, 0) + 99        # a gate or bulk: never an inner net
+        else:
+            for n in lines[i].split()[1:]:
+                if "=" not in n:
+                    uses[n] = uses.get(n, 0) + 99
+    inner = {n for n, k in uses.items() if k == 2}
+    at: dict[str, list[int]] = {}
+    for i, tok in dev.items():
+        for n in (tok[1], tok[3]):
+            if n in inner:
+                at.setdefault(n, []).append(i)
+    groups: dict[tuple, list[list[int]]] = {}
+    seen: set[int] = set()
+    for i, tok in dev.items():
+        ends = [n for n in (tok[1], tok[3]) if n not in inner]
+        if i in seen or len(ends) != 1 or not any(n in inner for n in (tok[1], tok[3])):
+            continue
+        chain, net, cur = [i], ends[0], i
+        while True:                     # walk from the outer end through the inner nets
+            t = dev[cur]
+            nxt = t[3] if t[1] == net else t[1]
+            if nxt not in inner:
+                break
+            cur = next(j for j in at[nxt] if j != cur)
+            chain.append(cur)
+            net = nxt
+        if chain[-1] == i or len(set(chain)) != len(chain):
+            continue
+        seen.update(chain)
+        outer = (ends[0], nxt)
+        sig = tuple((dev[j][2], dev[j][4], dev[j][5], tuple(sorted(dev[j][6:]))) for j in chain)
+        if outer[0] > outer[1]:
+            outer, sig, chain = outer[::-1], sig[::-1], chain[::-1]
+        groups.setdefault((outer, sig), []).append(chain)
+    for chains in groups.values():
+        if len(chains) < 2:
+            continue
+        for j in chains[0]:
+            tok = list(dev[j])
+            ms = [k for k, x in enumerate(tok) if x.lower().startswith("m=")]
+            m = float(tok[ms[0]].split("=", 1)[1]) if ms else 1.0
+            if ms:
+                del tok[ms[0]]
+            out[j] = " ".join(tok + [f"m={m * len(chains):g}"])
+        for c in chains[1:]:
+            for j in c:
+                out[j] = None
+
+
 DIFFUSION = ("ad", "as", "pd", "ps")      # an extracted device's drain / source area and perimeter
 
 

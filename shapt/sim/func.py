@@ -100,7 +100,7 @@ def build_deck(cell: str, cdl: Path, corner: bench.Corner, period: float, t_edge
         raise SimError(f"unknown cell: {cell} (not in shapt.model.CELL_MODEL)")
     _fn, ins, outs = model.CELL_MODEL[cell]
     sub, pins = bench.load_cdl(cdl, cell)
-    sub = bench.merge_parallel(sub)   # a sized drive's fingers as m-devices
+    sub = bench.merge_stacks(bench.merge_parallel(sub))   # a sized drive's fingers and stacks as m-devices
     want = set(ins) | set(outs) | set(model.SUPPLIES)
     if {p.upper() for p in pins} != {p.upper() for p in want} or len(pins) != len(want):
         raise SimError(f"{cdl}: .SUBCKT {cell} pins {' '.join(pins)} differ from the model's"

@@ -28,6 +28,7 @@ products of the 2-core run of d3d7256 below), at the case where it moves most.
 | KLU as the one solver setting of every tree deck (schematic, extracted, Monte Carlo) and of the adder benches; no rerun with other settings | `shapt/sim/tree.py` `OPTIONS`, `shapt/compare/shapt_sim.py` `SOLVER` | 11 % of an extracted tree run (BK32_MIX tt, 12 vectors: 306 -> 272 s); the same carries, energy and noise to the printed digit | as above |
 | Parallel fingers merged in the extracted netlists of the timing benches (`bench.merge_fingers`: the fingers' ad / as / pd / ps summed on each side, m = their count; nominal models only, the Monte Carlo keeps every finger) | `shapt/sim/timing.py` `_sub` | LEV1_DOM_X4 from 252 devices to 97; its CI run at tt 83 -> 31 s, GP / GG within 0.02 ps, C_clk within 0.04 % | every delay, C and energy of the CI cell timing (0.5 % + 0.05) |
 | Each (predecessor, vector) pair measured once where a run measures chosen vectors after their predecessors (outputs share worst vectors) | `shapt/sim/timing.py` `characterize` | LEV3_DOM_X4 at tt (merged): 30 -> 15 s; its delays within 0.24 ps (0.13 %), the designed PP 0.30 ps (0.16 %): a vector's delay depends a little on the cycles before its predecessor | as above |
+| Identical parallel series stacks merged in the pre-layout function check (`bench.merge_stacks`: a sized drive's CDL draws a stack per finger; by symmetry one stack of m-devices is the same circuit; schematic netlists only, no diffusion areas) | `shapt/sim/func.py` | LEV3_CD_X4 at tt from 126 devices to 52: 118 -> 52 s, smallest output margin 0.59963 -> 0.59962 V; a damaged finger stays apart | the check is pass / fail; its planted faults run in CI |
 | The adder's leakage at a step that suits a DC current: 50 ps (`leak_tran`, 100 points in the quarter of each hold that is averaged) instead of the delay benches' 10 ps | `shapt/compare/shapt_sim.py` | 327 -> 83 s on the unwired MIX adder, one operand pair; the evaluate current is not settled in the step (83.32 nW at 10 ps, 82.60 at 50 ps, 80.98 at 200 ps) | precharge and evaluate power (2 %) |
 | The kit-only gcd made once per kit and tool version (`make gcd-kit` -> `tests/cases/gcd/kit.json`, with the tools' versions and hashes of the kit's cells and KLayout decks, the flow's platform and gcd design, `blocks/gcd/kit.mk`); `make gcd` runs the SHAPT gcd and takes the kit's from the file only while every version there is the installed one | `shapt/gcdblock.py` | the kit flow, its DRC, LVS and STA | no figure moves: `tests/test_gcdblock.py` checks the versions against the installed tools and fails on a mismatch |
 | Tests that read this run's products: the Liberty regeneration (`make liberty-ci`, J jobs, was one pytest worker's), the leaf Monte Carlo (`make mc-ci`, was a fixture), the tree step tests' T_EDGE/5 run (`make trees`' first period) | `Makefile`, `tests/test_rowcells.py`, `tests/test_timing_mc.py`, `tests/test_steps.py` | on 2 cores nothing but the tree runs (the work only moves); on more cores the two longest pytest items now run in J jobs beside the other products | `test_tree_product_is_the_critical_vector_alone`: `make trees`' first period equals a run of the critical vector alone (every carry within 0.1 ps) |
