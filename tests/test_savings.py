@@ -15,7 +15,7 @@ the case where it moves most, by reading this run's products:
 
 The kit-only gcd made once per version moves no figure: tests/test_gcdblock.py checks its
 versions against the installed tools.  The merged stacks of the function check (pass / fail)
-keep its planted faults caught (tests/test_faults.py).  The unit tests of the netlist
+keep a damaged stack apart (test_merge_stacks_keeps_a_damaged_finger_of_a_drive_apart).  The unit tests of the netlist
 transforms run here too.
 """
 from __future__ import annotations
@@ -241,3 +241,21 @@ def test_merge_stacks_multiplies_an_m_and_keeps_extracted_lines():
     assert got == ["X1 y a n1 vss sg13_lv_nmos w=1u l=0.13u m=4", "X2 n1 a vss vss sg13_lv_nmos w=1u l=0.13u m=4"]
     ext = two.replace("w=1u", "ad=0.1p w=1u")
     assert bench.merge_stacks(ext) == ext
+
+
+def test_merge_stacks_keeps_a_damaged_finger_of_a_drive_apart():
+    """LEV3_CD_X4's eleven stacks from nG10 through P1 and G0: one stack of m = 11; with the
+    first one's P1 gate moved to P0 (the planted fault move_gate) that stack stays a stack of
+    its own and the other ten merge."""
+    from faults import move_gate
+    from shapt.sim.bench import CELLS_DIR
+    sub, _ = bench.load_cdl(CELLS_DIR / "LEV3_CD_X4.cdl", "LEV3_CD_X4")
+    sub = bench.merge_parallel(sub)
+    on_p1 = lambda text: [ln for ln in bench.merge_stacks(text).splitlines()
+                          if ln.split()[2:3] == ["P1"] and ln.split()[3] == "nG10"]
+    good = on_p1(sub)
+    assert len(good) == 1 and good[0].endswith(" m=11"), good
+    bad = move_gate.move_terminal(sub, "XMNP1_1", "P1", "P0")
+    assert "XMNP1_1 n86_ P0 nG10" in bench.merge_stacks(bad)
+    left = on_p1(bad)
+    assert len(left) == 1 and left[0].endswith(" m=10"), left
