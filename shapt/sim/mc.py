@@ -181,9 +181,10 @@ def run(cells: list[str] | None = None, n: int = 50, seed: int = 1, jobs: int = 
     cells = list(cells or CELLS)
     outdir = Path(outdir) if outdir else OUT / f"n{n}-seed{seed}"
     jobs = max(1, jobs)
-    # its own extraction (beside `make timing-ci`, which extracts the same frames into its folder)
-    nets = {c: timing.pex_netlist(c, where=outdir / "extract") for c in sorted(set(cells) | {"CLKBUF", "INV_X1"}
-                                                                              | {timing.clock_buffer(c) for c in cells})}
+    # the Monte Carlo's own extraction, one for every run of it (`make mc-ci` runs beside `make
+    # timing-ci`, which extracts the same frames into its folder)
+    nets = {c: timing.pex_netlist(c, where=OUT / "extract") for c in sorted(set(cells) | {"CLKBUF", "INV_X1"}
+                                                                           | {timing.clock_buffer(c) for c in cells})}
     c_in = timing.pin_cap("INV_X1", "A", CORNER, nets["INV_X1"], workdir=outdir / "pincap" / "INV_X1")
     res: dict[str, CellMC] = {}
     work = []
