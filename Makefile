@@ -221,12 +221,12 @@ test:
 ci-products: $(CI_PRODUCTS)
 
 # the full runs behind the committed simulated reports (`make publish` first for the
-# deterministic ones; out/ci/reports_run.json and reports_end.json time it for the unmet list's
-# reports_time, docs/spec.md §9.3): trees, cell timing, leaf Monte Carlo, the adder comparison (after the
+# deterministic ones; reports/reports_run.json and reports_end.json, committed with the reports,
+# time it for the unmet list's reports_time, docs/spec.md §9.3): trees, cell timing, leaf Monte Carlo, the adder comparison (after the
 # kit adder), row cells, kpex, parasitics, the sized tree, and last the unmet list from their numbers
 reports:
-	mkdir -p out/ci && printf '{"start_epoch": %d, "nproc": %d, "j": %d}\n' "$$(date +%s)" "$$(nproc)" "$(J)" > out/ci/reports_run.json
-	rm -f out/ci/reports_end.json
+	printf '{"start_epoch": %d, "nproc": %d, "j": %d}\n' "$$(date +%s)" "$$(nproc)" "$(J)" > reports/reports_run.json
+	rm -f reports/reports_end.json
 	$(MAKE) publish
 	$(MAKE) trees-full
 	$(MAKE) timing
@@ -239,7 +239,7 @@ reports:
 	$(MAKE) parasitics
 	$(MAKE) sized-tree
 	$(MAKE) spine
-	printf '{"end_epoch": %d}\n' "$$(date +%s)" > out/ci/reports_end.json
+	printf '{"end_epoch": %d}\n' "$$(date +%s)" > reports/reports_end.json
 	$(MAKE) fo4 unmet
 ifneq ($(filter ci-products all,$(or $(MAKECMDGOALS),all)),)
 compare-ci: trees fo4     # the report's tree-alone rows read out/results/trees.json
