@@ -79,14 +79,15 @@ same corner: 78.2 / 121.3 / 52.5 ps at tt / ss / ff (`make fo4`, `shapt/sim/fo4.
 | `make mc N=1000` | `reports/mc.md`: mismatch Monte Carlo of the extracted leaves (the committed report holds 200 samples per leaf, CI runs 25 and checks agreement: unmet rows `mc_full_samples`, `mc_ci_samples`) |
 | `make report` | `out/regen/reports/cells.md` (`make publish` copies it to `reports/`) |
 | `make adder-map` | `out/adder_map/`: an 8-bit `a + b` synthesized with the adder map `views/yosys/shapt_adders.v` in the flow's order, its FA cells counted, the netlist proved equal to `a + b` (below, "Adder map") |
-| `make ci-products` | what `make test` builds before pytest (`make -j $(J)`, at most J jobs in all): gds, drc, lvs, abutnets, func, report, trees, timing-ci, docs, compare-ci-run, compare-ci, rowblock, gcd, rowreport, fo4, parasitics-ci, sized-tree-ci |
+| `make ci-products` | what `make test` builds before pytest (`make -j $(J)`, at most J jobs in all): gds, func, compare-ci-run, trees, liberty-ci, timing-ci, mc-ci, drc, lvs, abutnets, rowblock, gcd, parasitics-ci, fo4, sized-tree-ci, spine-ci, docs, report, rowreport, compare-ci, rowvskit (each command's wall and CPU seconds in `out/ci/times.tsv`) |
+| `make liberty-ci` / `make mc-ci` | `out/row/regen/`: CI's regeneration of the row cells' Liberty (every edge group at tt but CSEL4's other inputs, each cell's first input at ss and ff), which the tests compare with `views/lib/` / `out/mc/mc_ci.md`: the leaf Monte Carlo of CI (25 samples of the five X1 leaves, seed 1), held to `reports/mc.md` |
 | `make sized-tree` / `make sized-tree-ci` | `reports/tree_sized.md` + `.json` / `out/tree_sized/tree_sized.json` (CI: the sized tree, tt, the critical vector; one ngspice process, about 20-30 s; the full run 49-58 CPU-minutes, 26-30 min at J=2): the BK32_MIX schematic with the wire C of today's extracted macro, each leaf in the drive its load needs (X1 / X4), beside X1 only and (full run) beside CLKBUF_X4 buffers (`shapt/sim/tree_sized.py`; unmet row `bk32_mix_sized_pre`) |
 | `make fo4` | `out/fo4/fo4.json`: the FO4 yardstick (kit `sg13g2_inv_1`, five-stage FO4 chain from the kit CDL, middle stage; FO4x on the Magic-extracted kit cell), the unit of every [FO4] in the reports |
 | `make unmet` / `make unmet-ci` | `reports/unmet.md` / `out/regen/reports/unmet.md` (printed): figures not yet met and items of the specification not built (`docs/goals.yaml`, `docs/spec.md`) |
 | `make publish` | copies `out/regen/` (cells report, tree Verilog, docs) and `out/lef/` over the committed files |
-| `make reports` | the full runs behind the committed simulated reports: trees-full, timing, mc N=1000, kitadder, compare, rowviews, rowreport, kpex, parasitics, sized-tree, unmet (hours) |
+| `make reports` | the full runs behind the committed simulated reports: trees-full, timing, mc N=1000, mc-drives, compare, rowviews, rowreport, kpex, parasitics, sized-tree, spine, unmet (hours; its start and end in `reports/reports_run.json`, `reports_end.json`: unmet row `reports_time`) |
 | `make docs` | `out/regen/docs/template.md`, `out/regen/docs/template.png` |
-| `make gcd` | `out/gcd/result.json`: the flow's own `gcd` (read from `$FLOW_HOME` at run time) on SHAPT's row views beside the kit-only gcd, both built in one run; kit DRC and LVS of both, SHAPT cells counted, area, achieved period at typ/slow/fast, power (`shapt/gcdblock.py`, `blocks/gcd/`; below) |
+| `make gcd` / `make gcd-kit` | `out/gcd/result.json`: the flow's own `gcd` (read from `$FLOW_HOME` at run time) on SHAPT's row views beside the kit-only gcd of `tests/cases/gcd/kit.json`; kit DRC and LVS, SHAPT cells counted, area, achieved period at typ/slow/fast, power (`shapt/gcdblock.py`, `blocks/gcd/`; below) / that file: the kit-only gcd alone, once per kit and tool version |
 | `make rowvskit` | `out/regen/reports/row_vs_kit.md` (`make publish` copies it to `reports/`): XOR2, FA and the data buffers against the kit's cells from the two Liberty files at one table point (the specification §2.8; `shapt/views/kitcompare.py`, a second) |
 | `make compare` / `make compare-ci` | `reports/compare.md` / `out/compare/compare_ci.md`: the SHAPT 32-bit adder beside the kit's (below) |
 
@@ -278,13 +279,17 @@ order, counts its FA cells (at least 7) and proves the netlist equal to `a + b` 
 
 ### The flow's gcd on the row cells (`make gcd`)
 
-`shapt/gcdblock.py` builds the flow's own `gcd` for this platform twice in one run, its
+`shapt/gcdblock.py` builds the flow's own `gcd` for this platform twice, its
 config.mk, SDC (2.8 ns clock) and Verilog read from `$FLOW_HOME` at run time: with the kit's
 cells only (`blocks/gcd/kit.mk`: the shipped config and one setting, no decap fill: with it
 the shipped gcd has an M1.b error in the kit's full deck and the decaps are not in the
 flow's CDL, so LVS does not match) and with the row cells (`blocks/gcd/config.mk`, the
-settings above). Both flows run at once (`WORK_HOME` `out/gcd/kit`, `out/gcd/shapt`, each
-`NUM_CORES` half of J); then on each `6_final.gds` the kit's DRC (`--no_density`, every
+settings above). The kit-only gcd depends on nothing of SHAPT's, so `make gcd-kit` builds it
+once per kit and tool version into the committed `tests/cases/gcd/kit.json` (with the tools'
+version lines and hashes of the kit's cells and decks, the flow's platform and gcd design, and
+`kit.mk`); `make gcd` builds the SHAPT gcd (`WORK_HOME` `out/gcd/shapt`, `NUM_CORES` half of J)
+and takes the kit's figures from that file while every version there is the installed one.
+Then on each `6_final.gds` the kit's DRC (`--no_density`, every
 other rule) and LVS (deep), the instances of every cell from `6_final.def`, the
 standard-cell area (fillers and TAPs not counted), OpenSTA on `6_final.v` with the flow's
 OpenRCX `6_final.spef` at typ, slow and fast (each corner's kit Liberty from the platform,
@@ -331,21 +336,22 @@ alone for its last 6 min (ORFS and the block DRC on one core).
 ## CI time
 
 `.ci/run` prints its wall time at its end; the unmet list judges it (`ci_time` on the machine it
-ran on, `ci_time_2core` only on a 2-core machine; `docs/spec.md` §9.2). Runs here, each a clean
-clone with `../shared` beside it and HOME an empty folder:
+ran on, `ci_time_2core` only on a 2-core machine, `ci_time_8core` only on an 8-core one;
+`docs/spec.md` §9.2, §9.3). Every product's wall and CPU seconds are written to
+`out/ci/times.tsv` and pytest prints its 20 slowest items; `docs/ci_time.md` has the tables of
+each run, the savings and the test that holds each saved figure. Runs here, each a clean clone
+with `../shared` beside it and HOME an empty folder:
 
 | run | commit | machine | wall time | tests |
 |---|---|---|---|---|
-| `bash .ci/run` | 27fa792 | 8 cores, 24 GB (J = 8) | 33.6 min (pytest 16.5) | 825 passed |
-| `bash .ci/run`, `taskset -c 0,1` | 27fa792 | 2 cores (J = 2) | 108.5 min (pytest 34.7; `compare-ci-run` 34.9) | 825 passed |
+| `bash .ci/run` | 8a15211 | 8 cores (J = 8) | 55.4 min | 1111 passed |
+| `bash .ci/run`, `taskset -c 0,1` | d3d7256 (before the savings) | 2 cores (J = 2) | 182.5 min | 1111 passed |
+AFTER_ROWS
 
 The 2-core time is over the specification's 60 minutes and stays in the unmet list
-(`ci_time_2core`). The longest steps do not split across cores (27fa792, J = 8, then J = 2): the tt Liberty
-regeneration in CI (372 s, 439 s), the leaf Monte Carlo's setup (282 s, 508 s), `compare-ci-run`
-(878 s, 2093 s: ORFS and the block's DRC).
-`make gcd` came after those runs: alone, `make gcd J=3` under `taskset -c 4,5,6` took 5.9 min
-wall and 12.8 CPU-minutes (c3978d0); no whole CI run with it has been made here yet.
-How the budget was kept: `docs/notes.md` ("CI budget").
+(`ci_time_2core`). `make gcd` takes the kit-only gcd from `tests/cases/gcd/kit.json`, made once
+per kit and tool version by `make gcd-kit`; it stops, naming the version, when an installed tool
+or the kit differs from what the file names.
 
 ## Known problems (measured, not yet fixed)
 

@@ -14,7 +14,131 @@ out/ci/times.tsv <the run's log>` turns one run into the tables below. CPU = use
 The products run side by side, so a product's wall time depends on what ran beside it; its
 CPU time does not (much).
 
-RUNS
+## Before: the clean-clone run of d3d7256 on 2 cores
+
+`bash .ci/run` in a clean clone (a copy of `../shared` beside it, HOME an empty folder), pinned to
+cores 0 and 1 (`taskset -c 0,1`: nproc 2, J = 2), started 2026-12-20 13:42 UTC; d3d7256 is main
+5927388 with the timing lines added to the Makefile. The other six cores ran other work the whole
+time (a 3-core CI run, simulations, a helper's builds): the two cores' time is this run's own, the
+memory they share is not. Green: 1111 passed.
+
+| product | wall (s) | CPU (s) |
+|---|---|---|
+| test | 3127 | 6056 |
+| timing-ci | 2810 | 3032 |
+| compare-ci-run | 2598 | 2684 |
+| trees | 2479 | 2262 |
+| gcd | 1378 | 1900 |
+| gds | 956 | 1025 |
+| func | 842 | 823 |
+| drc | 755 | 706 |
+| lvs | 613 | 482 |
+| rowblock | 433 | 402 |
+| parasitics-ci | 257 | 210 |
+| spine-ci | 194 | 191 |
+| report | 118 | 117 |
+| sized-tree-ci | 53 | 51 |
+| docs | 41 | 41 |
+| fo4 | 22 | 22 |
+| rowreport | 11 | 11 |
+| abutnets | 4 | 3 |
+| rowvskit | 2 | 2 |
+| compare-ci | 1 | 1 |
+| all products (sum, pytest apart) | 13567 | 13964 |
+
+.ci/run wall time: 10948 s (182.5 min)
+
+| pytest item | phase | wall (s) |
+|---|---|---|
+| `tests/test_rowcells.py::test_liberty_committed_equals_regenerated[tt]` | call | 921 |
+| `tests/test_timing_mc.py::test_mc_agrees_with_committed` | setup | 790 |
+| `tests/test_macro.py::test_extracted_check_catches_swapped_carries` | call | 359 |
+| `tests/test_trees.py::test_prelayout_schematic_equals_reference_adder[BK32_DOM]` | call | 322 |
+| `tests/test_steps.py::test_adder_step` | call | 245 |
+| `tests/test_trees.py::test_prelayout_schematic_equals_reference_adder[BK32_MIX]` | call | 220 |
+| `tests/test_trees.py::test_prelayout_check_catches_a_miswired_schematic` | call | 149 |
+| `tests/test_post.py::test_post_layout_function[LEV1_DOM_X4-tt]` | call | 128 |
+| `tests/test_post.py::test_post_layout_function[LEV1_DOM_X4-ss]` | call | 113 |
+| `tests/test_compare.py::test_extracted_adder_catches_a_cut_group_carry` | call | 100 |
+| `tests/test_post.py::test_post_layout_function[LEV3_CD_X4-ss]` | call | 99 |
+| `tests/test_post.py::test_post_layout_function[LEV1_CD_X4-tt]` | call | 87 |
+| `tests/test_post.py::test_post_layout_function[LEV3_CD_X4-tt]` | call | 85 |
+| `tests/test_post.py::test_post_layout_function[LEV1_CD_X4-ss]` | call | 83 |
+| `tests/test_post.py::test_fault_b_keeper_cut_caught_by_keeper_test[LEV3_DOM_X4]` | call | 78 |
+| `tests/test_checks.py::test_widths_on_site_grid_and_pins_on_metal1` | call | 77 |
+| `tests/test_steps.py::test_tree_step` | call | 73 |
+| `tests/test_kpex.py::test_kpex_netlist_passes_function_check[LEV1_CD-tt]` | call | 71 |
+| `tests/test_abutment.py::test_every_kit_neighbour_on_both_sides_in_every_orientation` | call | 64 |
+| `tests/test_rules.py::test_every_rule_used_equals_the_kit_file` | call | 63 |
+
+The products' CPU (13964 s) and pytest's (6056 s) make 20020 CPU-seconds: 167 minutes on two
+cores even if both were busy all the time. The run took 182.5. The long single items: the gds
+build's CP-SAT solve of CSEL4 (the gds step is the head of every other product; `func` fills the
+second core meanwhile), the compare block's ORFS run (`block_flow` 1025 s, of which the detailed
+router's pin access runs twice: 361 s in global route, 325 s again in detailed route), the cell
+timing's X4 drives (2400 of its 3631 run-seconds), the Liberty regeneration and the leaf Monte
+Carlo inside pytest (921 s and 790 s of one worker each).
+
+There is no per-product measurement of the 8-core run before the savings: the last 8-core runs
+(8a15211: 55.4 min, 1111 passed; 79894e5: 50.8 min) predate the Makefile's timing lines.
+
+## Between: the clean-clone run of 6a82d33 on 3 cores
+
+The first savings (tree cycle and KLU, merged fingers, the DC leakage step, the kit gcd once per
+version, `liberty-ci` and `mc-ci` as products), `taskset -c 2-4` (J = 3) beside the run above:
+114.0 min, 1139 passed and 2 failed (the committed unmet list lacked the new goal, and two
+Monte Carlo runs of one seed read two extractions; both mended in 489f0bc and fa0574a).
+
+| product | wall (s) | CPU (s) |
+|---|---|---|
+| test | 1626 | 4098 |
+| compare-ci-run | 2133 | 2488 |
+| timing-ci | 2126 | 1757 |
+| trees | 1689 | 1231 |
+| liberty-ci | 1539 | 1055 |
+| gds | 791 | 1051 |
+| mc-ci | 1143 | 961 |
+| drc | 1045 | 958 |
+| gcd | 726 | 912 |
+| func | 453 | 847 |
+| lvs | 556 | 438 |
+| rowblock | 345 | 398 |
+| spine-ci | 209 | 199 |
+| parasitics-ci | 212 | 196 |
+| report | 126 | 120 |
+| sized-tree-ci | 59 | 46 |
+| docs | 42 | 41 |
+| fo4 | 23 | 22 |
+| rowreport | 12 | 11 |
+| abutnets | 3 | 3 |
+| rowvskit | 2 | 2 |
+| compare-ci | 1 | 1 |
+| all products (sum, pytest apart) | 13235 | 12736 |
+
+.ci/run wall time: 6840 s (114.0 min)
+
+| pytest item | phase | wall (s) |
+|---|---|---|
+| `tests/test_steps.py::test_adder_step` | call | 278 |
+| `tests/test_trees.py::test_prelayout_schematic_equals_reference_adder[BK32_DOM]` | call | 186 |
+| `tests/test_macro.py::test_extracted_check_catches_swapped_carries` | call | 169 |
+| `tests/test_post.py::test_post_layout_function[LEV1_DOM_X4-tt]` | call | 155 |
+| `tests/test_trees.py::test_prelayout_schematic_equals_reference_adder[BK32_MIX]` | call | 137 |
+| `tests/test_trees.py::test_prelayout_check_catches_a_miswired_schematic` | call | 137 |
+| `tests/test_post.py::test_post_layout_function[LEV1_DOM_X4-ss]` | call | 125 |
+| `tests/test_compare.py::test_extracted_adder_catches_a_cut_group_carry` | call | 106 |
+| `tests/test_post.py::test_post_layout_function[LEV3_CD_X4-tt]` | call | 95 |
+| `tests/test_post.py::test_post_layout_function[LEV3_CD_X4-ss]` | call | 93 |
+| `tests/test_kpex.py::test_kpex_netlist_passes_function_check[LEV1_CD-tt]` | call | 86 |
+| `tests/test_checks.py::test_widths_on_site_grid_and_pins_on_metal1` | call | 85 |
+| `tests/test_post.py::test_post_layout_function[LEV1_CD_X4-tt]` | call | 78 |
+| `tests/test_post.py::test_fault_b_keeper_cut_caught_by_keeper_test[LEV3_DOM_X4]` | call | 77 |
+| `tests/test_abutment.py::test_every_kit_neighbour_on_both_sides_in_every_orientation` | call | 76 |
+| `tests/test_rules.py::test_every_rule_used_equals_the_kit_file` | call | 75 |
+| `tests/test_post.py::test_post_layout_function[LEV1_CD_X4-ss]` | call | 62 |
+| `tests/test_post.py::test_fault_b_keeper_cut_caught_by_lvs[LEV3_DOM_X4]` | call | 55 |
+| `tests/test_post.py::test_post_layout_function[LEV1_DOM-ss]` | call | 51 |
+| `tests/test_post.py::test_post_layout_function[LEV1_DOM-tt]` | call | 51 |
 
 ## What was saved, and what holds each figure
 
@@ -35,4 +159,20 @@ products of the 2-core run of d3d7256 below), at the case where it moves most.
 
 ## Next candidates (not done)
 
-NEXT
+Measured above, not done:
+
+- **The extracted function check of the X4 drives** (`tests/test_post.py`, about 700 s of pytest
+  on 2 cores): `func.check` merges a schematic's fingers (`merge_parallel`) and stacks
+  (`merge_stacks`), but an extracted netlist's fingers differ in ad / as / pd / ps, so they stay
+  apart; `merge_fingers` there, as in the timing benches.
+- **The compare block's pin access** (`blocks/compare`, 361 s in global route and again in detailed
+  route (325 s) on 2 cores, 17288 access points generated for 1842 pins): the same in the row block and the
+  gcd; what in the row cells' LEF makes it slow is not known.
+- **The gds step's serial head**: the CP-SAT solve of CSEL4 (about 10 minutes on one core) before
+  any product that needs a cell can start; most products do not read CSEL4.
+- **The X1 leaves' exhaustive search in the cell timing** (LEV1_DOM 340 s, LEV1_CD 242 s at tt).
+- **The adder bench's cycle**: the SHAPT adder runs at the macro's rated cycle (10 ns at tt) for a
+  sum that settles in 3.1 ns (`shapt_MIX_tt` 518 s in CI, MIX ss 2742 s in `make compare`).
+- **LVS batched** as `drc.run_batch` batches DRC (each KLayout LVS run starts the deck anew).
+- **`make reports` in 90 minutes on 8 cores** (`reports_time`) was not run: `make compare` alone took
+  58.5 min on 8 cores at 9cff859 (its MIX ss ngspice run 2742 s on one core).
