@@ -140,11 +140,85 @@ Monte Carlo runs of one seed read two extractions; both mended in 489f0bc and fa
 | `tests/test_post.py::test_post_layout_function[LEV1_DOM-ss]` | call | 51 |
 | `tests/test_post.py::test_post_layout_function[LEV1_DOM-tt]` | call | 51 |
 
+## After: the clean-clone run of 489f0bc on 4 cores (the landing run)
+
+`taskset -c 4-7` (nproc 4, J = 4), started 16:32 UTC; beside it, on cores 2 and 3, the
+2-core run of the same commit. Green: 1146 passed, 77.0 min.
+
+| product | wall (s) | CPU (s) |
+|---|---|---|
+| test | 1349 | 3396 |
+| compare-ci-run | 1715 | 2382 |
+| timing-ci | 1527 | 1435 |
+| trees | 1355 | 1213 |
+| liberty-ci | 1150 | 998 |
+| gds | 522 | 927 |
+| mc-ci | 849 | 911 |
+| gcd | 663 | 843 |
+| drc | 479 | 799 |
+| func | 269 | 616 |
+| lvs | 573 | 464 |
+| rowblock | 397 | 414 |
+| parasitics-ci | 116 | 165 |
+| spine-ci | 148 | 146 |
+| report | 86 | 85 |
+| sized-tree-ci | 46 | 44 |
+| docs | 28 | 28 |
+| fo4 | 15 | 21 |
+| rowreport | 7 | 7 |
+| abutnets | 4 | 3 |
+| rowvskit | 2 | 2 |
+| compare-ci | 1 | 1 |
+| all products (sum, pytest apart) | 9952 | 11505 |
+
+.ci/run wall time: 4622 s (77.0 min)
+
+| pytest item | phase | wall (s) |
+|---|---|---|
+| `tests/test_steps.py::test_adder_step` | call | 248 |
+| `tests/test_trees.py::test_prelayout_schematic_equals_reference_adder[BK32_DOM]` | call | 146 |
+| `tests/test_trees.py::test_prelayout_check_catches_a_miswired_schematic` | call | 126 |
+| `tests/test_macro.py::test_extracted_check_catches_swapped_carries` | call | 125 |
+| `tests/test_trees.py::test_prelayout_schematic_equals_reference_adder[BK32_MIX]` | call | 123 |
+| `tests/test_post.py::test_post_layout_function[LEV1_DOM_X4-ss]` | call | 117 |
+| `tests/test_post.py::test_post_layout_function[LEV1_DOM_X4-tt]` | call | 109 |
+| `tests/test_compare.py::test_extracted_adder_catches_a_cut_group_carry` | call | 83 |
+| `tests/test_post.py::test_post_layout_function[LEV3_CD_X4-tt]` | call | 81 |
+| `tests/test_post.py::test_post_layout_function[LEV3_CD_X4-ss]` | call | 70 |
+| `tests/test_abutment.py::test_every_kit_neighbour_on_both_sides_in_every_orientation` | call | 69 |
+| `tests/test_checks.py::test_widths_on_site_grid_and_pins_on_metal1` | call | 66 |
+| `tests/test_kpex.py::test_kpex_netlist_passes_function_check[LEV1_CD-tt]` | call | 64 |
+| `tests/test_rules.py::test_every_rule_used_equals_the_kit_file` | call | 63 |
+| `tests/test_post.py::test_fault_b_keeper_cut_caught_by_keeper_test[LEV3_DOM_X4]` | call | 62 |
+| `tests/test_post.py::test_post_layout_function[LEV1_CD_X4-tt]` | call | 58 |
+| `tests/test_post.py::test_post_layout_function[LEV1_CD_X4-ss]` | call | 55 |
+| `tests/test_post.py::test_fault_b_keeper_cut_caught_by_lvs[LEV3_DOM_X4]` | call | 44 |
+| `tests/test_post.py::test_post_layout_function[LEV3_DOM_X4-tt]` | call | 42 |
+| `tests/test_post.py::test_fault_c_swap_caught_by_lvs_and_function_check` | call | 42 |
+
+Products and pytest together: 14901 CPU-seconds, against 20020 before (-26 %): timing-ci 3032 -> 1435,
+gcd 1900 -> 843 (the SHAPT gcd alone), trees 2262 -> 1213, func 823 -> 616, compare-ci-run 2684 ->
+2382; pytest 6056 -> 3396, of which the Liberty regeneration and the leaf Monte Carlo moved into
+`liberty-ci` (998) and `mc-ci` (911).
+
+## After, on 2 cores: the clean-clone run of 489f0bc, `taskset -c 2,3` (J = 2)
+
+Started 16:32 UTC beside the landing run; it had not ended when this session closed, so its wall
+time is not measured. Its products as far as they ran (CPU seconds, before -> after):
+compare-ci-run 2684 -> 2381, trees 2262 -> 1222, timing-ci 3032 -> 1050, gds 1025 -> 877, func
+823 -> 582, drc 706 -> 568, lvs 482 -> 385, rowblock 402 -> 318, and the two that moved out of
+pytest, liberty-ci 771 and mc-ci 723. With the landing run's figures for the products it had not
+reached (gcd 843, parasitics-ci 165, spine-ci 146, report 85, the rest under 50 each) the products
+take about 10200 CPU-seconds on 2 cores, pytest about 3400: some 13600 in all, 113 minutes with
+both cores busy all the time, so about 120 minutes of wall time. That is over the 100 minutes this
+work set out to reach and over the specification's 60 (`ci_time_2core` stays on the list). Where
+the rest goes: the next candidates below.
+
 ## What was saved, and what holds each figure
 
 Every saving keeps every check, corner, vector, fault and sample. One that can move a figure
 is held by `tests/test_savings.py` to the run before it (`tests/cases/savings/before.json`, the
-products of the 2-core run of d3d7256 below), at the case where it moves most.
+products of the 2-core run of d3d7256 above), at the case where it moves most.
 
 | saving | where | what it saves | figure held (tolerance) |
 |---|---|---|---|
@@ -152,7 +226,7 @@ products of the 2-core run of d3d7256 below), at the case where it moves most.
 | KLU as the one solver setting of every tree deck (schematic, extracted, Monte Carlo) and of the adder benches; no rerun with other settings | `shapt/sim/tree.py` `OPTIONS`, `shapt/compare/shapt_sim.py` `SOLVER` | 11 % of an extracted tree run (BK32_MIX tt, 12 vectors: 306 -> 272 s); the same carries, energy and noise to the printed digit | as above |
 | Parallel fingers merged in the extracted netlists of the timing benches (`bench.merge_fingers`: the fingers' ad / as / pd / ps summed on each side, m = their count; nominal models only, the Monte Carlo keeps every finger) | `shapt/sim/timing.py` `_sub` | LEV1_DOM_X4 from 252 devices to 97; its CI run at tt 83 -> 31 s, GP / GG within 0.02 ps, C_clk within 0.04 % | every delay, C and energy of the CI cell timing (0.5 % + 0.05) |
 | Each (predecessor, vector) pair measured once where a run measures chosen vectors after their predecessors (outputs share worst vectors) | `shapt/sim/timing.py` `characterize` | LEV3_DOM_X4 at tt (merged): 30 -> 15 s; its delays within 0.24 ps (0.13 %), the designed PP 0.30 ps (0.16 %): a vector's delay depends a little on the cycles before its predecessor | as above |
-| Identical parallel series stacks merged in the pre-layout function check (`bench.merge_stacks`: a sized drive's CDL draws a stack per finger; by symmetry one stack of m-devices is the same circuit; schematic netlists only, no diffusion areas) | `shapt/sim/func.py` | LEV3_CD_X4 at tt from 126 devices to 52: 118 -> 52 s, smallest output margin 0.59963 -> 0.59962 V; a damaged finger stays apart | the check is pass / fail; its planted faults run in CI |
+| Identical parallel series stacks merged in the pre-layout function check (`bench.merge_stacks`: a sized drive's CDL draws a stack per finger; by symmetry one stack of m-devices is the same circuit; schematic netlists only, no diffusion areas) | `shapt/sim/func.py` | LEV3_CD_X4 at tt from 126 devices to 52: 118 -> 52 s, smallest output margin 0.59963 -> 0.59962 V; a damaged finger stays apart | the check is pass / fail; a damaged finger's stack stays apart (`test_merge_stacks_keeps_a_damaged_finger_of_a_drive_apart`) |
 | The adder's leakage at a step that suits a DC current: 50 ps (`leak_tran`, 100 points in the quarter of each hold that is averaged) instead of the delay benches' 10 ps | `shapt/compare/shapt_sim.py` | 327 -> 83 s on the unwired MIX adder, one operand pair; the evaluate current is not settled in the step (83.32 nW at 10 ps, 82.60 at 50 ps, 80.98 at 200 ps) | precharge and evaluate power (2 %) |
 | The kit-only gcd made once per kit and tool version (`make gcd-kit` -> `tests/cases/gcd/kit.json`, with the tools' versions and hashes of the kit's cells and KLayout decks, the flow's platform and gcd design, `blocks/gcd/kit.mk`); `make gcd` runs the SHAPT gcd and takes the kit's from the file only while every version there is the installed one | `shapt/gcdblock.py` | the kit flow, its DRC, LVS and STA | no figure moves: `tests/test_gcdblock.py` checks the versions against the installed tools and fails on a mismatch |
 | Tests that read this run's products: the Liberty regeneration (`make liberty-ci`, J jobs, was one pytest worker's), the leaf Monte Carlo (`make mc-ci`, was a fixture), the tree step tests' T_EDGE/5 run (`make trees`' first period) | `Makefile`, `tests/test_rowcells.py`, `tests/test_timing_mc.py`, `tests/test_steps.py` | on 2 cores nothing but the tree runs (the work only moves); on more cores the two longest pytest items now run in J jobs beside the other products | `test_tree_product_is_the_critical_vector_alone`: `make trees`' first period equals a run of the critical vector alone (every carry within 0.1 ps) |
@@ -173,6 +247,9 @@ Measured above, not done:
 - **The X1 leaves' exhaustive search in the cell timing** (LEV1_DOM 340 s, LEV1_CD 242 s at tt).
 - **The adder bench's cycle**: the SHAPT adder runs at the macro's rated cycle (10 ns at tt) for a
   sum that settles in 3.1 ns (`shapt_MIX_tt` 518 s in CI, MIX ss 2742 s in `make compare`).
+- **The kit DRC's thread count**: `run_drc.py` starts KLayout with one thread per CPU of the
+  machine (`threads='8'`), not of the run's share of it; under `taskset -c 0,1` eight threads share
+  two cores (DRC 706 CPU-seconds at J = 2, 799 at J = 4).
 - **LVS batched** as `drc.run_batch` batches DRC (each KLayout LVS run starts the deck anew).
 - **`make reports` in 90 minutes on 8 cores** (`reports_time`) was not run: `make compare` alone took
   58.5 min on 8 cores at 9cff859 (its MIX ss ngspice run 2742 s on one core).

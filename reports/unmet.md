@@ -23,9 +23,9 @@ Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured resu
 | mc_ci_samples | §6.4 | Samples per cell and output in CI's leaf Monte Carlo (out/mc/mc_ci.md, written by tests/test_timing_mc.py), the fewest over every leaf drive (a drive CI does not run counts 0) | >= 50 samples | 0 samples (LEV1_DOM_X4: 0; not in the report: LEV1_DOM_X4, LEV1_CD_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4) | `mc_least_samples`: out/mc/mc_ci.md |
 | liberty_ci_whole | §4.1 | Share of the committed row-cell Liberty (cell, input pin, corner) that CI regenerates (out/row/regen, written by tests/test_rowcells.py) | >= 1 | 0.5769 (45 of 78 (cell, input, corner); tt 19 of 26, ss 13 of 26, ff 13 of 26) | `liberty_regen_share`: views/lib, out/row/regen |
 | drive_cdl_by_hand | §2.7 | Sized drives whose CDL holds exactly the devices shapt.sizing writes from the layout's own Spec (a schematic derived from the layout) | <= 0 drives | 5 drives (5 of 5 drives: LEV1_DOM_X4, LEV1_CD_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4) | `drive_cdl_from_spec`: shapt/cells |
-| ci_time | §9.2 | .ci/run's wall time on the machine it ran on (out/ci/run.json to out/ci/run_end.json) | <= 60 min | 114 min (3 cores, J = 3) | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
-| ci_time_2core | §9.2 | .ci/run's wall time on a 2-core machine (measured only by a run whose machine has 2 cores) | <= 60 min | not measured: this run had 3 cores (J = 3) and took 114.0 min; the 2-core time is measured only by a run on 2 cores | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
-| ci_time_8core | §9.3 | .ci/run's wall time on an 8-core machine, J = nproc (measured only by a run whose machine has 8 cores) | <= 20 min | not measured: this run had 3 cores (J = 3) and took 114.0 min; the 8-core time is measured only by a run on 8 cores | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
+| ci_time | §9.2 | .ci/run's wall time on the machine it ran on (out/ci/run.json to out/ci/run_end.json) | <= 60 min | 76.97 min (4 cores, J = 4) | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
+| ci_time_2core | §9.2 | .ci/run's wall time on a 2-core machine (measured only by a run whose machine has 2 cores) | <= 60 min | not measured: this run had 4 cores (J = 4) and took 77.0 min; the 2-core time is measured only by a run on 2 cores | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
+| ci_time_8core | §9.3 | .ci/run's wall time on an 8-core machine, J = nproc (measured only by a run whose machine has 8 cores) | <= 20 min | not measured: this run had 4 cores (J = 4) and took 77.0 min; the 8-core time is measured only by a run on 8 cores | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
 | reports_time | §9.3 | `make reports`' wall time on 8 cores (reports/reports_run.json to reports_end.json, written by make reports and committed with the reports) | <= 90 min | not measured: reports/reports_run.json missing | `ci_minutes`: reports/reports_run.json, reports/reports_end.json |
 | row_xor2_delay | §2.8 | XOR2_X1 worst arc / sg13g2_xor2_1 worst arc, Liberty tt, 0.04 ns slew, 8 fF | <= 1 | 1.314 (XOR2_X1 162.6 ps (A->Y cell_rise) / sg13g2_xor2_1 123.8 ps (B->X cell_rise when !A)) | `row_vs_kit`: views/lib/shapt_row_typ_1p20V_25C.lib, /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib |
 | gcd_area | §5.7 | The flow's gcd on SHAPT's row views (kit cells SHAPT replaces in DONT_USE) / the kit-only gcd (tests/cases/gcd/kit.json, its versions the installed ones), standard-cell area (fillers and TAPs not counted; `make gcd`) | <= 1 | 1.052 (SHAPT 5876.8 um2 / kit 5588.4 um2) | `gcd_area_ratio`: out/gcd/result.json |
