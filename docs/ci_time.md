@@ -203,16 +203,40 @@ gcd 1900 -> 843 (the SHAPT gcd alone), trees 2262 -> 1213, func 823 -> 616, comp
 
 ## After, on 2 cores: the clean-clone run of 489f0bc, `taskset -c 2,3` (J = 2)
 
-Started 16:32 UTC beside the landing run; it had not ended when this session closed, so its wall
-time is not measured. Its products as far as they ran (CPU seconds, before -> after):
-compare-ci-run 2684 -> 2381, trees 2262 -> 1222, timing-ci 3032 -> 1050, gds 1025 -> 877, func
-823 -> 582, drc 706 -> 568, lvs 482 -> 385, rowblock 402 -> 318, and the two that moved out of
-pytest, liberty-ci 771 and mc-ci 723. With the landing run's figures for the products it had not
-reached (gcd 843, parasitics-ci 165, spine-ci 146, report 85, the rest under 50 each) the products
-take about 10200 CPU-seconds on 2 cores, pytest about 3400: some 13600 in all, 113 minutes with
-both cores busy all the time, so about 120 minutes of wall time. That is over the 100 minutes this
-work set out to reach and over the specification's 60 (`ci_time_2core` stays on the list). Where
-the rest goes: the next candidates below.
+Started 16:32 UTC beside the landing run. Its products all ended by 18:01, 89 minutes after its
+start (before: about 130 of the 182.5); pytest was still running when this session closed, so its
+wall time is not measured. The products, CPU seconds (pytest not yet written):
+
+| product | wall (s) | CPU (s) |
+|---|---|---|
+| compare-ci-run | 1910 | 2381 |
+| trees | 1421 | 1222 |
+| timing-ci | 1045 | 1050 |
+| gds | 739 | 877 |
+| gcd | 773 | 792 |
+| liberty-ci | 773 | 771 |
+| mc-ci | 696 | 723 |
+| func | 588 | 582 |
+| drc | 442 | 568 |
+| lvs | 306 | 385 |
+| rowblock | 282 | 318 |
+| spine-ci | 197 | 196 |
+| parasitics-ci | 184 | 181 |
+| report | 87 | 84 |
+| sized-tree-ci | 43 | 43 |
+| docs | 39 | 38 |
+| fo4 | 12 | 15 |
+| rowreport | 9 | 8 |
+| abutnets | 2 | 2 |
+| rowvskit | 2 | 1 |
+| compare-ci | 1 | 1 |
+| all products (sum, pytest apart) | 9551 | 10239 |
+
+The products take 10239 CPU-seconds on 2 cores against 13964 before (-27 %); with pytest's
+3396 of the landing run, some 13600 in all: 113 minutes with both cores busy all the time, so
+about 120 minutes of wall time. That is over the 100 minutes this work set out to reach and over
+the specification's 60 (`ci_time_2core` stays on the list). Where the rest goes: the next
+candidates below.
 
 ## What was saved, and what holds each figure
 
