@@ -91,6 +91,14 @@ class Spec:
     # int(width / T.tap_every) of them); a number = exactly that many (a leaf on the bit pitch
     # carries one in each row, shapt.tall.on_pitch)
     taps: int | None = None
+    # second tracks: (alias, net) pairs.  The alias is net itself, written in the rows where
+    # net's track cannot serve: the router gives it a track of its own, and it joins net in
+    # the gate column of net's poly (net in both rows there, the column's one object) nearest
+    # to it, whose Metal1 runs from one track to the other.  A transmission gate pair needs
+    # it: its control is the N gate (pad at the bottom of the column) of one gate and the P
+    # gate (top) of the other, and its complement the reverse, so one track each would have
+    # to lie below the other's in one column and above it in the next (XOR2_X1)
+    joined: tuple[tuple[str, str], ...] = ()
 
 
 @dataclass
@@ -304,6 +312,16 @@ class Router:
         self.join_reach = max(join_numbers(v)[0] + join_numbers(v)[1] for v in CUT_SIZE)
         k = int(round((T.trk_hi - T.trk_lo) / T.trk_step))
         self.ys = [snap(T.trk_lo + i * T.trk_step) for i in range(k + 1)]
+        # a row cell's pin on one gate and no track gets a pad (T.pin_pad_w, wider than a
+        # stub) where its stub is (build): {slot: (lo, hi)}, kept from the Via1 pads of the
+        # tracks in the columns beside it (pad_ok)
+        self.pads = {}
+        if land == "tracked":
+            for n in self.pins - set(self.routed):
+                ts = [t for t in nets.get(n, []) if not t.diff]
+                if ts and len({t.slot for t in ts}) == 1 and len(ts) == len(nets[n]):
+                    mid = (min(t.lo for t in ts) + max(t.hi for t in ts)) / 2
+                    self.pads[ts[0].slot] = (snap(mid - T.pin_pad_h / 2), snap(mid + T.pin_pad_h / 2))
 
     def _piece(self, x0, x1, min_len):
         """An interval grown to min_len, kept Mn_b/2 inside the cell edges."""
@@ -336,6 +354,19 @@ class Router:
             else:
                 m2.append((lo, hi))
         return {2: m2, 3: [m3]}
+
+    def pad_ok(self, n, trk) -> bool:
+        """Net n's Via1 pads on track trk keep M1_b from the pin pads (self.pads) of the
+        columns beside n's (a stub keeps it by the column pitch; a via pad and a pin pad,
+        both wider, may not)."""
+        y = trk[1]
+        for s_ in {t.slot for t in self.routed[n]}:
+            for p, (lo, hi) in self.pads.items():
+                if p == s_ or abs(self.xs[p] - self.xs[s_]) - T.pin_pad_w / 2 - self.vx >= R.M1_b - 1e-9:
+                    continue
+                if y - self.vy < hi + R.M1_b - 1e-9 and y + self.vy > lo - R.M1_b + 1e-9:
+                    return False
+        return True
 
     def stub(self, t: Term, track):
         lo, hi = t.lo, t.hi
@@ -532,7 +563,7 @@ class Router:
             keep = []
             for k, (trk, f, land) in enumerate(cand[n]):
                 # a column partner that has no track of its own is fixed: check alone
-                if not all(self._col_ok(s_, {n: trk}) for s_ in slots):
+                if not all(self._col_ok(s_, {n: trk}) for s_ in slots) or not self.pad_ok(n, trk):
                     continue
                 v = m.NewBoolVar(f"{n}_{k}")
                 x[(n, k)] = v
@@ -634,6 +665,33 @@ def strapped(devs: list[Dev], dev_at: dict) -> dict[int, int]:
             lead = run[len(run) // 2]
             out.update({j: lead for j in run if j != lead})
         run = [i] if d else []
+    return out
+
+
+def join_aliases(spec: Spec, terms: list[Term], xs) -> dict[str, str]:
+    """Spec.joined: for each (alias, net), a term of the alias in the column nearest to the
+    alias's own terms where net is alone (its poly in both rows, or its diffusion in both
+    rows), over the whole Metal1 of net there: the two tracks meet in that column.
+    {alias: net}."""
+    out = {}
+    for a, n in spec.joined:
+        own = [t for t in terms if t.net == a]
+        if not own or a in spec.pins or a in RAILS or n in RAILS or a == n:
+            raise PdkError(f"{spec.name}: second track {a} of {n}: {a} must be a gate net of "
+                           f"the rows of its own, no pin, no rail")
+        cols = {}
+        for t in terms:
+            cols.setdefault(t.slot, []).append(t)
+        alone = [(s_, ts) for s_, ts in cols.items()
+                 if all(t.net == n for t in ts)
+                 and ({t.kind for t in ts} == {"f"} or {t.kind for t in ts} == {"b", "t"})]
+        if not alone:
+            raise PdkError(f"{spec.name}: second track {a} of {n}: {n} has no column alone")
+        mid = sum(xs[t.slot] for t in own) / len(own)
+        s_, ts = min(alone, key=lambda c: (abs(xs[c[0]] - mid), c[0]))
+        lo, hi = min(t.lo for t in ts), max(t.hi for t in ts)
+        terms.append(Term(a, s_, "f", lo, hi, lo, hi))
+        out[a] = n
     return out
 
 
@@ -744,6 +802,7 @@ def build(spec: Spec) -> Built:
     for t in terms:
         if t.net in RAILS and not t.diff:
             raise PdkError(f"{name}: gate tied to {t.net} at slot {t.slot} is not supported")
+    alias = join_aliases(spec, terms, xs)
 
     # ---- wiring ----------------------------------------------------------
     router = Router(name, width, terms, spec.clock,
@@ -849,7 +908,9 @@ def build(spec: Spec) -> Built:
             m3 = (x0, snap(y - R.Mn_a / 2), x1, snap(y + R.Mn_a / 2))
             prims.pin(cell, net, *m3, layer="Metal3")
             built.m3_pins[net] = m3
-    magic_merge_check(name, cuts)
+    magic_merge_check(name, [(v, alias.get(n, n), x, y) for v, n, x, y in cuts])
+    for d in devs:          # a device on a second track is on its net
+        d.gate = alias.get(d.gate, d.gate)
     # pins: the longest Metal1 stub (or pad) of each pin net
     for net, kind in spec.pins.items():
         if net in RAILS:
