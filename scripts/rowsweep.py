@@ -42,6 +42,7 @@ FA_PINS = {"A": "input", "B": "input", "CI": "input", "S": "output", "CO": "outp
 # FA mirror stages N / P, output inverters N / P
 XOR_FORMER = {1: (0.42, 1.10, 0.42, 0.74, 1.10), 2: (0.60, 1.16, 0.42, 0.74, 1.10)}
 XOR_KIT = (0.55, 1.00, 0.74, 0.74, 1.12)     # sg13g2_xor2_1's sizes (its CDL, for comparison)
+XOR_TG_A_NARROW = (0.60, 0.94)    # the multiplexer's A inverter narrowed (P/N as the row's)
 FA_FORMER = (0.60, 0.90, 0.74, 1.10)
 
 
@@ -93,11 +94,16 @@ VARIANTS = {
     "xor1_former": lambda: xor_spec("XOR2_X1", XOR_FORMER[1]),
     "xor1_kit_sizes": lambda: xor_spec("XOR2_X1", XOR_KIT),
     "xor1_full": lambda: xor_spec("XOR2_X1", (N, P, N, N, P)),
-    "xor1_full_btop": lambda: xor2.spec(1),
+    "xor1_full_btop": lambda: xor_spec("XOR2_X1", (N, P, N, N, P), b_top=True),
     "xor1_kit_order": lambda: xor_kit_order("XOR2_X1"),
+    # the transmission-gate multiplexer Y = B ? not A : A (shapt/cells/xor2.py)
+    "xor1_tg": lambda: xor2.spec(1),
+    "xor1_tg_nb_full": lambda: xor2.spec(1, nb_inv=(N, P)),
+    "xor1_tg_a_narrow": lambda: xor2.spec(1, a_inv=XOR_TG_A_NARROW),
     # XOR2_X2
     "xor2_former": lambda: xor_spec("XOR2_X2", XOR_FORMER[2], fingers=2),
-    "xor2_two_copies": lambda: xor2.spec(2),
+    "xor2_two_copies": lambda: xor_spec("XOR2_X2", (N, P, N, N, P), b_top=True, copies=2),
+    "xor2_tg": lambda: xor2.spec(2),
     # FA_X1: 34 sites at most (1.2x the best kit equivalent's 52.62 um2)
     "fa1_former": lambda: mirror("FA_X1", *FA_FORMER),
     "fa1_full": lambda: mirror("FA_X1", N, P, N, P),

@@ -138,15 +138,26 @@ def test_magic_via_join_check(across, along, joined):
     stack.magic_merge_check("X", [(2, "n1", 1.0, 1.0), (2, "n1", 1.0 + dx, 1.0 + dy)])
 
 
+# XOR2_X1's NOR2 + AOI21 at its sizes (um) of commit f759c49: a router case of its own (test below)
+FORMER_XOR2_X1 = dict(wn_nor=0.42, wp_nor=1.10, wn_a=0.42, wn_s=0.74, wp=1.10)
+
+
 @pytest.mark.parametrize("lazy", [True, False])
 def test_router_keeps_magic_joins_apart(lazy, monkeypatch):
-    """The router's answer for XOR2_X1 first puts A's and B's Metal3 landings one track
-    pitch apart in one column (Via2 cuts Magic joins); the lazy exclusion solves again
-    with those two nets kept apart and the cell builds.  With one pass only (the
-    exclusion off) the build's own magic_merge_check refuses it."""
+    """The router's answer for XOR2_X1 as it was drawn at commit f759c49 (NOR2 + AOI21,
+    rowgates.xor2 at its former sizes, FORMER_XOR2_X1) first puts A's and B's Metal3 landings
+    one track pitch apart in one column (Via2 cuts Magic joins); the lazy exclusion solves
+    again with those two nets kept apart and the cell builds.  With one pass only (the
+    exclusion off) the build's own magic_merge_check refuses it.  (Today's XOR2_X1 is a
+    transmission-gate multiplexer with no such first answer.)"""
     from shapt import stack
-    from shapt.cells import xor2
+    from shapt.cells.rowgates import xor2
     from shapt.pdk import PdkError
+
+    def former():
+        n, p = xor2("A", "B", "Y", **FORMER_XOR2_X1)
+        return stack.Spec("XOR2_X1", n=n, p=p, wn=0.74, wp=1.10,
+                          pins={"A": "input", "B": "input", "Y": "output"}, land_pins=False)
     passes = []
     solve = stack.Router._solve
 
@@ -155,10 +166,63 @@ def test_router_keeps_magic_joins_apart(lazy, monkeypatch):
         return solve(self, nets, cand, cuts, apart if lazy else set())
     monkeypatch.setattr(stack.Router, "_solve", one)
     if lazy:
-        b = stack.build(xor2.spec(1))
+        b = stack.build(former())
         assert len(passes) >= 2 and passes[-1] >= {("A", "B")}, passes
         assert set(b.m3_pins) == {"A", "B", "Y"}
     else:
         monkeypatch.setattr(stack.Router, "merged", lambda self, ca, cb: False)
         with pytest.raises(PdkError, match="one contact in Magic"):
-            stack.build(xor2.spec(1))
+            stack.build(former())
+
+
+
+def test_second_track_joins_its_net_where_it_is_alone():
+    """Spec.joined: XOR2_X1's B and nB each have a second track (B_2, nB_2: the gates of its
+    second transmission gate), joined to the first in the column where the net is alone (B's
+    inverter gate, nB's drain column); the devices name the net itself.  An alias that is a
+    pin, or a net with no column alone, is refused."""
+    import dataclasses
+    from shapt import stack
+    from shapt.cells import xor2
+    from shapt.pdk import PdkError
+    s = xor2.spec(1)
+    assert dict(s.joined) == {"B_2": "B", "nB_2": "nB"}
+    b = stack.build(s)
+    assert {"B", "B_2", "nB", "nB_2"} <= set(b.tracks)
+    assert {d.gate for d in b.devices} == {"A", "B", "nA", "nB"}
+    with pytest.raises(PdkError, match="second track A of B"):
+        stack.build(dataclasses.replace(s, joined=(*s.joined, ("A", "B"))))
+    with pytest.raises(PdkError, match="nB_2 has no column alone"):
+        stack.build(dataclasses.replace(s, joined=(("B_2", "nB_2"),)))
+
+
+def test_via_pads_keep_clear_of_a_pin_pad():
+    """A row cell's pin on one gate (XOR2_X1's A) gets a pad wider than a stub; the Via1 pads
+    of the tracks in the columns beside it keep M1_b from it (Router.pad_ok): with the check
+    off, nA's via on its drain column beside A lands within M1_b of A's pad."""
+    from shapt import stack
+    from shapt.cells import xor2
+    from shapt.rules import L
+
+    def gap(b):
+        """The least Metal1 distance from A's pad to a Via1 pad (a V1_a-wide square or
+        wider, narrower than a pin pad) of another column."""
+        (ax0, ay0, ax1, ay1), = b.pins["A"]
+        out = []
+        for p in b.cell.polygons:
+            (x0, y0), (x1, y1) = p.bounding_box()
+            if (p.layer, p.datatype) != L.Metal1 or not R.V1_a - 1e-6 <= x1 - x0 <= T.pin_pad_w + 1e-6:
+                continue
+            if abs((x0 + x1) / 2 - (ax0 + ax1) / 2) < 1e-6:
+                continue
+            dx, dy = max(x0 - ax1, ax0 - x1, 0.0), max(y0 - ay1, ay0 - y1, 0.0)
+            out.append((dx ** 2 + dy ** 2) ** 0.5)
+        return min(out)
+    assert gap(stack.build(xor2.spec(1))) >= R.M1_b - 1e-9
+    orig = stack.Router.pad_ok
+    try:
+        stack.Router.pad_ok = lambda self, n, trk: True
+        bad = gap(stack.build(xor2.spec(1)))
+    finally:
+        stack.Router.pad_ok = orig
+    assert bad < R.M1_b - 1e-9, bad

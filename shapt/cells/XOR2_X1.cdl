@@ -1,15 +1,19 @@
-* XOR2_X1: Y = A xor B.  NOR2 (nx = not(A + B)) into AOI21 (Y = not(nx + A B)).
+* XOR2_X1: Y = A xor B.  Transmission-gate multiplexer on B: Y = B ? nA : bA, nA = not A,
+* bA = not nA, nB = not B.  Every device N 0.74 / P 1.16 but B's inverter (0.42 / 0.64).
 .SUBCKT XOR2_X1 A B Y VDD VSS
-* NOR2: parallel N, series P (nx - B - np - A - VDD)
-MN1 nx A VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
-MN2 nx B VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
-MP1 nx B np VDD sg13_lv_pmos w=1.10u l=0.13u ng=1 m=1
-MP2 np A VDD VDD sg13_lv_pmos w=1.10u l=0.13u ng=1 m=1
-* AOI21: N nx || (Y - A - sn - B - VSS); P nx (VDD - m) then A || B (m - Y)
-MN3 Y nx VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
-MN4 Y A sn VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MN5 sn B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MP3 m nx VDD VDD sg13_lv_pmos w=1.10u l=0.13u ng=1 m=1
-MP4 Y A m VDD sg13_lv_pmos w=1.10u l=0.13u ng=1 m=1
-MP5 Y B m VDD sg13_lv_pmos w=1.10u l=0.13u ng=1 m=1
+* B's inverter: nB = not B
+MN1 nB B VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+MP1 nB B VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 m=1
+* A's inverter: nA = not A
+MN2 nA A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP2 nA A VDD VDD sg13_lv_pmos w=1.16u l=0.13u ng=1 m=1
+* TG1: nA to Y when B = 1
+MN3 Y B nA VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP3 Y nB nA VDD sg13_lv_pmos w=1.16u l=0.13u ng=1 m=1
+* TG2: bA to Y when B = 0
+MN4 Y nB bA VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP4 Y B bA VDD sg13_lv_pmos w=1.16u l=0.13u ng=1 m=1
+* nA's inverter: bA = not nA
+MN5 bA nA VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP5 bA nA VDD VDD sg13_lv_pmos w=1.16u l=0.13u ng=1 m=1
 .ENDS

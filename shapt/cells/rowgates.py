@@ -11,21 +11,24 @@ from .gates import g
 
 
 def xor2(a: str, b: str, y: str, wn_nor: float, wp_nor: float,
-         wn_a: float, wn_s: float, wp: float, fingers: int = 1):
+         wn_a: float, wn_s: float, wp: float, fingers: int = 1, b_top: bool = False):
     """y = a xor b as NOR2 + AOI21: n = nor(a, b); y = not(n + a b).  10 devices
     (+6 per extra output finger).  wn_a: the AOI's single N (gate n), wn_s: its
-    series pair, wp: the AOI's P devices."""
+    series pair, wp: the AOI's P devices.  The NOR's series P pair has b at n; the
+    AOI's series N pair has a at y, or b (b_top: the same input at the output end of
+    both series pairs, as the kit's sg13g2_xor2_1 has it: XOR2_X1, shapt/cells/xor2.py)."""
     n = f"nx_{y}"
     m = f"m_{y}"
-    rn = [f"VSS {g(b, wn_nor)} {n} {g(a, wn_nor)} VSS {g(n, wn_a)} {y} {g(a, wn_s)} ~ {g(b, wn_s)} VSS"]
-    rp = [f"{n} {g(b, wp_nor)} ~ {g(a, wp_nor)} VDD {g(n, wp)} {m} {g(a, wp)} {y} {g(b, wp)} {m}"]
+    s1, s2 = (b, a) if b_top else (a, b)
+    rn = [f"VSS {g(b, wn_nor)} {n} {g(a, wn_nor)} VSS {g(n, wn_a)} {y} {g(s1, wn_s)} ~ {g(s2, wn_s)} VSS"]
+    rp = [f"{n} {g(b, wp_nor)} ~ {g(a, wp_nor)} VDD {g(n, wp)} {m} {g(s1, wp)} {y} {g(s2, wp)} {m}"]
     for k in range(1, fingers):
         if k % 2:   # mirrored copy continues from VSS / m
-            rn.append(f"{g(b, wn_s)} ~ {g(a, wn_s)} {y} {g(n, wn_a)} VSS")
-            rp.append(f"{g(b, wp)} {y} {g(a, wp)} {m} {g(n, wp)} VDD")
+            rn.append(f"{g(s2, wn_s)} ~ {g(s1, wn_s)} {y} {g(n, wn_a)} VSS")
+            rp.append(f"{g(s2, wp)} {y} {g(s1, wp)} {m} {g(n, wp)} VDD")
         else:
-            rn.append(f"{g(n, wn_a)} {y} {g(a, wn_s)} ~ {g(b, wn_s)} VSS")
-            rp.append(f"{g(n, wp)} {m} {g(a, wp)} {y} {g(b, wp)} {m}")
+            rn.append(f"{g(n, wn_a)} {y} {g(s1, wn_s)} ~ {g(s2, wn_s)} VSS")
+            rp.append(f"{g(n, wp)} {m} {g(s1, wp)} {y} {g(s2, wp)} {m}")
     return " ".join(rn), " ".join(rp)
 
 

@@ -1,27 +1,75 @@
 """XOR2_X1 / XOR2_X2: the sum-stage XOR slice, Y = A xor B (s = p xor c).
 
-NOR2 + AOI21 (10 devices): nx = not(A + B); Y = not(nx + A B).  One gate
-order for both rows (B A nx A B), so every column is one poly line and the
-NOR's series P pair and the AOI's series N pair sit in uncontacted shared
-diffusion.  The output stage is the AOI21; X2 repeats it (mirrored) as a
-second finger and widens the NOR that drives it.
+A transmission-gate multiplexer on B between A's complement and A restored, Y = B ? nA : bA
+(10 devices, five gate columns):
 
-Sizes (um): X1 AOI21 N 0.42 (gate nx) / 0.74 series, P 1.10: about half an
-INV_X1 pull-down and pull-up through the series pairs.  NOR2 N 0.42, P 1.10
-(X1) / 0.60, 1.16 (X2, it drives two AOI fingers): the NOR drives the AOI's
-nx gates (N 0.42 + P 1.10 per finger) through its series P pair.
+    nA = not A, bA = not nA           A's inverter pair (the data)
+    nB = not B                        B's inverter (the complementary control)
+    Y  = nA through TG1 (N gate B,  P gate nB) when B = 1
+         bA through TG2 (N gate nB, P gate B)  when B = 0
+
+Y is always driven from a rail through one inverter (nA's or bA's) and one conducting gate
+pair, never from an input pin: its delay and slew do not depend on what drives A or B, so the
+cell fits the Liberty's NLDM model as the static cells do (the pass is inside the cell; the
+inputs see gates only).  A's path to Y is one or two inverters and a transmission gate, where
+the former NOR2 + AOI21 (the kit's sg13g2_xor2_1 topology) had a series-P NOR and an AOI with a
+series P pair, each stage charging a wired inner node (142 ps at tt, 0.04 ns, 8 fF, against
+this cell's 126 ps: docs/rowcells_speed.md).
+
+Rows (one strip each, B's inverter, A's, TG1, TG2, nA's inverter):
+
+    N:  nB [B] VSS [A] nA [B]  Y [nB] bA [nA] VSS
+    P:  nB [B] VDD [A] nA [nB] Y [B]  bA [nA] VDD
+
+Every diffusion column holds one net in both rows, so Y, nA, bA and nB are each one Metal1
+stub from the N contacts to the P ones (Y and bA need no track at all).  The two gate
+columns of the transmission gates are split (N and P gates on different nets): B is the N
+gate of TG1 and the P gate of TG2, nB the reverse, so one track each would have to pass below
+the other in one column and above it in the next.  Each of them has a second track (Spec.joined:
+B_2, nB_2, the gates of TG2), joined to the first in the column where the net is alone (B's
+inverter gate, nB's drain column).
+
+Sizes: every device the full row height (template WN_MAX, WP_MAX: the inverters that drive Y
+through a gate pair, and the pairs) but B's inverter, which drives only the two gates on nB
+(WN_NB, WP_NB below): B's arcs stay about 15 ps inside A's (the slowest, A with B = 0: two
+inverters and TG2) while B's input capacitance is 1.6 fF less than at full height.  A full-height
+nB inverter speeds B's arcs only; a narrower A inverter (0.60 / 0.94) costs 7 ps on A's arcs
+(docs/rowcells_speed.md).  XOR2_X2 is two copies of XOR2_X1 side by side (the second
+mirrored, sharing its rail column), inputs and output shared, each copy's inner nets its own:
+the copies switch together, and joined inner nets would only add wire.
 """
-from ..stack import Spec, build as stack_build
-from .rowgates import xor2
+from ..stack import Spec, build as stack_build, join
+from ..template import WN_MAX, WP_MAX
+from .gates import g
 
-SIZES = {1: dict(wn_nor=0.42, wp_nor=1.10, wn_a=0.42, wn_s=0.74, wp=1.10),
-         2: dict(wn_nor=0.60, wp_nor=1.16, wn_a=0.42, wn_s=0.74, wp=1.10)}
+WN, WP = WN_MAX, WP_MAX         # A's inverters and the transmission gates: full row height
+WN_NB, WP_NB = 0.42, 0.64       # B's inverter (P/N as the row's 1.16/0.74): drives nB's two gates
+COPIES = {1: 1, 2: 2}           # XOR2_X<drive>: copies of the whole XOR2_X1
+PINS = {"A": "input", "B": "input", "Y": "output"}
 
 
-def spec(drive: int) -> Spec:
-    n, p = xor2("A", "B", "Y", fingers=drive, **SIZES[drive])
-    return Spec(f"XOR2_X{drive}", n=n, p=p, wn=0.74, wp=1.10,
-                pins={"A": "input", "B": "input", "Y": "output"}, land_pins=False)
+def copy(k: int | None, nb_inv=(WN_NB, WP_NB), a_inv=(WN, WP)):
+    """One XOR2_X1 as an (n, p) fragment and its second tracks; inner nets suffixed _k.
+    nb_inv, a_inv: (N, P) widths of B's and A's inverters (scripts/rowsweep.py's variants)."""
+    s = "" if k is None else f"_{k}"
+    na, ba, nb = f"nA{s}", f"bA{s}", f"nB{s}"
+    b2, nb2 = f"B_2{s}", f"nB_2{s}"         # the second tracks of B and nB (TG2's gates)
+    n = (f"{nb} {g('B', nb_inv[0])} VSS {g('A', a_inv[0])} {na} {g('B', WN)} Y "
+         f"{g(nb2, WN)} {ba} {g(na, WN)} VSS")
+    p = (f"{nb} {g('B', nb_inv[1])} VDD {g('A', a_inv[1])} {na} {g(nb, WP)} Y "
+         f"{g(b2, WP)} {ba} {g(na, WP)} VDD")
+    return (n, p), ((b2, "B"), (nb2, nb))
+
+
+def spec(drive: int, **sizes) -> Spec:
+    """XOR2_X<drive>; sizes: copy()'s size arguments (the cells: their defaults)."""
+    if drive not in COPIES:
+        raise ValueError(f"XOR2_X{drive}: no such drive (known: {sorted(COPIES)})")
+    k = COPIES[drive]
+    parts = [copy(None if k == 1 else i + 1, **sizes) for i in range(k)]
+    n, p = join(*[f for f, _j in parts])
+    return Spec(f"XOR2_X{drive}", n=n, p=p, wn=WN, wp=WP, pins=dict(PINS), land_pins=False,
+                joined=tuple(j for _f, js in parts for j in js))
 
 
 def build(drive: int):
