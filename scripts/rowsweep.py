@@ -98,6 +98,7 @@ VARIANTS = {
     "xor1_kit_order": lambda: xor_kit_order("XOR2_X1"),
     # the transmission-gate multiplexer Y = B ? not A : A (shapt/cells/xor2.py)
     "xor1_tg": lambda: xor2.spec(1),
+    "xor1_tg_tg1_full": lambda: xor2.spec(1, tg1=(N, P)),
     "xor1_tg_nb_full": lambda: xor2.spec(1, nb_inv=(N, P)),
     "xor1_tg_a_narrow": lambda: xor2.spec(1, a_inv=XOR_TG_A_NARROW),
     # XOR2_X2

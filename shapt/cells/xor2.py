@@ -14,7 +14,7 @@ cell fits the Liberty's NLDM model as the static cells do (the pass is inside th
 inputs see gates only).  A's path to Y is one or two inverters and a transmission gate, where
 the former NOR2 + AOI21 (the kit's sg13g2_xor2_1 topology) had a series-P NOR and an AOI with a
 series P pair, each stage charging a wired inner node (142 ps at tt, 0.04 ns, 8 fF, against
-this cell's 126 ps: docs/rowcells_speed.md).
+this cell's 123 ps: docs/rowcells_speed.md).
 
 Rows (one strip each, B's inverter, A's, TG1, TG2, nA's inverter):
 
@@ -29,34 +29,38 @@ the other in one column and above it in the next.  Each of them has a second tra
 B_2, nB_2, the gates of TG2), joined to the first in the column where the net is alone (B's
 inverter gate, nB's drain column).
 
-Sizes: every device the full row height (template WN_MAX, WP_MAX: the inverters that drive Y
-through a gate pair, and the pairs) but B's inverter, which drives only the two gates on nB
-(WN_NB, WP_NB below): B's arcs stay about 15 ps inside A's (the slowest, A with B = 0: two
-inverters and TG2) while B's input capacitance is 1.6 fF less than at full height.  A full-height
-nB inverter speeds B's arcs only; a narrower A inverter (0.60 / 0.94) costs 7 ps on A's arcs
-(docs/rowcells_speed.md).  XOR2_X2 is two copies of XOR2_X1 side by side (the second
-mirrored, sharing its rail column), inputs and output shared, each copy's inner nets its own:
-the copies switch together, and joined inner nets would only add wire.
+Sizes: A's inverters and TG2 the full row height (template WN_MAX, WP_MAX): A's slowest path,
+A with B = 0, is both inverters and TG2.  B's inverter (it drives only nB's two gates) and TG1
+(the path of one inverter, A with B = 1) are the small pair WN_S / WP_S: a narrow TG1 loads nA
+and Y less, so the two-inverter path gains what the one-inverter path gives up, and the arcs
+meet (tt, input slew 0.04 ns, 8 fF: A with B = 0 and A with B = 1 both 123.4 ps, B with A = 0
+122.0 ps; TG1 at the row height 127.4 ps, A with B = 0 alone the worst; at 32 fF 257 ps against
+227, where XOR2_X2 is the cell).  A narrower A inverter (0.60 / 0.94) costs 13 ps (A with
+B = 1); B's inverter at the row height speeds B's arcs only, at 1.6 fF more on B
+(docs/rowcells_speed.md, scripts/rowsweep.py).  XOR2_X2 is two copies of XOR2_X1 side by
+side (the second mirrored, sharing its rail column), inputs and output shared, each copy's
+inner nets its own: the copies switch together, and joined inner nets would only add wire.
 """
 from ..stack import Spec, build as stack_build, join
 from ..template import WN_MAX, WP_MAX
 from .gates import g
 
-WN, WP = WN_MAX, WP_MAX         # A's inverters and the transmission gates: full row height
-WN_NB, WP_NB = 0.42, 0.64       # B's inverter (P/N as the row's 1.16/0.74): drives nB's two gates
+WN, WP = WN_MAX, WP_MAX         # A's inverters and TG2: full row height
+WN_S, WP_S = 0.42, 0.64         # the small pair (P/N as the row's 1.16/0.74): B's inverter, TG1
 COPIES = {1: 1, 2: 2}           # XOR2_X<drive>: copies of the whole XOR2_X1
 PINS = {"A": "input", "B": "input", "Y": "output"}
 
 
-def copy(k: int | None, nb_inv=(WN_NB, WP_NB), a_inv=(WN, WP)):
+def copy(k: int | None, nb_inv=(WN_S, WP_S), a_inv=(WN, WP), tg1=(WN_S, WP_S)):
     """One XOR2_X1 as an (n, p) fragment and its second tracks; inner nets suffixed _k.
-    nb_inv, a_inv: (N, P) widths of B's and A's inverters (scripts/rowsweep.py's variants)."""
+    nb_inv, a_inv, tg1: (N, P) widths of B's inverter, A's inverter and TG1 (scripts/rowsweep.py's
+    variants)."""
     s = "" if k is None else f"_{k}"
     na, ba, nb = f"nA{s}", f"bA{s}", f"nB{s}"
     b2, nb2 = f"B_2{s}", f"nB_2{s}"         # the second tracks of B and nB (TG2's gates)
-    n = (f"{nb} {g('B', nb_inv[0])} VSS {g('A', a_inv[0])} {na} {g('B', WN)} Y "
+    n = (f"{nb} {g('B', nb_inv[0])} VSS {g('A', a_inv[0])} {na} {g('B', tg1[0])} Y "
          f"{g(nb2, WN)} {ba} {g(na, WN)} VSS")
-    p = (f"{nb} {g('B', nb_inv[1])} VDD {g('A', a_inv[1])} {na} {g(nb, WP)} Y "
+    p = (f"{nb} {g('B', nb_inv[1])} VDD {g('A', a_inv[1])} {na} {g(nb, tg1[1])} Y "
          f"{g(b2, WP)} {ba} {g(na, WP)} VDD")
     return (n, p), ((b2, "B"), (nb2, nb))
 
