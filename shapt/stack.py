@@ -302,6 +302,17 @@ class Router:
         if land not in ("every", "tracked"):
             raise PdkError(f"{name}: unknown landing style {land!r}")
         self.land = land
+        # a row cell's pin on one gate (its pad, T.pin_pad) that another net's track crosses
+        # (XOR2_X1's A, under B's two tracks) is tracked and landed too: a block router's Via1
+        # on the pad would find the crossing Metal2 (OBS) over it and no access point (BUF_X1's
+        # A, DRT-0073).  A drain stub runs the cell's height: a Via1 finds room between tracks
+        if land == "tracked":
+            span = {n: (min(xs[t.slot] for t in ts), max(xs[t.slot] for t in ts)) for n, ts in self.routed.items()}
+            for n in sorted(self.pins - set(self.routed)):
+                ts = nets.get(n, [])
+                if ts and len({t.slot for t in ts}) == 1 and not any(t.diff for t in ts) and any(
+                        a < xs[ts[0].slot] < b for m, (a, b) in span.items() if m != n):
+                    self.routed[n] = ts
         self.foot: dict[tuple[str, int], list[tuple[float, float]]] = {}
         for n in self.routed:
             for layer in (2, 3):

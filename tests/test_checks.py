@@ -196,18 +196,23 @@ def test_second_track_joins_its_net_where_it_is_alone():
         stack.build(dataclasses.replace(s, joined=(("B_2", "nB_2"),)))
 
 
+
 def test_via_pads_keep_clear_of_a_pin_pad():
-    """A row cell's pin on one gate (XOR2_X1's A) gets a pad wider than a stub; the Via1 pads
-    of the tracks in the columns beside it keep M1_b from it (Router.pad_ok): with the check
-    off, nA's via on its drain column beside A lands within M1_b of A's pad."""
+    """A row cell's pin on one gate gets a pad wider than a stub (T.pin_pad_w); the Via1 pads of
+    the tracks in the columns beside it keep M1_b from it (Router.pad_ok).  The case: a buffer
+    whose A (one gate, no track over it) sits beside the drain of its inner net q, whose track
+    runs the other way to q's gate: with the check off, q's via lands at the pad's height,
+    0.155 um from it (BUF_X1's M1.b of docs/notes.md)."""
     from shapt import stack
-    from shapt.cells import xor2
     from shapt.rules import L
+    spec = stack.Spec("BUF_T", n="VSS [A] q . VSS [q] Y", p="VDD [A] q . VDD [q] Y", wn=0.74, wp=1.16,
+                      pins={"A": "input", "Y": "output"}, land_pins=False)
 
     def gap(b):
-        """The least Metal1 distance from A's pad to a Via1 pad (a V1_a-wide square or
-        wider, narrower than a pin pad) of another column."""
+        """The least Metal1 distance from A's pad to a Via1 pad (V1_a wide up to a pin pad's
+        width) of another column."""
         (ax0, ay0, ax1, ay1), = b.pins["A"]
+        assert ax1 - ax0 == pytest.approx(T.pin_pad_w)
         out = []
         for p in b.cell.polygons:
             (x0, y0), (x1, y1) = p.bounding_box()
@@ -218,11 +223,27 @@ def test_via_pads_keep_clear_of_a_pin_pad():
             dx, dy = max(x0 - ax1, ax0 - x1, 0.0), max(y0 - ay1, ay0 - y1, 0.0)
             out.append((dx ** 2 + dy ** 2) ** 0.5)
         return min(out)
-    assert gap(stack.build(xor2.spec(1))) >= R.M1_b - 1e-9
+    assert gap(stack.build(spec)) >= R.M1_b - 1e-9
     orig = stack.Router.pad_ok
     try:
         stack.Router.pad_ok = lambda self, n, trk: True
-        bad = gap(stack.build(xor2.spec(1)))
+        bad = gap(stack.build(spec))
     finally:
         stack.Router.pad_ok = orig
     assert bad < R.M1_b - 1e-9, bad
+
+
+def test_a_one_gate_pin_under_a_track_is_landed():
+    """XOR2_X1's A is one gate under B's two tracks: it gets a track and a Metal3 landing of its
+    own (no pad a block router's Via1 could not reach); INV_X1's A, with no track over it, keeps
+    its pad; a drain stub (XOR2_X1's Y) stays Metal1."""
+    from shapt.cells import inv, xor2
+    from shapt import stack
+    x = stack.build(xor2.spec(1))
+    assert "A" in x.tracks and "A" in x.m3_pins and "Y" not in x.tracks
+    (x0, _y0, x1, _y1), = x.pins["A"]
+    assert x1 - x0 == pytest.approx(R.M1_a)
+    i = stack.build(inv.spec(1))
+    assert not i.tracks and not i.m3_pins
+    (x0, _y0, x1, _y1), = i.pins["A"]
+    assert x1 - x0 == pytest.approx(T.pin_pad_w)
