@@ -43,6 +43,7 @@ FA_PINS = {"A": "input", "B": "input", "CI": "input", "S": "output", "CO": "outp
 XOR_FORMER = {1: (0.42, 1.10, 0.42, 0.74, 1.10), 2: (0.60, 1.16, 0.42, 0.74, 1.10)}
 XOR_KIT = (0.55, 1.00, 0.74, 0.74, 1.12)     # sg13g2_xor2_1's sizes (its CDL, for comparison)
 XOR_TG_A_NARROW = (0.60, 0.94)    # the multiplexer's A inverter narrowed (P/N as the row's)
+XOR_TG_SMALL_042 = (0.42, 0.64)   # its small pair (B's inverter, TG1) at the FA's X1 CO inverter's sizes
 FA_FORMER = (0.60, 0.90, 0.74, 1.10)
 
 
@@ -99,6 +100,7 @@ VARIANTS = {
     # the transmission-gate multiplexer Y = B ? not A : A (shapt/cells/xor2.py)
     "xor1_tg": lambda: xor2.spec(1),
     "xor1_tg_tg1_full": lambda: xor2.spec(1, tg1=(N, P)),
+    "xor1_tg_small_042": lambda: xor2.spec(1, nb_inv=XOR_TG_SMALL_042, tg1=XOR_TG_SMALL_042),
     "xor1_tg_nb_full": lambda: xor2.spec(1, nb_inv=(N, P)),
     "xor1_tg_a_narrow": lambda: xor2.spec(1, a_inv=XOR_TG_A_NARROW),
     # XOR2_X2

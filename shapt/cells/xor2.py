@@ -33,20 +33,22 @@ Sizes: A's inverters and TG2 the full row height (template WN_MAX, WP_MAX): A's 
 A with B = 0, is both inverters and TG2.  B's inverter (it drives only nB's two gates) and TG1
 (the path of one inverter, A with B = 1) are the small pair WN_S / WP_S: a narrow TG1 loads nA
 and Y less, so the two-inverter path gains what the one-inverter path gives up, and the arcs
-meet (tt, input slew 0.04 ns, 8 fF: A with B = 0 and A with B = 1 both 123.4 ps, B with A = 0
-122.0 ps; TG1 at the row height 127.4 ps, A with B = 0 alone the worst; at 32 fF 257 ps against
-227, where XOR2_X2 is the cell).  A narrower A inverter (0.60 / 0.94) costs 13 ps (A with
-B = 1); B's inverter at the row height speeds B's arcs only, at 1.6 fF more on B
-(docs/rowcells_speed.md, scripts/rowsweep.py).  XOR2_X2 is two copies of XOR2_X1 side by
-side (the second mirrored, sharing its rail column), inputs and output shared, each copy's
-inner nets its own: the copies switch together, and joined inner nets would only add wire.
+come within 5 ps of each other (tt, input slew 0.04 ns, 8 fF, every side vector: A with B = 0
+123.3 ps, A with B = 1 120.6, B with A = 0 118.8; TG1 at the row height 126.8, A with B = 0
+alone the worst; the pair at 0.42 / 0.64 125.2, B with A = 0 the worst; at 32 fF 246 ps
+against 226 with TG1 at the row height, where XOR2_X2 is the cell).  A narrower A inverter
+(0.60 / 0.94) costs 10 ps (A with B = 1); B's inverter at the row height speeds B's arcs
+only, at 1.4 fF more on B (docs/rowcells_speed.md, scripts/rowsweep.py).  XOR2_X2 is two
+copies of XOR2_X1 side by side (the second mirrored, sharing its rail column), inputs and
+output shared, each copy's inner nets its own: the copies switch together, and joined inner
+nets would only add wire.
 """
 from ..stack import Spec, build as stack_build, join
 from ..template import WN_MAX, WP_MAX
 from .gates import g
 
 WN, WP = WN_MAX, WP_MAX         # A's inverters and TG2: full row height
-WN_S, WP_S = 0.42, 0.64         # the small pair (P/N as the row's 1.16/0.74): B's inverter, TG1
+WN_S, WP_S = 0.46, 0.72         # the small pair (P/N as the row's 1.16/0.74): B's inverter, TG1
 COPIES = {1: 1, 2: 2}           # XOR2_X<drive>: copies of the whole XOR2_X1
 PINS = {"A": "input", "B": "input", "Y": "output"}
 
