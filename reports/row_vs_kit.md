@@ -10,16 +10,16 @@ Goals (the specification §2.8, docs/goals.yaml): delay SHAPT / kit <= 1, area S
 
 | SHAPT cell | kit equivalent | corner | SHAPT worst arc (ps) | kit worst (ps) | delay ratio | SHAPT area (um2) | kit area (um2) | area ratio |
 |---|---|---|---|---|---|---|---|---|
-| XOR2_X1 | sg13g2_xor2_1 | tt | 123.4 (A->Y cell_rise) | 123.8 (B->X cell_rise when !A) | 1.00 | 16.33 | 14.52 | 1.13 |
-| XOR2_X2 | sg13g2_xor2_1 | tt | 109.9 (B->Y cell_rise) | 123.8 (B->X cell_rise when !A) | 0.89 | 30.84 | 14.52 | 2.12 |
+| XOR2_X1 | sg13g2_xor2_1 | tt | 123.3 (A->Y cell_rise) | 123.8 (B->X cell_rise when !A) | 1.00 | 16.33 | 14.52 | 1.13 |
+| XOR2_X2 | sg13g2_xor2_1 | tt | 110.0 (A->Y cell_fall) | 123.8 (B->X cell_rise when !A) | 0.89 | 30.84 | 14.52 | 2.12 |
 | BUF_X1 | sg13g2_buf_1 | tt | 83.4 (A->Y cell_fall) | 79.4 (A->X cell_rise) | 1.05 | 9.07 | 7.26 | 1.25 |
 | BUF_X2 | sg13g2_buf_2 | tt | 88.2 (A->Y cell_fall) | 80.5 (A->X cell_fall) | 1.10 | 10.89 | 9.07 | 1.20 |
 | BUF_X4 | sg13g2_buf_4 | tt | 79.8 (A->Y cell_fall) | 88.0 (A->X cell_rise) | 0.91 | 19.96 | 14.52 | 1.38 |
 | BUF_X8 | sg13g2_buf_8 | tt | 85.2 (A->Y cell_fall) | 75.7 (A->X cell_fall) | 1.13 | 32.66 | 23.59 | 1.38 |
 | FA_X1 | best: xor2_nand | tt | 244.8 (B->S cell_rise) | 251.7 (S rise) | 0.97 | 50.80 | 52.62 | 0.97 |
 | FA_X2 | best: xor2_nand | tt | 240.0 (B->S cell_rise) | 251.7 (S rise) | 0.95 | 97.98 | 52.62 | 1.86 |
-| XOR2_X1 | sg13g2_xor2_1 | ss | 190.2 (B->Y cell_rise) | 187.3 (B->X cell_rise when !A) | 1.02 | 16.33 | 14.52 | 1.13 |
-| XOR2_X2 | sg13g2_xor2_1 | ss | 172.1 (B->Y cell_rise) | 187.3 (B->X cell_rise when !A) | 0.92 | 30.84 | 14.52 | 2.12 |
+| XOR2_X1 | sg13g2_xor2_1 | ss | 189.6 (A->Y cell_rise) | 187.3 (B->X cell_rise when !A) | 1.01 | 16.33 | 14.52 | 1.13 |
+| XOR2_X2 | sg13g2_xor2_1 | ss | 168.7 (A->Y cell_fall) | 187.3 (B->X cell_rise when !A) | 0.90 | 30.84 | 14.52 | 2.12 |
 | BUF_X1 | sg13g2_buf_1 | ss | 124.4 (A->Y cell_fall) | 117.6 (A->X cell_rise) | 1.06 | 9.07 | 7.26 | 1.25 |
 | BUF_X2 | sg13g2_buf_2 | ss | 130.5 (A->Y cell_fall) | 116.8 (A->X cell_fall) | 1.12 | 10.89 | 9.07 | 1.20 |
 | BUF_X4 | sg13g2_buf_4 | ss | 116.6 (A->Y cell_fall) | 129.9 (A->X cell_rise) | 0.90 | 19.96 | 14.52 | 1.38 |
@@ -27,7 +27,7 @@ Goals (the specification §2.8, docs/goals.yaml): delay SHAPT / kit <= 1, area S
 | FA_X1 | best: xor2_nand | ss | 382.7 (B->S cell_rise) | 387.5 (S rise) | 0.99 | 50.80 | 52.62 | 0.97 |
 | FA_X2 | best: xor2_nand | ss | 376.0 (B->S cell_rise) | 387.5 (S rise) | 0.97 | 97.98 | 52.62 | 1.86 |
 | XOR2_X1 | sg13g2_xor2_1 | ff | 84.6 (A->Y cell_rise) | 84.7 (A->X cell_rise when !B) | 1.00 | 16.33 | 14.52 | 1.13 |
-| XOR2_X2 | sg13g2_xor2_1 | ff | 75.7 (A->Y cell_fall) | 84.7 (A->X cell_rise when !B) | 0.89 | 30.84 | 14.52 | 2.12 |
+| XOR2_X2 | sg13g2_xor2_1 | ff | 76.1 (A->Y cell_fall) | 84.7 (A->X cell_rise when !B) | 0.90 | 30.84 | 14.52 | 2.12 |
 | BUF_X1 | sg13g2_buf_1 | ff | 58.9 (A->Y cell_fall) | 55.8 (A->X cell_rise) | 1.06 | 9.07 | 7.26 | 1.25 |
 | BUF_X2 | sg13g2_buf_2 | ff | 62.0 (A->Y cell_fall) | 56.9 (A->X cell_fall) | 1.09 | 10.89 | 9.07 | 1.20 |
 | BUF_X4 | sg13g2_buf_4 | ff | 56.5 (A->Y cell_fall) | 64.0 (A->X cell_rise) | 0.88 | 19.96 | 14.52 | 1.38 |
@@ -52,18 +52,18 @@ Each higher drive against its X1 from SHAPT's Liberty at input slew 0.04 ns: no 
 
 | cells | corner | X1 at 8 fF (ps) | higher drive at 8 fF (ps) | X1 at 32 fF (ps) | higher drive at 32 fF (ps) | holds |
 |---|---|---|---|---|---|---|
-| XOR2_X1 / XOR2_X2 | tt | 123.4 | 109.9 | 247.8 | 167.9 | yes |
+| XOR2_X1 / XOR2_X2 | tt | 123.3 | 110.0 | 235.3 | 158.7 | yes |
 | FA_X1 / FA_X2 | tt | 244.8 | 240.0 | 312.6 | 278.0 | yes |
-| XOR2_X1 / XOR2_X2 | ss | 190.2 | 172.1 | 393.2 | 265.5 | yes |
+| XOR2_X1 / XOR2_X2 | ss | 189.6 | 168.7 | 372.4 | 249.4 | yes |
 | FA_X1 / FA_X2 | ss | 382.7 | 376.0 | 488.7 | 435.4 | yes |
-| XOR2_X1 / XOR2_X2 | ff | 84.6 | 75.7 | 160.6 | 111.3 | yes |
+| XOR2_X1 / XOR2_X2 | ff | 84.6 | 76.1 | 153.0 | 106.6 | yes |
 | FA_X1 / FA_X2 | ff | 163.2 | 159.7 | 207.3 | 185.1 | yes |
 
 ## Judged (tt)
 
 | figure | SHAPT / kit | goal | met | from |
 |---|---|---|---|---|
-| xor2_delay | 0.997 | <= 1 | yes | XOR2_X1 123.4 ps (A->Y cell_rise) / sg13g2_xor2_1 123.8 ps (B->X cell_rise when !A) |
+| xor2_delay | 0.996 | <= 1 | yes | XOR2_X1 123.3 ps (A->Y cell_rise) / sg13g2_xor2_1 123.8 ps (B->X cell_rise when !A) |
 | xor2_area | 1.125 | <= 1.2 | yes | 16.33 / 14.52 um2 |
 | fa_delay | 0.972 | <= 1 | yes | FA_X1 244.8 ps (B->S cell_rise) / kit 'xor2_nand' 251.7 ps (S rise) |
 | fa_area | 0.965 | <= 1.2 | yes | FA_X1 50.8 / kit 'xor2_nand' 52.62 um2 |

@@ -16,7 +16,7 @@ What the LEF has, per cell (`tests/test_rowcells.py` holds this table equal to t
 | INV_X4 | A Metal1+Metal3, Y Metal1+Metal3 | Metal2+Via1+Via2 |
 | CLKBUF | A Metal1+Metal2+Metal3, CK Metal1+Metal2 | Metal1+Metal2+Via1+Via2 |
 | TAP | - | - |
-| XOR2_X1 | A Metal1+Metal3, B Metal1+Metal3, Y Metal1+Metal3 | Metal1+Metal2+Via1+Via2 |
+| XOR2_X1 | A Metal1+Metal3, B Metal1+Metal3, Y Metal1 | Metal1+Metal2+Via1+Via2 |
 | XOR2_X2 | A Metal1+Metal3, B Metal1+Metal3, Y Metal1+Metal3 | Metal1+Metal2+Via1+Via2 |
 | CSEL4 | p0 Metal1+Metal3, p1 Metal1+Metal3, p2 Metal1+Metal3, p3 Metal1+Metal3, g0 Metal1+Metal3, g1 Metal1+Metal3, g2 Metal1+Metal3, cin Metal1+Metal3, s0 Metal1+Metal3, s1 Metal1+Metal3, s2 Metal1+Metal3, s3 Metal1+Metal3 | Metal1+Metal2+Metal3+Via1+Via2 |
 | FA_X1 | A Metal1+Metal3, B Metal1+Metal3, CI Metal1+Metal3, S Metal1, CO Metal1 | Metal1+Metal2+Via1+Via2 |
@@ -45,6 +45,11 @@ What the LEF has, per cell (`tests/test_rowcells.py` holds this table equal to t
   landing: `LANDED_PIN_LAYERS`). The two buffers' A is one gate beside nA's drain, under nA's
   Metal2 track: as a Metal1 pad it had no access point (`[ERROR DRT-0073] No access point for
   u_co2/A (BUF_X1)`); landed, the router reaches its Metal3 (`shapt/cells/buf.py`).
+- XOR2_X1's A is one gate under B's two Metal2 tracks (the transmission gates' control and its
+  second track, `shapt/cells/xor2.py`): a Metal1 pad there would have had no access point, as
+  BUF_X1's had, so it is tracked and landed as a pin that spans columns is (`shapt/stack.py`
+  Router: a row cell's one-gate pin that another net's track crosses). Its Y is one drain
+  strip, Metal1 only, as FA_X1's S and CO.
 - History: commit 9901c70 moved the PORTs from Metal1 + Metal2 + Metal3 (stubs running the cell's
   height: 22 min of pin access on CSEL4's long pins, a detailed route that did not converge)
   to a Metal2 piece 0.68 um long per pin; those pieces ran side by side over the cell and
