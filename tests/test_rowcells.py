@@ -448,15 +448,17 @@ def test_liberty_delay_halved_is_caught():
 
 def test_liberty_arc_on_a_narrower_cell_is_caught(tmp_path):
     """The same re-simulation on a copy of XOR2_X1's extracted netlist with the devices that
-    drive its output at half width (the planted fault tests/faults/device_width.py): the
-    committed table no longer describes the cell (the clean cell passes:
+    drive its output at half width (the planted fault tests/faults/device_width.py: the
+    transmission gates on Y and the inverters that drive Y through them): the committed table
+    no longer describes the cell (the clean cell passes:
     test_liberty_arc_resimulated_within_10_percent)."""
     text = lib.lib_path("tt").read_text()
     cell = "XOR2_X1"
     g = lib.groups(cell)[0]
     out = g.arcs[0][0]
     net = tmp_path / f"{cell}.cdl"
-    n = device_width.scale_devices(lib.extracted(cell), net, device_width.drives(out), 0.5,
+    ex = lib.extracted(cell)
+    n = device_width.scale_devices(ex, net, device_width.drives(out, ex.read_text()), 0.5,
                                    f"{cell} extracted, the devices driving {out}")
     assert n > 0
     want = rowcheck.liberty_table(text, cell, out, g.pin, "cell_rise")[3][3]

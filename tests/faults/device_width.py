@@ -16,8 +16,9 @@ device drawn or netlisted at the wrong size.
   out/cdl/LEV1_CD_X4_frame.cdl: the kit LVS does not match (tests/test_faults.py); its
   precharge narrowed, as LEV1_DOM_X4's (tests/test_precharge.py).
 - Liberty: XOR2_X1's extracted netlist with the devices that drive its output Y at half
-  width: the one-copy ngspice re-simulation of a committed cell_rise entry is more than
-  10 % off it (tests/test_rowcells.py).
+  width (its transmission gates and the inverters behind them): the one-copy ngspice
+  re-simulation of a committed cell_rise entry is more than 10 % off it
+  (tests/test_rowcells.py).
 - tree macro, row block, adder block: the first device on a1 of BK32_MIX's LVS reference,
   the first full adder's MNC1 in the row block's LVS reference, the first device on
   u_shapt.c12 in the compare block's LVS reference, halved: the kit LVS does not match
@@ -110,8 +111,19 @@ def is_nmos(m, d, g, s, b, pins) -> bool:
     return m == "sg13_lv_nmos"
 
 
-def drives(out: str):
-    """The devices of the inverter that drives ``out`` (a diffusion on it, the gate not)."""
+def drives(out: str, text: str | None = None):
+    """The devices that drive ``out``: a diffusion on it, the gate not (an inverter's).  With
+    the netlist ``text``, also the devices that drive the far side of a pass device on ``out``
+    (neither of its diffusions a rail: XOR2_X1's transmission gates, and the inverters that
+    drive Y through them)."""
+    sides = {out}
+    for line in (text or "").splitlines():
+        t = line.split()
+        if len(t) >= 6 and t[0][0] in "XxMm" and t[5] in KIT_DEVICES and out in (t[1], t[3]):
+            far = t[3] if t[1] == out else t[1]
+            if far.upper() not in ("VDD", "VSS", "0") and t[2] != far:
+                sides.add(far)
+
     def sel(m, d, g, s, b, pins):
-        return out in (d, s) and g != out and g.upper() not in ("VDD", "VSS")
+        return any(n in sides and g != n for n in (d, s)) and g.upper() not in ("VDD", "VSS")
     return sel
