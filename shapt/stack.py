@@ -93,8 +93,8 @@ class Spec:
     taps: int | None = None
     # second tracks: (alias, net) pairs.  The alias is net itself, written in the rows where
     # net's track cannot serve: the router gives it a track of its own, and it joins net in
-    # the gate column of net's poly (net in both rows there, the column's one object) nearest
-    # to it, whose Metal1 runs from one track to the other.  A transmission gate pair needs
+    # the column nearest to it where net is alone (its poly, or its diffusion, in both rows:
+    # join_aliases), whose Metal1 runs from one track to the other.  A transmission gate pair needs
     # it: its control is the N gate (pad at the bottom of the column) of one gate and the P
     # gate (top) of the other, and its complement the reverse, so one track each would have
     # to lie below the other's in one column and above it in the next (XOR2_X1)

@@ -163,7 +163,9 @@ Kit DRC and LVS (both tools) of every macro: `reports/cells.md`; timing, energy,
 ## Row cells
 
 Static cells for ordinary placed-and-routed rows, on the slice template and the kit's
-`CoreSite` (0.48 x 3.78 um): XOR2_X1/X2 (NOR2 + AOI21), FA_X1/X2 (mirror
+`CoreSite` (0.48 x 3.78 um): XOR2_X1/X2 (a transmission-gate multiplexer on B between A's
+inverter pair, Y = B ? not A : A: Y driven from a rail through an inverter and one gate pair,
+never from an input; `shapt/cells/xor2.py`), FA_X1/X2 (mirror
 adder, its carry stage in fingers: every output restored by an inverter from a rail, which
 NLDM can model; `shapt/cells/fa.py` says why not a transmission-gate adder), CSEL4 (4-bit
 carry-select sum block), the data buffers BUF_X1/X2/X4/X8 (two inverter stages, no clock net: a block's resizer buffers with them while
@@ -380,9 +382,12 @@ measured value; the main ones:
   point (the sample rerun alone with nG32 and the keeper gate written out; the unmet row
   `lev1_cd_mc` asks for no failing sample in 1000). The 1000-sample run, the
   X4 drives in it and the energy's mu + 3 sigma are not there yet.
-- **Row cells**: XOR2_X1 takes 1.31x the kit's `sg13g2_xor2_1` at 0.04 ns / 8 fF, and XOR2_X2
-  is slower than XOR2_X1 there (`reports/row_vs_kit.md`, unmet row `row_xor2_delay`; a faster
-  XOR2_X1, 1.15x, is on branch `xor-speed`, see `docs/rowcells_speed.md`); FA_X1 is 0.97x the
+- **Row cells**: XOR2_X1 (redrawn as a transmission-gate multiplexer) takes 0.996x the kit's
+  `sg13g2_xor2_1` at 0.04 ns / 8 fF (123.3 ps; ss 1.01x, ff 1.00x) and XOR2_X2 is faster than
+  it at 8 and 32 fF (`reports/row_vs_kit.md`, `docs/rowcells_speed.md`); the reports of the
+  blocks that place XOR2_X1 (`reports/compare.md`, `reports/rowcells.md`, the gcd figures
+  here, `reports/unmet.md`) are from the NOR2 + AOI21 XOR2 until `make compare`, `make
+  rowreport`, `make gcd` and `make unmet` are run on it. FA_X1 is 0.97x the
   best kit full-adder equivalent, at an input load of 20-24 fF (FA_X2's 41-49 fF; the
   Liberty); the data buffers are larger than the kit's.
 - **gcd**: the flow's gcd on the row cells (SHAPT's inverters, XOR2, full adders through the

@@ -261,6 +261,24 @@ high-speed low-power parallel-prefix adder trees in nanometer technologies*.
   XOR2 change waits for a full `make compare` to be rerun and committed with it. XOR2_X1
   stays at 162.6 ps (1.31x, unmet `row_xor2_delay`) and XOR2_X2 is slower than XOR2_X1 at
   8 fF (`reports/row_vs_kit.md`, Drives: NO).
+- XOR2 redrawn as a transmission-gate multiplexer (`shapt/cells/xor2.py`, `docs/rowcells_speed.md`,
+  "The transmission-gate XOR2"): Y = B ? nA : bA from A's inverter pair, B's inverter and two
+  gate pairs, ten devices on the same nine sites; Y is driven from a rail through an inverter and
+  one conducting pair, never from an input (NLDM models it as the static cells). XOR2_X1 123.3 ps
+  at tt, 0.04 ns, 8 fF against sg13g2_xor2_1's 123.8 (0.996x: `row_xor2_delay` met; ss 1.01x,
+  ff 1.00x), area 1.13x; XOR2_X2 (two whole copies) 110.0 ps at 8 fF, 158.7 ps at 32 fF against
+  X1's 235.3. What the generator needed: `Spec.joined`, a second track for a net (the pairs'
+  control B and its complement nB each pass below the other in one split column and above it
+  in the next; the second track joins the first in the column where the net is alone);
+  `Router.pad_ok`, other nets' Via1 pads kept M1_b from a one-gate pin pad (the hole BUF_X1
+  met, above: the first drawing had nA's via 0.155 um from A's pad); and a one-gate pin that
+  another net's track crosses (the XOR's A under B's two tracks) tracked and landed as a pin
+  that spans columns. Every other cell's GDS is the same. The device_width fault's Liberty case
+  follows the gates on Y to the inverters behind them (halving the gates alone moves the
+  re-simulated delay 7 %). Not rerun with it (OpenROAD blocks, hours): `make compare`
+  (`reports/compare.md`: 32 XOR2_X1 in the adder's sum stage; `tests/test_regen.py` holds the
+  CI compare run within 2 % of it), `make rowblock` / `make rowreport` (`reports/rowcells.md`),
+  `make gcd` (README's gcd figures), `make parasitics` and `make unmet`.
 
 ## CI budget (`make test` on 2 cores)
 
