@@ -30,7 +30,7 @@ Slice height 3.78 um, site 0.48 um.
 | LEV3_CD | 28.80 x 3.78 | 108.86 | 52 | 0 | match | match |  |  |
 | LEV3_CD_X4 | 104.64 x 3.78 | 395.54 | 198 | 0 | match | match |  |  |
 | XOR2_X1 | 4.32 x 3.78 | 16.33 | 10 | 0 | match | match |  |  |
-| XOR2_X2 | 6.72 x 3.78 | 25.40 | 16 | 0 | match | match |  |  |
+| XOR2_X2 | 8.16 x 3.78 | 30.84 | 20 | 0 | match | match |  |  |
 | CSEL4 | 64.32 x 3.78 | 243.13 | 142 | 0 | match | match |  |  |
 | FA_X1 | 13.44 x 3.78 | 50.80 | 38 | 0 | match | match |  |  |
 | FA_X2 | 25.92 x 3.78 | 97.98 | 74 | 0 | match | match |  |  |
