@@ -76,8 +76,11 @@ LAYOUT_SOURCES = ["shapt/stack.py", "shapt/tall.py", "shapt/prims.py", "shapt/te
 # name the OAI21's series nodes (as m16 / s16 do c16's), other nodes than the before's.
 # Since commit d525ebf: FA_X1 / FA_X2's carry stage is in fingers, each finger's A-B series node
 # its own (xn1, xn2, ... / xp1, ...: no node is the before's xn / xp).
+# Since the XOR2 redraw (a transmission-gate multiplexer, shapt/cells/xor2.py): XOR2_X1 / XOR2_X2's
+# NOR2 + AOI21 nodes nx, np, m, sn (sn1, sn2) are gone; its nA, bA, nB (nA_1, ... in X2) are new.
 REDRAWN = {"LEV3_CD": ("nG2", "nP2", "n12", "m12", "s12"),
-           "FA_X1": ("xn", "xp"), "FA_X2": ("xn", "xp")}
+           "FA_X1": ("xn", "xp"), "FA_X2": ("xn", "xp"),
+           "XOR2_X1": ("nx", "np", "m", "sn"), "XOR2_X2": ("nx", "np", "m", "sn1", "sn2")}
 # Cells drawn after the before layout (the sized drives of the specification §2.4, CLKBUF_X4, the data
 # buffers of §2.6): no before.
 NEW_CELLS = ("LEV1_DOM_X4", "LEV1_CD_X4", "LEV2_DOM_X4", "LEV3_DOM_X4", "LEV3_CD_X4", "CLKBUF_X4",

@@ -1,6 +1,6 @@
 # Parasitics per node: wire against gate + diffusion
 
-Written by `python3 -m shapt.parasitics` (shapt/parasitics.py; method in its docstring) in 137 s with 2 parallel jobs. Layout: git 837ac6d; before: `tests/cases/parasitics/before.json` (git 9e10305). Corner tt (1.2 V, 27 C). All C in fF.
+Written by `python3 -m shapt.parasitics` (shapt/parasitics.py; method in its docstring) in 78 s with 3 parallel jobs. Layout: git 61e807f; before: `tests/cases/parasitics/before.json` (git 9e10305). Corner tt (1.2 V, 27 C). All C in fF.
 
 - **wire**: Magic's C-only netlist of `out/gds/CELL_frame.gds` (the flow's `_pex.spice`, cthresh 0): every capacitor on the net, to ground and every coupling (a coupling counts on both of its nets); *to rails* is the part of it to VDD and VSS. Magic leaves gate and junction capacitance to the models. Nets named as in the hand CDL through KLayout's netlist comparer (a mismatch stops the run).
 - **gate + diffusion**: ngspice, tt models, the hand CDL's devices alone, every net held by a source: the net swept 0 to VDD (7 points), every other signal net at 0 V and again at VDD; C = -Im(I)/(2 pi f) of a 1 MHz AC analysis at each point, averaged over the sweep (= charge swing / VDD) and over the two neighbour levels (a rail: at its own level). The hand CDL gives no AS/AD/PS/PD, so the kit models compute the diffusion: as = ad = w x 0.34 um, ps = pd = 2 (w + 0.34 um) (ng = 1; `sg13g2_moslv_mod.lib`, z1). The layout's own diffusion (Magic's AS + AD, used by the extracted simulations) is set beside it per cell.
@@ -574,7 +574,7 @@ Diffusion AS + AD: layout 11.932 um2, model default 10.676 um2. Largest coupling
 | P1 | pin | 2.70 | 4.82 | 0.69 | 0.88 | 3.57 | 5.70 |
 | P2 | pin | 3.87 | 4.57 | 0.61 | 1.20 | 5.60 | 5.78 |
 | P3 | pin | 2.98 | 2.14 | 0.41 | 0.88 | 3.86 | 3.02 |
-| PP | pin | 2.15 | 1.04 | 0.27 | 1.03 | 3.18 | 2.08 |
+| PP | pin | 2.15 | 1.05 | 0.27 | 1.03 | 3.18 | 2.08 |
 | c12 | pin | 1.18 | 1.52 | 0.29 | 1.40 | 1.84 | 2.92 |
 | c16 | pin | 3.00 | 1.74 | 0.37 | 1.40 | 4.40 | 3.14 |
 | c8 | pin | 5.71 | 1.58 | 0.47 | 0.85 | 7.53 | 2.42 |
@@ -683,36 +683,36 @@ Diffusion AS + AD: layout 78.794 um2, model default 89.236 um2. Largest coupling
 
 ### XOR2_X1
 
-Diffusion AS + AD: layout 5.496 um2, model default 5.603 um2. Largest couplings now: B-nx 0.58, A-B 0.49, A-Y 0.29; before: A-Y 1.09, B-nx 0.83, B-Y 0.69.
+Diffusion AS + AD: layout 5.622 um2, model default 5.481 um2. Largest couplings now: B-nB 1.21, B-nA 0.65, Y-nB 0.37; before: A-Y 1.09, B-nx 0.83, B-Y 0.69.
 
 | net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
 |---|---|---|---|---|---|---|---|
-| A | pin | 3.14 | 1.51 | 0.46 | 4.54 | 7.67 | 6.04 |
-| B | pin | 3.28 | 1.89 | 0.56 | 4.49 | 7.76 | 6.37 |
-| Y | pin | 2.37 | 0.97 | 0.28 | 3.08 | 5.45 | 4.05 |
-| m | inner | 0.78 | 0.55 | 0.29 | 2.80 | 3.59 | 3.35 |
-| np | inner | 0.07 | 0.06 | 0.03 | 1.86 | 1.92 | 1.91 |
-| nx | inner | 1.93 | 1.47 | 0.55 | 3.97 | 5.90 | 5.44 |
-| sn | inner | 0.04 | 0.04 | 0.01 | 1.50 | 1.54 | 1.54 |
-| VDD | rail | 1.40 | 1.17 | 0.28 | 4.79 | 6.19 | 5.96 |
-| VSS | rail | 1.96 | 1.56 | 0.28 | 2.93 | 4.89 | 4.49 |
+| A | pin | 3.14 | 1.04 | 0.42 | 2.74 | 7.67 | 3.78 |
+| B | pin | 3.28 | 2.93 | 0.54 | 3.76 | 7.76 | 6.69 |
+| Y | pin | 2.37 | 0.91 | 0.08 | 2.84 | 5.45 | 3.75 |
+| bA | inner | - | 0.75 | 0.21 | 3.46 | - | 4.21 |
+| nA | inner | - | 1.91 | 0.43 | 5.55 | - | 7.46 |
+| nB | inner | - | 2.94 | 0.69 | 3.01 | - | 5.94 |
+| VDD | rail | 1.40 | 1.28 | 0.31 | 4.59 | 6.19 | 5.87 |
+| VSS | rail | 1.96 | 1.72 | 0.31 | 3.22 | 4.89 | 4.94 |
 
 ### XOR2_X2
 
-Diffusion AS + AD: layout 8.976 um2, model default 9.466 um2. Largest couplings now: A-nx 1.25, A-B 0.86, B-Y 0.78; before: A-Y 2.09, B-Y 1.32, B-nx 1.21.
+Diffusion AS + AD: layout 10.674 um2, model default 10.962 um2. Largest couplings now: B-nB_1 1.38, B-nB_2 1.38, B-nA_1 0.98; before: A-Y 2.09, B-Y 1.32, B-nx 1.21.
 
 | net | kind | wire before | wire now | to rails now | gate+diff | total before | total now |
 |---|---|---|---|---|---|---|---|
-| A | pin | 5.12 | 3.06 | 0.56 | 7.29 | 12.41 | 10.35 |
-| B | pin | 5.09 | 2.57 | 0.68 | 7.34 | 12.43 | 9.91 |
-| Y | pin | 5.31 | 2.14 | 0.54 | 6.16 | 11.46 | 8.30 |
-| m | inner | 1.44 | 1.05 | 0.42 | 5.61 | 7.05 | 6.66 |
-| np | inner | 0.07 | 0.06 | 0.03 | 1.96 | 2.03 | 2.01 |
-| nx | inner | 3.61 | 2.74 | 0.85 | 6.53 | 10.14 | 9.27 |
-| sn1 | inner | 0.04 | 0.04 | 0.01 | 1.50 | 1.54 | 1.54 |
-| sn2 | inner | 0.04 | 0.04 | 0.01 | 1.50 | 1.54 | 1.54 |
-| VDD | rail | 1.97 | 1.69 | 0.38 | 7.70 | 9.67 | 9.39 |
-| VSS | rail | 2.81 | 2.18 | 0.38 | 5.27 | 8.09 | 7.45 |
+| A | pin | 5.12 | 2.85 | 0.99 | 5.48 | 12.41 | 8.33 |
+| B | pin | 5.09 | 7.03 | 0.98 | 7.51 | 12.43 | 14.54 |
+| Y | pin | 5.31 | 2.30 | 0.38 | 5.69 | 11.46 | 7.98 |
+| bA_1 | inner | - | 0.79 | 0.19 | 3.46 | - | 4.25 |
+| bA_2 | inner | - | 0.79 | 0.19 | 3.46 | - | 4.25 |
+| nA_1 | inner | - | 2.22 | 0.33 | 5.55 | - | 7.77 |
+| nA_2 | inner | - | 2.22 | 0.33 | 5.55 | - | 7.77 |
+| nB_1 | inner | - | 3.24 | 0.64 | 3.01 | - | 6.24 |
+| nB_2 | inner | - | 3.24 | 0.64 | 3.01 | - | 6.24 |
+| VDD | rail | 1.97 | 2.38 | 0.41 | 9.19 | 9.67 | 11.56 |
+| VSS | rail | 2.81 | 3.12 | 0.41 | 6.45 | 8.09 | 9.57 |
 
 ### CSEL4
 
