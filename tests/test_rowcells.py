@@ -265,6 +265,43 @@ def test_lef_pins_on_layout():
     assert rowcheck.lef_pins_on_layout(LEF.read_text()) == []
 
 
+def test_lef_obs_keep_clear_of_ports():
+    """No obstruction rectangle (drawn or boxed, shapt/views/lef.py obs_boxes) covers or
+    crowds a pin's or rail's PORT."""
+    assert rowcheck.obs_near_ports(LEF.read_text()) == []
+
+
+@pytest.mark.parametrize("closer,caught", [(0.005, True), (0.0, False)])
+def test_lef_obs_near_port_is_caught(closer, caught):
+    """An OBS Metal1 rectangle added to XOR2_X1 M1_b to the right of its pin A's first
+    rectangle (just inside) or one grid step nearer (just past)."""
+    from shapt.rules import R
+    text = LEF.read_text()
+    a = rowcheck.parse_lef(text)["XOR2_X1"]["pins"]["A"]["Metal1"][0]
+    x0 = a[2] + R.M1_b - closer
+    rect = f"      RECT {x0:.4f} {a[1]:.4f} {x0 + R.M1_a:.4f} {a[3]:.4f} ;"
+    start = text.index("MACRO XOR2_X1")
+    at = text.index("    LAYER Metal1 ;", text.index("  OBS", start)) + len("    LAYER Metal1 ;\n")
+    bad = text[:at] + rect + "\n" + text[at:]
+    assert bool(rowcheck.obs_near_ports(bad)) == caught
+
+
+@pytest.mark.parametrize("gap,boxed", [(0.0, True), (0.005, False)])
+def test_obs_box_only_where_it_keeps_clear(gap, boxed):
+    """An L-shaped obstruction piece whose bounding box would reach OBS_SPACING from a port
+    (just inside: boxed) or one grid step nearer, nearer than the drawn piece (just past:
+    kept as drawn)."""
+    from shapt.rules import R
+    space = max(getattr(R, n) for n in lefmod.OBS_SPACING["Metal1"])
+    w = R.M1_a
+    piece = [(0.0, 0.0, 1.0, w), (0.0, 0.0, w, 1.0)]        # an L: its box's corner is empty
+    port = (1.0 + space - gap, 0.5, 2.0, 1.0)               # beside the empty corner
+    got = lefmod.obs_boxes("Metal1", piece, [port])
+    assert (got == [(0.0, 0.0, 1.0, 1.0)]) == boxed
+    if not boxed:
+        assert sorted(got) == sorted(piece)
+
+
 def test_lef_pin_moved_off_its_shape_is_caught():
     text = LEF.read_text()
     bad = lef_pin.first_rect_moved(text, "XOR2_X1", "A", 1.0)

@@ -9,7 +9,8 @@ the piece that holds a pin's label shape (its Metal1 stub or pad) is that pin's
 metal: its Metal1 (as in the kit's cells) and its Metal3 landing are the PORT
 (SIGNAL_PIN_LAYERS), its track and vias OBS; VDD/VSS are the rails and everything
 joined to them (Metal1).
-All other metal and cuts are OBS.  Output is
+All other metal and cuts are OBS, the metal of each piece as its bounding box where
+that keeps clear of the PORTs (OBS_SPACING).  Output is
 deterministic (sorted, fixed number format): a test diffs it against the
 committed file.
 """
@@ -19,7 +20,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from ..rules import L
+from ..rules import L, R
 from ..template import T
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -45,6 +46,20 @@ POWER = {"VDD": "POWER", "VSS": "GROUND"}
 # two buffers' A is one gate under nA's track (shapt/cells/buf.py).
 SIGNAL_PIN_LAYERS = ("Metal1", "Metal3")
 LANDED_PIN_LAYERS = ("Metal1", "Metal2", "Metal3")
+# An obstruction's metal is written per layer as the bounding box of each touching piece
+# where that box comes no nearer to the layer's PORT metal (pins, rails) than OBS_SPACING
+# (or than the drawn piece came); elsewhere as drawn.  Why: OpenROAD's pin access runs a
+# design-rule check per candidate via and per pair of vias of neighbouring pins, and each
+# check's set-up (FlexGCWorker's polygon-corner pass) re-merges a polygon set once per
+# corner, so it grows with the square of the obstruction corners in its window.  CSEL4's
+# 270 Metal1 obstruction rectangles (1052 corners, 141 rectangles / 576 corners boxed) took
+# its pin access from 14.6 s to 9.2 s an instance (one CSEL4 of the compare block's 4_cts
+# placement), the compare block's detailed-route pin access from 321 s to 266 s (its 5_1_grt,
+# one thread, OpenROAD 26Q2), the access points as before.  The rule names:
+# the layer's minimum spacing and its spacing to wide metal (a box may be wider than the
+# drawn wire), the larger of the two.
+OBS_SPACING = {"Metal1": ("M1_b", "M1_e"), "Metal2": ("Mn_b", "Mn_e"), "Metal3": ("Mn_b", "Mn_e"),
+               "Metal4": ("Mn_b", "Mn_e"), "Metal5": ("Mn_b", "Mn_e")}
 
 
 def _f(v: float) -> str:
@@ -72,6 +87,48 @@ def _touch(a, b) -> bool:
 
 def _overlap(a, b) -> bool:
     return a[0] < b[2] - 1e-9 and b[0] < a[2] - 1e-9 and a[1] < b[3] - 1e-9 and b[1] < a[3] - 1e-9
+
+
+def _gap(a, b) -> float:
+    """Euclidean distance between two rectangles (0 where they touch or overlap)."""
+    dx = max(0.0, b[0] - a[2], a[0] - b[2])
+    dy = max(0.0, b[1] - a[3], a[1] - b[3])
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def _bbox(rs):
+    return (min(r[0] for r in rs), min(r[1] for r in rs), max(r[2] for r in rs), max(r[3] for r in rs))
+
+
+def _pieces(rs):
+    """The rectangles of one layer grouped into touching pieces."""
+    comp = components([("Metal", r) for r in rs])
+    by = {}
+    for r, c in zip(rs, comp):
+        by.setdefault(c, []).append(r)
+    return list(by.values())
+
+
+def _box_keeps_clear(box, piece, others, space: float) -> bool:
+    """True if no rectangle of others comes nearer to box than space unless it came as
+    near to the drawn piece."""
+    for o in others:
+        g = _gap(box, o)
+        if g < space - 1e-9 and g < min(_gap(r, o) for r in piece) - 1e-9:
+            return False
+    return True
+
+
+def obs_boxes(lay: str, own, others):
+    """An obstruction's rectangles on a metal layer, each touching piece as its bounding box
+    where the box comes no nearer to any rectangle of others than OBS_SPACING[lay] (or
+    than the piece as drawn came); the other pieces as drawn."""
+    space = max(getattr(R, n) for n in OBS_SPACING[lay])
+    out = []
+    for piece in _pieces(own):
+        box = _bbox(piece)
+        out += [box] if _box_keeps_clear(box, piece, others, space) else piece
+    return out
 
 
 def components(rects):
@@ -122,17 +179,35 @@ def macro(name: str, built) -> list[str]:
     for k in range(built.rows + 1):      # rails on every row edge: VSS, VDD, VSS ...
         claim("VDD" if k % 2 else "VSS", "Metal1", (0.0, k * T.H - h, built.width, k * T.H + h))
 
-    def shapes(pred, layers=LAYERS):
+    def shapes(pred, layers=LAYERS, boxed=False):
         by = {}
         for i, (lay, r) in enumerate(rects):
             if pred(comp[i], lay) and lay in layers:
                 by.setdefault(lay, []).append(r)
+        if boxed:
+            by = {lay: boxed_layer(lay, rs, pred) for lay, rs in by.items()}
         out = []
         for lay in LAYERS:
             if lay in by:
                 out.append(f"      LAYER {lay} ;")
                 out += [f"        RECT {' '.join(_f(v) for v in r)} ;" for r in sorted(by[lay])]
         return out
+
+    def boxed_layer(lay, rs, pred):
+        """OBS rectangles of one layer, boxed per component (obs_boxes) against the layer's
+        PORT metal (the router checks an obstruction against pins and rails, not against
+        the cell's other obstructions: one owner); cuts as drawn."""
+        if lay not in OBS_SPACING:
+            return rs
+        by_comp = {}
+        for i, (l2, r) in enumerate(rects):
+            if l2 == lay and pred(comp[i], l2):
+                by_comp.setdefault(comp[i], []).append(r)
+        ports = [r for i, (l2, r) in enumerate(rects) if l2 == lay and not pred(comp[i], l2)]
+        out = []
+        for own in by_comp.values():
+            out += obs_boxes(lay, own, ports)
+        return sorted(set(out))
 
     tap = name == "TAP"
     pin_layers = LANDED_PIN_LAYERS if built.land_pins else SIGNAL_PIN_LAYERS
@@ -161,7 +236,8 @@ def macro(name: str, built) -> list[str]:
         lines += shapes(lambda c, _l, n=net: owner.get(c) == n,
                         LAYERS if net in POWER else pin_layers)
         lines += ["    END", f"  END {net}"]
-    obs = shapes(lambda c, lay: c not in owner or owner[c] not in POWER and lay not in pin_layers)
+    obs = shapes(lambda c, lay: c not in owner or owner[c] not in POWER and lay not in pin_layers,
+                 boxed=True)
     if obs:
         lines += ["  OBS"] + [l[2:] for l in obs] + ["  END"]
     lines.append(f"END {name}")

@@ -4,6 +4,9 @@ report use.
 - ``lef_pins_on_layout(lef_text)``: every PORT rectangle of every signal pin of
   every macro lies on metal of the same layer in the generated cell that is
   joined to that pin's label shape; returns the list of problems.
+- ``obs_near_ports(lef_text)``: every metal OBS rectangle of every macro keeps the
+  layer's minimum spacing (M1_b, Mn_b) from every PORT rectangle of the same layer (an
+  obstruction box never covers or crowds a pin or rail); returns the list of problems.
 - ``diff_ignoring_date(a, b)``: differing lines of two texts, a ``date`` line
   (Liberty ``date : ...``, LEF ``# date``) excepted.
 - ``liberty_table(text, cell, out, related, table)``: a 7x7 table of a Liberty text.
@@ -138,6 +141,27 @@ def lef_pins_on_layout(lef_text: str, names=None) -> list[str]:
                              for i, (l2, r2) in enumerate(rects))
                     if not ok:
                         problems.append(f"{name}.{pin}: {layer} RECT {r} is not on the pin's metal")
+    return problems
+
+
+# the minimum spacing an obstruction keeps from a PORT, by layer (rule names)
+OBS_PORT_SPACING = {"Metal1": "M1_b", "Metal2": "Mn_b", "Metal3": "Mn_b", "Metal4": "Mn_b",
+                    "Metal5": "Mn_b"}
+
+
+def obs_near_ports(lef_text: str) -> list[str]:
+    from ..rules import R
+    problems = []
+    for name, mac in parse_lef(lef_text).items():
+        for layer, obs in mac["obs"].items():
+            if layer not in OBS_PORT_SPACING:
+                continue
+            space = getattr(R, OBS_PORT_SPACING[layer])
+            for pin, layers in mac["pins"].items():
+                for p in layers.get(layer, []):
+                    for o in obs:
+                        if lefmod._gap(o, p) < space - 1e-6:
+                            problems.append(f"{name}: {layer} OBS {o} within {space} of {pin} {p}")
     return problems
 
 

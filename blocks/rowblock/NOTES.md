@@ -50,6 +50,15 @@ What the LEF has, per cell (`tests/test_rowcells.py` holds this table equal to t
   BUF_X1's had, so it is tracked and landed as a pin that spans columns is (`shapt/stack.py`
   Router: a row cell's one-gate pin that another net's track crosses). Its Y is one drain
   strip, Metal1 only, as FA_X1's S and CO.
+- OBS metal: each touching piece of a layer as its bounding box where the box comes no
+  nearer to the layer's PORT metal than the larger of the minimum and wide-metal spacing
+  (M1_b / M1_e, Mn_b / Mn_e) or than the drawn piece came; the other pieces, and all cuts, as
+  drawn (`OBS_SPACING`, `obs_boxes`). OpenROAD's pin access re-merges an obstruction's polygon
+  set once per corner in every check it runs, so its time grows with the square of the
+  obstruction corners near a pin: CSEL4's Metal1 OBS went from 270 rectangles / 1052 corners to
+  141 / 576, its pin access from 14.6 s to 9.2 s an instance, the compare block's detailed-route
+  pin access from 321 s to 266 s (one thread), access points and the routed violations (0) as
+  before. `tests/test_rowcells.py` holds every OBS rectangle M1_b / Mn_b clear of every PORT.
 - History: commit 9901c70 moved the PORTs from Metal1 + Metal2 + Metal3 (stubs running the cell's
   height: 22 min of pin access on CSEL4's long pins, a detailed route that did not converge)
   to a Metal2 piece 0.68 um long per pin; those pieces ran side by side over the cell and
