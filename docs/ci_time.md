@@ -265,7 +265,17 @@ Measured above, not done:
   apart; `merge_fingers` there, as in the timing benches.
 - **The compare block's pin access** (`blocks/compare`, 361 s in global route and again in detailed
   route (325 s) on 2 cores, 17288 access points generated for 1842 pins): the same in the row block and the
-  gcd; what in the row cells' LEF makes it slow is not known.
+  gcd; what in the row cells' LEF makes it slow is not known. Since measured (one thread, the CI's
+  4_cts placement with all other instances deleted, `pin_access`): CSEL4's 8 instances 179 s,
+  the 577 kit cells 120 s, XOR2_X1's 32 24 s, CLKBUF and the macro under 2 s each. The cost is
+  OpenROAD's check per candidate via (FlexGCWorker set-up: a polygon-set merge per obstruction
+  corner, about 74 % of the samples in `perf`), square in the obstruction corners near a pin;
+  CSEL4 holds 270 Metal1 OBS rectangles (1052 corners). `shapt/views/lef.py` now writes each OBS
+  piece as its bounding box where that keeps clear of the PORTs (`OBS_SPACING`): CSEL4's 8
+  169 s -> 94 s, the detailed route of the CI's 5_1_grt (DEF + route.guide, one thread) pin access
+  321 s -> 266 s, its routing 113 s -> 114 s, 0 violations both. Not done: the compare block's
+  detailed route still runs pin access a second time (the row block passes `-no_pin_access`,
+  blocks/rowblock/config.mk, reusing global route's access points).
 - **The gds step's serial head**: the CP-SAT solve of CSEL4 (about 10 minutes on one core) before
   any product that needs a cell can start; most products do not read CSEL4.
 - **The X1 leaves' exhaustive search in the cell timing** (LEV1_DOM 340 s, LEV1_CD 242 s at tt).
