@@ -50,3 +50,8 @@ export UNSET_ABC9_BOX_CELLS = =$(COMPARE_MACRO)
 export FILL_CELLS = TAP sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL = 0
 export SKIP_LAST_GASP = 1
+# the detailed router takes the access points that global routing's pin_access stored in
+# 5_1_grt.odb instead of computing them a second time (as blocks/rowblock/config.mk; the
+# CI run of 489f0bc on 2 cores spent 325 s on the second pass; ORFS's own default
+# -droute_end_iter 64 kept)
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
