@@ -12,11 +12,20 @@ the case where it moves most, by reading this run's products:
                                                   energy / cycle (TREE_E_TOL), noise (NOISE_TOL);
                                                   the tree Monte Carlo's mu and sigma (TREE_TOL)
   adder leakage at a DC step (leak_tran)          the SHAPT adder's leakage (LEAK_TOL)
+  extracted fingers merged (post-layout function  its outcome, every sampled output voltage and
+  check, func.merged; nominal models only)        the smallest margin (FUNC_TOL) against the same
+                                                  netlist with its fingers apart, run here
+                                                  (FUNC_CELL at tt on FUNC_VECTORS)
 
 The kit-only gcd made once per version moves no figure: tests/test_gcdblock.py checks its
 versions against the installed tools.  The merged stacks of the function check (pass / fail)
-keep a damaged stack apart (test_merge_stacks_keeps_a_damaged_finger_of_a_drive_apart).  The unit tests of the netlist
-transforms run here too.
+keep a damaged stack apart (test_merge_stacks_keeps_a_damaged_finger_of_a_drive_apart), its
+merged extracted fingers a damaged finger (test_func_deck_keeps_a_damaged_finger_apart), and a
+deck on a mismatch section merges nothing (test_func_deck_keeps_every_finger_with_mismatch_models).
+An extracted netlist's stacks are not merged: merge_stacks takes no line with diffusion areas,
+and each extracted inner net carries its own parasitic C (with both left out, LEV3_CD_X4's
+126 lines after merge_fingers would be 52: that is another circuit).  The unit tests of the
+netlist transforms run here too.
 """
 from __future__ import annotations
 
@@ -259,3 +268,119 @@ def test_merge_stacks_keeps_a_damaged_finger_of_a_drive_apart():
     assert "XMNP1_1 n86_ P0 nG10" in bench.merge_stacks(bad)
     left = on_p1(bad)
     assert len(left) == 1 and left[0].endswith(" m=10"), left
+
+
+# ------------------------------------------------------------------ merge_fingers (the function check)
+FUNC_CELL = "LEV1_DOM_X4"      # the drive whose extracted netlist merge_fingers shortens most (170 -> 97 lines)
+# per output pair (GP, GG) of FUNC_CELL, the two vectors whose samples moved most and the one of the
+# smallest margin between the all-vector checks at tt with its fingers apart and merged (1024
+# samples: at most 0.056 mV apart; the five X4 drives at tt and ss: at most 0.63 mV, LEV3_CD_X4's c16)
+FUNC_VECTORS = [105, 156, 160, 173, 194, 205, 208, 210, 220, 233, 240, 253]
+FUNC_TOL = 1e-3                # V: every sampled output voltage, and the smallest margin
+
+
+@pytest.fixture(scope="module")
+def func_extracted(tmp_path_factory) -> dict:
+    """Magic's netlists of this run's FUNC_CELL frame (`make gds`), in a folder of this
+    worker's own (with -n, each worker that runs a test of this file extracts)."""
+    from shapt.sim import post
+    gds = require_product(post.frame_gds(FUNC_CELL), "make gds")
+    return post.extracted_netlists(FUNC_CELL, gds, tmp_path_factory.mktemp(FUNC_CELL))
+
+
+def _device_lines(text: str) -> list[list[str]]:
+    return [ln.split() for ln in text.splitlines() if ln[:1] in "Xx" and len(ln.split()) > 5
+            and ln.split()[5] in bench.KIT_DEVICES]
+
+
+def func_volts(r, netlist: Path, vectors: list[int]) -> dict[tuple, float]:
+    """{(vector index, phase, output): V} of a func.check run, read from its func.dat at the
+    check's sample times (which depend on the corner's cycle and the vectors only)."""
+    from shapt import model
+    from shapt.sim import func
+    cor = bench.corner(r.corner.split("/")[0])
+    _deck, _vecs, samples = func.build_deck(FUNC_CELL, netlist, cor, cor.cycle, 50e-12, 100e-12,
+                                            0.8e-15, vectors)
+    _names, cols = bench.read_wrdata(r.workdir / "func.dat")
+    outs = model.CELL_MODEL[FUNC_CELL][2]
+    return {(vectors[k], phase, o): bench.sample(cols[0], cols[1 + i], t)
+            for k, phase, t in samples for i, o in enumerate(outs)}
+
+
+def func_disagreements(now: dict, then: dict, tol: float = FUNC_TOL) -> list[str]:
+    """The samples of a function check that moved by more than ``tol`` V, and those missing."""
+    bad = [f"{k}: not in this run" for k in then if k not in now]
+    return bad + [f"{k}: {now[k]:.4f} V merged, {v:.4f} V apart" for k, v in then.items()
+                  if k in now and not within(now[k], v, 0.0, tol)]
+
+
+@pytest.mark.parametrize("dv,ok", [(0.99, True), (1.01, False), (-0.99, True), (-1.01, False)])
+def test_func_disagreements_one_sample_past(dv, ok):
+    then = {(0, "precharge", "GP"): 0.0003, (0, "evaluate", "GG"): 1.1998}
+    assert func_disagreements(dict(then), then) == []
+    now = {**then, (0, "evaluate", "GG"): 1.1998 + dv * FUNC_TOL}
+    assert (func_disagreements(now, then) == []) == ok
+    assert func_disagreements({}, then)
+
+
+@pytest.mark.tools("ngspice", "magic")
+def test_merged_fingers_hold_the_post_layout_function_check(func_extracted, monkeypatch):
+    """The extracted FUNC_CELL at tt on FUNC_VECTORS, its fingers merged (the check as CI runs
+    it) and apart (merge_fingers left out: the deck before it, merge_parallel's identical lines
+    only): the same outcome, every sampled output and the smallest margin within FUNC_TOL."""
+    from shapt.sim import post
+    pex = Path(func_extracted["pex"])
+    merged = post.check_post(FUNC_CELL, "tt", "pex", extracted=func_extracted, vectors=FUNC_VECTORS,
+                             workdir=pex.parents[1] / "merged")
+    with monkeypatch.context() as m:
+        m.setattr(bench, "merge_fingers", lambda text: text)
+        apart = post.check_post(FUNC_CELL, "tt", "pex", extracted=func_extracted, vectors=FUNC_VECTORS,
+                                workdir=pex.parents[1] / "apart")
+    n = {k: len(_device_lines((r.workdir / "func.sp").read_text())) for k, r in (("merged", merged), ("apart", apart))}
+    assert n["merged"] < n["apart"], n
+    assert merged.ok and apart.ok, merged.summary() + "\n" + apart.summary()
+    bad = func_disagreements(func_volts(merged, pex, FUNC_VECTORS), func_volts(apart, pex, FUNC_VECTORS))
+    assert within(merged.min_margin, apart.min_margin, 0.0, FUNC_TOL), (merged.min_margin, apart.min_margin)
+    assert not bad, "\n".join(bad)
+
+
+@pytest.mark.tools("magic")
+def test_func_deck_keeps_a_damaged_finger_apart(func_extracted, tmp_path):
+    """The extracted FUNC_CELL's largest group of fingers, one of them 0.01 um wider: the
+    function check's deck keeps that finger a line of its own and merges the others."""
+    from collections import Counter
+    from shapt.sim import func
+    pex = Path(func_extracted["pex"])
+    text = pex.read_text()
+    dev = _device_lines(text)
+    key = lambda t: (tuple(sorted((t[1], t[3]))), t[2], t[4], t[5], next(x for x in t if x.startswith("w=")))
+    group, n = Counter(key(t) for t in dev).most_common(1)[0]
+    assert n > 2, (group, n)
+    first = next(t for t in dev if key(t) == group)
+    w = bench.parse_si(group[-1].split("=")[1])
+    wider = " ".join(x if not x.startswith("w=") else f"w={(w + 0.01e-6) * 1e6:.2f}u" for x in first)
+    bad = tmp_path / pex.name
+    bad.write_text("\n".join(wider if ln.split() == first else ln for ln in text.splitlines()) + "\n")
+    cor = bench.corner("tt")
+    deck = lambda p: _device_lines(func.build_deck(FUNC_CELL, p, cor, cor.cycle, 50e-12, 100e-12, 0.8e-15, [0])[0])
+    on = lambda lines: [t for t in lines if key(t)[:4] == group[:4]]
+    good = on(deck(pex))
+    assert len(good) == 1 and good[0][-1] == f"m={n}", good
+    left = on(deck(bad))
+    assert sorted(t[-1] for t in left) == ["m=1", f"m={n - 1}"], left
+    assert [t[0] for t in left if t[-1] == "m=1"] == [first[0]], left
+    assert f"w={(w + 0.01e-6) * 1e6:.2f}u" in next(t for t in left if t[0] == first[0]), left
+
+
+@pytest.mark.tools("magic")
+def test_func_deck_keeps_every_finger_with_mismatch_models(func_extracted):
+    """A deck on a mismatch section (one deviation per device line) merges nothing; on the
+    nominal section it merges FUNC_CELL's fingers."""
+    from shapt.sim import func
+    pex = Path(func_extracted["pex"])
+    raw = len(_device_lines(bench.load_cdl(pex, FUNC_CELL)[0]))
+    tt = bench.corner("tt")
+    for lib, fewer in (("mos_tt_mismatch", False), ("mos_tt", True)):
+        cor = bench.Corner("tt", lib, tt.vdd, tt.temp, tt.cycle)
+        n = len(_device_lines(func.build_deck(FUNC_CELL, pex, cor, cor.cycle, 50e-12, 100e-12, 0.8e-15, [0])[0]))
+        assert (n < raw) == fewer, (lib, n, raw)

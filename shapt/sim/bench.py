@@ -137,6 +137,11 @@ CORNERS = {
 }
 
 
+# the kit's nominal model sections (cornerMOSlv.lib also has mos_*_mismatch and mos_tt_stat, whose
+# devices each draw their own deviation): the sections where merged fingers are the same circuit
+NOMINAL_LIBS = frozenset(c.lib for c in CORNERS.values())
+
+
 def corner(name: str) -> Corner:
     key = name.lower().removeprefix("mos_")
     if key not in CORNERS:

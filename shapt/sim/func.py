@@ -14,6 +14,8 @@ Clocked cells, one cycle of ``period`` per vector:
   90 % of precharge (must be low).
 Static cells: each vector applied for one period, sampled at 90 % of it.
 Outputs are thresholded at VDD/2; each output carries ``c_load`` (0.8 fF).
+The netlist's parallel fingers (and a schematic's identical stacks) are simulated as
+m-devices with the nominal models (``merged``).
 Deck, data and log: out/sim/func/CELL/<corner>[-<tag>]/.
 
 Exit code 0 when every sample agrees, 1 on a mismatch (one-line summary naming
@@ -88,6 +90,19 @@ SOLVER_LADDER = [
 ]
 
 
+def merged(sub: str, corner: bench.Corner) -> str:
+    """ngspice text ``sub`` with a sized drive's parallel devices as m-devices, where the
+    deck's models are the kit's nominal ones (``bench.NOMINAL_LIBS``): an extracted
+    netlist's fingers (``bench.merge_fingers``: their ad / as / pd / ps summed on each side),
+    a schematic's fingers and identical stacks (``merge_parallel``, ``merge_stacks``).  The
+    same circuit there; a mismatch section draws one deviation per device line, so its deck
+    keeps every line.  An extracted netlist's stacks stay apart: ``merge_stacks`` takes no
+    line with diffusion areas, and each extracted inner net has its own parasitic C."""
+    if corner.lib not in bench.NOMINAL_LIBS:
+        return sub
+    return bench.merge_stacks(bench.merge_parallel(bench.merge_fingers(sub)))
+
+
 def build_deck(cell: str, cdl: Path, corner: bench.Corner, period: float, t_edge: float,
                t_in: float, c_load: float, vectors_sel: list[int] | None = None,
                options: str = "method=gear", tmax_per_period: float = 10
@@ -100,7 +115,7 @@ def build_deck(cell: str, cdl: Path, corner: bench.Corner, period: float, t_edge
         raise SimError(f"unknown cell: {cell} (not in shapt.model.CELL_MODEL)")
     _fn, ins, outs = model.CELL_MODEL[cell]
     sub, pins = bench.load_cdl(cdl, cell)
-    sub = bench.merge_stacks(bench.merge_parallel(sub))   # a sized drive's fingers and stacks as m-devices
+    sub = merged(sub, corner)
     want = set(ins) | set(outs) | set(model.SUPPLIES)
     if {p.upper() for p in pins} != {p.upper() for p in want} or len(pins) != len(want):
         raise SimError(f"{cdl}: .SUBCKT {cell} pins {' '.join(pins)} differ from the model's"

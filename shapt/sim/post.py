@@ -15,7 +15,9 @@ the same all-vector precharge/evaluate check as the pre-layout one.
   checks the port set against shapt.model and connects the DUT by pin name.
   Nothing in shapt/sim/func.py is changed.
 - The check itself is func.check (precharge: clk and inputs low; evaluate:
-  inputs rise t_in after clk; samples at 90 % of each phase; 0.8 fF load).
+  inputs rise t_in after clk; samples at 90 % of each phase; 0.8 fF load), on
+  the netlist with its parallel fingers merged (func.merged: bench.merge_fingers,
+  ad / as / pd / ps summed; the nominal models; every C unchanged).
 
 Products: out/sim/post/CELL/extract/ (Magic), out/sim/post/CELL/<netlist>/
 CELL.cdl (adapted netlist), out/sim/post/CELL/<netlist>-<corner>/ (deck, data).

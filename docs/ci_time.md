@@ -251,6 +251,7 @@ products of the 2-core run of d3d7256 above), at the case where it moves most.
 | Parallel fingers merged in the extracted netlists of the timing benches (`bench.merge_fingers`: the fingers' ad / as / pd / ps summed on each side, m = their count; nominal models only, the Monte Carlo keeps every finger) | `shapt/sim/timing.py` `_sub` | LEV1_DOM_X4 from 252 devices to 97; its CI run at tt 83 -> 31 s, GP / GG within 0.02 ps, C_clk within 0.04 % | every delay, C and energy of the CI cell timing (0.5 % + 0.05) |
 | Each (predecessor, vector) pair measured once where a run measures chosen vectors after their predecessors (outputs share worst vectors) | `shapt/sim/timing.py` `characterize` | LEV3_DOM_X4 at tt (merged): 30 -> 15 s; its delays within 0.24 ps (0.13 %), the designed PP 0.30 ps (0.16 %): a vector's delay depends a little on the cycles before its predecessor | as above |
 | Identical parallel series stacks merged in the pre-layout function check (`bench.merge_stacks`: a sized drive's CDL draws a stack per finger; by symmetry one stack of m-devices is the same circuit; schematic netlists only, no diffusion areas) | `shapt/sim/func.py` | LEV3_CD_X4 at tt from 126 devices to 52: 118 -> 52 s, smallest output margin 0.59963 -> 0.59962 V; a damaged finger stays apart | the check is pass / fail; a damaged finger's stack stays apart (`test_merge_stacks_keeps_a_damaged_finger_of_a_drive_apart`) |
+| Parallel fingers merged in the extracted netlists of the post-layout function check (`func.merged`: `bench.merge_fingers` before `merge_parallel` and `merge_stacks`; nominal models only, a deck on a mismatch section keeps every line; a hand CDL's deck is the same text as before, all 26 cells). The extracted stacks stay apart: each inner net carries its own parasitic C and diffusion areas | `shapt/sim/func.py` | `taskset -c 0,1 pytest -n 2 tests/test_post.py -k post_layout_function`: 592 -> 423 s wall, 1142 -> 821 CPU-seconds; LEV1_DOM_X4 from 170 device lines to 97, its tt item 133 -> 73 s, ss 117 -> 66 s; LEV3_CD_X4 81 / 92 -> 65 / 69 s, LEV1_CD_X4 87 / 80 -> 60 / 56 s, LEV3_DOM_X4 45 / 41 -> 28 / 23 s; every sample of the five X4 drives at tt and ss within 0.63 mV of the run before, the smallest margins within 0.05 mV | the check is pass / fail; LEV1_DOM_X4 at tt on 12 vectors, fingers merged against apart: the outcome, every sampled output and the smallest margin (1 mV); a finger 0.01 um wider stays apart |
 | The adder's leakage at a step that suits a DC current: 50 ps (`leak_tran`, 100 points in the quarter of each hold that is averaged) instead of the delay benches' 10 ps | `shapt/compare/shapt_sim.py` | 327 -> 83 s on the unwired MIX adder, one operand pair; the evaluate current is not settled in the step (83.32 nW at 10 ps, 82.60 at 50 ps, 80.98 at 200 ps) | precharge and evaluate power (2 %) |
 | The kit-only gcd made once per kit and tool version (`make gcd-kit` -> `tests/cases/gcd/kit.json`, with the tools' versions and hashes of the kit's cells and KLayout decks, the flow's platform and gcd design, `blocks/gcd/kit.mk`); `make gcd` runs the SHAPT gcd and takes the kit's from the file only while every version there is the installed one | `shapt/gcdblock.py` | the kit flow, its DRC, LVS and STA | no figure moves: `tests/test_gcdblock.py` checks the versions against the installed tools and fails on a mismatch |
 | Tests that read this run's products: the Liberty regeneration (`make liberty-ci`, J jobs, was one pytest worker's), the leaf Monte Carlo (`make mc-ci`, was a fixture), the tree step tests' T_EDGE/5 run (`make trees`' first period) | `Makefile`, `tests/test_rowcells.py`, `tests/test_timing_mc.py`, `tests/test_steps.py` | on 2 cores nothing but the tree runs (the work only moves); on more cores the two longest pytest items now run in J jobs beside the other products | `test_tree_product_is_the_critical_vector_alone`: `make trees`' first period equals a run of the critical vector alone (every carry within 0.1 ps) |
@@ -259,10 +260,9 @@ products of the 2-core run of d3d7256 above), at the case where it moves most.
 
 Measured above, not done:
 
-- **The extracted function check of the X4 drives** (`tests/test_post.py`, about 700 s of pytest
-  on 2 cores): `func.check` merges a schematic's fingers (`merge_parallel`) and stacks
-  (`merge_stacks`), but an extracted netlist's fingers differ in ad / as / pd / ps, so they stay
-  apart; `merge_fingers` there, as in the timing benches.
+- **The extracted function check of the X4 drives**, after its fingers merged (above): still
+  LEV1_DOM_X4 73 / 66 s and LEV3_CD_X4 65 / 69 s at tt / ss on 2 cores; their stacks cannot merge
+  (each extracted inner net has its own C).
 - **The compare block's pin access** (`blocks/compare`, 361 s in global route and again in detailed
   route (325 s) on 2 cores, 17288 access points generated for 1842 pins): the same in the row block and the
   gcd; what in the row cells' LEF makes it slow is not known.
