@@ -72,14 +72,26 @@ def test_prelayout_schematic_equals_reference_adder(name):
     assert "GG16" not in r.arrival_ps
 
 
-def test_prelayout_check_catches_a_miswired_schematic(tmp_path):
+# the first vector of tree_sim.vectors(0, ...) on which L3_hi's G0 on c12 shows: kill@3 (a
+# carry born in bit 0 and killed in bits 12..15: c12 high, c16 low; c20..c28 then come out
+# high); the run on all 11 vectors (commit 6fc98db) had its mismatches there alone
+MISWIRED_FIRST = "kill@3"
+
+
+def test_prelayout_check_catches_a_miswired_schematic(tmp_path, monkeypatch):
+    """The schematic check fails on BK32_DOM with L3_hi's G0 (c16) from c12.  Its one
+    assertion is that the fault is caught: the run stops at the first vector that shows it
+    (MISWIRED_FIRST; faults.vectors_up_to), 7 of the 11 vectors; the clean schematic runs
+    every vector (test_prelayout_schematic_equals_reference_adder)."""
     bad = reconnect_pin.tree_pin(tree.describe("BK32_DOM"), "L3_hi", "G0", "c12")   # its G0 (c16) from the wrong net
     cdl = faults.write(tmp_path / "BK32_DOM.cdl", tree.schematic(bad), reconnect_pin.NAME,
                        "BK32_DOM schematic, L3_hi G0 on c12")
     for leaf in ("LEV1_DOM", "LEV2_DOM", "LEV3_DOM", "CLKBUF"):
         (tmp_path / f"{leaf}.cdl").write_text((ROOT / "shapt/cells" / f"{leaf}.cdl").read_text())
+    monkeypatch.setattr(tree_sim, "vectors", faults.vectors_up_to(tree_sim.vectors, MISWIRED_FIRST))
     r = tree_sim.run("BK32_DOM", "tt", n_random=0, cdl=cdl)
     assert not r.ok
+    assert any(m.startswith(MISWIRED_FIRST + " ") for m in r.mismatches), r.mismatches[:3]
 
 
 

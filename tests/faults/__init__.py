@@ -227,3 +227,19 @@ class CellFault:
         ref = write(d / f"{self.cell}_frame.cdl", frame_cdl(self.cell, text), self.fault,
                     f"{self.cell}_frame reference, {self.what}")
         return dict(gds=gds, frame_cdl=ref, cdl=cdl, dir=d, fault=self.fault, what=self.what)
+
+
+def vectors_up_to(vectors, label: str):
+    """A bench's ``vectors(...)`` function (e.g. shapt.sim.tree.vectors) cut after the vector
+    named ``label``: the same vectors in the same order, up to and including that one.  A
+    fault test whose one assertion is that the fault is caught stops at the first vector
+    that shows it (monkeypatched in for that test alone); the run is the full deck's first
+    periods (the stimulus of each period is the same, and the transient only looks back),
+    so the check on the clean design still runs every vector."""
+    def cut(*args, **kwargs):
+        v = vectors(*args, **kwargs)
+        names = [x[0] for x in v]
+        if label not in names:
+            raise FaultError(f"no vector named {label!r} among {names}")
+        return v[:names.index(label) + 1]
+    return cut
