@@ -134,8 +134,17 @@ def test_lvs_catches_a_missing_trunk_via(tmp_path):
     assert not r.match
 
 
-def test_extracted_check_catches_swapped_carries(tmp_path):
-    """The extracted BK32_MIX netlist with the nets behind ports c8 and c12 swapped must fail."""
+# the first vector of tree_sim.vectors(0, ...) on which c8 <-> c12 shows: kill@2 (a carry born
+# in bit 0 and killed in bits 8..11: c8 high, c12 low; every vector before it has c8 = c12)
+SWAPPED_FIRST = "kill@2"
+
+
+def test_extracted_check_catches_swapped_carries(tmp_path, monkeypatch):
+    """The extracted BK32_MIX netlist with the nets behind ports c8 and c12 swapped must fail.
+    Its one assertion is that the fault is caught: the run stops at the first vector that
+    shows it (SWAPPED_FIRST; faults.vectors_up_to), 6 of the 11 vectors; the clean extracted
+    macro runs every vector in `make trees`."""
+    from shapt.sim import tree as tree_sim
     from shapt.sim import tree_post
     pex = OUT / "sim" / "trees" / "BK32_MIX" / "extract" / "BK32_MIX_pex.spice"
     if not pex.is_file():
@@ -143,5 +152,7 @@ def test_extracted_check_catches_swapped_carries(tmp_path):
     # the body's nets swapped, the ports left: the ports now reach the other net
     bad = faults.write(tmp_path / "BK32_MIX.cdl", net_swap.swap_in_body(pex.read_text(), "BK32_MIX", "c8", "c12"),
                        net_swap.NAME, "BK32_MIX extracted netlist, c8 <-> c12 in its body, ports kept")
+    monkeypatch.setattr(tree_sim, "vectors", faults.vectors_up_to(tree_sim.vectors, SWAPPED_FIRST))
     r = tree_post.check("BK32_MIX", "tt", n_random=0, pex=bad, tag="swapped")   # not make trees' run folder
     assert not r.ok
+    assert any(m.startswith(SWAPPED_FIRST + " ") for m in r.mismatches), r.mismatches[:3]
