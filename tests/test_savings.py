@@ -259,3 +259,41 @@ def test_merge_stacks_keeps_a_damaged_finger_of_a_drive_apart():
     assert "XMNP1_1 n86_ P0 nG10" in bench.merge_stacks(bad)
     left = on_p1(bad)
     assert len(left) == 1 and left[0].endswith(" m=10"), left
+
+
+# ------------------------------------------------------------------ the router's pair loop
+def _router_models():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("router_models", ROOT / "tests/cases/savings/router_models.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_router_builds_the_models_it_built_before_its_pair_loop_was_cut():
+    """The router's pair loops (shapt/stack.py Router._solve: Mn_b read once a model, each
+    net's kept choices listed once; near_terms: each net's tracks listed once) make the same
+    CP-SAT models as before them:
+    every model of DOM_AND2 and LEV1_CD (net pairs kept apart included) hashes as the ones
+    commit 6fc98db made (tests/cases/savings/router_models.json, its command there).  Equal
+    models are equal answers: the cells, their GDS and R.used are unchanged."""
+    from shapt import cells, stack
+    want = json.loads((ROOT / "tests/cases/savings/router_models.json").read_text())
+    got = _router_models().model_hashes(stack, cells)
+    assert got.keys() == want.keys() and all(want.values())
+    for n in want:
+        assert got[n] == want[n], f"{n}: the router's models differ from 6fc98db's"
+
+
+def test_clash_at_the_mn_b_limit():
+    """_clash on two Metal2 pieces at one y (the gap it is given: Mn_b less 1e-9, as
+    Router._solve reads it): a space just inside Mn_b clashes, a space of Mn_b does not; a
+    track a pitch away never does."""
+    from shapt.rules import R
+    from shapt.template import T
+    from shapt.stack import Router
+    piece = lambda x0, x1: {2: [(x0, x1)], 3: []}
+    a, gap = piece(0.0, 1.0), R.Mn_b - 1e-9
+    assert Router._clash(a, 0.0, piece(1.0 + R.Mn_b - 2e-9, 2.0), 0.0, gap)      # just inside the rule
+    assert not Router._clash(a, 0.0, piece(1.0 + R.Mn_b, 2.0), 0.0, gap)         # at the rule
+    assert not Router._clash(a, 0.0, piece(0.0, 1.0), T.trk_pitch, gap)         # a pitch apart
