@@ -445,8 +445,12 @@ class Router:
         model by the caller (this runs millions of times a cell)."""
         if abs(ya - yb) >= T.trk_pitch - 1e-9:
             return False
-        return any(a0 - b1 < gap and b0 - a1 < gap
-                   for lay in (2, 3) for a0, a1 in fa[lay] for b0, b1 in fb[lay])
+        for lay in (2, 3):
+            for a0, a1 in fa[lay]:
+                for b0, b1 in fb[lay]:
+                    if a0 - b1 < gap and b0 - a1 < gap:
+                        return True
+        return False
 
     def cuts(self, n, trk, land) -> list[tuple[int, float, float]]:
         """(via layer, x, y) of the cuts a choice draws: Via1 on each column (and Via2 on a
