@@ -16,7 +16,8 @@ the case where it moves most, by reading this run's products:
 The kit-only gcd made once per version moves no figure: tests/test_gcdblock.py checks its
 versions against the installed tools.  The merged stacks of the function check (pass / fail)
 keep a damaged stack apart (test_merge_stacks_keeps_a_damaged_finger_of_a_drive_apart).  The unit tests of the netlist
-transforms run here too.
+transforms run here too, and the router's pair loops are held to the CP-SAT models they made
+before they were cut (tests/cases/savings/router_models.json).
 """
 from __future__ import annotations
 
