@@ -440,17 +440,11 @@ class Router:
         return out
 
     @staticmethod
-    def _clash(fa, ya, fb, yb, gap) -> bool:
-        """Footprints fa at ya and fb at yb break Mn_b; gap: R.Mn_b - 1e-9, read once a
-        model by the caller (this runs millions of times a cell)."""
+    def _clash(fa, ya, fb, yb) -> bool:
         if abs(ya - yb) >= T.trk_pitch - 1e-9:
             return False
-        for lay in (2, 3):
-            for a0, a1 in fa[lay]:
-                for b0, b1 in fb[lay]:
-                    if a0 - b1 < gap and b0 - a1 < gap:
-                        return True
-        return False
+        return any(a0 - b1 < R.Mn_b - 1e-9 and b0 - a1 < R.Mn_b - 1e-9
+                   for lay in (2, 3) for a0, a1 in fa[lay] for b0, b1 in fb[lay])
 
     def cuts(self, n, trk, land) -> list[tuple[int, float, float]]:
         """(via layer, x, y) of the cuts a choice draws: Via1 on each column (and Via2 on a
@@ -486,9 +480,6 @@ class Router:
                 on[(n, trk)] = u
         ext = {n: (min(a0 for f in self.foot_of(n) for a0, _ in f), max(a1 for f in self.foot_of(n) for _, a1 in f))
                for n in nets}
-        tracks = {}         # net: its (track, variable) of `on`, in on's order
-        for (n, trk), u in on.items():
-            tracks.setdefault(n, []).append((trk, u))
         terms = []
         for i, a in enumerate(nets):
             for b in nets[i + 1:]:
@@ -496,9 +487,11 @@ class Router:
                     continue
                 if not ({a, b} & self.quiet) and frozenset((a, b)) not in self.apart:
                     continue
-                for ta, ua in tracks.get(a, []):
-                    for tb, ub in tracks.get(b, []):
-                        if abs(ta[1] - tb[1]) >= self.NEAR * T.trk_pitch - 1e-9:
+                for (na, ta), ua in on.items():
+                    if na != a:
+                        continue
+                    for (nb, tb), ub in on.items():
+                        if nb != b or abs(ta[1] - tb[1]) >= self.NEAR * T.trk_pitch - 1e-9:
                             continue
                         w = self.near_cost(self.foot[(a, ta[0])], ta, self.foot[(b, tb[0])], tb)
                         if w:
@@ -598,24 +591,22 @@ class Router:
         # pairs: tracks (Mn_b), shared columns (M1_b), and for the pairs in `apart` cuts
         # Magic would join
         reach = max(T.trk_pitch, self.join_reach)
-        # each net's kept choices (a variable in x), in candidate order
-        kept = {n: [(k, trk, f) for k, (trk, f, _) in enumerate(cand[n]) if (n, k) in x] for n in nets}
-        gap = R.Mn_b - 1e-9
         for i, a in enumerate(nets):
             for b in nets[i + 1:]:
                 shared = {t.slot for t in self.routed[a]} & {t.slot for t in self.routed[b]}
                 # tracks a pitch apart never clash; cuts a join reach apart may join
-                join = (a, b) in apart
-                far = reach + 1e-9 if join else T.trk_pitch - 1e-9
-                for ka, ta, fa in kept[a]:
-                    for kb, tb, fb in kept[b]:
+                far = reach + 1e-9 if (a, b) in apart else T.trk_pitch - 1e-9
+                for ka, (ta, fa, _) in enumerate(cand[a]):
+                    if (a, ka) not in x:
+                        continue
+                    for kb, (tb, fb, _) in enumerate(cand[b]):
                         dy = abs(ta[1] - tb[1])
-                        if not shared and (dy > far if join else dy >= far):
+                        if (b, kb) not in x or (not shared and (dy > far if (a, b) in apart else dy >= far)):
                             continue
-                        bad = self._clash(fa, ta[1], fb, tb[1], gap)
+                        bad = self._clash(fa, ta[1], fb, tb[1])
                         if not bad and shared:
                             bad = not all(self._col_ok(s_, {a: ta, b: tb}) for s_ in shared)
-                        if not bad and join:
+                        if not bad and (a, b) in apart:
                             bad = self.merged(cuts[(a, ka)], cuts[(b, kb)])
                         if bad:
                             m.AddBoolOr([x[(a, ka)].Not(), x[(b, kb)].Not()])

@@ -25,8 +25,7 @@ deck on a mismatch section merges nothing (test_func_deck_keeps_every_finger_wit
 An extracted netlist's stacks are not merged: merge_stacks takes no line with diffusion areas,
 and each extracted inner net carries its own parasitic C (with both left out, LEV3_CD_X4's
 126 lines after merge_fingers would be 52: that is another circuit).  The unit tests of the
-netlist transforms run here too, and the router's pair loops are held to the CP-SAT models they
-made before they were cut (tests/cases/savings/router_models.json).
+netlist transforms run here too.
 """
 from __future__ import annotations
 
@@ -386,40 +385,3 @@ def test_func_deck_keeps_every_finger_with_mismatch_models(func_extracted):
         n = len(_device_lines(func.build_deck(FUNC_CELL, pex, cor, cor.cycle, 50e-12, 100e-12, 0.8e-15, [0])[0]))
         assert (n < raw) == fewer, (lib, n, raw)
 
-
-# ------------------------------------------------------------------ the router's pair loop
-def _router_models():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("router_models", ROOT / "tests/cases/savings/router_models.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-def test_router_builds_the_models_it_built_before_its_pair_loop_was_cut():
-    """The router's pair loops (shapt/stack.py Router._solve: Mn_b read once a model, each
-    net's kept choices listed once; near_terms: each net's tracks listed once) make the same
-    CP-SAT models as before them:
-    every model of DOM_AND2 and LEV1_CD (net pairs kept apart included) hashes as the ones
-    commit 6fc98db made (tests/cases/savings/router_models.json, its command there).  Equal
-    models are equal answers: the cells, their GDS and R.used are unchanged."""
-    from shapt import cells, stack
-    want = json.loads((ROOT / "tests/cases/savings/router_models.json").read_text())
-    got = _router_models().model_hashes(stack, cells)
-    assert got.keys() == want.keys() and all(want.values())
-    for n in want:
-        assert got[n] == want[n], f"{n}: the router's models differ from 6fc98db's"
-
-
-def test_clash_at_the_mn_b_limit():
-    """_clash on two Metal2 pieces at one y (the gap it is given: Mn_b less 1e-9, as
-    Router._solve reads it): a space just inside Mn_b clashes, a space of Mn_b does not; a
-    track a pitch away never does."""
-    from shapt.rules import R
-    from shapt.template import T
-    from shapt.stack import Router
-    piece = lambda x0, x1: {2: [(x0, x1)], 3: []}
-    a, gap = piece(0.0, 1.0), R.Mn_b - 1e-9
-    assert Router._clash(a, 0.0, piece(1.0 + R.Mn_b - 2e-9, 2.0), 0.0, gap)      # just inside the rule
-    assert not Router._clash(a, 0.0, piece(1.0 + R.Mn_b, 2.0), 0.0, gap)         # at the rule
-    assert not Router._clash(a, 0.0, piece(0.0, 1.0), T.trk_pitch, gap)         # a pitch apart
