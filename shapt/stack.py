@@ -321,6 +321,9 @@ class Router:
                 self.foot[(n, layer)] = self._footprint(n, layer)
         # the farthest two cuts of one via layer may be and still be one in Magic
         self.join_reach = max(join_numbers(v)[0] + join_numbers(v)[1] for v in CUT_SIZE)
+        # _clash's two bounds, read once for the pair loops (banned)
+        self.mn_gap, self.pitch_gap = R.Mn_b - 1e-9, T.trk_pitch - 1e-9
+        self.bans: dict[tuple[str, str, bool], list[tuple[int, int]]] = {}
         k = int(round((T.trk_hi - T.trk_lo) / T.trk_step))
         self.ys = [snap(T.trk_lo + i * T.trk_step) for i in range(k + 1)]
         # a row cell's pin on one gate and no track gets a pad (T.pin_pad_w, wider than a
@@ -446,6 +449,72 @@ class Router:
         return any(a0 - b1 < R.Mn_b - 1e-9 and b0 - a1 < R.Mn_b - 1e-9
                    for lay in (2, 3) for a0, a1 in fa[lay] for b0, b1 in fb[lay])
 
+    def banned(self, a, b, cand, kept, cuts, apart: bool) -> list[tuple[int, int]]:
+        """(ka, kb) for every pair of kept choices of nets a and b that cannot both be
+        taken, in the order of ka then kb: tracks that break Mn_b (_clash), a shared column
+        that breaks M1_b (_col_ok), and if the two nets are kept apart cuts Magic would join
+        (merged).  Only choices whose tracks lie near enough to clash (or join) are tested,
+        unless the nets share a column."""
+        shared = {t.slot for t in self.routed[a]} & {t.slot for t in self.routed[b]}
+        # tracks a pitch apart never clash; cuts a join reach apart may join
+        far = max(T.trk_pitch, self.join_reach) + 1e-9 if apart else T.trk_pitch - 1e-9
+        if not shared and not apart and self._apart_by_extent(a, b, cand, kept):
+            return []
+        by_y: dict[float, list[int]] = {}
+        for kb in kept[b]:
+            by_y.setdefault(cand[b][kb][0][1], []).append(kb)
+        col: dict[tuple, bool] = {}     # (track of a, track of b) -> the shared columns keep M1_b
+        near: dict[float, list[int]] = {}   # y of a's track -> b's choices near enough, in order
+        out = []
+        for ka in kept[a]:
+            ta, fa, _ = cand[a][ka]
+            if shared:
+                kbs = kept[b]
+            else:
+                if ta[1] not in near:
+                    near[ta[1]] = sorted(kb for y, ks in by_y.items()
+                                         if (abs(ta[1] - y) <= far if apart else abs(ta[1] - y) < far)
+                                         for kb in ks)
+                kbs = near[ta[1]]
+            for kb in kbs:
+                tb, fb, _ = cand[b][kb]
+                bad = self._clash_fast(fa, ta[1], fb, tb[1])
+                if not bad and shared:
+                    if (ta, tb) not in col:
+                        col[(ta, tb)] = all(self._col_ok(s_, {a: ta, b: tb}) for s_ in shared)
+                    bad = not col[(ta, tb)]
+                if not bad and apart:
+                    bad = self.merged(cuts[(a, ka)], cuts[(b, kb)])
+                if bad:
+                    out.append((ka, kb))
+        return out
+
+    def _apart_by_extent(self, a, b, cand, kept) -> bool:
+        """No kept choice of a comes within Mn_b of one of b on either layer (their
+        Metal2 and Metal3 x-extents over all choices): no pair of them can clash."""
+        ext = {}
+        for n in (a, b):
+            for lay in (2, 3):
+                ivs = [iv for k in kept[n] for iv in cand[n][k][1][lay]]
+                ext[(n, lay)] = (min(a0 for a0, _ in ivs), max(a1 for _, a1 in ivs)) if ivs else None
+        for lay in (2, 3):
+            ea, eb = ext[(a, lay)], ext[(b, lay)]
+            if ea and eb and ea[0] - eb[1] < self.mn_gap and eb[0] - ea[1] < self.mn_gap:
+                return False
+        return True
+
+    def _clash_fast(self, fa, ya, fb, yb) -> bool:
+        """_clash, with the rule read once."""
+        if abs(ya - yb) >= self.pitch_gap:
+            return False
+        g = self.mn_gap
+        for lay in (2, 3):
+            for a0, a1 in fa[lay]:
+                for b0, b1 in fb[lay]:
+                    if a0 - b1 < g and b0 - a1 < g:
+                        return True
+        return False
+
     def cuts(self, n, trk, land) -> list[tuple[int, float, float]]:
         """(via layer, x, y) of the cuts a choice draws: Via1 on each column (and Via2 on a
         Metal3 track), Via2 under a landing (build draws the same)."""
@@ -480,6 +549,10 @@ class Router:
                 on[(n, trk)] = u
         ext = {n: (min(a0 for f in self.foot_of(n) for a0, _ in f), max(a1 for f in self.foot_of(n) for _, a1 in f))
                for n in nets}
+        of = {}         # net -> its (track, variable) in the order of `on`
+        costs = {}
+        for (n, trk), u in on.items():
+            of.setdefault(n, []).append((trk, u))
         terms = []
         for i, a in enumerate(nets):
             for b in nets[i + 1:]:
@@ -487,13 +560,15 @@ class Router:
                     continue
                 if not ({a, b} & self.quiet) and frozenset((a, b)) not in self.apart:
                     continue
-                for (na, ta), ua in on.items():
-                    if na != a:
-                        continue
-                    for (nb, tb), ub in on.items():
-                        if nb != b or abs(ta[1] - tb[1]) >= self.NEAR * T.trk_pitch - 1e-9:
+                for ta, ua in of.get(a, ()):
+                    for tb, ub in of.get(b, ()):
+                        if abs(ta[1] - tb[1]) >= self.NEAR * T.trk_pitch - 1e-9:
                             continue
-                        w = self.near_cost(self.foot[(a, ta[0])], ta, self.foot[(b, tb[0])], tb)
+                        # the cost depends on the two footprints and the distance alone
+                        key = (a, ta[0], b, tb[0], abs(ta[1] - tb[1]))
+                        if key not in costs:
+                            costs[key] = self.near_cost(self.foot[(a, ta[0])], ta, self.foot[(b, tb[0])], tb)
+                        w = costs[key]
                         if w:
                             z = m.NewBoolVar("")
                             m.AddBoolOr([ua.Not(), ub.Not(), z])
@@ -589,27 +664,16 @@ class Router:
                 raise PdkError(f"{self.name}: net {n} has no legal track (rule M1_b)")
             m.AddExactlyOne(keep)
         # pairs: tracks (Mn_b), shared columns (M1_b), and for the pairs in `apart` cuts
-        # Magic would join
-        reach = max(T.trk_pitch, self.join_reach)
+        # Magic would join (the same pairs every pass: kept in self.bans)
+        kept = {n: [k for k in range(len(cand[n])) if (n, k) in x] for n in nets}
+        nots = {key: v.Not() for key, v in x.items()}
         for i, a in enumerate(nets):
             for b in nets[i + 1:]:
-                shared = {t.slot for t in self.routed[a]} & {t.slot for t in self.routed[b]}
-                # tracks a pitch apart never clash; cuts a join reach apart may join
-                far = reach + 1e-9 if (a, b) in apart else T.trk_pitch - 1e-9
-                for ka, (ta, fa, _) in enumerate(cand[a]):
-                    if (a, ka) not in x:
-                        continue
-                    for kb, (tb, fb, _) in enumerate(cand[b]):
-                        dy = abs(ta[1] - tb[1])
-                        if (b, kb) not in x or (not shared and (dy > far if (a, b) in apart else dy >= far)):
-                            continue
-                        bad = self._clash(fa, ta[1], fb, tb[1])
-                        if not bad and shared:
-                            bad = not all(self._col_ok(s_, {a: ta, b: tb}) for s_ in shared)
-                        if not bad and (a, b) in apart:
-                            bad = self.merged(cuts[(a, ka)], cuts[(b, kb)])
-                        if bad:
-                            m.AddBoolOr([x[(a, ka)].Not(), x[(b, kb)].Not()])
+                key = (a, b, (a, b) in apart)
+                if key not in self.bans:
+                    self.bans[key] = self.banned(a, b, cand, kept, cuts, key[2])
+                for ka, kb in self.bans[key]:
+                    m.add_bool_or([nots[(a, ka)], nots[(b, kb)]])
         # first the legal assignment with the least Metal1, then (from it) the dynamic
         # nodes kept apart from other tracks, within NEAR_EFFORT
         m.Minimize(sum(cost))
