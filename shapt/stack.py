@@ -323,6 +323,8 @@ class Router:
         self.join_reach = max(join_numbers(v)[0] + join_numbers(v)[1] for v in CUT_SIZE)
         # _clash's two bounds, read once for the pair loops (banned)
         self.mn_gap, self.pitch_gap = R.Mn_b - 1e-9, T.trk_pitch - 1e-9
+        # Router.banned's answers for the one solve() of this router (its candidates), by
+        # (a, b, kept apart): a further pass of the lazy Magic exclusion reuses them
         self.bans: dict[tuple[str, str, bool], list[tuple[int, int]]] = {}
         k = int(round((T.trk_hi - T.trk_lo) / T.trk_step))
         self.ys = [snap(T.trk_lo + i * T.trk_step) for i in range(k + 1)]
