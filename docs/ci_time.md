@@ -256,7 +256,7 @@ products of the 2-core run of d3d7256 above), at the case where it moves most.
 | The kit-only gcd made once per kit and tool version (`make gcd-kit` -> `tests/cases/gcd/kit.json`, with the tools' versions and hashes of the kit's cells and KLayout decks, the flow's platform and gcd design, `blocks/gcd/kit.mk`); `make gcd` runs the SHAPT gcd and takes the kit's from the file only while every version there is the installed one | `shapt/gcdblock.py` | the kit flow, its DRC, LVS and STA | no figure moves: `tests/test_gcdblock.py` checks the versions against the installed tools and fails on a mismatch |
 | Tests that read this run's products: the Liberty regeneration (`make liberty-ci`, J jobs, was one pytest worker's), the leaf Monte Carlo (`make mc-ci`, was a fixture), the tree step tests' T_EDGE/5 run (`make trees`' first period) | `Makefile`, `tests/test_rowcells.py`, `tests/test_timing_mc.py`, `tests/test_steps.py` | on 2 cores nothing but the tree runs (the work only moves); on more cores the two longest pytest items now run in J jobs beside the other products | `test_tree_product_is_the_critical_vector_alone`: `make trees`' first period equals a run of the critical vector alone (every carry within 0.1 ps) |
 | Two fault tests stop at the first vector that shows their fault (their one assertion is that it is caught; `faults.vectors_up_to`, monkeypatched in the test): the miswired BK32_DOM schematic at kill@3 (7 of 11 vectors), the extracted BK32_MIX with c8 <-> c12 at kill@2 (6 of 11); the clean designs still run every vector | `tests/test_trees.py`, `tests/test_macro.py` | 108 -> 86 s and 140 -> 76 s (one core each, `taskset -c 3`) | none moves (pass / fail); each test also asserts the mismatch is on its named vector |
-| The router's pair loops (`Router._solve`, `near_terms`, `_clash`): each net's kept choices and tracks listed once, Mn_b read once a model, plain loops with an early return | `shapt/stack.py` | building all 27 cells 69-85 -> 41-45 CPU-s; the three tests that build every cell (`test_checks.py::test_widths_on_site_grid_and_pins_on_metal1`, `test_rules.py::test_every_rule_used_equals_the_kit_file`, `test_abutment.py::test_every_kit_neighbour_on_both_sides_in_every_orientation`) 82 / 101 / 98 -> 47 / 42 / 55 s side by side at dea0031, about 5 % less again after; `make gds` builds the same cells (not measured) | the same CP-SAT models: `test_router_builds_the_models_it_built_before_its_pair_loop_was_cut` (every model of DOM_AND2 and LEV1_CD hashes as at 6fc98db, `tests/cases/savings/router_models.json`) |
+| The router's model built by lookups (`Router.banned`: only choices whose tracks are near enough in y to clash, or that share a column, are tested; net pairs whose Metal2/Metal3 extents stay Mn_b apart skipped; each shared column's M1_b answer kept per track pair; `near_terms` by net; constraints added in the old order) | `shapt/stack.py` | `python3 -m shapt.build -j 1` from an empty cache 528 -> 463 s, on a full cache (the drawing after `-j J`'s solves) 77 -> 20 s (`taskset -c 7`, h4-csel4 against 6fc98db); the tests that build every cell (`test_checks.py`, `test_rules.py`, `test_abutment.py`) build them faster by the same share. CSEL4 itself is 90 % CP-SAT solve (its main solve uses its whole deterministic limit and stops short of optimal): untouched | the same CP-SAT models, so the same answers: `tests/test_router_model.py` builds CSEL4's models with the old loops (copied from 6fc98db) and the new, with no pair and with every pair kept apart, and requires them equal (a model with one ban dropped differs); all 55 GDS of `make gds` equal record for record, the same 58 cache keys |
 
 ## Next candidates (not done)
 
