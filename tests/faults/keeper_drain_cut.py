@@ -8,7 +8,7 @@ the node has no keeper.
   (node xPP -> xPPk): the kit LVS of the damaged layout against the clean netlist does not
   match; the post-layout function check passes on it (the logic is right); the keeper test
   fails on the damaged extracted and hand netlists, on the node without a keeper
-  (tests/test_post.py).
+  (tests/test_post_faults.py).
 """
 from __future__ import annotations
 
@@ -16,8 +16,8 @@ from . import FRAME1, CellFault
 
 NAME = "keeper_drain_cut"
 KINDS = {
-    FRAME1: ["tests/test_post.py::test_fault_b_keeper_cut_caught_by_lvs",
-             "tests/test_post.py::test_fault_b_keeper_cut_caught_by_keeper_test"],
+    FRAME1: ["tests/test_post_faults.py::test_fault_b_keeper_cut_caught_by_lvs",
+             "tests/test_post_faults.py::test_fault_b_keeper_cut_caught_by_keeper_test"],
 }
 
 # hand netlist: MP1 Xk Z VDD VDD (was MP1 X Z VDD VDD)

@@ -7,7 +7,7 @@ no longer computes what its ports say.
   the cell's Spec (its layout) and on its hand CDL (``CELLS``): the kit LVS of the damaged
   layout against the clean netlist does not match, and the post-layout function check
   (layout and netlist damaged alike, which LVS cannot see) fails
-  (tests/test_post.py); the asymmetric input pairs of the leaves swapped on the hand CDL's
+  (tests/test_post_faults.py); the asymmetric input pairs of the leaves swapped on the hand CDL's
   device lines (``LEV_SWAPS``): the pre-layout function check fails
   (tests/test_func_prelayout.py).
 - two-row frame: LEV1_CD_X4 a0 <-> a3 on the device lines of its frame reference: the kit
@@ -40,9 +40,9 @@ from . import (ADDER, FRAME1, FRAME2, LEF, LIBERTY, MACRO, ROWBLOCK, VERILOG, Ce
 
 NAME = "net_swap"
 KINDS = {
-    FRAME1: ["tests/test_post.py::test_fault_a_swap_caught_by_lvs",
-             "tests/test_post.py::test_fault_a_swap_caught_by_function_check",
-             "tests/test_post.py::test_fault_c_swap_caught_by_lvs_and_function_check",
+    FRAME1: ["tests/test_post_faults.py::test_fault_a_swap_caught_by_lvs",
+             "tests/test_post_faults.py::test_fault_a_swap_caught_by_function_check",
+             "tests/test_post_faults.py::test_fault_c_swap_caught_by_lvs_and_function_check",
              "tests/test_func_prelayout.py::test_damaged_lev_inputs_swapped"],
     FRAME2: ["tests/test_faults.py::test_lvs_catches_a_damaged_reference"],
     MACRO: ["tests/test_macro.py::test_extracted_check_catches_swapped_carries",
@@ -180,7 +180,7 @@ def _cell_swap(tag: str, cell: str, a: str, b: str) -> CellFault:
                      lambda ln: swap_words(ln, a, b))
 
 
-# the cells damaged in layout and netlist (tests/test_post.py)
+# the cells damaged in layout and netlist (tests/test_post_faults.py)
 LEV2_DOM = _cell_swap("lev2_p1_g1", "LEV2_DOM", "P1", "G1")
 LEV2_DOM_X4 = _cell_swap("lev2x4_p1_g1", "LEV2_DOM_X4", "P1", "G1")
 LEV3_CD = _cell_swap("lev3cd_p2_g2", "LEV3_CD", "P2", "G2")

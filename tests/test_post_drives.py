@@ -1,0 +1,33 @@
+"""Post-layout checks of the sized drives (shapt.sizing.sized_cells: the X4 leaves), the
+same as tests/test_post.py's for every other cell (tests/post_checks.py): the all-vector
+function check of the Magic-extracted frame at tt and ss, the keeper test at ff 125 C and
+ss 125 C on the hand CDL and the extracted netlist, and its teeth (keepers removed: every
+dynamic node falls).  A file of their own so that a pytest worker of its own runs them."""
+from __future__ import annotations
+
+import pytest
+
+import post_checks
+from faults import keeper_removed
+
+pytestmark = pytest.mark.tools("ngspice", "magic")
+CLOCKED_DRIVES = [c for c in post_checks.CLOCKED if c in post_checks.DRIVES]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("cell", post_checks.DRIVES)
+def test_post_layout_function(cell, corner):
+    post_checks.function(cell, corner)
+
+
+@pytest.mark.parametrize("cell", CLOCKED_DRIVES)
+@pytest.mark.parametrize("netlist", ["hand", "pex"])
+@pytest.mark.parametrize("corner", ["ff_hot", "ss"])
+def test_keeper_holds(cell, netlist, corner):
+    post_checks.keeper_holds(cell, netlist, corner)
+
+
+@pytest.mark.parametrize("cell", CLOCKED_DRIVES)
+@pytest.mark.parametrize("netlist", ["hand", "pex"])
+def test_keeper_test_has_teeth(cell, netlist):
+    post_checks.keeper_teeth(cell, netlist, keeper_removed)
