@@ -216,7 +216,7 @@ docs: gds
 # idle stretches fill), then the tests in J pytest workers (one test file per worker)
 test:
 	$(MAKE) --no-print-directory -j $(J) -O ci-products
-	$(TIMED) $(PYTHON) -m pytest -q -n $(J) --dist loadfile --durations=20 --durations-min=0 tests
+	$(TIMED) $(PYTHON) -m pytest -q -n $(J) --dist loadfile --durations=20 --durations-min=0 --junitxml=out/ci/pytest.xml tests
 
 ci-products: $(CI_PRODUCTS)
 

@@ -1,8 +1,10 @@
 """docs/ci_time.md's tables from one CI run: each product's wall and CPU seconds (the
 Makefile's TIMED lines in out/ci/times.tsv, a line per recipe command, summed per target)
-and pytest's slowest items (its --durations list in the run's log).
+and pytest's slowest items (its --durations list in the run's log), and with --junit each
+test file's summed seconds (pytest's --junitxml report, out/ci/pytest.xml: under
+``--dist loadfile`` a file runs on one worker, so the largest file bounds pytest's wall time).
 
-    python3 scripts/ci_time.py OUT_CI_TIMES_TSV CI_LOG [--top 20]
+    python3 scripts/ci_time.py OUT_CI_TIMES_TSV CI_LOG [--top 20] [--junit out/ci/pytest.xml]
 
 CPU = user + system of the command and every child it waited for (ngspice, Magic,
 KLayout, OpenROAD).  A line that does not parse stops it, naming the line.
@@ -12,6 +14,7 @@ from __future__ import annotations
 import argparse
 import re
 import sys
+import xml.etree.ElementTree as ET
 from pathlib import Path
 
 
@@ -53,11 +56,34 @@ def slowest(log: str, top: int) -> list[tuple[float, str, str]]:
     return sorted(rows, reverse=True)[:top]
 
 
+def _module_file(classname: str) -> str:
+    """tests.test_a (or tests.test_a.TestX) -> tests/test_a.py."""
+    parts = classname.split(".")
+    k = next((i for i, x in enumerate(parts) if x.startswith("test_")), len(parts) - 1)
+    return "/".join(parts[:k + 1]) + ".py"
+
+
+def per_file(xml: str) -> dict[str, float]:
+    """{test file: summed seconds of its items} from a --junitxml report (its testcase
+    elements' file, else the module part of classname: up to its test_* part, and time)."""
+    out: dict[str, float] = {}
+    cases = list(ET.fromstring(xml).iter("testcase"))
+    if not cases:
+        raise SystemExit("error: no testcase in the junit report")
+    for c in cases:
+        f = c.get("file") or _module_file(c.get("classname", ""))
+        if c.get("time") is None:
+            raise SystemExit(f"error: testcase without a time: {c.get('name')!r}")
+        out[f] = out.get(f, 0.0) + float(c.get("time"))
+    return out
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("tsv", type=Path)
     ap.add_argument("log", type=Path)
     ap.add_argument("--top", type=int, default=20)
+    ap.add_argument("--junit", type=Path)
     a = ap.parse_args(argv)
     prod = products(a.tsv.read_text())
     print("| product | wall (s) | CPU (s) |\n|---|---|---|")
@@ -71,6 +97,10 @@ def main(argv=None) -> int:
     print("| pytest item | phase | wall (s) |\n|---|---|---|")
     for s, ph, t in slowest(a.log.read_text(errors="replace"), a.top):
         print(f"| `{t}` | {ph} | {s:.0f} |")
+    if a.junit:
+        print("\n| pytest file | seconds (sum of its items) |\n|---|---|")
+        for f, sec in sorted(per_file(a.junit.read_text()).items(), key=lambda kv: -kv[1])[:a.top]:
+            print(f"| `{f}` | {sec:.0f} |")
     return 0
 
 
