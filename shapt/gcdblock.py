@@ -1,8 +1,9 @@
 """make gcd: a block nobody here wrote -- the flow's own `gcd` for ihp-sg13g2, read from
 $FLOW_HOME at run time -- built twice in one run and measured side by side:
 
-- ``kit``: blocks/gcd/kit.mk, the shipped config.mk with the kit's cells only (one setting
-  added: no decap fill, whose kit cells break M1.b in the full deck and are not in the CDL);
+- ``kit``: blocks/gcd/kit.mk, the shipped config.mk with the kit's cells only (two settings
+  added: no decap fill, whose kit cells break M1.b in the full deck and are not in the CDL;
+  the detailed router reusing global route's access points, as the SHAPT variant);
 - ``shapt``: blocks/gcd/config.mk, which includes the shipped config and adds SHAPT's row
   views and the kit cells SHAPT replaces in DONT_USE_CELLS (the buffer list is its one
   setting SHAPT_BUFFERS, empty while SHAPT has no data buffer).

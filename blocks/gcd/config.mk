@@ -33,3 +33,8 @@ endif
 # our cells are tapless: TAP (two sites) fills the row gaps, so ties sit all along every
 # row; a one-site gap takes a sg13g2_fill_1
 export FILL_CELLS = TAP sg13g2_fill_1
+
+# the detailed router takes the access points that global routing's pin_access stored in
+# 5_1_grt.odb instead of computing them a second time (as blocks/rowblock/config.mk); the
+# same setting in both variants (ORFS's default -droute_end_iter 64 kept)
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5

@@ -283,9 +283,10 @@ order, counts its FA cells (at least 7) and proves the netlist equal to `a + b` 
 
 `shapt/gcdblock.py` builds the flow's own `gcd` for this platform twice, its
 config.mk, SDC (2.8 ns clock) and Verilog read from `$FLOW_HOME` at run time: with the kit's
-cells only (`blocks/gcd/kit.mk`: the shipped config and one setting, no decap fill: with it
+cells only (`blocks/gcd/kit.mk`: the shipped config and two settings: no decap fill (with it
 the shipped gcd has an M1.b error in the kit's full deck and the decaps are not in the
-flow's CDL, so LVS does not match) and with the row cells (`blocks/gcd/config.mk`, the
+flow's CDL, so LVS does not match), and the detailed router taking global route's access
+points (`-no_pin_access`, in both variants)) and with the row cells (`blocks/gcd/config.mk`, the
 settings above). The kit-only gcd depends on nothing of SHAPT's, so `make gcd-kit` builds it
 once per kit and tool version into the committed `tests/cases/gcd/kit.json` (with the tools'
 version lines and hashes of the kit's cells and decks, the flow's platform and gcd design, and
