@@ -257,35 +257,36 @@ products of the 2-core run of d3d7256 above), at the case where it moves most.
 | Tests that read this run's products: the Liberty regeneration (`make liberty-ci`, J jobs, was one pytest worker's), the leaf Monte Carlo (`make mc-ci`, was a fixture), the tree step tests' T_EDGE/5 run (`make trees`' first period) | `Makefile`, `tests/test_rowcells.py`, `tests/test_timing_mc.py`, `tests/test_steps.py` | on 2 cores nothing but the tree runs (the work only moves); on more cores the two longest pytest items now run in J jobs beside the other products | `test_tree_product_is_the_critical_vector_alone`: `make trees`' first period equals a run of the critical vector alone (every carry within 0.1 ps) |
 | Two fault tests stop at the first vector that shows their fault (their one assertion is that it is caught; `faults.vectors_up_to`, monkeypatched in the test): the miswired BK32_DOM schematic at kill@3 (7 of 11 vectors), the extracted BK32_MIX with c8 <-> c12 at kill@2 (6 of 11); the clean designs still run every vector | `tests/test_trees.py`, `tests/test_macro.py` | 108 -> 86 s and 140 -> 76 s (one core each, `taskset -c 3`) | none moves (pass / fail); each test also asserts the mismatch is on its named vector |
 | The router's model built by lookups (`Router.banned`: only choices whose tracks are near enough in y to clash, or that share a column, are tested; net pairs whose Metal2/Metal3 extents stay Mn_b apart skipped; each shared column's M1_b answer kept per track pair; `near_terms` by net; constraints added in the old order) | `shapt/stack.py` | `python3 -m shapt.build -j 1` from an empty cache 528 -> 463 s, on a full cache (the drawing after `-j J`'s solves) 77 -> 20 s (`taskset -c 7`, h4-csel4 against 6fc98db); the tests that build every cell (`test_checks.py`, `test_rules.py`, `test_abutment.py`) build them faster by the same share. CSEL4 itself is 90 % CP-SAT solve (its main solve uses its whole deterministic limit and stops short of optimal): untouched | the same CP-SAT models, so the same answers: `tests/test_router_model.py` builds CSEL4's models with the old loops (copied from 6fc98db) and the new, with no pair and with every pair kept apart, and requires them equal (a model with one ban dropped differs); all 55 GDS of `make gds` equal record for record, the same 58 cache keys |
+| Row-cell obstructions in the LEF as one bounding box per piece of metal where the box keeps `OBS_SPACING` (the layer's M1_b / Mn_b and wide-metal spacing, the larger) from every PORT and rail shape, else as drawn; cuts as drawn. Measured cause (one thread, the CI's compare placement with every other instance deleted, `pin_access`): CSEL4's 8 instances 179 s, the 577 kit cells 120 s, XOR2_X1's 32 24 s; OpenROAD checks each candidate via and via pair, and each check's set-up merges a polygon set once per obstruction corner (about 74 % of `perf`'s samples): square in the corners near a pin, and CSEL4 held 270 Metal1 OBS rectangles (1052 corners; now 141 / 576) | `shapt/views/lef.py` | CSEL4's 8: 169 -> 94 s; the compare block's detailed-route pin access (its 5_1_grt, one thread) 321 -> 266 s, routing 113 -> 114 s, 0 violations both, the same access points (9899 / 9900 via, no pin without one) | `rowcheck.obs_near_ports`: every OBS rectangle at least M1_b / Mn_b from every PORT or rail shape (a planted OBS at M1_b passes, a grid step nearer fails); the blocks' own kit DRC and LVS |
+| The detailed router reuses global route's access points (`DETAILED_ROUTE_ARGS = -no_pin_access`, as the row block had): the compare block and both gcd variants | `blocks/compare/config.mk`, `blocks/gcd/config.mk`, `blocks/gcd/kit.mk` | the second pin access: 325 s (compare) and 194 s (the SHAPT gcd) of the 2-core run of 489f0bc; `detailed_route -no_pin_access` on that run's compare 5_1_grt.odb (one thread): 140 s in all, the same violations per iteration (309 / 89 / 57 / 3 / 3 / 0) | the blocks' kit DRC, LVS and STA as before; the kit gcd's `make gcd-kit` with the setting gave the same figures as the committed file's (`tests/cases/gcd/kit.json`) |
+| `tests/test_post.py` split by cell into three files (`test_post.py`: leaves, gates, row cells; `test_post_drives.py`: the sized drives; `test_post_faults.py`: the planted layout faults; the checks in `tests/post_checks.py`): under `--dist loadfile` one worker ran all 136 items | `tests/` | about 1450 CPU-seconds on 2 cores that one worker ran in a row now run on up to three; on 2 cores nothing but the tail | the same 136 items; no two files extract one cell |
 
 ## Next candidates (not done)
 
 Measured above, not done:
 
-- **The extracted function check of the X4 drives**, after its fingers merged (above): still
+- **The extracted function check of the X4 drives**, after its fingers merged: still
   LEV1_DOM_X4 73 / 66 s and LEV3_CD_X4 65 / 69 s at tt / ss on 2 cores; their stacks cannot merge
   (each extracted inner net has its own C).
-- **The compare block's pin access** (`blocks/compare`, 361 s in global route and again in detailed
-  route (325 s) on 2 cores, 17288 access points generated for 1842 pins): the same in the row block and the
-  gcd; what in the row cells' LEF makes it slow is not known. Since measured (one thread, the CI's
-  4_cts placement with all other instances deleted, `pin_access`): CSEL4's 8 instances 179 s,
-  the 577 kit cells 120 s, XOR2_X1's 32 24 s, CLKBUF and the macro under 2 s each. The cost is
-  OpenROAD's check per candidate via (FlexGCWorker set-up: a polygon-set merge per obstruction
-  corner, about 74 % of the samples in `perf`), square in the obstruction corners near a pin;
-  CSEL4 holds 270 Metal1 OBS rectangles (1052 corners). `shapt/views/lef.py` now writes each OBS
-  piece as its bounding box where that keeps clear of the PORTs (`OBS_SPACING`): CSEL4's 8
-  169 s -> 94 s, the detailed route of the CI's 5_1_grt (DEF + route.guide, one thread) pin access
-  321 s -> 266 s, its routing 113 s -> 114 s, 0 violations both. Not done: the compare block's
-  detailed route still runs pin access a second time (the row block passes `-no_pin_access`,
-  blocks/rowblock/config.mk, reusing global route's access points).
-- **The gds step's serial head**: the CP-SAT solve of CSEL4 (about 10 minutes on one core) before
-  any product that needs a cell can start; most products do not read CSEL4.
+- **The kit cells' pin access** (120 s of one thread in the compare block; the same kind of cost
+  in the row block and the gcd): now the larger share of global route's `pin_access`; the kit's LEF
+  is not ours to change.
+- **CSEL4's router solve** (about 95 s on one core, 90 % of it the CP-SAT solve, whose main solve
+  uses its whole deterministic limit): a faster solve is another answer, so another layout. It is
+  not a serial head: under `make -j 2` the second core runs `func` (which needs no GDS) while
+  `shapt.build` solves (531 s wall for 527 CPU-seconds on 2 cores).
 - **The X1 leaves' exhaustive search in the cell timing** (LEV1_DOM 340 s, LEV1_CD 242 s at tt).
 - **The adder bench's cycle**: the SHAPT adder runs at the macro's rated cycle (10 ns at tt) for a
-  sum that settles in 3.1 ns (`shapt_MIX_tt` 518 s in CI, MIX ss 2742 s in `make compare`).
-- **The kit DRC's thread count**: `run_drc.py` starts KLayout with one thread per CPU of the
-  machine (`threads='8'`), not of the run's share of it; under `taskset -c 0,1` eight threads share
-  two cores (DRC 706 CPU-seconds at J = 2, 799 at J = 4).
+  sum that settles in 3.1 ns (`shapt_MIX_tt` 518 s in CI, MIX ss 2742 s in `make compare`); a
+  shorter bench cycle moves the energy per addition (it integrates the supply over the cycle).
+- **The unwired adder's step test** (`tests/test_steps.py::test_adder_step`, 248 s): two ngspice
+  runs of the whole adder (the step and half of it), which are the check itself.
+- **The schematic trees' check** (`test_prelayout_schematic_equals_reference_adder`, BK32_DOM 146 s,
+  BK32_MIX 123 s): one ngspice run of 15 vectors each, all of it simulation.
+- **Liberty on merged fingers**: the row cells' extracted X2-X8 drives keep every finger in
+  `liberty-ci`; merging would move the last digits CI compares with the committed Liberty.
+- **The kit DRC's thread count** (`threads = nproc` of the machine, not of the run's share):
+  measured on one frame (LEV3_CD_X4, `taskset -c 1`): 34.5 s with 8 threads, 34.2 s with 1; not
+  worth a setting.
 - **LVS batched** as `drc.run_batch` batches DRC (each KLayout LVS run starts the deck anew).
-- **`make reports` in 90 minutes on 8 cores** (`reports_time`) was not run: `make compare` alone took
-  58.5 min on 8 cores at 9cff859 (its MIX ss ngspice run 2742 s on one core).
+- **`make reports` in 90 minutes on 8 cores** (`reports_time`): not run (below).
