@@ -11,8 +11,8 @@ Delay: `cell_rise` of each cell's first characterized arc at input slew 0.08 ns 
 | INV_X4 | 3.84 x 3.78 | 14.52 | 8 | 0 | match / match | pass / pass | sg13g2_inv_4 | 10.89 | A -> Y | 46 / 61 / 33 |
 | CLKBUF | 4.32 x 3.78 | 16.33 | 10 | 0 | match / match | pass / pass | sg13g2_buf_4 | 14.52 | A -> CK | 113 / 163 / 85 |
 | TAP | 0.96 x 3.78 | 3.63 | 0 | in every frame | in every frame | - | - | - | - | - |
-| XOR2_X1 | 4.32 x 3.78 | 16.33 | 10 | 0 | match / match | pass / pass | sg13g2_xor2_1 | 14.52 | A -> Y | 180 / 271 / 126 |
-| XOR2_X2 | 6.72 x 3.78 | 25.40 | 16 | 0 | match / match | pass / pass | sg13g2_xor2_1 | 14.52 | A -> Y | 167 / 250 / 118 |
+| XOR2_X1 | 4.32 x 3.78 | 16.33 | 10 | 0 | match / match | pass / pass | sg13g2_xor2_1 | 14.52 | A -> Y | 140 / 207 / 99 |
+| XOR2_X2 | 8.16 x 3.78 | 30.84 | 20 | 0 | match / match | pass / pass | sg13g2_xor2_1 | 14.52 | A -> Y | 126 / 184 / 90 |
 | CSEL4 | 64.32 x 3.78 | 243.13 | 142 | 0 | match / match | pass / pass | - | - | p0 -> s0 | 112 / 162 / 79 |
 | FA_X1 | 13.44 x 3.78 | 50.80 | 38 | 0 | match / match | pass / pass | - | - | A -> S | 256 / 394 / 175 |
 | FA_X2 | 25.92 x 3.78 | 97.98 | 74 | 0 | match / match | pass / pass | - | - | A -> S | 251 / 387 / 172 |
@@ -31,9 +31,9 @@ Kit peers are the sg13g2_stdcell cells of the same function (none for the full a
 
 A 16-bit adder on every row cell (blocks/rowblock/rowblock.v): FA_X1/FA_X2 ripple for bits 0-3, XOR2 propagate slices and three CSEL4 carry-select blocks for bits 4-15 (group carries from kit gates), INV/CLKBUF on carry-in, INV and BUF_X1/X2/X4/X8 on carry-out, TAP as filler. ORFS, platform ihp-sg13g2, our LEF/GDS/Liberty; the kit's run_drc.py --no_density and run_lvs.py --run_mode=deep on the merged GDS (`make rowblock`, shapt/rowblock.py).
 
-- die: 126.11 x 80.56 um (core utilization 40.0 %), 63 instances without fillers
+- die: 126.70 x 80.85 um (core utilization 40.0 %), 63 instances without fillers
 - merged GDS, kit DRC (--no_density, every other rule): 0 errors
 - kit LVS (deep), against OpenROAD's CDL with each row cell expanded into its hand CDL: match
-- detailed route: 0 violations; pin access 23 s (was 1365 s with Metal1/Metal3 pin shapes)
-- row cells placed: INV_X1 2, INV_X2 1, INV_X4 1, CLKBUF 1, TAP 572, XOR2_X1 8, XOR2_X2 4, CSEL4 3, FA_X1 3, FA_X2 1, BUF_X1 1, BUF_X2 1, BUF_X4 1, BUF_X8 1
-- runtime (`-j 3`, wall): cell GDS 0.2 s, ORFS 96.9 s, DRC 35.1 s, LVS 6.8 s; total 139.0 s (on the machine that wrote this report; the cell GDS step reads out/gds when `make gds` has just written it)
+- detailed route: 0 violations; pin access 28 s (was 1365 s with Metal1/Metal3 pin shapes)
+- row cells placed: INV_X1 2, INV_X2 1, INV_X4 1, CLKBUF 1, TAP 567, XOR2_X1 8, XOR2_X2 4, CSEL4 3, FA_X1 3, FA_X2 1, BUF_X1 1, BUF_X2 1, BUF_X4 1, BUF_X8 1
+- runtime (`-j 4`, wall): cell GDS 2.9 s, ORFS 133.8 s, DRC 73.9 s, LVS 14.8 s; total 225.5 s (on the machine that wrote this report; the cell GDS step reads out/gds when `make gds` has just written it)
