@@ -2,7 +2,8 @@
 
 A saving that can move a figure is held within a stated tolerance of the run before it
 (tests/cases/savings/before.json: the figures of the clean-clone CI run of d3d7256 on 2
-cores, read from that run's products by tests/cases/savings/README.md's command), at
+cores, read from that run's products by tests/cases/savings/README.md's command; the adder
+leakage measured again on the redrawn XOR2_X1, as that README says), at
 the case where it moves most, by reading this run's products:
 
   saving                                          figure held (tolerance)

@@ -301,18 +301,19 @@ and SHAPT's) for the achieved period (clock period - worst setup slack), and
 block's figures against the kit's are unmet rows `gcd_area`, `gcd_period`, `gcd_power`
 until they are no worse.
 
-Measured by `make gcd J=3` (`taskset -c 4,5,6`) at commit 8cbb375, `out/gcd/result.json`:
+Measured by `make gcd` in the 6-core clean-clone `.ci/run` of 0ec94f4 (`taskset -c 2-7`, J = 6;
+the kit-only side from `tests/cases/gcd/kit.json`), `out/gcd/result.json`:
 
 | figure | kit only | SHAPT | SHAPT / kit |
 |---|---|---|---|
-| standard-cell area [um2] | 5588 | 5877 | 1.052 |
-| achieved period, typ [ns] | 2.3 | 2.665 | 1.158 |
-| achieved period, slow [ns] | 3.62 | 3.918 | 1.082 |
-| achieved period, fast [ns] | 1.702 | 1.942 | 1.141 |
-| power, typ [mW] | 1.754 | 1.813 | 1.034 |
+| standard-cell area [um2] | 5588 | 5871 | 1.051 |
+| achieved period, typ [ns] | 2.301 | 2.615 | 1.137 |
+| achieved period, slow [ns] | 3.620 | 3.827 | 1.057 |
+| achieved period, fast [ns] | 1.702 | 1.924 | 1.130 |
+| power, typ [mW] | 1.754 | 1.810 | 1.032 |
 | kit DRC errors / LVS | 0 / match | 0 / match | |
 
-SHAPT cells in the SHAPT block: INV_X1 5, CLKBUF 7, XOR2_X1 15, XOR2_X2 1, FA_X1 9, BUF_X1 82, BUF_X2 1 (and 4685 TAP fill); synthesis and the resizer can use INV_X1, INV_X2, INV_X4, CLKBUF, XOR2_X1, XOR2_X2, FA_X1, BUF_X1, BUF_X2, BUF_X4, BUF_X8 (FA_X1 through the adder map).
+SHAPT cells in the SHAPT block: INV_X1 5, CLKBUF 7, XOR2_X1 15, XOR2_X2 1, FA_X1 9, BUF_X1 81, BUF_X4 1 (and 4685 TAP fill); synthesis and the resizer can use INV_X1, INV_X2, INV_X4, CLKBUF, XOR2_X1, XOR2_X2, FA_X1, BUF_X1, BUF_X2, BUF_X4, BUF_X8 (FA_X1 through the adder map).
 
 ## The SHAPT adder beside the kit's (`shapt/compare/`)
 
@@ -386,15 +387,16 @@ measured value; the main ones:
 - **Row cells**: XOR2_X1 (redrawn as a transmission-gate multiplexer) takes 0.996x the kit's
   `sg13g2_xor2_1` at 0.04 ns / 8 fF (123.3 ps; ss 1.01x, ff 1.00x) and XOR2_X2 is faster than
   it at 8 and 32 fF (`reports/row_vs_kit.md`, `docs/rowcells_speed.md`); the reports of the
-  blocks that place XOR2_X1 (`reports/compare.md`, `reports/rowcells.md`, the gcd figures
-  here, `reports/unmet.md`) are from the NOR2 + AOI21 XOR2 until `make compare`, `make
-  rowreport`, `make gcd` and `make unmet` are run on it. FA_X1 is 0.97x the
+  blocks that place XOR2_X1: `reports/rowcells.md` and the gcd figures above are from the
+  redrawn cell; `reports/compare.md` is still the run of 9cff859, on the NOR2 + AOI21 XOR2 (its
+  adder delays, which CI holds within 2 %, are on the carry path and do not pass an XOR2; its
+  energy, leakage and areas are of the former cell) until `make compare` is run on it. FA_X1 is 0.97x the
   best kit full-adder equivalent, at an input load of 20-24 fF (FA_X2's 41-49 fF; the
   Liberty); the data buffers are larger than the kit's.
 - **gcd**: the flow's gcd on the row cells (SHAPT's inverters, XOR2, full adders through the
-  adder map, buffers and clock buffers) is 5.2 % larger, 15.8 % slower at typ (8.2 % at
-  slow, 14.1 % at fast) and takes 3.4 % more power at typ than the kit-only gcd in the
-  same run (`make gcd` at 8cbb375; unmet rows `gcd_area`, `gcd_period`, `gcd_power`).
+  adder map, buffers and clock buffers) is 5.1 % larger, 13.7 % slower at typ (5.7 % at
+  slow, 13.0 % at fast) and takes 3.2 % more power at typ than the kit-only gcd
+  (`make gcd` in the CI run of 0ec94f4; unmet rows `gcd_area`, `gcd_period`, `gcd_power`).
 - **CI time on 2 cores** is a row of the unmet list (`ci_time_2core`) until a run on a 2-core
   machine measures it within 60 minutes (see "CI time" below).
 
