@@ -88,7 +88,7 @@ verilog:
 
 # extracted (Magic, C) function check at tt and ss, and the keeper test, every cell
 post: gds
-	$(TIMED) $(PYTHON) -m pytest -q tests/test_post.py tests/test_post_drives.py -k "post_layout_function or keeper"
+	$(TIMED) $(PYTHON) -m pytest -q tests/test_post.py tests/test_post_drives_dom.py tests/test_post_drives_cd.py -k "post_layout_function or keeper"
 
 # the two 32-bit trees: schematic netlists and Verilog from shapt/tree.py; pre-layout and
 # extracted (tiled macro, Magic C) checks at tt/ss/ff, arrival order, a small tree Monte Carlo

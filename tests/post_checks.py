@@ -1,19 +1,23 @@
 """The post-layout checks' shared parts: each cell's frame built from source and extracted
 with Magic once per pytest worker (out/sim/post/CELL/), and the three checks every cell gets.
 The checks are split over test files by cell (tests/test_post.py: the leaves, gates and row
-cells; tests/test_post_drives.py: the sized drives, shapt.sizing.sized_cells) so that pytest's
+cells; tests/test_post_drives_dom.py and _cd.py: the sized drives, shapt.sizing.sized_cells) so that pytest's
 workers (``--dist loadfile``: a file a worker) share them; no two files extract one cell."""
 from __future__ import annotations
 
 from functools import lru_cache
 
 import faults
-from shapt import model, sizing
+from shapt import cells, model, sizing
 from shapt.model import CELL_MODEL
 from shapt.sim import keeper, post
 
 CLOCKED = sorted(c for c in CELL_MODEL if model.is_clocked(c))
 DRIVES = sorted(sizing.sized_cells())
+# the drives over two files (test_post_drives_dom.py, test_post_drives_cd.py): the domino and the
+# domino-compound leaves' (a drive of a *_CD leaf, shapt.cells.base)
+DRIVES_CD = [c for c in DRIVES if cells.base(c).endswith("_CD")]
+DRIVES_DOM = [c for c in DRIVES if c not in DRIVES_CD]
 # the cells of tests/test_post.py (every cell of the model but the sized drives)
 OTHERS = sorted(c for c in CELL_MODEL if c not in DRIVES)
 

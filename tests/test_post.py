@@ -1,4 +1,4 @@
-"""Post-layout checks of every cell but the sized drives (tests/test_post_drives.py has
+"""Post-layout checks of every cell but the sized drives (tests/test_post_drives_dom.py / _cd.py has
 those; tests/post_checks.py the checks and the split): function check of the Magic-extracted
 frames and keeper test.
 

@@ -11,7 +11,7 @@ built from source into out/faults/<fault>/<tag>/ (never committed), each checked
        function check (layout only, against the model; and both).
     d. stack_node_split: LEV2_DOM, GGP stack's inner node xGGP_3 split in two (spec
        edit): kit LVS (layout only); post-layout function check (both).
-The clean frames' checks are tests/test_post.py and tests/test_post_drives.py.
+The clean frames' checks are tests/test_post.py and tests/test_post_drives_dom.py / _cd.py.
 """
 from __future__ import annotations
 

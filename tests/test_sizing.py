@@ -7,7 +7,7 @@ drives built from it.
 - the gate C of the table agrees with the measured one (reports/parasitics.md);
 - X1 stays the minimum drive; an unknown cell or drive is an error naming it.
 DRC, LVS (both tools), pre- and post-layout function and the keeper test of every
-drive are tests/test_checks.py, test_func_prelayout.py and test_post_drives.py.
+drive are tests/test_checks.py, test_func_prelayout.py and test_post_drives_dom.py / _cd.py.
 """
 from __future__ import annotations
 

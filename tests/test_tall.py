@@ -15,7 +15,7 @@ leaves on the bit pitch).
 - the clock risers: a Metal2 shape Mn_b from the band between the spines is allowed, a grid
   step closer raises naming the rule.
 DRC, LVS, function, keeper and Monte Carlo of the cell: tests/test_checks.py, test_post.py
-(test_post_drives.py for the sized drives) and the drives' report (every cell of shapt.cells)."""
+(test_post_drives_dom.py / _cd.py for the sized drives) and the drives' report (every cell of shapt.cells)."""
 from __future__ import annotations
 
 import dataclasses

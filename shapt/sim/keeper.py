@@ -28,7 +28,7 @@ N branches) fall below 0.8 VDD; at fs 125 C (slow PMOS) a few more; at ff 150 C
 no more.  The 100 ps glitches move no node by more than ~40 mV.  0.3 V held on
 every input for 50 ns drains every keeper-less node to ground (hand, pex and rc)
 while every kept node stays above 0.9 VDD: that is the test's teeth
-(tests/test_post.py and test_post_drives.py run the test on copies without keepers, planted by
+(tests/test_post.py and test_post_drives_dom.py / _cd.py run the test on copies without keepers, planted by
 tests/faults/keeper_removed.py).
 
 Dynamic nodes are found in the netlist, not listed by hand: a net on one

@@ -7,7 +7,7 @@ evaluate.
 - one-row frame: every clocked cell of one row, on its hand CDL and on its Magic-extracted
   netlist: the keeper test fails on every dynamic node (tests/test_post.py, the keeper
   test's teeth).
-- two-row frame: LEV1_CD_X4, the same (tests/test_post_drives.py).
+- two-row frame: LEV1_CD_X4, the same (tests/test_post_drives_cd.py).
 - tree macro: the keepers of BK32_MIX's first leaf row (the nodes precharged by ck0)
   removed from its LVS reference: the kit LVS does not match (tests/test_faults.py).
 - adder block: the same keepers removed from the BK32_MIX subcircuit of the compare block's
@@ -23,7 +23,7 @@ from . import ADDER, FRAME1, FRAME2, MACRO, FaultError, write
 NAME = "keeper_removed"
 KINDS = {
     FRAME1: ["tests/test_post.py::test_keeper_test_has_teeth"],
-    FRAME2: ["tests/test_post_drives.py::test_keeper_test_has_teeth"],
+    FRAME2: ["tests/test_post_drives_cd.py::test_keeper_test_has_teeth"],
     MACRO: ["tests/test_faults.py::test_lvs_catches_a_damaged_reference"],
     ADDER: ["tests/test_faults.py::test_lvs_catches_a_damaged_reference"],
 }

@@ -1,8 +1,9 @@
-"""Post-layout checks of the sized drives (shapt.sizing.sized_cells: the X4 leaves), the
+"""Post-layout checks of the sized domino-compound drives (LEV1_CD_X4, LEV3_CD_X4), the
 same as tests/test_post.py's for every other cell (tests/post_checks.py): the all-vector
 function check of the Magic-extracted frame at tt and ss, the keeper test at ff 125 C and
 ss 125 C on the hand CDL and the extracted netlist, and its teeth (keepers removed: every
-dynamic node falls).  A file of their own so that a pytest worker of its own runs them."""
+dynamic node falls).  The drives are split over two files (post_checks.DRIVES_CD here) so
+that two pytest workers run them (``--dist loadfile``)."""
 from __future__ import annotations
 
 import pytest
@@ -11,11 +12,11 @@ import post_checks
 from faults import keeper_removed
 
 pytestmark = pytest.mark.tools("ngspice", "magic")
-CLOCKED_DRIVES = [c for c in post_checks.CLOCKED if c in post_checks.DRIVES]
+CLOCKED_DRIVES = [c for c in post_checks.CLOCKED if c in post_checks.DRIVES_CD]
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-@pytest.mark.parametrize("cell", post_checks.DRIVES)
+@pytest.mark.parametrize("cell", post_checks.DRIVES_CD)
 def test_post_layout_function(cell, corner):
     post_checks.function(cell, corner)
 

@@ -259,7 +259,7 @@ products of the 2-core run of d3d7256 above), at the case where it moves most.
 | The router's model built by lookups (`Router.banned`: only choices whose tracks are near enough in y to clash, or that share a column, are tested; net pairs whose Metal2/Metal3 extents stay Mn_b apart skipped; each shared column's M1_b answer kept per track pair; `near_terms` by net; constraints added in the old order) | `shapt/stack.py` | `python3 -m shapt.build -j 1` from an empty cache 528 -> 463 s, on a full cache (the drawing after `-j J`'s solves) 77 -> 20 s (`taskset -c 7`, h4-csel4 against 6fc98db); the tests that build every cell (`test_checks.py`, `test_rules.py`, `test_abutment.py`) build them faster by the same share. CSEL4 itself is 90 % CP-SAT solve (its main solve uses its whole deterministic limit and stops short of optimal): untouched | the same CP-SAT models, so the same answers: `tests/test_router_model.py` builds CSEL4's models with the old loops (copied from 6fc98db) and the new, with no pair and with every pair kept apart, and requires them equal (a model with one ban dropped differs); all 55 GDS of `make gds` equal record for record, the same 58 cache keys |
 | Row-cell obstructions in the LEF as one bounding box per piece of metal where the box keeps `OBS_SPACING` (the layer's M1_b / Mn_b and wide-metal spacing, the larger) from every PORT and rail shape, else as drawn; cuts as drawn. Measured cause (one thread, the CI's compare placement with every other instance deleted, `pin_access`): CSEL4's 8 instances 179 s, the 577 kit cells 120 s, XOR2_X1's 32 24 s; OpenROAD checks each candidate via and via pair, and each check's set-up merges a polygon set once per obstruction corner (about 74 % of `perf`'s samples): square in the corners near a pin, and CSEL4 held 270 Metal1 OBS rectangles (1052 corners; now 141 / 576) | `shapt/views/lef.py` | CSEL4's 8: 169 -> 94 s; the compare block's detailed-route pin access (its 5_1_grt, one thread) 321 -> 266 s, routing 113 -> 114 s, 0 violations both, the same access points (9899 / 9900 via, no pin without one) | `rowcheck.obs_near_ports`: every OBS rectangle at least M1_b / Mn_b from every PORT or rail shape (a planted OBS at M1_b passes, a grid step nearer fails); the blocks' own kit DRC and LVS |
 | The detailed router reuses global route's access points (`DETAILED_ROUTE_ARGS = -no_pin_access`, as the row block had): the compare block and both gcd variants | `blocks/compare/config.mk`, `blocks/gcd/config.mk`, `blocks/gcd/kit.mk` | the second pin access: 325 s (compare) and 194 s (the SHAPT gcd) of the 2-core run of 489f0bc; `detailed_route -no_pin_access` on that run's compare 5_1_grt.odb (one thread): 140 s in all, the same violations per iteration (309 / 89 / 57 / 3 / 3 / 0) | the blocks' kit DRC, LVS and STA as before; the kit gcd's `make gcd-kit` with the setting gave the same figures as the committed file's (`tests/cases/gcd/kit.json`) |
-| `tests/test_post.py` split by cell into three files (`test_post.py`: leaves, gates, row cells; `test_post_drives.py`: the sized drives; `test_post_faults.py`: the planted layout faults; the checks in `tests/post_checks.py`): under `--dist loadfile` one worker ran all 136 items | `tests/` | about 1450 CPU-seconds on 2 cores that one worker ran in a row now run on up to three; on 2 cores nothing but the tail | the same 136 items; no two files extract one cell |
+| `tests/test_post.py` split by cell into four files (`test_post.py`: leaves, gates, row cells; `test_post_drives_dom.py` / `_cd.py`: the sized domino / domino-compound drives; `test_post_faults.py`: the planted layout faults; the checks in `tests/post_checks.py`): under `--dist loadfile` one worker ran all 136 items | `tests/` | about 1450 CPU-seconds on 2 cores that one worker ran in a row now run on up to four; in the 6-core run of 0ec94f4 the drives' file (then one) was the largest, 1048 s of pytest's 1158; on 2 cores nothing but the tail | the same 136 items; no two files extract one cell |
 
 ## Next candidates (not done)
 
