@@ -238,6 +238,79 @@ about 120 minutes of wall time. That is over the 100 minutes this work set out t
 the specification's 60 (`ci_time_2core` stays on the list). Where the rest goes: the next
 candidates below.
 
+## Second round: the clean-clone run of 0ec94f4 on 6 cores
+
+The second round of savings (merged fingers in the post-layout function check, the router's
+model by lookups, the boxed OBS, one pin access in the detailed router of the compare block and
+both gcd variants, the fault tests that stop at their showing vector, `tests/test_post.py` split)
+with the redrawn XOR2_X1: `taskset -c 2-7` (nproc 6, J = 6), started 21:31 UTC, beside the 2-core
+run below (cores 0, 1) and, on cores 4-7, a `make compare` run. 2 failed, 1164 passed, 64.3 min:
+both failures were of `tests/test_savings.py` and neither of a saving. The adder's leakage had
+moved with the redrawn XOR2_X1 (+88.5 pW a cell, 32 cells), so `before.json`'s leakage was
+measured again on it at the old step (`tests/cases/savings/README.md`). LEV1_CD's GG at its
+rated load took 624.4 ps against 615.5: Magic had written the netlist in another order, and
+the 0.8 fF search found its worst GG (581.3 ps, against 581.4 in the other runs) on another
+vector (a0..a3 = 1101, b0..b3 = 1010 against 0011 / 0110), which is 9 ps slower at the rated load.
+`shapt.verify.magic.canonical` now writes every extracted netlist in one order (615.4 ps).
+
+| product | wall (s) | CPU (s) |
+|---|---|---|
+| test | 1158 | 3794 |
+| compare-ci-run | 1499 | 1869 |
+| timing-ci | 1584 | 1356 |
+| trees | 1296 | 1130 |
+| liberty-ci | 1200 | 946 |
+| mc-ci | 1129 | 901 |
+| gds | 456 | 901 |
+| gcd | 727 | 842 |
+| drc | 931 | 744 |
+| func | 194 | 676 |
+| lvs | 416 | 438 |
+| rowblock | 373 | 419 |
+| parasitics-ci | 166 | 194 |
+| spine-ci | 187 | 175 |
+| sized-tree-ci | 91 | 51 |
+| report | 45 | 44 |
+| docs | 29 | 23 |
+| fo4 | 16 | 20 |
+| rowreport | 6 | 5 |
+| abutnets | 3 | 3 |
+| rowvskit | 3 | 2 |
+| compare-ci | 1 | 1 |
+| all products (sum, pytest apart) | 10352 | 10740 |
+
+.ci/run wall time: 3858 s (64.3 min)
+
+| pytest item | phase | wall (s) |
+|---|---|---|
+| `tests/test_steps.py::test_adder_step` | call | 409 |
+| `tests/test_trees.py::test_prelayout_schematic_equals_reference_adder[BK32_DOM]` | call | 335 |
+| `tests/test_trees.py::test_prelayout_schematic_equals_reference_adder[BK32_MIX]` | call | 236 |
+| `tests/test_compare.py::test_extracted_adder_catches_a_cut_group_carry` | call | 199 |
+| `tests/test_macro.py::test_extracted_check_catches_swapped_carries` | call | 159 |
+| `tests/test_trees.py::test_prelayout_check_catches_a_miswired_schematic` | call | 154 |
+| `tests/test_post_drives.py::test_post_layout_function[LEV3_CD_X4-tt]` | call | 152 |
+| `tests/test_post_drives.py::test_post_layout_function[LEV1_DOM_X4-tt]` | call | 143 |
+| `tests/test_post_drives.py::test_post_layout_function[LEV1_DOM_X4-ss]` | call | 140 |
+| `tests/test_kpex.py::test_kpex_netlist_passes_function_check[LEV1_CD-tt]` | call | 135 |
+| `tests/test_post_drives.py::test_post_layout_function[LEV3_CD_X4-ss]` | call | 133 |
+| `tests/test_post_drives.py::test_post_layout_function[LEV1_CD_X4-tt]` | call | 128 |
+
+| pytest file | seconds (sum of its items) |
+|---|---|
+| `tests/test_post_drives.py` | 1048 |
+| `tests/test_post.py` | 758 |
+| `tests/test_trees.py` | 729 |
+| `tests/test_steps.py` | 563 |
+| `tests/test_faults.py` | 551 |
+| `tests/test_post_faults.py` | 482 |
+| `tests/test_abutment.py` | 263 |
+| `tests/test_checks.py` | 262 |
+| `tests/test_kpex.py` | 258 |
+| `tests/test_compare.py` | 201 |
+| `tests/test_macro.py` | 182 |
+| `tests/test_rowcells.py` | 151 |
+
 ## What was saved, and what holds each figure
 
 Every saving keeps every check, corner, vector, fault and sample. One that can move a figure
