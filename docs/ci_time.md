@@ -311,6 +311,71 @@ vector (a0..a3 = 1101, b0..b3 = 1010 against 0011 / 0110), which is 9 ps slower 
 | `tests/test_macro.py` | 182 |
 | `tests/test_rowcells.py` | 151 |
 
+## Second round on 2 cores: the clean-clone run of 0ec94f4, `taskset -c 0,1` (J = 2)
+
+Started 21:31 UTC beside the 6-core run above and a `make compare` run (the other six cores busy
+throughout). 1 failed (the adder leakage, as above), 1165 passed, **121.1 min**: products about
+90 min, pytest 29.3 min. The products' CPU (10561 s) is not below the 489f0bc run's (10239 s)
+although the compare block lost its second pin access (2381 -> 1804 s): every other product took
+10-30 % more CPU-seconds than there (func 582 -> 707, liberty-ci 771 -> 1007, mc-ci 723 -> 860,
+drc 568 -> 677), on unchanged code, beside heavier work on the other cores. So the 2-core figure
+is over the 100 minutes this work set out to reach and over the specification's 60
+(`ci_time_2core`); a 2-core run on a quiet machine was not made.
+
+| product | wall (s) | CPU (s) |
+|---|---|---|
+| test | 1758 | 3395 |
+| compare-ci-run | 1662 | 1804 |
+| timing-ci | 1334 | 1344 |
+| trees | 1216 | 1110 |
+| liberty-ci | 1019 | 1007 |
+| gcd | 897 | 884 |
+| mc-ci | 786 | 860 |
+| gds | 822 | 851 |
+| func | 734 | 707 |
+| drc | 609 | 677 |
+| lvs | 521 | 434 |
+| rowblock | 319 | 342 |
+| parasitics-ci | 217 | 207 |
+| spine-ci | 187 | 179 |
+| sized-tree-ci | 63 | 59 |
+| report | 46 | 43 |
+| docs | 24 | 23 |
+| fo4 | 20 | 19 |
+| rowreport | 5 | 5 |
+| abutnets | 3 | 3 |
+| rowvskit | 2 | 2 |
+| compare-ci | 1 | 1 |
+| all products (sum, pytest apart) | 10487 | 10561 |
+
+.ci/run wall time: 7267 s (121.1 min)
+
+| pytest item | phase | wall (s) |
+|---|---|---|
+| `tests/test_steps.py::test_adder_step` | call | 288 |
+| `tests/test_trees.py::test_prelayout_schematic_equals_reference_adder[BK32_DOM]` | call | 189 |
+| `tests/test_trees.py::test_prelayout_schematic_equals_reference_adder[BK32_MIX]` | call | 131 |
+| `tests/test_compare.py::test_extracted_adder_catches_a_cut_group_carry` | call | 104 |
+| `tests/test_trees.py::test_prelayout_check_catches_a_miswired_schematic` | call | 86 |
+| `tests/test_macro.py::test_extracted_check_catches_swapped_carries` | call | 86 |
+| `tests/test_kpex.py::test_kpex_netlist_passes_function_check[LEV1_CD-tt]` | call | 81 |
+| `tests/test_post_drives.py::test_post_layout_function[LEV3_CD_X4-tt]` | call | 77 |
+| `tests/test_post_drives.py::test_post_layout_function[LEV1_DOM_X4-ss]` | call | 74 |
+| `tests/test_post_drives.py::test_post_layout_function[LEV1_DOM_X4-tt]` | call | 74 |
+
+| pytest file | seconds (sum of its items) |
+|---|---|
+| `tests/test_post_drives.py` | 596 |
+| `tests/test_post.py` | 426 |
+| `tests/test_trees.py` | 408 |
+| `tests/test_steps.py` | 374 |
+| `tests/test_post_faults.py` | 268 |
+| `tests/test_faults.py` | 262 |
+| `tests/test_kpex.py` | 148 |
+| `tests/test_checks.py` | 131 |
+| `tests/test_abutment.py` | 106 |
+| `tests/test_compare.py` | 105 |
+
 ## What was saved, and what holds each figure
 
 Every saving keeps every check, corner, vector, fault and sample. One that can move a figure
