@@ -352,6 +352,8 @@ with `../shared` beside it and HOME an empty folder:
 | `bash .ci/run`, `taskset -c 0,1` | d3d7256 (before the savings) | 2 cores (J = 2) | 182.5 min | 1111 passed |
 | `bash .ci/run`, `taskset -c 4-7` | 489f0bc (the savings) | 4 cores (J = 4), beside the 2-core run below | 77.0 min (pytest 22.5) | 1146 passed |
 | `bash .ci/run`, `taskset -c 2,3` | 489f0bc | 2 cores (J = 2), beside the run above | products 89 min; pytest not ended when the session closed (about 120 min in all by the CPU, `docs/ci_time.md`) | - |
+| `bash .ci/run`, `taskset -c 2-7` | 0ec94f4 (second round of savings, redrawn XOR2) | 6 cores (J = 6), beside the run below and a `make compare` | 64.3 min (pytest 19.3) | 1164 passed, 2 failed (mended since: `docs/ci_time.md`) |
+| `bash .ci/run`, `taskset -c 0,1` | 0ec94f4 | 2 cores (J = 2), beside the run above | 121.1 min (pytest 29.3) | 1165 passed, 1 failed (the same) |
 
 The 2-core time is over the specification's 60 minutes and stays in the unmet list
 (`ci_time_2core`). `make gcd` takes the kit-only gcd from `tests/cases/gcd/kit.json`, made once

@@ -427,4 +427,11 @@ Measured above, not done:
   measured on one frame (LEV3_CD_X4, `taskset -c 1`): 34.5 s with 8 threads, 34.2 s with 1; not
   worth a setting.
 - **LVS batched** as `drc.run_batch` batches DRC (each KLayout LVS run starts the deck anew).
-- **`make reports` in 90 minutes on 8 cores** (`reports_time`): not run (below).
+- **`make reports` in 90 minutes on 8 cores** (`reports_time`): not run. `make compare` alone
+  was run for the redrawn XOR2 (04f070b, `taskset -c 4-7`, J = 4, beside the CI runs above): it
+  stopped with an error after 62 min, the SHAPT DOM adder's ss run (`DOM_lumped/sim_ss_20`) at its
+  3600 s ngspice limit; at 9cff859 the MIX ss run alone took 2742 s on a quieter machine. Those
+  two single ngspice runs (the rated 16 ns cycle at ss, 10 ps step) set `make compare`'s floor,
+  and `make timing` took 4384 s at J = 6 (README): `make reports` as one make run of its steps in
+  a row cannot meet 90 minutes; its steps would have to run side by side and the adder's ss runs
+  be cut (the adder bench's cycle above).
