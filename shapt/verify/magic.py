@@ -75,68 +75,6 @@ def _script(gds: Path, top: str, flatten: bool, ports_from_labels: bool) -> str:
     return "\n".join(lines) + "\n"
 
 
-# Magic writes a netlist's elements in an order that changes from run to run of one GDS (and a
-# transistor's drain and source either way round), and ngspice's answer moves with the order
-# (its matrix and time steps): LEV1_CD's GG at its rated load took 615.5 ps in one CI run and
-# 624.4 ps in another of the same layout.  The C-only and R+C netlists are therefore written in
-# one order: each element line with a MOS's drain / source and a two-terminal element's nodes
-# in name order (the diffusion parameters swapped with them), its parameters sorted, the lines
-# sorted and renamed in that order.  The circuit is the same (a MOS is symmetric).
-_MOS = re.compile(r"^sg13_(lv|hv)_[np]mos$", re.I)
-_SWAP = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
-
-
-def _canonical_element(line: str) -> tuple[str, str] | None:
-    """(element letter, the rest of its line in the canonical form) or None (not an element)."""
-    t = line.split()
-    if not t or not t[0][0].isalpha():
-        return None
-    kind = t[0][0].upper()
-    if kind == "X" and len(t) >= 6 and _MOS.match(t[5]):
-        d, g, src, b = t[1:5]
-        par = [x.split("=", 1) for x in t[6:] if "=" in x]
-        if len(par) != len(t) - 6:
-            raise VerifyError(f"Magic netlist: a device parameter without '=': {line!r}")
-        if src < d:
-            d, src = src, d
-            par = [(_SWAP.get(k.lower(), k), v) for k, v in par]
-        return kind, " ".join([d, g, src, b, t[5]] + [f"{k}={v}" for k, v in sorted(par)])
-    if kind in "CR" and len(t) >= 4:
-        return kind, " ".join(sorted(t[1:3]) + t[3:])
-    return kind, " ".join(t[1:])
-
-
-def canonical(text: str) -> str:
-    """A Magic netlist in the one order above (continuation lines joined)."""
-    lines: list[str] = []
-    for ln in text.splitlines():
-        if ln.startswith("+") and lines:
-            lines[-1] += " " + ln[1:].strip()
-        else:
-            lines.append(ln.rstrip())
-    out: list[str] = []
-    body: list[str] | None = None
-    for ln in lines:
-        low = ln.strip().lower()
-        if low.startswith(".subckt"):
-            out.append(ln)
-            body = []
-        elif low.startswith(".ends") and body is not None:
-            els = [(_canonical_element(x), x) for x in body]
-            out += [x for c, x in els if c is None]
-            count: dict[str, int] = {}
-            for kind, rest in sorted(c for c, _ in els if c is not None):
-                out.append(f"{kind}{count.get(kind, 0)} {rest}")
-                count[kind] = count.get(kind, 0) + 1
-            out.append(ln)
-            body = None
-        elif body is not None:
-            body.append(ln)
-        else:
-            out.append(ln)
-    return "\n".join(out) + "\n"
-
-
 def _has_subckt(path: Path, top: str) -> bool:
     pat = re.compile(r"^\s*\.subckt\s+" + re.escape(top) + r"(\s|$)", re.I | re.M)
     return bool(pat.search(path.read_text(errors="replace")))
@@ -179,8 +117,6 @@ def extract(gds: Path, top: str, run_dir: Path, flatten: bool = True,
             raise VerifyError(f"Magic {top}: {key} netlist {path.name} not written (rc={proc.returncode}; log {log})")
         if not _has_subckt(path, top):
             raise VerifyError(f"Magic {top}: {path.name} has no .subckt {top} (log {log})")
-    for key in ("pex", "rc"):
-        outs[key].write_text(canonical(outs[key].read_text()))
     return {**outs, "log": log, "seconds": dt}
 
 
