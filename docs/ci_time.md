@@ -251,7 +251,12 @@ measured again on it at the old step (`tests/cases/savings/README.md`). LEV1_CD'
 rated load took 624.4 ps against 615.5: Magic had written the netlist in another order, and
 the 0.8 fF search found its worst GG (581.3 ps, against 581.4 in the other runs) on another
 vector (a0..a3 = 1101, b0..b3 = 1010 against 0011 / 0110), which is 9 ps slower at the rated load.
-`shapt.verify.magic.canonical` now writes every extracted netlist in one order (615.4 ps).
+A canonical order for every extracted netlist (drain / source and element lines sorted) gave
+615.4 ps every time, but moved the CI tree Monte Carlo's mu (4 samples; a mismatch model draws
+one deviation per device line, in line order) by 0.63 % on BK32_DOM (1869.0 ps against
+1880.9), past the saving's 0.5 % (the 6-core run of ac3e1f3, 48.5 min, 1170 passed, 1 failed):
+it is not on main; the order stays Magic's, and so does the chance that LEV1_CD's rated-load
+figure takes the other vector (1 run of the 5 of this change).
 
 | product | wall (s) | CPU (s) |
 |---|---|---|
