@@ -354,6 +354,7 @@ with `../shared` beside it and HOME an empty folder:
 | `bash .ci/run`, `taskset -c 2,3` | 489f0bc | 2 cores (J = 2), beside the run above | products 89 min; pytest not ended when the session closed (about 120 min in all by the CPU, `docs/ci_time.md`) | - |
 | `bash .ci/run`, `taskset -c 2-7` | 0ec94f4 (second round of savings, redrawn XOR2) | 6 cores (J = 6), beside the run below and a `make compare` | 64.3 min (pytest 19.3) | 1164 passed, 2 failed (mended since: `docs/ci_time.md`) |
 | `bash .ci/run`, `taskset -c 0,1` | 0ec94f4 | 2 cores (J = 2), beside the run above | 121.1 min (pytest 29.3) | 1165 passed, 1 failed (the same) |
+| `bash .ci/run`, `taskset -c 2-7` | ac3e1f3 (the drives' tests in two files; with a canonical netlist order, since taken out) | 6 cores (J = 6), alone on the machine but its first minutes | 48.5 min (pytest 11.4) | 1170 passed, 1 failed (the tree Monte Carlo's mu under that order: `docs/ci_time.md`) |
 
 The 2-core time is over the specification's 60 minutes and stays in the unmet list
 (`ci_time_2core`). `make gcd` takes the kit-only gcd from `tests/cases/gcd/kit.json`, made once
