@@ -256,7 +256,7 @@ A canonical order for every extracted netlist (drain / source and element lines 
 one deviation per device line, in line order) by 0.63 % on BK32_DOM (1869.0 ps against
 1880.9), past the saving's 0.5 % (the 6-core run of ac3e1f3, 48.5 min, 1170 passed, 1 failed):
 it is not on main; the order stays Magic's, and so does the chance that LEV1_CD's rated-load
-figure takes the other vector (1 run of the 5 of this change).
+figure takes the other vector (1 of the 5 clean-clone CI logs since d3d7256).
 
 | product | wall (s) | CPU (s) |
 |---|---|---|
