@@ -321,7 +321,7 @@ class Router:
                 self.foot[(n, layer)] = self._footprint(n, layer)
         # the farthest two cuts of one via layer may be and still be one in Magic
         self.join_reach = max(join_numbers(v)[0] + join_numbers(v)[1] for v in CUT_SIZE)
-        # _clash's two bounds, read once for the pair loops (banned)
+        # _clash's two bounds, read once a router (it runs millions of times a cell)
         self.mn_gap, self.pitch_gap = R.Mn_b - 1e-9, T.trk_pitch - 1e-9
         # Router.banned's answers for the one solve() of this router (its candidates), by
         # (a, b, kept apart): a further pass of the lazy Magic exclusion reuses them
@@ -444,12 +444,18 @@ class Router:
                     out.append(((lay, y), {2: [m2], 3: [self.landing(m2, xv)]}, (xv, self.landing(m2, xv))))
         return out
 
-    @staticmethod
-    def _clash(fa, ya, fb, yb) -> bool:
-        if abs(ya - yb) >= T.trk_pitch - 1e-9:
+    def _clash(self, fa, ya, fb, yb) -> bool:
+        """Footprints fa on the track at ya and fb on the track at yb break Mn_b (the rule
+        and the track pitch read once a router: mn_gap, pitch_gap)."""
+        if abs(ya - yb) >= self.pitch_gap:
             return False
-        return any(a0 - b1 < R.Mn_b - 1e-9 and b0 - a1 < R.Mn_b - 1e-9
-                   for lay in (2, 3) for a0, a1 in fa[lay] for b0, b1 in fb[lay])
+        g = self.mn_gap
+        for lay in (2, 3):
+            for a0, a1 in fa[lay]:
+                for b0, b1 in fb[lay]:
+                    if a0 - b1 < g and b0 - a1 < g:
+                        return True
+        return False
 
     def banned(self, a, b, cand, kept, cuts, apart: bool) -> list[tuple[int, int]]:
         """(ka, kb) for every pair of kept choices of nets a and b that cannot both be
@@ -480,7 +486,7 @@ class Router:
                 kbs = near[ta[1]]
             for kb in kbs:
                 tb, fb, _ = cand[b][kb]
-                bad = self._clash_fast(fa, ta[1], fb, tb[1])
+                bad = self._clash(fa, ta[1], fb, tb[1])
                 if not bad and shared:
                     if (ta, tb) not in col:
                         col[(ta, tb)] = all(self._col_ok(s_, {a: ta, b: tb}) for s_ in shared)
@@ -504,18 +510,6 @@ class Router:
             if ea and eb and ea[0] - eb[1] < self.mn_gap and eb[0] - ea[1] < self.mn_gap:
                 return False
         return True
-
-    def _clash_fast(self, fa, ya, fb, yb) -> bool:
-        """_clash, with the rule read once."""
-        if abs(ya - yb) >= self.pitch_gap:
-            return False
-        g = self.mn_gap
-        for lay in (2, 3):
-            for a0, a1 in fa[lay]:
-                for b0, b1 in fb[lay]:
-                    if a0 - b1 < g and b0 - a1 < g:
-                        return True
-        return False
 
     def cuts(self, n, trk, land) -> list[tuple[int, float, float]]:
         """(via layer, x, y) of the cuts a choice draws: Via1 on each column (and Via2 on a
