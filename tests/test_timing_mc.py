@@ -267,3 +267,45 @@ def test_committed_ref_reads_the_reports_worst_vectors(tmp_path):
     assert gone != rep
     cut.write_text(gone)
     assert timing.committed_ref("LEV2_DOM", "tt", 0.8e-15, cut) is None
+
+
+A_ = {"a0": 1, "b0": 0}
+B_ = {"a0": 0, "b0": 1}
+C_ = {"a0": 1, "b0": 1}
+
+
+@pytest.mark.parametrize("rows", [[(581.3, A_), (581.4, B_), (500.0, C_)],
+                                  [(500.0, C_), (581.4, B_), (581.3, A_)]])
+def test_near_worst_keeps_the_near_ties_slowest_first_in_both_orders(rows):
+    """A run at another load measures every vector within NEAR of the worst at the ref run
+    (timing.near_worst), the slowest first, whatever the order of the rows; a vector just
+    past NEAR stays out and one just inside stays in, on the band's edge of each side."""
+    assert timing.near_worst(rows) == [B_, A_]
+    assert timing.near_worst(rows, band=0.0) == [B_]
+    edge = 581.4 * (1 - timing.NEAR)
+    for d, ok in ((edge * 1.0001, True), (edge * 0.9999, False)):
+        got = timing.near_worst([(d, C_) if v is C_ else (x, v) for x, v in rows])
+        assert (C_ in got) == ok, d
+    assert timing.near_worst([(100.0, A_), (100.0, A_), (99.0, B_)], band=0.02) == [A_, B_]
+
+
+def test_a_ref_run_passes_its_near_ties_to_the_next_load(monkeypatch, tmp_path):
+    """characterize with a ref measures each of ref.near[o] (and the designed vector), not
+    only ref.vector[o]: the sequence the bench receives holds them all."""
+    cell = "LEV1_CD"
+    allv = timing.all_vectors(cell)
+    outs = model.CELL_MODEL[cell][2]
+    ref = timing.CellTiming(cell, "tt", 0.8e-15, "domino",
+                            vector={o: allv[5] for o in outs},
+                            near={o: [allv[5], allv[9]] for o in outs})
+    seen = {}
+
+    def fake(cell_, corner, load, seq, **kw):
+        seen["seq"] = list(seq)
+        raise timing.SimError("stop")
+
+    monkeypatch.setattr(timing, "run_domino", fake)
+    with pytest.raises(timing.SimError, match="stop"):
+        timing.characterize(cell, "tt", 3e-15, netlist=tmp_path / "x.spice", c_clk=1e-15,
+                            c_rated=3e-15, ref=ref, workdir=tmp_path)
+    assert allv[5] in seen["seq"] and allv[9] in seen["seq"] and allv[8] in seen["seq"]

@@ -9,8 +9,8 @@ The committed reports/cells_timing.md: ``python3 -m shapt.sim.timing --full-load
 8 cores, 16 min on 2).  Without --full-loads or for a subset the report goes to
 out/timing/cells_timing.md unless --out says otherwise.  The CI run (``make
 timing-ci``) adds --first-corner-vectors: every vector at the first corner and
-load only; the other corners and loads on each output's worst vector found there
-and its designed vector (delays only, energy '-'); a sized drive (LEAF_X4) is measured on the
+load only; the other corners and loads on each output's vectors within NEAR of
+the worst found there and its designed vector (delays only, energy '-'); a sized drive (LEAF_X4) is measured on the
 committed report's worst vectors and its designed ones, not searched (``committed_ref``: LEV1_DOM_X4's search alone
 is 396 s of ngspice); tests/test_timing_mc.py
 holds it against the committed report (``agree``).
@@ -242,6 +242,11 @@ OPTIONS = options()
 COARSE = options(1e-5)
 SEARCH_MIN = 16
 TOP_K = 3
+# A run at another corner or load measures each output's vectors within NEAR (relative) of
+# the worst at the ref run, not the worst alone: two vectors 0.1 ps apart at 0.8 fF are 9 ps
+# apart at LEV1_CD's rated load, and which of the two came first at 0.8 fF followed the
+# element order of Magic's netlist, which changes from one extraction to the next.
+NEAR = 0.005
 
 
 def _v(**bits) -> dict:
@@ -740,6 +745,7 @@ class CellTiming:
     kind: str                                   # "domino" / "static"
     delay: dict = field(default_factory=dict)   # output -> s (domino: critical rise)
     vector: dict = field(default_factory=dict)  # output -> worst vector {pin: bit}
+    near: dict = field(default_factory=dict)    # output -> vectors within NEAR of the worst, the worst first
     designed: dict = field(default_factory=dict)  # output -> delay of CRITICAL vector
     rise: float = 0.0                           # static
     fall: float = 0.0
@@ -753,6 +759,17 @@ class CellTiming:
     derived_energy: bool = False                # delays only (energy not measured: nan)
     input_edge: str = ""                        # leaf tables: FAST, TREE or CLOCK_EDGE ("": the main tables)
     edge: float = float("nan")                  # the input edge's 10-90 % (s), the largest over the vectors
+
+
+def near_worst(rows: list[tuple[float, dict]], band: float = NEAR) -> list[dict]:
+    """The distinct vectors of (delay, vector) rows whose delay is within ``band`` (relative)
+    of the largest, the slowest first (rows of one delay: in the order given)."""
+    worst = max(d for d, _v in rows)
+    out = []
+    for d, v in sorted(rows, key=lambda x: -x[0]):
+        if d >= worst * (1 - band) and v not in out:
+            out.append(v)
+    return out
 
 
 def _vec_str(vec: dict) -> str:
@@ -783,7 +800,7 @@ def characterize(cell: str, corner: str, load: float, netlist: Path | None = Non
                  ref: CellTiming | None = None, input_edge: str = "") -> CellTiming:
     """Timing and energy of ``cell``.  Domino cells: every valid vector (all_vectors);
     with ``ref`` (the same cell and corner at another load) only each output's
-    worst vector at ``ref`` and its designed vector, each after its predecessor in
+    vectors within NEAR of its worst at ``ref`` (``ref.near``) and its designed vector, each after its predecessor in
     the exhaustive sequence (delays only; energy nan).
     Netlists default to the extracted frames; ``c_clk``/``c_rated`` to fresh pin_cap runs.
     ``input_edge`` (the leaf tables): TREE drives a footless cell's 1-inputs with the tree
@@ -812,7 +829,7 @@ def characterize(cell: str, corner: str, load: float, netlist: Path | None = Non
     rest = max(0.0, c_rated - c_clk)
     coarse = None
     if ref is not None:
-        cands = {o: [ref.vector[o]] for o in outs}
+        cands = {o: ref.near.get(o) or [ref.vector[o]] for o in outs}
     elif len(allv) > SEARCH_MIN:
         # search every vector at COARSE tolerance (energy from this run), then
         # measure each output's TOP_K slowest vectors again at full accuracy
@@ -851,6 +868,7 @@ def characterize(cell: str, corner: str, load: float, netlist: Path | None = Non
         worst, k = max(cand)
         ct.delay[o] = worst
         ct.vector[o] = r.vectors[k]
+        ct.near[o] = near_worst([(d, r.vectors[k]) for d, k in cand])
         crit = _pick(CRITICAL[leaf_name(cell)][o], allv)
         ct.designed[o] = max(r.delay[i][o] for i, v in enumerate(r.vectors) if v == crit)
     full = coarse if coarse is not None else (r if cands is None else None)

@@ -258,6 +258,15 @@ one deviation per device line, in line order) by 0.63 % on BK32_DOM (1869.0 ps a
 it is not on main; the order stays Magic's, and so does the chance that LEV1_CD's rated-load
 figure takes the other vector (1 of the 5 clean-clone CI logs since d3d7256).
 
+The figure now stays put whatever the order: a run at another corner or load measures each
+output's vectors within `timing.NEAR` (0.5 %) of the worst at the 0.8 fF search, not the worst
+alone (`timing.near_worst`, tests/test_timing_mc.py). `make timing-ci` on the products of two runs
+whose searches had taken the two vectors (the 6-core runs of ac3e1f3 and 0ec94f4, each extracted
+again) gave 625.2 ps both times (the slowest measured there is a0..a3 = 1101, b0..b3 = 1010 after
+its predecessor); LEV1_CD's GG at ss 0.8 fF went to 948.5 ps in both (943.1 and 947.1 before).
+That is the worst of more vectors, not a saving, so `before.json`'s timing was measured again at
+d3d7256 with the same rule (`tests/cases/savings/README.md`).
+
 | product | wall (s) | CPU (s) |
 |---|---|---|
 | test | 1158 | 3794 |
