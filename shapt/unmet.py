@@ -605,7 +605,7 @@ def load_goals(path: Path, spec: Path = SPEC) -> list[Goal]:
     if not path.is_file():
         raise GoalsError(f"goals file {path} not found")
     try:
-        entries = yaml.safe_load(path.read_text())
+        entries = yaml.load(path.read_text(), Loader=yaml.CSafeLoader)    # libyaml: the same entries
     except yaml.YAMLError as e:
         raise GoalsError(f"goals file {path}: not YAML ({str(e).splitlines()[0]})") from None
     if not isinstance(entries, list) or not entries:

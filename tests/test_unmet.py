@@ -17,13 +17,13 @@ CASE = ROOT / "tests" / "cases" / "unmet"
 
 def case_goals(case: Path, entries=None) -> Path:
     """docs/goals.yaml (or entries) with every file path replaced by case/<its name>."""
-    entries = entries if entries is not None else yaml.safe_load(unmet.GOALS.read_text())
+    entries = entries if entries is not None else yaml.load(unmet.GOALS.read_text(), Loader=yaml.CSafeLoader)
     for e in entries:
         for role, p in e.get("measured", {}).get("files", {}).items():
             names = [p] if isinstance(p, str) else p
             e["measured"]["files"][role] = [str(case / Path(n).name) for n in names]
     f = case / "goals.yaml"
-    f.write_text(yaml.safe_dump(entries, sort_keys=False))
+    f.write_text(yaml.dump(entries, Dumper=yaml.CSafeDumper, sort_keys=False))   # libyaml: the same text
     return f
 
 
