@@ -27,14 +27,17 @@ class _Rules:
     def __init__(self):
         self.used: set[str] = set()
 
-    def __getattr__(self, name: str) -> float:
-        if name.startswith("_"):
-            raise AttributeError(name)
+    def __getattr__(self, asked: str) -> float:
+        """The rule's value from the kit file (pdk.drc_rules, read once a process), kept
+        as an attribute after its first read: the tiler reads rules millions of times."""
+        if asked.startswith("_"):
+            raise AttributeError(asked)
         rules = pdk.drc_rules()
-        name = ALIASES.get(name, name)
+        name = ALIASES.get(asked, asked)
         if name not in rules:
             raise PdkError(f"rule '{name}' not in {pdk.rule_json_path()}")
         self.used.add(name)
+        setattr(self, asked, rules[name])
         return rules[name]
 
 
