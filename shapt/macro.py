@@ -55,7 +55,7 @@ import gdstk
 from . import model, prims, tall, tree as treemod
 from .pdk import PdkError
 from .rules import R, L, snap, snap_up
-from .stack import cuts_join
+from .stack import cuts_join, join_numbers
 from .template import RADIX, T
 from .views.lef_block import BlockView
 
@@ -429,6 +429,8 @@ class Board:
         self.m4: dict[int, list] = {}
         self.cuts: dict[int, dict[int, list]] = {3: {}, 4: {}}
         self.log: list = []
+        # cuts farther apart in y than this can neither break Vn_b nor join in Magic (cut_ok)
+        self.reach = {v: max(sum(join_numbers(v)[:2]), R.Vn_a + R.Vn_b) + 1e-6 for v in self.cuts}
 
     def _keys(self, x0, x1):
         return range(int(x0 // self.BUCKET) - 1, int(x1 // self.BUCKET) + 2)
@@ -475,8 +477,11 @@ class Board:
     def cut_ok(self, via, net, x, y) -> bool:
         """A cut at (x, y) keeps Vn_b from every other cut (its own net's too, unless it is the
         same cut) and never joins another net's in Magic's GDS input."""
+        reach = self.reach[via]
         for k in self._keys(x, x):
             for n, cx, cy in self.cuts[via].get(k, []):
+                if abs(y - cy) > reach:
+                    continue
                 if n == net and abs(x - cx) < 1e-9 and abs(y - cy) < 1e-9:
                     continue
                 if (n != net and cuts_join(via, x, y, cx, cy)) or max(abs(x - cx), abs(y - cy)) - R.Vn_a < R.Vn_b - 1e-9:
