@@ -57,10 +57,11 @@ def test_upper_leaves_over_the_groups_they_read(name):
     lev1 = {lf["inst"]: lf["x_um"] for lf in s["leaves"] if lf["inst"].startswith("L1_")}
     want = macro.upper_targets(t, lev1, RADIX * T.bit_pitch)
     from shapt import cells
+    widths = {c: cells.get(c).width for c in sorted({w[inst]["cell"] for inst in want})}   # each cell built once
     spans = []
     for inst, mid in want.items():
         lf = w[inst]
-        width = cells.get(lf["cell"]).width
+        width = widths[lf["cell"]]
         assert lf["pitch"] == pytest.approx(round(lf["pitch"]))
         assert abs(lf["x_um"] + width / 2 - mid) <= width + 1e-6, (inst, lf["x_um"], mid)
         spans.append((lf["x_um"], lf["x_um"] + width))
