@@ -48,6 +48,7 @@ from __future__ import annotations
 import argparse
 import sys
 from dataclasses import dataclass, field
+from functools import lru_cache
 from pathlib import Path
 
 import gdstk
@@ -404,8 +405,10 @@ def tracks(H2: float) -> list[float]:
     return [snap(lo + k * _pitch()) for k in range(int((H2 - 2 * lo) / _pitch() + 1e-9) + 1)]
 
 
+@lru_cache(maxsize=None)
 def metal_span(span, H2):
-    """Metal extent of a branch: via ends, min area, inside the macro."""
+    """Metal extent of a branch: via ends, min area, inside the macro (kept by span: a
+    branch's is asked at every x of its landing)."""
     hv = _half_via()
     a, b = span[0] - hv, span[1] + hv
     need = R.Mn_d / R.Mn_a
