@@ -426,25 +426,26 @@ class Board:
     """What a branch must keep apart from: Metal4 rects and via cuts by net, bucketed in x;
     additions since a mark can be taken back (a net's trial on one track)."""
 
-    BUCKET = 2.0
-
     def __init__(self):
         self.m4: dict[int, list] = {}
         self.cuts: dict[int, dict[int, list]] = {3: {}, 4: {}}
         self.log: list = []
         # cuts farther apart in y than this can neither break Vn_b nor join in Magic (cut_ok)
         self.reach = {v: max(sum(join_numbers(v)[:2]), R.Vn_a + R.Vn_b) + 1e-6 for v in self.cuts}
+        # a lookup searches one bucket either side of its own: a bucket is as wide as the
+        # farthest a Metal4 shape (Mn_b) or a cut (reach) must be looked for
+        self.bucket = max(R.Mn_b, *self.reach.values())
 
     def _keys(self, x0, x1):
-        return range(int(x0 // self.BUCKET) - 1, int(x1 // self.BUCKET) + 2)
+        return range(int(x0 // self.bucket) - 1, int(x1 // self.bucket) + 2)
 
     def add_m4(self, net, r):
-        for k in range(int(r[0] // self.BUCKET), int(r[2] // self.BUCKET) + 1):
+        for k in range(int(r[0] // self.bucket), int(r[2] // self.bucket) + 1):
             self.m4.setdefault(k, []).append((net, r))
             self.log.append(self.m4[k])
 
     def add_cut(self, via, net, x, y):
-        lst = self.cuts[via].setdefault(int(x // self.BUCKET), [])
+        lst = self.cuts[via].setdefault(int(x // self.bucket), [])
         lst.append((net, x, y))
         self.log.append(lst)
 
