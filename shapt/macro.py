@@ -751,12 +751,16 @@ def draw_power(m: Macro, board: Board, n_rows: int) -> None:
         m.metal4.append(rect)
 
 
+def needs(t) -> set[str]:
+    """The cells a tree's macro places: its leaves, the TAP and the clock buffer."""
+    return {c for _, c, _ in t.insts} | {"TAP", treemod.CLOCK_BUFFER}
+
+
 def build(name: str, builts: dict | None = None) -> Macro:
     from . import cells
     t = treemod.describe(name)
     if builts is None:
-        need = {c for _, c, _ in t.insts} | {"TAP", treemod.CLOCK_BUFFER}
-        builts = {c: cells.get(c) for c in need}
+        builts = {c: cells.get(c) for c in needs(t)}
     placed, W, H2, core = floorplan(t, builts)
     n_rows = round(H2 / T.H)
     top = gdstk.Cell(name)
@@ -956,13 +960,20 @@ def main(argv=None) -> int:
     return 0
 
 
+@lru_cache(maxsize=None)
+def _built(cell: str):
+    """A cell built once a process of main's map: the macros it builds share their cells."""
+    from . import cells
+    return cells.get(cell)
+
+
 def _build_one(args) -> str:
     """Build, write and describe one macro (a process of main's map)."""
     n, out, lef = args
     for ext in ("gds", "cdl"):
         (Path(out) / ext / f"{n}.{ext}").unlink(missing_ok=True)
     (Path(out) / "macro" / f"{n}.json").unlink(missing_ok=True)
-    m = build(n)
+    m = build(n, {c: _built(c) for c in needs(treemod.describe(n))})
     write(m, Path(out), Path(lef) if lef else None)
     return (f"{n}: {m.width:.2f} x {m.height:.2f} um, {len(m.pins)} pins, {len(m.trunks)} trunks, "
             f"operand ports at +{m.offsets[0]:.3f} / +{m.offsets[1]:.3f} um, ties within {m.tie_reach[0]} um")
