@@ -412,10 +412,66 @@ products of the 2-core run of d3d7256 above), at the case where it moves most.
 | Row-cell obstructions in the LEF as one bounding box per piece of metal where the box keeps `OBS_SPACING` (the layer's M1_b / Mn_b and wide-metal spacing, the larger) from every PORT and rail shape, else as drawn; cuts as drawn. Measured cause (one thread, the CI's compare placement with every other instance deleted, `pin_access`): CSEL4's 8 instances 179 s, the 577 kit cells 120 s, XOR2_X1's 32 24 s; OpenROAD checks each candidate via and via pair, and each check's set-up merges a polygon set once per obstruction corner (about 74 % of `perf`'s samples): square in the corners near a pin, and CSEL4 held 270 Metal1 OBS rectangles (1052 corners; now 141 / 576) | `shapt/views/lef.py` | CSEL4's 8: 169 -> 94 s; the compare block's detailed-route pin access (its 5_1_grt, one thread) 321 -> 266 s, routing 113 -> 114 s, 0 violations both, the same access points (9899 / 9900 via, no pin without one) | `rowcheck.obs_near_ports`: every OBS rectangle at least M1_b / Mn_b from every PORT or rail shape (a planted OBS at M1_b passes, a grid step nearer fails); the blocks' own kit DRC and LVS |
 | The detailed router reuses global route's access points (`DETAILED_ROUTE_ARGS = -no_pin_access`, as the row block had): the compare block and both gcd variants | `blocks/compare/config.mk`, `blocks/gcd/config.mk`, `blocks/gcd/kit.mk` | the second pin access: 325 s (compare) and 194 s (the SHAPT gcd) of the 2-core run of 489f0bc; `detailed_route -no_pin_access` on that run's compare 5_1_grt.odb (one thread): 140 s in all, the same violations per iteration (309 / 89 / 57 / 3 / 3 / 0) | the blocks' kit DRC, LVS and STA as before; the kit gcd's `make gcd-kit` with the setting gave the same figures as the committed file's (`tests/cases/gcd/kit.json`) |
 | `tests/test_post.py` split by cell into four files (`test_post.py`: leaves, gates, row cells; `test_post_drives_dom.py` / `_cd.py`: the sized domino / domino-compound drives; `test_post_faults.py`: the planted layout faults; the checks in `tests/post_checks.py`): under `--dist loadfile` one worker ran all 136 items | `tests/` | about 1450 CPU-seconds on 2 cores that one worker ran in a row now run on up to four; in the 6-core run of 0ec94f4 the drives' file (then one) was the largest, 1048 s of pytest's 1158; on 2 cores nothing but the tail | the same 136 items; no two files extract one cell |
+| A rule's value kept as an attribute of `R` after its first read (`rules._Rules.__getattr__`; `R.used` still records each name at that read; `pdk.drc_rules` was already read once a process) | `shapt/rules.py` | cProfile of `shapt.macro` (all six trees, one process): 94 million reads of `R`, 273 of its 789 s. `taskset -c 6,7 python3 -m shapt.macro --lef DIR -j 2` 358.3 -> 155.0 CPU-s; `shapt.build -j 2` on a full solve cache 68.0 -> 63.4 | no figure moves: every GDS the same polygons per cell and layer (klayout.db, sorted), every LEF, CDL and `out/macro/*.json` byte for byte, no new cache key; `tests/test_rules.py` holds every rule read equal to the kit file |
+| The tiler's cut check skips a cut farther in y than `Board.reach` (the larger of Magic's join reach and Vn_a + Vn_b, 0.41 um here, + 1e-6): there neither `cuts_join` nor the Vn_b test can fail | `shapt/macro.py` `Board.cut_ok` | `shapt.macro -j 2` 155.0 -> 118.1 CPU-s | as above (same outputs) |
+| `macro.metal_span` kept by (span, height): `_free` and `_place` asked it at every x of a landing for the one span | `shapt/macro.py` | `shapt.macro -j 2` 118.1 -> 105.9 CPU-s | as above |
+| The tiler's board in buckets as wide as the farthest a lookup must reach (`Board.bucket`: Mn_b for Metal4, `Board.reach` for cuts), not 2 um; a lookup still searches one bucket either side of its own | `shapt/macro.py` `Board` | `shapt.macro -j 2` 105.9 -> 87.7 CPU-s | as above |
+| The cells a process of `shapt.macro`'s map places built once in it (`macro._built`, by cell name), not once a macro: the trees share leaves, the TAP and the clock buffer | `shapt/macro.py` `_build_one` | `shapt.macro -j 2` 89.0 -> 72.5 CPU-s (`-j 1`: 58.5) | as above, at `-j 2` and at `-j 1` |
+| `docs/goals.yaml` read with libyaml (`yaml.CSafeLoader`), and `tests/test_unmet.py`'s case goals read and written with it (`CSafeLoader` / `CSafeDumper`): the same entries (`==`) and the same dumped text | `shapt/unmet.py`, `tests/test_unmet.py` | `tests/test_unmet.py::test_just_met_leaves_the_list_just_past_stays` (36 items, `taskset -c 6`) 59.6 -> 21.2 CPU-s; the whole file 102 passed | `python3 -m shapt.unmet` writes the same `unmet.md` byte for byte |
+| `tests/test_pitch.py::test_upper_leaves_over_the_groups_they_read` builds each leaf cell once a macro (its width by cell name), not once an instance; the same assertions on every instance | `tests/test_pitch.py` | its 6 items 38.7 -> 14.2 CPU-s | the test's assertions unchanged |
+
+## The pure-Python parts (branch py-hotspots)
+
+cProfile, each command pinned to one core (`taskset -c 6` / `7`), at 4fb143b:
+
+- `python3 -m shapt.build -j 1` from an empty solve cache: 442 s under the profiler, of which
+  the CP-SAT solves (`cp_model_helper.solve`, 58 models) 392 s; the rest is the models' build
+  (`Router._solve`: `banned` 12.8 s, 1.34 million `add_bool_or` 6.4 s, `near_terms` 6.9 s) and
+  the cache key (`str(m.Proto())` and its sha256, 6.3 s). On a full cache the same build is 33 s
+  under the profiler (28 s without), all of it the models' build and the cache key: the key is
+  the model's text, so the model is built even when its answer is stored.
+- `shapt.macro` (all six trees in one process, full cache): 789 s under the profiler. 94 million
+  reads of `R` (`rules._Rules.__getattr__`: 273 s with the set and dict calls under it), and
+  the router's free-x count (`macro._free`, 679 s cumulative: `Board.cut_ok` 301 s, `Board.m4_ok`
+  175 s, `_pin_shapes` 164 s); the leaf cells built once a tree 63 s.
+- `tests/test_unmet.py::test_just_met_leaves_the_list_just_past_stays`: PyYAML's pure-Python
+  scanner (`docs/goals.yaml` read eight times an item, written four times).
+- `tests/test_pitch.py::test_upper_leaves_over_the_groups_they_read`: a leaf cell built (from
+  the cache) once for each of a macro's instances.
+- `tests/test_rules.py::test_every_rule_used_equals_the_kit_file`,
+  `tests/test_checks.py::test_widths_on_site_grid_and_pins_on_metal1`, `tests/test_tall.py`,
+  `tests/test_router_model.py`: the cells' build on a full cache (the model's build and key as
+  above); `test_router_model.py`'s CSEL4 item also runs the old loops it compares with.
+
+The same six pytest selections (`tests/test_unmet.py::test_just_met_leaves_the_list_just_past_stays
+tests/test_router_model.py tests/test_pitch.py::test_upper_leaves_over_the_groups_they_read
+tests/test_rules.py::test_every_rule_used_equals_the_kit_file
+tests/test_checks.py::test_widths_on_site_grid_and_pins_on_metal1 tests/test_tall.py`, one
+process, `taskset -c 6`): 219.2 CPU-s at 4fb143b, 149.1 at 8ac66e4. `shapt.macro --lef DIR -j 2`
+(`taskset -c 6,7`): 358.3 CPU-s at 4fb143b, 72.5 at 805b973. `shapt.build -j 2` from an empty
+cache (`taskset -c 6,7`, one run each, in a row): 455.7 CPU-s at 4fb143b, 410.7 at 805b973, the
+same 58 cache keys with the same answers; the solves are not touched, so most of that 45 s
+difference is the solves' own spread from run to run (a deterministic limit, not a CPU-time one):
+the saving that the code makes is the warm pass's, about 5 s a pass (`shapt.build -j 2` on a full
+cache 68.0 -> 63.4 CPU-s), and CI's `make gds` builds every model twice (the solving workers, then
+the drawing). How the outputs
+were compared: every GDS of `--out` by a dump of each cell's polygons and texts per layer and its
+instances, sorted (klayout.db), every other file (LEF, CDL, `out/macro/*.json`) byte for byte,
+against the same command at 4fb143b; the cache keys of the cold build against the CI run's.
 
 ## Next candidates (not done)
 
 Measured above, not done:
+
+- **The router's model on a full cache** (`shapt/stack.py`): about 28 s a build of every cell
+  (`shapt.build -j 1`, `taskset -c 7`), paid by `make gds` twice, by `shapt.macro` once a process
+  for its leaves, and by every test that builds cells (`test_rules.py`, `test_checks.py`,
+  `test_tall.py`, `test_router_model.py`, `test_abutment.py`: 20-30 s each). It is spread over
+  the model's build (`banned` and `_clash`, `add_bool_or` 1.34 million times, `near_terms`) and
+  the cache key (the model's text and its sha256, about 4 s), which must stay the same; two small
+  changes tried on this branch (each net's extents once a router in `_apart_by_extent`; the
+  y test before `_clash` in a shared column) measured 29.8 -> 29.1 and within the spread of
+  two runs, and were not kept.
 
 - **The extracted function check of the X4 drives**, after its fingers merged: still
   LEV1_DOM_X4 73 / 66 s and LEV3_CD_X4 65 / 69 s at tt / ss on 2 cores; their stacks cannot merge
