@@ -533,12 +533,14 @@ def _pin_shapes(p: Pin, x: float, trunk: float | None, H2: float):
     return (snap(x - w), a, snap(x + w), b), cuts
 
 
-def _xs(lo: float, hi: float) -> list[float]:
+@lru_cache(maxsize=None)
+def _xs(lo: float, hi: float) -> tuple[float, ...]:
+    """The grid points of [lo, hi] (kept: a landing's are asked once a trunk tried)."""
     out, x = [], lo
     while x <= hi + 1e-9:
         out.append(x)
         x = snap(x + R.grid)
-    return out
+    return tuple(out)
 
 
 def _place(board: Board, pins: list[Pin], lo: float, hi: float, trunk, H2: float) -> float | None:
