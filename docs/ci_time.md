@@ -449,16 +449,17 @@ tests/test_router_model.py tests/test_pitch.py::test_upper_leaves_over_the_group
 tests/test_rules.py::test_every_rule_used_equals_the_kit_file
 tests/test_checks.py::test_widths_on_site_grid_and_pins_on_metal1 tests/test_tall.py`, one
 process, `taskset -c 6`): 219.2 CPU-s at 4fb143b, 149.1 at 8ac66e4. `shapt.macro --lef DIR -j 2`
-(`taskset -c 6,7`): 358.3 CPU-s at 4fb143b, 72.5 at 805b973, 70.6 with `_xs` kept. `shapt.build -j 2` from an empty
-cache (`taskset -c 6,7`, one run each, in a row): 455.7 CPU-s at 4fb143b, 410.7 at 805b973, the
-same 58 cache keys with the same answers; the solves are not touched, so most of that 45 s
-difference is the solves' own spread from run to run (a deterministic limit, not a CPU-time one):
-the saving that the code makes is the warm pass's, about 5 s a pass (`shapt.build -j 2` on a full
-cache 68.0 -> 63.4 CPU-s), and CI's `make gds` builds every model twice (the solving workers, then
-the drawing). How the outputs
-were compared: every GDS of `--out` by a dump of each cell's polygons and texts per layer and its
-instances, sorted (klayout.db), every other file (LEF, CDL, `out/macro/*.json`) byte for byte,
-against the same command at 4fb143b; the cache keys of the cold build against the CI run's.
+(`taskset -c 6,7`): 358.3 CPU-s at 4fb143b, 72.5 at 805b973, 70.6 at 8cf3e68. `shapt.build -j 2`
+from an empty cache (`taskset -c 6,7`, one run each, in a row): 455.7 CPU-s at 4fb143b, 410.7 at
+805b973, the same 58 cache keys with the same answers. The solves are not touched and the
+Python saving measured on a full cache is about 5 s a pass (`shapt.build -j 2` 68.0 -> 63.4
+CPU-s; CI's `make gds` builds every model twice: in the solving workers, then in the drawing), so
+the rest of that 45 s is the solves' own CPU time differing between the two runs (not measured
+further). How the outputs were compared: every GDS of `--out` by a dump of each cell's polygons
+and texts per layer and its instances, sorted (klayout.db), every other file (LEF, CDL,
+`out/macro/*.json`) byte for byte, against the same command at 4fb143b and against the products
+of the CI run in `out/`; the cold build's cache files against the CI run's (same names, same
+contents).
 
 ## Next candidates (not done)
 
