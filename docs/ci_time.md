@@ -417,11 +417,11 @@ products of the 2-core run of d3d7256 above), at the case where it moves most.
 | `macro.metal_span` kept by (span, height): `_free` and `_place` asked it at every x of a landing for the one span | `shapt/macro.py` | `shapt.macro -j 2` 118.1 -> 105.9 CPU-s | as above |
 | The tiler's board in buckets as wide as the farthest a lookup must reach (`Board.bucket`: Mn_b for Metal4, `Board.reach` for cuts), not 2 um; a lookup still searches one bucket either side of its own | `shapt/macro.py` `Board` | `shapt.macro -j 2` 105.9 -> 87.7 CPU-s | as above |
 | The cells a process of `shapt.macro`'s map places built once in it (`macro._built`, by cell name), not once a macro: the trees share leaves, the TAP and the clock buffer | `shapt/macro.py` `_build_one` | `shapt.macro -j 2` 89.0 -> 72.5 CPU-s (`-j 1`: 58.5) | as above, at `-j 2` and at `-j 1` |
-| `macro._xs` (the grid points of a landing) kept by (lo, hi): asked again for each trunk a net tries | `shapt/macro.py` | `shapt.macro -j 2` 74.4 -> 70.6 CPU-s (805b973 against it, one run each in a row) | as above |
+| `macro._xs` (the grid points of a landing) kept by (lo, hi): asked again for each trunk a net tries | `shapt/macro.py` | `shapt.macro -j 2` 74.4 -> 70.6 CPU-s (c515d49 against it, one run each in a row) | as above |
 | `docs/goals.yaml` read with libyaml (`yaml.CSafeLoader`), and `tests/test_unmet.py`'s case goals read and written with it (`CSafeLoader` / `CSafeDumper`): the same entries (`==`) and the same dumped text | `shapt/unmet.py`, `tests/test_unmet.py` | `tests/test_unmet.py::test_just_met_leaves_the_list_just_past_stays` (36 items, `taskset -c 6`) 59.6 -> 21.2 CPU-s; the whole file 102 passed | `python3 -m shapt.unmet` writes the same `unmet.md` byte for byte |
 | `tests/test_pitch.py::test_upper_leaves_over_the_groups_they_read` builds each leaf cell once a macro (its width by cell name), not once an instance; the same assertions on every instance | `tests/test_pitch.py` | its 6 items 38.7 -> 14.2 CPU-s | the test's assertions unchanged |
 
-## The pure-Python parts (branch py-hotspots)
+## The pure-Python parts (third round)
 
 cProfile, each command pinned to one core (`taskset -c 6` / `7`), at 4fb143b:
 
@@ -448,10 +448,10 @@ The same six pytest selections (`tests/test_unmet.py::test_just_met_leaves_the_l
 tests/test_router_model.py tests/test_pitch.py::test_upper_leaves_over_the_groups_they_read
 tests/test_rules.py::test_every_rule_used_equals_the_kit_file
 tests/test_checks.py::test_widths_on_site_grid_and_pins_on_metal1 tests/test_tall.py`, one
-process, `taskset -c 6`): 219.2 CPU-s at 4fb143b, 149.1 at 8ac66e4. `shapt.macro --lef DIR -j 2`
-(`taskset -c 6,7`): 358.3 CPU-s at 4fb143b, 72.5 at 805b973, 70.6 at 8cf3e68. `shapt.build -j 2`
+process, `taskset -c 6`): 219.2 CPU-s at 4fb143b, 149.1 at 80ec5c7 (the same changes on main). `shapt.macro --lef DIR -j 2`
+(`taskset -c 6,7`): 358.3 CPU-s at 4fb143b, 72.5 at c515d49, 70.6 at eb4b14f. `shapt.build -j 2`
 from an empty cache (`taskset -c 6,7`, one run each, in a row): 455.7 CPU-s at 4fb143b, 410.7 at
-805b973, the same 58 cache keys with the same answers. The solves are not touched and the
+c515d49, the same 58 cache keys with the same answers. The solves are not touched and the
 Python saving measured on a full cache is about 5 s a pass (`shapt.build -j 2` 68.0 -> 63.4
 CPU-s; CI's `make gds` builds every model twice: in the solving workers, then in the drawing), so
 the rest of that 45 s is the solves' own CPU time differing between the two runs (not measured
@@ -471,7 +471,7 @@ Measured above, not done:
   `test_tall.py`, `test_router_model.py`, `test_abutment.py`: 20-30 s each). It is spread over
   the model's build (`banned` and `_clash`, `add_bool_or` 1.34 million times, `near_terms`) and
   the cache key (the model's text and its sha256, about 4 s), which must stay the same; two small
-  changes tried on this branch (each net's extents once a router in `_apart_by_extent`; the
+  changes tried (each net's extents once a router in `_apart_by_extent`; the
   y test before `_clash` in a shared column) measured 29.8 -> 29.1 and within the spread of
   two runs, and were not kept.
 
