@@ -355,6 +355,7 @@ with `../shared` beside it and HOME an empty folder:
 | `bash .ci/run`, `taskset -c 2-7` | 0ec94f4 (second round of savings, redrawn XOR2) | 6 cores (J = 6), beside the run below and a `make compare` | 64.3 min (pytest 19.3) | 1164 passed, 2 failed (mended since: `docs/ci_time.md`) |
 | `bash .ci/run`, `taskset -c 0,1` | 0ec94f4 | 2 cores (J = 2), beside the run above | 121.1 min (pytest 29.3) | 1165 passed, 1 failed (the same) |
 | `bash .ci/run`, `taskset -c 2-7` | ac3e1f3 (the drives' tests in two files; with a canonical netlist order, since taken out) | 6 cores (J = 6), alone on the machine but its first minutes | 48.5 min (pytest 11.4) | 1170 passed, 1 failed (the tree Monte Carlo's mu under that order: `docs/ci_time.md`) |
+| the project's CI (`issues ci`) | 4fb143b | 8 cores (J = 8) | 34.3 min (pytest 7.9) | 1165 passed, 1 failed (LEV1_CD's rated-load figure on the other vector; since 9fbd37f the near ties are measured: `docs/ci_time.md`) |
 
 The 2-core time is over the specification's 60 minutes and stays in the unmet list
 (`ci_time_2core`). `make gcd` takes the kit-only gcd from `tests/cases/gcd/kit.json`, made once
@@ -391,9 +392,9 @@ measured value; the main ones:
   `sg13g2_xor2_1` at 0.04 ns / 8 fF (123.3 ps; ss 1.01x, ff 1.00x) and XOR2_X2 is faster than
   it at 8 and 32 fF (`reports/row_vs_kit.md`, `docs/rowcells_speed.md`); the reports of the
   blocks that place XOR2_X1: `reports/rowcells.md` and the gcd figures above are from the
-  redrawn cell; `reports/compare.md` is still the run of 9cff859, on the NOR2 + AOI21 XOR2 (its
-  adder delays, which CI holds within 2 %, are on the carry path and do not pass an XOR2; its
-  energy, leakage and areas are of the former cell) until `make compare` is run on it. FA_X1 is 0.97x the
+  redrawn cell, and so is `reports/compare.md` (`make compare` at 9fbd37f, J = 4, `taskset -c
+  0-3`, 5894 s: the SHAPT MIX adder 3.116 ns at tt, 2.34x the kit's TIGHT adder in the same
+  block, 3559 fJ an addition, 0.90x its energy). FA_X1 is 0.97x the
   best kit full-adder equivalent, at an input load of 20-24 fF (FA_X2's 41-49 fF; the
   Liberty); the data buffers are larger than the kit's.
 - **gcd**: the flow's gcd on the row cells (SHAPT's inverters, XOR2, full adders through the

@@ -507,3 +507,8 @@ Measured above, not done:
   and `make timing` took 4384 s at J = 6 (README): `make reports` as one make run of its steps in
   a row cannot meet 90 minutes; its steps would have to run side by side and the adder's ss runs
   be cut (the adder bench's cycle above).
+- **`make compare` on the redrawn XOR2** (9fbd37f, `taskset -c 0-3`, J = 4, beside a 2-core CI
+  run on cores 4-5 and two helpers' profiling on cores 6-7): 5894 s, 20 passed
+  (`tests/test_compare.py`). Its four SHAPT adder runs were started in a row on 4 cores beside
+  the block's kit-adder runs: MIX tt 2022 s, DOM tt 2211, MIX ss 3100, DOM ss 3197 s (the
+  ngspice limit is 3600 s); the DOM ss run started last, 1600 s into the run.

@@ -1,6 +1,6 @@
 # The SHAPT 32-bit adder beside the kit's (the specification §6.5)
 
-Written by `make compare` (full run; 8 cores, 3510 s). Every figure below is from this one run except the kit's own blocks (`make kitadder`: `tests/fixtures/kitadder/kitadder.json`, ci mode), which this run reads.
+Written by `make compare` (full run; 4 cores, 5894 s). Every figure below is from this one run except the kit's own blocks (`make kitadder`: `tests/fixtures/kitadder/kitadder.json`, ci mode), which this run reads.
 
 ## What is compared
 
@@ -14,9 +14,9 @@ One OpenROAD block (platform ihp-sg13g2) holds the SHAPT MIX adder (the macro as
 
 | check | result |
 |---|---|
-| kit DRC `run_drc.py --no_density` (every other rule) on the merged 6_final.gds | **0 errors**  (257 s) |
-| kit LVS `run_lvs.py --run_mode=deep` against the flow's CDL + kit, row and macro CDL | **match** (44 s) |
-| flow (synthesis to 6_final.gds + CDL) | 328 s on 8 cores |
+| kit DRC `run_drc.py --no_density` (every other rule) on the merged 6_final.gds | **0 errors**  (277 s) |
+| kit LVS `run_lvs.py --run_mode=deep` against the flow's CDL + kit, row and macro CDL | **match** (43 s) |
+| flow (synthesis to 6_final.gds + CDL) | 234 s on 4 cores |
 
 ## Figures
 
@@ -24,9 +24,9 @@ Corners: tt = mos_tt 1.2 V 27 C (Liberty typ 25 C), ss = mos_ss 1.08 V 125 C (Li
 
 | adder | delay tt (ns) | FO4 | FO4x | delay ss (ns) | FO4 | FO4x | energy / addition tt (fJ) | ss (fJ) | leakage tt (nW) | ss (nW) | area (um2) | cells | transistors |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| SHAPT MIX | 3.087 | 39.5 | 35.0 | 5.002 | 41.2 | 36.4 | 3424 | 2748 | 177.5 | 295.5 | 4761 | 73 | 2281 |
-| SHAPT DOM | 3.021 | 38.6 | 34.3 | 4.667 | 38.5 | 34.0 | 4104 | 3264 | 173.3 | 302.1 | 5411 | 73 | 2487 |
-| kit TIGHT (in the shared block) | 1.323 | 16.9 | - | 2.082 | 17.2 | - | 3985 | 3141 | 74.3 | 326.0 | 5367 | 562 | 3180 |
+| SHAPT MIX | 3.116 | 39.8 | 35.4 | 5.045 | 41.6 | 36.7 | 3559 | 2857 | 157.9 | 288.2 | 4761 | 73 | 2281 |
+| SHAPT DOM | 3.036 | 38.8 | 34.5 | 4.689 | 38.7 | 34.1 | 4239 | 3374 | 153.6 | 295.0 | 5411 | 73 | 2487 |
+| kit TIGHT (in the shared block) | 1.330 | 17.0 | - | 2.094 | 17.3 | - | 3948 | 3098 | 75.1 | 330.1 | 5412 | 568 | 3204 |
 | kit TIGHT (blocks/kitadder) | 1.260 | 16.1 | - | 1.981 | 16.3 | - | 3905 | - | 72.2 | 327.3 | 5269 | 548 | 3124 |
 
 Delay sources: SHAPT = ngspice on the extracted netlist (below), the critical vector of *Design of high-speed low-power parallel-prefix adder trees in nanometer technologies* ("the paper"; Section 4, Fig. 9); kit = OpenSTA with the kit Liberty and the routed OpenRCX parasitics (worst path), cross-checked in ngspice below.
@@ -35,10 +35,10 @@ Delay sources: SHAPT = ngspice on the extracted netlist (below), the critical ve
 
 | SHAPT | kit | delay tt | delay ss | energy tt | energy ss | leakage tt | leakage ss | area | transistors |
 |---|---|---|---|---|---|---|---|---|---|
-| SHAPT MIX | kit TIGHT (in the shared block) | 2.33 | 2.40 | 0.86 | 0.87 | 2.39 | 0.91 | 0.89 | 0.72 |
-| SHAPT MIX | kit TIGHT (blocks/kitadder) | 2.45 | 2.53 | 0.88 | - | 2.46 | 0.90 | 0.90 | 0.73 |
-| SHAPT DOM | kit TIGHT (in the shared block) | 2.28 | 2.24 | 1.03 | 1.04 | 2.33 | 0.93 | 1.01 | 0.78 |
-| SHAPT DOM | kit TIGHT (blocks/kitadder) | 2.40 | 2.36 | 1.05 | - | 2.40 | 0.92 | 1.03 | 0.80 |
+| SHAPT MIX | kit TIGHT (in the shared block) | 2.34 | 2.41 | 0.90 | 0.92 | 2.10 | 0.87 | 0.88 | 0.71 |
+| SHAPT MIX | kit TIGHT (blocks/kitadder) | 2.47 | 2.55 | 0.91 | - | 2.19 | 0.88 | 0.90 | 0.73 |
+| SHAPT DOM | kit TIGHT (in the shared block) | 2.28 | 2.24 | 1.07 | 1.09 | 2.05 | 0.89 | 1.00 | 0.78 |
+| SHAPT DOM | kit TIGHT (blocks/kitadder) | 2.41 | 2.37 | 1.09 | - | 2.13 | 0.90 | 1.03 | 0.80 |
 
 ## SHAPT: proof that it adds (extracted ngspice)
 
@@ -48,12 +48,12 @@ Stimulus: one addition per clock cycle at the macro's rated cycle (tt 10 ns, ss 
 
 | adder | corner | wiring | vectors | all sums = a + b | delay, critical vector (ns) | worst over the vectors (ns) | energy / addition (fJ, random) | min..max (fJ) | leakage precharge / evaluate (nW) | ngspice (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| SHAPT MIX | tt | spef | 23 | yes | 3.087 | 3.087 (critical) | 3424 | 2473..5259 | 234.2 / 120.8 | 1865 |
-| SHAPT MIX | ss | spef | 23 | yes | 5.002 | 5.002 (critical) | 2748 | 1982..4211 | 361.7 / 229.4 | 2742 |
-| SHAPT DOM | tt | lumped | 23 | yes | 3.021 | 3.021 (critical) | 4104 | 3169..5891 | 196.4 / 150.2 | 2009 |
-| SHAPT DOM | ss | lumped | 23 | yes | 4.667 | 4.667 (critical) | 3264 | 2525..4686 | 334.2 / 270.0 | 2867 |
+| SHAPT MIX | tt | spef | 23 | yes | 3.116 | 3.116 (critical) | 3559 | 2536..5368 | 205.4 / 110.3 | 2022 |
+| SHAPT MIX | ss | spef | 23 | yes | 5.045 | 5.045 (critical) | 2857 | 2036..4302 | 345.4 / 231.1 | 3100 |
+| SHAPT DOM | tt | lumped | 23 | yes | 3.036 | 3.036 (critical) | 4239 | 3225..6008 | 167.4 / 139.8 | 2211 |
+| SHAPT DOM | ss | lumped | 23 | yes | 4.689 | 4.689 (critical) | 3374 | 2573..4783 | 318.7 / 271.3 | 3197 |
 
-ngspice solver per run: MIX tt: method=gear klu; MIX ss: method=gear klu; DOM tt: method=gear klu; DOM ss: method=gear klu (the first of `method=gear klu`, `method=gear`, `method=gear reltol=1e-4 rshunt=1e10` that completes; the last is shapt/sim/tree.py's fallback).
+ngspice solver per run: MIX tt: method=gear klu; MIX ss: method=gear klu; DOM tt: method=gear klu; DOM ss: method=gear klu (the adder benches' one setting, `shapt/compare/shapt_sim.py` SOLVER).
 
 
 Icarus (the Verilog models: the adder over `shapt_cells.v`, `shapt_row.v`, `BK32_*.v` and the kit's cell models): SHAPT_ADD32_MIX 568 vectors, 0 mismatches, SHAPT_ADD32_DOM 568 vectors, 0 mismatches.
@@ -65,8 +65,8 @@ Icarus (the Verilog models: the adder over `shapt_cells.v`, `shapt_row.v`, `BK32
 
 | adder | corner | STA worst path (ns) | ngspice, STA's critical transitions (ns) | STA / ngspice | energy (fJ, vectors) | leakage ngspice / STA (nW) |
 |---|---|---|---|---|---|---|
-| TIGHT in the shared block | tt | 1.3225 | 1.2502 | 1.058 | 3985 (20) | 74.3 / 75.1 |
-| TIGHT in the shared block | ss | 2.0823 | 1.9681 | 1.058 | 3141 (20) | 326.0 / 335.8 |
+| TIGHT in the shared block | tt | 1.3303 | 1.2504 | 1.064 | 3948 (20) | 75.1 / 75.8 |
+| TIGHT in the shared block | ss | 2.0936 | 1.9597 | 1.068 | 3098 (20) | 330.1 / 338.5 |
 | TIGHT (blocks/kitadder) | tt | 1.2595 | 1.2123 | 1.039 | 3905 (20) | 72.2 / 73.5 |
 | TIGHT (blocks/kitadder) | ss | 1.9806 | - | - | - (20) | - / 327.3 |
 
@@ -78,11 +78,11 @@ The paper's figures are for the **tree alone** (carries, no sum stage), its 45 n
 |---|---|---|---|---|---|
 | paper CONV_DOM (tree) | 228 ps | 9.1..15.2 | - | 249.4 | 286 |
 | paper NEW_CD+CONV_CD (tree) | 162 ps | 6.5..10.8 | - | 144.3 | 139 |
-| SHAPT MIX (adder) | 3087 ps | 39.5 | 35.0 | 3424 | 4761 |
-| SHAPT DOM (adder) | 3020 ps | 38.6 | 34.3 | 4104 | 5411 |
-| SHAPT BK32_DOM (tree alone, `make trees`, carries) | 1908 ps | 24.4 | 21.7 | 2141 | 2598 |
-| SHAPT BK32_MIX (tree alone, `make trees`, carries) | 1708 ps | 21.8 | 19.4 | 1467 | 1949 |
-| kit TIGHT (in the shared block) | 1322 ps | 16.9 | - | 3985 | 5367 |
+| SHAPT MIX (adder) | 3116 ps | 39.8 | 35.4 | 3559 | 4761 |
+| SHAPT DOM (adder) | 3036 ps | 38.8 | 34.5 | 4239 | 5411 |
+| SHAPT BK32_DOM (tree alone, `make trees`, carries) | 1908 ps | 24.4 | 21.7 | 2162 | 2598 |
+| SHAPT BK32_MIX (tree alone, `make trees`, carries) | 1707 ps | 21.8 | 19.4 | 1520 | 1949 |
+| kit TIGHT (in the shared block) | 1330 ps | 17.0 | - | 3948 | 5412 |
 | kit TIGHT (blocks/kitadder) | 1260 ps | 16.1 | - | 3905 | 5269 |
 
 The fair comparison with the paper is tree against tree in FO4: the paper's trees take about 6.5-15 FO4 (for the assumed FO4 band), ours 24 FO4 = 22 FO4x (BK32_DOM), 22 FO4 = 19 FO4x (BK32_MIX) at tt 27 C. Our leaves drive long Metal4/Metal5 trunks from small output inverters (reports/trees.md); the paper does not say how its wires were driven.
@@ -102,14 +102,14 @@ The fair comparison with the paper is tree against tree in FO4: the paper's tree
 | step | s |
 |---|---|
 | verilog | 0 |
-| block_flow | 328 |
-| block_lvs | 45 |
-| export | 1 |
-| block_drc | 257 |
-| shapt_MIX_tt | 1865 |
-| shapt_DOM_tt | 2009 |
-| shapt_MIX_ss | 2742 |
-| shapt_DOM_ss | 2867 |
-| kit_block | 2925 |
-| fo4 | 0 |
-| total | 3510 |
+| block_flow | 234 |
+| block_lvs | 44 |
+| export | 2 |
+| block_drc | 277 |
+| shapt_MIX_tt | 2022 |
+| shapt_DOM_tt | 2211 |
+| shapt_MIX_ss | 3100 |
+| kit_block | 3313 |
+| shapt_DOM_ss | 3197 |
+| fo4 | 19 |
+| total | 5894 |
