@@ -565,6 +565,14 @@ def table_rows(md: str):
                 yield head, dict(zip(cols, cells))
 
 
+# glibc gives ngspice's freed heap back to the kernel past 128 KiB by default, so a deck of
+# many small analyses (shapt.parasitics: about a thousand `ac` points, `destroy all` after
+# each) faulted its heap in again on every point: LEV1_DOM_X4's device sweep 11.6 user +
+# 8.1 system CPU-s, 1.19 million page faults; with the heap kept, 9.3 + 0.3 s, 5 thousand
+# faults, the same peak memory (29 MB) and the same output to the byte
+NGSPICE_MALLOC = "glibc.malloc.trim_threshold=1073741824"
+
+
 def run_ngspice(deck: str, workdir: Path, name: str = "deck.sp", timeout: float = 300) -> str:
     """Write ``deck`` to workdir/name beside the kit's .spiceinit; run ngspice -b."""
     exe = shutil.which("ngspice")
@@ -581,7 +589,7 @@ def run_ngspice(deck: str, workdir: Path, name: str = "deck.sp", timeout: float 
     # busy core made a 23 s deck take over 10 min when two ran on two cores
     (workdir / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
     (workdir / name).write_text(deck)
-    env = dict(os.environ, PDK_ROOT=str(kit.parent), PDK="ihp-sg13g2")
+    env = dict(os.environ, PDK_ROOT=str(kit.parent), PDK="ihp-sg13g2", GLIBC_TUNABLES=NGSPICE_MALLOC)
     log = workdir / (Path(name).stem + ".log")
     try:
         p = subprocess.run([exe, "-b", name], cwd=workdir, env=env, capture_output=True,
