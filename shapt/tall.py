@@ -55,9 +55,10 @@ def _place(r, k: int):
     return (x0, min(a, b), x1, max(a, b))
 
 
-def _fit(specs: list[Spec]) -> list[Built]:
-    """Every row built, the narrower ones again at the widest's width."""
-    built = [row_build(s) for s in specs]
+def _fit(specs: list[Spec], built: list[Built] | None = None) -> list[Built]:
+    """Every row built (or as given, built from specs), the narrower ones again at the
+    widest's width."""
+    built = built or [row_build(s) for s in specs]
     w = max(b.width for b in built)
     sites = round(w / T.site)
     return [b if b.width >= w - 1e-9 else row_build(dataclasses.replace(s, min_sites=sites))
@@ -347,12 +348,14 @@ def _strap_rows(name: str, specs: list[Spec], straps) -> list[tuple[str, int]]:
     return out
 
 
-def build(name: str, rows: list[Spec], straps: tuple[str, ...], columns: bool = False) -> Built:
+def build(name: str, rows: list[Spec], straps: tuple[str, ...], columns: bool = False,
+          built: list[Built] | None = None) -> Built:
     """A cell of len(rows) rows, each routed alone; the nets in straps (pins of neighbouring
     rows: the router lands them) joined by Metal4 (and Metal5), the clock spines by Metal2
     risers and Metal4 links.  The clock is a pin of row 0 only.  columns: every pin's landing
     keeps a clear Metal4 column to the bottom edge (an input) or the top edge (an output), so
-    a tiler's branch reaches it from below or leaves it upward (a leaf of the tree macros)."""
+    a tiler's branch reaches it from below or leaves it upward (a leaf of the tree macros).
+    built: the rows already built from rows (each named NAME_rK), as ``on_pitch`` has them."""
     rows = list(rows)
     if len(rows) < 2:
         raise PdkError(f"{name}: a cell of shapt.tall has two or more rows")
@@ -362,7 +365,7 @@ def build(name: str, rows: list[Spec], straps: tuple[str, ...], columns: bool = 
     if clock and any(clock in s.pins for s in rows[1:]):
         raise PdkError(f"{name}: the clock {clock} is a pin of row 0 only")
     pairs = _strap_rows(name, rows, straps)
-    built = _fit([dataclasses.replace(s, name=f"{name}_r{k}") for k, s in enumerate(rows)])
+    built = _fit([dataclasses.replace(s, name=f"{name}_r{k}") for k, s in enumerate(rows)], built)
     cols = {}
     if columns:
         for k, (s, b) in enumerate(zip(rows, built)):
@@ -415,9 +418,11 @@ def on_pitch(name: str, rows: list[Spec], pitches: int, straps: tuple[str, ...] 
         b = row_build(dataclasses.replace(specs[0], name=name))
         _fits(name, 0, b, sites, pitches)
         return b
-    for k, s in enumerate(specs):
-        _fits(name, k, row_build(dataclasses.replace(s, name=f"{name}_r{k}")), sites, pitches)
-    return build(name, specs, straps, columns=True)
+    # each row built once: the check of its width, then the cell from the same rows
+    built = [row_build(dataclasses.replace(s, name=f"{name}_r{k}")) for k, s in enumerate(specs)]
+    for k, b in enumerate(built):
+        _fits(name, k, b, sites, pitches)
+    return build(name, specs, straps, columns=True, built=built)
 
 
 def _fits(name: str, k: int, b: Built, sites: int, pitches: int) -> None:
