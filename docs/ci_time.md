@@ -421,6 +421,7 @@ products of the 2-core run of d3d7256 above), at the case where it moves most.
 | `docs/goals.yaml` read with libyaml (`yaml.CSafeLoader`), and `tests/test_unmet.py`'s case goals read and written with it (`CSafeLoader` / `CSafeDumper`): the same entries (`==`) and the same dumped text | `shapt/unmet.py`, `tests/test_unmet.py` | `tests/test_unmet.py::test_just_met_leaves_the_list_just_past_stays` (36 items, `taskset -c 6`) 59.6 -> 21.2 CPU-s; the whole file 102 passed | `python3 -m shapt.unmet` writes the same `unmet.md` byte for byte |
 | `tests/test_pitch.py::test_upper_leaves_over_the_groups_they_read` builds each leaf cell once a macro (its width by cell name), not once an instance; the same assertions on every instance | `tests/test_pitch.py` | its 6 items 38.7 -> 14.2 CPU-s | the test's assertions unchanged |
 | ngspice's freed heap kept (`bench.NGSPICE_MALLOC`: `GLIBC_TUNABLES=glibc.malloc.trim_threshold=1073741824` in `run_ngspice`'s environment): glibc gave the heap back to the kernel past 128 KiB, so a deck of many small analyses (the node-C sweeps: about a thousand `ac` points each, `destroy all` after each) faulted it in again every point | `shapt/sim/bench.py` | `taskset -c 6,7 python3 -m shapt.parasitics -j 2 --out out/regen/reports/parasitics.md` 209.8 and 175.5 -> 114.7 and 112.9 CPU-s (two runs each; ngspice's system time 69.6 / 59.3 -> 2.7 / 2.6 s); LEV1_DOM_X4's device sweep alone (`taskset -c 6`) 11.6 user + 8.1 system -> 9.3 + 0.3 s, 1.19 million page faults -> 5 thousand, the same peak memory (29 MB). A transient deck gains nothing (LEV1_DOM's tt timing search, 235 -> 237 s, its `wrdata` file the same) | no figure moves: every device-sweep deck byte for byte and every `RES` line of every `caps.log` the same; `parasitics.json` differs only in last-digit `wire` figures, which differ as much between two runs without the change (Magic's C netlist lists its capacitors in a different order each run, and the sum's rounding follows) |
+| A leaf drawn to whole bit pitches (`tall.on_pitch`) routes each row once: the rows built for its width check are the rows `tall.build` draws the cell from (they were routed again from the same Specs) | `shapt/tall.py` | `python3 -m shapt.report` (cProfile, `taskset -c 6`): 52 -> 42 row builds, `on_pitch` 21.7 -> 9.1 s under the profiler; `taskset -c 6,7 python3 -m shapt.build --out DIR -j 1` on a full solve cache 25.4 -> 22.7 CPU-s; `shapt.report` (`taskset -c 6`, before and after alternating, three each, a shared machine) 29.6 / 34.1 / 37.4 -> 29.9 / 21.3 / 30.9 CPU-s. Every cell build on a full cache gains the same (`make gds`' drawing, `shapt.macro`'s leaves, the tests that build cells) | no figure moves: all 55 GDS of `shapt.build` the same (each cell's polygons, labels and references, sorted; gdstk) and every CDL byte for byte, against the same command before and against the CI run's `out/`; `cells.md` byte for byte |
 
 ## The pure-Python parts (third round)
 
