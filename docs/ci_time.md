@@ -472,14 +472,14 @@ Python's figure holds the KLayout it starts. Python is the rest: SHAPT's own pro
 
 | product (command) | total | tools | Python |
 |---|---|---|---|
-| parasitics-ci (`python3 -m shapt.parasitics -j 2 --out ...`), before 5127944 | 209.8 | ngspice 171.8 (69.6 of it system), Magic 22.1, kit Python 8.4 | 7.5 |
-| the same after 5127944 | 114.7 | ngspice 79.8, Magic 19.7, kit Python 8.5 | 6.7 |
+| parasitics-ci (`python3 -m shapt.parasitics -j 2 --out ...`), before f165f6b | 209.8 | ngspice 171.8 (69.6 of it system), Magic 22.1, kit Python 8.4 | 7.5 |
+| the same after f165f6b | 114.7 | ngspice 79.8, Magic 19.7, kit Python 8.5 | 6.7 |
 | spine-ci (`python3 -m shapt.sim.spine --ci --json ...`) | 187.1 | ngspice 166.4, Magic 7.8 | 12.9 |
 | lvs (`python3 -m shapt.flow lvs -j 2`) | 358.1 | kit Python 279.0 (KLayout 271.4 of it), Magic 64.2, netgen 11.8 | 3.1 |
 | func (`python3 -m shapt.flow func -j 2`) | 568.9 | ngspice 565.5 | 3.4 |
 | liberty-ci (`python3 -m shapt.views.liberty --ci -j 2`) | 825.5 | ngspice 798.4, Magic 15.4 | 11.7 |
-| report (`python3 -m shapt.report ...`), before 7d51f35 | 38.3 | none | 38.3 |
-| docs (`python3 -m shapt.docs ...`, its KLayout render apart), before / after 7d51f35 | 14.0 / 11.8 | none | 14.0 / 11.8 |
+| report (`python3 -m shapt.report ...`), before fb006bd | 38.3 | none | 38.3 |
+| docs (`python3 -m shapt.docs ...`, its KLayout render apart), before / after fb006bd | 14.0 / 11.8 | none | 14.0 / 11.8 |
 
 `report` and `docs` are the cells' build on a full solve cache (the router's model built to
 find its cache key: see the next candidates); the other products' Python is a few percent.
