@@ -143,17 +143,20 @@ def test_tree_product_is_the_critical_vector_alone():
 
 def test_tree_old_step_fails():
     """The old tree bench (``tran 10p <stop> 0 500p``) fails the step test: its maximum
-    step is 50 times T_EDGE/5.  Halving it alone would not show the error (500 -> 250 ps
-    moves BK32_DOM's carries by 0.3 %: the points that matter are already shorter), but
-    its figures are off (on the one-row macro of 79894e5: c4 870 ps against 953 ps at T_EDGE/5)."""
+    step is 50 times T_EDGE/5 (the step test's first term), and its figures are off against
+    the bench's own step (on the one-row macro of 79894e5: c4 870 ps against 953 ps at T_EDGE/5).
+    Halving the old step alone would not show the error (500 -> 250 ps moved BK32_DOM's
+    carries by 0.3 %: the points that matter are already shorter); that halved run is not made
+    here: it is no figure of the test, and at 250 ps the extracted BK32_DOM stopped with
+    "timestep too small" in the 2-core clean-clone run of 9fbd37f (Newton at a coarse step,
+    on that run's Magic netlist order)."""
     old = tree_sim.T_EDGE / OLD_TREE_TMAX
     start = time.monotonic()
-    (d, line), (d_half, _) = (_tree_arrivals(old, "BK32_DOM", OLD_TREE_TSTEP),
-                              _tree_arrivals(2 * old, "BK32_DOM", OLD_TREE_TSTEP))
+    d, line = _tree_arrivals(old, "BK32_DOM", OLD_TREE_TSTEP)
     fine, fine_line = _trees_run("BK32_DOM")
     _report("tree BK32_DOM, old step against T_EDGE/5", d, fine, time.monotonic() - start)
     assert line == f"tran 1e-11 {tree_post.bench_cycle('BK32_DOM', 'tt'):g} 0 5e-10"
-    bad = bench.step_test(line, tree_sim.T_EDGE, d, d_half)
+    bad = bench.step_test(line, tree_sim.T_EDGE, d, d)
     assert bad and bad[0].startswith("maximum step 500 ps"), bad
     assert bench.step_test(fine_line, tree_sim.T_EDGE, fine, fine) == []
     assert any(not bench.step_converged(d[k], fine[k]) for k in d), "the old step gave the same carries"
