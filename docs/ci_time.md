@@ -390,6 +390,62 @@ is over the 100 minutes this work set out to reach and over the specification's 
 | `tests/test_abutment.py` | 106 |
 | `tests/test_compare.py` | 105 |
 
+## The project's CI of 4fb143b on 8 cores, and the 2-core run of 9fbd37f
+
+The project's own CI ran 4fb143b on an 8-core machine (J = 8; `issues ci`): **34.3 min**, pytest
+7.9 min, 1165 passed, 1 failed: LEV1_CD's GG at its rated load (624.4 ps against 615.5) took the
+other vector, as in 1 of the 5 runs before. 9fbd37f measures every near tie instead (above, the
+second round).
+
+The clean-clone run of 9fbd37f, `taskset -c 4,5` (J = 2), started 00:51 UTC beside `make
+compare` (J = 4, cores 0-3, until 02:40) and two profiling runs (cores 6-7): **113.4 min**, products
+86 min (10034 CPU-seconds), pytest 27 min (3170 CPU-seconds), 1168 passed, 1 failed:
+`tests/test_steps.py::test_tree_old_step_fails`, whose halved old step (250 ps) stopped with
+"timestep too small" on the extracted BK32_DOM; that run is no figure of the test and was left
+out (a97f12a). Under the 121.1 min of 0ec94f4 (beside heavier load), over the 100 minutes this
+work set out to reach and the specification's 60 (`ci_time_2core`).
+
+| product | wall (s) | CPU (s) |
+|---|---|---|
+| test | 1617 | 3170 |
+| compare-ci-run | 1621 | 1777 |
+| timing-ci | 1363 | 1353 |
+| trees | 1248 | 1136 |
+| mc-ci | 879 | 866 |
+| liberty-ci | 833 | 851 |
+| gds | 731 | 806 |
+| gcd | 698 | 724 |
+| drc | 444 | 686 |
+| func | 618 | 613 |
+| lvs | 460 | 433 |
+| rowblock | 301 | 337 |
+| parasitics-ci | 181 | 180 |
+| spine-ci | 144 | 143 |
+| sized-tree-ci | 46 | 46 |
+| report | 39 | 38 |
+| fo4 | 21 | 22 |
+| docs | 14 | 14 |
+| rowreport | 4 | 4 |
+| abutnets | 3 | 3 |
+| rowvskit | 2 | 2 |
+| compare-ci | 1 | 1 |
+| all products (sum, pytest apart) | 9652 | 10034 |
+
+.ci/run wall time: 6803 s (113.4 min)
+
+| pytest item | phase | wall (s) |
+|---|---|---|
+| `tests/test_steps.py::test_adder_step` | call | 296 |
+| `tests/test_trees.py::test_prelayout_schematic_equals_reference_adder[BK32_DOM]` | call | 196 |
+| `tests/test_trees.py::test_prelayout_schematic_equals_reference_adder[BK32_MIX]` | call | 133 |
+| `tests/test_compare.py::test_extracted_adder_catches_a_cut_group_carry` | call | 101 |
+| `tests/test_macro.py::test_extracted_check_catches_swapped_carries` | call | 96 |
+| `tests/test_trees.py::test_prelayout_check_catches_a_miswired_schematic` | call | 88 |
+| `tests/test_post_drives_cd.py::test_post_layout_function[LEV3_CD_X4-tt]` | call | 83 |
+| `tests/test_post_drives_cd.py::test_post_layout_function[LEV3_CD_X4-ss]` | call | 76 |
+| `tests/test_kpex.py::test_kpex_netlist_passes_function_check[LEV1_CD-tt]` | call | 72 |
+| `tests/test_post_drives_dom.py::test_post_layout_function[LEV1_DOM_X4-tt]` | call | 70 |
+
 ## What was saved, and what holds each figure
 
 Every saving keeps every check, corner, vector, fault and sample. One that can move a figure
@@ -487,6 +543,15 @@ find its cache key: see the next candidates); the other products' Python is a fe
 ## Next candidates (not done)
 
 Measured above, not done:
+
+- **Magic's netlist order** (the source of the two flakes mended this session: the near ties
+  and the old step's halved run). Read on LEV1_CD_frame's extraction (`magic.extract`, one GDS):
+  from one shell with one HOME and working folder, the same netlist six runs in a row; with
+  another HOME or working folder of the calling process (both reach Magic through
+  `tool_env`, which copies the environment) another order each; and with a four-variable
+  environment (PATH, PDK_ROOT, PDK, HOME) given directly, another order on every run. A fixed
+  order would be one more order for the held figures (the canonical one moved the tree Monte
+  Carlo's mu 0.63 %), so it needs its own measurement of every held figure first.
 
 - **The router's model on a full cache** (`shapt/stack.py`): about 28 s a build of every cell
   (`shapt.build -j 1`, `taskset -c 7`), paid by `make gds` twice, by `shapt.macro` once a process
