@@ -446,6 +446,41 @@ work set out to reach and the specification's 60 (`ci_time_2core`).
 | `tests/test_kpex.py::test_kpex_netlist_passes_function_check[LEV1_CD-tt]` | call | 72 |
 | `tests/test_post_drives_dom.py::test_post_layout_function[LEV1_DOM_X4-tt]` | call | 70 |
 
+## The landing run: the clean-clone run of a97f12a on 6 cores
+
+`taskset -c 2-7` (J = 6), started 02:47 UTC beside the 2-core run of the same commit on cores 0
+and 1: **44.1 min**, pytest 10.7 min, 1169 passed, exit 0. The products' CPU: 9792 s (the
+6-core run of 0ec94f4: 10740; of ac3e1f3: 10669), `gds` 512 CPU-seconds against 901 and 937 (the
+tiler's Python, third round).
+
+| product | wall (s) | CPU (s) |
+|---|---|---|
+| test | 641 | 3264 |
+| compare-ci-run | 1412 | 1930 |
+| timing-ci | 1363 | 1308 |
+| trees | 1055 | 1053 |
+| liberty-ci | 957 | 851 |
+| gcd | 654 | 839 |
+| mc-ci | 857 | 827 |
+| drc | 656 | 659 |
+| func | 195 | 601 |
+| gds | 193 | 512 |
+| rowblock | 302 | 409 |
+| lvs | 365 | 374 |
+| spine-ci | 172 | 171 |
+| parasitics-ci | 141 | 123 |
+| sized-tree-ci | 57 | 56 |
+| report | 33 | 33 |
+| fo4 | 17 | 20 |
+| docs | 17 | 17 |
+| rowreport | 5 | 5 |
+| abutnets | 3 | 3 |
+| rowvskit | 2 | 1 |
+| compare-ci | 1 | 1 |
+| all products (sum, pytest apart) | 8455 | 9792 |
+
+.ci/run wall time: 2644 s (44.1 min)
+
 ## What was saved, and what holds each figure
 
 Every saving keeps every check, corner, vector, fault and sample. One that can move a figure

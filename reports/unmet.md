@@ -23,8 +23,8 @@ Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured resu
 | mc_ci_samples | §6.4 | Samples per cell and output in CI's leaf Monte Carlo (out/mc/mc_ci.md, written by tests/test_timing_mc.py), the fewest over every leaf drive (a drive CI does not run counts 0) | >= 50 samples | 0 samples (LEV1_DOM_X4: 0; not in the report: LEV1_DOM_X4, LEV1_CD_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4) | `mc_least_samples`: out/mc/mc_ci.md |
 | liberty_ci_whole | §4.1 | Share of the committed row-cell Liberty (cell, input pin, corner) that CI regenerates (out/row/regen, written by tests/test_rowcells.py) | >= 1 | 0.5769 (45 of 78 (cell, input, corner); tt 19 of 26, ss 13 of 26, ff 13 of 26) | `liberty_regen_share`: views/lib, out/row/regen |
 | drive_cdl_by_hand | §2.7 | Sized drives whose CDL holds exactly the devices shapt.sizing writes from the layout's own Spec (a schematic derived from the layout) | <= 0 drives | 5 drives (5 of 5 drives: LEV1_DOM_X4, LEV1_CD_X4, LEV2_DOM_X4, LEV3_DOM_X4, LEV3_CD_X4) | `drive_cdl_from_spec`: shapt/cells |
-| ci_time_2core | §9.2 | .ci/run's wall time on a 2-core machine (measured only by a run whose machine has 2 cores) | <= 60 min | not measured: this run had 6 cores (J = 6) and took 48.5 min; the 2-core time is measured only by a run on 2 cores | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
-| ci_time_8core | §9.3 | .ci/run's wall time on an 8-core machine, J = nproc (measured only by a run whose machine has 8 cores) | <= 20 min | not measured: this run had 6 cores (J = 6) and took 48.5 min; the 8-core time is measured only by a run on 8 cores | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
+| ci_time_2core | §9.2 | .ci/run's wall time on a 2-core machine (measured only by a run whose machine has 2 cores) | <= 60 min | not measured: this run had 6 cores (J = 6) and took 44.0 min; the 2-core time is measured only by a run on 2 cores | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
+| ci_time_8core | §9.3 | .ci/run's wall time on an 8-core machine, J = nproc (measured only by a run whose machine has 8 cores) | <= 20 min | not measured: this run had 6 cores (J = 6) and took 44.0 min; the 8-core time is measured only by a run on 8 cores | `ci_minutes`: out/ci/run.json, out/ci/run_end.json |
 | reports_time | §9.3 | `make reports`' wall time on 8 cores (reports/reports_run.json to reports_end.json, written by make reports and committed with the reports) | <= 90 min | not measured: reports/reports_run.json missing | `ci_minutes`: reports/reports_run.json, reports/reports_end.json |
 | gcd_area | §5.7 | The flow's gcd on SHAPT's row views (kit cells SHAPT replaces in DONT_USE) / the kit-only gcd (tests/cases/gcd/kit.json, its versions the installed ones), standard-cell area (fillers and TAPs not counted; `make gcd`) | <= 1 | 1.051 (SHAPT 5871.4 um2 / kit 5588.4 um2) | `gcd_area_ratio`: out/gcd/result.json |
 | gcd_period | §5.7 | The flow's gcd on SHAPT's row views / the kit-only gcd (tests/cases/gcd/kit.json, its versions the installed ones), achieved period (clock period - worst setup slack, OpenSTA on the routed parasitics), the worst corner of typ, slow, fast | <= 1 | 1.137 (typ: SHAPT 2.6154 ns / kit 2.3005 ns; typ 1.137, slow 1.057, fast 1.130) | `gcd_period_ratio`: out/gcd/result.json |
@@ -46,4 +46,4 @@ Written by `python3 -m shapt.unmet` from `docs/goals.yaml` and the measured resu
 | minmax_both_orders | §8.3 | Every worst, least or greatest value judged, reported or written to Liberty tested on unequal inputs in both orders |
 | independent_bench | §8.4 | The headline figure of every report recomputed in CI by a bench that shares no measuring code (kit FO4, each leaf's slowest output, BK32 worst carry and energy, the adder delay, a Monte Carlo mean and sigma, the kit adder's STA against ngspice) |
 
-Met: bk32_mix_sized_pre (7.556 FO4 (591.0 ps (c28) / FO4 78.2 ps)); bk32_mix_energy (1.52 pJ (1520 fJ)); inv_x1_fo4 (1.339 % (INV_X1 89.3 ps, FO4x 88.1 ps)); leaf_delay_before (0.9417 (LEV1_DOM GG: 706.3 ps / 750.0 ps)); leaves_pitch_matched (0 leaves (0 off the pitch)); clkbuf_drive (1.968 FO4 (CLKBUF_X4, 147.51 fF per buffer, ss: 238.7 ps / FO4 121.3 ps)); leaf_drives_mc (0 samples (LEV1_DOM_X4 GP: 0 of 50 (every row: >= 50))); tree_noise (0.06083 VDD (BK32_MIX post tt: 0.073 V on c16 (alternating))); ci_time (48.47 min (6 cores, J = 6)); row_xor2_delay (0.996 (XOR2_X1 123.3 ps (A->Y cell_rise) / sg13g2_xor2_1 123.8 ps (B->X cell_rise when !A))); row_xor2_area (1.125 (16.33 / 14.52 um2)); row_fa_delay (0.9725 (FA_X1 244.8 ps (B->S cell_rise) / kit 'xor2_nand' 251.7 ps (S rise))); row_fa_area (0.9655 (FA_X1 50.8 / kit 'xor2_nand' 52.62 um2)).
+Met: bk32_mix_sized_pre (7.556 FO4 (591.0 ps (c28) / FO4 78.2 ps)); bk32_mix_energy (1.52 pJ (1520 fJ)); inv_x1_fo4 (1.339 % (INV_X1 89.3 ps, FO4x 88.1 ps)); leaf_delay_before (0.9417 (LEV1_DOM GG: 706.3 ps / 750.0 ps)); leaves_pitch_matched (0 leaves (0 off the pitch)); clkbuf_drive (1.968 FO4 (CLKBUF_X4, 147.51 fF per buffer, ss: 238.7 ps / FO4 121.3 ps)); leaf_drives_mc (0 samples (LEV1_DOM_X4 GP: 0 of 50 (every row: >= 50))); tree_noise (0.06083 VDD (BK32_MIX post tt: 0.073 V on c16 (alternating))); ci_time (44.02 min (6 cores, J = 6)); row_xor2_delay (0.996 (XOR2_X1 123.3 ps (A->Y cell_rise) / sg13g2_xor2_1 123.8 ps (B->X cell_rise when !A))); row_xor2_area (1.125 (16.33 / 14.52 um2)); row_fa_delay (0.9725 (FA_X1 244.8 ps (B->S cell_rise) / kit 'xor2_nand' 251.7 ps (S rise))); row_fa_area (0.9655 (FA_X1 50.8 / kit 'xor2_nand' 52.62 um2)).
