@@ -358,6 +358,7 @@ with `../shared` beside it and HOME an empty folder:
 | the project's CI (`issues ci`) | 4fb143b | 8 cores (J = 8) | 34.3 min (pytest 7.9) | 1165 passed, 1 failed (LEV1_CD's rated-load figure on the other vector; since 9fbd37f the near ties are measured: `docs/ci_time.md`) |
 | `bash .ci/run`, `taskset -c 4,5` | 9fbd37f (near ties) | 2 cores (J = 2), beside a `make compare` (cores 0-3) and profiling runs | 113.4 min (pytest 27.0) | 1168 passed, 1 failed (the old step's halved run, left out since: `docs/ci_time.md`) |
 | `bash .ci/run`, `taskset -c 2-7` | a97f12a (the tiler's Python, ngspice's heap kept, the old step's halved run left out) | 6 cores (J = 6), beside the 2-core run of the same commit | 44.1 min (pytest 10.7) | 1169 passed |
+| `bash .ci/run`, `taskset -c 0,1` | a97f12a | 2 cores (J = 2), beside the run above for its first 44 min | 100.9 min (pytest 21.8) | 1169 passed |
 
 The 2-core time is over the specification's 60 minutes and stays in the unmet list
 (`ci_time_2core`). `make gcd` takes the kit-only gcd from `tests/cases/gcd/kit.json`, made once

@@ -14,6 +14,10 @@ out/ci/times.tsv <the run's log>` turns one run into the tables below. CPU = use
 The products run side by side, so a product's wall time depends on what ran beside it; its
 CPU time does not (much).
 
+Where it stands (a97f12a): 44.1 min on 6 cores, 100.9 min on 2 (beside the 6-core run for its
+first 44 min), the project's CI 34.3 min on 8 (4fb143b); `make reports` not run (the next
+candidates at the end).
+
 ## Before: the clean-clone run of d3d7256 on 2 cores
 
 `bash .ci/run` in a clean clone (a copy of `../shared` beside it, HOME an empty folder), pinned to
@@ -480,6 +484,55 @@ tiler's Python, third round).
 | all products (sum, pytest apart) | 8455 | 9792 |
 
 .ci/run wall time: 2644 s (44.1 min)
+
+## The landing commit on 2 cores: the clean-clone run of a97f12a, `taskset -c 0,1` (J = 2)
+
+Started 02:47 UTC beside the 6-core run above (cores 2-7, its first 44 min), alone on the machine
+after it: **100.9 min**, green, 1169 passed; products 9080 CPU-seconds (9fbd37f: 10034;
+0ec94f4: 10561), pytest 21.8 min (2587 CPU-seconds; 9fbd37f: 3170). 55 s over the 100 minutes
+this work set out to reach, and over the specification's 60 (`ci_time_2core`: 100.9 min in
+that run's unmet list). A 2-core run alone on the machine from its start was not made.
+
+| product | wall (s) | CPU (s) |
+|---|---|---|
+| test | 1310 | 2587 |
+| compare-ci-run | 1618 | 1787 |
+| timing-ci | 1238 | 1288 |
+| trees | 1216 | 1110 |
+| liberty-ci | 878 | 875 |
+| mc-ci | 762 | 736 |
+| gcd | 633 | 670 |
+| drc | 368 | 581 |
+| func | 526 | 576 |
+| gds | 467 | 464 |
+| lvs | 347 | 366 |
+| rowblock | 255 | 288 |
+| spine-ci | 146 | 145 |
+| parasitics-ci | 85 | 83 |
+| sized-tree-ci | 39 | 39 |
+| report | 27 | 27 |
+| fo4 | 15 | 18 |
+| docs | 17 | 17 |
+| rowreport | 4 | 4 |
+| abutnets | 3 | 3 |
+| rowvskit | 2 | 2 |
+| compare-ci | 1 | 1 |
+| all products (sum, pytest apart) | 8647 | 9080 |
+
+.ci/run wall time: 6055 s (100.9 min)
+
+| pytest item | phase | wall (s) |
+|---|---|---|
+| `tests/test_steps.py::test_adder_step` | call | 238 |
+| `tests/test_trees.py::test_prelayout_schematic_equals_reference_adder[BK32_DOM]` | call | 145 |
+| `tests/test_trees.py::test_prelayout_schematic_equals_reference_adder[BK32_MIX]` | call | 126 |
+| `tests/test_compare.py::test_extracted_adder_catches_a_cut_group_carry` | call | 94 |
+| `tests/test_trees.py::test_prelayout_check_catches_a_miswired_schematic` | call | 74 |
+| `tests/test_post_drives_cd.py::test_post_layout_function[LEV3_CD_X4-tt]` | call | 70 |
+| `tests/test_post_drives_cd.py::test_post_layout_function[LEV3_CD_X4-ss]` | call | 67 |
+| `tests/test_post_drives_dom.py::test_post_layout_function[LEV1_DOM_X4-tt]` | call | 66 |
+| `tests/test_post_drives_dom.py::test_post_layout_function[LEV1_DOM_X4-ss]` | call | 60 |
+| `tests/test_post_drives_cd.py::test_post_layout_function[LEV1_CD_X4-tt]` | call | 58 |
 
 ## What was saved, and what holds each figure
 
