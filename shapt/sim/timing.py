@@ -868,7 +868,7 @@ def characterize(cell: str, corner: str, load: float, netlist: Path | None = Non
         worst, k = max(cand)
         ct.delay[o] = worst
         ct.vector[o] = r.vectors[k]
-        ct.near[o] = near_worst([(d, r.vectors[k]) for d, k in cand])
+        ct.near[o] = near_worst([(delay, r.vectors[i]) for delay, i in cand])
         crit = _pick(CRITICAL[leaf_name(cell)][o], allv)
         ct.designed[o] = max(r.delay[i][o] for i, v in enumerate(r.vectors) if v == crit)
     full = coarse if coarse is not None else (r if cands is None else None)
